@@ -1,0 +1,57 @@
+# RUDI: the project's make targets. Every simulation runs through signoff (the project's
+# sign-off command), one ngspice thread a run; CORNER picks the corner of a one-bench run.
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/rudi.toml
+
+.PHONY: all tables rtl test loop vco dtc mmd blocks plots signoff lock clean
+
+# Everything that is built from source: the device tables and the logic.
+all: tables rtl
+
+# Device tables (gm/ID, current per fin, gds, ft, inverter delay) at the three locked corners.
+tables:
+	$(PYTHON) characterise/sweep.py
+
+# The logic, compiled for Icarus (the loop bench compiles its own copy in its run folder).
+rtl: build/rtl/rudi_accum.vvp
+build/rtl/rudi_accum.vvp: rtl/rudi_accum.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# The tests: measurements, the accumulator in Icarus.
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The main job: the closed loop on transistors at one corner, its lock figures and lock plot.
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/rudi.sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER).png
+
+vco:
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+dtc:
+	$(SIGNOFF) sim $(CONFIG) dtc --corner $(CORNER)
+
+mmd:
+	$(SIGNOFF) sim $(CONFIG) mmd --corner $(CORNER)
+
+blocks:
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+
+# Tuning-curve plot from a vco run at CORNER.
+plots:
+	$(PYTHON) docs/plots/plot_tuning.py build/signoff/rudi.sim.vco/spec/vco/$(CORNER)/tuning.csv docs/plots/tuning_$(CORNER).png
+
+# The whole sign-off, as CI runs it (minutes: the loop bench dominates).
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	$(SIGNOFF) lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+"""Running ngspice from a signoff command bench: the corner's header and netlist, a run folder,
+one thread a run, and a log that is read, not trusted by its exit code alone."""
+import os
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# ngspice can abort a transient and still exit 0: these words in a log void the run.
+FAILURE_WORDS = ("Timestep too small", "run simulation(s) aborted", "Error", "error:",
+                 "singular matrix", "could not find", "unknown subckt", "Unknown model")
+
+
+class SimulationError(RuntimeError):
+    """A simulation that failed or left no usable result."""
+
+
+def corner():
+    """The corner's files and figures as signoff sets them for a command bench."""
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    c = {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+    }
+    for key in ("RSCALE", "CSCALE", "CWIRE", "VT_SIGMA", "FREF"):
+        value = os.environ.get("SIGNOFF_" + key)
+        if value is None:
+            raise SimulationError("not run by signoff: SIGNOFF_%s unset" % key)
+        c[key.lower()] = float(value)
+    return c
+
+
+def write_spiceinit(folder):
+    """One thread a run and the kit's BSIM-CMG model, in the run folder's own .spiceinit."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is unset")
+    osdi = pathlib.Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError("no BSIM-CMG model at %s" % osdi)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % osdi)
+
+
+def run(folder, name, deck, timeout_steps_note=None):
+    """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure."""
+    folder = pathlib.Path(folder)
+    write_spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log = folder / (name + ".log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [w for w in FAILURE_WORDS if w in text]
+    if proc.returncode != 0 or bad:
+        raise SimulationError("%s: ngspice exit %d%s; see %s" % (
+            name, proc.returncode, (", log says " + ", ".join(bad)) if bad else "", log))
+    return text
