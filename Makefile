@@ -5,13 +5,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rudi.toml
 
-.PHONY: all tables rtl test loop vco dtc mmd blocks plots signoff lock clean
+.PHONY: all setup tables rtl test loop vco dtc mmd blocks plots signoff lock clean
+
+# Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
+# and signoff are the machine's). A stamp in build/ keeps it to once a clone.
+SETUP := build/.setup
+setup: $(SETUP)
+$(SETUP):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy numba matplotlib pytest cocotb
+	mkdir -p build && touch $@
 
 # Everything that is built from source: the device tables and the logic.
 all: tables rtl
 
 # Device tables (gm/ID, current per fin, gds, ft, inverter delay) at the three locked corners.
-tables:
+tables: $(SETUP)
 	$(PYTHON) characterise/sweep.py
 
 # The logic, compiled for Icarus (the loop bench compiles its own copy in its run folder).
@@ -21,11 +29,11 @@ build/rtl/rudi_accum.vvp: rtl/rudi_accum.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # The tests: measurements, the accumulator in Icarus.
-test:
+test: $(SETUP) rtl
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the closed loop on transistors at one corner, its lock figures and lock plot.
-loop:
+loop: $(SETUP)
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) docs/plots/plot_lock.py build/signoff/rudi.sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER).png
 
@@ -42,7 +50,7 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
 
 # Tuning-curve plot from a vco run at CORNER.
-plots:
+plots: $(SETUP)
 	$(PYTHON) docs/plots/plot_tuning.py build/signoff/rudi.sim.vco/spec/vco/$(CORNER)/tuning.csv docs/plots/tuning_$(CORNER).png
 
 # The whole sign-off, as CI runs it (minutes: the loop bench dominates).

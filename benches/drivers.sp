@@ -9,30 +9,30 @@
 * pfd_in_load  the PFD's clock input as a load: one inverter input of 2 fins a side.
 * ib_sink      a bias output's receiver when the block it feeds is absent from a bench:
 *              a diode-connected nmos, 2 fins, l=40n, as the blocks end their ib ports.
+*
+* This file is .included by the benches directly (not through signoff's netlist), so its devices
+* carry the N prefix that the OSDI models need.
 .subckt src_inv vdd vss in out
-mn out in vss vss nmos_rvt l=20n nfin=4
-mp out in vdd vdd pmos_rvt l=20n nfin=4
+Nn out in vss vss nmos_rvt l=20n nfin=4
+Np out in vdd vdd pmos_rvt l=20n nfin=4
 cw out vss {cwire}
 .ends src_inv
 
 .subckt ref_rx vdd vss in out
-mn1 mid in vss vss nmos_rvt l=20n nfin=2
-mp1 mid in vdd vdd pmos_rvt l=20n nfin=2
-mn2 outb mid vss vss nmos_rvt l=20n nfin=4
-mp2 outb mid vdd vdd pmos_rvt l=20n nfin=4
-mn3 out outb vss vss nmos_rvt l=20n nfin=4
-mp3 out outb vdd vdd pmos_rvt l=20n nfin=4
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
 cw1 mid vss {cwire}
-cw2 outb vss {cwire}
-cw3 out vss {cwire}
+cw2 out vss {cwire}
 .ends ref_rx
 
 .subckt pfd_in_load vdd vss in
-mn y in vss vss nmos_rvt l=20n nfin=2
-mp y in vdd vdd pmos_rvt l=20n nfin=2
+Nn y in vss vss nmos_rvt l=20n nfin=2
+Np y in vdd vdd pmos_rvt l=20n nfin=2
 cw y vss {cwire}
 .ends pfd_in_load
 
 .subckt ib_sink ib vss
-mn ib ib vss vss nmos_rvt l=40n nfin=2
+Nn ib ib vss vss nmos_rvt l=40n nfin=2
 .ends ib_sink

@@ -34,6 +34,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -43,9 +45,9 @@ from model import measure  # noqa: E402
 # The operating point of the first closed loop: N = 14 + 96/256 = 14.375, 3.59375 GHz.
 NINT = 14
 FRAC = 96                  # in 1/256
-CYCLES = 130               # reference cycles of pass 2 after the pump is enabled
+CYCLES = 100               # reference cycles of pass 2 after the pump is enabled
 LAST = 50                  # reference cycles over which the lock figures are taken
-START_ERROR_PS = 200.0     # aimed phase error at the first compared edge (at least 100 ps)
+START_ERROR_PS = 140.0     # aimed phase error at the first compared edge (at least 100 ps)
 T_ENABLE_NS = 12.0         # about when the pump is enabled (set to half a period before an edge)
 MAX_STEP = "2p"            # trap, 2 ps steps: ~140 steps a VCO period at 3.6 GHz
 VCTRL_MID = 0.35
@@ -112,6 +114,10 @@ def vco_deck(c, netlist_path, band, vctrl, tstop_ns=6.0):
         "meas tran t1 when v(ck0)=%g rise=4" % (vdd / 2),
         "meas tran t2 when v(ck0)=%g rise=12" % (vdd / 2),
         "echo fosc_hz = \"$&t1\" \"$&t2\"",
+        # the VCO's bias filter settles in microseconds from a cold start: its node is read
+        # here, from this run's operating point, and set by .ic in the loop decks
+        "meas tran vibf find v(xvco.ibf) at=%gn" % tstop_ns,
+        "echo vco_ibf_v = \"$&vibf\"",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -125,16 +131,19 @@ def vco_point(c, netlist_path, folder, band, vctrl):
     t1, t2 = float(m.group(1)), float(m.group(2))
     if not (t2 > t1 > 0):
         raise spice.SimulationError("%s: bad edge times %g %g" % (name, t1, t2))
-    return 8.0 / (t2 - t1)
+    m = re.search(r"vco_ibf_v = (\S+)", log)
+    if not m:
+        raise spice.SimulationError("%s: no bias-filter voltage in the log" % name)
+    return 8.0 / (t2 - t1), float(m.group(1))
 
 
-def dtc_deck(c, netlist_path, code, periods=3):
+def dtc_deck(c, netlist_path, code, periods=4):
     """DTC fed by the bias cell; clk and div from inverter drivers behind source resistors."""
     vdd = c["vdd"]
     tclk = 1.0 / 3.6e9
     lines = ["* dtc preset point code %d" % code] + header_lines(c, netlist_path)
     lines += [
-        "vdd vdd 0 %g" % vdd,
+        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd,
         "ven bias_en 0 %g" % vdd,
         "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
         "xcpl ib_cp 0 ib_sink", "xvcl ib_vco 0 ib_sink",
@@ -154,7 +163,7 @@ def dtc_deck(c, netlist_path, code, periods=3):
         # the delay of the last period's out edge from the last div rise's retiming clk edge is
         # measured as out edge minus div edge; the code-independent part cancels in the LSB
         "meas tran tdiv when v(div)=%g rise=%d" % (vdd / 2, periods),
-        "meas tran tout when v(out)=%g rise=%d" % (vdd / 2, periods),
+        "meas tran tout when v(out)=%g rise=1 td=$&tdiv" % (vdd / 2),
         "echo dtc_delay_s = \"$&tout\" \"$&tdiv\"",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -175,13 +184,15 @@ def dtc_point(c, netlist_path, folder, code):
 def presets(c, netlist_path, folder, f_target, pool):
     """Band, vctrl, VCO gain and DTC LSB at this corner, from block simulations."""
     bands = list(range(16))
-    f_mid = dict(zip(bands, pool.map(
+    mid = dict(zip(bands, pool.map(
         lambda b: vco_point(c, netlist_path, folder, b, VCTRL_MID), bands)))
+    f_mid = {b: mid[b][0] for b in bands}
     d0 = pool.submit(dtc_point, c, netlist_path, folder, 0)
     d255 = pool.submit(dtc_point, c, netlist_path, folder, 255)
     band = min(bands, key=lambda b: abs(f_mid[b] - f_target))
     vs = (VCTRL_MID - 0.1, VCTRL_MID + 0.1)
-    f_lo, f_hi = pool.map(lambda v: vco_point(c, netlist_path, folder, band, v), vs)
+    f_lo, f_hi = [r[0] for r in pool.map(
+        lambda v: vco_point(c, netlist_path, folder, band, v), vs)]
     kvco = (f_hi - f_lo) / (vs[1] - vs[0])
     if kvco <= 0:
         raise spice.SimulationError("VCO gain not positive in band %d: %g Hz/V" % (band, kvco))
@@ -199,7 +210,7 @@ def presets(c, netlist_path, folder, f_target, pool):
     if lsb <= 0:
         raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
-            "dtc_offset": d0.result()}
+            "dtc_offset": d0.result(), "vco_ibf": mid[band][1]}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -211,17 +222,26 @@ def bits_msb_first(value, width):
 
 
 def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns, wr, vvp):
+    """The macro with its reference, lanes and logic. ref_first_ns: where the reference
+    source's rising mid-crossing falls (mod the reference period)."""
     vdd = c["vdd"]
     tref = 1.0 / c["fref"]
     band_bits = [(p["band"] >> k) & 1 for k in range(4)]
     lines = ["* RUDI closed loop, corner %s" % c["name"]] + header_lines(c, netlist_path)
     lines += [
         ".include %s" % (ROOT / "circuits" / "rudi.sp"),
-        "vdd vdd 0 %g" % vdd,
-        # reference: a 250 MHz source with 50 ohm and 25 ps edges into the reference receiver
-        "vrefs refs 0 pulse(0 %g %gn 25p 25p %gp %gp)" % (
-            vdd, ref_first_ns - 2 * tref * 1e9, tref / 2 * 1e12 - 25, tref * 1e12),
+        # the supply ramps up over 0.5 ns: the dynamic flops of the pfd have no dc operating
+        # point of their own, so the run starts from a dead supply (an all-zero operating point,
+        # with the .ic nodes held) as the chip does at power-up
+        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd,
+        # reference: a 250 MHz sine source (a crystal oscillator's output) with 50 ohm into the
+        # reference pad (100 fF) and the reference receiver, which squares it up; its phase puts
+        # the source's rising mid-crossing at ref_first (mod the period). A pulse source's
+        # breakpoints stalled the run (docs/notes/loop-reference-breakpoints.md).
+        "vrefs refs 0 sin(%g %g %g 0 0 %.6f)" % (
+            vdd / 2, vdd / 2, c["fref"], (-360.0 * ref_first_ns * 1e-9 / tref) % 360.0),
         "rrefs refs refin 50",
+        "cpad refin 0 {100f*cscale}",
         "xrefrx vdd 0 refin ref ref_rx",
         "xrudi vdd 0 ref band0 band1 band2 band3 n0 n1 n2 n3 n4 code0 code1 code2 code3 code4"
         " code5 code6 code7 dtc_en cp_en hold bias_en fb early ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 rudi",
@@ -264,8 +284,8 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     lines += ["cw_%s %s 0 {cwire}" % (n, n) for n in
               ["n%d" % k for k in range(5)] + ["code%d" % k for k in range(8)]]
     lines += [
-        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
-            vctrl0, vctrl0, vdd),
+        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g"
+        " v(xrudi.xvco.ibf)=%g" % (vctrl0, vctrl0, vdd, p["vco_ibf"]),
         ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
         ".control",
         "set wr_singlescale", "set wr_vecnames",
@@ -276,7 +296,6 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
 
 
 def read_wrdata(path):
-    import numpy as np
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] < 5 or data.shape[0] < 100:
         raise spice.SimulationError("%s: too little data" % path)
@@ -296,9 +315,10 @@ def build_vvp(folder):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behavioural", default="", help="blocks to swap for stand-ins (studies)")
-    ap.add_argument("--cycles", type=int, default=CYCLES)
+    ap.add_argument("--cycles", type=int, default=int(os.environ.get("RUDI_LOOP_CYCLES", CYCLES)),
+                    help="reference cycles of pass 2 (RUDI_LOOP_CYCLES sets it too, for studies)")
     args = ap.parse_args()
-    beh = [b for b in args.behavioural.split(",") if b]
+    beh = [b for b in (args.behavioural or os.environ.get("RUDI_BEHAVIOURAL", "")).split(",") if b]
     for b in beh:
         if b not in BLOCKS:
             raise SystemExit("unknown block %s" % b)
@@ -329,11 +349,12 @@ def main():
 
     vvp = build_vvp(folder)
 
-    # pass 1: open loop, for the frequency at the preset and the phase of fb
+    # pass 1: open loop, for the frequency at the preset, the phase of fb and the reference
+    # receiver's delay (the source's rising crossings fall at whole reference periods)
     t1_ns = T_ENABLE_NS + 4 * tref_ns
     wr1 = "pass1.dat"
     spice.run(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None,
-                                         T_ENABLE_NS, t1_ns, wr1, vvp))
+                                         0.0, t1_ns, wr1, vvp))
     d1 = read_wrdata(folder / wr1)
     ck1 = measure.edges(d1[:, 0], d1[:, 3], c["vdd"] / 2)
     ck1 = ck1[ck1 > 3e-9]
@@ -341,15 +362,21 @@ def main():
         raise spice.SimulationError("pass 1: the VCO gave %d edges" % len(ck1))
     f1 = (len(ck1) - 1) / (ck1[-1] - ck1[0])
     vctrl0 = p["vctrl"] + (f_target - f1) / p["kvco"]
+    ref1 = measure.edges(d1[:, 0], d1[:, 1], c["vdd"] / 2)
+    ref1 = ref1[ref1 > 2 * tref_ns * 1e-9]
+    if len(ref1) < 2:
+        raise spice.SimulationError("pass 1: %d reference edges" % len(ref1))
+    d_rx = float(np.median(ref1 - np.round(ref1 * c["fref"]) / c["fref"]))
     fb1 = measure.edges(d1[:, 0], d1[:, 2], c["vdd"] / 2)
-    fb1 = fb1[fb1 > T_ENABLE_NS * 1e-9 - 0.25 * tref_ns * 1e-9]
+    fb1 = fb1[fb1 > T_ENABLE_NS * 1e-9]
     if len(fb1) < 2:
         raise spice.SimulationError("pass 1: %d feedback edges after the start" % len(fb1))
     # with the corrected vctrl the fb edge moves by about (f1 - f_target)/f_target * elapsed
     t_fb = fb1[0] + (f1 / f_target - 1.0) * fb1[0]
-    t_ref_first = t_fb + START_ERROR_PS * 1e-12
+    t_ref_first = t_fb + START_ERROR_PS * 1e-12          # at the PFD's input
     t_en = t_ref_first - 0.5 * tref_ns * 1e-9
     print("pass1_f_ghz = %.5f" % (f1 / 1e9))
+    print("ref_receiver_delay_ps = %.2f" % (d_rx * 1e12))
     print("start_vctrl_v = %.4f" % vctrl0)
     sys.stdout.flush()
 
@@ -358,7 +385,7 @@ def main():
     wr2 = "pass2.dat"
     t_sim = time.time()
     spice.run(folder, "pass2", loop_deck(c, netlist_path, p, gain, vctrl0, t_en * 1e9,
-                                         t_ref_first * 1e9, tstop, wr2, vvp))
+                                         (t_ref_first - d_rx) * 1e9, tstop, wr2, vvp))
     sim_s = time.time() - t_sim
     d2 = read_wrdata(folder / wr2)
     t = d2[:, 0]
@@ -371,7 +398,6 @@ def main():
     k = int(abs(fb - ref[0]).argmin())
     initial = abs(ref[0] - fb[k]) * 1e12
     # a small summary of vctrl and phase error against time for the plot
-    import numpy as np
     pe = []
     for tr in ref:
         j = int(abs(fb - tr).argmin())
@@ -381,8 +407,8 @@ def main():
     source = "behavioural " + ",".join(beh) if beh else "transistors"
     print("source: %s" % source)
     print("initial_phase_error_ps = %.2f" % initial)
-    print("phase_error_ps = %.3f" % fig["phase_error_ps"])
-    print("freq_error_ppm = %.3f" % fig["freq_error_ppm"])
+    print("phase_error_ps = %.3f" % fig.phase_error_ps)
+    print("freq_error_ppm = %.3f" % fig.freq_error_ppm)
     print("pass2_sim_minutes = %.2f" % (sim_s / 60))
     print("bench_minutes = %.2f" % ((time.time() - t_start) / 60))
     if initial < 100.0:

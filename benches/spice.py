@@ -3,12 +3,18 @@ one thread a run, and a log that is read, not trusted by its exit code alone."""
 import os
 import pathlib
 import subprocess
+import threading
+
+_INIT_LOCK = threading.Lock()
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# ngspice can abort a transient and still exit 0: these words in a log void the run.
+# ngspice can abort a transient and still exit 0: these words in a log void the run. (A
+# "singular matrix" warning at the first operating point, which gmin stepping then resolves, is
+# not among them: the kit's floating internal nodes give it on every deck.)
 FAILURE_WORDS = ("Timestep too small", "run simulation(s) aborted", "Error", "error:",
-                 "singular matrix", "could not find", "unknown subckt", "Unknown model")
+                 "could not find", "unknown subckt", "Unknown model", "mismatched XSPICE",
+                 "Unable to open")
 
 
 class SimulationError(RuntimeError):
@@ -47,8 +53,15 @@ def write_spiceinit(folder):
         raise SimulationError("no BSIM-CMG model at %s" % osdi)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % osdi)
+    text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % osdi
+    init = folder / ".spiceinit"
+    with _INIT_LOCK:
+        if init.exists() and init.read_text() == text:
+            return
+        # written whole and renamed, so that a run starting meanwhile never reads half of it
+        tmp = folder / (".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+        tmp.write_text(text)
+        os.replace(tmp, init)
 
 
 def run(folder, name, deck, timeout_steps_note=None):

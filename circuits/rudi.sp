@@ -21,7 +21,7 @@
 *   band0..band3       VCO band (band3 the MSB; a higher code is a lower band)
 *   n0..n4             divider ratio N = 12..17 (n0 the LSB)
 *   code0..code7       DTC code (code0 the LSB)
-*   dtc_en             1: fractional mode with the DTC; 0: integer mode, DTC at its code-0 delay
+*   dtc_en             1: fractional mode with the DTC; 0: integer mode, the DTC bypassed at a fixed delay
 *   cp_en              1: the charge pump pumps; 0: both currents off
 *   hold               1: vctrl parked at the pump's preset level (band search)
 *   bias_en            1: the bias reference runs

@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Block check of the multi-modulus divider (circuits/mmd.sp), a signoff command bench.
+
+It is a check of the block, not a row of the specification. For the corner in $SIGNOFF_HEADER it
+runs, at each clock frequency (MMD_FREQS_GHZ; default 4.4 GHz, above the 4.0 GHz top of the range,
+and 3.0 GHz, its bottom):
+
+  A. a short start-up run with N = 12 from power-up (the supply ramps in 100 ps, every node starts
+     at 0 V), to find where the divider's edges fall;
+  B. a run from the same start that goes through N = 12, 13, ..., 17 (CYCLES_PER_N output cycles
+     each; n changes 0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the
+     DTC's edge),
+     then a sequence whose N changes every cycle, with each change in the middle of a cycle;
+and, at the first frequency only,
+  C. start-up runs at N = 17 from each of IC_STATES (flop outputs set by .ic).
+
+The clock is a pulse source through a resistor into two kit inverters (about 10 ps edges); n4..n0 each
+come from a PWL source through a resistor and one kit inverter; div is loaded by a 2-fin inverter
+(the DTC's retiming-flop input). For every output cycle after the start-up the check counts the
+clock's rising edges between consecutive rising edges of div and compares the count with N decoded
+from n4..n0 just before the cycle's first edge (the value present at the divider's load point).
+
+Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
+(cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
+of run A and of IC_STATES: start-up runs at N = 17 from set flop states, at the first frequency),
+mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge before it),
+mmd_high_min_cycles (the shortest high time of div, in clock cycles), mmd_swing_min_pct (the least
+swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
+It exits non-zero when a simulation fails, an edge is missing, a start-up does not settle, a figure
+can't be made, or a count is wrong (mmd_ratio_errors > 0; the figures are printed first).
+
+Environment (set by signoff): SIGNOFF_HEADER (models, .temp, .params), SIGNOFF_NETLIST (the cell's
+subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER.
+Optional: MMD_JOBS (ngspice runs at once, default 2; each is one thread), MMD_FREQS_GHZ (clock
+frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
+"""
+import os
+import sys
+import subprocess
+import concurrent.futures as cf
+
+import numpy as np
+
+FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").split(","))
+CYCLES_PER_N = 4                      # output cycles checked at each N in run B
+N_VALUES = list(range(12, 18))
+MID_SEQUENCE = [14, 15, 12, 17, 16, 13, 17, 12]   # one cycle each, changed mid-cycle
+CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # n changes this long after a div rising edge
+                                                # (segment 1, in turn): the DTC's edge comes 0.3 to 0.8 ns after div
+START_EDGE = 2                        # run A's div edge from which run B is planned and checked
+LOAD_LOOKBACK = 50e-12                # n is decoded this long before each div rising edge
+GUARD = 0.25e-9                       # no n change may be nearer than this to a div edge
+
+def max_step(f_ghz):
+    """1.5 ps at 4.4 GHz, 2 ps at 3.0 GHz and below: at least 150 steps a clock cycle."""
+    return min(2.0e-12, 1e-9 / f_ghz / 150)
+
+# start states for the start-up runs (.ic on the divider's flop outputs, every other node at 0 V):
+# (q1, q2) of the prescaler, (j1, j2, j3, j4) of the Johnson counter; the first six are in the plain
+# Johnson counter's parasitic cycle
+IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
+             (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
+IC_N = 17
+LOG_FAILURES = ("timestep too small", "aborted", "error", "singular matrix", "no such", "unknown")
+
+
+def fail(msg):
+    print(f"mmd: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env():
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        fail("missing environment " + ", ".join(missing) + " (run it through signoff sim)")
+    rundir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    os.makedirs(rundir, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    if not os.path.isfile(header):                 # the header given as text
+        path = os.path.join(rundir, "header.sp")
+        with open(path, "w") as f:
+            f.write(header + "\n")
+        header = path
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if not os.path.isfile(netlist):
+        path = os.path.join(rundir, "netlist.sp")
+        with open(path, "w") as f:
+            f.write(netlist + "\n")
+        netlist = path
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n")
+        f.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return rundir, os.path.abspath(header), os.path.abspath(netlist), float(os.environ["SIGNOFF_VDD"])
+
+
+def bits(n):
+    return [(n >> i) & 1 for i in range(5)]
+
+
+def pwl_for_bit(schedule, i, vdd, edge=20e-12):
+    """PWL of the inverted bit i (each n_i passes one inverter): schedule = [(t, N), ...]."""
+    pts = []
+    level = vdd * (1 - bits(schedule[0][1])[i])
+    pts.append((0.0, level))
+    for t, n in schedule[1:]:
+        new = vdd * (1 - bits(n)[i])
+        if new != level:
+            pts.append((t, level))
+            pts.append((t + edge, new))
+            level = new
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+
+
+def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, ic=None):
+    period = 1e-9 / f_ghz
+    lines = [
+        f"* mmd block check: {name}",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        # power-up: the supply ramps from 0 in 100 ps and every node starts at 0 V (uic): the
+        # divider's dynamic nodes leave the operating point without a DC solution
+        "vdd vdd 0 pwl(0 0 100p {vdd})",
+        # clock: pulse source through a resistor into two kit inverters
+        f"vck ckp 0 pulse(0 {{vdd}} 0 10p 10p {period / 2 - 10e-12:.6e} {period:.6e})",
+        "rck ckp ckr {100*rscale}",
+        # (the last inverter has 1 fin so that clk's edges are about 10 ps into the divider's load)
+        "Nck1p ckb ckr vdd vdd pmos_lvt l=20n nfin=2",
+        "Nck1n ckb ckr 0 0 nmos_lvt l=20n nfin=2",
+        "Nck2p clk ckb vdd vdd pmos_lvt l=20n nfin=1",
+        "Nck2n clk ckb 0 0 nmos_lvt l=20n nfin=1",
+        "cckr ckr 0 {cwire}",
+        "cckb ckb 0 {cwire}",
+        "cclk clk 0 {cwire}",
+    ]
+    for i in range(5):
+        lines += [
+            f"vn{i} n{i}p 0 pwl({pwl_for_bit(schedule, i, vdd)})",
+            f"rn{i} n{i}p n{i}r {{1000*rscale}}",
+            f"Nn{i}p n{i} n{i}r vdd vdd pmos_rvt l=20n nfin=1",
+            f"Nn{i}n n{i} n{i}r 0 0 nmos_rvt l=20n nfin=1",
+            f"cn{i}r n{i}r 0 {{cwire}}",
+            f"cn{i} n{i} 0 {{cwire}}",
+        ]
+    lines += [
+        "xdut vdd 0 clk n0 n1 n2 n3 n4 div mmd",
+        # load: the DTC's retiming-flop input, an inverter of 2 fins
+        "Nldp ldo div vdd vdd pmos_lvt l=20n nfin=2",
+        "Nldn ldo div 0 0 nmos_lvt l=20n nfin=2",
+        "cdiv div 0 {cwire}",
+        "cldo ldo 0 {cwire}",
+        ic or "* start: every node at 0 V",
+        ".save v(clk) v(div) v(n0) v(n1) v(n2) v(n3) v(n4)",
+        f".tran 1p {tstop:.6e} 0 {max_step(f_ghz):.3e} uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {name}.txt v(clk) v(div) v(n0) v(n1) v(n2) v(n3) v(n4)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ic_line(state, vdd):
+    q1, q2, j1, j2, j3, j4 = state
+    nodes = {"z1": 1 - q1, "z2": q2, "j1": j1, "j2b": 1 - j2, "j3": j3, "j4b": 1 - j4, "j4": j4}
+    return ".ic " + " ".join(f"v(xdut.{n})={v * vdd:.4f}" for n, v in nodes.items())
+
+
+def run_deck(rundir, name, text):
+    with open(os.path.join(rundir, name + ".sp"), "w") as f:
+        f.write(text)
+    log = os.path.join(rundir, name + ".log")
+    with open(log, "w") as lf:
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=lf,
+                           stderr=subprocess.STDOUT)
+    with open(log) as lf:
+        low = lf.read().lower()
+    bad = [w for w in LOG_FAILURES if w in low]
+    if p.returncode != 0 or bad:
+        return None, f"{name}: ngspice exit {p.returncode}, log has {bad} (see {log})"
+    path = os.path.join(rundir, name + ".txt")
+    if not os.path.isfile(path):
+        return None, f"{name}: no waveform written (see {log})"
+    data = np.loadtxt(path, skiprows=1)
+    return data, None
+
+
+def crossings(t, v, level, rising=True):
+    a, b = v[:-1], v[1:]
+    idx = np.nonzero((a < level) & (b >= level))[0] if rising else \
+        np.nonzero((a >= level) & (b < level))[0]
+    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def n_at(t, tn, vn, vdd):
+    """N decoded from the n4..n0 waveforms at time t."""
+    n = 0
+    for i in range(5):
+        n |= (int(np.interp(t, tn, vn[i]) > vdd / 2) << i)
+    return n
+
+
+def plan(t_ref, period, f_ghz):
+    """Schedule [(t, N)] and the predicted div edges, starting with N = 12 at t = 0."""
+    seq = [n for n in N_VALUES for _ in range(CYCLES_PER_N)] + MID_SEQUENCE
+    sched = [(0.0, seq[0])]
+    t = t_ref
+    for k in range(len(seq) - 1):
+        length = seq[k] * period
+        if seq[k + 1] != seq[k]:
+            mid = k >= len(N_VALUES) * CYCLES_PER_N - 1
+            dt = 0.5 * length if mid else CHANGE_AFTER_EDGE[len(sched) % len(CHANGE_AFTER_EDGE)]
+            sched.append((t + dt, seq[k + 1]))
+        t += length
+    t += seq[-1] * period
+    return sched, t          # t: the predicted edge that closes the last planned cycle
+
+
+def analyse(data, vdd, period, t_from, tstop):
+    t = data[:, 0]
+    clk, div = data[:, 1], data[:, 2]
+    vn = [data[:, 3 + i] for i in range(5)]
+    ck_r = crossings(t, clk, vdd / 2)
+    dv_r = crossings(t, div, vdd / 2)
+    dv_f = crossings(t, div, vdd / 2, rising=False)
+    edges = dv_r[dv_r >= t_from - 0.1 * period]
+    res = dict(cycles=0, errors=0, delays=[], highs=[], swings=[], detail=[])
+    for a, b in zip(edges[:-1], edges[1:]):
+        count = int(np.count_nonzero((ck_r > a) & (ck_r <= b)))
+        n_exp = n_at(a - LOAD_LOOKBACK, t, vn, vdd)
+        res["cycles"] += 1
+        if count != n_exp:
+            res["errors"] += 1
+        res["detail"].append((a, n_exp, count))
+        before = ck_r[ck_r <= a]
+        if len(before):
+            res["delays"].append(a - before[-1])
+        falls = dv_f[(dv_f > a) & (dv_f < b)]
+        if len(falls) != 1:
+            res["errors"] += 1           # more than one pulse, or no fall, in a cycle
+        else:
+            res["highs"].append((falls[0] - a) / period)
+        sel = (t >= a) & (t <= b)
+        res["swings"].append((min(div[sel].max(), vdd) - max(div[sel].min(), 0.0)) / vdd)
+    # n changes near a div edge make the expected count ambiguous: the plan failed
+    tn_changes = []
+    for i in range(5):
+        tn_changes += list(crossings(t, vn[i], vdd / 2)) + list(crossings(t, vn[i], vdd / 2, False))
+    res["schedule_clash"] = sum(1 for tc in tn_changes if np.any(np.abs(edges - tc) < GUARD))
+    res["edges"] = edges
+    res["clk_edges"] = ck_r
+    # 10-90 % rise time of the driven clock: each 10 % crossing with the next 90 % crossing
+    r10 = crossings(t, clk, 0.1 * vdd)
+    r90 = crossings(t, clk, 0.9 * vdd)
+    j = np.searchsorted(r90, r10)
+    ok = j < len(r90)
+    rise = r90[j[ok]] - r10[ok]
+    rise = rise[rise < period / 2]
+    res["clk_edge"] = float(np.median(rise)) if len(rise) else float("nan")
+    return res
+
+
+def settle_cycles(data, vdd, n):
+    """Output cycles of run A (constant N) before every later cycle has the right count."""
+    t, clk, div = data[:, 0], data[:, 1], data[:, 2]
+    ck_r = crossings(t, clk, vdd / 2)
+    dv_r = crossings(t, div, vdd / 2)
+    counts = [int(np.count_nonzero((ck_r > a) & (ck_r <= b))) for a, b in zip(dv_r[:-1], dv_r[1:])]
+    for i in range(len(counts)):
+        if all(c == n for c in counts[i:]):
+            return i, dv_r, counts
+    return None, dv_r, counts
+
+
+def main():
+    rundir, header, netlist, vdd = env()
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    jobs = int(os.environ.get("MMD_JOBS", "2"))
+    periods = {f: 1e-9 / f for f in FREQS_GHZ}
+    # run A: start-up at N = 12
+    decks_a = {}
+    for f in FREQS_GHZ:
+        tstop = (START_EDGE + 4) * 17 * periods[f]
+        name = f"mmd_{corner}_{f:.1f}ghz_start"
+        decks_a[f] = (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], tstop))
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        out_a = dict(zip(FREQS_GHZ, ex.map(lambda f: run_deck(rundir, *decks_a[f]), FREQS_GHZ)))
+    problems = [err for _, err in out_a.values() if err]
+    if problems:
+        fail("; ".join(problems))
+    settle, t_ref = {}, {}
+    for f in FREQS_GHZ:
+        s, dv_r, counts = settle_cycles(out_a[f][0], vdd, 12)
+        print(f"# {corner} {f:.1f} GHz start-up (N 12): clock counts per output cycle {counts}")
+        if s is None or len(dv_r) <= START_EDGE + 1:
+            fail(f"{corner} {f:.1f} GHz: the start-up run does not settle to N = 12 "
+                 f"(div edges {len(dv_r)}, counts {counts})")
+        settle[f] = s
+        t_ref[f] = max(dv_r[START_EDGE], dv_r[s])
+    # start-up from set states at the first frequency, N = IC_N
+    f0 = FREQS_GHZ[0]
+    decks_ic = []
+    for k, st in enumerate(IC_STATES):
+        name = f"mmd_{corner}_{f0:.1f}ghz_ic{k}"
+        decks_ic.append((name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)],
+                                    6 * IC_N * periods[f0], ic=ic_line(st, vdd))))
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        out_ic = list(ex.map(lambda nd: run_deck(rundir, *nd), decks_ic))
+    problems = [err for _, err in out_ic if err]
+    if problems:
+        fail("; ".join(problems))
+    settle_ic = []
+    for st, (data, _) in zip(IC_STATES, out_ic):
+        s, dv_r, counts = settle_cycles(data, vdd, IC_N)
+        print(f"# {corner} {f0:.1f} GHz start state {st} (N {IC_N}): counts {counts}")
+        if s is None or len(counts) < 3:
+            fail(f"{corner}: start state {st} does not settle to N = {IC_N} (counts {counts})")
+        settle_ic.append(s)
+    # run B: the N sweep and the mid-cycle changes
+    decks_b, plans = {}, {}
+    for f in FREQS_GHZ:
+        sched, t_end = plan(t_ref[f], periods[f], f)
+        plans[f] = (sched, t_end)
+        name = f"mmd_{corner}_{f:.1f}ghz_sweep"
+        decks_b[f] = (name, deck(name, header, netlist, vdd, f, sched, t_end + 0.6e-9))
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        out_b = dict(zip(FREQS_GHZ, ex.map(lambda f: run_deck(rundir, *decks_b[f]), FREQS_GHZ)))
+    problems = [err for _, err in out_b.values() if err]
+    if problems:
+        fail("; ".join(problems))
+    total = dict(cycles=0, errors=0, delays=[], highs=[], swings=[], clash=0, edge=[])
+    missing = []
+    for f in FREQS_GHZ:
+        sched, t_end = plans[f]
+        r = analyse(out_b[f][0], vdd, periods[f], t_ref[f], t_end + 0.6e-9)
+        expected_cycles = len(N_VALUES) * CYCLES_PER_N + len(MID_SEQUENCE)
+        if r["cycles"] < expected_cycles:
+            missing.append(f"{f:.1f} GHz: {r['cycles']} of {expected_cycles} cycles")
+        detail = " ".join(f"{n}:{c}" for _, n, c in r["detail"])
+        print(f"# {corner} {f:.1f} GHz expected:counted per cycle: {detail}")
+        print(f"# {corner} {f:.1f} GHz: cycles {r['cycles']}, wrong {r['errors']}, "
+              f"settle {settle[f]} cycles, div delay {1e12 * min(r['delays']):.1f} to "
+              f"{1e12 * max(r['delays']):.1f} ps, high >= {min(r['highs']):.2f} clk, "
+              f"clk edge {1e12 * r['clk_edge']:.1f} ps")
+        total["cycles"] += r["cycles"]
+        total["errors"] += r["errors"]
+        total["delays"] += r["delays"]
+        total["highs"] += r["highs"]
+        total["swings"] += r["swings"]
+        total["clash"] += r["schedule_clash"]
+        total["edge"].append(r["clk_edge"])
+    print(f"mmd_ratio_errors = {total['errors']}")
+    print(f"mmd_cycles = {total['cycles']}")
+    print(f"mmd_settle_cycles = {max(list(settle.values()) + settle_ic)}")
+    print(f"mmd_div_delay_min_ps = {1e12 * min(total['delays']):.1f}")
+    print(f"mmd_div_delay_max_ps = {1e12 * max(total['delays']):.1f}")
+    print(f"mmd_high_min_cycles = {min(total['highs']):.2f}")
+    print(f"mmd_swing_min_pct = {100 * min(total['swings']):.1f}")
+    print(f"mmd_clk_edge_ps = {1e12 * max(total['edge']):.1f}")
+    if missing:
+        fail("missing div edges: " + "; ".join(missing))
+    if not np.all(np.isfinite(total["edge"])):
+        fail("the clock's rise time could not be measured")
+    if total["clash"]:
+        fail(f"{total['clash']} n changes fell within {GUARD * 1e9:.2f} ns of a div edge: "
+             "the check's plan does not hold, its counts are not judged")
+    if total["errors"]:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
