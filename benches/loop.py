@@ -108,7 +108,9 @@ def vco_deck(c, netlist_path, band, vctrl, tstop_ns=6.0):
     lines += ["xclk vdd 0 ck0 clk_in_load"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
     lines += [
-        ".ic v(p0)=0 v(p4)=%g" % vdd,
+        # a wave already travelling round the ring (p0 p1 p6 p7 high), as benches/vco.py starts
+        # it: with only one node pair held the operating point failed at ff_cold
+        ".ic " + " ".join("v(p%d)=%g" % (k, vdd if k in (0, 1, 6, 7) else 0) for k in range(8)),
         ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
         ".control", "run",
         "meas tran t1 when v(ck0)=%g rise=4" % (vdd / 2),
@@ -116,7 +118,8 @@ def vco_deck(c, netlist_path, band, vctrl, tstop_ns=6.0):
         "echo fosc_hz = \"$&t1\" \"$&t2\"",
         # the VCO's bias filter settles in microseconds from a cold start: its node is read
         # here, from this run's operating point, and set by .ic in the loop decks
-        "meas tran vibf find v(xvco.ibf) at=%gn" % tstop_ns,
+        ("meas tran vibf find v(xvco.ibf) at=%gn" % tstop_ns) if c.get("vco_ibf", True)
+        else "let vibf = 0",
         "echo vco_ibf_v = \"$&vibf\"",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -262,20 +265,20 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     frac_bits = bits_msb_first(FRAC, 8)
     nint_bits = bits_msb_first(NINT, 5)
     gain_bits = bits_msb_first(gain, 9)
-    const = ["d_hi" if b else "d_lo" for b in [1] + frac_bits + nint_bits + gain_bits]
+    const = ["k_hi" if b else "k_lo" for b in [1] + frac_bits + nint_bits + gain_bits]
     lines += [
         "vrstn rstn 0 pwl(0 0 1n 0 1.02n %g)" % vdd,
         ".model lg_adc adc_bridge(in_low=%g in_high=%g rise_delay=1p fall_delay=1p)" % (
             vdd / 2, vdd / 2),
-        ".model lg_dac dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1f"
-        " t_rise=20p t_fall=20p)" % (vdd, vdd / 2),
-        ".model lg_hi d_pullup(load=1f)", ".model lg_lo d_pulldown(load=1f)",
-        "ahi d_hi lg_hi", "alo d_lo lg_lo",
-        "aclk [fb rstn] [d_clk d_rstn] lg_adc",
+        # the register block's constant words (mode, fraction, integer part, gain) as levels
+        # through the same bridge as the clock: XSPICE serves only the logic and its bridges
+        "vkhi khi 0 %g" % vdd, "vklo klo 0 0",
+        "aclk [fb rstn khi klo] [d_clk d_rstn k_hi k_lo] lg_adc",
         "aacc [d_clk d_rstn %s] [d_n4 d_n3 d_n2 d_n1 d_n0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]"
         " null accum" % " ".join(const),
         ".model accum d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=1p" % vvp,
-        # the register's clock-to-output time stands for the logic's own, 100 ps
+        # the logic's outputs reach the divider and the DTC through bridges with 20 ps edges
+        # (d_cosim's own output delay is 1 ps); their levels settle long before they are used
         "adac [d_n4 d_n3 d_n2 d_n1 d_n0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]"
         " [n4 n3 n2 n1 n0 code7 code6 code5 code4 code3 code2 code1 code0] lg_dac_d",
         ".model lg_dac_d dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1f"
@@ -284,8 +287,9 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     lines += ["cw_%s %s 0 {cwire}" % (n, n) for n in
               ["n%d" % k for k in range(5)] + ["code%d" % k for k in range(8)]]
     lines += [
-        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g"
-        " v(xrudi.xvco.ibf)=%g" % (vctrl0, vctrl0, vdd, p["vco_ibf"]),
+        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
+            vctrl0, vctrl0, vdd) + (
+            " v(xrudi.xvco.ibf)=%g" % p["vco_ibf"] if c.get("vco_ibf", True) else ""),
         ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
         ".control",
         "set wr_singlescale", "set wr_vecnames",
@@ -325,6 +329,8 @@ def main():
 
     t_start = time.time()
     c = spice.corner()
+    # the transistor VCO's bias filter node is preset; a behavioural VCO has none
+    c["vco_ibf"] = "vco" not in beh
     folder = c["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "loop_cells.sp"
@@ -361,7 +367,12 @@ def main():
     if len(ck1) < 20:
         raise spice.SimulationError("pass 1: the VCO gave %d edges" % len(ck1))
     f1 = (len(ck1) - 1) / (ck1[-1] - ck1[0])
-    vctrl0 = p["vctrl"] + (f_target - f1) / p["kvco"]
+    # vctrl is not quite the preset during pass 1 (the supply ramp couples into it, and it leaks
+    # on the filter while the pump is off): f1 belongs to vctrl's mean over the same window
+    t1d, v1d = d1[:, 0], d1[:, 4]
+    inwin = (t1d >= ck1[0]) & (t1d <= ck1[-1])
+    v1_mean = float(np.trapezoid(v1d[inwin], t1d[inwin]) / (t1d[inwin][-1] - t1d[inwin][0]))
+    vctrl_target = v1_mean + (f_target - f1) / p["kvco"]
     ref1 = measure.edges(d1[:, 0], d1[:, 1], c["vdd"] / 2)
     ref1 = ref1[ref1 > 2 * tref_ns * 1e-9]
     if len(ref1) < 2:
@@ -375,8 +386,12 @@ def main():
     t_fb = fb1[0] + (f1 / f_target - 1.0) * fb1[0]
     t_ref_first = t_fb + START_ERROR_PS * 1e-12          # at the PFD's input
     t_en = t_ref_first - 0.5 * tref_ns * 1e-9
+    # the initial condition that puts vctrl at its target when the pump is enabled, as pass 1
+    # shows vctrl moving from its initial condition to t_en
+    vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, t1d, v1d))
     print("pass1_f_ghz = %.5f" % (f1 / 1e9))
     print("ref_receiver_delay_ps = %.2f" % (d_rx * 1e12))
+    print("target_vctrl_v = %.4f" % vctrl_target)
     print("start_vctrl_v = %.4f" % vctrl0)
     sys.stdout.flush()
 

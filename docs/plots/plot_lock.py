@@ -18,7 +18,7 @@ def main(argv):
     d = np.loadtxt(argv[1], delimiter=",", skiprows=1, ndmin=2)
     if d.shape[0] < 10 or d.shape[1] != 3:
         raise SystemExit("%s: not a lock trace" % argv[1])
-    title = argv[3] if len(argv) > 3 else "closed loop on transistors"
+    title = argv[3] if len(argv) > 3 else "closed loop, transistors (schematic), bench loop"
     t_us = d[:, 0] * 1e6
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=100)
     ax[0].plot(t_us, d[:, 2] * 1e3, lw=1)

@@ -26,7 +26,8 @@ def main(argv):
     ax.axhspan(3.0, 4.0, color="g", alpha=0.08)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(argv[3] if len(argv) > 3 else "VCO tuning curves, transistors, %s" % corner,
+    ax.set_title(argv[3] if len(argv) > 3 else
+                 "VCO tuning curves, transistors (schematic), %s, bench vco" % corner,
                  fontsize=9)
     ax.legend(title="band", fontsize=6, ncol=2, loc="upper left")
     ax.grid(alpha=0.3)
