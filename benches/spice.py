@@ -64,7 +64,7 @@ def write_spiceinit(folder):
         os.replace(tmp, init)
 
 
-def run(folder, name, deck, timeout_steps_note=None):
+def run(folder, name, deck):
     """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
