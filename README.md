@@ -142,7 +142,7 @@ Known limits of this first cut, each written down in docs/ with its reason:
 - With one pump current, the VCO's gain spread over corners and bands and N from 12 to 16 move the
   bandwidth by about 2:1; the linear design view puts ff_cold at N = 12 above 6 MHz
   (docs/loop_design.md). The model rows will judge it.
-- The loop bench takes about 20 minutes a corner on one thread (closed-loop pass 18 to 19 minutes
+- The loop bench takes about 20 minutes a corner on one thread (closed-loop pass 17.7 to 19.1 minutes
   with the three corners running at once): the 400 ns it simulates are about 300 BSIM-CMG devices at a
   2 ps step.
 - The benches each carry their own small ngspice runner (benches/spice.py serves the loop bench);
