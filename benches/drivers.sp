@@ -36,3 +36,18 @@ cw y vss {cwire}
 .subckt ib_sink ib vss
 Nn ib ib vss vss nmos_rvt l=40n nfin=2
 .ends ib_sink
+
+* lg_drv       a logic output as a logic cell's output stage would drive it: two inverters of kit
+*              transistors, 1 fin a side then 4 fins a side (rvt, l=20n), so that every logic
+*              signal that enters an analog block (the divider ratio, the DTC code, dtc_en, cp_en,
+*              hold, the pump-current code) arrives with a real edge from a real output impedance,
+*              not from an XSPICE bridge. 4 fins: "tt inv_rvt nfin=4" in characterise/tables drives
+*              a few fF (a block's gate fins and {cwire}) in a few ps. In: the bridge's output.
+.subckt lg_drv vdd vss in out
+Nn1 mid in vss vss nmos_rvt l=20n nfin=1
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=1
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
+cw1 mid vss {cwire}
+cw2 out vss {cwire}
+.ends lg_drv

@@ -1,9 +1,12 @@
 """Running ngspice from a signoff command bench: the corner's header and netlist, a run folder,
 one thread a run, and a log that is read, not trusted by its exit code alone."""
+import fcntl
 import os
 import pathlib
 import subprocess
+import tempfile
 import threading
+import time
 
 _INIT_LOCK = threading.Lock()
 
@@ -64,14 +67,51 @@ def write_spiceinit(folder):
         os.replace(tmp, init)
 
 
+def cores():
+    """The cores this process may run on (its affinity, not the machine's count)."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+class _Slot:
+    """One of cores() machine-wide ngspice slots: an flock on a file in the system's temporary
+    folder, shared by every bench of every signoff run on this machine, so that no more ngspice
+    runs go at once than there are cores, however many benches signoff starts together. The lock
+    goes with the process, so a bench that dies frees its slot."""
+
+    def __init__(self):
+        self.fd = None
+
+    def __enter__(self):
+        folder = pathlib.Path(tempfile.gettempdir()) / ("rudi-ngspice-slots-%d" % os.getuid())
+        folder.mkdir(parents=True, exist_ok=True)
+        n = cores()
+        while True:
+            for k in range(n):
+                fd = os.open(folder / ("slot%d" % k), os.O_RDWR | os.O_CREAT, 0o600)
+                try:
+                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    os.close(fd)
+                    continue
+                self.fd = fd
+                return self
+            time.sleep(0.2)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.fd, fcntl.LOCK_UN)
+        os.close(self.fd)
+        return False
+
+
 def run(folder, name, deck):
-    """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure."""
+    """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure.
+    The run waits for one of the machine's ngspice slots (_Slot)."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
-    with open(log, "w") as out:
+    with _Slot(), open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
