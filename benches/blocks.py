@@ -1,273 +1,168 @@
 #!/usr/bin/env python3
-"""Block check of bias, cp and pfd at one corner (a signoff command bench).
+"""Block check of the bias, the charge pump and the PFD at one corner (a signoff command bench),
+and the block measurements that the loop model takes from them.
 
-Reads $SIGNOFF_HEADER (models, .temp, corner .params), $SIGNOFF_NETLIST (the cells' subcircuits) and
-writes every deck, log and data file into $SIGNOFF_DIR. Prints its figures as "name = number" and exits
-non-zero when a simulation fails or a figure can't be measured.
+Run by signoff: `signoff sim signoff/rudi.toml blocks --corner C`. Reads the corner through
+benches/spice.py corner() ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and the SIGNOFF_*
+figures); every deck, log and data file goes into $SIGNOFF_DIR, every ngspice run through
+spice.run. Prints its figures as "name = number" and exits non-zero when a simulation fails or a
+figure can't be measured.
 
-Decks (all transistors; ideal elements only in the bench around the cells):
-  bias_start   supply ramped 0 -> vdd over 1 ns through 1 ohm, en ramped with it, then en toggled
-               off and on; each output loaded by a diode-connected nmos_rvt 2 fins l=40n to vss.
-               -> bias_ua_cp, bias_ua_dtc, bias_ua_vco, bias_start_ns, bias_off_na
-  cp_dc        pump fed by the bias cell, vctrl forced from 0.15 to 0.55 V, up-only and dn-only
-               static gate levels -> cp_up_ua, cp_dn_ua (at 0.35 V), cp_mismatch_pct (worst),
-               cp_hold_v (hold = 1, pump idle, vctrl on the filter alone)
-  pfd_cp_*     ref and fb: pulse sources through 500 ohm into two-inverter drivers, into the pfd;
-               the pfd drives the cp, the cp drives the loop filter (R1 4k + C1 40p, C2 3p, scaled).
-               One run for each phase error; the charge into the filter over the last cycles gives
-               the gain; the zero-error run gives the reset pulse widths; `early` is read before
-               each ref edge.
+Measurement functions (stable names, imported by the model bench; c = spice.corner(),
+netlist_path = a cells netlist with bias, cp and pfd, folder = the run folder; SI units; each
+raises spice.SimulationError when it can't measure):
+  pump_currents(c, netlist_path, folder, icp, vctrls) -> (i_up, i_dn)
+        the pump's currents while pumping at pump-current code icp (0..3), at each vctrl (V):
+        i_up the current that up = 1 sources into vctrl, i_dn the current that dn = 1 sinks out
+        of it (both positive, A). One DC sweep: two pumps, each fed by its own bias cell, one
+        with up = 1, one with dn = 1, vctrl forced by a source.
+  pfd_pulse(c, netlist_path, folder) -> s
+        the width of the up and dn pulses at zero phase error (their mean, s): one transient of
+        the PFD driving the pump into the loop filter, ref and fb the same edge.
+  early_threshold(c, netlist_path, folder) -> s
+        the fb lead (fb before ref, + = fb early, s) at which `early` flips from 0 to 1: a search
+        on the fb timing in which every reference cycle of a run tries one lead (the PFD
+        starts each cycle afresh), so that each run narrows the bracket by a factor of ten.
+        The lead is measured at the PFD's pins (mid-supply crossings), not at the sources.
+  hold_level(c, netlist_path, folder) -> V
+        vctrl parked by hold = 1 (pump idle, vctrl on the loop filter): a DC operating point.
+
+Decks (all transistors; ideal elements only in the bench around the cells). Every logic level that
+enters the pump (en, hold, ic0, ic1) passes the logic driver lg_drv of benches/drivers.sp; ref
+and fb come from sources through 500 ohm into two src_inv stages, the same on both inputs.
+  bias_start   supply ramped 0 -> vdd over 1 ns through 1 ohm, en with it, then en off and on;
+               each output into ib_sink -> bias_ua_*, bias_start_ns, bias_off_na, bias_reon_err_pct
+  cp_dc_K      pump_currents at code K over vctrl 0.15..0.55 V -> cp_up_ua / cp_dn_ua at 0.35 V,
+               cp_mismatch_pct (worst over LOOP_VCTRL, the range where the loop runs), the
+               code ratios cp_ratio_cK (mean of up and dn at 0.35 V against code 0)
+  cp_hold      hold_level (DC) and two transients from 0.15 and 0.55 V on the filter
+               -> cp_hold_v, cp_hold_settle_ns
+  pfd_cp_*     the PFD drives the pump, the pump the loop filter (circuits/lpf.sp). en is low for
+               the first EN_EDGE reference cycles (bias, sources and replica running, currents
+               steered into the rails) and rises half a period before edge EN_EDGE. The charge
+               into the filter in each cycle gives: the charge while off (cp_off_q_fc), the first
+               pulse after en against the settled ones (cp_first_pulse_pct: 100 x first/settled
+               - 100), the gain against the phase error (pfd_gain_ua) and the lock point (the
+               phase error where the settled charge a cycle crosses zero, pfd_lock_ps, fb minus
+               ref). The zero-error run gives the pulse widths.
+  pfd_early_*  early_threshold's runs -> early_threshold_ps, and early_minus_lock_ps (the
+               threshold against the lock point, in the same fb-lead terms).
 """
 import math
-import os
-import subprocess
+import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-CORNER_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-TREF = 4e-9            # reference period (250 MHz); the decks use {fref} for the sources
-PHASES_PS = [-200, -50, -20, 0, 20, 50, 200]   # fb minus ref: negative = fb early
-NCYC = 7               # reference cycles in each pfd/cp run (the first 4 are the start-up from the supply ramp)
-NMEAS = 3              # the last NMEAS cycles are measured
-FAILS = []
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import spice  # noqa: E402
+
+DRIVERS = ROOT / "benches" / "drivers.sp"
+LPF = ROOT / "circuits" / "lpf.sp"
+CODES = (0, 1, 2, 3)
+VSWEEP = (0.15, 0.55)          # the DC sweep of the block check (V)
+LOOP_VCTRL = (0.2, 0.5)        # vctrl where the loop runs (the VCO bench's 0.25 .. 0.50 V and
+                               # 50 mV below it): mismatch is judged here
+DC_STEP = 0.0025               # DC sweep step (V); pump_currents interpolates between its points
+T0 = 1e-9                      # the first reference edge
+EDGE = 15e-12                  # source edge (0-100 %) before the 500 ohm and the two src_inv
+EN_EDGE = 3                    # en rises half a period before this reference edge
+NCYC = 7                       # reference edges in each pfd_cp run (0 .. NCYC-1)
+SETTLED = (5, 6)               # the cycles whose charge is the settled one
+OFF_CYCLE = 1                  # a whole cycle with en = 0 (after the start-up)
+PHASES_PS = (-100, 0, 100)   # fb minus ref in the pfd_cp runs
+MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
+FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
+FINE_SPAN = (-20e-12, 120e-12)   # around each cycle's rising ref and fb edges
+MID_STEP = 2e-12              # at the falling edges
+MID_SPAN = (-10e-12, 60e-12)
+TRAN_OPTIONS = ""
+EARLY_START = 2                # the first EARLY_START cycles of an early run are its start-up
+EARLY_SCAN = 12                # leads tried a run (the bracket shrinks ten-fold a run)
+EARLY_RUNS = 2
+EARLY_SPAN = (-20e-12, 30e-12)  # the first run's leads (fb lead, s)
 
 
-def fail(msg):
-    FAILS.append(msg)
-    print(f"error: {msg}", file=sys.stderr)
+class Fail(Exception):
+    pass
 
 
-def env():
-    missing = [k for k in CORNER_KEYS if not os.environ.get(k)]
-    if missing:
-        print("error: missing " + ", ".join(missing), file=sys.stderr)
-        sys.exit(2)
-    d = os.environ["SIGNOFF_DIR"]
-    os.makedirs(d, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        print("error: PDK_ROOT not set", file=sys.stderr)
-        sys.exit(2)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n"
-                f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    return os.path.abspath(os.environ["SIGNOFF_HEADER"]), os.path.abspath(os.environ["SIGNOFF_NETLIST"]), d
+# ------------------------------------------------------------------------------ deck pieces
+def _deck(c, netlist_path, title, body):
+    return "* %s, corner %s\n.include %s\n.include %s\n.include %s\n%s\n.end\n" % (
+        title, c["name"], c["header"], netlist_path, DRIVERS, body)
 
 
-def run(d, name, body, hdr, net):
-    """Write deck name.sp, run ngspice, return True when the log is clean."""
-    deck = f"{name}\n.include {hdr}\n.include {net}\n{body}\n.end\n"
-    path = os.path.join(d, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, capture_output=True, text=True)
-    log = p.stdout + "\n" + p.stderr
-    with open(os.path.join(d, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [k for k in ("Timestep too small", "aborted", "Error", "error:", "singular matrix")
-           if k in log]
-    if p.returncode != 0 or bad:
-        fail(f"{name}: ngspice rc={p.returncode} {bad}")
-        return False
-    return True
+def _run(c, netlist_path, folder, name, body):
+    return spice.run(folder, name, _deck(c, netlist_path, name, body))
 
 
-def load(d, fname, ncol):
-    path = os.path.join(d, fname)
+def _load(folder, fname, ncol, nmin=3):
+    """A wrdata file as an array; raise SimulationError when it is missing or garbled."""
+    path = pathlib.Path(folder) / fname
     try:
-        a = np.loadtxt(path)
+        a = np.loadtxt(path, ndmin=2)
     except Exception as e:  # missing or garbled
-        fail(f"{fname}: {e}")
-        return None
-    if a.ndim != 2 or a.shape[1] < ncol or a.shape[0] < 3:
-        fail(f"{fname}: shape {a.shape}")
-        return None
+        raise spice.SimulationError("%s: %s" % (fname, e))
+    if a.shape[1] < ncol or a.shape[0] < nmin or not np.all(np.isfinite(a)):
+        raise spice.SimulationError("%s: shape %s or non-finite values" % (fname, a.shape))
     return a
 
 
-def inv_drv(name, inp, out):
-    """Two-inverter clock driver of kit devices (in -> out, same polarity)."""
-    return (f"Nm{name}p1 {name}m {inp} vdd vdd pmos_rvt l=20n nfin=2\n"
-            f"Nm{name}n1 {name}m {inp} 0 0 nmos_rvt l=20n nfin=2\n"
-            f"Nm{name}p2 {out} {name}m vdd vdd pmos_rvt l=20n nfin=4\n"
-            f"Nm{name}n2 {out} {name}m 0 0 nmos_rvt l=20n nfin=4\n"
-            f"c{name}m {name}m 0 {{cwire}}\n")
+def _logic(name, node, level):
+    """A logic level as the logic drives it: a source (level, or a PWL) into lg_drv."""
+    return "v%s %s_s 0 %s\nx%s vdd 0 %s_s %s lg_drv\n" % (name, name, level, name, name, node)
 
 
-# ---------------------------------------------------------------- bias
-def bench_bias(d, hdr, net):
-    body = """.option method=trap
-vs vs0 0 pwl(0 0 0.2n 0 1.2n {vdd})
-rs vs0 vdd 1
-ven en0 0 pwl(0 0 0.2n 0 1.2n {vdd} 30n {vdd} 30.1n 0 45n 0 45.1n {vdd})
-rven en0 en 100
-xb vdd 0 en a b c bias
-vma a a1 0
-vmb b b1 0
-vmc c c1 0
-Nml1 a1 a1 0 0 nmos_rvt l=40n nfin=2
-Nml2 b1 b1 0 0 nmos_rvt l=40n nfin=2
-Nml3 c1 c1 0 0 nmos_rvt l=40n nfin=2
-.tran 2p 60n
-.control
-run
-wrdata bias_start.txt i(vma) i(vmb) i(vmc)
-.endc
-"""
-    if not run(d, "bias_start", body, hdr, net):
-        return None
-    a = load(d, "bias_start.txt", 6)
-    if a is None:
-        return None
-    t = a[:, 0]
-    cur = [a[:, 1], a[:, 3], a[:, 5]]
-    on = (t > 25e-9) & (t < 29.5e-9)
-    off = (t > 40e-9) & (t < 44.5e-9)
-    re_on = (t > 55e-9) & (t < 59.5e-9)
-    res = {}
-    for k, nm in enumerate(("cp", "dtc", "vco")):
-        res[f"bias_ua_{nm}"] = cur[k][on].mean() * 1e6
-    i0 = cur[0][on].mean()
-    # start time: last sample before 30 ns that is more than 2 % away from the settled value
-    away = np.where((np.abs(cur[0] - i0) > 0.02 * abs(i0)) & (t < 30e-9))[0]
-    res["bias_start_ns"] = (t[away[-1]] - 0.2e-9) * 1e9 if len(away) else float("nan")
-    res["bias_off_na"] = max(abs(c[off].mean()) for c in cur) * 1e9
-    res["bias_reon_err_pct"] = abs(cur[0][re_on].mean() / i0 - 1) * 100
-    if not (1e-6 < i0 < 1e-4):
-        fail(f"bias: output current {i0:g} A is not a running reference")
-    return res
+def _lv(bit):
+    return "{vdd}" if bit else "0"
 
 
-# ---------------------------------------------------------------- cp dc
-def bench_cp_dc(d, hdr, net):
-    res = {}
-    data = {}
-    for st, (u, dn) in {"up": (1, 0), "dn": (0, 1)}.items():
-        lv = lambda b: "{vdd}" if b else "0"
-        body = f""".option method=trap
-vs vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vh hold 0 0
-vup up 0 {lv(u)}
-vupb upb 0 {lv(1 - u)}
-vdn dn 0 {lv(dn)}
-vdnb dnb 0 {lv(1 - dn)}
-xb vdd 0 vdd ibcp ib2 ib3 bias
-Nml2 ib2 ib2 0 0 nmos_rvt l=40n nfin=2
-Nml3 ib3 ib3 0 0 nmos_rvt l=40n nfin=2
-xc vdd 0 up upb dn dnb en hold ibcp vc cp
-vc vc 0 0.35
-.dc vc 0.15 0.55 0.025
-.control
-run
-wrdata cp_dc_{st}.txt i(vc)
-.endc
-"""
-        if not run(d, f"cp_dc_{st}", body, hdr, net):
-            return None
-        a = load(d, f"cp_dc_{st}.txt", 2)
-        if a is None:
-            return None
-        data[st] = a
-    v = data["up"][:, 0]
-    iu = data["up"][:, 1]          # current into the vc source = current that the pump sources
-    idn = -data["dn"][:, 1]
-    if len(v) != 17 or not np.allclose(v, data["dn"][:, 0]):
-        fail("cp_dc: sweep points differ")
-        return None
-    k = int(np.argmin(np.abs(v - 0.35)))
-    res["cp_up_ua"] = iu[k] * 1e6
-    res["cp_dn_ua"] = idn[k] * 1e6
-    mis = (iu - idn) / (0.5 * (iu + idn)) * 100
-    j = int(np.argmax(np.abs(mis)))
-    res["cp_mismatch_pct"] = abs(mis[j])
-    res["cp_mismatch_at_v"] = v[j]
-    res["cp_up_min_ua"] = iu.min() * 1e6
-    res["cp_dn_min_ua"] = idn.min() * 1e6
-    if min(iu.min(), idn.min()) <= 0:
-        fail("cp_dc: a pump current is not of the right sign")
-    # hold level: hold = 1, en = 1, pump idle, vctrl on the loop filter from 0.15 V and from 0.55 V
-    hold = {}
-    for v0 in (0.15, 0.55):
-        tag = f"{int(v0 * 100):02d}"
-        body = f""".option method=trap
-vs vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vh hold 0 {{vdd}}
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-xb vdd 0 vdd ibcp ib2 ib3 bias
-Nml2 ib2 ib2 0 0 nmos_rvt l=40n nfin=2
-Nml3 ib3 ib3 0 0 nmos_rvt l=40n nfin=2
-xc vdd 0 up upb dn dnb en hold ibcp vctrl cp
-r1 vctrl f1 {{4k*rscale}}
-c1 f1 0 {{40p*cscale}}
-c2 vctrl 0 {{3p*cscale}}
-.ic v(vctrl)={v0} v(f1)={v0}
-.tran 100p 3u uic
-.control
-run
-wrdata cp_hold_{tag}.txt v(vctrl)
-.endc
-"""
-        if not run(d, f"cp_hold_{tag}", body, hdr, net):
-            return None
-        a = load(d, f"cp_hold_{tag}.txt", 2)
-        if a is None:
-            return None
-        t, vv = a[:, 0], a[:, 1]
-        fin = vv[t > 2.8e-6].mean()
-        away = np.where(np.abs(vv - fin) > 0.01)[0]
-        hold[v0] = (fin, t[away[-1]] if len(away) else 0.0)
-    res["cp_hold_v"] = 0.5 * (hold[0.15][0] + hold[0.55][0])
-    res["cp_hold_spread_mv"] = abs(hold[0.15][0] - hold[0.55][0]) * 1e3
-    res["cp_hold_settle_ns"] = max(hold[0.15][1], hold[0.55][1]) * 1e9
-    return res
+def _pump(tag, up, dn, en, hold, code, out):
+    """A pump with its own bias cell, its logic ports through lg_drv, up/dn at static levels."""
+    t = tag
+    return (_logic("en" + t, "en" + t, en) + _logic("hold" + t, "hold" + t, hold) +
+            _logic("ic0" + t, "ic0" + t, _lv(code & 1)) + _logic("ic1" + t, "ic1" + t, _lv(code >> 1)) +
+            ("vup{t} up{t} 0 {u}\nvupb{t} upb{t} 0 {ub}\nvdn{t} dn{t} 0 {d}\nvdnb{t} dnb{t} 0 {db}\n"
+            "xb{t} vdd 0 vdd ib{t} ibd{t} ibv{t} bias\nxsd{t} ibd{t} 0 ib_sink\nxsv{t} ibv{t} 0 ib_sink\n"
+            "xc{t} vdd 0 up{t} upb{t} dn{t} dnb{t} en{t} hold{t} ic0{t} ic1{t} ib{t} {o} cp\n").format(
+                t=t, u=_lv(up), ub=_lv(1 - up), d=_lv(dn), db=_lv(1 - dn), o=out))
 
 
-# ---------------------------------------------------------------- pfd + cp transient
-def pfd_cp_deck(dt_ps, en=1, hold=0, v0=0.35):
-    """ref and fb through real drivers into pfd -> cp -> loop filter; fb delayed by dt_ps."""
-    tr = "15p"
-    delay_ref = 1e-9
-    delay_fb = delay_ref + dt_ps * 1e-12
-    ens = "{vdd}" if en else "0"
-    holds = "{vdd}" if hold else "0"
-    return f""".option method=trap
-vs vdd 0 pwl(0 0 0.5n {{vdd}})
-ven en 0 {ens}
-vh hold 0 {holds}
-vref rs0 0 pulse(0 {{vdd}} {delay_ref:.6e} {tr} {tr} {{0.5/fref}} {{1/fref}})
-vfb fs0 0 pulse(0 {{vdd}} {delay_fb:.6e} {tr} {tr} {{0.5/fref}} {{1/fref}})
-rref rs0 rs1 500
-rfb fs0 fs1 500
-{inv_drv('dr', 'rs1', 'ref')}{inv_drv('df', 'fs1', 'fb')}cref ref 0 {{cwire}}
-cfb fb 0 {{cwire}}
-xp vdd 0 ref fb up upb dn dnb early pfd
-xb vdd 0 vdd ibcp ib2 ib3 bias
-Nml2 ib2 ib2 0 0 nmos_rvt l=40n nfin=2
-Nml3 ib3 ib3 0 0 nmos_rvt l=40n nfin=2
-xc vdd 0 up upb dn dnb en hold ibcp vcp cp
-vmeas vcp vctrl 0
-r1 vctrl f1 {{4k*rscale}}
-c1 f1 0 {{40p*cscale}}
-c2 vctrl 0 {{3p*cscale}}
-Nmelp eo early vdd vdd pmos_rvt l=20n nfin=1
-Nmeln eo early 0 0 nmos_rvt l=20n nfin=1
-.ic v(vctrl)={v0} v(f1)={v0}
-.tran 0.5p {NCYC * TREF + delay_ref:.6e} 0 1p uic
-.control
-run
-wrdata pfd_cp.txt i(vmeas) v(up) v(dn) v(upb) v(dnb) v(early) v(ref) v(fb) v(vctrl)
-.endc
-"""
+def _filter_lines():
+    """The loop filter of the macro: circuits/lpf.sp, instanced on vctrl."""
+    return ".include %s\nxlpf vctrl 0 lpf\n" % LPF
+
+
+def _clock_pwl(edges, tref, vdd_expr="{vdd}"):
+    """A PWL square wave that rises at each of EDGES (s) and falls half a period later."""
+    pts = ["0 0"]
+    for t in edges:
+        pts.append("%.6e 0 %.6e %s" % (t, t + EDGE, vdd_expr))
+        tf = t + 0.5 * tref
+        pts.append("%.6e %s %.6e 0" % (tf, vdd_expr, tf + EDGE))
+    return "pwl(%s)" % " ".join(pts)
+
+
+def _steps(edges_a, edges_b, tref, tstop):
+    """A PWL of zero volts whose corners are the breakpoints that force the transient's step
+    down to FINE_STEP around each cycle's rising ref and fb edges and to MID_STEP around the
+    falling ones: the kit's devices give the step control no charge error to go by, so the
+    step is set where the timing is measured, and MAX_STEP elsewhere."""
+    pts = set()
+    for ta, tb in zip(edges_a, edges_b):
+        lo, hi = min(ta, tb) + FINE_SPAN[0], max(ta, tb) + FINE_SPAN[1]
+        pts.update(np.round(np.arange(lo, hi, FINE_STEP) / 1e-15).astype(np.int64).tolist())
+        for tf in (ta + 0.5 * tref, tb + 0.5 * tref):
+            pts.update(np.round(np.arange(tf + MID_SPAN[0], tf + MID_SPAN[1], MID_STEP) /
+                                1e-15).astype(np.int64).tolist())
+    ts = sorted(p for p in pts if 0 < p < tstop / 1e-15)
+    return "vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k\n" % " ".join("%.6e 0" % (p * 1e-15) for p in ts)
 
 
 def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation), rising or falling."""
     s = np.sign(v - level)
     if rising:
         idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
@@ -281,6 +176,7 @@ def crossings(t, v, level, rising):
 
 
 def pulse_widths(t, v, vdd, t0, t1):
+    """Widths of the high pulses of v that start between t0 and t1."""
     r = crossings(t, v, vdd / 2, True)
     f = crossings(t, v, vdd / 2, False)
     w = []
@@ -291,140 +187,414 @@ def pulse_widths(t, v, vdd, t0, t1):
     return np.array(w)
 
 
-def bench_pfd_cp(d, hdr, net, vdd):
-    res = {}
-    q = {}
-    early = {}
-    t_start = 1e-9 + (NCYC - NMEAS) * TREF - 0.25 * TREF
-    t_end = t_start + NMEAS * TREF
-    cases = [(p, 1, 0) for p in PHASES_PS] + [(200, 0, 0), (-200, 0, 0)]
-    names = [f"pfd_cp_{'m' if dt < 0 else 'p'}{abs(dt)}" + ("" if en else "_off") for dt, en, _ in cases]
-    with ThreadPoolExecutor(max_workers=max(1, min(4, (os.cpu_count() or 1) // 2))) as ex:
-        oks = list(ex.map(lambda c: run(d, c[1], pfd_cp_deck(*c[0]).replace("pfd_cp.txt", c[1] + ".txt"), hdr, net),
-                          zip(cases, names)))
-    for (dt, en, hold), name, ok_run in zip(cases, names, oks):
-        if not ok_run:
-            continue
-        a = load(d, name + ".txt", 18)
-        if a is None:
-            continue
-        t = a[:, 0]
-        i = a[:, 1]
-        m = (t >= t_start) & (t <= t_end)
-        if t[-1] < t_end - 1e-12:
-            fail(f"{name}: ended at {t[-1]:g} s")
-            continue
-        # current into vmeas flows from the cp output into the filter: positive = charge pumped up
-        qc = np.trapezoid(i[m], t[m]) / NMEAS
-        key = (dt, en)
-        q[key] = qc
-        if en and dt == 0:
-            wu = pulse_widths(t, a[:, 3], vdd, t_start, t_end)
-            wd = pulse_widths(t, a[:, 5], vdd, t_start, t_end)
-            wub = pulse_widths(t, vdd - a[:, 7], vdd, t_start, t_end)
-            wdb = pulse_widths(t, vdd - a[:, 9], vdd, t_start, t_end)
-            if min(len(wu), len(wd), len(wub), len(wdb)) < NMEAS - 1:
-                fail(f"{name}: up/dn pulses missing at zero phase error")
-            else:
-                res["pfd_min_pulse_ps"] = min(wu.min(), wd.min()) * 1e12
-                res["pfd_up_pulse_ps"] = wu.mean() * 1e12
-                res["pfd_dn_pulse_ps"] = wd.mean() * 1e12
-                # timing match of each output against its complement (rising of one to falling of the other)
-                ur = crossings(t, a[:, 3], vdd / 2, True)
-                ubf = crossings(t, a[:, 7], vdd / 2, False)
-                dr = crossings(t, a[:, 5], vdd / 2, True)
-                dbf = crossings(t, a[:, 9], vdd / 2, False)
-                sk = []
-                for x, y in ((ur, ubf), (dr, dbf)):
-                    x = x[(x > t_start) & (x < t_end)]
-                    for tx in x:
-                        sk.append(np.min(np.abs(y - tx)))
-                res["pfd_skew_ps"] = max(sk) * 1e12 if sk else float("nan")
-            qz = qc
-        if en:
-            # early, read 0.3 ns before each measured ref rising edge
-            reads = []
-            for k in range(NCYC - NMEAS, NCYC):
-                tr_ = 1e-9 + k * TREF - 0.3e-9
-                reads.append(np.interp(tr_, t, a[:, 11]))
-            early[dt] = np.array(reads) / vdd
-    # gain: net charge per cycle against the phase error (fb - ref); fb late => ref leads => up => +q
-    need = [(p, 1) for p in PHASES_PS]
-    if all(k in q for k in need):
-        q0 = q[(0, 1)]
-        icp = 0.5 * (res_cp_ua["up"] + res_cp_ua["dn"]) * 1e-6 if res_cp_ua else None
-        ok = True
-        lines = []
-        slopes = []
-        for p in PHASES_PS:
-            if p == 0:
-                continue
-            dq = q[(p, 1)] - q0
-            slope = dq / (p * 1e-12)          # A: the effective pump current
-            slopes.append(slope)
-            lines.append(f"pfd_q_fc_{'m' if p < 0 else 'p'}{abs(p)} = {q[(p, 1)] * 1e15:.3f}")
-            if slope <= 0:
-                ok = False
-        slopes = np.array(slopes)
-        spread = (slopes.max() - slopes.min()) / slopes.mean() * 100 if slopes.mean() > 0 else float("inf")
-        res["pfd_q0_fc"] = q0 * 1e15
-        res["pfd_gain_ua"] = slopes.mean() * 1e6
-        res["pfd_gain_spread_pct"] = spread
-        if icp:
-            res["pfd_gain_vs_icp_pct"] = (slopes.mean() / icp - 1) * 100
-        gain_ok = ok and spread < 20 and (icp is None or abs(slopes.mean() / icp - 1) < 0.25)
-        res["pfd_gain_ok"] = 1 if gain_ok else 0
-        for ln in lines:
-            print(ln)
+# ------------------------------------------------------------------------------ pump currents
+def _check_code(icp):
+    if not isinstance(icp, (int, np.integer)) or not 0 <= int(icp) <= 3:
+        raise ValueError("icp must be a pump-current code 0..3, not %r" % (icp,))
+    return int(icp)
+
+
+def pump_currents(c, netlist_path, folder, icp, vctrls):
+    """(i_up, i_dn) in A at each of vctrls (V), pump-current code icp; see the module's text."""
+    code = _check_code(icp)
+    v = np.asarray(vctrls, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)) or v.min() < 0 or v.max() > c["vdd"]:
+        raise ValueError("vctrls must be finite levels inside the supply, not %r" % (vctrls,))
+    lo = math.floor(v.min() / DC_STEP + 1e-9) * DC_STEP
+    nstep = max(1, int(math.ceil((v.max() - lo) / DC_STEP - 1e-9)))
+    hi = lo + nstep * DC_STEP
+    name = "cp_dc_%d" % code
+    # vmu, vmd: the two pumps' outputs into the swept vctrl vx; i(vmu) is the current the up
+    # pump pushes out of its vctrl port, -i(vmd) the current the dn pump pulls into its own
+    body = (".option method=trap\nvs vdd 0 {vdd}\n" +
+            _pump("u", 1, 0, "{vdd}", "0", code, "ou") +
+            _pump("d", 0, 1, "{vdd}", "0", code, "od") +
+            "vmu ou vx 0\nvmd od vx 0\nvx vx 0 0.35\n.dc vx %.6f %.6f %.6f\n" % (
+                lo, hi + 1e-6, DC_STEP) +
+            ".control\nrun\nwrdata %s.txt i(vmu) i(vmd)\n.endc\n" % name)
+    _run(c, netlist_path, folder, name, body)
+    a = _load(folder, name + ".txt", 4, nmin=2)
+    vs = a[:, 0]
+    if len(vs) != nstep + 1 or abs(vs[0] - lo) > 1e-6 or abs(vs[-1] - hi) > 1e-6:
+        raise spice.SimulationError("%s: sweep points %d from %g to %g, not %d from %g to %g" % (
+            name, len(vs), vs[0], vs[-1], nstep + 1, lo, hi))
+    i_up = a[:, 1]
+    i_dn = -a[:, 3]
+    iu = np.interp(v, vs, i_up)
+    idn = np.interp(v, vs, i_dn)
+    if np.any(iu <= 0) or np.any(idn <= 0):
+        raise spice.SimulationError("%s: a pump current is not of the right sign" % name)
+    return [float(x) for x in iu], [float(x) for x in idn]
+
+
+# ------------------------------------------------------------------------------ hold
+def hold_level(c, netlist_path, folder):
+    """vctrl parked by hold = 1 (pump idle, vctrl on the loop filter alone), V: a DC point."""
+    name = "cp_hold_op"
+    body = (".option method=trap\nvs vdd 0 {vdd}\n" +
+            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines() +
+            ".control\nop\nlet vh = v(vctrl)\necho \"hold_vctrl_v = $&vh\"\n.endc\n")
+    log = _run(c, netlist_path, folder, name, body)
+    for ln in log.splitlines():
+        if ln.startswith("hold_vctrl_v = "):
+            try:
+                vh = float(ln.split("=")[1])
+            except ValueError:
+                break
+            if not 0.05 < vh < c["vdd"] - 0.05:
+                raise spice.SimulationError("%s: hold level %g V is not a parked vctrl" % (name, vh))
+            return vh
+    raise spice.SimulationError("%s: no hold level in the log" % name)
+
+
+def hold_settle(c, netlist_path, folder, v0, tstop=2e-6):
+    """Transient from vctrl = v0 on the filter with hold = 1: (final V, last time > 10 mV away)."""
+    tag = "%02d" % int(round(v0 * 100))
+    name = "cp_hold_%s" % tag
+    body = (".option method=trap\nvs vdd 0 {vdd}\n" +
+            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines() +
+            ".ic v(vctrl)=%g v(xlpf.vc1)=%g\n.tran 1n %g 0 2n uic\n"
+            ".control\nrun\nwrdata %s.txt v(vctrl)\n.endc\n" % (v0, v0, tstop, name))
+    _run(c, netlist_path, folder, name, body)
+    a = _load(folder, name + ".txt", 2)
+    t, vv = a[:, 0], a[:, 1]
+    if t[-1] < tstop * 0.999:
+        raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+    fin = vv[t > 0.9 * tstop].mean()
+    away = np.where(np.abs(vv - fin) > 0.01)[0]
+    return fin, (t[away[-1]] if len(away) else 0.0)
+
+
+# ------------------------------------------------------------------------------ pfd + cp
+def _pfd_cp_body(c, name, fb_offsets, en_rise, code=0, save_all=True):
+    """ref and fb through real drivers into pfd -> cp -> loop filter. fb_offsets: fb's edge after
+    ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high)."""
+    tref = 1.0 / c["fref"]
+    ncyc = len(fb_offsets)
+    ref_edges = [T0 + k * tref for k in range(ncyc)]
+    fb_edges = [T0 + k * tref + d for k, d in enumerate(fb_offsets)]
+    tstop = T0 + (ncyc - 0.25) * tref
+    if en_rise is None:
+        en = "{vdd}"
     else:
-        fail("pfd_cp: some phase-error runs are missing")
-    for p in (-200, 200):
-        if (p, 0) in q:
-            res[f"cp_off_q_fc_{'m' if p < 0 else 'p'}{abs(p)}"] = q[(p, 0)] * 1e15
-    for p, tag in ((-50, "early_fb_early"), (50, "early_fb_late"), (-20, "early_fb_early20"),
-                   (20, "early_fb_late20")):
-        if p in early:
-            e = early[p]
-            if np.any((e > 0.2) & (e < 0.8)):
-                fail(f"early at {p} ps is not a logic level: {e}")
-            res[tag] = float(np.mean(e > 0.5))
-    if 0 in early:
-        res["early_at_zero"] = float(np.mean(early[0] > 0.5))
+        en = "pwl(0 0 %.6e 0 %.6e {vdd})" % (en_rise, en_rise + 20e-12)
+    vec = "i(vmeas) v(up) v(dn) v(upb) v(dnb) v(early) v(ref) v(fb) v(vctrl)" if save_all else \
+        "v(early) v(ref) v(fb)"
+    return (".option method=trap %s\n"
+            "vs vdd 0 pwl(0 0 0.5n {vdd})\n"
+            "vref rs0 0 %s\nvfb fs0 0 %s\n"
+            "rref rs0 rs1 500\nrfb fs0 fs1 500\n"
+            "xdr1 vdd 0 rs1 rs2 src_inv\nxdr2 vdd 0 rs2 ref src_inv\n"
+            "xdf1 vdd 0 fs1 fs2 src_inv\nxdf2 vdd 0 fs2 fb src_inv\n"
+            "cref ref 0 {cwire}\ncfb fb 0 {cwire}\n"
+            "xp vdd 0 ref fb up upb dn dnb early pfd\n"
+            "cwu up 0 {cwire}\ncwub upb 0 {cwire}\ncwd dn 0 {cwire}\ncwdb dnb 0 {cwire}\n"
+            "%s%s%s"
+            "xb vdd 0 vdd ibcp ibd ibv bias\nxsd ibd 0 ib_sink\nxsv ibv 0 ib_sink\n"
+            "xc vdd 0 up upb dn dnb en hold ic0 ic1 ibcp vcp cp\n"
+            "vmeas vcp vctrl 0\n%s"
+            "xel vdd 0 early pfd_in_load\n%s"
+            ".ic v(vctrl)=0.35 v(xlpf.vc1)=0.35\n"
+            ".tran 0.5p %.6e 0 %s uic\n"
+            ".control\nrun\nwrdata %s.txt %s\n.endc\n") % (
+        TRAN_OPTIONS, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
+        _logic("en", "en", en) + _logic("hold", "hold", "0"),
+        _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
+        _filter_lines(), _steps(ref_edges, fb_edges, tref, tstop), tstop, MAX_STEP, name, vec)
+
+
+def _window(c, k):
+    """The charge window of reference cycle k: from a quarter period before its edge on."""
+    tref = 1.0 / c["fref"]
+    t0 = T0 + k * tref - 0.25 * tref
+    return t0, t0 + tref
+
+
+def pfd_cp_run(c, netlist_path, folder, dt, code=0):
+    """One pfd_cp run at fb - ref = dt (s) with en rising before edge EN_EDGE; returns
+    (t, columns dict, charge of each cycle in C)."""
+    tref = 1.0 / c["fref"]
+    name = "pfd_cp_%s%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)))
+    en_rise = T0 + (EN_EDGE - 0.5) * tref
+    body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code)
+    _run(c, netlist_path, folder, name, body)
+    a = _load(folder, name + ".txt", 18)
+    t = a[:, 0]
+    cols = {k: a[:, 2 * j + 1] for j, k in enumerate(
+        ("i", "up", "dn", "upb", "dnb", "early", "ref", "fb", "vctrl"))}
+    if t[-1] < _window(c, NCYC - 1)[1] - 2e-12:
+        raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+    q = []
+    for k in range(NCYC):
+        t0, t1 = _window(c, k)
+        m = (t >= t0) & (t <= t1)
+        q.append(float(np.trapezoid(cols["i"][m], t[m])) if m.sum() > 2 else float("nan"))
+    return t, cols, q
+
+
+def _pulses(c, t, cols):
+    vdd = c["vdd"]
+    t0 = _window(c, EN_EDGE)[0]
+    t1 = _window(c, NCYC - 1)[1]
+    w = {}
+    for k in ("up", "dn"):
+        w[k] = pulse_widths(t, cols[k], vdd, t0, t1)
+        w[k + "b"] = pulse_widths(t, vdd - cols[k + "b"], vdd, t0, t1)
+    need = NCYC - EN_EDGE - 1
+    if min(len(x) for x in w.values()) < need:
+        raise spice.SimulationError("up/dn pulses missing at zero phase error: %s" % (
+            {k: len(x) for k, x in w.items()}))
+    return w
+
+
+def pfd_pulse(c, netlist_path, folder):
+    """Up/dn pulse width at zero phase error (s): the mean of the up and dn pulses."""
+    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0)
+    w = _pulses(c, t, cols)
+    return float(0.5 * (w["up"].mean() + w["dn"].mean()))
+
+
+# ------------------------------------------------------------------------------ early
+def _early_run(c, netlist_path, folder, name, leads):
+    """One run of the PFD (driving the pump and filter) in which cycle EARLY_START + j has fb
+    lead leads[j]; returns [(lead measured at the pins, early read at the falling ref edge)]."""
+    tref = 1.0 / c["fref"]
+    offs = [0.0] * EARLY_START + [-x for x in leads]
+    body = _pfd_cp_body(c, name, offs, None, save_all=False)
+    _run(c, netlist_path, folder, name, body)
+    a = _load(folder, name + ".txt", 6)
+    t, early, ref, fb = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
+    vdd = c["vdd"]
+    rr = crossings(t, ref, vdd / 2, True)
+    fr = crossings(t, fb, vdd / 2, True)
+    out = []
+    for j, lead in enumerate(leads):
+        k = EARLY_START + j
+        tk = T0 + k * tref
+        r = rr[np.abs(rr - tk) < 0.25 * tref]
+        f = fr[np.abs(fr - tk) < 0.25 * tref]
+        if len(r) != 1 or len(f) != 1:
+            raise spice.SimulationError("%s: cycle %d has %d ref and %d fb edges" % (
+                name, k, len(r), len(f)))
+        e = float(np.interp(tk + 0.5 * tref + 0.1e-9, t, early)) / vdd
+        if 0.2 < e < 0.8:
+            raise spice.SimulationError("%s: early is not a logic level (%g of vdd) at cycle %d" % (
+                name, e, k))
+        out.append((float(r[0] - f[0]), e > 0.5))
+    return out
+
+
+def early_search(c, netlist_path, folder):
+    """The early threshold's search: a list of runs, each a list of (pin lead, early)."""
+    lo, hi = EARLY_SPAN
+    runs = []
+    rng = np.random.default_rng(7)          # the order of the leads in a run (fixed seed)
+    for r in range(EARLY_RUNS):
+        leads = list(np.linspace(lo, hi, EARLY_SCAN))
+        order = list(rng.permutation(len(leads)))
+        res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [leads[i] for i in order])
+        res.sort()
+        runs.append(res)
+        vals = [e for _, e in res]
+        # monotonic: all 0 then all 1 as the lead grows
+        k = sum(1 for e in vals if not e)
+        if vals != [False] * k + [True] * (len(vals) - k):
+            raise spice.SimulationError("early is not monotonic in the fb lead: %s" % (
+                ["%.2f ps:%d" % (x * 1e12, e) for x, e in res]))
+        if k == 0 or k == len(vals):
+            raise spice.SimulationError("early does not flip between %.2f and %.2f ps of fb lead" % (
+                res[0][0] * 1e12, res[-1][0] * 1e12))
+        a, b = res[k - 1][0], res[k][0]
+        step = (b - a) / (EARLY_SCAN - 1)
+        lo, hi = a + 0.5 * step, b - 0.5 * step      # the next run spans the bracket's inside
+    return runs
+
+
+def _threshold(runs):
+    res = runs[-1]
+    k = sum(1 for _, e in res if not e)
+    return 0.5 * (res[k - 1][0] + res[k][0]), res[k][0] - res[k - 1][0]
+
+
+def early_threshold(c, netlist_path, folder):
+    """fb lead (s, + = fb before ref) at which early flips: see the module's text."""
+    return float(_threshold(early_search(c, netlist_path, folder))[0])
+
+
+# ------------------------------------------------------------------------------ bias
+def bench_bias(c, netlist_path, folder):
+    body = """.option method=trap
+vs vs0 0 pwl(0 0 0.2n 0 1.2n {vdd})
+rs vs0 vdd 1
+ven en0 0 pwl(0 0 0.2n 0 1.2n {vdd} 30n {vdd} 30.1n 0 45n 0 45.1n {vdd})
+rven en0 en 100
+xb vdd 0 en a b c bias
+vma a a1 0
+vmb b b1 0
+vmc c c1 0
+xl1 a1 0 ib_sink
+xl2 b1 0 ib_sink
+xl3 c1 0 ib_sink
+.tran 2p 60n 0 20p
+.control
+run
+wrdata bias_start.txt i(vma) i(vmb) i(vmc)
+.endc
+"""
+    _run(c, netlist_path, folder, "bias_start", body)
+    a = _load(folder, "bias_start.txt", 6)
+    t = a[:, 0]
+    cur = [a[:, 1], a[:, 3], a[:, 5]]
+    on = (t > 25e-9) & (t < 29.5e-9)
+    off = (t > 40e-9) & (t < 44.5e-9)
+    re_on = (t > 55e-9) & (t < 59.5e-9)
+    res = {}
+    for k, nm in enumerate(("cp", "dtc", "vco")):
+        res["bias_ua_%s" % nm] = cur[k][on].mean() * 1e6
+    i0 = cur[0][on].mean()
+    away = np.where((np.abs(cur[0] - i0) > 0.02 * abs(i0)) & (t < 30e-9))[0]
+    res["bias_start_ns"] = (t[away[-1]] - 0.2e-9) * 1e9 if len(away) else 0.0
+    res["bias_off_na"] = max(abs(x[off].mean()) for x in cur) * 1e9
+    res["bias_reon_err_pct"] = abs(cur[0][re_on].mean() / i0 - 1) * 100
+    if not 1e-6 < i0 < 1e-4:
+        raise Fail("bias: output current %g A is not a running reference" % i0)
     return res
 
 
-res_cp_ua = {}
+# ------------------------------------------------------------------------------ the check
+def bench_cp(c, netlist_path, folder):
+    res = {}
+    v = np.round(np.arange(VSWEEP[0], VSWEEP[1] + 1e-9, 0.025), 4)
+    k35 = int(np.argmin(np.abs(v - 0.35)))
+    loop = (v >= LOOP_VCTRL[0] - 1e-9) & (v <= LOOP_VCTRL[1] + 1e-9)
+    mean35 = {}
+    rows = []
+    for code in CODES:
+        iu, idn = (np.array(x) for x in pump_currents(c, netlist_path, folder, code, v))
+        rows += [(code, vv, a, b) for vv, a, b in zip(v, iu, idn)]
+        sfx = "" if code == 0 else "_c%d" % code
+        res["cp_up_ua" + sfx] = iu[k35] * 1e6
+        res["cp_dn_ua" + sfx] = idn[k35] * 1e6
+        mis = (iu - idn) / (0.5 * (iu + idn)) * 100
+        j = int(np.argmax(np.abs(mis) * loop))
+        res["cp_mismatch_pct" + sfx] = abs(mis[j])
+        res["cp_mismatch_at_v" + sfx] = v[j]
+        jj = int(np.argmax(np.abs(mis)))
+        res["cp_mismatch_sweep_pct" + sfx] = abs(mis[jj])
+        res["cp_min_ua" + sfx] = min(iu[loop].min(), idn[loop].min()) * 1e6
+        mean35[code] = 0.5 * (iu[k35] + idn[k35])
+    for code in CODES[1:]:
+        res["cp_ratio_c%d" % code] = mean35[code] / mean35[0]
+    # every sweep point, for the loop design (docs/loop_design.md)
+    with open(pathlib.Path(folder) / "cp_currents.csv", "w") as fh:
+        fh.write("corner,code,vctrl_v,i_up_a,i_dn_a\n")
+        for code, vv, a, b in rows:
+            fh.write("%s,%d,%.4f,%.6e,%.6e\n" % (c["name"], code, vv, a, b))
+    res["cp_hold_v"] = hold_level(c, netlist_path, folder)
+    fins = [hold_settle(c, netlist_path, folder, v0) for v0 in (0.15, 0.55)]
+    res["cp_hold_spread_mv"] = abs(fins[0][0] - fins[1][0]) * 1e3
+    res["cp_hold_tran_err_mv"] = max(abs(f[0] - res["cp_hold_v"]) for f in fins) * 1e3
+    res["cp_hold_settle_ns"] = max(f[1] for f in fins) * 1e9
+    return res, mean35[0]
+
+
+def bench_pfd_cp(c, netlist_path, folder, icp0):
+    res = {}
+    q = {}
+    for dt_ps in PHASES_PS:
+        t, cols, qk = pfd_cp_run(c, netlist_path, folder, dt_ps * 1e-12)
+        q[dt_ps] = qk
+        if dt_ps == 0:
+            w = _pulses(c, t, cols)
+            res["pfd_up_pulse_ps"] = w["up"].mean() * 1e12
+            res["pfd_dn_pulse_ps"] = w["dn"].mean() * 1e12
+            res["pfd_min_pulse_ps"] = min(x.min() for x in w.values()) * 1e12
+            res["pfd_pulse_ps"] = 0.5 * (w["up"].mean() + w["dn"].mean()) * 1e12
+            # each output against its complement: rising of one to the falling of the other
+            vdd = c["vdd"]
+            t0, t1 = _window(c, EN_EDGE)[0], _window(c, NCYC - 1)[1]
+            sk = []
+            for x, y in (("up", "upb"), ("dn", "dnb")):
+                rx = crossings(t, cols[x], vdd / 2, True)
+                fy = crossings(t, cols[y], vdd / 2, False)
+                for tx in rx[(rx > t0) & (rx < t1)]:
+                    sk.append(np.min(np.abs(fy - tx)))
+            res["pfd_skew_ps"] = max(sk) * 1e12
+    settled = {p: float(np.mean([q[p][k] for k in SETTLED])) for p in PHASES_PS}
+    # the first pulse after en against the settled one, where the pulse carries charge
+    for p in PHASES_PS:
+        if not p:
+            continue
+        tag = ("m" if p < 0 else "p") + str(abs(p))
+        res["cp_first_pulse_pct_" + tag] = (q[p][EN_EDGE] / settled[p] - 1) * 100
+        res["cp_second_pulse_pct_" + tag] = (q[p][EN_EDGE + 1] / settled[p] - 1) * 100
+    res["cp_off_q_fc"] = max(abs(q[p][OFF_CYCLE]) for p in PHASES_PS) * 1e15
+    res["pfd_q0_fc"] = settled[0] * 1e15
+    # gain: settled charge against the phase error (fb - ref); fb late -> up -> + charge
+    ps = np.array(PHASES_PS, dtype=float) * 1e-12
+    qs = np.array([settled[p] for p in PHASES_PS])
+    slopes = [(settled[p] - settled[0]) / (p * 1e-12) for p in PHASES_PS if p]
+    res["pfd_gain_ua"] = float(np.mean(slopes)) * 1e6
+    res["pfd_gain_spread_pct"] = (max(slopes) - min(slopes)) / np.mean(slopes) * 100
+    res["pfd_gain_vs_icp_pct"] = (np.mean(slopes) / icp0 - 1) * 100
+    g, q0 = np.polyfit(ps, qs, 1)
+    res["pfd_lock_ps"] = -q0 / g * 1e12            # fb - ref where the charge a cycle is zero
+    for p in PHASES_PS:
+        res["pfd_q_fc_" + ("m" if p < 0 else "p") + str(abs(p))] = settled[p] * 1e15
+    if min(slopes) <= 0:
+        raise Fail("pfd_cp: the charge does not grow with the phase error: %s" % slopes)
+    return res
 
 
 def main():
-    hdr, net, d = env()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        with open(hdr) as f:
-            for ln in f:
-                if ln.lower().startswith(".param vdd"):
-                    vdd = float(ln.split("=")[1])
+    try:
+        c = spice.corner()
+    except spice.SimulationError as e:
+        print("error: %s" % e, file=sys.stderr)
+        return 2
+    folder = c["dir"]
+    net = c["netlist"]
     out = {}
-    r = bench_bias(d, hdr, net)
-    if r:
+    fails = []
+    stages = (("bias", lambda: bench_bias(c, net, folder)),)
+    for nm, fn in stages:
+        try:
+            out.update(fn())
+        except (spice.SimulationError, Fail) as e:
+            fails.append("%s: %s" % (nm, e))
+    icp0 = None
+    try:
+        r, icp0 = bench_cp(c, net, folder)
         out.update(r)
-    r = bench_cp_dc(d, hdr, net)
-    if r:
-        out.update(r)
-        res_cp_ua["up"] = r["cp_up_ua"]
-        res_cp_ua["dn"] = r["cp_dn_ua"]
-    r = bench_pfd_cp(d, hdr, net, vdd)
-    if r:
-        out.update(r)
+    except (spice.SimulationError, Fail) as e:
+        fails.append("cp: %s" % e)
+    if icp0 is not None:
+        try:
+            out.update(bench_pfd_cp(c, net, folder, icp0))
+        except (spice.SimulationError, Fail) as e:
+            fails.append("pfd_cp: %s" % e)
+    try:
+        runs = early_search(c, net, folder)
+        thr, res_ = _threshold(runs)
+        out["early_threshold_ps"] = thr * 1e12
+        out["early_resolution_ps"] = res_ * 1e12
+        if "pfd_lock_ps" in out:
+            # lock point as an fb lead: -(fb - ref)
+            out["early_minus_lock_ps"] = thr * 1e12 + out["pfd_lock_ps"]
+    except spice.SimulationError as e:
+        fails.append("early: %s" % e)
     for k, v in out.items():
-        if isinstance(v, float) and not math.isfinite(v):
-            fail(f"{k} is not finite")
+        if not math.isfinite(v):
+            fails.append("%s is not finite" % k)
             continue
-        print(f"{k} = {v:.4g}")
-    if FAILS:
-        print(f"blocks: {len(FAILS)} failure(s)", file=sys.stderr)
-        sys.exit(1)
+        print("%s = %.4g" % (k, v))
+    for f in fails:
+        print("error: %s" % f, file=sys.stderr)
+    if fails:
+        print("blocks: %d failure(s)" % len(fails), file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

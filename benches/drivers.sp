@@ -51,3 +51,14 @@ Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
 cw1 mid vss {cwire}
 cw2 out vss {cwire}
 .ends lg_drv
+
+* lg_drv_band  a band bit of the logic into the VCO's band line: two inverters of kit transistors
+*              (rvt, l=20n), 2 fins a side then 8 fins a side. (Sizing in progress.)
+.subckt lg_drv_band vdd vss in out
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=8
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=8
+cw1 mid vss {cwire}
+cw2 out vss {cwire}
+.ends lg_drv_band

@@ -3,80 +3,92 @@
 
 Run by signoff as a command bench (signoff/rudi.toml, bench `dtc`, cells dtc and bias):
     signoff sim signoff/rudi.toml dtc --corner tt
-It reads $SIGNOFF_HEADER (models, .temp, corner .params), $SIGNOFF_NETLIST (the cells, devices
-renamed for OSDI) and writes every deck, log and result into $SIGNOFF_DIR.
+It reads the corner through benches/spice.py corner() ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the
+corner's vdd and fref) and runs every deck through spice.run() in $SIGNOFF_DIR.
 
-What one run is
-- clk: a pulse source through 1 kOhm into a kit inverter (nfin=4) at 3.6 GHz; that inverter's
-  output is the DTC's clk pin (the ck0 of the macro).
-- div: a PWL source through 1 kOhm into a kit inverter (nfin=2), one pulse a reference period,
-  rising half a clk period before the clk edge that retimes it and two clk periods wide, the way a
-  divider clocked by the same clk lines it up. At 3.6 GHz a 4 ns reference period is 14.4 clk
-  periods, so the div periods are 14 and 15 clk periods in a first-order pattern (mean 4 ns), as a
-  fractional-N divider's output would be.
-- c0..c7: PWL sources (20 ps edges) through 1 kOhm into the code pins; each code is applied a fixed
-  CODE_AFTER after the div edge of the previous trigger, i.e. after that trigger's `out` has risen
-  (checked below) and while the DTC is in reset, as the logic would; one code per trigger.
-- en: held at vdd through 1 kOhm (fractional mode); one extra run checks en = 0 (integer mode).
-- ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in diode-connected NMOS loads like the
-  ones in the receiving blocks.
-- out: loaded by the PFD's input, an inverter of 3 fins whose output carries cwire.
-The 256 codes are visited in a scrambled order (code = 167 * i mod 256), so each trigger follows a
-very different code and the reset has to take the full new code; four runs take 64 codes each
-(concurrent.futures, one ngspice thread a run), each after two warm-up triggers that are not used.
+What one run is (all schematic, transistors)
+- clk: a pulse source (10 ps edges) through 1 kOhm and the source's own 2 fF into a kit inverter
+  (src_inv, 4 fins): its output is the DTC's clk pin, as a VCO phase reaches it. Both ends of the
+  output range are run: 3.0 GHz and 4.0 GHz.
+- div: a PWL source through 1 kOhm and 2 fF into a kit inverter (2 fins), one pulse a reference
+  period (1/fref from the corner), rising half a clk period before the clk edge that retimes it and
+  two clk periods wide, as the divider clocked by the same clk lines it up (12 and 16 clk periods a
+  reference period at 3.0 and 4.0 GHz).
+- c0..c7 and en: the logic's levels (PWL sources, 20 ps edges) through the logic output driver
+  lg_drv (benches/drivers.sp). Each code is applied CODE_AT of a reference period after the div
+  edge of the previous trigger, after that trigger's `out` has risen (checked) and while the DTC is
+  in reset; one code a trigger.
+- ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
+- out: loaded by the PFD's input (pfd_in_load) and {cwire}.
+- The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp
+  in reset and the flop's dynamic node qb set high (div low): the DTC's mirror filter (a time
+  constant of 0.5 us) starts at its own dc level instead of charging from zero over
+  microseconds, which would move every delay by picoseconds during a run.
+The codes are visited in a scrambled order (code = 167 i mod 256), so each trigger follows a very
+different code and the reset has to take the full new code; runs take SLICE codes each (at most
+WORKERS at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
+
+Codes: at 4.0 GHz all 256 codes (the rows' figures); at 3.0 GHz the first 64 codes of the same
+order and code 255, a quarter of them (CPU: the whole CI must stay lean). The rows print the worse
+of the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its
+65 codes, against its own end-point line).
 
 Delay of a code: from the clk pin's rising crossing of vdd/2 that retimes div to the `out` rising
-crossing of vdd/2 (.meas WHEN with TD set at the div edge). Figures printed (name = number):
-full_scale_ps (code 255 minus code 0), inl_ps (worst |delay - end-point line|), dnl_lsb (worst
-|step / lsb - 1|), lsb_ps (full scale / 255), offset_ps (code-0 delay), int_mode_delay_ps and
-int_mode_spread_ps (en = 0, the bypass: mean delay and its spread over triggers with c = 0, 255,
-0, 255). Writes $SIGNOFF_DIR/dtc_delay.csv (corner,
-code, delay_ps). Exits non-zero if any run fails, any log reports a failure, or any code's delay
-can't be measured.
+crossing of vdd/2 (one .meas TRIG/TARG pair a trigger, so that a sub-ns figure keeps its digits).
+Figures printed (name = number): full_scale_ps, inl_ps (the rows); for each clk frequency
+(fclk_3g0_..., fclk_4g0_...): full_scale_ps, inl_ps, dnl_lsb (worst |step / lsb - 1|, 4.0 GHz
+only: it needs every code), lsb_ps, offset_ps (the code-0 delay), int_mode_delay_ps (en = 0:
+the code is ignored and the DTC gives its code-0 delay; mean over c = 0, 255, 0, 255),
+int_mode_step_ps (int_mode_delay - offset: the step in the feedback edge when the mode changes at
+code 0) and int_mode_spread_ps; cpu_s, the ngspice CPU time of all runs, and, as comments, where
+it goes (each run's analysis time, time points and device-load share). Writes
+$SIGNOFF_DIR/dtc_delay.csv (corner, fclk_ghz, code, delay_ps). Exits non-zero if any run fails,
+its log reports a failure (spice.run), or any code's delay can't be measured or is out of order.
 
-Time step: .option method=trap with a maximum step of 1 ps. Checked once at tt (this script with
---codes 0,1,2,3,63,64,127,128,129,191,192,253,254,255 --runs 1, --maxstep 1p against 0.5p): the
-delays moved by 0.015 to 0.030 ps, nearly all of it common to every code (full scale moved by
-0.002 ps); that figure is from the comparison run, not from this one (docs/notes/dtc-bench.md).
+Time step: trap, at most MAXSTEP = 3 ps. Checked at tt on codes 0, 1, 2, 127, 128, 129, 254, 255
+at 4.0 GHz (development runs of this deck, docs/notes/dtc-bench.md): against 1 ps, the delays
+moved by 0.69 ps, nearly all of it common to every code; after the end-point line, by 0.065 ps at
+most (2 ps: 0.034 ps; 5 ps: 0.26 ps). Steps of 10 ps and more stopped with "timestep too small".
+
+code_delays(c, netlist_path, folder, codes, fclk_hz) is the stable function that the model bench
+calls: the delay (s) of each code, through spice.run.
 """
 import argparse
 import concurrent.futures as cf
 import math
-import os
+import pathlib
 import re
-import subprocess
 import sys
 
-FCLK = 3.6e9
-TCLK = 1.0 / FCLK
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import spice  # noqa: E402
+
+FCLKS = (4.0e9, 3.0e9)   # both ends of the output range: the DTC's clk is a VCO phase
 NCODES = 256
-NRUNS = 4
-WARMUP = 2
-CODE_AFTER = 2.3e-9      # code change after the div edge: later than the latest out (ss_hot code 255,
-                         # ~1.6 ns after the div edge), so the reset has the least time to take it
-T0 = 2.0e-9              # first retiming clk edge (source edge) after the start
-RSRC = '1k'
-MAXSTEP = '1p'
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f'dtc bench: ${name} is not set (run through signoff sim)')
-    return v
+WARMUP = 1               # triggers before the first measured one (with the first code)
+CODE_AT = 0.575          # code change, as a share of the reference period after the div edge
+T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
+RSRC = "1k"              # source resistance of the clk and div sources
+CSRC = "2f"              # and their own output capacitance
+MAXSTEP = "3p"
+SLICE = 64               # codes a run
+WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
+SUBSET_3G = 64           # codes at 3.0 GHz: the first SUBSET_3G of the scrambled order, and 255
 
 
 def code_order():
+    """The 256 codes in a scrambled order (167 i mod 256): each follows a very different code."""
     return [(167 * i) % NCODES for i in range(NCODES)]
 
 
-def edge_indices(ntrig):
-    """clk-edge index of each retiming edge: 14 or 15 clk periods a reference period, mean 4 ns."""
-    frac = 4e-9 / TCLK          # 14.4
+def edge_indices(ntrig, nclk):
+    """clk-edge index of each retiming edge, nclk clk periods a reference period (first order)."""
     n, acc, out = 0, 0.0, []
     for _ in range(ntrig):
         out.append(n)
-        acc += frac
+        acc += nclk
         step = int(math.floor(acc + 1e-9))
         acc -= step
         n += step
@@ -84,189 +96,241 @@ def edge_indices(ntrig):
 
 
 def pwl(points):
-    s = ' '.join(f'{t:.6e} {v}' for t, v in points)
-    return f'pwl({s})'
+    return "pwl(%s)" % " ".join("%.6e %.6g" % (t, v) for t, v in points)
 
 
-def deck(codes, vdd, en_level=1, tag=''):
-    """One transient: WARMUP triggers with codes[0], then one trigger a code."""
+def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
+    """One transient: WARMUP triggers with codes[0], then one trigger a code.
+    Returns the deck, for each measured trigger (div edge, code change, next div edge), and the
+    clk period."""
+    vdd = c["vdd"]
+    tclk = 1.0 / fclk
+    tref = 1.0 / c["fref"]
     seq = [codes[0]] * WARMUP + list(codes)
     ntrig = len(seq)
-    idx = edge_indices(ntrig)
-    # the source edge of clk retiming edge n (clk pin rises a driver delay later)
-    tedge = [T0 + n * TCLK for n in idx]
-    tdiv = [t - TCLK / 2 for t in tedge]          # div source edge, half a period earlier
+    idx = edge_indices(ntrig, tref / tclk)
+    tedge = [T0 + n * tclk for n in idx]          # source edge of each retiming clk edge
+    tdiv = [t - tclk / 2 for t in tedge]          # div source edge, half a clk period earlier
+    tchg = [t + CODE_AT * tref for t in tdiv]     # code change after each trigger
     tr = 15e-12
-    # div source: inverted by the driver; high (div low) except a 2-period pulse
+    # div source (inverted by its driver): high, except a pulse two clk periods wide
     divp = [(0, vdd)]
     for t in tdiv:
-        divp += [(t, vdd), (t + tr, 0), (t + 2 * TCLK, 0), (t + 2 * TCLK + tr, vdd)]
-    # code pins: each code set CODE_AFTER after the previous trigger's div edge
+        divp += [(t, vdd), (t + tr, 0), (t + 2 * tclk, 0), (t + 2 * tclk + tr, vdd)]
     bits = []
     for b in range(8):
-        lvl = lambda c: vdd if (c >> b) & 1 else 0
+        def lvl(code):
+            return vdd if (code >> b) & 1 else 0.0
         pts = [(0, lvl(seq[0]))]
         for j in range(1, ntrig):
-            tc = tdiv[j - 1] + CODE_AFTER
-            pts += [(tc, lvl(seq[j - 1])), (tc + 20e-12, lvl(seq[j]))]
+            pts += [(tchg[j - 1], lvl(seq[j - 1])), (tchg[j - 1] + 20e-12, lvl(seq[j]))]
         bits.append(pwl(pts))
-    tstop = tdiv[-1] + 3.2e-9
-    L = [f'dtc bench {tag}',
-         f'.include {env("SIGNOFF_HEADER")}',
-         f'.include {env("SIGNOFF_NETLIST")}',
-         '.option method=trap',
-         # supply ramped from 0 in 0.5 ns: the operating point at t = 0 is all-zero (no latch
-         # state to guess) and the bias cell goes through its own start-up
-         f'vdd vdd 0 pwl(0 0 0.5n {vdd})',
-         'vss vss 0 0',
-         # clk: pulse source, 1 kOhm, kit inverter driver
-         f'vclks clks 0 pulse({vdd} 0 {T0:.6e} 10p 10p {TCLK / 2 - 10e-12:.6e} {TCLK:.6e})',
-         f'rclk clks clkd {RSRC}',
-         'Nclkp clk clkd vdd vdd pmos_rvt l=20n nfin=4',
-         'Nclkn clk clkd vss vss nmos_rvt l=20n nfin=4',
-         # div: PWL source, 1 kOhm, kit inverter driver
-         f'vdivs divs 0 {pwl(divp)}',
-         f'rdiv divs divd {RSRC}',
-         'Ndivp div divd vdd vdd pmos_rvt l=20n nfin=2',
-         'Ndivn div divd vss vss nmos_rvt l=20n nfin=2',
-         f'ven ens 0 {vdd if en_level else 0}',
-         f'ren ens en {RSRC}']
+    tstop = tdiv[-1] + min(tref, 2.0e-9)
+    L = ["* dtc bench %s, clk %.2f GHz, corner %s" % (tag, fclk / 1e9, c["name"]),
+         ".include %s" % c["header"],
+         ".include %s" % netlist_path,
+         ".include %s" % (ROOT / "benches" / "drivers.sp"),
+         ".option method=trap acct",
+         "vdd vdd 0 %g" % vdd,
+         "vss vss 0 0",
+         # clk: a pulse source through its source impedance into a kit inverter: the clk pin
+         "vclks clks 0 pulse(%g 0 %.6e 10p 10p %.6e %.6e)" % (vdd, T0, tclk / 2 - 10e-12, tclk),
+         "rclk clks clkd %s" % RSRC, "csclk clkd vss %s" % CSRC,
+         "xclkd vdd vss clkd clk src_inv",
+         # div: a PWL source through its source impedance into a kit inverter
+         "vdivs divs 0 %s" % pwl(divp),
+         "rdiv divs divd %s" % RSRC, "csdiv divd vss %s" % CSRC,
+         "Ndivp div divd vdd vdd pmos_rvt l=20n nfin=2",
+         "Ndivn div divd vss vss nmos_rvt l=20n nfin=2",
+         # en and the code: the logic's levels through the logic output driver
+         "vens ens 0 %g" % (vdd if en_level else 0.0),
+         "xend vdd vss ens en lg_drv"]
     for b in range(8):
-        L += [f'vc{b} cs{b} 0 {bits[b]}', f'rc{b} cs{b} c{b} {RSRC}']
-    L += ['xbias vdd vss vdd ib_cp ib_dtc ib_vco bias',
-          'Nlcp ib_cp ib_cp vss vss nmos_rvt l=40n nfin=2',
-          'Nlvco ib_vco ib_vco vss vss nmos_rvt l=40n nfin=2',
-          'xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc',
-          # PFD input: an inverter of 3 fins
-          'Npfdp pfdo out vdd vdd pmos_rvt l=20n nfin=3',
-          'Npfdn pfdo out vss vss nmos_rvt l=20n nfin=3',
-          'cw_pfdo pfdo vss {cwire}',
-          'cw_clk clk vss {cwire}', 'cw_div div vss {cwire}', 'cw_out out vss {cwire}',
-          'cw_ib ib_dtc vss {cwire}',
-          f'.tran 1p {tstop:.6e} 0 {MAXSTEP}']
+        L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv" % (b, b, b)]
+    L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
+          "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
+          "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
+          "xpfd vdd vss out pfd_in_load",
+          "cw_div div vss {cwire}", "cw_out out vss {cwire}", "cw_ib ib_dtc vss {cwire}",
+          # the dc operating point at t = 0: the ramp in reset (latch reset, ramp node at vdd,
+          # out high) and the flop's dynamic node qb high (div low), which floats while clk is
+          # low and is set by .ic for the operating point only
+          ".nodeset v(xdtc.sb)=%g v(xdtc.s)=0 v(xdtc.t)=%g v(xdtc.ob)=0 v(out)=%g v(xdtc.q)=0"
+          " v(xdtc.cmp)=0" % (vdd, vdd, vdd),
+          ".ic v(xdtc.qb)=%g" % vdd,
+          ".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP)]
     half = vdd / 2
     for j in range(WARMUP, ntrig):
         k = j - WARMUP
-        # the retiming edge (first clk rise after the div edge) and the delay to out, as a
-        # TRIG/TARG pair so that the printed figure keeps its digits (a WHEN time of ~100 ns
-        # printed to 6 digits would round to 0.1 ps)
-        L.append(f'.meas tran tclk{k} WHEN v(clk)={half} RISE=1 TD={tdiv[j]:.6e}')
-        L.append(f'.meas tran dly{k} TRIG v(clk) VAL={half} RISE=1 TD={tdiv[j]:.6e} '
-                 f'TARG v(out) VAL={half} RISE=1 TD={tdiv[j]:.6e}')
-    L.append('.end')
-    limits = [(tdiv[j], tdiv[j] + CODE_AFTER, tdiv[j + 1] if j + 1 < ntrig else tstop)
+        L.append(".meas tran tclk%d WHEN v(clk)=%g RISE=1 TD=%.6e" % (k, half, tdiv[j]))
+        L.append(".meas tran dly%d TRIG v(clk) VAL=%g RISE=1 TD=%.6e TARG v(out) VAL=%g RISE=1 "
+                 "TD=%.6e" % (k, half, tdiv[j], half, tdiv[j]))
+    L.append(".end")
+    limits = [(tdiv[j], tchg[j], tdiv[j + 1] if j + 1 < ntrig else tstop)
               for j in range(WARMUP, ntrig)]
-    return '\n'.join(L) + '\n', limits
+    return "\n".join(L) + "\n", limits, tclk
 
 
-FAIL_PAT = re.compile(r'timestep too small|aborted|error|fatal|failed|singular', re.I)
+def run_stats(log):
+    """ngspice's own account of a run (.option acct): analysis time, load time, time points."""
+    def num(pat):
+        m = re.search(pat, log)
+        return float(m.group(1)) if m else None
+    return {"cpu_s": num(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
+            "load_s": num(r"Transient load time = ([0-9.eE+-]+)"),
+            "points": num(r"Transient timepoints = ([0-9]+)"),
+            "iterations": num(r"Transient iterations = ([0-9]+)")}
 
 
-def run_one(d, name, text, n, limits):
-    path = os.path.join(d, name + '.sp')
-    with open(path, 'w') as f:
-        f.write(text)
-    p = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=d, capture_output=True, text=True)
-    log = p.stdout + '\n' + p.stderr
-    with open(os.path.join(d, name + '.log'), 'w') as f:
-        f.write(log)
-    errs = []
-    if p.returncode != 0:
-        errs.append(f'{name}: ngspice exit code {p.returncode}')
-    for line in log.splitlines():
-        if FAIL_PAT.search(line) and 'warning' not in line.lower():
-            errs.append(f'{name}: log: {line.strip()}')
+def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None):
+    """One run: the delay (s) of each code, in order; raises spice.SimulationError."""
+    text, limits, tclk = deck(c, netlist_path, codes, fclk, en_level, name)
+    log = spice.run(folder, name, text)
+    if stats is not None:
+        stats[name] = run_stats(log)
     vals = {}
-    for m in re.finditer(r'^\s*(tclk\d+|dly\d+)\s*=\s*([-+0-9.eE]+)', log, re.M):
+    for m in re.finditer(r"^\s*(tclk\d+|dly\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         vals[m.group(1)] = float(m.group(2))
-    delays = []
-    for k in range(n):
-        a, dl = vals.get(f'tclk{k}'), vals.get(f'dly{k}')
+    errs, delays = [], []
+    for k in range(len(codes)):
+        a, dl = vals.get("tclk%d" % k), vals.get("dly%d" % k)
         if a is None or dl is None:
-            errs.append(f'{name}: trigger {k}: delay not measured')
-            delays.append(None)
+            errs.append("trigger %d (code %d): delay not measured" % (k, codes[k]))
             continue
-        tdiv, tchange, tnext = limits[k]
-        if not (tdiv < a < tdiv + TCLK):
-            errs.append(f'{name}: trigger {k}: retiming edge at {a:.4e} not within a clk period of div')
+        tdiv, tchange, _ = limits[k]
+        if not tdiv < a < tdiv + tclk:
+            errs.append("trigger %d: retiming edge at %.4e not within a clk period of div" % (k, a))
         if not (0 < dl and a + dl < tchange):
-            errs.append(f'{name}: trigger {k}: out at {a + dl:.4e} not before the code change at {tchange:.4e}')
+            errs.append("trigger %d: out at %.4e not before the code change at %.4e" % (
+                k, a + dl, tchange))
         delays.append(dl)
-    return delays, errs
+    if errs:
+        raise spice.SimulationError("%s: %s" % (name, "; ".join(errs[:5])))
+    return delays
+
+
+def code_delays(c, netlist_path, folder, codes, fclk_hz, stats=None):
+    """The delay (s) of each code in `codes`, in the same order: from the retiming clk edge to
+    `out`, with the DTC clocked at fclk_hz and one trigger a reference period (1/fref), en = 1.
+    Runs of SLICE codes through spice.run, at most WORKERS at once. Raises
+    spice.SimulationError if any delay can't be measured."""
+    codes = [int(k) for k in codes]
+    if not codes or any(not 0 <= k < NCODES for k in codes):
+        raise spice.SimulationError("codes must be a non-empty list of 0..255: %r" % (codes[:8],))
+    slices = [codes[i:i + SLICE] for i in range(0, len(codes), SLICE)]
+    tag = "%.0fm" % (fclk_hz / 1e6)
+    out = [None] * len(slices)
+    with cf.ThreadPoolExecutor(max_workers=min(WORKERS, len(slices))) as ex:
+        futs = {ex.submit(run_codes, c, netlist_path, folder, "dtc_%s_s%d" % (tag, i), s,
+                          fclk_hz, 1, stats): i for i, s in enumerate(slices)}
+        for fu in cf.as_completed(futs):
+            out[futs[fu]] = fu.result()
+    return [d for s in out for d in s]
+
+
+def filter_level(c, netlist_path, folder):
+    """The dc level (V) of the DTC's mirror filter node xdtc.ibf, fed by the bias cell: for the
+    .ic of decks that power up from zero (the filter's time constant is 0.5 us). From the dc
+    operating point of this bench's deck (ramp in reset), read at its first time point."""
+    text, _, _ = deck(c, netlist_path, [0], 4.0e9, 1, "filter level")
+    text = re.sub(r"^\.tran .*$", ".tran 1p 2p", text, flags=re.M)
+    text = re.sub(r"^\.meas .*\n", "", text, flags=re.M)
+    text = text.replace("\n.end\n", "\n.meas tran vibf FIND v(xdtc.ibf) AT=1p\n"
+                        ".meas tran vib FIND v(ib_dtc) AT=1p\n.end\n")
+    log = spice.run(folder, "dtc_filter_level", text)
+    m = re.search(r"^\s*vibf\s*=\s*([-+0-9.eE]+)", log, re.M)
+    n = re.search(r"^\s*vib\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not (m and n):
+        raise spice.SimulationError("dtc_filter_level: filter node not measured")
+    v, vib = float(m.group(1)), float(n.group(1))
+    if not (0.1 < v < c["vdd"] and abs(v - vib) < 0.01):
+        raise spice.SimulationError("dtc_filter_level: ibf %.4f V against ib %.4f V" % (v, vib))
+    return v
+
+
+def figures(delay):
+    """full scale, INL against the end-point line, LSB and offset from {code: delay} (codes 0 and
+    255 needed); DNL only when every code is there."""
+    if 0 not in delay or NCODES - 1 not in delay:
+        raise spice.SimulationError("codes 0 and 255 are needed for the end-point line")
+    d0, d255 = delay[0], delay[NCODES - 1]
+    fs = d255 - d0
+    if not fs > 0:
+        raise spice.SimulationError("full scale %.4g s is not positive" % fs)
+    lsb = fs / (NCODES - 1)
+    inl = max(abs(delay[k] - (d0 + lsb * k)) for k in delay)
+    dnl = None
+    if sorted(delay) == list(range(NCODES)):
+        dnl = max(abs((delay[k + 1] - delay[k]) / lsb - 1) for k in range(NCODES - 1))
+    return {"full_scale": fs, "inl": inl, "dnl": dnl, "lsb": lsb, "offset": d0}
+
+
+def fname(f):
+    return "fclk_%dg%d" % (int(f // 1e9), int(round(f % 1e9 / 1e8)))
 
 
 def main():
-    global MAXSTEP
-    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
-    ap.add_argument('--codes', help='comma-separated subset of codes (development only; figures need all)')
-    ap.add_argument('--maxstep', default=None)
-    ap.add_argument('--runs', type=int, default=NRUNS)
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--codes", help="comma-separated codes (development only: no row figures)")
+    ap.add_argument("--maxstep", help="maximum time step (development only: no row figures)")
     a = ap.parse_args()
+    global MAXSTEP
     if a.maxstep:
         MAXSTEP = a.maxstep
-    d = env('SIGNOFF_DIR')
-    corner = os.environ.get('SIGNOFF_CORNER', 'unknown')
-    vdd = float(env('SIGNOFF_VDD'))
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, '.spiceinit'), 'w') as f:
-        f.write('set num_threads=1\nset ng_nomodcheck\n'
-                f'osdi {env("PDK_ROOT")}/asap7/models/osdi/bsimcmg.osdi\n')
-    order = code_order() if not a.codes else [int(x) for x in a.codes.split(',')]
-    nr = max(1, min(a.runs, len(order)))
-    size = math.ceil(len(order) / nr)
-    slices = [order[i * size:(i + 1) * size] for i in range(nr)]
-    slices = [s for s in slices if s]
-    jobs = []
-    for i, s in enumerate(slices):
-        text, lim = deck(s, vdd, 1, f'slice {i}')
-        jobs.append((f'dtc_s{i}', text, len(s), lim, s))
-    # integer mode: en = 0 with codes 0 and 255 (each after the warm-up)
-    text, lim = deck([0, 255, 0, 255], vdd, 0, 'integer mode')
-    jobs.append(('dtc_int', text, 4, lim, [0, 255, 0, 255]))
-    errs, delay, intd = [], {}, []
-    with cf.ThreadPoolExecutor(max_workers=4) as ex:
-        futs = {ex.submit(run_one, d, n, t, k, l): (n, s) for n, t, k, l, s in jobs}
-        for fu in cf.as_completed(futs):
-            n, s = futs[fu]
-            ds, e = fu.result()
-            errs += e
-            if n == 'dtc_int':
-                intd = ds
-            else:
-                for c, v in zip(s, ds):
-                    delay[c] = v
-    for e in errs:
-        print('error:', e)
-    if errs or any(v is None for v in delay.values()):
-        print('dtc bench: FAILED')
+    c = spice.corner()
+    folder = c["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = c["netlist"]
+    order = code_order()
+    plan = {FCLKS[0]: order, FCLKS[1]: order[:SUBSET_3G] + [NCODES - 1]}
+    if a.codes or a.maxstep:
+        dev = [int(x) for x in (a.codes or "0,255").split(",")]
+        plan = {f: dev for f in FCLKS}
+    stats, res, intd = {}, {}, {}
+    for f, codes in plan.items():
+        res[f] = dict(zip(codes, code_delays(c, netlist_path, folder, codes, f, stats)))
+        # integer mode (en = 0): the code is ignored; codes 0, 255, 0, 255
+        intd[f] = run_codes(c, netlist_path, folder, "dtc_%.0fm_int" % (f / 1e6),
+                            [0, 255, 0, 255], f, 0, stats)
+    cpu = sum(s["cpu_s"] or 0 for s in stats.values())
+    for name in sorted(stats):
+        s = stats[name]
+        print("# %s: ngspice %.1f s (device load %.0f %%), %d time points, %d iterations" % (
+            name, s["cpu_s"] or -1, 100 * (s["load_s"] or 0) / (s["cpu_s"] or 1),
+            s["points"] or -1, s["iterations"] or -1))
+    with open(folder / "dtc_delay.csv", "w") as fh:
+        fh.write("corner,fclk_ghz,code,delay_ps\n")
+        for f in FCLKS:
+            for k in sorted(res[f]):
+                fh.write("%s,%.2f,%d,%.4f\n" % (c["name"], f / 1e9, k, res[f][k] * 1e12))
+    if a.codes or a.maxstep:
+        for f in FCLKS:
+            print("%s:" % fname(f), " ".join("%d:%.3f" % (k, res[f][k] * 1e12) for k in plan[f]))
+            print("  en=0:", " ".join("%.3f" % (x * 1e12) for x in intd[f]))
+        print("dtc bench: development subset, no figures")
         sys.exit(1)
-    codes = sorted(delay)
-    with open(os.path.join(d, 'dtc_delay.csv'), 'w') as f:
-        f.write('corner,code,delay_ps\n')
-        for c in codes:
-            f.write(f'{corner},{c},{delay[c] * 1e12:.4f}\n')
-    if codes != list(range(NCODES)):
-        print(f'dtc bench: development subset of {len(codes)} codes, no figures')
-        for c in codes:
-            print(f'  code {c}: {delay[c] * 1e12:.3f} ps')
-        print('  en=0:', ' '.join(f'{x * 1e12:.3f}' for x in intd))
-        sys.exit(1)
-    d0, d255 = delay[0], delay[NCODES - 1]
-    fs = d255 - d0
-    lsb = fs / (NCODES - 1)
-    inl = max(abs(delay[c] - (d0 + lsb * c)) for c in codes)
-    dnl = max(abs((delay[c + 1] - delay[c]) / lsb - 1) for c in codes[:-1])
-    # en = 0 (integer mode, DTC bypassed): one fixed delay whatever c; its mean and its spread
-    intdelay = sum(intd) / len(intd)
-    intspread = max(intd) - min(intd)
-    print(f'full_scale_ps = {fs * 1e12:.3f}')
-    print(f'inl_ps = {inl * 1e12:.4f}')
-    print(f'dnl_lsb = {dnl:.4f}')
-    print(f'lsb_ps = {lsb * 1e12:.4f}')
-    print(f'offset_ps = {d0 * 1e12:.3f}')
-    print(f'int_mode_delay_ps = {intdelay * 1e12:.3f}')
-    print(f'int_mode_spread_ps = {intspread * 1e12:.3f}')
+    figs = {f: figures(res[f]) for f in FCLKS}
+    for f in FCLKS:
+        g, fg = fname(f), figs[f]
+        im = sum(intd[f]) / len(intd[f])
+        print("%s_codes = %d" % (g, len(res[f])))
+        print("%s_full_scale_ps = %.3f" % (g, fg["full_scale"] * 1e12))
+        print("%s_inl_ps = %.4f" % (g, fg["inl"] * 1e12))
+        if fg["dnl"] is not None:
+            print("%s_dnl_lsb = %.4f" % (g, fg["dnl"]))
+        print("%s_lsb_ps = %.4f" % (g, fg["lsb"] * 1e12))
+        print("%s_offset_ps = %.3f" % (g, fg["offset"] * 1e12))
+        print("%s_int_mode_delay_ps = %.3f" % (g, im * 1e12))
+        print("%s_int_mode_step_ps = %.3f" % (g, (im - fg["offset"]) * 1e12))
+        print("%s_int_mode_spread_ps = %.3f" % (g, (max(intd[f]) - min(intd[f])) * 1e12))
+    f4 = FCLKS[0]
+    print("lsb_ps = %.4f" % (figs[f4]["lsb"] * 1e12))
+    print("offset_ps = %.3f" % (figs[f4]["offset"] * 1e12))
+    print("int_mode_delay_ps = %.3f" % (sum(intd[f4]) / len(intd[f4]) * 1e12))
+    print("cpu_s = %.1f" % cpu)
+    print("full_scale_ps = %.3f" % (min(figs[f]["full_scale"] for f in FCLKS) * 1e12))
+    print("inl_ps = %.4f" % (max(figs[f]["inl"] for f in FCLKS) * 1e12))
 
 
-if __name__ == '__main__':
+if __name__ == "__main__":
     main()

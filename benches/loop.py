@@ -5,24 +5,42 @@ Run by signoff as a command bench (every block in `cell`):
     signoff sim signoff/rudi.toml loop --corner tt
 
 What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
-1. Presets from this corner's block measurements: the VCO band and vctrl that give the target
-   frequency (the band nearest to it at mid vctrl, then three vctrl points in that band), the
-   VCO gain there, and the DTC's LSB (codes 0 and 255); the DTC gain word is then one VCO period
-   in LSB. Nothing is read from another bench's run.
-2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated accumulator; gives the
-   output frequency at the preset vctrl (then corrected by the measured gain) and the phase of
-   the feedback edges.
-3. Pass 2, the closed loop: cp_en rises half a reference period before the first compared
-   edge, and the reference is placed START_ERROR_PS after that feedback edge, so the loop starts
-   with a phase error of at least 100 ps. It runs CYCLES reference cycles.
+1. Presets from this corner's block measurements: the VCO band nearest the target frequency at
+   mid vctrl (a search over the bands, benches/vco.py tuning_curves, which are monotone: a higher
+   band code is a lower band), the lock band's tuning curve (five vctrl points; the preset vctrl
+   and the VCO gain come from it), the VCO's bias-filter node from its operating point, and the
+   DTC's LSB (codes 0 and 255); the DTC gain word is one VCO period in LSB. Nothing is read from
+   another bench's run.
+2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
+   frequency at the preset vctrl (then corrected by the measured gain), the phase of the feedback
+   edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
+   delay (for the model).
+3. Pass 2, the closed loop: cp_en rises half a reference period before the first compared edge,
+   and the reference is placed START_ERROR_PS after that feedback edge, so the loop starts with a
+   phase error of at least MIN_START_ERROR_PS. It runs SETTLE_CYCLES + LAST reference cycles.
 4. Figures from the edges (model/measure.py): phase_error_ps, the largest |ref - fb| over the
-   last 50 reference cycles; freq_error_ppm, |mean output frequency over them / (N.f fref) - 1|.
+   last LAST (50) reference cycles; freq_error_ppm, |mean output frequency over them / (N.f fref)
+   - 1|; initial_phase_error_ps at the first compared edge.
+5. The logic's timing in the run: every change of the divider ratio and the DTC code (the
+   dac_bridge outputs) must follow an fb edge by at most LOGIC_LATE_PS, and the words the blocks
+   saw must be the accumulator's sequence for the fb edges of the run (model/loop.py Accumulator,
+   the mirror of rtl/rudi_accum.sv): a clock edge lost or taken late by d_cosim fails the bench.
+6. model_agreement: the model (model/step.py, when it is there) from the same presets, initial
+   error and this run's measured parameters; step_mismatch_pct.
 
 Every analog block is transistors in pass 1 and pass 2. The logic (rudi_accum) runs under
-d_cosim (Icarus); its clock comes from fb through an adc_bridge and its outputs reach the
-divider's ratio and the DTC's code through dac_bridges with set delays: no critical edge passes
-through a bridge. `--behavioural pfd,cp,...` (outside signoff, for studies) swaps named blocks
-for circuits/behavioural/; such a run is never a sign-off figure and says so.
+d_cosim (Icarus); its clock comes from fb through an adc_bridge. Every logic signal that enters an
+analog block (n0..n4, code0..7, dtc_en, cp_en, hold, icp0, icp1, bias_en, band0..3) comes out of
+a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv, and lg_drv_band for the
+band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
+macro's ports are read from circuits/rudi.sp and connected by name.
+
+`--behavioural pfd,cp,...` (outside signoff, for studies) swaps named blocks for
+circuits/behavioural/; such a run is never a sign-off figure and says so. Studies may also set
+RUDI_LOOP_MAX_STEP, RUDI_LOOP_OPTIONS (extra .option settings) and RUDI_LOOP_SETTLE_CYCLES.
+
+Time step, cycles and the presets' lengths: docs/notes/loop-bench-cpu.md gives the measured
+comparisons behind MAX_STEP, SETTLE_CYCLES and the preset runs.
 """
 import argparse
 import concurrent.futures
@@ -30,6 +48,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -41,18 +60,46 @@ sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
 from model import measure  # noqa: E402
+from model.loop import Accumulator  # noqa: E402
+# benches/vco.py imports spice as `spice` from its own folder, which it puts first on sys.path:
+# the same module object is given to it, and the path is put back (benches/ holds a model.py)
+sys.modules.setdefault("spice", spice)
+_path = list(sys.path)
+from benches import vco as vco_bench  # noqa: E402
+sys.path[:] = _path
 
-# The operating point of the first closed loop: N = 14 + 96/256 = 14.375, 3.59375 GHz.
+# The operating point of the loop: N = 14 + 96/256 = 14.375, 3.59375 GHz.
 NINT = 14
 FRAC = 96                  # in 1/256
-CYCLES = 100               # reference cycles of pass 2 after the pump is enabled
 LAST = 50                  # reference cycles over which the lock figures are taken
-START_ERROR_PS = 140.0     # aimed phase error at the first compared edge (at least 100 ps)
+SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "50"))
+                           # reference cycles of pass 2 before those LAST (the settling)
+START_ERROR_PS = 140.0     # aimed phase error at the first compared edge
+MIN_START_ERROR_PS = 100.0 # the run fails if it started with less
 T_ENABLE_NS = 12.0         # about when the pump is enabled (set to half a period before an edge)
-MAX_STEP = "2p"            # trap, 2 ps steps: ~140 steps a VCO period at 3.6 GHz
-VCTRL_MID = 0.35
+MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "2p")   # trap, the macro passes
+PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps failed at tt)
+OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
+VCTRL_MID = 0.35           # the band search's vctrl
+VCTRL_CURVE = (0.25, 0.30, 0.35, 0.40, 0.45)   # the lock band's curve (preset, gain, model)
+ICP_CODE = int(os.environ.get("RUDI_LOOP_ICP", "0"))   # pump-current code icp1 icp0 (accum)
+# the logic cosimulated: rudi_ctrl (the controller) when its files are there, else rudi_accum;
+# RUDI_LOOP_LOGIC=accum for studies
+LOGIC = os.environ.get("RUDI_LOOP_LOGIC") or (
+    "ctrl" if (ROOT / "rtl" / "rudi_ctrl_cosim.sv").exists() else "accum")
+COSIM_DELAY = os.environ.get("RUDI_LOOP_COSIM_DELAY", "1p")
+                           # d_cosim's output delay: the logic's clock-to-output
+LOGIC_LATE_PS = 60.0       # latest a logic output may change after the fb edge that clocked it
+POINTS_PER_MAX_STEP = 4    # step-count guard of the macro passes: at most this many time points
+                           # a maximum step of the run (ngspice `stop after`, benches/spice.py
+                           # run()); the passes take 1.0 to 1.1 (docs/notes/loop-bench-cpu.md)
 
 BLOCKS = ("pfd", "cp", "lpf", "vco", "mmd", "dtc", "bias", "phase_buf")
+# the macro's logic inputs, each from a dac_bridge through a driver of kit transistors
+LOGIC_INPUTS = (["band%d" % k for k in range(4)] + ["n%d" % k for k in range(5)]
+                + ["code%d" % k for k in range(8)]
+                + ["dtc_en", "cp_en", "hold", "icp0", "icp1", "bias_en"])
+ANALOG_PORTS = ["vdd", "vss", "ref", "fb", "early"] + ["ck%d" % k for k in range(8)]
 
 
 def netlist_text(c, behavioural):
@@ -69,13 +116,36 @@ def netlist_text(c, behavioural):
     return text
 
 
+def subckt_ports(path, name):
+    """The port list of `.subckt NAME` in a SPICE file (continuation lines joined)."""
+    text = pathlib.Path(path).read_text()
+    lines, out = text.splitlines(), []
+    for k, line in enumerate(lines):
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == name:
+            out = f[2:]
+            for nxt in lines[k + 1:]:
+                if nxt.startswith("+"):
+                    out += nxt[1:].split()
+                else:
+                    break
+            return [p.lower() for p in out if "=" not in p]
+    raise spice.SimulationError("no .subckt %s in %s" % (name, path))
+
+
+def band_driver():
+    """lg_drv_band when benches/drivers.sp has it, else lg_drv (and the bench says so)."""
+    text = (ROOT / "benches" / "drivers.sp").read_text().lower()
+    return "lg_drv_band" if re.search(r"^\.subckt\s+lg_drv_band\b", text, re.M) else "lg_drv"
+
+
 def header_lines(c, netlist_path):
     return [
         ".include %s" % c["header"],
         ".include %s" % netlist_path,
         ".include %s" % (ROOT / "benches" / "lanes.sp"),
         ".include %s" % (ROOT / "benches" / "drivers.sp"),
-        ".option method=trap",
+        ".option method=trap" + ((" " + OPTIONS) if OPTIONS else ""),
     ]
 
 
@@ -87,61 +157,73 @@ def logic_level(bit, vdd):
 # 1. Presets from this corner's blocks
 # ---------------------------------------------------------------------------------------------
 
-def vco_deck(c, netlist_path, band, vctrl, tstop_ns=6.0):
-    """VCO fed by the bias cell, driving phase_buf and the lanes' loads, as in the macro."""
+FILTER_BLOCKS = ("vco", "dtc", "cp")   # blocks whose bias mirror may sit behind an RC filter
+
+
+def filter_nodes(cells):
+    """The blocks of FILTER_BLOCKS whose subcircuit has a node `ibf` (a bias filter of about
+    half a microsecond, which a run that starts from a dead supply would still be charging)."""
+    out = []
+    for blk in FILTER_BLOCKS:
+        m = re.search(r"^\.subckt\s+%s\b.*?^\.ends" % blk, cells, re.M | re.S | re.I)
+        if m and re.search(r"\bibf\b", m.group(0)):
+            out.append(blk)
+    return out
+
+
+FILTER_T_NS = (3.0, 4.0)    # the filter levels are read at the end, and checked settled
+
+
+def filter_deck(c, netlist_path, blocks, vctrl):
+    """The bias cell with the blocks whose mirrors are filtered, from a dead supply (the
+    macro's start; the ring by .ic as in the loop decks), every other input static. A filter
+    node `ibf` behind its resistor settles, at dc, at its block's bias input `ib` (no current
+    flows in the resistor): ib's level at the end of the run is the filter's settled level."""
     vdd = c["vdd"]
-    bits = [(band >> k) & 1 for k in range(4)]
-    lines = ["* vco preset point band %d vctrl %.3f" % (band, vctrl)] + header_lines(c, netlist_path)
-    lines += [
-        "vdd vdd 0 %g" % vdd,
-        "ven bias_en 0 %g" % vdd,
-        "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
-        "xcpl ib_cp 0 ib_sink", "xdtl ib_dtc 0 ib_sink",
-        "vc vctrl 0 %g" % vctrl,
-    ]
-    lines += ["vb%d band%d 0 %s" % (k, k, logic_level(bits[k], vdd)) for k in range(4)]
-    lines += [
-        "xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
-        "xbuf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 phase_buf",
-    ]
-    lines += ["xl%d vdd 0 ck%d lane_in" % (k, k) for k in range(8)]
-    lines += ["xclk vdd 0 ck0 clk_in_load"]
+    lines = ["* bias filter levels"] + header_lines(c, netlist_path)
+    lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %g" % vdd,
+              "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
+              "vlo lo 0 0", "vhi hi 0 %g" % vdd]
+    lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
+    lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
+              "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
+              "xcp vdd 0 lo hi lo hi hi lo lo lo ib_cp vctrl cp",
+              "cwo out 0 {cwire}"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
-    lines += [
-        # a wave already travelling round the ring (p0 p1 p6 p7 high), as benches/vco.py starts
-        # it: with only one node pair held the operating point failed at ff_cold
-        ".ic " + " ".join("v(p%d)=%g" % (k, vdd if k in (0, 1, 6, 7) else 0) for k in range(8)),
-        ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
-        ".control", "run",
-        "meas tran t1 when v(ck0)=%g rise=4" % (vdd / 2),
-        "meas tran t2 when v(ck0)=%g rise=12" % (vdd / 2),
-        "echo fosc_hz = \"$&t1\" \"$&t2\"",
-        # the VCO's bias filter settles in microseconds from a cold start: its node is read
-        # here, from this run's operating point, and set by .ic in the loop decks
-        ("meas tran vibf find v(xvco.ibf) at=%gn" % tstop_ns) if c.get("vco_ibf", True)
-        else "let vibf = 0",
-        "echo vco_ibf_v = \"$&vibf\"",
-        ".endc", ".end", ""]
+    ic = ["v(p%d)=%g" % (k, vdd if k in (0, 4) else 0) for k in (0, 4)]
+    ic += ["v(x%s.ibf)=0" % b for b in blocks]
+    lines += [".ic " + " ".join(ic),
+              ".save " + " ".join("v(ib_%s)" % b for b in blocks),
+              ".tran 1p %gn 0 %s" % (FILTER_T_NS[1], PRESET_STEP), ".control", "run"]
+    for b in blocks:
+        lines += ["meas tran a_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[0]),
+                  "meas tran b_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[1]),
+                  "echo filter_%s = \"$&a_%s\" \"$&b_%s\"" % (b, b, b)]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def vco_point(c, netlist_path, folder, band, vctrl):
-    name = "vco_b%02d_v%03d" % (band, round(vctrl * 1000))
-    log = spice.run(folder, name, vco_deck(c, netlist_path, band, vctrl))
-    m = re.search(r"fosc_hz = (\S+) (\S+)", log)
-    if not m:
-        raise spice.SimulationError("%s: no edge times in the log" % name)
-    t1, t2 = float(m.group(1)), float(m.group(2))
-    if not (t2 > t1 > 0):
-        raise spice.SimulationError("%s: bad edge times %g %g" % (name, t1, t2))
-    m = re.search(r"vco_ibf_v = (\S+)", log)
-    if not m:
-        raise spice.SimulationError("%s: no bias-filter voltage in the log" % name)
-    return 8.0 / (t2 - t1), float(m.group(1))
+def filter_levels(c, netlist_path, folder, blocks, vctrl):
+    """{block: settled level (V) of its bias filter node} at this corner."""
+    if not blocks:
+        return {}
+    log = spice.run(folder, "filters", filter_deck(c, netlist_path, blocks, vctrl))
+    out = {}
+    for b in blocks:
+        m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
+        if not m:
+            raise spice.SimulationError("filters: no level of %s's bias input" % b)
+        va, vb = float(m.group(1)), float(m.group(2))
+        if not 0.0 < vb < c["vdd"] or abs(va - vb) > 1e-3:
+            raise spice.SimulationError("filters: %s's bias input at %g then %g V: not settled"
+                                        % (b, va, vb))
+        out[b] = vb
+    return out
 
 
-def dtc_deck(c, netlist_path, code, periods=4):
-    """DTC fed by the bias cell; clk and div from inverter drivers behind source resistors."""
+def dtc_deck(c, netlist_path, code, periods=3, filt=None):
+    """DTC fed by the bias cell; clk and div from inverter drivers behind source resistors.
+    filt: its bias filter's settled level, set by .ic (the supply starts dead)."""
     vdd = c["vdd"]
     tclk = 1.0 / 3.6e9
     lines = ["* dtc preset point code %d" % code] + header_lines(c, netlist_path)
@@ -161,166 +243,579 @@ def dtc_deck(c, netlist_path, code, periods=4):
     lines += [
         "xdtc vdd 0 div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
         "xpfdin vdd 0 out pfd_in_load",
+    ] + ([".ic v(xdtc.ibf)=%g" % filt] if filt is not None else []) + [
+        ".save v(div) v(out) v(clk)",
         ".tran 1p %gn 0 1p" % (1 + 4 * periods),
         ".control", "run",
-        # the delay of the last period's out edge from the last div rise's retiming clk edge is
-        # measured as out edge minus div edge; the code-independent part cancels in the LSB
+        # the delay of the last period's out edge from the last div rise, and from the clk edge
+        # that retimes it (the model's DTC delay is counted from that clk edge)
         "meas tran tdiv when v(div)=%g rise=%d" % (vdd / 2, periods),
+        "meas tran tclk when v(clk)=%g rise=1 td=$&tdiv" % (vdd / 2),
         "meas tran tout when v(out)=%g rise=1 td=$&tdiv" % (vdd / 2),
-        "echo dtc_delay_s = \"$&tout\" \"$&tdiv\"",
+        "echo dtc_delay_s = \"$&tout\" \"$&tdiv\" \"$&tclk\"",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def dtc_point(c, netlist_path, folder, code):
+def dtc_point(c, netlist_path, folder, code, filt=None):
+    """(out - div, out - retiming clk) of one code, s."""
     name = "dtc_c%03d" % code
-    log = spice.run(folder, name, dtc_deck(c, netlist_path, code))
-    m = re.search(r"dtc_delay_s = (\S+) (\S+)", log)
+    log = spice.run(folder, name, dtc_deck(c, netlist_path, code, filt=filt))
+    m = re.search(r"dtc_delay_s = (\S+) (\S+) (\S+)", log)
     if not m:
         raise spice.SimulationError("%s: no edge times in the log" % name)
-    tout, tdiv = float(m.group(1)), float(m.group(2))
-    if not (tout > tdiv > 0):
-        raise spice.SimulationError("%s: bad edge times %g %g" % (name, tout, tdiv))
-    return tout - tdiv
+    tout, tdiv, tclk = (float(m.group(k)) for k in (1, 2, 3))
+    if not (tout > tclk > tdiv > 0):
+        raise spice.SimulationError("%s: bad edge times %g %g %g" % (name, tout, tdiv, tclk))
+    return tout - tdiv, tout - tclk
 
 
-def presets(c, netlist_path, folder, f_target, pool):
-    """Band, vctrl, VCO gain and DTC LSB at this corner, from block simulations."""
-    bands = list(range(16))
-    mid = dict(zip(bands, pool.map(
-        lambda b: vco_point(c, netlist_path, folder, b, VCTRL_MID), bands)))
-    f_mid = {b: mid[b][0] for b in bands}
-    d0 = pool.submit(dtc_point, c, netlist_path, folder, 0)
-    d255 = pool.submit(dtc_point, c, netlist_path, folder, 255)
-    band = min(bands, key=lambda b: abs(f_mid[b] - f_target))
-    vs = (VCTRL_MID - 0.1, VCTRL_MID + 0.1)
-    f_lo, f_hi = [r[0] for r in pool.map(
-        lambda v: vco_point(c, netlist_path, folder, band, v), vs)]
-    kvco = (f_hi - f_lo) / (vs[1] - vs[0])
-    if kvco <= 0:
-        raise spice.SimulationError("VCO gain not positive in band %d: %g Hz/V" % (band, kvco))
-    # piecewise-linear inverse through the three points
-    pts = sorted([(vs[0], f_lo), (VCTRL_MID, f_mid[band]), (vs[1], f_hi)], key=lambda p: p[1])
-    if f_target <= pts[1][1]:
-        (v_a, f_a), (v_b, f_b) = pts[0], pts[1]
-    else:
-        (v_a, f_a), (v_b, f_b) = pts[1], pts[2]
-    vctrl = v_a + (f_target - f_a) * (v_b - v_a) / (f_b - f_a)
-    if not 0.1 <= vctrl <= 0.6:
-        raise spice.SimulationError("no vctrl in 0.1..0.6 V for %.4f GHz (band %d: %s)" % (
-            f_target / 1e9, band, pts))
-    lsb = (d255.result() - d0.result()) / 255.0
+def search_band(curve_at, f_target, nbands=16):
+    """The band whose frequency at mid vctrl is nearest f_target, with few runs: the frequency
+    falls as the band code rises, so each round measures three bands that split the bracket in
+    four. curve_at(list of bands) -> {band: f}. Returns (band, {band: f} of the bands measured).
+    Raises SimulationError when the measured frequencies do not fall with the code."""
+    known = {}
+    lo, hi = 0, nbands - 1
+
+    def measure_bands(bands):
+        new = [b for b in bands if b not in known]
+        if new:
+            known.update(curve_at(new))
+        ks = sorted(known)
+        fs = [known[b] for b in ks]
+        if any(fs[i + 1] >= fs[i] for i in range(len(fs) - 1)):
+            raise spice.SimulationError("band frequencies do not fall with the code: %s" % (
+                ", ".join("%d: %.4f GHz" % (b, known[b] / 1e9) for b in ks)))
+
+    while hi - lo > 3:
+        measure_bands(sorted({lo + (hi - lo) * k // 4 for k in (1, 2, 3)}))
+        above = [b for b in known if lo <= b <= hi and known[b] >= f_target]
+        below = [b for b in known if lo <= b <= hi and known[b] < f_target]
+        lo = max(above) if above else lo
+        hi = min(below) if below else hi
+    measure_bands(list(range(lo, hi + 1)))
+    band = min(range(lo, hi + 1), key=lambda b: abs(known[b] - f_target))
+    return band, known
+
+
+def pump_deck(c, netlist_path, icp, state):
+    """The pump fed by the bias cell, vctrl forced and swept, up-only or dn-only static gates,
+    its en, hold and current code through lg_drv as in the macro."""
+    vdd = c["vdd"]
+    u, d = (1, 0) if state == "up" else (0, 1)
+    lines = ["* pump current %s code %d" % (state, icp)] + header_lines(c, netlist_path)
+    lines += ["vdd vdd 0 %g" % vdd, "xbias vdd 0 vdd ib_cp ib_dtc ib_vco bias",
+              "xs2 ib_dtc 0 ib_sink", "xs3 ib_vco 0 ib_sink"]
+    for name, bit in (("en", 1), ("hold", 0), ("ic0", icp & 1), ("ic1", icp >> 1)):
+        lines += ["v%s_i %s_i 0 %s" % (name, name, logic_level(bit, vdd)),
+                  "x%s_d vdd 0 %s_i %s lg_drv" % (name, name, name)]
+    lines += ["vup up 0 %s" % logic_level(u, vdd), "vupb upb 0 %s" % logic_level(1 - u, vdd),
+              "vdn dn 0 %s" % logic_level(d, vdd), "vdnb dnb 0 %s" % logic_level(1 - d, vdd),
+              "xc vdd 0 up upb dn dnb en hold ic0 ic1 ib_cp vc cp",
+              "vc vc 0 0.35",
+              ".dc vc 0.15 0.55 0.05",
+              ".control", "run",
+              "wrdata pump_%s%d.txt i(vc)" % (state, icp),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_currents(c, netlist_path, folder, icp):
+    """(vctrl list, i_up list, i_dn list), A, magnitudes: the pump's currents while pumping, at
+    this corner. (A stand-in until benches/blocks.py pump_currents is there.)"""
+    out = {}
+    for st in ("up", "dn"):
+        spice.run(folder, "pump_%s%d" % (st, icp), pump_deck(c, netlist_path, icp, st), 0)
+        d = np.loadtxt(folder / ("pump_%s%d.txt" % (st, icp)), ndmin=2)
+        if d.shape[0] < 5 or d.shape[1] < 2:
+            raise spice.SimulationError("pump_%s%d: too little data" % (st, icp))
+        out[st] = d
+    v = out["up"][:, 0]
+    iup, idn = np.abs(out["up"][:, 1]), np.abs(out["dn"][:, 1])
+    if np.any(iup < 1e-6) or np.any(idn < 1e-6):
+        raise spice.SimulationError("pump code %d gives under 1 uA somewhere in 0.15..0.55 V" % icp)
+    return list(map(float, v)), list(map(float, iup)), list(map(float, idn))
+
+
+def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
+    """Band, vctrl, VCO gain and curve, bias-filter levels and DTC figures at this corner."""
+    filt = filter_levels(c, netlist_path, folder, filt_blocks, VCTRL_MID)
+    d0 = pool.submit(dtc_point, c, netlist_path, folder, 0, filt.get("dtc"))
+    d255 = pool.submit(dtc_point, c, netlist_path, folder, 255, filt.get("dtc"))
+
+    def curve_at(bands):
+        f = vco_bench.tuning_curves(c, netlist_path, folder, bands, [VCTRL_MID])
+        return {b: fb[0] for b, fb in zip(bands, f)}
+
+    band, f_mid = search_band(curve_at, f_target)
+    curve = vco_bench.tuning_curves(c, netlist_path, folder, [band], list(VCTRL_CURVE))[0]
+    vs, fs = np.array(VCTRL_CURVE), np.array(curve)
+    if np.any(np.diff(fs) <= 0):
+        raise spice.SimulationError("band %d: frequency does not rise with vctrl: %s" % (band, curve))
+    if not fs[0] <= f_target <= fs[-1]:
+        raise spice.SimulationError("band %d covers %.4f..%.4f GHz at %g..%g V, not %.4f GHz" % (
+            band, fs[0] / 1e9, fs[-1] / 1e9, vs[0], vs[-1], f_target / 1e9))
+    vctrl = float(np.interp(f_target, fs, vs))
+    j = int(np.clip(np.searchsorted(vs, vctrl), 1, len(vs) - 1))
+    kvco = float((fs[j] - fs[j - 1]) / (vs[j] - vs[j - 1]))
+    (a0, k0), (a255, k255) = d0.result(), d255.result()
+    lsb = (a255 - a0) / 255.0
     if lsb <= 0:
         raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
-            "dtc_offset": d0.result(), "vco_ibf": mid[band][1]}
+            "curve_v": list(VCTRL_CURVE), "curve_f": list(curve),
+            "dtc_offset_clk": k0, "filters": filt}
 
 
 # ---------------------------------------------------------------------------------------------
-# 2, 3. The macro with the cosimulated accumulator
+# 2, 3. The macro with the cosimulated logic
 # ---------------------------------------------------------------------------------------------
 
 def bits_msb_first(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns, wr, vvp):
+# what each pass saves (and writes, in this order after time)
+WORD_NETS = ["n4", "n3", "n2", "n1", "n0"] + ["code%d" % k for k in range(7, -1, -1)]
+REF_NETS = ["band3", "band2", "band1", "band0", "icp1", "icp0", "dtc_en", "cp_en", "hold",
+            "bias_en"]
+SAVE = ["ref", "fb", "ck0", "xrudi.vctrl", "early"] + ["%s_b" % n for n in WORD_NETS + REF_NETS] \
+    + ["band%d" % k for k in range(4)] + ["lock_b"]
+SAVE_PASS1 = ["xrudi.up", "xrudi.dn", "xrudi.div"]
+COL = {name: k + 1 for k, name in enumerate(SAVE + SAVE_PASS1)}
+
+
+SUPPLY = os.environ.get("RUDI_LOOP_SUPPLY", "pwl")   # "smooth": a raised-cosine ramp, for studies
+
+
+def supply_source(vdd):
+    """The supply, 0 to vdd in 0.5 ns: a PWL ramp, or (SUPPLY = smooth) a raised-cosine ramp of
+    the same length, which leaves the transient no breakpoint."""
+    if SUPPLY == "smooth":
+        return "bvdd vdd 0 v = (time < 0.5e-9) ? %g*(0.5-0.5*cos(%.9e*time)) : %g" % (
+            vdd, math.pi / 0.5e-9, vdd)
+    return "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd
+
+
+def ref_source(vdd, fref, first_s, shift=None):
+    """The reference: a sine source (a crystal oscillator's output) whose rising mid-crossings
+    fall at first_s mod its period. shift = (d, t_a, t_b): its phase moves so that its edges come
+    d later, by a raised-cosine ramp from t_a to t_b (no breakpoint, a smooth frequency offset)."""
+    ph = (-2 * math.pi * first_s * fref) % (2 * math.pi)
+    if shift is None:
+        return "vrefs refs 0 sin(%g %g %g 0 0 %.6f)" % (vdd / 2, vdd / 2, fref, math.degrees(ph))
+    d, ta, tb = shift
+    ramp = "((time<%.6e) ? 0 : ((time>%.6e) ? 1 : (0.5-0.5*cos(%.9e*(time-%.6e)))))" % (
+        ta, tb, math.pi / (tb - ta), ta)
+    return "brefs refs 0 v = %g + %g*sin(%.9e*time + %.9f - %.9e*%s)" % (
+        vdd / 2, vdd / 2, 2 * math.pi * fref, ph, 2 * math.pi * fref * d, ramp)
+
+
+def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns, wr, logic,
+              ports, drv, pass1):
     """The macro with its reference, lanes and logic. ref_first_ns: where the reference
     source's rising mid-crossing falls (mod the reference period)."""
     vdd = c["vdd"]
     tref = 1.0 / c["fref"]
-    band_bits = [(p["band"] >> k) & 1 for k in range(4)]
     lines = ["* RUDI closed loop, corner %s" % c["name"]] + header_lines(c, netlist_path)
     lines += [
         ".include %s" % (ROOT / "circuits" / "rudi.sp"),
         # the supply ramps up over 0.5 ns: the dynamic flops of the pfd have no dc operating
         # point of their own, so the run starts from a dead supply (an all-zero operating point,
         # with the .ic nodes held) as the chip does at power-up
-        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd,
+        supply_source(vdd),
         # reference: a 250 MHz sine source (a crystal oscillator's output) with 50 ohm into the
         # reference pad (100 fF) and the reference receiver, which squares it up; its phase puts
         # the source's rising mid-crossing at ref_first (mod the period). A pulse source's
         # breakpoints stalled the run (docs/notes/loop-reference-breakpoints.md).
-        "vrefs refs 0 sin(%g %g %g 0 0 %.6f)" % (
-            vdd / 2, vdd / 2, c["fref"], (-360.0 * ref_first_ns * 1e-9 / tref) % 360.0),
+        ref_source(vdd, c["fref"], ref_first_ns * 1e-9, logic.get("shift")),
         "rrefs refs refin 50",
         "cpad refin 0 {100f*cscale}",
         "xrefrx vdd 0 refin ref ref_rx",
-        "xrudi vdd 0 ref band0 band1 band2 band3 n0 n1 n2 n3 n4 code0 code1 code2 code3 code4"
-        " code5 code6 code7 dtc_en cp_en hold bias_en fb early ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 rudi",
-        "cwfb fb 0 {cwire}", "cwearly early 0 {cwire}", "cwref ref 0 {cwire}",
     ]
+    unknown = [q for q in ports if q not in ANALOG_PORTS and q not in LOGIC_INPUTS]
+    if unknown:
+        raise spice.SimulationError("circuits/rudi.sp has ports the bench does not know: %s"
+                                    % ", ".join(unknown))
+    lines.append("xrudi " + " ".join("0" if q == "vss" else q for q in ports) + " rudi")
+    lines += ["cwfb fb 0 {cwire}", "cwearly early 0 {cwire}", "cwref ref 0 {cwire}"]
     lines += ["xl%d vdd 0 ck%d lane_in" % (k, k) for k in range(8)]
-    lines += ["vband%d band%d 0 %s" % (k, k, logic_level(band_bits[k], vdd)) for k in range(4)]
+
+    # ---- digital side
     lines += [
-        "vdtcen dtc_en 0 %g" % vdd,
-        "vhold hold 0 0",
-        "vbiasen bias_en 0 %g" % vdd,
-    ]
-    if cp_en_ns is None:
-        lines.append("vcpen cp_en 0 0")
-    else:
-        lines.append("vcpen cp_en 0 pwl(0 0 %gn 0 %gn %g)" % (cp_en_ns, cp_en_ns + 0.02, vdd))
-    # the logic: constant words as digital constants, clock from fb, reset released at 1 ns
-    frac_bits = bits_msb_first(FRAC, 8)
-    nint_bits = bits_msb_first(NINT, 5)
-    gain_bits = bits_msb_first(gain, 9)
-    const = ["k_hi" if b else "k_lo" for b in [1] + frac_bits + nint_bits + gain_bits]
-    lines += [
-        "vrstn rstn 0 pwl(0 0 1n 0 1.02n %g)" % vdd,
         ".model lg_adc adc_bridge(in_low=%g in_high=%g rise_delay=1p fall_delay=1p)" % (
             vdd / 2, vdd / 2),
-        # the register block's constant words (mode, fraction, integer part, gain) as levels
-        # through the same bridge as the clock: XSPICE serves only the logic and its bridges
-        "vkhi khi 0 %g" % vdd, "vklo klo 0 0",
-        "aclk [fb rstn khi klo] [d_clk d_rstn k_hi k_lo] lg_adc",
-        "aacc [d_clk d_rstn %s] [d_n4 d_n3 d_n2 d_n1 d_n0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]"
-        " null accum" % " ".join(const),
-        ".model accum d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=1p" % vvp,
-        # the logic's outputs reach the divider and the DTC through bridges with 20 ps edges
-        # (d_cosim's own output delay is 1 ps); their levels settle long before they are used
-        "adac [d_n4 d_n3 d_n2 d_n1 d_n0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]"
-        " [n4 n3 n2 n1 n0 code7 code6 code5 code4 code3 code2 code1 code0] lg_dac_d",
-        ".model lg_dac_d dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1f"
+        # the logic's outputs leave through bridges with 20 ps edges (d_cosim's own output delay
+        # is 1 ps) into the drivers; their levels settle long before they are used
+        ".model lg_dac dac_bridge(out_low=0 out_high=%g out_undef=%g input_load=1f"
         " t_rise=20p t_fall=20p)" % (vdd, vdd / 2),
     ]
-    lines += ["cw_%s %s 0 {cwire}" % (n, n) for n in
-              ["n%d" % k for k in range(5)] + ["code%d" % k for k in range(8)]]
+    if logic["kind"] == "ctrl":
+        # rudi_ctrl: its clocks and early from the macro through the bridge, its reset and
+        # register writes from a digital stimulus file (d_source: no bridge on them)
+        lines += [
+            "aclk [ref fb early] [d_ref d_fb d_early] lg_adc",
+            ".model lg_stim d_source(input_file=\"%s\")" % logic["stim"],
+            "astim [d_rstn d_wr d_a3 d_a2 d_a1 d_a0 %s] lg_stim" % " ".join(
+                "d_w%d" % k for k in range(15, -1, -1)),
+            "actrl [d_ref d_fb d_rstn d_early d_wr d_a3 d_a2 d_a1 d_a0 %s]"
+            " [d_band3 d_band2 d_band1 d_band0 d_n4 d_n3 d_n2 d_n1 d_n0 d_code7 d_code6"
+            " d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_icp1 d_icp0 d_dtc_en d_cp_en"
+            " d_hold d_bias_en d_lock d_lol d_sfail d_trim] null ctrl" % " ".join(
+                "d_w%d" % k for k in range(15, -1, -1)),
+            ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=%s" % (
+                logic["vvp"], COSIM_DELAY),
+            "adac_lock [d_lock] [lock_b] lg_dac",
+        ]
+        from_logic = set(LOGIC_INPUTS)
+        level = {}
+    else:
+        # rudi_accum: clock from fb, reset released at 1 ns, its constant words (mode, fraction,
+        # integer part, gain) and the bench's own levels through the same bridge
+        lines += ["vkhi khi 0 %g" % vdd, "vklo klo 0 0",
+                  "vrstn rstn 0 pwl(0 0 1n 0 1.02n %g)" % vdd]
+        if cp_en_ns is None:
+            lines.append("vcpen cpen_s 0 0")
+        else:
+            lines.append("vcpen cpen_s 0 pwl(0 0 %gn 0 %gn %g)" % (cp_en_ns, cp_en_ns + 0.02, vdd))
+        lines.append("aclk [fb rstn khi klo cpen_s] [d_clk d_rstn k_hi k_lo d_cp_en] lg_adc")
+        frac_bits = bits_msb_first(FRAC, 8)
+        nint_bits = bits_msb_first(NINT, 5)
+        gain_bits = bits_msb_first(gain, 9)
+        const = ["k_hi" if b else "k_lo" for b in [1] + frac_bits + nint_bits + gain_bits]
+        lines += [
+            "aacc [d_clk d_rstn %s] [d_n4 d_n3 d_n2 d_n1 d_n0 d_code7 d_code6 d_code5 d_code4"
+            " d_code3 d_code2 d_code1 d_code0] null accum" % " ".join(const),
+            ".model accum d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=%s" % (
+                logic["vvp"], COSIM_DELAY),
+            "adac_lock [k_lo] [lock_b] lg_dac",
+        ]
+        from_logic = set(WORD_NETS) | {"cp_en"}
+        level = {"band%d" % k: (p["band"] >> k) & 1 for k in range(4)}
+        level.update(dtc_en=1, hold=0, bias_en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1)
+    for q in LOGIC_INPUTS:
+        if q not in ports:
+            continue
+        dnode = "d_" + q if q in from_logic else ("k_hi" if level[q] else "k_lo")
+        lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, dnode, q),
+                  "xdrv_%s vdd 0 %s_b %s %s" % (q, q, q, drv if q.startswith("band") else "lg_drv"),
+                  "cw_%s %s 0 {cwire}" % (q, q)]
+    missing = [q for q in LOGIC_INPUTS if q not in ports]
+    if missing:
+        # a saved net must exist: the bridge still runs, into nothing of the macro's
+        lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, "d_" + q if q in from_logic else "k_lo", q)
+                  for q in missing]
+    save = SAVE + (SAVE_PASS1 if pass1 else [])
+    ic = "v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
+        vctrl0, vctrl0, vdd)
+    for blk, v in p["filters"].items():
+        ic += " v(xrudi.x%s.ibf)=%g" % (blk, v)
     lines += [
-        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
-            vctrl0, vctrl0, vdd) + (
-            " v(xrudi.xvco.ibf)=%g" % p["vco_ibf"] if c.get("vco_ibf", True) else ""),
+        ".ic " + ic,
+        ".save " + " ".join("v(%s)" % s for s in save),
         ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
-        "wrdata %s v(ref) v(fb) v(ck0) v(xrudi.vctrl)" % wr,
+        "let npoints = length(time)", "echo time_points = \"$&npoints\"",
+        "wrdata %s %s" % (wr, " ".join("v(%s)" % s for s in save)),
         ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_wrdata(path):
+def run_pass(folder, name, deck, tstop_ns):
+    steps = tstop_ns * 1e-9 / spice.spice_number(MAX_STEP)
+    log = spice.run(folder, name, deck, max_points=int(POINTS_PER_MAX_STEP * steps) + 20000)
+    m = re.search(r"time_points = (\d+)", log)
+    return int(m.group(1)) if m else None
+
+
+def read_wrdata(path, ncol):
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 5 or data.shape[0] < 100:
-        raise spice.SimulationError("%s: too little data" % path)
+    if data.ndim != 2 or data.shape[1] != ncol or data.shape[0] < 100:
+        raise spice.SimulationError("%s: too little data or %s columns, not %d" % (
+            path, data.shape[1:] if data.ndim == 2 else "no", ncol))
     return data
 
 
-def build_vvp(folder):
-    """Compile the accumulator for d_cosim (lower-case name: ngspice lowers sim_args)."""
-    out = pathlib.Path(folder) / "rudi_accum.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(out), str(ROOT / "rtl" / "rudi_accum.sv")]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+def build_vvp(folder, kind):
+    """Compile the logic for d_cosim (lower-case name: ngspice lowers sim_args): rudi_accum, or
+    rudi_ctrl_cosim with every part of rudi_ctrl (rtl/rudi_*.sv but the accumulator)."""
+    if kind == "ctrl":
+        srcs = sorted(str(q) for q in (ROOT / "rtl").glob("rudi_*.sv") if q.name != "rudi_accum.sv")
+        out, top = pathlib.Path(folder) / "rudi_ctrl_cosim.vvp", ["-s", "rudi_ctrl_cosim"]
+    else:
+        srcs, top = [str(ROOT / "rtl" / "rudi_accum.sv")], []
+        out = pathlib.Path(folder) / "rudi_accum.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + top + srcs,
+                          capture_output=True, text=True)
     if proc.returncode != 0:
         raise spice.SimulationError("iverilog failed: %s" % proc.stderr)
     return out.name
 
 
+# ---- rudi_ctrl's start: reset, then register writes at reference edges (rtl/rudi_ctrl.sv header)
+# The reset is released at RESET_NS, before the supply is up and the reference reaches the logic;
+# the writes then sit on the port one after the other, each until half a period after the edge
+# that takes it. Write 0: CTRL open (bias on as early as the logic allows: the blocks' bias
+# filters, preset by .ic, droop while it is off), write 1: GAIN (the preset gain word), write 2:
+# CTRL open again (the open-loop pass) or direct (the closed loop: cp_en rises at the 4th
+# reference edge after the one that takes it). The first compared edge is the one after that.
+RESET_NS = 0.3
+FIRST_EDGE_NS = 0.6        # the first write is taken by the first reference edge after this
+COMPARE_AFTER = 5          # reference edges from the last write's edge to the first compared one
+                           # (cp_en rises DIRECT_CYCLES = 4 edges after it: one period before)
+
+
+def ctrl_schedule(phase_ns, tref_ns):
+    """Times (ns) of the reset release, the reference source's rising crossings that take the
+    three writes (the PFD and the logic see them d_rx later), the pump's enable edge and the
+    first compared edge, for a reference whose crossings fall at phase_ns mod tref_ns."""
+    k = math.ceil((FIRST_EDGE_NS - phase_ns) / tref_ns)
+    e0 = phase_ns + k * tref_ns
+    return {"reset": RESET_NS, "write0": e0, "write2": e0 + 2 * tref_ns,
+            "bias_on": e0 + tref_ns, "enable": e0 + (2 + 4) * tref_ns,
+            "compare": e0 + (2 + COMPARE_AFTER) * tref_ns}
+
+
+def ctrl_words(p, gain, direct):
+    """The three writes: CTRL open, GAIN, CTRL open or direct (model/ctrl.py's field helpers)."""
+    from model import ctrl as mctrl
+    def word(d):
+        return mctrl.ctrl_word(run=1, frac=1, direct=int(d), open_loop=int(not d), lms_en=0,
+                               band_ovr=1, icp_ovr=0, band=p["band"])
+    return [(mctrl.CTRL, word(False)), (mctrl.GAIN, mctrl.gain_word(gain)),
+            (mctrl.CTRL, word(direct))]
+
+
+def write_stimulus(path, sched, writes, tref_ns):
+    """The d_source file of rudi_ctrl's reset and write port: columns rst_n, wr_en, addr[3:0],
+    wdata[15:0]. Write k is on the port until half a period after the edge write0 + k tref."""
+    def row(t_ns, rst, wr, addr, data):
+        bits = [rst, wr] + [(addr >> k) & 1 for k in (3, 2, 1, 0)] + \
+            [(data >> k) & 1 for k in range(15, -1, -1)]
+        return "%.6e %s" % (t_ns * 1e-9, " ".join("%ds" % b for b in bits))
+    rows = ["* rudi_ctrl stimulus: rst_n wr_en addr[3:0] wdata[15:0]", row(0.0, 0, 0, 0, 0),
+            row(sched["reset"], 1, 0, 0, 0)]
+    t = sched["reset"] + 0.05
+    for k, (addr, data) in enumerate(writes):
+        rows.append(row(t, 1, 1, addr, data))
+        t = sched["write0"] + (k + 0.5) * tref_ns
+    rows.append(row(t, 1, 0, 0, 0))
+    pathlib.Path(path).write_text("\n".join(rows) + "\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# 5. The logic's timing in the run
+# ---------------------------------------------------------------------------------------------
+
+def word_at(t, cols, when, vdd):
+    """The binary word (MSB first in cols) at time `when`, from the bridged levels."""
+    w = 0
+    for col in cols:
+        w = 2 * w + int(np.interp(when, t, col) > vdd / 2)
+    return w
+
+
+def change_lags(t, cols, clocks, t_from, vdd):
+    """For every crossing of vdd/2 of the columns after t_from: its delay after the latest clock
+    edge before it (s; inf when there is none). Returns an array."""
+    lags = []
+    for col in cols:
+        for tc in np.concatenate([measure.edges(t, col, vdd / 2, "rise"),
+                                  measure.edges(t, col, vdd / 2, "fall")]):
+            if tc < t_from:
+                continue
+            k = np.searchsorted(clocks, tc) - 1
+            lags.append(tc - clocks[k] if k >= 0 else math.inf)
+    return np.array(lags)
+
+
+def check_logic(t, d, fb, t_reset, gain, vdd):
+    """rudi_accum's outputs against the fb edges that clocked them. Returns (latest change after
+    its fb edge in ps, changes later than LOGIC_LATE_PS after an fb edge, words that differ from
+    the accumulator's sequence, fb edges checked)."""
+    cols = [d[:, COL["%s_b" % n]] for n in WORD_NETS]
+    clocks = fb[fb > t_reset]
+    lags = change_lags(t, cols, clocks, t_reset + 0.1e-9, vdd)
+    acc = Accumulator(NINT, FRAC, gain, 1)
+    wrong = 0
+    for k, tf in enumerate(clocks):
+        acc.clock()
+        o = acc.outputs()
+        t_next = clocks[k + 1] if k + 1 < len(clocks) else t[-1]
+        when = min(tf + 0.5 * (t_next - tf), tf + 1e-9)    # settled, before the next clock
+        if word_at(t, cols, when, vdd) != (o["n"] << 8 | o["code"]):
+            wrong += 1
+    worst = float(lags.max()) if lags.size else 0.0
+    return worst * 1e12, int(np.sum(lags > LOGIC_LATE_PS * 1e-12)), wrong, len(clocks)
+
+
+def check_ctrl(t, d, sched_s, writes, tref, vdd):
+    """rudi_ctrl's outputs in the run against its Python mirror (model/ctrl.py RudiCtrl, cycle-
+    true to the RTL) replayed on the run's own clock edges, early levels and writes, and each
+    output change against the edge of its clock domain that made it. Returns (latest change
+    after its edge in ps, changes later than LOGIC_LATE_PS, edge groups whose outputs differ from
+    the mirror's, edges replayed)."""
+    from model.ctrl import RudiCtrl
+    lvl = vdd / 2
+    ref_r = measure.edges(t, d[:, COL["ref"]], lvl, "rise")
+    ref_f = measure.edges(t, d[:, COL["ref"]], lvl, "fall")
+    fb_r = measure.edges(t, d[:, COL["fb"]], lvl, "rise")
+    fb_f = measure.edges(t, d[:, COL["fb"]], lvl, "fall")
+    t_rst = sched_s["reset"]
+    ev = sorted([(x, "ref") for x in ref_r] + [(x, "ref_fall") for x in ref_f]
+                + [(x, "fb") for x in fb_r] + [(x, "fb_fall") for x in fb_f])
+    ev = [e for e in ev if e[0] > t_rst]
+    # output columns and the mirror's value for each
+    word_cols = [d[:, COL["%s_b" % n]] for n in WORD_NETS]
+    ref_cols = [d[:, COL["%s_b" % n]] for n in REF_NETS]
+    lags = np.concatenate([change_lags(t, word_cols, fb_r, t_rst + 0.1e-9, vdd),
+                           change_lags(t, ref_cols, ref_r, t_rst + 0.1e-9, vdd)])
+
+    def mirror_word(o):
+        fb_word = o["n"] << 8 | o["code"]
+        ref_word = (o["band"] << 6 | o["icp"] << 4 | o["dtc_en"] << 3 | o["cp_en"] << 2
+                    | o["hold"] << 1 | o["bias_en"])
+        return fb_word, ref_word
+
+    ctrl = RudiCtrl()
+    # write k is on the port from the end of the one before (the reset release for the first)
+    # to half a period after its edge (write_stimulus): any rising edge in that window takes it
+    ends = [sched_s["write0"] + (k + 0.5) * tref for k in range(len(writes))]
+    starts = [sched_s["reset"] + 0.05e-9] + ends[:-1]
+    w_win = [(a0, a1, a, v) for a0, a1, (a, v) in zip(starts, ends, writes)]
+    wrong, k = 0, 0
+    while k < len(ev):
+        g = [ev[k]]
+        while k + len(g) < len(ev) and ev[k + len(g)][0] - g[-1][0] < 0.15e-9:
+            g.append(ev[k + len(g)])
+        for te, kind in g:
+            if kind == "ref":
+                for a0, a1, a, v in w_win:
+                    if a0 <= te < a1:
+                        ctrl.write(a, v)
+            early = float(np.interp(te, t, d[:, COL["early"]])) > lvl
+            ctrl.clock(kind, early)
+        k += len(g)
+        t_next = ev[k][0] if k < len(ev) else t[-1]
+        when = max(g[-1][0] + 0.1e-9, t_next - 0.05e-9)
+        if when >= t[-1]:
+            break
+        fbw, refw = mirror_word(ctrl.outputs())
+        if word_at(t, word_cols, when, vdd) != fbw or word_at(t, ref_cols, when, vdd) != refw:
+            wrong += 1
+    worst = float(lags[np.isfinite(lags)].max()) if np.any(np.isfinite(lags)) else 0.0
+    late = int(np.sum(lags > LOGIC_LATE_PS * 1e-12))
+    return worst * 1e12, late, wrong, len(ev)
+
+
+# ---------------------------------------------------------------------------------------------
+# 6. The model's parameters, measured here, and the model's step response
+# ---------------------------------------------------------------------------------------------
+
+def lpf_values(netlist_text, c):
+    """R1, C1, C2 of the filter cell with the corner's scales, from the cells' netlist."""
+    m = re.search(r"^\.subckt\s+lpf\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SimulationError("no lpf cell in the netlist")
+    val = {}
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if f and f[0].lower() in ("r1", "c1", "c2"):
+            mm = re.fullmatch(r"\{([0-9.e+-]+[a-z]*)\*(rscale|cscale)\}", f[3].lower())
+            if not mm:
+                raise spice.SimulationError("lpf: can't read %s" % line)
+            val[f[0].lower()] = spice.spice_number(mm.group(1)) * c[mm.group(2)]
+    if set(val) != {"r1", "c1", "c2"}:
+        raise spice.SimulationError("lpf: r1, c1, c2 not all found")
+    return val["r1"], val["c1"], val["c2"]
+
+
+def model_params(c, p, pump, pfd_pulse, clk_to_div, lpf):
+    """A parameter dict of model/params' schema from this run's own measurements. The step run
+    uses the lock band alone (the other bands' rows repeat its curve and are never selected), one
+    pump code (the other codes' rows repeat it), a linear DTC (offset and LSB: its INL, under
+    1.2 ps, is left out) and no noise."""
+    v, iup, idn = pump
+    rows = [list(p["curve_f"]) for _ in range(16)]
+    return {
+        "corner": c["name"], "generator": "benches/loop.py", "source": "schematic",
+        "vdd_v": c["vdd"], "temp_c": c["temp"], "fref_hz": c["fref"],
+        "vco": {"vctrl_v": list(p["curve_v"]), "f_hz": rows},
+        "cp": {"vctrl_v": v, "i_up_a": [iup] * 4, "i_dn_a": [idn] * 4},
+        "pfd": {"reset_pulse_s": pfd_pulse},
+        "lpf": {"r1_ohm": lpf[0], "c1_f": lpf[1], "c2_f": lpf[2]},
+        "dtc": {"delay_s": [p["dtc_offset_clk"] + k * p["lsb"] for k in range(256)],
+                "lsb_s": p["lsb"], "offset_s": p["dtc_offset_clk"]},
+        "early": {"threshold_s": 0.0},
+        "hold": {"vctrl_v": p["vctrl"]},
+        "mmd": {"clk_to_div_s": clk_to_div},
+        "noise": {"vco": {"f_osc_hz": p["curve_f"][2], "s_phi_white": 0.0, "s_phi_flicker": 0.0},
+                  "cp": {"s_i_white_a2_hz": 0.0, "s_i_flicker_a2": 0.0, "on_fraction": 0.0},
+                  "ref": {"s_t_white_s2_hz": 0.0, "s_t_flicker_s2": 0.0},
+                  "dtc": {"sigma_edge_s": 0.0, "s_t_flicker_s2": 0.0}},
+    }
+
+
+def pulse_width_min(t, v, level, t0):
+    """The shortest high pulse of v after t0 (s)."""
+    r = measure.edges(t, v, level, "rise")
+    f = measure.edges(t, v, level, "fall")
+    r = r[r > t0]
+    w = []
+    for tr in r:
+        nf = f[f > tr]
+        if len(nf):
+            w.append(nf[0] - tr)
+    if not w:
+        raise spice.SimulationError("no pulse after %g s" % t0)
+    return float(min(w))
+
+
+def pass_figures(c, d, t_from_ns, p, f_target):
+    """From an open-loop pass: the output frequency and the vctrl that gives f_target, the
+    reference receiver's delay, the feedback edges, the PFD's reset pulse, the divider's delay."""
+    vdd = c["vdd"]
+    tref = 1.0 / c["fref"]
+    t = d[:, 0]
+    ck = measure.edges(t, d[:, COL["ck0"]], vdd / 2)
+    ckw = ck[ck > t_from_ns * 1e-9]
+    if len(ckw) < 20:
+        raise spice.SimulationError("open-loop pass: the VCO gave %d edges" % len(ckw))
+    f1 = (len(ckw) - 1) / (ckw[-1] - ckw[0])
+    # vctrl is not quite the preset during the pass (the supply ramp couples into it, and it
+    # leaks on the filter while the pump is off): f1 belongs to vctrl's mean over its window
+    v = d[:, COL["xrudi.vctrl"]]
+    inwin = (t >= ckw[0]) & (t <= ckw[-1])
+    v_mean = float(np.trapezoid(v[inwin], t[inwin]) / (t[inwin][-1] - t[inwin][0]))
+    ref = measure.edges(t, d[:, COL["ref"]], vdd / 2)
+    ref = ref[ref > 2 * tref]
+    if len(ref) < 2:
+        raise spice.SimulationError("open-loop pass: %d reference edges" % len(ref))
+    # the reference source's rising crossings fall at phase + k tref: the receiver's delay
+    ph = p.get("ref_phase_s", 0.0)
+    d_rx = float(np.median((ref - ph) - np.round((ref - ph) * c["fref"]) / c["fref"]))
+    fb = measure.edges(t, d[:, COL["fb"]], vdd / 2)
+    out = {"f1": f1, "vctrl_target": v_mean + (f_target - f1) / p["kvco"], "d_rx": d_rx,
+           "fb": fb, "t": t, "v": v}
+    if "xrudi.up" in COL and d.shape[1] > COL["xrudi.div"]:
+        t_p = max(2 * tref, t_from_ns * 1e-9)
+        # the shorter of up and dn at each edge pair (the pump is off, the phase is free)
+        out["pfd_pulse"] = min(pulse_width_min(t, d[:, COL["xrudi.up"]], vdd / 2, t_p),
+                               pulse_width_min(t, d[:, COL["xrudi.dn"]], vdd / 2, t_p))
+        div = measure.edges(t, d[:, COL["xrudi.div"]], vdd / 2)
+        c2d = [td - ck[ck < td][-1] for td in div[div > t_p] if np.any(ck < td)]
+        if not c2d:
+            raise spice.SimulationError("open-loop pass: no divider edge after a clock edge")
+        out["clk_to_div"] = float(np.median(c2d))
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behavioural", default="", help="blocks to swap for stand-ins (studies)")
-    ap.add_argument("--cycles", type=int, default=int(os.environ.get("RUDI_LOOP_CYCLES", CYCLES)),
-                    help="reference cycles of pass 2 (RUDI_LOOP_CYCLES sets it too, for studies)")
     args = ap.parse_args()
     beh = [b for b in (args.behavioural or os.environ.get("RUDI_BEHAVIOURAL", "")).split(",") if b]
     for b in beh:
@@ -334,109 +829,234 @@ def main():
     folder = c["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "loop_cells.sp"
-    netlist_path.write_text(netlist_text(c, beh))
+    cells = netlist_text(c, beh)
+    netlist_path.write_text(cells)
+    ports = subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi")
+    drv = band_driver()
     n_frac = NINT + FRAC / 256.0
     f_target = n_frac * c["fref"]
     tref_ns = 1e9 / c["fref"]
+    tref = tref_ns * 1e-9
+    vdd = c["vdd"]
+    kind = LOGIC
+    print("logic: %s" % ("rudi_ctrl (rtl/rudi_ctrl_cosim.sv)" if kind == "ctrl"
+                         else "rudi_accum (rtl/rudi_accum.sv)"))
+    print("band_driver: %s%s" % (drv, "" if drv == "lg_drv_band" else
+                                 " (lg_drv_band is not in benches/drivers.sp)"))
+    print("max_step: %s" % MAX_STEP + ((", options: " + OPTIONS) if OPTIONS else ""))
 
+    t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        p = presets(c, netlist_path, folder, f_target, pool)
-    tv = 1.0 / f_target
-    gain = int(round(tv / p["lsb"]))
-    if not 100 <= gain <= 255:
-        raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
-            gain, p["lsb"] * 1e12))
-    print("preset_band = %d" % p["band"])
-    print("preset_vctrl_v = %.4f" % p["vctrl"])
-    print("preset_kvco_ghz_per_v = %.4f" % (p["kvco"] / 1e9))
-    print("preset_dtc_lsb_ps = %.4f" % (p["lsb"] * 1e12))
-    print("preset_dtc_gain = %d" % gain)
-    sys.stdout.flush()
+        p = presets(c, netlist_path, folder, f_target, pool, drv, filter_nodes(cells))
+        tv = 1.0 / f_target
+        gain = int(round(tv / p["lsb"]))
+        if not 100 <= gain <= 255:
+            raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
+                gain, p["lsb"] * 1e12))
+        if kind == "ctrl":
+            # the pump code that the logic gives (its table, from the ratio): its mirror says
+            from model.ctrl import RudiCtrl
+            m = RudiCtrl()
+            for a, v in ctrl_words(p, gain, True):
+                m.write(a, v)
+                m.clock("ref", False)
+            for _ in range(6):
+                m.clock("ref", False)
+            icp = int(m.outputs()["icp"])
+        else:
+            icp = ICP_CODE
+        pump_f = pool.submit(pump_currents, c, netlist_path, folder, icp)
+        logic = {"kind": kind, "vvp": build_vvp(folder, kind)}
+        print("preset_bands_run = %d" % len(p["f_mid"]))
+        print("preset_band = %d" % p["band"])
+        print("preset_vctrl_v = %.4f" % p["vctrl"])
+        print("preset_kvco_ghz_per_v = %.4f" % (p["kvco"] / 1e9))
+        print("preset_dtc_lsb_ps = %.4f" % (p["lsb"] * 1e12))
+        print("preset_dtc_gain = %d" % gain)
+        print("pump_code = %d" % icp)
+        print("preset_minutes = %.2f" % ((time.time() - t0) / 60))
+        sys.stdout.flush()
 
-    vvp = build_vvp(folder)
+        # pass 1: open loop, for the frequency at the preset, the phase of fb and the reference
+        # receiver's delay; the reference source's rising crossings fall at whole periods
+        if kind == "ctrl":
+            sched = ctrl_schedule(0.0, tref_ns)
+            logic["stim"] = "stim_pass1.txt"
+            write_stimulus(folder / logic["stim"], sched, ctrl_words(p, gain, False), tref_ns)
+            t_from, t1_ns = sched["bias_on"] + 4.0, sched["compare"] + tref_ns + 0.5
+        else:
+            t_from, t1_ns = 3.0, T_ENABLE_NS + tref_ns + 1.0
+        n1 = run_pass(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None, 0.0,
+                                                t1_ns, "pass1.dat", logic, ports, drv, True), t1_ns)
+        pump = pump_f.result()
+    d1 = read_wrdata(folder / "pass1.dat", 1 + len(SAVE) + len(SAVE_PASS1))
+    f = pass_figures(c, d1, t_from, p, f_target)
+    print("pass1_f_ghz = %.5f" % (f["f1"] / 1e9))
+    print("pass1_time_points = %s" % n1)
+    print("ref_receiver_delay_ps = %.2f" % (f["d_rx"] * 1e12))
+    print("pfd_reset_pulse_ps = %.2f" % (f["pfd_pulse"] * 1e12))
+    print("mmd_clk_to_div_ps = %.2f" % (f["clk_to_div"] * 1e12))
+    pfd_pulse, clk_to_div, d_rx = f["pfd_pulse"], f["clk_to_div"], f["d_rx"]
+    vctrl_target = f["vctrl_target"]
+    f1 = f["f1"]
 
-    # pass 1: open loop, for the frequency at the preset, the phase of fb and the reference
-    # receiver's delay (the source's rising crossings fall at whole reference periods)
-    t1_ns = T_ENABLE_NS + 4 * tref_ns
-    wr1 = "pass1.dat"
-    spice.run(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None,
-                                         0.0, t1_ns, wr1, vvp))
-    d1 = read_wrdata(folder / wr1)
-    ck1 = measure.edges(d1[:, 0], d1[:, 3], c["vdd"] / 2)
-    ck1 = ck1[ck1 > 3e-9]
-    if len(ck1) < 20:
-        raise spice.SimulationError("pass 1: the VCO gave %d edges" % len(ck1))
-    f1 = (len(ck1) - 1) / (ck1[-1] - ck1[0])
-    # vctrl is not quite the preset during pass 1 (the supply ramp couples into it, and it leaks
-    # on the filter while the pump is off): f1 belongs to vctrl's mean over the same window
-    t1d, v1d = d1[:, 0], d1[:, 4]
-    inwin = (t1d >= ck1[0]) & (t1d <= ck1[-1])
-    v1_mean = float(np.trapezoid(v1d[inwin], t1d[inwin]) / (t1d[inwin][-1] - t1d[inwin][0]))
-    vctrl_target = v1_mean + (f_target - f1) / p["kvco"]
-    ref1 = measure.edges(d1[:, 0], d1[:, 1], c["vdd"] / 2)
-    ref1 = ref1[ref1 > 2 * tref_ns * 1e-9]
-    if len(ref1) < 2:
-        raise spice.SimulationError("pass 1: %d reference edges" % len(ref1))
-    d_rx = float(np.median(ref1 - np.round(ref1 * c["fref"]) / c["fref"]))
-    fb1 = measure.edges(d1[:, 0], d1[:, 2], c["vdd"] / 2)
-    fb1 = fb1[fb1 > T_ENABLE_NS * 1e-9]
-    if len(fb1) < 2:
-        raise spice.SimulationError("pass 1: %d feedback edges after the start" % len(fb1))
-    # with the corrected vctrl the fb edge moves by about (f1 - f_target)/f_target * elapsed
-    t_fb = fb1[0] + (f1 / f_target - 1.0) * fb1[0]
-    t_ref_first = t_fb + START_ERROR_PS * 1e-12          # at the PFD's input
-    t_en = t_ref_first - 0.5 * tref_ns * 1e-9
-    # the initial condition that puts vctrl at its target when the pump is enabled, as pass 1
-    # shows vctrl moving from its initial condition to t_en
-    vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, t1d, v1d))
-    print("pass1_f_ghz = %.5f" % (f1 / 1e9))
-    print("ref_receiver_delay_ps = %.2f" % (d_rx * 1e12))
+    def place(fb_edges, f_now, t_lo):
+        """The feedback edge after t_lo (moved by the frequency correction) and the first
+        compared reference edge START_ERROR_PS after it."""
+        fbs = fb_edges[fb_edges > t_lo]
+        if len(fbs) < 1:
+            raise spice.SimulationError("open-loop pass: no feedback edge after %g s" % t_lo)
+        # with the corrected vctrl the fb edge moves by about (f_now - f_target)/f_target * t
+        t_fb = fbs[0] + (f_now / f_target - 1.0) * fbs[0]
+        return t_fb + START_ERROR_PS * 1e-12
+
+    if kind == "ctrl":
+        # the logic's start (reset, writes, bias on) is timed by the reference edges, so the
+        # reference keeps pass 1's phase through it, and its phase is then moved by shift_s,
+        # smoothly, between the CTRL write and the pump's enable (the pump is off, the logic only
+        # counts those edges): its edges from the enable on come shift_s later, and the first
+        # compared one START_ERROR_PS after the feedback edge before it
+        r_cmp = sched["compare"] * 1e-9 + d_rx
+        t_fb = place(f["fb"], f1, r_cmp - START_ERROR_PS * 1e-12 - 0.5 * tref) \
+            - START_ERROR_PS * 1e-12
+        shift = t_fb + START_ERROR_PS * 1e-12 - r_cmp
+        t_ref_first = r_cmp + shift
+        t_en = sched["enable"] * 1e-9 + d_rx + shift
+        vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, f["t"], f["v"]))
+        logic["stim"] = "stim_pass2.txt"
+        writes2 = ctrl_words(p, gain, True)
+        write_stimulus(folder / logic["stim"], sched, writes2, tref_ns)
+        logic["shift"] = (shift, (sched["write2"] + 0.6 * tref_ns) * 1e-9,
+                          (sched["enable"] - 0.6 * tref_ns) * 1e-9)
+        sc = sched
+        ref_first_ns = 0.0
+        print("reference_phase_shift_ps = %.2f" % (shift * 1e12))
+    else:
+        t_ref_first = place(f["fb"], f1, T_ENABLE_NS * 1e-9)
+        t_en = t_ref_first - 0.5 * tref
+        # the initial condition that puts vctrl at its target when the pump is enabled, as
+        # pass 1 shows vctrl moving from its initial condition to t_en
+        vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, f["t"], f["v"]))
+        ref_first_ns = (t_ref_first - d_rx) * 1e9
     print("target_vctrl_v = %.4f" % vctrl_target)
     print("start_vctrl_v = %.4f" % vctrl0)
     sys.stdout.flush()
 
     # pass 2: the closed loop
-    tstop = t_ref_first * 1e9 + args.cycles * tref_ns + 0.5
-    wr2 = "pass2.dat"
+    cycles = SETTLE_CYCLES + LAST
+    tstop = t_ref_first * 1e9 + cycles * tref_ns + 0.5
     t_sim = time.time()
-    spice.run(folder, "pass2", loop_deck(c, netlist_path, p, gain, vctrl0, t_en * 1e9,
-                                         (t_ref_first - d_rx) * 1e9, tstop, wr2, vvp))
+    n2 = run_pass(folder, "pass2", loop_deck(c, netlist_path, p, gain, vctrl0,
+                                            t_en * 1e9 if kind != "ctrl" else None,
+                                            ref_first_ns, tstop, "pass2.dat", logic,
+                                            ports, drv, False), tstop)
     sim_s = time.time() - t_sim
-    d2 = read_wrdata(folder / wr2)
+    d2 = read_wrdata(folder / "pass2.dat", 1 + len(SAVE))
     t = d2[:, 0]
-    ref = measure.edges(t, d2[:, 1], c["vdd"] / 2)
-    fb = measure.edges(t, d2[:, 2], c["vdd"] / 2)
-    ck = measure.edges(t, d2[:, 3], c["vdd"] / 2)
-    ref = ref[ref > t_en]
+    ref = measure.edges(t, d2[:, COL["ref"]], vdd / 2)
+    fb = measure.edges(t, d2[:, COL["fb"]], vdd / 2)
+    ck = measure.edges(t, d2[:, COL["ck0"]], vdd / 2)
+    ref = ref[ref > t_ref_first - 0.25 * tref]
     fig = measure.lock_figures(ref, fb, ck, n_frac, c["fref"], last=LAST)
-    # the phase error at the first compared edge: the fb edge nearest the first ref edge
-    k = int(abs(fb - ref[0]).argmin())
-    initial = abs(ref[0] - fb[k]) * 1e12
-    # a small summary of vctrl and phase error against time for the plot
-    pe = []
-    for tr in ref:
-        j = int(abs(fb - tr).argmin())
-        pe.append((tr, (tr - fb[j]) * 1e12, float(np.interp(tr, t, d2[:, 4]))))
-    np.savetxt(folder / "lock_trace.csv", np.array(pe), delimiter=",",
+    initial = measure.initial_phase_error(ref, fb, c["fref"])
+    # the phase error and vctrl at every reference edge, for the plot and the model comparison
+    _, dt = measure.pair_edges(ref, fb, c["fref"])
+    vref = np.interp(ref, t, d2[:, COL["xrudi.vctrl"]])
+    np.savetxt(folder / "lock_trace.csv", np.column_stack([ref, dt * 1e12, vref]), delimiter=",",
                header="t_s,ref_minus_fb_ps,vctrl_v", comments="")
+    # the logic against the edges that clocked it
+    if kind == "ctrl":
+        sch_s = {k: v * 1e-9 for k, v in sc.items()}
+        late_ps, n_late, n_wrong, n_clk = check_ctrl(t, d2, sch_s, writes2, tref, vdd)
+        cp_rise = measure.edges(t, d2[:, COL["cp_en_b"]], vdd / 2, "rise")
+        lock_rise = measure.edges(t, d2[:, COL["lock_b"]], vdd / 2, "rise")
+    else:
+        late_ps, n_late, n_wrong, n_clk = check_logic(t, d2, fb, 1.02e-9, gain, vdd)
+        cp_rise = measure.edges(t, d2[:, COL["cp_en_b"]], vdd / 2, "rise")
+        lock_rise = np.array([])
+    # the band lines' ripple over the window of the lock figures
+    win = (t >= fig.window_s[0]) & (t <= fig.window_s[1])
+    ripple = max(float(np.ptp(d2[win, COL["band%d" % k]])) for k in range(4))
     source = "behavioural " + ",".join(beh) if beh else "transistors"
     print("source: %s" % source)
     print("initial_phase_error_ps = %.2f" % initial)
     print("phase_error_ps = %.3f" % fig.phase_error_ps)
     print("freq_error_ppm = %.3f" % fig.freq_error_ppm)
+    print("cycles = %d" % cycles)
+    if len(cp_rise):
+        print("cp_en_before_first_compared_edge_ns = %.3f" % ((t_ref_first - cp_rise[0]) * 1e9))
+    if kind == "ctrl":
+        print("logic_lock_after_first_compared_edge_ns = %s" % (
+            "%.1f" % ((lock_rise[0] - t_ref_first) * 1e9) if len(lock_rise) else "none"))
+    print("logic_update_delay_max_ps = %.2f" % late_ps)
+    print("logic_updates_late = %d" % n_late)
+    print("logic_mismatches = %d" % n_wrong)
+    print("logic_edges_checked = %d" % n_clk)
+    print("band_ripple_mv = %.3f" % (ripple * 1e3))
+    behind = sum(spice_log_count(q, "xspice time is behind vtime") for q in folder.glob("pass*.log"))
+    print("cosim_time_behind_messages = %d" % behind)
+    print("pass2_time_points = %s" % n2)
     print("pass2_sim_minutes = %.2f" % (sim_s / 60))
+
+    # the model from the same presets, initial error and measured parameters
+    status = 0
+    params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c))
+    import json
+    (folder / "loop_params.json").write_text(json.dumps(params, indent=1))
+    try:
+        from model import step as model_step
+        res = model_step.model_step_trajectory(
+            params, band=p["band"], gain=gain, nint=NINT, frac=FRAC,
+            initial_error_s=float(dt[0]), cycles=len(dt), icp=icp,
+            t_open_s=t_ref_first - 0.5 * tref, noise=False)
+        mm, k_worst = model_step.step_mismatch_pct(dt, res["err_s"], cycles=len(dt))
+        np.savetxt(folder / "step_trace.csv",
+                   np.column_stack([ref - ref[0], dt * 1e12, res["err_s"] * 1e12]),
+                   delimiter=",", header="t_s,transistors_ps,model_ps", comments="")
+        print("model_vctrl_enable_v = %.4f" % res["vctrl_enable"])
+        print("step_worst_cycle = %d" % k_worst)
+        print("step_mismatch_pct = %.2f" % mm)
+    except (ImportError, AttributeError, ValueError) as e:
+        # a model that can't run is a failure of the row, never a skip
+        print("error: model_agreement not measured: %s: %s" % (type(e).__name__, e))
+        status = 1
+
+    cpu = {"preset": 0.0, "pass1": 0.0, "pass2": 0.0}
+    for q in folder.glob("*.log"):
+        if q.name == "command.log":
+            continue
+        try:
+            sec = spice.cpu_seconds(q.read_text(errors="replace"))
+        except spice.SimulationError:
+            continue
+        key = "pass2" if q.name.startswith("pass2") else (
+            "pass1" if q.name.startswith("pass1") else "preset")
+        cpu[key] += sec
+    for key, sec in cpu.items():
+        print("%s_cpu_minutes = %.2f" % (key, sec / 60))
     print("bench_minutes = %.2f" % ((time.time() - t_start) / 60))
-    if initial < 100.0:
-        print("error: the loop started with %.1f ps of phase error, less than 100 ps" % initial)
-        return 1
-    for f in (wr1, wr2):
-        (folder / f).unlink()
-    return 0
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("bench_cpu_minutes = %.2f" % ((ru.ru_utime + ru.ru_stime) / 60))
+    if initial < MIN_START_ERROR_PS:
+        print("error: the loop started with %.1f ps of phase error, less than %g ps" % (
+            initial, MIN_START_ERROR_PS))
+        status = 1
+    if n_late or n_wrong:
+        print("error: the logic's outputs reached the blocks late or wrong (%d late, %d wrong)"
+              % (n_late, n_wrong))
+        status = 1
+    for q in ("pass1.dat", "pass2.dat"):
+        (folder / q).unlink()
+    return status
+
+
+def spice_log_count(path, phrase):
+    return path.read_text(errors="replace").lower().count(phrase)
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as e:
+    except (spice.SimulationError, measure.MeasurementError) as e:
         print("error: %s" % e)
         sys.exit(1)

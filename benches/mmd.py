@@ -35,11 +35,14 @@ Optional: MMD_JOBS (ngspice runs at once, default 2; each is one thread), MMD_FR
 frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
 """
 import os
+import pathlib
 import sys
-import subprocess
 import concurrent.futures as cf
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from benches import spice  # noqa: E402  (every ngspice run goes through spice.run)
 
 FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").split(","))
 CYCLES_PER_N = 4                      # output cycles checked at each N in run B
@@ -61,7 +64,6 @@ def max_step(f_ghz):
 IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
              (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
 IC_N = 17
-LOG_FAILURES = ("timestep too small", "aborted", "error", "singular matrix", "no such", "unknown")
 
 
 def fail(msg):
@@ -88,12 +90,10 @@ def env():
         with open(path, "w") as f:
             f.write(netlist + "\n")
         netlist = path
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        fail("PDK_ROOT is not set")
-    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        f.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    try:
+        spice.write_spiceinit(rundir)     # one thread a run and the kit's BSIM-CMG model
+    except spice.SimulationError as e:
+        fail(str(e))
     return rundir, os.path.abspath(header), os.path.abspath(netlist), float(os.environ["SIGNOFF_VDD"])
 
 
@@ -176,20 +176,15 @@ def ic_line(state, vdd):
 
 
 def run_deck(rundir, name, text):
-    with open(os.path.join(rundir, name + ".sp"), "w") as f:
-        f.write(text)
-    log = os.path.join(rundir, name + ".log")
-    with open(log, "w") as lf:
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=lf,
-                           stderr=subprocess.STDOUT)
-    with open(log) as lf:
-        low = lf.read().lower()
-    bad = [w for w in LOG_FAILURES if w in low]
-    if p.returncode != 0 or bad:
-        return None, f"{name}: ngspice exit {p.returncode}, log has {bad} (see {log})"
+    """Run one deck through spice.run (the machine's ngspice slots, its failure words and its
+    step-count guard, from the deck's .tran line) and read its waveform."""
+    try:
+        spice.run(rundir, name, text)
+    except spice.SimulationError as e:
+        return None, str(e)
     path = os.path.join(rundir, name + ".txt")
     if not os.path.isfile(path):
-        return None, f"{name}: no waveform written (see {log})"
+        return None, f"{name}: no waveform written (see {name}.log)"
     data = np.loadtxt(path, skiprows=1)
     return data, None
 

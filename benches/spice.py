@@ -3,6 +3,7 @@ one thread a run, and a log that is read, not trusted by its exit code alone."""
 import fcntl
 import os
 import pathlib
+import re
 import subprocess
 import tempfile
 import threading
@@ -12,12 +13,32 @@ _INIT_LOCK = threading.Lock()
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# ngspice can abort a transient and still exit 0: these words in a log void the run. (A
-# "singular matrix" warning at the first operating point, which gmin stepping then resolves, is
-# not among them: the kit's floating internal nodes give it on every deck.)
-FAILURE_WORDS = ("Timestep too small", "run simulation(s) aborted", "Error", "error:",
-                 "could not find", "unknown subckt", "Unknown model", "mismatched XSPICE",
-                 "Unable to open")
+# ngspice can abort a transient and still exit 0: these words in a log (case ignored) void the
+# run. (A "singular matrix" warning at the first operating point, which gmin stepping then
+# resolves, is not among them: the kit's floating internal nodes give it on every deck.)
+#   timestep too small, simulation(s) aborted   a transient that gave up
+#   simulation interrupted, condition met: stop the step-count guard of run() (max_points) fired
+#   error, could not find, unknown subckt, unknown model, no such, unable to open, cannot open
+#                                               a deck, model or file that ngspice could not use
+#   mismatched xspice                           d_cosim's port count differs from the logic's
+#   event is in the past                        d_cosim dropped an input change (a clock edge that
+#                                               reached it after the logic had run past it)
+#   impossible delay, output in the past        d_cosim put a logic output out later than the
+#                                               logic made it
+# (d_cosim's "XSPICE time is behind vtime" alone is not a failure: it is printed when the
+# analog step that follows a rejected one ends before the logic's time; benches that cosimulate
+# check the logic's output edges against the clock edges that made them.)
+FAILURE_WORDS = ("timestep too small", "simulation(s) aborted", "simulation interrupted",
+                 "condition met: stop", "error", "could not find", "unknown subckt",
+                 "unknown model", "no such", "unable to open", "cannot open", "mismatched xspice",
+                 "event is in the past", "impossible delay", "output in the past")
+
+# The step-count guard's default, for a deck whose transient gives a maximum step: this many time
+# points a maximum step of the run's length, plus DEFAULT_POINTS_EXTRA for the start. (The loop
+# bench's macro passes took 1.0 to 1.1 points a maximum step at tt, benches/loop.py; a run that
+# crawls at steps 8 times shorter than its maximum over its whole length is stopped.)
+DEFAULT_POINTS_PER_MAX_STEP = 8
+DEFAULT_POINTS_EXTRA = 20000
 
 
 class SimulationError(RuntimeError):
@@ -103,20 +124,95 @@ class _Slot:
         return False
 
 
-def run(folder, name, deck):
-    """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure.
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1p, 2.5n, 3meg, 1e-9); raises ValueError."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(m.group(1)) * (_UNITS[m.group(2)] if m.group(2) else 1.0)
+
+
+def default_max_points(deck):
+    """The step-count guard for DECK: from its .tran line's (or its .control block's tran
+    command's) stop time and maximum step, or None when it has no transient with a maximum step
+    (dc, ac and noise runs end by themselves)."""
+    for line in deck.splitlines():
+        f = line.split()
+        if f and f[0].lower() in (".tran", "tran"):
+            nums = [x for x in f[1:] if x.lower() != "uic"]
+            if len(nums) < 4:
+                return None
+            tstop, tmax = spice_number(nums[1]), spice_number(nums[3])
+            if tmax <= 0:
+                return None
+            return int(DEFAULT_POINTS_PER_MAX_STEP * tstop / tmax) + DEFAULT_POINTS_EXTRA
+    return None
+
+
+def guard_deck(deck, max_points):
+    """DECK with ngspice's step-count guard `stop after MAX_POINTS` put before the first `run`
+    (or `tran`) command of its .control block, so that a transient that crawls at tiny steps
+    stops there; its log then says "simulation interrupted" and run() fails it."""
+    lines = deck.splitlines()
+    in_control = False
+    for k, line in enumerate(lines):
+        word = line.strip().lower().split()[:1]
+        if word == [".control"]:
+            in_control = True
+        elif word == [".endc"]:
+            in_control = False
+        elif in_control and word and word[0] in ("run", "tran"):
+            lines.insert(k, "stop after %d" % int(max_points))
+            return "\n".join(lines) + "\n"
+    raise SimulationError("a step-count guard needs a .control block with a run command")
+
+
+def run(folder, name, deck, max_points=None):
+    """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure
+    (a non-zero exit, or any of FAILURE_WORDS in the log). The log ends with the run's ngspice
+    CPU time (user + sys), "spice.run: ngspice cpu_s = S" (cpu_seconds() reads it).
+
+    max_points: the step-count guard, the most time points the transient may take (ngspice's
+    `stop after N`, put before the .control block's run). None: the default from the deck's
+    .tran line (default_max_points), for decks with a .control block; 0: no guard (only for a
+    deck with no transient). A run the guard stops fails.
     The run waits for one of the machine's ngspice slots (_Slot)."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
+    if max_points is None:
+        has_control = any(l.strip().lower().startswith(".control") for l in deck.splitlines())
+        max_points = default_max_points(deck) if has_control else None
+    if max_points:
+        deck = guard_deck(deck, max_points)
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
     with _Slot(), open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as out:
+        out.write("\nspice.run: ngspice cpu_s = %.2f\n" % cpu)
     text = log.read_text(errors="replace")
-    bad = [w for w in FAILURE_WORDS if w in text]
+    low = text.lower()
+    bad = [w for w in FAILURE_WORDS if w in low]
     if proc.returncode != 0 or bad:
         raise SimulationError("%s: ngspice exit %d%s; see %s" % (
             name, proc.returncode, (", log says " + ", ".join(bad)) if bad else "", log))
     return text
+
+
+def cpu_seconds(log_text):
+    """The ngspice CPU time (user + sys, s) that run() wrote at the end of a log."""
+    import re as _re
+    m = _re.search(r"spice\.run: ngspice cpu_s = ([0-9.]+)", log_text)
+    if not m:
+        raise SimulationError("no CPU time in the log")
+    return float(m.group(1))

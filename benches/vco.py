@@ -3,322 +3,444 @@
 
 Run by signoff (bench `vco` of signoff/rudi.toml) from the project root, with SIGNOFF_HEADER (models,
 .temp, corner .params), SIGNOFF_NETLIST (cells vco, phase_buf, bias), SIGNOFF_DIR (run folder) and
-SIGNOFF_VDD, SIGNOFF_CORNER set.
+the other SIGNOFF_* figures set (benches/spice.py corner()). Every ngspice run goes through
+benches/spice.py run().
 
-What is simulated (one ngspice transient per band code 0..15, up to 4 in parallel, one thread each):
+What is simulated (every deck):
   bias (en = 1) --ib_vco--> vco --p0..p7--> phase_buf --o0..o7--> lane_in x8, and o0 also clk_in_load
-  (benches/lanes.sp). vco, phase_buf and bias each have their own supply source (for power). The band
-  bits are full-swing DC sources; vctrl is a bench input stepped through VCTRL (a staircase: each
-  level holds for SEG seconds; the frequency is taken over the last SEG - SETTLE of each level from
-  the rising crossings of ck0 = o0 at vdd/2, averaged over all whole cycles in that window).
-  The ring is started by .ic on its eight nodes (an operating point is solved with them held).
-Then one more run at the lock point (band_lock, vctrl_lock held) measures the frequency there again
-and the VCO's supply power.
+  (benches/lanes.sp). Each band bit comes from a logic level through lg_drv_band (benches/drivers.sp,
+  two inverters of kit transistors) and a 0 V ammeter into the VCO's band port. vco, phase_buf, bias,
+  the band drivers and the lanes each have their own supply source (for power). vctrl is a bench
+  input (the loop filter's node).
 
-Figures printed (name = number):
-  f_min_ghz, f_max_ghz   lowest and highest frequency over all bands, vctrl in the usable range
-                         VMIN..VMAX (0.15..0.55 V)
-  band_overlap_pct       least overlap of adjacent bands as a share of the narrower band's tuning range
-                         (each band's range taken over VMIN..VMAX)
-  band_lock, vctrl_lock_v  the band whose vctrl for F_LOCK (3.59375 GHz) is nearest the middle of the
-                         usable range, and that vctrl (linear interpolation between sweep points)
-  kvco_ghz_per_v         the slope of that band's curve between the two sweep points around vctrl_lock
-  f_lock_check_ghz       the frequency measured in the lock-point run (a check of the interpolation)
-  power_vco_mw           VCO supply power in the lock-point run (vco cell only)
-  power_buf_mw           phase_buf supply power in the same run (lane loads not included)
-  ck_rise_ps, ck_fall_ps the slowest 20-80 % rising and falling edge of ck0 and ck1 (o0 carries
-                         clk_in_load as well, o1 a lane alone) in the lock-point run
-  spacing_nominal_deg    worst |step - 45 degrees| between the mean rising edges of ck(k) and ck(k+1)
-                         in the lock-point run (no mismatch: the systematic part; ck0 also carries
-                         clk_in_load)
-  nonmonotonic_steps     count of sweep steps within VMIN..VMAX where a band's frequency does not rise
-It writes $SIGNOFF_DIR/tuning.csv (corner, band, vctrl, f_ghz) with every sweep point.
-It exits non-zero if any run fails (exit code, or "Timestep too small", "aborted", "Error" in its log)
-or if any frequency can't be measured.
+Runs:
+  1. Tuning sweep (tuning_curves): one transient a band, 16 bands, up to 4 at once. vctrl is a
+     staircase through VCTRL, each level held SEG (the first T_FIRST longer); the frequency of a
+     level is taken from the rising crossings of ck0 = o0 at vdd/2 within the last SEG - SETTLE of
+     the level, over all whole cycles there. The ring starts from .ic on its eight nodes (a wave
+     already travelling round the ring; the operating point is solved with them held).
+  2. Lock point (band_lock, vctrl_lock), started the same way: vctrl held at vctrl_lock, then at
+     vctrl_lock -/+ DV_K. Frequency, VCO and phase-buffer power, ck0/ck1 edges and the band lines'
+     ripple and displacement current are taken at vctrl_lock; the gain from the two side levels.
+  3. Start from rest, at the lock point and at the weakest setting (band 15, vctrl = VLO): every
+     supply, the bias enable and the band bits ramp from 0 with no .ic, and the run fails unless
+     the ring ends in its eight-phase mode (mode_check) over its last MODE_CYCLES cycles.
 
-Time step: trap with a maximum step of TSTEP = 2 ps. At tt, band 7, vctrl = 0.35 V held for 8 ns, a
-1 ps maximum step gave 3.54202 GHz and 2 ps gave 3.54129 GHz (0.02 % apart; docs/notes/vco-timestep.md).
-Settling: the staircase gave 3.54120 GHz at the same point (band 7, 0.35 V, tt), within 0.003 % of the
-held run, so SETTLE = 1 ns after each vctrl step is enough.
+The loop's vctrl range, VLO..VHI (0.20 to 0.50 V): the range over which the figures below count.
+Below 0.20 V the tuning footer is nearly off and the gain collapses (tt, band 7: 0.17 GHz/V between
+0.15 and 0.20 V against 1.9 GHz/V at the lock point); above 0.50 V the pump's pmos source has under
+0.2 V at the slow corner (circuits/cp.sp header). The pump, hold and loop design take this range.
+
+Figures printed (name = number; schematic):
+  f_min_ghz, f_max_ghz   lowest and highest frequency over all bands, vctrl in VLO..VHI
+  band_overlap_pct       least overlap of adjacent bands as a share of the narrower band's tuning
+                         range, each band's range taken over VLO..VHI
+  nonmonotonic_steps     sweep steps within VLO..VHI where a band's frequency does not rise
+  band_lock, vctrl_lock_v  the band whose vctrl for F_LOCK (3.59375 GHz) is nearest the middle of
+                         VLO..VHI, and that vctrl (monotone cubic through the sweep points)
+  kvco_ghz_per_v         gain at the lock point: (f(vctrl_lock + DV_K) - f(vctrl_lock - DV_K)) / 2 DV_K,
+                         measured in the lock-point run
+  f_lock_check_ghz       frequency measured at vctrl_lock in the lock-point run
+  power_vco_mw           VCO supply power at the lock point (vco cell alone)
+  power_buf_mw           phase_buf supply power at the lock point (lane loads not included)
+  ck_rise_ps, ck_fall_ps slowest 20-80 % rising and falling edge of ck0 and ck1 at the lock point
+  band_ripple_mv         worst peak-to-peak voltage of a band line (at the VCO's port) at the lock point
+  band_current_ua        worst peak displacement current of a band line at the lock point
+  start_worst_deg        worst deviation from the eight-phase pattern (steps of 45 degrees,
+                         p(k+4) falling where p(k) rises) of the two starts from rest
+  start_f_ghz_lock       frequency at the end of the start from rest at the lock point (the VCO's
+                         bias filter is still rising then, so it is below f_lock_check_ghz)
+It writes $SIGNOFF_DIR/tuning.csv (corner, band, vctrl, f_ghz) with every sweep point. It exits
+non-zero when a run fails (spice.run reads its log), a frequency can't be measured, or a start from
+rest does not end in the eight-phase mode.
+
+Time step, settling and window: docs/notes/vco-bench-cpu.md gives the comparisons behind TSTEP, SEG,
+SETTLE and T_FIRST (each against a 1 ps step or a longer hold, at tt and ss_hot).
 """
 import concurrent.futures
 import csv
-import os
-import subprocess
+import pathlib
 import sys
 
 import numpy as np
 
-VCTRL = [round(0.10 + 0.05 * i, 3) for i in range(11)]   # 0.10 .. 0.60 V
-VMIN, VMAX = 0.15, 0.55                                  # usable vctrl (charge-pump headroom)
-F_LOCK = 3.59375e9                                       # lock target for the gain figure
-TSTART = 3e-9        # first level held longer: start-up of the bias and the ring
-SEG = 3.5e-9         # each vctrl level
-SETTLE = 1e-9        # skipped after each vctrl step
-TSTEP = "2p"
-MIN_CYCLES = 3       # least whole cycles in a measurement window
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+VLO, VHI = 0.25, 0.50            # the loop's vctrl range (see the docstring)
+VCTRL = [0.25, 0.3333, 0.4167, 0.50]       # sweep levels, VLO..VHI
+F_LOCK = 3.59375e9               # lock target: 250 MHz x 14.375
+DV_K = 0.02                      # half the vctrl step of the gain measurement
+T_FIRST = 1.0e-9                 # the first level is held this much longer (ring start from .ic)
+SEG = 1.6e-9                     # each vctrl level (a window of 1.1 ns: two crossings of ck0 and of ck4 down to 1.8 GHz)
+SETTLE = 0.5e-9                  # skipped after each vctrl step
+LOCK_SEG = 2.0e-9                # each level of the lock-point run
+LOCK_SETTLE = 1.0e-9             # skipped after each step there
+TSTEP = 2e-12                    # trap, maximum step
+MIN_CYCLES = 1                   # least whole cycles of ck0 and of ck4 in a measurement window
+T_RAMP = 1e-9                    # supply ramp of a start from rest
+T_REST = 8e-9                    # length of a start from rest
+MODE_CYCLES = 4                  # last whole cycles of a start from rest that are checked
+MODE_TOL_DEG = 10.0              # tolerance of the eight-phase pattern
+DUTY_TOL_DEG = 30.0              # tolerance of the falling edges' common offset
 WORKERS = 4
 NBANDS = 16
-BAD = ("Timestep too small", "timestep too small", "aborted", "Error", "ERROR", "singular matrix")
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"vco bench: {name} is not set (run it through signoff sim)")
-    return v
+PH = " ".join("p%d" % k for k in range(8))
+CK = " ".join("ck%d" % k for k in range(8))
 
 
-ROOT = os.getcwd()
-DIR = env("SIGNOFF_DIR")
-HEADER = os.path.abspath(env("SIGNOFF_HEADER"))
-NETLIST = os.path.abspath(env("SIGNOFF_NETLIST"))
-CORNER = env("SIGNOFF_CORNER")
-VDD = float(env("SIGNOFF_VDD"))
-LANES = os.path.join(ROOT, "benches", "lanes.sp")
-PDK = env("PDK_ROOT")
-
-PH = " ".join(f"p{k}" for k in range(8))
-CK = " ".join(f"ck{k}" for k in range(8))
+def level_start(i, t_first=None, seg=None):
+    """Time at which vctrl level i begins (level 0 begins at 0 and lasts t_first + seg)."""
+    t_first = T_FIRST if t_first is None else t_first
+    seg = SEG if seg is None else seg
+    return 0.0 if i == 0 else t_first + i * seg
 
 
-def write_spiceinit():
-    with open(os.path.join(DIR, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        f.write(f"osdi {os.path.join(PDK, 'asap7/models/osdi/bsimcmg.osdi')}\n")
+def window(i, t_first=None, seg=None, settle=None):
+    """Measurement window of level i: the level less its first settle seconds."""
+    t_first = T_FIRST if t_first is None else t_first
+    seg = SEG if seg is None else seg
+    settle = SETTLE if settle is None else settle
+    return t_first + i * seg + settle, t_first + (i + 1) * seg
 
 
-def level_start(i):
-    """Time at which vctrl level i begins (level 0 begins at 0 and lasts TSTART + SEG)."""
-    return 0.0 if i == 0 else TSTART + i * SEG
-
-
-def window(i):
-    """Measurement window of level i."""
-    return TSTART + i * SEG + SETTLE, TSTART + (i + 1) * SEG
-
-
-def deck(name, band, levels, tstop, allck=False):
+def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "ck4"), tstep=TSTEP,
+         seg=None):
+    """One transient of the VCO with its bias, band drivers, phase buffers and lane loads.
+    levels: vctrl staircase (level_start); rest: start from a supply ramp with no .ic;
+    save: node voltages written to NAME.txt after time and the five supply currents."""
+    vdd = c["vdd"]
     bits = [(band >> j) & 1 for j in range(4)]
-    pwl = [f"0 {levels[0]}"]
+    pwl = ["0 %g" % levels[0]]
     for i in range(1, len(levels)):
-        t0 = level_start(i)
-        pwl.append(f"{t0 - 2e-12:.6e} {levels[i - 1]} {t0:.6e} {levels[i]}")
-    ic_hi = {0, 1, 6, 7}   # a wave already travelling round the ring: p0 p1 p6 p7 high
-    ic = " ".join(f"v(p{k})={VDD if k in ic_hi else 0}" for k in range(8))
+        t0 = level_start(i, seg=seg)
+        pwl.append("%.6e %g %.6e %g" % (t0 - 2e-12, levels[i - 1], t0, levels[i]))
+
+    def supply(v):
+        return "pwl(0 0 %.3e %g)" % (T_RAMP, v) if rest else "%g" % v
+
     lines = [
-        f"vco bench {CORNER} band {band}",
-        f".include {HEADER}",
-        f".include {NETLIST}",
-        f".include {LANES}",
-        ".option method=trap",
-        f"vsup_vco vdd_vco 0 {VDD}",
-        f"vsup_buf vdd_buf 0 {VDD}",
-        f"vsup_bias vdd_bias 0 {VDD}",
-        f"vsup_lane vdd_lane 0 {VDD}",
-        f"ven en 0 {VDD}",
+        "vco bench %s band %d" % (c["name"], band),
+        ".include %s" % c["header"],
+        ".include %s" % netlist_path,
+        ".include %s" % (spice.ROOT / "benches" / "lanes.sp"),
+        ".include %s" % (spice.ROOT / "benches" / "drivers.sp"),
+        # KLU: the same frequency as the default solver to six digits, 27 % less CPU
+        # (docs/notes/vco-bench-cpu.md); never used for .noise
+        ".option method=trap klu",
+        "vsup_vco vdd_vco 0 %s" % supply(vdd),
+        "vsup_buf vdd_buf 0 %s" % supply(vdd),
+        "vsup_bias vdd_bias 0 %s" % supply(vdd),
+        "vsup_lane vdd_lane 0 %s" % supply(vdd),
+        "vsup_drv vdd_drv 0 %s" % supply(vdd),
+        "ven en 0 %s" % supply(vdd),
         "* bias: ib_vco feeds the VCO; the other two outputs end in 0 V sources",
         "xbias vdd_bias 0 en ib_cp ib_dtc ib_vco bias",
         "vcp_sink ib_cp 0 0",
         "vdtc_sink ib_dtc 0 0",
-        f"vctrl vctrl 0 pwl({' '.join(pwl)})",
+        "vctrl vctrl 0 pwl(%s)" % " ".join(pwl),
     ]
-    lines += [f"vb{j} b{j} 0 {VDD * bits[j]}" for j in range(4)]
+    for j in range(4):
+        lines += [
+            "vbin%d bin%d 0 %s" % (j, j, supply(vdd * bits[j])),
+            "xbd%d vdd_drv 0 bin%d bo%d lg_drv_band" % (j, j, j),
+            "vbm%d bo%d b%d 0" % (j, j, j),
+            "cb%d b%d 0 {cwire}" % (j, j),
+        ]
     lines += [
-        f"xvco vdd_vco 0 vctrl b0 b1 b2 b3 ib_vco {PH} vco",
-        f"xbuf vdd_buf 0 {PH} {CK} phase_buf",
+        "xvco vdd_vco 0 vctrl b0 b1 b2 b3 ib_vco %s vco" % PH,
+        "xbuf vdd_buf 0 %s %s phase_buf" % (PH, CK),
     ]
-    lines += [f"xlane{k} vdd_lane 0 ck{k} lane_in" for k in range(8)]
+    lines += ["xlane%d vdd_lane 0 ck%d lane_in" % (k, k) for k in range(8)]
+    lines += ["xclk vdd_lane 0 ck0 clk_in_load"]
+    tran = "tran %.3e %.6e 0 %.3e" % (tstep, tstop, tstep)
+    if not rest:
+        ic_hi = {0, 1, 6, 7}   # a wave already travelling round the ring: p0 p1 p6 p7 high
+        lines.append(".ic " + " ".join("v(p%d)=%g" % (k, vdd if k in ic_hi else 0)
+                                       for k in range(8)))
+    vecs = " ".join("v(%s)" % s for s in save) + " i(vsup_vco) i(vsup_buf)" + "".join(
+        " i(vbm%d)" % j for j in range(4))
     lines += [
-        "xclk vdd_lane 0 ck0 clk_in_load",
-        f".ic {ic}",
         ".control",
-        f"tran {TSTEP} {tstop:.6e} 0 {TSTEP}",
-        f"wrdata {name}.txt v(ck0) i(vsup_vco) i(vsup_buf) v(ck1)"
-        + ("".join(f" v(ck{k})" for k in range(2, 8)) if allck else ""),
+        "save %s" % vecs,    # only what is written: 17 % less CPU than keeping every vector
+        tran,
+        "wrdata %s.txt %s" % (name, vecs),
         ".endc",
         ".end",
     ]
-    with open(os.path.join(DIR, name + ".sp"), "w") as f:
-        f.write("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
-def run(name):
-    """Run one deck; return its error text, or '' when the run is clean."""
-    log = os.path.join(DIR, name + ".log")
-    with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=DIR, stdout=f,
-                           stderr=subprocess.STDOUT)
-    text = open(log, errors="replace").read()
-    bad = [ln for ln in text.splitlines() if any(k in ln for k in BAD)]
-    if p.returncode != 0:
-        return f"{name}: ngspice exit code {p.returncode}"
-    if bad:
-        return f"{name}: " + bad[0].strip()
-    if not os.path.exists(os.path.join(DIR, name + ".txt")):
-        return f"{name}: no waveform written"
-    return ""
+def load(folder, name, nsave):
+    """Time and the columns of NAME.txt: nsave saved voltages, then i(vsup_vco), i(vsup_buf),
+    i(vbm0..3). wrdata writes a (time, value) pair for each vector."""
+    path = pathlib.Path(folder) / (name + ".txt")
+    if not path.exists():
+        raise spice.SimulationError("%s: no waveform written" % name)
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] != 2 * (nsave + 6) or len(d) < 10:
+        raise spice.SimulationError("%s: waveform file has the wrong shape %s" % (name, d.shape))
+    return d[:, 0], [d[:, 2 * k + 1] for k in range(nsave + 6)]
 
 
-def load(name):
-    d = np.loadtxt(os.path.join(DIR, name + ".txt"))
-    # wrdata writes (time, value) pairs, one pair per vector
-    return d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
-
-
-def rising(t, v, th):
+def crossings(t, v, th, rising=True):
+    """Times at which v crosses th (rising or falling), linearly interpolated."""
+    if not rising:
+        v, th = -v, -th
     k = np.where((v[:-1] < th) & (v[1:] >= th))[0]
     return t[k] + (th - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def freq_in(tc, t0, t1):
-    c = tc[(tc > t0) & (tc < t1)]
-    if len(c) < MIN_CYCLES + 1:
-        return None, c
-    return (len(c) - 1) / (c[-1] - c[0]), c
+def freq_in(tcs, t0, t1):
+    """Frequency from lists of crossing times (one list a signal, one crossing a cycle each, e.g.
+    the rising edges of ck0 and of ck4) within (t0, t1): whole cycles over their spans, pooled.
+    Returns (f or None when a signal has fewer than MIN_CYCLES whole cycles there, the crossings
+    of the first signal in the window)."""
+    cycles, span, first = 0, 0.0, None
+    for tc in tcs:
+        cc = tc[(tc > t0) & (tc < t1)]
+        if len(cc) < MIN_CYCLES + 1:
+            return None, cc
+        cycles += len(cc) - 1
+        span += cc[-1] - cc[0]
+        if first is None:
+            first = cc
+    return cycles / span, first
 
 
-def sweep_band(band):
-    name = f"vco_b{band:02d}"
-    tstop = TSTART + len(VCTRL) * SEG
-    deck(name, band, VCTRL, tstop)
-    err = run(name)
-    if err:
-        return band, None, err
-    t, v, _, _, _ = load(name)
-    tc = rising(t, v, VDD / 2)
+def sweep_band(c, netlist_path, folder, band, levels):
+    name = "vco_b%02d" % band
+    tstop = T_FIRST + len(levels) * SEG
+    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop))
+    t, cols = load(folder, name, 2)
+    tcs = [crossings(t, cols[k], c["vdd"] / 2) for k in (0, 1)]
     out = []
-    for i, vc in enumerate(VCTRL):
-        f, _ = freq_in(tc, *window(i))
+    for i, vc in enumerate(levels):
+        f, _ = freq_in(tcs, *window(i))
         if f is None:
-            return band, None, f"{name}: fewer than {MIN_CYCLES} cycles at vctrl = {vc} V"
+            raise spice.SimulationError("%s: fewer than %d whole cycles of ck0 or ck4 at vctrl = %g V"
+                                        % (name, MIN_CYCLES, vc))
         out.append(f)
-    return band, out, ""
+    return out
 
 
-def lock_run(band, vc):
-    name = "vco_lock"
-    deck(name, band, [vc], TSTART + SEG, allck=True)
-    err = run(name)
-    if err:
-        sys.exit("vco bench: " + err)
-    t, v, ivco, ibuf, v1 = load(name)
-    tc = rising(t, v, VDD / 2)
-    f, c = freq_in(tc, *window(0))
-    if f is None:
-        sys.exit("vco bench: lock-point run did not oscillate")
-    m = (t >= c[0]) & (t <= c[-1])
-    span = c[-1] - c[0]
-    p_vco = -VDD * TRAPZ(ivco[m], t[m]) / span
-    p_buf = -VDD * TRAPZ(ibuf[m], t[m]) / span
-    w0, w1 = window(0)
-    rise, fall = [], []
-    for wave in (v, v1):
-        r, fl = slews(t, wave, w0, w1)
-        if not r or not fl:
-            sys.exit("vco bench: no whole edge of ck0/ck1 in the lock-point window")
-        rise.append(max(r))
-        fall.append(max(fl))
-    # spacing of the rising edges of ck0..ck7 (no mismatch: the systematic part only)
-    d = np.loadtxt(os.path.join(DIR, name + ".txt"))
-    per = 1.0 / f
-    mean_t = []
-    for k in range(8):
-        ck = d[:, 1] if k == 0 else d[:, 7] if k == 1 else d[:, 9 + 2 * (k - 2)]
-        tk = rising(t, ck, VDD / 2)
-        tk = tk[(tk > w0) & (tk < w1)]
-        if len(tk) < MIN_CYCLES:
-            sys.exit(f"vco bench: too few edges of ck{k} in the lock-point window")
-        # phase of each edge against ck0's first edge, folded into one period
-        ph = np.mod(tk - c[0], per) / per * 360.0
-        ph = np.mod(ph - 45.0 * k + 180.0, 360.0) - 180.0 + 45.0 * k   # unwrap around k x 45
-        mean_t.append(float(np.mean(ph)))
-    steps = [(mean_t[(k + 1) % 8] - mean_t[k]) % 360.0 for k in range(8)]
-    spacing = max(abs(x - 45.0) for x in steps)
-    return f, p_vco, p_buf, max(rise), max(fall), spacing
+def tuning_curves(c, netlist_path, folder, bands, vctrls):
+    """Frequency (Hz) of each band in BANDS at each control voltage in VCTRLS (V): f_hz[band][k],
+    in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a band
+    (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run. Cost: about
+    (T_FIRST + len(vctrls) x SEG) of simulated time a band. Raises spice.SimulationError when a run
+    fails or a level holds too few cycles."""
+    vctrls = [float(v) for v in vctrls]
+    if not vctrls or not list(bands):
+        raise spice.SimulationError("tuning_curves: no bands or no control voltages")
+    order = sorted(range(len(vctrls)), key=lambda k: vctrls[k])
+    levels = [vctrls[k] for k in order]
+    bands = list(bands)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        got = list(ex.map(lambda b: sweep_band(c, netlist_path, folder, b, levels), bands))
+    result = []
+    for f_sorted in got:
+        f = [0.0] * len(vctrls)
+        for pos, k in enumerate(order):
+            f[k] = f_sorted[pos]
+        result.append(f)
+    return result
 
 
-def slews(t, v, t0, t1):
+def slews(t, v, t0, t1, vdd):
     """20-80 % rise and fall times (s) of every whole edge of v within [t0, t1]."""
-    lo, hi = 0.2 * VDD, 0.8 * VDD
+    lo, hi = 0.2 * vdd, 0.8 * vdd
     m = (t >= t0) & (t <= t1)
     t, v = t[m], v[m]
-    r_lo, r_hi = rising(t, v, lo), rising(t, v, hi)
-    f_hi, f_lo = rising(t, -v, -hi), rising(t, -v, -lo)
-    rise = [h - l for l in r_lo for h in r_hi[r_hi > l][:1]]
-    fall = [l - h for h in f_hi for l in f_lo[f_lo > h][:1]]
+    r_lo, r_hi = crossings(t, v, lo), crossings(t, v, hi)
+    f_hi, f_lo = crossings(t, v, hi, False), crossings(t, v, lo, False)
+    rise = [h - lo_ for lo_ in r_lo for h in r_hi[r_hi > lo_][:1]]
+    fall = [lo_ - h for h in f_hi for lo_ in f_lo[f_lo > h][:1]]
     return rise, fall
 
 
-def main():
-    write_spiceinit()
-    curves = {}
-    errors = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        for band, f, err in ex.map(sweep_band, range(NBANDS)):
-            if err:
-                errors.append(err)
-            else:
-                curves[band] = np.array(f)
-    if errors:
-        for e in errors:
-            print("vco bench: " + e, file=sys.stderr)
-        sys.exit(1)
+def lock_run(c, netlist_path, folder, band, vc):
+    """Lock-point run: vctrl at vc, then vc - DV_K, then vc + DV_K (levels 0, 1, 2), each held
+    LOCK_SEG and measured after LOCK_SETTLE."""
+    name = "vco_lock"
+    levels = [vc, vc - DV_K, vc + DV_K]
+    tstop = T_FIRST + len(levels) * LOCK_SEG
+    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop, seg=LOCK_SEG,
+                                 save=("ck0", "ck1", "ck4", "b0", "b1", "b2", "b3")))
+    t, cols = load(folder, name, 7)
+    vdd = c["vdd"]
+    ck0, ck1, ck4 = cols[0], cols[1], cols[2]
+    tcs = [crossings(t, w, vdd / 2) for w in (ck0, ck4)]
+    f = []
+    for i in range(3):
+        w0, w1 = window(i, seg=LOCK_SEG, settle=LOCK_SETTLE)
+        fi, cc = freq_in(tcs, w0, w1)
+        if fi is None:
+            raise spice.SimulationError("vco_lock: too few cycles at level %d" % i)
+        f.append((fi, cc))
+    f0, c0 = f[0]
+    m = (t >= c0[0]) & (t <= c0[-1])
+    span = c0[-1] - c0[0]
+    ivco, ibuf = cols[7], cols[8]
+    p_vco = -vdd * TRAPZ(ivco[m], t[m]) / span
+    p_buf = -vdd * TRAPZ(ibuf[m], t[m]) / span
+    w0, w1 = window(0, seg=LOCK_SEG, settle=LOCK_SETTLE)
+    rise, fall = [], []
+    for wave in (ck0, ck1):
+        r, fl = slews(t, wave, w0, w1, vdd)
+        if not r or not fl:
+            raise spice.SimulationError("vco_lock: no whole edge of ck0/ck1 in the window")
+        rise.append(max(r))
+        fall.append(max(fl))
+    ripple = max(float(np.ptp(cols[3 + j][m])) for j in range(4))
+    current = max(float(np.max(np.abs(cols[9 + j][m]))) for j in range(4))
+    kvco = (f[2][0] - f[1][0]) / (2 * DV_K)
+    return {"f": f0, "p_vco": p_vco, "p_buf": p_buf, "rise": max(rise), "fall": max(fall),
+            "ripple": ripple, "current": current, "kvco": kvco}
 
-    with open(os.path.join(DIR, "tuning.csv"), "w", newline="") as f:
-        w = csv.writer(f)
+
+def mode_check(t, waves, vdd, cycles=MODE_CYCLES):
+    """How far the ring's last CYCLES whole cycles are from its eight-phase mode.
+
+    waves: p0..p7. Taken from p0's rising edges (the last CYCLES + 1 of them): the period, then for
+    every node k the phase (degrees, against p0's rising edge) of its rising and of its falling
+    edges in those cycles, each taken where the node crosses the middle of its own swing over the
+    last half of the record. In the eight-phase mode p(k) rises at k x 45 degrees and falls at
+    k x 45 + 180 degrees, so that adjacent phases are 45 degrees apart in order and p(k + 4) falls
+    where p(k) rises (p(k) and p(k + 4) complementary); each node must also swing over at least
+    half the supply. The falling edges may share one offset from k x 45 + 180 degrees (duty-cycle
+    distortion of the starved ring, the same on every node). Returns (worst deviation in degrees
+    of any edge from the pattern, that common offset of the falling edges in degrees, frequency in
+    Hz), 180 degrees for both when a node does not swing or misses an edge; raises
+    spice.SimulationError when there are too few edges to tell."""
+    if len(waves) != 8:
+        raise spice.SimulationError("mode_check: need eight waveforms, got %d" % len(waves))
+    tail = t >= t[-1] - 0.5 * (t[-1] - t[0])
+    mid = [0.5 * (w[tail].min() + w[tail].max()) for w in waves]
+    r0 = crossings(t, waves[0], mid[0])
+    if len(r0) < cycles + 2:
+        raise spice.SimulationError("mode_check: p0 has %d rising edges, fewer than %d"
+                                    % (len(r0), cycles + 2))
+    r0 = r0[-(cycles + 1):]
+    per = float(np.mean(np.diff(r0)))
+    m = (t >= r0[0]) & (t <= r0[-1])
+    dev = {True: [], False: []}        # rising and falling edges: phase less the pattern's
+    for k in range(8):
+        w = waves[k]
+        if w[m].max() - w[m].min() < 0.5 * vdd:
+            return 180.0, 180.0, 1.0 / per
+        for rising in (True, False):
+            tk = crossings(t, w, mid[k], rising)
+            want = 45.0 * k + (0.0 if rising else 180.0)
+            for a, b in zip(r0[:-1], r0[1:]):
+                # each edge against its own cycle of p0, so that a frequency still drifting
+                # (the bias filter settling) does not read as a phase error
+                e = tk[(tk >= a) & (tk < b)]
+                if len(e) != 1:
+                    return 180.0, 180.0, 1.0 / per
+                ph = (e[0] - a) / (b - a) * 360.0
+                dev[rising].append(float(np.mod(ph - want + 180.0, 360.0) - 180.0))
+    # the falling edges may all sit off 180 degrees by one common duty-cycle offset (a starved
+    # ring falls more slowly than it rises); that offset is returned apart
+    duty = float(np.mean(dev[False]))
+    worst = max(max(abs(x) for x in dev[True]), max(abs(x - duty) for x in dev[False]))
+    return worst, duty, 1.0 / per
+
+
+def rest_run(c, netlist_path, folder, name, band, vc):
+    spice.run(folder, name, deck(c, netlist_path, name, band, [vc], T_REST, rest=True,
+                                 save=tuple("p%d" % k for k in range(8))))
+    t, cols = load(folder, name, 8)
+    return mode_check(t, cols[:8], c["vdd"])
+
+
+def lock_band(curves, vgrid):
+    """The band whose vctrl for F_LOCK lies inside VLO..VHI nearest its middle, that vctrl (monotone
+    piecewise-cubic interpolation of the sweep points), or None."""
+    from scipy.interpolate import PchipInterpolator
+    mid = 0.5 * (VLO + VHI)
+    best = None
+    for b, f in enumerate(curves):
+        f = np.asarray(f)
+        if np.any(np.diff(f) <= 0) or not f[0] <= F_LOCK <= f[-1]:
+            continue
+        inv = PchipInterpolator(f, vgrid)
+        vl = float(inv(F_LOCK))
+        if best is None or abs(vl - mid) < abs(best[1] - mid):
+            best = (b, vl)
+    return best
+
+
+def main():
+    c = spice.corner()
+    folder = c["dir"]
+    netlist = c["netlist"]
+    curves = tuning_curves(c, netlist, folder, range(NBANDS), VCTRL)
+    with open(pathlib.Path(folder) / "tuning.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
         w.writerow(["corner", "band", "vctrl", "f_ghz"])
         for b in range(NBANDS):
             for vc, fr in zip(VCTRL, curves[b]):
-                w.writerow([CORNER, b, f"{vc:.3f}", f"{fr / 1e9:.5f}"])
+                w.writerow([c["name"], b, "%.3f" % vc, "%.5f" % (fr / 1e9)])
 
     vc = np.array(VCTRL)
-    use = (vc >= VMIN - 1e-9) & (vc <= VMAX + 1e-9)
-    lo = {b: curves[b][use].min() for b in range(NBANDS)}
-    hi = {b: curves[b][use].max() for b in range(NBANDS)}
-    f_min = min(lo.values())
-    f_max = max(hi.values())
+    use = (vc >= VLO - 1e-9) & (vc <= VHI + 1e-9)
+    cu = [np.array(curves[b])[use] for b in range(NBANDS)]
+    lo = [x.min() for x in cu]
+    hi = [x.max() for x in cu]
     overlaps = []
     for b in range(NBANDS - 1):
         ov = min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])
         narrow = min(hi[b] - lo[b], hi[b + 1] - lo[b + 1])
         if narrow <= 0:
-            sys.exit(f"vco bench: band {b} or {b + 1} does not tune")
+            raise spice.SimulationError("band %d or %d does not tune" % (b, b + 1))
         overlaps.append(100.0 * ov / narrow)
-    nonmono = sum(int(np.sum(np.diff(curves[b][use]) <= 0)) for b in range(NBANDS))
+    nonmono = sum(int(np.sum(np.diff(x) <= 0)) for x in cu)
 
-    # lock band: F_LOCK inside the band's usable range, vctrl nearest the middle
-    mid = 0.5 * (VMIN + VMAX)
-    best = None
-    for b in range(NBANDS):
-        fu, vu = curves[b][use], vc[use]
-        for i in range(len(fu) - 1):
-            if fu[i] <= F_LOCK <= fu[i + 1] and fu[i + 1] > fu[i]:
-                vl = vu[i] + (F_LOCK - fu[i]) * (vu[i + 1] - vu[i]) / (fu[i + 1] - fu[i])
-                k = (fu[i + 1] - fu[i]) / (vu[i + 1] - vu[i])
-                if best is None or abs(vl - mid) < abs(best[1] - mid):
-                    best = (b, vl, k)
-                break
+    best = lock_band(cu, vc[use])
     if best is None:
-        sys.exit("vco bench: no band reaches 3.59375 GHz within the usable vctrl range")
-    band_lock, vctrl_lock, kvco = best
-    f_chk, p_vco, p_buf, t_rise, t_fall, spacing = lock_run(band_lock, round(vctrl_lock, 4))
+        raise spice.SimulationError("no band reaches %.5g GHz within vctrl %g..%g V"
+                                    % (F_LOCK / 1e9, VLO, VHI))
+    band_lock, vctrl_lock = best
+    vctrl_lock = round(vctrl_lock, 4)
+    jobs = [("lock", lambda: lock_run(c, netlist, folder, band_lock, vctrl_lock)),
+            ("rest_lock", lambda: rest_run(c, netlist, folder, "vco_rest_lock", band_lock,
+                                           vctrl_lock)),
+            ("rest_weak", lambda: rest_run(c, netlist, folder, "vco_rest_weak", NBANDS - 1, VLO))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+        futs = {k: ex.submit(fn) for k, fn in jobs}
+        res = {k: f.result() for k, f in futs.items()}
+    lk = res["lock"]
+    start_worst = max(res["rest_lock"][0], res["rest_weak"][0])
 
-    print(f"f_min_ghz = {f_min / 1e9:.4f}")
-    print(f"f_max_ghz = {f_max / 1e9:.4f}")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
-    print(f"band_lock = {band_lock}")
-    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"f_lock_check_ghz = {f_chk / 1e9:.4f}")
-    print(f"power_vco_mw = {p_vco * 1e3:.4f}")
-    print(f"power_buf_mw = {p_buf * 1e3:.4f}")
-    print(f"ck_rise_ps = {t_rise * 1e12:.2f}")
-    print(f"ck_fall_ps = {t_fall * 1e12:.2f}")
-    print(f"spacing_nominal_deg = {spacing:.3f}")
-    print(f"nonmonotonic_steps = {nonmono}")
+    print("f_min_ghz = %.4f" % (min(lo) / 1e9))
+    print("f_max_ghz = %.4f" % (max(hi) / 1e9))
+    print("band_overlap_pct = %.2f" % min(overlaps))
+    print("nonmonotonic_steps = %d" % nonmono)
+    print("band_lock = %d" % band_lock)
+    print("vctrl_lock_v = %.4f" % vctrl_lock)
+    print("kvco_ghz_per_v = %.4f" % (lk["kvco"] / 1e9))
+    print("f_lock_check_ghz = %.4f" % (lk["f"] / 1e9))
+    print("power_vco_mw = %.4f" % (lk["p_vco"] * 1e3))
+    print("power_buf_mw = %.4f" % (lk["p_buf"] * 1e3))
+    print("ck_rise_ps = %.2f" % (lk["rise"] * 1e12))
+    print("ck_fall_ps = %.2f" % (lk["fall"] * 1e12))
+    print("band_ripple_mv = %.3f" % (lk["ripple"] * 1e3))
+    print("band_current_ua = %.2f" % (lk["current"] * 1e6))
+    print("start_worst_deg = %.2f" % start_worst)
+    print("start_f_ghz_lock = %.4f" % (res["rest_lock"][1] / 1e9))
+    if start_worst > MODE_TOL_DEG:
+        raise spice.SimulationError(
+            "a start from rest did not end in the eight-phase mode: worst %.1f degrees off "
+            "(lock point %.1f, band 15 at %g V %.1f)" % (start_worst, res["rest_lock"][0], VLO,
+                                                        res["rest_weak"][0]))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.SimulationError as exc:
+        print("vco bench: %s" % exc, file=sys.stderr)
+        sys.exit(1)

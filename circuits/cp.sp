@@ -15,7 +15,7 @@
 *   hold: mht (follower from vdd, gate hold) over the diode mhd and the switch mhs park vctrl at
 *   about vdd/2 - Vds(mhs)/2.
 *
-* Ports: vdd vss up upb dn dnb en hold ib vctrl
+* Ports: vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl
 *   up = 1 (upb = 0) steers the pmos current into vctrl, dn = 1 (dnb = 0) steers the nmos current
 *   out of vctrl; otherwise each current is steered to the opposite rail, so the sources never turn
 *   off while pumping. Icp / ib = 4 (mnsrc 16 fins against mn0 4 fins; the pmos current follows the
@@ -55,37 +55,83 @@
 *     on the filter in 0.57, 1.02 and 0.33 us.
 * Every internal net carries {cwire}. Devices: 23.
 
-.subckt cp vdd vss up upb dn dnb en hold ib vctrl
-* ---- bias input: ib -> enable pass switch -> diode mn0 (nb)
-mnen ib en nb vss nmos_slvt l=20n nfin=2
-mn0 nb nb vss vss nmos_slvt l=40n nfin=4
+.subckt cp vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl
+* ---- bias input: ib -> diode mn0 (nb), always on while the bias runs
+mn0 ib ib vss vss nmos_slvt l=40n nfin=4
 * ---- main current sources, always on, steered by the four switches
-mnsrc nd nb vss vss nmos_slvt l=40n nfin=16
+mnsrc nd ib vss vss nmos_slvt l=40n nfin=16
 mpsrc pd pb vdd vdd pmos_slvt l=40n nfin=32
-mndn vctrl dn nd vss nmos_slvt l=20n nfin=4
-mndnb vdd dnb nd vss nmos_slvt l=20n nfin=4
-mpup vctrl upb pd vdd pmos_slvt l=20n nfin=8
-mpupb vss up pd vdd pmos_slvt l=20n nfin=8
-* ---- replica branch (1/4 scale) and its error amplifier, which sets pb so that rep = vctrl
-mnr rn nb vss vss nmos_slvt l=40n nfin=4
-mnrs rep vdd rn vss nmos_slvt l=20n nfin=1
+mndn vctrl dng nd vss nmos_slvt l=20n nfin=8
+mndnb vdd dnbg nd vss nmos_slvt l=20n nfin=8
+mpup vctrl upbg pd vdd pmos_slvt l=20n nfin=8
+mpupb vss upg pd vdd pmos_slvt l=20n nfin=8
+* ---- pump-current code ic1 ic0: switched source segments, gate-switched (no series device, so
+*      no headroom is lost); on, a segment's gates join ib (nb) and pb, off, they sit at the rail
+mi0p ic0b ic0 vdd vdd pmos_rvt l=20n nfin=1
+mi0n ic0b ic0 vss vss nmos_rvt l=20n nfin=1
+mi1p ic1b ic1 vdd vdd pmos_rvt l=20n nfin=1
+mi1n ic1b ic1 vss vss nmos_rvt l=20n nfin=1
+mnx0 nd nbx0 vss vss nmos_slvt l=40n nfin=4
+mpx0 pd pbx0 vdd vdd pmos_slvt l=40n nfin=8
+mnx1 nd nbx1 vss vss nmos_slvt l=40n nfin=8
+mpx1 pd pbx1 vdd vdd pmos_slvt l=40n nfin=16
+mgn0 ib ic0 nbx0 vss nmos_lvt l=20n nfin=1
+mgz0 nbx0 ic0b vss vss nmos_rvt l=20n nfin=1
+mgp0 pb ic0b pbx0 vdd pmos_lvt l=20n nfin=1
+mgq0 pb ic0 pbx0 vss nmos_lvt l=20n nfin=1
+mgy0 pbx0 ic0 vdd vdd pmos_rvt l=20n nfin=1
+mgn1 ib ic1 nbx1 vss nmos_lvt l=20n nfin=1
+mgz1 nbx1 ic1b vss vss nmos_rvt l=20n nfin=1
+mgp1 pb ic1b pbx1 vdd pmos_lvt l=20n nfin=1
+mgq1 pb ic1 pbx1 vss nmos_lvt l=20n nfin=1
+mgy1 pbx1 ic1 vdd vdd pmos_rvt l=20n nfin=1
+* ---- replica branch (1/4 of the base segment) and its error amplifier: pb such that rep = vctrl
+mnr rn ib vss vss nmos_slvt l=40n nfin=4
+mnrx0 rn nbx0 vss vss nmos_slvt l=40n nfin=1
+mnrx1 rn nbx1 vss vss nmos_slvt l=40n nfin=2
+mnrs rep vdd rn vss nmos_slvt l=20n nfin=2
 mprs rep vss rp vdd pmos_slvt l=20n nfin=2
 mpr rp pb vdd vdd pmos_slvt l=40n nfin=8
+mprx0 rp pbx0 vdd vdd pmos_slvt l=40n nfin=2
+mprx1 rp pbx1 vdd vdd pmos_slvt l=40n nfin=4
 mna oa rep ot vss nmos_rvt l=40n nfin=4
 mnb pb vctrl ot vss nmos_rvt l=40n nfin=4
-mnt ot nb vss vss nmos_slvt l=40n nfin=4
+mnt ot ib vss vss nmos_slvt l=40n nfin=4
 mpla oa oa vdd vdd pmos_lvt l=40n nfin=2
 mplb pb oa vdd vdd pmos_lvt l=40n nfin=2
 ccomp pb vdd {100f*cscale}
-* ---- disable: en = 0 cuts ib and lifts pb; hold = 1 grounds nb and lifts pb
-mpen pb en vdd vdd pmos_rvt l=20n nfin=1
-mnh nb hold vss vss nmos_rvt l=20n nfin=1
-mnhp vdd hold pb vss nmos_slvt l=20n nfin=1
+* ---- pump on: pon = en AND NOT hold = NOR(NOT en, hold)
+mep enb en vdd vdd pmos_rvt l=20n nfin=1
+men enb en vss vss nmos_rvt l=20n nfin=1
+mop1 ox enb vdd vdd pmos_rvt l=20n nfin=2
+mop2 pon hold ox vdd pmos_rvt l=20n nfin=2
+mon1 pon enb vss vss nmos_rvt l=20n nfin=1
+mon2 pon hold vss vss nmos_rvt l=20n nfin=1
+mpbp ponb pon vdd vdd pmos_rvt l=20n nfin=1
+mpbn ponb pon vss vss nmos_rvt l=20n nfin=1
+* ---- steering gates: the four switch gates come from NAND and NOR gates of the pfd's outputs
+*      and pon, so that pon = 0 parks them with both currents into the opposite rail:
+*      upbg = NAND(up, pon), upg = NOR(upb, ponb), dng = NOR(dnb, ponb), dnbg = NAND(dn, pon)
+mua1 upbg up vdd vdd pmos_lvt l=20n nfin=2
+mua2 upbg pon vdd vdd pmos_lvt l=20n nfin=2
+mua3 upbg up ua vss nmos_lvt l=20n nfin=8
+mua4 ua pon vss vss nmos_lvt l=20n nfin=8
+mub1 ub ponb vdd vdd pmos_lvt l=20n nfin=4
+mub2 upg upb ub vdd pmos_lvt l=20n nfin=4
+mub3 upg upb vss vss nmos_lvt l=20n nfin=2
+mub4 upg ponb vss vss nmos_lvt l=20n nfin=2
+mda1 da ponb vdd vdd pmos_lvt l=20n nfin=2
+mda2 dng dnb da vdd pmos_lvt l=20n nfin=2
+mda3 dng dnb vss vss nmos_lvt l=20n nfin=4
+mda4 dng ponb vss vss nmos_lvt l=20n nfin=2
+mdb1 dnbg dn vdd vdd pmos_lvt l=20n nfin=2
+mdb2 dnbg pon vdd vdd pmos_lvt l=20n nfin=2
+mdb3 dnbg dn db vss nmos_lvt l=20n nfin=4
+mdb4 db pon vss vss nmos_lvt l=20n nfin=4
 * ---- hold divider: follower from vdd over a diode, both switched by hold
 mht vdd hold vctrl vss nmos_lvt l=40n nfin=4
 mhd vctrl vctrl hx vss nmos_lvt l=40n nfin=4
 mhs hx hold vss vss nmos_lvt l=20n nfin=4
-cnb nb vss {cwire}
 cnd nd vss {cwire}
 cpd pd vss {cwire}
 cpb pb vss {cwire}
@@ -95,4 +141,22 @@ crp rp vss {cwire}
 coa oa vss {cwire}
 cot ot vss {cwire}
 chx hx vss {cwire}
+cic0b ic0b vss {cwire}
+cic1b ic1b vss {cwire}
+cnbx0 nbx0 vss {cwire}
+cnbx1 nbx1 vss {cwire}
+cpbx0 pbx0 vss {cwire}
+cpbx1 pbx1 vss {cwire}
+cenb enb vss {cwire}
+cox ox vss {cwire}
+cpon pon vss {cwire}
+cponb ponb vss {cwire}
+cua ua vss {cwire}
+cub ub vss {cwire}
+cda da vss {cwire}
+cdb db vss {cwire}
+cupg upg vss {cwire}
+cupbg upbg vss {cwire}
+cdng dng vss {cwire}
+cdnbg dnbg vss {cwire}
 .ends cp

@@ -52,8 +52,34 @@ mi2p r2 r1 vdd vdd pmos_lvt l=20n nfin=1
 mi2n r2 r1 vss vss nmos_lvt l=20n nfin=1
 mi3p rst r2 vdd vdd pmos_lvt l=20n nfin=2
 mi3n rst r2 vss vss nmos_lvt l=20n nfin=2
-* early: the level of dni sampled on the rising edge of ref
-xs vdd vss ref dni early pfd_tspc
+* early: a mutual-exclusion element (two cross-coupled NAND gates) on upi and dni decides which
+* rose first: o2 falls when dni did, o1 when upi did, and the later one cannot undo it. A NAND
+* set-reset latch keeps the decision until the next one: early = 1 after o2 fell (fb first), 0
+* after o1 fell (ref first); with both requests low (o1 = o2 = 1) it holds. No clock, so no
+* setup time shifts the threshold: the two sides are the same circuit with the same loads.
+mx1p o1 upi vdd vdd pmos_lvt l=20n nfin=2
+mx2p o1 o2 vdd vdd pmos_lvt l=20n nfin=2
+mx1n o1 upi xa vss nmos_lvt l=20n nfin=2
+mx2n xa o2 vss vss nmos_lvt l=20n nfin=2
+my1p o2 dni vdd vdd pmos_lvt l=20n nfin=2
+my2p o2 o1 vdd vdd pmos_lvt l=20n nfin=2
+my1n o2 dni ya vss nmos_lvt l=20n nfin=2
+my2n ya o1 vss vss nmos_lvt l=20n nfin=2
+ml1p early o2 vdd vdd pmos_lvt l=20n nfin=1
+ml2p early earlyb vdd vdd pmos_lvt l=20n nfin=1
+ml1n early o2 la vss nmos_lvt l=20n nfin=1
+ml2n la earlyb vss vss nmos_lvt l=20n nfin=1
+mm1p earlyb o1 vdd vdd pmos_lvt l=20n nfin=1
+mm2p earlyb early vdd vdd pmos_lvt l=20n nfin=1
+mm1n earlyb o1 lb vss nmos_lvt l=20n nfin=1
+mm2n lb early vss vss nmos_lvt l=20n nfin=1
+co1 o1 vss {cwire}
+co2 o2 vss {cwire}
+cxa xa vss {cwire}
+cya ya vss {cwire}
+cla la vss {cwire}
+clb lb vss {cwire}
+cearlyb earlyb vss {cwire}
 cra ra vss {cwire}
 crx rx vss {cwire}
 cr1 r1 vss {cwire}
@@ -79,24 +105,3 @@ cy y vss {cwire}
 cz z vss {cwire}
 cqi qi vss {cwire}
 .ends pfd_half
-
-* true-single-phase positive-edge D flop; q = d at the rising edge of ck
-.subckt pfd_tspc vdd vss ck d q
-ms1p a1 d vdd vdd pmos_lvt l=20n nfin=1
-ms2p n1 ck a1 vdd pmos_lvt l=20n nfin=1
-ms1n n1 d vss vss nmos_lvt l=20n nfin=1
-ms3p n2 ck vdd vdd pmos_lvt l=20n nfin=1
-ms2n n2 n1 b2 vss nmos_lvt l=20n nfin=1
-ms3n b2 ck vss vss nmos_lvt l=20n nfin=1
-ms4p n3 n2 vdd vdd pmos_lvt l=20n nfin=1
-ms4n n3 ck b3 vss nmos_lvt l=20n nfin=1
-ms5n b3 n2 vss vss nmos_lvt l=20n nfin=1
-ms6p q n3 vdd vdd pmos_lvt l=20n nfin=1
-ms6n q n3 vss vss nmos_lvt l=20n nfin=1
-ca1 a1 vss {cwire}
-cn1 n1 vss {cwire}
-cn2 n2 vss {cwire}
-cb2 b2 vss {cwire}
-cn3 n3 vss {cwire}
-cb3 b3 vss {cwire}
-.ends pfd_tspc

@@ -24,6 +24,7 @@
 *   dtc_en             1: fractional mode with the DTC; 0: integer mode, the DTC bypassed at a fixed delay
 *   cp_en              1: the charge pump pumps; 0: both currents off
 *   hold               1: vctrl parked at the pump's preset level (band search)
+*   icp0, icp1         the pump-current code (icp1 the MSB), set by the logic from the divider ratio
 *   bias_en            1: the bias reference runs
 *   fb                 the feedback edge (to the logic's clock)
 *   early              1 when the feedback edge came before the reference edge (lock detector, LMS sign)
@@ -31,11 +32,11 @@
 *
 * Every net local to the macro carries the corner's wire load {cwire}.
 .subckt rudi vdd vss ref band0 band1 band2 band3 n0 n1 n2 n3 n4
-+ code0 code1 code2 code3 code4 code5 code6 code7 dtc_en cp_en hold bias_en fb early
++ code0 code1 code2 code3 code4 code5 code6 code7 dtc_en cp_en hold icp0 icp1 bias_en fb early
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 xbias  vdd vss bias_en ib_cp ib_dtc ib_vco bias
 xpfd   vdd vss ref fb up upb dn dnb early pfd
-xcp    vdd vss up upb dn dnb cp_en hold ib_cp vctrl cp
+xcp    vdd vss up upb dn dnb cp_en hold icp0 icp1 ib_cp vctrl cp
 xlpf   vctrl vss lpf
 xvco   vdd vss vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco
 xbuf   vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 phase_buf

@@ -1,6 +1,7 @@
 * vco: four-stage pseudo-differential ring oscillator, eight phases 45 degrees apart, tuned by an
 * NMOS current-starving footer on vctrl beside two fixed footers (a mirror of ib and an always-on
-* device), with a 4-bit binary-weighted band of PMOS (MOS) capacitors on every ring node.
+* device), with a 4-bit binary-weighted band of PMOS (MOS) capacitors on every ring node and
+* resistors between adjacent phases.
 *
 * Topology:
 *
@@ -10,14 +11,14 @@
 *   inversion and one stage delay, so p(j+5) = p(j) + 180 + 45 degrees and the ring closes with
 *   8 stage delays a period: p(k) lags p0 by k x 45 degrees.
 *
-*   One ring inverter (eight alike) and one latch pair (four alike):
+*   One ring inverter (eight alike), one latch pair (four alike), one phase resistor (eight alike):
 *
 *            vdd                               vdd        vdd
 *             |                                 |          |
 *           mp(j)                            mlp(j)a    mlp(j)b      gate of a: p(j), drain p(j+4)
 *   p(j) --+  |--- p(j+5 mod 8)                 |          |         gate of b: p(j+4), drain p(j)
 *           mn(j)                             p(j+4)      p(j)
-*             |
+*             |                                                      p(k) --rph(k)-- p(k+1 mod 8)
 *            vsn  (shared by the eight mn; cvsn to vss)
 *             |
 *      +------+------+---------+
@@ -28,135 +29,159 @@
 *     vss           vss       vss
 *
 *   The latch pair between p(j) and p(j+4), j = 0..3, keeps the complementary nodes of a stage
-*   apart, so that the ring runs in its differential mode.
+*   apart. The differential loop (d(k) = p(k) - p(k+4)) has an odd number of inversions and
+*   oscillates; the common-mode loop (p(k) + p(k+4)) has four and can latch: p0 p2 p4 p6 low,
+*   p1 p3 p5 p7 high, a stable dc state, which a start from rest reached at band 15
+*   (docs/notes/vco-start-common-mode.md). The resistors rph between adjacent phases pull every
+*   node of that state towards its two opposite neighbours, across the next stage's threshold;
+*   in the eight-phase mode they only average neighbouring edges (all eight alike).
 *
 *   Band: on every ring node p(k), four PMOS capacitors mvp<k>b<i> (gate on the node, source and drain
 *   on band bit b<i>, bulk vdd), 1:2:4:8 in fins. b<i> = 1 (vdd) lets a channel form while the node is
 *   low; b<i> = 0 leaves only overlap and fringe capacitance. A higher code is more capacitance and a
-*   lower frequency. p(j) and p(j+4) swing in antiphase on the same bit line, so the displacement
-*   currents into a band line mostly cancel.
+*   lower frequency. The eight nodes of a band line swing 45 degrees apart, so the displacement
+*   currents into a band line cancel but for the line's ripple at eight times the oscillation
+*   frequency (benches/drivers.sp, lg_drv_band, gives it with its driver).
 *
 * Ports: vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
-*   vctrl: control voltage, usable 0.15 .. 0.55 V; the frequency rises with vctrl.
-*   b3..b0: band, full-swing logic, b0 the least significant bit; a higher code is a lower frequency.
+*   vctrl: control voltage; the loop runs it over 0.25 .. 0.50 V (the vco bench's range, where the
+*     gain is within about 2:1 of its peak); the frequency rises with vctrl.
+*   b3..b0: band, full-swing logic through lg_drv_band, b0 the least significant bit; a higher
+*     code is a lower frequency.
 *   ib: 10 uA sourced into the port by the bias block; ends in the diode mfd.
 *   p0..p7: 0, 45, ..., 315 degrees; p(k) and p(k+4) complementary. They are the ring nodes; the
-*   phase buffers isolate them from the lanes.
+*     phase buffers isolate them from the lanes.
 *
-* Device count: 16 (ring inverters) + 8 (latch) + 32 (band) + 4 (footers and ib diode) = 60.
+* Device count: 16 (ring inverters) + 8 (latch) + 32 (band) + 4 (footers and ib diode) = 60
+* transistors; 8 phase resistors, rib and two capacitors.
 *
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md (written by characterise/sweep.py).
-* Frequencies and powers quoted are from the vco bench, benches/vco.py, on this schematic.
-*   mp*, mn* (ring inverters): pmos_lvt / nmos_lvt l=40n nfin=32. l=40n: twice the minimum length,
+* Frequencies, powers and noise quoted are from the vco bench (benches/vco.py) and the phase-noise
+* estimate (benches/noise_vco.py) on this schematic.
+*   Scale: every ring, latch, band and footer device and cvsn are twice the first sized ring
+*     (docs/notes/vco-power.md): the phase-noise estimate at the tt lock point put the VCO's own
+*     share of the jitter at SCALE_JIT; doubling the ring halves its noise PSD at twice its power.
+*   mp*, mn* (ring inverters): pmos_lvt / nmos_lvt l=40n nfin=64. l=40n: twice the minimum length,
 *     for lower flicker noise. lvt: tables section 3 rows "tt nmos_lvt l=40n vgs=0.70 vds=0.35"
 *     30.6 uA/fin and "tt pmos_lvt l=40n vgs=0.70 vds=0.35" 21.7 uA/fin; in the sizing runs (a
 *     4-fin version of this ring) an slvt ring left the ff_cold band-15 bottom at 2.76 GHz, over the
-*     2.7 GHz aimed at, and lvt gave 2.13 GHz. 32 fins: the 4-fin version drew 0.036 mW at ss_hot,
-*     too little for the jitter row (docs/notes/vco-power.md); the ring devices were scaled by 8
-*     (the band and the footers re-sized after).
-*   mlp* (latch): pmos_lvt l=40n nfin=16, half the inverter's PMOS: holds p(j) and p(j+4)
-*     complementary yet lets the ring run at the lowest current (band 15, vctrl = 0.10 V, ss_hot:
-*     1.94 GHz in the bench).
-*   mvp* (band): pmos_slvt l=40n nfin = 36, 72, 144, 288 for b0..b3 (binary). slvt: the channel
+*     2.7 GHz aimed at, and lvt gave 2.13 GHz.
+*   mlp* (latch): pmos_lvt l=40n nfin=32, half the inverter's PMOS: holds p(j) and p(j+4)
+*     complementary yet lets the ring run at the lowest current (band 15 at the bottom of vctrl,
+*     ss_hot).
+*   rph* (phase resistors): 2 kOhm ({rscale}). In the first sized ring (half these fins) preset
+*     into the common-mode state at tt, band 0, vctrl 0.50 V (the strongest footer): 10 kOhm stayed
+*     latched, 6 kOhm and 4 kOhm broke out into the eight-phase mode; 4 kOhm there, halved with the
+*     ring, leaves 1.5 times margin to 6 kOhm and more at ss_hot's rscale (1.2) too. Cost at the tt
+*     lock point: +0.4 % frequency, +3 % VCO power.
+*   mvp* (band): pmos_slvt l=40n nfin = 72, 144, 288, 576 for b0..b3 (binary). slvt: the channel
 *     forms over most of the swing (tables section 1 vth 0.204 V for "tt pmos_slvt l=40n", 0.264 V for
-*     lvt); section 3 "tt pmos_slvt l=40n" Cgg 22.6 aF/fin at vgs = 0 and 97.9 aF/fin at vgs = 0.70,
-*     so code 15 adds up to about 53 fF to a node against 12 fF at code 0. MOS capacitors do not
-*     follow cscale, which keeps the corners together (docs/notes/vco-corner-spread.md). The unit,
-*     36 fins, puts the ff_cold band-15 bottom (vctrl = 0.15 V) at 2.62 GHz.
-*   mft (tuning footer): nmos_slvt l=40n nfin=12, gate vctrl. slvt because vctrl spans 0.15..0.55 V:
-*     tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15 uA/fin and "vgs=0.55" 24.9 uA/fin,
-*     so the footer's share changes over the whole usable range.
-*   mfm (fixed footer, mirror): nmos_slvt l=40n nfin=32, gate ibf = the diode's gate voltage through
+*     lvt); section 3 "tt pmos_slvt l=40n" Cgg 22.6 aF/fin at vgs = 0 and 97.9 aF/fin at vgs = 0.70.
+*     MOS capacitors do not follow cscale, which keeps the corners together
+*     (docs/notes/vco-corner-spread.md). The unit (36 fins in the first ring) put the ff_cold
+*     band-15 bottom at 2.62 GHz.
+*   mft (tuning footer): nmos_slvt l=40n nfin=24, gate vctrl. slvt because vctrl spans the loop's
+*     range: tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15 uA/fin and "vgs=0.55"
+*     24.9 uA/fin, so the footer's share changes over the whole range.
+*   mfm (fixed footer, mirror): nmos_slvt l=40n nfin=64, gate ibf = the diode's gate voltage through
 *     rib/cibf. It sets the low end of every band and keeps the ring running at the bottom of the
 *     vctrl range.
-*   mfo (fixed footer, always on): nmos_rvt l=40n nfin=8, gate vdd. It makes part of the fixed
+*   mfo (fixed footer, always on): nmos_rvt l=40n nfin=16, gate vdd. It makes part of the fixed
 *     footer follow the devices rather than the bias, which lowers the gain at the fast corner: with
-*     it the ff_cold gain at the lock point fell from 3.76 to 2.31 GHz/V in the sizing runs (mft 12
-*     fins and mfm 32 fins against mft 16 and mfm 48 without it), and the ring is starved less.
+*     it the ff_cold gain at the lock point fell from 3.76 to 2.31 GHz/V in the sizing runs of the
+*     first ring (mft 12 fins and mfm 32 fins against mft 16 and mfm 48 without it).
 *   mfd (ib diode): nmos_slvt l=40n nfin=1: tables section 2 "tt nmos_slvt l=40n id=10u vds=0.35"
-*     vgs 0.373 V, leaving the bias block's PMOS mirror over 0.3 V of headroom.
-*   rib, cibf: 500 kOhm ({rscale}) and 1 pF ({cscale}), a 0.3 MHz low-pass on the mirror's gate: the bias
-*     block's noise reaches the footer only below 0.3 MHz, where the loop (2 to 6 MHz bandwidth)
-*     corrects it (no dc current flows in rib).
-*   cvsn: 800 fF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
+*     vgs 0.373 V, leaving the bias block's PMOS mirror over 0.3 V of headroom. It stays 1 fin, so
+*     the mirror's ratio doubled with the ring.
+*   rib, cibf: 1 MOhm ({rscale}) and 2 pF ({cscale}), an 80 kHz low-pass on the mirror's gate (no dc
+*     current flows in rib). The bias cell's and the diode's noise reach the ring only through it:
+*     with the first ring's 0.3 MHz filter the estimate put that noise at 95 % of the VCO's 1/f^3
+*     term (at 2 MHz) and the VCO's jitter in a 2 MHz loop at 5.1 ps; a filter four times lower
+*     cuts it by 16 (docs/notes/vco-bias-noise.md). Its time constant, 2 us ({rscale} x {cscale}),
+*     is the settling of the ring's bias after the bias block starts.
+*   cvsn: 1.6 pF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
 * Every ring node p0..p7 and the internal nets vsn, ibf carry {cwire}.
 *
-* Bench figures (vco bench, schematic, vctrl 0.15..0.55 V; signoff sim ... vco --corner C):
-*   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
-*   tt       2.32    6.19    54 %                 7, 0.379 V         1.92 GHz/V     0.37 mW
-*   ss_hot   1.95    4.82    34 %                 3, 0.306 V         1.42 GHz/V     0.25 mW
-*   ff_cold  2.62    7.78    58 %                 10, 0.383 V        2.30 GHz/V     0.53 mW
-*   (GHz.) Every band's curve rises at every sweep step within 0.15..0.55 V (nonmonotonic_steps = 0);
-*   it is nearly flat below about 0.2 V, where the tuning footer is off.
+* Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
+BENCH_TABLE
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)
-mp0 p5 p0 vdd vdd pmos_lvt l=40n nfin=32
-mn0 p5 p0 vsn vss nmos_lvt l=40n nfin=32
-mp1 p6 p1 vdd vdd pmos_lvt l=40n nfin=32
-mn1 p6 p1 vsn vss nmos_lvt l=40n nfin=32
-mp2 p7 p2 vdd vdd pmos_lvt l=40n nfin=32
-mn2 p7 p2 vsn vss nmos_lvt l=40n nfin=32
-mp3 p0 p3 vdd vdd pmos_lvt l=40n nfin=32
-mn3 p0 p3 vsn vss nmos_lvt l=40n nfin=32
-mp4 p1 p4 vdd vdd pmos_lvt l=40n nfin=32
-mn4 p1 p4 vsn vss nmos_lvt l=40n nfin=32
-mp5 p2 p5 vdd vdd pmos_lvt l=40n nfin=32
-mn5 p2 p5 vsn vss nmos_lvt l=40n nfin=32
-mp6 p3 p6 vdd vdd pmos_lvt l=40n nfin=32
-mn6 p3 p6 vsn vss nmos_lvt l=40n nfin=32
-mp7 p4 p7 vdd vdd pmos_lvt l=40n nfin=32
-mn7 p4 p7 vsn vss nmos_lvt l=40n nfin=32
+mp0 p5 p0 vdd vdd pmos_lvt l=40n nfin=64
+mn0 p5 p0 vsn vss nmos_lvt l=40n nfin=64
+mp1 p6 p1 vdd vdd pmos_lvt l=40n nfin=64
+mn1 p6 p1 vsn vss nmos_lvt l=40n nfin=64
+mp2 p7 p2 vdd vdd pmos_lvt l=40n nfin=64
+mn2 p7 p2 vsn vss nmos_lvt l=40n nfin=64
+mp3 p0 p3 vdd vdd pmos_lvt l=40n nfin=64
+mn3 p0 p3 vsn vss nmos_lvt l=40n nfin=64
+mp4 p1 p4 vdd vdd pmos_lvt l=40n nfin=64
+mn4 p1 p4 vsn vss nmos_lvt l=40n nfin=64
+mp5 p2 p5 vdd vdd pmos_lvt l=40n nfin=64
+mn5 p2 p5 vsn vss nmos_lvt l=40n nfin=64
+mp6 p3 p6 vdd vdd pmos_lvt l=40n nfin=64
+mn6 p3 p6 vsn vss nmos_lvt l=40n nfin=64
+mp7 p4 p7 vdd vdd pmos_lvt l=40n nfin=64
+mn7 p4 p7 vsn vss nmos_lvt l=40n nfin=64
 * cross-coupled PMOS latch between p(j) and p(j+4)
-mlp0a p4 p0 vdd vdd pmos_lvt l=40n nfin=16
-mlp0b p0 p4 vdd vdd pmos_lvt l=40n nfin=16
-mlp1a p5 p1 vdd vdd pmos_lvt l=40n nfin=16
-mlp1b p1 p5 vdd vdd pmos_lvt l=40n nfin=16
-mlp2a p6 p2 vdd vdd pmos_lvt l=40n nfin=16
-mlp2b p2 p6 vdd vdd pmos_lvt l=40n nfin=16
-mlp3a p7 p3 vdd vdd pmos_lvt l=40n nfin=16
-mlp3b p3 p7 vdd vdd pmos_lvt l=40n nfin=16
+mlp0a p4 p0 vdd vdd pmos_lvt l=40n nfin=32
+mlp0b p0 p4 vdd vdd pmos_lvt l=40n nfin=32
+mlp1a p5 p1 vdd vdd pmos_lvt l=40n nfin=32
+mlp1b p1 p5 vdd vdd pmos_lvt l=40n nfin=32
+mlp2a p6 p2 vdd vdd pmos_lvt l=40n nfin=32
+mlp2b p2 p6 vdd vdd pmos_lvt l=40n nfin=32
+mlp3a p7 p3 vdd vdd pmos_lvt l=40n nfin=32
+mlp3b p3 p7 vdd vdd pmos_lvt l=40n nfin=32
 * band: PMOS capacitors, gate on the ring node, source and drain on the band bit
-mvp0b0 b0 p0 b0 vdd pmos_slvt l=40n nfin=36
-mvp0b1 b1 p0 b1 vdd pmos_slvt l=40n nfin=72
-mvp0b2 b2 p0 b2 vdd pmos_slvt l=40n nfin=144
-mvp0b3 b3 p0 b3 vdd pmos_slvt l=40n nfin=288
-mvp1b0 b0 p1 b0 vdd pmos_slvt l=40n nfin=36
-mvp1b1 b1 p1 b1 vdd pmos_slvt l=40n nfin=72
-mvp1b2 b2 p1 b2 vdd pmos_slvt l=40n nfin=144
-mvp1b3 b3 p1 b3 vdd pmos_slvt l=40n nfin=288
-mvp2b0 b0 p2 b0 vdd pmos_slvt l=40n nfin=36
-mvp2b1 b1 p2 b1 vdd pmos_slvt l=40n nfin=72
-mvp2b2 b2 p2 b2 vdd pmos_slvt l=40n nfin=144
-mvp2b3 b3 p2 b3 vdd pmos_slvt l=40n nfin=288
-mvp3b0 b0 p3 b0 vdd pmos_slvt l=40n nfin=36
-mvp3b1 b1 p3 b1 vdd pmos_slvt l=40n nfin=72
-mvp3b2 b2 p3 b2 vdd pmos_slvt l=40n nfin=144
-mvp3b3 b3 p3 b3 vdd pmos_slvt l=40n nfin=288
-mvp4b0 b0 p4 b0 vdd pmos_slvt l=40n nfin=36
-mvp4b1 b1 p4 b1 vdd pmos_slvt l=40n nfin=72
-mvp4b2 b2 p4 b2 vdd pmos_slvt l=40n nfin=144
-mvp4b3 b3 p4 b3 vdd pmos_slvt l=40n nfin=288
-mvp5b0 b0 p5 b0 vdd pmos_slvt l=40n nfin=36
-mvp5b1 b1 p5 b1 vdd pmos_slvt l=40n nfin=72
-mvp5b2 b2 p5 b2 vdd pmos_slvt l=40n nfin=144
-mvp5b3 b3 p5 b3 vdd pmos_slvt l=40n nfin=288
-mvp6b0 b0 p6 b0 vdd pmos_slvt l=40n nfin=36
-mvp6b1 b1 p6 b1 vdd pmos_slvt l=40n nfin=72
-mvp6b2 b2 p6 b2 vdd pmos_slvt l=40n nfin=144
-mvp6b3 b3 p6 b3 vdd pmos_slvt l=40n nfin=288
-mvp7b0 b0 p7 b0 vdd pmos_slvt l=40n nfin=36
-mvp7b1 b1 p7 b1 vdd pmos_slvt l=40n nfin=72
-mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=144
-mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=288
+mvp0b0 b0 p0 b0 vdd pmos_slvt l=40n nfin=72
+mvp0b1 b1 p0 b1 vdd pmos_slvt l=40n nfin=144
+mvp0b2 b2 p0 b2 vdd pmos_slvt l=40n nfin=288
+mvp0b3 b3 p0 b3 vdd pmos_slvt l=40n nfin=576
+mvp1b0 b0 p1 b0 vdd pmos_slvt l=40n nfin=72
+mvp1b1 b1 p1 b1 vdd pmos_slvt l=40n nfin=144
+mvp1b2 b2 p1 b2 vdd pmos_slvt l=40n nfin=288
+mvp1b3 b3 p1 b3 vdd pmos_slvt l=40n nfin=576
+mvp2b0 b0 p2 b0 vdd pmos_slvt l=40n nfin=72
+mvp2b1 b1 p2 b1 vdd pmos_slvt l=40n nfin=144
+mvp2b2 b2 p2 b2 vdd pmos_slvt l=40n nfin=288
+mvp2b3 b3 p2 b3 vdd pmos_slvt l=40n nfin=576
+mvp3b0 b0 p3 b0 vdd pmos_slvt l=40n nfin=72
+mvp3b1 b1 p3 b1 vdd pmos_slvt l=40n nfin=144
+mvp3b2 b2 p3 b2 vdd pmos_slvt l=40n nfin=288
+mvp3b3 b3 p3 b3 vdd pmos_slvt l=40n nfin=576
+mvp4b0 b0 p4 b0 vdd pmos_slvt l=40n nfin=72
+mvp4b1 b1 p4 b1 vdd pmos_slvt l=40n nfin=144
+mvp4b2 b2 p4 b2 vdd pmos_slvt l=40n nfin=288
+mvp4b3 b3 p4 b3 vdd pmos_slvt l=40n nfin=576
+mvp5b0 b0 p5 b0 vdd pmos_slvt l=40n nfin=72
+mvp5b1 b1 p5 b1 vdd pmos_slvt l=40n nfin=144
+mvp5b2 b2 p5 b2 vdd pmos_slvt l=40n nfin=288
+mvp5b3 b3 p5 b3 vdd pmos_slvt l=40n nfin=576
+mvp6b0 b0 p6 b0 vdd pmos_slvt l=40n nfin=72
+mvp6b1 b1 p6 b1 vdd pmos_slvt l=40n nfin=144
+mvp6b2 b2 p6 b2 vdd pmos_slvt l=40n nfin=288
+mvp6b3 b3 p6 b3 vdd pmos_slvt l=40n nfin=576
+mvp7b0 b0 p7 b0 vdd pmos_slvt l=40n nfin=72
+mvp7b1 b1 p7 b1 vdd pmos_slvt l=40n nfin=144
+mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=288
+mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=576
 * footer: tuning device on vctrl, fixed parts mirrored from ib (filtered) and always on
-mft vsn vctrl vss vss nmos_slvt l=40n nfin=12
-mfm vsn ibf vss vss nmos_slvt l=40n nfin=32
+mft vsn vctrl vss vss nmos_slvt l=40n nfin=24
+mfm vsn ibf vss vss nmos_slvt l=40n nfin=64
 mfd ib ib vss vss nmos_slvt l=40n nfin=1
-rib ib ibf {500k*rscale}
-cibf ibf vss {1p*cscale}
-mfo vsn vdd vss vss nmos_rvt l=40n nfin=8
-cvsn vsn vss {800f*cscale}
+rib ib ibf {1000k*rscale}
+cibf ibf vss {2p*cscale}
+mfo vsn vdd vss vss nmos_rvt l=40n nfin=16
+cvsn vsn vss {1600f*cscale}
+* adjacent-phase resistors: they break the common-mode latch (see the header)
+rph0 p0 p1 {2k*rscale}
+rph1 p1 p2 {2k*rscale}
+rph2 p2 p3 {2k*rscale}
+rph3 p3 p4 {2k*rscale}
+rph4 p4 p5 {2k*rscale}
+rph5 p5 p6 {2k*rscale}
+rph6 p6 p7 {2k*rscale}
+rph7 p7 p0 {2k*rscale}
 * wire load on every ring node and the virtual ground
 cp0 p0 vss {cwire}
 cp1 p1 vss {cwire}

@@ -1,10 +1,13 @@
 """Lock measurements on edge times: product code, tested in tests/test_measure.py.
 
-edges()        crossing times of a sampled waveform, by linear interpolation between samples.
-lock_figures() phase and frequency error of a locked loop over its last reference cycles.
+edges()               crossing times of a sampled waveform, by linear interpolation between samples.
+pair_edges()          the nearest feedback edge to each reference edge (half-period limit, no
+                      feedback edge shared by two reference edges) and ref - fb of each pair.
+initial_phase_error() |ref - fb| at the first compared reference edge, with the bench's floor.
+lock_figures()        phase and frequency error of a locked loop over its last reference cycles.
 
-Both raise MeasurementError (a ValueError) on missing or garbled input; neither returns 0 for
-a figure it could not measure.
+Times are in seconds, figures in the unit their name says (ps, ppm). All raise MeasurementError
+(a ValueError) on missing or garbled input; none returns 0 for a figure it could not measure.
 """
 from dataclasses import dataclass
 
@@ -53,6 +56,48 @@ def edges(t, v, level, direction="rise"):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def pair_edges(ref_edges, fb_edges, fref):
+    """Pair each reference edge with the nearest feedback edge.
+
+    ref_edges, fb_edges: rising-edge times (s), each finite and strictly increasing; fref in Hz.
+    Returns (index, dt): index[i] is the feedback edge paired with ref_edges[i] and
+    dt[i] = ref_edges[i] - fb_edges[index[i]] (s; positive when the feedback edge comes first).
+    Raises MeasurementError when a pair is more than half a reference period apart, or when two
+    reference edges would share one feedback edge (a missing or extra edge).
+    """
+    if not (np.isfinite(fref) and fref > 0):
+        raise MeasurementError(f"fref must be a positive finite number, not {fref!r}")
+    ref = _times("ref_edges", ref_edges, minimum=1)
+    fb = _times("fb_edges", fb_edges, minimum=1)
+    tref = 1.0 / fref
+    k = np.searchsorted(fb, ref)
+    lo = np.clip(k - 1, 0, fb.size - 1)
+    hi = np.clip(k, 0, fb.size - 1)
+    pick = np.where(np.abs(fb[hi] - ref) < np.abs(fb[lo] - ref), hi, lo)
+    dt = ref - fb[pick]
+    far = np.abs(dt) > tref / 2
+    if np.any(far):
+        raise MeasurementError(
+            f"no feedback edge within half a reference period of the reference edge at "
+            f"{ref[np.argmax(far)]:.6g} s")
+    if np.unique(pick).size != pick.size:
+        raise MeasurementError("two reference edges paired with the same feedback edge")
+    return pick, dt
+
+
+def initial_phase_error(ref_edges, fb_edges, fref, minimum_ps=None):
+    """|ref - fb| (ps) at the first reference edge, paired with its nearest feedback edge
+    (pair_edges' rules). With minimum_ps, an error below it raises MeasurementError: a run that
+    must start with a phase error did not."""
+    ref = _times("ref_edges", ref_edges, minimum=1)
+    _, dt = pair_edges(ref[:1], fb_edges, fref)
+    e = float(abs(dt[0]) * 1e12)
+    if minimum_ps is not None and not e >= minimum_ps:
+        raise MeasurementError(
+            f"the run started with {e:.1f} ps of phase error, less than {minimum_ps:g} ps")
+    return e
+
+
 @dataclass(frozen=True)
 class LockFigures:
     phase_error_ps: float      # largest |t_ref - t_fb| over the window
@@ -67,8 +112,9 @@ def lock_figures(ref_edges, fb_edges, out_edges, n_frac, fref, last=50):
 
     ref_edges, fb_edges, out_edges: rising-edge times in seconds of the reference, the feedback
     (DTC output) and the output (VCO). The window is the last `last` reference cycles, i.e. the
-    last last + 1 reference edges. Each of those edges is paired with the nearest feedback edge;
-    a pair more than half a reference period apart is an error. phase_error_ps is the largest
+    last last + 1 reference edges. Each of those edges is paired with the nearest feedback edge
+    (pair_edges: a pair more than half a reference period apart, or two reference edges on one
+    feedback edge, is an error). phase_error_ps is the largest
     |t_ref - t_fb|. The output frequency is the number of output cycles between the first and
     the last reference edge of the window divided by that time; the count interpolates the
     output edge index linearly at both ends, so it is exact to a fraction of a cycle.
@@ -90,19 +136,7 @@ def lock_figures(ref_edges, fb_edges, out_edges, n_frac, fref, last=50):
         raise MeasurementError(
             f"reference edges are {period:.4g} s apart, fref says {tref:.4g} s (units?)")
 
-    # nearest feedback edge to each reference edge of the window
-    k = np.searchsorted(fb, win)
-    lo = np.clip(k - 1, 0, fb.size - 1)
-    hi = np.clip(k, 0, fb.size - 1)
-    pick = np.where(np.abs(fb[hi] - win) < np.abs(fb[lo] - win), hi, lo)
-    dt = win - fb[pick]
-    far = np.abs(dt) > tref / 2
-    if np.any(far):
-        raise MeasurementError(
-            f"no feedback edge within half a reference period of the reference edge at "
-            f"{win[np.argmax(far)]:.6g} s")
-    if np.unique(pick).size != pick.size:
-        raise MeasurementError("two reference edges paired with the same feedback edge")
+    pick, dt = pair_edges(win, fb, fref)
     worst = int(np.argmax(np.abs(dt)))
 
     # fractional output cycle count between the window's first and last reference edge

@@ -1,9 +1,14 @@
-"""rudi_accum in Icarus: N average, code alignment, reset without unknowns, integer mode.
+"""The fraction accumulator in Icarus: N average, code alignment, reset without unknowns,
+integer mode, the gain word's fraction bits.
 
-The testbench tests/cases/accum_tb.sv prints the outputs after each clock (the DTC's output
-edge). Clock k presents n_k, which the divider loads at its next terminal count for cycle k+2,
-and code_k, which the DTC uses for divider edge k+1 (see rtl/rudi_accum.sv). The references
-below are written from the divider's point of view, not from the RTL.
+Two implementations are judged by the same tests: rudi_frac (rtl/rudi_frac.sv, the accumulator
+of rudi_ctrl, gain word with 7 fraction bits; testbench tests/cases/ctrl_accum_tb.sv) and
+rudi_accum (rtl/rudi_accum.sv, the same accumulator with an integer gain and one input and one
+output vector, which the loop bench's d_cosim deck runs until it moves to rudi_ctrl_cosim;
+testbench tests/cases/accum_tb.sv). Each testbench prints the outputs after each clock (the
+DTC's output edge). Clock k presents n_k, which the divider loads at its next terminal count for
+cycle k+2, and code_k, which the DTC uses for divider edge k+1. The references below are written
+from the divider's point of view, not from the RTL.
 """
 import math
 import re
@@ -14,24 +19,46 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "rudi_accum.sv"
-TB = ROOT / "tests" / "cases" / "accum_tb.sv"
+BENCHES = {
+    "rudi_frac": (ROOT / "rtl" / "rudi_frac.sv", ROOT / "tests" / "cases" / "ctrl_accum_tb.sv"),
+    "rudi_accum": (ROOT / "rtl" / "rudi_accum.sv", ROOT / "tests" / "cases" / "accum_tb.sv"),
+}
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+@pytest.fixture(scope="module", params=sorted(BENCHES))
+def vvp(request, tmp_path_factory):
+    # a missing simulator fails the tests (it is never a skip)
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), "%s is not installed: the accumulator cannot be tested" % tool
+    rtl, tb = BENCHES[request.param]
+    out = tmp_path_factory.mktemp("accum") / (request.param + "_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), str(rtl), str(tb)],
+                   check=True, capture_output=True, text=True)
+    return request.param, out
 
 
 @pytest.fixture(scope="module")
-def vvp(tmp_path_factory):
-    out = tmp_path_factory.mktemp("accum") / "accum_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), str(RTL), str(TB)],
+def vvp_frac(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), "%s is not installed: the accumulator cannot be tested" % tool
+    rtl, tb = BENCHES["rudi_frac"]
+    out = tmp_path_factory.mktemp("accum_frac") / "rudi_frac_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), str(rtl), str(tb)],
                    check=True, capture_output=True, text=True)
-    return out
+    return "rudi_frac", out
 
 
-def run(vvp, frac, nint, gain, dtc_en=1, cycles=300):
-    """Run the testbench; return the raw lines keyed by kind, and the (n, code) trace."""
-    res = subprocess.run(["vvp", "-n", str(vvp), f"+frac={frac}", f"+nint={nint}",
-                          f"+gain={gain}", f"+dtc_en={dtc_en}", f"+cycles={cycles}"],
+def run(vvp, frac, nint, gain, dtc_en=1, cycles=300, gainw=None):
+    """Run the testbench; return the raw lines keyed by kind, and the (n, code) trace.
+    gain: integer codes a VCO period; gainw: rudi_frac's 16-bit word (7 fraction bits)."""
+    name, path = vvp
+    if name == "rudi_frac":
+        g = ["+gainw=%d" % (gain * 128 if gainw is None else gainw)]
+    else:
+        assert gainw is None
+        g = [f"+gain={gain}"]
+    res = subprocess.run(["vvp", "-n", str(path), f"+frac={frac}", f"+nint={nint}"] + g +
+                         [f"+dtc_en={dtc_en}", f"+cycles={cycles}"],
                          check=True, capture_output=True, text=True)
     lines = res.stdout.splitlines()
     assert "DONE" in lines, res.stdout
@@ -141,5 +168,31 @@ def test_reset_no_unknown(vvp):
 def test_integer_mode(vvp, frac, nint):
     raw, trace = run(vvp, frac, nint, 200, dtc_en=0, cycles=50)
     assert all(t == (nint, 0) for t in trace)
-    for kind in ("PRE", "RESET", "RESET2"):
-        assert raw[kind] == (format(nint, "05b"), "00000000")
+    if vvp[0] == "rudi_accum":
+        # its outputs are gated by dtc_en: n = nint and code 0 even without a clock
+        for kind in ("PRE", "RESET", "RESET2"):
+            assert raw[kind] == (format(nint, "05b"), "00000000")
+    else:
+        # registered outputs: reset gives n = 14 (the register block's reset nint) and code 0
+        for kind in ("RESET", "RESET2"):
+            assert raw[kind] == ("01110", "00000000")
+
+
+@pytest.mark.parametrize("frac,gainw", [(96, 17088), (171, 25663), (80, 100), (200, 65535)])
+def test_fractional_gain_word(vvp_frac, frac, gainw):
+    """rudi_frac: code = round(r * G) with G = gainw / 128 (ties up), saturated at 255."""
+    _, trace = run(vvp_frac, frac, 14, None, gainw=gainw, cycles=300)
+    n_seq = {k + 2: n for k, (n, _) in enumerate(trace)}
+    r, used, expected = 0, [], []
+    for j in range(2, len(trace) + 1):
+        total = r + frac
+        assert n_seq[j] == 14 + total // 256
+        r = total % 256
+        expected.append(min(255, math.floor(r * gainw / 32768 + 0.5)))
+        used.append(trace[j - 1][1])
+    assert used == expected
+    if gainw % 128:
+        # the fraction bits matter: the integer part alone gives other codes
+        ints = [min(255, math.floor(rr * (gainw // 128) / 256 + 0.5)) for rr in
+                [(k * frac) % 256 for k in range(2, len(trace) + 1)]]
+        assert ints != expected

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # the project root, for `model`
-from model.measure import MeasurementError, edges, lock_figures  # noqa: E402
+from model.measure import (MeasurementError, edges, initial_phase_error, lock_figures,  # noqa: E402
+                           pair_edges)
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -88,12 +89,20 @@ def test_fractional_count_matters():
     assert lock_figures(ref, fb, out, N_FRAC, FREF).freq_error_ppm == pytest.approx(40, rel=0.01)
 
 
-def test_ref_fb_swapped_same_magnitude():
+def test_ref_fb_swapped_known_answer():
+    """fb 12 ps late: ref - fb = -12 ps; with the two swapped, +12 ps; the magnitudes and the
+    frequency error (40 ppm) are the known answers in both orders."""
     ref, fb, out = synthetic(12.0, 40.0)
     a = lock_figures(ref, fb, out, N_FRAC, FREF)
     b = lock_figures(fb, ref, out, N_FRAC, FREF)
-    assert b.phase_error_ps == pytest.approx(a.phase_error_ps, rel=1e-6)
-    assert b.freq_error_ppm == pytest.approx(a.freq_error_ppm, rel=0.01)
+    assert a.phase_error_ps == pytest.approx(12.0, rel=1e-6)
+    assert b.phase_error_ps == pytest.approx(12.0, rel=1e-6)
+    assert a.freq_error_ppm == pytest.approx(40.0, rel=0.01)
+    assert b.freq_error_ppm == pytest.approx(40.0, rel=0.01)
+    _, d_ab = pair_edges(ref, fb, FREF)
+    _, d_ba = pair_edges(fb, ref, FREF)
+    np.testing.assert_allclose(d_ab, -12e-12, rtol=0, atol=1e-18)
+    np.testing.assert_allclose(d_ba, +12e-12, rtol=0, atol=1e-18)
 
 
 def test_rising_vs_falling_edge_from_waveforms():
@@ -182,3 +191,75 @@ def test_fb_too_far_raises():
     fb = np.array([ref[-2] - 3e-9, ref[-1] + 3e-9])
     with pytest.raises(MeasurementError, match="half a reference period"):
         lock_figures(ref, fb, out, N_FRAC, FREF, last=1)
+
+
+# ---- units: times in seconds in, figures in ps and ppm out ----
+
+def test_units_are_ps_and_ppm():
+    ref, fb, out = synthetic(12.0, 40.0)
+    r = lock_figures(ref, fb, out, N_FRAC, FREF)
+    assert 11.9 < r.phase_error_ps < 12.1            # not 1.2e-11 (s) nor 12000 (fs)
+    assert 39.6 < r.freq_error_ppm < 40.4            # not 4e-5 (a ratio) nor 4e4 (ppb)
+    assert 11.9 < initial_phase_error(ref, fb, FREF) < 12.1
+
+
+def test_fref_in_mhz_raises():
+    ref, fb, out = synthetic()
+    with pytest.raises(MeasurementError, match="units"):
+        lock_figures(ref, fb, out, N_FRAC, FREF / 1e6)
+
+
+# ---- pair_edges: nearest edge, half-period limit, shared-edge guard ----
+
+def test_pair_edges_nearest_known_answer():
+    ref = np.array([0.0, 4e-9, 8e-9, 12e-9]) + 1e-9
+    fb = np.array([0.7e-9, 5.1e-9, 7.95e-9, 10.2e-9, 13.0e-9])  # a stray edge at 10.2 ns
+    pick, dt = pair_edges(ref, fb, FREF)
+    assert list(pick) == [0, 1, 2, 4]
+    np.testing.assert_allclose(dt * 1e12, [300.0, -100.0, 1050.0, 0.0], atol=1e-6)
+
+
+def test_pair_edges_shared_edge_raises():
+    """An extra reference edge 0.5 ns after another: both are nearest to one fb edge."""
+    ref, fb, _ = synthetic(12.0, 0.0)
+    extra = np.sort(np.append(ref, ref[-10] + 0.5e-9))
+    with pytest.raises(MeasurementError, match="same feedback edge"):
+        pair_edges(extra, fb, FREF)
+    pair_edges(ref, fb, FREF)                        # the same edges without it pair
+
+
+def test_pair_edges_half_period_limit_both_sides():
+    ref = np.array([10e-9])
+    for off in (-2.01e-9, 2.01e-9):
+        with pytest.raises(MeasurementError, match="half a reference period"):
+            pair_edges(ref, ref + off, FREF)
+    for off in (-1.99e-9, 1.99e-9):
+        _, dt = pair_edges(ref, ref + off, FREF)
+        assert dt[0] == pytest.approx(-off, rel=1e-9)
+
+
+@pytest.mark.parametrize("fb", [[], [np.nan], [2e-9, 1e-9], [[1e-9]]])
+def test_pair_edges_garbled_raises(fb):
+    with pytest.raises(MeasurementError):
+        pair_edges(np.array([1e-9, 5e-9]), np.array(fb, dtype=float), FREF)
+
+
+# ---- initial_phase_error ----
+
+def test_initial_phase_error_known_answer_and_floor():
+    ref, fb, _ = synthetic(12.0, 0.0)
+    fb = fb.copy()
+    fb[0] = ref[0] - 140e-12                        # the first compared edge: fb 140 ps early
+    assert initial_phase_error(ref, fb, FREF) == pytest.approx(140.0, rel=1e-6)
+    assert initial_phase_error(ref, fb, FREF, minimum_ps=100) == pytest.approx(140.0, rel=1e-6)
+    fb[0] = ref[0] + 60e-12                         # 60 ps late: under the 100 ps floor
+    assert initial_phase_error(ref, fb, FREF) == pytest.approx(60.0, rel=1e-6)
+    with pytest.raises(MeasurementError, match="less than 100"):
+        initial_phase_error(ref, fb, FREF, minimum_ps=100)
+
+
+def test_initial_phase_error_garbled_raises():
+    with pytest.raises(MeasurementError):
+        initial_phase_error([], [1e-9], FREF)
+    with pytest.raises(MeasurementError):
+        initial_phase_error([1e-9], [1e-9 + 3e-9], FREF)      # no fb within half a period

@@ -1,0 +1,572 @@
+"""Python mirror of rtl/rudi_ctrl.sv, cycle-true on its two clocks.
+
+Each method below is one module of rtl/ and reads like it: at a clock edge every register of the
+domain (and edge) takes its next value from the values before the edge, as the RTL's
+non-blocking assignments do. tests/test_ctrl.py runs the RTL in Icarus and this mirror on the same
+random edges and register writes and requires equal outputs after every edge.
+
+    ctrl = RudiCtrl()              # after reset
+    ctrl.write(addr, data)         # put a write on the port; the next "ref" edge takes it
+    ctrl.clock(kind, early)        # one edge: "ref", "ref_fall", "fb", "fb_fall"; early = its level
+    ctrl.outputs()                 # dict(band, n, code, icp, dtc_en, cp_en, hold, bias_en, lock,
+                                   #      lol, search_fail, trim_done, gain)
+    ctrl.read(addr)                # rdata for addr (the read port is combinational)
+    ctrl.reset()                   # rst_n pulsed low
+
+The register map, sequencer states and their timing: the header of rtl/rudi_ctrl.sv,
+docs/registers.md and docs/sequence.md.
+"""
+
+# register addresses
+CTRL, RATE, GAIN, LMS, SEQ, WIN, LOCK, STATUS, COUNT, GPRE = range(10)
+# CTRL bits
+RUN, FRAC, DIRECT, OPEN, LMS_EN, BAND_OVR, ICP_OVR = (1 << k for k in range(7))
+# sequencer states
+IDLE, WAIT, SEARCH, FAIL, OPEN_ST, DWAIT, ACQ, TRACK = range(8)
+STATE_NAMES = ("IDLE", "WAIT", "SEARCH", "FAIL", "OPEN", "DWAIT", "ACQ", "TRACK")
+# the pump-current table of rudi_ctrl (parameter ICP_BY_NINT), nint = 12 .. 16
+ICP_BY_NINT = (1, 1, 1, 1, 1)
+# cp_en rises at this many rising clk_ref edges after the one that takes a direct CTRL write
+DIRECT_CYCLES = 4
+
+M10 = 0x3FF
+L_MAX = (1 << 24) - 1
+DONE_TOL = 64
+EMA_SHIFT = 2
+
+
+def ctrl_word(run=1, frac=1, direct=0, open_loop=0, lms_en=1, band_ovr=0, icp_ovr=0, band=0,
+              icp=0):
+    """The CTRL register's value for these fields."""
+    return (run * RUN | frac * FRAC | direct * DIRECT | open_loop * OPEN | lms_en * LMS_EN |
+            band_ovr * BAND_OVR | icp_ovr * ICP_OVR | (band & 15) << 8 | (icp & 3) << 12)
+
+
+def rate_word(nint, frac):
+    return (nint & 31) << 8 | (frac & 255)
+
+
+def gain_word(g):
+    """The GAIN register's value (9.7 fixed point) nearest to g codes a VCO period."""
+    w = int(round(g * 128))
+    if not 0 <= w <= 0xFFFF:
+        raise ValueError("gain %r outside 0 .. 511.99" % g)
+    return w
+
+
+def lock_word(lock_n=4, loss_n=1, ftol=0, run_max=40):
+    return (lock_n & 7) | (loss_n & 7) << 3 | (ftol & 15) << 6 | (run_max & 63) << 10
+
+
+def gray(b):
+    return b ^ (b >> 1)
+
+
+def gray_to_bin(g):
+    b = 0
+    for i in range(9, -1, -1):
+        b |= (((b >> (i + 1)) & 1) ^ ((g >> i) & 1)) << i
+    return b
+
+
+class RudiCtrl:
+    def __init__(self):
+        self.pending = None
+        # the clocks' levels: the reference starts low, fb high (fb is high except from the
+        # DTC's ramp start to its trip); an "edge" to the level a clock already has is no edge
+        self.level = {"ref": 0, "fb": 1}
+        self.reset()
+
+    # ---- reset (every flop of both domains to its constant) ----
+    def reset(self):
+        self.pending = None
+        # rudi_regs
+        self.ctrl_q = 0x0012
+        self.rate_q = 0x0E60
+        self.gain_q = 0x5000
+        self.lms_q = 0x0005
+        self.seq_q = 0x0430
+        self.win_q = 0x0440
+        self.lock_q = lock_word(4, 1, 0, 40)
+        self.rate_old = 0x0E60
+        self.lol = 0
+        self.err = 0
+        self.ctrl_wr = 0
+        self.rate_wr = 0
+        self.cfg_tog = 0
+        self.gain_tog = 0
+        # rudi_seq
+        self.state = IDLE
+        self.band_q = 0
+        self.wcnt = 0
+        self.bias_en = self.hold = self.cp_en = self.dtc_en = self.search_fail = 0
+        # rudi_gscale (st: 0 idle, 1 wait, 3 multiply, 2 divide)
+        self.gs_st = 0
+        self.gs_cnt = 0
+        self.gs_num = 0
+        self.gs_rem = 0
+        self.gs_q = 0
+        self.gs_den = 0
+        self.gs_load = 0
+        self.gs_gain = 0
+        # rudi_bandsearch (st: 0 idle, 1 settle, 2 count)
+        self.bs_st = 0
+        self.bs_step = 0
+        self.bs_cnt = 0
+        self.bs_c0 = 0
+        self.bs_trial = 0
+        self.bs_best = 0
+        self.bs_best_err = M10
+        self.bs_done = 0
+        self.bs_result = 0
+        self.bs_fail = 0
+        self.bs_count = 0
+        # rudi_lock
+        self.lk_e_n = 0
+        self.lk_e_prev = 0
+        self.lk_run = 0
+        self.lk_run_bad = 0
+        self.lk_wcnt = 1
+        self.lk_c0 = 0
+        self.lk_good = 0
+        self.lk_bad = 0
+        self.lock = 0
+        self.lol_set = 0
+        self.lk_count = 0
+        # rudi_fbcount
+        self.fb_bin = 0
+        self.fb_gray = 0
+        self.g1 = 0
+        self.g2 = 0
+        # icp, LMS enables
+        self.icp = ICP_BY_NINT[2]
+        self.lms_run_r = 0
+        self.lms_arm_r = 0
+        # rudi_sync (ref -> fb): {lms_run, lms_arm}
+        self.sl_m = (0, 0)
+        self.lms_run_f = 0
+        self.lms_arm_f = 0
+        # rudi_fbcfg
+        self.cs = [0, 0, 0]
+        self.gs = [0, 0, 0]
+        self.mode_f = 1
+        self.nint_f = 14
+        self.frac_f = 96
+        self.gain_f = 0x5000
+        self.gload = 0
+        # rudi_frac
+        self.acc = 0
+        self.res_q = 0
+        self.res_e = 0
+        self.code = 0
+        self.n = 14
+        # rudi_lms
+        self.l_q = 0x5000 << 8
+        self.m_q = 0x8000
+        self.e_q = 0
+        self.upd = 0
+        self.net = 0
+        self.trim_f = 0
+        # rudi_sync (fb -> ref): {gain_w, trim}
+        self.sb_m = (0x5000, 0)
+        self.gain_rd = 0x5000
+        self.trim_rd = 0
+
+    # ---- the write port ----
+    def write(self, addr, data):
+        """Drive a write; the next rising clk_ref edge takes it (wr_en high for that edge)."""
+        if not (0 <= addr <= 15 and 0 <= data <= 0xFFFF):
+            raise ValueError("write %r %r outside the port's width" % (addr, data))
+        self.pending = (int(addr), int(data))
+
+    # ---- register fields (rudi_regs) ----
+    @property
+    def run(self):
+        return self.ctrl_q & 1
+
+    def _f(self, word, lo, width):
+        return (word >> lo) & ((1 << width) - 1)
+
+    def fields(self):
+        c = self.ctrl_q
+        return dict(run=c & 1, frac_mode=(c >> 1) & 1, direct=(c >> 2) & 1,
+                    open_loop=(c >> 3) & 1, lms_en=(c >> 4) & 1, band_ovr=(c >> 5) & 1,
+                    icp_ovr=(c >> 6) & 1, band_val=(c >> 8) & 15, icp_val=(c >> 12) & 3,
+                    nint=(self.rate_q >> 8) & 31, frac=self.rate_q & 255,
+                    lms_k=self.lms_q & 15, bias_wait=self.seq_q & 255,
+                    settle=(self.seq_q >> 8) & 255, win=self.win_q & 255,
+                    search_tol=(self.win_q >> 8) & 255, lock_n=self.lock_q & 7,
+                    loss_n=(self.lock_q >> 3) & 7, lock_ftol=(self.lock_q >> 6) & 15,
+                    run_max=(self.lock_q >> 10) & 63)
+
+    def fb_cnt(self):
+        return gray_to_bin(self.g2)
+
+    def band(self):
+        return self.bs_trial if self.bs_st != 0 else self.band_q
+
+    def read(self, addr):
+        if addr == CTRL:
+            return self.ctrl_q
+        if addr == RATE:
+            return self.rate_q
+        if addr == GAIN:
+            return self.gain_rd
+        if addr == LMS:
+            return self.lms_q
+        if addr == SEQ:
+            return self.seq_q
+        if addr == WIN:
+            return self.win_q
+        if addr == LOCK:
+            return self.lock_q
+        if addr == STATUS:
+            return (self.err << 12 | self.trim_rd << 11 | self.lol << 10 | self.lock << 9 |
+                    self.search_fail << 8 | self.band() << 4 | self.state)
+        if addr == COUNT:
+            return self.bs_count if self.bs_st != 0 else self.lk_count
+        if addr == GPRE:
+            return self.gain_q
+        return 0
+
+    def outputs(self):
+        return dict(band=self.band(), n=self.n, code=self.code, icp=self.icp,
+                    dtc_en=self.dtc_en, cp_en=self.cp_en, hold=self.hold,
+                    bias_en=self.bias_en, lock=self.lock, lol=self.lol,
+                    search_fail=self.search_fail, trim_done=self.trim_rd,
+                    gain=(self.l_q >> 8) / 128.0)
+
+    # ---- one clock edge ----
+    def clock(self, kind, early):
+        early = 1 if early else 0
+        clk, to = {"ref": ("ref", 1), "ref_fall": ("ref", 0), "fb": ("fb", 1),
+                   "fb_fall": ("fb", 0)}.get(kind, (None, None))
+        if clk is None:
+            raise ValueError("unknown edge kind %r" % (kind,))
+        if self.level[clk] == to:
+            return
+        self.level[clk] = to
+        if kind == "ref":
+            self._ref_rise()
+        elif kind == "ref_fall":
+            self._ref_fall(early)
+        elif kind == "fb":
+            self._fb_rise()
+        else:
+            self._fb_fall(early)
+
+    # rising clk_ref: rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock, icp, LMS enables
+    def _ref_rise(self):
+        f = self.fields()
+        wr = self.pending
+        self.pending = None
+        fb_cnt = self.fb_cnt()
+
+        # -- rudi_seq, combinational part (from the values before the edge) --
+        st = self.state
+        relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, TRACK)
+        st_d, band_d, bs_start = st, self.band_q, 0
+        if self.ctrl_wr:
+            if not f["run"]:
+                st_d = IDLE
+            elif f["open_loop"]:
+                st_d, band_d = OPEN_ST, f["band_val"]
+            elif f["direct"]:
+                st_d, band_d = DWAIT, f["band_val"]
+            else:
+                st_d = WAIT
+                if f["band_ovr"]:
+                    band_d = f["band_val"]
+        elif relock:
+            if f["band_ovr"]:
+                st_d, band_d = ACQ, f["band_val"]
+            else:
+                st_d = WAIT
+        else:
+            if st == WAIT:
+                if self.wcnt >= 4 * f["bias_wait"]:
+                    if f["band_ovr"]:
+                        st_d, band_d = ACQ, f["band_val"]
+                    else:
+                        st_d, bs_start = SEARCH, 1
+            elif st == SEARCH:
+                if self.bs_done:
+                    band_d = self.bs_result
+                    st_d = FAIL if self.bs_fail else ACQ
+            elif st == DWAIT:
+                if (self.wcnt & 3) == 2:
+                    st_d = ACQ
+            elif st == ACQ:
+                if self.lock:
+                    st_d = TRACK
+        bs_abort = st != SEARCH and not bs_start
+        lock_en = st in (ACQ, TRACK) and not relock
+
+        # -- rudi_gscale --
+        gs = self._gscale(relock, f)
+        # -- rudi_bandsearch --
+        bs = self._bandsearch(bs_start, bs_abort, f, fb_cnt)
+        # -- rudi_lock --
+        lk = self._lock(lock_en, f, fb_cnt)
+        # -- icp --
+        nint = f["nint"]
+        nidx = nint - 12 if 12 <= nint <= 16 else 2
+        icp = f["icp_val"] if f["icp_ovr"] else ICP_BY_NINT[nidx]
+        # -- LMS enables --
+        cond = st == TRACK and f["lms_en"] and f["frac_mode"] and f["frac"] != 0
+        lms_arm_r = 1 if cond else 0
+        lms_run_r = 1 if (cond and self.lock) else 0
+        # -- rudi_regs --
+        regs = self._regs(wr)
+
+        # -- commit: rudi_seq --
+        self.wcnt = 0 if (st_d != st or self.ctrl_wr or relock) else (self.wcnt + 1) & M10
+        self.state = st_d
+        self.band_q = band_d
+        self.bias_en = int(st_d != IDLE)
+        self.hold = int(st_d in (WAIT, SEARCH, FAIL))
+        self.cp_en = int(st_d in (ACQ, TRACK))
+        self.dtc_en = int(st_d != IDLE and f["frac_mode"])
+        self.search_fail = int(st_d == FAIL)
+        for k, v in bs.items():
+            setattr(self, k, v)
+        for k, v in gs.items():
+            setattr(self, k, v)
+        for k, v in lk.items():
+            setattr(self, k, v)
+        self.icp = icp
+        self.lms_arm_r = lms_arm_r
+        self.lms_run_r = lms_run_r
+        for k, v in regs.items():
+            setattr(self, k, v)
+
+    def _regs(self, wr):
+        """rudi_regs at a rising clk_ref edge: the new register values."""
+        new = dict(ctrl_wr=0, rate_wr=0)
+        we, addr, d = (1, wr[0], wr[1]) if wr else (0, 0, 0)
+        we_ctrl = we and addr == CTRL
+        ok_ctrl = not ((d >> 2) & 1 and (d >> 3) & 1)
+        we_rate = we and addr == RATE
+        ok_rate = 12 <= (d >> 8) & 31 <= 16
+        we_lms = we and addr == LMS
+        ok_lms = (d & 15) != 0
+        we_win = we and addr == WIN
+        ok_win = (d & 255) != 0
+        clamp_win = (d & 255) != 0 and (d & 255) < 8
+        we_lock = we and addr == LOCK
+        clamp_lock = (d & 7) == 0 or ((d >> 3) & 7) == 0
+        we_ro = we and (addr == COUNT or addr >= GPRE)
+        bad = ((we_ctrl and not ok_ctrl) or (we_rate and not ok_rate) or
+               (we_lms and not ok_lms) or (we_win and (not ok_win or clamp_win)) or
+               (we_lock and clamp_lock) or we_ro)
+        clr_lol = we and addr == STATUS and (d >> 10) & 1
+        clr_err = we and addr == STATUS and (d >> 12) & 1
+        start = we_ctrl and ok_ctrl and d & 1
+        new["ctrl_wr"] = int(bool(we_ctrl and ok_ctrl))
+        new["rate_wr"] = int(bool(we_rate and ok_rate))
+        if we_ctrl and ok_ctrl:
+            new["ctrl_q"] = ((d >> 8) & 0x3F) << 8 | (d & 0x7F)
+        if we_rate and ok_rate:
+            new["rate_q"] = d & 0x1FFF
+            new["rate_old"] = self.rate_q & 0x1FFF
+        if (we_ctrl and ok_ctrl) or (we_rate and ok_rate):
+            new["cfg_tog"] = 1 - self.cfg_tog
+        if we and addr == GAIN:
+            new["gain_q"] = d
+            new["gain_tog"] = 1 - self.gain_tog
+        elif self.gs_load:
+            new["gain_q"] = self.gs_gain
+            new["gain_tog"] = 1 - self.gain_tog
+        if we_lms and ok_lms:
+            new["lms_q"] = d & 15
+        if we and addr == SEQ:
+            new["seq_q"] = d
+        if we_win and ok_win:
+            new["win_q"] = (d & 0xFF00) | (8 if clamp_win else d & 255)
+        if we_lock:
+            lo = d & 7 or 1
+            ls = (d >> 3) & 7 or 1
+            new["lock_q"] = (d & 0xFFC0) | ls << 3 | lo
+        if self.lol_set:
+            new["lol"] = 1
+        elif clr_lol or start:
+            new["lol"] = 0
+        if bad:
+            new["err"] = 1
+        elif clr_err:
+            new["err"] = 0
+        return new
+
+    GS_WAIT = 8
+
+    def _gscale(self, start, f):
+        """rudi_gscale at a rising clk_ref edge: the new values."""
+        new = dict(gs_load=0)
+        if start:
+            new.update(gs_st=1, gs_cnt=0, gs_den=(f["nint"] << 8) | f["frac"])
+        elif self.gs_st == 1:
+            if self.gs_cnt == self.GS_WAIT - 1:
+                new.update(gs_num=self.gs_den >> 1, gs_cnt=0, gs_st=3)
+            else:
+                new["gs_cnt"] = (self.gs_cnt + 1) & 31
+        elif self.gs_st == 3:                      # shift and add: one bit of N_old a cycle
+            b = self.gs_cnt & 15
+            if (self.rate_old >> b) & 1:
+                new["gs_num"] = (self.gs_num + (self.gain_rd << b)) & ((1 << 29) - 1)
+            if self.gs_cnt == 12:
+                new.update(gs_rem=0, gs_q=0, gs_cnt=0, gs_st=2)
+            else:
+                new["gs_cnt"] = (self.gs_cnt + 1) & 31
+        elif self.gs_st == 2:
+            rem_sh = ((self.gs_rem << 1) | (self.gs_num >> 28)) & 0x3FFF
+            ge = rem_sh >= self.gs_den
+            q = ((self.gs_q << 1) | int(ge)) & ((1 << 29) - 1)
+            new.update(gs_rem=rem_sh - self.gs_den if ge else rem_sh, gs_q=q,
+                       gs_num=(self.gs_num << 1) & ((1 << 29) - 1))
+            if self.gs_cnt == 28:
+                new.update(gs_st=0, gs_load=1, gs_gain=0xFFFF if q > 0xFFFF else q)
+            else:
+                new["gs_cnt"] = (self.gs_cnt + 1) & 31
+        return new
+
+    def _bandsearch(self, start, abort, f, fb_cnt):
+        """rudi_bandsearch at a rising clk_ref edge: the new values."""
+        new = dict(bs_done=0)
+        win, settle, tol = f["win"], f["settle"], f["search_tol"]
+        count = (fb_cnt - self.bs_c0) & M10
+        fast = count > win
+        err = count - win if fast else win - count
+        better = err < self.bs_best_err
+        bit_b = 1 << (self.bs_step & 3)
+        code_n = self.bs_trial if fast else self.bs_trial & ~bit_b & 15
+        best_n = self.bs_trial if better else self.bs_best
+        berr_n = err if better else self.bs_best_err
+        if abort:
+            new["bs_st"] = 0
+        elif start:
+            new.update(bs_st=1, bs_step=3, bs_cnt=0, bs_trial=8, bs_best=0, bs_best_err=M10,
+                       bs_fail=0)
+        elif self.bs_st == 1:
+            if self.bs_cnt == settle:
+                new.update(bs_c0=fb_cnt, bs_cnt=1, bs_st=2)
+            else:
+                new["bs_cnt"] = (self.bs_cnt + 1) & 255
+        elif self.bs_st == 2:
+            if self.bs_cnt == win:
+                new.update(bs_count=count, bs_best=best_n, bs_best_err=berr_n, bs_cnt=0)
+                if self.bs_step == 4:
+                    new.update(bs_st=0, bs_done=1, bs_result=best_n, bs_fail=int(berr_n > tol))
+                elif self.bs_step == 0:
+                    new.update(bs_step=4, bs_trial=code_n, bs_st=1)
+                else:
+                    new.update(bs_step=self.bs_step - 1, bs_trial=code_n | (bit_b >> 1),
+                               bs_st=1)
+            else:
+                new["bs_cnt"] = (self.bs_cnt + 1) & 255
+        return new
+
+    def _lock(self, en, f, fb_cnt):
+        """rudi_lock at a rising clk_ref edge: the new values."""
+        new = dict(lol_set=0, lk_e_prev=self.lk_e_n)
+        win, run_max = f["win"], f["run_max"]
+        if self.lk_e_n == self.lk_e_prev:         # early kept its value
+            run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
+        else:
+            run_d = 1
+        run_hit = run_max != 0 and run_d >= 8 * run_max
+        count = (fb_cnt - self.lk_c0) & M10
+        ferr = abs(count - win)
+        good_w = ferr <= f["lock_ftol"] and not self.lk_run_bad and not run_hit
+        good_d = min(self.lk_good + 1, 7)
+        bad_d = min(self.lk_bad + 1, 7)
+        if not en:
+            new.update(lk_run=0, lk_run_bad=0, lk_wcnt=1, lk_c0=fb_cnt, lk_good=0, lk_bad=0,
+                       lock=0)
+        else:
+            new["lk_run"] = run_d
+            if self.lk_wcnt == win:
+                new.update(lk_wcnt=1, lk_c0=fb_cnt, lk_count=count, lk_run_bad=0)
+                if good_w:
+                    new.update(lk_good=good_d, lk_bad=0)
+                    if not self.lock and good_d >= f["lock_n"]:
+                        new["lock"] = 1
+                else:
+                    new.update(lk_bad=bad_d, lk_good=0)
+                    if self.lock and bad_d >= f["loss_n"]:
+                        new.update(lock=0, lol_set=1)
+            else:
+                new["lk_wcnt"] = (self.lk_wcnt + 1) & 255
+                if run_hit:
+                    new["lk_run_bad"] = 1
+        return new
+
+    # falling clk_ref: the fb count's Gray flops, early for the lock detector, the gain word back
+    def _ref_fall(self, early):
+        g1, g2 = self.fb_gray, self.g1
+        sb_m, sb_q = ((self.l_q >> 8), self.trim_f), self.sb_m
+        self.g1, self.g2 = g1, g2
+        self.lk_e_n = early
+        self.sb_m = sb_m
+        self.gain_rd, self.trim_rd = sb_q
+
+    # rising clk_fb: the fb counter, rudi_frac, rudi_lms
+    def _fb_rise(self):
+        # rudi_fbcount
+        bin_n = (self.fb_bin + 1) & M10
+        # rudi_frac
+        gw = self.l_q >> 8
+        if not self.mode_f:
+            frac_new = dict(acc=0, res_q=0, res_e=0, code=0, n=self.nint_f)
+        else:
+            s = self.acc + self.frac_f
+            rounded = (self.acc * gw + 16384) >> 15
+            frac_new = dict(acc=s & 255, res_q=self.acc, res_e=self.res_q,
+                            code=min(rounded, 255), n=self.nint_f + (s >> 8))
+        # rudi_lms (sign-error LMS on the residue's offset from its running mean)
+        k = self.lms_q & 15
+        diff = (self.res_e << 8) - self.m_q
+        x = diff >> 8                               # floor
+        d = (x * 256) >> k                          # floor
+        l_next = min(max(self.l_q + (d if self.e_q else -d), 0), L_MAX)
+        up = (x >= 0) if self.e_q else (x <= 0)
+        m_q = self.m_q + (diff >> EMA_SHIFT)
+        l_q = self.l_q
+        if self.gload:
+            l_q = self.gain_f << 8
+        elif self.lms_run_f:
+            l_q = l_next
+        upd, net, trim = self.upd, self.net, self.trim_f
+        if not self.lms_arm_f:
+            upd, net, trim = 0, 0, 0
+        elif self.lms_run_f and not self.gload:
+            net_d = self.net + (1 if up else -1)
+            if self.upd == 255:
+                net = 0
+                if abs(net_d) <= DONE_TOL:
+                    trim = 1
+            else:
+                net = net_d
+            upd = (self.upd + 1) & 255
+        # commit
+        self.fb_bin, self.fb_gray = bin_n, gray(bin_n)
+        for key, v in frac_new.items():
+            setattr(self, key, v)
+        self.l_q, self.upd, self.net, self.trim_f = l_q, upd, net, trim
+        self.m_q = m_q
+
+    # falling clk_fb: rudi_sync (LMS enables), rudi_fbcfg, the LMS's early flop
+    def _fb_fall(self, early):
+        f = self.fields()
+        lms_q = self.sl_m
+        self.sl_m = (self.lms_run_r, self.lms_arm_r)
+        self.lms_run_f, self.lms_arm_f = lms_q
+        cs, gs = self.cs, self.gs
+        if cs[1] != cs[2]:
+            self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
+        gchange = gs[1] != gs[2]
+        if gchange:
+            self.gain_f = self.gain_q
+        self.gload = int(gchange)
+        self.cs = [self.cfg_tog, cs[0], cs[1]]
+        self.gs = [self.gain_tog, gs[0], gs[1]]
+        self.e_q = early

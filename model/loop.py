@@ -1,0 +1,701 @@
+"""The edge-by-edge time-domain loop model of RUDI (model, not schematic).
+
+Every block is a measured figure of the same corner's block benches (the parameter file,
+model/params/CORNER.json, written by benches/model.py); the logic is outside: the Python mirror of
+rudi_ctrl (model/ctrl.py) or the cocotb bench drives the plant through apply() and next_event().
+
+What is modelled, block by block (t in seconds, phase in VCO cycles):
+
+  reference   rising edges t_ref(k) = t_ref(0) + k Tref + tau_ref(k), tau_ref seeded timing noise
+              (white and flicker, params["noise"]["ref"]); falling edges half a period later.
+  VCO         phi(t) = integral of f_band(vctrl(s)) + df(s) ds, f_band the measured tuning curve
+              of the selected band, interpolated in vctrl (monotone cubic through the measured
+              points on a 1 mV table, linear beyond the measured range); df the VCO's own noise
+              as frequency noise: white FM (S_df = s_phi_white, Hz^2/Hz) plus flicker FM
+              (S_df = s_phi_flicker / f), scaled by (f_out / f_osc)^2, one value a reference period.
+              A VCO rising edge is where phi crosses an integer.
+  divider     counts VCO edges; at each terminal count (the edge where phi reaches phi_tc) it takes
+              the ratio n presented now: the next terminal count is at phi_tc + n. div rises
+              clk_to_div later (mmd.clk_to_div_s; taken as under a VCO period if the file has none).
+  DTC         retimes div on the next VCO edge (phi_tc + 1, or + 2 if clk_to_div is longer than a
+              VCO period): the ramp starts there (fb falls, code taken), and fb rises
+              delay_s[code] later: the measured delay of every code, INL included, from the
+              retiming edge, plus seeded delay noise (white sigma_edge_s and flicker). dtc_en = 0:
+              a fixed bypass delay (dtc.bypass_s; the code-0 delay if the file has none).
+  PFD         up rises at a reference edge, dn at a fb edge; once both are high both stay high
+              for the measured reset pulse (pfd.reset_pulse_s) after the later one and then fall.
+              Edges that come during the reset pulse are lost, as the flops are held in reset.
+  early       the sampler flop: at each reference edge it takes early = 1 when fb came before
+              that edge by more than early.threshold_s (the fb lead where it flips), else 0.
+  pump        while up (dn) is high, i_up (i_dn) of the selected pump code, measured against
+              vctrl and interpolated linearly (held at the end values beyond the measured range),
+              flows into (out of) vctrl; pump noise as a seeded charge a reference period at the
+              end of each reset pulse (white and flicker current noise times the on-fraction).
+              cp_en = 0 or bias_en = 0: no current. hold = 1: no pump current, and vctrl is
+              driven to hold.vctrl_v through a conductance G (the follower of the hold stack) sized so
+              that the filter's slow mode approaches the level with the time constant hold.tau_s
+              (hold_conductance; tau_s from the file, else HOLD_TAU_S): a first-order approach.
+  filter      R1 in series with C1, C2 in parallel, both to ground, integrated exactly between
+              events for a constant current (closed form; with hold, the matrix exponential by
+              the eigenvalues of the 2 x 2 system). The pump current is taken constant over a
+              sub-step of at most PUMP_STEP_S.
+  bias_en = 0 leaves the VCO on its curve (the fixed footer's mirror is not modelled off).
+
+Cost: plain Python on floats, about 0.2 ms of CPU a reference cycle for the plant alone and
+0.5 ms with the logic's Python mirror (a 20 us cold start, 5000 cycles, in about 3 s); numba is
+not needed for it.
+
+The event API (the interface that the logic, in Python or cocotb, drives):
+  plant = Plant(params, seed=1, noise=True);  plant.set_vctrl(v) for presets
+  plant.apply(controls)          dict with band, n, code, icp, dtc_en, cp_en, hold, bias_en
+                                 (other keys are ignored; a value out of range raises)
+  ev = plant.next_event()        the next clock edge the logic sees: ev.kind in
+                                 ("ref", "ref_fall", "fb", "fb_fall"), ev.t, ev.early
+  plant.state()                  t, vctrl, f_out, band, phase error of the last edge pair, ...
+ev.early is the level of the sampler's output at that moment: at a "ref" event, the value it held
+before that edge (the flop's new value appears after its clock-to-output delay), at the others the
+value taken at the last reference edge.
+"""
+from dataclasses import dataclass
+import math
+
+import numpy as np
+
+EVENT_KINDS = ("ref", "ref_fall", "fb", "fb_fall")
+NOISE_SOURCES = ("ref", "dtc", "cp", "vco")
+CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
+N_RANGE = (12, 17)
+HOLD_TAU_S = 0.19e-6      # time constant of the hold approach when the file gives none: the
+                          # cp.sp header gives 0.57 us to settle from 0.15 or 0.55 V to 10 mV at
+                          # tt, ln(0.2 / 0.01) = 3 time constants; that is about R1 C1 itself,
+                          # i.e. a follower far stronger than R1 (see hold_conductance)
+PUMP_STEP_S = 0.2e-9      # longest sub-step with the pump on (its current follows vctrl)
+STEP_S = 1.0e-9           # longest step otherwise (the phase integral's quadrature)
+TABLE_DV = 1e-3           # the VCO curves' interpolation table step (V)
+_GL_X = (0.5 - math.sqrt(15) / 10, 0.5, 0.5 + math.sqrt(15) / 10)   # 3-point Gauss-Legendre
+_GL_W = (5 / 18, 8 / 18, 5 / 18)
+
+
+class ParamsError(ValueError):
+    """A parameter file that is missing a figure, or holds one that is garbled."""
+
+
+def _num(x, name, positive=False):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise ParamsError("%s: not a number: %r" % (name, x))
+    if not math.isfinite(v):
+        raise ParamsError("%s: not finite: %r" % (name, x))
+    if positive and v <= 0:
+        raise ParamsError("%s: must be positive, not %r" % (name, v))
+    return v
+
+
+def _arr(x, name, shape=None):
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ParamsError("%s: not an array of numbers" % name)
+    if shape is not None and a.shape != shape:
+        raise ParamsError("%s: shape %s, expected %s" % (name, a.shape, shape))
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise ParamsError("%s: empty or not finite" % name)
+    return a
+
+
+def check_params(p):
+    """Check a parameter dict (the schema of model/params/CORNER.json); raise ParamsError."""
+    if not isinstance(p, dict):
+        raise ParamsError("params must be a dict")
+    try:
+        fref = _num(p["fref_hz"], "fref_hz", positive=True)
+        _num(p["vdd_v"], "vdd_v", positive=True)
+        vg = _arr(p["vco"]["vctrl_v"], "vco.vctrl_v")
+        if vg.ndim != 1 or vg.size < 3 or not np.all(np.diff(vg) > 0):
+            raise ParamsError("vco.vctrl_v: at least 3 increasing values")
+        f = _arr(p["vco"]["f_hz"], "vco.f_hz", (16, vg.size))
+        if np.any(f <= 0):
+            raise ParamsError("vco.f_hz: frequencies must be positive")
+        cg = _arr(p["cp"]["vctrl_v"], "cp.vctrl_v")
+        if cg.ndim != 1 or cg.size < 2 or not np.all(np.diff(cg) > 0):
+            raise ParamsError("cp.vctrl_v: at least 2 increasing values")
+        iu = _arr(p["cp"]["i_up_a"], "cp.i_up_a", (4, cg.size))
+        idn = _arr(p["cp"]["i_dn_a"], "cp.i_dn_a", (4, cg.size))
+        if np.any(iu < 0) or np.any(idn < 0):
+            raise ParamsError("cp currents are magnitudes: negative value")
+        _num(p["pfd"]["reset_pulse_s"], "pfd.reset_pulse_s", positive=True)
+        for k in ("r1_ohm", "c1_f", "c2_f"):
+            _num(p["lpf"][k], "lpf." + k, positive=True)
+        d = _arr(p["dtc"]["delay_s"], "dtc.delay_s", (256,))
+        if np.any(d <= 0):
+            raise ParamsError("dtc.delay_s: delays must be positive")
+        _num(p["dtc"]["lsb_s"], "dtc.lsb_s", positive=True)
+        _num(p["early"]["threshold_s"], "early.threshold_s")
+        _num(p["hold"]["vctrl_v"], "hold.vctrl_v", positive=True)
+        if "clk_to_div_s" in p.get("mmd", {}):
+            _num(p["mmd"]["clk_to_div_s"], "mmd.clk_to_div_s", positive=True)
+        if "bypass_s" in p["dtc"]:
+            _num(p["dtc"]["bypass_s"], "dtc.bypass_s", positive=True)
+        if "tau_s" in p["hold"]:
+            _num(p["hold"]["tau_s"], "hold.tau_s", positive=True)
+        nz = p["noise"]
+        _num(nz["vco"]["f_osc_hz"], "noise.vco.f_osc_hz", positive=True)
+        for k in ("s_phi_white", "s_phi_flicker"):
+            if _num(nz["vco"][k], "noise.vco." + k) < 0:
+                raise ParamsError("noise.vco.%s negative" % k)
+        for src, keys in (("cp", ("s_i_white_a2_hz", "s_i_flicker_a2", "on_fraction")),
+                          ("ref", ("s_t_white_s2_hz", "s_t_flicker_s2")),
+                          ("dtc", ("sigma_edge_s", "s_t_flicker_s2"))):
+            for k in keys:
+                if _num(nz[src][k], "noise.%s.%s" % (src, k)) < 0:
+                    raise ParamsError("noise.%s.%s negative" % (src, k))
+    except KeyError as e:
+        raise ParamsError("missing figure %s" % e)
+    except TypeError as e:
+        raise ParamsError("garbled parameter file: %s" % e)
+    if abs(fref - 2.5e8) / 2.5e8 > 0.5:
+        raise ParamsError("fref_hz %g: not a reference frequency of this IP (units?)" % fref)
+    return p
+
+
+# ---------------------------------------------------------------------------------------------
+# Seeded noise, one sample a reference period
+# ---------------------------------------------------------------------------------------------
+
+def hold_conductance(r1, c1, c2, tau):
+    """G (S) from vctrl to the hold level such that the slower eigenvalue of the filter with G
+    is -1 / tau. The filter with G has the characteristic polynomial
+        l^2 + l ((g1 + G) / C2 + g1 / C1) + G g1 / (C1 C2),  g1 = 1 / R1,
+    which is linear in G at l = -1 / tau. The slow mode can't be faster than R1 C1 (G -> inf):
+    for tau <= 1.02 R1 C1 the follower is taken as G = 100 / R1, a time constant within 1 % of
+    R1 C1."""
+    g1 = 1.0 / r1
+    if not tau > 1.02 * r1 * c1:
+        return 100.0 * g1
+    num = (g1 / tau) * (1 / c2 + 1 / c1) - 1 / tau ** 2
+    den = (1 / c2) * (g1 / c1 - 1 / tau)
+    return num / den
+
+
+class NoiseStream:
+    """Samples x_k at rate fs whose one-sided PSD is white + flicker / f.
+
+    White part: independent normal samples of variance white * fs / 2. Flicker part: a sum of
+    first-order (AR(1)) processes with corners spaced by r = 10^(1/3) from FLICKER_FMIN to fs / 4,
+    each of variance flicker ln r (a bank of Lorentzians of equal variance spaced evenly in
+    log f adds up to flicker / f between its end corners, within about 0.3 dB).
+    Deterministic for a given numpy Generator."""
+    FLICKER_FMIN = 1e3
+    BLOCK = 4096
+
+    def __init__(self, rng, fs, white, flicker):
+        self.rng = rng
+        self.fs = fs
+        self.sw = math.sqrt(max(white, 0.0) * fs / 2)
+        self.flicker = max(flicker, 0.0)
+        r = 10 ** (1 / 3)
+        self.fc = []
+        f = self.FLICKER_FMIN
+        while f < fs / 4:
+            self.fc.append(f)
+            f *= r
+        self.a = np.exp(-2 * np.pi * np.array(self.fc) / fs)
+        self.sig = math.sqrt(self.flicker * math.log(r))
+        self.state = rng.standard_normal(len(self.fc)) * self.sig if self.flicker > 0 else None
+        self.buf = np.zeros(0)
+        self.i = 0
+
+    def _fill(self):
+        n = self.BLOCK
+        x = self.rng.standard_normal(n) * self.sw
+        if self.state is not None:
+            from scipy.signal import lfilter
+            for j, a in enumerate(self.a):
+                w = self.rng.standard_normal(n) * self.sig * math.sqrt(1 - a * a)
+                y, zf = lfilter([1.0], [1.0, -a], w, zi=[a * self.state[j]])
+                self.state[j] = y[-1]
+                x += y
+        self.buf = x
+        self.i = 0
+
+    def next(self):
+        if self.i >= self.buf.size:
+            self._fill()
+        v = self.buf[self.i]
+        self.i += 1
+        return float(v)
+
+
+class _Silent:
+    def next(self):
+        return 0.0
+
+
+@dataclass(frozen=True)
+class Event:
+    kind: str
+    t: float
+    early: bool
+
+
+# ---------------------------------------------------------------------------------------------
+# The plant
+# ---------------------------------------------------------------------------------------------
+
+class Plant:
+    """The analog loop at one corner, event by event (see the module's text)."""
+
+    def __init__(self, params, seed=1, noise=True, t_first_ref=None, vctrl0=0.0, record=False):
+        """params: the corner's parameter dict; seed: the noise streams' seed (one stream a
+        source, each from its own child seed); noise: True (all sources), False, or a set of
+        names from NOISE_SOURCES; t_first_ref: where a reference edge falls (the edges run at
+        fref through it, the first one in (0, Tref]); vctrl0: vctrl and vc1 at t = 0 (a dead
+        supply leaves 0 V); record: keep edge lists in self.rec."""
+        p = check_params(params)
+        self.params = p
+        self.fref = float(p["fref_hz"])
+        self.tref = 1.0 / self.fref
+        self.vdd = float(p["vdd_v"])
+        # filter
+        self.r1 = float(p["lpf"]["r1_ohm"])
+        self.c1 = float(p["lpf"]["c1_f"])
+        self.c2 = float(p["lpf"]["c2_f"])
+        self.ct = self.c1 + self.c2
+        self.tau = self.r1 * self.c1 * self.c2 / self.ct
+        self.v_hold = float(p["hold"]["vctrl_v"])
+        self.g_hold = hold_conductance(self.r1, self.c1, self.c2,
+                                       float(p["hold"].get("tau_s", HOLD_TAU_S)))
+        a = np.array([[-(1 / self.r1 + self.g_hold) / self.c2, 1 / (self.r1 * self.c2)],
+                      [1 / (self.r1 * self.c1), -1 / (self.r1 * self.c1)]])
+        lam, vec = np.linalg.eig(a)
+        self._hold_a = a
+        self._hold_lam = [float(x) for x in lam.real]
+        self._hold_vec = vec.real
+        self._hold_ivec = np.linalg.inv(vec.real)
+        # VCO tables (monotone cubic through the measured points, 1 mV steps)
+        from scipy.interpolate import PchipInterpolator
+        vg = np.asarray(p["vco"]["vctrl_v"], float)
+        self.vt0 = float(vg[0])
+        self.vt1 = float(vg[-1])
+        nt = int(round((self.vt1 - self.vt0) / TABLE_DV))
+        vt = np.linspace(self.vt0, self.vt1, nt + 1)
+        self.dvt = (self.vt1 - self.vt0) / nt
+        self.ftab = []
+        self.fslope = []
+        for b in range(16):
+            pc = PchipInterpolator(vg, np.asarray(p["vco"]["f_hz"][b], float))
+            self.ftab.append([float(x) for x in pc(vt)])
+            d = pc.derivative()
+            self.fslope.append((float(d(self.vt0)), float(d(self.vt1))))
+        # pump
+        self.cpv = [float(x) for x in p["cp"]["vctrl_v"]]
+        self.iup = [[float(x) for x in row] for row in p["cp"]["i_up_a"]]
+        self.idn = [[float(x) for x in row] for row in p["cp"]["i_dn_a"]]
+        # PFD, early, DTC, divider
+        self.w_rst = float(p["pfd"]["reset_pulse_s"])
+        self.thr = float(p["early"]["threshold_s"])
+        self.dly = [float(x) for x in p["dtc"]["delay_s"]]
+        self.bypass = float(p["dtc"].get("bypass_s", self.dly[0]))
+        # without a measured figure: div is retimed on the next VCO edge (benches/mmd.py gives
+        # 39 to 67 ps at the three corners, under a VCO period)
+        self.clk_to_div = float(p.get("mmd", {}).get("clk_to_div_s", 0.0))
+        # noise, one stream a source, each from its own seed
+        nz = p["noise"]
+        self.f_osc = float(nz["vco"]["f_osc_hz"])
+        if noise is True or noise is False:
+            on = set(NOISE_SOURCES) if noise else set()
+        else:
+            on = set(noise)
+            bad = on - set(NOISE_SOURCES)
+            if bad:
+                raise ValueError("unknown noise sources %s" % sorted(bad))
+        self.noise = on
+        ss = np.random.SeedSequence(int(seed)).spawn(4)
+        rngs = dict(zip(NOISE_SOURCES, (np.random.default_rng(s) for s in ss)))
+        silent = _Silent()
+        self.n_vco = NoiseStream(rngs["vco"], self.fref, float(nz["vco"]["s_phi_white"]),
+                                 float(nz["vco"]["s_phi_flicker"])) if "vco" in on else silent
+        onf = float(nz["cp"]["on_fraction"])
+        self.n_cp = NoiseStream(rngs["cp"], self.fref, float(nz["cp"]["s_i_white_a2_hz"]) * onf,
+                                float(nz["cp"]["s_i_flicker_a2"]) * onf) if "cp" in on else silent
+        self.n_ref = NoiseStream(rngs["ref"], self.fref, float(nz["ref"]["s_t_white_s2_hz"]),
+                                 float(nz["ref"]["s_t_flicker_s2"])) if "ref" in on else silent
+        s_dtc = float(nz["dtc"]["sigma_edge_s"])
+        # white part given as the rms of one edge: S = 2 sigma^2 / fs
+        self.n_dtc = NoiseStream(rngs["dtc"], self.fref, 2 * s_dtc ** 2 / self.fref,
+                                 float(nz["dtc"]["s_t_flicker_s2"])) if "dtc" in on else silent
+        # controls (all off: the state after reset of the logic)
+        self.ctl = dict(band=0, n=16, code=0, icp=0, dtc_en=0, cp_en=0, hold=0, bias_en=0)
+        # state
+        self.t = 0.0
+        self.v2 = float(vctrl0)      # vctrl, on C2
+        self.v1 = float(vctrl0)      # the node between R1 and C1
+        self.phi = 0.0               # VCO phase, cycles
+        self.df = 0.0                # VCO frequency noise over this reference period (Hz)
+        self.phi_tc = float(self.ctl["n"])      # phase of the next terminal count
+        self.phi_retime = None
+        self.code_ramp = 0
+        self.t_fb = None             # the pending fb rising edge
+        # reference
+        self.k_ref = 0
+        self.t_ref0 = self.tref if t_first_ref is None else float(t_first_ref)
+        while self.t_ref0 - self.tref > 0:     # the first edge after t = 0
+            self.t_ref0 -= self.tref
+        self.t_ref_next = self.t_ref0 + self.n_ref.next()
+        self.t_ref_fall = None
+        # PFD
+        self.up = False
+        self.dn = False
+        self.t_reset = None
+        self.t_up_on = None
+        self.t_dn_on = None
+        self.early = False
+        self.t_early_decide = None
+        # last edges, for state()
+        self.last_ref = None
+        self.last_fb = None
+        self.record = record
+        self.rec = {"ref": [], "fb": [], "tc": [], "tc_phi": [], "ref_phi": [], "ref_vctrl": [],
+                    "ref_band": []} if record else None
+
+    # ---- presets and controls ----
+
+    def set_vctrl(self, v):
+        """Preset vctrl (both filter capacitors at v, as an .ic on vctrl and vc1)."""
+        v = float(v)
+        if not (math.isfinite(v) and -0.1 <= v <= self.vdd + 0.1):
+            raise ValueError("vctrl %r outside the supply" % v)
+        self.v2 = self.v1 = v
+
+    def apply(self, controls):
+        """Take the logic's outputs (dict; unknown keys are ignored, out-of-range values raise)."""
+        if not isinstance(controls, dict):
+            raise TypeError("controls must be a dict")
+        new = dict(self.ctl)
+        for k in CONTROL_KEYS:
+            if k not in controls:
+                continue
+            v = controls[k]
+            if isinstance(v, bool):
+                v = int(v)
+            if not isinstance(v, (int, np.integer)):
+                raise ValueError("control %s = %r is not an integer" % (k, v))
+            v = int(v)
+            lim = {"band": (0, 15), "n": N_RANGE, "code": (0, 255), "icp": (0, 3)}.get(k, (0, 1))
+            if not lim[0] <= v <= lim[1]:
+                raise ValueError("control %s = %d outside %d..%d" % (k, v, lim[0], lim[1]))
+            new[k] = v
+        self.ctl = new
+
+    # ---- blocks ----
+
+    def f_vco(self, v, band=None):
+        """The measured tuning curve of `band` at vctrl v (Hz), without noise."""
+        b = self.ctl["band"] if band is None else band
+        tab = self.ftab[b]
+        if v <= self.vt0:
+            f = tab[0] + (v - self.vt0) * self.fslope[b][0]
+        elif v >= self.vt1:
+            f = tab[-1] + (v - self.vt1) * self.fslope[b][1]
+        else:
+            x = (v - self.vt0) / self.dvt
+            i = int(x)
+            if i >= len(tab) - 1:
+                i = len(tab) - 2
+            f = tab[i] + (x - i) * (tab[i + 1] - tab[i])
+        return f if f > 1e8 else 1e8
+
+    def _pump(self, v):
+        """Net pump current into vctrl now (A)."""
+        c = self.ctl
+        if not (c["cp_en"] and c["bias_en"]) or c["hold"]:
+            return 0.0
+        if not (self.up or self.dn):
+            return 0.0
+        g = self.cpv
+        if v <= g[0]:
+            j, x = 0, 0.0
+        elif v >= g[-1]:
+            j, x = len(g) - 2, 1.0
+        else:
+            j = 0
+            while g[j + 1] < v:
+                j += 1
+            x = (v - g[j]) / (g[j + 1] - g[j])
+        code = c["icp"]
+        i = 0.0
+        if self.up:
+            r = self.iup[code]
+            i += r[j] + x * (r[j + 1] - r[j])
+        if self.dn:
+            r = self.idn[code]
+            i -= r[j] + x * (r[j + 1] - r[j])
+        return i
+
+    # ---- the filter between events: v2(s) = a + b s + sum c_k exp(l_k s) ----
+
+    def _coeffs(self, i):
+        if self.ctl["hold"]:
+            a = self._hold_a
+            bvec = np.array([(i + self.g_hold * self.v_hold) / self.c2, 0.0])
+            xeq = -np.linalg.solve(a, bvec)
+            c = self._hold_ivec @ (np.array([self.v2, self.v1]) - xeq)
+            vec = self._hold_vec
+            l0, l1 = self._hold_lam
+            return ("h", float(xeq[0]), float(xeq[1]), l0, l1,
+                    float(c[0] * vec[0, 0]), float(c[1] * vec[0, 1]),
+                    float(c[0] * vec[1, 0]), float(c[1] * vec[1, 1]))
+        q0 = self.c1 * self.v1 + self.c2 * self.v2
+        d0 = self.v2 - self.v1
+        dinf = i * self.tau / self.c2
+        return ("p", q0, d0 - dinf, dinf, i)
+
+    def _v(self, co, s):
+        """(v2, v1) at s seconds after the step's start."""
+        if co[0] == "p":
+            _, q0, dd, dinf, i = co
+            q = q0 + i * s
+            d = dinf + dd * math.exp(-s / self.tau)
+            return (q + self.c1 * d) / self.ct, (q - self.c2 * d) / self.ct
+        _, x0, x1, l0, l1, a0, a1, b0, b1 = co
+        e0, e1 = math.exp(l0 * s), math.exp(l1 * s)
+        return x0 + a0 * e0 + a1 * e1, x1 + b0 * e0 + b1 * e1
+
+    def _phase(self, co, s):
+        """VCO phase gained over [0, s] of the step (cycles): Gauss-Legendre on f(v2)."""
+        acc = 0.0
+        for x, w in zip(_GL_X, _GL_W):
+            acc += w * self.f_vco(self._v(co, x * s)[0])
+        return (acc + self.df) * s
+
+    def _advance(self, co, s):
+        if s <= 0:
+            return
+        self.phi += self._phase(co, s)
+        self.v2, self.v1 = self._v(co, s)
+        self.t += s
+
+    # ---- events ----
+
+    def _target(self):
+        if self.phi_retime is not None and self.phi_retime < self.phi_tc:
+            return self.phi_retime, "retime"
+        return self.phi_tc, "tc"
+
+    def _timed(self):
+        """The next timed (non-VCO) event: (time, kind)."""
+        best = (self.t_ref_next, "ref")
+        for t, k in ((self.t_ref_fall, "ref_fall"), (self.t_reset, "reset"),
+                     (self.t_fb, "fb"), (self.t_early_decide, "early")):
+            if t is not None and t < best[0]:
+                best = (t, k)
+        return best
+
+    def next_event(self):
+        """Advance to the next edge seen by the logic and return it (Event)."""
+        while True:
+            t_ev, kind = self._timed()
+            pumping = self._pump(self.v2) != 0.0
+            t_cap = min(t_ev, self.t + (PUMP_STEP_S if pumping else STEP_S))
+            i = self._pump(self.v2)
+            co = self._coeffs(i)
+            s_cap = t_cap - self.t
+            phi_target, vkind = self._target()
+            dphi = self._phase(co, s_cap) if s_cap > 0 else 0.0
+            if self.phi + dphi >= phi_target:
+                s = self._solve(co, phi_target - self.phi, s_cap, dphi)
+                self._advance(co, s)
+                self.phi = phi_target          # exact at the edge
+                ev = self._vco_edge(vkind)
+                if ev is not None:
+                    return ev
+                continue
+            self._advance(co, s_cap)
+            if t_cap < t_ev:
+                continue
+            self.t = t_ev
+            ev = self._timed_event(kind)
+            if ev is not None:
+                return ev
+
+    def _solve(self, co, need, s_hi, dphi_hi):
+        """Time s in (0, s_hi] at which the step's phase gain reaches `need` (Newton)."""
+        s = s_hi * need / dphi_hi if dphi_hi > 0 else s_hi
+        for _ in range(8):
+            f = self.f_vco(self._v(co, s)[0]) + self.df
+            ds = (need - self._phase(co, s)) / f
+            s += ds
+            if s > s_hi:
+                s = s_hi
+            if s < 0:
+                s = 0.0
+            if abs(ds) < 1e-17:
+                break
+        return s
+
+    def _vco_edge(self, vkind):
+        if vkind == "tc":
+            n = self.ctl["n"]
+            tc = self.phi_tc
+            self.phi_tc = tc + n
+            tv = 1.0 / (self.f_vco(self.v2) + self.df)
+            self.phi_retime = tc + (1 if self.clk_to_div < tv else 2)
+            if self.record:
+                self.rec["tc"].append(self.t)
+                self.rec["tc_phi"].append(tc)
+            return None
+        # the retiming edge: the ramp starts, fb falls, the code is taken
+        self.phi_retime = None
+        if self.ctl["dtc_en"]:
+            d = self.dly[self.ctl["code"]]
+        else:
+            d = self.bypass
+        self.t_fb = self.t + d + self.n_dtc.next()
+        return Event("fb_fall", self.t, self.early)
+
+    def _timed_event(self, kind):
+        t = self.t
+        if kind == "ref":
+            self.k_ref += 1
+            self.t_ref_next = self.t_ref0 + self.k_ref * self.tref + self.n_ref.next()
+            self.t_ref_fall = t + self.tref / 2
+            old = self.early
+            self._resolve_early(t)
+            # the sampler takes dn at this edge: dn high and waiting for this edge means fb led
+            dn_waiting = self.dn and self.t_reset is None
+            lead = (t - self.t_dn_on) if dn_waiting else None
+            if self.thr >= 0:
+                self.early = dn_waiting and lead > self.thr
+            elif dn_waiting:
+                self.early = True
+            else:
+                self.early = False
+                self.t_early_decide = t - self.thr
+            if self.t_reset is None:
+                if not self.up:
+                    self.up = True
+                    self.t_up_on = t
+                if self.dn:
+                    self.t_reset = t + self.w_rst
+            # the VCO's noise for the next reference period
+            f = self.f_vco(self.v2)
+            self.df = self.n_vco.next() * (f / self.f_osc)
+            self.last_ref = t
+            if self.record:
+                self.rec["ref"].append(t)
+                self.rec["ref_phi"].append(self.phi)
+                self.rec["ref_vctrl"].append(self.v2)
+                self.rec["ref_band"].append(self.ctl["band"])
+            return Event("ref", t, old)
+        if kind == "ref_fall":
+            self.t_ref_fall = None
+            self._resolve_early(t)
+            return Event("ref_fall", t, self.early)
+        if kind == "fb":
+            self.t_fb = None
+            if self.t_early_decide is not None:      # fb within |threshold| after ref: early
+                self.early = True
+                self.t_early_decide = None
+            if self.t_reset is None:
+                if not self.dn:
+                    self.dn = True
+                    self.t_dn_on = t
+                if self.up:
+                    self.t_reset = t + self.w_rst
+            self.last_fb = t
+            if self.record:
+                self.rec["fb"].append(t)
+            return Event("fb", t, self.early)
+        if kind == "reset":
+            # pump noise: one charge a reference period, at the end of the reset pulse
+            c = self.ctl
+            if c["cp_en"] and c["bias_en"] and not c["hold"]:
+                q = self.n_cp.next() * self.tref
+                self.v2 += q / self.c2
+            self.up = self.dn = False
+            self.t_reset = None
+            self.t_up_on = self.t_dn_on = None
+            return None
+        if kind == "early":
+            self._resolve_early(t)
+            return None
+        raise AssertionError(kind)
+
+    def _resolve_early(self, t):
+        if self.t_early_decide is not None and t >= self.t_early_decide:
+            self.early = False
+            self.t_early_decide = None
+
+    def state(self):
+        """The plant's state now (dict)."""
+        pe = None
+        if self.last_ref is not None and self.last_fb is not None and \
+                abs(self.last_ref - self.last_fb) < self.tref / 2:
+            pe = self.last_ref - self.last_fb
+        return {"t": self.t, "vctrl": self.v2, "v_c1": self.v1, "band": self.ctl["band"],
+                "f_out": self.f_vco(self.v2) + self.df, "phi": self.phi,
+                "phase_error_s": pe, "up": self.up, "dn": self.dn, "early": self.early,
+                "vctrl_in_range": self.vt0 <= self.v2 <= self.vt1, "controls": dict(self.ctl)}
+
+
+# ---------------------------------------------------------------------------------------------
+# The first-order accumulator of rtl/rudi_accum.sv, for runs without the whole controller
+# ---------------------------------------------------------------------------------------------
+
+class Accumulator:
+    """rudi_accum, clocked on fb: n = nint + carry, code = round(R gain / 256) (saturated).
+    Mirrors the RTL's pipelining (its header: the code presented at clock j is used by edge j+1,
+    n at clock j sets cycle j+2)."""
+
+    def __init__(self, nint, frac, gain, dtc_en=1):
+        for name, v, lo, hi in (("nint", nint, 12, 16), ("frac", frac, 0, 255),
+                                ("gain", gain, 0, 511)):
+            if not (isinstance(v, (int, np.integer)) and lo <= v <= hi):
+                raise ValueError("%s = %r outside %d..%d" % (name, v, lo, hi))
+        self.nint, self.frac, self.gain, self.dtc_en = int(nint), int(frac), int(gain), int(dtc_en)
+        self.acc = 0
+        self.carry = 0
+        self.code = 0
+
+    def clock(self):
+        if not self.dtc_en:
+            self.acc = self.carry = self.code = 0
+            return
+        s = self.acc + self.frac
+        r = (self.acc * self.gain + 128) >> 8
+        self.code = min(r, 255)
+        self.acc = s & 0xFF
+        self.carry = s >> 8
+
+    def outputs(self):
+        return {"n": self.nint + (self.carry if self.dtc_en else 0),
+                "code": self.code if self.dtc_en else 0}
+
+
+def run_fixed(params, band, nint, frac, gain, icp, vctrl0, cycles, seed=1, noise=True,
+              t_enable=None, t_first_ref=None, dtc_en=1):
+    """Run the plant closed (cp_en = 1 from t_enable, default from the start) with the
+    accumulator at a fixed N.f; return the Plant (record=True) after `cycles` reference edges."""
+    plant = Plant(params, seed=seed, noise=noise, t_first_ref=t_first_ref, vctrl0=vctrl0,
+                  record=True)
+    acc = Accumulator(nint, frac, gain, dtc_en)
+    ctl = dict(band=band, icp=icp, dtc_en=dtc_en, hold=0, bias_en=1,
+               cp_en=1 if t_enable is None else 0, **acc.outputs())
+    plant.apply(ctl)
+    n_ref = 0
+    while n_ref < cycles:
+        if t_enable is not None and not ctl["cp_en"] and plant.t >= t_enable:
+            ctl["cp_en"] = 1
+            plant.apply(ctl)
+        ev = plant.next_event()
+        if ev.kind == "fb":
+            acc.clock()
+            ctl.update(acc.outputs())
+            plant.apply(ctl)
+        elif ev.kind == "ref":
+            n_ref += 1
+        if t_enable is not None and not ctl["cp_en"] and plant.t >= t_enable - 1e-15:
+            ctl["cp_en"] = 1
+            plant.apply(ctl)
+    return plant

@@ -1,0 +1,189 @@
+// rudi_ctrl: the logic of RUDI: register block, start-up sequencer, binary band search,
+// fraction accumulator, sign-LMS DTC gain trim, lock and loss-of-lock detection.
+//
+// Ports
+//   clk_ref          the reference (250 MHz), the register port's clock and the sequencer's
+//   clk_fb           the DTC's output edge fb (the PFD's feedback input): the accumulator's clock
+//   rst_n            asynchronous reset, active low; every flop of both domains is reset to a
+//                    constant, so no output is unknown once rst_n is low. Release it away from the
+//                    clocks' edges (in the loop decks it is released before the clocks run).
+//   early            the PFD's sampler: 1 = fb came before the reference edge (set at the
+//                    reference's rising edge, held a period)
+//   wr_en addr wdata register write, taken on the rising edge of clk_ref; rdata = register[addr]
+//   band n code icp dtc_en cp_en hold bias_en    to the analog macro (through lg_drv drivers)
+//   lock lol search_fail trim_done               status, also in register STATUS
+//
+// Register map (16 bits each; docs/registers.md has the same with the reasons)
+//   0x0 CTRL   rw  [0] run  [1] frac (1 fractional, 0 integer with the DTC off)  [2] direct
+//                  [3] open  [4] lms_en  [5] band_ovr  [6] icp_ovr  [11:8] band  [13:12] icp
+//                  reset 0x0012 (fractional, LMS on, stopped)
+//   0x1 RATE   rw  [12:8] nint (12..16, else refused)  [7:0] frac (1/256)  reset 0x0E60 (14.375)
+//   0x2 GAIN   rw  write: loads the LMS register (preset and override); read: the gain word in
+//                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
+//                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
+//   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5
+//   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
+//                  reset 0x0430 (192 cycles, settle 4)
+//   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)
+//                  [15:8] search tolerance (counts)  reset 0x0440 (W 64, tolerance 4)
+//   0x6 LOCK   rw  [2:0] lock count  [5:3] loss count (0 clamped to 1)  [9:6] frequency
+//                  tolerance (counts)  [15:10] early run limit (8-cycle units, 0 = off)
+//                  reset {40, 0, 1, 4}: 320 cycles, 0 counts, loss 1, lock 4
+//   0x7 STATUS r   [3:0] state  [7:4] band  [8] search_fail  [9] lock  [10] lol  [11] trim_done
+//                  [12] err (a write refused or clamped); write 1 to bit 10 / 12 clears it
+//   0x8 COUNT  r   [9:0] the fb count of the last window (search or lock detector)
+//   0x9 GPRE   r   the GAIN register as written
+// Pump current: icp = CTRL.icp when icp_ovr, else ICP_BY_NINT[nint - 12] (a table parameter,
+// 2 bits an entry, nint = 12 in the lowest two bits). The table is 2'd1 for every nint until the
+// loop design fills it in from the measured VCO gain of the bands.
+//
+// Clock domains and crossings. In lock the rising edges of clk_ref and clk_fb coincide within
+// picoseconds, so nothing is launched on one rising edge and captured on the other's:
+//   reference domain (rising clk_ref): rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock,
+//               rudi_gscale, icp.
+//   fb domain (rising clk_fb): rudi_frac (n, code), rudi_lms (the gain), the fb edge counter.
+//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over on the falling fb edge after a
+//               toggle synchroniser (rudi_fbcfg); lms_run and lms_arm by two falling-edge fb
+//               flops (rudi_sync). fb falls at the DTC ramp start, 0.6 to 1.2 ns before its
+//               rising edge, about 3 ns after the reference edge in lock.
+//   fb -> ref:  the fb edge count as a Gray word, two falling-edge clk_ref flops (rudi_fbcount);
+//               the gain word and trim_done by two falling-edge clk_ref flops (rudi_sync): the
+//               gain changes only at rising fb edges, 2 ns from the falling reference edge in
+//               lock, and is static out of lock (the LMS runs only in lock).
+//   early:      taken on the falling clk_ref edge by the lock detector (rudi_lock) and on the
+//               falling clk_fb edge by the LMS (rudi_lms), each where it is settled.
+//
+// Sequencer states, transitions and timing: rtl/rudi_seq.sv and docs/sequence.md. For the loop
+// bench: after reset, write GAIN (and RATE if not 14.375), then CTRL = run | frac | direct |
+// band << 8 (lms_en as wanted): cp_en rises at the 4th rising clk_ref edge after the one that
+// takes the CTRL write; CTRL = run | frac | open | band << 8 gives bias on, pump off, hold off.
+`timescale 1ps/1ps
+`default_nettype none
+
+module rudi_ctrl #(
+    parameter logic [9:0] ICP_BY_NINT = {2'd1, 2'd1, 2'd1, 2'd1, 2'd1}
+) (
+    input  wire         clk_ref,
+    input  wire         clk_fb,
+    input  wire         rst_n,
+    input  wire         early,
+    input  wire         wr_en,
+    input  wire  [3:0]  addr,
+    input  wire  [15:0] wdata,
+    output logic [15:0] rdata,
+    output logic [3:0]  band,
+    output logic [4:0]  n,
+    output logic [7:0]  code,
+    output logic [1:0]  icp,
+    output logic        dtc_en,
+    output logic        cp_en,
+    output logic        hold,
+    output logic        bias_en,
+    output logic        lock,
+    output logic        lol,
+    output logic        search_fail,
+    output logic        trim_done
+);
+    // register fields
+    logic        run, frac_mode, direct, open_loop, lms_en, band_ovr, icp_ovr;
+    logic [3:0]  band_val;
+    logic [1:0]  icp_val;
+    logic [4:0]  nint;
+    logic [7:0]  frac;
+    logic [15:0] gain_preset;
+    logic [3:0]  lms_k;
+    logic [7:0]  bias_wait, settle, win, search_tol;
+    logic [2:0]  lock_n, loss_n;
+    logic [3:0]  lock_ftol;
+    logic [5:0]  run_max;
+    logic        err, ctrl_wr, rate_wr, cfg_tog, gain_tog;
+    // reference domain
+    logic [3:0]  state, band_q, bs_trial, bs_result;
+    logic        bs_start, bs_abort, bs_busy, bs_done, bs_fail;
+    logic [9:0]  bs_count, lk_count, fb_cnt;
+    logic        lock_en, lol_set, relock, gs_load;
+    logic [12:0] rate_old;
+    logic [15:0] gs_gain;
+    logic [15:0] gain_rd;
+    logic        trim_rd;
+    // fb domain
+    logic        mode_f, gload;
+    logic [4:0]  nint_f;
+    logic [7:0]  frac_f, res_e;
+    logic [15:0] gain_f, gain_w;
+    logic        lms_run_f, lms_arm_f, trim_f;
+
+    rudi_regs u_regs (
+        .clk_ref, .rst_n, .wr_en, .addr, .wdata, .rdata,
+        .st_state(state), .st_band(band), .st_fail(search_fail), .st_lock(lock),
+        .st_trim(trim_rd), .st_count(bs_busy ? bs_count : lk_count), .st_gain(gain_rd),
+        .lol_set, .gs_load, .gs_gain, .rate_old, .run, .frac_mode, .direct, .open_loop, .lms_en, .band_ovr, .icp_ovr,
+        .band_val, .icp_val, .nint, .frac, .gain_preset, .lms_k, .bias_wait, .settle, .win,
+        .search_tol, .lock_n, .loss_n, .lock_ftol, .run_max, .lol, .err, .ctrl_wr, .rate_wr,
+        .cfg_tog, .gain_tog);
+
+    rudi_seq u_seq (
+        .clk_ref, .rst_n, .ctrl_wr, .rate_wr, .run, .open_loop, .direct, .band_ovr, .frac_mode,
+        .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock, .state, .bs_start,
+        .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail, .lock_en,
+        .relock_o(relock));
+
+    rudi_gscale u_gscale (
+        .clk_ref, .rst_n, .start(relock), .n_old(rate_old), .n_new({nint, frac}),
+        .gain_in(gain_rd), .load(gs_load), .gain_out(gs_gain));
+
+    rudi_bandsearch u_bs (
+        .clk_ref, .rst_n, .start(bs_start), .abort(bs_abort), .settle, .win, .tol(search_tol),
+        .fb_cnt, .trial(bs_trial), .busy(bs_busy), .done(bs_done), .result(bs_result),
+        .fail(bs_fail), .last_count(bs_count));
+
+    rudi_lock u_lock (
+        .clk_ref, .rst_n, .en(lock_en), .early, .fb_cnt, .win, .ftol(lock_ftol), .run_max,
+        .lock_n, .loss_n, .lock, .lol_set, .last_count(lk_count));
+
+    rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .fb_cnt);
+
+    // The band lines: the search's trial while it runs, else the sequencer's band. Both are
+    // registers of the reference domain, and so is the select.
+    assign band = bs_busy ? bs_trial : band_q;
+
+    // Pump current code, a register of the reference domain.
+    wire [2:0] nidx = (nint >= 5'd12 && nint <= 5'd16) ? 3'(nint - 5'd12) : 3'd2;
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) icp <= ICP_BY_NINT[5:4];       // the reset nint, 14
+        else        icp <= icp_ovr ? icp_val : ICP_BY_NINT[2 * nidx +: 2];
+    end
+
+    // LMS enables (reference domain, registered) and their crossing into the fb domain.
+    logic lms_run_r, lms_arm_r;
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            lms_run_r <= 1'b0;
+            lms_arm_r <= 1'b0;
+        end else begin
+            lms_arm_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0;
+            lms_run_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0 && lock;
+        end
+    end
+    rudi_sync #(.W(2)) u_sync_lms (.clk(clk_fb), .rst_n, .d({lms_run_r, lms_arm_r}),
+                                   .q({lms_run_f, lms_arm_f}));
+
+    rudi_fbcfg u_cfg (
+        .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
+        .mode_f, .nint_f, .frac_f, .gain_f, .gload);
+
+    rudi_frac u_frac (
+        .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .n, .code,
+        .res_e);
+
+    rudi_lms u_lms (
+        .clk_fb, .rst_n, .early, .res_e, .k(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
+        .gain_f, .gload, .gain_w, .trim_done(trim_f));
+
+    // fb -> reference: the gain word (for GAIN reads) and trim_done.
+    rudi_sync #(.W(17), .INIT({16'h5000, 1'b0})) u_sync_back (
+        .clk(clk_ref), .rst_n, .d({gain_w, trim_f}), .q({gain_rd, trim_rd}));
+    assign trim_done = trim_rd;
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,54 @@
+// rudi_fbcount: the feedback edge counter, counted in the fb domain and read in the reference
+// domain through a Gray code.
+//
+// fb domain: a 10-bit binary counter counts rising edges of clk_fb; its Gray code is a register
+// of its own (gray <= bin_next ^ (bin_next >> 1)), so that exactly one bit changes at each fb edge
+// and no combinational glitch reaches the other domain.
+// Crossing: the Gray register is taken on the FALLING edge of clk_ref by two flops in series
+// (g1, g2), then decoded to binary. In lock the rising edges of fb and of the reference coincide,
+// so the Gray word changes about half a reference period (2 ns) before the falling reference
+// edge that takes it; out of lock the two clocks are unrelated and a bit that changes at the
+// taking edge can only make the value old or new by one count (one Gray bit changes at a time);
+// the second flop gives the first one a whole reference period to settle. fb_cnt is then used on
+// the rising edge of clk_ref (half a period later, in the same domain).
+// The count read lags the fb edges by one to one and a half reference periods; differences of
+// two readings (rudi_bandsearch, rudi_lock) count the fb edges in a window of the same length.
+`timescale 1ps/1ps
+`default_nettype none
+
+module rudi_fbcount (
+    input  wire        clk_fb,
+    input  wire        clk_ref,
+    input  wire        rst_n,
+    output logic [9:0] fb_cnt        // reference domain, binary
+);
+    logic [9:0] bin, gray, g1, g2;
+    wire  [9:0] bin_n = bin + 10'd1;
+
+    always_ff @(posedge clk_fb or negedge rst_n) begin
+        if (!rst_n) begin
+            bin  <= 10'd0;
+            gray <= 10'd0;
+        end else begin
+            bin  <= bin_n;
+            gray <= bin_n ^ (bin_n >> 1);
+        end
+    end
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            g1 <= 10'd0;
+            g2 <= 10'd0;
+        end else begin
+            g1 <= gray;
+            g2 <= g1;
+        end
+    end
+
+    // Gray to binary: b[i] = XOR of g2[9:i]
+    for (genvar i = 0; i < 10; i++) begin : g_bin
+        assign fb_cnt[i] = ^g2[9:i];
+    end
+endmodule
+
+`default_nettype wire

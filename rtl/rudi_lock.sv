@@ -1,0 +1,123 @@
+// rudi_lock: lock and loss-of-lock detection (reference clock domain).
+//
+// What the logic sees of the loop: the PFD's `early` (1 = the fb edge came before the reference
+// edge, set by the PFD's sampler at the reference's rising edge and held a period) and the fb
+// edge count (rudi_fbcount). Both are judged in windows of `win` reference cycles:
+//   frequency: the fb edges counted in the window, c, within `ftol` of win (|c - win| <= ftol);
+//              one count is 1/win of the frequency (1.6 % at the default 64).
+//   phase:     early did not keep one value for 8 * run_max reference cycles in a row or more
+//              in the window (run_max = 0 turns this test off). In lock the loop holds the
+//              phase error at the PFD about zero (the pump's balance) and early, which flips
+//              where the phase error does (circuits/pfd.sp: a mutual-exclusion element, no
+//              clock, no setup time), takes both values, in runs set by the noise: in the loop
+//              model (tt example, noise on) runs of up to 131 cycles with early's threshold at
+//              0, and of 0s up to 270 cycles with it at 5 ps of fb ahead. A run longer than
+//              that is not lock: fb stuck on one side of the reference (a frequency error, a
+//              stopped loop, a slow recovery). The frequency test (ftol = 0 by default) catches
+//              the rest: in lock each window counts exactly win fb edges (they come within ps
+//              of the rising reference edge, and the count is taken at the falling one), so a
+//              phase error that takes an fb edge across the falling reference edge (a jump or
+//              slip of about half a reference period or more) or a frequency error miscounts.
+//              Smaller phase jumps recover within the noise's run lengths and are not seen: a
+//              sign detector cannot tell them from noise.
+// A window is good when both hold. lock rises after lock_n good windows in a row and falls after
+// loss_n bad windows in a row; lol_set pulses when lock falls while enabled (the register block
+// keeps the sticky lol). While en = 0 everything is cleared and lock = 0, with no lol_set.
+// Timing: the first window ends win cycles after en rises, so lock rises at the earliest
+// lock_n * win cycles after en, and falls at the earliest at the end of the window in which a
+// long run of early completes.
+// Crossing: early is launched by the reference's own rising edge (the PFD's sampler flop), so it
+// is taken on the FALLING edge of clk_ref (half a period later, when it is settled) by one flop,
+// then used on the rising edge.
+`timescale 1ps/1ps
+`default_nettype none
+
+module rudi_lock (
+    input  wire        clk_ref,
+    input  wire        rst_n,
+    input  wire        en,
+    input  wire        early,
+    input  wire [9:0]  fb_cnt,
+    input  wire [7:0]  win,
+    input  wire [3:0]  ftol,
+    input  wire [5:0]  run_max,
+    input  wire [2:0]  lock_n,
+    input  wire [2:0]  loss_n,
+    output logic       lock,
+    output logic       lol_set,
+    output logic [9:0] last_count
+);
+    logic       e_n;          // early, taken on the falling reference edge
+    logic       e_prev;
+    logic [8:0] run;          // cycles in a row with early unchanged (saturates at 511)
+    logic       run_bad;      // a run reached run_max in this window
+    logic [7:0] wcnt;
+    logic [9:0] c0;
+    logic [2:0] good, bad;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) e_n <= 1'b0;
+        else        e_n <= early;
+    end
+
+    wire [8:0] run_d   = (e_n == e_prev) ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
+    wire       run_hit = run_max != 6'd0 && run_d >= {run_max, 3'b000};
+    wire [9:0] count   = fb_cnt - c0;
+    wire [9:0] target  = {2'b00, win};
+    wire [9:0] ferr    = (count > target) ? count - target : target - count;
+    wire       good_w  = ferr <= {6'd0, ftol} && !run_bad && !run_hit;
+    wire [2:0] good_d  = (good == 3'd7) ? good : good + 3'd1;
+    wire [2:0] bad_d   = (bad == 3'd7) ? bad : bad + 3'd1;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            e_prev     <= 1'b0;
+            run        <= 9'd0;
+            run_bad    <= 1'b0;
+            wcnt       <= 8'd1;
+            c0         <= 10'd0;
+            good       <= 3'd0;
+            bad        <= 3'd0;
+            lock       <= 1'b0;
+            lol_set    <= 1'b0;
+            last_count <= 10'd0;
+        end else begin
+            lol_set <= 1'b0;
+            e_prev  <= e_n;
+            if (!en) begin
+                run     <= 9'd0;
+                run_bad <= 1'b0;
+                wcnt    <= 8'd1;
+                c0      <= fb_cnt;
+                good    <= 3'd0;
+                bad     <= 3'd0;
+                lock    <= 1'b0;
+            end else begin
+                run <= run_d;
+                if (wcnt == win) begin
+                    wcnt       <= 8'd1;
+                    c0         <= fb_cnt;
+                    last_count <= count;
+                    run_bad    <= 1'b0;
+                    if (good_w) begin
+                        good <= good_d;
+                        bad  <= 3'd0;
+                        if (!lock && good_d >= lock_n) lock <= 1'b1;
+                    end else begin
+                        bad  <= bad_d;
+                        good <= 3'd0;
+                        if (lock && bad_d >= loss_n) begin
+                            lock    <= 1'b0;
+                            lol_set <= 1'b1;
+                        end
+                    end
+                end else begin
+                    wcnt <= wcnt + 8'd1;
+                    if (run_hit) run_bad <= 1'b1;
+                end
+            end
+        end
+    end
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,404 @@
+"""The cases of the logic bench: rudi_ctrl closed around the loop model's Plant (model/loop.py).
+
+Each case is a schedule counted in reference cycles (register writes at given reference edges,
+an optional reference phase jump, a length) and a criterion of its own on what the logic put
+out. The same schedule drives the RTL in Icarus (tests/cocotb/bench_rudi_ctrl.py, cocotb) and
+the Python mirror (model/ctrl.py, run_mirror below); benches/logic.py compares the two on band,
+gain word and lock time, and counts the cases that fail.
+
+The loop (both runs): plant.next_event() gives an edge; the logic takes it (a register write
+that is due goes onto the port before the reference edge that takes it); the logic's outputs
+go to plant.apply(). Every figure below is from the model (the Plant at the parameter file's
+corner), not from the schematic.
+"""
+from dataclasses import dataclass, field
+import json
+import math
+from pathlib import Path
+
+from model import ctrl as mc
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMS_FILES = (ROOT / "model" / "params" / "tt.json",
+                ROOT / "tests" / "cases" / "params_tt_example.json")
+CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
+FREQ_PPM = 100.0          # the specification's lock accuracy (cold start, relock)
+GAIN_PCT = 0.5            # the specification's residual DTC gain error after the LMS trim
+SAMPLE = 50               # reference cycles between snapshots in the record
+
+
+def params_path():
+    """model/params/tt.json (benches/model.py) when it is there, else the hand-written example."""
+    for p in PARAMS_FILES:
+        if p.exists():
+            return p
+    raise FileNotFoundError("no parameter file: %s" % ", ".join(str(p) for p in PARAMS_FILES))
+
+
+def load_params(path=None):
+    return json.loads(Path(path or params_path()).read_text())
+
+
+def g_true(params, f_out):
+    """The DTC's gain at f_out: codes a VCO period, from the mean LSB of the parameter file."""
+    return (1.0 / f_out) / float(params["dtc"]["lsb_s"])
+
+
+def nearest_band(params, f_out):
+    """The band whose curve at the hold level is nearest f_out (for the direct starts)."""
+    from model import loop
+    pl = loop.Plant(params, noise=False)
+    v = float(params["hold"]["vctrl_v"])
+    return min(range(16), key=lambda b: abs(pl.f_vco(v, b) - f_out))
+
+
+def shift_reference(plant, dt):
+    """Move the reference's edges by dt from now on (a phase jump): the model's shift_ref when
+    it has one, else its reference timing state."""
+    if hasattr(plant, "shift_ref"):
+        plant.shift_ref(dt)
+        return
+    if not (hasattr(plant, "t_ref0") and hasattr(plant, "t_ref_next")):
+        raise RuntimeError("the Plant has no way to shift the reference")
+    plant.t_ref0 += dt
+    plant.t_ref_next += dt
+
+
+@dataclass
+class Case:
+    name: str
+    nint: int
+    frac: int
+    cycles: int                       # reference cycles to run
+    writes: list                      # [(ref index, addr, data)], in order
+    fref: float = None                # the reference (Hz) when not the parameter file's
+    jump: tuple = None                # (ref index, seconds): the reference moves by that much
+    judge: str = ""                   # name of the criterion below
+    about: str = ""
+    args: dict = field(default_factory=dict)
+
+    def f_out(self, params):
+        return (self.nint + self.frac / 256.0) * (self.fref or float(params["fref_hz"]))
+
+
+# ---------------------------------------------------------------------------------------------
+# the record of a run (the same for the RTL and the mirror)
+# ---------------------------------------------------------------------------------------------
+
+class Record:
+    """What the logic put out, sampled at every reference edge, and the fb edge times."""
+
+    def __init__(self, tref):
+        self.tref = tref
+        self.n_ref = 0
+        self.t_ref = []
+        self.t_fb = []
+        self.first = {}               # output -> first reference index where it was 1
+        self.rises = {"lock": [], "lol": [], "cp_en": []}
+        self.snap = []                # every SAMPLE reference edges: dict of outputs
+        self.last = None
+        self.code_seen = set()
+        self.n_seen = set()
+        self.dtc_seen = set()
+        self.prev = {}
+        self.writes_done = []         # reference index of each write's edge
+
+    def ref_edge(self, t, out):
+        k = self.n_ref
+        self.t_ref.append(t)
+        for key in ("lock", "lol", "search_fail", "trim_done", "cp_en"):
+            if out[key] and key not in self.first:
+                self.first[key] = k
+            if key in self.rises and out[key] and not self.prev.get(key, 0):
+                self.rises[key].append(k)
+            self.prev[key] = out[key]
+        if k % SAMPLE == 0:
+            self.snap.append(dict(out, k=k))
+        self.last = dict(out, k=k)
+        self.n_ref += 1
+
+    def fb_edge(self, t, out):
+        self.t_fb.append(t)
+        if self.n_ref > 20:           # after the start's writes have reached the fb domain
+            self.code_seen.add(out["code"])
+            self.n_seen.add(out["n"])
+            self.dtc_seen.add(out["dtc_en"])
+
+    def freq_error_ppm(self, last_cycles=250):
+        """|mean fb period over the last last_cycles fb periods / Tref - 1| (ppm): the fb
+        frequency is f_vco / N, so this is the output's frequency error against N fref.
+        Raises ValueError with fewer edges, or edge times that do not increase."""
+        if last_cycles < 1 or len(self.t_fb) < last_cycles + 1:
+            raise ValueError("%d fb edges: too few for %d periods" % (len(self.t_fb),
+                                                                      last_cycles))
+        tail = self.t_fb[-1 - last_cycles:]
+        if any(not (b > a) for a, b in zip(tail, tail[1:])) or not all(
+                math.isfinite(x) for x in tail):
+            raise ValueError("fb edge times that do not increase")
+        span = tail[-1] - tail[0]
+        return abs(span / (last_cycles * self.tref) - 1.0) * 1e6
+
+    def summary(self):
+        """The figures that RTL and mirror must share."""
+        s = self.last or {}
+        return {"band": s.get("band"), "gain_word": s.get("rdata"),
+                "lock_ref": self.first.get("lock"), "lol_ref": self.first.get("lol"),
+                "fail_ref": self.first.get("search_fail"), "trim_ref": self.first.get("trim_done"),
+                "cp_en_ref": self.first.get("cp_en"), "n_ref": self.n_ref,
+                "lock_rises": list(self.rises["lock"])}
+
+
+# ---------------------------------------------------------------------------------------------
+# the cases
+# ---------------------------------------------------------------------------------------------
+
+def build_cases(params):
+    fref = float(params["fref_hz"])
+    go = mc.ctrl_word()
+    cases = []
+    for nint, frac, label in ((12, 4, "3p0"), (14, 96, "3p6"), (15, 255, "4p0")):
+        f = (nint + frac / 256.0) * fref
+        cases.append(Case(
+            "cold_start_%s" % label, nint, frac, 5000,
+            [(0, mc.RATE, mc.rate_word(nint, frac)),
+             (1, mc.GAIN, mc.gain_word(g_true(params, f))), (2, mc.CTRL, go)],
+            judge="cold_start",
+            about="cold start at %.4f GHz: search, acquisition, lock and LMS within 20 us" % (
+                f / 1e9)))
+    f1, f2 = (12 + 205 / 256.0) * fref, (15 + 154 / 256.0) * fref
+    cases.append(Case(
+        "rate_change", 15, 154, 6000,
+        [(0, mc.RATE, mc.rate_word(12, 205)), (1, mc.GAIN, mc.gain_word(g_true(params, f1))),
+         (2, mc.CTRL, go), (3000, mc.RATE, mc.rate_word(15, 154))],
+        judge="rate_change", args={"at": 3000, "f1": f1},
+        about="lock at %.3f GHz, then a rate change to %.3f GHz across bands: relock in "
+              "5 us, no loss of lock" % (f1 / 1e9, f2 / 1e9)))
+    cases.append(Case(
+        "integer_mode", 14, 0, 4000,
+        [(0, mc.RATE, mc.rate_word(14, 0)), (1, mc.CTRL, mc.ctrl_word(frac=0))],
+        judge="integer",
+        about="integer mode at 3.5 GHz: DTC off, code 0, n = 14 throughout, lock, no LMS"))
+    f = 14.375 * fref
+    band = nearest_band(params, f)
+    g = g_true(params, f)
+    for sign, label in ((-1, "low"), (1, "high")):
+        cases.append(Case(
+            "lms_gain_10pct_%s" % label, 14, 96, 9000,
+            [(0, mc.GAIN, mc.gain_word(g * (1 + 0.1 * sign))),
+             (1, mc.CTRL, mc.ctrl_word(band_ovr=1, band=band))],
+            judge="lms", args={"g": g},
+            about="gain word 10 %% %s at the start: the LMS trims it to within 0.5 %% of the "
+                  "DTC's gain (%.2f codes)" % ("low" if sign < 0 else "high", g)))
+    cases.append(Case(
+        "lol_phase_jump", 14, 96, 5000,
+        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go)],
+        jump=(3000, -3.0e-9), judge="lol", args={"at": 3000},
+        about="locked, then the reference jumps 3 ns (3/4 of its period) earlier: lol rises, "
+              "stays set, lock returns"))
+    cases.append(Case(
+        "bad_writes", 14, 96, 4000,
+        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go),
+         (2500, mc.RATE, mc.rate_word(17, 0)), (2501, mc.RATE, mc.rate_word(11, 200)),
+         (2502, mc.LMS, 0), (2503, mc.WIN, 0), (2504, mc.CTRL, mc.ctrl_word(direct=1,
+                                                                          open_loop=1)),
+         (2505, mc.COUNT, 1)],
+        judge="bad_writes", args={"at": 2500},
+        about="refused writes in lock (nint 17 and 11, step 0, window 0, open with direct, a "
+              "read-only register): err set, nothing else moves, lock held"))
+    # the model takes references within 50 % of 250 MHz
+    for fr, nint, frac, label, end in ((130e6, 12, 0, "low", 15), (370e6, 16, 255, "high", 0)):
+        f = (nint + frac / 256.0) * fr
+        cases.append(Case(
+            "ref_out_of_range_%s" % label, nint, frac, 1500,
+            [(0, mc.RATE, mc.rate_word(nint, frac)), (1, mc.CTRL, go)], fref=fr,
+            judge="search_fail", args={"end": end},
+            about="a %.0f MHz reference, N = %.3f (%.2f GHz): no band can serve it, the search "
+                  "must flag failure (at band %d), never settle" % (
+                      fr / 1e6, nint + frac / 256.0, f / 1e9, end)))
+    cases.append(Case(
+        "direct_start", 14, 96, 1500,
+        [(0, mc.GAIN, mc.gain_word(g)),
+         (4, mc.CTRL, mc.ctrl_word(direct=1, band=band, lms_en=0))],
+        judge="direct", args={"at": 4, "band": band},
+        about="the loop bench's start: cp_en rises %d reference edges after the write, band "
+              "and gain from the registers, lock" % mc.DIRECT_CYCLES))
+    cases.append(Case(
+        "open_loop", 14, 96, 600,
+        [(0, mc.CTRL, mc.ctrl_word(open_loop=1, band=band))],
+        judge="open_loop", args={"band": band},
+        about="open loop: bias on, pump off, hold off, the band from CTRL, vctrl left alone"))
+    return cases
+
+
+# ---------------------------------------------------------------------------------------------
+# criteria (each returns (passed, text))
+# ---------------------------------------------------------------------------------------------
+
+def us(rec, k):
+    return None if k is None else k * rec.tref * 1e6
+
+
+def judge(case, rec, params, extra):
+    f = getattr(Judges, case.judge)
+    return f(case, rec, params, extra)
+
+
+class Judges:
+    @staticmethod
+    def cold_start(case, rec, params, extra):
+        s = rec.last
+        lk = rec.first.get("lock")
+        ppm = rec.freq_error_ppm()
+        g = g_true(params, case.f_out(params))
+        gerr = (s["rdata"] / 128.0 / g - 1.0) * 100.0
+        ok = (lk is not None and us(rec, lk) <= 20.0 and s["lock"] and not s["lol"] and
+              not s["search_fail"] and ppm <= FREQ_PPM and s["trim_done"] and
+              abs(gerr) <= GAIN_PCT)
+        return ok, "lock at %s us, trim_done at %s us, band %d, freq error %.1f ppm, " \
+                   "gain %+.2f %%, lol %d" % (_f(us(rec, lk)), _f(us(rec, rec.first.get(
+                       "trim_done"))), s["band"], ppm, gerr, s["lol"])
+
+    @staticmethod
+    def rate_change(case, rec, params, extra):
+        at = case.args["at"]
+        s = rec.last
+        before = [x for x in rec.snap if x["k"] < at]
+        band0 = before[-1]["band"] if before else None
+        relock = [k for k in rec.rises["lock"] if k > at]
+        t_re = us(rec, relock[0] - at) if relock else None
+        ppm = rec.freq_error_ppm()
+        gerr = (s["rdata"] / 128.0 / g_true(params, case.f_out(params)) - 1.0) * 100.0
+        ok = (rec.first.get("lock") is not None and rec.first["lock"] < at and
+              t_re is not None and t_re <= 5.0 and s["band"] != band0 and not s["lol"] and
+              s["lock"] and ppm <= FREQ_PPM and abs(gerr) <= GAIN_PCT)
+        return ok, "first lock %s us, relock %s us after the write, band %s -> %d, %.1f ppm, " \
+                   "gain %+.2f %%, lol %d" % (_f(us(rec, rec.first.get("lock"))), _f(t_re),
+                                             band0, s["band"], ppm, gerr, s["lol"])
+
+    @staticmethod
+    def integer(case, rec, params, extra):
+        s = rec.last
+        ppm = rec.freq_error_ppm()
+        ok = (rec.code_seen == {0} and rec.n_seen == {14} and rec.dtc_seen == {0} and
+              s["lock"] and ppm <= FREQ_PPM and not s["trim_done"] and
+              rec.first.get("lock") is not None and us(rec, rec.first["lock"]) <= 20.0)
+        return ok, "codes %s, n %s, dtc_en %s, lock at %s us, %.1f ppm, trim_done %d" % (
+            sorted(rec.code_seen)[:4], sorted(rec.n_seen), sorted(rec.dtc_seen),
+            _f(us(rec, rec.first.get("lock"))), ppm, s["trim_done"])
+
+    @staticmethod
+    def lms(case, rec, params, extra):
+        s = rec.last
+        g = case.args["g"]
+        gain = s["rdata"] / 128.0
+        err = (gain / g - 1.0) * 100.0
+        ok = abs(err) <= GAIN_PCT and s["trim_done"] and s["lock"]
+        return ok, "gain %.3f against %.3f: %+.2f %%, trim_done at %s us, lock %d" % (
+            gain, g, err, _f(us(rec, rec.first.get("trim_done"))), s["lock"])
+
+    @staticmethod
+    def lol(case, rec, params, extra):
+        at = case.args["at"]
+        s = rec.last
+        lol_k = rec.first.get("lol")
+        relock = [k for k in rec.rises["lock"] if lol_k is not None and k > lol_k]
+        ok = (rec.first.get("lock") is not None and rec.first["lock"] < at and
+              lol_k is not None and at <= lol_k <= at + 500 and s["lol"] and bool(relock))
+        return ok, "lock at %s us, lol at %s us (jump at %.2f us), lock again at %s us" % (
+            _f(us(rec, rec.first.get("lock"))), _f(us(rec, lol_k)), us(rec, at),
+            _f(us(rec, relock[0])) if relock else "never")
+
+    @staticmethod
+    def bad_writes(case, rec, params, extra):
+        at = case.args["at"]
+        s = rec.last
+        st = extra.get("status_end")
+        err = (st >> 12) & 1 if st is not None else None
+        ok = (rec.first.get("lock") is not None and rec.first["lock"] < at and s["lock"] and
+              not s["lol"] and err == 1 and extra.get("rate_end") == mc.rate_word(14, 96) and
+              extra.get("lms_end") == 5 and extra.get("win_end") == 0x0440 and
+              not [k for k in rec.rises["lock"] if k > at])
+        return ok, "err %s, RATE 0x%04x, LMS %s, WIN 0x%04x, lock %d, lol %d" % (
+            err, extra.get("rate_end", -1), extra.get("lms_end"), extra.get("win_end", -1),
+            s["lock"], s["lol"])
+
+    @staticmethod
+    def search_fail(case, rec, params, extra):
+        s = rec.last
+        fk = rec.first.get("search_fail")
+        ok = (fk is not None and us(rec, fk) <= 5.0 and s["search_fail"] and
+              not s["cp_en"] and s["hold"] and rec.first.get("lock") is None and
+              s["band"] == case.args["end"])
+        return ok, "search_fail at %s us, band %d, cp_en %d, hold %d, lock ever: %s" % (
+            _f(us(rec, fk)), s["band"], s["cp_en"], s["hold"], rec.first.get("lock") is not None)
+
+    @staticmethod
+    def direct(case, rec, params, extra):
+        s = rec.last
+        at = case.args["at"]
+        cp = rec.first.get("cp_en")
+        ok = (cp is not None and cp - at == mc.DIRECT_CYCLES and
+              s["band"] == case.args["band"] and s["lock"] and
+              rec.freq_error_ppm() <= FREQ_PPM)
+        return ok, "cp_en at reference edge %s (write at %d: %s edges), band %d, lock at %s us" \
+            % (cp, at, None if cp is None else cp - at, s["band"],
+               _f(us(rec, rec.first.get("lock"))))
+
+    @staticmethod
+    def open_loop(case, rec, params, extra):
+        ss = [x for x in rec.snap if x["k"] >= 10]
+        ok = bool(ss) and all(x["bias_en"] == 1 and x["cp_en"] == 0 and x["hold"] == 0 and
+                              x["band"] == case.args["band"] for x in ss)
+        dv = extra.get("vctrl_moved")
+        ok = ok and dv is not None and dv < 1e-3
+        return ok, "bias_en/cp_en/hold/band held at 1/0/0/%d: %s; vctrl moved %s V" % (
+            case.args["band"], ok, _f(dv))
+
+
+def _f(x):
+    return "none" if x is None else ("%.4g" % x)
+
+
+# ---------------------------------------------------------------------------------------------
+# the mirror's run (the cocotb module runs the same loop with the RTL)
+# ---------------------------------------------------------------------------------------------
+
+def make_plant(case, params, seed=1):
+    from model import loop
+    p = dict(params)
+    if case.fref:
+        p["fref_hz"] = case.fref
+    return loop.Plant(p, seed=seed, noise=True), 1.0 / float(p["fref_hz"])
+
+
+def run_mirror(case, params, seed=1):
+    plant, tref = make_plant(case, params, seed)
+    ctrl = mc.RudiCtrl()
+    rec = Record(tref)
+    writes = list(case.writes)
+    plant.apply({k: v for k, v in ctrl.outputs().items() if k in CONTROL_KEYS})
+    v_start = None
+    k = 0
+    while k < case.cycles:
+        ev = plant.next_event()
+        if ev.kind == "ref":
+            if case.jump and k == case.jump[0]:
+                shift_reference(plant, case.jump[1])
+            if writes and writes[0][0] <= k:
+                _, a, d = writes.pop(0)
+                ctrl.write(a, d)
+        ctrl.clock(ev.kind, ev.early)
+        out = ctrl.outputs()
+        out["rdata"] = ctrl.read(mc.GAIN)
+        plant.apply({kk: out[kk] for kk in CONTROL_KEYS})
+        if ev.kind == "ref":
+            rec.ref_edge(ev.t, out)
+            if k == 10:
+                v_start = plant.state()["vctrl"]
+            k += 1
+        elif ev.kind == "fb":
+            rec.fb_edge(ev.t, out)
+    extra = {"status_end": ctrl.read(mc.STATUS), "rate_end": ctrl.read(mc.RATE),
+             "lms_end": ctrl.read(mc.LMS), "win_end": ctrl.read(mc.WIN),
+             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start)}
+    return rec, extra

@@ -1,0 +1,408 @@
+"""rudi_ctrl in Icarus against its Python mirror (model/ctrl.py), and the logic's functions.
+
+Every test replays its stimulus in the RTL (tests/cases/ctrl_tb.sv) and in the mirror and
+requires the same outputs after every edge; the functional checks then read the outputs.
+A missing iverilog or vvp is a failure, never a skip.
+"""
+import math
+import random
+
+import pytest
+
+from model import ctrl as mc
+from tests.cocotb import ctrl_sim as cs
+
+
+@pytest.fixture(scope="module")
+def vvp(tmp_path_factory):
+    return cs.build_tb(tmp_path_factory.mktemp("ctrl"))
+
+
+def agree(vvp, stim, tmp_path):
+    rtl = cs.run_rtl(vvp, stim, tmp_path)
+    mir = cs.run_mirror(stim)
+    d = cs.first_difference(rtl, mir, stim)
+    assert d is None, d
+    return rtl
+
+
+# ---------------------------------------------------------------------------------------------
+# random edges and register writes
+# ---------------------------------------------------------------------------------------------
+
+def random_stimulus(seed, n_edges=24000):
+    """Two unrelated clocks (the fb period changes by segment, sometimes equal to the
+    reference's so that the lock detector and the LMS run), random early, random writes
+    (valid and invalid), random read addresses and an occasional reset."""
+    rng = random.Random(seed)
+    stim = []
+    t_ref, t_rf = 4000.0, 6000.0
+    t_fb_rise, fb_high = 3000.0, True
+    fb_period = 4000.0
+    seg_left = 0
+    early = 0
+    good_regs = [
+        (mc.SEQ, lambda: rng.randrange(0, 4) | rng.randrange(0, 6) << 8),
+        (mc.WIN, lambda: rng.randrange(8, 24) | rng.randrange(0, 6) << 8),
+        (mc.LOCK, lambda: mc.lock_word(rng.randrange(1, 4), rng.randrange(1, 3),
+                                       rng.randrange(0, 3), rng.choice([0, 0, 4, 8]))),
+        (mc.RATE, lambda: mc.rate_word(rng.randrange(12, 17), rng.randrange(0, 256))),
+        (mc.GAIN, lambda: rng.randrange(0, 65536)),
+        (mc.LMS, lambda: rng.randrange(1, 16)),
+        (mc.CTRL, lambda: mc.ctrl_word(run=rng.random() < 0.9, frac=rng.random() < 0.8,
+                                       direct=rng.random() < 0.3, open_loop=rng.random() < 0.1,
+                                       lms_en=rng.random() < 0.8, band_ovr=rng.random() < 0.3,
+                                       icp_ovr=rng.random() < 0.3, band=rng.randrange(16),
+                                       icp=rng.randrange(4))),
+        (mc.STATUS, lambda: rng.choice([0, 1 << 10, 1 << 12, 0x1400])),
+    ]
+    bad_regs = [
+        (mc.RATE, lambda: mc.rate_word(rng.choice([0, 5, 11, 17, 31]), rng.randrange(256))),
+        (mc.CTRL, lambda: mc.ctrl_word(direct=1, open_loop=1)),
+        (mc.LMS, lambda: rng.randrange(0, 65536) & 0xFFF0),
+        (mc.WIN, lambda: rng.randrange(0, 8)),
+        (mc.LOCK, lambda: rng.randrange(0, 65536) & ~0x7),
+        (rng.randrange(8, 16), lambda: rng.randrange(0, 65536)),
+    ]
+    # start: small waits and windows so that the sequencer goes round its states
+    stim.append((4, mc.SEQ, 0x0201))
+    pend = [(mc.WIN, 0x0310), (mc.LOCK, mc.lock_word(2, 1, 1, 0)), (mc.CTRL, mc.ctrl_word())]
+    while len(stim) < n_edges:
+        if seg_left <= 0:
+            seg_left = rng.randrange(200, 2000)
+            fb_period = rng.choice([4000.0, 4000.0, 4000.0, rng.uniform(1500, 8000)])
+        cand = [(t_ref, 0), (t_rf, 1), (t_fb_rise - 900.0 if fb_high else t_fb_rise,
+                                         3 if fb_high else 2)]
+        _, op = min(cand)
+        if op == 0:
+            t_ref += 4000.0
+            seg_left -= 1
+            if pend:
+                a, d = pend.pop(0)
+                stim.append((4, a, d))
+            elif rng.random() < 0.03:
+                a, f = rng.choice(bad_regs if rng.random() < 0.3 else good_regs)
+                stim.append((4, a, f()))
+            if rng.random() < 0.02:
+                stim.append((6, rng.randrange(16), 0))
+            if rng.random() < 0.0005:
+                stim.append((5, 0, 0))
+        elif op == 1:
+            t_rf += 4000.0
+        elif op == 3:
+            fb_high = False
+        else:
+            fb_high = True
+            t_fb_rise += fb_period * rng.uniform(0.999, 1.001) if fb_period == 4000.0 else \
+                fb_period * rng.uniform(0.9, 1.1)
+        if rng.random() < 0.3:
+            early = rng.randrange(2)
+        stim.append((op, early, 0))
+    return stim
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_random_edges_and_writes(vvp, tmp_path, seed):
+    stim = random_stimulus(seed)
+    rtl = agree(vvp, stim, tmp_path)
+    # the random run must have reached the sequencer's states that matter, or it proves little
+    states = set()
+    ctrl = mc.RudiCtrl()
+    for op, a, b in stim:
+        if op <= 3:
+            ctrl.clock(cs.KINDS[op], a)
+            states.add(ctrl.state)
+        elif op == 4:
+            ctrl.write(a, b)
+        elif op == 5:
+            ctrl.reset()
+    assert {mc.WAIT, mc.SEARCH, mc.ACQ, mc.DWAIT} <= states, states
+    assert any(r[8] == 1 for r in rtl), "lock never rose in the random run"
+
+
+def test_mirror_sees_a_difference(vvp, tmp_path):
+    """The comparison can fail: a mirror whose accumulator rounds down disagrees."""
+    stim = random_stimulus(4, 4000)
+    rtl = cs.run_rtl(vvp, stim, tmp_path)
+
+    class Slip(mc.RudiCtrl):
+        def _fb_rise(self):
+            super()._fb_rise()
+            if self.code > 0:
+                self.code -= 1
+    mir = cs.run_mirror(stim, Slip())
+    assert cs.first_difference(rtl, mir, stim) is not None
+
+
+# ---------------------------------------------------------------------------------------------
+# band search on a synthetic VCO (fixed frequency a band, 5.5 % apart, band 0 the fastest)
+# ---------------------------------------------------------------------------------------------
+
+F_BAND = [5.0e9 * (1 - 0.055) ** b for b in range(16)]     # 5.0 GHz (band 0) .. 2.15 GHz (15)
+QUICK = [(mc.SEQ, 0x0402)]                                  # settle 4, wait 8 cycles
+
+
+def search(f_ref, rate=None, extra=()):
+    writes = list(QUICK) + ([(mc.RATE, rate)] if rate is not None else []) + list(extra)
+    writes.append((mc.CTRL, mc.ctrl_word()))
+    return cs.synthetic_vco(f_ref, F_BAND, writes, 600)
+
+
+@pytest.mark.parametrize("f_out", [3.0e9, 3.6e9, 4.0e9, 2.3e9, 4.9e9])
+def test_band_search_nearest(vvp, tmp_path, f_out):
+    n = 14.375
+    rec = search(f_out / n)
+    o = rec.ctrl.outputs()
+    want = min(range(16), key=lambda b: abs(F_BAND[b] - f_out))
+    # the counts resolve 1/64 of the frequency: the chosen band is the nearest, or its
+    # neighbour when the two are within one count of each other
+    assert rec.ctrl.state == mc.ACQ and not o["search_fail"]
+    ok = {want}
+    for b in (want - 1, want + 1):
+        if 0 <= b < 16 and abs(abs(F_BAND[b] - f_out) - abs(F_BAND[want] - f_out)) < f_out / 64:
+            ok.add(b)
+    assert o["band"] in ok, (o["band"], want)
+    assert o["hold"] == 0 and o["cp_en"] == 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+@pytest.mark.parametrize("f_out,end", [(1.7e9, 15), (6.2e9, 0)])
+def test_band_search_fails_outside_the_range(vvp, tmp_path, f_out, end):
+    """A reference that no band can serve: search_fail, never a quiet end band."""
+    rec = search(f_out / 14.375)
+    o = rec.ctrl.outputs()
+    assert o["search_fail"] == 1 and rec.ctrl.state == mc.FAIL
+    assert o["band"] == end and o["cp_en"] == 0 and o["hold"] == 1
+    assert (rec.ctrl.read(mc.STATUS) >> 8) & 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_band_search_tolerance_edge():
+    """Just inside the tolerance passes, just outside fails (band 15 at 2.146 GHz)."""
+    f15 = F_BAND[15]
+    inside = search(f15 * (1 - 3.0 / 64) / 14.375)       # 3 counts slow at band 15
+    outside = search(f15 * (1 - 6.0 / 64) / 14.375)      # 6 counts
+    assert inside.ctrl.outputs()["search_fail"] == 0 and inside.ctrl.outputs()["band"] == 15
+    assert outside.ctrl.outputs()["search_fail"] == 1
+
+
+# ---------------------------------------------------------------------------------------------
+# sign-LMS on a synthetic error: an ideal loop, the DTC's true gain G_true codes a VCO period
+# ---------------------------------------------------------------------------------------------
+
+def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, ctrl=None):
+    """The reference sits at the mean of the corrected fb edges; early = 1 when edge j's
+    corrected time (in VCO periods) is before the mean of the last 64 edges. Edges in lock
+    coincide: per reference cycle fb falls (ramp start), fb rises, the reference rises, then
+    falls. Returns the Recorder and the gain trace."""
+    rng = random.Random(seed)
+    rec = cs.Recorder()
+    if ctrl is not None:
+        rec.ctrl = ctrl
+    c = rec.ctrl
+    writes = [(mc.RATE, mc.rate_word(nint, frac)), (mc.GAIN, mc.gain_word(g0)),
+              (mc.LMS, k), (mc.LOCK, mc.lock_word(2, 2, 1, 0)),
+              (mc.CTRL, mc.ctrl_word(direct=1, band=7))]
+    t_edge = 0.0           # divider edge time in VCO periods
+    devs = []
+    early = 0
+    trace = []
+    presented = [c.outputs()["n"], c.outputs()["n"]]
+    for j in range(cycles):
+        rec.edge("fb_fall", early)
+        code_used = c.outputs()["code"]                 # the code edge j uses
+        n_j = presented[-2]                             # N of cycle j: presented two clocks ago
+        t_edge += n_j
+        corrected = t_edge + code_used / g_true + rng.gauss(0.0, noise)
+        dev = corrected - j * (nint + frac / 256.0)
+        rec.edge("fb", early)
+        presented.append(c.outputs()["n"])
+        window = devs[-64:] or [dev]
+        mean = sum(window) / len(window)
+        devs.append(dev)
+        # reference edge j: early for pair j appears after it
+        if writes:
+            rec.write(*writes.pop(0))
+        rec.edge("ref", early)
+        early = 1 if dev < mean else 0
+        rec.edge("ref_fall", early)
+        trace.append(c.outputs()["gain"])
+    return rec, trace
+
+
+@pytest.mark.parametrize("g_true,g0", [(150.0, 135.0), (150.0, 165.0), (200.0, 180.0)])
+def test_lms_converges(vvp, tmp_path, g_true, g0):
+    rec, trace = lms_run(g_true, g0)
+    assert rec.ctrl.state == mc.TRACK and rec.ctrl.lock
+    final = trace[-1]
+    assert abs(final - g_true) <= 1.5, (g0, final)
+    # it moved the right way all along the first half of the distance
+    loaded = trace.index(g0)
+    moved = [g for g in trace[loaded:] if abs(g - g0) > 1e-9]
+    assert moved and (moved[0] - g0) * (g_true - g0) > 0
+    assert rec.ctrl.outputs()["trim_done"] == 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_lms_sign_matters():
+    """A mirror with the update's sign turned round walks away from the true gain."""
+    class Flip(mc.RudiCtrl):
+        def _fb_rise(self):
+            self.e_q ^= 1
+            super()._fb_rise()
+            self.e_q ^= 1
+    _, trace = lms_run(150.0, 140.0, cycles=3000, ctrl=Flip())
+    assert abs(trace[-1] - 150.0) > 8.0
+
+
+def test_lms_step_register():
+    """k sets the step: k = 4 moves 4 times as fast as k = 6 while the sign is clear."""
+    _, t6 = lms_run(150.0, 130.0, cycles=350, k=6)
+    _, t4 = lms_run(150.0, 130.0, cycles=350, k=4)
+    d6, d4 = t6[-1] - 130.0, t4[-1] - 130.0
+    assert d6 > 0 and 3.0 < d4 / d6 < 5.0, (d4, d6)
+
+
+# ---------------------------------------------------------------------------------------------
+# registers, modes and timing
+# ---------------------------------------------------------------------------------------------
+
+def ref_edges(rec, n, early=0):
+    for _ in range(n):
+        rec.edge("ref", early)
+        rec.edge("ref_fall", early)
+
+
+def test_direct_start_timing(vvp, tmp_path):
+    """cp_en rises at the DIRECT_CYCLES-th rising clk_ref edge after the one taking the write."""
+    rec = cs.Recorder()
+    rec.write(mc.GAIN, mc.gain_word(133))
+    ref_edges(rec, 2)
+    rec.write(mc.CTRL, mc.ctrl_word(direct=1, band=7, lms_en=0))
+    rec.edge("ref", 0)                     # takes the write
+    seen = []
+    for k in range(1, 8):
+        rec.edge("ref_fall", 0)
+        rec.edge("ref", 0)
+        seen.append(rec.ctrl.outputs()["cp_en"])
+    assert seen.index(1) + 1 == mc.DIRECT_CYCLES
+    o = rec.ctrl.outputs()
+    assert o["band"] == 7 and o["bias_en"] == 1 and o["hold"] == 0 and o["dtc_en"] == 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_open_loop(vvp, tmp_path):
+    rec = cs.Recorder()
+    rec.write(mc.CTRL, mc.ctrl_word(open_loop=1, band=3))
+    ref_edges(rec, 3)
+    o = rec.ctrl.outputs()
+    assert (o["bias_en"], o["cp_en"], o["hold"], o["dtc_en"], o["band"]) == (1, 0, 0, 1, 3)
+    assert rec.ctrl.state == mc.OPEN_ST
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_integer_mode(vvp, tmp_path):
+    rec = cs.synthetic_vco(3.6e9 / 14, F_BAND, list(QUICK) + [
+        (mc.RATE, mc.rate_word(14, 80)), (mc.CTRL, mc.ctrl_word(frac=0))], 700)
+    o = rec.ctrl.outputs()
+    assert o["dtc_en"] == 0 and o["code"] == 0 and o["n"] == 14
+    assert rec.ctrl.state in (mc.ACQ, mc.TRACK)
+    codes = [s for s in cs.run_mirror(rec.stim)[-200:]]
+    assert all(r[2] == 0 and r[1] == 14 for r in codes)
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_register_refusals(vvp, tmp_path):
+    rec = cs.Recorder()
+    c = rec.ctrl
+    checks = []
+
+    def wr(a, d):
+        rec.write(a, d)
+        ref_edges(rec, 1)
+        return c.read(mc.STATUS) >> 12 & 1
+
+    def clear():
+        wr(mc.STATUS, 1 << 12)
+
+    rate0 = c.read(mc.RATE)
+    checks.append(("nint 17 refused", wr(mc.RATE, mc.rate_word(17, 3)) == 1 and
+                   c.read(mc.RATE) == rate0))
+    clear()
+    checks.append(("nint 11 refused", wr(mc.RATE, mc.rate_word(11, 3)) == 1 and
+                   c.read(mc.RATE) == rate0))
+    clear()
+    checks.append(("nint 12 taken", wr(mc.RATE, mc.rate_word(12, 3)) == 0 and
+                   c.read(mc.RATE) == mc.rate_word(12, 3)))
+    checks.append(("nint 16 taken", wr(mc.RATE, mc.rate_word(16, 255)) == 0))
+    checks.append(("step 0 refused", wr(mc.LMS, 0) == 1 and c.read(mc.LMS) == 5))
+    clear()
+    checks.append(("step 15 taken", wr(mc.LMS, 15) == 0 and c.read(mc.LMS) == 15))
+    checks.append(("window 0 refused", wr(mc.WIN, 0x0400) == 1 and c.read(mc.WIN) == 0x0440))
+    clear()
+    checks.append(("window 3 clamped", wr(mc.WIN, 0x0403) == 1 and c.read(mc.WIN) == 0x0408))
+    clear()
+    checks.append(("lock count 0 clamped", wr(mc.LOCK, mc.lock_word(0, 0, 1, 8)) == 1 and
+                   c.read(mc.LOCK) == mc.lock_word(1, 1, 1, 8)))
+    clear()
+    checks.append(("open and direct refused",
+                   wr(mc.CTRL, mc.ctrl_word(direct=1, open_loop=1)) == 1 and
+                   c.state == mc.IDLE))
+    clear()
+    checks.append(("read-only write refused", wr(mc.COUNT, 5) == 1))
+    checks.append(("err clears", wr(mc.STATUS, 1 << 12) == 0))
+    checks.append(("GAIN reads back", (wr(mc.GAIN, 0x4321), ref_edges(rec, 0))[0] == 0 and
+                   c.read(mc.GPRE) == 0x4321))
+    bad = [name for name, ok in checks if not ok]
+    assert not bad, bad
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_rate_change_searches_again(vvp, tmp_path):
+    """A RATE write in lock goes back through the hold wait and a new search, and the gain
+    word is carried over, scaled by N_old / N_new (rounded to the nearest LSB)."""
+    rec = search(3.0e9 / 14.375)
+    assert rec.ctrl.state == mc.ACQ
+    b0 = rec.ctrl.outputs()["band"]
+    # a new rate: 3.9 GHz at the same reference
+    writes = list(QUICK) + [(mc.GAIN, mc.gain_word(150.0)), (mc.CTRL, mc.ctrl_word())] + \
+        [(mc.STATUS, 0)] * 500 + [(mc.RATE, mc.rate_word(16, 0))]
+    more = cs.synthetic_vco(3.0e9 / 14.375, F_BAND, writes, 1200)
+    assert more.ctrl.state in (mc.ACQ, mc.TRACK)
+    # 3.0 GHz x 16 / 14.375 = 3.34 GHz: a faster band, a lower code
+    assert more.ctrl.outputs()["band"] < b0
+    seen = set()
+    c = mc.RudiCtrl()
+    for op, a, b in more.stim:
+        if op <= 3:
+            c.clock(cs.KINDS[op], a)
+            seen.add(c.state)
+        elif op == 4:
+            c.write(a, b)
+    assert mc.WAIT in seen and mc.SEARCH in seen
+    want = math.floor(150.0 * 128 * 14.375 / 16.0 + 0.5)
+    assert more.ctrl.read(mc.GPRE) == want, (more.ctrl.read(mc.GPRE), want)
+    assert more.ctrl.outputs()["gain"] == want / 128
+    agree(vvp, more.stim, tmp_path)
+
+
+@pytest.mark.parametrize("g,n_old,n_new", [(150.0, (14, 96), (16, 0)), (511.99, (12, 0), (16, 255)),
+                                           (100.0, (16, 255), (12, 0)), (0.0, (13, 7), (15, 9))])
+def test_gain_scaling_arithmetic(g, n_old, n_new):
+    """rudi_gscale's division: floor((G N_old + N_new/2) / N_new), saturated at 0xFFFF."""
+    c = mc.RudiCtrl()
+    c.gain_rd = mc.gain_word(g)
+    c.rate_old = mc.rate_word(*n_old)
+    c.rate_q = mc.rate_word(*n_new)
+    new = c._gscale(1, c.fields())
+    for k, v in new.items():
+        setattr(c, k, v)
+    for _ in range(60):
+        new = c._gscale(0, c.fields())
+        for k, v in new.items():
+            setattr(c, k, v)
+        if c.gs_load:
+            break
+    no, nn = mc.rate_word(*n_old), mc.rate_word(*n_new)
+    want = min(0xFFFF, (mc.gain_word(g) * no + nn // 2) // nn)
+    assert c.gs_load and c.gs_gain == want

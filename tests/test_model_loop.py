@@ -1,0 +1,283 @@
+"""model/loop.py (the edge-by-edge loop model) against hand-worked answers, on the hand-written
+parameter file tests/cases/params_tt_example.json (a test input, not a measurement)."""
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import linear, loop
+
+CASE = Path(__file__).resolve().parent / "cases" / "params_tt_example.json"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return json.loads(CASE.read_text())
+
+
+def events(plant, n, kinds=None):
+    out = []
+    while len(out) < n:
+        ev = plant.next_event()
+        if kinds is None or ev.kind in kinds:
+            out.append(ev)
+    return out
+
+
+# ---- open loop: the VCO, the divider, the DTC ----
+
+@pytest.mark.parametrize("n", [12, 15, 17])
+def test_open_loop_divider_and_vco(params, n):
+    """cp off, vctrl preset: terminal counts N VCO periods apart, at the curve's frequency."""
+    pl = loop.Plant(params, noise=False, vctrl0=0.35, record=True)
+    pl.apply(dict(band=7, n=n, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    events(pl, 40, ("ref",))
+    f = pl.f_vco(0.35, 7)
+    dt = np.diff(pl.rec["tc"])
+    np.testing.assert_allclose(dt, n / f, rtol=1e-9)
+    assert np.all(np.diff(pl.rec["tc_phi"]) == n)
+
+
+@pytest.mark.parametrize("code", [0, 1, 128, 255])
+def test_dtc_delay_of_every_code_and_bypass(params, code):
+    """fb rises delay_s[code] after the ramp start (fb falls at the retiming VCO edge, one VCO
+    period after the terminal count); dtc_en = 0 gives the bypass delay."""
+    for dtc_en, want in ((1, params["dtc"]["delay_s"][code]), (0, params["dtc"]["bypass_s"])):
+        pl = loop.Plant(params, noise=False, vctrl0=0.35, record=True)
+        pl.apply(dict(band=7, n=14, code=code, icp=2, dtc_en=dtc_en, cp_en=0, hold=0, bias_en=1))
+        evs = events(pl, 12, ("fb", "fb_fall"))
+        falls = [e.t for e in evs if e.kind == "fb_fall"]
+        rises = [e.t for e in evs if e.kind == "fb"]
+        assert rises[2] - falls[2] == pytest.approx(want, abs=1e-16)
+        tv = 1 / pl.f_vco(0.35, 7)
+        assert falls[2] - pl.rec["tc"][2] == pytest.approx(tv, rel=1e-9)
+
+
+def test_code_is_taken_at_the_ramp_start(params):
+    """A code applied after fb_fall is used by the next edge, not by this one."""
+    pl = loop.Plant(params, noise=False, vctrl0=0.35)
+    pl.apply(dict(band=7, n=14, code=10, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    ev = events(pl, 1, ("fb_fall",))[0]
+    pl.apply({"code": 200})
+    rise = events(pl, 1, ("fb",))[0]
+    assert rise.t - ev.t == pytest.approx(params["dtc"]["delay_s"][10], abs=1e-16)
+    ev = events(pl, 1, ("fb_fall",))[0]
+    rise = events(pl, 1, ("fb",))[0]
+    assert rise.t - ev.t == pytest.approx(params["dtc"]["delay_s"][200], abs=1e-16)
+
+
+# ---- the PFD and the pump: charge of one comparison, and its sign ----
+
+def one_cycle_charge(params, lead_ref_s):
+    """Charge into the filter over one comparison in which ref leads fb by lead_ref_s."""
+    p = copy.deepcopy(params)
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    fb = events(pl, 3, ("fb",))[-1].t                        # open loop: the fb edge times
+    period = 14 / pl.f_vco(0.35, 7)
+    # a second plant whose reference edge lands lead_ref_s before the next fb edge
+    t_ref = fb + period - lead_ref_s
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, t_first_ref=t_ref)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    while True:
+        ev = pl.next_event()
+        if ev.kind == "ref_fall" and abs(ev.t + pl.tref / 2 - t_ref) < 1e-12:
+            break
+    q0 = pl.c1 * pl.v1 + pl.c2 * pl.v2
+    pl.apply({"cp_en": 1})
+    events(pl, 1, ("ref_fall",))
+    return pl.c1 * pl.v1 + pl.c2 * pl.v2 - q0
+
+
+@pytest.mark.parametrize("lead_ps", [50.0, -80.0])
+def test_pump_charge_of_one_comparison(params, lead_ps):
+    """ref leading by d: up for d + w, dn for w (w the reset pulse), so the charge is
+    I_up (d + w) - I_dn w; fb leading: I_up w - I_dn (|d| + w). Catches a swapped sign."""
+    w = params["pfd"]["reset_pulse_s"]
+    iu = np.interp(0.35, params["cp"]["vctrl_v"], params["cp"]["i_up_a"][2])
+    idn = np.interp(0.35, params["cp"]["vctrl_v"], params["cp"]["i_dn_a"][2])
+    d = lead_ps * 1e-12
+    want = iu * (max(d, 0) + w) - idn * (max(-d, 0) + w)
+    got = one_cycle_charge(params, d)
+    assert got == pytest.approx(want, rel=0.01)
+    assert np.sign(got) == np.sign(lead_ps)
+
+
+@pytest.mark.parametrize("lead_ps,early", [(12.0, True), (2.0, False), (-12.0, False)])
+def test_early_sampler(params, lead_ps, early):
+    """early = 1 when fb leads ref by more than the threshold (5 ps in this file)."""
+    p = copy.deepcopy(params)
+    pl = loop.Plant(p, noise=False, vctrl0=0.35)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    fb = events(pl, 3, ("fb",))[-1].t
+    period = 14 / pl.f_vco(0.35, 7)
+    t_ref = fb + period + lead_ps * 1e-12
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, t_first_ref=t_ref)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    while True:
+        ev = pl.next_event()
+        if ev.kind == "ref" and abs(ev.t - t_ref) < 1e-12:
+            break
+    assert events(pl, 1, ("ref_fall",))[0].early is early
+
+
+# ---- the filter and hold ----
+
+def test_filter_redistribution_closed_form(params):
+    """No current: the charge stays, v2 - v1 decays with tau = R1 C1 C2 / (C1 + C2)."""
+    pl = loop.Plant(params, noise=False)
+    pl.apply(dict(band=7, n=14, cp_en=0, hold=0, bias_en=1))
+    pl.v2, pl.v1 = 0.45, 0.30
+    q0 = pl.c1 * pl.v1 + pl.c2 * pl.v2
+    t0 = pl.t
+    events(pl, 5, ("ref",))
+    s = pl.t - t0
+    tau = pl.r1 * pl.c1 * pl.c2 / (pl.c1 + pl.c2)
+    assert pl.v2 - pl.v1 == pytest.approx(0.15 * math.exp(-s / tau), rel=1e-6)
+    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx(q0, rel=1e-12)
+
+
+@pytest.mark.parametrize("tau", [0.35e-6, 0.6e-6])
+def test_hold_first_order(params, tau):
+    """With hold.tau_s = tau the error to the hold level decays as exp(-t / tau) once the fast
+    mode has gone: the ratio of the errors at two times is exp(-(t2 - t1) / tau)."""
+    p = copy.deepcopy(params)
+    p["hold"]["tau_s"] = tau
+    pl = loop.Plant(p, noise=False, vctrl0=0.15)
+    pl.apply(dict(band=7, n=14, cp_en=1, hold=1, bias_en=1))
+    errs = []
+    for t_stop in (0.3e-6, 0.8e-6):
+        while pl.t < t_stop:
+            pl.next_event()
+        errs.append((pl.t, pl.v2 - p["hold"]["vctrl_v"]))
+    (t1, e1), (t2, e2) = errs
+    assert e2 / e1 == pytest.approx(math.exp(-(t2 - t1) / tau), rel=0.02)
+    assert e1 < 0                                   # from below: the level is approached
+
+
+def test_hold_faster_than_the_filter_is_the_filter(params):
+    """tau_s at or below R1 C1: a strong follower; the slow mode is R1 C1 within 2 %."""
+    p = copy.deepcopy(params)
+    p["hold"]["tau_s"] = 0.1e-6
+    pl = loop.Plant(p, noise=False, vctrl0=0.55)
+    lam = max(pl._hold_lam)
+    assert -1 / lam == pytest.approx(pl.r1 * pl.c1, rel=0.02)
+
+
+# ---- closed loop ----
+
+def test_locks_to_n_frac_fref(params):
+    """Fixed N.f with the accumulator: the mean output frequency is N.f fref within 1 ppm and the
+    edge error stays within a DTC LSB or two."""
+    f = 14.375 * 2.5e8
+    v0 = linear.vctrl_for(params, 7, f)
+    pl = loop.run_fixed(params, 7, 14, 96, 133, 2, v0 + 0.01, 1500, noise=False)
+    ref = np.array(pl.rec["ref"])
+    phi = np.array(pl.rec["ref_phi"])
+    fm = (phi[-1] - phi[-501]) / (ref[-1] - ref[-501])
+    assert fm == pytest.approx(f, rel=1e-6)
+    fb = np.array(pl.rec["fb"])
+    err = [tr - fb[np.argmin(abs(fb - tr))] for tr in ref[-200:-1]]
+    assert max(abs(e) for e in err) < 2 * params["dtc"]["lsb_s"]
+
+
+def test_accumulator_matches_the_rtl_rule():
+    """code = round(R gain / 256) from the residue before the update; n = nint + carry."""
+    a = loop.Accumulator(14, 96, 133)
+    got = []
+    for _ in range(8):
+        a.clock()
+        got.append((a.outputs()["n"], a.outputs()["code"]))
+    r, want = 0, []
+    for _ in range(8):
+        s = r + 96
+        want.append((14 + (s >> 8), min((r * 133 + 128) >> 8, 255)))
+        r = s & 255
+    assert got == want
+    assert [c for _, c in got][:4] == [0, 50, 100, 17]
+
+
+# ---- noise: seeded, and sized as the parameter file says ----
+
+def test_noise_is_seeded(params):
+    def edges(seed):
+        pl = loop.run_fixed(params, 7, 14, 96, 133, 2, 0.379, 300, seed=seed)
+        return np.array(pl.rec["fb"])
+    a, b, c = edges(1), edges(1), edges(2)
+    np.testing.assert_array_equal(a, b)
+    assert np.max(np.abs(a - c)) > 1e-14
+
+
+def test_noise_stream_white_and_flicker_psd():
+    rng = np.random.default_rng(5)
+    fs = 2.5e8
+    s = loop.NoiseStream(rng, fs, 4e-30, 0.0)
+    x = np.array([s.next() for _ in range(20000)])
+    assert np.var(x) == pytest.approx(4e-30 * fs / 2, rel=0.05)
+    s = loop.NoiseStream(np.random.default_rng(6), fs, 0.0, 1e-20)
+    x = np.array([s.next() for _ in range(2 ** 17)])
+    from scipy.signal import welch
+    f, p = welch(x, fs=fs, nperseg=2 ** 15)
+    for f0 in (1e5, 1e6, 1e7):
+        band = (f > f0 / 1.5) & (f < f0 * 1.5)
+        assert np.mean(p[band] * f[band]) == pytest.approx(1e-20, rel=0.25)
+
+
+# ---- garbled input ----
+
+@pytest.mark.parametrize("case", ["missing", "shape", "nan", "fref in MHz", "negative delay",
+                                  "not a dict"])
+def test_garbled_params_raise(params, case):
+    p = copy.deepcopy(params)
+    if case == "missing":
+        del p["pfd"]
+    elif case == "shape":
+        p["vco"]["f_hz"] = p["vco"]["f_hz"][:15]
+    elif case == "nan":
+        p["lpf"]["c2_f"] = float("nan")
+    elif case == "fref in MHz":
+        p["fref_hz"] = 250.0
+    elif case == "negative delay":
+        p["dtc"]["delay_s"][3] = -1e-12
+    elif case == "not a dict":
+        p = [p]
+    with pytest.raises(loop.ParamsError):
+        loop.Plant(p)
+
+
+@pytest.mark.parametrize("ctl", [{"band": 16}, {"n": 11}, {"n": 18}, {"code": 256},
+                                 {"icp": 4}, {"cp_en": 2}, {"band": 3.5}])
+def test_controls_out_of_range_raise(params, ctl):
+    pl = loop.Plant(params, noise=False)
+    with pytest.raises(ValueError):
+        pl.apply(ctl)
+
+
+def test_optional_figures(params):
+    """Without mmd.clk_to_div_s the divider is retimed on the next VCO edge; without
+    dtc.bypass_s the bypass is the code-0 delay; a garbled optional figure still fails."""
+    p = copy.deepcopy(params)
+    del p["mmd"]["clk_to_div_s"]
+    del p["dtc"]["bypass_s"]
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
+    pl.apply(dict(band=7, n=14, code=5, icp=2, dtc_en=0, cp_en=0, hold=0, bias_en=1))
+    evs = events(pl, 6, ("fb", "fb_fall"))
+    assert evs[0].t - pl.rec["tc"][0] == pytest.approx(1 / pl.f_vco(0.35, 7), rel=1e-9)
+    assert evs[1].t - evs[0].t == pytest.approx(p["dtc"]["delay_s"][0], abs=1e-16)
+    p["mmd"]["clk_to_div_s"] = -1.0
+    with pytest.raises(loop.ParamsError):
+        loop.Plant(p)
+
+
+def test_slow_divider_retimes_two_edges_later(params):
+    """clk_to_div longer than a VCO period: the retiming edge is the second one after the
+    terminal count."""
+    p = copy.deepcopy(params)
+    p["mmd"]["clk_to_div_s"] = 400e-12
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    ev = events(pl, 1, ("fb_fall",))[0]
+    assert ev.t - pl.rec["tc"][0] == pytest.approx(2 / pl.f_vco(0.35, 7), rel=1e-9)

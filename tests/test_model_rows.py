@@ -1,0 +1,121 @@
+"""model/rows.py: the programmed ratio, the settle measurement, and the picking of each row's worst
+(in both orders), on hand-made traces and the hand-written parameter file."""
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import rows
+
+CASE = Path(__file__).resolve().parent / "cases" / "params_tt_example.json"
+FREF = 250e6
+
+
+@pytest.mark.parametrize("f,want", [(3.0e9, (12, 0)), (3.6e9, (14, 102)), (4.0e9, (16, 0)),
+                                    (3.59375e9, (14, 96)), (3.9999e9, (16, 0))])
+def test_program_known_answers(f, want):
+    assert rows.program(f, FREF) == want
+
+
+@pytest.mark.parametrize("f", [2.9e9, 4.01e9, 4.3e9])
+def test_program_outside_the_divider_raises(f):
+    with pytest.raises(rows.RowError):
+        rows.program(f, FREF)
+
+
+def trace(f_of_t, n=3000, f_target=3.6e9):
+    """A trace of reference edges whose VCO phase follows the frequency f_of_t(t)."""
+    t = np.arange(n) / FREF
+    f = f_of_t(t)
+    phi = np.concatenate(([0.0], np.cumsum(f[:-1]) / FREF))
+    return {"t": list(t), "phi": list(phi)}
+
+
+def test_settle_time_known_answer():
+    """The frequency error falls as 1000 ppm exp(-t / 1 us): it is 100 ppm at ln(10) us, and
+    the windowed reading (16 cycles = 64 ns, ending at the reading) crosses 100 ppm about
+    half a window later."""
+    ft = 3.6e9
+    tr = trace(lambda t: ft * (1 + 1e-3 * np.exp(-t / 1e-6)), n=5000)
+    us = rows.settle_time(tr, ft, 0.0) * 1e6
+    assert us == pytest.approx(np.log(10) + 0.032, abs=0.01)
+    # measured from a later start, the same settle point
+    assert rows.settle_time(tr, ft, 1e-6) * 1e6 == pytest.approx(us - 1.0, abs=0.01)
+
+
+def test_settle_time_takes_the_last_excursion():
+    """A loop inside 100 ppm early that leaves it again (300 ppm from 3 to 4 us) settles at the
+    later return: the 16-cycle mean falls below 100 ppm once under a third of its window lies
+    before 4 us, at 4 us + 2/3 of 64 ns."""
+    ft = 3.6e9
+    f = lambda t: ft * (1 + np.where((t > 3e-6) & (t < 4e-6), 300e-6, 0.0))
+    tr = trace(f, n=3000)
+    us = rows.settle_time(tr, ft, 0.0) * 1e6
+    assert us == pytest.approx(4.0 + 2 / 3 * 16 / FREF * 1e6, abs=0.005)
+
+
+def test_settle_time_never_raises():
+    ft = 3.6e9
+    tr = trace(lambda t: ft * (1 + 200e-6 + 0 * t))
+    with pytest.raises(rows.RowError):
+        rows.settle_time(tr, ft, 0.0)
+    tr = trace(lambda t: ft * (1 + np.where(t > 11.0e-6, 0.0, 1e-3)), n=3000)   # too late
+    with pytest.raises(rows.RowError):
+        rows.settle_time(tr, ft, 0.0)
+
+
+@pytest.mark.parametrize("times", [(2.0, 7.0, 3.0), (7.0, 2.0, 3.0), (3.0, 2.0, 7.0)])
+def test_cold_start_worst_picked_in_every_order(monkeypatch, times):
+    targets = (3.0e9, 3.6e9, 4.0e9)
+    fake = dict(zip(targets, times))
+    monkeypatch.setattr(rows, "cold_start", lambda p, f: (fake[f], {"band": [5]}, None))
+    r = rows.cold_start_rows({}, targets)
+    assert r["cold_start_us"] == 7.0
+    assert r["worst_target_hz"] == targets[times.index(7.0)]
+
+
+@pytest.mark.parametrize("spurs,gains", [((-50.0, -40.0), (0.1, 0.3)),
+                                         ((-40.0, -50.0), (0.3, 0.1))])
+def test_trim_worst_picked_both_orders(monkeypatch, spurs, gains):
+    pts = ((14, 96), (12, 1))
+    fake = {k: ({"dbc": s}, {"pct": g}, None) for k, s, g in zip(pts, spurs, gains)}
+    monkeypatch.setattr(rows, "trim_run", lambda p, n, f: fake[(n, f)])
+    r = rows.trim_rows({}, pts)
+    assert r["spur_dbc"] == -40.0 and r["gain_error_pct"] == 0.3
+    assert r["spur_worst"] == pts[spurs.index(-40.0)]
+
+
+def test_trim_point_that_fails_is_listed(monkeypatch):
+    def fake(p, n, f):
+        if n == 12:
+            raise rows.RowError("no trim")
+        return {"dbc": -50.0}, {"pct": 0.1}, None
+    monkeypatch.setattr(rows, "trim_run", fake)
+    r = rows.trim_rows({}, ((14, 96), (12, 1)))
+    assert "spur_dbc" not in r and len(r["errors"]) == 1
+
+
+def flat_gain_params():
+    """Every band the same slope (2 GHz/V) and a flat pump: the bandwidth rests on N alone, so
+    the lowest is at 4.0 GHz (N = 16) and the highest at 3.0 GHz (N = 12)."""
+    p = json.loads(CASE.read_text())
+    v = p["vco"]["vctrl_v"]
+    p["vco"]["f_hz"] = [[2.5e9 + 0.12e9 * (15 - b) + 2e9 * x for x in v] for b in range(16)]
+    p["cp"]["i_up_a"] = [[42e-6 * (c + 1) / 4] * len(p["cp"]["vctrl_v"]) for c in range(4)]
+    p["cp"]["i_dn_a"] = [[42e-6 * (c + 1) / 4] * len(p["cp"]["vctrl_v"]) for c in range(4)]
+    return p
+
+
+def test_loop_rows_pick_the_ends_of_n():
+    r = rows.loop_rows(flat_gain_params(), grid=(3.0e9, 3.5e9, 4.0e9))
+    assert "4.000 GHz" in r["where"]["bandwidth_lowest"]
+    assert "3.000 GHz" in r["where"]["bandwidth_highest"]
+    # bandwidth about proportional to Icp Kvco / N for a fixed filter: 16 / 12 apart, roughly
+    assert 1.15 < r["bandwidth_mhz_highest"] / r["bandwidth_mhz_lowest"] < 1.45
+
+
+def test_loop_rows_missing_band_raises():
+    p = flat_gain_params()
+    with pytest.raises(rows.RowError):
+        rows.loop_rows(p, grid=(5.5e9,))

@@ -8,3 +8,4 @@
 - Fix: integer mode is now a bypass: mbx1/mbx2 reset the ramp latch as soon as `out` has fallen,
   so `out` rises a fixed delay after the retiming edge (136.5 ps at tt, spread 0.025 ps over
   c = 0, 255). A first bypass that forced the comparator output high raced the nor and gave no edge.
+- Superseded: integer mode is now the code-0 ramp with the code ignored (docs/notes/dtc-int-mode-step.md).

@@ -1,0 +1,19 @@
+# Logic: the lock detector's early test lost lock in lock
+
+**Seen.** A first lock detector judged the phase from `early` by the longest run of equal values
+(a run of 16 or more reference cycles was not lock). Closed around the loop model (tt example
+parameters, noise on), it lost lock a few microseconds after locking and never kept it: in lock
+the loop holds the phase error at the PFD about zero, while early flips at its own threshold
+(fb 5 ps ahead in those parameters), so early is mostly 0, in runs of up to 200 cycles.
+
+**Cause.** A run of 0s is what lock looks like when the noise at the PFD (6.7 ps rms there) is
+about the threshold; only runs of the rarer value mean something. The model's runs of 1s in lock
+reached 55 cycles (three seeds, 30 us); a reference 0.5 to 2 ns earlier gave runs of 108 to 143.
+A loss count of 2 windows then missed some jumps too (a run of 120 cycles need not cover two
+window ends).
+
+**Fix.** rtl/rudi_lock.sv judges runs of early's rarer value (the value taken from each window
+before lock, kept in lock) against 4 x LOCK[15:10] cycles, 80 by default, with a loss count of 1.
+Limits that remain (mirror runs with the threshold changed): at a threshold of 0 the noise's runs
+exceed 80 and lock is lost falsely; a jump that moves early to its usual value is not seen.
+docs/sequence.md gives the figures.

@@ -1,0 +1,96 @@
+# RUDI logic: register map
+
+The register block of `rudi_ctrl` (rtl/rudi_regs.sv). Sixteen-bit registers at a four-bit address.
+Writes are synchronous to the reference clock: `wr_en`, `addr` and `wdata` are taken at the rising
+edge of `clk_ref` (one write a reference cycle). `rdata` is the register at `addr`, combinational.
+The start-up and rate-change sequence that uses these registers is in docs/sequence.md.
+
+A write that breaks a rule below is refused (the register keeps its value) or clamped, and sets
+the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 clears it.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
+| 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
+| 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: the LMS step is 2^-k code an update |
+| 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
+| 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
+| 0x6 | LOCK | rw | 0x504C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 4 cycles) |
+| 0x7 | STATUS | r, w1c | 0x0000 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err |
+| 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector) |
+| 0x9 | GPRE | r | 0x5000 | the GAIN register as last written |
+| 0xA..0xF | - | r | 0x0000 | unused (a write is refused) |
+
+## CTRL
+
+- **run**: 1 starts the sequence, 0 stops it (state IDLE: bias, pump, hold and DTC off). Every
+  accepted write of CTRL with run = 1 starts the sequence afresh, and clears the sticky `lol`.
+- **frac**: 1 = fractional mode (the DTC on, the accumulator running, the LMS allowed);
+  0 = integer mode: `dtc_en` = 0, `n` = nint, `code` = 0, no LMS.
+- **direct**: with run, skip the bias wait and the band search: the band comes from CTRL.band, the
+  gain from GAIN, the pump code as usual; `cp_en` rises at the 4th rising `clk_ref` edge after the
+  edge that takes the write. This is the loop bench's start from preset codes.
+- **open**: with run, bias on, pump off (`cp_en` = 0), hold off: vctrl is left on the filter
+  (the loop bench's open-loop pass); band from CTRL.band, the DTC on in fractional mode. No
+  search and no lock detection. open and direct together are refused.
+- **lms_en**: 1 lets the LMS trim the gain word in lock (fractional mode, frac != 0); 0 holds
+  the gain word at the value written to GAIN (the override).
+- **band_ovr**: 1 takes the band from CTRL.band and skips the search (also at a rate change:
+  the loop then stays closed); 0 searches.
+- **icp_ovr**: 1 takes the pump-current code from CTRL.icp; 0 takes it from the table
+  `ICP_BY_NINT` (a parameter of rudi_ctrl, 2 bits for each nint from 12 to 16). The table holds
+  2'd1 for every nint: it is a placeholder until the loop design fills it in from the VCO gain
+  that the bands give at each ratio.
+- **band**, **icp**: the override values.
+
+## RATE
+
+N = nint + frac/256, nint from 12 to 16 (the divider spans 12 to 17, so nint = 16 with a fraction
+runs 16 and 17). A write with nint outside 12..16 is refused. An accepted write in the states
+SEARCH, FAIL, ACQ or TRACK starts the relock path (docs/sequence.md). The reset value is the
+first closed loop's rate, 14 + 96/256 (3.59375 GHz at 250 MHz).
+
+## GAIN and LMS
+
+The gain word is the DTC's gain in codes a VCO period, 9 integer and 7 fraction bits
+(0 to 511.99; 133.0 is 0x4280). The DTC code for an edge of residue r (0 to 1) is
+round(r x gain), saturated to 0..255. The LMS keeps the gain in a 24-bit register with 15
+fraction bits; GAIN reads its top 16 bits (taken into the reference domain on the falling
+reference edge: a read while the LMS runs is the value of one or two cycles before).
+A write to GAIN loads that register (within three fb periods) and so overrides the LMS's result;
+with lms_en = 0 the value stays. At a relock (a RATE write while the loop runs) the logic itself
+writes GAIN with the gain word scaled by N_old / N_new, 51 cycles after the write (GPRE shows
+it). The reset value, 160.0, is a middle value: the DTC's gain at the
+operating point is about 113 to 176 over the corners (the loop bench's figures), so write GAIN
+before a start.
+
+LMS.k sets the step. One update a reference cycle while locked (fractional mode, frac != 0,
+lms_en): the gain moves by x 2^-k code, up when early is 1, down when it is 0, x being the
+residue's offset from its running mean in half VCO periods (|x| <= 1; rtl/rudi_lms.sv gives
+the reasons for this form). k = 5 (the reset) moves the gain at most 7.8 codes a microsecond;
+from 10 % off (13 codes at 3.59 GHz, tt example parameters) the model trimmed it to 0.14 % with
+trim_done 3.8 us after lock (the logic bench's lms cases). k = 0 is refused.
+
+## SEQ, WIN, LOCK
+
+- SEQ[7:0]: the wait with bias on and hold on before the search, in units of 4 cycles
+  (reset 48: 193 cycles, 0.77 us). Hold pulls vctrl to its preset level with a time constant of
+  about 0.19 us (the charge pump's header): 4 of them settle it to about 2 % of the step, a band
+  search's count resolution. SEQ[15:8]: the settle before each count of the search (reset 4).
+- WIN[7:0]: the count window W of the band search and of the lock detector, in reference cycles
+  (reset 64: one count is 1/64 = 1.6 % of the frequency; the bands are about 5.5 % apart). 0 is
+  refused, 1..7 clamped to 8. WIN[15:8]: the search tolerance: a result whose count is more than
+  this far from W is a search failure (reset 4 counts, 6.25 %).
+- LOCK: lock after `lock count` good windows in a row (reset 4), loss after `loss count` bad
+  windows in a row (reset 1); a window is good when its fb count is within the frequency
+  tolerance of W (reset 1 count) and early never held its rarer value for 4 x `run limit`
+  cycles in a row (reset 20: 80 cycles; 0 turns the phase test off). The reason for the run limit's value is in
+  docs/sequence.md. Counts of 0 are clamped to 1.
+
+## STATUS
+
+State codes: 0 IDLE, 1 WAIT, 2 SEARCH, 3 FAIL, 4 OPEN, 5 DWAIT, 6 ACQ, 7 TRACK
+(rtl/rudi_seq.sv). `lol` is sticky: set when lock falls, cleared by writing 1 to bit 10 or by a
+start (a CTRL write with run = 1). `err` is sticky, cleared by writing 1 to bit 12. A write to
+STATUS changes nothing else.

@@ -1,0 +1,116 @@
+# RUDI logic: start-up and rate-change sequence
+
+What `rudi_ctrl` does from reset to lock, at a rate change and in integer mode, with the register
+writes that start each path and the length of each step in reference cycles (4 ns at 250 MHz).
+Registers: docs/registers.md. States and transitions: the header of rtl/rudi_seq.sv. The
+times measured below are from the loop model (the Plant of model/loop.py with the parameter file
+that the logic bench names), with the RTL in Icarus and the Python mirror agreeing cycle for
+cycle; none is from the schematic.
+
+## Reset
+
+`rst_n` low resets every flop of both clock domains to a constant (the Icarus reset test counts
+the unknown output bits in reset and at every edge of the first cycles after it: 0). After reset
+the logic is in IDLE: bias_en, hold, cp_en, dtc_en = 0, band 0, n = 14, code 0, icp from the table
+for nint = 14. Nothing moves until a CTRL write with run = 1. Release rst_n away from the clocks'
+edges (in the transistor decks it rises before the clocks run).
+
+## Cold start (fractional mode)
+
+Writes (one a reference cycle): RATE = nint << 8 | frac (if not 14.375), GAIN = the expected DTC
+gain word (codes a VCO period, 7 fraction bits), CTRL = 0x0013 (run, frac, lms_en). Counted from
+the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ, WIN and LOCK:
+
+| step | state | outputs | length (reference cycles) |
+|---|---|---|---|
+| bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us) |
+| binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
+| acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us) |
+| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done after at least 256 updates |
+
+The band search tries bit 3, 2, 1, 0 of the band code (a higher code is a lower frequency),
+counting fb edges in W reference cycles at each trial band with vctrl held; a count above W
+(too fast) keeps the bit. A fifth count checks the result. The band whose count was nearest W
+is taken; if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
+state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or RATE write.
+This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
+0, by more than the tolerance); an end band is never taken quietly.
+
+Model figures (logic bench, this commit, parameter file tests/cases/params_tt_example.json, the
+hand-written tt example, while model/params/tt.json is not there; seed 1, noise on): lock at
+3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5), trim_done at 5.26,
+4.24 and 9.36 us, the gain word at the end (20 us) -0.01, 0.00 and -0.13 % from the DTC's mean
+gain, the frequency error over the last microsecond 3.8, 3.3 and 3.7 ppm. The specification's
+cold start row (100 ppm in 20 us) is the loop model's to judge; these runs show the logic's part
+of it.
+
+## Direct start (the transistor loop bench)
+
+For a closed loop from preset codes: GAIN (and RATE if not 14.375) first, then
+CTRL = run | frac | direct | band << 8 (lms_en as wanted: 0x0107 | band << 8 with lms_en 0).
+No bias wait, no search: band from CTRL, gain from GAIN. cp_en rises at the 4th rising clk_ref
+edge after the edge that takes the CTRL write (the DWAIT state lasts 3 cycles, covering the
+transfer of the gain word into the fb domain, three falling fb edges); bias_en and dtc_en rise
+at the first. Three writes in all (12 ns) with a default rate; the lock detector then runs as in
+ACQ. The model locked 1.8 us after such a start (logic bench, case direct_start).
+
+For the open-loop pass: CTRL = run | frac | open | band << 8 (0x001B | band << 8): bias on at the
+next rising clk_ref edge, pump off, hold off, vctrl left on the filter, the DTC on with the GAIN
+word. A later write of CTRL with direct closes the loop as above.
+
+## Rate change (relock)
+
+Write RATE with the new nint and frac (one write). In SEARCH, FAIL, ACQ or TRACK it starts the
+relock path at the next rising clk_ref edge:
+
+- band_ovr = 0 (the default): back to WAIT (pump off, hold parks vctrl at its preset level), then
+  a new band search and acquisition, as in the cold start: 194 + 345 + at least 256 cycles. A new
+  rate may need another band, and counting at the held vctrl is the one way that the logic can
+  tell; parking vctrl first makes the search's counts those of the band's curve at the preset
+  level, as in the cold start. The lock detector starts again; a rate change is not a loss of
+  lock (lol stays 0). The DTC's gain in codes a VCO period moves with the VCO period (4.0
+  against 3.0 GHz is 25 % fewer codes), so 8 cycles into the path, with the LMS stopped, the
+  logic scales the gain word by N_old / N_new (rtl/rudi_gscale.sv, a serial multiplication and division, 42 cycles) and
+  loads it as if GAIN had been written; the LMS trims from there once locked.
+- band_ovr = 1: the band stays CTRL.band, the loop stays closed (ACQ), the lock detector starts
+  again.
+
+Model figure (logic bench, case rate_change, 3.200 to 3.913 GHz, band 9 to 5): lock again
+3.18 us after the RATE write, the least the path allows (194 + 346 + 256 cycles), within the
+specification's 5 us relock (a model row); the gain word 8.8 us after the write -0.04 % from
+the DTC's mean gain at the new rate.
+
+## Integer mode
+
+CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and code 0 from the
+third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
+otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz (case integer_mode).
+
+## Lock and loss of lock
+
+In ACQ and TRACK the lock detector judges windows of W reference cycles: the fb count must be
+within LOCK's tolerance (1 count) of W, and early must not hold its rarer value for 80 cycles in
+a row. In lock the loop's phase error at the PFD sits about zero while early flips at its own
+threshold (fb a few ps ahead), so early mostly holds one value (0 with the threshold on the
+fb-ahead side) and takes the other from noise and the DTC's residual pattern. Which value is
+the rarer is taken from each window before lock and kept in lock. In the model (tt example,
+threshold 5 ps, noise on, three seeds, 30 us each in lock) the longest run of 1s was 55 cycles.
+After the reference jumps 0.5 to 2 ns earlier, the loop's overshoot keeps fb ahead for 108 to
+143 cycles; after a jump the other way fb is ahead for 26 to 50 cycles and then behind, which a sign
+detector cannot tell from noise. The run limit of 80 sits between the two; the frequency test
+catches slips and frequency errors. lol is sticky. Model figure (case lol_phase_jump, the
+reference 1 ns earlier at 12.00 us): lol at 12.66 us, lock again at 13.68 us.
+
+What the limit depends on (mirror runs on the tt example with early's threshold changed, not a
+bench): with the threshold at 0 the noise gave runs beyond 80 cycles and a false loss of lock
+within 9 us; at -3 ps (early mostly 1) no false loss, and the jump earlier went unseen; at 15 ps
+the LMS stopped 1.7 % from the DTC's gain (early then carries too little of the pattern). The
+logic needs early's threshold on the fb-ahead side and within the lock's noise (6.7 ps rms at
+the PFD in these runs); LOCK's run limit can be raised to 252 cycles or turned off.
+
+## Not done here
+
+The specification's model rows (cold start, relock, gain error after trim) are judged by the loop
+model's own bench; the times above are the logic bench's runs and will be repeated on the
+corners' parameter files when benches/model.py writes them. The pump-current table ICP_BY_NINT
+is 2'd1 for every ratio until the loop design fills it in.
