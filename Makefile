@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rudi.toml
 
-.PHONY: all setup tables rtl test loop vco dtc mmd blocks plots signoff lock clean
+.PHONY: all setup tables rtl test loop vco dtc mmd blocks model phases power logic plots signoff lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -22,11 +22,19 @@ all: tables rtl
 tables: $(SETUP)
 	$(PYTHON) characterise/sweep.py
 
-# The logic, compiled for Icarus (the loop bench compiles its own copy in its run folder).
-rtl: build/rtl/rudi_accum.vvp
+# The logic, compiled for Icarus (the loop bench compiles its own copy in its run folder), and
+# read and synthesised by Yosys (read_slang) as a check that it is synthesisable.
+RTL_CTRL := $(filter-out rtl/rudi_accum.sv,$(wildcard rtl/rudi_*.sv))
+rtl: build/rtl/rudi_accum.vvp build/rtl/rudi_ctrl_cosim.vvp build/rtl/rudi_ctrl.synth.log
 build/rtl/rudi_accum.vvp: rtl/rudi_accum.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+build/rtl/rudi_ctrl_cosim.vvp: $(RTL_CTRL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s rudi_ctrl_cosim -o $@ $^
+build/rtl/rudi_ctrl.synth.log: $(RTL_CTRL)
+	mkdir -p build/rtl
+	yosys -q -l $@ -p "read_slang $(filter-out rtl/rudi_ctrl_cosim.sv,$(RTL_CTRL)) --top rudi_ctrl; synth -top rudi_ctrl; check -assert"
 
 # The tests: measurements, the accumulator in Icarus.
 test: $(SETUP) rtl
@@ -48,6 +56,18 @@ mmd:
 
 blocks:
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+phases:
+	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
+
+power:
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # Tuning-curve plot from a vco run at CORNER.
 plots: $(SETUP)

@@ -22,8 +22,14 @@ raises spice.SimulationError when it can't measure):
   early_threshold(c, netlist_path, folder) -> s
         the fb lead (fb before ref, + = fb early, s) at which `early` flips from 0 to 1: a search
         on the fb timing in which every reference cycle of a run tries one lead (the PFD
-        starts each cycle afresh), so that each run narrows the bracket by a factor of ten.
-        The lead is measured at the PFD's pins (mid-supply crossings), not at the sources.
+        starts each cycle afresh; the leads in a seeded shuffled order), so that each run of
+        EARLY_SCAN leads narrows the bracket about EARLY_SCAN-fold (a bisection with several
+        points a run); EARLY_RUNS runs. Near a tie the element may read either way: the
+        threshold is the middle between the highest lead that read 0 and the lowest that
+        read 1, and the search fails when early does not flip or that zone is wider than
+        EARLY_MIXED_MAX. The lead is measured at the PFD's pins (mid-supply crossings), not
+        at the sources; early is read at the falling ref edge of each cycle, as the logic
+        takes it.
   hold_level(c, netlist_path, folder) -> V
         vctrl parked by hold = 1 (pump idle, vctrl on the loop filter): a DC operating point.
 
@@ -34,10 +40,12 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                each output into ib_sink -> bias_ua_*, bias_start_ns, bias_off_na, bias_reon_err_pct
   cp_dc_K      pump_currents at code K over vctrl 0.15..0.55 V -> cp_up_ua / cp_dn_ua at 0.35 V,
                cp_mismatch_pct (worst over LOOP_VCTRL, the range where the loop runs), the
-               code ratios cp_ratio_cK (mean of up and dn at 0.35 V against code 0)
+               code ratios cp_ratio_cK (mean of up and dn at 0.35 V against code 0); every
+               point goes to cp_currents.csv (corner, code, vctrl_v, i_up_a, i_dn_a) in the
+               run folder, which docs/loop_table.py reads
   cp_hold      hold_level (DC) and two transients from 0.15 and 0.55 V on the filter
                -> cp_hold_v, cp_hold_settle_ns
-  pfd_cp_*     the PFD drives the pump, the pump the loop filter (circuits/lpf.sp). en is low for
+  pfd_cp_*     the PFD drives the pump (code 0), the pump the loop filter (circuits/lpf.sp). en is low for
                the first EN_EDGE reference cycles (bias, sources and replica running, currents
                steered into the rails) and rises half a period before edge EN_EDGE. The charge
                into the filter in each cycle gives: the charge while off (cp_off_q_fc), the first
@@ -45,8 +53,11 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                - 100), the gain against the phase error (pfd_gain_ua) and the lock point (the
                phase error where the settled charge a cycle crosses zero, pfd_lock_ps, fb minus
                ref). The zero-error run gives the pulse widths.
-  pfd_early_*  early_threshold's runs -> early_threshold_ps, and early_minus_lock_ps (the
-               threshold against the lock point, in the same fb-lead terms).
+  pfd_early_*  early_threshold's runs -> early_threshold_ps, early_resolution_ps (the last
+               bracket), and early_minus_lock_ps (the threshold against the lock point, both
+               as fb leads).
+The transients force a 1 ps step around the edges with breakpoints and take 10 ps between them
+(docs/notes/blocks-time-step.md). CPU: about 2 minutes a corner.
 """
 import math
 import pathlib
@@ -82,6 +93,7 @@ EARLY_START = 2                # the first EARLY_START cycles of an early run ar
 EARLY_SCAN = 12                # leads tried a run (the bracket shrinks ten-fold a run)
 EARLY_RUNS = 2
 EARLY_SPAN = (-20e-12, 30e-12)  # the first run's leads (fb lead, s)
+EARLY_MIXED_MAX = 2e-12        # widest zone of alternating reads that counts as a flip
 
 
 class Fail(Exception):
@@ -247,13 +259,13 @@ def hold_level(c, netlist_path, folder):
     raise spice.SimulationError("%s: no hold level in the log" % name)
 
 
-def hold_settle(c, netlist_path, folder, v0, tstop=2e-6):
+def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
     """Transient from vctrl = v0 on the filter with hold = 1: (final V, last time > 10 mV away)."""
     tag = "%02d" % int(round(v0 * 100))
     name = "cp_hold_%s" % tag
     body = (".option method=trap\nvs vdd 0 {vdd}\n" +
             _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines() +
-            ".ic v(vctrl)=%g v(xlpf.vc1)=%g\n.tran 1n %g 0 2n uic\n"
+            ".ic v(vctrl)=%g v(xlpf.vc1)=%g\n.tran 1n %g 0 5n\n"
             ".control\nrun\nwrdata %s.txt v(vctrl)\n.endc\n" % (v0, v0, tstop, name))
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 2)
@@ -384,8 +396,24 @@ def _early_run(c, netlist_path, folder, name, leads):
     return out
 
 
+def _bracket(res):
+    """(highest lead that read 0, lowest lead that read 1) of a run's sorted (lead, early)
+    pairs; raise when early does not flip in the run or its mixed zone (leads where 0 and 1
+    alternate, as the element resolves near a tie) is wider than EARLY_MIXED_MAX."""
+    zeros = [x for x, e in res if not e]
+    ones = [x for x, e in res if e]
+    if not zeros or not ones:
+        raise spice.SimulationError("early does not flip between %.2f and %.2f ps of fb lead" % (
+            res[0][0] * 1e12, res[-1][0] * 1e12))
+    hi0, lo1 = max(zeros), min(ones)
+    if hi0 - lo1 > EARLY_MIXED_MAX:
+        raise spice.SimulationError("early is not monotonic in the fb lead: %s" % (
+            ["%.2f ps:%d" % (x * 1e12, e) for x, e in res]))
+    return hi0, lo1
+
+
 def early_search(c, netlist_path, folder):
-    """The early threshold's search: a list of runs, each a list of (pin lead, early)."""
+    """The early threshold's search: a list of runs, each a sorted list of (pin lead, early)."""
     lo, hi = EARLY_SPAN
     runs = []
     rng = np.random.default_rng(7)          # the order of the leads in a run (fixed seed)
@@ -395,25 +423,21 @@ def early_search(c, netlist_path, folder):
         res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [leads[i] for i in order])
         res.sort()
         runs.append(res)
-        vals = [e for _, e in res]
-        # monotonic: all 0 then all 1 as the lead grows
-        k = sum(1 for e in vals if not e)
-        if vals != [False] * k + [True] * (len(vals) - k):
-            raise spice.SimulationError("early is not monotonic in the fb lead: %s" % (
-                ["%.2f ps:%d" % (x * 1e12, e) for x, e in res]))
-        if k == 0 or k == len(vals):
-            raise spice.SimulationError("early does not flip between %.2f and %.2f ps of fb lead" % (
-                res[0][0] * 1e12, res[-1][0] * 1e12))
-        a, b = res[k - 1][0], res[k][0]
-        step = (b - a) / (EARLY_SCAN - 1)
-        lo, hi = a + 0.5 * step, b - 0.5 * step      # the next run spans the bracket's inside
+        hi0, lo1 = _bracket(res)
+        a, b = min(hi0, lo1), max(hi0, lo1)
+        step = (hi - lo) / (EARLY_SCAN - 1)
+        if hi0 < lo1:                         # a clean flip: the next run inside the bracket
+            lo, hi = a + step / (EARLY_SCAN - 1), b - step / (EARLY_SCAN - 1)
+        else:                                 # a mixed zone: the next run spans it and a step
+            lo, hi = a - step, b + step
     return runs
 
 
 def _threshold(runs):
-    res = runs[-1]
-    k = sum(1 for _, e in res if not e)
-    return 0.5 * (res[k - 1][0] + res[k][0]), res[k][0] - res[k - 1][0]
+    """(threshold, uncertainty): the middle of the last run's flip, and the width of its
+    bracket or mixed zone."""
+    hi0, lo1 = _bracket(runs[-1])
+    return 0.5 * (hi0 + lo1), abs(lo1 - hi0)
 
 
 def early_threshold(c, netlist_path, folder):

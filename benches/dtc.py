@@ -28,10 +28,12 @@ The codes are visited in a scrambled order (code = 167 i mod 256), so each trigg
 different code and the reset has to take the full new code; runs take SLICE codes each (at most
 WORKERS at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
 
-Codes: at 4.0 GHz all 256 codes (the rows' figures); at 3.0 GHz the first 64 codes of the same
-order and code 255, a quarter of them (CPU: the whole CI must stay lean). The rows print the worse
-of the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its
-65 codes, against its own end-point line).
+Codes: at 4.0 GHz all 256 codes; at 3.0 GHz the first 64 codes of the same order and code 255, a
+quarter of them, for CPU: a code costs about 2 CPU-seconds at either frequency (a 4 ns reference
+period at 3 ps steps, about 1500 time points of 117 BSIM-CMG devices), so the bench takes about
+11 CPU-minutes a corner on this machine (docs/notes/dtc-bench.md). The rows print the worse of
+the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its 65
+codes, against its own end-point line).
 
 Delay of a code: from the clk pin's rising crossing of vdd/2 that retimes div to the `out` rising
 crossing of vdd/2 (one .meas TRIG/TARG pair a trigger, so that a sub-ns figure keeps its digits).
@@ -40,18 +42,26 @@ Figures printed (name = number): full_scale_ps, inl_ps (the rows); for each clk 
 only: it needs every code), lsb_ps, offset_ps (the code-0 delay), int_mode_delay_ps (en = 0:
 the code is ignored and the DTC gives its code-0 delay; mean over c = 0, 255, 0, 255),
 int_mode_step_ps (int_mode_delay - offset: the step in the feedback edge when the mode changes at
-code 0) and int_mode_spread_ps; cpu_s, the ngspice CPU time of all runs, and, as comments, where
-it goes (each run's analysis time, time points and device-load share). Writes
-$SIGNOFF_DIR/dtc_delay.csv (corner, fclk_ghz, code, delay_ps). Exits non-zero if any run fails,
-its log reports a failure (spice.run), or any code's delay can't be measured or is out of order.
+code 0) and int_mode_spread_ps; ngspice_analysis_s, the sum of every run's "Total analysis time"
+as ngspice's accounting (.option acct) gives it (it runs above the CPU time when the machine is
+loaded), and, as comments, each run's analysis time, device-load share, time points and
+iterations: where the time goes. Writes
+$SIGNOFF_DIR/dtc_delay.csv (corner, fclk_ghz, code, delay_ps). lsb_ps, offset_ps and
+int_mode_delay_ps without a prefix are the 4.0 GHz ones. Exits non-zero if any run fails or its
+log reports a failure (spice.run), or if for any trigger the delay can't be measured, the
+retiming edge is not within a clk period of the div edge, `out` rises after the code change, or
+the next rise of `out` comes before the next div edge (one ramp a trigger: the one-shot).
 
 Time step: trap, at most MAXSTEP = 3 ps. Checked at tt on codes 0, 1, 2, 127, 128, 129, 254, 255
-at 4.0 GHz (development runs of this deck, docs/notes/dtc-bench.md): against 1 ps, the delays
-moved by 0.69 ps, nearly all of it common to every code; after the end-point line, by 0.065 ps at
-most (2 ps: 0.034 ps; 5 ps: 0.26 ps). Steps of 10 ps and more stopped with "timestep too small".
+at 4.0 GHz (development runs of this deck on a development version of the circuit,
+docs/notes/dtc-bench.md): against 1 ps, the delays moved by 0.69 ps, nearly all of it common to
+every code; after the end-point line, by 0.065 ps at most (2 ps: 0.034 ps; 5 ps: 0.26 ps). Steps
+of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that check).
 
-code_delays(c, netlist_path, folder, codes, fclk_hz) is the stable function that the model bench
-calls: the delay (s) of each code, through spice.run.
+Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
+code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code, for the model
+bench (256 codes cost about 9 CPU-minutes); filter_level(c, netlist_path, folder), the dc level (V)
+of the DTC's mirror filter node xdtc.ibf, for the .ic of decks that power up from zero.
 """
 import argparse
 import concurrent.futures as cf
@@ -70,8 +80,8 @@ NCODES = 256
 WARMUP = 1               # triggers before the first measured one (with the first code)
 CODE_AT = 0.575          # code change, as a share of the reference period after the div edge
 T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
-RSRC = "1k"              # source resistance of the clk and div sources
-CSRC = "2f"              # and their own output capacitance
+RSRC = __import__("os").environ.get("DTC_RSRC", "1k")              # source resistance of the clk and div sources
+CSRC = "20f"              # and their own output capacitance
 MAXSTEP = "3p"
 SLICE = 64               # codes a run
 WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
@@ -133,10 +143,14 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          ".option method=trap acct",
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
-         # clk: a pulse source through its source impedance into a kit inverter: the clk pin
-         "vclks clks 0 pulse(%g 0 %.6e 10p 10p %.6e %.6e)" % (vdd, T0, tclk / 2 - 10e-12, tclk),
-         "rclk clks clkd %s" % RSRC, "csclk clkd vss %s" % CSRC,
-         "xclkd vdd vss clkd clk src_inv",
+         # clk: a sine source (no breakpoints: docs/notes/dtc-bench.md) through its source
+         # impedance into two kit inverters, which square it up: the clk pin. Its rising
+         # mid-crossings fall at T0 + n tclk.
+         "vclks clks 0 sin(%g %g %.6e 0 0 %.6f)" % (vdd / 2, vdd / 2, fclk,
+                                                    (-360.0 * T0 * fclk) % 360.0),
+         ("rclk clks clkd %s" % RSRC) if RSRC != "0" else "vclk0 clks clkd 0", "csclk clkd vss %s" % CSRC,
+         "xclkd vdd vss clkd clkb src_inv", "xclkd2 vdd vss clkb clk src_inv",
+         "cw_clkb clkb vss {cwire}",
          # div: a PWL source through its source impedance into a kit inverter
          "vdivs divs 0 %s" % pwl(divp),
          "rdiv divs divd %s" % RSRC, "csdiv divd vss %s" % CSRC,
@@ -165,6 +179,9 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
         L.append(".meas tran tclk%d WHEN v(clk)=%g RISE=1 TD=%.6e" % (k, half, tdiv[j]))
         L.append(".meas tran dly%d TRIG v(clk) VAL=%g RISE=1 TD=%.6e TARG v(out) VAL=%g RISE=1 "
                  "TD=%.6e" % (k, half, tdiv[j], half, tdiv[j]))
+        if j + 1 < ntrig:
+            # the next rise of out must belong to the next trigger: one ramp a div edge
+            L.append(".meas tran nxt%d WHEN v(out)=%g RISE=2 TD=%.6e" % (k, half, tdiv[j]))
     L.append(".end")
     limits = [(tdiv[j], tchg[j], tdiv[j + 1] if j + 1 < ntrig else tstop)
               for j in range(WARMUP, ntrig)]
@@ -189,7 +206,7 @@ def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None
     if stats is not None:
         stats[name] = run_stats(log)
     vals = {}
-    for m in re.finditer(r"^\s*(tclk\d+|dly\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+    for m in re.finditer(r"^\s*(tclk\d+|dly\d+|nxt\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         vals[m.group(1)] = float(m.group(2))
     errs, delays = [], []
     for k in range(len(codes)):
@@ -197,12 +214,16 @@ def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None
         if a is None or dl is None:
             errs.append("trigger %d (code %d): delay not measured" % (k, codes[k]))
             continue
-        tdiv, tchange, _ = limits[k]
+        tdiv, tchange, tnext = limits[k]
         if not tdiv < a < tdiv + tclk:
             errs.append("trigger %d: retiming edge at %.4e not within a clk period of div" % (k, a))
         if not (0 < dl and a + dl < tchange):
             errs.append("trigger %d: out at %.4e not before the code change at %.4e" % (
                 k, a + dl, tchange))
+        nxt = vals.get("nxt%d" % k)
+        if k + 1 < len(codes) and (nxt is None or not nxt > tnext):
+            errs.append("trigger %d: a second out edge at %s before the next div edge at %.4e"
+                        % (k, nxt, tnext))
         delays.append(dl)
     if errs:
         raise spice.SimulationError("%s: %s" % (name, "; ".join(errs[:5])))
@@ -327,7 +348,7 @@ def main():
     print("lsb_ps = %.4f" % (figs[f4]["lsb"] * 1e12))
     print("offset_ps = %.3f" % (figs[f4]["offset"] * 1e12))
     print("int_mode_delay_ps = %.3f" % (sum(intd[f4]) / len(intd[f4]) * 1e12))
-    print("cpu_s = %.1f" % cpu)
+    print("ngspice_analysis_s = %.1f" % cpu)
     print("full_scale_ps = %.3f" % (min(figs[f]["full_scale"] for f in FCLKS) * 1e12))
     print("inl_ps = %.4f" % (max(figs[f]["inl"] for f in FCLKS) * 1e12))
 

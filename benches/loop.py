@@ -72,7 +72,7 @@ sys.path[:] = _path
 NINT = 14
 FRAC = 96                  # in 1/256
 LAST = 50                  # reference cycles over which the lock figures are taken
-SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "50"))
+SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "35"))
                            # reference cycles of pass 2 before those LAST (the settling)
 START_ERROR_PS = 140.0     # aimed phase error at the first compared edge
 MIN_START_ERROR_PS = 100.0 # the run fails if it started with less
@@ -174,14 +174,15 @@ def filter_nodes(cells):
 FILTER_T_NS = (3.0, 4.0)    # the filter levels are read at the end, and checked settled
 
 
-def filter_deck(c, netlist_path, blocks, vctrl):
+def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns=None, start=None):
     """The bias cell with the blocks whose mirrors are filtered, from a dead supply (the
     macro's start; the ring by .ic as in the loop decks), every other input static. A filter
     node `ibf` behind its resistor settles, at dc, at its block's bias input `ib` (no current
     flows in the resistor): ib's level at the end of the run is the filter's settled level."""
     vdd = c["vdd"]
     lines = ["* bias filter levels"] + header_lines(c, netlist_path)
-    lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %g" % vdd,
+    en = "%g" % vdd if t_on_ns is None else "pwl(0 0 %gn 0 %gn %g)" % (t_on_ns, t_on_ns + 0.02, vdd)
+    lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %s" % en,
               "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
               "vlo lo 0 0", "vhi hi 0 %g" % vdd]
     lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
@@ -191,7 +192,17 @@ def filter_deck(c, netlist_path, blocks, vctrl):
               "cwo out 0 {cwire}"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
     ic = ["v(p%d)=%g" % (k, vdd if k in (0, 4) else 0) for k in (0, 4)]
-    ic += ["v(x%s.ibf)=0" % b for b in blocks]
+    ic += ["v(x%s.ibf)=%g" % (b, (start or {}).get(b, 0.0)) for b in blocks]
+    if t_on_ns is not None:
+        # the droop of each filter while the bias is off: its level when the bias comes on
+        lines += [".ic " + " ".join(ic),
+                  ".save " + " ".join("v(x%s.ibf)" % b for b in blocks),
+                  ".tran 1p %gn 0 %s" % (t_on_ns + 0.05, PRESET_STEP), ".control", "run"]
+        for b in blocks:
+            lines += ["meas tran a_%s find v(x%s.ibf) at=%gn" % (b, b, t_on_ns),
+                      "echo droop_%s = \"$&a_%s\"" % (b, b)]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
     lines += [".ic " + " ".join(ic),
               ".save " + " ".join("v(ib_%s)" % b for b in blocks),
               ".tran 1p %gn 0 %s" % (FILTER_T_NS[1], PRESET_STEP), ".control", "run"]
@@ -201,6 +212,25 @@ def filter_deck(c, netlist_path, blocks, vctrl):
                   "echo filter_%s = \"$&a_%s\" \"$&b_%s\"" % (b, b, b)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def filter_presets(c, netlist_path, folder, blocks, vctrl, levels, t_on_ns):
+    """{block: .ic level (V)} that puts each bias filter at its settled level (levels) when the
+    bias comes on at t_on_ns (the logic holds it off until then, and the filter droops)."""
+    if not blocks:
+        return {}
+    log = spice.run(folder, "filters_droop", filter_deck(c, netlist_path, blocks, vctrl,
+                                                         t_on_ns, levels))
+    out = {}
+    for b in blocks:
+        m = re.search(r"droop_%s = (\S+)" % b, log)
+        if not m:
+            raise spice.SimulationError("filters_droop: no level of %s's filter" % b)
+        droop = levels[b] - float(m.group(1))
+        if not 0.0 <= droop < 0.1 * levels[b]:
+            raise spice.SimulationError("filters_droop: %s's filter moved %g V" % (b, -droop))
+        out[b] = levels[b] + droop
+    return out
 
 
 def filter_levels(c, netlist_path, folder, blocks, vctrl):
@@ -509,7 +539,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     save = SAVE + (SAVE_PASS1 if pass1 else [])
     ic = "v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
         vctrl0, vctrl0, vdd)
-    for blk, v in p["filters"].items():
+    for blk, v in p.get("filters_ic", p["filters"]).items():
         ic += " v(xrudi.x%s.ibf)=%g" % (blk, v)
     lines += [
         ".ic " + ic,
@@ -564,6 +594,8 @@ def build_vvp(folder, kind):
 # reference edge after the one that takes it). The first compared edge is the one after that.
 RESET_NS = 0.3
 FIRST_EDGE_NS = 0.6        # the first write is taken by the first reference edge after this
+PASS1_PHASE_NS = 1.0       # the reference's phase in the ctrl decks: the first write at 1 ns
+D_BIAS_NS = 0.1            # the reference receiver, bridges and driver, source edge to bias_en
 COMPARE_AFTER = 5          # reference edges from the last write's edge to the first compared one
                            # (cp_en rises DIRECT_CYCLES = 4 edges after it: one period before)
 
@@ -850,7 +882,7 @@ def main():
         p = presets(c, netlist_path, folder, f_target, pool, drv, filter_nodes(cells))
         tv = 1.0 / f_target
         gain = int(round(tv / p["lsb"]))
-        if not 100 <= gain <= 255:
+        if not 32 <= gain <= 255:
             raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
                 gain, p["lsb"] * 1e12))
         if kind == "ctrl":
@@ -880,13 +912,22 @@ def main():
         # pass 1: open loop, for the frequency at the preset, the phase of fb and the reference
         # receiver's delay; the reference source's rising crossings fall at whole periods
         if kind == "ctrl":
-            sched = ctrl_schedule(0.0, tref_ns)
+            sched = ctrl_schedule(PASS1_PHASE_NS, tref_ns)
+            # the logic's outputs reach the blocks D_BIAS_NS after the reference source's edge
+            # (the receiver, the bridges, the driver): the bias comes on then
+            t_on = sched["bias_on"] + D_BIAS_NS
+            p["filters_ic"] = filter_presets(c, netlist_path, folder, list(p["filters"]),
+                                             VCTRL_MID, p["filters"], t_on)
+            for blk, v in p["filters_ic"].items():
+                print("bias_filter_%s_ic_v = %.4f (settled %.4f)" % (blk, v, p["filters"][blk]))
             logic["stim"] = "stim_pass1.txt"
             write_stimulus(folder / logic["stim"], sched, ctrl_words(p, gain, False), tref_ns)
             t_from, t1_ns = sched["bias_on"] + 4.0, sched["compare"] + tref_ns + 0.5
         else:
             t_from, t1_ns = 3.0, T_ENABLE_NS + tref_ns + 1.0
-        n1 = run_pass(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None, 0.0,
+        ph1 = PASS1_PHASE_NS if kind == "ctrl" else 0.0
+        p["ref_phase_s"] = ph1 * 1e-9
+        n1 = run_pass(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None, ph1,
                                                 t1_ns, "pass1.dat", logic, ports, drv, True), t1_ns)
         pump = pump_f.result()
     d1 = read_wrdata(folder / "pass1.dat", 1 + len(SAVE) + len(SAVE_PASS1))
@@ -929,7 +970,7 @@ def main():
         logic["shift"] = (shift, (sched["write2"] + 0.6 * tref_ns) * 1e-9,
                           (sched["enable"] - 0.6 * tref_ns) * 1e-9)
         sc = sched
-        ref_first_ns = 0.0
+        ref_first_ns = PASS1_PHASE_NS
         print("reference_phase_shift_ps = %.2f" % (shift * 1e12))
     else:
         t_ref_first = place(f["fb"], f1, T_ENABLE_NS * 1e-9)

@@ -7,7 +7,9 @@ of a DTC edge is estimated from two kinds of simulation of circuits/dtc.sp, fed 
 1. A short transient (codes 0 and 255, one trigger each, after one warm-up trigger, clk at
    4.0 GHz, benches/dtc.py's deck) gives the ramp's bias points and times: the ramp start (s
    rising through vdd/2), the comparator's trip (cmp rising through vdd/2), the ramp node's
-   voltage at the start of each code's ramp and at the trip, and the ramp's slope at the trip.
+   voltage and slope at the trip, and the code range: its top is code 255's start (no plate
+   step; found from its slope 60 to 90 ps after the start), its bottom code 0's start (that slope
+   times T(255) - T(0) below the top).
    T(k) = trip - start is the time over which the ramp current's noise is integrated.
 2. .noise (ngspice's default solver; KLU breaks .noise) at those bias points, with the DTC held
    in its ramp state (the latch node sb held at vss by a bench source, so s = vdd, the mirror
@@ -15,7 +17,8 @@ of a DTC edge is estimated from two kinds of simulation of circuits/dtc.sp, fed 
    low, as while a ramp runs) and the ramp node held by a bench voltage source at the bias
    voltage:
    - the short-circuit noise current into the ramp node (read by a current probe on that
-     source) at three voltages: the top of the code range (code 255's start), its bottom
+     source: a current-controlled voltage source of 1 V/A, part of the bench, not of the
+     circuit) at three voltages: the top of the code range (code 255's start), its bottom
      (code 0's start) and the comparator's trip. This holds every source that reaches the
      ramp current: the mirror and its cascode, the filter resistor, the diode and the bias cell
      behind the filter;
@@ -78,10 +81,10 @@ def _meas_times(c, netlist_path, folder):
                 "meas tran tt%d when v(xdtc.cmp)=%g rise=1 td=%.6e" % (k, half, tdiv),
                 "meas tran vt%d find v(xdtc.t) at=$&tt%d" % (k, k),
                 "let ta = tt%d - 10e-12" % k, "let tb = tt%d + 10e-12" % k,
-                "meas tran u%d find v(xdtc.t) at=$&ta" % k, "meas tran w%d find v(xdtc.t) at=$&tb" % k,
+                "meas tran u%d find v(xdtc.t) at=$&ta" % k,
+                "meas tran w%d find v(xdtc.t) at=$&tb" % k,
                 "let sl%d = (w%d - u%d) / 20e-12" % (k, k, k),
-                # the start voltage: the ramp node 60 ps after the start (plates settled), moved
-                # back by the ramp's slope over those 60 ps, measured at the code-range slope
+                # the ramp node 60 and 90 ps after the start (code 255: the code range's slope)
                 "let t60 = ts%d + 60e-12" % k, "let t90 = ts%d + 90e-12" % k,
                 "meas tran va%d find v(xdtc.t) at=$&t60" % k,
                 "meas tran vb%d find v(xdtc.t) at=$&t90" % k,
@@ -95,10 +98,12 @@ def _meas_times(c, netlist_path, folder):
     for k in range(len(codes)):
         m = re.search(r"^bp%d = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)" % k, log, re.M)
         if not m:
-            raise spice.SimulationError("noise_dtc_tran: bias points of code %d not measured" % codes[k])
+            raise spice.SimulationError("noise_dtc_tran: bias points of code %d not measured"
+                                        % codes[k])
         ts, tt, vt, sl, va, vb = (float(x) for x in m.groups())
         if not (tt > ts > 0 and sl < 0 and va > vt and va > vb > vt):
-            raise spice.SimulationError("noise_dtc_tran: code %d: bad bias points %s" % (codes[k], m.groups()))
+            raise spice.SimulationError("noise_dtc_tran: code %d: bad bias points %s"
+                                        % (codes[k], m.groups()))
         bp.append({"t_ramp": tt - ts, "v_trip": vt, "slope_trip": -sl,
                    "slope_start": (va - vb) / 30e-12, "v_60ps": va})
     # code 255's ramp starts at the top of the code range with no plate step: its slope 60 to
@@ -168,11 +173,13 @@ def _spectrum(path, ncol):
     f = d[:, 0]
     # wrdata with wr_singlescale: the frequency, then one column a vector
     if d.shape[1] != 1 + ncol:
-        raise spice.SimulationError("%s: %d columns, expected %d vectors" % (path, d.shape[1], ncol))
+        raise spice.SimulationError("%s: %d columns, expected %d vectors"
+                                    % (path, d.shape[1], ncol))
     cols = [d[:, 1 + j] for j in range(ncol)]
     for x in cols:
         if not np.all(np.isfinite(x)) or np.any(x <= 0):
-            raise spice.SimulationError("%s: a noise spectrum that is not positive and finite" % path)
+            raise spice.SimulationError("%s: a noise spectrum that is not positive and finite"
+                                        % path)
     return f, cols
 
 
@@ -195,7 +202,8 @@ def dtc_noise(c, netlist_path, folder, parts=None):
     if not v_top > v_bot > v_trip:
         raise spice.SimulationError("ramp bias points out of order: top %.3f bottom %.3f trip %.3f"
                                     % (v_top, v_bot, v_trip))
-    log = spice.run(folder, "noise_dtc", _noise_deck(c, netlist_path, [v_top, v_bot, v_trip], v_trip))
+    log = spice.run(folder, "noise_dtc",
+                    _noise_deck(c, netlist_path, [v_top, v_bot, v_trip], v_trip))
     iramp = []
     for k in range(3):
         m = re.search(r"^iramp%d = (\S+)" % k, log, re.M)
@@ -211,6 +219,10 @@ def dtc_noise(c, netlist_path, folder, parts=None):
     if not m:
         raise spice.SimulationError("noise_dtc: comparator trip not found")
     vm = float(m.group(1))
+    m = re.search(r"^vcmp = (\S+)", log, re.M)
+    if not m or abs(float(m.group(1)) - c["vdd"] / 2) > 0.05:
+        raise spice.SimulationError("noise_dtc: comparator not at its trip for its .noise (%s)"
+                                    % (m.group(1) if m else "no level"))
     i_trip = iramp[2]
     if not all(i > 1e-6 for i in iramp):
         raise spice.SimulationError("noise_dtc: ramp currents %s: the ramp is not running" % iramp)
@@ -246,7 +258,8 @@ def dtc_noise(c, netlist_path, folder, parts=None):
             "s_i_at_corner_a2_hz": [float(np.interp(1e6, f, s)) for s in spectra],
             "sigma_ramp_s": math.sqrt(var_ramp), "sigma_ramp_code0_s": math.sqrt(var_ramp0),
             "sigma_ramp_code255_s": math.sqrt(var_ramp255),
-            "sigma_cmp_s": math.sqrt(var_cmp), "cmp_gain": gain0, "cmp_vin_rms_v": math.sqrt(var_vin),
+            "sigma_cmp_s": math.sqrt(var_cmp), "cmp_gain": gain0,
+            "cmp_vin_rms_v": math.sqrt(var_vin),
             "flicker_ramp_s2": _band(f, st_ramp, lo, hi) / math.log(hi / lo),
             "flicker_cmp_s2": _band(f, st_cmp, lo, hi) / math.log(hi / lo)})
     return res
@@ -258,7 +271,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     parts = {}
     r = dtc_noise(c, c["netlist"], folder, parts)
-    print("# estimate from .noise at the ramp's bias points and a transient's ramp times (schematic)")
+    print("# an estimate from .noise at the ramp's bias points and a transient's ramp times"
+          " (schematic, simulated sensitivities and device noise)")
     print("sigma_edge_ps = %.4f" % (r["sigma_edge_s"] * 1e12))
     print("s_t_flicker_ps2 = %.5f" % (r["s_t_flicker_s2"] * 1e24))
     for k, v in parts.items():

@@ -33,9 +33,11 @@ band bits through lg_drv_band, phase buffers and lane loads; benches/vco.py deck
      flicker (and every source slow against f_osc) S_phi = sum_d <h_d sqrt(K_d)>^2 / (f (2 pi f)^2),
      <> the mean over the cycle (for the devices related by the ring's eight-fold symmetry, the mean
      over all of them, N_OP x 8 phases). The filtered bias noise B(f) (a 1/f^2 term falling faster
-     above the filter's pole) is added to the flicker term as B(2 MHz) x 2 MHz / f^3: equal at
-     2 MHz, the low end of the loop's bandwidth, and above it at higher offsets, where the loop
-     passes the VCO's noise (B at 2 MHz interpolated, log-log, between the F_NOISE points).
+     above the filter's pole) is added to the flicker term as B(1 MHz) x 1 MHz / f^3: equal at
+     1 MHz, half the loop's lowest bandwidth, and above it at higher offsets, where the loop
+     passes the VCO's noise. (Matched at 2 MHz instead, the two-term form gave 2.06 ps for the
+     VCO alone in a 2 MHz loop against 2.31 ps from the filtered spectrum itself, tt lock point:
+     docs/notes/vco-power.md.)
 
 Run standalone (python3 benches/noise_vco.py, with the SIGNOFF_* variables as signoff sets them) it
 measures the vco bench's lock point (band and vctrl from VCO_BAND / VCO_VCTRL or, unset, a short
@@ -69,7 +71,7 @@ F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
 # (ring node p(k): 1 + k): every element between two held nodes sees a weight difference that is
 # not zero, so that its own PSD is its output PSD over that difference squared
-F_BIAS_REF = 2e6          # the filtered bias noise is matched here (docstring, 4.)
+F_BIAS_REF = 1e6          # the filtered bias noise is matched here (docstring, 4.)
 
 
 def isf_netlist(netlist_path, folder):

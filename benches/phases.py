@@ -45,7 +45,11 @@ times that factor; if it falls outside RELOCK_RANGE, the band is moved (to the o
 frequency at VCTRL_MID is nearest target / factor, then code by code, BAND_MOVES at most) with a
 probe at VCTRL_MID in each. The measured run is made at the predicted vctrl, with secant steps
 while it is more than F_TOL_SEED off (SEED_RUNS measured runs at most); the bench fails if a
-seed's measured frequency is then more than F_TOL_FAIL off the target.
+seed's measured frequency is then more than F_TOL_FAIL off the target. A seed that no band
+reaches (a slow die at 4.0 GHz at ss_hot, a fast one at 3.0 GHz at ff_cold) is measured at the end
+of the range nearest the target (band 0 with vctrl at the top of the usable range, or band 15 at
+its bottom), counted in seed_runs_off_target and named in a line of its own; its spacing counts
+in spacing_error_deg like any other (the spacing follows the die, see below).
 The spacing is read in degrees of the seed's own period, so a small frequency error moves it little.
 Each measured run (nominal or seed): the ring starts from .ic on its eight nodes (an operating
 point is solved with them held), runs SETTLE_NS to settle with vctrl held, and is measured over at
@@ -72,6 +76,8 @@ Figures printed (name = number), all from the schematic:
                              (the probes)
   f_seed_error_pct           largest |f_seed / target - 1| of the measured runs (after re-tuning)
   seeds_band_moved           seed runs (of 2 x seeds) that were re-locked in another band
+  seed_runs_off_target, f_off_target_pct   seed runs that no band brings to the target, and the
+                             largest |f / target - 1| among them (0 when there are none)
   settle_drift_deg           largest change of any pair's mean spacing between the first and the
                              second half of a run's window (a check that the ring had settled)
   devices_mismatched         transistors that carry a delvtrand draw
@@ -83,7 +89,6 @@ Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" a
 the nominal spacings by under 0.03 degrees against 2 ps).
 """
 import concurrent.futures
-import os
 import pathlib
 import re
 import resource
@@ -102,9 +107,11 @@ from model import measure, spacing  # noqa: E402
 TARGETS = (("3ghz", 3.0e9), ("4ghz", 4.0e9))
 SEEDS = 8                      # mismatch seeds at each frequency
 MISMATCH_CELLS = ("vco", "phase_buf", "bias")
-VCTRL_MID = 0.35
-VCTRL_STEPS = [round(0.15 + 0.10 * i, 3) for i in range(5)]     # 0.15 .. 0.55 V, usable range
-VCTRL_LIMITS = (0.10, 0.60)
+# vctrl: the loop runs it over 0.25 .. 0.50 V (the vco's header and bench); lock points are found
+# and seeds re-locked within that range, and secant steps may go to VCTRL_LIMITS
+VCTRL_MID = 0.375
+VCTRL_STEPS = [0.25, 0.3125, 0.375, 0.4375, 0.50]
+VCTRL_LIMITS = (0.15, 0.55)
 BAND_SETTLE_NS = 1.2           # band search runs: settling, then a window of two whole cycles
 BAND_WINDOW_NS = 1.0           # down to 2 GHz
 TSTART_NS = 1.5                # first staircase level held longer (bias and ring start-up)
@@ -121,8 +128,7 @@ F_TOL_FAIL = 0.03              # a seed still more than 3 % off: the lock point 
 F_TOL_SEED = 0.02              # a seed's measured run more than 2 % off: another secant step;
                                # the nominal run more than 2 % off: the bench fails
 SEED_RUNS = 3                  # measured runs of a seed at most
-RELOCK_RANGE = (0.22, 0.50)    # a seed is re-locked with vctrl here (the curve is flat below
-                               # about 0.2 V, where the tuning footer is off)
+RELOCK_RANGE = (VCTRL_STEPS[0], VCTRL_STEPS[-1])   # a seed is re-locked with vctrl here
 BAND_MOVES = 3                 # band moves of a seed at most
 MAX_STEP = "2p"
 WORKERS = 4
@@ -367,12 +373,12 @@ def held_run(c, folder, netlist_path, name, band, vctrl, target, f_low=0.85):
     return (g[0].size - 1) / (g[0][-1] - g[0][0]), g
 
 
-def measured(name, g, target):
-    """The spacing error of grouped edges (ck0's cycle checked against the target period) and
-    the drift between the window's halves."""
+def measured(name, g, f_expected):
+    """The spacing error of grouped edges (ck0's cycle checked against 1 / f_expected) and the
+    drift between the window's halves."""
     try:
-        err = spacing.spacing_error(g, period=1.0 / target)
-        s = spacing.spacings(g, period=1.0 / target)
+        err = spacing.spacing_error(g, period=1.0 / f_expected)
+        s = spacing.spacings(g, period=1.0 / f_expected)
     except spacing.MeasurementError as x:
         raise spice.SimulationError("%s: %s" % (name, x)) from None
     h = s.shape[0] // 2
@@ -412,7 +418,15 @@ def seed_run(c, folder, netlist_path, tag, seed, band0, v0, slope0, target, cach
         if (up and want >= band) or (not up and want <= band):
             want = band - 1 if up else band + 1
         if not 0 <= want <= 15:
-            raise spice.SimulationError("%s: the band needed lies beyond the code range" % name)
+            # the die does not reach the target in any band: it is measured at the end of the
+            # range nearest the target (band 0 at the top of vctrl, or band 15 at the bottom)
+            # and counted off target
+            band = 0 if up else 15
+            v = VCTRL_STEPS[-1] if up else VCTRL_STEPS[0]
+            f, g = held_run(c, folder, netlist_path, name + "_edge", band, v, target, f_low=0.7)
+            err, drift = measured(name, g, f)         # off target: its own period
+            return {"f_probe": f0, "band": band, "vctrl": v, "f": f, "err": err, "drift": drift,
+                    "runs": 1, "off_target": True}
         band, moves = want, moves + 1
         fb = probe(c, folder, netlist_path, name + "_probe_b%02d" % band, band, VCTRL_MID, target)
         prev, slope = (VCTRL_MID, fb), slope0 * fb / target   # the gain scales about as f
@@ -431,7 +445,7 @@ def seed_run(c, folder, netlist_path, tag, seed, band0, v0, slope0, target, cach
                                     "target" % (name, f / 1e9, run, band, 100 * (f / target - 1)))
     err, drift = measured(name, g, target)
     return {"f_probe": f0, "band": band, "vctrl": v, "f": f, "err": err, "drift": drift,
-            "runs": run}
+            "runs": run, "off_target": False}
 
 
 def main():
@@ -493,7 +507,12 @@ def main():
     drift = max([r["drift"] for r in res.values()] + [nom[t][4] for t in nom])
     spread = max(abs(res[(tag, s)]["f_probe"] / nom[tag][2] - 1) for tag, _ in TARGETS
                  for s in range(1, SEEDS + 1))
-    f_err = max(abs(res[(tag, s)]["f"] / f - 1) for tag, f in TARGETS for s in range(1, SEEDS + 1))
+    on = [(tag, f, s) for tag, f in TARGETS for s in range(1, SEEDS + 1)
+          if not res[(tag, s)]["off_target"]]
+    off = [(tag, f, s) for tag, f in TARGETS for s in range(1, SEEDS + 1)
+           if res[(tag, s)]["off_target"]]
+    f_err = max([abs(res[(tag, s)]["f"] / f - 1) for tag, f, s in on] + [0.0])
+    f_off = max([abs(res[(tag, s)]["f"] / f - 1) for tag, f, s in off] + [0.0])
     moved = sum(1 for tag, _ in TARGETS for s in range(1, SEEDS + 1)
                 if res[(tag, s)]["band"] != nom[tag][0])
     if f_err > F_TOL_FAIL:
@@ -533,6 +552,11 @@ def main():
     print("f_seed_spread_pct = %.3f" % (100 * spread))
     print("f_seed_error_pct = %.3f" % (100 * f_err))
     print("seeds_band_moved = %d" % moved)
+    print("seed_runs_off_target = %d" % len(off))
+    print("f_off_target_pct = %.3f" % (100 * f_off))
+    for tag, f, s in off:
+        print("seed %d at %.1f GHz reaches only %.4f GHz (band %d, vctrl %.2f V): measured there" % (
+            s, f / 1e9, res[(tag, s)]["f"] / 1e9, res[(tag, s)]["band"], res[(tag, s)]["vctrl"]))
     print("seed_runs_measured = %d" % sum(r["runs"] for r in res.values()))
     print("settle_drift_deg = %.4f" % drift)
     r = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -16,20 +16,27 @@ What is simulated (every deck):
 Runs:
   1. Tuning sweep (tuning_curves): one transient a band, 16 bands, up to 4 at once. vctrl is a
      staircase through VCTRL, each level held SEG (the first T_FIRST longer); the frequency of a
-     level is taken from the rising crossings of ck0 = o0 at vdd/2 within the last SEG - SETTLE of
-     the level, over all whole cycles there. The ring starts from .ic on its eight nodes (a wave
-     already travelling round the ring; the operating point is solved with them held).
+     level is taken from the rising crossings of ck0 = o0 and of ck4 at vdd/2 within the last
+     SEG - SETTLE of the level, over all whole cycles there (freq_in). The ring starts from .ic
+     on its eight nodes (a wave already travelling round the ring; the operating point is solved
+     with them held).
   2. Lock point (band_lock, vctrl_lock), started the same way: vctrl held at vctrl_lock, then at
-     vctrl_lock -/+ DV_K. Frequency, VCO and phase-buffer power, ck0/ck1 edges and the band lines'
-     ripple and displacement current are taken at vctrl_lock; the gain from the two side levels.
+     vctrl_lock -/+ DV_K, each level LOCK_SEG. Frequency, VCO and phase-buffer power, ck0/ck1
+     edges and the band lines' ripple and displacement current are taken at vctrl_lock; the gain
+     from the two side levels.
   3. Start from rest, at the lock point and at the weakest setting (band 15, vctrl = VLO): every
-     supply, the bias enable and the band bits ramp from 0 with no .ic, and the run fails unless
-     the ring ends in its eight-phase mode (mode_check) over its last MODE_CYCLES cycles.
+     supply, the bias enable and the band bits ramp from 0 over T_RAMP with no .ic, and the run
+     fails unless the ring is in its eight-phase mode (mode_check) over its last MODE_CYCLES
+     cycles of T_REST. (The VCO's bias filter, 0.5 us, is still rising then: the ring runs slower
+     than at the lock point, in the same mode.)
 
-The loop's vctrl range, VLO..VHI (0.20 to 0.50 V): the range over which the figures below count.
-Below 0.20 V the tuning footer is nearly off and the gain collapses (tt, band 7: 0.17 GHz/V between
-0.15 and 0.20 V against 1.9 GHz/V at the lock point); above 0.50 V the pump's pmos source has under
-0.2 V at the slow corner (circuits/cp.sp header). The pump, hold and loop design take this range.
+The loop's vctrl range, VLO..VHI (0.25 to 0.50 V): the range over which the figures below count,
+and the one the pump, the hold level and the loop design take. Over it the gain stays within about
+2:1 of its peak; below it the tuning footer turns off and the gain collapses (tt, band 7, first
+sized ring, 0.05 V steps of the earlier 0.10..0.60 V sweep: 0.36 GHz/V from 0.15 to 0.20 V, 0.98
+from 0.20 to 0.25 V, 1.64 to 1.99 from 0.25 to 0.40 V, 1.27 from 0.45 to 0.50 V, 0.98 from 0.50
+to 0.55 V); above it the pump's pmos source nears the end of its headroom at the slow corner
+(circuits/cp.sp header). Its middle, 0.375 V, is near the pump's hold level (0.34 to 0.38 V).
 
 Figures printed (name = number; schematic):
   f_min_ghz, f_max_ghz   lowest and highest frequency over all bands, vctrl in VLO..VHI
@@ -48,6 +55,8 @@ Figures printed (name = number; schematic):
   band_current_ua        worst peak displacement current of a band line at the lock point
   start_worst_deg        worst deviation from the eight-phase pattern (steps of 45 degrees,
                          p(k+4) falling where p(k) rises) of the two starts from rest
+  start_duty_deg         the larger common offset of the falling edges (duty-cycle distortion)
+                         of the two starts from rest
   start_f_ghz_lock       frequency at the end of the start from rest at the lock point (the VCO's
                          bias filter is still rising then, so it is below f_lock_check_ghz)
 It writes $SIGNOFF_DIR/tuning.csv (corner, band, vctrl, f_ghz) with every sweep point. It exits
@@ -72,14 +81,15 @@ VCTRL = [0.25, 0.3333, 0.4167, 0.50]       # sweep levels, VLO..VHI
 F_LOCK = 3.59375e9               # lock target: 250 MHz x 14.375
 DV_K = 0.02                      # half the vctrl step of the gain measurement
 T_FIRST = 1.0e-9                 # the first level is held this much longer (ring start from .ic)
-SEG = 1.6e-9                     # each vctrl level (a window of 1.1 ns: two crossings of ck0 and of ck4 down to 1.8 GHz)
-SETTLE = 0.5e-9                  # skipped after each vctrl step
+SEG = 1.5e-9                     # each vctrl level
+SETTLE = 0.4e-9                  # skipped after each vctrl step (a window of 1.1 ns: two rising
+                                 # edges of ck0 or of ck4 in it down to 1.8 GHz)
 LOCK_SEG = 2.0e-9                # each level of the lock-point run
 LOCK_SETTLE = 1.0e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
-MIN_CYCLES = 1                   # least whole cycles of ck0 and of ck4 in a measurement window
+MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
-T_REST = 8e-9                    # length of a start from rest
+T_REST = 6e-9                    # length of a start from rest
 MODE_CYCLES = 4                  # last whole cycles of a start from rest that are checked
 MODE_TOL_DEG = 10.0              # tolerance of the eight-phase pattern
 DUTY_TOL_DEG = 30.0              # tolerance of the falling edges' common offset
@@ -195,18 +205,21 @@ def crossings(t, v, th, rising=True):
 
 def freq_in(tcs, t0, t1):
     """Frequency from lists of crossing times (one list a signal, one crossing a cycle each, e.g.
-    the rising edges of ck0 and of ck4) within (t0, t1): whole cycles over their spans, pooled.
-    Returns (f or None when a signal has fewer than MIN_CYCLES whole cycles there, the crossings
-    of the first signal in the window)."""
-    cycles, span, first = 0, 0.0, None
+    the rising edges of ck0 and of ck4) within (t0, t1): the whole cycles of every signal that
+    has at least MIN_CYCLES of them there, over their spans, pooled. Returns (f, or None when no
+    signal has, the crossings of the first signal in the window)."""
+    cycles, span = 0, 0.0
+    first = None
     for tc in tcs:
         cc = tc[(tc > t0) & (tc < t1)]
-        if len(cc) < MIN_CYCLES + 1:
-            return None, cc
-        cycles += len(cc) - 1
-        span += cc[-1] - cc[0]
         if first is None:
             first = cc
+        if len(cc) < MIN_CYCLES + 1:
+            continue
+        cycles += len(cc) - 1
+        span += cc[-1] - cc[0]
+    if cycles == 0:
+        return None, first
     return cycles / span, first
 
 
@@ -220,8 +233,8 @@ def sweep_band(c, netlist_path, folder, band, levels):
     for i, vc in enumerate(levels):
         f, _ = freq_in(tcs, *window(i))
         if f is None:
-            raise spice.SimulationError("%s: fewer than %d whole cycles of ck0 or ck4 at vctrl = %g V"
-                                        % (name, MIN_CYCLES, vc))
+            raise spice.SimulationError("%s: no whole cycle of ck0 or of ck4 at vctrl = %g V"
+                                        % (name, vc))
         out.append(f)
     return out
 
@@ -414,6 +427,7 @@ def main():
         res = {k: f.result() for k, f in futs.items()}
     lk = res["lock"]
     start_worst = max(res["rest_lock"][0], res["rest_weak"][0])
+    start_duty = max(abs(res["rest_lock"][1]), abs(res["rest_weak"][1]))
 
     print("f_min_ghz = %.4f" % (min(lo) / 1e9))
     print("f_max_ghz = %.4f" % (max(hi) / 1e9))
@@ -430,12 +444,13 @@ def main():
     print("band_ripple_mv = %.3f" % (lk["ripple"] * 1e3))
     print("band_current_ua = %.2f" % (lk["current"] * 1e6))
     print("start_worst_deg = %.2f" % start_worst)
-    print("start_f_ghz_lock = %.4f" % (res["rest_lock"][1] / 1e9))
-    if start_worst > MODE_TOL_DEG:
+    print("start_duty_deg = %.2f" % start_duty)
+    print("start_f_ghz_lock = %.4f" % (res["rest_lock"][2] / 1e9))
+    if start_worst > MODE_TOL_DEG or start_duty > DUTY_TOL_DEG:
         raise spice.SimulationError(
-            "a start from rest did not end in the eight-phase mode: worst %.1f degrees off "
-            "(lock point %.1f, band 15 at %g V %.1f)" % (start_worst, res["rest_lock"][0], VLO,
-                                                        res["rest_weak"][0]))
+            "a start from rest did not end in the eight-phase mode: worst %.1f degrees off, "
+            "falling edges %.1f degrees off (lock point %.1f, band 15 at %g V %.1f)"
+            % (start_worst, start_duty, res["rest_lock"][0], VLO, res["rest_weak"][0]))
 
 
 if __name__ == "__main__":

@@ -1,59 +1,79 @@
-* cp: current-steered charge pump with a replica-bias loop, enable and hold.
+* cp: current-steered charge pump with a replica-bias loop, a 2-bit current code, enable and hold.
 *
 * Topology:
 *
-*   vdd ---mpsrc(pb)---pd---+--mpup (gate upb)--+          mpr(pb)--rp--mprs(on)--rep
-*                           +--mpupb(gate up)-- vss       |                        |
-*                                                  vctrl --+-- loop filter      mnrs(on)
-*   vss ---mnsrc(nb)---nd---+--mndn (gate dn)---+              (outside)           |
-*                           +--mndnb(gate dnb)-- vdd                         rn--mnr(nb)--vss
-*
-*   error amplifier (5 devices): mna(rep) mnb(vctrl), tail mnt(nb), pmos mirror load mpla/mplb;
-*   its output pb drives mpsrc and mpr, so that the replica's midpoint rep equals vctrl: the pmos
-*   source then gives the current that the nmos source sinks at that same vctrl.
-*   ib -> mnen (pass switch, gate en) -> diode mn0 (nb): the nmos sources mirror the 10 uA of ib.
+*   vdd --mpsrc+mpx0+mpx1 (pb, pbx0, pbx1)-- pd --+-- mpup  (gate upbg) -- vctrl
+*                                                 +-- mpupb (gate upg)  -- vss
+*   vss --mnsrc+mnx0+mnx1 (ib, nbx0, nbx1)-- nd --+-- mndn  (gate dng)  -- vctrl
+*                                                 +-- mndnb (gate dnbg) -- vdd
+*   replica (1/4 of every segment): mpr+mprx0+mprx1 -- rp -- mprs (on) -- rep -- mnrs (on) -- rn
+*     -- mnr+mnrx0+mnrx1 -- vss
+*   error amplifier (5 devices): pair mna (rep) / mnb (vctrl), tail mnt (ib), pmos mirror load
+*   mpla/mplb; its output pb drives the pmos sources and the replica's, so that rep = vctrl: the
+*   pmos sources then give the current that the nmos sources sink at that same vctrl.
+*   ib -> diode mn0: the nmos sources mirror the bias current (10 uA) at 4 x (code 0).
 *   hold: mht (follower from vdd, gate hold) over the diode mhd and the switch mhs park vctrl at
 *   about vdd/2 - Vds(mhs)/2.
 *
 * Ports: vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl
 *   up = 1 (upb = 0) steers the pmos current into vctrl, dn = 1 (dnb = 0) steers the nmos current
-*   out of vctrl; otherwise each current is steered to the opposite rail, so the sources never turn
-*   off while pumping. Icp / ib = 4 (mnsrc 16 fins against mn0 4 fins; the pmos current follows the
-*   nmos one through the replica loop). To change the ratio, change the nfin of mnsrc alone.
-*   en = 0: mnen opens the ib path (nb falls, nmos sources and amplifier off) and mpen lifts pb to
-*   vdd (pmos sources off): no current into or out of vctrl, which is left on the filter.
-*   hold = 1: mnh grounds nb (nmos sources and amplifier off), mnhp lifts pb to vdd - Vth, and the
-*   hold stack drives vctrl to its preset level; so hold also stops the pumping.
+*   out of vctrl; otherwise each current is steered into the opposite rail, so the sources never
+*   turn off.
+*   ic1 ic0: the pump-current code. Each code bit adds a gate-switched segment to both sources and
+*   to the replica: Icp = I0 x (16 + 4 ic0 + 8 ic1) / 16 = I0 x {1, 1.25, 1.5, 1.75}, I0 = 4 ib
+*   (about 42 uA at vctrl 0.35 V, tt). Off, a segment's gates sit at the rail (nbx at vss, pbx
+*   at vdd); on, they join ib and pb through pass gates, so no device is added in series with
+*   the output (no headroom lost) and every segment runs at the same current density as the
+*   replica, which scales with it. The loop uses code 1 (docs/loop_design.md).
+*   en, hold: pon = en AND NOT hold. pon = 0 parks the four switch gates so that both currents
+*   flow into the opposite rails; the bias, the sources and the replica loop keep running, so the
+*   first pulse after en rises carries the settled charge (benches/blocks.py cp_first_pulse_pct).
+*   hold = 1 also turns the hold stack on, which drives vctrl to its preset level.
 *
-* Figures below come from benches/blocks.py (schematic) at the three corners unless said otherwise.
-* Sizes (device tables: characterise/tables/{tt,ss_hot,ff_cold}.md):
+* Figures below come from benches/blocks.py (schematic) at tt, ss_hot and ff_cold unless said
+* otherwise. Sizes (device tables: characterise/tables/{tt,ss_hot,ff_cold}.md):
 *   mn0 nmos_slvt l=40n 4 fins: 2.5 uA a fin at 10 uA; "tt nmos_slvt l=40n id=3u vds=0.35" gives
-*     vgs = 0.270 V and gm/Id 16.5, so nb stays low and the sources' Vdsat small for the 0.15 V
+*     vgs = 0.270 V and gm/Id 16.5, so ib stays low and the sources' Vdsat small for the 0.15 V
 *     headroom at the bottom of the vctrl range.
-*   mnsrc nmos_slvt l=40n 16 fins: 4 x mn0, the same 2.5 uA a fin (Icp about 40 uA).
-*   mpsrc pmos_slvt l=40n 32 fins: 1.25 uA a fin, so that it stays a source down to
-*     vdd - vctrl = 0.115 V (ss_hot, vctrl 0.55 V); "ss_hot pmos_slvt l=40n id=1u vds=0.3325" gives
-*     vgs = 0.210 V. 16 fins or lvt left the replica unable to follow vctrl above 0.45 V at ss_hot.
-*   mndn, mndnb nmos_slvt l=20n 4 fins, mpup, mpupb pmos_slvt l=20n 8 fins: switches at 10 and
-*     5 uA a fin with the full gate swing; at the top of the range the nmos switch, and at the bottom
-*     the pmos switch, acts as a cascode rather than dropping out.
-*   mnr 4 fins, mnrs 1 fin, mpr 8 fins, mprs 2 fins: the replica at 1/4 of the main branch, same
-*     flavour, length and current density, switches always on (gates at vdd and vss).
-*   mna, mnb nmos_rvt l=40n 4 fins: rvt keeps the tail node low at vctrl = 0.55 V so that pb can go
-*     low enough. In the DC sweeps made while sizing, lvt and slvt pairs gave 7 % and 28 % up/dn
-*     mismatch at ss_hot 0.55 V; with rvt the bench gives at most 1.1 % (tt), 2.9 % (ss_hot, at
-*     0.525 V) and 0.7 % (ff_cold) over vctrl 0.15..0.55 V.
-*     mnt nmos_slvt l=40n 4 fins: a 10 uA tail from nb. mpla, mplb pmos_lvt l=40n 2 fins.
+*   mnsrc nmos_slvt l=40n 16 fins (code 0), mnx0 4 and mnx1 8 fins (the code segments): the same
+*     2.5 uA a fin as mn0.
+*   mpsrc pmos_slvt l=40n 32 fins, mpx0 8, mpx1 16 fins: 1.25 uA a fin, so that the source stays
+*     a source down to vdd - vctrl = 0.165 V (ss_hot, vctrl 0.50 V); "ss_hot pmos_slvt l=40n
+*     id=1u vds=0.3325" gives vgs = 0.210 V. 16 fins or lvt left the replica unable to follow
+*     vctrl above 0.45 V at ss_hot (docs/notes/cp-replica-headroom.md). At code 3 and ss_hot the
+*     pmos side leaves saturation above 0.50 V (up falls 17 % below dn at 0.55 V): the loop's
+*     range ends at 0.50 V.
+*   mndn, mndnb nmos_slvt l=20n 8 fins, mpup, mpupb pmos_slvt l=20n 8 fins: the switches, at 5 uA
+*     a fin (code 0) with the full gate swing; at the top of the range the nmos switch, and at
+*     the bottom the pmos switch, acts as a cascode rather than dropping out. 8 nmos fins (4 in
+*     the first cut): the same density as the pmos switches, which the replica copies at 1/4.
+*   mnr 4 fins, mnrx0 1, mnrx1 2, mnrs 2 fins; mpr 8, mprx0 2, mprx1 4, mprs 2 fins: the replica
+*     at 1/4 of the main branch at every code, same flavour, length and current density,
+*     switches always on (gates at vdd and vss). Up/dn mismatch over vctrl 0.20 .. 0.50 V at
+*     every code: see benches/blocks.py cp_mismatch_pct_*.
+*   mna, mnb nmos_rvt l=40n 4 fins: rvt keeps the tail node low at the top of the range so that
+*     pb can go low enough; in the sizing sweeps lvt and slvt pairs gave 7 % and 28 % up/dn
+*     mismatch at ss_hot 0.55 V. mnt nmos_slvt l=40n 4 fins: a 10 uA tail from ib.
+*     mpla, mplb pmos_lvt l=40n 2 fins.
 *   ccomp 100 fF ({cscale}) on pb: the amplifier's dominant pole, and it holds pb against the
-*     switching kicks through mpsrc's gate-drain capacitance.
-*   mnen nmos_slvt l=20n 2 fins: passes 10 uA at nb ~0.27 V with a gate drive of 0.43 V.
-*   mpen pmos_rvt l=20n, mnh nmos_rvt l=20n, mnhp nmos_slvt l=20n, 1 fin each: switches that only
-*     hold a gate node; rvt where the device must not leak in normal operation ("tt pmos_rvt l=20n
-*     vgs=0.70 vds=0.70": Ioff 0.018 nA a fin).
+*     switching kicks through the sources' gate-drain capacitance.
+*   Code pass gates mgn*, mgp*/mgq* (lvt l=20n 1 fin) and clamps mgz*, mgy* (rvt l=20n 1 fin):
+*     they only move gate charge when the code changes; rvt clamps leak 0.01 to 0.02 nA a fin
+*     ("tt nmos_rvt l=20n vgs=0.70 vds=0.70": Ioff 0.0103 nA) into ib and pb. Code inverters
+*     mi0*, mi1* rvt 1 fin.
+*   pon logic (mep/men inverter, NOR mop1/mop2/mon1/mon2, mpbp/mpbn inverter): rvt l=20n, 1 fin
+*     (2 in the NOR's series pmos); it drives only the steering gates' pon/ponb inputs.
+*   Steering gates (lvt l=20n): upbg = NAND(up, pon) with nmos 8 fins in series (mua3/mua4) and
+*     pmos 2 fins, dnbg = NAND(dn, pon) nmos 4 / pmos 2, upg = NOR(upb, ponb) pmos 4 in series /
+*     nmos 2, dng = NOR(dnb, ponb) pmos 2 in series / nmos 4 (mda3) and 2. The strengths set
+*     when each output switch turns on and off against its gate's mid-supply crossing; they were
+*     trimmed so that the up and dn charges of a zero-error pulse match: net 0.02 fC or less a
+*     cycle at the three corners (tt -0.020, ss_hot +0.026, ff_cold +0.010 fC, about 0.5 ps
+*     of phase; the first cut's transmission gates gave +0.21 fC, docs/notes/cp-zero-error-charge.md).
+*     This puts the loop's lock point within about 0.6 ps of zero phase error.
 *   mht, mhd nmos_lvt l=40n 4 fins, mhs nmos_lvt l=20n 4 fins: the hold stack; it parks vctrl at
-*     0.359 V (tt), 0.341 V (ss_hot), 0.379 V (ff_cold) and settles to 10 mV from 0.15 or 0.55 V
-*     on the filter in 0.57, 1.02 and 0.33 us.
-* Every internal net carries {cwire}. Devices: 23.
+*     0.359 V (tt); the settling from 0.15 and 0.55 V is cp_hold_settle_ns.
+* Every internal net carries {cwire}. Devices: 65.
 
 .subckt cp vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl
 * ---- bias input: ib -> diode mn0 (nb), always on while the bias runs
@@ -128,6 +148,8 @@ mdb1 dnbg dn vdd vdd pmos_lvt l=20n nfin=2
 mdb2 dnbg pon vdd vdd pmos_lvt l=20n nfin=2
 mdb3 dnbg dn db vss nmos_lvt l=20n nfin=4
 mdb4 db pon vss vss nmos_lvt l=20n nfin=4
+* ---- dn's copy of the load that up sees in upbg's NAND beyond dnbg's (4 nmos fins of gate)
+mdum vss dn vss vss nmos_lvt l=20n nfin=4
 * ---- hold divider: follower from vdd over a diode, both switched by hold
 mht vdd hold vctrl vss nmos_lvt l=40n nfin=4
 mhd vctrl vctrl hx vss nmos_lvt l=40n nfin=4

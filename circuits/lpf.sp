@@ -14,17 +14,24 @@
 * resistor or capacitor device: both are ideal, scaled by the corner's {rscale} and {cscale}
 * (the specification's 20 % passive spread).
 *
-* Sizes (design of the first closed loop): with the pump current Icp, the VCO gain Kvco in the lock
-* band and N = 14.375, the crossover is put at wc = 2 pi 3.2 MHz and the zero and the pole a factor
-* sqrt(b + 1) = 3.74 either side of it (b = C1/C2 = 13: a phase margin of 60 degrees):
-*   Ctot = Icp Kvco sqrt(b + 1) / (N wc^2),  C1 = Ctot b / (b + 1),  C2 = Ctot / (b + 1),
-*   R1 = sqrt(b + 1) / (wc C1).
-* Icp = 42.4 uA (benches/blocks.py, tt) and Kvco = 1.92 GHz/V (benches/vco.py, tt, the lock band 7
-* at 3.59 GHz) give Ctot = 52.4 pF, C1 = 48.7 pF, C2 = 3.74 pF, R1 = 3.82 kohm; model/linear.py
-* gives the crossover, margin and bandwidth that follow (docs/loop_design.md).
+* Sizes (docs/loop_design.md, "Filter"): the pump runs at code 1 at every divider ratio
+* (ICP_BY_NINT = 1, 1, 1, 1, 1; about 53 uA at tt), and the VCO's gain over the bands and the
+* vctrl range where the loop runs (0.25 to 0.50 V) spans 0.62 to 2.7 GHz/V over the three
+* corners (schematic tuning curves). Kvco / N hardly changes with N (a ring's gain grows with
+* its frequency), so the spread that the filter must take is the gain's own, about 2.5:1.
+* Total capacitance Ctot = C1 + C2 = 100 pF with C1 / C2 = 32 (zero and pole a factor 5.7 either
+* side of the geometric middle), and R1 set so that the lowest and highest closed-loop
+* bandwidths sit symmetrically (geometric mean 3.46 MHz) inside the specification's 2 to 6 MHz:
+* a search over C1 / C2 = 6 .. 40 and Ctot = 60 .. 170 pF in the sampled linear view
+* (model/linear.py design_point, on every fourth frequency) gave the largest least margin
+* here, with the phase margin at least 60 degrees; larger ratios and more capacitance gave no
+* more bandwidth margin. R1 then centred on the whole grid (docs/loop_table.py).
+*   R1 = 2.90 kohm, C1 = 97.0 pF, C2 = 3.03 pF (nominal; with the corner's scale factors).
+* The linear view then gives 2.26 to 5.29 MHz and a phase margin of at least 61 degrees over
+* the three corners, every frequency of 3.0 to 4.0 GHz (10 MHz steps) and every serving band.
 .subckt lpf vctrl vss
-r1 vctrl vc1 {3.823k*rscale}
-c1 vc1 vss {48.67p*cscale}
-c2 vctrl vss {3.74p*cscale}
+r1 vctrl vc1 {2.90k*rscale}
+c1 vc1 vss {97.0p*cscale}
+c2 vctrl vss {3.03p*cscale}
 cw_vc1 vc1 vss {cwire}
 .ends lpf

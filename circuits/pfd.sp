@@ -1,4 +1,4 @@
-* pfd: tri-state phase-frequency detector with a delayed reset, plus the `early` sampler.
+* pfd: tri-state phase-frequency detector with a delayed reset, plus the `early` detector.
 *
 * Topology:
 *
@@ -6,22 +6,29 @@
 *              ^ rst             +--> INV --> upb          NAND(upi, dni) -> INV -> INV -> INV
 *   fb  --> [pfd_half xd] --dni--+--> TG  --> dn
 *              ^ rst             +--> INV --> dnb
-*   ref --> [pfd_tspc xs] d = dni --> early
+*   upi, dni --> mutual-exclusion element (o1, o2) --> NAND set-reset latch --> early
 *
 *   pfd_half: a dynamic D = 1 flop. x is precharged by mp1 while ck = 0 and pulled down by rst
 *   (mn1); at the rising edge of ck, y (mn2 over mn3) falls and qi = NOT y rises. rst pulls x low,
 *   y rises, qi falls. Both outputs come from qi through one stage each (a transmission gate for q,
-*   an inverter for qb) so that q and qb switch at the same time.
+*   an inverter for qb) so that q and qb switch at nearly the same time.
 *   The reset path (the NAND and three inverters) sets the width of the up and dn pulses at zero
 *   phase error, long enough for the pump's switches to turn fully on: no dead zone.
 *
 * Ports: vdd vss ref fb up upb dn dnb early
 *   up = 1 while ref leads, dn = 1 while fb leads; upb and dnb are their complements.
-*   early: dni (the internal dn) sampled on the rising edge of ref by a TSPC flop, held for one
-*   ref period. fb before ref => dn is high at ref's edge => early = 1; fb after ref => early = 0.
-*   At zero phase error it reads 0 at tt, ss_hot and ff_cold (the sampler sees dn only once fb leads
-*   ref by more than the half-flop's clock-to-q); it reads 1 at fb 20 ps early and 0 at fb 20 ps
-*   late at all three corners (benches/blocks.py). The exact threshold is not yet measured.
+*   early = 1 when the fb edge came before the ref edge, 0 when after. Two cross-coupled NAND
+*   gates take upi and dni: the first to rise pulls its own output low (o1 for upi, o2 for dni),
+*   which holds the other high, so the later edge cannot undo the decision. A NAND set-reset latch
+*   holds it: early rises when o2 falls and falls when o1 falls, and keeps its level while both
+*   are high (between decisions and after the reset). No clock: the decision is the order of the
+*   two flops' own outputs, so their clock-to-q delays cancel and no setup time offsets it; both
+*   sides are the same circuit with the same load. early settles a few gate delays after the
+*   earlier edge of the pair and holds for the rest of the cycle (the logic takes it on the
+*   falling reference edge). The first cut sampled dni on ref's rising edge with a TSPC flop and
+*   flipped at fb 9.6 ps early (tt); a TSPC flop taking the element's output on the reset's
+*   rising edge flipped at fb 8.6 ps late (its setup time). Threshold now (the fb lead at which
+*   early flips, benches/blocks.py early_threshold, measured at the pins): early_threshold_ps.
 *
 * Figures below come from benches/blocks.py (schematic, pfd driving cp driving the loop filter).
 * Sizes (device tables: characterise/tables/{tt,ss_hot,ff_cold}.md):
@@ -31,12 +38,14 @@
 *   at about 0.3 mV over a 2 ns half period; slvt (1.4 nA a fin) would give ten times that.
 *   pfd_half: 2 fins for the flop devices; mn1 2 fins against mp1 2 fins so rst wins when ck = 0
 *   (a reset that comes after ck fell, |phase error| > half a period). Output stages 3 fins: each
-*   output drives 4 to 8 switch fins of the cp.
+*   output drives the pump's steering gates (2 to 8 fins).
 *   Reset NAND: nmos 2 fins in series, pmos 1 fin; the inverters 1, 1 and 2 fins (rst drives the
-*   two mn1 gates). The chain gives up/dn pulses of 37 ps (tt), 49 ps (ss_hot), 29 ps
-*   (ff_cold) at zero phase error.
-*   pfd_tspc: 1 fin each, it only drives the lock logic.
-* Every internal net carries {cwire}. Devices: 43 (2 x 11 in pfd_half, 11 in pfd_tspc, 10 in reset).
+*   two mn1 gates). The chain gives the up/dn pulses at zero phase error: pfd_pulse_ps.
+*   Mutual-exclusion element: NAND gates of 2 fins a device (its decision is the fastest gate on
+*   the path, and its regeneration gets the cross-coupled pair's full gain); the latch 1 fin a
+*   device, as it only drives the logic.
+* Every internal net carries {cwire}. Devices: 48 (2 x 11 in pfd_half, 10 in the reset, 8 in the
+* element, 8 in the latch).
 
 .subckt pfd vdd vss ref fb up upb dn dnb early
 xu vdd vss ref rst up upb upi pfd_half

@@ -15,8 +15,11 @@
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md, section 4 (inverter delay
 * against load, rvt, l=20n, equal nmos and pmos fins) and section 3 (Cgg).
 *   mp1*/mn1* (first stage): pmos_rvt / nmos_rvt l=20n nfin=4. It is the only load this block puts
-*     on a ring node: 8 fins of gate (12 on p0), well under 1 fF against the ring node's 20 to
-*     65 fF of band and inverter capacitance (estimated from the Cgg rows). It drives the 16-fin
+*     on a ring node: 8 fins of gate (12 on p0), well under 1 fF against the ring node's 40 to
+*     130 fF of band and inverter capacitance (estimated from the Cgg rows; the ring was doubled
+*     after these chains were sized, which only makes this load weigh less: the ring's edges into
+*     the first stage stay as fast, and the vco bench's ck_rise_ps / ck_fall_ps at tt went from
+*     8.28 / 9.13 to 8.39 / 9.88 ps). It drives the 16-fin
 *     second stage at a fanout of 4: "ss_hot inv_rvt nfin=4 load=fo4" 8.8 ps.
 *   mp2*/mn2* (output stage): pmos_rvt / nmos_rvt l=20n nfin=16. Its load is one lane input (5 fF of
 *     wire at cscale, 6 fF at ss_hot, plus a 4-fin inverter). With 2 and 8 fins the vco bench gave
@@ -29,12 +32,12 @@
 *     nfin=4 load=4f" 21.7 and 18.4 ps), so rising and falling edges stay alike.
 *   Chain 0 (mp1_0/mn1_0 6 fins, mp2_0/mn2_0 26 fins): o0 carries clk_in_load (the divider's and
 *   the DTC's clock inputs, 13 fins of gate and 2 fF of wire) besides its lane. With chain 0 equal
-*   to the others, the vco bench's lock-point run at tt gave ck0 2.7 degrees late
-*   (spacing_nominal_deg = 2.69); scaling chain 0 by about 1.6 makes its delay match. Lock-point
-*   runs (tt band 7, vctrl 0.377 V; the same deck at ss_hot and ff_cold): worst step error 0.14,
-*   0.25 and 0.31 degrees with 6/26 fins, against 4.74 degrees at tt with 4/24 fins (a stronger
-*   output stage alone loads its first stage more). The vco bench with 6/26 fins, each corner at its
-*   own lock point: spacing_nominal_deg 0.14 (tt), 0.35 (ss_hot), 0.32 (ff_cold).
+*   to the others, an earlier vco bench's lock-point run at tt gave ck0 2.7 degrees late (worst
+*   step error without mismatch 2.69 degrees); scaling chain 0 by about 1.6 makes its delay match.
+*   Lock-point runs of the first sized ring (tt band 7, vctrl 0.377 V; the same deck at ss_hot and
+*   ff_cold): worst step error 0.14, 0.25 and 0.31 degrees with 6/26 fins, against 4.74 degrees at
+*   tt with 4/24 fins (a stronger output stage alone loads its first stage more). The phase
+*   spacing (with and without mismatch) is now the phases bench's figure, benches/phases.py.
 *   The other seven chains are identical and each of their outputs sees one lane_in.
 * Every internal net m0..m7 carries {cwire}.
 

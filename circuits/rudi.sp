@@ -22,12 +22,16 @@
 *   n0..n4             divider ratio N = 12..17 (n0 the LSB)
 *   code0..code7       DTC code (code0 the LSB)
 *   dtc_en             1: fractional mode with the DTC; 0: integer mode, the DTC bypassed at a fixed delay
-*   cp_en              1: the charge pump pumps; 0: both currents off
-*   hold               1: vctrl parked at the pump's preset level (band search)
-*   icp0, icp1         the pump-current code (icp1 the MSB), set by the logic from the divider ratio
+*   cp_en              1: the charge pump pumps; 0: both currents steered into the rails (the
+*                      pump's sources, bias and replica loop keep running)
+*   hold               1: vctrl parked at the pump's preset level (band search); the pump idles
+*   icp0, icp1         the pump-current code (icp1 the MSB): Icp = I0 x {1, 1.25, 1.5, 1.75}; the
+*                      logic sets it from the divider ratio (ICP_BY_NINT, code 1 at every ratio)
 *   bias_en            1: the bias reference runs
 *   fb                 the feedback edge (to the logic's clock)
-*   early              1 when the feedback edge came before the reference edge (lock detector, LMS sign)
+*   early              1 when the feedback edge came before the reference edge (lock detector, LMS sign);
+*                      it settles a few gate delays after the earlier edge of the pair and holds
+*                      for the rest of the cycle: take it on the falling reference edge
 *   ck0..ck7           the eight phases, 0 .. 315 degrees, to the lanes
 *
 * Every net local to the macro carries the corner's wire load {cwire}.

@@ -58,9 +58,9 @@
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md (written by characterise/sweep.py).
 * Frequencies, powers and noise quoted are from the vco bench (benches/vco.py) and the phase-noise
 * estimate (benches/noise_vco.py) on this schematic.
-*   Scale: every ring, latch, band and footer device and cvsn are twice the first sized ring
-*     (docs/notes/vco-power.md): the phase-noise estimate at the tt lock point put the VCO's own
-*     share of the jitter at SCALE_JIT; doubling the ring halves its noise PSD at twice its power.
+*   Scale: every ring, latch, band and tuning-footer device and cvsn are twice the first sized
+*     ring (docs/notes/vco-power.md): the phase-noise estimate halves the ring's own noise PSD
+*     at twice its power (0.75 mW at the tt lock point, against 0.37 mW).
 *   mp*, mn* (ring inverters): pmos_lvt / nmos_lvt l=40n nfin=64. l=40n: twice the minimum length,
 *     for lower flicker noise. lvt: tables section 3 rows "tt nmos_lvt l=40n vgs=0.70 vds=0.35"
 *     30.6 uA/fin and "tt pmos_lvt l=40n vgs=0.70 vds=0.35" 21.7 uA/fin; in the sizing runs (a
@@ -83,27 +83,32 @@
 *   mft (tuning footer): nmos_slvt l=40n nfin=24, gate vctrl. slvt because vctrl spans the loop's
 *     range: tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15 uA/fin and "vgs=0.55"
 *     24.9 uA/fin, so the footer's share changes over the whole range.
-*   mfm (fixed footer, mirror): nmos_slvt l=40n nfin=64, gate ibf = the diode's gate voltage through
-*     rib/cibf. It sets the low end of every band and keeps the ring running at the bottom of the
-*     vctrl range.
-*   mfo (fixed footer, always on): nmos_rvt l=40n nfin=16, gate vdd. It makes part of the fixed
-*     footer follow the devices rather than the bias, which lowers the gain at the fast corner: with
-*     it the ff_cold gain at the lock point fell from 3.76 to 2.31 GHz/V in the sizing runs of the
-*     first ring (mft 12 fins and mfm 32 fins against mft 16 and mfm 48 without it).
+*   mfm (fixed footer, mirror): nmos_slvt l=40n nfin=16, gate ibf = the diode's gate voltage through
+*     rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's
+*     32); at 64 the bias cell's noise it copies into the ring was most of the VCO's 1/f^3 noise,
+*     and a mirror passes noise as its transconductance squared, so a quarter of the fins cuts that
+*     path by 16 (docs/notes/vco-bias-noise.md).
+*   mfo (fixed footer, always on): nmos_rvt l=40n nfin=40, gate vdd (a quiet gate): the rest of the
+*     fixed footer. Sized to give back the 48 fins taken from mfm: tables section 3 at vds = 0.35 V,
+*     "tt nmos_rvt l=40n vgs=0.70" 25.1 uA/fin against "tt nmos_slvt l=40n vgs=0.35" 8.15 and
+*     "vgs=0.40" 12.2 uA/fin (the mirror's gate sits at about 0.37 V), about 2.5 times, so 48 fins
+*     of mfm are about 20 of mfo; 24 were added (16 to 40), and the vco bench checked the range
+*     rows at the three corners with them. It makes the
+*     fixed footer follow the devices rather than the bias, which lowers the gain at the fast
+*     corner (in the first ring's sizing runs the ff_cold gain at the lock point fell from 3.76 to
+*     2.31 GHz/V with 8 fins of it).
 *   mfd (ib diode): nmos_slvt l=40n nfin=1: tables section 2 "tt nmos_slvt l=40n id=10u vds=0.35"
-*     vgs 0.373 V, leaving the bias block's PMOS mirror over 0.3 V of headroom. It stays 1 fin, so
-*     the mirror's ratio doubled with the ring.
-*   rib, cibf: 1 MOhm ({rscale}) and 2 pF ({cscale}), an 80 kHz low-pass on the mirror's gate (no dc
-*     current flows in rib). The bias cell's and the diode's noise reach the ring only through it:
-*     with the first ring's 0.3 MHz filter the estimate put that noise at 95 % of the VCO's 1/f^3
-*     term (at 2 MHz) and the VCO's jitter in a 2 MHz loop at 5.1 ps; a filter four times lower
-*     cuts it by 16 (docs/notes/vco-bias-noise.md). Its time constant, 2 us ({rscale} x {cscale}),
-*     is the settling of the ring's bias after the bias block starts.
+*     vgs 0.373 V, leaving the bias block's PMOS mirror over 0.3 V of headroom.
+*   rib, cibf: 500 kOhm ({rscale}) and 1 pF ({cscale}), a 0.32 MHz low-pass on the mirror's gate (no
+*     dc current flows in rib), 0.5 us of settling after the bias block starts. With 64 fins of
+*     mfm, 1 MOhm and 2 pF (80 kHz) were tried first: the estimate still gave 3.4 ps of jitter from
+*     the VCO in a 2 MHz loop, its plateau below the pole leaking through the loop
+*     (docs/notes/vco-bias-noise.md); the smaller mirror does more at a quarter of the settling.
 *   cvsn: 1.6 pF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
 * Every ring node p0..p7 and the internal nets vsn, ibf carry {cwire}.
 *
 * Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
-BENCH_TABLE
+*   (filled in from the final runs)
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)
@@ -167,11 +172,11 @@ mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=288
 mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=576
 * footer: tuning device on vctrl, fixed parts mirrored from ib (filtered) and always on
 mft vsn vctrl vss vss nmos_slvt l=40n nfin=24
-mfm vsn ibf vss vss nmos_slvt l=40n nfin=64
+mfm vsn ibf vss vss nmos_slvt l=40n nfin=16
 mfd ib ib vss vss nmos_slvt l=40n nfin=1
-rib ib ibf {1000k*rscale}
-cibf ibf vss {2p*cscale}
-mfo vsn vdd vss vss nmos_rvt l=40n nfin=16
+rib ib ibf {500k*rscale}
+cibf ibf vss {1p*cscale}
+mfo vsn vdd vss vss nmos_rvt l=40n nfin=40
 cvsn vsn vss {1600f*cscale}
 * adjacent-phase resistors: they break the common-mode latch (see the header)
 rph0 p0 p1 {2k*rscale}

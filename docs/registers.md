@@ -13,13 +13,13 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
 | 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
-| 0x3 | LMS | rw | 0x0005 | [3:0] k: the LMS step is 2^-k code an update |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by x 2^-k code, abs(x) <= 1 |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
-| 0x6 | LOCK | rw | 0x504C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 4 cycles) |
+| 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
 | 0x7 | STATUS | r, w1c | 0x0000 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err |
 | 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector) |
-| 0x9 | GPRE | r | 0x5000 | the GAIN register as last written |
+| 0x9 | GPRE | r | 0x5000 | the GAIN register as last written (by a write, or by the logic at a relock) |
 | 0xA..0xF | - | r | 0x0000 | unused (a write is refused) |
 
 ## CTRL
@@ -60,7 +60,7 @@ fraction bits; GAIN reads its top 16 bits (taken into the reference domain on th
 reference edge: a read while the LMS runs is the value of one or two cycles before).
 A write to GAIN loads that register (within three fb periods) and so overrides the LMS's result;
 with lms_en = 0 the value stays. At a relock (a RATE write while the loop runs) the logic itself
-writes GAIN with the gain word scaled by N_old / N_new, 51 cycles after the write (GPRE shows
+writes GAIN with the gain word scaled by N_old / N_new, about 50 cycles after the write (GPRE shows
 it). The reset value, 160.0, is a middle value: the DTC's gain at the
 operating point is about 113 to 176 over the corners (the loop bench's figures), so write GAIN
 before a start.
@@ -69,8 +69,9 @@ LMS.k sets the step. One update a reference cycle while locked (fractional mode,
 lms_en): the gain moves by x 2^-k code, up when early is 1, down when it is 0, x being the
 residue's offset from its running mean in half VCO periods (|x| <= 1; rtl/rudi_lms.sv gives
 the reasons for this form). k = 5 (the reset) moves the gain at most 7.8 codes a microsecond;
-from 10 % off (13 codes at 3.59 GHz, tt example parameters) the model trimmed it to 0.14 % with
-trim_done 3.8 us after lock (the logic bench's lms cases). k = 0 is refused.
+from 10 % off (13 codes at 3.59 GHz, tt example parameters) the model trimmed it to +0.11 % (from
+below) and +0.14 % (from above), with trim_done 3.0 and 4.0 us after lock (the logic bench's lms
+cases). k = 0 is refused.
 
 ## SEQ, WIN, LOCK
 
@@ -84,9 +85,9 @@ trim_done 3.8 us after lock (the logic bench's lms cases). k = 0 is refused.
   this far from W is a search failure (reset 4 counts, 6.25 %).
 - LOCK: lock after `lock count` good windows in a row (reset 4), loss after `loss count` bad
   windows in a row (reset 1); a window is good when its fb count is within the frequency
-  tolerance of W (reset 1 count) and early never held its rarer value for 4 x `run limit`
-  cycles in a row (reset 20: 80 cycles; 0 turns the phase test off). The reason for the run limit's value is in
-  docs/sequence.md. Counts of 0 are clamped to 1.
+  tolerance of W (reset 0: in lock every window counts exactly W) and early never kept one value
+  for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns the phase test off). The
+  reasons for these values are in docs/sequence.md. Counts of 0 are clamped to 1.
 
 ## STATUS
 

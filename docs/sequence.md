@@ -36,6 +36,13 @@ state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or
 This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
 0, by more than the tolerance); an end band is never taken quietly.
 
+The DTC is on (dtc_en = CTRL.frac) from the bias wait on, with the GAIN word, and the accumulator
+runs through the search (n alternates as the fraction asks, so one fb edge a reference cycle is
+the target of every count). The DTC is not left off until lock because the lock detector and
+the LMS read early, which the fraction's uncancelled error (up to a VCO period, 250 to 330 ps)
+would turn into the residue's pattern; the LMS starts in TRACK, once the lock detector has seen
+lock.
+
 Model figures (logic bench, this commit, parameter file tests/cases/params_tt_example.json, the
 hand-written tt example, while model/params/tt.json is not there; seed 1, noise on): lock at
 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5), trim_done at 5.26,
@@ -51,8 +58,8 @@ CTRL = run | frac | direct | band << 8 (lms_en as wanted: 0x0107 | band << 8 wit
 No bias wait, no search: band from CTRL, gain from GAIN. cp_en rises at the 4th rising clk_ref
 edge after the edge that takes the CTRL write (the DWAIT state lasts 3 cycles, covering the
 transfer of the gain word into the fb domain, three falling fb edges); bias_en and dtc_en rise
-at the first. Three writes in all (12 ns) with a default rate; the lock detector then runs as in
-ACQ. The model locked 1.8 us after such a start (logic bench, case direct_start).
+at the first. Two writes in all (8 ns) with the default rate; the lock detector then runs as in
+ACQ. The model locked 2.6 us after such a start (logic bench, case direct_start).
 
 For the open-loop pass: CTRL = run | frac | open | band << 8 (0x001B | band << 8): bias on at the
 next rising clk_ref edge, pump off, hold off, vctrl left on the filter, the DTC on with the GAIN
@@ -88,25 +95,27 @@ otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz (case integer_mode
 
 ## Lock and loss of lock
 
-In ACQ and TRACK the lock detector judges windows of W reference cycles: the fb count must be
-within LOCK's tolerance (1 count) of W, and early must not hold its rarer value for 80 cycles in
-a row. In lock the loop's phase error at the PFD sits about zero while early flips at its own
-threshold (fb a few ps ahead), so early mostly holds one value (0 with the threshold on the
-fb-ahead side) and takes the other from noise and the DTC's residual pattern. Which value is
-the rarer is taken from each window before lock and kept in lock. In the model (tt example,
-threshold 5 ps, noise on, three seeds, 30 us each in lock) the longest run of 1s was 55 cycles.
-After the reference jumps 0.5 to 2 ns earlier, the loop's overshoot keeps fb ahead for 108 to
-143 cycles; after a jump the other way fb is ahead for 26 to 50 cycles and then behind, which a sign
-detector cannot tell from noise. The run limit of 80 sits between the two; the frequency test
-catches slips and frequency errors. lol is sticky. Model figure (case lol_phase_jump, the
-reference 1 ns earlier at 12.00 us): lol at 12.66 us, lock again at 13.68 us.
+In ACQ and TRACK the lock detector judges windows of W reference cycles: the fb count must equal
+W (LOCK's tolerance, 0 counts) and early must not keep one value for 320 cycles in a row.
 
-What the limit depends on (mirror runs on the tt example with early's threshold changed, not a
-bench): with the threshold at 0 the noise gave runs beyond 80 cycles and a false loss of lock
-within 9 us; at -3 ps (early mostly 1) no false loss, and the jump earlier went unseen; at 15 ps
-the LMS stopped 1.7 % from the DTC's gain (early then carries too little of the pattern). The
-logic needs early's threshold on the fb-ahead side and within the lock's noise (6.7 ps rms at
-the PFD in these runs); LOCK's run limit can be raised to 252 cycles or turned off.
+- The count: in lock the fb edges come within picoseconds of the rising reference edge and the
+  count is taken at the falling one, 2 ns away, so every window counts exactly W. A frequency
+  error, a cycle slip, or a phase error that carries an fb edge across the falling reference edge
+  (about half a reference period) miscounts a window.
+- The run of early: early flips where the phase error at the PFD does (the PFD's sampler is a
+  mutual-exclusion element with no clock, circuits/pfd.sp), and in lock the loop holds that error
+  about zero, so early takes both values in runs that the noise sets. In the loop model (tt
+  example parameters, noise on, three seeds, 30 us each in lock) the longest run was 131 cycles
+  with early's threshold at 0, and 270 cycles of 0s with it at 5 ps of fb ahead (the example
+  file's figure). 320 cycles of one value is fb stuck on one side: not lock.
+
+A phase jump of the reference smaller than about half a period recovers within such runs (the
+model: 124 to 163 cycles of one value after 0.5 to 2 ns) and is not seen: from the sign of the
+phase error alone it cannot be told from noise. The bench's case jumps the reference 3 ns (3/4
+of a period) earlier: lol at 12.16 us for the jump at 12.00 us, lock again at 13.18 us, at
+early thresholds of -3, 0 and 5 ps and three seeds (mirror runs of the same case, not the
+bench). A 3 ns jump the other way (fb then 1 ns behind the next edge) was not seen. lol is
+sticky until a write clears it.
 
 ## Not done here
 

@@ -16,7 +16,8 @@
 - Time step: at tt, codes 0, 1, 2, 127, 128, 129, 254, 255 at 4.0 GHz (development runs of this
   deck), against a maximum step of 1 ps: 2 ps moved the delays by 0.43 ps in common and by 0.034 ps
   at most after the end-point line; 3 ps by 0.69 ps and 0.065 ps; 4 ps by 0.89 ps and 0.20 ps; 5 ps
-  by 0.66 ps and 0.26 ps. The bench uses 3 ps. Maximum steps of 10, 20 and 50 ps stopped with
+  by 0.66 ps and 0.26 ps (a development version of the circuit). The bench uses 3 ps. Maximum
+  steps of 10, 20 and 50 ps (that version) and of 6 and 8 ps (this circuit) stopped with
   "Timestep too small" (trouble with node clkd or clk, away from any edge), with or without a
   larger source capacitance, gear, xmu or rshunt: this kit needs small steps.
 - CPU: a reference period is 4 ns at every clock frequency, so each code costs about 1300 time

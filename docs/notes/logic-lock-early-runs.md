@@ -12,8 +12,11 @@ reached 55 cycles (three seeds, 30 us); a reference 0.5 to 2 ns earlier gave run
 A loss count of 2 windows then missed some jumps too (a run of 120 cycles need not cover two
 window ends).
 
-**Fix.** rtl/rudi_lock.sv judges runs of early's rarer value (the value taken from each window
-before lock, kept in lock) against 4 x LOCK[15:10] cycles, 80 by default, with a loss count of 1.
-Limits that remain (mirror runs with the threshold changed): at a threshold of 0 the noise's runs
-exceed 80 and lock is lost falsely; a jump that moves early to its usual value is not seen.
-docs/sequence.md gives the figures.
+**Fix.** rtl/rudi_lock.sv now judges a run of either value against 8 x LOCK[15:10] cycles, 320 by
+default, longer than the longest that the model's noise gave (131 cycles with early's threshold
+at 0, as the PFD's mutual-exclusion sampler now has it; 270 with it at 5 ps), and counts fb edges
+with no tolerance (in lock every window counts exactly W). The loss count is 1 (a run of 120
+cycles need not cover two window ends). A step on the way judged only runs of early's rarer
+value, chosen before lock; it lost lock falsely when the last window before lock had the other
+majority. What remains: a reference phase jump smaller than about half a period is not seen (a
+sign detector cannot tell it from noise); docs/sequence.md gives the figures.

@@ -1,13 +1,37 @@
-# vco: first cut too weak for the jitter row
+# vco: power against jitter
 
-- What broke: the first ring (4-fin inverters, 4-fin band unit) drew 0.036 mW at ss_hot and 0.063 mW
-  at ff_cold at the lock point (vco bench, schematic). With an assumed ring figure of merit of
-  -157 dBc/Hz (a typical value for rings, not measured here), that power gives about -72 dBc/Hz at
-  1 MHz from 3.6 GHz and, above a 4 MHz loop bandwidth, an estimated 8 ps rms: over the 5 ps row on
-  its own.
-- Cause: every node was a few fF driven by about 50 uA of ring current in all.
-- Fix: every ring device, band capacitor and footer device scaled by 8 in fins (eight times the
-  current and capacitance; the frequencies rose somewhat as the fixed wire and buffer loads weighed
-  less, and the band unit was then set to 36 fins, the footers re-sized, docs/notes/vco-gain-spread.md).
-  The lock-point power is now 0.25 to 0.53 mW over the corners (vco bench). The jitter row itself
-  is the model's estimate from .noise and the ISF.
+- What broke (first cut): the first ring (4-fin inverters, 4-fin band unit) drew 0.036 mW at
+  ss_hot and 0.063 mW at ff_cold at the lock point (vco bench, schematic). With an assumed ring
+  figure of merit of -157 dBc/Hz (a typical value for rings, not measured here), that power gives
+  about -72 dBc/Hz at 1 MHz from 3.6 GHz and, above a 4 MHz loop bandwidth, an estimated 8 ps rms:
+  over the 5 ps row on its own. Fix then: every ring device, band capacitor and footer device
+  scaled by 8 in fins (0.25 to 0.53 mW over the corners at the lock point).
+- Sizing from the phase-noise estimate (benches/noise_vco.py: ISF from 48 charge kicks in one
+  transient, device noise from .noise at 5 bias points of the cycle; an estimate from simulated
+  sensitivities and device noise, schematic, tt, band 7, lock point). The VCO's share of the
+  jitter is its S_phi high-passed by a type-II loop (noise_vco.py loop_jitter: zeta 0.8, -3 dB
+  bandwidth 2 or 6 MHz, 10 kHz to 100 MHz); the model's sum of every source is the jitter row.
+
+  | ring | VCO power | s_phi_white | s_phi_flicker (of it bias) | VCO jitter, 2 / 6 MHz loop |
+  |---|---|---|---|---|
+  | 32-fin inverters, phase resistors 4 kOhm, mirror 32:1, filter 0.32 MHz | 0.38 mW | 2.10e3 | 1.39e10 (1.32e10) | 5.12 / 1.96 ps |
+  | doubled, mirror 64:1, filter 80 kHz | 0.75 mW | 1.15e3 | 2.33e9 (1.90e9) | 2.45 / 1.09 ps |
+  | doubled, mirror 16:1 (mfm 16 fins, mfo 40), filter 0.32 MHz (final) | 0.75 mW | 1.09e3 | 1.29e9 (0.84e9) | 2.06 / 0.98 ps |
+
+  (rad^2 Hz and rad^2 Hz^2; the bias part there is matched at 2 MHz. The final estimate, with the
+  bias part matched at 1 MHz as noise_vco.py now does, is in the README's results.) The ring's own
+  white noise sits near the textbook limit for a ring (figure of merit about -165 dB at
+  0.38 mW); doubling the ring halved its noise PSD at twice the power. The first two rows were
+  ruled by the bias cell's noise through the mirror footer (docs/notes/vco-bias-noise.md).
+  With the filtered bias spectrum itself instead of its two-term fit the final ring gives 2.31 /
+  0.97 ps (the fit matched at 2 MHz read 2.06 / 0.98, so it is now matched at 1 MHz, which reads
+  above the spectrum: 2.35 / 1.05 ps).
+- Checks of the ISF: a dc current of +-5 uA into vsn moved the frequency by -1.28 MHz/uA, an ISF
+  mean of -8.0e12 rad/C, against -7.4e12 from the kicks (8 % apart); into p0, -1.7e12 against
+  -1.4e12 rad/C, a small mean of an ISF that swings +-1.8e13. The kick fit left 8.5 fs rms of
+  crossing residual against jumps of about 0.5 to 15 ps.
+- Why not more: the stretch row is 4 ps for everything within 30 mW; with the VCO at about 2.3 ps
+  in a 2 MHz loop (1.6 ps at 3 MHz) the rest of the loop keeps about 3.3 ps. Doubling again
+  would take about 1.5 mW for about 1.7 ps and bring the band lines' capacitance to 8 x 1152 fins;
+  what is left of the VCO's own 1/f^3 noise is mostly the always-on footer mfo (3.0e8 of 4.5e8),
+  which a longer device would lower.
