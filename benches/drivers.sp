@@ -56,16 +56,19 @@ cw2 out vss {cwire}
 *              (rvt, l=20n), 2 fins a side then 8 fins a side. In: the logic's output (in decks
 *              the dac_bridge's). The line carries the MOS band capacitors of all eight ring
 *              nodes (up to 8 x 576 fins on b3); their displacement currents cancel but for a
-*              component at eight times the oscillation frequency, which the line's own
-*              capacitance, not the driver, mostly sets: vco bench, lock-point run at tt
-*              (band 7, vctrl 0.363 V, 3.60 GHz), worst line: 8 fins 10.0 mV peak to peak and
-*              6.6 uA peak, 16 fins 9.2 mV, 32 fins 7.9 mV (an ideal source instead: 93 uA peak
-*              into it). The frequency with 8 fins is 0.20 % (7.2 MHz) under that with ideal band
-*              sources (16 fins 0.18 %, 32 fins 0.15 %): a fixed offset of the tuning curve, which
-*              the band search and the loop take up, not a modulation at the loop's frequencies
-*              (the ripple is at about 29 GHz, the same on every phase). 8 fins: a larger stage
-*              buys little; 4 times its fins in the first stage (2) for a fanout of 4
-*              ("tt inv_rvt nfin=4 load=fo4" in characterise/tables/tt.md section 4).
+*              component at eight times the oscillation frequency (about 29 GHz), which the
+*              line's own capacitance, not the driver, mostly sets. Lock-point runs of the vco
+*              bench's deck, worst line, 8 fins: tt (band 7, 0.354 V) 10.0 mV peak to peak and
+*              6.7 uA peak, ss_hot (band 3) 4.9 mV, ff_cold (band 11) 16.3 mV and 14.1 uA; with an
+*              ideal source on each line instead, 94 uA (tt) and 287 uA (ff_cold) peak flow into
+*              it. The frequency with 8 fins is 0.20 % (tt, 7.1 MHz) and 0.48 % (ff_cold,
+*              17.4 MHz) under that with ideal band sources: a fixed offset of the tuning curve,
+*              measured by the vco bench and taken up by the band search and the loop, not a
+*              modulation at the loop's frequencies (the ripple is at 29 GHz, the same on every
+*              phase). A larger last stage buys little: at tt, on the doubled ring before its
+*              footer change (band 7, 0.363 V), 16 fins gave 9.2 mV and 0.18 %, 32 fins 7.9 mV
+*              and 0.15 %, against 10.0 mV and 0.20 % with 8. First stage 2 fins, a fanout of 4
+*              ("tt inv_rvt nfin=2 load=fo4" in characterise/tables/tt.md section 4).
 *              The vco bench prints band_ripple_mv and band_current_ua at each corner's lock point.
 .subckt lg_drv_band vdd vss in out
 Nn1 mid in vss vss nmos_rvt l=20n nfin=2

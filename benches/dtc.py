@@ -31,7 +31,7 @@ WORKERS at once, one ngspice thread a run), each after WARMUP trigger(s) that ar
 Codes: at 4.0 GHz all 256 codes; at 3.0 GHz the first 64 codes of the same order and code 255, a
 quarter of them, for CPU: a code costs about 2 CPU-seconds at either frequency (a 4 ns reference
 period at 3 ps steps, about 1500 time points of 117 BSIM-CMG devices), so the bench takes about
-11 CPU-minutes a corner on this machine (docs/notes/dtc-bench.md). The rows print the worse of
+9 CPU-minutes a corner on this machine (docs/notes/dtc-bench.md). The rows print the worse of
 the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its 65
 codes, against its own end-point line).
 
@@ -60,8 +60,9 @@ of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that chec
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
 code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code, for the model
-bench (256 codes cost about 9 CPU-minutes); filter_level(c, netlist_path, folder), the dc level (V)
-of the DTC's mirror filter node xdtc.ibf, for the .ic of decks that power up from zero.
+bench (256 codes cost about 7 CPU-minutes); bypass_delay(c, netlist_path, folder), the
+integer-mode delay (s), for the model bench; filter_level(c, netlist_path, folder), the dc level
+(V) of the DTC's mirror filter node xdtc.ibf, for the .ic of decks that power up from zero.
 """
 import argparse
 import concurrent.futures as cf
@@ -80,8 +81,8 @@ NCODES = 256
 WARMUP = 1               # triggers before the first measured one (with the first code)
 CODE_AT = 0.575          # code change, as a share of the reference period after the div edge
 T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
-RSRC = __import__("os").environ.get("DTC_RSRC", "1k")              # source resistance of the clk and div sources
-CSRC = "20f"              # and their own output capacitance
+RSRC = "1k"              # source resistance of the clk and div sources
+CSRC = "2f"              # and their own output capacitance
 MAXSTEP = "3p"
 SLICE = 64               # codes a run
 WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
@@ -143,14 +144,10 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          ".option method=trap acct",
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
-         # clk: a sine source (no breakpoints: docs/notes/dtc-bench.md) through its source
-         # impedance into two kit inverters, which square it up: the clk pin. Its rising
-         # mid-crossings fall at T0 + n tclk.
-         "vclks clks 0 sin(%g %g %.6e 0 0 %.6f)" % (vdd / 2, vdd / 2, fclk,
-                                                    (-360.0 * T0 * fclk) % 360.0),
-         ("rclk clks clkd %s" % RSRC) if RSRC != "0" else "vclk0 clks clkd 0", "csclk clkd vss %s" % CSRC,
-         "xclkd vdd vss clkd clkb src_inv", "xclkd2 vdd vss clkb clk src_inv",
-         "cw_clkb clkb vss {cwire}",
+         # clk: a pulse source through its source impedance into a kit inverter: the clk pin
+         "vclks clks 0 pulse(%g 0 %.6e 10p 10p %.6e %.6e)" % (vdd, T0, tclk / 2 - 10e-12, tclk),
+         "rclk clks clkd %s" % RSRC, "csclk clkd vss %s" % CSRC,
+         "xclkd vdd vss clkd clk src_inv",
          # div: a PWL source through its source impedance into a kit inverter
          "vdivs divs 0 %s" % pwl(divp),
          "rdiv divs divd %s" % RSRC, "csdiv divd vss %s" % CSRC,
@@ -247,6 +244,17 @@ def code_delays(c, netlist_path, folder, codes, fclk_hz, stats=None):
         for fu in cf.as_completed(futs):
             out[futs[fu]] = fu.result()
     return [d for s in out for d in s]
+
+
+def bypass_delay(c, netlist_path, folder, fclk_hz=3.6e9):
+    """The integer-mode delay (s) with dtc_en = 0: from the retiming clk edge to `out`, the mean
+    over c = 0 and 255 (the code is ignored: it is the code-0 ramp). One run through spice.run;
+    raises spice.SimulationError if it can't be measured or if it moves with c by over 1 ps."""
+    d = run_codes(c, netlist_path, folder, "dtc_%.0fm_bypass" % (fclk_hz / 1e6), [0, 255],
+                  fclk_hz, 0)
+    if max(d) - min(d) > 1e-12:
+        raise spice.SimulationError("integer-mode delay moves with c: %s s" % d)
+    return sum(d) / len(d)
 
 
 def filter_level(c, netlist_path, folder):

@@ -8,28 +8,44 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
 1. Presets from this corner's block measurements: the VCO band nearest the target frequency at
    mid vctrl (a search over the bands, benches/vco.py tuning_curves, which are monotone: a higher
    band code is a lower band), the lock band's tuning curve (five vctrl points; the preset vctrl
-   and the VCO gain come from it), the VCO's bias-filter node from its operating point, and the
-   DTC's LSB (codes 0 and 255); the DTC gain word is one VCO period in LSB. Nothing is read from
-   another bench's run.
+   and the VCO gain come from it), the settled levels of the blocks' bias filters (a short run
+   of the bias cell with the VCO, the DTC and the pump), the DTC's LSB (codes 0 and 255; the gain
+   word is one VCO period in LSB, rounded) and the pump's currents (dc sweeps, for the model).
+   Nothing is read from another bench's run.
 2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
    frequency at the preset vctrl (then corrected by the measured gain), the phase of the feedback
    edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
    delay (for the model).
-3. Pass 2, the closed loop: cp_en rises half a reference period before the first compared edge,
-   and the reference is placed START_ERROR_PS after that feedback edge, so the loop starts with a
-   phase error of at least MIN_START_ERROR_PS. It runs SETTLE_CYCLES + LAST reference cycles.
+3. Pass 2, the closed loop, started so that the first compared reference edge comes
+   START_ERROR_PS after its feedback edge (at least MIN_START_ERROR_PS is required). It runs
+   SETTLE_CYCLES + LAST reference cycles from that edge.
+   With rudi_ctrl (the controller, rtl/rudi_ctrl_cosim.sv, the default when it is there): its
+   reset is released before the supply is up, and three register writes from a d_source file
+   (CTRL open: bias on; GAIN: the preset gain word; CTRL open for pass 1, direct for pass 2)
+   start it; in pass 2 cp_en rises at the 4th reference edge after the last write, one period
+   before the first compared edge. Both passes keep the same reference phase through that start,
+   and pass 2 then moves the reference's phase smoothly by the shift that sets the initial error
+   (docs/notes/loop-ctrl-start.md). The VCO's and DTC's bias filters are preset by .ic so that
+   they are settled when the logic turns the bias on.
+   With rudi_accum (RUDI_LOOP_LOGIC=accum): the bench drives the other logic levels, cp_en rises
+   half a reference period before the first compared edge, and the reference's phase is set from
+   the start.
 4. Figures from the edges (model/measure.py): phase_error_ps, the largest |ref - fb| over the
    last LAST (50) reference cycles; freq_error_ppm, |mean output frequency over them / (N.f fref)
    - 1|; initial_phase_error_ps at the first compared edge.
-5. The logic's timing in the run: every change of the divider ratio and the DTC code (the
-   dac_bridge outputs) must follow an fb edge by at most LOGIC_LATE_PS, and the words the blocks
-   saw must be the accumulator's sequence for the fb edges of the run (model/loop.py Accumulator,
-   the mirror of rtl/rudi_accum.sv): a clock edge lost or taken late by d_cosim fails the bench.
-6. model_agreement: the model (model/step.py, when it is there) from the same presets, initial
-   error and this run's measured parameters; step_mismatch_pct.
+5. The logic's timing in the run: every change of a logic output (the dac_bridge outputs) must
+   follow an edge of its clock by at most LOGIC_LATE_PS, and the words the blocks saw must be the
+   logic's Python mirror's (model/ctrl.py RudiCtrl, or model/loop.py Accumulator) replayed on the
+   run's own edges: a clock edge lost or taken late by d_cosim fails the bench
+   (docs/notes/loop-cosim-timing.md).
+6. model_agreement: the model (model/step.py model_step_trajectory) from the same presets,
+   initial error and this run's measured parameters; step_mismatch_pct, the largest difference
+   of the two phase-error trajectories over every compared cycle, as a percent of the initial
+   error (model/step.py step_mismatch_pct).
 
-Every analog block is transistors in pass 1 and pass 2. The logic (rudi_accum) runs under
-d_cosim (Icarus); its clock comes from fb through an adc_bridge. Every logic signal that enters an
+Every analog block is transistors in pass 1 and pass 2. The logic runs under d_cosim (Icarus);
+its clocks (fb, and ref for rudi_ctrl) and early come from the macro through adc_bridges (in_low
+= in_high). Every logic signal that enters an
 analog block (n0..n4, code0..7, dtc_en, cp_en, hold, icp0, icp1, bias_en, band0..3) comes out of
 a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv, and lg_drv_band for the
 band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
@@ -76,7 +92,8 @@ SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "35"))
                            # reference cycles of pass 2 before those LAST (the settling)
 START_ERROR_PS = 140.0     # aimed phase error at the first compared edge
 MIN_START_ERROR_PS = 100.0 # the run fails if it started with less
-T_ENABLE_NS = 12.0         # about when the pump is enabled (set to half a period before an edge)
+T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a period before the
+                           # first compared edge)
 MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "2p")   # trap, the macro passes
 PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps failed at tt)
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
@@ -389,7 +406,7 @@ def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     vctrl = float(np.interp(f_target, fs, vs))
     j = int(np.clip(np.searchsorted(vs, vctrl), 1, len(vs) - 1))
     kvco = float((fs[j] - fs[j - 1]) / (vs[j] - vs[j - 1]))
-    (a0, k0), (a255, k255) = d0.result(), d255.result()
+    (a0, k0), (a255, _) = d0.result(), d255.result()
     lsb = (a255 - a0) / 255.0
     if lsb <= 0:
         raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
@@ -447,7 +464,6 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     """The macro with its reference, lanes and logic. ref_first_ns: where the reference
     source's rising mid-crossing falls (mod the reference period)."""
     vdd = c["vdd"]
-    tref = 1.0 / c["fref"]
     lines = ["* RUDI closed loop, corner %s" % c["name"]] + header_lines(c, netlist_path)
     lines += [
         ".include %s" % (ROOT / "circuits" / "rudi.sp"),
@@ -856,8 +872,6 @@ def main():
 
     t_start = time.time()
     c = spice.corner()
-    # the transistor VCO's bias filter node is preset; a behavioural VCO has none
-    c["vco_ibf"] = "vco" not in beh
     folder = c["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "loop_cells.sp"
@@ -922,7 +936,7 @@ def main():
                 print("bias_filter_%s_ic_v = %.4f (settled %.4f)" % (blk, v, p["filters"][blk]))
             logic["stim"] = "stim_pass1.txt"
             write_stimulus(folder / logic["stim"], sched, ctrl_words(p, gain, False), tref_ns)
-            t_from, t1_ns = sched["bias_on"] + 4.0, sched["compare"] + tref_ns + 0.5
+            t_from, t1_ns = sched["bias_on"] + 4.0, sched["compare"] + tref_ns + 1.3
         else:
             t_from, t1_ns = 3.0, T_ENABLE_NS + tref_ns + 1.0
         ph1 = PASS1_PHASE_NS if kind == "ctrl" else 0.0

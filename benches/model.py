@@ -282,10 +282,11 @@ def main():
     r = group("trim", rows.trim_rows)
     if r is not None:
         if r["each"]:
-            print("note: after the LMS trim, by N: %s" % "; ".join(
-                "%d+%d/256 spur %.2f dBc at %.3f MHz (rbw %.0f kHz, band %.0f kHz..%.1f MHz), "
-                "gain %.3f against %.3f" % (
-                    k[0], k[1], v["spur"]["dbc"], v["spur"]["f_hz"] / 1e6,
+            print("note: after the LMS trim, by N and the GAIN word's start error: %s" % "; ".join(
+                "%d+%d/256 from %+.0f %%: trim_done at %.2f us, spur %.2f dBc at %.3f MHz (rbw "
+                "%.0f kHz, band %.0f kHz..%.1f MHz), gain %.3f against %.3f" % (
+                    k[0], k[1], k[2] * 100, v["gain"]["t_trim_us"], v["spur"]["dbc"],
+                    v["spur"]["f_hz"] / 1e6,
                     v["spur"]["rbw_hz"] / 1e3, v["spur"]["band_hz"][0] / 1e3,
                     v["spur"]["band_hz"][1] / 1e6, v["gain"]["gain"], v["gain"]["ideal"])
                 for k, v in r["each"].items()))
@@ -303,7 +304,10 @@ def main():
                   r["where"], r["time_domain_ps"], r["estimate_ps"], r["band_hz"][0] / 1e3,
                   r["band_hz"][1] / 1e6))
         print("jitter_time_domain_ps = %.4f" % r["time_domain_ps"])
+    import resource
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("python_cpu_minutes = %.2f" % ((time.process_time() - cpu0) / 60))
+    print("ngspice_cpu_minutes = %.2f" % ((ru.ru_utime + ru.ru_stime) / 60))
     print("bench_minutes = %.2f" % ((time.time() - t_start) / 60))
     if failed:
         print("error: rows not made: %s" % ", ".join(failed))

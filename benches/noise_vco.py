@@ -74,8 +74,9 @@ W_VSN = 10.0              # weight of vsn's holding-source current in the .noise
 F_BIAS_REF = 1e6          # the filtered bias noise is matched here (docstring, 4.)
 
 
-def isf_netlist(netlist_path, folder):
-    """The cells netlist plus a copy of vco named vco_isf with vsn as a last port."""
+def isf_netlist(netlist_path, folder, tag="nz_"):
+    """The cells netlist plus a copy of vco named vco_isf with vsn as a last port, written as
+    TAG + cells_isf.spice in FOLDER."""
     text = pathlib.Path(netlist_path).read_text()
     m = re.search(r"^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends[^\n]*\n", text, re.M | re.S | re.I)
     if not m:
@@ -83,7 +84,7 @@ def isf_netlist(netlist_path, folder):
     if not re.search(r"\bvsn\b", m.group(2)):
         raise spice.SimulationError("the vco subcircuit has no node vsn")
     copy = ".subckt vco_isf %s vsn\n%s.ends vco_isf\n" % (m.group(1).strip(), m.group(2))
-    path = pathlib.Path(folder) / "cells_isf.spice"
+    path = pathlib.Path(folder) / (tag + "cells_isf.spice")
     path.write_text(text + "\n" + copy)
     return path, m.group(2)
 
@@ -290,11 +291,13 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
     cycle); see the module docstring. DETAIL, a dict, receives the parts."""
     folder = pathlib.Path(folder)
     vdd = c["vdd"]
-    cells, body = isf_netlist(netlist_path, folder)
+    # run names carry the point, so that several points can share a folder
+    tag = "nz_b%02d_v%04d_" % (band, round(vctrl * 1e4))
+    cells, body = isf_netlist(netlist_path, folder, tag)
     nodes = ["p%d" % k for k in range(8)] + ["vsn"]
 
     # 1. steady cycle
-    pre = "nz_pre"
+    pre = tag + "pre"
     spice.run(folder, pre, kick_deck(c, cells, pre, band, vctrl, PRE, [], tuple(nodes)))
     t, cols = vco_bench.load(folder, pre, 9)
     tail = t > PRE / 2
@@ -324,7 +327,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
     for m, (node, th, q) in enumerate(slots):
         kicks.append((node, ref + (n0 + KICK_SLOT * m + th) * period - KICK_W / 2, q))
     tstop = ref + (n0 + KICK_SLOT * len(slots) + 1.5) * period
-    kname = "nz_kick"
+    kname = tag + "kick"
     spice.run(folder, kname, kick_deck(c, cells, kname, band, vctrl, tstop, kicks,
                                        tuple(nodes[:8])))
     t, cols = vco_bench.load(folder, kname, 8)
@@ -359,7 +362,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
         ops.append(((tj - (ref - period)) / period, [float(np.interp(tj, t, w)) for w in cols[:9]]))
 
     def one_op(j):
-        name = "nz_op%d" % j
+        name = tag + "op%d" % j
         spice.run(folder, name, op_deck(c, cells, name, band, vctrl, ops[j][1]))
         return read_raw(folder / (name + ".raw"))
 

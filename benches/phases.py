@@ -40,16 +40,17 @@ for both polarities (+20 mV gives the current of a 20 mV larger |Vgs|); a small 
 Each seed at each lock point is re-locked to the target frequency, as the loop (and the band
 search) would re-lock the die: a 20 mV offset on the bias cell's pair or the VCO's footer mirror
 moves the frequency by up to about 25 %. A short probe run at the nominal band and vctrl gives the
-seed's frequency factor; the vctrl for the target is predicted from the nominal curve's slope
-times that factor; if it falls outside RELOCK_RANGE, the band is moved (to the one whose nominal
-frequency at VCTRL_MID is nearest target / factor, then code by code, BAND_MOVES at most) with a
-probe at VCTRL_MID in each. The measured run is made at the predicted vctrl, with secant steps
-while it is more than F_TOL_SEED off (SEED_RUNS measured runs at most); the bench fails if a
-seed's measured frequency is then more than F_TOL_FAIL off the target. A seed that no band
-reaches (a slow die at 4.0 GHz at ss_hot, a fast one at 3.0 GHz at ff_cold) is measured at the end
-of the range nearest the target (band 0 with vctrl at the top of the usable range, or band 15 at
-its bottom), counted in seed_runs_off_target and named in a line of its own; its spacing counts
-in spacing_error_deg like any other (the spacing follows the die, see below).
+seed's frequency factor; the vctrl for the target is predicted from the band's probes; a
+prediction outside RELOCK_RANGE is checked with a probe at the range's end, and only a target
+beyond it moves the band (to the one whose nominal frequency at VCTRL_MID is nearest
+target / factor, then code by code, BAND_MOVES at most), with a probe at VCTRL_MID in each.
+The measured run is made at the predicted vctrl, with secant steps while it is more than
+F_TOL_SEED off (SEED_RUNS measured runs at most); the bench fails if a seed's measured frequency is
+then more than F_TOL_FAIL off the target. A seed that no band brings to the target (a slow die at
+4.0 GHz at ss_hot, a fast one at 3.0 GHz at ff_cold) is measured at the end of the range nearest
+the target (band 0 with vctrl at the top of RELOCK_RANGE, or band 15 at its bottom), counted in
+seed_runs_off_target and named in a line of its own; its spacing counts in spacing_error_deg like
+any other (the spacing follows the die, see below).
 The spacing is read in degrees of the seed's own period, so a small frequency error moves it little.
 Each measured run (nominal or seed): the ring starts from .ic on its eight nodes (an operating
 point is solved with them held), runs SETTLE_NS to settle with vctrl held, and is measured over at
@@ -85,7 +86,8 @@ Figures printed (name = number), all from the schematic:
 It exits non-zero when a run fails (spice.run reads the log), an edge set is garbled or a figure
 can't be measured.
 
-Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved
+Options: rshunt = 1e12 (1 Tohm from every node to ground), as the operating point of one ff_cold
+seed failed without it. Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved
 the nominal spacings by under 0.03 degrees against 2 ps).
 """
 import concurrent.futures
@@ -212,7 +214,10 @@ def deck(c, netlist_path, title, band_src, vctrl_src, tstop_ns, wr):
         ".include %s" % netlist_path,
         ".include %s" % (ROOT / "benches" / "lanes.sp"),
         ".include %s" % (ROOT / "benches" / "drivers.sp"),
-        ".option method=trap",
+        # rshunt: 1 Tohm from every node to ground (0.7 pA at most), so that the operating point
+        # with the ring held by .ic converges for every draw (a seed at ff_cold failed without it
+        # on the band capacitors' floating inner nodes)
+        ".option method=trap rshunt=1e12",
         "vdd vdd 0 %g" % vdd,
         "ven bias_en 0 %g" % vdd,
         "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
@@ -395,51 +400,68 @@ def probe(c, folder, netlist_path, name, band, vctrl, target):
 
 def seed_run(c, folder, netlist_path, tag, seed, band0, v0, slope0, target, cache):
     """A mismatch seed at one lock point, re-locked to the target as the loop would re-lock the
-    die. A probe at the nominal band and vctrl gives the die's frequency factor f0 / target. The
-    vctrl for the target is predicted from the nominal slope times that factor; if it falls
-    outside RELOCK_RANGE (where the curve is steep enough to tune on), the band is moved to the one
-    whose nominal frequency at VCTRL_MID is nearest target / factor (at least one code in the
-    right direction) and probed at VCTRL_MID, up to BAND_MOVES times. Then the measured run, with
-    secant steps (from the band's last two points) while it is more than F_TOL_SEED off, SEED_RUNS
-    measured runs at most. Returns dict(f_probe, band, vctrl, f, err, drift, runs)."""
+    die. A probe at the nominal band and vctrl gives the die's frequency factor f0 / target.
+    Within a band, the vctrl for the target is predicted from the band's last two probes (or the
+    nominal slope scaled by the frequency, with one probe); a prediction outside RELOCK_RANGE is
+    checked by a probe at the range's end, and only if the target lies beyond that end is the band
+    moved: first to the one whose nominal frequency at VCTRL_MID is nearest target / factor (at
+    least one code in the right direction), then code by code, BAND_MOVES at most, each new band
+    probed at VCTRL_MID. A die that no band brings to the target is measured at the end of the
+    range nearest it. Then the measured run, with secant steps while it is more than F_TOL_SEED
+    off, SEED_RUNS measured runs at most.
+    Returns dict(f_probe, band, vctrl, f, err, drift, runs, off_target)."""
     name = "seed%02d_%s" % (seed, tag)
+    lo, hi = RELOCK_RANGE
     f0 = probe(c, folder, netlist_path, name + "_probe", band0, v0, target)
     factor = f0 / target
-    band, prev, slope = band0, (v0, f0), slope0 * factor
-    v = v0 + (target - f0) / slope
-    moves = 0
-    while not RELOCK_RANGE[0] <= v <= RELOCK_RANGE[1]:
+    band, pts, moves = band0, [(v0, f0)], 0
+
+    def predict(pts):
+        if len(pts) >= 2 and pts[-1][0] != pts[-2][0]:
+            sl = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
+            if sl > 0:
+                return pts[-1][0] + (target - pts[-1][1]) / sl, sl
+        sl = slope0 * pts[-1][1] / target           # the gain scales about as the frequency
+        return pts[-1][0] + (target - pts[-1][1]) / sl, sl
+
+    v, slope = predict(pts)
+    while not lo <= v <= hi:
+        up = v > hi                               # too slow: a lower code is faster
+        edge = hi if up else lo
+        if all(abs(p[0] - edge) > 1e-9 for p in pts):
+            fe = probe(c, folder, netlist_path, name + "_probe_b%02d_edge" % band, band, edge,
+                       target)
+            pts.append((edge, fe))
+            if (fe >= target) == up:              # the target lies within this band's range
+                v, slope = predict(pts)
+                v = min(max(v, lo), hi)
+                break
         if moves == BAND_MOVES:
             raise spice.SimulationError("%s: no band re-locks %.4f GHz within %d moves (%.4f GHz "
                                         "at the nominal point)" % (name, target / 1e9, moves,
                                                                    f0 / 1e9))
-        up = v > RELOCK_RANGE[1]              # too slow: a lower code is a higher frequency
         want = band_search(c, folder, None, target / factor, cache) if moves == 0 else band
         if (up and want >= band) or (not up and want <= band):
             want = band - 1 if up else band + 1
         if not 0 <= want <= 15:
-            # the die does not reach the target in any band: it is measured at the end of the
-            # range nearest the target (band 0 at the top of vctrl, or band 15 at the bottom)
-            # and counted off target
-            band = 0 if up else 15
-            v = VCTRL_STEPS[-1] if up else VCTRL_STEPS[0]
-            f, g = held_run(c, folder, netlist_path, name + "_edge", band, v, target, f_low=0.7)
-            err, drift = measured(name, g, f)         # off target: its own period
-            return {"f_probe": f0, "band": band, "vctrl": v, "f": f, "err": err, "drift": drift,
-                    "runs": 1, "off_target": True}
+            # no band reaches the target: measured at the end of the range nearest it
+            f, g = held_run(c, folder, netlist_path, name + "_edge", band, edge, target,
+                            f_low=0.7)
+            err, drift = measured(name, g, f)     # off target: its own period
+            return {"f_probe": f0, "band": band, "vctrl": edge, "f": f, "err": err,
+                    "drift": drift, "runs": 1, "off_target": True}
         band, moves = want, moves + 1
         fb = probe(c, folder, netlist_path, name + "_probe_b%02d" % band, band, VCTRL_MID, target)
-        prev, slope = (VCTRL_MID, fb), slope0 * fb / target   # the gain scales about as f
-        v = VCTRL_MID + (target - fb) / slope
+        pts = [(VCTRL_MID, fb)]
+        v, slope = predict(pts)
     for run in range(1, SEED_RUNS + 1):
         f, g = held_run(c, folder, netlist_path, name + ("_%d" % run if run > 1 else ""),
                         band, v, target)
         if abs(f / target - 1) <= F_TOL_SEED or run == SEED_RUNS:
             break
-        if v != prev[0] and (f - prev[1]) / (v - prev[0]) > 0.2 * slope:
-            slope = (f - prev[1]) / (v - prev[0])
-        prev = (v, f)
-        v = min(max(v + (target - f) / slope, VCTRL_STEPS[0]), VCTRL_STEPS[-1])
+        pts.append((v, f))
+        v, slope = predict(pts)
+        v = min(max(v, VCTRL_LIMITS[0]), VCTRL_LIMITS[1])
     if abs(f / target - 1) > F_TOL_FAIL:
         raise spice.SimulationError("%s: %.4f GHz after %d runs in band %d, %.2f %% off the "
                                     "target" % (name, f / 1e9, run, band, 100 * (f / target - 1)))

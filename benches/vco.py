@@ -64,7 +64,7 @@ non-zero when a run fails (spice.run reads its log), a frequency can't be measur
 rest does not end in the eight-phase mode.
 
 Time step, settling and window: docs/notes/vco-bench-cpu.md gives the comparisons behind TSTEP, SEG,
-SETTLE and T_FIRST (each against a 1 ps step or a longer hold, at tt and ss_hot).
+SETTLE and T_FIRST (each against a 1 ps step or a longer hold, at tt).
 """
 import concurrent.futures
 import csv
@@ -81,11 +81,12 @@ VCTRL = [0.25, 0.3333, 0.4167, 0.50]       # sweep levels, VLO..VHI
 F_LOCK = 3.59375e9               # lock target: 250 MHz x 14.375
 DV_K = 0.02                      # half the vctrl step of the gain measurement
 T_FIRST = 1.0e-9                 # the first level is held this much longer (ring start from .ic)
-SEG = 1.5e-9                     # each vctrl level
-SETTLE = 0.4e-9                  # skipped after each vctrl step (a window of 1.1 ns: two rising
-                                 # edges of ck0 or of ck4 in it down to 1.8 GHz)
-LOCK_SEG = 2.0e-9                # each level of the lock-point run
-LOCK_SETTLE = 1.0e-9             # skipped after each step there
+SEG = 1.2e-9                     # each vctrl level
+SETTLE = 0.35e-9                 # skipped after each vctrl step (a window of 0.85 ns: 1.5 cycles
+                                 # down to 1.76 GHz, so three rising edges of ck0 and ck4 pooled,
+                                 # two of one of them)
+LOCK_SEG = 1.6e-9                # each level of the lock-point run
+LOCK_SETTLE = 0.8e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
 MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
@@ -294,6 +295,8 @@ def lock_run(c, netlist_path, folder, band, vc):
             raise spice.SimulationError("vco_lock: too few cycles at level %d" % i)
         f.append((fi, cc))
     f0, c0 = f[0]
+    if len(c0) < 2:
+        raise spice.SimulationError("vco_lock: no whole cycle of ck0 at vctrl_lock")
     m = (t >= c0[0]) & (t <= c0[-1])
     span = c0[-1] - c0[0]
     ivco, ibuf = cols[7], cols[8]

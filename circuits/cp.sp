@@ -148,8 +148,6 @@ mdb1 dnbg dn vdd vdd pmos_lvt l=20n nfin=2
 mdb2 dnbg pon vdd vdd pmos_lvt l=20n nfin=2
 mdb3 dnbg dn db vss nmos_lvt l=20n nfin=4
 mdb4 db pon vss vss nmos_lvt l=20n nfin=4
-* ---- dn's copy of the load that up sees in upbg's NAND beyond dnbg's (4 nmos fins of gate)
-mdum vss dn vss vss nmos_lvt l=20n nfin=4
 * ---- hold divider: follower from vdd over a diode, both switched by hold
 mht vdd hold vctrl vss nmos_lvt l=40n nfin=4
 mhd vctrl vctrl hx vss nmos_lvt l=40n nfin=4

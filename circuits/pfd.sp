@@ -61,6 +61,10 @@ mi2p r2 r1 vdd vdd pmos_lvt l=20n nfin=1
 mi2n r2 r1 vss vss nmos_lvt l=20n nfin=1
 mi3p rst r2 vdd vdd pmos_lvt l=20n nfin=2
 mi3n rst r2 vss vss nmos_lvt l=20n nfin=2
+* dni's share of the load that the pump puts on up beyond dn (its steering NAND, 4 nmos fins
+* more), as a gate on dni itself so that dn and dnb move together
+mdq vss dni vss vss nmos_lvt l=20n nfin=3
+cdq dni vss {cwire}
 * early: a mutual-exclusion element (two cross-coupled NAND gates) on upi and dni decides which
 * rose first: o2 falls when dni did, o1 when upi did, and the later one cannot undo it. A NAND
 * set-reset latch keeps the decision until the next one: early = 1 after o2 fell (fb first), 0

@@ -68,12 +68,12 @@
 *     2.7 GHz aimed at, and lvt gave 2.13 GHz.
 *   mlp* (latch): pmos_lvt l=40n nfin=32, half the inverter's PMOS: holds p(j) and p(j+4)
 *     complementary yet lets the ring run at the lowest current (band 15 at the bottom of vctrl,
-*     ss_hot).
+*     ss_hot: 1.88 GHz in the vco bench).
 *   rph* (phase resistors): 2 kOhm ({rscale}). In the first sized ring (half these fins) preset
 *     into the common-mode state at tt, band 0, vctrl 0.50 V (the strongest footer): 10 kOhm stayed
 *     latched, 6 kOhm and 4 kOhm broke out into the eight-phase mode; 4 kOhm there, halved with the
-*     ring, leaves 1.5 times margin to 6 kOhm and more at ss_hot's rscale (1.2) too. Cost at the tt
-*     lock point: +0.4 % frequency, +3 % VCO power.
+*     ring, leaves 1.5 times margin to 6 kOhm, and still 1.25 times at ss_hot's rscale (1.2). Cost
+*     in the first ring at the tt lock point: +0.4 % frequency, +3 % VCO power, +11 % gain.
 *   mvp* (band): pmos_slvt l=40n nfin = 72, 144, 288, 576 for b0..b3 (binary). slvt: the channel
 *     forms over most of the swing (tables section 1 vth 0.204 V for "tt pmos_slvt l=40n", 0.264 V for
 *     lvt); section 3 "tt pmos_slvt l=40n" Cgg 22.6 aF/fin at vgs = 0 and 97.9 aF/fin at vgs = 0.70.
@@ -108,7 +108,13 @@
 * Every ring node p0..p7 and the internal nets vsn, ibf carry {cwire}.
 *
 * Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
-*   (filled in from the final runs)
+*   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
+*   tt       2.37    6.27    36.9 %               7, 0.354 V         2.01 GHz/V     0.75 mW
+*   ss_hot   1.88    4.74    33.1 %               3, 0.377 V         1.79 GHz/V     0.50 mW
+*   ff_cold  2.82    8.16    27.3 %               11, 0.383 V        1.85 GHz/V     1.19 mW
+*   (GHz.) Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both starts from
+*   rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every corner
+*   (start_worst_deg 0.07 to 0.10; falling edges 8.8 to 19.6 degrees early on every node alike).
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)

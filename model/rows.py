@@ -26,14 +26,18 @@ COLD_TARGETS_HZ = (3.0e9, 3.3e9, 3.6e9, 3.9e9, 4.0e9)
 RELOCK_PAIRS_HZ = ((3.0e9, 4.0e9), (4.0e9, 3.0e9), (3.3e9, 3.7e9))
 TRIM_POINTS = ((12, 1), (12, 128), (14, 3), (14, 96), (15, 255), (13, 64))   # (nint, frac/256)
 PPM = 100.0                        # "to within 100 ppm"
-FREQ_WINDOW = 16                   # reference cycles a frequency reading averages over
+FREQ_WINDOW = 50                   # reference cycles a frequency reading averages over: as the
+                                   # lock rows' mean output frequency (model/measure.py)
 COLD_MAX_CYCLES = 10000            # 40 us: a run that has not settled by then fails
 RELOCK_MAX_CYCLES = 5000           # 20 us after the rate change
-TAIL_CYCLES = 500                  # cycles after the settle point that must stay within
+TAIL_CYCLES = 1000                 # cycles after the settle point that must stay within (4 us)
 SPUR_CYCLES = 4096                 # reference cycles of the spur record (16.4 us, 61 kHz bins)
 SPUR_F_MIN_HZ = 4e5                # spurs from 400 kHz to fref / 2
 TRIM_MAX_CYCLES = 12000            # LMS trim: a run whose trim_done has not come by then fails
 GAIN_AVG_CYCLES = 1024             # the trimmed gain: its mean over the spur record's last cycles
+GAIN_START_ERRORS = (0.05, -0.05)  # the GAIN word written before the trim: one VCO period in this
+                                   # corner's LSB times (1 + e), e of either sign (a word written
+                                   # from figures other than this corner's)
 
 
 class RowError(RuntimeError):
@@ -341,10 +345,10 @@ def jitter_rows(params, grid=F_GRID_HZ[::5]):
 # spur and gain error after the LMS trim
 # ---------------------------------------------------------------------------------------------
 
-def trim_run(params, nint, frac, seed=1):
+def trim_run(params, nint, frac, start_error, seed=1):
     """The logic's direct start (CTRL direct with the band overridden: the band that gives
-    N fref nearest the middle of the loop's vctrl range, vctrl preset there), GAIN at its reset
-    value (160.0 codes a VCO period, so the trim has a real error to remove), LMS on; run until
+    N fref nearest the middle of the loop's vctrl range, vctrl preset there), GAIN written as
+    one VCO period in this corner's measured LSB times (1 + start_error), LMS on; run until
     trim_done, then SPUR_CYCLES more, over which the spur (the TC edges' phase: model/spectrum.py
     largest_spur from SPUR_F_MIN_HZ to fref / 2) and the mean gain word are taken. Noise off: the
     spur is the deterministic pattern of the DTC's INL, its quantisation and the trim's dither.
@@ -360,16 +364,20 @@ def trim_run(params, nint, frac, seed=1):
     v0 = linear.vctrl_for(params, band, f)
     ctrl = c.RudiCtrl()
     ctrl.reset()
+    ideal = 1.0 / (f * float(params["dtc"]["lsb_s"]))
     writes = [(0, c.RATE, c.rate_word(nint, frac)),
-              (1, c.CTRL, c.ctrl_word(run=1, frac=1, direct=1, lms_en=1, band=band))]
+              (1, c.GAIN, c.gain_word(ideal * (1 + start_error))),
+              (2, c.CTRL, c.ctrl_word(run=1, frac=1, direct=1, lms_en=1, band=band))]
 
     def done(tr):
         return bool(tr["trim"][-1])
     plant, tr = run_closed(params, ctrl, writes, TRIM_MAX_CYCLES, vctrl0=v0, seed=seed,
                            stop=done)
     if not tr["trim"][-1]:
-        raise RowError("the LMS trim did not finish in %d cycles at N = %d + %d/256" % (
-            TRIM_MAX_CYCLES, nint, frac))
+        raise RowError("the LMS trim did not finish in %d cycles at N = %d + %d/256 from a "
+                       "%+.0f %% gain word (gain %.2f against %.2f then)" % (
+                           TRIM_MAX_CYCLES, nint, frac, start_error * 100, tr["gain"][-1],
+                           ideal))
     k_trim = len(tr["t"])
     t_trim = plant.t
     n_tc = len(plant.rec["tc"])
@@ -378,23 +386,24 @@ def trim_run(params, nint, frac, seed=1):
     c_tc = np.array(plant.rec["tc_phi"][n_tc:])
     sp = spectrum.largest_spur(t_tc, c_tc, f_min=SPUR_F_MIN_HZ)
     g = float(np.mean(tr2["gain"][-GAIN_AVG_CYCLES:]))
-    ideal = 1.0 / (f * float(params["dtc"]["lsb_s"]))
     ge = {"gain": g, "ideal": ideal, "pct": abs(g / ideal - 1) * 100,
           "t_trim_us": t_trim * 1e6, "k_trim": k_trim}
     return sp, ge, tr2
 
 
-def trim_rows(params, points=TRIM_POINTS):
-    """Spur and gain error after the trim at every point; the worst of each. Every point is run;
-    a point that can't be measured is listed in "errors" and the rows are then not given."""
+def trim_rows(params, points=TRIM_POINTS, start_errors=GAIN_START_ERRORS):
+    """Spur and gain error after the trim at every point and start error; the worst of each.
+    Every case is run; a case that can't be measured is listed in "errors" and the rows are then
+    not given."""
     res, errors = {}, []
     for nint, frac in points:
-        try:
-            sp, ge, _ = trim_run(params, nint, frac)
-        except (RowError, ValueError) as e:
-            errors.append("%d+%d/256: %s" % (nint, frac, e))
-            continue
-        res[(nint, frac)] = {"spur": sp, "gain": ge}
+        for e in start_errors:
+            try:
+                sp, ge, _ = trim_run(params, nint, frac, e)
+            except (RowError, ValueError) as x:
+                errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
+                continue
+            res[(nint, frac, e)] = {"spur": sp, "gain": ge}
     out = {"each": res, "errors": errors}
     if errors:
         return out

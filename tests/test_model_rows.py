@@ -34,25 +34,25 @@ def trace(f_of_t, n=3000, f_target=3.6e9):
 
 def test_settle_time_known_answer():
     """The frequency error falls as 1000 ppm exp(-t / 1 us): it is 100 ppm at ln(10) us, and
-    the windowed reading (16 cycles = 64 ns, ending at the reading) crosses 100 ppm about
+    the windowed reading (50 cycles = 200 ns, ending at the reading) crosses 100 ppm about
     half a window later."""
     ft = 3.6e9
     tr = trace(lambda t: ft * (1 + 1e-3 * np.exp(-t / 1e-6)), n=5000)
     us = rows.settle_time(tr, ft, 0.0) * 1e6
-    assert us == pytest.approx(np.log(10) + 0.032, abs=0.01)
+    assert us == pytest.approx(np.log(10) + 0.100, abs=0.01)
     # measured from a later start, the same settle point
     assert rows.settle_time(tr, ft, 1e-6) * 1e6 == pytest.approx(us - 1.0, abs=0.01)
 
 
 def test_settle_time_takes_the_last_excursion():
     """A loop inside 100 ppm early that leaves it again (300 ppm from 3 to 4 us) settles at the
-    later return: the 16-cycle mean falls below 100 ppm once under a third of its window lies
-    before 4 us, at 4 us + 2/3 of 64 ns."""
+    later return: the 50-cycle mean falls below 100 ppm once under a third of its window lies
+    before 4 us, at 4 us + 2/3 of 200 ns."""
     ft = 3.6e9
     f = lambda t: ft * (1 + np.where((t > 3e-6) & (t < 4e-6), 300e-6, 0.0))
     tr = trace(f, n=3000)
     us = rows.settle_time(tr, ft, 0.0) * 1e6
-    assert us == pytest.approx(4.0 + 2 / 3 * 16 / FREF * 1e6, abs=0.005)
+    assert us == pytest.approx(4.0 + 2 / 3 * 50 / FREF * 1e6, abs=0.005)
 
 
 def test_settle_time_never_raises():
@@ -80,20 +80,29 @@ def test_cold_start_worst_picked_in_every_order(monkeypatch, times):
 def test_trim_worst_picked_both_orders(monkeypatch, spurs, gains):
     pts = ((14, 96), (12, 1))
     fake = {k: ({"dbc": s}, {"pct": g}, None) for k, s, g in zip(pts, spurs, gains)}
-    monkeypatch.setattr(rows, "trim_run", lambda p, n, f: fake[(n, f)])
-    r = rows.trim_rows({}, pts)
+    monkeypatch.setattr(rows, "trim_run", lambda p, n, f, e: fake[(n, f)])
+    r = rows.trim_rows({}, pts, start_errors=(0.05,))
     assert r["spur_dbc"] == -40.0 and r["gain_error_pct"] == 0.3
-    assert r["spur_worst"] == pts[spurs.index(-40.0)]
+    assert r["spur_worst"][:2] == pts[spurs.index(-40.0)]
+
+
+@pytest.mark.parametrize("order", [(0.05, -0.05), (-0.05, 0.05)])
+def test_trim_worst_start_error_both_orders(monkeypatch, order):
+    fake = {0.05: ({"dbc": -45.0}, {"pct": 0.2}, None), -0.05: ({"dbc": -41.0}, {"pct": 0.4}, None)}
+    monkeypatch.setattr(rows, "trim_run", lambda p, n, f, e: fake[e])
+    r = rows.trim_rows({}, ((14, 96),), start_errors=order)
+    assert r["spur_dbc"] == -41.0 and r["gain_error_pct"] == 0.4
+    assert r["spur_worst"] == (14, 96, -0.05)
 
 
 def test_trim_point_that_fails_is_listed(monkeypatch):
-    def fake(p, n, f):
+    def fake(p, n, f, e):
         if n == 12:
             raise rows.RowError("no trim")
         return {"dbc": -50.0}, {"pct": 0.1}, None
     monkeypatch.setattr(rows, "trim_run", fake)
-    r = rows.trim_rows({}, ((14, 96), (12, 1)))
-    assert "spur_dbc" not in r and len(r["errors"]) == 1
+    r = rows.trim_rows({}, ((14, 96), (12, 1)), start_errors=(0.05, -0.05))
+    assert "spur_dbc" not in r and len(r["errors"]) == 2
 
 
 def flat_gain_params():

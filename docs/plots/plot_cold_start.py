@@ -4,7 +4,8 @@
 Input: a parameter file (model/params/CORNER.json from benches/model.py). The model (model/rows.py
 cold_start: the logic's Python mirror closed around model/loop.py, from reset and vctrl = 0 through
 the bias wait with hold, the band search and the acquisition, noise off) runs to the target; the
-frequency is the mean over each 16-cycle window, the band the logic's band output. The figure is
+frequency is the mean over each 50-cycle window (as rows.settle_time takes it), drawn also as
+its error in ppm against +-100 ppm, and the band is the logic's band output. The figure is
 from the model and says so, with the run that made the parameters.
 Usage: plot_cold_start.py PARAMS.json OUT.png [F_GHZ] [RUN]
 """
@@ -31,7 +32,7 @@ def main(argv):
     nint, frac = rows.program(f_t, float(p["fref_hz"]))
     target = (nint + frac / 256) * float(p["fref_hz"])
     t, f = rows.window_freq(tr)
-    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=100)
+    fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True, dpi=100)
     ax[0].plot(t * 1e6, f / 1e9, lw=1)
     ax[0].axhline(target / 1e9, color="k", lw=0.5, ls=":")
     ax[0].axvline(us, color="r", lw=0.6, ls="--")
@@ -40,10 +41,16 @@ def main(argv):
                     "loop model with the logic's Python mirror; params: %s" % (
                         target / 1e9, p.get("corner", "?"), us, run), fontsize=8)
     ax[0].grid(alpha=0.3)
-    ax[1].step(np.asarray(tr["t"]) * 1e6, tr["band"], where="post", lw=1)
-    ax[1].set_ylabel("band")
-    ax[1].set_xlabel("time from reset (us)")
+    ax[1].plot(t * 1e6, np.clip((f / target - 1) * 1e6, -1000, 1000), lw=1)
+    for y in (-100, 100):
+        ax[1].axhline(y, color="r", lw=0.6, ls="--")
+    ax[1].set_ylim(-1050, 1050)
+    ax[1].set_ylabel("error (ppm)")
     ax[1].grid(alpha=0.3)
+    ax[2].step(np.asarray(tr["t"]) * 1e6, tr["band"], where="post", lw=1)
+    ax[2].set_ylabel("band")
+    ax[2].set_xlabel("time from reset (us)")
+    ax[2].grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(argv[2])
     return 0

@@ -9,3 +9,5 @@
 - Fix: each level lasts 3.5 ns (2.5 ns measured) and the least count is 3 whole cycles (4 edges),
   enough down to about 1.4 GHz. The guard stays: a level without enough cycles fails the run
   rather than giving a figure.
+- Later: the levels are now 1.5 ns with 0.4 ns skipped, and the count is pooled over ck0 and ck4
+  (docs/notes/vco-bench-cpu.md); the guard stays.

@@ -18,8 +18,17 @@
   | doubled, mirror 64:1, filter 80 kHz | 0.75 mW | 1.15e3 | 2.33e9 (1.90e9) | 2.45 / 1.09 ps |
   | doubled, mirror 16:1 (mfm 16 fins, mfo 40), filter 0.32 MHz (final) | 0.75 mW | 1.09e3 | 1.29e9 (0.84e9) | 2.06 / 0.98 ps |
 
-  (rad^2 Hz and rad^2 Hz^2; the bias part there is matched at 2 MHz. The final estimate, with the
-  bias part matched at 1 MHz as noise_vco.py now does, is in the README's results.) The ring's own
+  (rad^2 Hz and rad^2 Hz^2; the bias part there is matched at 2 MHz, at tt band 7, vctrl 0.375 V
+  for the first two rows and 0.36 V for the third.) The final ring with the bias part matched at
+  1 MHz, as noise_vco.py now does, each corner at the vco bench's lock point
+  (`python3 benches/noise_vco.py` with VCO_BAND and VCO_VCTRL set to it, the SIGNOFF_* variables
+  and netlist of that corner's `signoff sim signoff/rudi.toml vco` run):
+
+  | corner | band, vctrl | f_osc | s_phi_white | s_phi_flicker (of it bias) | L(1 MHz) | VCO jitter, 2 / 6 MHz loop |
+  |---|---|---|---|---|---|---|
+  | tt | 7, 0.354 V | 3.597 GHz | 1.11e3 | 2.32e9 (1.84e9) | -87.7 dBc/Hz | 2.44 / 1.08 ps |
+  | ss_hot | 3, 0.377 V | 3.604 GHz | 2.00e3 | 9.13e8 (5.43e8) | -88.4 dBc/Hz | 2.36 / 1.23 ps |
+  | ff_cold | 11, 0.383 V | 3.590 GHz | 5.67e2 | 3.17e9 (2.79e9) | -87.3 dBc/Hz | 2.48 / 0.97 ps | The ring's own
   white noise sits near the textbook limit for a ring (figure of merit about -165 dB at
   0.38 mW); doubling the ring halved its noise PSD at twice the power. The first two rows were
   ruled by the bias cell's noise through the mirror footer (docs/notes/vco-bias-noise.md).
@@ -29,7 +38,7 @@
 - Checks of the ISF: a dc current of +-5 uA into vsn moved the frequency by -1.28 MHz/uA, an ISF
   mean of -8.0e12 rad/C, against -7.4e12 from the kicks (8 % apart); into p0, -1.7e12 against
   -1.4e12 rad/C, a small mean of an ISF that swings +-1.8e13. The kick fit left 8.5 fs rms of
-  crossing residual against jumps of about 0.5 to 15 ps.
+  crossing residual against jumps of up to about 0.8 ps.
 - Why not more: the stretch row is 4 ps for everything within 30 mW; with the VCO at about 2.3 ps
   in a 2 MHz loop (1.6 ps at 3 MHz) the rest of the loop keeps about 3.3 ps. Doubling again
   would take about 1.5 mW for about 1.7 ps and bring the band lines' capacitance to 8 x 1152 fins;

@@ -1,0 +1,52 @@
+# loop: the bench's CPU time, and the comparisons behind its step, cycles and presets
+
+The loop bench (benches/loop.py) ran about 20 minutes of one CPU a corner. CI runs eight bench
+runs at once within about 90 CPU-minutes on a machine half as fast, so each bench must be lean.
+Every figure below is CPU time (user + sys) of `signoff sim signoff/rudi.toml loop --corner C`
+under /usr/bin/time, at tt unless said, on this machine while about eight other ngspice runs
+shared its eight cores (so slower than on an idle machine, by up to 1.5x against the earlier
+pass-2 timing of the same deck). The runs are in build/h_loop/ of the helper that made them.
+
+## What was measured
+
+| variant (tt, rudi_accum unless said) | result | CPU min |
+|---|---|---|
+| 2 ps, 100 closed-loop cycles, saved vectors cut to the 34 the bench reads (step_2p) | 6.21 ps, 29.0 ppm, 207 190 time points in 412 ns | 29.4 |
+| 3 ps, 100 cycles (step_3p; the PFD cell had changed in between, so not a like-for-like comparison) | 17.64 ps, 51.8 ppm, 138 325 points | 20.3 |
+| 4 ps (three runs: plain, itl4 = 40, d_cosim delay 10 ps) | aborted, "Timestep too small", at 86.1, 7.8 and 2.5 ns | - |
+| 4 ps with reltol 2e-3, abstol 1e-11, vntol 1e-5 | aborted in the open-loop pass | - |
+| 5 ps (three runs: plain, itl4 = 40, d_cosim delay 10 ps) | aborted in the open-loop pass at 1.16, 1.16, 0.85 ns | - |
+| the divider's block check, benches/mmd.py through spice.run (mmd_tt) | 0 of 64 cycles wrong | 6.5 |
+
+(docs/notes/loop-large-step.md has the failures of the larger steps.)
+
+The like-for-like step comparison (both steps on one frozen copy of the circuits):
+PENDING (snap_2p, snap_3p).
+
+## What the bench now does
+
+- Step: 2 ps (trap), the only one that ran every pass. The points are 1.0 a maximum step, so the
+  run's cost is set by the step, and 4 or 5 ps would halve it or more: that lever is open.
+- Cycles: the lock figures stay over the last 50 reference cycles; before them the bench runs
+  SETTLE_CYCLES = 35 (it ran 50). In step_2p the figures over the last 50 of the first N cycles
+  were 72.3 ps / 378 ppm (N = 60), 26.7 ps / 144 ppm (70), 11.5 ps / 63 ppm (75), 6.2 ps / 28 ppm
+  (80) and 6.2 ps / 3 ppm (85), the frequency estimated there from the phase drift over the
+  window: 30 cycles settle this loop at tt, and 35 leave a margin for the slower corners.
+- Presets: the band is found by a search over the monotone bands (3 bands, then the up to 3
+  between: 6 of 16 runs), each band's frequency from benches/vco.py tuning_curves at one vctrl
+  (2 ns of simulated time a band, against 6 ns before), the lock band's curve at five vctrl
+  points in one run; the DTC runs 3 periods (13 ns, against 17); the VCO's bias-filter level
+  comes from one short run with the DTC's (the DTC gained a bias filter); the pump's currents
+  for the model from two dc sweeps.
+- Open-loop pass: 17 ns (28 before) with rudi_accum.
+- Saved vectors: the passes save only the nets the bench reads (34) instead of every node.
+- ngspice options: none kept; the one loosened set tried made the run abort.
+- The step-count guard (benches/spice.py): at most 4 time points a maximum step in the macro
+  passes (they take 1.0), and 8 in other transients by default, so a run that crawls stops.
+
+## Where it stands
+
+Not met: under about 8 CPU-minutes a corner. At 2 ps the closed loop alone is about 235 ns of
+simulated time (35 + 50 cycles from the start) at about 4.2 s of CPU a simulated ns on this
+machine as loaded, with every logic line now driven by its two-inverter driver (92 more devices
+in the deck). The figures of the runs at each corner: PENDING.
