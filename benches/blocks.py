@@ -77,6 +77,8 @@ LOOP_VCTRL = (0.2, 0.5)        # vctrl where the loop runs (the VCO bench's 0.25
                                # 50 mV below it): mismatch is judged here
 DC_STEP = 0.0025               # DC sweep step (V); pump_currents interpolates between its points
 T0 = 1e-9                      # the first reference edge
+SUPPLY_RAMP = 0.8e-9           # the supply's ramp from 0 at the start of each transient (the
+                               # dynamic flops have no DC operating point: docs/notes/pfd-operating-point.md)
 EDGE = 15e-12                  # source edge (0-100 %) before the 500 ohm and the two src_inv
 EN_EDGE = 3                    # en rises half a period before this reference edge
 NCYC = 7                       # reference edges in each pfd_cp run (0 .. NCYC-1)
@@ -293,7 +295,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=0, save_all=True):
     vec = "i(vmeas) v(up) v(dn) v(upb) v(dnb) v(early) v(ref) v(fb) v(vctrl)" if save_all else \
         "v(early) v(ref) v(fb)"
     return (".option method=trap %s\n"
-            "vs vdd 0 pwl(0 0 0.5n {vdd})\n"
+            "vs vdd 0 pwl(0 0 %.3e {vdd})\n"
             "vref rs0 0 %s\nvfb fs0 0 %s\n"
             "rref rs0 rs1 500\nrfb fs0 fs1 500\n"
             "xdr1 vdd 0 rs1 rs2 src_inv\nxdr2 vdd 0 rs2 ref src_inv\n"
@@ -309,7 +311,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=0, save_all=True):
             ".ic v(vctrl)=0.35 v(xlpf.vc1)=0.35\n"
             ".tran 0.5p %.6e 0 %s uic\n"
             ".control\nrun\nwrdata %s.txt %s\n.endc\n") % (
-        TRAN_OPTIONS, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
+        TRAN_OPTIONS, SUPPLY_RAMP, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
         _logic("en", "en", en) + _logic("hold", "hold", "0"),
         _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
         _filter_lines(), _steps(ref_edges, fb_edges, tref, tstop), tstop, MAX_STEP, name, vec)
@@ -426,8 +428,8 @@ def early_search(c, netlist_path, folder):
         hi0, lo1 = _bracket(res)
         a, b = min(hi0, lo1), max(hi0, lo1)
         step = (hi - lo) / (EARLY_SCAN - 1)
-        if hi0 < lo1:                         # a clean flip: the next run inside the bracket
-            lo, hi = a + step / (EARLY_SCAN - 1), b - step / (EARLY_SCAN - 1)
+        if hi0 < lo1:                         # a clean flip: the next run spans the bracket
+            lo, hi = a, b
         else:                                 # a mixed zone: the next run spans it and a step
             lo, hi = a - step, b + step
     return runs

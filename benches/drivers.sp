@@ -59,7 +59,7 @@ cw2 out vss {cwire}
 *              component at eight times the oscillation frequency (about 29 GHz), which the
 *              line's own capacitance, not the driver, mostly sets. Lock-point runs of the vco
 *              bench's deck, worst line, 8 fins: tt (band 7, 0.354 V) 10.0 mV peak to peak and
-*              6.7 uA peak, ss_hot (band 3) 4.9 mV, ff_cold (band 11) 16.3 mV and 14.1 uA; with an
+*              6.7 uA peak, ss_hot (band 3) 4.9 mV, ff_cold (band 11) 16.4 mV and 14.1 uA; with an
 *              ideal source on each line instead, 94 uA (tt) and 287 uA (ff_cold) peak flow into
 *              it. The frequency with 8 fins is 0.20 % (tt, 7.1 MHz) and 0.48 % (ff_cold,
 *              17.4 MHz) under that with ideal band sources: a fixed offset of the tuning curve,
@@ -67,7 +67,10 @@ cw2 out vss {cwire}
 *              modulation at the loop's frequencies (the ripple is at 29 GHz, the same on every
 *              phase). A larger last stage buys little: at tt, on the doubled ring before its
 *              footer change (band 7, 0.363 V), 16 fins gave 9.2 mV and 0.18 %, 32 fins 7.9 mV
-*              and 0.15 %, against 10.0 mV and 0.20 % with 8. First stage 2 fins, a fanout of 4
+*              and 0.15 %, against 10.0 mV and 0.20 % with 8; at ff_cold 100 fF and 400 fF of
+*              decoupling on each line (ideal, {cscale}) left 11.5 and 7.3 mV and an offset of
+*              0.32 and 0.37 %, so the offset is not the ripple's and neither would buy much.
+*              First stage 2 fins, a fanout of 4
 *              ("tt inv_rvt nfin=2 load=fo4" in characterise/tables/tt.md section 4).
 *              The vco bench prints band_ripple_mv and band_current_ua at each corner's lock point.
 .subckt lg_drv_band vdd vss in out

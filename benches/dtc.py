@@ -28,12 +28,17 @@ The codes are visited in a scrambled order (code = 167 i mod 256), so each trigg
 different code and the reset has to take the full new code; runs take SLICE codes each (at most
 WORKERS at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
 
-Codes: at 4.0 GHz all 256 codes; at 3.0 GHz the first 64 codes of the same order and code 255, a
-quarter of them, for CPU: a code costs about 2 CPU-seconds at either frequency (a 4 ns reference
-period at 3 ps steps, about 1500 time points of 117 BSIM-CMG devices), so the bench takes about
-9 CPU-minutes a corner on this machine (docs/notes/dtc-bench.md). The rows print the worse of
-the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its 65
-codes, against its own end-point line).
+Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes of CODES_3G: both
+ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries
+31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 (the INL's bow peaks near code 95: on
+these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
+256 at tt / ss_hot / ff_cold), and 19 triggers to check the one-shot on. A code costs about
+1.8 CPU-seconds at either frequency (a 4 ns reference period at 3 ps steps, about 1500 time
+points of 117 BSIM-CMG devices); the bench takes about 8.5 CPU-minutes a corner on this machine,
+256 codes about 7.5 (docs/notes/dtc-bench-cpu.md: what was measured against the time step, the
+clock source and the error tolerances, and why the step stays at 3 ps). The rows print the worse
+of the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its
+19 codes, against its own end-point line: a lower bound of that frequency's INL over every code).
 
 Delay of a code: from the clk pin's rising crossing of vdd/2 that retimes div to the `out` rising
 crossing of vdd/2 (one .meas TRIG/TARG pair a trigger, so that a sub-ns figure keeps its digits).
@@ -56,11 +61,12 @@ Time step: trap, at most MAXSTEP = 3 ps. Checked at tt on codes 0, 1, 2, 127, 12
 at 4.0 GHz (development runs of this deck on a development version of the circuit,
 docs/notes/dtc-bench.md): against 1 ps, the delays moved by 0.69 ps, nearly all of it common to
 every code; after the end-point line, by 0.065 ps at most (2 ps: 0.034 ps; 5 ps: 0.26 ps). Steps
-of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that check).
+of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that check), at the ramp's
+start or its reset, not in the idle part of the period (docs/notes/dtc-bench-cpu.md).
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
 code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code, for the model
-bench (256 codes cost about 7 CPU-minutes); bypass_delay(c, netlist_path, folder), the
+bench (256 codes cost about 7.5 CPU-minutes); bypass_delay(c, netlist_path, folder), the
 integer-mode delay (s), for the model bench; filter_level(c, netlist_path, folder), the dc level
 (V) of the DTC's mirror filter node xdtc.ibf, for the .ic of decks that power up from zero.
 """
@@ -86,7 +92,10 @@ CSRC = "2f"              # and their own output capacitance
 MAXSTEP = "3p"
 SLICE = 64               # codes a run
 WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
-SUBSET_3G = 64           # codes at 3.0 GHz: the first SUBSET_3G of the scrambled order, and 255
+# codes at 3.0 GHz (visited in the scrambled order): both ends (the end-point line and full scale),
+# the major carries 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 and codes 1, 2, 254
+# next to the ends; the INL's bow peaks near code 95 at every corner run so far
+CODES_3G = (0, 1, 2, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254, 255)
 
 
 def code_order():
@@ -311,7 +320,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = c["netlist"]
     order = code_order()
-    plan = {FCLKS[0]: order, FCLKS[1]: order[:SUBSET_3G] + [NCODES - 1]}
+    plan = {FCLKS[0]: order, FCLKS[1]: [k for k in order if k in CODES_3G]}
     if a.codes or a.maxstep:
         dev = [int(x) for x in (a.codes or "0,255").split(",")]
         plan = {f: dev for f in FCLKS}

@@ -94,7 +94,7 @@ START_ERROR_PS = 140.0     # aimed phase error at the first compared edge
 MIN_START_ERROR_PS = 100.0 # the run fails if it started with less
 T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a period before the
                            # first compared edge)
-MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "2p")   # trap, the macro passes
+MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "3p")   # trap, the macro passes (loop-bench-cpu.md)
 PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps failed at tt)
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
 VCTRL_MID = 0.35           # the band search's vctrl

@@ -129,7 +129,8 @@ def measure(c, fn, net, folder, pool, log):
     if "hold_settle" in fut:
         fin, t10 = fut["hold_settle"].result()
         if not (t10 > 0 and abs(HOLD_FROM_V - fin) > 0.02):
-            raise spice.SimulationError("hold_settle: no approach to time (%g V, %g s)" % (fin, t10))
+            raise spice.SimulationError("hold_settle: no approach to time (%g V, %g s)" % (
+                fin, t10))
         # the last time 10 mV away, over ln(start error / 10 mV) time constants
         p["hold"]["tau_s"] = float(t10 / math.log(abs(HOLD_FROM_V - fin) / 0.01))
     else:
@@ -268,7 +269,8 @@ def main():
     r = group("cold start", rows.cold_start_rows)
     if r:
         print("note: cold start by target (us): %s" % ", ".join(
-            "%.2f GHz %.3f (band %d)" % (f / 1e9, v["us"], v["band"]) for f, v in r["each"].items()))
+            "%.2f GHz %.3f (band %d)" % (f / 1e9, v["us"], v["band"])
+            for f, v in r["each"].items()))
         print("cold_start_us = %.4f" % r["cold_start_us"])
     sys.stdout.flush()
     r = group("relock", rows.relock_rows)
@@ -283,10 +285,13 @@ def main():
     if r is not None:
         if r["each"]:
             print("note: after the LMS trim, by N and the GAIN word's start error: %s" % "; ".join(
-                "%d+%d/256 from %+.0f %%: trim_done at %.2f us, spur %.2f dBc at %.3f MHz (rbw "
+                "%d+%d/256 from %+.0f %%: %s, spur %.2f dBc at %.3f MHz (rbw "
                 "%.0f kHz, band %.0f kHz..%.1f MHz), gain %.3f against %.3f" % (
-                    k[0], k[1], k[2] * 100, v["gain"]["t_trim_us"], v["spur"]["dbc"],
-                    v["spur"]["f_hz"] / 1e6,
+                    k[0], k[1], k[2] * 100,
+                    ("trim_done at %.2f us" % v["gain"]["t_trim_us"]) if v["gain"]["trim_done"]
+                    else "no trim_done by %.0f us" % (
+                        rows.TRIM_MAX_CYCLES / p["fref_hz"] * 1e6),
+                    v["spur"]["dbc"], v["spur"]["f_hz"] / 1e6,
                     v["spur"]["rbw_hz"] / 1e3, v["spur"]["band_hz"][0] / 1e3,
                     v["spur"]["band_hz"][1] / 1e6, v["gain"]["gain"], v["gain"]["ideal"])
                 for k, v in r["each"].items()))

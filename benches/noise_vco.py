@@ -42,7 +42,9 @@ band bits through lg_drv_band, phase buffers and lane loads; benches/vco.py deck
 Run standalone (python3 benches/noise_vco.py, with the SIGNOFF_* variables as signoff sets them) it
 measures the vco bench's lock point (band and vctrl from VCO_BAND / VCO_VCTRL or, unset, a short
 tuning sweep) and prints f_osc_ghz, s_phi_white, s_phi_flicker, l_1mhz_dbc (S_phi(1 MHz) / 2 in
-dBc/Hz), corner_khz (the 1/f^3 corner), and the split by source.
+dBc/Hz), corner_khz (the 1/f^3 corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through
+a 2 or 6 MHz loop, loop_jitter: a sizing view, not the jitter row), and the split by source.
+CPU: about 31 to 36 s of ngspice a point (48 kicks in about 30 ns of transient, 5 .noise runs).
 """
 import concurrent.futures
 import math

@@ -86,8 +86,8 @@ Figures printed (name = number), all from the schematic:
 It exits non-zero when a run fails (spice.run reads the log), an edge set is garbled or a figure
 can't be measured.
 
-Options: rshunt = 1e12 (1 Tohm from every node to ground), as the operating point of one ff_cold
-seed failed without it. Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved
+Options: rshunt = 1e12 (1 Tohm from every node to ground) and noopiter, as the operating point of
+two ff_cold seeds failed without them (a probe that converged either way gave the same edges). Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved
 the nominal spacings by under 0.03 degrees against 2 ps).
 """
 import concurrent.futures
@@ -214,10 +214,11 @@ def deck(c, netlist_path, title, band_src, vctrl_src, tstop_ns, wr):
         ".include %s" % netlist_path,
         ".include %s" % (ROOT / "benches" / "lanes.sp"),
         ".include %s" % (ROOT / "benches" / "drivers.sp"),
-        # rshunt: 1 Tohm from every node to ground (0.7 pA at most), so that the operating point
-        # with the ring held by .ic converges for every draw (a seed at ff_cold failed without it
-        # on the band capacitors' floating inner nodes)
-        ".option method=trap rshunt=1e12",
+        # the operating point with the ring held by .ic must converge for every draw: rshunt
+        # (1 Tohm from every node to ground, 0.7 pA at most) and noopiter (straight to gmin
+        # stepping) each saved a seed at ff_cold whose operating point failed without them; where
+        # both solve, the runs agree to every printed digit
+        ".option method=trap rshunt=1e12 noopiter",
         "vdd vdd 0 %g" % vdd,
         "ven bias_en 0 %g" % vdd,
         "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",

@@ -30,8 +30,11 @@ and are left out. The logic itself (d_cosim) draws no simulated power and is not
 Sequence (all at this corner, nothing read from another bench):
 1. Presets from short runs: the band and vctrl for the target (the band bisection and the vctrl
    staircase of benches/phases.py: the VCO with the bias cell, phase_buf and the lanes' loads), the
-   VCO bias filter's node from an operating point, and the DTC's LSB from two short DTC runs
-   (codes 0 and 255); the gain word is one VCO period in LSB.
+   dc levels of the blocks' bias filter nodes (ibf of the vco, dtc and cp, where they have one)
+   from an operating point, and the DTC's LSB from two short DTC runs (codes 0 and 255); the gain
+   word is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic
+   flops have no dc operating point) with the filter nodes at those levels by .ic, as their
+   0.5 us time constants would still be charging otherwise.
 2. Pass 1, open loop (cp_en = 0), PASS1_NS: the output frequency at the preset vctrl (vctrl is then
    corrected by the measured gain) and the time of a feedback edge.
 3. Pass 2: the reference is placed START_ERROR_PS after that feedback edge (corrected for the
@@ -144,26 +147,63 @@ def header_lines(c, netlist_path):
             ".option method=trap"]
 
 
-def ibf_op(c, netlist_path, folder, band, vctrl):
-    """The VCO's bias-filter node at the operating point (no dc current flows in its resistor)."""
+FILTER_BLOCKS = ("vco", "dtc", "cp")   # blocks whose bias mirror may sit behind an RC filter
+
+
+def filter_blocks(cells):
+    """The blocks of FILTER_BLOCKS whose subcircuit has a node `ibf`: a bias filter of about half
+    a microsecond, which a run that starts from a dead supply would still be charging."""
+    out = []
+    for blk in FILTER_BLOCKS:
+        m = re.search(r"^\.subckt\s+%s\b.*?^\.ends" % blk, cells, re.M | re.S | re.I)
+        if m and re.search(r"\bibf\b", m.group(0)):
+            out.append(blk)
+    return out
+
+
+FILTER_T_NS = (2.5, 3.0)    # the ib levels are read at both times and must agree (settled)
+
+
+def filter_levels(c, netlist_path, folder, blocks):
+    """{block: dc level (V) of its filter node ibf}: no dc current flows in a filter's resistor,
+    so ibf settles at its block's ib, and ib settles within nanoseconds of the supply. A short run
+    of the bias cell feeding the vco, the dtc and the cp (static inputs) from a dead supply reads
+    each ib at FILTER_T_NS. The macro decks start each ibf there by .ic."""
     vdd = c["vdd"]
-    lines = ["* power bench: vco bias filter node"] + header_lines(c, netlist_path) + [
-        "vdd vdd 0 %g" % vdd, "ven en 0 %g" % vdd,
-        "xbias vdd 0 en ib_cp ib_dtc ib_vco bias", "xcpl ib_cp 0 ib_sink", "xdtl ib_dtc 0 ib_sink",
-        "vc vctrl 0 %g" % vctrl]
-    lines += ["vb%d b%d 0 %s" % (k, k, v) for k, v in enumerate(phases.bits(band, vdd))]
-    lines += ["xvco vdd 0 vctrl b0 b1 b2 b3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
-              ".control", "op", "print v(xvco.ibf)", ".endc", ".end", ""]
-    log = spice.run(folder, "ibf_op", "\n".join(lines))
-    m = re.search(r"v\(xvco\.ibf\)\s*=\s*(\S+)", log)
-    if not m:
-        raise spice.SimulationError("ibf_op: no v(xvco.ibf) in the log")
-    return float(m.group(1))
+    lines = ["* power bench: bias filter levels"] + header_lines(c, netlist_path) + [
+        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven en 0 %g" % vdd, "vlo lo 0 0",
+        "vhi hi 0 %g" % vdd, "vc vctrl 0 %g" % phases.VCTRL_MID,
+        "xbias vdd 0 en ib_cp ib_dtc ib_vco bias",
+        "xvco vdd 0 vctrl lo lo lo lo ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
+        "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
+        "xcp vdd 0 lo hi lo hi hi lo %s %s ib_cp vctrl cp" % (
+            "hi" if ICP & 1 else "lo", "hi" if ICP & 2 else "lo"),
+        "cwo out 0 {cwire}",
+        ".ic v(p0)=0 v(p4)=%g" % vdd + "".join(" v(x%s.ibf)=0" % b for b in blocks),
+        ".save " + " ".join("v(ib_%s)" % b for b in blocks),
+        ".tran 1p %gn 0 %s" % (FILTER_T_NS[1], MAX_STEP), ".control", "run"]
+    for b in blocks:
+        lines += ["meas tran a_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[0]),
+                  "meas tran b_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[1]),
+                  "echo filter_%s = \"$&a_%s\" \"$&b_%s\"" % (b, b, b)]
+    lines += [".endc", ".end", ""]
+    log = spice.run(folder, "filter_levels", "\n".join(lines))
+    out = {}
+    for b in blocks:
+        m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
+        if not m:
+            raise spice.SimulationError("filter_levels: no level of %s in the log" % b)
+        a, v = float(m.group(1)), float(m.group(2))
+        if not (0.05 < v < vdd and abs(a - v) < 2e-3):
+            raise spice.SimulationError("filter_levels: ib of %s %g then %g V" % (b, a, v))
+        out[b] = v
+    return out
 
 
-def dtc_delay(c, netlist_path, folder, code, periods=3):
+def dtc_delay(c, netlist_path, folder, code, filt, periods=3):
     """Delay from the div edge to the DTC's output edge at one code: div rises between clk edges,
-    both from sources through a resistor and two src_inv stages; the DTC drives a PFD input."""
+    both from sources through a resistor and two src_inv stages; the DTC drives a PFD input.
+    filt: the bias filter levels (the DTC's, when it has one, is started there by .ic)."""
     vdd = c["vdd"]
     tclk = 1.0 / (NINT * c["fref"])
     lines = ["* power bench: dtc code %d" % code] + header_lines(c, netlist_path) + [
@@ -179,6 +219,7 @@ def dtc_delay(c, netlist_path, folder, code, periods=3):
     lines += [
         "xdtc vdd 0 div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
         "xpfdin vdd 0 out pfd_in_load",
+    ] + ([".ic v(xdtc.ibf)=%g" % filt["dtc"]] if "dtc" in filt else []) + [
         ".save v(div) v(out)",
         ".tran 1p %gn 0 1p" % (1 + 4 * periods),
         ".control", "run",
@@ -279,8 +320,9 @@ def macro_deck(c, netlist_path, macro_path, ports, p, gain, vctrl0, cp_en_ns, re
     ]
     lines += ["xd_%s vdd_drv 0 i_%s %s lg_drv" % (o, o, o) for o in outs]
     lines += [
-        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g"
-        " v(xrudi.xvco.ibf)=%g" % (vctrl0, vctrl0, vdd, p["vco_ibf"]),
+        ".ic v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
+            vctrl0, vctrl0, vdd)
+        + "".join(" v(xrudi.x%s.ibf)=%g" % (b, v) for b, v in sorted(p["filters"].items())),
         ".save v(ref) v(fb) v(ck0) v(xrudi.vctrl) i(vdd) i(vlane) i(vm_drv) i(vm_rx) "
         + " ".join("i(vm_%s)" % b for b in BLOCK_SUPPLIES),
         ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP),
@@ -334,18 +376,21 @@ def main():
     vdd = c["vdd"]
 
     # 1. presets
+    filt = filter_levels(c, netlist_path, folder, filter_blocks(netlist_path.read_text()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        d0 = pool.submit(dtc_delay, c, netlist_path, folder, 0)
-        d255 = pool.submit(dtc_delay, c, netlist_path, folder, 255)
+        d0 = pool.submit(dtc_delay, c, netlist_path, folder, 0, filt)
+        d255 = pool.submit(dtc_delay, c, netlist_path, folder, 255, filt)
         band, vctrl, kvco = phases.lock_point(c, folder, netlist_path, f_target)
         lsb = (d255.result() - d0.result()) / 255.0
     if lsb <= 0:
         raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
     gain = int(round(1.0 / f_target / lsb))
-    if not 100 <= gain <= 511:
+    # the accumulator's gain word has 9 bits; the codes of this fraction (residues k x FRAC/256)
+    # must stay within the DTC's 8 bits
+    if not (1 <= gain <= 511 and gain * (256 - FRAC) / 256.0 <= 255):
         raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
             gain, lsb * 1e12))
-    p = {"band": band, "vco_ibf": ibf_op(c, netlist_path, folder, band, vctrl)}
+    p = {"band": band, "filters": filt}
     print("band = %d" % band)
     print("vctrl_preset_v = %.4f" % vctrl)
     print("kvco_ghz_per_v = %.4f" % (kvco / 1e9))
@@ -403,6 +448,7 @@ def main():
     share = {b: mean_power(w, b, vdd, t0, t1) for b in BLOCK_SUPPLIES + ("drv", "rx")}
     lanes = mean_power(w, "lane", vdd, t0, t1, sign=-1.0)
     other = total - sum(share.values())
+    other = 0.0 if abs(other) < 5e-8 else other      # no "-0.0000" from rounding
     print("source: transistors (schematic), N = %d + %d/256 = %.4f, %.5f GHz" % (
         NINT, FRAC, n_frac, f_target / 1e9))
     print("window_start_ns = %.3f" % (t0 * 1e9))

@@ -242,10 +242,11 @@ def sweep_band(c, netlist_path, folder, band, levels):
 
 def tuning_curves(c, netlist_path, folder, bands, vctrls):
     """Frequency (Hz) of each band in BANDS at each control voltage in VCTRLS (V): f_hz[band][k],
-    in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a band
-    (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run. Cost: about
-    (T_FIRST + len(vctrls) x SEG) of simulated time a band. Raises spice.SimulationError when a run
-    fails or a level holds too few cycles."""
+    in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a
+    band (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run.
+    Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 CPU-second a
+    nanosecond (the vco bench's 16 bands x 4 levels, 93 ns, took 90 to 104 CPU-seconds).
+    Raises spice.SimulationError when a run fails or a level holds too few cycles."""
     vctrls = [float(v) for v in vctrls]
     if not vctrls or not list(bands):
         raise spice.SimulationError("tuning_curves: no bands or no control voltages")
@@ -369,7 +370,14 @@ def rest_run(c, netlist_path, folder, name, band, vc):
     spice.run(folder, name, deck(c, netlist_path, name, band, [vc], T_REST, rest=True,
                                  save=tuple("p%d" % k for k in range(8))))
     t, cols = load(folder, name, 8)
-    return mode_check(t, cols[:8], c["vdd"])
+    try:
+        return mode_check(t, cols[:8], c["vdd"])
+    except spice.SimulationError as exc:
+        tail = t > t[-1] - 1e-9
+        raise spice.SimulationError(
+            "start from rest, band %d, vctrl %g V: the ring does not oscillate (%s; p0..p7 over "
+            "the last ns %s V)" % (band, vc, exc, " ".join(
+                "%.2f-%.2f" % (w[tail].min(), w[tail].max()) for w in cols[:8])))
 
 
 def lock_band(curves, vgrid):

@@ -49,8 +49,9 @@
 *     the first cut): the same density as the pmos switches, which the replica copies at 1/4.
 *   mnr 4 fins, mnrx0 1, mnrx1 2, mnrs 2 fins; mpr 8, mprx0 2, mprx1 4, mprs 2 fins: the replica
 *     at 1/4 of the main branch at every code, same flavour, length and current density,
-*     switches always on (gates at vdd and vss). Up/dn mismatch over vctrl 0.20 .. 0.50 V at
-*     every code: see benches/blocks.py cp_mismatch_pct_*.
+*     switches always on (gates at vdd and vss). Worst up/dn mismatch over vctrl 0.20 .. 0.50 V,
+*     any code: 0.58 % (tt), 2.05 % (ss_hot, code 0 at 0.50 V), 0.17 % (ff_cold)
+*     (cp_mismatch_pct_*; docs/notes/cp-code-replica.md).
 *   mna, mnb nmos_rvt l=40n 4 fins: rvt keeps the tail node low at the top of the range so that
 *     pb can go low enough; in the sizing sweeps lvt and slvt pairs gave 7 % and 28 % up/dn
 *     mismatch at ss_hot 0.55 V. mnt nmos_slvt l=40n 4 fins: a 10 uA tail from ib.
@@ -65,14 +66,17 @@
 *     (2 in the NOR's series pmos); it drives only the steering gates' pon/ponb inputs.
 *   Steering gates (lvt l=20n): upbg = NAND(up, pon) with nmos 8 fins in series (mua3/mua4) and
 *     pmos 2 fins, dnbg = NAND(dn, pon) nmos 4 / pmos 2, upg = NOR(upb, ponb) pmos 4 in series /
-*     nmos 2, dng = NOR(dnb, ponb) pmos 2 in series / nmos 4 (mda3) and 2. The strengths set
+*     nmos 2, dng = NOR(dnb, ponb) pmos 4 in series / nmos 4 (mda3) and 2. The strengths set
 *     when each output switch turns on and off against its gate's mid-supply crossing; they were
-*     trimmed so that the up and dn charges of a zero-error pulse match: net 0.02 fC or less a
-*     cycle at the three corners (tt -0.020, ss_hot +0.026, ff_cold +0.010 fC, about 0.5 ps
-*     of phase; the first cut's transmission gates gave +0.21 fC, docs/notes/cp-zero-error-charge.md).
-*     This puts the loop's lock point within about 0.6 ps of zero phase error.
+*     trimmed (in steps of one or two fins, with the pfd of this commit) so that the up and dn
+*     charges of a zero-error pulse match: the net charge a cycle into the filter is within
+*     0.04 fC (about 1 ps of phase) at the three corners (benches/blocks.py pfd_q0_fc,
+*     pfd_lock_ps); the first cut's transmission gates gave +0.23 fC
+*     (docs/notes/cp-zero-error-charge.md).
 *   mht, mhd nmos_lvt l=40n 4 fins, mhs nmos_lvt l=20n 4 fins: the hold stack; it parks vctrl at
-*     0.359 V (tt); the settling from 0.15 and 0.55 V is cp_hold_settle_ns.
+*     0.359 V (tt), 0.341 V (ss_hot), 0.379 V (ff_cold) and settles to 10 mV from 0.15 or
+*     0.55 V on the 100 pF filter in 1.25, 2.23 and 0.71 us (cp_hold_settle_ns). Idle, it
+*     leaks 0.4 nA (tt) and 4 nA (ss_hot) out of vctrl.
 * Every internal net carries {cwire}. Devices: 65.
 
 .subckt cp vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl
@@ -140,8 +144,8 @@ mub1 ub ponb vdd vdd pmos_lvt l=20n nfin=4
 mub2 upg upb ub vdd pmos_lvt l=20n nfin=4
 mub3 upg upb vss vss nmos_lvt l=20n nfin=2
 mub4 upg ponb vss vss nmos_lvt l=20n nfin=2
-mda1 da ponb vdd vdd pmos_lvt l=20n nfin=2
-mda2 dng dnb da vdd pmos_lvt l=20n nfin=2
+mda1 da ponb vdd vdd pmos_lvt l=20n nfin=4
+mda2 dng dnb da vdd pmos_lvt l=20n nfin=4
 mda3 dng dnb vss vss nmos_lvt l=20n nfin=4
 mda4 dng ponb vss vss nmos_lvt l=20n nfin=2
 mdb1 dnbg dn vdd vdd pmos_lvt l=20n nfin=2

@@ -15,22 +15,23 @@
 * (the specification's 20 % passive spread).
 *
 * Sizes (docs/loop_design.md, "Filter"): the pump runs at code 1 at every divider ratio
-* (ICP_BY_NINT = 1, 1, 1, 1, 1; about 53 uA at tt), and the VCO's gain over the bands and the
-* vctrl range where the loop runs (0.25 to 0.50 V) spans 0.62 to 2.7 GHz/V over the three
-* corners (schematic tuning curves). Kvco / N hardly changes with N (a ring's gain grows with
-* its frequency), so the spread that the filter must take is the gain's own, about 2.5:1.
-* Total capacitance Ctot = C1 + C2 = 100 pF with C1 / C2 = 32 (zero and pole a factor 5.7 either
-* side of the geometric middle), and R1 set so that the lowest and highest closed-loop
-* bandwidths sit symmetrically (geometric mean 3.46 MHz) inside the specification's 2 to 6 MHz:
-* a search over C1 / C2 = 6 .. 40 and Ctot = 60 .. 170 pF in the sampled linear view
-* (model/linear.py design_point, on every fourth frequency) gave the largest least margin
-* here, with the phase margin at least 60 degrees; larger ratios and more capacitance gave no
-* more bandwidth margin. R1 then centred on the whole grid (docs/loop_table.py).
-*   R1 = 2.90 kohm, C1 = 97.0 pF, C2 = 3.03 pF (nominal; with the corner's scale factors).
-* The linear view then gives 2.26 to 5.29 MHz and a phase margin of at least 61 degrees over
-* the three corners, every frequency of 3.0 to 4.0 GHz (10 MHz steps) and every serving band.
+* (ICP_BY_NINT = 1, 1, 1, 1, 1; about 54 uA at tt), and the VCO's gain over the bands and the
+* vctrl range where the loop runs (0.25 to 0.50 V) spans about 0.9 to 2.3 GHz/V over the three
+* corners (schematic tuning curves of the vco bench). Kvco / N hardly changes with N (a ring's
+* gain grows with its frequency), so the spread that the filter must take is the gain's own
+* over vctrl and corners, with the filter's own 20 % spread on top.
+* Total capacitance Ctot = C1 + C2 = 100 pF with C1 / C2 = 32 (zero and pole a factor 5.7
+* either side of their geometric middle): a search over C1 / C2 = 6 .. 40 and Ctot = 60 ..
+* 170 pF in the sampled linear view (model/linear.py design_point, every fourth frequency),
+* each with R1 set to centre the bandwidths, gave the largest least margin at C1 / C2 = 25 to
+* 40 and Ctot = 100 to 130 pF, the phase margin growing with C1 / C2; R1 then centred on the
+* whole grid with the VCO's present curves (docs/loop_table.py):
+*   R1 = 2.60 kohm, C1 = 97.0 pF, C2 = 3.03 pF (nominal; with the corner's scale factors),
+* which give 2.40 to 5.48 MHz and a phase margin of at least 55 degrees over the three corners,
+* every frequency of 3.0 to 4.0 GHz (10 MHz steps) and every serving band (linear view, not the
+* model rows).
 .subckt lpf vctrl vss
-r1 vctrl vc1 {2.90k*rscale}
+r1 vctrl vc1 {2.60k*rscale}
 c1 vc1 vss {97.0p*cscale}
 c2 vctrl vss {3.03p*cscale}
 cw_vc1 vc1 vss {cwire}

@@ -28,7 +28,8 @@
 *   falling reference edge). The first cut sampled dni on ref's rising edge with a TSPC flop and
 *   flipped at fb 9.6 ps early (tt); a TSPC flop taking the element's output on the reset's
 *   rising edge flipped at fb 8.6 ps late (its setup time). Threshold now (the fb lead at which
-*   early flips, benches/blocks.py early_threshold, measured at the pins): early_threshold_ps.
+*   early flips, benches/blocks.py early_threshold, measured at the pins): -0.78 ps (tt), -1.20
+*   (ss_hot), -0.37 (ff_cold), each +-0.21 ps.
 *
 * Figures below come from benches/blocks.py (schematic, pfd driving cp driving the loop filter).
 * Sizes (device tables: characterise/tables/{tt,ss_hot,ff_cold}.md):
@@ -40,12 +41,18 @@
 *   (a reset that comes after ck fell, |phase error| > half a period). Output stages 3 fins: each
 *   output drives the pump's steering gates (2 to 8 fins).
 *   Reset NAND: nmos 2 fins in series, pmos 1 fin; the inverters 1, 1 and 2 fins (rst drives the
-*   two mn1 gates). The chain gives the up/dn pulses at zero phase error: pfd_pulse_ps.
+*   two mn1 gates). The chain gives up/dn pulses of 39.9 ps (tt), 53.4 ps (ss_hot), 31.4 ps
+*   (ff_cold) at zero phase error (pfd_pulse_ps).
 *   Mutual-exclusion element: NAND gates of 2 fins a device (its decision is the fastest gate on
 *   the path, and its regeneration gets the cross-coupled pair's full gain); the latch 1 fin a
 *   device, as it only drives the logic.
-* Every internal net carries {cwire}. Devices: 48 (2 x 11 in pfd_half, 10 in the reset, 8 in the
-* element, 8 in the latch).
+*   mdq nmos_lvt l=20n 1 fin (a gate on dni, source and drain at vss): the pump's steering NAND
+*   on up has 4 nmos fins more than the one on dn, which makes upi rise later; without mdq early
+*   flipped 0.6 to 1.3 ps late against the lock point, 3 fins moved it by 1.3 to 3.4 ps, with
+*   1 fin it is within 0.9 ps of the lock point at the three corners (benches/blocks.py
+*   early_minus_lock_ps: +0.02 tt, -0.83 ss_hot, -0.47 ff_cold; docs/notes/pfd-early-threshold.md).
+* Every internal net carries {cwire}. Devices: 49 (2 x 11 in pfd_half, 10 in the reset, 8 in the
+* element, 8 in the latch, mdq).
 
 .subckt pfd vdd vss ref fb up upb dn dnb early
 xu vdd vss ref rst up upb upi pfd_half
@@ -61,10 +68,9 @@ mi2p r2 r1 vdd vdd pmos_lvt l=20n nfin=1
 mi2n r2 r1 vss vss nmos_lvt l=20n nfin=1
 mi3p rst r2 vdd vdd pmos_lvt l=20n nfin=2
 mi3n rst r2 vss vss nmos_lvt l=20n nfin=2
-* dni's share of the load that the pump puts on up beyond dn (its steering NAND, 4 nmos fins
-* more), as a gate on dni itself so that dn and dnb move together
-mdq vss dni vss vss nmos_lvt l=20n nfin=3
-cdq dni vss {cwire}
+* mdq: a gate on dni that balances the heavier load that the pump's steering gates put on up
+* (its NAND has 4 nmos fins more than dn's): on dni itself, so that dn and dnb move together
+mdq vss dni vss vss nmos_lvt l=20n nfin=1
 * early: a mutual-exclusion element (two cross-coupled NAND gates) on upi and dni decides which
 * rose first: o2 falls when dni did, o1 when upi did, and the later one cannot undo it. A NAND
 * set-reset latch keeps the decision until the next one: early = 1 after o2 fell (fb first), 0

@@ -109,12 +109,16 @@
 *
 * Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
 *   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
-*   tt       2.37    6.27    36.9 %               7, 0.354 V         2.01 GHz/V     0.75 mW
-*   ss_hot   1.88    4.74    33.1 %               3, 0.377 V         1.79 GHz/V     0.50 mW
-*   ff_cold  2.82    8.16    27.3 %               11, 0.383 V        1.85 GHz/V     1.19 mW
+*   tt       2.37    6.27    36.8 %               7, 0.355 V         2.01 GHz/V     0.75 mW
+*   ss_hot   1.88    4.73    32.1 %               3, 0.380 V         1.75 GHz/V     0.50 mW
+*   ff_cold  2.82    8.16    27.2 %               11, 0.382 V        1.87 GHz/V     1.19 mW
 *   (GHz.) Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both starts from
 *   rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every corner
 *   (start_worst_deg 0.07 to 0.10; falling edges 8.8 to 19.6 degrees early on every node alike).
+*   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py,
+*   at each corner's lock point): s_phi_white 1.1e3 / 2.0e3 / 5.7e2 rad^2 Hz and s_phi_flicker
+*   2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold), -87.7 / -88.4 / -87.3 dBc/Hz at
+*   1 MHz from 3.6 GHz (docs/notes/vco-power.md).
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)

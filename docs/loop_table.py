@@ -5,14 +5,16 @@ arithmetic of docs/loop_design.md; not the specification's model rows, which ben
 computes from its own runs).
 
     python3 docs/loop_table.py --tuning tt=RUN/tuning.csv --pump tt=RUN/cp_currents.csv ...
-        [--code 1] [--by-nint 1,1,1,1,1] [--r1 .. --c1 .. --c2 ..] [--dtc-delay 0.8e-9]
-        [--optimise]
+        [--by-nint 1,1,1,1,1 | --by-band c0,..,c15] [--r1 .. --c1 .. --c2 ..]
+        [--dtc-delay 0.8e-9] [--per-band] [--optimise]
 
 --tuning: a vco run's tuning.csv (corner, band, vctrl, f_ghz); --pump: a blocks run's
 cp_currents.csv (corner, code, vctrl_v, i_up_a, i_dn_a); one of each for every corner named.
 The filter's nominal R1, C1, C2 (default: those of circuits/lpf.sp) are scaled by the corner's
 rscale and cscale (read from the project's locked corner list). The pump code of each
-frequency comes from --by-nint (the logic's ICP_BY_NINT, nint = 12 .. 16). For every frequency
+frequency comes from --by-nint (the logic's ICP_BY_NINT, nint = 12 .. 16), or from --by-band (a
+code for each band 0 .. 15, a rule the logic does not have); --per-band prints each band's
+bandwidths at every code. For every frequency
 of model/rows.py's grid (3.0 to 4.0 GHz in 10 MHz steps) and every band that gives it within
 the loop's vctrl range (rows.serving_bands), model/linear.py design_point gives the sampled
 loop's -3 dB bandwidth and phase margin. --optimise searches R1, C1, C2 (Nelder-Mead, from the
@@ -104,13 +106,14 @@ def params_for(corner, tuning, pump, filt, scales, dtc_delay):
             "dtc": {"delay_s": [dtc_delay]}}, left
 
 
-def points(params, by_nint, grid=rows.F_GRID_HZ):
-    """(f, band, nint, code) of every grid frequency and serving band."""
+def points(params, by_nint, grid=rows.F_GRID_HZ, by_band=None):
+    """(f, band, nint, code) of every grid frequency and serving band; the code from by_band
+    (a code a band) when given, else from by_nint."""
     out = []
     for f in grid:
         nint, _ = rows.program(f, params["fref_hz"])
         for b in rows.serving_bands(params, f):
-            out.append((f, b, nint, by_nint[nint - 12]))
+            out.append((f, b, nint, by_band[b] if by_band else by_nint[nint - 12]))
     return out
 
 
@@ -144,6 +147,9 @@ def main(argv=None):
     ap.add_argument("--tuning", action="append", default=[], help="corner=path of tuning.csv")
     ap.add_argument("--pump", action="append", default=[], help="corner=path of cp_currents.csv")
     ap.add_argument("--by-nint", default="1,1,1,1,1", help="pump code for nint 12..16")
+    ap.add_argument("--by-band", help="pump code for band 0..15 (instead of --by-nint)")
+    ap.add_argument("--per-band", action="store_true",
+                    help="also print each band's bandwidths at every code")
     ap.add_argument("--r1", type=float)
     ap.add_argument("--c1", type=float)
     ap.add_argument("--c2", type=float)
@@ -158,6 +164,11 @@ def main(argv=None):
     by_nint = [int(x) for x in a.by_nint.split(",")]
     if len(by_nint) != 5 or not all(0 <= x <= 3 for x in by_nint):
         raise SystemExit("--by-nint needs five codes 0..3")
+    by_band = None
+    if a.by_band:
+        by_band = [int(x) for x in a.by_band.split(",")]
+        if len(by_band) != 16 or not all(0 <= x <= 3 for x in by_band):
+            raise SystemExit("--by-band needs sixteen codes 0..3")
     filt = lpf_values()
     for k in ("r1", "c1", "c2"):
         if getattr(a, k) is not None:
@@ -169,7 +180,7 @@ def main(argv=None):
         if left:
             print("%s: bands %s lack tuning points and give no frequency of 3 .. 4 GHz: left out"
                   % (cn, left))
-        plist.append((p, points(p, by_nint)))
+        plist.append((p, points(p, by_nint, by_band=by_band)))
     if a.optimise:
         from scipy.optimize import minimize
 
@@ -188,10 +199,22 @@ def main(argv=None):
         filt = dict(zip(("r1", "c1", "c2"), np.exp(r.x)))
         print("optimised filter: R1 = %.0f ohm, C1 = %.2f pF, C2 = %.3f pF (nominal)" % (
             filt["r1"], filt["c1"] * 1e12, filt["c2"] * 1e12))
+    if a.per_band:
+        print("| band | code | bandwidth lowest .. highest (MHz), all corners | corners |")
+        print("|---|---|---|---|")
+        for b in range(16):
+            for code in range(4):
+                sub = [(p, [(f, bb, n, code) for f, bb, n, _ in pts if bb == b]) for p, pts in plist]
+                r = evaluate(sub, filt, scales)
+                if r:
+                    bw = [d["bandwidth_hz"] / 1e6 for _, d in r]
+                    print("| %d | %d | %.2f .. %.2f | %s |" % (
+                        b, code, min(bw), max(bw), " ".join(sorted({c for c, _ in r}))))
     res = evaluate(plist, filt, scales)
     print("filter (nominal): R1 = %.0f ohm, C1 = %.2f pF, C2 = %.3f pF; ICP_BY_NINT = %s; "
           "loop vctrl %.2f .. %.2f V; DTC delay %.2f ns" % (
-              filt["r1"], filt["c1"] * 1e12, filt["c2"] * 1e12, by_nint,
+              filt["r1"], filt["c1"] * 1e12, filt["c2"] * 1e12,
+              by_nint if by_band is None else "not used; by band %s" % by_band,
               *rows.LOOP_VCTRL_V, a.dtc_delay * 1e9))
     print("| corner | points | bandwidth lowest (MHz) | where | highest (MHz) | where | "
           "phase margin lowest (deg) | where |")

@@ -32,8 +32,8 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               flows into (out of) vctrl; pump noise as a seeded charge a reference period at the
               end of each reset pulse (white and flicker current noise times the on-fraction).
               cp_en = 0 or bias_en = 0: no current. hold = 1: no pump current, and vctrl is
-              driven to hold.vctrl_v through a conductance G (the follower of the hold stack) sized so
-              that the filter's slow mode approaches the level with the time constant hold.tau_s
+              driven to hold.vctrl_v through a conductance G (the follower of the hold stack),
+              sized so that the filter's slow mode approaches the level with the time constant hold.tau_s
               (hold_conductance; tau_s from the file, else HOLD_TAU_S): a first-order approach.
   filter      R1 in series with C1, C2 in parallel, both to ground, integrated exactly between
               events for a constant current (closed form; with hold, the matrix exponential by

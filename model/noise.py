@@ -13,7 +13,8 @@ To the output phase (rad^2/Hz), with L the sampled loop gain (model/linear.py) a
 T = L / (1 + L):
   ref, dtc: (2 pi f_out)^2 S_t |T|^2               (a timing error at the PFD moves the output
                                                     by the same time inside the bandwidth)
-  cp:       (2 pi f_out)^2 S_i / (Icp fref)^2 |T|^2 (a charge i Tref is an edge error i / (Icp fref))
+  cp:       (2 pi f_out)^2 S_i / (Icp fref)^2 |T|^2 (a charge i Tref is an edge error
+                                                    of i / (Icp fref))
   vco:      S_phi |1 / (1 + L)|^2                   (high-pass)
 Summed and integrated from 10 kHz to 100 MHz (model/spectrum.py) to rms jitter, total and per
 source. time_domain_jitter() cross-checks it with the loop model's own seeded noise (same
@@ -44,11 +45,13 @@ def source_psds(params, band, f_out, icp_code, f):
     e = np.abs(1 / (1 + g)) ** 2
     w2 = (2 * math.pi * f_out) ** 2
     s_ref = float(nz["ref"]["s_t_white_s2_hz"]) + float(nz["ref"]["s_t_flicker_s2"]) / f
-    s_dtc = 2 * float(nz["dtc"]["sigma_edge_s"]) ** 2 / fref + float(nz["dtc"]["s_t_flicker_s2"]) / f
+    s_dtc = (2 * float(nz["dtc"]["sigma_edge_s"]) ** 2 / fref
+             + float(nz["dtc"]["s_t_flicker_s2"]) / f)
     on = float(nz["cp"]["on_fraction"])
     s_i = (float(nz["cp"]["s_i_white_a2_hz"]) + float(nz["cp"]["s_i_flicker_a2"]) / f) * on
     scale = (f_out / float(nz["vco"]["f_osc_hz"])) ** 2
-    s_vco = (float(nz["vco"]["s_phi_white"]) / f ** 2 + float(nz["vco"]["s_phi_flicker"]) / f ** 3) * scale
+    s_vco = (float(nz["vco"]["s_phi_white"]) / f ** 2
+             + float(nz["vco"]["s_phi_flicker"]) / f ** 3) * scale
     out = {
         "ref": w2 * s_ref * t,
         "dtc": w2 * s_dtc * t,

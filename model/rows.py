@@ -349,10 +349,12 @@ def trim_run(params, nint, frac, start_error, seed=1):
     """The logic's direct start (CTRL direct with the band overridden: the band that gives
     N fref nearest the middle of the loop's vctrl range, vctrl preset there), GAIN written as
     one VCO period in this corner's measured LSB times (1 + start_error), LMS on; run until
-    trim_done, then SPUR_CYCLES more, over which the spur (the TC edges' phase: model/spectrum.py
+    trim_done (at most TRIM_MAX_CYCLES), then SPUR_CYCLES more, over which the spur (the TC
+    edges' phase: model/spectrum.py
     largest_spur from SPUR_F_MIN_HZ to fref / 2) and the mean gain word are taken. Noise off: the
     spur is the deterministic pattern of the DTC's INL, its quantisation and the trim's dither.
-    Returns (spur dict, gain error dict, trace)."""
+    A run whose trim_done has not come is measured the same way and says so (gain dict
+    "trim_done": False); trim_rows counts it as a failure. Returns (spur, gain error, trace)."""
     c = _ctrl_module()
     fref = float(params["fref_hz"])
     f = (nint + frac / 256) * fref
@@ -373,11 +375,7 @@ def trim_run(params, nint, frac, start_error, seed=1):
         return bool(tr["trim"][-1])
     plant, tr = run_closed(params, ctrl, writes, TRIM_MAX_CYCLES, vctrl0=v0, seed=seed,
                            stop=done)
-    if not tr["trim"][-1]:
-        raise RowError("the LMS trim did not finish in %d cycles at N = %d + %d/256 from a "
-                       "%+.0f %% gain word (gain %.2f against %.2f then)" % (
-                           TRIM_MAX_CYCLES, nint, frac, start_error * 100, tr["gain"][-1],
-                           ideal))
+    trim_done = bool(tr["trim"][-1])
     k_trim = len(tr["t"])
     t_trim = plant.t
     n_tc = len(plant.rec["tc"])
@@ -386,8 +384,8 @@ def trim_run(params, nint, frac, start_error, seed=1):
     c_tc = np.array(plant.rec["tc_phi"][n_tc:])
     sp = spectrum.largest_spur(t_tc, c_tc, f_min=SPUR_F_MIN_HZ)
     g = float(np.mean(tr2["gain"][-GAIN_AVG_CYCLES:]))
-    ge = {"gain": g, "ideal": ideal, "pct": abs(g / ideal - 1) * 100,
-          "t_trim_us": t_trim * 1e6, "k_trim": k_trim}
+    ge = {"gain": g, "ideal": ideal, "pct": abs(g / ideal - 1) * 100, "trim_done": trim_done,
+          "t_trim_us": t_trim * 1e6 if trim_done else None, "k_trim": k_trim}
     return sp, ge, tr2
 
 
@@ -404,6 +402,9 @@ def trim_rows(params, points=TRIM_POINTS, start_errors=GAIN_START_ERRORS):
                 errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
                 continue
             res[(nint, frac, e)] = {"spur": sp, "gain": ge}
+            if not ge.get("trim_done", True):
+                errors.append("%d+%d/256 from %+.0f %%: no trim_done in %d cycles" % (
+                    nint, frac, e * 100, TRIM_MAX_CYCLES))
     out = {"each": res, "errors": errors}
     if errors:
         return out

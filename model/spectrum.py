@@ -139,7 +139,8 @@ def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     (rad); its amplitude spectrum with a flat-top window (amplitude within 0.01 dB on or between
     bins) gives each tone's peak A, reported as 20 log10(A / 2) dBc. f_max defaults to fs / 2: the
     phase is seen once an edge, so a tone above fs / 2 is counted at its alias. Returns a dict:
-    dbc, f_hz (the spur's offset), rbw_hz (the window's noise bandwidth: the resolution), band_hz."""
+    dbc, f_hz (the spur's offset), rbw_hz (the window's noise bandwidth: the resolution),
+    band_hz."""
     f_min = _positive("f_min", f_min)
     x, fs, f0 = _uniform_tie(t, cycles)
     if f_max is None:

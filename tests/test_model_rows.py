@@ -95,6 +95,13 @@ def test_trim_worst_start_error_both_orders(monkeypatch, order):
     assert r["spur_worst"] == (14, 96, -0.05)
 
 
+def test_trim_without_trim_done_is_a_failure(monkeypatch):
+    fake = lambda p, n, f, e: ({"dbc": -50.0}, {"pct": 0.1, "trim_done": e > 0}, None)
+    monkeypatch.setattr(rows, "trim_run", fake)
+    r = rows.trim_rows({}, ((14, 96),), start_errors=(0.05, -0.05))
+    assert "spur_dbc" not in r and len(r["errors"]) == 1 and len(r["each"]) == 2
+
+
 def test_trim_point_that_fails_is_listed(monkeypatch):
     def fake(p, n, f, e):
         if n == 12:

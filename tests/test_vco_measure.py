@@ -1,0 +1,109 @@
+"""The VCO bench's and the phase-noise estimate's own measurements (benches/vco.py,
+benches/noise_vco.py) on signals whose answer is known."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import noise_vco  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+
+def ring_waves(period=280e-12, n=12, phase_deg=None, vdd=0.7, dt=1e-12, duty_deg=0.0):
+    """Eight trapezoid waves; node k rises at phase_deg[k] and falls 180 + duty_deg later."""
+    phase_deg = phase_deg or [45.0 * k for k in range(8)]
+    t = np.arange(0.0, n * period, dt)
+    waves = []
+    for ph in phase_deg:
+        x = np.mod(t / period * 360.0 - ph, 360.0)
+        hi = x < 180.0 + duty_deg
+        edge = 10.0
+        v = np.where(hi, 1.0, 0.0)
+        v = np.where(x < edge, x / edge, v)
+        v = np.where((x >= 180.0 + duty_deg) & (x < 180.0 + duty_deg + edge),
+                     1.0 - (x - 180.0 - duty_deg) / edge, v)
+        waves.append(vdd * v)
+    return t, waves
+
+
+def test_freq_in_known_period_and_too_few():
+    tc = np.arange(20) * 250e-12 + 3e-12
+    f, _ = vco.freq_in([tc, tc + 125e-12], 0.0, 5e-9)
+    assert f == pytest.approx(4e9, rel=1e-9)
+    f, _ = vco.freq_in([tc], 0.0, 0.2e-9)
+    assert f is None
+
+
+def test_mode_check_right_and_swapped():
+    t, w = ring_waves()
+    worst, duty, f = vco.mode_check(t, w, 0.7)
+    assert worst < 1.0 and abs(duty) < 1.0
+    assert f == pytest.approx(1 / 280e-12, rel=1e-3)
+    ph = [45.0 * k for k in range(8)]
+    ph[2], ph[3] = ph[3], ph[2]                       # two phases swapped
+    t, w = ring_waves(phase_deg=ph)
+    assert vco.mode_check(t, w, 0.7)[0] > 40.0
+    ph = [45.0 * k for k in range(8)]
+    ph[4] = 0.0                                       # p4 in phase with p0: not complementary
+    t, w = ring_waves(phase_deg=ph)
+    assert vco.mode_check(t, w, 0.7)[0] > 150.0
+    t, w = ring_waves(duty_deg=-12.0)                 # a common duty offset is returned apart
+    worst, duty, _ = vco.mode_check(t, w, 0.7)
+    assert worst < 1.0 and duty == pytest.approx(-12.0, abs=1.0)
+    with pytest.raises(spice.SimulationError):
+        vco.mode_check(t, w[:7], 0.7)
+    with pytest.raises(spice.SimulationError):
+        vco.mode_check(t[:50], [x[:50] for x in w], 0.7)
+
+
+def test_fit_jumps_recovers_signed_unequal_jumps():
+    period = 280e-12
+    kicks = [5.1037e-9, 5.9123e-9, 6.6071e-9]     # off the crossings' grid
+    jumps = [0.4e-12, -0.9e-12, 0.15e-12]
+    cross = []
+    for typ in range(16):
+        for n in range(40):
+            t = 1e-9 + typ * period / 16 + n * period
+            t += sum(j for k, j in zip(kicks, jumps) if t > k + period)
+            cross.append((typ, t))
+    got, per, rms, _ = noise_vco.fit_jumps(cross, kicks, period * 1.0001, 1.0)
+    assert per == pytest.approx(period, rel=1e-9)
+    for g, j in zip(got, jumps):
+        assert g == pytest.approx(j, abs=1e-15)
+    with pytest.raises(spice.SimulationError):
+        noise_vco.fit_jumps(cross[:10], kicks, period, 1.0)
+
+
+def test_split_wk_and_combine():
+    f = np.array([1e5, 1e6, 1e7, 1e8])
+    w, k = noise_vco.split_wk(f, 3e-23 + 2e-17 / f)
+    assert w == pytest.approx(3e-23, rel=1e-6) and k == pytest.approx(2e-17, rel=1e-6)
+    # one device, h = 2 rad/C everywhere: white 4 W; flicker h^2 K
+    white, flick = noise_vco.combine({"a": [(2.0, 3.0, 5.0)] * 4}, {"a": "c"})
+    assert white == pytest.approx(12.0) and flick == pytest.approx(20.0)
+    # two devices of one class with ISFs of opposite sign over the cycle: the coherent mean
+    # cancels, the white sum does not
+    s = {"a": [(1.0, 1.0, 1.0), (-1.0, 1.0, 1.0)], "b": [(1.0, 1.0, 1.0), (-1.0, 1.0, 1.0)]}
+    white, flick = noise_vco.combine(s, {"a": "c", "b": "c"})
+    assert white == pytest.approx(2.0) and flick == pytest.approx(0.0, abs=1e-12)
+
+
+def test_periodic_interp_wraps():
+    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], 0.85) == pytest.approx(2.0)
+    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], -0.15) == pytest.approx(2.0)
+
+
+def test_loop_jitter_white_fm_closed_form():
+    # integral of s/f^2 |1 - H|^2 over all f is s pi / (4 zeta fn) for this |1 - H|^2
+    s, bw, zeta, f0 = 1e3, 3e6, 0.8, 3.6e9
+    x = 1 + 2 * zeta ** 2
+    fn = bw / math.sqrt(x + math.sqrt(x * x + 1))
+    want = math.sqrt(s * math.pi / (4 * zeta * fn)) / (2 * math.pi * f0)
+    got = noise_vco.loop_jitter(s, 0.0, f0, bw, zeta, f_lo=1e2, f_hi=1e11)
+    assert got == pytest.approx(want, rel=0.01)
+    assert noise_vco.loop_jitter(4 * s, 0.0, f0, bw, zeta, 1e2, 1e11) == pytest.approx(2 * got,
+                                                                                    rel=1e-6)

@@ -11,7 +11,10 @@
   drive came through two transmission gates), the pmos switch less so.
 - Fix: the four switch gates come from NAND and NOR gates of the pfd's outputs and the pump's
   on signal (upbg = NAND(up, pon), dng = NOR(dnb, ponb), ...), which drive them with sharper
-  edges, and their strengths were set so that the two charges match: moving the series nmos
-  of upbg's NAND from 4 to 8 fins, the series pmos of dng's NOR from 4 to 2 and its nmos from
-  2 to 4 took the net charge from -0.18 fC through -0.11, -0.06, -0.03 to -0.020 fC (tt),
-  +0.026 (ss_hot), +0.010 (ff_cold): about 0.5 ps of phase at every corner.
+  edges, and their strengths were set so that the two charges match (one or two fins at a time,
+  each step checked at the three corners with the same diagnostic): the series nmos of upbg's
+  NAND 8 fins, the series pmos of dng's NOR 4 and its dnb nmos 4. After the pfd's `early`
+  detector was changed (docs/notes/pfd-early-threshold.md) the NOR's pmos went from 2 back to 4
+  fins (at 2 ss_hot gave +0.14 fC). benches/blocks.py then gives a net charge a cycle at zero
+  phase error (pfd_q0_fc) of -0.040 fC (tt), -0.029 (ss_hot), +0.016 (ff_cold): lock points
+  (pfd_lock_ps, fb - ref) of +0.81, +0.37 and -0.10 ps.

@@ -20,8 +20,20 @@ pass-2 timing of the same deck). The runs are in build/h_loop/ of the helper tha
 
 (docs/notes/loop-large-step.md has the failures of the larger steps.)
 
-The like-for-like step comparison (both steps on one frozen copy of the circuits):
-PENDING (snap_2p, snap_3p).
+The like-for-like step comparison: both steps on one frozen copy of the project (circuits as of
+the same minute), rudi_accum, 85 cycles, tt (snap_2p, snap_3p):
+
+| max step | initial error | phase_error_ps | freq_error_ppm | pass-2 time points | pass 2 / bench CPU min |
+|---|---|---|---|---|---|
+| 2 ps | 128.93 ps | 43.282 | 96.717 | 176 918 | 24.65 / 27.05 |
+| 3 ps | 128.49 ps | 43.210 | 96.446 | 118 128 | 17.88 / 19.91 |
+
+The two phase-error trajectories (every compared reference edge) differ by at most 0.53 ps (at
+the third edge; 0.44 ps at the first, where the 3 ps run's open-loop pass placed the reference
+0.44 ps differently), the lock figures by 0.07 ps and 0.27 ppm. The bench takes 3 ps
+(MAX_STEP): 26 % less CPU. (The figures of this frozen copy miss the rows: the loop filter and
+pump were being resized in those minutes, and rudi_accum runs the pump at code 0, below the
+controller's code 1.)
 
 ## What the bench now does
 

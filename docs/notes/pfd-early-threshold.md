@@ -10,8 +10,13 @@
   late. The flop's setup time is longer than the one gate between the element's decision and
   r1, so for small leads it kept the element's rest level.
 - Fix: no clock at all. The element's outputs set and reset a NAND latch (early rises when o2
-  falls, falls when o1 falls, holds while both are high). Both sides are the same circuit with
-  the same load; the threshold is the flops' output order, so their delays cancel. Measured at
-  the pins: fb 1.05 ps late at tt (the up line's heavier steering-gate load), within 0.6 ps of
-  the lock point; the other corners are in the bench's figures (early_threshold_ps,
-  early_minus_lock_ps).
+  falls, falls when o1 falls, holds while both are high). Both sides are the same circuit; the
+  threshold is the order of the two flops' outputs, so their delays cancel. The pump's steering
+  NAND on up carries 4 nmos fins more than dn's, which made upi rise later: early flipped 0.6 to
+  1.3 ps late against the lock point; a 1-fin gate on dni (mdq) evens it (3 fins moved the
+  threshold by 1.3 to 3.4 ps, too far). benches/blocks.py, at the pins: early_threshold_ps -0.78 (tt), -1.20
+  (ss_hot), -0.37 (ff_cold), each to +-0.21 ps (early_resolution_ps 0.42), and against the lock
+  point (early_minus_lock_ps) +0.02, -0.83, -0.47 ps.
+- Also: near a tie the element may read either way from one cycle to the next (a run at tt read
+  0 at fb 0.11 ps late between two 1s); the search takes the middle of the zone where the reads
+  mix and fails only when that zone is wider than 2 ps.

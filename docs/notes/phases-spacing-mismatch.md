@@ -1,31 +1,30 @@
 # Phase spacing under mismatch: the ring's inverters set it, and it misses the limit
 
-- What broke: the phases bench (benches/phases.py, schematic, tt, 8 seeds of delvtrand with
-  sigma 20 mV on every transistor of the vco, the phase_buf and the bias cell, each seed re-locked
-  to 3.0 and 4.0 GHz) gave spacing_error_deg = 16.5 against the specification's 5 degrees
-  (`signoff sim signoff/rudi.toml phases --corner tt`, first run with the re-lock; 3.0 GHz: 16.3,
-  4.0 GHz: 16.5; without mismatch 0.13 and 0.15). Every seed missed: the seeds' worst errors were
-  6.3 to 16.3 degrees at 3.0 GHz and 7.1 to 16.5 at 4.0 GHz.
+- What broke: the phases bench (benches/phases.py, schematic; 8 seeds of delvtrand with sigma
+  20 mV on every transistor of the vco, the phase_buf and the bias cell; each seed re-locked to 3.0
+  and 4.0 GHz) gives spacing_error_deg of about 14 to 15 degrees against the specification's 5, at
+  every corner (runs of `signoff sim signoff/rudi.toml phases --corner C`, VCO with the phase
+  resistors: tt 14.4, ss_hot 15.0; the earlier VCO without them: tt 16.4, ss_hot 14.9, ff_cold
+  17.2). Without mismatch the same runs give 0.07 to 0.44 degrees. Every seed misses but one or
+  two: the seeds' worst errors run from 5 to 14.5 degrees.
 - The spacing follows the die, not the frequency: each seed's eight mean spacings at 3.0 and
-  4.0 GHz (in different bands) agree within about 2 degrees pair by pair.
-- Cause, from a diagnostic run at tt, 4.0 GHz, band 5 (the same eight draws, kept on one group of
-  devices at a time, the others nominal; a script outside the project, not a bench):
+  4.0 GHz, in different bands, agree within about 2 degrees pair by pair.
+- Cause, from a diagnostic run at tt, 4.0 GHz, band 5, VCO with the phase resistors (the same
+  eight draws, kept on one group of devices at a time, the others nominal; a script outside the
+  project, not a bench):
 
-  | mismatch kept on | worst spacing error over 8 seeds (deg) | per seed |
-  |---|---|---|
-  | the 16 ring inverter devices (mp0..7, mn0..7) | 17.2 | 4.0 to 17.2 |
-  | the phase_buf (32 devices) | 5.1 | 2.2 to 5.1 |
-  | the latch (8 devices) | 1.8 | 0.4 to 1.8 |
+  | mismatch kept on | worst spacing error of each of the 8 seeds (deg), sorted |
+  |---|---|
+  | the 16 ring inverter devices (mp0..7, mn0..7) | 3.9 5.2 6.5 6.6 6.7 8.5 12.5 14.6 |
+  | the phase_buf (32 devices) | 2.8 3.4 3.5 3.9 4.1 5.8 6.1 6.5 |
+  | the band's MOS capacitors (32 devices) | 0.3 0.7 0.8 0.8 1.0 1.1 1.2 1.5 |
 
-  A 20 mV threshold offset on a ring inverter changes that stage's delay (about 31 ps at 4 GHz)
-  by several per cent; the specification's mismatch is one sigma a device, whatever its size, so
-  the ring's 32-fin devices gain nothing from their width. The ring inverters' NMOS sit on the
-  starved virtual ground vsn, at a small overdrive, where a threshold offset weighs most. The
-  phase buffers alone use the whole 5-degree budget on some seeds.
-- The bias cell and the VCO's footer mirror move each die's frequency by up to 22 % at the
-  nominal vctrl (f_seed_spread_pct); the bench re-locks each seed (vctrl, and the band where
-  needed), as the loop and the band search would.
+  (With the earlier VCO the latch alone gave 0.4 to 1.8 degrees.) A 20 mV threshold offset on a
+  ring inverter changes that stage's delay (about 31 ps at 4 GHz) by several per cent; the
+  specification's mismatch is one sigma a device, whatever its size, so the ring's wide devices
+  gain nothing from their width. The ring inverters' NMOS sit on the starved virtual ground vsn,
+  at a small overdrive, where a threshold offset weighs most. The phase buffers alone use more
+  than the whole 5-degree budget on three seeds of eight.
 - Fix: not made yet. The ring must lose most of its stage-delay sensitivity to a threshold offset
-  (more overdrive in the ring devices, less starving, a ring that averages its phases between
-  neighbouring stages), and the phase buffers theirs (their two stages add up to 5 degrees alone).
-  The row stays on signoff/pending until the bench meets it.
+  (more overdrive in the ring devices, less starving, stronger averaging of neighbouring phases),
+  and the phase buffers theirs. The row stays on signoff/pending until the bench meets it.

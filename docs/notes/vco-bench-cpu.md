@@ -15,11 +15,10 @@
   | maximum step 2 ps kept | band 7, 0.35 V held 5 ns: 1 ps 3.528030 GHz, 2 ps 3.527316 (-0.020 %), 3 ps 3.526164 (-0.053 %), 4 ps aborted (timestep too small); band 0, 0.5 V: 1 ps 6.096285, 2 ps 6.092979 (-0.054 %) | 3 ps would save 22 % but sits next to a failing step |
   | KLU for the transients | band 7, 0.35 V, 5 ns: the same 3.527316 GHz to six digits | 4.7 s against 6.4 s of CPU (-27 %); .noise never uses it |
   | `save` of the written vectors only | same run, same frequency | 5.3 s against 6.4 s (-17 %) |
-  | levels of 1.5 ns, 0.4 ns settling after each step, the first level 1 ns longer | a 3 ns staircase, band 0: after a step the window from 0.3 to 1.5 ns reads 5.58372 GHz and from 0.5 to 1.5 ns 5.58720, against 5.59047 from 1.5 to 3 ns (-0.12 % and -0.06 %); the first level from .ic needs about 1.5 ns (0.5 to 1.5 ns: +0.6 %, 1.0 to 3.0 ns: +0.04 %) | about 0.1 % is far below the range rows' margins; the gain is measured in the lock-point run with 2 ns levels and 1 ns settling |
-  | frequency from the rising edges of ck0 and ck4 pooled | the 1.1 ns window holds a whole cycle of one of them down to 1.8 GHz (ss_hot's lowest point is 1.88 GHz) | 1.25 ns levels (0.75 ns windows) failed on band 15 at tt: one of the signals had a single edge in the window |
-
-  The sweep is now 16 x 7 ns = 112 ns of transient, the lock-point run 7 ns and the two starts from
-  rest 6 ns each (131 ns in all, against 664 ns). Runs of this bench on the final ring, with the
-  machine's cores shared by other benches (CPU time user + sys): 1.6 ns levels with 0.5 ns
-  settling and 8 ns starts from rest, 161 s (tt), 139 s (ss_hot), 174 s (ff_cold); the bench's
-  CPU time with the final settings is in the report of the run that made the figures.
+  | levels of 1.2 ns, 0.35 ns settling after each step, the first level 1 ns longer | a 3 ns staircase, band 0: after a step the window from 0.3 to 1.5 ns reads 5.58372 GHz and from 0.5 to 1.5 ns 5.58720, against 5.59047 from 1.5 to 3 ns (-0.12 % and -0.06 %); the first level from .ic needs about 1.5 ns (0.5 to 1.5 ns: +0.6 %, 1.0 to 3.0 ns: +0.04 %). The whole bench with 1.2 ns / 0.35 ns levels against 1.5 ns / 0.4 ns, final ring: f_min -0.06, -0.02, -0.04 %, f_max -0.03, -0.07, 0.00 %, least overlap 36.82 / 36.92, 32.09 / 33.08, 27.24 / 27.25 % (tt, ss_hot, ff_cold) | about 0.1 % is far below the range rows' margins; the gain is measured in the lock-point run (1.6 ns levels, 0.8 ns settling; against 2.0 / 1.0 ns the gain moved by -0.2, -2.3 and +1.0 %, partly because the lock vctrl moved with the curves) |
+  | frequency from the rising edges of ck0 and ck4 pooled | ck4 is 180 degrees from ck0, so a window of 1.5 cycles holds three pooled edges, two of one signal: the 0.85 ns window does down to 1.76 GHz (ss_hot's lowest point is 1.88 GHz) | 1.25 ns levels with 0.5 ns settling failed on band 15 at tt when each signal needed two edges of its own |
+  The sweep is now 16 x 5.8 ns = 93 ns of transient, the lock-point run 5.8 ns and the two starts
+  from rest 6 ns each (111 ns in all, against 664 ns). The bench on the final ring, with the
+  machine's cores shared by other benches (CPU time user + sys of `signoff sim ... vco`): 122 s
+  (tt), 111 s (ss_hot), 126 s (ff_cold); with 1.5 ns levels and 2 ns lock-point levels it had
+  been 144, 138 and 160 s.

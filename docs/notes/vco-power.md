@@ -38,7 +38,11 @@
 - Checks of the ISF: a dc current of +-5 uA into vsn moved the frequency by -1.28 MHz/uA, an ISF
   mean of -8.0e12 rad/C, against -7.4e12 from the kicks (8 % apart); into p0, -1.7e12 against
   -1.4e12 rad/C, a small mean of an ISF that swings +-1.8e13. The kick fit left 8.5 fs rms of
-  crossing residual against jumps of up to about 0.8 ps.
+  crossing residual against jumps of up to about 0.8 ps. Final ring, tt lock point: half the kick
+  charge (0.5 fC) gave s_phi_white 1.109e3 against 1.110e3 and s_phi_flicker 2.311e9 against
+  2.319e9 (the kicks are small-signal); 10 operating points instead of 5 gave 1.110e3 and
+  2.319e9 (the cycle is sampled finely enough: 5 points on each of eight rotated devices are 40
+  phases).
 - Why not more: the stretch row is 4 ps for everything within 30 mW; with the VCO at about 2.3 ps
   in a 2 MHz loop (1.6 ps at 3 MHz) the rest of the loop keeps about 3.3 ps. Doubling again
   would take about 1.5 mW for about 1.7 ps and bring the band lines' capacitance to 8 x 1152 fins;

@@ -1,0 +1,125 @@
+# dtc bench: where its CPU goes, and what was tried to cut it
+
+The dtc bench (delay against code of the constant-slope DTC, schematic, fed by the bias cell) cost
+552 / 526 / 505 CPU-seconds at tt / ss_hot / ff_cold (DTC bench notes, section CPU), about 2
+CPU-seconds a code, and the model bench measures all 256 codes again at every corner through
+code_delays. This note records what was measured to lower that, at tt, on development runs of the
+bench's own deck (benches/dtc.py deck(), unchanged except for the one setting named in each row).
+
+Code set of the comparisons (set S, 19 codes, visited in the bench's scrambled order, one warm-up
+trigger, clk 4.0 GHz): 0, 1, 2, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254,
+255: both ends, the major carries 63/64, 127/128, 191/192, the other multiples of 32 with their
+lower neighbours, and code 95, where the INL of the 256-code run peaks. INL is the end-point INL over
+the run's own codes; "vs 3 ps" and "vs 1 ps" are the largest difference of a code's INL from that of
+the same code in the 3 ps run (the bench as it was) and in the 1 ps run.
+
+## Where the time goes (bench as it was: trap, 3 ps maximum step, pulse clock)
+
+- ngspice's accounting (.option acct), 256-code runs at 4.0 GHz: 98210 time points and 268000
+  iterations for 65 triggers (64 codes and the warm-up), 1511 points and 4120 iterations a 4 ns
+  reference period; 91 % of the analysis time is device load (BSIM-CMG through OSDI, about 3.7 us a
+  device an iteration here), factor and solve 5 %.
+- The points are spread evenly over the period: in a run that wrote every time point (codes 0, 255,
+  128), each 125 ps of the period (between two clk edges at 4 GHz) held 47 points, 51 to 53 in the
+  windows with the ramp's start or its trip: 42 from the 3 ps limit and about 5 from the clk pulse
+  source's breakpoints (after each corner ngspice cuts the step to a tenth and lets it double back).
+  The idle part of the period costs as much a picosecond as the ramp.
+- A run's own cost (operating point, warm-up trigger, 2 ns tail) is about one trigger: 3.4 CPU-s
+  for the 3.0 GHz run of one code. Fewer, longer runs would save one trigger a run (about 1 % of
+  the bench); more, shorter ones cost one trigger more each.
+
+## Time step, tolerances and the clock source (set S, tt, 4.0 GHz)
+
+Device evaluations = iterations x devices (117; 119 with the two-inverter clock), the CPU measure
+that does not move with the machine's load.
+
+| run | max step | clk source | options | points a trigger | iterations a point | device evals (M) | full scale (ps) | INL (ps) | vs 3 ps | vs 1 ps | code-0 delay vs 3 ps (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| the bench | 3p | pulse | - | 1495 | 2.72 | 9.53 | 543.674 | 0.3365 | 0 | 0.108 | 0 |
+| reference | 1p | pulse | - | 4142 | 2.40 | 23.31 | 543.676 | 0.2636 | 0.108 | 0 | -0.46 |
+| | 4p | pulse | - | 1177 | 2.82 | 7.76 | 543.798 | 0.3643 | 0.262 | 0.247 | +0.21 |
+| | 5p | pulse | - | 988 | 3.00 | 6.93 | 543.298 | 0.4697 | 0.328 | 0.369 | +0.46 |
+| | 3p | sine, one inverter | - | 1333 | 2.84 | 8.87 | 543.610 | 0.2715 | 0.129 | 0.070 | +2.43 |
+| | 3p | sine, two inverters | - | 1333 | 2.91 | 9.22 | 543.745 | 0.2604 | 0.115 | 0.077 | -0.09 |
+| | 3p | pulse | reltol=2e-3 | 1495 | 2.70 | 9.45 | 543.666 | 0.3360 | 0.013 | 0.103 | +0.01 |
+| | 5p | pulse | chgtol=1e-17 | 1589 | 2.96 | 11.01 | 543.636 | 0.2286 | 0.208 | 0.186 | -0.32 |
+| | 6p | pulse | chgtol=1e-17 | 1532 | 3.01 | 10.80 | 543.718 | 0.2156 | 0.243 | 0.270 | -0.38 |
+| | 6p | pulse | chgtol=3e-18 | 1722 | 2.91 | 11.72 | 543.817 | 0.3117 | 0.224 | 0.245 | -0.55 |
+| | 6p | pulse | chgtol=1e-18 | 2112 | 2.89 | 14.28 | 543.668 | 0.1935 | 0.160 | 0.181 | -0.44 |
+
+The 3 ps run on set S reproduced the 256-code run of the bench (its codes' INL within 0.009 ps,
+full scale within 0.010 ps), so a subset run stands for the whole one.
+
+- A larger maximum step saves points but not accuracy: 4 and 5 ps move single codes' INL by 0.25
+  and 0.37 ps against 1 ps (3 ps: 0.11 ps). The error is not a common shift; it changes from code to
+  code with where the time grid falls on the trip and the output edge.
+- Tighter charge tolerance (chgtol; ngspice's default 1e-14 C is far above the charges of these
+  nodes, so the local truncation error limits nothing at 3 ps) hands the step to the truncation
+  error: at 1e-17 it already takes as many points as the 3 ps limit, at 1e-18 40 % more, and in no
+  setting it came closer to the 1 ps delays than the 3 ps limit. The circuit is never idle: every
+  clk edge (32 a period at 4 GHz) switches the clock driver and the retiming flop's nodes, and the
+  error control resolves each of them.
+- A sine clock source has no breakpoints: 1333 points a period at 3 ps (11 % fewer), but 2.8 to 2.9
+  iterations a point against 2.72, so 3 to 7 % fewer device evaluations. With one inverter the clk
+  pin's edge is slower and every delay moves by 2.4 ps; squared by two inverters (two more devices)
+  the code-0 delay is within 0.1 ps of the pulse's. Not taken: the saving is a few per cent and
+  moves every code's INL by up to 0.12 ps against the bench as it was (by 0.08 ps against 1 ps,
+  where the pulse clock's run is 0.11 ps off).
+- reltol 2e-3 against 1e-3: the same points and 1 % fewer iterations.
+
+## "Timestep too small" above 3 to 5 ps
+
+Runs that stopped, and where (time in the run; trigger k's retiming clk edge is at 1 + 4k ns, the
+ramp starts about 50 ps after it, the trip of code 0 is 346 ps after it):
+
+| max step | clk source | options | stopped at | there |
+|---|---|---|---|---|
+| 6p | pulse | - (also itl4=100, the same run point for point) | 5.359 ns | reset after code 0's trip |
+| 6p | pulse | xmu=0.45 | 1.055 ns | ramp start |
+| 8p | pulse | chgtol=1e-17 | 9.836 ns | reset after a late trip |
+| 8p | pulse | xmu=0.45 | 1.528 ns | after the first trip |
+| 10p | pulse | - (also itl4=100) | 1.062 ns | ramp start |
+| 10p | pulse | chgtol=1e-18 | 13.357 ns | reset after an early trip |
+| 10p | pulse | xmu=0.4 | 1.052 ns | ramp start |
+| 20p | pulse | chgtol=1e-19 | 25.363 ns | reset after an early trip |
+| 50p | pulse | - | 0.832 ns | before the first clk edge |
+| 6p | sine | - | 37.71 ns | |
+| 10p | sine | chgtol=1e-18 | 0.519 ns | before the first clk edge |
+
+Every one named node clkd (the clock source's node in front of the driver), which is not where the
+trouble is: the same clock network without the DTC (source, 1 kOhm, 2 fF, src_inv, a pfd_in_load)
+ran at a 10 ps step (and the pulse at 50 ps), and with the 1 kOhm resistor replaced by a short the
+same stop named node clk. The node voltages written up to the stop of the 10 ps run show the ramp
+starting in the failing step (s from 0.25 to 0.61 V, t and the plates stepping) and the trapezoidal
+rule's undamped alternation on the stiff nodes of the retiming flop and the clock (fx, fb and clk by
+3 to 5 mV from step to step) from the clk edge on. So the stops come with the DTC's own fast events,
+the ramp start and the reset after the trip, taken in steps several times their length; once a step
+fails there, the step falls to about 1e-23 s without converging (a larger iteration limit changed
+nothing: not an iteration-count failure). The source's breakpoints do not cause it: the sine source,
+which has none, stopped too (at 10 ps already before the first clk edge), and the pulse's breakpoints
+are the only thing that keeps the steps small right after each clk edge.
+
+A step-control node (a behavioural source with a 20 GHz sine under a window over the ramp of every
+trigger, on a capacitor of its own, connected to nothing of the circuit: its truncation error was to
+hold the step near 3 ps in the windows and let it grow to 6 to 10 ps between them) did not hold the
+step (the 6 ps runs stopped where the plain 6 ps run did) and at 8 and 10 ps stopped at a window's
+start: not taken.
+
+Gear integration was not tried (the project integrates with trap).
+
+## Choice
+
+- The deck, its 3 ps step and its pulse clock stay as they were: no setting with fewer device
+  evaluations kept the delays within 0.05 ps of the bench's, and none is nearer to the 1 ps delays
+  by more than 0.04 ps.
+- 3.0 GHz: the 19 codes of set S in place of 65 codes. They give full scale (both ends), the INL at
+  that end of the clock range on the carries and the bow's peak, and 19 triggers of the one-shot
+  check. On the previous 256-code runs at 4.0 GHz these 19 codes held 0.34 / 0.67 / 0.18 ps of the
+  0.34 / 0.70 / 0.22 ps INL over all codes (tt / ss_hot / ff_cold); at ff_cold the previous 65-code
+  3.0 GHz run had its worst INL, 0.29 ps, at code 123, above the 4.0 GHz one, so that corner's row
+  can come out lower than before (a subset's INL is a lower bound of the frequency's INL).
+- Measured runs of the bench with this choice: see the dtc bench's module text and the CPU figures
+  below.
+
+## Runs of the bench with the choice
+(filled in from the runs below)
