@@ -45,7 +45,7 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                run folder, which docs/loop_table.py reads
   cp_hold      hold_level (DC) and two transients from 0.15 and 0.55 V on the filter
                -> cp_hold_v, cp_hold_settle_ns
-  pfd_cp_*     the PFD drives the pump (code 0), the pump the loop filter (circuits/lpf.sp). en is low for
+  pfd_cp_*     the PFD drives the pump (at LOOP_CODE, the loop's code), the pump the loop filter. en is low for
                the first EN_EDGE reference cycles (bias, sources and replica running, currents
                steered into the rails) and rises half a period before edge EN_EDGE. The charge
                into the filter in each cycle gives: the charge while off (cp_off_q_fc), the first
@@ -84,7 +84,8 @@ EN_EDGE = 3                    # en rises half a period before this reference ed
 NCYC = 7                       # reference edges in each pfd_cp run (0 .. NCYC-1)
 SETTLED = (5, 6)               # the cycles whose charge is the settled one
 OFF_CYCLE = 1                  # a whole cycle with en = 0 (after the start-up)
-PHASES_PS = (-100, 0, 100)   # fb minus ref in the pfd_cp runs
+PHASES_PS = (-100, 0, 100)
+LOOP_CODE = 1                  # the pump code the loop runs at (ICP_BY_NINT, docs/loop_design.md)   # fb minus ref in the pfd_cp runs
 MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
 FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
 FINE_SPAN = (-20e-12, 120e-12)   # around each cycle's rising ref and fb edges
@@ -144,8 +145,20 @@ def _pump(tag, up, dn, en, hold, code, out):
                 t=t, u=_lv(up), ub=_lv(1 - up), d=_lv(dn), db=_lv(1 - dn), o=out))
 
 
-def _filter_lines():
-    """The loop filter of the macro: circuits/lpf.sp, instanced on vctrl."""
+_NETLIST_HAS_LPF = {}
+
+
+def _filter_lines(netlist_path=None):
+    """The loop filter of the macro on vctrl: the lpf cell of the netlist when it holds one
+    (a bench that lists lpf among its cells), else circuits/lpf.sp itself."""
+    if netlist_path is not None and netlist_path not in _NETLIST_HAS_LPF:
+        try:
+            text = pathlib.Path(netlist_path).read_text().lower()
+        except OSError:
+            text = ""
+        _NETLIST_HAS_LPF[netlist_path] = ".subckt lpf " in text
+    if netlist_path is not None and _NETLIST_HAS_LPF[netlist_path]:
+        return "xlpf vctrl 0 lpf\n"
     return ".include %s\nxlpf vctrl 0 lpf\n" % LPF
 
 
@@ -246,7 +259,7 @@ def hold_level(c, netlist_path, folder):
     """vctrl parked by hold = 1 (pump idle, vctrl on the loop filter alone), V: a DC point."""
     name = "cp_hold_op"
     body = (".option method=trap\nvs vdd 0 {vdd}\n" +
-            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines() +
+            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines(netlist_path) +
             ".control\nop\nlet vh = v(vctrl)\necho \"hold_vctrl_v = $&vh\"\n.endc\n")
     log = _run(c, netlist_path, folder, name, body)
     for ln in log.splitlines():
@@ -266,7 +279,7 @@ def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
     tag = "%02d" % int(round(v0 * 100))
     name = "cp_hold_%s" % tag
     body = (".option method=trap\nvs vdd 0 {vdd}\n" +
-            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines() +
+            _pump("", 0, 0, "{vdd}", "{vdd}", 0, "vctrl") + _filter_lines(netlist_path) +
             ".ic v(vctrl)=%g v(xlpf.vc1)=%g\n.tran 1n %g 0 5n\n"
             ".control\nrun\nwrdata %s.txt v(vctrl)\n.endc\n" % (v0, v0, tstop, name))
     _run(c, netlist_path, folder, name, body)
@@ -280,7 +293,7 @@ def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
 
 
 # ------------------------------------------------------------------------------ pfd + cp
-def _pfd_cp_body(c, name, fb_offsets, en_rise, code=0, save_all=True):
+def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, netlist_path=None):
     """ref and fb through real drivers into pfd -> cp -> loop filter. fb_offsets: fb's edge after
     ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high)."""
     tref = 1.0 / c["fref"]
@@ -314,7 +327,8 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=0, save_all=True):
         TRAN_OPTIONS, SUPPLY_RAMP, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
         _logic("en", "en", en) + _logic("hold", "hold", "0"),
         _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
-        _filter_lines(), _steps(ref_edges, fb_edges, tref, tstop), tstop, MAX_STEP, name, vec)
+        _filter_lines(netlist_path), _steps(ref_edges, fb_edges, tref, tstop), tstop, MAX_STEP,
+        name, vec)
 
 
 def _window(c, k):
@@ -324,13 +338,13 @@ def _window(c, k):
     return t0, t0 + tref
 
 
-def pfd_cp_run(c, netlist_path, folder, dt, code=0):
+def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE):
     """One pfd_cp run at fb - ref = dt (s) with en rising before edge EN_EDGE; returns
     (t, columns dict, charge of each cycle in C)."""
     tref = 1.0 / c["fref"]
-    name = "pfd_cp_%s%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)))
+    name = "pfd_cp_%s%d_c%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)), code)
     en_rise = T0 + (EN_EDGE - 0.5) * tref
-    body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code)
+    body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code, netlist_path=netlist_path)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 18)
     t = a[:, 0]
@@ -374,7 +388,7 @@ def _early_run(c, netlist_path, folder, name, leads):
     lead leads[j]; returns [(lead measured at the pins, early read at the falling ref edge)]."""
     tref = 1.0 / c["fref"]
     offs = [0.0] * EARLY_START + [-x for x in leads]
-    body = _pfd_cp_body(c, name, offs, None, save_all=False)
+    body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 6)
     t, early, ref, fb = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
@@ -521,10 +535,10 @@ def bench_cp(c, netlist_path, folder):
     res["cp_hold_spread_mv"] = abs(fins[0][0] - fins[1][0]) * 1e3
     res["cp_hold_tran_err_mv"] = max(abs(f[0] - res["cp_hold_v"]) for f in fins) * 1e3
     res["cp_hold_settle_ns"] = max(f[1] for f in fins) * 1e9
-    return res, mean35[0]
+    return res, mean35[LOOP_CODE]
 
 
-def bench_pfd_cp(c, netlist_path, folder, icp0):
+def bench_pfd_cp(c, netlist_path, folder, icp_loop):
     res = {}
     q = {}
     for dt_ps in PHASES_PS:
@@ -562,7 +576,7 @@ def bench_pfd_cp(c, netlist_path, folder, icp0):
     slopes = [(settled[p] - settled[0]) / (p * 1e-12) for p in PHASES_PS if p]
     res["pfd_gain_ua"] = float(np.mean(slopes)) * 1e6
     res["pfd_gain_spread_pct"] = (max(slopes) - min(slopes)) / np.mean(slopes) * 100
-    res["pfd_gain_vs_icp_pct"] = (np.mean(slopes) / icp0 - 1) * 100
+    res["pfd_gain_vs_icp_pct"] = (np.mean(slopes) / icp_loop - 1) * 100
     g, q0 = np.polyfit(ps, qs, 1)
     res["pfd_lock_ps"] = -q0 / g * 1e12            # fb - ref where the charge a cycle is zero
     for p in PHASES_PS:
@@ -588,15 +602,15 @@ def main():
             out.update(fn())
         except (spice.SimulationError, Fail) as e:
             fails.append("%s: %s" % (nm, e))
-    icp0 = None
+    icp_loop = None
     try:
-        r, icp0 = bench_cp(c, net, folder)
+        r, icp_loop = bench_cp(c, net, folder)
         out.update(r)
     except (spice.SimulationError, Fail) as e:
         fails.append("cp: %s" % e)
-    if icp0 is not None:
+    if icp_loop is not None:
         try:
-            out.update(bench_pfd_cp(c, net, folder, icp0))
+            out.update(bench_pfd_cp(c, net, folder, icp_loop))
         except (spice.SimulationError, Fail) as e:
             fails.append("pfd_cp: %s" % e)
     try:

@@ -32,13 +32,16 @@ Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes 
 ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries
 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 (the INL's bow peaks near code 95: on
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
-256 at tt / ss_hot / ff_cold), and 19 triggers to check the one-shot on. A code costs about
-1.8 CPU-seconds at either frequency (a 4 ns reference period at 3 ps steps, about 1500 time
-points of 117 BSIM-CMG devices); the bench takes about 8.5 CPU-minutes a corner on this machine,
-256 codes about 7.5 (docs/notes/dtc-bench-cpu.md: what was measured against the time step, the
-clock source and the error tolerances, and why the step stays at 3 ps). The rows print the worse
-of the two frequencies: full_scale_ps the smaller, inl_ps the larger (the 3.0 GHz INL is over its
-19 codes, against its own end-point line: a lower bound of that frequency's INL over every code).
+256 at tt / ss_hot / ff_cold, in the runs before this choice), and 19 triggers to check the
+one-shot on. A code costs about 3800 Newton iterations of 117 BSIM-CMG devices (a 4 ns reference
+period at 3 ps steps, 1511 time points), 1.7 to 1.9 CPU-seconds on this machine: the bench took
+1.10 million iterations and 537 CPU-seconds at tt (user + sys, with other benches running), 256
+codes 0.99 million and 480 of them; before the 3.0 GHz subset and TOLERANCES, 1.37 million and 590
+(the note "dtc bench: where its CPU goes, and what was tried to cut it": the time step, the clock
+source and the error tolerances measured, and why the step stays at 3 ps).
+The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
+(the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
+frequency's INL over every code).
 
 Delay of a code: from the clk pin's rising crossing of vdd/2 that retimes div to the `out` rising
 crossing of vdd/2 (one .meas TRIG/TARG pair a trigger, so that a sub-ns figure keeps its digits).
@@ -62,13 +65,14 @@ at 4.0 GHz (development runs of this deck on a development version of the circui
 docs/notes/dtc-bench.md): against 1 ps, the delays moved by 0.69 ps, nearly all of it common to
 every code; after the end-point line, by 0.065 ps at most (2 ps: 0.034 ps; 5 ps: 0.26 ps). Steps
 of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that check), at the ramp's
-start or its reset, not in the idle part of the period (docs/notes/dtc-bench-cpu.md).
+start or its reset (the same note, section "Timestep too small" above 3 to 5 ps).
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
 code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code, for the model
-bench (256 codes cost about 7.5 CPU-minutes); bypass_delay(c, netlist_path, folder), the
-integer-mode delay (s), for the model bench; filter_level(c, netlist_path, folder), the dc level
-(V) of the DTC's mirror filter node xdtc.ibf, for the .ic of decks that power up from zero.
+bench (256 codes cost about 8 CPU-minutes, 0.99 million iterations, at tt);
+bypass_delay(c, netlist_path, folder), the integer-mode delay (s), for the model bench;
+filter_level(c, netlist_path, folder), the dc level (V) of the DTC's mirror filter node xdtc.ibf,
+for the .ic of decks that power up from zero.
 """
 import argparse
 import concurrent.futures as cf
@@ -90,6 +94,12 @@ T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
 RSRC = "1k"              # source resistance of the clk and div sources
 CSRC = "2f"              # and their own output capacitance
 MAXSTEP = "3p"
+# Newton convergence: 1 nA and 10 uV absolute (ngspice's defaults 1 pA and 1 uV) under the
+# relative 1e-3; the ramp current is 50 uA and the nodes swing 0.7 V. 7.7 % fewer iterations at
+# the same time points; at tt (256 codes, 4.0 GHz) it moved full scale by 0.003 ps, the INL by
+# 0.003 ps and a code's INL by 0.070 ps at most (0.041 ps on the 19 codes of CODES_3G)
+# (the note "dtc bench: where its CPU goes", its table of time step and tolerances)
+TOLERANCES = "abstol=1e-9 vntol=1e-5"
 SLICE = 64               # codes a run
 WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
 # codes at 3.0 GHz (visited in the scrambled order): both ends (the end-point line and full scale),
@@ -150,7 +160,7 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          ".include %s" % c["header"],
          ".include %s" % netlist_path,
          ".include %s" % (ROOT / "benches" / "drivers.sp"),
-         ".option method=trap acct",
+         ".option method=trap acct %s" % TOLERANCES,
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
          # clk: a pulse source through its source impedance into a kit inverter: the clk pin

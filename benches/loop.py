@@ -96,6 +96,8 @@ T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a 
                            # first compared edge)
 MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "3p")   # trap, the macro passes (loop-bench-cpu.md)
 PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps failed at tt)
+GAIN_SCALE = float(os.environ.get("RUDI_LOOP_GAIN_SCALE", "1"))   # studies only: the gain word's
+                           # scale against one VCO period in static LSB (docs/notes/loop-fractional-ripple.md)
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
 VCTRL_MID = 0.35           # the band search's vctrl
 VCTRL_CURVE = (0.25, 0.30, 0.35, 0.40, 0.45)   # the lock band's curve (preset, gain, model)
@@ -270,7 +272,7 @@ def filter_levels(c, netlist_path, folder, blocks, vctrl):
 
 def dtc_deck(c, netlist_path, code, periods=3, filt=None):
     """DTC fed by the bias cell; clk and div from inverter drivers behind source resistors.
-    filt: its bias filter's settled level, set by .ic (the supply starts dead)."""
+    filt: {block: settled level} of the bias filters, set by .ic (the supply starts dead)."""
     vdd = c["vdd"]
     tclk = 1.0 / 3.6e9
     lines = ["* dtc preset point code %d" % code] + header_lines(c, netlist_path)
@@ -290,7 +292,7 @@ def dtc_deck(c, netlist_path, code, periods=3, filt=None):
     lines += [
         "xdtc vdd 0 div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
         "xpfdin vdd 0 out pfd_in_load",
-    ] + ([".ic v(xdtc.ibf)=%g" % filt] if filt is not None else []) + [
+    ] + ([".ic v(xdtc.ibf)=%g" % filt["dtc"]] if filt and "dtc" in filt else []) + [
         ".save v(div) v(out) v(clk)",
         ".tran 1p %gn 0 1p" % (1 + 4 * periods),
         ".control", "run",
@@ -388,8 +390,8 @@ def pump_currents(c, netlist_path, folder, icp):
 def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     """Band, vctrl, VCO gain and curve, bias-filter levels and DTC figures at this corner."""
     filt = filter_levels(c, netlist_path, folder, filt_blocks, VCTRL_MID)
-    d0 = pool.submit(dtc_point, c, netlist_path, folder, 0, filt.get("dtc"))
-    d255 = pool.submit(dtc_point, c, netlist_path, folder, 255, filt.get("dtc"))
+    d0 = pool.submit(dtc_point, c, netlist_path, folder, 0, filt)
+    d255 = pool.submit(dtc_point, c, netlist_path, folder, 255, filt)
 
     def curve_at(bands):
         f = vco_bench.tuning_curves(c, netlist_path, folder, bands, [VCTRL_MID])
@@ -890,12 +892,14 @@ def main():
     print("band_driver: %s%s" % (drv, "" if drv == "lg_drv_band" else
                                  " (lg_drv_band is not in benches/drivers.sp)"))
     print("max_step: %s" % MAX_STEP + ((", options: " + OPTIONS) if OPTIONS else ""))
+    if GAIN_SCALE != 1.0:
+        print("study: gain word scaled by %g (not a sign-off figure)" % GAIN_SCALE)
 
     t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         p = presets(c, netlist_path, folder, f_target, pool, drv, filter_nodes(cells))
         tv = 1.0 / f_target
-        gain = int(round(tv / p["lsb"]))
+        gain = int(round(GAIN_SCALE * tv / p["lsb"]))
         if not 32 <= gain <= 255:
             raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
                 gain, p["lsb"] * 1e12))

@@ -77,8 +77,8 @@ NINT = 16
 FRAC = 64                  # in 1/256: N = 16.25
 ICP = 1                    # pump-current code (icp1 icp0)
 START_ERROR_PS = 20.0      # aimed phase error at the first compared edge
-PASS1_NS = 10.5            # open-loop pass: one feedback edge after T_FB_MIN_NS (they come
-T_FB_MIN_NS = 6.0          # every 4 ns), and the output frequency from 3 ns on
+PASS1_NS = 9.0             # open-loop pass: one feedback edge after T_FB_MIN_NS (they come
+T_FB_MIN_NS = 4.5          # every 4 ns), and the output frequency from 3 ns on
 SETTLE_REF = 2             # reference cycles after the pump is enabled, before the window
 MEAS_REF = 4               # reference cycles of the window (one whole fraction pattern)
 MAX_STEP = "2p"

@@ -69,14 +69,14 @@
 *     nmos 2, dng = NOR(dnb, ponb) pmos 4 in series / nmos 4 (mda3) and 2. The strengths set
 *     when each output switch turns on and off against its gate's mid-supply crossing; they were
 *     trimmed (in steps of one or two fins, with the pfd of this commit) so that the up and dn
-*     charges of a zero-error pulse match: the net charge a cycle into the filter is within
-*     0.04 fC (about 1 ps of phase) at the three corners (benches/blocks.py pfd_q0_fc,
-*     pfd_lock_ps); the first cut's transmission gates gave +0.23 fC
+*     charges of a zero-error pulse match: the net charge a cycle into the filter at code 1 is
+*     -0.022 fC (tt), +0.014 (ss_hot), +0.036 (ff_cold), lock points of +0.29, -0.54 and -0.39
+*     ps (benches/blocks.py pfd_q0_fc, pfd_lock_ps); the first cut's transmission gates gave +0.23 fC
 *     (docs/notes/cp-zero-error-charge.md).
 *   mht, mhd nmos_lvt l=40n 4 fins, mhs nmos_lvt l=20n 4 fins: the hold stack; it parks vctrl at
 *     0.359 V (tt), 0.341 V (ss_hot), 0.379 V (ff_cold) and settles to 10 mV from 0.15 or
-*     0.55 V on the 100 pF filter in 1.25, 2.23 and 0.71 us (cp_hold_settle_ns). Idle, it
-*     leaks 0.4 nA (tt) and 4 nA (ss_hot) out of vctrl.
+*     0.55 V on the 118 pF filter in 1.43, 2.52 and 0.80 us (cp_hold_settle_ns). Idle, it
+*     leaks 0.4 nA (tt) and 4 nA (ss_hot) out of vctrl (a DC point of an own diagnostic).
 * Every internal net carries {cwire}. Devices: 65.
 
 .subckt cp vdd vss up upb dn dnb en hold ic0 ic1 ib vctrl

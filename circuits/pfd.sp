@@ -48,9 +48,10 @@
 *   device, as it only drives the logic.
 *   mdq nmos_lvt l=20n 1 fin (a gate on dni, source and drain at vss): the pump's steering NAND
 *   on up has 4 nmos fins more than the one on dn, which makes upi rise later; without mdq early
-*   flipped 0.6 to 1.3 ps late against the lock point, 3 fins moved it by 1.3 to 3.4 ps, with
-*   1 fin it is within 0.9 ps of the lock point at the three corners (benches/blocks.py
-*   early_minus_lock_ps: +0.02 tt, -0.83 ss_hot, -0.47 ff_cold; docs/notes/pfd-early-threshold.md).
+*   flipped 0.6 to 1.3 ps late against the lock point (pump code 0), 3 fins moved it by 1.3 to
+*   3.4 ps, 1 fin put it within 0.9 ps of the lock point at code 0. At the loop's code 1
+*   (benches/blocks.py early_minus_lock_ps): -0.50 ps (tt), -1.74 (ss_hot), -0.77 (ff_cold):
+*   ss_hot is outside the 1 ps aimed at (docs/notes/pfd-early-threshold.md).
 * Every internal net carries {cwire}. Devices: 49 (2 x 11 in pfd_half, 10 in the reset, 8 in the
 * element, 8 in the latch, mdq).
 

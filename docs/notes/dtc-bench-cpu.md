@@ -42,6 +42,10 @@ that does not move with the machine's load.
 | | 3p | sine, one inverter | - | 1333 | 2.84 | 8.87 | 543.610 | 0.2715 | 0.129 | 0.070 | +2.43 |
 | | 3p | sine, two inverters | - | 1333 | 2.91 | 9.22 | 543.745 | 0.2604 | 0.115 | 0.077 | -0.09 |
 | | 3p | pulse | reltol=2e-3 | 1495 | 2.70 | 9.45 | 543.666 | 0.3360 | 0.013 | 0.103 | +0.01 |
+| | 3p | pulse | abstol=1e-10 | 1495 | 2.63 | 9.20 | 543.670 | 0.3479 | 0.015 | 0.106 | +0.00 |
+| | 3p | pulse | abstol=1e-9 vntol=1e-5 | 1495 | 2.52 | 8.80 | 543.671 | 0.3247 | 0.041 | 0.085 | +0.03 |
+| | 3p | pulse | abstol=1e-9 vntol=1e-4 | 1495 | 2.44 | 8.54 | 543.659 | 0.2732 | 0.079 | 0.067 | +0.08 |
+| | 3p | pulse | abstol=1e-8 vntol=1e-4 | 1495 | 2.43 | 8.51 | 543.659 | 0.2732 | 0.079 | 0.067 | +0.08 |
 | | 5p | pulse | chgtol=1e-17 | 1589 | 2.96 | 11.01 | 543.636 | 0.2286 | 0.208 | 0.186 | -0.32 |
 | | 6p | pulse | chgtol=1e-17 | 1532 | 3.01 | 10.80 | 543.718 | 0.2156 | 0.243 | 0.270 | -0.38 |
 | | 6p | pulse | chgtol=3e-18 | 1722 | 2.91 | 11.72 | 543.817 | 0.3117 | 0.224 | 0.245 | -0.55 |
@@ -66,6 +70,11 @@ full scale within 0.010 ps), so a subset run stands for the whole one.
   moves every code's INL by up to 0.12 ps against the bench as it was (by 0.08 ps against 1 ps,
   where the pulse clock's run is 0.11 ps off).
 - reltol 2e-3 against 1e-3: the same points and 1 % fewer iterations.
+- Newton's absolute tolerances (abstol, vntol; ngspice's defaults 1 pA and 1 uV, far under what the
+  relative 1e-3 gives on 50 uA and 0.7 V) set the iterations a point at the same time points:
+  1 nA and 10 uV take 7.6 % fewer iterations and move a code's INL by 0.041 ps at most (full scale
+  by 0.003 ps); 10 uV to 100 uV takes 10.5 % fewer, but moves the INL by 0.079 ps (although nearer
+  to the 1 ps run's).
 
 ## "Timestep too small" above 3 to 5 ps
 

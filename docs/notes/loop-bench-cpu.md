@@ -5,7 +5,7 @@ runs at once within about 90 CPU-minutes on a machine half as fast, so each benc
 Every figure below is CPU time (user + sys) of `signoff sim signoff/rudi.toml loop --corner C`
 under /usr/bin/time, at tt unless said, on this machine while about eight other ngspice runs
 shared its eight cores (so slower than on an idle machine, by up to 1.5x against the earlier
-pass-2 timing of the same deck). The runs are in build/h_loop/ of the helper that made them.
+pass-2 timing of the same deck). The runs' folders are under build/h_loop/ (not committed).
 
 ## What was measured
 
@@ -37,8 +37,9 @@ controller's code 1.)
 
 ## What the bench now does
 
-- Step: 2 ps (trap), the only one that ran every pass. The points are 1.0 a maximum step, so the
-  run's cost is set by the step, and 4 or 5 ps would halve it or more: that lever is open.
+- Step: 3 ps (trap): it agreed with 2 ps within 0.5 ps (above) and ran every pass at the three
+  corners; 4 and 5 ps aborted. The points are 1.0 a maximum step, so the run's cost is set by
+  the step, and 4 or 5 ps would cut it by a further quarter or more: that lever is open.
 - Cycles: the lock figures stay over the last 50 reference cycles; before them the bench runs
   SETTLE_CYCLES = 35 (it ran 50). In step_2p the figures over the last 50 of the first N cycles
   were 72.3 ps / 378 ppm (N = 60), 26.7 ps / 144 ppm (70), 11.5 ps / 63 ppm (75), 6.2 ps / 28 ppm
@@ -50,15 +51,31 @@ controller's code 1.)
   points in one run; the DTC runs 3 periods (13 ns, against 17); the VCO's bias-filter level
   comes from one short run with the DTC's (the DTC gained a bias filter); the pump's currents
   for the model from two dc sweeps.
-- Open-loop pass: 17 ns (28 before) with rudi_accum.
+- Open-loop pass: 17 ns (28 before) with rudi_accum; with rudi_ctrl it runs to one period after
+  the first compared edge (about 34 ns), as the controller's start takes about 30 ns.
 - Saved vectors: the passes save only the nets the bench reads (34) instead of every node.
 - ngspice options: none kept; the one loosened set tried made the run abort.
 - The step-count guard (benches/spice.py): at most 4 time points a maximum step in the macro
   passes (they take 1.0), and 8 in other transients by default, so a run that crawls stops.
 
-## Where it stands
+## The bench as it stands, at each corner
 
-Not met: under about 8 CPU-minutes a corner. At 2 ps the closed loop alone is about 235 ns of
-simulated time (35 + 50 cycles from the start) at about 4.2 s of CPU a simulated ns on this
-machine as loaded, with every logic line now driven by its two-inverter driver (92 more devices
-in the deck). The figures of the runs at each corner: PENDING.
+rudi_ctrl, 3 ps, 35 + 50 cycles, the circuits of the minute each run started (the pump, filter,
+PFD, VCO and DTC were being changed meanwhile, so the three corners are not one revision):
+
+| corner (run) | presets / pass 1 / pass 2 CPU min | bench CPU min (/usr/bin/time) | wall min |
+|---|---|---|---|
+| tt (c3_tt) | 0.92 / 1.83 / 20.69 | 23.9 | 26.0 |
+| ss_hot (c3_ss_hot) | 0.88 / 1.88 / 18.43 | 21.7 | 25.7 |
+| ff_cold (c3_ff_cold) | 0.96 / 2.46 / 24.19 | 28.1 | 32.4 |
+
+With 2 ps the same bench took 31.3 (ctrl_tt) and 30.3 (ctrl_ss_hot) CPU minutes.
+
+Not met: under about 8 CPU-minutes a corner. The closed-loop pass is about 370 ns of simulated
+time (the controller's start, then 85 reference cycles) at 3.3 to 3.9 s of CPU a simulated ns on
+this machine as loaded, with every logic line now driven by its two-inverter driver (about 90
+more devices in the deck than before). Three corners take about 74 CPU-minutes here, about 150
+on a machine half as fast: the loop bench alone is over CI's budget. What is left: a step of
+4 or 5 ps that runs (docs/notes/loop-large-step.md), fewer settling cycles once the loop settles
+faster (its figures are now set by the fractional pattern of docs/notes/loop-fractional-ripple.md,
+not by settling), and the rudi_ctrl start (about 30 ns before the first compared edge).

@@ -27,7 +27,10 @@
     words the blocks saw after every edge to be the mirror's (logic_mismatches): a dropped or
     doubled clock edge shifts the sequence and is caught even where no timing is late.
   - It prints the number of "behind vtime" messages of its passes (cosim_time_behind_messages).
-- Run that checked it: benches/loop.py at tt, 2 ps step, rudi_accum (open-loop pass, 17 ns):
-  2 "behind vtime" messages, 4 logic clocks, updates 13.5 ps after their fb edge, none late, no
-  word wrong. The closed-loop figures of each corner are in the runs listed in
+- Runs that checked it (closed-loop pass, 85 or 100 reference cycles): rudi_accum at tt and
+  ff_cold (89 to 104 fb clocks replayed), rudi_ctrl at tt, ss_hot and ff_cold with 2 and 3 ps steps
+  (371 to 373 clock edges of both domains replayed): 0 to 80 "behind vtime" messages a run (80 at
+  ff_cold, 3 ps), every logic output change 13.9 to 15.0 ps after its clock edge, none late, no
+  word different from the mirror's, and no dropped event or late output in any log. So in these
+  runs no divider ratio, DTC code or control level reached a block late. The runs are listed in
   docs/notes/loop-bench-cpu.md.

@@ -16,9 +16,9 @@
   are nearly all at the maximum (1.0 time point a maximum step), so a larger maximum puts each
   of those fast transitions into a few steps, where Newton does not converge and the step is cut
   to nothing.
-- What was done: the macro passes take 3 ps, which ran every pass at tt (three runs) and agreed
-  with 2 ps within 0.5 ps (docs/notes/loop-bench-cpu.md); the preset runs keep 2 ps
-  (PRESET_STEP). 4 or 5 ps, the main lever left on the bench's CPU time, stays open.
+- What was done: the macro passes take 3 ps, which ran every pass in five runs (three at tt,
+  one at ss_hot, one at ff_cold) and agreed with 2 ps within 0.5 ps at tt
+  (docs/notes/loop-bench-cpu.md); the preset runs keep 2 ps (PRESET_STEP). 4 or 5 ps, the main lever left on the bench's CPU time, stays open.
 - 2 ps is not immune either: one open-loop pass of the rudi_ctrl deck at ss_hot aborted at its
   very last time point (33.5 ns, "trouble with node adac_bias_en#branch_1_0", the bias_en
   bridge's output); with the pass's end moved 0.8 ns later, the same deck ran.
