@@ -20,14 +20,14 @@ raises spice.SimulationError when it can't measure):
         the width of the up and dn pulses at zero phase error (their mean, s): one transient of
         the PFD driving the pump into the loop filter, ref and fb the same edge.
   early_threshold(c, netlist_path, folder) -> s
-        the fb lead (fb before ref, + = fb early, s) at which `early` flips from 0 to 1: a search
-        on the fb timing in which every reference cycle of a run tries one lead (the PFD
-        starts each cycle afresh; the leads in a seeded shuffled order), so that each run of
-        EARLY_SCAN leads narrows the bracket about EARLY_SCAN-fold (a bisection with several
+        the fb advance (fb before ref, + = fb early, s) at which `early` flips from 0 to 1: a search
+        on the fb timing in which every reference cycle of a run tries one advance (the PFD
+        starts each cycle afresh; the advances in a seeded shuffled order), so that each run of
+        EARLY_SCAN advances narrows the bracket about EARLY_SCAN-fold (a bisection with several
         points a run); EARLY_RUNS runs. Near a tie the element may read either way: the
-        threshold is the middle between the highest lead that read 0 and the lowest that
+        threshold is the middle between the highest advance that read 0 and the lowest that
         read 1, and the search fails when early does not flip or that zone is wider than
-        EARLY_MIXED_MAX. The lead is measured at the PFD's pins (mid-supply crossings), not
+        EARLY_MIXED_MAX. The advance is measured at the PFD's pins (mid-supply crossings), not
         at the sources; early is read at the falling ref edge of each cycle, as the logic
         takes it.
   hold_level(c, netlist_path, folder) -> V
@@ -55,7 +55,7 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                ref). The zero-error run gives the pulse widths.
   pfd_early_*  early_threshold's runs -> early_threshold_ps, early_resolution_ps (the last
                bracket), and early_minus_lock_ps (the threshold against the lock point, both
-               as fb leads).
+               as fb advances).
 The transients force a 1 ps step around the edges with breakpoints and take 10 ps between them
 (docs/notes/blocks-time-step.md). CPU: about 2 minutes a corner.
 """
@@ -93,9 +93,9 @@ MID_STEP = 2e-12              # at the falling edges
 MID_SPAN = (-10e-12, 60e-12)
 TRAN_OPTIONS = ""
 EARLY_START = 2                # the first EARLY_START cycles of an early run are its start-up
-EARLY_SCAN = 12                # leads tried a run (the bracket shrinks ten-fold a run)
+EARLY_SCAN = 12                # advances tried a run (the bracket shrinks about that many fold a run)
 EARLY_RUNS = 2
-EARLY_SPAN = (-20e-12, 30e-12)  # the first run's leads (fb lead, s)
+EARLY_SPAN = (-20e-12, 30e-12)  # the first run's advances (fb advance, s)
 EARLY_MIXED_MAX = 2e-12        # widest zone of alternating reads that counts as a flip
 
 
@@ -383,11 +383,11 @@ def pfd_pulse(c, netlist_path, folder):
 
 
 # ------------------------------------------------------------------------------ early
-def _early_run(c, netlist_path, folder, name, leads):
+def _early_run(c, netlist_path, folder, name, advances):
     """One run of the PFD (driving the pump and filter) in which cycle EARLY_START + j has fb
-    lead leads[j]; returns [(lead measured at the pins, early read at the falling ref edge)]."""
+    advance advances[j]; returns [(advance measured at the pins, early read at the falling ref edge)]."""
     tref = 1.0 / c["fref"]
-    offs = [0.0] * EARLY_START + [-x for x in leads]
+    offs = [0.0] * EARLY_START + [-x for x in advances]
     body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 6)
@@ -396,7 +396,7 @@ def _early_run(c, netlist_path, folder, name, leads):
     rr = crossings(t, ref, vdd / 2, True)
     fr = crossings(t, fb, vdd / 2, True)
     out = []
-    for j, lead in enumerate(leads):
+    for j, advance in enumerate(advances):
         k = EARLY_START + j
         tk = T0 + k * tref
         r = rr[np.abs(rr - tk) < 0.25 * tref]
@@ -413,30 +413,30 @@ def _early_run(c, netlist_path, folder, name, leads):
 
 
 def _bracket(res):
-    """(highest lead that read 0, lowest lead that read 1) of a run's sorted (lead, early)
-    pairs; raise when early does not flip in the run or its mixed zone (leads where 0 and 1
+    """(highest advance that read 0, lowest advance that read 1) of a run's sorted (advance, early)
+    pairs; raise when early does not flip in the run or its mixed zone (advances where 0 and 1
     alternate, as the element resolves near a tie) is wider than EARLY_MIXED_MAX."""
     zeros = [x for x, e in res if not e]
     ones = [x for x, e in res if e]
     if not zeros or not ones:
-        raise spice.SimulationError("early does not flip between %.2f and %.2f ps of fb lead" % (
+        raise spice.SimulationError("early does not flip between %.2f and %.2f ps of fb advance" % (
             res[0][0] * 1e12, res[-1][0] * 1e12))
     hi0, lo1 = max(zeros), min(ones)
     if hi0 - lo1 > EARLY_MIXED_MAX:
-        raise spice.SimulationError("early is not monotonic in the fb lead: %s" % (
+        raise spice.SimulationError("early is not monotonic in the fb advance: %s" % (
             ["%.2f ps:%d" % (x * 1e12, e) for x, e in res]))
     return hi0, lo1
 
 
 def early_search(c, netlist_path, folder):
-    """The early threshold's search: a list of runs, each a sorted list of (pin lead, early)."""
+    """The early threshold's search: a list of runs, each a sorted list of (pin advance, early)."""
     lo, hi = EARLY_SPAN
     runs = []
-    rng = np.random.default_rng(7)          # the order of the leads in a run (fixed seed)
+    rng = np.random.default_rng(7)          # the order of the advances in a run (fixed seed)
     for r in range(EARLY_RUNS):
-        leads = list(np.linspace(lo, hi, EARLY_SCAN))
-        order = list(rng.permutation(len(leads)))
-        res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [leads[i] for i in order])
+        advances = list(np.linspace(lo, hi, EARLY_SCAN))
+        order = list(rng.permutation(len(advances)))
+        res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [advances[i] for i in order])
         res.sort()
         runs.append(res)
         hi0, lo1 = _bracket(res)
@@ -457,7 +457,7 @@ def _threshold(runs):
 
 
 def early_threshold(c, netlist_path, folder):
-    """fb lead (s, + = fb before ref) at which early flips: see the module's text."""
+    """fb advance (s, + = fb before ref) at which early flips: see the module's text."""
     return float(_threshold(early_search(c, netlist_path, folder))[0])
 
 
@@ -619,7 +619,7 @@ def main():
         out["early_threshold_ps"] = thr * 1e12
         out["early_resolution_ps"] = res_ * 1e12
         if "pfd_lock_ps" in out:
-            # lock point as an fb lead: -(fb - ref)
+            # lock point as an fb advance: -(fb - ref)
             out["early_minus_lock_ps"] = thr * 1e12 + out["pfd_lock_ps"]
     except spice.SimulationError as e:
         fails.append("early: %s" % e)

@@ -38,28 +38,28 @@ for both polarities (+20 mV gives the current of a 20 mV larger |Vgs|); a small 
 (docs/notes/phases-delvtrand.md). Each draw's sign is random, so the direction does not matter here.
 
 Each seed at each lock point is re-locked to the target frequency, as the loop (and the band
-search) would re-lock the die: a 20 mV offset on the bias cell's pair or the VCO's footer mirror
-moves the frequency by up to about 25 %. A short probe run at the nominal band and vctrl gives the
-seed's frequency factor; the vctrl for the target is predicted from the band's probes; a
-prediction outside RELOCK_RANGE is checked with a probe at the range's end, and only a target
-beyond it moves the band (to the one whose nominal frequency at VCTRL_MID is nearest
-target / factor, then code by code, BAND_MOVES at most), with a probe at VCTRL_MID in each.
-The measured run is made at the predicted vctrl, with secant steps while it is more than
-F_TOL_SEED off (SEED_RUNS measured runs at most); the bench fails if a seed's measured frequency is
-then more than F_TOL_FAIL off the target. A seed that no band brings to the target (a slow die at
-4.0 GHz at ss_hot, a fast one at 3.0 GHz at ff_cold) is measured at the end of the range nearest
-the target (band 0 with vctrl at the top of RELOCK_RANGE, or band 15 at its bottom), counted in
-seed_runs_off_target and named in a line of its own; its spacing counts in spacing_error_deg like
-any other (the spacing follows the die, see below).
+search) would re-lock the die: the offsets of the bias cell and the VCO's footers move each die's
+frequency at the nominal point by up to about 5 % (f_seed_spread_pct; 22 % with an earlier VCO). A
+short probe run at the nominal band and vctrl gives the seed's frequency factor; the vctrl for the
+target is predicted from the band's probes; a prediction outside RELOCK_RANGE is checked with a
+probe at the range's end, and only a target beyond it moves the band (to the one whose nominal
+frequency at VCTRL_MID is nearest target / factor, then code by code, BAND_MOVES at most), with a
+probe at VCTRL_MID in each. The measured run is made at the predicted vctrl, with secant steps
+while it is more than F_TOL_SEED off (SEED_RUNS measured runs at most); the bench fails if a seed's
+measured frequency is then more than F_TOL_FAIL off the target. A seed that no band brings to the
+target (a slow die at 4.0 GHz at ss_hot, a fast one at 3.0 GHz at ff_cold) is measured at the end
+of the range nearest the target (band 0 with vctrl at the top of RELOCK_RANGE, or band 15 at its
+bottom), counted in seed_runs_off_target and named in a line of its own; its spacing counts in
+spacing_error_deg like any other (the spacing follows the die, see below).
 The spacing is read in degrees of the seed's own period, so a small frequency error moves it little.
 Each measured run (nominal or seed): the ring starts from .ic on its eight nodes (an operating
 point is solved with them held), runs SETTLE_NS to settle with vctrl held, and is measured over at
 least MEAS_CYCLES whole output cycles after that. A nominal run at tt showed the spacing within
 0.01 degrees of its final value after 1.5 ns, and drifting 0.05 degrees over the next 8 ns; the
-bench prints the drift between the two halves of every window (settle_drift_deg). In the first
-tt run (8 seeds) the seeds' spacings at 3.0 and 4.0 GHz, in different bands, agreed within about
-2 degrees pair by pair: the spacing follows the die, and a frequency off by the re-lock tolerance
-moves it little.
+bench prints the drift between the two halves of every window (settle_drift_deg). Each seed's
+eight mean spacings at 3.0 and 4.0 GHz, in different bands, agreed within 2.7 degrees pair by pair
+in the runs at the three corners (spacing.csv): the spacing follows the die, and a frequency off
+by the re-lock tolerance moves it little.
 The rising edges of ck0..ck7 at vdd/2 (model/measure.py edges()) are grouped into cycles and their
 adjacent spacings taken in degrees of each cycle's period, ck7 -> ck0 of the next cycle included
 (model/spacing.py).
@@ -87,8 +87,9 @@ It exits non-zero when a run fails (spice.run reads the log), an edge set is gar
 can't be measured.
 
 Options: rshunt = 1e12 (1 Tohm from every node to ground) and noopiter, as the operating point of
-two ff_cold seeds failed without them (a probe that converged either way gave the same edges). Time step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved
-the nominal spacings by under 0.03 degrees against 2 ps).
+two ff_cold seeds failed without them (a probe that converged either way gave the same edges). Time
+step: trap, 2 ps maximum (a 4 ps maximum failed with "Timestep too small" at tt; 1 ps moved the
+nominal spacings by under 0.03 degrees against 2 ps).
 """
 import concurrent.futures
 import pathlib
@@ -578,8 +579,9 @@ def main():
     print("seed_runs_off_target = %d" % len(off))
     print("f_off_target_pct = %.3f" % (100 * f_off))
     for tag, f, s in off:
-        print("seed %d at %.1f GHz reaches only %.4f GHz (band %d, vctrl %.2f V): measured there" % (
-            s, f / 1e9, res[(tag, s)]["f"] / 1e9, res[(tag, s)]["band"], res[(tag, s)]["vctrl"]))
+        r = res[(tag, s)]
+        print("seed %d at %.1f GHz reaches only %.4f GHz (band %d, vctrl %.2f V): measured "
+              "there" % (s, f / 1e9, r["f"] / 1e9, r["band"], r["vctrl"]))
     print("seed_runs_measured = %d" % sum(r["runs"] for r in res.values()))
     print("settle_drift_deg = %.4f" % drift)
     r = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -108,11 +108,11 @@
 * Every internal net carries {cwire}.
 *
 * Figures (schematic, this circuit; `signoff sim signoff/rudi.toml dtc --corner C`, 256 codes at
-* 4.0 GHz and 65 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two frequencies):
+* 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two frequencies):
 *   corner    full scale   INL (end-point)   DNL (4 GHz)   code-0 delay   integer mode   edge noise
-*   tt        543.4 ps     0.34 ps           0.06 LSB      345.7 ps       345.7 ps       1.14 ps rms
-*   ss_hot    644.3 ps     0.70 ps           0.04 LSB      395.9 ps       395.9 ps       1.50 ps rms
-*   ff_cold   408.7 ps     0.29 ps           0.16 LSB      272.4 ps       272.4 ps       0.87 ps rms
+*   tt        543.5 ps     0.34 ps           0.06 LSB      345.7 ps       345.8 ps       1.14 ps rms
+*   ss_hot    644.3 ps     0.68 ps           0.04 LSB      395.9 ps       395.9 ps       1.50 ps rms
+*   ff_cold   408.7 ps     0.30 ps           0.16 LSB      272.5 ps       272.5 ps       0.87 ps rms
 * (the previous circuit: 534.4 / 626.9 / 403.1 ps, INL 0.30 / 0.59 / 0.17 ps, code-0 delay 785 ps
 * at tt and an integer-mode bypass at 136 ps; 9.6 ps rms an edge at tt). Edge noise: the white
 * delay noise of one edge from benches/noise_dtc.py, an estimate from simulated sensitivities and

@@ -16,7 +16,7 @@
 *   phase error, long enough for the pump's switches to turn fully on: no dead zone.
 *
 * Ports: vdd vss ref fb up upb dn dnb early
-*   up = 1 while ref leads, dn = 1 while fb leads; upb and dnb are their complements.
+*   up = 1 while ref is ahead, dn = 1 while fb is ahead; upb and dnb are their complements.
 *   early = 1 when the fb edge came before the ref edge, 0 when after. Two cross-coupled NAND
 *   gates take upi and dni: the first to rise pulls its own output low (o1 for upi, o2 for dni),
 *   which holds the other high, so the later edge cannot undo the decision. A NAND set-reset latch
@@ -27,7 +27,7 @@
 *   earlier edge of the pair and holds for the rest of the cycle (the logic takes it on the
 *   falling reference edge). The first cut sampled dni on ref's rising edge with a TSPC flop and
 *   flipped at fb 9.6 ps early (tt); a TSPC flop taking the element's output on the reset's
-*   rising edge flipped at fb 8.6 ps late (its setup time). Threshold now (the fb lead at which
+*   rising edge flipped at fb 8.6 ps late (its setup time). Threshold now (the fb advance at which
 *   early flips, benches/blocks.py early_threshold, measured at the pins): -0.78 ps (tt), -1.20
 *   (ss_hot), -0.37 (ff_cold), each +-0.21 ps.
 *

@@ -1,0 +1,69 @@
+"""The block benches' measurements on signals with known answers (benches/blocks.py,
+benches/noise_cp.py): edge crossings, pulse widths, the early search's bracket, the noise fit."""
+import numpy as np
+import pytest
+
+from benches import blocks, noise_cp, spice
+
+
+def ramp_pulse(t0, width, edge=10e-12, vdd=0.7):
+    t = np.linspace(0, 1e-9, 20001)
+    v = np.clip((t - t0) / edge, 0, 1) - np.clip((t - t0 - width) / edge, 0, 1)
+    return t, v * vdd
+
+
+def test_pulse_width_known():
+    t, v = ramp_pulse(200e-12, 40e-12)
+    w = blocks.pulse_widths(t, v, 0.7, 0.0, 1e-9)
+    assert len(w) == 1 and abs(w[0] - 40e-12) < 0.05e-12
+    t, v = ramp_pulse(200e-12, 80e-12)            # a factor of 2 shows
+    assert abs(blocks.pulse_widths(t, v, 0.7, 0.0, 1e-9)[0] - 80e-12) < 0.05e-12
+
+
+def test_crossings_direction():
+    t, v = ramp_pulse(200e-12, 40e-12)
+    r = blocks.crossings(t, v, 0.35, True)
+    f = blocks.crossings(t, v, 0.35, False)
+    assert abs(r[0] - 205e-12) < 0.05e-12 and abs(f[0] - 245e-12) < 0.05e-12
+
+
+def test_bracket_clean_and_mixed():
+    res = [(x * 1e-12, x > 0.3) for x in (-2, -1, 0, 1, 2)]
+    assert blocks._bracket(res) == (0.0, 1e-12)
+    mixed = [(-1e-12, False), (-0.5e-12, True), (0.0, False), (0.5e-12, True), (1e-12, True)]
+    hi0, lo1 = blocks._bracket(mixed)
+    assert hi0 == 0.0 and lo1 == -0.5e-12
+    assert blocks._threshold([mixed])[0] == pytest.approx(-0.25e-12)
+
+
+def test_bracket_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks._bracket([(x * 1e-12, False) for x in range(5)])      # never flips
+    with pytest.raises(spice.SimulationError):
+        blocks._bracket([(-5e-12, True), (0.0, False), (5e-12, False), (6e-12, True)])
+
+
+def test_noise_fit_known():
+    f = np.logspace(3, 9, 61)
+    s = 7e-23 + 1.5e-17 / f
+    w, fl = noise_cp.fit_white_flicker(f, s)
+    assert w == pytest.approx(7e-23, rel=0.02) and fl == pytest.approx(1.5e-17, rel=0.02)
+    w2, fl2 = noise_cp.fit_white_flicker(f, 2 * s)   # a factor of 2 shows in both
+    assert w2 == pytest.approx(2 * w, rel=0.02) and fl2 == pytest.approx(2 * fl, rel=0.02)
+
+
+def test_noise_fit_garbled():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(ValueError):
+        noise_cp.fit_white_flicker(f, np.full_like(f, np.nan))
+    with pytest.raises(ValueError):
+        noise_cp.fit_white_flicker(f[:2], np.ones(2))
+    with pytest.raises(ValueError):                   # a resonance: no white + 1/f shape
+        noise_cp.fit_white_flicker(f, 1e-22 * (1 + 100 * np.exp(-np.log(f / 1e6) ** 2)))
+
+
+def test_pump_code_checked():
+    with pytest.raises(ValueError):
+        blocks._check_code(4)
+    with pytest.raises(ValueError):
+        blocks._check_code(1.0)

@@ -8,5 +8,5 @@
   currents flow into the opposite rails; the bias, the sources, the replica and the amplifier
   run all the time the bias runs. benches/blocks.py raises en half a period before a reference
   edge and compares the charge of the first pulse after it with the settled pulses
-  (cp_first_pulse_pct_*, at +-100 ps of phase error): +0.09 / -0.02 % (tt, -100 / +100 ps),
-  +0.07 / -0.04 % (ss_hot), +0.09 / -0.01 % (ff_cold).
+  (cp_first_pulse_pct_*, at -100 / +100 ps of phase error, pump code 1): +0.10 / -0.03 % (tt),
+  +0.08 / -0.05 % (ss_hot), +0.09 / -0.02 % (ff_cold).

@@ -16,5 +16,6 @@
   NAND 8 fins, the series pmos of dng's NOR 4 and its dnb nmos 4. After the pfd's `early`
   detector was changed (docs/notes/pfd-early-threshold.md) the NOR's pmos went from 2 back to 4
   fins (at 2 ss_hot gave +0.14 fC). benches/blocks.py then gives a net charge a cycle at zero
-  phase error (pfd_q0_fc) of -0.040 fC (tt), -0.029 (ss_hot), +0.016 (ff_cold): lock points
-  (pfd_lock_ps, fb - ref) of +0.81, +0.37 and -0.10 ps.
+  phase error (pfd_q0_fc) of -0.040 fC (tt), -0.029 (ss_hot), +0.016 (ff_cold) at code 0, lock
+  points (pfd_lock_ps, fb - ref) of +0.81, +0.37 and -0.10 ps; at the loop's code 1 -0.022,
+  +0.014, +0.036 fC and +0.29, -0.54, -0.39 ps.

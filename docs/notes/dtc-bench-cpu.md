@@ -9,9 +9,9 @@ bench's own deck (benches/dtc.py deck(), unchanged except for the one setting na
 Code set of the comparisons (set S, 19 codes, visited in the bench's scrambled order, one warm-up
 trigger, clk 4.0 GHz): 0, 1, 2, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254,
 255: both ends, the major carries 63/64, 127/128, 191/192, the other multiples of 32 with their
-lower neighbours, and code 95, where the INL of the 256-code run peaks. INL is the end-point INL over
-the run's own codes; "vs 3 ps" and "vs 1 ps" are the largest difference of a code's INL from that of
-the same code in the 3 ps run (the bench as it was) and in the 1 ps run.
+lower neighbours, and code 95, where the INL of the 256-code run peaks. INL is the end-point INL
+over the run's own codes; "vs 3 ps" and "vs 1 ps" are the largest difference of a code's INL from
+that of the same code in the 3 ps run (the bench as it was) and in the 1 ps run.
 
 ## Where the time goes (bench as it was: trap, 3 ps maximum step, pulse clock)
 
@@ -24,9 +24,10 @@ the same code in the 3 ps run (the bench as it was) and in the 1 ps run.
   windows with the ramp's start or its trip: 42 from the 3 ps limit and about 5 from the clk pulse
   source's breakpoints (after each corner ngspice cuts the step to a tenth and lets it double back).
   The idle part of the period costs as much a picosecond as the ramp.
-- A run's own cost (operating point, warm-up trigger, 2 ns tail) is about one trigger: 3.4 CPU-s
-  for the 3.0 GHz run of one code. Fewer, longer runs would save one trigger a run (about 1 % of
-  the bench); more, shorter ones cost one trigger more each.
+- A run's own cost (operating point, warm-up trigger, 2 ns tail) is one to one and a half triggers:
+  the 3.0 GHz run of one code took 3.4 CPU-s, two triggers' worth. Fewer, longer runs would save
+  that much a run (about 1 % of the bench for each run saved); more, shorter ones cost as much more
+  each.
 
 ## Time step, tolerances and the clock source (set S, tt, 4.0 GHz)
 
@@ -51,11 +52,11 @@ that does not move with the machine's load.
 | | 6p | pulse | chgtol=3e-18 | 1722 | 2.91 | 11.72 | 543.817 | 0.3117 | 0.224 | 0.245 | -0.55 |
 | | 6p | pulse | chgtol=1e-18 | 2112 | 2.89 | 14.28 | 543.668 | 0.1935 | 0.160 | 0.181 | -0.44 |
 
-The 3 ps run on set S reproduced the 256-code run of the bench (its codes' INL within 0.009 ps,
-full scale within 0.010 ps), so a subset run stands for the whole one.
+The 3 ps run on set S reproduced the 256-code run of the bench (its codes' INL within 0.009 ps, full
+scale within 0.010 ps), so a subset run stands for the whole one.
 
-- A larger maximum step saves points but not accuracy: 4 and 5 ps move single codes' INL by 0.25
-  and 0.37 ps against 1 ps (3 ps: 0.11 ps). The error is not a common shift; it changes from code to
+- A larger maximum step saves points but not accuracy: 4 and 5 ps move single codes' INL by 0.25 and
+  0.37 ps against 1 ps (3 ps: 0.11 ps). The error is not a common shift; it changes from code to
   code with where the time grid falls on the trip and the output edge.
 - Tighter charge tolerance (chgtol; ngspice's default 1e-14 C is far above the charges of these
   nodes, so the local truncation error limits nothing at 3 ps) hands the step to the truncation
@@ -71,10 +72,10 @@ full scale within 0.010 ps), so a subset run stands for the whole one.
   where the pulse clock's run is 0.11 ps off).
 - reltol 2e-3 against 1e-3: the same points and 1 % fewer iterations.
 - Newton's absolute tolerances (abstol, vntol; ngspice's defaults 1 pA and 1 uV, far under what the
-  relative 1e-3 gives on 50 uA and 0.7 V) set the iterations a point at the same time points:
-  1 nA and 10 uV take 7.6 % fewer iterations and move a code's INL by 0.041 ps at most (full scale
-  by 0.003 ps); 10 uV to 100 uV takes 10.5 % fewer, but moves the INL by 0.079 ps (although nearer
-  to the 1 ps run's).
+  relative 1e-3 gives on 50 uA and 0.7 V) set the iterations a point at the same time points: 1 nA
+  and 10 uV take 7.6 % fewer iterations and move a code's INL by 0.041 ps at most (full scale by
+  0.003 ps); 10 uV to 100 uV takes 10.5 % fewer, but moves the INL by 0.079 ps (although nearer to
+  the 1 ps run's).
 
 ## "Timestep too small" above 3 to 5 ps
 
@@ -97,38 +98,76 @@ ramp starts about 50 ps after it, the trip of code 0 is 346 ps after it):
 
 Every one named node clkd (the clock source's node in front of the driver), which is not where the
 trouble is: the same clock network without the DTC (source, 1 kOhm, 2 fF, src_inv, a pfd_in_load)
-ran at a 10 ps step (and the pulse at 50 ps), and with the 1 kOhm resistor replaced by a short the
-same stop named node clk. The node voltages written up to the stop of the 10 ps run show the ramp
-starting in the failing step (s from 0.25 to 0.61 V, t and the plates stepping) and the trapezoidal
-rule's undamped alternation on the stiff nodes of the retiming flop and the clock (fx, fb and clk by
-3 to 5 mV from step to step) from the clk edge on. So the stops come with the DTC's own fast events,
-the ramp start and the reset after the trip, taken in steps several times their length; once a step
-fails there, the step falls to about 1e-23 s without converging (a larger iteration limit changed
-nothing: not an iteration-count failure). The source's breakpoints do not cause it: the sine source,
-which has none, stopped too (at 10 ps already before the first clk edge), and the pulse's breakpoints
-are the only thing that keeps the steps small right after each clk edge.
+ran at a 10 ps step (the pulse source also at 50 ps, where the sine source stopped), and with the
+1 kOhm resistor replaced by a short the same stop named node clk. The node voltages written up to
+the stop of the 10 ps run show the ramp starting in the failing step (s from 0.25 to 0.61 V, t and
+the plates stepping) and the trapezoidal rule's undamped alternation on the stiff nodes of the retiming
+flop and the clock (fx, fb and clk by 3 to 5 mV from step to step) from the clk edge on. So the
+stops come with the DTC's own fast events, the ramp start and the reset after the trip, taken in
+steps several times their length; once a step fails there, the step falls to about 1e-23 s without
+converging (a larger iteration limit changed nothing: not an iteration-count failure). The source's
+breakpoints do not cause it: the sine source, which has none, stopped too (at 10 ps already before
+the first clk edge), and the pulse's breakpoints are the only thing that keeps the steps small right
+after each clk edge.
 
 A step-control node (a behavioural source with a 20 GHz sine under a window over the ramp of every
 trigger, on a capacitor of its own, connected to nothing of the circuit: its truncation error was to
 hold the step near 3 ps in the windows and let it grow to 6 to 10 ps between them) did not hold the
-step (the 6 ps runs stopped where the plain 6 ps run did) and at 8 and 10 ps stopped at a window's
-start: not taken.
+step (the 6 ps runs stopped where the plain 6 ps run did); at 8 ps it stopped at the first window's
+start, at 10 ps at the ramp start: not taken.
 
 Gear integration was not tried (the project integrates with trap).
 
 ## Choice
 
-- The deck, its 3 ps step and its pulse clock stay as they were: no setting with fewer device
-  evaluations kept the delays within 0.05 ps of the bench's, and none is nearer to the 1 ps delays
-  by more than 0.04 ps.
+- The deck, its 3 ps step and its pulse clock stay as they were: no step, clock source or
+  truncation-error setting had fewer device evaluations with the delays within 0.05 ps of the
+  bench's, and none came nearer to the 1 ps delays by more than 0.04 ps.
+- Newton's absolute tolerances: abstol 1 nA, vntol 10 uV (TOLERANCES in the bench): 7.7 % fewer
+  iterations at the same time points.
 - 3.0 GHz: the 19 codes of set S in place of 65 codes. They give full scale (both ends), the INL at
-  that end of the clock range on the carries and the bow's peak, and 19 triggers of the one-shot
-  check. On the previous 256-code runs at 4.0 GHz these 19 codes held 0.34 / 0.67 / 0.18 ps of the
-  0.34 / 0.70 / 0.22 ps INL over all codes (tt / ss_hot / ff_cold); at ff_cold the previous 65-code
-  3.0 GHz run had its worst INL, 0.29 ps, at code 123, above the 4.0 GHz one, so that corner's row
-  can come out lower than before (a subset's INL is a lower bound of the frequency's INL).
-- Measured runs of the bench with this choice: see the dtc bench's module text and the CPU figures
-  below.
+  that end of the clock range on the carries and near the bow's peak, and 19 triggers of the
+  one-shot check. On the previous 256-code runs at 4.0 GHz these 19 codes held 0.34 / 0.67 / 0.18 ps
+  of the 0.34 / 0.70 / 0.22 ps INL over all codes (tt / ss_hot / ff_cold). A subset's INL is a lower
+  bound of that frequency's INL over every code; at ff_cold the 3.0 GHz INL is above the 4.0 GHz one
+  (0.29 ps at code 123 over the old 65 codes, 0.32 ps at code 95 over these 19 with the old
+  tolerances), and the 19 codes still set that corner's row.
+- Left as they were: the warm-up trigger and slices of 64 codes (a run's own cost is one to one and
+  a half triggers), the integer-mode runs (4 triggers and a warm-up at each frequency), the 2 ns
+  tail.
 
 ## Runs of the bench with the choice
-(filled in from the runs below)
+
+`signoff sim signoff/rudi.toml dtc --corner C` for tt, ss_hot and ff_cold, the three at once while
+other benches ran on the machine. Iterations: the sum of ngspice's "Transient iterations" over the
+bench's runs (the same devices in every run, so they count device evaluations); CPU: user + sys of
+the whole command. "Before": the bench as it was, run the same way earlier the same day (its CPU on
+a less loaded machine: an iteration took 0.49 to 0.53 ms of CPU in these runs against 0.37 to 0.43
+ms then).
+
+| corner | iterations before | iterations now | CPU before (s) | CPU now (s) | wall now | 256 codes: iterations, ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1368431 | 1095838 (-19.9 %) | 590 | 537 | 6:55 | 989522, 480 |
+| ss_hot | 1390873 | 1104997 (-20.6 %) | 526 | 583 | 6:12 | 998110, 522 |
+| ff_cold | 1350476 | 1089001 (-19.4 %) | 505 | 557 | 5:54 | 982920, 495 |
+
+Figures (schematic; rows are the worse of the two clock frequencies), now against before:
+
+| corner | full_scale_ps | inl_ps | 4.0 GHz INL | 4.0 GHz DNL (LSB) | offset_ps | int_mode_delay_ps | 3.0 GHz INL (19 codes) |
+|---|---|---|---|---|---|---|---|
+| tt | 543.527 / 543.432 | 0.3422 / 0.3395 | 0.3422 / 0.3395 | 0.0613 / 0.0601 | 345.74 / 345.71 | 345.76 / 345.73 | 0.3024 / 0.3257 (65) |
+| ss_hot | 644.342 / 644.332 | 0.6758 / 0.6956 | 0.6758 / 0.6956 | 0.0433 / 0.0424 | 395.87 / 395.85 | 395.89 / 395.88 | 0.6743 / 0.6211 (65) |
+| ff_cold | 408.694 / 408.743 | 0.3041 / 0.2936 | 0.2425 / 0.2151 | 0.1632 / 0.163 | 272.45 / 272.40 | 272.45 / 272.40 | 0.3041 / 0.2936 (65) |
+
+Every 4.0 GHz code against the bench as it was (both 256 codes, each against its own end-point
+line): full scale by -0.003 / +0.020 / -0.050 ps, a code's INL by 0.070 / 0.037 / 0.070 ps at most
+(tt / ss_hot / ff_cold; on set S 0.041 / 0.037 / 0.065 ps), the steps at the carries 63/64, 127/128,
+191/192 by 0.011 ps at most. With the 3.0 GHz subset alone and the old tolerances (ss_hot and
+ff_cold, same command) the 4.0 GHz delays were the old ones to the last digit, and the 3.0 GHz codes
+moved by up to 0.04 ps from the old runs' (a different code before them in the order).
+
+The bench's part did not halve: 20 % fewer device evaluations a corner, 7.7 % of it in the 256 codes
+that code_delays measures for the model bench. At 3 ps and 117 devices a 4 ns reference period is
+about 1500 points and 3800 iterations (a code about 1.7 CPU-seconds in the earlier runs); halving it
+needs a time step that this kit does not take at the DTC's ramp start and reset, or fewer codes at
+4.0 GHz than the DNL figure needs.

@@ -3,12 +3,12 @@
 - What broke: the sign-LMS DTC trim needs `early` to flip within about a picosecond of the
   loop's lock point. The first cut sampled the internal dn (dni) with a TSPC flop on ref's
   rising edge; the search of benches/blocks.py (early_threshold) put its threshold at fb 9.6 ps
-  early (tt): the flop sees dni only once fb leads by more than the half flop's clock-to-q
+  early (tt): the flop sees dni only once fb is ahead by more than the half flop's clock-to-q
   less the sampler's setup.
 - Second try: a mutual-exclusion element (cross-coupled NAND gates) on upi and dni, its output
   taken by a TSPC flop on the reset's first inverter (r1): the threshold went to fb 8.6 ps
   late. The flop's setup time is longer than the one gate between the element's decision and
-  r1, so for small leads it kept the element's rest level.
+  r1, so for small advances it kept the element's rest level.
 - Fix: no clock at all. The element's outputs set and reset a NAND latch (early rises when o2
   falls, falls when o1 falls, holds while both are high). Both sides are the same circuit; the
   threshold is the order of the two flops' outputs, so their delays cancel. The pump's steering

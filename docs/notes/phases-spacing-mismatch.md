@@ -2,13 +2,15 @@
 
 - What broke: the phases bench (benches/phases.py, schematic; 8 seeds of delvtrand with sigma
   20 mV on every transistor of the vco, the phase_buf and the bias cell; each seed re-locked to 3.0
-  and 4.0 GHz) gives spacing_error_deg of about 14 to 15 degrees against the specification's 5, at
-  every corner (runs of `signoff sim signoff/rudi.toml phases --corner C`, VCO with the phase
-  resistors: tt 14.4, ss_hot 15.0; the earlier VCO without them: tt 16.4, ss_hot 14.9, ff_cold
-  17.2). Without mismatch the same runs give 0.07 to 0.44 degrees. Every seed misses but one or
-  two: the seeds' worst errors run from 5 to 14.5 degrees.
+  and 4.0 GHz) gives spacing_error_deg = 14.4 (tt), 15.0 (ss_hot) and 15.3 (ff_cold) against the
+  specification's 5 degrees (`signoff sim signoff/rudi.toml phases --corner C`, on the VCO with the
+  phase resistors and the 64-fin ring). Without mismatch the same runs give 0.07 to 0.44 degrees.
+  Of the 16 seed runs at each corner (8 seeds at two frequencies) one is within 5 degrees at tt and
+  at ff_cold, none at ss_hot; the seeds' worst errors run from 4.1 to 15.3 degrees. An earlier VCO
+  (32-fin ring, no phase resistors) gave 16.4 (tt) and 17.2 (ff_cold).
 - The spacing follows the die, not the frequency: each seed's eight mean spacings at 3.0 and
-  4.0 GHz, in different bands, agree within about 2 degrees pair by pair.
+  4.0 GHz (in different bands) agree within 2.7 degrees pair by pair (tt; 1.5 at ss_hot, 1.3 at
+  ff_cold).
 - Cause, from a diagnostic run at tt, 4.0 GHz, band 5, VCO with the phase resistors (the same
   eight draws, kept on one group of devices at a time, the others nominal; a script outside the
   project, not a bench):
