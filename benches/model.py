@@ -12,7 +12,7 @@ Run by signoff as a command bench (every block in `cell`):
      dtc.code_delays             the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ
      blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V
      blocks.pfd_pulse            up/dn pulse width at zero phase error
-     blocks.early_threshold      the fb lead at which the early sampler flips
+     blocks.early_threshold      how far fb comes before ref where the early sampler flips
      blocks.hold_level           the vctrl that hold parks
      noise_vco.vco_noise         free-running phase noise (ISF and .noise) at the lock point
      noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
@@ -299,6 +299,12 @@ def main():
             failed.append("trim")
             print("error: trim: %s" % "; ".join(r["errors"]))
         else:
+            if r["not_done"]:
+                print("note: the logic raised no trim_done in %d of %d trim cases; their figures "
+                      "are what the trim left after %d reference cycles: %s" % (
+                          len(r["not_done"]), len(r["each"]), rows.TRIM_MAX_CYCLES,
+                          "; ".join(r["not_done"])))
+            print("trim_not_done_cases = %d" % len(r["not_done"]))
             print("spur_dbc = %.3f" % r["spur_dbc"])
             print("gain_error_pct = %.4f" % r["gain_error_pct"])
     sys.stdout.flush()

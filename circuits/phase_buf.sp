@@ -42,44 +42,422 @@
 * Every internal net m0..m7 carries {cwire}.
 
 .subckt phase_buf vdd vss i0 i1 i2 i3 i4 i5 i6 i7 o0 o1 o2 o3 o4 o5 o6 o7
-mp1_0 m0 i0 vdd vdd pmos_rvt l=20n nfin=6
-mn1_0 m0 i0 vss vss nmos_rvt l=20n nfin=6
-mp2_0 o0 m0 vdd vdd pmos_rvt l=20n nfin=26
-mn2_0 o0 m0 vss vss nmos_rvt l=20n nfin=26
+mp1_0_u0 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u1 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u2 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u3 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u4 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u5 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u6 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u7 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u8 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u9 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u10 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u11 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u12 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u13 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u14 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u15 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u16 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u17 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u18 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u19 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u20 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u21 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u22 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mp1_0_u23 m0 i0 vdd vdd pmos_rvt l=20n nfin=1
+mn1_0_u0 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u1 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u2 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u3 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u4 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u5 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u6 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u7 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u8 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u9 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u10 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u11 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u12 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u13 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u14 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u15 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u16 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u17 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u18 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u19 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u20 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u21 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u22 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mn1_0_u23 m0 i0 vss vss nmos_rvt l=20n nfin=1
+mp2_0_u0 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u1 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u2 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u3 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u4 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u5 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u6 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u7 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u8 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u9 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u10 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u11 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mp2_0_u12 o0 m0 vdd vdd pmos_rvt l=20n nfin=2
+mn2_0_u0 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u1 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u2 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u3 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u4 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u5 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u6 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u7 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u8 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u9 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u10 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u11 o0 m0 vss vss nmos_rvt l=20n nfin=2
+mn2_0_u12 o0 m0 vss vss nmos_rvt l=20n nfin=2
 cm0 m0 vss {cwire}
-mp1_1 m1 i1 vdd vdd pmos_rvt l=20n nfin=4
-mn1_1 m1 i1 vss vss nmos_rvt l=20n nfin=4
-mp2_1 o1 m1 vdd vdd pmos_rvt l=20n nfin=16
-mn2_1 o1 m1 vss vss nmos_rvt l=20n nfin=16
+mp1_1_u0 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u1 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u2 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u3 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u4 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u5 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u6 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u7 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u8 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u9 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u10 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u11 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u12 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u13 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u14 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mp1_1_u15 m1 i1 vdd vdd pmos_rvt l=20n nfin=1
+mn1_1_u0 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u1 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u2 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u3 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u4 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u5 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u6 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u7 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u8 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u9 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u10 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u11 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u12 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u13 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u14 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mn1_1_u15 m1 i1 vss vss nmos_rvt l=20n nfin=1
+mp2_1_u0 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u1 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u2 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u3 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u4 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u5 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u6 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mp2_1_u7 o1 m1 vdd vdd pmos_rvt l=20n nfin=2
+mn2_1_u0 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u1 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u2 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u3 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u4 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u5 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u6 o1 m1 vss vss nmos_rvt l=20n nfin=2
+mn2_1_u7 o1 m1 vss vss nmos_rvt l=20n nfin=2
 cm1 m1 vss {cwire}
-mp1_2 m2 i2 vdd vdd pmos_rvt l=20n nfin=4
-mn1_2 m2 i2 vss vss nmos_rvt l=20n nfin=4
-mp2_2 o2 m2 vdd vdd pmos_rvt l=20n nfin=16
-mn2_2 o2 m2 vss vss nmos_rvt l=20n nfin=16
+mp1_2_u0 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u1 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u2 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u3 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u4 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u5 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u6 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u7 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u8 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u9 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u10 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u11 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u12 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u13 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u14 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mp1_2_u15 m2 i2 vdd vdd pmos_rvt l=20n nfin=1
+mn1_2_u0 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u1 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u2 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u3 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u4 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u5 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u6 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u7 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u8 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u9 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u10 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u11 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u12 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u13 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u14 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mn1_2_u15 m2 i2 vss vss nmos_rvt l=20n nfin=1
+mp2_2_u0 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u1 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u2 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u3 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u4 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u5 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u6 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mp2_2_u7 o2 m2 vdd vdd pmos_rvt l=20n nfin=2
+mn2_2_u0 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u1 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u2 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u3 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u4 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u5 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u6 o2 m2 vss vss nmos_rvt l=20n nfin=2
+mn2_2_u7 o2 m2 vss vss nmos_rvt l=20n nfin=2
 cm2 m2 vss {cwire}
-mp1_3 m3 i3 vdd vdd pmos_rvt l=20n nfin=4
-mn1_3 m3 i3 vss vss nmos_rvt l=20n nfin=4
-mp2_3 o3 m3 vdd vdd pmos_rvt l=20n nfin=16
-mn2_3 o3 m3 vss vss nmos_rvt l=20n nfin=16
+mp1_3_u0 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u1 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u2 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u3 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u4 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u5 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u6 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u7 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u8 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u9 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u10 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u11 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u12 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u13 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u14 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mp1_3_u15 m3 i3 vdd vdd pmos_rvt l=20n nfin=1
+mn1_3_u0 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u1 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u2 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u3 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u4 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u5 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u6 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u7 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u8 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u9 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u10 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u11 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u12 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u13 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u14 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mn1_3_u15 m3 i3 vss vss nmos_rvt l=20n nfin=1
+mp2_3_u0 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u1 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u2 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u3 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u4 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u5 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u6 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mp2_3_u7 o3 m3 vdd vdd pmos_rvt l=20n nfin=2
+mn2_3_u0 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u1 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u2 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u3 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u4 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u5 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u6 o3 m3 vss vss nmos_rvt l=20n nfin=2
+mn2_3_u7 o3 m3 vss vss nmos_rvt l=20n nfin=2
 cm3 m3 vss {cwire}
-mp1_4 m4 i4 vdd vdd pmos_rvt l=20n nfin=4
-mn1_4 m4 i4 vss vss nmos_rvt l=20n nfin=4
-mp2_4 o4 m4 vdd vdd pmos_rvt l=20n nfin=16
-mn2_4 o4 m4 vss vss nmos_rvt l=20n nfin=16
+mp1_4_u0 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u1 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u2 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u3 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u4 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u5 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u6 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u7 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u8 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u9 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u10 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u11 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u12 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u13 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u14 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mp1_4_u15 m4 i4 vdd vdd pmos_rvt l=20n nfin=1
+mn1_4_u0 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u1 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u2 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u3 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u4 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u5 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u6 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u7 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u8 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u9 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u10 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u11 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u12 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u13 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u14 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mn1_4_u15 m4 i4 vss vss nmos_rvt l=20n nfin=1
+mp2_4_u0 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u1 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u2 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u3 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u4 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u5 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u6 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mp2_4_u7 o4 m4 vdd vdd pmos_rvt l=20n nfin=2
+mn2_4_u0 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u1 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u2 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u3 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u4 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u5 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u6 o4 m4 vss vss nmos_rvt l=20n nfin=2
+mn2_4_u7 o4 m4 vss vss nmos_rvt l=20n nfin=2
 cm4 m4 vss {cwire}
-mp1_5 m5 i5 vdd vdd pmos_rvt l=20n nfin=4
-mn1_5 m5 i5 vss vss nmos_rvt l=20n nfin=4
-mp2_5 o5 m5 vdd vdd pmos_rvt l=20n nfin=16
-mn2_5 o5 m5 vss vss nmos_rvt l=20n nfin=16
+mp1_5_u0 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u1 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u2 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u3 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u4 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u5 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u6 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u7 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u8 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u9 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u10 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u11 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u12 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u13 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u14 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mp1_5_u15 m5 i5 vdd vdd pmos_rvt l=20n nfin=1
+mn1_5_u0 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u1 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u2 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u3 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u4 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u5 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u6 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u7 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u8 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u9 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u10 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u11 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u12 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u13 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u14 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mn1_5_u15 m5 i5 vss vss nmos_rvt l=20n nfin=1
+mp2_5_u0 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u1 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u2 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u3 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u4 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u5 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u6 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mp2_5_u7 o5 m5 vdd vdd pmos_rvt l=20n nfin=2
+mn2_5_u0 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u1 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u2 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u3 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u4 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u5 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u6 o5 m5 vss vss nmos_rvt l=20n nfin=2
+mn2_5_u7 o5 m5 vss vss nmos_rvt l=20n nfin=2
 cm5 m5 vss {cwire}
-mp1_6 m6 i6 vdd vdd pmos_rvt l=20n nfin=4
-mn1_6 m6 i6 vss vss nmos_rvt l=20n nfin=4
-mp2_6 o6 m6 vdd vdd pmos_rvt l=20n nfin=16
-mn2_6 o6 m6 vss vss nmos_rvt l=20n nfin=16
+mp1_6_u0 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u1 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u2 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u3 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u4 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u5 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u6 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u7 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u8 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u9 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u10 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u11 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u12 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u13 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u14 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mp1_6_u15 m6 i6 vdd vdd pmos_rvt l=20n nfin=1
+mn1_6_u0 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u1 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u2 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u3 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u4 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u5 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u6 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u7 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u8 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u9 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u10 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u11 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u12 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u13 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u14 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mn1_6_u15 m6 i6 vss vss nmos_rvt l=20n nfin=1
+mp2_6_u0 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u1 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u2 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u3 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u4 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u5 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u6 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mp2_6_u7 o6 m6 vdd vdd pmos_rvt l=20n nfin=2
+mn2_6_u0 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u1 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u2 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u3 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u4 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u5 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u6 o6 m6 vss vss nmos_rvt l=20n nfin=2
+mn2_6_u7 o6 m6 vss vss nmos_rvt l=20n nfin=2
 cm6 m6 vss {cwire}
-mp1_7 m7 i7 vdd vdd pmos_rvt l=20n nfin=4
-mn1_7 m7 i7 vss vss nmos_rvt l=20n nfin=4
-mp2_7 o7 m7 vdd vdd pmos_rvt l=20n nfin=16
-mn2_7 o7 m7 vss vss nmos_rvt l=20n nfin=16
+mp1_7_u0 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u1 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u2 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u3 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u4 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u5 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u6 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u7 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u8 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u9 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u10 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u11 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u12 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u13 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u14 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mp1_7_u15 m7 i7 vdd vdd pmos_rvt l=20n nfin=1
+mn1_7_u0 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u1 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u2 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u3 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u4 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u5 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u6 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u7 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u8 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u9 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u10 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u11 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u12 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u13 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u14 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mn1_7_u15 m7 i7 vss vss nmos_rvt l=20n nfin=1
+mp2_7_u0 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u1 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u2 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u3 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u4 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u5 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u6 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mp2_7_u7 o7 m7 vdd vdd pmos_rvt l=20n nfin=2
+mn2_7_u0 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u1 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u2 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u3 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u4 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u5 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u6 o7 m7 vss vss nmos_rvt l=20n nfin=2
+mn2_7_u7 o7 m7 vss vss nmos_rvt l=20n nfin=2
 cm7 m7 vss {cwire}
 .ends phase_buf

@@ -122,22 +122,262 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)
-mp0 p5 p0 vdd vdd pmos_lvt l=40n nfin=64
-mn0 p5 p0 vsn vss nmos_lvt l=40n nfin=64
-mp1 p6 p1 vdd vdd pmos_lvt l=40n nfin=64
-mn1 p6 p1 vsn vss nmos_lvt l=40n nfin=64
-mp2 p7 p2 vdd vdd pmos_lvt l=40n nfin=64
-mn2 p7 p2 vsn vss nmos_lvt l=40n nfin=64
-mp3 p0 p3 vdd vdd pmos_lvt l=40n nfin=64
-mn3 p0 p3 vsn vss nmos_lvt l=40n nfin=64
-mp4 p1 p4 vdd vdd pmos_lvt l=40n nfin=64
-mn4 p1 p4 vsn vss nmos_lvt l=40n nfin=64
-mp5 p2 p5 vdd vdd pmos_lvt l=40n nfin=64
-mn5 p2 p5 vsn vss nmos_lvt l=40n nfin=64
-mp6 p3 p6 vdd vdd pmos_lvt l=40n nfin=64
-mn6 p3 p6 vsn vss nmos_lvt l=40n nfin=64
-mp7 p4 p7 vdd vdd pmos_lvt l=40n nfin=64
-mn7 p4 p7 vsn vss nmos_lvt l=40n nfin=64
+mp0_u0 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u1 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u2 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u3 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u4 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u5 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u6 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u7 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u8 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u9 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u10 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u11 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u12 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u13 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u14 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mp0_u15 p5 p0 vdd vdd pmos_lvt l=40n nfin=4
+mn0_u0 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u1 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u2 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u3 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u4 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u5 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u6 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u7 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u8 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u9 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u10 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u11 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u12 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u13 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u14 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mn0_u15 p5 p0 vsn vss nmos_lvt l=40n nfin=4
+mp1_u0 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u1 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u2 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u3 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u4 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u5 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u6 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u7 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u8 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u9 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u10 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u11 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u12 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u13 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u14 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mp1_u15 p6 p1 vdd vdd pmos_lvt l=40n nfin=4
+mn1_u0 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u1 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u2 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u3 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u4 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u5 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u6 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u7 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u8 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u9 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u10 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u11 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u12 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u13 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u14 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mn1_u15 p6 p1 vsn vss nmos_lvt l=40n nfin=4
+mp2_u0 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u1 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u2 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u3 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u4 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u5 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u6 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u7 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u8 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u9 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u10 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u11 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u12 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u13 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u14 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mp2_u15 p7 p2 vdd vdd pmos_lvt l=40n nfin=4
+mn2_u0 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u1 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u2 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u3 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u4 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u5 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u6 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u7 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u8 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u9 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u10 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u11 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u12 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u13 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u14 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mn2_u15 p7 p2 vsn vss nmos_lvt l=40n nfin=4
+mp3_u0 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u1 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u2 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u3 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u4 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u5 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u6 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u7 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u8 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u9 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u10 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u11 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u12 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u13 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u14 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mp3_u15 p0 p3 vdd vdd pmos_lvt l=40n nfin=4
+mn3_u0 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u1 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u2 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u3 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u4 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u5 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u6 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u7 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u8 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u9 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u10 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u11 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u12 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u13 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u14 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mn3_u15 p0 p3 vsn vss nmos_lvt l=40n nfin=4
+mp4_u0 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u1 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u2 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u3 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u4 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u5 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u6 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u7 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u8 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u9 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u10 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u11 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u12 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u13 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u14 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mp4_u15 p1 p4 vdd vdd pmos_lvt l=40n nfin=4
+mn4_u0 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u1 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u2 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u3 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u4 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u5 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u6 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u7 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u8 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u9 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u10 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u11 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u12 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u13 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u14 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mn4_u15 p1 p4 vsn vss nmos_lvt l=40n nfin=4
+mp5_u0 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u1 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u2 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u3 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u4 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u5 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u6 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u7 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u8 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u9 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u10 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u11 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u12 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u13 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u14 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mp5_u15 p2 p5 vdd vdd pmos_lvt l=40n nfin=4
+mn5_u0 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u1 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u2 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u3 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u4 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u5 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u6 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u7 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u8 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u9 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u10 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u11 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u12 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u13 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u14 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mn5_u15 p2 p5 vsn vss nmos_lvt l=40n nfin=4
+mp6_u0 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u1 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u2 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u3 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u4 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u5 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u6 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u7 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u8 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u9 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u10 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u11 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u12 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u13 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u14 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mp6_u15 p3 p6 vdd vdd pmos_lvt l=40n nfin=4
+mn6_u0 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u1 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u2 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u3 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u4 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u5 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u6 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u7 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u8 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u9 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u10 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u11 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u12 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u13 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u14 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mn6_u15 p3 p6 vsn vss nmos_lvt l=40n nfin=4
+mp7_u0 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u1 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u2 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u3 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u4 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u5 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u6 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u7 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u8 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u9 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u10 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u11 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u12 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u13 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u14 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mp7_u15 p4 p7 vdd vdd pmos_lvt l=40n nfin=4
+mn7_u0 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u1 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u2 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u3 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u4 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u5 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u6 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u7 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u8 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u9 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u10 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u11 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u12 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u13 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u14 p4 p7 vsn vss nmos_lvt l=40n nfin=4
+mn7_u15 p4 p7 vsn vss nmos_lvt l=40n nfin=4
 * cross-coupled PMOS latch between p(j) and p(j+4)
 mlp0a p4 p0 vdd vdd pmos_lvt l=40n nfin=32
 mlp0b p0 p4 vdd vdd pmos_lvt l=40n nfin=32

@@ -31,8 +31,15 @@ DIRECT_CYCLES = 4
 
 M10 = 0x3FF
 L_MAX = (1 << 24) - 1
-DONE_TOL = 64
 EMA_SHIFT = 2
+import os as _os
+_e = lambda n, d: int(_os.environ.get(n, d))
+COARSE_GEAR = _e("CG", 2)
+COARSE_WINDOW = _e("CW", 512)
+COARSE_MAX = _e("CM", 8)
+DITHER_MASK = _e("DM", 7)
+DONE_WINDOW = _e("DW", 1024)
+DONE_RATIO = _e("DR", 4)
 
 
 def ctrl_word(run=1, frac=1, direct=0, open_loop=0, lms_en=1, band_ovr=0, icp_ovr=0, band=0,
@@ -164,8 +171,12 @@ class RudiCtrl:
         self.l_q = 0x5000 << 8
         self.m_q = 0x8000
         self.e_q = 0
-        self.upd = 0
+        self.coarse = 1
+        self.lms_cnt = 0
+        self.nwin = 0
+        self.lfsr = 0xACE1
         self.net = 0
+        self.act = 0
         self.trim_f = 0
         # rudi_sync (fb -> ref): {gain_w, trim}
         self.sb_m = (0x5000, 0)
@@ -203,7 +214,9 @@ class RudiCtrl:
         return gray_to_bin(self.g2)
 
     def band(self):
-        return self.bs_trial if self.bs_st != 0 else self.band_q
+        if self.bs_st != 0:
+            return self.bs_trial
+        return self.bs_result if self.bs_done else self.band_q
 
     def read(self, addr):
         if addr == CTRL:
@@ -520,38 +533,52 @@ class RudiCtrl:
         else:
             s = self.acc + self.frac_f
             rounded = (self.acc * gw + 16384) >> 15
+            u = (self.lfsr & DITHER_MASK) if (self.lms_arm_f and not self.trim_f) else 0
             frac_new = dict(acc=s & 255, res_q=self.acc, res_e=self.res_q,
-                            code=min(rounded, 255), n=self.nint_f + (s >> 8))
+                            code=min(rounded + u, 255), n=self.nint_f + (s >> 8))
+        # the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1)
+        fbk = ((self.lfsr >> 15) ^ (self.lfsr >> 13) ^ (self.lfsr >> 12) ^ (self.lfsr >> 10)) & 1
+        self.lfsr = ((self.lfsr << 1) | fbk) & 0xFFFF
         # rudi_lms (sign-error LMS on the residue's offset from its running mean)
         k = self.lms_q & 15
+        ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
         diff = (self.res_e << 8) - self.m_q
         x = diff >> 8                               # floor
-        d = (x * 256) >> k                          # floor
-        l_next = min(max(self.l_q + (d if self.e_q else -d), 0), L_MAX)
-        up = (x >= 0) if self.e_q else (x <= 0)
+        d = (x * 256) >> ks                         # floor
+        dsg = d if self.e_q else -d
+        l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
         l_q = self.l_q
         if self.gload:
             l_q = self.gain_f << 8
         elif self.lms_run_f:
             l_q = l_next
-        upd, net, trim = self.upd, self.net, self.trim_f
-        if not self.lms_arm_f:
-            upd, net, trim = 0, 0, 0
-        elif self.lms_run_f and not self.gload:
-            net_d = self.net + (1 if up else -1)
-            if self.upd == 255:
-                net = 0
-                if abs(net_d) <= DONE_TOL:
+        coarse, lms_cnt, net, act, trim = self.coarse, self.lms_cnt, self.net, self.act, self.trim_f
+        nwin = self.nwin
+        if not self.lms_arm_f or self.gload:
+            coarse, lms_cnt, net, act, trim, nwin = 1, 0, 0, 0, 0, 0
+        else:
+            step = dsg if self.lms_run_f else 0
+            net_d = self.net + step
+            act_d = self.act + abs(step)
+            bal = DONE_RATIO * abs(net_d) <= act_d
+            end = self.lms_cnt == (COARSE_WINDOW if self.coarse else DONE_WINDOW) - 1
+            if end:
+                lms_cnt, net, act = 0, 0, 0
+                if self.coarse:
+                    nwin = self.nwin + 1
+                    if bal or self.nwin == COARSE_MAX - 1:
+                        coarse = 0
+                elif bal:
                     trim = 1
             else:
-                net = net_d
-            upd = (self.upd + 1) & 255
+                lms_cnt, net, act = self.lms_cnt + 1, net_d, act_d
         # commit
         self.fb_bin, self.fb_gray = bin_n, gray(bin_n)
         for key, v in frac_new.items():
             setattr(self, key, v)
-        self.l_q, self.upd, self.net, self.trim_f = l_q, upd, net, trim
+        self.l_q, self.trim_f = l_q, trim
+        self.coarse, self.lms_cnt, self.net, self.act, self.nwin = coarse, lms_cnt, net, act, nwin
         self.m_q = m_q
 
     # falling clk_fb: rudi_sync (LMS enables), rudi_fbcfg, the LMS's early flop

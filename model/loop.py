@@ -26,7 +26,7 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               for the measured reset pulse (pfd.reset_pulse_s) after the later one and then fall.
               Edges that come during the reset pulse are lost, as the flops are held in reset.
   early       the sampler flop: at each reference edge it takes early = 1 when fb came before
-              that edge by more than early.threshold_s (the fb lead where it flips), else 0.
+              that edge by more than early.threshold_s (how far fb comes first where it flips), else 0.
   pump        while up (dn) is high, i_up (i_dn) of the selected pump code, measured against
               vctrl and interpolated linearly (held at the end values beyond the measured range),
               flows into (out of) vctrl; pump noise as a seeded charge a reference period at the
@@ -564,9 +564,9 @@ class Plant:
             self._resolve_early(t)
             # the sampler takes dn at this edge: dn high and waiting for this edge means fb led
             dn_waiting = self.dn and self.t_reset is None
-            lead = (t - self.t_dn_on) if dn_waiting else None
+            ahead = (t - self.t_dn_on) if dn_waiting else None
             if self.thr >= 0:
-                self.early = dn_waiting and lead > self.thr
+                self.early = dn_waiting and ahead > self.thr
             elif dn_waiting:
                 self.early = True
             else:

@@ -143,9 +143,11 @@ module rudi_ctrl #(
 
     rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .fb_cnt);
 
-    // The band lines: the search's trial while it runs, else the sequencer's band. Both are
-    // registers of the reference domain, and so is the select.
-    assign band = bs_busy ? bs_trial : band_q;
+    // The band lines: the search's trial while it runs, its result in the cycle after it ends
+    // (done high: the sequencer takes the result into band_q at the next edge, so without this
+    // term the old band_q showed for one cycle), else the sequencer's band. All are registers of
+    // the reference domain, and so are the selects.
+    assign band = bs_busy ? bs_trial : (bs_done ? bs_result : band_q);
 
     // Pump current code, a register of the reference domain.
     wire [2:0] nidx = (nint >= 5'd12 && nint <= 5'd16) ? 3'(nint - 5'd12) : 3'd2;
@@ -172,13 +174,14 @@ module rudi_ctrl #(
         .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
         .mode_f, .nint_f, .frac_f, .gain_f, .gload);
 
+    logic [2:0] dither;        // rudi_lms -> rudi_frac: the trim's dither, added to the code
     rudi_frac u_frac (
-        .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .n, .code,
-        .res_e);
+        .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
+        .code, .res_e);
 
     rudi_lms u_lms (
-        .clk_fb, .rst_n, .early, .res_e, .k(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
-        .gain_f, .gload, .gain_w, .trim_done(trim_f));
+        .clk_fb, .rst_n, .early, .res_e, .k_set(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
+        .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.
     rudi_sync #(.W(17), .INIT({16'h5000, 1'b0})) u_sync_back (

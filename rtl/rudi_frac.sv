@@ -17,7 +17,9 @@
 // phase). The DTC delays edge j by code_j LSB, and with gain G LSB a VCO period
 //   code_j = round(r_j * G) = (R_j * Gw + 2^14) >> 15,   R_j = 256 r_j,  Gw = 128 G,
 // Gw the 16-bit gain word with 7 fraction bits (9 integer bits: G up to 511.99), ties rounded
-// up, saturated at 255.
+// up, saturated at 255. While the LMS trims (rtl/rudi_lms.sv), its dither (0..7 codes, not
+// correlated with the residue) is added before the saturation: the code is then
+// min(round(r_j G) + dither_j, 255); outside the trim dither = 0.
 //
 // ---------------------------------------------------------------------------------------------
 // Pipelining. The logic is clocked by the DTC output edge fb of divider edge j. At that clock
@@ -55,6 +57,7 @@ module rudi_frac (
     input  wire [4:0]  nint,
     input  wire [7:0]  frac,
     input  wire [15:0] gain,       // codes a VCO period, 9 integer and 7 fraction bits
+    input  wire [2:0]  dither = 3'd0, // rudi_lms: 0..7 codes added while the LMS trims (0 if open)
     output logic [4:0] n,
     output logic [7:0] code,
     output logic [7:0] res_e       // the residue of the edge that just came (R_j after clock j)
@@ -65,7 +68,8 @@ module rudi_frac (
     wire [8:0]  sum     = {1'b0, acc} + {1'b0, frac};       // sum[8] is the carry
     wire [23:0] prod    = acc * gain + 24'd16384;           // R * Gw + 1/2 LSB, in 2^-15
     wire [8:0]  rounded = prod[23:15];                      // up to 510
-    wire [7:0]  code_d  = (rounded > 9'd255) ? 8'd255 : rounded[7:0];
+    wire [9:0]  dithd   = {1'b0, rounded} + {7'd0, dither};  // up to 517
+    wire [7:0]  code_d  = (dithd > 10'd255) ? 8'd255 : dithd[7:0];
 
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin

@@ -1,52 +1,46 @@
-// rudi_lms: sign-LMS trim of the DTC gain word (fb domain).
+// rudi_lms: sign-LMS trim of the DTC gain word (fb domain), with a dither during the trim.
 //
-// The gain G (DTC codes a VCO period) lives in a 24-bit register L with 15 fraction bits:
-// G = L / 2^15; the accumulator takes the gain word Gw = L[23:8] (9 integer, 7 fraction bits).
-// Each update moves L by d = +-x 2^-k code (k = 1..15 from register LMS), x the residue's
-// offset from its running mean in units of half a VCO period (|x| <= 1), saturating at 0 and at
-// 2^24 - 1: a sign-error LMS (the error is early's sign, the data the residue's offset).
-//
-// Sign convention. early = 1 means the fb edge came before the reference edge. Edge j leaves
-// the divider r_j Tv early (r_j its residue, rtl/rudi_frac.sv) and the DTC delays it by
-// r_j G LSB. If G is too small, the DTC delays too little, and by more the larger r_j is, so
-// edges with a residue above the mean come early against those below it. Hence
-//   early_j = 1:  G += x_j 2^-k      (x_j > 0, above the mean and early: G rises)
-//   early_j = 0:  G -= x_j 2^-k      (x_j < 0, below the mean and late: G rises)
-// Why the offset from a running mean and not the sign of r_j - 0.5 (a sign-sign LMS):
-// - early's threshold is a few ps of fb ahead of the reference, not the loop's lock point, so in lock early is
-//   mostly one value. The updates then cancel only if the data has zero mean: the residues of
-//   frac = p/256 have the mean 0.5 - gcd(p, 256)/512, not 0.5, and a constant early would drift
-//   the gain.
-// - for a fraction near an integer (frac 4 or 255: the residue's pattern repeats in 64 or 256
-//   reference cycles, within the loop's bandwidth) the loop itself follows part of the
-//   pattern's phase error, and the sign of r_j - 0.5 no longer matches the error that the PFD
-//   sees: in the loop model (tests/cocotb/cases.py, tt example parameters, 20 us) the sign-sign
-//   form ended 27 % off at 15 + 255/256 and 1.1 % off at 12 + 4/256, against 0.13 % and 0.01 %
-//   for this form (and 0.00 % against 0.00 % at 14 + 96/256).
-// The running mean is m <- m + (r - m) / 4 at every rising fb edge (EMA_SHIFT = 2, a time
-// constant of four reference cycles, short against the loop's): x_j = r_j - m_(j-1), so
-// that x also drops the slow part of the pattern that the loop follows. In integer mode r = 0.
-// A fraction of 0 gives no information: the sequencer does not run the LMS then (lms_run = 0).
-// Arithmetic (all exact, floor divisions): diff = 256 R_j - M (M = 256 m, 8 fraction bits),
-// x = floor(diff / 256) in 1/256 (-256 .. 255), d = floor(256 x / 2^k) in L's LSB (2^-15 code),
-// M <- M + floor(diff / 4). The Python mirror (model/ctrl.py) does the same sums.
-//
-// Pipeline (alignment of early with the residue of the very edge that early judged). The PFD's
-// sampler sets early at reference edge j (the pair ref j, fb j) and holds it a reference
-// period. fb falls at the DTC's ramp start for edge j+1, 0.6 to 1.2 ns before fb edge j+1,
-// while early still holds the judgement of pair j: e_q takes early on that falling fb edge.
-// rudi_frac's res_e holds R_j from clock j to clock j+1. So at the rising fb edge j+1 both
-// e_q (pair j) and res_e (R_j) belong to edge j, and L is updated there. The code computed at
-// that edge (for edge j+2) still uses the old gain; the code computed at the next rising edge
-// (for edge j+3) is the first with the new one: one update a reference cycle.
-// Updates happen only while lms_run = 1 (the sequencer's TRACK state in lock, fractional mode,
-// LMS enabled, frac != 0), synchronised into this domain by two falling-edge flops. gload
-// (a GAIN register write, rudi_fbcfg) loads L = {gain_f, 8'h00} and wins over an update.
-//
-// trim_done: the updates are counted in windows of 256 (up: d > 0 or x = 0 with early = 1); a
-// window whose ups and downs differ by at most 64 (at least 3/8 of its updates against the rest:
-// the sign of the gain error is no longer known) sets trim_done; it stays set until lms_arm (the TRACK state with the LMS
-// enabled) falls.
+// G = L / 2^15 codes a VCO period (L 24 bits, 15 fraction bits); the accumulator takes the gain
+// word Gw = L[23:8]. An update moves L by d = +-x 2^-k, x the residue's offset from its running
+// mean (half VCO periods, |x| <= 1): early = 1 (fb ahead): G += x 2^-k, early = 0: G -= x 2^-k
+// (too small a G delays the edges of a high residue too little: they come early). Saturates at
+// 0 and 2^24 - 1. Why x and not sign(r - 0.5): the residues' mean is not 0.5 (frac = p/256:
+// 0.5 - gcd(p, 256)/512) and early is mostly one value in lock, so the data must have zero mean;
+// and near an integer the loop follows the slow part of the residue's pattern, which the offset
+// from a mean of time constant 4 cycles (m <- m + (r - m)/4, EMA_SHIFT) drops. In integer mode
+// r = 0; frac = 0 gives no information and the sequencer does not run the LMS (lms_run = 0).
+// Step schedule (k = LMS[3:0]): for COARSE_N = 2048 fb edges after lms_arm rises (or a GAIN
+// write) the shift is k - 3 (at least 1), then k. Near an integer (frac 1 or 255) the pattern's
+// error shows only for some 10 cycles after the residue wraps, once in 256 cycles, so the trim
+// at 2^-5 took some 10000 cycles for 5 %; the coarse step gets there within the 2048 edges.
+// Dither: while lms_arm = 1 and trim_done = 0, dither = lfsr[2:0] (0..7 codes, uniform, a 16-bit
+// LFSR x^16 + x^14 + x^13 + x^11 + 1 stepped at every rising fb edge) is added to the DTC code by
+// rudi_frac. Its mean (3.5 codes) is a constant delay that the loop absorbs; its spread moves
+// each fb edge against early's threshold so that early takes both values: without it (in the
+// loop model without noise) early keeps one value once the pattern's error is below the
+// threshold's offset from the loop's lock point (0.4 to 1.2 ps), and the trim stalls up to 0.9 %
+// off. The dither stops at trim_done; the LMS keeps running at 2^-k.
+// Arithmetic (exact, floor divisions): diff = 256 R_j - M (M = 256 m), x = floor(diff / 256),
+// d = floor(256 x / 2^ks), M <- M + floor(diff / 4). model/ctrl.py does the same sums.
+// Pipeline: e_q takes early on the falling fb edge (the DTC's ramp start, while early still
+// holds the judgement of pair j); res_e holds R_j: at rising fb edge j+1 both belong to edge j.
+// Updates only while lms_run = 1 (TRACK in lock, fractional, LMS on, frac != 0; synchronised).
+// gload (a GAIN write) loads L = {gain_f, 8'h00}, wins over an update and restarts the schedule.
+// trim_done: after the coarse phase, windows of DONE_N = 1024 armed fb edges; in each the net
+// of the updates (net = sum d) and their magnitude (act = sum |d|) are summed; a window with
+// 4 |net| <= act (the gain's drift at most a quarter of the LMS's activity: the update's sign,
+// weighted by |x|, balanced) sets trim_done, held until lms_arm falls or GAIN is written.
+// Edges where the LMS does not run (lock = 0) add nothing. Earliest: 3072 edges after arming.
+// (In the loop model without noise lock can fall in TRACK: early keeps one value for more than
+// rudi_lock's run limit once the trim is good; the gain then holds and the window still ends.)
+// Loop model figures (Python mirror on the Plant, no noise, trim points 12+1, 12+128, 14+3,
+// 14+96, 15+255, 13+64 /256, GAIN 5 % off either way, the three corners' last model-bench
+// parameter files): trim_done at 13.4 to 17.5 us, gain error after it at most 0.33 %, spur at
+// most -53 dBc (docs/notes/logic-lms-near-integer.md).
+// Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run and lms_arm
+// (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN word and its
+// load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither (to
+// rudi_frac), trim_done (through rudi_sync to STATUS[11] and the port).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -55,25 +49,31 @@ module rudi_lms (
     input  wire         rst_n,
     input  wire         early,
     input  wire  [7:0]  res_e,      // residue of edge j, rudi_frac
-    input  wire  [3:0]  k,          // step 2^-k code
+    input  wire  [3:0]  k_set,      // LMS[3:0]: the fine step 2^-k code
     input  wire         lms_run,    // synchronised
     input  wire         lms_arm,    // synchronised
     input  wire  [15:0] gain_f,
     input  wire         gload,
     output logic [15:0] gain_w,     // L[23:8]
+    output logic [2:0]  dither,     // to rudi_frac, added to the code
     output logic        trim_done
 );
     localparam logic [23:0] L_MAX = 24'hFFFFFF;
-    localparam logic [9:0]  DONE_TOL = 10'd64;
     localparam int          EMA_SHIFT = 2;
 
     logic [23:0] l_q;
     logic [15:0] m_q;            // running mean of the residue, 8 fraction bits
-    logic        e_q;
-    logic [7:0]  upd;
-    logic [9:0]  net;            // ups - downs in this window, two's complement
+    logic        e_q, coarse;
+    logic [10:0] cnt;            // armed fb edges: coarse phase, then the trim_done window
+    logic signed [26:0] net;     // sum of the window's updates, L LSB
+    logic [25:0] act;            // sum of their magnitudes
+    logic [15:0] lfsr;           // the dither's source
+    // the shift of this update: k_set, or k_set - 3 (at least 1) in the coarse phase
+    wire  [3:0]  k = !coarse ? k_set : (k_set > 4'd3 ? k_set - 4'd3 : 4'd1);
 
     assign gain_w = l_q[23:8];
+    // dither while armed and not yet trimmed
+    assign dither = (lms_arm && !trim_done) ? lfsr[2:0] : 3'd0;
 
     wire signed [16:0] diff   = $signed({1'b0, res_e, 8'h00}) - $signed({1'b0, m_q});
     wire signed [8:0]  x      = diff[16:8];                     // floor(diff / 256)
@@ -83,9 +83,13 @@ module rudi_lms (
     wire signed [25:0] l_sum  = $signed({2'b00, l_q}) + {{9{dsg[16]}}, dsg};
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
-    wire               up     = e_q ? !x[8] : (x[8] || x == 9'sd0);
-    wire [9:0]  net_d  = up ? net + 10'd1 : net - 10'd1;
-    wire [9:0]  net_abs = net_d[9] ? -net_d : net_d;
+    wire signed [16:0] step   = lms_run ? dsg : 17'sd0;
+    wire        [16:0] step_a = step[16] ? -step : step;
+    wire signed [26:0] net_d  = net + {{10{step[16]}}, step};
+    wire        [25:0] act_d  = act + {9'd0, step_a};
+    wire        [26:0] net_a  = net_d[26] ? -net_d : net_d;
+    wire               bal    = {net_a, 2'b00} <= {3'b000, act_d};
+    wire               fbk    = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
 
     always_ff @(negedge clk_fb or negedge rst_n) begin
         if (!rst_n) e_q <= 1'b0;
@@ -96,28 +100,38 @@ module rudi_lms (
         if (!rst_n) begin
             l_q       <= {16'h5000, 8'h00};   // the register block's reset gain, 160.0
             m_q       <= 16'h8000;
-            upd       <= 8'd0;
-            net       <= 10'd0;
+            lfsr      <= 16'hACE1;
+            coarse    <= 1'b1;
+            cnt       <= 11'd0;
+            net       <= 27'sd0;
+            act       <= 26'd0;
             trim_done <= 1'b0;
         end else begin
-            m_q <= m_sum[15:0];
+            m_q  <= m_sum[15:0];
+            lfsr <= {lfsr[14:0], fbk};
             if (gload) begin
                 l_q <= {gain_f, 8'h00};
             end else if (lms_run) begin
                 l_q <= l_next;
             end
-            if (!lms_arm) begin
-                upd       <= 8'd0;
-                net       <= 10'd0;
+            if (!lms_arm || gload) begin
+                coarse    <= 1'b1;
+                cnt       <= 11'd0;
+                net       <= 27'sd0;
+                act       <= 26'd0;
                 trim_done <= 1'b0;
-            end else if (lms_run && !gload) begin
-                upd <= upd + 8'd1;
-                if (upd == 8'd255) begin
-                    net <= 10'd0;
-                    if (net_abs <= DONE_TOL) trim_done <= 1'b1;
-                end else begin
-                    net <= net_d;
-                end
+            end else if (coarse) begin
+                cnt <= cnt + 11'd1;
+                if (cnt == 11'd2047) coarse <= 1'b0;
+            end else if (cnt == 11'd1023) begin
+                cnt <= 11'd0;
+                net <= 27'sd0;
+                act <= 26'd0;
+                if (bal) trim_done <= 1'b1;
+            end else begin
+                cnt <= cnt + 11'd1;
+                net <= net_d;
+                act <= act_d;
             end
         end
     end

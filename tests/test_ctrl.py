@@ -256,11 +256,68 @@ def test_lms_sign_matters():
 
 
 def test_lms_step_register():
-    """k sets the step: k = 4 moves 4 times as fast as k = 6 while the sign is clear."""
+    """k sets the step: in the coarse phase (shift k - 3) k = 6 moves 4 times as fast as k = 8
+    while the sign is clear."""
+    _, t8 = lms_run(150.0, 130.0, cycles=350, k=8)
     _, t6 = lms_run(150.0, 130.0, cycles=350, k=6)
-    _, t4 = lms_run(150.0, 130.0, cycles=350, k=4)
-    d6, d4 = t6[-1] - 130.0, t4[-1] - 130.0
-    assert d6 > 0 and 3.0 < d4 / d6 < 5.0, (d4, d6)
+    d8, d6 = t8[-1] - 130.0, t6[-1] - 130.0
+    assert d8 > 0 and 3.0 < d6 / d8 < 5.0, (d6, d8)
+
+
+def armed_steps(k=6, cycles=3600):
+    """lms_run's ideal loop, one gain value a reference cycle from the first armed one: the
+    largest step of each cycle (codes) and trim_done, and the dither of each code."""
+    class Rec(mc.RudiCtrl):
+        def _fb_rise(self):
+            armed, g = self.lms_arm_f, self.l_q
+            super()._fb_rise()
+            self.log.append((armed, abs(self.l_q - g) / 32768.0, self.trim_f))
+    c = Rec()
+    c.log = []
+    rec, _ = lms_run(150.0, 140.0, cycles=cycles, k=k, ctrl=c)
+    first = [a for a, _, _ in c.log].index(1)
+    return c.log[first:], rec
+
+
+def test_lms_coarse_then_fine_and_done_timing():
+    """Shift k - 3 for the first 2048 armed fb edges, k after; trim_done not before 3072."""
+    log, _ = armed_steps(k=6)
+    coarse = max(s for _, s, _ in log[:2048])
+    fine = max(s for _, s, _ in log[2048:3000])
+    # |d| <= 2^-shift code: 1/4 and 1/32; the largest steps of the two phases are 8 to 1
+    assert coarse <= 0.25 and fine <= 1 / 32.0 and 6.0 < coarse / fine < 10.0, (coarse, fine)
+    done = [t for _, _, t in log]
+    assert 1 not in done[:3071] and 1 in done, done.index(1) if 1 in done else None
+
+
+def test_lms_dither_only_while_trimming():
+    """While the LMS trims the code is round(r G) plus 0..7 (every value seen); after
+    trim_done, and with the LMS off, it is round(r G) itself."""
+    class Rec(mc.RudiCtrl):
+        def _fb_rise(self):
+            exact = min((self.acc * (self.l_q >> 8) + 16384) >> 15, 255) if self.mode_f else 0
+            state = (self.lms_arm_f, self.trim_f)
+            super()._fb_rise()
+            self.log.append((state, self.code - exact))
+    c = Rec()
+    c.log = []
+    lms_run(150.0, 140.0, cycles=3600, k=6, ctrl=c)
+    trimming = [d for (a, t), d in c.log if a and not t]
+    other = [d for (a, t), d in c.log if not (a and not t)]
+    assert len(trimming) > 3000 and set(trimming) == set(range(8))
+    assert abs(sum(trimming) / len(trimming) - 3.5) < 0.2
+    assert other and set(other) == {0}
+
+
+def test_band_no_glitch_at_search_end(vvp, tmp_path):
+    """The band goes from the search's last trial straight to its result: never, for a
+    cycle, back to the band from before the search (0 here)."""
+    rec = search(3.6e9 / 14.375)
+    outs = cs.run_mirror(rec.stim)
+    bands = [o[cs.OUT_KEYS.index("band")] for o in outs]
+    start = bands.index(8)                    # the first trial
+    assert rec.ctrl.outputs()["band"] != 0 and 0 not in bands[start:]
+    agree(vvp, rec.stim, tmp_path)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -72,7 +72,7 @@ def test_code_is_taken_at_the_ramp_start(params):
 # ---- the PFD and the pump: charge of one comparison, and its sign ----
 
 def one_cycle_charge(params, lead_ref_s):
-    """Charge into the filter over one comparison in which ref leads fb by lead_ref_s."""
+    """Charge into the filter over one comparison in which ref comes lead_ref_s before fb."""
     p = copy.deepcopy(params)
     pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
     pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
@@ -108,7 +108,7 @@ def test_pump_charge_of_one_comparison(params, lead_ps):
 
 @pytest.mark.parametrize("lead_ps,early", [(12.0, True), (2.0, False), (-12.0, False)])
 def test_early_sampler(params, lead_ps, early):
-    """early = 1 when fb leads ref by more than the threshold (5 ps in this file)."""
+    """early = 1 when fb comes before ref by more than the threshold (5 ps in this file)."""
     p = copy.deepcopy(params)
     pl = loop.Plant(p, noise=False, vctrl0=0.35)
     pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))

@@ -95,11 +95,14 @@ def test_trim_worst_start_error_both_orders(monkeypatch, order):
     assert r["spur_worst"] == (14, 96, -0.05)
 
 
-def test_trim_without_trim_done_is_a_failure(monkeypatch):
-    fake = lambda p, n, f, e: ({"dbc": -50.0}, {"pct": 0.1, "trim_done": e > 0}, None)
+def test_trim_without_trim_done_is_listed_and_still_measured(monkeypatch):
+    # the case without trim_done has the worse gain error: it is listed, and it is the figure
+    fake = lambda p, n, f, e: ({"dbc": -50.0 if e > 0 else -40.0},
+                               {"pct": 0.1 if e > 0 else 0.7, "trim_done": e > 0}, None)
     monkeypatch.setattr(rows, "trim_run", fake)
     r = rows.trim_rows({}, ((14, 96),), start_errors=(0.05, -0.05))
-    assert "spur_dbc" not in r and len(r["errors"]) == 1 and len(r["each"]) == 2
+    assert not r["errors"] and len(r["not_done"]) == 1 and len(r["each"]) == 2
+    assert r["gain_error_pct"] == 0.7 and r["spur_dbc"] == -40.0
 
 
 def test_trim_point_that_fails_is_listed(monkeypatch):
