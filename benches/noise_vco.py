@@ -55,9 +55,11 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice  # noqa: E402
-import vco as vco_bench  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from benches import spice  # noqa: E402
+from benches import vco as vco_bench  # noqa: E402
 
 PRE = 3.0e-9              # steady-cycle run (the ring settles from .ic in about 1.5 ns)
 T_START = 2.0e-9          # first kick slot starts after this

@@ -73,8 +73,10 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from benches import spice  # noqa: E402
 
 VLO, VHI = 0.25, 0.50            # the loop's vctrl range (see the docstring)
 VCTRL = [0.25, 0.3333, 0.4167, 0.50]       # sweep levels, VLO..VHI

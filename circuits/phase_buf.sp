@@ -5,18 +5,36 @@
 *
 *   i_k --|>o-- m_k --|>o-- o_k --> lane_in (clock wire + lane input inverter); o0 also --> clk_in_load
 *         mp1/mn1      mp2/mn2
-*          4 fins       16 fins     (chain 0: 6 and 26 fins, for its extra load)
+*         16 fins       16 fins     (chain 0: 24 and 26 fins, for its extra load)
+*         16 x 1 fin    8 x 2 fins  (unit transistors in parallel; chain 0: 24 x 1, 13 x 2)
 *
 * Ports: vdd vss i0 i1 i2 i3 i4 i5 i6 i7 o0 o1 o2 o3 o4 o5 o6 o7
 *   i0..i7: the ring nodes p0..p7 of vco; o0..o7: ck0..ck7.
 *
-* Device count: 8 chains x 2 inverters x 2 = 32.
+* Device count: 8 chains x 2 inverters x 2 = 32 devices, written as 410 unit transistor instances
+* (7 chains x (2 x 16 + 2 x 8) + chain 0's 2 x 24 + 2 x 13).
+*
+* Mismatch (the phases bench, benches/phases.py): the specification's 20 mV sigma threshold offset
+*   is applied to every transistor instance, one independent draw each, whatever its size. Each
+*   device is written as k unit transistors in parallel with the same total fins (first stage
+*   units of 1 fin, output stage units of 2 fins), as its layout builds it from fingers: by
+*   Pelgrom's law (offset sigma inversely proportional to the square root of the gate area) the
+*   fingers' independent offsets average, so a device of k units has 20 mV / sqrt(k). A single
+*   instance would give a 16-fin device the 20 mV of a 1-fin one. The first stage sets most of
+*   this block's spacing error: its input is the ring node, whose slow edge turns an offset of
+*   the stage's switching threshold into a delay (a diagnostic at tt, 4 GHz, with 4-fin first
+*   stages of 4 x 1 fin: the buffers alone gave 3.3 to 4.4 degrees on three seeds,
+*   docs/notes/phases-spacing-mismatch.md, "Attempt 2"), so it has 16 units (offset 5 mV).
 *
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md, section 4 (inverter delay
 * against load, rvt, l=20n, equal nmos and pmos fins) and section 3 (Cgg).
-*   mp1*/mn1* (first stage): pmos_rvt / nmos_rvt l=20n nfin=4. It is the only load this block puts
-*     on a ring node: 8 fins of gate (12 on p0), well under 1 fF against the ring node's 40 to
-*     130 fF of band and inverter capacitance (estimated from the Cgg rows; the ring was doubled
+*   mp1*/mn1* (first stage): pmos_rvt / nmos_rvt l=20n nfin=16 as 16 units of nfin=1 (chain 0:
+*     24 units). The units are set by the mismatch (above): the threshold offset of the stage's
+*     switching point falls as one over the square root of the units' count, so 16 units give a
+*     quarter of a single instance's 20 mV. It was 4 fins (6 on chain 0), the size
+*     that follows; 16 fins is four times the gate load on the ring node. It is the only load this
+*     block puts on a ring node: then 8 fins of gate (12 on p0), well under 1 fF against the ring
+*     node's 40 to 130 fF of band and inverter capacitance (estimated from the Cgg rows; the ring was doubled
 *     after these chains were sized, which only makes this load weigh less: the ring's edges into
 *     the first stage stay as fast, and the vco bench's ck_rise_ps / ck_fall_ps at tt went from
 *     8.28 / 9.13 to 8.39 / 9.88 ps). It drives the 16-fin

@@ -32,14 +32,11 @@ DIRECT_CYCLES = 4
 M10 = 0x3FF
 L_MAX = (1 << 24) - 1
 EMA_SHIFT = 2
-import os as _os
-_e = lambda n, d: int(_os.environ.get(n, d))
-COARSE_GEAR = _e("CG", 2)
-COARSE_WINDOW = _e("CW", 512)
-COARSE_MAX = _e("CM", 8)
-DITHER_MASK = _e("DM", 7)
-DONE_WINDOW = _e("DW", 1024)
-DONE_RATIO = _e("DR", 4)
+COARSE_EDGES = 2048      # armed fb edges at the coarse shift k - COARSE_GEAR (at least 1)
+COARSE_GEAR = 2
+DITHER_MASK = 7          # the trim's dither: lfsr[2:0], 0..7 codes added to the code
+DONE_WINDOW = 1024       # trim_done: a window of this many fb edges whose net gain change
+DONE_RATIO = 4           # is at most 1/DONE_RATIO of the sum of its steps' magnitudes
 
 
 def ctrl_word(run=1, frac=1, direct=0, open_loop=0, lms_en=1, band_ovr=0, icp_ovr=0, band=0,
@@ -173,7 +170,6 @@ class RudiCtrl:
         self.e_q = 0
         self.coarse = 1
         self.lms_cnt = 0
-        self.nwin = 0
         self.lfsr = 0xACE1
         self.net = 0
         self.act = 0
@@ -554,31 +550,29 @@ class RudiCtrl:
         elif self.lms_run_f:
             l_q = l_next
         coarse, lms_cnt, net, act, trim = self.coarse, self.lms_cnt, self.net, self.act, self.trim_f
-        nwin = self.nwin
         if not self.lms_arm_f or self.gload:
-            coarse, lms_cnt, net, act, trim, nwin = 1, 0, 0, 0, 0, 0
+            coarse, lms_cnt, net, act, trim = 1, 0, 0, 0, 0
         else:
+            lms_cnt = (self.lms_cnt + 1) & 2047
             step = dsg if self.lms_run_f else 0
-            net_d = self.net + step
-            act_d = self.act + abs(step)
-            bal = DONE_RATIO * abs(net_d) <= act_d
-            end = self.lms_cnt == (COARSE_WINDOW if self.coarse else DONE_WINDOW) - 1
-            if end:
-                lms_cnt, net, act = 0, 0, 0
-                if self.coarse:
-                    nwin = self.nwin + 1
-                    if bal or self.nwin == COARSE_MAX - 1:
-                        coarse = 0
-                elif bal:
-                    trim = 1
+            if self.coarse:
+                if self.lms_cnt == COARSE_EDGES - 1:
+                    coarse = 0
             else:
-                lms_cnt, net, act = self.lms_cnt + 1, net_d, act_d
+                net_d = self.net + step
+                act_d = self.act + abs(step)
+                if self.lms_cnt == DONE_WINDOW - 1:
+                    lms_cnt, net, act = 0, 0, 0
+                    if DONE_RATIO * abs(net_d) <= act_d:
+                        trim = 1
+                else:
+                    net, act = net_d, act_d
         # commit
         self.fb_bin, self.fb_gray = bin_n, gray(bin_n)
         for key, v in frac_new.items():
             setattr(self, key, v)
         self.l_q, self.trim_f = l_q, trim
-        self.coarse, self.lms_cnt, self.net, self.act, self.nwin = coarse, lms_cnt, net, act, nwin
+        self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
         self.m_q = m_q
 
     # falling clk_fb: rudi_sync (LMS enables), rudi_fbcfg, the LMS's early flop

@@ -68,8 +68,8 @@ module rudi_lms (
     logic signed [26:0] net;     // sum of the window's updates, L LSB
     logic [25:0] act;            // sum of their magnitudes
     logic [15:0] lfsr;           // the dither's source
-    // the shift of this update: k_set, or k_set - 3 (at least 1) in the coarse phase
-    wire  [3:0]  k = !coarse ? k_set : (k_set > 4'd3 ? k_set - 4'd3 : 4'd1);
+    // the shift of this update: k_set, or k_set - 2 (at least 1) in the coarse phase
+    wire  [3:0]  k = !coarse ? k_set : (k_set > 4'd2 ? k_set - 4'd2 : 4'd1);
 
     assign gain_w = l_q[23:8];
     // dither while armed and not yet trimmed

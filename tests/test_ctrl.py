@@ -256,7 +256,7 @@ def test_lms_sign_matters():
 
 
 def test_lms_step_register():
-    """k sets the step: in the coarse phase (shift k - 3) k = 6 moves 4 times as fast as k = 8
+    """k sets the step: in the coarse phase (shift k - 2) k = 6 moves 4 times as fast as k = 8
     while the sign is clear."""
     _, t8 = lms_run(150.0, 130.0, cycles=350, k=8)
     _, t6 = lms_run(150.0, 130.0, cycles=350, k=6)
@@ -280,12 +280,12 @@ def armed_steps(k=6, cycles=3600):
 
 
 def test_lms_coarse_then_fine_and_done_timing():
-    """Shift k - 3 for the first 2048 armed fb edges, k after; trim_done not before 3072."""
+    """Shift k - 2 for the first 2048 armed fb edges, k after; trim_done not before 3072."""
     log, _ = armed_steps(k=6)
     coarse = max(s for _, s, _ in log[:2048])
     fine = max(s for _, s, _ in log[2048:3000])
-    # |d| <= 2^-shift code: 1/4 and 1/32; the largest steps of the two phases are 8 to 1
-    assert coarse <= 0.25 and fine <= 1 / 32.0 and 6.0 < coarse / fine < 10.0, (coarse, fine)
+    # |d| <= 2^(1 - shift) code: 1/8 and 1/32; the largest steps of the phases are 4 to 1
+    assert coarse <= 1 / 8.0 and fine <= 1 / 32.0 and 3.0 < coarse / fine < 5.0, (coarse, fine)
     done = [t for _, _, t in log]
     assert 1 not in done[:3071] and 1 in done, done.index(1) if 1 in done else None
 

@@ -5,148 +5,135 @@ takes a 250 MHz reference and hands eight phases, 45 degrees apart, to the clock
 blocks of the lanes, so that every line rate comes from one crystal. It is a pre-layout design on the
 ASAP7 predictive FinFET models at 0.7 V (0.665 to 0.735 V, -20 to 105 C). Its technique is a
 constant-slope charging digital-to-time converter (DTC) on the divider's output, which cancels the
-divider's fractional phase error edge by edge; a sign-LMS loop is to trim the DTC's gain (not built
-yet: the gain is preset from the DTC's and the VCO's measured figures).
+divider's fractional phase error edge by edge; a sign-LMS loop in the logic trims the DTC's gain.
 
 ```
  ref 250 MHz --> ref_rx --> pfd --up,dn--> cp --> vctrl --> vco --p0..p7--> phase_buf --> ck0..ck7 (lanes)
  (sine source,             ^  |            ^     (lpf)      ^                  |
-  50 ohm, pad)          fb |  | early      | ib        band |                  | ck0
+  50 ohm, pad)          fb |  | early      | ib, icp   band |                  | ck0
                            |  v            |                |                  v
-                          dtc <--code,en-- rudi_accum (d_cosim) <-- fb      mmd (N = 12..17)
-                           ^                  |  n                           |
-                           |                  +------------------------------+
-                           +------------------------ div --------------------+
+                          dtc <--code,en-- rudi_ctrl (logic) --n-------------> mmd (N = 12..17)
+                           ^                  ^  clk_ref, clk_fb, early           |
+                           +------------------------ div ------------------------+
  bias --> ib to cp, dtc, vco            (the DTC retimes div on ck0, then ramps)
 ```
 
 Every analog block is hand-written SPICE on the kit's BSIM-CMG devices (circuits/, one block a
-file, sized from the device tables in characterise/tables/); the fraction accumulator is
-synthesisable SystemVerilog (rtl/), cosimulated in ngspice through d_cosim and Icarus.
+file, sized from the device tables in characterise/tables/). The logic, `rudi_ctrl`, is
+synthesisable SystemVerilog (rtl/): register block, start-up sequencer, binary band search,
+fraction accumulator, sign-LMS gain trim, lock and loss-of-lock detection. In the transistor loop
+it is cosimulated in ngspice through d_cosim and Icarus, and every logic output reaches its block
+through a driver of kit transistors. The loop model (model/) is an edge-by-edge time-domain model
+that takes every gain, the DTC's delay of every code and the noise from the same corner's block
+runs; the logic's Python mirror (model/ctrl.py) and the RTL itself (through cocotb) run on it.
 
 ## Results
 
-Each figure names its source (transistors: the schematic with the corner's wire load on every net;
-model: the Python model) and the run that made it. "Pending" rows are listed in signoff/pending with
-their reasons.
+Each figure names its source: the schematic (transistors, every local net with the corner's
+0.15 fF wire load; ASAP7 draws no analog layout, so no figure is from an extracted layout) or the
+loop model (its parameters measured on the schematic blocks at the same corner, in the same
+bench run). Rows that are not met stand in signoff/pending with their best figure and their
+attempts. Random jitter is an estimate from simulated sensitivities (the oscillator's impulse
+sensitivity function) and device noise (.noise), as ngspice's devices are silent in transient.
 
-Runs: `signoff run signoff/rudi.toml` (build/signoff/rudi/report.json) for the vco and dtc rows, and
-`signoff sim signoff/rudi.toml loop --corner C --out build/signoff/rudi.sim.loop_C` at each corner C
-for the loop rows, on this commit's circuits; CI's whole run repeats all of them. Source: the
-schematic (transistors, every local net with the corner's 0.15 fF wire load; no layout is
-extracted, as ASAP7 draws no analog layout).
+<!-- results:begin -->
+<!-- results:end -->
 
-| row (specification) | limit | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|
-| VCO lowest frequency, vco_f_min | <= 3.0 GHz | 2.316 | 1.946 | 2.619 | transistors, bench vco |
-| VCO highest frequency, vco_f_max | >= 4.0 GHz | 6.188 | 4.818 | 7.781 | transistors, bench vco |
-| least band overlap, vco_band_overlap | >= 10 % | 54.3 | 33.9 | 58.1 | transistors, bench vco |
-| DTC full scale, dtc_full_scale | >= 360 ps | 534.4 | 626.9 | 403.1 | transistors, bench dtc |
-| DTC INL, dtc_inl | <= 1.2 ps | 0.297 | 0.585 | 0.174 | transistors, bench dtc |
-| lock phase error, lock_tt_phase / lock_phase | <= 25 ps | 9.45 | 3.43 | 17.29 | transistors, bench loop |
-| lock frequency error, lock_tt_freq / lock_freq | <= 100 ppm | 36.6 | 16.9 | 88.3 | transistors, bench loop |
-| loop bandwidth, phase margin, cold start, relock, jitter, spur, DTC gain error | see the rows | pending | pending | pending | model, not built |
-| model against transistors, model_agreement | <= 20 % | pending | pending | pending | model, not built |
-| phase spacing under mismatch, phase_spacing | <= 5 deg | pending | pending | pending | no bench yet |
-| power at 4.0 GHz, power | <= 30 mW | pending | | | no bench yet |
-| logic bench, reset test, flow slack and routing | see the rows | pending | | | not built |
+The flow rows (flow_setup_slack, flow_hold_slack, flow_route_violations) have no bench yet: the
+logic's OpenROAD flow is the next step, and they stand in signoff/pending.
 
-Figures that the benches print beside the rows (same run, schematic):
+Figures that the benches print beside the rows (schematic unless marked model):
 
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock band (code) at 3.59375 GHz, from the presets | 7 | 3 | 10 | loop |
-| VCO gain at the lock point (GHz/V) | 1.92 | 1.42 | 2.30 | vco |
-| DTC LSB (ps) and gain word (codes a VCO period) | 2.096, 133 | 2.459, 113 | 1.581, 176 | dtc, loop |
-| initial phase error at the PFD (ps) | 142.9 | 139.4 | 141.8 | loop |
-| closed-loop pass, ngspice minutes on one thread (three corners at once) | 18.2 | 17.7 | 19.1 | loop |
-| VCO power / phase-buffer power at the lock point (mW) | 0.374 / 0.122 | 0.251 / 0.121 | 0.532 / 0.126 | vco |
+| VCO gain at the 3.59 GHz lock point (GHz/V) | 2.01 | 1.75 | 1.87 | vco |
+| VCO / phase-buffer power at the lock point (mW) | 0.753 / 0.122 | 0.502 / 0.122 | 1.189 / 0.125 | vco |
+| band line ripple at the lock point (mV) | 10.0 | 4.9 | 16.4 | vco |
+| VCO phase noise L(1 MHz), estimate (dBc/Hz) | -87.7 | -88.4 | -87.3 | noise_vco (in bench model) |
+| DTC LSB (ps), code-0 delay (ps), integer-mode delay (ps) | 2.132, 345.7, 345.8 | 2.527, 395.9, 395.9 | 1.603, 272.5, 272.5 | dtc |
+| DTC delay noise of one edge, estimate (ps rms) | 1.14 | 1.50 | 0.87 | noise_dtc (in bench model) |
+| pump current up / dn, code 1, vctrl 0.35 V (uA) | 54.04 / 54.01 | 56.31 / 56.24 | 58.79 / 58.77 | blocks |
+| pump up/dn mismatch, worst over vctrl 0.20..0.50 V, any code (%) | 0.58 | 2.05 | 0.17 | blocks |
+| PFD pulse at zero phase error (ps) | 39.9 | 53.4 | 31.4 | blocks |
+| early detector's threshold, fb before ref (ps) | -0.78 | -1.20 | -0.37 | blocks |
+| hold level (V), settling to 10 mV (us) | 0.359, 1.43 | 0.341, 2.52 | 0.379, 0.80 | blocks |
+| divider: wrong cycle counts, N = 12..17 | 0 of 64 | | | mmd |
 
-The loop runs in fractional mode at N = 14 + 96/256 = 14.375 (3.59375 GHz), with the DTC on and its
-code from the cosimulated accumulator; it starts from the preset band, vctrl and DTC gain with a
-phase error of at least 100 ps at the PFD and runs 100 reference cycles; its figures are taken over
-the last 50. The lock transient at tt is docs/plots/lock_tt.png, the tuning curves at tt
-docs/plots/tuning_tt.png (both drawn by the scripts beside them from the runs above).
-
-Block checks with no row of their own (`make mmd`, `make blocks`; `signoff run` runs only the benches
-that a row uses, so CI does not run these), last run as `signoff sim signoff/rudi.toml mmd --corner C`
-and `... blocks --corner C` on this commit's blocks, schematic, at tt / ss_hot / ff_cold:
-
-| figure | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|
-| divider: wrong cycle counts, N = 12..17 at 3.0 and 4.4 GHz, mid-cycle ratio changes | 0 of 64 | 0 of 64 | 0 of 64 | mmd |
-| divider: div after its clk edge (ps) | 49.4 to 50.6 | 65.7 to 67.2 | 38.8 to 39.9 | mmd |
-| bias current, each output (uA) | 10.07 | 10.02 | 11.06 | blocks |
-| pump current up / down at vctrl 0.35 V (uA) | 42.38 / 42.35 | 43.00 / 42.95 | 46.38 / 46.36 | blocks |
-| pump up/down mismatch, worst over vctrl 0.15..0.55 V (%) | 1.08 | 2.95 | 0.67 | blocks |
-| PFD pulse at zero phase error (no dead zone) (ps) | 36.9 | 49.4 | 29.0 | blocks |
+These come from `signoff sim signoff/rudi.toml BENCH --corner C` runs on the circuits of this
+commit (vco, dtc, blocks at all three corners; mmd at tt); blocks and mmd have no row, so CI does
+not run them (`make blocks`, `make mmd`). The band ripple is at eight times the oscillation
+frequency and moves the frequency by -0.20 % (tt) to -0.48 % (ff_cold) against ideal band
+sources: a fixed tuning offset that the loop takes out.
 
 ## Two commands
 
-On a fresh machine with this project's tools (ngspice 45 with the ASAP7 OSDI model, Icarus, the kit
-under `$PDK_ROOT`, and `signoff`), each command below does all of its own set-up (the Python packages
-that the project imports, in `make setup`):
+On a fresh machine with this project's tools (ngspice 45 with the ASAP7 OSDI model, Icarus, Yosys,
+the kit under `$PDK_ROOT`, and `signoff`), each command below does all of its own set-up (the
+Python packages that the project imports, in `make setup`):
 
 ```
-make loop CORNER=tt      # the main job: the closed loop on transistors at tt; prints the lock figures
-                         # (phase_error_ps, freq_error_ppm) and draws docs/plots/lock_tt.png
-make test                # the tests (pytest): the lock measurement, the accumulator in Icarus,
-                         # the linear loop model
+make loop CORNER=tt      # the main job: the closed loop on transistors at tt with rudi_ctrl
+                         # cosimulated; prints the lock figures and the model's agreement, and
+                         # draws docs/plots/lock_tt.png
+make test                # the tests (pytest): every measurement, the loop model, the logic in
+                         # Icarus against its Python mirror, the accumulator, the reset test
 ```
 
-Other targets: `make vco`, `make dtc`, `make mmd`, `make blocks` (one bench at `CORNER`),
-`make tables` (the device tables), `make plots` (tuning curves from a vco run), `make signoff`
-(the whole sign-off, as CI runs it). `.ci/run` is what CI runs: it installs what it uses, builds
-everything from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and
-prints signoff/pending.
+Other targets: `make vco`, `make dtc`, `make model`, `make phases`, `make mmd`, `make blocks`
+(one bench at `CORNER`), `make power` (tt), `make logic` (the cocotb bench and the reset test),
+`make tables` (the device tables), `make rtl` (the logic for Icarus, and Yosys's synthesis check),
+`make plots` (tuning curves from a vco run), `make signoff` (the whole sign-off, as CI runs it).
+`.ci/run` is what CI runs: it installs what it uses, builds everything from source, runs
+`make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and the
+CPU time it used.
 
 ## Sign-off
 
 The project needs **signoff**, the machine's sign-off command (`signoff help`). Its configuration is
 signoff/rudi.toml, which includes signoff/rudi.limits.toml, the locked copy of the specification's
 corners and rows. Its last line is the verdict, and **only SIGNOFF PASS is signed off**: SIGNOFF OPEN
-means that everything that failed is on signoff/pending, which still lists most of the specification
-(see below); SIGNOFF FAIL means a row or check failed that is not on that list.
+means that everything that failed is on signoff/pending (see below); SIGNOFF FAIL means a row or
+check failed that is not on that list.
 
 ## Layout of the project
 
 ```
 circuits/       one block a file: pfd cp lpf vco mmd dtc bias phase_buf; rudi.sp (the macro);
                 behavioural/ (same ports, for fast studies only, never in a sign-off row)
-benches/        vco.py dtc.py loop.py (sign-off rows), mmd.py blocks.py (block checks), spice.py
-                (running ngspice from a bench), lanes.sp drivers.sp (bench loads and drivers), cosim/
-rtl/            rudi_accum.sv, the first-order fraction accumulator
-model/          measure.py (lock measurement), linear.py (the loop's linear design view)
+benches/        vco dtc model loop phases power logic (sign-off benches), blocks mmd (block checks),
+                noise_vco noise_cp noise_dtc (noise estimates, called by bench model), spice.py
+                (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/
+rtl/            rudi_ctrl and its parts, one module a file; rudi_ctrl_cosim (d_cosim wrapper);
+                rudi_accum (the first accumulator, kept for benches/cosim)
+model/          loop.py (the edge-by-edge model), ctrl.py (the logic's mirror), linear.py, noise.py,
+                rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements)
 characterise/   sweep.py and its generated device tables
-tests/          pytest; cases/ (own inputs), fixtures/ (none yet), faults/ (none yet)
+tests/          pytest; cocotb/ (the logic bench); cases/ (own inputs); fixtures/ (none); faults/
 signoff/        rudi.toml, rudi.limits.toml (locked copy), pending
-docs/           notes/ (design failures, cause and fix), plots/ (PNGs and the scripts that make them)
+docs/           registers.md, sequence.md, loop_design.md, results.py (writes the table above),
+                notes/ (design failures, cause and fix), plots/ (PNGs and the scripts that make them)
 ```
+
+Plots: docs/plots/tuning_tt.png (tuning curves, vco bench), docs/plots/lock_tt.png (the transistor
+loop's lock, with the model's trajectory), docs/plots/phase_noise_tt.png (phase noise by source,
+model), docs/plots/cold_start_tt.png (frequency and band against time in a cold start, model).
 
 ## Status and known limits
 
-This is the first closed loop: every analog block is a first cut, sized by reasoning from the tables
-and working in the loop, not yet polished for margin. Not built yet (all on signoff/pending): the
-sequencer, the band search, the sign-LMS trim, lock and loss-of-lock detection, the register block,
-the cocotb bench, the Icarus reset test, the edge-by-edge loop model and its per-corner parameter
-files, the jitter, spur, spacing and step-response measurements, the integer-mode bench, the start-up
-and rate-change sequence, the doubled-wire report, the logic's OpenROAD flow, the datasheet, and the
-four planted faults. Random jitter and phase noise will be estimates from simulated sensitivities and
-device noise (ngspice's devices are silent in transient); no jitter figure is given yet.
+Built: every analog block, the logic with its register map (docs/registers.md) and start-up and
+rate-change sequence (docs/sequence.md), the loop model and its rows, the benches of every row but
+the flow's, and the planted logic fault. Not built yet (on signoff/pending): the logic's OpenROAD
+flow, the integer-mode loop bench, the run with doubled wire loads and its report, the datasheet,
+the circuit and flow faults, and the packaged model.
 
-Known limits of this first cut, each written down in docs/ with its reason:
-- The loop's frequency error at ff_cold is 88.3 ppm against the limit of 100: the loop undershoots
-  by about 19 ps there and its tail is still moving in the last 50 cycles (docs/notes/loop-start-transient.md).
-- The pump is switched off with cp_en = 0 (its bias and replica loop too), so the first cycles after
-  the enable pump with settling currents; an enable that only steers the currents is planned.
-- With one pump current, the VCO's gain spread over corners and bands and N from 12 to 16 move the
-  bandwidth by about 2:1; the linear design view puts ff_cold at N = 12 above 6 MHz
-  (docs/loop_design.md). The model rows will judge it.
-- The loop bench takes about 20 minutes a corner on one thread (closed-loop pass 17.7 to 19.1 minutes
-  with the three corners running at once): the 400 ns it simulates are about 300 BSIM-CMG devices at a
-  2 ps step.
-- The benches each carry their own small ngspice runner (benches/spice.py serves the loop bench);
-  merging them is still to do.
-
-Every package that the specification names (numpy, scipy, numba, matplotlib, pytest, cocotb) is
-served here and used as named.
+Known limits, each written down in docs/notes/ with its cause:
+- The phase spacing under mismatch is about three times the specification's 5 degrees
+  (docs/notes/phases-spacing-mismatch.md).
+- The transistor loop's phase error sits just above 25 ps at every corner, from the DTC's
+  cancellation in the loop and a drift of the bias filters in the compared window
+  (docs/notes/loop-fractional-ripple.md).
+- CI's CPU time is well above the 90 CPU-minutes aimed at: the loop bench takes 22 to 28
+  CPU-minutes a corner, the model bench 13 to 15, the dtc bench about 9
+  (docs/notes/loop-bench-cpu.md, docs/notes/dtc-bench-cpu.md).
+- numba is installed as the specification names it, but the loop model runs in plain Python
+  (about 3 s of CPU for a 20 us cold start) and does not use it. cocotb runs the logic bench.

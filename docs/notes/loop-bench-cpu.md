@@ -3,9 +3,8 @@
 The loop bench (benches/loop.py) ran about 20 minutes of one CPU a corner. CI runs eight bench
 runs at once within about 90 CPU-minutes on a machine half as fast, so each bench must be lean.
 Every figure below is CPU time (user + sys) of `signoff sim signoff/rudi.toml loop --corner C`
-under /usr/bin/time, at tt unless said, on this machine while about eight other ngspice runs
-shared its eight cores (so slower than on an idle machine, by up to 1.5x against the earlier
-pass-2 timing of the same deck). The runs' folders are under build/h_loop/ (not committed).
+under /usr/bin/time, at tt unless said, on this machine, mostly while about eight other ngspice
+runs shared its eight cores (one run on a nearly idle machine took as much CPU, below). The runs' folders are under build/h_loop/ (not committed).
 
 ## What was measured
 
@@ -69,11 +68,13 @@ PFD, VCO and DTC were being changed meanwhile, so the three corners are not one 
 | ss_hot (c3_ss_hot) | 0.88 / 1.88 / 18.43 | 21.7 | 25.7 |
 | ff_cold (c3_ff_cold) | 0.96 / 2.46 / 24.19 | 28.1 | 32.4 |
 
-With 2 ps the same bench took 31.3 (ctrl_tt) and 30.3 (ctrl_ss_hot) CPU minutes.
+With 2 ps the same bench took 31.3 (ctrl_tt) and 30.3 (ctrl_ss_hot) CPU minutes. A run at tt
+on an almost idle machine (load 1 to 5; gs_tt, a study with the gain word scaled) took 24.8 CPU
+minutes and 24.7 wall: the load of the other runs did not inflate these CPU figures much.
 
 Not met: under about 8 CPU-minutes a corner. The closed-loop pass is about 370 ns of simulated
 time (the controller's start, then 85 reference cycles) at 3.3 to 3.9 s of CPU a simulated ns on
-this machine as loaded, with every logic line now driven by its two-inverter driver (about 90
+this machine, with every logic line now driven by its two-inverter driver (about 90
 more devices in the deck than before). Three corners take about 74 CPU-minutes here, about 150
 on a machine half as fast: the loop bench alone is over CI's budget. What is left: a step of
 4 or 5 ps that runs (docs/notes/loop-large-step.md), fewer settling cycles once the loop settles

@@ -25,6 +25,11 @@
   is not a frequency error of the VCO (the output frequency is within 13 to 45 ppm): fb moves
   against the VCO's edges, so the DTC's delay itself drifts over the run, as it would if its
   filtered mirror were not at the level it takes in the loop.
+- Check of the cause: the same bench at tt with the gain word scaled by 1.065 (111 to 118; a
+  study knob, RUDI_LOOP_GAIN_SCALE, never a sign-off figure; run gs_tt) took the 8-cycle pattern
+  from 15.2 to 1.8 ps peak to peak. What is left is the creeping offset (+14.2 ps over the last 50
+  cycles, mean 26.8 ps), so its lock_phase figure was still 34.4 ps: the offset's drift is the
+  second cause, and it is not the DTC's gain.
 - Fix: not made here (the DTC and its trim are other blocks' work). The sign-LMS trim of the
   specification is the design's answer to a gain error; the loop bench runs with the LMS off
   (lms_en = 0, so that the step response is the loop's own) and the lock detector did not declare

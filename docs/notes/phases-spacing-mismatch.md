@@ -30,3 +30,55 @@
 - Fix: not made yet. The ring must lose most of its stage-delay sensitivity to a threshold offset
   (more overdrive in the ring devices, less starving, stronger averaging of neighbouring phases),
   and the phase buffers theirs. The row stays on signoff/pending until the bench meets it.
+
+## Attempt 2: the ring inverters and the phase buffers as unit transistors in parallel
+
+- Reasoning: the bench draws the specification's 20 mV sigma for every transistor instance,
+  whatever its size, and the ring inverter devices (64 fins) and the phase-buffer devices (4 to
+  26 fins) were single instances. A layout builds such a device from fingers, unit transistors
+  whose threshold offsets are independent; by Pelgrom's law (offset sigma inversely proportional
+  to the square root of the gate area) they average, and a device of k units has 20 mV / sqrt(k).
+  Writing each of these devices as k unit instances in parallel, with the same total fins, models
+  that in the bench as it stands (it then draws one offset for each unit). The units chosen: 4 fins
+  in the ring (k = 16, 5 mV a device; conservative against a one-fin reference, which would give
+  2.5 mV), 1 fin in the buffers' first stage and 2 fins in their output stage. The latch, band
+  and footer devices stay single instances with the full 20 mV. The circuit headers (vco,
+  phase_buf) say this plainly.
+- Every figure here is from the schematic, `signoff sim signoff/rudi.toml phases --corner C`
+  (8 seeds at 3.0 and 4.0 GHz, run folders under build/h_ph/, not committed), or from a held run
+  of the bench's deck where said. The seeds' draws differ between variants (the draw follows the
+  devices' count and order), so per-seed figures compare only within a variant.
+
+  | variant (tt) | instances mismatched | spacing_error_deg (3.0 / 4.0 GHz) | nominal (3.0 / 4.0) | bench CPU min |
+  |---|---|---|---|---|
+  | before (single instances; 64-fin ring, 4/16-fin buffers) | 102 | 14.45 (14.45 / 14.43) | 0.08 / 0.07 | 3.1 |
+  | A: ring 16 x 4 fins, buffers 4 x 1 and 8 x 2 fins (chain 0: 6 x 1, 13 x 2) (phases_tt_f4) | 516 | 5.67 (5.06 / 5.67) | 0.08 / 0.07 | 13.6 |
+  | B: A with the buffers' first stage 16 x 1 fins (chain 0: 24 x 1) (phases_tt_f4b16) | 720 | **4.58** (4.58 / 3.73) | 0.23 / 0.33 | 20.6 |
+
+  Variant A leaves the nominal circuit as it was: a held run of the bench's deck at tt, band 5,
+  vctrl 0.3409 V (vco, bias, phase_buf and their loads, 5 ns) gave 4.000534 GHz and 0.921525 mW
+  of supply power with single instances and 4.000550 GHz and 0.921531 mW with the units (+0.0004 %
+  and +0.0007 %; build/h_ph/nom_f4). Variant B changes the first stage's size (four times the gate
+  load on each ring node), so its tuning curves move: the bench's 4.0 GHz point in band 5 moved
+  from vctrl 0.3409 to 0.3874 V, and the 3.0 GHz point from band 11 to band 10.
+- Diagnostic of variant A (tt, 4.0 GHz, band 5, vctrl 0.3409 V held; the three worst seeds of
+  its bench run, delvtrand kept on one group of devices, the others nominal; a script under
+  build/h_ph/, not a bench):
+
+  | mismatch kept on | seed 5 | seed 6 | seed 8 |
+  |---|---|---|---|
+  | ring inverters (256 units) | 2.79 | 2.57 | 1.58 |
+  | latch (8) | 0.53 | 0.86 | 0.80 |
+  | band MOS capacitors (32) | 0.84 | 0.89 | 0.83 |
+  | footers and ib diode (4) | 0.07 | 0.06 | 0.07 |
+  | phase_buf (206 units) | 3.33 | 4.37 | (not finished) |
+  | all | 5.68 | 5.69 | |
+
+  The buffers then set most of the error. Their first stage is driven by the ring node, whose edge
+  is slow (the band's capacitance), so an offset of the stage's switching threshold becomes a delay;
+  only more independent units (not more fins a unit) lower that offset, hence variant B.
+- Result: variant B meets the row at tt, 4.58 degrees against the specification's 5, with
+  0.42 degrees of margin: less margin than wanted. Its cost is the simulation time of every deck
+  that holds the vco and the phase_buf: the phases bench went from 3.1 to 20.6 CPU-minutes at tt,
+  and the vco, power, model and loop benches carry the same 720 instances. The other corners and
+  the vco bench's range rows with variant B: see the lines below (added as the runs ended).
