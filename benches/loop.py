@@ -8,10 +8,13 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
 1. Presets from this corner's block measurements: the VCO band nearest the target frequency at
    mid vctrl (a search over the bands, benches/vco.py tuning_curves, which are monotone: a higher
    band code is a lower band), the lock band's tuning curve (five vctrl points; the preset vctrl
-   and the VCO gain come from it), the settled levels of the blocks' bias filters (a short run
-   of the bias cell with the VCO, the DTC and the pump), the DTC's LSB (codes 0 and 255; the gain
-   word is one VCO period in LSB, rounded) and the pump's currents (dc sweeps, for the model).
-   Nothing is read from another bench's run.
+   and the VCO gain come from it), the settled levels of the blocks' bias filters (short runs
+   of the bias cell with the VCO, the DTC and the pump, each starting the filters at the levels
+   of the one before until they stay within 0.5 mV: the bias cell's outputs move with the current
+   the blocks' mirrors draw), the DTC's LSB (benches/dtc.py code_delays at the loop's output
+   frequency, codes 0, 64, 128, 192, 255, a least-squares line; the gain word is one VCO period
+   in LSB, to the GAIN register's 7 fraction bits, as a trimmed loop holds it) and the pump's
+   currents (dc sweeps, for the model). Nothing is read from another bench's run.
 2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
    frequency at the preset vctrl (then corrected by the measured gain), the phase of the feedback
    edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
@@ -32,7 +35,8 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    the start.
 4. Figures from the edges (model/measure.py): phase_error_ps, the largest |ref - fb| over the
    last LAST (50) reference cycles; freq_error_ppm, |mean output frequency over them / (N.f fref)
-   - 1|; initial_phase_error_ps at the first compared edge.
+   - 1|; initial_phase_error_ps at the first compared edge; for each bias filter, its input's
+   mean over those cycles and its own drift across them (bias_filter_*_drift_mv).
 5. The logic's timing in the run: every change of a logic output (the dac_bridge outputs) must
    follow an edge of its clock by at most LOGIC_LATE_PS, and the words the blocks saw must be the
    logic's Python mirror's (model/ctrl.py RudiCtrl, or model/loop.py Accumulator) replayed on the
@@ -83,6 +87,7 @@ sys.modules.setdefault("spice", spice)
 _path = list(sys.path)
 from benches import vco as vco_bench  # noqa: E402
 sys.path[:] = _path
+from benches import dtc as dtc_bench  # noqa: E402
 
 # The operating point of the loop: N = 14 + 96/256 = 14.375, 3.59375 GHz.
 NINT = 14
@@ -96,6 +101,7 @@ T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a 
                            # first compared edge)
 MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "3p")   # trap, the macro passes (loop-bench-cpu.md)
 PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps failed at tt)
+GAIN_FRACTION = 128        # the GAIN register's 7 fraction bits (docs/registers.md, GAIN and LMS)
 GAIN_SCALE = float(os.environ.get("RUDI_LOOP_GAIN_SCALE", "1"))   # studies only: the gain word's
                            # scale against one VCO period in static LSB (docs/notes/loop-fractional-ripple.md)
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
@@ -191,6 +197,12 @@ def filter_nodes(cells):
 
 
 FILTER_T_NS = (3.0, 4.0)    # the filter levels are read at the end, and checked settled
+FILTER_ROUNDS = 4           # filter-level runs at most: each starts the filters at the levels of
+                            # the one before, until they move by under FILTER_TOL_V
+FILTER_TOL_V = 0.5e-3
+# the DTC codes whose delays (benches/dtc.py code_delays, at the loop's output frequency) give the
+# LSB by a least-squares line: both ends and three between, across the range the loop uses
+DTC_CODES = (0, 64, 128, 192, 255)
 
 
 def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns=None, start=None):
@@ -253,70 +265,45 @@ def filter_presets(c, netlist_path, folder, blocks, vctrl, levels, t_on_ns):
 
 
 def filter_levels(c, netlist_path, folder, blocks, vctrl):
-    """{block: settled level (V) of its bias filter node} at this corner."""
+    """{block: settled level (V) of its bias filter node} at this corner, in operation: the
+    bias cell's outputs move with the current its blocks' mirrors draw (at tt, 13 mV at the DTC's
+    input between filters at 0 V and at their level), so each run starts every filter at the
+    level of the run before (the first at 0 V), until none moves by FILTER_TOL_V
+    (docs/notes/loop-fractional-ripple.md, Attempt 2)."""
     if not blocks:
         return {}
-    log = spice.run(folder, "filters", filter_deck(c, netlist_path, blocks, vctrl))
-    out = {}
-    for b in blocks:
-        m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
-        if not m:
-            raise spice.SimulationError("filters: no level of %s's bias input" % b)
-        va, vb = float(m.group(1)), float(m.group(2))
-        if not 0.0 < vb < c["vdd"] or abs(va - vb) > 1e-3:
-            raise spice.SimulationError("filters: %s's bias input at %g then %g V: not settled"
-                                        % (b, va, vb))
-        out[b] = vb
-    return out
+    start, out = None, {}
+    for k in range(FILTER_ROUNDS):
+        log = spice.run(folder, "filters%d" % k, filter_deck(c, netlist_path, blocks, vctrl,
+                                                            start=start))
+        out = {}
+        for b in blocks:
+            m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
+            if not m:
+                raise spice.SimulationError("filters%d: no level of %s's bias input" % (k, b))
+            va, vb = float(m.group(1)), float(m.group(2))
+            if not 0.0 < vb < c["vdd"] or abs(va - vb) > 1e-3:
+                raise spice.SimulationError("filters%d: %s's bias input at %g then %g V: not "
+                                            "settled" % (k, b, va, vb))
+            out[b] = vb
+        if start is not None and all(abs(out[b] - start[b]) < FILTER_TOL_V for b in blocks):
+            return out
+        start = out
+    raise spice.SimulationError("filters: levels still moving after %d runs: %s" % (
+        FILTER_ROUNDS, out))
 
 
-def dtc_deck(c, netlist_path, code, periods=3, filt=None):
-    """DTC fed by the bias cell; clk and div from inverter drivers behind source resistors.
-    filt: {block: settled level} of the bias filters, set by .ic (the supply starts dead)."""
-    vdd = c["vdd"]
-    tclk = 1.0 / 3.6e9
-    lines = ["* dtc preset point code %d" % code] + header_lines(c, netlist_path)
-    lines += [
-        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd,
-        "ven bias_en 0 %g" % vdd,
-        "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
-        "xcpl ib_cp 0 ib_sink", "xvcl ib_vco 0 ib_sink",
-        "vclks clks 0 pulse(0 %g 0 15p 15p %gp %gp)" % (vdd, tclk / 2 * 1e12 - 15, tclk * 1e12),
-        "rclk clks clkd 200", "xclkd vdd 0 clkd clkb src_inv", "xclkd2 vdd 0 clkb clk src_inv",
-        # div rises between clk edges, 4 ns apart, high for 2 ns
-        "vdivs divs 0 pulse(0 %g %gp 15p 15p 2n 4n)" % (vdd, 1000 + tclk * 0.4e12),
-        "rdiv divs divd 200", "xdivd vdd 0 divd divb src_inv", "xdivd2 vdd 0 divb div src_inv",
-        "ven2 en 0 %g" % vdd,
-    ]
-    lines += ["vc%d c%d 0 %s" % (k, k, logic_level((code >> k) & 1, vdd)) for k in range(8)]
-    lines += [
-        "xdtc vdd 0 div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
-        "xpfdin vdd 0 out pfd_in_load",
-    ] + ([".ic v(xdtc.ibf)=%g" % filt["dtc"]] if filt and "dtc" in filt else []) + [
-        ".save v(div) v(out) v(clk)",
-        ".tran 1p %gn 0 1p" % (1 + 4 * periods),
-        ".control", "run",
-        # the delay of the last period's out edge from the last div rise, and from the clk edge
-        # that retimes it (the model's DTC delay is counted from that clk edge)
-        "meas tran tdiv when v(div)=%g rise=%d" % (vdd / 2, periods),
-        "meas tran tclk when v(clk)=%g rise=1 td=$&tdiv" % (vdd / 2),
-        "meas tran tout when v(out)=%g rise=1 td=$&tdiv" % (vdd / 2),
-        "echo dtc_delay_s = \"$&tout\" \"$&tdiv\" \"$&tclk\"",
-        ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def dtc_point(c, netlist_path, folder, code, filt=None):
-    """(out - div, out - retiming clk) of one code, s."""
-    name = "dtc_c%03d" % code
-    log = spice.run(folder, name, dtc_deck(c, netlist_path, code, filt=filt))
-    m = re.search(r"dtc_delay_s = (\S+) (\S+) (\S+)", log)
-    if not m:
-        raise spice.SimulationError("%s: no edge times in the log" % name)
-    tout, tdiv, tclk = (float(m.group(k)) for k in (1, 2, 3))
-    if not (tout > tclk > tdiv > 0):
-        raise spice.SimulationError("%s: bad edge times %g %g %g" % (name, tout, tdiv, tclk))
-    return tout - tdiv, tout - tclk
+def dtc_lsb(c, netlist_path, folder, f_clk):
+    """(LSB, offset) of the DTC, s: a least-squares line through the delays of DTC_CODES from
+    benches/dtc.py code_delays (the DTC fed by the bias cell, its filter at its dc level, a code a
+    reference period, clocked at f_clk; delays from the retiming clk edge to out)."""
+    d = np.array(dtc_bench.code_delays(c, netlist_path, folder, list(DTC_CODES), f_clk))
+    k = np.array(DTC_CODES, dtype=float)
+    lsb, offset = np.polyfit(k, d, 1)
+    if not lsb > 0:
+        raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
+    resid = float(np.max(np.abs(d - (offset + lsb * k))))
+    return float(lsb), float(offset), resid
 
 
 def search_band(curve_at, f_target, nbands=16):
@@ -389,9 +376,8 @@ def pump_currents(c, netlist_path, folder, icp):
 
 def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     """Band, vctrl, VCO gain and curve, bias-filter levels and DTC figures at this corner."""
+    dl = pool.submit(dtc_lsb, c, netlist_path, folder, f_target)
     filt = filter_levels(c, netlist_path, folder, filt_blocks, VCTRL_MID)
-    d0 = pool.submit(dtc_point, c, netlist_path, folder, 0, filt)
-    d255 = pool.submit(dtc_point, c, netlist_path, folder, 255, filt)
 
     def curve_at(bands):
         f = vco_bench.tuning_curves(c, netlist_path, folder, bands, [VCTRL_MID])
@@ -408,13 +394,10 @@ def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     vctrl = float(np.interp(f_target, fs, vs))
     j = int(np.clip(np.searchsorted(vs, vctrl), 1, len(vs) - 1))
     kvco = float((fs[j] - fs[j - 1]) / (vs[j] - vs[j - 1]))
-    (a0, k0), (a255, _) = d0.result(), d255.result()
-    lsb = (a255 - a0) / 255.0
-    if lsb <= 0:
-        raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
+    lsb, k0, resid = dl.result()
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
             "curve_v": list(VCTRL_CURVE), "curve_f": list(curve),
-            "dtc_offset_clk": k0, "filters": filt}
+            "dtc_offset_clk": k0, "dtc_fit_resid": resid, "filters": filt}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -530,7 +513,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         lines.append("aclk [fb rstn khi klo cpen_s] [d_clk d_rstn k_hi k_lo d_cp_en] lg_adc")
         frac_bits = bits_msb_first(FRAC, 8)
         nint_bits = bits_msb_first(NINT, 5)
-        gain_bits = bits_msb_first(gain, 9)
+        gain_bits = bits_msb_first(int(gain), 9)
         const = ["k_hi" if b else "k_lo" for b in [1] + frac_bits + nint_bits + gain_bits]
         lines += [
             "aacc [d_clk d_rstn %s] [d_n4 d_n3 d_n2 d_n1 d_n0 d_code7 d_code6 d_code5 d_code4"
@@ -554,7 +537,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         # a saved net must exist: the bridge still runs, into nothing of the macro's
         lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, "d_" + q if q in from_logic else "k_lo", q)
                   for q in missing]
-    save = SAVE + (SAVE_PASS1 if pass1 else [])
+    save = SAVE + (SAVE_PASS1 if pass1 else filter_save(p))
     ic = "v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
         vctrl0, vctrl0, vdd)
     for blk, v in p.get("filters_ic", p["filters"]).items():
@@ -570,6 +553,12 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         "wrdata %s %s" % (wr, " ".join("v(%s)" % s for s in save)),
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def filter_save(p):
+    """Pass 2's extra vectors: each filtered block's bias input and filter node (their drift over
+    the compared cycles is printed)."""
+    return [q % b for b in p["filters"] for q in ("xrudi.ib_%s", "xrudi.x%s.ibf")]
 
 
 def run_pass(folder, name, deck, tstop_ns):
@@ -689,7 +678,7 @@ def check_logic(t, d, fb, t_reset, gain, vdd):
     cols = [d[:, COL["%s_b" % n]] for n in WORD_NETS]
     clocks = fb[fb > t_reset]
     lags = change_lags(t, cols, clocks, t_reset + 0.1e-9, vdd)
-    acc = Accumulator(NINT, FRAC, gain, 1)
+    acc = Accumulator(NINT, FRAC, int(gain), 1)
     wrong = 0
     for k, tf in enumerate(clocks):
         acc.clock()
@@ -899,9 +888,12 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         p = presets(c, netlist_path, folder, f_target, pool, drv, filter_nodes(cells))
         tv = 1.0 / f_target
-        gain = int(round(GAIN_SCALE * tv / p["lsb"]))
+        # the gain word a trimmed loop holds: one VCO period in LSB, to the word's resolution
+        # (the GAIN register's 7 fraction bits; rudi_accum's gain is a whole number)
+        res = GAIN_FRACTION if kind == "ctrl" else 1
+        gain = round(GAIN_SCALE * tv / p["lsb"] * res) / res
         if not 32 <= gain <= 255:
-            raise spice.SimulationError("DTC gain word %d out of range (lsb %.3f ps)" % (
+            raise spice.SimulationError("DTC gain word %g out of range (lsb %.3f ps)" % (
                 gain, p["lsb"] * 1e12))
         if kind == "ctrl":
             # the pump code that the logic gives (its table, from the ratio): its mirror says
@@ -922,7 +914,11 @@ def main():
         print("preset_vctrl_v = %.4f" % p["vctrl"])
         print("preset_kvco_ghz_per_v = %.4f" % (p["kvco"] / 1e9))
         print("preset_dtc_lsb_ps = %.4f" % (p["lsb"] * 1e12))
-        print("preset_dtc_gain = %d" % gain)
+        print("preset_dtc_gain = %.4f" % gain)
+        print("preset_dtc_offset_ps = %.3f" % (p["dtc_offset_clk"] * 1e12))
+        print("preset_dtc_fit_residual_ps = %.3f" % (p["dtc_fit_resid"] * 1e12))
+        for blk, v in p["filters"].items():
+            print("bias_filter_%s_level_v = %.4f" % (blk, v))
         print("pump_code = %d" % icp)
         print("preset_minutes = %.2f" % ((time.time() - t0) / 60))
         sys.stdout.flush()
@@ -1010,7 +1006,7 @@ def main():
                                             ref_first_ns, tstop, "pass2.dat", logic,
                                             ports, drv, False), tstop)
     sim_s = time.time() - t_sim
-    d2 = read_wrdata(folder / "pass2.dat", 1 + len(SAVE))
+    d2 = read_wrdata(folder / "pass2.dat", 1 + len(SAVE) + len(filter_save(p)))
     t = d2[:, 0]
     ref = measure.edges(t, d2[:, COL["ref"]], vdd / 2)
     fb = measure.edges(t, d2[:, COL["fb"]], vdd / 2)
@@ -1036,6 +1032,16 @@ def main():
     # the band lines' ripple over the window of the lock figures
     win = (t >= fig.window_s[0]) & (t <= fig.window_s[1])
     ripple = max(float(np.ptp(d2[win, COL["band%d" % k]])) for k in range(4))
+    # each bias filter over the compared cycles: its input's mean (the level it settles to in
+    # operation) and its own drift from the window's start to its end
+    col2 = {q: 1 + len(SAVE) + k for k, q in enumerate(filter_save(p))}
+    tw = t[win]
+    for blk in p["filters"]:
+        vi = d2[win, col2["xrudi.ib_%s" % blk]]
+        vf = d2[win, col2["xrudi.x%s.ibf" % blk]]
+        print("bias_filter_%s_input_mean_v = %.5f" % (blk, np.trapezoid(vi, tw) / (tw[-1] - tw[0])))
+        print("bias_filter_%s_window_v = %.5f %.5f" % (blk, vf[0], vf[-1]))
+        print("bias_filter_%s_drift_mv = %.3f" % (blk, (vf[-1] - vf[0]) * 1e3))
     source = "behavioural " + ",".join(beh) if beh else "transistors"
     print("source: %s" % source)
     print("initial_phase_error_ps = %.2f" % initial)
@@ -1065,7 +1071,7 @@ def main():
     try:
         from model import step as model_step
         res = model_step.model_step_trajectory(
-            params, band=p["band"], gain=gain, nint=NINT, frac=FRAC,
+            params, band=p["band"], gain=int(round(gain)), nint=NINT, frac=FRAC,
             initial_error_s=float(dt[0]), cycles=len(dt), icp=icp,
             t_open_s=t_ref_first - 0.5 * tref, noise=False)
         mm, k_worst = model_step.step_mismatch_pct(dt, res["err_s"], cycles=len(dt))

@@ -37,9 +37,13 @@
 *     node's 40 to 130 fF of band and inverter capacitance (estimated from the Cgg rows; the ring was doubled
 *     after these chains were sized, which only makes this load weigh less: the ring's edges into
 *     the first stage stay as fast, and the vco bench's ck_rise_ps / ck_fall_ps at tt went from
-*     8.28 / 9.13 to 8.39 / 9.88 ps). It drives the 16-fin
-*     second stage at a fanout of 4: "ss_hot inv_rvt nfin=4 load=fo4" 8.8 ps.
-*   mp2*/mn2* (output stage): pmos_rvt / nmos_rvt l=20n nfin=16. Its load is one lane input (5 fF of
+*     8.28 / 9.13 to 8.39 / 9.88 ps). With 16 fins it puts 32 fins of gate on a ring node (48 on
+*     p0), four times as much, which lowers the ring's frequency in every band (the vco bench's
+*     figures with these chains are in docs/notes/phases-spacing-mismatch.md, "Attempt 2"). It
+*     drove the 16-fin second stage at a fanout of 4 ("ss_hot inv_rvt nfin=4 load=fo4" 8.8 ps);
+*     at 16 fins the fanout is 1, so the output stage's input edge is faster and its own
+*     threshold offsets weigh less.
+*   mp2*/mn2* (output stage): pmos_rvt / nmos_rvt l=20n nfin=16 as 8 units of nfin=2. Its load is one lane input (5 fF of
 *     wire at cscale, 6 fF at ss_hot, plus a 4-fin inverter). With 2 and 8 fins the vco bench gave
 *     a slowest 20-80 % rising edge of 34 ps at ss_hot (ck0, which also carries clk_in_load); "ss_hot
 *     inv_rvt nfin=4 load=4f" is 28 ps of rising slew, so four times those fins bring the edge to
@@ -48,7 +52,8 @@
 *     and 13.3 ps falling at ss_hot (ck_rise_ps, ck_fall_ps over ck0 and ck1). Equal nmos and pmos
 *     fins: the tables' tpLH and tpHL of equal-fin rvt inverters agree within 20 % ("ss_hot inv_rvt
 *     nfin=4 load=4f" 21.7 and 18.4 ps), so rising and falling edges stay alike.
-*   Chain 0 (mp1_0/mn1_0 6 fins, mp2_0/mn2_0 26 fins): o0 carries clk_in_load (the divider's and
+*   Chain 0 (mp1_0/mn1_0 6 fins, now 24 as 24 units of 1 fin, four times as the other chains';
+*   mp2_0/mn2_0 26 fins as 13 units of 2 fins): o0 carries clk_in_load (the divider's and
 *   the DTC's clock inputs, 13 fins of gate and 2 fF of wire) besides its lane. With chain 0 equal
 *   to the others, an earlier vco bench's lock-point run at tt gave ck0 2.7 degrees late (worst
 *   step error without mismatch 2.69 degrees); scaling chain 0 by about 1.6 makes its delay match.

@@ -529,13 +529,16 @@ class RudiCtrl:
         else:
             s = self.acc + self.frac_f
             rounded = (self.acc * gw + 16384) >> 15
+            # the trim's dither (rudi_lms): 0..7 codes while armed and not yet trimmed
             u = (self.lfsr & DITHER_MASK) if (self.lms_arm_f and not self.trim_f) else 0
             frac_new = dict(acc=s & 255, res_q=self.acc, res_e=self.res_q,
                             code=min(rounded + u, 255), n=self.nint_f + (s >> 8))
         # the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1)
         fbk = ((self.lfsr >> 15) ^ (self.lfsr >> 13) ^ (self.lfsr >> 12) ^ (self.lfsr >> 10)) & 1
         self.lfsr = ((self.lfsr << 1) | fbk) & 0xFFFF
-        # rudi_lms (sign-error LMS on the residue's offset from its running mean)
+        # rudi_lms (sign-error LMS on the residue's offset from its running mean): the shift
+        # is k - 2 (at least 1) for the first COARSE_EDGES armed edges, then k; trim_done at the
+        # end of a DONE_WINDOW window with DONE_RATIO |net| <= act (rtl/rudi_lms.sv)
         k = self.lms_q & 15
         ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
         diff = (self.res_e << 8) - self.m_q

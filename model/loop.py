@@ -25,6 +25,9 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
   PFD         up rises at a reference edge, dn at a fb edge; once both are high both stay high
               for the measured reset pulse (pfd.reset_pulse_s) after the later one and then fall.
               Edges that come during the reset pulse are lost, as the flops are held in reset.
+              The flops run whether the pump is enabled or not, so the PFD keeps the pairing
+              of its first edges: a reference that starts long before the first fb edge pairs
+              each of its edges with the fb edge after it (ref_start sets where it starts).
   early       the sampler flop: at each reference edge it takes early = 1 when fb came before
               that edge by more than early.threshold_s (how far fb comes first where it flips), else 0.
   pump        while up (dn) is high, i_up (i_dn) of the selected pump code, measured against
@@ -51,6 +54,7 @@ The event API (the interface that the logic, in Python or cocotb, drives):
                                  (other keys are ignored; a value out of range raises)
   ev = plant.next_event()        the next clock edge the logic sees: ev.kind in
                                  ("ref", "ref_fall", "fb", "fb_fall"), ev.t, ev.early
+  plant.next_event(until=t)      the same, or None with the plant at t if no edge comes first
   plant.state()                  t, vctrl, f_out, band, phase error of the last edge pair, ...
 ev.early is the level of the sampler's output at that moment: at a "ref" event, the value it held
 before that edge (the flop's new value appears after its clock-to-output delay), at the others the
@@ -246,12 +250,15 @@ class Event:
 class Plant:
     """The analog loop at one corner, event by event (see the module's text)."""
 
-    def __init__(self, params, seed=1, noise=True, t_first_ref=None, vctrl0=0.0, record=False):
+    def __init__(self, params, seed=1, noise=True, t_first_ref=None, vctrl0=0.0, record=False,
+                 ref_start=None):
         """params: the corner's parameter dict; seed: the noise streams' seed (one stream a
         source, each from its own child seed); noise: True (all sources), False, or a set of
         names from NOISE_SOURCES; t_first_ref: where a reference edge falls (the edges run at
         fref through it, the first one in (0, Tref]); vctrl0: vctrl and vc1 at t = 0 (a dead
-        supply leaves 0 V); record: keep edge lists in self.rec."""
+        supply leaves 0 V); record: keep edge lists in self.rec; ref_start: the time (s) at
+        which the reference starts: its edges before it are absent (the receiver stays low),
+        the first one is the first of the grid at or after ref_start (default: from t = 0)."""
         p = check_params(params)
         self.params = p
         self.fref = float(p["fref_hz"])
@@ -342,7 +349,13 @@ class Plant:
         self.t_ref0 = self.tref if t_first_ref is None else float(t_first_ref)
         while self.t_ref0 - self.tref > 0:     # the first edge after t = 0
             self.t_ref0 -= self.tref
-        self.t_ref_next = self.t_ref0 + self.n_ref.next()
+        if ref_start is not None:
+            ref_start = float(ref_start)
+            if not math.isfinite(ref_start):
+                raise ValueError("ref_start %r is not finite" % ref_start)
+            if ref_start > self.t_ref0:
+                self.k_ref = int(math.ceil((ref_start - self.t_ref0) / self.tref - 1e-9))
+        self.t_ref_next = self.t_ref0 + self.k_ref * self.tref + self.n_ref.next()
         self.t_ref_fall = None
         # PFD
         self.up = False
@@ -492,10 +505,18 @@ class Plant:
                 best = (t, k)
         return best
 
-    def next_event(self):
-        """Advance to the next edge seen by the logic and return it (Event)."""
+    def next_event(self, until=None):
+        """Advance to the next edge seen by the logic and return it (Event). With until (s): if
+        no edge comes before it, advance to until and return None (the logic may then change
+        its outputs at that moment, as a control that rises between edges)."""
+        if until is not None:
+            until = float(until)
+            if not until >= self.t:
+                raise ValueError("until %r is before now (%r)" % (until, self.t))
         while True:
             t_ev, kind = self._timed()
+            if until is not None and until < t_ev:
+                t_ev, kind = until, "until"
             pumping = self._pump(self.v2) != 0.0
             t_cap = min(t_ev, self.t + (PUMP_STEP_S if pumping else STEP_S))
             i = self._pump(self.v2)
@@ -515,6 +536,8 @@ class Plant:
             if t_cap < t_ev:
                 continue
             self.t = t_ev
+            if kind == "until":
+                return None
             ev = self._timed_event(kind)
             if ev is not None:
                 return ev
@@ -674,28 +697,38 @@ class Accumulator:
 
 
 def run_fixed(params, band, nint, frac, gain, icp, vctrl0, cycles, seed=1, noise=True,
-              t_enable=None, t_first_ref=None, dtc_en=1):
+              t_enable=None, t_first_ref=None, dtc_en=1, ref_start=None):
     """Run the plant closed (cp_en = 1 from t_enable, default from the start) with the
-    accumulator at a fixed N.f; return the Plant (record=True) after `cycles` reference edges."""
+    accumulator at a fixed N.f; return the Plant (record=True) after `cycles` reference edges.
+    cp_en rises at t_enable itself (the plant is stopped there, between edges if need be);
+    t_enable = math.inf keeps the loop open. ref_start: the reference's start (Plant)."""
     plant = Plant(params, seed=seed, noise=noise, t_first_ref=t_first_ref, vctrl0=vctrl0,
-                  record=True)
+                  record=True, ref_start=ref_start)
     acc = Accumulator(nint, frac, gain, dtc_en)
+    if t_enable is not None and math.isnan(t_enable):
+        raise ValueError("t_enable is NaN")
+    pending = t_enable is not None and t_enable > 0
     ctl = dict(band=band, icp=icp, dtc_en=dtc_en, hold=0, bias_en=1,
-               cp_en=1 if t_enable is None else 0, **acc.outputs())
+               cp_en=0 if pending else 1, **acc.outputs())
     plant.apply(ctl)
+    if pending and not math.isfinite(t_enable):
+        pending = False
     n_ref = 0
     while n_ref < cycles:
-        if t_enable is not None and not ctl["cp_en"] and plant.t >= t_enable:
+        ev = plant.next_event(until=t_enable if pending else None)
+        if ev is None:                      # t_enable reached between edges
             ctl["cp_en"] = 1
             plant.apply(ctl)
-        ev = plant.next_event()
+            pending = False
+            continue
         if ev.kind == "fb":
             acc.clock()
             ctl.update(acc.outputs())
             plant.apply(ctl)
         elif ev.kind == "ref":
             n_ref += 1
-        if t_enable is not None and not ctl["cp_en"] and plant.t >= t_enable - 1e-15:
+        if pending and plant.t >= t_enable:     # an edge exactly at t_enable
             ctl["cp_en"] = 1
             plant.apply(ctl)
+            pending = False
     return plant

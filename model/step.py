@@ -55,7 +55,8 @@ def step_mismatch_pct(reference, other, cycles=None):
 
 
 def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycles, icp,
-                          vctrl_enable=None, t_open_s=12e-9, seed=1, noise=False):
+                          vctrl_enable=None, t_open_s=12e-9, seed=1, noise=False,
+                          t_enable_before_s=None):
     """The model's phase-error trajectory from the transistor loop bench's presets.
 
     Inputs, as the loop bench (benches/loop.py) sets its closed-loop pass:
@@ -64,47 +65,80 @@ def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycle
       gain            the DTC gain word (DTC codes a VCO period) of the accumulator
       nint, frac      N = nint + frac / 256 (fixed; the first-order accumulator of rudi_accum,
                       clocked by fb from its reset at t = 0, DTC on)
-      initial_error_s ref - fb at the first compared reference edge (s; the bench places the
-                      reference START_ERROR_PS after that feedback edge: +140e-12)
+      initial_error_s ref - fb at the first compared reference edge (s; positive: fb first),
+                      within half a reference period
       cycles          reference edges compared, the first one included
       icp             the pump-current code
       vctrl_enable    vctrl (V) when the pump is enabled; None: the vctrl at which the model's
                       curve of `band` gives N fref (the bench's own target vctrl is the one at
                       which the transistors give it; the two curves come from the same corner)
       t_open_s        open-loop time before the first compared feedback edge is picked
-                      (the bench's T_ENABLE_NS, 12 ns)
+      t_enable_before_s  how long before the first compared reference edge cp_en rises (s):
+                      None, half a reference period (the bench with rudi_accum); the bench with
+                      rudi_ctrl enables the pump one reference period before it (its 4th
+                      reference edge after the last write, plus the logic's delay), and passes
+                      the time it measured. 0 < t_enable_before_s <= 8 reference periods.
     The plant runs open (cp_en = 0) from t = 0, so the accumulator and the DTC run as in the
     bench's first pass; the reference is placed so that its edge comes initial_error_s after
-    the first feedback edge after t_open_s, and cp_en rises half a reference period before that
-    reference edge, as in the bench. Noise off unless noise=True.
+    the first feedback edge after t_open_s, and cp_en rises t_enable_before_s before it.
+
+    The PFD's pairing at the start. A tri-state PFD with its pump off keeps whichever pairing
+    its first edges gave it: a reference edge that comes far before the first feedback edge
+    raises up, which then waits for that feedback edge, and every later reference edge pairs
+    with the feedback edge that follows it, Tref - initial_error_s later, not with the one
+    initial_error_s before it (nothing moves it while the pump is off; only an edge that falls
+    in the reset pulse is lost and changes it). Enabled so, the loop sees a phase error of a
+    whole period less the step and pulls a reference cycle. The transistor bench's PFD pairs
+    each reference edge with its nearest feedback edge when the pump starts (its trajectory
+    starts at the step and falls), and that is what a step response compares; so the model's
+    reference starts half a period before the first feedback edge, and its first edge is the
+    one within half a period of that feedback edge: the pairing is the nearest one from the
+    first pair on (docs/notes/model-step-divergence.md).
+    Noise off unless noise=True.
     Returns a dict: t_s (reference edges from the first compared one), err_s (ref - fb, s),
-    vctrl_enable (V), t_first_ref_s (absolute)."""
+    vctrl_enable (V), t_first_ref_s (absolute), t_enable_s (absolute), ref_start_s."""
     from model import linear, loop
     if not (isinstance(cycles, (int, np.integer)) and cycles >= 2):
         raise ValueError("cycles must be an integer >= 2")
     fref = float(params["fref_hz"])
     tref = 1.0 / fref
+    e0 = float(initial_error_s)
+    if not (math.isfinite(e0) and abs(e0) < 0.5 * tref):
+        raise ValueError("initial_error_s %r: not within half a reference period" % e0)
+    if t_enable_before_s is None:
+        t_enable_before_s = 0.5 * tref
+    t_enable_before_s = float(t_enable_before_s)
+    if not (math.isfinite(t_enable_before_s) and 0 < t_enable_before_s <= 8 * tref):
+        raise ValueError("t_enable_before_s %r: not in (0, 8 reference periods]"
+                         % t_enable_before_s)
     n_frac = nint + frac / 256.0
     if vctrl_enable is None:
         vctrl_enable = linear.vctrl_for(params, band, n_frac * fref)
-    # pass 1: open loop, for the first feedback edge after t_open_s
+    # pass 1: open loop (no reference, which the open loop does not use), for the first
+    # feedback edge and the first one after t_open_s
     plant = loop.run_fixed(params, band, nint, frac, gain, icp, vctrl_enable,
                            cycles=int(math.ceil(t_open_s / tref)) + 3, seed=seed, noise=noise,
                            t_enable=math.inf)
-    fb = np.array(plant.rec["fb"])
-    fb = fb[fb > t_open_s]
+    fb_all = np.array(plant.rec["fb"])
+    fb = fb_all[fb_all > t_open_s]
     if fb.size == 0:
         raise MeasurementError("open-loop run gave no feedback edge after t_open_s")
-    t_ref_first = float(fb[0] + initial_error_s)
-    t_enable = t_ref_first - tref / 2
+    t_ref_first = float(fb[0] + e0)
+    t_enable = t_ref_first - t_enable_before_s
+    ref_start = float(fb_all[0]) - 0.5 * tref
+    if not t_enable > fb_all[0]:
+        raise ValueError("the pump would be enabled before the first feedback edge "
+                         "(t_open_s too short for t_enable_before_s)")
     # pass 2: the same run with the reference placed and the pump enabled
-    n_ref = int(math.ceil(t_ref_first / tref)) + cycles + 2
+    n_ref = int(math.ceil((t_ref_first - ref_start) / tref)) + cycles + 2
     plant = loop.run_fixed(params, band, nint, frac, gain, icp, vctrl_enable, cycles=n_ref,
-                           seed=seed, noise=noise, t_enable=t_enable, t_first_ref=t_ref_first)
+                           seed=seed, noise=noise, t_enable=t_enable, t_first_ref=t_ref_first,
+                           ref_start=ref_start)
     ref = np.array(plant.rec["ref"])
-    ref = ref[ref > t_enable]
+    ref = ref[ref > t_ref_first - 0.5 * tref]
     if ref.size < cycles:
         raise MeasurementError("model run too short")
     t, err = phase_error_trajectory(ref[:cycles], np.array(plant.rec["fb"]), fref)
     return {"t_s": t - t[0], "err_s": err, "vctrl_enable": float(vctrl_enable),
-            "t_first_ref_s": float(t[0])}
+            "t_first_ref_s": float(t[0]), "t_enable_s": float(t_enable),
+            "ref_start_s": ref_start}

@@ -17,7 +17,8 @@
 //
 // Timing, in reference cycles from the cycle start is seen high: each of the five measurements
 // takes settle + 1 cycles of waiting and win cycles of counting, so the search is done
-// 5 (settle + win + 1) cycles after start, with `done` high for one cycle.
+// 5 (settle + win + 1) cycles after start, with `done` high for one cycle (busy is then 0:
+// rudi_ctrl puts `result` on the band lines in that cycle, before the sequencer's band_q has it).
 `timescale 1ps/1ps
 `default_nettype none
 

@@ -9,10 +9,10 @@
 // and near an integer the loop follows the slow part of the residue's pattern, which the offset
 // from a mean of time constant 4 cycles (m <- m + (r - m)/4, EMA_SHIFT) drops. In integer mode
 // r = 0; frac = 0 gives no information and the sequencer does not run the LMS (lms_run = 0).
-// Step schedule (k = LMS[3:0]): for COARSE_N = 2048 fb edges after lms_arm rises (or a GAIN
-// write) the shift is k - 3 (at least 1), then k. Near an integer (frac 1 or 255) the pattern's
-// error shows only for some 10 cycles after the residue wraps, once in 256 cycles, so the trim
-// at 2^-5 took some 10000 cycles for 5 %; the coarse step gets there within the 2048 edges.
+// Step schedule (k = LMS[3:0]): for 2048 fb edges after lms_arm rises (or a GAIN write) the
+// shift is k - 2 (at least 1), then k. Near an integer (frac 1 or 255) the pattern's error
+// shows only for some 10 cycles after the residue wraps, once in 256 cycles, so the trim at
+// 2^-5 took some 10000 cycles for 5 %; the coarse step gets there within the 2048 edges.
 // Dither: while lms_arm = 1 and trim_done = 0, dither = lfsr[2:0] (0..7 codes, uniform, a 16-bit
 // LFSR x^16 + x^14 + x^13 + x^11 + 1 stepped at every rising fb edge) is added to the DTC code by
 // rudi_frac. Its mean (3.5 codes) is a constant delay that the loop absorbs; its spread moves
@@ -35,8 +35,8 @@
 // rudi_lock's run limit once the trim is good; the gain then holds and the window still ends.)
 // Loop model figures (Python mirror on the Plant, no noise, trim points 12+1, 12+128, 14+3,
 // 14+96, 15+255, 13+64 /256, GAIN 5 % off either way, the three corners' last model-bench
-// parameter files): trim_done at 13.4 to 17.5 us, gain error after it at most 0.33 %, spur at
-// most -53 dBc (docs/notes/logic-lms-near-integer.md).
+// parameter files): trim_done at 13.4 to 21.6 us, gain error after it at most 0.31 %, spur at
+// most -43.8 dBc (docs/notes/logic-lms-near-integer.md).
 // Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run and lms_arm
 // (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN word and its
 // load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither (to

@@ -281,3 +281,102 @@ def test_slow_divider_retimes_two_edges_later(params):
     pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
     ev = events(pl, 1, ("fb_fall",))[0]
     assert ev.t - pl.rec["tc"][0] == pytest.approx(2 / pl.f_vco(0.35, 7), rel=1e-9)
+
+
+# ---- the PFD's pairing with the pump off, the reference's start, stopping between edges ----
+
+def pairing_at(params, offset_s, ref_start):
+    """Open loop at n = 14 with vctrl where the curve gives 14 fref (fb edges a reference
+    period apart), the reference offset_s after every fb edge: (up, dn) 1 ps before the fifth
+    fb edge and 1 ps before its reference edge, in time order; the reference and fb edges."""
+    v = linear.vctrl_for(params, 7, 14 * params["fref_hz"])
+    pl = loop.Plant(params, noise=False, vctrl0=v)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    fbs = [e.t for e in events(pl, 5, ("fb",))]
+    t_ref = fbs[4] + offset_s
+    start = None if ref_start is None else fbs[0] - ref_start
+    pl = loop.Plant(params, noise=False, vctrl0=v, t_first_ref=t_ref, ref_start=start,
+                    record=True)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    out = []
+    for t_look in sorted((fbs[4] - 1e-12, t_ref - 1e-12)):
+        while pl.t < t_look:
+            pl.next_event(until=t_look)
+        out.append((pl.up, pl.dn))
+    return out, pl.rec["ref"], fbs
+
+
+def test_pfd_keeps_the_pairing_of_its_first_edges(params):
+    """A tri-state PFD with the pump off: a reference that starts long before the first fb
+    edge raises up, which waits for that fb edge, and every later reference edge pairs with
+    the fb edge after it: up is high before an fb edge (since the reference edge 3.84 ns
+    before it) and nothing before the reference edge 160 ps after it. Started half a period
+    before the first fb edge, the pairing is the nearest one: dn waits from the fb edge for
+    the reference edge 160 ps later; with the reference 160 ps before fb, up waits for fb."""
+    half = 0.5 / params["fref_hz"]
+    st, refs, fbs = pairing_at(params, 160e-12, None)
+    assert refs[0] < fbs[0] - half
+    assert st == [(True, False), (False, False)]
+    st, refs, fbs = pairing_at(params, 160e-12, half)
+    assert abs(refs[0] - fbs[0]) < half
+    assert st == [(False, False), (False, True)]
+    st, refs, fbs = pairing_at(params, -160e-12, half)
+    assert st == [(False, False), (True, False)]
+
+
+def test_ref_start_drops_earlier_edges(params):
+    """ref_start: the first reference edge is the first of the grid at or after it."""
+    tref = 1 / params["fref_hz"]
+    pl = loop.Plant(params, noise=False, t_first_ref=0.3e-9, ref_start=9.0e-9, record=True)
+    pl.apply(dict(band=7, n=14, cp_en=0, hold=0, bias_en=1))
+    events(pl, 3, ("ref",))
+    np.testing.assert_allclose(pl.rec["ref"], 0.3e-9 + np.arange(3, 6) * tref, atol=1e-18)
+    with pytest.raises(ValueError):
+        loop.Plant(params, ref_start=float("nan"))
+
+
+def test_next_event_until(params):
+    """next_event(until) stops between edges (None, t == until) and loses no edge: the edges
+    are those of a run without stops (within 10 fs)."""
+    def run(stop_every):
+        pl = loop.Plant(params, noise=False, vctrl0=0.35)
+        pl.apply(dict(band=7, n=14, code=20, icp=2, dtc_en=1, cp_en=1, hold=0, bias_en=1))
+        out, t_stop = [], stop_every
+        while len(out) < 40:
+            ev = pl.next_event(until=t_stop if stop_every else None)
+            if ev is None:
+                assert pl.t == t_stop
+                t_stop += stop_every
+                continue
+            out.append((ev.kind, ev.t))
+        return out
+    a, b = run(None), run(0.37e-9)
+    assert [k for k, _ in a] == [k for k, _ in b]
+    # the pump's sub-steps end at the stops, which moves the quadrature by a few fs
+    np.testing.assert_allclose([t for _, t in a], [t for _, t in b], rtol=0, atol=1e-14)
+    pl = loop.Plant(params, noise=False)
+    pl.next_event()
+    with pytest.raises(ValueError):
+        pl.next_event(until=pl.t - 1e-9)
+
+
+def test_run_fixed_enables_at_t_enable(params):
+    """cp_en rises at t_enable itself, between edges: with dn waiting for a reference edge
+    150 ps after its fb edge and the pump enabled 100 ps after that fb edge, the filter loses
+    I_dn 50 ps by the reference edge (a pump enabled at the next edge instead would give
+    none); enabled after the reference edge, nothing."""
+    v0 = 0.35
+    tref = 1 / params["fref_hz"]
+    pl = loop.run_fixed(params, 7, 14, 96, 133, 2, v0, cycles=6, noise=False, t_enable=math.inf)
+    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx((pl.c1 + pl.c2) * v0, rel=1e-12)
+    fb = np.array(pl.rec["fb"])
+    t_ref = fb[3] + 150e-12
+    start = fb[0] - 0.5 * tref
+    n_ref = int(math.floor((t_ref - start) / tref + 1e-9)) + 1      # up to t_ref itself
+    idn = np.interp(v0, params["cp"]["vctrl_v"], params["cp"]["i_dn_a"][2])
+    for t_en, want in ((fb[3] + 100e-12, -idn * 50e-12), (t_ref + 0.2e-9, 0.0)):
+        pl = loop.run_fixed(params, 7, 14, 96, 133, 2, v0, cycles=n_ref, noise=False,
+                            t_enable=t_en, t_first_ref=t_ref, ref_start=start)
+        assert pl.rec["ref"][-1] == pytest.approx(t_ref, abs=1e-15)
+        dq = pl.c1 * pl.v1 + pl.c2 * pl.v2 - (pl.c1 + pl.c2) * v0
+        assert dq == pytest.approx(want, rel=0.01, abs=1e-21)

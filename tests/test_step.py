@@ -108,3 +108,53 @@ def test_model_step_sign():
     b = step.model_step_trajectory(params, 7, 133, 14, 96, -120e-12, 30, 2)["err_s"]
     assert b[0] == pytest.approx(-120e-12, abs=0.5e-12)
     np.testing.assert_allclose(b[:15], -a[:15], atol=0.12 * 120e-12)
+
+
+@pytest.mark.parametrize("e0_ps", [160.0, 180.0, 200.0])
+@pytest.mark.parametrize("before", [None, TREF - 13e-12])
+def test_model_step_large_start_converges(e0_ps, before):
+    """Steps of 160 to 200 ps converge and follow the linear loop's step response within 6 % of
+    the step over 100 cycles (the model gives 2.7 to 2.9 %), with cp_en half a period or one
+    period (less the logic's 13 ps) before the first compared edge. The model that let its PFD
+    keep the pairing of its first edges pulled a whole reference cycle from such a start
+    (164 ps -> 172, 279, 449, 667 ... ps, over 1000 %)."""
+    params = json.loads(CASE.read_text())
+    e0 = e0_ps * 1e-12
+    kw = {} if before is None else {"t_enable_before_s": before}
+    r = step.model_step_trajectory(params, 7, 133, 14, 96, e0, 100, 2, **kw)
+    e = r["err_s"]
+    assert e[0] == pytest.approx(e0, abs=0.5e-12)
+    assert np.all(np.abs(e) < 1.05 * e0)                      # no run-away, no slip
+    lin = linear_step(params, 7, 14.375 * FREF, 2, e0, 100)
+    pct, k = step.step_mismatch_pct(lin, e)
+    assert pct < 6.0
+
+
+def test_model_step_enable_one_period_before_pumps_that_comparison():
+    """cp_en one period before the first compared edge (just after the reference edge before
+    it) pumps that edge's comparison: with fb late by 150 ps, its up pulse moves fb 2.3 ps
+    earlier by the first compared edge; with fb early, only the reset pulse's tail is pumped
+    (no change); half a period before, neither start changes."""
+    params = json.loads(CASE.read_text())
+    one = TREF - 13e-12
+    for e0 in (150e-12, -150e-12):
+        half = step.model_step_trajectory(params, 7, 133, 14, 96, e0, 3, 2)["err_s"]
+        assert half[0] == pytest.approx(e0, abs=0.1e-12)
+    late = step.model_step_trajectory(params, 7, 133, 14, 96, -150e-12, 3, 2,
+                                      t_enable_before_s=one)["err_s"]
+    assert 1.5e-12 < late[0] + 150e-12 < 3.5e-12
+    early = step.model_step_trajectory(params, 7, 133, 14, 96, 150e-12, 3, 2,
+                                       t_enable_before_s=one)["err_s"]
+    assert early[0] == pytest.approx(150e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("kw", [dict(t_enable_before_s=0.0), dict(t_enable_before_s=-1e-9),
+                                dict(t_enable_before_s=float("nan")),
+                                dict(t_enable_before_s=9 * TREF),
+                                dict(initial_error_s=2.1e-9), dict(initial_error_s=float("inf"))])
+def test_model_step_garbled_inputs_raise(kw):
+    params = json.loads(CASE.read_text())
+    args = dict(band=7, gain=133, nint=14, frac=96, initial_error_s=140e-12, cycles=10, icp=2)
+    args.update(kw)
+    with pytest.raises(ValueError):
+        step.model_step_trajectory(params, **args)

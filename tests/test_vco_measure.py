@@ -1,16 +1,11 @@
 """The VCO bench's and the phase-noise estimate's own measurements (benches/vco.py,
 benches/noise_vco.py) on signals whose answer is known."""
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-import noise_vco  # noqa: E402
-import spice  # noqa: E402
-import vco  # noqa: E402
+from benches import noise_vco, spice, vco
 
 
 def ring_waves(period=280e-12, n=12, phase_deg=None, vdd=0.7, dt=1e-12, duty_deg=0.0):

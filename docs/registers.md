@@ -13,7 +13,7 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
 | 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
-| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by x 2^-k code, abs(x) <= 1 |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by x 2^-k code, abs(x) <= 1 (2^-(k-2) for the first 2048 cycles of a trim) |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
 | 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
@@ -68,10 +68,32 @@ before a start.
 LMS.k sets the step. One update a reference cycle while locked (fractional mode, frac != 0,
 lms_en): the gain moves by x 2^-k code, up when early is 1, down when it is 0, x being the
 residue's offset from its running mean in half VCO periods (|x| <= 1; rtl/rudi_lms.sv gives
-the reasons for this form). k = 5 (the reset) moves the gain at most 7.8 codes a microsecond;
-from 10 % off (13 codes at 3.59 GHz, tt example parameters) the model trimmed it to +0.11 % (from
-below) and +0.14 % (from above), with trim_done 3.0 and 4.0 us after lock (the logic bench's lms
-cases). k = 0 is refused.
+the reasons for this form). k = 0 is refused.
+
+A trim runs in three parts, counted in fb edges (reference cycles) from the LMS's arming (TRACK
+with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:
+- coarse: the first 2048 edges at 2^-(k-2) (k - 2 at least 1), four times the step: near an
+  integer (frac 1 or 255) the residue's pattern shows in early only for some ten cycles after
+  the residue wraps, once in 256 cycles, and at 2^-5 the trim took some 10000 cycles for 5 %;
+- fine: then at 2^-k, for as long as the LMS is armed;
+- the dither: until trim_done, 0..7 codes (a 16-bit LFSR's low bits, uniform, not correlated
+  with the residue) are added to the DTC code. Its mean is a constant delay that the loop takes
+  up; its spread moves the fb edges across early's threshold so that early keeps taking both
+  values when the pattern's error is small. Without it the trim stalled where the error fell
+  below the threshold's offset from the loop's lock point (up to 0.9 % off in the loop model
+  without noise). It stops at trim_done.
+trim_done (STATUS[11], the port) is set at the end of the first 1024-edge window after the
+coarse part in which the updates' net (sum of d) is at most a quarter of their magnitude (sum
+of |d|): the update's sign, weighted by |x|, balanced; so at the earliest 3072 edges (12.3 us)
+after arming. It stays set until the LMS is disarmed or GAIN is written. Edges at which the
+LMS does not run (lock = 0) add nothing to the window, so a trim whose lock falls in TRACK
+still ends its window with the gain held.
+Model figures (loop model with the Python mirror, no noise, parameter files of the three
+corners' last model-bench runs, trim points 12+1, 12+128, 14+3, 14+96, 15+255, 13+64 /256 from a
+GAIN word 5 % off either way; docs/notes/logic-lms-near-integer.md): trim_done at 13.4 to 21.6 us,
+the gain error after it at most 0.31 %, the spur at most -43.8 dBc. Logic bench (tt example
+parameters, noise on, RTL and mirror alike): from 10 % off at 14 + 96/256, +0.15 % from either
+side, trim_done at 14.37 us.
 
 ## SEQ, WIN, LOCK
 

@@ -26,12 +26,15 @@ the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ,
 | bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us) |
 | binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
 | acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us) |
-| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done after at least 256 updates |
+| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK |
 
 The band search tries bit 3, 2, 1, 0 of the band code (a higher code is a lower frequency),
 counting fb edges in W reference cycles at each trial band with vctrl held; a count above W
 (too fast) keeps the bit. A fifth count checks the result. The band whose count was nearest W
-is taken; if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
+is taken, and the band lines go from the last trial straight to it (in the cycle in which the
+search ends, before the sequencer takes the result into its own band register, the band output
+is the search's result; it used to show the band from before the search for that one cycle);
+if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
 state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or RATE write.
 This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
 0, by more than the tolerance); an end band is never taken quietly.
@@ -45,9 +48,12 @@ lock.
 
 Model figures (logic bench, this commit, parameter file tests/cases/params_tt_example.json, the
 hand-written tt example, while model/params/tt.json is not there; seed 1, noise on): lock at
-3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5), trim_done at 5.26,
-4.24 and 9.36 us, the gain word at the end (20 us) -0.01, 0.00 and -0.13 % from the DTC's mean
-gain, the frequency error over the last microsecond 3.8, 3.3 and 3.7 ppm. The specification's
+3.45, 3.19 and 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5),
+trim_done at 15.76, 15.5 and 15.5 us (the trim's coarse part, 2048 cycles, and one 1024-cycle
+window: docs/registers.md), the gain word at the end (20 us) +0.28, +0.03 and +0.46 % from the
+DTC's mean gain, the frequency error over the last microsecond 3.8, 3.3 and 3.7 ppm. The 3.996
+GHz case (15 + 255/256) is the closest to the 0.5 % bound: near an integer the trim's
+information comes once in 256 cycles. The specification's
 cold start row (100 ppm in 20 us) is the loop model's to judge; these runs show the logic's part
 of it.
 
@@ -84,8 +90,8 @@ relock path at the next rising clk_ref edge:
 
 Model figure (logic bench, case rate_change, 3.200 to 3.913 GHz, band 9 to 5): lock again
 3.18 us after the RATE write, the least the path allows (194 + 346 + 256 cycles), within the
-specification's 5 us relock (a model row); the gain word 8.8 us after the write -0.04 % from
-the DTC's mean gain at the new rate.
+specification's 5 us relock (a model row); the gain word 12 us after the write -0.29 % from
+the DTC's mean gain at the new rate (the trim then still in its coarse part, with the dither).
 
 ## Integer mode
 

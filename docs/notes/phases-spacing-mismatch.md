@@ -80,5 +80,11 @@
 - Result: variant B meets the row at tt, 4.58 degrees against the specification's 5, with
   0.42 degrees of margin: less margin than wanted. Its cost is the simulation time of every deck
   that holds the vco and the phase_buf: the phases bench went from 3.1 to 20.6 CPU-minutes at tt,
-  and the vco, power, model and loop benches carry the same 720 instances. The other corners and
-  the vco bench's range rows with variant B: see the lines below (added as the runs ended).
+  and the vco, power, model and loop benches carry the same 720 instances.
+- The vco bench with variant B, tt (`signoff sim signoff/rudi.toml vco --corner tt`, vco_tt;
+  13.6 CPU-minutes, against 2.0 before): f_min 2.331 GHz, f_max 6.050 GHz, least band overlap
+  39.7 % (the range rows hold; before: 2.369, 6.273, 36.8 %); lock band 7 at vctrl 0.3956 V
+  (0.3545), gain 1.85 GHz/V (2.01), VCO power 0.782 mW (0.753), phase_buf power 0.134 mW (0.122),
+  slowest ck edges 7.32 ps rising and 6.68 ps falling (8.46, 9.87); both starts from rest in the
+  eight-phase mode (start_worst_deg 0.37, start_duty_deg 15.8). The tuning curves moved (the
+  first stage's gate load): the loop model's parameters must be regenerated from the new curves.
