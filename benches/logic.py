@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench `logic`: rudi_ctrl's self-checking bench (no transistor corner bears on it).
 
-    signoff sim signoff/rudi.toml logic        (or: python3 benches/logic.py)
+    signoff sim signoff/rudi.toml logic        (or: python3 benches/logic.py [--params FILE])
 
 What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
 1. Compiles the RTL (rtl/rudi_*.sv) with Icarus and runs the reset test
@@ -11,7 +11,8 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
 2. Runs the cocotb bench (tests/cocotb/bench_rudi_ctrl.py, cocotb with Icarus): every case of
    tests/cocotb/cases.py, the logic closed around the loop model's Plant (model/loop.py) with
    the parameter file model/params/tt.json (the hand-written tests/cases/params_tt_example.json
-   while that file is not there; the bench prints which), each judged by its own criterion.
+   while that file is not there; the bench prints which; --params FILE takes another parameter
+   file, e.g. the example, to run the cases on both), each judged by its own criterion.
 3. Runs the Python mirror (model/ctrl.py) on the same Plant and cases, and requires it to agree
    with the RTL on band, gain word, lock time (and the other first times of the summary).
 Prints `case NAME: PASS|MISS ...` for each case, then
@@ -22,6 +23,7 @@ It exits non-zero when something cannot run (a missing tool, a compile error, a 
 not finish, a missing or garbled result): that is never a pass. Every figure is from the model
 (the Plant) and the RTL, none from the schematic.
 """
+import argparse
 import json
 import os
 import re
@@ -101,14 +103,24 @@ def cocotb_bench(folder, params_file):
     return data
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="rudi_ctrl's logic bench (see the module text)")
+    ap.add_argument("--params", type=Path, default=None,
+                    help="parameter file (default: model/params/tt.json, else the example)")
+    args = ap.parse_args(argv)
     t0 = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rudi_logic_"))
     folder.mkdir(parents=True, exist_ok=True)
     from tests.cocotb import cases as cc
-    params_file = cc.params_path()
+    params_file = (args.params.resolve() if args.params else cc.params_path())
+    if not params_file.exists():
+        raise CannotRun("no parameter file %s" % params_file)
     params = cc.load_params(params_file)
-    print("parameter file: %s (source: %s)" % (params_file.relative_to(ROOT),
+    try:
+        shown = params_file.relative_to(ROOT)
+    except ValueError:
+        shown = params_file.name
+    print("parameter file: %s (source: %s)" % (shown,
                                                 params.get("source", "unknown")))
     sys.stdout.flush()
 

@@ -130,6 +130,7 @@ class RudiCtrl:
         self.lk_e_prev = 0
         self.lk_run = 0
         self.lk_run_bad = 0
+        self.lk_flip = 0
         self.lk_wcnt = 1
         self.lk_c0 = 0
         self.lk_good = 0
@@ -146,8 +147,10 @@ class RudiCtrl:
         self.icp = ICP_BY_NINT[2]
         self.lms_run_r = 0
         self.lms_arm_r = 0
-        # rudi_sync (ref -> fb): {lms_run, lms_arm}
-        self.sl_m = (0, 0)
+        # rudi_sync (ref -> fb): {lms_run, lms_arm, warm}
+        self.sl_m = (0, 0, 0)
+        self.lms_fine_f = 0
+        self.warm = 0
         self.lms_run_f = 0
         self.lms_arm_f = 0
         # rudi_fbcfg
@@ -325,6 +328,14 @@ class RudiCtrl:
         cond = st == TRACK and f["lms_en"] and f["frac_mode"] and f["frac"] != 0
         lms_arm_r = 1 if cond else 0
         lms_run_r = 1 if (cond and self.lock) else 0
+        # -- warm: a relock's rescaled gain word starts the next trim in its fine part; a GAIN
+        #    write or an accepted CTRL write (a fresh start) clears it --
+        if (wr and wr[0] == GAIN) or self.ctrl_wr:
+            warm = 0
+        elif self.gs_load:
+            warm = 1
+        else:
+            warm = self.warm
         # -- rudi_regs --
         regs = self._regs(wr)
 
@@ -346,6 +357,7 @@ class RudiCtrl:
         self.icp = icp
         self.lms_arm_r = lms_arm_r
         self.lms_run_r = lms_run_r
+        self.warm = warm
         for k, v in regs.items():
             setattr(self, k, v)
 
@@ -478,10 +490,12 @@ class RudiCtrl:
         """rudi_lock at a rising clk_ref edge: the new values."""
         new = dict(lol_set=0, lk_e_prev=self.lk_e_n)
         win, run_max = f["win"], f["run_max"]
-        if self.lk_e_n == self.lk_e_prev:         # early kept its value
+        flip = self.lk_e_n != self.lk_e_prev
+        if not flip:                              # early kept its value
             run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
         else:
             run_d = 1
+        flip_w = self.lk_flip or flip             # early took both values in this window
         run_hit = run_max != 0 and run_d >= 8 * run_max
         count = (fb_cnt - self.lk_c0) & M10
         ferr = abs(count - win)
@@ -489,15 +503,15 @@ class RudiCtrl:
         good_d = min(self.lk_good + 1, 7)
         bad_d = min(self.lk_bad + 1, 7)
         if not en:
-            new.update(lk_run=0, lk_run_bad=0, lk_wcnt=1, lk_c0=fb_cnt, lk_good=0, lk_bad=0,
-                       lock=0)
+            new.update(lk_run=0, lk_run_bad=0, lk_flip=0, lk_wcnt=1, lk_c0=fb_cnt, lk_good=0,
+                       lk_bad=0, lock=0)
         else:
             new["lk_run"] = run_d
             if self.lk_wcnt == win:
-                new.update(lk_wcnt=1, lk_c0=fb_cnt, lk_count=count, lk_run_bad=0)
+                new.update(lk_wcnt=1, lk_c0=fb_cnt, lk_count=count, lk_run_bad=0, lk_flip=0)
                 if good_w:
                     new.update(lk_good=good_d, lk_bad=0)
-                    if not self.lock and good_d >= f["lock_n"]:
+                    if not self.lock and good_d >= f["lock_n"] and flip_w:
                         new["lock"] = 1
                 else:
                     new.update(lk_bad=bad_d, lk_good=0)
@@ -507,6 +521,8 @@ class RudiCtrl:
                 new["lk_wcnt"] = (self.lk_wcnt + 1) & 255
                 if run_hit:
                     new["lk_run_bad"] = 1
+                if flip:
+                    new["lk_flip"] = 1
         return new
 
     # falling clk_ref: the fb count's Gray flops, early for the lock detector, the gain word back
@@ -555,6 +571,8 @@ class RudiCtrl:
         coarse, lms_cnt, net, act, trim = self.coarse, self.lms_cnt, self.net, self.act, self.trim_f
         if not self.lms_arm_f or self.gload:
             coarse, lms_cnt, net, act, trim = 1, 0, 0, 0, 0
+            if not self.lms_arm_f and self.lms_fine_f:     # warm: the next trim starts fine
+                coarse = 0
         else:
             lms_cnt = (self.lms_cnt + 1) & 2047
             step = dsg if self.lms_run_f else 0
@@ -582,8 +600,8 @@ class RudiCtrl:
     def _fb_fall(self, early):
         f = self.fields()
         lms_q = self.sl_m
-        self.sl_m = (self.lms_run_r, self.lms_arm_r)
-        self.lms_run_f, self.lms_arm_f = lms_q
+        self.sl_m = (self.lms_run_r, self.lms_arm_r, self.warm)
+        self.lms_run_f, self.lms_arm_f, self.lms_fine_f = lms_q
         cs, gs = self.cs, self.gs
         if cs[1] != cs[2]:
             self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]

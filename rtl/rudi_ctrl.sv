@@ -22,7 +22,8 @@
 //                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
 //   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5; 2^-(k-2) for the
-//                  first 2048 cycles of a trim, with a 0..7-code dither until trim_done
+//                  first 2048 cycles of a trim (none after a relock), with a 0..7-code
+//                  dither until trim_done
 //                  (rtl/rudi_lms.sv)
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
@@ -159,7 +160,17 @@ module rudi_ctrl #(
     end
 
     // LMS enables (reference domain, registered) and their crossing into the fb domain.
-    logic lms_run_r, lms_arm_r;
+    // warm: set when rudi_gscale loads the gain word rescaled to a new rate (a relock), cleared
+    // by a GAIN write on the port or an accepted CTRL write (a fresh start); while it is set the
+    // next trim starts in its fine part (rtl/rudi_lms.sv): the rescaled word is already within
+    // the fine trim's reach, and the coarse step's wander (about 1 % in the loop model at tt)
+    // would only undo it (docs/notes/logic-lock-false-loss.md).
+    logic lms_run_r, lms_arm_r, warm, lms_fine_f;
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)                                   warm <= 1'b0;
+        else if ((wr_en && addr == 4'h2) || ctrl_wr) warm <= 1'b0;
+        else if (gs_load)                             warm <= 1'b1;
+    end
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             lms_run_r <= 1'b0;
@@ -169,8 +180,8 @@ module rudi_ctrl #(
             lms_run_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0 && lock;
         end
     end
-    rudi_sync #(.W(2)) u_sync_lms (.clk(clk_fb), .rst_n, .d({lms_run_r, lms_arm_r}),
-                                   .q({lms_run_f, lms_arm_f}));
+    rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n, .d({lms_run_r, lms_arm_r, warm}),
+                                   .q({lms_run_f, lms_arm_f, lms_fine_f}));
 
     rudi_fbcfg u_cfg (
         .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
@@ -183,7 +194,7 @@ module rudi_ctrl #(
 
     rudi_lms u_lms (
         .clk_fb, .rst_n, .early, .res_e, .k_set(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
-        .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
+        .lms_fine(lms_fine_f), .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.
     rudi_sync #(.W(17), .INIT({16'h5000, 1'b0})) u_sync_back (

@@ -10,7 +10,12 @@
 // from a mean of time constant 4 cycles (m <- m + (r - m)/4, EMA_SHIFT) drops. In integer mode
 // r = 0; frac = 0 gives no information and the sequencer does not run the LMS (lms_run = 0).
 // Step schedule (k = LMS[3:0]): for 2048 fb edges after lms_arm rises (or a GAIN write) the
-// shift is k - 2 (at least 1), then k. Near an integer (frac 1 or 255) the pattern's error
+// shift is k - 2 (at least 1), then k. After a relock (lms_fine = 1 while disarmed: rudi_ctrl's
+// warm, set when the gain word was rescaled by N_old / N_new) the trim starts at k with no
+// coarse part: the rescaled word is within the fine trim's reach, and the coarse step's wander
+// with the dither (up to 1 % in the loop model with the tt corner's measured parameter file)
+// left the rate change's gain 0.63 % off 12 us after the write; in the fine part it wanders
+// some 0.15 %. Near an integer (frac 1 or 255) the pattern's error
 // shows only for some 10 cycles after the residue wraps, once in 256 cycles, so the trim at
 // 2^-5 took some 10000 cycles for 5 %; the coarse step gets there within the 2048 edges.
 // Dither: while lms_arm = 1 and trim_done = 0, dither = lfsr[2:0] (0..7 codes, uniform, a 16-bit
@@ -30,7 +35,8 @@
 // of the updates (net = sum d) and their magnitude (act = sum |d|) are summed; a window with
 // 4 |net| <= act (the gain's drift at most a quarter of the LMS's activity: the update's sign,
 // weighted by |x|, balanced) sets trim_done, held until lms_arm falls or GAIN is written.
-// Edges where the LMS does not run (lock = 0) add nothing. Earliest: 3072 edges after arming.
+// Edges where the LMS does not run (lock = 0) add nothing. Earliest: 3072 edges after arming
+// (1024 after a relock, which has no coarse part).
 // (In the loop model without noise lock can fall in TRACK: early keeps one value for more than
 // rudi_lock's run limit once the trim is good; the gain then holds and the window still ends.)
 // Loop model figures (Python mirror on the Plant, no noise, trim points 12+1, 12+128, 14+3,
@@ -52,6 +58,7 @@ module rudi_lms (
     input  wire  [3:0]  k_set,      // LMS[3:0]: the fine step 2^-k code
     input  wire         lms_run,    // synchronised
     input  wire         lms_arm,    // synchronised
+    input  wire         lms_fine,   // synchronised: the next trim starts fine (rudi_ctrl's warm)
     input  wire  [15:0] gain_f,
     input  wire         gload,
     output logic [15:0] gain_w,     // L[23:8]
@@ -115,7 +122,7 @@ module rudi_lms (
                 l_q <= l_next;
             end
             if (!lms_arm || gload) begin
-                coarse    <= 1'b1;
+                coarse    <= lms_arm || !lms_fine;   // disarmed and warm: start fine
                 cnt       <= 11'd0;
                 net       <= 27'sd0;
                 act       <= 26'd0;

@@ -20,11 +20,18 @@
 //              slip of about half a reference period or more) or a frequency error miscounts.
 //              Smaller phase jumps recover within the noise's run lengths and are not seen: a
 //              sign detector cannot tell them from noise.
-// A window is good when both hold. lock rises after lock_n good windows in a row and falls after
-// loss_n bad windows in a row; lol_set pulses when lock falls while enabled (the register block
-// keeps the sticky lol). While en = 0 everything is cleared and lock = 0, with no lol_set.
+// A window is good when both hold. lock rises at the end of a window in which early took both
+// values (changed at least once) after lock_n good windows in a row, and falls after loss_n bad
+// windows in a row. The first condition is the phase having reached early's threshold: after a
+// band search the loop pulls the phase in from one side, and the windows count exactly win fb
+// edges well before it arrives. In the loop model with the tt corner's measured parameter file
+// (noise on) early kept one value for the whole of the pull-in, 321 cycles from the start of ACQ:
+// without the condition lock rose at the fourth window and the run limit dropped it again 65
+// cycles later (docs/notes/logic-lock-false-loss.md). lol_set pulses when lock falls while
+// enabled (the register block keeps the sticky lol). While en = 0 everything is cleared and
+// lock = 0, with no lol_set.
 // Timing: the first window ends win cycles after en rises, so lock rises at the earliest
-// lock_n * win cycles after en, and falls at the earliest at the end of the window in which a
+// lock_n * win cycles after en (later when early has not changed in the last of them), and falls at the earliest at the end of the window in which a
 // long run of early completes.
 // Crossing: early is launched by the reference's own rising edge (the PFD's sampler flop), so it
 // is taken on the FALLING edge of clk_ref (half a period later, when it is settled) by one flop,
@@ -51,6 +58,7 @@ module rudi_lock (
     logic       e_prev;
     logic [8:0] run;          // cycles in a row with early unchanged (saturates at 511)
     logic       run_bad;      // a run reached run_max in this window
+    logic       flip;         // early changed in this window
     logic [7:0] wcnt;
     logic [9:0] c0;
     logic [2:0] good, bad;
@@ -60,7 +68,9 @@ module rudi_lock (
         else        e_n <= early;
     end
 
-    wire [8:0] run_d   = (e_n == e_prev) ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
+    wire       chg     = e_n != e_prev;
+    wire [8:0] run_d   = !chg ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
+    wire       flip_w  = flip || chg;      // early took both values in this window
     wire       run_hit = run_max != 6'd0 && run_d >= {run_max, 3'b000};
     wire [9:0] count   = fb_cnt - c0;
     wire [9:0] target  = {2'b00, win};
@@ -74,6 +84,7 @@ module rudi_lock (
             e_prev     <= 1'b0;
             run        <= 9'd0;
             run_bad    <= 1'b0;
+            flip       <= 1'b0;
             wcnt       <= 8'd1;
             c0         <= 10'd0;
             good       <= 3'd0;
@@ -87,6 +98,7 @@ module rudi_lock (
             if (!en) begin
                 run     <= 9'd0;
                 run_bad <= 1'b0;
+                flip    <= 1'b0;
                 wcnt    <= 8'd1;
                 c0      <= fb_cnt;
                 good    <= 3'd0;
@@ -99,10 +111,11 @@ module rudi_lock (
                     c0         <= fb_cnt;
                     last_count <= count;
                     run_bad    <= 1'b0;
+                    flip       <= 1'b0;
                     if (good_w) begin
                         good <= good_d;
                         bad  <= 3'd0;
-                        if (!lock && good_d >= lock_n) lock <= 1'b1;
+                        if (!lock && good_d >= lock_n && flip_w) lock <= 1'b1;
                     end else begin
                         bad  <= bad_d;
                         good <= 3'd0;
@@ -114,6 +127,7 @@ module rudi_lock (
                 end else begin
                     wcnt <= wcnt + 8'd1;
                     if (run_hit) run_bad <= 1'b1;
+                    if (chg)     flip    <= 1'b1;
                 end
             end
         end

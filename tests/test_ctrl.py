@@ -463,3 +463,66 @@ def test_gain_scaling_arithmetic(g, n_old, n_new):
     no, nn = mc.rate_word(*n_old), mc.rate_word(*n_new)
     want = min(0xFFFF, (mc.gain_word(g) * no + nn // 2) // nn)
     assert c.gs_load and c.gs_gain == want
+
+
+# ---------------------------------------------------------------------------------------------
+# lock waits for early to change; a relock's trim starts fine (docs/notes/logic-lock-false-loss.md)
+# ---------------------------------------------------------------------------------------------
+
+def locked_cycles(rec, n, early_fn, k0=0):
+    """n reference cycles with one fb edge each (the count exactly W a window): ref, its fall,
+    fb's fall, fb's rise. early_fn(k) gives early's level in cycle k. Returns lock by cycle."""
+    seen = []
+    for k in range(k0, k0 + n):
+        e = early_fn(k)
+        rec.edge("ref", e)
+        rec.edge("ref_fall", e)
+        rec.edge("fb_fall", e)
+        rec.edge("fb", e)
+        seen.append(rec.ctrl.outputs()["lock"])
+    return seen
+
+
+@pytest.mark.parametrize("quiet", [200, 300])
+def test_lock_waits_for_early_to_change(vvp, tmp_path, quiet):
+    """Exact counts from the start of ACQ but early held at 0 for `quiet` cycles (the phase
+    pulled in from one side, under the 320-cycle run limit): lock does not rise before early
+    changes, and rises at the end of the first window in which it does (lock count 4, W 64)."""
+    rec = cs.Recorder()
+    rec.write(mc.CTRL, mc.ctrl_word(frac=0, direct=1, band=7, lms_en=0))
+    seen = locked_cycles(rec, 900, lambda k: 0 if k < quiet else k & 1)
+    first = seen.index(1)
+    assert first > quiet, (first, quiet)
+    assert first <= quiet + 64 + 2, (first, quiet)
+    assert all(seen[first:]), "lock fell"
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_lock_rises_without_a_quiet_start(vvp, tmp_path):
+    """early changing from the start: lock at the 4th window, as before (4 x 64 cycles)."""
+    rec = cs.Recorder()
+    rec.write(mc.CTRL, mc.ctrl_word(frac=0, direct=1, band=7, lms_en=0))
+    seen = locked_cycles(rec, 400, lambda k: k & 1)
+    first = seen.index(1)
+    assert 4 * 64 <= first <= 4 * 64 + 8, first
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_relock_trim_starts_fine(vvp, tmp_path):
+    """The gain word rescaled at a relock sets warm: the LMS waits in its fine part (coarse 0);
+    a GAIN write on the port clears it and the next trim starts coarse again."""
+    rec = cs.Recorder()
+    rec.write(mc.GAIN, mc.gain_word(140.0))
+    locked_cycles(rec, 2, lambda k: 0)
+    rec.write(mc.CTRL, mc.ctrl_word(direct=1, band=7))
+    locked_cycles(rec, 20, lambda k: k & 1)
+    c = rec.ctrl
+    assert c.state == mc.ACQ and c.warm == 0 and c.coarse == 1
+    rec.write(mc.RATE, mc.rate_word(15, 32))       # a relock (band search)
+    locked_cycles(rec, 120, lambda k: k & 1, 20)
+    assert c.state != mc.TRACK and c.warm == 1 and c.lms_fine_f == 1 and c.coarse == 0
+    assert c.read(mc.GPRE) == math.floor(140.0 * 128 * (14 + 96 / 256) / (15 + 32 / 256) + 0.5)
+    rec.write(mc.GAIN, mc.gain_word(140.0))
+    locked_cycles(rec, 8, lambda k: k & 1, 140)
+    assert c.warm == 0 and c.lms_fine_f == 0 and c.coarse == 1
+    agree(vvp, rec.stim, tmp_path)

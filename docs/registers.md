@@ -82,12 +82,18 @@ with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:
   values when the pattern's error is small. Without it the trim stalled where the error fell
   below the threshold's offset from the loop's lock point (up to 0.9 % off in the loop model
   without noise). It stops at trim_done.
+After a relock (the gain word rescaled by N_old / N_new, below) the next trim has no coarse
+part: it starts at 2^-k, with the dither until trim_done. The rescaled word is within the fine
+trim's reach, and the coarse part's wander (up to 1 % in the loop model with the tt corner's
+measured parameter file) would undo it. A GAIN write or a CTRL write (a fresh start) brings
+the coarse part back. docs/notes/logic-lock-false-loss.md has the figures.
 trim_done (STATUS[11], the port) is set at the end of the first 1024-edge window after the
 coarse part in which the updates' net (sum of d) is at most a quarter of their magnitude (sum
 of |d|): the update's sign, weighted by |x|, balanced; so at the earliest 3072 edges (12.3 us)
 after arming. It stays set until the LMS is disarmed or GAIN is written. Edges at which the
 LMS does not run (lock = 0) add nothing to the window, so a trim whose lock falls in TRACK
-still ends its window with the gain held.
+still ends its window with the gain held. After a relock, trim_done comes at the earliest
+1024 edges after arming.
 Model figures (loop model with the Python mirror, no noise, parameter files of the three
 corners' last model-bench runs, trim points 12+1, 12+128, 14+3, 14+96, 15+255, 13+64 /256 from a
 GAIN word 5 % off either way; docs/notes/logic-lms-near-integer.md): trim_done at 13.4 to 21.6 us,
@@ -105,8 +111,9 @@ side, trim_done at 14.37 us.
   (reset 64: one count is 1/64 = 1.6 % of the frequency; the bands are about 5.5 % apart). 0 is
   refused, 1..7 clamped to 8. WIN[15:8]: the search tolerance: a result whose count is more than
   this far from W is a search failure (reset 4 counts, 6.25 %).
-- LOCK: lock after `lock count` good windows in a row (reset 4), loss after `loss count` bad
-  windows in a row (reset 1); a window is good when its fb count is within the frequency
+- LOCK: lock after `lock count` good windows in a row (reset 4), at the end of a window in
+  which early changed at least once (the phase has reached early's threshold), loss after
+  `loss count` bad windows in a row (reset 1); a window is good when its fb count is within the frequency
   tolerance of W (reset 0: in lock every window counts exactly W) and early never kept one value
   for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns the phase test off). The
   reasons for these values are in docs/sequence.md. Counts of 0 are clamped to 1.

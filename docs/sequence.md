@@ -25,7 +25,7 @@ the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ,
 |---|---|---|---|
 | bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us) |
 | binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
-| acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us) |
+| acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us), ending in a window in which early changed |
 | locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK |
 
 The band search tries bit 3, 2, 1, 0 of the band code (a higher code is a lower frequency),
@@ -46,8 +46,13 @@ the LMS read early, which the fraction's uncancelled error (up to a VCO period, 
 would turn into the residue's pattern; the LMS starts in TRACK, once the lock detector has seen
 lock.
 
-Model figures (logic bench, this commit, parameter file tests/cases/params_tt_example.json, the
-hand-written tt example, while model/params/tt.json is not there; seed 1, noise on): lock at
+Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
+the tt corner's parameter file from the schematic block runs: lock at 4.73, 3.19 and 3.45 us
+after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.04, 15.5
+and 15.76 us, the gain word at 20 us +0.11, -0.05 and +0.09 %, 0.0, 1.3 and 1.9 ppm. At
+3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
+it to change (docs/notes/logic-lock-false-loss.md). With `--params
+tests/cases/params_tt_example.json`, the hand-written tt example: lock at
 3.45, 3.19 and 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5),
 trim_done at 15.76, 15.5 and 15.5 us (the trim's coarse part, 2048 cycles, and one 1024-cycle
 window: docs/registers.md), the gain word at the end (20 us) +0.28, +0.03 and +0.46 % from the
@@ -65,7 +70,8 @@ No bias wait, no search: band from CTRL, gain from GAIN. cp_en rises at the 4th 
 edge after the edge that takes the CTRL write (the DWAIT state lasts 3 cycles, covering the
 transfer of the gain word into the fb domain, three falling fb edges); bias_en and dtc_en rise
 at the first. Two writes in all (8 ns) with the default rate; the lock detector then runs as in
-ACQ. The model locked 2.6 us after such a start (logic bench, case direct_start).
+ACQ. The model locked 2.59 us after such a start with the tt example file, 3.62 us with
+model/params/tt.json (logic bench, case direct_start).
 
 For the open-loop pass: CTRL = run | frac | open | band << 8 (0x001B | band << 8): bias on at the
 next rising clk_ref edge, pump off, hold off, vctrl left on the filter, the DTC on with the GAIN
@@ -84,25 +90,36 @@ relock path at the next rising clk_ref edge:
   lock (lol stays 0). The DTC's gain in codes a VCO period moves with the VCO period (4.0
   against 3.0 GHz is 25 % fewer codes), so 8 cycles into the path, with the LMS stopped, the
   logic scales the gain word by N_old / N_new (rtl/rudi_gscale.sv, a serial multiplication and division, 42 cycles) and
-  loads it as if GAIN had been written; the LMS trims from there once locked.
+  loads it as if GAIN had been written; the LMS trims from there once locked, in the trim's
+  fine part only (no coarse part after a relock: docs/registers.md).
 - band_ovr = 1: the band stays CTRL.band, the loop stays closed (ACQ), the lock detector starts
   again.
 
-Model figure (logic bench, case rate_change, 3.200 to 3.913 GHz, band 9 to 5): lock again
-3.18 us after the RATE write, the least the path allows (194 + 346 + 256 cycles), within the
-specification's 5 us relock (a model row); the gain word 12 us after the write -0.29 % from
-the DTC's mean gain at the new rate (the trim then still in its coarse part, with the dither).
+Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt example
+file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
+(194 + 346 + 256 cycles), and the gain word 12 us after the write -0.00 % from the DTC's mean
+gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 3.70 us after the
+write, +0.13 %, 0.5 ppm, no lol. Both are within the specification's 5 us relock (a model
+row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
+measured file: the coarse part's wander.
 
 ## Integer mode
 
 CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and code 0 from the
 third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
-otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz (case integer_mode).
+otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 4.72 us
+with model/params/tt.json (case integer_mode).
 
 ## Lock and loss of lock
 
 In ACQ and TRACK the lock detector judges windows of W reference cycles: the fb count must equal
 W (LOCK's tolerance, 0 counts) and early must not keep one value for 320 cycles in a row.
+Lock rises after four such windows in a row, at the end of a window in which early changed at
+least once. After a search the loop pulls the phase in from one side, and the counts are exact
+well before the phase arrives. With the tt corner's measured parameter file early kept one
+value for the whole pull-in at 3.004 GHz, 321 cycles: without that condition lock rose inside
+the run and the run limit dropped it 65 cycles later, a false lol
+(docs/notes/logic-lock-false-loss.md).
 
 - The count: in lock the fb edges come within picoseconds of the rising reference edge and the
   count is taken at the falling one, 2 ns away, so every window counts exactly W. A frequency
