@@ -52,25 +52,8 @@
 *   p0..p7: 0, 45, ..., 315 degrees; p(k) and p(k+4) complementary. They are the ring nodes; the
 *     phase buffers isolate them from the lanes.
 *
-* Device count: 16 ring inverter devices, each written as 32 unit transistors in parallel (512
-* instances, see "Mismatch" below) + 8 (latch) + 32 (band) + 4 (footers and ib diode) = 60 devices,
-* 556 transistor instances; 8 phase resistors, rib and two capacitors.
-*
-* Mismatch (the phases bench, benches/phases.py): the specification's 20 mV sigma threshold offset
-*   is applied to every transistor instance, one independent draw each, whatever its size. Each
-*   ring inverter device (64 fins) is written as k = 32 unit transistors of 2 fins in parallel
-*   (mp<j>_u0..u31, mn<j>_u0..u31), as its layout builds it: a device of 64 fins is drawn as
-*   fingers of a few fins, and by Pelgrom's law (threshold offset sigma inversely proportional to
-*   the square root of the gate area) the fingers' independent offsets average, so the device's
-*   offset is 20 mV / sqrt(32) = 3.5 mV for a unit of 2 fins at 20 mV. With one instance of 64 fins
-*   the bench gave the 64-fin device the 20 mV of a small transistor, which the ring's spacing did
-*   not meet (docs/notes/phases-spacing-mismatch.md, "Attempt 2" has the runs). A 2-fin unit keeps
-*   this conservative: Pelgrom's law referred to a single fin would give 64 fins 2.5 mV. The latch,
-*   band and footer devices stay single instances (the full 20 mV each, pessimistic for them).
-*   The units are identical in parallel, so the nominal circuit is unchanged: a held run at tt,
-*   band 5, vctrl 0.3409 V gave 4.000534 GHz and 0.921525 mW (vco, bias and phase_buf with its
-*   loads) with single instances and 4.000550 GHz and 0.921531 mW with the units
-*   (+0.0004 %, +0.0007 %).
+* Device count: 16 (ring inverters) + 8 (latch) + 32 (band) + 4 (footers and ib diode) = 60
+* transistors; 8 phase resistors, rib and two capacitors.
 *
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md (written by characterise/sweep.py).
 * Frequencies, powers and noise quoted are from the vco bench (benches/vco.py) and the phase-noise
@@ -78,8 +61,7 @@
 *   Scale: every ring, latch, band and tuning-footer device and cvsn are twice the first sized
 *     ring (docs/notes/vco-power.md): the phase-noise estimate halves the ring's own noise PSD
 *     at twice its power (0.75 mW at the tt lock point, against 0.37 mW).
-*   mp*, mn* (ring inverters): pmos_lvt / nmos_lvt l=40n nfin=64, each as 32 units of nfin=2 in
-*     parallel (mismatch, above). l=40n: twice the minimum length,
+*   mp*, mn* (ring inverters): pmos_lvt / nmos_lvt l=40n nfin=64. l=40n: twice the minimum length,
 *     for lower flicker noise. lvt: tables section 3 rows "tt nmos_lvt l=40n vgs=0.70 vds=0.35"
 *     30.6 uA/fin and "tt pmos_lvt l=40n vgs=0.70 vds=0.35" 21.7 uA/fin; in the sizing runs (a
 *     4-fin version of this ring) an slvt ring left the ff_cold band-15 bottom at 2.76 GHz, over the
@@ -140,518 +122,22 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)
-mp0_u0 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u1 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u2 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u3 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u4 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u5 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u6 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u7 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u8 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u9 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u10 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u11 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u12 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u13 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u14 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u15 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u16 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u17 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u18 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u19 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u20 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u21 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u22 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u23 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u24 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u25 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u26 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u27 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u28 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u29 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u30 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mp0_u31 p5 p0 vdd vdd pmos_lvt l=40n nfin=2
-mn0_u0 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u1 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u2 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u3 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u4 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u5 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u6 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u7 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u8 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u9 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u10 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u11 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u12 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u13 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u14 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u15 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u16 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u17 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u18 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u19 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u20 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u21 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u22 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u23 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u24 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u25 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u26 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u27 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u28 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u29 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u30 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mn0_u31 p5 p0 vsn vss nmos_lvt l=40n nfin=2
-mp1_u0 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u1 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u2 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u3 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u4 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u5 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u6 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u7 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u8 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u9 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u10 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u11 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u12 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u13 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u14 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u15 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u16 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u17 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u18 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u19 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u20 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u21 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u22 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u23 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u24 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u25 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u26 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u27 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u28 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u29 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u30 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mp1_u31 p6 p1 vdd vdd pmos_lvt l=40n nfin=2
-mn1_u0 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u1 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u2 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u3 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u4 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u5 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u6 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u7 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u8 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u9 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u10 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u11 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u12 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u13 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u14 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u15 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u16 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u17 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u18 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u19 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u20 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u21 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u22 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u23 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u24 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u25 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u26 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u27 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u28 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u29 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u30 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mn1_u31 p6 p1 vsn vss nmos_lvt l=40n nfin=2
-mp2_u0 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u1 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u2 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u3 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u4 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u5 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u6 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u7 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u8 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u9 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u10 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u11 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u12 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u13 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u14 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u15 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u16 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u17 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u18 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u19 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u20 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u21 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u22 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u23 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u24 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u25 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u26 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u27 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u28 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u29 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u30 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mp2_u31 p7 p2 vdd vdd pmos_lvt l=40n nfin=2
-mn2_u0 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u1 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u2 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u3 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u4 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u5 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u6 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u7 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u8 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u9 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u10 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u11 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u12 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u13 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u14 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u15 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u16 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u17 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u18 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u19 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u20 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u21 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u22 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u23 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u24 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u25 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u26 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u27 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u28 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u29 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u30 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mn2_u31 p7 p2 vsn vss nmos_lvt l=40n nfin=2
-mp3_u0 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u1 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u2 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u3 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u4 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u5 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u6 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u7 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u8 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u9 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u10 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u11 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u12 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u13 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u14 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u15 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u16 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u17 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u18 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u19 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u20 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u21 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u22 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u23 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u24 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u25 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u26 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u27 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u28 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u29 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u30 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mp3_u31 p0 p3 vdd vdd pmos_lvt l=40n nfin=2
-mn3_u0 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u1 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u2 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u3 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u4 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u5 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u6 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u7 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u8 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u9 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u10 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u11 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u12 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u13 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u14 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u15 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u16 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u17 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u18 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u19 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u20 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u21 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u22 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u23 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u24 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u25 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u26 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u27 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u28 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u29 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u30 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mn3_u31 p0 p3 vsn vss nmos_lvt l=40n nfin=2
-mp4_u0 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u1 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u2 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u3 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u4 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u5 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u6 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u7 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u8 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u9 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u10 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u11 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u12 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u13 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u14 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u15 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u16 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u17 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u18 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u19 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u20 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u21 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u22 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u23 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u24 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u25 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u26 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u27 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u28 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u29 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u30 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mp4_u31 p1 p4 vdd vdd pmos_lvt l=40n nfin=2
-mn4_u0 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u1 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u2 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u3 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u4 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u5 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u6 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u7 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u8 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u9 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u10 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u11 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u12 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u13 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u14 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u15 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u16 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u17 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u18 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u19 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u20 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u21 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u22 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u23 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u24 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u25 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u26 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u27 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u28 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u29 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u30 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mn4_u31 p1 p4 vsn vss nmos_lvt l=40n nfin=2
-mp5_u0 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u1 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u2 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u3 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u4 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u5 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u6 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u7 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u8 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u9 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u10 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u11 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u12 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u13 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u14 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u15 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u16 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u17 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u18 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u19 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u20 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u21 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u22 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u23 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u24 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u25 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u26 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u27 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u28 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u29 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u30 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mp5_u31 p2 p5 vdd vdd pmos_lvt l=40n nfin=2
-mn5_u0 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u1 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u2 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u3 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u4 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u5 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u6 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u7 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u8 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u9 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u10 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u11 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u12 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u13 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u14 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u15 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u16 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u17 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u18 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u19 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u20 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u21 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u22 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u23 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u24 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u25 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u26 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u27 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u28 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u29 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u30 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mn5_u31 p2 p5 vsn vss nmos_lvt l=40n nfin=2
-mp6_u0 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u1 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u2 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u3 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u4 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u5 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u6 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u7 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u8 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u9 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u10 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u11 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u12 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u13 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u14 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u15 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u16 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u17 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u18 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u19 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u20 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u21 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u22 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u23 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u24 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u25 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u26 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u27 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u28 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u29 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u30 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mp6_u31 p3 p6 vdd vdd pmos_lvt l=40n nfin=2
-mn6_u0 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u1 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u2 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u3 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u4 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u5 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u6 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u7 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u8 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u9 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u10 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u11 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u12 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u13 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u14 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u15 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u16 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u17 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u18 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u19 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u20 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u21 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u22 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u23 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u24 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u25 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u26 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u27 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u28 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u29 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u30 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mn6_u31 p3 p6 vsn vss nmos_lvt l=40n nfin=2
-mp7_u0 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u1 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u2 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u3 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u4 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u5 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u6 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u7 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u8 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u9 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u10 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u11 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u12 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u13 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u14 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u15 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u16 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u17 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u18 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u19 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u20 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u21 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u22 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u23 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u24 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u25 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u26 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u27 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u28 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u29 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u30 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mp7_u31 p4 p7 vdd vdd pmos_lvt l=40n nfin=2
-mn7_u0 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u1 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u2 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u3 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u4 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u5 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u6 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u7 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u8 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u9 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u10 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u11 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u12 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u13 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u14 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u15 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u16 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u17 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u18 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u19 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u20 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u21 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u22 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u23 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u24 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u25 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u26 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u27 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u28 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u29 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u30 p4 p7 vsn vss nmos_lvt l=40n nfin=2
-mn7_u31 p4 p7 vsn vss nmos_lvt l=40n nfin=2
+mp0 p5 p0 vdd vdd pmos_lvt l=40n nfin=64
+mn0 p5 p0 vsn vss nmos_lvt l=40n nfin=64
+mp1 p6 p1 vdd vdd pmos_lvt l=40n nfin=64
+mn1 p6 p1 vsn vss nmos_lvt l=40n nfin=64
+mp2 p7 p2 vdd vdd pmos_lvt l=40n nfin=64
+mn2 p7 p2 vsn vss nmos_lvt l=40n nfin=64
+mp3 p0 p3 vdd vdd pmos_lvt l=40n nfin=64
+mn3 p0 p3 vsn vss nmos_lvt l=40n nfin=64
+mp4 p1 p4 vdd vdd pmos_lvt l=40n nfin=64
+mn4 p1 p4 vsn vss nmos_lvt l=40n nfin=64
+mp5 p2 p5 vdd vdd pmos_lvt l=40n nfin=64
+mn5 p2 p5 vsn vss nmos_lvt l=40n nfin=64
+mp6 p3 p6 vdd vdd pmos_lvt l=40n nfin=64
+mn6 p3 p6 vsn vss nmos_lvt l=40n nfin=64
+mp7 p4 p7 vdd vdd pmos_lvt l=40n nfin=64
+mn7 p4 p7 vsn vss nmos_lvt l=40n nfin=64
 * cross-coupled PMOS latch between p(j) and p(j+4)
 mlp0a p4 p0 vdd vdd pmos_lvt l=40n nfin=32
 mlp0b p0 p4 vdd vdd pmos_lvt l=40n nfin=32

@@ -71,8 +71,8 @@
   | latch (8) | 0.53 | 0.86 | 0.80 |
   | band MOS capacitors (32) | 0.84 | 0.89 | 0.83 |
   | footers and ib diode (4) | 0.07 | 0.06 | 0.07 |
-  | phase_buf (206 units) | 3.33 | 4.37 | (not finished) |
-  | all | 5.68 | 5.69 | |
+  | phase_buf (206 units) | 3.33 | 4.37 | 4.32 |
+  | all | 5.68 | 5.69 | 5.63 |
 
   The buffers then set most of the error. Their first stage is driven by the ring node, whose edge
   is slow (the band's capacitance), so an offset of the stage's switching threshold becomes a delay;
@@ -88,3 +88,29 @@
   slowest ck edges 7.32 ps rising and 6.68 ps falling (8.46, 9.87); both starts from rest in the
   eight-phase mode (start_worst_deg 0.37, start_duty_deg 15.8). The tuning curves moved (the
   first stage's gate load): the loop model's parameters must be regenerated from the new curves.
+- Variant C: B with the ring inverter devices as 32 units of 2 fins (3.5 mV a device; the phase_buf
+  as in B), 976 instances mismatched (phases_tt_C, tt): spacing_error_deg **3.70** (3.70 at
+  3.0 GHz, 3.11 at 4.0 GHz; the seeds' worst errors 1.5 to 3.7 degrees), nominal 0.23 / 0.33
+  degrees, 1.30 degrees of margin to the specification's 5. Its nominal lock points and spacings
+  are those of B to every printed digit (the ring's units change nothing nominally, so the vco
+  bench's figures of B hold for C). Bench CPU: 34.1 minutes at tt (12.6 minutes of wall time on
+  a shared machine). This is the design now in the circuits.
+- Variant C at ss_hot (phases_ss_hot): spacing_error_deg **3.33** (2.75 at 3.0 GHz, 3.33 at
+  4.0 GHz), nominal 0.33 / 0.47 degrees; 33.7 CPU-minutes (12.6 minutes of wall time).
+- Not run with variant C (or B): the phases bench at ff_cold, the vco bench at ss_hot and ff_cold
+  (their range rows: ss_hot f_max was 4.73 GHz and the larger first stage lowered the tt f_max by
+  3.6 %; ff_cold f_min was 2.82 GHz and moves down), the phase-noise estimate, and the benches
+  that use the tuning curves (model, loop, power). The row is met at tt and ss_hot, not yet shown
+  at ff_cold; it stays on signoff/pending until the whole run shows it at every corner.
+
+Decision after attempt 2: variant C is not in the circuits. It meets the row at tt and ss_hot
+(3.70 and 3.33 degrees; ff_cold not run), but every deck that holds the vco and the phase_buf
+grows from 92 to 966 transistor instances: the phases bench went from 3 to 34 CPU-minutes a
+corner, the vco bench from 2 to about 14, and the loop bench, already about 25 CPU-minutes a
+corner with one thread for its closed-loop pass, would pass its time limit. The circuits are back
+to the single-instance ring and buffers of attempt 1 (14.4 / 15.0 / 15.3 degrees), and the row
+stays on signoff/pending with attempt 2's figures as its best. The variants' sources are written
+by a generator script kept outside the project with the runs; what stands for a third attempt is
+a split whose simulation cost the loop bench can carry: a faster transistor loop (fewer time
+points), or phase averaging in the ring and buffers (lower phase resistors, an interpolating
+stage), which lowers the error without more instances.
