@@ -7,7 +7,7 @@ mid range of the loop's vctrl range, with the pump code that the logic drives. E
 output phase PSD (model/noise.py) is drawn as L(f) = 10 log10(S_phi / 2) dBc/Hz, and the title
 gives the integrated jitter (10 kHz to 100 MHz). It is an estimate from .noise and the
 oscillator's impulse sensitivity function, through the loop model, and the figure says so.
-Usage: plot_phase_noise.py PARAMS.json OUT.png [F_GHZ] [RUN]   (RUN: the run that made PARAMS)
+Usage: plot_phase_noise.py PARAMS.json OUT.png [F_GHZ] [RUN] [BAND]   (RUN: the run that made PARAMS)
 """
 import json
 import pathlib
@@ -34,6 +34,10 @@ def main(argv):
     if not bands:
         raise SystemExit("no band gives %.4f GHz" % (f_out / 1e9))
     band = min(bands, key=lambda b: abs(linear.vctrl_for(p, b, f_out, (lo, hi)) - 0.5 * (lo + hi)))
+    if len(argv) > 5:                                 # a band named, e.g. the worst point's
+        band = int(argv[5])
+        if band not in bands:
+            raise SystemExit("band %d does not give %.4f GHz in the loop's range" % (band, f_out / 1e9))
     icp = rows.icp_for(nint)
     f = np.logspace(4, 8, 400)
     psd, d = noise.source_psds(p, band, f_out, icp, f)

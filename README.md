@@ -126,14 +126,19 @@ the flow's, and the planted logic fault. Not built yet (on signoff/pending): the
 flow, the integer-mode loop bench, the run with doubled wire loads and its report, the datasheet,
 the circuit and flow faults, and the packaged model.
 
-Known limits, each written down in docs/notes/ with its cause:
-- The phase spacing under mismatch is about three times the specification's 5 degrees
-  (docs/notes/phases-spacing-mismatch.md).
-- The transistor loop's phase error sits just above 25 ps at every corner, from the DTC's
-  cancellation in the loop and a drift of the bias filters in the compared window
-  (docs/notes/loop-fractional-ripple.md).
-- CI's CPU time is well above the 90 CPU-minutes aimed at: the loop bench takes 22 to 28
-  CPU-minutes a corner, the model bench 13 to 15, the dtc bench about 9
-  (docs/notes/loop-bench-cpu.md, docs/notes/dtc-bench-cpu.md).
+Known limits, each written down in docs/notes/ with its cause (their rows stand in signoff/pending
+with their best figures and attempts):
+- The phase spacing under mismatch is about three times the specification's 5 degrees with the
+  ring and buffers as drawn (14.4 to 15.3 degrees). Drawing the large devices as unit transistors
+  met it at tt and ss_hot (3.7 and 3.3 degrees) but made every deck that holds the ring ten times
+  slower, so it is not in the circuits (docs/notes/phases-spacing-mismatch.md).
+- The transistor loop's phase error is met at tt and ss_hot but not at ff_cold, where a steady
+  offset of about 29 ps remains in the compared window (docs/notes/loop-fractional-ripple.md).
+- CI's CPU time is about twice the 90 CPU-minutes aimed at: the loop bench takes about 27
+  CPU-minutes a corner (its closed-loop pass runs on one thread), the model bench about 14 (most
+  of it the DTC's 256 code delays), the dtc bench about 9 (docs/notes/loop-bench-cpu.md,
+  docs/notes/dtc-bench-cpu.md). It has not been run under two cores.
+- At seed 3 (a side run of the logic's mirror, not a bench case) a reference above the range on the
+  measured tt parameters is not flagged by the band search; seed 1, which the bench runs, flags it.
 - numba is installed as the specification names it, but the loop model runs in plain Python
   (about 3 s of CPU for a 20 us cold start) and does not use it. cocotb runs the logic bench.

@@ -109,8 +109,8 @@ grows from 92 to 966 transistor instances: the phases bench went from 3 to 34 CP
 corner, the vco bench from 2 to about 14, and the loop bench, already about 25 CPU-minutes a
 corner with one thread for its closed-loop pass, would pass its time limit. The circuits are back
 to the single-instance ring and buffers of attempt 1 (14.4 / 15.0 / 15.3 degrees), and the row
-stays on signoff/pending with attempt 2's figures as its best. The variants' sources are written
-by a generator script kept outside the project with the runs; what stands for a third attempt is
+stays on signoff/pending with attempt 2's figures as its best. The variants were written by a
+script in the run folders (build/, not committed), so they are not in the project; what stands for a third attempt is
 a split whose simulation cost the loop bench can carry: a faster transistor loop (fewer time
 points), or phase averaging in the ring and buffers (lower phase resistors, an interpolating
 stage), which lowers the error without more instances.
