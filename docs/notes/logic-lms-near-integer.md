@@ -75,3 +75,10 @@ Logic bench (tt example parameters, noise on, RTL and mirror alike): failures 0 
 cold start trim_done 15.5 to 15.8 us, the gain at 20 us +0.28, +0.03 and +0.46 % (the 3.996
 GHz case, 15+255/256, the closest to 0.5 %); from 10 % off at 14+96/256 +0.15 % from either
 side, trim_done at 14.37 us; the rate change -0.29 % 12 us after the write.
+
+In the clean-clone CI run of the parameter files now in model/params/ (bench model, noise off),
+the worst gain error after the trim is 0.129 % at tt and 0.313 % at ff_cold, but 0.506 % at ss_hot
+(14+96/256, against the row's 0.5): there both starts, 5 % high and 5 % low, end at the same
+gain (109.58 and 109.56 against 110.12 codes a VCO period), so it is a bias of the trim's
+optimum, not its dither. The row stays open at ss_hot; the next attempt is to measure the bias
+against the DTC's INL at the codes that fraction uses and the early detector's offset there.
