@@ -30,9 +30,9 @@ and are left out. The logic itself (d_cosim) draws no simulated power and is not
 Sequence (all at this corner, nothing read from another bench):
 1. Presets from short runs: the band and vctrl for the target (the band bisection and the vctrl
    staircase of benches/phases.py: the VCO with the bias cell, phase_buf and the lanes' loads), the
-   dc levels of the blocks' bias filter nodes (ibf of the vco, dtc and cp, where they have one)
-   from an operating point, and the DTC's LSB from two short DTC runs (codes 0 and 255); the gain
-   word is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic
+   levels of the blocks' bias filter nodes (ibf of the vco, dtc and cp, where they have one) in
+   operation, and the DTC's LSB from its code delays, both as the loop bench measures them
+   (benches/loop.py filter_levels and dtc_lsb); the gain word is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic
    flops have no dc operating point) with the filter nodes at those levels by .ic, as their
    0.5 us time constants would still be charging otherwise.
 2. Pass 1, open loop (cp_en = 0), PASS1_NS: the output frequency at the preset vctrl (vctrl is then
@@ -70,7 +70,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import phases, spice  # noqa: E402
+from benches import loop, phases, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 NINT = 16
@@ -147,95 +147,8 @@ def header_lines(c, netlist_path):
             ".option method=trap"]
 
 
-FILTER_BLOCKS = ("vco", "dtc", "cp")   # blocks whose bias mirror may sit behind an RC filter
-
-
-def filter_blocks(cells):
-    """The blocks of FILTER_BLOCKS whose subcircuit has a node `ibf`: a bias filter of about half
-    a microsecond, which a run that starts from a dead supply would still be charging."""
-    out = []
-    for blk in FILTER_BLOCKS:
-        m = re.search(r"^\.subckt\s+%s\b.*?^\.ends" % blk, cells, re.M | re.S | re.I)
-        if m and re.search(r"\bibf\b", m.group(0)):
-            out.append(blk)
-    return out
-
-
-FILTER_T_NS = (2.5, 3.0)    # the ib levels are read at both times and must agree (settled)
-
-
-def filter_levels(c, netlist_path, folder, blocks):
-    """{block: dc level (V) of its filter node ibf}: no dc current flows in a filter's resistor,
-    so ibf settles at its block's ib, and ib settles within nanoseconds of the supply. A short run
-    of the bias cell feeding the vco, the dtc and the cp (static inputs) from a dead supply reads
-    each ib at FILTER_T_NS. The macro decks start each ibf there by .ic."""
-    vdd = c["vdd"]
-    lines = ["* power bench: bias filter levels"] + header_lines(c, netlist_path) + [
-        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven en 0 %g" % vdd, "vlo lo 0 0",
-        "vhi hi 0 %g" % vdd, "vc vctrl 0 %g" % phases.VCTRL_MID,
-        "xbias vdd 0 en ib_cp ib_dtc ib_vco bias",
-        "xvco vdd 0 vctrl lo lo lo lo ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
-        "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
-        "xcp vdd 0 lo hi lo hi hi lo %s %s ib_cp vctrl cp" % (
-            "hi" if ICP & 1 else "lo", "hi" if ICP & 2 else "lo"),
-        "cwo out 0 {cwire}",
-        ".ic v(p0)=0 v(p4)=%g" % vdd + "".join(" v(x%s.ibf)=0" % b for b in blocks),
-        ".save " + " ".join("v(ib_%s)" % b for b in blocks),
-        ".tran 1p %gn 0 %s" % (FILTER_T_NS[1], MAX_STEP), ".control", "run"]
-    for b in blocks:
-        lines += ["meas tran a_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[0]),
-                  "meas tran b_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[1]),
-                  "echo filter_%s = \"$&a_%s\" \"$&b_%s\"" % (b, b, b)]
-    lines += [".endc", ".end", ""]
-    log = spice.run(folder, "filter_levels", "\n".join(lines))
-    out = {}
-    for b in blocks:
-        m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
-        if not m:
-            raise spice.SimulationError("filter_levels: no level of %s in the log" % b)
-        a, v = float(m.group(1)), float(m.group(2))
-        if not (0.05 < v < vdd and abs(a - v) < 2e-3):
-            raise spice.SimulationError("filter_levels: ib of %s %g then %g V" % (b, a, v))
-        out[b] = v
-    return out
-
-
-def dtc_delay(c, netlist_path, folder, code, filt, periods=3):
-    """Delay from the div edge to the DTC's output edge at one code: div rises between clk edges,
-    both from sources through a resistor and two src_inv stages; the DTC drives a PFD input.
-    filt: the bias filter levels (the DTC's, when it has one, is started there by .ic)."""
-    vdd = c["vdd"]
-    tclk = 1.0 / (NINT * c["fref"])
-    lines = ["* power bench: dtc code %d" % code] + header_lines(c, netlist_path) + [
-        "vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %g" % vdd,
-        "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
-        "xcpl ib_cp 0 ib_sink", "xvcl ib_vco 0 ib_sink",
-        "vclks clks 0 pulse(0 %g 0 15p 15p %gp %gp)" % (vdd, tclk / 2 * 1e12 - 15, tclk * 1e12),
-        "rclk clks clkd 200", "xclkd vdd 0 clkd clkb src_inv", "xclkd2 vdd 0 clkb clk src_inv",
-        "vdivs divs 0 pulse(0 %g %gp 15p 15p 2n 4n)" % (vdd, 1000 + tclk * 0.4e12),
-        "rdiv divs divd 200", "xdivd vdd 0 divd divb src_inv", "xdivd2 vdd 0 divb div src_inv",
-        "ven2 en 0 %g" % vdd]
-    lines += ["vc%d c%d 0 %g" % (k, k, vdd if (code >> k) & 1 else 0.0) for k in range(8)]
-    lines += [
-        "xdtc vdd 0 div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
-        "xpfdin vdd 0 out pfd_in_load",
-    ] + ([".ic v(xdtc.ibf)=%g" % filt["dtc"]] if "dtc" in filt else []) + [
-        ".save v(div) v(out)",
-        ".tran 1p %gn 0 1p" % (1 + 4 * periods),
-        ".control", "run",
-        "meas tran tdiv when v(div)=%g rise=%d" % (vdd / 2, periods),
-        "meas tran tout when v(out)=%g rise=1 td=$&tdiv" % (vdd / 2),
-        "echo dtc_delay_s = \"$&tout\" \"$&tdiv\"",
-        ".endc", ".end", ""]
-    name = "dtc_c%03d" % code
-    log = spice.run(folder, name, "\n".join(lines))
-    m = re.search(r"dtc_delay_s = (\S+) (\S+)", log)
-    if not m:
-        raise spice.SimulationError("%s: no edge times in the log" % name)
-    tout, tdiv = float(m.group(1)), float(m.group(2))
-    if not (tout > tdiv > 0):
-        raise spice.SimulationError("%s: bad edge times %g %g" % (name, tout, tdiv))
-    return tout - tdiv
+# The bias filters' levels and the DTC's LSB are measured as the loop bench measures them
+# (benches/loop.py filter_levels, filter_nodes, dtc_lsb): one way for both benches.
 
 
 # ---------------------------------------------------------------------------------------------
@@ -376,14 +289,12 @@ def main():
     vdd = c["vdd"]
 
     # 1. presets
-    filt = filter_levels(c, netlist_path, folder, filter_blocks(netlist_path.read_text()))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        d0 = pool.submit(dtc_delay, c, netlist_path, folder, 0, filt)
-        d255 = pool.submit(dtc_delay, c, netlist_path, folder, 255, filt)
+    filt = loop.filter_levels(c, netlist_path, folder,
+                              loop.filter_nodes(netlist_path.read_text()), phases.VCTRL_MID)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        dl = pool.submit(loop.dtc_lsb, c, netlist_path, folder, f_target)
         band, vctrl, kvco = phases.lock_point(c, folder, netlist_path, f_target)
-        lsb = (d255.result() - d0.result()) / 255.0
-    if lsb <= 0:
-        raise spice.SimulationError("DTC delay does not grow with code: lsb %g" % lsb)
+        lsb = dl.result()[0]
     gain = int(round(1.0 / f_target / lsb))
     # the accumulator's gain word has 9 bits; the codes of this fraction (residues k x FRAC/256)
     # must stay within the DTC's 8 bits
