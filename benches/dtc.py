@@ -68,8 +68,11 @@ of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that chec
 start or its reset (the same note, section "Timestep too small" above 3 to 5 ps).
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
-code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code, for the model
-bench (256 codes cost about 8 CPU-minutes, 0.99 million iterations, at tt);
+code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code (256 codes cost
+about 8 CPU-minutes, 0.99 million iterations, at tt);
+all_code_delays(c, netlist_path, folder, fclk_hz), every code's delay at 4.0 GHz, made once a
+signoff run for this bench and the model bench together (the first to get there runs it, the
+other reads its result: one 256-code run a corner instead of two);
 bypass_delay(c, netlist_path, folder), the integer-mode delay (s), for the model bench;
 filter_level(c, netlist_path, folder), the dc level (V) of the DTC's mirror filter node xdtc.ibf,
 for the .ic of decks that power up from zero.
@@ -265,6 +268,33 @@ def code_delays(c, netlist_path, folder, codes, fclk_hz, stats=None):
     return [d for s in out for d in s]
 
 
+def all_code_delays(c, netlist_path, folder, fclk_hz, stats=None):
+    """The delay (s) of every code 0..255, indexed by code, at fclk_hz: code_delays over the
+    scrambled order (code_order). The dtc bench (its 4.0 GHz row figures) and the model bench (the
+    parameter file) both need this same run at a corner, so it is made once a signoff run
+    (spice.once_a_run): the first of them to get here runs it in its own folder, the others read
+    it, when the key is the same (the corner's header, the dtc and bias cells as the netlist gives
+    them, the drivers, this file and the runner, the clock). Returns (delays, folder), folder
+    naming the run folder that made them."""
+    order = code_order()
+
+    def compute():
+        d = code_delays(c, netlist_path, folder, order, fclk_hz, stats)
+        by_code = [None] * NCODES
+        for k, v in zip(order, d):
+            by_code[k] = float(v)
+        return by_code
+
+    def check(d):
+        if not (isinstance(d, list) and len(d) == NCODES
+                and all(isinstance(x, float) and 0 < x < 1e-8 for x in d)):
+            raise spice.SimulationError("code delays: not 256 delays")
+
+    key = spice.shared_key(c, netlist_path, ["dtc", "bias"],
+                           [ROOT / "benches" / "drivers.sp", __file__], float(fclk_hz))
+    return spice.once_a_run(c, "dtc_codes", key, compute, check)
+
+
 def bypass_delay(c, netlist_path, folder, fclk_hz=3.6e9):
     """The integer-mode delay (s) with dtc_en = 0: from the retiming clk edge to `out`, the mean
     over c = 0 and 255 (the code is ignored: it is the code-0 ramp). One run through spice.run;
@@ -336,7 +366,12 @@ def main():
         plan = {f: dev for f in FCLKS}
     stats, res, intd = {}, {}, {}
     for f, codes in plan.items():
-        res[f] = dict(zip(codes, code_delays(c, netlist_path, folder, codes, f, stats)))
+        if f == FCLKS[0] and not (a.codes or a.maxstep):
+            d, src = all_code_delays(c, netlist_path, folder, f, stats)
+            res[f] = dict(enumerate(d))
+            print("# %s: all 256 codes, run in %s" % (fname(f), src))
+        else:
+            res[f] = dict(zip(codes, code_delays(c, netlist_path, folder, codes, f, stats)))
         # integer mode (en = 0): the code is ignored; codes 0, 255, 0, 255
         intd[f] = run_codes(c, netlist_path, folder, "dtc_%.0fm_int" % (f / 1e6),
                             [0, 255, 0, 255], f, 0, stats)

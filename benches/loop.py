@@ -93,10 +93,13 @@ from benches import dtc as dtc_bench  # noqa: E402
 NINT = 14
 FRAC = 96                  # in 1/256
 LAST = 50                  # reference cycles over which the lock figures are taken
-SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "35"))
+SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "25"))
                            # reference cycles of pass 2 before those LAST (the settling)
-START_ERROR_PS = 140.0     # aimed phase error at the first compared edge
-MIN_START_ERROR_PS = 100.0 # the run fails if it started with less
+START_ERROR_PS = 60.0      # aimed phase error at the first compared edge
+MIN_START_ERROR_PS = 45.0  # the run fails if it started with less
+# (35 cycles from 140 ps before; the tt and ss_hot runs of that bench, scaled to a 60 ps start as
+# the loop is linear there, give the lock figures within 2 ps and under 50 ppm after 25 cycles:
+# docs/notes/loop-bench-cpu.md, section "Start error and settling")
 T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a period before the
                            # first compared edge)
 MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "3p")   # trap, the macro passes (loop-bench-cpu.md)
@@ -104,6 +107,11 @@ PRESET_STEP = "2p"         # the block runs of the presets (the VCO's at 4 ps fa
 GAIN_FRACTION = 128        # the GAIN register's 7 fraction bits (docs/registers.md, GAIN and LMS)
 GAIN_SCALE = float(os.environ.get("RUDI_LOOP_GAIN_SCALE", "1"))   # studies only: the gain word's
                            # scale against one VCO period in static LSB (docs/notes/loop-fractional-ripple.md)
+# Newton's tolerances of the macro passes: reltol 2e-3, abstol 1 nA, vntol 10 uV (ngspice's
+# defaults 1e-3, 1 pA, 1 uV; the pump's currents are tens of uA and the nodes swing 0.7 V): 7 %
+# fewer iterations, 10 % less CPU over the first 40 ns of pass 2 at tt, every fb, ref and ck0 edge
+# within 0.13 ps of the default run's (docs/notes/loop-bench-cpu.md, "Tolerances")
+TOLERANCES = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
 VCTRL_MID = 0.35           # the band search's vctrl
 VCTRL_CURVE = (0.25, 0.30, 0.35, 0.40, 0.45)   # the lock band's curve (preset, gain, model)
@@ -164,13 +172,15 @@ def band_driver():
     return "lg_drv_band" if re.search(r"^\.subckt\s+lg_drv_band\b", text, re.M) else "lg_drv"
 
 
-def header_lines(c, netlist_path):
+def header_lines(c, netlist_path, macro=False):
+    """The includes and options of a deck; macro: a pass of the whole macro (TOLERANCES)."""
     return [
         ".include %s" % c["header"],
         ".include %s" % netlist_path,
         ".include %s" % (ROOT / "benches" / "lanes.sp"),
         ".include %s" % (ROOT / "benches" / "drivers.sp"),
-        ".option method=trap" + ((" " + OPTIONS) if OPTIONS else ""),
+        ".option method=trap" + ((" " + TOLERANCES) if macro else "")
+        + ((" " + OPTIONS) if OPTIONS else ""),
     ]
 
 
@@ -449,7 +459,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
     """The macro with its reference, lanes and logic. ref_first_ns: where the reference
     source's rising mid-crossing falls (mod the reference period)."""
     vdd = c["vdd"]
-    lines = ["* RUDI closed loop, corner %s" % c["name"]] + header_lines(c, netlist_path)
+    lines = ["* RUDI closed loop, corner %s" % c["name"]] + header_lines(c, netlist_path, True)
     lines += [
         ".include %s" % (ROOT / "circuits" / "rudi.sp"),
         # the supply ramps up over 0.5 ns: the dynamic flops of the pfd have no dc operating

@@ -8,8 +8,11 @@ Run by signoff as a command bench (every block in `cell`):
 1. Block measurements through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by the block owners'
    functions (each uses benches/spice.py run() and raises spice.SimulationError when it can't
    measure):
-     vco.tuning_curves           every band's frequency at VCO_VCTRL_V
-     dtc.code_delays             the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ
+     vco.all_tuning_curves       every band's frequency at VCO_VCTRL_V, made once a
+                                 signoff run with the vco bench (its VCTRL: the same levels)
+     dtc.all_code_delays         the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ,
+                                 made once a signoff run with the dtc bench (the one that
+                                 gets there first runs it, the other reads it)
      blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V
      blocks.pfd_pulse            up/dn pulse width at zero phase error
      blocks.early_threshold      how far fb comes before ref where the early sampler flips
@@ -51,11 +54,12 @@ from model import linear, loop, noise, rows  # noqa: E402,F401
 VCO_VCTRL_V = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50]    # the curves' points: the loop's range
                                  # (benches/vco.py VLO..VHI); the model extrapolates beyond it
 CP_VCTRL_V = [0.15 + 0.025 * k for k in range(17)]   # 0.15 .. 0.55 V (DC sweeps, cheap)
-DTC_FCLK_HZ = 3.6e9              # the DTC's retiming clock while its codes are measured
+DTC_FCLK_HZ = 4.0e9              # the DTC's retiming clock while its codes are measured: the
+                                 # dtc bench's 4.0 GHz run, shared with it (dtc.all_code_delays)
 F_LOCK_HZ = 3.59375e9            # where the VCO's and the pump's noise are measured
 SOURCE = "model, parameters from this corner's schematic block runs"
 
-NEEDED = [("vco", "tuning_curves"), ("dtc", "code_delays"), ("blocks", "pump_currents"),
+NEEDED = [("vco", "all_tuning_curves"), ("dtc", "all_code_delays"), ("blocks", "pump_currents"),
           ("blocks", "pfd_pulse"), ("blocks", "early_threshold"), ("blocks", "hold_level"),
           ("noise_vco", "vco_noise"), ("noise_cp", "cp_noise"), ("noise_cp", "ref_noise"),
           ("noise_dtc", "dtc_noise")]
@@ -84,8 +88,8 @@ def measure(c, fn, net, folder, pool, log):
     """Every block figure the parameter file holds (schematic, this corner, this run)."""
     t0 = time.time()
     fut = {
-        "vco": pool.submit(fn["tuning_curves"], c, net, folder, list(range(16)), VCO_VCTRL_V),
-        "dtc": pool.submit(fn["code_delays"], c, net, folder, list(range(256)), DTC_FCLK_HZ),
+        "vco": pool.submit(fn["all_tuning_curves"], c, net, folder, VCO_VCTRL_V),
+        "dtc": pool.submit(fn["all_code_delays"], c, net, folder, DTC_FCLK_HZ),
         "pfd": pool.submit(fn["pfd_pulse"], c, net, folder),
         "early": pool.submit(fn["early_threshold"], c, net, folder),
         "hold": pool.submit(fn["hold_level"], c, net, folder),
@@ -99,8 +103,11 @@ def measure(c, fn, net, folder, pool, log):
         fut["mmd"] = pool.submit(fn["clk_to_div"], c, net, folder)
     if "hold_settle" in fn:
         fut["hold_settle"] = pool.submit(fn["hold_settle"], c, net, folder, HOLD_FROM_V)
-    f_vco = fut["vco"].result()
-    d = [float(x) for x in fut["dtc"].result()]
+    f_vco, v_src = fut["vco"].result()
+    log("vco tuning curves: 16 bands at %d levels, run in %s" % (len(VCO_VCTRL_V), v_src))
+    d, d_src = fut["dtc"].result()
+    d = [float(x) for x in d]
+    log("dtc code delays: 256 codes at %.1f GHz, run in %s" % (DTC_FCLK_HZ / 1e9, d_src))
     if len(d) != 256:
         raise spice.SimulationError("code_delays gave %d delays, not 256" % len(d))
     cps = [x.result() for x in cp]

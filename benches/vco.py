@@ -79,7 +79,9 @@ if str(ROOT) not in sys.path:
 from benches import spice  # noqa: E402
 
 VLO, VHI = 0.25, 0.50            # the loop's vctrl range (see the docstring)
-VCTRL = [0.25, 0.3333, 0.4167, 0.50]       # sweep levels, VLO..VHI
+VCTRL = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # sweep levels, VLO..VHI: the model bench's
+                                 # points too, so that one run a signoff run serves both
+                                 # (all_tuning_curves)
 F_LOCK = 3.59375e9               # lock target: 250 MHz x 14.375
 DV_K = 0.02                      # half the vctrl step of the gain measurement
 T_FIRST = 1.0e-9                 # the first level is held this much longer (ring start from .ic)
@@ -247,7 +249,7 @@ def tuning_curves(c, netlist_path, folder, bands, vctrls):
     in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a
     band (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run.
     Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 CPU-second a
-    nanosecond (the vco bench's 16 bands x 4 levels, 93 ns, took 90 to 104 CPU-seconds).
+    nanosecond (16 bands x 4 levels, 93 ns, took 90 to 104 CPU-seconds; the bench now takes 6).
     Raises spice.SimulationError when a run fails or a level holds too few cycles."""
     vctrls = [float(v) for v in vctrls]
     if not vctrls or not list(bands):
@@ -264,6 +266,30 @@ def tuning_curves(c, netlist_path, folder, bands, vctrls):
             f[k] = f_sorted[pos]
         result.append(f)
     return result
+
+
+def all_tuning_curves(c, netlist_path, folder, vctrls):
+    """tuning_curves of all NBANDS bands at VCTRLS, made once a signoff run for the benches that
+    ask for the same (the vco bench and the model bench: spice.once_a_run, keyed by the corner's
+    header, the vco, phase_buf and bias cells, the lanes' loads, the drivers, this file and the
+    levels). Returns (f_hz[band][k], folder): the run folder that made them."""
+    vctrls = [float(v) for v in vctrls]
+
+    def compute():
+        return [[float(x) for x in row]
+                for row in tuning_curves(c, netlist_path, folder, range(NBANDS), vctrls)]
+
+    def check(r):
+        if not (isinstance(r, list) and len(r) == NBANDS and all(
+                isinstance(row, list) and len(row) == len(vctrls)
+                and all(isinstance(x, float) and 1e8 < x < 1e11 for x in row) for row in r)):
+            raise spice.SimulationError("tuning curves: not %d bands of %d levels" % (
+                NBANDS, len(vctrls)))
+
+    key = spice.shared_key(c, netlist_path, ["vco", "phase_buf", "bias"],
+                           [ROOT / "benches" / "lanes.sp", ROOT / "benches" / "drivers.sp",
+                            __file__], vctrls)
+    return spice.once_a_run(c, "vco_curves", key, compute, check)
 
 
 def slews(t, v, t0, t1, vdd):
@@ -403,7 +429,8 @@ def main():
     c = spice.corner()
     folder = c["dir"]
     netlist = c["netlist"]
-    curves = tuning_curves(c, netlist, folder, range(NBANDS), VCTRL)
+    curves, src = all_tuning_curves(c, netlist, folder, VCTRL)
+    print("# tuning curves: all %d bands, run in %s" % (NBANDS, src))
     with open(pathlib.Path(folder) / "tuning.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["corner", "band", "vctrl", "f_ghz"])

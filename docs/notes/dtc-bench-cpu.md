@@ -171,3 +171,31 @@ that code_delays measures for the model bench. At 3 ps and 117 devices a 4 ns re
 about 1500 points and 3800 iterations (a code about 1.7 CPU-seconds in the earlier runs); halving it
 needs a time step that this kit does not take at the DTC's ramp start and reset, or fewer codes at
 4.0 GHz than the DNL figure needs.
+
+## One 256-code run a signoff run, for the dtc and model benches together
+
+The model bench measured the 256 codes again at every corner (at 3.6 GHz, in code order), the
+run that cost most of its CPU: on the machine of the later runs 1024 of its 1712 CPU-seconds at tt
+(`signoff sim signoff/rudi.toml model --corner tt` under /usr/bin/time, with three loop benches
+running beside it; its four 64-code runs took 250 to 261 s each). Both benches now take the same
+run: dtc.all_code_delays, every code at 4.0 GHz in the scrambled order, made through
+spice.once_a_run once a signoff run. The first of the two benches to get there at a corner takes an
+flock on the result's file in build/signoff/NAME/shared (signoff empties build/signoff/NAME at the
+start of every run, so it lives for one run and its faults' copies), runs the codes in its own
+folder and writes the delays; the other waits on the lock and reads them. The file is keyed by a
+hash of what the run depends on (the corner's header, the dtc and bias cells as that bench's
+netlist gives them, the drivers, benches/dtc.py and benches/spice.py, the clock), so a fault's
+copy with another DTC or bias cell, or another corner, measures its own. A garbled file fails the
+bench; a run that failed writes nothing. In `signoff sim` each bench has its own build folder and
+measures alone. The model's parameter file now holds the 4.0 GHz delays of the dtc bench's rows,
+not a 3.6 GHz set of its own. tests/test_dtc_shared.py holds the cases (one run for two benches,
+a changed cell or clock runs again, garbled and unreadable files fail, a failed run writes
+nothing, a fault's copy shares the run's folder).
+
+The VCO's tuning curves are shared the same way (vco.all_tuning_curves, keyed by the vco,
+phase_buf and bias cells, the lanes' loads and the drivers): the vco bench now sweeps the model
+bench's six levels (0.25 to 0.50 V by 0.05 V, four before), and the model bench takes them. At tt
+the vco bench's rows moved by 0.002 GHz (f_max 6.2754 against 6.2732, the 0.50 V level now fifth
+in its staircase) and 0.1 % (overlap 36.92 against 36.82); its CPU rose from 4.0 to 6.3 minutes
+on this machine (`signoff sim signoff/rudi.toml vco --corner tt`), and the model bench no longer
+runs its 16 staircases of 8.2 ns.
