@@ -1,11 +1,18 @@
 # RUDI: the project's make targets. Every simulation runs through signoff (the project's
-# sign-off command), one ngspice thread a run; CORNER picks the corner of a one-bench run.
+# sign-off command), one ngspice thread a run; CORNER picks the corner of a one-bench run, WIRES
+# the wire-load factor (signoff/rudi.toml [vars] wires: 1 is the sign-off, 2 the doubled-wire
+# run). A run's folder is build/signoff/rudi-wWIRES (one bench: rudi-wWIRES.sim.BENCH).
 CORNER ?= tt
+WIRES ?= 1
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rudi.toml
+NAME := rudi-w$(WIRES)
+SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
+# plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
+PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop vco dtc mmd blocks model phases power logic plots signoff lock clean
+.PHONY: all setup tables rtl test loop vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -42,40 +49,51 @@ test: $(SETUP) rtl
 
 # The main job: the closed loop on transistors at one corner, its lock figures and lock plot.
 loop: $(SETUP)
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) docs/plots/plot_lock.py build/signoff/rudi.sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER).png
+	$(SIM) loop --corner $(CORNER)
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER)$(PLOT_SUFFIX).png
 
 vco:
-	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+	$(SIM) vco --corner $(CORNER)
 
 dtc:
-	$(SIGNOFF) sim $(CONFIG) dtc --corner $(CORNER)
+	$(SIM) dtc --corner $(CORNER)
 
 mmd:
-	$(SIGNOFF) sim $(CONFIG) mmd --corner $(CORNER)
+	$(SIM) mmd --corner $(CORNER)
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+	$(SIM) blocks --corner $(CORNER)
 
 model:
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(SIM) model --corner $(CORNER)
 
 phases:
-	$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER)
+	$(SIM) phases --corner $(CORNER)
 
 power:
-	$(SIGNOFF) sim $(CONFIG) power --corner tt
+	$(SIM) power --corner tt
 
 logic:
-	$(SIGNOFF) sim $(CONFIG) logic
+	$(SIM) logic
 
 # Tuning-curve plot from a vco run at CORNER.
 plots: $(SETUP)
-	$(PYTHON) docs/plots/plot_tuning.py build/signoff/rudi.sim.vco/spec/vco/$(CORNER)/tuning.csv docs/plots/tuning_$(CORNER).png
+	$(PYTHON) docs/plots/plot_tuning.py build/signoff/$(NAME).sim.vco/spec/vco/$(CORNER)/tuning.csv docs/plots/tuning_$(CORNER)$(PLOT_SUFFIX).png
 
-# The whole sign-off, as CI runs it (minutes: the loop bench dominates).
+# The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1.
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# The layout step on ASAP7 (no analog block is drawn): the whole sign-off with every wire load
+# doubled, build/signoff/rudi-w2 (about an hour on 8 cores). Its verdict is the run's own; the
+# report of how each margin moves is docs/wire2.md (wire2-report, after both runs).
+wire2:
+	$(SIGNOFF) run $(CONFIG) -D wires=2
+
+# docs/wire2.md from build/signoff/rudi-w1 and rudi-w2: COMMIT1, DATE1, COMMIT2, DATE2 name the runs.
+wire2-report:
+	$(PYTHON) docs/wire2.py --one build/signoff/rudi-w1 "$(COMMIT1)" "$(DATE1)" \
+	  --two build/signoff/rudi-w2 "$(COMMIT2)" "$(DATE2)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

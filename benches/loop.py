@@ -872,6 +872,9 @@ def main():
             raise SystemExit("unknown block %s" % b)
 
     t_start = time.time()
+    # the longest chain of a signoff run: its runs take the next free ngspice slot before the
+    # other benches' (benches/spice.py _Slot)
+    spice.set_priority(True)
     c = spice.corner()
     folder = c["dir"]
     folder.mkdir(parents=True, exist_ok=True)

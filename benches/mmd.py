@@ -6,13 +6,16 @@ runs, at each clock frequency (MMD_FREQS_GHZ; default 4.4 GHz, above the 4.0 GHz
 and 3.0 GHz, its bottom):
 
   A. a short start-up run with N = 12 from power-up (the supply ramps in 100 ps, every node starts
-     at 0 V), to find where the divider's edges fall;
+     at 0 V), to find where the divider's edges fall (START_A_CYCLES output cycles of 12: the
+     cycles after START_EDGE are checked again in run B, which repeats this start exactly up
+     to its first change of n);
   B. a run from the same start that goes through N = 12, 13, ..., 17 (CYCLES_PER_N output cycles
      each; n changes 0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the
      DTC's edge),
      then a sequence whose N changes every cycle, with each change in the middle of a cycle;
 and, at the first frequency only,
-  C. start-up runs at N = 17 from each of IC_STATES (flop outputs set by .ic).
+  C. start-up runs at N = 17 from each of IC_STATES (flop outputs set by .ic), IC_PERIODS clock
+     cycles long; each must show IC_RIGHT_AFTER right counts in a row after it settles.
 
 The clock is a pulse source through a resistor into two kit inverters (about 10 ps edges); n4..n0 each
 come from a PWL source through a resistor and one kit inverter; div is loaded by a 2-fin inverter
@@ -30,7 +33,9 @@ It exits non-zero when a simulation fails, an edge is missing, a start-up does n
 can't be made, or a count is wrong (mmd_ratio_errors > 0; the figures are printed first).
 
 Environment (set by signoff): SIGNOFF_HEADER (models, .temp, .params), SIGNOFF_NETLIST (the cell's
-subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER.
+subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER;
+RUDI_WIRES (the wire-load factor, set by the bench command from signoff/rudi.toml's [vars] wires:
+the decks include a copy of the header with cwire multiplied by it, benches/spice.py).
 Optional: MMD_JOBS (ngspice runs at once, default 2; each is one thread), MMD_FREQS_GHZ (clock
 frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
 """
@@ -45,12 +50,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import spice  # noqa: E402  (every ngspice run goes through spice.run)
 
 FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").split(","))
-CYCLES_PER_N = 4                      # output cycles checked at each N in run B
+CYCLES_PER_N = 2                      # output cycles checked at each N in run B: the first one
+                                      # loaded with the new N, the second loaded with it again and
+                                      # carrying the next change of n (at tt 4 cycles a N gave the
+                                      # 3rd and 4th equal to the 2nd: div delay and high time within
+                                      # 0.001 ps, the cycle with a change within 0.03 ps)
 N_VALUES = list(range(12, 18))
 MID_SEQUENCE = [14, 15, 12, 17, 16, 13, 17, 12]   # one cycle each, changed mid-cycle
 CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # n changes this long after a div rising edge
                                                 # (segment 1, in turn): the DTC's edge comes 0.3 to 0.8 ns after div
 START_EDGE = 2                        # run A's div edge from which run B is planned and checked
+START_A_CYCLES = START_EDGE + 3       # run A's length: output cycles of N = 12 after the power-up's
+                                      # first div edge (7 clock cycles in at tt), plus 12 clock
+                                      # cycles for that edge: its settle search has three counts
+                                      # after START_EDGE, and run B checks every later cycle
 LOAD_LOOKBACK = 50e-12                # n is decoded this long before each div rising edge
 GUARD = 0.25e-9                       # no n change may be nearer than this to a div edge
 
@@ -64,6 +77,10 @@ def max_step(f_ghz):
 IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
              (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
 IC_N = 17
+IC_PERIODS = 4.5 * IC_N                # clock cycles a start-state run: at tt the last of these runs
+                                      # settles at its third div edge, 4.4 ns in, and a 17-cycle
+                                      # output cycle is 3.9 ns at 4.4 GHz
+IC_RIGHT_AFTER = 3                    # right counts in a row that each start-state run must end with
 
 
 def fail(msg):
@@ -92,6 +109,11 @@ def env():
         netlist = path
     try:
         spice.write_spiceinit(rundir)     # one thread a run and the kit's BSIM-CMG model
+        # the wire-load switch (RUDI_WIRES, as spice.corner() applies it): the decks include the
+        # copy of the header whose cwire carries the factor
+        cwire = os.environ.get("SIGNOFF_CWIRE")
+        header = spice.write_wired_header(header, rundir, spice.wire_factor(),
+                                          float(cwire) if cwire else None)
     except spice.SimulationError as e:
         fail(str(e))
     return rundir, os.path.abspath(header), os.path.abspath(netlist), float(os.environ["SIGNOFF_VDD"])
@@ -284,7 +306,7 @@ def main():
     # run A: start-up at N = 12
     decks_a = {}
     for f in FREQS_GHZ:
-        tstop = (START_EDGE + 4) * 17 * periods[f]
+        tstop = (START_A_CYCLES * 12 + 12) * periods[f]     # 12 clock cycles for the power-up's first edge
         name = f"mmd_{corner}_{f:.1f}ghz_start"
         decks_a[f] = (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], tstop))
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -307,7 +329,7 @@ def main():
     for k, st in enumerate(IC_STATES):
         name = f"mmd_{corner}_{f0:.1f}ghz_ic{k}"
         decks_ic.append((name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)],
-                                    6 * IC_N * periods[f0], ic=ic_line(st, vdd))))
+                                    IC_PERIODS * periods[f0], ic=ic_line(st, vdd))))
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         out_ic = list(ex.map(lambda nd: run_deck(rundir, *nd), decks_ic))
     problems = [err for _, err in out_ic if err]
@@ -317,8 +339,9 @@ def main():
     for st, (data, _) in zip(IC_STATES, out_ic):
         s, dv_r, counts = settle_cycles(data, vdd, IC_N)
         print(f"# {corner} {f0:.1f} GHz start state {st} (N {IC_N}): counts {counts}")
-        if s is None or len(counts) < 3:
-            fail(f"{corner}: start state {st} does not settle to N = {IC_N} (counts {counts})")
+        if s is None or len(counts) - s < IC_RIGHT_AFTER:
+            fail(f"{corner}: start state {st} does not settle to N = {IC_N} with {IC_RIGHT_AFTER} "
+                 f"right counts after it (counts {counts})")
         settle_ic.append(s)
     # run B: the N sweep and the mid-cycle changes
     decks_b, plans = {}, {}

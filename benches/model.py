@@ -213,6 +213,11 @@ def main():
         print("source: parameter file %s (a study, not this corner's block runs)" % args.params)
     else:
         c = spice.corner()
+        if args.write_params and c["wires"] != 1:
+            # the committed parameter files are the corner's own wire loads
+            print("error: --write-params with RUDI_WIRES=%g: the project's parameter files "
+                  "are written at the corner's wire loads only" % c["wires"])
+            return 1
         fn = functions()
         folder = c["dir"]
         folder.mkdir(parents=True, exist_ok=True)

@@ -3,6 +3,7 @@ one thread a run, and a log that is read, not trusted by its exit code alone."""
 import fcntl
 import hashlib
 import json
+import math
 import os
 import pathlib
 import re
@@ -47,8 +48,70 @@ class SimulationError(RuntimeError):
     """A simulation that failed or left no usable result."""
 
 
+# The wire-load switch. Each bench command of signoff/rudi.toml starts with
+# `RUDI_WIRES=$wires`, and signoff puts there its [vars] entry `wires` (1, or what
+# `signoff run signoff/rudi.toml -D wires=2` gives). corner() multiplies the corner's cwire by it
+# in a copy of the corner's header (WIRED_HEADER in the bench's run folder) and hands the benches
+# that copy, so that every {cwire} of every deck (the cells', the macro's, the drivers' and loads',
+# the benches' own) takes the factor, and nothing else changes. Unset is an error: a bench run
+# without the switch must not silently run at some factor.
+WIRES_VAR = "RUDI_WIRES"
+WIRED_HEADER = "header_wires.spice"
+_CWIRE_LINE = re.compile(r"(\s*\.param\s+cwire\s*=\s*)(\S+?)(\s*)", re.I)
+
+
+def wire_factor(text=None):
+    """The wire-load factor: TEXT, or $RUDI_WIRES when TEXT is None. A plain positive decimal
+    number (1, 2, 1.5); anything else (unset, empty, 0, a sign, an exponent, a unit, nan) raises
+    SimulationError."""
+    if text is None:
+        text = os.environ.get(WIRES_VAR)
+        if text is None:
+            raise SimulationError("%s unset: run the bench through signoff/rudi.toml, whose bench "
+                                  "commands set it from [vars] wires" % WIRES_VAR)
+    if not re.fullmatch(r"(?:\d+\.?\d*|\.\d+)", text):
+        raise SimulationError("%s=%r is not a plain positive number" % (WIRES_VAR, text))
+    factor = float(text)
+    if not factor > 0:
+        raise SimulationError("%s=%r: the factor must be above 0" % (WIRES_VAR, text))
+    return factor
+
+
+def wired_header(text, factor):
+    """(new text, cwire as given, cwire multiplied): the header TEXT with its one line
+    `.param cwire=VALUE` carrying VALUE * FACTOR, every other line as it was, and one comment line
+    added at the end that names the factor. A header with no cwire line, with more than one line
+    that names cwire, or whose cwire line is not of that form, raises SimulationError."""
+    lines = text.split("\n")
+    named = [k for k, line in enumerate(lines) if re.search(r"\bcwire\b", line, re.I)]
+    if not named:
+        raise SimulationError("the corner's header sets no cwire")
+    if len(named) > 1:
+        raise SimulationError("the corner's header names cwire on %d lines" % len(named))
+    k = named[0]
+    m = _CWIRE_LINE.fullmatch(lines[k])
+    if not m:
+        raise SimulationError("the header's cwire line is not `.param cwire=VALUE`: %r" % lines[k])
+    try:
+        given = spice_number(m.group(2))
+    except ValueError as e:
+        raise SimulationError("the header's cwire: %s" % e)
+    if not given > 0:
+        raise SimulationError("the header's cwire is %g" % given)
+    value = given * factor
+    lines[k] = m.group(1) + ("%.12g" % value) + m.group(3)
+    if lines and lines[-1] == "":
+        lines.pop()
+    lines.append("* wire loads x%g (%s, benches/spice.py): cwire %.12g -> %.12g" % (
+        factor, WIRES_VAR, given, value))
+    return "\n".join(lines) + "\n", given, value
+
+
 def corner():
-    """The corner's files and figures as signoff sets them for a command bench."""
+    """The corner's files and figures as signoff sets them for a command bench, with the wire-load
+    switch applied: c["header"] is the run folder's WIRED_HEADER (the corner's header with cwire
+    multiplied by wire_factor()), c["cwire"] the multiplied value, c["wires"] the factor and
+    c["corner_header"] the header as signoff wrote it."""
     need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [k for k in need if not os.environ.get(k)]
     if missing:
@@ -66,7 +129,31 @@ def corner():
         if value is None:
             raise SimulationError("not run by signoff: SIGNOFF_%s unset" % key)
         c[key.lower()] = float(value)
+    factor = wire_factor()
+    c["corner_header"] = c["header"]
+    c["header"] = str(write_wired_header(c["header"], c["dir"], factor, c["cwire"]))
+    c["cwire"] *= factor
+    c["wires"] = factor
     return c
+
+
+def write_wired_header(header, folder, factor, cwire=None):
+    """Write FOLDER/WIRED_HEADER from the header file HEADER with cwire multiplied by FACTOR
+    (wired_header) and return its path. CWIRE, when given (the corner's SIGNOFF_CWIRE), must be
+    the header's own cwire. Written whole and renamed, so that a run starting meanwhile never reads
+    half of it."""
+    text, given, _ = wired_header(pathlib.Path(header).read_text(), factor)
+    if cwire is not None and not math.isclose(given, cwire, rel_tol=1e-9, abs_tol=0.0):
+        raise SimulationError("the header's cwire %g is not the corner's %g" % (given, cwire))
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / WIRED_HEADER
+    with _INIT_LOCK:
+        if not (out.exists() and out.read_text() == text):
+            tmp = folder / (WIRED_HEADER + ".%d.%d" % (os.getpid(), threading.get_ident()))
+            tmp.write_text(text)
+            os.replace(tmp, out)
+    return out
 
 
 def write_spiceinit(folder):
@@ -99,26 +186,63 @@ class _Slot:
     """One of cores() machine-wide ngspice slots: an flock on a file in the system's temporary
     folder, shared by every bench of every signoff run on this machine, so that no more ngspice
     runs go at once than there are cores, however many benches signoff starts together. The lock
-    goes with the process, so a bench that dies frees its slot."""
+    goes with the process, so a bench that dies frees its slot.
 
-    def __init__(self):
+    priority: a run that the others let go first (the loop bench's runs: its passes are the
+    longest chain of CI, and a wait for a slot adds to that bench's time against its limit). While
+    it waits it keeps a marker file (prio.PID.THREAD) in the folder, and a run without priority
+    takes no free slot while a live marker is there; markers of processes that are gone are
+    removed."""
+
+    def __init__(self, priority=False):
         self.fd = None
+        self.priority = priority
+
+    @staticmethod
+    def folder():
+        f = pathlib.Path(tempfile.gettempdir()) / ("rudi-ngspice-slots-%d" % os.getuid())
+        f.mkdir(parents=True, exist_ok=True)
+        return f
+
+    @staticmethod
+    def priority_waiting(folder):
+        """True when a live process waits for a slot with priority (stale markers removed)."""
+        for m in folder.glob("prio.*"):
+            try:
+                pid = int(m.name.split(".")[1])
+                os.kill(pid, 0)
+                return True
+            except ProcessLookupError:
+                m.unlink(missing_ok=True)
+            except (ValueError, IndexError):
+                m.unlink(missing_ok=True)
+            except PermissionError:
+                return True
+        return False
 
     def __enter__(self):
-        folder = pathlib.Path(tempfile.gettempdir()) / ("rudi-ngspice-slots-%d" % os.getuid())
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = self.folder()
         n = cores()
-        while True:
-            for k in range(n):
-                fd = os.open(folder / ("slot%d" % k), os.O_RDWR | os.O_CREAT, 0o600)
-                try:
-                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    os.close(fd)
-                    continue
-                self.fd = fd
-                return self
-            time.sleep(0.2)
+        marker = None
+        if self.priority:
+            marker = folder / ("prio.%d.%d" % (os.getpid(), threading.get_ident()))
+            marker.write_text("")
+        try:
+            while True:
+                if self.priority or not self.priority_waiting(folder):
+                    for k in range(n):
+                        fd = os.open(folder / ("slot%d" % k), os.O_RDWR | os.O_CREAT, 0o600)
+                        try:
+                            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            os.close(fd)
+                            continue
+                        self.fd = fd
+                        return self
+                time.sleep(0.2)
+        finally:
+            if marker is not None:
+                marker.unlink(missing_ok=True)
 
     def __exit__(self, *exc):
         fcntl.flock(self.fd, fcntl.LOCK_UN)
@@ -174,7 +298,16 @@ def guard_deck(deck, max_points):
     raise SimulationError("a step-count guard needs a .control block with a run command")
 
 
-def run(folder, name, deck, max_points=None):
+_PRIORITY = [False]
+
+
+def set_priority(flag):
+    """Give every later run() of this process slot priority (or take it away): the loop bench
+    sets it for all its runs, the block functions of other benches that it calls included."""
+    _PRIORITY[0] = bool(flag)
+
+
+def run(folder, name, deck, max_points=None, priority=None):
     """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure
     (a non-zero exit, or any of FAILURE_WORDS in the log). The log ends with the run's ngspice
     CPU time (user + sys), "spice.run: ngspice cpu_s = S" (cpu_seconds() reads it).
@@ -183,7 +316,8 @@ def run(folder, name, deck, max_points=None):
     `stop after N`, put before the .control block's run). None: the default from the deck's
     .tran line (default_max_points), for decks with a .control block; 0: no guard (only for a
     deck with no transient). A run the guard stops fails.
-    The run waits for one of the machine's ngspice slots (_Slot)."""
+    The run waits for one of the machine's ngspice slots (_Slot); priority: it goes before the
+    runs without it (None: as set_priority set it for the process; the loop bench's)."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
     if max_points is None:
@@ -194,7 +328,7 @@ def run(folder, name, deck, max_points=None):
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
-    with _Slot(), open(log, "w") as out:
+    with _Slot(_PRIORITY[0] if priority is None else priority), open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)

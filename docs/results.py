@@ -4,7 +4,7 @@
     python3 docs/results.py [VALUES_CSV] [--run "words naming the run"]
 
 VALUES_CSV is the spec/values.csv that `signoff run signoff/rudi.toml` leaves beside its
-report.json (default build/signoff/rudi/spec/values.csv): one line a row and corner, with the
+report.json (default build/signoff/rudi-w1/spec/values.csv): one line a row and corner, with the
 figure, its unit and the netlist it was judged on. The limits and each row's source (model or
 transistors) come from the locked rows, signoff/rudi.limits.toml. The table replaces whatever
 stands between the markers `<!-- results:begin -->` and `<!-- results:end -->` in README.md; the
@@ -89,7 +89,7 @@ def table(values_csv, run):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("values", nargs="?", default=str(ROOT / "build/signoff/rudi/spec/values.csv"))
+    ap.add_argument("values", nargs="?", default=str(ROOT / "build/signoff/rudi-w1/spec/values.csv"))
     ap.add_argument("--run", default="the whole run `signoff run signoff/rudi.toml`")
     a = ap.parse_args()
     path = pathlib.Path(a.values)

@@ -1,0 +1,5 @@
+* ss_hot
+.param vdd=0.7
+.param cwire=1.5e-16
+.param fref=250000000.0
+* wire loads x1 (RUDI_WIRES, benches/spice.py): cwire 1.5e-16 -> 1.5e-16

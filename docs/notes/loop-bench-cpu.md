@@ -80,3 +80,53 @@ on a machine half as fast: the loop bench alone is over CI's budget. What is lef
 4 or 5 ps that runs (docs/notes/loop-large-step.md), fewer settling cycles once the loop settles
 faster (its figures are now set by the fractional pattern of docs/notes/loop-fractional-ripple.md,
 not by settling), and the rudi_ctrl start (about 30 ns before the first compared edge).
+
+## Start error and settling, tolerances (a later machine, about twice as slow)
+
+On the machine of these runs (8 cores, 2.0 GHz) the bench as above took 43.7 CPU-minutes at tt and
+40.8 at ss_hot (runs base_tt and base_ss_hot: `signoff sim signoff/rudi.toml loop --corner C`, three
+corners at once beside other runs, load 8 to 11; pass 2 38.4 and 35.4 CPU-minutes), and at ff_cold
+it passed the bench's 50-minute limit in pass 2, so signoff stopped it. Their figures were those of
+the clean-clone run on the faster machine to the last digit (18.378 ps and 10.704 ppm at tt, 12.039
+ps and 3.051 ppm at ss_hot).
+
+- Where a run's CPU goes (the first 40 ns of pass 2 at tt, its deck run alone with `.option acct`
+  and `rusage all`): 13 402 time points, 54 886 Newton iterations (4.1 a point), 246 of 271 s in
+  the device load (about 470 BSIM-CMG devices, some 9.5 us a device an iteration here). The same
+  40 ns with the logic's bridges replaced by fixed levels took the same iterations (54 845): the
+  cosimulation costs nothing that counts. A 4 ps step stopped at 27.3 ns ("timestep too small");
+  with `rshunt=1e12` it ran, but took 52 648 iterations (5.2 a point): a longer step buys only 4 %,
+  since the Newton work follows the circuit's switching, not the step count. 5 and 6 ps stopped at
+  0.5 ns with or without rshunt. Gear took the same iterations.
+- Tolerances (TOLERANCES): reltol 2e-3, abstol 1 nA, vntol 10 uV: 51 138 iterations over the same
+  40 ns (-7 %), 286 against 317 CPU-s in a pair run side by side, and every fb, ref and ck0 edge
+  within 0.13 ps of the default run's (decks aw and ew, wrdata of fb, ref and ck0).
+- Start error and settling: the lock figures of base_tt and base_ss_hot over a window of 50 cycles
+  starting s cycles after the first compared edge, with the trajectory scaled to other start errors
+  about its mean over the last 20 cycles (the loop is linear there), gave under 50 ppm from s = 25
+  with a 60 ps start (40 ppm tt, 18 ppm ss_hot), and a phase figure set by the window's end, not
+  its start. The bench now aims at 60 ps (at least 45 ps) and settles 25 cycles (it aimed at 140
+  ps and settled 35): 75 cycles from the first compared edge instead of 85.
+
+Runs of the bench with these (runs v2_C, the same command with the bench's time limit raised in
+the run's own copy so that a slow corner was not lost; three corners at once, with four other
+benches' runs on the machine):
+
+| corner | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | pass 2 points | pass 2 / bench CPU min | wall min |
+|---|---|---|---|---|---|---|---|
+| tt | 63.86 ps | 8.403 | 42.662 | 1.85 | 110 375 | 38.5 / 44.6 | 48.3 |
+| ss_hot | 57.25 ps | 5.099 | 20.960 | 6.57 | 109 646 | 37.2 / 42.8 | 48.5 |
+| ff_cold | 74.03 ps | 18.355 | 68.922 | 8.03 | 110 978 | 46.9 / 53.8 | 58.5 |
+
+Pass 2 has 11 % fewer time points than base_tt's 123 791, but its CPU did not fall: the machine
+was busier (20.9 against 18.6 ms of CPU a point). The lock figures moved as the scaling said they
+would: the phase figure fell with the start error (the part of it left in the window is the tail
+of the step, below), the frequency figure rose with the shorter settling (tt 42.7 against 10.7
+ppm, ff_cold 68.9 against 20.0), and the model's step stays within 1.9 to 8.0 % of the initial
+error (the absolute difference, 1.2 to 5.9 ps, about what it was).
+
+Not met: the bench is far above the 10 CPU-minutes a corner aimed at, and on this machine it is
+near or past its 50-minute limit when the machine is full (ff_cold 58.5 minutes above). A loop
+that runs 29 ns of start, the settling and the 50 compared cycles of the specification's window
+takes at least about 300 ns of the whole macro, about 1 300 Newton iterations of some 470 devices
+a nanosecond; the levers left are the devices in the deck and the machine.

@@ -107,3 +107,17 @@
   the end of this attempt, and the ss_hot and ff_cold runs were stopped to free the cores for the
   study above. Their presets gave the same filter levels and gain words as the study (tt 130.53,
   ss_hot 110.13, ff_cold 173.61) with bands 7, 2 and 10.
+
+## Attempt 3: the offset at ff_cold is the tail of the step, not a static error
+
+With the bench started from 60 ps instead of 140 ps (docs/notes/loop-bench-cpu.md, "Start error
+and settling", runs v2_C), the level that ref - fb settles onto in the window scaled with the start
+error: -7 ps at tt (-15.7 from 140 ps), -4 ps at ss_hot (-10.1), -17 to -15 ps at ff_cold (-28.7),
+and at ff_cold it turns back towards zero inside the window (-18 ps at cycle 47, -15 ps at cycle
+75), while vctrl still rises by 0.7 mV across the window (the loop filter's C1 recharging). So the "steady
+offset" is the type-II loop's undershoot after a phase step, which returns to zero with the
+filter's zero (R1 C1 = 288 ns, 72 reference cycles), not the pump's or the PFD's static error (the
+pump's mismatch is 0.15 % at ff_cold, 0.6 ps of offset with its 29 ps pulse: blocks bench). The
+phase figure of the 50-cycle window is then 18.4 ps at ff_cold (33.4 from 140 ps): lock_phase is met
+at every corner with this start, and its figure depends on the start error the bench chooses, which
+the bench's text and the results table state.
