@@ -195,8 +195,10 @@ with their best figures and attempts):
 - The pump's up/down mismatch at ss_hot (2.05 % at code 0, 1.92 % at the loop's code 1, worst at
   vctrl 0.50 V) is above the project's own bound of 1.8 %, the mismatch that keeps the lock point
   within 1 ps of the early detector's threshold (signoff/rudi.toml).
-- The DTC's residual gain error after the trim was 0.506 % at ss_hot against 0.5 (model): a bias
-  of the trim's optimum at 14+96/256 (docs/notes/logic-lms-near-integer.md).
+- The DTC's residual gain error after the trim is thin at ss_hot: 0.471 % against 0.5 (model) with
+  the model's code table now the dtc bench's 4.0 GHz run (0.506 % with the 3.6 GHz table it had;
+  ff_cold 0.24 % with the new table, 0.31 with the old): a bias of the trim's optimum at 14+96/256
+  (docs/notes/logic-lms-near-integer.md).
 - At seed 3 (a side run of the logic's mirror, not a bench case) a reference above the range on the
   measured tt parameters is not flagged by the band search; seed 1, which the bench runs, flags it.
 - numba is installed as the specification names it, but the loop model runs in plain Python
