@@ -11,4 +11,7 @@ spectrum  integrated jitter (from a PSD, from edge times) and the largest spur.
 step      the phase-step trajectory, step_mismatch_pct, and the model's run from the loop bench's
           presets.
 ctrl      the Python mirror of rtl/rudi_ctrl.sv; spacing: the phase-spacing measurement.
+cli       the command line (`python -m model CORNER F_GHZ`, `rudi-model`): cold start, rate change,
+          jitter estimate and spur at one corner and output frequency; plots: its figures.
+params/   the parameter files per corner (package data of the installed package).
 """

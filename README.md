@@ -120,6 +120,23 @@ Other targets: `make vco`, `make dtc`, `make model`, `make phases`, `make mmd`, 
 `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and the
 CPU time it used.
 
+## The loop model as a package
+
+The loop model installs as the package `rudi-model` (imported as `model`), with its parameter
+files per corner as package data (model/params/CORNER.json, written by bench `model` from the
+corner's schematic block runs). Its command runs one corner and output frequency: a cold start, a
+rate change (to `--to`, by default the end of the range farther away), the jitter and the
+fractional spur after the trim, and with `--plots DIR` draws the cold start and the rate change
+(frequency and band against time) and the phase noise by source. Every figure is the model's and
+is printed with the parameter file it used; the jitter is an estimate from simulated
+sensitivities and device noise. Its build backend is the project's own (pybuild/rudi_build.py),
+so the install fetches no build tool; tests/test_model_package.py installs it into a fresh venv.
+
+```
+pip install .                                   # from the checkout (numpy, scipy, matplotlib)
+python -m model tt 3.6 --plots plots/           # or: rudi-model CORNER F_GHZ [--to F2_GHZ]
+```
+
 ## Sign-off
 
 The project needs **signoff**, the machine's sign-off command (`signoff help`). Its configuration is
@@ -148,7 +165,9 @@ benches/        vco dtc model loop phases power logic (sign-off benches), blocks
 rtl/            rudi_ctrl and its parts, one module a file; rudi_ctrl_cosim (d_cosim wrapper);
                 rudi_accum (the first accumulator, kept for benches/cosim)
 model/          loop.py (the edge-by-edge model), ctrl.py (the logic's mirror), linear.py, noise.py,
-                rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements)
+                rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements),
+                cli.py, plots.py, __main__.py (the command line); params/ (the parameter files)
+pyproject.toml  the model's package (`pip install .`), built by pybuild/rudi_build.py
 characterise/   sweep.py and its generated device tables
 tests/          pytest; cocotb/ (the logic bench); cases/ (own inputs); fixtures/ (none); faults/
 signoff/        rudi.toml, rudi.limits.toml (locked copy), pending
@@ -172,7 +191,7 @@ filter's C2 written a decade high, caught by loop_phase_margin through the model
 band port listed most significant bit first, caught by vco_band_overlap), and the wire-load
 switch with its report script (docs/wire2.py). Not built yet (on signoff/pending): the logic's
 OpenROAD flow and its fault, the integer-mode loop bench, the whole run with doubled wire loads
-and its report, the datasheet, and the packaged model.
+and its report, and the datasheet.
 
 Known limits, each written down in docs/notes/ with its cause (their rows stand in signoff/pending
 with their best figures and attempts):

@@ -9,3 +9,5 @@ the files that the clean-clone CI run of the commit before them wrote in its run
 switch named the run for its factor). They are at the corners' own wire loads: `--write-params`
 refuses another RUDI_WIRES than 1. Every run of bench `model` makes and uses its own; the logic
 bench reads tt.json from here.
+The package (pyproject.toml) installs them as package data, and its command line
+(`python -m model CORNER F_GHZ`, model/cli.py) reads them from the installed package.
