@@ -12,7 +12,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -51,6 +51,11 @@ test: $(SETUP) rtl
 loop: $(SETUP)
 	$(SIM) loop --corner $(CORNER)
 	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER)$(PLOT_SUFFIX).png
+
+# The same closed loop in integer mode (the DTC off, N = 14): the project's own figures, no row.
+loop_int: $(SETUP)
+	$(SIM) loop_int --corner $(CORNER)
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop_int/spec/loop_int/$(CORNER)/lock_trace.csv docs/plots/lock_int_$(CORNER)$(PLOT_SUFFIX).png "closed loop, transistors (schematic), bench loop_int, integer mode, $(CORNER)"
 
 vco:
 	$(SIM) vco --corner $(CORNER)

@@ -61,6 +61,22 @@ RUDI_LOOP_MAX_STEP, RUDI_LOOP_OPTIONS (extra .option settings) and RUDI_LOOP_SET
 
 Time step, cycles and the presets' lengths: docs/notes/loop-bench-cpu.md gives the measured
 comparisons behind MAX_STEP, SETTLE_CYCLES and the preset runs.
+
+`--mode int` (bench `loop_int`: signoff sim signoff/rudi.toml loop_int --corner tt) is the same
+bench in integer mode: N = INT_NINT = 14 (3.5 GHz at 250 MHz), the DTC off. The three writes are
+CTRL open with frac = 0 (bias on, dtc_en = 0), RATE = 14 << 8 (the reset rate is 14.375) and CTRL
+direct with frac = 0; GAIN is not written (the gain word is not used with the DTC off, and the
+register keeps its reset value). Everything else is as above: the presets (the DTC's LSB and gain
+word are still measured and printed, unused), both passes, the figures, the logic's timing and
+mirror checks, and the model's step from the same presets with frac = 0 (model/step.py runs its
+accumulator with the DTC on; at frac = 0 its code is 0 at every edge, a constant delay, which
+moves every feedback edge alike and so leaves the trajectory as the DTC's bypass would).
+Integer mode adds: the DTC's integer-mode (bypass) delay and its code-0 delay at 3.5 GHz from
+the dtc bench's runs (benches/dtc.py bypass_delay and code_delays), and their difference,
+preset_dtc_int_mode_step_ps, the step of the feedback edge at a change of mode; and a check
+that the words the blocks saw over the whole closed-loop pass were integer mode (n = 14,
+code 0 from the pump's enable on, dtc_en = 0 from the reset on: int_mode_word_off_ns,
+int_mode_dtc_en_on_ns, both 0 or the bench fails).
 """
 import argparse
 import concurrent.futures
@@ -92,6 +108,11 @@ from benches import dtc as dtc_bench  # noqa: E402
 # The operating point of the loop: N = 14 + 96/256 = 14.375, 3.59375 GHz.
 NINT = 14
 FRAC = 96                  # in 1/256
+# --mode int: N = 14, 3.5 GHz, the middle of the 3.0 to 4.0 GHz range, the reset value of RATE's
+# nint and the integer next to the fractional bench's 14.375, so that both run on neighbouring
+# bands of the same part of the VCO's range and their figures compare
+INT_NINT = 14
+MODE = "frac"              # "frac" or "int" (main sets it from --mode)
 LAST = 50                  # reference cycles over which the lock figures are taken
 SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "25"))
                            # reference cycles of pass 2 before those LAST (the settling)
@@ -316,6 +337,17 @@ def dtc_lsb(c, netlist_path, folder, f_clk):
     return float(lsb), float(offset), resid
 
 
+def dtc_int_mode(c, netlist_path, folder, f_clk):
+    """Integer mode: (bypass delay, code-0 delay), s, of the DTC clocked at f_clk: the bypass
+    (en = 0) from benches/dtc.py bypass_delay (codes 0 and 255, which it ignores), the code-0
+    delay from the same deck with en = 1 (its first measured trigger, code 0). Their difference
+    is the step of the feedback edge when the mode changes at code 0."""
+    bypass = dtc_bench.bypass_delay(c, netlist_path, folder, f_clk)
+    d = dtc_bench.run_codes(c, netlist_path, folder, "dtc_%.0fm_en1" % (f_clk / 1e6), [0, 255],
+                            f_clk, 1)
+    return float(bypass), float(d[0])
+
+
 def search_band(curve_at, f_target, nbands=16):
     """The band whose frequency at mid vctrl is nearest f_target, with few runs: the frequency
     falls as the band code rises, so each round measures three bands that split the bracket in
@@ -387,6 +419,7 @@ def pump_currents(c, netlist_path, folder, icp):
 def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     """Band, vctrl, VCO gain and curve, bias-filter levels and DTC figures at this corner."""
     dl = pool.submit(dtc_lsb, c, netlist_path, folder, f_target)
+    byp = pool.submit(dtc_int_mode, c, netlist_path, folder, f_target) if MODE == "int" else None
     filt = filter_levels(c, netlist_path, folder, filt_blocks, VCTRL_MID)
 
     def curve_at(bands):
@@ -405,9 +438,12 @@ def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     j = int(np.clip(np.searchsorted(vs, vctrl), 1, len(vs) - 1))
     kvco = float((fs[j] - fs[j - 1]) / (vs[j] - vs[j - 1]))
     lsb, k0, resid = dl.result()
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
-            "curve_v": list(VCTRL_CURVE), "curve_f": list(curve),
-            "dtc_offset_clk": k0, "dtc_fit_resid": resid, "filters": filt}
+    out = {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
+           "curve_v": list(VCTRL_CURVE), "curve_f": list(curve),
+           "dtc_offset_clk": k0, "dtc_fit_resid": resid, "filters": filt}
+    if byp is not None:
+        out["dtc_bypass"], out["dtc_code0"] = byp.result()
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -629,13 +665,18 @@ def ctrl_schedule(phase_ns, tref_ns):
 
 
 def ctrl_words(p, gain, direct):
-    """The three writes: CTRL open, GAIN, CTRL open or direct (model/ctrl.py's field helpers)."""
+    """The three writes: CTRL open, GAIN, CTRL open or direct (model/ctrl.py's field helpers).
+    Integer mode (MODE "int"): CTRL open and direct with frac = 0, and RATE = NINT << 8 (frac 0)
+    in place of GAIN, which the DTC's bypass does not use."""
     from model import ctrl as mctrl
+    frac_mode = 0 if MODE == "int" else 1
+
     def word(d):
-        return mctrl.ctrl_word(run=1, frac=1, direct=int(d), open_loop=int(not d), lms_en=0,
-                               band_ovr=1, icp_ovr=0, band=p["band"])
-    return [(mctrl.CTRL, word(False)), (mctrl.GAIN, mctrl.gain_word(gain)),
-            (mctrl.CTRL, word(direct))]
+        return mctrl.ctrl_word(run=1, frac=frac_mode, direct=int(d), open_loop=int(not d),
+                               lms_en=0, band_ovr=1, icp_ovr=0, band=p["band"])
+    second = ((mctrl.RATE, mctrl.rate_word(NINT, FRAC)) if MODE == "int"
+              else (mctrl.GAIN, mctrl.gain_word(gain)))
+    return [(mctrl.CTRL, word(False)), second, (mctrl.CTRL, word(direct))]
 
 
 def write_stimulus(path, sched, writes, tref_ns):
@@ -679,6 +720,32 @@ def change_lags(t, cols, clocks, t_from, vdd):
             k = np.searchsorted(clocks, tc) - 1
             lags.append(tc - clocks[k] if k >= 0 else math.inf)
     return np.array(lags)
+
+
+def time_off_word(t, cols, expected, vdd, t_from):
+    """The time (s) after t_from during which the binary word of the bridged levels cols (MSB
+    first, each sample against vdd / 2) is not `expected`, the samples joined linearly: each
+    interval between two samples counts by the share of it that is off (half when one end is).
+    Raises measure.MeasurementError on missing or garbled input."""
+    tt = measure._times("t", t, minimum=2)
+    if not cols:
+        raise measure.MeasurementError("no columns")
+    if not (np.isfinite(vdd) and vdd > 0 and np.isfinite(t_from)):
+        raise measure.MeasurementError("vdd %r, t_from %r" % (vdd, t_from))
+    word = np.zeros(tt.size, dtype=np.int64)
+    for col in cols:
+        v = np.asarray(col, dtype=float)
+        if v.shape != tt.shape or not np.all(np.isfinite(v)):
+            raise measure.MeasurementError("a column of shape %s, NaN or infinite, against t %s"
+                                           % (v.shape, tt.shape))
+        word = 2 * word + (v > vdd / 2)
+    if not expected < 2 ** len(cols):
+        raise measure.MeasurementError("word %r wider than %d columns" % (expected, len(cols)))
+    keep = tt >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasurementError("fewer than two samples after t_from")
+    tk, off = tt[keep], (word[keep] != expected).astype(float)
+    return float(np.sum(np.diff(tk) * 0.5 * (off[1:] + off[:-1])))
 
 
 def check_logic(t, d, fb, t_reset, gain, vdd):
@@ -865,7 +932,17 @@ def pass_figures(c, d, t_from_ns, p, f_target):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behavioural", default="", help="blocks to swap for stand-ins (studies)")
+    ap.add_argument("--mode", choices=("frac", "int"), default="frac",
+                    help="frac: fractional, N = 14 + 96/256 (bench loop); int: integer mode, "
+                    "the DTC off, N = 14 (bench loop_int)")
     args = ap.parse_args()
+    global MODE, NINT, FRAC
+    MODE = args.mode
+    if MODE == "int":
+        NINT, FRAC = INT_NINT, 0
+        if LOGIC != "ctrl":
+            raise SystemExit("--mode int needs rudi_ctrl (rtl/rudi_ctrl_cosim.sv): integer mode is "
+                             "a CTRL write")
     beh = [b for b in (args.behavioural or os.environ.get("RUDI_BEHAVIOURAL", "")).split(",") if b]
     for b in beh:
         if b not in BLOCKS:
@@ -891,6 +968,9 @@ def main():
     kind = LOGIC
     print("logic: %s" % ("rudi_ctrl (rtl/rudi_ctrl_cosim.sv)" if kind == "ctrl"
                          else "rudi_accum (rtl/rudi_accum.sv)"))
+    print("mode: %s, N = %d + %d/256, %.5f GHz" % (
+        "integer (CTRL.frac = 0, dtc_en = 0)" if MODE == "int" else "fractional", NINT, FRAC,
+        f_target / 1e9))
     print("band_driver: %s%s" % (drv, "" if drv == "lg_drv_band" else
                                  " (lg_drv_band is not in benches/drivers.sp)"))
     print("max_step: %s" % MAX_STEP + ((", options: " + OPTIONS) if OPTIONS else ""))
@@ -905,7 +985,7 @@ def main():
         # (the GAIN register's 7 fraction bits; rudi_accum's gain is a whole number)
         res = GAIN_FRACTION if kind == "ctrl" else 1
         gain = round(GAIN_SCALE * tv / p["lsb"] * res) / res
-        if not 32 <= gain <= 255:
+        if MODE != "int" and not 32 <= gain <= 255:
             raise spice.SimulationError("DTC gain word %g out of range (lsb %.3f ps)" % (
                 gain, p["lsb"] * 1e12))
         if kind == "ctrl":
@@ -930,6 +1010,12 @@ def main():
         print("preset_dtc_gain = %.4f" % gain)
         print("preset_dtc_offset_ps = %.3f" % (p["dtc_offset_clk"] * 1e12))
         print("preset_dtc_fit_residual_ps = %.3f" % (p["dtc_fit_resid"] * 1e12))
+        if MODE == "int":
+            print("gain word: not written in integer mode (GAIN keeps its reset value)")
+            print("preset_dtc_bypass_delay_ps = %.3f" % (p["dtc_bypass"] * 1e12))
+            print("preset_dtc_code0_delay_ps = %.3f" % (p["dtc_code0"] * 1e12))
+            print("preset_dtc_int_mode_step_ps = %.3f" % (
+                (p["dtc_bypass"] - p["dtc_code0"]) * 1e12))
         for blk, v in p["filters"].items():
             print("bias_filter_%s_level_v = %.4f" % (blk, v))
         print("pump_code = %d" % icp)
@@ -1042,6 +1128,15 @@ def main():
         late_ps, n_late, n_wrong, n_clk = check_logic(t, d2, fb, 1.02e-9, gain, vdd)
         cp_rise = measure.edges(t, d2[:, COL["cp_en_b"]], vdd / 2, "rise")
         lock_rise = np.array([])
+    if MODE == "int":
+        # the words the blocks saw: dtc_en = 0 from the reset's release to the end (IDLE, then
+        # integer mode), n = NINT and code 0 from the pump's enable to the end (before it the fb
+        # domain runs the reset's fractional words until it takes the first CTRL write, three
+        # falling fb edges after it, and the mirror check covers those cycles)
+        t_rst = sc["reset"] * 1e-9 + 0.1e-9
+        word_off = time_off_word(t, [d2[:, COL["%s_b" % n]] for n in WORD_NETS], NINT << 8,
+                                 vdd, t_en)
+        dtc_on = time_off_word(t, [d2[:, COL["dtc_en_b"]]], 0, vdd, t_rst)
     # the band lines' ripple over the window of the lock figures
     win = (t >= fig.window_s[0]) & (t <= fig.window_s[1])
     ripple = max(float(np.ptp(d2[win, COL["band%d" % k]])) for k in range(4))
@@ -1071,6 +1166,9 @@ def main():
     print("logic_mismatches = %d" % n_wrong)
     print("logic_edges_checked = %d" % n_clk)
     print("band_ripple_mv = %.3f" % (ripple * 1e3))
+    if MODE == "int":
+        print("int_mode_word_off_ns = %.3f" % (word_off * 1e9))
+        print("int_mode_dtc_en_on_ns = %.3f" % (dtc_on * 1e9))
     behind = sum(spice_log_count(q, "xspice time is behind vtime") for q in folder.glob("pass*.log"))
     print("cosim_time_behind_messages = %d" % behind)
     print("pass2_time_points = %s" % n2)
@@ -1079,6 +1177,9 @@ def main():
     # the model from the same presets, initial error and measured parameters
     status = 0
     params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c))
+    if MODE == "int":
+        # for the record (the step below runs the model's DTC at code 0: see the docstring)
+        params["dtc"]["bypass_s"] = p["dtc_bypass"]
     import json
     (folder / "loop_params.json").write_text(json.dumps(params, indent=1))
     try:
@@ -1122,6 +1223,10 @@ def main():
     if n_late or n_wrong:
         print("error: the logic's outputs reached the blocks late or wrong (%d late, %d wrong)"
               % (n_late, n_wrong))
+        status = 1
+    if MODE == "int" and (word_off > 0 or dtc_on > 0):
+        print("error: not integer mode: the blocks saw another n or code for %.3f ns, dtc_en "
+              "high for %.3f ns" % (word_off * 1e9, dtc_on * 1e9))
         status = 1
     for q in ("pass1.dat", "pass2.dat"):
         (folder / q).unlink()

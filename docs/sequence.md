@@ -5,7 +5,8 @@ writes that start each path and the length of each step in reference cycles (4 n
 Registers: docs/registers.md. States and transitions: the header of rtl/rudi_seq.sv. The
 times measured below are from the loop model (the Plant of model/loop.py with the parameter file
 that the logic bench names), with the RTL in Icarus and the Python mirror agreeing cycle for
-cycle; none is from the schematic.
+cycle, except where a figure is said to come from the schematic (the transistor loop benches,
+`loop` and `loop_int`, and the DTC's integer-mode step).
 
 ## Reset
 
@@ -109,6 +110,110 @@ CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and c
 third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
 otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 4.72 us
 with model/params/tt.json (case integer_mode).
+
+With the DTC off (en = 0) its output is the code-0 ramp with the code ignored (circuits/dtc.sp):
+fb comes the bypass delay after the retiming edge, about the code-0 delay (below).
+
+Schematic, transistors: the closed loop in integer mode from preset codes (bench `loop_int`,
+`make loop_int CORNER=...`, benches/loop.py --mode int: N = 14, 3.5 GHz; writes CTRL open with
+frac = 0, RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same
+start, cycles and figures as the fractional bench `loop`; no sign-off row):
+
+| corner (run) | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
+|---|---|---|---|---|---|---|---|
+| tt (h4 tt) | 7 | 62.10 ps | 10.679 | 33.708 | 8.18 | 333, 0, 0 | 45.1 / 46.6 |
+| ss_hot (h4 ss_hot) | 3 | 59.84 ps | 2.385 | 21.950 | 5.97 | 331, 0, 0 | 44.2 / 49.0 |
+| ff_cold (h4 ff_cold) | 11 | 84.02 ps | 14.852 | 81.249 | 1.60 | 333, 0, 0 | 54.0 / 57.4 |
+
+In all three runs the blocks saw n = 14 and code 0 from the pump's enable on and dtc_en = 0 from
+reset on (int_mode_word_off_ns and int_mode_dtc_en_on_ns 0), every logic output changed 14.3 to
+15.0 ps after its clock edge, and the bias filters moved by under 0.02 mV over the compared cycles
+(0.03 mV at ff_cold). phase_error_ps is the step response's undershoot, not a steady offset: at tt
+ref - fb falls from 62.1 ps through 0 at the 24th cycle to -10.7 ps at the 51st and is back at -8.7
+ps at the 75th (the model: -8.1 ps at the 57th); at ss_hot it settles at -2.3 ps; at ff_cold, from
+a larger start (84 ps: the placement of the first compared edge missed the aimed 60 ps), it reaches
+-14.5 ps at the 54th cycle and is at -13.0 ps at the 72nd, still recovering, hence also its 81 ppm.
+CPU: user + sys of `signoff sim` under /usr/bin/time, with about eight other ngspice runs on the
+eight cores (pass 2: 38.8, 37.0 and 45.3 CPU-minutes); the ss_hot run took 49.0 and the ff_cold run
+57.4 wall minutes against the bench's 50: on a loaded machine the bench overruns its limit at
+ff_cold (these runs had it raised to 90 in their copy).
+
+## Changing mode (fractional <-> integer)
+
+The mode is CTRL.frac, so a change of mode is a CTRL write, and every accepted CTRL write with
+run = 1 starts the sequence afresh: the loop is opened, the lock detector is cleared (lock falls
+with no lol, and the write clears a lol already set) and the LMS is disarmed. There is no switch
+of mode with the loop kept closed.
+
+Writes, one a reference cycle, CTRL first:
+- fractional to integer: CTRL = run | lms_en (0x0011; with band_ovr and band << 8 to keep a band,
+  with direct for the short path below), then RATE = nint << 8 (frac 0);
+- integer to fractional: CTRL = run | frac | lms_en (0x0013), then RATE = nint << 8 | frac, then
+  GAIN = the DTC's gain word at the new rate, as at a cold start.
+
+CTRL comes first because a RATE write in ACQ or TRACK is the relock path: it would start the
+gain word's rescale by N_old / N_new (rtl/rudi_gscale.sv), which writes GAIN about 50 cycles
+later, over a GAIN written meanwhile, and marks the next trim warm (no coarse part). After the
+CTRL write the sequencer is in WAIT (or DWAIT), where a RATE write changes no state and starts no
+rescale (the Python mirror, these writes: no rescale, warm 0, err 0). A RATE write alone with
+frac = 0 does not give integer mode: the DTC stays on, the accumulator keeps its last residue
+(it adds 0), so the code stays at round(r G), and the LMS disarms (it needs frac != 0).
+
+What the logic does, counted from the rising clk_ref edge E that takes the CTRL write:
+- at E + 1 the state becomes WAIT (DWAIT with direct): pump off, hold on in WAIT (off in DWAIT),
+  dtc_en = the new CTRL.frac;
+- at the third falling fb edge after the write (rudi_fbcfg) the fb domain takes the new mode,
+  and with the RATE write of the next cycle nint and frac: to integer, n = nint and code 0 from
+  the next rising fb edge (the accumulator cleared); to fractional, the accumulator starts from 0
+  as after reset (the first code 0, the first n = nint). Between E + 1 and that edge (one or two
+  cycles) the DTC is already off while the divider still runs the fractional n (to integer), or
+  the DTC is on at code 0 (to fractional); the pump is off in both;
+- then the cold start's path: WAIT (194 cycles, hold parks vctrl), the band search for the new
+  N (345 cycles; skipped with band_ovr), ACQ until lock, TRACK (the LMS in fractional mode only);
+  or, with direct, DWAIT for 3 cycles (pump and hold off: vctrl stays on the filter) and cp_en at
+  the 4th rising edge after E, with the CTRL band.
+
+The phase step at the switch, at the PFD:
+- the DTC's own part, its bypass against its code-0 delay: 0.017 ps at tt, 0.030 at ss_hot and
+  0.004 at ff_cold at 3.5 GHz (schematic: the loop_int runs' presets, benches/dtc.py bypass_delay,
+  codes 0 and 255 with en = 0, against the same deck's code 0 with en = 1;
+  preset_dtc_int_mode_step_ps), and 0.014, 0.024 and 0.002 ps at 4.0 GHz from the dtc bench
+  (docs/notes/dtc-int-mode-step.md; not rerun here): the bypass is the code-0 ramp;
+- the accumulator's part, far larger: to integer, the code of an edge falls from round(r G) to 0
+  while the divider edge that it compensated still comes r Tv early, so fb moves up to a VCO
+  period (250 to 330 ps) earlier, and from the next cycle on the divider runs nint alone, so
+  fb comes frac / 256 of a VCO period earlier at each reference edge until the VCO has moved to
+  the new N; to fractional, the accumulator starts at r = 0 with code 0 (no phase step beyond
+  the DTC's own part), and N changes by the fraction.
+The sequence treats every switch as a start: the pump is off when the phase steps (one to three
+cycles after the write, in WAIT or DWAIT), in WAIT hold parks vctrl and the search picks the band
+for the new N, and ACQ pulls the phase and the frequency in from where they are (the PFD's range
+is a reference period either way); with direct the loop closes again at the 4th edge and ACQ
+takes the frequency step as a relock in the CTRL band. The DTC's own
+step is a hundredth or less of the loop's phase error (2.4 to 14.9 ps in integer mode,
+above), and nothing in the sequence is there for it.
+
+Model (a study of the Python mirror around the loop model, model/rows.py run_closed, parameter
+files model/params/CORNER.json, noise on, seed 1; its script is not part of the project): a cold
+start to 14 + 96/256 and lock, then the switch to integer 14 by the writes above, then back to
+14 + 96/256 with GAIN = the trimmed word before the first switch. Time from the CTRL write to
+the loop's frequency within 100 ppm for good (model/rows.py settle_time) / to lock:
+
+| corner | path | to integer | to fractional |
+|---|---|---|---|
+| tt | cold start (search) | 3.25 / 4.72 us | 3.14 / 3.44 us |
+| tt | direct, band_ovr | 1.15 / 2.58 us | 1.16 / 2.58 us |
+| ss_hot | cold start (search) | 2.98 / 3.44 us | 3.53 / 5.24 us |
+| ss_hot | direct, band_ovr | 1.71 / 3.09 us | 1.68 / 3.35 us |
+| ff_cold | cold start (search) | 3.18 / 3.44 us | 2.86 / 3.19 us |
+| ff_cold | direct, band_ovr | 0.80 / 1.04 us | 0.79 / 1.30 us |
+
+No lol, no err in any of them. The search took band 3 at ss_hot after both switches (2 at the first
+cold start), and at ff_cold 12 for integer 14 and 11 for the fraction. With the noise off, integer
+mode did not lock within 24 us at tt and ss_hot and lost lock at ff_cold: the noiseless integer
+loop keeps early on one side (docs/notes/loop-int-lock-noiseless.md). Not run: a switch of mode on
+transistors (the loop_int bench starts in integer mode from reset), and a logic bench case of the
+switch (RTL in Icarus).
 
 ## Lock and loss of lock
 
