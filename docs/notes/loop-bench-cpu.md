@@ -130,3 +130,11 @@ near or past its 50-minute limit when the machine is full (ff_cold 58.5 minutes 
 that runs 29 ns of start, the settling and the 50 compared cycles of the specification's window
 takes at least about 300 ns of the whole macro, about 1 300 Newton iterations of some 470 devices
 a nanosecond; the levers left are the devices in the deck and the machine.
+
+In the clean-clone CI of commit 9551ec1 on this machine (`env HOME= CI=true bash .ci/run`, 8
+cores, 84 minutes of wall time, 322 CPU-minutes in all) the bench took 47.1 minutes at tt (40.3
+CPU; pass 2 33.5) and 44.8 at ss_hot (38.3; 31.9), with the figures of the v2 runs to the last
+digit, and passed its 50-minute limit at ff_cold: presets and pass 1 took 12 minutes there, pass
+2 started 11 minutes after the bench (pass 1 alone about 7 minutes of its 34 ns), and signoff
+stopped it. The bench's runs took the machine's ngspice slots first (benches/spice.py, _Slot's
+priority), so little of that was waiting for a slot.
