@@ -35,7 +35,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "docs"))
-from results import source  # noqa: E402  (each row's source: schematic or model)
+from results import limit_text, source  # noqa: E402  (a row's limit as text; its source)
 
 NAME = re.compile(r"rudi-w(\d+(?:\.\d+)?)")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -251,15 +251,6 @@ def fmt_margin(m, unit):
     if pct is None:
         return "%s %s" % (fmt(d), unit) if unit else fmt(d)
     return "%.1f %%" % pct
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(">= %g" % row["min"])
-    if "max" in row:
-        parts.append("<= %g" % row["max"])
-    return " and ".join(parts) + (" %s" % row["unit"] if row.get("unit") else "")
 
 
 def shown(folder):

@@ -68,7 +68,9 @@ def test_a_changed_cell_is_measured_again(tmp_path, monkeypatch):
     assert len(calls) == 3
 
 
-def test_garbled_shared_file_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text", ['{"result": [1.0, 2.0], "folder": "x"}',   # not 256 delays
+                                  '{"result": [1.0,'])                       # unreadable
+def test_garbled_shared_file_fails(tmp_path, monkeypatch, text):
     calls = []
     fake_runs(monkeypatch, calls)
     ca, na = corner(tmp_path, "dtc")
@@ -76,7 +78,7 @@ def test_garbled_shared_file_fails(tmp_path, monkeypatch):
                                                      dtc.__file__], 4.0e9)
     shared = spice.run_folder_top(ca) / "shared"
     shared.mkdir(parents=True)
-    (shared / ("dtc_codes_%s.json" % key)).write_text('{"result": [1.0, 2.0], "folder": "x"}')
+    (shared / ("dtc_codes_%s.json" % key)).write_text(text)
     with pytest.raises(spice.SimulationError):
         dtc.all_code_delays(ca, na, ca["dir"], 4.0e9)
     assert calls == []
@@ -104,20 +106,6 @@ def test_a_fault_copy_shares_the_run_folder(tmp_path):
              / "model" / "tt")
     assert spice.run_folder_top(c) == spice.run_folder_top(f) == \
         (tmp_path / "build" / "signoff" / "rudi").resolve()
-
-
-def test_unreadable_shared_file_fails(tmp_path, monkeypatch):
-    calls = []
-    fake_runs(monkeypatch, calls)
-    ca, na = corner(tmp_path, "dtc")
-    key = spice.shared_key(ca, na, ["dtc", "bias"], [dtc.ROOT / "benches" / "drivers.sp",
-                                                     dtc.__file__], 4.0e9)
-    shared = spice.run_folder_top(ca) / "shared"
-    shared.mkdir(parents=True)
-    (shared / ("dtc_codes_%s.json" % key)).write_text('{"result": [1.0,')
-    with pytest.raises(spice.SimulationError):
-        dtc.all_code_delays(ca, na, ca["dir"], 4.0e9)
-    assert calls == []
 
 
 def test_a_failed_run_writes_nothing(tmp_path, monkeypatch):
