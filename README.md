@@ -80,8 +80,15 @@ run's own copy, 18.355 ps, 68.92 ppm, 8.03 % (58.5 minutes, docs/notes/loop-benc
 whole run took 84 minutes of wall time and 322 CPU-minutes on this machine's 8 cores, about twice
 as slow as the machine of the previous clean-clone run (186 CPU-minutes, 46 minutes there).
 
-The flow rows (flow_setup_slack, flow_hold_slack, flow_route_violations) have no bench yet: the
-logic's OpenROAD flow is the next step, and they stand in signoff/pending.
+The flow rows had no bench in that run. The bench `flow` (benches/flow.py, flow/config.mk,
+flow/rudi_ctrl.sdc: the logic through the stock OpenROAD flow scripts for asap7 to a routed and
+extracted design) landed after it; its one run so far (`signoff sim signoff/rudi.toml flow`, 44
+minutes on two cores shared with another run) gave, from the routed layout of the logic: setup
+slack -1.710 ns at the platform's slow corner and -0.697 ns at fast (flow_setup_slack missed, on
+signoff/pending: the logic's paths from fb's falling edge to its rising edge have only the DTC's
+ramp time, docs/notes/flow-fb-low-phase.md), hold slack +0.020 ns (fast) and +0.048 ns (slow), no
+routing violation, a core of 1472 um2 with 758 um2 of cells, and 0.92 mW (slow) to 1.49 mW (fast)
+of power at OpenSTA's default switching activity.
 
 Figures that the benches print beside the rows (schematic unless marked model):
 
@@ -169,7 +176,8 @@ every corner, how far each margin moved, the blocks' own figures, and what faile
 ```
 circuits/       one block a file: pfd cp lpf vco mmd dtc bias phase_buf; rudi.sp (the macro);
                 behavioural/ (same ports, for fast studies only, never in a sign-off row)
-benches/        vco dtc model loop phases power logic (sign-off benches), blocks mmd (block checks),
+benches/        vco dtc model loop phases power logic flow (sign-off benches), blocks mmd (block
+                checks), loop_int (the loop in integer mode, --mode int of loop.py),
                 noise_vco noise_cp noise_dtc (noise estimates, called by bench model), spice.py
                 (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/
 rtl/            rudi_ctrl and its parts, one module a file; rudi_ctrl_cosim (d_cosim wrapper);
@@ -178,6 +186,7 @@ model/          loop.py (the edge-by-edge model), ctrl.py (the logic's mirror), 
                 rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements),
                 cli.py, plots.py, __main__.py (the command line); params/ (the parameter files)
 pyproject.toml  the model's package (`pip install .`), built by pybuild/rudi_build.py
+flow/           config.mk and rudi_ctrl.sdc: the logic's setup for the stock OpenROAD flow (bench flow)
 characterise/   sweep.py and its generated device tables
 tests/          pytest; cocotb/ (the logic bench); cases/ (own inputs); fixtures/ (none); faults/
 signoff/        rudi.toml, rudi.limits.toml (locked copy), pending
@@ -201,9 +210,10 @@ every row but the flow's, the integer-mode loop bench (`make loop_int`, the proj
 no row), the block checks' own rows, the planted logic fault and two circuit faults (the loop
 filter's C2 written a decade high, caught by loop_phase_margin through the model bench; the VCO's
 band port listed most significant bit first, caught by vco_band_overlap), and the wire-load
-switch with its report script (docs/wire2.py). Not built yet (on signoff/pending): the logic's
-OpenROAD flow and its fault, the whole run with doubled wire loads and its report, the
-datasheet, and the model's integer-mode figures.
+switch with its report script (docs/wire2.py), and the logic's OpenROAD flow (bench flow; its
+setup slack is missed). Not built yet (on signoff/pending): the flow's planted fault as a
+[[fault]] (its patch is written; its row fails without it), the whole run with doubled wire loads
+and its report, the datasheet, and the model's integer-mode figures.
 
 Known limits, each written down in docs/notes/ with its cause (their rows stand in signoff/pending
 with their best figures and attempts):

@@ -1,0 +1,42 @@
+# Flow: half-cycle paths from falling-edge flops miss setup (fb's low time; the Gray count)
+
+**Seen.** The first run of the logic through the stock OpenROAD flow (flow/config.mk,
+flow/rudi_ctrl.sdc, platform asap7, one run by hand under build/, stopped in the timing repair
+after global routing) missed setup by 1.71 ns after clock tree synthesis (4_cts_final.rpt, slow
+corner: the platform's SS Liberty, 0.63 V, 100 C, 5 % derate), at 146 endpoints: all but a few
+in the fb domain (u_lms.l_q, u_lms.act, u_lms.net, u_lms.cnt, u_lms.trim_done, u_frac.acc,
+u_frac.res_q, u_frac.res_e, u_frac.code, u_frac.n). The worst path starts at u_lms.e_q (early,
+taken on the FALLING fb edge) and runs through the sign-LMS update (the 26-bit sum and the
+trim_done sums) into rising-edge flops: 1.8 ns of logic at that corner. The timing repair could
+not mend it (WNS stayed at -1.79 ns for hundreds of passes).
+
+**Cause.** clk_fb is the DTC's output (circuits/dtc.sp: `out` is low only from the ramp start to
+the trip), so fb is low for the DTC's delay only: 0.27 ns (ff_cold, code 0) to 1.04 ns (ss_hot,
+code 255) in model/params/*.json, the corners' block figures from the schematic; in integer mode
+(DTC at its code-0 ramp) it is the short end every cycle. The SDC therefore gives clk_fb a
+waveform with fb falling 250 ps before it rises. Every path from a falling-edge flop of the fb
+domain to a rising-edge one has that low time, not half a period:
+- rtl/rudi_lms.sv: e_q (negedge) into the update of l_q, act, net, cnt, trim_done (rising);
+- rtl/rudi_fbcfg.sv: mode_f, nint_f, frac_f, gain_f, gload (negedge) into rtl/rudi_frac.sv's
+  accumulator and n, code, and into the LMS's load;
+- rtl/rudi_sync.sv in the fb domain: lms_run_f, lms_arm_f, lms_fine_f (negedge) into the LMS.
+The header of rtl/rudi_ctrl.sv puts fb's fall 0.6 to 1.2 ns before its rising edge; even that
+would not hold the LMS's 1.8 ns path, and the measured DTC is shorter.
+
+**Also seen (reference domain).** The same runs miss setup in clk_ref's group, from
+u_cnt.g2 (rtl/rudi_fbcount.sv: the Gray word's second flop, FALLING clk_ref) through the Gray
+decode (a 10-bit XOR chain) and the band search's difference and comparison into u_bs.fail,
+u_bs.result and u_bs.best (rising clk_ref): half a reference period, 2 ns, for about 2.2 ns of
+logic at the slow corner. Slack after global routing: -354 ps (the SDC above); -233 ps in a
+comparison run by hand with fb at a 50 % duty cycle (fb's low time set to 2000 ps, not kept),
+where the fb group's worst was -74 ps, on the same e_q path. So the logic misses at the
+platform's slow corner even with fb's low time set aside.
+
+**Fix (not made here; the logic is not this bench's file).** Take the falling-edge results onto
+a rising fb edge before any logic uses them: one rising-edge register behind e_q (and res_e
+delayed with it, so the pair stays matched, one fb edge later; model/ctrl.py must follow), and
+the fbcfg/sync outputs either retimed the same way or declared quasi-static by a multicycle
+exception with its proof (they change only after a register write and are used two fb periods
+later); in the reference domain, decode the Gray word on a rising clk_ref edge (one more
+register behind g2) before the band search and the lock detector use it. The flow bench's rows
+flow_setup_slack and its figure fb_setup_slack_ns show the result.
