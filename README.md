@@ -82,8 +82,8 @@ as slow as the machine of the previous clean-clone run (186 CPU-minutes, 46 minu
 
 The flow rows had no bench in that run. The bench `flow` (benches/flow.py, flow/config.mk,
 flow/rudi_ctrl.sdc: the logic through the stock OpenROAD flow scripts for asap7 to a routed and
-extracted design) landed after it; its one run so far (`signoff sim signoff/rudi.toml flow`, 44
-minutes on two cores shared with another run) gave, from the routed layout of the logic: setup
+extracted design) landed after it; its run in a clean clone of the commit that added it
+(`signoff sim signoff/rudi.toml flow`, 29.3 minutes, 52 CPU-minutes, as the helper's first run) gave, from the routed layout of the logic: setup
 slack -1.710 ns at the platform's slow corner and -0.697 ns at fast (flow_setup_slack missed, on
 signoff/pending: the logic's paths from fb's falling edge to its rising edge have only the DTC's
 ramp time, docs/notes/flow-fb-low-phase.md), hold slack +0.020 ns (fast) and +0.048 ns (slow), no
