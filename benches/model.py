@@ -30,6 +30,9 @@ Run by signoff as a command bench (every block in `cell`):
    model/params/CORNER.json of the project, the committed copy; generated, with this script named
    as its generator).
 3. The rows (model/rows.py): printed as `name = number`, bandwidth_mhz twice (lowest, highest).
+   Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
+   int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
+   judges.
 Exit status 1 when a measurement or a row can't be made; the rows that could be made are printed.
 """
 import argparse
@@ -277,6 +280,21 @@ def main():
             noise.LABEL, r["points"], w["band"], w["f_out_hz"] / 1e9,
             ", ".join("%s %.3f" % kv for kv in w["by_source_ps"].items())))
         print("jitter_ps = %.4f" % r["jitter_ps"])
+    sys.stdout.flush()
+    r = group("integer mode", rows.integer_rows)
+    if r:
+        w = r["worst_jitter"]
+        print("note: integer mode (DTC off, N = %s; no row of the specification's): lowest "
+              "bandwidth: %s; highest: %s; lowest margin: %s; worst jitter: %s; %s; by source (ps "
+              "rms): %s" % (
+                  ", ".join(str(n) for n in r["nints"]), r["where"]["bandwidth_lowest"],
+                  r["where"]["bandwidth_highest"], r["where"]["phase_margin"],
+                  r["where"]["jitter"], noise.LABEL,
+                  ", ".join("%s %.3f" % kv for kv in w["by_source_ps"].items())))
+        print("int_bandwidth_mhz_lowest = %.4f" % r["int_bandwidth_mhz_lowest"])
+        print("int_bandwidth_mhz_highest = %.4f" % r["int_bandwidth_mhz_highest"])
+        print("int_phase_margin_deg = %.3f" % r["int_phase_margin_deg"])
+        print("int_jitter_ps = %.4f" % r["int_jitter_ps"])
     sys.stdout.flush()
     r = group("cold start", rows.cold_start_rows)
     if r:

@@ -6,6 +6,8 @@ schematic block runs when the file comes from benches/model.py).
     relock_us                                                     relock_rows()
     jitter_ps                                                     jitter_rows()
     spur_dbc, gain_error_pct                                      trim_rows()
+    integer mode's bandwidth, phase margin and jitter             integer_rows() (no row of
+                                                                  the specification's)
 
 The logic is the Python mirror of rtl/rudi_ctrl.sv (model/ctrl.py, RudiCtrl), cycle-true on its
 two clocks, closed around the plant of model/loop.py; its pump-current choice (the ICP_BY_NINT
@@ -339,6 +341,56 @@ def jitter_rows(params, grid=F_GRID_HZ[::5]):
     if worst is None:
         raise RowError("no band serves the grid")
     return {"jitter_ps": worst["jitter_ps"], "worst": worst, "points": n}
+
+
+# ---------------------------------------------------------------------------------------------
+# integer mode (DTC off, N an integer): bandwidth, phase margin and jitter
+# ---------------------------------------------------------------------------------------------
+
+def integer_nints(fref, f_lo=3.0e9, f_hi=4.0e9):
+    """The integer N whose output N fref lies in the output range (12 .. 16 at 250 MHz)."""
+    out = [n for n in range(12, 17) if f_lo * (1 - 1e-9) <= n * fref <= f_hi * (1 + 1e-9)]
+    if not out:
+        raise RowError("no integer N gives %.3f .. %.3f GHz from %.1f MHz" % (
+            f_lo / 1e9, f_hi / 1e9, fref / 1e6))
+    return tuple(out)
+
+
+def integer_rows(params, nints=None):
+    """Integer mode (CTRL.frac = 0: dtc_en = 0, n = nint every cycle, the LMS idle) at every
+    integer N of the output range and every band that serves N fref: the lowest and highest -3 dB
+    bandwidth, the lowest phase margin and the worst jitter estimate, from the same sampled
+    linear loop and noise sources as the fractional rows (the pump code the logic drives for
+    that N). The loop is the fractional one with the residue at 0, so only the set of output
+    frequencies differs; the DTC's noise source is kept at its parameter-file figure, the
+    ramp's variance averaged over the codes (benches/noise_dtc.py): with the DTC off the ramp
+    runs at code 0, shorter than the mid code, so this term is an overestimate there."""
+    fref = float(params["fref_hz"])
+    nints = integer_nints(fref) if nints is None else tuple(nints)
+    pts = []
+    for nint in nints:
+        f = nint * fref
+        icp = icp_for(nint)
+        bands = serving_bands(params, f)
+        if not bands:
+            raise RowError("integer mode: no band gives %.3f GHz (N = %d) within %.2f .. %.2f V"
+                           % (f / 1e9, nint, *loop_vctrl(params)))
+        for b in bands:
+            d = linear.design_point(params, b, f, icp)
+            j = noise.jitter_estimate(params, b, f, icp)
+            pts.append((d, j))
+    lo = min(pts, key=lambda q: q[0]["bandwidth_hz"])
+    hi = max(pts, key=lambda q: q[0]["bandwidth_hz"])
+    pm = min(pts, key=lambda q: q[0]["phase_margin_deg"])
+    jw = max(pts, key=lambda q: q[1]["jitter_ps"])
+    return {"int_bandwidth_mhz_lowest": lo[0]["bandwidth_hz"] / 1e6,
+            "int_bandwidth_mhz_highest": hi[0]["bandwidth_hz"] / 1e6,
+            "int_phase_margin_deg": pm[0]["phase_margin_deg"],
+            "int_jitter_ps": jw[1]["jitter_ps"],
+            "worst_jitter": jw[1],
+            "where": {"bandwidth_lowest": _where(lo[0]), "bandwidth_highest": _where(hi[0]),
+                      "phase_margin": _where(pm[0]), "jitter": _where(jw[0])},
+            "nints": nints, "points": len(pts)}
 
 
 # ---------------------------------------------------------------------------------------------

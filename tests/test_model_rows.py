@@ -138,3 +138,48 @@ def test_loop_rows_missing_band_raises():
     p = flat_gain_params()
     with pytest.raises(rows.RowError):
         rows.loop_rows(p, grid=(5.5e9,))
+
+
+# ---- integer mode -------------------------------------------------------------------------------
+
+def test_integer_nints_known_answers():
+    assert rows.integer_nints(250e6) == (12, 13, 14, 15, 16)
+    # 3.0 .. 4.0 GHz from 300 MHz: N = 10 .. 13, of which the divider gives 12 and 13
+    assert rows.integer_nints(300e6) == (12, 13)
+    with pytest.raises(rows.RowError):
+        rows.integer_nints(1e9)          # N = 3 or 4: outside the divider
+
+
+def test_integer_rows_pick_the_ends_of_n():
+    p = flat_gain_params()
+    r = rows.integer_rows(p)
+    assert r["nints"] == (12, 13, 14, 15, 16)
+    assert "4.000 GHz" in r["where"]["bandwidth_lowest"]
+    assert "3.000 GHz" in r["where"]["bandwidth_highest"]
+    # the same sampled loop as the fractional rows at the same output frequencies
+    f = rows.loop_rows(p, grid=(3.0e9, 4.0e9))
+    assert r["int_bandwidth_mhz_lowest"] == pytest.approx(f["bandwidth_mhz_lowest"], rel=1e-9)
+    assert r["int_bandwidth_mhz_highest"] == pytest.approx(f["bandwidth_mhz_highest"], rel=1e-9)
+    assert 1.15 < r["int_bandwidth_mhz_highest"] / r["int_bandwidth_mhz_lowest"] < 1.45
+
+
+@pytest.mark.parametrize("order", [(12, 16), (16, 12)])
+def test_integer_rows_worst_jitter_both_orders(monkeypatch, order):
+    """The worst jitter is the largest, whichever N comes first."""
+    p = flat_gain_params()
+    real = rows.noise.jitter_estimate
+
+    def fake(params, band, f, icp):
+        r = dict(real(params, band, f, icp))
+        r["jitter_ps"] = 3.0 if abs(f - 4.0e9) < 1 else 1.5
+        return r
+    monkeypatch.setattr(rows.noise, "jitter_estimate", fake)
+    r = rows.integer_rows(p, nints=order)
+    assert r["int_jitter_ps"] == 3.0
+    assert "4.000 GHz" in r["where"]["jitter"]
+
+
+def test_integer_rows_missing_band_raises():
+    p = flat_gain_params()
+    with pytest.raises(rows.RowError):
+        rows.integer_rows(p, nints=(22,))

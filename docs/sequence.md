@@ -138,6 +138,26 @@ eight cores (pass 2: 38.8, 37.0 and 45.3 CPU-minutes); the ss_hot run took 49.0 
 57.4 wall minutes against the bench's 50: on a loaded machine the bench overruns its limit at
 ff_cold (these runs had it raised to 90 in their copy).
 
+Model, integer mode's loop (model/rows.py integer_rows, printed by bench `model` as
+int_bandwidth_mhz_lowest, int_bandwidth_mhz_highest, int_phase_margin_deg and int_jitter_ps; no row
+of the specification's judges them): every integer N of the output range (12 to 16: 3.0, 3.25,
+3.5, 3.75 and 4.0 GHz) in every band that serves it within the loop's vctrl range, the pump code
+that the logic drives for that N, the same sampled linear loop and noise sources as the
+fractional rows. The jitter is an estimate from simulated sensitivities and device noise; its DTC
+term keeps the parameter file's mid-code figure, an overestimate for the code-0 ramp that runs with
+the DTC off. Computed with integer_rows from the parameter files that bench `model` wrote in the
+clean-clone CI run of commit 9551ec1 (the blocks on the schematic at each corner; the committed
+model/params/CORNER.json give the same figures to four digits):
+
+| corner | bandwidth, lowest .. highest | phase margin, lowest | jitter, worst (where) |
+|---|---|---|---|
+| tt | 2.365 .. 4.200 MHz | 67.13 deg | 2.373 ps (band 12, 3.0 GHz) |
+| ss_hot | 2.876 .. 5.339 MHz | 69.24 deg | 2.195 ps (band 5, 3.0 GHz) |
+| ff_cold | 2.410 .. 3.568 MHz | 59.72 deg | 2.366 ps (band 11, 3.75 GHz) |
+
+They sit inside the fractional mode's (tt 2.346 .. 4.211 MHz, 2.373 ps): the loop is the same, at
+five of its 101 output frequencies.
+
 ## Changing mode (fractional <-> integer)
 
 The mode is CTRL.frac, so a change of mode is a CTRL write, and every accepted CTRL write with
