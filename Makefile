@@ -12,7 +12,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -99,6 +99,14 @@ wire2:
 wire2-report:
 	$(PYTHON) docs/wire2.py --one build/signoff/rudi-w1 "$(COMMIT1)" "$(DATE1)" \
 	  --two build/signoff/rudi-w2 "$(COMMIT2)" "$(DATE2)"
+
+# docs/datasheet.md from build/signoff/rudi-w1 (COMMIT1, DATE1), with the 2x-wire column from
+# build/signoff/rudi-w2 (COMMIT2, DATE2) when its report.json is there, and FLOW_LOG
+# (FLOW_COMMIT, FLOW_DATE) when the run holds no flow log of its own.
+datasheet:
+	$(PYTHON) docs/datasheet.py --one build/signoff/rudi-w1 "$(COMMIT1)" "$(DATE1)" \
+	  $(if $(wildcard build/signoff/rudi-w2/report.json),--two build/signoff/rudi-w2 "$(COMMIT2)" "$(DATE2)") \
+	  $(if $(FLOW_LOG),--flow "$(FLOW_LOG)" "$(FLOW_COMMIT)" "$(FLOW_DATE)")
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -16,7 +16,8 @@ factor (rudi-w1, rudi-w2). From each folder this script reads:
   spec/BENCH/CORNER/command.log and spec/model/CORNER/model/params/CORNER.json  the blocks' own
                     figures (VCO gain at the lock point, DTC LSB, divider delay, pump current, PFD
                     pulse), where the run holds them.
-The limits come from the locked rows (signoff/rudi.limits.toml, or --limits).
+The limits come from the locked rows (signoff/rudi.limits.toml, or --limits) and the project's own
+rows of the configuration (signoff/rudi.toml, or --config).
 
 The margin is the distance to the nearer limit, inside positive, in % of that limit (in the row's
 unit where the limit is 0); "moved" is the 2x margin less the 1x one, in percentage points.
@@ -86,18 +87,26 @@ def factor_of(name):
     return f
 
 
-def load_limits(path):
+def load_limits(path, config=None):
+    """(corners, rows): the locked file's corners and rows, then the project's own rows of the
+    configuration (its [[spec]] entries, which the run judges and writes to values.csv beside the
+    specification's)."""
     try:
         limits = tomllib.loads(pathlib.Path(path).read_text())
+        own = tomllib.loads(pathlib.Path(config).read_text()) if config else {}
     except (OSError, tomllib.TOMLDecodeError) as e:
-        raise Wire2Error("limits %s: %s" % (path, e))
+        raise Wire2Error("limits %s / %s: %s" % (path, config, e))
     corners = [c["name"] for c in limits.get("corner", [])]
-    rows = limits.get("spec", [])
-    if not corners or not rows:
+    rows = limits.get("spec", []) + own.get("spec", [])
+    if not corners or not limits.get("spec"):
         raise Wire2Error("limits %s: no [[corner]] or no [[spec]]" % path)
+    seen = set()
     for r in rows:
         if "name" not in r or "figure" not in r or not ("min" in r or "max" in r):
             raise Wire2Error("limits %s: a row without name, figure or limit: %r" % (path, r))
+        if r["name"] in seen:
+            raise Wire2Error("limits: row %s stands twice" % r["name"])
+        seen.add(r["name"])
     return corners, rows
 
 
@@ -400,10 +409,12 @@ def main(argv=None):
     ap.add_argument("--two", nargs=3, required=True, metavar=("FOLDER", "COMMIT", "DATE"),
                     help="the run with the wire loads doubled (build/signoff/rudi-w2)")
     ap.add_argument("--limits", default=str(ROOT / "signoff" / "rudi.limits.toml"))
+    ap.add_argument("--config", default=str(ROOT / "signoff" / "rudi.toml"),
+                    help="the configuration whose own [[spec]] rows are read too")
     ap.add_argument("-o", "--out", default=str(ROOT / "docs" / "wire2.md"))
     a = ap.parse_args(argv)
     try:
-        corners, rows = load_limits(a.limits)
+        corners, rows = load_limits(a.limits, a.config)
         one = Run(*a.one, corners, rows)
         two = Run(*a.two, corners, rows)
         text = build(one, two, corners, rows)

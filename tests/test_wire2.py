@@ -25,7 +25,8 @@ def generate(base, out=None):
     out = out or base / "wire2.md"
     rc = wire2.main(["--one", str(base / "w1"), "c0ffee1", "2026-12-19",
                      "--two", str(base / "w2"), "c0ffee2", "2026-12-20",
-                     "--limits", str(base / "limits.toml"), "-o", str(out)])
+                     "--limits", str(base / "limits.toml"), "--config", str(base / "config.toml"),
+                     "-o", str(out)])
     return rc, (out.read_text() if out.exists() else None)
 
 
@@ -159,3 +160,23 @@ def test_block_figure_garbled_fails(runs, capsys):
     p = runs / "w1" / "spec" / "vco" / "tt" / "command.log"
     p.write_text(p.read_text().replace("kvco_ghz_per_v = 2", "kvco_ghz_per_v = x2"))
     expect_failure(runs, capsys, "kvco_ghz_per_v")
+
+
+def test_project_rows_are_read_from_the_configuration():
+    """The run writes the project's own rows (signoff/rudi.toml [[spec]]) to values.csv beside
+    the specification's: they must be known rows, each once."""
+    corners, rows = wire2.load_limits(ROOT / "signoff" / "rudi.limits.toml",
+                                      ROOT / "signoff" / "rudi.toml")
+    names = [r["name"] for r in rows]
+    assert "blk_mmd_ratio_errors" in names and "vco_f_max" in names
+    assert len(names) == len(set(names))
+    _, spec_only = wire2.load_limits(ROOT / "signoff" / "rudi.limits.toml")
+    assert "blk_mmd_ratio_errors" not in [r["name"] for r in spec_only]
+
+
+def test_a_row_twice_fails(tmp_path):
+    lim = (CASES / "limits.toml").read_text()
+    (tmp_path / "c.toml").write_text(lim.split("[[spec]]", 1)[0].split("[[corner]]")[0]
+                                     + "[[spec]]" + lim.split("[[spec]]", 2)[1])
+    with pytest.raises(wire2.Wire2Error):
+        wire2.load_limits(CASES / "limits.toml", tmp_path / "c.toml")

@@ -1,0 +1,1 @@
+# The made-up runs' configuration: no rows of the project's own.
