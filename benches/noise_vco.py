@@ -111,6 +111,13 @@ def devices(body):
 def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
     """The vco bench's deck with vco_isf in place of vco and the kick sources added."""
     d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save)
+    # The default sparse solver, not the vco bench's KLU: in the run with doubled wire loads, tt
+    # band 7, KLU reported a singular matrix at a band capacitor's internal node and stopped
+    # with "timestep too small" at the peak of a kick (docs/notes/vco-kick-klu.md).
+    klu = ".option method=trap klu\n"
+    if klu not in d:
+        raise spice.SimulationError("vco bench deck has no '%s' line" % klu.strip())
+    d = d.replace(klu, ".option method=trap\n", 1)
     ph = " ".join("p%d" % k for k in range(8))
     inst = "%s vco\n" % ph
     if inst not in d:
