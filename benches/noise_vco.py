@@ -70,6 +70,7 @@ GUARD = 1.0               # cycles after a kick left out of the fit
 Q_P = 1e-15               # charge of a p0 kick (about 1 % of the node's swing charge)
 Q_S = 1e-15               # charge of a vsn kick
 KICK_W = 6e-12            # triangular kick, base width
+KICK_TSTEP = KICK_W / 6   # the kick deck's time step (and its largest)
 N_OP = 5                  # noise operating points over the cycle
 F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
@@ -110,14 +111,10 @@ def devices(body):
 
 def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
     """The vco bench's deck with vco_isf in place of vco and the kick sources added."""
-    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save)
-    # The default sparse solver, not the vco bench's KLU: in the run with doubled wire loads, tt
-    # band 7, KLU reported a singular matrix at a band capacitor's internal node and stopped
-    # with "timestep too small" at the peak of a kick (docs/notes/vco-kick-klu.md).
-    klu = ".option method=trap klu\n"
-    if klu not in d:
-        raise spice.SimulationError("vco bench deck has no '%s' line" % klu.strip())
-    d = d.replace(klu, ".option method=trap\n", 1)
+    # A 1 ps step (the vco bench's is 2 ps) resolves each 6 ps kick with six steps: with three, the
+    # trapezoidal rule stopped with "timestep too small" at a kick's peak in the doubled-wire run
+    # at tt, band 7 (docs/notes/vco-kick-step.md).
+    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=KICK_TSTEP)
     ph = " ".join("p%d" % k for k in range(8))
     inst = "%s vco\n" % ph
     if inst not in d:

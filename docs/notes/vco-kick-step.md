@@ -1,0 +1,24 @@
+# The VCO's kick deck stopped with "timestep too small" (doubled wires, tt)
+
+**Seen.** In the whole sign-off run with every wire load doubled (`make wire2`, commit 40038bd),
+bench `model` at tt failed while measuring the VCO's impulse sensitivity: deck
+nz_b07_v3573_kick (benches/noise_vco.py, band 7, vctrl 0.357 V) stopped at 2.758 ns, the peak of
+the second 6 ps current kick into p0 (-1 fC), with "Timestep too small ... trouble with node
+vbin3#branch" after a "singular matrix" warning at band capacitors' internal drain nodes
+(xvco.mvp*b0). Every row of that bench at tt therefore had no figure in that run. The same deck
+ran at 1x wires at all three corners, and at 2x at ss_hot and ff_cold.
+
+**Tried, by hand on that deck (ngspice alone, one thread):**
+- ngspice's default sparse solver in place of KLU: the same stop at the same instant (this was
+  committed first as the fix and then taken back);
+- trap with reltol 1e-4, or with gmin 1e-11: the same stop;
+- Gear integration: runs;
+- trap with a 1 ps step in place of the vco bench's 2 ps, with KLU or without: runs, 6 CPU-s.
+
+**Cause.** The kick is a triangle 6 ps wide; at the vco bench's 2 ps step the trapezoidal rule
+met it in three steps, and at its sharp corner, beside the band capacitors' near-singular
+internal nodes (source and drain on a band line at 0 V), the step control gave up.
+
+**Fix.** The kick deck takes a 1 ps step, KICK_W / 6 (benches/noise_vco.py, KICK_TSTEP), and
+keeps KLU and the trapezoidal rule; the vco bench's tuning curves keep their 2 ps. The deck takes
+about 6 CPU-seconds, so the cost is a few seconds a corner.
