@@ -159,6 +159,15 @@ def spec_items(rep):
     return {item["name"]: item for item in spec["items"]}
 
 
+def stretch_note(rep, name):
+    """The spec check's note on a stretch row (signoff reports a stretch row as a note, "stretch
+    row NAME, ...", not as an item, as it gates nothing), or None."""
+    for n in rep["checks"]["spec"].get("notes", []):
+        if isinstance(n, str) and n.startswith("stretch row %s, " % name):
+            return n
+    return None
+
+
 def check_headers(folder, factor):
     """The cwire of every bench run's header copy: the run's factor times the corner's."""
     found = sorted(folder.glob("spec/*/*/header_wires.spice"))
@@ -209,14 +218,26 @@ def params_figures(path):
     return out
 
 
+def clean_log_has(folder, bench, corner, fig):
+    """True when spec/BENCH/CORNER/command.log holds no "error" line and prints fig: the bench
+    ran there, though the run's values.csv may give its rows no figure (another corner failed)."""
+    path = pathlib.Path(folder) / "spec" / bench / corner / "command.log"
+    if not fig or not path.is_file():
+        return False
+    lines = path.read_text(errors="replace").splitlines()
+    return (not any(l.startswith("error") for l in lines)
+            and any(l.startswith(fig + " = ") for l in lines))
+
+
 def block_figures(folder, values, rows, corners):
     """{(label, corner): value or None}. A bench whose rows have figures at a corner must have
     left its figures there; where its rows have none, its figures are None (no figure)."""
     benches_with_rows = {}
     for r in rows:
         for c in r.get("corners", corners):
-            if values.get((r["name"], c)):
-                benches_with_rows.setdefault(r["figure"].split(".")[0], set()).add(c)
+            bench, _, fig = r["figure"].partition(".")
+            if values.get((r["name"], c)) or clean_log_has(folder, bench, c, fig):
+                benches_with_rows.setdefault(bench, set()).add(c)
     out = {}
     for label, _, bench, kind, key in BLOCK_FIGURES:
         for c in corners:
@@ -271,6 +292,15 @@ def shown(folder):
         return "/".join(parts[-3:]) if parts[-3:-1] == ("build", "signoff") else folder.name
 
 
+ABS_PATH = re.compile(r"/[^\s;:,()'\"]*?/(?=build/signoff/)|/[^\s;:,()'\"]*?/(?=benches/)")
+
+
+def unrooted(text):
+    """A report's text with each absolute path cut to its part from build/signoff/ or benches/
+    (the machine's folders are no part of the figures)."""
+    return ABS_PATH.sub("", text)
+
+
 class Run:
     def __init__(self, folder, commit, date, corners, rows):
         self.folder = pathlib.Path(folder)
@@ -282,13 +312,36 @@ class Run:
         self.headers = check_headers(self.folder, self.factor)
         self.blocks = block_figures(self.folder, self.values, rows, corners)
 
+    def log_values(self, row, corner):
+        """The row's figures as its bench printed them at this corner (spec/BENCH/CORNER/
+        command.log, lines "figure = number"), for a row that the run's values.csv leaves
+        without a figure: signoff gives a row no figure at any corner when one corner's run
+        failed. None when the log is missing, holds no such line, or holds an "error" line (a
+        bench that failed prints the rows it could make; those are not taken)."""
+        bench, _, fig = row["figure"].partition(".")
+        path = self.folder / "spec" / bench / corner / "command.log"
+        if not fig or not path.is_file():
+            return None
+        lines = path.read_text(errors="replace").splitlines()
+        if any(l.startswith("error") for l in lines):
+            return None
+        pat = re.compile(r"^%s = (\S+)\s*$" % re.escape(fig))
+        vals = [number(m.group(1), "%s: %s" % (shown(path), fig))
+                for m in (pat.match(l) for l in lines) if m]
+        return vals or None
+
     def why_none(self, row):
-        """The report's text for a row with no figure (a spec item that did not pass)."""
+        """The report's text for a row with no figure (a spec item that did not pass, or the
+        note on a stretch row)."""
         item = self.items.get(row["name"])
+        if item is None and row.get("stretch"):
+            note = stretch_note(self.report, row["name"])
+            if note:
+                return unrooted(note)
         if item is None or item["status"] == "pass":
             raise Wire2Error("%s: row %s has no figure and its report does not say why"
                              % (self.folder, row["name"]))
-        return item.get("text", "") or item["status"]
+        return unrooted(item.get("text", "") or item["status"])
 
     def line(self):
         return "%s (commit %s, %s): %s, wires x%g, verdict %s, signoff %s" % (
@@ -319,12 +372,27 @@ def build(one, two, corners, rows):
            "| row | corner | limit | %s | margin %s | %s | margin %s | moved | source |" % (
                x1, x1, x2, x2),
            "|---|---|---|---|---|---|---|---|---|"]
-    failed, lost, stretch_missed, none_both = [], [], [], []
+    failed, lost, stretch_missed, none_both, logged = [], [], [], [], []
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         unit = row.get("unit", "")
         for c in row.get("corners", corners):
             a, b = one.values.get((row["name"], c)), two.values.get((row["name"], c))
+            la, lb = not a, not b
+            for run, vals, tag in ((one, a, x1), (two, b, x2)):
+                if not vals:
+                    got = run.log_values(row, c)
+                    if got:
+                        logged.append("%s at %s, %s run: %s, from spec/%s/%s/command.log; the "
+                                      "run gave the row no figure: %s" % (
+                                          row["name"], c, tag, ", ".join(fmt(v) for v in got),
+                                          row["figure"].partition(".")[0], c,
+                                          run.why_none(row)))
+                        if run is one:
+                            a = got
+                        else:
+                            b = got
+            la, lb = la and bool(a), lb and bool(b)   # figures taken from a log: marked
             if not a and not b:
                 w1, w2 = one.why_none(row), two.why_none(row)
                 out.append("| %s | %s | %s | no figure | | no figure | | | %s |" % (
@@ -336,14 +404,16 @@ def build(one, two, corners, rows):
                     why = one.why_none(row)
                     for v in b:
                         out.append("| %s | %s | %s | no figure | | %s | %s | | %s |" % (
-                            name, c, limit_text(row), fmt(v), fmt_margin(margin(row, v), unit),
+                            name, c, limit_text(row), fmt(v) + (" (log)" if lb else ""),
+                            fmt_margin(margin(row, v), unit),
                             source(row)))
                     none_both.append("%s at %s (%s only: %s)" % (row["name"], c, x1, why))
                 else:
                     why = two.why_none(row)
                     for v in a:
                         out.append("| %s | %s | %s | %s | %s | no figure | | | %s |" % (
-                            name, c, limit_text(row), fmt(v), fmt_margin(margin(row, v), unit),
+                            name, c, limit_text(row), fmt(v) + (" (log)" if la else ""),
+                            fmt_margin(margin(row, v), unit),
                             source(row)))
                     lost.append("%s at %s: no figure at %s (%s)" % (row["name"], c, x2, why))
                 continue
@@ -369,9 +439,15 @@ def build(one, two, corners, rows):
                 elif ma[1] < 0:
                     tags.append("missed at %s" % x1)
                 out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
-                    label, c, limit_text(row), fmt(va), fmt_margin(ma, unit), fmt(vb),
+                    label, c, limit_text(row), fmt(va) + (" (log)" if la else ""),
+                    fmt_margin(ma, unit), fmt(vb) + (" (log)" if lb else ""),
                     fmt_margin(mb, unit) + ("" if not tags else " (%s)" % ", ".join(tags)),
                     moved, source(row)))
+    if logged:
+        out += ["", "Figures marked (log) are taken from a bench's log (the run's values.csv has none for the row: "
+                "signoff gives a row no figure at any corner when a run at one corner failed; the "
+                "log is taken only where it holds no error line):", ""]
+        out += ["- %s" % e for e in logged]
     out += ["", "## The blocks' own figures", "",
             "From the benches' logs (command.log) and the model bench's parameter files in the two "
             "run folders, schematic; \"no figure\" where the bench has no row figure at that corner "

@@ -180,3 +180,41 @@ def test_a_row_twice_fails(tmp_path):
                                      + "[[spec]]" + lim.split("[[spec]]", 2)[1])
     with pytest.raises(wire2.Wire2Error):
         wire2.load_limits(CASES / "limits.toml", tmp_path / "c.toml")
+
+
+def _drop_row_with_error(base, row, text):
+    """The 2x run gives `row` no figure (as signoff does when one corner's run failed) and its
+    report says why, with a machine path in the text."""
+    vals = base / "w2" / "spec" / "values.csv"
+    vals.write_text("".join(l for l in vals.read_text().splitlines(True)
+                            if not l.startswith(row + ",")))
+    rep = json.loads((base / "w2" / "report.json").read_text())
+    for it in rep["checks"]["spec"]["items"]:
+        if it["name"] == row:
+            it["status"], it["text"] = "error", text
+    (base / "w2" / "report.json").write_text(json.dumps(rep))
+
+
+def test_a_row_without_figure_takes_its_bench_log_marked(runs):
+    # dtc_inl at 2x: tt 0.9 and ss_hot 0.36 in values.csv; the logs print 0.6 at both
+    _drop_row_with_error(runs, "dtc_inl", "1 of 2 runs gave no value: see "
+                         "/some/machine/folder/build/signoff/rudi-w2/spec/dtc/tt/command.log")
+    rc, text = generate(runs)
+    assert rc == 0
+    t = table(text)
+    assert t[("dtc_inl", "tt")][5] == "0.6 (log)"          # the log's figure, marked
+    assert t[("dtc_inl", "tt")][6] == "50.0 %"             # 1.2 ps limit: 0.6 -> 50 %
+    assert t[("dtc_inl", "tt")][3] == "0.6"                # the 1x figure is not marked
+    assert "/some/machine" not in text
+    assert "build/signoff/rudi-w2/spec/dtc/tt/command.log" in text
+
+
+def test_a_log_with_an_error_line_is_not_taken(runs):
+    _drop_row_with_error(runs, "dtc_inl", "1 of 2 runs gave no value")
+    log = runs / "w2" / "spec" / "dtc" / "tt" / "command.log"
+    log.write_text(log.read_text() + "error: a block measurement failed\n")
+    rc, text = generate(runs)
+    assert rc == 0
+    t = table(text)
+    assert t[("dtc_inl", "tt")][5] == "no figure"
+    assert t[("dtc_inl", "ss_hot")][5] == "0.6 (log)"

@@ -1,0 +1,45 @@
+# The whole run with every wire load doubled: what moved and what broke
+
+The run: `make wire2` (`signoff run signoff/rudi.toml -D wires=2`) in a clean clone of commit
+40038bd on this machine (8 cores shared with two to four other simulation jobs), 57.1 minutes of
+wall time, 17 744 s user + 239 s system (300 CPU-minutes), verdict SIGNOFF FAIL. Its partner at
+1x is the clean-clone CI run of commit 9551ec1, whose circuits, cells and benches are those of
+40038bd (the commits between them add the integer-mode mode of the loop bench, the packaged model
+and the flow bench). docs/wire2.md is generated from the two runs (docs/wire2.py).
+
+**What barely moved, and why that is not the layout.** The VCO's range, band overlap and gain, the
+DTC's full scale, INL and LSB, the bias currents and the pump's DC currents moved by 1.5 % or less
+(the pump's DC mismatch not at all: capacitance does not enter a DC figure). cwire is 0.15 fF a net
+(0.30 fF doubled) against the ring's 64-fin inverters and the band's 72 to 576-fin capacitors on
+every ring node, so doubling it is a small change there. "Known facts about signoff, ngspice, ASAP7 and the flow here", section "Oscillator and loop
+design", says an extracted ring runs at 0.45 to 0.8 of its bare schematic; the doubled-wire
+run does not stand for that: at 0.8 of today's speed the VCO's top at ss_hot would be 3.79 GHz,
+below the 4.0 GHz row. The doubled-wire run is the specification's layout check and it holds; the
+larger extracted slow-down is a risk that it does not cover, noted here and not on any row.
+
+**What moved a lot: the small gates.** The PFD's reset pulse grew by 31 to 36 % (53 to 73 ps at
+ss_hot), the divider's clock-to-div by 34 % (49 to 66 ps at tt, 89 ps at ss_hot), the reference
+receiver's delay by 15 %, and the DTC's code-0 offset by 6 to 8 %: 1-fin gates, where 0.15 fF is a
+fair share of a node. The project's PFD rows (pulse at least 22 ps, at most 100 ps) hold with 27 %
+to spare at the worst (73 ps).
+
+**What failed at 2x.**
+- model_agreement at ss_hot: 21.45 % against 20 % (6.57 % at 1x). The transistor loop settles
+  8 ps further from the reference than at 1x (mean of the last 50 cycles -11.5 ps against -3.5 at
+  1x), while the model's trajectory settles where it did (-3.5 ps): the model does not hold what
+  moved the lock point. lock_phase there is 13.5 ps (5.1 at 1x), still met. At tt nothing shifted
+  (-6.7 against -6.0 ps). The cause is not found yet (the blocks bench's own PFD and pump lock point
+  moved by 1.35 ps only): on signoff/pending as wire2_model_agreement_ss_hot.
+- Bench model at tt stopped in the VCO's impulse-sensitivity deck ("timestep too small" at a
+  kick), so none of its rows has a figure at tt at 2x, and the loop-filter fault could not be
+  judged (its row had no figure without the fault): docs/notes/vco-kick-step.md has the cause and
+  the fix (a 1 ps step in that deck).
+
+**Thin at 2x.** lock_phase at ff_cold 23.4 ps against 25 (6.3 % inside) from an 84 ps start (the
+first compared edge's placement missed the aimed 60 ps), lock_freq at ff_cold 84.3 ppm (15.7 %
+inside), dtc_gain_error at ss_hot 0.4867 % against 0.5 (2.7 % inside; 5.8 % at 1x).
+
+**CPU.** The loop bench took 27.0 (ss_hot), 28.9 (tt) and 30.7 (ff_cold) CPU-minutes and 29 to 32
+minutes of wall time in this run, against 38 to 54 CPU-minutes a corner in the CI run of 9551ec1:
+the same time points (110 000), so the difference is the machine's load (that run shared the
+machine with helpers' runs for its first 40 minutes).
