@@ -170,7 +170,7 @@ def main(argv=None, prog=None):
     else:
         failed.append("jitter")
         print("error: jitter: not made (it is taken in the cold start's band)")
-    r = part("jitter, every band", lambda: rows.jitter_rows(p, grid=(f1,)))
+    r = part("jitter, every band", lambda: rows.jitter_rows(p, grid=(f1,), band_edges=False))
     if r:
         print("jitter_worst_band_ps = %.4f  (%s: the worst over every band that gives %.6f GHz "
               "within %.2f..%.2f V, bands %s: band %d)" % (

@@ -102,13 +102,35 @@ def serving_bands(params, f_hz, v_range=None):
 # bandwidth and phase margin
 # ---------------------------------------------------------------------------------------------
 
-def loop_rows(params, grid=F_GRID_HZ):
+def band_edge_grid(params, f_lo=F_GRID_HZ[0], f_hi=F_GRID_HZ[-1]):
+    """Each band's output frequency at the two ends of the loop's vctrl range (loop_vctrl), where
+    its gain is least and most, so that the loop's figures take their extremes there, for the
+    bands whose end lies in f_lo .. f_hi. A grid of fixed steps falls on a band's end only by
+    chance: on the ff_cold parameter file of the CI run of 9551ec1 the 10 MHz grid's lowest
+    bandwidth was 2.2065 MHz, and band 13's top (3.21 GHz at 0.50 V) gives 2.177 MHz."""
+    lo, hi = loop_vctrl(params)
+    out = set()
+    for b in range(len(params["vco"]["f_hz"])):
+        pc, _ = linear._curve(params, b)
+        for v in (lo, hi):
+            f = float(pc(v))
+            if f_lo <= f <= f_hi:
+                out.add(f)
+    return tuple(sorted(out))
+
+
+def _with_edges(params, grid, band_edges):
+    return tuple(sorted(set(grid) | set(band_edge_grid(params)))) if band_edges else tuple(grid)
+
+
+def loop_rows(params, grid=F_GRID_HZ, band_edges=True):
     """Lowest and highest -3 dB bandwidth and lowest phase margin over every output frequency
-    of the grid and every band that gives it within LOOP_VCTRL_V (the sampled linear loop from
-    the measured curves, currents and filter: model/linear.py design_point)."""
+    of the grid (and, with band_edges, every band's two ends within the output range:
+    band_edge_grid) and every band that gives it within LOOP_VCTRL_V (the sampled linear loop
+    from the measured curves, currents and filter: model/linear.py design_point)."""
     fref = float(params["fref_hz"])
     pts = []
-    for f in grid:
+    for f in _with_edges(params, grid, band_edges):
         nint, _ = program(f, fref)
         icp = icp_for(nint)
         bands = serving_bands(params, f)
@@ -324,13 +346,14 @@ def relock_rows(params, pairs=RELOCK_PAIRS_HZ):
 # jitter
 # ---------------------------------------------------------------------------------------------
 
-def jitter_rows(params, grid=F_GRID_HZ[::5]):
-    """The PSD estimate (model/noise.py) at every output frequency of the grid (every 50 MHz) in
-    every band that serves it; the worst one."""
+def jitter_rows(params, grid=F_GRID_HZ[::5], band_edges=True):
+    """The PSD estimate (model/noise.py) at every output frequency of the grid (every 50 MHz;
+    with band_edges also every band's two ends, band_edge_grid) in every band that serves it;
+    the worst one."""
     fref = float(params["fref_hz"])
     worst = None
     n = 0
-    for f in grid:
+    for f in _with_edges(params, grid, band_edges):
         nint, _ = program(f, fref)
         icp = icp_for(nint)
         for b in serving_bands(params, f):

@@ -127,7 +127,7 @@ def flat_gain_params():
 
 
 def test_loop_rows_pick_the_ends_of_n():
-    r = rows.loop_rows(flat_gain_params(), grid=(3.0e9, 3.5e9, 4.0e9))
+    r = rows.loop_rows(flat_gain_params(), grid=(3.0e9, 3.5e9, 4.0e9), band_edges=False)
     assert "4.000 GHz" in r["where"]["bandwidth_lowest"]
     assert "3.000 GHz" in r["where"]["bandwidth_highest"]
     # bandwidth about proportional to Icp Kvco / N for a fixed filter: 16 / 12 apart, roughly
@@ -137,7 +137,7 @@ def test_loop_rows_pick_the_ends_of_n():
 def test_loop_rows_missing_band_raises():
     p = flat_gain_params()
     with pytest.raises(rows.RowError):
-        rows.loop_rows(p, grid=(5.5e9,))
+        rows.loop_rows(p, grid=(5.5e9,), band_edges=False)
 
 
 # ---- integer mode -------------------------------------------------------------------------------
@@ -157,7 +157,7 @@ def test_integer_rows_pick_the_ends_of_n():
     assert "4.000 GHz" in r["where"]["bandwidth_lowest"]
     assert "3.000 GHz" in r["where"]["bandwidth_highest"]
     # the same sampled loop as the fractional rows at the same output frequencies
-    f = rows.loop_rows(p, grid=(3.0e9, 4.0e9))
+    f = rows.loop_rows(p, grid=(3.0e9, 4.0e9), band_edges=False)
     assert r["int_bandwidth_mhz_lowest"] == pytest.approx(f["bandwidth_mhz_lowest"], rel=1e-9)
     assert r["int_bandwidth_mhz_highest"] == pytest.approx(f["bandwidth_mhz_highest"], rel=1e-9)
     assert 1.15 < r["int_bandwidth_mhz_highest"] / r["int_bandwidth_mhz_lowest"] < 1.45
@@ -183,3 +183,38 @@ def test_integer_rows_missing_band_raises():
     p = flat_gain_params()
     with pytest.raises(rows.RowError):
         rows.integer_rows(p, nints=(22,))
+
+
+# ---- band ends ---------------------------------------------------------------------------------
+
+def test_band_edge_grid_known_answer():
+    """flat_gain_params: band b runs 2.5 + 0.12 (15 - b) + 2 x GHz at vctrl x; the loop's range
+    is 0.25 .. 0.50 V, so band b's ends are 3.0 + 0.12 (15 - b) and 3.5 + 0.12 (15 - b) GHz."""
+    p = flat_gain_params()
+    lo, hi = rows.loop_vctrl(p)
+    assert (lo, hi) == (0.25, 0.50)
+    g = rows.band_edge_grid(p)
+    want = sorted({round(3.0 + 0.12 * k, 6) for k in range(16) if 3.0 + 0.12 * k <= 4.0}
+                  | {round(3.5 + 0.12 * k, 6) for k in range(16) if 3.5 + 0.12 * k <= 4.0})
+    assert [round(f / 1e9, 6) for f in g] == want
+
+
+def test_loop_rows_take_a_band_end_between_grid_points(monkeypatch):
+    """The lowest bandwidth at a band's end that no grid point hits: found with band_edges,
+    missed without. The slope falls to a quarter at the top of band 3's range only."""
+    p = flat_gain_params()
+    v = p["vco"]["vctrl_v"]
+    top = 3.5e9 + 0.12e9 * 12                                   # band 3 at 0.50 V: 4.94 GHz
+    # band 3: 2 GHz/V up to 0.45 V, then 0.5 GHz/V: its top end moves below the grid's 4.0 GHz
+    f3 = []
+    for x in v:
+        f3.append(2.5e9 + 0.12e9 * 12 + 2e9 * min(x, 0.45) + 0.5e9 * max(x - 0.45, 0.0) - 1.0e9)
+    p["vco"]["f_hz"][3] = f3
+    g = rows.band_edge_grid(p)
+    edge = max(f for f in g if abs(f - (2.5e9 + 0.12e9 * 12 + 0.9e9 + 0.025e9 - 1.0e9)) < 1e6)
+    assert 3.0e9 < edge < 4.0e9 and top > 4.0e9
+    grid = (3.0e9, 3.5e9, 4.0e9)
+    with_e = rows.loop_rows(p, grid=grid, band_edges=True)
+    without = rows.loop_rows(p, grid=grid, band_edges=False)
+    assert with_e["bandwidth_mhz_lowest"] < 0.8 * without["bandwidth_mhz_lowest"]
+    assert "band 3 at %.3f GHz" % (edge / 1e9) in with_e["where"]["bandwidth_lowest"]
