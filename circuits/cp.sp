@@ -49,13 +49,31 @@
 *     the first cut): the same density as the pmos switches, which the replica copies at 1/4.
 *   mnr 4 fins, mnrx0 1, mnrx1 2, mnrs 2 fins; mpr 8, mprx0 2, mprx1 4, mprs 2 fins: the replica
 *     at 1/4 of the main branch at every code, same flavour, length and current density,
-*     switches always on (gates at vdd and vss). Worst up/dn mismatch over vctrl 0.20 .. 0.50 V,
-*     any code: 0.58 % (tt), 2.05 % (ss_hot, code 0 at 0.50 V), 0.17 % (ff_cold)
-*     (cp_mismatch_pct_*; docs/notes/cp-code-replica.md).
+*     switches always on (gates at vdd and vss). Worst up/dn mismatch over vctrl 0.20 .. 0.50 V
+*     (cp_mismatch_pct, _c1, _c2, _c3), codes 0 / 1 / 2 / 3: 0.249 / 0.282 / 0.321 / 0.365 % (tt,
+*     each at 0.50 V), 0.899 / 0.714 / 0.770 / 0.711 % (ss_hot; 0.50, 0.50, 0.20, 0.20 V),
+*     0.155 / 0.162 / 0.172 / 0.182 % (ff_cold, each at 0.20 V); with the 2-fin mirror load
+*     below: 0.577 % (tt), 2.051 % (ss_hot, code 0 at 0.50 V), 0.171 % (ff_cold)
+*     (docs/notes/cp-code-replica.md, cp-mismatch-ss-hot.md).
 *   mna, mnb nmos_rvt l=40n 4 fins: rvt keeps the tail node low at the top of the range so that
 *     pb can go low enough; in the sizing sweeps lvt and slvt pairs gave 7 % and 28 % up/dn
-*     mismatch at ss_hot 0.55 V. mnt nmos_slvt l=40n 4 fins: a 10 uA tail from ib.
-*     mpla, mplb pmos_lvt l=40n 2 fins.
+*     mismatch at ss_hot 0.55 V. mnt nmos_slvt l=40n 4 fins, gate ib (10 uA in saturation): the
+*     rvt pair leaves it little drain voltage (ot), so the amplifier's current follows vctrl
+*     (DC points of an own copy of the bench's DC deck, ss_hot, code 1: ot 1 / 36 / 143 mV and
+*     0.19 / 4.5 / 10.1 uA at vctrl 0.20 / 0.35 / 0.50 V; the pb, oa and gain figures below too).
+*     mpla, mplb pmos_lvt l=40n 3 fins: the mirror load's diode node oa must sit near the output
+*     pb, whose level the pmos sources set (0.438 / 0.425 / 0.383 V at vctrl 0.20 / 0.35 / 0.50 V,
+*     ss_hot, code 1), because the amplifier's systematic offset (rep - vctrl) is about
+*     (pb - oa) over its gain (gm/(gds(mnb) + gds(mplb)): 31 at 0.35 V, 18 at 0.50 V), and each mV
+*     of it at 0.50 V, where the pmos source is near the end of its headroom, puts up about 0.4 %
+*     above dn. 2 fins (the earlier size, about 2.5 uA a fin at the top, near "ss_hot pmos_lvt
+*     l=40n id=3u vds=0.3325": vgs 0.369 V) held oa at 0.314 V against pb 0.380 V at 0.50 V:
+*     rep 4.4 mV above vctrl, mismatch 2.05 % (code 0) and 1.92 % (code 1) at ss_hot. 3 fins
+*     (1.7 uA a fin) lift oa to 0.352 V there (rep 1.7 mV above vctrl), and the offset at 0.20 V
+*     (rep below vctrl, where the starved amplifier's oa sits high) stays near -4 mV. In the
+*     sizing sweeps (docs/notes/cp-mismatch-ss-hot.md) 4, 5, 6 fins gave 1.15, 1.44, 1.66 %
+*     worst at ss_hot (the offset at 0.20 V grows), slvt 4 fins 2.8 %, and 48-fin pmos sources
+*     (lower density, pb higher) 3.2 % with 2 fins.
 *   ccomp 100 fF ({cscale}) on pb: the amplifier's dominant pole, and it holds pb against the
 *     switching kicks through the sources' gate-drain capacitance.
 *   Code pass gates mgn*, mgp*/mgq* (lvt l=20n 1 fin) and clamps mgz*, mgy* (rvt l=20n 1 fin):
@@ -70,8 +88,9 @@
 *     when each output switch turns on and off against its gate's mid-supply crossing; they were
 *     trimmed (in steps of one or two fins, with the pfd of this commit) so that the up and dn
 *     charges of a zero-error pulse match: the net charge a cycle into the filter at code 1 is
-*     -0.022 fC (tt), +0.014 (ss_hot), +0.036 (ff_cold), lock points of +0.29, -0.54 and -0.39
-*     ps (benches/blocks.py pfd_q0_fc, pfd_lock_ps); the first cut's transmission gates gave +0.23 fC
+*     -0.022 fC (tt), +0.012 (ss_hot), +0.035 (ff_cold), lock points of +0.31, -0.46 and -0.38
+*     ps (benches/blocks.py pfd_q0_fc, pfd_lock_ps; -0.022, +0.014, +0.036 fC and +0.29, -0.54,
+*     -0.39 ps with the 2-fin mirror load); the first cut's transmission gates gave +0.23 fC
 *     (docs/notes/cp-zero-error-charge.md).
 *   mht, mhd nmos_lvt l=40n 4 fins, mhs nmos_lvt l=20n 4 fins: the hold stack; it parks vctrl at
 *     0.359 V (tt), 0.341 V (ss_hot), 0.379 V (ff_cold) and settles to 10 mV from 0.15 or
@@ -121,8 +140,8 @@ mprx1 rp pbx1 vdd vdd pmos_slvt l=40n nfin=4
 mna oa rep ot vss nmos_rvt l=40n nfin=4
 mnb pb vctrl ot vss nmos_rvt l=40n nfin=4
 mnt ot ib vss vss nmos_slvt l=40n nfin=4
-mpla oa oa vdd vdd pmos_lvt l=40n nfin=2
-mplb pb oa vdd vdd pmos_lvt l=40n nfin=2
+mpla oa oa vdd vdd pmos_lvt l=40n nfin=3
+mplb pb oa vdd vdd pmos_lvt l=40n nfin=3
 ccomp pb vdd {100f*cscale}
 * ---- pump on: pon = en AND NOT hold = NOR(NOT en, hold)
 mep enb en vdd vdd pmos_rvt l=20n nfin=1

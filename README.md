@@ -233,9 +233,6 @@ with their best figures and attempts):
   Newton work follows the circuit's switching, about 470 devices for at least 300 ns of the whole
   macro (docs/notes/loop-bench-cpu.md, docs/notes/dtc-bench-cpu.md). The dtc and model benches
   now share one 256-code DTC run a corner, and the vco and model benches one set of tuning curves.
-- The pump's up/down mismatch at ss_hot (2.05 % at code 0, 1.92 % at the loop's code 1, worst at
-  vctrl 0.50 V) is above the project's own bound of 1.8 %, the mismatch that keeps the lock point
-  within 1 ps of the early detector's threshold (signoff/rudi.toml).
 - The DTC's residual gain error after the trim is thin at ss_hot: 0.471 % against 0.5 (model) with
   the model's code table now the dtc bench's 4.0 GHz run (0.506 % with the 3.6 GHz table it had;
   ff_cold 0.24 % with the new table, 0.31 with the old): a bias of the trim's optimum at 14+96/256
