@@ -127,6 +127,7 @@ class RudiCtrl:
         self.bs_count = 0
         # rudi_lock
         self.lk_e_n = 0
+        self.lk_e_r = 0
         self.lk_e_prev = 0
         self.lk_run = 0
         self.lk_run_bad = 0
@@ -143,19 +144,25 @@ class RudiCtrl:
         self.fb_gray = 0
         self.g1 = 0
         self.g2 = 0
+        self.fb_cnt_q = 0
         # icp, LMS enables
         self.icp = ICP_BY_NINT[2]
         self.lms_run_r = 0
         self.lms_arm_r = 0
-        # rudi_sync (ref -> fb): {lms_run, lms_arm, warm}
+        # rudi_sync (ref -> fb): {lms_run, lms_arm, warm}: two falling-edge flops (sl_m, sl_s),
+        # then the rising-edge output register (lms_run_f, lms_arm_f, lms_fine_f)
         self.sl_m = (0, 0, 0)
+        self.sl_s = (0, 0, 0)
         self.lms_fine_f = 0
         self.warm = 0
         self.lms_run_f = 0
         self.lms_arm_f = 0
-        # rudi_fbcfg
+        # rudi_fbcfg: the toggles' falling-edge synchronisers and take flags, then the rising-edge
+        # output registers (the words, gain_f and gload) enabled by the flags
         self.cs = [0, 0, 0]
         self.gs = [0, 0, 0]
+        self.take_n = 0
+        self.take_g = 0
         self.mode_f = 1
         self.nint_f = 14
         self.frac_f = 96
@@ -171,14 +178,17 @@ class RudiCtrl:
         self.l_q = 0x5000 << 8
         self.m_q = 0x8000
         self.e_q = 0
+        self.e_r = 0
+        self.r_e = 0
         self.coarse = 1
         self.lms_cnt = 0
         self.lfsr = 0xACE1
         self.net = 0
         self.act = 0
         self.trim_f = 0
-        # rudi_sync (fb -> ref): {gain_w, trim}
+        # rudi_sync (fb -> ref): {gain_w, trim}: sb_m, sb_s falling, gain_rd, trim_rd rising
         self.sb_m = (0x5000, 0)
+        self.sb_s = (0x5000, 0)
         self.gain_rd = 0x5000
         self.trim_rd = 0
 
@@ -210,7 +220,8 @@ class RudiCtrl:
                     run_max=(self.lock_q >> 10) & 63)
 
     def fb_cnt(self):
-        return gray_to_bin(self.g2)
+        """rudi_fbcount's fb_cnt: the Gray word g2 decoded into a rising clk_ref register."""
+        return self.fb_cnt_q
 
     def band(self):
         if self.bs_st != 0:
@@ -360,6 +371,11 @@ class RudiCtrl:
         self.warm = warm
         for k, v in regs.items():
             setattr(self, k, v)
+        # rising-edge registers behind the falling-edge flops of this domain: the Gray decode
+        # (rudi_fbcount), early (rudi_lock's e_r) and the fb -> ref synchroniser's output
+        self.fb_cnt_q = gray_to_bin(self.g2)
+        self.lk_e_r = self.lk_e_n
+        self.gain_rd, self.trim_rd = self.sb_s
 
     def _regs(self, wr):
         """rudi_regs at a rising clk_ref edge: the new register values."""
@@ -488,9 +504,9 @@ class RudiCtrl:
 
     def _lock(self, en, f, fb_cnt):
         """rudi_lock at a rising clk_ref edge: the new values."""
-        new = dict(lol_set=0, lk_e_prev=self.lk_e_n)
+        new = dict(lol_set=0, lk_e_prev=self.lk_e_r)
         win, run_max = f["win"], f["run_max"]
-        flip = self.lk_e_n != self.lk_e_prev
+        flip = self.lk_e_r != self.lk_e_prev
         if not flip:                              # early kept its value
             run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
         else:
@@ -526,13 +542,13 @@ class RudiCtrl:
         return new
 
     # falling clk_ref: the fb count's Gray flops, early for the lock detector, the gain word back
+    # (each copied onto the next rising clk_ref edge by _ref_rise)
     def _ref_fall(self, early):
         g1, g2 = self.fb_gray, self.g1
-        sb_m, sb_q = ((self.l_q >> 8), self.trim_f), self.sb_m
+        sb_m, sb_s = ((self.l_q >> 8), self.trim_f), self.sb_m
         self.g1, self.g2 = g1, g2
         self.lk_e_n = early
-        self.sb_m = sb_m
-        self.gain_rd, self.trim_rd = sb_q
+        self.sb_m, self.sb_s = sb_m, sb_s
 
     # rising clk_fb: the fb counter, rudi_frac, rudi_lms
     def _fb_rise(self):
@@ -557,10 +573,11 @@ class RudiCtrl:
         # end of a DONE_WINDOW window with DONE_RATIO |net| <= act (rtl/rudi_lms.sv)
         k = self.lms_q & 15
         ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
-        diff = (self.res_e << 8) - self.m_q
+        # the update uses e_r and r_e: early and the residue of the edge two rising edges ago
+        diff = (self.r_e << 8) - self.m_q
         x = diff >> 8                               # floor
         d = (x * 256) >> ks                         # floor
-        dsg = d if self.e_q else -d
+        dsg = d if self.e_r else -d
         l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
         l_q = self.l_q
@@ -589,26 +606,29 @@ class RudiCtrl:
                 else:
                     net, act = net_d, act_d
         # commit
+        self.e_r, self.r_e = self.e_q, self.res_e
         self.fb_bin, self.fb_gray = bin_n, gray(bin_n)
         for key, v in frac_new.items():
             setattr(self, key, v)
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
         self.m_q = m_q
-
-    # falling clk_fb: rudi_sync (LMS enables), rudi_fbcfg, the LMS's early flop
-    def _fb_fall(self, early):
-        f = self.fields()
-        lms_q = self.sl_m
-        self.sl_m = (self.lms_run_r, self.lms_arm_r, self.warm)
-        self.lms_run_f, self.lms_arm_f, self.lms_fine_f = lms_q
-        cs, gs = self.cs, self.gs
-        if cs[1] != cs[2]:
+        # rising-edge output registers behind the falling-edge flops (rudi_sync, rudi_fbcfg)
+        self.lms_run_f, self.lms_arm_f, self.lms_fine_f = self.sl_s
+        if self.take_n:
+            f = self.fields()
             self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
-        gchange = gs[1] != gs[2]
-        if gchange:
+        if self.take_g:
             self.gain_f = self.gain_q
-        self.gload = int(gchange)
+        self.gload = self.take_g
+
+    # falling clk_fb: rudi_sync (LMS enables) and the LMS's early flop (each copied onto the next
+    # rising clk_fb edge by _fb_rise), rudi_fbcfg
+    def _fb_fall(self, early):
+        self.sl_m, self.sl_s = (self.lms_run_r, self.lms_arm_r, self.warm), self.sl_m
+        cs, gs = self.cs, self.gs
+        self.take_n = int(cs[0] != cs[1])          # = cs[1] != cs[2] after this edge
+        self.take_g = int(gs[0] != gs[1])
         self.cs = [self.cfg_tog, cs[0], cs[1]]
         self.gs = [self.gain_tog, gs[0], gs[1]]
         self.e_q = early

@@ -45,21 +45,40 @@
 //   reference domain (rising clk_ref): rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock,
 //               rudi_gscale, icp.
 //   fb domain (rising clk_fb): rudi_frac (n, code), rudi_lms (the gain), the fb edge counter.
-//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over on the falling fb edge after a
-//               toggle synchroniser (rudi_fbcfg); lms_run and lms_arm by two falling-edge fb
-//               flops (rudi_sync). fb falls at the DTC ramp start, 0.6 to 1.2 ns before its
-//               rising edge, about 3 ns after the reference edge in lock.
+//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over by rising-edge fb registers
+//               that a falling-edge flag enables once a toggle has crossed its two falling-edge
+//               synchroniser flops (rudi_fbcfg); lms_run, lms_arm and warm by two falling-edge
+//               fb flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
+//               1.04 ns over the corners' model parameter files) before its rising edge.
 //   fb -> ref:  the fb edge count as a Gray word, two falling-edge clk_ref flops (rudi_fbcount);
 //               the gain word and trim_done by two falling-edge clk_ref flops (rudi_sync): the
 //               gain changes only at rising fb edges, 2 ns from the falling reference edge in
 //               lock, and is static out of lock (the LMS runs only in lock).
 //   early:      taken on the falling clk_ref edge by the lock detector (rudi_lock) and on the
 //               falling clk_fb edge by the LMS (rudi_lms), each where it is settled.
-//
+// Every falling-edge result is copied onto the rising edge of its clock by one register, or
+// enables one, before any logic uses it (rudi_fbcfg's take flags, rudi_sync's output registers,
+// the Gray decode into rudi_fbcount's fb_cnt, e_r in rudi_lms and rudi_lock): no logic but such
+// an enable sits between a falling-edge flop and a rising-edge one, whose time is fb's low time
+// in the fb domain (too short for any logic) and half a period in the reference domain
+// (flow/rudi_ctrl.sdc). Latencies that follow,
+// counted in lock, where the rising fb and reference edges meet (edge k of one is edge k of the
+// other):
+//   a CTRL/RATE/GAIN write taken at reference edge E: the words are used by the fb logic at fb
+//     edge E + 3 (a GAIN word is in the LMS register from E + 3, its first code on fb edge E + 5),
+//     the edge at which they were used before the falling-edge paths were retimed;
+//   lms_run, lms_arm, warm changed at reference edge k: used by the LMS at fb edge k + 3;
+//   the LMS's update at fb edge j + 2 uses early and the residue of edge j;
+//   the gain word and trim_done changed at fb edge j: in GAIN reads, STATUS and the trim_done
+//     port from reference edge j + 2;
+//   an fb edge at k: in the count that the band search and the lock detector use at reference
+//     edge k + 3; early of reference cycle k: used by the lock detector at edge k + 2.
 // Sequencer states, transitions and timing: rtl/rudi_seq.sv and docs/sequence.md. For the loop
 // bench: after reset, write GAIN (and RATE if not 14.375), then CTRL = run | frac | direct |
 // band << 8 (lms_en as wanted): cp_en rises at the 4th rising clk_ref edge after the one that
-// takes the CTRL write; CTRL = run | frac | open | band << 8 gives bias on, pump off, hold off.
+// takes the CTRL write (E + 4 for the write at E; a GAIN word written at E - 1 is in the LMS
+// register from E + 3 and its first code is on the fb edge at E + 5, in lock's edge count);
+// CTRL = run | frac | open | band << 8 gives bias on, pump off, hold off.
 `timescale 1ps/1ps
 `default_nettype none
 

@@ -5,14 +5,19 @@
 // of its own (gray <= bin_next ^ (bin_next >> 1)), so that exactly one bit changes at each fb edge
 // and no combinational glitch reaches the other domain.
 // Crossing: the Gray register is taken on the FALLING edge of clk_ref by two flops in series
-// (g1, g2), then decoded to binary. In lock the rising edges of fb and of the reference coincide,
-// so the Gray word changes about half a reference period (2 ns) before the falling reference
-// edge that takes it; out of lock the two clocks are unrelated and a bit that changes at the
-// taking edge can only make the value old or new by one count (one Gray bit changes at a time);
-// the second flop gives the first one a whole reference period to settle. fb_cnt is then used on
-// the rising edge of clk_ref (half a period later, in the same domain).
-// The count read lags the fb edges by one to one and a half reference periods; differences of
-// two readings (rudi_bandsearch, rudi_lock) count the fb edges in a window of the same length.
+// (g1, g2). In lock the rising edges of fb and of the reference coincide, so the Gray word
+// changes about half a reference period (2 ns) before the falling reference edge that takes it;
+// out of lock the two clocks are unrelated and a bit that changes at the taking edge can only
+// make the value old or new by one count (one Gray bit changes at a time); the second flop gives
+// the first one a whole reference period to settle. g2 is then decoded to binary (a 10-bit XOR
+// chain) into fb_cnt, a register of the RISING clk_ref edge half a period later, so that the
+// band search's and the lock detector's sums (rudi_bandsearch, rudi_lock) start from a rising-
+// edge register and have a whole period: the decode and the band search's difference and
+// comparison took about 2.2 ns at the flow's slow corner, more than the half period from g2.
+// fb_cnt takes an fb edge one and a half to two and a half reference periods after it (two in
+// lock, where the fb edges meet the rising reference edges: g1 half a period after, g2 one and a
+// half, fb_cnt two); differences of two readings (rudi_bandsearch, rudi_lock) count the fb edges
+// in a window of the same length.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -20,7 +25,7 @@ module rudi_fbcount (
     input  wire        clk_fb,
     input  wire        clk_ref,
     input  wire        rst_n,
-    output logic [9:0] fb_cnt        // reference domain, binary
+    output logic [9:0] fb_cnt        // reference domain, binary, a rising-edge register
 );
     logic [9:0] bin, gray, g1, g2;
     wire  [9:0] bin_n = bin + 10'd1;
@@ -45,9 +50,14 @@ module rudi_fbcount (
         end
     end
 
-    // Gray to binary: b[i] = XOR of g2[9:i]
+    // Gray to binary: b[i] = XOR of g2[9:i], registered on the rising clk_ref edge
+    logic [9:0] g2_bin;
     for (genvar i = 0; i < 10; i++) begin : g_bin
-        assign fb_cnt[i] = ^g2[9:i];
+        assign g2_bin[i] = ^g2[9:i];
+    end
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) fb_cnt <= 10'd0;
+        else        fb_cnt <= g2_bin;
     end
 endmodule
 

@@ -29,7 +29,12 @@
 // d = floor(256 x / 2^ks), M <- M + floor(diff / 4). model/ctrl.py does the same sums.
 // Pipeline: e_q takes early on the falling fb edge (the DTC's ramp start, while early still
 // holds the judgement of pair j); res_e holds R_j: at rising fb edge j+1 both belong to edge j.
-// Updates only while lms_run = 1 (TRACK in lock, fractional, LMS on, frac != 0; synchronised).
+// At that edge e_r <= e_q and r_e <= res_e, a matched pair, and the update of rising edge j+2
+// uses e_r and r_e: every sum below starts from rising-edge registers. (fb is low only for the
+// DTC's ramp, 0.27 ns and up: no logic fits between the falling-edge e_q and a rising-edge flop;
+// flow/rudi_ctrl.sdc.) So the gain moves two rising fb edges after the edge it judges.
+// Updates only while lms_run = 1 (TRACK in lock, fractional, LMS on, frac != 0; synchronised by
+// rudi_sync, whose output is a rising-edge register, as are gain_f and gload from rudi_fbcfg).
 // gload (a GAIN write) loads L = {gain_f, 8'h00}, wins over an update and restarts the schedule.
 // trim_done: after the coarse phase, windows of DONE_N = 1024 armed fb edges; in each the net
 // of the updates (net = sum d) and their magnitude (act = sum |d|) are summed; a window with
@@ -43,9 +48,9 @@
 // 14+96, 15+255, 13+64 /256, GAIN 5 % off either way, the three corners' last model-bench
 // parameter files): trim_done at 13.4 to 21.6 us, gain error after it at most 0.31 %, spur at
 // most -43.8 dBc (docs/notes/logic-lms-near-integer.md).
-// Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run and lms_arm
-// (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN word and its
-// load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither (to
+// Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run, lms_arm
+// and lms_fine (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN
+// word and its load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither (to
 // rudi_frac), trim_done (through rudi_sync to STATUS[11] and the port).
 `timescale 1ps/1ps
 `default_nettype none
@@ -70,7 +75,10 @@ module rudi_lms (
 
     logic [23:0] l_q;
     logic [15:0] m_q;            // running mean of the residue, 8 fraction bits
-    logic        e_q, coarse;
+    logic        e_q;            // early, taken on the falling fb edge
+    logic        e_r;            // e_q and r_e on the rising fb edge: the pair that an update uses
+    logic [7:0]  r_e;
+    logic        coarse;
     logic [10:0] cnt;            // armed fb edges: coarse phase, then the trim_done window
     logic signed [26:0] net;     // sum of the window's updates, L LSB
     logic [25:0] act;            // sum of their magnitudes
@@ -82,11 +90,11 @@ module rudi_lms (
     // dither while armed and not yet trimmed
     assign dither = (lms_arm && !trim_done) ? lfsr[2:0] : 3'd0;
 
-    wire signed [16:0] diff   = $signed({1'b0, res_e, 8'h00}) - $signed({1'b0, m_q});
+    wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
     wire signed [8:0]  x      = diff[16:8];                     // floor(diff / 256)
     wire signed [16:0] xs     = {x, 8'h00};                     // 256 x
     wire signed [16:0] d      = xs >>> k;                       // floor(256 x / 2^k)
-    wire signed [16:0] dsg    = e_q ? d : -d;
+    wire signed [16:0] dsg    = e_r ? d : -d;
     wire signed [25:0] l_sum  = $signed({2'b00, l_q}) + {{9{dsg[16]}}, dsg};
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
@@ -105,6 +113,8 @@ module rudi_lms (
 
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin
+            e_r       <= 1'b0;
+            r_e       <= 8'd0;
             l_q       <= {16'h5000, 8'h00};   // the register block's reset gain, 160.0
             m_q       <= 16'h8000;
             lfsr      <= 16'hACE1;
@@ -114,6 +124,8 @@ module rudi_lms (
             act       <= 26'd0;
             trim_done <= 1'b0;
         end else begin
+            e_r  <= e_q;
+            r_e  <= res_e;
             m_q  <= m_sum[15:0];
             lfsr <= {lfsr[14:0], fbk};
             if (gload) begin

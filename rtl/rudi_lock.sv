@@ -34,8 +34,12 @@
 // lock_n * win cycles after en (later when early has not changed in the last of them), and falls at the earliest at the end of the window in which a
 // long run of early completes.
 // Crossing: early is launched by the reference's own rising edge (the PFD's sampler flop), so it
-// is taken on the FALLING edge of clk_ref (half a period later, when it is settled) by one flop,
-// then used on the rising edge.
+// is taken on the FALLING edge of clk_ref (half a period later, when it is settled) by one flop
+// (e_n), then copied on the rising edge (e_r) before any logic uses it: the run counter and the
+// window's sums start from rising-edge registers and have a whole period (no logic between a
+// falling-edge flop and a rising-edge one). early's level of reference cycle k is in e_r from
+// rising edge k + 1, and a change of it is seen (chg) at rising edge k + 2. fb_cnt is a rising-
+// edge register too (rudi_fbcount).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -55,7 +59,8 @@ module rudi_lock (
     output logic [9:0] last_count
 );
     logic       e_n;          // early, taken on the falling reference edge
-    logic       e_prev;
+    logic       e_r;          // e_n, taken on the rising reference edge
+    logic       e_prev;       // e_r one cycle before
     logic [8:0] run;          // cycles in a row with early unchanged (saturates at 511)
     logic       run_bad;      // a run reached run_max in this window
     logic       flip;         // early changed in this window
@@ -68,7 +73,7 @@ module rudi_lock (
         else        e_n <= early;
     end
 
-    wire       chg     = e_n != e_prev;
+    wire       chg     = e_r != e_prev;
     wire [8:0] run_d   = !chg ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
     wire       flip_w  = flip || chg;      // early took both values in this window
     wire       run_hit = run_max != 6'd0 && run_d >= {run_max, 3'b000};
@@ -81,6 +86,7 @@ module rudi_lock (
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
+            e_r        <= 1'b0;
             e_prev     <= 1'b0;
             run        <= 9'd0;
             run_bad    <= 1'b0;
@@ -94,7 +100,8 @@ module rudi_lock (
             last_count <= 10'd0;
         end else begin
             lol_set <= 1'b0;
-            e_prev  <= e_n;
+            e_r     <= e_n;
+            e_prev  <= e_r;
             if (!en) begin
                 run     <= 9'd0;
                 run_bad <= 1'b0;

@@ -56,9 +56,12 @@ first closed loop's rate, 14 + 96/256 (3.59375 GHz at 250 MHz).
 The gain word is the DTC's gain in codes a VCO period, 9 integer and 7 fraction bits
 (0 to 511.99; 133.0 is 0x4280). The DTC code for an edge of residue r (0 to 1) is
 round(r x gain), saturated to 0..255. The LMS keeps the gain in a 24-bit register with 15
-fraction bits; GAIN reads its top 16 bits (taken into the reference domain on the falling
-reference edge: a read while the LMS runs is the value of one or two cycles before).
-A write to GAIN loads that register (within three fb periods) and so overrides the LMS's result;
+fraction bits; GAIN reads its top 16 bits (taken into the reference domain by two falling
+reference edges and a rising-edge output register, rtl/rudi_sync.sv: a read while the LMS runs
+is the value of two to three cycles before).
+A write to GAIN loads that register (within three fb periods: the toggle crosses two falling fb
+edges, and the rising fb edge after each takes the word and loads it, rtl/rudi_fbcfg.sv) and so
+overrides the LMS's result;
 with lms_en = 0 the value stays. At a relock (a RATE write while the loop runs) the logic itself
 writes GAIN with the gain word scaled by N_old / N_new, about 50 cycles after the write (GPRE shows
 it). The reset value, 160.0, is a middle value: the DTC's gain at the
@@ -68,7 +71,9 @@ before a start.
 LMS.k sets the step. One update a reference cycle while locked (fractional mode, frac != 0,
 lms_en): the gain moves by x 2^-k code, up when early is 1, down when it is 0, x being the
 residue's offset from its running mean in half VCO periods (|x| <= 1; rtl/rudi_lms.sv gives
-the reasons for this form). k = 0 is refused.
+the reasons for this form). The update at an fb edge uses early and the residue of the edge two
+rising fb edges before (both retimed onto the rising fb edge first, rtl/rudi_lms.sv).
+k = 0 is refused.
 
 A trim runs in three parts, counted in fb edges (reference cycles) from the LMS's arming (TRACK
 with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:

@@ -48,12 +48,15 @@ would turn into the residue's pattern; the LMS starts in TRACK, once the lock de
 lock.
 
 Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
-the tt corner's parameter file from the schematic block runs: lock at 4.73, 3.19 and 3.45 us
-after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.04, 15.5
-and 15.76 us, the gain word at 20 us +0.11, -0.05 and +0.09 %, 0.0, 1.3 and 1.9 ppm. At
+the tt corner's parameter file from the schematic block runs, with the falling-edge paths
+retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
+after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
+and 15.76 us, the gain word at 20 us +0.10, -0.05 and -0.12 %, 2.2, 1.3 and 0.2 ppm (before the
+retiming: lock at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
 3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
 it to change (docs/notes/logic-lock-false-loss.md). With `--params
-tests/cases/params_tt_example.json`, the hand-written tt example: lock at
+tests/cases/params_tt_example.json`, the hand-written tt example (before the retiming; not
+rerun since): lock at
 3.45, 3.19 and 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5),
 trim_done at 15.76, 15.5 and 15.5 us (the trim's coarse part, 2048 cycles, and one 1024-cycle
 window: docs/registers.md), the gain word at the end (20 us) +0.28, +0.03 and +0.46 % from the
@@ -99,15 +102,15 @@ relock path at the next rising clk_ref edge:
 Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt example
 file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
 (194 + 346 + 256 cycles), and the gain word 12 us after the write -0.00 % from the DTC's mean
-gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 3.70 us after the
-write, +0.13 %, 0.5 ppm, no lol. Both are within the specification's 5 us relock (a model
+gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 4.72 us after the
+write, -0.24 %, 2.1 ppm, no lol, after the retiming (3.70 us, +0.13 %, 0.5 ppm before). Both are within the specification's 5 us relock (a model
 row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
 measured file: the coarse part's wander.
 
 ## Integer mode
 
 CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and code 0 from the
-third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
+rising fb edge after the third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
 otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 4.72 us
 with model/params/tt.json (case integer_mode).
 
@@ -182,9 +185,10 @@ frac = 0 does not give integer mode: the DTC stays on, the accumulator keeps its
 What the logic does, counted from the rising clk_ref edge E that takes the CTRL write:
 - at E + 1 the state becomes WAIT (DWAIT with direct): pump off, hold on in WAIT (off in DWAIT),
   dtc_en = the new CTRL.frac;
-- at the third falling fb edge after the write (rudi_fbcfg) the fb domain takes the new mode,
+- from the rising fb edge after the third falling fb edge after the write (rudi_fbcfg's
+  rising-edge registers take the words half a period before it) the fb domain runs the new mode,
   and with the RATE write of the next cycle nint and frac: to integer, n = nint and code 0 from
-  the next rising fb edge (the accumulator cleared); to fractional, the accumulator starts from 0
+  that edge (the accumulator cleared); to fractional, the accumulator starts from 0
   as after reset (the first code 0, the first n = nint). Between E + 1 and that edge (one or two
   cycles) the DTC is already off while the divider still runs the fractional n (to integer), or
   the DTC is on at code 0 (to fractional); the pump is off in both;

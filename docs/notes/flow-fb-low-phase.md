@@ -40,3 +40,35 @@ exception with its proof (they change only after a register write and are used t
 later); in the reference domain, decode the Gray word on a rising clk_ref edge (one more
 register behind g2) before the band search and the lock detector use it. The flow bench's rows
 flow_setup_slack and its figure fb_setup_slack_ns show the result.
+
+**Attempt 2 (the fix made).** Every falling-edge result is now copied by one rising-edge register
+of its clock before any logic uses it: rtl/rudi_lms.sv (e_r <= e_q and r_e <= res_e, the matched
+pair that the update of the next rising fb edge uses), rtl/rudi_fbcfg.sv (a rising-edge output
+register behind mode, nint, frac, the gain word and gload), rtl/rudi_sync.sv (a rising-edge
+output register behind its two falling-edge flops, so both for lms_run/lms_arm/warm into the fb
+domain and for the gain word and trim_done into the reference domain), rtl/rudi_fbcount.sv (the
+Gray word decoded into a rising clk_ref register, fb_cnt) and rtl/rudi_lock.sv (e_r behind e_n).
+rudi_frac's outputs keep their timing against the fb edges; the words, enables and early reach
+the logic one edge later (rtl/rudi_ctrl.sv's header lists the latencies), and model/ctrl.py
+follows (the RTL-mirror tests pass). The SDC is unchanged but for a comment. The flow bench
+(`signoff sim signoff/rudi.toml flow`, 49.9 minutes wall with the machine shared, 41 CPU-minutes),
+routed and extracted logic: setup slack +0.071 ns at the slow corner and +0.171 ns at fast,
+hold +0.048 ns (slow) and +0.019 ns (fast), no routing violation, a core of 1539 um2 with
+767 um2 of cells, and 0.79 mW (slow) to 1.27 mW (fast) at OpenSTA's default activity. The worst
+setup path is now a retiming hop with no logic, u_cfg.gain_c (fb's fall) to u_cfg.gain_f (fb's
+rise), in fb's 250 ps low time: 71 ps of slack, of which the falling-edge flop's longer clock path
+takes 44 ps. The retiming moves the LMS trim's residual gain error (a separate finding,
+docs/notes/logic-lms-start-phase.md).
+
+**Attempt 3 (what the logic holds now).** Attempt 2's register behind rudi_fbcfg's words moved
+the accumulator's start by one fb edge and with it the LMS trim's figures (the logic bench missed
+two cases on the gain word, the model bench's dtc_gain_error at tt rose to 0.73 %;
+docs/notes/logic-lms-start-phase.md). rtl/rudi_fbcfg.sv now has no falling-edge copy of the words
+at all: two falling-edge synchroniser flops and a falling-edge take flag (take_n, take_g: the
+toggle has crossed), and rising-edge registers that take the words (and gload) from the reference
+domain, enabled by the flag, at the rising edge after the second falling edge. So rudi_frac and
+the LMS take them at the same fb edge as before attempt 2, and the only logic between a falling-
+edge flop and a rising-edge one is that enable. The other parts of attempt 2 stay. The logic
+bench at tt passes its 13 cases (cold starts +0.10, -0.05 and -0.12 % on the gain word); the
+RTL-mirror tests pass. The flow's figures for this form are those of the next whole run (the
+README's results table names it).
