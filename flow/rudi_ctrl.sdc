@@ -17,9 +17,9 @@ set clk_period 4000
 # to 1.04 ns (ss_hot, code 255). So fb falls fb_low before it rises, and a path from a falling-
 # edge flop of the fb domain (rtl/rudi_fbcfg.sv, rtl/rudi_sync.sv, the LMS's e_q) to a rising-
 # edge one has that time, not half a period: the waveform takes the shortest low time, rounded
-# down to 250 ps. The logic has no gate on such a path but a register's enable: each falling-edge
-# flop is copied by a rising-edge register, or enables one, before any logic uses it (rtl/
-# rudi_ctrl.sv's header, rtl/rudi_fbcfg.sv's take flags), and so in the
+# down to 250 ps. The logic has at most one gate on such a path: each falling-edge flop is copied
+# by a rising-edge register (rtl/rudi_fbcfg.sv's take flags: one XOR) before any logic uses it
+# (rtl/rudi_ctrl.sv's header), and so in the
 # reference domain, where the half period from a falling-edge flop (the Gray count's, early's,
 # the synchroniser's) is 2 ns.
 set fb_period $clk_period

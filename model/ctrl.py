@@ -157,8 +157,9 @@ class RudiCtrl:
         self.warm = 0
         self.lms_run_f = 0
         self.lms_arm_f = 0
-        # rudi_fbcfg: the toggles' falling-edge synchronisers and take flags, then the rising-edge
-        # output registers (the words, gain_f and gload) enabled by the flags
+        # rudi_fbcfg: the toggles' falling-edge flops, the rising-edge take flags, and the words as
+        # the fb logic sees them (mode_f .. gain_f, gload: the bypass while a flag is 1, then the
+        # words as last taken)
         self.cs = [0, 0, 0]
         self.gs = [0, 0, 0]
         self.take_n = 0
@@ -552,6 +553,15 @@ class RudiCtrl:
 
     # rising clk_fb: the fb counter, rudi_frac, rudi_lms
     def _fb_rise(self):
+        # rudi_fbcfg: in the period where take_n / take_g are 1 its outputs pass the reference
+        # domain's words straight through (and its registers take them at this edge): the words
+        # that rudi_frac and the LMS see at this edge
+        if self.take_n:
+            f = self.fields()
+            self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
+        if self.take_g:
+            self.gain_f = self.gain_q
+        self.gload = self.take_g
         # rudi_fbcount
         bin_n = (self.fb_bin + 1) & M10
         # rudi_frac
@@ -613,22 +623,17 @@ class RudiCtrl:
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
         self.m_q = m_q
-        # rising-edge output registers behind the falling-edge flops (rudi_sync, rudi_fbcfg)
+        # rising-edge output registers behind the falling-edge flops (rudi_sync), and rudi_fbcfg's
+        # take flags for the next period
         self.lms_run_f, self.lms_arm_f, self.lms_fine_f = self.sl_s
-        if self.take_n:
-            f = self.fields()
-            self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
-        if self.take_g:
-            self.gain_f = self.gain_q
-        self.gload = self.take_g
+        self.take_n = int(self.cs[1] != self.cs[2])
+        self.take_g = int(self.gs[1] != self.gs[2])
 
     # falling clk_fb: rudi_sync (LMS enables) and the LMS's early flop (each copied onto the next
-    # rising clk_fb edge by _fb_rise), rudi_fbcfg
+    # rising clk_fb edge by _fb_rise), rudi_fbcfg's toggle flops
     def _fb_fall(self, early):
         self.sl_m, self.sl_s = (self.lms_run_r, self.lms_arm_r, self.warm), self.sl_m
         cs, gs = self.cs, self.gs
-        self.take_n = int(cs[0] != cs[1])          # = cs[1] != cs[2] after this edge
-        self.take_g = int(gs[0] != gs[1])
         self.cs = [self.cfg_tog, cs[0], cs[1]]
         self.gs = [self.gain_tog, gs[0], gs[1]]
         self.e_q = early

@@ -45,9 +45,9 @@
 //   reference domain (rising clk_ref): rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock,
 //               rudi_gscale, icp.
 //   fb domain (rising clk_fb): rudi_frac (n, code), rudi_lms (the gain), the fb edge counter.
-//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over by rising-edge fb registers
-//               that a falling-edge flag enables once a toggle has crossed its two falling-edge
-//               synchroniser flops (rudi_fbcfg); lms_run, lms_arm and warm by two falling-edge
+//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over once a toggle has crossed its
+//               falling-edge synchroniser flops, by a rising-edge take flag with a bypass for
+//               the period it is 1 (rudi_fbcfg); lms_run, lms_arm and warm by two falling-edge
 //               fb flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
 //               1.04 ns over the corners' model parameter files) before its rising edge.
 //   fb -> ref:  the fb edge count as a Gray word, two falling-edge clk_ref flops (rudi_fbcount);
@@ -56,14 +56,13 @@
 //               lock, and is static out of lock (the LMS runs only in lock).
 //   early:      taken on the falling clk_ref edge by the lock detector (rudi_lock) and on the
 //               falling clk_fb edge by the LMS (rudi_lms), each where it is settled.
-// Every falling-edge result is copied onto the rising edge of its clock by one register, or
-// enables one, before any logic uses it (rudi_fbcfg's take flags, rudi_sync's output registers,
-// the Gray decode into rudi_fbcount's fb_cnt, e_r in rudi_lms and rudi_lock): no logic but such
-// an enable sits between a falling-edge flop and a rising-edge one, whose time is fb's low time
-// in the fb domain (too short for any logic) and half a period in the reference domain
-// (flow/rudi_ctrl.sdc). Latencies that follow,
-// counted in lock, where the rising fb and reference edges meet (edge k of one is edge k of the
-// other):
+// Every falling-edge result is copied onto the rising edge of its clock by one register before
+// any logic uses it (rudi_fbcfg's take flags, one XOR behind the toggle's flops; rudi_sync's
+// output registers, the Gray decode into rudi_fbcount's fb_cnt, e_r in rudi_lms and rudi_lock):
+// no logic but that XOR sits between a falling-edge flop and a rising-edge one, whose time is
+// fb's low time in the fb domain (too short for any logic) and half a period in the reference
+// domain (flow/rudi_ctrl.sdc). Latencies that follow, counted in lock, where the rising fb and
+// reference edges meet (edge k of one is edge k of the other):
 //   a CTRL/RATE/GAIN write taken at reference edge E: the words are used by the fb logic at fb
 //     edge E + 3 (a GAIN word is in the LMS register from E + 3, its first code on fb edge E + 5),
 //     the edge at which they were used before the falling-edge paths were retimed;

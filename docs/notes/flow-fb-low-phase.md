@@ -63,12 +63,15 @@ docs/notes/logic-lms-start-phase.md).
 **Attempt 3 (what the logic holds now).** Attempt 2's register behind rudi_fbcfg's words moved
 the accumulator's start by one fb edge and with it the LMS trim's figures (the logic bench missed
 two cases on the gain word, the model bench's dtc_gain_error at tt rose to 0.73 %;
-docs/notes/logic-lms-start-phase.md). rtl/rudi_fbcfg.sv now has no falling-edge copy of the words
-at all: two falling-edge synchroniser flops and a falling-edge take flag (take_n, take_g: the
-toggle has crossed), and rising-edge registers that take the words (and gload) from the reference
-domain, enabled by the flag, at the rising edge after the second falling edge. So rudi_frac and
-the LMS take them at the same fb edge as before attempt 2, and the only logic between a falling-
-edge flop and a rising-edge one is that enable. The other parts of attempt 2 stay. The logic
-bench at tt passes its 13 cases (cold starts +0.10, -0.05 and -0.12 % on the gain word); the
-RTL-mirror tests pass. The flow's figures for this form are those of the next whole run (the
-README's results table names it).
+docs/notes/logic-lms-start-phase.md). A first repair, rising-edge word registers enabled by a
+falling-edge take flag, kept the start but missed setup by 45 ps after global routing: the flag
+fans out to the 28 word flops through a buffer and a mux in fb's 250 ps low time
+(u_cfg.take_n to u_cfg.nint_f[0], the slow corner). rtl/rudi_fbcfg.sv now takes the toggle's
+change onto the rising edge at once (take_n, take_g: rising-edge flops one XOR behind the two
+falling-edge synchroniser flops, the only half-cycle path, fanout 1), and in the period where a
+flag is 1 its outputs pass the reference domain's words straight through while its registers
+take them: rudi_frac and the LMS see the new words at the same fb edge as before attempt 2, and
+every path from the flags on is a whole fb period. The other parts of attempt 2 stay. The logic
+bench at tt passes its 13 cases with the same figures (cold starts +0.10, -0.05 and -0.12 % on
+the gain word); the RTL-mirror tests pass. The flow's figures for this form are those of the next
+whole run (the README's results table names it).
