@@ -51,8 +51,9 @@ Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/pa
 the tt corner's parameter file from the schematic block runs, with the falling-edge paths
 retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
 after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
-and 15.76 us, the gain word at 20 us +0.10, -0.05 and -0.12 %, 2.2, 1.3 and 0.2 ppm (before the
-retiming: lock at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
+and 15.76 us, the gain word at 20 us +0.07, -0.05 and -0.10 %, 2.1, 1.3 and 0.1 ppm (the
+parameter files of the CI run of f90302c; before the retiming, with the files before them: lock
+at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
 3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
 it to change (docs/notes/logic-lock-false-loss.md). With `--params
 tests/cases/params_tt_example.json`, the hand-written tt example (before the retiming; not
@@ -103,7 +104,7 @@ Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt e
 file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
 (194 + 346 + 256 cycles), and the gain word 12 us after the write -0.00 % from the DTC's mean
 gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 4.72 us after the
-write, -0.24 %, 2.1 ppm, no lol, after the retiming (3.70 us, +0.13 %, 0.5 ppm before). Both are within the specification's 5 us relock (a model
+write, -0.26 %, 2.1 ppm, no lol, after the retiming (3.70 us, +0.13 %, 0.5 ppm before). Both are within the specification's 5 us relock (a model
 row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
 measured file: the coarse part's wander.
 
