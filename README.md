@@ -136,7 +136,9 @@ make test                # the tests (pytest): every measurement, the loop model
 Other targets: `make vco`, `make dtc`, `make model`, `make phases`, `make mmd`, `make blocks`
 (one bench at `CORNER`), `make power` (tt), `make logic` (the cocotb bench and the reset test),
 `make tables` (the device tables), `make rtl` (the logic for Icarus, and Yosys's synthesis check),
-`make plots` (tuning curves from a vco run), `make signoff` (the whole sign-off, as CI runs it).
+`make plots` (tuning curves from a vco run), `make signoff` (the whole sign-off, as CI runs it),
+`make wire2` (the whole sign-off with every wire load doubled), `make wire2-report` and
+`make datasheet` (docs/wire2.md and docs/datasheet.md from those runs).
 `.ci/run` is what CI runs: it installs what it uses, builds everything from source, runs
 `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and the
 CPU time it used.
