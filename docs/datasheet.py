@@ -42,7 +42,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "docs"))
 from results import limit_text, source  # noqa: E402  (a row's limit as text; its source)
 from wire2 import (Wire2Error, check_headers, factor_of, log_figures, margin,  # noqa: E402
-                   number, read_report, read_values, spec_items, stretch_note)
+                   number, read_report, read_values, spec_items, stretch_note, unrooted)
 
 # ---- The area estimate's assumptions (stated in the datasheet) ----
 FIN_PITCH_NM = 27.0      # ASAP7 fin pitch
@@ -151,11 +151,11 @@ class Run:
         if item is None and row.get("stretch"):
             note = stretch_note(self.report, row["name"])
             if note:
-                return note
+                return unrooted(note)
         if item is None or item["status"] == "pass":
             raise DatasheetError("%s: row %s has no figure and its report does not say why"
                                  % (shown(self.folder), row["name"]))
-        return item.get("text", "") or item["status"]
+        return unrooted(item.get("text", "") or item["status"])
 
     def label(self):
         return "%s (%s)" % (self.report["name"], self.commit)

@@ -78,7 +78,9 @@ every other failed item was on signoff/pending. The bench's own log in that run 
 6.57 % (43.8 minutes, 40.1 CPU-minutes); ff_cold's last figures are a study run's with its limit
 raised in the run's own copy, 18.355 ps, 68.92 ppm, 8.03 % (58.5 minutes,
 docs/notes/loop-bench-cpu.md), and the doubled-wire run's, 23.4 ps, 84.3 ppm, 9.97 % (32.3 minutes
-on a quieter machine, docs/wire2.md). CI_TIME_SENTENCE
+on a quieter machine, docs/wire2.md). The whole run took 97 minutes of wall time and 403
+CPU-minutes (23 902 s user + 302 s system) on this machine's 8 cores, the flow's fault among the
+four planted faults, all caught (1 588 s for the faults).
 
 The flow rows are from the routed and extracted logic (bench flow: the stock OpenROAD flow scripts
 for asap7, flow/config.mk and flow/rudi_ctrl.sdc; 32.1 minutes in that run): setup slack
