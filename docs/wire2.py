@@ -218,15 +218,23 @@ def params_figures(path):
     return out
 
 
-def clean_log_has(folder, bench, corner, fig):
-    """True when spec/BENCH/CORNER/command.log holds no "error" line and prints fig: the bench
-    ran there, though the run's values.csv may give its rows no figure (another corner failed)."""
+def clean_log(folder, bench, corner):
+    """{name: [value text, ...]} of the "name = value" lines of spec/BENCH/CORNER/command.log, or
+    None when the log is missing or holds an "error" line (a bench that failed prints the rows
+    it could make; those are not taken). A bench that ran there may still have no figure in the
+    run's values.csv: signoff gives a row none at any corner when one corner's run failed."""
     path = pathlib.Path(folder) / "spec" / bench / corner / "command.log"
-    if not fig or not path.is_file():
-        return False
+    if not path.is_file():
+        return None
     lines = path.read_text(errors="replace").splitlines()
-    return (not any(l.startswith("error") for l in lines)
-            and any(l.startswith(fig + " = ") for l in lines))
+    if any(l.startswith("error") for l in lines):
+        return None
+    out = {}
+    for line in lines:
+        m = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if m:
+            out.setdefault(m.group(1), []).append(m.group(2))
+    return out
 
 
 def block_figures(folder, values, rows, corners):
@@ -236,7 +244,7 @@ def block_figures(folder, values, rows, corners):
     for r in rows:
         for c in r.get("corners", corners):
             bench, _, fig = r["figure"].partition(".")
-            if values.get((r["name"], c)) or clean_log_has(folder, bench, c, fig):
+            if values.get((r["name"], c)) or fig in (clean_log(folder, bench, c) or {}):
                 benches_with_rows.setdefault(bench, set()).add(c)
     out = {}
     for label, _, bench, kind, key in BLOCK_FIGURES:
@@ -313,22 +321,14 @@ class Run:
         self.blocks = block_figures(self.folder, self.values, rows, corners)
 
     def log_values(self, row, corner):
-        """The row's figures as its bench printed them at this corner (spec/BENCH/CORNER/
-        command.log, lines "figure = number"), for a row that the run's values.csv leaves
-        without a figure: signoff gives a row no figure at any corner when one corner's run
-        failed. None when the log is missing, holds no such line, or holds an "error" line (a
-        bench that failed prints the rows it could make; those are not taken)."""
+        """The row's figures as its bench printed them at this corner (clean_log), for a row
+        that the run's values.csv leaves without a figure; None where the log gives none."""
         bench, _, fig = row["figure"].partition(".")
-        path = self.folder / "spec" / bench / corner / "command.log"
-        if not fig or not path.is_file():
+        vals = (clean_log(self.folder, bench, corner) or {}).get(fig)
+        if not vals:
             return None
-        lines = path.read_text(errors="replace").splitlines()
-        if any(l.startswith("error") for l in lines):
-            return None
-        pat = re.compile(r"^%s = (\S+)\s*$" % re.escape(fig))
-        vals = [number(m.group(1), "%s: %s" % (shown(path), fig))
-                for m in (pat.match(l) for l in lines) if m]
-        return vals or None
+        where = "spec/%s/%s/command.log: %s" % (bench, corner, fig)
+        return [number(v, where) for v in vals]
 
     def why_none(self, row):
         """The report's text for a row with no figure (a spec item that did not pass, or the
