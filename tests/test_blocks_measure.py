@@ -33,7 +33,7 @@ def test_bracket_clean_and_mixed():
     mixed = [(-1e-12, False), (-0.5e-12, True), (0.0, False), (0.5e-12, True), (1e-12, True)]
     hi0, lo1 = blocks._bracket(mixed)
     assert hi0 == 0.0 and lo1 == -0.5e-12
-    assert blocks._threshold([mixed])[0] == pytest.approx(-0.25e-12)
+    assert blocks._threshold([mixed])[0] == pytest.approx(-0.25e-12, rel=1e-6, abs=0)
 
 
 def test_bracket_fails():
@@ -47,9 +47,11 @@ def test_noise_fit_known():
     f = np.logspace(3, 9, 61)
     s = 7e-23 + 1.5e-17 / f
     w, fl = noise_cp.fit_white_flicker(f, s)
-    assert w == pytest.approx(7e-23, rel=0.02) and fl == pytest.approx(1.5e-17, rel=0.02)
+    assert w == pytest.approx(7e-23, rel=0.02, abs=0)
+    assert fl == pytest.approx(1.5e-17, rel=0.02, abs=0)
     w2, fl2 = noise_cp.fit_white_flicker(f, 2 * s)   # a factor of 2 shows in both
-    assert w2 == pytest.approx(2 * w, rel=0.02) and fl2 == pytest.approx(2 * fl, rel=0.02)
+    assert w2 == pytest.approx(2 * w, rel=0.02, abs=0)
+    assert fl2 == pytest.approx(2 * fl, rel=0.02, abs=0)
 
 
 def test_noise_fit_garbled():

@@ -133,13 +133,13 @@ def test_area_known_answer(case):
     a, b = blocks["a"], blocks["b"]
     # a: nfin 4 x nf 3 x m 2 = 24 fins; 5 fins at l = 40 nm, two gates: 10 sites; MOS cap 8
     assert (a.transistors, a.fins, a.fin_gates, a.caps) == (3, 37, 42, 1)
-    assert a.cap_f == pytest.approx(40e-15)
-    assert a.resistors == [pytest.approx(10e3)]
+    assert a.cap_f == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert a.resistors == [pytest.approx(10e3, rel=1e-6, abs=0)]
     # b: half (3 fins at l = 20 nm, 2 at l = 60 nm) three times (m = 2 and 1)
     assert (b.transistors, b.fins, b.fin_gates, b.caps) == (6, 15, 27, 1)
-    assert b.cap_f == pytest.approx(2e-12)
-    assert a.device_um2() == pytest.approx(42 * SITE * 3.0)
-    assert b.cap_um2() == pytest.approx(2000 / 4.0)
+    assert b.cap_f == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert a.device_um2() == pytest.approx(42 * SITE * 3.0, rel=1e-6, abs=0)
+    assert b.cap_um2() == pytest.approx(2000 / 4.0, rel=1e-6, abs=0)
     rc, text = generate(case)
     total = [l for l in text.split("### Analog blocks", 1)[1].splitlines()
              if l.startswith("| **total**")][0]

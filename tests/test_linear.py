@@ -18,7 +18,7 @@ def design(fc, b, icp=40e-6, kv=1e9, n=14.0):
 
 def test_crossover_and_margin_of_a_worked_design():
     fig = loop_figures(**design(3e6, 13))
-    assert fig["crossover_hz"] == pytest.approx(3e6, rel=0.01)
+    assert fig["crossover_hz"] == pytest.approx(3e6, rel=0.01, abs=0)
     # the margin of this filter is atan(sqrt(b+1)) - atan(1/sqrt(b+1)) = 60.1 degrees for b = 13
     pm = math.degrees(math.atan(math.sqrt(14)) - math.atan(1 / math.sqrt(14)))
     assert fig["phase_margin_deg"] == pytest.approx(pm, abs=0.2)
@@ -32,8 +32,8 @@ def test_twice_the_pump_current_above_the_zero_doubles_the_crossover():
     a = loop_figures(**d)
     d["icp"] *= 2
     b = loop_figures(**d)
-    assert a["crossover_hz"] == pytest.approx(3e6, rel=0.01)
-    assert b["crossover_hz"] / a["crossover_hz"] == pytest.approx(2.0, rel=0.01)
+    assert a["crossover_hz"] == pytest.approx(3e6, rel=0.01, abs=0)
+    assert b["crossover_hz"] / a["crossover_hz"] == pytest.approx(2.0, rel=0.01, abs=0)
 
 
 def test_twice_the_pump_current_without_the_zero_gives_sqrt2():
@@ -45,8 +45,8 @@ def test_twice_the_pump_current_without_the_zero_gives_sqrt2():
     d["icp"] *= 2
     b = loop_figures(**d)
     want = math.sqrt(d["icp"] / 2 * d["kvco_hz_per_v"] / (d["n"] * (d["c1"] + d["c2"]))) / (2 * math.pi)
-    assert a["crossover_hz"] == pytest.approx(want, rel=0.002)
-    assert b["crossover_hz"] / a["crossover_hz"] == pytest.approx(math.sqrt(2), rel=0.002)
+    assert a["crossover_hz"] == pytest.approx(want, rel=0.002, abs=0)
+    assert b["crossover_hz"] / a["crossover_hz"] == pytest.approx(math.sqrt(2), rel=0.002, abs=0)
 
 
 def test_garbled_input_fails():
@@ -80,9 +80,9 @@ def test_vctrl_kvco_icp_known_answers():
     # band 7: f = 2.6 + 0.8 + 2 v GHz; 3.6 GHz at v = 0.1 V; band 10: 2.6 + 0.5 + 2 v -> 0.25 V
     assert linear.vctrl_for(p, 10, 3.6e9) == pytest.approx(0.25, abs=1e-9)
     assert linear.vctrl_for(p, 7, 3.6e9) == pytest.approx(0.10, abs=1e-9)
-    assert linear.kvco_at(p, 10, 0.33) == pytest.approx(2e9, rel=1e-9)
-    assert linear.icp_at(p, 3, 0.3) == pytest.approx(40e-6, rel=1e-9)     # mean of up and dn
-    assert linear.icp_at(p, 1, 0.3) == pytest.approx(20e-6, rel=1e-9)
+    assert linear.kvco_at(p, 10, 0.33) == pytest.approx(2e9, rel=1e-9, abs=0)
+    assert linear.icp_at(p, 3, 0.3) == pytest.approx(40e-6, rel=1e-9, abs=0)     # mean of up and dn
+    assert linear.icp_at(p, 1, 0.3) == pytest.approx(20e-6, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         linear.vctrl_for(p, 10, 3.6e9, v_range=(0.3, 0.5))                 # out of its range
 
@@ -93,11 +93,11 @@ def test_design_point_sampled_margin_known_answer():
     p = straight_params(k_hz_per_v=1e9)
     d = linear.design_point(p, 10, 3.6e9, 3)
     n = 3.6e9 / 2.5e8
-    assert d["n"] == pytest.approx(14.4)
+    assert d["n"] == pytest.approx(14.4, rel=1e-6, abs=0)
     assert d["vctrl_v"] == pytest.approx(0.5, abs=1e-9)
     ref = loop_figures(icp=40e-6, kvco_hz_per_v=1e9, n=n, r1=p["lpf"]["r1_ohm"],
                        c1=p["lpf"]["c1_f"], c2=p["lpf"]["c2_f"])
-    assert d["continuous"]["crossover_hz"] == pytest.approx(ref["crossover_hz"], rel=0.002)
-    assert d["td_s"] == pytest.approx(1.5 / 3.6e9 + 800e-12, rel=1e-9)
+    assert d["continuous"]["crossover_hz"] == pytest.approx(ref["crossover_hz"], rel=0.002, abs=0)
+    assert d["td_s"] == pytest.approx(1.5 / 3.6e9 + 800e-12, rel=1e-9, abs=0)
     lag = 360 * d["crossover_hz"] * d["td_s"]
     assert d["phase_margin_deg"] == pytest.approx(ref["phase_margin_deg"] - lag, abs=0.3)

@@ -123,7 +123,7 @@ def test_dtc_int_mode_order(monkeypatch):
     monkeypatch.setattr(loop.dtc_bench, "bypass_delay", fake_bypass)
     monkeypatch.setattr(loop.dtc_bench, "run_codes", fake_run)
     by, c0 = loop.dtc_int_mode({}, "n", "f", 3.5e9)
-    assert by == pytest.approx(345.8e-12) and c0 == pytest.approx(345.7e-12)
+    assert by == pytest.approx(345.8e-12, rel=1e-6, abs=0) and c0 == pytest.approx(345.7e-12, rel=1e-6, abs=0)
     assert ("bypass", 3.5e9) in calls and ("dtc_3500m_en1", (0, 255), 1) in calls
 
 

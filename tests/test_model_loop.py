@@ -53,7 +53,7 @@ def test_dtc_delay_of_every_code_and_bypass(params, code):
         rises = [e.t for e in evs if e.kind == "fb"]
         assert rises[2] - falls[2] == pytest.approx(want, abs=1e-16)
         tv = 1 / pl.f_vco(0.35, 7)
-        assert falls[2] - pl.rec["tc"][2] == pytest.approx(tv, rel=1e-9)
+        assert falls[2] - pl.rec["tc"][2] == pytest.approx(tv, rel=1e-9, abs=0)
 
 
 def test_code_is_taken_at_the_ramp_start(params):
@@ -102,7 +102,7 @@ def test_pump_charge_of_one_comparison(params, lead_ps):
     d = lead_ps * 1e-12
     want = iu * (max(d, 0) + w) - idn * (max(-d, 0) + w)
     got = one_cycle_charge(params, d)
-    assert got == pytest.approx(want, rel=0.01)
+    assert got == pytest.approx(want, rel=0.01, abs=0)
     assert np.sign(got) == np.sign(lead_ps)
 
 
@@ -136,8 +136,8 @@ def test_filter_redistribution_closed_form(params):
     events(pl, 5, ("ref",))
     s = pl.t - t0
     tau = pl.r1 * pl.c1 * pl.c2 / (pl.c1 + pl.c2)
-    assert pl.v2 - pl.v1 == pytest.approx(0.15 * math.exp(-s / tau), rel=1e-6)
-    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx(q0, rel=1e-12)
+    assert pl.v2 - pl.v1 == pytest.approx(0.15 * math.exp(-s / tau), rel=1e-6, abs=0)
+    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx(q0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("tau", [0.35e-6, 0.6e-6])
@@ -154,7 +154,7 @@ def test_hold_first_order(params, tau):
             pl.next_event()
         errs.append((pl.t, pl.v2 - p["hold"]["vctrl_v"]))
     (t1, e1), (t2, e2) = errs
-    assert e2 / e1 == pytest.approx(math.exp(-(t2 - t1) / tau), rel=0.02)
+    assert e2 / e1 == pytest.approx(math.exp(-(t2 - t1) / tau), rel=0.02, abs=0)
     assert e1 < 0                                   # from below: the level is approached
 
 
@@ -164,7 +164,7 @@ def test_hold_faster_than_the_filter_is_the_filter(params):
     p["hold"]["tau_s"] = 0.1e-6
     pl = loop.Plant(p, noise=False, vctrl0=0.55)
     lam = max(pl._hold_lam)
-    assert -1 / lam == pytest.approx(pl.r1 * pl.c1, rel=0.02)
+    assert -1 / lam == pytest.approx(pl.r1 * pl.c1, rel=0.02, abs=0)
 
 
 # ---- closed loop ----
@@ -178,7 +178,7 @@ def test_locks_to_n_frac_fref(params):
     ref = np.array(pl.rec["ref"])
     phi = np.array(pl.rec["ref_phi"])
     fm = (phi[-1] - phi[-501]) / (ref[-1] - ref[-501])
-    assert fm == pytest.approx(f, rel=1e-6)
+    assert fm == pytest.approx(f, rel=1e-6, abs=0)
     fb = np.array(pl.rec["fb"])
     err = [tr - fb[np.argmin(abs(fb - tr))] for tr in ref[-200:-1]]
     assert max(abs(e) for e in err) < 2 * params["dtc"]["lsb_s"]
@@ -216,14 +216,14 @@ def test_noise_stream_white_and_flicker_psd():
     fs = 2.5e8
     s = loop.NoiseStream(rng, fs, 4e-30, 0.0)
     x = np.array([s.next() for _ in range(20000)])
-    assert np.var(x) == pytest.approx(4e-30 * fs / 2, rel=0.05)
+    assert np.var(x) == pytest.approx(4e-30 * fs / 2, rel=0.05, abs=0)
     s = loop.NoiseStream(np.random.default_rng(6), fs, 0.0, 1e-20)
     x = np.array([s.next() for _ in range(2 ** 17)])
     from scipy.signal import welch
     f, p = welch(x, fs=fs, nperseg=2 ** 15)
     for f0 in (1e5, 1e6, 1e7):
         band = (f > f0 / 1.5) & (f < f0 * 1.5)
-        assert np.mean(p[band] * f[band]) == pytest.approx(1e-20, rel=0.25)
+        assert np.mean(p[band] * f[band]) == pytest.approx(1e-20, rel=0.25, abs=0)
 
 
 # ---- garbled input ----
@@ -265,7 +265,7 @@ def test_optional_figures(params):
     pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
     pl.apply(dict(band=7, n=14, code=5, icp=2, dtc_en=0, cp_en=0, hold=0, bias_en=1))
     evs = events(pl, 6, ("fb", "fb_fall"))
-    assert evs[0].t - pl.rec["tc"][0] == pytest.approx(1 / pl.f_vco(0.35, 7), rel=1e-9)
+    assert evs[0].t - pl.rec["tc"][0] == pytest.approx(1 / pl.f_vco(0.35, 7), rel=1e-9, abs=0)
     assert evs[1].t - evs[0].t == pytest.approx(p["dtc"]["delay_s"][0], abs=1e-16)
     p["mmd"]["clk_to_div_s"] = -1.0
     with pytest.raises(loop.ParamsError):
@@ -280,7 +280,7 @@ def test_slow_divider_retimes_two_edges_later(params):
     pl = loop.Plant(p, noise=False, vctrl0=0.35, record=True)
     pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
     ev = events(pl, 1, ("fb_fall",))[0]
-    assert ev.t - pl.rec["tc"][0] == pytest.approx(2 / pl.f_vco(0.35, 7), rel=1e-9)
+    assert ev.t - pl.rec["tc"][0] == pytest.approx(2 / pl.f_vco(0.35, 7), rel=1e-9, abs=0)
 
 
 # ---- the PFD's pairing with the pump off, the reference's start, stopping between edges ----
@@ -368,7 +368,7 @@ def test_run_fixed_enables_at_t_enable(params):
     v0 = 0.35
     tref = 1 / params["fref_hz"]
     pl = loop.run_fixed(params, 7, 14, 96, 133, 2, v0, cycles=6, noise=False, t_enable=math.inf)
-    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx((pl.c1 + pl.c2) * v0, rel=1e-12)
+    assert pl.c1 * pl.v1 + pl.c2 * pl.v2 == pytest.approx((pl.c1 + pl.c2) * v0, rel=1e-12, abs=0)
     fb = np.array(pl.rec["fb"])
     t_ref = fb[3] + 150e-12
     start = fb[0] - 0.5 * tref

@@ -158,8 +158,10 @@ def test_integer_rows_pick_the_ends_of_n():
     assert "3.000 GHz" in r["where"]["bandwidth_highest"]
     # the same sampled loop as the fractional rows at the same output frequencies
     f = rows.loop_rows(p, grid=(3.0e9, 4.0e9), band_edges=False)
-    assert r["int_bandwidth_mhz_lowest"] == pytest.approx(f["bandwidth_mhz_lowest"], rel=1e-9)
-    assert r["int_bandwidth_mhz_highest"] == pytest.approx(f["bandwidth_mhz_highest"], rel=1e-9)
+    assert r["int_bandwidth_mhz_lowest"] == pytest.approx(
+        f["bandwidth_mhz_lowest"], rel=1e-9, abs=0)
+    assert r["int_bandwidth_mhz_highest"] == pytest.approx(
+        f["bandwidth_mhz_highest"], rel=1e-9, abs=0)
     assert 1.15 < r["int_bandwidth_mhz_highest"] / r["int_bandwidth_mhz_lowest"] < 1.45
 
 

@@ -29,14 +29,14 @@ def test_transfers_at_their_limits(params):
     psd, d = noise.source_psds(params, 7, F_OUT, 2, f)
     w2 = (2 * math.pi * F_OUT) ** 2
     s_ref = nz["ref"]["s_t_white_s2_hz"] + nz["ref"]["s_t_flicker_s2"] / 1e4
-    assert psd["ref"][0] == pytest.approx(w2 * s_ref, rel=0.02)
+    assert psd["ref"][0] == pytest.approx(w2 * s_ref, rel=0.02, abs=0)
     s_dtc = 2 * nz["dtc"]["sigma_edge_s"] ** 2 / 2.5e8 + nz["dtc"]["s_t_flicker_s2"] / 1e4
-    assert psd["dtc"][0] == pytest.approx(w2 * s_dtc, rel=0.02)
+    assert psd["dtc"][0] == pytest.approx(w2 * s_dtc, rel=0.02, abs=0)
     s_i = (nz["cp"]["s_i_white_a2_hz"] + nz["cp"]["s_i_flicker_a2"] / 1e4) * nz["cp"]["on_fraction"]
-    assert psd["cp"][0] == pytest.approx(w2 * s_i / (d["icp_a"] * 2.5e8) ** 2, rel=0.02)
+    assert psd["cp"][0] == pytest.approx(w2 * s_i / (d["icp_a"] * 2.5e8) ** 2, rel=0.02, abs=0)
     scale = (F_OUT / nz["vco"]["f_osc_hz"]) ** 2
     free = (nz["vco"]["s_phi_white"] / 1e16 + nz["vco"]["s_phi_flicker"] / 1e24) * scale
-    assert psd["vco"][1] == pytest.approx(free, rel=0.05)
+    assert psd["vco"][1] == pytest.approx(free, rel=0.05, abs=0)
     free_lo = (nz["vco"]["s_phi_white"] / 1e8 + nz["vco"]["s_phi_flicker"] / 1e12) * scale
     assert psd["vco"][0] < 1e-3 * free_lo                # high-passed
     assert psd["ref"][1] < 1e-3 * w2 * nz["ref"]["s_t_white_s2_hz"]   # low-passed
@@ -46,7 +46,8 @@ def test_sum_in_quadrature(params):
     r = noise.jitter_estimate(params, 7, F_OUT, 2)
     parts = r["by_source_ps"]
     assert set(parts) == {"ref", "dtc", "cp", "vco"}
-    assert r["jitter_ps"] == pytest.approx(math.sqrt(sum(v * v for v in parts.values())), rel=1e-3)
+    assert r["jitter_ps"] == pytest.approx(math.sqrt(sum(v * v for v in parts.values())),
+                                          rel=1e-3, abs=0)
     assert "estimate" in r["label"] and "impulse sensitivity" in r["label"]
 
 
@@ -74,7 +75,7 @@ def test_time_domain_cross_check(params):
     the PSD estimate's integrated jitter within 10 % over the same band."""
     j_td, info = noise.time_domain_jitter(params, 7, 14, 96, 133, 2, cycles=2 ** 14, f_lo=6e4)
     est = noise.jitter_estimate(params, 7, F_OUT, 2, f_lo=6e4)
-    assert j_td == pytest.approx(est["jitter_ps"], rel=0.10)
+    assert j_td == pytest.approx(est["jitter_ps"], rel=0.10, abs=0)
 
 
 def test_garbled_noise_raises(params):

@@ -20,7 +20,7 @@ def test_psd_power_law_known_answer():
     f = np.logspace(3, 9, 13)                       # 2 points a decade
     j = integrated_jitter_from_psd(f, a / f ** 2, F0, 1e4, 1e8)
     want = math.sqrt(a * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F0)
-    assert j == pytest.approx(want, rel=1e-9)
+    assert j == pytest.approx(want, rel=1e-9, abs=0)
     assert 44.1e-12 < j < 44.3e-12                  # 44.21 ps: not twice, not half
 
 
@@ -29,7 +29,9 @@ def test_psd_white_and_flicker_known_answer():
     s = 1e-12 + 1e-6 / f                            # white plus 1/f
     j = integrated_jitter_from_psd(f, s, F0, 1e4, 1e8)
     var = 1e-12 * (1e8 - 1e4) + 1e-6 * math.log(1e4)
-    assert j == pytest.approx(math.sqrt(var) / (2 * math.pi * F0), rel=1e-9)
+    # 0.46199 ps; the sum of two power laws is not one, so the grid's power-law segments are
+    # within 2e-4 of it here (7 points a decade), not exact
+    assert j == pytest.approx(math.sqrt(var) / (2 * math.pi * F0), rel=1e-3, abs=0)
 
 
 def test_psd_band_is_honoured():
@@ -75,10 +77,16 @@ def fractional_edges(n_ref, tie_fn, n_frac=14.375):
 
 
 def test_tie_known_answer():
-    t, cyc = fractional_edges(1000, lambda t: 3e-12 * np.sin(2 * np.pi * 5e6 * t))
+    tone = lambda t: 3e-12 * np.sin(2 * np.pi * 5e6 * t)
+    t, cyc = fractional_edges(1000, tone)
     tie, f0 = tie_from_edges(t + 7e-9, cyc)         # a start offset is no error
-    assert f0 == pytest.approx(F0, rel=1e-6)
-    assert np.max(np.abs(tie)) == pytest.approx(3e-12, rel=0.02)
+    assert f0 == pytest.approx(F0, rel=1e-6, abs=0)
+    # the known TIE: the 3 ps sine less its own least-squares line over the cycle numbers (the
+    # line takes a slope from a sine of 20 whole periods that starts at 0: the peak is 3.129 ps)
+    x = tone(cyc / F0)
+    want = x - np.polyval(np.polyfit(cyc, x, 1), cyc)
+    assert np.max(np.abs(tie - want)) * 1e12 < 1e-3                  # within 0.001 ps
+    assert np.max(np.abs(tie)) * 1e12 == pytest.approx(3.129, abs=0.002)
 
 
 def test_jitter_from_edges_tone_in_and_out_of_band():
@@ -86,10 +94,10 @@ def test_jitter_from_edges_tone_in_and_out_of_band():
     tone = lambda t: 2e-12 * np.sin(2 * np.pi * 3e6 * t) + 5e-12 * np.sin(2 * np.pi * 2e5 * t)
     t, cyc = fractional_edges(2 ** 14, tone)
     j, info = integrated_jitter_from_edges(t, cyc, f_lo=1e6, f_hi=1e8)
-    assert j == pytest.approx(2e-12 / math.sqrt(2), rel=0.03)
-    assert info["fs_hz"] == pytest.approx(F0 / 14.375, rel=1e-3)
+    assert j == pytest.approx(2e-12 / math.sqrt(2), rel=0.03, abs=0)
+    assert info["fs_hz"] == pytest.approx(F0 / 14.375, rel=1e-3, abs=0)
     j_all, _ = integrated_jitter_from_edges(t, cyc, f_lo=1e5, f_hi=1e8)
-    assert j_all == pytest.approx(math.sqrt(2e-24 + 12.5e-24), rel=0.03)
+    assert j_all == pytest.approx(math.sqrt(2e-24 + 12.5e-24), rel=0.03, abs=0)
 
 
 def test_jitter_from_edges_white_known_answer():
@@ -97,7 +105,7 @@ def test_jitter_from_edges_white_known_answer():
     t, cyc = fractional_edges(2 ** 15, lambda t: 0.0 * t)
     t = t + rng.standard_normal(t.size) * 1e-12     # white TIE, 1 ps rms over 0 .. fref/2
     j, _ = integrated_jitter_from_edges(t, cyc, f_lo=1e6, f_hi=1e8, segments=8)
-    assert j == pytest.approx(1e-12 * math.sqrt((1e8 - 1e6) / (FREF / 2)), rel=0.05)
+    assert j == pytest.approx(1e-12 * math.sqrt((1e8 - 1e6) / (FREF / 2)), rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("case", ["nan", "too short", "f_hi above nyquist", "few", "cycles"])

@@ -28,7 +28,7 @@ def ring_waves(period=280e-12, n=12, phase_deg=None, vdd=0.7, dt=1e-12, duty_deg
 def test_freq_in_known_period_and_too_few():
     tc = np.arange(20) * 250e-12 + 3e-12
     f, _ = vco.freq_in([tc, tc + 125e-12], 0.0, 5e-9)
-    assert f == pytest.approx(4e9, rel=1e-9)
+    assert f == pytest.approx(4e9, rel=1e-9, abs=0)
     f, _ = vco.freq_in([tc], 0.0, 0.2e-9)
     assert f is None
 
@@ -37,7 +37,7 @@ def test_mode_check_right_and_swapped():
     t, w = ring_waves()
     worst, duty, f = vco.mode_check(t, w, 0.7)
     assert worst < 1.0 and abs(duty) < 1.0
-    assert f == pytest.approx(1 / 280e-12, rel=1e-3)
+    assert f == pytest.approx(1 / 280e-12, rel=1e-3, abs=0)
     ph = [45.0 * k for k in range(8)]
     ph[2], ph[3] = ph[3], ph[2]                       # two phases swapped
     t, w = ring_waves(phase_deg=ph)
@@ -66,7 +66,7 @@ def test_fit_jumps_recovers_signed_unequal_jumps():
             t += sum(j for k, j in zip(kicks, jumps) if t > k + period)
             cross.append((typ, t))
     got, per, rms, _ = noise_vco.fit_jumps(cross, kicks, period * 1.0001, 1.0)
-    assert per == pytest.approx(period, rel=1e-9)
+    assert per == pytest.approx(period, rel=1e-9, abs=0)
     for g, j in zip(got, jumps):
         assert g == pytest.approx(j, abs=1e-15)
     with pytest.raises(spice.SimulationError):
@@ -76,20 +76,24 @@ def test_fit_jumps_recovers_signed_unequal_jumps():
 def test_split_wk_and_combine():
     f = np.array([1e5, 1e6, 1e7, 1e8])
     w, k = noise_vco.split_wk(f, 3e-23 + 2e-17 / f)
-    assert w == pytest.approx(3e-23, rel=1e-6) and k == pytest.approx(2e-17, rel=1e-6)
+    assert w == pytest.approx(3e-23, rel=1e-6, abs=0)
+    assert k == pytest.approx(2e-17, rel=1e-6, abs=0)
     # one device, h = 2 rad/C everywhere: white 4 W; flicker h^2 K
     white, flick = noise_vco.combine({"a": [(2.0, 3.0, 5.0)] * 4}, {"a": "c"})
-    assert white == pytest.approx(12.0) and flick == pytest.approx(20.0)
+    assert white == pytest.approx(12.0, rel=1e-6, abs=0)
+    assert flick == pytest.approx(20.0, rel=1e-6, abs=0)
     # two devices of one class with ISFs of opposite sign over the cycle: the coherent mean
     # cancels, the white sum does not
     s = {"a": [(1.0, 1.0, 1.0), (-1.0, 1.0, 1.0)], "b": [(1.0, 1.0, 1.0), (-1.0, 1.0, 1.0)]}
     white, flick = noise_vco.combine(s, {"a": "c", "b": "c"})
-    assert white == pytest.approx(2.0) and flick == pytest.approx(0.0, abs=1e-12)
+    assert white == pytest.approx(2.0, rel=1e-6, abs=0) and flick == pytest.approx(0.0, abs=1e-12)
 
 
 def test_periodic_interp_wraps():
-    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], 0.85) == pytest.approx(2.0)
-    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], -0.15) == pytest.approx(2.0)
+    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], 0.85) == pytest.approx(
+        2.0, rel=1e-6, abs=0)
+    assert noise_vco.periodic_interp([0.1, 0.6], [1.0, 3.0], -0.15) == pytest.approx(
+        2.0, rel=1e-6, abs=0)
 
 
 def test_loop_jitter_white_fm_closed_form():
@@ -99,6 +103,6 @@ def test_loop_jitter_white_fm_closed_form():
     fn = bw / math.sqrt(x + math.sqrt(x * x + 1))
     want = math.sqrt(s * math.pi / (4 * zeta * fn)) / (2 * math.pi * f0)
     got = noise_vco.loop_jitter(s, 0.0, f0, bw, zeta, f_lo=1e2, f_hi=1e11)
-    assert got == pytest.approx(want, rel=0.01)
+    assert got == pytest.approx(want, rel=0.01, abs=0)
     assert noise_vco.loop_jitter(4 * s, 0.0, f0, bw, zeta, 1e2, 1e11) == pytest.approx(2 * got,
-                                                                                    rel=1e-6)
+                                                                                    rel=1e-6, abs=0)

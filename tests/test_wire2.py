@@ -75,9 +75,9 @@ def test_known_margins(runs):
 
 
 def test_margin_signs_and_sides():
-    assert wire2.margin({"min": 4.0}, 5.0)[0] == pytest.approx(25.0)
-    assert wire2.margin({"max": -35.0}, -49.0)[0] == pytest.approx(40.0)
-    assert wire2.margin({"max": -35.0}, -30.0)[0] == pytest.approx(-100.0 * 5 / 35)
+    assert wire2.margin({"min": 4.0}, 5.0)[0] == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert wire2.margin({"max": -35.0}, -49.0)[0] == pytest.approx(40.0, rel=1e-6, abs=0)
+    assert wire2.margin({"max": -35.0}, -30.0)[0] == pytest.approx(-100.0 * 5 / 35, rel=1e-6, abs=0)
     assert wire2.margin({"min": 2, "max": 6}, 5.4)[2] == "max"
     assert wire2.margin({"max": 0}, 2)[:2] == (None, -2)
 

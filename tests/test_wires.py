@@ -24,14 +24,14 @@ HEADER = """* tt
 
 def test_factor_applied_to_cwire_only():
     text, given, value = spice.wired_header(HEADER, 2.0)
-    assert given == pytest.approx(1.5e-16, rel=1e-12)
-    assert value == pytest.approx(3.0e-16, rel=1e-12)
+    assert given == pytest.approx(1.5e-16, rel=1e-12, abs=0)
+    assert value == pytest.approx(3.0e-16, rel=1e-12, abs=0)
     old, new = HEADER.split("\n")[:-1], text.split("\n")[:-1]
     assert len(new) == len(old) + 1 and new[-1].startswith("* wire loads x2 ")
     changed = [k for k in range(len(old)) if old[k] != new[k]]
     assert changed == [7]
     assert new[7] == ".param cwire=3e-16"
-    assert spice.spice_number(new[7].split("=")[1]) == pytest.approx(2 * 1.5e-16, rel=1e-12)
+    assert spice.spice_number(new[7].split("=")[1]) == pytest.approx(2 * 1.5e-16, rel=1e-12, abs=0)
 
 
 def test_factor_one_and_fractional():
@@ -39,7 +39,7 @@ def test_factor_one_and_fractional():
     assert value == given
     assert ".param cwire=1.5e-16\n" in text
     _, _, value = spice.wired_header(HEADER.replace("1.5e-16", "0.15f"), 1.5)
-    assert value == pytest.approx(0.225e-15, rel=1e-12)
+    assert value == pytest.approx(0.225e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["2", "1", "1.5", "0.5", ".5", "2."])
@@ -94,11 +94,11 @@ def test_corner_hands_the_multiplied_copy(monkeypatch, tmp_path):
     c = spice.corner()
     assert pathlib.Path(c["header"]) == run / spice.WIRED_HEADER
     assert c["corner_header"] == str(h) and h.read_text() == HEADER
-    assert c["cwire"] == pytest.approx(3e-16, rel=1e-12) and c["wires"] == 2.0
+    assert c["cwire"] == pytest.approx(3e-16, rel=1e-12, abs=0) and c["wires"] == 2.0
     assert ".param cwire=3e-16\n" in pathlib.Path(c["header"]).read_text()
     # a second call (another thread or a sub-bench) multiplies the corner's header, not the copy
     c2 = spice.corner()
-    assert c2["cwire"] == pytest.approx(3e-16, rel=1e-12)
+    assert c2["cwire"] == pytest.approx(3e-16, rel=1e-12, abs=0)
     assert pathlib.Path(c2["header"]).read_text() == pathlib.Path(c["header"]).read_text()
 
 
