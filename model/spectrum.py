@@ -138,9 +138,19 @@ def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     The TIE (resampled as in integrated_jitter_from_edges, rate fs) times 2 pi f0 is the phase
     (rad); its amplitude spectrum with a flat-top window (amplitude within 0.01 dB on or between
     bins) gives each tone's peak A, reported as 20 log10(A / 2) dBc. f_max defaults to fs / 2: the
-    phase is seen once an edge, so a tone above fs / 2 is counted at its alias. Returns a dict:
-    dbc, f_hz (the spur's offset), rbw_hz (the window's noise bandwidth: the resolution),
-    band_hz."""
+    phase is seen once an edge, so a tone above fs / 2 is counted at its alias.
+
+    A tone of peak A in an ordinary bin gives |X| = A sum(w) / 2, and its mirror image another
+    A sum(w) / 2 at the negative frequency: A = 2 |X| / sum(w). At DC and at fs / 2 the image is
+    the bin itself, and a tone A cos(pi k) there (the pattern of N + 1/2) gives |X| = A sum(w):
+    A = |X| / sum(w). The flat-top lobe spans the bins around fs / 2 too, where that tone would
+    read up to 2 x 0.966 A, so the component at fs / 2 (the windowed projection on (-1)^k) is
+    taken out before the other bins are read and stands in the fs / 2 bin alone. A record of an
+    odd number of samples drops its first one, so that fs / 2 is a bin. A tone within the lobe
+    (4 bins) of fs / 2 but not at it overlaps its own image and is read with an error of up to
+    6 dB; the fractional spurs of N + k/256 lie on multiples of fref / 256, at fs / 2 or far from
+    it. Returns a dict: dbc, f_hz (the spur's offset), rbw_hz (the window's noise bandwidth: the
+    resolution), band_hz."""
     f_min = _positive("f_min", f_min)
     x, fs, f0 = _uniform_tie(t, cycles)
     if f_max is None:
@@ -149,6 +159,8 @@ def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     if f_max > fs / 2 * (1 + 1e-9) or f_max <= f_min:
         raise MeasurementError(f"band {f_min:.3g} .. {f_max:.3g} Hz: not within 0 .. fs/2 = "
                                f"{fs / 2:.3g} Hz")
+    if x.size % 2:
+        x = x[1:]                   # an even record: fs / 2 is a bin
     n = x.size
     from scipy.signal import windows
     w = windows.flattop(n, sym=False)
@@ -159,8 +171,13 @@ def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     k = np.arange(n)
     xd = x - np.polyval(np.polyfit(k, x, 1), k)
     phase = 2 * math.pi * f0 * xd
-    spec = np.fft.rfft(phase * w)
-    amp = 2 * np.abs(spec) / np.sum(w)
+    sw = float(np.sum(w))
+    alt = np.where(k % 2 == 0, 1.0, -1.0)
+    a_ny = float(np.dot(phase * w, alt)) / sw          # the fs / 2 component's amplitude
+    spec = np.fft.rfft((phase - a_ny * alt) * w)
+    amp = 2 * np.abs(spec) / sw                        # ordinary bins: the tone and its image
+    amp[0] = abs(spec[0]) / sw                         # DC: its own image
+    amp[-1] = abs(a_ny)                                # fs / 2: its own image
     fr = np.fft.rfftfreq(n, 1 / fs)
     band = np.nonzero((fr >= f_min) & (fr <= f_max))[0]
     if band.size == 0:

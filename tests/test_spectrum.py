@@ -170,3 +170,56 @@ def test_spur_garbled_raises(case):
         kw["f_max"] = 5e5
     with pytest.raises(MeasurementError):
         largest_spur(t, cyc, **kw)
+
+
+# ---- spurs at fs / 2 and in an ordinary bin: the one-sided amplitude of each ----
+
+def uniform_phase_edges(phase, n_int=14):
+    """Integer-N edges (one every n_int VCO cycles, so the TIE's uniform grid is the edges
+    themselves) whose phase at F0 is phase[k] rad at edge k."""
+    cyc = np.arange(len(phase)) * float(n_int)
+    return cyc / F0 + np.asarray(phase) / (2 * np.pi * F0), cyc
+
+
+@pytest.mark.parametrize("n", [2 ** 14, 2 ** 14 + 1])
+def test_spur_at_half_the_edge_rate_known_answer(n):
+    """The pattern of N + 1/2: phase 0.02 (-1)^k rad, a tone of peak 0.02 rad at fs / 2, whose
+    sidebands are 0.01 each: -40 dBc. At fs / 2 the tone is its own mirror image, so
+    |X| = A sum(w) (not A sum(w) / 2) and A = |X| / sum(w); the ordinary bins' 2 |X| / sum(w)
+    reads it 6.02 dB high (-33.98), and the bins beside it within the flat-top lobe 5.7 dB high.
+    An odd record drops a sample and reads the same."""
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(0.02 * np.cos(np.pi * k))
+    r = largest_spur(t, cyc, f_min=1e6)
+    fs = F0 / 14
+    assert r["dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert r["f_hz"] == pytest.approx(fs / 2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("peak", [0.02, 0.002])
+def test_spur_in_an_ordinary_bin_known_answer(peak):
+    """A tone of peak A exactly on bin 1000 (of 2^14) with a phase of 0.3 rad: 20 log10(A / 2)
+    dBc, -40 and -60 dBc, within 0.01 dB; the fs / 2 component taken out first is 0 here."""
+    n = 2 ** 14
+    fs = F0 / 14
+    fb = 1000 * fs / n
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(peak * np.sin(2 * np.pi * fb * k / fs + 0.3))
+    r = largest_spur(t, cyc, f_min=1e6)
+    assert r["dbc"] == pytest.approx(20 * math.log10(peak / 2), abs=0.01)
+    assert r["f_hz"] == pytest.approx(fb, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("a_ny,a_tone", [(0.02, 0.006), (0.006, 0.02)])
+def test_spur_at_half_rate_against_an_ordinary_tone_both_orders(a_ny, a_tone):
+    """A tone at fs / 2 and one at bin 3000 together: the larger is reported, at its own
+    frequency, in both orders (the fs / 2 component's removal leaves the other tone as it was)."""
+    n = 2 ** 14
+    fs = F0 / 14
+    fb = 3000 * fs / n
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(a_ny * np.cos(np.pi * k)
+                                 + a_tone * np.sin(2 * np.pi * fb * k / fs + 1.1))
+    r = largest_spur(t, cyc, f_min=1e6)
+    assert r["dbc"] == pytest.approx(20 * math.log10(max(a_ny, a_tone) / 2), abs=0.01)
+    assert r["f_hz"] == pytest.approx(fs / 2 if a_ny > a_tone else fb, rel=1e-6, abs=0)
