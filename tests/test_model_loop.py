@@ -380,3 +380,56 @@ def test_run_fixed_enables_at_t_enable(params):
         assert pl.rec["ref"][-1] == pytest.approx(t_ref, abs=1e-15)
         dq = pl.c1 * pl.v1 + pl.c2 * pl.v2 - (pl.c1 + pl.c2) * v0
         assert dq == pytest.approx(want, rel=0.01, abs=1e-21)
+
+
+# ---- the sampler's negative threshold, the DTC's delay noise ----
+
+@pytest.mark.parametrize("lead_ps,early", [(12.0, True), (-3.0, True), (-8.0, False)])
+def test_early_sampler_negative_threshold(params, lead_ps, early):
+    """A threshold of -5 ps: early = 1 when fb comes before ref, or after it by less than 5 ps
+    (the flop flips with fb up to 5 ps late); fb 8 ps late gives 0. The window runs from the
+    reference edge to 5 ps after it: a window before the edge (the threshold's sign lost) gives
+    0 at fb 3 ps late."""
+    p = copy.deepcopy(params)
+    p["early"]["threshold_s"] = -5e-12
+    pl = loop.Plant(p, noise=False, vctrl0=0.35)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    fb = events(pl, 3, ("fb",))[-1].t
+    period = 14 / pl.f_vco(0.35, 7)
+    t_ref = fb + period + lead_ps * 1e-12
+    pl = loop.Plant(p, noise=False, vctrl0=0.35, t_first_ref=t_ref)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    while True:
+        ev = pl.next_event()
+        if ev.kind == "ref" and abs(ev.t - t_ref) < 1e-12:
+            break
+    after = events(pl, 2, ("fb", "ref_fall"))
+    # the placement: this cycle's fb edge where it was put (before or after ref), to 0.01 ps
+    fb_t = [e.t for e in after if e.kind == "fb"]
+    if lead_ps < 0:
+        assert after[0].kind == "fb" and (fb_t[0] - t_ref) * 1e12 == pytest.approx(-lead_ps,
+                                                                                 abs=0.01)
+    ref_fall = [e for e in after if e.kind == "ref_fall"][0]
+    assert ref_fall.early is early
+
+
+def test_dtc_delay_noise_of_one_edge(params):
+    """The DTC's white delay noise alone (flicker 0, open loop, code 0): sigma_edge_s = 0.15 ps
+    of this file is the rms of one edge, i.e. a one-sided PSD S = 2 sigma^2 / fref whose
+    variance over 0 .. fref / 2 is S fref / 2 = sigma^2. Over 4000 edges (fb rise less fb fall
+    less delay_s[0]) the rms is 0.150 ps within 4 % (its standard error is 1.1 %): a halved
+    variance gives 0.106 ps, a halved sigma 0.075 ps."""
+    p = copy.deepcopy(params)
+    p["noise"]["dtc"]["s_t_flicker_s2"] = 0.0
+    pl = loop.Plant(p, seed=3, noise=("dtc",), vctrl0=0.35)
+    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
+    fall, dev = None, []
+    while len(dev) < 4000:
+        ev = pl.next_event()
+        if ev.kind == "fb_fall":
+            fall = ev.t
+        elif ev.kind == "fb" and fall is not None:
+            dev.append(ev.t - fall - p["dtc"]["delay_s"][0])
+    dev = np.array(dev) * 1e12                                  # ps
+    assert abs(np.mean(dev)) < 0.02
+    assert np.std(dev) == pytest.approx(p["noise"]["dtc"]["sigma_edge_s"] * 1e12, rel=0.04, abs=0)

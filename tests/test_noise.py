@@ -89,3 +89,42 @@ def test_garbled_noise_raises(params):
         noise.jitter_estimate(p, 7, F_OUT, 2)
     with pytest.raises(ValueError):
         noise.jitter_estimate(params, 7, 9e9, 2)        # no band gives 9 GHz
+
+
+def test_dtc_source_psd_from_one_edge_rms(params):
+    """The DTC's white part alone (flicker 0), far inside the bandwidth (|T| = 1 at 1 kHz ..
+    10 kHz): one edge a reference period of rms sigma is a white one-sided PSD S = 2 sigma^2 /
+    fref (its variance S fref / 2 = sigma^2), which the loop takes to the output phase as
+    (2 pi f_out)^2 S: with sigma = 0.15 ps, (2 pi 3.59375 GHz)^2 x 1.8e-34 = 9.177e-14 rad^2/Hz.
+    A halved S (sigma^2 / fref) fails."""
+    p = json.loads(json.dumps(params))
+    p["noise"]["dtc"]["s_t_flicker_s2"] = 0.0
+    psd, _ = noise.source_psds(p, 7, F_OUT, 2, np.array([1e3, 1e4]))
+    sigma = p["noise"]["dtc"]["sigma_edge_s"]
+    want = (2 * math.pi * F_OUT) ** 2 * 2 * sigma ** 2 / 2.5e8
+    assert want == pytest.approx(9.177e-14, rel=1e-3, abs=0)
+    assert psd["dtc"][0] == pytest.approx(want, rel=0.01, abs=0)
+
+
+def test_jitter_band_is_the_specifications(params):
+    """The jitter row's band is the specification's, 10 kHz to 100 MHz: the default estimate is
+    the one over that band, and its part above 10 MHz is not negligible with this file (the VCO's
+    white FM there, w (1/10 MHz - 1/100 MHz) of phase variance), so a band that ends at 10 MHz
+    reads lower: the default must equal the explicit 1e4 .. 1e8 Hz figure within 1e-9 and exceed
+    the 1e4 .. 1e7 Hz one by more than 1 %."""
+    r = noise.jitter_estimate(params, 7, F_OUT, 2)
+    full = noise.jitter_estimate(params, 7, F_OUT, 2, f_lo=1e4, f_hi=1e8)
+    short = noise.jitter_estimate(params, 7, F_OUT, 2, f_lo=1e4, f_hi=1e7)
+    assert r["jitter_ps"] == pytest.approx(full["jitter_ps"], rel=1e-9, abs=0)
+    assert r["jitter_ps"] > 1.01 * short["jitter_ps"]
+    # the VCO's part from 30 MHz to 100 MHz, where the loop passes it: |1/(1+L)|^2 is 1.082 at
+    # 30 MHz, 1.029 at 50 MHz and 1.007 at 100 MHz with this file (linear.loop_gain), so about
+    # 1.04 of w (1/f1 - 1/f2) + k (1/f1^2 - 1/f2^2) / 2 of phase variance, white and flicker FM
+    nz = params["noise"]["vco"]
+    scale = (F_OUT / nz["f_osc_hz"]) ** 2
+    w, k = nz["s_phi_white"] * scale, nz["s_phi_flicker"] * scale
+    lo = noise.jitter_estimate(params, 7, F_OUT, 2, f_lo=1e4, f_hi=3e7)
+    hi = full["by_source_ps"]["vco"] ** 2 - lo["by_source_ps"]["vco"] ** 2
+    var = w * (1 / 3e7 - 1 / 1e8) + k * (1 / 3e7 ** 2 - 1 / 1e8 ** 2) / 2
+    assert hi == pytest.approx(1.04 * var / (2 * math.pi * F_OUT) ** 2 * 1e24, rel=0.02, abs=0)
+    assert r["band_hz"] == (1e4, 1e8) and (noise.F_LO, noise.F_HI) == (1e4, 1e8)

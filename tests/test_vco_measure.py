@@ -106,3 +106,72 @@ def test_loop_jitter_white_fm_closed_form():
     assert got == pytest.approx(want, rel=0.01, abs=0)
     assert noise_vco.loop_jitter(4 * s, 0.0, f0, bw, zeta, 1e2, 1e11) == pytest.approx(2 * got,
                                                                                     rel=1e-6, abs=0)
+
+
+# ---- vco_noise end to end on a made-up ring: the ISF's fit and Hajimiri's 1 / (2 pi f)^2 ----
+
+def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
+    """vco_noise with its simulations replaced by a made-up ring whose answer is known: eight
+    trapezoid nodes 45 degrees apart, T = 280 ps; every kick of charge q into p0 delays every
+    later edge by J = -H q T / (2 pi) (an ISF of H = 1e13 rad/C at every phase; vsn's kicks
+    2e12 rad/C), spread over the 6 ps after the kick; one ring device from p0 to vdd (ISF
+    difference h = 0 - H) whose drain current noise is W + K / f, W = 1e-22 A^2/Hz,
+    K = 1e-16 A^2, and no bias noise. Hajimiri: S_phi = h^2 W / (2 pi f)^2 + h^2 K / (f (2 pi f)^2),
+    so s_phi_white = H^2 W / (4 pi^2) = 253.30 and s_phi_flicker = H^2 K / (4 pi^2) = 2.5330e8
+    (rad^2 Hz and rad^2 Hz^2). A 2 pi^2 in place of the 4 pi^2, a lost sign of the ISF's
+    difference or a factor 2 in the fit fails here."""
+    period, h_p, h_s, vdd = 280e-12, 1e13, 2e12, 0.7
+    white, flick = 1e-22, 1e-16
+    state = {}
+
+    def warp(t, kicks):
+        u = t.copy()
+        for node, t0, q in kicks:
+            kc = t0 + noise_vco.KICK_W / 2
+            jump = -(h_p if node == "p0" else h_s) * q * period / (2 * math.pi)
+            u -= jump * np.clip((t - kc) / noise_vco.KICK_W, 0.0, 1.0)
+        return u
+
+    def waves(tstop, kicks, n):
+        t = np.arange(0.0, tstop, 0.25e-12)
+        u = warp(t, kicks)
+        cols = []
+        for k in range(8):
+            x = np.mod(u / period - k / 8.0, 1.0)
+            v = np.clip(np.minimum(x / 0.1, (0.6 - x) / 0.1), 0.0, 1.0) * vdd
+            cols.append(v)
+        cols.append(np.full_like(t, 0.05))        # vsn
+        return t, cols[:n]
+
+    def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
+        state[name] = (tstop, list(kicks))
+        return ""
+
+    def fake_load(folder, name, nsave):
+        tstop, kicks = state[name]
+        return waves(tstop, kicks, nsave)
+
+    names = ["frequency", "onoise_n.xvco.m1", "onoise_r.xvco.rib", "onoise_n.xbias.m1",
+             "onoise_n.xbias.m2"]
+
+    def fake_raw(path):
+        f = np.array(noise_vco.F_NOISE)
+        vals = np.zeros((f.size, len(names)))
+        vals[:, 0] = f
+        vals[:, 1] = np.sqrt(white + flick / f) * 1.0      # weight of p0 less that of vdd: 1
+        return names, vals
+
+    body = "m1 p0 g vdd vdd nmos_rvt l=20n nfin=4\nrib a b 1k\n"
+    monkeypatch.setattr(noise_vco, "isf_netlist", lambda p, folder, tag: (tmp_path / "c", body))
+    monkeypatch.setattr(noise_vco, "kick_deck", fake_kick_deck)
+    monkeypatch.setattr(noise_vco, "op_deck", lambda *a: "")
+    monkeypatch.setattr(noise_vco, "read_raw", fake_raw)
+    monkeypatch.setattr(noise_vco.spice, "run", lambda folder, name, deck, *a, **k: None)
+    monkeypatch.setattr(noise_vco.vco_bench, "load", fake_load)
+    out = noise_vco.vco_noise({"vdd": vdd}, tmp_path / "cells.spice", tmp_path, 7, 0.35)
+    assert out["f_osc_hz"] == pytest.approx(1 / period, rel=1e-6, abs=0)
+    assert out["s_phi_white"] == pytest.approx(h_p ** 2 * white / (4 * math.pi ** 2),
+                                               rel=1e-4, abs=0)
+    assert out["s_phi_white"] == pytest.approx(253.30, rel=1e-4, abs=0)
+    assert out["s_phi_flicker"] == pytest.approx(h_p ** 2 * flick / (4 * math.pi ** 2),
+                                                 rel=1e-4, abs=0)
