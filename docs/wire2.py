@@ -21,6 +21,9 @@ rows of the configuration (signoff/rudi.toml, or --config).
 
 The margin is the distance to the nearer limit, inside positive, in % of that limit (in the row's
 unit where the limit is 0); "moved" is the 2x margin less the 1x one, in percentage points.
+A row with a figure in one run only is judged on that figure by itself: a 2x figure that misses
+its limit is listed under 'What failed at 2x' whether or not the 1x run has a figure, and a 1x
+miss beside a 2x row without figure is named with it.
 The commit and date of each run are given on the command line. It fails (exit 1, no file written)
 on a missing file, a garbled line, a row with no figure that the run's report does not account for,
 or a run whose decks did not carry its factor.
@@ -400,22 +403,41 @@ def build(one, two, corners, rows):
                 none_both.append("%s at %s (%s: %s; %s: %s)" % (row["name"], c, x1, w1, x2, w2))
                 continue
             if not a or not b:
+                # a figure at one wire load only: each figure is judged by itself, and a 2x
+                # figure that misses its limit is a failure at 2x whatever the 1x run gave
                 if not a:
                     why = one.why_none(row)
-                    for v in b:
+                    for k, v in enumerate(b):
+                        m = margin(row, v)
+                        label = name + (" (%d of %d)" % (k + 1, len(b)) if len(b) > 1 else "")
+                        tag = ""
+                        if m[1] < 0:
+                            tag = " (missed at %s)" % x2
+                            entry = ("%s at %s: %s %s against %s (margin %s; no figure at %s: "
+                                     "%s)" % (label, c, fmt(v), unit, limit_text(row),
+                                              fmt_margin(m, unit), x1, why))
+                            (stretch_missed if row.get("stretch") else failed).append(entry)
                         out.append("| %s | %s | %s | no figure | | %s | %s | | %s |" % (
-                            name, c, limit_text(row), fmt(v) + (" (log)" if lb else ""),
-                            fmt_margin(margin(row, v), unit),
-                            source(row)))
+                            label, c, limit_text(row), fmt(v) + (" (log)" if lb else ""),
+                            fmt_margin(m, unit) + tag, source(row)))
                     none_both.append("%s at %s (%s only: %s)" % (row["name"], c, x1, why))
                 else:
                     why = two.why_none(row)
-                    for v in a:
+                    missed_1 = []
+                    for k, v in enumerate(a):
+                        m = margin(row, v)
+                        label = name + (" (%d of %d)" % (k + 1, len(a)) if len(a) > 1 else "")
+                        tag = ""
+                        if m[1] < 0:
+                            tag = " (missed at %s)" % x1
+                            missed_1.append("%s %s, margin %s" % (fmt(v), unit,
+                                                                   fmt_margin(m, unit)))
                         out.append("| %s | %s | %s | %s | %s | no figure | | | %s |" % (
-                            name, c, limit_text(row), fmt(v) + (" (log)" if la else ""),
-                            fmt_margin(margin(row, v), unit),
-                            source(row)))
-                    lost.append("%s at %s: no figure at %s (%s)" % (row["name"], c, x2, why))
+                            label, c, limit_text(row), fmt(v) + (" (log)" if la else ""),
+                            fmt_margin(m, unit) + tag, source(row)))
+                    lost.append("%s at %s: no figure at %s (%s)%s" % (
+                        row["name"], c, x2, why,
+                        "; missed at %s too: %s" % (x1, "; ".join(missed_1)) if missed_1 else ""))
                 continue
             if len(a) != len(b):
                 raise Wire2Error("row %s at %s: %d values at %s, %d at %s" % (

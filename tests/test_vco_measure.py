@@ -118,8 +118,8 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
     difference h = 0 - H) whose drain current noise is W + K / f, W = 1e-22 A^2/Hz,
     K = 1e-16 A^2, and no bias noise. Hajimiri: S_phi = h^2 W / (2 pi f)^2 + h^2 K / (f (2 pi f)^2),
     so s_phi_white = H^2 W / (4 pi^2) = 253.30 and s_phi_flicker = H^2 K / (4 pi^2) = 2.5330e8
-    (rad^2 Hz and rad^2 Hz^2). A 2 pi^2 in place of the 4 pi^2, a lost sign of the ISF's
-    difference or a factor 2 in the fit fails here."""
+    (rad^2 Hz and rad^2 Hz^2). A 2 pi^2 in place of the 4 pi^2, or a factor of 2 in the kicks'
+    fit or in the device noise, fails here."""
     period, h_p, h_s, vdd = 280e-12, 1e13, 2e12, 0.7
     white, flick = 1e-22, 1e-16
     state = {}

@@ -218,3 +218,71 @@ def test_a_log_with_an_error_line_is_not_taken(runs):
     t = table(text)
     assert t[("dtc_inl", "tt")][5] == "no figure"
     assert t[("dtc_inl", "ss_hot")][5] == "0.6 (log)"
+
+
+def _set_row(base, run, row, corner, value, status, text):
+    """Give `row` at `corner` the figure `value` in run `run` (w1 or w2), its report item the
+    status and text."""
+    vals = base / run / "spec" / "values.csv"
+    lines = vals.read_text().splitlines(True)
+    unit = {"dtc_inl": "ps"}[row]
+    vals.write_text("".join(l if not l.startswith("%s,%s," % (row, corner))
+                            else "%s,%s,%s,%s,configured\n" % (row, corner, value, unit)
+                            for l in lines))
+    rep = json.loads((base / run / "report.json").read_text())
+    for it in rep["checks"]["spec"]["items"]:
+        if it["name"] == row:
+            it["status"], it["text"] = status, text
+    (base / run / "report.json").write_text(json.dumps(rep))
+
+
+def _drop_row_in(base, run, row, text):
+    """Run `run` gives `row` no figure at any corner (its report says why), and its bench logs
+    carry an error line, so that no figure is taken from them either."""
+    vals = base / run / "spec" / "values.csv"
+    vals.write_text("".join(l for l in vals.read_text().splitlines(True)
+                            if not l.startswith(row + ",")))
+    rep = json.loads((base / run / "report.json").read_text())
+    for it in rep["checks"]["spec"]["items"]:
+        if it["name"] == row:
+            it["status"], it["text"] = "error", text
+    (base / run / "report.json").write_text(json.dumps(rep))
+    for log in (base / run / "spec" / "dtc").glob("*/command.log"):
+        log.write_text(log.read_text() + "error: a block measurement failed\n")
+
+
+def test_a_2x_miss_without_1x_figure_is_a_failure_at_2x(runs):
+    """1x gives dtc_inl no figure; 2x gives 1.5 ps at tt against at most 1.2 ps (margin -25 %)
+    and 0.36 ps at ss_hot (70 %): the tt figure is a miss at 2x, judged by itself, and is listed
+    under 'What failed at 2x' as well as under 'No figure' for the 1x run; ss_hot is not."""
+    _drop_row_in(runs, "w1", "dtc_inl", "1 of 2 runs gave no value")
+    _set_row(runs, "w2", "dtc_inl", "tt", "1.5", "fail", "1.5 ps (at most 1.2) at tt")
+    rc, text = generate(runs)
+    assert rc == 0
+    t = table(text)
+    assert t[("dtc_inl", "tt")][3] == "no figure"
+    assert t[("dtc_inl", "tt")][5:7] == ["1.5", "-25.0 % (missed at 2x)"]
+    assert t[("dtc_inl", "ss_hot")][5:7] == ["0.36", "70.0 %"]
+    failed = text.split("## What failed at 2x", 1)[1]
+    assert "- Missed at 2x: dtc_inl at tt: 1.5 ps against" in failed
+    assert "margin -25.0 %; no figure at 1x: 1 of 2 runs gave no value" in failed
+    assert "Missed at 2x: dtc_inl at ss_hot" not in failed
+    assert "- No figure: dtc_inl at tt (1x only: 1 of 2 runs gave no value)" in failed
+
+
+def test_a_1x_miss_without_2x_figure_is_lost_at_2x(runs):
+    """The other order: 1x gives 1.5 ps at tt (missed), 2x no figure: the row has no figure at
+    2x (a failure at 2x, listed so), the 1x miss is tagged in the table and named with it; no
+    'Missed at 2x' entry is made from the 1x figure."""
+    _set_row(runs, "w1", "dtc_inl", "tt", "1.5", "fail", "1.5 ps (at most 1.2) at tt")
+    _drop_row_in(runs, "w2", "dtc_inl", "1 of 2 runs gave no value")
+    rc, text = generate(runs)
+    assert rc == 0
+    t = table(text)
+    assert t[("dtc_inl", "tt")][3:6] == ["1.5", "-25.0 % (missed at 1x)", "no figure"]
+    assert t[("dtc_inl", "ss_hot")][3:6] == ["0.3", "75.0 %", "no figure"]
+    failed = text.split("## What failed at 2x", 1)[1]
+    assert ("- dtc_inl at tt: no figure at 2x (1 of 2 runs gave no value); missed at 1x too: "
+            "1.5 ps, margin -25.0 %") in failed
+    assert "- dtc_inl at ss_hot: no figure at 2x (1 of 2 runs gave no value)\n" in failed
+    assert "Missed at 2x: dtc_inl" not in failed
