@@ -2,7 +2,7 @@
 
 **Seen.** The logic bench (RTL in Icarus through cocotb and the Python mirror alike, noise on,
 seed 1) on model/params/tt.json, the tt corner's parameter file from the schematic block runs,
-missed 2 of its 13 cases (all 13 had passed on the hand-written tt example):
+missed 2 of its 13 cases (all 13 had passed on the made-up tt example file, a test input):
 - cold_start_3p0 (3.004 GHz): lock at 3.448 us, then lol set 65 cycles later (3.71 us) in a run
   that stayed locked: lock again at 4.73 us, trim_done at 15.76 us, gain -0.12 %, 0.0 ppm;
 - rate_change (3.200 to 3.913 GHz, band 9 to 6): relock 3.44 us after the RATE write, lol set

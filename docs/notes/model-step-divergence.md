@@ -7,7 +7,7 @@ parameter file of the tt run of the loop bench with rudi_ctrl (band 7, gain word
 140 ps (140, 135.4, 129.2, 119.5 ... ps) but ran away from 164 ps (171.5, 279.3, 449.1, 666.9,
 885.7 ... ps, through +-2 ns, back near zero after about 25 cycles), while the transistors
 converged (164.0, 159.8, 152.3, 145.9 ... ps). step_mismatch_pct was 1140 % (tt, that run),
-1256 % (tt) and 1175 % (ff_cold) on the earlier runs; on the hand-written example file the
+1256 % (tt) and 1175 % (ff_cold) on the earlier runs; on the made-up example file (a test input) the
 model ran away from every start of 160 to 200 ps.
 
 Cause: the start, not the loop. The model's PFD is a tri-state PFD whose flops run whether the

@@ -8,7 +8,7 @@ vbin3#branch" after a "singular matrix" warning at band capacitors' internal dra
 (xvco.mvp*b0). Every row of that bench at tt therefore had no figure in that run. The same deck
 ran at 1x wires at all three corners, and at 2x at ss_hot and ff_cold.
 
-**Tried, by hand on that deck (ngspice alone, one thread):**
+**Tried on that deck, run in ngspice on its own (one thread):**
 - ngspice's default sparse solver in place of KLU: the same stop at the same instant (this was
   committed first as the fix and then taken back);
 - trap with reltol 1e-4, or with gmin 1e-11: the same stop;

@@ -14,8 +14,10 @@ DTC's full scale, INL and LSB, the bias currents and the pump's DC currents move
 every ring node, so doubling it is a small change there. "Known facts about signoff, ngspice, ASAP7 and the flow here", section "Oscillator and loop
 design", says an extracted ring runs at 0.45 to 0.8 of its bare schematic; the doubled-wire
 run does not stand for that: at 0.8 of today's speed the VCO's top at ss_hot would be 3.79 GHz,
-below the 4.0 GHz row. The doubled-wire run is the specification's layout check and it holds; the
-larger extracted slow-down is a risk that it does not cover, noted here and not on any row.
+below the 4.0 GHz row. The doubled-wire run stands for the specification's layout check on this
+kit, and it did not pass: it ended SIGNOFF FAIL, with the failures listed below. The VCO's range,
+which it moved little, is met in it; the larger extracted slow-down is a risk that it does not
+cover, noted here and not on any row.
 
 **What moved a lot: the small gates.** The PFD's reset pulse grew by 31 to 36 % (53 to 73 ps at
 ss_hot), the divider's clock-to-div by 34 % (49 to 66 ps at tt, 89 ps at ss_hot), the reference
@@ -28,12 +30,27 @@ to spare at the worst (73 ps).
   8 ps further from the reference than at 1x (mean of the last 50 cycles -11.5 ps against -3.5 at
   1x), while the model's trajectory settles where it did (-3.5 ps): the model does not hold what
   moved the lock point. lock_phase there is 13.5 ps (5.1 at 1x), still met. At tt nothing shifted
-  (-6.7 against -6.0 ps). The cause is not found yet (the blocks bench's own PFD and pump lock point
-  moved by 1.35 ps only): on signoff/pending as wire2_model_agreement_ss_hot.
+  (-6.7 against -6.0 ps). When this run was written up the cause was not known (the blocks bench's
+  own PFD and pump lock point moved by 1.35 ps only). It was found later, in diagnosis runs of the
+  loop bench at ss_hot (docs/notes/loop-ss-hot-2x-offset.md): the closed loop starts 343 ppm slow
+  at 2x (100 ppm at 1x), because the bench sets the start vctrl from the VCO bench's curve gain
+  while the macro's VCO has about 5 % less, and the model starts at its own lock frequency. A
+  second open-loop pass that measures the macro's gain brought model_agreement at 2x to 9.99 % in
+  a study copy of the bench; that copy was not kept and is not in the repository, and the bench is
+  unchanged. The row stands on signoff/pending as wire2_model_agreement_ss_hot.
 - Bench model at tt stopped in the VCO's impulse-sensitivity deck ("timestep too small" at a
   kick), so none of its rows has a figure at tt at 2x, and the loop-filter fault could not be
   judged (its row had no figure without the fault): docs/notes/vco-kick-step.md has the cause and
   the fix (a 1 ps step in that deck).
+- flow_setup_slack at tt: -1.71 ns at 2x. The 1x run of 9551ec1 had no flow bench, so the row had
+  no figure there. It is the setup slack of the logic from before every falling-edge result was
+  given a rising-edge register (docs/notes/flow-fb-low-phase.md). docs/wire2.md lists it under 'No figure' only: it was written
+  before docs/wire2.py judged a figure that one run alone has by itself, and it has not been
+  written again since, as the two run folders are no longer on this machine.
+- Missed at both wire loads: phase_spacing at every corner (14.6 to 15.4 degrees at 2x; on
+  signoff/pending) and the blocks bench's pump mismatch at ss_hot (2.05 % at code 0, 1.92 % at
+  code 1, against the project's own 1.8 % rows; the same at 1x), fixed after these runs by the
+  pump's new sizes (docs/notes/cp-mismatch-ss-hot.md).
 
 **Thin at 2x.** lock_phase at ff_cold 23.4 ps against 25 (6.3 % inside) from an 84 ps start (the
 first compared edge's placement missed the aimed 60 ps), lock_freq at ff_cold 84.3 ppm (15.7 %
@@ -42,4 +59,4 @@ inside), dtc_gain_error at ss_hot 0.4867 % against 0.5 (2.7 % inside; 5.8 % at 1
 **CPU.** The loop bench took 27.0 (ss_hot), 28.9 (tt) and 30.7 (ff_cold) CPU-minutes and 29 to 32
 minutes of wall time in this run, against 38 to 54 CPU-minutes a corner in the CI run of 9551ec1:
 the same time points (110 000), so the difference is the machine's load (that run shared the
-machine with helpers' runs for its first 40 minutes).
+machine with other simulation runs for its first 40 minutes).
