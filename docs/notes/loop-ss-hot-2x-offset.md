@@ -23,8 +23,8 @@ to 8 to 10 ps by cycle 20; it shrinks only slowly after that. The 2x run also st
 Both runs were repeated at ss_hot (1x and 2x wires) with a diagnosis switch of the bench in a
 copy of the project (RUDI_LOOP_DIAG=1: a 0 V ammeter between the pump's output and vctrl, the
 PFD's flop outputs upi/dni, up/dn/upb/dnb, the steering gates, rst, vc1, div and the DTC's
-retiming nodes saved, pass2.dat kept). The ammeter changed nothing: the runs gave the same
-figures as before (2x: 13.498 ps, 21.44 %; 1x: 5.098 ps, 6.57 %). Per reference cycle over the
+retiming nodes saved, pass2.dat kept; the switch is not in the repository's bench). The ammeter
+changed nothing: the runs gave the same figures as before (2x: 13.498 ps, 21.44 %; 1x: 5.098 ps, 6.57 %). Per reference cycle over the
 last 50 (schematic):
 
 | | 1x | 2x |
@@ -90,19 +90,19 @@ in place of its default half period) changes nothing (under 0.02 ps). At 1x it c
 -100 ppm start, which is why 1x agreed. A ±1.5 ps pattern every two cycles in the difference
 comes from the fractional ripple: the model's ripple is one cycle off the transistors'.
 
-## Fix proposed and tried (not in the bench yet)
+## Fix proposed and tried in a study copy (not in the repository)
 
-The change below was tried in a study copy of benches/loop.py (kept as the branch loop-pass1b of
-the repository, with its test); the bench on main is unchanged
-(its tt and ff_cold runs with the change were not made). The analysis scripts of this note were
-side scripts of the study and are not part of the project.
+The change below was tried in a study copy of benches/loop.py, with a test of its own. That copy
+was not kept: neither the change, nor its test, nor its switch is in the repository, and
+benches/loop.py is unchanged (runs of the change at tt and ff_cold were not made). What follows is
+a study whose code is not kept; its figures are those of the trial runs. The analysis scripts of
+this note were side scripts of the study and are not part of the project either.
 
-
-Start the closed loop at the macro's own frequency. benches/loop.py gets a second open-loop pass
-(pass 1b). It is the same deck, started at pass 1's corrected vctrl. The secant between the two
-passes (secant_target, tests/test_loop_start.py) gives the macro's VCO gain and the start vctrl;
-the placement of the reference, the reset pulse and clk_to_div then come from pass 1b. This costs
-one more open-loop pass (about 2.2 CPU-minutes). RUDI_LOOP_PASS1_ROUNDS=1 restores the old bench.
+Start the closed loop at the macro's own frequency. The study copy of benches/loop.py had a
+second open-loop pass (pass 1b): the same deck, started at pass 1's corrected vctrl. The secant
+between the two passes gave the macro's VCO gain and the start vctrl; the placement of the
+reference, the reset pulse and clk_to_div then came from pass 1b. This cost one more open-loop
+pass (about 2.2 CPU-minutes).
 In the trial runs the secant was 1.7615 GHz/V (2x) and 1.8087 GHz/V (1x). Pass 1b ran at
 3.59270 GHz (-292 ppm) at 2x and 3.59358 GHz (-46 ppm) at 1x, and the start vctrl moved
 from 0.3906 to 0.3911 V (2x) and from 0.3781 to 0.3782 V (1x).
