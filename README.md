@@ -80,7 +80,9 @@ raised in the run's own copy, 18.355 ps, 68.92 ppm, 8.03 % (58.5 minutes,
 docs/notes/loop-bench-cpu.md), and the doubled-wire run's, 23.4 ps, 84.3 ppm, 9.97 % (32.3 minutes
 on a quieter machine, docs/wire2.md). The whole run took 97 minutes of wall time and 403
 CPU-minutes (23 902 s user + 302 s system) on this machine's 8 cores, the flow's fault among the
-four planted faults, all caught (1 588 s for the faults).
+four planted faults, all caught (1 588 s for the faults). A later clean-clone CI run, of commit
+30e8ecc, took 262 CPU-minutes and 57 minutes of wall time and ended SIGNOFF
+OPEN, with phase_spacing its only failed row; the table above is not from that run.
 
 The flow rows are from the routed and extracted logic (bench flow: the stock OpenROAD flow scripts
 for asap7, flow/config.mk and flow/rudi_ctrl.sdc; 32.1 minutes in that run): setup slack
@@ -204,11 +206,17 @@ docs/           registers.md, sequence.md, loop_design.md, results.py (writes th
                 notes/ (design failures, cause and fix), plots/ (PNGs and the scripts that make them)
 ```
 
-Plots, each drawn by the script beside it from the clean-clone CI run named in the results table:
-docs/plots/tuning_tt.png (tuning curves, vco bench, schematic), docs/plots/lock_tt.png (the
-transistor loop's lock at tt with the model's trajectory), docs/plots/phase_noise_ff_cold.png
-(phase noise by source at the jitter row's worst point, ff_cold 3.95 GHz band 10, an estimate,
-model), docs/plots/cold_start_tt.png (frequency and band against time in a cold start, model).
+Plots, each drawn by the script beside it in docs/plots/ from a bench run's output; each title
+says what it shows and its source. Four say "CI run" without naming which, and lock_int_tt.png
+names no run, so none is tied here to the run of the results table: docs/plots/tuning_tt.png (tuning curves,
+vco bench, tt, schematic), docs/plots/lock_tt.png (the transistor loop's lock at tt, bench loop
+with rudi_ctrl cosimulated, with the model's trajectory; it starts from about 145 ps of phase
+error, from before the bench's start was moved to 60 ps), docs/plots/lock_int_tt.png (the same for
+bench loop_int: the closed loop in integer mode at tt on transistors, schematic, with the model's
+trajectory, from about 62 ps), docs/plots/phase_noise_ff_cold.png (phase noise by source at
+ff_cold, 3.95 GHz, band 10, 2.388 ps rms from 10 kHz to 100 MHz, an estimate, model),
+docs/plots/cold_start_tt.png (frequency, its error and the band against time in a cold start to
+3.59961 GHz at tt, the loop model with the logic's Python mirror).
 
 ## Status and known limits
 
@@ -237,10 +245,12 @@ with their best figures and attempts):
   size in the compared window scales with the start error. From 140 ps it was 33.4 ps at ff_cold
   (missed); the bench now starts from 60 ps (a choice made for CPU time, not for the row) and the
   figure is met at every corner (docs/notes/loop-fractional-ripple.md, attempt 3).
-- CI's CPU time is about twice the 90 CPU-minutes aimed at on the faster machine of the last
-  clean-clone run (186 CPU-minutes, 46 minutes of wall time on 8 cores), and has not been run
-  under two cores. On a machine about twice as slow the loop bench alone takes 43 to 54
-  CPU-minutes a corner, near or past its 50-minute limit at ff_cold when the machine is full: its
+- CI's CPU time is well above the 90 CPU-minutes aimed at: the clean-clone CI run of f90302c
+  took 403 CPU-minutes (97 minutes of wall time on this machine's 8 cores), and a later one, of
+  30e8ecc, 262 CPU-minutes (57 minutes of wall time); it has not been run under two cores. In
+  the clean-clone CI runs on this machine the loop bench alone took 38 to 54 CPU-minutes a corner
+  (that of 9551ec1; 40.8 and 40.1 at tt and ss_hot in that of f90302c), near or past its
+  50-minute limit at ff_cold when the machine is full: its
   Newton work follows the circuit's switching, about 470 devices for at least 300 ns of the whole
   macro (docs/notes/loop-bench-cpu.md, docs/notes/dtc-bench-cpu.md). The dtc and model benches
   now share one 256-code DTC run a corner, and the vco and model benches one set of tuning curves.
@@ -257,9 +267,8 @@ with their best figures and attempts):
   known to run at on this kit; at 0.8 the VCO's top at ss_hot would miss 4.0 GHz
   (docs/notes/wire2-run.md). In the doubled-wire run model_agreement missed at ss_hot (21.45 %):
   the closed loop starts 343 ppm slow there, because the bench takes the start from the VCO
-  bench's curve gain while the macro's VCO has 5 % less; a second open-loop pass that measures it
-  is a study on the branch loop-pass1b (docs/notes/loop-ss-hot-2x-offset.md).
-- At seed 3 (a side run of the logic's mirror, not a bench case) a reference above the range on the
-  measured tt parameters is not flagged by the band search; seed 1, which the bench runs, flags it.
+  bench's curve gain while the macro's VCO has 5 % less. A second open-loop pass that measures
+  it brought the row to 9.99 % at 2x (9.04 % at 1x) at ss_hot in a study copy of the bench; that
+  copy was not kept and is not in the repository (docs/notes/loop-ss-hot-2x-offset.md).
 - numba is installed as the specification names it, but the loop model runs in plain Python
   (about 3 s of CPU for a 20 us cold start) and does not use it. cocotb runs the logic bench.

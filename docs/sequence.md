@@ -38,7 +38,10 @@ is the search's result; it used to show the band from before the search for that
 if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
 state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or RATE write.
 This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
-0, by more than the tolerance); an end band is never taken quietly.
+0, by more than the tolerance); an end band is never taken quietly. The logic bench's two such
+cases, a 130 MHz and a 370 MHz reference (ref_out_of_range_low and _high), end in FAIL at band 15
+and band 0 in the Python mirror at seeds 1 to 5 alike, on model/params/tt.json and on the example
+file (mirror runs of the bench's cases, model; the bench itself runs seed 1).
 
 The DTC is on (dtc_en = CTRL.frac) from the bias wait on, with the GAIN word, and the accumulator
 runs through the search (n alternates as the fraction asks, so one fb edge a reference cycle is
@@ -56,8 +59,8 @@ parameter files of the CI run of f90302c; before the retiming, with the files be
 at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
 3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
 it to change (docs/notes/logic-lock-false-loss.md). With `--params
-tests/cases/params_tt_example.json`, the hand-written tt example (before the retiming; not
-rerun since): lock at
+tests/cases/params_tt_example.json`, the made-up tt example file (a test input; before the
+retiming; not rerun since): lock at
 3.45, 3.19 and 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5),
 trim_done at 15.76, 15.5 and 15.5 us (the trim's coarse part, 2048 cycles, and one 1024-cycle
 window: docs/registers.md), the gain word at the end (20 us) +0.28, +0.03 and +0.46 % from the
@@ -149,18 +152,23 @@ of the specification's judges them): every integer N of the output range (12 to 
 that the logic drives for that N, the same sampled linear loop and noise sources as the
 fractional rows. The jitter is an estimate from simulated sensitivities and device noise; its DTC
 term keeps the parameter file's mid-code figure, an overestimate for the code-0 ramp that runs with
-the DTC off. Computed with integer_rows from the parameter files that bench `model` wrote in the
-clean-clone CI run of commit 9551ec1 (the blocks on the schematic at each corner; the committed
-model/params/CORNER.json give the same figures to four digits):
+the DTC off. Computed with integer_rows from the committed model/params/CORNER.json, the files
+that bench `model` wrote in the clean-clone CI run of commit f90302c (the blocks on the schematic
+at each corner):
 
 | corner | bandwidth, lowest .. highest | phase margin, lowest | jitter, worst (where) |
 |---|---|---|---|
-| tt | 2.365 .. 4.200 MHz | 67.13 deg | 2.373 ps (band 12, 3.0 GHz) |
-| ss_hot | 2.876 .. 5.339 MHz | 69.24 deg | 2.195 ps (band 5, 3.0 GHz) |
-| ff_cold | 2.410 .. 3.568 MHz | 59.72 deg | 2.366 ps (band 11, 3.75 GHz) |
+| tt | 2.364 .. 4.199 MHz | 67.13 deg | 2.358 ps (band 12, 3.0 GHz) |
+| ss_hot | 2.875 .. 5.337 MHz | 69.24 deg | 2.194 ps (band 5, 3.0 GHz) |
+| ff_cold | 2.409 .. 3.568 MHz | 59.72 deg | 2.359 ps (band 11, 3.75 GHz) |
 
-They sit inside the fractional mode's (tt 2.346 .. 4.211 MHz, 2.373 ps): the loop is the same, at
-five of its 101 output frequencies.
+Before these files were committed, this table gave the figures of the parameter files of the
+clean-clone CI run of commit 9551ec1: the same bands and phase margins to within 0.002 MHz and
+0.01 degrees, and a jitter 0.001 to 0.015 ps higher (2.373, 2.195 and 2.366 ps). The files
+committed then (commit 670c0e1) give those figures again with integer_rows of this commit. They
+sit inside the fractional mode's rows on the same files
+(tt 2.296 .. 4.211 MHz, 66.76 degrees, 2.409 ps: the results table, model): the loop is the
+same, at five of its 101 output frequencies.
 
 ## Changing mode (fractional <-> integer)
 
@@ -273,6 +281,10 @@ sticky until a write clears it.
 ## Not done here
 
 The specification's model rows (cold start, relock, gain error after trim) are judged by the loop
-model's own bench; the times above are the logic bench's runs and will be repeated on the
-corners' parameter files when benches/model.py writes them. The pump-current table ICP_BY_NINT
-is 2'd1 for every ratio until the loop design fills it in.
+model's own bench (bench `model`, at every corner, on the parameter files it writes). The times
+above are the logic bench's runs, which stand as given: on model/params/tt.json (the tt corner's
+file from the CI run of f90302c, which the bench reads by default) and on the example file. The
+logic bench has no corner, and no run of its cases on the ss_hot and ff_cold files, which the
+committed model/params/ also holds, is given here (`python3 benches/logic.py --params FILE` runs
+them); the switch of mode above is the one study of the mirror given at all three. The pump-current table
+ICP_BY_NINT is 2'd1 for every ratio until the loop design fills it in.
