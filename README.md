@@ -179,7 +179,11 @@ without it fails. The sign-off is `signoff run signoff/rudi.toml` (wires 1, buil
 on ASAP7 no analog block is drawn, so the layout's part is the same run with every wire load
 doubled, `make wire2` (`signoff run signoff/rudi.toml -D wires=2`, build/signoff/rudi-w2), and
 docs/wire2.py writes docs/wire2.md from the two runs: each row's figure and margin at 1x and 2x at
-every corner, how far each margin moved, the blocks' own figures, and what failed at 2x.
+every corner, how far each margin moved, the blocks' own figures, and what failed at 2x. The
+docs/wire2.md in the repository was written before docs/wire2.py judged a figure that one run
+alone has by itself: it lists flow_setup_slack's -1.71 ns at 2x (the 1x run had no flow bench)
+under 'No figure' only, not under what failed at 2x. Its two run folders are no longer on this
+machine, so it has not been written again.
 
 ## Layout of the project
 

@@ -124,13 +124,14 @@ fb comes the bypass delay after the retiming edge, about the code-0 delay (below
 Schematic, transistors: the closed loop in integer mode from preset codes (bench `loop_int`,
 `make loop_int CORNER=...`, benches/loop.py --mode int: N = 14, 3.5 GHz; writes CTRL open with
 frac = 0, RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same
-start, cycles and figures as the fractional bench `loop`; no sign-off row):
+start, cycles and figures as the fractional bench `loop`; no sign-off row; one run of
+`signoff sim signoff/rudi.toml loop_int --corner C` at each corner):
 
-| corner (run) | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
+| corner | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
 |---|---|---|---|---|---|---|---|
-| tt (h4 tt) | 7 | 62.10 ps | 10.679 | 33.708 | 8.18 | 333, 0, 0 | 45.1 / 46.6 |
-| ss_hot (h4 ss_hot) | 3 | 59.84 ps | 2.385 | 21.950 | 5.97 | 331, 0, 0 | 44.2 / 49.0 |
-| ff_cold (h4 ff_cold) | 11 | 84.02 ps | 14.852 | 81.249 | 1.60 | 333, 0, 0 | 54.0 / 57.4 |
+| tt | 7 | 62.10 ps | 10.679 | 33.708 | 8.18 | 333, 0, 0 | 45.1 / 46.6 |
+| ss_hot | 3 | 59.84 ps | 2.385 | 21.950 | 5.97 | 331, 0, 0 | 44.2 / 49.0 |
+| ff_cold | 11 | 84.02 ps | 14.852 | 81.249 | 1.60 | 333, 0, 0 | 54.0 / 57.4 |
 
 In all three runs the blocks saw n = 14 and code 0 from the pump's enable on and dtc_en = 0 from
 reset on (int_mode_word_off_ns and int_mode_dtc_en_on_ns 0), every logic output changed 14.3 to
