@@ -20,7 +20,7 @@ def test_psd_power_law_known_answer():
     f = np.logspace(3, 9, 13)                       # 2 points a decade
     j = integrated_jitter_from_psd(f, a / f ** 2, F0, 1e4, 1e8)
     want = math.sqrt(a * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F0)
-    assert j == pytest.approx(want, rel=1e-9)
+    assert j == pytest.approx(want, rel=1e-9, abs=0)
     assert 44.1e-12 < j < 44.3e-12                  # 44.21 ps: not twice, not half
 
 
@@ -29,7 +29,9 @@ def test_psd_white_and_flicker_known_answer():
     s = 1e-12 + 1e-6 / f                            # white plus 1/f
     j = integrated_jitter_from_psd(f, s, F0, 1e4, 1e8)
     var = 1e-12 * (1e8 - 1e4) + 1e-6 * math.log(1e4)
-    assert j == pytest.approx(math.sqrt(var) / (2 * math.pi * F0), rel=1e-9)
+    # 0.46199 ps; the sum of two power laws is not one, so the grid's power-law segments are
+    # within 2e-4 of it here (7 points a decade), not exact
+    assert j == pytest.approx(math.sqrt(var) / (2 * math.pi * F0), rel=1e-3, abs=0)
 
 
 def test_psd_band_is_honoured():
@@ -75,10 +77,16 @@ def fractional_edges(n_ref, tie_fn, n_frac=14.375):
 
 
 def test_tie_known_answer():
-    t, cyc = fractional_edges(1000, lambda t: 3e-12 * np.sin(2 * np.pi * 5e6 * t))
+    tone = lambda t: 3e-12 * np.sin(2 * np.pi * 5e6 * t)
+    t, cyc = fractional_edges(1000, tone)
     tie, f0 = tie_from_edges(t + 7e-9, cyc)         # a start offset is no error
-    assert f0 == pytest.approx(F0, rel=1e-6)
-    assert np.max(np.abs(tie)) == pytest.approx(3e-12, rel=0.02)
+    assert f0 == pytest.approx(F0, rel=1e-6, abs=0)
+    # the known TIE: the 3 ps sine less its own least-squares line over the cycle numbers (the
+    # line takes a slope from a sine of 20 whole periods that starts at 0: the peak is 3.129 ps)
+    x = tone(cyc / F0)
+    want = x - np.polyval(np.polyfit(cyc, x, 1), cyc)
+    assert np.max(np.abs(tie - want)) * 1e12 < 1e-3                  # within 0.001 ps
+    assert np.max(np.abs(tie)) * 1e12 == pytest.approx(3.129, abs=0.002)
 
 
 def test_jitter_from_edges_tone_in_and_out_of_band():
@@ -86,10 +94,10 @@ def test_jitter_from_edges_tone_in_and_out_of_band():
     tone = lambda t: 2e-12 * np.sin(2 * np.pi * 3e6 * t) + 5e-12 * np.sin(2 * np.pi * 2e5 * t)
     t, cyc = fractional_edges(2 ** 14, tone)
     j, info = integrated_jitter_from_edges(t, cyc, f_lo=1e6, f_hi=1e8)
-    assert j == pytest.approx(2e-12 / math.sqrt(2), rel=0.03)
-    assert info["fs_hz"] == pytest.approx(F0 / 14.375, rel=1e-3)
+    assert j == pytest.approx(2e-12 / math.sqrt(2), rel=0.03, abs=0)
+    assert info["fs_hz"] == pytest.approx(F0 / 14.375, rel=1e-3, abs=0)
     j_all, _ = integrated_jitter_from_edges(t, cyc, f_lo=1e5, f_hi=1e8)
-    assert j_all == pytest.approx(math.sqrt(2e-24 + 12.5e-24), rel=0.03)
+    assert j_all == pytest.approx(math.sqrt(2e-24 + 12.5e-24), rel=0.03, abs=0)
 
 
 def test_jitter_from_edges_white_known_answer():
@@ -97,7 +105,7 @@ def test_jitter_from_edges_white_known_answer():
     t, cyc = fractional_edges(2 ** 15, lambda t: 0.0 * t)
     t = t + rng.standard_normal(t.size) * 1e-12     # white TIE, 1 ps rms over 0 .. fref/2
     j, _ = integrated_jitter_from_edges(t, cyc, f_lo=1e6, f_hi=1e8, segments=8)
-    assert j == pytest.approx(1e-12 * math.sqrt((1e8 - 1e6) / (FREF / 2)), rel=0.05)
+    assert j == pytest.approx(1e-12 * math.sqrt((1e8 - 1e6) / (FREF / 2)), rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("case", ["nan", "too short", "f_hi above nyquist", "few", "cycles"])
@@ -162,3 +170,56 @@ def test_spur_garbled_raises(case):
         kw["f_max"] = 5e5
     with pytest.raises(MeasurementError):
         largest_spur(t, cyc, **kw)
+
+
+# ---- spurs at fs / 2 and in an ordinary bin: the one-sided amplitude of each ----
+
+def uniform_phase_edges(phase, n_int=14):
+    """Integer-N edges (one every n_int VCO cycles, so the TIE's uniform grid is the edges
+    themselves) whose phase at F0 is phase[k] rad at edge k."""
+    cyc = np.arange(len(phase)) * float(n_int)
+    return cyc / F0 + np.asarray(phase) / (2 * np.pi * F0), cyc
+
+
+@pytest.mark.parametrize("n", [2 ** 14, 2 ** 14 + 1])
+def test_spur_at_half_the_edge_rate_known_answer(n):
+    """The pattern of N + 1/2: phase 0.02 (-1)^k rad, a tone of peak 0.02 rad at fs / 2, whose
+    sidebands are 0.01 each: -40 dBc. At fs / 2 the tone is its own mirror image, so
+    |X| = A sum(w) (not A sum(w) / 2) and A = |X| / sum(w); the ordinary bins' 2 |X| / sum(w)
+    reads it 6.02 dB high (-33.98), and the bins beside it within the flat-top lobe 5.7 dB high.
+    An odd record drops a sample and reads the same."""
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(0.02 * np.cos(np.pi * k))
+    r = largest_spur(t, cyc, f_min=1e6)
+    fs = F0 / 14
+    assert r["dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert r["f_hz"] == pytest.approx(fs / 2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("peak", [0.02, 0.002])
+def test_spur_in_an_ordinary_bin_known_answer(peak):
+    """A tone of peak A exactly on bin 1000 (of 2^14) with a phase of 0.3 rad: 20 log10(A / 2)
+    dBc, -40 and -60 dBc, within 0.01 dB; the fs / 2 component taken out first is 0 here."""
+    n = 2 ** 14
+    fs = F0 / 14
+    fb = 1000 * fs / n
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(peak * np.sin(2 * np.pi * fb * k / fs + 0.3))
+    r = largest_spur(t, cyc, f_min=1e6)
+    assert r["dbc"] == pytest.approx(20 * math.log10(peak / 2), abs=0.01)
+    assert r["f_hz"] == pytest.approx(fb, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("a_ny,a_tone", [(0.02, 0.006), (0.006, 0.02)])
+def test_spur_at_half_rate_against_an_ordinary_tone_both_orders(a_ny, a_tone):
+    """A tone at fs / 2 and one at bin 3000 together: the larger is reported, at its own
+    frequency, in both orders (the fs / 2 component's removal leaves the other tone as it was)."""
+    n = 2 ** 14
+    fs = F0 / 14
+    fb = 3000 * fs / n
+    k = np.arange(n)
+    t, cyc = uniform_phase_edges(a_ny * np.cos(np.pi * k)
+                                 + a_tone * np.sin(2 * np.pi * fb * k / fs + 1.1))
+    r = largest_spur(t, cyc, f_min=1e6)
+    assert r["dbc"] == pytest.approx(20 * math.log10(max(a_ny, a_tone) / 2), abs=0.01)
+    assert r["f_hz"] == pytest.approx(fs / 2 if a_ny > a_tone else fb, rel=1e-6, abs=0)
