@@ -6,31 +6,36 @@ runs, at each clock frequency (MMD_FREQS_GHZ; default 4.4 GHz, above the 4.0 GHz
 and 3.0 GHz, its bottom):
 
   A. a short start-up run with N = 12 from power-up (the supply ramps in 100 ps, every node starts
-     at 0 V), to find where the divider's edges fall (START_A_CYCLES output cycles of 12: the
-     cycles after START_EDGE are checked again in run B, which repeats this start exactly up
-     to its first change of n);
-  B. a run from the same start that goes through N = 12, 13, ..., 17 (CYCLES_PER_N output cycles
-     each; n changes 0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the
-     DTC's edge),
-     then a sequence whose N changes every cycle, with each change in the middle of a cycle;
+     at 0 V), START_CYCLES clock cycles at the counting step COUNT_STEP, only to find where the
+     divider's edges fall (run B repeats this start, at the timing step, and checks it);
+  B. a run from the same start, at the timing step TIMING_STEP, that holds N = 12 up to the
+     START_EDGE-th div edge after power-up (the power-up's output cycles, checked for settling)
+     and then goes through SEQUENCE, one output cycle each (every N of 12..17; its five changes of
+     n make each of n0, n1 and n4 rise once and fall once). At the first frequency n changes
+     0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the DTC's edge; at
+     every other frequency in the middle of the output cycle;
 and, at the first frequency only,
   C. start-up runs at N = 17 from each of IC_STATES (flop outputs set by .ic), IC_PERIODS clock
-     cycles long; each must show IC_RIGHT_AFTER right counts in a row after it settles.
+     cycles long at the counting step; each must end with IC_RIGHT_AFTER right counts in a row
+     after it settles. A state that has not done so is run again for IC_PERIODS_LONG cycles and
+     judged on that run.
 
 The clock is a pulse source through a resistor into two kit inverters (about 10 ps edges); n4..n0 each
 come from a PWL source through a resistor and one kit inverter; div is loaded by a 2-fin inverter
 (the DTC's retiming-flop input). For every output cycle after the start-up the check counts the
 clock's rising edges between consecutive rising edges of div and compares the count with N decoded
 from n4..n0 just before the cycle's first edge (the value present at the divider's load point).
+The timing figures come from runs B only (TIMING_STEP); runs A and C give counts only.
 
 Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
 (cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
-of run A and of IC_STATES: start-up runs at N = 17 from set flop states, at the first frequency),
-mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge before it),
-mmd_high_min_cycles (the shortest high time of div, in clock cycles), mmd_swing_min_pct (the least
-swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
+of the power-up starts of runs B and of IC_STATES: start-up runs at N = 17 from set flop states, at
+the first frequency), mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge
+before it), mmd_high_min_cycles (the shortest high time of div, in clock cycles), mmd_swing_min_pct
+(the least swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
 It exits non-zero when a simulation fails, an edge is missing, a start-up does not settle, a figure
 can't be made, or a count is wrong (mmd_ratio_errors > 0; the figures are printed first).
+It prints each ngspice run's time points and CPU seconds, and their sum, as comment lines.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, .temp, .params), SIGNOFF_NETLIST (the cell's
 subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER;
@@ -50,26 +55,31 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import spice  # noqa: E402  (every ngspice run goes through spice.run)
 
 FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").split(","))
-CYCLES_PER_N = 2                      # output cycles checked at each N in run B: the first one
-                                      # loaded with the new N, the second loaded with it again and
-                                      # carrying the next change of n (at tt 4 cycles a N gave the
-                                      # 3rd and 4th equal to the 2nd: div delay and high time within
-                                      # 0.001 ps, the cycle with a change within 0.03 ps)
-N_VALUES = list(range(12, 18))
-MID_SEQUENCE = [14, 15, 12, 17, 16, 13, 17, 12]   # one cycle each, changed mid-cycle
-CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # n changes this long after a div rising edge
-                                                # (segment 1, in turn): the DTC's edge comes 0.3 to 0.8 ns after div
-START_EDGE = 2                        # run A's div edge from which run B is planned and checked
-START_A_CYCLES = START_EDGE + 3       # run A's length: output cycles of N = 12 after the power-up's
-                                      # first div edge (7 clock cycles in at tt), plus 12 clock
-                                      # cycles for that edge: its settle search has three counts
-                                      # after START_EDGE, and run B checks every later cycle
+# Time steps (trap, maximum step; the kit's models give the step control no error of their own,
+# so the step is the maximum step all the way). Runs A and C give counts only; runs B give counts
+# and every timing figure. Measured on run A's deck (N = 12, 4.4 GHz, 72 clock cycles) at ff_cold
+# against 1.5 ps: div delay +0.41 ps at 2.5 ps, +0.47 ps at 3 ps, +1.16 ps at 5 ps, and at 6 ps
+# the transient stopped with "timestep too small" (docs/notes/mmd-bench-cpu.md).
+TIMING_STEP = 2.5e-12
+COUNT_STEP = 4.0e-12
+# run B after its power-up cycles: every N once; the five changes make each of n0, n1 and n4 rise
+# once and fall once (12 -> 14: n1 up; 14 -> 17: n4 up, n1 down, n0 up; 17 -> 15: n4 down, n1 up;
+# 15 -> 16: n4 up, n1 down, n0 down; 16 -> 13: n4 down, n0 up)
+SEQUENCE = [12, 14, 17, 15, 16, 13]
+N_VALUES = sorted(set(SEQUENCE))
+CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # at the first frequency n changes this long after
+                                                # a div rising edge, in turn: the DTC's edge comes
+                                                # 0.3 to 0.8 ns after div; at the others mid-cycle
+START_EDGE = 1                        # the div edge of run A (power-up, N = 12) from which run B is
+                                      # planned and checked; the cycles before it are the power-up's
+START_CYCLES = 30                     # run A's length in clock cycles: the power-up's first div
+                                      # edge came 7 clock cycles in (tt, ff_cold, both frequencies),
+                                      # START_EDGE is 12 later
+START_CYCLES_LONG = 72                # run A again this long when it has too few edges
+RUN_B_TAIL = 0.3e-9                   # run B goes on this long after the edge that closes its last
+                                      # planned cycle
 LOAD_LOOKBACK = 50e-12                # n is decoded this long before each div rising edge
 GUARD = 0.25e-9                       # no n change may be nearer than this to a div edge
-
-def max_step(f_ghz):
-    """1.5 ps at 4.4 GHz, 2 ps at 3.0 GHz and below: at least 150 steps a clock cycle."""
-    return min(2.0e-12, 1e-9 / f_ghz / 150)
 
 # start states for the start-up runs (.ic on the divider's flop outputs, every other node at 0 V):
 # (q1, q2) of the prescaler, (j1, j2, j3, j4) of the Johnson counter; the first six are in the plain
@@ -77,10 +87,14 @@ def max_step(f_ghz):
 IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
              (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
 IC_N = 17
-IC_PERIODS = 4.5 * IC_N                # clock cycles a start-state run: at tt the last of these runs
-                                      # settles at its third div edge, 4.4 ns in, and a 17-cycle
-                                      # output cycle is 3.9 ns at 4.4 GHz
-IC_RIGHT_AFTER = 3                    # right counts in a row that each start-state run must end with
+IC_PERIODS = 39                       # clock cycles a start-state run: at tt and ff_cold the last of
+                                      # these runs came to its fourth div edge (the end of its first
+                                      # right count) 8.25 ns in; 39 cycles are 8.86 ns at 4.4 GHz
+IC_RIGHT_AFTER = 1                    # right counts in a row that each start-state run must end with:
+                                      # in every such run at tt and ff_cold (1.5 ps step) each count
+                                      # after the first right one was right, with the same div delay
+                                      # to 0.01 ps: the divider is periodic from that count on
+IC_PERIODS_LONG = 4.5 * IC_N          # a state that has not settled in IC_PERIODS is run this long
 
 
 def fail(msg):
@@ -137,7 +151,7 @@ def pwl_for_bit(schedule, i, vdd, edge=20e-12):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
-def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, ic=None):
+def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None):
     period = 1e-9 / f_ghz
     lines = [
         f"* mmd block check: {name}",
@@ -177,7 +191,7 @@ def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, ic=None):
         "cldo ldo 0 {cwire}",
         ic or "* start: every node at 0 V",
         ".save v(clk) v(div) v(n0) v(n1) v(n2) v(n3) v(n4)",
-        f".tran 1p {tstop:.6e} 0 {max_step(f_ghz):.3e} uic",
+        f".tran 1p {tstop:.6e} 0 {tmax:.3e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -199,16 +213,20 @@ def ic_line(state, vdd):
 
 def run_deck(rundir, name, text):
     """Run one deck through spice.run (the machine's ngspice slots, its failure words and its
-    step-count guard, from the deck's .tran line) and read its waveform."""
+    step-count guard, from the deck's .tran line) and read its waveform.
+    Returns (data, error, ngspice CPU seconds)."""
     try:
-        spice.run(rundir, name, text)
+        log = spice.run(rundir, name, text)
+        cpu = spice.cpu_seconds(log)
     except spice.SimulationError as e:
-        return None, str(e)
+        return None, str(e), 0.0
     path = os.path.join(rundir, name + ".txt")
     if not os.path.isfile(path):
-        return None, f"{name}: no waveform written (see {name}.log)"
+        return None, f"{name}: no waveform written (see {name}.log)", cpu
     data = np.loadtxt(path, skiprows=1)
-    return data, None
+    if data.ndim != 2 or data.shape[1] < 8 or len(data) < 3:
+        return None, f"{name}: waveform without its columns or points", cpu
+    return data, None, cpu
 
 
 def crossings(t, v, level, rising=True):
@@ -226,23 +244,28 @@ def n_at(t, tn, vn, vdd):
     return n
 
 
-def plan(t_ref, period, f_ghz):
-    """Schedule [(t, N)] and the predicted div edges, starting with N = 12 at t = 0."""
-    seq = [n for n in N_VALUES for _ in range(CYCLES_PER_N)] + MID_SEQUENCE
+def plan(t_ref, period, mid):
+    """Schedule [(t, N)] and the predicted edge that closes the last planned cycle: N = SEQUENCE[0]
+    from t = 0; the cycle that starts at t_ref has SEQUENCE[0], each later one the next entry.
+    The change into each entry comes in the cycle before it: in its middle (mid) or
+    CHANGE_AFTER_EDGE after its first edge (in turn)."""
+    seq = SEQUENCE
     sched = [(0.0, seq[0])]
     t = t_ref
     for k in range(len(seq) - 1):
         length = seq[k] * period
         if seq[k + 1] != seq[k]:
-            mid = k >= len(N_VALUES) * CYCLES_PER_N - 1
-            dt = 0.5 * length if mid else CHANGE_AFTER_EDGE[len(sched) % len(CHANGE_AFTER_EDGE)]
+            dt = 0.5 * length if mid else CHANGE_AFTER_EDGE[k % len(CHANGE_AFTER_EDGE)]
             sched.append((t + dt, seq[k + 1]))
         t += length
     t += seq[-1] * period
-    return sched, t          # t: the predicted edge that closes the last planned cycle
+    return sched, t
 
 
-def analyse(data, vdd, period, t_from, tstop):
+def analyse(data, vdd, period, t_from):
+    """Counts and timing of a run B: every output cycle from the div edge at t_from on is checked
+    (count against N decoded before it, one pulse, delay, high time, swing); the cycles before it
+    (the power-up's) are listed in "powerup" as (N expected, count)."""
     t = data[:, 0]
     clk, div = data[:, 1], data[:, 2]
     vn = [data[:, 3 + i] for i in range(5)]
@@ -250,7 +273,13 @@ def analyse(data, vdd, period, t_from, tstop):
     dv_r = crossings(t, div, vdd / 2)
     dv_f = crossings(t, div, vdd / 2, rising=False)
     edges = dv_r[dv_r >= t_from - 0.1 * period]
-    res = dict(cycles=0, errors=0, delays=[], highs=[], swings=[], detail=[])
+    early = dv_r[dv_r < t_from - 0.1 * period]
+    res = dict(cycles=0, errors=0, delays=[], highs=[], swings=[], detail=[], powerup=[])
+    if len(early) and len(edges):
+        early = np.append(early, edges[0])
+        for a, b in zip(early[:-1], early[1:]):
+            res["powerup"].append((n_at(a - LOAD_LOOKBACK, t, vn, vdd),
+                                   int(np.count_nonzero((ck_r > a) & (ck_r <= b)))))
     for a, b in zip(edges[:-1], edges[1:]):
         count = int(np.count_nonzero((ck_r > a) & (ck_r <= b)))
         n_exp = n_at(a - LOAD_LOOKBACK, t, vn, vdd)
@@ -286,8 +315,20 @@ def analyse(data, vdd, period, t_from, tstop):
     return res
 
 
+def powerup_settle(res):
+    """Output cycles of a run B's power-up (res["powerup"], the cycles before its checked ones)
+    before every later power-up cycle has the right count: len(res["powerup"]) when its last one is
+    wrong (the checked cycles after it are judged by their own counts)."""
+    pre = res["powerup"]
+    for i in range(len(pre) + 1):
+        if all(n == c for n, c in pre[i:]):
+            return i
+    return len(pre)
+
+
 def settle_cycles(data, vdd, n):
-    """Output cycles of run A (constant N) before every later cycle has the right count."""
+    """Output cycles of a constant-N start-up run (A or C) before every later cycle has the right
+    count."""
     t, clk, div = data[:, 0], data[:, 1], data[:, 2]
     ck_r = crossings(t, clk, vdd / 2)
     dv_r = crossings(t, div, vdd / 2)
@@ -303,72 +344,87 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     jobs = int(os.environ.get("MMD_JOBS", "2"))
     periods = {f: 1e-9 / f for f in FREQS_GHZ}
-    # run A: start-up at N = 12
-    decks_a = {}
+    cost = []                                         # (run, time points, ngspice CPU s)
+
+    def run_all(decks):
+        """Run [(name, text)] MMD_JOBS at a time; fail on any error; return the waveforms."""
+        with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+            out = list(ex.map(lambda nd: run_deck(rundir, *nd), decks))
+        for (name, _), (data, err, cpu) in zip(decks, out):
+            cost.append((name, 0 if data is None else len(data), cpu))
+        problems = [err for _, err, _ in out if err]
+        if problems:
+            fail("; ".join(problems))
+        return [data for data, _, _ in out]
+
+    def start_deck(f, cycles, tag):
+        name = f"mmd_{corner}_{f:.1f}ghz_{tag}"
+        return name, deck(name, header, netlist, vdd, f, [(0.0, 12)], cycles * periods[f], COUNT_STEP)
+
+    def ic_deck(k, st, cycles, tag):
+        name = f"mmd_{corner}_{f0:.1f}ghz_{tag}{k}"
+        return name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)], cycles * periods[f0],
+                          COUNT_STEP, ic=ic_line(st, vdd))
+
+    # run A: power-up at N = 12, to plan run B (run again longer when it has too few edges)
+    out_a = dict(zip(FREQS_GHZ, run_all([start_deck(f, START_CYCLES, "start") for f in FREQS_GHZ])))
+    t_ref = {}
     for f in FREQS_GHZ:
-        tstop = (START_A_CYCLES * 12 + 12) * periods[f]     # 12 clock cycles for the power-up's first edge
-        name = f"mmd_{corner}_{f:.1f}ghz_start"
-        decks_a[f] = (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], tstop))
-    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        out_a = dict(zip(FREQS_GHZ, ex.map(lambda f: run_deck(rundir, *decks_a[f]), FREQS_GHZ)))
-    problems = [err for _, err in out_a.values() if err]
-    if problems:
-        fail("; ".join(problems))
-    settle, t_ref = {}, {}
-    for f in FREQS_GHZ:
-        s, dv_r, counts = settle_cycles(out_a[f][0], vdd, 12)
+        s, dv_r, counts = settle_cycles(out_a[f], vdd, 12)
+        if s is None or len(dv_r) <= max(START_EDGE, s):
+            print(f"# {corner} {f:.1f} GHz start-up (N 12) in {START_CYCLES} clock cycles: counts "
+                  f"{counts}; run again for {START_CYCLES_LONG}")
+            out_a[f] = run_all([start_deck(f, START_CYCLES_LONG, "startlong")])[0]
+            s, dv_r, counts = settle_cycles(out_a[f], vdd, 12)
         print(f"# {corner} {f:.1f} GHz start-up (N 12): clock counts per output cycle {counts}")
-        if s is None or len(dv_r) <= START_EDGE + 1:
+        if s is None or len(dv_r) <= max(START_EDGE, s):
             fail(f"{corner} {f:.1f} GHz: the start-up run does not settle to N = 12 "
                  f"(div edges {len(dv_r)}, counts {counts})")
-        settle[f] = s
-        t_ref[f] = max(dv_r[START_EDGE], dv_r[s])
-    # start-up from set states at the first frequency, N = IC_N
+        t_ref[f] = dv_r[max(START_EDGE, s)]
+    # runs B (each frequency) and C (start states at the first frequency) together
     f0 = FREQS_GHZ[0]
-    decks_ic = []
-    for k, st in enumerate(IC_STATES):
-        name = f"mmd_{corner}_{f0:.1f}ghz_ic{k}"
-        decks_ic.append((name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)],
-                                    IC_PERIODS * periods[f0], ic=ic_line(st, vdd))))
-    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        out_ic = list(ex.map(lambda nd: run_deck(rundir, *nd), decks_ic))
-    problems = [err for _, err in out_ic if err]
-    if problems:
-        fail("; ".join(problems))
+    decks_b, plans = [], {}
+    for i, f in enumerate(FREQS_GHZ):
+        sched, t_end = plan(t_ref[f], periods[f], mid=i > 0)
+        plans[f] = (sched, t_end)
+        name = f"mmd_{corner}_{f:.1f}ghz_sweep"
+        decks_b.append((name, deck(name, header, netlist, vdd, f, sched, t_end + RUN_B_TAIL,
+                                   TIMING_STEP)))
+    decks_ic = [ic_deck(k, st, IC_PERIODS, "ic") for k, st in enumerate(IC_STATES)]
+    out = run_all(decks_b + decks_ic)
+    out_b = dict(zip(FREQS_GHZ, out[:len(decks_b)]))
+    out_ic = out[len(decks_b):]
     settle_ic = []
-    for st, (data, _) in zip(IC_STATES, out_ic):
+    for k, (st, data) in enumerate(zip(IC_STATES, out_ic)):
         s, dv_r, counts = settle_cycles(data, vdd, IC_N)
+        if s is None or len(counts) - s < IC_RIGHT_AFTER:
+            print(f"# {corner} {f0:.1f} GHz start state {st} (N {IC_N}) in {IC_PERIODS} clock "
+                  f"cycles: counts {counts}; run again for {IC_PERIODS_LONG}")
+            data = run_all([ic_deck(k, st, IC_PERIODS_LONG, "iclong")])[0]
+            s, dv_r, counts = settle_cycles(data, vdd, IC_N)
         print(f"# {corner} {f0:.1f} GHz start state {st} (N {IC_N}): counts {counts}")
         if s is None or len(counts) - s < IC_RIGHT_AFTER:
             fail(f"{corner}: start state {st} does not settle to N = {IC_N} with {IC_RIGHT_AFTER} "
                  f"right counts after it (counts {counts})")
         settle_ic.append(s)
-    # run B: the N sweep and the mid-cycle changes
-    decks_b, plans = {}, {}
-    for f in FREQS_GHZ:
-        sched, t_end = plan(t_ref[f], periods[f], f)
-        plans[f] = (sched, t_end)
-        name = f"mmd_{corner}_{f:.1f}ghz_sweep"
-        decks_b[f] = (name, deck(name, header, netlist, vdd, f, sched, t_end + 0.6e-9))
-    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        out_b = dict(zip(FREQS_GHZ, ex.map(lambda f: run_deck(rundir, *decks_b[f]), FREQS_GHZ)))
-    problems = [err for _, err in out_b.values() if err]
-    if problems:
-        fail("; ".join(problems))
     total = dict(cycles=0, errors=0, delays=[], highs=[], swings=[], clash=0, edge=[])
-    missing = []
-    for f in FREQS_GHZ:
+    missing, settle = [], {}
+    for i, f in enumerate(FREQS_GHZ):
         sched, t_end = plans[f]
-        r = analyse(out_b[f][0], vdd, periods[f], t_ref[f], t_end + 0.6e-9)
-        expected_cycles = len(N_VALUES) * CYCLES_PER_N + len(MID_SEQUENCE)
-        if r["cycles"] < expected_cycles:
+        r = analyse(out_b[f], vdd, periods[f], t_ref[f])
+        settle[f] = powerup_settle(r)
+        expected_cycles = len(SEQUENCE)
+        if r["cycles"] < expected_cycles or not r["highs"] or not r["delays"]:
             missing.append(f"{f:.1f} GHz: {r['cycles']} of {expected_cycles} cycles")
+            continue
+        pre = " ".join(f"{n}:{c}" for n, c in r["powerup"])
         detail = " ".join(f"{n}:{c}" for _, n, c in r["detail"])
-        print(f"# {corner} {f:.1f} GHz expected:counted per cycle: {detail}")
+        print(f"# {corner} {f:.1f} GHz power-up expected:counted: {pre}; then, n changed "
+              f"{'mid-cycle' if i else 'after div'}: {detail}")
         print(f"# {corner} {f:.1f} GHz: cycles {r['cycles']}, wrong {r['errors']}, "
-              f"settle {settle[f]} cycles, div delay {1e12 * min(r['delays']):.1f} to "
-              f"{1e12 * max(r['delays']):.1f} ps, high >= {min(r['highs']):.2f} clk, "
-              f"clk edge {1e12 * r['clk_edge']:.1f} ps")
+              f"settle {settle[f]} cycles, div delay {1e12 * min(r['delays']):.2f} to "
+              f"{1e12 * max(r['delays']):.2f} ps, high >= {min(r['highs']):.3f} clk, "
+              f"clk edge {1e12 * r['clk_edge']:.2f} ps")
         total["cycles"] += r["cycles"]
         total["errors"] += r["errors"]
         total["delays"] += r["delays"]
@@ -376,6 +432,12 @@ def main():
         total["swings"] += r["swings"]
         total["clash"] += r["schedule_clash"]
         total["edge"].append(r["clk_edge"])
+    for name, points, cpu in cost:
+        print(f"# {name}: {points} time points, ngspice {cpu:.1f} CPU-s")
+    print(f"# {corner}: {len(cost)} ngspice runs, {sum(p for _, p, _ in cost)} time points, "
+          f"ngspice {sum(c for _, _, c in cost):.1f} CPU-s")
+    if missing:
+        fail("missing div edges: " + "; ".join(missing))
     print(f"mmd_ratio_errors = {total['errors']}")
     print(f"mmd_cycles = {total['cycles']}")
     print(f"mmd_settle_cycles = {max(list(settle.values()) + settle_ic)}")
@@ -384,8 +446,6 @@ def main():
     print(f"mmd_high_min_cycles = {min(total['highs']):.2f}")
     print(f"mmd_swing_min_pct = {100 * min(total['swings']):.1f}")
     print(f"mmd_clk_edge_ps = {1e12 * max(total['edge']):.1f}")
-    if missing:
-        fail("missing div edges: " + "; ".join(missing))
     if not np.all(np.isfinite(total["edge"])):
         fail("the clock's rise time could not be measured")
     if total["clash"]:

@@ -61,3 +61,97 @@ def test_no_edges_or_garbled():
     assert mmd.settle_cycles(d, VDD, 17)[0] is None
     with pytest.raises(IndexError):                 # a waveform without its div column
         mmd.settle_cycles(d[:, :2], VDD, 17)
+
+
+def divider_record(counts, n_of_cycle, start_edge=3, delay=0.1, odd=None):
+    """Columns t, clk, div, n0..n4 as benches/mmd.py writes a run B: div rises `delay` T after the
+    clock edge that ends each output cycle (cycle `odd` = (index, delay) rises later), whose
+    lengths are `counts`; n holds n_of_cycle[k] (the N of the cycle that starts at div edge k) from
+    half a clock cycle after edge k-1 on."""
+    edges = [start_edge]
+    for c in counts:
+        edges.append(edges[-1] + c)
+    tstop = (edges[-1] + 3) * T
+    t = np.arange(0, tstop, DT)
+    clk = square(t, T, np.arange(0, tstop, T), 0.5 * T)
+    rises = [e * T + delay * T for e in edges]
+    if odd is not None:
+        rises[odd[0]] = edges[odd[0]] * T + odd[1] * T
+    div = square(t, T, rises, 2.5 * T)
+    n = np.full_like(t, n_of_cycle[0])
+    for k in range(1, len(n_of_cycle)):
+        n[t >= (edges[k - 1] + 0.5) * T] = n_of_cycle[k]
+    cols = [t, clk, div] + [VDD * ((n.astype(int) >> i) & 1) for i in range(5)]
+    return np.column_stack(cols), [e * T for e in edges]
+
+
+def test_analyse_known():
+    # one power-up cycle of 12, then the checked cycles 12, 14, 17 (N decoded before each edge)
+    data, edges = divider_record([12, 12, 14, 17], [12, 12, 14, 17, 17])
+    r = mmd.analyse(data, VDD, T, edges[1])
+    assert r["powerup"] == [(12, 12)]
+    assert [(n, c) for _, n, c in r["detail"]] == [(12, 12), (14, 14), (17, 17)]
+    assert r["cycles"] == 3 and r["errors"] == 0 and r["schedule_clash"] == 0
+    assert [1e12 * d for d in r["delays"]] == pytest.approx([100.0] * 3, abs=1e-3)   # in ps
+    assert r["highs"] == pytest.approx([2.5] * 3, abs=1e-6)                           # clock cycles
+    assert mmd.powerup_settle(r) == 0
+
+
+def test_analyse_wrong_count_both_orders():
+    # a count of 13 where 14 was loaded is one error, early or late in the record
+    data, edges = divider_record([12, 12, 13, 17], [12, 12, 14, 17, 17])
+    assert mmd.analyse(data, VDD, T, edges[1])["errors"] == 1
+    data, edges = divider_record([12, 12, 14, 16], [12, 12, 14, 17, 17])
+    assert mmd.analyse(data, VDD, T, edges[1])["errors"] == 1
+    # a cycle with twice the count (a factor of 2) is wrong too
+    data, edges = divider_record([12, 24], [12, 12, 12])
+    assert mmd.analyse(data, VDD, T, edges[1])["errors"] == 1
+
+
+def test_analyse_delays_both_orders():
+    # one late div edge (200 ps against 100 ps), first or last of the checked cycles' starts: the
+    # same least and greatest delay
+    for k in (1, 2):
+        data, edges = divider_record([12, 12, 14], [12, 12, 14, 14], odd=(k, 0.2))
+        d = [1e12 * x for x in mmd.analyse(data, VDD, T, edges[1])["delays"]]
+        assert min(d) == pytest.approx(100.0, abs=1e-3) and max(d) == pytest.approx(200.0, abs=1e-3)
+
+
+def test_powerup_settle_orders():
+    base = dict(errors=0)
+    assert mmd.powerup_settle(dict(base, powerup=[])) == 0
+    assert mmd.powerup_settle(dict(base, powerup=[(12, 5), (12, 12)])) == 1
+    assert mmd.powerup_settle(dict(base, powerup=[(12, 12), (12, 5)])) == 2
+    assert mmd.powerup_settle(dict(base, powerup=[(12, 6), (12, 12), (12, 12)])) == 1
+
+
+def test_plan_known():
+    period = 1e-9 / 4.4
+    t_ref = 4.0e-9
+    sched, t_end = mmd.plan(t_ref, period, mid=False)
+    assert [n for _, n in sched] == mmd.SEQUENCE
+    starts = t_ref + period * np.cumsum([0] + mmd.SEQUENCE[:-1])
+    after = [1e12 * (t - s) for (t, _), s in zip(sched[1:], starts[:-1])]        # in ps
+    assert after == pytest.approx([300.0, 800.0, 500.0, 300.0, 800.0], abs=1e-3)
+    assert 1e12 * t_end == pytest.approx(1e12 * (t_ref + sum(mmd.SEQUENCE) * period), abs=1e-3)
+    sched, _ = mmd.plan(t_ref, period, mid=True)
+    mid = [1e12 * (t - s) for (t, _), s in zip(sched[1:], starts[:-1])]
+    assert mid == pytest.approx([1e12 * 0.5 * n * period for n in mmd.SEQUENCE[:-1]], abs=1e-3)
+
+
+def test_sequence_covers_every_n_and_bit_edge():
+    assert sorted(mmd.SEQUENCE) == list(range(12, 18))
+    ups, downs = set(), set()
+    for a, b in zip(mmd.SEQUENCE[:-1], mmd.SEQUENCE[1:]):
+        for i in (0, 1, 4):
+            if mmd.bits(a)[i] < mmd.bits(b)[i]:
+                ups.add(i)
+            elif mmd.bits(a)[i] > mmd.bits(b)[i]:
+                downs.add(i)
+    assert ups == {0, 1, 4} and downs == {0, 1, 4}
+
+
+def test_analyse_garbled():
+    data, edges = divider_record([12, 12], [12, 12, 12])
+    with pytest.raises(IndexError):                 # a record without its n columns
+        mmd.analyse(data[:, :3], VDD, T, edges[1])
