@@ -9,8 +9,8 @@ and 3.0 GHz, its bottom):
      at 0 V), START_CYCLES clock cycles at the counting step COUNT_STEP, only to find where the
      divider's edges fall (run B repeats this start, at the timing step, and checks it);
   B. a run from the same start, at the timing step TIMING_STEP, that holds N = 12 up to the
-     START_EDGE-th div edge after power-up (the power-up's output cycles, checked for settling)
-     and then goes through SEQUENCE, one output cycle each (every N of 12..17; its five changes of
+     first div edge after power-up (START_EDGE; a later one where run A's counts settle later:
+     the cycles before it are the power-up's, checked for settling) and then goes through SEQUENCE, one output cycle each (every N of 12..17; its five changes of
      n make each of n0, n1 and n4 rise once and fall once). At the first frequency n changes
      0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the DTC's edge; at
      every other frequency in the middle of the output cycle;
@@ -25,11 +25,13 @@ come from a PWL source through a resistor and one kit inverter; div is loaded by
 (the DTC's retiming-flop input). For every output cycle after the start-up the check counts the
 clock's rising edges between consecutive rising edges of div and compares the count with N decoded
 from n4..n0 just before the cycle's first edge (the value present at the divider's load point).
-The timing figures come from runs B only (TIMING_STEP); runs A and C give counts only.
+The timing figures come from runs B only (TIMING_STEP, the trapezoidal rule); runs A and C give
+counts only (COUNT_STEP, the trapezoidal rule damped by COUNT_XMU); one of them that stops with
+"timestep too small" is run again at TIMING_STEP with the plain rule and judged on that run.
 
 Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
 (cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
-of the power-up starts of runs B and of IC_STATES: start-up runs at N = 17 from set flop states, at
+of the power-up starts (runs A and B) and of IC_STATES: start-up runs at N = 17 from set flop states, at
 the first frequency), mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge
 before it), mmd_high_min_cycles (the shortest high time of div, in clock cycles), mmd_swing_min_pct
 (the least swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
@@ -61,7 +63,13 @@ FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").s
 # against 1.5 ps: div delay +0.41 ps at 2.5 ps, +0.47 ps at 3 ps, +1.16 ps at 5 ps, and at 6 ps
 # the transient stopped with "timestep too small" (docs/notes/mmd-bench-cpu.md).
 TIMING_STEP = 2.5e-12
-COUNT_STEP = 4.0e-12
+COUNT_STEP = 4.0e-12                  # with the trapezoidal rule damped (COUNT_XMU): at 4 ps and the
+COUNT_XMU = 0.4                       # plain rule (xmu 0.5) three of the eight ff_cold start-state
+                                      # runs stopped with "timestep too small" at node ckr; with
+                                      # xmu 0.4 the three ran through with the same counts, and at
+                                      # 5 ps they stopped with xmu 0.4 and 0.2. A count-only run
+                                      # that stops so is run again at TIMING_STEP (plain rule) and
+                                      # judged on that run
 # run B after its power-up cycles: every N once; the five changes make each of n0, n1 and n4 rise
 # once and fall once (12 -> 14: n1 up; 14 -> 17: n4 up, n1 down, n0 up; 17 -> 15: n4 down, n1 up;
 # 15 -> 16: n4 up, n1 down, n0 down; 16 -> 13: n4 down, n0 up)
@@ -70,13 +78,14 @@ N_VALUES = sorted(set(SEQUENCE))
 CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # at the first frequency n changes this long after
                                                 # a div rising edge, in turn: the DTC's edge comes
                                                 # 0.3 to 0.8 ns after div; at the others mid-cycle
-START_EDGE = 1                        # the div edge of run A (power-up, N = 12) from which run B is
-                                      # planned and checked; the cycles before it are the power-up's
-START_CYCLES = 30                     # run A's length in clock cycles: the power-up's first div
+START_EDGE = 0                        # the div edge of run A (power-up, N = 12) from which run B is
+                                      # planned and checked (a later one when run A's counts settle
+                                      # later); the cycles before it are the power-up's
+START_CYCLES = 22                     # run A's length in clock cycles: the power-up's first div
                                       # edge came 7 clock cycles in (tt, ff_cold, both frequencies),
-                                      # START_EDGE is 12 later
+                                      # and run A needs one count after it
 START_CYCLES_LONG = 72                # run A again this long when it has too few edges
-RUN_B_TAIL = 0.3e-9                   # run B goes on this long after the edge that closes its last
+RUN_B_TAIL = 0.2e-9                   # run B goes on this long after the edge that closes its last
                                       # planned cycle
 LOAD_LOOKBACK = 50e-12                # n is decoded this long before each div rising edge
 GUARD = 0.25e-9                       # no n change may be nearer than this to a div edge
@@ -87,9 +96,9 @@ GUARD = 0.25e-9                       # no n change may be nearer than this to a
 IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
              (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
 IC_N = 17
-IC_PERIODS = 39                       # clock cycles a start-state run: at tt and ff_cold the last of
+IC_PERIODS = 38                       # clock cycles a start-state run: at tt and ff_cold the last of
                                       # these runs came to its fourth div edge (the end of its first
-                                      # right count) 8.25 ns in; 39 cycles are 8.86 ns at 4.4 GHz
+                                      # right count) 8.25 ns in; 38 cycles are 8.64 ns at 4.4 GHz
 IC_RIGHT_AFTER = 1                    # right counts in a row that each start-state run must end with:
                                       # in every such run at tt and ff_cold (1.5 ps step) each count
                                       # after the first right one was right, with the same div delay
@@ -151,13 +160,14 @@ def pwl_for_bit(schedule, i, vdd, edge=20e-12):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
-def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None):
+def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None, damped=False):
     period = 1e-9 / f_ghz
     lines = [
         f"* mmd block check: {name}",
         f".include {header}",
         f".include {netlist}",
-        ".option method=trap",
+        # (damped: the trapezoidal rule with xmu = COUNT_XMU, for the count-only runs)
+        ".option method=trap" + (f" xmu={COUNT_XMU}" if damped else ""),
         # power-up: the supply ramps from 0 in 100 ps and every node starts at 0 V (uic): the
         # divider's dynamic nodes leave the operating point without a DC solution
         "vdd vdd 0 pwl(0 0 100p {vdd})",
@@ -346,12 +356,29 @@ def main():
     periods = {f: 1e-9 / f for f in FREQS_GHZ}
     cost = []                                         # (run, time points, ngspice CPU s)
 
-    def run_all(decks):
-        """Run [(name, text)] MMD_JOBS at a time; fail on any error; return the waveforms."""
+    def run_one(job):
+        """job = (name, text) or (name, text, finer): finer = (name, text) of the same count-only
+        deck at TIMING_STEP, run when the first stops with "timestep too small"."""
+        name, text = job[:2]
+        data, err, cpu = run_deck(rundir, name, text)
+        tries = [(name, data, cpu)]
+        if err and len(job) > 2 and "timestep too small" in err:
+            name2, text2 = job[2]
+            data, err, cpu = run_deck(rundir, name2, text2)
+            tries.append((name2, data, cpu))
+        return data, err, tries
+
+    def run_all(jobs_list):
+        """Run the jobs MMD_JOBS at a time; fail on any error; return the waveforms."""
         with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-            out = list(ex.map(lambda nd: run_deck(rundir, *nd), decks))
-        for (name, _), (data, err, cpu) in zip(decks, out):
-            cost.append((name, 0 if data is None else len(data), cpu))
+            out = list(ex.map(run_one, jobs_list))
+        for _, _, tries in out:
+            for name, data, cpu in tries:
+                cost.append((name, 0 if data is None else len(data), cpu))
+            if len(tries) > 1:
+                print(f"# {tries[0][0]} stopped with 'timestep too small' at the counting step "
+                      f"{COUNT_STEP * 1e12:.1f} ps: run again at {TIMING_STEP * 1e12:.1f} ps "
+                      f"({tries[1][0]}), judged on that run")
         problems = [err for _, err, _ in out if err]
         if problems:
             fail("; ".join(problems))
@@ -359,16 +386,21 @@ def main():
 
     def start_deck(f, cycles, tag):
         name = f"mmd_{corner}_{f:.1f}ghz_{tag}"
-        return name, deck(name, header, netlist, vdd, f, [(0.0, 12)], cycles * periods[f], COUNT_STEP)
+        return (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], cycles * periods[f],
+                           COUNT_STEP, damped=True),
+                (name + "_fine", deck(name + "_fine", header, netlist, vdd, f, [(0.0, 12)],
+                                      cycles * periods[f], TIMING_STEP)))
 
     def ic_deck(k, st, cycles, tag):
         name = f"mmd_{corner}_{f0:.1f}ghz_{tag}{k}"
-        return name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)], cycles * periods[f0],
-                          COUNT_STEP, ic=ic_line(st, vdd))
+        return (name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)], cycles * periods[f0],
+                           COUNT_STEP, ic=ic_line(st, vdd), damped=True),
+                (name + "_fine", deck(name + "_fine", header, netlist, vdd, f0, [(0.0, IC_N)],
+                                      cycles * periods[f0], TIMING_STEP, ic=ic_line(st, vdd))))
 
     # run A: power-up at N = 12, to plan run B (run again longer when it has too few edges)
     out_a = dict(zip(FREQS_GHZ, run_all([start_deck(f, START_CYCLES, "start") for f in FREQS_GHZ])))
-    t_ref = {}
+    t_ref, settle_a = {}, {}
     for f in FREQS_GHZ:
         s, dv_r, counts = settle_cycles(out_a[f], vdd, 12)
         if s is None or len(dv_r) <= max(START_EDGE, s):
@@ -381,6 +413,7 @@ def main():
             fail(f"{corner} {f:.1f} GHz: the start-up run does not settle to N = 12 "
                  f"(div edges {len(dv_r)}, counts {counts})")
         t_ref[f] = dv_r[max(START_EDGE, s)]
+        settle_a[f] = s
     # runs B (each frequency) and C (start states at the first frequency) together
     f0 = FREQS_GHZ[0]
     decks_b, plans = [], {}
@@ -412,7 +445,7 @@ def main():
     for i, f in enumerate(FREQS_GHZ):
         sched, t_end = plans[f]
         r = analyse(out_b[f], vdd, periods[f], t_ref[f])
-        settle[f] = powerup_settle(r)
+        settle[f] = max(settle_a[f], powerup_settle(r))
         expected_cycles = len(SEQUENCE)
         if r["cycles"] < expected_cycles or not r["highs"] or not r["delays"]:
             missing.append(f"{f:.1f} GHz: {r['cycles']} of {expected_cycles} cycles")
