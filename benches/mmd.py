@@ -25,9 +25,9 @@ come from a PWL source through a resistor and one kit inverter; div is loaded by
 (the DTC's retiming-flop input). For every output cycle after the start-up the check counts the
 clock's rising edges between consecutive rising edges of div and compares the count with N decoded
 from n4..n0 just before the cycle's first edge (the value present at the divider's load point).
-The timing figures come from runs B only (TIMING_STEP, the trapezoidal rule); runs A and C give
-counts only (COUNT_STEP, the trapezoidal rule damped by COUNT_XMU); one of them that stops with
-"timestep too small" is run again at TIMING_STEP with the plain rule and judged on that run.
+The timing figures come from runs B only (TIMING_STEP); runs A and C give counts only
+(COUNT_STEP); one of them that stops with "timestep too small" is run again at TIMING_STEP and
+judged on that run.
 
 Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
 (cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
@@ -63,13 +63,13 @@ FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").s
 # against 1.5 ps: div delay +0.41 ps at 2.5 ps, +0.47 ps at 3 ps, +1.16 ps at 5 ps, and at 6 ps
 # the transient stopped with "timestep too small" (docs/notes/mmd-bench-cpu.md).
 TIMING_STEP = 2.5e-12
-COUNT_STEP = 4.0e-12                  # with the trapezoidal rule damped (COUNT_XMU): at 4 ps and the
-COUNT_XMU = 0.4                       # plain rule (xmu 0.5) three of the eight ff_cold start-state
-                                      # runs stopped with "timestep too small" at node ckr; with
-                                      # xmu 0.4 the three ran through with the same counts, and at
-                                      # 5 ps they stopped with xmu 0.4 and 0.2. A count-only run
-                                      # that stops so is run again at TIMING_STEP (plain rule) and
-                                      # judged on that run
+COUNT_STEP = 3.5e-12                  # at 3.5 ps every count-only run (run A at both frequencies and
+                                      # the eight start states, at tt, ss_hot and ff_cold: 30 runs)
+                                      # gave the same counts as the 1.5 ps runs; at 4 ps three of
+                                      # ten ff_cold runs stopped with "timestep too small" (node
+                                      # ckr), and with xmu 0.4 or itl4 100 three others did. A
+                                      # count-only run that stops so is run again at TIMING_STEP
+                                      # and judged on that run
 # run B after its power-up cycles: every N once; the five changes make each of n0, n1 and n4 rise
 # once and fall once (12 -> 14: n1 up; 14 -> 17: n4 up, n1 down, n0 up; 17 -> 15: n4 down, n1 up;
 # 15 -> 16: n4 up, n1 down, n0 down; 16 -> 13: n4 down, n0 up)
@@ -81,9 +81,10 @@ CHANGE_AFTER_EDGE = (0.3e-9, 0.8e-9, 0.5e-9)   # at the first frequency n change
 START_EDGE = 0                        # the div edge of run A (power-up, N = 12) from which run B is
                                       # planned and checked (a later one when run A's counts settle
                                       # later); the cycles before it are the power-up's
-START_CYCLES = 22                     # run A's length in clock cycles: the power-up's first div
-                                      # edge came 7 clock cycles in (tt, ff_cold, both frequencies),
-                                      # and run A needs one count after it
+START_CYCLES = 32                     # run A's length in clock cycles: the power-up's first div
+                                      # edge came 3.4 (ss_hot) to 7.3 (tt, ff_cold) clock cycles in,
+                                      # at ss_hot its first count was 10 (both frequencies), and run A
+                                      # needs one right count after that: 7.3 + 12 + 12 < 32
 START_CYCLES_LONG = 72                # run A again this long when it has too few edges
 RUN_B_TAIL = 0.2e-9                   # run B goes on this long after the edge that closes its last
                                       # planned cycle
@@ -160,14 +161,13 @@ def pwl_for_bit(schedule, i, vdd, edge=20e-12):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
-def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None, damped=False):
+def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None):
     period = 1e-9 / f_ghz
     lines = [
         f"* mmd block check: {name}",
         f".include {header}",
         f".include {netlist}",
-        # (damped: the trapezoidal rule with xmu = COUNT_XMU, for the count-only runs)
-        ".option method=trap" + (f" xmu={COUNT_XMU}" if damped else ""),
+        ".option method=trap",
         # power-up: the supply ramps from 0 in 100 ps and every node starts at 0 V (uic): the
         # divider's dynamic nodes leave the operating point without a DC solution
         "vdd vdd 0 pwl(0 0 100p {vdd})",
@@ -229,7 +229,12 @@ def run_deck(rundir, name, text):
         log = spice.run(rundir, name, text)
         cpu = spice.cpu_seconds(log)
     except spice.SimulationError as e:
-        return None, str(e), 0.0
+        try:                                   # a failed run's CPU time, from its log
+            with open(os.path.join(rundir, name + ".log"), errors="replace") as fh:
+                cpu = spice.cpu_seconds(fh.read())
+        except (OSError, spice.SimulationError):
+            cpu = 0.0
+        return None, str(e), cpu
     path = os.path.join(rundir, name + ".txt")
     if not os.path.isfile(path):
         return None, f"{name}: no waveform written (see {name}.log)", cpu
@@ -387,14 +392,14 @@ def main():
     def start_deck(f, cycles, tag):
         name = f"mmd_{corner}_{f:.1f}ghz_{tag}"
         return (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], cycles * periods[f],
-                           COUNT_STEP, damped=True),
+                           COUNT_STEP),
                 (name + "_fine", deck(name + "_fine", header, netlist, vdd, f, [(0.0, 12)],
                                       cycles * periods[f], TIMING_STEP)))
 
     def ic_deck(k, st, cycles, tag):
         name = f"mmd_{corner}_{f0:.1f}ghz_{tag}{k}"
         return (name, deck(name, header, netlist, vdd, f0, [(0.0, IC_N)], cycles * periods[f0],
-                           COUNT_STEP, ic=ic_line(st, vdd), damped=True),
+                           COUNT_STEP, ic=ic_line(st, vdd)),
                 (name + "_fine", deck(name + "_fine", header, netlist, vdd, f0, [(0.0, IC_N)],
                                       cycles * periods[f0], TIMING_STEP, ic=ic_line(st, vdd))))
 
