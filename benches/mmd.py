@@ -10,8 +10,9 @@ and 3.0 GHz, its bottom):
      divider's edges fall (run B repeats this start, at the timing step, and checks it);
   B. a run from the same start, at the timing step TIMING_STEP, that holds N = 12 up to the
      first div edge after power-up (START_EDGE; a later one where run A's counts settle later:
-     the cycles before it are the power-up's, checked for settling) and then goes through SEQUENCE, one output cycle each (every N of 12..17; its five changes of
-     n make each of n0, n1 and n4 rise once and fall once). At the first frequency n changes
+     the cycles before it are the power-up's, checked for settling) and then goes through
+     SEQUENCE, one output cycle each (every N of 12..17; its five changes of n make each of n0,
+     n1 and n4 rise once and fall once). At the first frequency n changes
      0.3, 0.8 or 0.5 ns after a div rising edge, as the logic does it after the DTC's edge; at
      every other frequency in the middle of the output cycle;
 and, at the first frequency only,
@@ -31,8 +32,8 @@ judged on that run.
 
 Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
 (cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
-of the power-up starts (runs A and B) and of IC_STATES: start-up runs at N = 17 from set flop states, at
-the first frequency), mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge
+of the power-up starts (runs A and B) and of IC_STATES: start-up runs at N = 17 from set flop
+states, at the first frequency), mmd_div_delay_min_ps / _max_ps (div rising edge after the clock's rising edge
 before it), mmd_high_min_cycles (the shortest high time of div, in clock cycles), mmd_swing_min_pct
 (the least swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
 It exits non-zero when a simulation fails, an edge is missing, a start-up does not settle, a figure
@@ -97,13 +98,14 @@ GUARD = 0.25e-9                       # no n change may be nearer than this to a
 IC_STATES = [(0, 0, 0, 1, 0, 0), (1, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 0, 0, 1, 1, 0),
              (1, 1, 1, 0, 1, 1), (0, 0, 0, 1, 0, 1), (1, 0, 1, 0, 0, 1), (0, 1, 0, 0, 0, 1)]
 IC_N = 17
-IC_PERIODS = 38                       # clock cycles a start-state run: at tt and ff_cold the last of
-                                      # these runs came to its fourth div edge (the end of its first
-                                      # right count) 8.25 ns in; 38 cycles are 8.64 ns at 4.4 GHz
+IC_PERIODS = 38                       # clock cycles a start-state run: the last of these runs came to
+                                      # its fourth div edge (the end of its first right count)
+                                      # 8.27 ns in (ss_hot; tt 8.25); 38 cycles are 8.64 ns at 4.4 GHz
 IC_RIGHT_AFTER = 1                    # right counts in a row that each start-state run must end with:
-                                      # in every such run at tt and ff_cold (1.5 ps step) each count
-                                      # after the first right one was right, with the same div delay
-                                      # to 0.01 ps: the divider is periodic from that count on
+                                      # in every such run at tt, ff_cold and ss_hot (1.5 ps step, 24
+                                      # runs) each count after the first right one was right, and
+                                      # the edges closing them had the same div delay to 0.001 ps:
+                                      # the divider is periodic from that count on
 IC_PERIODS_LONG = 4.5 * IC_N          # a state that has not settled in IC_PERIODS is run this long
 
 

@@ -37,3 +37,98 @@
 - Wall time: at one ngspice run at a time (MMD_JOBS=1) and with the machine's ngspice slots held
   by other runs, ss_hot reached the bench's 15 minutes before its last run (507 CPU-seconds done);
   at the default 2 runs at once it took 5 min 45 s. The limit stays 15 minutes.
+
+## 2026-12-19: about 55 000 time points a corner (benches/mmd.py after commit 30e8ecc)
+
+- Target: at most 2 CPU-minutes a corner (the last CI took 6.4, 6.3 and 6.1 CPU-minutes at tt,
+  ss_hot and ff_cold), with every N of 12..17 counted at 4.4 and 3.0 GHz, the mid-cycle change of
+  n and both start-ups kept.
+- Before (the bench of commit 30e8ecc, `signoff sim signoff/rudi.toml mmd --corner C` on this
+  machine, 8 cores at a load of 10 to 16 from other runs; CPU = ngspice user + sys from each log,
+  user + sys of the whole command from /usr/bin/time):
+
+  | corner | time points | ngspice CPU-s | command user + sys | wall | runs at once |
+  |---|---|---|---|---|---|
+  | tt | 233 894 | 514.4 | 517.7 s | 5 min 39 s | 2 |
+  | ff_cold | 233 902 | 452.0 | 455.1 s | 8 min 33 s | 1 |
+  | ss_hot | stopped by the bench's 15 minutes at 1 run at once: 175 352 points in 10 runs, 523.2 s; its 3.0 GHz sweep deck run alone after it: 56 544 points, 150.6 s | | | | 1 |
+
+- Where the time went (tt, before): start runs (A) 24 511 points, 61.4 s (12 %); sweeps (B)
+  110 151 points, 212.2 s (41 %); start-state runs (C) 99 232 points, 240.8 s (47 %). Every run
+  held its maximum step (1.5 ps at 4.4 GHz, 2 ps at 3.0 GHz: 162 points a 4.4 GHz clock cycle, 11
+  of them after the clock source's four corners a cycle), so CPU follows simulated time over the
+  step; no run needs an operating point (all start from uic). One point cost 1.9 to 3.5 ms of CPU
+  in these runs, by the machine's load (the same deck's cost moves with it; compare points, or
+  CPU within one run).
+- Step study (run A's deck, N = 12, 4.4 GHz, 72 clock cycles, the steady div delay against the
+  1.5 ps run; schematic, runs of this day):
+
+  | max step | tt div delay | ff_cold div delay | points |
+  |---|---|---|---|
+  | 1.5 ps | 49.378 ps | 38.836 ps | 11 679 |
+  | 2.5 ps | | 39.247 (+0.41) | 7 360 |
+  | 3 ps | 49.789 (+0.41) | 39.303 (+0.47) | 6 353 |
+  | 4 ps | 50.227 (+0.85) | | 4 913 |
+  | 5 ps | | 39.992 (+1.16) | 4 194 |
+  | 6 ps | | timestep too small | |
+
+  Counting does not need the delay to a fraction of a picosecond, so the runs that give counts only
+  (A and C) were tried coarser. At 4 ps three of ten ff_cold count runs stopped with "timestep too
+  small; trouble with node ckr" (the clock's resistor node); with `.option xmu=0.4` (a damped
+  trapezoidal rule) those three ran and three others stopped (both runs A and one start state);
+  `.option itl4=100`, alone or with xmu 0.4, did not change which runs stopped. At
+  3.5 ps all 30 count runs (A at both frequencies and the eight start states, at tt, ss_hot and
+  ff_cold) ran through and gave the same clock counts as the 1.5 ps runs of the old bench, cycle by
+  cycle as far as they went, e.g. ss_hot [10, 12] from power-up and [5, 11, 17] from
+  (1, 0, 1, 0, 0, 1).
+- Changes (benches/mmd.py):
+  - two steps: TIMING_STEP = 2.5 ps for runs B, which give every timing figure, and COUNT_STEP =
+    3.5 ps for runs A and C, which give counts only; a count run that stops with "timestep too
+    small" is run again at 2.5 ps and judged on that run (none did in the runs below);
+  - run B: one output cycle for each N, in the order 12, 14, 17, 15, 16, 13, whose five changes make
+    each of n0, n1 and n4 rise once and fall once (the old sweep never lowered n4 after div). At
+    4.4 GHz n changes 0.3, 0.8 or 0.5 ns after div, at 3.0 GHz in mid-cycle. At tt, ff_cold and
+    ss_hot the old bench's div delay was set by the N loaded at the edge (the N of the cycle it starts:
+    12 the least, 17 the most), the same to 0.01 ps for both cycles of a N and for after-div and
+    mid-cycle changes, so one cycle of each N at each frequency gives the same extremes;
+  - run B is planned from the first div edge after power-up that run A shows settled (ss_hot counts
+    10 first, then 12), and its power-up cycles give the power-up settle figure; run A is 32 clock
+    cycles (needs one right count), 72 when it has too few edges;
+  - runs C: 38 clock cycles, ending at the first right count after the start-up (IC_RIGHT_AFTER =
+    1). In every start-state run of the old bench at tt, ff_cold and ss_hot (24 runs) each count
+    after the first right one was right, and the edges that closed them had the same div delay to
+    0.001 ps: from that count on the divider is periodic. The slowest state reached the end of its
+    first right count 8.27 ns in (ss_hot; 38 cycles are 8.64 ns). A state that has not settled in
+    38 cycles is run again for 76.5 and judged on that run;
+  - runs B and C share one pool of MMD_JOBS runs; each run's points and CPU are printed.
+- After (this bench, `signoff sim signoff/rudi.toml mmd --corner C` at the default 2 runs at once,
+  one corner at a time, the machine at a load of about 13 to 14 from other runs):
+
+  | corner | time points | ngspice CPU-s | command user + sys | wall |
+  |---|---|---|---|---|
+  | ss_hot | 54 998 | 145.1 | 147.4 s | 2 min 19 s |
+  | ff_cold | 53 467 | 118.2 | 120.4 s | 1 min 46 s |
+  | tt | 53 480 | 121.7 | 123.6 s | 1 min 54 s |
+
+  23 % of the old bench's points (tt 53 480 against 233 894). On this machine a point cost 2.2
+  (ff_cold, tt) to 2.6 (ss_hot) ms of CPU in these runs, so the commands took 2.01 (ff_cold), 2.06
+  (tt) and 2.46 (ss_hot) CPU-minutes: the target is not met here. The old ss_hot 3.0 GHz sweep deck,
+  run alone at the same load just before, cost 2.66 ms a point; the last CI ran the old bench at
+  1.64 ms a point (6.4 CPU-minutes for 233 894 points at tt), where 55 000 points would be 1.5
+  CPU-minutes (an estimate from the point count, not a run).
+- Figures, old bench (1.5 / 2 ps) against this one, schematic (div delay of the checked cycles,
+  4.4 GHz and 3.0 GHz, ps; the old ss_hot figures from its run's 4.4 GHz sweep and the 3.0 GHz
+  sweep deck run alone, read with this bench's analyse()):
+
+  | corner | old 4.4 | new 4.4 | old 3.0 | new 3.0 | high min (clk) old / new | clk edge (ps) old / new |
+  |---|---|---|---|---|---|---|
+  | tt | 49.38 .. 50.38 | 49.57 .. 50.58 | 49.55 .. 50.60 | 49.65 .. 50.65 | 3.97 / 3.97 | 12.2 / 12.3 |
+  | ff_cold | 38.83 .. 39.75 | 39.25 .. 40.05 | 39.09 .. 39.91 | 39.29 .. 40.09 | 3.98 / 3.98 | 9.7 / 9.8 |
+  | ss_hot | 65.74 .. 66.98 | 65.87 .. 67.14 | 65.93 .. 67.16 | 65.97 .. 67.27 | 3.95 / 3.95 | 16.8 / 16.9 |
+
+  Every div delay within 0.42 ps of the old one (the largest: ff_cold 4.4 GHz, N = 12). Counts:
+  every checked cycle right at all three corners (mmd_ratio_errors 0 of 12 cycles, against 0 of 40
+  before), power-up settle 0 (tt, ff_cold) and 1 (ss_hot, as before), start states settle within 2
+  cycles (mmd_settle_cycles 2, as before).
+- Not done: the per-point cost itself (104 BSIM-CMG devices, about 3 Newton iterations a point)
+  was not changed; the bench's five n drivers and its clock inverters are 16 of the devices.
