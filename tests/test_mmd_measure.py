@@ -155,3 +155,26 @@ def test_analyse_garbled():
     data, edges = divider_record([12, 12], [12, 12, 12])
     with pytest.raises(IndexError):                 # a record without its n columns
         mmd.analyse(data[:, :3], VDD, T, edges[1])
+
+
+def test_run_deck_failures(tmp_path, monkeypatch):
+    """A failed run gives no waveform and its error, with the CPU time its log holds; a missing
+    or garbled waveform file is an error too."""
+    from benches import spice
+
+    def failing(folder, name, deck):
+        (tmp_path / (name + ".log")).write_text("timestep too small\nspice.run: ngspice cpu_s = 3.25\n")
+        raise spice.SimulationError(f"{name}: ngspice exit 0, log says timestep too small")
+    monkeypatch.setattr(spice, "run", failing)
+    data, err, cpu = mmd.run_deck(str(tmp_path), "x", "deck")
+    assert data is None and "timestep too small" in err and cpu == 3.25
+
+    def no_file(folder, name, deck):
+        return "spice.run: ngspice cpu_s = 1.50\n"
+    monkeypatch.setattr(spice, "run", no_file)
+    data, err, cpu = mmd.run_deck(str(tmp_path), "y", "deck")
+    assert data is None and "no waveform" in err
+
+    (tmp_path / "z.txt").write_text("time v(clk) v(div)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0\n")
+    data, err, cpu = mmd.run_deck(str(tmp_path), "z", "deck")     # columns missing
+    assert data is None and "columns" in err and cpu == 1.5
