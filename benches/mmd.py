@@ -68,9 +68,9 @@ COUNT_STEP = 3.5e-12                  # at 3.5 ps every count-only run (run A at
                                       # the eight start states, at tt, ss_hot and ff_cold: 30 runs)
                                       # gave the same counts as the 1.5 ps runs; at 4 ps three of
                                       # ten ff_cold runs stopped with "timestep too small" (node
-                                      # ckr), and with xmu 0.4 or itl4 100 three others did. A
-                                      # count-only run that stops so is run again at TIMING_STEP
-                                      # and judged on that run
+                                      # ckr); with xmu 0.4 three others did, and itl4 100 changed
+                                      # neither set. A count-only run that stops so is run again
+                                      # at TIMING_STEP and judged on that run
 # run B after its power-up cycles: every N once; the five changes make each of n0, n1 and n4 rise
 # once and fall once (12 -> 14: n1 up; 14 -> 17: n4 up, n1 down, n0 up; 17 -> 15: n4 down, n1 up;
 # 15 -> 16: n4 up, n1 down, n0 down; 16 -> 13: n4 down, n0 up)
