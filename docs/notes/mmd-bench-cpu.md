@@ -130,5 +130,11 @@
   every checked cycle right at all three corners (mmd_ratio_errors 0 of 12 cycles, against 0 of 40
   before), power-up settle 0 (tt, ff_cold) and 1 (ss_hot, as before), start states settle within 2
   cycles (mmd_settle_cycles 2, as before).
+- Failures met on the way: (1) count runs at 4 ps stopped with "timestep too small" at ff_cold
+  (above; fixed by the 3.5 ps count step, with the rerun at 2.5 ps kept as the fallback); (2) run
+  A at 22 clock cycles had one count only at ss_hot ([10]: the power-up's first count there is 10),
+  so both runs A were run again at 72 cycles (11 699 extra points): run A is now 32 cycles, and
+  ss_hot's run A ends [10, 12]; (3) the old bench at ss_hot with one run at once passed its
+  15 minutes before its last run, as before.
 - Not done: the per-point cost itself (104 BSIM-CMG devices, about 3 Newton iterations a point)
   was not changed; the bench's five n drivers and its clock inverters are 16 of the devices.
