@@ -4,20 +4,28 @@
 Run by signoff as a command bench (signoff/rudi.toml, bench `dtc`, cells dtc and bias):
     signoff sim signoff/rudi.toml dtc --corner tt
 It reads the corner through benches/spice.py corner() ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the
-corner's vdd and fref) and runs every deck through spice.run() in $SIGNOFF_DIR.
+corner's vdd) and runs every deck through spice.run() in $SIGNOFF_DIR. Every figure is made by
+this run's own simulations in that folder: no result is read from another bench's run, another
+run of this bench or a fault's copy.
 
 What one run is (all schematic, transistors)
 - clk: a pulse source (10 ps edges) through 1 kOhm and the source's own 2 fF into a kit inverter
   (src_inv, 4 fins): its output is the DTC's clk pin, as a VCO phase reaches it. Both ends of the
   output range are run: 3.0 GHz and 4.0 GHz.
-- div: a PWL source through 1 kOhm and 2 fF into a kit inverter (2 fins), one pulse a reference
-  period (1/fref from the corner), rising half a clk period before the clk edge that retimes it and
-  two clk periods wide, as the divider clocked by the same clk lines it up (12 and 16 clk periods a
-  reference period at 3.0 and 4.0 GHz).
+- div: a PWL source through 1 kOhm and 2 fF into a kit inverter (2 fins), one pulse a trigger,
+  rising half a clk period before the clk edge that retimes it and two clk periods wide, as the
+  divider clocked by the same clk lines it up.
+- Triggers: one every trigger_clks(fclk) clk periods, the fewest whole clk periods that last
+  TRIGGER_MIN = 2.0 ns (8 at 4.0 GHz, 6 at 3.0 GHz), not one a reference period (4 ns): the delay
+  does not depend on the spacing at 2.0 ns (below), and the DTC's idle time between triggers cost
+  as much CPU a picosecond as its ramp.
 - c0..c7 and en: the logic's levels (PWL sources, 20 ps edges) through the logic output driver
-  lg_drv (benches/drivers.sp). Each code is applied CODE_AT of a reference period after the div
-  edge of the previous trigger, after that trigger's `out` has risen (checked) and while the DTC is
-  in reset; one code a trigger.
+  lg_drv (benches/drivers.sp). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
+  previous trigger, after that trigger's `out` has risen (checked: the latest, code 255 at ss_hot,
+  rises about 1.17 ns after the div edge at 4.0 GHz and 1.21 ns at 3.0 GHz) and while the DTC is in
+  reset, 0.825 ns (4.0 GHz) or 0.867 ns (3.0 GHz) before the next retiming clk edge; one code a
+  trigger. (1.3 ns is the previous bench's 2.3 ns less four clk periods at 4.0 GHz and three at
+  3.0 GHz: the code changes at the same phase of the clk as before.)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
 - out: loaded by the PFD's input (pfd_in_load) and {cwire}.
 - The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp
@@ -25,20 +33,26 @@ What one run is (all schematic, transistors)
   constant of 0.5 us) starts at its own dc level instead of charging from zero over
   microseconds, which would move every delay by picoseconds during a run.
 The codes are visited in a scrambled order (code = 167 i mod 256), so each trigger follows a very
-different code and the reset has to take the full new code; runs take SLICE codes each (at most
-WORKERS at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
+different code and the reset has to take the full new code; runs take SLICE = 128 codes each (at
+most WORKERS = 2 at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
+Each run ends at its last trigger's code change.
+
+Spacing (the note "dtc bench: where its CPU goes, and what was tried to cut it", section
+"Triggers 2 ns apart"; tt, 4.0 GHz, all 256 codes, each
+against the same code of the bench with one trigger every 4 ns, 64 codes a run): triggers 2.0 ns
+apart moved every code by 0.061 ps at most (full scale by 0.004 ps); 1.5 ns apart (the code
+change 0.375 ns before the next ramp) by up to 17 ps, mostly with the new code's bit 7: the reset
+had not settled. Triggers timed to each code (the code changed 40 ps after the expected `out`, the
+next retiming edge 0.825 ns after the change, 1.63 ns a trigger on average) moved the codes by
+0.24 ps, more after a short trigger: not taken.
 
 Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes of CODES_3G: both
 ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries
 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 (the INL's bow peaks near code 95: on
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
-256 at tt / ss_hot / ff_cold, in the runs before this choice), and 19 triggers to check the
-one-shot on. A code costs about 3800 Newton iterations of 117 BSIM-CMG devices (a 4 ns reference
-period at 3 ps steps, 1511 time points), 1.7 to 1.9 CPU-seconds on this machine: the bench took
-1.10 million iterations and 537 CPU-seconds at tt (user + sys, with other benches running), 256
-codes 0.99 million and 480 of them; before the 3.0 GHz subset and TOLERANCES, 1.37 million and 590
-(the note "dtc bench: where its CPU goes, and what was tried to cut it": the time step, the clock
-source and the error tolerances measured, and why the step stays at 3 ps).
+256 at tt / ss_hot / ff_cold, in earlier runs), and 19 triggers to check the one-shot on. A
+trigger costs about 760 time points (3 ps steps over 2.0 ns) and 2000 Newton iterations of 117
+BSIM-CMG devices.
 The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
 (the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
 frequency's INL over every code).
@@ -50,15 +64,17 @@ Figures printed (name = number): full_scale_ps, inl_ps (the rows); for each clk 
 only: it needs every code), lsb_ps, offset_ps (the code-0 delay), int_mode_delay_ps (en = 0:
 the code is ignored and the DTC gives its code-0 delay; mean over c = 0, 255, 0, 255),
 int_mode_step_ps (int_mode_delay - offset: the step in the feedback edge when the mode changes at
-code 0) and int_mode_spread_ps; ngspice_analysis_s, the sum of every run's "Total analysis time"
-as ngspice's accounting (.option acct) gives it (it runs above the CPU time when the machine is
-loaded), and, as comments, each run's analysis time, device-load share, time points and
-iterations: where the time goes. Writes
+code 0) and int_mode_spread_ps; ngspice_cpu_s, the sum of every run's ngspice CPU time (user +
+sys, spice.run), ngspice_analysis_s, the sum of every run's "Total analysis time" as ngspice's
+accounting (.option acct) gives it (it runs above the CPU time when the machine is loaded),
+ngspice_iterations (the CPU measure that does not move with the machine's load), and, as
+comments, each run's CPU, analysis time, device-load share, time points and iterations. Writes
 $SIGNOFF_DIR/dtc_delay.csv (corner, fclk_ghz, code, delay_ps). lsb_ps, offset_ps and
 int_mode_delay_ps without a prefix are the 4.0 GHz ones. Exits non-zero if any run fails or its
-log reports a failure (spice.run), or if for any trigger the delay can't be measured, the
-retiming edge is not within a clk period of the div edge, `out` rises after the code change, or
-the next rise of `out` comes before the next div edge (one ramp a trigger: the one-shot).
+log reports a failure (spice.run), or if for any trigger the delay can't be measured or its value
+is not a number, the retiming edge is not within a clk period of the div edge, `out` rises after
+the code change, or the next rise of `out` comes before the next div edge (one ramp a trigger:
+the one-shot).
 
 Time step: trap, at most MAXSTEP = 3 ps. Checked at tt on codes 0, 1, 2, 127, 128, 129, 254, 255
 at 4.0 GHz (development runs of this deck on a development version of the circuit,
@@ -68,11 +84,10 @@ of 6 ps and more stopped with "timestep too small" (`--maxstep` reruns that chec
 start or its reset (the same note, section "Timestep too small" above 3 to 5 ps).
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
-code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code (256 codes cost
-about 8 CPU-minutes, 0.99 million iterations, at tt);
-all_code_delays(c, netlist_path, folder, fclk_hz), every code's delay at 4.0 GHz, made once a
-signoff run for this bench and the model bench together (the first to get there runs it, the
-other reads its result: one 256-code run a corner instead of two);
+code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code;
+all_code_delays(c, netlist_path, folder, fclk_hz), every code's delay, indexed by code, and the
+folder of the runs (str(folder)): 256 codes in two runs of 128, measured by each caller's own run
+(this bench at 4.0 GHz, and the model bench);
 bypass_delay(c, netlist_path, folder), the integer-mode delay (s), for the model bench;
 filter_level(c, netlist_path, folder), the dc level (V) of the DTC's mirror filter node xdtc.ibf,
 for the .ic of decks that power up from zero.
@@ -92,7 +107,8 @@ from benches import spice  # noqa: E402
 FCLKS = (4.0e9, 3.0e9)   # both ends of the output range: the DTC's clk is a VCO phase
 NCODES = 256
 WARMUP = 1               # triggers before the first measured one (with the first code)
-CODE_AT = 0.575          # code change, as a share of the reference period after the div edge
+TRIGGER_MIN = 2.0e-9     # shortest trigger period (a whole number of clk periods)
+CODE_AFTER = 1.3e-9      # code change, after the div edge
 T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
 RSRC = "1k"              # source resistance of the clk and div sources
 CSRC = "2f"              # and their own output capacitance
@@ -103,8 +119,8 @@ MAXSTEP = "3p"
 # 0.003 ps and a code's INL by 0.070 ps at most (0.041 ps on the 19 codes of CODES_3G)
 # (the note "dtc bench: where its CPU goes", its table of time step and tolerances)
 TOLERANCES = "abstol=1e-9 vntol=1e-5"
-SLICE = 64               # codes a run
-WORKERS = 4              # runs at once (each waits for a machine-wide ngspice slot)
+SLICE = 128              # codes a run
+WORKERS = 2              # runs at once (each waits for a machine-wide ngspice slot)
 # codes at 3.0 GHz (visited in the scrambled order): both ends (the end-point line and full scale),
 # the major carries 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 and codes 1, 2, 254
 # next to the ends; the INL's bow peaks near code 95 at every corner run so far
@@ -116,16 +132,9 @@ def code_order():
     return [(167 * i) % NCODES for i in range(NCODES)]
 
 
-def edge_indices(ntrig, nclk):
-    """clk-edge index of each retiming edge, nclk clk periods a reference period (first order)."""
-    n, acc, out = 0, 0.0, []
-    for _ in range(ntrig):
-        out.append(n)
-        acc += nclk
-        step = int(math.floor(acc + 1e-9))
-        acc -= step
-        n += step
-    return out
+def trigger_clks(fclk):
+    """clk periods from one trigger to the next: the fewest whole periods that last TRIGGER_MIN."""
+    return int(math.ceil(TRIGGER_MIN * fclk - 1e-6))
 
 
 def pwl(points):
@@ -133,18 +142,21 @@ def pwl(points):
 
 
 def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
-    """One transient: WARMUP triggers with codes[0], then one trigger a code.
-    Returns the deck, for each measured trigger (div edge, code change, next div edge), and the
-    clk period."""
+    """One transient: WARMUP triggers with codes[0], then one trigger a code, a trigger every
+    trigger_clks(fclk) clk periods, each code applied CODE_AFTER after the div edge of the
+    trigger before it. Returns the deck, for each measured trigger (div edge, code change, next
+    div edge), and the clk period."""
     vdd = c["vdd"]
     tclk = 1.0 / fclk
-    tref = 1.0 / c["fref"]
+    nclk = trigger_clks(fclk)
+    if not 0 < CODE_AFTER < nclk * tclk:
+        raise spice.SimulationError("code change %.4g s after div, trigger period %.4g s" % (
+            CODE_AFTER, nclk * tclk))
     seq = [codes[0]] * WARMUP + list(codes)
     ntrig = len(seq)
-    idx = edge_indices(ntrig, tref / tclk)
-    tedge = [T0 + n * tclk for n in idx]          # source edge of each retiming clk edge
+    tedge = [T0 + j * nclk * tclk for j in range(ntrig)]   # source edge of each retiming edge
     tdiv = [t - tclk / 2 for t in tedge]          # div source edge, half a clk period earlier
-    tchg = [t + CODE_AT * tref for t in tdiv]     # code change after each trigger
+    tchg = [t + CODE_AFTER for t in tdiv]         # code change after each trigger
     tr = 15e-12
     # div source (inverted by its driver): high, except a pulse two clk periods wide
     divp = [(0, vdd)]
@@ -158,7 +170,7 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
         for j in range(1, ntrig):
             pts += [(tchg[j - 1], lvl(seq[j - 1])), (tchg[j - 1] + 20e-12, lvl(seq[j]))]
         bits.append(pwl(pts))
-    tstop = tdiv[-1] + min(tref, 2.0e-9)
+    tstop = tchg[-1]                              # the last trigger's code change
     L = ["* dtc bench %s, clk %.2f GHz, corner %s" % (tag, fclk / 1e9, c["name"]),
          ".include %s" % c["header"],
          ".include %s" % netlist_path,
@@ -215,7 +227,8 @@ def run_stats(log):
     return {"cpu_s": num(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
             "load_s": num(r"Transient load time = ([0-9.eE+-]+)"),
             "points": num(r"Transient timepoints = ([0-9]+)"),
-            "iterations": num(r"Transient iterations = ([0-9]+)")}
+            "iterations": num(r"Transient iterations = ([0-9]+)"),
+            "ngspice_cpu_s": num(r"spice\.run: ngspice cpu_s = ([0-9.]+)")}
 
 
 def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None):
@@ -224,10 +237,14 @@ def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None
     log = spice.run(folder, name, text)
     if stats is not None:
         stats[name] = run_stats(log)
-    vals = {}
-    for m in re.finditer(r"^\s*(tclk\d+|dly\d+|nxt\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        vals[m.group(1)] = float(m.group(2))
-    errs, delays = [], []
+    vals, errs, delays = {}, [], []
+    for m in re.finditer(r"^\s*(tclk\d+|dly\d+|nxt\d+)\s*=\s*(\S+)", log, re.M):
+        try:
+            vals[m.group(1)] = float(m.group(2))
+        except ValueError:
+            errs.append("%s: unparsed value %r" % (m.group(1), m.group(2)))
+        if not math.isfinite(vals.get(m.group(1), 0.0)):
+            errs.append("%s: not a number (%s)" % (m.group(1), m.group(2)))
     for k in range(len(codes)):
         a, dl = vals.get("tclk%d" % k), vals.get("dly%d" % k)
         if a is None or dl is None:
@@ -270,29 +287,21 @@ def code_delays(c, netlist_path, folder, codes, fclk_hz, stats=None):
 
 def all_code_delays(c, netlist_path, folder, fclk_hz, stats=None):
     """The delay (s) of every code 0..255, indexed by code, at fclk_hz: code_delays over the
-    scrambled order (code_order). The dtc bench (its 4.0 GHz row figures) and the model bench (the
-    parameter file) both need this same run at a corner, so it is made once a signoff run
-    (spice.once_a_run): the first of them to get here runs it in its own folder, the others read
-    it, when the key is the same (the corner's header, the dtc and bias cells as the netlist gives
-    them, the drivers, this file and the runner, the clock). Returns (delays, folder), folder
-    naming the run folder that made them."""
+    scrambled order (code_order), run in FOLDER by the calling bench's own run (the dtc bench for
+    its 4.0 GHz figures, the model bench for its parameter file: each measures its own, nothing
+    is read from another run). Returns (delays, folder), folder naming the run folder that made
+    them (str(folder)). Raises spice.SimulationError if any delay can't be measured or is not a
+    delay between 0 and 10 ns."""
     order = code_order()
-
-    def compute():
-        d = code_delays(c, netlist_path, folder, order, fclk_hz, stats)
-        by_code = [None] * NCODES
-        for k, v in zip(order, d):
-            by_code[k] = float(v)
-        return by_code
-
-    def check(d):
-        if not (isinstance(d, list) and len(d) == NCODES
-                and all(isinstance(x, float) and 0 < x < 1e-8 for x in d)):
-            raise spice.SimulationError("code delays: not 256 delays")
-
-    key = spice.shared_key(c, netlist_path, ["dtc", "bias"],
-                           [ROOT / "benches" / "drivers.sp", __file__], float(fclk_hz))
-    return spice.once_a_run(c, "dtc_codes", key, compute, check)
+    d = code_delays(c, netlist_path, folder, order, fclk_hz, stats)
+    if len(d) != NCODES:
+        raise spice.SimulationError("code delays: %d delays, not %d" % (len(d), NCODES))
+    by_code = [None] * NCODES
+    for k, v in zip(order, d):
+        by_code[k] = float(v)
+    if not all(0 < x < 1e-8 for x in by_code):
+        raise spice.SimulationError("code delays: a delay outside 0..10 ns")
+    return by_code, str(folder)
 
 
 def bypass_delay(c, netlist_path, folder, fclk_hz=3.6e9):
@@ -362,31 +371,42 @@ def main():
     order = code_order()
     plan = {FCLKS[0]: order, FCLKS[1]: [k for k in order if k in CODES_3G]}
     if a.codes or a.maxstep:
-        dev = [int(x) for x in (a.codes or "0,255").split(",")]
-        plan = {f: dev for f in FCLKS}
+        sub = [int(x) for x in (a.codes or "0,255").split(",")]
+        plan = {f: sub for f in FCLKS}
     stats, res, intd = {}, {}, {}
-    for f, codes in plan.items():
-        if f == FCLKS[0] and not (a.codes or a.maxstep):
-            d, src = all_code_delays(c, netlist_path, folder, f, stats)
-            res[f] = dict(enumerate(d))
-            print("# %s: all 256 codes, run in %s" % (fname(f), src))
-        else:
-            res[f] = dict(zip(codes, code_delays(c, netlist_path, folder, codes, f, stats)))
-        # integer mode (en = 0): the code is ignored; codes 0, 255, 0, 255
-        intd[f] = run_codes(c, netlist_path, folder, "dtc_%.0fm_int" % (f / 1e6),
-                            [0, 255, 0, 255], f, 0, stats)
+    dev = bool(a.codes or a.maxstep)
+    if not dev:
+        d, src = all_code_delays(c, netlist_path, folder, FCLKS[0], stats)
+        res[FCLKS[0]] = dict(enumerate(d))
+        print("# %s: all 256 codes, run in %s" % (fname(FCLKS[0]), src))
+    # the other runs, at most WORKERS at once: the codes at 3.0 GHz (every code in development),
+    # and integer mode (en = 0: the code is ignored) with codes 0, 255, 0, 255 at each clock
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        codes_runs = {f: ex.submit(code_delays, c, netlist_path, folder, plan[f], f, stats)
+                      for f in FCLKS if f not in res}
+        int_runs = {f: ex.submit(run_codes, c, netlist_path, folder, "dtc_%.0fm_int" % (f / 1e6),
+                                 [0, 255, 0, 255], f, 0, stats) for f in FCLKS}
+        for f, fu in codes_runs.items():
+            res[f] = dict(zip(plan[f], fu.result()))
+        for f, fu in int_runs.items():
+            intd[f] = fu.result()
     cpu = sum(s["cpu_s"] or 0 for s in stats.values())
+    missing = [n for n, s in stats.items() if s["ngspice_cpu_s"] is None]
+    if missing:
+        raise spice.SimulationError("no ngspice CPU time in the log of %s" % ", ".join(missing))
+    user_sys = sum(s["ngspice_cpu_s"] for s in stats.values())
     for name in sorted(stats):
         s = stats[name]
-        print("# %s: ngspice %.1f s (device load %.0f %%), %d time points, %d iterations" % (
-            name, s["cpu_s"] or -1, 100 * (s["load_s"] or 0) / (s["cpu_s"] or 1),
-            s["points"] or -1, s["iterations"] or -1))
+        print("# %s: ngspice %.1f s CPU, %.1f s analysis (device load %.0f %%), %d time points, "
+              "%d iterations" % (name, s["ngspice_cpu_s"], s["cpu_s"] or -1,
+                                 100 * (s["load_s"] or 0) / (s["cpu_s"] or 1),
+                                 s["points"] or -1, s["iterations"] or -1))
     with open(folder / "dtc_delay.csv", "w") as fh:
         fh.write("corner,fclk_ghz,code,delay_ps\n")
         for f in FCLKS:
             for k in sorted(res[f]):
                 fh.write("%s,%.2f,%d,%.4f\n" % (c["name"], f / 1e9, k, res[f][k] * 1e12))
-    if a.codes or a.maxstep:
+    if dev:
         for f in FCLKS:
             print("%s:" % fname(f), " ".join("%d:%.3f" % (k, res[f][k] * 1e12) for k in plan[f]))
             print("  en=0:", " ".join("%.3f" % (x * 1e12) for x in intd[f]))
@@ -411,6 +431,8 @@ def main():
     print("offset_ps = %.3f" % (figs[f4]["offset"] * 1e12))
     print("int_mode_delay_ps = %.3f" % (sum(intd[f4]) / len(intd[f4]) * 1e12))
     print("ngspice_analysis_s = %.1f" % cpu)
+    print("ngspice_cpu_s = %.1f" % user_sys)
+    print("ngspice_iterations = %d" % sum(s["iterations"] or 0 for s in stats.values()))
     print("full_scale_ps = %.3f" % (min(figs[f]["full_scale"] for f in FCLKS) * 1e12))
     print("inl_ps = %.4f" % (max(figs[f]["inl"] for f in FCLKS) * 1e12))
 

@@ -1,8 +1,6 @@
 """Running ngspice from a signoff command bench: the corner's header and netlist, a run folder,
 one thread a run, and a log that is read, not trusted by its exit code alone."""
 import fcntl
-import hashlib
-import json
 import math
 import os
 import pathlib
@@ -352,80 +350,3 @@ def cpu_seconds(log_text):
     if not m:
         raise SimulationError("no CPU time in the log")
     return float(m.group(1))
-
-
-# ---------------------------------------------------------------------------------------------
-# Measurements made once a signoff run and shared by the benches that need the same one
-# ---------------------------------------------------------------------------------------------
-
-def run_folder_top(c):
-    """build/signoff/NAME of the signoff run that this bench run belongs to: signoff runs a bench
-    at a corner in a folder under it (the main run's in spec/BENCH/CORNER, a fault's copy's in
-    faults/FAULT/run/spec/BENCH/CORNER) and empties it at the start of every run. None when the
-    run folder is not laid out that way."""
-    d = pathlib.Path(c["dir"]).resolve()
-    for a in d.parents:
-        if a.parent.name == "signoff" and a.parent.parent.name == "build":
-            return a
-    return None
-
-
-def subckt_text(text, name):
-    """The lines of `.subckt NAME` .. `.ends` in a netlist's text (SimulationError if absent)."""
-    m = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b[^\n]*$" % re.escape(name), text,
-                  re.M | re.S | re.I)
-    if not m:
-        raise SimulationError("no .subckt %s in the netlist" % name)
-    return m.group(0)
-
-
-def shared_key(c, netlist_path, cells, files, extra):
-    """A hash of what a measurement depends on: the corner's header, the named cells as the
-    netlist gives them (the measurement's decks must instantiate no other cell of it), the
-    project files it reads (its bench, this runner, drivers and loads), and its arguments."""
-    h = hashlib.sha256()
-    net = pathlib.Path(netlist_path).read_text()
-    parts = [pathlib.Path(c["header"]).read_text(), c["name"]]
-    parts += [subckt_text(net, x) for x in cells]
-    parts += [pathlib.Path(f).read_text() for f in list(files) + [__file__]]
-    parts.append(repr(extra))
-    for x in parts:
-        h.update(x.encode())
-        h.update(b"\0")
-    return h.hexdigest()[:20]
-
-
-def once_a_run(c, what, key, compute, check):
-    """compute() once a signoff run for every bench run whose key is KEY: the first to get here
-    takes an flock on the key's file in run_folder_top(c)/shared, computes and writes the result
-    (JSON); the others wait on the lock and read it. check(result) raises SimulationError on a
-    result that is not what compute gives (a garbled file fails, it is never taken). A compute()
-    that raises writes nothing, so the next one computes again. Outside a signoff run folder
-    compute() runs alone. Returns (result, folder): the run folder that computed it."""
-    top = run_folder_top(c)
-    if top is None:
-        r = compute()
-        check(r)
-        return r, str(c["dir"])
-    shared = top / "shared"
-    shared.mkdir(parents=True, exist_ok=True)
-    result = shared / ("%s_%s.json" % (what, key))
-    with open(shared / ("%s_%s.lock" % (what, key)), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        try:
-            if result.exists():
-                try:
-                    got = json.loads(result.read_text())
-                    r, folder = got["result"], got["folder"]
-                except (ValueError, KeyError, TypeError) as e:
-                    raise SimulationError("%s: unreadable (%s)" % (result, e))
-                check(r)
-                return r, folder
-            r = compute()
-            check(r)
-            tmp = result.with_suffix(".tmp")
-            tmp.write_text(json.dumps({"key": key, "folder": str(c["dir"]), "result": r}))
-            os.replace(tmp, result)
-            return r, str(c["dir"])
-        finally:
-            fcntl.flock(lk, fcntl.LOCK_UN)
