@@ -37,14 +37,18 @@ different code and the reset has to take the full new code; runs take SLICE = 12
 most WORKERS = 2 at once, one ngspice thread a run), each after WARMUP trigger(s) that are not used.
 Each run ends at its last trigger's code change.
 
-Spacing (the note "dtc bench: where its CPU goes, and what was tried to cut it", section
-"Triggers 2 ns apart"; tt, 4.0 GHz, all 256 codes, each
-against the same code of the bench with one trigger every 4 ns, 64 codes a run): triggers 2.0 ns
-apart moved every code by 0.061 ps at most (full scale by 0.004 ps); 1.5 ns apart (the code
-change 0.375 ns before the next ramp) by up to 17 ps, mostly with the new code's bit 7: the reset
+Spacing (the note "dtc bench: where its CPU goes, and what was tried to cut it", its section
+"2026-12-19: triggers 2 ns apart"; tt, 4.0 GHz, all 256 codes, each against the same code of the
+bench with one trigger every 4 ns, of commit 30e8ecc): triggers 2.0 ns apart moved every code by
+0.061 ps at most (full scale by 0.004 ps) for 0.52 of the iterations; 1.5 ns apart (the code change
+0.325 ns before the next retiming edge) by up to 17 ps, mostly with the new code's bit 7: the reset
 had not settled. Triggers timed to each code (the code changed 40 ps after the expected `out`, the
-next retiming edge 0.825 ns after the change, 1.63 ns a trigger on average) moved the codes by
-0.24 ps, more after a short trigger: not taken.
+next retiming edge 0.825 ns after the change, 1.63 ns a trigger on average) moved the codes by up
+to 0.25 ps, more after a short trigger: not taken. The first trigger after the operating point is
+no measurement (57 ps off for code 0): one warm-up trigger a run.
+Whole bench at tt against commit 30e8ecc's (one run each): 572 017 Newton iterations against
+1 095 838, 220 945 time points against 436 687; every 4.0 GHz code within 0.061 ps, every 3.0 GHz
+code within 0.089 ps.
 
 Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes of CODES_3G: both
 ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries

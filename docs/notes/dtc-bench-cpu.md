@@ -199,3 +199,70 @@ the vco bench's rows moved by 0.002 GHz (f_max 6.2754 against 6.2732, the 0.50 V
 in its staircase) and 0.1 % (overlap 36.92 against 36.82); its CPU rose from 4.0 to 6.3 minutes
 on this machine (`signoff sim signoff/rudi.toml vco --corner tt`), and the model bench no longer
 runs its 16 staircases of 8.2 ns.
+
+## 2026-12-19: triggers 2 ns apart, and no run shared between benches
+
+What was run: the bench of commit 30e8ecc once at tt (`signoff sim signoff/rudi.toml dtc --corner
+tt`, with its number of runs at once set to 2 for that run only; the decks are the same), as the
+reference; then development runs of this bench's deck at tt, 4.0 GHz, all 256 codes in the
+bench's scrambled order, each setting changed alone, every code compared with the same code of the
+reference (schematic, transistors). The machine was loaded (load average 13 to 14 on 8 cores), so
+CPU seconds of different runs do not compare; iterations do (the same 117 devices in every run).
+
+Reference (commit 30e8ecc, tt): 1 016.7 ngspice CPU-seconds in all (user + sys of the command
+1 019.9 s, 17.0 CPU-minutes; 11:01 wall), its four 64-code runs at 4.0 GHz 98 210 time points and
+247 368 to 247 387 iterations each, 200 to 262 CPU-seconds each; full scale 543.661 ps, INL 0.3422 ps.
+
+| run | trigger period | codes a run | warm-up | time points | iterations | worst code vs reference (ps) | mean (ps) | full scale (ps) | INL (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference | 4 ns (one a reference period) | 64 | 1 | 392 840 | 989 522 | 0 | 0 | 543.661 | 0.3422 |
+| A | 1.5 ns (6 clk periods) | 64 | 1 | 151 160 | 400 640 | +17.249 (code 83) | +5.076 | 536.348 | 19.98 |
+| B | 2.0 ns (8 clk periods) | 64 | 1 | 199 288 | 517 978 | -0.061 (code 245) | -0.017 | 543.665 | 0.3921 |
+| C | 2.0 ns | 128 | 0 | 196 160 | 510 218 | +57.12 (code 0, the first after the operating point) | | | |
+| D | timed to each code, 1.63 ns on average | 64 | 1 | 164 250 | 427 807 | -0.247 (code 176) | -0.096 | 543.709 | 0.4149 |
+
+The code change was 1.3 ns after the div edge in A, B and C (the reference's 2.3 ns less four clk
+periods: the same phase of the clk), so the time from the code change to the next retiming clk edge
+was 0.325 ns in A, 0.825 ns in B and C (2.075 ns in the reference).
+
+- A: the reset had not settled. A least-squares fit of each code's difference on the bits of the
+  code and of the code before it gave -13.2 ps for the new code's bit 7 (-3.65 and -3.0 ps for bits
+  6 and 5) and +7.3 ps for the previous code's bit 7: the plates and the ramp node had not reached
+  their reset levels when the next ramp started. In B the same fit gave -0.049 ps (new bit 7) and
+  -0.012 ps (previous bit 7): a decay of about 90 ps a factor e between 0.325 and 0.825 ns.
+- B: every code within 0.061 ps of the reference; the INL rose by 0.050 ps (a code's INL by
+  0.085 ps at most), full scale moved by 0.004 ps. The CPU measure: 0.524 of the reference's
+  iterations for the 256 codes.
+- C: without the warm-up trigger the first code of each run, the first ramp after the dc operating
+  point, came 57.1 ps late (code 0) and 5.6 ps early (code 128): the warm-up stays. Without those two
+  codes, 128 codes a run gave every code within 0.061 ps of the reference and within 0.042 ps of B
+  (codes 64 and 192 now follow another code instead of a warm-up with their own).
+- D (the code changed 40 ps plus 2 % after each code's expected `out`, from a first run of codes 0
+  and 255; the next retiming edge the first clk edge 0.825 ns after the change, at least four clk
+  periods; plus the first run, 5 911 iterations): 17 % fewer iterations than B, but every code
+  moved, by -0.096 ps on average and by -0.034 to -0.247 ps, and the more the shorter the trigger
+  before it (a fit on the first 128 codes: -0.146 ps + 0.00043 ps x previous code). So a code change soon after `out` (while the ramp node is still
+  being reset), or a trigger shortly after another, moves the next delay by a few tenths of a
+  picosecond; with 2 ns triggers and the code change 1.3 ns after div neither shows. Not taken.
+- Not tried again: a larger maximum step (the earlier sections of this note: 4 and 5 ps moved a
+  code's INL by 0.25 and 0.37 ps, 6 ps and more stopped), looser tolerances (vntol = 1e-4 moved a
+  code's INL by 0.079 ps for 3 % fewer iterations). ngspice's maximum step is one figure for the
+  whole transient; a step limit for the quiet parts only was not found in it (the step-control
+  node of the section above did not hold the step).
+
+The bench now: triggers 2.0 ns apart at both clocks (8 clk periods at 4.0 GHz, 6 at 3.0 GHz), the
+code change 1.3 ns after the div edge, one warm-up trigger, 128 codes a run (two runs at once), each
+run ending at its last code change (the reference ran 2 ns past its last trigger); the 3.0 GHz codes
+and both integer-mode runs go two at a time after the 256 codes. The model bench's all_code_delays
+is the same two runs.
+
+All_code_delays no longer goes through spice.once_a_run (removed from benches/spice.py with
+shared_key and run_folder_top): the section "One 256-code run a signoff run" above is no longer
+the bench. Each bench run makes its 256 codes in its own folder (the dtc bench and the model bench
+each run them at every corner), and nothing is written to or read from build/signoff/NAME/shared.
+tests/test_dtc_codes.py holds the cases: two bench runs each run their own, a file planted in the
+shared folder is neither read nor changed, the runner has no sharing functions left, garbled or
+missing delays and a failed run fail; the deck's trigger period and code change; the log checks
+(a delay or edge not measured, a garbled value, `out` after the code change, the retiming edge
+out of its clk period, a second `out` edge before the next div edge); the figures (known INL and
+DNL, both signs of the worst code, the ends needed, swapped ends).
