@@ -16,14 +16,14 @@ What one run is (all schematic, transistors)
   rising half a clk period before the clk edge that retimes it and two clk periods wide, as the
   divider clocked by the same clk lines it up.
 - Triggers: one every trigger_clks(fclk) clk periods, the fewest whole clk periods that last
-  TRIGGER_MIN = 2.0 ns (8 at 4.0 GHz, 6 at 3.0 GHz), not one a reference period (4 ns): the delay
-  does not depend on the spacing at 2.0 ns (below), and the DTC's idle time between triggers cost
-  as much CPU a picosecond as its ramp.
+  TRIGGER_MIN = 2.75 ns (11 at 4.0 GHz, 2.75 ns; 9 at 3.0 GHz, 3.0 ns), not one a reference period
+  (4 ns): the delays do not depend on the spacing at 2.75 ns (below), and the DTC's idle time
+  between triggers cost as much CPU a picosecond as its ramp.
 - c0..c7 and en: the logic's levels (PWL sources, 20 ps edges) through the logic output driver
   lg_drv (benches/drivers.sp). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
   previous trigger, after that trigger's `out` has risen (checked: the latest, code 255 at ss_hot,
   rises about 1.17 ns after the div edge at 4.0 GHz and 1.21 ns at 3.0 GHz) and while the DTC is in
-  reset, 0.825 ns (4.0 GHz) or 0.867 ns (3.0 GHz) before the next retiming clk edge; one code a
+  reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0 GHz) before the next retiming clk edge; one code a
   trigger. (1.3 ns is the previous bench's 2.3 ns less four clk periods at 4.0 GHz and three at
   3.0 GHz: the code changes at the same phase of the clk as before.)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
@@ -38,25 +38,24 @@ most WORKERS = 2 at once, one ngspice thread a run), each after WARMUP trigger(s
 Each run ends at its last trigger's code change.
 
 Spacing (the note "dtc bench: where its CPU goes, and what was tried to cut it", its section
-"2026-12-19: triggers 2 ns apart"; tt, 4.0 GHz, all 256 codes, each against the same code of the
-bench with one trigger every 4 ns, of commit 30e8ecc): triggers 2.0 ns apart moved every code by
-0.061 ps at most (full scale by 0.004 ps) for 0.52 of the iterations; 1.5 ns apart (the code change
-0.325 ns before the next retiming edge) by up to 17 ps, mostly with the new code's bit 7: the reset
-had not settled. Triggers timed to each code (the code changed 40 ps after the expected `out`, the
-next retiming edge 0.825 ns after the change, 1.63 ns a trigger on average) moved the codes by up
-to 0.25 ps, more after a short trigger: not taken. The first trigger after the operating point is
-no measurement (57 ps off for code 0): one warm-up trigger a run.
-Whole bench at tt against commit 30e8ecc's (one run each): 572 017 Newton iterations against
-1 095 838, 220 945 time points against 436 687; every 4.0 GHz code within 0.061 ps, every 3.0 GHz
-code within 0.089 ps.
+"2026-12-19: triggers closer together"; each code against the same code of runs with one trigger
+every 4 ns and the code change 2.3 ns after div, the timing of commit 30e8ecc): the reset after
+a code change settles with the corner. At tt (all 256 codes, 4.0 GHz) triggers 2.0 ns apart moved
+every code by 0.061 ps at most, 1.5 ns apart by up to 17 ps (the code change 0.325 ns before the
+next retiming edge: mostly the new code's bit 7); at ss_hot 2.0 ns apart moved codes by up to
+4.6 ps (INL 5.8 ps) and 2.75 ns apart by 0.047 ps at most (the first 64 codes of the order).
+Triggers timed to each code (the code changed 40 ps after the expected `out`, the next retiming
+edge 0.825 ns after the change; tt) moved codes by up to 0.25 ps, more after a short trigger: not
+taken. The first trigger after the operating point is no measurement (57 ps off for code 0 at tt):
+one warm-up trigger a run.
 
 Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes of CODES_3G: both
 ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries
 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 (the INL's bow peaks near code 95: on
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
 256 at tt / ss_hot / ff_cold, in earlier runs), and 19 triggers to check the one-shot on. A
-trigger costs about 760 time points (3 ps steps over 2.0 ns) and 2000 Newton iterations of 117
-BSIM-CMG devices.
+trigger at 4.0 GHz costs about 1050 time points (3 ps steps over 2.75 ns) and 2700 Newton
+iterations of 117 BSIM-CMG devices.
 The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
 (the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
 frequency's INL over every code).
@@ -111,7 +110,7 @@ from benches import spice  # noqa: E402
 FCLKS = (4.0e9, 3.0e9)   # both ends of the output range: the DTC's clk is a VCO phase
 NCODES = 256
 WARMUP = 1               # triggers before the first measured one (with the first code)
-TRIGGER_MIN = 2.0e-9     # shortest trigger period (a whole number of clk periods)
+TRIGGER_MIN = 2.75e-9    # shortest trigger period (a whole number of clk periods)
 CODE_AFTER = 1.3e-9      # code change, after the div edge
 T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
 RSRC = "1k"              # source resistance of the clk and div sources
@@ -272,9 +271,9 @@ def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None
 
 def code_delays(c, netlist_path, folder, codes, fclk_hz, stats=None):
     """The delay (s) of each code in `codes`, in the same order: from the retiming clk edge to
-    `out`, with the DTC clocked at fclk_hz and one trigger a reference period (1/fref), en = 1.
-    Runs of SLICE codes through spice.run, at most WORKERS at once. Raises
-    spice.SimulationError if any delay can't be measured."""
+    `out`, with the DTC clocked at fclk_hz, one trigger every trigger_clks(fclk_hz) clk periods
+    (TRIGGER_MIN or just over), en = 1. Runs of SLICE codes through spice.run, at most WORKERS at once.
+    Raises spice.SimulationError if any delay can't be measured."""
     codes = [int(k) for k in codes]
     if not codes or any(not 0 <= k < NCODES for k in codes):
         raise spice.SimulationError("codes must be a non-empty list of 0..255: %r" % (codes[:8],))

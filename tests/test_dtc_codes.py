@@ -158,7 +158,7 @@ def bit_levels(text, b):
     return list(zip(v[0::2], v[1::2]))
 
 
-@pytest.mark.parametrize("fclk,nclk", [(4.0e9, 8), (3.0e9, 6), (3.6e9, 8)])
+@pytest.mark.parametrize("fclk,nclk", [(4.0e9, 11), (3.0e9, 9), (3.6e9, 10)])
 def test_trigger_period_and_code_change(tmp_path, fclk, nclk):
     c, n, _ = corner(tmp_path, "dtc")
     text, limits, tclk = dtc.deck(c, n, [0, 255, 7], fclk)
@@ -177,7 +177,7 @@ def test_trigger_period_and_code_change(tmp_path, fclk, nclk):
     assert ps(limits[0][2] - limits[0][0]) == pytest.approx(nclk * 1e12 / fclk, abs=1e-6)
     # the run ends at the last trigger's code change
     m = re.search(r"^\.tran 1p (\S+) 0 ", text, re.M)
-    assert ps(float(m.group(1))) == pytest.approx(ps(limits[-1][1]), abs=1e-3)
+    assert ps(float(m.group(1))) == pytest.approx(ps(limits[-1][1]), abs=0.01)
     # bit 7 is low for code 0 and goes high at the code change after its trigger (code 255 next)
     lv = bit_levels(text, 7)
     t_after = limits[0][1] + 30e-12

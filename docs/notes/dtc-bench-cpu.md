@@ -200,7 +200,7 @@ in its staircase) and 0.1 % (overlap 36.92 against 36.82); its CPU rose from 4.0
 on this machine (`signoff sim signoff/rudi.toml vco --corner tt`), and the model bench no longer
 runs its 16 staircases of 8.2 ns.
 
-## 2026-12-19: triggers 2 ns apart, and no run shared between benches
+## 2026-12-19: triggers closer together, and no run shared between benches
 
 What was run: the bench of commit 30e8ecc once at tt (`signoff sim signoff/rudi.toml dtc --corner
 tt`, with its number of runs at once set to 2 for that run only; the decks are the same), as the
@@ -241,20 +241,41 @@ was 0.325 ns in A, 0.825 ns in B and C (2.075 ns in the reference).
   and 255; the next retiming edge the first clk edge 0.825 ns after the change, at least four clk
   periods; plus the first run, 5 911 iterations): 17 % fewer iterations than B, but every code
   moved, by -0.096 ps on average and by -0.034 to -0.247 ps, and the more the shorter the trigger
-  before it (a fit on the first 128 codes: -0.146 ps + 0.00043 ps x previous code). So a code change soon after `out` (while the ramp node is still
-  being reset), or a trigger shortly after another, moves the next delay by a few tenths of a
-  picosecond; with 2 ns triggers and the code change 1.3 ns after div neither shows. Not taken.
+  before it (a fit on the first 128 codes: -0.146 ps + 0.00043 ps x previous code). So a code
+  change soon after `out` (while the ramp node is still being reset), or a trigger shortly after
+  another, moves the next delay by a few tenths of a picosecond; at tt with 2 ns triggers and the
+  code change 1.3 ns after div neither shows. Not taken.
 - Not tried again: a larger maximum step (the earlier sections of this note: 4 and 5 ps moved a
   code's INL by 0.25 and 0.37 ps, 6 ps and more stopped), looser tolerances (vntol = 1e-4 moved a
   code's INL by 0.079 ps for 3 % fewer iterations). ngspice's maximum step is one figure for the
   whole transient; a step limit for the quiet parts only was not found in it (the step-control
   node of the section above did not hold the step).
 
-The bench now: triggers 2.0 ns apart at both clocks (8 clk periods at 4.0 GHz, 6 at 3.0 GHz), the
-code change 1.3 ns after the div edge, one warm-up trigger, 128 codes a run (two runs at once), each
-run ending at its last code change (the reference ran 2 ns past its last trigger); the 3.0 GHz codes
-and both integer-mode runs go two at a time after the 256 codes. The model bench's all_code_delays
-is the same two runs.
+ss_hot, the bench with triggers 2.0 ns apart (`signoff sim signoff/rudi.toml dtc --corner ss_hot`):
+INL 5.79 ps (3.0 GHz; 5.35 ps at 4.0 GHz), DNL 1.60 LSB, against 0.68 ps and 0.04 LSB in the
+runs of the section "Runs of the bench with the choice". A fit of each code's end-point INL on
+the bits of the code and of the code before it gave -3.39 ps for the new code's bit 7 and +0.71 ps
+for the previous code's: the same unsettled reset as in A, slower at the slow corner (rscale and
+cscale 1.2, 0.665 V, 105 C). Then, at ss_hot, the first 64 codes of the order in one run each
+(development runs of this deck):
+
+| run | trigger period | code change to the next retiming edge | time points | iterations | worst code vs E (ps) | mean (ps) |
+|---|---|---|---|---|---|---|
+| E (reference) | 4 ns, code change 2.3 ns after div (commit 30e8ecc's timing) | 2.075 ns | 98 326 | 249 818 | 0 | 0 |
+| F | 2.75 ns (11 clk periods) | 1.575 ns | 67 870 | 175 172 | +0.047 (code 13) | +0.010 |
+| the bench at 2.0 ns | 2.0 ns | 0.825 ns | | | +4.571 (code 12) | |
+
+With the same decay as at tt this is a time constant near 160 ps at ss_hot (about 90 ps at tt);
+2.5 ns (1.325 ns to the next edge) was not run.
+
+The bench now: triggers 2.75 ns apart (11 clk periods at 4.0 GHz; 9 at 3.0 GHz, 3.0 ns), the code
+change 1.3 ns after the div edge, one warm-up trigger, 128 codes a run (two runs at once), each run
+ending at its last code change (the reference ran 2 ns past its last trigger); the 3.0 GHz codes
+and both integer-mode runs go two at a time after the 256 codes. The model bench's
+all_code_delays is the same two runs. The 2.0 ns figures above (B, C and the tt bench run) are
+kept as measured (the tt run of the bench at 2.0 ns: every 4.0 GHz code within 0.061 ps of the
+reference, every 3.0 GHz code within 0.089 ps of commit 30e8ecc's tt run, 572 017 iterations
+against 1 095 838, 670 ngspice CPU-seconds); the runs of the bench at 2.75 ns follow.
 
 All_code_delays no longer goes through spice.once_a_run (removed from benches/spice.py with
 shared_key and run_folder_top): the section "One 256-code run a signoff run" above is no longer
