@@ -48,6 +48,9 @@ Triggers timed to each code (the code changed 40 ps after the expected `out`, th
 edge 0.825 ns after the change; tt) moved codes by up to 0.25 ps, more after a short trigger: not
 taken. The first trigger after the operating point is no measurement (57 ps off for code 0 at tt):
 one warm-up trigger a run.
+The bench at tt against commit 30e8ecc's (one run each): every 4.0 GHz code within 0.033 ps,
+every 3.0 GHz code within 0.015 ps, 770 545 Newton iterations against 1 095 838 (853.7 against
+1 016.7 ngspice CPU-seconds, on a loaded machine).
 
 Codes: at 4.0 GHz all 256 codes (DNL needs every code); at 3.0 GHz the 19 codes of CODES_3G: both
 ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale), the carries

@@ -277,6 +277,34 @@ kept as measured (the tt run of the bench at 2.0 ns: every 4.0 GHz code within 0
 reference, every 3.0 GHz code within 0.089 ps of commit 30e8ecc's tt run, 572 017 iterations
 against 1 095 838, 670 ngspice CPU-seconds); the runs of the bench at 2.75 ns follow.
 
+Runs of the bench at 2.75 ns (`signoff sim signoff/rudi.toml dtc --corner C` under /usr/bin/time,
+one corner at a time, the machine loaded by other runs; schematic, transistors). CPU: the bench's
+own ngspice_cpu_s (user + sys of every ngspice run); iterations: ngspice_iterations.
+
+| corner | full_scale_ps | inl_ps | 4.0 GHz INL | 4.0 GHz DNL (LSB) | lsb_ps | offset_ps | iterations | ngspice CPU (s) | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 543.531 | 0.3450 | 0.3450 | 0.0598 | 2.1320 | 345.725 | 770 545 | 853.7 | 9:40 |
+| ss_hot | 644.344 | 0.6948 | 0.6948 | 0.0451 | 2.5269 | 395.867 | 777 730 | 698.9 | 8:31 |
+| ff_cold | 408.686 | 0.3040 | 0.2494 | 0.1590 | 1.6027 | 272.437 | 767 841 | 914.9 | 11:20 |
+| tt, commit 30e8ecc | 543.527 | 0.3422 | 0.3422 | 0.0613 | 2.1320 | 345.74 | 1 095 838 | 1 016.7 | 11:01 |
+
+- tt against commit 30e8ecc's run: every 4.0 GHz code within 0.033 ps (code 159; mean -0.019 ps),
+  a code's end-point INL within 0.016 ps; every 3.0 GHz code within 0.015 ps (code 1).
+- ss_hot: the first 64 codes within 0.047 ps of run E (4 ns timing); the rows against the runs of
+  the section "Runs of the bench with the choice" (644.342 ps, 0.6758 ps, DNL 0.0433): 644.344 ps,
+  0.6948 ps, 0.0451. ff_cold against them (408.694 ps, 0.3041 ps): 408.686 ps, 0.3040 ps.
+- The latest `out` (code 255, ss_hot) came 1040.2 ps (4.0 GHz) and 1040.6 ps (3.0 GHz) after its
+  retiming edge, about 1.18 and 1.22 ns after the div edge: 0.12 and 0.08 ns before the code change.
+- CPU: 0.70 of the reference's iterations at tt (0.70 to 0.71 at ss_hot and ff_cold against the
+  same reference). The CPU seconds an iteration moved with the machine's load, 0.93 ms in the reference
+  run and 0.90 to 1.19 ms in these, so the bench's CPU was 11.6 to 15.2 minutes a corner here. At
+  the reference's 0.93 ms an iteration 770 545 iterations are 11.9 CPU-minutes; the aim of 5
+  CPU-minutes a corner is not met. What holds it: at ss_hot a code change needs more than
+  0.825 ns (not settled: 4.6 ps) and at most 1.575 ns (settled: 0.047 ps) before the next
+  retiming edge, and it can come only after the latest `out`, 1.18 ns after its div edge; so
+  evenly spaced triggers last about 2.75 ns (2.5 ns, 1.325 ns of settling, was not run), and the
+  maximum step stays 3 ps.
+
 All_code_delays no longer goes through spice.once_a_run (removed from benches/spice.py with
 shared_key and run_folder_top): the section "One 256-code run a signoff run" above is no longer
 the bench. Each bench run makes its 256 codes in its own folder (the dtc bench and the model bench
