@@ -199,3 +199,119 @@ the vco bench's rows moved by 0.002 GHz (f_max 6.2754 against 6.2732, the 0.50 V
 in its staircase) and 0.1 % (overlap 36.92 against 36.82); its CPU rose from 4.0 to 6.3 minutes
 on this machine (`signoff sim signoff/rudi.toml vco --corner tt`), and the model bench no longer
 runs its 16 staircases of 8.2 ns.
+
+## 2026-12-19: triggers closer together, and no run shared between benches
+
+What was run: the bench of commit 30e8ecc once at tt (`signoff sim signoff/rudi.toml dtc --corner
+tt`, with its number of runs at once set to 2 for that run only; the decks are the same), as the
+reference; then development runs of this bench's deck at tt, 4.0 GHz, all 256 codes in the
+bench's scrambled order, each setting changed alone, every code compared with the same code of the
+reference (schematic, transistors). The machine was loaded (load average 13 to 14 on 8 cores), so
+CPU seconds of different runs do not compare; iterations do (the same 117 devices in every run).
+
+Reference (commit 30e8ecc, tt): 1 016.7 ngspice CPU-seconds in all (user + sys of the command
+1 019.9 s, 17.0 CPU-minutes; 11:01 wall), its four 64-code runs at 4.0 GHz 98 210 time points and
+247 368 to 247 387 iterations each, 200 to 262 CPU-seconds each; full scale 543.661 ps, INL 0.3422 ps.
+
+| run | trigger period | codes a run | warm-up | time points | iterations | worst code vs reference (ps) | mean (ps) | full scale (ps) | INL (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference | 4 ns (one a reference period) | 64 | 1 | 392 840 | 989 522 | 0 | 0 | 543.661 | 0.3422 |
+| A | 1.5 ns (6 clk periods) | 64 | 1 | 151 160 | 400 640 | +17.249 (code 83) | +5.076 | 536.348 | 19.98 |
+| B | 2.0 ns (8 clk periods) | 64 | 1 | 199 288 | 517 978 | -0.061 (code 245) | -0.017 | 543.665 | 0.3921 |
+| C | 2.0 ns | 128 | 0 | 196 160 | 510 218 | +57.12 (code 0, the first after the operating point) | | | |
+| D | timed to each code, 1.63 ns on average | 64 | 1 | 164 250 | 427 807 | -0.247 (code 176) | -0.096 | 543.709 | 0.4149 |
+
+The code change was 1.3 ns after the div edge in A, B and C (the reference's 2.3 ns less four clk
+periods: the same phase of the clk), so the time from the code change to the next retiming clk edge
+was 0.325 ns in A, 0.825 ns in B and C (2.075 ns in the reference).
+
+- A: the reset had not settled. A least-squares fit of each code's difference on the bits of the
+  code and of the code before it gave -13.2 ps for the new code's bit 7 (-3.65 and -3.0 ps for bits
+  6 and 5) and +7.3 ps for the previous code's bit 7: the plates and the ramp node had not reached
+  their reset levels when the next ramp started. In B the same fit gave -0.049 ps (new bit 7) and
+  -0.012 ps (previous bit 7): a decay of about 90 ps a factor e between 0.325 and 0.825 ns.
+- B: every code within 0.061 ps of the reference; the INL rose by 0.050 ps (a code's INL by
+  0.085 ps at most), full scale moved by 0.004 ps. The CPU measure: 0.524 of the reference's
+  iterations for the 256 codes.
+- C: without the warm-up trigger the first code of each run, the first ramp after the dc operating
+  point, came 57.1 ps late (code 0) and 5.6 ps early (code 128): the warm-up stays. Without those two
+  codes, 128 codes a run gave every code within 0.061 ps of the reference and within 0.042 ps of B
+  (codes 64 and 192 now follow another code instead of a warm-up with their own).
+- D (the code changed 40 ps plus 2 % after each code's expected `out`, from a first run of codes 0
+  and 255; the next retiming edge the first clk edge 0.825 ns after the change, at least four clk
+  periods; plus the first run, 5 911 iterations): 17 % fewer iterations than B, but every code
+  moved, by -0.096 ps on average and by -0.034 to -0.247 ps, and the more the shorter the trigger
+  before it (a fit on the first 128 codes: -0.146 ps + 0.00043 ps x previous code). So a code
+  change soon after `out` (while the ramp node is still being reset), or a trigger shortly after
+  another, moves the next delay by a few tenths of a picosecond; at tt with 2 ns triggers and the
+  code change 1.3 ns after div neither shows. Not taken.
+- Not tried again: a larger maximum step (the earlier sections of this note: 4 and 5 ps moved a
+  code's INL by 0.25 and 0.37 ps, 6 ps and more stopped), looser tolerances (vntol = 1e-4 moved a
+  code's INL by 0.079 ps for 3 % fewer iterations). ngspice's maximum step is one figure for the
+  whole transient; a step limit for the quiet parts only was not found in it (the step-control
+  node of the section above did not hold the step).
+
+ss_hot, the bench with triggers 2.0 ns apart (`signoff sim signoff/rudi.toml dtc --corner ss_hot`):
+INL 5.79 ps (3.0 GHz; 5.35 ps at 4.0 GHz), DNL 1.60 LSB, against 0.68 ps and 0.04 LSB in the
+runs of the section "Runs of the bench with the choice". A fit of each code's end-point INL on
+the bits of the code and of the code before it gave -3.39 ps for the new code's bit 7 and +0.71 ps
+for the previous code's: the same unsettled reset as in A, slower at the slow corner (rscale and
+cscale 1.2, 0.665 V, 105 C). Then, at ss_hot, the first 64 codes of the order in one run each
+(development runs of this deck):
+
+| run | trigger period | code change to the next retiming edge | time points | iterations | worst code vs E (ps) | mean (ps) |
+|---|---|---|---|---|---|---|
+| E (reference) | 4 ns, code change 2.3 ns after div (commit 30e8ecc's timing) | 2.075 ns | 98 326 | 249 818 | 0 | 0 |
+| F | 2.75 ns (11 clk periods) | 1.575 ns | 67 870 | 175 172 | +0.047 (code 13) | +0.010 |
+| the bench at 2.0 ns | 2.0 ns | 0.825 ns | | | +4.571 (code 12) | |
+
+With the same decay as at tt this is a time constant near 160 ps at ss_hot (about 90 ps at tt);
+2.5 ns (1.325 ns to the next edge) was not run.
+
+The bench now: triggers 2.75 ns apart (11 clk periods at 4.0 GHz; 9 at 3.0 GHz, 3.0 ns), the code
+change 1.3 ns after the div edge, one warm-up trigger, 128 codes a run (two runs at once), each run
+ending at its last code change (the reference ran 2 ns past its last trigger); the 3.0 GHz codes
+and both integer-mode runs go two at a time after the 256 codes. The model bench's
+all_code_delays is the same two runs. The 2.0 ns figures above (B, C and the tt bench run) are
+kept as measured (the tt run of the bench at 2.0 ns: every 4.0 GHz code within 0.061 ps of the
+reference, every 3.0 GHz code within 0.089 ps of commit 30e8ecc's tt run, 572 017 iterations
+against 1 095 838, 670 ngspice CPU-seconds); the runs of the bench at 2.75 ns follow.
+
+Runs of the bench at 2.75 ns (`signoff sim signoff/rudi.toml dtc --corner C` under /usr/bin/time,
+one corner at a time, the machine loaded by other runs; schematic, transistors). CPU: the bench's
+own ngspice_cpu_s (user + sys of every ngspice run); iterations: ngspice_iterations.
+
+| corner | full_scale_ps | inl_ps | 4.0 GHz INL | 4.0 GHz DNL (LSB) | lsb_ps | offset_ps | iterations | ngspice CPU (s) | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 543.531 | 0.3450 | 0.3450 | 0.0598 | 2.1320 | 345.725 | 770 545 | 853.7 | 9:40 |
+| ss_hot | 644.344 | 0.6948 | 0.6948 | 0.0451 | 2.5269 | 395.867 | 777 730 | 698.9 | 8:31 |
+| ff_cold | 408.686 | 0.3040 | 0.2494 | 0.1590 | 1.6027 | 272.437 | 767 841 | 914.9 | 11:20 |
+| tt, commit 30e8ecc | 543.527 | 0.3422 | 0.3422 | 0.0613 | 2.1320 | 345.74 | 1 095 838 | 1 016.7 | 11:01 |
+
+- tt against commit 30e8ecc's run: every 4.0 GHz code within 0.033 ps (code 159; mean -0.019 ps),
+  a code's end-point INL within 0.016 ps; every 3.0 GHz code within 0.015 ps (code 1).
+- ss_hot: the first 64 codes within 0.047 ps of run E (4 ns timing); the rows against the runs of
+  the section "Runs of the bench with the choice" (644.342 ps, 0.6758 ps, DNL 0.0433): 644.344 ps,
+  0.6948 ps, 0.0451. ff_cold against them (408.694 ps, 0.3041 ps): 408.686 ps, 0.3040 ps.
+- The latest `out` (code 255, ss_hot) came 1040.2 ps (4.0 GHz) and 1040.6 ps (3.0 GHz) after its
+  retiming edge, about 1.18 and 1.22 ns after the div edge: 0.12 and 0.08 ns before the code change.
+- CPU: 0.70 of the reference's iterations at tt (0.70 to 0.71 at ss_hot and ff_cold against the
+  same reference). The CPU seconds an iteration moved with the machine's load, 0.93 ms in the reference
+  run and 0.90 to 1.19 ms in these, so the bench's CPU was 11.6 to 15.2 minutes a corner here. At
+  the reference's 0.93 ms an iteration 770 545 iterations are 11.9 CPU-minutes; the aim of 5
+  CPU-minutes a corner is not met. What holds it: at ss_hot a code change needs more than
+  0.825 ns (not settled: 4.6 ps) and at most 1.575 ns (settled: 0.047 ps) before the next
+  retiming edge, and it can come only after the latest `out`, 1.18 ns after its div edge; so
+  evenly spaced triggers last about 2.75 ns (2.5 ns, 1.325 ns of settling, was not run), and the
+  maximum step stays 3 ps.
+
+All_code_delays no longer goes through spice.once_a_run (removed from benches/spice.py with
+shared_key and run_folder_top): the section "One 256-code run a signoff run" above is no longer
+the bench. Each bench run makes its 256 codes in its own folder (the dtc bench and the model bench
+each run them at every corner), and nothing is written to or read from build/signoff/NAME/shared.
+tests/test_dtc_codes.py holds the cases: two bench runs each run their own, a file planted in the
+shared folder is neither read nor changed, the runner has no sharing functions left, garbled or
+missing delays and a failed run fail; the deck's trigger period and code change; the log checks
+(a delay or edge not measured, a garbled value, `out` after the code change, the retiming edge
+out of its clk period, a second `out` edge before the next div edge); the figures (known INL and
+DNL, both signs of the worst code, the ends needed, swapped ends).
