@@ -46,7 +46,6 @@ SDC = ROOT / "flow" / "rudi_ctrl.sdc"
 DESIGN = "rudi_ctrl"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
-THREADS = 2                 # OpenROAD's threads (NUM_CORES of the flow)
 AGREE_PS = 1.0              # the flow's worst slack against the worse of the two corner sessions
 
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -191,9 +190,19 @@ def need(tool):
         raise CannotRun("%s is not installed" % tool)
 
 
+def threads():
+    """OpenROAD's threads (the flow's NUM_CORES): the cores this process may run on
+    (os.sched_getaffinity, so a run under taskset or a CI runner's cpuset gets its own count), not
+    the machine's."""
+    n = len(os.sched_getaffinity(0))
+    if n < 1:
+        raise CannotRun("no core in this process's affinity")
+    return n
+
+
 def make_cmd(flow_home, work, *targets):
     return ["make", "-C", str(flow_home), "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work,
-            "RUDI_ROOT=%s" % ROOT, "NUM_CORES=%d" % THREADS] + list(targets)
+            "RUDI_ROOT=%s" % ROOT, "NUM_CORES=%d" % threads()] + list(targets)
 
 
 def flow_lists(flow_home, work):
