@@ -169,6 +169,29 @@ def flow_area(metrics, route_log):
     return core, cells
 
 
+def step_times(name, log_text):
+    """One flow step's wall and CPU seconds from the closing line of its log ('Elapsed time:
+    0:30.18[h:]min:sec. CPU time: user 28.01 sys 0.81 (95%). ...'; wall as [h:]m:s): (wall,
+    user + sys). Exactly one such line."""
+    m = re.findall(r"^Elapsed time: ((?:\d+:)?\d+:\d+(?:\.\d+)?)\[h:\]min:sec\. CPU time: user %s "
+                   r"sys %s \(" % (NUM, NUM), log_text, re.M)
+    if len(m) != 1:
+        raise CannotRun("%d closing time lines in the log of step %s (want one)" % (len(m), name))
+    wall_text, user, sys_ = m[0]
+    wall = 0.0
+    for part in wall_text.split(":"):
+        wall = 60 * wall + float(part)
+    return wall, float(user) + float(sys_)
+
+
+def flow_times(logs):
+    """Every step's (wall, CPU) in seconds, by the flow's log names (logs/.../*.log, in order)."""
+    files = sorted(p for p in Path(logs).glob("*.log") if not p.name.endswith(".tmp.log"))
+    if not files:
+        raise CannotRun("the flow wrote no step log in %s" % logs)
+    return [(p.stem,) + step_times(p.stem, p.read_text(errors="replace")) for p in files]
+
+
 # ---------------------------------------------------------- running the flow
 
 STA_TCL = """\
@@ -246,6 +269,11 @@ def main():
         tail = log.read_text(errors="replace")[-3000:]
         raise CannotRun("the flow failed (exit %d, see %s):\n%s" % (p.returncode, log, tail))
     print("flow: done in %.1f min" % ((time.time() - t0) / 60))
+    steps = flow_times(logs)
+    for name, wall, cpu in steps:
+        print("step %-26s wall %7.1f s  cpu %7.1f s" % (name, wall, cpu))
+    flow_wall = sum(w for _, w, _ in steps)
+    flow_cpu = sum(c for _, _, c in steps)
     sys.stdout.flush()
 
     # 2. each corner alone
@@ -305,6 +333,8 @@ def main():
     print("cell_area_um2 = %.2f" % cells)
     for c in CORNERS:
         print("power_%s_uw = %.2f" % (c, power[c] * 1e6))
+    print("flow_wall_minutes = %.2f" % (flow_wall / 60))
+    print("flow_cpu_minutes = %.2f" % (flow_cpu / 60))
     print("bench_minutes = %.2f" % ((time.time() - t0) / 60))
     return 0
 

@@ -29,3 +29,24 @@ export TNS_END_PERCENT = 5
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
+
+# Run time (docs/notes/flow-run-time.md: the runs on 2 cores that chose these). The placement
+# density stays the platform's 0.60: a larger core (30 % utilisation, 0.35 density) made every
+# detailed-routing pass slower, not faster.
+# One free site on each side of every cell, in global and detailed placement: no two cells abut,
+# so the pin access analysis has no neighbour patterns to combine (0.8 CPU-minutes a run in place
+# of about 3).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# The detailed router takes the access points that the global routing step computed and stored
+# in the design (-no_pin_access) instead of computing them again; the other arguments are the
+# flow's own (DETAILED_ROUTE_END_ITERATION 64, verbose 1, a report every 5 iterations). The
+# check is unchanged: routed with no violation (5_route_drc.rpt and the router's log).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# Global placement without the routability and timing-driven passes (the design has no
+# congestion, and its tight paths are register-to-register hops with no logic); Yosys/ABC with
+# the area script. Setup and hold are still repaired after clock tree synthesis and global
+# routing, and timed on the routed design at both corners.
+export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 0
+export ABC_AREA = 1

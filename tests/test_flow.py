@@ -151,3 +151,41 @@ def test_threads_without_a_core_fail(monkeypatch):
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: set())
     with pytest.raises(flow.CannotRun):
         flow.threads()
+
+
+STEP_LOG = ("Design area 711 um^2 32% utilization.\n"
+            "Elapsed time: 0:30.18[h:]min:sec. CPU time: user 28.01 sys 0.81 (95%). "
+            "Peak memory: 345516KB.\n")
+
+
+def test_step_times():
+    wall, cpu = flow.step_times("3_5_place_dp", STEP_LOG)
+    assert round(wall * 100) == 3018 and round(cpu * 100) == 2882     # centiseconds, abs 0
+    # minutes and hours count: 12:01.50 is 721.5 s, 1:02:03.00 is 3723 s
+    assert flow.step_times("x", STEP_LOG.replace("0:30.18", "12:01.50"))[0] == 721.5
+    assert flow.step_times("x", STEP_LOG.replace("0:30.18", "1:02:03.00"))[0] == 3723.0
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: "",                                                   # no closing line
+    lambda t: t + t,                                                # two
+    lambda t: t.replace("user 28.01", "user 28.O1"),                # garbled
+    lambda t: t.replace("0:30.18[h:]", "[h:]"),                     # no wall time
+])
+def test_step_times_garbled_fails(edit):
+    with pytest.raises(flow.CannotRun):
+        flow.step_times("3_5_place_dp", edit(STEP_LOG))
+
+
+def test_flow_times(tmp_path):
+    (tmp_path / "1_synth.log").write_text(STEP_LOG.replace("0:30.18", "0:10.00"))
+    (tmp_path / "3_5_place_dp.log").write_text(STEP_LOG)
+    (tmp_path / "5_2_route.tmp.log").write_text("still running\n")      # not a finished step
+    steps = flow.flow_times(tmp_path)
+    assert [s[0] for s in steps] == ["1_synth", "3_5_place_dp"]
+    assert sum(s[1] for s in steps) == pytest.approx(40.18, abs=1e-9)
+    (tmp_path / "4_1_cts.log").write_text("crashed\n")
+    with pytest.raises(flow.CannotRun):
+        flow.flow_times(tmp_path)
+    with pytest.raises(flow.CannotRun):
+        flow.flow_times(tmp_path / "none")
