@@ -1,0 +1,69 @@
+# Flow: run time of the logic's bench (the stock OpenROAD flow, asap7, 2 cores)
+
+**Seen.** Bench flow (benches/flow.py) took 23.9 CPU-minutes and 16.5 minutes of wall time in the
+CI run of f90302c, 17.9 CPU-minutes of them in detailed routing, which met 1 070 violations after
+its first pass (CORE_UTILIZATION 45, the platform's PLACE_DENSITY 0.60). The aim: at most 10
+minutes of wall time on 2 cores, the same checks (routed with no violation; setup and hold at the
+platform's slow and fast corners with the 5 % derate, on the routed and extracted design; hold
+repaired with its 20 ps margin).
+
+**What was run.** Each study run is the whole bench (python3 benches/flow.py, its own
+SIGNOFF_DIR under /tmp) on a copy of flow/, rtl/ and benches/ with one configuration, under
+`/usr/bin/time -v taskset -c <2 cores>`, with the flow's NUM_CORES 2. Up to four such runs went
+at once on separate core pairs while the other benches of the project ran on the machine (load
+average 13 to 15 on its 8 cores throughout): CPU seconds were dearer than in an idle machine and
+the router's two threads got about 1.1 to 1.4 cores. Compare the figures within this study, not
+with the CI run. Runs stopped before their end are marked; some were stopped to free cores.
+
+| run | configuration (beyond the committed one of f90302c) | figures |
+|---|---|---|
+| A | none (45 %, 0.60) | pin access in the global routing step 3:06 CPU (4:44 wall); stopped in detailed routing |
+| B | 35 %, 0.45 | pin access 2:56 CPU in global routing and 2:56 again in detailed routing; stopped |
+| C | 30 %, 0.35 | pin access 2:30 and 2:32 CPU; stopped in the router's first pass |
+| D | C, no routability-driven placement | pin access 3:38 CPU; stopped |
+| E | D, router reuses the stored access points (-no_pin_access) | router's first pass 12:33 CPU (10:05 wall), 995 violations; stopped in pass 2 |
+| F | D, one site of padding each side of every cell | pin access 0:48 CPU in each step; first pass 12:33 CPU, 934 violations; stopped |
+| G | F, -no_pin_access, no timing-driven placement, ABC area script | whole run: flow 30.8 min wall, 32.4 CPU-min; router 25.1 CPU-min (passes 11:53 CPU / 893 violations, 10:34 / 64, 2:04 / 37, 0:30 / 0); setup +30.6 ps (slow), hold +19.9 ps (fast); core 2 159 um2, cells 742 um2 |
+| I | 40 %, 0.50, G's settings but timing-driven placement on, global routing capacity adjustment 0.5 | first pass 9:22 CPU (8:37 wall), 942 violations; stopped |
+| J | 45 %, 0.60 with G's settings (the committed configuration) | whole run: flow 26.8 min wall, 33.3 CPU-min; synthesis to global routing 297 s wall; router 1 617 CPU-s, 1 237 s wall (first pass 9:49 CPU / 1 164 violations, second 11:56 / 112, then short passes to 0); setup +35.0 ps (slow), hold +21.5 ps (fast); core 1 435 um2, cells 732 um2 |
+| L | 50 %, 0.70, G's settings | first pass at 90 % after 8:45 wall (J's whole first pass: 7:14), 642 violations at 90 %; stopped |
+| M | J with the M1-M2 rail vias 0.54 um apart (V1 shapes 25 000 instead of 238 000) | first pass at 60 % after 4:52 wall (J: 4:18); stopped |
+| FG | G's settings with the fault flow_fb_low_ns applied | setup -212.5 ps (slow), -94.2 ps (fast), hold +22.0 ps, no violation, 27.5 min |
+
+**Where the time goes (run J, CPU seconds).** Synthesis 22; floorplan, tapcells, PDN 37;
+placement 119 (of which global placement 46); clock trees and their repair 48; global routing 76
+(pin access 35); detailed routing 1 617; fill, extraction and final report 76. Every step reads
+the ten Liberty files of the two corners again (about 8 s each step, 17 steps).
+
+**Findings.**
+- Pin access was computed twice, by the global routing step and again by the detailed router,
+  about 3 CPU-minutes each with the cells abutting. With one site of padding on each side of
+  every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT 1) no two cells touch and
+  it took 0.6 to 0.8 CPU-minutes; with `-no_pin_access` the router uses the access points that
+  the global routing step stored in the design and does not compute them again. The fault's run
+  (FG), where the global routing step's repair added one buffer for setup and five for hold and
+  the legaliser moved cells after them (1.7 um in all), routed with no violation this way too. Together about 5 CPU-minutes a run.
+- The router's first two passes each rip up and reroute the whole design, whatever the number
+  of violations (run G's second pass took 10:34 CPU for 893 violations, its third 2:04 for 64):
+  about 10 to 12 CPU-minutes each here, 80 % of the router's time. A lower density does not cut
+  them: at 30 % and 0.35 (runs E, F, G) the first pass took 12 CPU-minutes and 10 to 11 minutes
+  of wall time against 9:49 CPU and 7:14 wall at 45 % and 0.60 (J), with 900 to 1 000 violations
+  in both; padding, the placer's settings and fewer PDN vias (M) did not change a pass's time
+  either. A denser core (L, 50 % and 0.70) was not faster. The utilisation and density therefore
+  stay at 45 % and 0.60.
+- Global placement without its timing-driven and routability passes, and ABC's area script,
+  took about 40 s off the placement and synthesis (G, J against D, E, F); the setup slack on the
+  routed design stayed where it was (+30.6 and +35.0 ps against +32 ps in the CI run of f90302c),
+  on the same retiming hop in fb's 250 ps low time.
+
+**Result.** The committed configuration (run J's; the bench run of the commit that adds this note
+is in the commit message) keeps every check and saves the pin access twice over, but the flow
+does not come down to 10 minutes on 2 cores: the two full passes of the detailed router alone
+take about 20 CPU-minutes on this machine as loaded. What is left open: the number of cells the
+router must connect. The logic maps to 5 087 instances with 18 700 pins; 656 of them are the
+register cell with asynchronous set and reset (DFFASRHQNx1, the platform's only register with an
+asynchronous input), each with a tie cell on its unused input (656 TIEHIx1 instances) and most
+with an inverter behind its inverted output (1 069 INVx1). Registers without the asynchronous
+reset where the logic allows it would remove most of those 2 000 instances; that is a change of
+rtl/, not of the flow's configuration. Not tried: a global routing capacity adjustment with the
+45 % core, and the routing layers limited to M2-M5 (both runs started, not finished here).
