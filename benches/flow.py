@@ -6,7 +6,8 @@
 What it does, all in its own folder ($SIGNOFF_DIR, else build/flow when run by hand; the flow's
 work is its sub-folder orfs/, emptied first):
 1. Runs the stock flow ($FLOW_HOME, platform asap7) on flow/config.mk and flow/rudi_ctrl.sdc:
-   make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<folder>/orfs RUDI_ROOT=<root>.
+   make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<folder>/orfs RUDI_ROOT=<root>
+   NUM_CORES=<the cores this process may use (os.sched_getaffinity), not the machine's>.
    Synthesis (Yosys, read_slang, top rudi_ctrl) at the slow corner, placement, clock trees, timing
    repair at the slow and fast corners (hold with a margin), global and detailed routing, and the
    flow's final extraction (OpenRCX) and report. Nothing of $FLOW_HOME is copied into the project.
@@ -27,6 +28,8 @@ work is its sub-folder orfs/, emptied first):
                                      OpenSTA's default switching activity (no simulation vectors)
    and the flow's own worst slack (6_finish.rpt, both corners in one session) beside them: it must
    match the worse of the two corners within 1 ps (no generated clock here: they have one latency).
+   Each flow step's wall and CPU seconds (the closing line of its log) are printed too, and their
+   sums as flow_wall_minutes and flow_cpu_minutes (docs/notes/flow-run-time.md).
 It exits non-zero when something cannot run or read: a missing tool, a failed flow step, a missing
 report, a line that does not parse. Every figure comes from the routed layout of the logic (cells
 placed and routed, wires extracted by the flow), none from a schematic.
