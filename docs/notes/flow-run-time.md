@@ -33,7 +33,7 @@ with the CI run. Runs stopped before their end are marked; some were stopped to 
 **Where the time goes (run J, CPU seconds).** Synthesis 22; floorplan, tapcells, PDN 37;
 placement 119 (of which global placement 46); clock trees and their repair 48; global routing 76
 (pin access 35); detailed routing 1 617; fill, extraction and final report 76. Every step reads
-the ten Liberty files of the two corners again (about 8 s each step, 17 steps).
+the ten Liberty files of the two corners again (about 8 CPU-s in each of its 16 OpenROAD steps).
 
 **Findings.**
 - Pin access was computed twice, by the global routing step and again by the detailed router,
@@ -56,14 +56,32 @@ the ten Liberty files of the two corners again (about 8 s each step, 17 steps).
   routed design stayed where it was (+30.6 and +35.0 ps against +32 ps in the CI run of f90302c),
   on the same retiming hop in fb's 250 ps low time.
 
-**Result.** The committed configuration (run J's; the bench run of the commit that adds this note
-is in the commit message) keeps every check and saves the pin access twice over, but the flow
-does not come down to 10 minutes on 2 cores: the two full passes of the detailed router alone
-take about 20 CPU-minutes on this machine as loaded. What is left open: the number of cells the
-router must connect. The logic maps to 5 087 instances with 18 700 pins; 656 of them are the
-register cell with asynchronous set and reset (DFFASRHQNx1, the platform's only register with an
-asynchronous input), each with a tie cell on its unused input (656 TIEHIx1 instances) and most
-with an inverter behind its inverted output (1 069 INVx1). Registers without the asynchronous
-reset where the logic allows it would remove most of those 2 000 instances; that is a change of
-rtl/, not of the flow's configuration. Not tried: a global routing capacity adjustment with the
-45 % core, and the routing layers limited to M2-M5 (both runs started, not finished here).
+**Result.** The committed configuration is run J's. Measured at commit a9784c6 with
+`/usr/bin/time -v taskset -c 6,7 signoff sim signoff/rudi.toml flow` (the machine loaded as
+above): the bench took 24.9 minutes of wall time and 31.3 CPU-minutes (1 815 s user, 63 s
+system); the flow's steps 24.0 minutes and 30.4 CPU-minutes, of which synthesis through global
+routing 335 s of wall time and the detailed router 16.8 minutes and 22.7 CPU-minutes (passes of
+8:34 CPU to 1 164 violations, 9:47 to 112, 3:35 to 46, 0:45 to 0). Figures of the routed and
+extracted logic: setup slack +0.035 ns at the slow corner (+0.154 ns at fast), hold slack
++0.0215 ns at the fast corner (+0.052 ns at slow), no routing violation, a core of 1 435 um2 with
+732 um2 of cells, 0.53 mW (slow) and 0.84 mW (fast) at OpenSTA's default activity. The fault flow_fb_low_ns
+(tests/faults/flow_fb_low_ns.patch applied to a copy of the worktree, the same command on cores
+4 and 5 at the same time) still fails flow_setup_slack: setup slack -0.2277 ns at the slow corner
+(-0.101 ns at fast), hold +0.0211 ns, no routing violation; 29.1 minutes of wall time for the
+bench, 36.1 CPU-minutes for the flow's steps.
+
+So every check is kept and the pin access is saved twice over, but the flow does not come down
+to 10 minutes on 2 cores: the two full passes of the detailed router alone take about 18 to 20
+CPU-minutes on this machine as loaded, more than the whole budget on two cores.
+
+**Open.** The number of cells the router must connect. The logic maps to 5 087 instances with
+18 700 pins; 656 of them are the register cell with asynchronous set and reset (DFFASRHQNx1, the
+platform's only register with an asynchronous input), each with a tie cell on its unused input
+(656 TIEHIx1 instances), and 1 069 inverters (INVx1), most behind the registers' inverted
+outputs. Registers without the asynchronous reset where the logic allows it would remove most
+of those 2 000 instances; that is a change of rtl/, not of the flow's configuration. Two further
+settings were run with run J's configuration, for the record: a global routing capacity
+adjustment of 0.5 on every layer in place of the platform's 0.25 (first pass 8:14 CPU and 5:24
+wall to 997 violations, second 10:40 and 8:08 to 61: no clear gain) and the routing layers
+limited to M2-M5 (MAX_ROUTING_LAYER; the router's own -bottom/-top_routing_layer arguments are
+refused by this OpenROAD, DRT-0509, so the bench failed in that run as it should). The run with MAX_ROUTING_LAYER M5 alone was not finished by the time of this note.
