@@ -17,14 +17,14 @@ with the CI run. Runs stopped before their end are marked; some were stopped to 
 
 | run | configuration (beyond the committed one of f90302c) | figures |
 |---|---|---|
-| A | none (45 %, 0.60) | pin access in the global routing step 3:06 CPU (4:44 wall); stopped in detailed routing |
+| A | none (45 %, 0.60) | pin access in the global routing step 3:06 CPU (4:44 wall); stopped in the router's pin access |
 | B | 35 %, 0.45 | pin access 2:56 CPU in global routing and 2:56 again in detailed routing; stopped |
 | C | 30 %, 0.35 | pin access 2:30 and 2:32 CPU; stopped in the router's first pass |
 | D | C, no routability-driven placement | pin access 3:38 CPU; stopped |
 | E | D, router reuses the stored access points (-no_pin_access) | router's first pass 12:33 CPU (10:05 wall), 995 violations; stopped in pass 2 |
 | F | D, one site of padding each side of every cell | pin access 0:48 CPU in each step; first pass 12:33 CPU, 934 violations; stopped |
 | G | F, -no_pin_access, no timing-driven placement, ABC area script | whole run: flow 30.8 min wall, 32.4 CPU-min; router 25.1 CPU-min (passes 11:53 CPU / 893 violations, 10:34 / 64, 2:04 / 37, 0:30 / 0); setup +30.6 ps (slow), hold +19.9 ps (fast); core 2 159 um2, cells 742 um2 |
-| I | 40 %, 0.50, G's settings but timing-driven placement on, global routing capacity adjustment 0.5 | first pass 9:22 CPU (8:37 wall), 942 violations; stopped |
+| I | 40 %, 0.50, padding, -no_pin_access, no routability-driven placement, global routing capacity adjustment 0.5 | first pass 9:22 CPU (8:37 wall), 942 violations; stopped |
 | J | 45 %, 0.60 with G's settings (the committed configuration) | whole run: flow 26.8 min wall, 33.3 CPU-min; synthesis to global routing 297 s wall; router 1 617 CPU-s, 1 237 s wall (first pass 9:49 CPU / 1 164 violations, second 11:56 / 112, then short passes to 0); setup +35.0 ps (slow), hold +21.5 ps (fast); core 1 435 um2, cells 732 um2 |
 | L | 50 %, 0.70, G's settings | first pass at 90 % after 8:45 wall (J's whole first pass: 7:14), 642 violations at 90 %; stopped |
 | M | J with the M1-M2 rail vias 0.54 um apart (V1 shapes 25 000 instead of 238 000) | first pass at 60 % after 4:52 wall (J: 4:18); stopped |
@@ -42,13 +42,14 @@ the ten Liberty files of the two corners again (about 8 CPU-s in each of its 16 
   it took 0.6 to 0.8 CPU-minutes; with `-no_pin_access` the router uses the access points that
   the global routing step stored in the design and does not compute them again. The fault's run
   (FG), where the global routing step's repair added one buffer for setup and five for hold and
-  the legaliser moved cells after them (1.7 um in all), routed with no violation this way too. Together about 5 CPU-minutes a run.
+  the legaliser moved cells after them (1.7 um in all), routed with no
+  violation this way too. Together about 5 CPU-minutes a run.
 - The router's first two passes each rip up and reroute the whole design, whatever the number
   of violations (run G's second pass took 10:34 CPU for 893 violations, its third 2:04 for 64):
   about 10 to 12 CPU-minutes each here, 80 % of the router's time. A lower density does not cut
   them: at 30 % and 0.35 (runs E, F, G) the first pass took 12 CPU-minutes and 10 to 11 minutes
-  of wall time against 9:49 CPU and 7:14 wall at 45 % and 0.60 (J), with 900 to 1 000 violations
-  in both; padding, the placer's settings and fewer PDN vias (M) did not change a pass's time
+  of wall time against 9:49 CPU and 7:14 wall at 45 % and 0.60 (J), with 900 to 1 200 violations
+  in all; padding, the placer's settings and fewer PDN vias (M) did not change a pass's time
   either. A denser core (L, 50 % and 0.70) was not faster. The utilisation and density therefore
   stay at 45 % and 0.60.
 - Global placement without its timing-driven and routability passes, and ABC's area script,
@@ -56,7 +57,7 @@ the ten Liberty files of the two corners again (about 8 CPU-s in each of its 16 
   routed design stayed where it was (+30.6 and +35.0 ps against +32 ps in the CI run of f90302c),
   on the same retiming hop in fb's 250 ps low time.
 
-**Result.** The committed configuration is run J's. Measured at commit a9784c6 with
+**Result.** The committed configuration is run J's. Measured at commit 0ab56e8 with
 `/usr/bin/time -v taskset -c 6,7 signoff sim signoff/rudi.toml flow` (the machine loaded as
 above): the bench took 24.9 minutes of wall time and 31.3 CPU-minutes (1 815 s user, 63 s
 system); the flow's steps 24.0 minutes and 30.4 CPU-minutes, of which synthesis through global
