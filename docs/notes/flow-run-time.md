@@ -83,6 +83,9 @@ outputs. Registers without the asynchronous reset where the logic allows it woul
 of those 2 000 instances; that is a change of rtl/, not of the flow's configuration. Two further
 settings were run with run J's configuration, for the record: a global routing capacity
 adjustment of 0.5 on every layer in place of the platform's 0.25 (first pass 8:14 CPU and 5:24
-wall to 997 violations, second 10:40 and 8:08 to 61: no clear gain) and the routing layers
+wall to 997 violations, second 10:40 and 8:08 to 61, the router in all 22:35 CPU and 16:29 wall against 22:43 and 16:49
+in the measured run: no gain) and the routing layers
 limited to M2-M5 (MAX_ROUTING_LAYER; the router's own -bottom/-top_routing_layer arguments are
-refused by this OpenROAD, DRT-0509, so the bench failed in that run as it should). The run with MAX_ROUTING_LAYER M5 alone was not finished by the time of this note.
+refused by this OpenROAD, DRT-0509, so the bench failed in that run as it should). With MAX_ROUTING_LAYER M5 alone the router's first pass took 11:38 CPU and 6:57
+wall to 1 178 violations (the measured run: 8:34 and 6:48 to 1 164): no gain; that run was
+stopped there.
