@@ -75,12 +75,13 @@ So every check is kept and the pin access is saved twice over, but the flow does
 to 10 minutes on 2 cores: the two full passes of the detailed router alone take about 18 to 20
 CPU-minutes on this machine as loaded, more than the whole budget on two cores.
 
-**Open.** The number of cells the router must connect. The logic maps to 5 087 instances with
-18 700 pins; 656 of them are the register cell with asynchronous set and reset (DFFASRHQNx1, the
-platform's only register with an asynchronous input), each with a tie cell on its unused input
-(656 TIEHIx1 instances), and 1 069 inverters (INVx1), most behind the registers' inverted
-outputs. Registers without the asynchronous reset where the logic allows it would remove most
-of those 2 000 instances; that is a change of rtl/, not of the flow's configuration. Two further
+**Open.** The number of cells the router must connect. In run J's synthesis the logic maps to 5 151
+instances (with the tie cells) and 18 603 pins; 656 of them are the register cell with
+asynchronous set and reset (DFFASRHQNx1, the only register with an asynchronous input in the
+platform's SEQ library), each with a tie cell on its unused input (656 TIEHIx1 instances), and
+there are 1 307 inverters (INVx1), 514 of them driven straight by a register's inverted output.
+Registers without the asynchronous reset where the logic allows it would remove most of the tie
+cells and many of those inverters; that is a change of rtl/, not of the flow's configuration. Two further
 settings were run with run J's configuration, for the record: a global routing capacity
 adjustment of 0.5 on every layer in place of the platform's 0.25 (first pass 8:14 CPU and 5:24
 wall to 997 violations, second 10:40 and 8:08 to 61, the router in all 22:35 CPU and 16:29 wall against 22:43 and 16:49
