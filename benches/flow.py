@@ -6,7 +6,8 @@
 What it does, all in its own folder ($SIGNOFF_DIR, else build/flow when run by hand; the flow's
 work is its sub-folder orfs/, emptied first):
 1. Runs the stock flow ($FLOW_HOME, platform asap7) on flow/config.mk and flow/rudi_ctrl.sdc:
-   make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<folder>/orfs RUDI_ROOT=<root>.
+   make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<folder>/orfs RUDI_ROOT=<root>
+   NUM_CORES=<the cores this process may use (os.sched_getaffinity), not the machine's>.
    Synthesis (Yosys, read_slang, top rudi_ctrl) at the slow corner, placement, clock trees, timing
    repair at the slow and fast corners (hold with a margin), global and detailed routing, and the
    flow's final extraction (OpenRCX) and report. Nothing of $FLOW_HOME is copied into the project.
@@ -27,6 +28,8 @@ work is its sub-folder orfs/, emptied first):
                                      OpenSTA's default switching activity (no simulation vectors)
    and the flow's own worst slack (6_finish.rpt, both corners in one session) beside them: it must
    match the worse of the two corners within 1 ps (no generated clock here: they have one latency).
+   Each flow step's wall and CPU seconds (the closing line of its log) are printed too, and their
+   sums as flow_wall_minutes and flow_cpu_minutes (docs/notes/flow-run-time.md).
 It exits non-zero when something cannot run or read: a missing tool, a failed flow step, a missing
 report, a line that does not parse. Every figure comes from the routed layout of the logic (cells
 placed and routed, wires extracted by the flow), none from a schematic.
@@ -46,7 +49,6 @@ SDC = ROOT / "flow" / "rudi_ctrl.sdc"
 DESIGN = "rudi_ctrl"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
-THREADS = 2                 # OpenROAD's threads (NUM_CORES of the flow)
 AGREE_PS = 1.0              # the flow's worst slack against the worse of the two corner sessions
 
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -170,6 +172,29 @@ def flow_area(metrics, route_log):
     return core, cells
 
 
+def step_times(name, log_text):
+    """One flow step's wall and CPU seconds from the closing line of its log ('Elapsed time:
+    0:30.18[h:]min:sec. CPU time: user 28.01 sys 0.81 (95%). ...'; wall as [h:]m:s): (wall,
+    user + sys). Exactly one such line."""
+    m = re.findall(r"^Elapsed time: ((?:\d+:)?\d+:\d+(?:\.\d+)?)\[h:\]min:sec\. CPU time: user %s "
+                   r"sys %s \(" % (NUM, NUM), log_text, re.M)
+    if len(m) != 1:
+        raise CannotRun("%d closing time lines in the log of step %s (want one)" % (len(m), name))
+    wall_text, user, sys_ = m[0]
+    wall = 0.0
+    for part in wall_text.split(":"):
+        wall = 60 * wall + float(part)
+    return wall, float(user) + float(sys_)
+
+
+def flow_times(logs):
+    """Every step's (wall, CPU) in seconds, by the flow's log names (logs/.../*.log, in order)."""
+    files = sorted(p for p in Path(logs).glob("*.log") if not p.name.endswith(".tmp.log"))
+    if not files:
+        raise CannotRun("the flow wrote no step log in %s" % logs)
+    return [(p.stem,) + step_times(p.stem, p.read_text(errors="replace")) for p in files]
+
+
 # ---------------------------------------------------------- running the flow
 
 STA_TCL = """\
@@ -191,9 +216,19 @@ def need(tool):
         raise CannotRun("%s is not installed" % tool)
 
 
+def threads():
+    """OpenROAD's threads (the flow's NUM_CORES): the cores this process may run on
+    (os.sched_getaffinity, so a run under taskset or a CI runner's cpuset gets its own count), not
+    the machine's."""
+    n = len(os.sched_getaffinity(0))
+    if n < 1:
+        raise CannotRun("no core in this process's affinity")
+    return n
+
+
 def make_cmd(flow_home, work, *targets):
     return ["make", "-C", str(flow_home), "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work,
-            "RUDI_ROOT=%s" % ROOT, "NUM_CORES=%d" % THREADS] + list(targets)
+            "RUDI_ROOT=%s" % ROOT, "NUM_CORES=%d" % threads()] + list(targets)
 
 
 def flow_lists(flow_home, work):
@@ -237,6 +272,11 @@ def main():
         tail = log.read_text(errors="replace")[-3000:]
         raise CannotRun("the flow failed (exit %d, see %s):\n%s" % (p.returncode, log, tail))
     print("flow: done in %.1f min" % ((time.time() - t0) / 60))
+    steps = flow_times(logs)
+    for name, wall, cpu in steps:
+        print("step %-26s wall %7.1f s  cpu %7.1f s" % (name, wall, cpu))
+    flow_wall = sum(w for _, w, _ in steps)
+    flow_cpu = sum(c for _, _, c in steps)
     sys.stdout.flush()
 
     # 2. each corner alone
@@ -296,6 +336,8 @@ def main():
     print("cell_area_um2 = %.2f" % cells)
     for c in CORNERS:
         print("power_%s_uw = %.2f" % (c, power[c] * 1e6))
+    print("flow_wall_minutes = %.2f" % (flow_wall / 60))
+    print("flow_cpu_minutes = %.2f" % (flow_cpu / 60))
     print("bench_minutes = %.2f" % ((time.time() - t0) / 60))
     return 0
 
