@@ -1,7 +1,7 @@
 # Flow: half-cycle paths from falling-edge flops miss setup (fb's low time; the Gray count)
 
 **Seen.** The first run of the logic through the stock OpenROAD flow (flow/config.mk,
-flow/rudi_ctrl.sdc, platform asap7, one run by hand under build/, stopped in the timing repair
+flow/rudi_ctrl.sdc, platform asap7, one run of the flow outside signoff, in a folder under build/, stopped in the timing repair
 after global routing) missed setup by 1.71 ns after clock tree synthesis (4_cts_final.rpt, slow
 corner: the platform's SS Liberty, 0.63 V, 100 C, 5 % derate), at 146 endpoints: all but a few
 in the fb domain (u_lms.l_q, u_lms.act, u_lms.net, u_lms.cnt, u_lms.trim_done, u_frac.acc,
@@ -28,7 +28,7 @@ u_cnt.g2 (rtl/rudi_fbcount.sv: the Gray word's second flop, FALLING clk_ref) thr
 decode (a 10-bit XOR chain) and the band search's difference and comparison into u_bs.fail,
 u_bs.result and u_bs.best (rising clk_ref): half a reference period, 2 ns, for about 2.2 ns of
 logic at the slow corner. Slack after global routing: -354 ps (the SDC above); -233 ps in a
-comparison run by hand with fb at a 50 % duty cycle (fb's low time set to 2000 ps, not kept),
+comparison run of the flow outside signoff with fb at a 50 % duty cycle (fb's low time set to 2000 ps, not kept),
 where the fb group's worst was -74 ps, on the same e_q path. So the logic misses at the
 platform's slow corner even with fb's low time set aside.
 
