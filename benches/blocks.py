@@ -87,6 +87,11 @@ OFF_CYCLE = 1                  # a whole cycle with en = 0 (after the start-up)
 PHASES_PS = (-100, 0, 100)
 LOOP_CODE = 1                  # the pump code the loop runs at (ICP_BY_NINT, docs/loop_design.md)   # fb minus ref in the pfd_cp runs
 MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
+# pfd_pulse (its widths) and the early runs (early at the falling ref edge) read nothing between
+# the edges' fine spans, where the PFD idles: a longer step there
+# (docs/notes/model-bench-cpu.md: the same pulse widths and early readings)
+PULSE_MAX_STEP = "10p"
+EARLY_MAX_STEP = "10p"
 FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
 FINE_SPAN = (-20e-12, 120e-12)   # around each cycle's rising ref and fb edges
 MID_STEP = 2e-12              # at the falling edges
@@ -293,9 +298,11 @@ def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
 
 
 # ------------------------------------------------------------------------------ pfd + cp
-def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, netlist_path=None):
+def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, netlist_path=None,
+                 max_step=MAX_STEP):
     """ref and fb through real drivers into pfd -> cp -> loop filter. fb_offsets: fb's edge after
-    ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high)."""
+    ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high);
+    max_step: the largest step, between the edges' fine spans."""
     tref = 1.0 / c["fref"]
     ncyc = len(fb_offsets)
     ref_edges = [T0 + k * tref for k in range(ncyc)]
@@ -327,7 +334,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
         TRAN_OPTIONS, SUPPLY_RAMP, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
         _logic("en", "en", en) + _logic("hold", "hold", "0"),
         _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
-        _filter_lines(netlist_path), _steps(ref_edges, fb_edges, tref, tstop), tstop, MAX_STEP,
+        _filter_lines(netlist_path), _steps(ref_edges, fb_edges, tref, tstop), tstop, max_step,
         name, vec)
 
 
@@ -338,13 +345,14 @@ def _window(c, k):
     return t0, t0 + tref
 
 
-def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE):
+def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE, max_step=MAX_STEP):
     """One pfd_cp run at fb - ref = dt (s) with en rising before edge EN_EDGE; returns
-    (t, columns dict, charge of each cycle in C)."""
+    (t, columns dict, charge of each cycle in C). max_step: _pfd_cp_body's."""
     tref = 1.0 / c["fref"]
     name = "pfd_cp_%s%d_c%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)), code)
     en_rise = T0 + (EN_EDGE - 0.5) * tref
-    body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code, netlist_path=netlist_path)
+    body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code, netlist_path=netlist_path,
+                        max_step=max_step)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 18)
     t = a[:, 0]
@@ -377,7 +385,7 @@ def _pulses(c, t, cols):
 
 def pfd_pulse(c, netlist_path, folder):
     """Up/dn pulse width at zero phase error (s): the mean of the up and dn pulses."""
-    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0)
+    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0, max_step=PULSE_MAX_STEP)
     w = _pulses(c, t, cols)
     return float(0.5 * (w["up"].mean() + w["dn"].mean()))
 
@@ -388,7 +396,8 @@ def _early_run(c, netlist_path, folder, name, advances):
     advance advances[j]; returns [(advance measured at the pins, early read at the falling ref edge)]."""
     tref = 1.0 / c["fref"]
     offs = [0.0] * EARLY_START + [-x for x in advances]
-    body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path)
+    body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path,
+                        max_step=EARLY_MAX_STEP)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 6)
     t, early, ref, fb = a[:, 0], a[:, 1], a[:, 3], a[:, 5]

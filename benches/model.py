@@ -8,11 +8,10 @@ Run by signoff as a command bench (every block in `cell`):
 1. Block measurements through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by the block owners'
    functions (each uses benches/spice.py run() and raises spice.SimulationError when it can't
    measure):
-     vco.all_tuning_curves       every band's frequency at VCO_VCTRL_V, made once a
-                                 signoff run with the vco bench (its VCTRL: the same levels)
+     vco.all_tuning_curves       every band's frequency at VCO_VCTRL_V (the vco bench's
+                                 levels, a shorter sweep: benches/vco.py FAST_*), run here
      dtc.all_code_delays         the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ,
-                                 made once a signoff run with the dtc bench (the one that
-                                 gets there first runs it, the other reads it)
+                                 run here
      blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V
      blocks.pfd_pulse            up/dn pulse width at zero phase error
      blocks.early_threshold      how far fb comes before ref where the early sampler flips
@@ -20,6 +19,10 @@ Run by signoff as a command bench (every block in `cell`):
      noise_vco.vco_noise         free-running phase noise (ISF and .noise) at the lock point
      noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
      noise_dtc.dtc_noise         DTC edge noise
+   Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
+   bench's run. The pump noise takes the pulse width that pfd_pulse measured (cp_noise pulse_s).
+   After them the bench prints the ngspice CPU of its runs by part (cpu_by_part), read from the
+   runs' logs.
    R1, C1, C2 come from the lpf cell of $SIGNOFF_NETLIST with the corner's rscale and cscale.
    And, where their owners provide them, dtc.bypass_delay (dtc_en = 0), mmd.clk_to_div and
    blocks.hold_settle (the hold approach's time constant); without them the model uses the code-0
@@ -57,8 +60,8 @@ from model import linear, loop, noise, rows  # noqa: E402,F401
 VCO_VCTRL_V = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50]    # the curves' points: the loop's range
                                  # (benches/vco.py VLO..VHI); the model extrapolates beyond it
 CP_VCTRL_V = [0.15 + 0.025 * k for k in range(17)]   # 0.15 .. 0.55 V (DC sweeps, cheap)
-DTC_FCLK_HZ = 4.0e9              # the DTC's retiming clock while its codes are measured: the
-                                 # dtc bench's 4.0 GHz run, shared with it (dtc.all_code_delays)
+DTC_FCLK_HZ = 4.0e9              # the DTC's retiming clock while its codes are measured (the
+                                 # dtc bench's first clock, dtc.FCLKS[0])
 F_LOCK_HZ = 3.59375e9            # where the VCO's and the pump's noise are measured
 SOURCE = "model, parameters from this corner's schematic block runs"
 
@@ -106,11 +109,13 @@ def measure(c, fn, net, folder, pool, log):
         fut["mmd"] = pool.submit(fn["clk_to_div"], c, net, folder)
     if "hold_settle" in fn:
         fut["hold_settle"] = pool.submit(fn["hold_settle"], c, net, folder, HOLD_FROM_V)
-    f_vco, v_src = fut["vco"].result()
-    log("vco tuning curves: 16 bands at %d levels, run in %s" % (len(VCO_VCTRL_V), v_src))
-    d, d_src = fut["dtc"].result()
+    f_vco = fut["vco"].result()
+    log("vco tuning curves: 16 bands at %d levels, this bench's own runs in %s" % (
+        len(VCO_VCTRL_V), folder))
+    d, _ = fut["dtc"].result()
     d = [float(x) for x in d]
-    log("dtc code delays: 256 codes at %.1f GHz, run in %s" % (DTC_FCLK_HZ / 1e9, d_src))
+    log("dtc code delays: 256 codes at %.1f GHz, this bench's own runs in %s" % (
+        DTC_FCLK_HZ / 1e9, folder))
     if len(d) != 256:
         raise spice.SimulationError("code_delays gave %d delays, not 256" % len(d))
     cps = [x.result() for x in cp]
@@ -161,7 +166,7 @@ def measure(c, fn, net, folder, pool, log):
     vlock = linear.vctrl_for(p, band, F_LOCK_HZ)
     icp = rows.icp_for(int(F_LOCK_HZ // c["fref"]))
     nv = pool.submit(fn["vco_noise"], c, net, folder, band, vlock)
-    nc = pool.submit(fn["cp_noise"], c, net, folder, icp, vlock)
+    nc = pool.submit(fn["cp_noise"], c, net, folder, icp, vlock, p["pfd"]["reset_pulse_s"])
     p["noise"]["vco"] = nv.result()
     p["noise"]["cp"] = nc.result()
     p["noise_point"] = {"band": band, "vctrl_v": vlock, "icp": icp, "f_hz": F_LOCK_HZ}
@@ -190,6 +195,40 @@ def lpf(c):
     if set(vals) != {"r1", "c1", "c2"}:
         raise spice.SimulationError("lpf: r1, c1, c2 not all found (found %s)" % sorted(vals))
     return {"r1_ohm": vals["r1"], "c1_f": vals["c1"], "c2_f": vals["c2"]}
+
+
+# The parts of the bench's ngspice CPU, by run name (spice.run writes NAME.sp and NAME.log, and
+# the log ends with the run's CPU): the first pattern that matches a name takes it.
+CPU_PARTS = [
+    ("vco curves", r"vco_b\d+"),
+    ("vco noise", r"nz_.*"),
+    ("dtc bypass", r"dtc_.*bypass"),
+    ("dtc codes", r"dtc_.*"),
+    ("dtc noise", r"noise_dtc.*"),
+    ("pump currents", r"cp_dc_.*"),
+    ("pump noise", r"cp_noise_.*"),
+    ("ref noise", r"ref_rx_.*"),
+    ("pfd pulse", r"pfd_cp_.*"),
+    ("early threshold", r"pfd_early_.*"),
+    ("hold", r"cp_hold_.*"),
+]
+
+
+def cpu_by_part(folder):
+    """{part: (ngspice CPU seconds, runs)} of every spice.run in FOLDER (a NAME.log beside its
+    NAME.sp), parts as CPU_PARTS names them and "other" for the rest. A run's log without its
+    CPU line raises SimulationError (spice.cpu_seconds)."""
+    import re
+    out = {name: [0.0, 0] for name, _ in CPU_PARTS}
+    out["other"] = [0.0, 0]
+    for lg in sorted(pathlib.Path(folder).glob("*.log")):
+        if not lg.with_suffix(".sp").exists():
+            continue                      # not a spice.run log (signoff's command.log)
+        sec = spice.cpu_seconds(lg.read_text(errors="replace"))
+        part = next((name for name, pat in CPU_PARTS if re.fullmatch(pat, lg.stem)), "other")
+        out[part][0] += sec
+        out[part][1] += 1
+    return {k: (v[0], v[1]) for k, v in out.items() if v[1]}
 
 
 def spice_number(s):
@@ -232,6 +271,12 @@ def main():
             traceback.print_exc(file=sys.stdout)
             print("error: block measurement failed: %s: %s" % (e.__class__.__name__, e))
             return 1
+        parts = cpu_by_part(folder)
+        print("note: ngspice CPU of this bench's runs by part (minutes, runs): %s" % ", ".join(
+            "%s %.2f (%d)" % (k, sec / 60, n) for k, (sec, n) in parts.items()))
+        print("ngspice_cpu_minutes_dtc_codes = %.2f" % (parts.get("dtc codes", (0.0, 0))[0] / 60))
+        print("ngspice_cpu_minutes_blocks = %.2f" % (sum(
+            v for k, (v, _) in parts.items() if k != "dtc codes") / 60))
         out = folder / "model" / "params" / ("%s.json" % c["name"])
         out.parent.mkdir(parents=True, exist_ok=True)
         text = json.dumps(p, indent=1) + "\n"

@@ -4,15 +4,17 @@
 the schematic (ngspice has no periodic noise analysis, and its devices are silent in transient);
 each figure says so where it is printed.
 
-  cp_noise(c, netlist_path, folder, icp, vctrl) -> {"s_i_white_a2_hz", "s_i_flicker_a2", "on_fraction"}
+  cp_noise(c, netlist_path, folder, icp, vctrl, pulse_s=None)
+      -> {"s_i_white_a2_hz", "s_i_flicker_a2", "on_fraction"}
       The pump at code icp with up = 1 and dn = 1 (both sources into vctrl, as during a pulse),
       fed by its own bias cell (whose noise it mirrors), en, hold and the code through lg_drv,
       vctrl forced at `vctrl` by a source: the output current's noise is the current into that
       source, sensed by a 1 ohm transresistance (a controlled source, noiseless).
       S_i(f) = white + flicker / f (A^2/Hz, one-sided) fitted over FIT_BAND (least squares on the
       relative error). on_fraction = the up/dn pulse width at zero phase error (benches/blocks.py
-      pfd_pulse, a transient of the PFD driving the pump) x fref: the share of time the pump's
-      noise reaches vctrl when the loop is locked.
+      pfd_pulse, a transient of the PFD driving the pump; or pulse_s, that width as the caller
+      measured it) x fref: the share of time the pump's noise reaches vctrl when the loop is
+      locked.
   ref_noise(c, netlist_path, folder) -> {"s_t_white_s2_hz", "s_t_flicker_s2"}
       The reference receiver (ref_rx of benches/drivers.sp) as benches/loop.py feeds it: the
       250 MHz sine source behind 50 ohm and the 100 fF pad, loaded by the PFD's ref input
@@ -84,12 +86,19 @@ def _noise_table(folder, name):
     return a[:, 0], a[:, 1] ** 2
 
 
-def cp_noise(c, netlist_path, folder, icp, vctrl):
-    """The pump's output current noise while on, and its on-time fraction; see the module's text."""
+def cp_noise(c, netlist_path, folder, icp, vctrl, pulse_s=None):
+    """The pump's output current noise while on, and its on-time fraction; see the module's text.
+    pulse_s: the up/dn pulse width at zero phase error (blocks.pfd_pulse) when the caller has
+    measured it at this corner in this run (the model bench); None runs pfd_pulse here."""
     code = blocks._check_code(icp)
     vctrl = float(vctrl)
     if not 0.05 < vctrl < c["vdd"] - 0.05:
         raise ValueError("vctrl %r is outside the pump's range" % vctrl)
+    if pulse_s is not None:
+        pulse_s = float(pulse_s)
+        if not (math.isfinite(pulse_s) and 0 < pulse_s < 1.0 / c["fref"]):
+            raise ValueError("pulse_s %r is not a pulse width within a reference period"
+                             % (pulse_s,))
     name = "cp_noise_%d_%03d" % (code, int(round(vctrl * 1000)))
     body = (".option method=trap\nvs vdd 0 {vdd}\n" +
             blocks._pump("", 1, 1, "{vdd}", "0", code, "vo") +
@@ -102,7 +111,7 @@ def cp_noise(c, netlist_path, folder, icp, vctrl):
         white, flicker = fit_white_flicker(f, s)
     except ValueError as e:
         raise spice.SimulationError("%s: %s" % (name, e))
-    width = blocks.pfd_pulse(c, netlist_path, folder)
+    width = blocks.pfd_pulse(c, netlist_path, folder) if pulse_s is None else pulse_s
     return {"s_i_white_a2_hz": white, "s_i_flicker_a2": flicker,
             "on_fraction": float(width * c["fref"])}
 

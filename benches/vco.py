@@ -79,9 +79,8 @@ if str(ROOT) not in sys.path:
 from benches import spice  # noqa: E402
 
 VLO, VHI = 0.25, 0.50            # the loop's vctrl range (see the docstring)
-VCTRL = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # sweep levels, VLO..VHI: the model bench's
-                                 # points too, so that one run a signoff run serves both
-                                 # (all_tuning_curves)
+VCTRL = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # sweep levels, VLO..VHI (the model bench's
+                                 # points too, benches/model.py VCO_VCTRL_V)
 F_LOCK = 3.59375e9               # lock target: 250 MHz x 14.375
 DV_K = 0.02                      # half the vctrl step of the gain measurement
 T_FIRST = 1.0e-9                 # the first level is held this much longer (ring start from .ic)
@@ -92,6 +91,14 @@ SETTLE = 0.35e-9                 # skipped after each vctrl step (a window of 0.
 LOCK_SEG = 1.6e-9                # each level of the lock-point run
 LOCK_SETTLE = 0.8e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
+# The model bench's sweep (all_tuning_curves): the same levels and deck, shorter levels, every
+# level's frequency from the eight buffered phases pooled (each over its own whole cycles), so
+# that a window of 1.125 periods holds a whole cycle of every phase (FAST_SEG - FAST_SETTLE:
+# down to 1.6 GHz). Compared with the vco bench's sweep: docs/notes/model-bench-cpu.md.
+FAST_T_FIRST = 1.0e-9
+FAST_SEG = 0.9e-9
+FAST_SETTLE = 0.3e-9
+FAST_PHASES = 8
 MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
 T_REST = 6e-9                    # length of a start from rest
@@ -122,7 +129,7 @@ def window(i, t_first=None, seg=None, settle=None):
 
 
 def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "ck4"), tstep=TSTEP,
-         seg=None):
+         seg=None, t_first=None):
     """One transient of the VCO with its bias, band drivers, phase buffers and lane loads.
     levels: vctrl staircase (level_start); rest: start from a supply ramp with no .ic;
     save: node voltages written to NAME.txt after time and the five supply currents."""
@@ -130,7 +137,7 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
     bits = [(band >> j) & 1 for j in range(4)]
     pwl = ["0 %g" % levels[0]]
     for i in range(1, len(levels)):
-        t0 = level_start(i, seg=seg)
+        t0 = level_start(i, t_first=t_first, seg=seg)
         pwl.append("%.6e %g %.6e %g" % (t0 - 2e-12, levels[i - 1], t0, levels[i]))
 
     def supply(v):
@@ -228,28 +235,43 @@ def freq_in(tcs, t0, t1):
     return cycles / span, first
 
 
-def sweep_band(c, netlist_path, folder, band, levels):
+def sweep_band(c, netlist_path, folder, band, levels, t_first=None, seg=None, settle=None,
+               phases=2):
+    """One staircase transient of BAND through LEVELS (rising order); the frequency of each level
+    from the rising mid-supply crossings of the buffered phases in its window (freq_in): ck0 and
+    ck4 (PHASES = 2) or ck0..ck7 (PHASES = 8, each phase over its own whole cycles, so that the
+    spacing of the phases does not enter)."""
+    t_first = T_FIRST if t_first is None else t_first
+    seg = SEG if seg is None else seg
+    settle = SETTLE if settle is None else settle
+    if phases not in (2, 8):
+        raise ValueError("phases must be 2 (ck0, ck4) or 8 (ck0..ck7), not %r" % (phases,))
+    save = ("ck0", "ck4") if phases == 2 else tuple("ck%d" % k for k in range(8))
     name = "vco_b%02d" % band
-    tstop = T_FIRST + len(levels) * SEG
-    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop))
-    t, cols = load(folder, name, 2)
-    tcs = [crossings(t, cols[k], c["vdd"] / 2) for k in (0, 1)]
+    tstop = t_first + len(levels) * seg
+    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop, save=save, seg=seg,
+                                 t_first=t_first))
+    t, cols = load(folder, name, len(save))
+    tcs = [crossings(t, cols[k], c["vdd"] / 2) for k in range(len(save))]
     out = []
     for i, vc in enumerate(levels):
-        f, _ = freq_in(tcs, *window(i))
+        f, _ = freq_in(tcs, *window(i, t_first, seg, settle))
         if f is None:
-            raise spice.SimulationError("%s: no whole cycle of ck0 or of ck4 at vctrl = %g V"
-                                        % (name, vc))
+            raise spice.SimulationError("%s: no whole cycle of %s at vctrl = %g V"
+                                        % (name, " or ".join(save), vc))
         out.append(f)
     return out
 
 
-def tuning_curves(c, netlist_path, folder, bands, vctrls):
+def tuning_curves(c, netlist_path, folder, bands, vctrls, t_first=None, seg=None, settle=None,
+                  phases=2):
     """Frequency (Hz) of each band in BANDS at each control voltage in VCTRLS (V): f_hz[band][k],
     in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a
-    band (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run.
-    Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 CPU-second a
-    nanosecond (16 bands x 4 levels, 93 ns, took 90 to 104 CPU-seconds; the bench now takes 6).
+    band (vctrl levels in rising order, SEG each, the first T_FIRST longer, SETTLE skipped after
+    each step; PHASES: sweep_band), up to WORKERS at once through spice.run. The defaults are the
+    vco bench's sweep; all_tuning_curves gives the model bench's shorter one.
+    Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 to 2.5 CPU-seconds a
+    nanosecond (2.4 on a loaded machine: 16 bands x 6 levels of 1.2 ns took 20 s a band at tt).
     Raises spice.SimulationError when a run fails or a level holds too few cycles."""
     vctrls = [float(v) for v in vctrls]
     if not vctrls or not list(bands):
@@ -258,7 +280,8 @@ def tuning_curves(c, netlist_path, folder, bands, vctrls):
     levels = [vctrls[k] for k in order]
     bands = list(bands)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        got = list(ex.map(lambda b: sweep_band(c, netlist_path, folder, b, levels), bands))
+        got = list(ex.map(lambda b: sweep_band(c, netlist_path, folder, b, levels, t_first, seg,
+                                               settle, phases), bands))
     result = []
     for f_sorted in got:
         f = [0.0] * len(vctrls)
@@ -268,28 +291,27 @@ def tuning_curves(c, netlist_path, folder, bands, vctrls):
     return result
 
 
+def check_curves(r, nlevels):
+    """SimulationError unless R is NBANDS lists of NLEVELS frequencies (floats, 0.1 to 100 GHz)."""
+    if not (isinstance(r, list) and len(r) == NBANDS and all(
+            isinstance(row, list) and len(row) == nlevels
+            and all(isinstance(x, float) and 1e8 < x < 1e11 for x in row) for row in r)):
+        raise spice.SimulationError("tuning curves: not %d bands of %d levels" % (
+            NBANDS, nlevels))
+
+
 def all_tuning_curves(c, netlist_path, folder, vctrls):
-    """tuning_curves of all NBANDS bands at VCTRLS, made once a signoff run for the benches that
-    ask for the same (the vco bench and the model bench: spice.once_a_run, keyed by the corner's
-    header, the vco, phase_buf and bias cells, the lanes' loads, the drivers, this file and the
-    levels). Returns (f_hz[band][k], folder): the run folder that made them."""
+    """tuning_curves of all NBANDS bands at VCTRLS, run by the calling bench in FOLDER (its own
+    run folder: nothing is shared with another bench), with the model bench's sweep: levels of
+    FAST_SEG, FAST_SETTLE skipped after each step, the first level FAST_T_FIRST longer, every
+    level's frequency from all eight buffered phases (see the constants for the comparison with
+    the vco bench's sweep). Returns f_hz[band][k]."""
     vctrls = [float(v) for v in vctrls]
-
-    def compute():
-        return [[float(x) for x in row]
-                for row in tuning_curves(c, netlist_path, folder, range(NBANDS), vctrls)]
-
-    def check(r):
-        if not (isinstance(r, list) and len(r) == NBANDS and all(
-                isinstance(row, list) and len(row) == len(vctrls)
-                and all(isinstance(x, float) and 1e8 < x < 1e11 for x in row) for row in r)):
-            raise spice.SimulationError("tuning curves: not %d bands of %d levels" % (
-                NBANDS, len(vctrls)))
-
-    key = spice.shared_key(c, netlist_path, ["vco", "phase_buf", "bias"],
-                           [ROOT / "benches" / "lanes.sp", ROOT / "benches" / "drivers.sp",
-                            __file__], vctrls)
-    return spice.once_a_run(c, "vco_curves", key, compute, check)
+    r = [[float(x) for x in row] for row in tuning_curves(
+        c, netlist_path, folder, range(NBANDS), vctrls, FAST_T_FIRST, FAST_SEG, FAST_SETTLE,
+        FAST_PHASES)]
+    check_curves(r, len(vctrls))
+    return r
 
 
 def slews(t, v, t0, t1, vdd):
@@ -429,8 +451,11 @@ def main():
     c = spice.corner()
     folder = c["dir"]
     netlist = c["netlist"]
-    curves, src = all_tuning_curves(c, netlist, folder, VCTRL)
-    print("# tuning curves: all %d bands, run in %s" % (NBANDS, src))
+    curves = [[float(x) for x in row]
+              for row in tuning_curves(c, netlist, folder, range(NBANDS), VCTRL)]
+    check_curves(curves, len(VCTRL))
+    print("# tuning curves: all %d bands, this bench's own runs (vco_b00..vco_b%02d)"
+          % (NBANDS, NBANDS - 1))
     with open(pathlib.Path(folder) / "tuning.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["corner", "band", "vctrl", "f_ghz"])

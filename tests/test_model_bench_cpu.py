@@ -1,0 +1,106 @@
+"""The model bench's own runs and their cheaper forms, on inputs whose answer is known:
+benches/model.py cpu_by_part, benches/vco.py all_tuning_curves (its check and its pooled phases),
+benches/noise_vco.py kick_pwl, benches/noise_cp.py cp_noise's pulse width."""
+import numpy as np
+import pytest
+
+from benches import model, noise_cp, noise_vco, spice, vco
+
+
+def write_run(folder, name, cpu_s=None):
+    (folder / (name + ".sp")).write_text("* deck\n")
+    tail = "" if cpu_s is None else "\nspice.run: ngspice cpu_s = %.2f\n" % cpu_s
+    (folder / (name + ".log")).write_text("ngspice log" + tail)
+
+
+def test_cpu_by_part_sums_by_name(tmp_path):
+    write_run(tmp_path, "vco_b00", 12.5)
+    write_run(tmp_path, "vco_b15", 7.5)
+    write_run(tmp_path, "dtc_4000m_s0", 100.0)
+    write_run(tmp_path, "dtc_3600m_bypass", 8.0)
+    write_run(tmp_path, "nz_b07_v3533_kick", 40.0)
+    write_run(tmp_path, "pfd_early_0", 30.0)
+    write_run(tmp_path, "pfd_cp_p0_c1", 20.0)
+    write_run(tmp_path, "something_new", 1.0)
+    (tmp_path / "command.log").write_text("the bench's own output, no CPU line\n")
+    p = model.cpu_by_part(tmp_path)
+    assert p["vco curves"] == (20.0, 2)
+    assert p["dtc codes"] == (100.0, 1)          # the bypass run is not a code run
+    assert p["dtc bypass"] == (8.0, 1)
+    assert p["vco noise"] == (40.0, 1)
+    assert p["early threshold"] == (30.0, 1) and p["pfd pulse"] == (20.0, 1)
+    assert p["other"] == (1.0, 1)
+    assert "pump currents" not in p                # parts with no run are left out
+
+
+def test_cpu_by_part_fails_on_a_log_without_cpu(tmp_path):
+    write_run(tmp_path, "vco_b00", 12.5)
+    write_run(tmp_path, "vco_b01")                 # a run whose log lost its CPU line
+    with pytest.raises(spice.SimulationError):
+        model.cpu_by_part(tmp_path)
+
+
+def test_check_curves_shape():
+    good = [[3.0e9 + 1e7 * k for k in range(6)] for _ in range(vco.NBANDS)]
+    vco.check_curves(good, 6)
+    with pytest.raises(spice.SimulationError):
+        vco.check_curves(good[:-1], 6)             # a band missing
+    with pytest.raises(spice.SimulationError):
+        vco.check_curves(good, 5)                  # a level too many
+    bad = [row[:] for row in good]
+    bad[3][2] = 3.5                                # GHz where Hz is meant
+    with pytest.raises(spice.SimulationError):
+        vco.check_curves(bad, 6)
+
+
+def test_freq_in_eight_phases_each_over_its_own_cycles():
+    # eight phases of a 400 ps period, unevenly spaced (the spacing must not enter), in a window
+    # of 1.2 periods: each phase has one whole cycle of its own there
+    per = 400e-12
+    offs = [0.0, 47e-12, 101e-12, 149e-12, 203e-12, 251e-12, 297e-12, 352e-12]
+    tcs = [np.arange(10) * per + o + 1e-12 for o in offs]
+    f, _ = vco.freq_in(tcs, 1.0e-9, 1.0e-9 + 1.2 * per)
+    assert f * per == pytest.approx(1.0, abs=1e-9)
+    # ck0 and ck4 alone in the same window: only some of them have a whole cycle, same answer
+    f2, _ = vco.freq_in([tcs[0], tcs[4]], 1.0e-9, 1.0e-9 + 1.2 * per)
+    assert f2 * per == pytest.approx(1.0, abs=1e-9)
+    # a window shorter than a period: no whole cycle of any phase
+    f3, _ = vco.freq_in(tcs, 1.0e-9, 1.0e-9 + 0.9 * per)
+    assert f3 is None
+
+
+def test_sweep_band_phases_checked():
+    with pytest.raises(ValueError):
+        vco.sweep_band({}, "x", "x", 0, [0.3], phases=4)
+
+
+def test_model_sweep_window_holds_a_cycle_of_every_phase():
+    # the window after each step must hold a whole cycle of every phase at the slowest point
+    # seen (ss_hot, band 15 at 0.25 V: 1.88 GHz): 1.125 periods at least
+    assert vco.FAST_PHASES == 8
+    assert vco.FAST_SEG - vco.FAST_SETTLE > 1.125 / 1.88e9
+    assert vco.FAST_T_FIRST + vco.FAST_SEG - vco.FAST_SETTLE > 1.125 / 1.88e9
+
+
+def test_kick_pwl_charge_peak_and_corners():
+    q = 1e-15
+    pts = noise_vco.kick_pwl(2e-9, q)
+    t = np.array([a for a, _ in pts])
+    i = np.array([b for _, b in pts])
+    assert len(pts) == 7                           # a corner every 1 ps over 6 ps
+    assert np.allclose(np.diff(t) / 1e-12, 1.0, rtol=0, atol=1e-6)
+    assert (t[0] - 2e-9) / 1e-12 == pytest.approx(0.0, abs=1e-6)
+    assert i[0] == 0.0 and i[-1] == 0.0
+    assert i[3] / 1e-6 == pytest.approx(2 * q / 6e-12 / 1e-6, abs=1e-6)   # uA at the peak
+    assert np.trapezoid(i, t) / 1e-18 == pytest.approx(q / 1e-18, abs=1e-6)  # aC
+    neg = noise_vco.kick_pwl(2e-9, -2 * q)         # sign and size follow q
+    assert np.trapezoid([b for _, b in neg], t) / 1e-18 == pytest.approx(-2000.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        noise_vco.kick_pwl(0.0, q, width=5e-12, dt=1e-12)   # an odd number of steps
+
+
+def test_cp_noise_pulse_width_checked_before_any_run():
+    c = {"vdd": 0.7, "fref": 250e6}
+    for bad in (0.0, -1e-12, float("nan"), 5e-9):
+        with pytest.raises(ValueError):
+            noise_cp.cp_noise(c, "no-netlist", "no-folder", 1, 0.35, pulse_s=bad)
