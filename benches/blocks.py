@@ -87,15 +87,22 @@ OFF_CYCLE = 1                  # a whole cycle with en = 0 (after the start-up)
 PHASES_PS = (-100, 0, 100)
 LOOP_CODE = 1                  # the pump code the loop runs at (ICP_BY_NINT, docs/loop_design.md)   # fb minus ref in the pfd_cp runs
 MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
-# pfd_pulse (its widths) and the early runs (early at the falling ref edge) read nothing between
-# the edges' fine spans, where the PFD idles: a longer step there
-# (docs/notes/model-bench-cpu.md: the same pulse widths and early readings)
-PULSE_MAX_STEP = "10p"
-EARLY_MAX_STEP = "10p"
 FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
 FINE_SPAN = (-20e-12, 120e-12)   # around each cycle's rising ref and fb edges
 MID_STEP = 2e-12              # at the falling edges
 MID_SPAN = (-10e-12, 60e-12)
+STEPS = (MAX_STEP, FINE_STEP, MID_STEP)
+# pfd_pulse (the pulse widths) and the early runs (early read at the falling ref edge) read nothing
+# between the edges' spans, where the PFD idles: a 40 ps step there. After a breakpoint ngspice
+# cuts its step to a tenth of the gap to the next one and then doubles it, so that corners every
+# 2 ps give steps of 0.2, 0.4, 0.8 and 0.6 ps (every 1 ps: 0.1, 0.2, 0.4, 0.3): pfd_pulse takes
+# corners every 2 ps at the rising edges and 4 ps at the falling ones. Against STEPS at tt
+# (docs/notes/model-bench-cpu.md): pfd_pulse 39.952 ps against 39.934 (48 % fewer Newton
+# iterations); the early runs with the 40 ps step alone gave the same threshold to every digit
+# (16 % fewer iterations in the pfd_cp run), with 2 ps corners as well it moved by 0.024 ps,
+# which the trim rows follow, so they keep STEPS' corners.
+PULSE_STEPS = ("40p", 2e-12, 4e-12)
+EARLY_STEPS = ("40p", FINE_STEP, MID_STEP)
 TRAN_OPTIONS = ""
 EARLY_START = 2                # the first EARLY_START cycles of an early run are its start-up
 EARLY_SCAN = 12                # advances tried a run (the bracket shrinks about that many fold a run)
@@ -177,7 +184,8 @@ def _clock_pwl(edges, tref, vdd_expr="{vdd}"):
     return "pwl(%s)" % " ".join(pts)
 
 
-def _steps(edges_a, edges_b, tref, tstop):
+def _steps(edges_a, edges_b, tref, tstop, start_step=None, fine_step=FINE_STEP,
+           mid_step=MID_STEP):
     """A PWL of zero volts whose corners are the breakpoints that force the transient's step
     down to FINE_STEP around each cycle's rising ref and fb edges and to MID_STEP around the
     falling ones: the kit's devices give the step control no charge error to go by, so the
@@ -185,10 +193,16 @@ def _steps(edges_a, edges_b, tref, tstop):
     pts = set()
     for ta, tb in zip(edges_a, edges_b):
         lo, hi = min(ta, tb) + FINE_SPAN[0], max(ta, tb) + FINE_SPAN[1]
-        pts.update(np.round(np.arange(lo, hi, FINE_STEP) / 1e-15).astype(np.int64).tolist())
+        pts.update(np.round(np.arange(lo, hi, fine_step) / 1e-15).astype(np.int64).tolist())
         for tf in (ta + 0.5 * tref, tb + 0.5 * tref):
-            pts.update(np.round(np.arange(tf + MID_SPAN[0], tf + MID_SPAN[1], MID_STEP) /
+            pts.update(np.round(np.arange(tf + MID_SPAN[0], tf + MID_SPAN[1], mid_step) /
                                 1e-15).astype(np.int64).tolist())
+    if start_step is not None:
+        # the supply's ramp and the start-up before the first edge at START_STEP (a run whose
+        # max_step is longer than MAX_STEP: at 40 ps the start from the supply ramp stopped with
+        # "timestep too small")
+        pts.update(np.round(np.arange(start_step, T0, start_step) / 1e-15).astype(
+            np.int64).tolist())
     ts = sorted(p for p in pts if 0 < p < tstop / 1e-15)
     return "vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k\n" % " ".join("%.6e 0" % (p * 1e-15) for p in ts)
 
@@ -299,10 +313,12 @@ def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
 
 # ------------------------------------------------------------------------------ pfd + cp
 def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, netlist_path=None,
-                 max_step=MAX_STEP):
+                 steps=None):
     """ref and fb through real drivers into pfd -> cp -> loop filter. fb_offsets: fb's edge after
     ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high);
-    max_step: the largest step, between the edges' fine spans."""
+    steps: (largest step, breakpoint spacing around the rising edges, around the falling ones),
+    STEPS when None."""
+    max_step, fine_step, mid_step = STEPS if steps is None else steps
     tref = 1.0 / c["fref"]
     ncyc = len(fb_offsets)
     ref_edges = [T0 + k * tref for k in range(ncyc)]
@@ -334,7 +350,10 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
         TRAN_OPTIONS, SUPPLY_RAMP, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
         _logic("en", "en", en) + _logic("hold", "hold", "0"),
         _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
-        _filter_lines(netlist_path), _steps(ref_edges, fb_edges, tref, tstop), tstop, max_step,
+        _filter_lines(netlist_path),
+        _steps(ref_edges, fb_edges, tref, tstop,
+               None if max_step == MAX_STEP else spice.spice_number(MAX_STEP), fine_step,
+               mid_step), tstop, max_step,
         name, vec)
 
 
@@ -345,14 +364,14 @@ def _window(c, k):
     return t0, t0 + tref
 
 
-def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE, max_step=MAX_STEP):
+def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE, steps=None):
     """One pfd_cp run at fb - ref = dt (s) with en rising before edge EN_EDGE; returns
-    (t, columns dict, charge of each cycle in C). max_step: _pfd_cp_body's."""
+    (t, columns dict, charge of each cycle in C). steps: _pfd_cp_body's."""
     tref = 1.0 / c["fref"]
     name = "pfd_cp_%s%d_c%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)), code)
     en_rise = T0 + (EN_EDGE - 0.5) * tref
     body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code, netlist_path=netlist_path,
-                        max_step=max_step)
+                        steps=steps)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 18)
     t = a[:, 0]
@@ -385,7 +404,7 @@ def _pulses(c, t, cols):
 
 def pfd_pulse(c, netlist_path, folder):
     """Up/dn pulse width at zero phase error (s): the mean of the up and dn pulses."""
-    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0, max_step=PULSE_MAX_STEP)
+    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0, steps=PULSE_STEPS)
     w = _pulses(c, t, cols)
     return float(0.5 * (w["up"].mean() + w["dn"].mean()))
 
@@ -397,7 +416,7 @@ def _early_run(c, netlist_path, folder, name, advances):
     tref = 1.0 / c["fref"]
     offs = [0.0] * EARLY_START + [-x for x in advances]
     body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path,
-                        max_step=EARLY_MAX_STEP)
+                        steps=EARLY_STEPS)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 6)
     t, early, ref, fb = a[:, 0], a[:, 1], a[:, 3], a[:, 5]

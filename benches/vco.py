@@ -91,13 +91,16 @@ SETTLE = 0.35e-9                 # skipped after each vctrl step (a window of 0.
 LOCK_SEG = 1.6e-9                # each level of the lock-point run
 LOCK_SETTLE = 0.8e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
-# The model bench's sweep (all_tuning_curves): the same levels and deck, shorter levels, every
-# level's frequency from the eight buffered phases pooled (each over its own whole cycles), so
-# that a window of 1.125 periods holds a whole cycle of every phase (FAST_SEG - FAST_SETTLE:
-# down to 1.6 GHz). Compared with the vco bench's sweep: docs/notes/model-bench-cpu.md.
+# The model bench's sweep (all_tuning_curves): the same levels and deck, levels of 1.0 ns (not
+# 1.2), 0.40 ns skipped after each step (not 0.35), the first level 1.0 ns longer as here, every
+# level's frequency from the eight buffered phases pooled, each over its own whole cycles (a
+# window of 0.6 ns holds a whole cycle of every phase down to 1.875 GHz, and of some down to
+# 1.67 GHz). 7.0 ns a band against 8.2. Chosen on two bands held 2.4 ns a level (tt, bands 0 and
+# 15): every level within 0.018 % of this sweep's window, adjacent levels' differences within
+# 0.015 % (docs/notes/model-bench-cpu.md).
 FAST_T_FIRST = 1.0e-9
-FAST_SEG = 0.9e-9
-FAST_SETTLE = 0.3e-9
+FAST_SEG = 1.0e-9
+FAST_SETTLE = 0.40e-9
 FAST_PHASES = 8
 MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
