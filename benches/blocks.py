@@ -57,7 +57,8 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                bracket), and early_minus_lock_ps (the threshold against the lock point, both
                as fb advances).
 The transients force a 1 ps step around the edges with breakpoints and take 10 ps between them
-(docs/notes/blocks-time-step.md). CPU: about 2 minutes a corner.
+(docs/notes/blocks-time-step.md); pfd_pulse and the early runs take 40 ps between them, and
+pfd_pulse corners every 2 and 4 ps (PULSE_STEPS, EARLY_STEPS; docs/notes/model-bench-cpu.md). CPU: about 2 minutes a corner.
 """
 import math
 import pathlib
