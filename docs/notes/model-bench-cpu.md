@@ -1,0 +1,138 @@
+# Model bench: where its CPU goes, what was cut, and the rows before and after
+
+Bench `model` (benches/model.py) at tt, 1x wires, `signoff sim signoff/rudi.toml model --corner tt`.
+Every figure here is from the schematic block runs (ngspice, transistors) or from the loop model
+on their parameter file, as each line says. Two whole runs on this machine (8 cores shared with
+other work, load average 12 to 14 throughout), each with at most two ngspice runs of its own at
+once:
+
+- run A: the bench of commit 30e8ecc. It computed the 256 DTC codes and the 16 tuning curves
+  itself (it was the first bench of its signoff run, so the shared cache of that version was
+  filled by it and read by nobody).
+- run B: the bench as changed here. Nothing is read from another bench's run: the tuning curves
+  are made by vco.all_tuning_curves in the bench's own folder, and the DTC codes by
+  dtc.all_code_delays (its code as in run A; that function is another change's).
+
+CPU of one deck varied with the machine's load: the same four DTC code decks took 885 s in run A
+and 1133 s in run B (x 1.28), and the bench's Python 1.11 and 1.42 minutes (x 1.28). Iteration
+counts (ngspice `rusage all`) are given where a cut was judged, as they do not move with the load.
+
+## Where the time went (run A, ngspice CPU seconds from each run's log, "spice.run: ngspice cpu_s")
+
+| part | runs | CPU s |
+|---|---|---|
+| DTC codes (256 at 4.0 GHz) | 4 | 885.0 |
+| VCO tuning curves (16 bands x 6 levels, 8.2 ns a band) | 16 | 239.1 |
+| VCO noise (steady cycle 11.0, 48 kicks 90.8, five .noise points 5.3) | 7 | 107.1 |
+| early threshold (two runs of 14 reference cycles) | 2 | 92.5 |
+| PFD pulse (7 cycles), run twice: once by pfd_pulse, once again inside cp_noise | 2 | 29.4 + 22.4 |
+| DTC noise (transient 21.3, .noise 3.2) | 2 | 24.5 |
+| DTC bypass, pump DC sweeps, pump noise, reference noise, hold | 13 | 16.1 |
+| all ngspice (the bench's own rusage of its children) | | 1416.6 (23.61 min) |
+
+Python 1.11 minutes; the whole bench 1481.5 s user + 5.6 s sys (/usr/bin/time), 16.4 minutes
+of wall time.
+
+## What was cut
+
+1. **The pump noise's second PFD run.** cp_noise ran blocks.pfd_pulse again (the same deck under
+   the same name, after the first). It now takes the pulse width that the bench measured
+   (cp_noise pulse_s; without it, it runs pfd_pulse as before).
+2. **Tuning curves** (benches/vco.py all_tuning_curves; the vco bench keeps its own sweep):
+   levels of 1.0 ns (were 1.2), 0.40 ns skipped after each step (0.35), the first level 1.0 ns
+   longer as before, and every level's frequency from all eight buffered phases pooled, each
+   over its own whole cycles (were ck0 and ck4), so that a 0.6 ns window holds a whole cycle of
+   every phase down to 1.875 GHz. 7.0 ns of transient a band against 8.2.
+   Chosen on two bands (0 and 15, tt) whose six levels were held 2.4 ns each, ck0..ck7 written:
+   every window was evaluated on the same waveforms against the present window (0.35 to 1.2 ns
+   after the step, ck0 and ck4). This choice: every level within 0.018 %, adjacent levels'
+   changes within 0.015 % of each other. Measured and not taken:
+   - levels of 0.9 ns (0.35 ns settling): up to 0.053 %; 0.8 ns: up to 0.077 % (band 0);
+   - the first level 0.8 ns longer instead of 1.0: band 15's first level -0.14 % (the ring's
+     start from .ic at 0.25 V is the slowest to settle);
+   - a 3 ps step: 21 % fewer Newton iterations (12370 against 15673, band 0), but every level
+     0.07 to 0.10 % lower than at 2 ps, not evenly.
+   The rows follow the differences between adjacent levels (the gain), not the level itself: in
+   studies on run A's parameter file (loop model, `benches/model.py --params`), all levels but
+   the first 0.05 % lower moved the highest bandwidth by +0.33 % and relock_us by +1.2 %
+   (10 reference cycles); the error pattern of the 0.35 ns / 1.0 ns levels (up to 0.034 %)
+   moved the lowest bandwidth by -0.63 % and jitter_ps by +0.011 ps. So the curves were kept
+   well inside the 0.1 % a level that was allowed.
+3. **The kick run** (benches/noise_vco.py): 2 ps between the kicks (was 1 ps throughout); inside
+   each 6 ps kick the current has a corner every 1 ps, so the step there stays at or below 1 ps
+   (kick_pwl; the failure of docs/notes/vco-kick-step.md came from three steps a kick). Same
+   deck otherwise: 56817 Newton iterations against 95633 (15954 points against 29690);
+   s_phi_white -1.50 %, s_phi_flicker -0.21 %, f_osc -0.01 % (run B against run A).
+4. **PFD pulse** (blocks.pfd_pulse): 40 ps between the edges' spans (was 10 ps) and breakpoints
+   every 2 ps at the rising edges and 4 ps at the falling ones (1 and 2 ps). ngspice cuts its
+   step to a tenth of the gap to the next breakpoint after each one and then doubles it, so 2 ps
+   corners still give steps of at most 0.8 ps. 10574 iterations against 20287; pulse width
+   39.952 ps against 39.934 ps. A 40 ps step alone gave 39.934 ps again (17077 iterations). At
+   40 ps with no breakpoints before the first edge the start from the supply ramp stopped with
+   "timestep too small" (0.47 ns): the start keeps breakpoints every 10 ps.
+   A study with the new width alone (loop model, run A's parameter file) gave the same trim,
+   relock and cold-start rows.
+5. **Early threshold** (blocks.early_search, also the blocks bench's): 40 ps between the spans,
+   the same breakpoints: the same threshold to every digit (-0.78367 ps) and the same 24 reads.
+   With 2 ps corners as well the threshold moved by 0.024 ps, and a study of that (loop model)
+   moved gain_error_pct from 0.2395 to 0.1563 and spur_dbc from -50.31 to -49.10 dBc: the trim
+   rows follow the threshold that closely (a 0.2 ps shift gave 0.2631 % and -52.46 dBc), so the
+   early runs keep their corners.
+
+Left as they were: the DTC noise transient (21 s in run A), the pump sweeps, the reference and
+hold runs and the VCO's .noise points (under 0.5 minute together).
+
+## Rows, run A against run B (tt; loop model on each run's own schematic parameters)
+
+| row | run A | run B | change |
+|---|---|---|---|
+| bandwidth_mhz (lowest) | 2.2959 | 2.2892 | -0.29 % |
+| bandwidth_mhz (highest) | 4.2107 | 4.2146 | +0.09 % |
+| phase_margin_deg | 66.762 | 66.725 | -0.06 % |
+| cold_start_us | 3.4520 | 3.4520 | 0 |
+| relock_us | 3.3160 | 3.3120 | -0.12 % (one reference cycle) |
+| jitter_ps | 2.4087 | 2.4053 | -0.0034 ps |
+| spur_dbc | -50.306 | -50.300 | -0.01 % |
+| gain_error_pct | 0.2395 | 0.2395 | 0 |
+
+Beside them (no row of the specification's): int_jitter_ps 2.3576 / 2.3473, int_bandwidth_mhz
+2.3639..4.1995 / 2.3666..4.2027, jitter_time_domain_ps 1.7251 / 1.7216. The parameter files:
+every band's frequency within 0.054 % of run A's at every level (band 8, 0.25 V), adjacent
+levels' changes within 0.058 % of each other; the noise point band 7 at 0.35344 V (0.35332 V);
+the DTC delays, early threshold, hold level and time constant, pump currents and the reference,
+pump and DTC noise the same.
+
+## CPU, run A against run B (ngspice CPU seconds by part; run B's from the bench's own print, in minutes to two decimals)
+
+| part | run A | run B |
+|---|---|---|
+| DTC codes | 885.0 | 1132.8 |
+| VCO tuning curves | 239.1 | 236.4 |
+| VCO noise | 107.1 | 70.8 |
+| early threshold | 92.5 | 100.2 |
+| PFD pulse | 51.8 (two runs) | 19.2 |
+| DTC noise | 24.5 | 35.4 |
+| the rest | 16.1 | 18.6 |
+| all but the DTC codes | 531.1 (8.85 min) | 480.6 (8.01 min) |
+
+Python 1.11 / 1.42 minutes; the whole bench 24.8 / 28.4 CPU minutes (user + sys), 16.4 / 27.7
+minutes of wall time. Run B ran under the heavier load (its DTC decks, unchanged, took 1.28 times
+as long): its own part at run A's rate would be about 6.3 minutes (480.6 s / 1.28), 29 % below run
+A's 8.85. How far one deck moves with the load shows in the curves (15 % less transient, the same
+CPU in run B) and the early runs (a step that saved 16 % of the iterations in the PFD deck, 8 %
+more CPU in run B); the iteration counts above are the load-free measure of each cut.
+
+With the DTC codes at the 2 to 3 minutes aimed at elsewhere, the bench would be about 6.3 + 1.1
+(Python) + 2.5 = 9.9 CPU minutes at run A's rate: above the 8 minutes aimed at. What remains is
+the curves (16 bands x 7.0 ns, about half of the own part), the early runs (28 reference cycles
+at a 1 ps span step, which the trim rows need as they are), the kick run and the DTC noise
+transient.
+
+Measured and still open:
+- five levels instead of six (0.35 V dropped, the loop model's monotone cubic through the
+  others): on run B's curves the cubic is within 0.054 % of run A's at every level, and a study
+  (loop model) gave bandwidth 2.2892..4.2262 MHz (+0.37 % at the top), margin 66.725, jitter
+  2.4053 ps, cold start 3.452 us, relock 3.316 us, spur -50.29 dBc, gain error 0.2395 %. It
+  would save a sixth of the curves, but the 0.30 to 0.40 V step settles differently, which no
+  run here has measured.
+- the early runs' two start-up cycles each (2 of 14 cycles a run): not run.
