@@ -21,8 +21,10 @@ Run by signoff as a command bench (every block in `cell`):
      noise_dtc.dtc_noise         DTC edge noise
    Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
    bench's run. The pump noise takes the pulse width that pfd_pulse measured (cp_noise pulse_s).
-   After them the bench prints the ngspice CPU of its runs by part (cpu_by_part), read from the
-   runs' logs.
+   After them the bench prints the ngspice CPU of its runs by part (cpu_by_part, read from the
+   runs' logs): a note, and ngspice_cpu_minutes_dtc_codes (the 256 codes' runs) and
+   ngspice_cpu_minutes_blocks (every other run of the bench). docs/notes/model-bench-cpu.md has
+   the figures.
    R1, C1, C2 come from the lpf cell of $SIGNOFF_NETLIST with the corner's rscale and cscale.
    And, where their owners provide them, dtc.bypass_delay (dtc_en = 0), mmd.clk_to_div and
    blocks.hold_settle (the hold approach's time constant); without them the model uses the code-0

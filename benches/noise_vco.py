@@ -44,7 +44,9 @@ measures the vco bench's lock point (band and vctrl from VCO_BAND / VCO_VCTRL or
 tuning sweep) and prints f_osc_ghz, s_phi_white, s_phi_flicker, l_1mhz_dbc (S_phi(1 MHz) / 2 in
 dBc/Hz), corner_khz (the 1/f^3 corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through
 a 2 or 6 MHz loop, loop_jitter: a sizing view, not the jitter row), and the split by source.
-CPU: about 31 to 36 s of ngspice a point (48 kicks in about 30 ns of transient, 5 .noise runs).
+CPU: 48 kicks in about 27 ns of transient at 2 ps between the kicks and 1 ps inside them, a
+3 ns steady-cycle run at 1 ps, 5 .noise runs: 71 s of ngspice at tt on a loaded machine
+(docs/notes/model-bench-cpu.md).
 """
 import concurrent.futures
 import math
