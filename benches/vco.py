@@ -91,17 +91,16 @@ SETTLE = 0.35e-9                 # skipped after each vctrl step (a window of 0.
 LOCK_SEG = 1.6e-9                # each level of the lock-point run
 LOCK_SETTLE = 0.8e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
-# The model bench's sweep (all_tuning_curves): the same levels and deck, levels of 1.0 ns (not
-# 1.2), 0.40 ns skipped after each step (not 0.35), the first level 1.0 ns longer as here, every
-# level's frequency from the eight buffered phases pooled, each over its own whole cycles (a
-# window of 0.6 ns holds a whole cycle of every phase down to 1.875 GHz, and of some down to
-# 1.67 GHz). 7.0 ns a band against 8.2. Chosen on two bands held 2.4 ns a level (tt, bands 0 and
-# 15): every level within 0.018 % of this sweep's window, adjacent levels' differences within
-# 0.015 % (docs/notes/model-bench-cpu.md).
-FAST_T_FIRST = 1.0e-9
-FAST_SEG = 1.0e-9
-FAST_SETTLE = 0.40e-9
-FAST_PHASES = 8
+# The model bench's sweep (all_tuning_curves): the vco bench's own. A shorter one chosen at tt
+# (levels of 1.0 ns, 0.40 ns settling, the eight phases pooled: every level within 0.054 % of this
+# sweep at tt and the rows within 0.3 %) moved ss_hot's levels by up to 0.09 % and adjacent
+# levels' differences by up to 0.12 %, and with them the lowest bandwidth by -5.8 % (band 3 at
+# 0.25 V, where the gain is lowest): docs/notes/model-bench-cpu.md. tuning_curves takes any of
+# them; these are the values all_tuning_curves gives it.
+MODEL_T_FIRST = T_FIRST
+MODEL_SEG = SEG
+MODEL_SETTLE = SETTLE
+MODEL_PHASES = 2
 MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
 T_REST = 6e-9                    # length of a start from rest
@@ -305,14 +304,12 @@ def check_curves(r, nlevels):
 
 def all_tuning_curves(c, netlist_path, folder, vctrls):
     """tuning_curves of all NBANDS bands at VCTRLS, run by the calling bench in FOLDER (its own
-    run folder: nothing is shared with another bench), with the model bench's sweep: levels of
-    FAST_SEG, FAST_SETTLE skipped after each step, the first level FAST_T_FIRST longer, every
-    level's frequency from all eight buffered phases (see the constants for the comparison with
-    the vco bench's sweep). Returns f_hz[band][k]."""
+    run folder: nothing is shared with another bench), with the model bench's sweep (MODEL_*:
+    the vco bench's, see the constants). Returns f_hz[band][k]."""
     vctrls = [float(v) for v in vctrls]
     r = [[float(x) for x in row] for row in tuning_curves(
-        c, netlist_path, folder, range(NBANDS), vctrls, FAST_T_FIRST, FAST_SEG, FAST_SETTLE,
-        FAST_PHASES)]
+        c, netlist_path, folder, range(NBANDS), vctrls, MODEL_T_FIRST, MODEL_SEG, MODEL_SETTLE,
+        MODEL_PHASES)]
     check_curves(r, len(vctrls))
     return r
 

@@ -74,12 +74,13 @@ def test_sweep_band_phases_checked():
         vco.sweep_band({}, "x", "x", 0, [0.3], phases=4)
 
 
-def test_model_sweep_window_holds_a_cycle_of_every_phase():
-    # the window after each step must hold a whole cycle of every phase at the slowest point
-    # seen (ss_hot, band 15 at 0.25 V: 1.88 GHz): 1.125 periods at least
-    assert vco.FAST_PHASES == 8
-    assert vco.FAST_SEG - vco.FAST_SETTLE > 1.125 / 1.88e9
-    assert vco.FAST_T_FIRST + vco.FAST_SEG - vco.FAST_SETTLE > 1.125 / 1.88e9
+def test_model_sweep_window_holds_whole_cycles():
+    # ck0 and ck4 pooled need 1.5 periods in the window after each step; the slowest point seen
+    # is 1.88 GHz (ss_hot, band 15 at 0.25 V)
+    win = vco.MODEL_SEG - vco.MODEL_SETTLE
+    n = 1.5 if vco.MODEL_PHASES == 2 else 1.125
+    assert win > n / 1.88e9
+    assert vco.MODEL_T_FIRST + win > n / 1.88e9
 
 
 def test_kick_pwl_charge_peak_and_corners():
