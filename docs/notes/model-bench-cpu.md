@@ -9,9 +9,15 @@ once:
 - run A: the bench of commit 30e8ecc. It computed the 256 DTC codes and the 16 tuning curves
   itself (it was the first bench of its signoff run, so the shared cache of that version was
   filled by it and read by nobody).
-- run B: the bench as changed here. Nothing is read from another bench's run: the tuning curves
-  are made by vco.all_tuning_curves in the bench's own folder, and the DTC codes by
-  dtc.all_code_delays (its code as in run A; that function is another change's).
+- run B (tt) and run C (ss_hot): the bench with every cut below, the shorter tuning sweep of
+  item 2 included. Nothing is read from another bench's run: the tuning curves are made by
+  vco.all_tuning_curves in the bench's own folder, and the DTC codes by dtc.all_code_delays (its
+  code as in run A; that function is another change's).
+- run D (ss_hot): the bench as committed: item 2 taken back (the vco bench's sweep), the other
+  cuts kept.
+- ss_hot's rows of the old bench are those of the clean-clone CI run of commit f90302c (the
+  README's table; its tt rows are run A's to every digit, and no bench file changed between
+  f90302c and 30e8ecc), with its parameter file as committed in model/params/ss_hot.json.
 
 CPU of one deck varied with the machine's load: the same four DTC code decks took 885 s in run A
 and 1133 s in run B (x 1.28), and the bench's Python 1.11 and 1.42 minutes (x 1.28). Iteration
@@ -38,7 +44,7 @@ of wall time.
 1. **The pump noise's second PFD run.** cp_noise ran blocks.pfd_pulse again (the same deck under
    the same name, after the first). It now takes the pulse width that the bench measured
    (cp_noise pulse_s; without it, it runs pfd_pulse as before).
-2. **Tuning curves** (benches/vco.py all_tuning_curves; the vco bench keeps its own sweep):
+2. **Tuning curves: measured, and taken back.** (benches/vco.py all_tuning_curves; the vco bench keeps its own sweep):
    levels of 1.0 ns (were 1.2), 0.40 ns skipped after each step (0.35), the first level 1.0 ns
    longer as before, and every level's frequency from all eight buffered phases pooled, each
    over its own whole cycles (were ck0 and ck4), so that a 0.6 ns window holds a whole cycle of
@@ -58,6 +64,14 @@ of wall time.
    (10 reference cycles); the error pattern of the 0.35 ns / 1.0 ns levels (up to 0.034 %)
    moved the lowest bandwidth by -0.63 % and jitter_ps by +0.011 ps. So the curves were kept
    well inside the 0.1 % a level that was allowed.
+   At ss_hot (run C) the same sweep moved the levels by up to 0.090 % (band 6, 0.35 V) against
+   the old bench's parameter file, and adjacent levels' changes by up to 0.124 % (band 3: +0.050 %
+   at 0.25 V, -0.059 % at 0.30 V): the lowest bandwidth (band 3 at 3.387 GHz, 0.25 V, where the
+   gain is lowest, 0.96 GHz/V) fell from 2.585 to 2.435 MHz (-5.8 %), relock_us rose from 3.540
+   to 3.692 (+4.3 %) and jitter_ps from 2.309 to 2.405. The slow corner settles more slowly after
+   a step than the two bands at tt on which the sweep was chosen. all_tuning_curves therefore
+   takes the vco bench's sweep again (benches/vco.py MODEL_*), and its curves are the old
+   bench's, the same deck; tuning_curves keeps the settings as arguments.
 3. **The kick run** (benches/noise_vco.py): 2 ps between the kicks (was 1 ps throughout); inside
    each 6 ps kick the current has a corner every 1 ps, so the step there stays at or below 1 ps
    (kick_pwl; the failure of docs/notes/vco-kick-step.md came from three steps a kick). Same
@@ -82,7 +96,19 @@ of wall time.
 Left as they were: the DTC noise transient (21 s in run A), the pump sweeps, the reference and
 hold runs and the VCO's .noise points (under 0.5 minute together).
 
-## Rows, run A against run B (tt; loop model on each run's own schematic parameters)
+## Rows at tt (loop model on each run's own schematic parameters)
+
+The bench as committed has the old bench's curves (the same deck), so at tt its parameter file
+differs from run A's only in the three figures that the kept cuts change, each measured with the
+committed code in a development run at tt on run A's noise point (band 7, 0.35332 V): the VCO
+noise (s_phi_white 1076.2 against 1092.6, s_phi_flicker 2.2027e9 against 2.2070e9, f_osc
+3.59562 GHz against 3.59613), the PFD pulse (39.952 ps against 39.934) and with it the pump
+noise's on-fraction. The loop model on run A's parameter file with those three (a study,
+`benches/model.py --params`): bandwidth 2.2959..4.2107 MHz, phase margin 66.762 deg, cold start
+3.452 us, relock 3.316 us, spur -50.306 dBc, gain error 0.2395 % (all as run A), jitter 2.4005 ps
+(-0.0082 ps; int_jitter_ps 2.3495 against 2.3576, jitter_time_domain_ps 1.7187 against 1.7251).
+
+Run B, with the shorter sweep of item 2 as well, against run A:
 
 | row | run A | run B | change |
 |---|---|---|---|
@@ -122,13 +148,17 @@ A's 8.85. How far one deck moves with the load shows in the curves (15 % less tr
 CPU in run B) and the early runs (a step that saved 16 % of the iterations in the PFD deck, 8 %
 more CPU in run B); the iteration counts above are the load-free measure of each cut.
 
-With the DTC codes at the 2 to 3 minutes aimed at elsewhere, the bench would be about 6.3 + 1.1
-(Python) + 2.5 = 9.9 CPU minutes at run A's rate: above the 8 minutes aimed at. What remains is
-the curves (16 bands x 7.0 ns, about half of the own part), the early runs (28 reference cycles
-at a 1 ps span step, which the trim rows need as they are), the kick run and the DTC noise
-transient.
+The bench as committed runs the old sweep again: at run B's load its own part would be about
+480.6 - 236.4 + 239.1 x 1.28 = 550 s, about 430 s (7.2 minutes) at run A's rate, 19 % below run
+A's 8.85 minutes. With the DTC codes at the 2 to 3 minutes aimed at elsewhere and the Python's
+1.1, the bench would be about 7.2 + 1.1 + 2.5 = 10.8 CPU minutes at run A's rate: above the 8
+minutes aimed at. What remains is the curves (16 bands x 8.2 ns, 239 s in run A, over half of the
+own part), the early runs (28 reference cycles with 1 ps breakpoints at the edges, which the trim
+rows need as they are), the kick run and the DTC noise transient.
 
 Measured and still open:
+- a shorter sweep that holds at ss_hot too: run C shows that a choice made at tt does not
+  carry; the slow corner's settling after a step would have to be measured as tt's was.
 - five levels instead of six (0.35 V dropped, the loop model's monotone cubic through the
   others): on run B's curves the cubic is within 0.054 % of run A's at every level, and a study
   (loop model) gave bandwidth 2.2892..4.2262 MHz (+0.37 % at the top), margin 66.725, jitter
