@@ -44,9 +44,8 @@ measures the vco bench's lock point (band and vctrl from VCO_BAND / VCO_VCTRL or
 tuning sweep) and prints f_osc_ghz, s_phi_white, s_phi_flicker, l_1mhz_dbc (S_phi(1 MHz) / 2 in
 dBc/Hz), corner_khz (the 1/f^3 corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through
 a 2 or 6 MHz loop, loop_jitter: a sizing view, not the jitter row), and the split by source.
-CPU: 48 kicks in about 27 ns of transient at 2 ps between the kicks and 1 ps inside them, a
-3 ns steady-cycle run at 1 ps, 5 .noise runs: 71 s of ngspice at tt on a loaded machine
-(docs/notes/model-bench-cpu.md).
+CPU: 48 kicks in about 27 ns of transient at 1 ps, a 3 ns steady-cycle run at 1 ps, 5 .noise
+runs: 107 s of ngspice at tt on a loaded machine (docs/notes/model-bench-cpu.md).
 """
 import concurrent.futures
 import math
@@ -73,9 +72,11 @@ Q_P = 1e-15               # charge of a p0 kick (about 1 % of the node's swing c
 Q_S = 1e-15               # charge of a vsn kick
 KICK_W = 6e-12            # triangular kick, base width
 KICK_TSTEP = KICK_W / 6   # the steady-cycle run's time step, and the largest inside a kick
-KICK_RUN_TSTEP = 2e-12    # the kick run's largest step between the kicks (the vco bench's TSTEP);
-                          # inside each kick the current's corners every KICK_TSTEP hold the step
-                          # to KICK_TSTEP (docs/notes/model-bench-cpu.md)
+KICK_RUN_TSTEP = KICK_TSTEP   # the kick run's largest step. 2 ps between the kicks (with a
+                          # corner every 1 ps inside each kick, kick_pwl's dt) took 41 % fewer
+                          # iterations but moved s_phi_flicker by +8.1 % at ss_hot and jitter_ps by
+                          # +0.025 ps: docs/notes/model-bench-cpu.md
+KICK_CORNER = KICK_W / 2  # the kick current's corners: start, peak and end (kick_pwl's dt)
 N_OP = 5                  # noise operating points over the cycle
 F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
@@ -130,8 +131,7 @@ def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=KICK_TSTEP)
     largest step (the kicks' own corners hold it to KICK_TSTEP inside them)."""
     # A 1 ps step resolves each 6 ps kick with six steps: with three (the vco bench's 2 ps step),
     # the trapezoidal rule stopped with "timestep too small" at a kick's peak in the doubled-wire
-    # run at tt, band 7 (docs/notes/vco-kick-step.md). The kick run keeps six steps in each kick
-    # by the kick's corners and takes 2 ps between the kicks.
+    # run at tt, band 7 (docs/notes/vco-kick-step.md).
     d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=tstep)
     ph = " ".join("p%d" % k for k in range(8))
     inst = "%s vco\n" % ph
@@ -144,7 +144,7 @@ def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=KICK_TSTEP)
         for (nd, t0, q) in kicks:
             if nd != node:
                 continue
-            pts.append(" ".join("%.6e %.6e" % tv for tv in kick_pwl(t0, q)))
+            pts.append(" ".join("%.6e %.6e" % tv for tv in kick_pwl(t0, q, dt=KICK_CORNER)))
         pts = [pts[0]] + ["+ " + p for p in pts[1:]]
         if len(pts) > 1:
             extra.append("%s 0 %s pwl(%s\n+ )" % (src, node, "\n".join(pts)))

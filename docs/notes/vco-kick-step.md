@@ -23,8 +23,8 @@ internal nodes (source and drain on a band line at 0 V), the step control gave u
 keeps KLU and the trapezoidal rule; the vco bench's tuning curves keep their 2 ps. The deck takes
 about 6 CPU-seconds, so the cost is a few seconds a corner.
 
-**Later (the model bench's CPU).** The kick run now takes 2 ps between the kicks and keeps six
-steps of at most 1 ps inside each kick by the kick current's own corners, one every 1 ps
-(benches/noise_vco.py kick_pwl, KICK_RUN_TSTEP); the steady-cycle run keeps 1 ps. At tt (1x
-wires, band 7, 0.3533 V): 56817 Newton iterations against 95633; the figures in
-docs/notes/model-bench-cpu.md.
+**Later (the model bench's CPU).** A kick run at 2 ps between the kicks, with six steps of at
+most 1 ps kept inside each kick by the kick current's own corners (one every 1 ps), ran at tt
+with doubled wires at this note's point (band 7, 0.3573 V) and took 56817 Newton iterations
+against 95633 at 1x; but it moved ss_hot's s_phi_flicker by +8.1 % and jitter_ps by +0.025 ps,
+so the kick run keeps its 1 ps step (docs/notes/model-bench-cpu.md).
