@@ -13,8 +13,8 @@ once:
   item 2 included. Nothing is read from another bench's run: the tuning curves are made by
   vco.all_tuning_curves in the bench's own folder, and the DTC codes by dtc.all_code_delays (its
   code as in run A; that function is another change's).
-- run D (ss_hot): the bench as committed: item 2 taken back (the vco bench's sweep), the other
-  cuts kept.
+- run D (ss_hot): item 2 taken back (the vco bench's sweep), the other cuts kept.
+- run E (tt): the bench as committed: items 2 and 3 taken back, items 1, 4 and 5 kept.
 - ss_hot's rows of the old bench are those of the clean-clone CI run of commit f90302c (the
   README's table; its tt rows are run A's to every digit, and no bench file changed between
   f90302c and 30e8ecc), with its parameter file as committed in model/params/ss_hot.json.
@@ -39,7 +39,7 @@ counts (ngspice `rusage all`) are given where a cut was judged, as they do not m
 Python 1.11 minutes; the whole bench 1481.5 s user + 5.6 s sys (/usr/bin/time), 16.4 minutes
 of wall time.
 
-## What was cut
+## What was cut, and what was measured and taken back
 
 1. **The pump noise's second PFD run.** cp_noise ran blocks.pfd_pulse again (the same deck under
    the same name, after the first). It now takes the pulse width that the bench measured
@@ -72,11 +72,16 @@ of wall time.
    a step than the two bands at tt on which the sweep was chosen. all_tuning_curves therefore
    takes the vco bench's sweep again (benches/vco.py MODEL_*), and its curves are the old
    bench's, the same deck; tuning_curves keeps the settings as arguments.
-3. **The kick run** (benches/noise_vco.py): 2 ps between the kicks (was 1 ps throughout); inside
+3. **The kick run: measured, and taken back.** (benches/noise_vco.py): 2 ps between the kicks (was 1 ps throughout); inside
    each 6 ps kick the current has a corner every 1 ps, so the step there stays at or below 1 ps
    (kick_pwl; the failure of docs/notes/vco-kick-step.md came from three steps a kick). Same
    deck otherwise: 56817 Newton iterations against 95633 (15954 points against 29690);
-   s_phi_white -1.50 %, s_phi_flicker -0.21 %, f_osc -0.01 % (run B against run A).
+   s_phi_white -1.50 %, s_phi_flicker -0.21 %, f_osc -0.01 % (run B against run A), and the same
+   deck with doubled wires at the point that had failed (tt, band 7, 0.3573 V) ran through. But
+   at ss_hot (run D, the same curves and noise point as the old bench) s_phi_flicker moved by
+   +8.1 % (s_phi_white +0.5 %) and jitter_ps from 2.309 to 2.334 (+0.025 ps, over the 0.02 ps
+   allowed). The kick run keeps its 1 ps step and its three corners a kick (KICK_RUN_TSTEP,
+   KICK_CORNER), the old deck.
 4. **PFD pulse** (blocks.pfd_pulse): 40 ps between the edges' spans (was 10 ps) and breakpoints
    every 2 ps at the rising edges and 4 ps at the falling ones (1 and 2 ps). ngspice cuts its
    step to a tenth of the gap to the next breakpoint after each one and then doubles it, so 2 ps
@@ -98,17 +103,11 @@ hold runs and the VCO's .noise points (under 0.5 minute together).
 
 ## Rows at tt (loop model on each run's own schematic parameters)
 
-The bench as committed has the old bench's curves (the same deck), so at tt its parameter file
-differs from run A's only in the three figures that the kept cuts change, each measured with the
-committed code in a development run at tt on run A's noise point (band 7, 0.35332 V): the VCO
-noise (s_phi_white 1076.2 against 1092.6, s_phi_flicker 2.2027e9 against 2.2070e9, f_osc
-3.59562 GHz against 3.59613), the PFD pulse (39.952 ps against 39.934) and with it the pump
-noise's on-fraction. The loop model on run A's parameter file with those three (a study,
-`benches/model.py --params`): bandwidth 2.2959..4.2107 MHz, phase margin 66.762 deg, cold start
-3.452 us, relock 3.316 us, spur -50.306 dBc, gain error 0.2395 % (all as run A), jitter 2.4005 ps
-(-0.0082 ps; int_jitter_ps 2.3495 against 2.3576, jitter_time_domain_ps 1.7187 against 1.7251).
+The bench as committed (run E) has the old bench's curves and kick deck: at tt its parameter file
+can differ from run A's only in the PFD pulse (39.952 ps against 39.934) and with it the pump
+noise's on-fraction. RUN_E_ROWS
 
-Run B, with the shorter sweep of item 2 as well, against run A:
+Run B, with the shorter sweep of item 2 and the kick run of item 3, against run A:Run B, with the shorter sweep of item 2 as well, against run A:
 
 | row | run A | run B | change |
 |---|---|---|---|
@@ -127,6 +126,27 @@ every band's frequency within 0.054 % of run A's at every level (band 8, 0.25 V)
 levels' changes within 0.058 % of each other; the noise point band 7 at 0.35344 V (0.35332 V);
 the DTC delays, early threshold, hold level and time constant, pump currents and the reference,
 pump and DTC noise the same.
+
+## Rows at ss_hot: the old bench (CI run of f90302c) against runs C and D
+
+| row | old | run C (items 1 to 5) | run D (2 taken back) |
+|---|---|---|---|
+| bandwidth_mhz (lowest) | 2.585 | 2.4354 (-5.8 %) | 2.5851 |
+| bandwidth_mhz (highest) | 5.357 | 5.2955 (-1.1 %) | 5.3574 |
+| phase_margin_deg | 69.22 | 69.297 | 69.217 |
+| cold_start_us | 4.176 | 4.1760 | 4.1760 |
+| relock_us | 3.54 | 3.6920 (+4.3 %) | 3.5400 |
+| jitter_ps | 2.309 | 2.4050 (+0.096 ps) | 2.3341 (+0.025 ps) |
+| spur_dbc | -46.78 | -46.717 | -46.785 |
+| gain_error_pct | 0.4582 | 0.4588 | 0.4582 |
+
+Run D's parameter file against the committed model/params/ss_hot.json: every band's frequency the
+same, the noise point the same (band 3, 0.37578 V), the DTC delays, hold, pump and reference,
+pump and DTC noise the same, the early threshold within 4e-20 s, the PFD pulse 53.441 ps against
+53.420; the VCO noise s_phi_white +0.46 %, s_phi_flicker +8.08 % (the kick run, item 3). Run D:
+ngspice 29.01 CPU minutes (DTC codes 19.61, the rest 9.40), Python 1.53, 1825.1 s user + 11.8 s
+sys, 21.8 minutes of wall time, under a load at which the DTC codes took 19.61 minutes against
+14.75 in run A.
 
 ## CPU, run A against run B (ngspice CPU seconds by part; run B's from the bench's own print, in minutes to two decimals)
 
@@ -148,17 +168,24 @@ A's 8.85. How far one deck moves with the load shows in the curves (15 % less tr
 CPU in run B) and the early runs (a step that saved 16 % of the iterations in the PFD deck, 8 %
 more CPU in run B); the iteration counts above are the load-free measure of each cut.
 
-The bench as committed runs the old sweep again: at run B's load its own part would be about
-480.6 - 236.4 + 239.1 x 1.28 = 550 s, about 430 s (7.2 minutes) at run A's rate, 19 % below run
-A's 8.85 minutes. With the DTC codes at the 2 to 3 minutes aimed at elsewhere and the Python's
-1.1, the bench would be about 7.2 + 1.1 + 2.5 = 10.8 CPU minutes at run A's rate: above the 8
-minutes aimed at. What remains is the curves (16 bands x 8.2 ns, 239 s in run A, over half of the
-own part), the early runs (28 reference cycles with 1 ps breakpoints at the edges, which the trim
-rows need as they are), the kick run and the DTC noise transient.
+The bench as committed keeps items 1, 4 and 5 only: the PFD deck once instead of twice (29.4 s
+in run A), the PFD pulse deck at 48 % fewer Newton iterations, the early runs at the 40 ps step
+(16 % fewer iterations in the PFD deck with that step alone). At run A's rate that is about
+29 + 11 + 15 = 55 s off run A's own 531 s, about 476 s (7.9 minutes) for all but the DTC codes. RUN_E_CPU
+With the DTC codes at the 2 to 3 minutes aimed at elsewhere and the Python's 1.1, the bench would
+be about 7.9 + 1.1 + 2.5 = 11.5 CPU minutes at run A's rate: well above the 8 minutes aimed at.
+What remains is the curves (16 bands x 8.2 ns, 239 s in run A, 45 % of the own part), the VCO
+noise (107 s, the kick run 91 s of it), the early runs (92.5 s: 28 reference cycles with 1 ps
+breakpoints at the edges, which the trim rows need as they are) and the DTC noise transient
+(21 s). The two cuts that would have reached the aim at tt (items 2 and 3, run B: 480.6 s at a
+load 1.28 times run A's) each moved a row at ss_hot beyond its tolerance.
 
 Measured and still open:
 - a shorter sweep that holds at ss_hot too: run C shows that a choice made at tt does not
-  carry; the slow corner's settling after a step would have to be measured as tt's was.
+  carry; the slow corner's settling after a step would have to be measured as tt's was (and
+  ff_cold's; no run at ff_cold was made here).
+- a cheaper kick run whose flicker figure holds at ss_hot (fewer kicks, a shorter slot, a
+  2 ps step): only the 2 ps step was run.
 - five levels instead of six (0.35 V dropped, the loop model's monotone cubic through the
   others): on run B's curves the cubic is within 0.054 % of run A's at every level, and a study
   (loop model) gave bandwidth 2.2892..4.2262 MHz (+0.37 % at the top), margin 66.725, jitter
