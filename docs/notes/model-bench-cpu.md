@@ -105,7 +105,11 @@ hold runs and the VCO's .noise points (under 0.5 minute together).
 
 The bench as committed (run E) has the old bench's curves and kick deck: at tt its parameter file
 can differ from run A's only in the PFD pulse (39.952 ps against 39.934) and with it the pump
-noise's on-fraction. RUN_E_ROWS
+noise's on-fraction. The loop model on run A's parameter file with that width (a study,
+`benches/model.py --params`) gave every row of run A to its last printed digit (bandwidth
+2.2959..4.2107 MHz, phase margin 66.762 deg, cold start 3.452 us, relock 3.316 us, jitter 2.4087
+ps, spur -50.306 dBc, gain error 0.2395 %). Run E itself had not finished when this note was
+written.
 
 Run B, with the shorter sweep of item 2 and the kick run of item 3, against run A:Run B, with the shorter sweep of item 2 as well, against run A:
 
@@ -171,7 +175,7 @@ more CPU in run B); the iteration counts above are the load-free measure of each
 The bench as committed keeps items 1, 4 and 5 only: the PFD deck once instead of twice (29.4 s
 in run A), the PFD pulse deck at 48 % fewer Newton iterations, the early runs at the 40 ps step
 (16 % fewer iterations in the PFD deck with that step alone). At run A's rate that is about
-29 + 11 + 15 = 55 s off run A's own 531 s, about 476 s (7.9 minutes) for all but the DTC codes. RUN_E_CPU
+29 + 11 + 15 = 55 s off run A's own 531 s, about 476 s (7.9 minutes) for all but the DTC codes.
 With the DTC codes at the 2 to 3 minutes aimed at elsewhere and the Python's 1.1, the bench would
 be about 7.9 + 1.1 + 2.5 = 11.5 CPU minutes at run A's rate: well above the 8 minutes aimed at.
 What remains is the curves (16 bands x 8.2 ns, 239 s in run A, 45 % of the own part), the VCO
