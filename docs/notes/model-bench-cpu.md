@@ -2,7 +2,7 @@
 
 Bench `model` (benches/model.py) at tt, 1x wires, `signoff sim signoff/rudi.toml model --corner tt`.
 Every figure here is from the schematic block runs (ngspice, transistors) or from the loop model
-on their parameter file, as each line says. Two whole runs on this machine (8 cores shared with
+on their parameter file, as each line says. Whole runs of the bench on this machine (8 cores shared with
 other work, load average 12 to 14 throughout), each with at most two ngspice runs of its own at
 once:
 
@@ -111,7 +111,7 @@ noise's on-fraction. The loop model on run A's parameter file with that width (a
 ps, spur -50.306 dBc, gain error 0.2395 %). Run E itself had not finished when this note was
 written.
 
-Run B, with the shorter sweep of item 2 and the kick run of item 3, against run A:Run B, with the shorter sweep of item 2 as well, against run A:
+Run B, with the shorter sweep of item 2 and the kick run of item 3, against run A:
 
 | row | run A | run B | change |
 |---|---|---|---|
@@ -181,8 +181,9 @@ be about 7.9 + 1.1 + 2.5 = 11.5 CPU minutes at run A's rate: well above the 8 mi
 What remains is the curves (16 bands x 8.2 ns, 239 s in run A, 45 % of the own part), the VCO
 noise (107 s, the kick run 91 s of it), the early runs (92.5 s: 28 reference cycles with 1 ps
 breakpoints at the edges, which the trim rows need as they are) and the DTC noise transient
-(21 s). The two cuts that would have reached the aim at tt (items 2 and 3, run B: 480.6 s at a
-load 1.28 times run A's) each moved a row at ss_hot beyond its tolerance.
+(21 s). The two cuts that saved most at tt (items 2 and 3; with them run B's own part was about
+6.3 minutes at run A's rate, 9.9 for the whole bench with the DTC codes at 2.5) each moved a row
+at ss_hot beyond its tolerance.
 
 Measured and still open:
 - a shorter sweep that holds at ss_hot too: run C shows that a choice made at tt does not
