@@ -52,6 +52,17 @@ cw1 mid vss {cwire}
 cw2 out vss {cwire}
 .ends lg_drv
 
+* lg_drv1      a logic output as a logic cell's last stage drives it: one inverter of kit
+*              transistors, 4 fins a side (rvt, l=20n), the second stage of lg_drv alone. In: the
+*              logic's inverted level (in the loop decks a dac_bridge with out_low = vdd and
+*              out_high = 0, which stands for the cell's internal node); out: the line, at the
+*              logic's level. The loop bench drives its logic lines but the band lines with it.
+.subckt lg_drv1 vdd vss in out
+Nn out in vss vss nmos_rvt l=20n nfin=4
+Np out in vdd vdd pmos_rvt l=20n nfin=4
+cw out vss {cwire}
+.ends lg_drv1
+
 * lg_drv_band  a band bit of the logic into the VCO's band line: two inverters of kit transistors
 *              (rvt, l=20n), 2 fins a side then 8 fins a side. In: the logic's output (in decks
 *              the dac_bridge's). The line carries the MOS band capacitors of all eight ring

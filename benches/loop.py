@@ -114,13 +114,31 @@ FRAC = 96                  # in 1/256
 INT_NINT = 14
 MODE = "frac"              # "frac" or "int" (main sets it from --mode)
 LAST = 50                  # reference cycles over which the lock figures are taken
-SETTLE_CYCLES = int(os.environ.get("RUDI_LOOP_SETTLE_CYCLES", "25"))
-                           # reference cycles of pass 2 before those LAST (the settling)
-START_ERROR_PS = 60.0      # aimed phase error at the first compared edge
+# Reference cycles of pass 2 before those LAST (the settling): by default the model's own
+# prediction at this corner (settle_plan): the first cycle from which the model's trajectory,
+# started as pass 2 starts, stays within SETTLE_LSB DTC LSB through the whole window. A study may
+# fix it with RUDI_LOOP_SETTLE_CYCLES (refused under signoff). The run fails when the transistor
+# trajectory's mean over the window's first 10 cycles is not within that band
+# (docs/notes/loop-settling.md).
+SETTLE_CYCLES = (int(os.environ["RUDI_LOOP_SETTLE_CYCLES"])
+                 if os.environ.get("RUDI_LOOP_SETTLE_CYCLES") else None)
+SETTLE_LSB = 3.0           # the settled band, in DTC LSB (the corner's measured LSB)
+SETTLE_MAX = 150           # the model's trajectory is run this many cycles past LAST at most
+SETTLE_MIN = 10            # never fewer settling cycles (the mean check needs 10 before the window)
+START_ERROR_PS = 52.0      # aimed phase error at the first compared edge
 MIN_START_ERROR_PS = 45.0  # the run fails if it started with less
-# (35 cycles from 140 ps before; the tt and ss_hot runs of that bench, scaled to a 60 ps start as
-# the loop is linear there, give the lock figures within 2 ps and under 50 ppm after 25 cycles:
-# docs/notes/loop-bench-cpu.md, section "Start error and settling")
+# The slow tail of the step response (the filter zero's pole) is the charge the pump puts on C1
+# while the fast part of the response runs; its size follows the step. The closed loop starts
+# with vctrl offset by the model's slow_mode_offset at the pump's enable (model/step.py: the
+# offset at which the model's mean error over cycles SLOW_SPAN is 0), so that the tail is left
+# unexcited and the loop settles in tens of cycles rather than a hundred; the model's trajectory
+# for the comparison starts with the same offset. RUDI_LOOP_SLOW_PRESET=0 (a study) starts it
+# with no offset.
+SLOW_PRESET = os.environ.get("RUDI_LOOP_SLOW_PRESET", "1") != "0"
+SLOW_SPAN = (40, 80)
+WIN_CYCLES = 8             # the lock detector's window (WIN[7:0], reference cycles; its reset, 64,
+                           # with 4 good windows, would need 256 cycles and the flag could not rise
+                           # inside the run): written before the closed loop starts
 T_ENABLE_NS = 12.0         # rudi_accum: about when the pump is enabled (half a period before the
                            # first compared edge)
 MAX_STEP = os.environ.get("RUDI_LOOP_MAX_STEP", "3p")   # trap, the macro passes (loop-bench-cpu.md)
@@ -132,7 +150,9 @@ GAIN_SCALE = float(os.environ.get("RUDI_LOOP_GAIN_SCALE", "1"))   # studies only
 # defaults 1e-3, 1 pA, 1 uV; the pump's currents are tens of uA and the nodes swing 0.7 V): 7 %
 # fewer iterations, 10 % less CPU over the first 40 ns of pass 2 at tt, every fb, ref and ck0 edge
 # within 0.13 ps of the default run's (docs/notes/loop-bench-cpu.md, "Tolerances")
-TOLERANCES = "reltol=2e-3 abstol=1e-9 vntol=1e-5"
+# vntol 100 uV and KLU: 3 % and 1 % less CPU at tt with the edges within 0.035 ps and identical
+# (docs/notes/loop-bench-cpu.md, "Settled before judged")
+TOLERANCES = "reltol=2e-3 abstol=1e-9 vntol=1e-4 klu"
 OPTIONS = os.environ.get("RUDI_LOOP_OPTIONS", "")        # extra .option settings, for studies
 VCTRL_MID = 0.35           # the band search's vctrl
 VCTRL_CURVE = (0.25, 0.30, 0.35, 0.40, 0.45)   # the lock band's curve (preset, gain, model)
@@ -143,6 +163,12 @@ LOGIC = os.environ.get("RUDI_LOOP_LOGIC") or (
     "ctrl" if (ROOT / "rtl" / "rudi_ctrl_cosim.sv").exists() else "accum")
 COSIM_DELAY = os.environ.get("RUDI_LOOP_COSIM_DELAY", "1p")
                            # d_cosim's output delay: the logic's clock-to-output
+# The 19 logic lines but the band lines are driven by one inverter of kit transistors (lg_drv1,
+# benches/drivers.sp) from a bridge that gives the inverted level, as a logic cell's output stage
+# drives a line: 38 devices fewer than two-stage drivers (docs/notes/loop-bench-cpu.md). The
+# band lines keep lg_drv_band (a fanout of 4 into the VCO's band capacitors). Those lines' saved
+# levels are the lines themselves (saved_node).
+ONE_STAGE = True
 LOGIC_LATE_PS = 60.0       # latest a logic output may change after the fb edge that clocked it
 POINTS_PER_MAX_STEP = 4    # step-count guard of the macro passes: at most this many time points
                            # a maximum step of the run (ngspice `stop after`, benches/spice.py
@@ -571,19 +597,29 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         from_logic = set(WORD_NETS) | {"cp_en"}
         level = {"band%d" % k: (p["band"] >> k) & 1 for k in range(4)}
         level.update(dtc_en=1, hold=0, bias_en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1)
+    if ONE_STAGE:
+        # the one-stage lines' bridge gives the logic's inverted level (its last stage's input)
+        lines.append(".model lg_dac_inv dac_bridge(out_low=%g out_high=0 out_undef=%g "
+                     "input_load=1f t_rise=20p t_fall=20p)" % (vdd, vdd / 2))
     for q in LOGIC_INPUTS:
         if q not in ports:
             continue
         dnode = "d_" + q if q in from_logic else ("k_hi" if level[q] else "k_lo")
-        lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, dnode, q),
-                  "xdrv_%s vdd 0 %s_b %s %s" % (q, q, q, drv if q.startswith("band") else "lg_drv"),
+        if q.startswith("band"):
+            bridge, cell = "lg_dac", drv
+        elif ONE_STAGE:
+            bridge, cell = "lg_dac_inv", "lg_drv1"
+        else:
+            bridge, cell = "lg_dac", "lg_drv"
+        lines += ["adac_%s [%s] [%s_b] %s" % (q, dnode, q, bridge),
+                  "xdrv_%s vdd 0 %s_b %s %s" % (q, q, q, cell),
                   "cw_%s %s 0 {cwire}" % (q, q)]
     missing = [q for q in LOGIC_INPUTS if q not in ports]
     if missing:
         # a saved net must exist: the bridge still runs, into nothing of the macro's
         lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, "d_" + q if q in from_logic else "k_lo", q)
                   for q in missing]
-    save = SAVE + (SAVE_PASS1 if pass1 else filter_save(p))
+    save = [saved_node(q, ports) for q in SAVE + (SAVE_PASS1 if pass1 else filter_save(p))]
     ic = "v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
         vctrl0, vctrl0, vdd)
     for blk, v in p.get("filters_ic", p["filters"]).items():
@@ -599,6 +635,16 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         "wrdata %s %s" % (wr, " ".join("v(%s)" % s for s in save)),
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def saved_node(name, ports):
+    """The node a pass saves for the vector `name` of SAVE (its column keeps that name): a
+    one-stage logic line (ONE_STAGE, not a band line) saves the line itself, the driver's output
+    into the macro, as its bridge carries the inverted level; every other name is its own node."""
+    base = name[:-2] if name.endswith("_b") else None
+    if (ONE_STAGE and base in LOGIC_INPUTS and base in ports and not base.startswith("band")):
+        return base
+    return name
 
 
 def filter_save(p):
@@ -653,19 +699,25 @@ COMPARE_AFTER = 5          # reference edges from the last write's edge to the f
                            # (cp_en rises DIRECT_CYCLES = 4 edges after it: one period before)
 
 
+N_WRITES = 4               # the writes of ctrl_words: CTRL open, GAIN (or RATE), WIN, CTRL
+
+
 def ctrl_schedule(phase_ns, tref_ns):
     """Times (ns) of the reset release, the reference source's rising crossings that take the
-    three writes (the PFD and the logic see them d_rx later), the pump's enable edge and the
-    first compared edge, for a reference whose crossings fall at phase_ns mod tref_ns."""
+    N_WRITES writes (the PFD and the logic see them d_rx later; write_last is the last one's),
+    the pump's enable edge and the first compared edge, for a reference whose crossings fall at
+    phase_ns mod tref_ns."""
     k = math.ceil((FIRST_EDGE_NS - phase_ns) / tref_ns)
     e0 = phase_ns + k * tref_ns
-    return {"reset": RESET_NS, "write0": e0, "write2": e0 + 2 * tref_ns,
-            "bias_on": e0 + tref_ns, "enable": e0 + (2 + 4) * tref_ns,
-            "compare": e0 + (2 + COMPARE_AFTER) * tref_ns}
+    last = N_WRITES - 1
+    return {"reset": RESET_NS, "write0": e0, "write_last": e0 + last * tref_ns,
+            "bias_on": e0 + tref_ns, "enable": e0 + (last + 4) * tref_ns,
+            "compare": e0 + (last + COMPARE_AFTER) * tref_ns}
 
 
 def ctrl_words(p, gain, direct):
-    """The three writes: CTRL open, GAIN, CTRL open or direct (model/ctrl.py's field helpers).
+    """The N_WRITES writes: CTRL open, GAIN, WIN (the lock detector's window WIN_CYCLES, the
+    search tolerance at its reset value 4), CTRL open or direct (model/ctrl.py's field helpers).
     Integer mode (MODE "int"): CTRL open and direct with frac = 0, and RATE = NINT << 8 (frac 0)
     in place of GAIN, which the DTC's bypass does not use."""
     from model import ctrl as mctrl
@@ -676,7 +728,10 @@ def ctrl_words(p, gain, direct):
                                lms_en=0, band_ovr=1, icp_ovr=0, band=p["band"])
     second = ((mctrl.RATE, mctrl.rate_word(NINT, FRAC)) if MODE == "int"
               else (mctrl.GAIN, mctrl.gain_word(gain)))
-    return [(mctrl.CTRL, word(False)), second, (mctrl.CTRL, word(direct))]
+    out = [(mctrl.CTRL, word(False)), second, (mctrl.WIN, 4 << 8 | WIN_CYCLES),
+           (mctrl.CTRL, word(direct))]
+    assert len(out) == N_WRITES
+    return out
 
 
 def write_stimulus(path, sched, writes, tref_ns):
@@ -849,6 +904,61 @@ def lpf_values(netlist_text, c):
     return val["r1"], val["c1"], val["c2"]
 
 
+def model_run(params, p, gain, icp, offset, e0_s, cycles, t_ref_first, tref, t_en_before):
+    """The model's step trajectory (ref - fb per reference edge, s) started as pass 2 starts:
+    the same presets, the initial error e0_s, the pump enabled t_en_before before the first
+    compared edge, and vctrl at the pump's enable offset by `offset` (V) from the vctrl at which
+    the model's curve of the lock band gives N fref. Returns the model_step_trajectory dict."""
+    from model import linear
+    from model import step as model_step
+    v_lock = linear.vctrl_for(params, p["band"], (NINT + FRAC / 256.0) * params["fref_hz"])
+    return model_step.model_step_trajectory(
+        params, band=p["band"], gain=int(round(gain)), nint=NINT, frac=FRAC,
+        initial_error_s=e0_s, cycles=cycles, icp=icp, vctrl_enable=v_lock + offset,
+        t_open_s=t_ref_first - 0.5 * tref, noise=False, t_enable_before_s=t_en_before)
+
+
+def enable_before(kind, tref):
+    """How long before the first compared reference edge cp_en rises, as planned: one reference
+    period with rudi_ctrl (its 4th reference edge after the last write), half of one with
+    rudi_accum."""
+    return tref if kind == "ctrl" else 0.5 * tref
+
+
+def settle_plan(params, p, gain, icp, t_ref_first, tref, kind):
+    """The model's plan of pass 2 at this corner (the model from this run's own parameters):
+    offset_v, the vctrl offset at the enable that leaves the slow mode unexcited
+    (model/step.py slow_mode_offset; 0 when SLOW_PRESET is off), and settle, the first cycle
+    from which the model's trajectory from START_ERROR_PS stays within SETTLE_LSB DTC LSB through
+    a window of LAST cycles (at least SETTLE_MIN); settle_plain, the same without the offset (a
+    number, or "over N" when the model's run of N cycles holds no such window)."""
+    from model import step as model_step
+    n = SETTLE_MAX + LAST + 1
+    e0 = START_ERROR_PS * 1e-12
+    t_b = enable_before(kind, tref)
+
+    def run(off):
+        return model_run(params, p, gain, icp, off, e0, n, t_ref_first, tref, t_b)["err_s"]
+
+    band = SETTLE_LSB * p["lsb"]
+    plain = run(0.0)
+    try:
+        s_plain = "%d" % model_step.settle_index(plain, band, LAST)
+    except measure.MeasurementError:
+        s_plain = "over %d" % SETTLE_MAX
+    if SLOW_PRESET:
+        off, err = model_step.slow_mode_offset(run, span=SLOW_SPAN)
+    else:
+        off, err = 0.0, plain
+    try:
+        s = model_step.settle_index(err, band, LAST)
+    except measure.MeasurementError as e:
+        raise spice.SimulationError("the model's trajectory does not settle within %g LSB in %d "
+                                    "cycles: %s" % (SETTLE_LSB, SETTLE_MAX, e))
+    return {"offset_v": float(off), "settle": max(s, SETTLE_MIN), "settle_plain": s_plain,
+            "err_s": err}
+
+
 def model_params(c, p, pump, pfd_pulse, clk_to_div, lpf):
     """A parameter dict of model/params' schema from this run's own measurements. The step run
     uses the lock band alone (the other bands' rows repeat its curve and are never selected), one
@@ -929,6 +1039,16 @@ def pass_figures(c, d, t_from_ns, p, f_target):
     return out
 
 
+def study_settings(environ, behavioural=""):
+    """The study switches set in `environ` (a mapping) and by --behavioural: RUDI_BEHAVIOURAL and
+    every RUDI_LOOP_* variable (set to anything, even empty), and a non-empty --behavioural.
+    Under signoff (SIGNOFF_DIR set) the bench refuses to run with any of them."""
+    out = sorted(k for k in environ if k == "RUDI_BEHAVIOURAL" or k.startswith("RUDI_LOOP_"))
+    if behavioural:
+        out.append("--behavioural %s" % behavioural)
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behavioural", default="", help="blocks to swap for stand-ins (studies)")
@@ -943,6 +1063,10 @@ def main():
         if LOGIC != "ctrl":
             raise SystemExit("--mode int needs rudi_ctrl (rtl/rudi_ctrl_cosim.sv): integer mode is "
                              "a CTRL write")
+    refused = study_settings(os.environ, args.behavioural)
+    if refused and os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit("error: study settings under signoff (SIGNOFF_DIR is set): %s; a "
+                         "sign-off figure never comes from a study setting" % ", ".join(refused))
     beh = [b for b in (args.behavioural or os.environ.get("RUDI_BEHAVIOURAL", "")).split(",") if b]
     for b in beh:
         if b not in BLOCKS:
@@ -1080,7 +1204,7 @@ def main():
         logic["stim"] = "stim_pass2.txt"
         writes2 = ctrl_words(p, gain, True)
         write_stimulus(folder / logic["stim"], sched, writes2, tref_ns)
-        logic["shift"] = (shift, (sched["write2"] + 0.6 * tref_ns) * 1e-9,
+        logic["shift"] = (shift, (sched["write_last"] + 0.6 * tref_ns) * 1e-9,
                           (sched["enable"] - 0.6 * tref_ns) * 1e-9)
         sc = sched
         ref_first_ns = PASS1_PHASE_NS
@@ -1092,12 +1216,37 @@ def main():
         # pass 1 shows vctrl moving from its initial condition to t_en
         vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, f["t"], f["v"]))
         ref_first_ns = (t_ref_first - d_rx) * 1e9
+    # the model's plan of pass 2, from this run's presets and pass 1's measurements: the vctrl
+    # offset that leaves the slow mode unexcited, and the settling cycles
+    params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c))
+    plan = settle_plan(params, p, gain, icp, t_ref_first, tref, kind)
+    off = plan["offset_v"]
+    # the offset makes the ring run faster by kvco * off from its start: its feedback edges come
+    # earlier by that share of their time, so the reference is placed earlier alike
+    d_off = p["kvco"] * off / f_target * t_ref_first
+    t_ref_first -= d_off
+    t_en -= d_off
+    if kind == "ctrl":
+        shift -= d_off
+        logic["shift"] = (shift,) + logic["shift"][1:]
+        print("reference_phase_shift_slow_preset_ps = %.2f" % (shift * 1e12))
+    else:
+        ref_first_ns = (t_ref_first - d_rx) * 1e9
+    vctrl0 = p["vctrl"] + vctrl_target - float(np.interp(t_en, f["t"], f["v"])) + off
+    settle = plan["settle"] if SETTLE_CYCLES is None else SETTLE_CYCLES
+    band_s = SETTLE_LSB * p["lsb"]
     print("target_vctrl_v = %.4f" % vctrl_target)
-    print("start_vctrl_v = %.4f" % vctrl0)
+    print("slow_mode_vctrl_offset_mv = %.4f" % (off * 1e3))
+    print("start_vctrl_v = %.5f" % vctrl0)
+    print("settle_band_ps = %.3f (%g DTC LSB)" % (band_s * 1e12, SETTLE_LSB))
+    print("model_settle_cycles = %d" % plan["settle"])
+    print("model_settle_cycles_without_slow_preset = %s" % plan["settle_plain"])
+    print("settle_cycles = %d%s" % (settle, "" if SETTLE_CYCLES is None else
+                                    " (study: RUDI_LOOP_SETTLE_CYCLES)"))
     sys.stdout.flush()
 
     # pass 2: the closed loop
-    cycles = SETTLE_CYCLES + LAST
+    cycles = settle + LAST
     tstop = t_ref_first * 1e9 + cycles * tref_ns + 0.5
     t_sim = time.time()
     n2 = run_pass(folder, "pass2", loop_deck(c, netlist_path, p, gain, vctrl0,
@@ -1156,11 +1305,20 @@ def main():
     print("phase_error_ps = %.3f" % fig.phase_error_ps)
     print("freq_error_ppm = %.3f" % fig.freq_error_ppm)
     print("cycles = %d" % cycles)
+    # the window's first edge in the trajectory, and the trajectory's means at its two ends
+    w0 = int(np.searchsorted(ref, fig.window_s[0]))
+    open_mean = model_step_mean(dt, w0)
+    last_mean = model_step_mean(dt, len(dt) - 10)
+    print("window_first_cycle = %d" % w0)
+    print("window_open_mean_error_ps = %.3f (first 10 cycles of the window)" % (open_mean * 1e12))
+    print("window_last10_mean_error_ps = %.3f" % (last_mean * 1e12))
     if len(cp_rise):
         print("cp_en_before_first_compared_edge_ns = %.3f" % ((t_ref_first - cp_rise[0]) * 1e9))
     if kind == "ctrl":
+        lk = lock_rise[lock_rise > t_ref_first - tref]
         print("logic_lock_after_first_compared_edge_ns = %s" % (
-            "%.1f" % ((lock_rise[0] - t_ref_first) * 1e9) if len(lock_rise) else "none"))
+            "%.1f (cycle %.1f)" % ((lk[0] - t_ref_first) * 1e9, (lk[0] - t_ref_first) / tref)
+            if len(lk) else "none"))
     print("logic_update_delay_max_ps = %.2f" % late_ps)
     print("logic_updates_late = %d" % n_late)
     print("logic_mismatches = %d" % n_wrong)
@@ -1176,7 +1334,6 @@ def main():
 
     # the model from the same presets, initial error and measured parameters
     status = 0
-    params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c))
     if MODE == "int":
         # for the record (the step below runs the model's DTC at code 0: see the docstring)
         params["dtc"]["bypass_s"] = p["dtc_bypass"]
@@ -1184,10 +1341,10 @@ def main():
     (folder / "loop_params.json").write_text(json.dumps(params, indent=1))
     try:
         from model import step as model_step
-        res = model_step.model_step_trajectory(
-            params, band=p["band"], gain=int(round(gain)), nint=NINT, frac=FRAC,
-            initial_error_s=float(dt[0]), cycles=len(dt), icp=icp,
-            t_open_s=t_ref_first - 0.5 * tref, noise=False)
+        # the pump's enable as the run had it (the bridge's cp_en edge), else as planned
+        t_b = (t_ref_first - cp_rise[0]) if len(cp_rise) and 0 < t_ref_first - cp_rise[0] \
+            <= 8 * tref else enable_before(kind, tref)
+        res = model_run(params, p, gain, icp, off, float(dt[0]), len(dt), t_ref_first, tref, t_b)
         mm, k_worst = model_step.step_mismatch_pct(dt, res["err_s"], cycles=len(dt))
         np.savetxt(folder / "step_trace.csv",
                    np.column_stack([ref - ref[0], dt * 1e12, res["err_s"] * 1e12]),
@@ -1215,7 +1372,16 @@ def main():
         print("%s_cpu_minutes = %.2f" % (key, sec / 60))
     print("bench_minutes = %.2f" % ((time.time() - t_start) / 60))
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("bench_cpu_minutes = %.2f" % ((ru.ru_utime + ru.ru_stime) / 60))
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    print("python_cpu_minutes = %.2f" % ((me.ru_utime + me.ru_stime) / 60))
+    # the bench's whole CPU: its ngspice and iverilog runs (every child waited for) and its own
+    print("bench_cpu_minutes = %.2f" % ((ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime)
+                                        / 60))
+    if not abs(open_mean) <= band_s:
+        print("error: the loop had not settled when the window opened: mean error %.3f ps over "
+              "its first 10 cycles, outside %.3f ps (%g DTC LSB)" % (
+                  open_mean * 1e12, band_s * 1e12, SETTLE_LSB))
+        status = 1
     if initial < MIN_START_ERROR_PS:
         print("error: the loop started with %.1f ps of phase error, less than %g ps" % (
             initial, MIN_START_ERROR_PS))
@@ -1231,6 +1397,12 @@ def main():
     for q in ("pass1.dat", "pass2.dat"):
         (folder / q).unlink()
     return status
+
+
+def model_step_mean(dt, first):
+    """The trajectory's mean over 10 cycles from `first` (model/step.py mean_error)."""
+    from model import step as model_step
+    return model_step.mean_error(dt, first, 10)
 
 
 def spice_log_count(path, phrase):

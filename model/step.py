@@ -142,3 +142,69 @@ def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycle
     return {"t_s": t - t[0], "err_s": err, "vctrl_enable": float(vctrl_enable),
             "t_first_ref_s": float(t[0]), "t_enable_s": float(t_enable),
             "ref_start_s": ref_start}
+
+
+def settle_index(err, band, last):
+    """The first reference cycle s from which the trajectory stays settled through a window of
+    `last` cycles: |err[j]| <= band for every j in s .. s + last (the window's last + 1 edges).
+
+    err: ref - fb per reference edge (any unit; band in the same unit), from the first compared
+    edge; band > 0; last >= 1. Returns s (0 when the trajectory starts inside the band).
+    Raises MeasurementError on garbled input, or when no such s leaves a whole window in err."""
+    e = np.asarray(err, dtype=float)
+    if e.ndim != 1 or e.size < 2:
+        raise MeasurementError("err must be 1-D with at least two entries")
+    if not np.all(np.isfinite(e)):
+        raise MeasurementError("err holds NaN or infinite values")
+    if not (math.isfinite(band) and band > 0):
+        raise MeasurementError(f"band must be positive and finite, not {band!r}")
+    if not (isinstance(last, (int, np.integer)) and last >= 1):
+        raise MeasurementError(f"last must be an integer >= 1, not {last!r}")
+    outside = np.nonzero(np.abs(e) > band)[0]
+    s = int(outside[-1]) + 1 if outside.size else 0
+    if s + last >= e.size:
+        raise MeasurementError(
+            f"the trajectory leaves the band of {band:g} at entry {s - 1}: no settled window "
+            f"of {last} cycles in its {e.size} entries")
+    return s
+
+
+def mean_error(err, first, n=10):
+    """The mean of err[first : first + n] (the trajectory's mean over n cycles from `first`).
+    Raises MeasurementError when err does not hold those n entries or holds NaN."""
+    e = np.asarray(err, dtype=float)
+    if not (isinstance(n, (int, np.integer)) and n >= 1):
+        raise MeasurementError(f"n must be an integer >= 1, not {n!r}")
+    if not (isinstance(first, (int, np.integer)) and 0 <= first and first + n <= e.size):
+        raise MeasurementError(f"entries {first!r} .. {first!r} + {n} not in {e.size}")
+    w = e[first:first + n]
+    if not np.all(np.isfinite(w)):
+        raise MeasurementError("err holds NaN or infinite values")
+    return float(np.mean(w))
+
+
+def slow_mode_offset(run, dv=1e-3, span=(40, 80)):
+    """The vctrl offset at the pump's enable (V) that leaves the filter's slow mode unexcited.
+
+    After a phase step the pump has put a charge on C1 by the time the fast part of the
+    response is over; that charge is the slow tail (the filter zero's pole, tens of reference
+    cycles): the error keeps the other sign and creeps back. The tail is linear in a vctrl
+    offset at the enable (the loop is linear there), so two runs of the model, at offsets 0 and
+    dv, give the offset at which the trajectory's mean over the cycles span[0] .. span[1] is 0.
+    run(offset) -> the model's trajectory (ref - fb per reference edge) from that offset; it
+    must hold at least span[1] entries. Returns (offset, trajectory at that offset)."""
+    a, b = span
+    if not (isinstance(a, int) and isinstance(b, int) and 0 <= a < b):
+        raise ValueError("span must be two integers 0 <= a < b")
+    if not (math.isfinite(dv) and dv != 0):
+        raise ValueError("dv must be finite and non-zero")
+    e0 = np.asarray(run(0.0), dtype=float)
+    e1 = np.asarray(run(dv), dtype=float)
+    if e0.size < b or e1.size < b:
+        raise MeasurementError(f"the model's trajectories hold {e0.size} and {e1.size} "
+                               f"entries, fewer than {b}")
+    m0, m1 = float(np.mean(e0[a:b])), float(np.mean(e1[a:b]))
+    if not (math.isfinite(m0) and math.isfinite(m1)) or m1 == m0:
+        raise MeasurementError("the tail does not move with the vctrl offset")
+    off = -m0 / (m1 - m0) * dv
+    return off, np.asarray(run(off), dtype=float)

@@ -76,35 +76,36 @@ def test_int_mode_writes(monkeypatch):
     monkeypatch.setattr(loop, "NINT", 14)
     monkeypatch.setattr(loop, "FRAC", 0)
     w = loop.ctrl_words({"band": 7}, 130.5, True)
-    assert [a for a, _ in w] == [mctrl.CTRL, mctrl.RATE, mctrl.CTRL]
+    assert [a for a, _ in w] == [mctrl.CTRL, mctrl.RATE, mctrl.WIN, mctrl.CTRL]
     assert w[1][1] == 0x0E00                             # N = 14, frac 0
-    for _, v in (w[0], w[2]):
+    assert w[2][1] == 0x0408                             # lock window 8 cycles, tolerance 4
+    for _, v in (w[0], w[3]):
         assert v & mctrl.FRAC == 0 and v & mctrl.RUN and (v >> 8) & 15 == 7
     assert w[0][1] & mctrl.OPEN and not w[0][1] & mctrl.DIRECT
-    assert w[2][1] & mctrl.DIRECT and not w[2][1] & mctrl.OPEN
+    assert w[3][1] & mctrl.DIRECT and not w[3][1] & mctrl.OPEN
     # the mirror given these writes: dtc_en 0 throughout, n 14 and code 0 once the fb domain has
     # the mode, cp_en at the 4th reference edge after the one that takes the last write
     m = mctrl.RudiCtrl()
     cp = []
-    for k in range(9):
-        if k < 3:
+    for k in range(10):
+        if k < 4:
             m.write(*w[k])
         for kind in ("ref", "fb", "ref_fall", "fb_fall"):
             m.clock(kind, False)
         o = m.outputs()
         assert o["dtc_en"] == 0 and m.err == 0
         cp.append(o["cp_en"])
-        if k >= 5:
+        if k >= 6:
             assert (o["n"], o["code"]) == (14, 0)
-    assert cp.index(1) == 2 + mctrl.DIRECT_CYCLES
+    assert cp.index(1) == 3 + mctrl.DIRECT_CYCLES
 
 
 def test_frac_mode_writes_unchanged(monkeypatch):
     monkeypatch.setattr(loop, "MODE", "frac")
     w = loop.ctrl_words({"band": 7}, 130.5, True)
-    assert [a for a, _ in w] == [mctrl.CTRL, mctrl.GAIN, mctrl.CTRL]
+    assert [a for a, _ in w] == [mctrl.CTRL, mctrl.GAIN, mctrl.WIN, mctrl.CTRL]
     assert w[1][1] == mctrl.gain_word(130.5)
-    assert w[0][1] & mctrl.FRAC and w[2][1] & mctrl.FRAC
+    assert w[0][1] & mctrl.FRAC and w[3][1] & mctrl.FRAC
 
 
 def test_dtc_int_mode_order(monkeypatch):
