@@ -20,12 +20,20 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
    delay (for the model).
 3. Pass 2, the closed loop, started so that the first compared reference edge comes
-   START_ERROR_PS after its feedback edge (at least MIN_START_ERROR_PS is required). It runs
-   SETTLE_CYCLES + LAST reference cycles from that edge.
+   START_ERROR_PS after its feedback edge (at least MIN_START_ERROR_PS is required), with vctrl
+   offset at the pump's enable by the model's slow-mode offset (below). It runs settle + LAST
+   reference cycles from that edge, settle from the model (settle_plan): the loop model
+   (model/step.py), from this run's presets and pass 1's measurements and started as pass 2
+   starts, gives the first cycle from which its error stays within SETTLE_LSB DTC LSB through
+   the LAST cycles; and the vctrl offset at the enable that leaves the filter's slow mode (the
+   zero's pole: a tail of about a hundred cycles after a phase step) unexcited, which the pass
+   starts with. The run fails when the transistor trajectory's mean over the window's first 10
+   cycles is outside that band (docs/notes/loop-settling.md).
    With rudi_ctrl (the controller, rtl/rudi_ctrl_cosim.sv, the default when it is there): its
-   reset is released before the supply is up, and three register writes from a d_source file
-   (CTRL open: bias on; GAIN: the preset gain word; CTRL open for pass 1, direct for pass 2)
-   start it; in pass 2 cp_en rises at the 4th reference edge after the last write, one period
+   reset is released before the supply is up, and four register writes from a d_source file
+   (CTRL open: bias on; GAIN: the preset gain word; WIN: the lock detector's window of
+   WIN_CYCLES, so that its lock flag can rise inside the run; CTRL open for pass 1, direct for
+   pass 2) start it; in pass 2 cp_en rises at the 4th reference edge after the last write, one period
    before the first compared edge. Both passes keep the same reference phase through that start,
    and pass 2 then moves the reference's phase smoothly by the shift that sets the initial error
    (docs/notes/loop-ctrl-start.md). The VCO's and DTC's bias filters are preset by .ic so that
@@ -36,7 +44,9 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
 4. Figures from the edges (model/measure.py): phase_error_ps, the largest |ref - fb| over the
    last LAST (50) reference cycles; freq_error_ppm, |mean output frequency over them / (N.f fref)
    - 1|; initial_phase_error_ps at the first compared edge; for each bias filter, its input's
-   mean over those cycles and its own drift across them (bias_filter_*_drift_mv).
+   mean over those cycles and its own drift across them (bias_filter_*_drift_mv); the
+   trajectory's mean over the window's first and last 10 cycles; the time of rudi_ctrl's lock
+   flag from the first compared edge.
 5. The logic's timing in the run: every change of a logic output (the dac_bridge outputs) must
    follow an edge of its clock by at most LOGIC_LATE_PS, and the words the blocks saw must be the
    logic's Python mirror's (model/ctrl.py RudiCtrl, or model/loop.py Accumulator) replayed on the
@@ -51,21 +61,24 @@ Every analog block is transistors in pass 1 and pass 2. The logic runs under d_c
 its clocks (fb, and ref for rudi_ctrl) and early come from the macro through adc_bridges (in_low
 = in_high). Every logic signal that enters an
 analog block (n0..n4, code0..7, dtc_en, cp_en, hold, icp0, icp1, bias_en, band0..3) comes out of
-a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv, and lg_drv_band for the
-band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
+a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv1, one inverter fed with
+the inverted level, and lg_drv_band for the band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
 macro's ports are read from circuits/rudi.sp and connected by name.
 
 `--behavioural pfd,cp,...` (outside signoff, for studies) swaps named blocks for
 circuits/behavioural/; such a run is never a sign-off figure and says so. Studies may also set
-RUDI_LOOP_MAX_STEP, RUDI_LOOP_OPTIONS (extra .option settings) and RUDI_LOOP_SETTLE_CYCLES.
+RUDI_LOOP_MAX_STEP, RUDI_LOOP_OPTIONS (extra .option settings), RUDI_LOOP_SETTLE_CYCLES,
+RUDI_LOOP_SLOW_PRESET=0 and the other RUDI_LOOP_* variables below. Under signoff (SIGNOFF_DIR
+set) the bench refuses to run with --behavioural, RUDI_BEHAVIOURAL or any RUDI_LOOP_* variable
+set: no sign-off figure comes from a study setting.
 
 Time step, cycles and the presets' lengths: docs/notes/loop-bench-cpu.md gives the measured
 comparisons behind MAX_STEP, SETTLE_CYCLES and the preset runs.
 
 `--mode int` (bench `loop_int`: signoff sim signoff/rudi.toml loop_int --corner tt) is the same
-bench in integer mode: N = INT_NINT = 14 (3.5 GHz at 250 MHz), the DTC off. The three writes are
-CTRL open with frac = 0 (bias on, dtc_en = 0), RATE = 14 << 8 (the reset rate is 14.375) and CTRL
-direct with frac = 0; GAIN is not written (the gain word is not used with the DTC off, and the
+bench in integer mode: N = INT_NINT = 14 (3.5 GHz at 250 MHz), the DTC off. The four writes are
+CTRL open with frac = 0 (bias on, dtc_en = 0), RATE = 14 << 8 (the reset rate is 14.375), WIN and
+CTRL direct with frac = 0; GAIN is not written (the gain word is not used with the DTC off, and the
 register keeps its reset value). Everything else is as above: the presets (the DTC's LSB and gain
 word are still measured and printed, unused), both passes, the figures, the logic's timing and
 mirror checks, and the model's step from the same presets with frac = 0 (model/step.py runs its

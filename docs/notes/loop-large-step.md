@@ -22,3 +22,34 @@
 - 2 ps is not immune either: one open-loop pass of the rudi_ctrl deck at ss_hot aborted at its
   very last time point (33.5 ns, "trouble with node adac_bias_en#branch_1_0", the bias_en
   bridge's output); with the pass's end moved 0.8 ns later, the same deck ran.
+
+## 2026-12-19: the first 40 ns of pass 2 at 4 and 5 ps, and 3 ns at 5 ps with four changes
+
+What was run: the pass-2 deck of a tt run of the bench at commit 30e8ecc (three writes, two-stage
+drivers, reltol 2e-3, abstol 1 nA, vntol 10 uV), cut to its first 40 ns, at a 4 ps and a 5 ps
+maximum step (trap), through benches/spice.py run(); then the same deck cut to 3 ns at 5 ps with
+one change each. The run folders were in /tmp (not kept).
+
+| deck | stop |
+|---|---|
+| 40 ns, 4 ps | "Timestep too small" at 19.52 ns, cause unrecorded (no node named) |
+| 40 ns, 5 ps | the same at 0.832 ns, cause unrecorded |
+| 3 ns, 5 ps, dac_bridge edges 50 ps (20 ps) | at 0.603 ns, "trouble with node ref" (the reference receiver's output) |
+| 3 ns, 5 ps, adc_bridge delays 10 ps (1 ps) | at 0.832 ns, cause unrecorded |
+| 3 ns, 5 ps, rshunt = 1e12 | at 0.603 ns, cause unrecorded |
+
+- The 5 ps run saved every node up to 0.8318 ns: the steps before the stop were all 5 ps (23 of
+  185 shorter, all in the supply ramp), and the nodes that moved most over the last three steps
+  were the VCO's phases and the phase buffers' outputs (ck0, ck3: 0.6 V in 15 ps) and the lane
+  loads behind them. The stop comes after an accepted point (time = the last point, step
+  6e-24 s): no step from that point converges, which a step too long for an edge would not
+  give (a shorter step would then converge). It looks like a discontinuity at the accepted
+  point (an event of the cosimulated logic or a bridge at that instant) more than a node with no
+  capacitance; ngspice names no node, so that was not settled.
+- Not found in the time there was: which event it is. The next runs to make: the same 3 ns deck
+  with the logic's bridges replaced by fixed levels (no events), and with the VCO's ring alone,
+  to split the event side from the ring's edges.
+- The bench keeps 3 ps (MAX_STEP). A 4 or 5 ps step stays open; the earlier record
+  (docs/notes/loop-bench-cpu.md, "Start error and settling": a 4 ps run with rshunt took 4 %
+  fewer Newton iterations than 3 ps over 40 ns) says it buys little even when it runs, since
+  the iterations follow the switching.
