@@ -138,3 +138,33 @@ digit, and passed its 50-minute limit at ff_cold: presets and pass 1 took 12 min
 2 started 11 minutes after the bench (pass 1 alone about 7 minutes of its 34 ns), and signoff
 stopped it. The bench's runs took the machine's ngspice slots first (benches/spice.py, _Slot's
 priority), so little of that was waiting for a slot.
+
+## 2026-12-19: settled before judged, and the CPU a corner
+
+What the bench now does (docs/notes/loop-settling.md): a fourth register write (the lock
+detector's window, 8 cycles), a 52 ps start, vctrl at the enable offset by the model's
+slow-mode offset, and the model's settling cycles (3 DTC LSB through the window): 30 at tt, 20
+at ss_hot and 43 at ff_cold from the parameter files of the last CI run. The machine was loaded
+all the while (load average 12 to 14 on 8 cores, other benches' runs): compare CPU figures of
+runs that overlapped, not with the tables above.
+
+Attempts, each measured:
+
+| attempt | what was run | figures |
+|---|---|---|
+| one-stage driver (lg_drv1, an inverted dac_bridge) on the 19 non-band logic lines, vntol 1e-4, KLU, together | pass 1 of the tt bench runs, old deck (commit 30e8ecc, 34.0 ns) against new (38.8 ns, one write more) | 187.1 CPU-s, 11 490 points (16.3 ms a point, 5.50 s a ns) against 161.3 s, 12 833 points (12.6 ms, 4.16 s a ns): -24 % a ns |
+| the same | pass 2: the old deck with the slow-mode offset, 230 ns (t1), and the new bench's pass 2 at tt, 354 ns, overlapping in time | 1 429 s, 76 941 points (18.6 ms a point, 6.21 s a ns) against 2 042 s, 118 444 points (17.2 ms, 5.77 s a ns): -7 % a ns; 1.003 points a 3 ps step in both |
+| 4 and 5 ps maximum step | the first 40 ns of the old pass-2 deck (docs/notes/loop-large-step.md) | both stopped ("timestep too small", cause unrecorded) at 19.5 and 0.83 ns |
+| a shorter pass 1 (end it before the first compared edge and extrapolate fb and vctrl) | read from the tt run's pass-1 data | not taken: vctrl still moved 0.6 mV from 9 to 37 ns (0.3526 to 0.3532 V), the frequency over 9-18, 18-27 and 27-38 ns was 3.585382, 3.585847 and 3.586059 GHz, and the fb intervals settled only after about 21 ns (3 970 to 4 033 ps before, 4 007.7 to 4 010.2 after): an extrapolation from an earlier end would misplace the start by several ps |
+| the controller's start | - | one reference cycle longer (the WIN write): the first compared edge at 33.5 ns (29.5 before) |
+
+The bench at tt (`signoff sim signoff/rudi.toml loop --corner tt`, run folder
+build/signoff/rudi-w1.sim.loop, the bench's own print): presets 1.49, pass 1 2.69, pass 2 34.03
+CPU-minutes, its Python 0.81, bench_cpu_minutes 39.10 (ngspice, iverilog and Python), 47.86
+minutes of wall time, 80 cycles of pass 2 (354 ns).
+
+Not met: 15 CPU-minutes a corner. Pass 2 alone is the controller's start (33.5 ns), the settling
+and the 50 compared cycles (200 ns): at least 233 ns, about 22 CPU-minutes at this machine's
+5.8 s a ns under this load (about 15 at the 3.8 s a ns measured on a quieter machine), before any
+settling; the settling the model asks (30 to 43 cycles at 3 LSB, about 50 at tt for a few ppm)
+adds 120 to 200 ns. The levers measured above took 7 % a ns off pass 2; the step stays at 3 ps.

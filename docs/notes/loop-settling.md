@@ -43,3 +43,42 @@
    the offset, and fails when the transistor trajectory's mean over the window's first 10
    cycles is outside the band (window_open_mean_error_ps); it prints the mean over the window's
    last 10 cycles too (window_last10_mean_error_ps) and the lock flag's time.
+
+## The run at tt (run folder build/signoff/rudi-w1.sim.loop, `signoff sim signoff/rudi.toml loop --corner tt`, transistors)
+
+Presets and pass 1 as before; the model's plan: offset +0.3389 mV, 30 settling cycles (72
+without the offset); aimed 52 ps, started with 57.04 ps.
+
+| figure | this run | the CI run of commit 30e8ecc (25 cycles, 64 ps start) |
+|---|---|---|
+| phase_error_ps | 4.698 | 8.403 |
+| freq_error_ppm | 38.690 | 42.662 |
+| window_open_mean_error_ps (first 10 cycles of the window) | 3.031 (band 6.395) | - |
+| window_last10_mean_error_ps | -2.400 | - |
+| step_mismatch_pct | 3.29 | 1.85 |
+| lock flag (rudi_ctrl) | cycle 71.0 (284.0 ns after the first compared edge) | none |
+
+The transistor trajectory followed the model's with the offset within about 1 ps at every
+5-cycle mean (cycles 0-4: 53.90 against 54.02 ps; 30-34: 3.96 / 4.59; 45-49: -0.81 / -0.03;
+75-79: -2.36 / -1.33): the offset left the slow tail out in the transistors too (without it the
+model's tail reaches -7 ps near cycle 50 from this start). A run of the old deck (commit 30e8ecc's
+pass-2 deck of this corner, its vctrl raised by 0.31 mV and its reference moved for a 52 ps
+start, 50 cycles) gave the same shape: 10-cycle means 47.7, 23.6, 10.1, 3.2, -0.2 ps at cycles
+0, 10, 20, 30, 40.
+
+What is not met: the frequency figure. The window opened within 3 LSB, but the error was still
+falling through it (+3.0 to -2.4 ps between its first and last 10 cycles, about 27 ppm of
+drift; the edge count gives 38.7 ppm). The model with this run's parameters (its
+loop_params.json, the run's offset and initial error) gives the drift of the 10-cycle mean
+across a window opened at cycle S:
+
+| S | 20 | 30 | 40 | 50 | 60 | 80 | 100 |
+|---|---|---|---|---|---|---|---|
+| with the offset: drift ps (ppm) | -11.8 (74) | -5.2 (32) | -2.0 (12) | -0.5 (3.3) | 0.05 (0.3) | 0.65 (4.0) | 0.36 (2.3) |
+| without: drift ps (ppm) | -9.0 (57) | -1.7 (11) | 1.5 (9) | 2.7 (17) | 2.9 (18) | 2.7 (17) | 1.8 (11) |
+
+So a few ppm needs about 50 settling cycles at tt with the offset (100 cycles from the first
+compared edge, about 434 ns of pass 2), and well over 100 without it. At this run's cost (5.8
+CPU-seconds a simulated ns, below) that is about 42 CPU-minutes of pass 2, and this run already
+took 47.9 of the bench's 50 minutes of wall time on this machine's load: the bench keeps 3 LSB
+(SETTLE_LSB) and reports the trade.
