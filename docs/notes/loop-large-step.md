@@ -46,9 +46,26 @@ one change each. The run folders were in /tmp (not kept).
   give (a shorter step would then converge). It looks like a discontinuity at the accepted
   point (an event of the cosimulated logic or a bridge at that instant) more than a node with no
   capacitance; ngspice names no node, so that was not settled.
-- Not found in the time there was: which event it is. The next runs to make: the same 3 ns deck
-  with the logic's bridges replaced by fixed levels (no events), and with the VCO's ring alone,
-  to split the event side from the ring's edges.
+- Then the same 3 ns deck with the logic's bridges, the cosimulated logic and its stimulus
+  replaced by fixed levels (the lock state's words: band 7, n = 14, code 0, bias, DTC on, pump
+  off): no digital event is left in it. At 3 ps it ran (1 012 points); at 5 ps it stopped all the
+  same:
+
+  | fixed-level deck at 5 ps | stop |
+  |---|---|
+  | as above (PWL supply, 0 to 0.7 V in 0.5 ns) | 0.5075 ns, "trouble with node xrudi.up" |
+  | raised-cosine supply ramp of 0.5 ns (no breakpoint) | 0.4995 ns, "xrudi.ib_cp" |
+  | ngspice's default tolerances (reltol 1e-3, abstol 1 pA, vntol 1 uV) | 0.5075 ns, "xrudi.xpfd.upi" |
+  | PWL supply ramp of 2 ns | 1.940 ns, "xrefrx.mid" |
+
+  So the logic's events are not the cause: the stop follows the supply's arrival at its full
+  level (the end of the ramp, whatever its length or shape), where the dynamic flops and
+  latches that start from an all-zero state resolve, and the node named changes from run to
+  run (the PFD's output and internal node, the bias cell's pump output, the reference
+  receiver). Every node named has its {cwire} capacitor (circuits/pfd.sp, benches/drivers.sp):
+  no node without capacitance was found there. Not settled: which regeneration Newton loses at
+  5 ps. A start that reaches the full supply under a shorter step (a first transient at 2 ps
+  up to a few ns, then the rest at 5 ps, which ngspice's one .tran cannot do) would test that.
 - The bench keeps 3 ps (MAX_STEP). A 4 or 5 ps step stays open; the earlier record
   (docs/notes/loop-bench-cpu.md, "Start error and settling": a 4 ps run with rshunt took 4 %
   fewer Newton iterations than 3 ps over 40 ns) says it buys little even when it runs, since
