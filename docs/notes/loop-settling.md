@@ -82,3 +82,27 @@ compared edge, about 434 ns of pass 2), and well over 100 without it. At this ru
 CPU-seconds a simulated ns, below) that is about 42 CPU-minutes of pass 2, and this run already
 took 47.9 of the bench's 50 minutes of wall time on this machine's load: the bench keeps 3 LSB
 (SETTLE_LSB) and reports the trade.
+
+## ss_hot and ff_cold: the runs and the 50-minute limit
+
+`signoff sim --out build/signoff/loop_C signoff/rudi.toml loop --corner C` was started at both
+corners with the machine's load average at 12 to 13 (other benches' runs on its 8 cores); the
+bench's plan there:
+
+| corner | DTC LSB | band (3 LSB) | slow-mode offset | settling cycles (model) | without the offset | pass 2 |
+|---|---|---|---|---|---|---|
+| tt | 2.132 ps | 6.395 ps | +0.3389 mV | 30 | 72 | 354.0 ns |
+| ss_hot | 2.527 ps | 7.580 ps | +0.2565 mV | 21 | 16 | 318 ns |
+| ff_cold | 1.603 ps | 4.808 ps | +0.5541 mV | 43 | 100 | 407.4 ns |
+
+Presets and pass 1 took 1.84 + 3.66 CPU-minutes at ss_hot and 2.05 + 4.80 at ff_cold (1.49 + 2.69
+at tt, run earlier on a slightly quieter machine); pass 1 ran at 5.7 (ss_hot) and 7.4 (ff_cold)
+CPU-seconds a simulated ns against 4.2 at tt. At the rate of the tt run's pass 2 on this machine
+(7.1 s of wall time a ns) neither corner's pass 2 could end within the bench's 50 minutes, and
+signoff would have stopped both; so both signoff runs were stopped by hand once pass 2 had
+started, and the pass-2 deck that each had written was run in a copy of its folder through
+benches/spice.py run() (the same deck, the same ngspice, no limit), its figures taken by the
+bench's own functions in main's order (lock_figures, initial_phase_error, check_ctrl, the
+window means, model_run and step_mismatch_pct on the model parameters rebuilt from the run's
+presets and pass-1 figures; the tt run's parameters rebuilt that way gave its lock band's curve
+to 0 Hz).
