@@ -106,3 +106,14 @@ bench's own functions in main's order (lock_figures, initial_phase_error, check_
 window means, model_run and step_mismatch_pct on the model parameters rebuilt from the run's
 presets and pass-1 figures; the tt run's parameters rebuilt that way gave its lock band's curve
 to 0 Hz).
+
+### ss_hot (pass 2 of the signoff run's deck, run outside signoff as above; transistors)
+
+initial_phase_error_ps 48.05 (aimed 52), phase_error_ps 7.785, freq_error_ppm 44.180, 71 cycles,
+window from cycle 21: window_open_mean_error_ps 4.649 (band 7.580), window_last10_mean_error_ps
+-1.184, step_mismatch_pct 7.31 (worst at cycle 71), the lock flag did not rise (none), logic 0
+late, 0 mismatches in 319 edges. Pass 2: 1 655 CPU-s (27.6 minutes) for 318 ns, 34.4 minutes of
+wall time. 5-cycle means, transistors / model: 0: 45.6 / 45.9, 10: 21.1 / 20.5, 20: 6.7 / 6.6,
+30: 1.8 / 2.2, 40: -0.2 / 0.5, 50: -0.7 / 0.4, 60: -1.2 / 0.0, 70: -1.3 / 0.9 ps. The window
+opened within the band but on the fast mode's last 5 ps, so the frequency figure is that drift
+(about 29 ppm from the means, 44.2 by the edge count), not a settled loop's.
