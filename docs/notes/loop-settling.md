@@ -67,8 +67,8 @@ start, 50 cycles) gave the same shape: 10-cycle means 47.7, 23.6, 10.1, 3.2, -0.
 0, 10, 20, 30, 40.
 
 What is not met: the frequency figure. The window opened within 3 LSB, but the error was still
-falling through it (+3.0 to -2.4 ps between its first and last 10 cycles, about 27 ppm of
-drift; the edge count gives 38.7 ppm). The model with this run's parameters (its
+falling through it (+3.0 to -2.4 ps between its first and last 10 cycles, 40 cycles apart: about
+34 ppm of drift; the edge count gives 38.7 ppm). The model with this run's parameters (its
 loop_params.json, the run's offset and initial error) gives the drift of the 10-cycle mean
 across a window opened at cycle S:
 
@@ -116,4 +116,4 @@ late, 0 mismatches in 319 edges. Pass 2: 1 655 CPU-s (27.6 minutes) for 318 ns, 
 wall time. 5-cycle means, transistors / model: 0: 45.6 / 45.9, 10: 21.1 / 20.5, 20: 6.7 / 6.6,
 30: 1.8 / 2.2, 40: -0.2 / 0.5, 50: -0.7 / 0.4, 60: -1.2 / 0.0, 70: -1.3 / 0.9 ps. The window
 opened within the band but on the fast mode's last 5 ps, so the frequency figure is that drift
-(about 29 ppm from the means, 44.2 by the edge count), not a settled loop's.
+(5.8 ps between the means 40 cycles apart, about 36 ppm; 44.2 by the edge count), not a settled loop's.
