@@ -117,3 +117,28 @@ wall time. 5-cycle means, transistors / model: 0: 45.6 / 45.9, 10: 21.1 / 20.5, 
 30: 1.8 / 2.2, 40: -0.2 / 0.5, 50: -0.7 / 0.4, 60: -1.2 / 0.0, 70: -1.3 / 0.9 ps. The window
 opened within the band but on the fast mode's last 5 ps, so the frequency figure is that drift
 (5.8 ps between the means 40 cycles apart, about 36 ppm; 44.2 by the edge count), not a settled loop's.
+
+### ff_cold (pass 2 of the signoff run's deck, run outside signoff as above; transistors)
+
+initial_phase_error_ps 69.27 (aimed 52), phase_error_ps 9.596, freq_error_ppm 9.184, 93 cycles,
+window from cycle 43: window_open_mean_error_ps -6.298, outside the band of 4.808 ps: the bench
+fails this corner ("had not settled"). window_last10_mean_error_ps -7.335, step_mismatch_pct
+10.98 (worst at cycle 34), lock flag at cycle 47.0 (188.0 ns), logic 0 late, 0 mismatches in 411
+edges. Pass 2: 2 619 CPU-s (43.6 minutes) for 407.4 ns (6.4 s a ns), 53.5 minutes of wall time.
+5-cycle means, transistors / model: 0: 64.4 / 65.7, 10: 35.8 / 40.1, 20: 15.7 / 21.3, 30: 2.7 /
+9.4, 40: -4.4 / 1.8, 50: -7.5 / -2.3, 60: -8.7 / -4.3, 70: -9.0 / -4.8, 80: -8.2 / -4.7, 90:
+-7.1 / -4.1 ps.
+
+Why: the start was 17 ps over the aim (the same corner's placement error as before: 74.0 ps for
+a 60 ps aim in the CI run), and the offset was the model's for 52 ps, so a third of the slow
+mode was left in; and the transistors' fast response here is faster than the model's (they
+cross zero near cycle 33, the model near 45), which the model's offset does not know. The tail
+(-9 ps near cycle 70) is a third of the plain step's (-17.7 ps at cycle 60 from 74 ps in the CI
+run), which is why the frequency figure is 9.2 ppm against 68.9 there.
+
+What is open: (1) the placement error at ff_cold (+17 ps; tt +5, ss_hot -4): pass 1 corrects the
+feedback edge by the whole time since t = 0 times the relative frequency step of the vctrl
+correction (place() in benches/loop.py; 2 218 ppm at tt), which is the likely source; an offset
+scaled to the start actually reached, or a start error known before pass 2, would leave the
+tail out. (2) The model's loop is slower than the transistors' at ff_cold (11 % of the step).
+(3) A few ppm needs about 50 settling cycles at tt with the offset (table above).
