@@ -168,3 +168,13 @@ and the 50 compared cycles (200 ns): at least 233 ns, about 22 CPU-minutes at th
 5.8 s a ns under this load (about 15 at the 3.8 s a ns measured on a quieter machine), before any
 settling; the settling the model asks (30 to 43 cycles at 3 LSB, about 50 at tt for a few ppm)
 adds 120 to 200 ns. The levers measured above took 7 % a ns off pass 2; the step stays at 3 ps.
+
+The three corners (tt: the bench under signoff, its own print; ss_hot and ff_cold: presets and
+pass 1 under signoff, pass 2 of the same deck run outside signoff's limit, docs/notes/loop-settling.md;
+ngspice CPU from the runs' logs, without the bench's Python, 0.81 minutes at tt):
+
+| corner | presets / pass 1 / pass 2 CPU min | pass 2 | s a ns | bench CPU min | wall min |
+|---|---|---|---|---|---|
+| tt | 1.49 / 2.69 / 34.03 | 354.0 ns, 118 444 points | 5.77 | 39.10 | 47.9 |
+| ss_hot | 1.84 / 3.66 / 27.58 | 318 ns | 5.20 | 33.1 + Python | about 10 + 34.4 |
+| ff_cold | 2.05 / 4.80 / 43.65 | 407.4 ns | 6.43 | 50.5 + Python | about 12 + 53.5 |
