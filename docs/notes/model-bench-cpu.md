@@ -105,11 +105,12 @@ hold runs and the VCO's .noise points (under 0.5 minute together).
 
 The bench as committed (run E) has the old bench's curves and kick deck: at tt its parameter file
 can differ from run A's only in the PFD pulse (39.952 ps against 39.934) and with it the pump
-noise's on-fraction. The loop model on run A's parameter file with that width (a study,
-`benches/model.py --params`) gave every row of run A to its last printed digit (bandwidth
-2.2959..4.2107 MHz, phase margin 66.762 deg, cold start 3.452 us, relock 3.316 us, jitter 2.4087
-ps, spur -50.306 dBc, gain error 0.2395 %). Run E itself had not finished when this note was
-written.
+noise's on-fraction (0.009988 against 0.009984). Run E's rows are run A's to every printed
+digit: bandwidth 2.2959..4.2107 MHz, phase margin 66.762 deg, cold start 3.452 us, relock 3.316
+us, jitter 2.4087 ps, spur -50.306 dBc, gain error 0.2395 % (and int_jitter_ps 2.3576,
+jitter_time_domain_ps 1.7251); its parameter file has every band's frequency, the noise point,
+the VCO, pump, reference and DTC noise, the DTC delays, the early threshold and the hold figures
+of run A.
 
 Run B, with the shorter sweep of item 2 and the kick run of item 3, against run A:
 
@@ -174,8 +175,15 @@ more CPU in run B); the iteration counts above are the load-free measure of each
 
 The bench as committed keeps items 1, 4 and 5 only: the PFD deck once instead of twice (29.4 s
 in run A), the PFD pulse deck at 48 % fewer Newton iterations, the early runs at the 40 ps step
-(16 % fewer iterations in the PFD deck with that step alone). At run A's rate that is about
-29 + 11 + 15 = 55 s off run A's own 531 s, about 476 s (7.9 minutes) for all but the DTC codes.
+(16 % fewer iterations in the PFD deck with that step alone): about 29 + 11 + 15 = 55 s of run
+A's own 531 s by the iteration counts. Run E (tt, ngspice CPU seconds by part, from its runs'
+logs; its DTC code decks took 906.3 s against run A's 885.0, a like load): curves 248.7, VCO noise
+104.5, early threshold 97.1, DTC noise 40.5, PFD pulse 17.0, the rest 16.9; all but the DTC codes
+524.7 s (8.74 minutes) against 531.1; Python 1.16 minutes; the whole bench 1499.7 s user + 5.2 s
+sys (25.1 CPU minutes), 14.0 minutes of wall time. Beside the PFD runs' 35 s, the unchanged
+decks moved by as much either way (the DTC noise decks 40.5 s against 24.5), so the run shows the
+saving no better than the iteration counts do: about 476 s (7.9 minutes) for all but the DTC
+codes at run A's rate.
 With the DTC codes at the 2 to 3 minutes aimed at elsewhere and the Python's 1.1, the bench would
 be about 7.9 + 1.1 + 2.5 = 11.5 CPU minutes at run A's rate: well above the 8 minutes aimed at.
 What remains is the curves (16 bands x 8.2 ns, 239 s in run A, 45 % of the own part), the VCO
