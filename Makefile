@@ -12,7 +12,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots signoff wire2 wire2-report datasheet lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots plots-run signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -84,6 +84,23 @@ logic:
 # Tuning-curve plot from a vco run at CORNER.
 plots: $(SETUP)
 	$(PYTHON) docs/plots/plot_tuning.py build/signoff/$(NAME).sim.vco/spec/vco/$(CORNER)/tuning.csv docs/plots/tuning_$(CORNER)$(PLOT_SUFFIX).png
+
+# Every plot of docs/plots/ from one whole run (RUN: its build folder, e.g. build/signoff/rudi-w1
+# of a CI clone; COMMIT: the commit it ran), each title naming the run and the commit:
+# tuning curves (vco, tt), the lock transient (loop, tt), phase noise by source at ff_cold (the
+# model's worst point, band BAND_FF at F_FF GHz as bench model printed it) and a cold start to
+# 3.6 GHz at tt (model). lock_int_tt.png comes from a loop_int bench run of the same commit
+# (INT_RUN: its run folder; bench loop_int has no row, so a whole run does not hold it).
+RUN ?= build/signoff/rudi-w1
+COMMIT ?= unnamed
+F_FF ?= 3.59375
+BAND_FF ?=
+plots-run: $(SETUP)
+	$(PYTHON) docs/plots/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv docs/plots/tuning_tt.png "VCO tuning curves, every band, tt, schematic (bench vco; CI run of commit $(COMMIT))"
+	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv docs/plots/lock_tt.png "closed loop, transistors (schematic), bench loop, tt (CI run of commit $(COMMIT))"
+	$(PYTHON) docs/plots/plot_phase_noise.py $(RUN)/spec/model/ff_cold/model/params/ff_cold.json docs/plots/phase_noise_ff_cold.png $(F_FF) "bench model, ff_cold, CI run of commit $(COMMIT)" $(BAND_FF)
+	$(PYTHON) docs/plots/plot_cold_start.py $(RUN)/spec/model/tt/model/params/tt.json docs/plots/cold_start_tt.png 3.6 "bench model, tt, CI run of commit $(COMMIT)"
+	$(if $(INT_RUN),$(PYTHON) docs/plots/plot_lock.py $(INT_RUN)/lock_trace.csv docs/plots/lock_int_tt.png "closed loop, transistors (schematic), bench loop_int, integer mode, tt (commit $(COMMIT))")
 
 # The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1.
 signoff:

@@ -10,7 +10,7 @@
   back over some hundred cycles, in the transistors and the model alike. Its size follows the
   step.
 
-## What the bench does now (benches/loop.py)
+## What the bench did in these runs (benches/loop.py of commit 73a2c0d; the sign-off bench since: the last section)
 
 1. The lock detector's window is written: WIN = 8 cycles (search tolerance at its reset, 4), a
    fourth write before CTRL direct. With 4 good windows (LOCK's reset) the flag can rise 32
@@ -99,7 +99,7 @@ Presets and pass 1 took 1.84 + 3.66 CPU-minutes at ss_hot and 2.05 + 4.80 at ff_
 at tt, run earlier on a slightly quieter machine); pass 1 ran at 5.7 (ss_hot) and 7.4 (ff_cold)
 CPU-seconds a simulated ns against 4.2 at tt. At the rate of the tt run's pass 2 on this machine
 (7.1 s of wall time a ns) neither corner's pass 2 could end within the bench's 50 minutes, and
-signoff would have stopped both; so both signoff runs were stopped by hand once pass 2 had
+signoff would have stopped both; so both signoff runs were killed once pass 2 had
 started, and the pass-2 deck that each had written was run in a copy of its folder through
 benches/spice.py run() (the same deck, the same ngspice, no limit), its figures taken by the
 bench's own functions in main's order (lock_figures, initial_phase_error, check_ctrl, the
@@ -142,3 +142,23 @@ correction (place() in benches/loop.py; 2 218 ppm at tt), which is the likely so
 scaled to the start actually reached, or a start error known before pass 2, would leave the
 tail out. (2) The model's loop is slower than the transistors' at ff_cold (11 % of the step).
 (3) A few ppm needs about 50 settling cycles at tt with the offset (table above).
+
+## The sign-off bench after these runs
+
+With the model's count and the offset the bench failed its own settling check at ff_cold, and
+pass 2 at that corner (407 ns) ran past the bench's 50-minute limit on the loaded machine
+(53.5 minutes of wall time for pass 2 alone). The sign-off bench therefore runs the
+configuration whose clean-clone CI met lock_phase, lock_freq and model_agreement inside the
+limit: SETTLE_FIXED = 25 settling cycles before the window of 50, no vctrl offset. What these
+runs added stays in it: the 52 ps aim, the fourth register write (the lock detector's window of
+8 cycles, so that its flag can rise in the run), the one-stage drivers of the 19 non-band logic
+lines, vntol 1e-4 and KLU, the study settings refused under signoff, and the prints of the
+model's plan (model_settle_cycles with and without the offset), the window's first and last
+10-cycle means and window_open_settled (1 when the first lies within 3 DTC LSB). The model's
+count (RUDI_LOOP_SETTLE_CYCLES=model, with the failing check) and the offset
+(RUDI_LOOP_SLOW_PRESET=1) are studies, refused under signoff.
+
+What stays open: a window that opens on a settled loop at every corner (a few ppm of mean
+frequency needs about 50 settling cycles at tt with the offset, and the offset must follow the
+start actually reached at ff_cold), within a CPU budget that the bench's 3.8 to 6.4 CPU-seconds
+a simulated ns (3 ps step; 4 and 5 ps stop, docs/notes/loop-large-step.md) does not give.
