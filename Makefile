@@ -98,9 +98,9 @@ BAND_FF ?=
 plots-run: $(SETUP)
 	$(PYTHON) docs/plots/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv docs/plots/tuning_tt.png "VCO tuning curves, every band, tt, schematic (bench vco; CI run of commit $(COMMIT))"
 	$(PYTHON) docs/plots/plot_lock.py $(RUN)/spec/loop/tt/lock_trace.csv docs/plots/lock_tt.png "closed loop, transistors (schematic), bench loop, tt (CI run of commit $(COMMIT))"
-	$(PYTHON) docs/plots/plot_phase_noise.py $(RUN)/spec/model/ff_cold/model/params/ff_cold.json docs/plots/phase_noise_ff_cold.png $(F_FF) "bench model, ff_cold, CI run of commit $(COMMIT)" $(BAND_FF)
-	$(PYTHON) docs/plots/plot_cold_start.py $(RUN)/spec/model/tt/model/params/tt.json docs/plots/cold_start_tt.png 3.6 "bench model, tt, CI run of commit $(COMMIT)"
-	$(if $(INT_RUN),$(PYTHON) docs/plots/plot_lock.py $(INT_RUN)/lock_trace.csv docs/plots/lock_int_tt.png "closed loop, transistors (schematic), bench loop_int, integer mode, tt (commit $(COMMIT))")
+	$(PYTHON) docs/plots/plot_phase_noise.py $(RUN)/spec/model/ff_cold/model/params/ff_cold.json docs/plots/phase_noise_ff_cold.png $(F_FF) "CI run $(COMMIT)" $(BAND_FF)
+	$(PYTHON) docs/plots/plot_cold_start.py $(RUN)/spec/model/tt/model/params/tt.json docs/plots/cold_start_tt.png 3.6 "CI run $(COMMIT)"
+	if [ -n "$(INT_RUN)" ]; then $(PYTHON) docs/plots/plot_lock.py $(INT_RUN)/lock_trace.csv docs/plots/lock_int_tt.png "closed loop, transistors (schematic), bench loop_int, integer mode, tt (commit $(COMMIT))"; fi
 
 # The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1.
 signoff:

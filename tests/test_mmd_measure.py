@@ -22,14 +22,21 @@ def square(t, period, rises, width):
 def divider_data(counts, start_edge=3):
     """clk at period T; div rises 0.1 T after the clock edge that ends each output cycle, whose
     lengths in clock cycles are `counts`; columns t, clk, div as benches/mmd.py writes them."""
+    edges, t, clk = clock_and_edges(counts, start_edge)
+    div = square(t, T, [e * T + 0.1 * T for e in edges], 2.5 * T)
+    return np.column_stack([t, clk, div])
+
+
+def clock_and_edges(counts, start_edge):
+    """The clock-cycle index of each div edge (start_edge, then each output cycle's length
+    `counts` after the one before), the time axis to three cycles past the last and clk on it."""
     edges = [start_edge]
     for c in counts:
         edges.append(edges[-1] + c)
     tstop = (edges[-1] + 3) * T
     t = np.arange(0, tstop, DT)
     clk = square(t, T, np.arange(0, tstop, T), 0.5 * T)
-    div = square(t, T, [e * T + 0.1 * T for e in edges], 2.5 * T)
-    return np.column_stack([t, clk, div])
+    return edges, t, clk
 
 
 def test_settle_counts_known():
@@ -68,12 +75,7 @@ def divider_record(counts, n_of_cycle, start_edge=3, delay=0.1, odd=None):
     clock edge that ends each output cycle (cycle `odd` = (index, delay) rises later), whose
     lengths are `counts`; n holds n_of_cycle[k] (the N of the cycle that starts at div edge k) from
     half a clock cycle after edge k-1 on."""
-    edges = [start_edge]
-    for c in counts:
-        edges.append(edges[-1] + c)
-    tstop = (edges[-1] + 3) * T
-    t = np.arange(0, tstop, DT)
-    clk = square(t, T, np.arange(0, tstop, T), 0.5 * T)
+    edges, t, clk = clock_and_edges(counts, start_edge)
     rises = [e * T + delay * T for e in edges]
     if odd is not None:
         rises[odd[0]] = edges[odd[0]] * T + odd[1] * T

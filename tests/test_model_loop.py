@@ -106,10 +106,9 @@ def test_pump_charge_of_one_comparison(params, lead_ps):
     assert np.sign(got) == np.sign(lead_ps)
 
 
-@pytest.mark.parametrize("lead_ps,early", [(12.0, True), (2.0, False), (-12.0, False)])
-def test_early_sampler(params, lead_ps, early):
-    """early = 1 when fb comes before ref by more than the threshold (5 ps in this file)."""
-    p = copy.deepcopy(params)
+def plant_at_ref(p, lead_ps):
+    """(plant, t_ref): a Plant (noise off, open loop, band 7, N = 14) whose first reference edge,
+    at t_ref, comes lead_ps after the feedback edge it is compared with, run up to that edge."""
     pl = loop.Plant(p, noise=False, vctrl0=0.35)
     pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
     fb = events(pl, 3, ("fb",))[-1].t
@@ -120,7 +119,14 @@ def test_early_sampler(params, lead_ps, early):
     while True:
         ev = pl.next_event()
         if ev.kind == "ref" and abs(ev.t - t_ref) < 1e-12:
-            break
+            return pl, t_ref
+
+
+@pytest.mark.parametrize("lead_ps,early", [(12.0, True), (2.0, False), (-12.0, False)])
+def test_early_sampler(params, lead_ps, early):
+    """early = 1 when fb comes before ref by more than the threshold (5 ps in this file)."""
+    p = copy.deepcopy(params)
+    pl, t_ref = plant_at_ref(p, lead_ps)
     assert events(pl, 1, ("ref_fall",))[0].early is early
 
 
@@ -392,17 +398,7 @@ def test_early_sampler_negative_threshold(params, lead_ps, early):
     0 at fb 3 ps late."""
     p = copy.deepcopy(params)
     p["early"]["threshold_s"] = -5e-12
-    pl = loop.Plant(p, noise=False, vctrl0=0.35)
-    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
-    fb = events(pl, 3, ("fb",))[-1].t
-    period = 14 / pl.f_vco(0.35, 7)
-    t_ref = fb + period + lead_ps * 1e-12
-    pl = loop.Plant(p, noise=False, vctrl0=0.35, t_first_ref=t_ref)
-    pl.apply(dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1))
-    while True:
-        ev = pl.next_event()
-        if ev.kind == "ref" and abs(ev.t - t_ref) < 1e-12:
-            break
+    pl, t_ref = plant_at_ref(p, lead_ps)
     after = events(pl, 2, ("fb", "ref_fall"))
     # the placement: this cycle's fb edge where it was put (before or after ref), to 0.01 ps
     fb_t = [e.t for e in after if e.kind == "fb"]
