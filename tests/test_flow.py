@@ -136,15 +136,15 @@ def test_area_garbled_fails(metrics, log):
         flow.flow_area(metrics, log)
 
 
-def test_threads_follow_the_affinity(monkeypatch):
+def test_threads_follow_the_affinity(monkeypatch, tmp_path):
     # the cores this process may use, not the machine's count
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: {6, 7})
     monkeypatch.setattr(flow.os, "cpu_count", lambda: 8)
     assert flow.threads() == 2
-    cmd = flow.make_cmd("/nowhere", "/tmp/work")
+    cmd = flow.make_cmd(tmp_path / "flow_home", tmp_path / "work")
     assert "NUM_CORES=2" in cmd
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: {3})
-    assert "NUM_CORES=1" in flow.make_cmd("/nowhere", "/tmp/work")
+    assert "NUM_CORES=1" in flow.make_cmd(tmp_path / "flow_home", tmp_path / "work")
 
 
 def test_threads_without_a_core_fail(monkeypatch):
