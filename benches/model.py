@@ -9,7 +9,7 @@ Run by signoff as a command bench (every block in `cell`):
    functions (each uses benches/spice.py run() and raises spice.SimulationError when it can't
    measure):
      vco.all_tuning_curves       every band's frequency at VCO_VCTRL_V (the vco bench's
-                                 levels and sweep: benches/vco.py MODEL_*), run here
+                                 levels and sweep), run here
      dtc.all_code_delays         the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ,
                                  run here
      blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V

@@ -71,12 +71,7 @@ GUARD = 1.0               # cycles after a kick left out of the fit
 Q_P = 1e-15               # charge of a p0 kick (about 1 % of the node's swing charge)
 Q_S = 1e-15               # charge of a vsn kick
 KICK_W = 6e-12            # triangular kick, base width
-KICK_TSTEP = KICK_W / 6   # the steady-cycle run's time step, and the largest inside a kick
-KICK_RUN_TSTEP = KICK_TSTEP   # the kick run's largest step. 2 ps between the kicks (with a
-                          # corner every 1 ps inside each kick, kick_pwl's dt) took 41 % fewer
-                          # iterations but moved s_phi_flicker by +8.1 % at ss_hot and jitter_ps by
-                          # +0.025 ps: docs/notes/model-bench-cpu.md
-KICK_CORNER = KICK_W / 2  # the kick current's corners: start, peak and end (kick_pwl's dt)
+KICK_TSTEP = KICK_W / 6   # the kick deck's time step (and its largest)
 N_OP = 5                  # noise operating points over the cycle
 F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
@@ -115,24 +110,12 @@ def devices(body):
     return tr, res
 
 
-def kick_pwl(t0, q, width=KICK_W, dt=KICK_TSTEP):
-    """The PWL points (time, current) of one triangular kick of charge Q starting at T0, BASE
-    WIDTH wide, with a corner every DT (the triangle's own points in between, so the same
-    current): each corner is a breakpoint, so that the step inside a kick is at most DT."""
-    n = int(round(width / dt))
-    if n < 2 or n % 2 or abs(n * dt - width) > 1e-18:
-        raise ValueError("a kick of %g s does not take an even number of %g s steps" % (width, dt))
-    ipk = 2.0 * q / width
-    return [(t0 + k * dt, ipk * (1.0 - abs(2.0 * k / n - 1.0))) for k in range(n + 1)]
-
-
-def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=KICK_TSTEP):
-    """The vco bench's deck with vco_isf in place of vco and the kick sources added; TSTEP the
-    largest step (the kicks' own corners hold it to KICK_TSTEP inside them)."""
-    # A 1 ps step resolves each 6 ps kick with six steps: with three (the vco bench's 2 ps step),
-    # the trapezoidal rule stopped with "timestep too small" at a kick's peak in the doubled-wire
-    # run at tt, band 7 (docs/notes/vco-kick-step.md).
-    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=tstep)
+def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
+    """The vco bench's deck with vco_isf in place of vco and the kick sources added."""
+    # A 1 ps step (the vco bench's is 2 ps) resolves each 6 ps kick with six steps: with three, the
+    # trapezoidal rule stopped with "timestep too small" at a kick's peak in the doubled-wire run
+    # at tt, band 7 (docs/notes/vco-kick-step.md).
+    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=KICK_TSTEP)
     ph = " ".join("p%d" % k for k in range(8))
     inst = "%s vco\n" % ph
     if inst not in d:
@@ -144,7 +127,8 @@ def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=KICK_TSTEP)
         for (nd, t0, q) in kicks:
             if nd != node:
                 continue
-            pts.append(" ".join("%.6e %.6e" % tv for tv in kick_pwl(t0, q, dt=KICK_CORNER)))
+            ipk = 2.0 * q / KICK_W
+            pts.append("%.6e 0 %.6e %.6e %.6e 0" % (t0, t0 + KICK_W / 2, ipk, t0 + KICK_W))
         pts = [pts[0]] + ["+ " + p for p in pts[1:]]
         if len(pts) > 1:
             extra.append("%s 0 %s pwl(%s\n+ )" % (src, node, "\n".join(pts)))
@@ -354,7 +338,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
     tstop = ref + (n0 + KICK_SLOT * len(slots) + 1.5) * period
     kname = tag + "kick"
     spice.run(folder, kname, kick_deck(c, cells, kname, band, vctrl, tstop, kicks,
-                                       tuple(nodes[:8]), tstep=KICK_RUN_TSTEP))
+                                       tuple(nodes[:8])))
     t, cols = vco_bench.load(folder, kname, 8)
     cross = []
     for k in range(8):

@@ -91,16 +91,6 @@ SETTLE = 0.35e-9                 # skipped after each vctrl step (a window of 0.
 LOCK_SEG = 1.6e-9                # each level of the lock-point run
 LOCK_SETTLE = 0.8e-9             # skipped after each step there
 TSTEP = 2e-12                    # trap, maximum step
-# The model bench's sweep (all_tuning_curves): the vco bench's own. A shorter one chosen at tt
-# (levels of 1.0 ns, 0.40 ns settling, the eight phases pooled: every level within 0.054 % of this
-# sweep at tt and the rows within 0.3 %) moved ss_hot's levels by up to 0.09 % and adjacent
-# levels' differences by up to 0.12 %, and with them the lowest bandwidth by -5.8 % (band 3 at
-# 0.25 V, where the gain is lowest): docs/notes/model-bench-cpu.md. tuning_curves takes any of
-# them; these are the values all_tuning_curves gives it.
-MODEL_T_FIRST = T_FIRST
-MODEL_SEG = SEG
-MODEL_SETTLE = SETTLE
-MODEL_PHASES = 2
 MIN_CYCLES = 1                   # least whole cycles of ck0 or of ck4 in a measurement window
 T_RAMP = 1e-9                    # supply ramp of a start from rest
 T_REST = 6e-9                    # length of a start from rest
@@ -131,7 +121,7 @@ def window(i, t_first=None, seg=None, settle=None):
 
 
 def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "ck4"), tstep=TSTEP,
-         seg=None, t_first=None):
+         seg=None):
     """One transient of the VCO with its bias, band drivers, phase buffers and lane loads.
     levels: vctrl staircase (level_start); rest: start from a supply ramp with no .ic;
     save: node voltages written to NAME.txt after time and the five supply currents."""
@@ -139,7 +129,7 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
     bits = [(band >> j) & 1 for j in range(4)]
     pwl = ["0 %g" % levels[0]]
     for i in range(1, len(levels)):
-        t0 = level_start(i, t_first=t_first, seg=seg)
+        t0 = level_start(i, seg=seg)
         pwl.append("%.6e %g %.6e %g" % (t0 - 2e-12, levels[i - 1], t0, levels[i]))
 
     def supply(v):
@@ -237,43 +227,28 @@ def freq_in(tcs, t0, t1):
     return cycles / span, first
 
 
-def sweep_band(c, netlist_path, folder, band, levels, t_first=None, seg=None, settle=None,
-               phases=2):
-    """One staircase transient of BAND through LEVELS (rising order); the frequency of each level
-    from the rising mid-supply crossings of the buffered phases in its window (freq_in): ck0 and
-    ck4 (PHASES = 2) or ck0..ck7 (PHASES = 8, each phase over its own whole cycles, so that the
-    spacing of the phases does not enter)."""
-    t_first = T_FIRST if t_first is None else t_first
-    seg = SEG if seg is None else seg
-    settle = SETTLE if settle is None else settle
-    if phases not in (2, 8):
-        raise ValueError("phases must be 2 (ck0, ck4) or 8 (ck0..ck7), not %r" % (phases,))
-    save = ("ck0", "ck4") if phases == 2 else tuple("ck%d" % k for k in range(8))
+def sweep_band(c, netlist_path, folder, band, levels):
     name = "vco_b%02d" % band
-    tstop = t_first + len(levels) * seg
-    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop, save=save, seg=seg,
-                                 t_first=t_first))
-    t, cols = load(folder, name, len(save))
-    tcs = [crossings(t, cols[k], c["vdd"] / 2) for k in range(len(save))]
+    tstop = T_FIRST + len(levels) * SEG
+    spice.run(folder, name, deck(c, netlist_path, name, band, levels, tstop))
+    t, cols = load(folder, name, 2)
+    tcs = [crossings(t, cols[k], c["vdd"] / 2) for k in (0, 1)]
     out = []
     for i, vc in enumerate(levels):
-        f, _ = freq_in(tcs, *window(i, t_first, seg, settle))
+        f, _ = freq_in(tcs, *window(i))
         if f is None:
-            raise spice.SimulationError("%s: no whole cycle of %s at vctrl = %g V"
-                                        % (name, " or ".join(save), vc))
+            raise spice.SimulationError("%s: no whole cycle of ck0 or of ck4 at vctrl = %g V"
+                                        % (name, vc))
         out.append(f)
     return out
 
 
-def tuning_curves(c, netlist_path, folder, bands, vctrls, t_first=None, seg=None, settle=None,
-                  phases=2):
+def tuning_curves(c, netlist_path, folder, bands, vctrls):
     """Frequency (Hz) of each band in BANDS at each control voltage in VCTRLS (V): f_hz[band][k],
     in the order given. Schematic, at the corner c (spice.corner()); one staircase transient a
-    band (vctrl levels in rising order, SEG each, the first T_FIRST longer, SETTLE skipped after
-    each step; PHASES: sweep_band), up to WORKERS at once through spice.run. The defaults are the
-    vco bench's sweep; all_tuning_curves gives the model bench's shorter one.
-    Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 to 2.5 CPU-seconds a
-    nanosecond (2.4 on a loaded machine: 16 bands x 6 levels of 1.2 ns took 20 s a band at tt).
+    band (vctrl levels in rising order, SEG each), up to WORKERS at once through spice.run.
+    Cost: (T_FIRST + len(vctrls) x SEG) of simulated time a band, about 1 CPU-second a
+    nanosecond (16 bands x 4 levels, 93 ns, took 90 to 104 CPU-seconds; the bench now takes 6).
     Raises spice.SimulationError when a run fails or a level holds too few cycles."""
     vctrls = [float(v) for v in vctrls]
     if not vctrls or not list(bands):
@@ -282,8 +257,7 @@ def tuning_curves(c, netlist_path, folder, bands, vctrls, t_first=None, seg=None
     levels = [vctrls[k] for k in order]
     bands = list(bands)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        got = list(ex.map(lambda b: sweep_band(c, netlist_path, folder, b, levels, t_first, seg,
-                                               settle, phases), bands))
+        got = list(ex.map(lambda b: sweep_band(c, netlist_path, folder, b, levels), bands))
     result = []
     for f_sorted in got:
         f = [0.0] * len(vctrls)
@@ -304,12 +278,11 @@ def check_curves(r, nlevels):
 
 def all_tuning_curves(c, netlist_path, folder, vctrls):
     """tuning_curves of all NBANDS bands at VCTRLS, run by the calling bench in FOLDER (its own
-    run folder: nothing is shared with another bench), with the model bench's sweep (MODEL_*:
-    the vco bench's, see the constants). Returns f_hz[band][k]."""
+    run folder: nothing is shared with another bench), checked (check_curves). The vco bench's
+    rows and the model bench's parameter file both take it. Returns f_hz[band][k]."""
     vctrls = [float(v) for v in vctrls]
-    r = [[float(x) for x in row] for row in tuning_curves(
-        c, netlist_path, folder, range(NBANDS), vctrls, MODEL_T_FIRST, MODEL_SEG, MODEL_SETTLE,
-        MODEL_PHASES)]
+    r = [[float(x) for x in row]
+         for row in tuning_curves(c, netlist_path, folder, range(NBANDS), vctrls)]
     check_curves(r, len(vctrls))
     return r
 
@@ -451,9 +424,7 @@ def main():
     c = spice.corner()
     folder = c["dir"]
     netlist = c["netlist"]
-    curves = [[float(x) for x in row]
-              for row in tuning_curves(c, netlist, folder, range(NBANDS), VCTRL)]
-    check_curves(curves, len(VCTRL))
+    curves = all_tuning_curves(c, netlist, folder, VCTRL)
     print("# tuning curves: all %d bands, this bench's own runs (vco_b00..vco_b%02d)"
           % (NBANDS, NBANDS - 1))
     with open(pathlib.Path(folder) / "tuning.csv", "w", newline="") as fh:

@@ -1,6 +1,6 @@
 """The model bench's own runs and their cheaper forms, on inputs whose answer is known:
-benches/model.py cpu_by_part, benches/vco.py all_tuning_curves (its check and its pooled phases),
-benches/noise_vco.py kick_pwl, benches/noise_cp.py cp_noise's pulse width."""
+benches/model.py cpu_by_part, benches/vco.py all_tuning_curves (its check and its window),
+benches/noise_cp.py cp_noise's pulse width."""
 import numpy as np
 import pytest
 
@@ -69,35 +69,12 @@ def test_freq_in_eight_phases_each_over_its_own_cycles():
     assert f3 is None
 
 
-def test_sweep_band_phases_checked():
-    with pytest.raises(ValueError):
-        vco.sweep_band({}, "x", "x", 0, [0.3], phases=4)
-
-
-def test_model_sweep_window_holds_whole_cycles():
+def test_sweep_window_holds_whole_cycles():
     # ck0 and ck4 pooled need 1.5 periods in the window after each step; the slowest point seen
     # is 1.88 GHz (ss_hot, band 15 at 0.25 V)
-    win = vco.MODEL_SEG - vco.MODEL_SETTLE
-    n = 1.5 if vco.MODEL_PHASES == 2 else 1.125
-    assert win > n / 1.88e9
-    assert vco.MODEL_T_FIRST + win > n / 1.88e9
-
-
-def test_kick_pwl_charge_peak_and_corners():
-    q = 1e-15
-    pts = noise_vco.kick_pwl(2e-9, q)
-    t = np.array([a for a, _ in pts])
-    i = np.array([b for _, b in pts])
-    assert len(pts) == 7                           # a corner every 1 ps over 6 ps
-    assert np.allclose(np.diff(t) / 1e-12, 1.0, rtol=0, atol=1e-6)
-    assert (t[0] - 2e-9) / 1e-12 == pytest.approx(0.0, abs=1e-6)
-    assert i[0] == 0.0 and i[-1] == 0.0
-    assert i[3] / 1e-6 == pytest.approx(2 * q / 6e-12 / 1e-6, abs=1e-6)   # uA at the peak
-    assert np.trapezoid(i, t) / 1e-18 == pytest.approx(q / 1e-18, abs=1e-6)  # aC
-    neg = noise_vco.kick_pwl(2e-9, -2 * q)         # sign and size follow q
-    assert np.trapezoid([b for _, b in neg], t) / 1e-18 == pytest.approx(-2000.0, abs=1e-6)
-    with pytest.raises(ValueError):
-        noise_vco.kick_pwl(0.0, q, width=5e-12, dt=1e-12)   # an odd number of steps
+    win = vco.SEG - vco.SETTLE
+    assert win > 1.5 / 1.88e9
+    assert vco.T_FIRST + win > 1.5 / 1.88e9
 
 
 def test_cp_noise_pulse_width_checked_before_any_run():

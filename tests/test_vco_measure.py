@@ -143,7 +143,7 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
         cols.append(np.full_like(t, 0.05))        # vsn
         return t, cols[:n]
 
-    def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=None):
+    def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
         state[name] = (tstop, list(kicks))
         return ""
 

@@ -70,8 +70,9 @@ of wall time.
    gain is lowest, 0.96 GHz/V) fell from 2.585 to 2.435 MHz (-5.8 %), relock_us rose from 3.540
    to 3.692 (+4.3 %) and jitter_ps from 2.309 to 2.405. The slow corner settles more slowly after
    a step than the two bands at tt on which the sweep was chosen. all_tuning_curves therefore
-   takes the vco bench's sweep again (benches/vco.py MODEL_*), and its curves are the old
-   bench's, the same deck; tuning_curves keeps the settings as arguments.
+   takes the vco bench's sweep again, and its curves are the old bench's, the same deck; the
+   sweep's settings, which had become arguments of tuning_curves for this study, are constants
+   again (one sweep, the vco bench's).
 3. **The kick run: measured, and taken back.** (benches/noise_vco.py): 2 ps between the kicks (was 1 ps throughout); inside
    each 6 ps kick the current has a corner every 1 ps, so the step there stays at or below 1 ps
    (kick_pwl; the failure of docs/notes/vco-kick-step.md came from three steps a kick). Same
@@ -80,8 +81,8 @@ of wall time.
    deck with doubled wires at the point that had failed (tt, band 7, 0.3573 V) ran through. But
    at ss_hot (run D, the same curves and noise point as the old bench) s_phi_flicker moved by
    +8.1 % (s_phi_white +0.5 %) and jitter_ps from 2.309 to 2.334 (+0.025 ps, over the 0.02 ps
-   allowed). The kick run keeps its 1 ps step and its three corners a kick (KICK_RUN_TSTEP,
-   KICK_CORNER), the old deck.
+   allowed). The kick run keeps its 1 ps step and its three corners a kick: benches/noise_vco.py is
+   the old deck again (the study's kick_pwl and step arguments removed).
 4. **PFD pulse** (blocks.pfd_pulse): 40 ps between the edges' spans (was 10 ps) and breakpoints
    every 2 ps at the rising edges and 4 ps at the falling ones (1 and 2 ps). ngspice cuts its
    step to a tenth of the gap to the next breakpoint after each one and then doubles it, so 2 ps
