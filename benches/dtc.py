@@ -91,9 +91,9 @@ start or its reset (the same note, section "Timestep too small" above 3 to 5 ps)
 
 Stable functions (SI units, spice.run, spice.SimulationError when they can't measure):
 code_delays(c, netlist_path, folder, codes, fclk_hz), the delay (s) of each code;
-all_code_delays(c, netlist_path, folder, fclk_hz), every code's delay, indexed by code, and the
-folder of the runs (str(folder)): 256 codes in two runs of 128, measured by each caller's own run
-(this bench at 4.0 GHz, and the model bench);
+all_code_delays(c, netlist_path, folder, fclk_hz), every code's delay, indexed by code: 256
+codes in two runs of 128, measured by each caller's own run (this bench at 4.0 GHz, and the
+model bench);
 bypass_delay(c, netlist_path, folder), the integer-mode delay (s), for the model bench;
 filter_level(c, netlist_path, folder), the dc level (V) of the DTC's mirror filter node xdtc.ibf,
 for the .ic of decks that power up from zero.
@@ -295,9 +295,8 @@ def all_code_delays(c, netlist_path, folder, fclk_hz, stats=None):
     """The delay (s) of every code 0..255, indexed by code, at fclk_hz: code_delays over the
     scrambled order (code_order), run in FOLDER by the calling bench's own run (the dtc bench for
     its 4.0 GHz figures, the model bench for its parameter file: each measures its own, nothing
-    is read from another run). Returns (delays, folder), folder naming the run folder that made
-    them (str(folder)). Raises spice.SimulationError if any delay can't be measured or is not a
-    delay between 0 and 10 ns."""
+    is read from another run). Raises spice.SimulationError if any delay can't be measured or is
+    not a delay between 0 and 10 ns."""
     order = code_order()
     d = code_delays(c, netlist_path, folder, order, fclk_hz, stats)
     if len(d) != NCODES:
@@ -307,7 +306,7 @@ def all_code_delays(c, netlist_path, folder, fclk_hz, stats=None):
         by_code[k] = float(v)
     if not all(0 < x < 1e-8 for x in by_code):
         raise spice.SimulationError("code delays: a delay outside 0..10 ns")
-    return by_code, str(folder)
+    return by_code
 
 
 def bypass_delay(c, netlist_path, folder, fclk_hz=3.6e9):
@@ -382,9 +381,9 @@ def main():
     stats, res, intd = {}, {}, {}
     dev = bool(a.codes or a.maxstep)
     if not dev:
-        d, src = all_code_delays(c, netlist_path, folder, FCLKS[0], stats)
+        d = all_code_delays(c, netlist_path, folder, FCLKS[0], stats)
         res[FCLKS[0]] = dict(enumerate(d))
-        print("# %s: all 256 codes, run in %s" % (fname(FCLKS[0]), src))
+        print("# %s: all 256 codes, this bench's own runs" % fname(FCLKS[0]))
     # the other runs, at most WORKERS at once: the codes at 3.0 GHz (every code in development),
     # and integer mode (en = 0: the code is ignored) with codes 0, 255, 0, 255 at each clock
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:

@@ -114,7 +114,7 @@ def measure(c, fn, net, folder, pool, log):
     f_vco = fut["vco"].result()
     log("vco tuning curves: 16 bands at %d levels, this bench's own runs in %s" % (
         len(VCO_VCTRL_V), folder))
-    d, _ = fut["dtc"].result()
+    d = fut["dtc"].result()
     d = [float(x) for x in d]
     log("dtc code delays: 256 codes at %.1f GHz, this bench's own runs in %s" % (
         DTC_FCLK_HZ / 1e9, folder))

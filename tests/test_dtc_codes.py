@@ -59,11 +59,10 @@ def test_each_bench_run_measures_its_own(tmp_path, monkeypatch):
         t.start()
     for t in th:
         t.join()
-    # two runs, each in its own folder, and each returns its own folder
+    # two runs, each in its own folder
     assert sorted(calls) == sorted([str(ca["dir"]), str(cb["dir"])])
-    assert out["a"][1] == str(ca["dir"]) and out["b"][1] == str(cb["dir"])
     assert not (top / "shared").exists()
-    d = out["a"][0]
+    d = out["a"]
     # indexed by code, not by the scrambled order of the run
     assert ps(d[0]) == pytest.approx(100, abs=1e-9)
     assert ps(d[255]) == pytest.approx(610, abs=1e-9)
@@ -97,9 +96,9 @@ def test_a_shared_file_is_neither_read_nor_written(tmp_path, monkeypatch):
         return real_io_open(f, *a, **k)
     monkeypatch.setattr(builtins, "open", spy)
     monkeypatch.setattr(io, "open", spy_io)
-    d, folder = dtc.all_code_delays(c, n, c["dir"], 4.0e9)
+    d = dtc.all_code_delays(c, n, c["dir"], 4.0e9)
     monkeypatch.undo()
-    assert calls == [str(c["dir"])] and folder == str(c["dir"])
+    assert calls == [str(c["dir"])]
     assert ps(d[255]) == pytest.approx(610, abs=1e-9)        # computed, not the planted 500 ps
     assert not [p for p in opened if str(shared) in p]
     assert {p.name: p.read_bytes() for p in shared.iterdir()} == before
@@ -137,7 +136,7 @@ def test_a_failed_run_fails_and_the_next_measures(tmp_path, monkeypatch):
         dtc.all_code_delays(c, n, c["dir"], 4.0e9)
     calls = []
     fake_runs(monkeypatch, calls)
-    d, _ = dtc.all_code_delays(c, n, c["dir"], 4.0e9)
+    d = dtc.all_code_delays(c, n, c["dir"], 4.0e9)
     assert len(calls) == 1 and ps(d[1]) == pytest.approx(102, abs=1e-9)
     assert not (top / "shared").exists()
 
