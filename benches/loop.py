@@ -191,7 +191,6 @@ COSIM_DELAY = os.environ.get("RUDI_LOOP_COSIM_DELAY", "1p")
 # drives a line: 38 devices fewer than two-stage drivers (docs/notes/loop-bench-cpu.md). The
 # band lines keep lg_drv_band (a fanout of 4 into the VCO's band capacitors). Those lines' saved
 # levels are the lines themselves (saved_node).
-ONE_STAGE = True
 LOGIC_LATE_PS = 60.0       # latest a logic output may change after the fb edge that clocked it
 POINTS_PER_MAX_STEP = 4    # step-count guard of the macro passes: at most this many time points
                            # a maximum step of the run (ngspice `stop after`, benches/spice.py
@@ -620,20 +619,14 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         from_logic = set(WORD_NETS) | {"cp_en"}
         level = {"band%d" % k: (p["band"] >> k) & 1 for k in range(4)}
         level.update(dtc_en=1, hold=0, bias_en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1)
-    if ONE_STAGE:
-        # the one-stage lines' bridge gives the logic's inverted level (its last stage's input)
-        lines.append(".model lg_dac_inv dac_bridge(out_low=%g out_high=0 out_undef=%g "
-                     "input_load=1f t_rise=20p t_fall=20p)" % (vdd, vdd / 2))
+    # the one-stage lines' bridge gives the logic's inverted level (its last stage's input)
+    lines.append(".model lg_dac_inv dac_bridge(out_low=%g out_high=0 out_undef=%g "
+                 "input_load=1f t_rise=20p t_fall=20p)" % (vdd, vdd / 2))
     for q in LOGIC_INPUTS:
         if q not in ports:
             continue
         dnode = "d_" + q if q in from_logic else ("k_hi" if level[q] else "k_lo")
-        if q.startswith("band"):
-            bridge, cell = "lg_dac", drv
-        elif ONE_STAGE:
-            bridge, cell = "lg_dac_inv", "lg_drv1"
-        else:
-            bridge, cell = "lg_dac", "lg_drv"
+        bridge, cell = ("lg_dac", drv) if q.startswith("band") else ("lg_dac_inv", "lg_drv1")
         lines += ["adac_%s [%s] [%s_b] %s" % (q, dnode, q, bridge),
                   "xdrv_%s vdd 0 %s_b %s %s" % (q, q, q, cell),
                   "cw_%s %s 0 {cwire}" % (q, q)]
@@ -662,10 +655,10 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
 
 def saved_node(name, ports):
     """The node a pass saves for the vector `name` of SAVE (its column keeps that name): a
-    one-stage logic line (ONE_STAGE, not a band line) saves the line itself, the driver's output
+    one-stage logic line (every logic line but the band lines) saves the line itself, the driver's output
     into the macro, as its bridge carries the inverted level; every other name is its own node."""
     base = name[:-2] if name.endswith("_b") else None
-    if (ONE_STAGE and base in LOGIC_INPUTS and base in ports and not base.startswith("band")):
+    if base in LOGIC_INPUTS and base in ports and not base.startswith("band"):
         return base
     return name
 

@@ -189,16 +189,14 @@ def test_no_study_setting_is_not_refused(tmp_path):
     assert "study settings under signoff" not in (r.stdout + r.stderr)
 
 
-def test_saved_node_one_stage_lines(monkeypatch):
+def test_saved_node_one_stage_lines():
     """A one-stage line saves the line (its bridge carries the inverted level); a band line, the
     lock output and a line the macro lacks keep their bridge's node."""
     ports = ["vdd", "vss", "cp_en", "n0", "band0", "ref"]
-    monkeypatch.setattr(loop, "ONE_STAGE", True)
     assert loop.saved_node("cp_en_b", ports) == "cp_en"
     assert loop.saved_node("n0_b", ports) == "n0"
     assert loop.saved_node("band0_b", ports) == "band0_b"
     assert loop.saved_node("lock_b", ports) == "lock_b"
     assert loop.saved_node("hold_b", ports) == "hold_b"          # not a port of the macro
     assert loop.saved_node("ref", ports) == "ref"
-    monkeypatch.setattr(loop, "ONE_STAGE", False)
-    assert loop.saved_node("cp_en_b", ports) == "cp_en_b"
+
