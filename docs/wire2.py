@@ -283,6 +283,14 @@ def margin(row, v):
     return min(pct, key=lambda s: s[1])
 
 
+
+def judged_alone(row, name, values):
+    """(value, margin(row, value), label) for each of a row's figures at a corner that one run
+    alone has: the label numbers them when there are several."""
+    return [(v, margin(row, v), name + (" (%d of %d)" % (k + 1, len(values))
+                                        if len(values) > 1 else ""))
+            for k, v in enumerate(values)]
+
 def fmt(v):
     return "%.5g" % v
 
@@ -407,9 +415,7 @@ def build(one, two, corners, rows):
                 # figure that misses its limit is a failure at 2x whatever the 1x run gave
                 if not a:
                     why = one.why_none(row)
-                    for k, v in enumerate(b):
-                        m = margin(row, v)
-                        label = name + (" (%d of %d)" % (k + 1, len(b)) if len(b) > 1 else "")
+                    for v, m, label in judged_alone(row, name, b):
                         tag = ""
                         if m[1] < 0:
                             tag = " (missed at %s)" % x2
@@ -424,9 +430,7 @@ def build(one, two, corners, rows):
                 else:
                     why = two.why_none(row)
                     missed_1 = []
-                    for k, v in enumerate(a):
-                        m = margin(row, v)
-                        label = name + (" (%d of %d)" % (k + 1, len(a)) if len(a) > 1 else "")
+                    for v, m, label in judged_alone(row, name, a):
                         tag = ""
                         if m[1] < 0:
                             tag = " (missed at %s)" % x1
