@@ -1325,8 +1325,9 @@ def main():
     print("cycles = %d" % cycles)
     # the window's first edge in the trajectory, and the trajectory's means at its two ends
     w0 = int(np.searchsorted(ref, fig.window_s[0]))
-    open_mean = model_step_mean(dt, w0)
-    last_mean = model_step_mean(dt, len(dt) - 10)
+    from model import step as model_step
+    open_mean = model_step.mean_error(dt, w0, 10)
+    last_mean = model_step.mean_error(dt, len(dt) - 10, 10)
     print("window_first_cycle = %d" % w0)
     print("window_open_mean_error_ps = %.3f (first 10 cycles of the window)" % (open_mean * 1e12))
     print("window_last10_mean_error_ps = %.3f" % (last_mean * 1e12))
@@ -1416,12 +1417,6 @@ def main():
     for q in ("pass1.dat", "pass2.dat"):
         (folder / q).unlink()
     return status
-
-
-def model_step_mean(dt, first):
-    """The trajectory's mean over 10 cycles from `first` (model/step.py mean_error)."""
-    from model import step as model_step
-    return model_step.mean_error(dt, first, 10)
 
 
 def spice_log_count(path, phrase):
