@@ -91,21 +91,35 @@ def tie_from_edges(t, cycles=None):
     return tie, 1.0 / slope
 
 
+SPACING_TOL = 0.5     # every edge spacing within this fraction of the mean spacing of its neighbours
+
+
 def _uniform_tie(t, cycles):
-    """The TIE on a uniform grid of the edges' mean spacing (linear interpolation; the edges a
-    fractional divider gives are within a small fraction of a sample of that grid)."""
+    """The TIE as one sample an edge, at the edges' mean rate fs = (n - 1) / (t[-1] - t[0]).
+
+    A divider's edges (one a reference cycle) sample the phase once each, a small fraction of a
+    sample off a uniform grid (a fractional divider's edges move by up to one output period of the
+    reference period); the k-th sample is the k-th edge's TIE, not an interpolation between edges:
+    a linear interpolation onto the uniform grid is a low-pass that read a tone at or near fs / 2
+    0.34 dB low at N = 12.5. So every edge must be there: an edge spacing that differs from the
+    mean spacing by more than SPACING_TOL of it (a lost or doubled edge) fails."""
     tie, f0 = tie_from_edges(t, cycles)
     ta = np.asarray(t, dtype=float)
     n = ta.size
     dt = (ta[-1] - ta[0]) / (n - 1)
-    grid = ta[0] + np.arange(n) * dt
-    return np.interp(grid, ta, tie), 1.0 / dt, f0
+    gaps = np.diff(ta)
+    if np.any(np.abs(gaps - dt) > SPACING_TOL * dt):
+        j = int(np.argmax(np.abs(gaps - dt)))
+        raise MeasurementError(f"edge spacing {gaps[j]:.4g} s at edge {j} is not within "
+                               f"{SPACING_TOL:g} of the mean {dt:.4g} s: an edge is missing "
+                               "or doubled (one sample an edge)")
+    return tie, 1.0 / dt, f0
 
 
 def integrated_jitter_from_edges(t, cycles=None, f_lo=1e4, f_hi=1e8, segments=1):
     """rms jitter (s) over [f_lo, f_hi] from edge times.
 
-    The TIE (tie_from_edges) is resampled on a uniform grid of the edges' mean spacing (rate fs);
+    The TIE (tie_from_edges), one sample an edge at the edges' mean rate fs (_uniform_tie);
     its one-sided PSD is Welch's average of `segments` Hann-windowed segments with half overlap;
     the PSD bins whose frequencies lie in [f_lo, f_hi] are summed. The record must resolve f_lo
     (a segment of at least 2 / f_lo) and fs / 2 must reach f_hi. Returns (jitter_s, info)."""
@@ -135,7 +149,7 @@ def integrated_jitter_from_edges(t, cycles=None, f_lo=1e4, f_hi=1e8, segments=1)
 def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     """The largest spur of the phase of edge times, in dBc, over [f_min, f_max].
 
-    The TIE (resampled as in integrated_jitter_from_edges, rate fs) times 2 pi f0 is the phase
+    The TIE (one sample an edge, as in integrated_jitter_from_edges, rate fs) times 2 pi f0 is the phase
     (rad); its amplitude spectrum with a flat-top window (amplitude within 0.01 dB on or between
     bins) gives each tone's peak A, reported as 20 log10(A / 2) dBc. f_max defaults to fs / 2: the
     phase is seen once an edge, so a tone above fs / 2 is counted at its alias.

@@ -223,3 +223,37 @@ def test_spur_at_half_rate_against_an_ordinary_tone_both_orders(a_ny, a_tone):
     r = largest_spur(t, cyc, f_min=1e6)
     assert r["dbc"] == pytest.approx(20 * math.log10(max(a_ny, a_tone) / 2), abs=0.01)
     assert r["f_hz"] == pytest.approx(fs / 2 if a_ny > a_tone else fb, rel=1e-6, abs=0)
+
+
+# ---- fractional-N edges: one TIE sample an edge, not an interpolation ----
+
+def fractional_phase_edges(phase, f0=3.125e9):
+    """Edges of N = 12.5 at f0 (12 and 13 VCO cycles in turn, so an edge lies a quarter of a VCO
+    period, 2 % of a sample, off the uniform grid of the mean spacing), phase[k] rad at edge k."""
+    n = len(phase)
+    cyc = np.r_[0, np.cumsum(np.tile([12, 13], n)[:n - 1])].astype(float)
+    return cyc / f0 + np.asarray(phase) / (2 * np.pi * f0), cyc, f0
+
+
+@pytest.mark.parametrize("bins_below", [0, 50])
+def test_spur_of_fractional_edges_near_half_the_rate(bins_below):
+    """A tone of peak 0.02 rad at fs / 2 and 50 bins below it, on edges of N = 12.5: -40 dBc
+    within 0.02 dB. Linear interpolation of the TIE onto the uniform grid read these 0.34 dB
+    low (the interpolation's low-pass at a 2 % offset: 1 - 2 x 0.02)."""
+    n = 2 ** 14
+    k = np.arange(n)
+    fs_bins = n / 2 - bins_below
+    t, cyc, f0 = fractional_phase_edges(0.02 * np.cos(np.pi * k * fs_bins / (n / 2)))
+    r = largest_spur(t, cyc, f_min=1e6)
+    assert r["dbc"] == pytest.approx(-40.0, abs=0.02)
+
+
+def test_spur_of_fractional_edges_with_an_edge_lost_fails():
+    n = 2 ** 12
+    t, cyc, f0 = fractional_phase_edges(0.001 * np.sin(np.arange(n)))
+    keep = np.ones(n, dtype=bool)
+    keep[1000] = False                               # one divider edge lost: two cycles in one gap
+    with pytest.raises(MeasurementError):
+        largest_spur(t[keep], cyc[keep], f_min=1e6)
+    with pytest.raises(MeasurementError):
+        integrated_jitter_from_edges(t[keep], cyc[keep], f_lo=1e6, f_hi=1e8)
