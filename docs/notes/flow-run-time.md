@@ -90,3 +90,18 @@ limited to M2-M5 (MAX_ROUTING_LAYER; the router's own -bottom/-top_routing_layer
 refused by this OpenROAD, DRT-0509, so the bench failed in that run as it should). With MAX_ROUTING_LAYER M5 alone the router's first pass took 11:38 CPU and 6:57
 wall to 1 178 violations (the measured run: 8:34 and 6:48 to 1 164): no gain; that run was
 stopped there.
+
+## 2026-12-20: two threads on an eight-core machine
+
+What was run: the bench with the flow's NUM_CORES capped at 2 (a copy of benches/flow.py with
+threads() returning min(cores, 2); not committed), `/usr/bin/time -v signoff sim
+signoff/rudi.toml flow` on this machine's 8 cores while five ngspice runs of other benches used
+five of them (load average 6 to 7). The aim was CPU: the clean-clone CI run of commit d7d1792 took
+36.2 CPU-minutes of flow steps on 8 threads (13.3 minutes of wall time), and the fault's flow 44.5.
+
+Result: the same routed design to the digit (setup +0.035 ns slow, +0.1538 ns fast; hold +0.0215
+ns fast, +0.0519 slow; no violation; core 1 435 um2, cells 732 um2), 36.83 CPU-minutes of flow
+steps (the router 1 732.6 CPU-s over 958.2 s of wall time, 1.8 threads busy), 2 177.96 s user +
+96.45 s system for the bench, 24.2 minutes of wall time. Two threads took as much CPU as eight
+did in the CI run, and twice its wall time: the thread count is not a CPU lever here, and the
+bench keeps the cores it may use (os.sched_getaffinity).
