@@ -171,7 +171,8 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
     bits = []
     for b in range(8):
         def lvl(code):
-            return vdd if (code >> b) & 1 else 0.0
+            # the source gives the bit's inverted level: its one-stage driver (lg_drv1) inverts
+            return 0.0 if (code >> b) & 1 else vdd
         pts = [(0, lvl(seq[0]))]
         for j in range(1, ntrig):
             pts += [(tchg[j - 1], lvl(seq[j - 1])), (tchg[j - 1] + 20e-12, lvl(seq[j]))]
@@ -193,11 +194,12 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          "rdiv divs divd %s" % RSRC, "csdiv divd vss %s" % CSRC,
          "Ndivp div divd vdd vdd pmos_rvt l=20n nfin=2",
          "Ndivn div divd vss vss nmos_rvt l=20n nfin=2",
-         # en and the code: the logic's levels through the logic output driver
-         "vens ens 0 %g" % (vdd if en_level else 0.0),
-         "xend vdd vss ens en lg_drv"]
+         # en and the code: the logic's inverted levels into a one-stage logic output driver
+         # (lg_drv1: one inverter of kit transistors, a logic cell's last stage)
+         "vens ens 0 %g" % (0.0 if en_level else vdd),
+         "xend vdd vss ens en lg_drv1"]
     for b in range(8):
-        L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv" % (b, b, b)]
+        L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv1" % (b, b, b)]
     L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
           "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
           "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",

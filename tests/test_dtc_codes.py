@@ -177,11 +177,30 @@ def test_trigger_period_and_code_change(tmp_path, fclk, nclk):
     # the run ends at the last trigger's code change
     m = re.search(r"^\.tran 1p (\S+) 0 ", text, re.M)
     assert ps(float(m.group(1))) == pytest.approx(ps(limits[-1][1]), abs=0.01)
-    # bit 7 is low for code 0 and goes high at the code change after its trigger (code 255 next)
+    # bit 7 is low for code 0 and goes high at the code change after its trigger (code 255 next):
+    # its source gives the inverted level (high, then low) into the one-stage driver
     lv = bit_levels(text, 7)
     t_after = limits[0][1] + 30e-12
     level = [v for t, v in lv if t <= t_after][-1]
-    assert lv[0][1] == 0 and level == pytest.approx(0.7, abs=1e-9)
+    assert lv[0][1] == pytest.approx(0.7, abs=1e-9) and level == 0
+
+
+@pytest.mark.parametrize("en_level,src", [(1, 0.0), (0, 0.7)])
+def test_every_logic_line_passes_a_one_stage_driver(tmp_path, en_level, src):
+    """c0..c7 and en each come from their source (the inverted level) through lg_drv1, one
+    inverter of kit transistors; no source drives a DTC pin."""
+    c, n, _ = corner(tmp_path, "dtc")
+    text = dtc.deck(c, n, [0, 255], 4.0e9, en_level)[0]
+    for b in range(8):
+        assert re.search(r"^xcd%d vdd vss cs%d c%d lg_drv1$" % (b, b, b), text, re.M)
+    assert re.search(r"^xend vdd vss ens en lg_drv1$", text, re.M)
+    m = re.search(r"^vens ens 0 (\S+)$", text, re.M)
+    assert float(m.group(1)) == pytest.approx(src, abs=1e-9)
+    assert " lg_drv\n" not in text
+    pins = {"en"} | {"c%d" % b for b in range(8)}
+    for line in text.splitlines():
+        if line[:1].lower() == "v":
+            assert not pins & set(line.split()[1:3]), line
 
 
 def test_the_trigger_period_does_not_follow_fref(tmp_path):
