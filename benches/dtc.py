@@ -19,8 +19,14 @@ What one run is (all schematic, transistors)
   TRIGGER_MIN = 2.75 ns (11 at 4.0 GHz, 2.75 ns; 9 at 3.0 GHz, 3.0 ns), not one a reference period
   (4 ns): the delays do not depend on the spacing at 2.75 ns (below), and the DTC's idle time
   between triggers cost as much CPU a picosecond as its ramp.
-- c0..c7 and en: the logic's levels (PWL sources, 20 ps edges) through the logic output driver
-  lg_drv (benches/drivers.sp). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
+- c0..c7 and en: the logic's inverted levels (PWL sources, 20 ps edges) into a one-stage logic
+  output driver, lg_drv1 (benches/drivers.sp: one inverter of kit transistors, 4 fins a side, a
+  logic cell's last stage, as the loop bench drives its logic lines), so each line reaches the DTC
+  at the logic's level from a real output impedance. Against the two-stage lg_drv (1 then 4 fins)
+  of the bench before (tt, 256 codes at 4.0 GHz and the 19 at 3.0 GHz, one run each) every code's
+  delay was the same to 0.0001 ps at the same time points and 0.08 % more iterations, with 99
+  BSIM-CMG devices in the deck against 117 (15 % fewer device evaluations; the note "dtc bench:
+  where its CPU goes", section "2026-12-20: one-stage logic drivers"). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
   previous trigger, after that trigger's `out` has risen (checked: the latest, code 255 at ss_hot,
   rises about 1.17 ns after the div edge at 4.0 GHz and 1.21 ns at 3.0 GHz) and while the DTC is in
   reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0 GHz) before the next retiming clk edge; one code a
@@ -58,7 +64,7 @@ ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale)
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
 256 at tt / ss_hot / ff_cold, in earlier runs), and 19 triggers to check the one-shot on. A
 trigger at 4.0 GHz costs about 1050 time points (3 ps steps over 2.75 ns) and 2700 Newton
-iterations of 117 BSIM-CMG devices.
+iterations of 99 BSIM-CMG devices.
 The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
 (the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
 frequency's INL over every code).

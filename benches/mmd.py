@@ -38,7 +38,8 @@ before it), mmd_high_min_cycles (the shortest high time of div, in clock cycles)
 (the least swing of div as a share of vdd), mmd_clk_edge_ps (10-90 % rise time of the driven clock).
 It exits non-zero when a simulation fails, an edge is missing, a start-up does not settle, a figure
 can't be made, or a count is wrong (mmd_ratio_errors > 0; the figures are printed first).
-It prints each ngspice run's time points and CPU seconds, and their sum, as comment lines.
+It prints each ngspice run's time points, Newton iterations (ngspice's accounting, rusage)
+and CPU seconds, and their sums, as comment lines.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, .temp, .params), SIGNOFF_NETLIST (the cell's
 subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER;
@@ -49,6 +50,7 @@ frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
 """
 import os
 import pathlib
+import re
 import sys
 import concurrent.futures as cf
 
@@ -209,6 +211,7 @@ def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        "rusage all",                     # ngspice's accounting: the transient's iterations
         f"wrdata {name}.txt v(clk) v(div) v(n0) v(n1) v(n2) v(n3) v(n4)",
         "quit",
         ".endc",
@@ -244,6 +247,18 @@ def run_deck(rundir, name, text):
     if data.ndim != 2 or data.shape[1] < 8 or len(data) < 3:
         return None, f"{name}: waveform without its columns or points", cpu
     return data, None, cpu
+
+
+def run_iterations(rundir, name):
+    """Newton iterations of a run's transient, from ngspice's accounting (rusage) in its
+    log: the CPU measure that does not move with the machine's load. None when the log has none."""
+    try:
+        with open(os.path.join(rundir, name + ".log"), errors="replace") as fh:
+            text = fh.read()
+    except OSError:
+        return None
+    m = re.search(r"^Transient iterations = ([0-9]+)\s*$", text, re.M)
+    return int(m.group(1)) if m else None
 
 
 def crossings(t, v, level, rising=True):
@@ -361,7 +376,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     jobs = int(os.environ.get("MMD_JOBS", "2"))
     periods = {f: 1e-9 / f for f in FREQS_GHZ}
-    cost = []                                         # (run, time points, ngspice CPU s)
+    cost = []                               # (run, time points, ngspice CPU s, iterations)
 
     def run_one(job):
         """job = (name, text) or (name, text, finer): finer = (name, text) of the same count-only
@@ -381,7 +396,8 @@ def main():
             out = list(ex.map(run_one, jobs_list))
         for _, _, tries in out:
             for name, data, cpu in tries:
-                cost.append((name, 0 if data is None else len(data), cpu))
+                cost.append((name, 0 if data is None else len(data), cpu,
+                             run_iterations(rundir, name)))
             if len(tries) > 1:
                 print(f"# {tries[0][0]} stopped with 'timestep too small' at the counting step "
                       f"{COUNT_STEP * 1e12:.1f} ps: run again at {TIMING_STEP * 1e12:.1f} ps "
@@ -472,10 +488,14 @@ def main():
         total["swings"] += r["swings"]
         total["clash"] += r["schedule_clash"]
         total["edge"].append(r["clk_edge"])
-    for name, points, cpu in cost:
-        print(f"# {name}: {points} time points, ngspice {cpu:.1f} CPU-s")
-    print(f"# {corner}: {len(cost)} ngspice runs, {sum(p for _, p, _ in cost)} time points, "
-          f"ngspice {sum(c for _, _, c in cost):.1f} CPU-s")
+    for name, points, cpu, its in cost:
+        print(f"# {name}: {points} time points, {'?' if its is None else its} iterations, "
+              f"ngspice {cpu:.1f} CPU-s")
+    its = [i for _, _, _, i in cost]
+    print(f"# {corner}: {len(cost)} ngspice runs, {sum(p for _, p, _, _ in cost)} time points, "
+          + (f"{sum(its)} iterations" if None not in its else
+             f"iterations not in {its.count(None)} of the logs")
+          + f", ngspice {sum(c for _, _, c, _ in cost):.1f} CPU-s")
     if missing:
         fail("missing div edges: " + "; ".join(missing))
     print(f"mmd_ratio_errors = {total['errors']}")

@@ -180,3 +180,16 @@ def test_run_deck_failures(tmp_path, monkeypatch):
     (tmp_path / "z.txt").write_text("time v(clk) v(div)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0\n")
     data, err, cpu = mmd.run_deck(str(tmp_path), "z", "deck")     # columns missing
     assert data is None and "columns" in err and cpu == 1.5
+
+
+def test_run_iterations_from_the_log(tmp_path):
+    """The transient's Newton iterations from ngspice's accounting lines; none for a log without
+    them, a garbled count or no log."""
+    (tmp_path / "a.log").write_text("Transient timepoints = 5380\nTransient iterations = 16140\n"
+                                    "Transient iterations for the last time point = 0\n")
+    assert mmd.run_iterations(str(tmp_path), "a") == 16140
+    (tmp_path / "b.log").write_text("Transient timepoints = 5380\n")
+    assert mmd.run_iterations(str(tmp_path), "b") is None
+    (tmp_path / "c.log").write_text("Transient iterations = 16x40\n")
+    assert mmd.run_iterations(str(tmp_path), "c") is None
+    assert mmd.run_iterations(str(tmp_path), "missing") is None

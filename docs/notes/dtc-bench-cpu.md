@@ -315,3 +315,44 @@ missing delays and a failed run fail; the deck's trigger period and code change;
 (a delay or edge not measured, a garbled value, `out` after the code change, the retiming edge
 out of its clk period, a second `out` edge before the next div edge); the figures (known INL and
 DNL, both signs of the worst code, the ends needed, swapped ends).
+
+## 2026-12-20: one-stage logic drivers
+
+What was changed: the deck's eight code lines and en pass one inverter of kit transistors
+(lg_drv1 of benches/drivers.sp, 4 fins a side, l = 20 nm, rvt), fed by their PWL sources with the
+inverted level, as the loop bench drives its non-band logic lines, in place of the two-stage lg_drv
+(1 fin then 4 fins a side). The line the DTC sees still comes from a kit inverter's output, of the
+same size as before; the clk (src_inv) and div (2-fin inverter) drivers, the loads and the timing
+are as they were. 99 BSIM-CMG devices in the deck against 117.
+
+What was run: `signoff sim --out build/signoff/X signoff/rudi.toml dtc --corner C` under
+/usr/bin/time, one at a time (two ngspice runs at once, the bench's WORKERS), the machine at a load
+of 3 to 7: the bench of commit 9603a17 (lg_drv) once at tt from a copy of that commit, then the
+bench with lg_drv1 at tt, ss_hot and ff_cold. Schematic, transistors. Iterations: the bench's
+ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's ngspice_cpu_s
+(user + sys of every ngspice run).
+
+| run | corner | time points | iterations | device evaluations (M) | ngspice CPU (s) | command user + sys (s) | wall |
+|---|---|---|---|---|---|---|---|
+| lg_drv (commit 9603a17) | tt | 302 724 | 770 545 | 90.2 | 931.6 | 934.6 | 8:12 |
+| lg_drv1 | tt | 302 724 | 771 200 | 76.3 (-15.3 %) | 790.1 (-15.2 %) | 792.7 | 7:00 |
+| lg_drv1 | ss_hot | 302 724 | 777 282 | 77.0 | 897.9 | 901.5 | 8:21 |
+| lg_drv1 | ff_cold | 302 724 | 768 174 | 76.1 | 814.4 | 817.8 | 7:28 |
+
+- tt, every code against the same code of the lg_drv run (dtc_delay.csv, four decimals in ps):
+  all 256 codes at 4.0 GHz within 0.0001 ps (mean 0.0000 ps), the 19 codes at 3.0 GHz within
+  0.0001 ps; a code's end-point INL within 0.0001 ps. The same time points in every run (the
+  3 ps step holds throughout) and 0.08 % more iterations.
+- Figures (the bench's prints), lg_drv1 against lg_drv at tt: full_scale_ps 543.531 / 543.531,
+  inl_ps 0.345 / 0.345 (4.0 GHz; 3.0 GHz 0.2993 / 0.2993), DNL 0.0598 / 0.0598 LSB, offset 345.73 /
+  345.73 ps, int_mode_delay 345.74 / 345.74 ps, int_mode_spread 0.088 / 0.088 ps (4.0 GHz), 0.086 /
+  0.085 ps (3.0 GHz).
+- ss_hot and ff_cold with lg_drv1 (no lg_drv run of this day at these corners; against the runs of
+  the section "2026-12-19", table "Runs of the bench at 2.75 ns"): ss_hot full scale 644.344 ps
+  (644.344), inl_ps 0.6914 (0.6948), 4.0 GHz DNL 0.0447 LSB (0.0451), offset 395.87 ps (395.867),
+  3.0 GHz INL 0.6732; ff_cold full scale 408.686 ps (408.686), inl_ps 0.3039 (0.3040, the 3.0 GHz
+  one), 4.0 GHz INL 0.2494 (0.2494), DNL 0.159 (0.1590), offset 272.44 ps (272.437).
+- CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 at ss_hot and 13.6 at ff_cold
+  (an iteration took 1.21 ms of CPU in the lg_drv run and 1.02 to 1.16 ms in the lg_drv1 runs; a
+  device evaluation 10.3 us in both tt runs). The 256 codes at 4.0 GHz, which the model bench runs
+  too through all_code_delays, are 690 675 of the 771 200 iterations at tt.
