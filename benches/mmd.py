@@ -73,6 +73,11 @@ COUNT_STEP = 3.5e-12                  # at 3.5 ps every count-only run (run A at
                                       # ckr); with xmu 0.4 three others did, and itl4 100 changed
                                       # neither set. A count-only run that stops so is run again
                                       # at TIMING_STEP and judged on that run
+# Newton convergence: 1 nA and 100 uV absolute (ngspice's defaults 1 pA and 1 uV) under the
+# relative 1e-3; the divider's nodes swing the full supply. At the same time points (within 0.05 %)
+# 7.7 % (tt) and 9.3 % (ss_hot) fewer iterations than the defaults, every count and settle figure
+# the same, every div delay within 0.008 ps (docs/notes/mmd-bench-cpu.md, section of 2026-12-20)
+TOLERANCES = "abstol=1e-9 vntol=1e-4"
 # run B after its power-up cycles: every N once; the five changes make each of n0, n1 and n4 rise
 # once and fall once (12 -> 14: n1 up; 14 -> 17: n4 up, n1 down, n0 up; 17 -> 15: n4 down, n1 up;
 # 15 -> 16: n4 up, n1 down, n0 down; 16 -> 13: n4 down, n0 up)
@@ -171,7 +176,7 @@ def deck(name, header, netlist, vdd, f_ghz, schedule, tstop, tmax, ic=None):
         f"* mmd block check: {name}",
         f".include {header}",
         f".include {netlist}",
-        ".option method=trap",
+        f".option method=trap {TOLERANCES}",
         # power-up: the supply ramps from 0 in 100 ps and every node starts at 0 V (uic): the
         # divider's dynamic nodes leave the operating point without a DC solution
         "vdd vdd 0 pwl(0 0 100p {vdd})",

@@ -193,3 +193,28 @@ def test_run_iterations_from_the_log(tmp_path):
     (tmp_path / "c.log").write_text("Transient iterations = 16x40\n")
     assert mmd.run_iterations(str(tmp_path), "c") is None
     assert mmd.run_iterations(str(tmp_path), "missing") is None
+
+
+def test_deck_drivers_tolerances_and_accounting():
+    """Each n line comes from its source (the inverted bit) through one kit inverter, no source
+    drives a divider pin; the transient runs with the bench's tolerances and prints its
+    accounting after the run."""
+    import re
+    text = mmd.deck("d", "h.sp", "c.sp", VDD, 4.4, [(0.0, 17), (1e-9, 12)], 2e-9, 2.5e-12)
+    assert re.search(r"^\.option method=trap abstol=1e-9 vntol=1e-4$", text, re.M)
+    body = text.splitlines()
+    assert body.index("rusage all") > body.index("run") and body.index("rusage all") < body.index("quit")
+    for i in range(5):
+        assert re.search(r"^Nn%dp n%d n%dr vdd vdd pmos_rvt " % (i, i, i), text, re.M)
+        assert re.search(r"^Nn%dn n%d n%dr 0 0 nmos_rvt " % (i, i, i), text, re.M)
+    # 17 = 10001: n0 and n4 high, so their sources start low; 12 = 01100 from 1 ns on
+    src = {i: re.search(r"^vn%d n%dp 0 pwl\((.*)\)$" % (i, i), text, re.M).group(1).split()
+           for i in range(5)}
+    first = [float(src[i][1]) for i in range(5)]
+    assert first == pytest.approx([0, VDD, VDD, VDD, 0], abs=1e-9)
+    last = [float(src[i][-1]) for i in range(5)]
+    assert last == pytest.approx([VDD, VDD, 0, 0, VDD], abs=1e-9)
+    pins = {"n%d" % i for i in range(5)} | {"clk", "div"}
+    for line in body:
+        if line[:1].lower() == "v":
+            assert not pins & set(line.split()[1:3]), line
