@@ -138,3 +138,42 @@
   15 minutes before its last run, as before.
 - Not done: the per-point cost itself (104 BSIM-CMG devices, about 3 Newton iterations a point)
   was not changed; the bench's five n drivers and its clock inverters are 16 of the devices.
+
+## 2026-12-20: drivers and Newton tolerances
+
+- Drivers: the deck's five n lines already pass one kit inverter each (1 fin a side, fed by a PWL
+  source with the inverted bit through {1000*rscale}), the one-stage form of the loop bench's logic
+  lines: there is no second stage to take out. The other devices outside the divider are the
+  clock's two inverters (the bench's real-edge clock source, kept as it is) and the div load (the
+  DTC's retiming-flop input, kept): 16 of the deck's 104 BSIM-CMG devices, none taken out.
+- Newton's absolute tolerances (as the dtc bench took them, the note "dtc bench: where its CPU
+  goes"): `.option abstol=1e-9 vntol=1e-5` and `abstol=1e-9 vntol=1e-4` against ngspice's defaults
+  (1 pA, 1 uV), the rest of the bench unchanged. The bench now prints each run's Newton iterations
+  (ngspice's `rusage all` after the run; `.option acct` prints nothing in a deck that ends with
+  `quit`).
+- What was run: `signoff sim --out build/signoff/X signoff/rudi.toml mmd --corner C` under
+  /usr/bin/time. tt: the bench with the defaults, then 1e-5, then 1e-4, one at a time at the
+  default two runs at once; ss_hot and ff_cold: the defaults and 1e-4 at the same time, each with
+  MMD_JOBS=1 (so both saw the same load). Schematic, transistors; the machine at a load of 4 to 7.
+  Div delays: every checked cycle's, read from the runs' waveforms with this bench's analyse().
+
+  | corner | vntol | time points | iterations | ngspice CPU-s | command user + sys | wall | worst div delay vs defaults |
+  |---|---|---|---|---|---|---|---|
+  | tt | 1 uV (defaults) | 53 480 | 159 453 | 194.3 | 197.6 s | 2:11 | 0 |
+  | tt | 10 uV | 53 480 | 150 074 (-5.9 %) | 184.0 | 187.1 s | 1:56 | 0.004 ps |
+  | tt | 100 uV | 53 480 | 147 201 (-7.7 %) | 165.0 | 167.6 s | 1:29 | 0.008 ps |
+  | ss_hot | 1 uV (defaults) | 54 998 | 165 083 | 175.8 | 178.2 s | 2:58 (1 run at once) | 0 |
+  | ss_hot | 100 uV | 54 970 | 149 728 (-9.3 %) | 158.6 | 161.4 s | 2:41 (1 run at once) | 0.004 ps |
+  | ff_cold | 1 uV (defaults) | 53 467 | 156 235 | 157.0 | 159.6 s | 2:39 (1 run at once) | 0 |
+  | ff_cold | 100 uV | 53 467 | 145 650 (-6.8 %) | 146.0 | 148.6 s | 2:28 (1 run at once) | 0.004 ps |
+
+- Figures with 100 uV (the same as with the defaults at each corner): mmd_ratio_errors 0 of 12
+  cycles; every start-up count the same, run by run (power-up at N = 12: settle 0 at tt and
+  ff_cold, 1 at ss_hot, whose first count is 10; the eight start states at N = 17, e.g. tt
+  [4, 11, 17] from (0, 0, 0, 1, 0, 0)); mmd_settle_cycles 2; div delay 49.57 .. 50.65 ps (tt),
+  65.87 .. 67.27 ps (ss_hot), 39.25 .. 40.09 ps (ff_cold); high time >= 3.97 / 3.95 / 3.98 clock
+  cycles; clk edge 12.3 / 16.9 / 9.8 ps; swing 100 %.
+- Taken: abstol 1 nA, vntol 100 uV (TOLERANCES in the bench). 7 to 9 % fewer iterations; the
+  CPU a corner stays above the aim of 2 CPU-minutes on this machine (2.7 to 2.8 CPU-minutes at
+  tt at 1.1 to 1.2 ms an iteration). Not done: fewer devices in the divider's own 88, which the
+  bench does not change.
