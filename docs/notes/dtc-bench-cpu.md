@@ -327,8 +327,8 @@ are as they were. 99 BSIM-CMG devices in the deck against 117.
 
 What was run: `signoff sim --out build/signoff/X signoff/rudi.toml dtc --corner C` under
 /usr/bin/time, one at a time (two ngspice runs at once, the bench's WORKERS), the machine at a load
-of 3 to 7: the bench of commit 9603a17 (lg_drv) once at tt from a copy of that commit, then the
-bench with lg_drv1 at tt, ss_hot and ff_cold. Schematic, transistors. Iterations: the bench's
+of 3 to 7: the bench of commit 9603a17 (lg_drv) at tt and ss_hot from a copy of that commit,
+and the bench with lg_drv1 at tt, ss_hot (twice) and ff_cold. Schematic, transistors. Iterations: the bench's
 ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's ngspice_cpu_s
 (user + sys of every ngspice run).
 
@@ -336,7 +336,9 @@ ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's n
 |---|---|---|---|---|---|---|---|
 | lg_drv (commit 9603a17) | tt | 302 724 | 770 545 | 90.2 | 931.6 | 934.6 | 8:12 |
 | lg_drv1 | tt | 302 724 | 771 200 | 76.3 (-15.3 %) | 790.1 (-15.2 %) | 792.7 | 7:00 |
-| lg_drv1 | ss_hot | 302 724 | 777 282 | 77.0 | 897.9 | 901.5 | 8:21 |
+| lg_drv (commit 9603a17) | ss_hot | 302 724 | 777 729 | 91.0 | 917.5 | 920.9 | 8:08 |
+| lg_drv1 | ss_hot | 302 724 | 777 282 | 77.0 (-15.4 %) | 897.9 | 901.5 | 8:21 |
+| lg_drv1, again | ss_hot | 302 724 | 777 282 | 77.0 | 717.0 | 719.8 | 6:16 |
 | lg_drv1 | ff_cold | 302 724 | 768 174 | 76.1 | 814.4 | 817.8 | 7:28 |
 
 - tt, every code against the same code of the lg_drv run (dtc_delay.csv, four decimals in ps):
@@ -347,12 +349,17 @@ ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's n
   inl_ps 0.345 / 0.345 (4.0 GHz; 3.0 GHz 0.2993 / 0.2993), DNL 0.0598 / 0.0598 LSB, offset 345.73 /
   345.73 ps, int_mode_delay 345.74 / 345.74 ps, int_mode_spread 0.088 / 0.088 ps (4.0 GHz), 0.086 /
   0.085 ps (3.0 GHz).
-- ss_hot and ff_cold with lg_drv1 (no lg_drv run of this day at these corners; against the runs of
-  the section "2026-12-19", table "Runs of the bench at 2.75 ns"): ss_hot full scale 644.344 ps
-  (644.344), inl_ps 0.6914 (0.6948), 4.0 GHz DNL 0.0447 LSB (0.0451), offset 395.87 ps (395.867),
-  3.0 GHz INL 0.6732; ff_cold full scale 408.686 ps (408.686), inl_ps 0.3039 (0.3040, the 3.0 GHz
-  one), 4.0 GHz INL 0.2494 (0.2494), DNL 0.159 (0.1590), offset 272.44 ps (272.437).
-- CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 at ss_hot and 13.6 at ff_cold
+- ss_hot, every code of the lg_drv1 run against the same code of the lg_drv run: 4.0 GHz within
+  0.0067 ps (code 10; mean -0.0020 ps), 3.0 GHz within 0.0034 ps (code 1), full scale the same to
+  0.0001 ps (644.344 ps), inl_ps 0.6914 against 0.6948 (code 10's end-point INL moved by
+  0.0067 ps), 4.0 GHz DNL 0.0447 against 0.0451 LSB, 3.0 GHz INL 0.6732 against 0.6735, offset
+  395.87 ps both. The second lg_drv1 run gave the first's delays to the last digit at 20 % less CPU
+  (the machine's load).
+- ff_cold with lg_drv1 (no lg_drv run of this day there; against the run of the section
+  "2026-12-19", table "Runs of the bench at 2.75 ns"): full scale 408.686 ps (408.686), inl_ps
+  0.3039 (0.3040, the 3.0 GHz one), 4.0 GHz INL 0.2494 (0.2494), DNL 0.159 (0.1590), offset
+  272.44 ps (272.437).
+- CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 and 12.0 at ss_hot (15.3 for lg_drv) and 13.6 at ff_cold
   (an iteration took 1.21 ms of CPU in the lg_drv run and 1.02 to 1.16 ms in the lg_drv1 runs; a
   device evaluation 10.3 us in both tt runs). The 256 codes at 4.0 GHz, which the model bench runs
   too through all_code_delays, are 690 675 of the 771 200 iterations at tt.
