@@ -162,6 +162,7 @@
   | tt | 1 uV (defaults) | 53 480 | 159 453 | 194.3 | 197.6 s | 2:11 | 0 |
   | tt | 10 uV | 53 480 | 150 074 (-5.9 %) | 184.0 | 187.1 s | 1:56 | 0.004 ps |
   | tt | 100 uV | 53 480 | 147 201 (-7.7 %) | 165.0 | 167.6 s | 1:29 | 0.008 ps |
+  | tt | 100 uV, the bench as committed, run again | 53 480 | 147 201 | 143.4 | 145.9 s | 1:18 | 0.008 ps (the same waveforms) |
   | ss_hot | 1 uV (defaults) | 54 998 | 165 083 | 175.8 | 178.2 s | 2:58 (1 run at once) | 0 |
   | ss_hot | 100 uV | 54 970 | 149 728 (-9.3 %) | 158.6 | 161.4 s | 2:41 (1 run at once) | 0.004 ps |
   | ff_cold | 1 uV (defaults) | 53 467 | 156 235 | 157.0 | 159.6 s | 2:39 (1 run at once) | 0 |
@@ -174,6 +175,7 @@
   65.87 .. 67.27 ps (ss_hot), 39.25 .. 40.09 ps (ff_cold); high time >= 3.97 / 3.95 / 3.98 clock
   cycles; clk edge 12.3 / 16.9 / 9.8 ps; swing 100 %.
 - Taken: abstol 1 nA, vntol 100 uV (TOLERANCES in the bench). 7 to 9 % fewer iterations; the
-  CPU a corner stays above the aim of 2 CPU-minutes on this machine (2.7 to 2.8 CPU-minutes at
-  tt at 1.1 to 1.2 ms an iteration). Not done: fewer devices in the divider's own 88, which the
+  CPU a corner stays above the aim of 2 CPU-minutes on this machine (2.4 to 2.8 CPU-minutes at
+  tt, 2.7 at ss_hot, 2.5 at ff_cold, at 0.97 to 1.12 ms an iteration; the defaults' runs 1.0 to
+  1.2 ms). Not done: fewer devices in the divider's own 88, which the
   bench does not change.
