@@ -22,16 +22,17 @@ What one run is (all schematic, transistors)
 - c0..c7 and en: the logic's inverted levels (PWL sources, 20 ps edges) into a one-stage logic
   output driver, lg_drv1 (benches/drivers.sp: one inverter of kit transistors, 4 fins a side, a
   logic cell's last stage, as the loop bench drives its logic lines), so each line reaches the DTC
-  at the logic's level from a real output impedance. Against the two-stage lg_drv (1 then 4 fins)
-  of the bench before (tt, 256 codes at 4.0 GHz and the 19 at 3.0 GHz, one run each) every code's
-  delay was the same to 0.0001 ps at the same time points and 0.08 % more iterations, with 99
-  BSIM-CMG devices in the deck against 117 (15 % fewer device evaluations; the note "dtc bench:
-  where its CPU goes", section "2026-12-20: one-stage logic drivers"). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
-  previous trigger, after that trigger's `out` has risen (checked: the latest, code 255 at ss_hot,
-  rises about 1.17 ns after the div edge at 4.0 GHz and 1.21 ns at 3.0 GHz) and while the DTC is in
-  reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0 GHz) before the next retiming clk edge; one code a
-  trigger. (1.3 ns is the previous bench's 2.3 ns less four clk periods at 4.0 GHz and three at
-  3.0 GHz: the code changes at the same phase of the clk as before.)
+  at the logic's level from a real output impedance. Against the two-stage lg_drv (1 then 4 fins) of
+  the bench before (tt, 256 codes at 4.0 GHz and the 19 at 3.0 GHz, one run each) every code's delay
+  was the same to 0.0001 ps (at ss_hot within 0.0067 ps) at the same time points and 0.08 % more
+  iterations, with 99 BSIM-CMG devices in the deck against 117 (15 % fewer device evaluations; the
+  note "dtc bench: where its CPU goes", section "2026-12-20: one-stage logic drivers"). Each code is
+  applied CODE_AFTER = 1.3 ns after the div edge of the previous trigger, after that trigger's `out`
+  has risen (checked: the latest, code 255 at ss_hot, rises about 1.17 ns after the div edge at 4.0
+  GHz and 1.21 ns at 3.0 GHz) and while the DTC is in reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0
+  GHz) before the next retiming clk edge; one code a trigger. (1.3 ns is the previous bench's 2.3 ns
+  less four clk periods at 4.0 GHz and three at 3.0 GHz: the code changes at the same phase of the
+  clk as before.)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
 - out: loaded by the PFD's input (pfd_in_load) and {cwire}.
 - The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp

@@ -359,7 +359,8 @@ ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's n
   "2026-12-19", table "Runs of the bench at 2.75 ns"): full scale 408.686 ps (408.686), inl_ps
   0.3039 (0.3040, the 3.0 GHz one), 4.0 GHz INL 0.2494 (0.2494), DNL 0.159 (0.1590), offset
   272.44 ps (272.437).
-- CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 and 12.0 at ss_hot (15.3 for lg_drv) and 13.6 at ff_cold
-  (an iteration took 1.21 ms of CPU in the lg_drv run and 1.02 to 1.16 ms in the lg_drv1 runs; a
-  device evaluation 10.3 us in both tt runs). The 256 codes at 4.0 GHz, which the model bench runs
-  too through all_code_delays, are 690 675 of the 771 200 iterations at tt.
+- CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 and 12.0 at ss_hot (15.3 for
+  lg_drv) and 13.6 at ff_cold (an iteration took 1.21 ms of CPU in the lg_drv run and 1.02 to 1.16
+  ms in the lg_drv1 runs; a device evaluation 10.3 us in both tt runs). The 256 codes at 4.0 GHz,
+  which the model bench runs too through all_code_delays, are 690 675 of the 771 200 iterations at
+  tt.
