@@ -327,10 +327,10 @@ are as they were. 99 BSIM-CMG devices in the deck against 117.
 
 What was run: `signoff sim --out build/signoff/X signoff/rudi.toml dtc --corner C` under
 /usr/bin/time, one at a time (two ngspice runs at once, the bench's WORKERS), the machine at a load
-of 3 to 7: the bench of commit 9603a17 (lg_drv) at tt and ss_hot from a copy of that commit,
-and the bench with lg_drv1 at tt, ss_hot (twice) and ff_cold. Schematic, transistors. Iterations: the bench's
-ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's ngspice_cpu_s
-(user + sys of every ngspice run).
+of 3 to 7: the bench of commit 9603a17 (lg_drv) at tt, ss_hot and ff_cold from a copy of that
+commit, and the bench with lg_drv1 at tt, ss_hot (twice) and ff_cold. Schematic, transistors.
+Iterations: the bench's ngspice_iterations; device evaluations: iterations x devices; CPU: the
+bench's ngspice_cpu_s (user + sys of every ngspice run).
 
 | run | corner | time points | iterations | device evaluations (M) | ngspice CPU (s) | command user + sys (s) | wall |
 |---|---|---|---|---|---|---|---|
@@ -339,7 +339,8 @@ ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's n
 | lg_drv (commit 9603a17) | ss_hot | 302 724 | 777 729 | 91.0 | 917.5 | 920.9 | 8:08 |
 | lg_drv1 | ss_hot | 302 724 | 777 282 | 77.0 (-15.4 %) | 897.9 | 901.5 | 8:21 |
 | lg_drv1, again | ss_hot | 302 724 | 777 282 | 77.0 | 717.0 | 719.8 | 6:16 |
-| lg_drv1 | ff_cold | 302 724 | 768 174 | 76.1 | 814.4 | 817.8 | 7:28 |
+| lg_drv (commit 9603a17) | ff_cold | 302 724 | 767 841 | 89.8 | 870.7 | 873.6 | 7:40 |
+| lg_drv1 | ff_cold | 302 724 | 768 174 | 76.1 (-15.3 %) | 814.4 | 817.8 | 7:28 |
 
 - tt, every code against the same code of the lg_drv run (dtc_delay.csv, four decimals in ps):
   all 256 codes at 4.0 GHz within 0.0001 ps (mean 0.0000 ps), the 19 codes at 3.0 GHz within
@@ -355,12 +356,11 @@ ngspice_iterations; device evaluations: iterations x devices; CPU: the bench's n
   0.0067 ps), 4.0 GHz DNL 0.0447 against 0.0451 LSB, 3.0 GHz INL 0.6732 against 0.6735, offset
   395.87 ps both. The second lg_drv1 run gave the first's delays to the last digit at 20 % less CPU
   (the machine's load).
-- ff_cold with lg_drv1 (no lg_drv run of this day there; against the run of the section
-  "2026-12-19", table "Runs of the bench at 2.75 ns"): full scale 408.686 ps (408.686), inl_ps
-  0.3039 (0.3040, the 3.0 GHz one), 4.0 GHz INL 0.2494 (0.2494), DNL 0.159 (0.1590), offset
-  272.44 ps (272.437).
+- ff_cold, the same: 4.0 GHz every code within 0.0001 ps (code 150), 3.0 GHz within 0.0001 ps;
+  full scale 408.686 ps both, inl_ps 0.3039 against 0.3040 (the 3.0 GHz one), 4.0 GHz INL 0.2494
+  both, DNL 0.159 both, offset 272.44 ps both.
 - CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 and 12.0 at ss_hot (15.3 for
-  lg_drv) and 13.6 at ff_cold (an iteration took 1.21 ms of CPU in the lg_drv run and 1.02 to 1.16
-  ms in the lg_drv1 runs; a device evaluation 10.3 us in both tt runs). The 256 codes at 4.0 GHz,
-  which the model bench runs too through all_code_delays, are 690 675 of the 771 200 iterations at
-  tt.
+  lg_drv) and 13.6 at ff_cold (14.5 for lg_drv); an iteration took 1.13 to 1.21 ms of CPU in the
+  lg_drv runs and 0.92 to 1.16 ms in the lg_drv1 runs ( a device evaluation 10.3 us in both tt
+  runs). The 256 codes at 4.0 GHz, which the model bench runs too through all_code_delays, are 690
+  675 of the 771 200 iterations at tt.
