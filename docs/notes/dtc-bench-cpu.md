@@ -361,6 +361,6 @@ bench's ngspice_cpu_s (user + sys of every ngspice run).
   both, DNL 0.159 both, offset 272.44 ps both.
 - CPU: 13.2 CPU-minutes at tt against 15.5 for the lg_drv run, 15.0 and 12.0 at ss_hot (15.3 for
   lg_drv) and 13.6 at ff_cold (14.5 for lg_drv); an iteration took 1.13 to 1.21 ms of CPU in the
-  lg_drv runs and 0.92 to 1.16 ms in the lg_drv1 runs ( a device evaluation 10.3 us in both tt
-  runs). The 256 codes at 4.0 GHz, which the model bench runs too through all_code_delays, are 690
-  675 of the 771 200 iterations at tt.
+  lg_drv runs and 0.92 to 1.16 ms in the lg_drv1 runs, a device evaluation 10.3 us in both tt runs.
+  The 256 codes at 4.0 GHz, which the model bench runs too through all_code_delays, are 690 675 of
+  the 771 200 iterations at tt.
