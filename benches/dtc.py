@@ -19,13 +19,20 @@ What one run is (all schematic, transistors)
   TRIGGER_MIN = 2.75 ns (11 at 4.0 GHz, 2.75 ns; 9 at 3.0 GHz, 3.0 ns), not one a reference period
   (4 ns): the delays do not depend on the spacing at 2.75 ns (below), and the DTC's idle time
   between triggers cost as much CPU a picosecond as its ramp.
-- c0..c7 and en: the logic's levels (PWL sources, 20 ps edges) through the logic output driver
-  lg_drv (benches/drivers.sp). Each code is applied CODE_AFTER = 1.3 ns after the div edge of the
-  previous trigger, after that trigger's `out` has risen (checked: the latest, code 255 at ss_hot,
-  rises about 1.17 ns after the div edge at 4.0 GHz and 1.21 ns at 3.0 GHz) and while the DTC is in
-  reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0 GHz) before the next retiming clk edge; one code a
-  trigger. (1.3 ns is the previous bench's 2.3 ns less four clk periods at 4.0 GHz and three at
-  3.0 GHz: the code changes at the same phase of the clk as before.)
+- c0..c7 and en: the logic's inverted levels (PWL sources, 20 ps edges) into a one-stage logic
+  output driver, lg_drv1 (benches/drivers.sp: one inverter of kit transistors, 4 fins a side, a
+  logic cell's last stage, as the loop bench drives its logic lines), so each line reaches the DTC
+  at the logic's level from a real output impedance. Against the two-stage lg_drv (1 then 4 fins) of
+  the bench before (tt, 256 codes at 4.0 GHz and the 19 at 3.0 GHz, one run each) every code's delay
+  was the same to 0.0001 ps (at ss_hot within 0.0067 ps) at the same time points and 0.08 % more
+  iterations, with 99 BSIM-CMG devices in the deck against 117 (15 % fewer device evaluations; the
+  note "dtc bench: where its CPU goes", section "2026-12-20: one-stage logic drivers"). Each code is
+  applied CODE_AFTER = 1.3 ns after the div edge of the previous trigger, after that trigger's `out`
+  has risen (checked: the latest, code 255 at ss_hot, rises about 1.17 ns after the div edge at 4.0
+  GHz and 1.21 ns at 3.0 GHz) and while the DTC is in reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0
+  GHz) before the next retiming clk edge; one code a trigger. (1.3 ns is the previous bench's 2.3 ns
+  less four clk periods at 4.0 GHz and three at 3.0 GHz: the code changes at the same phase of the
+  clk as before.)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
 - out: loaded by the PFD's input (pfd_in_load) and {cwire}.
 - The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp
@@ -58,7 +65,7 @@ ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale)
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
 256 at tt / ss_hot / ff_cold, in earlier runs), and 19 triggers to check the one-shot on. A
 trigger at 4.0 GHz costs about 1050 time points (3 ps steps over 2.75 ns) and 2700 Newton
-iterations of 117 BSIM-CMG devices.
+iterations of 99 BSIM-CMG devices.
 The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
 (the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
 frequency's INL over every code).
@@ -171,7 +178,8 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
     bits = []
     for b in range(8):
         def lvl(code):
-            return vdd if (code >> b) & 1 else 0.0
+            # the source gives the bit's inverted level: its one-stage driver (lg_drv1) inverts
+            return 0.0 if (code >> b) & 1 else vdd
         pts = [(0, lvl(seq[0]))]
         for j in range(1, ntrig):
             pts += [(tchg[j - 1], lvl(seq[j - 1])), (tchg[j - 1] + 20e-12, lvl(seq[j]))]
@@ -193,11 +201,12 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          "rdiv divs divd %s" % RSRC, "csdiv divd vss %s" % CSRC,
          "Ndivp div divd vdd vdd pmos_rvt l=20n nfin=2",
          "Ndivn div divd vss vss nmos_rvt l=20n nfin=2",
-         # en and the code: the logic's levels through the logic output driver
-         "vens ens 0 %g" % (vdd if en_level else 0.0),
-         "xend vdd vss ens en lg_drv"]
+         # en and the code: the logic's inverted levels into a one-stage logic output driver
+         # (lg_drv1: one inverter of kit transistors, a logic cell's last stage)
+         "vens ens 0 %g" % (0.0 if en_level else vdd),
+         "xend vdd vss ens en lg_drv1"]
     for b in range(8):
-        L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv" % (b, b, b)]
+        L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv1" % (b, b, b)]
     L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
           "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
           "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
