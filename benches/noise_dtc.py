@@ -131,9 +131,11 @@ def _noise_deck(c, netlist_path, v_points, vtrip_guess):
          "vdivs divs 0 %g" % vdd, "rdiv divs divd 1k",
          "Ndivp div divd vdd vdd pmos_rvt l=20n nfin=2",
          "Ndivn div divd vss vss nmos_rvt l=20n nfin=2",
-         "vens ens 0 %g" % vdd, "xend vdd vss ens en lg_drv"]
+         # en (high) and the code (0) as the dtc bench and the loop drive them: the logic's
+         # inverted levels into a one-stage logic output driver (lg_drv1)
+         "vens ens 0 0", "xend vdd vss ens en lg_drv1"]
     for b in range(8):
-        L += ["vc%d cs%d 0 0" % (b, b), "xcd%d vdd vss cs%d c%d lg_drv" % (b, b, b)]
+        L += ["vc%d cs%d 0 %g" % (b, b, vdd), "xcd%d vdd vss cs%d c%d lg_drv1" % (b, b, b)]
     L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
           "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
           "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
