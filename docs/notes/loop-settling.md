@@ -10,7 +10,7 @@
   back over some hundred cycles, in the transistors and the model alike. Its size follows the
   step.
 
-## What the bench did in these runs (benches/loop.py of commit 73a2c0d; the sign-off bench since: the last section)
+## What the bench did in these runs (benches/loop.py of commit 73a2c0d; the sign-off bench since: the section after them)
 
 1. The lock detector's window is written: WIN = 8 cycles (search tolerance at its reset, 4), a
    fourth write before CTRL direct. With 4 good windows (LOCK's reset) the flag can rise 32
@@ -143,7 +143,7 @@ scaled to the start actually reached, or a start error known before pass 2, woul
 tail out. (2) The model's loop is slower than the transistors' at ff_cold (11 % of the step).
 (3) A few ppm needs about 50 settling cycles at tt with the offset (table above).
 
-## The sign-off bench after these runs
+## The sign-off bench after these runs (attempt 1; it stays the sign-off bench after attempt 2)
 
 With the model's count and the offset the bench failed its own settling check at ff_cold, and
 pass 2 at that corner (407 ns) ran past the bench's 50-minute limit on the loaded machine
@@ -162,3 +162,153 @@ What stays open: a window that opens on a settled loop at every corner (a few pp
 frequency needs about 50 settling cycles at tt with the offset, and the offset must follow the
 start actually reached at ff_cold), within a CPU budget that the bench's 3.8 to 6.4 CPU-seconds
 a simulated ns (3 ps step; 4 and 5 ps stop, docs/notes/loop-large-step.md) does not give.
+
+## Attempt 2: the start placed on pass 2's own feedback edges, the offset aimed at C1's level (a study: docs/studies/loop-settled-attempt2.patch, not the sign-off bench)
+
+### Why the ff_cold start landed 17 ps over its aim
+
+Read from attempt 1's ff_cold and ss_hot pass-1 and pass-2 data (the runs above, kept outside
+the project): pass 2's feedback and ck0 edges against pass 1's, edge for edge (the same writes and
+reference phase until the shift; only vctrl's initial condition differs, by +6.36 mV at ff_cold
+and +2.24 mV at ss_hot). Pass 1's estimate (place()) moves each edge by (f1 / f_target - 1) times
+its time from t = 0, plus the offset's share; at ss_hot the edges did move so, at a steady 1 120
+ppm from the first nanosecond (the estimate's gain, the presets' curve, said 1 250: 4 ps short
+over 31 ns, the -4 ps of attempt 1). At ff_cold they did not: pass 2's ck0 edges led pass 1's by
+13.2 ps at 4.1 ns, 41.5 ps at 6.1 ns and 48.6 ps at 8.1 ns, then by 3.22 ps a ns: the ring's
+start, around the bias's coming on (5.05 ns), moved with vctrl at about 14 000 ppm for 2 ns, four
+times its steady gain, so 20 ps more lead than the estimate, less 3 ps of a lower steady gain:
+the 17 ps. The estimate has no way to see that, so the study's bench measures it.
+
+### What the study's bench does
+
+- The start pass (pass1b): pass 1's deck with vctrl started as the estimate would start pass 2
+  (the correction and the model's offset), to START_PASS_NS = 6 ns after the bias comes on
+  (11.1 ns, before the reference's shift would begin). Its ck0 edges against pass 1's (edge_drift:
+  paired by the first edge after 1 ns, a line fitted from 2 ns after the bias on) give the drift
+  and its rate; its last feedback edge against pass 1's anchors pass 2's feedback edges, carried
+  to the first compared one at the mean of the drift's rate there and at the enable
+  (pass2_fb_edges), and the reference is placed START_ERROR_PS after that edge. Checked on
+  attempt 1's ff_cold and ss_hot data, with pass 2's first 11 ns standing in for the start pass:
+  every pass-2 feedback edge up to the enable within 1.3 ps of this prediction (ff_cold) and
+  within 0.2 ps (ss_hot).
+- The same two runs give the macro's own gain dF/dvctrl (2.010, 1.811, 1.844 GHz/V at tt, ss_hot,
+  ff_cold, against the presets' curve 1.974, 1.880, 1.850), and pass 1's frequency just before the
+  enable (6 ns window): pass 2's vctrl is set from those, so that the frequency is the one that
+  the model's offset means (its curve's slope times the offset).
+- The offset aimed at C1's level. In the first runs of this attempt (below) ss_hot's start
+  landed on its aim and its enable frequency within 6 ppm of it, and yet the transistor step
+  trailed the model's (10-cycle means 11.5 against 6.8 ps at cycle 20) and kept a positive tail
+  (+2.5 ps at cycle 50): the loop had more offset than the model. vctrl is still creeping up at
+  the enable in every pass 1 (the supply ramp's kick on C2 shares out with C1 through R1): fitted
+  as a settling exponential from 10 ns to the pass's end (settled_level), 0.07 mV is left after
+  the enable at tt (tau 7.5 ns), 0.21 mV at ss_hot (10.6 ns) and 0.015 mV at ff_cold (4.7 ns),
+  against offsets of 0.35, 0.25 and 0.56 mV. C1's charge is the slow mode's state, so pass 2's
+  vctrl now aims the offset at the level vctrl settles to, not at its value at the enable. (In
+  attempt 1 ss_hot's enable frequency fell about 0.1 mV short of its aim and its enable came
+  4 ns later, with less of the creep left: the two nearly cancelled, and its step followed the
+  model.)
+- The slow-mode offset and the model's settling count (3 DTC LSB through the window, at least
+  10) are that bench's own (the patch removes the study settings RUDI_LOOP_SETTLE_CYCLES and
+  RUDI_LOOP_SLOW_PRESET; every RUDI_LOOP_* setting is still refused under signoff), and a window
+  whose first 10-cycle mean is outside the band fails the run.
+- Paid back: WIN is written after CTRL direct (taken in DWAIT, three edges before the lock
+  detector starts in ACQ; the mirror and the tests agree), so the enable and the first compared
+  edge come one reference period earlier (at tt 29.5 ns after t = 0 against 33.5); pass 1 ends 2.5 ns after
+  the first compared edge (31.5 ns against 38.3). Time points, tt: pass 1 10 558 (12 833 in the
+  run of commit d7d1792), the start pass 3 736; pass 2's 4.5 ns shorter start about 1 500 points.
+  So the open-loop passes take 1 461 points more than before and the start 1 500 fewer: the two
+  changes pay for the start pass and nothing more. Every settling cycle beyond 25 costs about
+  1 330 points (4 ns), 0.35 CPU-minutes at the 15.9 ms a point of the CI run of d7d1792.
+
+### The runs (transistors; `signoff sim --out build/signoff/loop_C signoff/rudi.toml loop --corner C`, three corners side by side beside other benches' runs, load average 4 to 7 on the 8 cores)
+
+First round (the bench of commit b8e650d: the start pass, the offset aimed at the enable's
+frequency). The start landed within 0.2 ps of its aim where pass 2 ran through (ss_hot 52.13 ps),
+and the start pass found pass 1's estimate 9.2 ps (tt), 2.4 ps (ss_hot) and 28.8 ps (ff_cold)
+off pass 2's feedback edge (the estimate without the offset's share, which was 5.5, 3.3 and 8.3
+ps: so the old placement's own miss was about 4, 1 and 20 ps). ss_hot failed its new check:
+window_open_mean_error_ps 9.193 against a band of 7.580 (21 settling cycles), phase_error_ps
+12.314, freq_error_ppm 55.393, step_mismatch_pct 12.06; 5-cycle means transistors / model: 0: 50.7
+/ 48.0, 10: 26.4 / 20.7, 20: 11.5 / 6.8, 30: 6.0 / 1.7, 40: 3.4 / 0.6, 50: 2.6 / -0.1, 60: 1.6 /
+0.1 ps: the positive tail of too much offset (the C1 creep above). tt and ff_cold passed the
+bench's 50 minutes in pass 2 (31 and 43 settling cycles, 354 and 403 ns) and signoff stopped them.
+
+Second round (the bench of commit bded149 and after: the offset aimed at C1's level). ss_hot ran
+under signoff; tt and ff_cold ran presets, pass 1 and the start pass under signoff, and their
+pass-2 decks were then run in copies of their folders through benches/spice.py run() (the same
+deck, no time limit: the first round had shown that neither fits in the 50 minutes here), their
+figures taken by the bench's own functions in main's order (lock_figures, initial_phase_error,
+the window means, check_ctrl, model_run and step_mismatch_pct, on the model parameters rebuilt
+from the run's presets and pass-1 figures). CPU is ngspice's own (its logs), plus the bench's
+Python where the bench ran whole.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| how run | presets to start pass under signoff, pass 2 outside; then a third run under signoff, whole: every figure the same | signoff, whole | presets to start pass under signoff, pass 2 outside |
+| settling cycles (model, 3 LSB) / without the offset | 31 / 73 | 21 / 17 | 43 / 101 |
+| slow-mode offset | 0.345 mV | 0.246 mV | 0.556 mV |
+| vctrl creep left after the enable | 0.071 mV | 0.214 mV | 0.015 mV |
+| initial_phase_error_ps (aim 52) | 52.32 | 52.13 | 50.18 |
+| phase_error_ps | 3.605 | 7.751 | 5.104 |
+| freq_error_ppm | 30.702 | 46.779 | 21.848 |
+| step_mismatch_pct | 6.14 | 6.42 | 10.36 |
+| window_open_mean_error_ps (band) | 1.424 (6.395) | 4.680 (7.580) | -1.462 (4.808) |
+| window_last10_mean_error_ps | -2.676 | -1.251 | -4.028 |
+| window_open_settled | 1 | 1 | 1 |
+| lock flag after the first compared edge | 252.0 ns (cycle 63) | none (71 cycles) | 220.0 ns (cycle 55) |
+| logic late / mismatches | 0 / 0 of 357 edges | 0 / 0 of 315 | 0 / 0 of 407 |
+| time points: pass 1 / start pass / pass 2 | 10 558 / 3 736 / 118 444 | 10 557 / 3 731 / 104 327 | 10 586 / 3 750 / 135 182 |
+| CPU min: presets / pass 1 / start pass / pass 2 | 1.78 / 3.56 / 1.10 / 37.45 | 2.02 / 2.85 / 0.97 / 31.32 | 1.96 / 4.22 / 1.54 / 51.84 |
+| bench CPU min (user+sys) / wall min | whole run under signoff: 43.0 (/usr/bin/time) / 42.7 (presets 2.18, pass 1 3.38, start pass 1.26, pass 2 35.16) | 38.2 (/usr/bin/time) / 38.0 | 59.6 of ngspice + Python; pass 2 52.6 min of wall alone |
+
+5-cycle means, transistors / model: tt 0: 50.0 / 50.3, 10: 25.6 / 27.4, 20: 10.3 / 12.6, 30:
+2.8 / 5.1, 40: -0.5 / 1.7, 50: -1.8 / 0.7, 60: -2.5 / -0.6, 70: -2.9 / -1.1 ps; ss_hot 0: 49.8 /
+48.0, 10: 22.7 / 20.7, 20: 6.9 / 6.8, 30: 1.6 / 1.7, 40: -0.6 / 0.6, 50: -1.0 / -0.1, 60: -1.5 /
+0.1 ps; ff_cold 0: 47.3 / 48.4, 10: 29.3 / 32.0, 20: 15.7 / 19.1,
+30: 6.7 / 10.5, 40: 0.7 / 4.6, 50: -2.8 / 1.3, 60: -4.1 / -1.0, 70: -4.3 / -1.8, 80: -4.1 / -2.3
+ps.
+
+What this attempt met: at every corner the start landed within 2 ps of its 52 ps aim (tt +0.32,
+ss_hot +0.13, ff_cold -1.82), the frequency at the enable within 15 ppm of its aim there (166.0
+against 151.1 ppm, 21.5 against 24.1, 270.4 against 278.9: the settled-level aims 190.9, 131.7,
+286.6 less the creep's 39.8, 107.6, 7.7 ppm; these runs' print gave the settled-level aim as
+"aimed", the study's bench prints both), and the window opened inside its band (window_open_settled 1
+at all three), with the model's settling count as the bench's own. The transistor steps follow
+the model's within 2.5 ps at every 5-cycle mean at tt and ss_hot (step_mismatch_pct 6.1 and 6.4);
+at ff_cold the transistors settle faster than the model (zero near cycle 42 against 55) and end
+in a tail of about -4 ps that the model has at -2 (10.4 %).
+
+What it did not meet: the CPU and the time limit. The model's counts (31, 21, 43 cycles) make
+pass 2 354, 313 and 403 ns long against 333.5 before; in time points, tt 132 738 in all three
+macro passes against 124 591 in the same deck as the CI run of commit d7d1792 (+6.5 %; read from
+a run of that deck at tt, the other corners' counts not read), ss_hot 118 615 and ff_cold 149 518
+(-5 % and +20 % against tt's old count). At the 15.9 ms a point of that CI run at tt, an
+estimate of about 37, 32 and 49 CPU-minutes against 35.2, 34.1 and 41.1; on this machine in these runs the points cost 18 to 23
+ms (tt and ff_cold 43.9 and 59.6 CPU-minutes of ngspice, ss_hot 38.2 for the whole bench). On
+this machine, beside other runs, tt's bench did not end within its 50 minutes in the first round
+and ended in 42.7 in the third (with fewer runs beside it), and ff_cold's pass 2 alone took 52.6
+minutes of wall time: ff_cold does not run whole inside the limit here. The start pass costs what pass 1's shorter end and the earlier
+enable save (1 461 points more, about 1 500 fewer); nothing left in the start or the open-loop
+passes pays for 18 more cycles at ff_cold (72 ns, about 24 000 points): a few ppm of drift over
+the window and a window opened inside 3 LSB at ff_cold need about 40 cycles from a 52 ps start
+(the model's fast mode there decays by e in about 14 cycles).
+
+What stays open: the bench's length at ff_cold (the settling a 52 ps step needs at that corner's
+loop bandwidth, or a cheaper pass-2 nanosecond); the frequency figure (31, 47, 22 ppm: the window
+still opens on the fast mode's last few ps, which drift 4 to 6 ps over its 40 cycles); the tail
+the transistors keep at ff_cold (-4 ps) beyond the model's. Integer mode (bench loop_int) takes
+the same start pass and write order and was not run.
+
+### Why the sign-off bench does not take attempt 2
+
+A sign-off run stops a bench at its `minutes` (50 for the loop), and ff_cold's pass 2 alone took
+52.6 minutes of wall time on this machine with fewer runs beside it than a CI run has (the CI run
+of commit d7d1792 already took 43.5 of the 50 minutes at ff_cold with 25 settling cycles): with
+the model's 43 cycles the loop bench at ff_cold would be stopped, and every loop row at that
+corner would fail. No limit is raised to make room, so the sign-off bench stays the one of the
+section "The sign-off bench after these runs" (25 fixed settling cycles, a 52 ps aim, no offset),
+and loop_settled stays on signoff/pending with this attempt's figures. The study is kept whole as
+docs/studies/loop-settled-attempt2.patch (benches/loop.py, tests/test_loop_settle.py and
+tests/test_loop_int.py against commit 9603a17; `git apply docs/studies/loop-settled-attempt2.patch`
+in a copy of the project); its runs are the tables above.
+
