@@ -173,10 +173,10 @@ reference phase until the shift; only vctrl's initial condition differs, by +6.3
 and +2.24 mV at ss_hot). Pass 1's estimate (place()) moves each edge by (f1 / f_target - 1) times
 its time from t = 0, plus the offset's share; at ss_hot the edges did move so, at a steady 1 120
 ppm from the first nanosecond (the estimate's gain, the presets' curve, said 1 250: 4 ps short
-over 31 ns, the -4 ps of attempt 1). At ff_cold they did not: pass 2's ck0 edges led pass 1's by
+over 31 ns, the -4 ps of attempt 1). At ff_cold they did not: pass 2's ck0 edges came before pass 1's by
 13.2 ps at 4.1 ns, 41.5 ps at 6.1 ns and 48.6 ps at 8.1 ns, then by 3.22 ps a ns: the ring's
 start, around the bias's coming on (5.05 ns), moved with vctrl at about 14 000 ppm for 2 ns, four
-times its steady gain, so 20 ps more lead than the estimate, less 3 ps of a lower steady gain:
+times its steady gain, so 20 ps more advance than the estimate, less 3 ps of a lower steady gain:
 the 17 ps. The estimate has no way to see that, so the study's bench measures it.
 
 ### What the study's bench does
