@@ -242,7 +242,7 @@ def run_stats(log):
     return {"cpu_s": num(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
             "load_s": num(r"Transient load time = ([0-9.eE+-]+)"),
             "points": num(r"Transient timepoints = ([0-9]+)"),
-            "iterations": num(r"Transient iterations = ([0-9]+)"),
+            "iterations": spice.transient_iterations(log),
             "ngspice_cpu_s": num(r"spice\.run: ngspice cpu_s = ([0-9.]+)")}
 
 
@@ -446,7 +446,11 @@ def main():
     print("int_mode_delay_ps = %.3f" % (sum(intd[f4]) / len(intd[f4]) * 1e12))
     print("ngspice_analysis_s = %.1f" % cpu)
     print("ngspice_cpu_s = %.1f" % user_sys)
-    print("ngspice_iterations = %d" % sum(s["iterations"] or 0 for s in stats.values()))
+    its = [s["iterations"] for s in stats.values()]
+    if None in its:         # a count is never made up: say which logs lack it
+        print("# ngspice_iterations: no count in %d of %d logs" % (its.count(None), len(its)))
+    else:
+        print("ngspice_iterations = %d" % sum(its))
     print("full_scale_ps = %.3f" % (min(figs[f]["full_scale"] for f in FCLKS) * 1e12))
     print("inl_ps = %.4f" % (max(figs[f]["inl"] for f in FCLKS) * 1e12))
 

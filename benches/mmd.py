@@ -50,7 +50,6 @@ frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
 """
 import os
 import pathlib
-import re
 import sys
 import concurrent.futures as cf
 
@@ -262,8 +261,7 @@ def run_iterations(rundir, name):
             text = fh.read()
     except OSError:
         return None
-    m = re.search(r"^Transient iterations = ([0-9]+)\s*$", text, re.M)
-    return int(m.group(1)) if m else None
+    return spice.transient_iterations(text)
 
 
 def crossings(t, v, level, rising=True):

@@ -343,6 +343,15 @@ def run(folder, name, deck, max_points=None, priority=None):
     return text
 
 
+def transient_iterations(log_text):
+    """The transient's Newton iterations from ngspice's accounting line
+    ("Transient iterations = N", printed by .option acct or rusage), or None when the log has no
+    such line or its count does not parse: a count for the CPU studies, never a row's figure."""
+    import re as _re
+    m = _re.search(r"^Transient iterations = ([0-9]+)\s*$", log_text, _re.M)
+    return int(m.group(1)) if m else None
+
+
 def cpu_seconds(log_text):
     """The ngspice CPU time (user + sys, s) that run() wrote at the end of a log."""
     import re as _re

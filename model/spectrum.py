@@ -91,17 +91,17 @@ def tie_from_edges(t, cycles=None):
     return tie, 1.0 / slope
 
 
-SPACING_TOL = 0.5     # every edge spacing within this fraction of the mean spacing of its neighbours
+SPACING_TOL = 0.5     # every edge spacing within this fraction of the record's mean spacing
 
 
-def _uniform_tie(t, cycles):
+def _edge_tie(t, cycles):
     """The TIE as one sample an edge, at the edges' mean rate fs = (n - 1) / (t[-1] - t[0]).
 
     A divider's edges (one a reference cycle) sample the phase once each, a small fraction of a
-    sample off a uniform grid (a fractional divider's edges move by up to one output period of the
-    reference period); the k-th sample is the k-th edge's TIE, not an interpolation between edges:
-    a linear interpolation onto the uniform grid is a low-pass that read a tone at or near fs / 2
-    0.34 dB low at N = 12.5. So every edge must be there: an edge spacing that differs from the
+    sample off a uniform grid (a fractional divider's edges move by up to one VCO period, 1 / N of
+    the reference period); the k-th sample is the k-th edge's TIE, not an interpolation between
+    edges: a linear interpolation onto the uniform grid is a low-pass that read a tone at or near
+    fs / 2 0.34 dB low at N = 12.5. So every edge must be there: an edge spacing that differs from the
     mean spacing by more than SPACING_TOL of it (a lost or doubled edge) fails."""
     tie, f0 = tie_from_edges(t, cycles)
     ta = np.asarray(t, dtype=float)
@@ -119,7 +119,7 @@ def _uniform_tie(t, cycles):
 def integrated_jitter_from_edges(t, cycles=None, f_lo=1e4, f_hi=1e8, segments=1):
     """rms jitter (s) over [f_lo, f_hi] from edge times.
 
-    The TIE (tie_from_edges), one sample an edge at the edges' mean rate fs (_uniform_tie);
+    The TIE (tie_from_edges), one sample an edge at the edges' mean rate fs (_edge_tie);
     its one-sided PSD is Welch's average of `segments` Hann-windowed segments with half overlap;
     the PSD bins whose frequencies lie in [f_lo, f_hi] are summed. The record must resolve f_lo
     (a segment of at least 2 / f_lo) and fs / 2 must reach f_hi. Returns (jitter_s, info)."""
@@ -129,7 +129,7 @@ def integrated_jitter_from_edges(t, cycles=None, f_lo=1e4, f_hi=1e8, segments=1)
         raise MeasurementError("f_hi must be above f_lo")
     if not (isinstance(segments, (int, np.integer)) and segments >= 1):
         raise MeasurementError(f"segments must be an integer >= 1, not {segments!r}")
-    x, fs, f0 = _uniform_tie(t, cycles)
+    x, fs, f0 = _edge_tie(t, cycles)
     if f_hi > fs / 2 * (1 + 1e-9):
         raise MeasurementError(f"f_hi {f_hi:.3g} Hz is above half the edge rate ({fs / 2:.3g} Hz)")
     nseg = int(2 * x.size / (segments + 1)) if segments > 1 else x.size
@@ -166,7 +166,7 @@ def largest_spur(t, cycles=None, f_min=1e5, f_max=None):
     it. Returns a dict: dbc, f_hz (the spur's offset), rbw_hz (the window's noise bandwidth: the
     resolution), band_hz."""
     f_min = _positive("f_min", f_min)
-    x, fs, f0 = _uniform_tie(t, cycles)
+    x, fs, f0 = _edge_tie(t, cycles)
     if f_max is None:
         f_max = fs / 2
     f_max = _positive("f_max", f_max)

@@ -1,4 +1,4 @@
-"""benches/spice.py _Slot: the machine-wide ngspice slots, and the loop bench's priority."""
+"""benches/spice.py: the machine-wide ngspice slots (_Slot), the loop bench's priority, and the log reader of the iteration count."""
 import os
 import pathlib
 import sys
@@ -92,3 +92,15 @@ def test_live_marker_holds_plain_runs_back(one_slot):
     (folder / ("prio.%d.1" % os.getpid())).unlink()
     t.join(3)
     assert got == [1]
+
+
+def test_transient_iterations_from_a_log():
+    """ngspice's accounting line gives the count; a log without it, or with a garbled count,
+    gives None (never a made-up number: '16x40' is not read as 16)."""
+    from benches import spice as sp
+    log = ("Transient timepoints = 5380\nTransient iterations = 16140\n"
+           "Transient iterations for the last time point = 0\n")
+    assert sp.transient_iterations(log) == 16140
+    assert sp.transient_iterations("Transient timepoints = 5380\n") is None
+    assert sp.transient_iterations("Transient iterations = 16x40\n") is None
+    assert sp.transient_iterations("") is None
