@@ -360,18 +360,8 @@ def main():
     sys.stdout.flush()
     r = group("trim", rows.trim_rows)
     if r is not None:
-        if r["each"]:
-            print("note: after the LMS trim, by N and the GAIN word's start error: %s" % "; ".join(
-                "%d+%d/256 from %+.0f %%: %s, spur %.2f dBc at %.3f MHz (rbw "
-                "%.0f kHz, band %.0f kHz..%.1f MHz), gain %.3f against %.3f" % (
-                    k[0], k[1], k[2] * 100,
-                    ("trim_done at %.2f us" % v["gain"]["t_trim_us"]) if v["gain"]["trim_done"]
-                    else "no trim_done by %.0f us" % (
-                        rows.TRIM_MAX_CYCLES / p["fref_hz"] * 1e6),
-                    v["spur"]["dbc"], v["spur"]["f_hz"] / 1e6,
-                    v["spur"]["rbw_hz"] / 1e3, v["spur"]["band_hz"][0] / 1e3,
-                    v["spur"]["band_hz"][1] / 1e6, v["gain"]["gain"], v["gain"]["ideal"])
-                for k, v in r["each"].items()))
+        for line in rows.trim_notes(r, p["fref_hz"]):
+            print(line)
         if r["errors"]:
             failed.append("trim")
             print("error: trim: %s" % "; ".join(r["errors"]))
@@ -382,8 +372,13 @@ def main():
                           len(r["not_done"]), len(r["each"]), rows.TRIM_MAX_CYCLES,
                           "; ".join(r["not_done"])))
             print("trim_not_done_cases = %d" % len(r["not_done"]))
+            if r["screen"]:
+                print("screen_spur_dbc = %.3f" % rows.screen_rank(r["screen"], rows.by_spur)[0][
+                    "spur_dbc"])
+            print("trim_cpu_s = %.1f" % (r["cpu_s"]["screen"] + r["cpu_s"]["runs"]))
             print("spur_dbc = %.3f" % r["spur_dbc"])
             print("gain_error_pct = %.4f" % r["gain_error_pct"])
+            print("gain_error_endpoint_pct = %.4f" % r["gain_error_endpoint_pct"])
     sys.stdout.flush()
     r = group("jitter cross-check", rows.jitter_cross_check)
     if r:

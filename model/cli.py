@@ -198,9 +198,13 @@ def main(argv=None, prog=None):
               "noise off)" % (
                   sp["dbc"], src, sp["band_hz"][0] / 1e3, sp["band_hz"][1] / 1e6,
                   sp["f_hz"] / 1e6, sp["rbw_hz"] / 1e3, each))
-        print("gain_error_pct = %.4f  (%s: the DTC gain word after the trim against one VCO "
-              "period in the measured LSB, %.3f against %.3f, the worst of the start errors)" % (
-                  r[wg][1]["pct"], src, r[wg][1]["gain"], r[wg][1]["ideal"]))
+        g = r[wg][1]
+        print("gain_error_pct = %.4f  (%s: the DTC gain word after the trim, the worse of at "
+              "trim_done, %.3f, and over the record, %.3f, against one VCO period in the "
+              "local slope of the codes used, %.3f (rows.trim_run); against the end-point "
+              "LSB's %.3f: %.4f %%; the worst of the start errors)" % (
+                  g["pct"], src, g["gain_done"], g["gain"], g["ideal_local"], g["ideal"],
+                  g["pct_endpoint"]))
     sys.stdout.flush()
     if args.plots:
         try:

@@ -5,14 +5,17 @@ schematic block runs when the file comes from benches/model.py).
     cold_start_us                                                 cold_start_rows()
     relock_us                                                     relock_rows()
     jitter_ps                                                     jitter_rows()
-    spur_dbc, gain_error_pct                                      trim_rows()
+    spur_dbc, gain_error_pct                                      trim_rows() (the static
+                                                                  screen of every fraction,
+                                                                  trim_screen, picks points)
     integer mode's bandwidth, phase margin and jitter             integer_rows() (no row of
                                                                   the specification's)
 
 The logic is the Python mirror of rtl/rudi_ctrl.sv (model/ctrl.py, RudiCtrl), cycle-true on its
 two clocks, closed around the plant of model/loop.py; its pump-current choice (the ICP_BY_NINT
 table) is read from it. The sets below are stated here and printed by the bench; their sizes keep
-all rows of one corner to about 3 CPU-minutes.
+all rows of one corner to about 3 CPU-minutes (the trim rows about 1 CPU-minute of it: 24 trim
+runs of 2 to 3 CPU-seconds each and a 2 to 3 s screen).
 """
 import math
 
@@ -26,7 +29,6 @@ LOOP_VCTRL_V = (0.25, 0.50)        # where the loop runs, unless the parameter f
                                    # (vco.loop_vctrl_v): the vco bench's loop range VLO..VHI
 COLD_TARGETS_HZ = (3.0e9, 3.3e9, 3.6e9, 3.9e9, 4.0e9)
 RELOCK_PAIRS_HZ = ((3.0e9, 4.0e9), (4.0e9, 3.0e9), (3.3e9, 3.7e9))
-TRIM_POINTS = ((12, 1), (12, 128), (14, 3), (14, 96), (15, 255), (13, 64))   # (nint, frac/256)
 PPM = 100.0                        # "to within 100 ppm"
 FREQ_WINDOW = 50                   # reference cycles a frequency reading averages over: as the
                                    # lock rows' mean output frequency (model/measure.py)
@@ -417,20 +419,313 @@ def integer_rows(params, nints=None):
 
 
 # ---------------------------------------------------------------------------------------------
+# the static screen of every fraction: the DTC's pattern error, no loop run
+# ---------------------------------------------------------------------------------------------
+
+SCREEN_F_RANGE_HZ = (3.0e9, 4.0e9)    # the output range the screen covers: every N in it
+SCREEN_GRID_POINTS = 1001             # each band's curve on this grid over the loop's vctrl range
+
+
+def screen_points(fref, f_lo=SCREEN_F_RANGE_HZ[0], f_hi=SCREEN_F_RANGE_HZ[1]):
+    """Every fractional N = nint + frac / 256 (frac 1 .. 255, nint 12 .. 16, the divider's)
+    whose output N fref lies in f_lo .. f_hi: at 250 MHz nint 12 .. 15, 1020 points."""
+    out = []
+    for nint in range(12, 17):
+        for frac in range(1, 256):
+            f = (nint + frac / 256) * fref
+            if f_lo * (1 - 1e-12) <= f <= f_hi * (1 + 1e-12):
+                out.append((nint, frac))
+    if not out:
+        raise RowError("no fractional N gives %.3f .. %.3f GHz from %.1f MHz" % (
+            f_lo / 1e9, f_hi / 1e9, fref / 1e6))
+    return out
+
+
+def residue_patterns(frac):
+    """(a0, r): the accumulator's residue at 256 successive fb edges from every start phase,
+    r[i, m] = (a0[i] + m frac) mod 256, a0 = 0 .. g - 1, g = gcd(frac, 256). From a start a0 the
+    residues are a0 plus the multiples of g (one period of 256 / g edges), so 256 edges hold g
+    whole periods and every tone of the pattern lies on a bin of the 256-point DFT (a multiple of
+    fref / 256); a start a0 + j g gives the same sequence later in time (the same tones), so the
+    g phases are all there are. The residue is the accumulator's value whose code the DTC takes
+    (model/ctrl.py _fb_rise: code from acc before the add)."""
+    if not (isinstance(frac, (int, np.integer)) and 1 <= frac <= 255):
+        raise RowError("fraction %r outside 1 .. 255" % (frac,))
+    g = math.gcd(int(frac), 256)
+    a0 = np.arange(g)
+    r = (a0[:, None] + np.arange(256)[None, :] * int(frac)) % 256
+    return a0, r
+
+
+def dtc_codes(r, gain):
+    """rudi_frac's DTC code for residues r at the GAIN word nearest `gain` codes a VCO period
+    (9.7 fixed point): (r gw + 2^14) >> 15, saturated at 255 (model/ctrl.py _fb_rise; the dither
+    off, as after trim_done). gain: a number, or one a row of r (shape (rows, 1))."""
+    gw = np.rint(np.asarray(gain, dtype=float) * 128).astype(np.int64)
+    if np.any(gw < 0) or np.any(gw > 0xFFFF):
+        raise RowError("gain %r outside the GAIN word's 0 .. 511.99" % (gain,))
+    return np.minimum((np.asarray(r, dtype=np.int64) * gw + 16384) >> 15, 255)
+
+
+def pattern_error(delays, r, codes, f_out):
+    """The fb edge's timing error (s) at each edge against the evenly spaced edges of N fref:
+    the DTC's delay at its code less the code-0 delay, less the residue's share of the VCO
+    period, r / 256 / f_out (the divider's terminal count comes r / 256 VCO periods early; the
+    DTC is to delay it by as much). What is left is the DTC's INL at the codes used, its gain
+    error and the code's quantisation."""
+    d = np.asarray(delays, dtype=float)
+    return d[codes] - d[0] - np.asarray(r, dtype=float) / 256.0 / f_out
+
+
+def tone_amplitudes(e):
+    """The peak amplitude of each tone of patterns of 256 edges (the last axis), bins k = 0 ..
+    128 (k fref / 256): 2 |X_k| / 256, and |X_128| / 256 at fref / 2 (its own image); the mean
+    (k = 0) is set to 0."""
+    e = np.asarray(e, dtype=float)
+    if e.shape[-1] != 256:
+        raise RowError("a pattern of %d edges, not 256" % e.shape[-1])
+    x = np.abs(np.fft.rfft(e, axis=-1)) / 256.0
+    a = 2 * x
+    a[..., 0] = 0.0
+    a[..., 128] = x[..., 128]
+    return a
+
+
+def local_slope(delays, codes):
+    """The least-squares slope (s a code) of the DTC's delay against its code over the codes a
+    pattern or record uses, each code as often as it is used: the DTC's gain where the fraction
+    works it, against the end-point LSB (dtc.lsb_s, (d[255] - d[0]) / 255) that the ideal GAIN
+    word takes. Raises RowError with fewer than two distinct codes."""
+    d = np.asarray(delays, dtype=float)
+    c = np.asarray(codes, dtype=np.int64).ravel()
+    if c.size == 0 or np.unique(c).size < 2:
+        raise RowError("a slope needs at least two distinct codes")
+    y = d[c]
+    cc = c - c.mean()
+    return float(np.dot(cc, y - y.mean()) / np.dot(cc, cc))
+
+
+def _row_slopes(delays, codes):
+    """local_slope of every row of codes (rows, edges) at once."""
+    c = np.asarray(codes, dtype=float)
+    y = np.asarray(delays, dtype=float)[np.asarray(codes, dtype=np.int64)]
+    cc = c - c.mean(axis=1, keepdims=True)
+    den = np.sum(cc * cc, axis=1)
+    if np.any(den <= 0):
+        raise RowError("a slope needs at least two distinct codes")
+    return np.sum(cc * (y - y.mean(axis=1, keepdims=True)), axis=1) / den
+
+
+class _Bands:
+    """Each band's measured curve on a fine grid over the loop's vctrl range (the monotone
+    cubic of model/linear.py), for the screen's many points: the band that trim_run takes (the
+    one whose vctrl for f lies nearest the middle of the range), its vctrl and slope."""
+
+    def __init__(self, params):
+        lo, hi = loop_vctrl(params)
+        self.mid = 0.5 * (lo + hi)
+        self.v = np.linspace(lo, hi, SCREEN_GRID_POINTS)
+        self.f, self.k = [], []
+        for b in range(len(params["vco"]["f_hz"])):
+            pc, _ = linear._curve(params, b)
+            fg = pc(self.v)
+            if np.any(np.diff(fg) <= 0):
+                fg = None
+            self.f.append(fg)
+            self.k.append(pc.derivative()(self.v) if fg is not None else None)
+
+    def at(self, f_out):
+        best = None
+        for b, fg in enumerate(self.f):
+            if fg is None or not fg[0] <= f_out <= fg[-1]:
+                continue
+            v = float(np.interp(f_out, fg, self.v))
+            if best is None or abs(v - self.mid) < abs(best[1] - self.mid):
+                best = (b, v, float(np.interp(v, self.v, self.k[b])))
+        if best is None:
+            raise RowError("no band serves %.4f GHz" % (f_out / 1e9))
+        return best
+
+
+def closed_loop_magnitude(params, f_out, f, band_table=None, icp_code=None):
+    """|L / (1 + L)| at offsets f (Hz): the sampled loop (model/linear.py sampled_open_loop,
+    its delay loop_delay) from a timing error of the fb edge to the output's timing (the
+    output follows the fb edge's error, with its sign turned, as it follows the reference's),
+    in the band trim_run takes, the pump code the logic drives. Returns (magnitude, band)."""
+    fref = float(params["fref_hz"])
+    bt = _Bands(params) if band_table is None else band_table
+    band, v, kv = bt.at(f_out)
+    if not kv > 0:
+        raise RowError("band %d: Kvco %g at %.3f V" % (band, kv, v))
+    code = icp_for(int(f_out // fref)) if icp_code is None else icp_code
+    lp = params["lpf"]
+    g = linear.sampled_open_loop(f, fref, linear.icp_at(params, code, v), kv, f_out / fref,
+                                 float(lp["r1_ohm"]), float(lp["c1_f"]), float(lp["c2_f"]),
+                                 linear.loop_delay(params, f_out))
+    return np.abs(g / (1 + g)), band
+
+
+def screen_point(params, nint, frac, band_table=None, icp_code=None):
+    """The static screen at one N = nint + frac / 256 (no loop run): for every start phase of
+    the accumulator (residue_patterns), the DTC's codes at the ideal GAIN word (one VCO period
+    in the end-point LSB) and at the local-slope gain (one VCO period in the slope of delay
+    against code over the codes that phase uses: local_slope), the pattern error of each
+    (pattern_error, every code's measured delay, INL included), its tones (tone_amplitudes)
+    through the loop to the output (closed_loop_magnitude) as phase: a tone of A seconds is
+    2 pi f_out A |H| rad peak, 20 log10(that / 2) dBc, from SPUR_F_MIN_HZ to fref / 2.
+
+    Returns a dict: spur_dbc, spur_f_hz, spur_phase (the worst over the phases at the
+    local-slope gain, the gain that the trim aims at); spur_dbc_endpoint (the same at the ideal
+    word); slope_dev_pct (the local-slope gain against the ideal, the phase farthest off: how
+    far the codes the fraction uses pull the best gain off the end-point LSB's); residues (a
+    phase's distinct residues, 256 / g), codes (the most distinct codes of a phase), phases
+    (g), band."""
+    fref = float(params["fref_hz"])
+    f_out = (nint + frac / 256) * fref
+    d = np.asarray(params["dtc"]["delay_s"], dtype=float)
+    lsb = float(params["dtc"]["lsb_s"])
+    a0, r = residue_patterns(frac)
+    g_ep = 1.0 / (f_out * lsb)
+    c_ep = dtc_codes(r, g_ep)
+    slopes = _row_slopes(d, c_ep)
+    g_loc = 1.0 / (f_out * slopes)
+    c_loc = dtc_codes(r, g_loc[:, None])
+    fk = np.arange(129) * fref / 256
+    h, band = closed_loop_magnitude(params, f_out, fk[1:], band_table, icp_code)
+    inband = fk[1:] >= SPUR_F_MIN_HZ
+    if not np.any(inband):
+        raise RowError("no tone of the pattern lies from %.0f kHz" % (SPUR_F_MIN_HZ / 1e3))
+
+    def spur(codes):
+        amp = tone_amplitudes(pattern_error(d, r, codes, f_out))[:, 1:] * h[None, :]
+        amp = np.where(inband[None, :], amp, 0.0)
+        i, k = np.unravel_index(int(np.argmax(amp)), amp.shape)
+        a = 2 * math.pi * f_out * float(amp[i, k])
+        return (20 * math.log10(a / 2) if a > 0 else -math.inf), float(fk[k + 1]), int(a0[i])
+    s_loc, f_loc, ph_loc = spur(c_loc)
+    s_ep, _, _ = spur(c_ep)
+    dev = (g_loc / g_ep - 1) * 100
+    j = int(np.argmax(np.abs(dev)))
+    return {"nint": int(nint), "frac": int(frac), "f_hz": f_out, "band": band,
+            "spur_dbc": s_loc, "spur_f_hz": f_loc, "spur_phase": ph_loc,
+            "spur_dbc_endpoint": s_ep, "slope_dev_pct": float(dev[j]), "gain_phase": int(a0[j]),
+            "residues": 256 // len(a0), "phases": len(a0),
+            "codes": int(np.max(np.sum(np.diff(np.sort(c_ep, axis=1), axis=1) != 0, axis=1)) + 1)}
+
+
+def trim_screen(params, points=None):
+    """The static screen (screen_point) at every fractional N of the output range
+    (screen_points) or at `points` [(nint, frac)]. A garbled parameter file raises
+    loop.ParamsError. Returns a list of screen_point dicts in the order of the points."""
+    loop.check_params(params)
+    fref = float(params["fref_hz"])
+    pts = screen_points(fref) if points is None else list(points)
+    bt = _Bands(params)
+    icp = {}
+    out = []
+    for nint, frac in pts:
+        if nint not in icp:
+            icp[nint] = icp_for(nint)
+        out.append(screen_point(params, nint, frac, bt, icp[nint]))
+    return out
+
+
+def screen_rank(screen, key):
+    """The screen's points worst first by key(point) (larger is worse), ties by (nint, frac):
+    the same order whatever the order of the points."""
+    return sorted(screen, key=lambda s: (-key(s), s["nint"], s["frac"]))
+
+
+def by_spur(s):
+    return s["spur_dbc"]
+
+
+def by_gain(s):
+    return abs(s["slope_dev_pct"])
+
+
+# ---------------------------------------------------------------------------------------------
 # spur and gain error after the LMS trim
 # ---------------------------------------------------------------------------------------------
 
-def trim_run(params, nint, frac, start_error, seed=1):
+# The points every trim set holds, near an integer and near 1/2, where the trim's information is
+# sparsest (a residue wrap once in 256 / min(frac, 256 - frac) edges) or rests on two codes: at
+# the bottom of the output range (nint 12: the most codes a VCO period) and, near an integer, at
+# its top too (nint 15, the fewest). The screen's worst are added to them (trim_points).
+TRIM_POINTS = ((12, 1), (12, 2), (15, 254), (15, 255), (12, 127), (12, 128), (12, 129))
+TRIM_SCREEN_SPUR = 4               # the screen's worst by its spur estimate, added
+TRIM_SCREEN_GAIN = 1               # and its worst by the local slope's pull on the gain (the
+                                   # two-residue fractions, k/2 at every nint, lead it at every
+                                   # corner: one more of them adds little to 12+128/256)
+GAIN_REFERENCE = "local"           # the row's gain error is against the local-slope gain (one
+                                   # VCO period in the slope of delay against code over the codes
+                                   # the record uses, local_slope); the end-point LSB's figure
+                                   # (one VCO period in dtc.lsb_s) is given beside it
+
+
+def trim_points(screen, fixed=None, n_spur=None, n_gain=None):
+    """The trim runs' points: `fixed` (TRIM_POINTS), then the screen's n_spur (TRIM_SCREEN_SPUR)
+    worst by spur estimate and its n_gain (TRIM_SCREEN_GAIN) worst by the local slope's pull
+    that are not already in (each list walked down until that many new points are found).
+    Returns [((nint, frac), why)]."""
+    fixed = TRIM_POINTS if fixed is None else fixed
+    n_spur = TRIM_SCREEN_SPUR if n_spur is None else n_spur
+    n_gain = TRIM_SCREEN_GAIN if n_gain is None else n_gain
+    out = [((int(n), int(f)), "fixed") for n, f in fixed]
+    have = {p for p, _ in out}
+    for key, n, why in ((by_spur, n_spur, "screen spur"), (by_gain, n_gain, "screen gain")):
+        k = 0
+        for s in screen_rank(screen, key):
+            if k >= n:
+                break
+            pt = (s["nint"], s["frac"])
+            if pt in have:
+                continue
+            have.add(pt)
+            out.append((pt, why))
+            k += 1
+    return out
+
+
+class _CodeTap:
+    """The logic with a tap on its DTC code: after every rising fb edge, the code that the next
+    ramp takes (one a fb edge, so the record's codes as often as each is used)."""
+
+    def __init__(self, ctrl):
+        self._ctrl = ctrl
+        self.codes = []
+
+    def __getattr__(self, name):
+        return getattr(self._ctrl, name)
+
+    def clock(self, kind, early):
+        self._ctrl.clock(kind, early)
+        if kind == "fb":
+            self.codes.append(int(self._ctrl.code))
+
+
+def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
     """The logic's direct start (CTRL direct with the band overridden: the band that gives
     N fref nearest the middle of the loop's vctrl range, vctrl preset there), GAIN written as
     one VCO period in this corner's measured LSB times (1 + start_error), LMS on; run until
-    trim_done (at most TRIM_MAX_CYCLES), then SPUR_CYCLES more, over which the spur (the TC
-    edges' phase: model/spectrum.py
-    largest_spur from SPUR_F_MIN_HZ to fref / 2) and the mean gain word are taken. Noise off: the
-    spur is the deterministic pattern of the DTC's INL, its quantisation and the trim's dither.
+    trim_done (at most TRIM_MAX_CYCLES), then `cycles` (SPUR_CYCLES) more, the record, over
+    which the spur is taken (the TC edges' phase: model/spectrum.py largest_spur from
+    SPUR_F_MIN_HZ to fref / 2). Noise off: the spur is the deterministic pattern of the DTC's
+    INL, its quantisation and the trim's dither.
+
+    The gain error, two ways, each against two references:
+      at trim_done     the gain word at the reference edge that first shows trim_done (the
+                       word the trim hands on; without trim_done, the word at TRIM_MAX_CYCLES)
+      over the record  the mean gain word over the record's last GAIN_AVG_CYCLES cycles
+    against the local-slope gain (1 / (f local_slope) over the codes that the record uses, each
+    as often as it is used: the DTC's own gain where the fraction works it) and against the
+    end-point LSB's (1 / (f lsb_s), the "ideal" that the GAIN word is written from). The row
+    (ge["pct"]) is the worse of the two ways against the reference GAIN_REFERENCE names.
     A run whose trim_done has not come is measured the same way and says so (gain dict
-    "trim_done": False); trim_rows lists it in "not_done". Returns (spur, gain error, trace)."""
+    "trim_done": False); trim_rows lists it in "not_done". Returns (spur, gain, trace of the
+    record)."""
     c = _ctrl_module()
+    cycles = SPUR_CYCLES if cycles is None else int(cycles)
     fref = float(params["fref_hz"])
     f = (nint + frac / 256) * fref
     bands = serving_bands(params, f)
@@ -453,24 +748,53 @@ def trim_run(params, nint, frac, start_error, seed=1):
     trim_done = bool(tr["trim"][-1])
     k_trim = len(tr["t"])
     t_trim = plant.t
+    g_done = float(tr["gain"][-1])
     n_tc = len(plant.rec["tc"])
-    plant, tr2 = run_closed(params, ctrl, [], SPUR_CYCLES, plant=plant)
+    tap = _CodeTap(ctrl)
+    plant, tr2 = run_closed(params, tap, [], cycles, plant=plant)
+    codes = tap.codes
     t_tc = np.array(plant.rec["tc"][n_tc:])
     c_tc = np.array(plant.rec["tc_phi"][n_tc:])
     sp = spectrum.largest_spur(t_tc, c_tc, f_min=SPUR_F_MIN_HZ)
     g = float(np.mean(tr2["gain"][-GAIN_AVG_CYCLES:]))
-    ge = {"gain": g, "ideal": ideal, "pct": abs(g / ideal - 1) * 100, "trim_done": trim_done,
-          "t_trim_us": t_trim * 1e6 if trim_done else None, "k_trim": k_trim}
+    slope = local_slope(params["dtc"]["delay_s"], codes)
+    local = 1.0 / (f * slope)
+
+    def pct(x, ref):
+        return abs(x / ref - 1) * 100
+    ge = {"gain": g, "gain_done": g_done, "ideal": ideal, "ideal_local": local,
+          "slope_s": slope, "codes": (min(codes), max(codes), len(set(codes))),
+          "pct_done_local": pct(g_done, local), "pct_record_local": pct(g, local),
+          "pct_done_endpoint": pct(g_done, ideal), "pct_record_endpoint": pct(g, ideal),
+          "trim_done": trim_done, "t_trim_us": t_trim * 1e6 if trim_done else None,
+          "k_trim": k_trim, "reference": GAIN_REFERENCE}
+    ge["pct_local"] = max(ge["pct_done_local"], ge["pct_record_local"])
+    ge["pct_endpoint"] = max(ge["pct_done_endpoint"], ge["pct_record_endpoint"])
+    ge["pct"] = ge["pct_" + GAIN_REFERENCE]
     return sp, ge, tr2
 
 
-def trim_rows(params, points=TRIM_POINTS, start_errors=GAIN_START_ERRORS):
+def trim_rows(params, points=None, start_errors=GAIN_START_ERRORS, screen=None):
     """Spur and gain error after the trim at every point and start error; the worst of each.
-    Every case is run. A case that can't be measured is listed in "errors", and the rows are then
-    not given. A case whose trim_done has not come within TRIM_MAX_CYCLES is still measured (its
-    spur and gain over the record that follows, as every case is) and listed in "not_done": the
-    figures are then the gain error and spur the trim left by that time, and the bench prints the
-    count beside them."""
+    points: [(nint, frac)], or None: the static screen of every fraction (trim_screen, or the
+    `screen` given) and the points trim_points takes from it. Every case is run. A case that
+    can't be measured is listed in "errors", and the rows are then not given. A case whose
+    trim_done has not come within TRIM_MAX_CYCLES is still measured (its spur and gain over the
+    record that follows, as every case is) and listed in "not_done": the figures are then the
+    gain error and spur the trim left by that time, and the bench prints the count beside them.
+    The gain row is ge["pct"] (the worse of at trim_done and over the record, against the
+    reference GAIN_REFERENCE names); "gain_error_endpoint_pct" is the worst against the
+    end-point LSB's gain, given beside it."""
+    import time
+    cpu0 = time.process_time()
+    why = {}
+    if points is None:
+        if screen is None:
+            screen = trim_screen(params)
+        chosen = trim_points(screen)
+        points = [p for p, _ in chosen]
+        why = dict(chosen)
+    cpu_screen = time.process_time() - cpu0
     res, errors, not_done = {}, [], []
     for nint, frac in points:
         for e in start_errors:
@@ -483,13 +807,78 @@ def trim_rows(params, points=TRIM_POINTS, start_errors=GAIN_START_ERRORS):
             if not ge.get("trim_done", True):
                 not_done.append("%d+%d/256 from %+.0f %%: no trim_done in %d cycles" % (
                     nint, frac, e * 100, TRIM_MAX_CYCLES))
-    out = {"each": res, "errors": errors, "not_done": not_done}
+    out = {"each": res, "errors": errors, "not_done": not_done, "screen": screen,
+           "why": why, "points": list(points),
+           "cpu_s": {"screen": cpu_screen, "runs": time.process_time() - cpu0 - cpu_screen}}
     if errors or not res:
         return out
     ws = max(res, key=lambda k: res[k]["spur"]["dbc"])
     wg = max(res, key=lambda k: res[k]["gain"]["pct"])
     out.update(spur_dbc=res[ws]["spur"]["dbc"], spur_worst=ws,
                gain_error_pct=res[wg]["gain"]["pct"], gain_worst=wg)
+    if all("pct_endpoint" in v["gain"] for v in res.values()):
+        we = max(res, key=lambda k: res[k]["gain"]["pct_endpoint"])
+        out.update(gain_error_endpoint_pct=res[we]["gain"]["pct_endpoint"], endpoint_worst=we)
+    return out
+
+
+def trim_notes(r, fref, shown=5):
+    """The bench's note lines for trim_rows' result r (the screen, the points and why, every
+    case), each saying what it is from."""
+    out = []
+    s = r.get("screen")
+    if s:
+        def pt(x):
+            return "%d+%d/256 %.2f dBc at %.3f MHz (end-point gain %.2f dBc; slope %+.3f %%, " \
+                   "%d residues)" % (x["nint"], x["frac"], x["spur_dbc"], x["spur_f_hz"] / 1e6,
+                                     x["spur_dbc_endpoint"], x["slope_dev_pct"], x["residues"])
+        out.append(
+            "note: static screen of the trim rows (model, no loop run: every code's measured "
+            "delay, INL included, at the accumulator's residues from every start phase, through "
+            "the sampled loop's transfer to the output; spur at the local-slope gain, the one "
+            "the trim aims at): %d fractional N from %.1f to %.1f GHz, %.1f s of CPU; worst by "
+            "spur estimate: %s; worst by the local slope's pull on the gain against the "
+            "end-point LSB: %s" % (
+                len(s), SCREEN_F_RANGE_HZ[0] / 1e9, SCREEN_F_RANGE_HZ[1] / 1e9,
+                r["cpu_s"]["screen"], "; ".join(pt(x) for x in screen_rank(s, by_spur)[:shown]),
+                "; ".join(pt(x) for x in screen_rank(s, by_gain)[:2])))
+    if r.get("why"):
+        out.append("note: trim points (why): %s; each from a GAIN word %s off; %.1f s of CPU" % (
+            ", ".join("%d+%d/256 (%s)" % (k[0], k[1], w) for k, w in r["why"].items()),
+            " and ".join("%+.0f %%" % (e * 100) for e in GAIN_START_ERRORS),
+            r["cpu_s"]["runs"]))
+    each = []
+    for k, v in r["each"].items():
+        sp, ge = v["spur"], v["gain"]
+        t = ("trim_done at %.2f us" % ge["t_trim_us"]) if ge.get("trim_done") else \
+            "no trim_done by %.0f us" % (TRIM_MAX_CYCLES / fref * 1e6)
+        line = "%d+%d/256 from %+.0f %%: %s, spur %.2f dBc at %.3f MHz (rbw %.0f kHz, band " \
+               "%.0f kHz..%.1f MHz)" % (k[0], k[1], k[2] * 100, t, sp["dbc"], sp["f_hz"] / 1e6,
+                                        sp["rbw_hz"] / 1e3, sp["band_hz"][0] / 1e3,
+                                        sp["band_hz"][1] / 1e6)
+        if "ideal_local" in ge:
+            line += ", gain %.3f at trim_done and %.3f over the record against the local " \
+                    "slope's %.3f (codes %d..%d, %d distinct): %.3f / %.3f %%, and the " \
+                    "end-point LSB's %.3f: %.3f / %.3f %%" % (
+                        ge["gain_done"], ge["gain"], ge["ideal_local"], ge["codes"][0],
+                        ge["codes"][1], ge["codes"][2], ge["pct_done_local"],
+                        ge["pct_record_local"], ge["ideal"], ge["pct_done_endpoint"],
+                        ge["pct_record_endpoint"])
+        each.append(line)
+    if each:
+        out.append("note: after the LMS trim (model, the logic's mirror on the loop model, noise "
+                   "off), by N and the GAIN word's start error: %s" % "; ".join(each))
+    if "gain_error_pct" in r:
+        w, we = r["gain_worst"], r.get("endpoint_worst")
+        out.append(
+            "note: gain_error_pct is the worst of the gain error at trim_done and over the "
+            "record's last %d cycles, against the %s gain (%d+%d/256 from %+.0f %%); "
+            "gain_error_endpoint_pct the same against one VCO period in the end-point LSB "
+            "(%s), which no row reads; spur_dbc the worst trim run's (%d+%d/256 from %+.0f %%)"
+            % (GAIN_AVG_CYCLES, "local-slope" if GAIN_REFERENCE == "local" else "end-point",
+               w[0], w[1], w[2] * 100,
+               ("%d+%d/256 from %+.0f %%" % (we[0], we[1], we[2] * 100)) if we else "not made",
+               r["spur_worst"][0], r["spur_worst"][1], r["spur_worst"][2] * 100))
     return out
 
 
