@@ -73,6 +73,60 @@ def gray_to_bin(g):
     return b
 
 
+class Xfer:
+    """rtl/rudi_xfer.sv: one word sent from the reference domain to the fb domain by a request and
+    an acknowledge. Reference side: req, dirty, hold (rising clk_ref), the acknowledge's
+    rudi_sync (am0, am1 falling, ack_r rising); fb side: cs0..cs2 (falling clk_fb), take, ack_f,
+    q_r (rising clk_fb). resend = 0: a word equal to the one the fb side holds is not sent."""
+
+    def __init__(self, init, resend):
+        self.init = init
+        self.resend = resend
+        self.reset()
+
+    def reset(self):
+        self.req = self.dirty = 0
+        self.hold = self.init
+        self.am0 = self.am1 = self.ack_r = 0
+        self.reset_fb()
+
+    def reset_fb(self):
+        self.cs = (0, 0, 0)
+        self.take = self.ack_f = 0
+        self.q_r = self.init
+
+    @property
+    def pend(self):
+        return int(self.req != self.ack_r or bool(self.dirty))
+
+    def q(self):
+        """The word the fb logic uses in this fb period (the bypass while take = 1)."""
+        return self.hold if self.take else self.q_r
+
+    def ref_rise(self, ld, d):
+        busy = self.req != self.ack_r
+        if (ld or self.dirty) and not busy:
+            self.dirty = 0
+            if self.resend or d != self.hold:
+                self.hold = d
+                self.req ^= 1
+        elif ld:
+            self.dirty = 1
+        self.ack_r = self.am1
+
+    def ref_fall(self):
+        self.am0, self.am1 = self.ack_f, self.am0
+
+    def fb_fall(self):
+        self.cs = (self.req, self.cs[0], self.cs[1])
+
+    def fb_rise(self):
+        if self.take:
+            self.q_r = self.hold
+        self.take = int(self.cs[1] != self.cs[2])
+        self.ack_f = self.cs[2]
+
+
 class RudiCtrl:
     def __init__(self):
         self.pending = None
@@ -97,11 +151,9 @@ class RudiCtrl:
         self.err = 0
         self.ctrl_wr = 0
         self.rate_wr = 0
-        self.cfg_tog = 0
-        self.gain_tog = 0
         # rudi_seq
         self.state = IDLE
-        self.band_q = 0
+        self.band_q = 8
         self.wcnt = 0
         self.bias_en = self.hold = self.cp_en = self.dtc_en = self.search_fail = 0
         # rudi_gscale (st: 0 idle, 1 wait, 3 multiply, 2 divide)
@@ -157,13 +209,14 @@ class RudiCtrl:
         self.warm = 0
         self.lms_run_f = 0
         self.lms_arm_f = 0
-        # rudi_fbcfg: the toggles' falling-edge flops, the rising-edge take flags, and the words as
-        # the fb logic sees them (mode_f .. gain_f, gload: the bypass while a flag is 1, then the
-        # words as last taken)
-        self.cs = [0, 0, 0]
-        self.gs = [0, 0, 0]
-        self.take_n = 0
-        self.take_g = 0
+        # the fb domain's reset synchroniser (rudi_rstsync): rs2 = 0 holds the fb domain in reset
+        self.rs1 = self.rs2 = 0
+        # rudi_fbcfg: three request/acknowledge channels (rudi_xfer), and the words as the fb logic
+        # used them at its last rising edge (mode_f .. gain_f, gload, k_f)
+        self.x_cfg = Xfer((1 << 13) | (14 << 8) | 96, resend=0)
+        self.x_gain = Xfer(0x5000, resend=1)
+        self.x_k = Xfer(5, resend=0)
+        self.k_f = 5
         self.mode_f = 1
         self.nint_f = 14
         self.frac_f = 96
@@ -245,13 +298,18 @@ class RudiCtrl:
         if addr == LOCK:
             return self.lock_q
         if addr == STATUS:
-            return (self.err << 12 | self.trim_rd << 11 | self.lol << 10 | self.lock << 9 |
+            return (self.pend() << 13 | self.err << 12 | self.trim_rd << 11 | self.lol << 10 |
+                    self.lock << 9 |
                     self.search_fail << 8 | self.band() << 4 | self.state)
         if addr == COUNT:
             return self.bs_count if self.bs_st != 0 else self.lk_count
         if addr == GPRE:
             return self.gain_q
         return 0
+
+    def pend(self):
+        """STATUS[13]: a word on its way to the fb domain, or kept to be sent."""
+        return int(self.x_cfg.pend or self.x_gain.pend or self.x_k.pend)
 
     def outputs(self):
         return dict(band=self.band(), n=self.n, code=self.code, icp=self.icp,
@@ -289,6 +347,8 @@ class RudiCtrl:
         # -- rudi_seq, combinational part (from the values before the edge) --
         st = self.state
         relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, TRACK)
+        # a CTRL/RATE or GAIN word not yet acknowledged by the fb domain
+        pend = self.x_cfg.pend or self.x_gain.pend
         st_d, band_d, bs_start = st, self.band_q, 0
         if self.ctrl_wr:
             if not f["run"]:
@@ -308,7 +368,7 @@ class RudiCtrl:
                 st_d = WAIT
         else:
             if st == WAIT:
-                if self.wcnt >= 4 * f["bias_wait"]:
+                if self.wcnt >= 4 * f["bias_wait"] and not pend:
                     if f["band_ovr"]:
                         st_d, band_d = ACQ, f["band_val"]
                     else:
@@ -324,7 +384,7 @@ class RudiCtrl:
                 if self.lock:
                     st_d = TRACK
         bs_abort = st != SEARCH and not bs_start
-        lock_en = st in (ACQ, TRACK) and not relock
+        lock_en = ((st == ACQ and not pend) or st == TRACK) and not relock
 
         # -- rudi_gscale --
         gs = self._gscale(relock, f)
@@ -350,9 +410,16 @@ class RudiCtrl:
             warm = self.warm
         # -- rudi_regs --
         regs = self._regs(wr)
+        # -- rudi_fbcfg's reference side: each word as it stands after this edge --
+        ctrl_n = regs.get("ctrl_q", self.ctrl_q)
+        rate_n = regs.get("rate_q", self.rate_q)
+        cfg_ld = "ctrl_q" in regs or "rate_q" in regs
+        self.x_cfg.ref_rise(cfg_ld, ((ctrl_n >> 1) & 1) << 13 | (rate_n & 0x1FFF))
+        self.x_gain.ref_rise("gain_q" in regs, regs.get("gain_q", self.gain_q))
+        self.x_k.ref_rise("lms_q" in regs, regs.get("lms_q", self.lms_q) & 15)
 
         # -- commit: rudi_seq --
-        self.wcnt = 0 if (st_d != st or self.ctrl_wr or relock) else (self.wcnt + 1) & M10
+        self.wcnt = 0 if (st_d != st or self.ctrl_wr or relock) else min(self.wcnt + 1, M10)
         self.state = st_d
         self.band_q = band_d
         self.bias_en = int(st_d != IDLE)
@@ -407,14 +474,10 @@ class RudiCtrl:
         if we_rate and ok_rate:
             new["rate_q"] = d & 0x1FFF
             new["rate_old"] = self.rate_q & 0x1FFF
-        if (we_ctrl and ok_ctrl) or (we_rate and ok_rate):
-            new["cfg_tog"] = 1 - self.cfg_tog
         if we and addr == GAIN:
             new["gain_q"] = d
-            new["gain_tog"] = 1 - self.gain_tog
         elif self.gs_load:
             new["gain_q"] = self.gs_gain
-            new["gain_tog"] = 1 - self.gain_tog
         if we_lms and ok_lms:
             new["lms_q"] = d & 15
         if we and addr == SEQ:
@@ -549,19 +612,23 @@ class RudiCtrl:
         sb_m, sb_s = ((self.l_q >> 8), self.trim_f), self.sb_m
         self.g1, self.g2 = g1, g2
         self.lk_e_n = early
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.ref_fall()
         self.sb_m, self.sb_s = sb_m, sb_s
 
     # rising clk_fb: the fb counter, rudi_frac, rudi_lms
     def _fb_rise(self):
-        # rudi_fbcfg: in the period where take_n / take_g are 1 its outputs pass the reference
-        # domain's words straight through (and its registers take them at this edge): the words
-        # that rudi_frac and the LMS see at this edge
-        if self.take_n:
-            f = self.fields()
-            self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
-        if self.take_g:
-            self.gain_f = self.gain_q
-        self.gload = self.take_g
+        # the fb domain's reset synchroniser: while its output is low the domain stays in reset
+        if not self.rs2:
+            self.rs2, self.rs1 = self.rs1, 1
+            return
+        # rudi_fbcfg: the words that rudi_frac and the LMS see at this edge (each channel's
+        # bypass while its take flag is 1, else the word last taken)
+        w = self.x_cfg.q()
+        self.mode_f, self.nint_f, self.frac_f = (w >> 13) & 1, (w >> 8) & 31, w & 255
+        self.gain_f = self.x_gain.q()
+        self.gload = self.x_gain.take
+        self.k_f = self.x_k.q()
         # rudi_fbcount
         bin_n = (self.fb_bin + 1) & M10
         # rudi_frac
@@ -581,7 +648,7 @@ class RudiCtrl:
         # rudi_lms (sign-error LMS on the residue's offset from its running mean): the shift
         # is k - 2 (at least 1) for the first COARSE_EDGES armed edges, then k; trim_done at the
         # end of a DONE_WINDOW window with DONE_RATIO |net| <= act (rtl/rudi_lms.sv)
-        k = self.lms_q & 15
+        k = self.k_f
         ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
         # the update uses e_r and r_e: early and the residue of the edge two rising edges ago
         diff = (self.r_e << 8) - self.m_q
@@ -626,14 +693,15 @@ class RudiCtrl:
         # rising-edge output registers behind the falling-edge flops (rudi_sync), and rudi_fbcfg's
         # take flags for the next period
         self.lms_run_f, self.lms_arm_f, self.lms_fine_f = self.sl_s
-        self.take_n = int(self.cs[1] != self.cs[2])
-        self.take_g = int(self.gs[1] != self.gs[2])
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.fb_rise()
 
     # falling clk_fb: rudi_sync (LMS enables) and the LMS's early flop (each copied onto the next
     # rising clk_fb edge by _fb_rise), rudi_fbcfg's toggle flops
     def _fb_fall(self, early):
+        if not self.rs2:                 # the fb domain in reset
+            return
         self.sl_m, self.sl_s = (self.lms_run_r, self.lms_arm_r, self.warm), self.sl_m
-        cs, gs = self.cs, self.gs
-        self.cs = [self.cfg_tog, cs[0], cs[1]]
-        self.gs = [self.gain_tog, gs[0], gs[1]]
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.fb_fall()
         self.e_q = early

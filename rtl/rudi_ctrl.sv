@@ -117,7 +117,14 @@ module rudi_ctrl #(
     logic [2:0]  lock_n, loss_n;
     logic [3:0]  lock_ftol;
     logic [5:0]  run_max;
-    logic        err, ctrl_wr, rate_wr, cfg_tog, gain_tog;
+    logic        err, ctrl_wr, rate_wr;
+    // towards the fb domain (rudi_fbcfg): the words after this edge, whether this edge writes
+    // them, and the channels' pending flags
+    logic        cfg_ld, cfg_mode_nx, gain_ld, k_ld, cfg_pend, gain_pend, k_pend;
+    logic [12:0] rate_nx;
+    logic [15:0] gain_nx;
+    logic [3:0]  k_nx;
+    logic        rst_fb_n;      // the fb domain's reset (rudi_rstsync)
     // reference domain
     logic [3:0]  state, band_q, bs_trial, bs_result;
     logic        bs_start, bs_abort, bs_busy, bs_done, bs_fail;
@@ -129,6 +136,7 @@ module rudi_ctrl #(
     logic        trim_rd;
     // fb domain
     logic        mode_f, gload;
+    logic [3:0]  k_f;
     logic [4:0]  nint_f;
     logic [7:0]  frac_f, res_e;
     logic [15:0] gain_f, gain_w;
@@ -141,11 +149,13 @@ module rudi_ctrl #(
         .lol_set, .gs_load, .gs_gain, .rate_old, .run, .frac_mode, .direct, .open_loop, .lms_en, .band_ovr, .icp_ovr,
         .band_val, .icp_val, .nint, .frac, .gain_preset, .lms_k, .bias_wait, .settle, .win,
         .search_tol, .lock_n, .loss_n, .lock_ftol, .run_max, .lol, .err, .ctrl_wr, .rate_wr,
-        .cfg_tog, .gain_tog);
+        .st_pend(cfg_pend || gain_pend || k_pend), .cfg_ld, .cfg_mode_nx, .rate_nx, .gain_ld,
+        .gain_nx, .k_ld, .k_nx);
 
     rudi_seq u_seq (
         .clk_ref, .rst_n, .ctrl_wr, .rate_wr, .run, .open_loop, .direct, .band_ovr, .frac_mode,
-        .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock, .state, .bs_start,
+        .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock,
+        .pend(cfg_pend || gain_pend), .state, .bs_start,
         .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail, .lock_en,
         .relock_o(relock));
 
@@ -162,7 +172,11 @@ module rudi_ctrl #(
         .clk_ref, .rst_n, .en(lock_en), .early, .fb_cnt, .win, .ftol(lock_ftol), .run_max,
         .lock_n, .loss_n, .lock, .lol_set, .last_count(lk_count));
 
-    rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .fb_cnt);
+    // the fb domain's reset: asserted with rst_n, released on the second rising fb edge after
+    // it (every fb-domain flop is reset from it; the reference domain's flops from rst_n)
+    rudi_rstsync u_rst_fb (.clk(clk_fb), .rst_n, .rst_n_o(rst_fb_n));
+
+    rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .rst_fb_n, .fb_cnt);
 
     // The band lines: the search's trial while it runs, its result in the cycle after it ends
     // (done high: the sequencer takes the result into band_q at the next edge, so without this
@@ -198,20 +212,24 @@ module rudi_ctrl #(
             lms_run_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0 && lock;
         end
     end
-    rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n, .d({lms_run_r, lms_arm_r, warm}),
+    rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n(rst_fb_n),
+                                   .d({lms_run_r, lms_arm_r, warm}),
                                    .q({lms_run_f, lms_arm_f, lms_fine_f}));
 
+    // the register words into the fb domain, by request and acknowledge
     rudi_fbcfg u_cfg (
-        .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
-        .mode_f, .nint_f, .frac_f, .gain_f, .gload);
+        .clk_ref, .rst_n, .clk_fb, .rst_fb_n, .cfg_ld, .frac_mode(cfg_mode_nx),
+        .nint(rate_nx[12:8]), .frac(rate_nx[7:0]), .gain_ld, .gain_preset(gain_nx), .k_ld,
+        .k_set(k_nx), .cfg_pend, .gain_pend, .k_pend, .mode_f, .nint_f, .frac_f, .gain_f, .gload,
+        .k_f);
 
     logic [2:0] dither;        // rudi_lms -> rudi_frac: the trim's dither, added to the code
     rudi_frac u_frac (
-        .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
+        .clk_fb, .rst_n(rst_fb_n), .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
         .code, .res_e);
 
     rudi_lms u_lms (
-        .clk_fb, .rst_n, .early, .res_e, .k_set(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
+        .clk_fb, .rst_n(rst_fb_n), .early, .res_e, .k_set(k_f), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
         .lms_fine(lms_fine_f), .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.

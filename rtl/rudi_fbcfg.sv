@@ -1,95 +1,66 @@
-// rudi_fbcfg: the register words that the fb domain uses, taken over from the reference domain.
+// rudi_fbcfg: the register words that the fb domain uses, sent over from the reference domain.
 //
-// The reference domain's words (mode, nint, frac; the gain preset) are quasi-static: they change
-// only at a register write, which also toggles a flag (cfg_tog for CTRL and RATE, gain_tog for
-// GAIN). Each toggle crosses by flops on the FALLING edge of clk_fb: two to synchronise and one to
-// detect the change (cs, gs). fb is low only for the DTC's ramp (0.27 ns and up,
-// flow/rudi_ctrl.sdc), too short for any logic between a falling-edge flop and a rising-edge one
-// but a gate, so the change is taken onto the RISING edge at once: take_n / take_g (rising-edge
-// flops, one XOR behind the falling-edge pair) are 1 for one fb period, from the rising edge after
-// the second falling fb edge after the write (R2) to the one after the third (R3).
-//   mode_f, nint_f, frac_f: the accumulator's words. At R3 the outputs pass the reference
-//                           domain's words straight through (take_n = 1), and the rising-edge
-//                           registers take them at R3 for the cycles after; the words have stood
-//                           still since the write, more than one fb period before. So rudi_frac
-//                           uses the new words from R3, the edge at which it used them when they
-//                           were copied on the third falling edge by falling-edge flops (the
-//                           earlier form of this block, which left the accumulator's adder only
-//                           fb's low time): the accumulator's residue sequence starts at the same
-//                           fb edge after a write, which the LMS trim's figures depend on
-//                           (docs/notes/logic-lms-start-phase.md). They are taken whatever the
-//                           sequencer does.
-//   gain_f, gload:          the same for the gain preset: gload = take_g, so that the LMS
-//                           register loads the preset at R3 (in the direct start, at the edge
-//                           where the pump starts).
-// Every path from take_n / take_g through the bypass into rudi_frac and rudi_lms is a rising-to-
-// rising path of a whole fb period.
-// In lock (fb falls the DTC's delay before its rising edge, which meets the reference's) a
-// write taken at reference edge E is used by the fb logic from the fb edge at E + 3.
-// A second write of the same word within three fb periods may be seen once, with its last value.
-// The levels lms_run, lms_arm and warm cross by rudi_sync (two falling-edge flops and a rising-
-// edge output register).
+// Three channels, each a request and an acknowledge (rtl/rudi_xfer.sv; the list of every
+// crossing and why it is safe: rtl/CROSSINGS.md):
+//   cfg   {mode, nint, frac}: CTRL.frac and RATE, for rudi_frac (the accumulator). A CTRL or
+//         RATE write sends the word as it stands after the write; a word equal to the one the
+//         fb side holds is not sent again.
+//   gain  the GAIN register (a write on the port, or rudi_gscale's word at a relock), for
+//         rudi_lms: gload = the channel's take, so the LMS register loads the word at the edge
+//         where the fb logic starts to use it. Every write is sent (a load restarts the LMS).
+//   k     LMS[3:0], the LMS step (read live before; a multi-bit word taken by bare synchroniser
+//         flops could show a mix of old and new bits for a cycle, k = 0 among them).
+// The reference side holds the word being sent in its own register until the acknowledge is
+// back; a write in the meantime is kept (the register block has the latest value) and sent
+// after it, so no write is lost and the fb side ends with the last value written, whether fb
+// runs, runs slowly or is stopped (it takes the word when it runs). pend (each channel's) is a
+// request out or a word kept; their OR is STATUS[13], and the sequencer waits on cfg and gain
+// (rtl/rudi_seq.sv).
+// Latency in lock, unchanged from the toggle scheme that this replaces: a word written at
+// reference edge E is used by the fb logic from fb edge E + 3 (a GAIN word is in the LMS
+// register from that edge; written at E - 1, its first code is on the fb edge at E + 5). A
+// second write of a channel before the acknowledge (E + 5) is used 5 edges after the first
+// one's acknowledge at the earliest (E + 8 for a write at E + 1).
 `timescale 1ps/1ps
 `default_nettype none
 
 module rudi_fbcfg (
+    input  wire         clk_ref,
+    input  wire         rst_n,        // the reference domain's reset
     input  wire         clk_fb,
-    input  wire         rst_n,
-    input  wire         cfg_tog,
-    input  wire         gain_tog,
+    input  wire         rst_fb_n,     // the fb domain's reset (rudi_rstsync)
+    // reference side: each word as it stands after this edge, and whether this edge writes it
+    input  wire         cfg_ld,
     input  wire         frac_mode,
     input  wire  [4:0]  nint,
     input  wire  [7:0]  frac,
+    input  wire         gain_ld,
     input  wire  [15:0] gain_preset,
+    input  wire         k_ld,
+    input  wire  [3:0]  k_set,
+    output logic        cfg_pend,
+    output logic        gain_pend,
+    output logic        k_pend,
+    // fb side
     output logic        mode_f,
     output logic [4:0]  nint_f,
     output logic [7:0]  frac_f,
     output logic [15:0] gain_f,
-    output logic        gload
+    output logic        gload,
+    output logic [3:0]  k_f
 );
-    logic [2:0]  cs, gs;
-    logic        take_n, take_g;  // rising edge: the toggle's change, for one fb period
-    logic        mode_q;          // the words as last taken
-    logic [4:0]  nint_q;
-    logic [7:0]  frac_q;
-    logic [15:0] gain_q;
+    logic take_n, take_k;
 
-    always_ff @(negedge clk_fb or negedge rst_n) begin
-        if (!rst_n) begin
-            cs <= 3'b000;
-            gs <= 3'b000;
-        end else begin
-            cs <= {cs[1:0], cfg_tog};
-            gs <= {gs[1:0], gain_tog};
-        end
-    end
-
-    always_ff @(posedge clk_fb or negedge rst_n) begin
-        if (!rst_n) begin
-            take_n <= 1'b0;
-            take_g <= 1'b0;
-            mode_q <= 1'b1;          // the register block's reset values
-            nint_q <= 5'd14;
-            frac_q <= 8'd96;
-            gain_q <= 16'h5000;
-        end else begin
-            take_n <= cs[1] != cs[2];
-            take_g <= gs[1] != gs[2];
-            if (take_n) begin
-                mode_q <= frac_mode;
-                nint_q <= nint;
-                frac_q <= frac;
-            end
-            if (take_g) gain_q <= gain_preset;
-        end
-    end
-
-    // the bypass: the new words in the period where they are taken
-    assign mode_f = take_n ? frac_mode : mode_q;
-    assign nint_f = take_n ? nint : nint_q;
-    assign frac_f = take_n ? frac : frac_q;
-    assign gain_f = take_g ? gain_preset : gain_q;
-    assign gload  = take_g;
+    // the register block's reset values: fractional, 14 + 96/256; 160.0; k = 5
+    rudi_xfer #(.W(14), .INIT({1'b1, 5'd14, 8'd96}), .RESEND(1'b0)) u_cfg (
+        .clk_ref, .rst_ref_n(rst_n), .clk_fb, .rst_fb_n, .ld(cfg_ld), .d({frac_mode, nint, frac}),
+        .pend(cfg_pend), .q({mode_f, nint_f, frac_f}), .take(take_n));
+    rudi_xfer #(.W(16), .INIT(16'h5000), .RESEND(1'b1)) u_gain (
+        .clk_ref, .rst_ref_n(rst_n), .clk_fb, .rst_fb_n, .ld(gain_ld), .d(gain_preset),
+        .pend(gain_pend), .q(gain_f), .take(gload));
+    rudi_xfer #(.W(4), .INIT(4'd5), .RESEND(1'b0)) u_k (
+        .clk_ref, .rst_ref_n(rst_n), .clk_fb, .rst_fb_n, .ld(k_ld), .d(k_set),
+        .pend(k_pend), .q(k_f), .take(take_k));
 endmodule
 
 `default_nettype wire

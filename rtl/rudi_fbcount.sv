@@ -18,20 +18,23 @@
 // lock, where the fb edges meet the rising reference edges: g1 half a period after, g2 one and a
 // half, fb_cnt two); differences of two readings (rudi_bandsearch, rudi_lock) count the fb edges
 // in a window of the same length.
+// Resets: the fb counter from the fb domain's reset (rst_fb_n, rtl/rudi_rstsync.sv), the Gray
+// flops and fb_cnt from the reference domain's (rst_n).
 `timescale 1ps/1ps
 `default_nettype none
 
 module rudi_fbcount (
     input  wire        clk_fb,
     input  wire        clk_ref,
-    input  wire        rst_n,
+    input  wire        rst_n,         // the reference domain's reset
+    input  wire        rst_fb_n,      // the fb domain's reset
     output logic [9:0] fb_cnt        // reference domain, binary, a rising-edge register
 );
     logic [9:0] bin, gray, g1, g2;
     wire  [9:0] bin_n = bin + 10'd1;
 
-    always_ff @(posedge clk_fb or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
             bin  <= 10'd0;
             gray <= 10'd0;
         end else begin

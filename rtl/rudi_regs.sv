@@ -17,6 +17,10 @@
 // At a relock, rudi_gscale's gs_load writes GAIN with the gain word scaled to the new rate (a
 // user's GAIN write in the same cycle wins). Outputs towards the sequencer are registered: ctrl_wr and rate_wr are one-cycle pulses the
 // cycle after an accepted write of CTRL or RATE.
+// Towards the fb domain (rtl/rudi_fbcfg.sv, rtl/CROSSINGS.md): cfg_ld, gain_ld and k_ld say that
+// this edge writes the word that the fb logic uses (CTRL.frac with RATE; GAIN; LMS[3:0]), and
+// cfg_mode_nx, rate_nx, gain_nx, k_nx are those words as they stand after this edge, so that the
+// channel can send a word at the edge that writes it.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -65,8 +69,14 @@ module rudi_regs (
     output logic        err,
     output logic        ctrl_wr,      // pulse, the cycle after an accepted CTRL write
     output logic        rate_wr,      // pulse, the cycle after an accepted RATE write
-    output logic        cfg_tog,      // toggles on each accepted CTRL or RATE write
-    output logic        gain_tog      // toggles on each GAIN write
+    input  wire         st_pend,      // a word on its way to the fb domain (rudi_fbcfg)
+    output logic        cfg_ld,       // this edge takes a CTRL or RATE write
+    output logic        cfg_mode_nx,  // CTRL.frac after this edge
+    output logic [12:0] rate_nx,      // RATE after this edge
+    output logic        gain_ld,      // this edge writes GAIN (the port or rudi_gscale)
+    output logic [15:0] gain_nx,      // GAIN after this edge
+    output logic        k_ld,         // this edge takes an LMS write
+    output logic [3:0]  k_nx          // LMS[3:0] after this edge
 );
     localparam logic [3:0] A_CTRL = 4'h0, A_RATE = 4'h1, A_GAIN = 4'h2, A_LMS = 4'h3,
                            A_SEQ = 4'h4, A_WIN = 4'h5, A_LOCK = 4'h6, A_STATUS = 4'h7,
@@ -115,6 +125,16 @@ module rudi_regs (
     wire        clr_lol   = wr_en && addr == A_STATUS && wdata[10];
     wire        clr_err   = wr_en && addr == A_STATUS && wdata[12];
     wire        start     = we_ctrl && ok_ctrl && wdata[0];
+    wire        we_gain   = wr_en && addr == A_GAIN;
+
+    // the words that the fb domain uses, as they stand after this edge (rudi_fbcfg sends them)
+    assign cfg_ld      = (we_ctrl && ok_ctrl) || (we_rate && ok_rate);
+    assign cfg_mode_nx = (we_ctrl && ok_ctrl) ? wdata[1] : ctrl_q[1];
+    assign rate_nx     = (we_rate && ok_rate) ? wdata[12:0] : rate_q[12:0];
+    assign gain_ld     = we_gain || gs_load;
+    assign gain_nx     = we_gain ? wdata : (gs_load ? gs_gain : gain_q);
+    assign k_ld        = we_lms && ok_lms;
+    assign k_nx        = k_ld ? wdata[3:0] : lms_q[3:0];
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -130,8 +150,6 @@ module rudi_regs (
             err      <= 1'b0;
             ctrl_wr  <= 1'b0;
             rate_wr  <= 1'b0;
-            cfg_tog  <= 1'b0;
-            gain_tog <= 1'b0;
         end else begin
             ctrl_wr <= we_ctrl && ok_ctrl;
             rate_wr <= we_rate && ok_rate;
@@ -140,14 +158,8 @@ module rudi_regs (
                 rate_q   <= {3'b000, wdata[12:0]};
                 rate_old <= rate_q[12:0];
             end
-            if ((we_ctrl && ok_ctrl) || (we_rate && ok_rate)) cfg_tog <= !cfg_tog;
-            if (wr_en && addr == A_GAIN) begin
-                gain_q   <= wdata;
-                gain_tog <= !gain_tog;
-            end else if (gs_load) begin          // the gain carried over a rate change
-                gain_q   <= gs_gain;
-                gain_tog <= !gain_tog;
-            end
+            // GAIN: a write, else the gain carried over a rate change (gain_nx)
+            if (gain_ld) gain_q <= gain_nx;
             if (we_lms && ok_lms) lms_q <= {12'd0, wdata[3:0]};
             if (wr_en && addr == A_SEQ) seq_q <= wdata;
             if (we_win && ok_win) win_q <= {wdata[15:8], clamp_win ? 8'd8 : wdata[7:0]};
@@ -171,7 +183,8 @@ module rudi_regs (
             A_SEQ:    rdata = seq_q;
             A_WIN:    rdata = win_q;
             A_LOCK:   rdata = lock_q;
-            A_STATUS: rdata = {3'b000, err, st_trim, lol, st_lock, st_fail, st_band, st_state};
+            A_STATUS: rdata = {2'b00, st_pend, err, st_trim, lol, st_lock, st_fail, st_band,
+                               st_state};
             A_COUNT:  rdata = {6'd0, st_count};
             A_GPRE:   rdata = gain_q;
             default:  rdata = 16'h0000;

@@ -29,9 +29,14 @@
 //                                      detector starts again)
 //   RATE written in IDLE, WAIT, OPEN, DWAIT: no change of state (the new words are used).
 //   At a relock the gain word is also scaled by N_old / N_new (rtl/rudi_gscale.sv).
-//   WAIT  after 4 * bias_wait + 1 cycles -> SEARCH (band_ovr = 0) or ACQ with the CTRL band
+//   WAIT  after 4 * bias_wait + 1 cycles, and once the fb domain has acknowledged the words
+//         written (pend = 0: rtl/rudi_fbcfg.sv; the search counts fb edges divided by the new
+//         n) -> SEARCH (band_ovr = 0) or ACQ with the CTRL band. fb runs once the VCO runs,
+//         and the bias is on in WAIT, so the wait ends; STATUS[13] shows a word still pending.
 //   SEARCH when the search is done  -> FAIL (its `fail`) or ACQ with its band
-//   ACQ   when lock rises           -> TRACK
+//   ACQ   when lock rises           -> TRACK. The lock detector runs in ACQ only with pend = 0
+//         (it judges the accumulator's edges: the fb side must have the words), in TRACK
+//         always; DWAIT does not wait (cp_en at the 4th edge), the detector does.
 //   TRACK stays (a loss of lock sets the sticky lol; the LMS stops while lock = 0)
 // The outputs are registers, set from the next state at the same edge as the state.
 `timescale 1ps/1ps
@@ -53,6 +58,7 @@ module rudi_seq (
     input  wire        bs_fail,
     input  wire [3:0]  bs_result,
     input  wire        lock,
+    input  wire        pend,         // a CTRL/RATE or GAIN word not yet acknowledged by fb
     output logic [3:0] state,
     output logic       bs_start,
     output logic       bs_abort,
@@ -73,7 +79,7 @@ module rudi_seq (
 
     assign state = state_q;
 
-    wire wait_done = wcnt >= {bias_wait, 2'b00};
+    wire wait_done = wcnt >= {bias_wait, 2'b00} && !pend;
     wire dwait_done = wcnt[1:0] == 2'd2;
     wire relock = rate_wr && (state_q == SEARCH || state_q == FAIL || state_q == ACQ ||
                               state_q == TRACK);
@@ -110,13 +116,14 @@ module rudi_seq (
     assign relock_o = relock;
     // the search stops whenever the sequencer is elsewhere
     assign bs_abort = state_q != SEARCH && !bs_start;
-    // the lock detector runs in ACQ and TRACK, and starts again at a relock
-    assign lock_en = (state_q == ACQ || state_q == TRACK) && !relock;
+    // the lock detector runs in ACQ (once the fb side has the words) and TRACK, and starts
+    // again at a relock
+    assign lock_en = ((state_q == ACQ && !pend) || state_q == TRACK) && !relock;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state_q     <= IDLE;
-            band_q      <= 4'd0;
+            band_q      <= 4'd8;      // the middle band (band 0 is the fastest)
             wcnt        <= 10'd0;
             bias_en     <= 1'b0;
             hold        <= 1'b0;
@@ -126,7 +133,9 @@ module rudi_seq (
         end else begin
             state_q     <= st_d;
             band_q      <= band_d;
-            wcnt        <= (st_d != state_q || ctrl_wr || relock) ? 10'd0 : wcnt + 10'd1;
+            // (saturates: the wait for the fb side's acknowledge may be long)
+            wcnt        <= (st_d != state_q || ctrl_wr || relock) ? 10'd0 :
+                           (wcnt == 10'h3FF ? wcnt : wcnt + 10'd1);
             bias_en     <= st_d != IDLE;
             hold        <= st_d == WAIT || st_d == SEARCH || st_d == FAIL;
             cp_en       <= st_d == ACQ || st_d == TRACK;
