@@ -227,6 +227,24 @@ def build_cases(params):
         [(0, mc.CTRL, mc.ctrl_word(open_loop=1, band=band))],
         judge="open_loop", args={"band": band},
         about="open loop: bias on, pump off, hold off, the band from CTRL, vctrl left alone"))
+    # ---- register writes into the fb domain while fb is stopped or slow (rtl/rudi_fbcfg.sv) ----
+    f = (12 + 4 / 256.0) * fref
+    start = [(mc.RATE, mc.rate_word(12, 4)), (mc.GAIN, mc.gain_word(g_true(params, f))),
+             (mc.CTRL, go)]
+    held = 250                       # reference cycles with the logic's fb stopped
+    cases.append(Case(
+        "writes_fb_stopped", 12, 4, 2000, [(k, a, d) for k, (a, d) in enumerate(start)],
+        judge="cdc_writes", args={"fb_held_s": held / fref, "k_fb": held, "k_last": 2},
+        about="the documented start (RATE, GAIN, CTRL) while the logic's fb is stopped for "
+              "%d reference cycles (past the bias wait): every word taken once fb runs, the "
+              "search only after the acknowledge, pending clear, lock" % held))
+    cases.append(Case(
+        "writes_fb_slow", 12, 4, 2000,
+        [(0, mc.RATE, mc.rate_word(16, 255)), (1, mc.CTRL, mc.ctrl_word(open_loop=1, band=15))] +
+        [(30 + k, a, d) for k, (a, d) in enumerate(start)],
+        judge="cdc_writes", args={"k_fb": 0, "k_last": 32},
+        about="open loop at band 15 with vctrl at 0 V and N = 17 (fb slower than the "
+              "reference), then the documented start: every word taken, pending clear, lock"))
     return cases
 
 
@@ -355,8 +373,58 @@ class Judges:
             case.args["band"], ok, _f(dv))
 
 
+    @staticmethod
+    def cdc_writes(case, rec, params, extra):
+        """Writes made while fb is stopped or slow: the fb side ends with every last word (n of
+        the new ratio in every sample from 50 cycles after fb runs and the writes are done, the
+        GAIN word in the LMS register before the trim starts), STATUS's pending flag clear at
+        the end, lock within 20 us at the new rate; with fb stopped past the bias wait, the
+        pump not enabled before fb has run for a band search (the wait held for the words)."""
+        s = rec.last
+        k0 = max(case.args["k_fb"], case.args["k_last"]) + 50
+        late = [x for x in rec.snap if x["k"] >= k0]
+        n_ok = bool(late) and all(x["n"] in (case.nint, case.nint + 1) for x in late)
+        gw = [w for k, a, w in case.writes if a == mc.GAIN][-1]
+        acq = [x for x in rec.snap if x["cp_en"] and not x["lock"] and x["k"] >= k0]
+        g_ok = bool(acq) and all(x["rdata"] == gw for x in acq)
+        st = extra.get("status_end")
+        pend = None if st is None else (st >> 13) & 1
+        lk = rec.first.get("lock")
+        cp = rec.first.get("cp_en")
+        waited = cp is not None and cp >= case.args["k_fb"] + 5 * 69
+        ppm = rec.freq_error_ppm()
+        ok = (n_ok and g_ok and pend == 0 and waited and lk is not None and
+              us(rec, lk) <= 20.0 and s["lock"] and ppm <= FREQ_PPM and
+              extra.get("rate_end") == mc.rate_word(case.nint, case.frac))
+        return ok, "n %s after cycle %d, gain word in ACQ %s (0x%04x), pending %s, cp_en at " \
+                   "cycle %s, lock at %s us, %.1f ppm" % (
+                       sorted({x["n"] for x in late}), k0,
+                       sorted({x["rdata"] for x in acq})[:3], gw, pend, cp,
+                       _f(us(rec, lk)), ppm)
+
+
 def _f(x):
     return "none" if x is None else ("%.4g" % x)
+
+
+class FbHeld:
+    """The Plant with the logic's fb clock stopped until t_run (s): its fb edges before then are
+    not given to the logic (fb stays high for it), as before the VCO runs; the rest of the Plant
+    (its divider, which takes the logic's n, and its PFD) runs on. Everything else is the
+    Plant's."""
+
+    def __init__(self, plant, t_run):
+        self._plant = plant
+        self.t_run = float(t_run)
+
+    def next_event(self, until=None):
+        while True:
+            ev = self._plant.next_event(until=until)
+            if ev is None or ev.kind not in ("fb", "fb_fall") or ev.t >= self.t_run:
+                return ev
+
+    def __getattr__(self, name):
+        return getattr(self._plant, name)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -368,7 +436,10 @@ def make_plant(case, params, seed=1):
     p = dict(params)
     if case.fref:
         p["fref_hz"] = case.fref
-    return loop.Plant(p, seed=seed, noise=True), 1.0 / float(p["fref_hz"])
+    plant = loop.Plant(p, seed=seed, noise=True)
+    if case.args.get("fb_held_s"):                   # the logic's fb stopped at the start
+        plant = FbHeld(plant, case.args["fb_held_s"])
+    return plant, 1.0 / float(p["fref_hz"])
 
 
 def run_mirror(case, params, seed=1):
