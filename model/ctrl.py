@@ -12,6 +12,11 @@ random edges and register writes and requires equal outputs after every edge.
                                    #      lol, search_fail, trim_done, gain)
     ctrl.read(addr)                # rdata for addr (the read port is combinational)
     ctrl.reset()                   # rst_n pulsed low
+    ctrl.pend()                    # STATUS[13]: a word on its way to the fb domain
+
+The fb domain's reset synchroniser (rs1, rs2) holds it in reset for two rising fb edges after a
+reset; the register words reach it by the request and acknowledge of the class Xfer
+(rtl/rudi_xfer.sv; rtl/CROSSINGS.md lists every crossing).
 
 The register map, sequencer states and their timing: the header of rtl/rudi_ctrl.sv,
 docs/registers.md and docs/sequence.md.
@@ -690,14 +695,14 @@ class RudiCtrl:
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
         self.m_q = m_q
-        # rising-edge output registers behind the falling-edge flops (rudi_sync), and rudi_fbcfg's
-        # take flags for the next period
+        # rising-edge output registers behind the falling-edge flops (rudi_sync), and the
+        # channels' take flags, registers and acknowledges (rudi_xfer)
         self.lms_run_f, self.lms_arm_f, self.lms_fine_f = self.sl_s
         for x in (self.x_cfg, self.x_gain, self.x_k):
             x.fb_rise()
 
     # falling clk_fb: rudi_sync (LMS enables) and the LMS's early flop (each copied onto the next
-    # rising clk_fb edge by _fb_rise), rudi_fbcfg's toggle flops
+    # rising clk_fb edge by _fb_rise), the channels' request flops (rudi_xfer)
     def _fb_fall(self, early):
         if not self.rs2:                 # the fb domain in reset
             return

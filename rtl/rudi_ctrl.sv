@@ -4,9 +4,12 @@
 // Ports
 //   clk_ref          the reference (250 MHz), the register port's clock and the sequencer's
 //   clk_fb           the DTC's output edge fb (the PFD's feedback input): the accumulator's clock
-//   rst_n            asynchronous reset, active low; every flop of both domains is reset to a
-//                    constant, so no output is unknown once rst_n is low. Release it away from the
-//                    clocks' edges (in the loop decks it is released before the clocks run).
+//   rst_n            reset, active low, asserted asynchronously: every flop of both domains is
+//                    reset to a constant, so no output is unknown once rst_n is low. It is the
+//                    reference domain's reset, released synchronously to clk_ref (by the host's
+//                    reset synchroniser, or with the reference stopped, as the loop decks do);
+//                    the fb domain has its own synchroniser (rtl/rudi_rstsync.sv) and leaves reset
+//                    at the second rising fb edge after rst_n rises (rtl/CROSSINGS.md, Resets).
 //   early            the PFD's sampler: 1 = fb came before the reference edge (set at the
 //                    reference's rising edge, held a period)
 //   wr_en addr wdata register write, taken on the rising edge of clk_ref; rdata = register[addr]
@@ -34,44 +37,64 @@
 //                  reset {40, 0, 1, 4}: 320 cycles, 0 counts, loss 1, lock 4
 //   0x7 STATUS r   [3:0] state  [7:4] band  [8] search_fail  [9] lock  [10] lol  [11] trim_done
 //                  [12] err (a write refused or clamped); write 1 to bit 10 / 12 clears it
+//                  [13] pend: a CTRL/RATE, GAIN or LMS word not yet taken by the fb domain
+//                  (sent and not acknowledged, or kept to be sent: rtl/rudi_fbcfg.sv)
 //   0x8 COUNT  r   [9:0] the fb count of the last window (search or lock detector)
 //   0x9 GPRE   r   the GAIN register as written
 // Pump current: icp = CTRL.icp when icp_ovr, else ICP_BY_NINT[nint - 12] (a table parameter,
 // 2 bits an entry, nint = 12 in the lowest two bits). The table is 2'd1 for every nint until the
 // loop design fills it in from the measured VCO gain of the bands.
 //
-// Clock domains and crossings. In lock the rising edges of clk_ref and clk_fb coincide within
-// picoseconds, so nothing is launched on one rising edge and captured on the other's:
-//   reference domain (rising clk_ref): rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock,
-//               rudi_gscale, icp.
-//   fb domain (rising clk_fb): rudi_frac (n, code), rudi_lms (the gain), the fb edge counter.
-//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over once a toggle has crossed its
-//               falling-edge synchroniser flops, by a rising-edge take flag with a bypass for
-//               the period it is 1 (rudi_fbcfg); lms_run, lms_arm and warm by two falling-edge
-//               fb flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
+// Clock domains and crossings (every crossing, how and why it is safe: rtl/CROSSINGS.md). In
+// lock the rising edges of clk_ref and clk_fb coincide within picoseconds, so nothing is launched
+// on one rising edge and captured on the other's:
+//   reference domain (rising clk_ref, reset rst_n): rudi_regs, rudi_seq, rudi_bandsearch,
+//               rudi_lock, rudi_gscale, icp, the channels' reference side.
+//   fb domain (rising clk_fb, reset rst_fb_n from rudi_rstsync): rudi_frac (n, code), rudi_lms
+//               (the gain), the fb edge counter, the channels' fb side.
+//   ref -> fb:  the CTRL/RATE words (mode, nint, frac), the GAIN word and LMS.k, each by a request
+//               and an acknowledge (rudi_fbcfg, rudi_xfer): the reference side holds the word in
+//               its own register until the acknowledge is back, a write meanwhile is kept and
+//               sent after it (no write is lost; the fb side ends with the last value), and
+//               STATUS[13] shows a word pending; lms_run, lms_arm and warm by two falling-edge fb
+//               flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
 //               1.04 ns over the corners' model parameter files) before its rising edge.
 //   fb -> ref:  the fb edge count as a Gray word, two falling-edge clk_ref flops (rudi_fbcount);
 //               the gain word and trim_done by two falling-edge clk_ref flops (rudi_sync): the
 //               gain changes only at rising fb edges, 2 ns from the falling reference edge in
-//               lock, and is static out of lock (the LMS runs only in lock).
+//               lock, and is static out of lock (the LMS runs only in lock); the channels'
+//               acknowledges likewise.
 //   early:      taken on the falling clk_ref edge by the lock detector (rudi_lock) and on the
 //               falling clk_fb edge by the LMS (rudi_lms), each where it is settled.
 // Every falling-edge result is copied onto the rising edge of its clock by one register before
-// any logic uses it (rudi_fbcfg's take flags, one XOR behind the toggle's flops; rudi_sync's
+// any logic uses it (rudi_xfer's take flags, one XOR behind the request's flops; rudi_sync's
 // output registers, the Gray decode into rudi_fbcount's fb_cnt, e_r in rudi_lms and rudi_lock):
 // no logic but that XOR sits between a falling-edge flop and a rising-edge one, whose time is
 // fb's low time in the fb domain (too short for any logic) and half a period in the reference
-// domain (flow/rudi_ctrl.sdc). Latencies that follow, counted in lock, where the rising fb and
-// reference edges meet (edge k of one is edge k of the other):
-//   a CTRL/RATE/GAIN write taken at reference edge E: the words are used by the fb logic at fb
-//     edge E + 3 (a GAIN word is in the LMS register from E + 3, its first code on fb edge E + 5),
-//     the edge at which they were used before the falling-edge paths were retimed;
+// domain (flow/rudi_ctrl.sdc, which also bounds every crossing's delay). Latencies that follow,
+// counted in lock, where the rising fb and reference edges meet (edge k of one is edge k of the
+// other):
+//   a CTRL/RATE/GAIN/LMS write taken at reference edge E, no request of its channel out: the
+//     words are used by the fb logic at fb edge E + 3 (a GAIN word is in the LMS register from
+//     E + 3, its first code on fb edge E + 5), the edge at which they were used before the
+//     falling-edge paths were retimed and before the request and acknowledge; the acknowledge
+//     is back at E + 5 (STATUS[13] falls); a second write of the channel before it is used from
+//     E + 8 (the first one's acknowledge plus 3); a CTRL or RATE write that leaves mode, nint
+//     and frac as the fb side has them sends nothing;
 //   lms_run, lms_arm, warm changed at reference edge k: used by the LMS at fb edge k + 3;
 //   the LMS's update at fb edge j + 2 uses early and the residue of edge j;
 //   the gain word and trim_done changed at fb edge j: in GAIN reads, STATUS and the trim_done
 //     port from reference edge j + 2;
 //   an fb edge at k: in the count that the band search and the lock detector use at reference
 //     edge k + 3; early of reference cycle k: used by the lock detector at edge k + 2.
+// The sequencer waits for the acknowledges (STATUS[13] = 0 for CTRL/RATE and GAIN) before it
+// leaves WAIT for the band search (which counts fb edges divided by the new n) and before the
+// lock detector runs in ACQ (it judges the accumulator's edges); the direct start's cp_en does
+// not wait. fb runs once the VCO runs, and the bias is on in every state but IDLE, so the wait
+// ends; a word written while fb is stopped is taken once fb runs.
+// After reset the band lines give band 8, the middle of the range (band 0, the fastest, runs
+// 4.40 to 7.68 GHz at the hold level over the corners' model parameter files, above the
+// divider's 4.4 GHz).
 // Sequencer states, transitions and timing: rtl/rudi_seq.sv and docs/sequence.md. For the loop
 // bench: after reset, write GAIN (and RATE if not 14.375), then CTRL = run | frac | direct |
 // band << 8 (lms_en as wanted): cp_en rises at the 4th rising clk_ref edge after the one that

@@ -3,7 +3,8 @@
 // A synchronous write port on the rising edge of clk_ref (wr_en, addr, wdata) and a read port
 // (rdata = the register at addr, combinational). The register map is in the header of
 // rtl/rudi_ctrl.sv and in docs/registers.md; this file holds the storage, the checks that refuse
-// or clamp a write, and the pulses and toggles that a write gives the rest of the logic.
+// or clamp a write, the pulses that a write gives the rest of the logic, and the words that it
+// sends towards the fb domain.
 //
 // Refused or clamped writes (each sets the sticky status flag `err`, cleared by writing 1 to
 // STATUS bit 12):

@@ -311,12 +311,22 @@ def test_lms_dither_only_while_trimming():
 
 def test_band_no_glitch_at_search_end(vvp, tmp_path):
     """The band goes from the search's last trial straight to its result: never, for a
-    cycle, back to the band from before the search (0 here)."""
-    rec = search(3.6e9 / 14.375)
+    cycle, back to the band from before the search (3 here, from an open-loop write)."""
+    rec = search(3.6e9 / 14.375, extra=[(mc.CTRL, mc.ctrl_word(open_loop=1, band=3))])
     outs = cs.run_mirror(rec.stim)
     bands = [o[cs.OUT_KEYS.index("band")] for o in outs]
-    start = bands.index(8)                    # the first trial
-    assert rec.ctrl.outputs()["band"] != 0 and 0 not in bands[start:]
+    start = bands.index(3)
+    start += bands[start:].index(8)           # the first trial
+    assert rec.ctrl.outputs()["band"] != 3 and 3 not in bands[start:]
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_reset_band_is_the_middle(vvp, tmp_path):
+    """After reset the band lines give band 8 (band 0, the fastest, runs above the divider's
+    4.4 GHz at the hold level at two of the three corners' parameter files)."""
+    rec = cs.Recorder()
+    ref_edges(rec, 3)
+    assert rec.ctrl.outputs()["band"] == 8 and rec.ctrl.state == mc.IDLE
     agree(vvp, rec.stim, tmp_path)
 
 
@@ -525,4 +535,79 @@ def test_relock_trim_starts_fine(vvp, tmp_path):
     rec.write(mc.GAIN, mc.gain_word(140.0))
     locked_cycles(rec, 8, lambda k: k & 1, 140)
     assert c.warm == 0 and c.lms_fine_f == 0 and c.coarse == 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------
+# the register words' crossing into the fb domain (rtl/rudi_fbcfg.sv, rtl/CROSSINGS.md)
+# ---------------------------------------------------------------------------------------------
+
+def lock_cycles(rec, n, writes=None, k0=0):
+    """n reference cycles with the edges of lock: fb falls, the reference rises (a due write
+    taken), fb rises with it, the reference falls. writes: {cycle: (addr, data)}."""
+    for k in range(k0, k0 + n):
+        rec.edge("fb_fall", k & 1)
+        if writes and k in writes:
+            rec.write(*writes[k])
+        rec.edge("ref", k & 1)
+        rec.edge("fb", k & 1)
+        rec.edge("ref_fall", k & 1)
+        yield k
+
+
+def test_latencies_in_lock(vvp, tmp_path):
+    """With fb running in lock: a GAIN word written at E - 1 is in the LMS register from fb edge
+    E + 2 (its own edge + 3), a RATE word is used from fb edge E + 3 (n of the new ratio), and cp_en
+    rises at the 4th reference edge after a direct CTRL write, as before the request and
+    acknowledge; STATUS[13] is set from the write's edge to the acknowledge at E + 5."""
+    g = mc.gain_word(140.0)
+    rec = cs.Recorder()
+    c = rec.ctrl
+    writes = {10: (mc.GAIN, g), 11: (mc.CTRL, mc.ctrl_word(direct=1, band=7)),
+              30: (mc.RATE, mc.rate_word(12, 4))}
+    gain_at = n_at = cp_at = None
+    pend = {}
+    for k in lock_cycles(rec, 40, writes):
+        if gain_at is None and (c.l_q >> 8) == g:
+            gain_at = k
+        if n_at is None and k >= 30 and c.outputs()["n"] in (12, 13):
+            n_at = k
+        if cp_at is None and c.outputs()["cp_en"]:
+            cp_at = k
+        pend[k] = (c.read(mc.STATUS) >> 13) & 1
+    assert (gain_at, cp_at, n_at) == (13, 15, 33)
+    assert [pend[k] for k in range(29, 37)] == [0, 1, 1, 1, 1, 1, 0, 0]
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_writes_while_fb_is_stopped(vvp, tmp_path):
+    """RATE, GAIN, CTRL (and a second RATE) written while fb is stopped: STATUS[13] stays set,
+    the sequencer stays in WAIT past its bias wait, the fb words keep their reset values; once
+    fb runs, the fb side ends with the last words written, pending clears and the search
+    starts."""
+    rec = cs.Recorder()
+    c = rec.ctrl
+    for a, d in [(mc.SEQ, 0x0401), (mc.RATE, mc.rate_word(13, 7)), (mc.GAIN, 0x4321),
+                 (mc.CTRL, mc.ctrl_word()), (mc.RATE, mc.rate_word(12, 4))]:
+        rec.write(a, d)
+        ref_edges(rec, 1)
+    ref_edges(rec, 40)
+    assert (c.read(mc.STATUS) >> 13) & 1 and c.state == mc.WAIT
+    assert (c.nint_f, c.frac_f, c.l_q >> 8) == (14, 96, 0x5000)
+    list(lock_cycles(rec, 20, k0=50))
+    assert not (c.read(mc.STATUS) >> 13) & 1 and c.state == mc.SEARCH
+    assert (c.mode_f, c.nint_f, c.frac_f, c.l_q >> 8) == (1, 12, 4, 0x4321)
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_fb_domain_leaves_reset_on_its_second_edge(vvp, tmp_path):
+    """The fb domain's reset synchroniser: after rst_n rises the accumulator works from the third
+    rising fb edge (the reset words, 14 + 96/256 and gain 160: code 0, then round(96/256 x 160)
+    = 60 at the fourth)."""
+    rec = cs.Recorder()
+    codes = []
+    for k in lock_cycles(rec, 6):
+        codes.append(rec.ctrl.outputs()["code"])
+    # the fourth edge gives round(96/256 x 160) = 60, then 120 and round(32/256 x 160) = 20
+    assert codes == [0, 0, 0, 60, 120, 20], codes
     agree(vvp, rec.stim, tmp_path)

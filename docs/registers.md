@@ -8,6 +8,16 @@ The start-up and rate-change sequence that uses these registers is in docs/seque
 A write that breaks a rule below is refused (the register keeps its value) or clamped, and sets
 the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 clears it.
 
+The words that the fb domain uses (CTRL.frac with RATE: the accumulator's mode, nint and frac;
+GAIN; LMS.k) are sent to it by a request and an acknowledge (rtl/rudi_fbcfg.sv, rtl/rudi_xfer.sv,
+rtl/CROSSINGS.md). A write is sent at the edge that takes it; a write of the same word while one
+is on its way is kept and sent after the acknowledge, so no write is lost and the fb side ends
+with the last value written, whether fb runs, runs slowly or is stopped (it takes the word when
+it runs). STATUS bit 13 (`pend`) is 1 while a word is on its way or kept; the sequencer waits
+for it before the band search and before the lock detector runs (docs/sequence.md). With fb in
+lock a word written at reference edge E is used by the fb logic from fb edge E + 3 and the
+acknowledge is back at E + 5.
+
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
@@ -17,7 +27,7 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
 | 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
-| 0x7 | STATUS | r, w1c | 0x0000 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err |
+| 0x7 | STATUS | r, w1c | 0x0080 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err, [13] pend |
 | 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector) |
 | 0x9 | GPRE | r | 0x5000 | the GAIN register as last written (by a write, or by the logic at a relock) |
 | 0xA..0xF | - | r | 0x0000 | unused (a write is refused) |
@@ -59,9 +69,10 @@ round(r x gain), saturated to 0..255. The LMS keeps the gain in a 24-bit registe
 fraction bits; GAIN reads its top 16 bits (taken into the reference domain by two falling
 reference edges and a rising-edge output register, rtl/rudi_sync.sv: a read while the LMS runs
 is the value of two to three cycles before).
-A write to GAIN loads that register (within three fb periods: the toggle crosses two falling fb
-edges, and the rising fb edge after each takes the word and loads it, rtl/rudi_fbcfg.sv) and so
-overrides the LMS's result;
+A write to GAIN loads that register (three fb periods later: the request crosses two falling fb
+edges, and the rising fb edge after the third takes the word and loads it, rtl/rudi_xfer.sv;
+a second GAIN write before the acknowledge loads its word once that is back, and every GAIN
+write loads the register, even with the value it holds) and so overrides the LMS's result;
 with lms_en = 0 the value stays. At a relock (a RATE write while the loop runs) the logic itself
 writes GAIN with the gain word scaled by N_old / N_new, about 50 cycles after the write (GPRE shows
 it). The reset value, 160.0, is a middle value: the DTC's gain at the
@@ -126,6 +137,10 @@ side, trim_done at 14.37 us.
 ## STATUS
 
 State codes: 0 IDLE, 1 WAIT, 2 SEARCH, 3 FAIL, 4 OPEN, 5 DWAIT, 6 ACQ, 7 TRACK
-(rtl/rudi_seq.sv). `lol` is sticky: set when lock falls, cleared by writing 1 to bit 10 or by a
-start (a CTRL write with run = 1). `err` is sticky, cleared by writing 1 to bit 12. A write to
-STATUS changes nothing else.
+(rtl/rudi_seq.sv). The band field is 8 after reset (the middle of the range: band 0, the fastest,
+runs at 4.40 to 7.68 GHz at the hold level over the corners' model parameter files, above the
+divider's 4.4 GHz). `lol` is sticky: set when lock falls, cleared by writing 1 to bit 10 or by a
+start (a CTRL write with run = 1). `err` is sticky, cleared by writing 1 to bit 12. `pend`
+(bit 13) is 1 while a CTRL/RATE, GAIN or LMS word is on its way to the fb domain or kept to be
+sent (above); it falls some 5 reference cycles after the last such write with fb in lock, and
+stays 1 while fb is stopped. A write to STATUS changes nothing else.

@@ -12,9 +12,15 @@ cycle, except where a figure is said to come from the schematic (the transistor 
 
 `rst_n` low resets every flop of both clock domains to a constant (the Icarus reset test counts
 the unknown output bits in reset and at every edge of the first cycles after it: 0). After reset
-the logic is in IDLE: bias_en, hold, cp_en, dtc_en = 0, band 0, n = 14, code 0, icp from the table
-for nint = 14. Nothing moves until a CTRL write with run = 1. Release rst_n away from the clocks'
-edges (in the transistor decks it rises before the clocks run).
+the logic is in IDLE: bias_en, hold, cp_en, dtc_en = 0, band 8 (the middle of the range: band 0,
+the fastest, runs at 4.40 to 7.68 GHz at the hold level over the corners' model parameter files,
+above the divider's 4.4 GHz), n = 14, code 0, icp from the table for nint = 14. Nothing moves
+until a CTRL write with run = 1. rst_n is the reference domain's reset: release it synchronously
+to clk_ref (from the host's reset synchroniser) or with the reference stopped (the transistor
+decks release it before the clocks run); the register port takes writes from the first rising
+clk_ref edge after it. The fb domain has its own synchroniser (rtl/rudi_rstsync.sv): it leaves
+reset at the second rising fb edge after rst_n rises and works from the third, so a word written
+before fb runs is used from the fifth rising fb edge (rtl/CROSSINGS.md).
 
 ## Cold start (fractional mode)
 
@@ -24,7 +30,7 @@ the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ,
 
 | step | state | outputs | length (reference cycles) |
 |---|---|---|---|
-| bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us) |
+| bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us), and until the fb domain has acknowledged the words written (STATUS[13] = 0) |
 | binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
 | acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us), ending in a window in which early changed |
 | locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK |
@@ -39,9 +45,21 @@ if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
 state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or RATE write.
 This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
 0, by more than the tolerance); an end band is never taken quietly. The logic bench's two such
-cases, a 130 MHz and a 370 MHz reference (ref_out_of_range_low and _high), end in FAIL at band 15
-and band 0 in the Python mirror at seeds 1 to 5 alike, on model/params/tt.json and on the example
-file (mirror runs of the bench's cases, model; the bench itself runs seed 1).
+cases, a 130 MHz and a 370 MHz reference (ref_out_of_range_low and _high), ended in FAIL at band
+15 and band 0 in the Python mirror at seeds 1 to 5 alike, on model/params/tt.json and on the
+example file (mirror runs of the bench's cases, model; the bench itself runs seed 1), with band 0
+after reset. With band 8 after reset the 370 MHz case reads a count of 60 at band 0 against 64
+with the tolerance 4 and takes band 0 (seeds 1 to 7, mirror, model/params/tt.json): its expected
+count there is 59.3, a third of a count past the tolerance, and the phase of the fb edges against
+the window decides it (docs/notes/logic-search-high-margin.md; a listed miss of the logic bench).
+
+The bias wait also ends only once the fb domain has taken every CTRL/RATE and GAIN word
+written (the request and acknowledge of rtl/rudi_fbcfg.sv; STATUS[13]): the search counts fb
+edges divided by the new n. fb runs once the VCO runs, and the bias is on from WAIT, so the wait
+ends; with fb in lock the words are back some 5 cycles after the last write, long before the
+194 cycles. The logic bench's case writes_fb_stopped stops the logic's fb for the first 250
+reference cycles: the search starts once fb has run and the words are acknowledged, and the
+loop locks at 12 + 4/256 (below).
 
 The DTC is on (dtc_en = CTRL.frac) from the bias wait on, with the GAIN word, and the accumulator
 runs through the search (n alternates as the fraction asks, so one fb edge a reference cycle is
@@ -51,12 +69,17 @@ would turn into the residue's pattern; the LMS starts in TRACK, once the lock de
 lock.
 
 Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
-the tt corner's parameter file from the schematic block runs, with the falling-edge paths
-retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
-after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
-and 15.76 us, the gain word at 20 us +0.07, -0.05 and -0.10 %, 2.1, 1.3 and 0.1 ppm (the
-parameter files of the CI run of f90302c; before the retiming, with the files before them: lock
-at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
+the tt corner's parameter file from the schematic block runs, with the request and acknowledge
+into the fb domain, its reset synchroniser and band 8 after reset (`signoff sim
+signoff/rudi.toml logic` at commit 5f6e5bc): lock at 4.98, 3.70 and 3.45 us after
+the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02 and
+19.86 us, the gain word at 20 us +0.01, +0.01 and -0.03 %, 1.7, 0.7 and 0.6 ppm. The start
+phase of the accumulator moved (two fb edges for the fb domain's reset, and the fb edges before
+the RATE word is taken at band 8 in place of 0: docs/notes/logic-lms-start-phase.md). Before
+them, with the falling-edge paths retimed onto rising edges (docs/notes/flow-fb-low-phase.md):
+lock at the same times, trim_done at 17.3, 16.02 and 15.76 us, +0.07, -0.05 and -0.10 %, 2.1,
+1.3 and 0.1 ppm (the parameter files of the CI run of f90302c; before the retiming, with the
+files before them: lock at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
 3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
 it to change (docs/notes/logic-lock-false-loss.md). With `--params
 tests/cases/params_tt_example.json`, the made-up tt example file (a test input; before the
@@ -78,7 +101,16 @@ No bias wait, no search: band from CTRL, gain from GAIN. cp_en rises at the 4th 
 edge after the edge that takes the CTRL write (the DWAIT state lasts 3 cycles, covering the
 transfer of the gain word into the fb domain, three falling fb edges); bias_en and dtc_en rise
 at the first. Two writes in all (8 ns) with the default rate; the lock detector then runs as in
-ACQ. The model locked 2.59 us after such a start with the tt example file, 3.62 us with
+ACQ, once the fb domain has acknowledged the words (STATUS[13] = 0: with fb in lock one cycle
+after cp_en for a CTRL write that changes the fb words, at once when it leaves them as they
+are). The loop bench's start (CTRL open, GAIN, WIN, CTRL direct, the first write at the first
+reference edge after the reset's release, before the VCO runs): the fb domain leaves its reset
+at the second fb edge and the GAIN word is in the LMS register from the fifth (the third before
+the fb domain had its reset synchroniser). By the mirror, with fb at 4 ns and its first edge at
+6, 8, 10 or 12 ns, the word is in at 22 to 28 ns, before the pump's enable at 29 ns; with the first
+edge at 14 ns, at 30 ns, after it (in integer mode likewise for CTRL.frac = 0). The first fb edge
+of the transistor runs was not measured here; the loop bench compares the blocks' words with
+the mirror's at every edge. The model locked 2.59 us after such a start with the tt example file, 3.62 us with
 model/params/tt.json (logic bench, case direct_start).
 
 For the open-loop pass: CTRL = run | frac | open | band << 8 (0x001B | band << 8): bias on at the
@@ -106,15 +138,17 @@ relock path at the next rising clk_ref edge:
 Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt example
 file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
 (194 + 346 + 256 cycles), and the gain word 12 us after the write -0.00 % from the DTC's mean
-gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 4.72 us after the
-write, -0.26 %, 2.1 ppm, no lol, after the retiming (3.70 us, +0.13 %, 0.5 ppm before). Both are within the specification's 5 us relock (a model
+gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 3.70 us after the
+write, -0.14 %, 2.1 ppm, no lol, with the request and acknowledge and band 8 after reset (4.72
+us, -0.26 %, 2.1 ppm after the retiming; 3.70 us, +0.13 %, 0.5 ppm before it). Both are within the specification's 5 us relock (a model
 row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
 measured file: the coarse part's wander.
 
 ## Integer mode
 
 CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and code 0 from the
-rising fb edge after the third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
+rising fb edge after the third falling fb edge after the write (with no other CTRL or RATE word
+on its way: else after that one's acknowledge, rtl/rudi_fbcfg.sv); the LMS does not run (trim_done stays 0). The sequence is
 otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 4.72 us
 with model/params/tt.json (case integer_mode).
 
@@ -195,9 +229,13 @@ frac = 0 does not give integer mode: the DTC stays on, the accumulator keeps its
 What the logic does, counted from the rising clk_ref edge E that takes the CTRL write:
 - at E + 1 the state becomes WAIT (DWAIT with direct): pump off, hold on in WAIT (off in DWAIT),
   dtc_en = the new CTRL.frac;
-- from the rising fb edge after the third falling fb edge after the write (rudi_fbcfg's
-  rising-edge registers take the words half a period before it) the fb domain runs the new mode,
-  and with the RATE write of the next cycle nint and frac: to integer, n = nint and code 0 from
+- from the rising fb edge after the third falling fb edge after the write (rudi_xfer's bypass
+  gives the fb logic the word sent at that edge, and its register takes it there) the fb domain
+  runs the new mode; the RATE write of the next cycle is kept while the CTRL word's request is
+  out and sent after its acknowledge (with fb in lock: used from E + 8 for the RATE write at
+  E + 1), so the fb side ends with both whatever the phase of fb (before the request and
+  acknowledge the two writes could cancel: docs/notes/logic-cdc-lost-writes.md); then nint and
+  frac: to integer, n = nint and code 0 from
   that edge (the accumulator cleared); to fractional, the accumulator starts from 0
   as after reset (the first code 0, the first n = nint). Between E + 1 and that edge (one or two
   cycles) the DTC is already off while the divider still runs the fractional n (to integer), or
