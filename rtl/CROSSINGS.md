@@ -9,9 +9,10 @@ high except for the DTC's ramp: it falls a DTC delay (0.27 to 1.04 ns over the c
 parameter files) before it rises.
 
 Every signal that one domain launches and the other takes is in the table below; there is no
-other path between the domains. (The flow's timing of the routed design lists the endpoints of
-every path from one clock to the other: the flops named here, and the fb logic behind the held
-words' bypass.) In each synchroniser the flops of the receiving domain are on its FALLING edge
+other path between the domains. (An OpenSTA session on the flow's floorplanned design with
+flow/rudi_ctrl.sdc, report_checks from each clock to the other, listed every endpoint of such a
+path: the flops named here, and the fb logic behind the held words' bypass: rudi_frac's
+registers, the LMS register and its window sums.) In each synchroniser the flops of the receiving domain are on its FALLING edge
 and are copied onto its rising edge by one register before any logic uses them, so a toggle or
 level launched at a rising edge of one clock is taken, in lock, by the next falling edge of the
 other; the latencies in the header of rtl/rudi_ctrl.sv count on that edge.

@@ -40,3 +40,14 @@ gain figures. The weakness found here stays: the trimmed gain near an integer an
 on the start's phase by some 0.5 to 0.8 %, and every bench runs one start phase. It stands on
 signoff/pending (lms_start_phase) until the trim is made independent of the phase and the benches
 run several start phases.
+
+**Later: the request and acknowledge into the fb domain.** The words now reach the fb domain by
+a request and an acknowledge (docs/notes/logic-cdc-lost-writes.md); with fb running the
+accumulator still takes a new RATE word at the same fb edge after the write (E + 3). Two other
+changes of the same commit move the start phase: the fb domain's reset synchroniser holds the
+accumulator for the first two fb edges after reset, and the band after reset is 8, not 0, so
+the fb edges before the RATE word is taken come at another rate. The logic bench (`signoff sim
+signoff/rudi.toml logic` at commit 5f6e5bc, model/params/tt.json, seed 1) then gave the gain
+word at 20 us +0.01, +0.01 and -0.03 % in cold_start_3p0, _3p6 and _4p0 (+0.07, -0.05, -0.10 %
+before), trim_done at 17.3, 16.02 and 19.86 us: another sample of the same spread, not a fix of
+it. The model bench (model/rows.py) runs its own starts and was not rerun here.
