@@ -54,3 +54,17 @@ the flow times that release.
   E + 8; a CTRL or RATE write that leaves the words as the fb side has them sends nothing.
 - A word written while fb is stopped after a reset is used from the fifth rising fb edge once
   fb runs: the first two release the fb domain's reset, the next three take the word.
+
+## Timing of the routed design
+
+The flow bench (`taskset -c 4,5 signoff sim signoff/rudi.toml flow`, commit 5f6e5bc, the routed
+and extracted layout) met setup by 29 ps and hold by 19 ps, routed with no violation. Its corner
+sessions' worst slacks include the recovery and removal checks (OpenSTA's path group
+asynchronous) and the crossings' bounds (path group path delay). Read from the same routed design
+and SPEF by an OpenSTA session of each corner's Liberty alone with flow/rudi_ctrl.sdc (the bench's
+own session with report_checks by path group added): recovery at least 1027.5 ps (slow) and
+1057.3 ps (fast), the release of rst_n at the falling-edge flops of the gain word's
+synchroniser; removal at least 85.8 ps (slow) and 37.5 ps (fast), the fb domain's release at the
+fb edge counter; the crossings' bounds at least 1134.4 ps (slow) and 1169.5 ps (fast), early's
+port to the LMS's falling-edge flop, and 1534.0 ps (slow) for a held word (LMS.k through the
+LMS's window sums to trim_done) against its 4 ns.
