@@ -21,6 +21,8 @@ docs/registers.md and docs/sequence.md.
 CTRL, RATE, GAIN, LMS, SEQ, WIN, LOCK, STATUS, COUNT, GPRE = range(10)
 # CTRL bits
 RUN, FRAC, DIRECT, OPEN, LMS_EN, BAND_OVR, ICP_OVR = (1 << k for k in range(7))
+# STATUS's write-1-to-clear bits (lol, err); a 1 in any other bit of a STATUS write is refused
+STATUS_W1C = 1 << 10 | 1 << 12
 # sequencer states
 IDLE, WAIT, SEARCH, FAIL, OPEN_ST, DWAIT, ACQ, TRACK = range(8)
 STATE_NAMES = ("IDLE", "WAIT", "SEARCH", "FAIL", "OPEN", "DWAIT", "ACQ", "TRACK")
@@ -30,6 +32,8 @@ ICP_BY_NINT = (1, 1, 1, 1, 1)
 DIRECT_CYCLES = 4
 
 M10 = 0x3FF
+END_SLACK = 1            # counts by which an end band may miss the target outwards (search)
+TOL_SHIFT = 3            # WIN: a search tolerance above W >> TOL_SHIFT is refused
 L_MAX = (1 << 24) - 1
 EMA_SHIFT = 2
 COARSE_EDGES = 2048      # armed fb edges at the coarse shift k - COARSE_GEAR (at least 1)
@@ -121,6 +125,7 @@ class RudiCtrl:
         self.bs_trial = 0
         self.bs_best = 0
         self.bs_best_err = M10
+        self.bs_best_fast = 0
         self.bs_done = 0
         self.bs_result = 0
         self.bs_fail = 0
@@ -385,15 +390,18 @@ class RudiCtrl:
         we_ctrl = we and addr == CTRL
         ok_ctrl = not ((d >> 2) & 1 and (d >> 3) & 1)
         we_rate = we and addr == RATE
-        ok_rate = 12 <= (d >> 8) & 31 <= 16
+        ok_rate = 12 <= (d >> 8) & 31 <= 16 and not ((d >> 8) & 31 == 16 and d & 255)
         we_lms = we and addr == LMS
         ok_lms = (d & 15) != 0
         we_win = we and addr == WIN
         ok_win = (d & 255) != 0
         clamp_win = (d & 255) != 0 and (d & 255) < 8
+        # the search tolerance at most W / 8 (of the window as taken, after the clamp)
+        ok_win = ok_win and (d >> 8) << TOL_SHIFT <= (8 if clamp_win else d & 255)
         we_lock = we and addr == LOCK
         clamp_lock = (d & 7) == 0 or ((d >> 3) & 7) == 0
-        we_ro = we and (addr == COUNT or addr >= GPRE)
+        we_ro = we and (addr == COUNT or addr >= GPRE or
+                        (addr == STATUS and d & ~STATUS_W1C & 0xFFFF != 0))
         bad = ((we_ctrl and not ok_ctrl) or (we_rate and not ok_rate) or
                (we_lms and not ok_lms) or (we_win and (not ok_win or clamp_win)) or
                (we_lock and clamp_lock) or we_ro)
@@ -479,11 +487,12 @@ class RudiCtrl:
         code_n = self.bs_trial if fast else self.bs_trial & ~bit_b & 15
         best_n = self.bs_trial if better else self.bs_best
         berr_n = err if better else self.bs_best_err
+        bfast_n = int(fast) if better else self.bs_best_fast
         if abort:
             new["bs_st"] = 0
         elif start:
             new.update(bs_st=1, bs_step=3, bs_cnt=0, bs_trial=8, bs_best=0, bs_best_err=M10,
-                       bs_fail=0)
+                       bs_best_fast=0, bs_fail=0)
         elif self.bs_st == 1:
             if self.bs_cnt == settle:
                 new.update(bs_c0=fb_cnt, bs_cnt=1, bs_st=2)
@@ -491,9 +500,16 @@ class RudiCtrl:
                 new["bs_cnt"] = (self.bs_cnt + 1) & 255
         elif self.bs_st == 2:
             if self.bs_cnt == win:
-                new.update(bs_count=count, bs_best=best_n, bs_best_err=berr_n, bs_cnt=0)
+                new.update(bs_count=count, bs_best=best_n, bs_best_err=berr_n,
+                           bs_best_fast=bfast_n, bs_cnt=0)
                 if self.bs_step == 4:
-                    new.update(bs_st=0, bs_done=1, bs_result=best_n, bs_fail=int(berr_n > tol))
+                    # an end band whose count is on the far side of the target by more than
+                    # the count's resolution: the reference asks for less than band 15 or more
+                    # than band 0 gives at the hold level (rtl/rudi_bandsearch.sv)
+                    beyond = berr_n > END_SLACK and ((best_n == 15 and bfast_n) or
+                                                     (best_n == 0 and not bfast_n))
+                    new.update(bs_st=0, bs_done=1, bs_result=best_n,
+                               bs_fail=int(berr_n > tol or beyond))
                 elif self.bs_step == 0:
                     new.update(bs_step=4, bs_trial=code_n, bs_st=1)
                 else:
@@ -513,7 +529,9 @@ class RudiCtrl:
         else:
             run_d = 1
         flip_w = self.lk_flip or flip             # early took both values in this window
-        run_hit = run_max != 0 and run_d >= 8 * run_max
+        # the run limit judges the phase in lock; before lock the phase test is early's change
+        # in the last window (a pull-in from one side may run longer than the limit)
+        run_hit = self.lock and run_max != 0 and run_d >= 8 * run_max
         count = (fb_cnt - self.lk_c0) & M10
         ferr = abs(count - win)
         good_w = ferr <= f["lock_ftol"] and not self.lk_run_bad and not run_hit

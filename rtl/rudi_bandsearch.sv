@@ -22,7 +22,9 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-module rudi_bandsearch (
+module rudi_bandsearch #(
+    parameter logic [9:0] END_SLACK = 10'd1   // counts an end band may miss outwards
+) (
     input  wire        clk_ref,
     input  wire        rst_n,
     input  wire        start,       // pulse: begin a search (restarts one in progress)
@@ -45,6 +47,7 @@ module rudi_bandsearch (
     logic [9:0]  c0;        // fb_cnt at the start of the window
     logic [3:0]  best;
     logic [9:0]  best_err;
+    logic        best_fast; // the best band's count was above the target
 
     wire [9:0] count  = fb_cnt - c0;
     wire [9:0] target = {2'b00, win};
@@ -55,6 +58,11 @@ module rudi_bandsearch (
     wire [3:0] code_n = fast ? trial : (trial & ~bit_b);     // the code after this step
     wire [3:0] best_n = better ? trial : best;
     wire [9:0] berr_n = better ? err : best_err;
+    wire       bfast_n = better ? fast : best_fast;
+    // an end band whose count misses the target outwards by more than END_SLACK: still too
+    // fast at band 15 (the lowest) or still too slow at band 0 (the highest)
+    wire       beyond = berr_n > END_SLACK &&
+                        ((best_n == 4'd15 && bfast_n) || (best_n == 4'd0 && !bfast_n));
 
     assign busy = st != S_IDLE;
 
@@ -67,6 +75,7 @@ module rudi_bandsearch (
             trial      <= 4'd0;
             best       <= 4'd0;
             best_err   <= 10'h3FF;
+            best_fast  <= 1'b0;
             done       <= 1'b0;
             result     <= 4'd0;
             fail       <= 1'b0;
@@ -82,6 +91,7 @@ module rudi_bandsearch (
                 trial    <= 4'b1000;
                 best     <= 4'd0;
                 best_err <= 10'h3FF;
+                best_fast <= 1'b0;
                 fail     <= 1'b0;
             end else begin
                 case (st)
@@ -99,12 +109,13 @@ module rudi_bandsearch (
                             last_count <= count;
                             best       <= best_n;
                             best_err   <= berr_n;
+                            best_fast  <= bfast_n;
                             cnt        <= 8'd0;
                             if (step == 3'd4) begin
                                 st     <= S_IDLE;
                                 done   <= 1'b1;
                                 result <= best_n;
-                                fail   <= berr_n > {2'b00, tol};
+                                fail   <= berr_n > {2'b00, tol} || beyond;
                             end else if (step == 3'd0) begin
                                 step  <= 3'd4;
                                 trial <= code_n;

@@ -76,7 +76,9 @@ module rudi_lock (
     wire       chg     = e_r != e_prev;
     wire [8:0] run_d   = !chg ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
     wire       flip_w  = flip || chg;      // early took both values in this window
-    wire       run_hit = run_max != 6'd0 && run_d >= {run_max, 3'b000};
+    // the run limit judges the phase in lock; before lock the phase test is early's change in
+    // the window that ends lock_n good ones (a pull-in from one side may outlast the limit)
+    wire       run_hit = lock && run_max != 6'd0 && run_d >= {run_max, 3'b000};
     wire [9:0] count   = fb_cnt - c0;
     wire [9:0] target  = {2'b00, win};
     wire [9:0] ferr    = (count > target) ? count - target : target - count;

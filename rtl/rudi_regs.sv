@@ -72,6 +72,8 @@ module rudi_regs (
                            A_SEQ = 4'h4, A_WIN = 4'h5, A_LOCK = 4'h6, A_STATUS = 4'h7,
                            A_COUNT = 4'h8, A_GPRE = 4'h9;
 
+    localparam logic [15:0] ST_W1C = 16'h1400;     // STATUS's write-1-to-clear bits, 12 and 10
+
     logic [15:0] ctrl_q, rate_q, gain_q, lms_q, seq_q, win_q, lock_q;
 
     assign run        = ctrl_q[0];
@@ -100,15 +102,19 @@ module rudi_regs (
     wire        we_ctrl   = wr_en && addr == A_CTRL;
     wire        ok_ctrl   = !(wdata[2] && wdata[3]);
     wire        we_rate   = wr_en && addr == A_RATE;
-    wire        ok_rate   = wdata[12:8] >= 5'd12 && wdata[12:8] <= 5'd16;
+    wire        ok_rate   = wdata[12:8] >= 5'd12 && wdata[12:8] <= 5'd16 &&
+                            !(wdata[12:8] == 5'd16 && wdata[7:0] != 8'd0);
     wire        we_lms    = wr_en && addr == A_LMS;
     wire        ok_lms    = wdata[3:0] != 4'd0;
     wire        we_win    = wr_en && addr == A_WIN;
-    wire        ok_win    = wdata[7:0] != 8'd0;
     wire        clamp_win = wdata[7:0] != 8'd0 && wdata[7:0] < 8'd8;
+    wire [7:0]  win_new   = clamp_win ? 8'd8 : wdata[7:0];
+    // the search tolerance at most W / 8 of the window as taken (docs/registers.md, WIN)
+    wire        ok_win    = wdata[7:0] != 8'd0 && {3'b000, wdata[15:8]} <= {3'b000, win_new} >> 3;
     wire        we_lock   = wr_en && addr == A_LOCK;
     wire        clamp_lock = wdata[2:0] == 3'd0 || wdata[5:3] == 3'd0;
-    wire        we_ro     = wr_en && (addr == A_COUNT || addr == A_GPRE || addr > A_GPRE);
+    wire        we_ro     = wr_en && (addr == A_COUNT || addr == A_GPRE || addr > A_GPRE ||
+                                      (addr == A_STATUS && (wdata & ~ST_W1C) != 16'd0));
     wire        bad_write = (we_ctrl && !ok_ctrl) || (we_rate && !ok_rate) ||
                             (we_lms && !ok_lms) || (we_win && (!ok_win || clamp_win)) ||
                             (we_lock && clamp_lock) || we_ro;
@@ -150,7 +156,7 @@ module rudi_regs (
             end
             if (we_lms && ok_lms) lms_q <= {12'd0, wdata[3:0]};
             if (wr_en && addr == A_SEQ) seq_q <= wdata;
-            if (we_win && ok_win) win_q <= {wdata[15:8], clamp_win ? 8'd8 : wdata[7:0]};
+            if (we_win && ok_win) win_q <= {wdata[15:8], win_new};
             if (we_lock)
                 lock_q <= {wdata[15:6], (wdata[5:3] == 3'd0) ? 3'd1 : wdata[5:3],
                            (wdata[2:0] == 3'd0) ? 3'd1 : wdata[2:0]};

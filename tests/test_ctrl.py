@@ -178,12 +178,35 @@ def test_band_search_fails_outside_the_range(vvp, tmp_path, f_out, end):
 
 
 def test_band_search_tolerance_edge():
-    """Just inside the tolerance passes, just outside fails (band 15 at 2.146 GHz)."""
-    f15 = F_BAND[15]
-    inside = search(f15 * (1 - 3.0 / 64) / 14.375)       # 3 counts slow at band 15
-    outside = search(f15 * (1 - 6.0 / 64) / 14.375)      # 6 counts
-    assert inside.ctrl.outputs()["search_fail"] == 0 and inside.ctrl.outputs()["band"] == 15
-    assert outside.ctrl.outputs()["search_fail"] == 1
+    """Just inside the tolerance passes, just outside fails, at an inner band (band 7 of a VCO
+    whose bands 8..15 are 18 % lower than F_BAND's: a gap that no band serves)."""
+    f_gap = F_BAND[:8] + [f * 0.82 for f in F_BAND[8:]]
+    f7 = f_gap[7]
+
+    def run(counts):
+        writes = list(QUICK) + [(mc.CTRL, mc.ctrl_word())]
+        return cs.synthetic_vco(f7 * (1 - counts / 64.0) / 14.375, f_gap, writes, 600)
+    inside, outside = run(3.0), run(6.0)          # 3 and 6 counts fast at band 7
+    assert inside.ctrl.outputs()["search_fail"] == 0 and inside.ctrl.outputs()["band"] == 7
+    assert outside.ctrl.outputs()["search_fail"] == 1 and outside.ctrl.outputs()["band"] == 7
+
+
+@pytest.mark.parametrize("end,counts,fails", [(15, 1.0, 0), (15, 2.5, 1), (15, -3.0, 0),
+                                              (0, 1.0, 0), (0, 2.5, 1), (0, -3.0, 0)])
+def test_band_search_end_bands(vvp, tmp_path, end, counts, fails):
+    """At an end band the search fails when the count misses the target outwards (too fast at
+    band 15, too slow at band 0) by more than one count, however wide the tolerance; inwards
+    only the tolerance counts. counts > 0: the target that many counts beyond the end band.
+    The end bands are 12 % from their neighbours, so that an end band is the nearest one for a
+    target 3 counts inwards too."""
+    f_wide = [F_BAND[1] / 0.88] + F_BAND[1:15] + [F_BAND[14] * 0.88]
+    beyond = counts / 64.0 if end == 15 else -counts / 64.0
+    writes = list(QUICK) + [(mc.CTRL, mc.ctrl_word())]
+    rec = cs.synthetic_vco(f_wide[end] * (1 - beyond) / 14.375, f_wide, writes, 600)
+    o = rec.ctrl.outputs()
+    assert o["band"] == end and o["search_fail"] == fails, (o["band"], o["search_fail"])
+    assert rec.ctrl.state == (mc.FAIL if fails else mc.ACQ)
+    agree(vvp, rec.stim, tmp_path)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -391,13 +414,24 @@ def test_register_refusals(vvp, tmp_path):
     clear()
     checks.append(("nint 12 taken", wr(mc.RATE, mc.rate_word(12, 3)) == 0 and
                    c.read(mc.RATE) == mc.rate_word(12, 3)))
-    checks.append(("nint 16 taken", wr(mc.RATE, mc.rate_word(16, 255)) == 0))
+    checks.append(("nint 16 taken", wr(mc.RATE, mc.rate_word(16, 0)) == 0 and
+                   c.read(mc.RATE) == mc.rate_word(16, 0)))
+    checks.append(("N over 16 refused", wr(mc.RATE, mc.rate_word(16, 1)) == 1 and
+                   c.read(mc.RATE) == mc.rate_word(16, 0)))
+    clear()
     checks.append(("step 0 refused", wr(mc.LMS, 0) == 1 and c.read(mc.LMS) == 5))
     clear()
     checks.append(("step 15 taken", wr(mc.LMS, 15) == 0 and c.read(mc.LMS) == 15))
     checks.append(("window 0 refused", wr(mc.WIN, 0x0400) == 1 and c.read(mc.WIN) == 0x0440))
     clear()
-    checks.append(("window 3 clamped", wr(mc.WIN, 0x0403) == 1 and c.read(mc.WIN) == 0x0408))
+    checks.append(("window 3 clamped", wr(mc.WIN, 0x0103) == 1 and c.read(mc.WIN) == 0x0108))
+    clear()
+    checks.append(("tolerance W/8 taken", wr(mc.WIN, 0x0840) == 0 and c.read(mc.WIN) == 0x0840))
+    checks.append(("tolerance over W/8 refused", wr(mc.WIN, 0x0940) == 1 and
+                   c.read(mc.WIN) == 0x0840))
+    clear()
+    checks.append(("tolerance over the clamped W/8 refused", wr(mc.WIN, 0x0203) == 1 and
+                   c.read(mc.WIN) == 0x0840))
     clear()
     checks.append(("lock count 0 clamped", wr(mc.LOCK, mc.lock_word(0, 0, 1, 8)) == 1 and
                    c.read(mc.LOCK) == mc.lock_word(1, 1, 1, 8)))
@@ -407,6 +441,14 @@ def test_register_refusals(vvp, tmp_path):
                    c.state == mc.IDLE))
     clear()
     checks.append(("read-only write refused", wr(mc.COUNT, 5) == 1))
+    clear()
+    checks.append(("GPRE write refused", wr(mc.GPRE, 0x1234) == 1 and c.read(mc.GPRE) == 0x5000))
+    clear()
+    checks.append(("STATUS read-only bit refused", wr(mc.STATUS, 1 << 8) == 1))
+    clear()
+    checks.append(("STATUS lol clear taken", wr(mc.STATUS, 1 << 10) == 0))
+    checks.append(("unused address refused", wr(0xF, 0) == 1))
+    clear()
     checks.append(("err clears", wr(mc.STATUS, 1 << 12) == 0))
     checks.append(("GAIN reads back", (wr(mc.GAIN, 0x4321), ref_edges(rec, 0))[0] == 0 and
                    c.read(mc.GPRE) == 0x4321))
