@@ -41,7 +41,9 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
   filter      R1 in series with C1, C2 in parallel, both to ground, integrated exactly between
               events for a constant current (closed form; with hold, the matrix exponential by
               the eigenvalues of the 2 x 2 system). The pump current is taken constant over a
-              sub-step of at most PUMP_STEP_S.
+              sub-step of at most PUMP_STEP_S. vctrl stays within the supply rails, 0 to vdd_v
+              (the parameter file's supply): at the end of each step it is clamped there, as a
+              saturated pump delivers no charge beyond a rail.
   bias_en = 0 leaves the VCO on its curve (the fixed footer's mirror is not modelled off).
 
 Cost: plain Python on floats, about 0.2 ms of CPU a reference cycle for the plant alone and
@@ -158,7 +160,9 @@ def check_params(p):
         raise ParamsError("missing figure %s" % e)
     except TypeError as e:
         raise ParamsError("garbled parameter file: %s" % e)
-    if abs(fref - 2.5e8) / 2.5e8 > 0.5:
+    # a check of the unit: 250 MHz is the IP's reference; the logic bench's out-of-range cases
+    # take references up to about twice that (above the fast corner's band 0 at N = 16)
+    if not 1.0e8 <= fref <= 6.25e8:
         raise ParamsError("fref_hz %g: not a reference frequency of this IP (units?)" % fref)
     return p
 
@@ -487,7 +491,17 @@ class Plant:
             return
         self.phi += self._phase(co, s)
         self.v2, self.v1 = self._v(co, s)
+        self._clamp()
         self.t += s
+
+    def _clamp(self):
+        """vctrl within the supply rails: the pump's output devices (and the hold follower)
+        leave the rails no further than 0 and vdd, so a charge that would take vctrl beyond
+        a rail is not delivered (the pump saturates)."""
+        if self.v2 > self.vdd:
+            self.v2 = self.vdd
+        elif self.v2 < 0.0:
+            self.v2 = 0.0
 
     # ---- events ----
 
@@ -636,6 +650,7 @@ class Plant:
             if c["cp_en"] and c["bias_en"] and not c["hold"]:
                 q = self.n_cp.next() * self.tref
                 self.v2 += q / self.c2
+                self._clamp()
             self.up = self.dn = False
             self.t_reset = None
             self.t_up_on = self.t_dn_on = None

@@ -234,8 +234,8 @@ def test_noise_stream_white_and_flicker_psd():
 
 # ---- garbled input ----
 
-@pytest.mark.parametrize("case", ["missing", "shape", "nan", "fref in MHz", "negative delay",
-                                  "not a dict"])
+@pytest.mark.parametrize("case", ["missing", "shape", "nan", "fref in MHz", "fref x 10",
+                                  "negative delay", "not a dict"])
 def test_garbled_params_raise(params, case):
     p = copy.deepcopy(params)
     if case == "missing":
@@ -246,6 +246,8 @@ def test_garbled_params_raise(params, case):
         p["lpf"]["c2_f"] = float("nan")
     elif case == "fref in MHz":
         p["fref_hz"] = 250.0
+    elif case == "fref x 10":
+        p["fref_hz"] = 2.5e9
     elif case == "negative delay":
         p["dtc"]["delay_s"][3] = -1e-12
     elif case == "not a dict":
@@ -429,3 +431,28 @@ def test_dtc_delay_noise_of_one_edge(params):
     dev = np.array(dev) * 1e12                                  # ps
     assert abs(np.mean(dev)) < 0.02
     assert np.std(dev) == pytest.approx(p["noise"]["dtc"]["sigma_edge_s"] * 1e12, rel=0.04, abs=0)
+
+
+# ---- vctrl within the supply rails ----
+
+@pytest.mark.parametrize("band,n,v0,rail", [(15, 17, "top", "vdd"), (0, 12, "bottom", "0")])
+def test_vctrl_clamped_to_the_rails(params, band, n, v0, rail):
+    """A pump left on against a VCO far off its target drives vctrl into a rail and no further:
+    fb far slower than the reference (band 15, n = 17: up pulses) into vdd, far faster (band 0,
+    n = 12: dn pulses) into 0 V. Without the clamp the pump's current, held at its end values
+    beyond the measured range, takes vctrl past the rail within these cycles."""
+    vdd = float(params["vdd_v"])
+    start = vdd - 0.02 if v0 == "top" else 0.02
+    plant = loop.Plant(params, noise=False, vctrl0=start)
+    plant.apply(dict(band=band, n=n, code=0, icp=3, dtc_en=0, cp_en=1, hold=0, bias_en=1))
+    seen = []
+    for _ in range(600):
+        plant.next_event()
+        seen.append(plant.state()["vctrl"])
+    # at the rail, and near it at the end (between pump pulses C1 shares its charge with C2
+    # through R1, so vctrl lifts off a rail by under a millivolt)
+    if rail == "vdd":
+        assert max(seen) == vdd and vdd - seen[-1] < 1e-3
+    else:
+        assert min(seen) == 0.0 and seen[-1] < 1e-3
+    assert all(0.0 <= v <= vdd for v in seen)
