@@ -53,6 +53,7 @@ def params():
 
 
 @pytest.mark.parametrize("name", ["ref_out_of_range_low", "ref_out_of_range_high",
+                                  "ref_near_edge_low", "ref_near_edge_high",
                                   "direct_start", "open_loop"])
 def test_short_cases_on_the_mirror(params, name):
     case = [c for c in cc.build_cases(params) if c.name == name][0]
@@ -69,3 +70,71 @@ def test_search_fail_criterion_can_fail(params):
     rec, extra = cc.run_mirror(case, params)
     ok, text = cc.judge(case, rec, params, extra)
     assert not ok, text
+
+
+def test_near_edge_cases_sit_between_the_slack_and_the_tolerance(params):
+    """The near-edge references are beyond the end band's hold-level curve by more than the one
+    count that an end band may miss by, and by less than the tolerance (4 counts of 64), so that
+    the end-band test alone flags them."""
+    for case in cc.build_cases(params):
+        if not case.name.startswith("ref_near_edge"):
+            continue
+        f_end = cc.band_freq(params, case.args["end"])
+        counts = 64.0 * abs(f_end / case.f_out(params) - 1.0)
+        assert 1.5 < counts < 4.0, (case.name, counts)
+
+
+def bad_case_and_reads(params):
+    case = [c for c in cc.build_cases(params) if c.name == "bad_writes"][0]
+    before = [0] * 16
+    before[cc.mc.CTRL] = case.args["ctrl"]
+    before[cc.mc.RATE] = cc.mc.rate_word(14, 96)
+    before[cc.mc.GAIN] = 0x4100
+    before[cc.mc.LMS] = 5
+    before[cc.mc.SEQ] = 0x0430
+    before[cc.mc.WIN] = 0x0440
+    before[cc.mc.LOCK] = cc.mc.lock_word(4, 1, 0, 40)
+    before[cc.mc.STATUS] = cc.mc.TRACK | 6 << 4 | 1 << 9
+    before[cc.mc.COUNT] = 64
+    before[cc.mc.GPRE] = case.args["gain_word"]
+    reads = {case.reads[0]: list(before)}
+    for k in case.reads[1:]:
+        r = list(before)
+        r[cc.mc.STATUS] |= 1 << 12
+        reads[k] = r
+    return case, reads
+
+
+def test_bad_write_reads_known_answers(params):
+    case, reads = bad_case_and_reads(params)
+    assert cc.bad_write_reads(case, reads) == []
+    k = case.reads[3]
+    # RATE taken by a refused write; err not set; GAIN rescaled; an unused address not 0
+    for addr, value in ((cc.mc.RATE, cc.mc.rate_word(17, 0)),
+                        (cc.mc.STATUS, reads[k][cc.mc.STATUS] & ~(1 << 12)),
+                        (cc.mc.GAIN, 0x4100 - 400), (0xC, 0xFFFF)):
+        bad = {kk: list(v) for kk, v in reads.items()}
+        bad[k][addr] = value
+        got = cc.bad_write_reads(case, bad)
+        assert [(x[0], x[1]) for x in got] == [(k, addr)], (addr, got)
+    # the LMS's own step is allowed: 16 LSB a cycle
+    ok = {kk: list(v) for kk, v in reads.items()}
+    ok[case.reads[1]][cc.mc.GAIN] += 16
+    assert cc.bad_write_reads(case, ok) == []
+
+
+def test_bad_write_reads_missing_or_garbled(params):
+    case, reads = bad_case_and_reads(params)
+    assert cc.bad_write_reads(case, {}) != []
+    assert cc.bad_write_reads(case, None) != []
+    short = dict(reads)
+    del short[case.reads[-1]]
+    assert cc.bad_write_reads(case, short)[0][:2] == (case.reads[-1], "all")
+    short = dict(reads)
+    short[case.reads[2]] = reads[case.reads[2]][:15]
+    assert cc.bad_write_reads(case, short)[0][:2] == (case.reads[2], "all")
+    # a start that was not in lock is not a check of anything
+    idle = {kk: list(v) for kk, v in reads.items()}
+    for v in idle.values():
+        v[cc.mc.STATUS] &= ~(1 << 9)
+    assert cc.bad_write_reads(case, idle) != []

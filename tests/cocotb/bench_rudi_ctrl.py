@@ -68,6 +68,7 @@ async def run_case(dut, case, params):
     out = read_outputs(dut)
     plant.apply({k: out[k] for k in cc.CONTROL_KEYS})
     v_start = None
+    reads = {}
     k = 0
     level = {"ref": 1, "ref_fall": 0, "fb": 1, "fb_fall": 0}
     clk = {"ref": dut.clk_ref, "ref_fall": dut.clk_ref, "fb": dut.clk_fb, "fb_fall": dut.clk_fb}
@@ -98,13 +99,16 @@ async def run_case(dut, case, params):
             rec.ref_edge(ev.t, out)
             if k == 10:
                 v_start = plant.state()["vctrl"]
+            if k in case.reads:
+                reads[k] = [await read_reg(dut, a) for a in range(16)]
             k += 1
         elif ev.kind == "fb":
             rec.fb_edge(ev.t, out)
     extra = {"status_end": await read_reg(dut, mc.STATUS),
              "rate_end": await read_reg(dut, mc.RATE),
              "lms_end": await read_reg(dut, mc.LMS), "win_end": await read_reg(dut, mc.WIN),
-             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start)}
+             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start),
+             "reads": reads}
     return rec, extra
 
 

@@ -52,6 +52,17 @@ def nearest_band(params, f_out):
     return min(range(16), key=lambda b: abs(pl.f_vco(v, b) - f_out))
 
 
+def band_freq(params, band, v=None):
+    """The band's curve (Hz) at vctrl v (default the hold level, where the search counts)."""
+    from model import loop
+    pl = loop.Plant(params, noise=False)
+    return pl.f_vco(float(params["hold"]["vctrl_v"]) if v is None else v, band)
+
+
+VCTRL_TOP = 0.50              # the loop's vctrl range, 0.25 to 0.50 V (the vco bench's VLO..VHI)
+VCTRL_BOTTOM = 0.25
+
+
 def shift_reference(plant, dt):
     """Move the reference's edges by dt from now on (a phase jump): the model's shift_ref when
     it has one, else its reference timing state."""
@@ -76,6 +87,7 @@ class Case:
     judge: str = ""                   # name of the criterion below
     about: str = ""
     args: dict = field(default_factory=dict)
+    reads: tuple = ()                 # reference indices after whose edge every address is read
 
     def f_out(self, params):
         return (self.nint + self.frac / 256.0) * (self.fref or float(params["fref_hz"]))
@@ -195,18 +207,27 @@ def build_cases(params):
         jump=(3000, -3.0e-9), judge="lol", args={"at": 3000},
         about="locked, then the reference jumps 3 ns (3/4 of its period) earlier: lol rises, "
               "stays set, lock returns"))
+    bad = [(2500, mc.RATE, mc.rate_word(17, 0)), (2501, mc.RATE, mc.rate_word(11, 200)),
+           (2502, mc.LMS, 0), (2503, mc.WIN, 0), (2504, mc.CTRL, mc.ctrl_word(direct=1,
+                                                                            open_loop=1)),
+           (2505, mc.COUNT, 1),
+           # N between 16 and 17, a search tolerance above W/8, a read-only STATUS bit, GPRE,
+           # an unused address
+           (2506, mc.RATE, mc.rate_word(16, 128)), (2507, mc.WIN, 0x0940),
+           (2508, mc.STATUS, 1 << 8), (2509, mc.GPRE, 0x1234), (2510, 0xC, 0xFFFF)]
     cases.append(Case(
         "bad_writes", 14, 96, 4000,
-        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go),
-         (2500, mc.RATE, mc.rate_word(17, 0)), (2501, mc.RATE, mc.rate_word(11, 200)),
-         (2502, mc.LMS, 0), (2503, mc.WIN, 0), (2504, mc.CTRL, mc.ctrl_word(direct=1,
-                                                                          open_loop=1)),
-         (2505, mc.COUNT, 1)],
-        judge="bad_writes", args={"at": 2500},
-        about="refused writes in lock (nint 17 and 11, step 0, window 0, open with direct, a "
-              "read-only register): err set, nothing else moves, lock held"))
-    # the model takes references within 50 % of 250 MHz
-    for fr, nint, frac, label, end in ((130e6, 12, 0, "low", 15), (370e6, 16, 255, "high", 0)):
+        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go)] + bad,
+        judge="bad_writes", args={"at": 2500, "gain_word": mc.gain_word(g), "ctrl": go},
+        reads=(2499,) + tuple(k for k, _, _ in bad),
+        about="refused writes in lock (nint 17, 11 and 16 + 128/256, step 0, window 0, a "
+              "tolerance over W/8, open with direct, COUNT, a STATUS bit, GPRE, an unused "
+              "address), every address read after each: err set, nothing else moves, lock "
+              "held"))
+    # the model takes references of 100 to 625 MHz. The high one: 5 % above band 0's curve at
+    # the top of the loop's vctrl range, at the largest N that RATE takes (16)
+    fr_high = 1.05 * band_freq(params, 0, VCTRL_TOP) / 16
+    for fr, nint, frac, label, end in ((130e6, 12, 0, "low", 15), (fr_high, 16, 0, "high", 0)):
         f = (nint + frac / 256.0) * fr
         cases.append(Case(
             "ref_out_of_range_%s" % label, nint, frac, 1500,
@@ -215,6 +236,20 @@ def build_cases(params):
             about="a %.0f MHz reference, N = %.3f (%.2f GHz): no band can serve it, the search "
                   "must flag failure (at band %d), never settle" % (
                       fr / 1e6, nint + frac / 256.0, f / 1e9, end)))
+    # just beyond the bands' reach where the search counts (the end bands at the hold level):
+    # 4 % (2.6 counts of 64), more than the one count that an end band may miss by and less
+    # than the tolerance (4 counts), so that only the end-band test flags it
+    for label, nint, end, ratio in (("low", 12, 15, 0.96), ("high", 16, 0, 1.04)):
+        f_end = band_freq(params, end)
+        fr = ratio * f_end / nint
+        cases.append(Case(
+            "ref_near_edge_%s" % label, nint, 0, 1500,
+            [(0, mc.RATE, mc.rate_word(nint, 0)), (1, mc.CTRL, go)], fref=fr,
+            judge="search_fail", args={"end": end},
+            about="a %.1f MHz reference, N = %d (%.3f GHz): %.0f %% %s band %d's %.3f GHz at "
+                  "the hold level, the search must flag failure at band %d, never lock" % (
+                      fr / 1e6, nint, ratio * f_end / 1e9, abs(ratio - 1) * 100,
+                      "below" if ratio < 1 else "above", end, f_end / 1e9, end)))
     cases.append(Case(
         "direct_start", 14, 96, 1500,
         [(0, mc.GAIN, mc.gain_word(g)),
@@ -318,9 +353,13 @@ class Judges:
               not s["lol"] and err == 1 and extra.get("rate_end") == mc.rate_word(14, 96) and
               extra.get("lms_end") == 5 and extra.get("win_end") == 0x0440 and
               not [k for k in rec.rises["lock"] if k > at])
-        return ok, "err %s, RATE 0x%04x, LMS %s, WIN 0x%04x, lock %d, lol %d" % (
-            err, extra.get("rate_end", -1), extra.get("lms_end"), extra.get("win_end", -1),
-            s["lock"], s["lol"])
+        wrong = bad_write_reads(case, extra.get("reads"))
+        ok = ok and not wrong
+        return ok, "err %s, RATE 0x%04x, LMS %s, WIN 0x%04x, lock %d, lol %d; reads at %d " \
+                   "edges x 16 addresses: %s" % (
+                       err, extra.get("rate_end", -1), extra.get("lms_end"),
+                       extra.get("win_end", -1), s["lock"], s["lol"], len(case.reads),
+                       "as expected" if not wrong else "wrong %s" % wrong[:4])
 
     @staticmethod
     def search_fail(case, rec, params, extra):
@@ -355,6 +394,47 @@ class Judges:
             case.args["band"], ok, _f(dv))
 
 
+def bad_write_reads(case, reads):
+    """The bad_writes case's reads after each refused write against what they must be:
+    every read-write register at its value before the writes (the reset values but CTRL and
+    GAIN's preset), STATUS as before with err (bit 12) set, GAIN (the LMS's word, which trims
+    on) within what the LMS's coarse step can move it since the read before the writes (one
+    2^-(k-2) code, 16 LSB at k = 5, a reference cycle: a relock's rescale by N_old / N_new moves
+    it by several percent, hundreds of LSB), COUNT the window W, unused addresses 0. Returns a
+    list of (reference index, address, read, expected); a missing read is listed too."""
+    if not reads:
+        return [("no reads", None, None, None)]
+    a = case.args
+    fixed = {mc.CTRL: a["ctrl"], mc.RATE: mc.rate_word(14, 96), mc.LMS: 5, mc.SEQ: 0x0430,
+             mc.WIN: 0x0440, mc.LOCK: mc.lock_word(4, 1, 0, 40), mc.COUNT: 64,
+             mc.GPRE: a["gain_word"]}
+    fixed.update({x: 0 for x in range(10, 16)})
+    wrong = []
+    k0 = case.reads[0]
+    before = reads.get(k0) or reads.get(str(k0))
+    if not before or len(before) != 16:
+        return [(k0, "all", before, "16 reads")]
+    for k in case.reads:
+        r = reads.get(k) or reads.get(str(k))
+        if not r or len(r) != 16:
+            wrong.append((k, "all", r, "16 reads"))
+            continue
+        want = dict(fixed)
+        # STATUS before the writes: TRACK, lock, the band, err 0; after each: err 1
+        want[mc.STATUS] = before[mc.STATUS] | (1 << 12 if k >= a["at"] else 0)
+        for addr in range(16):
+            if addr == mc.GAIN:
+                reach = (128 >> max(5 - mc.COARSE_GEAR, 1)) * (k - k0 + 1)
+                if abs(r[addr] - before[mc.GAIN]) > reach:
+                    wrong.append((k, addr, r[addr], before[mc.GAIN]))
+            elif r[addr] != want[addr]:
+                wrong.append((k, addr, r[addr], want[addr]))
+    st = before[mc.STATUS]
+    if (st & 15, (st >> 9) & 1, (st >> 12) & 1, (st >> 8) & 1) != (mc.TRACK, 1, 0, 0):
+        wrong.append((k0, mc.STATUS, st, "TRACK, lock, no err, no search_fail"))
+    return wrong
+
+
 def _f(x):
     return "none" if x is None else ("%.4g" % x)
 
@@ -378,6 +458,7 @@ def run_mirror(case, params, seed=1):
     writes = list(case.writes)
     plant.apply({k: v for k, v in ctrl.outputs().items() if k in CONTROL_KEYS})
     v_start = None
+    reads = {}
     k = 0
     while k < case.cycles:
         ev = plant.next_event()
@@ -395,10 +476,13 @@ def run_mirror(case, params, seed=1):
             rec.ref_edge(ev.t, out)
             if k == 10:
                 v_start = plant.state()["vctrl"]
+            if k in case.reads:
+                reads[k] = [ctrl.read(a) for a in range(16)]
             k += 1
         elif ev.kind == "fb":
             rec.fb_edge(ev.t, out)
     extra = {"status_end": ctrl.read(mc.STATUS), "rate_end": ctrl.read(mc.RATE),
              "lms_end": ctrl.read(mc.LMS), "win_end": ctrl.read(mc.WIN),
-             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start)}
+             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start),
+             "reads": reads}
     return rec, extra
