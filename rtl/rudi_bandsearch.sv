@@ -11,9 +11,26 @@
 //                        else                               : clear bit b
 //   step 4 (the check):  measure the resulting code itself.
 // Every measured band is a candidate: the band whose count is nearest the target (the first one
-// on a tie) is the result. The search FAILS (fail = 1) when that band's count is more than `tol`
-// from the target: e.g. at band 15 still too fast or at band 0 still too slow. It never settles
-// quietly on an end band: the end band is measured and judged like any other.
+// on a tie) is the result. The search FAILS (fail = 1) when
+//   - that band's count is more than `tol` from the target, or
+//   - the result is an end band and its count misses the target outwards by more than END_SLACK
+//     (1 count): at band 15 (the lowest) still too fast, at band 0 (the highest) still too
+//     slow. The reference then asks for less than band 15, or more than band 0, gives at the
+//     hold level, and no band beyond it is there to take it, whatever the tolerance. One count
+//     is the window count's own resolution (an fb edge near the window's ends falls in or out),
+//     so a target at an end band's own frequency is not failed by the count's rounding: at
+//     ff_cold band 15 gives 3.000 GHz at the hold level, the bottom of the output range.
+// It never settles quietly on an end band: the end band is measured and judged like any other.
+// The tolerance's bound (rtl/rudi_regs.sv refuses a WIN write with tol > W/8): the tolerance
+// accepts the distance from the target to the nearest band, at most half the step between two
+// adjacent bands. At the hold level the bands are 3.9 % to 10.3 % apart (the three corners'
+// parameter files, model/params), so that distance is at most 5.2 %, 3.3 counts at W = 64, which
+// the reset tolerance (4 counts, 6.25 %) covers with a count to spare. A tolerance above W/8
+// (12.5 %) is wider than the count step between any two adjacent bands: a count a whole band
+// step from the target, one that the band beside the result serves or, beside an end band, one
+// that no band serves, would pass, and the flag would no longer tell a search that found the
+// reference's band from one that did not. W/8 is the power-of-two fraction of W just above the
+// largest step (one shift, no multiplier).
 //
 // Timing, in reference cycles from the cycle start is seen high: each of the five measurements
 // takes settle + 1 cycles of waiting and win cycles of counting, so the search is done

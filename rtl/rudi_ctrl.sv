@@ -17,7 +17,8 @@
 //   0x0 CTRL   rw  [0] run  [1] frac (1 fractional, 0 integer with the DTC off)  [2] direct
 //                  [3] open  [4] lms_en  [5] band_ovr  [6] icp_ovr  [11:8] band  [13:12] icp
 //                  reset 0x0012 (fractional, LMS on, stopped)
-//   0x1 RATE   rw  [12:8] nint (12..16, else refused)  [7:0] frac (1/256)  reset 0x0E60 (14.375)
+//   0x1 RATE   rw  [12:8] nint (12..16, else refused)  [7:0] frac (1/256; > 0 with nint 16
+//                  refused: N at most 16)  reset 0x0E60 (14.375)
 //   0x2 GAIN   rw  write: loads the LMS register (preset and override); read: the gain word in
 //                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
@@ -28,12 +29,14 @@
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
 //   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)
-//                  [15:8] search tolerance (counts)  reset 0x0440 (W 64, tolerance 4)
+//                  [15:8] search tolerance (counts; above W/8 refused)  reset 0x0440 (W 64,
+//                  tolerance 4)
 //   0x6 LOCK   rw  [2:0] lock count  [5:3] loss count (0 clamped to 1)  [9:6] frequency
 //                  tolerance (counts)  [15:10] early run limit (8-cycle units, 0 = off)
 //                  reset {40, 0, 1, 4}: 320 cycles, 0 counts, loss 1, lock 4
 //   0x7 STATUS r   [3:0] state  [7:4] band  [8] search_fail  [9] lock  [10] lol  [11] trim_done
 //                  [12] err (a write refused or clamped); write 1 to bit 10 / 12 clears it
+//                  (a 1 in any other bit is refused)
 //   0x8 COUNT  r   [9:0] the fb count of the last window (search or lock detector)
 //   0x9 GPRE   r   the GAIN register as written
 // Pump current: icp = CTRL.icp when icp_ovr, else ICP_BY_NINT[nint - 12] (a table parameter,

@@ -5,8 +5,9 @@
 // edge count (rudi_fbcount). Both are judged in windows of `win` reference cycles:
 //   frequency: the fb edges counted in the window, c, within `ftol` of win (|c - win| <= ftol);
 //              one count is 1/win of the frequency (1.6 % at the default 64).
-//   phase:     early did not keep one value for 8 * run_max reference cycles in a row or more
-//              in the window (run_max = 0 turns this test off). In lock the loop holds the
+//   phase:     in lock, early did not keep one value for 8 * run_max reference cycles in a row
+//              or more in the window (run_max = 0 turns this test off); before lock the phase
+//              test is the change of early in the last window (below). In lock the loop holds the
 //              phase error at the PFD about zero (the pump's balance) and early, which flips
 //              where the phase error does (circuits/pfd.sp: a mutual-exclusion element, no
 //              clock, no setup time), takes both values, in runs set by the noise: in the loop
@@ -22,7 +23,11 @@
 //              sign detector cannot tell them from noise.
 // A window is good when both hold. lock rises at the end of a window in which early took both
 // values (changed at least once) after lock_n good windows in a row, and falls after loss_n bad
-// windows in a row. The first condition is the phase having reached early's threshold: after a
+// windows in a row. Before lock the run limit does not judge the windows: after a band search
+// the phase comes in from one side along the filter zero's slow tail (R1 C1, about 72 cycles),
+// which at ss_hot outlasted the limit (early 0 for 371 cycles from the start of ACQ at the rate
+// change); the limit then threw away the windows that counted W and lock came lock_n windows
+// after the phase arrived (docs/notes/logic-relock-pull-in.md). The first condition is the phase having reached early's threshold: after a
 // band search the loop pulls the phase in from one side, and the windows count exactly win fb
 // edges well before it arrives. In the loop model with the tt corner's measured parameter file
 // (noise on) early kept one value for the whole of the pull-in, 321 cycles from the start of ACQ:

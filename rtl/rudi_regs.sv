@@ -7,13 +7,16 @@
 //
 // Refused or clamped writes (each sets the sticky status flag `err`, cleared by writing 1 to
 // STATUS bit 12):
-//   RATE   nint outside 12..16                  refused (RATE keeps its value, no relock)
+//   RATE   nint outside 12..16, or nint 16 with frac > 0 (N above 16: the divider's 17 is the
+//          accumulator's carry at nint 16)      refused (RATE keeps its value, no relock)
 //   CTRL   open and direct both 1               refused
 //   LMS    step k = 0                           refused
-//   WIN    window 0                             refused; window 1..7 clamped to 8
+//   WIN    window 0, or a search tolerance above W/8 of the window as taken (after the clamp:
+//          rtl/rudi_bandsearch.sv gives the bound's reason)   refused; window 1..7 clamped to 8
 //   LOCK   lock count 0 / loss count 0          clamped to 1
-//   STATUS, COUNT, GAIN_RD and unused addresses: read-only, the write is refused (STATUS's
-//          write-1-to-clear bits excepted)
+//   STATUS a 1 in any bit but the write-1-to-clear bits 10 (lol) and 12 (err): refused (the
+//          write's 1s in bits 10 and 12 still clear them; err is set, set winning over clear)
+//   COUNT, GPRE and unused addresses 0xA..0xF: read-only, any write is refused
 // At a relock, rudi_gscale's gs_load writes GAIN with the gain word scaled to the new rate (a
 // user's GAIN write in the same cycle wins). Outputs towards the sequencer are registered: ctrl_wr and rate_wr are one-cycle pulses the
 // cycle after an accepted write of CTRL or RATE.

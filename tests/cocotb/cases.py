@@ -238,12 +238,13 @@ def build_cases(params):
                       fr / 1e6, nint + frac / 256.0, f / 1e9, end)))
     # just beyond the bands' reach where the search counts (the end bands at the hold level):
     # 4 % (2.6 counts of 64), more than the one count that an end band may miss by and less
-    # than the tolerance (4 counts), so that only the end-band test flags it
+    # than the tolerance (4 counts), so that only the end-band test flags it. 800 cycles: the
+    # search ends 540 cycles after the start, and FAIL is then held for 260 more
     for label, nint, end, ratio in (("low", 12, 15, 0.96), ("high", 16, 0, 1.04)):
         f_end = band_freq(params, end)
         fr = ratio * f_end / nint
         cases.append(Case(
-            "ref_near_edge_%s" % label, nint, 0, 1500,
+            "ref_near_edge_%s" % label, nint, 0, 800,
             [(0, mc.RATE, mc.rate_word(nint, 0)), (1, mc.CTRL, go)], fref=fr,
             judge="search_fail", args={"end": end},
             about="a %.1f MHz reference, N = %d (%.3f GHz): %.0f %% %s band %d's %.3f GHz at "

@@ -11,15 +11,15 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
-| 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
+| 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256, at most 16 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
 | 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by x 2^-k code, abs(x) <= 1 (2^-(k-2) for the first 2048 cycles of a trim) |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
-| 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
+| 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts, at most W/8) |
 | 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
-| 0x7 | STATUS | r, w1c | 0x0000 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err |
-| 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector) |
-| 0x9 | GPRE | r | 0x5000 | the GAIN register as last written (by a write, or by the logic at a relock) |
+| 0x7 | STATUS | r, w1c | 0x0000 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err (w1c: bits 10 and 12; a 1 elsewhere is refused) |
+| 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector); a write is refused |
+| 0x9 | GPRE | r | 0x5000 | the GAIN register as last written (by a write, or by the logic at a relock); a write is refused |
 | 0xA..0xF | - | r | 0x0000 | unused (a write is refused) |
 
 ## CTRL
@@ -46,8 +46,10 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 
 ## RATE
 
-N = nint + frac/256, nint from 12 to 16 (the divider spans 12 to 17, so nint = 16 with a fraction
-runs 16 and 17). A write with nint outside 12..16 is refused. An accepted write in the states
+N = nint + frac/256 from 12 to 16: nint from 12 to 16, and frac = 0 with nint = 16. The divider
+spans 12 to 17 so that the accumulator's carry has room at both ends (nint 16 with its carry
+divides by 17), and the ratio range is the specification's 12 to 16. A write with nint outside
+12..16, or nint = 16 with frac > 0 (N between 16 and 17), is refused. An accepted write in the states
 SEARCH, FAIL, ACQ or TRACK starts the relock path (docs/sequence.md). The reset value is the
 first closed loop's rate, 14 + 96/256 (3.59375 GHz at 250 MHz).
 
@@ -115,17 +117,47 @@ side, trim_done at 14.37 us.
 - WIN[7:0]: the count window W of the band search and of the lock detector, in reference cycles
   (reset 64: one count is 1/64 = 1.6 % of the frequency; the bands are about 5.5 % apart). 0 is
   refused, 1..7 clamped to 8. WIN[15:8]: the search tolerance: a result whose count is more than
-  this far from W is a search failure (reset 4 counts, 6.25 %).
+  this far from W is a search failure (reset 4 counts, 6.25 %). An end band (15 or 0) fails also
+  when its count misses W outwards by more than one count, whatever the tolerance. A tolerance
+  above W/8 (of the window as taken, after the clamp) is refused. Both: the section below.
 - LOCK: lock after `lock count` good windows in a row (reset 4), at the end of a window in
   which early changed at least once (the phase has reached early's threshold), loss after
   `loss count` bad windows in a row (reset 1); a window is good when its fb count is within the frequency
-  tolerance of W (reset 0: in lock every window counts exactly W) and early never kept one value
-  for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns the phase test off). The
+  tolerance of W (reset 0: in lock every window counts exactly W) and, in lock, early never kept
+  one value for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns the phase test
+  off; before lock the phase test is early's change in the last window: rtl/rudi_lock.sv). The
   reasons for these values are in docs/sequence.md. Counts of 0 are clamped to 1.
+
+## The search tolerance's bound and the end bands
+
+The tolerance accepts the distance from the target to the band nearest it, which is at most half
+the step between two adjacent bands. At the hold level, where the search counts, the bands are
+3.9 % to 10.3 % apart (the band curves of the three corners' parameter files, model/params, from
+the schematic's vco bench runs), so the nearest band is at most 5.2 % off, 3.3 counts at W = 64;
+the reset tolerance of 4 counts (6.25 %) covers that with a count to spare. A tolerance above
+W/8 (12.5 %) is wider than the count step between any two adjacent bands: a count a whole band
+step from the target, one that the band beside the result serves or, beside an end band, one
+that no band serves, would pass, and search_fail would no longer tell a search that found the
+reference's band from one that did not. So a WIN write with WIN[15:8] > W/8 (W after the clamp)
+is refused (err set, WIN unchanged). W/8 is the power-of-two fraction of W just above the largest
+step (a shift, no multiplier); a tolerance between the largest step and W/8 (at W = 64: 7 or 8
+counts) is taken.
+
+At the end bands the tolerance alone does not decide: a search that ends at band 15 with its count
+above W + 1 (still too fast: the reference asks for less than the lowest band gives at the hold
+level) or at band 0 with its count below W - 1 (still too slow: more than the highest band gives)
+fails whatever the tolerance, as no band beyond it is there to take the reference. The one count
+of slack is the window count's resolution: at ff_cold band 15 gives 3.000 GHz at the hold level,
+the bottom of the output range, and a 3.0 GHz target there must not fail on the count's rounding.
+Before this test a reference 7.5 % above band 0 at tt missed the target by 5 counts against the
+tolerance's 4: one count decided.
 
 ## STATUS
 
 State codes: 0 IDLE, 1 WAIT, 2 SEARCH, 3 FAIL, 4 OPEN, 5 DWAIT, 6 ACQ, 7 TRACK
 (rtl/rudi_seq.sv). `lol` is sticky: set when lock falls, cleared by writing 1 to bit 10 or by a
 start (a CTRL write with run = 1). `err` is sticky, cleared by writing 1 to bit 12. A write to
-STATUS changes nothing else.
+STATUS changes nothing else; one with a 1 in any bit other than 10 and 12 (a read-only bit) is
+refused and sets err (its 1s in bits 10 and 12 still clear lol; err stays set, as a set wins over
+a clear in the same cycle). A write of 0 to STATUS is taken and does nothing. Writes to COUNT,
+GPRE and the unused addresses 0xA..0xF are refused and set err.
