@@ -35,13 +35,22 @@ counting fb edges in W reference cycles at each trial band with vctrl held; a co
 is taken, and the band lines go from the last trial straight to it (in the cycle in which the
 search ends, before the sequencer takes the result into its own band register, the band output
 is the search's result; it used to show the band from before the search for that one cycle);
-if it is more than the tolerance (WIN[15:8], 4 counts) from W, the search fails:
+if it is more than the tolerance (WIN[15:8], 4 counts) from W, or if it is an end band whose
+count misses W outwards by more than one count (still too fast at band 15, still too slow at band
+0, whatever the tolerance: docs/registers.md), the search fails:
 state FAIL, search_fail = 1, hold stays on and the pump off, until a new CTRL or RATE write.
-This is how a reference outside the range is flagged (too fast at band 15, or too slow at band
-0, by more than the tolerance); an end band is never taken quietly. The logic bench's two such
-cases, a 130 MHz and a 370 MHz reference (ref_out_of_range_low and _high), end in FAIL at band 15
-and band 0 in the Python mirror at seeds 1 to 5 alike, on model/params/tt.json and on the example
-file (mirror runs of the bench's cases, model; the bench itself runs seed 1).
+This is how a reference outside the range is flagged; an end band is never taken quietly. The
+logic bench has four such cases, each placed by the parameter file's own band curves:
+ref_out_of_range_low (130 MHz, N = 12: 1.56 GHz, below band 15 at every corner),
+ref_out_of_range_high (N = 16 and a reference 5 % above band 0's curve at 0.50 V, the top of the
+loop's vctrl range: 412, 311 and 535 MHz at tt, ss_hot and ff_cold), and ref_near_edge_low and
+_high (4 % beyond band 15 and band 0 at the hold level, where the search counts: 2.6 counts, more
+than the one count of slack and less than the tolerance, so that only the end-band test flags
+them). All four end in FAIL at the right end band, never locking, with each of the three
+corners' parameter files (logic bench, RTL and mirror, seed 1; the near-edge cases also in the
+mirror at seeds 2 to 5). Before the end-band test, ff_cold's band 2 took the 6.29 GHz of the old
+370 MHz high case and locked (ff_cold's band 0 gives 7.68 GHz at the hold level), and the high
+case at tt missed its target by 5 counts against the tolerance's 4.
 
 The DTC is on (dtc_en = CTRL.frac) from the bias wait on, with the GAIN word, and the accumulator
 runs through the search (n alternates as the fraction asks, so one fb edge a reference cycle is
@@ -52,13 +61,14 @@ lock.
 
 Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
 the tt corner's parameter file from the schematic block runs, with the falling-edge paths
-retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
-after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
-and 15.76 us, the gain word at 20 us +0.07, -0.05 and -0.10 %, 2.1, 1.3 and 0.1 ppm (the
-parameter files of the CI run of f90302c; before the retiming, with the files before them: lock
-at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
-3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
-it to change (docs/notes/logic-lock-false-loss.md). With `--params
+retimed onto rising edges (docs/notes/flow-fb-low-phase.md), and with the run limit judging
+the windows in lock only (docs/notes/logic-relock-pull-in.md): lock at 3.96, 3.70 and 3.45 us
+after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 16.27, 16.02
+and 15.76 us, the gain word at 20 us -0.09, -0.05 and -0.10 %, 0.2, 1.3 and 0.1 ppm (before
+that change: lock at 4.98 us at 3.004 GHz, +0.07 %; the parameter files of the CI run of
+f90302c; before the retiming, with the files before them: lock at 4.73, 3.19 and 3.45 us,
++0.11, -0.05 and +0.09 %). At 3.004 GHz early stayed 0 for the whole pull-in after the search,
+321 cycles, and lock waits for it to change (docs/notes/logic-lock-false-loss.md). With `--params
 tests/cases/params_tt_example.json`, the made-up tt example file (a test input; before the
 retiming; not rerun since): lock at
 3.45, 3.19 and 3.19 us after the start at 3.004, 3.594 and 3.996 GHz (bands 10, 7 and 5),
@@ -78,8 +88,9 @@ No bias wait, no search: band from CTRL, gain from GAIN. cp_en rises at the 4th 
 edge after the edge that takes the CTRL write (the DWAIT state lasts 3 cycles, covering the
 transfer of the gain word into the fb domain, three falling fb edges); bias_en and dtc_en rise
 at the first. Two writes in all (8 ns) with the default rate; the lock detector then runs as in
-ACQ. The model locked 2.59 us after such a start with the tt example file, 3.62 us with
-model/params/tt.json (logic bench, case direct_start).
+ACQ. The model locked 2.59 us after such a start with the tt example file, 2.85 us with
+model/params/tt.json (logic bench, case direct_start; 3.62 us before the run limit was confined
+to lock).
 
 For the open-loop pass: CTRL = run | frac | open | band << 8 (0x001B | band << 8): bias on at the
 next rising clk_ref edge, pump off, hold off, vctrl left on the filter, the DTC on with the GAIN
@@ -106,17 +117,21 @@ relock path at the next rising clk_ref edge:
 Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt example
 file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
 (194 + 346 + 256 cycles), and the gain word 12 us after the write -0.00 % from the DTC's mean
-gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 4.72 us after the
-write, -0.26 %, 2.1 ppm, no lol, after the retiming (3.70 us, +0.13 %, 0.5 ppm before). Both are within the specification's 5 us relock (a model
-row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
+gain at the new rate. With model/params/tt.json (band 9 to 6): lock again 3.70 us after the
+write, -0.14 %, 2.0 ppm, no lol, with the run limit in lock only (4.72 us, -0.26 % before that
+change, after the retiming; 3.70 us, +0.13 %, 0.5 ppm before the retiming). With
+model/params/ss_hot.json (band 4 to 2): 4.46 us, -0.30 %, 3.8 ppm (5.23 us before that change,
+over the specification's 5 us relock: docs/notes/logic-relock-pull-in.md); ff_cold (band 13 to
+9): 3.44 us. All are within the specification's 5 us relock (a model row). Before the trim after a relock lost its coarse part, that case ended +0.63 % with the
 measured file: the coarse part's wander.
 
 ## Integer mode
 
 CTRL with frac = 0 (e.g. 0x0011): dtc_en = 0; the fb domain takes n = nint and code 0 from the
 rising fb edge after the third falling fb edge after the write; the LMS does not run (trim_done stays 0). The sequence is
-otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 4.72 us
-with model/params/tt.json (case integer_mode).
+otherwise the cold start's. Model: lock at 3.19 us at 3.5 GHz with the tt example file, 3.70 us
+with model/params/tt.json (case integer_mode; 4.72 us before the run limit was confined to
+lock).
 
 With the DTC off (en = 0) its output is the code-0 ramp with the code ignored (circuits/dtc.sp):
 fb comes the bypass delay after the retiming edge, about the code-0 delay (below).
@@ -228,7 +243,8 @@ step is a hundredth or less of the loop's phase error (2.4 to 14.9 ps in integer
 above), and nothing in the sequence is there for it.
 
 Model (a study of the Python mirror around the loop model, model/rows.py run_closed, parameter
-files model/params/CORNER.json, noise on, seed 1; its script is not part of the project): a cold
+files model/params/CORNER.json, noise on, seed 1; its script is not part of the project; run
+before the lock detector's run limit was confined to lock, not run again since): a cold
 start to 14 + 96/256 and lock, then the switch to integer 14 by the writes above, then back to
 14 + 96/256 with GAIN = the trimmed word before the first switch. Time from the CTRL write to
 the loop's frequency within 100 ppm for good (model/rows.py settle_time) / to lock:
