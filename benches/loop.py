@@ -733,7 +733,9 @@ def ctrl_schedule(phase_ns, tref_ns):
 
 def ctrl_words(p, gain, direct):
     """The N_WRITES writes: CTRL open, GAIN, WIN (the lock detector's window WIN_CYCLES, the
-    search tolerance at its reset value 4), CTRL open or direct (model/ctrl.py's field helpers).
+    search tolerance at WIN_CYCLES / 8, the widest that WIN takes with that window; the direct
+    start does not search, so the tolerance is not used), CTRL open or direct (model/ctrl.py's
+    field helpers).
     Integer mode (MODE "int"): CTRL open and direct with frac = 0, and RATE = NINT << 8 (frac 0)
     in place of GAIN, which the DTC's bypass does not use."""
     from model import ctrl as mctrl
@@ -744,8 +746,8 @@ def ctrl_words(p, gain, direct):
                                lms_en=0, band_ovr=1, icp_ovr=0, band=p["band"])
     second = ((mctrl.RATE, mctrl.rate_word(NINT, FRAC)) if MODE == "int"
               else (mctrl.GAIN, mctrl.gain_word(gain)))
-    out = [(mctrl.CTRL, word(False)), second, (mctrl.WIN, 4 << 8 | WIN_CYCLES),
-           (mctrl.CTRL, word(direct))]
+    out = [(mctrl.CTRL, word(False)), second,
+           (mctrl.WIN, (WIN_CYCLES >> 3) << 8 | WIN_CYCLES), (mctrl.CTRL, word(direct))]
     assert len(out) == N_WRITES
     return out
 

@@ -43,7 +43,7 @@ def random_stimulus(seed, n_edges=24000):
     early = 0
     good_regs = [
         (mc.SEQ, lambda: rng.randrange(0, 4) | rng.randrange(0, 6) << 8),
-        (mc.WIN, lambda: rng.randrange(8, 24) | rng.randrange(0, 6) << 8),
+        (mc.WIN, lambda: (lambda w: w | rng.randrange(0, w // 8 + 1) << 8)(rng.randrange(8, 24))),
         (mc.LOCK, lambda: mc.lock_word(rng.randrange(1, 4), rng.randrange(1, 3),
                                        rng.randrange(0, 3), rng.choice([0, 0, 4, 8]))),
         (mc.RATE, lambda: mc.rate_word(rng.randrange(12, 17), rng.randrange(0, 256))),
@@ -61,12 +61,15 @@ def random_stimulus(seed, n_edges=24000):
         (mc.CTRL, lambda: mc.ctrl_word(direct=1, open_loop=1)),
         (mc.LMS, lambda: rng.randrange(0, 65536) & 0xFFF0),
         (mc.WIN, lambda: rng.randrange(0, 8)),
+        (mc.WIN, lambda: rng.randrange(3, 256) << 8 | rng.randrange(8, 24)),   # tolerance > W/8
+        (mc.RATE, lambda: mc.rate_word(16, rng.randrange(1, 256))),            # N over 16
+        (mc.STATUS, lambda: rng.randrange(0, 65536) | 1 << rng.choice([0, 4, 8, 9, 11, 15])),
         (mc.LOCK, lambda: rng.randrange(0, 65536) & ~0x7),
         (rng.randrange(8, 16), lambda: rng.randrange(0, 65536)),
     ]
     # start: small waits and windows so that the sequencer goes round its states
     stim.append((4, mc.SEQ, 0x0201))
-    pend = [(mc.WIN, 0x0310), (mc.LOCK, mc.lock_word(2, 1, 1, 0)), (mc.CTRL, mc.ctrl_word())]
+    pend = [(mc.WIN, 0x0210), (mc.LOCK, mc.lock_word(2, 1, 1, 0)), (mc.CTRL, mc.ctrl_word())]
     while len(stim) < n_edges:
         if seg_left <= 0:
             seg_left = rng.randrange(200, 2000)

@@ -78,7 +78,7 @@ def test_int_mode_writes(monkeypatch):
     w = loop.ctrl_words({"band": 7}, 130.5, True)
     assert [a for a, _ in w] == [mctrl.CTRL, mctrl.RATE, mctrl.WIN, mctrl.CTRL]
     assert w[1][1] == 0x0E00                             # N = 14, frac 0
-    assert w[2][1] == 0x0408                             # lock window 8 cycles, tolerance 4
+    assert w[2][1] == 0x0108                             # lock window 8 cycles, tolerance 1
     for _, v in (w[0], w[3]):
         assert v & mctrl.FRAC == 0 and v & mctrl.RUN and (v >> 8) & 15 == 7
     assert w[0][1] & mctrl.OPEN and not w[0][1] & mctrl.DIRECT

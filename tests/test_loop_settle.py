@@ -134,7 +134,7 @@ def test_lock_flag_rises_in_the_mirror_with_the_window_written(monkeypatch):
     the reset's 4 x 64."""
     monkeypatch.setattr(loop, "MODE", "frac")
     w = loop.ctrl_words({"band": 7}, 130.5, True)
-    assert w[2] == (mctrl.WIN, 0x0408)
+    assert w[2] == (mctrl.WIN, 0x0108)
     m = mctrl.RudiCtrl()
     cp_at = lock_at = None
     for k in range(80):
