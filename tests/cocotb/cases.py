@@ -59,8 +59,8 @@ def band_freq(params, band, v=None):
     return pl.f_vco(float(params["hold"]["vctrl_v"]) if v is None else v, band)
 
 
-VCTRL_TOP = 0.50              # the loop's vctrl range, 0.25 to 0.50 V (the vco bench's VLO..VHI)
-VCTRL_BOTTOM = 0.25
+VCTRL_TOP = 0.50              # the top of the loop's vctrl range, 0.25 to 0.50 V (the vco
+                              # bench's VLO..VHI)
 
 
 def shift_reference(plant, dt):
