@@ -5,8 +5,9 @@
 // edge count (rudi_fbcount). Both are judged in windows of `win` reference cycles:
 //   frequency: the fb edges counted in the window, c, within `ftol` of win (|c - win| <= ftol);
 //              one count is 1/win of the frequency (1.6 % at the default 64).
-//   phase:     early did not keep one value for 8 * run_max reference cycles in a row or more
-//              in the window (run_max = 0 turns this test off). In lock the loop holds the
+//   phase:     in lock, early did not keep one value for 8 * run_max reference cycles in a row
+//              or more in the window (run_max = 0 turns this test off); before lock the phase
+//              test is the change of early in the last window (below). In lock the loop holds the
 //              phase error at the PFD about zero (the pump's balance) and early, which flips
 //              where the phase error does (circuits/pfd.sp: a mutual-exclusion element, no
 //              clock, no setup time), takes both values, in runs set by the noise: in the loop
@@ -22,7 +23,11 @@
 //              sign detector cannot tell them from noise.
 // A window is good when both hold. lock rises at the end of a window in which early took both
 // values (changed at least once) after lock_n good windows in a row, and falls after loss_n bad
-// windows in a row. The first condition is the phase having reached early's threshold: after a
+// windows in a row. Before lock the run limit does not judge the windows: after a band search
+// the phase comes in from one side along the filter zero's slow tail (R1 C1, about 72 cycles),
+// which at ss_hot outlasted the limit (early 0 for 371 cycles from the start of ACQ at the rate
+// change); the limit then threw away the windows that counted W and lock came lock_n windows
+// after the phase arrived (docs/notes/logic-relock-pull-in.md). The first condition is the phase having reached early's threshold: after a
 // band search the loop pulls the phase in from one side, and the windows count exactly win fb
 // edges well before it arrives. In the loop model with the tt corner's measured parameter file
 // (noise on) early kept one value for the whole of the pull-in, 321 cycles from the start of ACQ:
@@ -76,7 +81,9 @@ module rudi_lock (
     wire       chg     = e_r != e_prev;
     wire [8:0] run_d   = !chg ? ((run == 9'h1FF) ? run : run + 9'd1) : 9'd1;
     wire       flip_w  = flip || chg;      // early took both values in this window
-    wire       run_hit = run_max != 6'd0 && run_d >= {run_max, 3'b000};
+    // the run limit judges the phase in lock; before lock the phase test is early's change in
+    // the window that ends lock_n good ones (a pull-in from one side may outlast the limit)
+    wire       run_hit = lock && run_max != 6'd0 && run_d >= {run_max, 3'b000};
     wire [9:0] count   = fb_cnt - c0;
     wire [9:0] target  = {2'b00, win};
     wire [9:0] ferr    = (count > target) ? count - target : target - count;
