@@ -242,6 +242,81 @@ def spice_number(s):
     return float(s)
 
 
+def _mismatch_measure(c, folder):
+    from benches import mismatch
+    t0 = time.thread_time()
+    res = mismatch.measure(c, c["netlist"], folder, workers=1)
+    res["python_cpu_s"] = time.thread_time() - t0
+    res["folder"] = str(folder)
+    return res
+
+
+def mismatch_rows(p, future):
+    """The trim rows with the worst mismatch draws (model/rows.py trim_mismatch_rows) from this
+    run's dies (benches/mismatch.py measure, schematic): the draw whose early threshold lies
+    furthest from the plant's own lock point once applied, and the die with the largest up/down
+    mismatch at the lock vctrl if it is another. Prints the draws and the worst gain error and
+    spur over them."""
+    from benches import mismatch
+    res = future.result()
+    t0 = time.thread_time()
+    seeds = [t for t in res["dies"] if t != "nom"]
+    draws = {t: mismatch.draw_for(res, t) for t in seeds}
+    plant = {t: rows.with_mismatch(p, d)["mismatch_draw"]["plant_early_minus_lock_s"]
+             for t, d in draws.items()}
+    w_early = mismatch.worst_of(plant)[0]
+    w_updn = mismatch.worst_of({t: res["dies"][t]["updn_pct"] for t in seeds})[0]
+    print("note: mismatch dies (schematic, benches/mismatch.py in %s; %d seeds, delvtrand sigma "
+          "%.1f mV / sqrt(fins) on %d devices of cp, bias and pfd; vctrl %.3f V, code %d): %s" % (
+              res["folder"], len(seeds), res["sigma"]["per_fin_v"] * 1e3,
+              res["sigma"]["devices"], res["lock_vctrl_v"], res["early_code"], "; ".join(
+                  "seed %d: up %.2f dn %.2f uA (%+.2f %%), early %+.2f ps, lock %+.2f ps (fb - ref), "
+                  "early - lock %+.2f ps, in the plant %+.2f ps" % (
+                      res["dies"][t]["seed"], res["dies"][t]["i_up_lock_a"] * 1e6,
+                      res["dies"][t]["i_dn_lock_a"] * 1e6, res["dies"][t]["updn_pct"],
+                      res["dies"][t]["threshold_s"] * 1e12, -res["dies"][t]["lock_s"] * 1e12,
+                      res["dies"][t]["early_minus_lock_s"] * 1e12, plant[t] * 1e12)
+                  for t in seeds)))
+    print("mismatch_worst_updn_pct = %.4f" % abs(res["dies"][w_updn]["updn_pct"]))
+    print("mismatch_worst_updn_seed = %d" % res["dies"][w_updn]["seed"])
+    print("mismatch_worst_early_minus_lock_ps = %.4f" % (abs(mismatch.worst_of(
+        {t: res["dies"][t]["early_minus_lock_s"] for t in seeds})[1]) * 1e12))
+    print("mismatch_worst_plant_early_minus_lock_ps = %.4f" % (abs(plant[w_early]) * 1e12))
+    print("mismatch_worst_plant_seed = %d" % res["dies"][w_early]["seed"])
+    worst_g, worst_s, bad = None, None, []
+    for t in dict.fromkeys([w_early, w_updn]):
+        r = rows.trim_mismatch_rows(p, draws[t])
+        d = r["draw"]
+        if r["errors"]:
+            bad += r["errors"]
+            print("error: trim with the draw of seed %d: %s" % (d["seed"], "; ".join(r["errors"])))
+            continue
+        print("note: trim with the draw of seed %d (model; pump code %s ratios to the nominal die, "
+              "early threshold %+.3f ps, moved %+.3f ps: the die's early - lock %+.3f ps against the "
+              "nominal die's and the plant's lock %+.3f ps): gain error %.4f %% (%d+%d/256 from %+.0f "
+              "%%), spur %.3f dBc (%d+%d/256 from %+.0f %%)%s" % (
+                  d["seed"], ",".join(str(k) for k in draws[t]["ratio"]), r["threshold_s"] * 1e12,
+                  d["threshold_move_s"] * 1e12, d["early_minus_lock_shift_s"] * 1e12,
+                  d["plant_lock_shift_s"] * 1e12, r["gain_error_pct"], r["gain_worst"][0],
+                  r["gain_worst"][1], r["gain_worst"][2] * 100, r["spur_dbc"], r["spur_worst"][0],
+                  r["spur_worst"][1], r["spur_worst"][2] * 100,
+                  ("; no trim_done: %s" % ", ".join(r["not_done"])) if r["not_done"] else ""))
+        if worst_g is None or r["gain_error_pct"] > worst_g[0]:
+            worst_g = (r["gain_error_pct"], d["seed"])
+        if worst_s is None or r["spur_dbc"] > worst_s[0]:
+            worst_s = (r["spur_dbc"], d["seed"])
+    if bad:
+        raise RuntimeError("trim with mismatch: %d case(s) not run" % len(bad))
+    print("trim_mismatch_gain_error_pct = %.4f" % worst_g[0])
+    print("trim_mismatch_gain_error_seed = %d" % worst_g[1])
+    print("trim_mismatch_spur_dbc = %.3f" % worst_s[0])
+    print("trim_mismatch_spur_seed = %d" % worst_s[1])
+    print("mismatch_ngspice_cpu_minutes = %.3f" % (res["cpu_s"] / 60))
+    print("mismatch_python_cpu_minutes = %.3f" % ((res["python_cpu_s"] + time.thread_time() - t0)
+                                                 / 60))
+    return True
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--write-params", action="store_true",
@@ -251,6 +326,7 @@ def main():
     args = ap.parse_args()
     t_start = time.time()
     cpu0 = time.process_time()
+    mm_future = None
     if args.params:
         p = json.loads(pathlib.Path(args.params).read_text())
         c = {"name": p.get("corner", "?"), "dir": pathlib.Path(".")}
@@ -265,6 +341,10 @@ def main():
         fn = functions()
         folder = c["dir"]
         folder.mkdir(parents=True, exist_ok=True)
+        # the mismatch dies (benches/mismatch.py measure): this run's own, in its own folder,
+        # beside the block runs
+        mm_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        mm_future = mm_pool.submit(_mismatch_measure, c, folder / "mismatch")
         try:
             with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
                 p = measure(c, fn, c["netlist"], folder, pool, print)
@@ -384,6 +464,11 @@ def main():
             print("trim_not_done_cases = %d" % len(r["not_done"]))
             print("spur_dbc = %.3f" % r["spur_dbc"])
             print("gain_error_pct = %.4f" % r["gain_error_pct"])
+    sys.stdout.flush()
+    if mm_future is not None:
+        group("trim with mismatch", lambda q: mismatch_rows(q, mm_future))
+    else:
+        print("note: no mismatch rows (a study on a parameter file: no dies measured)")
     sys.stdout.flush()
     r = group("jitter cross-check", rows.jitter_cross_check)
     if r:

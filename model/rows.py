@@ -511,3 +511,102 @@ def jitter_cross_check(params, nint=14, frac=96, cycles=2 ** 15, f_lo=3e4):
     return {"time_domain_ps": td, "estimate_ps": est["jitter_ps"], "band_hz": (f_lo, noise.F_HI),
             "where": "band %d, N = %d + %d/256 (%.5f GHz), gain word %d, %d reference cycles" % (
                 band, nint, frac, f / 1e9, gain, cycles)}
+
+
+# ---------------------------------------------------------------------------------------------
+# a mismatch draw applied to the parameter file, and the trim rows with it
+# ---------------------------------------------------------------------------------------------
+
+# The trim cases of the mismatch rows: the six points and two start errors of the trim rows as
+# they stood when these rows were added (a fixed set, so that their cost does not follow a wider
+# set of trim points).
+MISMATCH_TRIM_POINTS = ((12, 1), (12, 128), (14, 3), (14, 96), (15, 255), (13, 64))
+MISMATCH_START_ERRORS = (0.05, -0.05)
+
+
+def model_lock_advance(i_up, i_dn, w):
+    """The fb advance (s, + = fb before ref) at which the plant of model/loop.py puts no net
+    charge into the filter in a cycle, with pump currents I_UP, I_DN (A) and the reset pulse W
+    (s): fb leading by a, dn is on for a + w and up for w, so a = w (i_up / i_dn - 1); fb lagging
+    by e, up is on for e + w, so the advance is -e = w (1 - i_dn / i_up)."""
+    if not (i_up > 0 and i_dn > 0 and w > 0):
+        raise ValueError("currents and pulse must be positive: %r, %r, %r" % (i_up, i_dn, w))
+    if i_up >= i_dn:
+        return w * (i_up / i_dn - 1.0)
+    return w * (1.0 - i_dn / i_up)
+
+
+def with_mismatch(params, draw):
+    """A copy of PARAMS with a mismatch draw applied (benches/mismatch.py draw_for):
+      cp.i_up_a, cp.i_dn_a  of each code in draw["ratio"] multiplied, point by point, by the
+                            draw's ratios to the nominal die (interpolated onto the file's vctrl
+                            grid); the other codes as they are;
+      early.threshold_s     moved so that the plant's early threshold against its own lock point
+                            moves as the transistors' did: by draw["early_minus_lock_shift_s"]
+                            (the die's threshold minus its lock point, against the nominal
+                            die's) plus the shift of the plant's lock point that the scaled
+                            currents make (model_lock_advance at the draw's code and lock vctrl,
+                            with the file's reset pulse), which the plant makes itself.
+    The copy carries "mismatch_draw" (seed, the threshold's move, the plant's lock shift)."""
+    import copy
+    p = copy.deepcopy(params)
+    vs = np.asarray(p["cp"]["vctrl_v"], float)
+    dv = np.asarray(draw["vctrl_v"], float)
+    if dv.ndim != 1 or dv.size < 2 or not np.all(np.diff(dv) > 0):
+        raise ValueError("the draw's vctrl grid is not increasing")
+    if not draw["ratio"]:
+        raise ValueError("the draw holds no pump code")
+    for code, r in draw["ratio"].items():
+        code = int(code)
+        if not 0 <= code < len(p["cp"]["i_up_a"]):
+            raise ValueError("pump code %r" % (code,))
+        for side, key in (("up", "i_up_a"), ("dn", "i_dn_a")):
+            ratio = np.asarray(r[side], float)
+            if ratio.shape != dv.shape or not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+                raise ValueError("code %d %s: ratios %r" % (code, side, r[side]))
+            p["cp"][key][code] = [float(x) for x in
+                                  np.asarray(p["cp"][key][code], float) * np.interp(vs, dv, ratio)]
+    code = int(draw["code"])
+    v = float(draw["lock_vctrl_v"])
+    w = float(params["pfd"]["reset_pulse_s"])
+
+    def lock(q):
+        return model_lock_advance(float(np.interp(v, vs, q["cp"]["i_up_a"][code])),
+                                  float(np.interp(v, vs, q["cp"]["i_dn_a"][code])), w)
+    shift = float(draw["early_minus_lock_shift_s"])
+    if not math.isfinite(shift):
+        raise ValueError("early_minus_lock_shift_s %r" % (shift,))
+    plant_shift = lock(p) - lock(params)
+    p["early"]["threshold_s"] = float(params["early"]["threshold_s"]) + shift + plant_shift
+    p["mismatch_draw"] = {"seed": draw.get("seed"), "threshold_move_s": shift + plant_shift,
+                          "early_minus_lock_shift_s": shift, "plant_lock_shift_s": plant_shift,
+                          "plant_early_minus_lock_s": p["early"]["threshold_s"] - lock(p)}
+    return p
+
+
+def trim_mismatch_rows(params, draw, points=MISMATCH_TRIM_POINTS,
+                       start_errors=MISMATCH_START_ERRORS):
+    """The trim's spur and gain error (trim_run, every point and start error) on the parameter
+    file with the draw applied (with_mismatch): the worst of each, as trim_rows takes them. A case
+    that can't be run is listed in "errors" and the worst figures are then not given."""
+    p = with_mismatch(params, draw)
+    res, errors, not_done = {}, [], []
+    for nint, frac in points:
+        for e in start_errors:
+            try:
+                sp, ge, _ = trim_run(p, nint, frac, e)
+            except (RowError, ValueError) as x:
+                errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
+                continue
+            res[(nint, frac, e)] = {"spur": sp, "gain": ge}
+            if not ge.get("trim_done", True):
+                not_done.append("%d+%d/256 from %+.0f %%" % (nint, frac, e * 100))
+    out = {"each": res, "errors": errors, "not_done": not_done, "draw": p["mismatch_draw"],
+           "threshold_s": p["early"]["threshold_s"]}
+    if errors or not res:
+        return out
+    ws = max(res, key=lambda k: res[k]["spur"]["dbc"])
+    wg = max(res, key=lambda k: res[k]["gain"]["pct"])
+    out.update(spur_dbc=res[ws]["spur"]["dbc"], spur_worst=ws,
+               gain_error_pct=res[wg]["gain"]["pct"], gain_worst=wg)
+    return out

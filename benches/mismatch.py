@@ -1,0 +1,942 @@
+#!/usr/bin/env python3
+"""Bench `mismatch`: fixed-seed threshold mismatch where the lock point and the DTC gain trim rest
+on matching: the charge pump (circuits/cp.sp), the bias cell that feeds it (circuits/bias.sp) and
+the PFD with its early detector (circuits/pfd.sp). Schematic, one corner a run:
+    signoff sim signoff/rudi.toml mismatch --corner tt
+
+What is drawn, on which devices. Every transistor of the cells cp (65), bias (10) and pfd (27 of
+its own and 2 x 11 in its two pfd_half instances, each instance drawn on its own: 49) carries an
+instance parameter delvtrand (V), 124 devices a die (printed as devices_drawn). The reading is the one the project takes for
+the specification's mismatch (the corner's vt_sigma, 20 mV): vt_sigma is the sigma of one fin, and
+an instance of fins = nfin x nf x m (m of the X instances above it included) draws a Gaussian of
+sigma vt_sigma / sqrt(fins) (Pelgrom's area law: the fins' offsets average; a longer gate is not
+credited). In ngspice with the kit's OSDI BSIM-CMG model delvtrand lowers the threshold by its
+value for both polarities (docs/notes/phases-delvtrand.md); the draws' signs are random. The
+draws of seed S come from numpy's default_rng((S, crc32(cell name))), one stream a cell (so that
+a device added to one cell moves no other cell's draws), in the order the devices stand in the
+cell, an X instance's devices at its place (pfd: xu's, xd's, then its own). The same seed gives
+the same die at every corner and in every deck. Drawn: the pump's sources, switches, replica and
+error amplifier, code gates, pon logic, steering gates and hold stack; the bias cell's
+beta-multiplier core and its mirror outputs (mp5 feeds the pump: it scales up and down alike, so
+it moves the pump's current and the loop's gain, not the up/down balance); the PFD's two flops,
+its reset path, the mutual-exclusion element and the latch that make `early`, and mdq. Not drawn:
+the bench's drivers and loads (benches/drivers.sp: src_inv, lg_drv, pfd_in_load, ib_sink), which
+are not the IP, and the passive loop filter (no transistors).
+
+The dies: the nominal one (no draw) and seeds 1..SEEDS, each a copy of the drawn cells under its
+own names in one netlist file (mm_cells.sp). The DC run holds all nine dies side by side, each
+with its own sources, drivers and loads. The early runs take one die each, EARLY_WORKERS at a
+time: nine dies in one transient took 1.6 times the CPU of the nine apart (174 s against about
+9 x 12 s for the same eight cycles, tt), as every die's Newton iterations and step cuts then go
+to all of them, and the nominal die's threshold moved by 0.27 ps against its own deck.
+
+Decks (plain ngspice, the corner's header, the signoff netlist of the cells and benches/drivers.sp
+as the other benches include them):
+  mm_dc_cK     the pump currents at code K (the codes the logic drives, model/ctrl.py's
+               ICP_BY_NINT through model/rows.py icp_for): a DC sweep of vctrl over CP_VCTRL_V
+               (the model bench's grid, 0.15..0.55 V) held by a source (as the blocks bench's
+               pump_currents); each die has two copies of its pump, each with its own copy of
+               its bias cell (the same draw: one die), one with up = 1 and one with dn = 1, their
+               logic ports en, hold, ic0, ic1 through lg_drv. i_up is the current that up = 1
+               sources into vctrl, i_dn the current dn = 1 sinks out of it.
+  mm_early_TAG_R  the early threshold and the lock point: each die's PFD (ref and fb from sources
+               through 500 ohm into two src_inv stages, the same on both inputs) drives its pump
+               (the loop's code, its own bias cell) into its own loop filter (vctrl preset to
+               LOCK_VCTRL_V, the middle of the loop's range), `early` loaded by pfd_in_load. After
+               EARLY_START cycle(s) at zero advance each cycle gives fb one advance (fb before
+               ref); each die has its own fb source, so that each narrows on its own threshold.
+               A die's reads of all runs are pooled. Run 0 tries EARLY_SCANS[0] advances evenly
+               over EARLY_SPAN (ends included); each later run EARLY_SCANS[1] advances strictly
+               inside the die's bracket (the highest advance that read 0 and the lowest that read
+               1), or over the zone where the reads overlap and a tenth of it either side (near a
+               tie the mutual-exclusion element reads either way; a zone wider than
+               EARLY_MIXED_MAX fails the bench), or, for a die whose early has not flipped yet,
+               beyond its reads on the side that did not flip, EARLY_WIDEN times their span
+               (advances()); the order of a run's advances is shuffled with a fixed seed.
+               EARLY_RUNS runs when a die has flipped, EARLY_MAX_RUNS at most: with 6 and 4
+               the bracket is 2.4 ps after run 0 and 0.48 ps after run 1.
+               From each cycle: the advance at the pins (ref's minus fb's mid-supply crossing),
+               early at the falling ref edge (as the logic takes it), the charge into the filter
+               over the cycle (the current through the pump's output, a quarter period before
+               the edge to three quarters after) and the up and dn pulse widths at mid-supply.
+               threshold: the middle of the bracket (the blocks bench's early_threshold reading);
+               pfd offset: up width - dn width at zero advance (a line over the reads within
+               LOCK_FIT_S of it), the PFD's own up/down offset at its outputs (+: up pulses longer
+               than the phase error says); lock: the advance where the charge a cycle is zero,
+               from a line fitted to the charges on the lock's side of the kink at minus the
+               PFD offset (slope -i_dn where fb leads, -i_up where it lags), extended when a
+               die's up/down mismatch puts its lock beyond the reads (lock_advance); the first
+               measured cycles before LOCK_FIRST_CYCLE are left out of the lock fit (a die with a
+               weak bias cell has not settled its pump by then).
+               early_minus_lock = threshold - lock (both as fb advances), the offset the sign-LMS
+               reads (the blocks bench's early_minus_lock_ps).
+The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
+rising source edges as FINE_SEGMENTS gives (on one grid from each ref edge), every MID_STEP over
+MID_SPAN after the falling ones, every START_STEP before the first edge, MAX_STEP between. On the
+nominal die alone at tt, 2 ps corners from 5 to 100 ps (one start cycle, an 80 ps step) gave an
+early threshold of -0.775 ps and a lock advance of -0.648 ps, against -0.768 and -0.672 with the
+blocks bench's span (-20..120 ps at 1 ps), a 40 ps step and two start cycles, and -0.737 and
+-0.682 with 3 ps corners (which took more CPU, not less); the blocks bench's own search gives
+-0.784 ps (model/params/tt.json). Reads within about 0.3 ps of a tie are not repeatable between
+runs that place their advances differently (the nominal die's bracket was -1.0..-0.5 ps in one
+search and -0.69..-0.34 ps in another), which bounds the threshold's resolution; the draws'
+shifts are read against the nominal die of the same search.
+
+Figures printed (name = number; schematic; SI prefixes in the names' units):
+  sigma_per_fin_mv, sigma_min_mv, sigma_max_mv, devices_drawn
+  For the nominal die (nom_) and each seed (sN_): i_up_ua, i_dn_ua at LOCK_VCTRL_V and the loop's
+  code, updn_pct there (100 (up - dn) / mean), updn_range_pct (the worst of 0.20..0.50 V, signed),
+  early_threshold_ps, lock_ps (the lock point as fb - ref, the blocks bench's pfd_lock_ps),
+  early_minus_lock_ps, pfd_offset_ps, early_resolution_ps.
+  The worst: worst_updn_pct (largest |updn_pct|) and its seed, worst_updn_range_pct, worst_icp_
+  spread_pct (the seeds' mean current against the nominal die's, largest |change|),
+  worst_early_minus_lock_ps (largest |early_minus_lock_ps|) and its seed,
+  worst_early_shift_ps (largest |early_minus_lock - the nominal die's|), worst_pfd_offset_ps,
+  worst_threshold_shift_ps; nominal checks against this corner's committed parameter file are
+  printed as notes (the figures of the model bench's run, model/params/CORNER.json).
+  cpu_minutes: the ngspice CPU of the bench's runs.
+Exits non-zero when a run fails (spice.run reads the log), a result file is missing or garbled, a
+figure can't be measured, or early does not flip.
+"""
+import json
+import math
+import pathlib
+import re
+import sys
+import time
+import zlib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+# this script's own folder first on the path would make `model` benches/model.py: the project root
+# goes first (as benches/model.py does)
+sys.path[:] = [str(ROOT)] + [x for x in sys.path if pathlib.Path(x or ".").resolve() !=
+                             ROOT / "benches"]
+from benches import spice  # noqa: E402
+
+DRIVERS = ROOT / "benches" / "drivers.sp"
+SEEDS = tuple(range(1, 9))
+DRAWN_CELLS = ("bias", "cp", "pfd")        # pfd_half is drawn through pfd's two instances
+CP_VCTRL_V = tuple(round(0.15 + 0.025 * k, 4) for k in range(17))   # the model bench's grid
+LOCK_VCTRL_V = 0.375           # the middle of the loop's vctrl range (benches/vco.py VLO..VHI)
+RANGE_VCTRL_V = (0.2, 0.5)     # the blocks bench's LOOP_VCTRL: the up/down balance judged over it
+LOOP_CODES_DEFAULT = (1,)      # the loop's code when the logic's mirror can't be read
+T0 = 1e-9
+SUPPLY_RAMP = 0.8e-9
+EDGE = 15e-12
+EARLY_START = 1
+EARLY_SCANS = (6, 4)           # advances a die in run 0, and in each later run
+EARLY_RUNS = 2
+EARLY_MAX_RUNS = 4
+EARLY_SPAN = (-6e-12, 6e-12)
+EARLY_WIDEN = 3.0
+EARLY_MIXED_MAX = 2e-12
+LOCK_FIT_S = 4e-12
+LOCK_MARGIN_S = 0.2e-12
+LOCK_RESIDUAL_MAX = 0.08e-15   # a fit read further than this from the line fails the bench
+LOCK_FIRST_CYCLE = 3           # the first cycle of a run whose charge the lock fit takes: in a
+                               # search at tt with two start cycles, seed 2 (a bias cell at a
+                               # quarter of the nominal current) put 0.5 fC less into the filter
+                               # in cycle 2 (9 ns) than its neighbours' line, in each of four runs
+MAX_STEP = "80p"
+# (start, end, step) after each cycle's rising source edges: 2 ps corners through the decision
+# (the pins cross about 17 ps after their source's edge at tt, early settles by about 57 ps),
+# 4 ps corners over the pulses' ends and the pump's switching off (its current ends by about
+# 100 ps)
+FINE_SEGMENTS = ((5e-12, 60e-12, 2e-12), (60e-12, 100e-12, 4e-12))
+MID_STEP = 4e-12             # at the falling edges (as the blocks bench's pfd_pulse)
+MID_SPAN = (0.0, 60e-12)
+START_STEP = 10e-12
+EARLY_WORKERS = 2              # dies searched at once (one ngspice run each)
+ORDER_SEED = 7                 # the shuffled order of the advances in a run
+
+
+class Fail(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# the netlist: subcircuits, instances, fins, draws
+# ---------------------------------------------------------------------------------------------
+
+def _statements(lines):
+    """[(first line index, last line index, joined text)] with '+' continuations joined."""
+    out = []
+    i = 0
+    while i < len(lines):
+        j = i
+        text = lines[i]
+        while j + 1 < len(lines) and lines[j + 1].lstrip().startswith("+"):
+            j += 1
+            text += " " + lines[j].lstrip()[1:]
+        out.append((i, j, text))
+        i = j + 1
+    return out
+
+
+def subckts(text):
+    """{name (lower case): {"ports": [...], "body": [statement text, ...]}} of every .subckt."""
+    out = {}
+    cur = None
+    for _, _, st in _statements(text.splitlines()):
+        f = st.split()
+        if not f:
+            continue
+        w = f[0].lower()
+        if w == ".subckt":
+            if len(f) < 2:
+                raise spice.SimulationError("a .subckt line without a name: %r" % st)
+            cur = f[1].lower()
+            if cur in out:
+                raise spice.SimulationError("subckt %s defined twice" % cur)
+            out[cur] = {"ports": f[2:], "body": []}
+        elif w == ".ends":
+            cur = None
+        elif cur is not None:
+            out[cur]["body"].append(st)
+    return out
+
+
+def _params(fields):
+    """{key: value text} of the key=value fields of an instance statement (lower-case keys)."""
+    out = {}
+    for x in fields:
+        if "=" in x:
+            k, v = x.split("=", 1)
+            out[k.strip().lower()] = v.strip()
+    return out
+
+
+def _count(params, key, where):
+    """A device count parameter (nfin, nf, m): 1 when absent, else a positive whole number."""
+    if key not in params:
+        return 1
+    try:
+        v = spice.spice_number(params[key])
+    except ValueError:
+        raise spice.SimulationError("%s: %s=%r is not a number" % (where, key, params[key]))
+    if not (v >= 1 and abs(v - round(v)) < 1e-9):
+        raise spice.SimulationError("%s: %s=%r is not a positive whole number" % (
+            where, key, params[key]))
+    return int(round(v))
+
+
+def is_transistor(statement):
+    """A kit transistor: an OSDI instance (N prefix, as signoff writes the cells) or an M line."""
+    s = statement.lstrip()
+    return s[:1] in ("N", "n", "M", "m")
+
+
+def devices(text, cell, _mult=1, _path="", _cells=None):
+    """Every transistor of subcircuit CELL with its instances' devices at their places:
+    [{"path": "xu.Nmp1", "name": ..., "model": ..., "nfin", "nf", "m", "fins"}], fins =
+    nfin x nf x m x the m of every X instance above. Raises SimulationError for a missing cell
+    or a garbled count."""
+    cells = subckts(text) if _cells is None else _cells
+    key = cell.lower()
+    if key not in cells:
+        raise spice.SimulationError("no subckt %s in the netlist" % cell)
+    out = []
+    for st in cells[key]["body"]:
+        f = st.split()
+        if not f or f[0].startswith("*"):
+            continue
+        name = f[0]
+        if is_transistor(st):
+            pos = [x for x in f[1:] if "=" not in x]
+            if len(pos) < 5:
+                raise spice.SimulationError("%s: a transistor needs 4 nodes and a model: %r" % (
+                    cell, st))
+            p = _params(f[1:])
+            where = "%s %s" % (cell, name)
+            nfin, nf, m = (_count(p, k, where) for k in ("nfin", "nf", "m"))
+            out.append({"path": _path + name, "name": name, "model": pos[4], "nfin": nfin,
+                        "nf": nf, "m": m, "fins": nfin * nf * m * _mult})
+        elif name[:1] in ("x", "X"):
+            pos = [x for x in f[1:] if "=" not in x]
+            sub = pos[-1].lower() if pos else ""
+            if sub in cells:
+                m = _count(_params(f[1:]), "m", "%s %s" % (cell, name))
+                out += devices(text, sub, _mult * m, _path + name + ".", cells)
+    return out
+
+
+def cell_seed(seed, cell):
+    """The seed sequence entropy of a cell's draws: (seed, crc32 of the cell's name)."""
+    return (int(seed), zlib.crc32(cell.lower().encode()))
+
+
+def draw(devs, seed, vt_sigma, cell):
+    """delvtrand (V) of each device of DEVS (devices()): Gaussian, sigma vt_sigma / sqrt(fins),
+    from numpy's default_rng(cell_seed(seed, cell)), in the devices' order."""
+    if not vt_sigma > 0:
+        raise ValueError("vt_sigma must be positive, not %r" % (vt_sigma,))
+    fins = np.array([d["fins"] for d in devs], dtype=float)
+    if np.any(fins < 1):
+        raise ValueError("a device with no fins")
+    z = np.random.default_rng(cell_seed(seed, cell)).standard_normal(len(devs))
+    return z * vt_sigma / np.sqrt(fins)
+
+
+def sigma_summary(text, vt_sigma, cells=DRAWN_CELLS):
+    """(per-fin sigma, smallest instance sigma, largest, device count) over CELLS."""
+    devs = [d for c in cells for d in devices(text, c)]
+    if not devs:
+        raise spice.SimulationError("no transistors in %s" % (cells,))
+    s = [vt_sigma / math.sqrt(d["fins"]) for d in devs]
+    return vt_sigma, min(s), max(s), len(devs)
+
+
+def die_cells(text, seed, vt_sigma, tag, cells=DRAWN_CELLS):
+    """The netlist text of one die: every cell of CELLS (and every subckt below them, one copy an
+    instance) under the name NAME_TAG, each transistor with delvtrand appended (seed None: the
+    nominal die, no delvtrand). Returns (text, {path: delvtrand})."""
+    allc = subckts(text)
+    out_lines = []
+    values = {}
+
+    def emit(cell, newname, dv_iter, path):
+        body = []
+        for st in allc[cell]["body"]:
+            f = st.split()
+            if not f:
+                continue
+            if is_transistor(st) and not f[0].startswith("*"):
+                dv = next(dv_iter)
+                if "delvtrand" in st.lower():
+                    raise spice.SimulationError("%s %s already carries delvtrand" % (cell, f[0]))
+                values[path + f[0]] = dv
+                body.append(st if seed is None else st + " delvtrand=%.6e" % dv)
+            elif f[0][:1] in ("x", "X"):
+                pos = [x for x in f[1:] if "=" not in x]
+                sub = pos[-1].lower() if pos else ""
+                if sub in allc:
+                    child = "%s_%s" % (newname, f[0].lower())
+                    emit(sub, child, dv_iter, path + f[0] + ".")
+                    k = len(f) - 1 - f[::-1].index(pos[-1])
+                    f[k] = child
+                    body.append(" ".join(f))
+                else:
+                    body.append(st)
+            else:
+                body.append(st)
+        out_lines.append(".subckt %s %s" % (newname, " ".join(allc[cell]["ports"])))
+        out_lines.extend(body)
+        out_lines.append(".ends %s" % newname)
+        out_lines.append("")
+
+    for cell in cells:
+        devs = devices(text, cell, _cells=allc)
+        dv = np.zeros(len(devs)) if seed is None else draw(devs, seed, vt_sigma, cell)
+        it = iter(dv)
+        emit(cell.lower(), "%s_%s" % (cell.lower(), tag), it, cell.lower() + ".")
+        if next(it, None) is not None:
+            raise AssertionError("draws left over in %s" % cell)
+    return "\n".join(out_lines) + "\n", values
+
+
+def dies(seeds):
+    """[(tag, seed)]: the nominal die first, then each seed."""
+    return [("nom", None)] + [("s%d" % s, int(s)) for s in seeds]
+
+
+def write_cells(text, seeds, vt_sigma, folder):
+    """mm_cells.sp in FOLDER: every die's cells; returns its path."""
+    parts = ["* dies of bench mismatch: the nominal cells and one drawn copy a seed "
+             "(benches/mismatch.py)"]
+    for tag, seed in dies(seeds):
+        t, _ = die_cells(text, seed, vt_sigma, tag)
+        parts.append("* die %s (seed %s)\n%s" % (tag, seed, t))
+    path = pathlib.Path(folder) / "mm_cells.sp"
+    path.write_text("\n".join(parts))
+    return path
+
+
+# ---------------------------------------------------------------------------------------------
+# result files
+# ---------------------------------------------------------------------------------------------
+
+def read_table(path, need):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}, the first
+    column under "time" or the sweep's name as "x". Raises SimulationError when the file is
+    missing, garbled, short, not finite, or lacks a vector of NEED."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise spice.SimulationError("%s: %s" % (path.name, e))
+    if len(lines) < 3:
+        raise spice.SimulationError("%s: %d lines" % (path.name, len(lines)))
+    names = [x.lower() for x in lines[0].split()]
+    try:
+        a = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise spice.SimulationError("%s: garbled: %s" % (path.name, e))
+    if a.ndim != 2 or a.shape[1] != len(names) or a.shape[0] < 2:
+        raise spice.SimulationError("%s: shape %s against %d names" % (path.name, a.shape,
+                                                                       len(names)))
+    if not np.all(np.isfinite(a)):
+        raise spice.SimulationError("%s: values not finite" % path.name)
+    cols = {"x": a[:, 0]}
+    for k, n in enumerate(names[1:], 1):
+        cols[n] = a[:, k]
+    missing = [n for n in need if n.lower() not in cols]
+    if missing:
+        raise spice.SimulationError("%s: no vector %s" % (path.name, ", ".join(missing)))
+    return cols
+
+
+# ---------------------------------------------------------------------------------------------
+# deck pieces
+# ---------------------------------------------------------------------------------------------
+
+def _head(c, netlist_path, cells_path, title):
+    return ("* %s, corner %s (benches/mismatch.py)\n.include %s\n.include %s\n.include %s\n"
+            ".include %s\n" % (title, c["name"], c["header"], netlist_path, DRIVERS, cells_path))
+
+
+def _logic(name, node, level):
+    """A logic level as the logic drives it: a source into lg_drv (benches/drivers.sp)."""
+    return "v%s %s_s 0 %s\nx%s vdd 0 %s_s %s lg_drv\n" % (name, name, level, name, name, node)
+
+
+def _lv(bit):
+    return "{vdd}" if bit else "0"
+
+
+def _code_logic(code):
+    if not 0 <= int(code) <= 3:
+        raise ValueError("pump code %r" % (code,))
+    code = int(code)
+    return (_logic("en", "en", "{vdd}") + _logic("hold", "hold", "0") +
+            _logic("ic0", "ic0", _lv(code & 1)) + _logic("ic1", "ic1", _lv(code >> 1)))
+
+
+def dc_deck(c, netlist_path, cells_path, seeds, code, vctrls=CP_VCTRL_V):
+    name = "mm_dc_c%d" % code
+    lo, hi = min(vctrls), max(vctrls)
+    step = round(vctrls[1] - vctrls[0], 6)
+    b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
+         "vs vdd 0 {vdd}", "vhi hi 0 {vdd}", _code_logic(code)]
+    vecs = []
+    for tag, _ in dies(seeds):
+        for side, ports in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0")):
+            t = side + tag
+            b += ["xb%s vdd 0 vdd ib%s ibd%s ibv%s bias_%s" % (t, t, t, t, tag),
+                  "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
+                  "xc%s vdd 0 %s en hold ic0 ic1 ib%s o%s cp_%s" % (t, ports, t, t, tag),
+                  "vm%s o%s vx 0" % (t, t)]
+            vecs.append("i(vm%s)" % t)
+    b += ["vx vx 0 0.35", ".dc vx %.6f %.6f %.6f" % (lo, hi + 1e-6, step),
+          ".control", "set wr_singlescale", "set wr_vecnames", "run",
+          "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
+    return name, "\n".join(b)
+
+
+def pump_currents(c, netlist_path, cells_path, folder, seeds, code, vctrls=CP_VCTRL_V):
+    """{tag: (i_up, i_dn)} in A at each of vctrls, every die, pump code CODE (one DC run)."""
+    name, deck = dc_deck(c, netlist_path, cells_path, seeds, code, vctrls)
+    spice.run(folder, name, deck)
+    tags = [t for t, _ in dies(seeds)]
+    cols = read_table(pathlib.Path(folder) / (name + ".txt"),
+                      ["i(vmu%s)" % t for t in tags] + ["i(vmd%s)" % t for t in tags])
+    return currents_from_table(cols, tags, vctrls, name)
+
+
+def currents_from_table(cols, tags, vctrls, name="dc"):
+    """{tag: (i_up list, i_dn list)} from a DC table: i(vmuTAG) is what the up pump pushes out of
+    its vctrl port, -i(vmdTAG) what the dn pump pulls into its own; the sweep must hold vctrls."""
+    vs = cols["x"]
+    out = {}
+    for v in vctrls:
+        if np.min(np.abs(vs - v)) > 1e-6:
+            raise spice.SimulationError("%s: the sweep has no point at %g V" % (name, v))
+    idx = [int(np.argmin(np.abs(vs - v))) for v in vctrls]
+    for t in tags:
+        iu = cols["i(vmu%s)" % t][idx]
+        idn = -cols["i(vmd%s)" % t][idx]
+        if np.any(iu <= 0) or np.any(idn <= 0):
+            raise spice.SimulationError("%s: a pump current of die %s is not of the right sign"
+                                        % (name, t))
+        out[t] = ([float(x) for x in iu], [float(x) for x in idn])
+    return out
+
+
+def _clock_pwl(edges, tref):
+    pts = ["0 0"]
+    for t in edges:
+        pts.append("%.6e 0 %.6e {vdd}" % (t, t + EDGE))
+        tf = t + 0.5 * tref
+        pts.append("%.6e {vdd} %.6e 0" % (tf, tf + EDGE))
+    return "pwl(%s)" % " ".join(pts)
+
+
+def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
+    """Times (s) of the breakpoints that set the step: for each (start, end, step) of
+    FINE_SEGMENTS, every step from the earliest rising edge of the cycle (ref's or any die's fb)
+    + start to the latest + end, on one grid from each ref edge; every MID_STEP over MID_SPAN
+    after the falling edges; every START_STEP before T0."""
+    pts = set()
+    fs = 1e-15
+    for k, tr in enumerate(ref_edges):
+        fbs = [e[k] for e in fb_edge_sets]
+        for start, end, step in FINE_SEGMENTS:
+            lo = min([tr] + fbs) + start
+            hi = max([tr] + fbs) + end
+            n0 = math.floor((lo - tr) / step + 1e-9)
+            n1 = math.ceil((hi - tr) / step - 1e-9)
+            pts.update(int(round((tr + n * step) / fs)) for n in range(n0, n1 + 1))
+        if MID_STEP:
+            flo = min([tr] + fbs) + 0.5 * tref + MID_SPAN[0]
+            fhi = max([tr] + fbs) + 0.5 * tref + MID_SPAN[1]
+            pts.update(int(round(t / fs)) for t in np.arange(flo, fhi, MID_STEP))
+    pts.update(int(round(t / fs)) for t in np.arange(START_STEP, T0, START_STEP))
+    return sorted(p * fs for p in pts if 0 < p < tstop / fs)
+
+
+def early_deck(c, netlist_path, cells_path, name, tags, advances, code):
+    """One early run of the dies TAGS: ADVANCES {tag: [fb advance (s) of each measured cycle]}
+    (the same count for every die); EARLY_START cycles at zero advance before them."""
+    tref = 1.0 / c["fref"]
+    n = {len(advances[t]) for t in tags}
+    if len(n) != 1:
+        raise ValueError("every die needs the same number of advances")
+    ncyc = EARLY_START + n.pop()
+    ref_edges = [T0 + k * tref for k in range(ncyc)]
+    fb = {t: [T0 + k * tref - (advances[t][k - EARLY_START] if k >= EARLY_START else 0.0)
+              for k in range(ncyc)] for t in tags}
+    tstop = T0 + (ncyc - 0.25) * tref
+    bp = breakpoints(ref_edges, list(fb.values()), tref, tstop)
+    b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
+         "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP, "vref rs0 0 %s" % _clock_pwl(ref_edges, tref),
+         _code_logic(code)]
+    ics = []
+    vecs = []
+    for t in tags:
+        b += ["rref%s rs0 rs1%s 500" % (t, t),
+              "xdr1%s vdd 0 rs1%s rs2%s src_inv" % (t, t, t),
+              "xdr2%s vdd 0 rs2%s ref%s src_inv" % (t, t, t),
+              "vfb%s fs0%s 0 %s" % (t, t, _clock_pwl(fb[t], tref)),
+              "rfb%s fs0%s fs1%s 500" % (t, t, t),
+              "xdf1%s vdd 0 fs1%s fs2%s src_inv" % (t, t, t),
+              "xdf2%s vdd 0 fs2%s fb%s src_inv" % (t, t, t),
+              "cref%s ref%s 0 {cwire}" % (t, t), "cfb%s fb%s 0 {cwire}" % (t, t),
+              "xp%s vdd 0 ref%s fb%s up%s upb%s dn%s dnb%s early%s pfd_%s" % (
+                  t, t, t, t, t, t, t, t, t),
+              "cwu%s up%s 0 {cwire}" % (t, t), "cwub%s upb%s 0 {cwire}" % (t, t),
+              "cwd%s dn%s 0 {cwire}" % (t, t), "cwdb%s dnb%s 0 {cwire}" % (t, t),
+              "xb%s vdd 0 vdd ibcp%s ibd%s ibv%s bias_%s" % (t, t, t, t, t),
+              "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
+              "xc%s vdd 0 up%s upb%s dn%s dnb%s en hold ic0 ic1 ibcp%s vcp%s cp_%s" % (
+                  t, t, t, t, t, t, t, t),
+              "vm%s vcp%s vctrl%s 0" % (t, t, t),
+              "xlpf%s vctrl%s 0 lpf" % (t, t),
+              "xel%s vdd 0 early%s pfd_in_load" % (t, t)]
+        ics += ["v(vctrl%s)=%g" % (t, LOCK_VCTRL_V), "v(xlpf%s.vc1)=%g" % (t, LOCK_VCTRL_V)]
+        vecs += ["i(vm%s)" % t] + ["v(%s%s)" % (x, t) for x in ("early", "ref", "fb", "up", "dn")]
+    b.append("vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k" % " ".join("%.6e 0" % x for x in bp))
+    b += [".ic " + " ".join(ics),
+          ".tran 0.5p %.6e 0 %s uic" % (tstop, MAX_STEP),
+          ".control", "set wr_singlescale", "set wr_vecnames", "run",
+          "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
+    return "\n".join(b), vecs, ncyc
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    s = np.sign(np.asarray(v) - level)
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return np.array([t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]) for i in idx])
+
+
+def cycle_reads(t, cols, tag, vdd, tref, ncyc, start=EARLY_START):
+    """[(pin advance, early, charge, up width - dn width)] of cycles START..NCYC-1 of one die."""
+    rr = crossings(t, cols["v(ref%s)" % tag], vdd / 2, True)
+    fr = crossings(t, cols["v(fb%s)" % tag], vdd / 2, True)
+    ur = crossings(t, cols["v(up%s)" % tag], vdd / 2, True)
+    uf = crossings(t, cols["v(up%s)" % tag], vdd / 2, False)
+    dr = crossings(t, cols["v(dn%s)" % tag], vdd / 2, True)
+    df = crossings(t, cols["v(dn%s)" % tag], vdd / 2, False)
+    i = cols["i(vm%s)" % tag]
+    early = cols["v(early%s)" % tag]
+    out = []
+    for k in range(start, ncyc):
+        tk = T0 + k * tref
+        near = lambda x: x[np.abs(x - tk) < 0.25 * tref]  # noqa: E731
+        r, f = near(rr), near(fr)
+        if len(r) != 1 or len(f) != 1:
+            raise spice.SimulationError("die %s, cycle %d: %d ref and %d fb edges" % (
+                tag, k, len(r), len(f)))
+        e = float(np.interp(tk + 0.5 * tref + 0.1e-9, t, early)) / vdd
+        if 0.2 < e < 0.8:
+            raise spice.SimulationError("die %s: early is not a logic level (%g of vdd) at "
+                                        "cycle %d" % (tag, e, k))
+        widths = []
+        for rise, fall in ((ur, uf), (dr, df)):
+            rs = near(rise)
+            if len(rs) != 1:
+                raise spice.SimulationError("die %s, cycle %d: %d up/dn pulses" % (
+                    tag, k, len(rs)))
+            fs = fall[fall > rs[0]]
+            if not len(fs) or fs[0] - rs[0] > 0.25 * tref:
+                raise spice.SimulationError("die %s, cycle %d: a pulse does not end" % (tag, k))
+            widths.append(fs[0] - rs[0])
+        t0, t1 = tk - 0.25 * tref, tk + 0.75 * tref
+        m = (t >= t0) & (t <= t1)
+        if m.sum() < 3:
+            raise spice.SimulationError("die %s, cycle %d: no points" % (tag, k))
+        q = float(np.trapezoid(i[m], t[m]))
+        out.append((float(r[0] - f[0]), e > 0.5, q, widths[0] - widths[1]))
+    return out
+
+
+def bracket(reads):
+    """(highest advance that read 0, lowest advance that read 1) of (advance, early, ...) reads;
+    None when early did not flip ("low": all read 0, "high": all read 1 as the first element
+    of a pair ("none", side)); raises when the zone of mixed reads is wider than
+    EARLY_MIXED_MAX."""
+    zeros = [r[0] for r in reads if not r[1]]
+    ones = [r[0] for r in reads if r[1]]
+    if not reads:
+        raise spice.SimulationError("no reads")
+    if not ones:
+        return ("none", "above")          # the threshold lies above the span
+    if not zeros:
+        return ("none", "below")
+    hi0, lo1 = max(zeros), min(ones)
+    if hi0 - lo1 > EARLY_MIXED_MAX:
+        raise spice.SimulationError("early is not monotonic in the fb advance: %s" % (
+            ["%.2f ps:%d" % (r[0] * 1e12, r[1]) for r in sorted(reads)]))
+    return hi0, lo1
+
+
+def lock_advance(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
+    """The fb advance where the charge a cycle crosses zero, from (advance, early, charge, ...)
+    reads. The charge is a line of slope -i_dn where fb leads (the dn pulse grows) and -i_up where
+    it lags, with the kink at KINK, the advance at which the up and dn pulses are equally wide
+    (minus the PFD's own offset, pfd_offset). The crossing is first placed by the two reads
+    either side of it (or, when every charge has one sign, the lock lies beyond the reads on the
+    side that sign says); then a line is fitted to the reads on the lock's side of the kink (more
+    than MARGIN from it, within FIT of the crossing, all reads of that side when it is beyond
+    them), and its zero is the lock point. At least 2 reads on that side; the charge must fall as
+    fb comes earlier."""
+    pts = sorted((r[0], r[2]) for r in reads)
+    a = np.array([p[0] for p in pts])
+    q = np.array([p[1] for p in pts])
+    if len(a) < 3:
+        raise spice.SimulationError("%d reads for the lock point" % len(a))
+    sgn = np.sign(q)
+    k = np.where(sgn[:-1] * sgn[1:] <= 0)[0]
+    if len(k):
+        j = int(k[0])
+        a0 = a[j] - q[j] * (a[j + 1] - a[j]) / (q[j + 1] - q[j])
+        near = np.abs(a - a0) <= fit
+    else:
+        a0 = np.inf if q[-1] > 0 else -np.inf      # q > 0 (up wins): at a larger advance
+        near = np.ones(len(a), bool)
+    side = (a - kink > margin) if a0 > kink else (a - kink < -margin)
+    m = side & near
+    if m.sum() < 2:
+        if math.isfinite(a0) and len(k):
+            return float(a0)
+        raise spice.SimulationError("the charge a cycle does not cross zero over %.2f..%.2f ps "
+                                    "and %d reads lie on the side of the lock" % (
+                                        a.min() * 1e12, a.max() * 1e12, m.sum()))
+    g, q0 = np.polyfit(a[m], q[m], 1)
+    if not g < 0:
+        raise spice.SimulationError("the charge does not fall as fb comes earlier")
+    off = np.abs(q[m] - (g * a[m] + q0))
+    if off.max() > LOCK_RESIDUAL_MAX:
+        raise spice.SimulationError("a cycle's charge lies %.3f fC off the line of the lock fit "
+                                    "(at %.2f ps): not a settled pump" % (
+                                        off.max() * 1e15, a[m][int(np.argmax(off))] * 1e12))
+    return float(-q0 / g)
+
+
+def early_die(c, netlist_path, cells_path, folder, tag, code):
+    """One die's early search (its own runs, mm_early_TAG_R): {"threshold_s", "resolution_s",
+    "lock_s" (advance), "pfd_offset_s", "reads", "runs"}; see the module's text."""
+    tref = 1.0 / c["fref"]
+    reads, fit = [], []
+    order = np.random.default_rng(ORDER_SEED)
+    runs = 0
+    while True:
+        n = EARLY_SCANS[min(runs, len(EARLY_SCANS) - 1)]
+        perm = order.permutation(n)
+        adv = advances(reads, n)
+        name = "mm_early_%s_%d" % (tag, runs)
+        deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag],
+                                      {tag: [adv[i] for i in perm]}, code)
+        spice.run(folder, name, deck)
+        cols = read_table(pathlib.Path(folder) / (name + ".txt"), vecs)
+        t = cols["x"]
+        if t[-1] < T0 + (ncyc - 0.25) * tref - 2e-12:
+            raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+        runs += 1
+        res = cycle_reads(t, cols, tag, c["vdd"], tref, ncyc)
+        reads += res
+        fit += res[LOCK_FIRST_CYCLE - EARLY_START:]   # the lock fit's cycles (see its constant)
+        flipped = bracket(reads)[0] != "none"
+        if runs >= EARLY_RUNS and flipped:
+            break
+        if runs >= EARLY_MAX_RUNS:
+            raise spice.SimulationError("die %s: early did not flip in %d runs" % (tag, runs))
+    hi0, lo1 = bracket(reads)
+    off = pfd_offset(reads)
+    return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
+            "lock_s": lock_advance(fit, kink=-off), "pfd_offset_s": off, "reads": reads,
+            "runs": runs}
+
+
+def early_measure(c, netlist_path, cells_path, folder, seeds, code, workers=EARLY_WORKERS):
+    """{tag: early_die(...)} of every die, WORKERS dies at a time."""
+    import concurrent.futures
+    tags = [t for t, _ in dies(seeds)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        fut = {t: pool.submit(early_die, c, netlist_path, cells_path, folder, t, code)
+               for t in tags}
+        out = {t: f.result() for t, f in fut.items()}
+    return out, max(v["runs"] for v in out.values())
+
+
+def pfd_offset(reads, fit=LOCK_FIT_S):
+    """The PFD's own up/down offset (s): up width - dn width at zero phase error, from a line
+    fitted to (advance, up width - dn width) of the reads within FIT of zero advance (at least
+    3)."""
+    a = np.array([r[0] for r in reads])
+    w = np.array([r[3] for r in reads])
+    m = np.abs(a) <= fit
+    if m.sum() < 3:
+        raise spice.SimulationError("%d reads within %.1f ps of zero advance" % (m.sum(),
+                                                                               fit * 1e12))
+    g, w0 = np.polyfit(a[m], w[m], 1)
+    if not g < 0:
+        raise spice.SimulationError("up width - dn width does not fall as fb comes earlier")
+    return float(w0)
+
+
+def advances(reads, n):
+    """The next run's N advances (s) for a die with READS so far: EARLY_SPAN's N points (ends
+    included) before any read; N points strictly inside the bracket once early has flipped (over
+    the mixed zone and a tenth of its width either side when the reads overlap); beyond the
+    reads on the side that did not flip, over EARLY_WIDEN times their span, when it has not."""
+    if not reads:
+        return [float(x) for x in np.linspace(EARLY_SPAN[0], EARLY_SPAN[1], n)]
+    b = bracket(reads)
+    lo = min(r[0] for r in reads)
+    hi = max(r[0] for r in reads)
+    width = max(hi - lo, EARLY_SPAN[1] - EARLY_SPAN[0])
+    if b[0] == "none":
+        if b[1] == "above":
+            return [float(x) for x in np.linspace(hi, hi + EARLY_WIDEN * width, n + 1)[1:]]
+        return [float(x) for x in np.linspace(lo - EARLY_WIDEN * width, lo, n + 1)[:-1]]
+    hi0, lo1 = b
+    if hi0 < lo1:
+        return [float(x) for x in np.linspace(hi0, lo1, n + 2)[1:-1]]
+    pad = 0.1 * (hi0 - lo1)
+    return [float(x) for x in np.linspace(lo1 - pad, hi0 + pad, n)]
+
+
+# ---------------------------------------------------------------------------------------------
+# the whole measurement, and the worst of it
+# ---------------------------------------------------------------------------------------------
+
+def loop_codes():
+    """The pump codes the logic drives over the divider's integer parts (model/rows.py icp_for)."""
+    from model import rows
+    return tuple(sorted({rows.icp_for(n) for n in range(12, 17)}))
+
+
+def measure(c, netlist_path, folder, seeds=SEEDS, codes=None, workers=EARLY_WORKERS):
+    """Every die's pump currents (each code of CODES, default loop_codes()) over CP_VCTRL_V,
+    early threshold, lock point and PFD offset, at corner C, in FOLDER (its own runs). Returns a
+    dict: "seeds", "codes", "vctrl_v", "lock_vctrl_v", "sigma" (per fin, min, max, devices),
+    "dies": {tag: {"seed", "i_up_a": {code: [...]}, "i_dn_a": {...}, "threshold_s", ...}},
+    "cpu_s"."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = pathlib.Path(netlist_path).read_text()
+    codes = loop_codes() if codes is None else tuple(codes)
+    sig = sigma_summary(text, c["vt_sigma"])
+    cells_path = write_cells(text, seeds, c["vt_sigma"], folder)
+    res = {"seeds": list(seeds), "codes": list(codes), "vctrl_v": list(CP_VCTRL_V),
+           "lock_vctrl_v": LOCK_VCTRL_V, "sigma": dict(zip(("per_fin_v", "min_v", "max_v",
+                                                             "devices"), sig)),
+           "dies": {t: {"seed": s, "i_up_a": {}, "i_dn_a": {}} for t, s in dies(seeds)}}
+    for code in codes:
+        cur = pump_currents(c, netlist_path, cells_path, folder, seeds, code)
+        for t, (iu, idn) in cur.items():
+            res["dies"][t]["i_up_a"][code] = iu
+            res["dies"][t]["i_dn_a"][code] = idn
+    early, runs = early_measure(c, netlist_path, cells_path, folder, seeds, codes[0],
+                                workers)
+    res["early_runs"] = runs
+    res["early_code"] = codes[0]
+    for t, e in early.items():
+        d = res["dies"][t]
+        d.update({k: e[k] for k in ("threshold_s", "resolution_s", "lock_s", "pfd_offset_s")})
+        d["early_minus_lock_s"] = e["threshold_s"] - e["lock_s"]
+    res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
+                       for lg in folder.glob("mm_*.log"))
+    summarise(res)
+    return res
+
+
+def _at(vs, ys, v):
+    return float(np.interp(v, vs, ys))
+
+
+def summarise(res):
+    """Each die's figures at the lock vctrl and the loop's code (in place), and res["worst"]."""
+    vs = np.asarray(res["vctrl_v"])
+    code = res["early_code"]
+    rng = (vs >= RANGE_VCTRL_V[0] - 1e-9) & (vs <= RANGE_VCTRL_V[1] + 1e-9)
+    nom = res["dies"]["nom"]
+    for t, d in res["dies"].items():
+        iu = np.asarray(d["i_up_a"][code])
+        idn = np.asarray(d["i_dn_a"][code])
+        d["i_up_lock_a"] = _at(vs, iu, res["lock_vctrl_v"])
+        d["i_dn_lock_a"] = _at(vs, idn, res["lock_vctrl_v"])
+        d["updn_pct"] = updn_pct(d["i_up_lock_a"], d["i_dn_lock_a"])
+        mis = [updn_pct(a, b) for a, b in zip(iu[rng], idn[rng])]
+        d["updn_range_pct"] = max(mis, key=abs)
+    for t, d in res["dies"].items():
+        m0 = 0.5 * (nom["i_up_lock_a"] + nom["i_dn_lock_a"])
+        d["icp_change_pct"] = (0.5 * (d["i_up_lock_a"] + d["i_dn_lock_a"]) / m0 - 1) * 100
+        d["early_shift_s"] = d["early_minus_lock_s"] - nom["early_minus_lock_s"]
+        d["threshold_shift_s"] = d["threshold_s"] - nom["threshold_s"]
+    seeds = {t: d for t, d in res["dies"].items() if t != "nom"}
+    res["worst"] = {
+        "updn_pct": worst_of({t: d["updn_pct"] for t, d in seeds.items()}),
+        "updn_range_pct": worst_of({t: d["updn_range_pct"] for t, d in seeds.items()}),
+        "icp_change_pct": worst_of({t: d["icp_change_pct"] for t, d in seeds.items()}),
+        "early_minus_lock_s": worst_of({t: d["early_minus_lock_s"] for t, d in seeds.items()}),
+        "early_shift_s": worst_of({t: d["early_shift_s"] for t, d in seeds.items()}),
+        "threshold_shift_s": worst_of({t: d["threshold_shift_s"] for t, d in seeds.items()}),
+        "pfd_offset_s": worst_of({t: d["pfd_offset_s"] for t, d in seeds.items()}),
+    }
+    return res
+
+
+def updn_pct(i_up, i_dn):
+    """100 (up - dn) / their mean."""
+    if not (i_up > 0 and i_dn > 0):
+        raise spice.SimulationError("pump currents %r, %r" % (i_up, i_dn))
+    return (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100
+
+
+def worst_of(values):
+    """(key, value) of the largest |value| of a {key: value} dict (the first key in sorted order
+    among equals); a value that is not finite raises."""
+    if not values:
+        raise ValueError("no values to take the worst of")
+    for k, v in values.items():
+        if not math.isfinite(v):
+            raise ValueError("%s: %r is not finite" % (k, v))
+    k = max(sorted(values), key=lambda x: abs(values[x]))
+    return k, values[k]
+
+
+def draw_for(res, tag):
+    """The draw of die TAG as the model takes it (model/rows.py with_mismatch): for each code,
+    the ratios of its currents to the nominal die's at each vctrl, and the change of its early
+    threshold against its lock point (transistors: the part the model's currents do not make is
+    added by with_mismatch)."""
+    d = res["dies"][tag]
+    nom = res["dies"]["nom"]
+    ratio = {}
+    for code in res["codes"]:
+        ratio[int(code)] = {
+            "up": [a / b for a, b in zip(d["i_up_a"][code], nom["i_up_a"][code])],
+            "dn": [a / b for a, b in zip(d["i_dn_a"][code], nom["i_dn_a"][code])]}
+    return {"tag": tag, "seed": d["seed"], "vctrl_v": list(res["vctrl_v"]),
+            "lock_vctrl_v": res["lock_vctrl_v"], "code": res["early_code"], "ratio": ratio,
+            "early_minus_lock_shift_s": d["early_minus_lock_s"] - nom["early_minus_lock_s"],
+            "updn_pct": d["updn_pct"], "early_minus_lock_s": d["early_minus_lock_s"]}
+
+
+def figures(res):
+    """[(name, value)] the bench prints."""
+    out = [("sigma_per_fin_mv", res["sigma"]["per_fin_v"] * 1e3),
+           ("sigma_min_mv", res["sigma"]["min_v"] * 1e3),
+           ("sigma_max_mv", res["sigma"]["max_v"] * 1e3),
+           ("devices_drawn", res["sigma"]["devices"]),
+           ("seeds", len(res["seeds"])), ("early_runs", res["early_runs"]),
+           ("lock_vctrl_v", res["lock_vctrl_v"]), ("pump_code", res["early_code"])]
+    for t, d in res["dies"].items():
+        p = t + "_"
+        out += [(p + "i_up_ua", d["i_up_lock_a"] * 1e6), (p + "i_dn_ua", d["i_dn_lock_a"] * 1e6),
+                (p + "updn_pct", d["updn_pct"]), (p + "updn_range_pct", d["updn_range_pct"]),
+                (p + "early_threshold_ps", d["threshold_s"] * 1e12),
+                (p + "lock_ps", -d["lock_s"] * 1e12),
+                (p + "early_minus_lock_ps", d["early_minus_lock_s"] * 1e12),
+                (p + "pfd_offset_ps", d["pfd_offset_s"] * 1e12),
+                (p + "early_resolution_ps", d["resolution_s"] * 1e12)]
+    w = res["worst"]
+    seed = lambda k: res["dies"][w[k][0]]["seed"]  # noqa: E731
+    out += [("worst_updn_pct", abs(w["updn_pct"][1])), ("worst_updn_seed", seed("updn_pct")),
+            ("worst_updn_range_pct", abs(w["updn_range_pct"][1])),
+            ("worst_icp_change_pct", abs(w["icp_change_pct"][1])),
+            ("worst_early_minus_lock_ps", abs(w["early_minus_lock_s"][1]) * 1e12),
+            ("worst_early_minus_lock_seed", seed("early_minus_lock_s")),
+            ("worst_early_shift_ps", abs(w["early_shift_s"][1]) * 1e12),
+            ("worst_early_shift_seed", seed("early_shift_s")),
+            ("worst_threshold_shift_ps", abs(w["threshold_shift_s"][1]) * 1e12),
+            ("worst_pfd_offset_ps", abs(w["pfd_offset_s"][1]) * 1e12)]
+    return out
+
+
+def nominal_check(res, params):
+    """Notes: the nominal die against a parameter file's figures (the model bench's)."""
+    nom = res["dies"]["nom"]
+    code = res["early_code"]
+    vs = params["cp"]["vctrl_v"]
+    pu = _at(vs, params["cp"]["i_up_a"][code], res["lock_vctrl_v"])
+    pd = _at(vs, params["cp"]["i_dn_a"][code], res["lock_vctrl_v"])
+    return {"i_up_pct": (nom["i_up_lock_a"] / pu - 1) * 100,
+            "i_dn_pct": (nom["i_dn_lock_a"] / pd - 1) * 100,
+            "threshold_ps": (nom["threshold_s"] - params["early"]["threshold_s"]) * 1e12}
+
+
+def main():
+    t0 = time.time()
+    try:
+        c = spice.corner()
+    except spice.SimulationError as e:
+        print("error: %s" % e, file=sys.stderr)
+        return 2
+    try:
+        res = measure(c, c["netlist"], c["dir"])
+        figs = figures(res)
+    except (spice.SimulationError, Fail, ValueError) as e:
+        print("error: %s" % e, file=sys.stderr)
+        return 1
+    bad = [k for k, v in figs if not math.isfinite(v)]
+    if bad:
+        print("error: not finite: %s" % ", ".join(bad), file=sys.stderr)
+        return 1
+    print("note: schematic, corner %s; delvtrand sigma vt_sigma / sqrt(fins) on every transistor "
+          "of cp, bias and pfd (%d devices), seeds %s and the nominal die; vctrl %.3f V, pump code "
+          "%d" % (c["name"], res["sigma"]["devices"], ",".join(map(str, res["seeds"])),
+                  res["lock_vctrl_v"], res["early_code"]))
+    pf = ROOT / "model" / "params" / ("%s.json" % c["name"])
+    if pf.exists() and c["wires"] == 1:
+        chk = nominal_check(res, json.loads(pf.read_text()))
+        print("note: nominal die against the committed model/params/%s.json (a note, not read "
+              "by any figure): i_up %+.3f %%, i_dn %+.3f %%, early threshold %+.3f ps" % (
+                  c["name"], chk["i_up_pct"], chk["i_dn_pct"], chk["threshold_ps"]))
+    for k, v in figs:
+        print("%s = %.6g" % (k, v))
+    print("cpu_minutes = %.3f" % (res["cpu_s"] / 60))
+    print("bench_minutes = %.3f" % ((time.time() - t0) / 60))
+    (pathlib.Path(c["dir"]) / "mismatch.json").write_text(json.dumps(
+        {k: v for k, v in res.items() if k != "worst"}, indent=1, default=str) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

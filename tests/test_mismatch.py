@@ -1,0 +1,234 @@
+"""The mismatch bench's netlist reader, draws, result readers and picks (benches/mismatch.py), and
+the draw applied to the parameter file (model/rows.py with_mismatch), on inputs whose answers are
+known."""
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import mismatch as mm
+from benches import spice
+from model import rows
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+FRAGMENT = """* a fragment as signoff writes cells (N prefix)
+.subckt foo a b
+Nm1 a b 0 0 nmos_lvt l=20n nfin=4
+Nm2 a b 0 0 pmos_lvt l=20n nfin=2 nf=3
+Nm3 a b 0 0 nmos_lvt l=20n nfin=2 nf=2 m=5
+Nm4 a b 0 0 nmos_lvt l=20n
++ nfin=3
+xk a b bar m=2
+ca a 0 1f
+.ends foo
+
+.subckt bar a b
+Nq a b 0 0 nmos_lvt l=20n nfin=1 m=3
+.ends bar
+"""
+
+
+def test_fins_of_each_instance():
+    d = mm.devices(FRAGMENT, "foo")
+    assert [x["path"] for x in d] == ["Nm1", "Nm2", "Nm3", "Nm4", "xk.Nq"]
+    assert [x["fins"] for x in d] == [4, 6, 20, 3, 6]
+    assert [(x["nfin"], x["nf"], x["m"]) for x in d] == [(4, 1, 1), (2, 3, 1), (2, 2, 5),
+                                                           (3, 1, 1), (1, 1, 3)]
+    assert d[1]["model"] == "pmos_lvt"
+
+
+@pytest.mark.parametrize("bad", ["nfin=four", "nfin=2.5", "nfin=0", "nf=-1"])
+def test_garbled_count_fails(bad):
+    text = FRAGMENT.replace("nfin=4", bad)
+    with pytest.raises(spice.SimulationError):
+        mm.devices(text, "foo")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(spice.SimulationError):
+        mm.devices(FRAGMENT, "nokit_cell")
+
+
+def test_sigma_per_fin_known_answer():
+    per_fin, lo, hi, n = mm.sigma_summary(FRAGMENT, 0.020, cells=("foo",))
+    assert per_fin == 0.020
+    assert n == 5
+    assert lo == pytest.approx(0.020 / math.sqrt(20), abs=0)
+    assert hi == pytest.approx(0.020 / math.sqrt(3), abs=0)
+    d = mm.devices(FRAGMENT, "foo")
+    dv = mm.draw(d, 3, 0.020, "foo")
+    z = np.random.default_rng(mm.cell_seed(3, "foo")).standard_normal(5)
+    assert dv == pytest.approx(z * 0.020 / np.sqrt([4, 6, 20, 3, 6]), abs=1e-18)
+
+
+def test_sigma_scales_as_one_over_root_fins():
+    many = [{"fins": 16}] * 20000
+    dv = mm.draw(many, 1, 0.020, "x")
+    assert np.std(dv) == pytest.approx(0.005, rel=0.02)      # 20 mV / 4, not 20 mV or 10 mV
+
+
+def test_seeds_reproducible_and_distinct():
+    a, va = mm.die_cells(FRAGMENT, 3, 0.02, "s3", cells=("foo",))
+    b, vb = mm.die_cells(FRAGMENT, 3, 0.02, "s3", cells=("foo",))
+    c, vc = mm.die_cells(FRAGMENT, 4, 0.02, "s4", cells=("foo",))
+    assert a == b and va == vb
+    assert list(va.values()) != list(vc.values())
+    assert a.count("delvtrand=") == 5
+    assert ".subckt foo_s3 a b" in a and ".subckt foo_s3_xk a b" in a
+    assert "xk a b foo_s3_xk m=2" in a
+    nom, vn = mm.die_cells(FRAGMENT, None, 0.02, "nom", cells=("foo",))
+    assert "delvtrand" not in nom and all(v == 0 for v in vn.values())
+
+
+def test_cell_streams_independent():
+    both = FRAGMENT + ".subckt baz a b\nNz a b 0 0 nmos_lvt l=20n nfin=2\n.ends baz\n"
+    _, v1 = mm.die_cells(both, 5, 0.02, "s5", cells=("foo",))
+    _, v2 = mm.die_cells(both, 5, 0.02, "s5", cells=("baz", "foo"))
+    assert all(v2[k] == v for k, v in v1.items())
+
+
+def test_cells_of_the_project_parse():
+    text = "\n".join((ROOT / "circuits" / ("%s.sp" % c)).read_text()
+                     for c in ("bias", "cp", "pfd"))
+    n = {c: len(mm.devices(text, c)) for c in mm.DRAWN_CELLS}
+    assert n == {"bias": 10, "cp": 65, "pfd": 49}
+
+
+def test_worst_of_both_orders():
+    assert mm.worst_of({"s1": 1.0, "s2": -3.0}) == ("s2", -3.0)
+    assert mm.worst_of({"s1": -3.0, "s2": 1.0}) == ("s1", -3.0)
+    assert mm.worst_of({"s2": 2.0, "s1": -2.0}) == ("s1", -2.0)    # equals: the first sorted
+    with pytest.raises(ValueError):
+        mm.worst_of({})
+    with pytest.raises(ValueError):
+        mm.worst_of({"s1": float("nan"), "s2": 1.0})
+
+
+def _table(tmp_path, text, name="t.txt"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def test_read_table_and_currents(tmp_path):
+    p = _table(tmp_path, "v-sweep i(vmunom) i(vmdnom)\n0.15 1e-5 -2e-5\n0.175 1.1e-5 -2.1e-5\n"
+                         "0.2 1.2e-5 -2.2e-5\n")
+    cols = mm.read_table(p, ["i(vmunom)", "i(vmdnom)"])
+    cur = mm.currents_from_table(cols, ["nom"], (0.15, 0.2))
+    assert cur["nom"][0] == pytest.approx([1e-5, 1.2e-5], abs=0)
+    assert cur["nom"][1] == pytest.approx([2e-5, 2.2e-5], abs=0)
+    with pytest.raises(spice.SimulationError):
+        mm.currents_from_table(cols, ["nom"], (0.15, 0.3))     # no such sweep point
+    bad = mm.read_table(_table(tmp_path, "v i(vmunom) i(vmdnom)\n0.15 -1e-5 -2e-5\n"
+                                         "0.2 1e-5 -2e-5\n", "b.txt"), [])
+    with pytest.raises(spice.SimulationError):
+        mm.currents_from_table(bad, ["nom"], (0.15,))           # a current of the wrong sign
+
+
+@pytest.mark.parametrize("text", ["", "v i(a)\n", "v i(a)\n0.1 x\n0.2 3\n",
+                                  "v i(a)\n0.1 1 2\n0.2 3 4\n", "v i(a)\n0.1 nan\n0.2 1\n"])
+def test_read_table_garbled_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        mm.read_table(_table(tmp_path, text), ["i(a)"])
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        mm.read_table(tmp_path / "none.txt", [])
+    p = _table(tmp_path, "v i(a)\n0.1 1\n0.2 2\n")
+    with pytest.raises(spice.SimulationError):
+        mm.read_table(p, ["i(b)"])
+
+
+def _reads(a0, i_dn=50e-6, i_up=50e-6, advances=np.arange(-8, 8.1, 2) * 1e-12):
+    """Synthetic reads: charge of slope -i_dn where fb leads (advance above 0, the kink), -i_up
+    where it lags, zero at a0; early = advance > -0.5 ps; up - dn width -a + 0.3 ps."""
+    q0 = (i_dn if a0 > 0 else i_up) * a0
+    out = []
+    for a in advances:
+        q = q0 - (i_dn if a > 0 else i_up) * a
+        out.append((float(a), a > -0.5e-12, float(q), float(-a + 0.3e-12)))
+    return out
+
+
+def test_lock_advance_known_answer():
+    assert mm.lock_advance(_reads(1.3e-12)) * 1e12 == pytest.approx(1.3, abs=1e-6)
+    assert mm.lock_advance(_reads(-0.7e-12, i_dn=40e-6)) * 1e12 == pytest.approx(-0.7, abs=1e-6)
+    # beyond the reads: the line of that side extended
+    assert mm.lock_advance(_reads(14e-12)) * 1e12 == pytest.approx(14.0, abs=1e-6)
+    assert mm.lock_advance(_reads(-20e-12)) * 1e12 == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_lock_advance_unsettled_read_fails():
+    r = _reads(14e-12)
+    r[-2] = (r[-2][0], r[-2][1], r[-2][2] - 0.5e-15, r[-2][3])     # 0.5 fC off its line
+    with pytest.raises(spice.SimulationError):
+        mm.lock_advance(r)
+
+
+def test_lock_advance_wrong_sign_fails():
+    r = [(a, e, -q, w) for a, e, q, w in _reads(1e-12)]
+    with pytest.raises(spice.SimulationError):
+        mm.lock_advance(r)
+    with pytest.raises(spice.SimulationError):
+        mm.lock_advance(_reads(1e-12)[:2])
+
+
+def test_pfd_offset_and_bracket():
+    r = _reads(0.0)
+    assert mm.pfd_offset(r) * 1e12 == pytest.approx(0.3, abs=1e-9)
+    assert mm.bracket(r) == (-2e-12, 0.0)
+    assert mm.bracket([(x[0], False) for x in r]) == ("none", "above")
+    assert mm.bracket([(x[0], True) for x in r]) == ("none", "below")
+    with pytest.raises(spice.SimulationError):
+        mm.bracket([(-5e-12, True), (0.0, False), (5e-12, True)])
+    assert mm.advances([], 7) == pytest.approx(list(np.linspace(-6e-12, 6e-12, 7)), abs=1e-24)
+    inside = mm.advances(r, 3)                       # strictly inside the bracket (-2, 0) ps
+    assert inside == pytest.approx([-1.5e-12, -1e-12, -0.5e-12], abs=1e-24)
+    above = mm.advances([(x[0], False) for x in r], 2)   # all 0: the threshold lies above 8 ps
+    assert above == pytest.approx([32e-12, 56e-12], abs=1e-24)
+    below = mm.advances([(x[0], True) for x in r], 2)
+    assert below == pytest.approx([-56e-12, -32e-12], abs=1e-24)
+    mixed = mm.advances([(-1e-12, True), (-0.5e-12, False), (0.5e-12, True)], 3)
+    assert mixed == pytest.approx([-1.05e-12, -0.75e-12, -0.45e-12], abs=1e-24)
+
+
+def test_model_lock_advance_known_answer():
+    assert rows.model_lock_advance(55e-6, 50e-6, 40e-12) * 1e12 == pytest.approx(4.0, abs=1e-9)
+    assert rows.model_lock_advance(50e-6, 55e-6, 40e-12) * 1e12 == pytest.approx(-4.0, abs=1e-9)
+    assert rows.model_lock_advance(50e-6, 50e-6, 40e-12) == 0.0
+    with pytest.raises(ValueError):
+        rows.model_lock_advance(0.0, 50e-6, 40e-12)
+
+
+def _params():
+    p = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+    return p
+
+
+def test_with_mismatch_scales_and_moves():
+    p = _params()
+    vs = p["cp"]["vctrl_v"]
+    n = len(vs)
+    draw = {"seed": 9, "vctrl_v": vs, "lock_vctrl_v": 0.375, "code": 1,
+            "ratio": {1: {"up": [1.1] * n, "dn": [1.0] * n}},
+            "early_minus_lock_shift_s": -0.5e-12}
+    q = rows.with_mismatch(p, draw)
+    assert q["cp"]["i_up_a"][1] == pytest.approx([1.1 * x for x in p["cp"]["i_up_a"][1]], rel=1e-12)
+    assert q["cp"]["i_dn_a"][1] == p["cp"]["i_dn_a"][1]
+    assert q["cp"]["i_up_a"][0] == p["cp"]["i_up_a"][0]          # codes not drawn stay
+    iu = np.interp(0.375, vs, p["cp"]["i_up_a"][1])
+    idn = np.interp(0.375, vs, p["cp"]["i_dn_a"][1])
+    w = p["pfd"]["reset_pulse_s"]
+    plant = rows.model_lock_advance(1.1 * iu, idn, w) - rows.model_lock_advance(iu, idn, w)
+    assert plant * 1e12 == pytest.approx(w * 0.1 * iu / idn * 1e12, abs=0.02)   # about 4 ps
+    assert q["early"]["threshold_s"] == pytest.approx(
+        p["early"]["threshold_s"] - 0.5e-12 + plant, abs=1e-18)
+    assert p["cp"]["i_up_a"][1][0] != q["cp"]["i_up_a"][1][0]     # the original untouched
+    with pytest.raises(ValueError):
+        rows.with_mismatch(p, dict(draw, ratio={1: {"up": [1.1] * (n - 1), "dn": [1.0] * n}}))
+    with pytest.raises(ValueError):
+        rows.with_mismatch(p, dict(draw, early_minus_lock_shift_s=float("nan")))
