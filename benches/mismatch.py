@@ -65,9 +65,11 @@ as the other benches include them):
                than the phase error says); lock: the advance where the charge a cycle is zero,
                from a line fitted to the charges on the lock's side of the kink at minus the
                PFD offset (slope -i_dn where fb leads, -i_up where it lags), extended when a
-               die's up/down mismatch puts its lock beyond the reads (lock_advance); the first
-               measured cycles before LOCK_FIRST_CYCLE are left out of the lock fit (a die with a
-               weak bias cell has not settled its pump by then).
+               die's up/down mismatch puts its lock beyond the reads (lock_advance); cycles
+               before LOCK_FIRST_CYCLE are left out of the lock fit (a die with a weak bias cell
+               has not settled its pump by then). When run 0's reads do not hold the lock with 3
+               reads on its side of the kink, each later run ends with two cycles at the lock the
+               reads place, +- LOCK_PAD_S (lock_points), inside the fit's cycles.
                early_minus_lock = threshold - lock (both as fb advances), the offset the sign-LMS
                reads (the blocks bench's early_minus_lock_ps).
 The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
@@ -82,19 +84,22 @@ runs that place their advances differently (the nominal die's bracket was -1.0..
 search and -0.69..-0.34 ps in another), which bounds the threshold's resolution; the draws'
 shifts are read against the nominal die of the same search.
 
-Figures printed (name = number; schematic; SI prefixes in the names' units):
-  sigma_per_fin_mv, sigma_min_mv, sigma_max_mv, devices_drawn
-  For the nominal die (nom_) and each seed (sN_): i_up_ua, i_dn_ua at LOCK_VCTRL_V and the loop's
-  code, updn_pct there (100 (up - dn) / mean), updn_range_pct (the worst of 0.20..0.50 V, signed),
-  early_threshold_ps, lock_ps (the lock point as fb - ref, the blocks bench's pfd_lock_ps),
-  early_minus_lock_ps, pfd_offset_ps, early_resolution_ps.
-  The worst: worst_updn_pct (largest |updn_pct|) and its seed, worst_updn_range_pct, worst_icp_
-  spread_pct (the seeds' mean current against the nominal die's, largest |change|),
-  worst_early_minus_lock_ps (largest |early_minus_lock_ps|) and its seed,
-  worst_early_shift_ps (largest |early_minus_lock - the nominal die's|), worst_pfd_offset_ps,
-  worst_threshold_shift_ps; nominal checks against this corner's committed parameter file are
-  printed as notes (the figures of the model bench's run, model/params/CORNER.json).
-  cpu_minutes: the ngspice CPU of the bench's runs.
+Figures printed (name = number; schematic; the unit in each name; the project's own figures, no
+row of the specification reads them):
+  sigma_per_fin_mv, sigma_min_mv, sigma_max_mv (the smallest and largest instance sigma),
+  devices_drawn, seeds, early_runs (the most runs a die took), lock_vctrl_v, pump_code
+  For the nominal die (nom_) and each seed (s1_ .. s8_): i_up_ua, i_dn_ua at LOCK_VCTRL_V and the
+  loop's code, updn_pct there (100 (up - dn) / their mean), updn_range_pct (the largest |.| over
+  0.20..0.50 V, with its sign), early_threshold_ps (fb advance where early flips),
+  lock_ps (the lock point as fb - ref, as the blocks bench's pfd_lock_ps), early_minus_lock_ps,
+  pfd_offset_ps, early_resolution_ps (the width of the last bracket).
+  The worst over the seeds (largest |value|): worst_updn_pct and worst_updn_seed,
+  worst_updn_range_pct, worst_icp_change_pct (the die's mean of up and dn against the nominal
+  die's), worst_early_minus_lock_ps and its seed, worst_early_shift_ps (early_minus_lock against
+  the nominal die's) and its seed, worst_threshold_shift_ps, worst_pfd_offset_ps.
+  cpu_minutes (the ngspice CPU of the bench's runs), bench_minutes (wall).
+  A note compares the nominal die with the committed parameter file model/params/CORNER.json
+  (the model bench's figures; a note only).
 Exits non-zero when a run fails (spice.run reads the log), a result file is missing or garbled, a
 figure can't be measured, or early does not flip.
 """
@@ -135,6 +140,8 @@ EARLY_MIXED_MAX = 2e-12
 LOCK_FIT_S = 4e-12
 LOCK_MARGIN_S = 0.2e-12
 LOCK_RESIDUAL_MAX = 0.08e-15   # a fit read further than this from the line fails the bench
+LOCK_PAD_S = 1.5e-12           # the lock points of a later run lie this far either side of the
+                               # lock placed by the reads before it (lock_points)
 LOCK_FIRST_CYCLE = 3           # the first cycle of a run whose charge the lock fit takes: in a
                                # search at tt with two start cycles, seed 2 (a bias cell at a
                                # quarter of the nominal current) put 0.5 fC less into the filter
@@ -143,8 +150,9 @@ MAX_STEP = "80p"
 # (start, end, step) after each cycle's rising source edges: 2 ps corners through the decision
 # (the pins cross about 17 ps after their source's edge at tt, early settles by about 57 ps),
 # 4 ps corners over the pulses' ends and the pump's switching off (its current ends by about
-# 100 ps)
-FINE_SEGMENTS = ((5e-12, 60e-12, 2e-12), (60e-12, 100e-12, 4e-12))
+# 100 ps at tt; at ss_hot a segment ending at 100 ps left the step to grow while the nodes still
+# moved, and the nominal die's run stopped with "timestep too small" 120 ps after the edge)
+FINE_SEGMENTS = ((5e-12, 60e-12, 2e-12), (60e-12, 160e-12, 4e-12))
 MID_STEP = 4e-12             # at the falling edges (as the blocks bench's pfd_pulse)
 MID_SPAN = (0.0, 60e-12)
 START_STEP = 10e-12
@@ -668,9 +676,11 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
         n = EARLY_SCANS[min(runs, len(EARLY_SCANS) - 1)]
         perm = order.permutation(n)
         adv = advances(reads, n)
+        adv = [adv[i] for i in perm]
+        if runs:
+            adv += lock_points(fit, -pfd_offset(reads))   # last: inside the lock fit's cycles
         name = "mm_early_%s_%d" % (tag, runs)
-        deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag],
-                                      {tag: [adv[i] for i in perm]}, code)
+        deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag], {tag: adv}, code)
         spice.run(folder, name, deck)
         cols = read_table(pathlib.Path(folder) / (name + ".txt"), vecs)
         t = cols["x"]
@@ -690,6 +700,30 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
     return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
             "lock_s": lock_advance(fit, kink=-off), "pfd_offset_s": off, "reads": reads,
             "runs": runs}
+
+
+def lock_points(fit, kink, pad=LOCK_PAD_S):
+    """Two more advances for the lock fit when the reads so far (FIT) do not hold the lock point
+    with at least 3 reads on its side of the kink: the lock placed by a line through all of them
+    (or lock_advance with what there is), +- PAD; none when they do."""
+    a = np.array([r[0] for r in fit])
+    q = np.array([r[2] for r in fit])
+    try:
+        est = lock_advance(fit, kink=kink)
+    except spice.SimulationError:
+        est = None
+    if est is not None:
+        side = (a - kink > LOCK_MARGIN_S) if est > kink else (a - kink < -LOCK_MARGIN_S)
+        if side.sum() >= 3 and a.min() <= est <= a.max():
+            return []
+    if est is None:
+        if len(a) < 2:
+            raise spice.SimulationError("%d reads for the lock point" % len(a))
+        g, q0 = np.polyfit(a, q, 1)
+        if not g < 0:
+            raise spice.SimulationError("the charge does not fall as fb comes earlier")
+        est = -q0 / g
+    return [float(est - pad), float(est + pad)]
 
 
 def early_measure(c, netlist_path, cells_path, folder, seeds, code, workers=EARLY_WORKERS):

@@ -38,6 +38,19 @@ Run by signoff as a command bench (every block in `cell`):
    Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
    int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
    judges.
+4. The trim with mismatch (the project's own figures, no row of the specification's): the bench
+   runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
+   and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs, one at a
+   time), applies the worst draws to the parameter file (model/rows.py with_mismatch: the pump's
+   currents scaled by each code's ratios to the nominal die, the early threshold moved as the
+   die's threshold moved against its lock point) and runs the trim cases with each
+   (rows.trim_mismatch_rows, the six points and two start errors): the draw whose threshold lies
+   furthest from the plant's own lock point, and the die with the largest up/down mismatch at
+   the lock vctrl if it is another. Printed: each seed's figures and each draw's result as notes,
+   mismatch_worst_updn_pct, mismatch_worst_early_minus_lock_ps (transistors),
+   mismatch_worst_plant_early_minus_lock_ps (the plant with the draw), trim_mismatch_gain_error_pct,
+   trim_mismatch_spur_dbc and their seeds, mismatch_ngspice_cpu_minutes and
+   mismatch_python_cpu_minutes (what this part adds).
 Exit status 1 when a measurement or a row can't be made; the rows that could be made are printed.
 """
 import argparse

@@ -232,3 +232,12 @@ def test_with_mismatch_scales_and_moves():
         rows.with_mismatch(p, dict(draw, ratio={1: {"up": [1.1] * (n - 1), "dn": [1.0] * n}}))
     with pytest.raises(ValueError):
         rows.with_mismatch(p, dict(draw, early_minus_lock_shift_s=float("nan")))
+
+
+def test_lock_points():
+    r = _reads(1.3e-12)
+    assert mm.lock_points(r, 0.0) == []                       # held: no more points
+    far = _reads(14e-12, advances=np.array([-6, -3.6, -1.2, 3.6]) * 1e-12)
+    pts = mm.lock_points(far, 0.0)
+    assert len(pts) == 2 and pts[1] - pts[0] == pytest.approx(3e-12, abs=1e-24)
+    assert 0.5 * (pts[0] + pts[1]) > 6e-12                    # beyond the reads, on the up side
