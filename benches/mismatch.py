@@ -66,15 +66,16 @@ as the other benches include them):
                from a line fitted to the charges on the lock's side of the kink at minus the
                PFD offset (slope -i_dn where fb leads, -i_up where it lags), extended when a
                die's up/down mismatch puts its lock beyond the reads (lock_advance); cycles
-               before LOCK_FIRST_CYCLE are left out of the lock fit (a die with a weak bias cell
-               has not settled its pump by then). When run 0's reads do not hold the lock with 3
+               before LOCK_FIRST_CYCLE are left out of the lock fit, and a fit read further than
+               LOCK_RESIDUAL_MAX from its line (a pump not settled) fails the bench. When run 0's reads do not hold the lock with 3
                reads on its side of the kink, each later run ends with two cycles at the lock the
                reads place, +- LOCK_PAD_S (lock_points), inside the fit's cycles.
                early_minus_lock = threshold - lock (both as fb advances), the offset the sign-LMS
                reads (the blocks bench's early_minus_lock_ps).
 The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
 rising source edges as FINE_SEGMENTS gives (on one grid from each ref edge), every MID_STEP over
-MID_SPAN after the falling ones, every START_STEP before the first edge, MAX_STEP between. On the
+MID_SPAN after the falling ones, every START_STEP over the supply's ramp (to START_BP_END), MAX_STEP
+between; the first edge at T0 = 24 ns, after the bias cell and the pump have settled. On the
 nominal die alone at tt, 2 ps corners from 5 to 100 ps (one start cycle, an 80 ps step) gave an
 early threshold of -0.775 ps and a lock advance of -0.648 ps, against -0.768 and -0.672 with the
 blocks bench's span (-20..120 ps at 1 ps), a 40 ps step and two start cycles, and -0.737 and
@@ -127,7 +128,12 @@ CP_VCTRL_V = tuple(round(0.15 + 0.025 * k, 4) for k in range(17))   # the model 
 LOCK_VCTRL_V = 0.375           # the middle of the loop's vctrl range (benches/vco.py VLO..VHI)
 RANGE_VCTRL_V = (0.2, 0.5)     # the blocks bench's LOOP_VCTRL: the up/down balance judged over it
 LOOP_CODES_DEFAULT = (1,)      # the loop's code when the logic's mirror can't be read
-T0 = 1e-9
+T0 = 24e-9                     # the first reference edge: the bias cell and the pump settle
+                               # before it (at ff_cold seed 3, whose bias cell gives a fifth of
+                               # the nominal current, still put 0.41, 0.30, 0.13 fC less into the
+                               # filter than its settled line in the cycles at 5, 9 and 13 ns
+                               # with a first edge at 1 ns); idle, the 80 ps step costs little
+START_BP_END = 2e-9            # breakpoints every START_STEP up to here (the supply's ramp)
 SUPPLY_RAMP = 0.8e-9
 EDGE = 15e-12
 EARLY_START = 1
@@ -142,10 +148,9 @@ LOCK_MARGIN_S = 0.2e-12
 LOCK_RESIDUAL_MAX = 0.08e-15   # a fit read further than this from the line fails the bench
 LOCK_PAD_S = 1.5e-12           # the lock points of a later run lie this far either side of the
                                # lock placed by the reads before it (lock_points)
-LOCK_FIRST_CYCLE = 3           # the first cycle of a run whose charge the lock fit takes: in a
-                               # search at tt with two start cycles, seed 2 (a bias cell at a
-                               # quarter of the nominal current) put 0.5 fC less into the filter
-                               # in cycle 2 (9 ns) than its neighbours' line, in each of four runs
+LOCK_FIRST_CYCLE = 2           # the first cycle of a run whose charge the lock fit takes (cycle
+                               # 1, the first measured one, is left out as the one nearest the
+                               # start)
 MAX_STEP = "80p"
 # (start, end, step) after each cycle's rising source edges: 2 ps corners through the decision
 # (the pins cross about 17 ps after their source's edge at tt, early settles by about 57 ps),
@@ -484,7 +489,7 @@ def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
     """Times (s) of the breakpoints that set the step: for each (start, end, step) of
     FINE_SEGMENTS, every step from the earliest rising edge of the cycle (ref's or any die's fb)
     + start to the latest + end, on one grid from each ref edge; every MID_STEP over MID_SPAN
-    after the falling edges; every START_STEP before T0."""
+    after the falling edges; every START_STEP up to START_BP_END."""
     pts = set()
     fs = 1e-15
     for k, tr in enumerate(ref_edges):
@@ -499,7 +504,8 @@ def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
             flo = min([tr] + fbs) + 0.5 * tref + MID_SPAN[0]
             fhi = max([tr] + fbs) + 0.5 * tref + MID_SPAN[1]
             pts.update(int(round(t / fs)) for t in np.arange(flo, fhi, MID_STEP))
-    pts.update(int(round(t / fs)) for t in np.arange(START_STEP, T0, START_STEP))
+    pts.update(int(round(t / fs)) for t in np.arange(START_STEP, min(T0, START_BP_END),
+                                                       START_STEP))
     return sorted(p * fs for p in pts if 0 < p < tstop / fs)
 
 
