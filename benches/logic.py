@@ -1,27 +1,37 @@
 #!/usr/bin/env python3
 """Bench `logic`: rudi_ctrl's self-checking bench (no transistor corner bears on it).
 
-    signoff sim signoff/rudi.toml logic        (or: python3 benches/logic.py [--params FILE])
+    signoff sim signoff/rudi.toml logic        (or: python3 benches/logic.py [--params FILE ...]
+                                                [--workers N])
 
 What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
 1. Compiles the RTL (rtl/rudi_*.sv) with Icarus and runs the reset test
    (tests/cases/ctrl_reset_tb.sv): reset_unknown_bits, the output bits of rudi_ctrl that are x
    or z in reset and at every edge of the first reference and fb cycles after it, rdata read at
    every address.
-2. Runs the cocotb bench (tests/cocotb/bench_rudi_ctrl.py, cocotb with Icarus): every case of
-   tests/cocotb/cases.py, the logic closed around the loop model's Plant (model/loop.py) with
-   the parameter file model/params/tt.json (the hand-written tests/cases/params_tt_example.json
-   while that file is not there; the bench prints which; --params FILE takes another parameter
-   file, e.g. the example, to run the cases on both), each judged by its own criterion.
-3. Runs the Python mirror (model/ctrl.py) on the same Plant and cases, and requires it to agree
-   with the RTL on band, gain word, lock time (and the other first times of the summary).
-Prints `case NAME: PASS|MISS ...` for each case, then
-    failures = N          cases that missed their criterion or where RTL and mirror disagree
-    cases = N             cases run (the out-of-range references among them)
+2. Runs the cocotb bench (tests/cocotb/bench_rudi_ctrl.py, cocotb with Icarus, one build, top
+   tests/cocotb/rudi_ctrl_bench.sv): every run of tests/cocotb/cases.py, the logic closed around
+   the loop model's Plant (model/loop.py), each judged by its case's own criterion. The runs:
+   every case at each of the parameter files model/params/tt.json, ss_hot.json and ff_cold.json
+   (--params FILE, repeatable, takes others in their place), and the cases whose result hangs
+   on the start's phase (the cold starts, the rate change, the LMS trims) at each write offset
+   of cases.OFFSETS (the case's whole schedule, every write, started 0 to 3 reference edges
+   after reset) and noise seed of cases.SEEDS: expand_runs. A pool of simulator processes
+   (--workers, default half the cores this process may use: default_workers; never more than
+   the cores nor the runs) takes the runs, longest first, from one list.
+3. Runs the Python mirror (model/ctrl.py) beside the RTL on every run, on the same edges, and
+   requires its outputs to equal the RTL's after every edge, the reset and the final register
+   reads (band, gain word, lock and every other output): a run where they differ is a miss,
+   with the first difference printed.
+Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
+    failures = N          runs that missed their criterion or where RTL and mirror differ
+    cases = N             runs (parameter file x offset x seed), the out-of-range references
+                          among them
     reset_unknown_bits = N
-It exits non-zero when something cannot run (a missing tool, a compile error, a bench that does
-not finish, a missing or garbled result): that is never a pass. Every figure is from the model
-(the Plant) and the RTL, none from the schematic.
+It exits non-zero when something cannot run (a missing tool or parameter file, a compile error,
+a simulator process that fails or does not finish, a missing, repeated or garbled result): that
+is never a pass. A run whose own loop raises is a miss with its reason. Every figure is from
+the model (the Plant) and the RTL, none from the schematic.
 """
 import argparse
 import json
@@ -31,6 +41,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -39,6 +50,15 @@ sys.path.insert(0, str(ROOT))
 
 RTL = sorted(p for p in (ROOT / "rtl").glob("rudi_*.sv") if p.name != "rudi_accum.sv")
 RESET_TB = ROOT / "tests" / "cases" / "ctrl_reset_tb.sv"
+BENCH_TOP = ROOT / "tests" / "cocotb" / "rudi_ctrl_bench.sv"
+# numpy's BLAS would start a thread pool of every core in each process (the Plant's 2 x 2 solves
+# do not need it): each simulator process keeps to one thread
+ONE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+# cocotb rewrites the assertions of every module imported after it starts (scipy and numpy
+# included) through pytest, recompiling them from source in each process (some 5 s of CPU): the
+# bench asserts nothing, so no file is rewritten
+NO_REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": ""}
+RESULT_KEYS = ("key", "passed", "text", "summary", "diff", "cpu_s")
 
 
 class CannotRun(RuntimeError):
@@ -70,91 +90,237 @@ def reset_test(folder):
     return int(post.group(1))
 
 
-def cocotb_bench(folder, params_file):
+# ---------------------------------------------------------------------------------------------
+# the runs and the pool
+# ---------------------------------------------------------------------------------------------
+
+def usable_cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
+def default_workers(cores, n_runs):
+    """Half the cores this process may use, at least 1 and at most the runs. The runs take some
+    17 CPU-minutes (the Plant's edge-by-edge loop is most of it) and the bench has 10 minutes, so
+    it needs about two cores throughout; signoff runs eight bench runs at once on 8 cores, and
+    with a quarter of them (2 processes) the bench took 11.5 minutes on a loaded machine. The
+    pool adds no CPU, so the other benches lose none in all; they share the cores while it runs.
+    """
+    if cores < 1 or n_runs < 1:
+        raise ValueError("cores %r, runs %r" % (cores, n_runs))
+    return max(1, min(cores // 2, n_runs))
+
+
+def run_list(params_list, only=()):
+    """[(run, params_file)] of every parameter file ([(name, path, params)]), in the order of
+    the files and then of expand_runs; only (case names) keeps those cases' runs."""
+    from tests.cocotb import cases as cc
+    out = []
+    for name, path, params in params_list:
+        cases = cc.build_cases(params)
+        for r in cc.expand_runs(cases, name):
+            if not only or r.case.name in only:
+                out.append((r, path))
+    keys = [r.key for r, _ in out]
+    if len(set(keys)) != len(keys):
+        raise CannotRun("two runs share a name: two parameter files of one name?")
+    return out
+
+
+def order_for_pool(runs):
+    """The runs as the pool takes them: longest first (the Plant's cost follows the cycles),
+    then by name, so the processes end close together."""
+    return sorted(runs, key=lambda rp: (-rp[0].cost, rp[0].key))
+
+
+def runlist_json(runs):
+    return [{"key": r.key, "case": r.case.name, "params": r.params, "params_file": str(p),
+             "offset": r.offset, "seed": r.seed} for r, p in runs]
+
+
+def parse_results(texts, keys):
+    """{key: result} from the result files' texts (one JSON object a line). Raises CannotRun on
+    a garbled line, a result without its fields, a key not asked for, a run reported twice or a
+    run not reported."""
+    got = {}
+    want = set(keys)
+    for n, text in enumerate(texts):
+        for i, line in enumerate(text.splitlines()):
+            if not line.strip():
+                continue
+            try:
+                r = json.loads(line)
+            except json.JSONDecodeError:
+                raise CannotRun("results file %d, line %d is garbled: %r" % (n, i + 1,
+                                                                              line[:200]))
+            if not isinstance(r, dict) or any(k not in r for k in RESULT_KEYS) or \
+                    not isinstance(r["passed"], bool) or not isinstance(r["text"], str):
+                raise CannotRun("results file %d, line %d lacks a field: %r" % (n, i + 1,
+                                                                                 line[:200]))
+            if r["key"] not in want:
+                raise CannotRun("a result for a run not asked for: %r" % r["key"])
+            if r["key"] in got:
+                raise CannotRun("run %s reported twice" % r["key"])
+            got[r["key"]] = r
+    missing = [k for k in keys if k not in got]
+    if missing:
+        raise CannotRun("%d runs not reported (the first: %s)" % (len(missing),
+                                                                 ", ".join(missing[:5])))
+    return got
+
+
+def verdict(result):
+    """(missed, line, detail lines) of one result: a run passes when its criterion passed on the
+    RTL and the mirror gave the same outputs at every edge."""
+    same = result["diff"] is None and result["summary"] is not None
+    ok = result["passed"] and same
+    line = "case %s: %s  rtl: %s" % (result["key"], "PASS" if ok else "MISS", result["text"])
+    if result["summary"] is None:
+        detail = ["  mirror: not compared (the run did not finish)"]
+    elif same:
+        detail = ["  mirror: the same outputs at every edge; cpu %.1f s" % result["cpu_s"]]
+    else:
+        d = result["diff"]
+        detail = ["  rtl and mirror differ from reference edge %s (%s) on (name, rtl, mirror): %s"
+                  % (d.get("ref_edge"), d.get("request"), d.get("outputs"))]
+    return (not ok), line, detail
+
+
+def cocotb_pool(folder, runs, workers):
+    """Build the cocotb top once and run `runs` ([(run, params_file)]) in `workers` simulator
+    processes. Returns {key: result}."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as e:
         raise CannotRun("cocotb is not installed: %s" % e)
     need("iverilog")
+    need("vvp")
     build = folder / "cocotb_build"
-    results = folder / "cocotb_results.json"
-    if results.exists():
-        results.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=[str(x) for x in RTL], hdl_toplevel="rudi_ctrl",
-                 build_args=["-g2012"], build_dir=str(build), always=True,
-                 timescale=("1ps", "1ps"), log_file=str(folder / "cocotb_build.log"))
-    env = {"RUDI_RESULTS": str(results), "RUDI_PARAMS": str(params_file),
-           "PYTHONPATH": os.pathsep.join([str(ROOT)] + [x for x in sys.path if x])}
-    if os.environ.get("RUDI_CASES"):
-        env["RUDI_CASES"] = os.environ["RUDI_CASES"]
-    xml = runner.test(hdl_toplevel="rudi_ctrl", test_module="bench_rudi_ctrl",
-                      test_dir=str(ROOT / "tests" / "cocotb"), build_dir=str(build),
-                      extra_env=env, results_xml=str(folder / "cocotb_results.xml"),
-                      log_file=str(folder / "cocotb_test.log"))
-    if not results.exists():
-        raise CannotRun("the cocotb bench wrote no results (see %s)" % (folder / "cocotb_test.log"))
-    data = json.loads(results.read_text())
-    if not isinstance(data, dict) or not data.get("cases"):
-        raise CannotRun("the cocotb results are empty or garbled")
-    text = Path(xml).read_text() if xml and Path(xml).exists() else ""
-    if 'failures="0"' not in text and "<failure" in text:
-        raise CannotRun("the cocotb test itself failed (see %s)" % xml)
-    return data
+    runners = []
+    for w in range(workers):
+        # one compile (the first); each process's runner then finds the build up to date
+        runner = get_runner("icarus")
+        log = folder / ("cocotb_build.log" if w == 0 else "cocotb_build_%d.log" % w)
+        try:
+            runner.build(sources=[str(x) for x in RTL] + [str(BENCH_TOP)],
+                         hdl_toplevel="rudi_ctrl_bench", build_args=["-g2012"],
+                         build_dir=str(build), always=(w == 0), timescale=("1ps", "1ps"),
+                         log_file=str(log))
+        except (RuntimeError, SystemExit) as e:
+            raise CannotRun("the cocotb build failed (see %s): %s" % (log, e))
+        runners.append(runner)
+    ordered = order_for_pool(runs)
+    listfile = folder / "runs.json"
+    listfile.write_text(json.dumps(runlist_json(ordered), indent=0))
+    claims = folder / "claims"
+    if claims.exists():
+        shutil.rmtree(claims)
+    claims.mkdir()
+    pypath = os.pathsep.join([str(ROOT)] + [x for x in sys.path if x])
+    errors = []
+    result_files = [folder / ("cocotb_results_%d.jsonl" % w) for w in range(workers)]
+
+    def worker(w):
+        res = result_files[w]
+        if res.exists():
+            res.unlink()
+        env = {"RUDI_RUNLIST": str(listfile), "RUDI_CLAIMS": str(claims),
+               "RUDI_RESULTS": str(res), "PYTHONPATH": pypath}
+        env.update(ONE_THREAD)
+        env.update(NO_REWRITE)
+        try:
+            xml = runners[w].test(
+                hdl_toplevel="rudi_ctrl_bench", test_module="bench_rudi_ctrl",
+                test_dir=str(ROOT / "tests" / "cocotb"), build_dir=str(build), extra_env=env,
+                results_xml=str(folder / ("cocotb_results_%d.xml" % w)),
+                log_file=str(folder / ("cocotb_test_%d.log" % w)))
+            text = Path(xml).read_text() if xml and Path(xml).exists() else ""
+            if "<testcase" not in text or "<failure" in text or "<error" in text:
+                errors.append("simulator process %d: the cocotb test failed or left no "
+                              "result (see %s)" % (w, folder / ("cocotb_test_%d.log" % w)))
+        except (Exception, SystemExit) as e:
+            errors.append("simulator process %d: %s: %s (see %s)" % (
+                w, type(e).__name__, e, folder / ("cocotb_test_%d.log" % w)))
+
+    threads = [threading.Thread(target=worker, args=(w,)) for w in range(workers)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    if errors:
+        raise CannotRun("; ".join(errors))
+    texts = [f.read_text() if f.exists() else "" for f in result_files]
+    return parse_results(texts, [r.key for r, _ in runs])
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="rudi_ctrl's logic bench (see the module text)")
-    ap.add_argument("--params", type=Path, default=None,
-                    help="parameter file (default: model/params/tt.json, else the example)")
+    ap.add_argument("--params", type=Path, action="append", default=None,
+                    help="a parameter file, repeatable (default: model/params/tt.json, "
+                         "ss_hot.json and ff_cold.json)")
+    ap.add_argument("--workers", type=int, default=None,
+                    help="simulator processes (default: max(1, usable cores // 2))")
     args = ap.parse_args(argv)
     t0 = time.time()
+    c0 = os.times()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rudi_logic_"))
     folder.mkdir(parents=True, exist_ok=True)
     from tests.cocotb import cases as cc
-    params_file = (args.params.resolve() if args.params else cc.params_path())
-    if not params_file.exists():
-        raise CannotRun("no parameter file %s" % params_file)
-    params = cc.load_params(params_file)
-    try:
-        shown = params_file.relative_to(ROOT)
-    except ValueError:
-        shown = params_file.name
-    print("parameter file: %s (source: %s)" % (shown,
-                                                params.get("source", "unknown")))
+    if args.params:
+        files = [(p.stem, p.resolve()) for p in args.params]
+    else:
+        files = cc.params_files()
+    params_list = []
+    for name, path in files:
+        if not path.exists():
+            raise CannotRun("no parameter file %s" % path)
+        params = cc.load_params(path)
+        try:
+            shown = path.relative_to(ROOT)
+        except ValueError:
+            shown = path.name
+        print("parameter file %s: %s (source: %s)" % (name, shown, params.get("source",
+                                                                              "unknown")))
+        params_list.append((name, path, params))
     sys.stdout.flush()
 
     unknown = reset_test(folder)
-    data = cocotb_bench(folder, params_file)
 
     only = [x for x in os.environ.get("RUDI_CASES", "").split(",") if x]
-    want = [c for c in cc.build_cases(params) if not only or c.name in only]
-    got = {r["name"]: r for r in data["cases"]}
-    missing = [c.name for c in want if c.name not in got]
-    if missing:
-        raise CannotRun("the cocotb bench did not report %s" % ", ".join(missing))
+    runs = run_list(params_list, only)
+    if not runs:
+        raise CannotRun("no run to make (RUDI_CASES %r)" % os.environ.get("RUDI_CASES"))
+    cores = usable_cores()
+    workers = args.workers if args.workers else default_workers(cores, len(runs))
+    if not 1 <= workers <= max(1, cores):
+        raise CannotRun("--workers %d: 1 to the %d usable cores" % (workers, cores))
+    print("runs: %d (%d reference cycles) in %d simulator processes (%d usable cores)" % (
+        len(runs), sum(r.cost for r, _ in runs), workers, cores))
+    sys.stdout.flush()
+    got = cocotb_pool(folder, runs, workers)
+
     failures = 0
-    for case in want:
-        r = got[case.name]
-        try:
-            rec, extra = cc.run_mirror(case, params)
-            m_ok, m_text = cc.judge(case, rec, params, extra)
-            m_sum = rec.summary()
-        except (ValueError, RuntimeError) as e:      # a case that cannot run is a miss
-            m_ok, m_text, m_sum = False, "could not run: %s" % e, {}
-        agree = r["summary"] == m_sum
-        ok = r["passed"] and agree
-        failures += 0 if ok else 1
-        print("case %s: %s  rtl: %s" % (case.name, "PASS" if ok else "MISS", r["text"]))
-        if not agree:
-            diff = [
-                (k, (r["summary"] or {}).get(k), m_sum.get(k)) for k in m_sum
-                if (r["summary"] or {}).get(k) != m_sum.get(k)]
-            print("  rtl and mirror disagree (name, rtl, mirror): %s" % diff)
-        print("  mirror: %s: %s; rtl cpu %.1f s" % ("PASS" if m_ok else "MISS", m_text,
-                                                  r.get("cpu_s", -1)))
+    missed = []
+    for r, _ in runs:
+        miss, line, detail = verdict(got[r.key])
+        failures += 1 if miss else 0
+        if miss:
+            missed.append(line)
+        print(line)
+        for d in detail:
+            print(d)
+    print("missed runs: %d of %d" % (len(missed), len(runs)))
+    for line in missed:
+        print("  " + line)
+    cpu = sum(x["cpu_s"] for x in got.values())
+    c1 = os.times()
+    print("cpu: %.0f s in the runs (RTL, mirror and Plant), %.0f s in all the bench's processes"
+          % (cpu, (c1.user - c0.user) + (c1.children_user - c0.children_user) +
+             (c1.system - c0.system) + (c1.children_system - c0.children_system)))
     print("failures = %d" % failures)
-    print("cases = %d" % len(want))
+    print("cases = %d" % len(runs))
     print("reset_unknown_bits = %d" % unknown)
     print("bench_minutes = %.2f" % ((time.time() - t0) / 60))
     return 0

@@ -1,12 +1,25 @@
 """cocotb bench: rudi_ctrl (RTL, Icarus) closed around the loop model's Plant.
 
-Run by benches/logic.py through cocotb_tools.runner (not a pytest module, hence its name: cocotb imports it
-inside the simulator). For each case of tests/cocotb/cases.py it resets the logic, makes the
-case's Plant, and then, edge by edge: takes plant.next_event(), drives early and the clock edge
-(a due register write is on the port before the reference edge that takes it), lets the logic
-settle, reads its outputs and hands them to plant.apply(). Simulated time is not the plant's:
-each edge takes a fixed 2 ps of simulation (the logic has no delays), the plant keeps its own
-time. The records, criteria and summaries go to the JSON file named by RUDI_RESULTS.
+Run by benches/logic.py through cocotb_tools.runner (not a pytest module, hence its name: cocotb
+imports it inside the simulator), as one or more simulator processes on one build, each taking
+runs from one shared list until none is left. The top is tests/cocotb/rudi_ctrl_bench.sv:
+rudi_ctrl with its inputs driven from one command word and its outputs packed into one word,
+so that each edge costs one write, one wait and one read.
+
+For each run (tests/cocotb/cases.py, Run) it resets the logic and drives the run's schedule
+(cases.schedule): edge by edge the Plant gives the edge, the top drives early and the clock
+(a due register write is on the port before the reference edge that takes it), and the outputs
+go back to the Plant. The Python mirror (model/ctrl.py) takes the same requests beside it
+(cases.Lockstep) and its outputs are compared with the RTL's after every edge, the reset and
+every register read. Simulated time is not the Plant's: each edge takes 3 ps of simulation (the
+logic has no delays), the Plant keeps its own time.
+
+Environment:
+  RUDI_RUNLIST   JSON file: a list of {"key", "case", "params", "params_file", "offset",
+                 "seed"}, in the order the runs are to be taken
+  RUDI_CLAIMS    a folder: a run is taken by the process that first creates KEY.claim there
+  RUDI_RESULTS   the results file of this process: one JSON object a line, a run each, written
+                 when the run ends
 """
 import json
 import os
@@ -24,111 +37,129 @@ from cocotb.triggers import Timer  # noqa: E402
 from model import ctrl as mc  # noqa: E402
 from tests.cocotb import cases as cc  # noqa: E402
 
-OUTS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en", "lock", "lol",
-        "search_fail", "trim_done")
+KIND_CODE = {"ref": 0, "ref_fall": 1, "fb": 2, "fb_fall": 3}
 
 
-def read_outputs(dut):
-    out = {}
-    for k in OUTS:
-        out[k] = int(getattr(dut, k).value)       # raises on an unknown bit
-    out["rdata"] = int(dut.rdata.value)
-    return out
+# The simulator's handles are used raw (cocotb's own .value read and write take several times
+# longer, and a plain write waits for a ReadWrite phase: one more callback an edge): cmd is
+# written at once (no delay, as cocotb's Immediate does), outs read as its binary text, whose
+# int() raises on an unknown bit. RtlLogic.check() compares them with cocotb's own access once.
+NO_DELAY = 3
 
 
-async def read_reg(dut, addr):
-    dut.addr.value = addr
-    await Timer(1, unit="ps")
-    v = int(dut.rdata.value)
-    dut.addr.value = mc.GAIN
-    await Timer(1, unit="ps")
-    return v
+class RtlLogic:
+    """The RTL as the logic of a schedule (cases.schedule): one command word a request."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.toggle = 0
+        self.put = dut.cmd._handle.set_signal_val_int
+        self.get = dut.outs._handle.get_signal_val_binstr
+        self.wait = Timer(3, unit="ps")
+
+    def check(self):
+        """The raw read and write agree with cocotb's own (after a reset)."""
+        if int(self.get(), 2) != self.dut.outs.value.to_unsigned():
+            raise RuntimeError("the raw read of outs differs from cocotb's")
+        if self.dut.cmd.value.to_unsigned() != self.last_cmd:
+            raise RuntimeError("the raw write of cmd differs from cocotb's read of it")
+
+    async def answer(self, req):
+        if req[0] == "edge":
+            _, kind, early, wr = req
+            cmd = 2 | KIND_CODE[kind] << 2 | (1 if early else 0) << 4
+            if wr is not None:
+                a, d = wr
+                cmd |= 1 << 5 | (a & 15) << 6 | (d & 0xFFFF) << 10
+            else:
+                cmd |= mc.GAIN << 6
+            await self._send(cmd)
+            return int(self.get(), 2)           # raises on an unknown bit
+        if req[0] == "read":
+            await self._send((req[1] & 15) << 6)
+            return (int(self.get(), 2) >> (cc.OUT_BITS - 16)) & 0xFFFF
+        if req[0] == "reset":
+            await self.reset()
+            self.check()
+            return int(self.get(), 2)
+        raise ValueError("unknown request %r" % (req,))
+
+    async def _send(self, cmd):
+        self.toggle ^= 1
+        self.last_cmd = cmd | self.toggle
+        self.put(NO_DELAY, self.last_cmd)
+        await self.wait
+
+    async def reset(self):
+        # the clocks to the levels the mirror starts from (reference low, fb high), then rst_n
+        # pulsed low
+        await self._send(2 | KIND_CODE["ref_fall"] << 2 | mc.GAIN << 6)
+        await self._send(2 | KIND_CODE["fb"] << 2 | mc.GAIN << 6)
+        self.dut.rst_n.value = 0
+        await Timer(100, unit="ps")
+        self.dut.rst_n.value = 1
+        await Timer(10, unit="ps")
 
 
-async def reset(dut):
-    dut.wr_en.value = 0
-    dut.addr.value = mc.GAIN
-    dut.wdata.value = 0
-    dut.early.value = 0
-    dut.clk_ref.value = 0
-    dut.clk_fb.value = 1          # fb idles high (the mirror starts so too)
-    dut.rst_n.value = 1
-    await Timer(10, unit="ps")
-    dut.rst_n.value = 0
-    await Timer(100, unit="ps")
-    dut.rst_n.value = 1
-    await Timer(10, unit="ps")
+async def run_one(dut, run, params):
+    """One run, RTL and mirror in lockstep: (record, extra, lockstep)."""
+    gen = cc.schedule(run, params)
+    rtl = RtlLogic(dut)
+    lock = cc.Lockstep()
+    req = next(gen)
+    while True:
+        got = await rtl.answer(req)
+        lock.check(req, got)
+        try:
+            req = gen.send(got)
+        except StopIteration as e:
+            rec, extra = e.value
+            return rec, extra, lock
 
 
-async def run_case(dut, case, params):
-    await reset(dut)
-    plant, tref = cc.make_plant(case, params)
-    rec = cc.Record(tref)
-    writes = list(case.writes)
-    out = read_outputs(dut)
-    plant.apply({k: out[k] for k in cc.CONTROL_KEYS})
-    v_start = None
-    k = 0
-    level = {"ref": 1, "ref_fall": 0, "fb": 1, "fb_fall": 0}
-    clk = {"ref": dut.clk_ref, "ref_fall": dut.clk_ref, "fb": dut.clk_fb, "fb_fall": dut.clk_fb}
-    wrote = False
-    while k < case.cycles:
-        ev = plant.next_event()
-        dut.early.value = 1 if ev.early else 0
-        if ev.kind == "ref":
-            if case.jump and k == case.jump[0]:
-                cc.shift_reference(plant, case.jump[1])
-            if writes and writes[0][0] <= k:
-                _, a, d = writes.pop(0)
-                dut.wr_en.value = 1
-                dut.addr.value = a
-                dut.wdata.value = d
-                wrote = True
-        await Timer(1, unit="ps")
-        clk[ev.kind].value = level[ev.kind]       # no edge if the clock has that level
-        await Timer(1, unit="ps")
-        if wrote:
-            dut.wr_en.value = 0
-            dut.addr.value = mc.GAIN
-            wrote = False
-            await Timer(1, unit="ps")
-        out = read_outputs(dut)
-        plant.apply({kk: out[kk] for kk in cc.CONTROL_KEYS})
-        if ev.kind == "ref":
-            rec.ref_edge(ev.t, out)
-            if k == 10:
-                v_start = plant.state()["vctrl"]
-            k += 1
-        elif ev.kind == "fb":
-            rec.fb_edge(ev.t, out)
-    extra = {"status_end": await read_reg(dut, mc.STATUS),
-             "rate_end": await read_reg(dut, mc.RATE),
-             "lms_end": await read_reg(dut, mc.LMS), "win_end": await read_reg(dut, mc.WIN),
-             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start)}
-    return rec, extra
+def claim(folder, key):
+    try:
+        fd = os.open(str(Path(folder) / ("%s.claim" % key)), os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+    except FileExistsError:
+        return False
+    os.close(fd)
+    return True
 
 
 @cocotb.test()
-async def all_cases(dut):
-    """Every case in turn (RUDI_CASES = comma-separated names selects some)."""
-    params_file = os.environ.get("RUDI_PARAMS") or str(cc.params_path())
-    params = cc.load_params(params_file)
-    only = [x for x in os.environ.get("RUDI_CASES", "").split(",") if x]
-    results = []
-    for case in cc.build_cases(params):
-        if only and case.name not in only:
-            continue
-        t0 = time.process_time()
-        try:
-            rec, extra = await run_case(dut, case, params)
-            ok, text = cc.judge(case, rec, params, extra)
-            summ = rec.summary()
-        except Exception as e:              # a case that cannot run is a failed case
-            ok, text, summ = False, "could not run: %s: %s" % (type(e).__name__, e), None
-        results.append({"name": case.name, "about": case.about, "passed": bool(ok),
-                        "text": text, "summary": summ,
-                        "cpu_s": round(time.process_time() - t0, 2)})
-        dut._log.info("%s %s: %s", case.name, "PASS" if ok else "MISS", text)
-    path = os.environ.get("RUDI_RESULTS")
-    if path:
-        Path(path).write_text(json.dumps({"params": params_file, "cases": results}, indent=1))
+async def all_runs(dut):
+    """Every run of the list that this process claims, in the list's order."""
+    runlist = json.loads(Path(os.environ["RUDI_RUNLIST"]).read_text())
+    claims = os.environ["RUDI_CLAIMS"]
+    out_path = Path(os.environ["RUDI_RESULTS"])
+    dut.rst_n.value = 1
+    dut.cmd.value = 0
+    await Timer(10, unit="ps")
+    loaded = {}
+    with out_path.open("a") as fout:
+        for item in runlist:
+            if not claim(claims, item["key"]):
+                continue
+            t0 = time.process_time()
+            res = {"key": item["key"]}
+            try:
+                pf = item["params_file"]
+                if pf not in loaded:
+                    params = cc.load_params(pf)
+                    loaded[pf] = (params, {c.name: c for c in cc.build_cases(params)})
+                params, cases = loaded[pf]
+                run = cc.Run(cases[item["case"]], item["params"], int(item["offset"]),
+                             int(item["seed"]))
+                if run.key != item["key"]:
+                    raise ValueError("run %s is not %s" % (run.key, item["key"]))
+                rec, extra, lock = await run_one(dut, run, params)
+                ok, text, summ = cc.judge_run(run, rec, params, extra)
+                res.update(passed=ok, text=text, summary=summ, diff=lock.first_diff)
+            except Exception as e:             # a run that cannot run is a missed run
+                res.update(passed=False, text="could not run: %s: %s" % (type(e).__name__, e),
+                           summary=None, diff=None, error=True)
+            res["cpu_s"] = round(time.process_time() - t0, 3)
+            fout.write(json.dumps(res) + "\n")
+            fout.flush()
+            dut._log.info("%s %s: %s", res["key"], "PASS" if res["passed"] else "MISS",
+                          res["text"])

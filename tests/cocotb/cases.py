@@ -2,14 +2,20 @@
 
 Each case is a schedule counted in reference cycles (register writes at given reference edges,
 an optional reference phase jump, a length) and a criterion of its own on what the logic put
-out. The same schedule drives the RTL in Icarus (tests/cocotb/bench_rudi_ctrl.py, cocotb) and
-the Python mirror (model/ctrl.py, run_mirror below); benches/logic.py compares the two on band,
-gain word and lock time, and counts the cases that fail.
+out. A run is a case at one parameter file (model/params/tt.json, ss_hot.json, ff_cold.json),
+one noise seed of the Plant and one write offset (the whole schedule started that many
+reference edges after reset; Run below). expand_runs makes the runs: every case at every
+parameter file, and the cases whose result hangs on the start's phase (the cold starts, the
+rate change and the LMS trims: Case.sweeps) at every offset of OFFSETS and seed of SEEDS.
 
-The loop (both runs): plant.next_event() gives an edge; the logic takes it (a register write
-that is due goes onto the port before the reference edge that takes it); the logic's outputs
-go to plant.apply(). Every figure below is from the model (the Plant at the parameter file's
-corner), not from the schematic.
+One loop serves the RTL and the mirror (schedule below, a generator): plant.next_event() gives
+an edge; the logic takes it (a register write that is due goes onto the port before the
+reference edge that takes it); the logic's outputs go to plant.apply(). The cocotb bench
+(tests/cocotb/bench_rudi_ctrl.py) answers it with the RTL in Icarus and the Python mirror
+(model/ctrl.py) beside it on the same edges (Lockstep), so that the two are compared at every
+edge of every run; run_mirror runs the mirror alone around its own Plant. benches/logic.py
+counts the runs that miss. Every figure below is from the model (the Plant at the parameter
+file's corner), not from the schematic.
 """
 from dataclasses import dataclass, field
 import json
@@ -25,6 +31,10 @@ CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en"
 FREQ_PPM = 100.0          # the specification's lock accuracy (cold start, relock)
 GAIN_PCT = 0.5            # the specification's residual DTC gain error after the LMS trim
 SAMPLE = 50               # reference cycles between snapshots in the record
+PARAM_NAMES = ("tt", "ss_hot", "ff_cold")     # the bench's parameter files, model/params/NAME.json
+OFFSETS = (0, 1, 2, 3)    # write offsets (reference edges) of the runs of a case that sweeps them
+SEEDS = (1, 2, 3)         # the Plant's noise seeds of those runs (the others run seed 1)
+START_JUDGES = ("cold_start", "rate_change", "lms")   # criteria whose result hangs on the start
 
 
 def params_path():
@@ -33,6 +43,11 @@ def params_path():
         if p.exists():
             return p
     raise FileNotFoundError("no parameter file: %s" % ", ".join(str(p) for p in PARAMS_FILES))
+
+
+def params_files(names=PARAM_NAMES):
+    """[(name, path)] of the bench's parameter files (model/params/NAME.json), there or not."""
+    return [(n, ROOT / "model" / "params" / ("%s.json" % n)) for n in names]
 
 
 def load_params(path=None):
@@ -76,6 +91,13 @@ class Case:
     judge: str = ""                   # name of the criterion below
     about: str = ""
     args: dict = field(default_factory=dict)
+    start_sensitive: bool = None      # run at every offset and seed; None: from the criterion
+
+    def sweeps(self):
+        """Whether the case runs at every write offset and noise seed (OFFSETS x SEEDS)."""
+        if self.start_sensitive is None:
+            return self.judge in START_JUDGES
+        return bool(self.start_sensitive)
 
     def f_out(self, params):
         return (self.nint + self.frac / 256.0) * (self.fref or float(params["fref_hz"]))
@@ -360,7 +382,119 @@ def _f(x):
 
 
 # ---------------------------------------------------------------------------------------------
-# the mirror's run (the cocotb module runs the same loop with the RTL)
+# runs: a case at one parameter file, write offset and noise seed
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """One run of a case: the Plant at the parameter file `params` (its name, e.g. "tt") with
+    noise seed `seed`, and the case's schedule started `offset` reference edges late: the logic
+    idles after reset for `offset` reference edges, then every write (and the jump) comes at its
+    index + offset, the run is offset edges longer, and the record and the criterion count from
+    edge `offset` (so the criterion is the same at every offset)."""
+    case: Case
+    params: str
+    offset: int = 0
+    seed: int = 1
+
+    @property
+    def key(self):
+        return run_key(self.case.name, self.params, self.offset, self.seed)
+
+    @property
+    def cost(self):
+        """The run's length in reference cycles (its cost: the Plant dominates it)."""
+        return self.case.cycles + self.offset
+
+
+def run_key(name, params, offset, seed):
+    return "%s[%s,%d,%d]" % (name, params, offset, seed)
+
+
+def expand_runs(cases, params_name, offsets=OFFSETS, seeds=SEEDS):
+    """The runs of `cases` at one parameter file: every offset x seed for a case that sweeps
+    them (Case.sweeps), offset 0 and seed 1 (the run of one start) for the others. In the order
+    of the cases, then offset, then seed."""
+    if not offsets or not seeds or len(set(offsets)) != len(offsets) or \
+            len(set(seeds)) != len(seeds) or min(offsets) < 0:
+        raise ValueError("offsets %r and seeds %r: distinct, not empty, offsets >= 0" % (
+            offsets, seeds))
+    runs = []
+    names = set()
+    for c in cases:
+        if c.name in names:
+            raise ValueError("two cases named %s" % c.name)
+        names.add(c.name)
+        if c.sweeps():
+            runs.extend(Run(c, params_name, o, s) for o in offsets for s in seeds)
+        else:
+            runs.append(Run(c, params_name, 0, 1))
+    return runs
+
+
+# ---------------------------------------------------------------------------------------------
+# the outputs of the logic packed into one word (the cocotb top, tests/cocotb/rudi_ctrl_bench.sv,
+# packs them the same way)
+# ---------------------------------------------------------------------------------------------
+
+OUT_FIELDS = (("band", 4), ("n", 5), ("code", 8), ("icp", 2), ("dtc_en", 1), ("cp_en", 1),
+              ("hold", 1), ("bias_en", 1), ("lock", 1), ("lol", 1), ("search_fail", 1),
+              ("trim_done", 1), ("rdata", 16))
+OUT_BITS = sum(w for _, w in OUT_FIELDS)
+CONTROL_BITS = sum(w for k, w in OUT_FIELDS if k in CONTROL_KEYS)
+assert [k for k, _ in OUT_FIELDS[:len(CONTROL_KEYS)]] == list(CONTROL_KEYS)
+
+
+_PACK = []
+_lo = 0
+for _k, _w in OUT_FIELDS:
+    _PACK.append((_k, _lo, 1 << _w))
+    _lo += _w
+
+
+def pack_outputs(out):
+    """The word of an output dict (its rdata the GAIN register's read)."""
+    w = 0
+    for k, lo, lim in _PACK:
+        v = out[k]
+        if not 0 <= v < lim:
+            raise ValueError("output %s = %r outside %d bits" % (k, v, lim.bit_length() - 1))
+        w |= int(v) << lo
+    return w
+
+
+def unpack_outputs(word):
+    out, lo = {}, 0
+    for k, width in OUT_FIELDS:
+        out[k] = (word >> lo) & ((1 << width) - 1)
+        lo += width
+    return out
+
+
+def mirror_word(ctrl):
+    """The mirror's output word (pack_outputs of its outputs and its GAIN read), written out as
+    one expression with the ranges checked in one chain: it runs at every edge of every run."""
+    o = ctrl.outputs()
+    band, n, code, icp, rd = o["band"], o["n"], o["code"], o["icp"], ctrl.read(mc.GAIN)
+    f0, f1, f2, f3 = o["dtc_en"], o["cp_en"], o["hold"], o["bias_en"]
+    f4, f5, f6, f7 = o["lock"], o["lol"], o["search_fail"], o["trim_done"]
+    if not (0 <= band < 16 and 0 <= n < 32 and 0 <= code < 256 and 0 <= icp < 4 and
+            0 <= rd < 65536 and 0 <= f0 <= 1 and 0 <= f1 <= 1 and 0 <= f2 <= 1 and
+            0 <= f3 <= 1 and 0 <= f4 <= 1 and 0 <= f5 <= 1 and 0 <= f6 <= 1 and 0 <= f7 <= 1):
+        o["rdata"] = rd
+        return pack_outputs(o)                             # raises with the output's name
+    return (band | n << 4 | code << 9 | icp << 17 | f0 << 19 | f1 << 20 | f2 << 21 | f3 << 22 |
+            f4 << 23 | f5 << 24 | f6 << 25 | f7 << 26 | rd << 27)
+
+
+def differing_outputs(w_rtl, w_mir):
+    """[(name, rtl, mirror)] for the outputs that differ between two words."""
+    a, b = unpack_outputs(w_rtl), unpack_outputs(w_mir)
+    return [(k, a[k], b[k]) for k, _ in OUT_FIELDS if a[k] != b[k]]
+
+
+# ---------------------------------------------------------------------------------------------
+# one run's loop, as a generator that the RTL (cocotb) and the mirror drive alike
 # ---------------------------------------------------------------------------------------------
 
 def make_plant(case, params, seed=1):
@@ -371,34 +505,131 @@ def make_plant(case, params, seed=1):
     return loop.Plant(p, seed=seed, noise=True), 1.0 / float(p["fref_hz"])
 
 
-def run_mirror(case, params, seed=1):
-    plant, tref = make_plant(case, params, seed)
-    ctrl = mc.RudiCtrl()
+def schedule(run, params):
+    """The loop of one run. It yields requests to the logic and is sent the answers:
+      ("reset",)                      reset the logic          -> its output word after reset
+      ("edge", kind, early, write)    one edge; write = (addr, data) on the port for it, or None
+                                                               -> the output word after the edge
+      ("read", addr)                  rdata at addr, no edge   -> the value
+    and returns (record, extra). Output words as pack_outputs (rdata the GAIN register).
+    The Plant (loop.Plant, seeded) takes every edge's outputs; apply() is called only when a
+    control changed (it only stores them), as the Plant's state is the same either way."""
+    case = run.case
+    off = int(run.offset)
+    plant, tref = make_plant(case, params, run.seed)
     rec = Record(tref)
-    writes = list(case.writes)
-    plant.apply({k: v for k, v in ctrl.outputs().items() if k in CONTROL_KEYS})
+    writes = [(k + off, a, d) for k, a, d in case.writes]
+    jump = (case.jump[0] + off, case.jump[1]) if case.jump else None
+    mask = (1 << CONTROL_BITS) - 1
+    word = yield ("reset",)
+    ctl = word & mask
+    plant.apply(unpack_outputs(ctl))
+    cache = {}
     v_start = None
     k = 0
-    while k < case.cycles:
+    end = case.cycles + off
+    while k < end:
         ev = plant.next_event()
+        wr = None
         if ev.kind == "ref":
-            if case.jump and k == case.jump[0]:
-                shift_reference(plant, case.jump[1])
+            if jump and k == jump[0]:
+                shift_reference(plant, jump[1])
             if writes and writes[0][0] <= k:
                 _, a, d = writes.pop(0)
-                ctrl.write(a, d)
-        ctrl.clock(ev.kind, ev.early)
-        out = ctrl.outputs()
-        out["rdata"] = ctrl.read(mc.GAIN)
-        plant.apply({kk: out[kk] for kk in CONTROL_KEYS})
+                wr = (a, d)
+        word = yield ("edge", ev.kind, 1 if ev.early else 0, wr)
+        out = cache.get(word)
+        if out is None:
+            if len(cache) > 4096:
+                cache.clear()
+            out = cache[word] = unpack_outputs(word)
+        if word & mask != ctl:
+            ctl = word & mask
+            plant.apply(out)
         if ev.kind == "ref":
-            rec.ref_edge(ev.t, out)
-            if k == 10:
+            if k >= off:
+                rec.ref_edge(ev.t, out)
+            if k == off + 10:
                 v_start = plant.state()["vctrl"]
             k += 1
-        elif ev.kind == "fb":
+        elif ev.kind == "fb" and k >= off:
             rec.fb_edge(ev.t, out)
-    extra = {"status_end": ctrl.read(mc.STATUS), "rate_end": ctrl.read(mc.RATE),
-             "lms_end": ctrl.read(mc.LMS), "win_end": ctrl.read(mc.WIN),
-             "vctrl_moved": None if v_start is None else abs(plant.state()["vctrl"] - v_start)}
+    extra = {}
+    for name, addr in (("status_end", mc.STATUS), ("rate_end", mc.RATE), ("lms_end", mc.LMS),
+                       ("win_end", mc.WIN)):
+        extra[name] = yield ("read", addr)
+    extra["vctrl_moved"] = None if v_start is None else abs(plant.state()["vctrl"] - v_start)
     return rec, extra
+
+
+class MirrorLogic:
+    """The Python mirror as the logic of a schedule (answers its requests)."""
+
+    def __init__(self):
+        self.ctrl = mc.RudiCtrl()
+
+    def answer(self, req):
+        c = self.ctrl
+        if req[0] == "edge":
+            _, kind, early, wr = req
+            if wr is not None:
+                c.write(*wr)
+            c.clock(kind, early)
+            return mirror_word(c)
+        if req[0] == "read":
+            return c.read(req[1])
+        if req[0] == "reset":
+            self.ctrl = mc.RudiCtrl()
+            return mirror_word(self.ctrl)
+        raise ValueError("unknown request %r" % (req,))
+
+
+def drive(gen, answer):
+    """Run a schedule with answer(request) -> answer; return what the schedule returns."""
+    req = next(gen)
+    while True:
+        try:
+            req = gen.send(answer(req))
+        except StopIteration as e:
+            return e.value
+
+
+def run_mirror(case, params, seed=1, offset=0):
+    """The case on the mirror alone (its own closed loop around the Plant): (record, extra)."""
+    return drive(schedule(Run(case, "", offset, seed), params), MirrorLogic().answer)
+
+
+class Lockstep:
+    """The mirror beside another logic (the RTL) on the same requests: check(req, got) compares
+    the other's answer with the mirror's. The first difference is kept (the reference edge of
+    the run, lead-in included, the request, the outputs that differ) and the mirror stops
+    there (its answers never drive the Plant)."""
+
+    def __init__(self):
+        self.mirror = MirrorLogic()
+        self.n_ref = 0
+        self.first_diff = None
+
+    def check(self, req, got):
+        if self.first_diff is not None:
+            return
+        want = self.mirror.answer(req)
+        if req[0] == "edge" and req[1] == "ref":
+            self.n_ref += 1
+        if want != got:
+            if req[0] == "read":
+                diff = [("rdata@%d" % req[1], got, want)]
+            else:
+                diff = differing_outputs(got, want)
+            self.first_diff = {"ref_edge": self.n_ref, "request": " ".join(
+                str(x) for x in req[:2]), "outputs": diff}
+
+
+def judge_run(run, rec, params, extra):
+    """(passed, text, summary) of a finished run; a criterion that cannot be evaluated (too few
+    edges, ...) is a miss with its reason."""
+    try:
+        ok, text = judge(run.case, rec, params, extra)
+    except (ValueError, RuntimeError, KeyError, TypeError) as e:
+        ok, text = False, "could not judge: %s: %s" % (type(e).__name__, e)
+    return bool(ok), text, rec.summary()

@@ -1,0 +1,296 @@
+"""The logic bench's machinery (benches/logic.py, tests/cocotb/cases.py): which runs it makes, how
+the pool takes them, how the results are read and judged, the packed output word that the RTL
+and the mirror are compared on, the write offset, and one whole run of the bench (one short case
+through cocotb and Icarus). A garbled, repeated, foreign or missing result must fail."""
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from benches import logic
+from model import ctrl as mc
+from tests.cocotb import cases as cc
+
+SWEEPING = {"cold_start_3p0", "cold_start_3p6", "cold_start_4p0", "rate_change",
+            "lms_gain_10pct_low", "lms_gain_10pct_high"}
+
+
+@pytest.fixture(scope="module")
+def params():
+    return cc.load_params(cc.params_files()[0][1])
+
+
+@pytest.fixture(scope="module")
+def cases(params):
+    return cc.build_cases(params)
+
+
+# ---- the run list ----
+
+def test_the_start_sensitive_cases_sweep(cases):
+    names = {c.name for c in cases}
+    assert SWEEPING <= names
+    assert {c.name for c in cases if c.sweeps()} >= SWEEPING
+    for name in ("integer_mode", "lol_phase_jump", "bad_writes", "ref_out_of_range_low",
+                 "ref_out_of_range_high", "direct_start", "open_loop"):
+        assert not [c for c in cases if c.name == name][0].sweeps()
+
+
+def test_the_run_count(cases):
+    runs = cc.expand_runs(cases, "tt")
+    assert cc.OFFSETS == (0, 1, 2, 3) and cc.SEEDS == (1, 2, 3)
+    want = sum(12 if c.sweeps() else 1 for c in cases)
+    assert len(runs) == want
+    assert len({r.key for r in runs}) == len(runs)
+    # the 13 cases of the bench's first set: 6 x 4 x 3 + 7
+    first = [c for c in cases if c.name in SWEEPING or not c.sweeps()][:13]
+    assert len(cc.expand_runs(first, "tt")) == 6 * 12 + 7
+
+
+def test_expand_runs_on_two_cases():
+    a = cc.Case("a", 14, 96, 100, [], judge="cold_start")
+    b = cc.Case("b", 14, 0, 50, [], judge="integer")
+    c = cc.Case("c", 14, 0, 50, [], judge="integer", start_sensitive=True)
+    d = cc.Case("d", 14, 0, 50, [], judge="lms", start_sensitive=False)
+    runs = cc.expand_runs([a, b, c, d], "ss_hot", offsets=(0, 2), seeds=(1, 5, 7))
+    assert [r.key for r in runs] == (
+        ["a[ss_hot,%d,%d]" % (o, s) for o in (0, 2) for s in (1, 5, 7)] + ["b[ss_hot,0,1]"] +
+        ["c[ss_hot,%d,%d]" % (o, s) for o in (0, 2) for s in (1, 5, 7)] + ["d[ss_hot,0,1]"])
+    assert runs[4].cost == 102 and runs[6].cost == 50
+
+
+def test_expand_runs_refuses_bad_input():
+    a = cc.Case("a", 14, 96, 100, [], judge="cold_start")
+    with pytest.raises(ValueError):
+        cc.expand_runs([a, a], "tt")
+    for offsets, seeds in (((), (1,)), ((0,), ()), ((0, 0), (1,)), ((0,), (1, 1)),
+                           ((-1, 0), (1,))):
+        with pytest.raises(ValueError):
+            cc.expand_runs([a], "tt", offsets=offsets, seeds=seeds)
+
+
+def test_run_list_of_three_files(params):
+    pl = [(n, "f_%s" % n, params) for n in cc.PARAM_NAMES]
+    runs = logic.run_list(pl, only=("integer_mode", "cold_start_4p0"))
+    want = []
+    for n in cc.PARAM_NAMES:
+        want += ["cold_start_4p0[%s,%d,%d]" % (n, o, s) for o in range(4) for s in (1, 2, 3)]
+        want += ["integer_mode[%s,0,1]" % n]
+    assert [r.key for r, _ in runs] == want
+    assert {p for _, p in runs} == {"f_tt", "f_ss_hot", "f_ff_cold"}
+    with pytest.raises(logic.CannotRun):          # two files of one name
+        logic.run_list([("tt", "a", params), ("tt", "b", params)], only=("open_loop",))
+
+
+def test_the_pool_takes_the_longest_first(params):
+    runs = logic.run_list([("tt", "f", params)], only=("open_loop", "lms_gain_10pct_low",
+                                                       "cold_start_3p0"))
+    order = [r.key for r, _ in logic.order_for_pool(runs)]
+    assert order[0] == "lms_gain_10pct_low[tt,3,1]"
+    assert order[-1] == "open_loop[tt,0,1]"
+    costs = [r.cost for r, _ in logic.order_for_pool(runs)]
+    assert costs == sorted(costs, reverse=True)
+    assert len(order) == len(runs) == 25
+
+
+@pytest.mark.parametrize("cores, runs, want", [(8, 237, 4), (2, 237, 1), (1, 237, 1),
+                                               (3, 237, 1), (16, 237, 8), (16, 3, 3),
+                                               (12, 1, 1)])
+def test_default_workers(cores, runs, want):
+    assert logic.default_workers(cores, runs) == want
+
+
+def test_default_workers_refuses_nothing():
+    with pytest.raises(ValueError):
+        logic.default_workers(0, 5)
+    with pytest.raises(ValueError):
+        logic.default_workers(8, 0)
+
+
+# ---- the results ----
+
+def result(key, passed=True, diff=None, summary=None):
+    return {"key": key, "passed": passed, "text": "t", "diff": diff, "cpu_s": 1.0,
+            "summary": {"band": 3} if summary is None else summary}
+
+
+def lines(*rs):
+    return "".join(json.dumps(r) + "\n" for r in rs)
+
+
+def test_parse_results_from_two_files():
+    got = logic.parse_results([lines(result("a[tt,0,1]")),
+                               lines(result("b[tt,0,1]", passed=False)) + "\n"],
+                              ["a[tt,0,1]", "b[tt,0,1]"])
+    assert set(got) == {"a[tt,0,1]", "b[tt,0,1]"}
+    assert got["b[tt,0,1]"]["passed"] is False
+
+
+@pytest.mark.parametrize("texts", [
+    [lines(result("a")) + "{not json\n", lines(result("b"))],            # garbled
+    [lines(result("a")), ""],                                             # b missing
+    [lines(result("a"), result("b")), lines(result("a"))],                # a twice
+    [lines(result("a"), result("b"), result("c"))],                       # c not asked for
+    [lines(result("a")) + json.dumps({"key": "b", "passed": True}) + "\n"],  # fields missing
+    [lines(result("a"), dict(result("b"), passed="yes"))],                # passed not a bool
+    [lines(result("a")) + "[1, 2]\n", lines(result("b"))],                # not an object
+    ["", ""],                                                             # nothing
+])
+def test_parse_results_refuses(texts):
+    with pytest.raises(logic.CannotRun):
+        logic.parse_results(texts, ["a", "b"])
+
+
+def test_verdict():
+    miss, line, detail = logic.verdict(result("a[tt,0,1]"))
+    assert not miss and line.startswith("case a[tt,0,1]: PASS") and "same" in detail[0]
+    miss, line, _ = logic.verdict(result("a[tt,0,1]", passed=False))
+    assert miss and line.startswith("case a[tt,0,1]: MISS")
+    d = {"ref_edge": 12, "request": "edge fb", "outputs": [("code", 3, 4)]}
+    miss, line, detail = logic.verdict(result("a[tt,0,1]", diff=d))
+    assert miss and "MISS" in line and "reference edge 12" in detail[0]
+    miss, line, _ = logic.verdict(dict(result("a[tt,0,1]"), summary=None))
+    assert miss
+
+
+# ---- the output word, and the mirror beside another logic ----
+
+def test_pack_and_unpack():
+    out = {k: (1 << w) - 1 for k, w in cc.OUT_FIELDS}
+    assert cc.pack_outputs(out) == (1 << cc.OUT_BITS) - 1
+    out = {k: 0 for k, _ in cc.OUT_FIELDS}
+    out.update(band=5, n=14, code=200, icp=2, lock=1, rdata=0x4123)
+    w = cc.pack_outputs(out)
+    assert w == 5 | 14 << 4 | 200 << 9 | 2 << 17 | 1 << 23 | 0x4123 << 27
+    assert cc.unpack_outputs(w) == out
+    assert cc.CONTROL_BITS == 23
+    for k, v in (("band", 16), ("code", -1), ("lock", 2)):
+        with pytest.raises(ValueError):
+            cc.pack_outputs(dict(out, **{k: v}))
+    assert cc.differing_outputs(w, w ^ (1 << 9)) == [("code", 200, 201)]
+    assert cc.differing_outputs(w, w) == []
+
+
+def test_mirror_word_is_the_packed_word():
+    ctrl = mc.RudiCtrl()
+    ctrl.write(mc.CTRL, mc.ctrl_word(open_loop=1, band=9))
+    for k in range(8):
+        ctrl.clock(("ref", "ref_fall", "fb_fall", "fb")[k % 4], k & 1)
+        o = ctrl.outputs()
+        o["rdata"] = ctrl.read(mc.GAIN)
+        assert cc.mirror_word(ctrl) == cc.pack_outputs(o)
+    assert cc.unpack_outputs(cc.mirror_word(ctrl))["band"] == 9
+
+
+def test_lockstep_finds_the_first_difference(params):
+    case = [c for c in cc.build_cases(params) if c.name == "open_loop"][0]
+    run = cc.Run(case, "tt", 0, 1)
+    ls = cc.Lockstep()
+    mirror = cc.MirrorLogic()
+    n_ref = [0]
+
+    def slipped(req):                 # the mirror, but band 1 lower from reference edge 40 on
+        w = mirror.answer(req)
+        if req[0] == "edge" and req[1] == "ref":
+            n_ref[0] += 1
+        if n_ref[0] >= 40 and req[0] == "edge":
+            w -= 1
+        ls.check(req, w)
+        return w
+
+    cc.drive(cc.schedule(run, params), slipped)
+    assert ls.first_diff["ref_edge"] == 40
+    assert ls.first_diff["outputs"] == [("band", case.args["band"] - 1, case.args["band"])]
+    ls2 = cc.Lockstep()
+    m2 = cc.MirrorLogic()
+
+    def same(req):
+        w = m2.answer(req)
+        ls2.check(req, w)
+        return w
+
+    cc.drive(cc.schedule(run, params), same)
+    assert ls2.first_diff is None and ls2.n_ref == case.cycles
+
+
+def test_mirror_logic_refuses_an_unknown_request():
+    with pytest.raises(ValueError):
+        cc.MirrorLogic().answer(("jump", 1))
+
+
+# ---- the write offset ----
+
+@pytest.mark.parametrize("offset", [0, 3])
+def test_the_offset_starts_the_schedule_later(params, offset):
+    case = [c for c in cc.build_cases(params) if c.name == "direct_start"][0]
+    reqs = []
+    mirror = cc.MirrorLogic()
+
+    def logged(req):
+        reqs.append(req)
+        return mirror.answer(req)
+
+    rec, extra = cc.drive(cc.schedule(cc.Run(case, "tt", offset, 1), params), logged)
+    refs = [r for r in reqs if r[0] == "edge" and r[1] == "ref"]
+    assert len(refs) == case.cycles + offset
+    wrote = [i for i, r in enumerate(refs) if r[3] is not None]
+    assert wrote == [k + offset for k, _, _ in case.writes]
+    assert rec.n_ref == case.cycles                  # the record counts from the schedule
+    tref = 1.0 / float(params["fref_hz"])
+    assert abs(rec.t_ref[0] - (offset + 1) * tref) < 0.1 * tref
+    ok, text = cc.judge(case, rec, params, extra)
+    assert ok, text                                  # cp_en 4 edges after the write
+
+
+def test_run_mirror_is_the_schedule_on_the_mirror(params):
+    case = [c for c in cc.build_cases(params) if c.name == "open_loop"][0]
+    a, _ = cc.run_mirror(case, params, seed=2, offset=1)
+    b, _ = cc.drive(cc.schedule(cc.Run(case, "x", 1, 2), params), cc.MirrorLogic().answer)
+    assert a.t_fb == b.t_fb and a.summary() == b.summary()
+    c, _ = cc.run_mirror(case, params, seed=3, offset=1)
+    assert c.t_fb != a.t_fb                          # the seed moves the Plant's noise
+
+
+# ---- the whole bench on one short run (cocotb and Icarus) ----
+
+def run_bench(tmp_path, *args, cases="open_loop"):
+    # its own process: under pytest, tests/ is on sys.path and its cocotb/ would hide cocotb
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), RUDI_CASES=cases)
+    env.pop("PYTEST_CURRENT_TEST", None)
+    return subprocess.run([sys.executable, str(logic.ROOT / "benches" / "logic.py")] +
+                          list(args), capture_output=True, text=True, env=env, timeout=600)
+
+
+def test_the_bench_runs_one_case(tmp_path):
+    p = run_bench(tmp_path, "--params", str(cc.params_files()[0][1]), "--workers", "1")
+    out = p.stdout
+    assert p.returncode == 0, out + p.stderr
+    assert "case open_loop[tt,0,1]: PASS" in out
+    assert "mirror: the same outputs at every edge" in out
+    assert "\ncases = 1\n" in out and "\nfailures = 0\n" in out
+    assert "\nreset_unknown_bits = 0\n" in out
+
+
+def test_the_bench_fails_when_a_result_is_lost(tmp_path):
+    """A simulator process whose results file loses its line: the bench cannot judge the run."""
+    p = run_bench(tmp_path, "--params", str(cc.params_files()[0][1]), "--workers", "2",
+                  cases="open_loop,direct_start")
+    assert p.returncode == 0, p.stdout + p.stderr
+    files = sorted(tmp_path.glob("cocotb_results_*.jsonl"))
+    texts = [f.read_text() for f in files]
+    keys = ["open_loop[tt,0,1]", "direct_start[tt,0,1]"]
+    assert set(logic.parse_results(texts, keys)) == set(keys)
+    both = "".join(texts).splitlines(keepends=True)
+    assert len(both) == 2
+    with pytest.raises(logic.CannotRun):
+        logic.parse_results([both[0]], keys)
+    with pytest.raises(logic.CannotRun):
+        logic.parse_results([both[0], both[1][:len(both[1]) // 2]], keys)
+
+
+def test_the_bench_refuses_a_missing_parameter_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(logic.CannotRun):
+        logic.main(["--params", str(tmp_path / "nokit.json")])
