@@ -284,8 +284,9 @@ sticky until a write clears it.
 The specification's model rows (cold start, relock, gain error after trim) are judged by the loop
 model's own bench (bench `model`, at every corner, on the parameter files it writes). The times
 above are the logic bench's runs, which stand as given: on model/params/tt.json (the tt corner's
-file from the CI run of f90302c, which the bench reads by default) and on the example file. The
-logic bench has no corner, and no run of its cases on the ss_hot and ff_cold files, which the
-committed model/params/ also holds, is given here (`python3 benches/logic.py --params FILE` runs
-them); the switch of mode above is the one study of the mirror given at all three. The pump-current table
+file from the CI run of f90302c; the bench's runs at offset 0 and seed 1) and on the example
+file. The logic bench has no corner; it now runs every case on the ss_hot and ff_cold files too,
+and the start-sensitive ones at 4 write offsets and 3 seeds, but those runs' figures are not
+given here (their misses: docs/notes/logic-bench-runs.md); the switch of mode above is the one
+study of the mirror given at all three. The pump-current table
 ICP_BY_NINT is 2'd1 for every ratio until the loop design fills it in.

@@ -1,0 +1,60 @@
+# Logic bench: every case at three parameter files, the start-sensitive ones over start phases
+
+**Seen.** The logic bench ran each case once, at model/params/tt.json, with one noise seed and
+one write timing; the trimmed gain near an integer was known to hang on the start's phase
+(docs/notes/logic-lms-start-phase.md). It now runs every case at tt.json, ss_hot.json and
+ff_cold.json, and the cold starts, the rate change and the two LMS cases at write offsets 0 to 3
+and Plant seeds 1 to 3 at each: 237 runs, 1 458 624 reference cycles (benches/logic.py, the run
+list of tests/cocotb/cases.py expand_runs). The offset starts the case's whole schedule (every
+write, and the jump) that many reference edges after reset, with the run that much longer and
+its criterion counted from there, so the criterion is the same at every offset; it moves where
+the free-running VCO's phase and the reference's noise stand when the start comes, and so the
+residue pattern that the trim sees. Moving all the writes together was taken over changing
+their spacing: it moves the start phase of every case that sweeps, the rate change's second
+write with its first.
+
+On the design of commit 9623dd8 (`python3 benches/logic.py`, RTL in Icarus with the mirror beside
+it, model, not schematic) 34 of the 237 runs missed; the RTL and the mirror gave the same outputs
+at every edge of every run, so every miss is the logic's own (both sides):
+- cold_start_4p0 (15 + 255/256): at tt 3 of 12 (gain +0.75, +0.59, +0.61 % at offsets 1 and 2),
+  at ss_hot 6 of 12 (-0.66 % at offset 0 seed 1, then +0.85, +0.81, +0.72, +1.06, -0.56 %), at
+  ff_cold 4 of 12 (-0.51, +0.79, +0.72, +0.78 %).
+- cold_start_3p0 (12 + 4/256): at ss_hot 3 of 12 (-0.63, -0.64, -0.66 %).
+- lms_gain_10pct_low and _high (14 + 96/256 from a word 10 % off): at tt 2 and 3 of 12
+  (-0.55 to -0.58 %, all at seed 1, offsets 1 to 3).
+- rate_change: at ss_hot all 12: relock 5.232 to 5.744 us after the write against 5 us (at tt
+  3.70 to 4.72 us, at ff_cold 3.18 to 3.44 us); the gain word also missed 0.5 % in two of them
+  (-0.68, -0.66 %).
+- ref_out_of_range_high (370 MHz, N = 16 + 255/256): at ff_cold the search never raised
+  search_fail: it settled on band 2 and locked.
+The per-run lines and the list of misses are in the bench's output.
+
+**Cause.** The gain misses are the trim's dependence on the start phase
+(docs/notes/logic-lms-start-phase.md), now sampled over 12 starts a case and file rather than
+one. The rate change at ss_hot and the out-of-range reference at ff_cold had never been run on
+those files. Neither is found here.
+
+**Fix.** Not made here (the logic and its mirror are not changed by this work); the bench lists
+the misses so that the fixes are judged on every run.
+
+**Cost.** Measured on this machine, shared with other work (load average 9 to 12 on 8 cores),
+CPU from the processes' own clocks. Before (commit 9623dd8, 13 cases, one file): 1.84 minutes,
+112.6 CPU-seconds, of which 75 s in the cocotb runs (the RTL and its Plant), about 35 s in the mirror's own runs around a second Plant, 5 s in
+cocotb rewriting the assertions of every module imported (scipy and numpy included) through
+pytest, and under 0.1 s in the Icarus compiles. A 5 000-cycle cold start (20 156 edges) in one
+cocotb process of the new bench: 3.3 to 3.5 s in all; the Plant and the run's loop 1.4 to 2.4
+s, the mirror beside the RTL 0.6 s (its clock 0.23 s, the rest its output word), the RTL through
+cocotb without the Plant 0.47 s, of which the wait alone 0.09 s. So the Plant is most of it,
+then the mirror, then cocotb and Icarus together (about 23 us an edge). What was done: one
+Icarus build for every run; a pool of simulator processes on it that claim runs, longest first,
+from one list; each run's mirror beside the RTL on the same edges (no second Plant, and a
+comparison at every edge in place of the summary at the end); one command word and one output
+word an edge through the simulator's handles (cocotb's own write waits for a ReadWrite phase,
+one more callback an edge); plant.apply() only when a control changed; cocotb's assertion
+rewriting and numpy's thread pool off in the workers. The widened bench took 1 090 CPU-seconds
+(18.2 CPU-minutes) with 2 processes in 688 s (11.5 minutes); with 4 (its default at 8 cores) it
+was stopped by signoff at its 10 minutes with 208 of the 237 runs done (1 045 CPU-seconds
+in them). A bit-exact change in the Plant (docs/studies/plant-phase-reuse.patch, not applied:
+model/loop.py recomputes the phase integral of a step it has just computed) takes 31 % of
+the phase integrals away and a mirror run from 1.65 to 1.27 CPU-seconds, with every edge the
+same.
