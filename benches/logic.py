@@ -22,7 +22,8 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
 3. Runs the Python mirror (model/ctrl.py) beside the RTL on every run, on the same edges, and
    requires its outputs to equal the RTL's after every edge, the reset and the final register
    reads (band, gain word, lock and every other output): a run where they differ is a miss,
-   with the first difference printed.
+   with the first difference printed, and stops there (--run-on: it goes on, the RTL alone
+   driving the Plant, and its criterion is printed too).
 Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
     failures = N          runs that missed their criterion or where RTL and mirror differ
     cases = N             runs (parameter file x offset x seed), the out-of-range references
@@ -174,21 +175,23 @@ def parse_results(texts, keys):
 def verdict(result):
     """(missed, line, detail lines) of one result: a run passes when its criterion passed on the
     RTL and the mirror gave the same outputs at every edge."""
-    same = result["diff"] is None and result["summary"] is not None
+    d = result["diff"]
+    same = d is None and result["summary"] is not None
     ok = result["passed"] and same
     line = "case %s: %s  rtl: %s" % (result["key"], "PASS" if ok else "MISS", result["text"])
-    if result["summary"] is None:
-        detail = ["  mirror: not compared (the run did not finish)"]
-    elif same:
-        detail = ["  mirror: the same outputs at every edge; cpu %.1f s" % result["cpu_s"]]
-    else:
-        d = result["diff"]
+    if d is not None:
+        if not isinstance(d, dict):
+            raise CannotRun("run %s: a garbled difference %r" % (result["key"], d))
         detail = ["  rtl and mirror differ from reference edge %s (%s) on (name, rtl, mirror): %s"
                   % (d.get("ref_edge"), d.get("request"), d.get("outputs"))]
+    elif result["summary"] is None:
+        detail = ["  mirror: not compared (the run did not finish)"]
+    else:
+        detail = ["  mirror: the same outputs at every edge; cpu %.1f s" % result["cpu_s"]]
     return (not ok), line, detail
 
 
-def cocotb_pool(folder, runs, workers):
+def cocotb_pool(folder, runs, workers, run_on=False):
     """Build the cocotb top once and run `runs` ([(run, params_file)]) in `workers` simulator
     processes. Returns {key: result}."""
     try:
@@ -230,6 +233,8 @@ def cocotb_pool(folder, runs, workers):
                "RUDI_RESULTS": str(res), "PYTHONPATH": pypath}
         env.update(ONE_THREAD)
         env.update(NO_REWRITE)
+        if run_on:
+            env["RUDI_RUN_ON"] = "1"
         try:
             xml = runners[w].test(
                 hdl_toplevel="rudi_ctrl_bench", test_module="bench_rudi_ctrl",
@@ -262,6 +267,9 @@ def main(argv=None):
                          "ss_hot.json and ff_cold.json)")
     ap.add_argument("--workers", type=int, default=None,
                     help="simulator processes (default: max(1, usable cores // 2))")
+    ap.add_argument("--run-on", action="store_true",
+                    help="a run where the RTL and the mirror differ goes on to its end and is "
+                         "judged (default: it stops there, a miss either way)")
     args = ap.parse_args(argv)
     t0 = time.time()
     c0 = os.times()
@@ -299,7 +307,7 @@ def main(argv=None):
     print("runs: %d (%d reference cycles) in %d simulator processes (%d usable cores)" % (
         len(runs), sum(r.cost for r, _ in runs), workers, cores))
     sys.stdout.flush()
-    got = cocotb_pool(folder, runs, workers)
+    got = cocotb_pool(folder, runs, workers, args.run_on)
 
     failures = 0
     missed = []

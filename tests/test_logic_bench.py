@@ -151,8 +151,14 @@ def test_verdict():
     d = {"ref_edge": 12, "request": "edge fb", "outputs": [("code", 3, 4)]}
     miss, line, detail = logic.verdict(result("a[tt,0,1]", diff=d))
     assert miss and "MISS" in line and "reference edge 12" in detail[0]
-    miss, line, _ = logic.verdict(dict(result("a[tt,0,1]"), summary=None))
-    assert miss
+    miss, line, detail = logic.verdict(dict(result("a[tt,0,1]"), summary=None))
+    assert miss and "not compared" in detail[0]
+    # a run stopped at the first difference: no summary, the difference printed
+    miss, line, detail = logic.verdict(dict(result("a[tt,0,1]", passed=False, diff=d),
+                                            summary=None))
+    assert miss and "reference edge 12" in detail[0] and "code" in detail[0]
+    with pytest.raises(logic.CannotRun):
+        logic.verdict(result("a[tt,0,1]", diff="garbled"))
 
 
 # ---- the output word, and the mirror beside another logic ----

@@ -11,7 +11,7 @@ For each run (tests/cocotb/cases.py, Run) it resets the logic and drives the run
 (a due register write is on the port before the reference edge that takes it), and the outputs
 go back to the Plant. The Python mirror (model/ctrl.py) takes the same requests beside it
 (cases.Lockstep) and its outputs are compared with the RTL's after every edge, the reset and
-every register read. Simulated time is not the Plant's: each edge takes 3 ps of simulation (the
+every register read; at the first difference the run stops (a miss). Simulated time is not the Plant's: each edge takes 3 ps of simulation (the
 logic has no delays), the Plant keeps its own time.
 
 Environment:
@@ -20,6 +20,9 @@ Environment:
   RUDI_CLAIMS    a folder: a run is taken by the process that first creates KEY.claim there
   RUDI_RESULTS   the results file of this process: one JSON object a line, a run each, written
                  when the run ends
+  RUDI_RUN_ON    1: a run where the RTL and the mirror differ goes on to its end (the RTL alone
+                 driving the Plant) and is judged; otherwise it stops at the first difference
+                 (it is a miss either way)
 """
 import json
 import os
@@ -101,8 +104,10 @@ class RtlLogic:
         await Timer(10, unit="ps")
 
 
-async def run_one(dut, run, params):
-    """One run, RTL and mirror in lockstep: (record, extra, lockstep)."""
+async def run_one(dut, run, params, run_on=False):
+    """One run, RTL and mirror in lockstep: (record, extra, lockstep); record and extra are None
+    when the run stopped at the first edge where the two differ (run_on: it goes on to its end,
+    the RTL alone driving the Plant, so that its criterion can be read too)."""
     gen = cc.schedule(run, params)
     rtl = RtlLogic(dut)
     lock = cc.Lockstep()
@@ -110,6 +115,9 @@ async def run_one(dut, run, params):
     while True:
         got = await rtl.answer(req)
         lock.check(req, got)
+        if lock.first_diff is not None and not run_on:
+            gen.close()
+            return None, None, lock
         try:
             req = gen.send(got)
         except StopIteration as e:
@@ -135,6 +143,7 @@ async def all_runs(dut):
     dut.rst_n.value = 1
     dut.cmd.value = 0
     await Timer(10, unit="ps")
+    run_on = os.environ.get("RUDI_RUN_ON") == "1"
     loaded = {}
     with out_path.open("a") as fout:
         for item in runlist:
@@ -152,9 +161,15 @@ async def all_runs(dut):
                              int(item["seed"]))
                 if run.key != item["key"]:
                     raise ValueError("run %s is not %s" % (run.key, item["key"]))
-                rec, extra, lock = await run_one(dut, run, params)
-                ok, text, summ = cc.judge_run(run, rec, params, extra)
-                res.update(passed=ok, text=text, summary=summ, diff=lock.first_diff)
+                rec, extra, lock = await run_one(dut, run, params, run_on)
+                if rec is None:
+                    d = lock.first_diff
+                    res.update(passed=False, summary=None, diff=d, text="stopped at reference "
+                               "edge %s of %d: the RTL and the mirror differ" % (
+                                   d["ref_edge"], run.cost))
+                else:
+                    ok, text, summ = cc.judge_run(run, rec, params, extra)
+                    res.update(passed=ok, text=text, summary=summ, diff=lock.first_diff)
             except Exception as e:             # a run that cannot run is a missed run
                 res.update(passed=False, text="could not run: %s: %s" % (type(e).__name__, e),
                            summary=None, diff=None, error=True)

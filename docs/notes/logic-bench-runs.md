@@ -54,7 +54,10 @@ one more callback an edge); plant.apply() only when a control changed; cocotb's 
 rewriting and numpy's thread pool off in the workers. The widened bench took 1 090 CPU-seconds
 (18.2 CPU-minutes) with 2 processes in 688 s (11.5 minutes); with 4 (its default at 8 cores) it
 was stopped by signoff at its 10 minutes with 208 of the 237 runs done (1 045 CPU-seconds
-in them). A bit-exact change in the Plant (docs/studies/plant-phase-reuse.patch, not applied:
+in them). A run where the RTL and the mirror differ stops at the first difference (a miss either
+way; --run-on runs it to its end): with the planted LMS sign fault (tests/faults/logic_lms_sign.patch)
+the 12 runs of cold_start_4p0 at tt stopped at reference edges 870 to 873 and took 12 CPU-seconds
+in place of about 40. A bit-exact change in the Plant (docs/studies/plant-phase-reuse.patch, not applied:
 model/loop.py recomputes the phase integral of a step it has just computed) takes 31 % of
 the phase integrals away and a mirror run from 1.65 to 1.27 CPU-seconds, with every edge the
 same.
