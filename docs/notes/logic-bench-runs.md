@@ -13,7 +13,8 @@ residue pattern that the trim sees. Moving all the writes together was taken ove
 their spacing: it moves the start phase of every case that sweeps, the rate change's second
 write with its first.
 
-On the design of commit 9623dd8 (`python3 benches/logic.py`, RTL in Icarus with the mirror beside
+On the logic of commit 9623dd8 (the bench of commit 0907cc7: `signoff sim signoff/rudi.toml
+logic`, and `python3 benches/logic.py` with the same lines; RTL in Icarus with the mirror beside
 it, model, not schematic) 34 of the 237 runs missed; the RTL and the mirror gave the same outputs
 at every edge of every run, so every miss is the logic's own (both sides):
 - cold_start_4p0 (15 + 255/256): at tt 3 of 12 (gain +0.75, +0.59, +0.61 % at offsets 1 and 2),
@@ -51,10 +52,14 @@ from one list; each run's mirror beside the RTL on the same edges (no second Pla
 comparison at every edge in place of the summary at the end); one command word and one output
 word an edge through the simulator's handles (cocotb's own write waits for a ReadWrite phase,
 one more callback an edge); plant.apply() only when a control changed; cocotb's assertion
-rewriting and numpy's thread pool off in the workers. The widened bench took 1 090 CPU-seconds
-(18.2 CPU-minutes) with 2 processes in 688 s (11.5 minutes); with 4 (its default at 8 cores) it
-was stopped by signoff at its 10 minutes with 208 of the 237 runs done (1 045 CPU-seconds
-in them). A run where the RTL and the mirror differ stops at the first difference (a miss either
+rewriting and numpy's thread pool off in the workers. The widened bench, all 237 runs: `signoff sim signoff/rudi.toml
+logic` with its default 4 processes at 8 cores, 4.74 minutes and 992 CPU-seconds (load average
+5 to 8); `taskset -c 0,1 python3 benches/logic.py` (1 process), 16.1 minutes and 943
+CPU-seconds, past the bench's 10 minutes; with 2 processes at 8 cores (a quarter of the cores)
+11.5 minutes and 1 090 CPU-seconds (load 9 to 11), and an earlier try of 4 processes at load 11
+to 12 was stopped by signoff at the 10 minutes with 208 runs done: the bench needs about two
+free cores to end inside its limit. The planted LMS sign fault's rerun: 204 CPU-seconds, 1.7
+minutes with 2 processes (223 of 237 runs missed). A run where the RTL and the mirror differ stops at the first difference (a miss either
 way; --run-on runs it to its end): with the planted LMS sign fault (tests/faults/logic_lms_sign.patch)
 the 12 runs of cold_start_4p0 at tt stopped at reference edges 870 to 873 and took 12 CPU-seconds
 in place of about 40. A bit-exact change in the Plant (docs/studies/plant-phase-reuse.patch, not applied:
