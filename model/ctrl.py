@@ -12,6 +12,11 @@ random edges and register writes and requires equal outputs after every edge.
                                    #      lol, search_fail, trim_done, gain)
     ctrl.read(addr)                # rdata for addr (the read port is combinational)
     ctrl.reset()                   # rst_n pulsed low
+    ctrl.pend()                    # STATUS[13]: a word on its way to the fb domain
+
+The fb domain's reset synchroniser (rs1, rs2) holds it in reset for two rising fb edges after a
+reset; the register words reach it by the request and acknowledge of the class Xfer
+(rtl/rudi_xfer.sv; rtl/CROSSINGS.md lists every crossing).
 
 The register map, sequencer states and their timing: the header of rtl/rudi_ctrl.sv,
 docs/registers.md and docs/sequence.md.
@@ -21,6 +26,8 @@ docs/registers.md and docs/sequence.md.
 CTRL, RATE, GAIN, LMS, SEQ, WIN, LOCK, STATUS, COUNT, GPRE = range(10)
 # CTRL bits
 RUN, FRAC, DIRECT, OPEN, LMS_EN, BAND_OVR, ICP_OVR = (1 << k for k in range(7))
+# STATUS's write-1-to-clear bits (lol, err); a 1 in any other bit of a STATUS write is refused
+STATUS_W1C = 1 << 10 | 1 << 12
 # sequencer states
 IDLE, WAIT, SEARCH, FAIL, OPEN_ST, DWAIT, ACQ, TRACK = range(8)
 STATE_NAMES = ("IDLE", "WAIT", "SEARCH", "FAIL", "OPEN", "DWAIT", "ACQ", "TRACK")
@@ -30,6 +37,8 @@ ICP_BY_NINT = (1, 1, 1, 1, 1)
 DIRECT_CYCLES = 4
 
 M10 = 0x3FF
+END_SLACK = 1            # counts by which an end band may miss the target outwards (search)
+TOL_SHIFT = 3            # WIN: a search tolerance above W >> TOL_SHIFT is refused
 L_MAX = (1 << 24) - 1
 EMA_SHIFT = 2
 COARSE_EDGES = 2048      # armed fb edges at the coarse shift k - COARSE_GEAR (at least 1)
@@ -73,6 +82,60 @@ def gray_to_bin(g):
     return b
 
 
+class Xfer:
+    """rtl/rudi_xfer.sv: one word sent from the reference domain to the fb domain by a request and
+    an acknowledge. Reference side: req, dirty, hold (rising clk_ref), the acknowledge's
+    rudi_sync (am0, am1 falling, ack_r rising); fb side: cs0..cs2 (falling clk_fb), take, ack_f,
+    q_r (rising clk_fb). resend = 0: a word equal to the one the fb side holds is not sent."""
+
+    def __init__(self, init, resend):
+        self.init = init
+        self.resend = resend
+        self.reset()
+
+    def reset(self):
+        self.req = self.dirty = 0
+        self.hold = self.init
+        self.am0 = self.am1 = self.ack_r = 0
+        self.reset_fb()
+
+    def reset_fb(self):
+        self.cs = (0, 0, 0)
+        self.take = self.ack_f = 0
+        self.q_r = self.init
+
+    @property
+    def pend(self):
+        return int(self.req != self.ack_r or bool(self.dirty))
+
+    def q(self):
+        """The word the fb logic uses in this fb period (the bypass while take = 1)."""
+        return self.hold if self.take else self.q_r
+
+    def ref_rise(self, ld, d):
+        busy = self.req != self.ack_r
+        if (ld or self.dirty) and not busy:
+            self.dirty = 0
+            if self.resend or d != self.hold:
+                self.hold = d
+                self.req ^= 1
+        elif ld:
+            self.dirty = 1
+        self.ack_r = self.am1
+
+    def ref_fall(self):
+        self.am0, self.am1 = self.ack_f, self.am0
+
+    def fb_fall(self):
+        self.cs = (self.req, self.cs[0], self.cs[1])
+
+    def fb_rise(self):
+        if self.take:
+            self.q_r = self.hold
+        self.take = int(self.cs[1] != self.cs[2])
+        self.ack_f = self.cs[2]
+
+
 class RudiCtrl:
     def __init__(self):
         self.pending = None
@@ -97,11 +160,9 @@ class RudiCtrl:
         self.err = 0
         self.ctrl_wr = 0
         self.rate_wr = 0
-        self.cfg_tog = 0
-        self.gain_tog = 0
         # rudi_seq
         self.state = IDLE
-        self.band_q = 0
+        self.band_q = 8
         self.wcnt = 0
         self.bias_en = self.hold = self.cp_en = self.dtc_en = self.search_fail = 0
         # rudi_gscale (st: 0 idle, 1 wait, 3 multiply, 2 divide)
@@ -121,6 +182,7 @@ class RudiCtrl:
         self.bs_trial = 0
         self.bs_best = 0
         self.bs_best_err = M10
+        self.bs_best_fast = 0
         self.bs_done = 0
         self.bs_result = 0
         self.bs_fail = 0
@@ -157,13 +219,14 @@ class RudiCtrl:
         self.warm = 0
         self.lms_run_f = 0
         self.lms_arm_f = 0
-        # rudi_fbcfg: the toggles' falling-edge flops, the rising-edge take flags, and the words as
-        # the fb logic sees them (mode_f .. gain_f, gload: the bypass while a flag is 1, then the
-        # words as last taken)
-        self.cs = [0, 0, 0]
-        self.gs = [0, 0, 0]
-        self.take_n = 0
-        self.take_g = 0
+        # the fb domain's reset synchroniser (rudi_rstsync): rs2 = 0 holds the fb domain in reset
+        self.rs1 = self.rs2 = 0
+        # rudi_fbcfg: three request/acknowledge channels (rudi_xfer), and the words as the fb logic
+        # used them at its last rising edge (mode_f .. gain_f, gload, k_f)
+        self.x_cfg = Xfer((1 << 13) | (14 << 8) | 96, resend=0)
+        self.x_gain = Xfer(0x5000, resend=1)
+        self.x_k = Xfer(5, resend=0)
+        self.k_f = 5
         self.mode_f = 1
         self.nint_f = 14
         self.frac_f = 96
@@ -245,13 +308,18 @@ class RudiCtrl:
         if addr == LOCK:
             return self.lock_q
         if addr == STATUS:
-            return (self.err << 12 | self.trim_rd << 11 | self.lol << 10 | self.lock << 9 |
+            return (self.pend() << 13 | self.err << 12 | self.trim_rd << 11 | self.lol << 10 |
+                    self.lock << 9 |
                     self.search_fail << 8 | self.band() << 4 | self.state)
         if addr == COUNT:
             return self.bs_count if self.bs_st != 0 else self.lk_count
         if addr == GPRE:
             return self.gain_q
         return 0
+
+    def pend(self):
+        """STATUS[13]: a word on its way to the fb domain, or kept to be sent."""
+        return int(self.x_cfg.pend or self.x_gain.pend or self.x_k.pend)
 
     def outputs(self):
         return dict(band=self.band(), n=self.n, code=self.code, icp=self.icp,
@@ -289,6 +357,8 @@ class RudiCtrl:
         # -- rudi_seq, combinational part (from the values before the edge) --
         st = self.state
         relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, TRACK)
+        # a CTRL/RATE or GAIN word not yet acknowledged by the fb domain
+        pend = self.x_cfg.pend or self.x_gain.pend
         st_d, band_d, bs_start = st, self.band_q, 0
         if self.ctrl_wr:
             if not f["run"]:
@@ -308,7 +378,7 @@ class RudiCtrl:
                 st_d = WAIT
         else:
             if st == WAIT:
-                if self.wcnt >= 4 * f["bias_wait"]:
+                if self.wcnt >= 4 * f["bias_wait"] and not pend:
                     if f["band_ovr"]:
                         st_d, band_d = ACQ, f["band_val"]
                     else:
@@ -324,7 +394,7 @@ class RudiCtrl:
                 if self.lock:
                     st_d = TRACK
         bs_abort = st != SEARCH and not bs_start
-        lock_en = st in (ACQ, TRACK) and not relock
+        lock_en = ((st == ACQ and not pend) or st == TRACK) and not relock
 
         # -- rudi_gscale --
         gs = self._gscale(relock, f)
@@ -350,9 +420,16 @@ class RudiCtrl:
             warm = self.warm
         # -- rudi_regs --
         regs = self._regs(wr)
+        # -- rudi_fbcfg's reference side: each word as it stands after this edge --
+        ctrl_n = regs.get("ctrl_q", self.ctrl_q)
+        rate_n = regs.get("rate_q", self.rate_q)
+        cfg_ld = "ctrl_q" in regs or "rate_q" in regs
+        self.x_cfg.ref_rise(cfg_ld, ((ctrl_n >> 1) & 1) << 13 | (rate_n & 0x1FFF))
+        self.x_gain.ref_rise("gain_q" in regs, regs.get("gain_q", self.gain_q))
+        self.x_k.ref_rise("lms_q" in regs, regs.get("lms_q", self.lms_q) & 15)
 
         # -- commit: rudi_seq --
-        self.wcnt = 0 if (st_d != st or self.ctrl_wr or relock) else (self.wcnt + 1) & M10
+        self.wcnt = 0 if (st_d != st or self.ctrl_wr or relock) else min(self.wcnt + 1, M10)
         self.state = st_d
         self.band_q = band_d
         self.bias_en = int(st_d != IDLE)
@@ -385,15 +462,18 @@ class RudiCtrl:
         we_ctrl = we and addr == CTRL
         ok_ctrl = not ((d >> 2) & 1 and (d >> 3) & 1)
         we_rate = we and addr == RATE
-        ok_rate = 12 <= (d >> 8) & 31 <= 16
+        ok_rate = 12 <= (d >> 8) & 31 <= 16 and not ((d >> 8) & 31 == 16 and d & 255)
         we_lms = we and addr == LMS
         ok_lms = (d & 15) != 0
         we_win = we and addr == WIN
         ok_win = (d & 255) != 0
         clamp_win = (d & 255) != 0 and (d & 255) < 8
+        # the search tolerance at most W / 8 (of the window as taken, after the clamp)
+        ok_win = ok_win and (d >> 8) << TOL_SHIFT <= (8 if clamp_win else d & 255)
         we_lock = we and addr == LOCK
         clamp_lock = (d & 7) == 0 or ((d >> 3) & 7) == 0
-        we_ro = we and (addr == COUNT or addr >= GPRE)
+        we_ro = we and (addr == COUNT or addr >= GPRE or
+                        (addr == STATUS and d & ~STATUS_W1C & 0xFFFF != 0))
         bad = ((we_ctrl and not ok_ctrl) or (we_rate and not ok_rate) or
                (we_lms and not ok_lms) or (we_win and (not ok_win or clamp_win)) or
                (we_lock and clamp_lock) or we_ro)
@@ -407,14 +487,10 @@ class RudiCtrl:
         if we_rate and ok_rate:
             new["rate_q"] = d & 0x1FFF
             new["rate_old"] = self.rate_q & 0x1FFF
-        if (we_ctrl and ok_ctrl) or (we_rate and ok_rate):
-            new["cfg_tog"] = 1 - self.cfg_tog
         if we and addr == GAIN:
             new["gain_q"] = d
-            new["gain_tog"] = 1 - self.gain_tog
         elif self.gs_load:
             new["gain_q"] = self.gs_gain
-            new["gain_tog"] = 1 - self.gain_tog
         if we_lms and ok_lms:
             new["lms_q"] = d & 15
         if we and addr == SEQ:
@@ -479,11 +555,12 @@ class RudiCtrl:
         code_n = self.bs_trial if fast else self.bs_trial & ~bit_b & 15
         best_n = self.bs_trial if better else self.bs_best
         berr_n = err if better else self.bs_best_err
+        bfast_n = int(fast) if better else self.bs_best_fast
         if abort:
             new["bs_st"] = 0
         elif start:
             new.update(bs_st=1, bs_step=3, bs_cnt=0, bs_trial=8, bs_best=0, bs_best_err=M10,
-                       bs_fail=0)
+                       bs_best_fast=0, bs_fail=0)
         elif self.bs_st == 1:
             if self.bs_cnt == settle:
                 new.update(bs_c0=fb_cnt, bs_cnt=1, bs_st=2)
@@ -491,9 +568,16 @@ class RudiCtrl:
                 new["bs_cnt"] = (self.bs_cnt + 1) & 255
         elif self.bs_st == 2:
             if self.bs_cnt == win:
-                new.update(bs_count=count, bs_best=best_n, bs_best_err=berr_n, bs_cnt=0)
+                new.update(bs_count=count, bs_best=best_n, bs_best_err=berr_n,
+                           bs_best_fast=bfast_n, bs_cnt=0)
                 if self.bs_step == 4:
-                    new.update(bs_st=0, bs_done=1, bs_result=best_n, bs_fail=int(berr_n > tol))
+                    # an end band whose count is on the far side of the target by more than
+                    # the count's resolution: the reference asks for less than band 15 or more
+                    # than band 0 gives at the hold level (rtl/rudi_bandsearch.sv)
+                    beyond = berr_n > END_SLACK and ((best_n == 15 and bfast_n) or
+                                                     (best_n == 0 and not bfast_n))
+                    new.update(bs_st=0, bs_done=1, bs_result=best_n,
+                               bs_fail=int(berr_n > tol or beyond))
                 elif self.bs_step == 0:
                     new.update(bs_step=4, bs_trial=code_n, bs_st=1)
                 else:
@@ -513,7 +597,9 @@ class RudiCtrl:
         else:
             run_d = 1
         flip_w = self.lk_flip or flip             # early took both values in this window
-        run_hit = run_max != 0 and run_d >= 8 * run_max
+        # the run limit judges the phase in lock; before lock the phase test is early's change
+        # in the last window (a pull-in from one side may run longer than the limit)
+        run_hit = self.lock and run_max != 0 and run_d >= 8 * run_max
         count = (fb_cnt - self.lk_c0) & M10
         ferr = abs(count - win)
         good_w = ferr <= f["lock_ftol"] and not self.lk_run_bad and not run_hit
@@ -549,19 +635,23 @@ class RudiCtrl:
         sb_m, sb_s = ((self.l_q >> 8), self.trim_f), self.sb_m
         self.g1, self.g2 = g1, g2
         self.lk_e_n = early
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.ref_fall()
         self.sb_m, self.sb_s = sb_m, sb_s
 
     # rising clk_fb: the fb counter, rudi_frac, rudi_lms
     def _fb_rise(self):
-        # rudi_fbcfg: in the period where take_n / take_g are 1 its outputs pass the reference
-        # domain's words straight through (and its registers take them at this edge): the words
-        # that rudi_frac and the LMS see at this edge
-        if self.take_n:
-            f = self.fields()
-            self.mode_f, self.nint_f, self.frac_f = f["frac_mode"], f["nint"], f["frac"]
-        if self.take_g:
-            self.gain_f = self.gain_q
-        self.gload = self.take_g
+        # the fb domain's reset synchroniser: while its output is low the domain stays in reset
+        if not self.rs2:
+            self.rs2, self.rs1 = self.rs1, 1
+            return
+        # rudi_fbcfg: the words that rudi_frac and the LMS see at this edge (each channel's
+        # bypass while its take flag is 1, else the word last taken)
+        w = self.x_cfg.q()
+        self.mode_f, self.nint_f, self.frac_f = (w >> 13) & 1, (w >> 8) & 31, w & 255
+        self.gain_f = self.x_gain.q()
+        self.gload = self.x_gain.take
+        self.k_f = self.x_k.q()
         # rudi_fbcount
         bin_n = (self.fb_bin + 1) & M10
         # rudi_frac
@@ -581,7 +671,7 @@ class RudiCtrl:
         # rudi_lms (sign-error LMS on the residue's offset from its running mean): the shift
         # is k - 2 (at least 1) for the first COARSE_EDGES armed edges, then k; trim_done at the
         # end of a DONE_WINDOW window with DONE_RATIO |net| <= act (rtl/rudi_lms.sv)
-        k = self.lms_q & 15
+        k = self.k_f
         ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
         # the update uses e_r and r_e: early and the residue of the edge two rising edges ago
         diff = (self.r_e << 8) - self.m_q
@@ -623,17 +713,18 @@ class RudiCtrl:
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
         self.m_q = m_q
-        # rising-edge output registers behind the falling-edge flops (rudi_sync), and rudi_fbcfg's
-        # take flags for the next period
+        # rising-edge output registers behind the falling-edge flops (rudi_sync), and the
+        # channels' take flags, registers and acknowledges (rudi_xfer)
         self.lms_run_f, self.lms_arm_f, self.lms_fine_f = self.sl_s
-        self.take_n = int(self.cs[1] != self.cs[2])
-        self.take_g = int(self.gs[1] != self.gs[2])
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.fb_rise()
 
     # falling clk_fb: rudi_sync (LMS enables) and the LMS's early flop (each copied onto the next
-    # rising clk_fb edge by _fb_rise), rudi_fbcfg's toggle flops
+    # rising clk_fb edge by _fb_rise), the channels' request flops (rudi_xfer)
     def _fb_fall(self, early):
+        if not self.rs2:                 # the fb domain in reset
+            return
         self.sl_m, self.sl_s = (self.lms_run_r, self.lms_arm_r, self.warm), self.sl_m
-        cs, gs = self.cs, self.gs
-        self.cs = [self.cfg_tog, cs[0], cs[1]]
-        self.gs = [self.gain_tog, gs[0], gs[1]]
+        for x in (self.x_cfg, self.x_gain, self.x_k):
+            x.fb_fall()
         self.e_q = early

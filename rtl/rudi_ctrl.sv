@@ -4,9 +4,12 @@
 // Ports
 //   clk_ref          the reference (250 MHz), the register port's clock and the sequencer's
 //   clk_fb           the DTC's output edge fb (the PFD's feedback input): the accumulator's clock
-//   rst_n            asynchronous reset, active low; every flop of both domains is reset to a
-//                    constant, so no output is unknown once rst_n is low. Release it away from the
-//                    clocks' edges (in the loop decks it is released before the clocks run).
+//   rst_n            reset, active low, asserted asynchronously: every flop of both domains is
+//                    reset to a constant, so no output is unknown once rst_n is low. It is the
+//                    reference domain's reset, released synchronously to clk_ref (by the host's
+//                    reset synchroniser, or with the reference stopped, as the loop decks do);
+//                    the fb domain has its own synchroniser (rtl/rudi_rstsync.sv) and leaves reset
+//                    at the second rising fb edge after rst_n rises (rtl/CROSSINGS.md, Resets).
 //   early            the PFD's sampler: 1 = fb came before the reference edge (set at the
 //                    reference's rising edge, held a period)
 //   wr_en addr wdata register write, taken on the rising edge of clk_ref; rdata = register[addr]
@@ -17,7 +20,8 @@
 //   0x0 CTRL   rw  [0] run  [1] frac (1 fractional, 0 integer with the DTC off)  [2] direct
 //                  [3] open  [4] lms_en  [5] band_ovr  [6] icp_ovr  [11:8] band  [13:12] icp
 //                  reset 0x0012 (fractional, LMS on, stopped)
-//   0x1 RATE   rw  [12:8] nint (12..16, else refused)  [7:0] frac (1/256)  reset 0x0E60 (14.375)
+//   0x1 RATE   rw  [12:8] nint (12..16, else refused)  [7:0] frac (1/256; > 0 with nint 16
+//                  refused: N at most 16)  reset 0x0E60 (14.375)
 //   0x2 GAIN   rw  write: loads the LMS register (preset and override); read: the gain word in
 //                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
@@ -28,50 +32,72 @@
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
 //   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)
-//                  [15:8] search tolerance (counts)  reset 0x0440 (W 64, tolerance 4)
+//                  [15:8] search tolerance (counts; above W/8 refused)  reset 0x0440 (W 64,
+//                  tolerance 4)
 //   0x6 LOCK   rw  [2:0] lock count  [5:3] loss count (0 clamped to 1)  [9:6] frequency
 //                  tolerance (counts)  [15:10] early run limit (8-cycle units, 0 = off)
 //                  reset {40, 0, 1, 4}: 320 cycles, 0 counts, loss 1, lock 4
 //   0x7 STATUS r   [3:0] state  [7:4] band  [8] search_fail  [9] lock  [10] lol  [11] trim_done
 //                  [12] err (a write refused or clamped); write 1 to bit 10 / 12 clears it
+//                  (a 1 in any other bit is refused)
+//                  [13] pend: a CTRL/RATE, GAIN or LMS word not yet taken by the fb domain
+//                  (sent and not acknowledged, or kept to be sent: rtl/rudi_fbcfg.sv)
 //   0x8 COUNT  r   [9:0] the fb count of the last window (search or lock detector)
 //   0x9 GPRE   r   the GAIN register as written
 // Pump current: icp = CTRL.icp when icp_ovr, else ICP_BY_NINT[nint - 12] (a table parameter,
 // 2 bits an entry, nint = 12 in the lowest two bits). The table is 2'd1 for every nint until the
 // loop design fills it in from the measured VCO gain of the bands.
 //
-// Clock domains and crossings. In lock the rising edges of clk_ref and clk_fb coincide within
-// picoseconds, so nothing is launched on one rising edge and captured on the other's:
-//   reference domain (rising clk_ref): rudi_regs, rudi_seq, rudi_bandsearch, rudi_lock,
-//               rudi_gscale, icp.
-//   fb domain (rising clk_fb): rudi_frac (n, code), rudi_lms (the gain), the fb edge counter.
-//   ref -> fb:  CTRL/RATE/GAIN words, quasi-static, taken over once a toggle has crossed its
-//               falling-edge synchroniser flops, by a rising-edge take flag with a bypass for
-//               the period it is 1 (rudi_fbcfg); lms_run, lms_arm and warm by two falling-edge
-//               fb flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
+// Clock domains and crossings (every crossing, how and why it is safe: rtl/CROSSINGS.md). In
+// lock the rising edges of clk_ref and clk_fb coincide within picoseconds, so nothing is launched
+// on one rising edge and captured on the other's:
+//   reference domain (rising clk_ref, reset rst_n): rudi_regs, rudi_seq, rudi_bandsearch,
+//               rudi_lock, rudi_gscale, icp, the channels' reference side.
+//   fb domain (rising clk_fb, reset rst_fb_n from rudi_rstsync): rudi_frac (n, code), rudi_lms
+//               (the gain), the fb edge counter, the channels' fb side.
+//   ref -> fb:  the CTRL/RATE words (mode, nint, frac), the GAIN word and LMS.k, each by a request
+//               and an acknowledge (rudi_fbcfg, rudi_xfer): the reference side holds the word in
+//               its own register until the acknowledge is back, a write meanwhile is kept and
+//               sent after it (no write is lost; the fb side ends with the last value), and
+//               STATUS[13] shows a word pending; lms_run, lms_arm and warm by two falling-edge fb
+//               flops (rudi_sync). fb falls at the DTC ramp start, the DTC's delay (0.27 to
 //               1.04 ns over the corners' model parameter files) before its rising edge.
 //   fb -> ref:  the fb edge count as a Gray word, two falling-edge clk_ref flops (rudi_fbcount);
 //               the gain word and trim_done by two falling-edge clk_ref flops (rudi_sync): the
 //               gain changes only at rising fb edges, 2 ns from the falling reference edge in
-//               lock, and is static out of lock (the LMS runs only in lock).
+//               lock, and is static out of lock (the LMS runs only in lock); the channels'
+//               acknowledges likewise.
 //   early:      taken on the falling clk_ref edge by the lock detector (rudi_lock) and on the
 //               falling clk_fb edge by the LMS (rudi_lms), each where it is settled.
 // Every falling-edge result is copied onto the rising edge of its clock by one register before
-// any logic uses it (rudi_fbcfg's take flags, one XOR behind the toggle's flops; rudi_sync's
+// any logic uses it (rudi_xfer's take flags, one XOR behind the request's flops; rudi_sync's
 // output registers, the Gray decode into rudi_fbcount's fb_cnt, e_r in rudi_lms and rudi_lock):
 // no logic but that XOR sits between a falling-edge flop and a rising-edge one, whose time is
 // fb's low time in the fb domain (too short for any logic) and half a period in the reference
-// domain (flow/rudi_ctrl.sdc). Latencies that follow, counted in lock, where the rising fb and
-// reference edges meet (edge k of one is edge k of the other):
-//   a CTRL/RATE/GAIN write taken at reference edge E: the words are used by the fb logic at fb
-//     edge E + 3 (a GAIN word is in the LMS register from E + 3, its first code on fb edge E + 5),
-//     the edge at which they were used before the falling-edge paths were retimed;
+// domain (flow/rudi_ctrl.sdc, which also bounds every crossing's delay). Latencies that follow,
+// counted in lock, where the rising fb and reference edges meet (edge k of one is edge k of the
+// other):
+//   a CTRL/RATE/GAIN/LMS write taken at reference edge E, no request of its channel out: the
+//     words are used by the fb logic at fb edge E + 3 (a GAIN word is in the LMS register from
+//     E + 3, its first code on fb edge E + 5), the edge at which they were used before the
+//     falling-edge paths were retimed and before the request and acknowledge; the acknowledge
+//     is back at E + 5 (STATUS[13] falls); a second write of the channel before it is used from
+//     E + 8 (the first one's acknowledge plus 3); a CTRL or RATE write that leaves mode, nint
+//     and frac as the fb side has them sends nothing;
 //   lms_run, lms_arm, warm changed at reference edge k: used by the LMS at fb edge k + 3;
 //   the LMS's update at fb edge j + 2 uses early and the residue of edge j;
 //   the gain word and trim_done changed at fb edge j: in GAIN reads, STATUS and the trim_done
 //     port from reference edge j + 2;
 //   an fb edge at k: in the count that the band search and the lock detector use at reference
 //     edge k + 3; early of reference cycle k: used by the lock detector at edge k + 2.
+// The sequencer waits for the acknowledges (STATUS[13] = 0 for CTRL/RATE and GAIN) before it
+// leaves WAIT for the band search (which counts fb edges divided by the new n) and before the
+// lock detector runs in ACQ (it judges the accumulator's edges); the direct start's cp_en does
+// not wait. fb runs once the VCO runs, and the bias is on in every state but IDLE, so the wait
+// ends; a word written while fb is stopped is taken once fb runs.
+// After reset the band lines give band 8, the middle of the range (band 0, the fastest, runs
+// 4.40 to 7.68 GHz at the hold level over the corners' model parameter files, above the
+// divider's 4.4 GHz).
 // Sequencer states, transitions and timing: rtl/rudi_seq.sv and docs/sequence.md. For the loop
 // bench: after reset, write GAIN (and RATE if not 14.375), then CTRL = run | frac | direct |
 // band << 8 (lms_en as wanted): cp_en rises at the 4th rising clk_ref edge after the one that
@@ -117,7 +143,14 @@ module rudi_ctrl #(
     logic [2:0]  lock_n, loss_n;
     logic [3:0]  lock_ftol;
     logic [5:0]  run_max;
-    logic        err, ctrl_wr, rate_wr, cfg_tog, gain_tog;
+    logic        err, ctrl_wr, rate_wr;
+    // towards the fb domain (rudi_fbcfg): the words after this edge, whether this edge writes
+    // them, and the channels' pending flags
+    logic        cfg_ld, cfg_mode_nx, gain_ld, k_ld, cfg_pend, gain_pend, k_pend;
+    logic [12:0] rate_nx;
+    logic [15:0] gain_nx;
+    logic [3:0]  k_nx;
+    logic        rst_fb_n;      // the fb domain's reset (rudi_rstsync)
     // reference domain
     logic [3:0]  state, band_q, bs_trial, bs_result;
     logic        bs_start, bs_abort, bs_busy, bs_done, bs_fail;
@@ -129,6 +162,7 @@ module rudi_ctrl #(
     logic        trim_rd;
     // fb domain
     logic        mode_f, gload;
+    logic [3:0]  k_f;
     logic [4:0]  nint_f;
     logic [7:0]  frac_f, res_e;
     logic [15:0] gain_f, gain_w;
@@ -141,11 +175,13 @@ module rudi_ctrl #(
         .lol_set, .gs_load, .gs_gain, .rate_old, .run, .frac_mode, .direct, .open_loop, .lms_en, .band_ovr, .icp_ovr,
         .band_val, .icp_val, .nint, .frac, .gain_preset, .lms_k, .bias_wait, .settle, .win,
         .search_tol, .lock_n, .loss_n, .lock_ftol, .run_max, .lol, .err, .ctrl_wr, .rate_wr,
-        .cfg_tog, .gain_tog);
+        .st_pend(cfg_pend || gain_pend || k_pend), .cfg_ld, .cfg_mode_nx, .rate_nx, .gain_ld,
+        .gain_nx, .k_ld, .k_nx);
 
     rudi_seq u_seq (
         .clk_ref, .rst_n, .ctrl_wr, .rate_wr, .run, .open_loop, .direct, .band_ovr, .frac_mode,
-        .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock, .state, .bs_start,
+        .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock,
+        .pend(cfg_pend || gain_pend), .state, .bs_start,
         .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail, .lock_en,
         .relock_o(relock));
 
@@ -162,7 +198,11 @@ module rudi_ctrl #(
         .clk_ref, .rst_n, .en(lock_en), .early, .fb_cnt, .win, .ftol(lock_ftol), .run_max,
         .lock_n, .loss_n, .lock, .lol_set, .last_count(lk_count));
 
-    rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .fb_cnt);
+    // the fb domain's reset: asserted with rst_n, released on the second rising fb edge after
+    // it (every fb-domain flop is reset from it; the reference domain's flops from rst_n)
+    rudi_rstsync u_rst_fb (.clk(clk_fb), .rst_n, .rst_n_o(rst_fb_n));
+
+    rudi_fbcount u_cnt (.clk_fb, .clk_ref, .rst_n, .rst_fb_n, .fb_cnt);
 
     // The band lines: the search's trial while it runs, its result in the cycle after it ends
     // (done high: the sequencer takes the result into band_q at the next edge, so without this
@@ -198,20 +238,24 @@ module rudi_ctrl #(
             lms_run_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0 && lock;
         end
     end
-    rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n, .d({lms_run_r, lms_arm_r, warm}),
+    rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n(rst_fb_n),
+                                   .d({lms_run_r, lms_arm_r, warm}),
                                    .q({lms_run_f, lms_arm_f, lms_fine_f}));
 
+    // the register words into the fb domain, by request and acknowledge
     rudi_fbcfg u_cfg (
-        .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
-        .mode_f, .nint_f, .frac_f, .gain_f, .gload);
+        .clk_ref, .rst_n, .clk_fb, .rst_fb_n, .cfg_ld, .frac_mode(cfg_mode_nx),
+        .nint(rate_nx[12:8]), .frac(rate_nx[7:0]), .gain_ld, .gain_preset(gain_nx), .k_ld,
+        .k_set(k_nx), .cfg_pend, .gain_pend, .k_pend, .mode_f, .nint_f, .frac_f, .gain_f, .gload,
+        .k_f);
 
     logic [2:0] dither;        // rudi_lms -> rudi_frac: the trim's dither, added to the code
     rudi_frac u_frac (
-        .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
+        .clk_fb, .rst_n(rst_fb_n), .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
         .code, .res_e);
 
     rudi_lms u_lms (
-        .clk_fb, .rst_n, .early, .res_e, .k_set(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
+        .clk_fb, .rst_n(rst_fb_n), .early, .res_e, .k_set(k_f), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
         .lms_fine(lms_fine_f), .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.

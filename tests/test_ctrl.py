@@ -43,7 +43,7 @@ def random_stimulus(seed, n_edges=24000):
     early = 0
     good_regs = [
         (mc.SEQ, lambda: rng.randrange(0, 4) | rng.randrange(0, 6) << 8),
-        (mc.WIN, lambda: rng.randrange(8, 24) | rng.randrange(0, 6) << 8),
+        (mc.WIN, lambda: (lambda w: w | rng.randrange(0, w // 8 + 1) << 8)(rng.randrange(8, 24))),
         (mc.LOCK, lambda: mc.lock_word(rng.randrange(1, 4), rng.randrange(1, 3),
                                        rng.randrange(0, 3), rng.choice([0, 0, 4, 8]))),
         (mc.RATE, lambda: mc.rate_word(rng.randrange(12, 17), rng.randrange(0, 256))),
@@ -61,12 +61,15 @@ def random_stimulus(seed, n_edges=24000):
         (mc.CTRL, lambda: mc.ctrl_word(direct=1, open_loop=1)),
         (mc.LMS, lambda: rng.randrange(0, 65536) & 0xFFF0),
         (mc.WIN, lambda: rng.randrange(0, 8)),
+        (mc.WIN, lambda: rng.randrange(3, 256) << 8 | rng.randrange(8, 24)),   # tolerance > W/8
+        (mc.RATE, lambda: mc.rate_word(16, rng.randrange(1, 256))),            # N over 16
+        (mc.STATUS, lambda: rng.randrange(0, 65536) | 1 << rng.choice([0, 4, 8, 9, 11, 15])),
         (mc.LOCK, lambda: rng.randrange(0, 65536) & ~0x7),
         (rng.randrange(8, 16), lambda: rng.randrange(0, 65536)),
     ]
     # start: small waits and windows so that the sequencer goes round its states
     stim.append((4, mc.SEQ, 0x0201))
-    pend = [(mc.WIN, 0x0310), (mc.LOCK, mc.lock_word(2, 1, 1, 0)), (mc.CTRL, mc.ctrl_word())]
+    pend = [(mc.WIN, 0x0210), (mc.LOCK, mc.lock_word(2, 1, 1, 0)), (mc.CTRL, mc.ctrl_word())]
     while len(stim) < n_edges:
         if seg_left <= 0:
             seg_left = rng.randrange(200, 2000)
@@ -178,12 +181,35 @@ def test_band_search_fails_outside_the_range(vvp, tmp_path, f_out, end):
 
 
 def test_band_search_tolerance_edge():
-    """Just inside the tolerance passes, just outside fails (band 15 at 2.146 GHz)."""
-    f15 = F_BAND[15]
-    inside = search(f15 * (1 - 3.0 / 64) / 14.375)       # 3 counts slow at band 15
-    outside = search(f15 * (1 - 6.0 / 64) / 14.375)      # 6 counts
-    assert inside.ctrl.outputs()["search_fail"] == 0 and inside.ctrl.outputs()["band"] == 15
-    assert outside.ctrl.outputs()["search_fail"] == 1
+    """Just inside the tolerance passes, just outside fails, at an inner band (band 7 of a VCO
+    whose bands 8..15 are 18 % lower than F_BAND's: a gap that no band serves)."""
+    f_gap = F_BAND[:8] + [f * 0.82 for f in F_BAND[8:]]
+    f7 = f_gap[7]
+
+    def run(counts):
+        writes = list(QUICK) + [(mc.CTRL, mc.ctrl_word())]
+        return cs.synthetic_vco(f7 * (1 - counts / 64.0) / 14.375, f_gap, writes, 600)
+    inside, outside = run(3.0), run(6.0)          # 3 and 6 counts fast at band 7
+    assert inside.ctrl.outputs()["search_fail"] == 0 and inside.ctrl.outputs()["band"] == 7
+    assert outside.ctrl.outputs()["search_fail"] == 1 and outside.ctrl.outputs()["band"] == 7
+
+
+@pytest.mark.parametrize("end,counts,fails", [(15, 1.0, 0), (15, 2.5, 1), (15, -3.0, 0),
+                                              (0, 1.0, 0), (0, 2.5, 1), (0, -3.0, 0)])
+def test_band_search_end_bands(vvp, tmp_path, end, counts, fails):
+    """At an end band the search fails when the count misses the target outwards (too fast at
+    band 15, too slow at band 0) by more than one count, however wide the tolerance; inwards
+    only the tolerance counts. counts > 0: the target that many counts beyond the end band.
+    The end bands are 12 % from their neighbours, so that an end band is the nearest one for a
+    target 3 counts inwards too."""
+    f_wide = [F_BAND[1] / 0.88] + F_BAND[1:15] + [F_BAND[14] * 0.88]
+    beyond = counts / 64.0 if end == 15 else -counts / 64.0
+    writes = list(QUICK) + [(mc.CTRL, mc.ctrl_word())]
+    rec = cs.synthetic_vco(f_wide[end] * (1 - beyond) / 14.375, f_wide, writes, 600)
+    o = rec.ctrl.outputs()
+    assert o["band"] == end and o["search_fail"] == fails, (o["band"], o["search_fail"])
+    assert rec.ctrl.state == (mc.FAIL if fails else mc.ACQ)
+    agree(vvp, rec.stim, tmp_path)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -311,12 +337,22 @@ def test_lms_dither_only_while_trimming():
 
 def test_band_no_glitch_at_search_end(vvp, tmp_path):
     """The band goes from the search's last trial straight to its result: never, for a
-    cycle, back to the band from before the search (0 here)."""
-    rec = search(3.6e9 / 14.375)
+    cycle, back to the band from before the search (3 here, from an open-loop write)."""
+    rec = search(3.6e9 / 14.375, extra=[(mc.CTRL, mc.ctrl_word(open_loop=1, band=3))])
     outs = cs.run_mirror(rec.stim)
     bands = [o[cs.OUT_KEYS.index("band")] for o in outs]
-    start = bands.index(8)                    # the first trial
-    assert rec.ctrl.outputs()["band"] != 0 and 0 not in bands[start:]
+    start = bands.index(3)
+    start += bands[start:].index(8)           # the first trial
+    assert rec.ctrl.outputs()["band"] != 3 and 3 not in bands[start:]
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_reset_band_is_the_middle(vvp, tmp_path):
+    """After reset the band lines give band 8 (band 0, the fastest, runs above the divider's
+    4.4 GHz at the hold level at two of the three corners' parameter files)."""
+    rec = cs.Recorder()
+    ref_edges(rec, 3)
+    assert rec.ctrl.outputs()["band"] == 8 and rec.ctrl.state == mc.IDLE
     agree(vvp, rec.stim, tmp_path)
 
 
@@ -391,13 +427,24 @@ def test_register_refusals(vvp, tmp_path):
     clear()
     checks.append(("nint 12 taken", wr(mc.RATE, mc.rate_word(12, 3)) == 0 and
                    c.read(mc.RATE) == mc.rate_word(12, 3)))
-    checks.append(("nint 16 taken", wr(mc.RATE, mc.rate_word(16, 255)) == 0))
+    checks.append(("nint 16 taken", wr(mc.RATE, mc.rate_word(16, 0)) == 0 and
+                   c.read(mc.RATE) == mc.rate_word(16, 0)))
+    checks.append(("N over 16 refused", wr(mc.RATE, mc.rate_word(16, 1)) == 1 and
+                   c.read(mc.RATE) == mc.rate_word(16, 0)))
+    clear()
     checks.append(("step 0 refused", wr(mc.LMS, 0) == 1 and c.read(mc.LMS) == 5))
     clear()
     checks.append(("step 15 taken", wr(mc.LMS, 15) == 0 and c.read(mc.LMS) == 15))
     checks.append(("window 0 refused", wr(mc.WIN, 0x0400) == 1 and c.read(mc.WIN) == 0x0440))
     clear()
-    checks.append(("window 3 clamped", wr(mc.WIN, 0x0403) == 1 and c.read(mc.WIN) == 0x0408))
+    checks.append(("window 3 clamped", wr(mc.WIN, 0x0103) == 1 and c.read(mc.WIN) == 0x0108))
+    clear()
+    checks.append(("tolerance W/8 taken", wr(mc.WIN, 0x0840) == 0 and c.read(mc.WIN) == 0x0840))
+    checks.append(("tolerance over W/8 refused", wr(mc.WIN, 0x0940) == 1 and
+                   c.read(mc.WIN) == 0x0840))
+    clear()
+    checks.append(("tolerance over the clamped W/8 refused", wr(mc.WIN, 0x0203) == 1 and
+                   c.read(mc.WIN) == 0x0840))
     clear()
     checks.append(("lock count 0 clamped", wr(mc.LOCK, mc.lock_word(0, 0, 1, 8)) == 1 and
                    c.read(mc.LOCK) == mc.lock_word(1, 1, 1, 8)))
@@ -407,6 +454,14 @@ def test_register_refusals(vvp, tmp_path):
                    c.state == mc.IDLE))
     clear()
     checks.append(("read-only write refused", wr(mc.COUNT, 5) == 1))
+    clear()
+    checks.append(("GPRE write refused", wr(mc.GPRE, 0x1234) == 1 and c.read(mc.GPRE) == 0x5000))
+    clear()
+    checks.append(("STATUS read-only bit refused", wr(mc.STATUS, 1 << 8) == 1))
+    clear()
+    checks.append(("STATUS lol clear taken", wr(mc.STATUS, 1 << 10) == 0))
+    checks.append(("unused address refused", wr(0xF, 0) == 1))
+    clear()
     checks.append(("err clears", wr(mc.STATUS, 1 << 12) == 0))
     checks.append(("GAIN reads back", (wr(mc.GAIN, 0x4321), ref_edges(rec, 0))[0] == 0 and
                    c.read(mc.GPRE) == 0x4321))
@@ -525,4 +580,79 @@ def test_relock_trim_starts_fine(vvp, tmp_path):
     rec.write(mc.GAIN, mc.gain_word(140.0))
     locked_cycles(rec, 8, lambda k: k & 1, 140)
     assert c.warm == 0 and c.lms_fine_f == 0 and c.coarse == 1
+    agree(vvp, rec.stim, tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------
+# the register words' crossing into the fb domain (rtl/rudi_fbcfg.sv, rtl/CROSSINGS.md)
+# ---------------------------------------------------------------------------------------------
+
+def lock_cycles(rec, n, writes=None, k0=0):
+    """n reference cycles with the edges of lock: fb falls, the reference rises (a due write
+    taken), fb rises with it, the reference falls. writes: {cycle: (addr, data)}."""
+    for k in range(k0, k0 + n):
+        rec.edge("fb_fall", k & 1)
+        if writes and k in writes:
+            rec.write(*writes[k])
+        rec.edge("ref", k & 1)
+        rec.edge("fb", k & 1)
+        rec.edge("ref_fall", k & 1)
+        yield k
+
+
+def test_latencies_in_lock(vvp, tmp_path):
+    """With fb running in lock: a GAIN word written at E - 1 is in the LMS register from fb edge
+    E + 2 (its own edge + 3), a RATE word is used from fb edge E + 3 (n of the new ratio), and cp_en
+    rises at the 4th reference edge after a direct CTRL write, as before the request and
+    acknowledge; STATUS[13] is set from the write's edge to the acknowledge at E + 5."""
+    g = mc.gain_word(140.0)
+    rec = cs.Recorder()
+    c = rec.ctrl
+    writes = {10: (mc.GAIN, g), 11: (mc.CTRL, mc.ctrl_word(direct=1, band=7)),
+              30: (mc.RATE, mc.rate_word(12, 4))}
+    gain_at = n_at = cp_at = None
+    pend = {}
+    for k in lock_cycles(rec, 40, writes):
+        if gain_at is None and (c.l_q >> 8) == g:
+            gain_at = k
+        if n_at is None and k >= 30 and c.outputs()["n"] in (12, 13):
+            n_at = k
+        if cp_at is None and c.outputs()["cp_en"]:
+            cp_at = k
+        pend[k] = (c.read(mc.STATUS) >> 13) & 1
+    assert (gain_at, cp_at, n_at) == (13, 15, 33)
+    assert [pend[k] for k in range(29, 37)] == [0, 1, 1, 1, 1, 1, 0, 0]
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_writes_while_fb_is_stopped(vvp, tmp_path):
+    """RATE, GAIN, CTRL (and a second RATE) written while fb is stopped: STATUS[13] stays set,
+    the sequencer stays in WAIT past its bias wait, the fb words keep their reset values; once
+    fb runs, the fb side ends with the last words written, pending clears and the search
+    starts."""
+    rec = cs.Recorder()
+    c = rec.ctrl
+    for a, d in [(mc.SEQ, 0x0401), (mc.RATE, mc.rate_word(13, 7)), (mc.GAIN, 0x4321),
+                 (mc.CTRL, mc.ctrl_word()), (mc.RATE, mc.rate_word(12, 4))]:
+        rec.write(a, d)
+        ref_edges(rec, 1)
+    ref_edges(rec, 40)
+    assert (c.read(mc.STATUS) >> 13) & 1 and c.state == mc.WAIT
+    assert (c.nint_f, c.frac_f, c.l_q >> 8) == (14, 96, 0x5000)
+    list(lock_cycles(rec, 20, k0=50))
+    assert not (c.read(mc.STATUS) >> 13) & 1 and c.state == mc.SEARCH
+    assert (c.mode_f, c.nint_f, c.frac_f, c.l_q >> 8) == (1, 12, 4, 0x4321)
+    agree(vvp, rec.stim, tmp_path)
+
+
+def test_fb_domain_leaves_reset_on_its_second_edge(vvp, tmp_path):
+    """The fb domain's reset synchroniser: after rst_n rises the accumulator works from the third
+    rising fb edge (the reset words, 14 + 96/256 and gain 160: code 0, then round(96/256 x 160)
+    = 60 at the fourth)."""
+    rec = cs.Recorder()
+    codes = []
+    for k in lock_cycles(rec, 6):
+        codes.append(rec.ctrl.outputs()["code"])
+    # the fourth edge gives round(96/256 x 160) = 60, then 120 and round(32/256 x 160) = 20
+    assert codes == [0, 0, 0, 60, 120, 20], codes
     agree(vvp, rec.stim, tmp_path)

@@ -67,6 +67,17 @@ def nearest_band(params, f_out):
     return min(range(16), key=lambda b: abs(pl.f_vco(v, b) - f_out))
 
 
+def band_freq(params, band, v=None):
+    """The band's curve (Hz) at vctrl v (default the hold level, where the search counts)."""
+    from model import loop
+    pl = loop.Plant(params, noise=False)
+    return pl.f_vco(float(params["hold"]["vctrl_v"]) if v is None else v, band)
+
+
+VCTRL_TOP = 0.50              # the top of the loop's vctrl range, 0.25 to 0.50 V (the vco
+                              # bench's VLO..VHI)
+
+
 def shift_reference(plant, dt):
     """Move the reference's edges by dt from now on (a phase jump): the model's shift_ref when
     it has one, else its reference timing state."""
@@ -91,6 +102,7 @@ class Case:
     judge: str = ""                   # name of the criterion below
     about: str = ""
     args: dict = field(default_factory=dict)
+    reads: tuple = ()                 # reference indices after whose edge every address is read
     start_sensitive: bool = None      # run at every offset and seed; None: from the criterion
 
     def sweeps(self):
@@ -217,18 +229,27 @@ def build_cases(params):
         jump=(3000, -3.0e-9), judge="lol", args={"at": 3000},
         about="locked, then the reference jumps 3 ns (3/4 of its period) earlier: lol rises, "
               "stays set, lock returns"))
+    bad = [(2500, mc.RATE, mc.rate_word(17, 0)), (2501, mc.RATE, mc.rate_word(11, 200)),
+           (2502, mc.LMS, 0), (2503, mc.WIN, 0), (2504, mc.CTRL, mc.ctrl_word(direct=1,
+                                                                            open_loop=1)),
+           (2505, mc.COUNT, 1),
+           # N between 16 and 17, a search tolerance above W/8, a read-only STATUS bit, GPRE,
+           # an unused address
+           (2506, mc.RATE, mc.rate_word(16, 128)), (2507, mc.WIN, 0x0940),
+           (2508, mc.STATUS, 1 << 8), (2509, mc.GPRE, 0x1234), (2510, 0xC, 0xFFFF)]
     cases.append(Case(
         "bad_writes", 14, 96, 4000,
-        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go),
-         (2500, mc.RATE, mc.rate_word(17, 0)), (2501, mc.RATE, mc.rate_word(11, 200)),
-         (2502, mc.LMS, 0), (2503, mc.WIN, 0), (2504, mc.CTRL, mc.ctrl_word(direct=1,
-                                                                          open_loop=1)),
-         (2505, mc.COUNT, 1)],
-        judge="bad_writes", args={"at": 2500},
-        about="refused writes in lock (nint 17 and 11, step 0, window 0, open with direct, a "
-              "read-only register): err set, nothing else moves, lock held"))
-    # the model takes references within 50 % of 250 MHz
-    for fr, nint, frac, label, end in ((130e6, 12, 0, "low", 15), (370e6, 16, 255, "high", 0)):
+        [(0, mc.GAIN, mc.gain_word(g)), (1, mc.CTRL, go)] + bad,
+        judge="bad_writes", args={"at": 2500, "gain_word": mc.gain_word(g), "ctrl": go},
+        reads=(2499,) + tuple(k for k, _, _ in bad),
+        about="refused writes in lock (nint 17, 11 and 16 + 128/256, step 0, window 0, a "
+              "tolerance over W/8, open with direct, COUNT, a STATUS bit, GPRE, an unused "
+              "address), every address read after each: err set, nothing else moves, lock "
+              "held"))
+    # the model takes references of 100 to 625 MHz. The high one: 5 % above band 0's curve at
+    # the top of the loop's vctrl range, at the largest N that RATE takes (16)
+    fr_high = 1.05 * band_freq(params, 0, VCTRL_TOP) / 16
+    for fr, nint, frac, label, end in ((130e6, 12, 0, "low", 15), (fr_high, 16, 0, "high", 0)):
         f = (nint + frac / 256.0) * fr
         cases.append(Case(
             "ref_out_of_range_%s" % label, nint, frac, 1500,
@@ -237,6 +258,21 @@ def build_cases(params):
             about="a %.0f MHz reference, N = %.3f (%.2f GHz): no band can serve it, the search "
                   "must flag failure (at band %d), never settle" % (
                       fr / 1e6, nint + frac / 256.0, f / 1e9, end)))
+    # just beyond the bands' reach where the search counts (the end bands at the hold level):
+    # 4 % (2.6 counts of 64), more than the one count that an end band may miss by and less
+    # than the tolerance (4 counts), so that only the end-band test flags it. 800 cycles: the
+    # search ends 540 cycles after the start, and FAIL is then held for 260 more
+    for label, nint, end, ratio in (("low", 12, 15, 0.96), ("high", 16, 0, 1.04)):
+        f_end = band_freq(params, end)
+        fr = ratio * f_end / nint
+        cases.append(Case(
+            "ref_near_edge_%s" % label, nint, 0, 800,
+            [(0, mc.RATE, mc.rate_word(nint, 0)), (1, mc.CTRL, go)], fref=fr,
+            judge="search_fail", args={"end": end},
+            about="a %.1f MHz reference, N = %d (%.3f GHz): %.0f %% %s band %d's %.3f GHz at "
+                  "the hold level, the search must flag failure at band %d, never lock" % (
+                      fr / 1e6, nint, ratio * f_end / 1e9, abs(ratio - 1) * 100,
+                      "below" if ratio < 1 else "above", end, f_end / 1e9, end)))
     cases.append(Case(
         "direct_start", 14, 96, 1500,
         [(0, mc.GAIN, mc.gain_word(g)),
@@ -249,6 +285,24 @@ def build_cases(params):
         [(0, mc.CTRL, mc.ctrl_word(open_loop=1, band=band))],
         judge="open_loop", args={"band": band},
         about="open loop: bias on, pump off, hold off, the band from CTRL, vctrl left alone"))
+    # ---- register writes into the fb domain while fb is stopped or slow (rtl/rudi_fbcfg.sv) ----
+    f = (12 + 4 / 256.0) * fref
+    start = [(mc.RATE, mc.rate_word(12, 4)), (mc.GAIN, mc.gain_word(g_true(params, f))),
+             (mc.CTRL, go)]
+    held = 250                       # reference cycles with the logic's fb stopped
+    cases.append(Case(
+        "writes_fb_stopped", 12, 4, 2000, [(k, a, d) for k, (a, d) in enumerate(start)],
+        judge="cdc_writes", args={"fb_held_s": held / fref, "k_fb": held, "k_last": 2},
+        about="the documented start (RATE, GAIN, CTRL) while the logic's fb is stopped for "
+              "%d reference cycles (past the bias wait): every word taken once fb runs, the "
+              "search only after the acknowledge, pending clear, lock" % held))
+    cases.append(Case(
+        "writes_fb_slow", 12, 4, 2000,
+        [(0, mc.RATE, mc.rate_word(16, 255)), (1, mc.CTRL, mc.ctrl_word(open_loop=1, band=15))] +
+        [(30 + k, a, d) for k, (a, d) in enumerate(start)],
+        judge="cdc_writes", args={"k_fb": 0, "k_last": 32},
+        about="open loop at band 15 with vctrl at 0 V and N = 17 (fb slower than the "
+              "reference), then the documented start: every word taken, pending clear, lock"))
     return cases
 
 
@@ -340,9 +394,13 @@ class Judges:
               not s["lol"] and err == 1 and extra.get("rate_end") == mc.rate_word(14, 96) and
               extra.get("lms_end") == 5 and extra.get("win_end") == 0x0440 and
               not [k for k in rec.rises["lock"] if k > at])
-        return ok, "err %s, RATE 0x%04x, LMS %s, WIN 0x%04x, lock %d, lol %d" % (
-            err, extra.get("rate_end", -1), extra.get("lms_end"), extra.get("win_end", -1),
-            s["lock"], s["lol"])
+        wrong = bad_write_reads(case, extra.get("reads"))
+        ok = ok and not wrong
+        return ok, "err %s, RATE 0x%04x, LMS %s, WIN 0x%04x, lock %d, lol %d; reads at %d " \
+                   "edges x 16 addresses: %s" % (
+                       err, extra.get("rate_end", -1), extra.get("lms_end"),
+                       extra.get("win_end", -1), s["lock"], s["lol"], len(case.reads),
+                       "as expected" if not wrong else "wrong %s" % wrong[:4])
 
     @staticmethod
     def search_fail(case, rec, params, extra):
@@ -377,8 +435,99 @@ class Judges:
             case.args["band"], ok, _f(dv))
 
 
+    @staticmethod
+    def cdc_writes(case, rec, params, extra):
+        """Writes made while fb is stopped or slow: the fb side ends with every last word (n of
+        the new ratio in every sample from 50 cycles after fb runs and the writes are done, the
+        GAIN word in the LMS register before the trim starts), STATUS's pending flag clear at
+        the end, lock within 20 us at the new rate; with fb stopped past the bias wait, the
+        pump not enabled before fb has run for a band search (the wait held for the words)."""
+        s = rec.last
+        k0 = max(case.args["k_fb"], case.args["k_last"]) + 50
+        late = [x for x in rec.snap if x["k"] >= k0]
+        n_ok = bool(late) and all(x["n"] in (case.nint, case.nint + 1) for x in late)
+        gw = [w for k, a, w in case.writes if a == mc.GAIN][-1]
+        acq = [x for x in rec.snap if x["cp_en"] and not x["lock"] and x["k"] >= k0]
+        g_ok = bool(acq) and all(x["rdata"] == gw for x in acq)
+        st = extra.get("status_end")
+        pend = None if st is None else (st >> 13) & 1
+        lk = rec.first.get("lock")
+        cp = rec.first.get("cp_en")
+        waited = cp is not None and cp >= case.args["k_fb"] + 5 * 69
+        ppm = rec.freq_error_ppm()
+        ok = (n_ok and g_ok and pend == 0 and waited and lk is not None and
+              us(rec, lk) <= 20.0 and s["lock"] and ppm <= FREQ_PPM and
+              extra.get("rate_end") == mc.rate_word(case.nint, case.frac))
+        return ok, "n %s after cycle %d, gain word in ACQ %s (0x%04x), pending %s, cp_en at " \
+                   "cycle %s, lock at %s us, %.1f ppm" % (
+                       sorted({x["n"] for x in late}), k0,
+                       sorted({x["rdata"] for x in acq})[:3], gw, pend, cp,
+                       _f(us(rec, lk)), ppm)
+
+
+def bad_write_reads(case, reads):
+    """The bad_writes case's reads after each refused write against what they must be:
+    every read-write register at its value before the writes (the reset values but CTRL and
+    GAIN's preset), STATUS as before with err (bit 12) set, GAIN (the LMS's word, which trims
+    on) within what the LMS's coarse step can move it since the read before the writes (one
+    2^-(k-2) code, 16 LSB at k = 5, a reference cycle: a relock's rescale by N_old / N_new moves
+    it by several percent, hundreds of LSB), COUNT the window W, unused addresses 0. Returns a
+    list of (reference index, address, read, expected); a missing read is listed too."""
+    if not reads:
+        return [("no reads", None, None, None)]
+    a = case.args
+    fixed = {mc.CTRL: a["ctrl"], mc.RATE: mc.rate_word(14, 96), mc.LMS: 5, mc.SEQ: 0x0430,
+             mc.WIN: 0x0440, mc.LOCK: mc.lock_word(4, 1, 0, 40), mc.COUNT: 64,
+             mc.GPRE: a["gain_word"]}
+    fixed.update({x: 0 for x in range(10, 16)})
+    wrong = []
+    k0 = case.reads[0]
+    before = reads.get(k0) or reads.get(str(k0))
+    if not before or len(before) != 16:
+        return [(k0, "all", before, "16 reads")]
+    for k in case.reads:
+        r = reads.get(k) or reads.get(str(k))
+        if not r or len(r) != 16:
+            wrong.append((k, "all", r, "16 reads"))
+            continue
+        want = dict(fixed)
+        # STATUS before the writes: TRACK, lock, the band, err 0; after each: err 1
+        want[mc.STATUS] = before[mc.STATUS] | (1 << 12 if k >= a["at"] else 0)
+        for addr in range(16):
+            if addr == mc.GAIN:
+                reach = (128 >> max(5 - mc.COARSE_GEAR, 1)) * (k - k0 + 1)
+                if abs(r[addr] - before[mc.GAIN]) > reach:
+                    wrong.append((k, addr, r[addr], before[mc.GAIN]))
+            elif r[addr] != want[addr]:
+                wrong.append((k, addr, r[addr], want[addr]))
+    st = before[mc.STATUS]
+    if (st & 15, (st >> 9) & 1, (st >> 12) & 1, (st >> 8) & 1) != (mc.TRACK, 1, 0, 0):
+        wrong.append((k0, mc.STATUS, st, "TRACK, lock, no err, no search_fail"))
+    return wrong
+
+
 def _f(x):
     return "none" if x is None else ("%.4g" % x)
+
+
+class FbHeld:
+    """The Plant with the logic's fb clock stopped until t_run (s): its fb edges before then are
+    not given to the logic (fb stays high for it), as before the VCO runs; the rest of the Plant
+    (its divider, which takes the logic's n, and its PFD) runs on. Everything else is the
+    Plant's."""
+
+    def __init__(self, plant, t_run):
+        self._plant = plant
+        self.t_run = float(t_run)
+
+    def next_event(self, until=None):
+        while True:
+            ev = self._plant.next_event(until=until)
+            if ev is None or ev.kind not in ("fb", "fb_fall") or ev.t >= self.t_run:
+                return ev
+
+    def __getattr__(self, name):
+        return getattr(self._plant, name)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -497,12 +646,18 @@ def differing_outputs(w_rtl, w_mir):
 # one run's loop, as a generator that the RTL (cocotb) and the mirror drive alike
 # ---------------------------------------------------------------------------------------------
 
-def make_plant(case, params, seed=1):
+def make_plant(case, params, seed=1, offset=0):
+    """The case's Plant (seeded) and reference period; offset: the run's write offset, by which
+    a held fb's release moves too (it counts from the schedule's start)."""
     from model import loop
     p = dict(params)
     if case.fref:
         p["fref_hz"] = case.fref
-    return loop.Plant(p, seed=seed, noise=True), 1.0 / float(p["fref_hz"])
+    tref = 1.0 / float(p["fref_hz"])
+    plant = loop.Plant(p, seed=seed, noise=True)
+    if case.args.get("fb_held_s"):                   # the logic's fb stopped at the start
+        plant = FbHeld(plant, case.args["fb_held_s"] + offset * tref)
+    return plant, tref
 
 
 def schedule(run, params):
@@ -516,7 +671,7 @@ def schedule(run, params):
     control changed (it only stores them), as the Plant's state is the same either way."""
     case = run.case
     off = int(run.offset)
-    plant, tref = make_plant(case, params, run.seed)
+    plant, tref = make_plant(case, params, run.seed, off)
     rec = Record(tref)
     writes = [(k + off, a, d) for k, a, d in case.writes]
     jump = (case.jump[0] + off, case.jump[1]) if case.jump else None
@@ -526,6 +681,7 @@ def schedule(run, params):
     plant.apply(unpack_outputs(ctl))
     cache = {}
     v_start = None
+    reads = {}
     k = 0
     end = case.cycles + off
     while k < end:
@@ -551,6 +707,11 @@ def schedule(run, params):
                 rec.ref_edge(ev.t, out)
             if k == off + 10:
                 v_start = plant.state()["vctrl"]
+            if k >= off and k - off in case.reads:    # every address, after this edge
+                got = []
+                for a in range(16):
+                    got.append((yield ("read", a)))
+                reads[k - off] = got
             k += 1
         elif ev.kind == "fb" and k >= off:
             rec.fb_edge(ev.t, out)
@@ -559,6 +720,7 @@ def schedule(run, params):
                        ("win_end", mc.WIN)):
         extra[name] = yield ("read", addr)
     extra["vctrl_moved"] = None if v_start is None else abs(plant.state()["vctrl"] - v_start)
+    extra["reads"] = reads
     return rec, extra
 
 
