@@ -276,10 +276,9 @@ with their best figures and attempts):
   1/2 hangs on the residue's phase at the start by some 0.5 to 0.8 %
   (docs/notes/logic-lms-near-integer.md, docs/notes/logic-lms-start-phase.md). The logic bench
   runs every case at the three parameter files and the cold starts, the rate change and the LMS
-  cases at 4 write offsets and 3 noise seeds (237 runs); on commit 9623dd8 34 missed: the trimmed
-  gain near an integer, the rate change's relock at ss_hot and the out-of-range reference at
-  ff_cold (docs/notes/logic-bench-runs.md; signoff/pending, logic_failures). The other benches
-  still run one start phase.
+  cases at 4 write offsets and 3 noise seeds (249 runs); on commit 6601f7e 10 missed, every one on
+  the trimmed gain word (docs/notes/logic-bench-runs.md; signoff/pending, logic_failures). The
+  other benches still run one start phase.
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the
   VCO's lowest frequency at ff_cold is 6 % inside its limit; a larger band unit fixes the second

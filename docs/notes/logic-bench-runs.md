@@ -30,6 +30,16 @@ at every edge of every run, so every miss is the logic's own (both sides):
   search_fail: it settled on band 2 and locked.
 The per-run lines and the list of misses are in the bench's output.
 
+After the merge of main's commit 4519d7f (the register crossing by request and acknowledge,
+the band search's end-band test, the refused writes, the relock's pull-in, four new cases: 249
+runs, 1 475 424 reference cycles), the bench of commit 6601f7e (`signoff sim signoff/rudi.toml
+logic`, 4.0 minutes, 953 CPU-seconds) missed 10, every one on the gain word, the RTL and the
+mirror again equal at every edge: cold_start_4p0 at tt (offset, seed 1,3 +0.67 %; 2,3 +0.64;
+3,2 -0.55), at ss_hot (1,1: +0.38 %, but trim_done never rose) and at ff_cold (3,3 -0.91);
+cold_start_3p0 at ss_hot (2,3 -0.52; 3,3 -0.51); cold_start_3p6 at ss_hot (0,1 -0.53);
+rate_change at ss_hot (2,1 and 2,2, -0.54 %, relock 4.46 us). The rate change's relock and the
+out-of-range reference now pass at every run.
+
 **Cause.** The gain misses are the trim's dependence on the start phase
 (docs/notes/logic-lms-start-phase.md), now sampled over 12 starts a case and file rather than
 one. The rate change at ss_hot and the out-of-range reference at ff_cold had never been run on
