@@ -486,10 +486,11 @@ class Plant:
             acc += w * self.f_vco(self._v(co, x * s)[0])
         return (acc + self.df) * s
 
-    def _advance(self, co, s):
+    def _advance(self, co, s, dphi=None):
+        """Step the state by s; dphi, when given, is _phase(co, s) already computed."""
         if s <= 0:
             return
-        self.phi += self._phase(co, s)
+        self.phi += self._phase(co, s) if dphi is None else dphi
         self.v2, self.v1 = self._v(co, s)
         self._clamp()
         self.t += s
@@ -531,9 +532,8 @@ class Plant:
             t_ev, kind = self._timed()
             if until is not None and until < t_ev:
                 t_ev, kind = until, "until"
-            pumping = self._pump(self.v2) != 0.0
-            t_cap = min(t_ev, self.t + (PUMP_STEP_S if pumping else STEP_S))
             i = self._pump(self.v2)
+            t_cap = min(t_ev, self.t + (PUMP_STEP_S if i != 0.0 else STEP_S))
             co = self._coeffs(i)
             s_cap = t_cap - self.t
             phi_target, vkind = self._target()
@@ -546,7 +546,7 @@ class Plant:
                 if ev is not None:
                     return ev
                 continue
-            self._advance(co, s_cap)
+            self._advance(co, s_cap, dphi)       # the phase over s_cap is dphi, just computed
             if t_cap < t_ev:
                 continue
             self.t = t_ev

@@ -72,7 +72,9 @@ free cores to end inside its limit. The planted LMS sign fault's rerun: 204 CPU-
 minutes with 2 processes (223 of 237 runs missed). A run where the RTL and the mirror differ stops at the first difference (a miss either
 way; --run-on runs it to its end): with the planted LMS sign fault (tests/faults/logic_lms_sign.patch)
 the 12 runs of cold_start_4p0 at tt stopped at reference edges 870 to 873 and took 12 CPU-seconds
-in place of about 40. A bit-exact change in the Plant (docs/studies/plant-phase-reuse.patch, not applied:
-model/loop.py recomputes the phase integral of a step it has just computed) takes 31 % of
-the phase integrals away and a mirror run from 1.65 to 1.27 CPU-seconds, with every edge the
-same.
+in place of about 40. A bit-exact change in the Plant, since applied to model/loop.py (it recomputed the phase
+integral of a step it had just computed; now next_event hands the integral to _advance), takes
+31 % of the phase integrals away and a mirror run from 1.65 to 1.27 CPU-seconds, with every edge
+the same (records with equal hashes on the mirror's runs listed in the study's text: cold_start_3p0
+and ref_out_of_range_low at the three parameter files, lol_phase_jump, rate_change, open_loop and
+integer_mode at tt).
