@@ -31,12 +31,19 @@ DIRECT_CYCLES = 4
 
 M10 = 0x3FF
 L_MAX = (1 << 24) - 1
-EMA_SHIFT = 2
-COARSE_EDGES = 2048      # armed fb edges at the coarse shift k - COARSE_GEAR (at least 1)
-COARSE_GEAR = 2
-DITHER_MASK = 7          # the trim's dither: lfsr[2:0], 0..7 codes added to the code
+EMA_SHIFT = 3
+COARSE_EDGES = 2048      # armed fb edges of the trim's coarse part (gears), then the fine part
+GEARS = 4                # the coarse part starts at shift k - GEARS (at least 0) and shifts one
+                         # gear finer at each reversal of a GEAR_WINDOW window's net; k after
+GEAR_WINDOW = 256
+GEAR_MAXW = 2            # a gear lasts at most this many gear windows
+DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
+                         # before the code's rounding (rudi_frac)
+ROUND_HALF = 128         # the add word outside the trim: 1/2 code, the rounding
+OFS_MAX = 511            # offset trim o (1/16 code, signed): -OFS_MAX .. OFS_MAX
 DONE_WINDOW = 1024       # trim_done: a window of this many fb edges whose net gain change
 DONE_RATIO = 4           # is at most 1/DONE_RATIO of the sum of its steps' magnitudes
+TRACK_GEAR = 2           # after trim_done the LMS runs at shift k + TRACK_GEAR (at most 15)
 
 
 def ctrl_word(run=1, frac=1, direct=0, open_loop=0, lms_en=1, band_ovr=0, icp_ovr=0, band=0,
@@ -182,10 +189,16 @@ class RudiCtrl:
         self.e_r = 0
         self.r_e = 0
         self.coarse = 1
+        self.gear = 0
+        self.gw = 0
+        self.psg = 0
         self.lms_cnt = 0
         self.lfsr = 0xACE1
         self.net = 0
         self.act = 0
+        self.lsum = 0
+        self.ofs = 0
+        self.sh = 0
         self.trim_f = 0
         # rudi_sync (fb -> ref): {gain_w, trim}: sb_m, sb_s falling, gain_rd, trim_rd rising
         self.sb_m = (0x5000, 0)
@@ -564,57 +577,90 @@ class RudiCtrl:
         self.gload = self.take_g
         # rudi_fbcount
         bin_n = (self.fb_bin + 1) & M10
+        # rudi_lms's add word for the code presented at this edge (rtl/rudi_lms.sv): while the
+        # trim runs (armed, trim_done 0) the dither u (0 to 2 codes, 1/256 code) and, on the edges
+        # whose pattern bit s is 1, the offset trim's positive part, on the others its negative
+        # part; else 1/2 code (the rounding)
+        trimming = self.lms_arm_f and not self.trim_f
+        s_bit = (self.lfsr >> 15) & 1
+        if trimming:
+            o = self.ofs
+            add = (self.lfsr & ((1 << DITHER_BITS) - 1)) + (
+                (max(o, 0) if s_bit else max(-o, 0)) << 4)
+        else:
+            add = ROUND_HALF
         # rudi_frac
         gw = self.l_q >> 8
         if not self.mode_f:
             frac_new = dict(acc=0, res_q=0, res_e=0, code=0, n=self.nint_f)
         else:
             s = self.acc + self.frac_f
-            rounded = (self.acc * gw + 16384) >> 15
-            # the trim's dither (rudi_lms): 0..7 codes while armed and not yet trimmed
-            u = (self.lfsr & DITHER_MASK) if (self.lms_arm_f and not self.trim_f) else 0
+            rounded = (self.acc * gw + (add << 7)) >> 15
             frac_new = dict(acc=s & 255, res_q=self.acc, res_e=self.res_q,
-                            code=min(rounded + u, 255), n=self.nint_f + (s >> 8))
+                            code=min(rounded, 255), n=self.nint_f + (s >> 8))
         # the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1)
         fbk = ((self.lfsr >> 15) ^ (self.lfsr >> 13) ^ (self.lfsr >> 12) ^ (self.lfsr >> 10)) & 1
         self.lfsr = ((self.lfsr << 1) | fbk) & 0xFFFF
-        # rudi_lms (sign-error LMS on the residue's offset from its running mean): the shift
-        # is k - 2 (at least 1) for the first COARSE_EDGES armed edges, then k; trim_done at the
-        # end of a DONE_WINDOW window with DONE_RATIO |net| <= act (rtl/rudi_lms.sv)
+        # rudi_lms (rtl/rudi_lms.sv): the update uses e_r and r_e, early and the residue of the
+        # edge two rising edges ago, and sh[2], whether the offset's pattern bit was 1 for it
         k = self.lms_q & 15
-        ks = k - COARSE_GEAR if (self.coarse and k > COARSE_GEAR) else (1 if self.coarse else k)
-        # the update uses e_r and r_e: early and the residue of the edge two rising edges ago
+        if self.trim_f:
+            ks = min(k + TRACK_GEAR, 15)
+        elif self.coarse:
+            ks = max(k - GEARS + self.gear, 0)
+        else:
+            ks = k
         diff = (self.r_e << 8) - self.m_q
-        x = diff >> 8                               # floor
-        d = (x * 256) >> ks                         # floor
+        d = diff >> ks                              # floor
         dsg = d if self.e_r else -d
         l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
+        sel = (self.sh >> 2) & 1                    # edge j: the offset on its code was o+
+        upd = self.lms_run_f
+        ofs = self.ofs
+        if self.lms_run_f and not self.trim_f and sel:
+            ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)
+        sh = ((self.sh << 1) | (1 if (trimming and s_bit) else 0)) & 7
+        step = dsg if upd else 0
         l_q = self.l_q
+        coarse, gear, psg, gw = self.coarse, self.gear, self.psg, self.gw
+        lms_cnt, net, act, lsum, trim = self.lms_cnt, self.net, self.act, self.lsum, self.trim_f
+        net_d = self.net + step
+        act_d = self.act + abs(step)
+        lsum_d = self.lsum + self.l_q
         if self.gload:
             l_q = self.gain_f << 8
-        elif self.lms_run_f:
+        elif (self.lms_arm_f and not self.coarse and not self.trim_f and
+              self.lms_cnt == DONE_WINDOW - 1 and DONE_RATIO * abs(net_d) <= act_d):
+            l_q = lsum_d >> 10                      # trim_done: the window's mean gain
+        elif upd:
             l_q = l_next
-        coarse, lms_cnt, net, act, trim = self.coarse, self.lms_cnt, self.net, self.act, self.trim_f
         if not self.lms_arm_f or self.gload:
-            coarse, lms_cnt, net, act, trim = 1, 0, 0, 0, 0
+            coarse, gear, psg, gw, lms_cnt, net, act, lsum, trim = 1, 0, 0, 0, 0, 0, 0, 0, 0
             if not self.lms_arm_f and self.lms_fine_f:     # warm: the next trim starts fine
                 coarse = 0
-        else:
+        elif self.coarse:
             lms_cnt = (self.lms_cnt + 1) & 2047
-            step = dsg if self.lms_run_f else 0
-            if self.coarse:
-                if self.lms_cnt == COARSE_EDGES - 1:
-                    coarse = 0
-            else:
-                net_d = self.net + step
-                act_d = self.act + abs(step)
-                if self.lms_cnt == DONE_WINDOW - 1:
-                    lms_cnt, net, act = 0, 0, 0
-                    if DONE_RATIO * abs(net_d) <= act_d:
-                        trim = 1
+            net = net_d
+            if (self.lms_cnt & (GEAR_WINDOW - 1)) == GEAR_WINDOW - 1:
+                nsg = 1 if net_d > 0 else (2 if net_d < 0 else psg)
+                flip = nsg != psg and psg != 0
+                if (flip or gw == GEAR_MAXW - 1) and gear < GEARS:
+                    gear, gw = gear + 1, 0
                 else:
-                    net, act = net_d, act_d
+                    gw = (gw + 1) & 1
+                psg = nsg
+                net = 0
+            if self.lms_cnt == COARSE_EDGES - 1:
+                coarse, net = 0, 0
+        elif not self.trim_f:
+            lms_cnt = (self.lms_cnt + 1) & 2047
+            if self.lms_cnt == DONE_WINDOW - 1:
+                lms_cnt, net, act, lsum = 0, 0, 0, 0
+                if DONE_RATIO * abs(net_d) <= act_d:
+                    trim = 1
+            else:
+                net, act, lsum = net_d, act_d, lsum_d
         # commit
         self.e_r, self.r_e = self.e_q, self.res_e
         self.fb_bin, self.fb_gray = bin_n, gray(bin_n)
@@ -622,6 +668,8 @@ class RudiCtrl:
             setattr(self, key, v)
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
+        self.gear, self.psg, self.lsum, self.ofs, self.sh = gear, psg, lsum, ofs, sh
+        self.gw = gw
         self.m_q = m_q
         # rising-edge output registers behind the falling-edge flops (rudi_sync), and rudi_fbcfg's
         # take flags for the next period

@@ -205,7 +205,7 @@ module rudi_ctrl #(
         .clk_fb, .rst_n, .cfg_tog, .gain_tog, .frac_mode, .nint, .frac, .gain_preset,
         .mode_f, .nint_f, .frac_f, .gain_f, .gload);
 
-    logic [2:0] dither;        // rudi_lms -> rudi_frac: the trim's dither, added to the code
+    logic [13:0] dither;       // rudi_lms -> rudi_frac: the trim's dither and offset (1/256 code)
     rudi_frac u_frac (
         .clk_fb, .rst_n, .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
         .code, .res_e);

@@ -57,7 +57,8 @@ module rudi_frac (
     input  wire [4:0]  nint,
     input  wire [7:0]  frac,
     input  wire [15:0] gain,       // codes a VCO period, 9 integer and 7 fraction bits
-    input  wire [2:0]  dither = 3'd0, // rudi_lms: 0..7 codes added while the LMS trims (0 if open)
+    input  wire [13:0] dither = 14'd128, // rudi_lms: added to r G before the rounding, 1/256 code
+                                         // (1/2 code, the rounding, outside the trim and if open)
     output logic [4:0] n,
     output logic [7:0] code,
     output logic [7:0] res_e       // the residue of the edge that just came (R_j after clock j)
@@ -66,10 +67,9 @@ module rudi_frac (
     logic [7:0] res_q;    // residue of the code presented now
 
     wire [8:0]  sum     = {1'b0, acc} + {1'b0, frac};       // sum[8] is the carry
-    wire [23:0] prod    = acc * gain + 24'd16384;           // R * Gw + 1/2 LSB, in 2^-15
-    wire [8:0]  rounded = prod[23:15];                      // up to 510
-    wire [9:0]  dithd   = {1'b0, rounded} + {7'd0, dither};  // up to 517
-    wire [7:0]  code_d  = (dithd > 10'd255) ? 8'd255 : dithd[7:0];
+    wire [24:0] prod    = acc * gain + {4'd0, dither, 7'd0};  // R * Gw + dither, in 2^-15
+    wire [9:0]  rounded = prod[24:15];                        // up to 544
+    wire [7:0]  code_d  = (rounded > 10'd255) ? 8'd255 : rounded[7:0];
 
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin

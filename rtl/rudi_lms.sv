@@ -67,43 +67,64 @@ module rudi_lms (
     input  wire  [15:0] gain_f,
     input  wire         gload,
     output logic [15:0] gain_w,     // L[23:8]
-    output logic [2:0]  dither,     // to rudi_frac, added to the code
+    output logic [13:0] dither,     // to rudi_frac: added to r G before the code's rounding
     output logic        trim_done
 );
     localparam logic [23:0] L_MAX = 24'hFFFFFF;
-    localparam int          EMA_SHIFT = 2;
+    localparam int          EMA_SHIFT = 3;
+    localparam logic signed [9:0] OFS_MAX = 10'sd511;
 
     logic [23:0] l_q;
     logic [15:0] m_q;            // running mean of the residue, 8 fraction bits
     logic        e_q;            // early, taken on the falling fb edge
     logic        e_r;            // e_q and r_e on the rising fb edge: the pair that an update uses
     logic [7:0]  r_e;
-    logic        coarse;
-    logic [10:0] cnt;            // armed fb edges: coarse phase, then the trim_done window
+    logic        coarse;         // the trim's coarse part (its gears)
+    logic [2:0]  gear;           // coarse shift k - 4 + gear (at least 0)
+    logic [1:0]  psg;            // sign of the last gear window's net: 0 none, 1 up, 2 down
+    logic        gw;             // gear windows already run in this gear (a gear runs 1 or 2)
+    logic [10:0] cnt;            // armed fb edges: coarse part, then the trim_done window
     logic signed [26:0] net;     // sum of the window's updates, L LSB
     logic [25:0] act;            // sum of their magnitudes
-    logic [15:0] lfsr;           // the dither's source
-    // the shift of this update: k_set, or k_set - 2 (at least 1) in the coarse phase
-    wire  [3:0]  k = !coarse ? k_set : (k_set > 4'd2 ? k_set - 4'd2 : 4'd1);
+    logic [33:0] lsum;           // sum of L over the trim_done window
+    logic signed [9:0] ofs;      // the offset trim, 1/16 code
+    logic [2:0]  sh;             // the pattern bit (offset o+) of the codes of the last 3 edges
+    logic [15:0] lfsr;           // the dither's and the pattern's source
 
+    wire               trimming = lms_arm && !trim_done;
+    wire               s_bit    = lfsr[15];
+    wire        [8:0]  o_pos    = ofs[9] ? 9'd0 : ofs[8:0];
+    wire signed [9:0]  o_negs   = -ofs;
+    wire        [8:0]  o_neg    = ofs[9] ? o_negs[8:0] : 9'd0;
+    wire        [8:0]  o_sel    = s_bit ? o_pos : o_neg;
+    assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
     assign gain_w = l_q[23:8];
-    // dither while armed and not yet trimmed
-    assign dither = (lms_arm && !trim_done) ? lfsr[2:0] : 3'd0;
+
+    // the shift of this update: k_set + 2 (at most 15) after trim_done, k_set - 4 + gear (at
+    // least 0) in the coarse part, k_set in the fine part
+    wire        [4:0]  k_tr  = {1'b0, k_set} + 5'd2;
+    wire        [4:0]  k_co  = {1'b0, k_set} + {2'b00, gear};
+    wire        [3:0]  k     = trim_done ? (k_tr > 5'd15 ? 4'd15 : k_tr[3:0]) :
+                               coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
 
     wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
-    wire signed [8:0]  x      = diff[16:8];                     // floor(diff / 256)
-    wire signed [16:0] xs     = {x, 8'h00};                     // 256 x
-    wire signed [16:0] d      = xs >>> k;                       // floor(256 x / 2^k)
+    wire signed [16:0] d      = diff >>> k;                     // floor(diff / 2^k)
     wire signed [16:0] dsg    = e_r ? d : -d;
     wire signed [25:0] l_sum  = $signed({2'b00, l_q}) + {{9{dsg[16]}}, dsg};
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
-    wire signed [16:0] step   = lms_run ? dsg : 17'sd0;
+    wire               sel    = sh[2];                          // edge j's code carried o+
+    wire               upd    = lms_run;
+    wire signed [16:0] step   = upd ? dsg : 17'sd0;
     wire        [16:0] step_a = step[16] ? -step : step;
     wire signed [26:0] net_d  = net + {{10{step[16]}}, step};
     wire        [25:0] act_d  = act + {9'd0, step_a};
     wire        [26:0] net_a  = net_d[26] ? -net_d : net_d;
     wire               bal    = {net_a, 2'b00} <= {3'b000, act_d};
+    wire        [33:0] lsum_d = lsum + {10'd0, l_q};
+    wire               done_l = lms_arm && !coarse && !trim_done && cnt == 11'd1023 && bal;
+    wire        [1:0]  nsg    = (net_d > 27'sd0) ? 2'd1 : ((net_d < 27'sd0) ? 2'd2 : psg);
+    wire               flip   = nsg != psg && psg != 2'd0;     // the net reversed
     wire               fbk    = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
 
     always_ff @(negedge clk_fb or negedge rst_n) begin
@@ -119,38 +140,73 @@ module rudi_lms (
             m_q       <= 16'h8000;
             lfsr      <= 16'hACE1;
             coarse    <= 1'b1;
+            gear      <= 3'd0;
+            psg       <= 2'd0;
+            gw        <= 1'b0;
             cnt       <= 11'd0;
             net       <= 27'sd0;
             act       <= 26'd0;
+            lsum      <= 34'd0;
+            ofs       <= 10'sd0;
+            sh        <= 3'd0;
             trim_done <= 1'b0;
         end else begin
             e_r  <= e_q;
             r_e  <= res_e;
             m_q  <= m_sum[15:0];
             lfsr <= {lfsr[14:0], fbk};
+            sh   <= {sh[1:0], trimming & s_bit};
+            if (lms_run && !trim_done && sel) begin
+                if (e_r) ofs <= (ofs == OFS_MAX) ? OFS_MAX : ofs + 10'sd1;
+                else     ofs <= (ofs == -OFS_MAX) ? -OFS_MAX : ofs - 10'sd1;
+            end
             if (gload) begin
                 l_q <= {gain_f, 8'h00};
-            end else if (lms_run) begin
+            end else if (done_l) begin
+                l_q <= lsum_d[33:10];         // trim_done: the window's mean gain
+            end else if (upd) begin
                 l_q <= l_next;
             end
             if (!lms_arm || gload) begin
                 coarse    <= lms_arm || !lms_fine;   // disarmed and warm: start fine
+                gear      <= 3'd0;
+                psg       <= 2'd0;
+                gw        <= 1'b0;
                 cnt       <= 11'd0;
                 net       <= 27'sd0;
                 act       <= 26'd0;
+                lsum      <= 34'd0;
                 trim_done <= 1'b0;
             end else if (coarse) begin
                 cnt <= cnt + 11'd1;
-                if (cnt == 11'd2047) coarse <= 1'b0;
-            end else if (cnt == 11'd1023) begin
-                cnt <= 11'd0;
-                net <= 27'sd0;
-                act <= 26'd0;
-                if (bal) trim_done <= 1'b1;
-            end else begin
-                cnt <= cnt + 11'd1;
                 net <= net_d;
-                act <= act_d;
+                if (cnt[7:0] == 8'hFF) begin         // a gear window's end
+                    psg <= nsg;
+                    net <= 27'sd0;
+                    if ((flip || gw) && gear < 3'd4) begin
+                        gear <= gear + 3'd1;
+                        gw   <= 1'b0;
+                    end else begin
+                        gw   <= ~gw;
+                    end
+                end
+                if (cnt == 11'd2047) begin
+                    coarse <= 1'b0;
+                    net    <= 27'sd0;
+                end
+            end else if (!trim_done) begin
+                if (cnt == 11'd1023) begin
+                    cnt  <= 11'd0;
+                    net  <= 27'sd0;
+                    act  <= 26'd0;
+                    lsum <= 34'd0;
+                    if (bal) trim_done <= 1'b1;
+                end else begin
+                    cnt  <= cnt + 11'd1;
+                    net  <= net_d;
+                    act  <= act_d;
+                    lsum <= lsum_d;
+                end
             end
         end
     end

@@ -190,9 +190,11 @@ def test_band_search_tolerance_edge():
 # sign-LMS on a synthetic error: an ideal loop, the DTC's true gain G_true codes a VCO period
 # ---------------------------------------------------------------------------------------------
 
-def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, ctrl=None):
+def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, ctrl=None,
+            offset=0.0):
     """The reference sits at the mean of the corrected fb edges; early = 1 when edge j's
-    corrected time (in VCO periods) is before the mean of the last 64 edges. Edges in lock
+    corrected time (in VCO periods) is before the mean of the last 64 edges plus offset (the
+    early detector's offset from the loop's lock point; 0: none). Edges in lock
     coincide: per reference cycle fb falls (ramp start), fb rises, the reference rises, then
     falls. Returns the Recorder and the gain trace."""
     rng = random.Random(seed)
@@ -224,7 +226,7 @@ def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, c
         if writes:
             rec.write(*writes.pop(0))
         rec.edge("ref", early)
-        early = 1 if dev < mean else 0
+        early = 1 if dev < mean + offset else 0
         rec.edge("ref_fall", early)
         trace.append(c.outputs()["gain"])
     return rec, trace
@@ -256,57 +258,113 @@ def test_lms_sign_matters():
 
 
 def test_lms_step_register():
-    """k sets the step: in the coarse phase (shift k - 2) k = 6 moves 4 times as fast as k = 8
-    while the sign is clear."""
+    """k sets the step: in the coarse part's first gear (shift k - 4) k = 8 moves 4 times as fast
+    as k = 10 while the sign is clear."""
+    _, t10 = lms_run(150.0, 130.0, cycles=350, k=10)
     _, t8 = lms_run(150.0, 130.0, cycles=350, k=8)
-    _, t6 = lms_run(150.0, 130.0, cycles=350, k=6)
-    d8, d6 = t8[-1] - 130.0, t6[-1] - 130.0
-    assert d8 > 0 and 3.0 < d6 / d8 < 5.0, (d6, d8)
+    d10, d8 = t10[-1] - 130.0, t8[-1] - 130.0
+    assert d10 > 0 and 3.0 < d8 / d10 < 5.0 and t8[-1] < 148.0, (d8, d10)
 
 
-def armed_steps(k=6, cycles=3600):
-    """lms_run's ideal loop, one gain value a reference cycle from the first armed one: the
-    largest step of each cycle (codes) and trim_done, and the dither of each code."""
+def armed_steps(k=6, cycles=3600, g0=140.0, **kw):
+    """lms_run's ideal loop, one entry a reference cycle from the first armed one: the step of
+    each cycle (codes), trim_done, the gear and coarse flag after it."""
     class Rec(mc.RudiCtrl):
         def _fb_rise(self):
             armed, g = self.lms_arm_f, self.l_q
             super()._fb_rise()
-            self.log.append((armed, abs(self.l_q - g) / 32768.0, self.trim_f))
+            self.log.append((armed, abs(self.l_q - g) / 32768.0, self.trim_f, self.gear,
+                             self.coarse))
     c = Rec()
     c.log = []
-    rec, _ = lms_run(150.0, 140.0, cycles=cycles, k=k, ctrl=c)
-    first = [a for a, _, _ in c.log].index(1)
-    return c.log[first:], rec
+    rec, trace = lms_run(150.0, g0, cycles=cycles, k=k, ctrl=c, **kw)
+    first = [e[0] for e in c.log].index(1)
+    return c.log[first:], rec, trace
 
 
-def test_lms_coarse_then_fine_and_done_timing():
-    """Shift k - 2 for the first 2048 armed fb edges, k after; trim_done not before 3072."""
-    log, _ = armed_steps(k=6)
-    coarse = max(s for _, s, _ in log[:2048])
-    fine = max(s for _, s, _ in log[2048:3000])
-    # |d| <= 2^(1 - shift) code: 1/8 and 1/32; the largest steps of the phases are 4 to 1
-    assert coarse <= 1 / 8.0 and fine <= 1 / 32.0 and 3.0 < coarse / fine < 5.0, (coarse, fine)
-    done = [t for _, _, t in log]
+def test_lms_gears_then_fine_and_done_timing():
+    """The coarse part (2048 armed fb edges) starts at shift k - 4 and only ever shifts finer,
+    one gear at a time, at most 512 edges a gear; then shift k; trim_done not before 3072 edges,
+    where the gain is loaded with the window's mean (one step, not bounded by 2^(1-k)); after
+    it shift k + 2."""
+    k = 6
+    log, _, _ = armed_steps(k=k, cycles=4400, g0=120.0)
+    gears = [e[3] for e in log[:2048]]
+    assert gears[0] == 0 and all(0 <= b - a <= 1 for a, b in zip(gears, gears[1:]))
+    assert all(gears[i] >= i // 512 for i in range(2048)), gears[::256]
+    first = max(e[1] for e in log[1:256])
+    assert first <= 2.0 ** (1 - (k - 4)), first
+    assert all(e[4] == 0 for e in log[2049:]) and all(e[4] == 1 for e in log[:2047])
+    done = [e[2] for e in log]
     assert 1 not in done[:3071] and 1 in done, done.index(1) if 1 in done else None
+    t = done.index(1)
+    fine = max(e[1] for e in log[2050:t])
+    assert fine <= 2.0 ** (1 - k) and 8.0 < first / fine < 32.0, (first, fine)
+    after = max(e[1] for e in log[t + 1:])
+    assert after <= 2.0 ** (1 - (k + 2)), after
+
+
+def test_lms_done_loads_the_window_mean():
+    """At trim_done the gain word becomes the mean of the gain over the 1024 edges before."""
+    class Rec(mc.RudiCtrl):
+        def _fb_rise(self):
+            trim0 = self.trim_f
+            super()._fb_rise()
+            self.hist.append(self.l_q)
+            if self.trim_f and not trim0:
+                self.at = len(self.hist) - 1
+    c = Rec()
+    c.hist, c.at = [], None
+    lms_run(150.0, 140.0, cycles=4000, k=6, ctrl=c)
+    assert c.at is not None
+    window = c.hist[c.at - 1024:c.at]
+    assert c.hist[c.at] == sum(window) // 1024
 
 
 def test_lms_dither_only_while_trimming():
-    """While the LMS trims the code is round(r G) plus 0..7 (every value seen); after
-    trim_done, and with the LMS off, it is round(r G) itself."""
+    """While the LMS trims the code is floor(r G + o + u), o the offset trim's part for this edge
+    (o+ or o-) and u the dither, uniform over 0 to 2 codes: code - (r G + o) lies in (-1, 2) and
+    has the mean 1/2 when r G + o is spread over its fraction; after trim_done, and with the LMS
+    off, the code is round(r G)."""
     class Rec(mc.RudiCtrl):
         def _fb_rise(self):
-            exact = min((self.acc * (self.l_q >> 8) + 16384) >> 15, 255) if self.mode_f else 0
+            gw = self.l_q >> 8
+            exact = min((self.acc * gw + 16384) >> 15, 255) if self.mode_f else 0
+            o = self.ofs
+            o_here = (max(o, 0) if (self.lfsr >> 15) & 1 else max(-o, 0)) / 16.0
+            cont = self.acc * gw / 32768.0 + o_here
             state = (self.lms_arm_f, self.trim_f)
             super()._fb_rise()
-            self.log.append((state, self.code - exact))
+            self.log.append((state, self.code - exact, self.code - cont, o_here))
     c = Rec()
     c.log = []
     lms_run(150.0, 140.0, cycles=3600, k=6, ctrl=c)
-    trimming = [d for (a, t), d in c.log if a and not t]
-    other = [d for (a, t), d in c.log if not (a and not t)]
-    assert len(trimming) > 3000 and set(trimming) == set(range(8))
-    assert abs(sum(trimming) / len(trimming) - 3.5) < 0.2
+    trimming = [x for (a, t), _, x, _ in c.log if a and not t]
+    other = [d for (a, t), d, _, _ in c.log if not (a and not t)]
+    assert len(trimming) > 3000 and all(-1.0 < x < 2.0 for x in trimming)
+    assert abs(sum(trimming) / len(trimming) - 0.5) < 0.05
+    assert max(trimming) > 1.8 and min(trimming) < -0.8
     assert other and set(other) == {0}
+
+
+@pytest.mark.parametrize("codes", [3.0, -3.0])
+def test_lms_offset_trim_centres_early(codes):
+    """An early detector that flips `codes` DTC codes (in time) away from the loop's lock point:
+    the offset trim moves the code of the edges whose pattern bit is 1 by o/2 = codes against
+    the mean (o, 1/16 code, within a code of 32 codes), and the gain still trims (a plain
+    sign-LMS there sees early mostly one value)."""
+    class Rec(mc.RudiCtrl):
+        def _fb_rise(self):
+            super()._fb_rise()
+            if self.lms_arm_f and not self.trim_f:
+                self.ofs_log.append(self.ofs)
+    c = Rec()
+    c.ofs_log = []
+    rec, trace = lms_run(150.0, 140.0, cycles=4000, k=6, ctrl=c, offset=codes / 150.0)
+    tail = c.ofs_log[-1000:]
+    o_mean = sum(tail) / len(tail) / 16.0
+    assert abs(o_mean / 2 - codes) < 1.0, o_mean
+    assert abs(trace[-1] - 150.0) <= 1.5, trace[-1]
 
 
 def test_band_no_glitch_at_search_end(vvp, tmp_path):
