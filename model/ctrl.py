@@ -43,7 +43,7 @@ ROUND_HALF = 128         # the add word outside the trim: 1/2 code, the rounding
 OFS_MAX = 511            # offset trim o (1/16 code, signed): -OFS_MAX .. OFS_MAX
 DONE_WINDOW = 1024       # trim_done: a window of this many fb edges whose net gain change
 DONE_RATIO = 4           # is at most 1/DONE_RATIO of the sum of its steps' magnitudes
-TRACK_GEAR = 2           # after trim_done the LMS runs at shift k + TRACK_GEAR (at most 15)
+
 
 
 def ctrl_word(run=1, frac=1, direct=0, open_loop=0, lms_en=1, band_ovr=0, icp_ovr=0, band=0,
@@ -604,9 +604,7 @@ class RudiCtrl:
         # rudi_lms (rtl/rudi_lms.sv): the update uses e_r and r_e, early and the residue of the
         # edge two rising edges ago, and sh[2], whether the offset's pattern bit was 1 for it
         k = self.lms_q & 15
-        if self.trim_f:
-            ks = min(k + TRACK_GEAR, 15)
-        elif self.coarse:
+        if self.coarse:
             ks = max(k - GEARS + self.gear, 0)
         else:
             ks = k
@@ -616,7 +614,7 @@ class RudiCtrl:
         l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
         sel = (self.sh >> 2) & 1                    # edge j: the offset on its code was o+
-        upd = self.lms_run_f
+        upd = self.lms_run_f and not self.trim_f     # trim_done: the word is held
         ofs = self.ofs
         if self.lms_run_f and not self.trim_f and sel:
             ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)

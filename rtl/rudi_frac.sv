@@ -17,9 +17,11 @@
 // phase). The DTC delays edge j by code_j LSB, and with gain G LSB a VCO period
 //   code_j = round(r_j * G) = (R_j * Gw + 2^14) >> 15,   R_j = 256 r_j,  Gw = 128 G,
 // Gw the 16-bit gain word with 7 fraction bits (9 integer bits: G up to 511.99), ties rounded
-// up, saturated at 255. While the LMS trims (rtl/rudi_lms.sv), its dither (0..7 codes, not
-// correlated with the residue) is added before the saturation: the code is then
-// min(round(r_j G) + dither_j, 255); outside the trim dither = 0.
+// up, saturated at 255. The rounding's half code comes from rudi_lms's add word (dither, 1/256
+// code): outside the trim it is 128, and code_j = min(floor(r_j G + 1/2), 255) = the rounding
+// above; while the LMS trims (rtl/rudi_lms.sv) it is its dither (0 to 2 codes in 1/256 code, not
+// correlated with the residue) plus the offset trim's part for the edge, added before the
+// rounding's floor: code_j = min(floor(r_j G + add_j), 255), whose mean is linear in G.
 //
 // ---------------------------------------------------------------------------------------------
 // Pipelining. The logic is clocked by the DTC output edge fb of divider edge j. At that clock

@@ -1,57 +1,75 @@
-// rudi_lms: sign-LMS trim of the DTC gain word (fb domain), with a dither during the trim.
+// rudi_lms: sign-LMS trim of the DTC gain word (fb domain), with a dither and an offset trim
+// during the trim.
 //
 // G = L / 2^15 codes a VCO period (L 24 bits, 15 fraction bits); the accumulator takes the gain
-// word Gw = L[23:8]. An update moves L by d = +-x 2^-k, x the residue's offset from its running
-// mean (half VCO periods, |x| <= 1): early = 1 (fb ahead): G += x 2^-k, early = 0: G -= x 2^-k
-// (too small a G delays the edges of a high residue too little: they come early). Saturates at
-// 0 and 2^24 - 1. Why x and not sign(r - 0.5): the residues' mean is not 0.5 (frac = p/256:
-// 0.5 - gcd(p, 256)/512) and early is mostly one value in lock, so the data must have zero mean;
-// and near an integer the loop follows the slow part of the residue's pattern, which the offset
-// from a mean of time constant 4 cycles (m <- m + (r - m)/4, EMA_SHIFT) drops. In integer mode
-// r = 0; frac = 0 gives no information and the sequencer does not run the LMS (lms_run = 0).
-// Step schedule (k = LMS[3:0]): for 2048 fb edges after lms_arm rises (or a GAIN write) the
-// shift is k - 2 (at least 1), then k. After a relock (lms_fine = 1 while disarmed: rudi_ctrl's
-// warm, set when the gain word was rescaled by N_old / N_new) the trim starts at k with no
-// coarse part: the rescaled word is within the fine trim's reach, and the coarse step's wander
-// with the dither (up to 1 % in the loop model with the tt corner's measured parameter file)
-// left the rate change's gain 0.63 % off 12 us after the write; in the fine part it wanders
-// some 0.15 %. Near an integer (frac 1 or 255) the pattern's error
-// shows only for some 10 cycles after the residue wraps, once in 256 cycles, so the trim at
-// 2^-5 took some 10000 cycles for 5 %; the coarse step gets there within the 2048 edges.
-// Dither: while lms_arm = 1 and trim_done = 0, dither = lfsr[2:0] (0..7 codes, uniform, a 16-bit
-// LFSR x^16 + x^14 + x^13 + x^11 + 1 stepped at every rising fb edge) is added to the DTC code by
-// rudi_frac. Its mean (3.5 codes) is a constant delay that the loop absorbs; its spread moves
-// each fb edge against early's threshold so that early takes both values: without it (in the
-// loop model without noise) early keeps one value once the pattern's error is below the
-// threshold's offset from the loop's lock point (0.4 to 1.2 ps), and the trim stalls up to 0.9 %
-// off. The dither stops at trim_done; the LMS keeps running at 2^-k.
-// Arithmetic (exact, floor divisions): diff = 256 R_j - M (M = 256 m), x = floor(diff / 256),
-// d = floor(256 x / 2^ks), M <- M + floor(diff / 4). model/ctrl.py does the same sums.
+// word Gw = L[23:8]. An update moves L by d = +-floor(diff / 2^s) (L LSB), diff = 256 R_j - M
+// the residue's offset from its running mean at full precision (M = 256 m, m <- m + (R - m)/8,
+// EMA_SHIFT 3; |diff| < 2^16, so |d| < 2^(1-s) code): early = 1 (fb ahead): G += d, early = 0:
+// G -= d (too small a G delays the edges of a high residue too little: they come early).
+// Saturates at 0 and 2^24 - 1. Why the offset from a mean and not sign(r - 0.5): the residues'
+// mean is not 0.5 and early is mostly one value in lock, so the data must have zero mean; near an
+// integer the loop follows the slow part of the residue's pattern, which the offset from a mean
+// drops. The data is diff itself, not floor(diff / 256): the floor had a mean of -1/2 residue LSB
+// an edge, which near an integer (x some 3 LSB on the ramp) gave the update a part that followed
+// early's mean, so an offset of early moved the trimmed gain. The mean's time constant is 8
+// cycles (it was 4): the error that a gain error leaves after a residue wrap decays over some 10
+// to 20 cycles in the loop model, and the longer mean keeps more of it in the data.
+// In integer mode r = 0; frac = 0 gives no information and the sequencer does not run the LMS.
+// Step schedule (s, k = LMS[3:0]), counted in armed fb edges from lms_arm's rise or a GAIN write:
+// - coarse part, 2048 edges, in gears: s = k - 4 + gear (at least 0), gear 0 to 4. At the end of
+//   each 256-edge gear window the window's net (sum of d) is compared with the last window's:
+//   a reversal of its sign, or a second window in the same gear, shifts one gear finer. So the
+//   coarse part moves the gain 16 times as fast as the fine step at first (near an integer,
+//   where the pattern's error shows only for some 10 to 20 cycles after each residue wrap, once
+//   in 256 cycles, a 10 % start needs that) and is at s = k by its end;
+// - fine part: s = k, in windows of DONE_N = 1024 armed edges, until trim_done (below);
+// - after trim_done: s = k + 2 (at most 15), no dither, no offset pattern: the trimmed word is
+//   held but for a slow drift.
+// After a relock (lms_fine = 1 while disarmed: rudi_ctrl's warm, set when the gain word was
+// rescaled by N_old / N_new) the trim starts in its fine part: the rescaled word is within its
+// reach, and the coarse part's wander would undo it.
+// trim_done: in each fine window the net of the updates (net = sum d) and their magnitude
+// (act = sum |d|) are summed; a window with 4 |net| <= act (the gain's drift at most a quarter
+// of the LMS's activity) sets trim_done and loads L with the window's mean (the sum of L over
+// its 1024 edges / 1024: the mean of the trim's wander, not one point of it); trim_done is
+// held until lms_arm falls or GAIN is written. Edges where the LMS does not run (lock = 0) add
+// nothing. Earliest: 3072 edges after arming (1024 after a relock).
+// The add word (dither, to rudi_frac, 1/256 code, added to r G before the code's rounding):
+// while lms_arm = 1 and trim_done = 0 it is u + o_s, u = lfsr[8:0] (0 to 2 codes, uniform, sub-
+// LSB: the mean code is r G + 1/2 + o_s, linear in G, where a dither added after the rounding
+// left G free to wander over a step of round(r G): at 1/2 (two codes) that step is 1/(G/2), some
+// 1.3 %, and the gain that the trim ended at followed the residues the start left); o_s the
+// offset trim's part for this edge (below). Else 128 (1/2 code: code = round(r G)).
+// Offset trim: the loop locks where the pump's charge balances, early flips at its own threshold;
+// the two are apart by a pump mismatch times the PFD's reset pulse, the PFD's and the sampler's
+// own offsets (0.4 to 6 ps), and a constant code offset cannot close that: the loop absorbs it
+// and fb lands where it was. Here a pattern bit s = lfsr[15] (not correlated with the residue;
+// with alternate edges it would be the residue's own pattern at 1/2) picks for each edge the
+// add o+ = max(o, 0) (s = 1) or o- = max(-o, 0) (s = 0), o = ofs / 16 code: the loop absorbs the
+// mean, so the s = 1 edges sit o/2 codes later than the lock point and the s = 0 edges o/2
+// earlier.
+// At each update of an s = 1 edge (sh[2], the bit of the code that edge j used, three rising
+// edges back) o moves 1/16 code: up if early = 1, down if 0 (-511 .. 511, 32 codes). So early's
+// mean on the s = 1 edges is held at 1/2: half the edges sit on the threshold, where the sign
+// carries the gain's information, whatever the offset. ofs is kept across trims (reset only by
+// rst_n). docs/notes/logic-lms-offset-trim.md has the analysis and the model figures.
 // Pipeline: e_q takes early on the falling fb edge (the DTC's ramp start, while early still
 // holds the judgement of pair j); res_e holds R_j: at rising fb edge j+1 both belong to edge j.
 // At that edge e_r <= e_q and r_e <= res_e, a matched pair, and the update of rising edge j+2
 // uses e_r and r_e: every sum below starts from rising-edge registers. (fb is low only for the
 // DTC's ramp, 0.27 ns and up: no logic fits between the falling-edge e_q and a rising-edge flop;
-// flow/rudi_ctrl.sdc.) So the gain moves two rising fb edges after the edge it judges.
+// flow/rudi_ctrl.sdc.) So the gain moves two rising fb edges after the edge it judges. The add
+// word presented at rising edge c is in the code of edge c+1, judged at the update of edge c+3:
+// sh shifts in the pattern bit at each edge and sh[2] is that of edge j.
 // Updates only while lms_run = 1 (TRACK in lock, fractional, LMS on, frac != 0; synchronised by
 // rudi_sync, whose output is a rising-edge register, as are gain_f and gload from rudi_fbcfg).
 // gload (a GAIN write) loads L = {gain_f, 8'h00}, wins over an update and restarts the schedule.
-// trim_done: after the coarse phase, windows of DONE_N = 1024 armed fb edges; in each the net
-// of the updates (net = sum d) and their magnitude (act = sum |d|) are summed; a window with
-// 4 |net| <= act (the gain's drift at most a quarter of the LMS's activity: the update's sign,
-// weighted by |x|, balanced) sets trim_done, held until lms_arm falls or GAIN is written.
-// Edges where the LMS does not run (lock = 0) add nothing. Earliest: 3072 edges after arming
-// (1024 after a relock, which has no coarse part).
-// (In the loop model without noise lock can fall in TRACK: early keeps one value for more than
-// rudi_lock's run limit once the trim is good; the gain then holds and the window still ends.)
-// Loop model figures (Python mirror on the Plant, no noise, trim points 12+1, 12+128, 14+3,
-// 14+96, 15+255, 13+64 /256, GAIN 5 % off either way, the three corners' last model-bench
-// parameter files): trim_done at 13.4 to 21.6 us, gain error after it at most 0.31 %, spur at
-// most -43.8 dBc (docs/notes/logic-lms-near-integer.md).
+// Model figures: docs/notes/logic-lms-start-phase.md (start phases, seeds, fractions, corners)
+// and docs/notes/logic-lms-offset-trim.md (pump mismatch, early's threshold).
 // Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run, lms_arm
 // and lms_fine (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN
-// word and its load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither (to
-// rudi_frac), trim_done (through rudi_sync to STATUS[11] and the port).
+// word and its load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither
+// (the add word, to rudi_frac), trim_done (through rudi_sync to STATUS[11] and the port).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -100,12 +118,9 @@ module rudi_lms (
     assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
     assign gain_w = l_q[23:8];
 
-    // the shift of this update: k_set + 2 (at most 15) after trim_done, k_set - 4 + gear (at
-    // least 0) in the coarse part, k_set in the fine part
-    wire        [4:0]  k_tr  = {1'b0, k_set} + 5'd2;
+    // the shift of this update: k_set - 4 + gear (at least 0) in the coarse part, else k_set
     wire        [4:0]  k_co  = {1'b0, k_set} + {2'b00, gear};
-    wire        [3:0]  k     = trim_done ? (k_tr > 5'd15 ? 4'd15 : k_tr[3:0]) :
-                               coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
+    wire        [3:0]  k     = coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
 
     wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
     wire signed [16:0] d      = diff >>> k;                     // floor(diff / 2^k)
@@ -114,7 +129,7 @@ module rudi_lms (
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
     wire               sel    = sh[2];                          // edge j's code carried o+
-    wire               upd    = lms_run;
+    wire               upd    = lms_run && !trim_done;       // trim_done: the word is held
     wire signed [16:0] step   = upd ? dsg : 17'sd0;
     wire        [16:0] step_a = step[16] ? -step : step;
     wire signed [26:0] net_d  = net + {{10{step[16]}}, step};

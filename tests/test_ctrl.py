@@ -286,7 +286,7 @@ def test_lms_gears_then_fine_and_done_timing():
     """The coarse part (2048 armed fb edges) starts at shift k - 4 and only ever shifts finer,
     one gear at a time, at most 512 edges a gear; then shift k; trim_done not before 3072 edges,
     where the gain is loaded with the window's mean (one step, not bounded by 2^(1-k)); after
-    it shift k + 2."""
+    it the gain word is held."""
     k = 6
     log, _, _ = armed_steps(k=k, cycles=4400, g0=120.0)
     gears = [e[3] for e in log[:2048]]
@@ -301,7 +301,7 @@ def test_lms_gears_then_fine_and_done_timing():
     fine = max(e[1] for e in log[2050:t])
     assert fine <= 2.0 ** (1 - k) and 8.0 < first / fine < 32.0, (first, fine)
     after = max(e[1] for e in log[t + 1:])
-    assert after <= 2.0 ** (1 - (k + 2)), after
+    assert after == 0.0 and len(log) - t > 500, after
 
 
 def test_lms_done_loads_the_window_mean():

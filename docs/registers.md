@@ -13,7 +13,7 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
 | 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
-| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by x 2^-k code, abs(x) <= 1 (2^-(k-2) for the first 2048 cycles of a trim) |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by less than 2^(1-k) code (gears from 2^-(k-4) in the first 2048 cycles of a trim, 2^-(k+2) after trim_done); [15:4] unused |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
 | 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
@@ -69,42 +69,53 @@ operating point is about 113 to 176 over the corners (the loop bench's figures),
 before a start.
 
 LMS.k sets the step. One update a reference cycle while locked (fractional mode, frac != 0,
-lms_en): the gain moves by x 2^-k code, up when early is 1, down when it is 0, x being the
-residue's offset from its running mean in half VCO periods (|x| <= 1; rtl/rudi_lms.sv gives
-the reasons for this form). The update at an fb edge uses early and the residue of the edge two
-rising fb edges before (both retimed onto the rising fb edge first, rtl/rudi_lms.sv).
-k = 0 is refused.
+lms_en): the gain moves by d = diff 2^-s (floor, in 2^-15 code), up when early is 1, down when it
+is 0, diff being the residue's offset from its running mean (time constant 8 cycles) at full
+precision, |d| < 2^(1-s) code; s is k but in the parts below. The update at an fb edge uses early
+and the residue of the edge two rising fb edges before (both retimed onto the rising fb edge
+first, rtl/rudi_lms.sv, which gives the reasons for this form). k = 0 is refused. LMS[15:4] are
+unused (they read 0).
 
-A trim runs in three parts, counted in fb edges (reference cycles) from the LMS's arming (TRACK
+A trim runs in these parts, counted in fb edges (reference cycles) from the LMS's arming (TRACK
 with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:
-- coarse: the first 2048 edges at 2^-(k-2) (k - 2 at least 1), four times the step: near an
-  integer (frac 1 or 255) the residue's pattern shows in early only for some ten cycles after
-  the residue wraps, once in 256 cycles, and at 2^-5 the trim took some 10000 cycles for 5 %;
-- fine: then at 2^-k, for as long as the LMS is armed;
-- the dither: until trim_done, 0..7 codes (a 16-bit LFSR's low bits, uniform, not correlated
-  with the residue) are added to the DTC code. Its mean is a constant delay that the loop takes
-  up; its spread moves the fb edges across early's threshold so that early keeps taking both
-  values when the pattern's error is small. Without it the trim stalled where the error fell
-  below the threshold's offset from the loop's lock point (up to 0.9 % off in the loop model
-  without noise). It stops at trim_done.
+- coarse: the first 2048 edges, in gears s = k - 4 + gear (at least 0), gear 0 to 4. At the end
+  of each 256-edge window the window's net gain change is compared with the last window's; a
+  reversal of its sign, or the second window in a gear, shifts one gear finer, so the coarse
+  part reaches s = k within it. Near an integer (frac 1 or 255) the residue's pattern shows in
+  early only for some 10 to 20 cycles after the residue wraps, once in 256 cycles: a start 10 %
+  off needs the first gears' steps, and their wander needs the later ones;
+- fine: then s = k, in 1024-edge windows until trim_done;
+- after trim_done: s = k + 2 (at most 15), a slow drift of the trimmed word.
+- Until trim_done the DTC code is floor(r x gain + u + o_s) instead of round(r x gain): u a
+  dither uniform over 0 to 2 codes in 1/256 code (a 16-bit LFSR's low 9 bits, not correlated with
+  the residue), so the code's mean follows the gain word below one code (with a dither added
+  after the rounding, at frac = 1/2 the trim wandered over a whole step of round(r G/2), some
+  1.3 %, and ended where the start's residues left it); o_s the offset trim's part, below. The
+  loop takes up their mean; the spur row (measured after trim_done) carries neither.
+- Offset trim (until trim_done): the loop locks where the pump's charge balances, and early flips
+  at its own threshold, apart from the lock point by the pump's up/down mismatch times the PFD's
+  reset pulse and the PFD's and sampler's offsets. A constant code offset cannot close that (the
+  loop absorbs it). An LFSR bit s (not correlated with the residue) adds o+ = max(o, 0) to the
+  codes of the edges with s = 1 and o- = max(-o, 0) to the others: once the loop has taken up
+  the mean, the s = 1 edges sit o/2 codes later than the lock point. o moves 1/16 code at each
+  locked update of an s = 1 edge, up when early is 1, down when 0, range -32 to +32 codes (31.94):
+  early's mean on those edges is held at 1/2, so half the edges sit on the threshold whatever the
+  offset. o is kept from one trim to the next (reset only by rst_n); it has no register field.
 After a relock (the gain word rescaled by N_old / N_new, below) the next trim has no coarse
-part: it starts at 2^-k, with the dither until trim_done. The rescaled word is within the fine
-trim's reach, and the coarse part's wander (up to 1 % in the loop model with the tt corner's
-measured parameter file) would undo it. A GAIN write or a CTRL write (a fresh start) brings
-the coarse part back. docs/notes/logic-lock-false-loss.md has the figures.
+part: it starts at s = k, with the dither and the offset trim until trim_done. The rescaled word
+is within the fine trim's reach, and the coarse part's wander would undo it. A GAIN write or a
+CTRL write (a fresh start) brings the coarse part back. docs/notes/logic-lock-false-loss.md
+has the figures.
 trim_done (STATUS[11], the port) is set at the end of the first 1024-edge window after the
 coarse part in which the updates' net (sum of d) is at most a quarter of their magnitude (sum
-of |d|): the update's sign, weighted by |x|, balanced; so at the earliest 3072 edges (12.3 us)
-after arming. It stays set until the LMS is disarmed or GAIN is written. Edges at which the
-LMS does not run (lock = 0) add nothing to the window, so a trim whose lock falls in TRACK
-still ends its window with the gain held. After a relock, trim_done comes at the earliest
-1024 edges after arming.
-Model figures (loop model with the Python mirror, no noise, parameter files of the three
-corners' last model-bench runs, trim points 12+1, 12+128, 14+3, 14+96, 15+255, 13+64 /256 from a
-GAIN word 5 % off either way; docs/notes/logic-lms-near-integer.md): trim_done at 13.4 to 21.6 us,
-the gain error after it at most 0.31 %, the spur at most -43.8 dBc. Logic bench (tt example
-parameters, noise on, RTL and mirror alike): from 10 % off at 14 + 96/256, +0.15 % from either
-side, trim_done at 14.37 us.
+of |d|), and the gain register is then loaded with the mean of its 1024 values over that window;
+so at the earliest 3072 edges (12.3 us) after arming. It stays set until the LMS is disarmed or
+GAIN is written. Edges at which the LMS does not run (lock = 0) add nothing to the window, so a
+trim whose lock falls in TRACK still ends its window with the gain held. After a relock,
+trim_done comes at the earliest 1024 edges after arming.
+Model figures (loop model with the Python mirror; the start phases, seeds, fractions and
+corners in docs/notes/logic-lms-start-phase.md, the pump mismatch and early's threshold in
+docs/notes/logic-lms-offset-trim.md).
 
 ## SEQ, WIN, LOCK
 
