@@ -37,6 +37,7 @@ GEARS = 4                # the coarse part starts at shift k - GEARS (at least 0
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
+TRACK_GEAR = 2           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
                          # before the code's rounding (rudi_frac)
 ROUND_HALF = 128         # the add word outside the trim: 1/2 code, the rounding
@@ -604,7 +605,9 @@ class RudiCtrl:
         # rudi_lms (rtl/rudi_lms.sv): the update uses e_r and r_e, early and the residue of the
         # edge two rising edges ago, and sh[2], whether the offset's pattern bit was 1 for it
         k = self.lms_q & 15
-        if self.coarse:
+        if self.trim_f:
+            ks = min(k + TRACK_GEAR, 15)
+        elif self.coarse:
             ks = max(k - GEARS + self.gear, 0)
         else:
             ks = k
@@ -614,7 +617,10 @@ class RudiCtrl:
         l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
         sel = (self.sh >> 2) & 1                    # edge j: the offset on its code was o+
-        upd = self.lms_run_f and not self.trim_f     # trim_done: the word is held
+        # after trim_done: tracking at shift k + TRACK_GEAR where the fraction uses 16 or more
+        # residues (frac[4:0] != 0), else the word is held
+        few = (self.frac_f & 31) == 0
+        upd = self.lms_run_f and not (self.trim_f and few)
         ofs = self.ofs
         if self.lms_run_f and not self.trim_f and sel:
             ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)

@@ -212,7 +212,8 @@ module rudi_ctrl #(
 
     rudi_lms u_lms (
         .clk_fb, .rst_n, .early, .res_e, .k_set(lms_k), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
-        .lms_fine(lms_fine_f), .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
+        .lms_fine(lms_fine_f), .gain_f, .gload, .few(frac_f[4:0] == 5'd0), .gain_w, .dither,
+        .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.
     rudi_sync #(.W(17), .INIT({16'h5000, 1'b0})) u_sync_back (

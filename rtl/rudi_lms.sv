@@ -84,6 +84,7 @@ module rudi_lms (
     input  wire         lms_fine,   // synchronised: the next trim starts fine (rudi_ctrl's warm)
     input  wire  [15:0] gain_f,
     input  wire         gload,
+    input  wire         few,        // the fraction uses fewer than 16 residues (frac[4:0] = 0)
     output logic [15:0] gain_w,     // L[23:8]
     output logic [13:0] dither,     // to rudi_frac: added to r G before the code's rounding
     output logic        trim_done
@@ -118,9 +119,12 @@ module rudi_lms (
     assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
     assign gain_w = l_q[23:8];
 
-    // the shift of this update: k_set - 4 + gear (at least 0) in the coarse part, else k_set
+    // the shift of this update: k_set + 2 (at most 15) after trim_done, k_set - 4 + gear (at
+    // least 0) in the coarse part, k_set in the fine part
+    wire        [4:0]  k_tr  = {1'b0, k_set} + 5'd2;
     wire        [4:0]  k_co  = {1'b0, k_set} + {2'b00, gear};
-    wire        [3:0]  k     = coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
+    wire        [3:0]  k     = trim_done ? (k_tr > 5'd15 ? 4'd15 : k_tr[3:0]) :
+                               coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
 
     wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
     wire signed [16:0] d      = diff >>> k;                     // floor(diff / 2^k)
@@ -129,7 +133,7 @@ module rudi_lms (
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
     wire               sel    = sh[2];                          // edge j's code carried o+
-    wire               upd    = lms_run && !trim_done;       // trim_done: the word is held
+    wire               upd    = lms_run && !(trim_done && few);  // few: held after trim_done
     wire signed [16:0] step   = upd ? dsg : 17'sd0;
     wire        [16:0] step_a = step[16] ? -step : step;
     wire signed [26:0] net_d  = net + {{10{step[16]}}, step};

@@ -62,6 +62,7 @@ def one(job):
               (phase + 1, mc.GAIN, mc.gain_word(ideal * (1 + start / 100.0))),
               (phase + 2, mc.CTRL, mc.ctrl_word(run=1, frac=1, direct=1, lms_en=1, band=band))]
     plant = loop.Plant(params, seed=seed, noise=bool(noise), vctrl0=v0, record=True)
+    rows_spur = None
     if cycles > 0:
         plant, tr = rows.run_closed(params, ctrl, writes, cycles, plant=plant)
     else:
@@ -69,10 +70,16 @@ def one(job):
         # rows.TRIM_MAX_CYCLES), then rows.SPUR_CYCLES more; the mean gain of the last 1024
         plant, tr = rows.run_closed(params, ctrl, writes, rows.TRIM_MAX_CYCLES, plant=plant,
                                     stop=lambda t: bool(t["trim"][-1]))
+        n_tc0 = len(plant.rec["tc"])
         plant, tr2 = rows.run_closed(params, ctrl, [], rows.SPUR_CYCLES, plant=plant)
         for key in tr:
             tr[key].extend(tr2[key])
-    spur = None
+        from model import spectrum
+        import numpy as np
+        rows_spur = spectrum.largest_spur(np.array(plant.rec["tc"][n_tc0:]),
+                                          np.array(plant.rec["tc_phi"][n_tc0:]),
+                                          f_min=rows.SPUR_F_MIN_HZ)["dbc"]
+    spur = rows_spur if cycles <= 0 else None
     if during:
         # the spur while the trim runs (its dither and offset pattern on): trim_done kept off
         # (LMS_SET=DONE_RATIO=1000000000), the TC edges of the SPUR_CYCLES after `cycles`
