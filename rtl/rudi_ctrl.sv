@@ -23,8 +23,8 @@
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
 //   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5; the first 2048
 //                  cycles of a trim (none after a relock) in gears from 2^-(k-4) to 2^-k,
-//                  2^-(k+2) after trim_done; a 0..2-code dither and the offset trim's
-//                  pattern until trim_done (rtl/rudi_lms.sv)
+//                  after trim_done 2^-(k+2) (held if frac[4:0] = 0); a 0..2-code dither and
+//                  the offset trim's pattern until trim_done (rtl/rudi_lms.sv)
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
 //   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)

@@ -23,8 +23,13 @@
 //   where the pattern's error shows only for some 10 to 20 cycles after each residue wrap, once
 //   in 256 cycles, a 10 % start needs that) and is at s = k by its end;
 // - fine part: s = k, in windows of DONE_N = 1024 armed edges, until trim_done (below);
-// - after trim_done: s = k + 2 (at most 15), no dither, no offset pattern: the trimmed word is
-//   held but for a slow drift.
+// - after trim_done (no dither, no offset pattern): where the fraction uses 16 or more residues
+//   (few = 0, frac[4:0] != 0) the LMS goes on at s = k + 2 (at most 15), a slow tracking that
+//   near an integer, where the trim's information is sparse, still takes the word closer; where
+//   it uses fewer (few = 1: 1/2, 1/4, 96/256 ...) the word is held: without the dither the code
+//   round(r G) takes few values and is the same over a step of G (1/(G/2), some 1.3 %, at 1/2),
+//   over which a tracking LMS wandered (model, no noise, the pump's up current 2 % low: 0.73 %
+//   at 12 + 128/256).
 // After a relock (lms_fine = 1 while disarmed: rudi_ctrl's warm, set when the gain word was
 // rescaled by N_old / N_new) the trim starts in its fine part: the rescaled word is within its
 // reach, and the coarse part's wander would undo it.
@@ -68,8 +73,9 @@
 // and docs/notes/logic-lms-offset-trim.md (pump mismatch, early's threshold).
 // Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run, lms_arm
 // and lms_fine (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN
-// word and its load pulse), gain_w (to rudi_frac, and through rudi_sync to GAIN reads), dither
-// (the add word, to rudi_frac), trim_done (through rudi_sync to STATUS[11] and the port).
+// word and its load pulse), few (rudi_ctrl: frac_f[4:0] = 0), gain_w (to rudi_frac, and through
+// rudi_sync to GAIN reads), dither (the add word, to rudi_frac), trim_done (through rudi_sync
+// to STATUS[11] and the port).
 `timescale 1ps/1ps
 `default_nettype none
 

@@ -304,6 +304,18 @@ def test_lms_gears_then_fine_and_done_timing():
     assert after == 0.0 and len(log) - t > 500, after
 
 
+def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
+    """frac[4:0] != 0 (16 or more residues): after trim_done the LMS goes on at shift k + 2;
+    frac[4:0] = 0 (96/256, 8 residues: the test above) it holds the word."""
+    k = 6
+    log, _, _ = armed_steps(k=k, cycles=4400, g0=140.0, frac=97)
+    done = [e[2] for e in log]
+    assert 1 in done
+    t = done.index(1)
+    after = [e[1] for e in log[t + 1:]]
+    assert len(after) > 500 and 0.0 < max(after) <= 2.0 ** (1 - (k + 2)), max(after)
+
+
 def test_lms_done_loads_the_window_mean():
     """At trim_done the gain word becomes the mean of the gain over the 1024 edges before."""
     class Rec(mc.RudiCtrl):

@@ -9,7 +9,8 @@ vctrl preset, GAIN = one VCO period in the file's mean LSB times (1 + start)), w
 writes (RATE, GAIN, CTRL) moved by `phase` reference cycles, run for `cycles` reference cycles
 (5000: the 20 us of the logic bench's cold start, judged on the gain word at the end, as the
 logic bench does), or with --cycles 0 by the trim rows' rule (until trim_done, then 4096 cycles,
-the mean gain of the last 1024: model/rows.py trim_run). It prints one line a run and the worst |gain error| at the end.
+the mean gain of the last 1024: model/rows.py trim_run). It prints one line a run and the worst
+|gain error| at the end.
 
     python3 docs/studies/lms_trim_study.py --params tt ss_hot --fracs 1 255 --phases 0-7 \
         --seeds 1 2 3 --starts 5 -5 10 -10 [--iup 0.05] [--thr-ps 1.0] [--noise 0|1] [-j 2]

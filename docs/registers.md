@@ -13,7 +13,7 @@ the sticky flag `err` (STATUS bit 12) in both cases; writing 1 to STATUS bit 12 
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
 | 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
-| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by less than 2^(1-k) code (gears from 2^-(k-4) in the first 2048 cycles of a trim, 2^-(k+2) after trim_done); [15:4] unused |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by less than 2^(1-k) code (gears from 2^-(k-4) in the first 2048 cycles of a trim; after trim_done 2^-(k+2), or held where frac[4:0] = 0); [15:4] unused |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts) |
 | 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
@@ -85,7 +85,10 @@ with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:
   early only for some 10 to 20 cycles after the residue wraps, once in 256 cycles: a start 10 %
   off needs the first gears' steps, and their wander needs the later ones;
 - fine: then s = k, in 1024-edge windows until trim_done;
-- after trim_done: s = k + 2 (at most 15), a slow drift of the trimmed word.
+- after trim_done: where the fraction uses 16 or more residues (frac[4:0] != 0, e.g. near an
+  integer) s = k + 2 (at most 15), a slow tracking; where it uses fewer (frac a multiple of
+  32/256: 1/2, 1/4, 3/8 ...) the word is held, since without the dither the code round(r G)
+  takes few values and a tracking LMS wanders over the step of G that leaves them the same.
 - Until trim_done the DTC code is floor(r x gain + u + o_s) instead of round(r x gain): u a
   dither uniform over 0 to 2 codes in 1/256 code (a 16-bit LFSR's low 9 bits, not correlated with
   the residue), so the code's mean follows the gain word below one code (with a dither added
