@@ -54,9 +54,14 @@ Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/pa
 the tt corner's parameter file from the schematic block runs, with the falling-edge paths
 retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
 after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
-and 15.76 us, the gain word at 20 us +0.07, -0.05 and -0.10 %, 2.1, 1.3 and 0.1 ppm (the
-parameter files of the CI run of f90302c; before the retiming, with the files before them: lock
-at 4.73, 3.19 and 3.45 us, +0.11, -0.05 and +0.09 %). At
+and 15.76 us, the gain word at 20 us -0.15, +0.05 and -0.28 %, 0.5, 1.2 and 0.1 ppm, with the
+trim of docs/notes/logic-lms-start-phase.md (commit FILLED_COMMIT; with the trim before it
++0.07, -0.05 and -0.10 %; before the retiming, with the files before them: lock at 4.73, 3.19
+and 3.45 us, +0.11, -0.05 and +0.09 %). With model/params/ss_hot.json: trim_done at 17.81, 17.81
+and 17.3 us, the gain -0.25, -0.24 and -0.47 % (the trim before: 3.996 GHz at -0.66 %, a miss);
+with model/params/ff_cold.json: trim_done at 15.76, 15.5 and 15.76 us, -0.02, +0.03 and -0.49 %.
+The bench runs one start phase and one seed; over start phases and seeds the trimmed gain near
+an integer spreads wider (docs/notes/logic-lms-start-phase.md). At
 3.004 GHz early stayed 0 for the whole pull-in after the search, 321 cycles, and lock waits for
 it to change (docs/notes/logic-lock-false-loss.md). With `--params
 tests/cases/params_tt_example.json`, the made-up tt example file (a test input; before the
