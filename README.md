@@ -272,9 +272,11 @@ with their best figures and attempts):
   count opened the window inside 3 DTC LSB at every corner, but ff_cold's pass 2 alone took 52.6
   minutes, past the bench's 50 (docs/notes/loop-settling.md; signoff/pending, loop_settled).
 - The DTC's residual gain error after the trim is thin at ss_hot (0.471 % against 0.5 in the CI
-  run of 9551ec1, model; 0.487 % with doubled wires), and the trimmed gain near an integer and at
-  1/2 hangs on the residue's phase at the start by some 0.5 to 0.8 %: every bench runs one start
-  phase (docs/notes/logic-lms-near-integer.md, docs/notes/logic-lms-start-phase.md).
+  run of 9551ec1, model; 0.487 % with doubled wires; the rebuilt trim reads 0.35 % there in
+  mirror runs of the trim rows). Over start phases and seeds the trimmed gain near an integer
+  still spreads by about +-0.5 % and reaches 0.93 % (model, noise on, 20 us), while at 1/2 it no
+  longer hangs on the start; every bench runs one start phase
+  (docs/notes/logic-lms-start-phase.md, docs/notes/logic-lms-offset-trim.md).
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the
   VCO's lowest frequency at ff_cold is 6 % inside its limit; a larger band unit fixes the second

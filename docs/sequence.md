@@ -55,7 +55,7 @@ the tt corner's parameter file from the schematic block runs, with the falling-e
 retimed onto rising edges (docs/notes/flow-fb-low-phase.md): lock at 4.98, 3.70 and 3.45 us
 after the start at 3.004, 3.594 and 3.996 GHz (bands 11, 7 and 5), trim_done at 17.3, 16.02
 and 15.76 us, the gain word at 20 us -0.15, +0.05 and -0.28 %, 0.5, 1.2 and 0.1 ppm, with the
-trim of docs/notes/logic-lms-start-phase.md (commit FILLED_COMMIT; with the trim before it
+trim of docs/notes/logic-lms-start-phase.md (commit 666bf4a; with the trim before it
 +0.07, -0.05 and -0.10 %; before the retiming, with the files before them: lock at 4.73, 3.19
 and 3.45 us, +0.11, -0.05 and +0.09 %). With model/params/ss_hot.json: trim_done at 17.81, 17.81
 and 17.3 us, the gain -0.25, -0.24 and -0.47 % (the trim before: 3.996 GHz at -0.66 %, a miss);

@@ -61,8 +61,49 @@ row sees neither. Its cost during the trim is a random +-o/2 code modulation of 
 
 Run: `python3 docs/studies/lms_trim_study.py --params tt --points 12:1 12:128 14:3 14:96 15:255
 13:64 --phases 0 --starts 5 -5 --noise 0 --cycles 0 -j 1 --iup M` (the trim rows' rule; the
-logic of 9623dd8 from a copy of that commit, the new logic at commit FILLED_COMMIT), worst
+logic of 9623dd8 from a copy of that commit, the new logic at commit 666bf4a), worst
 |gain error| over the 12 cases, with the cases where the loop never locked (so the LMS never
 ran) counted apart:
 
-FILLED_TABLE
+| i_up scale | before: worst | before: never locked | after: worst | after: never locked | after: worst spur |
+|---|---|---|---|---|---|
+| -15 % | 0.77 % (15+255) | 7 of 12 | 0.53 % (15+255) | 7 of 12 | -45.7 dBc |
+| -10 % | 0.53 % (12+128) | 2 | 0.61 % (15+255) | 2 | -44.1 dBc |
+| -5 % | 1.04 % (15+255) | 0 | 0.27 % (15+255) | 0 | -53.1 dBc |
+| -2 % | 0.71 % (12+128) | 0 | 0.13 % (15+255) | 0 | -61.7 dBc |
+| 0 | 0.24 % (12+128) | 0 | 0.13 % (12+128) | 0 | -62.9 dBc (before -50.3) |
+| +2 % | 0.74 % (12+1) | 0 | 0.36 % (15+255) | 0 | -49.4 dBc |
+| +5 % | 1.04 % (15+255) | 0 | 0.39 % (15+255) | 0 | -48.2 dBc |
+| +10 % | 2.43 % (12+1) | 1 | 0.57 % (12+1) | 1 | -44.3 dBc |
+| +15 % | 3.51 % (12+1) | 1 | 0.65 % (15+255) | 1 | -42.2 dBc |
+
+The same with early.threshold_s moved instead (`--thr-ps T`, i_up as measured; after only):
+-6 ps 0.65 % (12+1, 1 never locked), -3 ps 0.47 % (15+255, 1), +3 ps 0.30 % (15+255, 0),
++6 ps 0.63 % (15+255, 6). The spur is the trim rows' own (the 4096 cycles after trim_done,
+400 kHz to fref/2) over the cases that trimmed.
+
+So the gain error holds within 0.5 % up to a 5 % up/down mismatch (about 2 ps of offset at tt)
+and a 3 ps threshold move, where it was 0.7 to 1.0 % before; at 10 and 15 % it reaches 0.53 to
+0.65 % (before: up to 3.5 %), the worst near an integer (15+255, 12+1), where the trim's
+information is sparse and the offset trim's own wander (some 0.25 code) and the centred half of
+the edges leave the fine part less to work on. Not met there.
+
+**Spur while the trim runs** (the pattern's and the dither's own cost; the row itself is after
+trim_done): `LMS_SET=DONE_RATIO=1000000000 python3 docs/studies/lms_trim_study.py --params tt
+--points 12:1 14:96 15:255 12:128 --phases 0 --starts 5 --noise 0 --cycles 3000 --during 1 --iup
+0.05 -j 1` (trim_done kept off, the spur of the 4096 cycles after cycle 3000, the trim still
+running; the LMS's own wander is in it too): after -46.2, -43.6, -46.2, -45.5 dBc (12+1, 14+96,
+15+255, 12+128), before (0..7-code dither) -37.0, -40.7, -41.4, -41.6 dBc. The offset trim and
+its narrower dither cost less spur during the trim than the wide dither did, and nothing after
+it: the trim rows' spur (after trim_done, i_up as measured) reads -62.9 / -54.6 / -60.5 dBc at
+tt / ss_hot / ff_cold (before -50.3 / -46.8 / -56.9), gain error 0.13 / 0.35 / 0.13 % (before
+0.24 / 0.46 / 0.24 %), same command with `--params C` and no --iup.
+
+**Cases that never locked.** With no noise and an offset of 4 ps or more (10 to 15 % mismatch,
+or the threshold 6 ps away), early often never flips during the acquisition, and the lock
+detector (rtl/rudi_lock.sv) waits for early to change before it declares lock; the LMS, and with
+it the offset trim, runs only in TRACK, so those cases never trim (the gain stays at its start).
+That is outside the trim (the lock detector, the sequencer's arming in rtl/rudi_ctrl.sv) and
+not changed here; with the loop model's noise on, early flips from the noise alone (the logic
+bench's cases lock at every parameter file). Running the offset trim from ACQ, or a lock test
+that does not need early to flip, would be the next step.

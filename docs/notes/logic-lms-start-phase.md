@@ -80,6 +80,35 @@ shift only at reversals or balanced windows.
 
 **Figures** (model; `python3 docs/studies/lms_trim_study.py --params tt ss_hot ff_cold --fracs 1
 255 4 127 128 129 96 --phases 0-7 --seeds 1 --starts 5 -5 10 -10 -j 1`, noise on, the gain word at
-20 us; the integer part 12, but 15 for 255 and 14 for 96; the logic of commit FILLED_COMMIT):
+20 us; the integer part 12, but 15 for 255 and 14 for 96; the logic of commit 666bf4a):
 
-FILLED_TABLE
+Worst |gain error| a cell, (runs over 0.5 % / runs), 8 phases x 4 starts (+-5, +-10 %), seed 1:
+
+| corner | 12+1 | 12+4 | 15+255 | 12+127 | 12+128 | 12+129 | 14+96 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.48 (0/32) | 0.29 (0/32) | 0.57 (5/32) | 0.17 (0/32) | 0.23 (0/32) | 0.14 (0/32) | 0.24 (0/32) |
+| ss_hot | 0.54 (6/32) | 0.61 (4/32) | 0.93 (7/32) | 0.35 (0/32) | 0.24 (0/32) | 0.27 (0/32) | 0.44 (0/32) |
+| ff_cold | 0.38 (0/32) | 0.19 (0/32) | 0.52 (1/32) | 0.14 (0/32) | 0.21 (0/32) | 0.13 (0/32) | 0.12 (0/32) |
+
+672 runs, worst 0.93 % (ss_hot, 15+255 from -10 %, phase 4), 23 over 0.5 %; trim_done in
+every run, at 13.4 to 17.7 us after the CTRL write (the direct start locks at once; the logic
+bench's cold starts add the search and the acquisition, 3.4 to 5.5 us). Seeds 2 and 3, phases
+0, 2, 4, 6, 5 % either way, 12+1, 12+4, 15+255, 12+128 (`--fracs 1 255 4 128 --phases 0 2 4 6
+--seeds 2 3 --starts 5 -5`, 192 runs): worst 0.76 % (ss_hot, 15+255 from -5 %, phase 0, seed 3),
+14 over 0.5 %, every one at 12+1 or 15+255; at 12+128 at most 0.31 %.
+
+BEFORE_TABLE
+
+**What this leaves.** At 1/2, near 1/2 (127, 129) and at 96/256 the trimmed gain no longer
+hangs on the start: within 0.44 % at every phase, seed, start and corner, 0.24 % at 1/2
+(before: -0.69 to +0.65 % by phase at tt). Near an integer it spreads over phases and seeds by
+about +-0.5 % and reaches 0.93 %; 37 of the 864 runs (4 %) miss 0.5 %, every one at 12+1, 12+4 or
+15+255, most at ss_hot. That spread is the trim's noise within 20 us: the information comes in
+some 10 to 20 cycles after each residue wrap, 12 to 16 wraps in the trim, and a long run settles
+(ss_hot, 15+255, noise on: -0.3 % after 14000 cycles, the trim at 20 us -0.6 %). Part of it is
+not the trim's: near an integer the codes span 0 to G, and the DTC's INL makes its gain over that
+span differ from the mean LSB the benches judge against (end-point slope +0.23 % at ss_hot 15+255,
++0.05 to +0.09 % at tt; from model/params/*.json's delay tables), so the trim's optimum there is
+some -0.2 to -0.3 % at ss_hot. Not met: the gain error within 0.5 % with margin near an integer
+at every start phase and seed. The trim's time is unchanged (trim_done at the earliest 3072
+cycles after TRACK; the logic bench's cold starts end their trim at 15.5 to 17.8 us).
