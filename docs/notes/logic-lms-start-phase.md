@@ -97,7 +97,21 @@ bench's cold starts add the search and the acquisition, 3.4 to 5.5 us). Seeds 2 
 --seeds 2 3 --starts 5 -5`, 192 runs): worst 0.76 % (ss_hot, 15+255 from -5 %, phase 0, seed 3),
 14 over 0.5 %, every one at 12+1 or 15+255; at 12+128 at most 0.31 %.
 
-BEFORE_TABLE
+Before and after on the same runs, 8 phases x 2 starts (+-5 %), seed 1 (`--fracs 1 255 4 128 96
+--starts 5 -5`; before: the logic of 9623dd8 from a copy of that commit):
+
+| corner | 12+1 | 12+4 | 15+255 | 12+128 | 14+96 |
+|---|---|---|---|---|---|
+| tt, before | 1.05 (5/16) | 0.34 (0/16) | 0.80 (5/16) | 0.69 (5/16) | 0.50 (0/16) |
+| tt, after | 0.48 (0/16) | 0.29 (0/16) | 0.57 (2/16) | 0.23 (0/16) | 0.24 (0/16) |
+| ss_hot, before | 0.84 (4/15, 1 without trim_done) | 0.70 (5/16) | 0.95 (8/16) | 0.57 (4/16) | 0.12 (0/16) |
+| ss_hot, after | 0.54 (2/16) | 0.61 (2/16) | 0.88 (3/16) | 0.24 (0/16) | 0.44 (0/16) |
+| ff_cold, before | 0.95 (6/7, 9 without trim_done) | 0.18 (0/16) | 0.83 (5/15, 1 without) | 0.34 (0/16) | 0.33 (0/16) |
+| ff_cold, after | 0.38 (0/16) | 0.19 (0/16) | 0.42 (0/16) | 0.20 (0/16) | 0.12 (0/16) |
+
+Before: 47 of the 229 runs that trimmed missed 0.5 %, worst 1.05 % (tt, 12+1 from -5 %, phase
+4), and 11 runs had no trim_done within 20 us (a miss of the logic bench's cold start). After:
+9 of 240 over 0.5 %, worst 0.88 %, trim_done in all.
 
 **What this leaves.** At 1/2, near 1/2 (127, 129) and at 96/256 the trimmed gain no longer
 hangs on the start: within 0.44 % at every phase, seed, start and corner, 0.24 % at 1/2
