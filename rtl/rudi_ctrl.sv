@@ -25,10 +25,10 @@
 //   0x2 GAIN   rw  write: loads the LMS register (preset and override); read: the gain word in
 //                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
-//   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5; 2^-(k-2) for the
-//                  first 2048 cycles of a trim (none after a relock), with a 0..7-code
-//                  dither until trim_done
-//                  (rtl/rudi_lms.sv)
+//   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5; the first 2048
+//                  cycles of a trim (none after a relock) in gears from 2^-(k-4) to 2^-k,
+//                  after trim_done 2^-(k+2) (held if frac[4:0] = 0); a 0..2-code dither and
+//                  the offset trim's pattern until trim_done (rtl/rudi_lms.sv)
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
 //   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)
@@ -249,14 +249,15 @@ module rudi_ctrl #(
         .k_set(k_nx), .cfg_pend, .gain_pend, .k_pend, .mode_f, .nint_f, .frac_f, .gain_f, .gload,
         .k_f);
 
-    logic [2:0] dither;        // rudi_lms -> rudi_frac: the trim's dither, added to the code
+    logic [13:0] dither;       // rudi_lms -> rudi_frac: the trim's dither and offset (1/256 code)
     rudi_frac u_frac (
         .clk_fb, .rst_n(rst_fb_n), .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
         .code, .res_e);
 
     rudi_lms u_lms (
-        .clk_fb, .rst_n(rst_fb_n), .early, .res_e, .k_set(k_f), .lms_run(lms_run_f), .lms_arm(lms_arm_f),
-        .lms_fine(lms_fine_f), .gain_f, .gload, .gain_w, .dither, .trim_done(trim_f));
+        .clk_fb, .rst_n(rst_fb_n), .early, .res_e, .k_set(k_f), .lms_run(lms_run_f),
+        .lms_arm(lms_arm_f), .lms_fine(lms_fine_f), .gain_f, .gload, .few(frac_f[4:0] == 5'd0),
+        .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.
     rudi_sync #(.W(17), .INIT({16'h5000, 1'b0})) u_sync_back (

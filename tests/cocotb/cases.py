@@ -469,9 +469,10 @@ def bad_write_reads(case, reads):
     """The bad_writes case's reads after each refused write against what they must be:
     every read-write register at its value before the writes (the reset values but CTRL and
     GAIN's preset), STATUS as before with err (bit 12) set, GAIN (the LMS's word, which trims
-    on) within what the LMS's coarse step can move it since the read before the writes (one
-    2^-(k-2) code, 16 LSB at k = 5, a reference cycle: a relock's rescale by N_old / N_new moves
-    it by several percent, hundreds of LSB), COUNT the window W, unused addresses 0. Returns a
+    on) within what the LMS's coarsest step can move it since the read before the writes (at
+    most 256 >> (k - GEARS) LSB a reference cycle, 128 LSB at k = 5: the exact word is compared
+    with the mirror's at every edge besides; a relock's rescale by N_old / N_new moves it by
+    several percent, a thousand LSB and more, at once), COUNT the window W, unused addresses 0. Returns a
     list of (reference index, address, read, expected); a missing read is listed too."""
     if not reads:
         return [("no reads", None, None, None)]
@@ -495,7 +496,9 @@ def bad_write_reads(case, reads):
         want[mc.STATUS] = before[mc.STATUS] | (1 << 12 if k >= a["at"] else 0)
         for addr in range(16):
             if addr == mc.GAIN:
-                reach = (128 >> max(5 - mc.COARSE_GEAR, 1)) * (k - k0 + 1)
+                # the LMS's largest update: |residue - its mean| < 256 codes x 256, shifted by
+                # the coarsest gear's k - GEARS (k = 5), in the gain word's 1/128 code (>> 8)
+                reach = (256 >> max(5 - mc.GEARS, 0)) * (k - k0 + 1)
                 if abs(r[addr] - before[mc.GAIN]) > reach:
                     wrong.append((k, addr, r[addr], before[mc.GAIN]))
             elif r[addr] != want[addr]:

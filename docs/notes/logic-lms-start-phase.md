@@ -29,17 +29,13 @@ start phases too, so its pass was a matter of phase; how the retiming moves the 
 phases was not measured (with the CTRL write moved by 1 to 224 reference edges, 13 starts,
 cold_start_4p0 stayed within -0.27 to +0.22 % before the change and +0.33 to +1.18 % after).
 
-**Fix (not made).** A trim whose result does not hang on the start's phase, e.g. more of the
-trim near an integer (longer windows, the dither kept longer), with the benches running several
-start phases; clearing the accumulator when a new rate is taken would only fix one phase.
+**Fix (not made then).** A trim whose result does not hang on the start's phase, e.g. more of
+the trim near an integer (longer windows, the dither kept longer), with the benches running
+several start phases; clearing the accumulator when a new rate is taken would only fix one phase.
 
-**What was done.** rudi_fbcfg was rebuilt so that the words reach rudi_frac and the LMS at the
-same fb edge after a write as before the retiming, with no logic on a half-cycle path
-(docs/notes/flow-fb-low-phase.md, attempt 3): the logic bench's cases pass again with the old
-gain figures. The weakness found here stays: the trimmed gain near an integer and at 1/2 hangs
-on the start's phase by some 0.5 to 0.8 %, and every bench runs one start phase. It stands on
-signoff/pending (lms_start_phase) until the trim is made independent of the phase and the benches
-run several start phases.
+**What was done then.** rudi_fbcfg was rebuilt so that the words reach rudi_frac and the LMS at
+the same fb edge after a write as before the retiming (docs/notes/flow-fb-low-phase.md, attempt
+3); the weakness stayed on signoff/pending (lms_start_phase).
 
 **Later: the request and acknowledge into the fb domain.** The words now reach the fb domain by
 a request and an acknowledge (docs/notes/logic-cdc-lost-writes.md); with fb running the
@@ -51,3 +47,93 @@ signoff/rudi.toml logic` at commit 5f6e5bc, model/params/tt.json, seed 1) then g
 word at 20 us +0.01, +0.01 and -0.03 % in cold_start_3p0, _3p6 and _4p0 (+0.07, -0.05, -0.10 %
 before), trim_done at 17.3, 16.02 and 19.86 us: another sample of the same spread, not a fix of
 it. The model bench (model/rows.py) runs its own starts and was not rerun here.
+
+## The trim rebuilt (rtl/rudi_lms.sv, rtl/rudi_frac.sv, model/ctrl.py)
+
+**Seen again, over start phases** (model; `docs/studies/lms_trim_study.py`, the trim rows' direct
+start with its RATE, GAIN and CTRL writes moved by 0 to 7 reference cycles, noise on, the gain
+word at 20 us, 5000 reference cycles, as the logic bench judges it): the logic of 9623dd8 at tt,
+seed 1, 12+1, 12+4, 12+128 and 15+255 /256 from 5 % either way, 64 runs: worst 1.06 % (12+1 from
+-5 %, phase 4); near an integer the end followed the start's sign (+0.1 to +0.8 % from +5 %,
+-0.1 to -1.1 % from -5 %); at 12+128 -0.69 to +0.65 % by phase, the same from either start.
+
+**Causes found.**
+1. At 1/2 (and 1/4, 3/8 ...: few residues) the dither (0..7 codes) was added after the rounding,
+   so the codes round(a G) and round((a + 1/2) G) stay the same while G moves over a step of
+   some 1/(G/2), 1.3 %: the sign statistics are flat there and the trim ended where a rounding
+   of the start's residues flips. Which residues a start leaves sets where that is.
+2. Near an integer the trim had not converged by 20 us: the information comes once a residue
+   wrap (256 cycles at frac 1), the coarse step (2^-(k-2)) left the gain some 0.6 % off at its
+   end and the fine step moved it at most some 0.15 % a wrap, so the end kept the start's sign.
+3. The data's floor (a mean of -1/2 residue LSB an edge) gave the update a drift that followed
+   early's mean (docs/notes/logic-lms-offset-trim.md).
+
+**Fix.**
+- The dither is uniform over 0 to 2 codes in 1/256 code and is added before the rounding (the
+  code is floor(r G + u)), so the code's mean follows G below a code (cause 1).
+- The update's data is the residue's offset from its mean at full precision, with the mean's
+  time constant 8 cycles (4 before): a gain error's error after a wrap lasts some 10 to 20 cycles
+  in the model, and the longer mean keeps more of it (causes 2 and 3).
+- The coarse part (2048 edges) runs in gears from 2^-(k-4) to 2^-k: a reversal of a 256-edge
+  window's net, or a second window in a gear, shifts one gear finer (cause 2).
+- trim_done loads the gain register with the mean of its 1024 values over the balanced window
+  (the mean of the trim's wander, not one point of it).
+- After trim_done the LMS goes on at 2^-(k+2) where the fraction uses 16 or more residues
+  (frac[4:0] != 0), and holds the word where it uses fewer: without the dither a tracking LMS
+  wanders over the rounding's step there (0.73 % at 12+128/256 with the pump's up current 2 %
+  low, noise off); near an integer the tracking takes the word closer after trim_done.
+- The offset trim (docs/notes/logic-lms-offset-trim.md).
+Tried and not kept (same study, tt and ss_hot, 12+1 and 15+255, 3 phases, seed 1): the mean's
+time constant 4 or 16 cycles; the gain updated on the offset trim's centred edges only (half the
+information); a finer fine part (2^-(k+1)); a coarse part of 1024 edges with two fine windows;
+the word held after trim_done at every fraction (worst 0.73 against 0.52 % there); gears that
+shift only at reversals or balanced windows.
+
+**Figures** (model; `python3 docs/studies/lms_trim_study.py --params tt ss_hot ff_cold --fracs 1
+255 4 127 128 129 96 --phases 0-7 --seeds 1 --starts 5 -5 10 -10 -j 1`, noise on, the gain word at
+20 us; the integer part 12, but 15 for 255 and 14 for 96; the logic of commit 666bf4a):
+
+Worst |gain error| a cell, (runs over 0.5 % / runs), 8 phases x 4 starts (+-5, +-10 %), seed 1:
+
+| corner | 12+1 | 12+4 | 15+255 | 12+127 | 12+128 | 12+129 | 14+96 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.48 (0/32) | 0.29 (0/32) | 0.57 (5/32) | 0.17 (0/32) | 0.23 (0/32) | 0.14 (0/32) | 0.24 (0/32) |
+| ss_hot | 0.54 (6/32) | 0.61 (4/32) | 0.93 (7/32) | 0.35 (0/32) | 0.24 (0/32) | 0.27 (0/32) | 0.44 (0/32) |
+| ff_cold | 0.38 (0/32) | 0.19 (0/32) | 0.52 (1/32) | 0.14 (0/32) | 0.21 (0/32) | 0.13 (0/32) | 0.12 (0/32) |
+
+672 runs, worst 0.93 % (ss_hot, 15+255 from -10 %, phase 4), 23 over 0.5 %; trim_done in
+every run, at 13.4 to 17.7 us after the CTRL write (the direct start locks at once; the logic
+bench's cold starts add the search and the acquisition, 3.4 to 5.5 us). Seeds 2 and 3, phases
+0, 2, 4, 6, 5 % either way, 12+1, 12+4, 15+255, 12+128 (`--fracs 1 255 4 128 --phases 0 2 4 6
+--seeds 2 3 --starts 5 -5`, 192 runs): worst 0.76 % (ss_hot, 15+255 from -5 %, phase 0, seed 3),
+14 over 0.5 %, every one at 12+1 or 15+255; at 12+128 at most 0.31 %.
+
+Before and after on the same runs, 8 phases x 2 starts (+-5 %), seed 1 (`--fracs 1 255 4 128 96
+--starts 5 -5`; before: the logic of 9623dd8 from a copy of that commit):
+
+| corner | 12+1 | 12+4 | 15+255 | 12+128 | 14+96 |
+|---|---|---|---|---|---|
+| tt, before | 1.05 (5/16) | 0.34 (0/16) | 0.80 (5/16) | 0.69 (5/16) | 0.50 (0/16) |
+| tt, after | 0.48 (0/16) | 0.29 (0/16) | 0.57 (2/16) | 0.23 (0/16) | 0.24 (0/16) |
+| ss_hot, before | 0.84 (4/15, 1 without trim_done) | 0.70 (5/16) | 0.95 (8/16) | 0.57 (4/16) | 0.12 (0/16) |
+| ss_hot, after | 0.54 (2/16) | 0.61 (2/16) | 0.88 (3/16) | 0.24 (0/16) | 0.44 (0/16) |
+| ff_cold, before | 0.95 (6/7, 9 without trim_done) | 0.18 (0/16) | 0.83 (5/15, 1 without) | 0.34 (0/16) | 0.33 (0/16) |
+| ff_cold, after | 0.38 (0/16) | 0.19 (0/16) | 0.42 (0/16) | 0.20 (0/16) | 0.12 (0/16) |
+
+Before: 47 of the 229 runs that trimmed missed 0.5 %, worst 1.05 % (tt, 12+1 from -5 %, phase
+4), and 11 runs had no trim_done within 20 us (a miss of the logic bench's cold start). After:
+9 of 240 over 0.5 %, worst 0.88 %, trim_done in all.
+
+**What this leaves.** At 1/2, near 1/2 (127, 129) and at 96/256 the trimmed gain no longer
+hangs on the start: within 0.44 % at every phase, seed, start and corner, 0.24 % at 1/2
+(before: -0.69 to +0.65 % by phase at tt). Near an integer it spreads over phases and seeds by
+about +-0.5 % and reaches 0.93 %; 37 of the 864 runs (4 %) miss 0.5 %, every one at 12+1, 12+4 or
+15+255, most at ss_hot. That spread is the trim's noise within 20 us: the information comes in
+some 10 to 20 cycles after each residue wrap, 12 to 16 wraps in the trim, and a long run settles
+(ss_hot, 15+255, noise on: -0.3 % after 14000 cycles, the trim at 20 us -0.6 %). Part of it is
+not the trim's: near an integer the codes span 0 to G, and the DTC's INL makes its gain over that
+span differ from the mean LSB the benches judge against (end-point slope +0.23 % at ss_hot 15+255,
++0.05 to +0.09 % at tt; from model/params/*.json's delay tables), so the trim's optimum there is
+some -0.2 to -0.3 % at ss_hot. Not met: the gain error within 0.5 % with margin near an integer
+at every start phase and seed. The trim's time is unchanged (trim_done at the earliest 3072
+cycles after TRACK; the logic bench's cold starts end their trim at 15.5 to 17.8 us).
