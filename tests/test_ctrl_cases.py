@@ -112,14 +112,15 @@ def test_bad_write_reads_known_answers(params):
     # RATE taken by a refused write; err not set; GAIN rescaled; an unused address not 0
     for addr, value in ((cc.mc.RATE, cc.mc.rate_word(17, 0)),
                         (cc.mc.STATUS, reads[k][cc.mc.STATUS] & ~(1 << 12)),
-                        (cc.mc.GAIN, 0x4100 - 400), (0xC, 0xFFFF)):
+                        (cc.mc.GAIN, 0x4100 - 1500), (0xC, 0xFFFF)):
         bad = {kk: list(v) for kk, v in reads.items()}
         bad[k][addr] = value
         got = cc.bad_write_reads(case, bad)
         assert [(x[0], x[1]) for x in got] == [(k, addr)], (addr, got)
-    # the LMS's own step is allowed: 16 LSB a cycle
+    # the LMS's own coarsest step is allowed: 128 LSB a cycle at k = 5 (a rescale's 9 %, 1500
+    # LSB, is not, above)
     ok = {kk: list(v) for kk, v in reads.items()}
-    ok[case.reads[1]][cc.mc.GAIN] += 16
+    ok[case.reads[1]][cc.mc.GAIN] += 128
     assert cc.bad_write_reads(case, ok) == []
 
 
