@@ -24,8 +24,17 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    reads (band, gain word, lock and every other output): a run where they differ is a miss,
    with the first difference printed, and stops there (--run-on: it goes on, the RTL alone
    driving the Plant, and its criterion is printed too).
+4. Reads the listed misses (tests/cases/logic_listed_misses.txt: runs known to miss their
+   criterion, each with its reason and the figure it missed by; read_listed): a listed run that
+   misses its criterion, with the RTL and the mirror the same at every edge, is printed as
+   `MISS (listed)` and counted in listed_misses, not in failures. A listed run that passes is a
+   failure (the list must say what misses: take it off), and so is a listed run where the RTL and
+   the mirror differ; a listed name that is not a run of the bench, or a line without a reason,
+   cannot run.
 Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
-    failures = N          runs that missed their criterion or where RTL and mirror differ
+    failures = N          runs that missed their criterion or where RTL and mirror differ, not
+                          listed; and listed runs that passed or differ
+    listed_misses = N     listed runs that missed their criterion as listed
     cases = N             runs (parameter file x offset x seed), the out-of-range references
                           among them
     reset_unknown_bits = N
@@ -52,6 +61,7 @@ sys.path.insert(0, str(ROOT))
 RTL = sorted(p for p in (ROOT / "rtl").glob("rudi_*.sv") if p.name != "rudi_accum.sv")
 RESET_TB = ROOT / "tests" / "cases" / "ctrl_reset_tb.sv"
 BENCH_TOP = ROOT / "tests" / "cocotb" / "rudi_ctrl_bench.sv"
+LISTED = ROOT / "tests" / "cases" / "logic_listed_misses.txt"
 # numpy's BLAS would start a thread pool of every core in each process (the Plant's 2 x 2 solves
 # do not need it): each simulator process keeps to one thread
 ONE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
@@ -170,6 +180,51 @@ def parse_results(texts, keys):
         raise CannotRun("%d runs not reported (the first: %s)" % (len(missing),
                                                                  ", ".join(missing[:5])))
     return got
+
+
+def read_listed(text, keys, files=None):
+    """The listed misses: {run key: reason} from the list's text, one run a line, `KEY  reason`
+    (the key as the bench prints it, e.g. cold_start_4p0[tt,0,1]; '#' starts a comment). Every
+    key must be one of `keys` (the bench's runs) and listed once, with a reason: else CannotRun.
+    files: the parameter files' names run now (None: all); a key of another file (its first
+    field in the brackets) is not judged by this run and is left out."""
+    out = {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2 or not parts[1].strip():
+            raise CannotRun("listed misses, line %d: a run and its reason are wanted: %r" % (
+                n, raw))
+        key, why = parts[0], parts[1].strip()
+        m = re.fullmatch(r"[a-z0-9_]+\[([A-Za-z0-9_.-]+),\d+,\d+\]", key)
+        if not m:
+            raise CannotRun("listed misses, line %d: %r is not a run's name" % (n, key))
+        if files is not None and m.group(1) not in files:
+            continue
+        if key not in keys:
+            raise CannotRun("listed misses, line %d: %s is not a run of the bench" % (n, key))
+        if key in out:
+            raise CannotRun("listed misses, line %d: %s is listed twice" % (n, key))
+        out[key] = why
+    return out
+
+
+def judge_listed(result, listed):
+    """(counted as a failure, counted as a listed miss, note) for one result: a listed run that
+    misses its criterion with the RTL and the mirror the same at every edge is a listed miss; a
+    listed run that passes, or whose RTL and mirror differ, is a failure; an unlisted run is a
+    failure when it misses (verdict)."""
+    miss, _, _ = verdict(result)
+    if result["key"] not in listed:
+        return miss, False, ""
+    same = result["diff"] is None and result["summary"] is not None
+    if not same:
+        return True, False, "  listed, but the RTL and the mirror differ: a failure"
+    if not miss:
+        return True, False, "  listed as a miss, but it passed: a failure until it is taken off the list"
+    return False, True, "  listed miss: %s" % listed[result["key"]]
 
 
 def verdict(result):
@@ -309,17 +364,28 @@ def main(argv=None):
     sys.stdout.flush()
     got = cocotb_pool(folder, runs, workers, args.run_on)
 
+    if not LISTED.exists():
+        raise CannotRun("no list of listed misses %s" % LISTED)
+    listed = read_listed(LISTED.read_text(), {r.key for r, _ in run_list(params_list)},
+                         {name for name, _, _ in params_list})
     failures = 0
+    n_listed = 0
     missed = []
     for r, _ in runs:
         miss, line, detail = verdict(got[r.key])
-        failures += 1 if miss else 0
-        if miss:
+        fail, lm, note = judge_listed(got[r.key], listed)
+        failures += 1 if fail else 0
+        n_listed += 1 if lm else 0
+        if lm:
+            line = line.replace(": MISS  ", ": MISS (listed)  ", 1)
+        if miss or fail:
             missed.append(line)
         print(line)
         for d in detail:
             print(d)
-    print("missed runs: %d of %d" % (len(missed), len(runs)))
+        if note:
+            print(note)
+    print("missed runs: %d of %d (%d of them listed)" % (len(missed), len(runs), n_listed))
     for line in missed:
         print("  " + line)
     cpu = sum(x["cpu_s"] for x in got.values())
@@ -328,6 +394,7 @@ def main(argv=None):
           % (cpu, (c1.user - c0.user) + (c1.children_user - c0.children_user) +
              (c1.system - c0.system) + (c1.children_system - c0.children_system)))
     print("failures = %d" % failures)
+    print("listed_misses = %d" % n_listed)
     print("cases = %d" % len(runs))
     print("reset_unknown_bits = %d" % unknown)
     print("bench_minutes = %.2f" % ((time.time() - t0) / 60))

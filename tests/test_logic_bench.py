@@ -161,6 +161,48 @@ def test_verdict():
         logic.verdict(result("a[tt,0,1]", diff="garbled"))
 
 
+# ---- the listed misses ----
+
+KEYS = {"a[tt,0,1]", "a[tt,1,1]", "b[ss_hot,0,2]"}
+
+
+def test_read_listed():
+    text = "# runs known to miss\na[tt,1,1]  gain -0.62 %, near an integer\n\nb[ss_hot,0,2] x # why\n"
+    assert logic.read_listed(text, KEYS) == {"a[tt,1,1]": "gain -0.62 %, near an integer",
+                                             "b[ss_hot,0,2]": "x"}
+    # a key of a parameter file not run now is left out, not refused
+    assert logic.read_listed(text, {"a[tt,1,1]"}, {"tt"}) == {
+        "a[tt,1,1]": "gain -0.62 %, near an integer"}
+    assert logic.read_listed("", KEYS) == {}
+
+
+@pytest.mark.parametrize("text", [
+    "a[tt,1,1]\n",                          # no reason
+    "a[tt,9,9]  not a run\n",               # not a run of the bench
+    "a[tt,1,1]  x\na[tt,1,1]  y\n",         # twice
+    "a tt 1 1  garbled name\n",
+])
+def test_read_listed_refuses(text):
+    with pytest.raises(logic.CannotRun):
+        logic.read_listed(text, KEYS)
+
+
+def test_judge_listed():
+    listed = {"a[tt,0,1]": "why"}
+    d = {"ref_edge": 12, "request": "edge fb", "outputs": [("code", 3, 4)]}
+    # unlisted: a miss is a failure, a pass is not
+    assert logic.judge_listed(result("a[tt,1,1]", passed=False), listed)[:2] == (True, False)
+    assert logic.judge_listed(result("a[tt,1,1]"), listed)[:2] == (False, False)
+    # listed and missed as listed: a listed miss, not a failure
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False), listed)
+    assert (fail, lm) == (False, True) and "why" in note
+    # listed but passed, or the RTL and the mirror differ: a failure
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]"), listed)
+    assert (fail, lm) == (True, False) and "passed" in note
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False, diff=d), listed)
+    assert (fail, lm) == (True, False) and "differ" in note
+
+
 # ---- the output word, and the mirror beside another logic ----
 
 def test_pack_and_unpack():
