@@ -17,7 +17,11 @@ reset band forced to 0, 4, 8, 12 or 15 the count read 59, 59, 60, 59 and 60. So 
 third of a count past its tolerance and passed or missed by the phase; nothing in the search
 changed.
 
-**Fix (not made here).** The band search is another part of the work (rtl/rudi_bandsearch.sv);
-a case whose reference is further out of range, or a search whose tolerance is judged on a
-count that does not hang on the phase (a longer window, or two windows), would not sit on the
-edge. The case stays in as a listed miss.
+**Fix.** The band search now also fails when it ends at an end band with the count still
+outside by more than one count whatever the tolerance (rtl/rudi_bandsearch.sv, docs/registers.md),
+and the case was placed by each parameter file's own curves (N = 16 and a reference 5 % above band
+0's curve at 0.50 V, the top of the loop's vctrl range: docs/sequence.md), with two near-edge
+cases 4 % beyond the end bands. In the logic bench of the merged logic (`signoff sim
+signoff/rudi.toml logic`, commit 4519d7f, model/params/tt.json, seed 1) ref_out_of_range_high
+ends in FAIL at band 0 (search_fail at 1.314 us, never locked), and so do the near-edge cases; in
+the bench's runs at all three parameter files too (docs/notes/logic-bench-runs.md).
