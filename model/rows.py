@@ -774,6 +774,32 @@ def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
     return sp, ge, tr2
 
 
+def _trim_cases(params, points, start_errors):
+    """trim_run at every point and start error: ({(nint, frac, e): {"spur", "gain"}}, errors,
+    not_done), a case that can't be run in errors, one without trim_done in not_done."""
+    res, errors, not_done = {}, [], []
+    for nint, frac in points:
+        for e in start_errors:
+            try:
+                sp, ge, _ = trim_run(params, nint, frac, e)
+            except (RowError, ValueError) as x:
+                errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
+                continue
+            res[(nint, frac, e)] = {"spur": sp, "gain": ge}
+            if not ge.get("trim_done", True):
+                not_done.append("%d+%d/256 from %+.0f %%: no trim_done in %d cycles" % (
+                    nint, frac, e * 100, TRIM_MAX_CYCLES))
+    return res, errors, not_done
+
+
+def _trim_worst(res):
+    """The worst spur and gain error of _trim_cases' results, and where."""
+    ws = max(res, key=lambda k: res[k]["spur"]["dbc"])
+    wg = max(res, key=lambda k: res[k]["gain"]["pct"])
+    return dict(spur_dbc=res[ws]["spur"]["dbc"], spur_worst=ws,
+                gain_error_pct=res[wg]["gain"]["pct"], gain_worst=wg)
+
+
 def trim_rows(params, points=None, start_errors=GAIN_START_ERRORS, screen=None):
     """Spur and gain error after the trim at every point and start error; the worst of each.
     points: [(nint, frac)], or None: the static screen of every fraction (trim_screen, or the
@@ -795,27 +821,13 @@ def trim_rows(params, points=None, start_errors=GAIN_START_ERRORS, screen=None):
         points = [p for p, _ in chosen]
         why = dict(chosen)
     cpu_screen = time.process_time() - cpu0
-    res, errors, not_done = {}, [], []
-    for nint, frac in points:
-        for e in start_errors:
-            try:
-                sp, ge, _ = trim_run(params, nint, frac, e)
-            except (RowError, ValueError) as x:
-                errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
-                continue
-            res[(nint, frac, e)] = {"spur": sp, "gain": ge}
-            if not ge.get("trim_done", True):
-                not_done.append("%d+%d/256 from %+.0f %%: no trim_done in %d cycles" % (
-                    nint, frac, e * 100, TRIM_MAX_CYCLES))
+    res, errors, not_done = _trim_cases(params, points, start_errors)
     out = {"each": res, "errors": errors, "not_done": not_done, "screen": screen,
            "why": why, "points": list(points),
            "cpu_s": {"screen": cpu_screen, "runs": time.process_time() - cpu0 - cpu_screen}}
     if errors or not res:
         return out
-    ws = max(res, key=lambda k: res[k]["spur"]["dbc"])
-    wg = max(res, key=lambda k: res[k]["gain"]["pct"])
-    out.update(spur_dbc=res[ws]["spur"]["dbc"], spur_worst=ws,
-               gain_error_pct=res[wg]["gain"]["pct"], gain_worst=wg)
+    out.update(_trim_worst(res))
     if all("pct_endpoint" in v["gain"] for v in res.values()):
         we = max(res, key=lambda k: res[k]["gain"]["pct_endpoint"])
         out.update(gain_error_endpoint_pct=res[we]["gain"]["pct_endpoint"], endpoint_worst=we)
@@ -979,23 +991,10 @@ def trim_mismatch_rows(params, draw, points=MISMATCH_TRIM_POINTS,
     file with the draw applied (with_mismatch): the worst of each, as trim_rows takes them. A case
     that can't be run is listed in "errors" and the worst figures are then not given."""
     p = with_mismatch(params, draw)
-    res, errors, not_done = {}, [], []
-    for nint, frac in points:
-        for e in start_errors:
-            try:
-                sp, ge, _ = trim_run(p, nint, frac, e)
-            except (RowError, ValueError) as x:
-                errors.append("%d+%d/256 from %+.0f %%: %s" % (nint, frac, e * 100, x))
-                continue
-            res[(nint, frac, e)] = {"spur": sp, "gain": ge}
-            if not ge.get("trim_done", True):
-                not_done.append("%d+%d/256 from %+.0f %%" % (nint, frac, e * 100))
+    res, errors, not_done = _trim_cases(p, points, start_errors)
     out = {"each": res, "errors": errors, "not_done": not_done, "draw": p["mismatch_draw"],
            "threshold_s": p["early"]["threshold_s"]}
     if errors or not res:
         return out
-    ws = max(res, key=lambda k: res[k]["spur"]["dbc"])
-    wg = max(res, key=lambda k: res[k]["gain"]["pct"])
-    out.update(spur_dbc=res[ws]["spur"]["dbc"], spur_worst=ws,
-               gain_error_pct=res[wg]["gain"]["pct"], gain_worst=wg)
+    out.update(_trim_worst(res))
     return out
