@@ -62,6 +62,7 @@ ev.early is the level of the sampler's output at that moment: at a "ref" event, 
 before that edge (the flop's new value appears after its clock-to-output delay), at the others the
 value taken at the last reference edge.
 """
+from bisect import bisect_left
 from dataclasses import dataclass
 import math
 
@@ -71,6 +72,8 @@ EVENT_KINDS = ("ref", "ref_fall", "fb", "fb_fall")
 NOISE_SOURCES = ("ref", "dtc", "cp", "vco")
 CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
 N_RANGE = (12, 17)
+_CONTROL_RANGES = tuple((k,) + {"band": (0, 15), "n": N_RANGE, "code": (0, 255),
+                                 "icp": (0, 3)}.get(k, (0, 1)) for k in CONTROL_KEYS)
 HOLD_TAU_S = 0.19e-6      # time constant of the hold approach when the file gives none: the
                           # cp.sp header gives 0.57 us to settle from 0.15 or 0.55 V to 10 mV at
                           # tt, ln(0.2 / 0.01) = 3 time constants; that is about R1 C1 itself,
@@ -211,7 +214,7 @@ class NoiseStream:
         self.a = np.exp(-2 * np.pi * np.array(self.fc) / fs)
         self.sig = math.sqrt(self.flicker * math.log(r))
         self.state = rng.standard_normal(len(self.fc)) * self.sig if self.flicker > 0 else None
-        self.buf = np.zeros(0)
+        self.buf = []
         self.i = 0
 
     def _fill(self):
@@ -224,15 +227,16 @@ class NoiseStream:
                 y, zf = lfilter([1.0], [1.0, -a], w, zi=[a * self.state[j]])
                 self.state[j] = y[-1]
                 x += y
-        self.buf = x
+        self.buf = x.tolist()         # Python floats: the same values, cheaper to take one by one
         self.i = 0
 
     def next(self):
-        if self.i >= self.buf.size:
+        i = self.i
+        if i >= len(self.buf):
             self._fill()
-        v = self.buf[self.i]
-        self.i += 1
-        return float(v)
+            i = 0
+        self.i = i + 1
+        return self.buf[i]
 
 
 class _Silent:
@@ -245,6 +249,17 @@ class Event:
     kind: str
     t: float
     early: bool
+
+
+def _event(kind, t, early, _new=object.__new__):
+    """Event(kind, t, early), made without the frozen dataclass's checked __init__ (a third of
+    its cost): the same class, fields and value."""
+    e = _new(Event)
+    d = e.__dict__
+    d["kind"] = kind
+    d["t"] = t
+    d["early"] = early
+    return e
 
 
 # ---------------------------------------------------------------------------------------------
@@ -284,6 +299,8 @@ class Plant:
         self._hold_lam = [float(x) for x in lam.real]
         self._hold_vec = vec.real
         self._hold_ivec = np.linalg.inv(vec.real)
+        self._hold_vecl = vec.real.tolist()
+        self._hold_xeq = {}          # pump current -> the hold's equilibrium (v2, v1)
         # VCO tables (monotone cubic through the measured points, 1 mV steps)
         from scipy.interpolate import PchipInterpolator
         vg = np.asarray(p["vco"]["vctrl_v"], float)
@@ -299,6 +316,8 @@ class Plant:
             self.ftab.append([float(x) for x in pc(vt)])
             d = pc.derivative()
             self.fslope.append((float(d(self.vt0)), float(d(self.vt1))))
+        # the step of each table interval, for the interpolation
+        self._fdtab = [[tab[k + 1] - tab[k] for k in range(len(tab) - 1)] for tab in self.ftab]
         # pump
         self.cpv = [float(x) for x in p["cp"]["vctrl_v"]]
         self.iup = [[float(x) for x in row] for row in p["cp"]["i_up_a"]]
@@ -338,6 +357,8 @@ class Plant:
                                  float(nz["dtc"]["s_t_flicker_s2"])) if "dtc" in on else silent
         # controls (all off: the state after reset of the logic)
         self.ctl = dict(band=0, n=16, code=0, icp=0, dtc_en=0, cp_en=0, hold=0, bias_en=0)
+        self._ctl_seen = None        # the controls next_event's tables were taken for
+        self._band_fns = {}          # band -> next_event's functions of that band
         # state
         self.t = 0.0
         self.v2 = float(vctrl0)      # vctrl, on C2
@@ -390,18 +411,20 @@ class Plant:
         if not isinstance(controls, dict):
             raise TypeError("controls must be a dict")
         new = dict(self.ctl)
-        for k in CONTROL_KEYS:
+        for k, lo, hi in _CONTROL_RANGES:
             if k not in controls:
                 continue
             v = controls[k]
+            if type(v) is int and lo <= v <= hi:      # the common case, taken as it is
+                new[k] = v
+                continue
             if isinstance(v, bool):
                 v = int(v)
             if not isinstance(v, (int, np.integer)):
                 raise ValueError("control %s = %r is not an integer" % (k, v))
             v = int(v)
-            lim = {"band": (0, 15), "n": N_RANGE, "code": (0, 255), "icp": (0, 3)}.get(k, (0, 1))
-            if not lim[0] <= v <= lim[1]:
-                raise ValueError("control %s = %d outside %d..%d" % (k, v, lim[0], lim[1]))
+            if not lo <= v <= hi:
+                raise ValueError("control %s = %d outside %d..%d" % (k, v, lo, hi))
             new[k] = v
         self.ctl = new
 
@@ -420,7 +443,7 @@ class Plant:
             i = int(x)
             if i >= len(tab) - 1:
                 i = len(tab) - 2
-            f = tab[i] + (x - i) * (tab[i + 1] - tab[i])
+            f = tab[i] + (x - i) * self._fdtab[b][i]
         return f if f > 1e8 else 1e8
 
     def _pump(self, v):
@@ -454,19 +477,25 @@ class Plant:
 
     def _coeffs(self, i):
         if self.ctl["hold"]:
-            a = self._hold_a
-            bvec = np.array([(i + self.g_hold * self.v_hold) / self.c2, 0.0])
-            xeq = -np.linalg.solve(a, bvec)
-            c = self._hold_ivec @ (np.array([self.v2, self.v1]) - xeq)
-            vec = self._hold_vec
-            l0, l1 = self._hold_lam
-            return ("h", float(xeq[0]), float(xeq[1]), l0, l1,
-                    float(c[0] * vec[0, 0]), float(c[1] * vec[0, 1]),
-                    float(c[0] * vec[1, 0]), float(c[1] * vec[1, 1]))
+            return ("h",) + self._hold_coeffs(i, self.v2, self.v1)
         q0 = self.c1 * self.v1 + self.c2 * self.v2
         d0 = self.v2 - self.v1
         dinf = i * self.tau / self.c2
         return ("p", q0, d0 - dinf, dinf, i)
+
+    def _hold_coeffs(self, i, v2, v1):
+        """The "h" coefficients (hold) from (v2, v1): x0, x1, l0, l1, a0, a1, b0, b1."""
+        # the equilibrium for this current, solved once (i is 0.0 under hold: no pump)
+        xq = self._hold_xeq.get(i)
+        if xq is None:
+            bvec = np.array([(i + self.g_hold * self.v_hold) / self.c2, 0.0])
+            xeq = -np.linalg.solve(self._hold_a, bvec)
+            xq = self._hold_xeq[i] = (xeq, float(xeq[0]), float(xeq[1]))
+        xeq, x0, x1 = xq
+        c0, c1 = (self._hold_ivec @ (np.array([v2, v1]) - xeq)).tolist()
+        (e00, e01), (e10, e11) = self._hold_vecl
+        l0, l1 = self._hold_lam
+        return (x0, x1, l0, l1, c0 * e00, c1 * e01, c0 * e10, c1 * e11)
 
     def _v(self, co, s):
         """(v2, v1) at s seconds after the step's start."""
@@ -520,39 +549,329 @@ class Plant:
                 best = (t, k)
         return best
 
+    def _tables(self):
+        """What next_event takes from the controls, for the controls now (apply() makes a new
+        dict, so a change is seen by identity), and the constants it uses, in one tuple."""
+        c = self.ctl
+        b, code = c["band"], c["icp"]
+        self._ctl_seen = c
+        fns = self._band_fns.get(b)
+        if fns is None:
+            fns = self._band_fns[b] = self._make_band_fns(b)
+        g = self.cpv
+        self._tabs = (bool(c["cp_en"] and c["bias_en"]) and not c["hold"], bool(c["hold"]),
+                      self.iup[code], self.idn[code]) + fns + (
+                      g, g[0], g[-1], len(g) - 2, self.c1, self.c2, self.ct, self.tau, self.vdd)
+        return self._tabs
+
+    def _make_band_fns(self, b):
+        """next_event's functions of band b: the tuning curve (f_vco, without noise) and the
+        phase integrals of one step, on local names."""
+        tab, dtab = self.ftab[b], self._fdtab[b]
+        sl0, sl1 = self.fslope[b]
+        vt0, vt1, dvt = self.vt0, self.vt1, self.dvt
+        tab0, tabn, kmax = tab[0], tab[-1], len(tab) - 2
+        c1, ct, tau = self.c1, self.ct, self.tau
+        gx0, gx1, gx2 = _GL_X
+        gw0, gw1, gw2 = _GL_W
+        exp = math.exp
+
+        def fv(v):
+            """f_vco(v) of the band now."""
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            return f if f > 1e8 else 1e8
+
+        # The phase integrals of one step over [0, s] (_phase: 3-point Gauss-Legendre on
+        # f_vco(v2)), the points written out: acc starts at 0.0 there, and 0.0 + w f = w f.
+        def phase(s, q0, dd, dinf, i, df):
+            """_phase, "p" coefficients (the pump on)."""
+            v = (q0 + i * (gx0 * s) + c1 * (dinf + dd * exp(-(gx0 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc = gw0 * (f if f > 1e8 else 1e8)
+            v = (q0 + i * (gx1 * s) + c1 * (dinf + dd * exp(-(gx1 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw1 * (f if f > 1e8 else 1e8)
+            v = (q0 + i * (gx2 * s) + c1 * (dinf + dd * exp(-(gx2 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw2 * (f if f > 1e8 else 1e8)
+            return (acc + df) * s
+
+        def phase0(s, q0, dd, dinf, i, df):
+            """phase() with no pump current (i = 0.0, dinf = 0.0): the terms in i and dinf
+            are exact zeros, left out."""
+            v = (q0 + c1 * (dd * exp(-(gx0 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc = gw0 * (f if f > 1e8 else 1e8)
+            v = (q0 + c1 * (dd * exp(-(gx1 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw1 * (f if f > 1e8 else 1e8)
+            v = (q0 + c1 * (dd * exp(-(gx2 * s) / tau))) / ct
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw2 * (f if f > 1e8 else 1e8)
+            return (acc + df) * s
+
+        def phase_h(s, x0, l0, l1, a0, a1, df):
+            """_phase, "h" coefficients (hold)."""
+            v = x0 + a0 * exp(l0 * (gx0 * s)) + a1 * exp(l1 * (gx0 * s))
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc = gw0 * (f if f > 1e8 else 1e8)
+            v = x0 + a0 * exp(l0 * (gx1 * s)) + a1 * exp(l1 * (gx1 * s))
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw1 * (f if f > 1e8 else 1e8)
+            v = x0 + a0 * exp(l0 * (gx2 * s)) + a1 * exp(l1 * (gx2 * s))
+            if vt0 < v < vt1:
+                x = (v - vt0) / dvt
+                k = int(x)
+                if k > kmax:
+                    k = kmax
+                f = tab[k] + (x - k) * dtab[k]
+            elif v <= vt0:
+                f = tab0 + (v - vt0) * sl0
+            else:
+                f = tabn + (v - vt1) * sl1
+            acc += gw2 * (f if f > 1e8 else 1e8)
+            return (acc + df) * s
+
+        return fv, phase, phase0, phase_h
+
     def next_event(self, until=None):
         """Advance to the next edge seen by the logic and return it (Event). With until (s): if
         no edge comes before it, advance to until and return None (the logic may then change
-        its outputs at that moment, as a control that rises between edges)."""
+        its outputs at that moment, as a control that rises between edges).
+
+        The step is the block methods' (_timed, _pump, _coeffs, _target, _phase, _solve,
+        _advance; tests/test_model_loop.py steps by them and compares every edge) written out
+        on local names, with the band's functions of _make_band_fns: the same floating-point
+        operations in the same order, so the same edges to the bit. Three differences, none of
+        which moves a bit: with no pump current the phase integral leaves out its terms in the
+        current (exact zeros, 0.0 * s); the phase integral of the step that ends on a VCO edge
+        is not computed (_advance added it to a phase that is then set to the edge's); the
+        hold's equilibrium is solved once (_hold_coeffs)."""
         if until is not None:
             until = float(until)
             if not until >= self.t:
                 raise ValueError("until %r is before now (%r)" % (until, self.t))
+        (pump_on, hold, r_up, r_dn, fv, phase, phase0, phase_h, g, g0, gn, jn, c1, c2, ct, tau,
+         vdd) = self._tabs if self.ctl is self._ctl_seen else self._tables()
+        exp = math.exp
+
+        # The state (t, v2, v1, phi) is held on local names while the loop steps, and written
+        # back before an event's method runs (they read it) and before returning; what only
+        # those methods change (the timed events, df, up, dn, the VCO edge to come) is read
+        # again after each of them.
+        fresh = True
         while True:
-            t_ev, kind = self._timed()
-            if until is not None and until < t_ev:
-                t_ev, kind = until, "until"
-            i = self._pump(self.v2)
-            t_cap = min(t_ev, self.t + (PUMP_STEP_S if i != 0.0 else STEP_S))
-            co = self._coeffs(i)
-            s_cap = t_cap - self.t
-            phi_target, vkind = self._target()
-            dphi = self._phase(co, s_cap) if s_cap > 0 else 0.0
-            if self.phi + dphi >= phi_target:
-                s = self._solve(co, phi_target - self.phi, s_cap, dphi)
-                self._advance(co, s)
-                self.phi = phi_target          # exact at the edge
-                ev = self._vco_edge(vkind)
-                if ev is not None:
-                    return ev
-                continue
-            self._advance(co, s_cap, dphi)       # the phase over s_cap is dphi, just computed
+            if fresh:
+                # the next timed event (_timed)
+                t_ev, kind = self.t_ref_next, "ref"
+                tx = self.t_ref_fall
+                if tx is not None and tx < t_ev:
+                    t_ev, kind = tx, "ref_fall"
+                tx = self.t_reset
+                if tx is not None and tx < t_ev:
+                    t_ev, kind = tx, "reset"
+                tx = self.t_fb
+                if tx is not None and tx < t_ev:
+                    t_ev, kind = tx, "fb"
+                tx = self.t_early_decide
+                if tx is not None and tx < t_ev:
+                    t_ev, kind = tx, "early"
+                if until is not None and until < t_ev:
+                    t_ev, kind = until, "until"
+                # the VCO edge to come (_target)
+                phi_target, vkind = self.phi_tc, "tc"
+                tx = self.phi_retime
+                if tx is not None and tx < phi_target:
+                    phi_target, vkind = tx, "retime"
+                df = self.df
+                up, dn = self.up, self.dn
+                pumping = pump_on and (up or dn)
+                t, v2, v1, phi = self.t, self.v2, self.v1, self.phi
+                fresh = False
+            # the pump current (_pump)
+            i = 0.0
+            if pumping:
+                if v2 <= g0:
+                    j, x = 0, 0.0
+                elif v2 >= gn:
+                    j, x = jn, 1.0
+                else:
+                    j = bisect_left(g, v2) - 1     # the first j with g[j + 1] >= v2
+                    x = (v2 - g[j]) / (g[j + 1] - g[j])
+                if up:
+                    i += r_up[j] + x * (r_up[j + 1] - r_up[j])
+                if dn:
+                    i -= r_dn[j] + x * (r_dn[j + 1] - r_dn[j])
+            t_cap = t + (PUMP_STEP_S if i != 0.0 else STEP_S)
+            if not t_cap < t_ev:
+                t_cap = t_ev
+            s_cap = t_cap - t
+            if hold:
+                x0, x1, l0, l1, a0, a1, b0, b1 = self._hold_coeffs(i, v2, v1)
+                dphi = phase_h(s_cap, x0, l0, l1, a0, a1, df) if s_cap > 0 else 0.0
+                if phi + dphi >= phi_target:
+                    # the time of the edge (_solve, Newton)
+                    need = phi_target - phi
+                    s = s_cap * need / dphi if dphi > 0 else s_cap
+                    for _ in range(8):
+                        f = fv(x0 + a0 * exp(l0 * s) + a1 * exp(l1 * s)) + df
+                        ds = (need - phase_h(s, x0, l0, l1, a0, a1, df)) / f
+                        s += ds
+                        if s > s_cap:
+                            s = s_cap
+                        if s < 0:
+                            s = 0.0
+                        if abs(ds) < 1e-17:
+                            break
+                    if s > 0:                  # _advance but the phase, set exact below
+                        e0, e1 = exp(l0 * s), exp(l1 * s)
+                        v2 = x0 + a0 * e0 + a1 * e1
+                        v1 = x1 + b0 * e0 + b1 * e1
+                        v2 = vdd if v2 > vdd else (0.0 if v2 < 0.0 else v2)
+                        t = t + s
+                    self.t, self.v2, self.v1, self.phi = t, v2, v1, phi_target   # exact phase
+                    ev = self._vco_edge(vkind)
+                    fresh = True
+                    if ev is not None:
+                        return ev
+                    continue
+                if s_cap > 0:                  # _advance by s_cap, its phase dphi
+                    phi = phi + dphi
+                    e0, e1 = exp(l0 * s_cap), exp(l1 * s_cap)
+                    v2 = x0 + a0 * e0 + a1 * e1
+                    v1 = x1 + b0 * e0 + b1 * e1
+                    v2 = vdd if v2 > vdd else (0.0 if v2 < 0.0 else v2)
+                    t = t + s_cap
+            else:
+                # the filter's closed form from now (_coeffs, "p")
+                q0 = c1 * v1 + c2 * v2
+                dinf = i * tau / c2
+                dd = (v2 - v1) - dinf
+                ph = phase if i != 0.0 else phase0
+                dphi = ph(s_cap, q0, dd, dinf, i, df) if s_cap > 0 else 0.0
+                if phi + dphi >= phi_target:
+                    # the time of the edge (_solve, Newton)
+                    need = phi_target - phi
+                    s = s_cap * need / dphi if dphi > 0 else s_cap
+                    for _ in range(8):
+                        f = fv((q0 + i * s + c1 * (dinf + dd * exp(-s / tau))) / ct) + df
+                        ds = (need - ph(s, q0, dd, dinf, i, df)) / f
+                        s += ds
+                        if s > s_cap:
+                            s = s_cap
+                        if s < 0:
+                            s = 0.0
+                        if abs(ds) < 1e-17:
+                            break
+                    if s > 0:                  # _advance but the phase, set exact below
+                        q = q0 + i * s
+                        d = dinf + dd * exp(-s / tau)
+                        v2 = (q + c1 * d) / ct
+                        v1 = (q - c2 * d) / ct
+                        v2 = vdd if v2 > vdd else (0.0 if v2 < 0.0 else v2)
+                        t = t + s
+                    self.t, self.v2, self.v1, self.phi = t, v2, v1, phi_target   # exact phase
+                    ev = self._vco_edge(vkind)
+                    fresh = True
+                    if ev is not None:
+                        return ev
+                    continue
+                if s_cap > 0:                  # _advance by s_cap, its phase dphi
+                    phi = phi + dphi
+                    q = q0 + i * s_cap
+                    d = dinf + dd * exp(-s_cap / tau)
+                    v2 = (q + c1 * d) / ct
+                    v1 = (q - c2 * d) / ct
+                    v2 = vdd if v2 > vdd else (0.0 if v2 < 0.0 else v2)
+                    t = t + s_cap
             if t_cap < t_ev:
                 continue
-            self.t = t_ev
+            self.t, self.v2, self.v1, self.phi = t_ev, v2, v1, phi
             if kind == "until":
                 return None
             ev = self._timed_event(kind)
+            fresh = True
             if ev is not None:
                 return ev
 
@@ -589,7 +908,7 @@ class Plant:
         else:
             d = self.bypass
         self.t_fb = self.t + d + self.n_dtc.next()
-        return Event("fb_fall", self.t, self.early)
+        return _event("fb_fall", self.t, self.early)
 
     def _timed_event(self, kind):
         t = self.t
@@ -624,11 +943,11 @@ class Plant:
                 self.rec["ref_phi"].append(self.phi)
                 self.rec["ref_vctrl"].append(self.v2)
                 self.rec["ref_band"].append(self.ctl["band"])
-            return Event("ref", t, old)
+            return _event("ref", t, old)
         if kind == "ref_fall":
             self.t_ref_fall = None
             self._resolve_early(t)
-            return Event("ref_fall", t, self.early)
+            return _event("ref_fall", t, self.early)
         if kind == "fb":
             self.t_fb = None
             if self.t_early_decide is not None:      # fb within |threshold| after ref: early
@@ -643,7 +962,7 @@ class Plant:
             self.last_fb = t
             if self.record:
                 self.rec["fb"].append(t)
-            return Event("fb", t, self.early)
+            return _event("fb", t, self.early)
         if kind == "reset":
             # pump noise: one charge a reference period, at the end of the reset pulse
             c = self.ctl

@@ -456,3 +456,100 @@ def test_vctrl_clamped_to_the_rails(params, band, n, v0, rail):
     else:
         assert min(seen) == 0.0 and seen[-1] < 1e-3
     assert all(0.0 <= v <= vdd for v in seen)
+
+
+# ---- next_event's written-out stepping against the block methods ----
+
+def next_event_by_methods(pl, until=None):
+    """next_event as it reads with the block methods (_timed, _pump, _coeffs, _phase, _solve,
+    _advance): the reference for the stepping that next_event writes out on local names."""
+    while True:
+        t_ev, kind = pl._timed()
+        if until is not None and until < t_ev:
+            t_ev, kind = until, "until"
+        i = pl._pump(pl.v2)
+        t_cap = min(t_ev, pl.t + (loop.PUMP_STEP_S if i != 0.0 else loop.STEP_S))
+        co = pl._coeffs(i)
+        s_cap = t_cap - pl.t
+        phi_target, vkind = pl._target()
+        dphi = pl._phase(co, s_cap) if s_cap > 0 else 0.0
+        if pl.phi + dphi >= phi_target:
+            s = pl._solve(co, phi_target - pl.phi, s_cap, dphi)
+            pl._advance(co, s)
+            pl.phi = phi_target
+            ev = pl._vco_edge(vkind)
+            if ev is not None:
+                return ev
+            continue
+        pl._advance(co, s_cap, dphi)
+        if t_cap < t_ev:
+            continue
+        pl.t = t_ev
+        if kind == "until":
+            return None
+        ev = pl._timed_event(kind)
+        if ev is not None:
+            return ev
+
+
+# (controls from which edge) a schedule through every stepping path: the pump off with the
+# filter settled and not, hold, the pump on (both codes ends), a band change, vctrl at a rail
+SCHEDULE = [(0, dict(band=7, n=14, code=0, icp=2, dtc_en=1, cp_en=0, hold=0, bias_en=1)),
+            (30, dict(cp_en=1, hold=1)),
+            (150, dict(hold=0, icp=3, code=200)),
+            (400, dict(band=9, n=13, icp=0, code=17)),
+            (550, dict(band=15, n=17, icp=3)),
+            (800, dict(cp_en=0))]
+
+
+@pytest.mark.parametrize("noise", [False, True])
+def test_next_event_is_its_block_methods(params, noise):
+    """Every edge of next_event (kind, time, early) and the state after it equal, bit for bit,
+    those of the stepping by the block methods, over a schedule through hold, the pump off and
+    on, a band change and the top rail; and an until between edges."""
+    a = loop.Plant(params, seed=3, noise=noise, vctrl0=0.2, record=True)
+    b = loop.Plant(params, seed=3, noise=noise, vctrl0=0.2, record=True)
+    sched = list(SCHEDULE)
+    k, n_ev, ctl = 0, 0, {}
+    kinds, rail = set(), False
+    while k < 1000:
+        if sched and sched[0][0] <= k:
+            ctl.update(sched.pop(0)[1])
+            a.apply(ctl)
+            b.apply(ctl)
+        until = a.t + 1.7e-9 if n_ev % 97 == 5 else None
+        ea, eb = a.next_event(until), next_event_by_methods(b, until)
+        assert (ea is None) == (eb is None)
+        if ea is not None:
+            assert (ea.kind, ea.t, ea.early) == (eb.kind, eb.t, eb.early)
+            kinds.add(ea.kind)
+            k += ea.kind == "ref"
+        sa, sb = a.state(), b.state()
+        assert sa == sb
+        rail = rail or sa["vctrl"] == float(params["vdd_v"])
+        n_ev += 1
+    assert a.rec == b.rec and kinds == set(loop.EVENT_KINDS) and rail
+
+
+def test_band_functions_are_f_vco_and_phase(params):
+    """next_event's tuning curve and phase integrals of a band against f_vco and _phase, bit for
+    bit: below, at and above the measured range, a table point, the top table interval."""
+    pl = loop.Plant(params, noise=False)
+    for band in (0, 7, 15):
+        fv, phase, phase0, phase_h = pl._make_band_fns(band)
+        pl.apply(dict(band=band))
+        for v in (-0.05, pl.vt0, pl.vt0 + 0.2e-3, 0.3 + pl.dvt, 0.4123, pl.vt1 - 1e-9, pl.vt1,
+                  pl.vt1 + 0.1):
+            assert fv(v) == pl.f_vco(v) == pl.f_vco(v, band)
+        for v2, v1, i, hold in ((0.3, 0.32, 3e-6, 0), (0.41, 0.4, -2e-6, 0), (0.3, 0.31, 0.0, 0),
+                                (pl.vt1 + 0.05, pl.vt1, 1e-6, 0), (0.2, 0.35, 0.0, 1)):
+            pl.v2, pl.v1 = v2, v1
+            pl.df = 1234.5
+            pl.apply(dict(hold=hold))
+            co = pl._coeffs(i)
+            for s in (1e-9, 0.2e-9, 3.3e-11):
+                if hold:
+                    got = phase_h(s, co[1], co[3], co[4], co[5], co[6], pl.df)
+                else:
+                    got = (phase if i != 0.0 else phase0)(s, co[1], co[2], co[3], i, pl.df)
+                assert got == pl._phase(co, s)
