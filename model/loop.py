@@ -46,9 +46,13 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               saturated pump delivers no charge beyond a rail.
   bias_en = 0 leaves the VCO on its curve (the fixed footer's mirror is not modelled off).
 
-Cost: plain Python on floats, about 0.2 ms of CPU a reference cycle for the plant alone and
-0.5 ms with the logic's Python mirror (a 20 us cold start, 5000 cycles, in about 3 s); numba is
-not needed for it.
+Cost: plain Python on floats, about 0.1 ms of CPU a reference cycle for the plant alone and
+0.2 ms with the logic's Python mirror: a 20 us cold start (5000 cycles) in 0.9 to 1.0 s, its
+Plant calls alone 0.35 to 0.55 s (least of 4 to 8 runs on this shared machine, whose CPU times
+vary by tens of percent from hour to hour). next_event writes its step out on local names (see
+there); the stepping by the block methods that it replaced (commit 74ddd53) took 2.2 times the
+instructions (callgrind, the same cold start's Plant calls) and twice the CPU. numba is not
+needed for it.
 
 The event API (the interface that the logic, in Python or cocotb, drives):
   plant = Plant(params, seed=1, noise=True);  plant.set_vctrl(v) for presets
