@@ -78,3 +78,15 @@ integral of a step it had just computed; now next_event hands the integral to _a
 the same (records with equal hashes on the mirror's runs listed in the study's text: cold_start_3p0
 and ref_out_of_range_low at the three parameter files, lol_phase_jump, rate_change, open_loop and
 integer_mode at tt).
+
+**The Plant written out** (model/loop.py at commit c710c66: next_event on local names, each band's
+phase integrals built once; the same floating-point operations in the same order). The 42 mirror
+runs of docs/studies/plant_records_hash.py (7 cases x 3 parameter files x 2 seed/offset pairs)
+gave equal hashes of every request, edge, snapshot and summary, 330 639 edges, largest difference
+0 s; the Plant's instructions a 5 000-cycle cold start 3 323 M -> 1 532 M (callgrind), the whole
+mirror run 1.38 -> 0.91 CPU-seconds (least of 6). The bench with one process (`python3
+benches/logic.py --workers 1`, 249 runs, on two cores of a loaded machine): 14.12 minutes and
+846 CPU-seconds before, 11.07 minutes and 662 CPU-seconds after, the same 249 case lines. Still
+past the bench's 10 minutes on one core: the mirror (about 0.6 CPU-s a cold start) and cocotb
+with Icarus (about 0.5) are most of what is left; on this machine's 8 cores the bench runs 4
+processes (default_workers) and ends in about 4 minutes.
