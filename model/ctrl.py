@@ -46,6 +46,7 @@ GEARS = 4                # the coarse part starts at shift k - GEARS (at least 0
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
+TRACK_DITHER = 1         # after trim_done (frac[4:0] != 0) the dither and the offset trim go on
 TRACK_GEAR = 2           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
                          # before the code's rounding (rudi_frac)
@@ -672,7 +673,8 @@ class RudiCtrl:
         # trim runs (armed, trim_done 0) the dither u (0 to 2 codes, 1/256 code) and, on the edges
         # whose pattern bit s is 1, the offset trim's positive part, on the others its negative
         # part; else 1/2 code (the rounding)
-        trimming = self.lms_arm_f and not self.trim_f
+        few = (self.frac_f & 31) == 0
+        trimming = self.lms_arm_f and not (self.trim_f and (few or not TRACK_DITHER))
         s_bit = (self.lfsr >> 15) & 1
         if trimming:
             o = self.ofs
@@ -709,10 +711,9 @@ class RudiCtrl:
         sel = (self.sh >> 2) & 1                    # edge j: the offset on its code was o+
         # after trim_done: tracking at shift k + TRACK_GEAR where the fraction uses 16 or more
         # residues (frac[4:0] != 0), else the word is held
-        few = (self.frac_f & 31) == 0
         upd = self.lms_run_f and not (self.trim_f and few)
         ofs = self.ofs
-        if self.lms_run_f and not self.trim_f and sel:
+        if self.lms_run_f and not (self.trim_f and (few or not TRACK_DITHER)) and sel:
             ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)
         sh = ((self.sh << 1) | (1 if (trimming and s_bit) else 0)) & 7
         step = dsg if upd else 0

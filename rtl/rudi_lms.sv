@@ -116,7 +116,7 @@ module rudi_lms (
     logic [2:0]  sh;             // the pattern bit (offset o+) of the codes of the last 3 edges
     logic [15:0] lfsr;           // the dither's and the pattern's source
 
-    wire               trimming = lms_arm && !trim_done;
+    wire               trimming = lms_arm && !(trim_done && few);   // dither on, but after trim_done where few
     wire               s_bit    = lfsr[15];
     wire        [8:0]  o_pos    = ofs[9] ? 9'd0 : ofs[8:0];
     wire signed [9:0]  o_negs   = -ofs;
@@ -181,7 +181,7 @@ module rudi_lms (
             m_q  <= m_sum[15:0];
             lfsr <= {lfsr[14:0], fbk};
             sh   <= {sh[1:0], trimming & s_bit};
-            if (lms_run && !trim_done && sel) begin
+            if (lms_run && !(trim_done && few) && sel) begin
                 if (e_r) ofs <= (ofs == OFS_MAX) ? OFS_MAX : ofs + 10'sd1;
                 else     ofs <= (ofs == -OFS_MAX) ? -OFS_MAX : ofs - 10'sd1;
             end
