@@ -42,12 +42,12 @@ TOL_SHIFT = 3            # WIN: a search tolerance above W >> TOL_SHIFT is refus
 L_MAX = (1 << 24) - 1
 EMA_SHIFT = 3
 COARSE_EDGES = 2048      # armed fb edges of the trim's coarse part (gears), then the fine part
-GEARS = 4                # the coarse part starts at shift k - GEARS (at least 0) and shifts one
+GEARS = 2                # the coarse part starts at shift k - GEARS (at least 0) and shifts one
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
 TRACK_DITHER = 1         # after trim_done (frac[4:0] != 0) the dither and the offset trim go on
-TRACK_GEAR = 2           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
+TRACK_GEAR = 0           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
                          # before the code's rounding (rudi_frac)
 ROUND_HALF = 128         # the add word outside the trim: 1/2 code, the rounding

@@ -125,12 +125,11 @@ module rudi_lms (
     assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
     assign gain_w = l_q[23:8];
 
-    // the shift of this update: k_set + 2 (at most 15) after trim_done, k_set - 4 + gear (at
-    // least 0) in the coarse part, k_set in the fine part
-    wire        [4:0]  k_tr  = {1'b0, k_set} + 5'd2;
+    // the shift of this update: k_set - 2 + gear (at least 0) in the coarse part, k_set in the
+    // part (gear 0 to 2), k_set in the fine part and after trim_done
     wire        [4:0]  k_co  = {1'b0, k_set} + {2'b00, gear};
-    wire        [3:0]  k     = trim_done ? (k_tr > 5'd15 ? 4'd15 : k_tr[3:0]) :
-                               coarse ? (k_co >= 5'd4 ? k_co[3:0] - 4'd4 : 4'd0) : k_set;
+    wire        [3:0]  k     = (coarse && !trim_done) ? (k_co >= 5'd2 ? k_co[3:0] - 4'd2 : 4'd0) :
+                               k_set;
 
     wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
     wire signed [16:0] d      = diff >>> k;                     // floor(diff / 2^k)
@@ -208,7 +207,7 @@ module rudi_lms (
                 if (cnt[7:0] == 8'hFF) begin         // a gear window's end
                     psg <= nsg;
                     net <= 27'sd0;
-                    if ((flip || gw) && gear < 3'd4) begin
+                    if ((flip || gw) && gear < 3'd2) begin
                         gear <= gear + 3'd1;
                         gw   <= 1'b0;
                     end else begin
