@@ -42,7 +42,7 @@ TOL_SHIFT = 3            # WIN: a search tolerance above W >> TOL_SHIFT is refus
 L_MAX = (1 << 24) - 1
 EMA_SHIFT = 3
 COARSE_EDGES = 2048      # armed fb edges of the trim's coarse part (gears), then the fine part
-GEARS = 2                # the coarse part starts at shift k - GEARS (at least 0) and shifts one
+GEARS = 3                # the coarse part starts at shift k - GEARS (at least 0) and shifts one
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows

@@ -125,10 +125,10 @@ module rudi_lms (
     assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
     assign gain_w = l_q[23:8];
 
-    // the shift of this update: k_set - 2 + gear (at least 0) in the coarse part, k_set in the
-    // part (gear 0 to 2), k_set in the fine part and after trim_done
+    // the shift of this update: k_set - 3 + gear (at least 0) in the coarse part (gear 0 to 3),
+    // k_set in the fine part and after trim_done
     wire        [4:0]  k_co  = {1'b0, k_set} + {2'b00, gear};
-    wire        [3:0]  k     = (coarse && !trim_done) ? (k_co >= 5'd2 ? k_co[3:0] - 4'd2 : 4'd0) :
+    wire        [3:0]  k     = (coarse && !trim_done) ? (k_co >= 5'd3 ? k_co[3:0] - 4'd3 : 4'd0) :
                                k_set;
 
     wire signed [16:0] diff   = $signed({1'b0, r_e, 8'h00}) - $signed({1'b0, m_q});
@@ -207,7 +207,7 @@ module rudi_lms (
                 if (cnt[7:0] == 8'hFF) begin         // a gear window's end
                     psg <= nsg;
                     net <= 27'sd0;
-                    if ((flip || gw) && gear < 3'd2) begin
+                    if ((flip || gw) && gear < 3'd3) begin
                         gear <= gear + 3'd1;
                         gw   <= 1'b0;
                     end else begin

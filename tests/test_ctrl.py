@@ -284,7 +284,7 @@ def test_lms_sign_matters():
 
 
 def test_lms_step_register():
-    """k sets the step: in the coarse part's first gear (shift k - 4) k = 8 moves 4 times as fast
+    """k sets the step: in the coarse part's first gear (shift k - 3) k = 8 moves 4 times as fast
     as k = 10 while the sign is clear."""
     _, t10 = lms_run(150.0, 130.0, cycles=350, k=10)
     _, t8 = lms_run(150.0, 130.0, cycles=350, k=8)
@@ -309,7 +309,7 @@ def armed_steps(k=6, cycles=3600, g0=140.0, **kw):
 
 
 def test_lms_gears_then_fine_and_done_timing():
-    """The coarse part (2048 armed fb edges) starts at shift k - 4 and only ever shifts finer,
+    """The coarse part (2048 armed fb edges) starts at shift k - 3 and only ever shifts finer,
     one gear at a time, at most 512 edges a gear; then shift k; trim_done not before 3072 edges,
     where the gain is loaded with the window's mean (one step, not bounded by 2^(1-k)); after
     it the gain word is held."""
@@ -317,21 +317,22 @@ def test_lms_gears_then_fine_and_done_timing():
     log, _, _ = armed_steps(k=k, cycles=4400, g0=120.0)
     gears = [e[3] for e in log[:2048]]
     assert gears[0] == 0 and all(0 <= b - a <= 1 for a, b in zip(gears, gears[1:]))
-    assert all(gears[i] >= i // 512 for i in range(2048)), gears[::256]
+    assert all(gears[i] >= min(i // 512, mc.GEARS) for i in range(2048)), gears[::256]
+    assert max(gears) == mc.GEARS == 3
     first = max(e[1] for e in log[1:256])
-    assert first <= 2.0 ** (1 - (k - 4)), first
+    assert first <= 2.0 ** (1 - (k - 3)), first
     assert all(e[4] == 0 for e in log[2049:]) and all(e[4] == 1 for e in log[:2047])
     done = [e[2] for e in log]
     assert 1 not in done[:3071] and 1 in done, done.index(1) if 1 in done else None
     t = done.index(1)
     fine = max(e[1] for e in log[2050:t])
-    assert fine <= 2.0 ** (1 - k) and 8.0 < first / fine < 32.0, (first, fine)
+    assert fine <= 2.0 ** (1 - k) and 4.0 < first / fine < 16.0, (first, fine)
     after = max(e[1] for e in log[t + 1:])
     assert after == 0.0 and len(log) - t > 500, after
 
 
 def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
-    """frac[4:0] != 0 (16 or more residues): after trim_done the LMS goes on at shift k + 2;
+    """frac[4:0] != 0 (16 or more residues): after trim_done the LMS goes on at shift k (dither on);
     frac[4:0] = 0 (96/256, 8 residues: the test above) it holds the word."""
     k = 6
     log, _, _ = armed_steps(k=k, cycles=4400, g0=140.0, frac=97)
@@ -339,7 +340,7 @@ def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
     assert 1 in done
     t = done.index(1)
     after = [e[1] for e in log[t + 1:]]
-    assert len(after) > 500 and 0.0 < max(after) <= 2.0 ** (1 - (k + 2)), max(after)
+    assert len(after) > 500 and 0.0 < max(after) <= 2.0 ** (1 - k), max(after)
 
 
 def test_lms_done_loads_the_window_mean():
