@@ -47,6 +47,7 @@ GEARS = 3                # the coarse part starts at shift k - GEARS (at least 0
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
 TRACK_DITHER = 1         # after trim_done (frac[4:0] != 0) the dither and the offset trim go on
+                         # (0: they stop at trim_done, as before; a study switch)
 TRACK_GEAR = 0           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
                          # before the code's rounding (rudi_frac)

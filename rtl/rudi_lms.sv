@@ -16,20 +16,24 @@
 // to 20 cycles in the loop model, and the longer mean keeps more of it in the data.
 // In integer mode r = 0; frac = 0 gives no information and the sequencer does not run the LMS.
 // Step schedule (s, k = LMS[3:0]), counted in armed fb edges from lms_arm's rise or a GAIN write:
-// - coarse part, 2048 edges, in gears: s = k - 4 + gear (at least 0), gear 0 to 4. At the end of
+// - coarse part, 2048 edges, in gears: s = k - 3 + gear (at least 0), gear 0 to 3. At the end of
 //   each 256-edge gear window the window's net (sum of d) is compared with the last window's:
 //   a reversal of its sign, or a second window in the same gear, shifts one gear finer. So the
-//   coarse part moves the gain 16 times as fast as the fine step at first (near an integer,
+//   coarse part moves the gain 8 times as fast as the fine step at first (near an integer,
 //   where the pattern's error shows only for some 10 to 20 cycles after each residue wrap, once
-//   in 256 cycles, a 10 % start needs that) and is at s = k by its end;
+//   in 256 cycles, a 10 % start needs that) and is at s = k by its end. (From k - 4, 16 times,
+//   the loop's noise in a cold start swung the gain by up to 2 % in the first gears near an
+//   integer, and the fine part did not bring it back by 20 us; from k - 2 a 5 % start near an
+//   integer was not trimmed by the first fine window: docs/notes/logic-lms-start-phase.md.)
 // - fine part: s = k, in windows of DONE_N = 1024 armed edges, until trim_done (below);
-// - after trim_done (no dither, no offset pattern): where the fraction uses 16 or more residues
-//   (few = 0, frac[4:0] != 0) the LMS goes on at s = k + 2 (at most 15), a slow tracking that
-//   near an integer, where the trim's information is sparse, still takes the word closer; where
-//   it uses fewer (few = 1: 1/2, 1/4, 96/256 ...) the word is held: without the dither the code
-//   round(r G) takes few values and is the same over a step of G (1/(G/2), some 1.3 %, at 1/2),
-//   over which a tracking LMS wandered (model, no noise, the pump's up current 2 % low: 0.73 %
-//   at 12 + 128/256).
+// - after trim_done: where the fraction uses 16 or more residues (few = 0, frac[4:0] != 0) the
+//   LMS goes on at s = k with the dither and the offset trim on (the trim goes on: without the
+//   dither the code round(r G) near an integer wandered over the rounding's step, 0.59 % at
+//   ss_hot 12 + 2/256, noise off); where it uses fewer (few = 1: 1/2, 1/4, 96/256 ...) the
+//   dither and the offset pattern stop and the word is held: the code round(r G) takes few
+//   values and is the same over a step of G (1/(G/2), some 1.3 %, at 1/2), over which a
+//   tracking LMS wandered (model, no noise, the pump's up current 2 % low: 0.73 % at
+//   12 + 128/256).
 // After a relock (lms_fine = 1 while disarmed: rudi_ctrl's warm, set when the gain word was
 // rescaled by N_old / N_new) the trim starts in its fine part: the rescaled word is within its
 // reach, and the coarse part's wander would undo it.
@@ -40,9 +44,9 @@
 // held until lms_arm falls or GAIN is written. Edges where the LMS does not run (lock = 0) add
 // nothing. Earliest: 3072 edges after arming (1024 after a relock).
 // The add word (dither, to rudi_frac, 1/256 code, added to r G before the code's rounding):
-// while lms_arm = 1 and trim_done = 0 it is u + o_s, u = lfsr[8:0] (0 to 2 codes, uniform, sub-
-// LSB: the mean code is r G + 1/2 + o_s, linear in G, where a dither added after the rounding
-// left G free to wander over a step of round(r G): at 1/2 (two codes) that step is 1/(G/2), some
+// while lms_arm = 1 and not (trim_done and few) it is u + o_s, u = lfsr[8:0] (0 to 2 codes,
+// uniform, sub-LSB: the mean code is r G + 1/2 + o_s, linear in G, where a dither added after
+// the rounding left G free to wander over a step of round(r G): at 1/2 (two codes) that step is 1/(G/2), some
 // 1.3 %, and the gain that the trim ended at followed the residues the start left); o_s the
 // offset trim's part for this edge (below). Else 128 (1/2 code: code = round(r G)).
 // Offset trim: the loop locks where the pump's charge balances, early flips at its own threshold;
@@ -105,7 +109,7 @@ module rudi_lms (
     logic        e_r;            // e_q and r_e on the rising fb edge: the pair that an update uses
     logic [7:0]  r_e;
     logic        coarse;         // the trim's coarse part (its gears)
-    logic [2:0]  gear;           // coarse shift k - 4 + gear (at least 0)
+    logic [2:0]  gear;           // coarse shift k - 3 + gear (at least 0)
     logic [1:0]  psg;            // sign of the last gear window's net: 0 none, 1 up, 2 down
     logic        gw;             // gear windows already run in this gear (a gear runs 1 or 2)
     logic [10:0] cnt;            // armed fb edges: coarse part, then the trim_done window
@@ -116,7 +120,7 @@ module rudi_lms (
     logic [2:0]  sh;             // the pattern bit (offset o+) of the codes of the last 3 edges
     logic [15:0] lfsr;           // the dither's and the pattern's source
 
-    wire               trimming = lms_arm && !(trim_done && few);   // dither on, but after trim_done where few
+    wire               trimming = lms_arm && !(trim_done && few);   // the dither and pattern on
     wire               s_bit    = lfsr[15];
     wire        [8:0]  o_pos    = ofs[9] ? 9'd0 : ofs[8:0];
     wire signed [9:0]  o_negs   = -ofs;
