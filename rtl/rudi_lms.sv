@@ -47,8 +47,8 @@
 // while lms_arm = 1 and not (trim_done and few) it is u + o_s, u = lfsr[8:0] (0 to 2 codes,
 // uniform, sub-LSB: the mean code is r G + 1/2 + o_s, linear in G, where a dither added after
 // the rounding left G free to wander over a step of round(r G): at 1/2 (two codes) that step is
-// 1/(G/2), some 1.3 %, and the gain that the trim ended at followed the residues the start left); o_s the
-// offset trim's part for this edge (below). Else 128 (1/2 code: code = round(r G)).
+// 1/(G/2), some 1.3 %, and the gain that the trim ended at followed the residues the start
+// left); o_s the offset trim's part for this edge (below). Else 128 (1/2 code: code = round(r G)).
 // Offset trim: the loop locks where the pump's charge balances, early flips at its own threshold;
 // the two are apart by a pump mismatch times the PFD's reset pulse, the PFD's and the sampler's
 // own offsets (0.4 to 6 ps), and a constant code offset cannot close that: the loop absorbs it
