@@ -137,3 +137,54 @@ span differ from the mean LSB the benches judge against (end-point slope +0.23 %
 some -0.2 to -0.3 % at ss_hot. Not met: the gain error within 0.5 % with margin near an integer
 at every start phase and seed. The trim's time is unchanged (trim_done at the earliest 3072
 cycles after TRACK; the logic bench's cold starts end their trim at 15.5 to 17.8 us).
+
+## Near an integer: the coarse part's swing and the tracking after trim_done
+
+**Seen** (model; logic of commit 9c2ec00). The trim rows (model/rows.py trim_rows, noise off,
+every point of each file, GAIN 5 % off either way): worst gain error 0.586 % at ss_hot (12+2/256
+from -5 %: 0.234 % at trim_done, 0.586 % over the record after it), 0.200 % at tt, 0.145 % at
+ff_cold; worst spur -39.5 / -40.5 / -44.9 dBc (ss_hot / tt / ff_cold). The logic bench (RTL in
+Icarus on the loop model's Plant, noise on) missed 13 of 249 runs, 12 of them cold_start_4p0
+(15+255/256) on the gain word at 20 us (tt -0.54 to +0.69 %, ss_hot seed 3 -0.88 to -1.35 %,
+ff_cold -0.60 %).
+
+**Causes** (mirror runs of the logic bench's cold start, 15+255, offsets 0 to 3, seeds 1 to 3,
+three files, gain every 250 cycles; side script not kept):
+1. The cold start writes the right gain, and the coarse part's first gears (16 times the fine
+   step) swung it by up to 2 % under the loop's noise; the first fine window then balanced
+   (trim_done at its earliest, 3072 edges) wherever the gain was, some 0.5 to 1.4 % off, and the
+   tracking at 2^-(k+2) did not bring it back by 20 us (ss_hot seed 3 stayed at -1.1 to -1.5 %
+   from 9 to 20 us). With the tracking at 2^-k instead, the word kept moving (worst 0.65 %).
+2. Noise off, the tracking after trim_done ran without the dither: near an integer the code
+   round(r G) wandered over the rounding's step (ss_hot 12+2: 0.23 % at trim_done, 0.59 % over
+   the record).
+
+**Fix** (rtl/rudi_lms.sv, model/ctrl.py): the coarse part starts at shift k - 3 (gears 0 to 3,
+8 times the fine step; it was k - 4, 16 times); after trim_done, where frac[4:0] != 0, the LMS
+goes on at shift k with the dither and the offset trim on (it was k + 2 without them); where
+frac[4:0] = 0 the word is held and the dither stops, as before.
+
+**Tried** (mirror, the 36 cold starts above; worst |gain| at 20 us, runs over 0.5 %): before
+1.36 % (11); dither kept after trim_done alone 1.36 % (RTL, the same misses); coarse from k - 3
+1.07 %; from k - 2 1.06 %; the mean's time constant 16 cycles 1.61 %, 4 cycles 1.08 %; tracking
+at k (with the dither) 0.65 %; at k + 1 over 1 %; coarse from k - 2 with tracking at k 0.54 % (1)
+but its trim rows at trim_done 1.21 % (ss_hot 12+1 from +5 %: the coarse part no longer covers
+a 5 % start near an integer before the first fine window balances); coarse from k - 3 with
+tracking at k 0.54 % (1): kept.
+
+**Figures after** (model; logic of commit 09965f1):
+- Trim rows (`python3 -c "import json; from model import rows; r = rows.trim_rows(json.load(
+  open('model/params/C.json'))); print(r['gain_error_pct'], r['gain_worst'], r['spur_dbc'])"`):
+  worst gain error 0.276 % at ss_hot (12+129 from -5 %), 0.249 % at tt (15+255 from -5 %),
+  0.164 % at ff_cold (15+255 from -5 %), both ways (at trim_done and over the record) at every
+  point and start; near an integer (12+1, 12+2, 15+254, 15+255) at most 0.25 %; trim_done in
+  every case. Worst spur -43.9 / -46.4 / -50.4 dBc (before -39.5 / -40.5 / -44.9): the dither
+  now runs in the record, and the spur is still 8.9 dB inside -35 dBc at ss_hot.
+- Logic bench (`python3 benches/logic.py --workers 2`, the 249 runs of `signoff sim
+  signoff/rudi.toml logic`): 3 misses, RTL and mirror the same at every edge in every run:
+  cold_start_4p0[tt,1,3] +0.54 %, cold_start_3p0[ss_hot,3,3] -0.51 %, rate_change[ss_hot,1,3]
+  -0.52 %. trim_done times unchanged (15.5 to 16.5 us in the cold starts). 919 CPU-s in the runs.
+
+**Not met.** The gain word within 0.5 % with margin in every logic bench run: three runs at
+0.51 to 0.54 %, all seed 3 or tt seed 3 near an integer or after a rate change; the spread near an
+integer at 20 us is still some +-0.5 % over seeds (trim noise from one fine window).
