@@ -188,3 +188,9 @@ tracking at k 0.54 % (1): kept.
 **Not met.** The gain word within 0.5 % with margin in every logic bench run: three runs at
 0.51 to 0.54 %, all seed 3 or tt seed 3 near an integer or after a rate change; the spread near an
 integer at 20 us is still some +-0.5 % over seeds (trim noise from one fine window).
+The test of the trim rows' spur band (tests/test_trim_spur_band.py, the one-step fraction's
+spur is its fundamental) fails on its premise: with the dither on after trim_done the largest
+spur of its run (hand-written example file, 12+1/256 from +5 %, noise off) is a bin of the
+dither's and the tracking's wander at 2.197 MHz, -46.6 dBc, not the pattern's fundamental at
+976.6 kHz (-46.8 dBc before). Kept with the dither stopped at trim_done and the tracking at k the
+trim rows reach 0.66 % again (ss_hot 12+2 over the record) and the cold starts 0.62 %.
