@@ -194,3 +194,7 @@ spur of its run (hand-written example file, 12+1/256 from +5 %, noise off) is a 
 dither's and the tracking's wander at 2.197 MHz, -46.6 dBc, not the pattern's fundamental at
 976.6 kHz (-46.8 dBc before). Kept with the dither stopped at trim_done and the tracking at k the
 trim rows reach 0.66 % again (ss_hot 12+2 over the record) and the cold starts 0.62 %.
+The same file's gain-reference test fails for the same reason: the record's codes now reach
+165 (the dither's 2 codes and the offset pattern on top of round(r G)), above its bound of 1.02
+times the ideal word (162.2). Both tests stay in as misses (`python3 -m pytest -q`: 2 failed,
+677 passed).
