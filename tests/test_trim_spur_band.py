@@ -18,18 +18,21 @@ def run_12_1():
     return params, rows.trim_run(params, 12, 1, 0.05)
 
 
-def test_spur_of_a_one_step_fraction_is_its_fundamental(run_12_1):
+def test_spur_band_of_a_one_step_fraction(run_12_1):
     """N = 12 + 1/256 from a gain word 5 % high, noise off: the accumulator's residue repeats
-    every 256 reference cycles (r_j = j / 256 mod 1), so every spur of the edges' phase lies on a
-    multiple of fref / 256 = 976.5625 kHz, and the pattern's fundamental, 976.6 kHz, lies inside
-    the row's band (from 400 kHz) and is its largest spur. A band that starts above it (4 MHz)
-    reports a harmonic at 4.88 MHz or above instead."""
+    every 256 reference cycles (r_j = j / 256 mod 1), so the pattern's fundamental is fref / 256 =
+    976.5625 kHz, inside the row's band (from 400 kHz; a band from 4 MHz would leave it out).
+    After trim_done the LMS tracks on with its dither and offset trim at this fraction
+    (frac[4:0] != 0: rtl/rudi_lms.sv), so the record is not periodic in 256 cycles and its
+    largest spur need not be the fundamental: it must lie in the band, and the band must hold
+    the fundamental."""
     sp, ge, _ = run_12_1[1]
     assert ge["trim_done"]
     fund = 250e6 / 256
-    assert abs(sp["f_hz"] - fund) < sp["rbw_hz"]
-    assert -60.0 < sp["dbc"] < -35.0               # -45.9 dBc with this file
     assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
+    assert sp["band_hz"][0] < fund < sp["band_hz"][1]
+    assert sp["band_hz"][0] <= sp["f_hz"] <= sp["band_hz"][1]
+    assert -60.0 < sp["dbc"] < -35.0               # -46.6 dBc at 1.22 MHz with this file
 
 
 def test_gain_reference_of_a_trim_run(run_12_1):
@@ -48,4 +51,6 @@ def test_gain_reference_of_a_trim_run(run_12_1):
     assert ge["pct_record_endpoint"] == pytest.approx(
         abs(ge["gain"] / ge["ideal"] - 1) * 100, rel=1e-12, abs=0)
     lo, hi, n = ge["codes"]
-    assert lo == 0 and 0.98 * ge["ideal"] < hi < 1.02 * ge["ideal"] and n >= hi - 1
+    # the codes span 0 to about G, and over it by the tracking's dither (up to 2 codes) and the
+    # offset trim's o+ edges (165 with this file against G = 159.0)
+    assert lo == 0 and 0.98 * ge["ideal"] < hi < 1.06 * ge["ideal"] and n >= hi - 1
