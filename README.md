@@ -194,9 +194,12 @@ circuits/       one block a file: pfd cp lpf vco mmd dtc bias phase_buf; rudi.sp
 benches/        vco dtc model loop phases power logic flow (sign-off benches), blocks mmd (block
                 checks), loop_int (the loop in integer mode, --mode int of loop.py),
                 noise_vco noise_cp noise_dtc (noise estimates, called by bench model), spice.py
-                (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/
+                (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/,
+                mismatch.py (per-fin mismatch of the pump, its bias and the PFD: bench mismatch,
+                and called by bench model)
 rtl/            rudi_ctrl and its parts, one module a file; rudi_ctrl_cosim (d_cosim wrapper);
-                rudi_accum (the first accumulator, kept for benches/cosim)
+                rudi_accum (the first accumulator, kept for benches/cosim); CROSSINGS.md (every
+                clock-domain crossing and reset, how and why it is safe)
 model/          loop.py (the edge-by-edge model), ctrl.py (the logic's mirror), linear.py, noise.py,
                 rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements),
                 cli.py, plots.py, __main__.py (the command line); params/ (the parameter files)
@@ -271,14 +274,22 @@ with their best figures and attempts):
   pass 2's own feedback edges, aims a vctrl offset at the slow mode and settles for the model's
   count opened the window inside 3 DTC LSB at every corner, but ff_cold's pass 2 alone took 52.6
   minutes, past the bench's 50 (docs/notes/loop-settling.md; signoff/pending, loop_settled).
-- The DTC's residual gain error after the trim is thin at ss_hot (0.471 % against 0.5 in the CI
-  run of 9551ec1, model; 0.487 % with doubled wires; the rebuilt trim reads 0.35 % there in
-  mirror runs of the trim rows). Over start phases and seeds the trimmed gain near an integer
-  still spreads by about +-0.5 % and reaches 0.93 % (model, noise on, 20 us), while at 1/2 it no
-  longer hangs on the start (docs/notes/logic-lms-start-phase.md,
-  docs/notes/logic-lms-offset-trim.md). The logic bench runs every case at the three parameter
-  files and the cold starts, the rate change and the LMS cases at 4 write offsets and 3 noise
-  seeds (docs/notes/logic-bench-runs.md). The other benches run one start phase.
+- The DTC gain trim was rebuilt twice (docs/notes/logic-lms-start-phase.md,
+  docs/notes/logic-lms-offset-trim.md): at 1/2 it no longer hangs on the start's phase, and the
+  model bench's trim rows, over a static screen of every fraction and trim runs of the worst and of
+  near-integer and near-half ones from both gain starts, read 0.249 / 0.276 / 0.164 % at tt /
+  ss_hot / ff_cold (model/rows.py on model/params/*.json, commit 187a9eb; docs/notes/
+  trim-rows-every-fraction.md). The logic bench runs every case at the three parameter files and
+  the cold starts, the rate change and the LMS cases at 4 write offsets and 3 noise seeds (249
+  runs, docs/notes/logic-bench-runs.md); near an integer the gain at 20 us still spreads by about
+  +-0.5 % over seeds, and 3 runs miss 0.5 % (0.51 to 0.54 %): they stand as listed misses
+  (tests/cases/logic_listed_misses.txt; signoff/pending, logic_listed_misses). On two cores the
+  bench takes about 11 minutes with one process, past its 10 (signoff/pending, bench_budgets).
+- Mismatch of the pump, its bias and the PFD read per fin (benches/mismatch.py, 8 seeds, also run
+  inside the model bench): the weak-inversion mirrors give up/down mismatches up to 40 / 21 / 56 %
+  (tt / ss_hot / ff_cold) and lock points up to 24 / 13 / 37 ps from early's threshold; with the
+  worst draw the model's trim reads 8.6 % and -24.3 dBc at tt, the project's own figures
+  (docs/notes/mismatch-pump-lock.md; signoff/pending, trim_mismatch).
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the
   VCO's lowest frequency at ff_cold is 6 % inside its limit; a larger band unit fixes the second
