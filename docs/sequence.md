@@ -73,6 +73,16 @@ the LMS read early, which the fraction's uncancelled error (up to a VCO period, 
 would turn into the residue's pattern; the LMS starts in TRACK, once the lock detector has seen
 lock.
 
+Model figures of the present logic (`signoff sim signoff/rudi.toml logic` at commit 18e450b plus
+the listed misses, RTL and mirror alike; write offset 0, noise seed 1), cold starts at 3.004,
+3.594 and 3.996 GHz: model/params/tt.json lock at 3.96, 3.704 and 3.448 us, trim_done at 16.27,
+16.02 and 15.76 us, the gain word at 20 us -0.44, -0.01 and -0.33 %; ss_hot.json lock at 4.472,
+4.728 and 3.192 us, trim_done at 16.78, 17.04 and 15.5 us, -0.40, -0.15 and +0.10 %; ff_cold.json
+lock at 3.448, 3.448 and 3.192 us, trim_done at 15.76, 15.76 and 15.5 us, +0.13, -0.08 and
++0.21 %. Over the bench's 249 runs (4 write offsets and 3 seeds of these cases) 3 miss the gain's
+0.5 % at seed 3 (tests/cases/logic_listed_misses.txt). The figures below are earlier runs, each
+with its commit.
+
 Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
 the tt corner's parameter file from the schematic block runs, with the request and acknowledge
 into the fb domain, its reset synchroniser and band 8 after reset (`signoff sim
@@ -157,6 +167,11 @@ relock path at the next rising clk_ref edge:
   fine part only (no coarse part after a relock: docs/registers.md).
 - band_ovr = 1: the band stays CTRL.band, the loop stays closed (ACQ), the lock detector starts
   again.
+
+Model figures of the present logic (the same run, offset 0, seed 1): relock 3.696 us after the
+RATE write at tt (band 9 to 6, gain -0.03 %), 4.464 us at ss_hot (band 4 to 2, -0.13 %), 3.44 us
+at ff_cold (band 14 to 9, +0.17 %), no lol; integer mode locks at 3.7 / 4.212 / 3.444 us and the
+direct start at 2.592 / 3.876 / 2.336 us. Earlier runs, each with its commit:
 
 Model figures (logic bench, case rate_change, 3.200 to 3.913 GHz). With the tt example
 file (band 9 to 5): lock again 3.18 us after the RATE write, the least the path allows
