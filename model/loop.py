@@ -595,126 +595,38 @@ class Plant:
             return f if f > 1e8 else 1e8
 
         # The phase integrals of one step over [0, s] (_phase: 3-point Gauss-Legendre on
-        # f_vco(v2)), the points written out: acc starts at 0.0 there, and 0.0 + w f = w f.
+        # f_vco(v2)), the three points written out, each through fv: acc starts at 0.0 there,
+        # and 0.0 + w f = w f. (fv inlined at each point cost the same CPU to 1 %, 0.898 against
+        # 0.893 s a 5 000-cycle mirror run, and the same records: not inlined.)
         def phase(s, q0, dd, dinf, i, df):
             """_phase, "p" coefficients (the pump on)."""
             v = (q0 + i * (gx0 * s) + c1 * (dinf + dd * exp(-(gx0 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc = gw0 * (f if f > 1e8 else 1e8)
+            acc = gw0 * fv(v)
             v = (q0 + i * (gx1 * s) + c1 * (dinf + dd * exp(-(gx1 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw1 * (f if f > 1e8 else 1e8)
+            acc += gw1 * fv(v)
             v = (q0 + i * (gx2 * s) + c1 * (dinf + dd * exp(-(gx2 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw2 * (f if f > 1e8 else 1e8)
+            acc += gw2 * fv(v)
             return (acc + df) * s
 
         def phase0(s, q0, dd, dinf, i, df):
             """phase() with no pump current (i = 0.0, dinf = 0.0): the terms in i and dinf
             are exact zeros, left out."""
             v = (q0 + c1 * (dd * exp(-(gx0 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc = gw0 * (f if f > 1e8 else 1e8)
+            acc = gw0 * fv(v)
             v = (q0 + c1 * (dd * exp(-(gx1 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw1 * (f if f > 1e8 else 1e8)
+            acc += gw1 * fv(v)
             v = (q0 + c1 * (dd * exp(-(gx2 * s) / tau))) / ct
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw2 * (f if f > 1e8 else 1e8)
+            acc += gw2 * fv(v)
             return (acc + df) * s
 
         def phase_h(s, x0, l0, l1, a0, a1, df):
             """_phase, "h" coefficients (hold)."""
             v = x0 + a0 * exp(l0 * (gx0 * s)) + a1 * exp(l1 * (gx0 * s))
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc = gw0 * (f if f > 1e8 else 1e8)
+            acc = gw0 * fv(v)
             v = x0 + a0 * exp(l0 * (gx1 * s)) + a1 * exp(l1 * (gx1 * s))
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw1 * (f if f > 1e8 else 1e8)
+            acc += gw1 * fv(v)
             v = x0 + a0 * exp(l0 * (gx2 * s)) + a1 * exp(l1 * (gx2 * s))
-            if vt0 < v < vt1:
-                x = (v - vt0) / dvt
-                k = int(x)
-                if k > kmax:
-                    k = kmax
-                f = tab[k] + (x - k) * dtab[k]
-            elif v <= vt0:
-                f = tab0 + (v - vt0) * sl0
-            else:
-                f = tabn + (v - vt1) * sl1
-            acc += gw2 * (f if f > 1e8 else 1e8)
+            acc += gw2 * fv(v)
             return (acc + df) * s
 
         return fv, phase, phase0, phase_h

@@ -655,7 +655,7 @@ def by_gain(s):
 TRIM_POINTS = ((12, 1), (12, 2), (15, 254), (15, 255), (12, 127), (12, 128), (12, 129))
 TRIM_SCREEN_SPUR = 4               # the screen's worst by its spur estimate, added
 TRIM_SCREEN_GAIN = 1               # and its worst by the local slope's pull on the gain (the
-                                   # two-residue fractions, k/2 at every nint, lead it at every
+                                   # two-residue fractions, k/2 at every nint, top it at every
                                    # corner: one more of them adds little to 12+128/256)
 GAIN_REFERENCE = "local"           # the row's gain error is against the local-slope gain (one
                                    # VCO period in the slope of delay against code over the codes

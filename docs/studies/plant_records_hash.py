@@ -11,9 +11,9 @@ request the schedule sent to the logic (edge kind, early value, write), the reco
 fb edge times (repr, so every bit), its snapshots and summary and the run's extra; OUT.json gets
 the hashes and the edge times, for an edge-by-edge comparison of two copies (--compare: the
 runs whose hashes differ and the largest difference of an edge time between the two).
-The old copy of model/loop.py for a comparison: git show COMMIT:model/loop.py > /tmp/loop_old.py."""
+The old copy of model/loop.py for a comparison: git show COMMIT:model/loop.py > OLD_LOOP.py (any
+folder outside the checkout)."""
 import hashlib
-import importlib.util
 import json
 import sys
 import time
@@ -37,13 +37,10 @@ if sys.argv[1] == "--compare":
         len(a), n, len(differ), differ, worst))
     sys.exit(1 if differ else 0)
 sys.path.insert(0, str(ROOT))
-import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "docs" / "studies"))
+from loop_copy import use_loop  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("model.loop", sys.argv[1])
-loop = importlib.util.module_from_spec(spec)
-sys.modules["model.loop"] = loop
-spec.loader.exec_module(loop)
-model.loop = loop
+use_loop(sys.argv[1])
 
 from tests.cocotb import cases as cc  # noqa: E402
 

@@ -6,7 +6,6 @@ them and in full (repr, every bit):
 
 LOOP_PY is put in place of model.loop before the rows are made; two copies give the same rows
 when the two outputs are the same but their cpu line."""
-import importlib.util
 import json
 import sys
 import time
@@ -14,13 +13,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "docs" / "studies"))
+from loop_copy import use_loop  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("model.loop", sys.argv[1])
-loop = importlib.util.module_from_spec(spec)
-sys.modules["model.loop"] = loop
-spec.loader.exec_module(loop)
-model.loop = loop
+use_loop(sys.argv[1])
 
 from model import rows  # noqa: E402
 

@@ -767,7 +767,7 @@ def run_mirror(case, params, seed=1, offset=0):
 class Lockstep:
     """The mirror beside another logic (the RTL) on the same requests: check(req, got) compares
     the other's answer with the mirror's. The first difference is kept (the reference edge of
-    the run, lead-in included, the request, the outputs that differ) and the mirror stops
+    the run, the idle edges of its write offset included, the request, the outputs that differ) and the mirror stops
     there (its answers never drive the Plant)."""
 
     def __init__(self):
