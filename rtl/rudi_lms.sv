@@ -184,7 +184,7 @@ module rudi_lms (
             m_q  <= m_sum[15:0];
             lfsr <= {lfsr[14:0], fbk};
             sh   <= {sh[1:0], trimming & s_bit};
-            if (lms_run && !(trim_done && few) && sel) begin
+            if (upd && sel) begin
                 if (e_r) ofs <= (ofs == OFS_MAX) ? OFS_MAX : ofs + 10'sd1;
                 else     ofs <= (ofs == -OFS_MAX) ? -OFS_MAX : ofs - 10'sd1;
             end
