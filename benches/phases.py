@@ -8,8 +8,9 @@ SIGNOFF_DIR (the run folder), SIGNOFF_VDD and SIGNOFF_VT_SIGMA set.
 
 What is simulated, as the macro (circuits/rudi.sp) connects it:
   bias (en = 1) --ib_vco--> vco --p0..p7--> phase_buf --ck0..ck7--> lane_in x 8 (benches/lanes.sp),
-  and ck0 also --> clk_in_load (the divider's and the DTC's clock inputs). The bias cell's other two
-  outputs end in ib_sink (benches/drivers.sp), as the pump's and the DTC's diodes end them. The band
+  and the phase_buf's clock chain od (ckd) --> clk_in_load (the divider's and the DTC's clock
+  inputs). The bias cell's other two outputs end in ib_sink (benches/drivers.sp), as the pump's
+  and the DTC's diodes end them. The band
   bits come from constant logic levels through the band line driver (lg_drv_band of
   benches/drivers.sp); vctrl is held by a source,
   as the loop filter holds it at lock. Every ring node carries the macro's {cwire} besides the
@@ -26,16 +27,21 @@ The lock points, found at this corner with short runs (nothing is read from anot
 
 Mismatch: SEEDS fixed seeds (1..SEEDS). For each seed a copy of the cells' netlist is written in
 which every transistor of the vco, the phase_buf and the bias cell (the ring, the latch, the
-band's MOS capacitors, the footers, the buffers and the bias reference; 102 devices today, printed
-as devices_mismatched) carries an instance parameter delvtrand drawn from numpy's
-default_rng(seed) as a Gaussian of sigma SIGNOFF_VT_SIGMA (20 mV at every corner, as the
-specification gives the mismatch: one threshold offset sigma, not scaled by device size or fin
-count). The bench's loads (lane inputs, clk_in_load,
-ib_sink, the band drivers) stay nominal: they are not part of the IP. The same seed gives the same
-draw at both frequencies (one die at two rates) and at every corner. In ngspice 45 with the kit's
-OSDI BSIM-CMG model, delvtrand is an instance parameter that shifts the threshold down by its value
-for both polarities (+20 mV gives the current of a 20 mV larger |Vgs|); a small check deck showed it
-(docs/notes/phases-delvtrand.md). Each draw's sign is random, so the direction does not matter here.
+band's MOS capacitors, the footers, the buffers and the bias reference; printed as
+devices_mismatched) carries an instance parameter delvtrand, a Gaussian of sigma
+SIGNOFF_VT_SIGMA / sqrt(fins), fins = nfin x nf x m of the instance. That is the project's reading
+of the specification's mismatch (a 20 mV sigma threshold offset, read as that of one fin at the
+20 nm gate, as FinFET mismatch is quoted per fin, and scaled by Pelgrom's area law: the fins'
+offsets average; a longer gate is not credited). The draws come from numpy's
+default_rng((seed, crc32(cell name))), one stream a cell in the order of the cell's devices,
+through the same function as bench mismatch (benches/mismatch.py draw()). The bench prints the
+per-fin sigma and the smallest and largest instance sigma. The bench's loads (lane inputs,
+clk_in_load, ib_sink, the band drivers) stay nominal: they are not part of the IP. The same seed
+gives the same draw at both frequencies (one die at two rates) and at every corner. In ngspice 45
+with the kit's OSDI BSIM-CMG model, delvtrand is an instance parameter that shifts the threshold
+down by its value for both polarities (+20 mV gives the current of a 20 mV larger |Vgs|); a small
+check deck showed it (docs/notes/phases-delvtrand.md). Each draw's sign is random, so the
+direction does not matter here.
 
 Each seed at each lock point is re-locked to the target frequency, as the loop (and the band
 search) would re-lock the die: the offsets of the bias cell and the VCO's footers move each die's
@@ -82,6 +88,8 @@ Figures printed (name = number), all from the schematic:
   settle_drift_deg           largest change of any pair's mean spacing between the first and the
                              second half of a run's window (a check that the ring had settled)
   devices_mismatched         transistors that carry a delvtrand draw
+  vt_sigma_per_fin_mv, instance_sigma_min_mv, instance_sigma_max_mv   the draw's sigma of one
+                             fin, and of the largest and the smallest instance
   cpu_minutes                ngspice CPU time of all the bench's runs
 It exits non-zero when a run fails (spice.run reads the log), an edge set is garbled or a figure
 can't be measured.
@@ -104,7 +112,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import mismatch, spice  # noqa: E402
 from model import measure, spacing  # noqa: E402
 
 TARGETS = (("3ghz", 3.0e9), ("4ghz", 4.0e9))
@@ -144,8 +152,10 @@ CK = " ".join("ck%d" % k for k in range(8))
 # ---------------------------------------------------------------------------------------------
 
 def device_lines(text, cells=MISMATCH_CELLS):
-    """Indices of the last line of every transistor statement inside the named subcircuits
-    (signoff writes the kit's devices with the N prefix of OSDI instances)."""
+    """Every transistor statement inside the named subcircuits, in the netlist's order, as
+    (cell, device name, index of its last line, fins) with fins = nfin x nf x m of the statement
+    (signoff writes the kit's devices with the N prefix of OSDI instances). The cells hold no
+    X instance of another cell (a netlist where one does fails: its devices would go undrawn)."""
     lines = text.splitlines()
     out, inside = [], None
     for i, ln in enumerate(lines):
@@ -158,29 +168,52 @@ def device_lines(text, cells=MISMATCH_CELLS):
         if low.startswith(".ends"):
             inside = None
             continue
+        if inside and s[:1] in ("X", "x"):
+            raise spice.SimulationError("%s: an X instance in a drawn cell (%s): its devices "
+                                        "would not be drawn" % (inside, s.split()[0]))
         if inside and s[:1] in ("N", "n"):
             j = i
             while j + 1 < len(lines) and lines[j + 1].lstrip().startswith("+"):
                 j += 1
-            if "delvtrand" in " ".join(lines[i:j + 1]).lower():
+            st = " ".join([lines[i]] + [x.lstrip()[1:] for x in lines[i + 1:j + 1]])
+            if "delvtrand" in st.lower():
                 raise spice.SimulationError("line %d already carries delvtrand" % (i + 1))
-            out.append((inside, s.split()[0], j))
+            f = st.split()
+            p = mismatch._params(f[1:])
+            where = "%s %s" % (inside, f[0])
+            fins = 1
+            for k in ("nfin", "nf", "m"):
+                fins *= mismatch._count(p, k, where)
+            out.append((inside, f[0], j, fins))
     return lines, out
 
 
 def mismatched_netlist(text, seed, sigma):
-    """The cells' netlist with a seeded Gaussian delvtrand (sigma volts) on every transistor of
-    MISMATCH_CELLS, in the order the devices stand in the netlist. seed None: nominal."""
+    """The cells' netlist with a seeded Gaussian delvtrand on every transistor of MISMATCH_CELLS:
+    sigma / sqrt(fins) an instance, one stream a cell (benches/mismatch.py draw(): the seed and
+    the cell's name, in the order the devices stand in the cell). seed None: nominal.
+    Returns (text, devices, draws in volts)."""
     lines, devs = device_lines(text)
-    per_cell = {c: sum(1 for d in devs if d[0] == c) for c in MISMATCH_CELLS}
-    if any(n == 0 for n in per_cell.values()):
-        raise spice.SimulationError("no transistors found in %s" % per_cell)
+    per_cell = {c: [d for d in devs if d[0] == c] for c in MISMATCH_CELLS}
+    if any(not v for v in per_cell.values()):
+        raise spice.SimulationError("no transistors found in %s" % {
+            c: len(v) for c, v in per_cell.items()})
     if seed is None:
         return text, devs, np.zeros(len(devs))
-    draw = np.random.default_rng(seed).normal(0.0, sigma, size=len(devs))
-    for (_, _, j), dv in zip(devs, draw):
-        lines[j] = lines[j].rstrip() + " delvtrand=%.6e" % dv
+    dv = {}
+    for cell, cdevs in per_cell.items():
+        d = mismatch.draw([{"fins": x[3]} for x in cdevs], seed, sigma, cell)
+        dv.update({x[2]: v for x, v in zip(cdevs, d)})
+    draw = np.array([dv[d[2]] for d in devs])
+    for (_, _, j, _), v in zip(devs, draw):
+        lines[j] = lines[j].rstrip() + " delvtrand=%.6e" % v
     return "\n".join(lines) + "\n", devs, draw
+
+
+def sigma_range(devs, sigma):
+    """(smallest, largest) instance sigma, volts, of device_lines()' devices."""
+    s = [sigma / np.sqrt(d[3]) for d in devs]
+    return min(s), max(s)
 
 
 def band_driver():
@@ -232,8 +265,9 @@ def deck(c, netlist_path, title, band_src, vctrl_src, tstop_ns, wr):
                   "cwb%d band%d 0 {cwire}" % (k, k)]
     lines += [
         "xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco %s vco" % PH,
-        "xbuf vdd 0 %s %s phase_buf" % (PH, CK),
-        "xclk vdd 0 ck0 clk_in_load",
+        "xbuf vdd 0 %s %s ckd phase_buf" % (PH, CK),
+        "xclk vdd 0 ckd clk_in_load",
+        "cwckd ckd 0 {cwire}",
     ]
     lines += ["xl%d vdd 0 ck%d lane_in" % (k, k) for k in range(8)]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
@@ -483,16 +517,20 @@ def main():
     nominal_path.write_text(nominal_text)
     seed_paths = {}
     with open(folder / "mismatch.csv", "w") as tab:
-        tab.write("seed,cell,device,delvtrand_v\n")
+        tab.write("seed,cell,device,fins,delvtrand_v\n")
         for seed in range(1, SEEDS + 1):
             mtext, _, draw = mismatched_netlist(text, seed, c["vt_sigma"])
             p = folder / ("cells_seed%02d.sp" % seed)
             p.write_text(mtext)
             seed_paths[seed] = p
-            for (cell, dev, _), dv in zip(devs, draw):
-                tab.write("%d,%s,%s,%.6e\n" % (seed, cell, dev, dv))
+            for (cell, dev, _, fins), dv in zip(devs, draw):
+                tab.write("%d,%s,%s,%d,%.6e\n" % (seed, cell, dev, fins, dv))
     print("devices_mismatched = %d" % len(devs))
+    s_lo, s_hi = sigma_range(devs, c["vt_sigma"])
     print("vt_sigma_mv = %.2f" % (c["vt_sigma"] * 1e3))
+    print("vt_sigma_per_fin_mv = %.2f" % (c["vt_sigma"] * 1e3))
+    print("instance_sigma_min_mv = %.3f" % (s_lo * 1e3))
+    print("instance_sigma_max_mv = %.3f" % (s_hi * 1e3))
     sys.stdout.flush()
 
     points = {}

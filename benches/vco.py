@@ -7,7 +7,8 @@ the other SIGNOFF_* figures set (benches/spice.py corner()). Every ngspice run g
 benches/spice.py run().
 
 What is simulated (every deck):
-  bias (en = 1) --ib_vco--> vco --p0..p7--> phase_buf --o0..o7--> lane_in x8, and o0 also clk_in_load
+  bias (en = 1) --ib_vco--> vco --p0..p7--> phase_buf --o0..o7--> lane_in x8, and its clock chain's
+  od --> clk_in_load
   (benches/lanes.sp). Each band bit comes from a logic level through lg_drv_band (benches/drivers.sp,
   two inverters of kit transistors) and a 0 V ammeter into the VCO's band port. vco, phase_buf, bias,
   the band drivers and the lanes each have their own supply source (for power). vctrl is a bench
@@ -165,10 +166,10 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
         ]
     lines += [
         "xvco vdd_vco 0 vctrl b0 b1 b2 b3 ib_vco %s vco" % PH,
-        "xbuf vdd_buf 0 %s %s phase_buf" % (PH, CK),
+        "xbuf vdd_buf 0 %s %s ckd phase_buf" % (PH, CK),
     ]
     lines += ["xlane%d vdd_lane 0 ck%d lane_in" % (k, k) for k in range(8)]
-    lines += ["xclk vdd_lane 0 ck0 clk_in_load"]
+    lines += ["xclk vdd_lane 0 ckd clk_in_load", "cwckd ckd 0 {cwire}"]
     tran = "tran %.3e %.6e 0 %.3e" % (tstep, tstop, tstep)
     if not rest:
         ic_hi = {0, 1, 6, 7}   # a wave already travelling round the ring: p0 p1 p6 p7 high

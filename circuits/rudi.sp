@@ -2,10 +2,10 @@
 *
 *   ref --> pfd --up,upb,dn,dnb--> cp --vctrl--> vco --p0..p7--> phase_buf --> ck0..ck7 (lanes)
 *            ^  |                   ^   |         ^                 |
-*         fb |  +-- early           ib  lpf       | band0..3, ib     | ck0
+*         fb |  +-- early           ib  lpf       | band0..3, ib     | ckd (its own chain from p0)
 *            |                                                      v
-*           dtc <-- code0..7, dtc_en ------------------------ mmd (clk = ck0, N = n4..n0)
-*            ^  clk = ck0                                            |
+*           dtc <-- code0..7, dtc_en ------------------------ mmd (clk = ckd, N = n4..n0)
+*            ^  clk = ckd                                            |
 *            +------------------------- div -----------------------+
 *   bias --> ib_cp (cp), ib_dtc (dtc), ib_vco (vco)
 *
@@ -43,9 +43,9 @@ xpfd   vdd vss ref fb up upb dn dnb early pfd
 xcp    vdd vss up upb dn dnb cp_en hold icp0 icp1 ib_cp vctrl cp
 xlpf   vctrl vss lpf
 xvco   vdd vss vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco
-xbuf   vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 phase_buf
-xmmd   vdd vss ck0 n0 n1 n2 n3 n4 div mmd
-xdtc   vdd vss div ck0 dtc_en code0 code1 code2 code3 code4 code5 code6 code7 ib_dtc fb dtc
+xbuf   vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ckd phase_buf
+xmmd   vdd vss ckd n0 n1 n2 n3 n4 div mmd
+xdtc   vdd vss div ckd dtc_en code0 code1 code2 code3 code4 code5 code6 code7 ib_dtc fb dtc
 cw_ib_cp  ib_cp  vss {cwire}
 cw_ib_dtc ib_dtc vss {cwire}
 cw_ib_vco ib_vco vss {cwire}
@@ -63,4 +63,8 @@ cw_p5 p5 vss {cwire}
 cw_p6 p6 vss {cwire}
 cw_p7 p7 vss {cwire}
 cw_div div vss {cwire}
+* ckd: the phase buffer's clock chain to the divider's and the DTC's clock inputs; 2 fF of route
+* between them (the same 2 fF that benches/lanes.sp clk_in_load puts on the block benches' ckd)
+cw_ckd ckd vss {cwire}
+cr_ckd ckd vss {2f*cscale}
 .ends rudi
