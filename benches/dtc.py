@@ -133,7 +133,7 @@ MAXSTEP = "3p"
 # (the note "dtc bench: where its CPU goes", its table of time step and tolerances)
 TOLERANCES = "abstol=1e-9 vntol=1e-5"
 SLICE = 128              # codes a run
-WORKERS = 2              # runs at once (each waits for a machine-wide ngspice slot)
+WORKERS = 2              # runs at once (each waits for one of its run's ngspice slots)
 # codes at 3.0 GHz (visited in the scrambled order): both ends (the end-point line and full scale),
 # the major carries 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 and codes 1, 2, 254
 # next to the ends; the INL's bow peaks near code 95 at every corner run so far

@@ -25,12 +25,18 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    with the first difference printed, and stops there (--run-on: it goes on, the RTL alone
    driving the Plant, and its criterion is printed too).
 4. Reads the listed misses (tests/cases/logic_listed_misses.txt: runs known to miss their
-   criterion, each with its reason and the figure it missed by; read_listed): a listed run that
-   misses its criterion, with the RTL and the mirror the same at every edge, is printed as
-   `MISS (listed)` and counted in listed_misses, not in failures. A listed run that passes is a
-   failure (the list must say what misses: take it off), and so is a listed run where the RTL and
-   the mirror differ; a listed name that is not a run of the bench, or a line without a reason,
-   cannot run.
+   criterion, each with the gain figure it missed by and its reason; read_listed): a listed run
+   that misses its criterion on that figure, no worse than listed, with the RTL and the mirror
+   the same at every edge, is printed as `MISS (listed)` and counted in listed_misses, not in
+   failures (judge_listed). A listed run that passes is a failure (the list must say what
+   misses: take it off), and so is a listed run where the RTL and the mirror differ, one whose
+   gain figure is worse than listed (|figure| over the listed |figure| by more than
+   LISTED_TOLERANCE_PCT), one whose gain is within the limit (it missed on something else) and
+   one whose text gives no single gain figure; a listed name that is not a run of the bench, a
+   line without a reason or whose reason does not start with its figure (`gain +0.54 %`, beyond
+   the limit) cannot run.
+   Study switch: RUDI_CASES (names of cases, commas between them) runs those cases alone; it is
+   refused under signoff (SIGNOFF_DIR set: benches/study.py), where every run is made.
 Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
     failures = N          runs that missed their criterion or where RTL and mirror differ, not
                           listed; and listed runs that passed or differ
@@ -57,6 +63,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import study  # noqa: E402
 
 RTL = sorted(p for p in (ROOT / "rtl").glob("rudi_*.sv") if p.name != "rudi_accum.sv")
 RESET_TB = ROOT / "tests" / "cases" / "ctrl_reset_tb.sv"
@@ -69,6 +76,7 @@ ONE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THRE
 # included) through pytest, recompiling them from source in each process (some 5 s of CPU): the
 # bench asserts nothing, so no file is rewritten
 NO_REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": ""}
+STUDY_SWITCHES = ("RUDI_CASES",)   # refused under signoff (benches/study.py)
 RESULT_KEYS = ("key", "passed", "text", "summary", "diff", "cpu_s")
 
 
@@ -182,12 +190,63 @@ def parse_results(texts, keys):
     return got
 
 
+# A listed run's gain figure may be this much (in % points) larger in magnitude than listed and
+# still stand as its listed miss: the bench prints the figure to 0.01 %, so one step of the
+# printed digit; anything more is a run that got worse, a failure.
+LISTED_TOLERANCE_PCT = 0.01
+# the figure that starts a listed line's reason, e.g. `gain +0.54 % at 20 us (...)`: a sign and
+# two decimals, as the cases print it (tests/cocotb/cases.py)
+_LISTED_FIGURE = re.compile(r"gain ([+-]\d+\.\d{2}) %(?=[\s,;]|$)")
+# the gain figure in a run's text: `gain +0.54 %` (cold_start, rate_change) or
+# `gain 159.871 against 159.005: +0.54 %` (lms)
+_RUN_FIGURE = re.compile(r"\bgain (?:\d+\.\d+ against \d+\.\d+: )?([+-]\d+\.\d+) %")
+
+
+class Listed(str):
+    """A listed miss's reason (the text after the key), with its figure: gain_pct, the gain
+    error in % the run missed by when it was listed."""
+
+    def __new__(cls, why, gain_pct):
+        o = str.__new__(cls, why)
+        o.gain_pct = gain_pct
+        return o
+
+
+def gain_limit_pct():
+    """The gain criterion of the cases that a listed miss may stand on (tests/cocotb/cases.py
+    GAIN_PCT, the specification's 0.5 %)."""
+    from tests.cocotb import cases as cc
+    return float(cc.GAIN_PCT)
+
+
+def listed_figure(why):
+    """The gain figure (%) that starts a listed line's reason; CannotRun when it is not there in
+    the form `gain +0.54 %`, or is not beyond the cases' limit (then the run would pass)."""
+    m = _LISTED_FIGURE.match(why)
+    if not m:
+        raise CannotRun("its reason does not start with the figure it missed by, as `gain "
+                        "+0.54 %%`: %r" % why)
+    v = float(m.group(1))
+    if not abs(v) > gain_limit_pct():
+        raise CannotRun("its figure %+.2f %% is within the limit of %.2f %%: %r" % (
+            v, gain_limit_pct(), why))
+    return v
+
+
+def run_figure(text):
+    """The gain figure (%) in a run's text, or None when the text gives none or more than one."""
+    got = _RUN_FIGURE.findall(text or "")
+    return float(got[0]) if len(got) == 1 else None
+
+
 def read_listed(text, keys, files=None):
     """The listed misses: {run key: reason} from the list's text, one run a line, `KEY  reason`
     (the key as the bench prints it, e.g. cold_start_4p0[tt,0,1]; '#' starts a comment). Every
-    key must be one of `keys` (the bench's runs) and listed once, with a reason: else CannotRun.
-    files: the parameter files' names run now (None: all); a key of another file (its first
-    field in the brackets) is not judged by this run and is left out."""
+    key must be one of `keys` (the bench's runs) and listed once, with a reason that starts with
+    the figure it missed by (`gain +0.54 %`: listed_figure; the reason is a Listed, its figure
+    in .gain_pct): else CannotRun. files: the parameter files' names run now (None: all); a key
+    of another file (its first field in the brackets) is not judged by this run and is left
+    out."""
     out = {}
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
@@ -207,15 +266,22 @@ def read_listed(text, keys, files=None):
             raise CannotRun("listed misses, line %d: %s is not a run of the bench" % (n, key))
         if key in out:
             raise CannotRun("listed misses, line %d: %s is listed twice" % (n, key))
-        out[key] = why
+        try:
+            fig = listed_figure(why)
+        except CannotRun as e:
+            raise CannotRun("listed misses, line %d: %s: %s" % (n, key, e))
+        out[key] = Listed(why, fig)
     return out
 
 
-def judge_listed(result, listed):
+def judge_listed(result, listed, tolerance=LISTED_TOLERANCE_PCT):
     """(counted as a failure, counted as a listed miss, note) for one result: a listed run that
-    misses its criterion with the RTL and the mirror the same at every edge is a listed miss; a
-    listed run that passes, or whose RTL and mirror differ, is a failure; an unlisted run is a
-    failure when it misses (verdict)."""
+    misses its criterion on its listed figure, no worse than listed (|gain| at most the listed
+    |gain| + tolerance, in % points), with the RTL and the mirror the same at every edge, is a
+    listed miss; a listed run that passes, whose RTL and mirror differ, whose gain is worse than
+    listed, within the limit (it missed on something else) or not in its text once, is a
+    failure; an unlisted run is a failure when it misses (verdict). listed: read_listed's
+    {key: Listed}."""
     miss, _, _ = verdict(result)
     if result["key"] not in listed:
         return miss, False, ""
@@ -224,7 +290,21 @@ def judge_listed(result, listed):
         return True, False, "  listed, but the RTL and the mirror differ: a failure"
     if not miss:
         return True, False, "  listed as a miss, but it passed: a failure until it is taken off the list"
-    return False, True, "  listed miss: %s" % listed[result["key"]]
+    want = listed[result["key"]]
+    got = run_figure(result["text"])
+    if got is None:
+        return True, False, "  listed at gain %+.2f %%, but the run's text gives no single gain " \
+                            "figure: a failure" % want.gain_pct
+    if not abs(got) > gain_limit_pct():
+        return True, False, "  listed at gain %+.2f %%, but the run's gain %+.2f %% is within " \
+                            "%.2f %%: it missed on something else, a failure" % (
+                                want.gain_pct, got, gain_limit_pct())
+    if abs(got) > abs(want.gain_pct) + tolerance + 1e-9:
+        return True, False, "  listed at gain %+.2f %%, the run gives %+.2f %%: worse than listed " \
+                            "(by more than %.2f %% points), a failure" % (want.gain_pct, got,
+                                                                         tolerance)
+    return False, True, "  listed miss (gain %+.2f %%, listed %+.2f %%): %s" % (
+        got, want.gain_pct, want)
 
 
 def verdict(result):
@@ -326,6 +406,10 @@ def main(argv=None):
                     help="a run where the RTL and the mirror differ goes on to its end and is "
                          "judged (default: it stops there, a miss either way)")
     args = ap.parse_args(argv)
+    try:
+        study.refuse_under_signoff(STUDY_SWITCHES)
+    except study.StudyRefused as e:
+        raise CannotRun(str(e))
     t0 = time.time()
     c0 = os.times()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rudi_logic_"))

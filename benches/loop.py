@@ -110,6 +110,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
+from benches import study  # noqa: E402
 from model import measure  # noqa: E402
 from model.loop import Accumulator  # noqa: E402
 # benches/vco.py imports spice as `spice` from its own folder, which it puts first on sys.path:
@@ -1058,11 +1059,15 @@ def pass_figures(c, d, t_from_ns, p, f_target):
     return out
 
 
+STUDY_SWITCHES = ("RUDI_BEHAVIOURAL",)   # the study switches (benches/study.py), and every
+STUDY_PREFIXES = ("RUDI_LOOP_",)         # variable that starts with one of these
+
+
 def study_settings(environ, behavioural=""):
     """The study switches set in `environ` (a mapping) and by --behavioural: RUDI_BEHAVIOURAL and
     every RUDI_LOOP_* variable (set to anything, even empty), and a non-empty --behavioural.
     Under signoff (SIGNOFF_DIR set) the bench refuses to run with any of them."""
-    out = sorted(k for k in environ if k == "RUDI_BEHAVIOURAL" or k.startswith("RUDI_LOOP_"))
+    out = study.set_switches(STUDY_SWITCHES, environ, STUDY_PREFIXES)
     if behavioural:
         out.append("--behavioural %s" % behavioural)
     return out
@@ -1082,10 +1087,12 @@ def main():
         if LOGIC != "ctrl":
             raise SystemExit("--mode int needs rudi_ctrl (rtl/rudi_ctrl_cosim.sv): integer mode is "
                              "a CTRL write")
-    refused = study_settings(os.environ, args.behavioural)
-    if refused and os.environ.get("SIGNOFF_DIR"):
-        raise SystemExit("error: study settings under signoff (SIGNOFF_DIR is set): %s; a "
-                         "sign-off figure never comes from a study setting" % ", ".join(refused))
+    try:
+        study.refuse_under_signoff(STUDY_SWITCHES, os.environ, STUDY_PREFIXES,
+                                   ["--behavioural %s" % args.behavioural] if args.behavioural
+                                   else [])
+    except study.StudyRefused as e:
+        raise SystemExit("error: %s" % e)
     beh = [b for b in (args.behavioural or os.environ.get("RUDI_BEHAVIOURAL", "")).split(",") if b]
     for b in beh:
         if b not in BLOCKS:

@@ -701,11 +701,20 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
             break
         if runs >= EARLY_MAX_RUNS:
             raise spice.SimulationError("die %s: early did not flip in %d runs" % (tag, runs))
-    hi0, lo1 = bracket(reads)
+    return dict(early_figures(reads, fit), reads=reads, runs=runs)
+
+
+def early_figures(reads, fit):
+    """A die's figures from its pooled reads and the lock fit's reads: {"threshold_s" (the
+    middle of the bracket), "resolution_s" (its width), "lock_s" (lock_advance with the kink at
+    minus the PFD offset), "pfd_offset_s"}."""
+    b = bracket(reads)
+    if b[0] == "none":
+        raise spice.SimulationError("early did not flip (its threshold lies %s the reads)" % b[1])
+    hi0, lo1 = b
     off = pfd_offset(reads)
     return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
-            "lock_s": lock_advance(fit, kink=-off), "pfd_offset_s": off, "reads": reads,
-            "runs": runs}
+            "lock_s": lock_advance(fit, kink=-off), "pfd_offset_s": off}
 
 
 def lock_points(fit, kink, pad=LOCK_PAD_S):

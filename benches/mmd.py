@@ -45,8 +45,13 @@ Environment (set by signoff): SIGNOFF_HEADER (models, .temp, .params), SIGNOFF_N
 subcircuit, devices renamed N...), SIGNOFF_DIR (the run folder), SIGNOFF_VDD, SIGNOFF_CORNER;
 RUDI_WIRES (the wire-load factor, set by the bench command from signoff/rudi.toml's [vars] wires:
 the decks include a copy of the header with cwire multiplied by it, benches/spice.py).
-Optional: MMD_JOBS (ngspice runs at once, default 2; each is one thread), MMD_FREQS_GHZ (clock
-frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run).
+Study switches: MMD_JOBS (ngspice runs at once, default 2; each is one thread), MMD_FREQS_GHZ
+(clock frequencies, default "4.4,3.0"; e.g. "6.5" for a speed-margin run). Both are refused
+whenever SIGNOFF_DIR is set (benches/study.py: no sign-off figure comes from a study setting),
+and this bench always needs SIGNOFF_DIR, so a run of `signoff sim` or `signoff run` refuses them
+too; a study with other frequencies or parallelism changes FREQS_GHZ or the jobs in a scratch
+copy of the bench (the runs of docs/notes/mmd-bench-cpu.md with MMD_JOBS=1 and of circuits/mmd.sp
+with MMD_FREQS_GHZ=6.5 were made before the refusal).
 """
 import os
 import pathlib
@@ -57,6 +62,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import spice  # noqa: E402  (every ngspice run goes through spice.run)
+from benches import study  # noqa: E402
+
+STUDY_SWITCHES = ("MMD_FREQS_GHZ", "MMD_JOBS")   # refused under signoff (benches/study.py)
 
 FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").split(","))
 # Time steps (trap, maximum step; the kit's models give the step control no error of their own,
@@ -231,7 +239,7 @@ def ic_line(state, vdd):
 
 
 def run_deck(rundir, name, text):
-    """Run one deck through spice.run (the machine's ngspice slots, its failure words and its
+    """Run one deck through spice.run (its run's ngspice slots, its failure words and its
     step-count guard, from the deck's .tran line) and read its waveform.
     Returns (data, error, ngspice CPU seconds)."""
     try:
@@ -375,6 +383,10 @@ def settle_cycles(data, vdd, n):
 
 
 def main():
+    try:
+        study.refuse_under_signoff(STUDY_SWITCHES)
+    except study.StudyRefused as e:
+        fail(str(e))
     rundir, header, netlist, vdd = env()
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     jobs = int(os.environ.get("MMD_JOBS", "2"))

@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import subprocess
-import tempfile
 import threading
 import time
 
@@ -180,25 +179,63 @@ def cores():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+# The folder of the ngspice slots, inside the run's own build folder (run_folder).
+SLOTS_FOLDER = "ngspice-slots"
+# signoff's mark in the folder of each of its runs (build/signoff/NAME or --out): written at the
+# run's start, before any bench, and held for the whole run (report.json comes only at its end)
+SIGNOFF_MARK = ".signoff"
+
+
+def run_folder(signoff_dir=None, own=None):
+    """The folder whose slots a run shares: under signoff (SIGNOFF_DIR, or signoff_dir, given)
+    the signoff run's own folder, which every bench of one `signoff run` (or `signoff sim`)
+    shares: the outermost folder above SIGNOFF_DIR that holds signoff's mark (SIGNOFF_MARK), so
+    that a fault's run, which signoff makes with its --out inside the main run's folder
+    (faults/NAME/run), shares the main run's slots; without a mark, the build/signoff/NAME
+    folder above SIGNOFF_DIR; else SIGNOFF_DIR itself. Outside signoff, the bench's own folder
+    `own`. Raises SimulationError when there is neither."""
+    d = os.environ.get("SIGNOFF_DIR") if signoff_dir is None else signoff_dir
+    if d:
+        here = pathlib.Path(d).resolve()
+        chain = [here] + list(here.parents)
+        marked = [q for q in chain if (q / SIGNOFF_MARK).is_file()]
+        if marked:
+            return marked[-1]
+        for q in chain:
+            if q.parent.name == "signoff" and q.parent.parent.name == "build":
+                return q
+        return here
+    if own is None:
+        raise SimulationError("no run folder for the ngspice slots (SIGNOFF_DIR unset and no "
+                              "bench folder given)")
+    return pathlib.Path(own).resolve()
+
+
 class _Slot:
-    """One of cores() machine-wide ngspice slots: an flock on a file in the system's temporary
-    folder, shared by every bench of every signoff run on this machine, so that no more ngspice
-    runs go at once than there are cores, however many benches signoff starts together. The lock
-    goes with the process, so a bench that dies frees its slot.
+    """One of cores() ngspice slots of a run: an flock on a file in the run's own build folder
+    (run_folder: the signoff run's folder, shared by every bench of that run and its faults'
+    runs; outside signoff the bench's own folder), so that no more ngspice runs of one run go at
+    once than there are cores, however many benches signoff starts together, and a run never
+    waits on the ngspice of another copy of the project or of another run. The lock goes with the
+    process, so a bench that dies frees its slot.
 
     priority: a run that the others let go first (the loop bench's runs: its passes are the
     longest chain of CI, and a wait for a slot adds to that bench's time against its limit). While
     it waits it keeps a marker file (prio.PID.THREAD) in the folder, and a run without priority
     takes no free slot while a live marker is there; markers of processes that are gone are
-    removed."""
+    removed.
 
-    def __init__(self, priority=False):
+    where: the bench's own folder (run() passes its run folder), used outside signoff."""
+
+    def __init__(self, priority=False, where=None):
         self.fd = None
         self.priority = priority
+        self.where = where
 
     @staticmethod
-    def folder():
-        f = pathlib.Path(tempfile.gettempdir()) / ("rudi-ngspice-slots-%d" % os.getuid())
+    def folder(where=None):
+        """The slots' folder (made if missing): SLOTS_FOLDER in run_folder(own=where)."""
+        f = run_folder(own=where) / SLOTS_FOLDER
         f.mkdir(parents=True, exist_ok=True)
         return f
 
@@ -219,7 +256,7 @@ class _Slot:
         return False
 
     def __enter__(self):
-        folder = self.folder()
+        folder = self.folder(self.where)
         n = cores()
         marker = None
         if self.priority:
@@ -314,7 +351,8 @@ def run(folder, name, deck, max_points=None, priority=None):
     `stop after N`, put before the .control block's run). None: the default from the deck's
     .tran line (default_max_points), for decks with a .control block; 0: no guard (only for a
     deck with no transient). A run the guard stops fails.
-    The run waits for one of the machine's ngspice slots (_Slot); priority: it goes before the
+    The run waits for one of its run's ngspice slots (_Slot, in the signoff run's folder, else
+    in FOLDER); priority: it goes before the
     runs without it (None: as set_priority set it for the process; the loop bench's)."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
@@ -326,7 +364,7 @@ def run(folder, name, deck, max_points=None, priority=None):
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
-    with _Slot(_PRIORITY[0] if priority is None else priority), open(log, "w") as out:
+    with _Slot(_PRIORITY[0] if priority is None else priority, folder), open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)

@@ -46,8 +46,6 @@ GEARS = 3                # the coarse part starts at shift k - GEARS (at least 0
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
-TRACK_DITHER = 1         # after trim_done (frac[4:0] != 0) the dither and the offset trim go on
-                         # (0: they stop at trim_done, as before; a study switch)
 TRACK_GEAR = 0           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
                          # before the code's rounding (rudi_frac)
@@ -675,7 +673,9 @@ class RudiCtrl:
         # whose pattern bit s is 1, the offset trim's positive part, on the others its negative
         # part; else 1/2 code (the rounding)
         few = (self.frac_f & 31) == 0
-        trimming = self.lms_arm_f and not (self.trim_f and (few or not TRACK_DITHER))
+        # after trim_done the dither and the offset trim go on where frac[4:0] != 0 (a study with
+        # them stopped at trim_done: docs/studies/track-dither-off.patch)
+        trimming = self.lms_arm_f and not (self.trim_f and few)
         s_bit = (self.lfsr >> 15) & 1
         if trimming:
             o = self.ofs
@@ -714,7 +714,7 @@ class RudiCtrl:
         # residues (frac[4:0] != 0), else the word is held
         upd = self.lms_run_f and not (self.trim_f and few)
         ofs = self.ofs
-        if self.lms_run_f and not (self.trim_f and (few or not TRACK_DITHER)) and sel:
+        if upd and sel:
             ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)
         sh = ((self.sh << 1) | (1 if (trimming and s_bit) else 0)) & 7
         step = dsg if upd else 0

@@ -111,8 +111,8 @@ def test_default_workers_refuses_nothing():
 
 # ---- the results ----
 
-def result(key, passed=True, diff=None, summary=None):
-    return {"key": key, "passed": passed, "text": "t", "diff": diff, "cpu_s": 1.0,
+def result(key, passed=True, diff=None, summary=None, text="t"):
+    return {"key": key, "passed": passed, "text": text, "diff": diff, "cpu_s": 1.0,
             "summary": {"band": 3} if summary is None else summary}
 
 
@@ -167,9 +167,11 @@ KEYS = {"a[tt,0,1]", "a[tt,1,1]", "b[ss_hot,0,2]"}
 
 
 def test_read_listed():
-    text = "# runs known to miss\na[tt,1,1]  gain -0.62 %, near an integer\n\nb[ss_hot,0,2] x # why\n"
-    assert logic.read_listed(text, KEYS) == {"a[tt,1,1]": "gain -0.62 %, near an integer",
-                                             "b[ss_hot,0,2]": "x"}
+    text = ("# runs known to miss\na[tt,1,1]  gain -0.62 %, near an integer\n\n"
+            "b[ss_hot,0,2] gain +0.54 % # why\n")
+    got = logic.read_listed(text, KEYS)
+    assert got == {"a[tt,1,1]": "gain -0.62 %, near an integer", "b[ss_hot,0,2]": "gain +0.54 %"}
+    assert got["a[tt,1,1]"].gain_pct == -0.62 and got["b[ss_hot,0,2]"].gain_pct == 0.54
     # a key of a parameter file not run now is left out, not refused
     assert logic.read_listed(text, {"a[tt,1,1]"}, {"tt"}) == {
         "a[tt,1,1]": "gain -0.62 %, near an integer"}
@@ -178,29 +180,103 @@ def test_read_listed():
 
 @pytest.mark.parametrize("text", [
     "a[tt,1,1]\n",                          # no reason
-    "a[tt,9,9]  not a run\n",               # not a run of the bench
-    "a[tt,1,1]  x\na[tt,1,1]  y\n",         # twice
-    "a tt 1 1  garbled name\n",
+    "a[tt,9,9]  gain +0.60 % not a run\n",  # not a run of the bench
+    "a[tt,1,1]  gain +0.60 %\na[tt,1,1]  gain +0.61 %\n",         # twice
+    "a tt 1 1  gain +0.60 % garbled name\n",
+    "a[tt,1,1]  x\n",                       # a reason without the figure
+    "a[tt,1,1]  near an integer, gain +0.60 %\n",   # the figure not first
+    "a[tt,1,1]  gain 0.60 %\n",             # no sign
+    "a[tt,1,1]  gain +0.6 %\n",             # not as the bench prints it (two decimals)
+    "a[tt,1,1]  gain +0.6x0 %\n",
+    "a[tt,1,1]  gain +0.60%\n",
+    "a[tt,1,1]  gain +0.60 percent\n",
+    "a[tt,1,1]  gain +0.45 % within the limit\n",   # a figure that would pass
+    "a[tt,1,1]  gain +0.50 %\n",
 ])
 def test_read_listed_refuses(text):
     with pytest.raises(logic.CannotRun):
         logic.read_listed(text, KEYS)
 
 
+def test_run_figure():
+    assert logic.run_figure("lock at 4.52 us, trim_done at 15.76 us, band 13, freq error 3.1 "
+                            "ppm, gain +0.54 %, lol 0") == 0.54
+    assert logic.run_figure("first lock 4.1 us, relock 3.2 us after the write, band 8 -> 13, "
+                            "2.0 ppm, gain -0.52 %, lol 0") == -0.52
+    assert logic.run_figure("gain 159.871 against 159.005: +0.54 %, trim_done at 16.1 us, "
+                            "lock 1") == 0.54
+    assert logic.run_figure("lock at never us, band 3") is None
+    assert logic.run_figure("gain +0.54 %, gain +0.60 %") is None     # two: which one?
+    assert logic.run_figure(None) is None
+
+
 def test_judge_listed():
-    listed = {"a[tt,0,1]": "why"}
+    listed = {"a[tt,0,1]": logic.Listed("gain +0.54 % why", 0.54)}
     d = {"ref_edge": 12, "request": "edge fb", "outputs": [("code", 3, 4)]}
     # unlisted: a miss is a failure, a pass is not
     assert logic.judge_listed(result("a[tt,1,1]", passed=False), listed)[:2] == (True, False)
     assert logic.judge_listed(result("a[tt,1,1]"), listed)[:2] == (False, False)
     # listed and missed as listed: a listed miss, not a failure
-    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False), listed)
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False, text="gain +0.54 %"),
+                                        listed)
     assert (fail, lm) == (False, True) and "why" in note
     # listed but passed, or the RTL and the mirror differ: a failure
-    fail, lm, note = logic.judge_listed(result("a[tt,0,1]"), listed)
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", text="gain +0.54 %"), listed)
     assert (fail, lm) == (True, False) and "passed" in note
-    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False, diff=d), listed)
+    fail, lm, note = logic.judge_listed(result("a[tt,0,1]", passed=False, diff=d,
+                                               text="gain +0.54 %"), listed)
     assert (fail, lm) == (True, False) and "differ" in note
+
+
+def _listed_run(listed_pct, run_text, passed=False):
+    listed = {"a[tt,0,1]": logic.Listed("gain %+.2f %% at 20 us" % listed_pct, listed_pct)}
+    return logic.judge_listed(result("a[tt,0,1]", passed=passed, text=run_text), listed)
+
+
+@pytest.mark.parametrize("listed_pct,run_text,want", [
+    # equal: a listed miss
+    (0.54, "band 13, gain +0.54 %, lol 0", (False, True)),
+    (-0.51, "band 13, gain -0.51 %, lol 0", (False, True)),
+    # better but still missing: a listed miss
+    (0.54, "band 13, gain +0.52 %, lol 0", (False, True)),
+    (0.54, "band 13, gain -0.51 %, lol 0", (False, True)),        # the other sign, smaller
+    # within the stated tolerance (0.01 % points, the printed digit): a listed miss
+    (0.54, "band 13, gain +0.55 %, lol 0", (False, True)),
+    (-0.52, "band 13, gain -0.53 %, lol 0", (False, True)),
+    # worse than listed beyond the tolerance: a failure
+    (0.54, "band 13, gain +0.56 %, lol 0", (True, False)),
+    (0.54, "band 13, gain -0.60 %, lol 0", (True, False)),        # the other sign, larger
+    (-0.51, "band 13, gain -0.82 %, lol 0", (True, False)),
+    # the run missed, but its gain is within the limit: it missed on something else
+    (0.54, "lock at never us, gain +0.20 %, lol 0", (True, False)),
+    # the run's text gives no gain figure, or two
+    (0.54, "could not run: RuntimeError: x", (True, False)),
+    (0.54, "gain +0.54 %, gain +0.54 %", (True, False)),
+])
+def test_judge_listed_against_its_figure(listed_pct, run_text, want):
+    assert _listed_run(listed_pct, run_text)[:2] == want
+
+
+def test_judge_listed_worse_says_both_figures():
+    fail, lm, note = _listed_run(0.54, "gain +0.61 %")
+    assert (fail, lm) == (True, False)
+    assert "+0.54" in note and "+0.61" in note and "worse" in note
+
+
+def test_a_listed_run_that_passes_fails():
+    """A listed run that now passes (its gain within 0.5 %) is a failure: take it off."""
+    assert _listed_run(0.54, "gain +0.31 %", passed=True)[:2] == (True, False)
+
+
+def test_the_committed_list_reads_with_its_figures():
+    """tests/cases/logic_listed_misses.txt: every line's figure read, each beyond 0.5 %."""
+    keys = set()
+    for line in logic.LISTED.read_text().splitlines():
+        k = line.split("#", 1)[0].split()
+        if k:
+            keys.add(k[0])
+    got = logic.read_listed(logic.LISTED.read_text(), keys)
+    assert got and all(abs(v.gain_pct) > cc.GAIN_PCT for v in got.values())
 
 
 # ---- the output word, and the mirror beside another logic ----
@@ -304,11 +380,20 @@ def test_run_mirror_is_the_schedule_on_the_mirror(params):
 # ---- the whole bench on one short run (cocotb and Icarus) ----
 
 def run_bench(tmp_path, *args, cases="open_loop"):
+    """The bench outside signoff (RUDI_CASES, a study switch, is refused under signoff): its
+    folder is a fresh temporary one, made under tmp_path (TMPDIR)."""
     # its own process: under pytest, tests/ is on sys.path and its cocotb/ would hide cocotb
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), RUDI_CASES=cases)
+    env = dict(os.environ, TMPDIR=str(tmp_path), RUDI_CASES=cases)
     env.pop("PYTEST_CURRENT_TEST", None)
+    env.pop("SIGNOFF_DIR", None)
     return subprocess.run([sys.executable, str(logic.ROOT / "benches" / "logic.py")] +
                           list(args), capture_output=True, text=True, env=env, timeout=600)
+
+
+def bench_folder(tmp_path):
+    got = sorted(tmp_path.glob("rudi_logic_*"))
+    assert len(got) == 1, got
+    return got[0]
 
 
 def test_the_bench_runs_one_case(tmp_path):
@@ -326,7 +411,7 @@ def test_the_bench_fails_when_a_result_is_lost(tmp_path):
     p = run_bench(tmp_path, "--params", str(cc.params_files()[0][1]), "--workers", "2",
                   cases="open_loop,direct_start")
     assert p.returncode == 0, p.stdout + p.stderr
-    files = sorted(tmp_path.glob("cocotb_results_*.jsonl"))
+    files = sorted(bench_folder(tmp_path).glob("cocotb_results_*.jsonl"))
     texts = [f.read_text() for f in files]
     keys = ["open_loop[tt,0,1]", "direct_start[tt,0,1]"]
     assert set(logic.parse_results(texts, keys)) == set(keys)
@@ -336,6 +421,16 @@ def test_the_bench_fails_when_a_result_is_lost(tmp_path):
         logic.parse_results([both[0]], keys)
     with pytest.raises(logic.CannotRun):
         logic.parse_results([both[0], both[1][:len(both[1]) // 2]], keys)
+
+
+def test_the_bench_refuses_its_study_switch_under_signoff(tmp_path, monkeypatch):
+    """RUDI_CASES (fewer runs) under signoff: the bench cannot run, before any run is made."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for value in ("open_loop", ""):
+        monkeypatch.setenv("RUDI_CASES", value)
+        with pytest.raises(logic.CannotRun, match="study settings under signoff"):
+            logic.main(["--params", str(cc.params_files()[0][1])])
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_the_bench_refuses_a_missing_parameter_file(tmp_path, monkeypatch):

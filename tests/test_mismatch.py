@@ -241,3 +241,97 @@ def test_lock_points():
     pts = mm.lock_points(far, 0.0)
     assert len(pts) == 2 and pts[1] - pts[0] == pytest.approx(3e-12, abs=1e-24)
     assert 0.5 * (pts[0] + pts[1]) > 6e-12                    # beyond the reads, on the up side
+
+
+# ---- the figures of a die, the summary and the draw the model takes: known answers -------------
+
+def test_early_figures_known_answer():
+    """Reads with early = 1 above 2.5 ps (advances -8 .. 8 ps by 2): the bracket is 2 .. 4 ps,
+    so the threshold is its middle, 3 ps (not their sum, 6, nor half their gap, 1), and its
+    resolution 2 ps; the lock at 1.3 ps, the PFD offset 0.3 ps."""
+    r = [(a, a > 2.5e-12, q, w) for a, _, q, w in _reads(1.3e-12)]
+    e = mm.early_figures(r, r)
+    assert e["threshold_s"] * 1e12 == pytest.approx(3.0, abs=1e-9)
+    assert e["resolution_s"] * 1e12 == pytest.approx(2.0, abs=1e-9)
+    assert e["lock_s"] * 1e12 == pytest.approx(1.3, abs=1e-6)
+    assert e["pfd_offset_s"] * 1e12 == pytest.approx(0.3, abs=1e-9)
+    # below zero: -5 .. -3 ps gives -4 ps
+    r = [(a, a > -4.5e-12, q, w) for a, _, q, w in _reads(1.3e-12, advances=np.arange(-9, 8.1, 2) * 1e-12)]
+    assert mm.early_figures(r, r)["threshold_s"] * 1e12 == pytest.approx(-4.0, abs=1e-9)
+    with pytest.raises(spice.SimulationError):
+        mm.early_figures([(x[0], False) + x[2:] for x in r], r)    # early never flips
+
+
+def _die(seed, up, dn, threshold_ps, lock_ps, pfd_ps=0.0):
+    """A die of the summary's input: currents up(v), dn(v) in uA on the bench's grid, code 1."""
+    vs = mm.CP_VCTRL_V
+    return {"seed": seed, "i_up_a": {1: [up(v) * 1e-6 for v in vs]},
+            "i_dn_a": {1: [dn(v) * 1e-6 for v in vs]},
+            "threshold_s": threshold_ps * 1e-12, "lock_s": lock_ps * 1e-12,
+            "early_minus_lock_s": (threshold_ps - lock_ps) * 1e-12,
+            "pfd_offset_s": pfd_ps * 1e-12, "resolution_s": 0.1e-12}
+
+
+def _res(order=1):
+    dies = [("nom", _die(None, lambda v: 10.0, lambda v: 10.0, 1.0, 0.5)),
+            # up 12, dn 9 uA: up 28.57 % over dn at every vctrl
+            ("s1", _die(1, lambda v: 12.0, lambda v: 9.0, 3.0, -2.0, 0.2)),
+            # up 9, dn 11 uA at 0.375 V, dn rising 20 uA/V: -20 % there, +18.18 % at 0.2 V and
+            # -40 % at 0.5 V
+            ("s2", _die(2, lambda v: 9.0, lambda v: 11.0 + 20.0 * (v - 0.375), -1.5, 1.0, -0.4))]
+    return {"seeds": [1, 2], "codes": [1], "vctrl_v": list(mm.CP_VCTRL_V),
+            "lock_vctrl_v": 0.375, "early_code": 1, "dies": dict(dies[::order])}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summarise_known_answers(order):
+    res = mm.summarise(_res(order))
+    d = res["dies"]
+    assert d["s1"]["i_up_lock_a"] == pytest.approx(12e-6, rel=1e-12)
+    assert d["s1"]["i_dn_lock_a"] == pytest.approx(9e-6, rel=1e-12)
+    assert d["s2"]["i_dn_lock_a"] == pytest.approx(11e-6, rel=1e-12)
+    # +: up over dn (100 (up - dn) / their mean)
+    assert d["s1"]["updn_pct"] == pytest.approx(3 / 10.5 * 100, rel=1e-9)
+    assert d["s2"]["updn_pct"] == pytest.approx(-20.0, rel=1e-9)
+    assert d["nom"]["updn_pct"] == 0.0
+    assert d["s1"]["updn_range_pct"] == pytest.approx(3 / 10.5 * 100, rel=1e-9)
+    assert d["s2"]["updn_range_pct"] == pytest.approx(-40.0, rel=1e-9)      # at 0.5 V
+    assert d["s1"]["icp_change_pct"] == pytest.approx(5.0, rel=1e-9)
+    assert d["s2"]["icp_change_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert d["s1"]["early_shift_s"] * 1e12 == pytest.approx(4.5, abs=1e-9)
+    assert d["s2"]["early_shift_s"] * 1e12 == pytest.approx(-3.0, abs=1e-9)
+    assert d["s2"]["threshold_shift_s"] * 1e12 == pytest.approx(-2.5, abs=1e-9)
+    w = res["worst"]
+    assert w["updn_pct"][0] == "s1" and w["updn_pct"][1] == pytest.approx(28.5714, abs=1e-4)
+    assert w["updn_range_pct"] == ("s2", pytest.approx(-40.0, rel=1e-9))
+    assert w["icp_change_pct"][0] == "s1"
+    assert w["early_minus_lock_s"][0] == "s1"
+    assert w["early_minus_lock_s"][1] * 1e12 == pytest.approx(5.0, abs=1e-9)
+    assert w["early_shift_s"][0] == "s1"
+    assert w["threshold_shift_s"][0] == "s2"
+    assert w["pfd_offset_s"] == ("s2", pytest.approx(-0.4e-12, abs=1e-21))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_draw_for_known_answers(order):
+    """The draw of s1 as the model takes it: up 1.2 and dn 0.9 times the nominal die's at every
+    vctrl, early - lock moved by +4.5 ps; of s2: up 0.9, dn (11 + 20 (v - 0.375)) / 10."""
+    res = mm.summarise(_res(order))
+    d1 = mm.draw_for(res, "s1")
+    assert d1["seed"] == 1 and d1["code"] == 1 and d1["lock_vctrl_v"] == 0.375
+    assert d1["ratio"][1]["up"] == pytest.approx([1.2] * len(mm.CP_VCTRL_V), rel=1e-12)
+    assert d1["ratio"][1]["dn"] == pytest.approx([0.9] * len(mm.CP_VCTRL_V), rel=1e-12)
+    assert d1["early_minus_lock_shift_s"] * 1e12 == pytest.approx(4.5, abs=1e-9)
+    assert d1["updn_pct"] == pytest.approx(3 / 10.5 * 100, rel=1e-9)
+    d2 = mm.draw_for(res, "s2")
+    assert d2["ratio"][1]["up"] == pytest.approx([0.9] * len(mm.CP_VCTRL_V), rel=1e-12)
+    assert d2["ratio"][1]["dn"] == pytest.approx(
+        [(11.0 + 20.0 * (v - 0.375)) / 10.0 for v in mm.CP_VCTRL_V], rel=1e-12)
+    assert d2["early_minus_lock_shift_s"] * 1e12 == pytest.approx(-3.0, abs=1e-9)
+    # the model's currents then follow: up scaled by 1.2, dn by 0.9
+    p = _params()
+    q = rows.with_mismatch(p, d1)
+    assert q["cp"]["i_up_a"][1] == pytest.approx([1.2 * x for x in p["cp"]["i_up_a"][1]],
+                                                 rel=1e-12)
+    assert q["cp"]["i_dn_a"][1] == pytest.approx([0.9 * x for x in p["cp"]["i_dn_a"][1]],
+                                                 rel=1e-12)

@@ -1,4 +1,5 @@
-"""benches/spice.py: the machine-wide ngspice slots (_Slot), the loop bench's priority, and the log reader of the iteration count."""
+"""benches/spice.py: the ngspice slots of a run (_Slot, in the run's own build folder), the loop
+bench's priority, and the log reader of the iteration count."""
 import os
 import pathlib
 import sys
@@ -15,7 +16,7 @@ from benches import spice  # noqa: E402
 
 @pytest.fixture
 def one_slot(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))     # the slots of the run in tmp_path
     monkeypatch.setattr(spice, "cores", lambda: 1)
     return tmp_path
 
@@ -42,7 +43,7 @@ def test_priority_run_goes_first(one_slot):
 
 
 def test_two_slots_never_three_runs(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spice, "cores", lambda: 2)
     live, peak, lock = [0], [0], threading.Lock()
 
@@ -92,6 +93,84 @@ def test_live_marker_holds_plain_runs_back(one_slot):
     (folder / ("prio.%d.1" % os.getpid())).unlink()
     t.join(3)
     assert got == [1]
+
+
+def _signoff_run(root, name):
+    """A signoff run's folder as signoff makes it: build/signoff/NAME with its mark, and a bench
+    run's SIGNOFF_DIR inside it (spec/BENCH/POINT)."""
+    out = root / "build" / "signoff" / name
+    bench = out / "spec" / "mmd" / "tt"
+    bench.mkdir(parents=True)
+    (out / ".signoff").write_text("")
+    return out, bench
+
+
+def test_run_folder_is_the_signoff_runs(tmp_path, monkeypatch):
+    out, bench = _signoff_run(tmp_path / "copy1", "rudi-w1")
+    assert spice.run_folder(str(bench)) == out.resolve()
+    # a fault's run, made with --out inside the main run's folder: the main run's slots
+    fout = out / "faults" / "lpf_r1" / "run"
+    fbench = fout / "spec" / "model" / "tt"
+    fbench.mkdir(parents=True)
+    (fout / ".signoff").write_text("")
+    assert spice.run_folder(str(fbench)) == out.resolve()
+    # no mark: the build/signoff/NAME folder above; else SIGNOFF_DIR itself
+    bare = tmp_path / "copy2" / "build" / "signoff" / "x.sim.mmd" / "spec" / "mmd" / "tt"
+    bare.mkdir(parents=True)
+    assert spice.run_folder(str(bare)) == (tmp_path / "copy2" / "build" / "signoff" /
+                                           "x.sim.mmd").resolve()
+    assert spice.run_folder(str(tmp_path / "elsewhere")) == (tmp_path / "elsewhere").resolve()
+    # outside signoff: the bench's own folder; with neither, it cannot run
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert spice.run_folder(own=tmp_path / "mine") == (tmp_path / "mine").resolve()
+    with pytest.raises(spice.SimulationError):
+        spice.run_folder()
+    # SIGNOFF_DIR is what the benches see
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    assert spice.run_folder(own=tmp_path / "mine") == out.resolve()
+    assert spice._Slot.folder() == out.resolve() / spice.SLOTS_FOLDER
+
+
+def test_two_run_folders_do_not_share_slots(tmp_path, monkeypatch):
+    """Two signoff runs (two copies of the project, or two runs of one copy) each have their
+    own slots: with one core, a run of the second goes while the first's one slot is held; a
+    second run of the first waits."""
+    monkeypatch.setattr(spice, "cores", lambda: 1)
+    _, bench1 = _signoff_run(tmp_path / "copy1", "rudi-w1")
+    _, bench2 = _signoff_run(tmp_path / "copy2", "rudi-w1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench1))
+    holder = spice._Slot()
+    holder.__enter__()                       # run 1's one slot is taken
+    got = []
+
+    def go(tag):
+        with spice._Slot():
+            got.append(tag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench2))
+    t2 = threading.Thread(target=go, args=("run 2",), daemon=True)
+    t2.start()
+    t2.join(3)
+    assert got == ["run 2"]                  # not held back by run 1's slot
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench1))
+    t1 = threading.Thread(target=go, args=("run 1 again",), daemon=True)
+    t1.start()
+    time.sleep(0.6)
+    assert got == ["run 2"]                  # run 1's second run waits for its own slot
+    holder.__exit__(None, None, None)
+    t1.join(3)
+    assert got == ["run 2", "run 1 again"]
+    assert (tmp_path / "copy1" / "build" / "signoff" / "rudi-w1" / spice.SLOTS_FOLDER).is_dir()
+    assert (tmp_path / "copy2" / "build" / "signoff" / "rudi-w1" / spice.SLOTS_FOLDER).is_dir()
+
+
+def test_outside_signoff_the_slots_are_the_benchs_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice, "cores", lambda: 1)
+    with spice._Slot(where=tmp_path / "a"):
+        with spice._Slot(where=tmp_path / "b"):      # another folder: not held back
+            pass
+    assert (tmp_path / "a" / spice.SLOTS_FOLDER / "slot0").exists()
+    assert (tmp_path / "b" / spice.SLOTS_FOLDER / "slot0").exists()
 
 
 def test_transient_iterations_from_a_log():

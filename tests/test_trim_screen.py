@@ -222,3 +222,71 @@ def test_screen_points_cover_the_range():
     assert len(pts) == 4 * 255 and pts[0] == (12, 1) and pts[-1] == (15, 255)
     with pytest.raises(rows.RowError):
         rows.screen_points(1e9)
+
+
+# ---- known answers the screen and the trim run's gain must give --------------------------------
+
+def test_screen_spur_is_taken_at_the_local_slope_codes():
+    """A DTC of 1.25 LSB a code (no INL; lsb_s is LSB, so the ideal word is 100 codes and the
+    local slope 80 codes a period, exactly: GAIN word 10240). At 14 + 128/256 the local-slope
+    codes c and c + 40 fit the residues a0 and a0 + 128 with the same error at every start
+    phase: no tone, nothing but the arithmetic's rounding (below -150 dBc). The end-point codes
+    c and c + 50 are 12.5 LSB apart in their error: a tone of 6.25 LSB peak at fref / 2. The
+    spur figure is the local-slope one; the end-point one is given beside it."""
+    p = linear_dtc(slope=1.25)
+    s = rows.screen_point(p, NINT, FRAC)
+    assert s["spur_dbc"] < -150.0
+    h, _ = rows.closed_loop_magnitude(p, F_OUT, np.array([FREF / 2]))
+    want = 20 * math.log10(2 * math.pi * F_OUT * 6.25 * LSB * h[0] / 2)
+    assert s["spur_dbc_endpoint"] == pytest.approx(want, abs=1e-6)
+    assert s["slope_dev_pct"] == pytest.approx(-20.0, abs=1e-9)
+
+
+class _FakePlant:
+    def __init__(self):
+        self.t = 5e-6
+        self.rec = {"tc": [0.0] * 7, "tc_phi": [0.0] * 7}
+
+
+def test_trim_run_gain_is_the_mean_of_the_records_last_cycles(monkeypatch):
+    """trim_run with the loop replaced by a made-up record: the gain word at trim_done is 161.0;
+    over the 4096-cycle record it is 160.0 for the first 3072 cycles and 157.0 / 159.0 in turn
+    over the last 1024 (GAIN_AVG_CYCLES): the record's gain is their mean, 158.0 (160.0 would be
+    the first 1024 cycles', 159.25 the whole record's). The figures against the local slope of
+    the record's codes and against the end-point LSB follow from it."""
+    p = json.loads(CASE.read_text())
+    codes = [int(x) for x in np.arange(4096) * 37 % 160]
+    calls = []
+
+    def fake_run(params, ctrl, writes, n_ref, plant=None, stop=None, **kw):
+        calls.append(n_ref)
+        if plant is None:
+            tr = {"t": [0.0] * 1200, "trim": [0] * 1199 + [1], "gain": [150.0] * 1199 + [161.0]}
+            assert stop is not None and stop(tr)
+            return _FakePlant(), tr
+        ctrl.codes.extend(codes)
+        plant.rec["tc"] += list(np.arange(n_ref) * 4e-9)
+        plant.rec["tc_phi"] += [0.0] * n_ref
+        g = [160.0] * (n_ref - rows.GAIN_AVG_CYCLES) + [157.0, 159.0] * (rows.GAIN_AVG_CYCLES // 2)
+        return plant, {"gain": g}
+    spurs = []
+
+    def fake_spur(t, c, f_min):
+        spurs.append((len(t), f_min))
+        return {"dbc": -50.0, "f_hz": 1e6}
+    monkeypatch.setattr(rows, "run_closed", fake_run)
+    monkeypatch.setattr(rows.spectrum, "largest_spur", fake_spur)
+    assert rows.GAIN_AVG_CYCLES == 1024 and rows.SPUR_CYCLES == 4096
+    sp, ge, _ = rows.trim_run(p, 12, 1, 0.05)
+    assert calls == [rows.TRIM_MAX_CYCLES, rows.SPUR_CYCLES]
+    assert spurs == [(rows.SPUR_CYCLES, rows.SPUR_F_MIN_HZ)]      # the record's edges alone
+    assert ge["gain"] == pytest.approx(158.0, abs=1e-12)
+    assert ge["gain_done"] == 161.0 and ge["trim_done"] and ge["k_trim"] == 1200
+    f = (12 + 1 / 256) * FREF
+    local = 1.0 / (f * rows.local_slope(p["dtc"]["delay_s"], codes))
+    ideal = 1.0 / (f * p["dtc"]["lsb_s"])
+    assert ge["ideal_local"] == pytest.approx(local, rel=1e-12)
+    assert ge["pct_record_local"] == pytest.approx(abs(158.0 / local - 1) * 100, rel=1e-9)
+    assert ge["pct_done_local"] == pytest.approx(abs(161.0 / local - 1) * 100, rel=1e-9)
+    assert ge["pct_record_endpoint"] == pytest.approx(abs(158.0 / ideal - 1) * 100, rel=1e-9)
+    assert ge["codes"] == (0, 159, 160)

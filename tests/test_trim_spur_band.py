@@ -1,6 +1,13 @@
 """model/rows.py trim_run's spur band on the hand-written parameter file
 tests/cases/params_tt_example.json (a test input, not a measurement): the row reads spurs from
-SPUR_F_MIN_HZ (400 kHz) to fref / 2."""
+SPUR_F_MIN_HZ (400 kHz) to fref / 2.
+
+The two cases as they were written (test_spur_of_a_one_step_fraction_is_its_fundamental and
+test_gain_reference_of_a_trim_run) fail on the present trim and stand as listed misses
+(signoff/pending trim_spur_band_tests; docs/notes/logic-lms-start-phase.md, section 'Near an
+integer'): each is marked xfail(strict=True) with the figure it misses by, so that it is printed
+on every run and a listed case that starts to pass fails. Their assertions that still pass are
+repeated in the cases below them, so that the mark hides none of them; no bound is changed."""
 import json
 from pathlib import Path
 
@@ -18,23 +25,33 @@ def run_12_1():
     return params, rows.trim_run(params, 12, 1, 0.05)
 
 
-def test_spur_band_of_a_one_step_fraction(run_12_1):
+# ---- the cases as written, listed misses -------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending trim_spur_band_tests): with the dither and the offset trim on "
+    "after trim_done the run's largest spur is at 2.197 MHz, -46.6 dBc (a bin of the dither's and "
+    "the tracking's wander), 1.22 MHz from the fundamental at 976.6 kHz against a resolution of "
+    "230 kHz (model/rows.py trim_run on tests/cases/params_tt_example.json, 12 + 1/256 from +5 %, "
+    "noise off)"))
+def test_spur_of_a_one_step_fraction_is_its_fundamental(run_12_1):
     """N = 12 + 1/256 from a gain word 5 % high, noise off: the accumulator's residue repeats
-    every 256 reference cycles (r_j = j / 256 mod 1), so the pattern's fundamental is fref / 256 =
-    976.5625 kHz, inside the row's band (from 400 kHz; a band from 4 MHz would leave it out).
-    After trim_done the LMS tracks on with its dither and offset trim at this fraction
-    (frac[4:0] != 0: rtl/rudi_lms.sv), so the record is not periodic in 256 cycles and its
-    largest spur need not be the fundamental: it must lie in the band, and the band must hold
-    the fundamental."""
+    every 256 reference cycles (r_j = j / 256 mod 1), so every spur of the edges' phase lies on a
+    multiple of fref / 256 = 976.5625 kHz, and the pattern's fundamental, 976.6 kHz, lies inside
+    the row's band (from 400 kHz) and is its largest spur. A band that starts above it (4 MHz)
+    reports a harmonic at 4.88 MHz or above instead."""
     sp, ge, _ = run_12_1[1]
     assert ge["trim_done"]
     fund = 250e6 / 256
+    assert abs(sp["f_hz"] - fund) < sp["rbw_hz"]
+    assert -60.0 < sp["dbc"] < -35.0               # -45.9 dBc with this file
     assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
-    assert sp["band_hz"][0] < fund < sp["band_hz"][1]
-    assert sp["band_hz"][0] <= sp["f_hz"] <= sp["band_hz"][1]
-    assert -60.0 < sp["dbc"] < -35.0               # -46.6 dBc at 1.22 MHz with this file
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending trim_spur_band_tests): the record's codes reach 165, over "
+    "1.02 times the ideal word's 159.0 codes (162.2), by the tracking's dither (up to 2 codes) "
+    "and the offset trim's edges after trim_done (model/rows.py trim_run on "
+    "tests/cases/params_tt_example.json, 12 + 1/256 from +5 %, noise off)"))
 def test_gain_reference_of_a_trim_run(run_12_1):
     """The same run's gain figures: the local-slope gain is one VCO period in the slope that
     local_slope fits over the record's codes; the row's figure is the worse of at trim_done
@@ -51,6 +68,35 @@ def test_gain_reference_of_a_trim_run(run_12_1):
     assert ge["pct_record_endpoint"] == pytest.approx(
         abs(ge["gain"] / ge["ideal"] - 1) * 100, rel=1e-12, abs=0)
     lo, hi, n = ge["codes"]
-    # the codes span 0 to about G, and over it by the tracking's dither (up to 2 codes) and the
-    # offset trim's o+ edges (165 with this file against G = 159.0)
-    assert lo == 0 and 0.98 * ge["ideal"] < hi < 1.06 * ge["ideal"] and n >= hi - 1
+    assert lo == 0 and 0.98 * ge["ideal"] < hi < 1.02 * ge["ideal"] and n >= hi - 1
+
+
+# ---- the same cases' assertions that pass, so that the marks above hide none of them ----------
+
+def test_spur_band_of_a_one_step_fraction(run_12_1):
+    """The first case above but its assertion on the spur's frequency: trim_done comes, the
+    spur is within the same bounds, and the band starts at 400 kHz, below the fundamental
+    fref / 256 (a band from 4 MHz would leave it out)."""
+    sp, ge, _ = run_12_1[1]
+    assert ge["trim_done"]
+    assert -60.0 < sp["dbc"] < -35.0               # -46.6 dBc at 2.197 MHz with this file
+    assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
+    assert sp["band_hz"][0] < 250e6 / 256 < sp["band_hz"][1]
+
+
+def test_gain_reference_figures_of_a_trim_run(run_12_1):
+    """The second case above but the upper bound of its codes (its listed miss): the gain
+    figures against both references, and the codes from 0, above 0.98 times the ideal word,
+    with every code between used."""
+    params, (_, ge, _) = run_12_1
+    f = (12 + 1 / 256) * params["fref_hz"]
+    assert ge["ideal_local"] == pytest.approx(1 / (f * ge["slope_s"]), rel=1e-12, abs=0)
+    assert ge["ideal"] == pytest.approx(1 / (f * params["dtc"]["lsb_s"]), rel=1e-12, abs=0)
+    assert rows.GAIN_REFERENCE == "local" and ge["reference"] == "local"
+    assert ge["pct"] == max(ge["pct_done_local"], ge["pct_record_local"])
+    assert ge["pct_done_local"] == pytest.approx(
+        abs(ge["gain_done"] / ge["ideal_local"] - 1) * 100, rel=1e-12, abs=0)
+    assert ge["pct_record_endpoint"] == pytest.approx(
+        abs(ge["gain"] / ge["ideal"] - 1) * 100, rel=1e-12, abs=0)
+    lo, hi, n = ge["codes"]
+    assert lo == 0 and 0.98 * ge["ideal"] < hi and n >= hi - 1

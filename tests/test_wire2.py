@@ -286,3 +286,23 @@ def test_a_1x_miss_without_2x_figure_is_lost_at_2x(runs):
             "1.5 ps, margin -25.0 %") in failed
     assert "- dtc_inl at ss_hot: no figure at 2x (1 of 2 runs gave no value)\n" in failed
     assert "Missed at 2x: dtc_inl" not in failed
+
+
+@pytest.mark.parametrize("values", [[1.5, 0.36], [0.36, 1.5], [1.0, 1.3, 0.2]])
+def test_judged_alone_gives_each_figure_its_own_margin(values):
+    """Several figures of one row at one corner (at most 1.2 ps): each with the margin of its
+    own value, in either order (1.5 ps: -25 %; 0.36 ps: +70 %; 1.0: +16.7 %; 1.3: -8.33 %;
+    0.2: +83.3 %), and labels that number them."""
+    row = {"max": 1.2}
+    want = {1.5: -25.0, 0.36: 70.0, 1.0: 100 * 0.2 / 1.2, 1.3: -100 * 0.1 / 1.2,
+            0.2: 100 * 1.0 / 1.2}
+    got = wire2.judged_alone(row, "dtc_inl", values)
+    assert [v for v, _, _ in got] == values
+    for v, m, _ in got:
+        assert m[0] == pytest.approx(want[v], rel=1e-9, abs=1e-12)
+        assert m[1] == pytest.approx(1.2 - v, rel=1e-12, abs=1e-15)
+        assert m[2] == "max"
+    n = len(values)
+    assert [label for _, _, label in got] == ["dtc_inl (%d of %d)" % (k + 1, n) for k in range(n)]
+    # one figure: the row's name alone
+    assert wire2.judged_alone(row, "dtc_inl", [1.5]) == [(1.5, wire2.margin(row, 1.5), "dtc_inl")]
