@@ -35,11 +35,12 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    one whose text gives no single gain figure; a listed name that is not a run of the bench, a
    line without a reason or whose reason does not start with its figure (`gain +0.54 %`, beyond
    the limit) cannot run.
-   Study switch: RUDI_CASES (names of cases, commas between them) runs those cases alone; it is
-   refused under signoff (SIGNOFF_DIR set: benches/study.py), where every run is made.
+Study switch: RUDI_CASES (names of cases, commas between them) runs those cases alone; it is
+refused under signoff (SIGNOFF_DIR set: benches/study.py), where every run is made.
 Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
     failures = N          runs that missed their criterion or where RTL and mirror differ, not
-                          listed; and listed runs that passed or differ
+                          listed; and listed runs that passed, differ, got worse than listed
+                          or missed on something else
     listed_misses = N     listed runs that missed their criterion as listed
     cases = N             runs (parameter file x offset x seed), the out-of-range references
                           among them

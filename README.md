@@ -70,26 +70,34 @@ sensitivity function) and device noise (.noise), as ngspice's devices are silent
 | flow_route_violations | <= 0 | 0 |  |  | logic (the OpenROAD flow) | flow |
 <!-- results:end -->
 
-In that run every row was met but phase_spacing (on signoff/pending), and the four planted
-faults were all caught: SIGNOFF OPEN. The whole run took 74.6 minutes of wall time and 373 CPU-minutes (22 104 s user + 297 s system) on this machine's 8 cores, 565 tests passed, and the faults took 865 s; it has not been run under two cores, where that CPU needs at least 187 minutes, past CI's 120 (signoff/pending, ci_cpu_time). The loop bench, from a 52 ps aim and a
-fixed 25 settling cycles, gave tt 8.071 ps, 36.32 ppm, 2.17 % (start 57.57 ps; 33.1 CPU-minutes,
-34.9 minutes of wall time), ss_hot 5.517 ps, 15.27 ppm, 5.37 % (48.31 ps; 31.8, 33.5) and ff_cold
-17.39 ps, 55.62 ppm, 10.56 % (65.70 ps; 40.9, 42.4 of its 50 minutes); rudi_ctrl's lock flag rose
-at cycle 39 (tt, ss_hot) and 31 (ff_cold) after the first compared edge. The window opened within
-3 DTC LSB of the mean at tt and ss_hot, not at ff_cold (-7.15 ps against a 4.81 ps band), and the
-loop is still in its step's slow tail there: the frequency figures are that drift, not a settled
-loop's (signoff/pending, loop_settled). The earlier clean-clone CI runs: d7d1792 409
-CPU-minutes and 78.8 minutes (SIGNOFF OPEN, the same rows; the dtc bench's drivers had two stages), f90302c 403
+In that run (the clean-clone CI run of cd14872) every row was met but phase_spacing (on
+signoff/pending), and the four planted faults were all caught, in 683 s: SIGNOFF OPEN. The whole
+run took 80.2 minutes of wall time and 419 CPU-minutes (24 815 s user + 317 s system) on this
+machine's 8 cores, and 688 tests passed; it has not been run under two cores, where that CPU needs
+at least 210 minutes (signoff/pending, ci_cpu_time). The loop bench, from a 52 ps aim and a fixed
+25 settling cycles, gave in that run the lock_phase, lock_freq and model_agreement of the table
+(tt 6.531 ps, 30.18 ppm, 4.66 %; ss_hot 5.581 ps, 12.91 ppm, 5.81 %; ff_cold 14.03 ps, 41.85 ppm,
+13.14 %) in 34.65 / 33.73 / 39.54 CPU-minutes (38.1 / 36.8 / 42.3 minutes of wall time of its
+50). Its window's opening was read from the logs of the clean-clone CI run of d7d1792: within 3 DTC
+LSB of the mean at tt and ss_hot, not at ff_cold (-7.15 ps against a 4.81 ps band), and the loop
+is still in its step's slow tail there: the frequency figures are that drift, not a settled
+loop's (signoff/pending, loop_settled). The earlier clean-clone CI runs: b7493ca 373 CPU-minutes
+and 74.6 minutes (SIGNOFF OPEN, the same rows, 565 tests passed), d7d1792 409 CPU-minutes and
+78.8 minutes (SIGNOFF OPEN, the same rows; the dtc bench's drivers had two stages), f90302c 403
 CPU-minutes and 97 minutes (SIGNOFF FAIL on the loop's time limit at ff_cold), 30e8ecc 262
 CPU-minutes and 57 minutes (SIGNOFF OPEN), both with the 256 DTC codes and the tuning curves
 shared between benches, which no bench does now.
 
 The flow rows are from the routed and extracted logic (bench flow: the stock OpenROAD flow scripts
-for asap7, flow/config.mk and flow/rudi_ctrl.sdc; 12.4 minutes of wall time and 33.5 CPU-minutes
-of flow steps on the 8 threads of that run, 24.9 minutes on two cores, docs/notes/flow-run-time.md): setup
-slack +0.035 ns at the platform's slow corner and +0.154 ns at fast, hold slack +0.052 ns (slow)
-and +0.0215 ns (fast), no routing violation, a core of 1435 um2 with 732 um2 of cells, and
-0.53 mW (slow) to 0.84 mW (fast) of power at OpenSTA's default switching activity. The setup slack
+for asap7, flow/config.mk and flow/rudi_ctrl.sdc; in the CI run of cd14872 14.3 minutes of wall
+time and 38.9 CPU-minutes of flow steps on its 8 threads; 24.9 minutes on two cores in a run of its
+own, docs/notes/flow-run-time.md). In the run of cd14872 (the table): setup slack +0.0206 ns and
+hold slack +0.0191 ns, the worst over the platform's slow and fast corners, and no routing
+violation. The split by corner, the area and the power are those of an earlier logic (the flow
+bench's runs at commit 0ab56e8 and in the CI run of d7d1792, the same routed design,
+docs/notes/flow-run-time.md): setup slack +0.035 ns at slow and +0.154 ns at fast, hold slack
++0.052 ns (slow) and +0.0215 ns (fast), a core of 1435 um2 with 732 um2 of cells, and 0.53 mW
+(slow) to 0.84 mW (fast) of power at OpenSTA's default switching activity. The setup slack
 was -1.71 ns before every falling-edge result was given a rising-edge register
 (docs/notes/flow-fb-low-phase.md).
 
@@ -146,7 +154,11 @@ Other targets: `make vco`, `make dtc`, `make model`, `make phases`, `make mmd`, 
 `make datasheet` (docs/wire2.md and docs/datasheet.md from those runs).
 `.ci/run` is what CI runs: it installs what it uses, builds everything from source, runs
 `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and the
-CPU time it used.
+CPU time it used. The benches' study switches (RUDI_BEHAVIOURAL and RUDI_LOOP_* of the loop
+bench, RUDI_CASES of the logic bench, MMD_FREQS_GHZ and MMD_JOBS of the divider bench) are
+refused under signoff (benches/study.py). The ngspice runs of one signoff run, its faults' runs
+included, take one of as many slots as there are cores, kept in that run's own folder
+(build/signoff/NAME; benches/spice.py _Slot): they do not wait on another run's.
 
 ## The loop model as a package
 
@@ -222,7 +234,9 @@ from 57.6 ps, with the model's trajectory from the same presets), docs/plots/pha
 (phase noise by source at ff_cold's worst point of the jitter row, band 12 at 3.592 GHz, 2.59 ps
 rms from 10 kHz to 100 MHz: an estimate from .noise and the oscillator's ISF through the loop
 model) and docs/plots/cold_start_tt.png (frequency, its error and the band against time in a cold
-start to 3.59961 GHz at tt, the loop model with the logic's Python mirror). The fifth,
+start to 3.59961 GHz at tt, the loop model with the logic's Python mirror; stale: it shows the
+search from band 0 after reset, where the logic now resets the band to 8, and drawing it again
+needs a whole run: signoff/pending, plots_one_run). The fifth,
 docs/plots/lock_int_tt.png (bench loop_int: the closed loop in integer mode at tt on transistors,
 schematic, with the model's trajectory, from about 62 ps), is older and its title names no run:
 bench loop_int has no row, so no whole run holds it, and its run of commit d7d1792 (at the
@@ -237,8 +251,9 @@ loop model and its rows (with the integer mode's bandwidth and jitter beside the
 an installable package with a command line, the benches of every row, the integer-mode loop bench
 (`make loop_int`, the project's own figures, no row), the block checks' own rows, the planted
 logic fault, two circuit faults (the loop filter's C2 written a decade high, caught by
-loop_phase_margin through the model bench; the VCO's band port listed most significant bit
-first, caught by vco_band_overlap) and the flow's fault (fb's low time written in ns where the
+tt_loop_phase_margin, the project's copy of loop_phase_margin at tt alone, through the model
+bench; the VCO's band port listed most significant bit first, caught by tt_vco_band_overlap, the
+copy of vco_band_overlap at tt: signoff/rudi.toml) and the flow's fault (fb's low time written in ns where the
 platform reads ps, caught by flow_setup_slack), the logic through the stock OpenROAD flow (bench
 flow), the wire-load switch with the whole doubled-wire run and its report (docs/wire2.md, from
 docs/wire2.py; findings in docs/notes/wire2-run.md), and the datasheet (docs/datasheet.md, from
@@ -254,7 +269,8 @@ with their best figures and attempts):
 - The transistor loop's phase figure is the tail of the step it starts from: the loop's
   undershoot after a phase step returns to zero with the filter's zero (R1 C1 = 288 ns), and its
   size in the compared window scales with the start error. From 140 ps it was 33.4 ps at ff_cold
-  (missed); the bench now starts from 60 ps (a choice made for CPU time, not for the row) and the
+  (missed); the bench now starts from a 52 ps aim (START_ERROR_PS in benches/loop.py, at least
+  45 ps required; a choice made for CPU time, not for the row) and the
   figure is met at every corner (docs/notes/loop-fractional-ripple.md, attempt 3).
 - CI's CPU time is above the 150 CPU-minutes that two cores need to finish inside CI's time:
   the clean-clone CI run of cd14872 took 419 CPU-minutes and 80.2 minutes of wall time on this machine's 8 cores (SIGNOFF OPEN; the logic bench's 249 runs and the model bench's mismatch dies and wider trim rows came since), those of b7493ca 373, d7d1792 409, f90302c 403 and 30e8ecc 262. Each bench run now makes what it uses in its own folder (no result is shared
@@ -283,12 +299,15 @@ with their best figures and attempts):
   the cold starts, the rate change and the LMS cases at 4 write offsets and 3 noise seeds (249
   runs, docs/notes/logic-bench-runs.md); near an integer the gain at 20 us still spreads by about
   +-0.5 % over seeds, and 3 runs miss 0.5 % (0.51 to 0.54 %): they stand as listed misses
-  (tests/cases/logic_listed_misses.txt; signoff/pending, logic_listed_misses). On two cores the
+  (tests/cases/logic_listed_misses.txt; signoff/pending, logic_listed_misses), each judged
+  against its listed figure: a listed run whose gain gets worse than listed by more than 0.01 %
+  points, or that misses on something else, is a failure (benches/logic.py judge_listed). On two cores the
   bench takes about 11 minutes with one process, past its 10 (signoff/pending, bench_budgets).
 - Mismatch of the pump, its bias and the PFD read per fin (benches/mismatch.py, 8 seeds, also run
   inside the model bench): the weak-inversion mirrors give up/down mismatches up to 40 / 21 / 56 %
   (tt / ss_hot / ff_cold) and lock points up to 24 / 13 / 37 ps from early's threshold; with the
-  worst draw the model's trim reads 8.6 % and -24.3 dBc at tt, the project's own figures
+  worst draw the model's trim reads 7.13 % and -26.71 dBc at tt (bench model in the clean-clone
+  CI run of cd14872), the project's own figures
   (docs/notes/mismatch-pump-lock.md; signoff/pending, trim_mismatch).
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the

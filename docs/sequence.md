@@ -201,7 +201,9 @@ Schematic, transistors: the closed loop in integer mode from preset codes (bench
 `make loop_int CORNER=...`, benches/loop.py --mode int: N = 14, 3.5 GHz; writes CTRL open with
 frac = 0, RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same
 start, cycles and figures as the fractional bench `loop`; no sign-off row; one run of
-`signoff sim signoff/rudi.toml loop_int --corner C` at each corner):
+`signoff sim signoff/rudi.toml loop_int --corner C` at each corner, with the benches of commit
+c014a5a, whose start was aimed at 60 ps (the bench now aims at 52 ps: START_ERROR_PS in
+benches/loop.py); not rerun since):
 
 | corner | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
 |---|---|---|---|---|---|---|---|
@@ -215,7 +217,7 @@ reset on (int_mode_word_off_ns and int_mode_dtc_en_on_ns 0), every logic output 
 (0.03 mV at ff_cold). phase_error_ps is the step response's undershoot, not a steady offset: at tt
 ref - fb falls from 62.1 ps through 0 at the 24th cycle to -10.7 ps at the 51st and is back at -8.7
 ps at the 75th (the model: -8.1 ps at the 57th); at ss_hot it settles at -2.3 ps; at ff_cold, from
-a larger start (84 ps: the placement of the first compared edge missed the aimed 60 ps), it reaches
+a larger start (84 ps: the placement of the first compared edge missed that run's aim of 60 ps), it reaches
 -14.5 ps at the 54th cycle and is at -13.0 ps at the 72nd, still recovering, hence also its 81 ppm.
 CPU: user + sys of `signoff sim` under /usr/bin/time, with about eight other ngspice runs on the
 eight cores (pass 2: 38.8, 37.0 and 45.3 CPU-minutes); the ss_hot run took 49.0 and the ff_cold run
@@ -307,26 +309,31 @@ takes the frequency step as a relock in the CTRL band. The DTC's own
 step is a hundredth or less of the loop's phase error (2.4 to 14.9 ps in integer mode,
 above), and nothing in the sequence is there for it.
 
-Model (a study of the Python mirror around the loop model, model/rows.py run_closed, parameter
-files model/params/CORNER.json, noise on, seed 1; its script is not part of the project; run
-before the lock detector's run limit was confined to lock, not run again since): a cold
-start to 14 + 96/256 and lock, then the switch to integer 14 by the writes above, then back to
-14 + 96/256 with GAIN = the trimmed word before the first switch. Time from the CTRL write to
-the loop's frequency within 100 ppm for good (model/rows.py settle_time) / to lock:
+Model (docs/studies/mode_switch_study.py: the Python mirror around the loop model through
+model/rows.py run_closed, parameter files model/params/CORNER.json, noise on, seed 1; the Python
+mirror of commit 4a7f1e8; about 24 CPU-seconds for the six runs): a cold start to 14 + 96/256,
+run until trim_done and 250 cycles more, then the switch to integer 14 by the writes above, then,
+12 us later, back to 14 + 96/256 with GAIN = the trimmed word read before the first switch. Time
+from the CTRL write to the loop's frequency within 100 ppm for good (model/rows.py settle_time) /
+to lock:
 
 | corner | path | to integer | to fractional |
 |---|---|---|---|
-| tt | cold start (search) | 3.25 / 4.72 us | 3.14 / 3.44 us |
-| tt | direct, band_ovr | 1.15 / 2.58 us | 1.16 / 2.58 us |
-| ss_hot | cold start (search) | 2.98 / 3.44 us | 3.53 / 5.24 us |
-| ss_hot | direct, band_ovr | 1.71 / 3.09 us | 1.68 / 3.35 us |
-| ff_cold | cold start (search) | 3.18 / 3.44 us | 2.86 / 3.19 us |
-| ff_cold | direct, band_ovr | 0.80 / 1.04 us | 0.79 / 1.30 us |
+| tt | cold start (search) | 3.34 / 3.70 us | 2.58 / 3.19 us |
+| tt | direct, band_ovr | 1.14 / 1.58 us | 1.21 / 1.33 us |
+| ss_hot | cold start (search) | 2.90 / 3.70 us | 3.58 / 4.21 us |
+| ss_hot | direct, band_ovr | 1.63 / 2.35 us | 1.64 / 2.10 us |
+| ff_cold | cold start (search) | 3.22 / 3.44 us | 2.91 / 3.19 us |
+| ff_cold | direct, band_ovr | 0.78 / 1.07 us | 0.81 / 1.07 us |
 
-No lol, no err in any of them. The search took band 3 at ss_hot after both switches (2 at the first
-cold start), and at ff_cold 12 for integer 14 and 11 for the fraction. With the noise off, integer
-mode did not lock within 24 us at tt and ss_hot and lost lock at ff_cold: the noiseless integer
-loop keeps early on one side (docs/notes/loop-int-lock-noiseless.md). Not run: a switch of mode on
+An earlier study of the same switch (before the lock detector's run limit was confined to lock;
+its script was not kept) gave settling times within 0.56 us of these and locks up to 1.25 us
+later (0.26 us earlier at ss_hot's switch to integer by the search; tt, cold start: 3.25 / 4.72
+and 3.14 / 3.44 us). No lol and no err at the end of any run of this study. The search took band 8 at tt for integer 14 (7 at the first cold
+start and for the fraction), 3 at ss_hot after both switches (2 at the first cold start), and at
+ff_cold 12 for integer 14 and 11 for the fraction. With the noise off (the earlier study, not
+rerun), integer mode did not lock within 24 us at tt and ss_hot and lost lock at ff_cold: the
+noiseless integer loop keeps early on one side (docs/notes/loop-int-lock-noiseless.md). Not run: a switch of mode on
 transistors (the loop_int bench starts in integer mode from reset), and a logic bench case of the
 switch (RTL in Icarus).
 
@@ -364,10 +371,11 @@ sticky until a write clears it.
 
 The specification's model rows (cold start, relock, gain error after trim) are judged by the loop
 model's own bench (bench `model`, at every corner, on the parameter files it writes). The times
-above are the logic bench's runs, which stand as given: on model/params/tt.json (the tt corner's
-file from the CI run of f90302c; the bench's runs at offset 0 and seed 1) and on the example
-file. The logic bench has no corner; it now runs every case on the ss_hot and ff_cold files too,
-and the start-sensitive ones at 4 write offsets and 3 seeds, but those runs' figures are not
-given here (their misses: docs/notes/logic-bench-runs.md); the switch of mode above is the one
-study of the mirror given at all three. The pump-current table
+above are the logic bench's runs, which stand as given, each with its commit: the present
+logic's at write offset 0 and noise seed 1 on model/params/tt.json, ss_hot.json and ff_cold.json
+(the files of the CI run of f90302c; cold start, rate change, integer mode and direct start,
+from the run at commit 18e450b), earlier ones mostly on tt.json and on the example file. The
+logic bench has no corner; it runs every case on the three files, and the start-sensitive ones at
+4 write offsets and 3 seeds: the figures of the other offsets and seeds are not given here (their
+misses: tests/cases/logic_listed_misses.txt, docs/notes/logic-bench-runs.md). The pump-current table
 ICP_BY_NINT is 2'd1 for every ratio until the loop design fills it in.

@@ -8,8 +8,8 @@ platform's slow and fast corners with the 5 % derate, on the routed and extracte
 repaired with its 20 ps margin).
 
 **What was run.** Each study run is the whole bench (python3 benches/flow.py, its own
-SIGNOFF_DIR under /tmp) on a copy of flow/, rtl/ and benches/ with one configuration, under
-`/usr/bin/time -v taskset -c <2 cores>`, with the flow's NUM_CORES 2. Up to four such runs went
+SIGNOFF_DIR a temporary folder) on a copy of flow/, rtl/ and benches/ with one configuration, under
+GNU time (`time -v`) and `taskset -c <2 cores>`, with the flow's NUM_CORES 2. Up to four such runs went
 at once on separate core pairs while the other benches of the project ran on the machine (load
 average 13 to 15 on its 8 cores throughout): CPU seconds were dearer than in an idle machine and
 the router's two threads got about 1.1 to 1.4 cores. Compare the figures within this study, not
@@ -58,7 +58,7 @@ the ten Liberty files of the two corners again (about 8 CPU-s in each of its 16 
   on the same retiming hop in fb's 250 ps low time.
 
 **Result.** The committed configuration is run J's. Measured at commit 0ab56e8 with
-`/usr/bin/time -v taskset -c 6,7 signoff sim signoff/rudi.toml flow` (the machine loaded as
+`taskset -c 6,7 signoff sim signoff/rudi.toml flow` under GNU time (`time -v`) (the machine loaded as
 above): the bench took 24.9 minutes of wall time and 31.3 CPU-minutes (1 815 s user, 63 s
 system); the flow's steps 24.0 minutes and 30.4 CPU-minutes, of which synthesis through global
 routing 335 s of wall time and the detailed router 16.8 minutes and 22.7 CPU-minutes (passes of
@@ -94,8 +94,8 @@ stopped there.
 ## 2026-12-20: two threads on an eight-core machine
 
 What was run: the bench with the flow's NUM_CORES capped at 2 (a copy of benches/flow.py with
-threads() returning min(cores, 2); not committed), `/usr/bin/time -v signoff sim
-signoff/rudi.toml flow` on this machine's 8 cores while five ngspice runs of other benches used
+threads() returning min(cores, 2); not committed), `signoff sim
+signoff/rudi.toml flow` under GNU time (`time -v`) on this machine's 8 cores while five ngspice runs of other benches used
 five of them (load average 6 to 7). The aim was CPU: the clean-clone CI run of commit d7d1792 took
 36.2 CPU-minutes of flow steps on 8 threads (13.3 minutes of wall time), and the fault's flow 44.5.
 

@@ -45,7 +45,8 @@ out-of-range reference now pass at every run.
 one. The rate change at ss_hot and the out-of-range reference at ff_cold had never been run on
 those files. Neither is found here.
 
-**Fix.** Not made here (the logic and its mirror are not changed by this work); the bench lists
+**Fix.** Not made with the bench's widened runs (the logic and its mirror were not changed in
+that commit); the bench lists
 the misses so that the fixes are judged on every run.
 
 **Cost.** Measured on this machine, shared with other work (load average 9 to 12 on 8 cores),

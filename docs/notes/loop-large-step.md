@@ -28,7 +28,7 @@
 What was run: the pass-2 deck of a tt run of the bench at commit 30e8ecc (three writes, two-stage
 drivers, reltol 2e-3, abstol 1 nA, vntol 10 uV), cut to its first 40 ns, at a 4 ps and a 5 ps
 maximum step (trap), through benches/spice.py run(); then the same deck cut to 3 ns at 5 ps with
-one change each. The run folders were in /tmp (not kept).
+one change each. The run folders were temporary ones (not kept).
 
 | deck | stop |
 |---|---|

@@ -1,9 +1,9 @@
 # Mismatch of the pump, its bias cell and the PFD: the lock point moves by up to 23 ps (tt)
 
 - Seen: bench `mismatch` (benches/mismatch.py, schematic; `signoff sim signoff/rudi.toml mismatch
-  --corner tt`, commit of this note's branch), 8 fixed seeds of per-fin delvtrand (sigma
-  vt_sigma / sqrt(fins), vt_sigma 20 mV, as the shared notes' section Mismatch reads the
-  specification) on every transistor of cp, bias and pfd. At tt, vctrl 0.375 V, pump code 1:
+  --corner tt`, the bench as committed in f14a01b), 8 fixed seeds of per-fin delvtrand (sigma
+  vt_sigma / sqrt(fins), vt_sigma 20 mV, the project's reading of the specification's mismatch:
+  benches/mismatch.py, its module text) on every transistor of cp, bias and pfd. At tt, vctrl 0.375 V, pump code 1:
 
   | die | i_up uA | i_dn uA | up/dn % | early threshold ps | lock (fb - ref) ps | early - lock ps | PFD offset ps |
   |---|---|---|---|---|---|---|---|
@@ -40,7 +40,8 @@
   moves about as the up/down balance times the pulse width says: for seed 2 the model's plant
   (model/rows.py model_lock_advance, w (i_up / i_dn - 1) with w = 39.9 ps) puts it 20.1 ps
   away, the transistors' charge a cycle 23.1 ps.
-- Fix: not made here (the pump and the bias cell are other blocks' owners' to size). Under the
+- Fix: not made yet (the pump and the bias cell are not resized for it: signoff/pending,
+  trim_mismatch). Under the
   per-fin reading a mirror ratio of 1 % sigma at gm/Id 16.5 needs an offset of 0.6 mV sigma,
   about 1100 fins a device; in strong inversion (gm/Id near 5) about 100. Or the lock point can
   be calibrated instead of matched: the sign-LMS needs early to flip at the lock point, which a
