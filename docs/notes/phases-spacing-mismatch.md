@@ -1,4 +1,4 @@
-# Phase spacing under mismatch: the ring's inverters set it, and it misses the limit
+# Phase spacing under mismatch: the phase buffers' first stage set it; met in attempt 3
 
 - What broke: the phases bench (benches/phases.py, schematic; 8 seeds of delvtrand with sigma
   20 mV on every transistor of the vco, the phase_buf and the bias cell; each seed re-locked to 3.0
@@ -114,3 +114,65 @@ script in the run folders (build/, not committed), so they are not in the projec
 a split whose simulation cost the loop bench can carry: a faster transistor loop (fewer time
 points), or phase averaging in the ring and buffers (lower phase resistors, an interpolating
 stage), which lowers the error without more instances.
+
+## Attempt 3: the specification's mismatch read per fin, and the phase buffers resized
+
+- The reading. The project now reads the specification's 20 mV sigma as that of one fin at the
+  20 nm gate and scales it by Pelgrom's area law, sigma 20 mV / sqrt(fins) an instance with fins =
+  nfin x nf x m (the project's known facts, section Mismatch). benches/phases.py draws that way
+  through bench mismatch's draw (one stream a cell, benches/mismatch.py draw()) and prints the
+  per-fin sigma and the smallest and largest instance sigma (0.833 and 20 mV: the 576-fin band
+  capacitors and the 1-fin ib diode). Under that reading the circuits of attempt 1 gave
+  5.3438 degrees at tt (5.00 at 3.0 GHz, 5.34 at 4.0 GHz; `signoff sim signoff/rudi.toml phases
+  --corner tt`, commit bb7427e's circuits with the new draw): past the specification's 5.
+- Diagnostic (tt, 4.0 GHz, band 5 held at vctrl 0.3409 V, the bench's three worst seeds, the
+  per-fin draws kept on one group of devices at a time; a scratch script outside the project that
+  calls benches/phases.py's deck and measurement, not a bench):
+
+  | mismatch kept on | seed 4 | seed 8 | seed 1 |
+  |---|---|---|---|
+  | ring inverters (16 devices, 64 fins, 2.5 mV) | 1.56 | 1.29 | 0.69 |
+  | latch (8, 32 fins) | 0.26 | 0.19 | 0.22 |
+  | band MOS capacitors (32) | 0.10 | 0.11 | 0.07 |
+  | footers and ib diode (4) | 0.07 | 0.08 | 0.07 |
+  | phase_buf first stage (16, 4 fins, 10 mV; chain 0 6 fins) | 3.86 | 3.88 | 3.53 |
+  | phase_buf output stage (16, 16 fins; chain 0 26) | 0.69 | 0.32 | 0.42 |
+  | bias cell (10) | 0.07 | 0.07 | 0.07 |
+  | all | 5.41 | 3.97 | 3.86 |
+
+  The buffers' first stage sets most of it: the ring node's edge is slow (the band's
+  capacitance), so its switching threshold's offset becomes a delay.
+- Fix (circuits/phase_buf.sp):
+  1. The first stage 4 -> 16 fins (10 -> 5 mV a device) and the output stage 16 -> 32 fins (a
+     fanout of 2 from the first stage). With chain 0 scaled as before (22 / 46 fins for its extra
+     load) the bench gave 3.4476 degrees at tt, but ck0 0.45 / 0.58 degrees late without mismatch
+     (spacing_nominal at 3.0 / 4.0 GHz): the scale that had matched chain 0 at 4/16 fins no longer
+     did.
+  2. So the eight lane chains are now identical, and a ninth chain (4 / 16 fins, the old lane
+     sizes) from p0 drives the divider's and the DTC's clock inputs (od, ckd in the macro,
+     circuits/rudi.sp, with the 2 fF route that benches/lanes.sp clk_in_load also carries). The
+     TSPC divider's state-dependent input capacitance is then off the lane clock ck0. Its 8 fins
+     of gate on p0 are the one load the other ring nodes lack: spacing_nominal 0.09 / 0.15
+     degrees at tt.
+  3. The lanes' input inverters now carry their next stage (1 fF on their output): without it
+     bench phases at ff_cold stopped on 'timestep too small' in a seed run
+     (docs/notes/lanes-next-stage.md).
+- Result (schematic, 8 seeds at 3.0 and 4.0 GHz, `signoff sim signoff/rudi.toml phases --corner C`
+  on commit 896a883's circuits and benches):
+
+  | corner | spacing_error_deg (3.0 / 4.0 GHz) | nominal (3.0 / 4.0) | worst seed, pair | bench CPU min |
+  |---|---|---|---|---|
+  | tt | **3.3754** (3.2814 / 3.3754) | 0.0943 / 0.1499 | 4, 4 | 7.51 |
+  | ss_hot | **3.5655** (3.3863 / 3.5655) | 0.1316 / 0.2085 | 4, 4 | 6.84 |
+  | ff_cold | **3.2655** (3.0289 / 3.2655) | 0.0925 / 0.1483 | 4, 4 | 7.42 |
+
+  Every corner within the specification's 5 degrees with at least 1.43 degrees (29 %) to spare.
+  The device count of the phase_buf went from 32 to 36; no deck gained instances beyond those
+  four.
+- What the resize moves (bench vco, `signoff sim signoff/rudi.toml vco --corner C`, same
+  circuits): the first stage's gate load slows the ring by about 2 % at a given vctrl, so the
+  3.59 GHz lock point moves up in vctrl where the curve is flatter: gain at lock 1.86 / 1.46 /
+  1.68 GHz/V (2.01 / 1.75 / 1.87 before; tt / ss_hot / ff_cold), f_max 6.067 / 4.583 / 7.875 GHz,
+  f_min 2.333 / 1.853 / 2.777 GHz, least band overlap 39.7 / 35.8 / 30.7 %, phase_buf power
+  0.165 / 0.161 / 0.182 mW. The range rows hold at every corner; the loop's rows follow from the
+  model bench's own run at each corner.
