@@ -16,7 +16,15 @@ Run by signoff as a command bench (every block in `cell`):
      blocks.pfd_pulse            up/dn pulse width at zero phase error
      blocks.early_threshold      how far fb comes before ref where the early sampler flips
      blocks.hold_level           the vctrl that hold parks
-     noise_vco.vco_noise         free-running phase noise (ISF and .noise) at the lock point
+     noise_vco.vco_noise         free-running phase noise (ISF and .noise) in the lock band at
+                                 the lock point and at the two ends of the loop's vctrl range
+                                 (vco_noise_points: 0.25 and 0.50 V, where the jitter row's
+                                 worst points sit), each with the VCO's and the phase buffers'
+                                 supply power over its steady cycle; params["noise"]["vco"] is
+                                 the lock point's, params["noise"]["vco_points"] all three, and
+                                 each output frequency of the rows takes the point nearest its
+                                 vctrl (model/noise.py vco_point). Each call is one ngspice run
+                                 at a time (op_workers=1) in the bench's pool of four.
      noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
      noise_dtc.dtc_noise         DTC edge noise
    Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
@@ -35,6 +43,15 @@ Run by signoff as a command bench (every block in `cell`):
    model/params/CORNER.json of the project, the committed copy; generated, with this script named
    as its generator).
 3. The rows (model/rows.py): printed as `name = number`, bandwidth_mhz twice (lowest, highest).
+   Beside jitter_ps (an estimate from .noise and the ISF, model/noise.py; the device noise is
+   BSIM-CMG's built-in default, as the kit's model card sets no noise parameter, and the printed
+   label says so and names the blocks left out): the VCO noise points with the grid points that
+   took each; jitter_white_x2_ps and jitter_flicker_x4_ps (the worst grid point with every white
+   part of the device sources x2, every flicker part x4; rows.jitter_rows scaled);
+   power_vco_buf_mw (the VCO's and phase buffers' supply power at the worst point's VCO noise
+   point: the only supply currents this bench's runs give; the pump, DTC, divider, PFD, bias
+   cell, lanes and logic are not in it) and fom_vco_buf_db = 10 log10((jitter / 1 s)^2 (P / 1 mW))
+   on that power (fom_db).
    Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
    int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
    judges.
@@ -127,6 +144,12 @@ def measure(c, fn, net, folder, pool, log):
     f_vco = fut["vco"].result()
     log("vco tuning curves: 16 bands at %d levels, this bench's own runs in %s" % (
         len(VCO_VCTRL_V), folder))
+    vco_mod = importlib.import_module("benches.vco")
+    p_vco = {"vctrl_v": VCO_VCTRL_V, "f_hz": [[float(x) for x in row] for row in f_vco],
+             "loop_vctrl_v": [float(vco_mod.VLO), float(vco_mod.VHI)]}
+    # the noise runs need only the curves (and the pump's the PFD pulse): they start now, beside
+    # the DTC's code runs (the longest of the block runs), not after them
+    nz = noise_runs(c, fn, net, folder, pool, {"vco": p_vco}, fut["pfd"])
     d = fut["dtc"].result()
     d = [float(x) for x in d]
     log("dtc code delays: 256 codes at %.1f GHz, this bench's own runs in %s" % (
@@ -134,12 +157,10 @@ def measure(c, fn, net, folder, pool, log):
     if len(d) != 256:
         raise spice.SimulationError("code_delays gave %d delays, not 256" % len(d))
     cps = [x.result() for x in cp]
-    vco_mod = importlib.import_module("benches.vco")
     p = {
         "corner": c["name"], "generator": "benches/model.py", "source": "schematic",
         "vdd_v": c["vdd"], "temp_c": c["temp"], "fref_hz": c["fref"],
-        "vco": {"vctrl_v": VCO_VCTRL_V, "f_hz": [[float(x) for x in row] for row in f_vco],
-                "loop_vctrl_v": [float(vco_mod.VLO), float(vco_mod.VHI)]},
+        "vco": p_vco,
         "cp": {"vctrl_v": CP_VCTRL_V, "i_up_a": [list(map(float, u)) for u, _ in cps],
                "i_dn_a": [list(map(float, dn)) for _, dn in cps]},
         "pfd": {"reset_pulse_s": float(fut["pfd"].result())},
@@ -171,24 +192,59 @@ def measure(c, fn, net, folder, pool, log):
     else:
         notes.append("mmd.clk_to_div_s not measured (no mmd.clk_to_div): the model retimes div on "
                      "the next VCO edge")
-    # the lock point of the noise runs: the band that gives F_LOCK_HZ nearest mid range
-    lo, hi = rows.loop_vctrl(p)
-    bands = rows.serving_bands(p, F_LOCK_HZ)
-    if not bands:
-        raise spice.SimulationError("no band gives %.5f GHz within %.2f..%.2f V" % (
-            F_LOCK_HZ / 1e9, lo, hi))
-    band = min(bands, key=lambda b: abs(linear.vctrl_for(p, b, F_LOCK_HZ) - 0.5 * (lo + hi)))
-    vlock = linear.vctrl_for(p, band, F_LOCK_HZ)
-    icp = rows.icp_for(int(F_LOCK_HZ // c["fref"]))
-    nv = pool.submit(fn["vco_noise"], c, net, folder, band, vlock)
-    nc = pool.submit(fn["cp_noise"], c, net, folder, icp, vlock, p["pfd"]["reset_pulse_s"])
-    p["noise"]["vco"] = nv.result()
-    p["noise"]["cp"] = nc.result()
-    p["noise_point"] = {"band": band, "vctrl_v": vlock, "icp": icp, "f_hz": F_LOCK_HZ}
+    p["noise"].update(nz["noise"]())
+    p["noise_point"] = nz["point"]
     if notes:
         p["notes"] = notes
     log("block runs: %.1f minutes (wall)" % ((time.time() - t0) / 60))
     return p
+
+
+def noise_runs(c, fn, net, folder, pool, pv, pfd_future):
+    """Submit the VCO's and the pump's noise runs to POOL once the tuning curves are known (PV,
+    a dict with the parameter file's "vco" part): the lock point is the band that gives
+    F_LOCK_HZ nearest mid range, the VCO's noise is measured there and at the ends of the
+    loop's vctrl range in that band (vco_noise_points), the pump's at the lock point with the
+    PFD pulse of PFD_FUTURE. Returns {"point": noise_point, "noise": a function that waits for
+    the runs and gives {"vco", "vco_points", "cp"}}."""
+    lo, hi = rows.loop_vctrl(pv)
+    bands = rows.serving_bands(pv, F_LOCK_HZ)
+    if not bands:
+        raise spice.SimulationError("no band gives %.5f GHz within %.2f..%.2f V" % (
+            F_LOCK_HZ / 1e9, lo, hi))
+    band = min(bands, key=lambda b: abs(linear.vctrl_for(pv, b, F_LOCK_HZ) - 0.5 * (lo + hi)))
+    vlock = linear.vctrl_for(pv, band, F_LOCK_HZ)
+    icp = rows.icp_for(int(F_LOCK_HZ // c["fref"]))
+    # each vco_noise call one ngspice run at a time (op_workers=1) in this pool
+    nvs = {v: (pool.submit(fn["vco_noise"], c, net, folder, band, v, det, op_workers=1), det)
+           for v, det in ((v, {}) for v in vco_noise_points(lo, hi, vlock))}
+    nc = pool.submit(fn["cp_noise"], c, net, folder, icp, vlock, float(pfd_future.result()))
+
+    def results():
+        pts = []
+        for v, (fu, det) in sorted(nvs.items()):
+            r = dict(fu.result())
+            r.update({"band": band, "vctrl_v": v, "p_vco_w": float(det["p_vco_w"]),
+                      "p_buf_w": float(det["p_buf_w"]),
+                      "s_phi_flicker_bias": float(det["s_flicker_bias"]),
+                      "flicker_by_class": {k: float(fl) for k, (_, fl) in det["by_class"].items()}})
+            pts.append(r)
+        mid = nvs[vlock][0].result()
+        return {"vco": {k: mid[k] for k in ("f_osc_hz", "s_phi_white", "s_phi_flicker")},
+                "vco_points": pts, "cp": nc.result()}
+    return {"point": {"band": band, "vctrl_v": vlock, "icp": icp, "f_hz": F_LOCK_HZ},
+            "noise": results}
+
+
+def vco_noise_points(lo, hi, vlock):
+    """The control voltages at which the bench measures the VCO's noise in the lock band: the
+    lock point (F_LOCK_HZ nearest mid range) and the two ends of the loop's vctrl range (the
+    rows' worst jitter points sit at the ends), sorted; an end within 10 mV of the lock point is
+    not measured twice. Raises ValueError unless lo < hi and vlock within them."""
+    lo, hi, vlock = float(lo), float(hi), float(vlock)
+    if not (lo < hi and lo <= vlock <= hi):
+        raise ValueError("vco_noise_points: %r not within %r .. %r" % (vlock, lo, hi))
+    return sorted({round(v, 4) for v in (lo, hi) if abs(v - vlock) > 0.01} | {vlock})
 
 
 def lpf(c):
@@ -253,6 +309,75 @@ def spice_number(s):
         if s.endswith(suf):
             return float(s[: -len(suf)]) * mul
     return float(s)
+
+
+def fom_db(jitter_ps, power_w):
+    """The figure of merit 10 log10((jitter / 1 s)^2 (P / 1 mW)) in dB. Raises ValueError on a
+    jitter or power that is not positive and finite."""
+    for name, v in (("jitter_ps", jitter_ps), ("power_w", power_w)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError("fom_db: %s must be positive and finite, not %r" % (name, v))
+    return 10 * math.log10((jitter_ps * 1e-12) ** 2 * (power_w / 1e-3))
+
+
+def jitter_notes(p, r):
+    """The jitter row's lines (rows.jitter_rows' result R on parameter file P): the worst point
+    and its sources, the VCO noise points and how many grid points took each, the row, its
+    sensitivity to the device noise's white and flicker parts, and the power and figure of merit
+    where the file has the VCO points' supply power."""
+    out = []
+    w = r["worst"]
+    vp = w["vco_point"]
+    out.append("note: %s; worst of %d points: band %d at %.3f GHz (vctrl %.3f V), VCO noise of the "
+               "point at band %s, %s V; by source (ps rms): %s" % (
+                   noise.LABEL, r["points"], w["band"], w["f_out_hz"] / 1e9,
+                   w["design"]["vctrl_v"], vp.get("band", "?"),
+                   "%.3f" % vp["vctrl_v"] if "vctrl_v" in vp else "?",
+                   ", ".join("%s %.3f" % kv for kv in w["by_source_ps"].items())))
+    pts = p["noise"].get("vco_points") or [dict(p["noise"]["vco"])]
+    used = r["vco_points_used"]
+    desc = []
+    for q in pts:
+        n = used.get((q.get("band"), q.get("vctrl_v"), q["f_osc_hz"]), 0)
+        s1 = q["s_phi_white"] / 1e12 + q["s_phi_flicker"] / 1e18
+        extra = ""
+        if "s_phi_flicker_bias" in q and q["s_phi_flicker"] > 0:
+            extra = ", flicker through the bias path (rib/cibf into mfm) %.0f %%" % (
+                100 * q["s_phi_flicker_bias"] / q["s_phi_flicker"])
+        if "p_vco_w" in q:
+            extra += ", VCO %.3f mW, phase buffers %.3f mW" % (q["p_vco_w"] * 1e3,
+                                                               q["p_buf_w"] * 1e3)
+        desc.append("band %s at %s V: %.5f GHz, s_phi_white %.4g, s_phi_flicker %.4g, "
+                    "%.2f dBc/Hz at 1 MHz%s; taken by %d grid points" % (
+                        q.get("band", "?"), "%.3f" % q["vctrl_v"] if "vctrl_v" in q else "?",
+                        q["f_osc_hz"] / 1e9, q["s_phi_white"], q["s_phi_flicker"],
+                        10 * math.log10(s1 / 2), extra, n))
+    out.append("note: VCO noise points (schematic ISF and .noise, benches/noise_vco.py; each "
+               "output frequency takes the point nearest its vctrl, scaled by (f_out / f_osc)^2): "
+               + "; ".join(desc))
+    out.append("jitter_ps = %.4f" % r["jitter_ps"])
+    sc = r["scaled"]
+    out.append("note: the estimate's sensitivity to BSIM-CMG's default noise parameters (model; "
+               "the worst grid point of each; R1's thermal noise unscaled): every white part of "
+               "the device sources x2: %.4f ps (%s); every flicker part x4: %.4f ps (%s)" % (
+                   sc[(2.0, 1.0)], r["scaled_where"][(2.0, 1.0)], sc[(1.0, 4.0)],
+                   r["scaled_where"][(1.0, 4.0)]))
+    out.append("jitter_white_x2_ps = %.4f" % sc[(2.0, 1.0)])
+    out.append("jitter_flicker_x4_ps = %.4f" % sc[(1.0, 4.0)])
+    if "p_vco_w" in vp:
+        pw = vp["p_vco_w"] + vp["p_buf_w"]
+        out.append("note: power beside the jitter: the VCO and its phase buffers at the worst "
+                   "point's VCO noise point (their supply currents in the noise run's steady "
+                   "cycle, schematic); not in it: the bias cell, pump, DTC, divider, PFD, lanes "
+                   "and logic (no run of this bench measures their supply), so the figure of "
+                   "merit is that of the oscillator's share of the power, better than the "
+                   "whole IP's")
+        out.append("power_vco_buf_mw = %.4f" % (pw * 1e3))
+        out.append("fom_vco_buf_db = %.2f" % fom_db(r["jitter_ps"], pw))
+    else:
+        out.append("note: no power beside the jitter: the parameter file's VCO noise point has no "
+                   "supply power (a file written before the bench measured it)")
+    return out
 
 
 def _mismatch_measure(c, folder):
@@ -415,11 +540,8 @@ def main():
     sys.stdout.flush()
     r = group("jitter", rows.jitter_rows)
     if r:
-        w = r["worst"]
-        print("note: %s; worst of %d points: band %d at %.3f GHz; by source (ps rms): %s" % (
-            noise.LABEL, r["points"], w["band"], w["f_out_hz"] / 1e9,
-            ", ".join("%s %.3f" % kv for kv in w["by_source_ps"].items())))
-        print("jitter_ps = %.4f" % r["jitter_ps"])
+        for line in jitter_notes(p, r):
+            print(line)
     sys.stdout.flush()
     r = group("integer mode", rows.integer_rows)
     if r:

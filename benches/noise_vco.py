@@ -45,7 +45,10 @@ tuning sweep) and prints f_osc_ghz, s_phi_white, s_phi_flicker, l_1mhz_dbc (S_ph
 dBc/Hz), corner_khz (the 1/f^3 corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through
 a 2 or 6 MHz loop, loop_jitter: a sizing view, not the jitter row), and the split by source.
 CPU: 48 kicks in about 27 ns of transient at 1 ps, a 3 ns steady-cycle run at 1 ps, 5 .noise
-runs: 107 s of ngspice at tt on a loaded machine (docs/notes/model-bench-cpu.md).
+runs: 107 s of ngspice at tt on a loaded machine (docs/notes/model-bench-cpu.md); 140 to 150 s a
+point in the model bench at tt with its three points (band 7 at 0.250, 0.353 and 0.500 V) beside
+the DTC's code runs. The steady-cycle run also gives the VCO's and the phase buffers' supply
+power (supply_power, in DETAIL), which the model bench prints beside the jitter.
 """
 import concurrent.futures
 import math
@@ -293,11 +296,14 @@ def combine(samples, classes):
     return white, flick
 
 
-def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
+def vco_noise(c, netlist_path, folder, band, vctrl, detail=None, op_workers=4):
     """Free-running phase noise at (band, vctrl): {"f_osc_hz", "s_phi_white", "s_phi_flicker"}
     (one-sided S_phi(f) = s_phi_white/f^2 + s_phi_flicker/f^3, rad^2/Hz). An estimate from
     simulated sensitivities (ISF from charge kicks) and device noise (.noise at bias points of the
-    cycle); see the module docstring. DETAIL, a dict, receives the parts."""
+    cycle); see the module docstring. DETAIL, a dict, receives the parts, and the supply power of
+    the VCO and of the phase buffers over the steady cycle's whole periods (p_vco_w, p_buf_w:
+    supply_power). op_workers: the .noise runs at once (a caller with its own pool of runs, the
+    model bench, gives 1, so that one call is one ngspice run at a time)."""
     folder = pathlib.Path(folder)
     vdd = c["vdd"]
     # run names carry the point, so that several points can share a folder
@@ -319,6 +325,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
         raise spice.SimulationError("nz_pre: too few cycles")
     period = float(np.mean(np.diff(r0)))
     ref = float(r0[-1])
+    p_vco, p_buf = supply_power(t, cols[9], cols[10], r0, vdd)
 
     # 2. kicks
     # phases in a scrambled order (a drift of the ring's phase over the run must not line up with
@@ -375,7 +382,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
         spice.run(folder, name, op_deck(c, cells, name, band, vctrl, ops[j][1]))
         return read_raw(folder / (name + ".raw"))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, N_OP)) as ex:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(op_workers, N_OP))) as ex:
         raws = list(ex.map(one_op, range(N_OP)))
 
     trans, res = devices(body)
@@ -449,11 +456,32 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
             "period_s": per_fit, "fit_rms_s": rms,
             "isf_p0": list(zip(th_p, h_p)), "isf_vsn": list(zip(th_s, h_s)),
             "s_white_dev": s_white, "s_flicker_dev": s_flick, "s_flicker_bias": s_bias,
+            "p_vco_w": p_vco, "p_buf_w": p_buf,
             "bias_f": [x / (4 * math.pi ** 2) for x in b_f],
             "by_class": {str(k): v for k, v in _by_class(samples, classes).items()},
         })
     return {"f_osc_hz": 1.0 / per_fit, "s_phi_white": s_white,
             "s_phi_flicker": s_flick + s_bias}
+
+
+def supply_power(t, i_vco, i_buf, edges, vdd):
+    """Mean supply power (W) of the VCO and of the phase buffers, each vdd times the mean of the
+    current that its source delivers (ngspice's branch current flows into the source's + node,
+    so the delivered current is -i) over the whole periods between the first and last of EDGES
+    (p0's rising edges of the steady cycle). Raises SimulationError for fewer than two edges
+    or a source that delivers no current."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise spice.SimulationError("supply_power: fewer than two edges")
+    t = np.asarray(t, dtype=float)
+    grid = np.linspace(edges[0], edges[-1], 4001)
+    out = []
+    for i in (i_vco, i_buf):
+        p = -vdd * float(np.mean(np.interp(grid, t, np.asarray(i, dtype=float))))
+        if not (math.isfinite(p) and p > 0):
+            raise spice.SimulationError("supply_power: %g W delivered" % p)
+        out.append(p)
+    return tuple(out)
 
 
 def _by_class(samples, classes):

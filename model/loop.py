@@ -73,7 +73,7 @@ import math
 import numpy as np
 
 EVENT_KINDS = ("ref", "ref_fall", "fb", "fb_fall")
-NOISE_SOURCES = ("ref", "dtc", "cp", "vco")
+NOISE_SOURCES = ("ref", "dtc", "cp", "vco", "lpf")
 CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
 N_RANGE = (12, 17)
 _CONTROL_RANGES = tuple((k,) + {"band": (0, 15), "n": N_RANGE, "code": (0, 255),
@@ -157,6 +157,16 @@ def check_params(p):
         for k in ("s_phi_white", "s_phi_flicker"):
             if _num(nz["vco"][k], "noise.vco." + k) < 0:
                 raise ParamsError("noise.vco.%s negative" % k)
+        _num(p["temp_c"], "temp_c")              # R1's thermal noise (model/noise.py)
+        for j, q in enumerate(nz.get("vco_points") or []):
+            name = "noise.vco_points[%d]" % j
+            if not isinstance(q, dict):
+                raise ParamsError("%s: not a dict" % name)
+            _num(q["f_osc_hz"], name + ".f_osc_hz", positive=True)
+            _num(q["vctrl_v"], name + ".vctrl_v", positive=True)
+            for k in ("s_phi_white", "s_phi_flicker"):
+                if _num(q[k], "%s.%s" % (name, k)) < 0:
+                    raise ParamsError("%s.%s negative" % (name, k))
         for src, keys in (("cp", ("s_i_white_a2_hz", "s_i_flicker_a2", "on_fraction")),
                           ("ref", ("s_t_white_s2_hz", "s_t_flicker_s2")),
                           ("dtc", ("sigma_edge_s", "s_t_flicker_s2"))):
@@ -345,7 +355,9 @@ class Plant:
             if bad:
                 raise ValueError("unknown noise sources %s" % sorted(bad))
         self.noise = on
-        ss = np.random.SeedSequence(int(seed)).spawn(4)
+        # one child seed a source in NOISE_SOURCES' order (lpf, added last, leaves the other
+        # four streams as they were: SeedSequence's children go by their index)
+        ss = np.random.SeedSequence(int(seed)).spawn(len(NOISE_SOURCES))
         rngs = dict(zip(NOISE_SOURCES, (np.random.default_rng(s) for s in ss)))
         silent = _Silent()
         self.n_vco = NoiseStream(rngs["vco"], self.fref, float(nz["vco"]["s_phi_white"]),
@@ -359,6 +371,12 @@ class Plant:
         # white part given as the rms of one edge: S = 2 sigma^2 / fs
         self.n_dtc = NoiseStream(rngs["dtc"], self.fref, 2 * s_dtc ** 2 / self.fref,
                                  float(nz["dtc"]["s_t_flicker_s2"])) if "dtc" in on else silent
+        # R1's thermal noise: a voltage in series with R1, white 4 k T R1 (model/noise.py), one
+        # value a reference period, held over it (its PSD is 4 k T R1 below fref / 2)
+        from model import noise as _noise
+        self.n_lpf = NoiseStream(rngs["lpf"], self.fref, _noise.lpf_voltage_psd(p),
+                                 0.0) if "lpf" in on else silent
+        self.vn = 0.0                # R1's noise voltage over this reference period
         # controls (all off: the state after reset of the logic)
         self.ctl = dict(band=0, n=16, code=0, icp=0, dtc_en=0, cp_en=0, hold=0, bias_en=0)
         self._ctl_seen = None        # the controls next_event's tables were taken for
@@ -366,7 +384,10 @@ class Plant:
         # state
         self.t = 0.0
         self.v2 = float(vctrl0)      # vctrl, on C2
-        self.v1 = float(vctrl0)      # the node between R1 and C1
+        self.v1 = float(vctrl0)      # the node between R1 and C1, plus R1's noise voltage vn:
+                                     # the filter sees (v2 - v1) / R1 through R1, so with vn
+                                     # held over a period v1 carries it (C1's own voltage is
+                                     # v1 - vn)
         self.phi = 0.0               # VCO phase, cycles
         self.df = 0.0                # VCO frequency noise over this reference period (Hz)
         self.phi_tc = float(self.ctl["n"])      # phase of the next terminal count
@@ -408,7 +429,8 @@ class Plant:
         v = float(v)
         if not (math.isfinite(v) and -0.1 <= v <= self.vdd + 0.1):
             raise ValueError("vctrl %r outside the supply" % v)
-        self.v2 = self.v1 = v
+        self.v2 = v
+        self.v1 = v + self.vn
 
     def apply(self, controls):
         """Take the logic's outputs (dict; unknown keys are ignored, out-of-range values raise)."""
@@ -853,6 +875,10 @@ class Plant:
             # the VCO's noise for the next reference period
             f = self.f_vco(self.v2)
             self.df = self.n_vco.next() * (f / self.f_osc)
+            # R1's noise voltage for the next reference period (see self.v1)
+            vn = self.n_lpf.next()
+            self.v1 += vn - self.vn
+            self.vn = vn
             self.last_ref = t
             if self.record:
                 self.rec["ref"].append(t)
@@ -906,7 +932,7 @@ class Plant:
         if self.last_ref is not None and self.last_fb is not None and \
                 abs(self.last_ref - self.last_fb) < self.tref / 2:
             pe = self.last_ref - self.last_fb
-        return {"t": self.t, "vctrl": self.v2, "v_c1": self.v1, "band": self.ctl["band"],
+        return {"t": self.t, "vctrl": self.v2, "v_c1": self.v1 - self.vn, "band": self.ctl["band"],
                 "f_out": self.f_vco(self.v2) + self.df, "phi": self.phi,
                 "phase_error_s": pe, "up": self.up, "dn": self.dn, "early": self.early,
                 "vctrl_in_range": self.vt0 <= self.v2 <= self.vt1, "controls": dict(self.ctl)}

@@ -348,24 +348,41 @@ def relock_rows(params, pairs=RELOCK_PAIRS_HZ):
 # jitter
 # ---------------------------------------------------------------------------------------------
 
-def jitter_rows(params, grid=F_GRID_HZ[::5], band_edges=True):
+SENSITIVITY = ((2.0, 1.0), (1.0, 4.0))   # (white, flicker) factors: jitter_sensitivity
+
+
+def jitter_rows(params, grid=F_GRID_HZ[::5], band_edges=True, scaled=SENSITIVITY):
     """The PSD estimate (model/noise.py) at every output frequency of the grid (every 50 MHz;
     with band_edges also every band's two ends, band_edge_grid) in every band that serves it;
-    the worst one."""
+    the worst one. scaled: (white, flicker) factor pairs on the device sources' noise
+    (noise.jitter_estimate scaled); for each, the worst point's figure over the same grid in
+    "scaled" {(white, flicker): jitter_ps} and its point in "scaled_where" (the worst may move
+    to another point when a part is scaled). "vco_points_used": for each VCO noise point of the
+    parameter file that some grid point took (noise.vco_point), how many took it."""
     fref = float(params["fref_hz"])
     worst = None
+    sc = {}
+    used = {}
     n = 0
     for f in _with_edges(params, grid, band_edges):
         nint, _ = program(f, fref)
         icp = icp_for(nint)
         for b in serving_bands(params, f):
-            r = noise.jitter_estimate(params, b, f, icp)
+            r = noise.jitter_estimate(params, b, f, icp, scaled=scaled)
             n += 1
+            vp = r["vco_point"]
+            key = (vp.get("band"), vp.get("vctrl_v"), vp["f_osc_hz"])
+            used[key] = used.get(key, 0) + 1
             if worst is None or r["jitter_ps"] > worst["jitter_ps"]:
                 worst = r
+            for k, v in r["scaled_ps"].items():
+                if k not in sc or v > sc[k][0]:
+                    sc[k] = (v, "band %d at %.4f GHz" % (b, f / 1e9))
     if worst is None:
         raise RowError("no band serves the grid")
-    return {"jitter_ps": worst["jitter_ps"], "worst": worst, "points": n}
+    return {"jitter_ps": worst["jitter_ps"], "worst": worst, "points": n,
+            "scaled": {k: v[0] for k, v in sc.items()},
+            "scaled_where": {k: v[1] for k, v in sc.items()}, "vco_points_used": used}
 
 
 # ---------------------------------------------------------------------------------------------

@@ -214,7 +214,11 @@ def test_noise_is_seeded(params):
         return np.array(pl.rec["fb"])
     a, b, c = edges(1), edges(1), edges(2)
     np.testing.assert_array_equal(a, b)
-    assert np.max(np.abs(a - c)) > 1e-14
+    # another seed may end the 300 cycles one fb edge short or over (with R1's noise in the
+    # plant, seed 2 gives 299 edges against 300): the edges that both have must differ
+    assert abs(len(a) - len(c)) <= 1
+    n = min(len(a), len(c))
+    assert np.max(np.abs(a[:n] - c[:n])) > 1e-14
 
 
 def test_noise_stream_white_and_flicker_psd():

@@ -45,7 +45,7 @@ def test_transfers_at_their_limits(params):
 def test_sum_in_quadrature(params):
     r = noise.jitter_estimate(params, 7, F_OUT, 2)
     parts = r["by_source_ps"]
-    assert set(parts) == {"ref", "dtc", "cp", "vco"}
+    assert set(parts) == {"ref", "dtc", "cp", "vco", "lpf"}
     assert r["jitter_ps"] == pytest.approx(math.sqrt(sum(v * v for v in parts.values())),
                                           rel=1e-3, abs=0)
     assert "estimate" in r["label"] and "impulse sensitivity" in r["label"]
@@ -128,3 +128,133 @@ def test_jitter_band_is_the_specifications(params):
     var = w * (1 / 3e7 - 1 / 1e8) + k * (1 / 3e7 ** 2 - 1 / 1e8 ** 2) / 2
     assert hi == pytest.approx(1.04 * var / (2 * math.pi * F_OUT) ** 2 * 1e24, rel=0.02, abs=0)
     assert r["band_hz"] == (1e4, 1e8) and (noise.F_LO, noise.F_HI) == (1e4, 1e8)
+
+
+# ---------------------------------------------------------------------------------------------
+# R1's thermal noise (the lpf source)
+# ---------------------------------------------------------------------------------------------
+
+def test_lpf_voltage_psd_is_4ktr():
+    """4 k T R1 at the file's 25 C and R1 = 3820 ohm: 4 x 1.380649e-23 x 298.15 x 3820 =
+    6.2899e-17 V^2/Hz (2 k T R, a missing 4 or the temperature in C fails); a file without
+    temp_c, or below absolute zero, raises."""
+    p = json.loads(CASE.read_text())
+    assert noise.lpf_voltage_psd(p) == pytest.approx(6.2899e-17, rel=1e-4, abs=0)
+    p["temp_c"] = 105.0
+    assert noise.lpf_voltage_psd(p) == pytest.approx(6.2899e-17 * 378.15 / 298.15, rel=1e-4,
+                                                     abs=0)
+    del p["temp_c"]
+    with pytest.raises(ParamsError):
+        noise.lpf_voltage_psd(p)
+    p["temp_c"] = -300.0
+    with pytest.raises(ParamsError):
+        noise.lpf_voltage_psd(p)
+    q = json.loads(CASE.read_text())
+    del q["temp_c"]
+    with pytest.raises(ParamsError):
+        noise.jitter_estimate(q, 7, F_OUT, 2)
+
+
+def test_lpf_transfer_at_its_limits(params):
+    """R1's noise at the output phase, against the hand-worked limits of model/noise.py's text
+    (R1 3820 ohm, C1 48.7 pF, C2 3.74 pF, 25 C, N = 14.375):
+    deep inside the loop (1 kHz, far below the zero at 855 kHz) (2 pi N C1 2 pi f / Icp)^2
+    4 k T R1 = 2.6768e-17 rad^2/Hz at the file's Icp of code 2 there (42.365 uA); outside it
+    (100 MHz, |L| = 0.0035) the open-loop 4 k T R1 (C1 / Ct)^2 / (1 + (f / f_p)^2) (Kvco / f)^2
+    with the pole f_p = 12.0 MHz and Kvco 1.909 GHz/V: 2.8047e-16 rad^2/Hz. A factor 2 or 4,
+    C2 for C1, or a low-pass for the high-pass fails."""
+    psd, d = noise.source_psds(params, 7, F_OUT, 2, np.array([1e3, 1e8]))
+    assert d["icp_a"] == pytest.approx(42.365e-6, rel=1e-4, abs=0)
+    assert d["kvco_hz_per_v"] == pytest.approx(1.9091e9, rel=1e-4, abs=0)
+    deep = (2 * math.pi * 14.375 * 48.7e-12 * 2 * math.pi * 1e3 / 42.365e-6) ** 2 * 6.2899e-17
+    assert deep == pytest.approx(2.6768e-17, rel=1e-3, abs=0)
+    assert psd["lpf"][0] == pytest.approx(2.6768e-17, rel=0.01, abs=0)
+    assert psd["lpf"][1] == pytest.approx(2.8047e-16, rel=0.02, abs=0)
+    # high-pass: per hertz of offset the deep in-band value grows as f^2
+    lo, _ = noise.source_psds(params, 7, F_OUT, 2, np.array([2e3]))
+    assert lo["lpf"][0] == pytest.approx(4 * psd["lpf"][0], rel=0.01, abs=0)
+
+
+def test_lpf_in_the_time_domain(params):
+    """R1's noise alone in the loop model's seeded noise (model/loop.py, a voltage in series
+    with R1 held over each reference period) against the PSD estimate's lpf part over the same
+    band: within 15 % (a factor 2 in the PSD is 41 % in jitter)."""
+    j_td, _ = noise.time_domain_jitter(params, 7, 14, 96, 133, 2, cycles=2 ** 14, f_lo=6e4,
+                                       sources={"lpf"})
+    est = noise.jitter_estimate(params, 7, F_OUT, 2, f_lo=6e4)
+    assert j_td == pytest.approx(est["by_source_ps"]["lpf"], rel=0.15, abs=0)
+
+
+# ---------------------------------------------------------------------------------------------
+# The VCO's noise points and the sensitivity to the device noise
+# ---------------------------------------------------------------------------------------------
+
+def _with_points(params, whites):
+    p = json.loads(json.dumps(params))
+    p["noise"]["vco_points"] = [
+        {"band": 7, "vctrl_v": v, "f_osc_hz": 3.5e9, "s_phi_white": w, "s_phi_flicker": 1e9}
+        for v, w in whites]
+    return p
+
+
+def test_vco_point_nearest_vctrl_both_orders(params):
+    """Each output frequency takes the VCO point nearest its vctrl, whatever the points' order
+    or which is noisier; with no points the file's one point; a garbled point raises."""
+    from model import linear
+    v = linear.vctrl_for(params, 7, F_OUT)
+    pts = [(v - 0.1, 5e4), (v + 0.02, 1e3), (v + 0.15, 9e4)]
+    for order in (pts, pts[::-1]):
+        q = noise.vco_point(_with_points(params, order), 7, F_OUT)
+        assert q["s_phi_white"] == 1e3
+    # the nearest point's figures reach the VCO's PSD (x10 in white: the free-running PSD at
+    # 100 MHz follows it)
+    a, _ = noise.source_psds(_with_points(params, [(v, 1e3), (v + 0.2, 1e5)]), 7, F_OUT, 2,
+                             np.array([1e8]))
+    b, _ = noise.source_psds(_with_points(params, [(v, 1e4), (v + 0.2, 1e5)]), 7, F_OUT, 2,
+                             np.array([1e8]))
+    assert b["vco"][0] / a["vco"][0] == pytest.approx(
+        (1e4 / 1e16 + 1e9 / 1e24) / (1e3 / 1e16 + 1e9 / 1e24), rel=1e-6, abs=0)
+    assert noise.vco_point(params, 7, F_OUT) is params["noise"]["vco"]
+    bad = _with_points(params, [(v, 1e3)])
+    del bad["noise"]["vco_points"][0]["s_phi_flicker"]
+    with pytest.raises(ParamsError):
+        noise.jitter_estimate(bad, 7, F_OUT, 2)
+    bad = _with_points(params, [(v, -1.0)])
+    with pytest.raises(ParamsError):
+        noise.jitter_estimate(bad, 7, F_OUT, 2)
+
+
+def test_vco_point_tie_takes_the_noisier(params):
+    from model import linear
+    v = linear.vctrl_for(params, 7, F_OUT)
+    pts = [(v - 0.05, 1e3), (v + 0.05, 4e3)]
+    for order in (pts, pts[::-1]):
+        assert noise.vco_point(_with_points(params, order), 7, F_OUT)["s_phi_white"] == 4e3
+
+
+def test_sensitivity_scales_white_and_flicker_parts(params):
+    """White parts alone (every flicker 0): x2 on the white parts doubles the device sources'
+    variance and leaves R1's, so jitter_x2^2 = 2 (total^2 - lpf^2) + lpf^2, and x4 on the
+    flicker parts changes nothing; flicker parts alone the other way round (x4: 4 (total^2 -
+    lpf^2) + lpf^2)."""
+    p = json.loads(json.dumps(params))
+    for src, key in (("ref", "s_t_flicker_s2"), ("dtc", "s_t_flicker_s2"),
+                     ("cp", "s_i_flicker_a2"), ("vco", "s_phi_flicker")):
+        p["noise"][src][key] = 0.0
+    r = noise.jitter_estimate(p, 7, F_OUT, 2, scaled=((2, 1), (1, 4)))
+    tot, lpf = r["jitter_ps"], r["by_source_ps"]["lpf"]
+    assert r["scaled_ps"][(2.0, 1.0)] == pytest.approx(math.sqrt(2 * (tot ** 2 - lpf ** 2)
+                                                                 + lpf ** 2), rel=1e-6, abs=0)
+    assert r["scaled_ps"][(1.0, 4.0)] == pytest.approx(tot, rel=1e-9, abs=0)
+    # the same through source_psds' own factors
+    r2 = noise.jitter_estimate(p, 7, F_OUT, 2, white=2.0)
+    assert r2["jitter_ps"] == pytest.approx(r["scaled_ps"][(2.0, 1.0)], rel=1e-6, abs=0)
+    q = json.loads(json.dumps(params))
+    for src, key in (("ref", "s_t_white_s2_hz"), ("dtc", "sigma_edge_s"),
+                     ("cp", "s_i_white_a2_hz"), ("vco", "s_phi_white")):
+        q["noise"][src][key] = 0.0
+    r = noise.jitter_estimate(q, 7, F_OUT, 2, scaled=((2, 1), (1, 4)))
+    tot, lpf = r["jitter_ps"], r["by_source_ps"]["lpf"]
+    assert r["scaled_ps"][(1.0, 4.0)] == pytest.approx(math.sqrt(4 * (tot ** 2 - lpf ** 2)
+                                                                 + lpf ** 2), rel=1e-6, abs=0)
+    assert r["scaled_ps"][(2.0, 1.0)] == pytest.approx(tot, rel=1e-9, abs=0)

@@ -141,7 +141,10 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
             v = np.clip(np.minimum(x / 0.1, (0.6 - x) / 0.1), 0.0, 1.0) * vdd
             cols.append(v)
         cols.append(np.full_like(t, 0.05))        # vsn
-        return t, cols[:n]
+        # then, as vco_bench.load gives them, i(vsup_vco), i(vsup_buf) (sources delivering
+        # 1.0 and 0.5 mA: negative branch currents) and the four band drivers' i(vbm)
+        return t, cols[:n] + [np.full_like(t, -1.0e-3), np.full_like(t, -0.5e-3)] + [
+            np.zeros_like(t)] * 4
 
     def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
         state[name] = (tstop, list(kicks))
@@ -168,7 +171,11 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
     monkeypatch.setattr(noise_vco, "read_raw", fake_raw)
     monkeypatch.setattr(noise_vco.spice, "run", lambda folder, name, deck, *a, **k: None)
     monkeypatch.setattr(noise_vco.vco_bench, "load", fake_load)
-    out = noise_vco.vco_noise({"vdd": vdd}, tmp_path / "cells.spice", tmp_path, 7, 0.35)
+    det = {}
+    out = noise_vco.vco_noise({"vdd": vdd}, tmp_path / "cells.spice", tmp_path, 7, 0.35, det)
+    # the supply power over the steady cycle: 0.7 V x 1.0 mA and 0.7 V x 0.5 mA
+    assert det["p_vco_w"] == pytest.approx(0.70e-3, rel=1e-6, abs=0)
+    assert det["p_buf_w"] == pytest.approx(0.35e-3, rel=1e-6, abs=0)
     assert out["f_osc_hz"] == pytest.approx(1 / period, rel=1e-6, abs=0)
     assert out["s_phi_white"] == pytest.approx(h_p ** 2 * white / (4 * math.pi ** 2),
                                                rel=1e-4, abs=0)

@@ -207,3 +207,11 @@ Measured and still open:
   would save a sixth of the curves, but the 0.30 to 0.40 V step settles differently, which no
   run here has measured.
 - the early runs' two start-up cycles each (2 of 14 cycles a run): not run.
+
+## Since: the VCO's noise at three points (docs/notes/jitter-estimate-sources.md)
+
+The bench measures the VCO's noise at the lock point and at both ends of the vctrl range (21
+runs in place of 7, about 5 to 5.5 ngspice CPU-minutes more a corner on a loaded machine), and
+starts those runs beside the DTC's code runs as soon as the tuning curves are in, so that they
+end before the codes: in the run at tt of that note, 10.83 minutes of wall time, 36.76 ngspice
+CPU-minutes and 2.06 Python CPU-minutes (load 8 to 10).

@@ -11,3 +11,12 @@ refuses another RUDI_WIRES than 1. Every run of bench `model` makes and uses its
 bench reads tt.json from here.
 The package (pyproject.toml) installs them as package data, and its command line
 (`python -m model CORNER F_GHZ`, model/cli.py) reads them from the installed package.
+
+noise.vco is the VCO's phase noise at the noise point (noise_point: the band nearest mid range at
+3.59375 GHz); noise.vco_points, written by the bench since it measures the VCO's noise at the ends
+of the vctrl range as well, holds every point measured in that band (band, vctrl_v, f_osc_hz,
+s_phi_white, s_phi_flicker, s_phi_flicker_bias, flicker_by_class, and the VCO's and phase
+buffers' supply power p_vco_w, p_buf_w), and each output frequency of the jitter estimate takes
+the point nearest its vctrl (model/noise.py vco_point). A file without vco_points (the committed
+ones until a CI run writes them anew) gives every output frequency the one point noise.vco.
+R1's thermal noise needs no figure of its own: it is 4 k T R1 from temp_c and lpf.r1_ohm.
