@@ -6,7 +6,10 @@ The device noise is BSIM-CMG's built-in default: the kit's model card
 ($PDK_ROOT/asap7/models/ngspice/*.pm, checked) sets none of the model's noise parameters
 (no noimod, ef, noia, noib, noic, em, af, kf), so every .noise run of the block benches takes
 the model's defaults for them. The estimate's sensitivity to that is printed beside the row
-(rows.jitter_sensitivity: every white part of the device sources x2, every flicker part x4).
+(rows.jitter_rows scaled: every white part of the device sources x2, every flicker part x4; R1's
+thermal noise is a resistor's and is not scaled). The VCO's flicker term holds the bias path's
+noise through rib/cibf (benches/noise_vco.py, item 4 of its text), which is mostly white noise
+of rib and the bias cell under that low-pass, so x4 on it overstates a flicker error there.
 
 The sources, each as the corner's parameter file gives it (params["noise"], from the block
 benches' .noise runs and the VCO's ISF), and the loop filter's resistor:

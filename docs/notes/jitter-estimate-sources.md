@@ -69,12 +69,36 @@ run of vco_noise at band 12, 0.50 V (tt, the former worst point, not a bench run
 s_phi_white 595.5 and s_phi_flicker 9.42e8 at 3.003 GHz, against 634 and 8.94e8 from band 7's
 0.50 V point scaled to that frequency (-6 % and +5 %).
 
+## Figures at ss_hot (model; bench model, `signoff sim signoff/rudi.toml model --corner ss_hot`)
+
+The same comparison, on the parameter file of the run of the benches as committed with this note
+(the old estimate gives the committed model/params/ss_hot.json's 2.3087 ps on it):
+
+| figure | before | after |
+|---|---|---|
+| jitter_ps | 2.3087 (band 2, 3.624 GHz, 0.25 V) | 2.7107 (band 2, 3.624 GHz, 0.25 V) |
+| by source at the worst point (ps) | ref 0.226, dtc 0.403, cp 0.193, vco 2.254 | ref 0.226, dtc 0.403, cp 0.193, vco 2.642, lpf 0.345 |
+| int_jitter_ps | 2.1941 | 2.5737 |
+| jitter_time_domain_ps (against the PSDs) | 1.7428 (1.7460) | 1.7897 (1.8030) |
+| jitter_white_x2_ps, jitter_flicker_x4_ps | | 3.5321, 3.6947 |
+| power_vco_buf_mw, fom_vco_buf_db | | 0.5672, -233.80 |
+
+The VCO points (band 3): 0.250 V 3.378 GHz, s_phi_white 2327, s_phi_flicker 1.360e9, -87.34
+dBc/Hz at 1 MHz, 67 % of the flicker through the bias path, 0.452 + 0.115 mW; 0.376 V 3.603 GHz,
+2050, 9.465e8, -88.24 dBc/Hz, 59 %, 0.503 + 0.122 mW; 0.500 V 3.789 GHz, 2048, 8.362e8, -88.41
+dBc/Hz, 52 %, 0.547 + 0.128 mW. The worst point stays where it was, and its VCO noise, measured
+now at its own vctrl, is 44 % more flicker and 14 % more white FM than the mid-range point gave
+it: the VCO's part rises from 2.254 to 2.642 ps, R1 adds 0.345 ps in quadrature, and the row
+rises by 0.40 ps. ff_cold was not
+run with the new benches.
+
 ## Cost (the bench's own prints; the machine shared with other work, load 8 to 10)
 
 | | block runs (wall) | bench_minutes | vco noise part (ngspice CPU-min, runs) | ngspice_cpu_minutes | python_cpu_minutes |
 |---|---|---|---|---|---|
 | run 1: three points after the DTC codes | 9.9 | 11.62 | 7.27 (21) | 33.84 | 1.79 |
 | run 2: three points beside the DTC codes (committed) | 8.5 | 10.83 | 8.36 (21) | 36.76 | 2.06 |
+| ss_hot, as committed | 8.1 | 15.24 | 7.69 (21) | 34.14 | 2.23 |
 
 The added two points are 14 of the 21 VCO noise runs, about two thirds of that part: about 5 to
 5.5 ngspice CPU-minutes more a corner at this load (a point took 140 to 150 s of ngspice in
@@ -86,3 +110,11 @@ s), so they no longer add to the wall time: against the old order the bench's wa
 that chain (159 s in run 1) while its CPU rises. The Python part adds the R1 source
 and the two scaled integrals a grid point (jitter_rows 13.4 s against 11.2 s on one parameter
 file).
+At ss_hot the tuning curves ended late (a band's run waited 250 s for one of the machine's
+ngspice slots, two of which held study runs of docs/notes/vco-bias-noise.md), so the noise runs
+went from 294 s to 481 s and ended 104 s after the DTC codes (377 s): there they still add to the
+block runs' wall time, 46 s less than in the old order (the codes' end plus the chain). The
+bench's end was the mismatch dies (one at a time, 5.47 ngspice CPU-minutes) and the rows after
+them. The clean-clone CI run of cd14872 had the model bench at 25.9 / 26.4 / 25.7 minutes of
+wall time (tt / ss_hot / ff_cold) with eight benches at once; these runs are not that load, and
+the change was not run in a whole CI.
