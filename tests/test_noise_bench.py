@@ -99,3 +99,24 @@ def test_jitter_notes_without_power_say_so():
     lines = model.jitter_notes(p, r)
     assert not any(ln.startswith("power_vco_buf_mw") or ln.startswith("fom_") for ln in lines)
     assert any("no power beside the jitter" in ln for ln in lines)
+
+
+def test_scaled_rows_take_the_worst_point_in_either_order():
+    """jitter_rows' scaled figures are the largest over the grid's points (each point's own
+    jitter_estimate), whatever the grid's order."""
+    from model import noise
+    p = _with_points(json.loads(CASE.read_text()))
+    grid = rows.F_GRID_HZ[::20]
+    want = {}
+    fref = float(p["fref_hz"])
+    for f in grid:
+        icp = rows.icp_for(rows.program(f, fref)[0])
+        for b in rows.serving_bands(p, f):
+            r = noise.jitter_estimate(p, b, f, icp, scaled=rows.SENSITIVITY)
+            for k, v in r["scaled_ps"].items():
+                want[k] = max(want.get(k, 0.0), v)
+    for g in (grid, grid[::-1]):
+        got = rows.jitter_rows(p, grid=g, band_edges=False)["scaled"]
+        assert set(got) == set(want)
+        for k in want:
+            assert got[k] == pytest.approx(want[k], rel=1e-12, abs=0)
