@@ -43,9 +43,9 @@ band 12 at 0.50 V), so the row rested on a measurement made at another bias of t
 
 ## Figures at tt (model; bench model, `signoff sim signoff/rudi.toml model --corner tt`)
 
-Before: the estimate of the benches before this change on the same parameter file (the block
-runs are deterministic: the file of the run below gives the committed model/params/tt.json's
-2.4087 ps to every digit). After: the run of the benches as committed with this note.
+Before: the estimate of the code before this change on the parameter file of the run below
+(2.4087 ps, the committed model/params/tt.json's figure to every digit: the VCO's curves and noise
+point are the same in both). After: the run of the benches as committed with this note.
 
 | figure | before | after |
 |---|---|---|
@@ -72,7 +72,7 @@ s_phi_white 595.5 and s_phi_flicker 9.42e8 at 3.003 GHz, against 634 and 8.94e8 
 ## Figures at ss_hot (model; bench model, `signoff sim signoff/rudi.toml model --corner ss_hot`)
 
 The same comparison, on the parameter file of the run of the benches as committed with this note
-(the old estimate gives the committed model/params/ss_hot.json's 2.3087 ps on it):
+(the code before this change gives the committed model/params/ss_hot.json's 2.3087 ps on it):
 
 | figure | before | after |
 |---|---|---|
@@ -118,3 +118,20 @@ bench's end was the mismatch dies (one at a time, 5.47 ngspice CPU-minutes) and 
 them. The clean-clone CI run of cd14872 had the model bench at 25.9 / 26.4 / 25.7 minutes of
 wall time (tt / ss_hot / ff_cold) with eight benches at once; these runs are not that load, and
 the change was not run in a whole CI.
+
+## What R1's noise in the loop model moved elsewhere
+
+The loop model's seeded noise (model/loop.py, noise=True) now has R1's noise, and every run that
+takes it sees it: the time-domain cross-check (above), and the logic bench, whose Plant runs with
+noise=True on the committed parameter files. The other four sources' streams are unchanged (the
+fifth takes the next child seed). In `signoff sim signoff/rudi.toml logic` at commit f66bc6f (run twice, the same figures) 4 of
+the 249 runs missed, all at ss_hot and on the gain word against 0.5 %: rate_change[ss_hot,2,2]
+-0.68 % and the three lms_gain runs at 14 + 96/256 and seed 3 at -0.51 to -0.53 %; the three
+runs listed before (at commit 18e450b, without R1's noise) passed. tests/cases/logic_listed_misses.txt
+and signoff/pending (logic_listed_misses) list the four. The rows of the model bench with noise
+off (bandwidth, margin, cold start, relock, the trim rows) do not move: with noise off the fifth
+stream is silent and adds 0.0 to vc1 (the cold start 3.344 us, relock 3.288 us and lowest
+bandwidth 2.29587 MHz of the tt run's parameter file are the same to every digit with the loop
+model before this change). The committed model/params/tt.json is older than these runs (its DTC
+delays and PFD pulse differ slightly from this run's blocks), so its trim rows differ from the
+run's (gain_error_pct 0.2486 against 0.2230 at tt) by the parameter file, not by this change.
