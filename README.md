@@ -262,10 +262,12 @@ docs/datasheet.py). Not done yet (on signoff/pending): the resizing after the do
 
 Known limits, each written down in docs/notes/ with its cause (their rows stand in signoff/pending
 with their best figures and attempts):
-- The phase spacing under mismatch is about three times the specification's 5 degrees with the
-  ring and buffers as drawn (14.4 to 15.3 degrees). Drawing the large devices as unit transistors
-  met it at tt and ss_hot (3.7 and 3.3 degrees) but made every deck that holds the ring ten times
-  slower, so it is not in the circuits (docs/notes/phases-spacing-mismatch.md).
+- The phase spacing under mismatch, with the specification's 20 mV read per fin (sigma 20 mV /
+  sqrt(fins) an instance, benches/phases.py), was 5.34 degrees at tt with 4-fin phase-buffer
+  first stages; with 16/32-fin lane chains, all eight identical, and a ninth chain for the
+  divider's and the DTC's clock, it reads 3.38 / 3.57 / 3.27 degrees at tt / ss_hot / ff_cold
+  (`signoff sim signoff/rudi.toml phases --corner C`, commit 896a883), within the 5 degrees with
+  29 % to spare (docs/notes/phases-spacing-mismatch.md, attempt 3).
 - The transistor loop's phase figure is the tail of the step it starts from: the loop's
   undershoot after a phase step returns to zero with the filter's zero (R1 C1 = 288 ns), and its
   size in the compared window scales with the start error. From 140 ps it was 33.4 ps at ff_cold
