@@ -8,11 +8,17 @@ signoff/rudi.limits.toml and writes characterise/tables/<corner>.md:
   * a DC saturation table (|Id| per fin at |Vgs| = |Vds| = vdd, off current, model vth),
   * a gm/Id design view at |Vds| = vdd/2 (rows at fixed Id per fin),
   * |Vgs| sweeps at |Vds| = vdd/2 and vdd, 50 mV rows: Id, gm, gm/Id, gds, gm/gds, Cgg, ft,
-  * inverter stage delay against load (tpLH, tpHL, mean, 20-80 % output slews).
+  * inverter stage delay against load (tpLH, tpHL, mean, 20-80 % output slews),
+  * l=40n against a stack of two l=20n gates in series (ASAP7 draws one gate length): gm/Id and
+    gm/gds at 0.3 .. 10 uA/fin, drain current noise and its flicker part at 100 kHz, the
+    constant-current threshold and Ion, and MOS capacitors of l=40n against l=20n with twice
+    the fins.
 
 Small-signal values are the device's own operating-point parameters (@N[ids], @N[gm], @N[gds],
 @N[cgg]) saved along a 5 mV DC sweep; the run checks Cgg against an .ac gate current, that l=40n
-changes the device and that current scales with nfin (nfin=4 against nfin=1).
+changes the device and that current scales with nfin (nfin=4 against nfin=1); the stack section
+checks its bias points' currents, its .ac gm/Id against the DC sweep's, and the single device's .ac
+gm and gds and numeric gm/Id against its op values.
 
 Usage: python3 characterise/sweep.py   (from the project root or anywhere; needs $PDK_ROOT)
 Exits non-zero, writing nothing, if any ngspice run fails or any value is missing.
@@ -45,6 +51,13 @@ FLAVOURS = ("rvt", "lvt", "slvt")
 LENGTHS = ("20n", "40n")
 INV_NFINS = (1, 2, 4)
 ID_TARGETS_UA = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0)   # gm/Id view rows (uA per fin)
+# l=40n against a stack of two l=20n gates in series (section 5)
+STK_STEP = 0.001                   # DC sweep step of the stack deck (V)
+STK_IDS_UA = (0.3, 1.0, 2.5, 5.0, 10.0)   # small-signal and noise bias points (uA per fin)
+STK_VTH_UA = 0.1                   # constant-current threshold (uA per fin)
+STK_ITL1 = 1000                    # op iteration limit of the stack DC decks (see there)
+STK_AC_FREQ = 1e3                  # .ac frequency of gm and gds (capacitive currents negligible)
+STK_NOISE_F = (1e5, 1e6)           # .noise frequencies: the rows' 100 kHz and a slope check
 AC_FREQ = 1e9                      # Cgg check frequency
 T_EDGE_IN = 10e-12                 # pulse source edge into the driver
 R_SOURCE = 1e3                     # source resistance into the driver
@@ -355,6 +368,374 @@ def analyse_inv(c: dict, fl: str, log: str) -> dict:
 
 
 # --------------------------------------------------------------------------------------------
+# l=40n against two l=20n gates in series (ASAP7 draws one gate length, 20 nm: a longer gate is
+# gates in series, and the model card is fitted near 21 nm, so a single l=40n device is an
+# extrapolation of it). Two decks a corner: a DC deck (stage 1) finds each device's gate voltage
+# at the bias points, then a small-signal deck (stage 2) takes gm and gds (.ac) and the drain
+# current noise (.noise) there.
+
+def stk_models() -> list[tuple[str, str]]:
+    return [(pol, fl) for pol in ("n", "p") for fl in FLAVOURS]
+
+
+def stk_instances(prefix: str, kind: str, drain: str, gate: str, src: str, bulk: str,
+                  model: str, nfin: int = 1) -> tuple[list[str], str]:
+    """Netlist lines of one single l=40n device (kind 'single') or of two l=20n devices in series
+    with a common gate (kind 'stack'; drain side first, inner node x<prefix>), and the name of the
+    instance whose channel current is the device's (the drain-side one)."""
+    if kind == "single":
+        return [f"N{prefix}s {drain} {gate} {src} {bulk} {model} l=40n nfin={nfin}"], f"n{prefix}s"
+    return [f"N{prefix}t {drain} {gate} x{prefix} {bulk} {model} l=20n nfin={nfin}",
+            f"N{prefix}b x{prefix} {gate} {src} {bulk} {model} l=20n nfin={nfin}"], f"n{prefix}t"
+
+
+def stk_dc_devices() -> list[dict]:
+    devs = []
+    for pol, fl in stk_models():
+        for kind in ("single", "stack"):
+            for vds in ("h", "f"):
+                devs.append({"pre": f"{pol}{fl}{kind[:2]}{vds}", "pol": pol, "fl": fl,
+                             "kind": kind, "vds": vds})
+    return devs
+
+
+def stk_cap_devices() -> list[dict]:
+    """MOS capacitors (gate on the swept node, source and drain tied to a bit, bulk at the pmos's
+    vdd or the nmos's vss): l=40n nfin=1 against l=20n nfin=2 (the same two fin-gate sites side
+    by side), with the bit on (a channel forms over the swing) and off."""
+    devs = []
+    for pol, fl in stk_models():
+        for form, (ln, nf) in (("l40", ("40n", 1)), ("l20x2", ("20n", 2))):
+            for bit in ("on", "off"):
+                devs.append({"inst": f"nc{pol}{fl}{form}{bit}", "pol": pol, "fl": fl,
+                             "form": form, "l": ln, "nfin": nf, "bit": bit})
+    return devs
+
+
+def write_stk_dc_deck(rundir: Path, c: dict, pol: str, fl: str) -> Path:
+    """The DC deck of one model: its single device and stack at both drain voltages (a deck of
+    all six models' 24 failed to converge near the sweep's ends at ff_cold, whatever was tried;
+    one model's deck converges at every point)."""
+    vdd = c["vdd"]
+    npts = round(vdd / STK_STEP)
+    if abs(npts * STK_STEP - vdd) > 1e-9:
+        raise SweepError(f"vdd {vdd} is not a multiple of the {STK_STEP} V stack sweep step")
+    lines = [
+        f"rudi characterise l=40n against two l=20n in series, dc {c['name']} {pol}mos_{fl}",
+        f".include {model_file(c['process'])}",
+        f".temp {c['temp']:g}",
+        f"vdd vdd 0 {vdd:.6g}",
+        f"vdnh dnh 0 {vdd / 2:.6g}",
+        f"vdnf dnf 0 {vdd:.6g}",
+        "vgn gn 0 dc 0",
+        f"vdph dph 0 {-vdd / 2:.6g}",
+        f"vdpf dpf 0 {-vdd:.6g}",
+        "vgp gp 0 dc 0",
+    ]
+    save = []
+    for d in stk_dc_devices():
+        if (d["pol"], d["fl"]) != (pol, fl):
+            continue
+        body, main = stk_instances(d["pre"], d["kind"], f"d{d['pol']}{d['vds']}", f"g{d['pol']}",
+                                   "0", "0", f"{d['pol']}mos_{d['fl']}")
+        lines += body
+        vecs = [f"@{main}[ids]"]
+        if d["kind"] == "single":
+            vecs += [f"@{main}[gm]"]
+        else:
+            vecs += [f"v(x{d['pre']})"]
+        save.extend(vecs)
+    # the first point (vgs = 0): an off stack's inner node has picosiemens to its neighbours, and
+    # Newton crawls there; within the default 100 iterations it failed at ff_cold (gmin and
+    # source stepping too, rescued only by a transient op), and whether it did moved with any
+    # change of the deck or of a .nodeset; 1000 converged every time tried
+    lines.append(f".options itl1={STK_ITL1}")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save " + " ".join(save),
+        # from off to on: Newton starts from the op at vgs = 0, where a stack's inner node
+        # carries only leakage
+        (f"dc vgn 0 {vdd:.6g} {STK_STEP:g}" if pol == "n" else
+         f"dc vgp 0 {-vdd:.6g} {-STK_STEP:g}"),
+        f"wrdata stk_{pol}{fl}.txt " + " ".join(save),
+        ".endc",
+        ".end",
+    ]
+    deck = rundir / f"stk_dc_{c['name']}_{pol}{fl}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def write_stk_cap_deck(rundir: Path, c: dict, pol: str, fl: str) -> Path:
+    """The MOS capacitors' deck of one model, its four capacitors alone on the swept gate source:
+    with all 24 on it (every terminal on a source, only the models' internal nodes free) the
+    sweep needed gmin and source stepping at some points, at ss_hot even within the six pmos."""
+    vdd = c["vdd"]
+    npts = round(vdd / STK_STEP)
+    if abs(npts * STK_STEP - vdd) > 1e-9:
+        raise SweepError(f"vdd {vdd} is not a multiple of the {STK_STEP} V stack sweep step")
+    lines = [
+        f"rudi characterise MOS capacitors l=40n against l=20n nfin=2, {c['name']} {pol}mos_{fl}",
+        f".include {model_file(c['process'])}",
+        f".temp {c['temp']:g}",
+        f"vdd vdd 0 {vdd:.6g}",
+        "vgc gc 0 dc 0",
+    ]
+    save_c = []
+    for d in stk_cap_devices():
+        if (d["pol"], d["fl"]) != (pol, fl):
+            continue
+        # pmos: bulk vdd, bit on = vdd; nmos: bulk vss, bit on = vss
+        if d["pol"] == "p":
+            bulk, sd = "vdd", ("vdd" if d["bit"] == "on" else "0")
+        else:
+            bulk, sd = "0", ("0" if d["bit"] == "on" else "vdd")
+        lines.append(f"{d['inst'].upper()} {sd} gc {sd} {bulk} {d['pol']}mos_{d['fl']} "
+                     f"l={d['l']} nfin={d['nfin']}")
+        save_c.append(f"@{d['inst']}[cgg]")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save " + " ".join(save_c),
+        f"dc vgc 0 {vdd:.6g} {STK_STEP:g}",
+        f"wrdata stk_c_{pol}{fl}.txt " + " ".join(save_c),
+        ".endc",
+        ".end",
+    ]
+    deck = rundir / f"stk_cap_{c['name']}_{pol}{fl}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def _sorted_sweep(raw: dict, npts: int, what: str) -> tuple[np.ndarray, np.ndarray]:
+    if len(raw) == 0 or any(len(v) != npts for v in raw.values()):
+        raise SweepError(f"{what}: sweep has the wrong number of points (expected {npts})")
+    scale = next(iter(raw.values()))
+    vg = np.abs(scale)
+    order = np.argsort(vg)
+    vg = vg[order]
+    if np.max(np.abs(vg - np.arange(npts) * STK_STEP)) > 1e-6:
+        raise SweepError(f"{what}: sweep grid is off")
+    return vg, order
+
+
+def _vg_at_id(vg: np.ndarray, i: np.ndarray, target: float, what: str) -> float:
+    if np.any(np.diff(i) <= 0):
+        raise SweepError(f"{what}: Id not monotonic in vgs")
+    if not (i[0] < target <= i[-1]):
+        raise SweepError(f"{what}: {target * 1e6:g} uA/fin outside the sweep ({i[0]:.3g} .. "
+                         f"{i[-1]:.3g} A)")
+    return float(np.interp(math.log(target), np.log(i), vg))
+
+
+def analyse_stk_dc(rundir: Path, c: dict, pol: str, fl: str) -> dict:
+    """Per (pol, fl, kind): the sweeps' Id (per fin) at vds = vdd/2 and vdd, gm/Id by the
+    derivative of ln Id, the gate voltage at each bias point, the constant-current threshold and
+    Ion. Checks: the numeric gm/Id of the single device against its op gm/Id, the stack's inner
+    node between source and drain."""
+    name, vdd = c["name"], c["vdd"]
+    npts = round(vdd / STK_STEP) + 1
+    out = {"dev": {}}
+    worst_gm = 0.0
+    raw = read_wrdata(rundir / f"stk_{pol}{fl}.txt")
+    vg, order = _sorted_sweep(raw, npts, f"{name} {pol}mos_{fl} stack deck")
+    for d in stk_dc_devices():
+        if (d["pol"], d["fl"]) != (pol, fl):
+            continue
+        what = f"{name} {pol}mos_{d['fl']} {d['kind']} vds={d['vds']}"
+        main = f"n{d['pre']}s" if d["kind"] == "single" else f"n{d['pre']}t"
+        key = f"@{main}[ids]"
+        if key not in raw:
+            raise SweepError(f"{what}: {key} missing from the sweep output")
+        i = np.abs(raw[key][order])
+        if np.any(i <= 0):
+            raise SweepError(f"{what}: zero drain current")
+        gm_id = np.gradient(np.log(i), vg)
+        r = out["dev"].setdefault((pol, d["fl"], d["kind"]), {})
+        r[f"id_{d['vds']}"] = i
+        r[f"gmid_{d['vds']}"] = gm_id
+        r["vg"] = vg
+        if d["kind"] == "single":
+            gk = f"@{main}[gm]"
+            if gk not in raw:
+                raise SweepError(f"{what}: {gk} missing from the sweep output")
+            op_gmid = np.abs(raw[gk][order]) / i
+            # the numeric derivative against the device's own gm, over the bias points' range
+            for t in STK_IDS_UA:
+                if t * 1e-6 > i[-1]:
+                    continue
+                v = _vg_at_id(vg, i, t * 1e-6, what)
+                a = float(np.interp(v, vg, gm_id))
+                b = float(np.interp(v, vg, op_gmid))
+                worst_gm = max(worst_gm, abs(a / b - 1))
+                if abs(a / b - 1) > 0.02:
+                    raise SweepError(f"{what}: d ln(Id)/dVg {a:.3f} against op gm/Id {b:.3f} "
+                                     f"at {t:g} uA/fin")
+        else:
+            xk = f"v(x{d['pre']})"
+            if xk not in raw:
+                raise SweepError(f"{what}: {xk} missing from the sweep output")
+            vx = np.abs(raw[xk][order])
+            vds = vdd / 2 if d["vds"] == "h" else vdd
+            if np.any(vx < -1e-6) or np.any(vx > vds + 1e-6):
+                raise SweepError(f"{what}: inner node outside source .. drain")
+            r[f"vx_{d['vds']}"] = vx
+    for (_, _, kind), r in out["dev"].items():
+        # a bias point above the device's current at vgs = vdd is left out (None), as in
+        # section 2; every other one must be found
+        what = f"{name} {pol}mos_{fl} {kind} bias point"
+        r["vg_at"] = {t: (_vg_at_id(r["vg"], r["id_h"], t * 1e-6, what)
+                          if t * 1e-6 <= r["id_h"][-1] else None) for t in STK_IDS_UA}
+        r["gmid_at"] = {t: (float(np.interp(v, r["vg"], r["gmid_h"])) if v is not None else None)
+                        for t, v in r["vg_at"].items()}
+        r["vth_h"] = _vg_at_id(r["vg"], r["id_h"], STK_VTH_UA * 1e-6, f"{name} threshold")
+        r["vth_f"] = _vg_at_id(r["vg"], r["id_f"], STK_VTH_UA * 1e-6, f"{name} threshold")
+        r["ion"] = float(r["id_f"][-1])
+    out["check_gm"] = worst_gm
+    return out
+
+
+def analyse_stk_cap(rundir: Path, c: dict, pol: str, fl: str) -> dict:
+    """Per capacitor (pol, fl, form, bit) of one model: its op Cgg's mean over the gate swing and
+    its ends."""
+    name, vdd = c["name"], c["vdd"]
+    npts = round(vdd / STK_STEP) + 1
+    out = {}
+    raw = read_wrdata(rundir / f"stk_c_{pol}{fl}.txt")
+    vg, order = _sorted_sweep(raw, npts, f"{name} {pol}mos_{fl} capacitor sweep")
+    for d in stk_cap_devices():
+        if (d["pol"], d["fl"]) != (pol, fl):
+            continue
+        key = f"@{d['inst']}[cgg]"
+        if key not in raw:
+            raise SweepError(f"{name} capacitor {d['inst']}: {key} missing from the sweep output")
+        cg = np.abs(raw[key][order])
+        if np.any(cg <= 0):
+            raise SweepError(f"{name} capacitor {d['inst']}: zero capacitance")
+        mean = float(np.sum(0.5 * (cg[1:] + cg[:-1]) * np.diff(vg)) / (vg[-1] - vg[0]))
+        out[(d["pol"], d["fl"], d["form"], d["bit"])] = {
+            "mean": mean, "at0": float(cg[0]), "atv": float(cg[-1])}
+    return out
+
+
+def write_stk_ss_deck(rundir: Path, c: dict, dc: dict, pol: str,
+                      fl: str) -> tuple[Path, list[dict]]:
+    """Every device at every bias point twice: copy g with ac 1 on its gate (gm, and the .noise
+    input) and copy d with ac 1 on its drain (gds). Each copy has its own gate and drain sources,
+    so no copy's signal or noise reaches another; h<k> reads the drain current as a voltage
+    (1 V/A) for .noise."""
+    vdd = c["vdd"]
+    lines = [
+        f"rudi characterise l=40n against two l=20n in series, small signal {c['name']} "
+        f"{pol}mos_{fl}",
+        f".include {model_file(c['process'])}",
+        f".temp {c['temp']:g}",
+    ]
+    pts = []
+    sign = 1 if pol == "n" else -1
+    for kind in ("single", "stack"):
+        for t in STK_IDS_UA:
+            k = len(pts)
+            vg = dc["dev"][(pol, fl, kind)]["vg_at"][t]
+            if vg is None:
+                continue     # beyond the device's range (stk_tables marks it)
+            pts.append({"k": k, "pol": pol, "fl": fl, "kind": kind, "t": t})
+            for cp in ("g", "d"):
+                gac = " ac 1" if cp == "g" else ""
+                dac = " ac 1" if cp == "d" else ""
+                pre = f"{cp}{k}"
+                lines += [f"vg{pre} g{pre} 0 dc {sign * vg:.6f}{gac}",
+                          f"vd{pre} d{pre} 0 dc {sign * vdd / 2:.6g}{dac}"]
+                body, _ = stk_instances(pre, kind, f"d{pre}", f"g{pre}", "0", "0",
+                                        f"{pol}mos_{fl}")
+                lines += body
+            lines.append(f"h{k} o{k} 0 vdg{k} 1")
+    ctl = [".control", "option numdgt=7", "op"]
+    for p in pts:
+        k = p["k"]
+        ctl.append(f"let idop_{k} = i(vdg{k})")
+        ctl.append(f"print idop_{k}")
+        if p["kind"] == "single":
+            ctl += [f"let gmop_{k} = @ng{k}s[gm]", f"let gdsop_{k} = @ng{k}s[gds]",
+                    f"print gmop_{k} gdsop_{k}"]
+    ctl.append(f"ac lin 1 {STK_AC_FREQ:g} {STK_AC_FREQ:g}")
+    for p in pts:
+        k = p["k"]
+        ctl += [f"let gmac_{k} = real(i(vdg{k}))", f"let gdsac_{k} = real(i(vdd{k}))",
+                f"print gmac_{k} gdsac_{k}"]
+    f0, f1 = STK_NOISE_F
+    for n, p in enumerate(pts):
+        k = p["k"]
+        ctl += [f"noise v(o{k}) vgg{k} dec 1 {f0:g} {f1:g}",
+                f"setplot noise{2 * n + 1}",
+                f"let sid0_{k} = onoise_spectrum[0]", f"let sid1_{k} = onoise_spectrum[1]",
+                f"let vin0_{k} = inoise_spectrum[0]", f"let fr0_{k} = frequency[0]",
+                f"let fr1_{k} = frequency[1]",
+                f"print sid0_{k} sid1_{k} vin0_{k} fr0_{k} fr1_{k}"]
+    lines += ctl + [".endc", ".end"]
+    deck = rundir / f"stk_ss_{c['name']}_{pol}{fl}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, pts
+
+
+def analyse_stk_ss(c: dict, dc: dict, pts: list[dict], log: str) -> dict:
+    name = c["name"]
+    pr = parse_prints(log)
+    f0, f1 = STK_NOISE_F
+    res = {}
+    worst = {"id": 0.0, "gm": 0.0, "gds": 0.0, "gmid": 0.0}
+
+    def get(key: str, what: str) -> float:
+        v = pr.get(key)
+        if v is None or not math.isfinite(v):
+            raise SweepError(f"{name} {what}: {key} missing from the log")
+        return v
+
+    for p in pts:
+        k = p["k"]
+        what = f"{p['pol']}mos_{p['fl']} {p['kind']} id={p['t']:g}u"
+        tid = p["t"] * 1e-6
+        i = abs(get(f"idop_{k}", what))
+        gm = abs(get(f"gmac_{k}", what))
+        gds = abs(get(f"gdsac_{k}", what))
+        s0, s1 = get(f"sid0_{k}", what), get(f"sid1_{k}", what)
+        vin = get(f"vin0_{k}", what)
+        fr0, fr1 = get(f"fr0_{k}", what), get(f"fr1_{k}", what)
+        if abs(fr0 / f0 - 1) > 1e-6 or abs(fr1 / f1 - 1) > 1e-6:
+            raise SweepError(f"{name} {what}: .noise frequencies {fr0:g}, {fr1:g}")
+        if min(gm, gds, s0, s1, vin) <= 0:
+            raise SweepError(f"{name} {what}: zero gm, gds or noise")
+        worst["id"] = max(worst["id"], abs(i / tid - 1))
+        if abs(i / tid - 1) > 0.01:
+            raise SweepError(f"{name} {what}: op current {i:.4g} A against the bias point")
+        gmid_dc = dc["dev"][(p["pol"], p["fl"], p["kind"])]["gmid_at"][p["t"]]
+        worst["gmid"] = max(worst["gmid"], abs(gm / i / gmid_dc - 1))
+        if abs(gm / i / gmid_dc - 1) > 0.02:
+            raise SweepError(f"{name} {what}: .ac gm/Id {gm / i:.3f} against the DC sweep's "
+                             f"{gmid_dc:.3f}")
+        if p["kind"] == "single":
+            gmop, gdsop = abs(get(f"gmop_{k}", what)), abs(get(f"gdsop_{k}", what))
+            worst["gm"] = max(worst["gm"], abs(gm / gmop - 1))
+            worst["gds"] = max(worst["gds"], abs(gds / gdsop - 1))
+            if abs(gm / gmop - 1) > 0.01 or abs(gds / gdsop - 1) > 0.01:
+                raise SweepError(f"{name} {what}: .ac gm, gds {gm:.4g}, {gds:.4g} against op "
+                                 f"{gmop:.4g}, {gdsop:.4g}")
+        # .noise gives densities (per root hertz); the output is the drain current at 1 V/A
+        # S(f) = W + K/f through the two frequencies: K/f0 = (S(f0) - S(f1)) / (1 - f0/f1)
+        flk = (s0 ** 2 - s1 ** 2) / (1 - f0 / f1)
+        if not flk > 0:
+            raise SweepError(f"{name} {what}: no flicker part at {f0:g} Hz ({s0:.3g}, {s1:.3g})")
+        res[(p["pol"], p["fl"], p["kind"], p["t"])] = {
+            "id": i, "gm_id": gm / i, "gain": gm / gds, "sid": s0 ** 2, "flk": flk, "vin": vin}
+    return {"pt": res, "worst": worst}
+
+
+# --------------------------------------------------------------------------------------------
 # tables
 
 def md_table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -374,7 +755,146 @@ def interp_at_id(r: dict, target: float, key: str) -> float:
     return float(np.interp(math.log(target), lid, r[key]))
 
 
-def corner_tables(c: dict, dc: dict, inv: dict) -> str:
+def stk_tables(c: dict, sdc: dict, sss: dict, cap: dict) -> list[str]:
+    name, vdd = c["name"], c["vdd"]
+    vh, vf = fv(vdd / 2), fv(vdd)
+    pt = sss["pt"]
+    w = sss["worst"]
+    beyond = [f"{pol}mos_{fl} {kind} id={g(t)}u" for pol, fl in stk_models()
+              for kind in ("single", "stack") for t in STK_IDS_UA
+              if sdc["dev"][(pol, fl, kind)]["vg_at"][t] is None]
+
+    def ratio(a: float, b: float) -> str:
+        return f"{a / b:.3f}"
+
+    L = [
+        "## 5. l=40n against two l=20n gates in series",
+        "",
+        "ASAP7 draws one gate length (20 nm): a longer gate is gates in series, and the model card "
+        "is fitted near 21 nm, so a single l=40n device is an extrapolation of it. Here each "
+        "flavour's l=40n nfin=1 device (single) is set against a stack of two l=20n nfin=1 "
+        "devices with a common gate (stack: the drain-side device's source and the source-side "
+        "device's drain join at an inner node with nothing else on it; bulks at the source rail). "
+        "ratio = stack / single. Per fin, magnitudes for pmos, as in sections 1 to 3.",
+        "",
+        f"Method: a DC deck sweeps |vgs| from 0 to vdd in {STK_STEP * 1e3:g} mV steps at "
+        f"|vds| = {vh} and {vf} V; gm/Id is d ln(Id)/d vgs along it, and each bias point's "
+        "gate voltage is interpolated (linear in log Id). A second deck holds every device at "
+        "each bias point with its own gate and drain sources: gm and gds from .ac at "
+        f"{STK_AC_FREQ / 1e3:g} kHz (ac 1 on the gate, or on the drain, of two copies), and "
+        "the drain current noise from .noise (the drain source's current read at 1 V/A), at "
+        f"{STK_NOISE_F[0] / 1e3:g} kHz and {STK_NOISE_F[1] / 1e6:g} MHz. Checks made in the same "
+        f"run: the op current at each bias point within 1 % of it (worst {w['id'] * 100:.3f} %), "
+        ".ac gm/Id within 2 % of the DC sweep's "
+        f"(worst {w['gmid'] * 100:.2f} %), the single device's .ac gm and gds within 1 % of its "
+        f"op gm and gds (worst {w['gm'] * 100:.3f} % and {w['gds'] * 100:.3f} %), its "
+        f"d ln(Id)/d vgs within 2 % of its op gm/Id (worst {sdc['check_gm'] * 100:.2f} %), and "
+        "every stack's inner node between source and drain.",
+        "",
+        f"### 5a. gm/Id and gm/gds at |vds| = {vh} V (vdd/2)",
+        "",
+        "Rows at Id = " + ", ".join(f"{g(t)}" for t in STK_IDS_UA) + " uA/fin; a row whose "
+        "current the single device or the stack does not reach at |vgs| = vdd is left out"
+        + (": " + ", ".join(beyond) if beyond else " (none here)") + ".",
+        "",
+    ]
+    rows = []
+    for pol, fl in stk_models():
+        p = f"{pol}mos_{fl}"
+        for t in STK_IDS_UA:
+            s, k = pt.get((pol, fl, "single", t)), pt.get((pol, fl, "stack", t))
+            if s is None or k is None:
+                continue
+            vs = sdc["dev"][(pol, fl, "single")]["vg_at"][t]
+            vk = sdc["dev"][(pol, fl, "stack")]["vg_at"][t]
+            rows.append([f"{name} {p} l=40n/stack id={g(t)}u vds={vh}",
+                         f"{vs:.3f}", f"{vk:.3f}",
+                         f"{s['gm_id']:.1f}", f"{k['gm_id']:.1f}", ratio(k["gm_id"], s["gm_id"]),
+                         f"{s['gain']:.1f}", f"{k['gain']:.1f}", ratio(k["gain"], s["gain"])])
+    L += md_table(["row", "vgs single (V)", "vgs stack (V)", "gm/Id single (1/V)",
+                   "gm/Id stack (1/V)", "ratio", "gm/gds single", "gm/gds stack", "ratio"], rows)
+    L += [
+        "",
+        f"### 5b. Drain current noise at {STK_NOISE_F[0] / 1e3:g} kHz, |vds| = {vh} V",
+        "",
+        "S_id: the drain current noise PSD per fin as .noise gives it (flicker and thermal "
+        "together); flicker: its 1/f part at 100 kHz, (S(100k) - S(1M)) / 0.9 from the two "
+        f"frequencies ({STK_NOISE_F[0] / 1e3:g} kHz and {STK_NOISE_F[1] / 1e6:g} MHz; the model "
+        "card leaves the flicker exponent at its default, 1); v_n: S_id referred to the gate, "
+        "sqrt(S_id) / gm. A device of N fins has N times S_id and 1/N times v_n^2.",
+        "",
+    ]
+    rows = []
+    for pol, fl in stk_models():
+        p = f"{pol}mos_{fl}"
+        for t in STK_IDS_UA:
+            s, k = pt.get((pol, fl, "single", t)), pt.get((pol, fl, "stack", t))
+            if s is None or k is None:
+                continue
+            rows.append([f"{name} {p} l=40n/stack id={g(t)}u vds={vh} f=100k",
+                         g(s["sid"]), g(k["sid"]), ratio(k["sid"], s["sid"]),
+                         g(s["flk"]), g(k["flk"]), ratio(k["flk"], s["flk"]),
+                         f"{s['vin'] * 1e9:.1f}", f"{k['vin'] * 1e9:.1f}",
+                         ratio(k["vin"], s["vin"])])
+    L += md_table(["row", "S_id single (A2/Hz)", "S_id stack (A2/Hz)", "ratio",
+                   "flicker single (A2/Hz)", "flicker stack (A2/Hz)", "ratio",
+                   "v_n single (nV/rtHz)", "v_n stack (nV/rtHz)", "ratio"], rows)
+    L += [
+        "",
+        "### 5c. Threshold and drive",
+        "",
+        f"vth: the constant-current threshold, |vgs| at {g(STK_VTH_UA)} uA/fin, at |vds| = {vh} "
+        f"and {vf} V (difference stack - single in mV). Ion: Id per fin at |vgs| = |vds| = vdd.",
+        "",
+    ]
+    rows = []
+    for pol, fl in stk_models():
+        s, k = sdc["dev"][(pol, fl, "single")], sdc["dev"][(pol, fl, "stack")]
+        rows.append([f"{name} {pol}mos_{fl} l=40n/stack",
+                     f"{s['vth_h']:.3f}", f"{k['vth_h']:.3f}", ratio(k["vth_h"], s["vth_h"]),
+                     f"{(k['vth_h'] - s['vth_h']) * 1e3:+.1f}",
+                     f"{s['vth_f']:.3f}", f"{k['vth_f']:.3f}", ratio(k["vth_f"], s["vth_f"]),
+                     f"{(k['vth_f'] - s['vth_f']) * 1e3:+.1f}",
+                     g(s["ion"] * 1e6), g(k["ion"] * 1e6), ratio(k["ion"], s["ion"])])
+    L += md_table(["row", f"vth vds={vh} single (V)", "stack (V)", "ratio", "diff (mV)",
+                   f"vth vds={vf} single (V)", "stack (V)", "ratio", "diff (mV)",
+                   "Ion single (uA/fin)", "Ion stack (uA/fin)", "ratio"], rows)
+    L += [
+        "",
+        "### 5d. MOS capacitors: l=40n nfin=1 against l=20n nfin=2",
+        "",
+        "Gate on a node swept from 0 to vdd, source and drain tied to a bit, bulk at vdd (pmos) or "
+        "vss (nmos). Bit on: vdd for pmos, vss for nmos (a channel forms over part of the swing); "
+        "bit off: the other rail (overlap and fringe only). With source and drain tied, a 40 nm "
+        "gate drawn as two 20 nm gates in series has its inner node at the same potential, so it "
+        "is two 20 nm gates side by side: l=20n with twice the fins, the same two fin-gate sites. "
+        "C: the device's op Cgg (aF, per l=40n fin-gate pair), its mean over the swing "
+        "(charge over vdd) and its ends; ratio = l=20n nfin=2 / l=40n nfin=1; step = on - off "
+        "(mean).",
+        "",
+    ]
+    rows = []
+    for pol, fl in stk_models():
+        a = {b: cap[(pol, fl, "l40", b)] for b in ("on", "off")}
+        b2 = {b: cap[(pol, fl, "l20x2", b)] for b in ("on", "off")}
+        st_a = a["on"]["mean"] - a["off"]["mean"]
+        st_b = b2["on"]["mean"] - b2["off"]["mean"]
+        rows.append([f"{name} {pol}mos_{fl} cap l=40n/l=20n nfin=2",
+                     f"{a['on']['mean'] * 1e18:.1f}", f"{b2['on']['mean'] * 1e18:.1f}",
+                     ratio(b2["on"]["mean"], a["on"]["mean"]),
+                     f"{a['off']['mean'] * 1e18:.1f}", f"{b2['off']['mean'] * 1e18:.1f}",
+                     ratio(b2["off"]["mean"], a["off"]["mean"]),
+                     f"{st_a * 1e18:.1f}", f"{st_b * 1e18:.1f}", ratio(st_b, st_a),
+                     f"{a['on']['at0'] * 1e18:.1f} / {a['on']['atv'] * 1e18:.1f}",
+                     f"{b2['on']['at0'] * 1e18:.1f} / {b2['on']['atv'] * 1e18:.1f}"])
+    L += md_table(["row", "C on l=40n", "C on l=20n x2", "ratio", "C off l=40n",
+                   "C off l=20n x2", "ratio", "step l=40n", "step l=20n x2", "ratio",
+                   "C on at gate 0 / vdd, l=40n", "C on at gate 0 / vdd, l=20n x2"], rows)
+    L.append("")
+    return L
+
+
+def corner_tables(c: dict, dc: dict, inv: dict, sdc: dict, sss: dict, cap: dict) -> str:
     name, vdd = c["name"], c["vdd"]
     data, chk = dc["data"], dc["checks"]
     vh, vf = fv(vdd / 2), fv(vdd)
@@ -499,6 +1019,7 @@ def corner_tables(c: dict, dc: dict, inv: dict) -> str:
                              f"{m['tr'] * 1e12:.2f}", f"{m['tf'] * 1e12:.2f}"])
     L += md_table(["row", "tpLH", "tpHL", "mean", "slew rise", "slew fall"], rows)
     L.append("")
+    L += stk_tables(c, sdc, sss, cap)
     return "\n".join(L)
 
 
@@ -530,19 +1051,55 @@ def main() -> int:
             d.mkdir()
             (d / ".spiceinit").write_text(spiceinit)
             jobs.append(("inv", c, fl, write_inv_deck(d, c, fl)))
+        for pol, fl in stk_models():
+            d = RUN / f"stk_{c['name']}_{pol}{fl}"
+            d.mkdir()
+            (d / ".spiceinit").write_text(spiceinit)
+            jobs.append(("stk_dc", c, (pol, fl), write_stk_dc_deck(d, c, pol, fl)))
+        for pol, fl in stk_models():
+            d = RUN / f"cap_{c['name']}_{pol}{fl}"
+            d.mkdir()
+            (d / ".spiceinit").write_text(spiceinit)
+            jobs.append(("stk_cap", c, (pol, fl), write_stk_cap_deck(d, c, pol, fl)))
 
-    results: dict = {c["name"]: {"dc": None, "inv": {}} for c in corners}
+    results: dict = {c["name"]: {"dc": None, "inv": {}, "stk_dc": {"dev": {}, "check_gm": 0.0},
+                                  "stk_ss": {"pt": {}, "worst": {}}, "stk_cap": {},
+                                  "stk_models": set()}
+                     for c in corners}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_JOBS) as ex:
         futs = {ex.submit(run_ngspice, j[3]): j for j in jobs}
+        pending = set(futs)
         try:
-            for fut in concurrent.futures.as_completed(futs):
-                kind, c, fl, deck = futs[fut]
-                log = fut.result()   # raises SweepError on a failed run
-                if kind == "dc":
-                    results[c["name"]]["dc"] = analyse_dc(deck.parent, c, devs, log)
-                else:
-                    results[c["name"]]["inv"][fl] = analyse_inv(c, fl, log)
-                print(f"done {deck.name}", flush=True)
+            while pending:
+                done, pending = concurrent.futures.wait(
+                    pending, return_when=concurrent.futures.FIRST_COMPLETED)
+                for fut in done:
+                    kind, c, extra, deck = futs[fut]
+                    log = fut.result()   # raises SweepError on a failed run
+                    r = results[c["name"]]
+                    if kind == "dc":
+                        r["dc"] = analyse_dc(deck.parent, c, devs, log)
+                    elif kind == "inv":
+                        r["inv"][extra] = analyse_inv(c, extra, log)
+                    elif kind == "stk_dc":
+                        got = analyse_stk_dc(deck.parent, c, *extra)
+                        r["stk_dc"]["dev"].update(got["dev"])
+                        r["stk_dc"]["check_gm"] = max(r["stk_dc"]["check_gm"], got["check_gm"])
+                        # the small-signal deck needs this deck's bias points
+                        ss_deck, pts = write_stk_ss_deck(deck.parent, c, got, *extra)
+                        nf = ex.submit(run_ngspice, ss_deck)
+                        futs[nf] = ("stk_ss", c, (extra, pts), ss_deck)
+                        pending.add(nf)
+                    elif kind == "stk_cap":
+                        r["stk_cap"].update(analyse_stk_cap(deck.parent, c, *extra))
+                    else:
+                        model, pts = extra
+                        got = analyse_stk_ss(c, r["stk_dc"], pts, log)
+                        r["stk_ss"]["pt"].update(got["pt"])
+                        for q, v in got["worst"].items():
+                            r["stk_ss"]["worst"][q] = max(r["stk_ss"]["worst"].get(q, 0.0), v)
+                        r["stk_models"].add(model)
+                    print(f"done {deck.name}", flush=True)
         except BaseException:
             for f in futs:
                 f.cancel()       # queued runs are dropped; running ones finish
@@ -551,9 +1108,12 @@ def main() -> int:
     texts = {}
     for c in corners:
         r = results[c["name"]]
-        if r["dc"] is None or set(r["inv"]) != set(FLAVOURS):
+        if (r["dc"] is None or set(r["inv"]) != set(FLAVOURS)
+                or r["stk_models"] != set(stk_models())
+                or len(r["stk_cap"]) != 4 * len(stk_models())):
             raise SweepError(f"{c['name']}: results incomplete")
-        texts[c["name"]] = corner_tables(c, r["dc"], r["inv"])
+        texts[c["name"]] = corner_tables(c, r["dc"], r["inv"], r["stk_dc"], r["stk_ss"],
+                                          r["stk_cap"])
 
     # all or nothing: write temporaries, then rename
     TABLES.mkdir(parents=True, exist_ok=True)

@@ -615,3 +615,109 @@ Chain: pulse source (10 ps edges) through 1 kOhm into a driver inverter of the s
 |ff_cold inv_slvt nfin=4 load=4f|7.72|7.22|7.47|9.99|8.57|
 |ff_cold inv_slvt nfin=4 load=fo1|2.26|2.14|2.20|2.72|2.27|
 |ff_cold inv_slvt nfin=4 load=fo4|4.89|4.48|4.69|7.50|6.55|
+
+## 5. l=40n against two l=20n gates in series
+
+ASAP7 draws one gate length (20 nm): a longer gate is gates in series, and the model card is fitted near 21 nm, so a single l=40n device is an extrapolation of it. Here each flavour's l=40n nfin=1 device (single) is set against a stack of two l=20n nfin=1 devices with a common gate (stack: the drain-side device's source and the source-side device's drain join at an inner node with nothing else on it; bulks at the source rail). ratio = stack / single. Per fin, magnitudes for pmos, as in sections 1 to 3.
+
+Method: a DC deck sweeps |vgs| from 0 to vdd in 1 mV steps at |vds| = 0.3675 and 0.735 V; gm/Id is d ln(Id)/d vgs along it, and each bias point's gate voltage is interpolated (linear in log Id). A second deck holds every device at each bias point with its own gate and drain sources: gm and gds from .ac at 1 kHz (ac 1 on the gate, or on the drain, of two copies), and the drain current noise from .noise (the drain source's current read at 1 V/A), at 100 kHz and 1 MHz. Checks made in the same run: the op current at each bias point within 1 % of it (worst 0.005 %), .ac gm/Id within 2 % of the DC sweep's (worst 0.00 %), the single device's .ac gm and gds within 1 % of its op gm and gds (worst 0.000 % and 0.003 %), its d ln(Id)/d vgs within 2 % of its op gm/Id (worst 0.00 %), and every stack's inner node between source and drain.
+
+### 5a. gm/Id and gm/gds at |vds| = 0.3675 V (vdd/2)
+
+Rows at Id = 0.3, 1, 2.5, 5, 10 uA/fin; a row whose current the single device or the stack does not reach at |vgs| = vdd is left out (none here).
+
+|row|vgs single (V)|vgs stack (V)|gm/Id single (1/V)|gm/Id stack (1/V)|ratio|gm/gds single|gm/gds stack|ratio|
+|---|---|---|---|---|---|---|---|---|
+|ff_cold nmos_rvt l=40n/stack id=0.3u vds=0.3675|0.310|0.314|37.5|34.9|0.930|129.5|119.9|0.926|
+|ff_cold nmos_rvt l=40n/stack id=1u vds=0.3675|0.346|0.354|28.7|25.2|0.879|103.3|99.8|0.966|
+|ff_cold nmos_rvt l=40n/stack id=2.5u vds=0.3675|0.384|0.398|20.9|17.3|0.827|77.5|79.0|1.019|
+|ff_cold nmos_rvt l=40n/stack id=5u vds=0.3675|0.422|0.446|15.3|12.0|0.783|56.5|59.8|1.058|
+|ff_cold nmos_rvt l=40n/stack id=10u vds=0.3675|0.478|0.519|10.3|7.6|0.737|35.0|35.8|1.024|
+|ff_cold nmos_lvt l=40n/stack id=0.3u vds=0.3675|0.243|0.246|38.0|35.3|0.930|130.0|115.9|0.891|
+|ff_cold nmos_lvt l=40n/stack id=1u vds=0.3675|0.278|0.286|29.3|25.7|0.877|104.9|97.1|0.925|
+|ff_cold nmos_lvt l=40n/stack id=2.5u vds=0.3675|0.315|0.329|21.5|17.6|0.822|79.4|77.5|0.975|
+|ff_cold nmos_lvt l=40n/stack id=5u vds=0.3675|0.352|0.376|15.7|12.2|0.776|58.3|59.2|1.016|
+|ff_cold nmos_lvt l=40n/stack id=10u vds=0.3675|0.406|0.448|10.5|7.6|0.730|36.5|36.4|0.997|
+|ff_cold nmos_slvt l=40n/stack id=0.3u vds=0.3675|0.181|0.184|38.3|35.6|0.929|130.6|114.4|0.876|
+|ff_cold nmos_slvt l=40n/stack id=1u vds=0.3675|0.216|0.223|29.7|26.0|0.875|106.0|96.2|0.907|
+|ff_cold nmos_slvt l=40n/stack id=2.5u vds=0.3675|0.252|0.266|21.7|17.8|0.819|80.6|77.0|0.956|
+|ff_cold nmos_slvt l=40n/stack id=5u vds=0.3675|0.289|0.313|15.8|12.2|0.772|59.2|59.0|0.997|
+|ff_cold nmos_slvt l=40n/stack id=10u vds=0.3675|0.343|0.384|10.5|7.7|0.726|37.2|36.6|0.984|
+|ff_cold pmos_rvt l=40n/stack id=0.3u vds=0.3675|0.320|0.323|32.0|30.0|0.938|95.1|62.2|0.654|
+|ff_cold pmos_rvt l=40n/stack id=1u vds=0.3675|0.364|0.371|23.4|20.6|0.880|86.6|53.7|0.620|
+|ff_cold pmos_rvt l=40n/stack id=2.5u vds=0.3675|0.410|0.425|16.9|14.0|0.832|62.0|44.1|0.712|
+|ff_cold pmos_rvt l=40n/stack id=5u vds=0.3675|0.458|0.484|12.5|9.9|0.795|38.0|32.3|0.849|
+|ff_cold pmos_rvt l=40n/stack id=10u vds=0.3675|0.525|0.571|8.4|6.4|0.755|18.0|15.7|0.873|
+|ff_cold pmos_lvt l=40n/stack id=0.3u vds=0.3675|0.261|0.263|32.4|30.4|0.938|94.7|61.2|0.647|
+|ff_cold pmos_lvt l=40n/stack id=1u vds=0.3675|0.304|0.311|23.8|20.9|0.878|87.4|52.8|0.605|
+|ff_cold pmos_lvt l=40n/stack id=2.5u vds=0.3675|0.349|0.363|17.3|14.3|0.828|63.6|43.7|0.687|
+|ff_cold pmos_lvt l=40n/stack id=5u vds=0.3675|0.395|0.421|12.8|10.1|0.790|39.6|32.5|0.821|
+|ff_cold pmos_lvt l=40n/stack id=10u vds=0.3675|0.461|0.507|8.7|6.5|0.748|19.0|16.4|0.860|
+|ff_cold pmos_slvt l=40n/stack id=0.3u vds=0.3675|0.200|0.202|32.7|30.6|0.937|94.7|60.9|0.643|
+|ff_cold pmos_slvt l=40n/stack id=1u vds=0.3675|0.242|0.249|24.1|21.1|0.877|87.9|52.6|0.598|
+|ff_cold pmos_slvt l=40n/stack id=2.5u vds=0.3675|0.287|0.301|17.5|14.4|0.826|64.5|43.6|0.676|
+|ff_cold pmos_slvt l=40n/stack id=5u vds=0.3675|0.333|0.359|12.9|10.2|0.787|40.5|32.7|0.807|
+|ff_cold pmos_slvt l=40n/stack id=10u vds=0.3675|0.398|0.443|8.8|6.5|0.744|19.6|16.7|0.854|
+
+### 5b. Drain current noise at 100 kHz, |vds| = 0.3675 V
+
+S_id: the drain current noise PSD per fin as .noise gives it (flicker and thermal together); flicker: its 1/f part at 100 kHz, (S(100k) - S(1M)) / 0.9 from the two frequencies (100 kHz and 1 MHz; the model card leaves the flicker exponent at its default, 1); v_n: S_id referred to the gate, sqrt(S_id) / gm. A device of N fins has N times S_id and 1/N times v_n^2.
+
+|row|S_id single (A2/Hz)|S_id stack (A2/Hz)|ratio|flicker single (A2/Hz)|flicker stack (A2/Hz)|ratio|v_n single (nV/rtHz)|v_n stack (nV/rtHz)|ratio|
+|---|---|---|---|---|---|---|---|---|---|
+|ff_cold nmos_rvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.56e-26|9.57e-26|1.118|1.2e-26|1.17e-26|0.974|26.0|29.6|1.137|
+|ff_cold nmos_rvt l=40n/stack id=1u vds=0.3675 f=100k|3.41e-25|3.53e-25|1.035|1.29e-25|1.25e-25|0.974|20.3|23.6|1.158|
+|ff_cold nmos_rvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.2e-24|1.19e-24|0.987|7.67e-25|7.52e-25|0.981|20.9|25.2|1.202|
+|ff_cold nmos_rvt l=40n/stack id=5u vds=0.3675 f=100k|3.66e-24|3.58e-24|0.979|2.95e-24|2.92e-24|0.991|25.0|31.6|1.264|
+|ff_cold nmos_rvt l=40n/stack id=10u vds=0.3675 f=100k|1.25e-23|1.24e-23|0.991|1.14e-23|1.14e-23|1.005|34.4|46.5|1.351|
+|ff_cold nmos_lvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.72e-26|9.85e-26|1.130|1.21e-26|1.18e-26|0.977|25.9|29.6|1.143|
+|ff_cold nmos_lvt l=40n/stack id=1u vds=0.3675 f=100k|3.49e-25|3.64e-25|1.043|1.3e-25|1.27e-25|0.977|20.1|23.4|1.165|
+|ff_cold nmos_lvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.23e-24|1.22e-24|0.991|7.75e-25|7.62e-25|0.983|20.6|25.0|1.211|
+|ff_cold nmos_lvt l=40n/stack id=5u vds=0.3675 f=100k|3.73e-24|3.65e-24|0.980|2.99e-24|2.97e-24|0.993|24.6|31.4|1.276|
+|ff_cold nmos_lvt l=40n/stack id=10u vds=0.3675 f=100k|1.27e-23|1.26e-23|0.992|1.16e-23|1.16e-23|1.007|34.0|46.5|1.365|
+|ff_cold nmos_slvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.82e-26|1e-25|1.137|1.21e-26|1.19e-26|0.978|25.9|29.7|1.147|
+|ff_cold nmos_slvt l=40n/stack id=1u vds=0.3675 f=100k|3.53e-25|3.7e-25|1.047|1.3e-25|1.27e-25|0.978|20.0|23.4|1.169|
+|ff_cold nmos_slvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.24e-24|1.23e-24|0.992|7.8e-25|7.68e-25|0.984|20.5|24.9|1.216|
+|ff_cold nmos_slvt l=40n/stack id=5u vds=0.3675 f=100k|3.77e-24|3.7e-24|0.981|3.01e-24|2.99e-24|0.994|24.5|31.5|1.283|
+|ff_cold nmos_slvt l=40n/stack id=10u vds=0.3675 f=100k|1.29e-23|1.28e-23|0.992|1.17e-23|1.18e-23|1.007|34.0|46.7|1.372|
+|ff_cold pmos_rvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.74e-26|8.24e-26|0.943|1.15e-26|1.09e-26|0.949|30.8|31.9|1.035|
+|ff_cold pmos_rvt l=40n/stack id=1u vds=0.3675 f=100k|3.17e-25|2.94e-25|0.929|1.19e-25|1.13e-25|0.943|24.1|26.4|1.095|
+|ff_cold pmos_rvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.06e-24|9.93e-25|0.933|6.94e-25|6.6e-25|0.951|24.4|28.4|1.162|
+|ff_cold pmos_rvt l=40n/stack id=5u vds=0.3675 f=100k|3.19e-24|3.03e-24|0.951|2.62e-24|2.54e-24|0.968|28.7|35.1|1.226|
+|ff_cold pmos_rvt l=40n/stack id=10u vds=0.3675 f=100k|1.08e-23|1.06e-23|0.980|9.96e-24|9.9e-24|0.994|38.9|51.1|1.312|
+|ff_cold pmos_lvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.88e-26|8.4e-26|0.946|1.15e-26|1.1e-26|0.951|30.6|31.8|1.037|
+|ff_cold pmos_lvt l=40n/stack id=1u vds=0.3675 f=100k|3.23e-25|3e-25|0.931|1.2e-25|1.14e-25|0.945|23.8|26.2|1.099|
+|ff_cold pmos_lvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.08e-24|1.01e-24|0.935|7.01e-25|6.68e-25|0.954|24.1|28.1|1.168|
+|ff_cold pmos_lvt l=40n/stack id=5u vds=0.3675 f=100k|3.23e-24|3.08e-24|0.953|2.65e-24|2.57e-24|0.971|28.2|34.8|1.236|
+|ff_cold pmos_lvt l=40n/stack id=10u vds=0.3675 f=100k|1.1e-23|1.08e-23|0.982|1.01e-23|1e-23|0.997|38.1|50.5|1.326|
+|ff_cold pmos_slvt l=40n/stack id=0.3u vds=0.3675 f=100k|8.95e-26|8.48e-26|0.947|1.16e-26|1.1e-26|0.953|30.5|31.7|1.039|
+|ff_cold pmos_slvt l=40n/stack id=1u vds=0.3675 f=100k|3.26e-25|3.03e-25|0.931|1.21e-25|1.14e-25|0.946|23.7|26.1|1.101|
+|ff_cold pmos_slvt l=40n/stack id=2.5u vds=0.3675 f=100k|1.09e-24|1.02e-24|0.935|7.04e-25|6.72e-25|0.955|23.9|28.0|1.171|
+|ff_cold pmos_slvt l=40n/stack id=5u vds=0.3675 f=100k|3.26e-24|3.11e-24|0.953|2.66e-24|2.59e-24|0.972|28.0|34.7|1.240|
+|ff_cold pmos_slvt l=40n/stack id=10u vds=0.3675 f=100k|1.1e-23|1.08e-23|0.983|1.01e-23|1.01e-23|0.998|37.8|50.3|1.332|
+
+### 5c. Threshold and drive
+
+vth: the constant-current threshold, |vgs| at 0.1 uA/fin, at |vds| = 0.3675 and 0.735 V (difference stack - single in mV). Ion: Id per fin at |vgs| = |vds| = vdd.
+
+|row|vth vds=0.3675 single (V)|stack (V)|ratio|diff (mV)|vth vds=0.735 single (V)|stack (V)|ratio|diff (mV)|Ion single (uA/fin)|Ion stack (uA/fin)|ratio|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|ff_cold nmos_rvt l=40n/stack|0.283|0.285|1.007|+2.1|0.281|0.282|1.006|+1.7|42.9|29.6|0.690|
+|ff_cold nmos_lvt l=40n/stack|0.215|0.218|1.010|+2.1|0.213|0.215|1.008|+1.7|51.2|36.2|0.708|
+|ff_cold nmos_slvt l=40n/stack|0.154|0.156|1.013|+2.1|0.152|0.153|1.011|+1.6|57|41.7|0.732|
+|ff_cold pmos_rvt l=40n/stack|0.289|0.290|1.005|+1.3|0.285|0.286|1.003|+0.7|35.2|24|0.683|
+|ff_cold pmos_lvt l=40n/stack|0.230|0.231|1.005|+1.1|0.226|0.226|1.002|+0.5|43.2|29.8|0.690|
+|ff_cold pmos_slvt l=40n/stack|0.169|0.170|1.005|+0.8|0.165|0.165|1.001|+0.2|49.7|35.3|0.710|
+
+### 5d. MOS capacitors: l=40n nfin=1 against l=20n nfin=2
+
+Gate on a node swept from 0 to vdd, source and drain tied to a bit, bulk at vdd (pmos) or vss (nmos). Bit on: vdd for pmos, vss for nmos (a channel forms over part of the swing); bit off: the other rail (overlap and fringe only). With source and drain tied, a 40 nm gate drawn as two 20 nm gates in series has its inner node at the same potential, so it is two 20 nm gates side by side: l=20n with twice the fins, the same two fin-gate sites. C: the device's op Cgg (aF, per l=40n fin-gate pair), its mean over the swing (charge over vdd) and its ends; ratio = l=20n nfin=2 / l=40n nfin=1; step = on - off (mean).
+
+|row|C on l=40n|C on l=20n x2|ratio|C off l=40n|C off l=20n x2|ratio|step l=40n|step l=20n x2|ratio|C on at gate 0 / vdd, l=40n|C on at gate 0 / vdd, l=20n x2|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|ff_cold nmos_rvt cap l=40n/l=20n nfin=2|78.3|101.5|1.297|24.0|48.0|2.000|54.3|53.5|0.986|24.0 / 143.0|48.0 / 165.2|
+|ff_cold nmos_lvt cap l=40n/l=20n nfin=2|88.9|112.0|1.260|24.0|48.0|2.000|64.9|64.0|0.986|24.0 / 145.5|48.0 / 167.7|
+|ff_cold nmos_slvt cap l=40n/l=20n nfin=2|99.0|121.9|1.232|24.0|48.0|2.000|75.0|73.9|0.986|24.0 / 147.3|48.0 / 169.4|
+|ff_cold pmos_rvt cap l=40n/l=20n nfin=2|80.1|103.4|1.291|24.0|48.0|2.000|56.1|55.4|0.987|143.5 / 24.0|165.9 / 48.0|
+|ff_cold pmos_lvt cap l=40n/l=20n nfin=2|89.5|112.7|1.259|24.0|48.0|2.000|65.5|64.7|0.987|145.6 / 24.0|167.9 / 48.0|
+|ff_cold pmos_slvt cap l=40n/l=20n nfin=2|99.5|122.5|1.231|24.0|48.0|2.000|75.5|74.5|0.987|147.4 / 24.0|169.6 / 48.0|

@@ -580,3 +580,107 @@ Chain: pulse source (10 ps edges) through 1 kOhm into a driver inverter of the s
 |ss_hot inv_slvt nfin=4 load=4f|14.85|12.53|13.69|20.12|15.15|
 |ss_hot inv_slvt nfin=4 load=fo1|3.41|3.20|3.30|4.27|3.17|
 |ss_hot inv_slvt nfin=4 load=fo4|7.19|6.25|6.72|11.73|9.07|
+
+## 5. l=40n against two l=20n gates in series
+
+ASAP7 draws one gate length (20 nm): a longer gate is gates in series, and the model card is fitted near 21 nm, so a single l=40n device is an extrapolation of it. Here each flavour's l=40n nfin=1 device (single) is set against a stack of two l=20n nfin=1 devices with a common gate (stack: the drain-side device's source and the source-side device's drain join at an inner node with nothing else on it; bulks at the source rail). ratio = stack / single. Per fin, magnitudes for pmos, as in sections 1 to 3.
+
+Method: a DC deck sweeps |vgs| from 0 to vdd in 1 mV steps at |vds| = 0.3325 and 0.665 V; gm/Id is d ln(Id)/d vgs along it, and each bias point's gate voltage is interpolated (linear in log Id). A second deck holds every device at each bias point with its own gate and drain sources: gm and gds from .ac at 1 kHz (ac 1 on the gate, or on the drain, of two copies), and the drain current noise from .noise (the drain source's current read at 1 V/A), at 100 kHz and 1 MHz. Checks made in the same run: the op current at each bias point within 1 % of it (worst 0.002 %), .ac gm/Id within 2 % of the DC sweep's (worst 0.00 %), the single device's .ac gm and gds within 1 % of its op gm and gds (worst 0.000 % and 0.002 %), its d ln(Id)/d vgs within 2 % of its op gm/Id (worst 0.00 %), and every stack's inner node between source and drain.
+
+### 5a. gm/Id and gm/gds at |vds| = 0.3325 V (vdd/2)
+
+Rows at Id = 0.3, 1, 2.5, 5, 10 uA/fin; a row whose current the single device or the stack does not reach at |vgs| = vdd is left out: pmos_rvt stack id=10u.
+
+|row|vgs single (V)|vgs stack (V)|gm/Id single (1/V)|gm/Id stack (1/V)|ratio|gm/gds single|gm/gds stack|ratio|
+|---|---|---|---|---|---|---|---|---|
+|ss_hot nmos_rvt l=40n/stack id=0.3u vds=0.3325|0.289|0.295|25.0|23.4|0.933|89.6|96.6|1.078|
+|ss_hot nmos_rvt l=40n/stack id=1u vds=0.3325|0.343|0.355|18.9|16.8|0.887|66.5|76.1|1.144|
+|ss_hot nmos_rvt l=40n/stack id=2.5u vds=0.3325|0.400|0.421|13.4|11.3|0.843|43.6|51.4|1.180|
+|ss_hot nmos_rvt l=40n/stack id=5u vds=0.3325|0.462|0.495|9.4|7.6|0.806|25.7|27.9|1.085|
+|ss_hot nmos_rvt l=40n/stack id=10u vds=0.3325|0.557|0.617|5.7|4.3|0.751|10.5|7.4|0.701|
+|ss_hot nmos_lvt l=40n/stack id=0.3u vds=0.3325|0.219|0.225|25.4|23.7|0.933|91.2|95.0|1.042|
+|ss_hot nmos_lvt l=40n/stack id=1u vds=0.3325|0.273|0.284|19.4|17.2|0.886|69.1|76.2|1.104|
+|ss_hot nmos_lvt l=40n/stack id=2.5u vds=0.3325|0.328|0.348|13.8|11.6|0.840|46.1|52.9|1.147|
+|ss_hot nmos_lvt l=40n/stack id=5u vds=0.3325|0.388|0.421|9.7|7.7|0.801|27.8|29.9|1.078|
+|ss_hot nmos_lvt l=40n/stack id=10u vds=0.3325|0.479|0.539|5.9|4.4|0.748|11.8|8.5|0.723|
+|ss_hot nmos_slvt l=40n/stack id=0.3u vds=0.3325|0.156|0.162|25.6|23.9|0.933|92.2|94.3|1.023|
+|ss_hot nmos_slvt l=40n/stack id=1u vds=0.3325|0.209|0.220|19.7|17.5|0.885|70.5|76.4|1.083|
+|ss_hot nmos_slvt l=40n/stack id=2.5u vds=0.3325|0.264|0.284|14.1|11.8|0.837|47.5|53.6|1.129|
+|ss_hot nmos_slvt l=40n/stack id=5u vds=0.3325|0.323|0.356|9.8|7.8|0.797|28.9|31.0|1.072|
+|ss_hot nmos_slvt l=40n/stack id=10u vds=0.3325|0.413|0.473|6.0|4.5|0.746|12.5|9.2|0.733|
+|ss_hot pmos_rvt l=40n/stack id=0.3u vds=0.3325|0.264|0.272|20.3|18.8|0.927|76.8|63.8|0.830|
+|ss_hot pmos_rvt l=40n/stack id=1u vds=0.3325|0.335|0.350|14.0|12.5|0.891|44.8|44.3|0.989|
+|ss_hot pmos_rvt l=40n/stack id=2.5u vds=0.3325|0.415|0.440|9.4|8.2|0.868|20.6|22.0|1.068|
+|ss_hot pmos_rvt l=40n/stack id=5u vds=0.3325|0.504|0.545|6.3|5.3|0.846|9.0|8.0|0.891|
+|ss_hot pmos_lvt l=40n/stack id=0.3u vds=0.3325|0.203|0.210|20.7|19.2|0.926|78.3|63.3|0.808|
+|ss_hot pmos_lvt l=40n/stack id=1u vds=0.3325|0.272|0.286|14.4|12.8|0.888|46.8|45.0|0.961|
+|ss_hot pmos_lvt l=40n/stack id=2.5u vds=0.3325|0.349|0.374|9.8|8.4|0.864|21.8|23.2|1.061|
+|ss_hot pmos_lvt l=40n/stack id=5u vds=0.3325|0.435|0.475|6.6|5.5|0.841|9.6|8.7|0.906|
+|ss_hot pmos_lvt l=40n/stack id=10u vds=0.3325|0.576|0.649|3.7|2.8|0.766|3.5|2.1|0.601|
+|ss_hot pmos_slvt l=40n/stack id=0.3u vds=0.3325|0.141|0.147|20.9|19.3|0.925|79.1|63.0|0.797|
+|ss_hot pmos_slvt l=40n/stack id=1u vds=0.3325|0.209|0.223|14.6|13.0|0.887|47.9|45.3|0.946|
+|ss_hot pmos_slvt l=40n/stack id=2.5u vds=0.3325|0.285|0.310|9.9|8.6|0.862|22.5|23.8|1.056|
+|ss_hot pmos_slvt l=40n/stack id=5u vds=0.3325|0.370|0.409|6.7|5.6|0.838|10.0|9.1|0.912|
+|ss_hot pmos_slvt l=40n/stack id=10u vds=0.3325|0.507|0.580|3.8|2.9|0.764|3.6|2.2|0.607|
+
+### 5b. Drain current noise at 100 kHz, |vds| = 0.3325 V
+
+S_id: the drain current noise PSD per fin as .noise gives it (flicker and thermal together); flicker: its 1/f part at 100 kHz, (S(100k) - S(1M)) / 0.9 from the two frequencies (100 kHz and 1 MHz; the model card leaves the flicker exponent at its default, 1); v_n: S_id referred to the gate, sqrt(S_id) / gm. A device of N fins has N times S_id and 1/N times v_n^2.
+
+|row|S_id single (A2/Hz)|S_id stack (A2/Hz)|ratio|flicker single (A2/Hz)|flicker stack (A2/Hz)|ratio|v_n single (nV/rtHz)|v_n stack (nV/rtHz)|ratio|
+|---|---|---|---|---|---|---|---|---|---|
+|ss_hot nmos_rvt l=40n/stack id=0.3u vds=0.3325 f=100k|9.88e-26|1e-25|1.016|2.32e-26|2.1e-26|0.904|41.8|45.2|1.081|
+|ss_hot nmos_rvt l=40n/stack id=1u vds=0.3325 f=100k|4.6e-25|4.35e-25|0.946|2.45e-25|2.22e-25|0.904|35.8|39.2|1.096|
+|ss_hot nmos_rvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.88e-24|1.72e-24|0.913|1.44e-24|1.31e-24|0.907|40.8|46.3|1.133|
+|ss_hot nmos_rvt l=40n/stack id=5u vds=0.3325 f=100k|6.19e-24|5.63e-24|0.909|5.48e-24|5.01e-24|0.914|53.1|62.8|1.183|
+|ss_hot nmos_rvt l=40n/stack id=10u vds=0.3325 f=100k|2.2e-23|2.02e-23|0.921|2.08e-23|1.93e-23|0.927|82.6|105.5|1.277|
+|ss_hot nmos_lvt l=40n/stack id=0.3u vds=0.3325 f=100k|1e-25|1.03e-25|1.023|2.33e-26|2.11e-26|0.906|41.5|45.1|1.084|
+|ss_hot nmos_lvt l=40n/stack id=1u vds=0.3325 f=100k|4.69e-25|4.46e-25|0.951|2.47e-25|2.24e-25|0.906|35.2|38.7|1.101|
+|ss_hot nmos_lvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.92e-24|1.76e-24|0.916|1.46e-24|1.33e-24|0.910|40.0|45.6|1.140|
+|ss_hot nmos_lvt l=40n/stack id=5u vds=0.3325 f=100k|6.32e-24|5.76e-24|0.912|5.57e-24|5.11e-24|0.917|52.0|62.0|1.193|
+|ss_hot nmos_lvt l=40n/stack id=10u vds=0.3325 f=100k|2.25e-23|2.07e-23|0.924|2.13e-23|1.98e-23|0.930|80.5|103.4|1.285|
+|ss_hot nmos_slvt l=40n/stack id=0.3u vds=0.3325 f=100k|1.01e-25|1.04e-25|1.028|2.34e-26|2.12e-26|0.907|41.4|45.0|1.087|
+|ss_hot nmos_slvt l=40n/stack id=1u vds=0.3325 f=100k|4.74e-25|4.53e-25|0.954|2.49e-25|2.26e-25|0.907|34.9|38.5|1.104|
+|ss_hot nmos_slvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.94e-24|1.78e-24|0.918|1.47e-24|1.34e-24|0.911|39.6|45.3|1.144|
+|ss_hot nmos_slvt l=40n/stack id=5u vds=0.3325 f=100k|6.4e-24|5.84e-24|0.913|5.63e-24|5.17e-24|0.919|51.6|61.8|1.198|
+|ss_hot nmos_slvt l=40n/stack id=10u vds=0.3325 f=100k|2.28e-23|2.11e-23|0.925|2.15e-23|2.01e-23|0.932|80.0|103.1|1.289|
+|ss_hot pmos_rvt l=40n/stack id=0.3u vds=0.3325 f=100k|9.24e-26|8.28e-26|0.895|2.16e-26|1.87e-26|0.869|49.9|51.0|1.021|
+|ss_hot pmos_rvt l=40n/stack id=1u vds=0.3325 f=100k|3.92e-25|3.44e-25|0.876|2.18e-25|1.88e-25|0.864|44.7|46.9|1.051|
+|ss_hot pmos_rvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.55e-24|1.35e-24|0.868|1.23e-24|1.07e-24|0.869|52.9|56.7|1.073|
+|ss_hot pmos_rvt l=40n/stack id=5u vds=0.3325 f=100k|5.03e-24|4.41e-24|0.876|4.52e-24|3.98e-24|0.881|71.5|79.0|1.106|
+|ss_hot pmos_lvt l=40n/stack id=0.3u vds=0.3325 f=100k|9.39e-26|8.42e-26|0.897|2.17e-26|1.89e-26|0.871|49.3|50.5|1.023|
+|ss_hot pmos_lvt l=40n/stack id=1u vds=0.3325 f=100k|3.99e-25|3.51e-25|0.878|2.2e-25|1.9e-25|0.866|43.8|46.2|1.055|
+|ss_hot pmos_lvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.58e-24|1.38e-24|0.870|1.25e-24|1.09e-24|0.871|51.5|55.6|1.080|
+|ss_hot pmos_lvt l=40n/stack id=5u vds=0.3325 f=100k|5.12e-24|4.49e-24|0.878|4.59e-24|4.06e-24|0.884|69.0|76.9|1.114|
+|ss_hot pmos_lvt l=40n/stack id=10u vds=0.3325 f=100k|1.78e-23|1.6e-23|0.900|1.7e-23|1.53e-23|0.904|115.6|143.2|1.239|
+|ss_hot pmos_slvt l=40n/stack id=0.3u vds=0.3325 f=100k|9.47e-26|8.5e-26|0.897|2.18e-26|1.9e-26|0.871|49.1|50.2|1.024|
+|ss_hot pmos_slvt l=40n/stack id=1u vds=0.3325 f=100k|4.03e-25|3.54e-25|0.879|2.21e-25|1.92e-25|0.867|43.4|45.9|1.057|
+|ss_hot pmos_slvt l=40n/stack id=2.5u vds=0.3325 f=100k|1.59e-24|1.39e-24|0.871|1.25e-24|1.09e-24|0.872|50.8|55.0|1.083|
+|ss_hot pmos_slvt l=40n/stack id=5u vds=0.3325 f=100k|5.16e-24|4.54e-24|0.880|4.63e-24|4.09e-24|0.885|67.9|76.0|1.119|
+|ss_hot pmos_slvt l=40n/stack id=10u vds=0.3325 f=100k|1.8e-23|1.62e-23|0.901|1.71e-23|1.55e-23|0.906|112.9|140.3|1.243|
+
+### 5c. Threshold and drive
+
+vth: the constant-current threshold, |vgs| at 0.1 uA/fin, at |vds| = 0.3325 and 0.665 V (difference stack - single in mV). Ion: Id per fin at |vgs| = |vds| = vdd.
+
+|row|vth vds=0.3325 single (V)|stack (V)|ratio|diff (mV)|vth vds=0.665 single (V)|stack (V)|ratio|diff (mV)|Ion single (uA/fin)|Ion stack (uA/fin)|ratio|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|ss_hot nmos_rvt l=40n/stack|0.248|0.251|1.015|+3.6|0.245|0.249|1.014|+3.4|18.1|13.1|0.725|
+|ss_hot nmos_lvt l=40n/stack|0.179|0.182|1.020|+3.6|0.176|0.180|1.019|+3.3|23.5|17.2|0.730|
+|ss_hot nmos_slvt l=40n/stack|0.116|0.120|1.030|+3.5|0.114|0.117|1.028|+3.1|27.8|20.6|0.742|
+|ss_hot pmos_rvt l=40n/stack|0.216|0.220|1.020|+4.2|0.213|0.216|1.016|+3.4|12.6|9.75|0.773|
+|ss_hot pmos_lvt l=40n/stack|0.155|0.159|1.024|+3.8|0.152|0.155|1.019|+2.9|16.3|12.7|0.781|
+|ss_hot pmos_slvt l=40n/stack|0.094|0.097|1.036|+3.3|0.091|0.093|1.027|+2.4|19.5|15.6|0.798|
+
+### 5d. MOS capacitors: l=40n nfin=1 against l=20n nfin=2
+
+Gate on a node swept from 0 to vdd, source and drain tied to a bit, bulk at vdd (pmos) or vss (nmos). Bit on: vdd for pmos, vss for nmos (a channel forms over part of the swing); bit off: the other rail (overlap and fringe only). With source and drain tied, a 40 nm gate drawn as two 20 nm gates in series has its inner node at the same potential, so it is two 20 nm gates side by side: l=20n with twice the fins, the same two fin-gate sites. C: the device's op Cgg (aF, per l=40n fin-gate pair), its mean over the swing (charge over vdd) and its ends; ratio = l=20n nfin=2 / l=40n nfin=1; step = on - off (mean).
+
+|row|C on l=40n|C on l=20n x2|ratio|C off l=40n|C off l=20n x2|ratio|step l=40n|step l=20n x2|ratio|C on at gate 0 / vdd, l=40n|C on at gate 0 / vdd, l=20n x2|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|ss_hot nmos_rvt cap l=40n/l=20n nfin=2|49.4|72.3|1.462|21.1|42.2|2.000|28.3|30.0|1.061|21.1 / 83.5|42.2 / 108.1|
+|ss_hot nmos_lvt cap l=40n/l=20n nfin=2|55.6|78.8|1.417|21.1|42.2|2.000|34.5|36.6|1.060|21.2 / 85.5|42.3 / 110.2|
+|ss_hot nmos_slvt cap l=40n/l=20n nfin=2|61.5|85.1|1.382|21.1|42.3|2.000|40.4|42.8|1.059|21.3 / 87.0|42.5 / 111.8|
+|ss_hot pmos_rvt cap l=40n/l=20n nfin=2|56.1|79.3|1.414|21.1|42.2|2.000|35.0|37.1|1.060|85.7 / 21.2|110.5 / 42.3|
+|ss_hot pmos_lvt cap l=40n/l=20n nfin=2|61.7|85.2|1.382|21.1|42.3|2.000|40.6|43.0|1.060|87.1 / 21.4|111.9 / 42.5|
+|ss_hot pmos_slvt cap l=40n/l=20n nfin=2|67.6|91.5|1.353|21.2|42.3|1.997|46.4|49.2|1.059|88.2 / 22.6|113.2 / 43.9|

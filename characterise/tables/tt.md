@@ -587,3 +587,109 @@ Chain: pulse source (10 ps edges) through 1 kOhm into a driver inverter of the s
 |tt inv_slvt nfin=4 load=4f|10.52|9.40|9.96|13.81|11.24|
 |tt inv_slvt nfin=4 load=fo1|2.71|2.55|2.63|3.25|2.58|
 |tt inv_slvt nfin=4 load=fo4|5.74|5.12|5.43|8.99|7.48|
+
+## 5. l=40n against two l=20n gates in series
+
+ASAP7 draws one gate length (20 nm): a longer gate is gates in series, and the model card is fitted near 21 nm, so a single l=40n device is an extrapolation of it. Here each flavour's l=40n nfin=1 device (single) is set against a stack of two l=20n nfin=1 devices with a common gate (stack: the drain-side device's source and the source-side device's drain join at an inner node with nothing else on it; bulks at the source rail). ratio = stack / single. Per fin, magnitudes for pmos, as in sections 1 to 3.
+
+Method: a DC deck sweeps |vgs| from 0 to vdd in 1 mV steps at |vds| = 0.35 and 0.70 V; gm/Id is d ln(Id)/d vgs along it, and each bias point's gate voltage is interpolated (linear in log Id). A second deck holds every device at each bias point with its own gate and drain sources: gm and gds from .ac at 1 kHz (ac 1 on the gate, or on the drain, of two copies), and the drain current noise from .noise (the drain source's current read at 1 V/A), at 100 kHz and 1 MHz. Checks made in the same run: the op current at each bias point within 1 % of it (worst 0.003 %), .ac gm/Id within 2 % of the DC sweep's (worst 0.00 %), the single device's .ac gm and gds within 1 % of its op gm and gds (worst 0.000 % and 0.001 %), its d ln(Id)/d vgs within 2 % of its op gm/Id (worst 0.00 %), and every stack's inner node between source and drain.
+
+### 5a. gm/Id and gm/gds at |vds| = 0.35 V (vdd/2)
+
+Rows at Id = 0.3, 1, 2.5, 5, 10 uA/fin; a row whose current the single device or the stack does not reach at |vgs| = vdd is left out (none here).
+
+|row|vgs single (V)|vgs stack (V)|gm/Id single (1/V)|gm/Id stack (1/V)|ratio|gm/gds single|gm/gds stack|ratio|
+|---|---|---|---|---|---|---|---|---|
+|tt nmos_rvt l=40n/stack id=0.3u vds=0.35|0.305|0.309|31.6|29.4|0.930|112.6|111.8|0.993|
+|tt nmos_rvt l=40n/stack id=1u vds=0.35|0.348|0.357|23.9|21.1|0.882|87.2|91.5|1.050|
+|tt nmos_rvt l=40n/stack id=2.5u vds=0.35|0.393|0.410|17.1|14.3|0.834|62.0|68.8|1.109|
+|tt nmos_rvt l=40n/stack id=5u vds=0.35|0.441|0.468|12.3|9.7|0.794|41.7|46.7|1.121|
+|tt nmos_rvt l=40n/stack id=10u vds=0.35|0.511|0.560|7.9|5.9|0.753|21.9|20.8|0.951|
+|tt nmos_lvt l=40n/stack id=0.3u vds=0.35|0.237|0.241|32.1|29.8|0.930|113.8|108.8|0.956|
+|tt nmos_lvt l=40n/stack id=1u vds=0.35|0.279|0.288|24.5|21.6|0.880|89.4|90.0|1.007|
+|tt nmos_lvt l=40n/stack id=2.5u vds=0.35|0.323|0.339|17.6|14.6|0.830|64.4|68.6|1.066|
+|tt nmos_lvt l=40n/stack id=5u vds=0.35|0.369|0.397|12.6|9.9|0.788|43.8|47.6|1.086|
+|tt nmos_lvt l=40n/stack id=10u vds=0.35|0.438|0.486|8.1|6.0|0.746|23.5|22.2|0.946|
+|tt nmos_slvt l=40n/stack id=0.3u vds=0.35|0.174|0.179|32.3|30.1|0.930|114.6|107.6|0.939|
+|tt nmos_slvt l=40n/stack id=1u vds=0.35|0.216|0.225|24.8|21.8|0.879|90.7|89.6|0.988|
+|tt nmos_slvt l=40n/stack id=2.5u vds=0.35|0.260|0.276|17.9|14.8|0.827|65.7|68.7|1.046|
+|tt nmos_slvt l=40n/stack id=5u vds=0.35|0.305|0.333|12.7|10.0|0.784|44.9|48.0|1.070|
+|tt nmos_slvt l=40n/stack id=10u vds=0.35|0.373|0.422|8.2|6.1|0.742|24.3|22.9|0.943|
+|tt pmos_rvt l=40n/stack id=0.3u vds=0.35|0.302|0.306|26.4|24.6|0.930|92.9|64.8|0.697|
+|tt pmos_rvt l=40n/stack id=1u vds=0.35|0.356|0.366|18.7|16.5|0.882|70.7|53.5|0.757|
+|tt pmos_rvt l=40n/stack id=2.5u vds=0.35|0.414|0.433|13.1|11.1|0.847|40.7|37.8|0.930|
+|tt pmos_rvt l=40n/stack id=5u vds=0.35|0.477|0.508|9.3|7.7|0.824|20.8|20.9|1.005|
+|tt pmos_rvt l=40n/stack id=10u vds=0.35|0.571|0.625|5.8|4.5|0.785|8.3|6.5|0.787|
+|tt pmos_lvt l=40n/stack id=0.3u vds=0.35|0.242|0.246|26.8|25.0|0.930|93.4|63.8|0.684|
+|tt pmos_lvt l=40n/stack id=1u vds=0.35|0.294|0.304|19.2|16.9|0.880|72.5|53.1|0.732|
+|tt pmos_lvt l=40n/stack id=2.5u vds=0.35|0.351|0.370|13.5|11.4|0.843|42.6|38.3|0.900|
+|tt pmos_lvt l=40n/stack id=5u vds=0.35|0.412|0.443|9.6|7.8|0.817|22.0|21.8|0.990|
+|tt pmos_lvt l=40n/stack id=10u vds=0.35|0.503|0.557|6.0|4.7|0.778|8.9|7.0|0.795|
+|tt pmos_slvt l=40n/stack id=0.3u vds=0.35|0.181|0.184|27.1|25.1|0.929|93.7|63.5|0.678|
+|tt pmos_slvt l=40n/stack id=1u vds=0.35|0.233|0.242|19.4|17.1|0.879|73.5|53.0|0.721|
+|tt pmos_slvt l=40n/stack id=2.5u vds=0.35|0.289|0.307|13.7|11.5|0.841|43.6|38.6|0.885|
+|tt pmos_slvt l=40n/stack id=5u vds=0.35|0.349|0.380|9.7|7.9|0.814|22.7|22.3|0.982|
+|tt pmos_slvt l=40n/stack id=10u vds=0.35|0.438|0.492|6.1|4.8|0.775|9.2|7.3|0.798|
+
+### 5b. Drain current noise at 100 kHz, |vds| = 0.35 V
+
+S_id: the drain current noise PSD per fin as .noise gives it (flicker and thermal together); flicker: its 1/f part at 100 kHz, (S(100k) - S(1M)) / 0.9 from the two frequencies (100 kHz and 1 MHz; the model card leaves the flicker exponent at its default, 1); v_n: S_id referred to the gate, sqrt(S_id) / gm. A device of N fins has N times S_id and 1/N times v_n^2.
+
+|row|S_id single (A2/Hz)|S_id stack (A2/Hz)|ratio|flicker single (A2/Hz)|flicker stack (A2/Hz)|ratio|v_n single (nV/rtHz)|v_n stack (nV/rtHz)|ratio|
+|---|---|---|---|---|---|---|---|---|---|
+|tt nmos_rvt l=40n/stack id=0.3u vds=0.35 f=100k|9.16e-26|9.72e-26|1.061|1.82e-26|1.7e-26|0.937|31.9|35.3|1.107|
+|tt nmos_rvt l=40n/stack id=1u vds=0.35 f=100k|4.01e-25|3.96e-25|0.986|1.92e-25|1.8e-25|0.937|26.5|29.8|1.126|
+|tt nmos_rvt l=40n/stack id=2.5u vds=0.35 f=100k|1.56e-24|1.48e-24|0.949|1.14e-24|1.07e-24|0.942|29.1|34.0|1.167|
+|tt nmos_rvt l=40n/stack id=5u vds=0.35 f=100k|5e-24|4.72e-24|0.944|4.32e-24|4.11e-24|0.951|36.5|44.7|1.223|
+|tt nmos_rvt l=40n/stack id=10u vds=0.35 f=100k|1.76e-23|1.68e-23|0.956|1.65e-23|1.59e-23|0.965|53.2|69.1|1.299|
+|tt nmos_lvt l=40n/stack id=0.3u vds=0.35 f=100k|9.32e-26|9.97e-26|1.070|1.83e-26|1.72e-26|0.940|31.7|35.3|1.112|
+|tt nmos_lvt l=40n/stack id=1u vds=0.35 f=100k|4.09e-25|4.06e-25|0.992|1.94e-25|1.83e-25|0.940|26.1|29.5|1.131|
+|tt nmos_lvt l=40n/stack id=2.5u vds=0.35 f=100k|1.59e-24|1.51e-24|0.952|1.15e-24|1.09e-24|0.945|28.6|33.6|1.175|
+|tt nmos_lvt l=40n/stack id=5u vds=0.35 f=100k|5.11e-24|4.83e-24|0.946|4.39e-24|4.18e-24|0.954|35.9|44.3|1.235|
+|tt nmos_lvt l=40n/stack id=10u vds=0.35 f=100k|1.79e-23|1.72e-23|0.958|1.68e-23|1.63e-23|0.968|52.4|68.7|1.313|
+|tt nmos_slvt l=40n/stack id=0.3u vds=0.35 f=100k|9.42e-26|1.01e-25|1.076|1.83e-26|1.73e-26|0.941|31.7|35.3|1.115|
+|tt nmos_slvt l=40n/stack id=1u vds=0.35 f=100k|4.15e-25|4.13e-25|0.995|1.95e-25|1.84e-25|0.941|25.9|29.4|1.135|
+|tt nmos_slvt l=40n/stack id=2.5u vds=0.35 f=100k|1.61e-24|1.53e-24|0.954|1.16e-24|1.1e-24|0.946|28.4|33.5|1.180|
+|tt nmos_slvt l=40n/stack id=5u vds=0.35 f=100k|5.17e-24|4.9e-24|0.947|4.43e-24|4.23e-24|0.955|35.7|44.3|1.241|
+|tt nmos_slvt l=40n/stack id=10u vds=0.35 f=100k|1.82e-23|1.75e-23|0.959|1.7e-23|1.65e-23|0.969|52.3|69.1|1.320|
+|tt pmos_rvt l=40n/stack id=0.3u vds=0.35 f=100k|8.98e-26|8.23e-26|0.917|1.71e-26|1.55e-26|0.904|37.8|39.0|1.029|
+|tt pmos_rvt l=40n/stack id=1u vds=0.35 f=100k|3.57e-25|3.22e-25|0.903|1.74e-25|1.57e-25|0.900|31.9|34.3|1.077|
+|tt pmos_rvt l=40n/stack id=2.5u vds=0.35 f=100k|1.33e-24|1.2e-24|0.902|9.95e-25|9.01e-25|0.906|35.2|39.4|1.120|
+|tt pmos_rvt l=40n/stack id=5u vds=0.35 f=100k|4.21e-24|3.84e-24|0.913|3.69e-24|3.4e-24|0.921|44.2|51.2|1.160|
+|tt pmos_rvt l=40n/stack id=10u vds=0.35 f=100k|1.46e-23|1.37e-23|0.937|1.38e-23|1.3e-23|0.945|65.9|81.3|1.233|
+|tt pmos_lvt l=40n/stack id=0.3u vds=0.35 f=100k|9.12e-26|8.38e-26|0.919|1.72e-26|1.56e-26|0.906|37.5|38.7|1.031|
+|tt pmos_lvt l=40n/stack id=1u vds=0.35 f=100k|3.63e-25|3.29e-25|0.905|1.76e-25|1.59e-25|0.902|31.4|33.9|1.081|
+|tt pmos_lvt l=40n/stack id=2.5u vds=0.35 f=100k|1.35e-24|1.22e-24|0.904|1.01e-24|9.14e-25|0.909|34.5|38.9|1.128|
+|tt pmos_lvt l=40n/stack id=5u vds=0.35 f=100k|4.27e-24|3.91e-24|0.916|3.74e-24|3.45e-24|0.924|43.1|50.4|1.171|
+|tt pmos_lvt l=40n/stack id=10u vds=0.35 f=100k|1.48e-23|1.39e-23|0.940|1.4e-23|1.32e-23|0.949|63.7|79.4|1.247|
+|tt pmos_slvt l=40n/stack id=0.3u vds=0.35 f=100k|9.19e-26|8.46e-26|0.920|1.73e-26|1.57e-26|0.907|37.4|38.6|1.032|
+|tt pmos_slvt l=40n/stack id=1u vds=0.35 f=100k|3.67e-25|3.32e-25|0.906|1.77e-25|1.6e-25|0.903|31.2|33.7|1.083|
+|tt pmos_slvt l=40n/stack id=2.5u vds=0.35 f=100k|1.36e-24|1.23e-24|0.905|1.01e-24|9.21e-25|0.910|34.1|38.6|1.131|
+|tt pmos_slvt l=40n/stack id=5u vds=0.35 f=100k|4.31e-24|3.95e-24|0.917|3.76e-24|3.48e-24|0.925|42.6|50.1|1.176|
+|tt pmos_slvt l=40n/stack id=10u vds=0.35 f=100k|1.49e-23|1.4e-23|0.942|1.41e-23|1.34e-23|0.950|62.8|78.7|1.253|
+
+### 5c. Threshold and drive
+
+vth: the constant-current threshold, |vgs| at 0.1 uA/fin, at |vds| = 0.35 and 0.70 V (difference stack - single in mV). Ion: Id per fin at |vgs| = |vds| = vdd.
+
+|row|vth vds=0.35 single (V)|stack (V)|ratio|diff (mV)|vth vds=0.70 single (V)|stack (V)|ratio|diff (mV)|Ion single (uA/fin)|Ion stack (uA/fin)|ratio|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|tt nmos_rvt l=40n/stack|0.273|0.275|1.009|+2.6|0.270|0.273|1.008|+2.3|28.2|20|0.710|
+|tt nmos_lvt l=40n/stack|0.205|0.207|1.012|+2.5|0.202|0.205|1.011|+2.2|35|25.3|0.721|
+|tt nmos_slvt l=40n/stack|0.143|0.145|1.017|+2.5|0.140|0.142|1.015|+2.1|40.1|29.7|0.740|
+|tt pmos_rvt l=40n/stack|0.265|0.267|1.009|+2.4|0.261|0.263|1.006|+1.5|21.1|15.5|0.734|
+|tt pmos_lvt l=40n/stack|0.205|0.207|1.010|+2.0|0.201|0.202|1.006|+1.1|26.7|19.8|0.742|
+|tt pmos_slvt l=40n/stack|0.144|0.145|1.012|+1.7|0.140|0.141|1.005|+0.8|31.4|23.9|0.762|
+
+### 5d. MOS capacitors: l=40n nfin=1 against l=20n nfin=2
+
+Gate on a node swept from 0 to vdd, source and drain tied to a bit, bulk at vdd (pmos) or vss (nmos). Bit on: vdd for pmos, vss for nmos (a channel forms over part of the swing); bit off: the other rail (overlap and fringe only). With source and drain tied, a 40 nm gate drawn as two 20 nm gates in series has its inner node at the same potential, so it is two 20 nm gates side by side: l=20n with twice the fins, the same two fin-gate sites. C: the device's op Cgg (aF, per l=40n fin-gate pair), its mean over the swing (charge over vdd) and its ends; ratio = l=20n nfin=2 / l=40n nfin=1; step = on - off (mean).
+
+|row|C on l=40n|C on l=20n x2|ratio|C off l=40n|C off l=20n x2|ratio|step l=40n|step l=20n x2|ratio|C on at gate 0 / vdd, l=40n|C on at gate 0 / vdd, l=20n x2|
+|---|---|---|---|---|---|---|---|---|---|---|---|
+|tt nmos_rvt cap l=40n/l=20n nfin=2|60.5|84.0|1.388|22.6|45.1|2.000|37.9|38.9|1.024|22.6 / 106.8|45.1 / 131.2|
+|tt nmos_lvt cap l=40n/l=20n nfin=2|68.4|92.1|1.346|22.6|45.1|2.000|45.9|47.0|1.024|22.6 / 109.1|45.1 / 133.5|
+|tt nmos_slvt cap l=40n/l=20n nfin=2|76.0|99.8|1.313|22.6|45.1|2.000|53.4|54.7|1.023|22.6 / 110.7|45.2 / 135.1|
+|tt pmos_rvt cap l=40n/l=20n nfin=2|64.5|88.1|1.366|22.6|45.1|2.000|41.9|43.0|1.025|108.0 / 22.6|132.6 / 45.1|
+|tt pmos_lvt cap l=40n/l=20n nfin=2|71.6|95.3|1.332|22.6|45.1|2.000|49.0|50.2|1.025|109.8 / 22.6|134.3 / 45.1|
+|tt pmos_slvt cap l=40n/l=20n nfin=2|79.1|103.0|1.303|22.6|45.1|2.000|56.5|57.9|1.024|111.2 / 22.7|135.8 / 45.2|
