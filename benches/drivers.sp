@@ -8,7 +8,13 @@
 *              standing for the reference's input buffer on the chip.
 * pfd_in_load  the PFD's clock input as a load: one inverter input of 2 fins a side.
 * ib_sink      a bias output's receiver when the block it feeds is absent from a bench:
-*              a diode-connected nmos, 2 fins, l=40n, as the blocks end their ib ports.
+*              a diode-connected nmos_rvt, 2 fins, with a 40 nm gate drawn as two l=20n gates
+*              in series (Nn1 over Nn2, inner node x with {cwire}), as the DTC ends its ib port
+*              (circuits/dtc.sp mid1/mid2). ASAP7 draws one gate length; a single l=40n device is
+*              an extrapolation of the model card, and at the sink's 5 uA a fin the stack's vgs is
+*              5.7 to 7.1 % higher and its gm (the load its 1/gm puts on a bias output in the
+*              noise benches) 0.78 to 0.81 times the single device's (characterise/tables section
+*              5a, "nmos_rvt l=40n/stack id=5u" at tt, ss_hot, ff_cold; docs/notes/l40-stack.md).
 *
 * This file is .included by the benches directly (not through signoff's netlist), so its devices
 * carry the N prefix that the OSDI models need.
@@ -34,7 +40,9 @@ cw y vss {cwire}
 .ends pfd_in_load
 
 .subckt ib_sink ib vss
-Nn ib ib vss vss nmos_rvt l=40n nfin=2
+Nn1 ib ib x vss nmos_rvt l=20n nfin=2
+Nn2 x ib vss vss nmos_rvt l=20n nfin=2
+cw x vss {cwire}
 .ends ib_sink
 
 * lg_drv       a logic output as a logic cell's output stage would drive it: two inverters of kit

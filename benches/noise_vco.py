@@ -96,14 +96,15 @@ def isf_netlist(netlist_path, folder, tag="nz_"):
 
 
 def devices(body):
-    """(name, drain, source, model) of every transistor and (name, a, b) of every resistor."""
+    """(name, drain, gate, source, model, nfin) of every transistor and (name, a, b) of every
+    resistor."""
     tr, res = [], []
     for line in body.splitlines():
         f = line.split()
         if not f or f[0].startswith("*"):
             continue
         if f[0][0] in "nNmM" and len(f) >= 6:
-            tr.append((f[0].lower(), f[1].lower(), f[3].lower(), f[5].lower(),
+            tr.append((f[0].lower(), f[1].lower(), f[2].lower(), f[3].lower(), f[5].lower(),
                        " ".join(x for x in f[6:] if x.startswith("nfin"))))
         elif f[0][0] in "rR":
             res.append((f[0].lower(), f[1].lower(), f[2].lower()))
@@ -266,6 +267,54 @@ def split_wk(freqs, psd):
     return max(float(sol[0]), 0.0), max(float(sol[1]), 0.0)
 
 
+def stack_nodes(trans, held):
+    """Inner nodes of two-device stacks (a longer gate drawn as two gates in series): a node, not
+    held and not a rail, on the drain or source of exactly two transistors with one gate, and on
+    no gate. Returns {inner node: {device: the other device's outer node}}. Raises
+    SimulationError when two transistors of different gates meet at such a node."""
+    ds, gates = {}, set()
+    for name, d, g_, s_, _model, _nfin in trans:
+        gates.add(g_)
+        for n in (d, s_):
+            ds.setdefault(n, []).append((name, d, g_, s_))
+    out = {}
+    for n, devs in ds.items():
+        if n in held or n in gates or len(devs) != 2 or n in ("vdd", "vss", "0"):
+            continue
+        (a, da, ga, sa), (b, db, gb, sb) = devs
+        if a == b:
+            continue              # one device with source and drain on the node (a capacitor)
+        if ga != gb:
+            raise spice.SimulationError("node %s joins %s and %s of different gates" % (n, a, b))
+        if (da == n) == (db == n):
+            raise spice.SimulationError("node %s is the drain (or the source) of both %s and %s"
+                                        % (n, a, b))
+        out[n] = {a: sb if db == n else db, b: sa if da == n else da}
+    return out
+
+
+def stack_elements(trans, held):
+    """Each transistor as (name, drain, source, model, nfin, class drain, class source) with a
+    stack's inner node replaced by the stack's other outer node. The inner node is not held: a
+    device's noise current between it and an outer node divides between the two channels and
+    reaches the held nodes as a current between the stack's outer nodes (.noise computes the
+    division), so its weight difference and ISF are those of the outer nodes. Its class names the
+    inner node "stack", so that the drain-side and the source-side devices of the eight ring
+    inverters are two classes."""
+    inner = stack_nodes(trans, held)
+    out = []
+    for name, d, _g, s_, model, nfin in trans:
+        dk, sk = d, s_
+        if d in inner:
+            d, dk = inner[d][name], "stack"
+        if s_ in inner:
+            s_, sk = inner[s_][name], "stack"
+        if dk == sk == "stack":
+            raise spice.SimulationError("%s: a stack's inner node on both terminals" % name)
+        out.append((name, d, s_, model, nfin, dk, sk))
+    return out
+
+
 def node_isf(node, theta, h_p0, h_vsn):
     """ISF (rad/C) of a node at phase theta (cycles after p0's rising edge)."""
     m = re.fullmatch(r"p([0-7])", node)
@@ -389,12 +438,12 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None):
     held = [n for n in weight]
     # elements between held nodes: (noise vector, drain or first node, source or second, class)
     elems, slow = [], []
-    for name, d, s_, model, nfin in trans:
+    for name, d, s_, model, nfin, dk, sk in stack_elements(trans, held):
         key = "onoise_n.xvco.%s" % name
         if d == s_:
             continue              # band capacitors: source and drain on one band line
         if d in held or s_ in held:
-            elems.append((key, d, s_, (model, nfin, kind(d), kind(s_))))
+            elems.append((key, d, s_, (model, nfin, kind(dk), kind(sk))))
         else:
             slow.append(key)      # the ib diode: reaches the ring through the mirror's gate
     for name, a, b in res:

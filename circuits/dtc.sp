@@ -1,4 +1,4 @@
-* dtc: retiming flop and 8-bit constant-slope digital-to-time converter (63 devices).
+* dtc: retiming flop and 8-bit constant-slope digital-to-time converter (66 devices).
 *
 * The technique is the constant-slope charging DTC of "A High-Linearity Digital-to-Time Converter
 * Technique: Constant-Slope Charging" (Sections II and III): one current ramps one capacitor node,
@@ -66,20 +66,21 @@
 *             qb down to 0.14 V at tt, docs/notes/dtc-tspc-glitch.md; now it stays above 0.5 V).
 *   mq1/mq2   3 fins: q drives the 4-fin mseta (tt inv_rvt nfin=4 load=1f: about 5 ps).
 *   rpk/cpk   100 kOhm, 1 fF: pk follows qb with ~100 ps (spread 0.64..1.44 over corners), long
-*             enough for the 4+4-fin stack to beat mrst (1 fin, l=40n: tt pmos_rvt l=40n 21 uA/fin)
-*             and flip the latch, short against the 250 ps clk period at 4.0 GHz, where the dtc
+*             enough for the 4+4-fin stack to beat mrst (1 fin a gate, two gates in series:
+*             tables section 5c "tt pmos_rvt l=40n/stack" Ion 15.5 uA/fin) and flip the latch, short against the 250 ps clk period at 4.0 GHz, where the dtc
 *             bench runs at every corner (docs/notes/dtc-latch-set.md).
 *   msp/msn   12/8 fins: s drives about 80 fins of gates (mic, mpr, mp0, mpn, mbs_k).
-*   mid       diode, nmos_rvt l=40n 2 fins: 5 uA/fin, between the rows tt nmos_rvt l=40n id=3u
-*             (gm/Id 15.8, gm/gds 56.7) and id=10u (gm/Id 7.9, gm/gds 21.9).
+*   mid       diode, nmos_rvt 2 fins, two l=20n gates in series (mid1 over mid2): 5 uA/fin, tables
+*             section 5a "tt nmos_rvt l=40n/stack id=5u vds=0.35": vgs 0.468 V, gm/Id 9.7, gm/gds
+*             46.7 (the single l=40n device of the first cut: 0.441 V, 12.3, 41.7).
 *   rf, cf    250 kOhm ({rscale}), 2 pF ({cscale}): a 0.32 MHz low-pass on the mirror's gate, as the
 *             VCO filters its own mirror. Unfiltered, the mirror copied the bias cell's white noise
 *             five times into the ramp (2.1e-11 A/rtHz at tt, 9.6 ps rms an edge over the old
 *             0.7..1.2 ns ramp); filtered, the ramp's white floor is the mirror's own, 2.6e-12 A/rtHz.
 *             Below the corner the resistor's noise reaches the ramp (kT/C on cf: 45 uV rms); with
 *             500 kOhm and 1 pF the ramp's 10 kHz..100 MHz low-frequency term was 1.4 times larger.
-*   mim       10 fins, same rows: 5 x ib = 50 uA; l=40n for output resistance. 20 fins (with a
-*             4-fin mid) raised the ramp's low-frequency noise 1.8 times (noise bench, tt, development
+*   mim       10 fins, two l=20n gates in series (mim1 over mim2) like mid, same rows: 5 x ib =
+*             50 uA; the longer gate for output resistance. 20 fins (with a 4-fin mid) raised the ramp's low-frequency noise 1.8 times (noise bench, tt, development
 *             run: more gm on the same filter noise).
 *   mic       nmos_rvt l=20n 10 fins (tt nmos_rvt l=20n id=3u: vgs 0.375 V, id=10u: 0.469 V): rvt,
 *             not lvt, puts m lower (about 0.29 V at tt), so the cascode holds the current down to
@@ -105,7 +106,14 @@
 *             0.30 mV/ps before): 0.7 ps an edge against 1.1 ps; 2 fins keep its kick on t small.
 *             mo1..mo4 nor2 (lvt pmos 4 fins; the falling ob on mo3 is the timed edge); mop/mon
 *             3 fins drive the PFD input.
-* Every internal net carries {cwire}.
+*   Stacks: ASAP7 draws one gate length (20 nm), so a longer gate is gates in series, and its model
+*             card is fitted near 21 nm: a single l=40n device is an extrapolation. mrst, mid and
+*             mim were l=40n devices; each is now two l=20n devices of the same fins in series
+*             (inner nodes xrst, xmid, xmim), as the stack differs from the single device by more
+*             than 10 % in what each rests on: mrst's drive (Ion 0.68 to 0.77 times), mid's and
+*             mim's gm/Id (0.78 to 0.81 times at 5 uA/fin) and mim's output resistance (gm/gds
+*             1.06 to 1.12 times) (tables section 5, docs/notes/l40-stack.md).
+* Every internal net carries {cwire}, the stacks' inner nodes too.
 *
 * Figures (schematic, this circuit; `signoff sim signoff/rudi.toml dtc --corner C`, 256 codes at
 * 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two frequencies):
@@ -138,14 +146,17 @@ cpk pk vss {1f*cscale}
 mseta sb q sn vss nmos_rvt l=20n nfin=4
 msetb sn pk vss vss nmos_rvt l=20n nfin=4
 * latch reset while out is high (ob low); s = not sb drives the ramp
-mrst sb ob vdd vdd pmos_rvt l=40n nfin=1
+mrst1 sb ob xrst vdd pmos_rvt l=20n nfin=1
+mrst2 xrst ob vdd vdd pmos_rvt l=20n nfin=1
 msp s sb vdd vdd pmos_rvt l=20n nfin=12
 msn s sb vss vss nmos_rvt l=20n nfin=8
 * ramp current: 5 x ib through the filtered mirror, switched and cascoded by mic
-mid ib ib vss vss nmos_rvt l=40n nfin=2
+mid1 ib ib xmid vss nmos_rvt l=20n nfin=2
+mid2 xmid ib vss vss nmos_rvt l=20n nfin=2
 rf ib ibf {250k*rscale}
 cf ibf vss {2p*cscale}
-mim m ibf vss vss nmos_rvt l=40n nfin=10
+mim1 m ibf xmim vss nmos_rvt l=20n nfin=10
+mim2 xmim ibf vss vss nmos_rvt l=20n nfin=10
 mic t s m vss nmos_rvt l=20n nfin=10
 * ramp node: reset switch and fixed capacitor
 mpr t s vdd vdd pmos_lvt l=20n nfin=16
@@ -235,4 +246,7 @@ cw_no no vss {cwire}
 cw_nv nv vss {cwire}
 cw_ibf ibf vss {cwire}
 cw_ob ob vss {cwire}
+cw_xrst xrst vss {cwire}
+cw_xmid xmid vss {cwire}
+cw_xmim xmim vss {cwire}
 .ends dtc

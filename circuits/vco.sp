@@ -52,8 +52,8 @@
 *   p0..p7: 0, 45, ..., 315 degrees; p(k) and p(k+4) complementary. They are the ring nodes; the
 *     phase buffers isolate them from the lanes.
 *
-* Device count: 16 (ring inverters) + 8 (latch) + 32 (band) + 4 (footers and ib diode) = 60
-* transistors; 8 phase resistors, rib and two capacitors.
+* Device count: 16 (ring inverters) + 8 (latch) + 32 (band) + 8 (footers and ib diode: four
+* stacks of two) = 64 transistors; 8 phase resistors, rib and two capacitors.
 *
 * Sizes. Device tables: characterise/tables/{tt,ss_hot,ff_cold}.md (written by characterise/sweep.py).
 * Frequencies, powers and noise quoted are from the vco bench (benches/vco.py) and the phase-noise
@@ -80,16 +80,34 @@
 *     MOS capacitors do not follow cscale, which keeps the corners together
 *     (docs/notes/vco-corner-spread.md). The unit (36 fins in the first ring) put the ff_cold
 *     band-15 bottom at 2.62 GHz.
-*   mft (tuning footer): nmos_slvt l=40n nfin=24, gate vctrl. slvt because vctrl spans the loop's
-*     range: tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15 uA/fin and "vgs=0.55"
-*     24.9 uA/fin, so the footer's share changes over the whole range.
-*   mfm (fixed footer, mirror): nmos_slvt l=40n nfin=16, gate ibf = the diode's gate voltage through
-*     rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's
+*   Stacks: ASAP7 draws one gate length (20 nm); a longer gate is gates in series, and the model
+*     card is fitted near 21 nm, so a single l=40n device is an extrapolation of it. The four
+*     footer devices mft, mfm, mfd, mfo are each two l=20n devices of the same fins in series
+*     (mft1 over mft2 and so on; inner nodes xft, xfm, xfd, xfo), as the stack differs from the
+*     single l=40n device by more than 10 % in what each rests on (tables section 5: Ion 0.69 to
+*     0.74 times, gm/Id 0.73 to 0.75 times at 10 uA/fin, vgs +12 to +15 % there;
+*     docs/notes/l40-stack.md). The ring inverters, the latch and the band capacitors differ too
+*     (drive 0.69 to 0.78 times; a capacitor of two 20 nm gates has twice the off capacitance),
+*     but stay single l=40n devices: as stacks, with the band at l=20n and twice the fins, the
+*     ss_hot band-0 top fell from 4.75 to 2.07 GHz (the ff_cold band-15 bottom from 2.82 to 1.59
+*     GHz) in study runs of the vco bench's deck, and no resize tried kept both range rows
+*     (docs/notes/l40-stack.md). Their sizes below rest on the extrapolated device.
+*   mft (tuning footer): nmos_slvt nfin=33, two l=20n gates in series, gate vctrl. slvt because
+*     vctrl spans the loop's range (tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15
+*     uA/fin and "vgs=0.55" 24.9 uA/fin for the single device of the first cut), so the footer's
+*     share changes over the whole range. 33 fins: the first cut's 24 over the stack's current at
+*     the same gate voltage, about 0.72 times (tables section 5a "tt nmos_slvt l=40n/stack": vgs
+*     0.333 against 0.305 V at 5 uA/fin, 0.422 against 0.373 V at 10 uA/fin).
+*   mfm (fixed footer, mirror): nmos_slvt nfin=16, two l=20n gates in series like its diode mfd
+*     (so the mirror copies the same current a fin as before), gate ibf = the diode's gate voltage
+*     through rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's
 *     32); at 64 the bias cell's noise it copies into the ring was most of the VCO's 1/f^3 noise,
 *     and a mirror passes noise as its transconductance squared, so a quarter of the fins cuts that
 *     path by 16 (docs/notes/vco-bias-noise.md).
-*   mfo (fixed footer, always on): nmos_rvt l=40n nfin=40, gate vdd (a quiet gate): the rest of the
-*     fixed footer. Sized to give back the 48 fins taken from mfm: tables section 3 at vds = 0.35 V,
+*   mfo (fixed footer, always on): nmos_rvt nfin=56, two l=20n gates in series, gate vdd (a quiet
+*     gate): the rest of the fixed footer. 56 fins: the single l=40n device's 40 over the stack's
+*     current at vgs = vdd, 0.69 to 0.73 times (tables section 5c "nmos_rvt l=40n/stack" Ion). The
+*     40 fins of the single device were sized to give back the 48 fins taken from mfm: tables section 3 at vds = 0.35 V,
 *     "tt nmos_rvt l=40n vgs=0.70" 25.1 uA/fin against "tt nmos_slvt l=40n vgs=0.35" 8.15 and
 *     "vgs=0.40" 12.2 uA/fin (the mirror's gate sits at about 0.37 V), about 2.5 times, so 48 fins
 *     of mfm are about 20 of mfo; 24 were added (16 to 40), and the vco bench checked the range
@@ -97,15 +115,16 @@
 *     fixed footer follow the devices rather than the bias, which lowers the gain at the fast
 *     corner (in the first ring's sizing runs the ff_cold gain at the lock point fell from 3.76 to
 *     2.31 GHz/V with 8 fins of it).
-*   mfd (ib diode): nmos_slvt l=40n nfin=1: tables section 2 "tt nmos_slvt l=40n id=10u vds=0.35"
-*     vgs 0.373 V, leaving the bias block's PMOS mirror over 0.3 V of headroom.
+*   mfd (ib diode): nmos_slvt nfin=1, two l=20n gates in series: tables section 5a "tt nmos_slvt
+*     l=40n/stack id=10u vds=0.35" vgs 0.422 V (ss_hot 0.473 V), leaving the bias block's PMOS
+*     mirror 0.28 V (ss_hot 0.19 V) of headroom.
 *   rib, cibf: 500 kOhm ({rscale}) and 1 pF ({cscale}), a 0.32 MHz low-pass on the mirror's gate (no
 *     dc current flows in rib), 0.5 us of settling after the bias block starts. With 64 fins of
 *     mfm, 1 MOhm and 2 pF (80 kHz) were tried first: the estimate still gave 3.4 ps of jitter from
 *     the VCO in a 2 MHz loop, its plateau below the pole leaking through the loop
 *     (docs/notes/vco-bias-noise.md); the smaller mirror does more at a quarter of the settling.
 *   cvsn: 1.6 pF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
-* Every ring node p0..p7 and the internal nets vsn, ibf carry {cwire}.
+* Every ring node p0..p7, the internal nets vsn, ibf and the stacks' inner nodes carry {cwire}.
 *
 * Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
 *   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
@@ -181,12 +200,16 @@ mvp7b1 b1 p7 b1 vdd pmos_slvt l=40n nfin=144
 mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=288
 mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=576
 * footer: tuning device on vctrl, fixed parts mirrored from ib (filtered) and always on
-mft vsn vctrl vss vss nmos_slvt l=40n nfin=24
-mfm vsn ibf vss vss nmos_slvt l=40n nfin=16
-mfd ib ib vss vss nmos_slvt l=40n nfin=1
+mft1 vsn vctrl xft vss nmos_slvt l=20n nfin=33
+mft2 xft vctrl vss vss nmos_slvt l=20n nfin=33
+mfm1 vsn ibf xfm vss nmos_slvt l=20n nfin=16
+mfm2 xfm ibf vss vss nmos_slvt l=20n nfin=16
+mfd1 ib ib xfd vss nmos_slvt l=20n nfin=1
+mfd2 xfd ib vss vss nmos_slvt l=20n nfin=1
 rib ib ibf {500k*rscale}
 cibf ibf vss {1p*cscale}
-mfo vsn vdd vss vss nmos_rvt l=40n nfin=40
+mfo1 vsn vdd xfo vss nmos_rvt l=20n nfin=56
+mfo2 xfo vdd vss vss nmos_rvt l=20n nfin=56
 cvsn vsn vss {1600f*cscale}
 * adjacent-phase resistors: they break the common-mode latch (see the header)
 rph0 p0 p1 {2k*rscale}
@@ -208,4 +231,8 @@ cp6 p6 vss {cwire}
 cp7 p7 vss {cwire}
 cvsn_w vsn vss {cwire}
 cibf_w ibf vss {cwire}
+cw_xft xft vss {cwire}
+cw_xfm xfm vss {cwire}
+cw_xfd xfd vss {cwire}
+cw_xfo xfo vss {cwire}
 .ends vco
