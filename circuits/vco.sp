@@ -92,12 +92,18 @@
 *     ss_hot band-0 top fell from 4.75 to 2.07 GHz (the ff_cold band-15 bottom from 2.82 to 1.59
 *     GHz) in study runs of the vco bench's deck, and no resize tried kept both range rows
 *     (docs/notes/l40-stack.md). Their sizes below rest on the extrapolated device.
-*   mft (tuning footer): nmos_slvt nfin=33, two l=20n gates in series, gate vctrl. slvt because
+*   mft (tuning footer): nmos_slvt nfin=37, two l=20n gates in series, gate vctrl. slvt because
 *     vctrl spans the loop's range (tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15
 *     uA/fin and "vgs=0.55" 24.9 uA/fin for the single device of the first cut), so the footer's
-*     share changes over the whole range. 33 fins: the first cut's 24 over the stack's current at
-*     the same gate voltage, about 0.72 times (tables section 5a "tt nmos_slvt l=40n/stack": vgs
-*     0.333 against 0.305 V at 5 uA/fin, 0.422 against 0.373 V at 10 uA/fin).
+*     share changes over the whole range. 37 fins: the single device's 24 fins set the gain, and
+*     at the lock point's gate voltage (about 0.38 V) a stacked fin carries about 0.72 times the
+*     current and 0.7 times the gm (tables section 5a "tt nmos_slvt l=40n/stack": vgs 0.333
+*     against 0.305 V at 5 uA/fin, 0.422 against 0.373 V at 10 uA/fin, gm/Id 10.0 and 6.1 against
+*     12.7 and 8.2), so about 35 fins, rounded up as the study below showed.
+*     33 fins (the current matched instead) left the gain at the lock point 6.8 % (tt) to 16 %
+*     (ff_cold) under the single device's in the vco bench; in study runs of band 11 at ff_cold
+*     (vctrl 0.38, 0.42, 0.46 V) 37 fins gave 1.95 and 1.53 GHz/V between the levels against
+*     1.93 and 1.53 for the single device (33 fins: 1.80 and 1.40).
 *   mfm (fixed footer, mirror): nmos_slvt nfin=16, two l=20n gates in series like its diode mfd
 *     (so the mirror copies the same current a fin as before), gate ibf = the diode's gate voltage
 *     through rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's
@@ -128,12 +134,15 @@
 *
 * Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
 *   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
-*   tt       2.37    6.27    36.8 %               7, 0.355 V         2.01 GHz/V     0.75 mW
-*   ss_hot   1.88    4.73    32.1 %               3, 0.380 V         1.75 GHz/V     0.50 mW
-*   ff_cold  2.82    8.16    27.2 %               11, 0.382 V        1.87 GHz/V     1.19 mW
-*   (GHz.) Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both starts from
-*   rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every corner
-*   (start_worst_deg 0.07 to 0.10; falling edges 8.8 to 19.6 degrees early on every node alike).
+*   tt       2.37    6.28    37.7 %               7, 0.349 V         2.09 GHz/V     0.75 mW
+*   ss_hot   1.89    4.77    33.4 %               3, 0.360 V         1.86 GHz/V     0.50 mW
+*   ff_cold  2.79    8.07    29.8 %               11, 0.398 V        1.84 GHz/V     1.19 mW
+*   (GHz.) With the footers as stacks (mft 37 fins); with the single l=40n footers: 2.37 / 1.88 /
+*   2.82 GHz f_min, 6.28 / 4.73 / 8.16 f_max, 36.9 / 32.1 / 27.2 % overlap, 2.01 / 1.75 / 1.87
+*   GHz/V at lock. Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both
+*   starts from rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every
+*   corner (start_worst_deg 0.07 to 0.10; falling edges 8.9 to 19.7 degrees early on every node
+*   alike). The phase noise below is of the single l=40n footers, not rerun since.
 *   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py,
 *   at each corner's lock point): s_phi_white 1.1e3 / 2.0e3 / 5.7e2 rad^2 Hz and s_phi_flicker
 *   2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold), -87.7 / -88.4 / -87.3 dBc/Hz at
@@ -200,8 +209,8 @@ mvp7b1 b1 p7 b1 vdd pmos_slvt l=40n nfin=144
 mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=288
 mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=576
 * footer: tuning device on vctrl, fixed parts mirrored from ib (filtered) and always on
-mft1 vsn vctrl xft vss nmos_slvt l=20n nfin=33
-mft2 xft vctrl vss vss nmos_slvt l=20n nfin=33
+mft1 vsn vctrl xft vss nmos_slvt l=20n nfin=37
+mft2 xft vctrl vss vss nmos_slvt l=20n nfin=37
 mfm1 vsn ibf xfm vss nmos_slvt l=20n nfin=16
 mfm2 xfm ibf vss vss nmos_slvt l=20n nfin=16
 mfd1 ib ib xfd vss nmos_slvt l=20n nfin=1

@@ -5,7 +5,8 @@
 from signoff/rudi.limits.toml, and writes one generated table file a corner: `tables/tt.md`,
 `tables/ss_hot.md`, `tables/ff_cold.md`. Do not edit the tables by hand; rerun the script.
 
-Run from the project root: `python3 characterise/sweep.py` (about 20 s; run decks and logs go to
+Run from the project root: `python3 characterise/sweep.py` (three ngspice runs at once; 45 s of wall
+time were measured with one run at a time on a loaded machine; run decks and logs go to
 build/characterise/run/). It exits non-zero and leaves the tables untouched if any ngspice run fails,
 any log reports a failure, or any value or .meas is missing.
 

@@ -67,10 +67,13 @@ stacks in other work.
   ratio holds as both of its sides are stacks. 63 to 66 devices.
 - benches/drivers.sp: ib_sink, two l = 20n nmos_rvt of 2 fins in series (inner node x with
   {cwire}), as the DTC now ends its ib port. 1 to 2 devices an instance.
-- circuits/vco.sp: the four footer devices, each a stack: mft 24 to 33 fins and mfo 40 to 56
-  fins (the single device's fins over the stack's current at the same gate voltage, about 0.72
-  and 0.71 times), mfm 16 and mfd 1 fin kept (both sides of the mirror are stacks, so it copies
-  the same current a fin). 60 to 64 devices.
+- circuits/vco.sp: the four footer devices, each a stack: mft 24 to 37 fins (the stack's gm at
+  the lock point's gate voltage is about 0.7 times a single fin's, and the gain rests on it),
+  mfo 40 to 56 fins (its current at vgs = vdd, 0.69 to 0.73 times), mfm 16 and mfd 1 fin kept
+  (both sides of the mirror are stacks, so it copies the same current a fin). 60 to 64 devices.
+  A first cut with mft at 33 fins (its current matched, not its gm) held the range but lost gain
+  at the lock point: 2.005 to 1.869 GHz/V at tt, 1.75 to 1.638 at ss_hot and 1.87 to 1.574 at
+  ff_cold (vco bench), where the loop's bandwidth floor is thin (signoff/pending wire2_resize).
 - The ring inverters, the latch and the band capacitors of the VCO were not converted; see below.
 
 ## The VCO's ring, latch and band as stacks
@@ -85,7 +88,12 @@ schematic; one band a run, not the whole bench; kept out of the project):
 | A: ring, latch and footers as stacks of the same fins, band at l = 20n with twice the fins | 2.068 GHz | 1.590 GHz |
 | C: A with ring 90, latch 45, footers 34 / 22 / 1 / 56 fins, band unit halved (l = 20n nfin = 72 .. 576) | 3.800 GHz | not run |
 | E: ring and latch single l = 20n devices (not stacks), footers stacks, band as A | 3.439 GHz | not run |
-| F (committed): footers as stacks, mft 33 and mfo 56 fins; ring, latch, band single l = 40n | 4.713 GHz | 2.781 GHz |
+| F: footers as stacks, mft 33 and mfo 56 fins; ring, latch, band single l = 40n | 4.713 GHz | 2.781 GHz |
+| G (committed): F with mft 37 fins | 4.772 GHz | 2.787 GHz |
+
+Band 11 at ff_cold (the lock band there), frequency at vctrl 0.38 / 0.42 / 0.46 V: before 3.581 /
+3.658 / 3.719 GHz (1.93 and 1.53 GHz/V between the levels), F 3.524 / 3.596 / 3.652 (1.80 and
+1.40), G 3.552 / 3.630 / 3.691 GHz (1.95 and 1.53).
 
 The range rows ask for f_max >= 4.0 GHz and f_min <= 3.0 GHz at every corner. A halves the top:
 a stacked device carries 0.69 to 0.78 times the current and has up to twice the gate
@@ -102,3 +110,58 @@ What the range needs of a design on drawn devices is a band with a larger on-to-
 switched capacitor rather than a MOS capacitor, for example) or a different ring; neither was
 tried here. The ring, the latch and the band keep their single l = 40n devices and their sizes
 rest on the extrapolated device (signoff/pending, l40_vco_stack).
+
+## Bench figures before and after (schematic)
+
+`signoff sim signoff/rudi.toml BENCH --corner C` from the work tree, one bench at a time (the vco
+bench under `taskset -c 0-2`, at most three ngspice runs); CPU is the signoff process tree's user
+time (/usr/bin/time), and for dtc also the bench's own ngspice_cpu_s. "Before" is the circuit
+with single l = 40n devices (commit f5645df), "after" this one.
+
+VCO bench (footers as stacks, mft 37 fins):
+
+| corner | f_min (GHz) | f_max (GHz) | least overlap | lock band, vctrl | gain at lock (GHz/V) | VCO power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt before | 2.3692 | 6.2754 | 36.92 % | 7, 0.3533 V | 2.0052 | 0.7512 | 420.1 |
+| tt after | 2.3673 | 6.2763 | 37.67 % | 7, 0.3491 V | 2.0872 | 0.7509 | 374.3 |
+| ss_hot before (circuit header) | 1.88 | 4.73 | 32.1 % | 3, 0.380 V | 1.75 | 0.50 | not run |
+| ss_hot after | 1.8893 | 4.7665 | 33.36 % | 3, 0.3602 V | 1.8613 | 0.5003 | 329.7 |
+| ff_cold before (circuit header) | 2.82 | 8.16 | 27.2 % | 11, 0.382 V | 1.87 | 1.19 | not run |
+| ff_cold after | 2.7866 | 8.0737 | 29.79 % | 11, 0.398 V | 1.8359 | 1.1856 | 399.7 |
+
+The range rows hold with margin at every corner: f_min <= 3.0 GHz (ff_cold 2.787, 7.1 % under;
+6.1 % before) and f_max >= 4.0 GHz (ss_hot 4.767, 19 % over). The first cut (mft 33 fins, the
+current matched) gave 2.3617 / 1.8834 / 2.7814 GHz f_min, 6.1949 / 4.7064 / 7.9681 f_max, 32.22 /
+27.67 / 23.39 % overlap and 1.8693 / 1.638 / 1.5741 GHz/V at lock (431.6 / 373.0 / 451.1 CPU-s).
+A run with mft 41 fins at ff_cold: 2.7918 / 8.1746 GHz, 34.88 %, 2.0663 GHz/V at lock.
+
+The loop's bandwidth floor, an estimate with the model's rows (model/rows.py loop_rows) on the
+committed model/params/ff_cold.json with only its tuning curves replaced by the vco bench's
+ff_cold curves (no model bench run): 2.177 MHz with the single footers' curves (as committed),
+2.072 MHz with these (2.088 with mft 41 fins), at a band's top (vctrl 0.50 V, where the stacked
+tuning footer gives less gain: band 10 at ff_cold 1.29 against 1.36 GHz/V from 0.45 to 0.50 V);
+the phase margin 57.4 to 56.2 degrees. The limit is 2 MHz: the margin falls from 8.9 to 3.6 %.
+
+DTC bench (mrst, mid, mim as stacks; ib_sink a stack):
+
+| corner | full scale (ps) | INL (ps) | DNL (LSB, 4 GHz) | code-0 delay (ps) | ngspice CPU (s) | Newton iterations |
+|---|---|---|---|---|---|---|
+| tt before | 543.53 | 0.345 | 0.060 | 345.73 | 876.7 | 7.712e5 |
+| tt after | 547.30 | 0.214 | 0.076 | 346.41 | 859.9 | 7.716e5 |
+| ff_cold before | 408.69 | 0.304 | 0.159 | 272.44 | 781.9 | 7.682e5 |
+| ff_cold after | 411.19 | 0.236 | 0.157 | 272.59 | 878.7 | 7.686e5 |
+
+Full scale >= 360 ps and INL <= 1.2 ps hold (ff_cold 411.2 ps, 14 % over). The Newton
+iterations are the same within 0.06 %; the CPU moves with the machine's load (the same deck
+varied by up to 16 % between runs on this machine), so the device count is the better guide.
+
+Device counts: the VCO 60 to 64 transistors, the DTC 63 to 66, ib_sink 1 to 2. The vco bench's
+deck 136 to 140 devices (+2.9 %), the dtc bench's 97 to 102 (+5.2 %: the DTC and its two
+ib_sink loads), the loop's macro deck +7 (the VCO and the DTC; about +1.5 %), the phases bench's
++6 (the VCO and two ib_sink loads), the model bench's VCO and DTC decks +4 and +5. Cost goes with
+devices x points x iterations: about +3 % on the vco bench, +5 % on the dtc bench and on the
+model bench's DTC codes, +1.5 % on the loop (estimates from the counts, not measured there).
+
+Not run: the model, loop, phases, power, blocks and noise benches with these circuits (the phase
+noise in the VCO's header and the DTC's edge noise are of the circuits before), the dtc bench at
+ss_hot, and the vco bench before at ss_hot and ff_cold (the circuit header's figures stand in).
