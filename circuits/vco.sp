@@ -142,7 +142,11 @@
 *   GHz/V at lock. Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both
 *   starts from rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every
 *   corner (start_worst_deg 0.07 to 0.10; falling edges 8.9 to 19.7 degrees early on every node
-*   alike). The phase noise below is of the single l=40n footers, not rerun since.
+*   alike). The phase noise below is of the single l=40n footers at every corner; with the
+*   footers as stacks, a study run of benches/noise_vco.py's vco_noise at tt's lock point (band 7,
+*   0.349 V) gave s_phi_white 1.07e3 rad^2 Hz and s_phi_flicker 1.16e9 rad^2 Hz^2, -89.5 dBc/Hz at
+*   1 MHz, against 1.09e3, 2.21e9 and -87.8 for the single footers in the same kind of run (the
+*   bias cell's part, through mfm, 8.3e8 against 1.7e9: the stack has less gm a fin).
 *   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py,
 *   at each corner's lock point): s_phi_white 1.1e3 / 2.0e3 / 5.7e2 rad^2 Hz and s_phi_flicker
 *   2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold), -87.7 / -88.4 / -87.3 dBc/Hz at

@@ -17,10 +17,10 @@ script), at the device's own current density where a row has it (otherwise the n
 
 Findings of section 5, every flavour and corner: the stack's threshold is within 4 % (0.2 to
 4.2 mV higher); its gm/Id is 0.73 to 0.89 times the single device's from 1 to 10 uA/fin (so its
-vgs at a current is 3 to 15 % higher); its Ion is 0.68 to 0.80 times; its gm/gds moves either way
+vgs at a current is 2 to 15 % higher); its Ion is 0.68 to 0.80 times; its gm/gds moves either way
 (0.60 to 1.18 times, the pmos lower); the drain current's flicker at equal current is 0.86 to
 1.01 times (within 10 % but for pmos at ss_hot, 0.86 to 0.89), while the gate-referred noise is
-1.08 to 1.37 times higher (lower gm). A MOS capacitor of two 20 nm gates side by side has twice
+1.02 to 1.37 times higher (lower gm). A MOS capacitor of two 20 nm gates side by side has twice
 the off (overlap and fringe) capacitance of the l = 40n device (2.00 at every corner), 1.23 to
 1.46 times its mean on capacitance, and the same on-off step within 6 % (0.99 to 1.06).
 
@@ -162,6 +162,15 @@ ib_sink loads), the loop's macro deck +7 (the VCO and the DTC; about +1.5 %), th
 devices x points x iterations: about +3 % on the vco bench, +5 % on the dtc bench and on the
 model bench's DTC codes, +1.5 % on the loop (estimates from the counts, not measured there).
 
-Not run: the model, loop, phases, power, blocks and noise benches with these circuits (the phase
-noise in the VCO's header and the DTC's edge noise are of the circuits before), the dtc bench at
-ss_hot, and the vco bench before at ss_hot and ff_cold (the circuit header's figures stand in).
+Phase noise, an estimate from simulated sensitivities and device noise: a study run of
+benches/noise_vco.py's vco_noise (not the model bench) at tt's lock point, schematic:
+s_phi_white 1.093e3 and 1.072e3 rad^2 Hz, s_phi_flicker 2.207e9 and 1.162e9 rad^2 Hz^2 (of it the
+bias cell's part through mfm 1.749e9 and 8.25e8), -87.83 and -89.52 dBc/Hz at 1 MHz from 3.596
+GHz (single footers, band 7 at 0.3533 V; stacked footers, band 7 at 0.3491 V). The stacked
+footers take less gm a fin, so the bias noise they copy falls; mfo's own flicker 3.11e8 against
+2.02e8 (its two devices). It also ran noise_vco's stack handling on the real netlist: each
+footer stack's two devices come out as two classes between vsn and vss.
+
+Not run: the model, loop, phases, power, blocks and noise benches with these circuits (the
+model's jitter and the DTC's edge noise are of the circuits before), the dtc bench at ss_hot,
+and the vco bench before at ss_hot and ff_cold (the circuit header's figures stand in).
