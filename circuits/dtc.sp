@@ -119,11 +119,11 @@
 * 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two frequencies):
 *   corner    full scale   INL (end-point)   DNL (4 GHz)   code-0 delay   integer mode   edge noise
 *   tt        547.3 ps     0.21 ps           0.08 LSB      346.4 ps       346.4 ps       1.14 ps rms
-*   ss_hot    644.3 ps     0.68 ps           0.04 LSB      395.9 ps       395.9 ps       1.50 ps rms
+*   ss_hot    662.0 ps     0.64 ps           0.04 LSB      402.8 ps       402.8 ps       1.50 ps rms
 *   ff_cold   411.2 ps     0.24 ps           0.16 LSB      272.6 ps       272.6 ps       0.87 ps rms
-* tt and ff_cold with mrst, mid and mim as stacks; ss_hot and the edge noise (every corner) are of
-* the circuit with single l=40n devices there (543.5 / 408.7 ps full scale, INL 0.34 / 0.30 ps at
-* tt / ff_cold), not rerun since. (The circuit before that: 534.4 / 626.9 / 403.1 ps, INL 0.30 /
+* With mrst, mid and mim as stacks; the edge noise is of the circuit with single l=40n devices
+* there (543.5 / 644.3 / 408.7 ps full scale, INL 0.34 / 0.68 / 0.30 ps, code-0 delay 345.7 /
+* 395.9 / 272.4 ps), not rerun since. (The circuit before that: 534.4 / 626.9 / 403.1 ps, INL 0.30 /
 * 0.59 / 0.17 ps, code-0 delay 785 ps at tt and an integer-mode bypass at 136 ps; 9.6 ps rms an
 * edge at tt). Edge noise: the white
 * delay noise of one edge from benches/noise_dtc.py, an estimate from simulated sensitivities and

@@ -150,8 +150,13 @@ DTC bench (mrst, mid, mim as stacks; ib_sink a stack):
 | tt after | 547.30 | 0.214 | 0.076 | 346.41 | 859.9 | 7.716e5 |
 | ff_cold before | 408.69 | 0.304 | 0.159 | 272.44 | 781.9 | 7.682e5 |
 | ff_cold after | 411.19 | 0.236 | 0.157 | 272.59 | 878.7 | 7.686e5 |
+| ss_hot before (circuit header) | 644.3 | 0.68 | 0.04 | 395.9 | not run | not run |
+| ss_hot after | 662.02 | 0.642 | 0.037 | 402.81 | 882.3 | 7.771e5 |
 
-Full scale >= 360 ps and INL <= 1.2 ps hold (ff_cold 411.2 ps, 14 % over). The Newton
+Full scale >= 360 ps and INL <= 1.2 ps hold (ff_cold 411.2 ps, 14 % over). The ramp current
+falls by 0.7 % (tt), 0.6 % (ff_cold) and 2.7 % (ss_hot) against the single devices' (full scale
+up as much), as the stacked mirror's output and its diode sit at different drain voltages; the
+model's trim rows (gain error at ss_hot is thin, signoff/pending wire2_resize) were not rerun. The Newton
 iterations are the same within 0.06 %; the CPU moves with the machine's load (the same deck
 varied by up to 16 % between runs on this machine), so the device count is the better guide.
 
