@@ -177,5 +177,5 @@ footers take less gm a fin, so the bias noise they copy falls; mfo's own flicker
 footer stack's two devices come out as two classes between vsn and vss.
 
 Not run: the model, loop, phases, power, blocks and noise benches with these circuits (the
-model's jitter and the DTC's edge noise are of the circuits before), the dtc bench at ss_hot,
-and the vco bench before at ss_hot and ff_cold (the circuit header's figures stand in).
+model's jitter and the DTC's edge noise are of the circuits before), and the benches before the
+change at ss_hot (vco and dtc) and ff_cold (vco): the circuit headers' figures stand in.
