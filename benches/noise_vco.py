@@ -75,6 +75,8 @@ Q_P = 1e-15               # charge of a p0 kick (about 1 % of the node's swing c
 Q_S = 1e-15               # charge of a vsn kick
 KICK_W = 6e-12            # triangular kick, base width
 KICK_TSTEP = KICK_W / 6   # the kick deck's time step (and its largest)
+KICK_TSTEP_RETRY = KICK_W / 8   # the step of the one rerun of a kick deck that stopped with
+                          # 'timestep too small' at KICK_TSTEP (docs/notes/vco-kick-step.md)
 N_OP = 5                  # noise operating points over the cycle
 F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
@@ -114,12 +116,13 @@ def devices(body):
     return tr, res
 
 
-def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
-    """The vco bench's deck with vco_isf in place of vco and the kick sources added."""
+def kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=KICK_TSTEP):
+    """The vco bench's deck with vco_isf in place of vco and the kick sources added, at time
+    step tstep (its largest)."""
     # A 1 ps step (the vco bench's is 2 ps) resolves each 6 ps kick with six steps: with three, the
     # trapezoidal rule stopped with "timestep too small" at a kick's peak in the doubled-wire run
     # at tt, band 7 (docs/notes/vco-kick-step.md).
-    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=KICK_TSTEP)
+    d = vco_bench.deck(c, cells, name, band, [vctrl], tstop, save=save, tstep=tstep)
     ph = " ".join("p%d" % k for k in range(8))
     inst = "%s vco\n" % ph
     if inst not in d:
@@ -392,9 +395,8 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None, op_workers=4):
     for m, (node, th, q) in enumerate(slots):
         kicks.append((node, ref + (n0 + KICK_SLOT * m + th) * period - KICK_W / 2, q))
     tstop = ref + (n0 + KICK_SLOT * len(slots) + 1.5) * period
-    kname = tag + "kick"
-    spice.run(folder, kname, kick_deck(c, cells, kname, band, vctrl, tstop, kicks,
-                                       tuple(nodes[:8])))
+    kname, kick_step = run_kicks(folder, tag, lambda name, step: kick_deck(
+        c, cells, name, band, vctrl, tstop, kicks, tuple(nodes[:8]), tstep=step))
     t, cols = vco_bench.load(folder, kname, 8)
     cross = []
     for k in range(8):
@@ -502,7 +504,7 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None, op_workers=4):
         raise spice.SimulationError("vco_noise: no usable noise figures")
     if detail is not None:
         detail.update({
-            "period_s": per_fit, "fit_rms_s": rms,
+            "period_s": per_fit, "fit_rms_s": rms, "kick_tstep_s": kick_step,
             "isf_p0": list(zip(th_p, h_p)), "isf_vsn": list(zip(th_s, h_s)),
             "s_white_dev": s_white, "s_flicker_dev": s_flick, "s_flicker_bias": s_bias,
             "p_vco_w": p_vco, "p_buf_w": p_buf,
@@ -511,6 +513,26 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None, op_workers=4):
         })
     return {"f_osc_hz": 1.0 / per_fit, "s_phi_white": s_white,
             "s_phi_flicker": s_flick + s_bias}
+
+
+def run_kicks(folder, tag, make, run=None):
+    """Run the kick deck (make(name, step) gives its text) at KICK_TSTEP; if that run stops with
+    'timestep too small', run it once more, as TAG + 'kick_fine', at KICK_TSTEP_RETRY. Returns
+    (the name of the run whose waveform holds, its step). Any other failure, or a stop of the
+    rerun too, raises SimulationError. The rerun is the same deck at a finer step: at tt, band 7,
+    vctrl 0.25 V the 1 ps deck stopped at a kick into vsn (12.68 ns) with the trapezoidal rule, with
+    Gear and without KLU alike, and ran to its end at 0.75 ps (docs/notes/vco-kick-step.md)."""
+    run = spice.run if run is None else run
+    name = tag + "kick"
+    try:
+        run(folder, name, make(name, KICK_TSTEP))
+        return name, KICK_TSTEP
+    except spice.SimulationError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+    name = tag + "kick_fine"
+    run(folder, name, make(name, KICK_TSTEP_RETRY))
+    return name, KICK_TSTEP_RETRY
 
 
 def supply_power(t, i_vco, i_buf, edges, vdd):

@@ -46,3 +46,47 @@ def test_a_node_that_is_both_drains_is_refused():
                           "mb x g b vss nmos_lvt l=20n nfin=1\n")
     with pytest.raises(spice.SimulationError):
         nv.stack_elements(trans, HELD)
+
+
+# ---- the kick deck's one rerun at a finer step (benches/noise_vco.py run_kicks) ----
+
+def _runner(outcomes):
+    """A stand-in for spice.run: each call pops the next outcome (None: success, else the
+    message of a SimulationError) and records (name, deck)."""
+    calls = []
+
+    def run(folder, name, deck):
+        calls.append((name, deck))
+        out = outcomes.pop(0)
+        if out is not None:
+            raise spice.SimulationError(out)
+        return "log"
+    return run, calls
+
+
+def test_kicks_run_once_at_the_step_when_they_pass():
+    run, calls = _runner([None])
+    name, step = nv.run_kicks("f", "nz_", lambda n, s: "%s %g" % (n, s), run=run)
+    assert (name, step) == ("nz_kick", nv.KICK_TSTEP)
+    assert calls == [("nz_kick", "nz_kick %g" % nv.KICK_TSTEP)]
+
+
+def test_a_timestep_stop_reruns_once_finer():
+    run, calls = _runner(["nz_kick: ngspice exit 1, log says timestep too small, error", None])
+    name, step = nv.run_kicks("f", "nz_", lambda n, s: "%s %g" % (n, s), run=run)
+    assert (name, step) == ("nz_kick_fine", nv.KICK_TSTEP_RETRY)
+    assert nv.KICK_TSTEP_RETRY == pytest.approx(0.75e-12, rel=1e-9, abs=0)
+    assert nv.KICK_TSTEP == pytest.approx(1.0e-12, rel=1e-9, abs=0)
+    assert [c[0] for c in calls] == ["nz_kick", "nz_kick_fine"]
+    assert calls[1][1] == "nz_kick_fine %g" % nv.KICK_TSTEP_RETRY
+
+
+def test_other_failures_and_a_second_stop_raise():
+    run, calls = _runner(["nz_kick: ngspice exit 1, log says could not find"])
+    with pytest.raises(spice.SimulationError):
+        nv.run_kicks("f", "nz_", lambda n, s: "", run=run)
+    assert len(calls) == 1
+    run, calls = _runner(["timestep too small", "timestep too small"])
+    with pytest.raises(spice.SimulationError):
+        nv.run_kicks("f", "nz_", lambda n, s: "", run=run)
+    assert len(calls) == 2

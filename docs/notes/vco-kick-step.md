@@ -28,3 +28,14 @@ most 1 ps kept inside each kick by the kick current's own corners (one every 1 p
 with doubled wires at this note's point (band 7, 0.3573 V) and took 56817 Newton iterations
 against 95633 at 1x; but it moved ss_hot's s_phi_flicker by +8.1 % and jitter_ps by +0.025 ps,
 so the kick run keeps its 1 ps step (docs/notes/model-bench-cpu.md).
+
+**Again at 1x wires, with the VCO's noise also measured at the ends of the vctrl range.** Bench
+model at tt (`signoff sim signoff/rudi.toml model --corner tt`, the phase buffers at 16/32 fins
+with their clock chain, commit 0ddb6bd's benches) stopped in deck nz_b07_v2500_kick (band 7,
+vctrl 0.25 V) at 12.683 ns, the start of a kick into vsn, with "timestep too small". The same deck
+run on its own: the trapezoidal rule with KLU, Gear with KLU and the trapezoidal rule without KLU
+all stopped at that instant; the trapezoidal rule with KLU at a 0.75 ps step ran to its end.
+**Fix:** a kick deck that stops with "timestep too small" is run once more at 0.75 ps
+(KICK_TSTEP_RETRY, benches/noise_vco.py run_kicks), the same kicks at the same times; any other
+failure, or a stop of the rerun, still fails the bench. The rerun's log is NAME_kick_fine.log in
+the run folder, and the step used is in the estimate's detail (kick_tstep_s).
