@@ -31,7 +31,7 @@ so the kick run keeps its 1 ps step (docs/notes/model-bench-cpu.md).
 
 **Again at 1x wires, with the VCO's noise also measured at the ends of the vctrl range.** Bench
 model at tt (`signoff sim signoff/rudi.toml model --corner tt`, the phase buffers at 16/32 fins
-with their clock chain, commit 0ddb6bd's benches) stopped in deck nz_b07_v2500_kick (band 7,
+with their clock chain, commit 2e093b9) stopped in deck nz_b07_v2500_kick (band 7,
 vctrl 0.25 V) at 12.683 ns, the start of a kick into vsn, with "timestep too small". The same deck
 run on its own: the trapezoidal rule with KLU, Gear with KLU and the trapezoidal rule without KLU
 all stopped at that instant; the trapezoidal rule with KLU at a 0.75 ps step ran to its end.
