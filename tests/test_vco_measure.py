@@ -146,7 +146,7 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
         return t, cols[:n] + [np.full_like(t, -1.0e-3), np.full_like(t, -0.5e-3)] + [
             np.zeros_like(t)] * 4
 
-    def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save):
+    def fake_kick_deck(c, cells, name, band, vctrl, tstop, kicks, save, tstep=None):
         state[name] = (tstop, list(kicks))
         return ""
 
@@ -176,6 +176,7 @@ def test_vco_noise_known_isf_and_device_noise(tmp_path, monkeypatch):
     # the supply power over the steady cycle: 0.7 V x 1.0 mA and 0.7 V x 0.5 mA
     assert det["p_vco_w"] == pytest.approx(0.70e-3, rel=1e-6, abs=0)
     assert det["p_buf_w"] == pytest.approx(0.35e-3, rel=1e-6, abs=0)
+    assert det["kick_tstep_s"] == noise_vco.KICK_TSTEP       # no rerun: the 1 ps deck ran
     assert out["f_osc_hz"] == pytest.approx(1 / period, rel=1e-6, abs=0)
     assert out["s_phi_white"] == pytest.approx(h_p ** 2 * white / (4 * math.pi ** 2),
                                                rel=1e-4, abs=0)
