@@ -132,25 +132,29 @@
 *   cvsn: 1.6 pF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
 * Every ring node p0..p7, the internal nets vsn, ibf and the stacks' inner nodes carry {cwire}.
 *
-* Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; signoff sim ... vco --corner C):
+* Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; the clean-clone CI run of commit 3c4ab0c,
+* with the phase buffers at 16/32 fins and their clock chain, circuits/phase_buf.sp):
 *   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
-*   tt       2.37    6.28    37.7 %               7, 0.349 V         2.09 GHz/V     0.75 mW
-*   ss_hot   1.89    4.77    33.4 %               3, 0.360 V         1.86 GHz/V     0.50 mW
-*   ff_cold  2.79    8.07    29.8 %               11, 0.398 V        1.84 GHz/V     1.19 mW
-*   (GHz.) With the footers as stacks (mft 37 fins); with the single l=40n footers: 2.37 / 1.88 /
-*   2.82 GHz f_min, 6.28 / 4.73 / 8.16 f_max, 36.9 / 32.1 / 27.2 % overlap, 2.01 / 1.75 / 1.87
-*   GHz/V at lock. Every band's curve rises at every sweep step (nonmonotonic_steps = 0); both
-*   starts from rest (the lock point, and band 15 at 0.25 V) end in the eight-phase mode at every
-*   corner (start_worst_deg 0.07 to 0.10; falling edges 8.9 to 19.7 degrees early on every node
-*   alike). The phase noise below is of the single l=40n footers at every corner; with the
-*   footers as stacks, a study run of benches/noise_vco.py's vco_noise at tt's lock point (band 7,
-*   0.349 V) gave s_phi_white 1.07e3 rad^2 Hz and s_phi_flicker 1.16e9 rad^2 Hz^2, -89.5 dBc/Hz at
-*   1 MHz, against 1.09e3, 2.21e9 and -87.8 for the single footers in the same kind of run (the
-*   bias cell's part, through mfm, 8.3e8 against 1.7e9: the stack has less gm a fin).
-*   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py,
-*   at each corner's lock point): s_phi_white 1.1e3 / 2.0e3 / 5.7e2 rad^2 Hz and s_phi_flicker
-*   2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold), -87.7 / -88.4 / -87.3 dBc/Hz at
-*   1 MHz from 3.6 GHz (docs/notes/vco-power.md).
+*   tt       2.33    6.07    40.4 %               7, 0.387 V         1.89 GHz/V     0.78 mW
+*   ss_hot   1.86    4.61    36.5 %               3, 0.414 V         1.51 GHz/V     0.52 mW
+*   ff_cold  2.75    7.80    33.2 %               10, 0.340 V        2.06 GHz/V     1.12 mW
+*   (GHz.) Before the phase buffers' resize, with the footers already stacks (mft 37 fins):
+*   2.37 / 1.89 / 2.79 GHz f_min, 6.28 / 4.77 / 8.07 f_max, 2.09 / 1.86 / 1.84 GHz/V at lock; the
+*   buffers' larger first stage slows the ring about 2 % at a given vctrl, so the 3.59 GHz lock
+*   point sits higher in vctrl (docs/notes/phases-spacing-mismatch.md). With the single l=40n
+*   footers (and the earlier buffers): 2.37 / 1.88 / 2.82 GHz f_min, 6.28 / 4.73 / 8.16 f_max,
+*   36.9 / 32.1 / 27.2 % overlap, 2.01 / 1.75 / 1.87 GHz/V at lock. Every band's curve rises at
+*   every sweep step (nonmonotonic_steps = 0); both starts from rest (the lock point, and band 15
+*   at 0.25 V) end in the eight-phase mode at every corner (start_worst_deg 0.14 / 0.19 / 0.14;
+*   falling edges 9.0 to 19.7 degrees early on every node alike).
+*   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py
+*   in bench model, same run, at each corner's 3.59 GHz lock point): s_phi_white 1.0e3 / 1.9e3 /
+*   6.1e2 rad^2 Hz and s_phi_flicker 9.9e8 / 4.8e8 / 2.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold),
+*   -90.0 / -89.3 / -88.5 dBc/Hz at 1 MHz from 3.6 GHz; bench model also measures it at both ends
+*   of the lock band's vctrl range (docs/notes/jitter-estimate-sources.md). With the single
+*   footers the same estimate gave 2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 of flicker (-87.7 / -88.4 /
+*   -87.3 dBc/Hz): the stacks have less gm a fin, so the mirror mfm copies less of the bias
+*   cell's noise.
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ib p0 p1 p2 p3 p4 p5 p6 p7
 * ring inverters p(j) -> p(j+5 mod 8)
