@@ -336,6 +336,24 @@ def guard_deck(deck, max_points):
 _PRIORITY = [False]
 
 
+# The scheduling niceness of a run with priority: the loop bench's ngspice runs (its closed-loop
+# pass is CI's longest chain and the last to end) also go before the other benches' processes for
+# the CPU, not only for a slot. In the clean-clone CI run of commit 3c4ab0c (8 cores) the three
+# loop benches' pass 2 ran at about 75 % of a core beside the flow (8 threads), the logic bench
+# and the block benches, and all three passed their 50 minutes (ss_hot with 98.7 % of its
+# transient done). Lowering the niceness needs the right to do it (CI runs as root); without it
+# the run goes at the default and says so in its log.
+PRIORITY_NICE = -5
+
+
+def _nice_priority():
+    """In the child before exec: lower its niceness by PRIORITY_NICE's amount, where allowed."""
+    try:
+        os.nice(PRIORITY_NICE)
+    except OSError:
+        pass
+
+
 def set_priority(flag):
     """Give every later run() of this process slot priority (or take it away): the loop bench
     sets it for all its runs, the block functions of other benches that it calls included."""
@@ -353,7 +371,8 @@ def run(folder, name, deck, max_points=None, priority=None):
     deck with no transient). A run the guard stops fails.
     The run waits for one of its run's ngspice slots (_Slot, in the signoff run's folder, else
     in FOLDER); priority: it goes before the
-    runs without it (None: as set_priority set it for the process; the loop bench's)."""
+    runs without it (None: as set_priority set it for the process; the loop bench's), for a slot
+    and, with its niceness lowered by PRIORITY_NICE's amount where allowed, for the CPU."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
     if max_points is None:
@@ -364,13 +383,18 @@ def run(folder, name, deck, max_points=None, priority=None):
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
-    with _Slot(_PRIORITY[0] if priority is None else priority, folder), open(log, "w") as out:
+    prio = _PRIORITY[0] if priority is None else priority
+    with _Slot(prio, folder), open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT,
+                                preexec_fn=_nice_priority if prio else None)
+        nice = os.getpriority(os.PRIO_PROCESS, proc.pid) if prio else None
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     with open(log, "a") as out:
+        if nice is not None:
+            out.write("\nspice.run: priority run, niceness %d\n" % nice)
         out.write("\nspice.run: ngspice cpu_s = %.2f\n" % cpu)
     text = log.read_text(errors="replace")
     low = text.lower()

@@ -183,3 +183,23 @@ def test_transient_iterations_from_a_log():
     assert sp.transient_iterations("Transient timepoints = 5380\n") is None
     assert sp.transient_iterations("Transient iterations = 16x40\n") is None
     assert sp.transient_iterations("") is None
+
+
+def test_priority_lowers_the_childs_niceness_where_allowed():
+    # the child of a priority run: its niceness lowered by PRIORITY_NICE's amount (as root), else
+    # left as it was; a run without priority keeps the parent's
+    import os
+    import subprocess
+    import sys
+    base = os.getpriority(os.PRIO_PROCESS, 0)
+    code = "import os; print(os.getpriority(os.PRIO_PROCESS, 0))"
+    got = int(subprocess.run([sys.executable, "-c", code], preexec_fn=spice._nice_priority,
+                             capture_output=True, text=True, check=True).stdout)
+    if os.geteuid() == 0:
+        assert got == base + spice.PRIORITY_NICE
+    else:
+        assert got in (base, base + spice.PRIORITY_NICE)
+    plain = int(subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                               check=True).stdout)
+    assert plain == base
+    assert spice.PRIORITY_NICE < 0
