@@ -147,7 +147,10 @@ SETTLE_CYCLES = ("model" if _SETTLE_ENV == "model" else int(_SETTLE_ENV) if _SET
 SETTLE_LSB = 3.0           # the settled band, in DTC LSB (the corner's measured LSB)
 SETTLE_MAX = 150           # the model's trajectory is run this many cycles past LAST at most
 SETTLE_MIN = 10            # never fewer settling cycles (the mean check needs 10 before the window)
-START_ERROR_PS = 52.0      # aimed phase error at the first compared edge
+START_ERROR_PS = 60.0      # aimed phase error at the first compared edge: 52 ps before, but
+                           # with the phase buffers' clock chain the start landed at 43.2 ps (tt)
+                           # and 44.3 ps (ss_hot), under the minimum, and 51.85 ps (ff_cold)
+                           # (docs/notes/loop-start-aim.md)
 MIN_START_ERROR_PS = 45.0  # the run fails if it started with less
 # The slow tail of the step response (the filter zero's pole) is the charge the pump puts on C1
 # while the fast part of the response runs; its size follows the step. The closed loop starts
