@@ -17,5 +17,7 @@
   minimum; the minimum is unchanged. The rows' window and the settling cycles are unchanged, so
   the bench's CPU does not change; the phase and frequency figures in the window follow the
   step's size (the slow tail scales with it).
-- Not yet run with the 60 ps aim at the time of writing: the run is on signoff/pending
-  (loop_start_aim) until a whole run shows it.
+- With the 60 ps aim (`signoff sim signoff/rudi.toml loop --corner tt,ss_hot`, commit 239ad46,
+  beside the flow bench): tt started at 51.25 ps and gave 13.122 ps, 30.085 ppm, 13.04 % (36.4
+  minutes), ss_hot 52.35 ps: 6.074 ps, 39.836 ppm, 7.62 % (32.6 minutes). ff_cold was not rerun
+  with it; it stays on signoff/pending (loop_start_aim) until a whole run shows it.
