@@ -98,6 +98,11 @@ row of the specification reads them):
   worst_updn_range_pct, worst_icp_change_pct (the die's mean of up and dn against the nominal
   die's), worst_early_minus_lock_ps and its seed, worst_early_shift_ps (early_minus_lock against
   the nominal die's) and its seed, worst_threshold_shift_ps, worst_pfd_offset_ps.
+  The spread over the seeds against the nominal die (spread: the rms of seed - nominal, and the
+  largest |seed - nominal| with its seed): sigma_threshold_ps, worst_threshold_ps and its seed,
+  sigma_pfd_offset_ps, worst_pfd_offset_shift_ps and its seed; nom_early_minus_balance_ps,
+  sigma_ and worst_early_minus_balance_ps: early's threshold - the PFD offset, the advance where
+  up and dn are equally wide (the PFD's own share of early - lock, without the pump's mismatch).
   cpu_minutes (the ngspice CPU of the bench's runs), bench_minutes (wall).
   A note compares the nominal die with the committed parameter file model/params/CORNER.json
   (the model bench's figures; a note only).
@@ -868,7 +873,27 @@ def summarise(res):
         "threshold_shift_s": worst_of({t: d["threshold_shift_s"] for t, d in seeds.items()}),
         "pfd_offset_s": worst_of({t: d["pfd_offset_s"] for t, d in seeds.items()}),
     }
+    for d in res["dies"].values():
+        # the PFD's own share of early - lock: early's threshold against the advance where up and
+        # dn are equally wide (the PFD offset, as up - dn falls by one ps a ps of advance), what
+        # early - lock is with a matched pump and no charge of its own at zero error
+        d["early_minus_balance_s"] = d["threshold_s"] - d["pfd_offset_s"]
+    res["spread"] = {k: spread({t: d[k] for t, d in seeds.items()}, nom[k])
+                     for k in ("threshold_s", "pfd_offset_s", "early_minus_balance_s")}
     return res
+
+
+def spread(values, nominal):
+    """(sigma, worst key, worst value) of a {seed: value} dict against the nominal die's value:
+    sigma = the rms of value - NOMINAL over the seeds (the draws' spread about the nominal die,
+    not about their own mean), worst = the seed of the largest |value - NOMINAL| (the first in
+    sorted order among equals) and that signed difference. Raises ValueError when there are no
+    values or one of them or NOMINAL is not finite."""
+    if not math.isfinite(nominal):
+        raise ValueError("nominal %r is not finite" % (nominal,))
+    d = {k: v - nominal for k, v in values.items()}
+    k, w = worst_of(d)
+    return math.sqrt(sum(x * x for x in d.values()) / len(d)), k, w
 
 
 def updn_pct(i_up, i_dn):
@@ -936,6 +961,16 @@ def figures(res):
             ("worst_early_shift_seed", seed("early_shift_s")),
             ("worst_threshold_shift_ps", abs(w["threshold_shift_s"][1]) * 1e12),
             ("worst_pfd_offset_ps", abs(w["pfd_offset_s"][1]) * 1e12)]
+    sp = res["spread"]
+    out += [("sigma_threshold_ps", sp["threshold_s"][0] * 1e12),
+            ("worst_threshold_ps", abs(sp["threshold_s"][2]) * 1e12),
+            ("worst_threshold_seed", res["dies"][sp["threshold_s"][1]]["seed"]),
+            ("sigma_pfd_offset_ps", sp["pfd_offset_s"][0] * 1e12),
+            ("worst_pfd_offset_shift_ps", abs(sp["pfd_offset_s"][2]) * 1e12),
+            ("worst_pfd_offset_seed", res["dies"][sp["pfd_offset_s"][1]]["seed"]),
+            ("nom_early_minus_balance_ps", res["dies"]["nom"]["early_minus_balance_s"] * 1e12),
+            ("sigma_early_minus_balance_ps", sp["early_minus_balance_s"][0] * 1e12),
+            ("worst_early_minus_balance_ps", abs(sp["early_minus_balance_s"][2]) * 1e12)]
     return out
 
 

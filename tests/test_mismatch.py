@@ -335,3 +335,43 @@ def test_draw_for_known_answers(order):
                                                  rel=1e-12)
     assert q["cp"]["i_dn_a"][1] == pytest.approx([0.9 * x for x in p["cp"]["i_dn_a"][1]],
                                                  rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_known_answer_both_orders(order):
+    """Deviations from the nominal -1.0 of +3, -4, 0 and 0: rms sqrt(25 / 4) = 2.5, worst the
+    seed at -4 (a mean-centred standard deviation would read 2.59 and the sample one 2.99)."""
+    items = [("s1", 2.0), ("s2", -5.0), ("s3", -1.0), ("s4", -1.0)][::order]
+    sigma, k, w = mm.spread(dict(items), -1.0)
+    assert sigma == pytest.approx(2.5, rel=1e-12)
+    assert (k, w) == ("s2", pytest.approx(-4.0, rel=1e-12))
+
+
+def test_spread_of_summarise():
+    res = mm.summarise(_res(1))
+    sp = res["spread"]
+    # thresholds against the nominal die's: s2 -2.5 ps (test_summarise_known_answers)
+    assert sp["threshold_s"][1] == "s2"
+    assert sp["threshold_s"][2] * 1e12 == pytest.approx(-2.5, abs=1e-9)
+    d = res["dies"]
+    dev = [d[t]["threshold_s"] - d["nom"]["threshold_s"] for t in ("s1", "s2")]
+    assert sp["threshold_s"][0] == pytest.approx(math.sqrt(sum(x * x for x in dev) / 2),
+                                                 rel=1e-12)
+    res.update(sigma={"per_fin_v": 0.02, "min_v": 0.01, "max_v": 0.02, "devices": 3},
+               early_runs=2)
+    names = dict(mm.figures(res))
+    assert names["sigma_threshold_ps"] == pytest.approx(sp["threshold_s"][0] * 1e12, rel=1e-12)
+    assert names["worst_threshold_ps"] == pytest.approx(2.5, abs=1e-9)
+    assert names["worst_threshold_seed"] == 2
+    # threshold - offset: nom 1.0 - 0.0, s1 3.0 - 0.2, s2 -1.5 - (-0.4): +1.8 and -2.1 ps
+    assert names["nom_early_minus_balance_ps"] == pytest.approx(1.0, abs=1e-9)
+    assert names["worst_early_minus_balance_ps"] == pytest.approx(2.1, abs=1e-9)
+    assert names["sigma_early_minus_balance_ps"] == pytest.approx(
+        math.sqrt((1.8 ** 2 + 2.1 ** 2) / 2), rel=1e-9)
+
+
+@pytest.mark.parametrize("values, nominal", [({}, 0.0), ({"s1": float("nan")}, 0.0),
+                                             ({"s1": 1.0}, float("inf"))])
+def test_spread_garbled_fails(values, nominal):
+    with pytest.raises(ValueError):
+        mm.spread(values, nominal)
