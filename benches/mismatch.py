@@ -63,8 +63,10 @@ as the other benches include them):
                pfd offset: up width - dn width at zero advance (a line over the reads within
                LOCK_FIT_S of it), the PFD's own up/down offset at its outputs (+: up pulses longer
                than the phase error says); lock: the advance where the charge a cycle is zero,
-               from a line fitted to the charges on the lock's side of the kink at minus the
-               PFD offset (slope -i_dn where fb leads, -i_up where it lags), extended when a
+               from a line fitted to the charges on the lock's side of the kink, the advance
+               where the up and dn pulses are equally wide (equal_width_advance: the zero of the
+               pfd offset's line, about plus the PFD offset, as up width - dn width falls one to
+               one with the advance) (slope -i_dn where fb leads, -i_up where it lags), extended when a
                die's up/down mismatch puts its lock beyond the reads (lock_advance); cycles
                before LOCK_FIRST_CYCLE are left out of the lock fit, and a fit read further than
                LOCK_RESIDUAL_MAX from its line (a pump not settled) fails the bench. When run 0's reads do not hold the lock with 3
@@ -637,7 +639,7 @@ def lock_advance(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
     """The fb advance where the charge a cycle crosses zero, from (advance, early, charge, ...)
     reads. The charge is a line of slope -i_dn where fb leads (the dn pulse grows) and -i_up where
     it lags, with the kink at KINK, the advance at which the up and dn pulses are equally wide
-    (minus the PFD's own offset, pfd_offset). The crossing is first placed by the two reads
+    (equal_width_advance). The crossing is first placed by the two reads
     either side of it (or, when every charge has one sign, the lock lies beyond the reads on the
     side that sign says); then a line is fitted to the reads on the lock's side of the kink (more
     than MARGIN from it, within FIT of the crossing, all reads of that side when it is beyond
@@ -689,7 +691,7 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
         adv = advances(reads, n)
         adv = [adv[i] for i in perm]
         if runs:
-            adv += lock_points(fit, -pfd_offset(reads))   # last: inside the lock fit's cycles
+            adv += lock_points(fit, equal_width_advance(reads))   # last: inside the lock fit's cycles
         name = "mm_early_%s_%d" % (tag, runs)
         deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag], {tag: adv}, code)
         spice.run(folder, name, deck)
@@ -712,14 +714,14 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
 def early_figures(reads, fit):
     """A die's figures from its pooled reads and the lock fit's reads: {"threshold_s" (the
     middle of the bracket), "resolution_s" (its width), "lock_s" (lock_advance with the kink at
-    minus the PFD offset), "pfd_offset_s"}."""
+    the advance of equal up and dn widths, equal_width_advance), "pfd_offset_s"}."""
     b = bracket(reads)
     if b[0] == "none":
         raise spice.SimulationError("early did not flip (its threshold lies %s the reads)" % b[1])
     hi0, lo1 = b
     off = pfd_offset(reads)
     return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
-            "lock_s": lock_advance(fit, kink=-off), "pfd_offset_s": off}
+            "lock_s": lock_advance(fit, kink=equal_width_advance(reads)), "pfd_offset_s": off}
 
 
 def lock_points(fit, kink, pad=LOCK_PAD_S):
@@ -761,6 +763,21 @@ def pfd_offset(reads, fit=LOCK_FIT_S):
     """The PFD's own up/down offset (s): up width - dn width at zero phase error, from a line
     fitted to (advance, up width - dn width) of the reads within FIT of zero advance (at least
     3)."""
+    return _width_line(reads, fit)[1]
+
+
+def equal_width_advance(reads, fit=LOCK_FIT_S):
+    """The fb advance (s) at which the up and dn pulses are equally wide, the kink of the charge
+    against the advance: the zero of pfd_offset's line, -w0 / g. up width - dn width falls about
+    one to one as fb comes earlier (the dn pulse starts earlier), so this is about plus the PFD
+    offset."""
+    g, w0 = _width_line(reads, fit)
+    return float(-w0 / g)
+
+
+def _width_line(reads, fit):
+    """(slope, value at zero advance) of the line of up width - dn width against the advance over
+    the reads within FIT of zero advance (at least 3; the slope must be negative)."""
     a = np.array([r[0] for r in reads])
     w = np.array([r[3] for r in reads])
     m = np.abs(a) <= fit
@@ -770,7 +787,7 @@ def pfd_offset(reads, fit=LOCK_FIT_S):
     g, w0 = np.polyfit(a[m], w[m], 1)
     if not g < 0:
         raise spice.SimulationError("up width - dn width does not fall as fb comes earlier")
-    return float(w0)
+    return float(g), float(w0)
 
 
 def advances(reads, n):

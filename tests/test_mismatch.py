@@ -375,3 +375,43 @@ def test_spread_of_summarise():
 def test_spread_garbled_fails(values, nominal):
     with pytest.raises(ValueError):
         mm.spread(values, nominal)
+
+
+def _kinked_reads(kink, lock, i_up=60e-6, i_dn=40e-6, advances=np.arange(-8, 8.1, 1) * 1e-12):
+    """Reads whose up and dn pulses are equally wide at KINK (up width - dn width = kink - a), so
+    that the charge a cycle bends there: slope -i_dn above it (fb leads, dn the longer pulse),
+    -i_up below it; zero at LOCK, below the kink."""
+    assert lock < kink
+    out = []
+    for a in advances:
+        q = -i_up * (a - lock) if a < kink else -i_up * (kink - lock) - i_dn * (a - kink)
+        out.append((float(a), a > -0.5e-12, float(q), float(kink - a)))
+    return out
+
+
+def test_equal_width_advance_is_plus_the_offset():
+    """The kink lies where up width - dn width is zero: at +3 ps when up pulses are 3 ps longer
+    at zero advance (the PFD offset +3 ps), not at -3 ps."""
+    r = _kinked_reads(3e-12, 2e-12)
+    assert mm.pfd_offset(r) * 1e12 == pytest.approx(3.0, abs=1e-9)
+    assert mm.equal_width_advance(r) * 1e12 == pytest.approx(3.0, abs=1e-9)
+    r2 = [(a, e, q, 2.0 * w) for a, e, q, w in r]        # widths falling 2:1: the zero stays
+    assert mm.equal_width_advance(r2) * 1e12 == pytest.approx(3.0, abs=1e-9)
+
+
+def test_early_figures_lock_fit_takes_the_kinks_side():
+    """With unequal currents the lock fit must take only the reads below the kink (+3 ps): then
+    the lock is 2 ps exactly; with the kink put at -3 ps the fit takes reads of both slopes and
+    the lock moves."""
+    r = _kinked_reads(3e-12, 2e-12)
+    assert mm.early_figures(r, r)["lock_s"] * 1e12 == pytest.approx(2.0, abs=1e-6)
+    wrong = mm.lock_advance(r, kink=-3e-12)
+    assert abs(wrong * 1e12 - 2.0) > 1e-3
+
+
+def test_equal_width_advance_garbled_fails():
+    r = _kinked_reads(3e-12, 2e-12)
+    with pytest.raises(spice.SimulationError):
+        mm.equal_width_advance([(a, e, q, -w) for a, e, q, w in r])    # widths rise: garbled
+    with pytest.raises(spice.SimulationError):
+        mm.equal_width_advance(r[:2])
