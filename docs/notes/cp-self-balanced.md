@@ -1,0 +1,113 @@
+# Charge pump: self-balanced current steering (per-fin mismatch)
+
+**Not adopted yet.** The pump below, with its ports, bench changes and rows, is kept as a study
+patch, docs/studies/cp-self-balanced.patch (against commit bd59a5f); circuits/cp.sp is still the
+replica-bias pump. Why: on drawn dies its balance loop is not settled when bench mismatch's
+early runs start (24 ns after the supply), so their lock fit fails, and bench model, which
+measures the same dies through benches/mismatch.py measure for its trim rows, would stop on it.
+In a run of bench mismatch on a merge of this pump with the resized PFD
+(`signoff sim signoff/rudi.toml blocks mismatch --corner tt,ss_hot,ff_cold`, not committed)
+bench blocks met every row at the three corners (cp_mismatch_pct at most 0.438 %, pulses 27.59
+to 45.69 ps), and bench mismatch stopped at all three: tt and ff_cold on "the charge does not
+fall as fb comes earlier", ss_hot on "a cycle's charge lies 0.114 fC off the line of the lock
+fit (at -3.59 ps): not a settled pump". Its reads at tt (a scratch script over the run's tables,
+not committed): the nominal die's charge a cycle follows its advance (0.479 fC at -6.01 ps to
+-0.220 fC at +6.01 ps), but seed 3's falls by about 0.1 fC a cycle whatever the advance (0.518,
+0.424, 0.317, 0.134, 0.066, -0.076 fC over run 0's six cycles at +6.01, -1.21, -6.00, +3.60,
+-3.60, +1.21 ps), as does seed 2's; the output's current between the pulses moves by a few nA
+only (seed 2: +3.4 to -5.7 nA), so it is the pulses' charge that drifts: up and dn still moving
+against each other 24 to 50 ns after the supply on those dies. Not yet: the balance loop's
+settling from the supply measured on the drawn dies, and a start (presets of pb and xj from the
+DC deck's idle copy, a later first edge, or a faster loop) that lets the benches read settled
+dies; then bench model and the loop bench with the pump.
+
+## Cause
+
+Under the specification's mismatch, read per fin (delvtrand sigma 20 mV / sqrt(fins) an
+instance; longer gates not credited), the pump of commit bb7427e lost its up/down balance:
+bench mismatch (8 fixed seeds, per-fin draws on the pump, its bias cell and the PFD) gave
+up/down up to +40.3 % at tt (seed 2), 21.1 % at ss_hot and 55.5 % at ff_cold, and lock points
+up to 24.1 / 13.4 / 36.8 ps from early's threshold. Its up/down was (mnr/mnsrc)(mpsrc/mpr):
+four independent mirror devices in weak inversion (gm/Id 17.2 / 13.1 / 20.2 /V), the
+quarter-scale replica alone giving 18 of the 21 % sigma at tt; its replica loop cancels only the
+systematic part. With the current fixed near 54 uA by the filter, matching by area alone would
+need about 10^4 fins a device.
+
+## Fix
+
+circuits/cp.sp is now a self-balanced pump: the drains of the idle steering switches (mpupb and
+mndnb) join at a node xj (4 pF, half to each rail), so that idle the pmos and nmos currents run
+in series through it; an amplifier (pair xj / vctrl) sets the pmos sources' gate pb so that the
+idle current through xj is zero and xj sits at vctrl. The replica is gone. What is left of the
+balance is the amplifier's offset (xj - vctrl) through the sources' output conductance, and the
+differences between the idle and pulsing paths. A 6-bit trim bal0..bal5 (mid code 32) acts on
+the up current alone (add segments idle into vss, a subtract segment up into vss), which the
+balance loop does not see and cannot undo.
+
+## Attempts (each a schematic run named; study decks in the run folders, not committed)
+
+1. Amplifier of the old design (rvt pair, lvt load) scaled to 256 / 192 fins, 1 uA tail, DC
+   study of 8 seeds with the up pump's pb held at an idle copy's: ss_hot worst 5.75 % over the
+   range, nominal -2.8 % at 0.50 V with xj 25 mV below vctrl: the 192-fin lvt load at 2.5 nA a
+   fin was in its leakage at ss_hot. Fix: an rvt load (about 0.12 V above slvt at the same
+   density) at 5 nA a fin, an lvt pair, 4 uA tail: xj within about 2 mV of vctrl at every
+   corner.
+2. The trim's idle path had one more device (its static pass device) than its up path: ff_cold
+   nominal +1.4 % at 0.20 V. Dummies (same pmos, gate vss) in the paths with fewer devices:
+   still +1.66 %. The cause was elsewhere: the pmos switches' gate nets. The NOR gate's 2-fin
+   pull-down held upg (idle) 23 mV up at ff_cold (the switches' gate current), against upbg's
+   6 mV (up), so at vctrl 0.20 V, where the pmos switch has little gate drive, its drop
+   differed by 14 mV between idle and up and the sources' drain with it (+1.6 % of current).
+   Fix: upg's pull-down 8 fins (9.1 / 9.5 mV): nominal 0.24 %.
+3. First transient (blocks pfd_cp runs, ccomp 100 fF on pb, 1 pF on xj, no zero): the loop
+   rang with a 16 ns period, 5 fC a cycle into the filter at zero phase error. The loop has two
+   integrators (pb on ccomp, xj on its capacitor): fix, rz 22 kohm in series with ccomp
+   (300 fF), xj 4 pF.
+4. Then it settled only by about the 5th cycle from the supply: pb started at vdd (ccomp to
+   vdd) and xj at vss, and the first pulse after en (13 ns) missed the settled charge by 55 to
+   130 %. Fix: both capacitors split between the rails in the ratio of their working levels
+   (ccomp 237 / 63 fF, pb near 0.79 vdd; xj 2 / 2 pF, vdd/2), so that the supply's ramp starts
+   them near their levels: settled by the 2nd cycle.
+5. Steering gates: the pmos switches' gate nets carry the trim switches too (15 fins against
+   8). NAND and NOR twice as strong (commit 510ff70) put the zero-error charge at +0.025 fC
+   (tt) but loaded the PFD's up and upb: early's threshold moved from -1.20 to -2.85 ps at
+   ss_hot and to about -1.8 ps at tt and ff_cold, where the blocks bench's early search failed
+   ("early does not flip between -6.36 and -1.82 ps": its first measured cycle read 1 at
+   -1.82 ps, the later ones 0). Fix (commit 6d64243): the PFD-facing inputs back to their
+   sizes, the charge set with the pon-side devices only (mua4 8, mda1 16, mdb4 8): early's
+   threshold -0.784 / -0.372 ps at tt / ff_cold (today's), +0.055 fC at tt (own transient).
+
+## Figures (schematic)
+
+Old structure (commit bb7427e, bench mismatch): worst up/down 40.3 / 21.1 / 55.5 % (tt /
+ss_hot / ff_cold), lock point up to 24.1 / 13.4 / 36.8 ps from early's threshold.
+
+New structure, bench mismatch's DC deck (8 seeds, the loop's code, before any trim) on commit
+510ff70 (`signoff sim signoff/rudi.toml mismatch --corner C`; its early runs were stopped to
+free the cores for the loop bench, so only its DC part ran): worst up/down at 0.375 V 0.67 /
+0.75 / 0.81 %, over 0.20..0.50 V 1.63 / 1.29 / 2.24 %; the seeds' pump current runs from 10.7 to
+80.5 uA (tt), 23.4 to 77.1 (ss_hot) and 8.2 to 94.9 uA (ff_cold), set mostly by the bias cell's
+draws (not changed here).
+
+Bench blocks on commit 510ff70 (tt / ss_hot / ff_cold): cp_mismatch_pct codes 0..3 at most
+0.280 / 0.322 / 0.438 %; code 1 up 54.02 / 59.89 / 58.12 uA at 0.35 V; the trim's reach at code 1
+and 0.375 V -14.96 / +14.65 % at codes 0 / 63 (tt; the other corners within 0.06 %), 0.470 % a
+code on average, 0.29 to 0.45 % next to the mid code; hold level 0.357 / 0.339 / 0.376 V;
+pfd_q0_fc +0.025 / -0.033 / +0.062 fC; pulse 40.7 / 54.4 / 32.0 ps (shortest 40.0 / 53.2 /
+31.5); the early search failed at tt and ff_cold (attempt 5). Commit 6d64243 changes the
+steering gates only; on it the loop bench's own pump deck (benches/loop.py pump_deck, the blocks
+bench's balanced_pumps, code 1, vctrl 0.15..0.55 V in 50 mV steps, run of
+`signoff sim signoff/rudi.toml loop --corner tt,ss_hot,ff_cold`) gives up/down at most
++0.229 % over 0.20..0.50 V at tt and +0.368 % at ff_cold (54.02 / 58.12 uA at 0.35 V): the
+weaker upg pull-down (mub3 2 fins) did not bring back the 0.20 V shift of attempt 2. Its
+blocks and mismatch benches were not rerun before the loop bench took the cores.
+
+## Not met: the first pulse at a steady one-sided error
+
+cp_first_pulse_pct_p100 (first pulse after en against the settled ones, +100 ps): +2.3 / -6.1 /
++5.1 % (commit 510ff70), against about 0.1 % before. The balance loop holds the mean current
+through xj at zero: under a steady one-sided error of t_e a cycle (T = 4 ns) the pmos current
+settles at In T / (T - t_e), 2.5 % above In for 100 ps, so the settled pulses at +100 ps carry
+more than the first; the loop's own response over the cycles adds to it. At zero error (lock)
+the up and dn pulses overlap and there is no such shift. Not tried: a slower loop, or a second
+joined node per side.
