@@ -673,9 +673,36 @@ def filter_save(p):
     return [q % b for b in p["filters"] for q in ("xrudi.ib_%s", "xrudi.x%s.ibf")]
 
 
-def run_pass(folder, name, deck, tstop_ns):
-    steps = tstop_ns * 1e-9 / spice.spice_number(MAX_STEP)
-    log = spice.run(folder, name, deck, max_points=int(POINTS_PER_MAX_STEP * steps) + 20000)
+# The one rerun of a macro pass that stopped with 'timestep too small' at MAX_STEP: the same deck
+# at this maximum step, as NAME + '_fine' (it writes the same data file). In the clean-clone CI
+# run of commit 4c4b9bc (the resized PFD) pass 1 at ff_cold stopped at 1.43276 ns at 3 ps ("cause
+# unrecorded"); the same deck ran through at 2.5 ps (docs/notes/loop-pass-rerun.md).
+PASS_STEP_RETRY = "2.5p"
+
+
+def run_pass(folder, name, deck, tstop_ns, run=None):
+    """Run a macro pass (its deck's transient at MAX_STEP) and return its time points (None when
+    the log does not give them). If it stops with 'timestep too small', run it once more at
+    PASS_STEP_RETRY, as NAME + '_fine', and print so ("NAME_max_step = ..."); any other failure,
+    or a stop of the rerun too, raises SimulationError. run: spice.run's stand-in (tests)."""
+    run = spice.run if run is None else run
+
+    def go(nm, text, step):
+        steps = tstop_ns * 1e-9 / spice.spice_number(step)
+        return run(folder, nm, text, max_points=int(POINTS_PER_MAX_STEP * steps) + 20000)
+
+    tran = ".tran 1p %gn 0 %s" % (tstop_ns, MAX_STEP)
+    if deck.count(tran) != 1:
+        raise spice.SimulationError("%s: the deck has no single '%s' line" % (name, tran))
+    try:
+        log = go(name, deck, MAX_STEP)
+    except spice.SimulationError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        print("%s_max_step = %s (rerun: 'timestep too small' at %s)" % (
+            name, PASS_STEP_RETRY, MAX_STEP))
+        fine = deck.replace(tran, ".tran 1p %gn 0 %s" % (tstop_ns, PASS_STEP_RETRY))
+        log = go(name + "_fine", fine, PASS_STEP_RETRY)
     m = re.search(r"time_points = (\d+)", log)
     return int(m.group(1)) if m else None
 
