@@ -675,8 +675,9 @@ def filter_save(p):
 
 # The one rerun of a macro pass that stopped with 'timestep too small' at MAX_STEP: the same deck
 # at this maximum step, as NAME + '_fine' (it writes the same data file). In the clean-clone CI
-# run of commit 4c4b9bc (the resized PFD) pass 1 at ff_cold stopped at 1.43276 ns at 3 ps ("cause
-# unrecorded"); the same deck ran through at 2.5 ps (docs/notes/loop-pass-rerun.md).
+# run of commit 4c4b9bc (with a resized PFD, since taken back out) pass 1 at ff_cold stopped at
+# 1.43276 ns at 3 ps ("cause unrecorded"); the same deck ran through at 2.5 ps, though that
+# design's pass 2 stopped at 2.5 ps too (docs/notes/loop-pass-rerun.md).
 PASS_STEP_RETRY = "2.5p"
 
 

@@ -14,3 +14,10 @@
   docs/notes/vco-kick-step.md, is the same rule). The step-count guard follows the step. A
   rerun of pass 2 costs about 1.2 times a pass at 3 ps on top of the failed part, against the
   bench's 50 minutes. Tests: tests/test_loop_pass_rerun.py.
+- Result with the resized PFD (`signoff sim signoff/rudi.toml loop --corner ff_cold`, commit
+  47e9f36): pass 1 stopped at 3 ps and ran through at 2.5 ps (pass1_max_step = 2.5p, 15 379 time
+  points, 3.58236 GHz), but pass 2 stopped at 20.474 ns at 3 ps and again at 23.833 ns at 2.5 ps,
+  so the bench failed. The resized PFD was taken back out of the product for it
+  (docs/notes/pfd-mismatch.md); with the PFD before, the loop bench ran its passes at 3 ps at the
+  three corners in the CI run after commit bd59a5f. The rerun stays: it costs nothing where a
+  pass runs through, and it is the same rule as the VCO kick deck's.
