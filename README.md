@@ -86,6 +86,21 @@ ff_cold), but from a 52 ps aim tt and ss_hot started at 43.2 and 44.3 ps, under 
 is now 60 ps (docs/notes/loop-start-aim.md; signoff/pending, loop_start_aim). It has not been run
 under two cores (signoff/pending, ci_cpu_time).
 
+The CI run on commit bd59a5f (the circuits of the table's run, the loop's start aimed at 60 ps)
+passed in 4 294 s; its figures were not kept. The clean-clone CI run of commit 4c4b9bc
+(env HOME= CI=true bash .ci/run, 8 cores; 80.9 minutes of wall time and 464 CPU-minutes, 27 514 s
+user + 356 s system; 779 tests passed and the two listed misses xfailed; the four faults caught
+in 1 078 s) held a resized PFD, since taken back out (docs/notes/pfd-mismatch.md): it ended
+SIGNOFF FAIL, as bench loop stopped at ff_cold in pass 1 on 'timestep too small', while every
+other row with a figure was met (34 of its 37 items; the loop at tt 12.563 ps, 30.764 ppm,
+12.14 % from a 51.16 ps start in 40.7 minutes, at ss_hot 5.721 ps, 40.611 ppm, 8.24 % from
+52.28 ps in 37.0 minutes; bench model took 26.2 / 25.8 / 29.6 minutes of its 30). Its circuits
+are not the product's, so the table above stays that of 3c4ab0c. A pass that stops so is now run
+once more at 2.5 ps (benches/loop.py run_pass, docs/notes/loop-pass-rerun.md). The self-balanced
+pump, the bias cell for per-fin mismatch and the resized PFD are kept as study patches in
+docs/studies/ (cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), each with its
+note and its row on signoff/pending (trim_mismatch, bias_mismatch, pfd_mismatch).
+
 The run before, the clean-clone CI run of cd14872 (SIGNOFF OPEN, phase_spacing its only failed
 row, then 14.45 / 14.96 / 15.27 degrees with one 20 mV sigma an instance; the four faults caught
 in 683 s; 80.2 minutes and 419 CPU-minutes, 688 tests), gave the loop rows tt 6.531 ps,
