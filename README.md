@@ -95,7 +95,9 @@ SIGNOFF FAIL, as bench loop stopped at ff_cold in pass 1 on 'timestep too small'
 other row with a figure was met (34 of its 37 items; the loop at tt 12.563 ps, 30.764 ppm,
 12.14 % from a 51.16 ps start in 40.7 minutes, at ss_hot 5.721 ps, 40.611 ppm, 8.24 % from
 52.28 ps in 37.0 minutes; bench model took 26.2 / 25.8 / 29.6 minutes of its 30). Its circuits
-are not the product's, so the table above stays that of 3c4ab0c. A pass that stops so is now run
+are not the product's, so the table above stays that of 3c4ab0c. On the product's circuits bench loop
+alone at ff_cold (`signoff sim signoff/rudi.toml loop --corner ff_cold`, commit 993f18e) started
+at 60.15 ps and gave 11.028 ps, 55.485 ppm, 4.26 % in 41.58 minutes of its 50. A pass that stops so is now run
 once more at 2.5 ps (benches/loop.py run_pass, docs/notes/loop-pass-rerun.md). The self-balanced
 pump, the bias cell for per-fin mismatch and the resized PFD are kept as study patches in
 docs/studies/ (cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), each with its
