@@ -103,8 +103,8 @@ row of the specification reads them):
   The spread over the seeds against the nominal die (spread: the rms of seed - nominal, and the
   largest |seed - nominal| with its seed): sigma_threshold_ps, worst_threshold_ps and its seed,
   sigma_pfd_offset_ps, worst_pfd_offset_shift_ps and its seed; nom_early_minus_balance_ps,
-  sigma_ and worst_early_minus_balance_ps: early's threshold - the PFD offset, the advance where
-  up and dn are equally wide (the PFD's own share of early - lock, without the pump's mismatch).
+  sigma_ and worst_early_minus_balance_ps: early's threshold - the advance where up and dn are
+  equally wide (balance_s, about plus the PFD offset) (the PFD's own share of early - lock, without the pump's mismatch).
   cpu_minutes (the ngspice CPU of the bench's runs), bench_minutes (wall).
   A note compares the nominal die with the committed parameter file model/params/CORNER.json
   (the model bench's figures; a note only).
@@ -714,14 +714,17 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
 def early_figures(reads, fit):
     """A die's figures from its pooled reads and the lock fit's reads: {"threshold_s" (the
     middle of the bracket), "resolution_s" (its width), "lock_s" (lock_advance with the kink at
-    the advance of equal up and dn widths, equal_width_advance), "pfd_offset_s"}."""
+    the advance of equal up and dn widths), "pfd_offset_s", "balance_s" (that advance, the zero of
+    the width line whose value at zero advance is the PFD offset: equal_width_advance)}."""
     b = bracket(reads)
     if b[0] == "none":
         raise spice.SimulationError("early did not flip (its threshold lies %s the reads)" % b[1])
     hi0, lo1 = b
-    off = pfd_offset(reads)
+    g, off = _width_line(reads, LOCK_FIT_S)
+    balance = float(-off / g)
     return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
-            "lock_s": lock_advance(fit, kink=equal_width_advance(reads)), "pfd_offset_s": off}
+            "lock_s": lock_advance(fit, kink=balance), "pfd_offset_s": off,
+            "balance_s": balance}
 
 
 def lock_points(fit, kink, pad=LOCK_PAD_S):
@@ -849,7 +852,8 @@ def measure(c, netlist_path, folder, seeds=SEEDS, codes=None, workers=EARLY_WORK
     res["early_code"] = codes[0]
     for t, e in early.items():
         d = res["dies"][t]
-        d.update({k: e[k] for k in ("threshold_s", "resolution_s", "lock_s", "pfd_offset_s")})
+        d.update({k: e[k] for k in ("threshold_s", "resolution_s", "lock_s", "pfd_offset_s",
+                                    "balance_s")})
         d["early_minus_lock_s"] = e["threshold_s"] - e["lock_s"]
     res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
                        for lg in folder.glob("mm_*.log"))
@@ -892,9 +896,9 @@ def summarise(res):
     }
     for d in res["dies"].values():
         # the PFD's own share of early - lock: early's threshold against the advance where up and
-        # dn are equally wide (the PFD offset, as up - dn falls by one ps a ps of advance), what
-        # early - lock is with a matched pump and no charge of its own at zero error
-        d["early_minus_balance_s"] = d["threshold_s"] - d["pfd_offset_s"]
+        # dn are equally wide (balance_s, the lock fit's kink), what early - lock is with a
+        # matched pump and no charge of its own at zero error
+        d["early_minus_balance_s"] = d["threshold_s"] - d["balance_s"]
     res["spread"] = {k: spread({t: d[k] for t, d in seeds.items()}, nom[k])
                      for k in ("threshold_s", "pfd_offset_s", "early_minus_balance_s")}
     return res

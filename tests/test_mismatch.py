@@ -262,14 +262,16 @@ def test_early_figures_known_answer():
         mm.early_figures([(x[0], False) + x[2:] for x in r], r)    # early never flips
 
 
-def _die(seed, up, dn, threshold_ps, lock_ps, pfd_ps=0.0):
-    """A die of the summary's input: currents up(v), dn(v) in uA on the bench's grid, code 1."""
+def _die(seed, up, dn, threshold_ps, lock_ps, pfd_ps=0.0, balance_ps=None):
+    """A die of the summary's input: currents up(v), dn(v) in uA on the bench's grid, code 1;
+    the advance of equal widths at the PFD offset unless BALANCE_PS is given."""
     vs = mm.CP_VCTRL_V
     return {"seed": seed, "i_up_a": {1: [up(v) * 1e-6 for v in vs]},
             "i_dn_a": {1: [dn(v) * 1e-6 for v in vs]},
             "threshold_s": threshold_ps * 1e-12, "lock_s": lock_ps * 1e-12,
             "early_minus_lock_s": (threshold_ps - lock_ps) * 1e-12,
-            "pfd_offset_s": pfd_ps * 1e-12, "resolution_s": 0.1e-12}
+            "pfd_offset_s": pfd_ps * 1e-12, "resolution_s": 0.1e-12,
+            "balance_s": (pfd_ps if balance_ps is None else balance_ps) * 1e-12}
 
 
 def _res(order=1):
@@ -415,3 +417,21 @@ def test_equal_width_advance_garbled_fails():
         mm.equal_width_advance([(a, e, q, -w) for a, e, q, w in r])    # widths rise: garbled
     with pytest.raises(spice.SimulationError):
         mm.equal_width_advance(r[:2])
+
+
+def test_early_figures_balance_is_the_width_lines_zero():
+    """Widths falling 2:1 with the advance (up - dn = 2 (3 ps - a)): the PFD offset (the value at
+    zero advance) is 6 ps, the advance of equal widths 3 ps; the lock fit's kink and balance_s
+    take the 3 ps."""
+    r = [(a, e, q, 2.0 * w) for a, e, q, w in _kinked_reads(3e-12, 2e-12)]
+    e = mm.early_figures(r, r)
+    assert e["pfd_offset_s"] * 1e12 == pytest.approx(6.0, abs=1e-9)
+    assert e["balance_s"] * 1e12 == pytest.approx(3.0, abs=1e-9)
+    assert e["lock_s"] * 1e12 == pytest.approx(2.0, abs=1e-6)
+
+
+def test_early_minus_balance_takes_balance_not_offset():
+    res = _res(1)
+    res["dies"]["s1"]["balance_s"] = 1.0e-12          # offset 0.2 ps, equal widths at 1.0 ps
+    out = mm.summarise(res)
+    assert out["dies"]["s1"]["early_minus_balance_s"] * 1e12 == pytest.approx(2.0, abs=1e-9)
