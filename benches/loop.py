@@ -1132,7 +1132,7 @@ def main():
     t_start = time.time()
     # the longest chain of a signoff run: its runs take the next free ngspice slot before the
     # other benches' (benches/spice.py _Slot)
-    spice.set_priority(True)
+    spice.set_priority(spice.PRIORITY_LOOP)
     c = spice.corner()
     folder = c["dir"]
     folder.mkdir(parents=True, exist_ok=True)

@@ -27,6 +27,8 @@ Run by signoff as a command bench (every block in `cell`):
                                  at a time (op_workers=1) in the bench's pool of four.
      noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
      noise_dtc.dtc_noise         DTC edge noise
+   Every ngspice run of the bench waits for a slot at the model's level (spice.PRIORITY_MODEL:
+   after the loop bench's runs, before the block benches'; docs/notes/slot-order.md).
    Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
    bench's run. The pump noise takes the pulse width that pfd_pulse measured (cp_noise pulse_s).
    After them the bench prints the ngspice CPU of its runs by part (cpu_by_part, read from the
@@ -477,6 +479,10 @@ def main():
                   "are written at the corner's wire loads only" % c["wires"])
             return 1
         fn = functions()
+        # every ngspice run of this bench (the block functions it calls and the mismatch dies
+        # included) goes before the block benches' runs for a slot, after the loop bench's
+        # (benches/spice.py PRIORITY_MODEL; docs/notes/slot-order.md)
+        spice.set_priority(spice.PRIORITY_MODEL)
         folder = c["dir"]
         folder.mkdir(parents=True, exist_ok=True)
         # the mismatch dies (benches/mismatch.py measure): this run's own, in its own folder,

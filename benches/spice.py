@@ -211,6 +211,32 @@ def run_folder(signoff_dir=None, own=None):
     return pathlib.Path(own).resolve()
 
 
+# Slot priority levels: a waiting run of a higher level goes before every run of a lower level;
+# within a level the runs go in the order in which they began to wait (near first come, first
+# served: the cores() earliest waiters of the level try for each free slot). PRIORITY_LOOP: the
+# loop bench's runs (its closed-loop pass is CI's longest chain and the last to end);
+# PRIORITY_MODEL: the model bench's (the next longest chain: its block runs feed the loop model's
+# rows, and in the clean-clone CI run of commit d3b7df0 it did not end inside its 30 minutes at tt,
+# its runs having waited for slots behind the block benches': the band that the VCO noise point
+# needed waited 14.5 minutes for one in the CI run of commit 4c4b9bc, docs/notes/slot-order.md).
+PRIORITY_NONE = 0
+PRIORITY_MODEL = 1
+PRIORITY_LOOP = 2
+
+
+def priority_level(priority):
+    """The slot level of a run's priority: True is the loop's (PRIORITY_LOOP), False or None no
+    priority, an int that level. Raises ValueError for anything else."""
+    if priority is True:
+        return PRIORITY_LOOP
+    if priority is None or priority is False:
+        return PRIORITY_NONE
+    if isinstance(priority, int) and PRIORITY_NONE <= priority <= PRIORITY_LOOP:
+        return priority
+    raise ValueError("slot priority %r: not True, False, None or a level %d..%d" % (
+        priority, PRIORITY_NONE, PRIORITY_LOOP))
+
+
 class _Slot:
     """One of cores() ngspice slots of a run: an flock on a file in the run's own build folder
     (run_folder: the signoff run's folder, shared by every bench of that run and its faults'
@@ -219,17 +245,21 @@ class _Slot:
     waits on the ngspice of another copy of the project or of another run. The lock goes with the
     process, so a bench that dies frees its slot.
 
-    priority: a run that the others let go first (the loop bench's runs: its passes are the
-    longest chain of CI, and a wait for a slot adds to that bench's time against its limit). While
-    it waits it keeps a marker file (prio.PID.THREAD) in the folder, and a run without priority
-    takes no free slot while a live marker is there; markers of processes that are gone are
-    removed.
+    priority: the run's level (priority_level: True is the loop's). While a run waits it keeps a
+    marker file, wait.LEVEL.ARRIVAL.PID.THREAD (ARRIVAL: time.time_ns() when it began to wait),
+    in the folder. A run tries for a free slot only when no live marker has a higher level and
+    fewer than cores() live markers of its own level arrived before it; markers of processes that
+    are gone, and garbled ones, are removed. Without the order, slots went to whichever waiter
+    polled first: a run could wait behind dozens of later ones.
 
     where: the bench's own folder (run() passes its run folder), used outside signoff."""
 
+    POLL_S = 0.2
+
     def __init__(self, priority=False, where=None):
         self.fd = None
-        self.priority = priority
+        self.level = priority_level(priority)
+        self.priority = self.level > PRIORITY_NONE
         self.where = where
 
     @staticmethod
@@ -240,31 +270,56 @@ class _Slot:
         return f
 
     @staticmethod
-    def priority_waiting(folder):
-        """True when a live process waits for a slot with priority (stale markers removed)."""
-        for m in folder.glob("prio.*"):
+    def waiters(folder):
+        """The live waiting runs' markers as (level, arrival, name), removing those of processes
+        that are gone and any marker whose name does not parse."""
+        out = []
+        for m in folder.glob("wait.*"):
+            parts = m.name.split(".")
             try:
-                pid = int(m.name.split(".")[1])
+                if len(parts) != 5:
+                    raise ValueError(m.name)
+                level, arrival, pid = int(parts[1]), int(parts[2]), int(parts[3])
+                int(parts[4])
                 os.kill(pid, 0)
-                return True
             except ProcessLookupError:
                 m.unlink(missing_ok=True)
-            except (ValueError, IndexError):
+                continue
+            except ValueError:
                 m.unlink(missing_ok=True)
+                continue
             except PermissionError:
-                return True
-        return False
+                pass                           # another user's live process: it waits
+            out.append((level, arrival, m.name))
+        return out
+
+    @classmethod
+    def priority_waiting(cls, folder, level=PRIORITY_NONE):
+        """True when a live run of a level above LEVEL waits for a slot (stale markers removed)."""
+        return any(lv > level for lv, _, _ in cls.waiters(folder))
+
+    def may_try(self, folder, me):
+        """Whether this waiter (its marker's (level, arrival, name)) may try for a free slot: no
+        live waiter of a higher level, and fewer than cores() of its level ahead of it."""
+        ahead = 0
+        for lv, arr, name in self.waiters(folder):
+            if lv > self.level:
+                return False
+            if lv == self.level and (arr, name) < (me[1], me[2]):
+                ahead += 1
+        return ahead < cores()
 
     def __enter__(self):
         folder = self.folder(self.where)
         n = cores()
-        marker = None
-        if self.priority:
-            marker = folder / ("prio.%d.%d" % (os.getpid(), threading.get_ident()))
-            marker.write_text("")
+        arrival = time.time_ns()
+        name = "wait.%d.%d.%d.%d" % (self.level, arrival, os.getpid(), threading.get_ident())
+        marker = folder / name
+        marker.write_text("")
+        me = (self.level, arrival, name)
         try:
             while True:
-                if self.priority or not self.priority_waiting(folder):
+                if self.may_try(folder, me):
                     for k in range(n):
                         fd = os.open(folder / ("slot%d" % k), os.O_RDWR | os.O_CREAT, 0o600)
                         try:
@@ -274,10 +329,9 @@ class _Slot:
                             continue
                         self.fd = fd
                         return self
-                time.sleep(0.2)
+                time.sleep(self.POLL_S)
         finally:
-            if marker is not None:
-                marker.unlink(missing_ok=True)
+            marker.unlink(missing_ok=True)
 
     def __exit__(self, *exc):
         fcntl.flock(self.fd, fcntl.LOCK_UN)
@@ -333,10 +387,10 @@ def guard_deck(deck, max_points):
     raise SimulationError("a step-count guard needs a .control block with a run command")
 
 
-_PRIORITY = [False]
+_PRIORITY = [PRIORITY_NONE]
 
 
-# The scheduling niceness of a run with priority: the loop bench's ngspice runs (its closed-loop
+# The scheduling niceness of a run at the loop's level (PRIORITY_LOOP): the loop bench's ngspice runs (its closed-loop
 # pass is CI's longest chain and the last to end) also go before the other benches' processes for
 # the CPU, not only for a slot. In the clean-clone CI run of commit 3c4ab0c (8 cores) the three
 # loop benches' pass 2 ran at about 75 % of a core beside the flow (8 threads), the logic bench
@@ -355,9 +409,11 @@ def _nice_priority():
 
 
 def set_priority(flag):
-    """Give every later run() of this process slot priority (or take it away): the loop bench
-    sets it for all its runs, the block functions of other benches that it calls included."""
-    _PRIORITY[0] = bool(flag)
+    """Give every later run() of this process slot priority (or take it away): FLAG is True (the
+    loop's level, PRIORITY_LOOP), False, or a level (priority_level). The loop bench sets
+    PRIORITY_LOOP and the model bench PRIORITY_MODEL for all their runs, the block functions of
+    other benches that they call included."""
+    _PRIORITY[0] = priority_level(flag)
 
 
 def run(folder, name, deck, max_points=None, priority=None):
@@ -370,9 +426,10 @@ def run(folder, name, deck, max_points=None, priority=None):
     .tran line (default_max_points), for decks with a .control block; 0: no guard (only for a
     deck with no transient). A run the guard stops fails.
     The run waits for one of its run's ngspice slots (_Slot, in the signoff run's folder, else
-    in FOLDER); priority: it goes before the
-    runs without it (None: as set_priority set it for the process; the loop bench's), for a slot
-    and, with its niceness lowered by PRIORITY_NICE's amount where allowed, for the CPU."""
+    in FOLDER); priority: its level (priority_level; None: as set_priority set it for the
+    process), before the runs of lower levels for a slot; at the loop's level (True,
+    PRIORITY_LOOP) also, with its niceness lowered by PRIORITY_NICE's amount where allowed, for
+    the CPU."""
     folder = pathlib.Path(folder)
     write_spiceinit(folder)
     if max_points is None:
@@ -383,12 +440,13 @@ def run(folder, name, deck, max_points=None, priority=None):
     path = folder / (name + ".sp")
     path.write_text(deck)
     log = folder / (name + ".log")
-    prio = _PRIORITY[0] if priority is None else priority
-    with _Slot(prio, folder), open(log, "w") as out:
+    level = priority_level(_PRIORITY[0] if priority is None else priority)
+    renice = level == PRIORITY_LOOP           # the CPU too: the loop's runs alone
+    with _Slot(level, folder), open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT,
-                                preexec_fn=_nice_priority if prio else None)
-        nice = os.getpriority(os.PRIO_PROCESS, proc.pid) if prio else None
+                                preexec_fn=_nice_priority if renice else None)
+        nice = os.getpriority(os.PRIO_PROCESS, proc.pid) if renice else None
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

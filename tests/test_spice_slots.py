@@ -63,36 +63,109 @@ def test_two_slots_never_three_runs(tmp_path, monkeypatch):
     assert peak[0] == 2
 
 
-def test_stale_marker_is_removed(one_slot):
-    folder = spice._Slot.folder()
-    # a process id that is not running: its marker must not hold the other runs back
+def _dead_pid():
     dead = 2 ** 22 + 12345
     while True:
         try:
             os.kill(dead, 0)
             dead += 1
         except ProcessLookupError:
-            break
-    (folder / ("prio.%d.1" % dead)).write_text("")
-    (folder / "prio.garbled").write_text("")
+            return dead
+
+
+def test_stale_marker_is_removed(one_slot):
+    folder = spice._Slot.folder()
+    # a process id that is not running: its marker must not hold the other runs back
+    dead = _dead_pid()
+    (folder / ("wait.2.1.%d.1" % dead)).write_text("")
+    (folder / "wait.garbled").write_text("")
+    (folder / ("wait.x.1.%d.1" % os.getpid())).write_text("")
     assert not spice._Slot.priority_waiting(folder)
-    assert list(folder.glob("prio.*")) == []
+    assert list(folder.glob("wait.*")) == []
     with spice._Slot():
         pass
 
 
 def test_live_marker_holds_plain_runs_back(one_slot):
     folder = spice._Slot.folder()
-    (folder / ("prio.%d.1" % os.getpid())).write_text("")
+    mark = folder / ("wait.%d.1.%d.1" % (spice.PRIORITY_LOOP, os.getpid()))
+    mark.write_text("")
     assert spice._Slot.priority_waiting(folder)
+    assert spice._Slot.priority_waiting(folder, spice.PRIORITY_MODEL)
+    assert not spice._Slot.priority_waiting(folder, spice.PRIORITY_LOOP)
     got = []
     t = threading.Thread(target=lambda: (spice._Slot().__enter__(), got.append(1)), daemon=True)
     t.start()
     time.sleep(0.6)
     assert got == []                          # still waiting behind the marker
-    (folder / ("prio.%d.1" % os.getpid())).unlink()
+    mark.unlink()
     t.join(3)
     assert got == [1]
+
+
+def test_three_levels_go_in_their_order(one_slot):
+    """One slot, held; a plain run, a model run and a loop run begin to wait in that order: they
+    get the slot loop, model, plain (and in the other arrival order the same)."""
+    for arrivals in (["plain", "model", "loop"], ["loop", "model", "plain"]):
+        order = []
+        holder = spice._Slot()
+        holder.__enter__()
+        level = {"plain": False, "model": spice.PRIORITY_MODEL, "loop": True}
+
+        def wait(tag):
+            with spice._Slot(level[tag]):
+                order.append(tag)
+                time.sleep(0.3)
+        th = []
+        for tag in arrivals:
+            th.append(threading.Thread(target=wait, args=(tag,)))
+            th[-1].start()
+            time.sleep(0.5)
+        holder.__exit__(None, None, None)
+        for t in th:
+            t.join(5)
+        assert order == ["loop", "model", "plain"], arrivals
+
+
+def test_a_level_goes_first_come_first_served(one_slot):
+    """One slot, held; five plain runs begin to wait 0.3 s apart: they get it in that order."""
+    order = []
+    holder = spice._Slot()
+    holder.__enter__()
+
+    def wait(tag):
+        with spice._Slot():
+            order.append(tag)
+            time.sleep(0.1)
+    th = []
+    for k in range(5):
+        th.append(threading.Thread(target=wait, args=(k,)))
+        th[-1].start()
+        time.sleep(0.3)
+    holder.__exit__(None, None, None)
+    for t in th:
+        t.join(5)
+    assert order == [0, 1, 2, 3, 4]
+
+
+def test_priority_levels():
+    assert spice.priority_level(True) == spice.PRIORITY_LOOP
+    assert spice.priority_level(False) == spice.PRIORITY_NONE
+    assert spice.priority_level(None) == spice.PRIORITY_NONE
+    assert spice.priority_level(spice.PRIORITY_MODEL) == 1
+    assert spice.PRIORITY_NONE < spice.PRIORITY_MODEL < spice.PRIORITY_LOOP
+    for bad in (3, -1, "2", 1.0):
+        with pytest.raises(ValueError):
+            spice.priority_level(bad)
+
+
+def test_the_model_and_loop_benches_set_their_levels():
+    # each bench's main sets its level for all its runs (read from the source: running either
+    # bench takes minutes of ngspice)
+    model = (ROOT / "benches" / "model.py").read_text()
+    loop = (ROOT / "benches" / "loop.py").read_text()
+    assert "spice.set_priority(spice.PRIORITY_MODEL)" in model
+    assert "spice.set_priority(spice.PRIORITY_LOOP)" in loop
 
 
 def _signoff_run(root, name):
