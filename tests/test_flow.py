@@ -92,8 +92,8 @@ def test_route_report_and_log_must_agree(drc, log):
 
 def test_power():
     p = flow.flow_power(text("finish_power.rpt"))
-    assert p["slow"] == pytest.approx(9.26e-4)
-    assert p["fast"] == pytest.approx(1.50e-3)
+    assert p["slow"] == pytest.approx(9.26e-4, rel=1e-6, abs=0)
+    assert p["fast"] == pytest.approx(1.50e-3, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edit", [

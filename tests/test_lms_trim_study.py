@@ -15,7 +15,8 @@ import lms_trim_study as st  # noqa: E402
 def test_up_current_and_threshold_moved():
     base = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
     p = st.load("tt", iup=0.10, thr_ps=-3.0)
-    assert p["cp"]["i_up_a"][1][4] == pytest.approx(base["cp"]["i_up_a"][1][4] * 1.10, rel=1e-12)
+    assert p["cp"]["i_up_a"][1][4] == pytest.approx(base["cp"]["i_up_a"][1][4] * 1.10,
+                                                    rel=1e-12, abs=0)
     assert p["cp"]["i_dn_a"] == base["cp"]["i_dn_a"]
     assert p["early"]["threshold_s"] == pytest.approx(base["early"]["threshold_s"] - 3e-12,
                                                       abs=1e-18)

@@ -78,7 +78,7 @@ def test_known_answer(offset_ps, ppm):
     assert r.phase_error_ps == pytest.approx(abs(offset_ps), rel=0.01)
     assert r.freq_error_ppm == pytest.approx(abs(ppm), rel=0.01)
     assert r.f_out_hz == pytest.approx(N_FRAC * FREF * (1 + ppm * 1e-6), rel=1e-9)
-    assert r.window_s == pytest.approx((ref[-51], ref[-1]))
+    assert r.window_s == pytest.approx((ref[-51], ref[-1]), rel=1e-12, abs=0)
 
 
 def test_fractional_count_matters():
@@ -235,7 +235,7 @@ def test_pair_edges_half_period_limit_both_sides():
             pair_edges(ref, ref + off, FREF)
     for off in (-1.99e-9, 1.99e-9):
         _, dt = pair_edges(ref, ref + off, FREF)
-        assert dt[0] == pytest.approx(-off, rel=1e-9)
+        assert dt[0] == pytest.approx(-off, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("fb", [[], [np.nan], [2e-9, 1e-9], [[1e-9]]])

@@ -217,7 +217,8 @@ def test_with_mismatch_scales_and_moves():
             "ratio": {1: {"up": [1.1] * n, "dn": [1.0] * n}},
             "early_minus_lock_shift_s": -0.5e-12}
     q = rows.with_mismatch(p, draw)
-    assert q["cp"]["i_up_a"][1] == pytest.approx([1.1 * x for x in p["cp"]["i_up_a"][1]], rel=1e-12)
+    assert q["cp"]["i_up_a"][1] == pytest.approx([1.1 * x for x in p["cp"]["i_up_a"][1]],
+                                                 rel=1e-12, abs=0)
     assert q["cp"]["i_dn_a"][1] == p["cp"]["i_dn_a"][1]
     assert q["cp"]["i_up_a"][0] == p["cp"]["i_up_a"][0]          # codes not drawn stay
     iu = np.interp(0.375, vs, p["cp"]["i_up_a"][1])
@@ -289,9 +290,9 @@ def _res(order=1):
 def test_summarise_known_answers(order):
     res = mm.summarise(_res(order))
     d = res["dies"]
-    assert d["s1"]["i_up_lock_a"] == pytest.approx(12e-6, rel=1e-12)
-    assert d["s1"]["i_dn_lock_a"] == pytest.approx(9e-6, rel=1e-12)
-    assert d["s2"]["i_dn_lock_a"] == pytest.approx(11e-6, rel=1e-12)
+    assert d["s1"]["i_up_lock_a"] == pytest.approx(12e-6, rel=1e-12, abs=0)
+    assert d["s1"]["i_dn_lock_a"] == pytest.approx(9e-6, rel=1e-12, abs=0)
+    assert d["s2"]["i_dn_lock_a"] == pytest.approx(11e-6, rel=1e-12, abs=0)
     # +: up over dn (100 (up - dn) / their mean)
     assert d["s1"]["updn_pct"] == pytest.approx(3 / 10.5 * 100, rel=1e-9)
     assert d["s2"]["updn_pct"] == pytest.approx(-20.0, rel=1e-9)
@@ -334,9 +335,9 @@ def test_draw_for_known_answers(order):
     p = _params()
     q = rows.with_mismatch(p, d1)
     assert q["cp"]["i_up_a"][1] == pytest.approx([1.2 * x for x in p["cp"]["i_up_a"][1]],
-                                                 rel=1e-12)
+                                                 rel=1e-12, abs=0)
     assert q["cp"]["i_dn_a"][1] == pytest.approx([0.9 * x for x in p["cp"]["i_dn_a"][1]],
-                                                 rel=1e-12)
+                                                 rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -358,7 +359,7 @@ def test_spread_of_summarise():
     d = res["dies"]
     dev = [d[t]["threshold_s"] - d["nom"]["threshold_s"] for t in ("s1", "s2")]
     assert sp["threshold_s"][0] == pytest.approx(math.sqrt(sum(x * x for x in dev) / 2),
-                                                 rel=1e-12)
+                                                 rel=1e-12, abs=0)
     res.update(sigma={"per_fin_v": 0.02, "min_v": 0.01, "max_v": 0.02, "devices": 3},
                early_runs=2)
     names = dict(mm.figures(res))

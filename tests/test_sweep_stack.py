@@ -60,9 +60,9 @@ def test_small_signal_log_gives_the_known_figures():
     assert k["gm_id"] == pytest.approx(15.0)
     assert s["gain"] == pytest.approx(50.0)
     assert k["gain"] == pytest.approx(75.0)
-    assert s["sid"] == pytest.approx(5e-24)
-    assert s["flk"] == pytest.approx(4e-24)
-    assert k["flk"] == pytest.approx(2e-24)
+    assert s["sid"] == pytest.approx(5e-24, rel=1e-6, abs=0)
+    assert s["flk"] == pytest.approx(4e-24, rel=1e-6, abs=0)
+    assert k["flk"] == pytest.approx(2e-24, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("drop", ["gdsac_1", "sid1_0", "vin0_1", "gmop_0", "fr1_1"])
