@@ -3,7 +3,7 @@
 
     signoff sim signoff/rudi.toml flow            (or: python3 benches/flow.py)
 
-What it does, all in its own folder ($SIGNOFF_DIR, else build/flow when run by hand; the flow's
+What it does, all in its own folder ($SIGNOFF_DIR, else build/flow when run alone; the flow's
 work is its sub-folder orfs/, emptied first):
 1. Runs the stock flow ($FLOW_HOME, platform asap7) on flow/config.mk and flow/rudi_ctrl.sdc:
    make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<folder>/orfs RUDI_ROOT=<root>

@@ -5,7 +5,7 @@ measured on this corner's schematic blocks in this run.
 Run by signoff as a command bench (every block in `cell`):
     signoff sim signoff/rudi.toml model --corner tt
 
-1. Block measurements through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by the block owners'
+1. Block measurements through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by the block benches'
    functions (each uses benches/spice.py run() and raises spice.SimulationError when it can't
    measure):
      vco.all_tuning_curves       every band's frequency at VCO_VCTRL_V (the vco bench's
@@ -36,7 +36,7 @@ Run by signoff as a command bench (every block in `cell`):
    ngspice_cpu_minutes_blocks (every other run of the bench). docs/notes/model-bench-cpu.md has
    the figures.
    R1, C1, C2 come from the lpf cell of $SIGNOFF_NETLIST with the corner's rscale and cscale.
-   And, where their owners provide them, dtc.bypass_delay (dtc_en = 0), mmd.clk_to_div and
+   And, where their benches provide them, dtc.bypass_delay (dtc_en = 0), mmd.clk_to_div and
    blocks.hold_settle (the hold approach's time constant); without them the model uses the code-0
    delay for the bypass, retimes on the next VCO edge and takes the hold time constant from the
    cp.sp header's settling figure (each says so in the parameter file's notes). A needed

@@ -92,7 +92,7 @@ it: the VCO's part rises from 2.254 to 2.642 ps, R1 adds 0.345 ps in quadrature,
 rises by 0.40 ps. ff_cold was not
 run with the new benches.
 
-## Cost (the bench's own prints; the machine shared with other work, load 8 to 10)
+## Cost (the bench's own prints; the machine shared with other runs, load 8 to 10)
 
 | | block runs (wall) | bench_minutes | vco noise part (ngspice CPU-min, runs) | ngspice_cpu_minutes | python_cpu_minutes |
 |---|---|---|---|---|---|

@@ -49,7 +49,7 @@ those files. Neither is found here.
 that commit); the bench lists
 the misses so that the fixes are judged on every run.
 
-**Cost.** Measured on this machine, shared with other work (load average 9 to 12 on 8 cores),
+**Cost.** Measured on this machine, shared with other runs (load average 9 to 12 on 8 cores),
 CPU from the processes' own clocks. Before (commit 9623dd8, 13 cases, one file): 1.84 minutes,
 112.6 CPU-seconds, of which 75 s in the cocotb runs (the RTL and its Plant), about 35 s in the mirror's own runs around a second Plant, 5 s in
 cocotb rewriting the assertions of every module imported (scipy and numpy included) through

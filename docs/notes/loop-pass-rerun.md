@@ -4,7 +4,7 @@
   circuits/pfd.sp), bench loop at ff_cold stopped in pass 1: "doAnalyses: TRAN: Timestep too
   small; time = 1.43276e-09, timestep = 3.75e-24: cause unrecorded" at the 3 ps maximum step,
   so the loop rows had no figure at ff_cold and the run could not sign off. tt and ss_hot ran on.
-- Reading: the same pass-1 deck, cut to 6 ns, run by hand in a copy of the run folder with its
+- Reading: the same pass-1 deck, cut to 6 ns, run alone in a copy of the run folder with its
   .spiceinit and the compiled logic, stopped at the same 1.43276 ns at 3 ps and ran to its end at
   2.5 ps. The cause inside the step control was not found (as for the 4 and 5 ps steps of
   docs/notes/loop-large-step.md: no node to blame is recorded).

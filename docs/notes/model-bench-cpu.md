@@ -3,7 +3,7 @@
 Bench `model` (benches/model.py) at tt, 1x wires, `signoff sim signoff/rudi.toml model --corner tt`.
 Every figure here is from the schematic block runs (ngspice, transistors) or from the loop model
 on their parameter file, as each line says. Whole runs of the bench on this machine (8 cores shared with
-other work, load average 12 to 14 throughout), each with at most two ngspice runs of its own at
+other runs, load average 12 to 14 throughout), each with at most two ngspice runs of its own at
 once:
 
 - run A: the bench of commit 30e8ecc. It computed the 256 DTC codes and the 16 tuning curves

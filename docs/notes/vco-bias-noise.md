@@ -50,7 +50,7 @@ larger cibf does more than a larger rib for the same pole, as rib's own thermal 
 it. Below about 5e8 the floor is mfo's own flicker: removing the mirror altogether gains nothing
 over cibf 4 pF with mfm 8, and gives up the footer's tracking of the bias.
 
-Proposed for the VCO's owner: cibf 1 pF -> 4 pF (3 pF more of capacitor and a 2 us settling of
+A change to the VCO, proposed and not made (circuits/vco.sp keeps cibf 1 pF): cibf 1 pF -> 4 pF (3 pF more of capacitor and a 2 us settling of
 the mirror's gate after the bias starts, four times the present 0.5 us; the cold start's budget
 would have to take it), with mfm 16 -> 8 fins and mfo 40 -> 43 (the frequency then falls 0.6 %,
 to be re-centred by the band unit), then a lower-flicker mfo (two devices in series, or a share
