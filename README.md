@@ -304,7 +304,12 @@ with their best figures and attempts):
   45 ps required; a choice made for CPU time, not for the row) and the
   figure is met at every corner (docs/notes/loop-fractional-ripple.md, attempt 3).
 - CI's CPU time is above the 150 CPU-minutes that two cores need to finish inside CI's time:
-  the clean-clone CI run of cd14872 took 419 CPU-minutes and 80.2 minutes of wall time on this machine's 8 cores (SIGNOFF OPEN; the logic bench's 249 runs and the model bench's mismatch dies and wider trim rows came since), those of b7493ca 373, d7d1792 409, f90302c 403 and 30e8ecc 262. Each bench run now makes what it uses in its own folder (no result is shared
+  the clean-clone CI run of the table, 3c4ab0c, took 346 CPU-minutes and 81.2 minutes of wall
+  time on this machine's 8 cores (SIGNOFF FAIL on the loop benches' time limit), and that of
+  4c4b9bc (a resized PFD, since taken back out) 464 CPU-minutes and 80.9 minutes (both above);
+  before them cd14872 419 (SIGNOFF OPEN; the logic bench's 249 runs and the model bench's
+  mismatch dies and wider trim rows came after b7493ca), b7493ca 373, d7d1792 409, f90302c 403
+  and 30e8ecc 262. Each bench run now makes what it uses in its own folder (no result is shared
   between benches: the model bench runs its own 256 DTC codes and tuning curves), which costs more
   CPU than the shared runs did. Cut since the run of 30e8ecc: the DTC's triggers 2.75 ns apart
   (0.70 of its Newton iterations), the divider bench to 23 % of its time points, the flow's pin
@@ -329,7 +334,9 @@ with their best figures and attempts):
   trim-rows-every-fraction.md). The logic bench runs every case at the three parameter files and
   the cold starts, the rate change and the LMS cases at 4 write offsets and 3 noise seeds (249
   runs, docs/notes/logic-bench-runs.md); near an integer the gain at 20 us still spreads by about
-  +-0.5 % over seeds, and 3 runs miss 0.5 % (0.51 to 0.54 %): they stand as listed misses
+  +-0.5 % over seeds, and in the bench's run at commit f66bc6f (R1's noise in the loop model)
+  4 runs miss 0.5 %, all at ss_hot (rate_change -0.68 %, three lms_gain runs at seed 3 -0.51 to
+  -0.53 %; the 3 listed before, 0.51 to 0.54 %, pass in it): they stand as listed misses
   (tests/cases/logic_listed_misses.txt; signoff/pending, logic_listed_misses), each judged
   against its listed figure: a listed run whose gain gets worse than listed by more than 0.01 %
   points, or that misses on something else, is a failure (benches/logic.py judge_listed). On two cores the

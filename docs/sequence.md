@@ -79,9 +79,10 @@ the listed misses, RTL and mirror alike; write offset 0, noise seed 1), cold sta
 16.02 and 15.76 us, the gain word at 20 us -0.44, -0.01 and -0.33 %; ss_hot.json lock at 4.472,
 4.728 and 3.192 us, trim_done at 16.78, 17.04 and 15.5 us, -0.40, -0.15 and +0.10 %; ff_cold.json
 lock at 3.448, 3.448 and 3.192 us, trim_done at 15.76, 15.76 and 15.5 us, +0.13, -0.08 and
-+0.21 %. Over the bench's 249 runs (4 write offsets and 3 seeds of these cases) 3 miss the gain's
-0.5 % at seed 3 (tests/cases/logic_listed_misses.txt). The figures below are earlier runs, each
-with its commit.
++0.21 %. Over the bench's 249 runs (4 write offsets and 3 seeds of these cases) 3 missed the
+gain's 0.5 % at seed 3 in that run; in the bench's run at commit f66bc6f (R1's noise in the loop
+model) those 3 pass and 4 others miss, all at ss_hot (tests/cases/logic_listed_misses.txt). The
+figures below are earlier runs, each with its commit.
 
 Model figures (logic bench, `benches/logic.py`, seed 1, noise on). With model/params/tt.json,
 the tt corner's parameter file from the schematic block runs, with the request and acknowledge
@@ -202,8 +203,8 @@ Schematic, transistors: the closed loop in integer mode from preset codes (bench
 frac = 0, RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same
 start, cycles and figures as the fractional bench `loop`; no sign-off row; one run of
 `signoff sim signoff/rudi.toml loop_int --corner C` at each corner, with the benches of commit
-c014a5a, whose start was aimed at 60 ps (the bench now aims at 52 ps: START_ERROR_PS in
-benches/loop.py); not rerun since):
+c014a5a, whose start was aimed at 60 ps (the bench's aim again now, 52 ps in between:
+START_ERROR_PS in benches/loop.py); not rerun since):
 
 | corner | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
 |---|---|---|---|---|---|---|---|
