@@ -752,12 +752,20 @@ def lock_points(fit, kink, pad=LOCK_PAD_S):
 
 
 def early_measure(c, netlist_path, cells_path, folder, seeds, code, workers=EARLY_WORKERS):
-    """{tag: early_die(...)} of every die, WORKERS dies at a time."""
+    """{tag: early_die(...)} of every die, WORKERS dies at a time; each die's dict also holds
+    "python_cpu_s", the Python CPU of its own thread (the runs' parsing and fits), which the
+    caller's thread does not see."""
     import concurrent.futures
+    import time
     tags = [t for t, _ in dies(seeds)]
+
+    def one(t):
+        t0 = time.thread_time()
+        r = early_die(c, netlist_path, cells_path, folder, t, code)
+        r["python_cpu_s"] = time.thread_time() - t0
+        return r
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        fut = {t: pool.submit(early_die, c, netlist_path, cells_path, folder, t, code)
-               for t in tags}
+        fut = {t: pool.submit(one, t) for t in tags}
         out = {t: f.result() for t, f in fut.items()}
     return out, max(v["runs"] for v in out.values())
 
@@ -850,6 +858,7 @@ def measure(c, netlist_path, folder, seeds=SEEDS, codes=None, workers=EARLY_WORK
                                 workers)
     res["early_runs"] = runs
     res["early_code"] = codes[0]
+    res["early_python_cpu_s"] = sum(e["python_cpu_s"] for e in early.values())
     for t, e in early.items():
         d = res["dies"][t]
         d.update({k: e[k] for k in ("threshold_s", "resolution_s", "lock_s", "pfd_offset_s",

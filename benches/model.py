@@ -27,8 +27,6 @@ Run by signoff as a command bench (every block in `cell`):
                                  at a time (op_workers=1) in the bench's pool of four.
      noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
      noise_dtc.dtc_noise         DTC edge noise
-   Every ngspice run of the bench waits for a slot at the model's level (spice.PRIORITY_MODEL:
-   after the loop bench's runs, before the block benches'; docs/notes/slot-order.md).
    Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
    bench's run. The pump noise takes the pulse width that pfd_pulse measured (cp_noise pulse_s).
    After them the bench prints the ngspice CPU of its runs by part (cpu_by_part, read from the
@@ -59,8 +57,8 @@ Run by signoff as a command bench (every block in `cell`):
    judges.
 4. The trim with mismatch (the project's own figures, no row of the specification's): the bench
    runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
-   and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs, one at a
-   time), applies the worst draws to the parameter file (model/rows.py with_mismatch: the pump's
+   and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs, MISMATCH_WORKERS
+   dies at a time), applies the worst draws to the parameter file (model/rows.py with_mismatch: the pump's
    currents scaled by each code's ratios to the nominal die, the early threshold moved as the
    die's threshold moved against its lock point) and runs the trim cases with each
    (rows.trim_mismatch_rows, the six points and two start errors): the draw whose threshold lies
@@ -105,6 +103,12 @@ NEEDED = [("vco", "all_tuning_curves"), ("dtc", "all_code_delays"), ("blocks", "
           ("noise_dtc", "dtc_noise")]
 OPTIONAL = [("dtc", "bypass_delay"), ("mmd", "clk_to_div"), ("blocks", "hold_settle")]
 HOLD_FROM_V = 0.15               # hold_settle's start: the time constant of the hold approach
+# the mismatch dies searched at once (benches/mismatch.py early_measure: a die's two early runs go
+# one after the other): one at a time, its 18 early runs were one chain that waited for a slot at
+# every run and ended last, 2.3 minutes after the block runs at tt and 8.3 at ff_cold in the
+# clean-clone CI run of commit 4c4b9bc (docs/notes/slot-order.md); three make it three chains of
+# six. Each die's runs are its own whatever the count, so its figures do not move with it.
+MISMATCH_WORKERS = 3
 
 
 def functions():
@@ -385,8 +389,9 @@ def jitter_notes(p, r):
 def _mismatch_measure(c, folder):
     from benches import mismatch
     t0 = time.thread_time()
-    res = mismatch.measure(c, c["netlist"], folder, workers=1)
-    res["python_cpu_s"] = time.thread_time() - t0
+    res = mismatch.measure(c, c["netlist"], folder, workers=MISMATCH_WORKERS)
+    # this thread's and the early runs' worker threads' (mismatch.early_measure)
+    res["python_cpu_s"] = time.thread_time() - t0 + res["early_python_cpu_s"]
     res["folder"] = str(folder)
     return res
 
@@ -479,10 +484,6 @@ def main():
                   "are written at the corner's wire loads only" % c["wires"])
             return 1
         fn = functions()
-        # every ngspice run of this bench (the block functions it calls and the mismatch dies
-        # included) goes before the block benches' runs for a slot, after the loop bench's
-        # (benches/spice.py PRIORITY_MODEL; docs/notes/slot-order.md)
-        spice.set_priority(spice.PRIORITY_MODEL)
         folder = c["dir"]
         folder.mkdir(parents=True, exist_ok=True)
         # the mismatch dies (benches/mismatch.py measure): this run's own, in its own folder,

@@ -214,27 +214,23 @@ def run_folder(signoff_dir=None, own=None):
 # Slot priority levels: a waiting run of a higher level goes before every run of a lower level;
 # within a level the runs go in the order in which they began to wait (near first come, first
 # served: the cores() earliest waiters of the level try for each free slot). PRIORITY_LOOP: the
-# loop bench's runs (its closed-loop pass is CI's longest chain and the last to end);
-# PRIORITY_MODEL: the model bench's (the next longest chain: its block runs feed the loop model's
-# rows, and in the clean-clone CI run of commit d3b7df0 it did not end inside its 30 minutes at tt,
-# its runs having waited for slots behind the block benches': the band that the VCO noise point
-# needed waited 14.5 minutes for one in the CI run of commit 4c4b9bc, docs/notes/slot-order.md).
+# loop bench's runs (its closed-loop pass is CI's longest chain and the last to end). Before the
+# order, a free slot went to whichever waiter polled first: in the clean-clone CI run of commit
+# 4c4b9bc the model bench's band 2 tuning curve, which its VCO noise runs wait for, waited 14.5
+# minutes for a slot while later runs went (docs/notes/slot-order.md).
 PRIORITY_NONE = 0
-PRIORITY_MODEL = 1
-PRIORITY_LOOP = 2
+PRIORITY_LOOP = 1
 
 
 def priority_level(priority):
-    """The slot level of a run's priority: True is the loop's (PRIORITY_LOOP), False or None no
-    priority, an int that level. Raises ValueError for anything else."""
-    if priority is True:
-        return PRIORITY_LOOP
-    if priority is None or priority is False:
-        return PRIORITY_NONE
-    if isinstance(priority, int) and PRIORITY_NONE <= priority <= PRIORITY_LOOP:
+    """The slot level of a run's priority: True (or PRIORITY_LOOP) the loop's, False, None (or
+    PRIORITY_NONE) none. Raises ValueError for anything else."""
+    if priority is True or priority is False or priority is None:
+        return PRIORITY_LOOP if priority else PRIORITY_NONE
+    if isinstance(priority, int) and priority in (PRIORITY_NONE, PRIORITY_LOOP):
         return priority
-    raise ValueError("slot priority %r: not True, False, None or a level %d..%d" % (
-        priority, PRIORITY_NONE, PRIORITY_LOOP))
+    raise ValueError("slot priority %r: not True, False, None, PRIORITY_NONE or PRIORITY_LOOP"
+                     % (priority,))
 
 
 class _Slot:
@@ -409,10 +405,9 @@ def _nice_priority():
 
 
 def set_priority(flag):
-    """Give every later run() of this process slot priority (or take it away): FLAG is True (the
-    loop's level, PRIORITY_LOOP), False, or a level (priority_level). The loop bench sets
-    PRIORITY_LOOP and the model bench PRIORITY_MODEL for all their runs, the block functions of
-    other benches that they call included."""
+    """Give every later run() of this process slot priority (or take it away): FLAG is True or
+    PRIORITY_LOOP (the loop's level), False or PRIORITY_NONE (priority_level). The loop bench sets
+    it for all its runs, the block functions of other benches that it calls included."""
     _PRIORITY[0] = priority_level(flag)
 
 

@@ -436,3 +436,24 @@ def test_early_minus_balance_takes_balance_not_offset():
     res["dies"]["s1"]["balance_s"] = 1.0e-12          # offset 0.2 ps, equal widths at 1.0 ps
     out = mm.summarise(res)
     assert out["dies"]["s1"]["early_minus_balance_s"] * 1e12 == pytest.approx(2.0, abs=1e-9)
+
+
+def test_early_measure_same_dies_whatever_the_workers(monkeypatch):
+    """early_measure gives every die its own early_die result, the same for 1 and 3 workers, each
+    with the Python CPU of the thread that searched it (a busy loop makes it non-zero)."""
+    import time as _time
+    from benches import mismatch as mm
+
+    def fake(c, netlist_path, cells_path, folder, tag, code):
+        t0 = _time.thread_time()
+        while _time.thread_time() - t0 < 0.02:
+            pass
+        return {"threshold_s": len(tag) * 1e-12, "runs": 2 if tag == "nom" else 3}
+    monkeypatch.setattr(mm, "early_die", fake)
+    one, r1 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, workers=1)
+    three, r3 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, workers=3)
+    assert set(one) == set(three) == {t for t, _ in mm.dies((1, 2, 3))}
+    assert r1 == r3 == 3
+    for t in one:
+        assert one[t]["threshold_s"] == three[t]["threshold_s"]
+        assert one[t]["python_cpu_s"] >= 0.02 and three[t]["python_cpu_s"] >= 0.02

@@ -91,7 +91,6 @@ def test_live_marker_holds_plain_runs_back(one_slot):
     mark = folder / ("wait.%d.1.%d.1" % (spice.PRIORITY_LOOP, os.getpid()))
     mark.write_text("")
     assert spice._Slot.priority_waiting(folder)
-    assert spice._Slot.priority_waiting(folder, spice.PRIORITY_MODEL)
     assert not spice._Slot.priority_waiting(folder, spice.PRIORITY_LOOP)
     got = []
     t = threading.Thread(target=lambda: (spice._Slot().__enter__(), got.append(1)), daemon=True)
@@ -103,14 +102,14 @@ def test_live_marker_holds_plain_runs_back(one_slot):
     assert got == [1]
 
 
-def test_three_levels_go_in_their_order(one_slot):
-    """One slot, held; a plain run, a model run and a loop run begin to wait in that order: they
-    get the slot loop, model, plain (and in the other arrival order the same)."""
-    for arrivals in (["plain", "model", "loop"], ["loop", "model", "plain"]):
+def test_the_loop_goes_first_in_either_arrival_order(one_slot):
+    """One slot, held; a plain run and a loop run begin to wait, in either order: the loop's
+    gets the slot first."""
+    for arrivals in (["plain", "loop"], ["loop", "plain"]):
         order = []
         holder = spice._Slot()
         holder.__enter__()
-        level = {"plain": False, "model": spice.PRIORITY_MODEL, "loop": True}
+        level = {"plain": False, "loop": spice.PRIORITY_LOOP}
 
         def wait(tag):
             with spice._Slot(level[tag]):
@@ -124,7 +123,7 @@ def test_three_levels_go_in_their_order(one_slot):
         holder.__exit__(None, None, None)
         for t in th:
             t.join(5)
-        assert order == ["loop", "model", "plain"], arrivals
+        assert order == ["loop", "plain"], arrivals
 
 
 def test_a_level_goes_first_come_first_served(one_slot):
@@ -152,19 +151,17 @@ def test_priority_levels():
     assert spice.priority_level(True) == spice.PRIORITY_LOOP
     assert spice.priority_level(False) == spice.PRIORITY_NONE
     assert spice.priority_level(None) == spice.PRIORITY_NONE
-    assert spice.priority_level(spice.PRIORITY_MODEL) == 1
-    assert spice.PRIORITY_NONE < spice.PRIORITY_MODEL < spice.PRIORITY_LOOP
-    for bad in (3, -1, "2", 1.0):
+    assert spice.priority_level(spice.PRIORITY_LOOP) == spice.PRIORITY_LOOP
+    assert spice.PRIORITY_NONE < spice.PRIORITY_LOOP
+    for bad in (2, -1, "1", 1.0):
         with pytest.raises(ValueError):
             spice.priority_level(bad)
 
 
-def test_the_model_and_loop_benches_set_their_levels():
-    # each bench's main sets its level for all its runs (read from the source: running either
-    # bench takes minutes of ngspice)
-    model = (ROOT / "benches" / "model.py").read_text()
+def test_the_loop_bench_sets_its_level():
+    # the loop bench's main sets its level for all its runs (read from its source: running the
+    # bench takes most of an hour of ngspice)
     loop = (ROOT / "benches" / "loop.py").read_text()
-    assert "spice.set_priority(spice.PRIORITY_MODEL)" in model
     assert "spice.set_priority(spice.PRIORITY_LOOP)" in loop
 
 
