@@ -103,6 +103,15 @@ pump, the bias cell for per-fin mismatch and the resized PFD are kept as study p
 docs/studies/ (cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), each with its
 note and its row on signoff/pending (trim_mismatch, bias_mismatch, pfd_mismatch).
 
+The CI run on commit d3b7df0 (the same circuits) ended SIGNOFF FAIL after 5 909 s: bench model
+at tt had not finished after its 30 minutes, so its rows had no figure at tt and the loop-filter
+fault, aimed at tt_loop_phase_margin, could not be judged; that run's folders were not kept. The
+logs of the run of 4c4b9bc show the bench's runs waiting for ngspice slots in no order (one
+tuning curve 14.5 minutes) and its mismatch dies going one at a time; the slots now go first
+come, first served within a level and the dies three at a time (docs/notes/slot-order.md). That
+orders the waits; it does not cut the bench's 31 to 36 ngspice CPU-minutes a corner
+(signoff/pending, bench_budgets).
+
 The run before, the clean-clone CI run of cd14872 (SIGNOFF OPEN, phase_spacing its only failed
 row, then 14.45 / 14.96 / 15.27 degrees with one 20 mV sigma an instance; the four faults caught
 in 683 s; 80.2 minutes and 419 CPU-minutes, 688 tests), gave the loop rows tt 6.531 ps,
