@@ -95,7 +95,7 @@ set_false_path -from [get_ports rst_n] -to [get_clocks clk_fb]
 # Reference-domain outputs: to the analog macro's controls (quasi-static levels) and the register
 # read port.
 set ref_out [get_ports {rdata[*] band[*] icp[*] dtc_en cp_en hold bias_en lock lol search_fail \
-    trim_done}]
+    trim_done bal[*]}]
 set_output_delay -clock clk_ref -max $io_max $ref_out
 set_output_delay -clock clk_ref -min 0 $ref_out
 # fb-domain outputs: the divider takes n at its terminal count, one VCO period (at most 0.33 ns at

@@ -8,8 +8,8 @@ random edges and register writes and requires equal outputs after every edge.
     ctrl = RudiCtrl()              # after reset
     ctrl.write(addr, data)         # put a write on the port; the next "ref" edge takes it
     ctrl.clock(kind, early)        # one edge: "ref", "ref_fall", "fb", "fb_fall"; early = its level
-    ctrl.outputs()                 # dict(band, n, code, icp, dtc_en, cp_en, hold, bias_en, lock,
-                                   #      lol, search_fail, trim_done, gain)
+    ctrl.outputs()                 # dict(band, n, code, icp, dtc_en, cp_en, hold, bias_en, bal,
+                                   #      lock, lol, search_fail, trim_done, gain)
     ctrl.read(addr)                # rdata for addr (the read port is combinational)
     ctrl.reset()                   # rst_n pulsed low
     ctrl.pend()                    # STATUS[13]: a word on its way to the fb domain
@@ -29,8 +29,8 @@ RUN, FRAC, DIRECT, OPEN, LMS_EN, BAND_OVR, ICP_OVR = (1 << k for k in range(7))
 # STATUS's write-1-to-clear bits (lol, err); a 1 in any other bit of a STATUS write is refused
 STATUS_W1C = 1 << 10 | 1 << 12
 # sequencer states
-IDLE, WAIT, SEARCH, FAIL, OPEN_ST, DWAIT, ACQ, TRACK = range(8)
-STATE_NAMES = ("IDLE", "WAIT", "SEARCH", "FAIL", "OPEN", "DWAIT", "ACQ", "TRACK")
+IDLE, WAIT, SEARCH, FAIL, OPEN_ST, DWAIT, ACQ, TRACK, CAL = range(9)
+STATE_NAMES = ("IDLE", "WAIT", "SEARCH", "FAIL", "OPEN", "DWAIT", "ACQ", "TRACK", "CAL")
 # the pump-current table of rudi_ctrl (parameter ICP_BY_NINT), nint = 12 .. 16
 ICP_BY_NINT = (1, 1, 1, 1, 1)
 # cp_en rises at this many rising clk_ref edges after the one that takes a direct CTRL write
@@ -46,13 +46,15 @@ GEARS = 3                # the coarse part starts at shift k - GEARS (at least 0
                          # gear finer at each reversal of a GEAR_WINDOW window's net; k after
 GEAR_WINDOW = 256
 GEAR_MAXW = 2            # a gear lasts at most this many gear windows
-TRACK_GEAR = 0           # after trim_done (frac[4:0] != 0) the shift is k + TRACK_GEAR
 DITHER_BITS = 9          # the trim's dither: lfsr[8:0], 0 to 2 codes in 1/256 code, added
-                         # before the code's rounding (rudi_frac)
+                         # before the code's rounding (rudi_frac), until trim_done
+DITHER_STEPS = 9         # the LFSR's shifts an fb edge (nine new bits for each dither word)
 ROUND_HALF = 128         # the add word outside the trim: 1/2 code, the rounding
-OFS_MAX = 511            # offset trim o (1/16 code, signed): -OFS_MAX .. OFS_MAX
 DONE_WINDOW = 1024       # trim_done: a window of this many fb edges whose net gain change
 DONE_RATIO = 4           # is at most 1/DONE_RATIO of the sum of its steps' magnitudes
+ACT_FLOOR_SHIFT = 20     # and whose act (sum of |step|) is at least 2^(ACT_FLOOR_SHIFT - k)
+BAL_MID = 32             # the pump's balance word after reset (no trim; rudi_bal)
+BAL_MAX = 63
 
 
 
@@ -200,8 +202,6 @@ class RudiCtrl:
         self.lk_e_r = 0
         self.lk_e_prev = 0
         self.lk_run = 0
-        self.lk_run_bad = 0
-        self.lk_flip = 0
         self.lk_wcnt = 1
         self.lk_c0 = 0
         self.lk_good = 0
@@ -209,6 +209,13 @@ class RudiCtrl:
         self.lock = 0
         self.lol_set = 0
         self.lk_count = 0
+        # rudi_bal, and rudi_seq's recal
+        self.bal = BAL_MID
+        self.bal_wc = 0
+        self.bal_ones = 0
+        self.cal_done = 0
+        self.cal_end = 0
+        self.recal = 0
         # rudi_fbcount
         self.fb_bin = 0
         self.fb_gray = 0
@@ -261,8 +268,6 @@ class RudiCtrl:
         self.net = 0
         self.act = 0
         self.lsum = 0
-        self.ofs = 0
-        self.sh = 0
         self.trim_f = 0
         # rudi_sync (fb -> ref): {gain_w, trim}: sb_m, sb_s falling, gain_rd, trim_rd rising
         self.sb_m = (0x5000, 0)
@@ -322,7 +327,7 @@ class RudiCtrl:
         if addr == LOCK:
             return self.lock_q
         if addr == STATUS:
-            return (self.pend() << 13 | self.err << 12 | self.trim_rd << 11 | self.lol << 10 |
+            return (self.cal_end << 14 | self.pend() << 13 | self.err << 12 | self.trim_rd << 11 | self.lol << 10 |
                     self.lock << 9 |
                     self.search_fail << 8 | self.band() << 4 | self.state)
         if addr == COUNT:
@@ -335,10 +340,17 @@ class RudiCtrl:
         """STATUS[13]: a word on its way to the fb domain, or kept to be sent."""
         return int(self.x_cfg.pend or self.x_gain.pend or self.x_k.pend)
 
+    def dither_word(self):
+        """rudi_lms's add word to rudi_frac now (1/256 code): the dither while the trim runs
+        (armed, trim_done 0), else 128 (the rounding's half code)."""
+        if self.lms_arm_f and not self.trim_f:
+            return self.lfsr & ((1 << DITHER_BITS) - 1)
+        return ROUND_HALF
+
     def outputs(self):
         return dict(band=self.band(), n=self.n, code=self.code, icp=self.icp,
                     dtc_en=self.dtc_en, cp_en=self.cp_en, hold=self.hold,
-                    bias_en=self.bias_en, lock=self.lock, lol=self.lol,
+                    bias_en=self.bias_en, bal=self.bal, lock=self.lock, lol=self.lol,
                     search_fail=self.search_fail, trim_done=self.trim_rd,
                     gain=(self.l_q >> 8) / 128.0)
 
@@ -368,9 +380,20 @@ class RudiCtrl:
         self.pending = None
         fb_cnt = self.fb_cnt()
 
+        # -- rudi_regs (the new register values, from the values before the edge) --
+        regs = self._regs(wr)
+        # this edge takes a CTRL/RATE word or writes GAIN (the port or rudi_gscale): ld_now
+        ld_now = "ctrl_q" in regs or "rate_q" in regs or "gain_q" in regs
+        # -- rudi_lock's stuck: in lock, early unchanged for 8 run_max cycles or more --
+        run_max = f["run_max"]
+        if self.lk_e_r != self.lk_e_prev:
+            run_d = 1
+        else:
+            run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
+        stuck = self.lock and run_max != 0 and run_d >= 8 * run_max
         # -- rudi_seq, combinational part (from the values before the edge) --
         st = self.state
-        relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, TRACK)
+        relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, CAL, TRACK)
         # a CTRL/RATE or GAIN word not yet acknowledged by the fb domain
         pend = self.x_cfg.pend or self.x_gain.pend
         st_d, band_d, bs_start = st, self.band_q, 0
@@ -392,7 +415,7 @@ class RudiCtrl:
                 st_d = WAIT
         else:
             if st == WAIT:
-                if self.wcnt >= 4 * f["bias_wait"] and not pend:
+                if self.wcnt >= 4 * f["bias_wait"] and not pend and not ld_now:
                     if f["band_ovr"]:
                         st_d, band_d = ACQ, f["band_val"]
                     else:
@@ -406,9 +429,15 @@ class RudiCtrl:
                     st_d = ACQ
             elif st == ACQ:
                 if self.lock:
+                    st_d = CAL
+            elif st == CAL:
+                if self.cal_done:
                     st_d = TRACK
+            elif st == TRACK:
+                if stuck and not self.cal_end:
+                    st_d = CAL
         bs_abort = st != SEARCH and not bs_start
-        lock_en = ((st == ACQ and not pend) or st == TRACK) and not relock
+        lock_en = ((st == ACQ and not pend) or st in (CAL, TRACK)) and not relock
 
         # -- rudi_gscale --
         gs = self._gscale(relock, f)
@@ -416,14 +445,16 @@ class RudiCtrl:
         bs = self._bandsearch(bs_start, bs_abort, f, fb_cnt)
         # -- rudi_lock --
         lk = self._lock(lock_en, f, fb_cnt)
+        # -- rudi_bal --
+        bl = self._bal(st == CAL and self.lock, self.ctrl_wr, self.lk_e_r, f["win"])
         # -- icp --
         nint = f["nint"]
         nidx = nint - 12 if 12 <= nint <= 16 else 2
         icp = f["icp_val"] if f["icp_ovr"] else ICP_BY_NINT[nidx]
         # -- LMS enables --
-        cond = st == TRACK and f["lms_en"] and f["frac_mode"] and f["frac"] != 0
-        lms_arm_r = 1 if cond else 0
-        lms_run_r = 1 if (cond and self.lock) else 0
+        ok = f["lms_en"] and f["frac_mode"] and f["frac"] != 0
+        lms_arm_r = 1 if (ok and (st == TRACK or (st == CAL and self.recal))) else 0
+        lms_run_r = 1 if (ok and st == TRACK and self.lock) else 0
         # -- warm: a relock's rescaled gain word starts the next trim in its fine part; a GAIN
         #    write or an accepted CTRL write (a fresh start) clears it --
         if (wr and wr[0] == GAIN) or self.ctrl_wr:
@@ -432,8 +463,6 @@ class RudiCtrl:
             warm = 1
         else:
             warm = self.warm
-        # -- rudi_regs --
-        regs = self._regs(wr)
         # -- rudi_fbcfg's reference side: each word as it stands after this edge --
         ctrl_n = regs.get("ctrl_q", self.ctrl_q)
         rate_n = regs.get("rate_q", self.rate_q)
@@ -448,9 +477,12 @@ class RudiCtrl:
         self.band_q = band_d
         self.bias_en = int(st_d != IDLE)
         self.hold = int(st_d in (WAIT, SEARCH, FAIL))
-        self.cp_en = int(st_d in (ACQ, TRACK))
+        self.cp_en = int(st_d in (ACQ, CAL, TRACK))
         self.dtc_en = int(st_d != IDLE and f["frac_mode"])
         self.search_fail = int(st_d == FAIL)
+        self.recal = int(st_d == CAL and (st == TRACK or bool(self.recal)))
+        for k, v in bl.items():
+            setattr(self, k, v)
         for k, v in bs.items():
             setattr(self, k, v)
         for k, v in gs.items():
@@ -604,31 +636,26 @@ class RudiCtrl:
     def _lock(self, en, f, fb_cnt):
         """rudi_lock at a rising clk_ref edge: the new values."""
         new = dict(lol_set=0, lk_e_prev=self.lk_e_r)
-        win, run_max = f["win"], f["run_max"]
-        flip = self.lk_e_r != self.lk_e_prev
-        if not flip:                              # early kept its value
-            run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
-        else:
+        win = f["win"]
+        if self.lk_e_r != self.lk_e_prev:         # early changed
             run_d = 1
-        flip_w = self.lk_flip or flip             # early took both values in this window
-        # the run limit judges the phase in lock; before lock the phase test is early's change
-        # in the last window (a pull-in from one side may run longer than the limit)
-        run_hit = self.lock and run_max != 0 and run_d >= 8 * run_max
+        else:
+            run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
         count = (fb_cnt - self.lk_c0) & M10
         ferr = abs(count - win)
-        good_w = ferr <= f["lock_ftol"] and not self.lk_run_bad and not run_hit
+        # lock from the fb count alone (early's runs: stuck, the sequencer's calibration)
+        good_w = ferr <= f["lock_ftol"]
         good_d = min(self.lk_good + 1, 7)
         bad_d = min(self.lk_bad + 1, 7)
         if not en:
-            new.update(lk_run=0, lk_run_bad=0, lk_flip=0, lk_wcnt=1, lk_c0=fb_cnt, lk_good=0,
-                       lk_bad=0, lock=0)
+            new.update(lk_run=0, lk_wcnt=1, lk_c0=fb_cnt, lk_good=0, lk_bad=0, lock=0)
         else:
             new["lk_run"] = run_d
             if self.lk_wcnt == win:
-                new.update(lk_wcnt=1, lk_c0=fb_cnt, lk_count=count, lk_run_bad=0, lk_flip=0)
+                new.update(lk_wcnt=1, lk_c0=fb_cnt, lk_count=count)
                 if good_w:
                     new.update(lk_good=good_d, lk_bad=0)
-                    if not self.lock and good_d >= f["lock_n"] and flip_w:
+                    if not self.lock and good_d >= f["lock_n"]:
                         new["lock"] = 1
                 else:
                     new.update(lk_bad=bad_d, lk_good=0)
@@ -636,10 +663,32 @@ class RudiCtrl:
                         new.update(lock=0, lol_set=1)
             else:
                 new["lk_wcnt"] = (self.lk_wcnt + 1) & 255
-                if run_hit:
-                    new["lk_run_bad"] = 1
-                if flip:
-                    new["lk_flip"] = 1
+        return new
+
+    def _bal(self, en, clr, e, win):
+        """rudi_bal at a rising clk_ref edge: the new values."""
+        new = dict(cal_done=0)
+        if clr:
+            new["cal_end"] = 0
+        if not en:
+            new.update(bal_wc=0, bal_ones=0)
+        elif self.bal_wc + 1 >= win:
+            ones = self.bal_ones + e
+            new.update(bal_wc=0, bal_ones=0)
+            if win <= 4 * ones <= 3 * win:
+                new.update(cal_done=1, cal_end=0)
+            elif 2 * ones > win:                  # early mostly 1: less up current
+                if self.bal == 0:
+                    new.update(cal_done=1, cal_end=1)
+                else:
+                    new["bal"] = self.bal - 1
+            else:
+                if self.bal == BAL_MAX:
+                    new.update(cal_done=1, cal_end=1)
+                else:
+                    new["bal"] = self.bal + 1
+        else:
+            new.update(bal_wc=self.bal_wc + 1, bal_ones=self.bal_ones + e)
         return new
 
     # falling clk_ref: the fb count's Gray flops, early for the lock detector, the gain word back
@@ -669,18 +718,11 @@ class RudiCtrl:
         # rudi_fbcount
         bin_n = (self.fb_bin + 1) & M10
         # rudi_lms's add word for the code presented at this edge (rtl/rudi_lms.sv): while the
-        # trim runs (armed, trim_done 0) the dither u (0 to 2 codes, 1/256 code) and, on the edges
-        # whose pattern bit s is 1, the offset trim's positive part, on the others its negative
-        # part; else 1/2 code (the rounding)
-        few = (self.frac_f & 31) == 0
-        # after trim_done the dither and the offset trim go on where frac[4:0] != 0 (a study with
-        # them stopped at trim_done: docs/studies/track-dither-off.patch)
-        trimming = self.lms_arm_f and not (self.trim_f and few)
-        s_bit = (self.lfsr >> 15) & 1
+        # trim runs (armed, trim_done 0) the dither u (0 to 2 codes, 1/256 code), else 1/2 code
+        # (the rounding)
+        trimming = self.lms_arm_f and not self.trim_f
         if trimming:
-            o = self.ofs
-            add = (self.lfsr & ((1 << DITHER_BITS) - 1)) + (
-                (max(o, 0) if s_bit else max(-o, 0)) << 4)
+            add = self.lfsr & ((1 << DITHER_BITS) - 1)
         else:
             add = ROUND_HALF
         # rudi_frac
@@ -692,15 +734,15 @@ class RudiCtrl:
             rounded = (self.acc * gw + (add << 7)) >> 15
             frac_new = dict(acc=s & 255, res_q=self.acc, res_e=self.res_q,
                             code=min(rounded, 255), n=self.nint_f + (s >> 8))
-        # the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1)
-        fbk = ((self.lfsr >> 15) ^ (self.lfsr >> 13) ^ (self.lfsr >> 12) ^ (self.lfsr >> 10)) & 1
-        self.lfsr = ((self.lfsr << 1) | fbk) & 0xFFFF
+        # the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1), DITHER_STEPS shifts an edge
+        x = self.lfsr
+        for _ in range(DITHER_STEPS):
+            x = ((x << 1) | (((x >> 15) ^ (x >> 13) ^ (x >> 12) ^ (x >> 10)) & 1)) & 0xFFFF
+        self.lfsr = x
         # rudi_lms (rtl/rudi_lms.sv): the update uses e_r and r_e, early and the residue of the
-        # edge two rising edges ago, and sh[2], whether the offset's pattern bit was 1 for it
+        # edge two rising edges ago
         k = self.k_f                                # LMS.k as the fb domain took it (rudi_xfer)
-        if self.trim_f:
-            ks = min(k + TRACK_GEAR, 15)
-        elif self.coarse:
+        if self.coarse and not self.trim_f:
             ks = max(k - GEARS + self.gear, 0)
         else:
             ks = k
@@ -709,14 +751,8 @@ class RudiCtrl:
         dsg = d if self.e_r else -d
         l_next = min(max(self.l_q + dsg, 0), L_MAX)
         m_q = self.m_q + (diff >> EMA_SHIFT)
-        sel = (self.sh >> 2) & 1                    # edge j: the offset on its code was o+
-        # after trim_done: tracking at shift k + TRACK_GEAR where the fraction uses 16 or more
-        # residues (frac[4:0] != 0), else the word is held
-        upd = self.lms_run_f and not (self.trim_f and few)
-        ofs = self.ofs
-        if upd and sel:
-            ofs = min(ofs + 1, OFS_MAX) if self.e_r else max(ofs - 1, -OFS_MAX)
-        sh = ((self.sh << 1) | (1 if (trimming and s_bit) else 0)) & 7
+        # after trim_done the word is held (at every fraction)
+        upd = self.lms_run_f and not self.trim_f
         step = dsg if upd else 0
         l_q = self.l_q
         coarse, gear, psg, gw = self.coarse, self.gear, self.psg, self.gw
@@ -724,10 +760,13 @@ class RudiCtrl:
         net_d = self.net + step
         act_d = self.act + abs(step)
         lsum_d = self.lsum + self.l_q
+        # the window's balance test, with act's floor 2^(20 - k) (no trim_done on a window
+        # without updates)
+        calm = DONE_RATIO * abs(net_d) <= act_d and act_d >= 1 << (ACT_FLOOR_SHIFT - k)
         if self.gload:
             l_q = self.gain_f << 8
         elif (self.lms_arm_f and not self.coarse and not self.trim_f and
-              self.lms_cnt == DONE_WINDOW - 1 and DONE_RATIO * abs(net_d) <= act_d):
+              self.lms_cnt == DONE_WINDOW - 1 and calm):
             l_q = lsum_d >> 10                      # trim_done: the window's mean gain
         elif upd:
             l_q = l_next
@@ -753,7 +792,7 @@ class RudiCtrl:
             lms_cnt = (self.lms_cnt + 1) & 2047
             if self.lms_cnt == DONE_WINDOW - 1:
                 lms_cnt, net, act, lsum = 0, 0, 0, 0
-                if DONE_RATIO * abs(net_d) <= act_d:
+                if calm:
                     trim = 1
             else:
                 net, act, lsum = net_d, act_d, lsum_d
@@ -764,7 +803,7 @@ class RudiCtrl:
             setattr(self, key, v)
         self.l_q, self.trim_f = l_q, trim
         self.coarse, self.lms_cnt, self.net, self.act = coarse, lms_cnt, net, act
-        self.gear, self.psg, self.lsum, self.ofs, self.sh = gear, psg, lsum, ofs, sh
+        self.gear, self.psg, self.lsum = gear, psg, lsum
         self.gw = gw
         self.m_q = m_q
         # rising-edge output registers behind the falling-edge flops (rudi_sync), and the

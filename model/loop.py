@@ -34,6 +34,10 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               vctrl and interpolated linearly (held at the end values beyond the measured range),
               flows into (out of) vctrl; pump noise as a seeded charge a reference period at the
               end of each reset pulse (white and flicker current noise times the on-fraction).
+              The logic's balance word bal (0..63) scales the up current of every code by
+              1 + bal_step (bal - bal_mid) (cp.bal_step and cp.bal_mid of the parameter file;
+              BAL_STEP 0.5 % and BAL_MID 32 when it has none: the pump's trim word, about
+              +-16 % of the up current in 0.5 % steps, mid code no trim; rtl/rudi_bal.sv).
               cp_en = 0 or bias_en = 0: no current. hold = 1: no pump current, and vctrl is
               driven to hold.vctrl_v through a conductance G (the follower of the hold stack),
               sized so that the filter's slow mode approaches the level with the time constant hold.tau_s
@@ -56,7 +60,8 @@ needed for it.
 
 The event API (the interface that the logic, in Python or cocotb, drives):
   plant = Plant(params, seed=1, noise=True);  plant.set_vctrl(v) for presets
-  plant.apply(controls)          dict with band, n, code, icp, dtc_en, cp_en, hold, bias_en
+  plant.apply(controls)          dict with band, n, code, icp, dtc_en, cp_en, hold, bias_en,
+                                 bal (bal_mid until a control gives it)
                                  (other keys are ignored; a value out of range raises)
   ev = plant.next_event()        the next clock edge the logic sees: ev.kind in
                                  ("ref", "ref_fall", "fb", "fb_fall"), ev.t, ev.early
@@ -74,10 +79,13 @@ import numpy as np
 
 EVENT_KINDS = ("ref", "ref_fall", "fb", "fb_fall")
 NOISE_SOURCES = ("ref", "dtc", "cp", "vco", "lpf")
-CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
+CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en", "bal")
 N_RANGE = (12, 17)
 _CONTROL_RANGES = tuple((k,) + {"band": (0, 15), "n": N_RANGE, "code": (0, 255),
-                                 "icp": (0, 3)}.get(k, (0, 1)) for k in CONTROL_KEYS)
+                                 "icp": (0, 3), "bal": (0, 63)}.get(k, (0, 1))
+                        for k in CONTROL_KEYS)
+BAL_STEP = 0.005          # the pump's balance trim: the up current's step a code, when the
+BAL_MID = 32              # parameter file gives no cp.bal_step, and the code of no trim
 HOLD_TAU_S = 0.19e-6      # time constant of the hold approach when the file gives none: the
                           # cp.sp header gives 0.57 us to settle from 0.15 or 0.55 V to 10 mV at
                           # tt, ln(0.2 / 0.01) = 3 time constants; that is about R1 C1 itself,
@@ -152,6 +160,14 @@ def check_params(p):
             _num(p["dtc"]["bypass_s"], "dtc.bypass_s", positive=True)
         if "tau_s" in p["hold"]:
             _num(p["hold"]["tau_s"], "hold.tau_s", positive=True)
+        if "bal_step" in p["cp"]:
+            st = _num(p["cp"]["bal_step"], "cp.bal_step", positive=True)
+            if st * 63 >= 1.0:
+                raise ParamsError("cp.bal_step %g: the trim would reverse the up current" % st)
+        if "bal_mid" in p["cp"]:
+            m = _num(p["cp"]["bal_mid"], "cp.bal_mid")
+            if not 0 <= m <= 63:
+                raise ParamsError("cp.bal_mid %g outside the word's 0..63" % m)
         nz = p["noise"]
         _num(nz["vco"]["f_osc_hz"], "noise.vco.f_osc_hz", positive=True)
         for k in ("s_phi_white", "s_phi_flicker"):
@@ -336,6 +352,9 @@ class Plant:
         self.cpv = [float(x) for x in p["cp"]["vctrl_v"]]
         self.iup = [[float(x) for x in row] for row in p["cp"]["i_up_a"]]
         self.idn = [[float(x) for x in row] for row in p["cp"]["i_dn_a"]]
+        self.bal_step = float(p["cp"].get("bal_step", BAL_STEP))
+        self.bal_mid = float(p["cp"].get("bal_mid", BAL_MID))
+        self._iup_bal = {}           # (code, bal) -> the up current row scaled by the trim
         # PFD, early, DTC, divider
         self.w_rst = float(p["pfd"]["reset_pulse_s"])
         self.thr = float(p["early"]["threshold_s"])
@@ -378,7 +397,8 @@ class Plant:
                                  0.0) if "lpf" in on else silent
         self.vn = 0.0                # R1's noise voltage over this reference period
         # controls (all off: the state after reset of the logic)
-        self.ctl = dict(band=0, n=16, code=0, icp=0, dtc_en=0, cp_en=0, hold=0, bias_en=0)
+        self.ctl = dict(band=0, n=16, code=0, icp=0, dtc_en=0, cp_en=0, hold=0, bias_en=0,
+                        bal=int(round(self.bal_mid)))
         self._ctl_seen = None        # the controls next_event's tables were taken for
         self._band_fns = {}          # band -> next_event's functions of that band
         # state
@@ -492,12 +512,22 @@ class Plant:
         code = c["icp"]
         i = 0.0
         if self.up:
-            r = self.iup[code]
+            r = self.iup_row(code, c["bal"])
             i += r[j] + x * (r[j + 1] - r[j])
         if self.dn:
             r = self.idn[code]
             i -= r[j] + x * (r[j + 1] - r[j])
         return i
+
+    def iup_row(self, code, bal):
+        """The up current of pump code `code` against cp.vctrl_v, scaled by the balance word:
+        i_up (1 + bal_step (bal - bal_mid))."""
+        key = (code, bal)
+        r = self._iup_bal.get(key)
+        if r is None:
+            g = 1.0 + self.bal_step * (bal - self.bal_mid)
+            r = self._iup_bal[key] = [x * g for x in self.iup[code]]
+        return r
 
     # ---- the filter between events: v2(s) = a + b s + sum c_k exp(l_k s) ----
 
@@ -586,7 +616,7 @@ class Plant:
             fns = self._band_fns[b] = self._make_band_fns(b)
         g = self.cpv
         self._tabs = (bool(c["cp_en"] and c["bias_en"]) and not c["hold"], bool(c["hold"]),
-                      self.iup[code], self.idn[code]) + fns + (
+                      self.iup_row(code, c["bal"]), self.idn[code]) + fns + (
                       g, g[0], g[-1], len(g) - 2, self.c1, self.c2, self.ct, self.tau, self.vdd)
         return self._tabs
 

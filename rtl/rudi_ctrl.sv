@@ -1,5 +1,6 @@
 // rudi_ctrl: the logic of RUDI: register block, start-up sequencer, binary band search,
-// fraction accumulator, sign-LMS DTC gain trim, lock and loss-of-lock detection.
+// fraction accumulator, the pump's up/down balance calibration, sign-LMS DTC gain trim, lock and
+// loss-of-lock detection.
 //
 // Ports
 //   clk_ref          the reference (250 MHz), the register port's clock and the sequencer's
@@ -14,6 +15,7 @@
 //                    reference's rising edge, held a period)
 //   wr_en addr wdata register write, taken on the rising edge of clk_ref; rdata = register[addr]
 //   band n code icp dtc_en cp_en hold bias_en    to the analog macro (through lg_drv drivers)
+//   bal              the pump's up/down balance word (6 bits, reset 32 = no trim; rtl/rudi_bal.sv)
 //   lock lol search_fail trim_done               status, also in register STATUS
 //
 // Register map (16 bits each; docs/registers.md has the same with the reasons)
@@ -26,9 +28,9 @@
 //                  use (9.7 fixed point, codes a VCO period)  reset 0x5000 (160.0); at a
 //                  relock the logic writes it scaled by N_old / N_new (rtl/rudi_gscale.sv)
 //   0x3 LMS    rw  [3:0] k: step 2^-k code an update (0 refused)  reset 5; the first 2048
-//                  cycles of a trim (none after a relock) in gears from 2^-(k-4) to 2^-k,
-//                  after trim_done 2^-(k+2) (held if frac[4:0] = 0); a 0..2-code dither and
-//                  the offset trim's pattern until trim_done (rtl/rudi_lms.sv)
+//                  cycles of a trim (none after a relock) in gears from 2^-(k-3) to 2^-k,
+//                  after trim_done 2^-k (held if frac[4:0] = 0); a 0..2-code dither until
+//                  trim_done (rtl/rudi_lms.sv)
 //   0x4 SEQ    rw  [7:0] bias/hold wait in 4-cycle units  [15:8] search settle (cycles)
 //                  reset 0x0430 (192 cycles, settle 4)
 //   0x5 WIN    rw  [7:0] count window W (cycles; 0 refused, 1..7 clamped to 8)
@@ -37,11 +39,13 @@
 //   0x6 LOCK   rw  [2:0] lock count  [5:3] loss count (0 clamped to 1)  [9:6] frequency
 //                  tolerance (counts)  [15:10] early run limit (8-cycle units, 0 = off)
 //                  reset {40, 0, 1, 4}: 320 cycles, 0 counts, loss 1, lock 4
-//   0x7 STATUS r   [3:0] state  [7:4] band  [8] search_fail  [9] lock  [10] lol  [11] trim_done
+//   0x7 STATUS r   [3:0] state (8 = CAL)  [7:4] band  [8] search_fail  [9] lock  [10] lol
+//                  [11] trim_done
 //                  [12] err (a write refused or clamped); write 1 to bit 10 / 12 clears it
 //                  (a 1 in any other bit is refused)
 //                  [13] pend: a CTRL/RATE, GAIN or LMS word not yet taken by the fb domain
 //                  (sent and not acknowledged, or kept to be sent: rtl/rudi_fbcfg.sv)
+//                  [14] cal_end: the last balance calibration ended at an end of bal's range
 //   0x8 COUNT  r   [9:0] the fb count of the last window (search or lock detector)
 //   0x9 GPRE   r   the GAIN register as written
 // Pump current: icp = CTRL.icp when icp_ovr, else ICP_BY_NINT[nint - 12] (a table parameter,
@@ -129,7 +133,8 @@ module rudi_ctrl #(
     output logic        lock,
     output logic        lol,
     output logic        search_fail,
-    output logic        trim_done
+    output logic        trim_done,
+    output logic [5:0]  bal
 );
     // register fields
     logic        run, frac_mode, direct, open_loop, lms_en, band_ovr, icp_ovr;
@@ -156,6 +161,7 @@ module rudi_ctrl #(
     logic        bs_start, bs_abort, bs_busy, bs_done, bs_fail;
     logic [9:0]  bs_count, lk_count, fb_cnt;
     logic        lock_en, lol_set, relock, gs_load;
+    logic        stuck, e_lvl, cal_done, cal_end, recal;
     logic [12:0] rate_old;
     logic [15:0] gs_gain;
     logic [15:0] gain_rd;
@@ -171,7 +177,7 @@ module rudi_ctrl #(
     rudi_regs u_regs (
         .clk_ref, .rst_n, .wr_en, .addr, .wdata, .rdata,
         .st_state(state), .st_band(band), .st_fail(search_fail), .st_lock(lock),
-        .st_trim(trim_rd), .st_count(bs_busy ? bs_count : lk_count), .st_gain(gain_rd),
+        .st_trim(trim_rd), .st_cal(cal_end), .st_count(bs_busy ? bs_count : lk_count), .st_gain(gain_rd),
         .lol_set, .gs_load, .gs_gain, .rate_old, .run, .frac_mode, .direct, .open_loop, .lms_en, .band_ovr, .icp_ovr,
         .band_val, .icp_val, .nint, .frac, .gain_preset, .lms_k, .bias_wait, .settle, .win,
         .search_tol, .lock_n, .loss_n, .lock_ftol, .run_max, .lol, .err, .ctrl_wr, .rate_wr,
@@ -181,9 +187,9 @@ module rudi_ctrl #(
     rudi_seq u_seq (
         .clk_ref, .rst_n, .ctrl_wr, .rate_wr, .run, .open_loop, .direct, .band_ovr, .frac_mode,
         .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock,
-        .pend(cfg_pend || gain_pend), .state, .bs_start,
-        .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail, .lock_en,
-        .relock_o(relock));
+        .pend(cfg_pend || gain_pend), .ld_now(cfg_ld || gain_ld), .cal_done, .cal_end, .stuck,
+        .state, .bs_start, .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail,
+        .lock_en, .recal, .relock_o(relock));
 
     rudi_gscale u_gscale (
         .clk_ref, .rst_n, .start(relock), .n_old(rate_old), .n_new({nint, frac}),
@@ -196,7 +202,13 @@ module rudi_ctrl #(
 
     rudi_lock u_lock (
         .clk_ref, .rst_n, .en(lock_en), .early, .fb_cnt, .win, .ftol(lock_ftol), .run_max,
-        .lock_n, .loss_n, .lock, .lol_set, .last_count(lk_count));
+        .lock_n, .loss_n, .lock, .lol_set, .stuck, .e_lvl, .last_count(lk_count));
+
+    // the pump's up/down balance: stepped in CAL while in lock (rtl/rudi_bal.sv); an accepted
+    // CTRL write (a fresh start) clears cal_end
+    rudi_bal u_bal (
+        .clk_ref, .rst_n, .en(state == 4'd8 && lock), .clr(ctrl_wr), .e(e_lvl), .win, .bal,
+        .done(cal_done), .cal_end);
 
     // the fb domain's reset: asserted with rst_n, released on the second rising fb edge after
     // it (every fb-domain flop is reset from it; the reference domain's flops from rst_n)
@@ -229,13 +241,16 @@ module rudi_ctrl #(
         else if ((wr_en && addr == 4'h2) || ctrl_wr) warm <= 1'b0;
         else if (gs_load)                             warm <= 1'b1;
     end
+    // armed in TRACK and in a CAL entered from TRACK (recal: the trim and trim_done are kept
+    // while the balance is stepped again), updating in TRACK in lock alone
+    wire lms_ok = lms_en && frac_mode && frac != 8'd0;
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             lms_run_r <= 1'b0;
             lms_arm_r <= 1'b0;
         end else begin
-            lms_arm_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0;
-            lms_run_r <= state == 4'd7 && lms_en && frac_mode && frac != 8'd0 && lock;
+            lms_arm_r <= (state == 4'd7 || (state == 4'd8 && recal)) && lms_ok;
+            lms_run_r <= state == 4'd7 && lms_ok && lock;
         end
     end
     rudi_sync #(.W(3)) u_sync_lms (.clk(clk_fb), .rst_n(rst_fb_n),
@@ -249,14 +264,14 @@ module rudi_ctrl #(
         .k_set(k_nx), .cfg_pend, .gain_pend, .k_pend, .mode_f, .nint_f, .frac_f, .gain_f, .gload,
         .k_f);
 
-    logic [13:0] dither;       // rudi_lms -> rudi_frac: the trim's dither and offset (1/256 code)
+    logic [13:0] dither;       // rudi_lms -> rudi_frac: the trim's dither (1/256 code)
     rudi_frac u_frac (
         .clk_fb, .rst_n(rst_fb_n), .mode(mode_f), .nint(nint_f), .frac(frac_f), .gain(gain_w), .dither, .n,
         .code, .res_e);
 
     rudi_lms u_lms (
         .clk_fb, .rst_n(rst_fb_n), .early, .res_e, .k_set(k_f), .lms_run(lms_run_f),
-        .lms_arm(lms_arm_f), .lms_fine(lms_fine_f), .gain_f, .gload, .few(frac_f[4:0] == 5'd0),
+        .lms_arm(lms_arm_f), .lms_fine(lms_fine_f), .gain_f, .gload,
         .gain_w, .dither, .trim_done(trim_f));
 
     // fb -> reference: the gain word (for GAIN reads) and trim_done.

@@ -1,5 +1,4 @@
-// rudi_lms: sign-LMS trim of the DTC gain word (fb domain), with a dither and an offset trim
-// during the trim.
+// rudi_lms: sign-LMS trim of the DTC gain word (fb domain), with a dither during the trim.
 //
 // G = L / 2^15 codes a VCO period (L 24 bits, 15 fraction bits); the accumulator takes the gain
 // word Gw = L[23:8]. An update moves L by d = +-floor(diff / 2^s) (L LSB), diff = 256 R_j - M
@@ -26,58 +25,54 @@
 //   integer, and the fine part did not bring it back by 20 us; from k - 2 a 5 % start near an
 //   integer was not trimmed by the first fine window: docs/notes/logic-lms-start-phase.md.)
 // - fine part: s = k, in windows of DONE_N = 1024 armed edges, until trim_done (below);
-// - after trim_done: where the fraction uses 16 or more residues (few = 0, frac[4:0] != 0) the
-//   LMS goes on at s = k with the dither and the offset trim on (the trim goes on: without the
-//   dither the code round(r G) near an integer wandered over the rounding's step, 0.59 % at
-//   ss_hot 12 + 2/256, noise off); where it uses fewer (few = 1: 1/2, 1/4, 96/256 ...) the
-//   dither and the offset pattern stop and the word is held: the code round(r G) takes few
-//   values and is the same over a step of G (1/(G/2), some 1.3 %, at 1/2), over which a
-//   tracking LMS wandered (model, no noise, the pump's up current 2 % low: 0.73 % at
-//   12 + 128/256).
+// - after trim_done the word is held, at every fraction (until lms_arm falls or GAIN is
+//   written). Without the dither the code round(r G) is the same over a step of G (1/(G/2),
+//   some 1.3 %, at 1/2; about 1/G_codes near an integer), and a sign-LMS that went on tracking
+//   wandered over it: with the dither off at trim_done and the tracking at s = k kept (the
+//   logic of before where frac[4:0] != 0), the model bench's trim rows over the record reached
+//   0.664 % at ss_hot (14 + 189/256; 0.05 % at trim_done) against the specification's 0.5 %
+//   (docs/notes/logic-calibration.md). Before, the word was held only where the fraction used
+//   fewer than 16 residues (frac[4:0] = 0), and elsewhere the LMS tracked at s = k with the
+//   dither on.
 // After a relock (lms_fine = 1 while disarmed: rudi_ctrl's warm, set when the gain word was
 // rescaled by N_old / N_new) the trim starts in its fine part: the rescaled word is within its
 // reach, and the coarse part's wander would undo it.
 // trim_done: in each fine window the net of the updates (net = sum d) and their magnitude
 // (act = sum |d|) are summed; a window with 4 |net| <= act (the gain's drift at most a quarter
-// of the LMS's activity) sets trim_done and loads L with the window's mean (the sum of L over
-// its 1024 edges / 1024: the mean of the trim's wander, not one point of it); trim_done is
-// held until lms_arm falls or GAIN is written. Edges where the LMS does not run (lock = 0) add
-// nothing. Earliest: 3072 edges after arming (1024 after a relock).
+// of the LMS's activity) and act >= 2^(20 - k) (a floor: about 16 updates of a full-scale
+// residue offset, 2^16, at shift k) sets trim_done and loads L with the window's mean (the sum
+// of L over its 1024 edges / 1024: the mean of the trim's wander, not one point of it);
+// trim_done is held until lms_arm falls or GAIN is written. Edges where the LMS does not run
+// (lock = 0) add nothing; without the floor a window with no update at all (act = 0, net = 0:
+// a loss of lock that outlasts the window) passed the test and trim_done rose on a trim that
+// had not run. Earliest: 3072 edges after arming (1024 after a relock).
 // The add word (dither, to rudi_frac, 1/256 code, added to r G before the code's rounding):
-// while lms_arm = 1 and not (trim_done and few) it is u + o_s, u = lfsr[8:0] (0 to 2 codes,
-// uniform, sub-LSB: the mean code is r G + 1/2 + o_s, linear in G, where a dither added after
-// the rounding left G free to wander over a step of round(r G): at 1/2 (two codes) that step is
-// 1/(G/2), some 1.3 %, and the gain that the trim ended at followed the residues the start
-// left); o_s the offset trim's part for this edge (below). Else 128 (1/2 code: code = round(r G)).
-// Offset trim: the loop locks where the pump's charge balances, early flips at its own threshold;
-// the two are apart by a pump mismatch times the PFD's reset pulse, the PFD's and the sampler's
-// own offsets (0.4 to 6 ps), and a constant code offset cannot close that: the loop absorbs it
-// and fb lands where it was. Here a pattern bit s = lfsr[15] (not correlated with the residue;
-// with alternate edges it would be the residue's own pattern at 1/2) picks for each edge the
-// add o+ = max(o, 0) (s = 1) or o- = max(-o, 0) (s = 0), o = ofs / 16 code: the loop absorbs the
-// mean, so the s = 1 edges sit o/2 codes later than the lock point and the s = 0 edges o/2
-// earlier.
-// At each update of an s = 1 edge (sh[2], the bit of the code that edge j used, three rising
-// edges back) o moves 1/16 code: up if early = 1, down if 0 (-511 .. 511, 32 codes). So early's
-// mean on the s = 1 edges is held at 1/2: half the edges sit on the threshold, where the sign
-// carries the gain's information, whatever the offset. ofs is kept across trims (reset only by
-// rst_n). docs/notes/logic-lms-offset-trim.md has the analysis and the model figures.
+// while lms_arm = 1 and trim_done = 0 it is u = 9 bits of the LFSR (0 to 2 codes, uniform,
+// sub-LSB: the mean code is r G + 1/2, linear in G, where a dither added after the rounding
+// left G free to wander over a step of round(r G): at 1/2 (two codes) that step is 1/(G/2),
+// some 1.3 %, and the gain that the trim ended at followed the residues the start left). The
+// 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 9 times an edge (lfsr9, a leap of nine
+// shifts in one cycle), so each edge's u is nine bits that no earlier u held; before, it
+// shifted once an edge and u(j+1) was 2 u(j) mod 512 plus one new bit, a dither correlated
+// from edge to edge. At trim_done the dither stops (the add word is 128, code = round(r G)):
+// before, it stayed on after trim_done where frac[4:0] != 0.
+// (An offset trim that added a DTC code offset on half the edges, picked by an LFSR bit, to
+// hold early's mean at 1/2 on them is gone: the pump's balance calibration, rtl/rudi_bal.sv,
+// now sets the lock point onto early's threshold; docs/notes/logic-calibration.md.)
 // Pipeline: e_q takes early on the falling fb edge (the DTC's ramp start, while early still
 // holds the judgement of pair j); res_e holds R_j: at rising fb edge j+1 both belong to edge j.
 // At that edge e_r <= e_q and r_e <= res_e, a matched pair, and the update of rising edge j+2
 // uses e_r and r_e: every sum below starts from rising-edge registers. (fb is low only for the
 // DTC's ramp, 0.27 ns and up: no logic fits between the falling-edge e_q and a rising-edge flop;
-// flow/rudi_ctrl.sdc.) So the gain moves two rising fb edges after the edge it judges. The add
-// word presented at rising edge c is in the code of edge c+1, judged at the update of edge c+3:
-// sh shifts in the pattern bit at each edge and sh[2] is that of edge j.
+// flow/rudi_ctrl.sdc.) So the gain moves two rising fb edges after the edge it judges.
 // Updates only while lms_run = 1 (TRACK in lock, fractional, LMS on, frac != 0; synchronised by
 // rudi_sync, whose output is a rising-edge register, as are gain_f and gload from rudi_fbcfg).
 // gload (a GAIN write) loads L = {gain_f, 8'h00}, wins over an update and restarts the schedule.
 // Model figures: docs/notes/logic-lms-start-phase.md (start phases, seeds, fractions, corners)
-// and docs/notes/logic-lms-offset-trim.md (pump mismatch, early's threshold).
+// and docs/notes/logic-calibration.md.
 // Ports: early (the PFD's sampler), res_e (rudi_frac), k_set (register LMS), lms_run, lms_arm
 // and lms_fine (reference domain, through rudi_sync), gain_f and gload (rudi_fbcfg: the GAIN
-// word and its load pulse), few (rudi_ctrl: frac_f[4:0] = 0), gain_w (to rudi_frac, and through
+// word and its load pulse), gain_w (to rudi_frac, and through
 // rudi_sync to GAIN reads), dither (the add word, to rudi_frac), trim_done (through rudi_sync
 // to STATUS[11] and the port).
 `timescale 1ps/1ps
@@ -94,14 +89,12 @@ module rudi_lms (
     input  wire         lms_fine,   // synchronised: the next trim starts fine (rudi_ctrl's warm)
     input  wire  [15:0] gain_f,
     input  wire         gload,
-    input  wire         few,        // the fraction uses fewer than 16 residues (frac[4:0] = 0)
     output logic [15:0] gain_w,     // L[23:8]
     output logic [13:0] dither,     // to rudi_frac: added to r G before the code's rounding
     output logic        trim_done
 );
     localparam logic [23:0] L_MAX = 24'hFFFFFF;
     localparam int          EMA_SHIFT = 3;
-    localparam logic signed [9:0] OFS_MAX = 10'sd511;
 
     logic [23:0] l_q;
     logic [15:0] m_q;            // running mean of the residue, 8 fraction bits
@@ -116,17 +109,18 @@ module rudi_lms (
     logic signed [26:0] net;     // sum of the window's updates, L LSB
     logic [25:0] act;            // sum of their magnitudes
     logic [33:0] lsum;           // sum of L over the trim_done window
-    logic signed [9:0] ofs;      // the offset trim, 1/16 code
-    logic [2:0]  sh;             // the pattern bit (offset o+) of the codes of the last 3 edges
-    logic [15:0] lfsr;           // the dither's and the pattern's source
+    logic [15:0] lfsr;           // the dither's source
 
-    wire               trimming = lms_arm && !(trim_done && few);   // the dither and pattern on
-    wire               s_bit    = lfsr[15];
-    wire        [8:0]  o_pos    = ofs[9] ? 9'd0 : ofs[8:0];
-    wire signed [9:0]  o_negs   = -ofs;
-    wire        [8:0]  o_neg    = ofs[9] ? o_negs[8:0] : 9'd0;
-    wire        [8:0]  o_sel    = s_bit ? o_pos : o_neg;
-    assign dither = trimming ? ({5'd0, lfsr[8:0]} + {1'b0, o_sel, 4'd0}) : 14'd128;
+    // the LFSR nine shifts on (x^16 + x^14 + x^13 + x^11 + 1): nine new bits an edge
+    function automatic logic [15:0] lfsr9(input logic [15:0] x);
+        logic [15:0] y;
+        y = x;
+        for (int i = 0; i < 9; i++) y = {y[14:0], y[15] ^ y[13] ^ y[12] ^ y[10]};
+        return y;
+    endfunction
+
+    wire               trimming = lms_arm && !trim_done;             // the dither on
+    assign dither = trimming ? {5'd0, lfsr[8:0]} : 14'd128;
     assign gain_w = l_q[23:8];
 
     // the shift of this update: k_set - 3 + gear (at least 0) in the coarse part (gear 0 to 3),
@@ -141,19 +135,18 @@ module rudi_lms (
     wire signed [25:0] l_sum  = $signed({2'b00, l_q}) + {{9{dsg[16]}}, dsg};
     wire        [23:0] l_next = l_sum[25] ? 24'd0 : (l_sum[24] ? L_MAX : l_sum[23:0]);
     wire signed [16:0] m_sum  = $signed({1'b0, m_q}) + (diff >>> EMA_SHIFT);
-    wire               sel    = sh[2];                          // edge j's code carried o+
-    wire               upd    = lms_run && !(trim_done && few);  // few: held after trim_done
+    wire               upd    = lms_run && !trim_done;           // held after trim_done
     wire signed [16:0] step   = upd ? dsg : 17'sd0;
     wire        [16:0] step_a = step[16] ? -step : step;
     wire signed [26:0] net_d  = net + {{10{step[16]}}, step};
     wire        [25:0] act_d  = act + {9'd0, step_a};
     wire        [26:0] net_a  = net_d[26] ? -net_d : net_d;
-    wire               bal    = {net_a, 2'b00} <= {3'b000, act_d};
+    wire        [25:0] act_fl = 26'd1 << (5'd20 - {1'b0, k_set});   // act's floor, 2^(20-k)
+    wire               calm   = {net_a, 2'b00} <= {3'b000, act_d} && act_d >= act_fl;
     wire        [33:0] lsum_d = lsum + {10'd0, l_q};
-    wire               done_l = lms_arm && !coarse && !trim_done && cnt == 11'd1023 && bal;
+    wire               done_l = lms_arm && !coarse && !trim_done && cnt == 11'd1023 && calm;
     wire        [1:0]  nsg    = (net_d > 27'sd0) ? 2'd1 : ((net_d < 27'sd0) ? 2'd2 : psg);
     wire               flip   = nsg != psg && psg != 2'd0;     // the net reversed
-    wire               fbk    = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
 
     always_ff @(negedge clk_fb or negedge rst_n) begin
         if (!rst_n) e_q <= 1'b0;
@@ -175,19 +168,12 @@ module rudi_lms (
             net       <= 27'sd0;
             act       <= 26'd0;
             lsum      <= 34'd0;
-            ofs       <= 10'sd0;
-            sh        <= 3'd0;
             trim_done <= 1'b0;
         end else begin
             e_r  <= e_q;
             r_e  <= res_e;
             m_q  <= m_sum[15:0];
-            lfsr <= {lfsr[14:0], fbk};
-            sh   <= {sh[1:0], trimming & s_bit};
-            if (upd && sel) begin
-                if (e_r) ofs <= (ofs == OFS_MAX) ? OFS_MAX : ofs + 10'sd1;
-                else     ofs <= (ofs == -OFS_MAX) ? -OFS_MAX : ofs - 10'sd1;
-            end
+            lfsr <= lfsr9(lfsr);
             if (gload) begin
                 l_q <= {gain_f, 8'h00};
             end else if (done_l) begin
@@ -228,7 +214,7 @@ module rudi_lms (
                     net  <= 27'sd0;
                     act  <= 26'd0;
                     lsum <= 34'd0;
-                    if (bal) trim_done <= 1'b1;
+                    if (calm) trim_done <= 1'b1;
                 end else begin
                     cnt  <= cnt + 11'd1;
                     net  <= net_d;

@@ -41,6 +41,7 @@ module rudi_regs (
     input  wire         st_fail,
     input  wire         st_lock,
     input  wire         st_trim,
+    input  wire         st_cal,       // rudi_bal's cal_end
     input  wire  [9:0]  st_count,
     input  wire  [15:0] st_gain,      // the LMS gain word (fb domain, sampled into this one)
     input  wire         lol_set,      // pulse: the lock detector lost lock
@@ -193,7 +194,7 @@ module rudi_regs (
             A_SEQ:    rdata = seq_q;
             A_WIN:    rdata = win_q;
             A_LOCK:   rdata = lock_q;
-            A_STATUS: rdata = {2'b00, st_pend, err, st_trim, lol, st_lock, st_fail, st_band,
+            A_STATUS: rdata = {1'b0, st_cal, st_pend, err, st_trim, lol, st_lock, st_fail, st_band,
                                st_state};
             A_COUNT:  rdata = {6'd0, st_count};
             A_GPRE:   rdata = gain_q;

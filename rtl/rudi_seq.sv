@@ -10,7 +10,8 @@
 //   5 DWAIT direct start   1     0     0     frac_mode   CTRL band field
 //   6 ACQ   acquisition    1     0->1  1     frac_mode   band_q
 //   7 TRACK locked, LMS    1     0     1     frac_mode   band_q
-// (hold is 0 and cp_en is 1 in ACQ and TRACK.) dtc_en = 0 in integer mode (CTRL.frac = 0);
+//   8 CAL   pump balance   1     0     1     frac_mode   band_q
+// (hold is 0 and cp_en is 1 in ACQ, CAL and TRACK.) dtc_en = 0 in integer mode (CTRL.frac = 0);
 // the fb domain then gives n = nint and code 0 and the LMS does not run.
 //
 // Transitions, at the rising clk_ref edge after the register write that causes them:
@@ -21,7 +22,7 @@
 //                                      rising clk_ref edge after the edge that takes the write
 //                                      (band from CTRL, no wait, no search)
 //   CTRL written, run = 1           -> WAIT (every write of CTRL with run = 1 starts afresh)
-//   RATE written in SEARCH, FAIL, ACQ or TRACK (the relock path):
+//   RATE written in SEARCH, FAIL, ACQ, CAL or TRACK (the relock path):
 //                 band_ovr = 0      -> WAIT (hold parks vctrl again, then a new search: a new
 //                                      rate may need another band, and the search is the one
 //                                      way the logic can tell)
@@ -31,13 +32,24 @@
 //   At a relock the gain word is also scaled by N_old / N_new (rtl/rudi_gscale.sv).
 //   WAIT  after 4 * bias_wait + 1 cycles, and once the fb domain has acknowledged the words
 //         written (pend = 0: rtl/rudi_fbcfg.sv; the search counts fb edges divided by the new
-//         n) -> SEARCH (band_ovr = 0) or ACQ with the CTRL band. fb runs once the VCO runs,
+//         n) and no CTRL, RATE or GAIN word is taken at this edge (ld_now: pend is a register
+//         and shows such a word only from the next edge; before, the sequencer left WAIT on
+//         the edge that took one, the search then ran on the old n, and a RATE word came in
+//         as a relock with its gain rescale) -> SEARCH (band_ovr = 0) or ACQ with the CTRL
+//         band. fb runs once the VCO runs,
 //         and the bias is on in WAIT, so the wait ends; STATUS[13] shows a word still pending.
 //   SEARCH when the search is done  -> FAIL (its `fail`) or ACQ with its band
-//   ACQ   when lock rises           -> TRACK. The lock detector runs in ACQ only with pend = 0
-//         (it judges the accumulator's edges: the fb side must have the words), in TRACK
-//         always; DWAIT does not wait (cp_en at the 4th edge), the detector does.
-//   TRACK stays (a loss of lock sets the sticky lol; the LMS stops while lock = 0)
+//   ACQ   when lock rises           -> CAL. The lock detector runs in ACQ only with pend = 0
+//         (it judges the accumulator's edges: the fb side must have the words), in CAL and
+//         TRACK always; DWAIT does not wait (cp_en at the 4th edge), the detector does.
+//   CAL   the pump's balance calibration (rtl/rudi_bal.sv, in lock; frozen while lock = 0)
+//         when it is done (early's window mean within [1/4, 3/4], or bal at an end of its
+//         range: cal_end)  -> TRACK
+//   TRACK stays (a loss of lock sets the sticky lol; the LMS stops while lock = 0); a long
+//         run of early in lock (rudi_lock's stuck) -> CAL, unless the last calibration ended
+//         at an end of bal's range (cal_end: a return would only find the end again). recal
+//         marks a CAL entered from TRACK: the LMS stays armed there (its trim and trim_done
+//         are kept), it does not update.
 // The outputs are registers, set from the next state at the same edge as the state.
 `timescale 1ps/1ps
 `default_nettype none
@@ -59,6 +71,10 @@ module rudi_seq (
     input  wire [3:0]  bs_result,
     input  wire        lock,
     input  wire        pend,         // a CTRL/RATE or GAIN word not yet acknowledged by fb
+    input  wire        ld_now,       // this edge takes a CTRL/RATE or GAIN word (rudi_regs)
+    input  wire        cal_done,     // rudi_bal: the calibration ended
+    input  wire        cal_end,      // rudi_bal: it ended at an end of bal's range
+    input  wire        stuck,        // rudi_lock: in lock, a long run of early
     output logic [3:0] state,
     output logic       bs_start,
     output logic       bs_abort,
@@ -69,20 +85,21 @@ module rudi_seq (
     output logic       dtc_en,
     output logic       search_fail,
     output logic       lock_en,
+    output logic       recal,        // CAL entered from TRACK
     output logic       relock_o      // pulse: a RATE write started the relock path
 );
     localparam logic [3:0] IDLE = 4'd0, WAIT = 4'd1, SEARCH = 4'd2, FAIL = 4'd3, OPEN = 4'd4,
-                           DWAIT = 4'd5, ACQ = 4'd6, TRACK = 4'd7;
+                           DWAIT = 4'd5, ACQ = 4'd6, TRACK = 4'd7, CAL = 4'd8;
 
     logic [3:0] state_q, st_d, band_d;
     logic [9:0] wcnt;
 
     assign state = state_q;
 
-    wire wait_done = wcnt >= {bias_wait, 2'b00} && !pend;
+    wire wait_done = wcnt >= {bias_wait, 2'b00} && !pend && !ld_now;
     wire dwait_done = wcnt[1:0] == 2'd2;
     wire relock = rate_wr && (state_q == SEARCH || state_q == FAIL || state_q == ACQ ||
-                              state_q == TRACK);
+                              state_q == CAL || state_q == TRACK);
 
     always_comb begin
         st_d     = state_q;
@@ -107,7 +124,9 @@ module rudi_seq (
                             st_d   = bs_fail ? FAIL : ACQ;
                         end
                 DWAIT:  if (dwait_done) st_d = ACQ;
-                ACQ:    if (lock) st_d = TRACK;
+                ACQ:    if (lock) st_d = CAL;
+                CAL:    if (cal_done) st_d = TRACK;
+                TRACK:  if (stuck && !cal_end) st_d = CAL;
                 default: ;
             endcase
         end
@@ -118,7 +137,8 @@ module rudi_seq (
     assign bs_abort = state_q != SEARCH && !bs_start;
     // the lock detector runs in ACQ (once the fb side has the words) and TRACK, and starts
     // again at a relock
-    assign lock_en = ((state_q == ACQ && !pend) || state_q == TRACK) && !relock;
+    assign lock_en = ((state_q == ACQ && !pend) || state_q == CAL || state_q == TRACK) &&
+                     !relock;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -130,6 +150,7 @@ module rudi_seq (
             cp_en       <= 1'b0;
             dtc_en      <= 1'b0;
             search_fail <= 1'b0;
+            recal       <= 1'b0;
         end else begin
             state_q     <= st_d;
             band_q      <= band_d;
@@ -138,9 +159,10 @@ module rudi_seq (
                            (wcnt == 10'h3FF ? wcnt : wcnt + 10'd1);
             bias_en     <= st_d != IDLE;
             hold        <= st_d == WAIT || st_d == SEARCH || st_d == FAIL;
-            cp_en       <= st_d == ACQ || st_d == TRACK;
+            cp_en       <= st_d == ACQ || st_d == CAL || st_d == TRACK;
             dtc_en      <= st_d != IDLE && frac_mode;
             search_fail <= st_d == FAIL;
+            recal       <= st_d == CAL && (state_q == TRACK || recal);
         end
     end
 endmodule

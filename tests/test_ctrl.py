@@ -331,16 +331,18 @@ def test_lms_gears_then_fine_and_done_timing():
     assert after == 0.0 and len(log) - t > 500, after
 
 
-def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
-    """frac[4:0] != 0 (16 or more residues): after trim_done the LMS goes on at shift k (dither on);
-    frac[4:0] = 0 (96/256, 8 residues: the test above) it holds the word."""
+def test_lms_holds_after_done_at_every_fraction():
+    """After trim_done the gain word is held, at frac[4:0] != 0 (97/256, 256 residues) too: the
+    dither stops there, and a tracking sign-LMS without it wandered over the rounding's step
+    (0.66 % in the model bench's trim rows at ss_hot; docs/notes/logic-calibration.md). (The
+    logic of before tracked at shift k here, with the dither on.)"""
     k = 6
     log, _, _ = armed_steps(k=k, cycles=4400, g0=140.0, frac=97)
     done = [e[2] for e in log]
     assert 1 in done
     t = done.index(1)
     after = [e[1] for e in log[t + 1:]]
-    assert len(after) > 500 and 0.0 < max(after) <= 2.0 ** (1 - k), max(after)
+    assert len(after) > 500 and max(after) == 0.0, max(after)
 
 
 def test_lms_done_loads_the_window_mean():
@@ -361,49 +363,55 @@ def test_lms_done_loads_the_window_mean():
 
 
 def test_lms_dither_only_while_trimming():
-    """While the LMS trims the code is floor(r G + o + u), o the offset trim's part for this edge
-    (o+ or o-) and u the dither, uniform over 0 to 2 codes: code - (r G + o) lies in (-1, 2) and
-    has the mean 1/2 when r G + o is spread over its fraction; after trim_done, and with the LMS
-    off, the code is round(r G)."""
+    """While the LMS trims the code is floor(r G + u), u the dither, uniform over 0 to 2 codes:
+    code - r G lies in (-1, 2) and has the mean 1/2 when r G is spread over its fraction; after
+    trim_done, and with the LMS off, the code is round(r G) (the dither stops at trim_done)."""
     class Rec(mc.RudiCtrl):
         def _fb_rise(self):
             gw = self.l_q >> 8
             exact = min((self.acc * gw + 16384) >> 15, 255) if self.mode_f else 0
-            o = self.ofs
-            o_here = (max(o, 0) if (self.lfsr >> 15) & 1 else max(-o, 0)) / 16.0
-            cont = self.acc * gw / 32768.0 + o_here
+            cont = self.acc * gw / 32768.0
             state = (self.lms_arm_f, self.trim_f)
             super()._fb_rise()
-            self.log.append((state, self.code - exact, self.code - cont, o_here))
+            self.log.append((state, self.code - exact, self.code - cont))
     c = Rec()
     c.log = []
     lms_run(150.0, 140.0, cycles=3600, k=6, ctrl=c)
-    trimming = [x for (a, t), _, x, _ in c.log if a and not t]
-    other = [d for (a, t), d, _, _ in c.log if not (a and not t)]
+    trimming = [x for (a, t), _, x in c.log if a and not t]
+    other = [d for (a, t), d, _ in c.log if not (a and not t)]
+    done = [d for (a, t), d, _ in c.log if a and t]
     assert len(trimming) > 3000 and all(-1.0 < x < 2.0 for x in trimming)
     assert abs(sum(trimming) / len(trimming) - 0.5) < 0.05
     assert max(trimming) > 1.8 and min(trimming) < -0.8
     assert other and set(other) == {0}
+    assert done and set(done) == {0}
 
 
-@pytest.mark.parametrize("codes", [3.0, -3.0])
-def test_lms_offset_trim_centres_early(codes):
-    """An early detector that flips `codes` DTC codes (in time) away from the loop's lock point:
-    the offset trim moves the code of the edges whose pattern bit is 1 by o/2 = codes against
-    the mean (o, 1/16 code, within a code of 32 codes), and the gain still trims (a plain
-    sign-LMS there sees early mostly one value)."""
-    class Rec(mc.RudiCtrl):
-        def _fb_rise(self):
-            super()._fb_rise()
-            if self.lms_arm_f and not self.trim_f:
-                self.ofs_log.append(self.ofs)
-    c = Rec()
-    c.ofs_log = []
-    rec, trace = lms_run(150.0, 140.0, cycles=4000, k=6, ctrl=c, offset=codes / 150.0)
-    tail = c.ofs_log[-1000:]
-    o_mean = sum(tail) / len(tail) / 16.0
-    assert abs(o_mean / 2 - codes) < 1.0, o_mean
-    assert abs(trace[-1] - 150.0) <= 1.5, trace[-1]
+def test_lms_dither_is_white():
+    """The dither words of consecutive fb edges are independent (the LFSR steps nine times an
+    edge): their lag-1 correlation is small, where the one-shift LFSR's words (u(j+1) = 2 u(j)
+    mod 512 plus a bit) correlated at about 0.5; each word is nine new bits."""
+    c = mc.RudiCtrl()
+    words = []
+    for _ in range(4000):
+        x = c.lfsr
+        for _ in range(mc.DITHER_STEPS):
+            x = ((x << 1) | (((x >> 15) ^ (x >> 13) ^ (x >> 12) ^ (x >> 10)) & 1)) & 0xFFFF
+        words.append(x & 511)
+        c.lfsr = x
+    m = sum(words) / len(words)
+    var = sum((w - m) ** 2 for w in words) / len(words)
+    cov = sum((a - m) * (b - m) for a, b in zip(words, words[1:])) / (len(words) - 1)
+    assert abs(m - 255.5) < 10 and abs(cov / var) < 0.05, (m, cov / var)
+    one = []
+    x = 0xACE1
+    for _ in range(4000):
+        x = ((x << 1) | (((x >> 15) ^ (x >> 13) ^ (x >> 12) ^ (x >> 10)) & 1)) & 0xFFFF
+        one.append(x & 511)
+    m1 = sum(one) / len(one)
+    v1 = sum((w - m1) ** 2 for w in one) / len(one)
+    c1 = sum((a - m1) * (b - m1) for a, b in zip(one, one[1:])) / (len(one) - 1)
+    assert c1 / v1 > 0.4, c1 / v1
 
 
 def test_band_no_glitch_at_search_end(vvp, tmp_path):
@@ -609,18 +617,21 @@ def locked_cycles(rec, n, early_fn, k0=0):
     return seen
 
 
-@pytest.mark.parametrize("quiet", [200, 300])
-def test_lock_waits_for_early_to_change(vvp, tmp_path, quiet):
-    """Exact counts from the start of ACQ but early held at 0 for `quiet` cycles (the phase
-    pulled in from one side, under the 320-cycle run limit): lock does not rise before early
-    changes, and rises at the end of the first window in which it does (lock count 4, W 64)."""
+@pytest.mark.parametrize("quiet", [200, 100000])
+def test_lock_does_not_wait_for_early(vvp, tmp_path, quiet):
+    """Exact counts from the start of ACQ with early held at 0 for `quiet` cycles (a lock point
+    away from early's threshold, or for good): lock rises at the 4th window all the same (lock
+    count 4, W 64: from the fb count), and is held (the run limit raises no loss of lock: it
+    returns the sequencer to its calibration, which steps bal up while early is 0)."""
     rec = cs.Recorder()
     rec.write(mc.CTRL, mc.ctrl_word(frac=0, direct=1, band=7, lms_en=0))
     seen = locked_cycles(rec, 900, lambda k: 0 if k < quiet else k & 1)
     first = seen.index(1)
-    assert first > quiet, (first, quiet)
-    assert first <= quiet + 64 + 2, (first, quiet)
+    assert 4 * 64 <= first <= 4 * 64 + 8, first
     assert all(seen[first:]), "lock fell"
+    assert rec.ctrl.lol == 0
+    if quiet > 900:
+        assert rec.ctrl.bal > mc.BAL_MID and rec.ctrl.state == mc.CAL
     agree(vvp, rec.stim, tmp_path)
 
 

@@ -12,13 +12,14 @@ module rudi_ctrl (
     output logic [4:0]  n,
     output logic [7:0]  code,
     output logic [1:0]  icp,
-    output logic        dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done
+    output logic        dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done,
+    output logic [5:0]  bal
 );
     logic [7:0] c_q;
     always_ff @(posedge clk_fb) c_q <= c_q + 8'd1;       // no reset: stays unknown
     assign code = c_q;
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) {rdata, band, n, icp, dtc_en, cp_en, hold, bias_en, lock, lol, search_fail,
-                     trim_done} <= '0;
+                     trim_done, bal} <= '0;
 endmodule
 `default_nettype wire

@@ -22,12 +22,13 @@ module ctrl_reset_tb;
     wire  [7:0]  code;
     wire  [1:0]  icp;
     wire         dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done;
+    wire  [5:0]  bal;
     integer      unknown, pre, k, a;
     logic        run_clocks = 1'b0;
 
     rudi_ctrl dut (.clk_ref, .clk_fb, .rst_n, .early, .wr_en, .addr, .wdata, .rdata, .band, .n,
                    .code, .icp, .dtc_en, .cp_en, .hold, .bias_en, .lock, .lol, .search_fail,
-                   .trim_done);
+                   .trim_done, .bal);
 
     always #2000 if (run_clocks) clk_ref = !clk_ref;
     always #1850 if (run_clocks) clk_fb = !clk_fb;
@@ -43,8 +44,8 @@ module ctrl_reset_tb;
     // unknown output bits now, with rdata read at every address
     task automatic count(output integer c);
         integer i;
-        c = xz({band, n, code, icp, dtc_en, cp_en, hold, bias_en, lock, lol, search_fail,
-                trim_done}, 27);
+        c = xz({bal, band, n, code, icp, dtc_en, cp_en, hold, bias_en, lock, lol, search_fail,
+                trim_done}, 33);
         for (i = 0; i < 16; i = i + 1) begin
             addr = i[3:0];
             #1 c = c + xz({48'd0, rdata}, 16);

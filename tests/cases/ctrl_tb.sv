@@ -10,7 +10,8 @@
 //   6 a -   the read address (rdata is printed for it)
 // After each edge or reset it prints
 //   O <band> <n> <code> <icp> <dtc_en> <cp_en> <hold> <bias_en> <lock> <lol> <search_fail>
-//     <trim_done> <rdata> <gain word>
+//     <trim_done> <rdata> <gain word> <bal> <the LMS's add word to rudi_frac> <trim_done in
+//     the fb domain>
 // in binary (unknown bits show as x), and "DONE" at the end of the file. The clocks start
 // as the mirror has them: clk_ref low, clk_fb high (fb idles high).
 `timescale 1ps/1ps
@@ -26,17 +27,27 @@ module ctrl_tb;
     wire  [7:0]  code;
     wire  [1:0]  icp;
     wire         dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done;
+    wire  [5:0]  bal;
     integer      fd, op, a, b, r;
     reg [1023:0] stim;
 
     rudi_ctrl dut (.clk_ref, .clk_fb, .rst_n, .early, .wr_en, .addr, .wdata, .rdata, .band, .n,
                    .code, .icp, .dtc_en, .cp_en, .hold, .bias_en, .lock, .lol, .search_fail,
-                   .trim_done);
+                   .trim_done
+`ifndef OLD_PORTS
+                   , .bal
+`endif
+                   );
+`ifdef OLD_PORTS
+    // the logic before the balance calibration (no bal port), for the repairs' checks on the
+    // RTL of before (tests/test_ctrl_repairs.py)
+    assign bal = 6'd32;
+`endif
 
     task automatic show;
-        $display("O %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, n, code, icp, dtc_en,
-                 cp_en, hold, bias_en, lock, lol, search_fail, trim_done, rdata,
-                 dut.u_lms.gain_w);
+        $display("O %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, n, code, icp,
+                 dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done, rdata,
+                 dut.u_lms.gain_w, bal, dut.u_frac.dither, dut.u_lms.trim_done);
     endtask
 
     initial begin

@@ -22,12 +22,14 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 from model import ctrl as mc
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS_FILES = (ROOT / "model" / "params" / "tt.json",
                 ROOT / "tests" / "cases" / "params_tt_example.json")
-CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en")
+CONTROL_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en", "bal")
 FREQ_PPM = 100.0          # the specification's lock accuracy (cold start, relock)
 GAIN_PCT = 0.5            # the specification's residual DTC gain error after the LMS trim
 SAMPLE = 50               # reference cycles between snapshots in the record
@@ -136,10 +138,12 @@ class Record:
         self.dtc_seen = set()
         self.prev = {}
         self.writes_done = []         # reference index of each write's edge
+        self.early = []               # early as the logic took it at each reference edge
 
-    def ref_edge(self, t, out):
+    def ref_edge(self, t, out, early=None):
         k = self.n_ref
         self.t_ref.append(t)
+        self.early.append(early)
         for key in ("lock", "lol", "search_fail", "trim_done", "cp_en"):
             if out[key] and key not in self.first:
                 self.first[key] = k
@@ -303,6 +307,30 @@ def build_cases(params):
         judge="cdc_writes", args={"k_fb": 0, "k_last": 32},
         about="open loop at band 15 with vctrl at 0 V and N = 17 (fb slower than the "
               "reference), then the documented start: every word taken, pending clear, lock"))
+    # ---- the lock point away from early's threshold, and a stuck early (rtl/rudi_bal.sv) ----
+    # the Plant's early threshold set X ps from its own lock point (the advance at which the
+    # pump's charge a cycle is zero): a die under per-fin mismatch (13 to 37 ps on the
+    # transistors, docs/notes/mismatch-pump-lock.md); negative X: fb locks ahead of the
+    # threshold (early mostly 1), positive: behind it (early mostly 0)
+    f = (14 + 100 / 256.0) * fref
+    cold = [(0, mc.RATE, mc.rate_word(14, 100)), (1, mc.GAIN, mc.gain_word(g_true(params, f))),
+            (2, mc.CTRL, go)]
+    for x_ps in (-10.0, 25.0, -40.0):
+        cases.append(Case(
+            "lock_point_%dps" % abs(x_ps), 14, 100, 7000, list(cold), judge="calibration",
+            args={"early_minus_lock_ps": x_ps},
+            about="cold start at %.4f GHz with early's threshold %+.0f ps from the lock point: "
+                  "lock from the count within 20 us and held, no lol; the balance calibration "
+                  "centres early (its mean within 1/4..3/4, then trim_done and the gain within "
+                  "0.5 %%, early's mean within 1/8..7/8 in TRACK) where bal can move the lock "
+                  "point that far, else ends with bal at the "
+                  "end that moves it towards the threshold (cal_end)" % (f / 1e9, x_ps)))
+    cases.append(Case(
+        "early_stuck", 14, 100, 7500, list(cold), judge="early_stuck",
+        args={"early_stuck": (3500, 0)},
+        about="cold start at %.4f GHz, then early stuck at 0 from cycle 3500 (in lock): no loss "
+              "of lock, the run limit takes the sequencer back to calibration, bal steps up to "
+              "63 and cal_end is set, lock held" % (f / 1e9)))
     return cases
 
 
@@ -436,6 +464,36 @@ class Judges:
 
 
     @staticmethod
+    def calibration(case, rec, params, extra):
+        """The lock point early_minus_lock_ps from early's threshold: lock from the fb count
+        within 20 us, held to the end with no lol; then, by the Plant's reach of bal (0..63,
+        balance_reach): a threshold that bal can reach by more than 1 ps is centred (cal_end 0,
+        TRACK, trim_done, the gain within 0.5 %; early's mean over the last 512 cycles within
+        1/8..7/8); one beyond it ends with bal at the end that moves the lock point towards it
+        (63: more up current, fb further ahead; 0) with cal_end 1, in TRACK; within 1 ps of an
+        end either is right."""
+        return _calib_judge(case, rec, params, extra)
+
+    @staticmethod
+    def early_stuck(case, rec, params, extra):
+        """early stuck at 0 from cycle k (in lock, after the first calibration): lock held, no
+        lol, bal at 63 at the end and above its value at k (the sequencer went back to CAL and
+        stepped it), cal_end 1, TRACK at the end."""
+        k0 = case.args["early_stuck"][0]
+        s = rec.last
+        before = [x for x in rec.snap if x["k"] <= k0]
+        b0 = before[-1]["bal"] if before else None
+        st = extra.get("status_end")
+        cal_end = None if st is None else (st >> 14) & 1
+        lk = rec.first.get("lock")
+        ok = (lk is not None and lk < k0 and s["lock"] and not s["lol"] and
+              rec.first.get("lol") is None and s["bal"] == 63 and b0 is not None and
+              b0 < 63 and cal_end == 1 and st & 15 == mc.TRACK)
+        return ok, "lock at %s us, lol ever %s, bal %s at cycle %d -> %d at the end, cal_end " \
+                   "%s, state %s" % (_f(us(rec, lk)), rec.first.get("lol") is not None, b0, k0,
+                                     s["bal"], cal_end, None if st is None else st & 15)
+
+    @staticmethod
     def cdc_writes(case, rec, params, extra):
         """Writes made while fb is stopped or slow: the fb side ends with every last word (n of
         the new ratio in every sample from 50 cycles after fb runs and the writes are done, the
@@ -463,6 +521,72 @@ class Judges:
                        sorted({x["n"] for x in late}), k0,
                        sorted({x["rdata"] for x in acq})[:3], gw, pend, cp,
                        _f(us(rec, lk)), ppm)
+
+
+def balance_reach(params, x_ps, code=None):
+    """Where the balance word can put the Plant's lock point against an early threshold x_ps
+    from the untrimmed lock point: (lo, hi), the threshold minus the lock point (ps) at bal 63
+    and at bal 0 (more up current: the lock point further ahead, less early = 0). The Plant's
+    lock point with up current g i_up: model/rows.py model_lock_advance, at the pump code that
+    the logic drives at nint 14 and the mid vctrl of the pump's grid."""
+    from model import loop, rows
+    pl = loop.Plant(params, noise=False)
+    code = mc.ICP_BY_NINT[2] if code is None else code
+    v = 0.375
+    iu = float(np.interp(v, pl.cpv, pl.iup[code]))
+    idn = float(np.interp(v, pl.cpv, pl.idn[code]))
+    w = float(params["pfd"]["reset_pulse_s"])
+    a0 = rows.model_lock_advance(iu, idn, w)
+    thr = a0 + x_ps * 1e-12
+
+    def gap(bal):
+        g = 1.0 + pl.bal_step * (bal - pl.bal_mid)
+        return (thr - rows.model_lock_advance(iu * g, idn, w)) * 1e12
+    return gap(63), gap(0)
+
+
+def _calib_judge(case, rec, params, extra):
+    """(ok, text) of the calibration: see Judges.calibration."""
+    x = case.args["early_minus_lock_ps"]
+    at63, at0 = balance_reach(params, x)
+    s = rec.last
+    st = extra.get("status_end")
+    cal_end = None if st is None else (st >> 14) & 1
+    state = None if st is None else st & 15
+    tail = [e for e in rec.early[-512:] if e is not None]
+    mean = sum(tail) / len(tail) if tail else None
+    lk = rec.first.get("lock")
+    held = (lk is not None and us(rec, lk) <= 20.0 and s["lock"] and not s["lol"] and
+            not s["search_fail"])
+    # reach: the threshold within the lock points that bal 0..63 give, by MARGIN_PS
+    margin = 1.0
+    if at63 < -margin and at0 > margin:
+        want = "centred"
+    elif at63 > margin:
+        want = "end63"
+    elif at0 < -margin:
+        want = "end0"
+    else:
+        want = "either"
+    # centred: the calibration ended in range (a window's mean within 1/4..3/4) and early
+    # still takes both values in TRACK, its mean over the last 512 cycles within 1/8..7/8 (a
+    # calibration that stops at the first window in range leaves the mean near a bound)
+    centred = (cal_end == 0 and state == mc.TRACK and mean is not None and
+               0.125 <= mean <= 0.875)
+    ends = {"end63": cal_end == 1 and s["bal"] == 63, "end0": cal_end == 1 and s["bal"] == 0}
+    gerr = (s["rdata"] / 128.0 / g_true(params, case.f_out(params)) - 1.0) * 100.0
+    if want == "centred":
+        cal_ok = centred and s["trim_done"] and abs(gerr) <= GAIN_PCT
+    elif want == "either":
+        cal_ok = centred or ends["end63" if at63 > 0 else "end0"]
+    else:
+        cal_ok = ends[want] and state == mc.TRACK
+    text = ("lock at %s us, lol %d, bal %d, cal_end %s, state %s, early's mean over the last "
+            "512 cycles %s; threshold - lock point %+.1f ps at bal 63, %+.1f ps at bal 0: "
+            "expected %s; trim_done %d, gain %+.2f %%" % (
+                _f(us(rec, lk)), s["lol"], s["bal"], cal_end, state, _f(mean), at63, at0,
+                want, s["trim_done"], gerr))
+    return held and cal_ok, text
 
 
 def bad_write_reads(case, reads):
@@ -590,7 +714,7 @@ def expand_runs(cases, params_name, offsets=OFFSETS, seeds=SEEDS):
 # ---------------------------------------------------------------------------------------------
 
 OUT_FIELDS = (("band", 4), ("n", 5), ("code", 8), ("icp", 2), ("dtc_en", 1), ("cp_en", 1),
-              ("hold", 1), ("bias_en", 1), ("lock", 1), ("lol", 1), ("search_fail", 1),
+              ("hold", 1), ("bias_en", 1), ("bal", 6), ("lock", 1), ("lol", 1), ("search_fail", 1),
               ("trim_done", 1), ("rdata", 16))
 OUT_BITS = sum(w for _, w in OUT_FIELDS)
 CONTROL_BITS = sum(w for k, w in OUT_FIELDS if k in CONTROL_KEYS)
@@ -630,13 +754,15 @@ def mirror_word(ctrl):
     band, n, code, icp, rd = o["band"], o["n"], o["code"], o["icp"], ctrl.read(mc.GAIN)
     f0, f1, f2, f3 = o["dtc_en"], o["cp_en"], o["hold"], o["bias_en"]
     f4, f5, f6, f7 = o["lock"], o["lol"], o["search_fail"], o["trim_done"]
+    bal = o["bal"]
     if not (0 <= band < 16 and 0 <= n < 32 and 0 <= code < 256 and 0 <= icp < 4 and
             0 <= rd < 65536 and 0 <= f0 <= 1 and 0 <= f1 <= 1 and 0 <= f2 <= 1 and
-            0 <= f3 <= 1 and 0 <= f4 <= 1 and 0 <= f5 <= 1 and 0 <= f6 <= 1 and 0 <= f7 <= 1):
+            0 <= f3 <= 1 and 0 <= f4 <= 1 and 0 <= f5 <= 1 and 0 <= f6 <= 1 and 0 <= f7 <= 1
+            and 0 <= bal < 64):
         o["rdata"] = rd
         return pack_outputs(o)                             # raises with the output's name
     return (band | n << 4 | code << 9 | icp << 17 | f0 << 19 | f1 << 20 | f2 << 21 | f3 << 22 |
-            f4 << 23 | f5 << 24 | f6 << 25 | f7 << 26 | rd << 27)
+            bal << 23 | f4 << 29 | f5 << 30 | f6 << 31 | f7 << 32 | rd << 33)
 
 
 def differing_outputs(w_rtl, w_mir):
@@ -656,6 +782,17 @@ def make_plant(case, params, seed=1, offset=0):
     p = dict(params)
     if case.fref:
         p["fref_hz"] = case.fref
+    if "early_minus_lock_ps" in case.args:          # early's threshold moved (balance_reach)
+        import copy
+        p = copy.deepcopy(p)
+        # the untrimmed lock point plus X: balance_reach's threshold
+        from model import rows
+        pl = loop.Plant(params, noise=False)
+        code = mc.ICP_BY_NINT[2]
+        iu = float(np.interp(0.375, pl.cpv, pl.iup[code]))
+        idn = float(np.interp(0.375, pl.cpv, pl.idn[code]))
+        a0 = rows.model_lock_advance(iu, idn, float(params["pfd"]["reset_pulse_s"]))
+        p["early"] = dict(p["early"], threshold_s=a0 + case.args["early_minus_lock_ps"] * 1e-12)
     tref = 1.0 / float(p["fref_hz"])
     plant = loop.Plant(p, seed=seed, noise=True)
     if case.args.get("fb_held_s"):                   # the logic's fb stopped at the start
@@ -679,6 +816,8 @@ def schedule(run, params):
     writes = [(k + off, a, d) for k, a, d in case.writes]
     jump = (case.jump[0] + off, case.jump[1]) if case.jump else None
     mask = (1 << CONTROL_BITS) - 1
+    stuck = case.args.get("early_stuck")
+    stuck = (stuck[0] + off, int(stuck[1])) if stuck else None
     word = yield ("reset",)
     ctl = word & mask
     plant.apply(unpack_outputs(ctl))
@@ -696,7 +835,10 @@ def schedule(run, params):
             if writes and writes[0][0] <= k:
                 _, a, d = writes.pop(0)
                 wr = (a, d)
-        word = yield ("edge", ev.kind, 1 if ev.early else 0, wr)
+        e = 1 if ev.early else 0
+        if stuck and k >= stuck[0]:
+            e = stuck[1]                 # the sampler's output stuck (the logic sees it alone)
+        word = yield ("edge", ev.kind, e, wr)
         out = cache.get(word)
         if out is None:
             if len(cache) > 4096:
@@ -707,7 +849,7 @@ def schedule(run, params):
             plant.apply(out)
         if ev.kind == "ref":
             if k >= off:
-                rec.ref_edge(ev.t, out)
+                rec.ref_edge(ev.t, out, e)
             if k == off + 10:
                 v_start = plant.state()["vctrl"]
             if k >= off and k - off in case.reads:    # every address, after this edge

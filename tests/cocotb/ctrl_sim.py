@@ -18,7 +18,7 @@ RTL_FILES = sorted(str(p) for p in (ROOT / "rtl").glob("rudi_*.sv")
                    if p.name not in ("rudi_accum.sv",))
 KINDS = ("ref", "ref_fall", "fb", "fb_fall")
 OUT_KEYS = ("band", "n", "code", "icp", "dtc_en", "cp_en", "hold", "bias_en", "lock", "lol",
-            "search_fail", "trim_done", "rdata", "gainw")
+            "search_fail", "trim_done", "rdata", "gainw", "bal", "dither", "trim_f")
 
 
 class ToolMissing(RuntimeError):
@@ -30,12 +30,14 @@ def need(tool):
         raise ToolMissing("%s is not installed: the logic tests cannot run" % tool)
 
 
-def build_tb(folder):
-    """Compile rtl/rudi_*.sv with tests/cases/ctrl_tb.sv; return the vvp path."""
+def build_tb(folder, rtl_files=None, defines=()):
+    """Compile rtl/rudi_*.sv (or rtl_files) with tests/cases/ctrl_tb.sv; return the vvp path.
+    defines: names for -D (OLD_PORTS: a rudi_ctrl without the bal port)."""
     need("iverilog")
     need("vvp")
     out = Path(folder) / "ctrl_tb.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out)] + RTL_FILES +
+    proc = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out)] +
+                          ["-D%s" % d for d in defines] + list(rtl_files or RTL_FILES) +
                           [str(ROOT / "tests" / "cases" / "ctrl_tb.sv")],
                           capture_output=True, text=True)
     if proc.returncode != 0:
@@ -74,7 +76,8 @@ def run_rtl(vvp, stim, folder):
 def mirror_out(ctrl, raddr):
     o = ctrl.outputs()
     addr = ctrl.pending[0] if ctrl.pending else raddr
-    return tuple([o[k] for k in OUT_KEYS[:12]] + [ctrl.read(addr), ctrl.l_q >> 8])
+    return tuple([o[k] for k in OUT_KEYS[:12]] + [ctrl.read(addr), ctrl.l_q >> 8, o["bal"],
+                                                  ctrl.dither_word(), ctrl.trim_f])
 
 
 def run_mirror(stim, ctrl=None):

@@ -13,14 +13,15 @@
 // On a new cmd: early, wr_en, addr and wdata take their levels; 1 ps later the clock takes the
 // kind's level (no edge if it has it already); 1 ps later wr_en falls and addr returns to GAIN
 // (2) unless bit 1 is 0 (a read: addr stays). outs is valid 3 ps after the command.
-// outs = {rdata[15:0], trim_done, search_fail, lol, lock, bias_en, hold, cp_en, dtc_en,
-//         icp[1:0], code[7:0], n[4:0], band[3:0]}  (43 bits; see OUT_FIELDS in the bench)
+// outs = {rdata[15:0], trim_done, search_fail, lol, lock, bal[5:0], bias_en, hold, cp_en,
+//         dtc_en, icp[1:0], code[7:0], n[4:0], band[3:0]}  (49 bits; see OUT_FIELDS in the
+//         bench)
 `timescale 1ps/1ps
 `default_nettype none
 module rudi_ctrl_bench (
     input  wire         rst_n,
     input  wire  [25:0] cmd,
-    output wire  [42:0] outs
+    output wire  [48:0] outs
 );
     logic        clk_ref = 1'b0, clk_fb = 1'b1, early = 1'b0, wr_en = 1'b0;
     logic [3:0]  addr = 4'd2;
@@ -31,13 +32,14 @@ module rudi_ctrl_bench (
     wire  [7:0]  code;
     wire  [1:0]  icp;
     wire         dtc_en, cp_en, hold, bias_en, lock, lol, search_fail, trim_done;
+    wire  [5:0]  bal;
 
     rudi_ctrl dut (.clk_ref, .clk_fb, .rst_n, .early, .wr_en, .addr, .wdata, .rdata, .band, .n,
                    .code, .icp, .dtc_en, .cp_en, .hold, .bias_en, .lock, .lol, .search_fail,
-                   .trim_done);
+                   .trim_done, .bal);
 
-    assign outs = {rdata, trim_done, search_fail, lol, lock, bias_en, hold, cp_en, dtc_en, icp,
-                   code, n, band};
+    assign outs = {rdata, trim_done, search_fail, lol, lock, bal, bias_en, hold, cp_en, dtc_en,
+                   icp, code, n, band};
 
     always @(cmd) begin
         early = cmd[4];

@@ -23,11 +23,11 @@ acknowledge is back at E + 5.
 | 0x0 | CTRL | rw | 0x0012 | [0] run, [1] frac, [2] direct, [3] open, [4] lms_en, [5] band_ovr, [6] icp_ovr, [11:8] band, [13:12] icp |
 | 0x1 | RATE | rw | 0x0E60 | [12:8] nint (12..16), [7:0] frac (1/256): N = nint + frac/256, at most 16 |
 | 0x2 | GAIN | rw | 0x5000 | write: the DTC gain word loaded into the LMS register; read: the gain word in use |
-| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by less than 2^(1-k) code (gears from 2^-(k-4) in the first 2048 cycles of a trim; after trim_done 2^-(k+2), or held where frac[4:0] = 0); [15:4] unused |
+| 0x3 | LMS | rw | 0x0005 | [3:0] k: an LMS update moves the gain by less than 2^(1-k) code (gears from 2^-(k-3) in the first 2048 cycles of a trim; after trim_done the word is held); [15:4] unused |
 | 0x4 | SEQ | rw | 0x0430 | [7:0] bias/hold wait in units of 4 reference cycles, [15:8] search settle (cycles) |
 | 0x5 | WIN | rw | 0x0440 | [7:0] count window W (reference cycles), [15:8] search tolerance (counts, at most W/8) |
-| 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles) |
-| 0x7 | STATUS | r, w1c | 0x0080 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err, [13] pend (w1c: bits 10 and 12; a 1 elsewhere is refused) |
+| 0x6 | LOCK | rw | 0xA00C | [2:0] lock count, [5:3] loss count, [9:6] frequency tolerance (counts), [15:10] early run limit (units of 8 cycles): in lock, a longer run returns the sequencer to CAL |
+| 0x7 | STATUS | r, w1c | 0x0080 | [3:0] state, [7:4] band, [8] search_fail, [9] lock, [10] lol, [11] trim_done, [12] err, [13] pend, [14] cal_end (w1c: bits 10 and 12; a 1 elsewhere is refused) |
 | 0x8 | COUNT | r | 0x0000 | [9:0] fb edges counted in the last window (band search, or lock detector); a write is refused |
 | 0x9 | GPRE | r | 0x5000 | the GAIN register as last written (by a write, or by the logic at a relock); a write is refused |
 | 0xA..0xF | - | r | 0x0000 | unused (a write is refused) |
@@ -60,7 +60,7 @@ N = nint + frac/256 from 12 to 16: nint from 12 to 16, and frac = 0 with nint = 
 spans 12 to 17 so that the accumulator's carry has room at both ends (nint 16 with its carry
 divides by 17), and the ratio range is the specification's 12 to 16. A write with nint outside
 12..16, or nint = 16 with frac > 0 (N between 16 and 17), is refused. An accepted write in the states
-SEARCH, FAIL, ACQ or TRACK starts the relock path (docs/sequence.md). The reset value is the
+SEARCH, FAIL, ACQ, CAL or TRACK starts the relock path (docs/sequence.md). The reset value is the
 first closed loop's rate, 14 + 96/256 (3.59375 GHz at 250 MHz).
 
 ## GAIN and LMS
@@ -91,47 +91,68 @@ unused (they read 0).
 
 A trim runs in these parts, counted in fb edges (reference cycles) from the LMS's arming (TRACK
 with lms_en, fractional mode, frac != 0) or from a GAIN write while armed:
-- coarse: the first 2048 edges, in gears s = k - 4 + gear (at least 0), gear 0 to 4. At the end
+- coarse: the first 2048 edges, in gears s = k - 3 + gear (at least 0), gear 0 to 3. At the end
   of each 256-edge window the window's net gain change is compared with the last window's; a
   reversal of its sign, or the second window in a gear, shifts one gear finer, so the coarse
   part reaches s = k within it. Near an integer (frac 1 or 255) the residue's pattern shows in
   early only for some 10 to 20 cycles after the residue wraps, once in 256 cycles: a start 10 %
   off needs the first gears' steps, and their wander needs the later ones;
 - fine: then s = k, in 1024-edge windows until trim_done;
-- after trim_done: where the fraction uses 16 or more residues (frac[4:0] != 0, e.g. near an
-  integer) s = k + 2 (at most 15), a slow tracking; where it uses fewer (frac a multiple of
-  32/256: 1/2, 1/4, 3/8 ...) the word is held, since without the dither the code round(r G)
-  takes few values and a tracking LMS wanders over the step of G that leaves them the same.
-- Until trim_done the DTC code is floor(r x gain + u + o_s) instead of round(r x gain): u a
-  dither uniform over 0 to 2 codes in 1/256 code (a 16-bit LFSR's low 9 bits, not correlated with
-  the residue), so the code's mean follows the gain word below one code (with a dither added
-  after the rounding, at frac = 1/2 the trim wandered over a whole step of round(r G/2), some
-  1.3 %, and ended where the start's residues left it); o_s the offset trim's part, below. The
-  loop takes up their mean; the spur row (measured after trim_done) carries neither.
-- Offset trim (until trim_done): the loop locks where the pump's charge balances, and early flips
-  at its own threshold, apart from the lock point by the pump's up/down mismatch times the PFD's
-  reset pulse and the PFD's and sampler's offsets. A constant code offset cannot close that (the
-  loop absorbs it). An LFSR bit s (not correlated with the residue) adds o+ = max(o, 0) to the
-  codes of the edges with s = 1 and o- = max(-o, 0) to the others: once the loop has taken up
-  the mean, the s = 1 edges sit o/2 codes later than the lock point. o moves 1/16 code at each
-  locked update of an s = 1 edge, up when early is 1, down when 0, range -32 to +32 codes (31.94):
-  early's mean on those edges is held at 1/2, so half the edges sit on the threshold whatever the
-  offset. o is kept from one trim to the next (reset only by rst_n); it has no register field.
+- after trim_done: the word is held, at every fraction, until the LMS is disarmed or GAIN is
+  written. The dither stops at trim_done, and without it the code round(r G) is the same over
+  a step of G; a sign-LMS that went on tracking wandered over that step (0.664 % over the
+  record at ss_hot in the model bench's trim rows, against the specification's 0.5 %:
+  docs/notes/logic-calibration.md). (Before, the LMS tracked at s = k with the dither on where
+  frac[4:0] != 0, and held the word where frac[4:0] = 0.)
+- Until trim_done the DTC code is floor(r x gain + u) instead of round(r x gain): u a dither
+  uniform over 0 to 2 codes in 1/256 code, nine bits of a 16-bit LFSR that steps nine times an
+  fb edge, so that each edge's u is new bits, not correlated with the last edge's u nor with the
+  residue. The code's mean then follows the gain word below one code (with a dither added after
+  the rounding, at frac = 1/2 the trim wandered over a whole step of round(r G/2), some 1.3 %,
+  and ended where the start's residues left it). The loop takes up its mean; from trim_done the
+  code is round(r x gain), and the spur row (measured after trim_done) has no dither in it.
+  (Before, the LFSR shifted once an edge, u(j+1) = 2 u(j) mod 512 plus one bit, and the dither
+  stayed on after trim_done where frac[4:0] != 0.)
+The pattern-based offset trim of before (a code offset on the edges that an LFSR bit picked,
+stepped to hold early's mean at 1/2 on them) is removed: the pump's balance calibration (below,
+and docs/sequence.md, CAL) moves the lock point onto early's threshold instead.
 After a relock (the gain word rescaled by N_old / N_new, below) the next trim has no coarse
-part: it starts at s = k, with the dither and the offset trim until trim_done. The rescaled word
-is within the fine trim's reach, and the coarse part's wander would undo it. A GAIN write or a
-CTRL write (a fresh start) brings the coarse part back. docs/notes/logic-lock-false-loss.md
-has the figures.
+part: it starts at s = k, with the dither until trim_done. The rescaled word is within the fine
+trim's reach, and the coarse part's wander would undo it. A GAIN write or a CTRL write (a fresh
+start) brings the coarse part back. docs/notes/logic-lock-false-loss.md has the figures.
 trim_done (STATUS[11], the port) is set at the end of the first 1024-edge window after the
 coarse part in which the updates' net (sum of d) is at most a quarter of their magnitude (sum
-of |d|), and the gain register is then loaded with the mean of its 1024 values over that window;
-so at the earliest 3072 edges (12.3 us) after arming. It stays set until the LMS is disarmed or
-GAIN is written. Edges at which the LMS does not run (lock = 0) add nothing to the window, so a
-trim whose lock falls in TRACK still ends its window with the gain held. After a relock,
-trim_done comes at the earliest 1024 edges after arming.
-Model figures (loop model with the Python mirror; the start phases, seeds, fractions and
-corners in docs/notes/logic-lms-start-phase.md, the pump mismatch and early's threshold in
-docs/notes/logic-lms-offset-trim.md).
+of |d|, act) and act is at least 2^(20 - k) (in 2^-15 code: some 16 updates of a full-scale
+residue offset), and the gain register is then loaded with the mean of its 1024 values over
+that window; so at the earliest 3072 edges (12.3 us) after arming. It stays set until the LMS
+is disarmed or GAIN is written. Edges at which the LMS does not run (lock = 0) add nothing to
+the window; without the floor a window with no update at all (net = act = 0, a loss of lock
+that outlasts it) passed the test and trim_done rose on a trim that had not run. After a relock,
+trim_done comes at the earliest 1024 edges after arming. The LMS is armed in TRACK and in a CAL
+entered from TRACK (it keeps its trim and trim_done there), and updates in TRACK in lock only.
+Model figures: docs/notes/logic-lms-start-phase.md (start phases, seeds, fractions, corners,
+from before the changes above) and docs/notes/logic-calibration.md.
+
+## Pump balance (the port bal[5:0])
+
+`bal[5:0]` (bal5 the MSB) goes to the charge pump's up/down balance trim: the pump scales its
+up current by 1 + STEP (bal - 32), STEP about 0.5 % (the pump's own figure; the loop model takes
+cp.bal_step and cp.bal_mid from its parameter file, 0.5 % and 32 when the file has none). Code
+32 is no trim (the reset value), 0 about -16 %, 63 about +15.5 %. More up current moves the
+lock point (where the pump's charge a cycle is zero) to fb earlier by about the PFD's reset
+pulse times the change: 39.9 / 53.4 / 31.4 ps x 0.5 % = 0.20 / 0.27 / 0.16 ps a code (tt /
+ss_hot / ff_cold, the model parameter files' reset pulse), a reach of about +6.2 / -7.6 ps at
+tt (+8.3 / -10.2 at ss_hot, +4.9 / -6.0 at ff_cold) from the untrimmed lock point.
+The calibration (rtl/rudi_bal.sv, state CAL, docs/sequence.md) steps bal by one code a count
+window W (reset 64 reference cycles, 0.256 us): down when early was 1 in more than half the
+window's cycles (fb ahead of early's threshold: less up current), up when in fewer; it stops
+when early's window mean is within [1/4, 3/4] (early takes both values), or at 0 or 63 when the
+next step would leave the range (STATUS[14] cal_end: the lock point is beyond the trim's
+reach). From the mid code to an end: 32 windows, 8.2 us at W = 64. bal is reset to 32 by
+rst_n alone (a restart or a relock keeps the die's trim); it has no register field (it is not
+written by the host). cal_end is cleared by a CTRL write (a start) or a calibration that ends in
+range. The pump's sense of bal is the one above (more code, more up current); a pump that
+trims the other way must invert the word.
 
 ## SEQ, WIN, LOCK
 
@@ -145,13 +166,16 @@ docs/notes/logic-lms-offset-trim.md).
   this far from W is a search failure (reset 4 counts, 6.25 %). An end band (15 or 0) fails also
   when its count misses W outwards by more than one count, whatever the tolerance. A tolerance
   above W/8 (of the window as taken, after the clamp) is refused. Both: the section below.
-- LOCK: lock after `lock count` good windows in a row (reset 4), at the end of a window in
-  which early changed at least once (the phase has reached early's threshold), loss after
-  `loss count` bad windows in a row (reset 1); a window is good when its fb count is within the frequency
-  tolerance of W (reset 0: in lock every window counts exactly W) and, in lock, early never kept
-  one value for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns the phase test
-  off; before lock the phase test is early's change in the last window: rtl/rudi_lock.sv). The
-  reasons for these values are in docs/sequence.md. Counts of 0 are clamped to 1.
+- LOCK: lock after `lock count` good windows in a row (reset 4), loss after `loss count` bad
+  windows in a row (reset 1); a window is good when its fb count is within the frequency
+  tolerance of W (reset 0: in lock every window counts exactly W). Lock is the fb count and its
+  settling alone: early is not a condition (a die whose lock point sits 10 to 40 ps from early's
+  threshold keeps early at one value and must lock). The `run limit`: in lock, early keeping
+  one value for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns it off) takes
+  the sequencer from TRACK back to CAL, the balance calibration (unless the last calibration
+  ended at an end of bal's range, cal_end); it raises no loss of lock (rtl/rudi_lock.sv). Keep
+  8 x `run limit` above W (a window that the calibration passed may hold a run of up to 3W/4). The reasons for these
+  values are in docs/sequence.md. Counts of 0 are clamped to 1.
 
 ## The search tolerance's bound and the end bands
 
@@ -179,15 +203,16 @@ tolerance's 4: one count decided.
 
 ## STATUS
 
-State codes: 0 IDLE, 1 WAIT, 2 SEARCH, 3 FAIL, 4 OPEN, 5 DWAIT, 6 ACQ, 7 TRACK
-(rtl/rudi_seq.sv). The band field is 8 after reset (the middle of the range: band 0, the fastest,
+State codes: 0 IDLE, 1 WAIT, 2 SEARCH, 3 FAIL, 4 OPEN, 5 DWAIT, 6 ACQ, 7 TRACK, 8 CAL
+(rtl/rudi_seq.sv). `cal_end` (bit 14): the last balance calibration ended at bal 0 or 63 without
+centring early (above, Pump balance). The band field is 8 after reset (the middle of the range: band 0, the fastest,
 runs at 4.40 to 7.68 GHz at the hold level over the corners' model parameter files, above the
 divider's 4.4 GHz). `lol` is sticky: set when lock falls, cleared by writing 1 to bit 10 or by a
 start (a CTRL write with run = 1). `err` is sticky, cleared by writing 1 to bit 12. `pend`
 (bit 13) is 1 while a CTRL/RATE, GAIN or LMS word is on its way to the fb domain or kept to be
 sent (above); it falls some 5 reference cycles after the last such write with fb in lock, and
 stays 1 while fb is stopped. A write to STATUS changes nothing else; one with a 1 in any bit
-other than 10 and 12 (a read-only bit) is refused and sets err (its 1s in bits 10 and 12 still
+other than 10 and 12 (a read-only bit, 14 among them) is refused and sets err (its 1s in bits 10 and 12 still
 clear lol; err stays set, as a set wins over a clear in the same cycle). A write of 0 to STATUS
 is taken and does nothing. Writes to COUNT, GPRE and the unused addresses 0xA..0xF are refused
 and set err.

@@ -32,8 +32,9 @@ the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ,
 |---|---|---|---|
 | bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us), and until the fb domain has acknowledged the words written (STATUS[13] = 0) |
 | binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
-| acquisition | ACQ | hold 0, cp_en 1 | until lock: at least lock count x W = 256 (1.02 us), ending in a window in which early changed |
-| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK |
+| acquisition | ACQ | hold 0, cp_en 1 | until lock: lock count x W = 256 (1.02 us) with the count settled (early is not a condition) |
+| pump balance | CAL | cp_en 1, lock 1, bal stepped | W = 64 cycles (0.26 us) a step of bal, until early's window mean is within [1/4, 3/4]: one window for a die whose lock point is on early's threshold, at most 32 windows (8.2 us) from bal = 32 to an end (cal_end) |
+| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK; a run of early of 8 x LOCK[15:10] = 320 cycles in lock goes back to CAL |
 
 The band search tries bit 3, 2, 1, 0 of the band code (a higher code is a lower frequency),
 counting fb edges in W reference cycles at each trial band with vctrl held; a count above W
@@ -71,7 +72,12 @@ runs through the search (n alternates as the fraction asks, so one fb edge a ref
 the target of every count). The DTC is not left off until lock because the lock detector and
 the LMS read early, which the fraction's uncancelled error (up to a VCO period, 250 to 330 ps)
 would turn into the residue's pattern; the LMS starts in TRACK, once the lock detector has seen
-lock.
+lock and the balance calibration has ended.
+
+The model figures below come from logic bench runs before the balance calibration (each names
+its commit) and were not rerun with it; the calibration adds one window (0.26 us) before TRACK
+for a die whose lock point is on early's threshold, so trim_done comes that much later. The
+figures of the present logic are in docs/notes/logic-calibration.md.
 
 Model figures of the present logic (`signoff sim signoff/rudi.toml logic` at commit 18e450b plus
 the listed misses, RTL and mirror alike; write offset 0, noise seed 1), cold starts at 3.004,
@@ -152,7 +158,7 @@ word. A later write of CTRL with direct closes the loop as above.
 
 ## Rate change (relock)
 
-Write RATE with the new nint and frac (one write). In SEARCH, FAIL, ACQ or TRACK it starts the
+Write RATE with the new nint and frac (one write). In SEARCH, FAIL, ACQ, CAL or TRACK it starts the
 relock path at the next rising clk_ref edge:
 
 - band_ovr = 0 (the default): back to WAIT (pump off, hold parks vctrl at its preset level), then
@@ -339,14 +345,18 @@ switch (RTL in Icarus).
 
 ## Lock and loss of lock
 
-In ACQ and TRACK the lock detector judges windows of W reference cycles: the fb count must equal
-W (LOCK's tolerance, 0 counts) and early must not keep one value for 320 cycles in a row.
-Lock rises after four such windows in a row, at the end of a window in which early changed at
-least once. After a search the loop pulls the phase in from one side, and the counts are exact
-well before the phase arrives. With the tt corner's measured parameter file early kept one
-value for the whole pull-in at 3.004 GHz, 321 cycles: without that condition lock rose inside
-the run and the run limit dropped it 65 cycles later, a false lol
-(docs/notes/logic-lock-false-loss.md).
+In ACQ, CAL and TRACK the lock detector judges windows of W reference cycles: the fb count must
+equal W (LOCK's tolerance, 0 counts). Lock rises after four such windows in a row (the count
+settled for 4 x 64 = 256 cycles, some 3.5 time constants of the filter zero's 72-cycle tail),
+and falls after one bad window (loss count 1), with lol. early is not a condition of lock: under
+per-fin mismatch the loop's lock point (where the pump's charge balances) sits 13 to 37 ps from
+the threshold of early's sampler on the transistors (docs/notes/mismatch-pump-lock.md), so early
+may keep one value for as long as the loop runs, and a lock that waited for it to change (the
+logic before: lock at the end of a window in which early changed, and a run of early in lock
+made the window bad) never came on such a die. Lock may now rise during the last part of the
+pull-in after a search (at 3.004 GHz with the tt parameter file early kept one value for 321
+cycles from the start of ACQ); the calibration that follows then steps bal while the phase is
+still arriving, and steps it back once early turns (one step is 0.2 ps at tt).
 
 - The count: in lock the fb edges come within picoseconds of the rising reference edge and the
   count is taken at the falling one, 2 ns away, so every window counts exactly W. A frequency
@@ -357,7 +367,37 @@ the run and the run limit dropped it 65 cycles later, a false lol
   about zero, so early takes both values in runs that the noise sets. In the loop model (tt
   example parameters, noise on, three seeds, 30 us each in lock) the longest run was 131 cycles
   with early's threshold at 0, and 270 cycles of 0s with it at 5 ps of fb ahead (the example
-  file's figure). 320 cycles of one value is fb stuck on one side: not lock.
+  file's figure). 320 cycles of one value in lock is the lock point off early's threshold (a
+  mismatch, a drift of the pump's balance or the sampler's offset): the sequencer goes from
+  TRACK back to CAL and steps bal again, the LMS paused (armed, its trim and trim_done kept);
+  no loss of lock is raised. After a calibration that ended at an end of bal's range (cal_end)
+  the run limit does nothing (a return would only find the end again) until a start clears it.
+
+## Pump balance calibration (CAL)
+
+After lock, before TRACK, the sequencer steps the pump's balance word bal[5:0] (reset 32, no
+trim) so that early's threshold sits at the loop's lock point, where the sign-LMS reads the
+fraction's pattern in early (rtl/rudi_bal.sv; docs/registers.md, Pump balance):
+- each window of W reference cycles (reset 64) in lock it counts the cycles with early = 1; at the
+  window's end early's mean within [1/4, 3/4] ends the calibration (TRACK, cal_end 0); a mean
+  above 1/2 (the sum of early - 1/2 positive: fb ahead of the threshold) steps bal down (less up
+  current, the lock point later), below 1/2 steps it up;
+- a step beyond 0 or 63 ends it instead, at that end, with cal_end (STATUS[14]) set: the lock
+  point is beyond the trim's reach, and TRACK runs with early as it is;
+- step: one code, 0.5 % of the up current (the pump's figure), about the PFD's reset pulse x
+  0.5 % of the lock point: 0.20 / 0.27 / 0.16 ps at tt / ss_hot / ff_cold (the model parameter
+  files' reset pulse); range 0..63, -16 % to +15.5 % of the up current, which moves the lock
+  point by about -7.6 / +6.2 ps at tt (-10.2 / +8.3 at ss_hot, -6.0 / +4.9 at ff_cold);
+- time: one window, 0.26 us, for a die whose lock point is already on the threshold; at most 32
+  windows, 2048 cycles (8.2 us), from the mid code to an end; a return from TRACK starts from the
+  code bal holds;
+- while lock is 0 in CAL, bal is frozen and the window restarts; a RATE write in CAL is the
+  relock path, as in TRACK; bal is kept over a restart or a relock (reset by rst_n alone).
+The reach is short of the mismatch: the transistors' worst lock points (13 to 37 ps from early's
+threshold, bench mismatch at the three corners) lie beyond +-16 % of the up current at every
+corner, so on those dies the calibration ends at an end with cal_end and the lock holds; the
+LMS there reads early as it is (docs/notes/logic-calibration.md has the logic bench's cases at
+10, 25 and 40 ps).
 
 A phase jump of the reference smaller than about half a period recovers within such runs (the
 model: 124 to 163 cycles of one value after 0.5 to 2 ns) and is not seen: from the sign of the

@@ -194,8 +194,8 @@ spur of its run (hand-written example file, 12+1/256 from +5 %, noise off) is a 
 dither's and the tracking's wander at 2.197 MHz, -46.6 dBc, not the pattern's fundamental at
 976.6 kHz (-46.8 dBc before). Kept with the dither stopped at trim_done and the tracking at k the
 trim rows reach 0.66 % again (ss_hot 12+2 over the record) and the cold starts 0.62 % (that
-variant is the study patch docs/studies/track-dither-off.patch, for a scratch copy of the
-Python mirror; the packaged model and the RTL keep the dither on).
+variant was a study patch for a scratch copy of the Python mirror, since removed: the logic now
+stops the dither at trim_done and holds the word there, docs/notes/logic-calibration.md).
 The same file's gain-reference test fails for the same reason: the record's codes now reach
 165 (the dither's 2 codes and the offset pattern on top of round(r G)), above its bound of 1.02
 times the ideal word (162.2). Both tests stay in as misses (`python3 -m pytest -q` then: 2 failed,
