@@ -122,15 +122,19 @@ def usable_cores():
 
 
 def default_workers(cores, n_runs):
-    """Half the cores this process may use, at least 1 and at most the runs. The runs take some
-    17 CPU-minutes (the Plant's edge-by-edge loop is most of it) and the bench has 10 minutes, so
-    it needs about two cores throughout; signoff runs eight bench runs at once on 8 cores, and
-    with a quarter of them (2 processes) the bench took 11.5 minutes on a loaded machine. The
-    pool adds no CPU, so the other benches lose none in all; they share the cores while it runs.
+    """Half the cores this process may use, but at least two where it may use two or more; at
+    least 1 and at most the runs. The runs take some 17 CPU-minutes (the Plant's edge-by-edge
+    loop is most of it) and the bench has 10 minutes, so it needs about two cores throughout;
+    signoff runs eight bench runs at once on 8 cores, and with a quarter of them (2 processes)
+    the bench took 11.5 minutes on a loaded machine. On two cores half of them is one process,
+    which cannot finish in 10 minutes (under taskset -c 5,6 one process had done 119 of the 261
+    runs, 579 CPU-seconds, when signoff stopped the bench at its 10 minutes:
+    docs/notes/logic-calibration.md): there it takes both. The pool adds no CPU, so the other
+    benches lose none in all; they share the cores while it runs.
     """
     if cores < 1 or n_runs < 1:
         raise ValueError("cores %r, runs %r" % (cores, n_runs))
-    return max(1, min(cores // 2, n_runs))
+    return max(1, min(max(cores // 2, min(cores, 2)), n_runs))
 
 
 def run_list(params_list, only=()):

@@ -95,9 +95,9 @@ def test_the_pool_takes_the_longest_first(params):
     assert len(order) == len(runs) == 25
 
 
-@pytest.mark.parametrize("cores, runs, want", [(8, 237, 4), (2, 237, 1), (1, 237, 1),
-                                               (3, 237, 1), (16, 237, 8), (16, 3, 3),
-                                               (12, 1, 1)])
+@pytest.mark.parametrize("cores, runs, want", [(8, 237, 4), (2, 237, 2), (1, 237, 1),
+                                               (3, 237, 2), (16, 237, 8), (16, 3, 3),
+                                               (12, 1, 1), (2, 1, 1)])
 def test_default_workers(cores, runs, want):
     assert logic.default_workers(cores, runs) == want
 
@@ -285,12 +285,12 @@ def test_pack_and_unpack():
     out = {k: (1 << w) - 1 for k, w in cc.OUT_FIELDS}
     assert cc.pack_outputs(out) == (1 << cc.OUT_BITS) - 1
     out = {k: 0 for k, _ in cc.OUT_FIELDS}
-    out.update(band=5, n=14, code=200, icp=2, lock=1, rdata=0x4123)
+    out.update(band=5, n=14, code=200, icp=2, bal=37, lock=1, rdata=0x4123)
     w = cc.pack_outputs(out)
-    assert w == 5 | 14 << 4 | 200 << 9 | 2 << 17 | 1 << 23 | 0x4123 << 27
+    assert w == 5 | 14 << 4 | 200 << 9 | 2 << 17 | 37 << 23 | 1 << 29 | 0x4123 << 33
     assert cc.unpack_outputs(w) == out
-    assert cc.CONTROL_BITS == 23
-    for k, v in (("band", 16), ("code", -1), ("lock", 2)):
+    assert cc.CONTROL_BITS == 29
+    for k, v in (("band", 16), ("code", -1), ("lock", 2), ("bal", 64)):
         with pytest.raises(ValueError):
             cc.pack_outputs(dict(out, **{k: v}))
     assert cc.differing_outputs(w, w ^ (1 << 9)) == [("code", 200, 201)]

@@ -3,11 +3,11 @@ tests/cases/params_tt_example.json (a test input, not a measurement): the row re
 SPUR_F_MIN_HZ (400 kHz) to fref / 2.
 
 The two cases as they were written (test_spur_of_a_one_step_fraction_is_its_fundamental and
-test_gain_reference_of_a_trim_run) fail on the present trim and stand as listed misses
-(signoff/pending trim_spur_band_tests; docs/notes/logic-lms-start-phase.md, section 'Near an
-integer'): each is marked xfail(strict=True) with the figure it misses by, so that it is printed
-on every run and a listed case that starts to pass fails. Their assertions that still pass are
-repeated in the cases below them, so that the mark hides none of them; no bound is changed."""
+test_gain_reference_of_a_trim_run) stood as listed misses (xfail(strict=True)) while the dither
+and the offset trim ran on after trim_done (docs/notes/logic-lms-start-phase.md, section 'Near
+an integer'); with the dither stopped at trim_done, the word held there and the offset trim
+removed (docs/notes/logic-calibration.md) both pass as written, and their marks are gone. The
+cases below them repeat their other assertions, as before; no bound is changed."""
 import json
 from pathlib import Path
 
@@ -25,14 +25,8 @@ def run_12_1():
     return params, rows.trim_run(params, 12, 1, 0.05)
 
 
-# ---- the cases as written, listed misses -------------------------------------------------------
+# ---- the cases as written (listed misses until the dither stopped at trim_done) ----------
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (signoff/pending trim_spur_band_tests): with the dither and the offset trim on "
-    "after trim_done the run's largest spur is at 2.197 MHz, -46.6 dBc (a bin of the dither's and "
-    "the tracking's wander), 1.22 MHz from the fundamental at 976.6 kHz against a resolution of "
-    "230 kHz (model/rows.py trim_run on tests/cases/params_tt_example.json, 12 + 1/256 from +5 %, "
-    "noise off)"))
 def test_spur_of_a_one_step_fraction_is_its_fundamental(run_12_1):
     """N = 12 + 1/256 from a gain word 5 % high, noise off: the accumulator's residue repeats
     every 256 reference cycles (r_j = j / 256 mod 1), so every spur of the edges' phase lies on a
@@ -47,11 +41,6 @@ def test_spur_of_a_one_step_fraction_is_its_fundamental(run_12_1):
     assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (signoff/pending trim_spur_band_tests): the record's codes reach 165, over "
-    "1.02 times the ideal word's 159.0 codes (162.2), by the tracking's dither (up to 2 codes) "
-    "and the offset trim's edges after trim_done (model/rows.py trim_run on "
-    "tests/cases/params_tt_example.json, 12 + 1/256 from +5 %, noise off)"))
 def test_gain_reference_of_a_trim_run(run_12_1):
     """The same run's gain figures: the local-slope gain is one VCO period in the slope that
     local_slope fits over the record's codes; the row's figure is the worse of at trim_done

@@ -322,7 +322,8 @@ with their best figures and attempts):
   count opened the window inside 3 DTC LSB at every corner, but ff_cold's pass 2 alone took 52.6
   minutes, past the bench's 50 (docs/notes/loop-settling.md; signoff/pending, loop_settled).
 - The DTC gain trim was rebuilt twice (docs/notes/logic-lms-start-phase.md,
-  docs/notes/logic-lms-offset-trim.md): at 1/2 it no longer hangs on the start's phase, and the
+  docs/notes/logic-lms-offset-trim.md; its offset trim since replaced by the pump balance
+  calibration, docs/notes/logic-calibration.md): at 1/2 it no longer hangs on the start's phase, and the
   model bench's trim rows, over a static screen of every fraction and trim runs of the worst and of
   near-integer and near-half ones from both gain starts, read 0.249 / 0.276 / 0.164 % at tt /
   ss_hot / ff_cold (model/rows.py on model/params/*.json, commit 187a9eb; docs/notes/

@@ -1,5 +1,9 @@
 # LMS trim: the gain trim lost its sign under a pump, PFD or early-detector offset
 
+(History. The offset trim that this note built is removed from rtl/rudi_lms.sv and its mirror:
+the pump's up/down balance calibration now moves the lock point onto early's threshold,
+docs/notes/logic-calibration.md.)
+
 **Seen.** In the trim rows of the loop model (model/rows.py trim_rows' rule: the Python mirror
 on the Plant, noise off, tt parameter file, trim points 12+1, 12+128, 14+3, 14+96, 15+255 and
 13+64 /256, GAIN 5 % off either way) with the pump's up current scaled by 1 + m, the logic of
