@@ -68,7 +68,7 @@ Four further faults of the logic (the repairs below):
 3. rudi_lms.sv: the dither's LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps nine times an fb edge
    (lfsr9), so that each edge's nine dither bits are new; the dither stops at trim_done at every
    fraction (the add word is then 128, code = round(r G)). With the dither stopped, a tracking
-   LMS after trim_done wandered over the rounding's step (first run, build after1 below: the
+   LMS after trim_done wandered over the rounding's step (a first run of the model bench with that tracking, on a copy of the tree: the
    model bench's trim rows over the record 0.513 / 0.664 / 0.193 % at tt / ss_hot / ff_cold,
    ss_hot's 0.664 % at 14 + 189/256, 0.05 % at trim_done, against the specification's 0.5 %;
    the same effect as the earlier study docs/notes/logic-lms-start-phase.md reports), so the
@@ -114,27 +114,28 @@ good bal climbs above 32 in CAL.
 - early_stuck: the same cold start with the early that the logic sees stuck at 0 from cycle
   3500 (after the first calibration): lock held, no lol ever, bal at 63 at the end and above its
   value at cycle 3500, cal_end 1, TRACK.
-Each runs once at each of model/params/tt.json, ss_hot.json and ff_cold.json (12 runs).
-Mirror runs of these (build/tmp/try.py, a scratch script, not committed; the same runs as the
-bench's at offset 0, seed 1):
+Each runs once at each of model/params/tt.json, ss_hot.json and ff_cold.json (12 runs). In the
+logic bench's run (`taskset -c 5,6 signoff sim signoff/rudi.toml logic --out build/logic`, RTL
+in Icarus with the mirror the same at every edge, offset 0, seed 1) all 12 pass:
 
 | case | file | lock us | bal at end | cal_end | threshold - lock point at bal 63 / bal 0 (ps) | early's mean, last 512 |
 |---|---|---|---|---|---|---|
-| lock_point_10ps | tt | 3.192 | 0 | 1 | -16.2 / -2.4 | 0.854 |
+| lock_point_10ps | tt | 3.192 | 0 | 1 | -16.2 / -2.4 | 0.838 |
 | lock_point_25ps | tt | 3.192 | 63 | 1 | +18.8 / +32.6 | 0 |
 | lock_point_40ps | tt | 3.192 | 0 | 1 | -46.2 / -32.4 | 1 |
 | lock_point_10ps | ss_hot | 3.448 | 6 | 0 | -18.3 / +0.2 | 0.779 |
 | lock_point_25ps | ss_hot | 3.448 | 63 | 1 | +16.7 / +35.2 | 0 |
 | lock_point_40ps | ss_hot | 3.448 | 0 | 1 | -48.3 / -29.8 | 1 |
-| lock_point_10ps | ff_cold | 3.192 | 0 | 1 | -14.9 / -4.0 | 0.961 |
+| lock_point_10ps | ff_cold | 3.192 | 0 | 1 | -14.9 / -4.0 | 0.963 |
 | lock_point_25ps | ff_cold | 3.192 | 63 | 1 | +20.1 / +31.0 | 0 |
 | lock_point_40ps | ff_cold | 3.192 | 0 | 1 | -44.9 / -34.0 | 1 |
 
 early_stuck: lock at 3.192 / 3.448 / 3.192 us, bal 32 / 36 / 31 at cycle 3500 and 63 at the end,
-cal_end 1, no lol (tt / ss_hot / ff_cold). Every die locks (item 1 of the aim). The gain figures
-of these cases (all within 0.1 %) say little: the cold start writes the true gain, and with early
-at one value the sign-LMS's updates have zero mean (the residue's offset from its mean), so the
-word stays where it was written.
+cal_end 1, no lol ever, TRACK (tt / ss_hot / ff_cold). Every die locks. The gain figures of these
+cases (-0.27 to +0.22 %) say little: the cold start writes the true gain, and with early at one
+value the sign-LMS's updates have zero mean (the residue's offset from its mean), so the word
+stays about where it was written. These cases were not run on the logic of before (it has no
+bal and no CAL; by its rule such a die does not lock).
 
 **The trim's reach is short of the mismatch.** +-16 % of the up current moves the lock point by
 about the reset pulse x 16 %: -7.6 / +6.2 ps at tt, -10.2 / +8.3 at ss_hot, -6.0 / +4.9 at
@@ -145,13 +146,42 @@ early as it is: the gain trim is not restored there. A reach of about +-40 ps ne
 +-100 % of the up current at tt (the lock point moves by w x the change, w 39.9 ps), or a trim
 of early's threshold itself.
 
+## The trim near an integer with the noise on: 12 listed misses (a regression)
+
+With the dither stopped at trim_done and the word held from there, the logic bench's
+cold_start_4p0 (15 + 255/256) misses the 0.5 % gain bound in 12 of its 36 runs: tt 7 of 12
+(-0.77, +0.87, -0.75, +0.83, -0.79, +0.84, -0.60 %), ss_hot 4 (-1.10, -1.19, -0.76, -1.55 %),
+ff_cold 1 (-0.94 %), each the gain word at 20 us, the RTL and the mirror the same at every edge.
+Near an integer the residue's pattern wraps once in 256 cycles; the coarse gears' wander from
+the cold start's true word (up to some 2 %, docs/notes/logic-lms-start-phase.md) is left to the
+first fine window, whose 1024 edges hold four wraps, and its mean (which trim_done loads) is off
+by up to 1.55 %. Before, the LMS went on at shift k with the dither on after trim_done and
+brought it in by 20 us. Mirror runs of the same 12 starts (scratch copies of the tree with
+model/ctrl.py changed, not committed; tests/cocotb/cases.py run_mirror, the bench's Plant, seeds and offsets):
+- the dither on after trim_done and tracking at k (the rule before): 2 of the 12 miss (-0.65,
+  -0.70 %; and 1 of 3 seed-1 starts, +0.59 %);
+- the dither off and tracking at k + 2 after trim_done: 11 of 12 miss (-1.31 % the worst);
+- the dither off and tracking at k (not run on these starts): the model bench's noise-off trim
+  rows read
+  0.513 / 0.664 / 0.193 % (tt / ss_hot / ff_cold; that first run), over the specification's
+  0.5 %: without the dither the sign-LMS wanders over the rounding's step;
+- the dither held on after trim_done with the word held (the dither's effect alone): the same
+  12 misses as the logic committed; the one-shift LFSR with the word held: 11 of 12 miss.
+So the held word meets the specification's row (the model bench's trim rows, noise off) and the
+dither is off after trim_done, as asked, at the cost of these 12 noisy near-integer starts. They
+stand in tests/cases/logic_listed_misses.txt and signoff/pending (logic_listed_misses); the 4
+runs listed before (ss_hot, -0.51 to -0.68 %) pass in the same run and are taken off. Not done:
+a trim whose word at trim_done is within 0.5 % near an integer with the noise on (a longer
+last window, or a coarse part that starts finer, each moves trim_done past the cases' 20 us or
+the near-integer starts 5 % off).
+
 ## Figures
 
 ### Model bench rows on the committed parameter files (model, no ngspice)
 
 `taskset -c 5,6 python3 benches/model.py --params model/params/C.json` for C in tt, ss_hot,
 ff_cold, the three at once on the two cores; "before" on a copy of commit 39ad4d7 (git archive),
-"after" on a copy of this tree (build/after2: the logic of this note but the note's own text):
+"after" on a copy of this tree with the logic as committed here (before this note's text):
 
 | row | limit | tt before / after | ss_hot before / after | ff_cold before / after |
 |---|---|---|---|---|
