@@ -244,7 +244,7 @@ hold slack fell by 2.3 ps.
 
 ## Not done
 
-- The pump's trim itself (circuits/) is another branch's: the loop model's step and mid code are
+- The pump's trim itself is not in circuits/ here: the loop model's step and mid code are
   its parameters (0.5 %, 32), its sense (more code, more up current) an assumption written in
   docs/registers.md; no transistor bench runs bal.
 - The reach: no die of the transistors' mismatch draws is centred by a +-16 % trim (above); the
