@@ -261,3 +261,25 @@ hold slack fell by 2.3 ps.
 - README's results table and docs/datasheet.md (the logic's area, 740 um2, and the flow's
   slacks) still give the runs of before; they were not regenerated from the runs here.
 - The whole `signoff run` and CI were not run.
+
+## The transistor loop with this logic
+
+Bench loop at the three corners on this logic (commit b372738, the RTL as merged; `taskset -c 0
+signoff sim signoff/rudi.toml loop --corner tt --out build/loop_tt`, and ss_hot on core 1,
+ff_cold on core 7, each alone on its core, beside three other loop runs and the mismatch
+bench's runs on the machine's other cores; schematic, cosimulated logic):
+
+| corner | start (ps) | phase_error_ps | freq_error_ppm | step_mismatch_pct | lock flag | bench minutes (of 50) |
+|---|---|---|---|---|---|---|
+| tt | 51.25 | 13.122 | 30.085 | 13.04 | cycle 31 | 46.47 |
+| ss_hot | 52.35 | 6.068 | 39.793 | 7.62 | cycle 31 | 42.90 |
+| ff_cold | 60.15 | 10.832 | 56.460 | 4.22 | cycle 31 | 47.34 |
+
+Every loop row is met at each corner. Against the logic before (tt and ss_hot from the clean-clone
+CI run of 4c4b9bc: 12.563 ps, 30.764 ppm, 12.14 % and 5.721 ps, 40.611 ppm, 8.24 %; ff_cold from
+the loop bench alone at commit 993f18e: 11.028 ps, 55.485 ppm, 4.26 %) the figures moved by at
+most 0.6 ps, 1 ppm and 0.9 %. The lock flag now rises from the fb count (cycle 31 at every
+corner). The bench's cosimulation wrapper leaves bal unconnected, and the pump has no trim yet, so
+the calibration's steps do not reach the transistors in these runs. The bench minutes are those
+of a loaded machine (six loop runs at once); window_open_settled was 0 at tt (signoff/pending,
+loop_settled).
