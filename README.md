@@ -152,8 +152,10 @@ docs/notes/flow-run-time.md): setup slack +0.035 ns at slow and +0.154 ns at fas
 was -1.71 ns before every falling-edge result was given a rising-edge register
 (docs/notes/flow-fb-low-phase.md).
 
-The datasheet, docs/datasheet.md, is generated from the clean-clone CI run of f90302c (docs/datasheet.py; not yet written again from the run above), with the
-doubled-wire figures of docs/wire2.md's run beside each row; docs/wire2.md compares the whole run
+The datasheet, docs/datasheet.md, is generated from the clean-clone CI run of ea2a737
+(`python3 docs/datasheet.py --one build/signoff/rudi-w1 ea2a737 2026-12-21` on that run's
+folder); its doubled-wire column says "not run", as no whole run with doubled wires has been made
+of these circuits and logic (signoff/pending, wire2_resize); docs/wire2.md compares the whole run
 with every wire load doubled (commit 40038bd) with the CI run of 9551ec1, whose circuits are those
 of 40038bd.
 
