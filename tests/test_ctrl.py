@@ -345,6 +345,22 @@ def test_lms_holds_after_done_at_every_fraction():
     assert len(after) > 500 and max(after) == 0.0, max(after)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases, trim_margin): the logic now holds the gain "
+    "word after trim_done at every fraction (the dither stops there), so no update comes after it: "
+    "max(after) is 0.0 (model/ctrl.py mirror, 14 + 97/256, k = 6, from 140 codes)"))
+def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
+    """frac[4:0] != 0 (16 or more residues): after trim_done the LMS goes on at shift k (dither on);
+    frac[4:0] = 0 (96/256, 8 residues: the test above) it holds the word."""
+    k = 6
+    log, _, _ = armed_steps(k=k, cycles=4400, g0=140.0, frac=97)
+    done = [e[2] for e in log]
+    assert 1 in done
+    t = done.index(1)
+    after = [e[1] for e in log[t + 1:]]
+    assert len(after) > 500 and 0.0 < max(after) <= 2.0 ** (1 - k), max(after)
+
+
 def test_lms_done_loads_the_window_mean():
     """At trim_done the gain word becomes the mean of the gain over the 1024 edges before."""
     class Rec(mc.RudiCtrl):
@@ -412,6 +428,45 @@ def test_lms_dither_is_white():
     v1 = sum((w - m1) ** 2 for w in one) / len(one)
     c1 = sum((a - m1) * (b - m1) for a, b in zip(one, one[1:])) / (len(one) - 1)
     assert c1 / v1 > 0.4, c1 / v1
+
+
+@pytest.mark.parametrize("codes", [3.0, -3.0])
+@pytest.mark.xfail(strict=True, raises=AttributeError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the offset trim this case measures was "
+    "removed from the logic (rtl/rudi_lms.sv; docs/notes/logic-calibration.md), so the mirror has "
+    "no `ofs`; the case's gain assertion stands alone in the case below"))
+def test_lms_offset_trim_centres_early(codes):
+    """An early detector that flips `codes` DTC codes (in time) away from the loop's lock point:
+    the offset trim moves the code of the edges whose pattern bit is 1 by o/2 = codes against
+    the mean (o, 1/16 code, within a code of 32 codes), and the gain still trims (a plain
+    sign-LMS there sees early mostly one value)."""
+    class Rec(mc.RudiCtrl):
+        def _fb_rise(self):
+            super()._fb_rise()
+            if self.lms_arm_f and not self.trim_f:
+                self.ofs_log.append(self.ofs)
+    c = Rec()
+    c.ofs_log = []
+    rec, trace = lms_run(150.0, 140.0, cycles=4000, k=6, ctrl=c, offset=codes / 150.0)
+    tail = c.ofs_log[-1000:]
+    o_mean = sum(tail) / len(tail) / 16.0
+    assert abs(o_mean / 2 - codes) < 1.0, o_mean
+    assert abs(trace[-1] - 150.0) <= 1.5, trace[-1]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): with early 3 codes off the loop's lock "
+    "point and the offset trim removed the sign-LMS ends at 145.11 (+3 codes) and 145.32 (-3 "
+    "codes) against 150 +- 1.5 (model/ctrl.py mirror; this harness's early does not follow bal, "
+    "so the pump-balance calibration cannot act in it)"))
+@pytest.mark.parametrize("codes", [3.0, -3.0])
+def test_lms_gain_trims_with_early_off_its_lock_point(codes):
+    """The gain assertion of test_lms_offset_trim_centres_early, as written there: an early
+    detector that flips `codes` DTC codes away from the loop's lock point, and the gain still
+    trims to within 1.5 codes of 150."""
+    rec, trace = lms_run(150.0, 140.0, cycles=4000, k=6, offset=codes / 150.0)
+    assert abs(trace[-1] - 150.0) <= 1.5, trace[-1]
+
 
 
 def test_band_no_glitch_at_search_end(vvp, tmp_path):
@@ -615,6 +670,26 @@ def locked_cycles(rec, n, early_fn, k0=0):
         rec.edge("fb", e)
         seen.append(rec.ctrl.outputs()["lock"])
     return seen
+
+
+@pytest.mark.parametrize("quiet", [200, pytest.param(300, marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason=(
+        "listed miss (signoff/pending logic_changed_cases): lock now rises from the fb count at the "
+        "4th window (cycle 263) whether early has changed or not (rtl/rudi_lock.sv), before early "
+        "changes at 300; at 200 the case still holds")))])
+def test_lock_waits_for_early_to_change(vvp, tmp_path, quiet):
+    """Exact counts from the start of ACQ but early held at 0 for `quiet` cycles (the phase
+    pulled in from one side, under the 320-cycle run limit): lock does not rise before early
+    changes, and rises at the end of the first window in which it does (lock count 4, W 64)."""
+    rec = cs.Recorder()
+    rec.write(mc.CTRL, mc.ctrl_word(frac=0, direct=1, band=7, lms_en=0))
+    seen = locked_cycles(rec, 900, lambda k: 0 if k < quiet else k & 1)
+    first = seen.index(1)
+    assert first > quiet, (first, quiet)
+    assert first <= quiet + 64 + 2, (first, quiet)
+    assert all(seen[first:]), "lock fell"
+    agree(vvp, rec.stim, tmp_path)
+
 
 
 @pytest.mark.parametrize("quiet", [200, 100000])

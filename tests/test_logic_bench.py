@@ -102,6 +102,16 @@ def test_default_workers(cores, runs, want):
     assert logic.default_workers(cores, runs) == want
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the bench now takes both cores where it "
+    "may use two or three (one process could not finish the 261 runs in its 10 minutes on two "
+    "cores: docs/notes/logic-calibration.md), so 2 and 3 cores give 2 processes, not 1"))
+@pytest.mark.parametrize("cores, runs, want", [(2, 237, 1), (3, 237, 1)])
+def test_default_workers_as_written_before(cores, runs, want):
+    """The two expectations of test_default_workers as they were written (half the cores)."""
+    assert logic.default_workers(cores, runs) == want
+
+
 def test_default_workers_refuses_nothing():
     with pytest.raises(ValueError):
         logic.default_workers(0, 5)
@@ -281,7 +291,27 @@ def test_the_committed_list_reads_with_its_figures():
 
 # ---- the output word, and the mirror beside another logic ----
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): rudi_ctrl's outputs now carry bal[5:0] "
+    "after icp, so lock and rdata sit 6 bits higher and CONTROL_BITS is 29 "
+    "(test_pack_and_unpack_with_bal)"))
 def test_pack_and_unpack():
+    out = {k: (1 << w) - 1 for k, w in cc.OUT_FIELDS}
+    assert cc.pack_outputs(out) == (1 << cc.OUT_BITS) - 1
+    out = {k: 0 for k, _ in cc.OUT_FIELDS}
+    out.update(band=5, n=14, code=200, icp=2, lock=1, rdata=0x4123)
+    w = cc.pack_outputs(out)
+    assert w == 5 | 14 << 4 | 200 << 9 | 2 << 17 | 1 << 23 | 0x4123 << 27
+    assert cc.unpack_outputs(w) == out
+    assert cc.CONTROL_BITS == 23
+    for k, v in (("band", 16), ("code", -1), ("lock", 2)):
+        with pytest.raises(ValueError):
+            cc.pack_outputs(dict(out, **{k: v}))
+    assert cc.differing_outputs(w, w ^ (1 << 9)) == [("code", 200, 201)]
+    assert cc.differing_outputs(w, w) == []
+
+
+def test_pack_and_unpack_with_bal():
     out = {k: (1 << w) - 1 for k, w in cc.OUT_FIELDS}
     assert cc.pack_outputs(out) == (1 << cc.OUT_BITS) - 1
     out = {k: 0 for k, _ in cc.OUT_FIELDS}

@@ -4,6 +4,7 @@ bench's in tests/test_loop_settle.py); the packaged loop model (model/ctrl.py) h
 switch (the dither's stop at trim_done, once a study patch, is now the product's logic: the study
 patch and its check are gone, docs/notes/logic-calibration.md)."""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -68,3 +69,22 @@ def test_mmd_without_a_study_switch_is_not_refused(tmp_path):
 def test_the_packaged_model_has_no_track_dither_switch():
     assert not hasattr(mc, "TRACK_DITHER")
     assert "TRACK_DITHER" not in (ROOT / "model" / "ctrl.py").read_text()
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the study patch was removed when its "
+    "variant (the dither stopped at trim_done) became the logic, so there is no patch to apply"))
+def test_the_track_dither_study_patch_applies(tmp_path):
+    """The study that stops the dither and the offset trim at trim_done is a patch to a scratch
+    copy of model/ctrl.py, and applies to the present one."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed: the study patch cannot be checked")
+    (tmp_path / "model").mkdir()
+    shutil.copy(ROOT / "model" / "ctrl.py", tmp_path / "model" / "ctrl.py")
+    r = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i",
+                        str(ROOT / "docs" / "studies" / "track-dither-off.patch")],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    text = (tmp_path / "model" / "ctrl.py").read_text()
+    assert "trimming = self.lms_arm_f and not self.trim_f\n" in text
+    assert "if self.lms_run_f and not self.trim_f and sel:" in text
