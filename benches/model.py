@@ -57,8 +57,9 @@ Run by signoff as a command bench (every block in `cell`):
    judges.
 4. The trim with mismatch (the project's own figures, no row of the specification's): the bench
    runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
-   and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs, MISMATCH_WORKERS
-   dies at a time), applies the worst draws to the parameter file (model/rows.py with_mismatch: the pump's
+   and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs,
+   MISMATCH_WORKERS dies at a time), applies the worst draws to the parameter file
+   (model/rows.py with_mismatch: the pump's
    currents scaled by each code's ratios to the nominal die, the early threshold moved as the
    die's threshold moved against its lock point) and runs the trim cases with each
    (rows.trim_mismatch_rows, the six points and two start errors): the draw whose threshold lies

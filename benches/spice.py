@@ -255,7 +255,6 @@ class _Slot:
     def __init__(self, priority=False, where=None):
         self.fd = None
         self.level = priority_level(priority)
-        self.priority = self.level > PRIORITY_NONE
         self.where = where
 
     @staticmethod

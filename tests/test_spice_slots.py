@@ -77,7 +77,7 @@ def test_stale_marker_is_removed(one_slot):
     folder = spice._Slot.folder()
     # a process id that is not running: its marker must not hold the other runs back
     dead = _dead_pid()
-    (folder / ("wait.2.1.%d.1" % dead)).write_text("")
+    (folder / ("wait.%d.1.%d.1" % (spice.PRIORITY_LOOP, dead))).write_text("")
     (folder / "wait.garbled").write_text("")
     (folder / ("wait.x.1.%d.1" % os.getpid())).write_text("")
     assert not spice._Slot.priority_waiting(folder)
