@@ -36,8 +36,10 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               end of each reset pulse (white and flicker current noise times the on-fraction).
               The logic's balance word bal (0..63) scales the up current of every code by
               1 + bal_step (bal - bal_mid) (cp.bal_step and cp.bal_mid of the parameter file;
-              BAL_STEP 0.5 % and BAL_MID 32 when it has none: the pump's trim word, about
-              +-16 % of the up current in 0.5 % steps, mid code no trim; rtl/rudi_bal.sv).
+              a file without cp.bal_step is of a pump without the trim, and bal moves nothing
+              (BAL_STEP 0); BAL_MID 32 when it has no cp.bal_mid. The trim's design step is
+              DESIGN_BAL_STEP, 0.5 % a code (about +-16 % of the up current; rtl/rudi_bal.sv),
+              which cases of a pump with the trim set in their parameter file).
               cp_en = 0 or bias_en = 0: no current. hold = 1: no pump current, and vctrl is
               driven to hold.vctrl_v through a conductance G (the follower of the hold stack),
               sized so that the filter's slow mode approaches the level with the time constant hold.tau_s
@@ -84,8 +86,11 @@ N_RANGE = (12, 17)
 _CONTROL_RANGES = tuple((k,) + {"band": (0, 15), "n": N_RANGE, "code": (0, 255),
                                  "icp": (0, 3), "bal": (0, 63)}.get(k, (0, 1))
                         for k in CONTROL_KEYS)
-BAL_STEP = 0.005          # the pump's balance trim: the up current's step a code, when the
-BAL_MID = 32              # parameter file gives no cp.bal_step, and the code of no trim
+BAL_STEP = 0.0            # the up current's step a balance code when the parameter file gives
+                          # no cp.bal_step: the product's pump has no balance trim yet
+                          # (signoff/pending pump_balance_trim), so bal moves nothing there
+DESIGN_BAL_STEP = 0.005   # the trim's design step (0.5 % a code), for cases of a pump with it
+BAL_MID = 32              # the code of no trim
 HOLD_TAU_S = 0.19e-6      # time constant of the hold approach when the file gives none: the
                           # cp.sp header gives 0.57 us to settle from 0.15 or 0.55 V to 10 mV at
                           # tt, ln(0.2 / 0.01) = 3 time constants; that is about R1 C1 itself,

@@ -557,3 +557,19 @@ def test_band_functions_are_f_vco_and_phase(params):
                 else:
                     got = (phase if i != 0.0 else phase0)(s, co[1], co[2], co[3], i, pl.df)
                 assert got == pl._phase(co, s)
+
+
+def test_balance_word_moves_the_up_current_only_where_the_pump_has_the_trim(params):
+    """A parameter file without cp.bal_step is of a pump without the balance trim: bal moves
+    nothing. With cp.bal_step 0.005 bal 40 scales the up current by 1.04 and bal 24 by 0.96,
+    the dn current by neither; bal_mid is 32 unless the file gives it."""
+    assert "bal_step" not in params["cp"]
+    pl = loop.Plant(params, noise=False)
+    assert pl.bal_step == 0.0 and pl.bal_mid == 32.0
+    assert pl.iup_row(1, 40) == pl.iup[1] and pl.iup_row(1, 0) == pl.iup[1]
+    p = copy.deepcopy(params)
+    p["cp"]["bal_step"] = loop.DESIGN_BAL_STEP
+    pt = loop.Plant(p, noise=False)
+    for bal, g in ((40, 1.04), (24, 0.96), (32, 1.0)):
+        assert pt.iup_row(1, bal) == pytest.approx([g * x for x in pt.iup[1]], rel=1e-12, abs=0)
+    assert pt.idn[1] == pl.idn[1]

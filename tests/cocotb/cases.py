@@ -523,6 +523,16 @@ class Judges:
                        _f(us(rec, lk)), ppm)
 
 
+def with_trim(params):
+    """PARAMS with the pump's balance trim at its design step (model/loop.py DESIGN_BAL_STEP)
+    where the file has no cp.bal_step: the calibration cases model a pump with the trim, which
+    the product's pump has not yet (a file without the field moves nothing with bal)."""
+    from model import loop
+    if "bal_step" in params["cp"]:
+        return params
+    return dict(params, cp=dict(params["cp"], bal_step=loop.DESIGN_BAL_STEP))
+
+
 def balance_reach(params, x_ps, code=None):
     """Where the balance word can put the Plant's lock point against an early threshold x_ps
     from the untrimmed lock point: (lo, hi), the threshold minus the lock point (ps) at bal 63
@@ -530,7 +540,7 @@ def balance_reach(params, x_ps, code=None):
     lock point with up current g i_up: model/rows.py model_lock_advance, at the pump code that
     the logic drives at nint 14 and the mid vctrl of the pump's grid."""
     from model import loop, rows
-    pl = loop.Plant(params, noise=False)
+    pl = loop.Plant(with_trim(params), noise=False)
     code = mc.ICP_BY_NINT[2] if code is None else code
     v = 0.375
     iu = float(np.interp(v, pl.cpv, pl.iup[code]))
@@ -784,7 +794,7 @@ def make_plant(case, params, seed=1, offset=0):
         p["fref_hz"] = case.fref
     if "early_minus_lock_ps" in case.args:          # early's threshold moved (balance_reach)
         import copy
-        p = copy.deepcopy(p)
+        p = copy.deepcopy(with_trim(p))
         # the untrimmed lock point plus X: balance_reach's threshold
         from model import rows
         pl = loop.Plant(params, noise=False)

@@ -77,7 +77,7 @@ Its logic is the one with the pump-balance calibration, lock from the fb count a
 stopped at trim_done (docs/notes/logic-calibration.md). Against the run of 4c4b9bc two trim rows
 came closer to their limits: dtc_gain_error at ff_cold 0.492 % (0.1895 % in the run of 4c4b9bc;
 1.6 % to spare) and fractional_spur at ss_hot -38.40 dBc (-45.46), from the dither stopped at
-trim_done and the word held from there (signoff/pending, trim_margin). Bench model took 23.2 /
+trim_done and the word held from there (signoff/pending, trim_margin). In that run the loop model's Plant also took a pump balance trim that no circuit has; with it taken out (a parameter file without the trim's step moves nothing with bal) the rows on that run's parameter files give dtc_gain_error 0.2518 / 0.2054 / 0.4920 % and fractional_spur -41.45 / -39.73 / -43.02 dBc (docs/notes/logic-calibration.md). Bench model took 23.2 /
 23.7 / 24.5 minutes of its 30 (34.55 / 31.13 / 31.16 ngspice CPU-minutes), bench loop 38.9 / 35.6
 / 40.9 of its 50, bench logic 6.27 of its 10, all within their limits but not within 70 % of
 them (signoff/pending, bench_budgets). It was not run under two cores (ci_cpu_time).

@@ -137,7 +137,9 @@ from before the changes above) and docs/notes/logic-calibration.md.
 
 `bal[5:0]` (bal5 the MSB) goes to the charge pump's up/down balance trim: the pump scales its
 up current by 1 + STEP (bal - 32), STEP about 0.5 % (the pump's own figure; the loop model takes
-cp.bal_step and cp.bal_mid from its parameter file, 0.5 % and 32 when the file has none). Code
+cp.bal_step and cp.bal_mid from its parameter file). The product's pump has no trim yet
+(signoff/pending pump_balance_trim): a parameter file without cp.bal_step moves nothing with
+bal (the sign-off rows), and the logic bench's calibration cases set the design step, 0.5 %. Code
 32 is no trim (the reset value), 0 about -16 %, 63 about +15.5 %. More up current moves the
 lock point (where the pump's charge a cycle is zero) to fb earlier by about the PFD's reset
 pulse times the change: 39.9 / 53.4 / 31.4 ps x 0.5 % = 0.20 / 0.27 / 0.16 ps a code (tt /
