@@ -17,7 +17,7 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    on the start's phase (the cold starts, the rate change, the LMS trims) at each write offset
    of cases.OFFSETS (the case's whole schedule, every write, started 0 to 3 reference edges
    after reset) and noise seed of cases.SEEDS: expand_runs. A pool of simulator processes
-   (--workers, default half the cores this process may use: default_workers; never more than
+   (--workers, default every core this process may use: default_workers; never more than
    the cores nor the runs) takes the runs, longest first, from one list.
 3. Runs the Python mirror (model/ctrl.py) beside the RTL on every run, on the same edges, and
    requires its outputs to equal the RTL's after every edge, the reset and the final register
@@ -122,19 +122,20 @@ def usable_cores():
 
 
 def default_workers(cores, n_runs):
-    """Half the cores this process may use, but at least two where it may use two or more; at
-    least 1 and at most the runs. The runs take some 17 CPU-minutes (the Plant's edge-by-edge
-    loop is most of it) and the bench has 10 minutes, so it needs about two cores throughout;
-    signoff runs eight bench runs at once on 8 cores, and with a quarter of them (2 processes)
-    the bench took 11.5 minutes on a loaded machine. On two cores half of them is one process,
-    which cannot finish in 10 minutes (under taskset -c 5,6 one process had done 119 of the 261
-    runs, 579 CPU-seconds, when signoff stopped the bench at its 10 minutes:
-    docs/notes/logic-calibration.md): there it takes both. The pool adds no CPU, so the other
-    benches lose none in all; they share the cores while it runs.
+    """Every core this process may use: at least 1 and at most the runs. The runs take some 15
+    CPU-minutes (the Plant's edge-by-edge loop is most of it; 873 CPU-seconds in the run on the
+    committed list of misses, docs/notes/logic-calibration.md) and the bench has 10 minutes.
+    signoff runs eight bench runs at once on 8 cores; with half the cores (4 processes) the
+    bench took 7.66 minutes of its 10 in the clean-clone CI run of 5666641, and a machine with
+    fewer cores would have given it fewer processes for the same runs. On two cores half of
+    them is one process, which cannot finish in 10 minutes (under taskset -c 5,6 one process had
+    done 119 of the 261 runs, 579 CPU-seconds, when signoff stopped the bench at its 10
+    minutes). The pool adds no CPU and runs no ngspice: the other benches lose none in all, and
+    the bench's signoff slot is free sooner.
     """
     if cores < 1 or n_runs < 1:
         raise ValueError("cores %r, runs %r" % (cores, n_runs))
-    return max(1, min(max(cores // 2, min(cores, 2)), n_runs))
+    return max(1, min(cores, n_runs))
 
 
 def run_list(params_list, only=()):
@@ -406,7 +407,7 @@ def main(argv=None):
                     help="a parameter file, repeatable (default: model/params/tt.json, "
                          "ss_hot.json and ff_cold.json)")
     ap.add_argument("--workers", type=int, default=None,
-                    help="simulator processes (default: max(1, usable cores // 2))")
+                    help="simulator processes (default: the usable cores, at most the runs)")
     ap.add_argument("--run-on", action="store_true",
                     help="a run where the RTL and the mirror differ goes on to its end and is "
                          "judged (default: it stops there, a miss either way)")

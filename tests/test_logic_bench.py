@@ -95,10 +95,26 @@ def test_the_pool_takes_the_longest_first(params):
     assert len(order) == len(runs) == 25
 
 
-@pytest.mark.parametrize("cores, runs, want", [(8, 237, 4), (2, 237, 2), (1, 237, 1),
-                                               (3, 237, 2), (16, 237, 8), (16, 3, 3),
+@pytest.mark.parametrize("cores, runs, want", [(2, 237, 2), (1, 237, 1), (16, 3, 3),
                                                (12, 1, 1), (2, 1, 1)])
 def test_default_workers(cores, runs, want):
+    assert logic.default_workers(cores, runs) == want
+
+
+@pytest.mark.parametrize("cores, runs, want", [(8, 237, 8), (3, 237, 3), (16, 237, 16),
+                                               (7, 5, 5)])
+def test_default_workers_takes_every_core(cores, runs, want):
+    assert logic.default_workers(cores, runs) == want
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the bench now takes every core it may "
+    "use (with half of them it took 7.66 of its 10 minutes in the clean-clone CI run of "
+    "5666641), so 8, 3 and 16 cores give 8, 3 and 16 processes, not 4, 2 and 8"))
+@pytest.mark.parametrize("cores, runs, want", [(8, 237, 4), (3, 237, 2), (16, 237, 8)])
+def test_default_workers_half_the_cores_as_written_before(cores, runs, want):
+    """Three expectations of test_default_workers as they were written (half the cores, at
+    least two where two may be used)."""
     assert logic.default_workers(cores, runs) == want
 
 

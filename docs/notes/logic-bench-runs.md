@@ -91,3 +91,20 @@ benches/logic.py --workers 1`, 249 runs, on two cores of a loaded machine): 14.1
 past the bench's 10 minutes on one core: the mirror (about 0.6 CPU-s a cold start) and cocotb
 with Icarus (about 0.5) are most of what is left; on this machine's 8 cores the bench runs 4
 processes (default_workers) and ends in about 4 minutes.
+
+## Every core (after the CI run of 5666641)
+
+- Seen: in the clean-clone CI run of commit 5666641 on this machine's 8 cores the logic bench,
+  with half of them (4 processes), took 7.7 minutes of its 10, beside the three loop benches,
+  the flow, the phases and the power bench. A machine with fewer cores would have given it
+  fewer processes for the same 15 CPU-minutes of runs (3 on 6 cores).
+- Change: benches/logic.py default_workers takes every core the process may use (at least 1, at
+  most the runs). The processes run no ngspice and add no CPU; the loop benches' ngspice runs
+  keep their niceness of -5. tests/test_logic_bench.py: test_default_workers_takes_every_core;
+  the three cases of test_default_workers that asserted half the cores stay as written, as
+  listed misses (test_default_workers_half_the_cores_as_written_before, signoff/pending
+  logic_changed_cases).
+- Run: `signoff sim signoff/rudi.toml logic --out build/logic8` alone on the machine: 8
+  processes, failures 0, listed_misses 12, cases 261, reset_unknown_bits 0, bench_minutes 1.97,
+  910 CPU-seconds in the runs (873 in the run of the committed list with 4 processes,
+  docs/notes/logic-calibration.md). Its time inside a whole CI run is the closing CI run's.

@@ -41,3 +41,35 @@
   come down (signoff/pending bench_budgets).
 - Not run: a whole CI run with the fix alone before the closing one; the closing clean-clone CI
   run gives the bench's figures (README).
+
+## Every run in the queue at once (tried and taken back)
+
+- What was tried: every run of the model bench joining the machine's queue of ngspice slots as
+  soon as its inputs are known: the 16 tuning curves at once (benches/vco.py tuning_curves, four
+  threads before, which also serves the vco bench), a pool of 24 threads for the block functions
+  (four before: the small runs of the pump, PFD, hold, reference and DTC noise waited for a
+  thread behind the DTC's codes and the curves), each VCO noise point's five .noise runs at once
+  (one at a time before) and all nine mismatch dies at once (three before). The slots still
+  bound what runs (no more ngspice runs at once than there are cores).
+- Why: in the clean-clone CI run of commit 5666641 on this machine (SIGNOFF PASS, 73.2 minutes)
+  the model bench at tt took 24.8 minutes of its 30, its block runs 21.9 of them for 31.8
+  ngspice CPU-minutes; its 16 curves (5.8 CPU-minutes) ended 14.2 minutes in, and the VCO noise
+  runs, which wait for them, 7.7 minutes later. The CI run of the same commit after the session
+  before ended with exit 1 after 5 614 s, with 452 CPU-minutes (this machine's: 445 in 73.2
+  minutes); its output's tail did not say which check failed.
+- Run: the first wave of a CI run, `signoff sim signoff/rudi.toml vco model dtc phases --corner
+  tt,ss_hot,ff_cold --out build/wave1` (8 at once, nothing else on the machine), against the
+  CI run above:
+  | bench | CI run of 5666641 (minutes) | all at once (minutes) |
+  |---|---|---|
+  | model tt / ss_hot / ff_cold | 24.84 / 23.85 / 23.65 | 24.46 / 25.68 / 24.49 |
+  | model's block runs tt / ff_cold | 21.9 / not read | 22.1 / 21.9 |
+  | vco tt / ss_hot / ff_cold | 15.1 / 15.6 / 14.6 | 15.4 / 15.0 / 15.3 |
+  | dtc tt | 11.5 | over 17 (its code runs got their slots 6.5 to 8.7 minutes in, behind the curves) |
+  The model's figures were the same (gain_error_pct 0.2518 / 0.2054 / 0.4920 %); its ngspice
+  CPU 34.74 / 32.13 / 35.83 minutes. The run was stopped when the model benches ended.
+- Why it gave nothing: the first wave is some 155 CPU-minutes (vco 3 x 6.4, model 3 x 36, dtc
+  2 x 14) on 8 cores, so its benches end near 19 minutes whatever the order; with the curves
+  first the DTC's long code runs (5.6 to 6.1 CPU-minutes each) took their slots late and then
+  held six of the eight at once. The model bench's CPU is what has to come down, as above.
+  Taken back; the diff is not kept in the tree.
