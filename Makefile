@@ -12,7 +12,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots plots-run signoff wire2 wire2-report datasheet lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model model_mismatch phases power logic plots plots-run signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -71,6 +71,11 @@ blocks:
 
 model:
 	$(SIM) model --corner $(CORNER)
+
+# The model bench with the trim at the worst mismatch draws (the project's own figures; not in
+# CI: signoff/pending trim_mismatch).
+model_mismatch:
+	$(SIM) model_mismatch --corner $(CORNER)
 
 phases:
 	$(SIM) phases --corner $(CORNER)

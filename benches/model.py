@@ -55,7 +55,10 @@ Run by signoff as a command bench (every block in `cell`):
    Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
    int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
    judges.
-4. The trim with mismatch (the project's own figures, no row of the specification's): the bench
+4. With --mismatch (bench model_mismatch, `make model_mismatch`; not bench model, which CI
+   runs: with this part bench model took 29.4 of its 30 minutes at ss_hot, and at tt passed
+   them, in the clean-clone CI run of commit b364e03, docs/notes/model-bench-cpu.md), the trim
+   with mismatch (the project's own figures, no row of the specification's): the bench
    runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
    and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs,
    MISMATCH_WORKERS dies at a time), applies the worst draws to the parameter file
@@ -469,6 +472,9 @@ def main():
                     help="also write model/params/CORNER.json in the project")
     ap.add_argument("--params", help="skip the block runs and use this parameter file (studies; "
                                      "never a sign-off figure)")
+    ap.add_argument("--mismatch", action="store_true",
+                    help="also the trim with the worst mismatch draws (part 4; bench "
+                         "model_mismatch)")
     args = ap.parse_args()
     t_start = time.time()
     cpu0 = time.process_time()
@@ -487,10 +493,11 @@ def main():
         fn = functions()
         folder = c["dir"]
         folder.mkdir(parents=True, exist_ok=True)
-        # the mismatch dies (benches/mismatch.py measure): this run's own, in its own folder,
-        # beside the block runs
-        mm_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        mm_future = mm_pool.submit(_mismatch_measure, c, folder / "mismatch")
+        # with --mismatch, the mismatch dies (benches/mismatch.py measure): this run's own, in
+        # its own folder, beside the block runs
+        if args.mismatch:
+            mm_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+            mm_future = mm_pool.submit(_mismatch_measure, c, folder / "mismatch")
         try:
             with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
                 p = measure(c, fn, c["netlist"], folder, pool, print)
@@ -605,8 +612,12 @@ def main():
     sys.stdout.flush()
     if mm_future is not None:
         group("trim with mismatch", lambda q: mismatch_rows(q, mm_future))
-    else:
+    elif args.params:
         print("note: no mismatch rows (a study on a parameter file: no dies measured)")
+    else:
+        print("note: no mismatch rows: the trim with the worst mismatch draws is bench "
+              "model_mismatch's (benches/model.py --mismatch, `make model_mismatch`), not run "
+              "here (signoff/pending trim_mismatch)")
     sys.stdout.flush()
     r = group("jitter cross-check", rows.jitter_cross_check)
     if r:

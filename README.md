@@ -199,7 +199,7 @@ make test                # the tests (pytest): every measurement, the loop model
                          # Icarus against its Python mirror, the accumulator, the reset test
 ```
 
-Other targets: `make vco`, `make dtc`, `make model`, `make phases`, `make mmd`, `make blocks`
+Other targets: `make vco`, `make dtc`, `make model`, `make model_mismatch` (the model bench with the trim at the worst mismatch draws, not in CI), `make phases`, `make mmd`, `make blocks`
 (one bench at `CORNER`), `make power` (tt), `make logic` (the cocotb bench and the reset test),
 `make tables` (the device tables), `make rtl` (the logic for Icarus, and Yosys's synthesis check),
 `make plots` (tuning curves from a vco run), `make plots-run RUN=... COMMIT=...` (every plot from one whole run, each title naming it), `make signoff` (the whole sign-off, as CI runs it),
@@ -368,7 +368,7 @@ with their best figures and attempts):
   points, or that misses on something else, is a failure (benches/logic.py judge_listed). On two cores the
   bench takes about 11 minutes with one process, past its 10 (signoff/pending, bench_budgets).
 - Mismatch of the pump, its bias and the PFD read per fin (benches/mismatch.py, 8 seeds, also run
-  inside the model bench): the weak-inversion mirrors give up/down mismatches up to 40 / 21 / 56 %
+  inside bench model_mismatch, `make model_mismatch`, which CI does not run): the weak-inversion mirrors give up/down mismatches up to 40 / 21 / 56 %
   (tt / ss_hot / ff_cold) and lock points up to 24 / 13 / 37 ps from early's threshold; with the
   worst draw the model's trim reads 7.13 % and -26.71 dBc at tt (bench model in the clean-clone
   CI run of cd14872), the project's own figures

@@ -215,3 +215,25 @@ runs in place of 7, about 5 to 5.5 ngspice CPU-minutes more a corner on a loaded
 starts those runs beside the DTC's code runs as soon as the tuning curves are in, so that they
 end before the codes: in the run at tt of that note, 10.83 minutes of wall time, 36.76 ngspice
 CPU-minutes and 2.06 Python CPU-minutes (load 8 to 10).
+
+## The mismatch part out of bench model (after the CI run of b364e03)
+
+- What broke: the clean-clone CI run of commit b364e03 on this machine (the circuits, logic and
+  model of 5666641, which passed there in 73.2 minutes the same morning) found every ngspice run
+  14 to 23 % dearer in CPU (at tt the 256 DTC codes 13.10 against 11.51 CPU-minutes, the VCO
+  noise 10.95 against 8.90). Bench model took 26.71 minutes at ff_cold and 29.37 of its 30 at
+  ss_hot, and at tt it passed its 30: its block runs took 28.4 minutes (the curves ended 16.3
+  minutes in, behind the DTC benches' and its own code runs, which held the slots from 1.5 to 8
+  minutes in; the VCO noise chain then took 12 minutes, the 0.50 V point's kick twice, as the
+  first stops on 'timestep too small'). The run was stopped there. The CI run of 5666641 after
+  the session before (on another machine: exit 1 after 5 614 s, 452 CPU-minutes against this
+  machine's 445 in 73.2 minutes) most likely failed the same way; its output's tail did not
+  say.
+- Fix: the trim with the worst mismatch draws (part 4 of the bench's text: its 9 dies' early
+  searches and pump sweeps, 5 to 6 ngspice CPU-minutes a corner beside the block runs, and their
+  trim cases after them) runs only with --mismatch, in bench model_mismatch (signoff/rudi.toml;
+  `make model_mismatch CORNER=C`), which no row reads and so signoff run does not run. Those
+  figures were never a row and are missed (signoff/pending trim_mismatch, with their last
+  figures). Bench model's rows are made as before; each of its runs is the same deck.
+- Run: `signoff sim signoff/rudi.toml model --corner tt --out build/model_nomm`, alone on the
+  machine: see the closing CI run for the bench inside a whole run.
