@@ -235,5 +235,11 @@ CPU-minutes and 2.06 Python CPU-minutes (load 8 to 10).
   `make model_mismatch CORNER=C`), which no row reads and so signoff run does not run. Those
   figures were never a row and are missed (signoff/pending trim_mismatch, with their last
   figures). Bench model's rows are made as before; each of its runs is the same deck.
-- Run: `signoff sim signoff/rudi.toml model --corner tt --out build/model_nomm`, alone on the
-  machine: see the closing CI run for the bench inside a whole run.
+- Runs: `signoff sim signoff/rudi.toml model --corner tt --out build/model_nomm`, alone on the
+  machine: 8.09 minutes, its block runs 6.6, the same rows (dtc_gain_error 0.2518 %, phase
+  margin 65.414 deg). In the clean-clone CI run of commit 411a474 (SIGNOFF PASS, 80.4 minutes,
+  467 CPU-minutes, a day as slow as that of b364e03): 26.44 / 21.69 / 22.77 minutes of its 30
+  (tt / ss_hot / ff_cold), its block runs 22.6 / 20.4 / 21.0, ngspice 30.72 / 30.07 / 31.31
+  CPU-minutes. At tt the rows after the block runs took 3.8 minutes (about 2.5 elsewhere), as
+  the logic bench's 8 processes started 22.8 minutes in. Still over 70 % of its limit at tt
+  (signoff/pending bench_budgets): its CPU is what has to come down.
