@@ -130,8 +130,11 @@ def default_workers(cores, n_runs):
     fewer cores would have given it fewer processes for the same runs. On two cores half of
     them is one process, which cannot finish in 10 minutes (under taskset -c 5,6 one process had
     done 119 of the 261 runs, 579 CPU-seconds, when signoff stopped the bench at its 10
-    minutes). The pool adds no CPU and runs no ngspice: the other benches lose none in all, and
-    the bench's signoff slot is free sooner.
+    minutes). The pool adds no CPU and runs no ngspice, and the bench's signoff slot is free
+    sooner; the benches beside it share the cores while it runs (in the clean-clone CI run of
+    411a474 bench model's rows at tt, after its block runs, took 3.8 minutes, the last 3.7 of
+    them beside its 8 processes; 2.9 in the CI run of 5666641, where the logic bench started
+    as bench model at tt ended).
     """
     if cores < 1 or n_runs < 1:
         raise ValueError("cores %r, runs %r" % (cores, n_runs))

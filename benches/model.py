@@ -476,6 +476,9 @@ def main():
                     help="also the trim with the worst mismatch draws (part 4; bench "
                          "model_mismatch)")
     args = ap.parse_args()
+    if args.mismatch and args.params:
+        # the mismatch dies are measured on this corner's netlist: a parameter file has none
+        ap.error("--mismatch needs the block runs: it can't run with --params")
     t_start = time.time()
     cpu0 = time.process_time()
     mm_future = None

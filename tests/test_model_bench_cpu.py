@@ -82,3 +82,17 @@ def test_cp_noise_pulse_width_checked_before_any_run():
     for bad in (0.0, -1e-12, float("nan"), 5e-9):
         with pytest.raises(ValueError):
             noise_cp.cp_noise(c, "no-netlist", "no-folder", 1, 0.35, pulse_s=bad)
+
+
+def test_mismatch_refuses_a_parameter_file(tmp_path):
+    """--mismatch measures dies on the corner's netlist: with --params it must refuse, not run
+    without them."""
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    r = subprocess.run([sys.executable, str(root / "benches" / "model.py"), "--mismatch",
+                        "--params", str(root / "model" / "params" / "tt.json")],
+                       capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert r.returncode == 2
+    assert "--mismatch needs the block runs" in r.stderr
