@@ -12,7 +12,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model model_mismatch phases power logic plots plots-run signoff wire2 wire2-report datasheet lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model model_mismatch phases power logic plots plots-run params-run signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -106,6 +106,12 @@ plots-run: $(SETUP)
 	$(PYTHON) docs/plots/plot_phase_noise.py $(RUN)/spec/model/ff_cold/model/params/ff_cold.json docs/plots/phase_noise_ff_cold.png $(F_FF) "CI run $(COMMIT)" $(BAND_FF)
 	$(PYTHON) docs/plots/plot_cold_start.py $(RUN)/spec/model/tt/model/params/tt.json docs/plots/cold_start_tt.png 3.6 "CI run $(COMMIT)"
 	if [ -n "$(INT_RUN)" ]; then $(PYTHON) docs/plots/plot_lock.py $(INT_RUN)/lock_trace.csv docs/plots/lock_int_tt.png "closed loop, transistors (schematic), bench loop_int, integer mode, tt (commit $(COMMIT))"; fi
+
+# The loop model's parameter files model/params/CORNER.json copied from one whole run (RUN, as
+# for plots-run; COMMIT: the commit it ran), each checked and given the run's name
+# (benches/params_from_run.py; model/params/README.md). The logic bench reads them.
+params-run: $(SETUP)
+	$(PYTHON) benches/params_from_run.py $(RUN) "clean-clone CI run of commit $(COMMIT), bench model at the corner"
 
 # The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1.
 signoff:

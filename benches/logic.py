@@ -200,12 +200,14 @@ def parse_results(texts, keys):
 
 
 # A listed run's gain figure may be this much (in % points) larger in magnitude than listed and
-# still stand as its listed miss: the bench prints the figure to 0.01 %, so one step of the
-# printed digit; anything more is a run that got worse, a failure.
+# still stand as its listed miss; anything more is a run that got worse, a failure. It was one
+# step of the printed digit when the cases printed the figure to 0.01 %; they print it to
+# 0.001 % since (a run at -0.502 % printed -0.50 %, a miss that no list line could carry), and
+# the tolerance stays 0.01 % points.
 LISTED_TOLERANCE_PCT = 0.01
-# the figure that starts a listed line's reason, e.g. `gain +0.54 % at 20 us (...)`: a sign and
-# two decimals, as the cases print it (tests/cocotb/cases.py)
-_LISTED_FIGURE = re.compile(r"gain ([+-]\d+\.\d{2}) %(?=[\s,;]|$)")
+# the figure that starts a listed line's reason, e.g. `gain +0.541 % at 20 us (...)`: a sign and
+# three decimals, as the cases print it (tests/cocotb/cases.py), or two, as they printed it before
+_LISTED_FIGURE = re.compile(r"gain ([+-]\d+\.\d{2,3}) %(?=[\s,;]|$)")
 # the gain figure in a run's text: `gain +0.54 %` (cold_start, rate_change) or
 # `gain 159.871 against 159.005: +0.54 %` (lms)
 _RUN_FIGURE = re.compile(r"\bgain (?:\d+\.\d+ against \d+\.\d+: )?([+-]\d+\.\d+) %")
@@ -237,7 +239,7 @@ def listed_figure(why):
                         "+0.54 %%`: %r" % why)
     v = float(m.group(1))
     if not abs(v) > gain_limit_pct():
-        raise CannotRun("its figure %+.2f %% is within the limit of %.2f %%: %r" % (
+        raise CannotRun("its figure %+.3f %% is within the limit of %.2f %%: %r" % (
             v, gain_limit_pct(), why))
     return v
 
@@ -302,17 +304,17 @@ def judge_listed(result, listed, tolerance=LISTED_TOLERANCE_PCT):
     want = listed[result["key"]]
     got = run_figure(result["text"])
     if got is None:
-        return True, False, "  listed at gain %+.2f %%, but the run's text gives no single gain " \
+        return True, False, "  listed at gain %+.3f %%, but the run's text gives no single gain " \
                             "figure: a failure" % want.gain_pct
     if not abs(got) > gain_limit_pct():
-        return True, False, "  listed at gain %+.2f %%, but the run's gain %+.2f %% is within " \
+        return True, False, "  listed at gain %+.3f %%, but the run's gain %+.3f %% is within " \
                             "%.2f %%: it missed on something else, a failure" % (
                                 want.gain_pct, got, gain_limit_pct())
     if abs(got) > abs(want.gain_pct) + tolerance + 1e-9:
-        return True, False, "  listed at gain %+.2f %%, the run gives %+.2f %%: worse than listed " \
+        return True, False, "  listed at gain %+.3f %%, the run gives %+.3f %%: worse than listed " \
                             "(by more than %.2f %% points), a failure" % (want.gain_pct, got,
                                                                          tolerance)
-    return False, True, "  listed miss (gain %+.2f %%, listed %+.2f %%): %s" % (
+    return False, True, "  listed miss (gain %+.3f %%, listed %+.3f %%): %s" % (
         got, want.gain_pct, want)
 
 

@@ -359,7 +359,7 @@ class Judges:
               not s["search_fail"] and ppm <= FREQ_PPM and s["trim_done"] and
               abs(gerr) <= GAIN_PCT)
         return ok, "lock at %s us, trim_done at %s us, band %d, freq error %.1f ppm, " \
-                   "gain %+.2f %%, lol %d" % (_f(us(rec, lk)), _f(us(rec, rec.first.get(
+                   "gain %+.3f %%, lol %d" % (_f(us(rec, lk)), _f(us(rec, rec.first.get(
                        "trim_done"))), s["band"], ppm, gerr, s["lol"])
 
     @staticmethod
@@ -376,7 +376,7 @@ class Judges:
               t_re is not None and t_re <= 5.0 and s["band"] != band0 and not s["lol"] and
               s["lock"] and ppm <= FREQ_PPM and abs(gerr) <= GAIN_PCT)
         return ok, "first lock %s us, relock %s us after the write, band %s -> %d, %.1f ppm, " \
-                   "gain %+.2f %%, lol %d" % (_f(us(rec, rec.first.get("lock"))), _f(t_re),
+                   "gain %+.3f %%, lol %d" % (_f(us(rec, rec.first.get("lock"))), _f(t_re),
                                              band0, s["band"], ppm, gerr, s["lol"])
 
     @staticmethod
@@ -397,7 +397,7 @@ class Judges:
         gain = s["rdata"] / 128.0
         err = (gain / g - 1.0) * 100.0
         ok = abs(err) <= GAIN_PCT and s["trim_done"] and s["lock"]
-        return ok, "gain %.3f against %.3f: %+.2f %%, trim_done at %s us, lock %d" % (
+        return ok, "gain %.3f against %.3f: %+.3f %%, trim_done at %s us, lock %d" % (
             gain, g, err, _f(us(rec, rec.first.get("trim_done"))), s["lock"])
 
     @staticmethod

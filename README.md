@@ -99,7 +99,8 @@ tt,ss_hot,ff_cold`) then ended inside its limit (36.9 / 38.9 / 40.7 minutes, ss_
 ff_cold), but from a 52 ps aim tt and ss_hot started at 43.2 and 44.3 ps, under the bench's
 45 ps minimum, and failed on it (their figures: tt 12.035 ps, 23.474 ppm, 15.66 %; ss_hot
 5.320 ps, 34.313 ppm, 8.55 %); ff_cold gave 9.230 ps, 48.733 ppm, 4.68 % from 51.85 ps. The aim
-is now 60 ps (docs/notes/loop-start-aim.md; signoff/pending, loop_start_aim). It has not been run
+is now 60 ps (docs/notes/loop-start-aim.md): in the clean-clone CI run of 411a474 the three
+corners started at 51.25 / 52.35 / 60.15 ps (tt / ss_hot / ff_cold). It has not been run
 under two cores (signoff/pending, ci_cpu_time).
 
 The CI run on commit bd59a5f (the circuits of the table's run, the loop's start aimed at 60 ps)
@@ -206,7 +207,7 @@ make test                # the tests (pytest): every measurement, the loop model
 Other targets: `make vco`, `make dtc`, `make model`, `make model_mismatch` (the model bench with the trim at the worst mismatch draws, not in CI), `make phases`, `make mmd`, `make blocks`
 (one bench at `CORNER`), `make power` (tt), `make logic` (the cocotb bench and the reset test),
 `make tables` (the device tables), `make rtl` (the logic for Icarus, and Yosys's synthesis check),
-`make plots` (tuning curves from a vco run), `make plots-run RUN=... COMMIT=...` (every plot from one whole run, each title naming it), `make signoff` (the whole sign-off, as CI runs it),
+`make plots` (tuning curves from a vco run), `make plots-run RUN=... COMMIT=...` (every plot from one whole run, each title naming it), `make params-run RUN=... COMMIT=...` (model/params from one whole run, named in each file), `make signoff` (the whole sign-off, as CI runs it),
 `make wire2` (the whole sign-off with every wire load doubled), `make wire2-report` and
 `make datasheet` (docs/wire2.md and docs/datasheet.md from those runs).
 `.ci/run` is what CI runs: it installs what it uses, builds everything from source, runs
@@ -265,13 +266,15 @@ benches/        vco dtc model loop phases power logic flow (sign-off benches), b
                 noise_vco noise_cp noise_dtc (noise estimates, called by bench model), spice.py
                 (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/,
                 mismatch.py (per-fin mismatch of the pump, its bias and the PFD: bench mismatch,
-                and called by bench model)
+                and called by bench model_mismatch), params_from_run.py (model/params from one
+                whole run: make params-run)
 rtl/            rudi_ctrl and its parts, one module a file; rudi_ctrl_cosim (d_cosim wrapper);
                 rudi_accum (the first accumulator, kept for benches/cosim); CROSSINGS.md (every
                 clock-domain crossing and reset, how and why it is safe)
 model/          loop.py (the edge-by-edge model), ctrl.py (the logic's mirror), linear.py, noise.py,
                 rows.py (the model rows), measure.py, spectrum.py, step.py, spacing.py (measurements),
-                cli.py, plots.py, __main__.py (the command line); params/ (the parameter files)
+                cli.py, plots.py, __main__.py (the command line); params/ (the parameter files, from
+                the clean-clone CI run of 411a474: params/README.md)
 pyproject.toml  the model's package (`pip install .`), built by pybuild/rudi_build.py
 flow/           config.mk and rudi_ctrl.sdc: the logic's setup for the stock OpenROAD flow (bench flow)
 characterise/   sweep.py and its generated device tables
@@ -283,22 +286,22 @@ docs/           registers.md, sequence.md, loop_design.md, results.py (writes th
                 notes/ (design failures, cause and fix), plots/ (PNGs and the scripts that make them)
 ```
 
-Plots, each drawn by the script beside it in docs/plots/ (`make plots-run`), four of them from
-the clean-clone CI run of commit d7d1792 (an earlier run than the results table's), which each title names:
-docs/plots/tuning_tt.png (tuning curves of every band, vco bench, tt, schematic),
-docs/plots/lock_tt.png (the transistor loop's lock at tt, bench loop with rudi_ctrl cosimulated,
-from 57.6 ps, with the model's trajectory from the same presets), docs/plots/phase_noise_ff_cold.png
-(phase noise by source at ff_cold's worst point of the jitter row, band 12 at 3.592 GHz, 2.59 ps
-rms from 10 kHz to 100 MHz: an estimate from .noise and the oscillator's ISF through the loop
-model) and docs/plots/cold_start_tt.png (frequency, its error and the band against time in a cold
-start to 3.59961 GHz at tt, the loop model with the logic's Python mirror; stale: it shows the
-search from band 0 after reset, where the logic now resets the band to 8, and drawing it again
-needs a whole run: signoff/pending, plots_one_run). The fifth,
-docs/plots/lock_int_tt.png (bench loop_int: the closed loop in integer mode at tt on transistors,
-schematic, with the model's trajectory, from about 62 ps), is older and its title names no run:
-bench loop_int has no row, so no whole run holds it, and its run of commit d7d1792 (at the
-lowest scheduling priority beside the CI run) passed the bench's 50-minute limit, so it was not
-drawn again (signoff/pending, plots_one_run).
+Plots, each drawn by the script beside it in docs/plots/ (`make plots-run RUN=... COMMIT=...
+F_FF=3.11862 BAND_FF=12`), four of them from the clean-clone CI run of commit 411a474 (the
+results table's run), which each title names: docs/plots/tuning_tt.png (tuning curves of every
+band, vco bench, tt, schematic), docs/plots/lock_tt.png (the transistor loop's lock at tt, bench
+loop with rudi_ctrl cosimulated, from 51.25 ps, with the model's trajectory from the same
+presets), docs/plots/phase_noise_ff_cold.png (phase noise by source at ff_cold's worst point of
+the jitter row, band 12 at 3.1186 GHz, the band's end at vctrl 0.250 V, 2.002 ps rms from 10 kHz
+to 100 MHz: an estimate from .noise and the oscillator's ISF through the loop model) and
+docs/plots/cold_start_tt.png (frequency, its error and the band against time in a cold start to
+3.59961 GHz at tt, the loop model with the logic's Python mirror, the band search from band 8
+after reset; within 100 ppm at 3.29 us). The fifth, docs/plots/lock_int_tt.png (bench loop_int:
+the closed loop in integer mode at tt on transistors, schematic, with the model's trajectory,
+from about 62 ps), is older and its title names no run: bench loop_int has no row, so no whole
+run holds it, and its run of commit d7d1792 (at the lowest scheduling priority beside the CI
+run) passed the bench's 50-minute limit, so it was not drawn again (signoff/pending,
+plots_one_run).
 
 ## Status and known limits
 
@@ -366,9 +369,10 @@ with their best figures and attempts):
   trim-rows-every-fraction.md). The logic bench runs every case at the three parameter files and
   the cold starts, the rate change and the LMS cases at 4 write offsets and 3 noise seeds (249
   runs, docs/notes/logic-bench-runs.md); near an integer the gain at 20 us still spreads by about
-  +-0.5 % over seeds, and in the bench's run at commit f66bc6f (R1's noise in the loop model)
-  4 runs miss 0.5 %, all at ss_hot (rate_change -0.68 %, three lms_gain runs at seed 3 -0.51 to
-  -0.53 %; the 3 listed before, 0.51 to 0.54 %, pass in it): they stand as listed misses
+  +-0.5 % over seeds, and in the bench's run on the parameter files of the clean-clone CI run of
+  411a474 (model/params, today's circuits; `signoff sim signoff/rudi.toml logic`) 13 of 261 runs
+  miss 0.5 %, all cold starts to 15 + 255/256 with the word held from trim_done (8 at tt, +0.568
+  to -0.726 %; 4 at ss_hot, -0.502 to -0.632 %; 1 at ff_cold, -0.955 %): they stand as listed misses
   (tests/cases/logic_listed_misses.txt; signoff/pending, logic_listed_misses), each judged
   against its listed figure: a listed run whose gain gets worse than listed by more than 0.01 %
   points, or that misses on something else, is a failure (benches/logic.py judge_listed). On two cores the

@@ -239,22 +239,21 @@ that the logic drives for that N, the same sampled linear loop and noise sources
 fractional rows. The jitter is an estimate from simulated sensitivities and device noise; its DTC
 term keeps the parameter file's mid-code figure, an overestimate for the code-0 ramp that runs with
 the DTC off. Computed with integer_rows from the committed model/params/CORNER.json, the files
-that bench `model` wrote in the clean-clone CI run of commit f90302c (the blocks on the schematic
-at each corner):
+that bench `model` wrote in the clean-clone CI run of commit 411a474 (the blocks on the schematic
+at each corner; that run's bench model printed the same figures):
 
 | corner | bandwidth, lowest .. highest | phase margin, lowest | jitter, worst (where) |
 |---|---|---|---|
-| tt | 2.364 .. 4.199 MHz | 67.13 deg | 2.358 ps (band 12, 3.0 GHz) |
-| ss_hot | 2.875 .. 5.337 MHz | 69.24 deg | 2.194 ps (band 5, 3.0 GHz) |
-| ff_cold | 2.409 .. 3.568 MHz | 59.72 deg | 2.359 ps (band 11, 3.75 GHz) |
+| tt | 2.298 .. 4.280 MHz | 66.84 deg | 1.860 ps (band 5, 3.75 GHz) |
+| ss_hot | 2.886 .. 5.367 MHz | 69.14 deg | 1.972 ps (band 5, 3.25 GHz) |
+| ff_cold | 2.171 .. 3.771 MHz | 57.35 deg | 1.976 ps (band 13, 3.0 GHz) |
 
-Before these files were committed, this table gave the figures of the parameter files of the
-clean-clone CI run of commit 9551ec1: the same bands and phase margins to within 0.002 MHz and
-0.01 degrees, and a jitter 0.001 to 0.015 ps higher (2.373, 2.195 and 2.366 ps). The files
-committed then (commit 670c0e1) give those figures again with integer_rows of this commit. They
-sit inside the fractional mode's rows on the same files
-(tt 2.296 .. 4.211 MHz, 66.76 degrees, 2.409 ps: the results table, model): the loop is the
-same, at five of its 101 output frequencies.
+Before these files were committed, this table gave the figures of the files of the clean-clone
+CI run of commit f90302c (tt 2.364 .. 4.199 MHz, 67.13 deg, 2.358 ps; ss_hot 2.875 .. 5.337 MHz,
+69.24 deg, 2.194 ps; ff_cold 2.409 .. 3.568 MHz, 59.72 deg, 2.359 ps), the circuits of that
+commit, and before them those of 9551ec1. They sit inside the fractional mode's rows on the same
+files (tt 2.080 .. 4.493 MHz, 65.41 degrees, 1.936 ps: the results table, model): the loop is
+the same, at five of its 101 output frequencies.
 
 ## Changing mode (fractional <-> integer)
 
@@ -414,8 +413,11 @@ The specification's model rows (cold start, relock, gain error after trim) are j
 model's own bench (bench `model`, at every corner, on the parameter files it writes). The times
 above are the logic bench's runs, which stand as given, each with its commit: the present
 logic's at write offset 0 and noise seed 1 on model/params/tt.json, ss_hot.json and ff_cold.json
-(the files of the CI run of f90302c; cold start, rate change, integer mode and direct start,
-from the run at commit 18e450b), earlier ones mostly on tt.json and on the example file. The
+as they were committed then (the files of the CI run of f90302c; cold start, rate change,
+integer mode and direct start, from the run at commit 18e450b), earlier ones mostly on tt.json
+and on the example file. The committed files are now those of the CI run of 411a474; the times
+above were not taken again on them (the logic bench's own run on them: 13 of its 261 runs miss,
+listed in tests/cases/logic_listed_misses.txt, no failure). The
 logic bench has no corner; it runs every case on the three files, and the start-sensitive ones at
 4 write offsets and 3 seeds: the figures of the other offsets and seeds are not given here (their
 misses: tests/cases/logic_listed_misses.txt, docs/notes/logic-bench-runs.md). The pump-current table

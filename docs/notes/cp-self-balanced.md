@@ -21,6 +21,51 @@ settling from the supply measured on the drawn dies, and a start (presets of pb 
 DC deck's idle copy, a later first edge, or a faster loop) that lets the benches read settled
 dies; then bench model and the loop bench with the pump.
 
+**Attempt 2 (the whole loop, and why the drawn dies do not settle).** On commit 2ed2992 with
+the patch applied (a work tree, not committed): `signoff sim signoff/rudi.toml loop blocks
+--corner tt,ss_hot,ff_cold`, beside the study runs below and bench model at tt and ff_cold.
+
+- Bench loop ran whole at the three corners on the nominal die (tt / ss_hot / ff_cold; the
+  clean-clone CI run of 411a474 on today's pump beside it): phase_error_ps 7.029 / 7.523 / 7.600
+  (13.122 / 6.068 / 10.832), freq_error_ppm 32.559 / 38.551 / 67.994 (30.085 / 39.793 / 56.460),
+  step_mismatch_pct 3.47 / 18.52 / 12.13 (13.04 / 7.62 / 4.22; model_agreement's limit is 20).
+  Every row is met, but ss_hot's model agreement keeps 7 % of its limit, and the bench took
+  46.16 / 42.69 / 46.73 of its 50 minutes (pass 2 37.14 / 34.20 / 37.56 CPU-minutes, about 12 %
+  more than today's pump's): too near the limit for CI on a slower day.
+- Bench blocks at the three corners: every row met; early_minus_lock_ps -1.749 / -1.888 /
+  -1.466 (today's pump -0.476 / -1.659 / -0.754), since the zero-error charge pfd_q_fc_p0 is
+  +0.055 / +0.042 / +0.097 fC (-0.022 / +0.012 / +0.035): the lock point pfd_lock_ps moves to
+  -0.966 / -0.688 / -1.094 ps (+0.307 / -0.460 / -0.382), farther from early's threshold, where
+  the LMS reads its sign. cp_first_pulse_pct_p100 +2.285 / -6.219 / +5.112 % as before.
+- Bench model stopped at tt and ff_cold in the pump's noise run: "white + flicker / f fits the
+  spectrum only within 59 %" (tt; 50 % at ff_cold; benches/noise_cp.py refuses beyond 35 %).
+  With up and dn both on, the output noise is white-and-flicker up to about 10 MHz and then
+  rises, 1.7 times the white level at 160 to 200 MHz (tt), where the balance loop crosses over:
+  the idle copy's loop noise reaches pb. The noise model of the pump (white + flicker / f,
+  benches/noise_cp.py) would need that band, not a wider tolerance.
+- Why the drawn dies do not settle (a study deck, not committed: benches/mismatch.py
+  early_deck at zero advance for 30 cycles from the bench's T0 = 24 ns, every die of the bench
+  in one run, the filter's charge a cycle from i(vm)): every die settles within two cycles
+  except seeds 2 and 3, which ring at every corner with a period of about 16 cycles (64 ns,
+  15.6 MHz), +-0.3 to +-0.6 fC a cycle, slowly damped (tt, seed 3: +0.752 fC at the first
+  cycle, -0.598 at cycle 13, +0.259 at cycle 23). Those two dies are the ones whose
+  bias cell gives little current: the DC deck of the same run gives 13.74 and 10.68 uA of pump
+  current at 0.375 V (the nominal die 54.37; the others 29.3 to 80.5 uA), with up/down within
+  0.67 % on every die. Cause: the balance loop's gain goes as gm of the amplifier's pair times
+  gm of the pmos sources, both in weak inversion and both fed from the die's bias current, so at
+  a fifth of the current the product is a twenty-fifth; the crossover (gm(mna) rz gm(mpsrc) / cxj,
+  about 255 MHz on the nominal die by the ringing's own figures) falls below the zero of rz and ccomp (24 MHz), and
+  with two integrators left the loop rings near sqrt(gm gm / (ccomp cxj)), 15.6 MHz as seen.
+- Variant, ccomp 300 fF -> 1.5 pF (1185 fF to vdd, 315 fF to vss; the same deck at tt, the
+  nominal die and seeds 2, 3, 7): no ringing, but seeds 2 and 3 start at +1.23 and +2.04 fC a
+  cycle and creep to zero over 90 ns and more (seed 3 still +0.29 fC at 120 ns): the amplifier's
+  tail, a fifth on those dies, slews the larger ccomp. Not taken.
+
+So the pump's balance loop wants its die's current near the nominal one: with the bias cell's
+outputs within +-10 % (signoff/pending bias_mismatch) the loop's gain stays within about +-20 %
+and the drawn dies would settle as the nominal one does. Until then the pump stays as it was;
+this attempt's figures are in signoff/pending trim_mismatch.
+
 ## Cause
 
 Under the specification's mismatch, read per fin (delvtrand sigma 20 mV / sqrt(fins) an

@@ -20,4 +20,11 @@
 - With the 60 ps aim (`signoff sim signoff/rudi.toml loop --corner tt,ss_hot`, commit 239ad46,
   beside the flow bench): tt started at 51.25 ps and gave 13.122 ps, 30.085 ppm, 13.04 % (36.4
   minutes), ss_hot 52.35 ps: 6.074 ps, 39.836 ppm, 7.62 % (32.6 minutes). ff_cold was not rerun
-  with it; it stays on signoff/pending (loop_start_aim) until a whole run shows it.
+  with it; it stayed on signoff/pending (loop_start_aim) until a whole run showed it.
+- The whole run: in the clean-clone CI run of commit 411a474 (SIGNOFF PASS) bench loop started
+  at 51.25 / 52.35 / 60.15 ps (tt / ss_hot / ff_cold), every start above the 45 ps minimum, and
+  gave 13.122 / 6.068 / 10.832 ps, 30.085 / 39.793 / 56.460 ppm, 13.04 / 7.62 / 4.22 % in 39.90 /
+  37.16 / 40.96 minutes of its 50. So the aim holds at the three corners, and loop_start_aim is
+  off signoff/pending. Still not found: why pass 2 lands 8 to 9 ps under its aim at tt and ss_hot
+  (the margin to the minimum is 6.25 ps at tt).
+
