@@ -212,12 +212,14 @@ def test_read_listed():
     "a[tt,1,1]  x\n",                       # a reason without the figure
     "a[tt,1,1]  near an integer, gain +0.60 %\n",   # the figure not first
     "a[tt,1,1]  gain 0.60 %\n",             # no sign
-    "a[tt,1,1]  gain +0.6 %\n",             # not as the bench prints it (two decimals)
+    "a[tt,1,1]  gain +0.6 %\n",             # not as the bench prints it (three decimals, two before)
+    "a[tt,1,1]  gain +0.6012 %\n",
     "a[tt,1,1]  gain +0.6x0 %\n",
     "a[tt,1,1]  gain +0.60%\n",
     "a[tt,1,1]  gain +0.60 percent\n",
     "a[tt,1,1]  gain +0.45 % within the limit\n",   # a figure that would pass
     "a[tt,1,1]  gain +0.50 %\n",
+    "a[tt,1,1]  gain -0.500 %\n",
 ])
 def test_read_listed_refuses(text):
     with pytest.raises(logic.CannotRun):
@@ -234,6 +236,30 @@ def test_run_figure():
     assert logic.run_figure("lock at never us, band 3") is None
     assert logic.run_figure("gain +0.54 %, gain +0.60 %") is None     # two: which one?
     assert logic.run_figure(None) is None
+    # the cases print three decimals: a miss at -0.502 % reads as such, not as -0.50
+    assert logic.run_figure("lock at 3.192 us, trim_done at 17.04 us, band 1, freq error 1.1 ppm, "
+                            "gain -0.502 %, lol 0") == -0.502
+    assert logic.run_figure("gain 159.871 against 159.005: +0.545 %, trim_done at 16.1 us, "
+                            "lock 1") == 0.545
+
+
+def test_read_listed_three_decimals():
+    got = logic.read_listed("a[tt,1,1]  gain -0.502 % at 20 us\nb[ss_hot,0,2]  gain +0.54 %\n",
+                            KEYS)
+    assert got["a[tt,1,1]"].gain_pct == -0.502 and got["b[ss_hot,0,2]"].gain_pct == 0.54
+
+
+@pytest.mark.parametrize("run_text,want", [
+    ("band 1, gain -0.502 %, lol 0", (False, True)),     # as listed
+    ("band 1, gain -0.511 %, lol 0", (False, True)),     # within 0.01 % points
+    ("band 1, gain -0.513 %, lol 0", (True, False)),     # worse: a failure
+    ("band 1, gain +0.520 %, lol 0", (True, False)),     # the other sign, worse
+    ("band 1, gain -0.499 %, lol 0", (True, False)),     # within the limit: something else
+])
+def test_judge_listed_three_decimals(run_text, want):
+    listed = {"a[tt,0,1]": logic.Listed("gain -0.502 % at 20 us", -0.502)}
+    assert logic.judge_listed(result("a[tt,0,1]", passed=False, text=run_text),
+                              listed)[:2] == want
 
 
 def test_judge_listed():
