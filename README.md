@@ -158,11 +158,14 @@ was -1.71 ns before every falling-edge result was given a rising-edge register
 (docs/notes/flow-fb-low-phase.md).
 
 The datasheet, docs/datasheet.md, is generated from the clean-clone CI run of 411a474
-(`python3 docs/datasheet.py --one build/signoff/rudi-w1 411a474 2026-12-21` on that run's
-folder); its doubled-wire column says "not run", as no whole run with doubled wires has been made
-of these circuits and logic (signoff/pending, wire2_resize); docs/wire2.md compares the whole run
-with every wire load doubled (commit 40038bd) with the CI run of 9551ec1, whose circuits are those
-of 40038bd.
+(`python3 docs/datasheet.py --one build/signoff/rudi-w1 411a474 2026-12-21 --two
+build/signoff/rudi-w2 ef5ba91 2026-12-21` on that run's folder), its doubled-wire column from the
+whole run with every wire load doubled of commit ef5ba91 (`make wire2` in a clean clone; the
+circuits and logic of 411a474), which ended SIGNOFF FAIL: at 2x the loop bench gave no figure
+(tt and ss_hot started under its 45 ps minimum, ff_cold passed its 50 minutes), bench blocks and
+bench model stopped at ss_hot in the early detector's deck and bench mmd at ff_cold
+(signoff/pending, wire2_loop and wire2_blocks); every other row with a figure was met, and the
+four faults were caught. docs/wire2.md compares those two runs.
 
 Figures that the benches print beside the rows (schematic unless marked model):
 
@@ -251,10 +254,8 @@ on ASAP7 no analog block is drawn, so the layout's part is the same run with eve
 doubled, `make wire2` (`signoff run signoff/rudi.toml -D wires=2`, build/signoff/rudi-w2), and
 docs/wire2.py writes docs/wire2.md from the two runs: each row's figure and margin at 1x and 2x at
 every corner, how far each margin moved, the blocks' own figures, and what failed at 2x. The
-docs/wire2.md in the repository was written before docs/wire2.py judged a figure that one run
-alone has by itself: it lists flow_setup_slack's -1.71 ns at 2x (the 1x run had no flow bench)
-under 'No figure' only, not under what failed at 2x. Its two run folders are no longer on this
-machine, so it has not been written again.
+docs/wire2.md in the repository compares the clean-clone CI run of 411a474 (1x) with the
+doubled-wire run of ef5ba91 (2x), the same circuits and logic.
 
 ## Layout of the project
 
@@ -318,7 +319,8 @@ platform reads ps, caught by flow_setup_slack), the logic through the stock Open
 flow), the wire-load switch with the whole doubled-wire run and its report (docs/wire2.md, from
 docs/wire2.py; findings in docs/notes/wire2-run.md), and the datasheet (docs/datasheet.md, from
 docs/datasheet.py). Not done yet (on signoff/pending): the resizing after the doubled-wire report
-(the thin margins it names), a second doubled-wire run of the resized design, and the release run.
+(the thin margins it names and what failed at 2x), a doubled-wire run of the resized design, and
+the release run.
 
 Known limits, each written down in docs/notes/ with its cause (their rows stand in signoff/pending
 with their best figures and attempts):

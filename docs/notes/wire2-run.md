@@ -60,3 +60,19 @@ inside), dtc_gain_error at ss_hot 0.4867 % against 0.5 (2.7 % inside; 5.8 % at 1
 minutes of wall time in this run, against 38 to 54 CPU-minutes a corner in the CI run of 9551ec1:
 the same time points (110 000), so the difference is the machine's load (that run shared the
 machine with other simulation runs for its first 40 minutes).
+
+**The rerun (commit ef5ba91).** `make wire2` in a clean clone of ef5ba91 (the circuits and
+logic of the clean-clone CI run of 411a474, which is the 1x run of docs/wire2.md now), on this
+machine's 8 cores with nothing else running: SIGNOFF FAIL, spec 15 of 37 items passed in
+4 220 s, the four faults caught in 953 s. What failed at 2x (signoff/pending, wire2_loop and
+wire2_blocks; the rows in docs/wire2.md):
+- bench loop, no figure at any corner: tt and ss_hot started at 39.73 and 38.29 ps, under the
+  bench's 45 ps minimum (51.25 and 52.35 ps at 1x), and printed 22.859 and 12.494 ps, 5.531 and
+  26.348 ppm, model agreement 46.94 and 22.04 % before that check; ff_cold's pass 2 ended
+  (2 417 CPU-s) as the bench reached its 50 minutes, before it printed its figures;
+- bench blocks and bench model at ss_hot stopped in the early detector's deck (pfd_early_0,
+  'timestep too small'), so the block rows and every model row at ss_hot have no figure at 2x;
+- bench mmd at ff_cold: 'missing div edges: 4.4 GHz: 5 of 6 cycles; 3.0 GHz: 5 of 6 cycles'.
+The model rows at tt and ff_cold, the VCO, DTC, phase, power, logic and flow rows were met at 2x.
+The causes were not looked for in this session. The row wire2_model_agreement_ss_hot of the run
+of 40038bd is now part of wire2_loop; wire2_model_tt is gone, as bench model ran whole at tt.
