@@ -202,8 +202,10 @@ def parse_results(texts, keys):
 # A listed run's gain figure may be this much (in % points) larger in magnitude than listed and
 # still stand as its listed miss; anything more is a run that got worse, a failure. It was one
 # step of the printed digit when the cases printed the figure to 0.01 %; they print it to
-# 0.001 % since (a run at -0.502 % printed -0.50 %, a miss that no list line could carry), and
-# the tolerance stays 0.01 % points.
+# 0.001 % since (a run at -0.502 % printed -0.50 %, a miss that no list line could carry; a miss
+# between 0.5 and 0.5005 % still prints as 0.500 % and could not be listed either: the judge reads
+# the figure from the run's text, not the case's unrounded one), and the tolerance stays 0.01 %
+# points.
 LISTED_TOLERANCE_PCT = 0.01
 # the figure that starts a listed line's reason, e.g. `gain +0.541 % at 20 us (...)`: a sign and
 # three decimals, as the cases print it (tests/cocotb/cases.py), or two, as they printed it before

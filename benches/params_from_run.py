@@ -6,7 +6,8 @@ model/params/, each with the run named in it.
 
 RUN_FOLDER is the run's build folder (build/signoff/rudi-w1 of a CI clone); bench model wrote
 RUN_FOLDER/spec/model/CORNER/model/params/CORNER.json at each corner (benches/model.py). Each file
-is read, checked as the loop model checks a parameter file (model/loop.py check_params), given a
+is read and checked by the model package's own reader (model/cli.py load: JSON, then
+model/loop.py check_params), given a
 key "run" (RUN NAME, e.g. "clean-clone CI run of commit 411a474") and written to
 model/params/CORNER.json in the layout benches/model.py writes. Nothing else in it changes.
 
@@ -23,7 +24,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loop  # noqa: E402
+from model import cli  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 GENERATOR = "benches/model.py"
@@ -43,13 +44,9 @@ def read_run(run, corners=CORNERS):
     for c in corners:
         path = run / "spec" / "model" / c / "model" / "params" / ("%s.json" % c)
         try:
-            p = json.loads(path.read_text())
-        except (OSError, ValueError) as e:
-            raise Refused("%s: %s" % (path, e))
-        try:
-            loop.check_params(p)
-        except loop.ParamsError as e:
-            raise Refused("%s: %s" % (path, e))
+            p = cli.load(path)       # the package's reader: JSON, then loop.check_params
+        except ValueError as e:
+            raise Refused(str(e))
         if p.get("corner") != c:
             raise Refused("%s: names corner %r" % (path, p.get("corner")))
         if p.get("generator") != GENERATOR:
