@@ -76,6 +76,10 @@ CODES = (0, 1, 2, 3)
 VSWEEP = (0.15, 0.55)          # the DC sweep of the block check (V)
 LOOP_VCTRL = (0.2, 0.5)        # vctrl where the loop runs (the VCO bench's 0.25 .. 0.50 V and
                                # 50 mV below it): mismatch is judged here
+# the pump's DC decks: 10 G ohm from every node to ground (at most 0.07 nA a node, against the
+# pump's tens of uA): without it the three-pump deck's operating point failed gmin and source
+# stepping and ran on in ngspice's transient op for minutes; with it 3.5 s (tt, 7 points)
+DC_OPTIONS = "rshunt=1e10"
 DC_STEP = 0.0025               # DC sweep step (V); pump_currents interpolates between its points
 T0 = 1e-9                      # the first reference edge
 SUPPLY_RAMP = 0.8e-9           # the supply's ramp from 0 at the start of each transient (the
@@ -86,6 +90,8 @@ NCYC = 7                       # reference edges in each pfd_cp run (0 .. NCYC-1
 SETTLED = (5, 6)               # the cycles whose charge is the settled one
 OFF_CYCLE = 1                  # a whole cycle with en = 0 (after the start-up)
 PHASES_PS = (-100, 0, 100)
+TRIM_VCTRL = 0.375             # the trim's reach is read here (the middle of the loop's range,
+                               # the mismatch bench's lock level)
 LOOP_CODE = 1                  # the pump code the loop runs at (ICP_BY_NINT, docs/loop_design.md)   # fb minus ref in the pfd_cp runs
 MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
 FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
@@ -147,15 +153,37 @@ def _lv(bit):
     return "{vdd}" if bit else "0"
 
 
-def _pump(tag, up, dn, en, hold, code, out):
+BAL_MID = 32                   # the balance trim's mid code (bal5 high, the rest low): the nominal
+                               # balance; the logic does not drive bal0..bal5 yet, every bench
+                               # drives them at this code
+BAL_BITS = 6
+
+
+def _check_bal(bal):
+    if not isinstance(bal, (int, np.integer)) or not 0 <= int(bal) < 1 << BAL_BITS:
+        raise ValueError("bal must be a balance trim code 0..63, not %r" % (bal,))
+    return int(bal)
+
+
+def _bal_lines(tag, bal=BAL_MID):
+    """(netlist lines, port text): the trim word bal0..bal5 at code BAL through lg_drv."""
+    bal = _check_bal(bal)
+    lines = "".join(_logic("bal%d%s" % (k, tag), "bal%d%s" % (k, tag), _lv((bal >> k) & 1))
+                    for k in range(BAL_BITS))
+    return lines, " ".join("bal%d%s" % (k, tag) for k in range(BAL_BITS))
+
+
+def _pump(tag, up, dn, en, hold, code, out, bal=BAL_MID):
     """A pump with its own bias cell, its logic ports through lg_drv, up/dn at static levels."""
     t = tag
+    bl, bp = _bal_lines(t, bal)
     return (_logic("en" + t, "en" + t, en) + _logic("hold" + t, "hold" + t, hold) +
             _logic("ic0" + t, "ic0" + t, _lv(code & 1)) + _logic("ic1" + t, "ic1" + t, _lv(code >> 1)) +
+            bl +
             ("vup{t} up{t} 0 {u}\nvupb{t} upb{t} 0 {ub}\nvdn{t} dn{t} 0 {d}\nvdnb{t} dnb{t} 0 {db}\n"
             "xb{t} vdd 0 vdd ib{t} ibd{t} ibv{t} bias\nxsd{t} ibd{t} 0 ib_sink\nxsv{t} ibv{t} 0 ib_sink\n"
-            "xc{t} vdd 0 up{t} upb{t} dn{t} dnb{t} en{t} hold{t} ic0{t} ic1{t} ib{t} {o} cp\n").format(
-                t=t, u=_lv(up), ub=_lv(1 - up), d=_lv(dn), db=_lv(1 - dn), o=out))
+            "xc{t} vdd 0 up{t} upb{t} dn{t} dnb{t} en{t} hold{t} ic0{t} ic1{t} {bp} ib{t} {o} cp\n").format(
+                t=t, u=_lv(up), ub=_lv(1 - up), d=_lv(dn), db=_lv(1 - dn), o=out, bp=bp))
 
 
 _NETLIST_HAS_LPF = {}
@@ -241,23 +269,21 @@ def _check_code(icp):
     return int(icp)
 
 
-def pump_currents(c, netlist_path, folder, icp, vctrls):
-    """(i_up, i_dn) in A at each of vctrls (V), pump-current code icp; see the module's text."""
+def pump_currents(c, netlist_path, folder, icp, vctrls, bal=BAL_MID, name=None):
+    """(i_up, i_dn) in A at each of vctrls (V), pump-current code icp, trim code bal; see the
+    module's text. name: the run's name (cp_dc_K, with _bBB off the mid trim code, when None)."""
     code = _check_code(icp)
+    bal = _check_bal(bal)
     v = np.asarray(vctrls, dtype=float)
     if v.size == 0 or not np.all(np.isfinite(v)) or v.min() < 0 or v.max() > c["vdd"]:
         raise ValueError("vctrls must be finite levels inside the supply, not %r" % (vctrls,))
     lo = math.floor(v.min() / DC_STEP + 1e-9) * DC_STEP
     nstep = max(1, int(math.ceil((v.max() - lo) / DC_STEP - 1e-9)))
     hi = lo + nstep * DC_STEP
-    name = "cp_dc_%d" % code
-    # vmu, vmd: the two pumps' outputs into the swept vctrl vx; i(vmu) is the current the up
-    # pump pushes out of its vctrl port, -i(vmd) the current the dn pump pulls into its own
-    body = (".option method=trap\nvs vdd 0 {vdd}\n" +
-            _pump("u", 1, 0, "{vdd}", "0", code, "ou") +
-            _pump("d", 0, 1, "{vdd}", "0", code, "od") +
-            "vmu ou vx 0\nvmd od vx 0\nvx vx 0 0.35\n.dc vx %.6f %.6f %.6f\n" % (
-                lo, hi + 1e-6, DC_STEP) +
+    if name is None:
+        name = "cp_dc_%d" % code + ("" if bal == BAL_MID else "_b%02d" % bal)
+    body = (".option method=trap %s\nvs vdd 0 {vdd}\n" % DC_OPTIONS + balanced_pumps(code, bal) +
+            "vx vx 0 0.35\n.dc vx %.6f %.6f %.6f\n" % (lo, hi + 1e-6, DC_STEP) +
             ".control\nrun\nwrdata %s.txt i(vmu) i(vmd)\n.endc\n" % name)
     _run(c, netlist_path, folder, name, body)
     a = _load(folder, name + ".txt", 4, nmin=2)
@@ -272,6 +298,31 @@ def pump_currents(c, netlist_path, folder, icp, vctrls):
     if np.any(iu <= 0) or np.any(idn <= 0):
         raise spice.SimulationError("%s: a pump current is not of the right sign" % name)
     return [float(x) for x in iu], [float(x) for x in idn]
+
+
+def balanced_pumps(code, bal=BAL_MID, cell="cp", bias="bias", tag=""):
+    """Three pumps on the swept vctrl vx, each fed by its own bias cell: u with up = 1, d with
+    dn = 1, i idle (up = dn = 0). The pump's balance amplifier sets its pmos sources' gate pb
+    while idle, so that the idle current through the joined node xj is zero; a pulse is far
+    shorter than that loop's response, so during a pulse pb keeps its idle level, and xj its idle
+    level on its capacitor. Held static, up = 1 alone would starve xj and drive pb to a rail:
+    pump u's pb and the xj of pumps u and d are therefore held at the idle pump's (measurement
+    sources on the cell's internal nodes, as the cell's capacitors hold them through a pulse). i(vmu) is what pump u pushes out of its
+    vctrl port, -i(vmd) what pump d pulls into its own."""
+    out = ""
+    for side, (up, dn) in (("u", (1, 0)), ("d", (0, 1)), ("i", (0, 0))):
+        t = side + tag
+        p = _pump(t, up, dn, "{vdd}", "0", code, "o" + t, bal)
+        if cell != "cp" or bias != "bias":
+            p = p.replace(" ib%s o%s cp\n" % (t, t), " ib%s o%s %s\n" % (t, t, cell))
+            p = p.replace(" ibv%s bias\n" % t, " ibv%s %s\n" % (t, bias))
+        out += p + "vm%s o%s vx 0\n" % (t, t)
+    # through a pulse the joined node xj keeps its idle level on its capacitor: held at the idle
+    # pump's in u and d (static, nothing else would hold it: it would run to a rail), and u's
+    # pb at the idle pump's
+    out += ("epb%s xcu%s.pb 0 xci%s.pb 0 1\nexu%s xcu%s.xj 0 xci%s.xj 0 1\n"
+            "exd%s xcd%s.xj 0 xci%s.xj 0 1\n" % ((tag,) * 9))
+    return out
 
 
 # ------------------------------------------------------------------------------ hold
@@ -342,7 +393,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
             "cwu up 0 {cwire}\ncwub upb 0 {cwire}\ncwd dn 0 {cwire}\ncwdb dnb 0 {cwire}\n"
             "%s%s%s"
             "xb vdd 0 vdd ibcp ibd ibv bias\nxsd ibd 0 ib_sink\nxsv ibv 0 ib_sink\n"
-            "xc vdd 0 up upb dn dnb en hold ic0 ic1 ibcp vcp cp\n"
+            "xc vdd 0 up upb dn dnb en hold ic0 ic1 bal0 bal1 bal2 bal3 bal4 bal5 ibcp vcp cp\n"
             "vmeas vcp vctrl 0\n%s"
             "xel vdd 0 early pfd_in_load\n%s"
             ".ic v(vctrl)=0.35 v(xlpf.vc1)=0.35\n"
@@ -350,7 +401,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
             ".control\nrun\nwrdata %s.txt %s\n.endc\n") % (
         TRAN_OPTIONS, SUPPLY_RAMP, _clock_pwl(ref_edges, tref), _clock_pwl(fb_edges, tref),
         _logic("en", "en", en) + _logic("hold", "hold", "0"),
-        _logic("ic0", "ic0", _lv(code & 1)), _logic("ic1", "ic1", _lv(code >> 1)),
+        _logic("ic0", "ic0", _lv(code & 1)) + _bal_lines("")[0], _logic("ic1", "ic1", _lv(code >> 1)),
         _filter_lines(netlist_path),
         _steps(ref_edges, fb_edges, tref, tstop,
                None if max_step == MAX_STEP else spice.spice_number(MAX_STEP), fine_step,
@@ -531,6 +582,41 @@ wrdata bias_start.txt i(vma) i(vmb) i(vmc)
 
 
 # ------------------------------------------------------------------------------ the check
+def updn_pct(i_up, i_dn):
+    """100 (up - dn) / their mean, %."""
+    i_up, i_dn = float(i_up), float(i_dn)
+    if not (i_up > 0 and i_dn > 0 and math.isfinite(i_up) and math.isfinite(i_dn)):
+        raise spice.SimulationError("pump currents %r, %r are not positive" % (i_up, i_dn))
+    return 100.0 * (i_up - i_dn) / (0.5 * (i_up + i_dn))
+
+
+def reach_figures(updn):
+    """The trim's reach from {code: up/down %} holding 0, 31, 32, 33 and 63: the change against
+    the mid code at the two ends (codes 0 and 63), the mean step a code over the span, and the
+    steps next to the mid code (31 -> 32 and 32 -> 33, where the MSB segment changes over)."""
+    need = (0, 31, BAL_MID, 33, (1 << BAL_BITS) - 1)
+    missing = [k for k in need if k not in updn]
+    if missing:
+        raise spice.SimulationError("trim reach: no up/down figure at code(s) %s" % missing)
+    mid = updn[BAL_MID]
+    lo, hi = updn[0] - mid, updn[(1 << BAL_BITS) - 1] - mid
+    return {"cp_trim_lo_pct": lo, "cp_trim_hi_pct": hi,
+            "cp_trim_step_pct": (hi - lo) / ((1 << BAL_BITS) - 1),
+            "cp_trim_step_below_mid_pct": mid - updn[31],
+            "cp_trim_step_above_mid_pct": updn[33] - mid}
+
+
+def trim_reach(c, netlist_path, folder, code=LOOP_CODE, vctrl=TRIM_VCTRL):
+    """The balance trim's reach at the loop's code and TRIM_VCTRL: reach_figures of the pump's
+    DC currents at trim codes 0, 31, 32, 33 and 63."""
+    updn = {}
+    for bal in (0, 31, BAL_MID, 33, (1 << BAL_BITS) - 1):
+        iu, idn = pump_currents(c, netlist_path, folder, code, [vctrl], bal,
+                                name="cp_trim_c%d_b%02d" % (code, bal))
+        updn[bal] = updn_pct(iu[0], idn[0])
+    return reach_figures(updn)
+
+
 def bench_cp(c, netlist_path, folder):
     res = {}
     v = np.round(np.arange(VSWEEP[0], VSWEEP[1] + 1e-9, 0.025), 4)
@@ -554,6 +640,7 @@ def bench_cp(c, netlist_path, folder):
         mean35[code] = 0.5 * (iu[k35] + idn[k35])
     for code in CODES[1:]:
         res["cp_ratio_c%d" % code] = mean35[code] / mean35[0]
+    res.update(trim_reach(c, netlist_path, folder))
     # every sweep point, for the loop design (docs/loop_design.md)
     with open(pathlib.Path(folder) / "cp_currents.csv", "w") as fh:
         fh.write("corner,code,vctrl_v,i_up_a,i_dn_a\n")

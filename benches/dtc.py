@@ -154,11 +154,12 @@ def pwl(points):
     return "pwl(%s)" % " ".join("%.6e %.6g" % (t, v) for t, v in points)
 
 
-def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
+def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=None):
     """One transient: WARMUP triggers with codes[0], then one trigger a code, a trigger every
     trigger_clks(fclk) clk periods, each code applied CODE_AFTER after the div edge of the
     trigger before it. Returns the deck, for each measured trigger (div edge, code change, next
-    div edge), and the clk period."""
+    div edge), and the clk period. CELLS (bench mismatch: one drawn die): None for the netlist's
+    own bias and dtc, or (bias subckt name, dtc subckt name, a file of them to .include)."""
     vdd = c["vdd"]
     tclk = 1.0 / fclk
     nclk = trigger_clks(fclk)
@@ -188,8 +189,12 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
     L = ["* dtc bench %s, clk %.2f GHz, corner %s" % (tag, fclk / 1e9, c["name"]),
          ".include %s" % c["header"],
          ".include %s" % netlist_path,
-         ".include %s" % (ROOT / "benches" / "drivers.sp"),
-         ".option method=trap acct %s" % TOLERANCES,
+         ".include %s" % (ROOT / "benches" / "drivers.sp")]
+    bias_cell, dtc_cell = "bias", "dtc"
+    if cells is not None:
+        bias_cell, dtc_cell, cells_path = cells
+        L.append(".include %s" % cells_path)
+    L += [".option method=trap acct %s" % TOLERANCES,
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
          # clk: a pulse source through its source impedance into a kit inverter: the clk pin
@@ -207,9 +212,9 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
          "xend vdd vss ens en lg_drv1"]
     for b in range(8):
         L += ["vc%d cs%d 0 %s" % (b, b, bits[b]), "xcd%d vdd vss cs%d c%d lg_drv1" % (b, b, b)]
-    L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
+    L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco %s" % bias_cell,
           "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
-          "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
+          "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out %s" % dtc_cell,
           "xpfd vdd vss out pfd_in_load",
           "cw_div div vss {cwire}", "cw_out out vss {cwire}", "cw_ib ib_dtc vss {cwire}",
           # the dc operating point at t = 0: the ramp in reset (latch reset, ramp node at vdd,
@@ -217,8 +222,12 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None):
           # low and is set by .ic for the operating point only
           ".nodeset v(xdtc.sb)=%g v(xdtc.s)=0 v(xdtc.t)=%g v(xdtc.ob)=0 v(out)=%g v(xdtc.q)=0"
           " v(xdtc.cmp)=0" % (vdd, vdd, vdd),
-          ".ic v(xdtc.qb)=%g" % vdd,
-          ".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP)]
+          ".ic v(xdtc.qb)=%g" % vdd]
+    if cells is not None:
+        # a drawn die's operating point (bench mismatch): the bias cell's core near its level
+        # (at ss_hot one die's gmin and source stepping both failed without it)
+        L.append(".nodeset v(xbias.pg)=%g v(xbias.n1)=0.27" % (vdd - 0.23))
+    L.append(".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP))
     half = vdd / 2
     for j in range(WARMUP, ntrig):
         k = j - WARMUP
@@ -246,9 +255,10 @@ def run_stats(log):
             "ngspice_cpu_s": num(r"spice\.run: ngspice cpu_s = ([0-9.]+)")}
 
 
-def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None):
-    """One run: the delay (s) of each code, in order; raises spice.SimulationError."""
-    text, limits, tclk = deck(c, netlist_path, codes, fclk, en_level, name)
+def run_codes(c, netlist_path, folder, name, codes, fclk, en_level=1, stats=None, cells=None):
+    """One run: the delay (s) of each code, in order; raises spice.SimulationError. CELLS as
+    deck() takes it."""
+    text, limits, tclk = deck(c, netlist_path, codes, fclk, en_level, name, cells=cells)
     log = spice.run(folder, name, text)
     if stats is not None:
         stats[name] = run_stats(log)

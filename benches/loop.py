@@ -65,7 +65,9 @@ its clocks (fb, and ref for rudi_ctrl) and early come from the macro through adc
 analog block (n0..n4, code0..7, dtc_en, cp_en, hold, icp0, icp1, bias_en, band0..3) comes out of
 a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv1, one inverter fed with
 the inverted level, and lg_drv_band for the band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
-macro's ports are read from circuits/rudi.sp and connected by name.
+macro's ports are read from circuits/rudi.sp and connected by name. The pump's balance trim
+bal0..bal5 is not driven by the logic yet: the bench holds it at its mid code 32 (the nominal
+balance, no trim) through the same bridge and lg_drv1 (BAL_LEVELS).
 
 `--behavioural pfd,cp,...` (outside signoff, for studies) swaps named blocks for
 circuits/behavioural/; such a run is never a sign-off figure and says so. Studies may also set
@@ -204,7 +206,13 @@ BLOCKS = ("pfd", "cp", "lpf", "vco", "mmd", "dtc", "bias", "phase_buf")
 # the macro's logic inputs, each from a dac_bridge through a driver of kit transistors
 LOGIC_INPUTS = (["band%d" % k for k in range(4)] + ["n%d" % k for k in range(5)]
                 + ["code%d" % k for k in range(8)]
-                + ["dtc_en", "cp_en", "hold", "icp0", "icp1", "bias_en"])
+                + ["dtc_en", "cp_en", "hold", "icp0", "icp1", "bias_en"]
+                + ["bal%d" % k for k in range(6)])
+# the pump's balance trim bal0..bal5 (bal5 the MSB): the logic does not drive it yet; the bench
+# holds it at its mid code, 32 (bal5 high, the rest low: the nominal balance), through the same
+# bridge and lg_drv1 as the logic's static lines
+BAL_MID = 32
+BAL_LEVELS = {"bal%d" % k: (BAL_MID >> k) & 1 for k in range(6)}
 ANALOG_PORTS = ["vdd", "vss", "ref", "fb", "early"] + ["ck%d" % k for k in range(8)]
 
 
@@ -302,7 +310,7 @@ def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns=None, start=None):
     lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
     lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
               "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
-              "xcp vdd 0 lo hi lo hi hi lo lo lo ib_cp vctrl cp",
+              "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
               "cwo out 0 {cwire}"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
     ic = ["v(p%d)=%g" % (k, vdd if k in (0, 4) else 0) for k in (0, 4)]
@@ -429,40 +437,32 @@ def search_band(curve_at, f_target, nbands=16):
     return band, known
 
 
-def pump_deck(c, netlist_path, icp, state):
-    """The pump fed by the bias cell, vctrl forced and swept, up-only or dn-only static gates,
-    its en, hold and current code through lg_drv as in the macro."""
-    vdd = c["vdd"]
-    u, d = (1, 0) if state == "up" else (0, 1)
-    lines = ["* pump current %s code %d" % (state, icp)] + header_lines(c, netlist_path)
-    lines += ["vdd vdd 0 %g" % vdd, "xbias vdd 0 vdd ib_cp ib_dtc ib_vco bias",
-              "xs2 ib_dtc 0 ib_sink", "xs3 ib_vco 0 ib_sink"]
-    for name, bit in (("en", 1), ("hold", 0), ("ic0", icp & 1), ("ic1", icp >> 1)):
-        lines += ["v%s_i %s_i 0 %s" % (name, name, logic_level(bit, vdd)),
-                  "x%s_d vdd 0 %s_i %s lg_drv" % (name, name, name)]
-    lines += ["vup up 0 %s" % logic_level(u, vdd), "vupb upb 0 %s" % logic_level(1 - u, vdd),
-              "vdn dn 0 %s" % logic_level(d, vdd), "vdnb dnb 0 %s" % logic_level(1 - d, vdd),
-              "xc vdd 0 up upb dn dnb en hold ic0 ic1 ib_cp vc cp",
-              "vc vc 0 0.35",
-              ".dc vc 0.15 0.55 0.05",
+def pump_deck(c, netlist_path, icp):
+    """The pump's DC currents as benches/blocks.py pump_currents measures them (its
+    balanced_pumps: an up pump, a dn pump and an idle one whose balance sets the others' pmos
+    gate and joined node, each fed by the bias cell, en, hold, the current code and the trim
+    word at its mid code through lg_drv), vctrl forced and swept."""
+    from benches import blocks
+    lines = ["* pump currents code %d" % icp] + header_lines(c, netlist_path)
+    lines += [".option method=trap %s" % blocks.DC_OPTIONS, "vs vdd 0 {vdd}",
+              blocks.balanced_pumps(icp).rstrip("\n"),
+              "vx vx 0 0.35",
+              ".dc vx 0.15 0.55 0.05",
               ".control", "run",
-              "wrdata pump_%s%d.txt i(vc)" % (state, icp),
+              "wrdata pump_%d.txt i(vmu) i(vmd)" % icp,
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def pump_currents(c, netlist_path, folder, icp):
     """(vctrl list, i_up list, i_dn list), A, magnitudes: the pump's currents while pumping, at
-    this corner. (A stand-in until benches/blocks.py pump_currents is there.)"""
-    out = {}
-    for st in ("up", "dn"):
-        spice.run(folder, "pump_%s%d" % (st, icp), pump_deck(c, netlist_path, icp, st), 0)
-        d = np.loadtxt(folder / ("pump_%s%d.txt" % (st, icp)), ndmin=2)
-        if d.shape[0] < 5 or d.shape[1] < 2:
-            raise spice.SimulationError("pump_%s%d: too little data" % (st, icp))
-        out[st] = d
-    v = out["up"][:, 0]
-    iup, idn = np.abs(out["up"][:, 1]), np.abs(out["dn"][:, 1])
+    this corner (one DC run, pump_deck)."""
+    spice.run(folder, "pump_%d" % icp, pump_deck(c, netlist_path, icp), 0)
+    d = np.loadtxt(folder / ("pump_%d.txt" % icp), ndmin=2)
+    if d.shape[0] < 5 or d.shape[1] < 4:
+        raise spice.SimulationError("pump_%d: too little data" % icp)
+    v = d[:, 0]
+    iup, idn = d[:, 1], -d[:, 3]
     if np.any(iup < 1e-6) or np.any(idn < 1e-6):
         raise spice.SimulationError("pump code %d gives under 1 uA somewhere in 0.15..0.55 V" % icp)
     return list(map(float, v)), list(map(float, iup)), list(map(float, idn))
@@ -597,8 +597,12 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
                 logic["vvp"], COSIM_DELAY),
             "adac_lock [d_lock] [lock_b] lg_dac",
         ]
-        from_logic = set(LOGIC_INPUTS)
-        level = {}
+        from_logic = set(LOGIC_INPUTS) - set(BAL_LEVELS)
+        level = dict(BAL_LEVELS)
+        # the bench's own static levels (the trim word) through the same bridge: digital
+        # constants from the supply rails
+        lines += ["vkhi khi 0 %g" % vdd, "vklo klo 0 0",
+                  "akon [khi klo] [k_hi k_lo] lg_adc"]
     else:
         # rudi_accum: clock from fb, reset released at 1 ns, its constant words (mode, fraction,
         # integer part, gain) and the bench's own levels through the same bridge
@@ -623,6 +627,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         from_logic = set(WORD_NETS) | {"cp_en"}
         level = {"band%d" % k: (p["band"] >> k) & 1 for k in range(4)}
         level.update(dtc_en=1, hold=0, bias_en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1)
+        level.update(BAL_LEVELS)
     # the one-stage lines' bridge gives the logic's inverted level (its last stage's input)
     lines.append(".model lg_dac_inv dac_bridge(out_low=%g out_high=0 out_undef=%g "
                  "input_load=1f t_rise=20p t_fall=20p)" % (vdd, vdd / 2))

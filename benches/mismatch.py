@@ -4,9 +4,9 @@ on matching: the charge pump (circuits/cp.sp), the bias cell that feeds it (circ
 the PFD with its early detector (circuits/pfd.sp). Schematic, one corner a run:
     signoff sim signoff/rudi.toml mismatch --corner tt
 
-What is drawn, on which devices. Every transistor of the cells cp (65), bias (10) and pfd (27 of
+What is drawn, on which devices. Every transistor of the cells cp (65), bias (31) and pfd (27 of
 its own and 2 x 11 in its two pfd_half instances, each instance drawn on its own: 49) carries an
-instance parameter delvtrand (V), 124 devices a die (printed as devices_drawn). The reading is the one the project takes for
+instance parameter delvtrand (V), 145 devices a die (printed as devices_drawn). The reading is the one the project takes for
 the specification's mismatch (the corner's vt_sigma, 20 mV): vt_sigma is the sigma of one fin, and
 an instance of fins = nfin x nf x m (m of the X instances above it included) draws a Gaussian of
 sigma vt_sigma / sqrt(fins) (Pelgrom's area law: the fins' offsets average; a longer gate is not
@@ -35,9 +35,13 @@ as the other benches include them):
   mm_dc_cK     the pump currents at code K (the codes the logic drives, model/ctrl.py's
                ICP_BY_NINT through model/rows.py icp_for): a DC sweep of vctrl over CP_VCTRL_V
                (the model bench's grid, 0.15..0.55 V) held by a source (as the blocks bench's
-               pump_currents); each die has two copies of its pump, each with its own copy of
-               its bias cell (the same draw: one die), one with up = 1 and one with dn = 1, their
-               logic ports en, hold, ic0, ic1 through lg_drv. i_up is the current that up = 1
+               pump_currents and balanced_pumps); each die has three copies of its pump, each
+               with its own copy of its bias cell (the same draw: one die), one with up = 1,
+               one with dn = 1 and one idle, their logic ports en, hold, ic0, ic1 and the
+               balance trim bal0..bal5 (at its mid code 32: every figure is before any trim)
+               through lg_drv; the up copy's pmos gate pb and the up and dn copies' joined node
+               xj are held at the idle copy's (the pump's balance loop sets them while idle,
+               and its capacitors hold them through a pulse). i_up is the current that up = 1
                sources into vctrl, i_dn the current dn = 1 sinks out of it.
   mm_early_TAG_R  the early threshold and the lock point: each die's PFD (ref and fb from sources
                through 500 ohm into two src_inv stages, the same on both inputs) drives its pump
@@ -77,7 +81,8 @@ as the other benches include them):
 The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
 rising source edges as FINE_SEGMENTS gives (on one grid from each ref edge), every MID_STEP over
 MID_SPAN after the falling ones, every START_STEP over the supply's ramp (to START_BP_END), MAX_STEP
-between; the first edge at T0 = 24 ns, after the bias cell and the pump have settled. On the
+between (every START2_STEP from START_BP_END to T0, over the bias cell's start); the first edge
+at T0 = 24 ns, after the bias cell and the pump have settled. On the
 nominal die alone at tt, 2 ps corners from 5 to 100 ps (one start cycle, an 80 ps step) gave an
 early threshold of -0.775 ps and a lock advance of -0.648 ps, against -0.768 and -0.672 with the
 blocks bench's span (-20..120 ps at 1 ps), a 40 ps step and two start cycles, and -0.737 and
@@ -105,6 +110,18 @@ row of the specification reads them):
   sigma_pfd_offset_ps, worst_pfd_offset_shift_ps and its seed; nom_early_minus_balance_ps,
   sigma_ and worst_early_minus_balance_ps: early's threshold - the advance where up and dn are
   equally wide (balance_s, about plus the PFD offset) (the PFD's own share of early - lock, without the pump's mismatch).
+  The bias cell and the DTC on the same dies (the rows mm_bias_spread and mm_dtc_full_scale):
+  mm_bias_dc, one DC run of every die's bias cell (bias_TAG of mm_cells.sp, en at vdd), each
+  output into ib_sink; mm_dtc_TAG, one run a die of the DTC bench's deck (benches/dtc.py
+  run_codes: one warm-up trigger, then codes 0 and 255 at 4.0 GHz, clk and div through their
+  source impedances, the code through lg_drv1), its ib from the die's bias cell, with the die's
+  draws on the bias cell and on the DTC's input mirror mid1, mid2, mim1, mim2 (DTC_DRAWN; the
+  same draws as a whole-cell draw gives them; mm_dtc_cells.sp). Printed: TAG_bias_cp_ua,
+  TAG_bias_dtc_ua, TAG_bias_vco_ua; bias_spread_cp_pct, bias_spread_dtc_pct, bias_spread_vco_pct
+  (the largest |change| from the nominal die's over the seeds, its sign kept) and their seeds
+  (bias_spread_*_seed); bias_spread_pct, the largest |change| of any output; TAG_dtc_full_scale_ps,
+  dtc_full_scale_ps (the smallest over the seeds) and its seed, dtc_full_scale_nom_ps (nominal
+  die); bias_dtc_cpu_minutes (their ngspice CPU).
   cpu_minutes (the ngspice CPU of the bench's runs), bench_minutes (wall).
   A note compares the nominal die with the committed parameter file model/params/CORNER.json
   (the model bench's figures; a note only).
@@ -129,6 +146,9 @@ sys.path[:] = [str(ROOT)] + [x for x in sys.path if pathlib.Path(x or ".").resol
 from benches import spice  # noqa: E402
 
 DRIVERS = ROOT / "benches" / "drivers.sp"
+DC_OPTIONS = "rshunt=1e10"     # as the blocks bench's pump DC decks (benches/blocks.py DC_OPTIONS)
+BAL_MID = 32                   # the pump's balance trim at its mid code (the nominal balance):
+BAL_BITS = 6                   # every figure here is before any trim
 SEEDS = tuple(range(1, 9))
 DRAWN_CELLS = ("bias", "cp", "pfd")        # pfd_half is drawn through pfd's two instances
 CP_VCTRL_V = tuple(round(0.15 + 0.025 * k, 4) for k in range(17))   # the model bench's grid
@@ -141,6 +161,10 @@ T0 = 24e-9                     # the first reference edge: the bias cell and the
                                # filter than its settled line in the cycles at 5, 9 and 13 ns
                                # with a first edge at 1 ns); idle, the 80 ps step costs little
 START_BP_END = 2e-9            # breakpoints every START_STEP up to here (the supply's ramp)
+START2_STEP = 40e-12           # then every START2_STEP up to T0, over the bias cell's start (10
+                               # to 17 ns from the supply ramp, circuits/bias.sp): with 80 ps
+                               # steps there seed 6's run at ff_cold stopped at 15.95 ns with
+                               # "timestep too small" (docs/notes/bias-mismatch.md)
 SUPPLY_RAMP = 0.8e-9
 EDGE = 15e-12
 EARLY_START = 1
@@ -430,24 +454,35 @@ def _code_logic(code):
         raise ValueError("pump code %r" % (code,))
     code = int(code)
     return (_logic("en", "en", "{vdd}") + _logic("hold", "hold", "0") +
-            _logic("ic0", "ic0", _lv(code & 1)) + _logic("ic1", "ic1", _lv(code >> 1)))
+            _logic("ic0", "ic0", _lv(code & 1)) + _logic("ic1", "ic1", _lv(code >> 1)) +
+            "".join(_logic("bal%d" % k, "bal%d" % k, _lv((BAL_MID >> k) & 1))
+                    for k in range(BAL_BITS)))
+
+
+BAL_PORTS = " ".join("bal%d" % k for k in range(BAL_BITS))
 
 
 def dc_deck(c, netlist_path, cells_path, seeds, code, vctrls=CP_VCTRL_V):
     name = "mm_dc_c%d" % code
     lo, hi = min(vctrls), max(vctrls)
     step = round(vctrls[1] - vctrls[0], 6)
-    b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
+    b = [_head(c, netlist_path, cells_path, name), ".option method=trap %s" % DC_OPTIONS,
          "vs vdd 0 {vdd}", "vhi hi 0 {vdd}", _code_logic(code)]
     vecs = []
     for tag, _ in dies(seeds):
-        for side, ports in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0")):
+        # u: up = 1, d: dn = 1, i: idle; u's pmos gate pb is held at the idle pump's (as the
+        # blocks bench's balanced_pumps: the balance amplifier sets pb while idle)
+        for side, ports in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0"), ("i", "0 hi 0 hi")):
             t = side + tag
             b += ["xb%s vdd 0 vdd ib%s ibd%s ibv%s bias_%s" % (t, t, t, t, tag),
                   "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
-                  "xc%s vdd 0 %s en hold ic0 ic1 ib%s o%s cp_%s" % (t, ports, t, t, tag),
+                  "xc%s vdd 0 %s en hold ic0 ic1 %s ib%s o%s cp_%s" % (t, ports, BAL_PORTS, t, t,
+                                                                      tag),
                   "vm%s o%s vx 0" % (t, t)]
-            vecs.append("i(vm%s)" % t)
+            if side != "i":
+                vecs.append("i(vm%s)" % t)
+        b.append("epb%s xcu%s.pb 0 xci%s.pb 0 1\nexu%s xcu%s.xj 0 xci%s.xj 0 1\n"
+                 "exd%s xcd%s.xj 0 xci%s.xj 0 1" % ((tag,) * 9))
     b += ["vx vx 0 0.35", ".dc vx %.6f %.6f %.6f" % (lo, hi + 1e-6, step),
           ".control", "set wr_singlescale", "set wr_vecnames", "run",
           "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
@@ -513,6 +548,7 @@ def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
             pts.update(int(round(t / fs)) for t in np.arange(flo, fhi, MID_STEP))
     pts.update(int(round(t / fs)) for t in np.arange(START_STEP, min(T0, START_BP_END),
                                                        START_STEP))
+    pts.update(int(round(t / fs)) for t in np.arange(START_BP_END, T0, START2_STEP))
     return sorted(p * fs for p in pts if 0 < p < tstop / fs)
 
 
@@ -549,8 +585,8 @@ def early_deck(c, netlist_path, cells_path, name, tags, advances, code):
               "cwd%s dn%s 0 {cwire}" % (t, t), "cwdb%s dnb%s 0 {cwire}" % (t, t),
               "xb%s vdd 0 vdd ibcp%s ibd%s ibv%s bias_%s" % (t, t, t, t, t),
               "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
-              "xc%s vdd 0 up%s upb%s dn%s dnb%s en hold ic0 ic1 ibcp%s vcp%s cp_%s" % (
-                  t, t, t, t, t, t, t, t),
+              "xc%s vdd 0 up%s upb%s dn%s dnb%s en hold ic0 ic1 %s ibcp%s vcp%s cp_%s" % (
+                  t, t, t, t, t, BAL_PORTS, t, t, t),
               "vm%s vcp%s vctrl%s 0" % (t, t, t),
               "xlpf%s vctrl%s 0 lpf" % (t, t),
               "xel%s vdd 0 early%s pfd_in_load" % (t, t)]
@@ -1016,6 +1052,181 @@ def nominal_check(res, params):
             "threshold_ps": (nom["threshold_s"] - params["early"]["threshold_s"]) * 1e12}
 
 
+# ---------------------------------------------------------------------------------------------
+# the bias cell's outputs and the DTC's full scale over the same dies
+# ---------------------------------------------------------------------------------------------
+BIAS_OUTPUTS = ("cp", "dtc", "vco")   # the bias cell's ports ib_cp, ib_dtc, ib_vco
+DTC_CELLS = ("bias", "dtc")           # the DTC's runs: the bias cell as above, and of the DTC
+DTC_DRAWN = ("mid1", "mid2", "mim1", "mim2")   # its input mirror, whose ratio sets the ramp
+                                      # current (the other devices' draws move the offset, not the
+                                      # full scale; with every DTC device drawn, seed 1's operating
+                                      # point did not converge at ss_hot)
+DTC_FCLK = 4.0e9                      # the DTC bench's row frequency with every code
+DTC_CODES = (0, 255)                  # the ends of benches/dtc.py figures(): full scale
+DTC_WORKERS = 2
+
+
+def bias_deck(c, netlist_path, cells_path, seeds):
+    """(name, deck, vectors): every die's bias cell, each output into ib_sink through a 0 V
+    source, en at vdd; a DC sweep of a source that nothing reads (two points), so that wrdata
+    gives one row of the operating point."""
+    name = "mm_bias_dc"
+    b = [_head(c, netlist_path, cells_path, name), "vs vdd 0 {vdd}"]
+    vecs = []
+    for tag, _ in dies(seeds):
+        b.append("xbb%s vdd 0 vdd bcp%s bdtc%s bvco%s bias_%s" % (tag, tag, tag, tag, tag))
+        for o in BIAS_OUTPUTS:
+            b += ["vmb%s%s b%s%s b%s%sx 0" % (o, tag, o, tag, o, tag),
+                  "xlb%s%s b%s%sx 0 ib_sink" % (o, tag, o, tag)]
+            vecs.append("i(vmb%s%s)" % (o, tag))
+    b += ["vdum dum 0 0", "rdum dum 0 1k", ".dc vdum 0 1e-3 1e-3", ".control",
+          "set wr_singlescale", "set wr_vecnames", "run",
+          "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
+    return name, "\n".join(b), vecs
+
+
+def bias_from_table(cols, tags):
+    """{tag: {output: current (A)}} from the bias deck's table: the first row of i(vmbOUTTAG),
+    the current each output sources into its load (positive: it flows from the cell's port into
+    the 0 V source). A current that is not positive, or a missing vector, raises."""
+    out = {}
+    for t in tags:
+        out[t] = {}
+        for o in BIAS_OUTPUTS:
+            k = "i(vmb%s%s)" % (o, t)
+            if k not in cols:
+                raise spice.SimulationError("bias table: no vector %s" % k)
+            v = float(cols[k][0])
+            if not (math.isfinite(v) and v > 0):
+                raise spice.SimulationError("bias table: die %s output %s: %r A" % (t, o, v))
+            out[t][o] = v
+    return out
+
+
+def bias_spread(currents):
+    """From {tag: {output: A}} with the nominal die "nom" and at least one seed: {"pct": {output:
+    {tag: 100 (I / I_nom - 1)}}, "worst": {output: (tag, pct)} (the largest |pct| over the seeds,
+    its sign kept), "worst_pct": the largest |pct| of any output, "worst_output"}."""
+    if "nom" not in currents:
+        raise ValueError("no nominal die")
+    seeds = [t for t in currents if t != "nom"]
+    if not seeds:
+        raise ValueError("no seeds")
+    pct, worst = {}, {}
+    for o in BIAS_OUTPUTS:
+        i0 = currents["nom"][o]
+        if not (math.isfinite(i0) and i0 > 0):
+            raise ValueError("nominal %s current %r" % (o, i0))
+        pct[o] = {t: (currents[t][o] / i0 - 1) * 100 for t in seeds}
+        worst[o] = worst_of(pct[o])
+    wo = max(BIAS_OUTPUTS, key=lambda o: abs(worst[o][1]))
+    return {"pct": pct, "worst": worst, "worst_pct": abs(worst[wo][1]), "worst_output": wo}
+
+
+def bias_measure(c, netlist_path, cells_path, folder, seeds=SEEDS):
+    """Every die's bias outputs (one DC run, mm_bias_dc): {tag: {output: A}}."""
+    name, deck, vecs = bias_deck(c, netlist_path, cells_path, seeds)
+    spice.run(folder, name, deck)
+    cols = read_table(pathlib.Path(folder) / (name + ".txt"), vecs)
+    return bias_from_table(cols, [t for t, _ in dies(seeds)])
+
+
+def full_scale(delays):
+    """Full scale (s) from the delays of DTC_CODES (codes 0 and 255, in that order): delay(255)
+    - delay(0), as benches/dtc.py figures() takes it; raises unless it is positive and under
+    10 ns."""
+    if len(delays) != len(DTC_CODES):
+        raise spice.SimulationError("%d delays for codes %s" % (len(delays), DTC_CODES))
+    if not all(math.isfinite(d) and 0 < d < 1e-8 for d in delays):
+        raise spice.SimulationError("a delay outside 0..10 ns: %s" % (delays,))
+    fs = delays[1] - delays[0]
+    if not 0 < fs < 1e-8:
+        raise spice.SimulationError("full scale %.4g s" % fs)
+    return fs
+
+
+def worst_full_scale(fs):
+    """(tag, s) of the smallest full scale over the seeds of {tag: full scale} ("nom" left out)."""
+    seeds = {t: v for t, v in fs.items() if t != "nom"}
+    if not seeds:
+        raise ValueError("no seeds")
+    for t, v in seeds.items():
+        if not (math.isfinite(v) and v > 0):
+            raise ValueError("%s: full scale %r" % (t, v))
+    t = min(sorted(seeds), key=lambda k: seeds[k])
+    return t, seeds[t]
+
+
+def keep_draws(text, cell, names):
+    """TEXT (die_cells output) with delvtrand left only on the devices NAMES of subckt CELL (as
+    the circuit names them; signoff's netlist writes them with an N prefix): the other devices
+    of CELL run without a draw; every other subckt is kept as it is. Raises when a name of NAMES
+    is not a drawn device of CELL."""
+    out, inside, found = [], False, set()
+    want = {n.lower() for n in names}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f[:1] == [".subckt"] and len(f) > 1:
+            inside = f[1].lower() == cell.lower()
+        elif f[:1] == [".ends"]:
+            inside = False
+        elif inside and f and "delvtrand=" in ln and is_transistor(ln):
+            nm = f[0].lower()
+            nm = nm[1:] if nm[:1] == "n" and nm[1:] in want else nm
+            if nm in want:
+                found.add(nm)
+            else:
+                ln = " ".join(x for x in f if not x.lower().startswith("delvtrand="))
+        out.append(ln)
+    if text.strip() and found != want and any("delvtrand=" in x for x in out):
+        raise spice.SimulationError("%s: no drawn device %s" % (cell, ", ".join(
+            sorted(want - found))))
+    return "\n".join(out) + "\n"
+
+
+def dtc_measure(c, netlist_path, folder, seeds=SEEDS, workers=DTC_WORKERS):
+    """Every die's DTC full scale at DTC_FCLK (s): the DTC bench's deck (benches/dtc.py
+    run_codes: one warm-up trigger, then codes 0 and 255) with the die's drawn bias cell feeding
+    its drawn DTC (mm_dtc_cells.sp: DTC_CELLS, the same draws as the other decks), one run a die
+    (mm_dtc_TAG), WORKERS at once. Returns {tag: full scale}."""
+    import concurrent.futures
+    from benches import dtc as dtcb
+    text = pathlib.Path(netlist_path).read_text()
+    parts = ["* dies of bench mismatch for the DTC runs (benches/mismatch.py)"]
+    for tag, seed in dies(seeds):
+        t, _ = die_cells(text, seed, c["vt_sigma"], tag, cells=DTC_CELLS)
+        parts.append("* die %s (seed %s)\n%s" % (tag, seed, keep_draws(t, "dtc_" + tag,
+                                                                        DTC_DRAWN)))
+    cells_path = pathlib.Path(folder) / "mm_dtc_cells.sp"
+    cells_path.write_text("\n".join(parts))
+
+    def one(tag):
+        d = dtcb.run_codes(c, netlist_path, folder, "mm_dtc_%s" % tag, list(DTC_CODES),
+                           DTC_FCLK, cells=("bias_%s" % tag, "dtc_%s" % tag, cells_path))
+        return full_scale(d)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        fut = {t: pool.submit(one, t) for t, _ in dies(seeds)}
+        return {t: f.result() for t, f in fut.items()}
+
+
+def bias_dtc_figures(cur, sp, fs):
+    """[(name, value)] of the bias outputs (CUR, bias_spread SP) and the DTC full scales FS."""
+    out = []
+    for t in cur:
+        for o in BIAS_OUTPUTS:
+            out.append(("%s_bias_%s_ua" % (t, o), cur[t][o] * 1e6))
+    for o in BIAS_OUTPUTS:
+        tag, v = sp["worst"][o]
+        out += [("bias_spread_%s_pct" % o, v), ("bias_spread_%s_seed" % o, int(tag[1:]))]
+    out.append(("bias_spread_pct", sp["worst_pct"]))
+    for t, v in fs.items():
+        out.append(("%s_dtc_full_scale_ps" % t, v * 1e12))
+    tag, v = worst_full_scale(fs)
+    out += [("dtc_full_scale_ps", v * 1e12), ("dtc_full_scale_seed", int(tag[1:])),
+            ("dtc_full_scale_nom_ps", fs["nom"] * 1e12)]
+    return out
+
+
 def main():
     t0 = time.time()
     try:
@@ -1026,6 +1237,13 @@ def main():
     try:
         res = measure(c, c["netlist"], c["dir"])
         figs = figures(res)
+        cpu0 = res["cpu_s"]
+        cur = bias_measure(c, c["netlist"], pathlib.Path(c["dir"]) / "mm_cells.sp", c["dir"])
+        fs = dtc_measure(c, c["netlist"], c["dir"])
+        figs += bias_dtc_figures(cur, bias_spread(cur), fs)
+        res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
+                           for lg in pathlib.Path(c["dir"]).glob("mm_*.log"))
+        figs.append(("bias_dtc_cpu_minutes", (res["cpu_s"] - cpu0) / 60))
     except (spice.SimulationError, Fail, ValueError) as e:
         print("error: %s" % e, file=sys.stderr)
         return 1

@@ -9,7 +9,11 @@ each figure says so where it is printed.
       The pump at code icp with up = 1 and dn = 1 (both sources into vctrl, as during a pulse),
       fed by its own bias cell (whose noise it mirrors), en, hold and the code through lg_drv,
       vctrl forced at `vctrl` by a source: the output current's noise is the current into that
-      source, sensed by a 1 ohm transresistance (a controlled source, noiseless).
+      source, sensed by a 1 ohm transresistance (a controlled source, noiseless). Its pmos gate
+      pb and joined node xj are held at those of an idle copy beside it (the balance amplifier
+      sets them while idle), whose noise through pb counts as an independent source: an upper
+      estimate, as in the cell the balance loop makes the pmos current follow the nmos current
+      below its bandwidth.
       S_i(f) = white + flicker / f (A^2/Hz, one-sided) fitted over FIT_BAND (least squares on the
       relative error). on_fraction = the up/dn pulse width at zero phase error (benches/blocks.py
       pfd_pulse, a transient of the PFD driving the pump; or pulse_s, that width as the caller
@@ -100,8 +104,16 @@ def cp_noise(c, netlist_path, folder, icp, vctrl, pulse_s=None):
             raise ValueError("pulse_s %r is not a pulse width within a reference period"
                              % (pulse_s,))
     name = "cp_noise_%d_%03d" % (code, int(round(vctrl * 1000)))
-    body = (".option method=trap\nvs vdd 0 {vdd}\n" +
+    # the pump pumping (up = dn = 1) beside an idle pump on the same vctrl: the idle pump's
+    # balance sets the pmos sources' gate pb, which the pump keeps through a pulse (its
+    # compensation capacitor), and its joined node xj (blocks.balanced_pumps): pb and xj of the
+    # pumping copy are held at the idle copy's. The idle copy's noise reaches the output through
+    # pb as a second, independent source, where in the cell the balance loop makes the pmos
+    # current follow the nmos current below its bandwidth: an upper estimate of the pump's noise.
+    body = (".option method=trap %s\nvs vdd 0 {vdd}\n" % blocks.DC_OPTIONS +
             blocks._pump("", 1, 1, "{vdd}", "0", code, "vo") +
+            blocks._pump("i", 0, 0, "{vdd}", "0", code, "voi") +
+            "vmi voi vx 0\nepbn xc.pb 0 xci.pb 0 1\nexjn xc.xj 0 xci.xj 0 1\n" +
             "vsense vo vx 0\nvx vx 0 dc %.6f ac 1\nhsense no 0 vsense 1\n" % vctrl +
             ".noise v(no) vx %s\n" % NOISE_SWEEP +
             ".control\nrun\nsetplot noise1\nwrdata %s.txt onoise_spectrum\n.endc\n" % name)

@@ -76,6 +76,7 @@ from model import measure  # noqa: E402
 NINT = 16
 FRAC = 64                  # in 1/256: N = 16.25
 ICP = 1                    # pump-current code (icp1 icp0)
+BAL_MID = 32               # the pump's balance trim bal5..bal0 at its mid code (no trim)
 START_ERROR_PS = 20.0      # aimed phase error at the first compared edge
 PASS1_NS = 9.0             # open-loop pass: one feedback edge after T_FB_MIN_NS (they come
 T_FB_MIN_NS = 4.5          # every 4 ns), and the output frequency from 3 ns on
@@ -176,6 +177,8 @@ def macro_deck(c, netlist_path, macro_path, ports, p, gain, vctrl0, cp_en_ns, re
     statics = {"dtc_en": 1, "hold": 0, "bias_en": 1, "icp0": ICP & 1, "icp1": (ICP >> 1) & 1}
     for k in range(4):
         statics["band%d" % k] = (p["band"] >> k) & 1
+    # the pump's balance trim at its mid code 32 (the logic does not drive it yet)
+    statics.update({"bal%d" % k: (BAL_MID >> k) & 1 for k in range(6)})
     lines = ["* RUDI power bench, corner %s" % c["name"]] + header_lines(c, netlist_path)
     lines += [
         ".include %s" % macro_path,

@@ -22,11 +22,15 @@
 *   n0..n4             divider ratio N = 12..17 (n0 the LSB)
 *   code0..code7       DTC code (code0 the LSB)
 *   dtc_en             1: fractional mode with the DTC; 0: integer mode, the DTC bypassed at a fixed delay
-*   cp_en              1: the charge pump pumps; 0: both currents steered into the rails (the
-*                      pump's sources, bias and replica loop keep running)
+*   cp_en              1: the charge pump pumps; 0: both currents held idle, in series through
+*                      the pump's joined node (its sources, bias and balance loop keep running)
 *   hold               1: vctrl parked at the pump's preset level (band search); the pump idles
 *   icp0, icp1         the pump-current code (icp1 the MSB): Icp = I0 x {1, 1.25, 1.5, 1.75}; the
 *                      logic sets it from the divider ratio (ICP_BY_NINT, code 1 at every ratio)
+*   bal0..bal5         the pump's up/down balance trim (bal5 the MSB): code 32 (bal5 = 1, the
+*                      rest 0) is the nominal balance, each code about 0.5 % of the current
+*                      on the up side (circuits/cp.sp). The logic does not drive it yet: the
+*                      benches hold it at 32 through the logic's drivers
 *   bias_en            1: the bias reference runs
 *   fb                 the feedback edge (to the logic's clock)
 *   early              1 when the feedback edge came before the reference edge (lock detector, LMS sign);
@@ -36,11 +40,12 @@
 *
 * Every net local to the macro carries the corner's wire load {cwire}.
 .subckt rudi vdd vss ref band0 band1 band2 band3 n0 n1 n2 n3 n4
-+ code0 code1 code2 code3 code4 code5 code6 code7 dtc_en cp_en hold icp0 icp1 bias_en fb early
++ code0 code1 code2 code3 code4 code5 code6 code7 dtc_en cp_en hold icp0 icp1
++ bal0 bal1 bal2 bal3 bal4 bal5 bias_en fb early
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 xbias  vdd vss bias_en ib_cp ib_dtc ib_vco bias
 xpfd   vdd vss ref fb up upb dn dnb early pfd
-xcp    vdd vss up upb dn dnb cp_en hold icp0 icp1 ib_cp vctrl cp
+xcp    vdd vss up upb dn dnb cp_en hold icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 ib_cp vctrl cp
 xlpf   vctrl vss lpf
 xvco   vdd vss vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco
 xbuf   vdd vss p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ckd phase_buf

@@ -69,3 +69,69 @@ def test_pump_code_checked():
         blocks._check_code(4)
     with pytest.raises(ValueError):
         blocks._check_code(1.0)
+
+
+def test_updn_pct_known_and_swapped():
+    """up 101, dn 99: +2 % of their mean; swapped, -2 %; a factor of 2 shows."""
+    assert blocks.updn_pct(101e-6, 99e-6) == pytest.approx(2.0, abs=1e-9)
+    assert blocks.updn_pct(99e-6, 101e-6) == pytest.approx(-2.0, abs=1e-9)
+    assert blocks.updn_pct(102e-6, 98e-6) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_updn_pct_garbled():
+    for iu, idn in ((0.0, 1e-6), (1e-6, -1e-6), (float("nan"), 1e-6), (1e-6, float("inf"))):
+        with pytest.raises(spice.SimulationError):
+            blocks.updn_pct(iu, idn)
+
+
+def trim_line(step, lo_extra=0.0):
+    """up/down (%) of an ideal trim: STEP % a code around the mid code 32."""
+    return {k: (k - 32) * step + (lo_extra if k < 32 else 0.0) for k in (0, 31, 32, 33, 63)}
+
+
+def test_reach_figures_known():
+    r = blocks.reach_figures(trim_line(0.5))
+    assert r["cp_trim_lo_pct"] == pytest.approx(-16.0)
+    assert r["cp_trim_hi_pct"] == pytest.approx(15.5)
+    assert r["cp_trim_step_pct"] == pytest.approx(0.5)
+    assert r["cp_trim_step_below_mid_pct"] == pytest.approx(0.5)
+    assert r["cp_trim_step_above_mid_pct"] == pytest.approx(0.5)
+    r2 = blocks.reach_figures(trim_line(1.0))      # a factor of 2 shows
+    assert r2["cp_trim_step_pct"] == pytest.approx(1.0)
+
+
+def test_reach_figures_sign_and_mid():
+    """A trim that works the other way gives a negative step; an offset at the mid code does not
+    move the reach (read against the mid code); a non-monotonic MSB change shows at 31 -> 32."""
+    r = blocks.reach_figures(trim_line(-0.5))
+    assert r["cp_trim_lo_pct"] == pytest.approx(16.0) and r["cp_trim_step_pct"] < 0
+    shifted = {k: v + 3.0 for k, v in trim_line(0.5).items()}
+    assert blocks.reach_figures(shifted)["cp_trim_hi_pct"] == pytest.approx(15.5)
+    r = blocks.reach_figures(trim_line(0.5, lo_extra=1.0))
+    assert r["cp_trim_step_below_mid_pct"] == pytest.approx(-0.5)
+
+
+def test_reach_figures_missing_code_fails():
+    d = trim_line(0.5)
+    del d[63]
+    with pytest.raises(spice.SimulationError):
+        blocks.reach_figures(d)
+
+
+def test_bal_code_checked():
+    for bad in (-1, 64, 1.5, "32"):
+        with pytest.raises(ValueError):
+            blocks._bal_lines("", bad)
+    lines, ports = blocks._bal_lines("u", 32)
+    assert ports.split() == ["bal%du" % k for k in range(6)]
+    assert "vbal5u bal5u_s 0 {vdd}" in lines and "vbal0u bal0u_s 0 0" in lines
+
+
+def test_balanced_pumps_hold_the_up_pump_at_the_idle_pumps_levels():
+    deck = blocks.balanced_pumps(1)
+    assert "epb xcu.pb 0 xci.pb 0 1" in deck
+    assert "exu xcu.xj 0 xci.xj 0 1" in deck and "exd xcd.xj 0 xci.xj 0 1" in deck
+    # u pumps up, d pumps down, i idles
+    assert "vupu upu 0 {vdd}" in deck and "vdnu dnu 0 0" in deck
+    assert "vupd upd 0 0" in deck and "vdnd dnd 0 {vdd}" in deck
+    assert "vupi upi 0 0" in deck and "vdni dni 0 0" in deck

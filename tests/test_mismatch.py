@@ -94,7 +94,9 @@ def test_cells_of_the_project_parse():
     text = "\n".join((ROOT / "circuits" / ("%s.sp" % c)).read_text()
                      for c in ("bias", "cp", "pfd"))
     n = {c: len(mm.devices(text, c)) for c in mm.DRAWN_CELLS}
-    assert n == {"bias": 10, "cp": 65, "pfd": 49}
+    # cp: 94 devices since the self-balanced pump (65 with the replica before); bias 31 since the
+    # cell for per-fin mismatch (10 before)
+    assert n == {"bias": 31, "cp": 94, "pfd": 49}
 
 
 def test_worst_of_both_orders():
@@ -457,3 +459,128 @@ def test_early_measure_same_dies_whatever_the_workers(monkeypatch):
     for t in one:
         assert one[t]["threshold_s"] == three[t]["threshold_s"]
         assert one[t]["python_cpu_s"] >= 0.02 and three[t]["python_cpu_s"] >= 0.02
+
+
+# ---- the bias cell's outputs and the DTC's full scale over the dies (bias_spread, full_scale) ----
+
+def _cur(**dies):
+    return {t: {"cp": a, "dtc": b, "vco": v} for t, (a, b, v) in dies.items()}
+
+
+def test_bias_spread_known_answer():
+    cur = _cur(nom=(10e-6, 10e-6, 10e-6), s1=(10.5e-6, 9.2e-6, 10.1e-6),
+               s2=(9.7e-6, 10.3e-6, 11.2e-6))
+    sp = mm.bias_spread(cur)
+    assert sp["pct"]["cp"]["s1"] == pytest.approx(5.0)
+    assert sp["worst"]["cp"] == ("s1", pytest.approx(5.0))
+    assert sp["worst"]["dtc"] == ("s1", pytest.approx(-8.0))      # the sign is kept
+    assert sp["worst"]["vco"] == ("s2", pytest.approx(12.0))
+    assert sp["worst_pct"] == pytest.approx(12.0) and sp["worst_output"] == "vco"
+
+
+@pytest.mark.parametrize("order", [("s1", "s2"), ("s2", "s1")])
+def test_bias_spread_picks_the_worst_in_both_orders(order):
+    vals = {"s1": (9.0e-6, 10e-6, 10e-6), "s2": (10.6e-6, 10e-6, 10e-6)}
+    cur = {"nom": {"cp": 10e-6, "dtc": 10e-6, "vco": 10e-6}}
+    for t in order:
+        cur[t] = dict(zip(("cp", "dtc", "vco"), vals[t]))
+    sp = mm.bias_spread(cur)
+    assert sp["worst"]["cp"] == ("s1", pytest.approx(-10.0))       # |-10| beats +6
+    assert sp["worst_pct"] == pytest.approx(10.0)
+
+
+def test_bias_spread_bad_input_fails():
+    with pytest.raises(ValueError):
+        mm.bias_spread(_cur(s1=(1e-5, 1e-5, 1e-5)))                 # no nominal die
+    with pytest.raises(ValueError):
+        mm.bias_spread(_cur(nom=(1e-5, 1e-5, 1e-5)))                # no seed
+    with pytest.raises(ValueError):
+        mm.bias_spread(_cur(nom=(0.0, 1e-5, 1e-5), s1=(1e-5, 1e-5, 1e-5)))
+    with pytest.raises(ValueError):
+        mm.bias_spread(_cur(nom=(1e-5, 1e-5, 1e-5), s1=(float("nan"), 1e-5, 1e-5)))
+    with pytest.raises(KeyError):
+        mm.bias_spread({"nom": {"cp": 1e-5, "dtc": 1e-5, "vco": 1e-5}, "s1": {"cp": 1e-5}})
+
+
+def test_bias_table_known_answer_and_garbled(tmp_path):
+    names = " ".join("i(vmb%s%s)" % (o, t) for t in ("nom", "s1") for o in ("cp", "dtc", "vco"))
+    p = _table(tmp_path, "v-sweep %s\n0 1e-5 1.1e-5 0.9e-5 2e-5 2.1e-5 1.9e-5\n"
+                         "0.001 5 5 5 5 5 5\n" % names)
+    cur = mm.bias_from_table(mm.read_table(p, []), ["nom", "s1"])
+    assert cur["nom"] == pytest.approx({"cp": 1e-5, "dtc": 1.1e-5, "vco": 0.9e-5})
+    assert cur["s1"]["vco"] == pytest.approx(1.9e-5)               # the first row, not the second
+    with pytest.raises(spice.SimulationError):
+        mm.bias_from_table(mm.read_table(p, []), ["nom", "s2"])     # a die missing
+    q = _table(tmp_path, "v-sweep %s\n0 1e-5 -1e-5 1e-5 1e-5 1e-5 1e-5\n0.001 1 1 1 1 1 1\n"
+               % names, "q.txt")
+    with pytest.raises(spice.SimulationError):
+        mm.bias_from_table(mm.read_table(q, []), ["nom", "s1"])     # a current of the wrong sign
+
+
+def test_full_scale_known_answer_and_bad():
+    assert mm.full_scale([300e-12, 710e-12]) == pytest.approx(410e-12)
+    with pytest.raises(spice.SimulationError):
+        mm.full_scale([710e-12, 300e-12])                            # code 255 before code 0
+    with pytest.raises(spice.SimulationError):
+        mm.full_scale([300e-12])                                     # a code missing
+    with pytest.raises(spice.SimulationError):
+        mm.full_scale([300e-12, float("nan")])
+    with pytest.raises(spice.SimulationError):
+        mm.full_scale([-1e-12, 400e-12])
+
+
+@pytest.mark.parametrize("order", [("s1", "s2"), ("s2", "s1")])
+def test_worst_full_scale_both_orders(order):
+    v = {"s1": 380e-12, "s2": 420e-12}
+    fs = {"nom": 300e-12}                                            # the nominal die is left out
+    for t in order:
+        fs[t] = v[t]
+    assert mm.worst_full_scale(fs) == ("s1", pytest.approx(380e-12))
+    with pytest.raises(ValueError):
+        mm.worst_full_scale({"nom": 400e-12})
+    with pytest.raises(ValueError):
+        mm.worst_full_scale({"nom": 400e-12, "s1": float("nan")})
+
+
+DIE = """.subckt dtc_s1 a b
+Nmid1 a b 0 0 nmos_rvt l=20n nfin=2 delvtrand=1.0e-03
+Nmic a b 0 0 nmos_rvt l=20n nfin=2 delvtrand=2.0e-03
+.ends dtc_s1
+.subckt bias_s1 a b
+Nmp3 a b 0 0 pmos_rvt l=20n nfin=2 delvtrand=3.0e-03
+.ends bias_s1
+"""
+
+
+def test_keep_draws():
+    out = mm.keep_draws(DIE, "dtc_s1", ("mid1",))
+    lines = out.splitlines()
+    assert "delvtrand=1.0e-03" in lines[1]
+    assert "delvtrand" not in lines[2] and lines[2].startswith("Nmic a b 0 0 nmos_rvt")
+    assert "delvtrand=3.0e-03" in lines[5]                           # another cell: as it was
+    with pytest.raises(spice.SimulationError):
+        mm.keep_draws(DIE, "dtc_s1", ("mid1", "mim1"))               # a device the die lacks
+
+
+def test_bias_dtc_figures_names():
+    cur = _cur(nom=(10e-6, 10e-6, 10e-6), s3=(10.4e-6, 9.5e-6, 10e-6))
+    figs = dict(mm.bias_dtc_figures(cur, mm.bias_spread(cur), {"nom": 400e-12, "s3": 390e-12}))
+    assert figs["bias_spread_pct"] == pytest.approx(5.0)
+    assert figs["bias_spread_dtc_pct"] == pytest.approx(-5.0) and figs["bias_spread_dtc_seed"] == 3
+    assert figs["dtc_full_scale_ps"] == pytest.approx(390.0) and figs["dtc_full_scale_seed"] == 3
+    assert figs["dtc_full_scale_nom_ps"] == pytest.approx(400.0)
+    assert figs["s3_bias_cp_ua"] == pytest.approx(10.4)
+
+
+def test_dtc_deck_takes_a_die():
+    from benches import dtc as dtcb
+    c = {"name": "tt", "header": "h.spice", "vdd": 0.7}
+    own, _, _ = dtcb.deck(c, "net.spice", [0, 255], 4.0e9)
+    die, _, _ = dtcb.deck(c, "net.spice", [0, 255], 4.0e9, cells=("bias_s3", "dtc_s3", "d.sp"))
+    assert " bias\n" in own and " dtc\n" in own and "d.sp" not in own
+    assert "xbias vdd vss vdd ib_cp ib_dtc ib_vco bias_s3\n" in die
+    assert " ib_dtc out dtc_s3\n" in die and ".include d.sp\n" in die
+    # the rest of the deck is the bench's own: the same lines but the die's
+    strip = lambda t: [x for x in t.splitlines() if "_s3" not in x and "d.sp" not in x  # noqa
+                       and "xbias" not in x and "xdtc " not in x and "xbias.pg" not in x]
+    assert strip(own) == strip(die)
