@@ -1,20 +1,12 @@
 # The bias cell under per-fin mismatch, and the DTC's full scale on a drawn die
 
-**Not adopted yet.** The cell below, with its bench figures and rows, is kept as a study patch,
-docs/studies/bias-per-fin.patch (against commit bd59a5f); circuits/bias.sp is still the cell
-before (mn1 2, mn2 8, mp3..mp7 4 fins, l=40n), whose outputs move with a linearised sigma of
-44 / 24 / 57 % (signoff/pending, bias_mismatch). Why: the new cell starts from a supply ramp in
-10 to 17 ns (1 ns before), and the loop bench's bias-filter presets read the filters' levels at
-3 and 4 ns of their deck: in a run of the loop bench with the cell, the self-balanced pump and
-the resized PFD together (`signoff sim signoff/rudi.toml loop --corner tt,ss_hot,ff_cold`, a
-merge of the three, not committed) no corner gave a figure, and tt's run stopped there
-("filters0: vco's bias input at 0.0789405 then 0.0734801 V: not settled"; the other two corners'
-logs were not read). The loop bench's start (the bias on about 24 ns
-before the pump, pass 1's frequency read from 4 ns after the bias comes on, the filters' droop
-while the bias starts) would have to follow the slower start, or the start be made faster;
-neither was done. The DTC's input mirror in weak inversion, which held the full scale over the
-seeds, missed dtc_inl at ff_cold (attempt 9 below) and was taken back, so with the DTC as it is
-the row mm_dtc_full_scale would likely miss at ff_cold.
+**Adopted in commit da1ddd6** (circuits/bias.sp), with the self-balanced pump
+(cp-self-balanced.md) and the PFD for per-fin mismatch (pfd-mismatch.md), from the study patch
+docs/studies/bias-per-fin.patch against commit bd59a5f, which left docs/studies/ in that commit.
+What had kept it a study, the cell's start from a supply ramp in 10 to 17 ns (1 ns before)
+against benches that read levels or start their measured events at fixed times after the
+supply, is taken up by the benches' starts (docs/notes/loop-bias-start.md for the loop bench).
+The paragraphs below are the note of the work as it was run while the cell was a study patch.
 
 All figures are schematic (ngspice with the kit's BSIM-CMG). "Linearised" figures come from
 characterise/bias_sizing.py (each device of the cell 1 mV in turn, one DC operating point deck,

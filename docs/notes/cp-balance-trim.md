@@ -1,7 +1,9 @@
 # cp: an up/down balance trim on the replica-biased pump
 
-Status: not adopted; kept as a study patch, docs/studies/cp-balance-trim.patch (git diff against
-commit 39ad4d7). The product's pump is the one without the trim. Why: at the mid code the trim
+Status: not adopted, and superseded: the product's pump is now the self-balanced pump
+(cp-self-balanced.md), which carries its own balance trim bal0..bal5. The study patch of this
+note, docs/studies/cp-balance-trim.patch (git diff against commit 39ad4d7), left docs/studies/ in
+commit da1ddd6 (git keeps it). At the time the product's pump was the one without the trim. Why: at the mid code the trim
 moved the pump's lock point by about +2 ps at every corner (+2.73 / +1.81 / +1.83 ps against
 +0.31 / -0.46 / -0.38) and raised its up/down mismatch at every code (still under the 1.8 %
 block limit), for causes not isolated; the loop bench at ss_hot and ff_cold with it passed its

@@ -1,25 +1,14 @@
 # Charge pump: self-balanced current steering (per-fin mismatch)
 
-**Not adopted yet.** The pump below, with its ports, bench changes and rows, is kept as a study
-patch, docs/studies/cp-self-balanced.patch (against commit bd59a5f); circuits/cp.sp is still the
-replica-bias pump. Why: on drawn dies its balance loop is not settled when bench mismatch's
-early runs start (24 ns after the supply), so their lock fit fails, and bench model, which
-measures the same dies through benches/mismatch.py measure for its trim rows, would stop on it.
-In a run of bench mismatch on a merge of this pump with the resized PFD
-(`signoff sim signoff/rudi.toml blocks mismatch --corner tt,ss_hot,ff_cold`, not committed)
-bench blocks met every row at the three corners (cp_mismatch_pct at most 0.438 %, pulses 27.59
-to 45.69 ps), and bench mismatch stopped at all three: tt and ff_cold on "the charge does not
-fall as fb comes earlier", ss_hot on "a cycle's charge lies 0.114 fC off the line of the lock
-fit (at -3.59 ps): not a settled pump". Its reads at tt (a scratch script over the run's tables,
-not committed): the nominal die's charge a cycle follows its advance (0.479 fC at -6.01 ps to
--0.220 fC at +6.01 ps), but seed 3's falls by about 0.1 fC a cycle whatever the advance (0.518,
-0.424, 0.317, 0.134, 0.066, -0.076 fC over run 0's six cycles at +6.01, -1.21, -6.00, +3.60,
--3.60, +1.21 ps), as does seed 2's; the output's current between the pulses moves by a few nA
-only (seed 2: +3.4 to -5.7 nA), so it is the pulses' charge that drifts: up and dn still moving
-against each other 24 to 50 ns after the supply on those dies. Not yet: the balance loop's
-settling from the supply measured on the drawn dies, and a start (presets of pb and xj from the
-DC deck's idle copy, a later first edge, or a faster loop) that lets the benches read settled
-dies; then bench model and the loop bench with the pump.
+**Adopted in commit da1ddd6** (circuits/cp.sp, with its balance trim bal0..bal5 as a port of the
+macro, circuits/rudi.sp), together with the bias cell for per-fin mismatch (bias-mismatch.md) and
+the PFD for per-fin mismatch (pfd-mismatch.md): the three study patches against commit bd59a5f
+(cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), merged by `git apply -3` on
+commit 3171822, left docs/studies/ in that commit (git keeps them). The paragraphs below are the
+note of the work as it was run while the pump was a study patch. Before adoption: on drawn dies
+of the bias cell before, the pump's balance loop was not settled when bench mismatch's early
+runs started (24 ns after the supply), and two dies whose bias cell gave a fifth of the current
+rang (attempt 2 below); with the matched bias cell the drawn dies settle.
 
 **Attempt 2 (the whole loop, and why the drawn dies do not settle).** On commit 2ed2992 with
 the patch applied (a work tree, not committed): `signoff sim signoff/rudi.toml loop blocks

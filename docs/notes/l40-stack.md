@@ -57,9 +57,9 @@ Rows: "rvt 5u" is section 5a's row "CORNER nmos_rvt l=40n/stack id=5u vds=vdd/2"
 | ib_sink (benches/drivers.sp), nmos_rvt 2 fins, 5 uA/fin | as the blocks end their ib ports: vgs and the 1/gm it loads a bias output with | "rvt 5u": vgs 0.441 / 0.468 V, gm/Id 12.3 / 9.7 | 0.462 / 0.495, 9.4 / 7.6 | 0.422 / 0.446, 15.3 / 12.0 | differs (gm 0.78 to 0.81; vgs within 7.1 %): converted |
 
 Every l = 40n device differs by more than 10 % in what its size rests on. The pump's and the bias
-cell's (cp.sp, bias.sp) are left as they are here (not restacked). The bias cell's rebuild with
-20 nm stacks for per-fin mismatch stands as a study patch, not in the circuits
-(docs/studies/bias-per-fin.patch, docs/notes/bias-mismatch.md).
+cell's (cp.sp, bias.sp) were left as they were here (not restacked); since commit da1ddd6 both
+are the designs for per-fin mismatch, every gate 20 nm (docs/notes/cp-self-balanced.md,
+docs/notes/bias-mismatch.md), and so is the PFD.
 
 ## What was converted
 

@@ -1,16 +1,11 @@
 # pfd: early's threshold and the PFD's offset under per-fin mismatch
 
-**Not adopted yet.** The resized PFD below is kept as a study patch, docs/studies/pfd-per-fin.patch
-(against commit bd59a5f); circuits/pfd.sp is still the PFD before (91 fins). Why: with it in the
-macro the loop bench stopped at ff_cold on 'timestep too small'. In the clean-clone CI run of
-commit 4c4b9bc (which had it) pass 1 stopped at 1.43276 ns at the 3 ps maximum step ("cause
-unrecorded"), and every other row of that run with a figure was met (the blocks, model, dtc, vco,
-phases, power and logic benches, and the loop at tt and ss_hot: 12.563 ps, 30.764 ppm, 12.14 %
-and 5.721 ps, 40.611 ppm, 8.24 %). With the loop bench's rerun of a stopped pass at 2.5 ps
-(docs/notes/loop-pass-rerun.md; `signoff sim signoff/rudi.toml loop --corner ff_cold`, commit
-47e9f36) pass 1 ran through, but pass 2 stopped at 20.474 ns at 3 ps and again at 23.833 ns at
-2.5 ps, before the first compared edge. The PFD before runs the same bench at ff_cold at 3 ps.
-What in the larger gates stiffens the macro there was not found.
+**Adopted in commit da1ddd6** (circuits/pfd.sp), with the bias cell for per-fin mismatch
+(bias-mismatch.md) and the self-balanced pump (cp-self-balanced.md), from the study patch
+docs/studies/pfd-per-fin.patch against commit bd59a5f, which left docs/studies/ in that commit.
+The loop bench's stop at ff_cold with this PFD, described next, is in
+docs/notes/pfd-ff-cold-step.md. The paragraphs below are the note of the work as it was run
+while the PFD was a study patch.
 
 - What broke: with the specification's mismatch as the project reads it (20 mV sigma a fin,
   sigma 20 mV / sqrt(fins) an instance: benches/mismatch.py, its module text), the 1 to 3 fin lvt
