@@ -223,10 +223,9 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
           ".nodeset v(xdtc.sb)=%g v(xdtc.s)=0 v(xdtc.t)=%g v(xdtc.ob)=0 v(out)=%g v(xdtc.q)=0"
           " v(xdtc.cmp)=0" % (vdd, vdd, vdd),
           ".ic v(xdtc.qb)=%g" % vdd]
-    if cells is not None:
-        # a drawn die's operating point (bench mismatch): the bias cell's core near its level
-        # (at ss_hot one die's gmin and source stepping both failed without it)
-        L.append(".nodeset v(xbias.pg)=%g v(xbias.n1)=0.27" % (vdd - 0.23))
+    # the bias cell's core near its level for the operating point (benches/spice.py
+    # bias_nodeset; at ss_hot one drawn die's gmin and source stepping both failed without it)
+    L.append(spice.bias_nodeset("xbias", vdd))
     L.append(".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP))
     half = vdd / 2
     for j in range(WARMUP, ntrig):

@@ -41,6 +41,31 @@ DEFAULT_POINTS_PER_MAX_STEP = 8
 DEFAULT_POINTS_EXTRA = 20000
 
 
+# The bias cell's operating point (circuits/bias.sp, a beta multiplier for per-fin mismatch: 31
+# devices of up to 4096 fins, weak inversion). Beside the VCO or the DTC its dc operating point can
+# fail (ff_cold, bench vco band 10 and bench phases band 14: gmin and source stepping failed, then
+# 'timestep too small' at the initial time point, trouble at xbias.n1); a .nodeset of its two core
+# nodes near their levels lets it converge (docs/notes/bias-operating-point.md). A nodeset is
+# Newton's first guess, not a constraint: the solution is the circuit's own. The levels, from an
+# op of the cell alone into three ib_sink loads: pg = vdd - 0.240 / 0.185 / 0.272 V and n1 = 0.270
+# / 0.244 / 0.283 V (tt / ss_hot / ff_cold); the guess takes pg = vdd - 0.23 V and n1 = 0.27 V at
+# every corner, as benches/dtc.py took for a drawn die.
+BIAS_NODESET_PG_BELOW_VDD = 0.23
+BIAS_NODESET_N1 = 0.27
+
+
+def bias_nodeset(instance, vdd):
+    """The .nodeset line for the bias cell instantiated as INSTANCE (a dotted path such as xbias
+    or xrudi.xbias) in a deck at supply VDD."""
+    if not instance or not re.fullmatch(r"[A-Za-z0-9_.]+", instance):
+        raise ValueError("bias_nodeset: bad instance path %r" % (instance,))
+    vdd = float(vdd)
+    if not (0.3 < vdd < 1.5):
+        raise ValueError("bias_nodeset: supply %g V is not a supply of this kit" % vdd)
+    return ".nodeset v(%s.pg)=%.4g v(%s.n1)=%.4g" % (
+        instance, vdd - BIAS_NODESET_PG_BELOW_VDD, instance, BIAS_NODESET_N1)
+
+
 class SimulationError(RuntimeError):
     """A simulation that failed or left no usable result."""
 

@@ -175,6 +175,9 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
         ic_hi = {0, 1, 6, 7}   # a wave already travelling round the ring: p0 p1 p6 p7 high
         lines.append(".ic " + " ".join("v(p%d)=%g" % (k, vdd if k in ic_hi else 0)
                                        for k in range(8)))
+        # the bias cell's core near its level for the operating point (benches/spice.py
+        # bias_nodeset: band 10 at ff_cold failed its operating point without it)
+        lines.append(spice.bias_nodeset("xbias", vdd))
     vecs = " ".join("v(%s)" % s for s in save) + " i(vsup_vco) i(vsup_buf)" + "".join(
         " i(vbm%d)" % j for j in range(4))
     lines += [
