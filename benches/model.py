@@ -25,7 +25,8 @@ Run by signoff as a command bench (every block in `cell`):
                                  each output frequency of the rows takes the point nearest its
                                  vctrl (model/noise.py vco_point). Each call is one ngspice run
                                  at a time (op_workers=1) in the bench's pool of four.
-     noise_cp.cp_noise, ref_noise  pump current noise at the lock point, reference edge noise
+     noise_cp.cp_noise, ref_noise  pump current noise at the lock point (white, flicker and
+                                 the balance loop's band-pass peak), reference edge noise
      noise_dtc.dtc_noise         DTC edge noise
    Every one of these runs is this bench run's own, in $SIGNOFF_DIR: nothing is read from another
    bench's run. The pump noise takes the pulse width that pfd_pulse measured (cp_noise pulse_s).
@@ -330,6 +331,11 @@ def fom_db(jitter_ps, power_w):
     return 10 * math.log10((jitter_ps * 1e-12) ** 2 * (power_w / 1e-3))
 
 
+def cp_fit_band():
+    """The pump noise fit's band (benches/noise_cp.py CP_FIT_BAND)."""
+    return importlib.import_module("benches.noise_cp").CP_FIT_BAND
+
+
 def jitter_notes(p, r):
     """The jitter row's lines (rows.jitter_rows' result R on parameter file P): the worst point
     and its sources, the VCO noise points and how many grid points took each, the row, its
@@ -344,6 +350,10 @@ def jitter_notes(p, r):
                    w["design"]["vctrl_v"], vp.get("band", "?"),
                    "%.3f" % vp["vctrl_v"] if "vctrl_v" in vp else "?",
                    ", ".join("%s %.3f" % kv for kv in w["by_source_ps"].items())))
+    out.append("note: the pump's share at the worst point by its terms (ps rms): %s%s" % (
+        ", ".join("%s %.4f" % kv for kv in w["cp_terms_ps"].items()),
+        "" if "s_i_peak_a2_hz" in p["noise"]["cp"] else
+        " (the parameter file has no balance-loop peak term)"))
     pts = p["noise"].get("vco_points") or [dict(p["noise"]["vco"])]
     used = r["vco_points_used"]
     desc = []
@@ -509,6 +519,15 @@ def main():
             traceback.print_exc(file=sys.stdout)
             print("error: block measurement failed: %s: %s" % (e.__class__.__name__, e))
             return 1
+        q = p["noise"]["cp"]
+        print("note: pump noise at the lock point (schematic .noise, benches/noise_cp.py; code %d "
+              "at %.3f V, one-sided, while on): white %.4g A^2/Hz, flicker %.4g A^2, balance-loop "
+              "peak %.4g A^2/Hz at %.4g MHz, Q %.3f; fitted within %.1f %% over %.0f kHz..%.0f "
+              "MHz; on-fraction %.4f" % (
+                  p["noise_point"]["icp"], p["noise_point"]["vctrl_v"], q["s_i_white_a2_hz"],
+                  q["s_i_flicker_a2"], q["s_i_peak_a2_hz"], q["f_peak_hz"] / 1e6, q["q_peak"],
+                  q["fit_err"] * 100, cp_fit_band()[0] / 1e3, cp_fit_band()[1] / 1e6,
+                  q["on_fraction"]))
         parts = cpu_by_part(folder)
         print("note: ngspice CPU of this bench's runs by part (minutes, runs): %s" % ", ".join(
             "%s %.2f (%d)" % (k, sec / 60, n) for k, (sec, n) in parts.items()))

@@ -5,7 +5,8 @@ the schematic (ngspice has no periodic noise analysis, and its devices are silen
 each figure says so where it is printed.
 
   cp_noise(c, netlist_path, folder, icp, vctrl, pulse_s=None)
-      -> {"s_i_white_a2_hz", "s_i_flicker_a2", "on_fraction"}
+      -> {"s_i_white_a2_hz", "s_i_flicker_a2", "s_i_peak_a2_hz", "f_peak_hz", "q_peak",
+          "fit_err", "on_fraction"}
       The pump at code icp with up = 1 and dn = 1 (both sources into vctrl, as during a pulse),
       fed by its own bias cell (whose noise it mirrors), en, hold and the code through lg_drv,
       vctrl forced at `vctrl` by a source: the output current's noise is the current into that
@@ -14,8 +15,14 @@ each figure says so where it is printed.
       sets them while idle), whose noise through pb counts as an independent source: an upper
       estimate, as in the cell the balance loop makes the pmos current follow the nmos current
       below its bandwidth.
-      S_i(f) = white + flicker / f (A^2/Hz, one-sided) fitted over FIT_BAND (least squares on the
-      relative error). on_fraction = the up/dn pulse width at zero phase error (benches/blocks.py
+      S_i(f) = white + flicker / f + peak / (1 + Q^2 (f / f0 - f0 / f)^2) (A^2/Hz, one-sided),
+      fitted over CP_FIT_BAND (fit_white_flicker_peak): the third term is the balance loop's
+      band-pass peak (the idle copy's loop noise reaching the output through pb), the power
+      response of a second-order band-pass of centre f0 (f_peak_hz), quality factor Q (q_peak,
+      -3 dB bandwidth f0 / Q) and peak density `peak` (s_i_peak_a2_hz): it rises as f^2 below
+      f0 and falls as 1 / f^2 above it, as the noise of a second-order loop's error point does.
+      fit_err: the fit's worst relative error over CP_FIT_BAND (refused above FIT_TOL).
+      on_fraction = the up/dn pulse width at zero phase error (benches/blocks.py
       pfd_pulse, a transient of the PFD driving the pump; or pulse_s, that width as the caller
       measured it) x fref: the share of time the pump's noise reaches vctrl when the loop is
       locked.
@@ -52,9 +59,21 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import spice, blocks  # noqa: E402
 
-FIT_BAND = (1e3, 1e8)        # Hz, where the one-sided PSDs are fitted as white + flicker / f
+FIT_BAND = (1e3, 1e8)        # Hz, where the reference's PSD is fitted as white + flicker / f
 NOISE_SWEEP = "dec 10 1k 1g"
-FIT_TOL = 0.35               # the fit's worst relative error over FIT_BAND before it is refused
+FIT_TOL = 0.35               # the fit's worst relative error over its band before it is refused
+# The pump's fit band: from 1 kHz to 3 times past the balance loop's peak (150 to 170 MHz at tt).
+# Above 500 MHz the pump's own white noise falls (at 1 GHz the spectrum is 5.9e-22 A^2/Hz at code
+# 1, 0.375 V, below the 6.3e-22 white level: the output devices' noise divides into their
+# drains' capacitance), which no term models: the three terms fitted to 1 GHz came within 44 %
+# (code 1, 0.375 V) and 33 % (code 0, 0.35 V), held at the low end by that fall (a minimax fit
+# to 1 GHz reaches 22 % only with the white level 21 % below the measured one from 1 kHz to
+# 10 MHz, where the loop passes it). From the band's top to the sweep's end the fit is checked
+# as an upper estimate: it may exceed the measured spectrum by any amount (the noise is lower
+# than the model there), but not fall below it by more than FIT_TOL.
+CP_FIT_BAND = (1e3, 5e8)
+PEAK_F0_RANGE = (1e5, 1e9)   # Hz, where the fit looks for the peak's centre
+PEAK_Q_RANGE = (0.1, 30.0)   # and its quality factor
 R_SRC = 50.0                 # the reference source's resistance (benches/loop.py)
 C_PAD = "100f"               # the reference pad (scaled by cscale, as benches/loop.py does)
 
@@ -82,6 +101,74 @@ def fit_white_flicker(f, s, band=FIT_BAND, tol=FIT_TOL):
     if not err <= tol:
         raise ValueError("white + flicker / f fits the spectrum only within %.0f %%" % (err * 100))
     return float(white), float(flicker)
+
+
+def peak_shape(f, f0, q):
+    """The balance loop's peak term, normalised to 1 at f0: the power response of a second-order
+    band-pass, 1 / (1 + Q^2 (f / f0 - f0 / f)^2). Its integral over 0..inf is pi f0 / (2 Q)
+    (the band-pass's noise bandwidth, pi / 2 times its -3 dB bandwidth f0 / Q)."""
+    f = np.asarray(f, dtype=float)
+    return 1.0 / (1.0 + q ** 2 * (f / f0 - f0 / f) ** 2)
+
+
+def _three_terms(fm, sm, f0, q):
+    """(white, flicker, peak) >= 0 for given f0, Q: non-negative least squares on the relative
+    error, and the relative errors."""
+    from scipy.optimize import nnls
+    a = np.column_stack([np.ones_like(fm), 1 / fm, peak_shape(fm, f0, q)]) / sm[:, None]
+    x, _ = nnls(a, np.ones_like(sm))
+    return x, a @ x - 1
+
+
+def fit_white_flicker_peak(f, s, band=CP_FIT_BAND, tol=FIT_TOL):
+    """s(f) = white + flicker / f + peak peak_shape(f, f0, q) over band (least squares on the
+    relative error; white, flicker, peak >= 0 solved for each (f0, Q), f0 and Q searched on a
+    grid in PEAK_F0_RANGE x PEAK_Q_RANGE and refined by Powell's method from its best point:
+    deterministic). Points above band (up to the spectrum's end) are checked as an upper
+    estimate: the fit may not fall below them by more than tol. Returns {"white", "flicker",
+    "peak", "f0", "q", "err"} (err the worst relative error over band). Raises ValueError on
+    missing or garbled input or a poor fit."""
+    from scipy.optimize import minimize
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.shape != s.shape or f.ndim != 1 or f.size < 8 or not np.all(np.isfinite(f)) or \
+            not np.all(np.isfinite(s)):
+        raise ValueError("noise spectrum missing or garbled")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("noise spectrum's frequencies are not positive and increasing")
+    m = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
+    if m.sum() < 8 or np.any(s[m] <= 0):
+        raise ValueError("noise spectrum has too few positive points in the fit band")
+    if f[m][-1] / f[m][0] < 100:
+        raise ValueError("noise spectrum spans less than two decades of the fit band")
+    fm, sm = f[m], s[m]
+    lf = np.log(PEAK_F0_RANGE)
+    lq = np.log(PEAK_Q_RANGE)
+
+    def cost(p):
+        return float(np.sum(_three_terms(fm, sm, math.exp(p[0]), math.exp(p[1]))[1] ** 2))
+    grid = [(a, b) for a in np.linspace(lf[0], lf[1], 41) for b in np.linspace(lq[0], lq[1], 25)]
+    start = min(grid, key=cost)
+    res = minimize(cost, np.array(start), method="Powell",
+                   bounds=[tuple(lf), tuple(lq)], options={"xtol": 1e-6, "ftol": 1e-12})
+    best = res.x if res.fun <= cost(start) else np.array(start)
+    f0, q = math.exp(best[0]), math.exp(best[1])
+    (white, flicker, peak), r = _three_terms(fm, sm, f0, q)
+    err = float(np.max(np.abs(r)))
+    if not err <= tol:
+        raise ValueError("white + flicker / f + band-pass peak fits the spectrum only within "
+                         "%.0f %% (f0 %.4g Hz, Q %.3g)" % (err * 100, f0, q))
+    up = f > band[1] * 1.001
+    if np.any(up):
+        if np.any(s[up] <= 0):
+            raise ValueError("noise spectrum not positive above the fit band")
+        mod = white + flicker / f[up] + peak * peak_shape(f[up], f0, q)
+        low = np.min(mod / s[up] - 1)
+        if not low >= -tol:
+            raise ValueError("the fit falls %.0f %% below the spectrum above the fit band"
+                             % (-low * 100))
+    return {"white": float(white), "flicker": float(flicker), "peak": float(peak),
+            "f0": float(f0), "q": float(q), "err": err}
 
 
 def _noise_table(folder, name):
@@ -119,13 +206,17 @@ def cp_noise(c, netlist_path, folder, icp, vctrl, pulse_s=None):
             ".control\nrun\nsetplot noise1\nwrdata %s.txt onoise_spectrum\n.endc\n" % name)
     blocks._run(c, netlist_path, folder, name, body)
     f, s = _noise_table(folder, name)
+    if not f[-1] >= CP_FIT_BAND[1] * 0.999:
+        raise spice.SimulationError("%s: the spectrum ends at %g Hz, below the fit band's %g"
+                                    % (name, f[-1], CP_FIT_BAND[1]))
     try:
-        white, flicker = fit_white_flicker(f, s)
+        fit = fit_white_flicker_peak(f, s)
     except ValueError as e:
         raise spice.SimulationError("%s: %s" % (name, e))
     width = blocks.pfd_pulse(c, netlist_path, folder) if pulse_s is None else pulse_s
-    return {"s_i_white_a2_hz": white, "s_i_flicker_a2": flicker,
-            "on_fraction": float(width * c["fref"])}
+    return {"s_i_white_a2_hz": fit["white"], "s_i_flicker_a2": fit["flicker"],
+            "s_i_peak_a2_hz": fit["peak"], "f_peak_hz": fit["f0"], "q_peak": fit["q"],
+            "fit_err": fit["err"], "on_fraction": float(width * c["fref"])}
 
 
 def _ref_front(c, source):

@@ -194,6 +194,19 @@ def check_params(p):
             for k in keys:
                 if _num(nz[src][k], "noise.%s.%s" % (src, k)) < 0:
                     raise ParamsError("noise.%s.%s negative" % (src, k))
+        # the pump's balance-loop peak (benches/noise_cp.py, model/noise.py cp_peak_psd): all
+        # three keys or none; none is a file of the pump before the self-balanced one (two
+        # terms, no balance loop), read as a pump without the peak
+        peak_keys = ("s_i_peak_a2_hz", "f_peak_hz", "q_peak")
+        have = [k for k in peak_keys if k in nz["cp"]]
+        if have and len(have) != len(peak_keys):
+            raise ParamsError("noise.cp: the balance-loop peak needs %s; the file has only %s"
+                              % (", ".join(peak_keys), ", ".join(have)))
+        if have:
+            if _num(nz["cp"]["s_i_peak_a2_hz"], "noise.cp.s_i_peak_a2_hz") < 0:
+                raise ParamsError("noise.cp.s_i_peak_a2_hz negative")
+            _num(nz["cp"]["f_peak_hz"], "noise.cp.f_peak_hz", positive=True)
+            _num(nz["cp"]["q_peak"], "noise.cp.q_peak", positive=True)
     except KeyError as e:
         raise ParamsError("missing figure %s" % e)
     except TypeError as e:

@@ -15,7 +15,19 @@ The sources, each as the corner's parameter file gives it (params["noise"], from
 benches' .noise runs and the VCO's ISF), and the loop filter's resistor:
   ref  reference edge timing at the PFD input, S_t = white + flicker / f        (s^2/Hz)
   dtc  DTC edge timing, white 2 sigma_edge^2 / fref (one edge a period) + flicker / f
-  cp   pump output current while on, S_i = (white + flicker / f) on_fraction   (A^2/Hz)
+  cp   pump output current while on, S_i = (white + flicker / f + peak B(f)) on_fraction
+       (A^2/Hz), B(f) = 1 / (1 + Q^2 (f / f0 - f0 / f)^2) the balance loop's band-pass peak
+       (benches/noise_cp.py: centre f0 = f_peak_hz, quality factor Q = q_peak, peak density
+       s_i_peak_a2_hz; cp_peak_psd). A file without the three peak keys (written before the
+       self-balanced pump, whose pump had no balance loop) is read as a pump without the peak
+       term; a file with some of them and not all is refused (model/loop.py check_params).
+       The peak is the balance loop's shaping of its devices' channel noise, hundreds of MHz
+       above the pump's flicker corner: it counts as a white part in the sensitivity below.
+       Like the white and flicker terms it takes the pump's continuous spectrum times the
+       on-fraction, an upper estimate: gating the noise by pulses of width w at fref gives
+       sum_k |c_k|^2 S(f - k fref) with |c_k|^2 about on_fraction^2 for k < 1 / (w fref), which
+       is on_fraction S for a white S but about on_fraction^2 times S and its aliases
+       (fref - f0 lands at 80 to 100 MHz) for the slow flicker and the narrow peak.
   vco  free-running output phase, S_phi = white / f^2 + flicker / f^3 at f_osc, scaled by
        (f_out / f_osc)^2                                                          (rad^2/Hz)
        The bench measures it at several control voltages of its lock band
@@ -66,7 +78,9 @@ it, benches/noise_cp.py; the reference receiver is the ref source.)
 
 time_domain_jitter() cross-checks the estimate with the loop model's own seeded noise (the same
 five sources and sizes: R1's noise as a seeded voltage in series with R1, held over each
-reference period, model/loop.py) and the output edges it gives.
+reference period, model/loop.py) and the output edges it gives. The loop model's seeded pump
+noise holds the white and flicker terms only (model/loop.py NoiseStream), not the balance
+loop's peak: the estimate's cp_terms_ps["peak"] is what the cross-check leaves out.
 """
 import math
 
@@ -82,8 +96,22 @@ LABEL = ("random jitter: an estimate from .noise and the oscillator's impulse se
          "noise; left out: the phase buffers, the PFD's flops and reset, the divider and its "
          "retiming flop")
 SOURCES = ("ref", "dtc", "cp", "vco", "lpf")
+CP_TERMS = ("white", "flicker", "peak")         # the pump's terms (cp_terms_ps)
+CP_PEAK_KEYS = ("s_i_peak_a2_hz", "f_peak_hz", "q_peak")
 DEVICE_SOURCES = ("ref", "dtc", "cp", "vco")     # from BSIM-CMG's noise (the sensitivity's)
 F_LO, F_HI = 1e4, 1e8
+
+
+def cp_peak_psd(cp, f):
+    """The pump's balance-loop peak (A^2/Hz, one-sided, while on) at offsets f from the
+    parameter file's noise.cp: s_i_peak_a2_hz / (1 + q_peak^2 (f / f_peak_hz - f_peak_hz / f)^2),
+    a second-order band-pass's power response; zero for a file without the peak keys (all three
+    or none: model/loop.py check_params)."""
+    f = np.asarray(f, dtype=float)
+    if not any(k in cp for k in CP_PEAK_KEYS):
+        return np.zeros_like(f)
+    p, f0, q = (float(cp[k]) for k in CP_PEAK_KEYS)
+    return p / (1.0 + q ** 2 * (f / f0 - f0 / f) ** 2)
 
 
 def lpf_voltage_psd(params):
@@ -136,7 +164,9 @@ def source_psds(params, band, f_out, icp_code, f, white=1.0, flicker=1.0):
     vco: the sensitivity to BSIM-CMG's default noise parameters); R1's thermal noise is not
     scaled (it is a resistor's 4 k T R, not a model's default). Beside the sources and "total",
     "white" and "flicker" (the device sources' white and flicker parts, each summed over them,
-    with the factors) and "fixed" (R1's), so that total = white + flicker + fixed.
+    with the factors) and "fixed" (R1's), so that total = white + flicker + fixed; and
+    "cp_white", "cp_flicker", "cp_peak", the pump's three terms (with the factors: the peak
+    with the white one), which add up to "cp".
     Raises loop.ParamsError on a missing or garbled parameter file."""
     from model import loop
     loop.check_params(params)
@@ -151,14 +181,16 @@ def source_psds(params, band, f_out, icp_code, f, white=1.0, flicker=1.0):
     vp = vco_point(params, band, f_out)
     scale = (f_out / float(vp["f_osc_hz"])) ** 2
     to_out_cp = w2 / (d["icp_a"] * fref) ** 2 * on * t
+    cp_terms = {"white": float(nz["cp"]["s_i_white_a2_hz"]) * to_out_cp,
+                "flicker": float(nz["cp"]["s_i_flicker_a2"]) / f * to_out_cp,
+                "peak": cp_peak_psd(nz["cp"], f) * to_out_cp}
     # (white part, flicker part) of each device source at the output
     parts = {
         "ref": (w2 * float(nz["ref"]["s_t_white_s2_hz"]) * t,
                 w2 * float(nz["ref"]["s_t_flicker_s2"]) / f * t),
         "dtc": (w2 * 2 * float(nz["dtc"]["sigma_edge_s"]) ** 2 / fref * t,
                 w2 * float(nz["dtc"]["s_t_flicker_s2"]) / f * t),
-        "cp": (float(nz["cp"]["s_i_white_a2_hz"]) * to_out_cp,
-               float(nz["cp"]["s_i_flicker_a2"]) / f * to_out_cp),
+        "cp": (cp_terms["white"] + cp_terms["peak"], cp_terms["flicker"]),
         "vco": (float(vp["s_phi_white"]) / f ** 2 * scale * e,
                 float(vp["s_phi_flicker"]) / f ** 3 * scale * e),
     }
@@ -169,6 +201,8 @@ def source_psds(params, band, f_out, icp_code, f, white=1.0, flicker=1.0):
     out["white"] = white * sum(wp for wp, _ in parts.values())
     out["flicker"] = flicker * sum(fp for _, fp in parts.values())
     out["fixed"] = out["lpf"]
+    for k, v in cp_terms.items():       # the pump's three terms (white x, flicker x factors)
+        out["cp_" + k] = (flicker if k == "flicker" else white) * v
     d = dict(d, vco_point=vp)
     return out, d
 
@@ -176,9 +210,10 @@ def source_psds(params, band, f_out, icp_code, f, white=1.0, flicker=1.0):
 def jitter_estimate(params, band, f_out, icp_code, f_lo=F_LO, f_hi=F_HI, points=2000,
                     white=1.0, flicker=1.0, scaled=()):
     """rms jitter (ps) from f_lo to f_hi, total and per source, at one band and f_out (white,
-    flicker: see source_psds). scaled: (white factor, flicker factor) pairs, each giving the
-    total with the device sources' white and flicker parts so scaled in "scaled_ps" (on top of
-    white and flicker; R1's noise unscaled)."""
+    flicker: see source_psds); cp_terms_ps: the pump's share by its terms (white, flicker,
+    peak; their squares add up to by_source_ps["cp"] squared). scaled: (white factor, flicker
+    factor) pairs, each giving the total with the device sources' white and flicker parts so
+    scaled in "scaled_ps" (on top of white and flicker; R1's noise unscaled)."""
     f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
     psd, d = source_psds(params, band, f_out, icp_code, f, white=white, flicker=flicker)
 
@@ -188,6 +223,7 @@ def jitter_estimate(params, band, f_out, icp_code, f_lo=F_LO, f_hi=F_HI, points=
     sc = {(float(a), float(b)): ps(a * psd["white"] + b * psd["flicker"] + psd["fixed"])
           for a, b in scaled}
     return {"jitter_ps": res["total"], "by_source_ps": {k: res[k] for k in SOURCES},
+            "cp_terms_ps": {k: ps(psd["cp_" + k]) for k in CP_TERMS},
             "scaled_ps": sc, "band": band, "f_out_hz": f_out, "icp_code": icp_code,
             "design": d, "vco_point": d["vco_point"], "band_hz": (f_lo, f_hi), "label": LABEL}
 
