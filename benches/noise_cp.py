@@ -19,8 +19,9 @@ each figure says so where it is printed.
       fitted over CP_FIT_BAND (fit_white_flicker_peak): the third term is the balance loop's
       band-pass peak (the idle copy's loop noise reaching the output through pb), the power
       response of a second-order band-pass of centre f0 (f_peak_hz), quality factor Q (q_peak,
-      -3 dB bandwidth f0 / Q) and peak density `peak` (s_i_peak_a2_hz): it rises as f^2 below
-      f0 and falls as 1 / f^2 above it, as the noise of a second-order loop's error point does.
+      -3 dB bandwidth f0 / Q) and peak density `peak` (s_i_peak_a2_hz), |H|^2 of
+      H(s) = (w0 / Q) s / (s^2 + (w0 / Q) s + w0^2), a second-order loop's resonance: it rises
+      as f^2 below f0 and falls as 1 / f^2 above it.
       fit_err: the fit's worst relative error over CP_FIT_BAND (refused above FIT_TOL).
       on_fraction = the up/dn pulse width at zero phase error (benches/blocks.py
       pfd_pulse, a transient of the PFD driving the pump; or pulse_s, that width as the caller
@@ -64,8 +65,8 @@ NOISE_SWEEP = "dec 10 1k 1g"
 FIT_TOL = 0.35               # the fit's worst relative error over its band before it is refused
 # The pump's fit band: from 1 kHz to 3 times past the balance loop's peak (150 to 170 MHz at tt).
 # Above 500 MHz the pump's own white noise falls (at 1 GHz the spectrum is 5.9e-22 A^2/Hz at code
-# 1, 0.375 V, below the 6.3e-22 white level: the output devices' noise divides into their
-# drains' capacitance), which no term models: the three terms fitted to 1 GHz came within 44 %
+# 1, 0.375 V, below the 6.3e-22 white level: a pole of the pump's own, not identified here),
+# which no term models: the three terms fitted to 1 GHz came within 44 %
 # (code 1, 0.375 V) and 33 % (code 0, 0.35 V), held at the low end by that fall (a minimax fit
 # to 1 GHz reaches 22 % only with the white level 21 % below the measured one from 1 kHz to
 # 10 MHz, where the loop passes it). From the band's top to the sweep's end the fit is checked

@@ -21,13 +21,14 @@ benches' .noise runs and the VCO's ISF), and the loop filter's resistor:
        s_i_peak_a2_hz; cp_peak_psd). A file without the three peak keys (written before the
        self-balanced pump, whose pump had no balance loop) is read as a pump without the peak
        term; a file with some of them and not all is refused (model/loop.py check_params).
-       The peak is the balance loop's shaping of its devices' channel noise, hundreds of MHz
-       above the pump's flicker corner: it counts as a white part in the sensitivity below.
-       Like the white and flicker terms it takes the pump's continuous spectrum times the
-       on-fraction, an upper estimate: gating the noise by pulses of width w at fref gives
-       sum_k |c_k|^2 S(f - k fref) with |c_k|^2 about on_fraction^2 for k < 1 / (w fref), which
-       is on_fraction S for a white S but about on_fraction^2 times S and its aliases
-       (fref - f0 lands at 80 to 100 MHz) for the slow flicker and the narrow peak.
+       The peak is the balance loop's shaping of its devices' noise, hundreds of MHz above the
+       pump's flicker corner (about 18 kHz), so mostly of their white noise: it counts as a
+       white part in the sensitivity below. Like the white and flicker terms it takes the
+       pump's continuous spectrum times the on-fraction, an upper estimate: gating the noise by
+       pulses of width w at fref gives sum_k |c_k|^2 S(f - k fref) with |c_k|^2 about
+       on_fraction^2 for k < 1 / (w fref), which is on_fraction S for a white S but about
+       on_fraction^2 times S and its aliases for the slow flicker and the narrow peak (fref - f0
+       lands at 61 to 103 MHz for tt's codes, where the peak's own skirt is 0.3 to 0.9 of its top).
   vco  free-running output phase, S_phi = white / f^2 + flicker / f^3 at f_osc, scaled by
        (f_out / f_osc)^2                                                          (rad^2/Hz)
        The bench measures it at several control voltages of its lock band
