@@ -63,7 +63,7 @@ from benches import spice, blocks  # noqa: E402
 FIT_BAND = (1e3, 1e8)        # Hz, where the reference's PSD is fitted as white + flicker / f
 NOISE_SWEEP = "dec 10 1k 1g"
 FIT_TOL = 0.35               # the fit's worst relative error over its band before it is refused
-# The pump's fit band: from 1 kHz to 3 times past the balance loop's peak (150 to 170 MHz at tt).
+# The pump's fit band: from 1 kHz to 3 times past the balance loop's peak (147 to 189 MHz at tt).
 # Above 500 MHz the pump's own white noise falls (at 1 GHz the spectrum is 5.9e-22 A^2/Hz at code
 # 1, 0.375 V, below the 6.3e-22 white level: a pole of the pump's own, not identified here),
 # which no term models: the three terms fitted to 1 GHz came within 44 %
