@@ -16,10 +16,16 @@ raises spice.SimulationError when it can't measure):
         i_up the current that up = 1 sources into vctrl, i_dn the current that dn = 1 sinks out
         of it (both positive, A). One DC sweep: two pumps, each fed by its own bias cell, one
         with up = 1, one with dn = 1, vctrl forced by a source.
-  pfd_pulse(c, netlist_path, folder) -> s
+  first_edge(c, netlist_path, folder) -> (t0, bias figures)
+        the first reference edge (s) of every transient that reads the PFD and the pump after
+        the supply's ramp: the ramp (SUPPLY_RAMP) plus START_FACTOR times the bias cell's start
+        that the bias_start deck measures in this run (bias_start_ns), rounded up to a whole
+        START_ROUND (start_from_bias); with the bias_start deck's figures.
+  pfd_pulse(c, netlist_path, folder, t0=None) -> s
         the width of the up and dn pulses at zero phase error (their mean, s): one transient of
-        the PFD driving the pump into the loop filter, ref and fb the same edge.
-  early_threshold(c, netlist_path, folder) -> s
+        the PFD driving the pump into the loop filter, ref and fb the same edge, the first edge
+        at t0 (first_edge's; measured by its own bias_start run when None).
+  early_threshold(c, netlist_path, folder, t0=None) -> s
         the fb advance (fb before ref, + = fb early, s) at which `early` flips from 0 to 1: a search
         on the fb timing in which every reference cycle of a run tries one advance (the PFD
         starts each cycle afresh; the advances in a seeded shuffled order), so that each run of
@@ -29,7 +35,7 @@ raises spice.SimulationError when it can't measure):
         read 1, and the search fails when early does not flip or that zone is wider than
         EARLY_MIXED_MAX. The advance is measured at the PFD's pins (mid-supply crossings), not
         at the sources; early is read at the falling ref edge of each cycle, as the logic
-        takes it.
+        takes it. The first edge at t0, as pfd_pulse's.
   hold_level(c, netlist_path, folder) -> V
         vctrl parked by hold = 1 (pump idle, vctrl on the loop filter): a DC operating point.
 
@@ -45,20 +51,32 @@ and fb come from sources through 500 ohm into two src_inv stages, the same on bo
                run folder, which docs/loop_table.py reads
   cp_hold      hold_level (DC) and two transients from 0.15 and 0.55 V on the filter
                -> cp_hold_v, cp_hold_settle_ns
-  pfd_cp_*     the PFD drives the pump (at LOOP_CODE, the loop's code), the pump the loop filter. en is low for
-               the first EN_EDGE reference cycles (bias, sources and replica running, currents
-               steered into the rails) and rises half a period before edge EN_EDGE. The charge
+  pfd_cp_*     the PFD drives the pump (at LOOP_CODE, the loop's code), the pump the loop filter. The
+               supply ramps from 0 and the first reference edge comes at first_edge's t0
+               (pfd_first_edge_ns: the bias cell's start, 13.6 ns at tt, times 1.5 after the ramp,
+               22 ns at tt), so that every measured cycle comes after the bias is up; each run
+               checks it (bias_settled: the bias cell's current into the pump, i(vib), over the
+               quarter period before the first measured window, OFF_CYCLE's, within
+               BIAS_SETTLE_TOL of its mean over the last cycle, or the bench fails). With the
+               first edge at 1 ns (en at 11 ns, before the bias was up) the first pulse read
+               -112.5 % at tt (the note "Blocks bench: the PFD decks before the bias
+               is up"). en is low for
+               the first EN_EDGE reference cycles (bias, sources and balance loop running, currents
+               steered idle through xj) and rises half a period before edge EN_EDGE. The charge
                into the filter in each cycle gives: the charge while off (cp_off_q_fc), the first
                pulse after en against the settled ones (cp_first_pulse_pct: 100 x first/settled
                - 100), the gain against the phase error (pfd_gain_ua) and the lock point (the
                phase error where the settled charge a cycle crosses zero, pfd_lock_ps, fb minus
                ref). The zero-error run gives the pulse widths.
-  pfd_early_*  early_threshold's runs -> early_threshold_ps, early_resolution_ps (the last
-               bracket), and early_minus_lock_ps (the threshold against the lock point, both
-               as fb advances).
+  pfd_early_*  early_threshold's runs (the first edge and the bias check as pfd_cp's, the check
+               before the first measured cycle, EARLY_START's) -> early_threshold_ps,
+               early_resolution_ps (the last bracket), and early_minus_lock_ps (the threshold
+               against the lock point, both as fb advances).
 The transients force a 1 ps step around the edges with breakpoints and take 10 ps between them
 (docs/notes/blocks-time-step.md); pfd_pulse and the early runs take 40 ps between them, and
-pfd_pulse corners every 2 and 4 ps (PULSE_STEPS, EARLY_STEPS; docs/notes/model-bench-cpu.md). CPU: about 2 minutes a corner.
+pfd_pulse corners every 2 and 4 ps (PULSE_STEPS, EARLY_STEPS; docs/notes/model-bench-cpu.md), with
+breakpoints every MAX_STEP over the supply's ramp to START_BP_END and none from there to the first
+edge (the bias cell's start at the run's own step).
 """
 import math
 import pathlib
@@ -81,7 +99,15 @@ LOOP_VCTRL = (0.2, 0.5)        # vctrl where the loop runs (the VCO bench's 0.25
 # stepping and ran on in ngspice's transient op for minutes; with it 3.5 s (tt, 7 points)
 DC_OPTIONS = "rshunt=1e10"
 DC_STEP = 0.0025               # DC sweep step (V); pump_currents interpolates between its points
-T0 = 1e-9                      # the first reference edge
+START_FACTOR = 1.5             # the first reference edge of the pfd_cp and early decks: the supply's
+                               # ramp plus START_FACTOR times the bias cell's start (bias_start_ns,
+                               # the bench's own bias_start deck), rounded up to START_ROUND
+START_ROUND = 1e-9
+BIAS_SETTLE_TOL = 0.01         # the bias current into the pump at the first measured edge within
+                               # this fraction of its level over the run's last cycle
+                               # (bias_settled; bias_start_ns takes 2 %)
+START_BP_END = 2e-9            # the runs at a longer step than MAX_STEP: breakpoints every
+                               # MAX_STEP up to here (the supply's ramp and 1.2 ns after it)
 SUPPLY_RAMP = 0.8e-9           # the supply's ramp from 0 at the start of each transient (the
                                # dynamic flops have no DC operating point: docs/notes/pfd-operating-point.md)
 EDGE = 15e-12                  # source edge (0-100 %) before the 500 ohm and the two src_inv
@@ -214,7 +240,7 @@ def _clock_pwl(edges, tref, vdd_expr="{vdd}"):
 
 
 def _steps(edges_a, edges_b, tref, tstop, start_step=None, fine_step=FINE_STEP,
-           mid_step=MID_STEP):
+           mid_step=MID_STEP, t0=None):
     """A PWL of zero volts whose corners are the breakpoints that force the transient's step
     down to FINE_STEP around each cycle's rising ref and fb edges and to MID_STEP around the
     falling ones: the kit's devices give the step control no charge error to go by, so the
@@ -227,11 +253,14 @@ def _steps(edges_a, edges_b, tref, tstop, start_step=None, fine_step=FINE_STEP,
             pts.update(np.round(np.arange(tf + MID_SPAN[0], tf + MID_SPAN[1], mid_step) /
                                 1e-15).astype(np.int64).tolist())
     if start_step is not None:
-        # the supply's ramp and the start-up before the first edge at START_STEP (a run whose
-        # max_step is longer than MAX_STEP: at 40 ps the start from the supply ramp stopped with
-        # "timestep too small")
-        pts.update(np.round(np.arange(start_step, T0, start_step) / 1e-15).astype(
-            np.int64).tolist())
+        # the supply's ramp at START_STEP (a run whose max_step is longer than MAX_STEP: at 40 ps
+        # the start from the supply ramp stopped with "timestep too small"), up to START_BP_END or
+        # the first edge; the bias cell's start after it takes the run's own step (with the
+        # first edge at 1 ns it ran through the measured cycles at the 40 ps step at every corner)
+        if t0 is None:
+            raise ValueError("a start step needs the first edge t0")
+        pts.update(np.round(np.arange(start_step, min(t0, START_BP_END), start_step) /
+                            1e-15).astype(np.int64).tolist())
     ts = sorted(p for p in pts if 0 < p < tstop / 1e-15)
     return "vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k\n" % " ".join("%.6e 0" % (p * 1e-15) for p in ts)
 
@@ -365,23 +394,26 @@ def hold_settle(c, netlist_path, folder, v0, tstop=6e-6):
 
 # ------------------------------------------------------------------------------ pfd + cp
 def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, netlist_path=None,
-                 steps=None):
+                 steps=None, t0=None):
     """ref and fb through real drivers into pfd -> cp -> loop filter. fb_offsets: fb's edge after
     ref's (s), one a reference cycle; en_rise: the time en's source rises (None: en high);
     steps: (largest step, breakpoint spacing around the rising edges, around the falling ones),
-    STEPS when None."""
+    STEPS when None; t0: the first reference edge (s; first_edge's start). i(vib) is the bias
+    cell's current into the pump's ib (bias_settled reads it)."""
+    if t0 is None or not 0 < t0 < 1e-6:
+        raise ValueError("the first reference edge t0 must be given (first_edge), not %r" % (t0,))
     max_step, fine_step, mid_step = STEPS if steps is None else steps
     tref = 1.0 / c["fref"]
     ncyc = len(fb_offsets)
-    ref_edges = [T0 + k * tref for k in range(ncyc)]
-    fb_edges = [T0 + k * tref + d for k, d in enumerate(fb_offsets)]
-    tstop = T0 + (ncyc - 0.25) * tref
+    ref_edges = [t0 + k * tref for k in range(ncyc)]
+    fb_edges = [t0 + k * tref + d for k, d in enumerate(fb_offsets)]
+    tstop = t0 + (ncyc - 0.25) * tref
     if en_rise is None:
         en = "{vdd}"
     else:
         en = "pwl(0 0 %.6e 0 %.6e {vdd})" % (en_rise, en_rise + 20e-12)
-    vec = "i(vmeas) v(up) v(dn) v(upb) v(dnb) v(early) v(ref) v(fb) v(vctrl)" if save_all else \
-        "v(early) v(ref) v(fb)"
+    vec = "i(vmeas) v(up) v(dn) v(upb) v(dnb) v(early) v(ref) v(fb) v(vctrl) i(vib)" if save_all \
+        else "v(early) v(ref) v(fb) i(vib)"
     return (".option method=trap %s\n"
             "vs vdd 0 pwl(0 0 %.3e {vdd})\n"
             "vref rs0 0 %s\nvfb fs0 0 %s\n"
@@ -392,7 +424,7 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
             "xp vdd 0 ref fb up upb dn dnb early pfd\n"
             "cwu up 0 {cwire}\ncwub upb 0 {cwire}\ncwd dn 0 {cwire}\ncwdb dnb 0 {cwire}\n"
             "%s%s%s"
-            "xb vdd 0 vdd ibcp ibd ibv bias\nxsd ibd 0 ib_sink\nxsv ibv 0 ib_sink\n"
+            "xb vdd 0 vdd ibcpo ibd ibv bias\nvib ibcpo ibcp 0\nxsd ibd 0 ib_sink\nxsv ibv 0 ib_sink\n"
             "xc vdd 0 up upb dn dnb en hold ic0 ic1 bal0 bal1 bal2 bal3 bal4 bal5 ibcp vcp cp\n"
             "vmeas vcp vctrl 0\n%s"
             "xel vdd 0 early pfd_in_load\n%s"
@@ -405,48 +437,105 @@ def _pfd_cp_body(c, name, fb_offsets, en_rise, code=LOOP_CODE, save_all=True, ne
         _filter_lines(netlist_path),
         _steps(ref_edges, fb_edges, tref, tstop,
                None if max_step == MAX_STEP else spice.spice_number(MAX_STEP), fine_step,
-               mid_step), tstop, max_step,
+               mid_step, t0), tstop, max_step,
         name, vec)
 
 
-def _window(c, k):
-    """The charge window of reference cycle k: from a quarter period before its edge on."""
+def _window(c, k, t0):
+    """The charge window of reference cycle k of a run whose first edge is T0: from a quarter
+    period before its edge on."""
     tref = 1.0 / c["fref"]
-    t0 = T0 + k * tref - 0.25 * tref
-    return t0, t0 + tref
+    ta = t0 + k * tref - 0.25 * tref
+    return ta, ta + tref
 
 
-def pfd_cp_run(c, netlist_path, folder, dt, code=LOOP_CODE, steps=None):
-    """One pfd_cp run at fb - ref = dt (s) with en rising before edge EN_EDGE; returns
-    (t, columns dict, charge of each cycle in C). steps: _pfd_cp_body's."""
+def pfd_cp_run(c, netlist_path, folder, dt, t0, code=LOOP_CODE, steps=None):
+    """One pfd_cp run at fb - ref = dt (s), first reference edge t0 (s, first_edge), en rising
+    before edge EN_EDGE; returns (t, columns dict, charge of each cycle in C). steps:
+    _pfd_cp_body's. Raises when the bias current is not settled at the first measured cycle
+    (OFF_CYCLE's window: bias_settled)."""
     tref = 1.0 / c["fref"]
     name = "pfd_cp_%s%d_c%d" % ("m" if dt < 0 else "p", int(round(abs(dt) * 1e12)), code)
-    en_rise = T0 + (EN_EDGE - 0.5) * tref
+    en_rise = t0 + (EN_EDGE - 0.5) * tref
     body = _pfd_cp_body(c, name, [dt] * NCYC, en_rise, code, netlist_path=netlist_path,
-                        steps=steps)
+                        steps=steps, t0=t0)
     _run(c, netlist_path, folder, name, body)
-    a = _load(folder, name + ".txt", 18)
+    a = _load(folder, name + ".txt", 20)
     t = a[:, 0]
     cols = {k: a[:, 2 * j + 1] for j, k in enumerate(
-        ("i", "up", "dn", "upb", "dnb", "early", "ref", "fb", "vctrl"))}
-    if t[-1] < _window(c, NCYC - 1)[1] - 2e-12:
+        ("i", "up", "dn", "upb", "dnb", "early", "ref", "fb", "vctrl", "ib"))}
+    if t[-1] < _window(c, NCYC - 1, t0)[1] - 2e-12:
         raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+    bias_settled(t, cols["ib"], _window(c, OFF_CYCLE, t0)[0], _window(c, NCYC - 1, t0), name)
     q = []
     for k in range(NCYC):
-        t0, t1 = _window(c, k)
-        m = (t >= t0) & (t <= t1)
+        ta, tb = _window(c, k, t0)
+        m = (t >= ta) & (t <= tb)
         q.append(float(np.trapezoid(cols["i"][m], t[m])) if m.sum() > 2 else float("nan"))
     return t, cols, q
 
 
-def _pulses(c, t, cols):
+def bias_settled(t, ib, t_first, final, name="run", tol=BIAS_SETTLE_TOL, span=None):
+    """Check that the bias current IB (A, the bias cell's output into the pump) has settled by
+    the first measured event T_FIRST (s): its mean over SPAN (s, a quarter of the run's last
+    window when None) before T_FIRST within TOL of its mean over the window FINAL = (start, end)
+    (s, the run's last cycle). Returns (level at t_first, final level, |error| as a fraction);
+    raises SimulationError when it is not settled, when either span holds fewer than 3 points,
+    or when a level is not a running bias current (not finite, or not 0.1 uA..1 mA in size)."""
+    t = np.asarray(t, dtype=float)
+    ib = np.asarray(ib, dtype=float)
+    f0, f1 = final
+    if span is None:
+        span = 0.25 * (f1 - f0)
+    if not (t.shape == ib.shape and t.ndim == 1 and span > 0 and f1 > f0 and t_first > span):
+        raise spice.SimulationError("%s: bias check on a garbled trace or spans" % name)
+    before = (t >= t_first - span) & (t <= t_first)
+    last = (t >= f0) & (t <= f1)
+    if before.sum() < 3 or last.sum() < 3:
+        raise spice.SimulationError("%s: bias check: %d and %d points in its spans" % (
+            name, before.sum(), last.sum()))
+    lv = float(np.mean(ib[before]))
+    fin = float(np.mean(ib[last]))
+    if not (math.isfinite(lv) and math.isfinite(fin) and 1e-7 < abs(fin) < 1e-3):
+        raise spice.SimulationError("%s: bias current %r, %r A is not a running bias" % (
+            name, lv, fin))
+    err = abs(lv / fin - 1)
+    if not err <= tol:
+        raise spice.SimulationError(
+            "%s: the bias current is %.2f %% from its final level (%.4g uA) at the first "
+            "measured edge (%.3f ns): not settled (at most %.2f %%)" % (
+                name, err * 100, fin * 1e6, t_first * 1e9, tol * 100))
+    return lv, fin, err
+
+
+def start_from_bias(bias_start_s, ramp=SUPPLY_RAMP, factor=START_FACTOR, step=START_ROUND):
+    """The first reference edge (s) of the decks that measure after the supply's ramp: the ramp
+    plus FACTOR times the bias cell's measured start (BIAS_START_S, bias_start_ns of the
+    bias_start deck), rounded up to a whole STEP. Raises ValueError on a start that is not a
+    finite positive time under 1 us."""
+    b = float(bias_start_s)
+    if not (math.isfinite(b) and 0 < b < 1e-6):
+        raise ValueError("bias start %r s is not a measured start" % (bias_start_s,))
+    return math.ceil((ramp + factor * b) / step - 1e-9) * step
+
+
+def first_edge(c, netlist_path, folder):
+    """(t0, bias figures): the first reference edge (s) of the pfd_cp and early decks, from the
+    bias cell's start that the bias_start deck measures here (start_from_bias), and that deck's
+    figures (bench_bias). Raises Fail or SimulationError when the bias does not start."""
+    res = bench_bias(c, netlist_path, folder)
+    t0 = start_from_bias(res["bias_start_ns"] * 1e-9)
+    return t0, res
+
+
+def _pulses(c, t, cols, t0):
     vdd = c["vdd"]
-    t0 = _window(c, EN_EDGE)[0]
-    t1 = _window(c, NCYC - 1)[1]
+    ta = _window(c, EN_EDGE, t0)[0]
+    tb = _window(c, NCYC - 1, t0)[1]
     w = {}
     for k in ("up", "dn"):
-        w[k] = pulse_widths(t, cols[k], vdd, t0, t1)
-        w[k + "b"] = pulse_widths(t, vdd - cols[k + "b"], vdd, t0, t1)
+        w[k] = pulse_widths(t, cols[k], vdd, ta, tb)
+        w[k + "b"] = pulse_widths(t, vdd - cols[k + "b"], vdd, ta, tb)
     need = NCYC - EN_EDGE - 1
     if min(len(x) for x in w.values()) < need:
         raise spice.SimulationError("up/dn pulses missing at zero phase error: %s" % (
@@ -454,31 +543,38 @@ def _pulses(c, t, cols):
     return w
 
 
-def pfd_pulse(c, netlist_path, folder):
-    """Up/dn pulse width at zero phase error (s): the mean of the up and dn pulses."""
-    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0, steps=PULSE_STEPS)
-    w = _pulses(c, t, cols)
+def pfd_pulse(c, netlist_path, folder, t0=None):
+    """Up/dn pulse width at zero phase error (s): the mean of the up and dn pulses. t0: the
+    first reference edge (first_edge's; measured here when None)."""
+    if t0 is None:
+        t0 = first_edge(c, netlist_path, folder)[0]
+    t, cols, _ = pfd_cp_run(c, netlist_path, folder, 0.0, t0, steps=PULSE_STEPS)
+    w = _pulses(c, t, cols, t0)
     return float(0.5 * (w["up"].mean() + w["dn"].mean()))
 
 
 # ------------------------------------------------------------------------------ early
-def _early_run(c, netlist_path, folder, name, advances):
-    """One run of the PFD (driving the pump and filter) in which cycle EARLY_START + j has fb
-    advance advances[j]; returns [(advance measured at the pins, early read at the falling ref edge)]."""
+def _early_run(c, netlist_path, folder, name, advances, t0):
+    """One run of the PFD (driving the pump and filter), first reference edge t0, in which cycle
+    EARLY_START + j has fb advance advances[j]; returns [(advance measured at the pins, early
+    read at the falling ref edge)]. Raises when the bias is not settled at the first measured
+    cycle (bias_settled)."""
     tref = 1.0 / c["fref"]
     offs = [0.0] * EARLY_START + [-x for x in advances]
     body = _pfd_cp_body(c, name, offs, None, save_all=False, netlist_path=netlist_path,
-                        steps=EARLY_STEPS)
+                        steps=EARLY_STEPS, t0=t0)
     _run(c, netlist_path, folder, name, body)
-    a = _load(folder, name + ".txt", 6)
-    t, early, ref, fb = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
+    a = _load(folder, name + ".txt", 8)
+    t, early, ref, fb, ib = a[:, 0], a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+    ncyc = EARLY_START + len(advances)
+    bias_settled(t, ib, _window(c, EARLY_START, t0)[0], _window(c, ncyc - 1, t0), name)
     vdd = c["vdd"]
     rr = crossings(t, ref, vdd / 2, True)
     fr = crossings(t, fb, vdd / 2, True)
     out = []
     for j, advance in enumerate(advances):
         k = EARLY_START + j
-        tk = T0 + k * tref
+        tk = t0 + k * tref
         r = rr[np.abs(rr - tk) < 0.25 * tref]
         f = fr[np.abs(fr - tk) < 0.25 * tref]
         if len(r) != 1 or len(f) != 1:
@@ -508,15 +604,17 @@ def _bracket(res):
     return hi0, lo1
 
 
-def early_search(c, netlist_path, folder):
-    """The early threshold's search: a list of runs, each a sorted list of (pin advance, early)."""
+def early_search(c, netlist_path, folder, t0):
+    """The early threshold's search (first reference edge t0 of each run): a list of runs, each a
+    sorted list of (pin advance, early)."""
     lo, hi = EARLY_SPAN
     runs = []
     rng = np.random.default_rng(7)          # the order of the advances in a run (fixed seed)
     for r in range(EARLY_RUNS):
         advances = list(np.linspace(lo, hi, EARLY_SCAN))
         order = list(rng.permutation(len(advances)))
-        res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [advances[i] for i in order])
+        res = _early_run(c, netlist_path, folder, "pfd_early_%d" % r, [advances[i] for i in order],
+                         t0)
         res.sort()
         runs.append(res)
         hi0, lo1 = _bracket(res)
@@ -536,9 +634,12 @@ def _threshold(runs):
     return 0.5 * (hi0 + lo1), abs(lo1 - hi0)
 
 
-def early_threshold(c, netlist_path, folder):
-    """fb advance (s, + = fb before ref) at which early flips: see the module's text."""
-    return float(_threshold(early_search(c, netlist_path, folder))[0])
+def early_threshold(c, netlist_path, folder, t0=None):
+    """fb advance (s, + = fb before ref) at which early flips: see the module's text. t0: the
+    first reference edge (first_edge's; measured here when None)."""
+    if t0 is None:
+        t0 = first_edge(c, netlist_path, folder)[0]
+    return float(_threshold(early_search(c, netlist_path, folder, t0))[0])
 
 
 # ------------------------------------------------------------------------------ bias
@@ -578,6 +679,9 @@ wrdata bias_start.txt i(vma) i(vmb) i(vmc)
     res["bias_reon_err_pct"] = abs(cur[0][re_on].mean() / i0 - 1) * 100
     if not 1e-6 < i0 < 1e-4:
         raise Fail("bias: output current %g A is not a running reference" % i0)
+    if res["bias_start_ns"] > 24.0:
+        # the on level is read from 25 ns: a later start leaves no settled level to read
+        raise Fail("bias: no start before 24 ns (%.2f ns)" % res["bias_start_ns"])
     return res
 
 
@@ -654,26 +758,26 @@ def bench_cp(c, netlist_path, folder):
     return res, mean35[LOOP_CODE]
 
 
-def bench_pfd_cp(c, netlist_path, folder, icp_loop):
+def bench_pfd_cp(c, netlist_path, folder, icp_loop, t0):
     res = {}
     q = {}
     for dt_ps in PHASES_PS:
-        t, cols, qk = pfd_cp_run(c, netlist_path, folder, dt_ps * 1e-12)
+        t, cols, qk = pfd_cp_run(c, netlist_path, folder, dt_ps * 1e-12, t0)
         q[dt_ps] = qk
         if dt_ps == 0:
-            w = _pulses(c, t, cols)
+            w = _pulses(c, t, cols, t0)
             res["pfd_up_pulse_ps"] = w["up"].mean() * 1e12
             res["pfd_dn_pulse_ps"] = w["dn"].mean() * 1e12
             res["pfd_min_pulse_ps"] = min(x.min() for x in w.values()) * 1e12
             res["pfd_pulse_ps"] = 0.5 * (w["up"].mean() + w["dn"].mean()) * 1e12
             # each output against its complement: rising of one to the falling of the other
             vdd = c["vdd"]
-            t0, t1 = _window(c, EN_EDGE)[0], _window(c, NCYC - 1)[1]
+            ta, tb = _window(c, EN_EDGE, t0)[0], _window(c, NCYC - 1, t0)[1]
             sk = []
             for x, y in (("up", "upb"), ("dn", "dnb")):
                 rx = crossings(t, cols[x], vdd / 2, True)
                 fy = crossings(t, cols[y], vdd / 2, False)
-                for tx in rx[(rx > t0) & (rx < t1)]:
+                for tx in rx[(rx > ta) & (rx < tb)]:
                     sk.append(np.min(np.abs(fy - tx)))
             res["pfd_skew_ps"] = max(sk) * 1e12
     settled = {p: float(np.mean([q[p][k] for k in SETTLED])) for p in PHASES_PS}
@@ -712,25 +816,28 @@ def main():
     net = c["netlist"]
     out = {}
     fails = []
-    stages = (("bias", lambda: bench_bias(c, net, folder)),)
-    for nm, fn in stages:
-        try:
-            out.update(fn())
-        except (spice.SimulationError, Fail) as e:
-            fails.append("%s: %s" % (nm, e))
+    t0 = None
+    try:
+        t0, r = first_edge(c, net, folder)
+        out.update(r)
+        out["pfd_first_edge_ns"] = t0 * 1e9
+    except (spice.SimulationError, Fail, ValueError) as e:
+        fails.append("bias: %s" % e)
     icp_loop = None
     try:
         r, icp_loop = bench_cp(c, net, folder)
         out.update(r)
     except (spice.SimulationError, Fail) as e:
         fails.append("cp: %s" % e)
-    if icp_loop is not None:
+    if icp_loop is not None and t0 is not None:
         try:
-            out.update(bench_pfd_cp(c, net, folder, icp_loop))
+            out.update(bench_pfd_cp(c, net, folder, icp_loop, t0))
         except (spice.SimulationError, Fail) as e:
             fails.append("pfd_cp: %s" % e)
     try:
-        runs = early_search(c, net, folder)
+        if t0 is None:
+            raise spice.SimulationError("no first edge (the bias cell's start was not measured)")
+        runs = early_search(c, net, folder, t0)
         thr, res_ = _threshold(runs)
         out["early_threshold_ps"] = thr * 1e12
         out["early_resolution_ps"] = res_ * 1e12

@@ -103,6 +103,7 @@ SOURCE = "model, parameters from this corner's schematic block runs"
 
 NEEDED = [("vco", "all_tuning_curves"), ("dtc", "all_code_delays"), ("blocks", "pump_currents"),
           ("blocks", "pfd_pulse"), ("blocks", "early_threshold"), ("blocks", "hold_level"),
+          ("blocks", "first_edge"),
           ("noise_vco", "vco_noise"), ("noise_cp", "cp_noise"), ("noise_cp", "ref_noise"),
           ("noise_dtc", "dtc_noise")]
 OPTIONAL = [("dtc", "bypass_delay"), ("mmd", "clk_to_div"), ("blocks", "hold_settle")]
@@ -135,11 +136,14 @@ def functions():
 def measure(c, fn, net, folder, pool, log):
     """Every block figure the parameter file holds (schematic, this corner, this run)."""
     t0 = time.time()
+    # the PFD's decks start after the bias cell is up, at the first edge bench blocks takes
+    # (blocks.first_edge: from the bias cell's start measured here, one run for both)
+    t_first = fn["first_edge"](c, net, folder)[0]
     fut = {
         "vco": pool.submit(fn["all_tuning_curves"], c, net, folder, VCO_VCTRL_V),
         "dtc": pool.submit(fn["all_code_delays"], c, net, folder, DTC_FCLK_HZ),
-        "pfd": pool.submit(fn["pfd_pulse"], c, net, folder),
-        "early": pool.submit(fn["early_threshold"], c, net, folder),
+        "pfd": pool.submit(fn["pfd_pulse"], c, net, folder, t_first),
+        "early": pool.submit(fn["early_threshold"], c, net, folder, t_first),
         "hold": pool.submit(fn["hold_level"], c, net, folder),
         "ref": pool.submit(fn["ref_noise"], c, net, folder),
         "dtcn": pool.submit(fn["dtc_noise"], c, net, folder),
