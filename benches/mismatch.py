@@ -78,11 +78,43 @@ as the other benches include them):
                reads place, +- LOCK_PAD_S (lock_points), inside the fit's cycles.
                early_minus_lock = threshold - lock (both as fb advances), the offset the sign-LMS
                reads (the blocks bench's early_minus_lock_ps).
+  mm_settle_TAG  each die's settling from the supply's ramp, which sets the early runs' first edge:
+               the die's bias cell and pump idle (up = dn = 0 through lg_drv, en high, the
+               loop's code) into its own filter preset to LOCK_VCTRL_V, as an early run starts,
+               to SETTLE_STOP; the die's settle time is the last time its pb lies further than
+               SETTLE_PB_TOL, or its xj - vctrl further than SETTLE_XJ_TOL, from the DC deck's idle
+               copy at LOCK_VCTRL_V (mm_dc_cK's v(xciTAG.pb), v(xciTAG.xj) - vx); its bias start
+               the last time its bias current lies BIAS_START_TOL from its final level. The first
+               edge of every early run (first_edge_ns) is the latest die's settle time plus
+               SETTLE_PAD, rounded up to a whole ns (settle_start; more than SETTLE_MAX_T0 fails the
+               bench), and each early run checks its die over the SETTLE_PAD before that edge
+               against the same levels and tolerances (settle_check: a die not settled fails the
+               bench). With the first edge at 24 ns (before) pb lay 3.4 to 6.1 mV and xj about
+               10 mV from their levels there and the lock fits' largest residual was 0.066 fC
+               (the note "Mismatch bench: early runs before the pump had settled").
+  mm_trim_bBB  the up current of every die at trim code BB (the up and idle copies at that code,
+               pb and xj of the up copy held at the idle copy's, vctrl at LOCK_VCTRL_V): the mid
+               code, the codes with one bit changed from it (TRIM_PROBES) and the check codes
+               TRIM_CHECKS. From them each die's trim segments' shares (segment_shares) and the up
+               current at any code (trim_ratio), checked at TRIM_CHECKS (within TRIM_MODEL_TOL of
+               the die's measured current, or the bench fails).
+  The calibration (calibrate_die): on each die, the lock point at trim code b moves by
+               (i_up(b) / i_up(32) - 1) i_up(32) w_up / |slope| (the lock fit's slope, the up
+               pulse's width at the lock from its reads), and the calibration's rule (rtl/rudi_bal.sv,
+               model/ctrl.py: step bal by the sign of a window's sum of early - 1/2 until early's
+               mean lies in [1/4, 3/4]) walks from the mid code with early a step of lock -
+               threshold, no noise (cal_walk). Where it turns back it then steps between the two
+               codes either side of the threshold; the figure takes the farther of them. Beyond
+               the trim's reach it ends at 0 or 63 (cal_end). The distance early - lock at that
+               code is printed in ps and in the die's own DTC LSB (its full scale from mm_dtc_TAG
+               / 255): worst_early_lock_cal_lsb (row mm_early_lock_after_cal).
 The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
 rising source edges as FINE_SEGMENTS gives (on one grid from each ref edge), every MID_STEP over
 MID_SPAN after the falling ones, every START_STEP over the supply's ramp (to START_BP_END), MAX_STEP
-between (every START2_STEP from START_BP_END to T0, over the bias cell's start); the first edge
-at T0 = 24 ns, after the bias cell and the pump have settled. On the
+between (every START2_STEP from START_BP_END over the bias cell's start, to the latest die's bias
+start in the settle runs + SETTLE_PAD, start_breakpoints_end_ns; the settle runs take them over
+their whole span). The first edge at first_edge_ns (40 ns at tt), after every die has settled.
+(The figures that follow were taken with the first edge at 24 ns.) On the
 nominal die alone at tt, 2 ps corners from 5 to 100 ps (one start cycle, an 80 ps step) gave an
 early threshold of -0.775 ps and a lock advance of -0.648 ps, against -0.768 and -0.672 with the
 blocks bench's span (-20..120 ps at 1 ps), a 40 ps step and two start cycles, and -0.737 and
@@ -122,6 +154,14 @@ row of the specification reads them):
   (bias_spread_*_seed); bias_spread_pct, the largest |change| of any output; TAG_dtc_full_scale_ps,
   dtc_full_scale_ps (the smallest over the seeds) and its seed, dtc_full_scale_nom_ps (nominal
   die); bias_dtc_cpu_minutes (their ngspice CPU).
+  Settling (settle_figures): first_edge_ns, start_breakpoints_end_ns, TAG_settle_ns,
+  TAG_bias_start_ns, worst_settle_ns and its seed (0: the nominal die), settle_pb_mv and
+  settle_xj_mv (the largest deviations any early run saw before its first edge), TAG_lock_residual_fc
+  and worst_lock_residual_fc (the lock fits' largest residual; LOCK_RESIDUAL_MAX fails).
+  Calibration (cal_figures): TAG_cal_code, TAG_cal_reach_end (1: the rule left the trim's reach),
+  TAG_early_minus_lock_cal_ps and _lsb, TAG_dtc_lsb_ps, TAG_cal_step_ps (the lock's move a code
+  near the mid code), TAG_trim_model_err_pct; worst_early_lock_cal_lsb and its seed,
+  worst_early_lock_cal_ps and its seed, cal_reach_ends (seeds that ended at 0 or 63).
   cpu_minutes (the ngspice CPU of the bench's runs), bench_minutes (wall).
   A note compares the nominal die with the committed parameter file model/params/CORNER.json
   (the model bench's figures; a note only).
@@ -155,13 +195,27 @@ CP_VCTRL_V = tuple(round(0.15 + 0.025 * k, 4) for k in range(17))   # the model 
 LOCK_VCTRL_V = 0.375           # the middle of the loop's vctrl range (benches/vco.py VLO..VHI)
 RANGE_VCTRL_V = (0.2, 0.5)     # the blocks bench's LOOP_VCTRL: the up/down balance judged over it
 LOOP_CODES_DEFAULT = (1,)      # the loop's code when the logic's mirror can't be read
-T0 = 24e-9                     # the first reference edge: the bias cell and the pump settle
-                               # before it (at ff_cold seed 3, whose bias cell gives a fifth of
-                               # the nominal current, still put 0.41, 0.30, 0.13 fC less into the
-                               # filter than its settled line in the cycles at 5, 9 and 13 ns
-                               # with a first edge at 1 ns); idle, the 80 ps step costs little
+# The first reference edge of the early runs is not a constant: settle_start() takes it from the
+# settle deck (mm_settle), the drawn dies idle from the supply's ramp, as the last time any die's
+# pb or xj - vctrl lies further than SETTLE_PB_TOL / SETTLE_XJ_TOL from its level in the DC
+# deck's idle copy, plus SETTLE_PAD, rounded up to SETTLE_ROUND; each early run checks again at
+# its first edge (settle_check) and fails on a die that is not settled there.
+SETTLE_STOP = 52e-9            # the settle decks' end
+SETTLE_PB_TOL = 1.0e-3         # V. At tt with the first edge at 24 ns the dies' charge a cycle
+SETTLE_XJ_TOL = 2.0e-3         # came within 0.02 fC of its settled level from 32 to 36 ns, where
+                               # the settle deck puts pb 1.9 to 0.9 mV and xj - vctrl 3.9 to
+                               # 1.7 mV from their DC levels (tt, every die alike)
+SETTLE_PAD = 2e-9              # the first edge this long after the latest settle time, and the
+                               # span before it that settle_check reads
+SETTLE_ROUND = 1e-9
+SETTLE_MAX_T0 = 50e-9          # a die that needs a later start fails the bench
+BIAS_START_TOL = 0.02          # a die's bias start: the last time its bias current into the
+                               # pump lies this fraction from its level over the settle deck's
+                               # last BIAS_FINAL_SPAN (as the blocks bench's bias_start_ns)
+BIAS_FINAL_SPAN = 4e-9
 START_BP_END = 2e-9            # breakpoints every START_STEP up to here (the supply's ramp)
-START2_STEP = 40e-12           # then every START2_STEP up to T0, over the bias cell's start (10
+START2_STEP = 40e-12           # then every START2_STEP up to START2 (the dies' latest bias start
+                               # in the settle decks + SETTLE_PAD), over the bias cell's start (10
                                # to 17 ns from the supply ramp, circuits/bias.sp): with 80 ps
                                # steps there seed 6's run at ff_cold stopped at 15.95 ns with
                                # "timestep too small" (docs/notes/bias-mismatch.md)
@@ -449,30 +503,38 @@ def _lv(bit):
     return "{vdd}" if bit else "0"
 
 
-def _code_logic(code):
+def _code_logic(code, bal=BAL_MID):
     if not 0 <= int(code) <= 3:
         raise ValueError("pump code %r" % (code,))
+    if not 0 <= int(bal) < 1 << BAL_BITS:
+        raise ValueError("balance trim code %r" % (bal,))
     code = int(code)
     return (_logic("en", "en", "{vdd}") + _logic("hold", "hold", "0") +
             _logic("ic0", "ic0", _lv(code & 1)) + _logic("ic1", "ic1", _lv(code >> 1)) +
-            "".join(_logic("bal%d" % k, "bal%d" % k, _lv((BAL_MID >> k) & 1))
+            "".join(_logic("bal%d" % k, "bal%d" % k, _lv((int(bal) >> k) & 1))
                     for k in range(BAL_BITS)))
 
 
 BAL_PORTS = " ".join("bal%d" % k for k in range(BAL_BITS))
 
 
-def dc_deck(c, netlist_path, cells_path, seeds, code, vctrls=CP_VCTRL_V):
-    name = "mm_dc_c%d" % code
+def dc_deck(c, netlist_path, cells_path, seeds, code, vctrls=CP_VCTRL_V, bal=BAL_MID,
+            sides="udi", name=None):
+    """(name, deck) of the DC sweep of vctrl over VCTRLS: every die's copies SIDES (u: up = 1,
+    d: dn = 1, i: idle; i always), each with its own bias cell, at pump code CODE and trim code
+    BAL (the idle copy at the same trim code: its balance loop sets pb for it)."""
+    name = name or "mm_dc_c%d" % code
     lo, hi = min(vctrls), max(vctrls)
     step = round(vctrls[1] - vctrls[0], 6)
     b = [_head(c, netlist_path, cells_path, name), ".option method=trap %s" % DC_OPTIONS,
-         "vs vdd 0 {vdd}", "vhi hi 0 {vdd}", _code_logic(code)]
+         "vs vdd 0 {vdd}", "vhi hi 0 {vdd}", _code_logic(code, bal)]
     vecs = []
     for tag, _ in dies(seeds):
         # u: up = 1, d: dn = 1, i: idle; u's pmos gate pb is held at the idle pump's (as the
         # blocks bench's balanced_pumps: the balance amplifier sets pb while idle)
         for side, ports in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0"), ("i", "0 hi 0 hi")):
+            if side not in sides + "i":
+                continue
             t = side + tag
             b += ["xb%s vdd 0 vdd ib%s ibd%s ibv%s bias_%s" % (t, t, t, t, tag),
                   "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
@@ -481,22 +543,33 @@ def dc_deck(c, netlist_path, cells_path, seeds, code, vctrls=CP_VCTRL_V):
                   "vm%s o%s vx 0" % (t, t)]
             if side != "i":
                 vecs.append("i(vm%s)" % t)
-        b.append("epb%s xcu%s.pb 0 xci%s.pb 0 1\nexu%s xcu%s.xj 0 xci%s.xj 0 1\n"
-                 "exd%s xcd%s.xj 0 xci%s.xj 0 1" % ((tag,) * 9))
+            else:
+                vecs += ["v(xc%s.pb)" % t, "v(xc%s.xj)" % t]
+        if "u" in sides:
+            b.append("epb%s xcu%s.pb 0 xci%s.pb 0 1\nexu%s xcu%s.xj 0 xci%s.xj 0 1" % (
+                (tag,) * 6))
+        if "d" in sides:
+            b.append("exd%s xcd%s.xj 0 xci%s.xj 0 1" % ((tag,) * 3))
     b += ["vx vx 0 0.35", ".dc vx %.6f %.6f %.6f" % (lo, hi + 1e-6, step),
           ".control", "set wr_singlescale", "set wr_vecnames", "run",
           "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
     return name, "\n".join(b)
 
 
-def pump_currents(c, netlist_path, cells_path, folder, seeds, code, vctrls=CP_VCTRL_V):
-    """{tag: (i_up, i_dn)} in A at each of vctrls, every die, pump code CODE (one DC run)."""
+def pump_currents(c, netlist_path, cells_path, folder, seeds, code, vctrls=CP_VCTRL_V,
+                  levels_at=None):
+    """{tag: (i_up, i_dn)} in A at each of vctrls, every die, pump code CODE (one DC run); with
+    LEVELS_AT (V, a point of vctrls) also {tag: (pb, xj - vctrl)} of the idle copies there
+    (idle_levels), as a pair."""
     name, deck = dc_deck(c, netlist_path, cells_path, seeds, code, vctrls)
     spice.run(folder, name, deck)
     tags = [t for t, _ in dies(seeds)]
     cols = read_table(pathlib.Path(folder) / (name + ".txt"),
                       ["i(vmu%s)" % t for t in tags] + ["i(vmd%s)" % t for t in tags])
-    return currents_from_table(cols, tags, vctrls, name)
+    cur = currents_from_table(cols, tags, vctrls, name)
+    if levels_at is None:
+        return cur
+    return cur, idle_levels(cols, tags, levels_at, name)
 
 
 def currents_from_table(cols, tags, vctrls, name="dc"):
@@ -527,11 +600,15 @@ def _clock_pwl(edges, tref):
     return "pwl(%s)" % " ".join(pts)
 
 
-def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
+def breakpoints(ref_edges, fb_edge_sets, tref, tstop, t0=None, start2_end=None):
     """Times (s) of the breakpoints that set the step: for each (start, end, step) of
     FINE_SEGMENTS, every step from the earliest rising edge of the cycle (ref's or any die's fb)
     + start to the latest + end, on one grid from each ref edge; every MID_STEP over MID_SPAN
-    after the falling edges; every START_STEP up to START_BP_END."""
+    after the falling edges; every START_STEP up to START_BP_END, every START2_STEP from there to
+    START2_END or T0 (the first edge; ref_edges[0] when None), whichever comes first."""
+    if t0 is None:
+        t0 = ref_edges[0]
+    end2 = t0 if start2_end is None else min(t0, start2_end)
     pts = set()
     fs = 1e-15
     for k, tr in enumerate(ref_edges):
@@ -546,15 +623,19 @@ def breakpoints(ref_edges, fb_edge_sets, tref, tstop):
             flo = min([tr] + fbs) + 0.5 * tref + MID_SPAN[0]
             fhi = max([tr] + fbs) + 0.5 * tref + MID_SPAN[1]
             pts.update(int(round(t / fs)) for t in np.arange(flo, fhi, MID_STEP))
-    pts.update(int(round(t / fs)) for t in np.arange(START_STEP, min(T0, START_BP_END),
+    pts.update(int(round(t / fs)) for t in np.arange(START_STEP, min(t0, START_BP_END),
                                                        START_STEP))
-    pts.update(int(round(t / fs)) for t in np.arange(START_BP_END, T0, START2_STEP))
+    pts.update(int(round(t / fs)) for t in np.arange(START_BP_END, end2, START2_STEP))
     return sorted(p * fs for p in pts if 0 < p < tstop / fs)
 
 
-def early_deck(c, netlist_path, cells_path, name, tags, advances, code):
+def early_deck(c, netlist_path, cells_path, name, tags, advances, code, t0, start2_end=None):
     """One early run of the dies TAGS: ADVANCES {tag: [fb advance (s) of each measured cycle]}
-    (the same count for every die); EARLY_START cycles at zero advance before them."""
+    (the same count for every die); EARLY_START cycles at zero advance before them; the first
+    reference edge at T0 (s, settle_start's); START2_END: breakpoints()'s."""
+    if not 0 < t0 < 1e-6:
+        raise ValueError("first edge %r s" % (t0,))
+    T0 = t0
     tref = 1.0 / c["fref"]
     n = {len(advances[t]) for t in tags}
     if len(n) != 1:
@@ -564,7 +645,7 @@ def early_deck(c, netlist_path, cells_path, name, tags, advances, code):
     fb = {t: [T0 + k * tref - (advances[t][k - EARLY_START] if k >= EARLY_START else 0.0)
               for k in range(ncyc)] for t in tags}
     tstop = T0 + (ncyc - 0.25) * tref
-    bp = breakpoints(ref_edges, list(fb.values()), tref, tstop)
+    bp = breakpoints(ref_edges, list(fb.values()), tref, tstop, t0, start2_end)
     b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
          "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP, "vref rs0 0 %s" % _clock_pwl(ref_edges, tref),
          _code_logic(code)]
@@ -592,6 +673,7 @@ def early_deck(c, netlist_path, cells_path, name, tags, advances, code):
               "xel%s vdd 0 early%s pfd_in_load" % (t, t)]
         ics += ["v(vctrl%s)=%g" % (t, LOCK_VCTRL_V), "v(xlpf%s.vc1)=%g" % (t, LOCK_VCTRL_V)]
         vecs += ["i(vm%s)" % t] + ["v(%s%s)" % (x, t) for x in ("early", "ref", "fb", "up", "dn")]
+        vecs += ["v(xc%s.pb)" % t, "v(xc%s.xj)" % t, "v(vctrl%s)" % t]
     b.append("vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k" % " ".join("%.6e 0" % x for x in bp))
     b += [".ic " + " ".join(ics),
           ".tran 0.5p %.6e 0 %s uic" % (tstop, MAX_STEP),
@@ -610,8 +692,12 @@ def crossings(t, v, level, rising):
     return np.array([t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]) for i in idx])
 
 
-def cycle_reads(t, cols, tag, vdd, tref, ncyc, start=EARLY_START):
-    """[(pin advance, early, charge, up width - dn width)] of cycles START..NCYC-1 of one die."""
+def cycle_reads(t, cols, tag, vdd, tref, ncyc, start=EARLY_START, t0=None):
+    """[(pin advance, early, charge, up width - dn width, up width)] of cycles START..NCYC-1 of
+    one die, the run's first reference edge at T0 (s)."""
+    if t0 is None:
+        raise ValueError("cycle_reads needs the run's first edge t0")
+    T0 = t0
     rr = crossings(t, cols["v(ref%s)" % tag], vdd / 2, True)
     fr = crossings(t, cols["v(fb%s)" % tag], vdd / 2, True)
     ur = crossings(t, cols["v(up%s)" % tag], vdd / 2, True)
@@ -647,7 +733,7 @@ def cycle_reads(t, cols, tag, vdd, tref, ncyc, start=EARLY_START):
         if m.sum() < 3:
             raise spice.SimulationError("die %s, cycle %d: no points" % (tag, k))
         q = float(np.trapezoid(i[m], t[m]))
-        out.append((float(r[0] - f[0]), e > 0.5, q, widths[0] - widths[1]))
+        out.append((float(r[0] - f[0]), e > 0.5, q, widths[0] - widths[1], widths[0]))
     return out
 
 
@@ -681,9 +767,19 @@ def lock_advance(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
     than MARGIN from it, within FIT of the crossing, all reads of that side when it is beyond
     them), and its zero is the lock point. At least 2 reads on that side; the charge must fall as
     fb comes earlier."""
-    pts = sorted((r[0], r[2]) for r in reads)
+    return lock_fit(reads, kink, fit, margin)["lock_s"]
+
+
+def lock_fit(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
+    """lock_advance's fit: {"lock_s", "slope_a_per_s" (C a cycle per s of advance, negative; from
+    the two reads either side of the zero when fewer than 2 reads lie on the lock's side),
+    "residual_c" (the largest |charge - line| of the fit's reads; 0 for the two-read case),
+    "w_up_s" (the up pulse's width at the lock, from a line through the fit's reads' up widths, the
+    reads' 5th field; nan when the reads carry none)}."""
+    pts = sorted((r[0], r[2], r[4] if len(r) > 4 else float("nan")) for r in reads)
     a = np.array([p[0] for p in pts])
     q = np.array([p[1] for p in pts])
+    wu = np.array([p[2] for p in pts])
     if len(a) < 3:
         raise spice.SimulationError("%d reads for the lock point" % len(a))
     sgn = np.sign(q)
@@ -699,7 +795,13 @@ def lock_advance(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
     m = side & near
     if m.sum() < 2:
         if math.isfinite(a0) and len(k):
-            return float(a0)
+            j = int(k[0])
+            g2 = (q[j + 1] - q[j]) / (a[j + 1] - a[j])
+            if not g2 < 0:
+                raise spice.SimulationError("the charge does not fall as fb comes earlier")
+            f = (a0 - a[j]) / (a[j + 1] - a[j])
+            return {"lock_s": float(a0), "slope_a_per_s": float(g2), "residual_c": 0.0,
+                    "w_up_s": float(wu[j] + f * (wu[j + 1] - wu[j]))}
         raise spice.SimulationError("the charge a cycle does not cross zero over %.2f..%.2f ps "
                                     "and %d reads lie on the side of the lock" % (
                                         a.min() * 1e12, a.max() * 1e12, m.sum()))
@@ -711,13 +813,25 @@ def lock_advance(reads, kink=0.0, fit=LOCK_FIT_S, margin=LOCK_MARGIN_S):
         raise spice.SimulationError("a cycle's charge lies %.3f fC off the line of the lock fit "
                                     "(at %.2f ps): not a settled pump" % (
                                         off.max() * 1e15, a[m][int(np.argmax(off))] * 1e12))
-    return float(-q0 / g)
+    lock = float(-q0 / g)
+    if np.all(np.isfinite(wu[m])):
+        gw, w0 = np.polyfit(a[m], wu[m], 1)
+        w_up = float(gw * lock + w0)
+    else:
+        w_up = float("nan")
+    return {"lock_s": lock, "slope_a_per_s": float(g), "residual_c": float(off.max()),
+            "w_up_s": w_up}
 
 
-def early_die(c, netlist_path, cells_path, folder, tag, code):
-    """One die's early search (its own runs, mm_early_TAG_R): {"threshold_s", "resolution_s",
-    "lock_s" (advance), "pfd_offset_s", "reads", "runs"}; see the module's text."""
+def early_die(c, netlist_path, cells_path, folder, tag, code, t0, level, start2_end=None):
+    """One die's early search (its own runs, mm_early_TAG_R, first reference edge T0): {"threshold_s",
+    "resolution_s", "lock_s" (advance), "pfd_offset_s", "reads", "runs", "settle"}; LEVEL: the
+    die's (pb, xj - vctrl) of the DC deck's idle copy, against which each run checks the die
+    settled at its first edge (settle_check; "settle": the largest deviations seen, V); see the
+    module's text."""
     tref = 1.0 / c["fref"]
+    T0 = t0
+    dev = [0.0, 0.0]
     reads, fit = [], []
     order = np.random.default_rng(ORDER_SEED)
     runs = 0
@@ -729,14 +843,19 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
         if runs:
             adv += lock_points(fit, equal_width_advance(reads))   # last: inside the lock fit's cycles
         name = "mm_early_%s_%d" % (tag, runs)
-        deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag], {tag: adv}, code)
+        deck, vecs, ncyc = early_deck(c, netlist_path, cells_path, name, [tag], {tag: adv}, code,
+                                      t0, start2_end)
         spice.run(folder, name, deck)
         cols = read_table(pathlib.Path(folder) / (name + ".txt"), vecs)
         t = cols["x"]
         if t[-1] < T0 + (ncyc - 0.25) * tref - 2e-12:
             raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+        d = settle_check(t, cols["v(xc%s.pb)" % tag],
+                         cols["v(xc%s.xj)" % tag] - cols["v(vctrl%s)" % tag], level, T0,
+                         "%s die %s" % (name, tag))
+        dev = [max(dev[0], d[0]), max(dev[1], d[1])]
         runs += 1
-        res = cycle_reads(t, cols, tag, c["vdd"], tref, ncyc)
+        res = cycle_reads(t, cols, tag, c["vdd"], tref, ncyc, t0=T0)
         reads += res
         fit += res[LOCK_FIRST_CYCLE - EARLY_START:]   # the lock fit's cycles (see its constant)
         flipped = bracket(reads)[0] != "none"
@@ -744,7 +863,159 @@ def early_die(c, netlist_path, cells_path, folder, tag, code):
             break
         if runs >= EARLY_MAX_RUNS:
             raise spice.SimulationError("die %s: early did not flip in %d runs" % (tag, runs))
-    return dict(early_figures(reads, fit), reads=reads, runs=runs)
+    return dict(early_figures(reads, fit), reads=reads, runs=runs, settle=dev)
+
+
+# ---------------------------------------------------------------------------------------------
+# the dies' settling from the supply's ramp: the early runs' first edge
+# ---------------------------------------------------------------------------------------------
+
+def settle_time(t, x, level, tol):
+    """The last time (s) at which the trace X lies further than TOL from LEVEL (the time of the
+    first point when it never does). Raises SimulationError when the trace is garbled (not
+    finite, unsorted, shapes that differ, fewer than 3 points) or still out at its last point
+    (it does not settle within the trace)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if (t.ndim != 1 or t.shape != x.shape or len(t) < 3 or not np.all(np.isfinite(t)) or
+            not np.all(np.isfinite(x)) or not np.all(np.diff(t) >= 0) or
+            not (math.isfinite(level) and tol > 0)):
+        raise spice.SimulationError("settle: a garbled trace or level")
+    out = np.abs(x - level) > tol
+    if out[-1]:
+        raise spice.SimulationError("settle: %.3f mV from its level at the trace's end (%.2f ns)"
+                                    % (abs(x[-1] - level) * 1e3, t[-1] * 1e9))
+    idx = np.where(out)[0]
+    return float(t[idx[-1] + 1]) if len(idx) else float(t[0])
+
+
+def die_settle_time(t, pb, xjv, level, pb_tol=SETTLE_PB_TOL, xj_tol=SETTLE_XJ_TOL):
+    """A die's settling (s) from the supply: the later of pb's and (xj - vctrl)'s settle_time
+    against LEVEL = (pb, xj - vctrl) of the DC deck's idle copy."""
+    return max(settle_time(t, pb, level[0], pb_tol), settle_time(t, xjv, level[1], xj_tol))
+
+
+def settle_start(times, pad=SETTLE_PAD, step=SETTLE_ROUND, most=SETTLE_MAX_T0):
+    """The early runs' first reference edge (s) from {tag: settle time (s)}: the latest plus PAD,
+    rounded up to a whole STEP. Raises SimulationError when it would lie beyond MOST, and
+    ValueError when there are no times or one is not finite and positive."""
+    if not times:
+        raise ValueError("no settle times")
+    for k, v in times.items():
+        if not (math.isfinite(v) and v > 0):
+            raise ValueError("%s: settle time %r" % (k, v))
+    t0 = math.ceil((max(times.values()) + pad) / step - 1e-9) * step
+    if t0 > most:
+        k = max(sorted(times), key=lambda x: times[x])
+        raise spice.SimulationError("die %s settles at %.2f ns: a first edge at %.1f ns is "
+                                    "beyond %.1f ns" % (k, times[k] * 1e9, t0 * 1e9, most * 1e9))
+    return t0
+
+
+def settle_check(t, pb, xjv, level, t_first, name="run", pad=SETTLE_PAD,
+                 pb_tol=SETTLE_PB_TOL, xj_tol=SETTLE_XJ_TOL):
+    """(largest |pb - level|, largest |xj - vctrl - level|) in V over the PAD before T_FIRST (the
+    run's first edge); raises SimulationError when either lies beyond its tolerance (a die not
+    settled when its first edge comes) or the span holds fewer than 3 points."""
+    t = np.asarray(t, dtype=float)
+    m = (t >= t_first - pad) & (t <= t_first)
+    if m.sum() < 3:
+        raise spice.SimulationError("%s: %d points before the first edge" % (name, m.sum()))
+    d = (float(np.max(np.abs(np.asarray(pb)[m] - level[0]))),
+         float(np.max(np.abs(np.asarray(xjv)[m] - level[1]))))
+    if not (d[0] <= pb_tol and d[1] <= xj_tol):
+        raise spice.SimulationError(
+            "%s: not settled at the first edge (%.2f ns): pb %.3f mV and xj - vctrl %.3f mV from "
+            "the DC levels (at most %.2f and %.2f mV)" % (name, t_first * 1e9, d[0] * 1e3,
+                                                          d[1] * 1e3, pb_tol * 1e3, xj_tol * 1e3))
+    return d
+
+
+def idle_levels(cols, tags, v, name="dc"):
+    """{tag: (pb, xj - v)} of each die's idle copy in a DC table at the sweep point V."""
+    vs = cols["x"]
+    j = int(np.argmin(np.abs(vs - v)))
+    if abs(vs[j] - v) > 1e-6:
+        raise spice.SimulationError("%s: the sweep has no point at %g V" % (name, v))
+    out = {}
+    for t in tags:
+        for k in ("v(xci%s.pb)" % t, "v(xci%s.xj)" % t):
+            if k not in cols:
+                raise spice.SimulationError("%s: no vector %s" % (name, k))
+        out[t] = (float(cols["v(xci%s.pb)" % t][j]), float(cols["v(xci%s.xj)" % t][j] - vs[j]))
+    return out
+
+
+def settle_deck(c, netlist_path, cells_path, tag, code, tstop=SETTLE_STOP):
+    """(name, deck, vectors): die TAG's bias cell and pump (idle: up = dn = 0 through lg_drv, en
+    high, the loop's code, bal at mid) into its own loop filter preset to LOCK_VCTRL_V, from the
+    supply's ramp as the early decks start (the same ramp and start breakpoints over the whole
+    deck), to TSTOP; i(vib) is the bias cell's current into the pump."""
+    name = "mm_settle_%s" % tag
+    t = tag
+    b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
+         "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP, _code_logic(code),
+         _logic("upi", "upi", "0"), _logic("upbi", "upbi", "{vdd}"),
+         _logic("dni", "dni", "0"), _logic("dnbi", "dnbi", "{vdd}"),
+         "xb%s vdd 0 vdd ibo%s ibd%s ibv%s bias_%s" % (t, t, t, t, t),
+         "vib%s ibo%s ibcp%s 0" % (t, t, t),
+         "xsd%s ibd%s 0 ib_sink" % (t, t), "xsv%s ibv%s 0 ib_sink" % (t, t),
+         "xc%s vdd 0 upi upbi dni dnbi en hold ic0 ic1 %s ibcp%s vctrl%s cp_%s" % (
+             t, BAL_PORTS, t, t, t),
+         "xlpf%s vctrl%s 0 lpf" % (t, t)]
+    vecs = ["v(xc%s.pb)" % t, "v(xc%s.xj)" % t, "v(vctrl%s)" % t, "i(vib%s)" % t]
+    bp = breakpoints([tstop], [], 1.0 / c["fref"], tstop, t0=tstop)
+    b.append("vbp bp 0 pwl(0 0 %s)\nrbp bp 0 1k" % " ".join("%.6e 0" % x for x in bp))
+    b += [".ic v(vctrl%s)=%g v(xlpf%s.vc1)=%g" % (t, LOCK_VCTRL_V, t, LOCK_VCTRL_V),
+          ".tran 0.5p %.6e 0 %s uic" % (tstop, MAX_STEP),
+          ".control", "set wr_singlescale", "set wr_vecnames", "run",
+          "wrdata %s.txt %s" % (name, " ".join(vecs)), ".endc", ".end", ""]
+    return name, "\n".join(b), vecs
+
+
+def die_settle(t, cols, tag, level):
+    """(settle time, bias start) in s of die TAG from its settle deck's table: die_settle_time
+    against LEVEL, and the last time its bias current lies BIAS_START_TOL from its mean over the
+    last BIAS_FINAL_SPAN."""
+    ib = cols["i(vib%s)" % tag]
+    last = t >= t[-1] - BIAS_FINAL_SPAN
+    if last.sum() < 3:
+        raise spice.SimulationError("die %s: %d points in the bias's last span" % (tag,
+                                                                                  last.sum()))
+    fin = float(np.mean(ib[last]))
+    if not 1e-7 < abs(fin) < 1e-3:
+        raise spice.SimulationError("die %s: bias current %r A is not a running bias" % (tag,
+                                                                                        fin))
+    st = die_settle_time(t, cols["v(xc%s.pb)" % tag],
+                         cols["v(xc%s.xj)" % tag] - cols["v(vctrl%s)" % tag], level)
+    return st, settle_time(t, ib, fin, BIAS_START_TOL * abs(fin))
+
+
+def settle_measure(c, netlist_path, cells_path, folder, seeds, code, levels,
+                   workers=EARLY_WORKERS):
+    """({tag: settle time (s)}, {tag: bias start (s)}, first edge (s), START2 end (s)): each die's
+    settle deck (mm_settle_TAG, WORKERS at once), die_settle against LEVELS ({tag: (pb, xj -
+    vctrl)}), the first edge settle_start of the settle times, and the end of the early decks'
+    START2_STEP breakpoints, the latest bias start + SETTLE_PAD."""
+    import concurrent.futures
+
+    def one(tag):
+        name, deck, vecs = settle_deck(c, netlist_path, cells_path, tag, code)
+        spice.run(folder, name, deck)
+        cols = read_table(pathlib.Path(folder) / (name + ".txt"), vecs)
+        t = cols["x"]
+        if t[-1] < SETTLE_STOP - 2e-12:
+            raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+        try:
+            return die_settle(t, cols, tag, levels[tag])
+        except spice.SimulationError as e:
+            raise spice.SimulationError("%s: %s" % (name, e))
+    tags = [t for t, _ in dies(seeds)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        got = dict(zip(tags, pool.map(one, tags)))
+    times = {t: v[0] for t, v in got.items()}
+    starts = {t: v[1] for t, v in got.items()}
+    return times, starts, settle_start(times), max(starts.values()) + SETTLE_PAD
 
 
 def early_figures(reads, fit):
@@ -758,9 +1029,11 @@ def early_figures(reads, fit):
     hi0, lo1 = b
     g, off = _width_line(reads, LOCK_FIT_S)
     balance = float(-off / g)
+    lf = lock_fit(fit, kink=balance)
     return {"threshold_s": 0.5 * (hi0 + lo1), "resolution_s": abs(lo1 - hi0),
-            "lock_s": lock_advance(fit, kink=balance), "pfd_offset_s": off,
-            "balance_s": balance}
+            "lock_s": lf["lock_s"], "pfd_offset_s": off, "balance_s": balance,
+            "lock_slope_a_per_s": lf["slope_a_per_s"], "lock_residual_c": lf["residual_c"],
+            "w_up_s": lf["w_up_s"]}
 
 
 def lock_points(fit, kink, pad=LOCK_PAD_S):
@@ -787,18 +1060,19 @@ def lock_points(fit, kink, pad=LOCK_PAD_S):
     return [float(est - pad), float(est + pad)]
 
 
-def early_measure(c, netlist_path, cells_path, folder, seeds, code, workers=EARLY_WORKERS):
-    """{tag: early_die(...)} of every die, WORKERS dies at a time; each die's dict also holds
-    "python_cpu_s", the Python CPU of its own thread (the runs' parsing and fits), which the
-    caller's thread does not see."""
+def early_measure(c, netlist_path, cells_path, folder, seeds, code, t0, levels,
+                  workers=EARLY_WORKERS, start2_end=None):
+    """{tag: early_die(...)} of every die (first edge T0, the dies' DC levels LEVELS {tag: (pb,
+    xj - vctrl)}), WORKERS dies at a time; each die's dict also holds "python_cpu_s", the Python
+    CPU of its own thread (the runs' parsing and fits), which the caller's thread does not see."""
     import concurrent.futures
     import time
     tags = [t for t, _ in dies(seeds)]
 
     def one(t):
-        t0 = time.thread_time()
-        r = early_die(c, netlist_path, cells_path, folder, t, code)
-        r["python_cpu_s"] = time.thread_time() - t0
+        cpu0 = time.thread_time()
+        r = early_die(c, netlist_path, cells_path, folder, t, code, t0, levels[t], start2_end)
+        r["python_cpu_s"] = time.thread_time() - cpu0
         return r
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         fut = {t: pool.submit(one, t) for t in tags}
@@ -885,20 +1159,33 @@ def measure(c, netlist_path, folder, seeds=SEEDS, codes=None, workers=EARLY_WORK
            "lock_vctrl_v": LOCK_VCTRL_V, "sigma": dict(zip(("per_fin_v", "min_v", "max_v",
                                                              "devices"), sig)),
            "dies": {t: {"seed": s, "i_up_a": {}, "i_dn_a": {}} for t, s in dies(seeds)}}
+    levels = None
     for code in codes:
-        cur = pump_currents(c, netlist_path, cells_path, folder, seeds, code)
+        cur = pump_currents(c, netlist_path, cells_path, folder, seeds, code,
+                            levels_at=LOCK_VCTRL_V if code == codes[0] else None)
+        if code == codes[0]:
+            cur, levels = cur
         for t, (iu, idn) in cur.items():
             res["dies"][t]["i_up_a"][code] = iu
             res["dies"][t]["i_dn_a"][code] = idn
-    early, runs = early_measure(c, netlist_path, cells_path, folder, seeds, codes[0],
-                                workers)
+    settle, starts, t0, end2 = settle_measure(c, netlist_path, cells_path, folder, seeds,
+                                              codes[0], levels, workers)
+    res["settle_s"] = settle
+    res["bias_start_s"] = starts
+    res["first_edge_s"] = t0
+    res["start2_end_s"] = end2
+    res["levels"] = levels
+    early, runs = early_measure(c, netlist_path, cells_path, folder, seeds, codes[0], t0,
+                                levels, workers, end2)
+    res["settle_dev_v"] = {t: e["settle"] for t, e in early.items()}
     res["early_runs"] = runs
     res["early_code"] = codes[0]
     res["early_python_cpu_s"] = sum(e["python_cpu_s"] for e in early.values())
     for t, e in early.items():
         d = res["dies"][t]
         d.update({k: e[k] for k in ("threshold_s", "resolution_s", "lock_s", "pfd_offset_s",
-                                    "balance_s")})
+                                    "balance_s", "lock_slope_a_per_s", "lock_residual_c",
+                                    "w_up_s")})
         d["early_minus_lock_s"] = e["threshold_s"] - e["lock_s"]
     res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
                        for lg in folder.glob("mm_*.log"))
@@ -1037,6 +1324,30 @@ def figures(res):
             ("nom_early_minus_balance_ps", res["dies"]["nom"]["early_minus_balance_s"] * 1e12),
             ("sigma_early_minus_balance_ps", sp["early_minus_balance_s"][0] * 1e12),
             ("worst_early_minus_balance_ps", abs(sp["early_minus_balance_s"][2]) * 1e12)]
+    return out
+
+
+def settle_figures(res):
+    """[(name, value)] of the dies' settling and the lock fits: first_edge_ns (the early runs'
+    first edge, settle_start), TAG_settle_ns (each die's settle time from the supply),
+    worst_settle_ns and its seed (the latest of any die, the nominal one included: "nom" prints
+    as seed 0), settle_pb_mv / settle_xj_mv (the largest |pb - DC level| and |xj - vctrl - DC
+    level| over the PAD before the first edge of any early run of any die), TAG_lock_residual_fc
+    and worst_lock_residual_fc (the largest residual of the lock fits)."""
+    st = res["settle_s"]
+    out = [("first_edge_ns", res["first_edge_s"] * 1e9),
+           ("start_breakpoints_end_ns", res["start2_end_s"] * 1e9)]
+    out += [(t + "_settle_ns", st[t] * 1e9) for t in st]
+    out += [(t + "_bias_start_ns", v * 1e9) for t, v in res["bias_start_s"].items()]
+    k = max(sorted(st), key=lambda x: st[x])
+    out += [("worst_settle_ns", st[k] * 1e9), ("worst_settle_seed", res["dies"][k]["seed"] or 0)]
+    dev = res["settle_dev_v"]
+    out += [("settle_pb_mv", max(v[0] for v in dev.values()) * 1e3),
+            ("settle_xj_mv", max(v[1] for v in dev.values()) * 1e3)]
+    out += [(t + "_lock_residual_fc", d["lock_residual_c"] * 1e15)
+            for t, d in res["dies"].items()]
+    out.append(("worst_lock_residual_fc", max(d["lock_residual_c"]
+                                              for d in res["dies"].values()) * 1e15))
     return out
 
 
@@ -1227,6 +1538,195 @@ def bias_dtc_figures(cur, sp, fs):
     return out
 
 
+# ---------------------------------------------------------------------------------------------
+# the balance trim on each die, and the code the calibration's rule ends on
+# ---------------------------------------------------------------------------------------------
+# The trim's segments (circuits/cp.sp): add segments k = 0..4 (bal_k = 1: idle into vss, so the
+# balance loop, which holds the idle current into xj at the nmos side's, raises every source by
+# 1 / (1 - a_k)), and the subtract segment (bal5 = 0: its up current into vss, a5 of the up
+# current). With a_k each segment's share of the up current at the mid code on the die (its own
+# draws), the up current at code b against the mid code's is
+#   (1 - (1 - b5) a5) / (1 - sum_k<5 b_k a_k)          (trim_ratio)
+# a_k is read from the codes with one bit changed (TRIM_PROBES), and the model is checked at
+# TRIM_CHECKS against the die's own measured current (within TRIM_MODEL_TOL).
+TRIM_PROBES = (33, 34, 36, 40, 48, 0)   # bits 0..4 set, and bit 5 cleared, each alone
+TRIM_CHECKS = (31, 63)                  # every add bit with and without the subtract segment
+TRIM_MODEL_TOL = 0.1                    # %, of the up current, model against measured
+TRIM_WORKERS = 2
+DTC_CODES_FS = 255                      # full scale = DTC_CODES_FS LSBs (codes 0 .. 255)
+
+
+def trim_deck(c, netlist_path, cells_path, seeds, code, bal):
+    """(name, deck): the up and idle copies of every die at trim code BAL, pump code CODE, vctrl
+    LOCK_VCTRL_V (and one DC_STEP above it: a two-point sweep)."""
+    v = (LOCK_VCTRL_V, round(LOCK_VCTRL_V + 0.0025, 6))
+    return dc_deck(c, netlist_path, cells_path, seeds, code, v, bal=bal, sides="u",
+                   name="mm_trim_b%02d" % bal)
+
+
+def trim_measure(c, netlist_path, cells_path, folder, seeds, code, workers=TRIM_WORKERS):
+    """{tag: {bal: i_up (A) at LOCK_VCTRL_V}} for the mid code, TRIM_PROBES and TRIM_CHECKS: one
+    DC run a code (mm_trim_bBB), WORKERS at once."""
+    import concurrent.futures
+    tags = [t for t, _ in dies(seeds)]
+
+    def one(bal):
+        name, deck = trim_deck(c, netlist_path, cells_path, seeds, code, bal)
+        spice.run(folder, name, deck)
+        cols = read_table(pathlib.Path(folder) / (name + ".txt"),
+                          ["i(vmu%s)" % t for t in tags])
+        j = int(np.argmin(np.abs(cols["x"] - LOCK_VCTRL_V)))
+        if abs(cols["x"][j] - LOCK_VCTRL_V) > 1e-6:
+            raise spice.SimulationError("%s: no point at %g V" % (name, LOCK_VCTRL_V))
+        out = {}
+        for t in tags:
+            v = float(cols["i(vmu%s)" % t][j])
+            if not (math.isfinite(v) and v > 0):
+                raise spice.SimulationError("%s: die %s up current %r A" % (name, t, v))
+            out[t] = v
+        return out
+    codes = (BAL_MID,) + TRIM_PROBES + TRIM_CHECKS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        got = dict(zip(codes, pool.map(one, codes)))
+    return {t: {b: got[b][t] for b in codes} for t in tags}
+
+
+def segment_shares(i_up):
+    """{k: a_k} (k = 0..5) of one die from {bal: i_up} at the mid code and TRIM_PROBES: a_k = 1 -
+    i(32) / i(32 + 2^k) for the add segments, a5 = 1 - i(0) / i(32). Raises SimulationError when
+    a code is missing or a share is not in 0..1."""
+    need = (BAL_MID,) + TRIM_PROBES
+    miss = [b for b in need if b not in i_up]
+    if miss:
+        raise spice.SimulationError("trim: no up current at code(s) %s" % miss)
+    for b in need:
+        if not (math.isfinite(i_up[b]) and i_up[b] > 0):
+            raise spice.SimulationError("trim: up current %r A at code %d" % (i_up[b], b))
+    i0 = i_up[BAL_MID]
+    a = {k: 1.0 - i0 / i_up[BAL_MID + (1 << k)] for k in range(5)}
+    a[5] = 1.0 - i_up[0] / i0
+    bad = {k: v for k, v in a.items() if not 0 < v < 1}
+    if bad:
+        raise spice.SimulationError("trim: segment shares %s are not in 0..1 (a code that does "
+                                    "not move the up current its way)" % bad)
+    return a
+
+
+def trim_ratio(a, bal):
+    """i_up(bal) / i_up(mid code) from the segment shares A (segment_shares)."""
+    bal = int(bal)
+    if not 0 <= bal < 1 << BAL_BITS:
+        raise ValueError("balance trim code %r" % (bal,))
+    x = 1.0 - sum(a[k] for k in range(5) if (bal >> k) & 1)
+    u = 1.0 - (0.0 if (bal >> 5) & 1 else a[5])
+    return u / x
+
+
+def check_trim_model(a, i_up, codes=TRIM_CHECKS, tol=TRIM_MODEL_TOL):
+    """{bal: model - measured (% of measured)} at CODES; raises SimulationError beyond TOL."""
+    out = {}
+    for b in codes:
+        if b not in i_up:
+            raise spice.SimulationError("trim: no up current at check code %d" % b)
+        e = (trim_ratio(a, b) * i_up[BAL_MID] / i_up[b] - 1) * 100
+        out[b] = e
+        if not abs(e) <= tol:
+            raise spice.SimulationError("trim: the segment model misses code %d by %+.3f %% "
+                                        "(at most %.2f %%)" % (b, e, tol))
+    return out
+
+
+def lock_at_code(lock_s, slope, w_up, i_up_mid, ratio):
+    """The lock point (s, as an fb advance) at a trim code whose up current is RATIO times the mid
+    code's: the charge a cycle near the lock is slope (a - lock) (SLOPE in C/s, negative), and the
+    trim adds (ratio - 1) i_up_mid w_up to it (the up pulse of width W_UP carries the change), so
+    the zero moves by (ratio - 1) i_up_mid w_up / |slope| (more up current: fb earlier)."""
+    if not (slope < 0 and w_up > 0 and i_up_mid > 0 and math.isfinite(lock_s)):
+        raise spice.SimulationError("lock at code: slope %r, up width %r, up current %r" % (
+            slope, w_up, i_up_mid))
+    return lock_s + (ratio - 1.0) * i_up_mid * w_up / -slope
+
+
+def cal_walk(dist, start=BAL_MID, lo=0, hi=(1 << BAL_BITS) - 1):
+    """The calibration's rule (rtl/rudi_bal.sv, model/ctrl.py _bal) on a die whose lock point sits
+    DIST(bal) (s) from early's threshold (lock - threshold, as fb advances; > 0: fb locks ahead of
+    the threshold, early reads 1). Noiseless: a window's early mean is 1 for dist > 0, 0 for < 0
+    and 1/2 at a tie; the rule steps bal - 1 when the mean is above 1/2, + 1 below, and ends
+    when it lies in [1/4, 3/4] ("done"), when the step would leave lo..hi ("reach": cal_end), or
+    when it turns back ("cycle": from there it steps between the two codes either side of the
+    threshold). Returns {"code": the code it ends on (of a cycle's two, the one farther from the
+    threshold), "codes": the codes it ends between, "end", "path"}."""
+    b = int(start)
+    path = [b]
+    prev_dir = 0
+    while True:
+        d = float(dist(b))
+        if not math.isfinite(d):
+            raise ValueError("distance at code %d is %r" % (b, d))
+        mean = 1.0 if d > 0 else (0.0 if d < 0 else 0.5)
+        if 0.25 <= mean <= 0.75:
+            return {"code": b, "codes": (b,), "end": "done", "path": path}
+        step = -1 if mean > 0.5 else 1
+        if prev_dir and step != prev_dir:
+            pair = (path[-2], b)
+            worst = max(pair, key=lambda x: (abs(dist(x)), x))
+            return {"code": worst, "codes": pair, "end": "cycle", "path": path}
+        if not lo <= b + step <= hi:
+            return {"code": b, "codes": (b,), "end": "reach", "path": path}
+        prev_dir = step
+        b += step
+        path.append(b)
+
+
+def calibrate_die(d, i_up_codes, lsb_s):
+    """One die after the calibration's rule: D the die's figures (threshold_s, lock_s,
+    lock_slope_a_per_s, w_up_s), I_UP_CODES {bal: i_up (A)} from trim_measure, LSB_S the die's
+    DTC LSB (s). Returns {"code", "end", "codes", "shares", "model_err_pct", "early_minus_lock_s"
+    (threshold - lock at that code), "lsb_s", "lsb" (|that| / LSB_S), "step_s" (the lock's move a
+    code near the mid code, mean of 31 -> 32 and 32 -> 33)}."""
+    if not (math.isfinite(lsb_s) and lsb_s > 0):
+        raise spice.SimulationError("DTC LSB %r s" % (lsb_s,))
+    a = segment_shares(i_up_codes)
+    err = check_trim_model(a, i_up_codes)
+    i0 = i_up_codes[BAL_MID]
+
+    def lock(b):
+        return lock_at_code(d["lock_s"], d["lock_slope_a_per_s"], d["w_up_s"], i0,
+                            trim_ratio(a, b))
+
+    def dist(b):
+        return lock(b) - d["threshold_s"]
+    w = cal_walk(dist)
+    eml = d["threshold_s"] - lock(w["code"])
+    return {"code": w["code"], "end": w["end"], "codes": w["codes"], "shares": a,
+            "model_err_pct": err, "early_minus_lock_s": eml, "lsb_s": lsb_s,
+            "lsb": abs(eml) / lsb_s, "step_s": 0.5 * (lock(BAL_MID + 1) - lock(BAL_MID - 1))}
+
+
+def cal_figures(cal):
+    """[(name, value)] from {tag: calibrate_die(...)} ("nom" and seeds): each die's code, early -
+    lock at it (ps and LSB) and the lock's step a code; the worst seed's |early - lock| in LSB
+    (worst_early_lock_cal_lsb, the row mm_early_lock_after_cal), in ps, and its seed."""
+    out = []
+    for t, r in cal.items():
+        out += [(t + "_cal_code", r["code"]), (t + "_cal_reach_end", int(r["end"] == "reach")),
+                (t + "_early_minus_lock_cal_ps", r["early_minus_lock_s"] * 1e12),
+                (t + "_early_minus_lock_cal_lsb", r["lsb"]),
+                (t + "_dtc_lsb_ps", r["lsb_s"] * 1e12),
+                (t + "_cal_step_ps", r["step_s"] * 1e12),
+                (t + "_trim_model_err_pct", max((abs(v) for v in r["model_err_pct"].values()),
+                                                default=0.0))]
+    seeds = {t: r["lsb"] for t, r in cal.items() if t != "nom"}
+    k, v = worst_of(seeds)
+    kps, vps = worst_of({t: cal[t]["early_minus_lock_s"] for t in seeds})
+    out += [("worst_early_lock_cal_lsb", abs(v)), ("worst_early_lock_cal_lsb_seed", int(k[1:])),
+            ("worst_early_lock_cal_ps", abs(vps) * 1e12),
+            ("worst_early_lock_cal_ps_seed", int(kps[1:])),
+            ("cal_reach_ends", sum(int(r["end"] == "reach") for t, r in cal.items()
+                                   if t != "nom"))]
+    return out
+
+
 def main():
     t0 = time.time()
     try:
@@ -1236,11 +1736,21 @@ def main():
         return 2
     try:
         res = measure(c, c["netlist"], c["dir"])
-        figs = figures(res)
+        figs = figures(res) + settle_figures(res)
         cpu0 = res["cpu_s"]
         cur = bias_measure(c, c["netlist"], pathlib.Path(c["dir"]) / "mm_cells.sp", c["dir"])
         fs = dtc_measure(c, c["netlist"], c["dir"])
         figs += bias_dtc_figures(cur, bias_spread(cur), fs)
+        trim = trim_measure(c, c["netlist"], pathlib.Path(c["dir"]) / "mm_cells.sp", c["dir"],
+                            res["seeds"], res["early_code"])
+        cal = {}
+        for t in res["dies"]:
+            try:
+                cal[t] = calibrate_die(res["dies"][t], trim[t], fs[t] / DTC_CODES_FS)
+            except spice.SimulationError as e:
+                raise spice.SimulationError("die %s: %s" % (t, e))
+        res["cal"] = cal
+        figs += cal_figures(cal)
         res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
                            for lg in pathlib.Path(c["dir"]).glob("mm_*.log"))
         figs.append(("bias_dtc_cpu_minutes", (res["cpu_s"] - cpu0) / 60))

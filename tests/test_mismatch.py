@@ -446,14 +446,16 @@ def test_early_measure_same_dies_whatever_the_workers(monkeypatch):
     import time as _time
     from benches import mismatch as mm
 
-    def fake(c, netlist_path, cells_path, folder, tag, code):
+    def fake(c, netlist_path, cells_path, folder, tag, code, t0, level, start2_end=None):
+        assert t0 == 40e-9 and level == (0.5, len(tag) * 1e-3)
         t0 = _time.thread_time()
         while _time.thread_time() - t0 < 0.02:
             pass
         return {"threshold_s": len(tag) * 1e-12, "runs": 2 if tag == "nom" else 3}
     monkeypatch.setattr(mm, "early_die", fake)
-    one, r1 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, workers=1)
-    three, r3 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, workers=3)
+    levels = {t: (0.5, len(t) * 1e-3) for t, _ in mm.dies((1, 2, 3))}
+    one, r1 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, 40e-9, levels, workers=1)
+    three, r3 = mm.early_measure({}, "n", "c", "f", (1, 2, 3), 1, 40e-9, levels, workers=3)
     assert set(one) == set(three) == {t for t, _ in mm.dies((1, 2, 3))}
     assert r1 == r3 == 3
     for t in one:
@@ -584,3 +586,357 @@ def test_dtc_deck_takes_a_die():
     strip = lambda t: [x for x in t.splitlines() if "_s3" not in x and "d.sp" not in x  # noqa
                        and "xbias" not in x and "xdtc " not in x and "xbias.pg" not in x]
     assert strip(own) == strip(die)
+
+
+# ---- the dies' settling and the early runs' first edge (settle_time .. settle_check) ----
+
+def _settle_trace(tau, start=15e-9, a0=10e-3, level=0.55, t_end=52e-9, n=5201):
+    """A level that lies a0 from LEVEL until START and then approaches it with time constant TAU."""
+    t = np.linspace(0, t_end, n)
+    return t, level - a0 * np.exp(-np.clip(t - start, 0, None) / tau)
+
+
+def test_settle_time_known_answer():
+    # 10 mV away, tau 4 ns: within 1 mV from 15 + 4 ln 10 = 24.21 ns on
+    t, x = _settle_trace(4e-9)
+    assert mm.settle_time(t, x, 0.55, 1e-3) * 1e9 == pytest.approx(15 + 4 * math.log(10), abs=0.011)
+    # twice the time constant shows: 15 + 8 ln 10 = 33.42 ns
+    t, x = _settle_trace(8e-9)
+    assert mm.settle_time(t, x, 0.55, 1e-3) * 1e9 == pytest.approx(15 + 8 * math.log(10), abs=0.011)
+    # a trace that is never away settles at its first point
+    assert mm.settle_time(t, np.full_like(t, 0.55), 0.55, 1e-3) == 0.0
+
+
+def test_settle_time_unsettled_and_garbled_fail():
+    t, x = _settle_trace(40e-9)                    # still 4 mV off at 52 ns
+    with pytest.raises(spice.SimulationError, match="end"):
+        mm.settle_time(t, x, 0.55, 1e-3)
+    t, x = _settle_trace(4e-9)
+    bad = x.copy()
+    bad[100] = np.nan
+    for args in ((t, bad, 0.55, 1e-3), (t[:-1], x, 0.55, 1e-3), (t[::-1], x, 0.55, 1e-3),
+                 (t, x, float("nan"), 1e-3), (t, x, 0.55, 0.0), (t[:2], x[:2], 0.55, 1e-3)):
+        with pytest.raises(spice.SimulationError):
+            mm.settle_time(*args)
+
+
+def test_die_settle_time_takes_the_later_of_pb_and_xj():
+    t, pb = _settle_trace(4e-9, level=0.55)               # pb within 1 mV at 24.21 ns
+    _, xj = _settle_trace(6e-9, a0=20e-3, level=0.002)    # xj - vctrl within 2 mV at 28.82 ns
+    want = 15 + 6 * math.log(10)
+    assert mm.die_settle_time(t, pb, xj, (0.55, 0.002), 1e-3, 2e-3) * 1e9 == pytest.approx(
+        want, abs=0.011)
+    # swapped roles: pb slow, xj fast
+    _, pb2 = _settle_trace(6e-9, a0=10e-3, level=0.55)    # 15 + 6 ln 10 as well
+    _, xj2 = _settle_trace(2e-9, a0=20e-3, level=0.002)
+    assert mm.die_settle_time(t, pb2, xj2, (0.55, 0.002), 1e-3, 2e-3) * 1e9 == pytest.approx(
+        want, abs=0.011)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_start_known_answer_both_orders(order):
+    times = dict([("nom", 36.2e-9), ("s1", 37.6e-9), ("s2", 35.0e-9)][::order])
+    # the latest, 37.6 ns, + 2 ns, rounded up to a whole ns: 40 ns (not 38 or 39)
+    assert mm.settle_start(times) == pytest.approx(40e-9, abs=1e-15)
+    assert mm.settle_start(times, pad=0.0) == pytest.approx(38e-9, abs=1e-15)
+    late = dict(times, s2=49.5e-9)
+    with pytest.raises(spice.SimulationError, match="s2"):
+        mm.settle_start(late)                       # 52 ns is beyond SETTLE_MAX_T0
+    for bad in ({}, {"s1": float("nan")}, {"s1": -1e-9}):
+        with pytest.raises(ValueError):
+            mm.settle_start(bad)
+
+
+def test_settle_check_settled_and_unsettled():
+    t, pb = _settle_trace(4e-9, level=0.55)
+    _, xj = _settle_trace(4e-9, a0=20e-3, level=0.002)
+    # at 40 ns: pb exp(-25/4) x 10 mV = 0.019 mV over the 2 ns before it, xj 0.074 mV at 38 ns
+    d = mm.settle_check(t, pb, xj, (0.55, 0.002), 40e-9)
+    assert d[0] * 1e3 == pytest.approx(10 * math.exp(-23 / 4), abs=0.002)
+    assert d[1] * 1e3 == pytest.approx(20 * math.exp(-23 / 4), abs=0.004)
+    # at 24 ns: pb 2.3 mV from its level at 22 ns: not settled
+    with pytest.raises(spice.SimulationError, match="not settled"):
+        mm.settle_check(t, pb, xj, (0.55, 0.002), 24e-9)
+    # a level read wrong by 3 mV (another die's) fails however long the die had
+    with pytest.raises(spice.SimulationError, match="not settled"):
+        mm.settle_check(t, pb, xj, (0.553, 0.002), 50e-9)
+    with pytest.raises(spice.SimulationError):
+        mm.settle_check(t[:3], pb[:3], xj[:3], (0.55, 0.002), 40e-9)   # no points before it
+
+
+def test_idle_levels_known_and_missing():
+    cols = {"x": np.array([0.35, 0.375, 0.4]),
+            "v(xcinom.pb)": np.array([0.5, 0.552, 0.6]),
+            "v(xcinom.xj)": np.array([0.351, 0.3771, 0.401]),
+            "v(xcis1.pb)": np.array([0.5, 0.549, 0.6]),
+            "v(xcis1.xj)": np.array([0.351, 0.3735, 0.401])}
+    lv = mm.idle_levels(cols, ["nom", "s1"], 0.375)
+    assert lv["nom"] == (pytest.approx(0.552, abs=1e-12), pytest.approx(0.0021, abs=1e-12))
+    assert lv["s1"] == (pytest.approx(0.549, abs=1e-12), pytest.approx(-0.0015, abs=1e-12))
+    with pytest.raises(spice.SimulationError):
+        mm.idle_levels(cols, ["nom", "s2"], 0.375)
+    with pytest.raises(spice.SimulationError):
+        mm.idle_levels(cols, ["nom"], 0.38)
+
+
+def test_die_settle_bias_start_and_settle():
+    t, pb = _settle_trace(4e-9, level=0.55)
+    _, xj = _settle_trace(4e-9, a0=20e-3, level=0.002)
+    _, ib = _settle_trace(2e-9, start=5e-9, a0=10e-6, level=10e-6)   # from 0 to 10 uA
+    cols = {"v(xcs1.pb)": pb, "v(xcs1.xj)": xj + 0.375, "v(vctrls1)": np.full_like(t, 0.375),
+            "i(vibs1)": ib}
+    st, bs = mm.die_settle(t, cols, "s1", (0.55, 0.002))
+    # pb within 1 mV at 15 + 4 ln 10, xj within 2 mV at 15 + 4 ln 10; bias within 2 % at
+    # 5 + 2 ln 50
+    assert st * 1e9 == pytest.approx(15 + 4 * math.log(10), abs=0.011)
+    assert bs * 1e9 == pytest.approx(5 + 2 * math.log(50), abs=0.011)
+    cols["i(vibs1)"] = ib * 0
+    with pytest.raises(spice.SimulationError):
+        mm.die_settle(t, cols, "s1", (0.55, 0.002))
+
+
+def test_settle_deck_one_die():
+    c = {"name": "tt", "header": "h.sp", "fref": 250e6, "vdd": 0.7}
+    name, deck, vecs = mm.settle_deck(c, "n.sp", "cells.sp", "s3", 1)
+    assert name == "mm_settle_s3"
+    assert "bias_s3" in deck and "cp_s3" in deck and "bias_s4" not in deck
+    assert vecs == ["v(xcs3.pb)", "v(xcs3.xj)", "v(vctrls3)", "i(vibs3)"]
+    assert ".tran 0.5p %.6e 0 %s uic" % (mm.SETTLE_STOP, mm.MAX_STEP) in deck
+
+
+def test_early_deck_first_edge_and_breakpoints():
+    c = {"name": "tt", "header": "h.sp", "fref": 250e6, "vdd": 0.7}
+    deck, vecs, ncyc = mm.early_deck(c, "n.sp", "cells.sp", "x", ["s1"], {"s1": [0.0, 1e-12]}, 1,
+                                     40e-9, 19e-9)
+    assert "v(xcs1.pb)" in vecs and "v(xcs1.xj)" in vecs and "v(vctrls1)" in vecs
+    assert "4.000000e-08 0 4.001500e-08 {vdd}" in deck         # the first ref edge at 40 ns
+    bp = mm.breakpoints([40e-9], [[40e-9]], 4e-9, 41e-9, 40e-9, 19e-9)
+    start = [x for x in bp if x < 39e-9]
+    # every 10 ps to 2 ns, every 40 ps from 2 ns up to 19 ns, none from there to the edge
+    assert max(start) == pytest.approx(19e-9 - 40e-12, abs=1e-15)
+    assert len(start) == 199 + int(round((19e-9 - 2e-9) / 40e-12))
+    with pytest.raises(ValueError):
+        mm.early_deck(c, "n.sp", "cells.sp", "x", ["s1"], {"s1": [0.0]}, 1, 0.0)
+
+
+def _settle_res():
+    dies = {"nom": {"seed": None, "lock_residual_c": 0.011e-15},
+            "s1": {"seed": 1, "lock_residual_c": 0.032e-15},
+            "s2": {"seed": 2, "lock_residual_c": 0.021e-15}}
+    return {"dies": dies, "settle_s": {"nom": 36.1e-9, "s1": 35.2e-9, "s2": 37.4e-9},
+            "bias_start_s": {"nom": 13.6e-9, "s1": 15.3e-9, "s2": 12.1e-9},
+            "first_edge_s": 40e-9, "start2_end_s": 17.3e-9,
+            "settle_dev_v": {"nom": (0.11e-3, 0.21e-3), "s1": (0.31e-3, 0.12e-3),
+                             "s2": (0.05e-3, 0.41e-3)}}
+
+
+def test_settle_figures_each_name_its_own_quantity():
+    f = dict(mm.settle_figures(_settle_res()))
+    assert f["first_edge_ns"] == pytest.approx(40.0, abs=1e-9)
+    assert f["start_breakpoints_end_ns"] == pytest.approx(17.3, abs=1e-9)
+    assert f["s1_settle_ns"] == pytest.approx(35.2, abs=1e-9)
+    assert f["s2_bias_start_ns"] == pytest.approx(12.1, abs=1e-9)
+    assert f["worst_settle_ns"] == pytest.approx(37.4, abs=1e-9) and f["worst_settle_seed"] == 2
+    assert f["settle_pb_mv"] == pytest.approx(0.31, abs=1e-9)
+    assert f["settle_xj_mv"] == pytest.approx(0.41, abs=1e-9)
+    assert f["s1_lock_residual_fc"] == pytest.approx(0.032, abs=1e-12)
+    assert f["worst_lock_residual_fc"] == pytest.approx(0.032, abs=1e-12)
+    r = _settle_res()
+    r["settle_s"]["nom"] = 39.0e-9                   # the nominal die the latest: seed 0
+    f = dict(mm.settle_figures(r))
+    assert f["worst_settle_ns"] == pytest.approx(39.0, abs=1e-9) and f["worst_settle_seed"] == 0
+
+
+# ---- the trim on each die and the calibration's code (segment_shares .. cal_figures) ----
+
+def _shares(a):
+    """{bal: i_up (uA)} of a die whose trim segments have shares A (k = 0..5) of 50 uA at mid."""
+    out = {}
+    for b in range(64):
+        x = 1 - sum(a[k] for k in range(5) if (b >> k) & 1)
+        u = 1 - (0 if (b >> 5) & 1 else a[5])
+        out[b] = 50e-6 * u / x
+    return out
+
+
+A_NOM = {0: 1 / 231, 1: 2 / 231, 2: 4 / 231, 3: 8 / 231, 4: 16 / 231, 5: 32 / 231}
+A_DRAWN = {0: 1.4 / 231, 1: 1.7 / 231, 2: 4.3 / 231, 3: 7.6 / 231, 4: 16.9 / 231, 5: 31.2 / 231}
+
+
+def test_segment_shares_and_ratio_known():
+    got = mm.segment_shares(_shares(A_DRAWN))
+    for k in range(6):
+        assert got[k] == pytest.approx(A_DRAWN[k], abs=1e-12)
+    # the nominal trim: code 33 one unit up (1 / 230 of it), code 0 32 units down (32 / 231)
+    assert mm.trim_ratio(A_NOM, 33) == pytest.approx(231 / 230, abs=1e-12)
+    assert mm.trim_ratio(A_NOM, 0) == pytest.approx(199 / 231, abs=1e-12)
+    assert mm.trim_ratio(A_NOM, 31) == pytest.approx(199 / 200, abs=1e-12)
+    assert mm.trim_ratio(A_NOM, 63) == pytest.approx(231 / 200, abs=1e-12)
+    assert mm.trim_ratio(A_NOM, 32) == 1.0
+    err = mm.check_trim_model(got, _shares(A_DRAWN))
+    assert set(err) == set(mm.TRIM_CHECKS) and max(abs(v) for v in err.values()) < 1e-9
+
+
+def test_segment_shares_garbled_and_model_miss_fail():
+    i = _shares(A_NOM)
+    del i[36]
+    with pytest.raises(spice.SimulationError):
+        mm.segment_shares(i)
+    i = _shares(A_NOM)
+    i[40] = i[32] * 0.99                            # an add segment that takes current away
+    with pytest.raises(spice.SimulationError):
+        mm.segment_shares(i)
+    i = _shares(A_NOM)
+    i[63] *= 1.002                                  # 0.2 % off the model at code 63
+    with pytest.raises(spice.SimulationError, match="63"):
+        mm.check_trim_model(mm.segment_shares(i), i)
+    with pytest.raises(ValueError):
+        mm.trim_ratio(A_NOM, 64)
+
+
+def test_lock_at_code_known_and_sign():
+    # 1 % more up current, 40 uA up, 35 ps up pulse, 50 uA slope: +0.28 ps (fb earlier)
+    a = mm.lock_at_code(-1.0e-12, -50e-6, 35e-12, 40e-6, 1.01)
+    assert a * 1e12 == pytest.approx(-1.0 + 0.01 * 40 * 35 / 50, abs=1e-9)
+    b = mm.lock_at_code(-1.0e-12, -50e-6, 35e-12, 40e-6, 0.98)
+    assert b * 1e12 == pytest.approx(-1.0 - 0.02 * 40 * 35 / 50, abs=1e-9)
+    for args in ((0.0, 50e-6, 35e-12, 40e-6, 1.0), (0.0, -50e-6, float("nan"), 40e-6, 1.0),
+                 (float("nan"), -50e-6, 35e-12, 40e-6, 1.0)):
+        with pytest.raises(spice.SimulationError):
+            mm.lock_at_code(*args)
+
+
+def test_cal_walk_known_paths():
+    # lock - threshold = 0.2 ps a code from +1.3 ps at the mid code: down to 26 (+0.1) and 25
+    # (-0.1); it turns at 25 and ends between 26 and 25; of the two 26 is the farther (0.1 vs
+    # 0.1: the tie goes to the larger code)
+    w = mm.cal_walk(lambda b: (1.3 + 0.2 * (b - 32)) * 1e-12)
+    assert w["end"] == "cycle" and set(w["codes"]) == {25, 26}
+    assert w["path"] == list(range(32, 24, -1))
+    w = mm.cal_walk(lambda b: (1.25 + 0.2 * (b - 32)) * 1e-12)   # 26: +0.05, 25: -0.15
+    assert w["code"] == 25
+    # the other way: lock below the threshold by 0.9 ps: up to 37 (+0.1) from 36 (-0.1)
+    w = mm.cal_walk(lambda b: (-0.95 + 0.2 * (b - 32)) * 1e-12)  # 36: -0.15, 37: +0.05
+    assert w["end"] == "cycle" and w["codes"] == (36, 37) and w["code"] == 36
+    # beyond the trim's reach: ends at 63 (cal_end) or at 0
+    w = mm.cal_walk(lambda b: (-20.0 + 0.2 * (b - 32)) * 1e-12)
+    assert w["end"] == "reach" and w["code"] == 63
+    w = mm.cal_walk(lambda b: (20.0 + 0.2 * (b - 32)) * 1e-12)
+    assert w["end"] == "reach" and w["code"] == 0
+    # a tie: early's mean 1/2, done where it stands
+    w = mm.cal_walk(lambda b: 0.0 if b == 30 else (b - 30) * 1e-13)
+    assert w["end"] == "done" and w["code"] == 30
+    with pytest.raises(ValueError):
+        mm.cal_walk(lambda b: float("nan"))
+
+
+def _cal_die(thr_ps, lock_ps, slope=-50e-6, w_up=35e-12):
+    return {"threshold_s": thr_ps * 1e-12, "lock_s": lock_ps * 1e-12,
+            "lock_slope_a_per_s": slope, "w_up_s": w_up}
+
+
+def test_calibrate_die_known_answer():
+    # nominal trim: 1 unit of 231 at 33 = 0.4348 %; 50 uA up, 35 ps, slope 50 uA: a code moves the
+    # lock by 35 ps x 50 / 50 x 0.4348 % = 0.152 ps near the mid code
+    i = _shares(A_NOM)
+    r = mm.calibrate_die(_cal_die(-0.4, -2.0), i, 2.0e-12)       # lock 1.6 ps below early
+    lock = lambda b: -2.0e-12 + (mm.trim_ratio(A_NOM, b) - 1) * 50e-6 * 35e-12 / 50e-6  # noqa
+    assert r["end"] == "cycle"
+    b0, b1 = r["codes"]
+    assert (lock(b0) - -0.4e-12) * (lock(b1) - -0.4e-12) < 0       # the two codes straddle it
+    assert r["code"] == max((b0, b1), key=lambda b: abs(lock(b) + 0.4e-12))
+    assert r["early_minus_lock_s"] == pytest.approx(-0.4e-12 - lock(r["code"]), abs=1e-18)
+    assert r["lsb"] == pytest.approx(abs(r["early_minus_lock_s"]) / 2.0e-12, abs=1e-12)
+    assert r["code"] > 32                                          # more up: fb earlier
+    assert r["step_s"] * 1e12 == pytest.approx(0.5 * (lock(33) - lock(31)) * 1e12, abs=1e-9)
+    with pytest.raises(spice.SimulationError):
+        mm.calibrate_die(_cal_die(-0.4, -2.0), i, 0.0)             # no LSB
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cal_figures_both_orders_and_names(order):
+    i = _shares(A_NOM)
+    dies = [("nom", mm.calibrate_die(_cal_die(-0.4, -0.5), i, 2.0e-12)),
+            ("s1", mm.calibrate_die(_cal_die(-0.4, -2.0), i, 2.0e-12)),
+            # beyond the reach: 30 ps below early, the trim's +15.5 % gives 5.4 ps
+            ("s2", mm.calibrate_die(_cal_die(1.0, -29.0), _shares(A_DRAWN), 2.5e-12))]
+    cal = dict(dies[::order])
+    f = dict(mm.cal_figures(cal))
+    assert f["s2_cal_code"] == 63 and f["s2_cal_reach_end"] == 1 and f["s1_cal_reach_end"] == 0
+    s2 = cal["s2"]
+    assert f["s2_early_minus_lock_cal_ps"] == pytest.approx(s2["early_minus_lock_s"] * 1e12,
+                                                            abs=1e-9)
+    assert f["s2_early_minus_lock_cal_lsb"] == pytest.approx(
+        abs(s2["early_minus_lock_s"]) / 2.5e-12, abs=1e-9)
+    assert f["s2_dtc_lsb_ps"] == pytest.approx(2.5, abs=1e-9)
+    assert f["s1_dtc_lsb_ps"] == pytest.approx(2.0, abs=1e-9)
+    assert f["worst_early_lock_cal_lsb"] == pytest.approx(f["s2_early_minus_lock_cal_lsb"], abs=0)
+    assert f["worst_early_lock_cal_lsb_seed"] == 2
+    assert f["worst_early_lock_cal_ps"] == pytest.approx(abs(f["s2_early_minus_lock_cal_ps"]),
+                                                         abs=0)
+    assert f["cal_reach_ends"] == 1
+    assert f["s1_cal_step_ps"] == pytest.approx(cal["s1"]["step_s"] * 1e12, abs=1e-12)
+    assert f["s1_cal_step_ps"] != f["s2_cal_step_ps"]
+    # s1 the worse in ps, s2 in LSB: each worst reads its own figure
+    cal["s1"] = dict(cal["s1"], early_minus_lock_s=-40e-12, lsb=0.5)
+    f = dict(mm.cal_figures(cal))
+    assert f["worst_early_lock_cal_ps_seed"] == 1 and f["worst_early_lock_cal_lsb_seed"] == 2
+
+
+def test_lock_fit_slope_residual_and_up_width():
+    # reads with an up width of 35 ps - a where fb lags (a < 0), 35 ps where it leads
+    r = [x + (35e-12 - min(x[0], 0.0),) for x in _reads(-1.3e-12, i_up=60e-6)]
+    f = mm.lock_fit(r)
+    assert f["lock_s"] * 1e12 == pytest.approx(-1.3, abs=1e-6)
+    assert f["slope_a_per_s"] == pytest.approx(-60e-6, abs=1e-12)
+    assert f["residual_c"] < 1e-21
+    assert f["w_up_s"] * 1e12 == pytest.approx(36.3, abs=1e-6)
+    r2 = [x[:4] for x in r]                         # reads without the up width
+    assert math.isnan(mm.lock_fit(r2)["w_up_s"])
+    assert mm.lock_fit(r2)["lock_s"] == f["lock_s"]
+
+
+def test_figures_each_name_its_own_quantity():
+    """Every figure of figures() against its own known value: the dies of _res carry distinct
+    thresholds (1, 3, -1.5 ps), locks (0.5, -2, 1 ps), PFD offsets (0, 0.2, -0.4 ps) and
+    currents, so a figure that read another's quantity (the threshold's spread printed as the
+    PFD offset's, say) fails here."""
+    res = mm.summarise(_res(1))
+    res.update(sigma={"per_fin_v": 0.02, "min_v": 0.011, "max_v": 0.019, "devices": 145},
+               early_runs=3)
+    f = dict(mm.figures(res))
+    assert f["sigma_per_fin_mv"] == pytest.approx(20.0, abs=1e-9)
+    assert f["sigma_min_mv"] == pytest.approx(11.0, abs=1e-9)
+    assert f["sigma_max_mv"] == pytest.approx(19.0, abs=1e-9)
+    assert f["devices_drawn"] == 145 and f["seeds"] == 2 and f["early_runs"] == 3
+    assert f["lock_vctrl_v"] == 0.375 and f["pump_code"] == 1
+    assert f["s1_i_up_ua"] == pytest.approx(12.0, abs=1e-9)
+    assert f["s1_i_dn_ua"] == pytest.approx(9.0, abs=1e-9)
+    assert f["s2_updn_pct"] == pytest.approx(-20.0, abs=1e-9)
+    assert f["s2_updn_range_pct"] == pytest.approx(-40.0, abs=1e-9)
+    assert f["s1_early_threshold_ps"] == pytest.approx(3.0, abs=1e-9)
+    assert f["s1_lock_ps"] == pytest.approx(2.0, abs=1e-9)          # fb - ref: minus the advance
+    assert f["s2_early_minus_lock_ps"] == pytest.approx(-2.5, abs=1e-9)
+    assert f["s2_pfd_offset_ps"] == pytest.approx(-0.4, abs=1e-9)
+    assert f["s1_early_resolution_ps"] == pytest.approx(0.1, abs=1e-9)
+    assert f["worst_updn_pct"] == pytest.approx(3 / 10.5 * 100, abs=1e-9)
+    assert f["worst_updn_seed"] == 1
+    assert f["worst_updn_range_pct"] == pytest.approx(40.0, abs=1e-9)
+    assert f["worst_icp_change_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert f["worst_early_minus_lock_ps"] == pytest.approx(5.0, abs=1e-9)
+    assert f["worst_early_minus_lock_seed"] == 1
+    assert f["worst_early_shift_ps"] == pytest.approx(4.5, abs=1e-9)
+    assert f["worst_early_shift_seed"] == 1
+    assert f["worst_threshold_shift_ps"] == pytest.approx(2.5, abs=1e-9)
+    assert f["worst_pfd_offset_ps"] == pytest.approx(0.4, abs=1e-9)
+    assert f["sigma_threshold_ps"] == pytest.approx(math.sqrt((2.0 ** 2 + 2.5 ** 2) / 2), abs=1e-9)
+    assert f["worst_threshold_ps"] == pytest.approx(2.5, abs=1e-9)
+    assert f["worst_threshold_seed"] == 2
+    assert f["sigma_pfd_offset_ps"] == pytest.approx(math.sqrt((0.2 ** 2 + 0.4 ** 2) / 2),
+                                                     abs=1e-9)
+    assert f["worst_pfd_offset_shift_ps"] == pytest.approx(0.4, abs=1e-9)
+    assert f["worst_pfd_offset_seed"] == 2
+    assert f["nom_early_minus_balance_ps"] == pytest.approx(1.0, abs=1e-9)
+    assert f["worst_early_minus_balance_ps"] == pytest.approx(2.1, abs=1e-9)
+    assert f["sigma_early_minus_balance_ps"] == pytest.approx(
+        math.sqrt((1.8 ** 2 + 2.1 ** 2) / 2), abs=1e-9)
