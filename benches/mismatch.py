@@ -4,9 +4,9 @@ on matching: the charge pump (circuits/cp.sp), the bias cell that feeds it (circ
 the PFD with its early detector (circuits/pfd.sp). Schematic, one corner a run:
     signoff sim signoff/rudi.toml mismatch --corner tt
 
-What is drawn, on which devices. Every transistor of the cells cp (65), bias (31) and pfd (27 of
+What is drawn, on which devices. Every transistor of the cells cp (94), bias (31) and pfd (27 of
 its own and 2 x 11 in its two pfd_half instances, each instance drawn on its own: 49) carries an
-instance parameter delvtrand (V), 145 devices a die (printed as devices_drawn). The reading is the one the project takes for
+instance parameter delvtrand (V), 174 devices a die (printed as devices_drawn). The reading is the one the project takes for
 the specification's mismatch (the corner's vt_sigma, 20 mV): vt_sigma is the sigma of one fin, and
 an instance of fins = nfin x nf x m (m of the X instances above it included) draws a Gaussian of
 sigma vt_sigma / sqrt(fins) (Pelgrom's area law: the fins' offsets average; a longer gate is not
@@ -15,8 +15,8 @@ value for both polarities (docs/notes/phases-delvtrand.md); the draws' signs are
 draws of seed S come from numpy's default_rng((S, crc32(cell name))), one stream a cell (so that
 a device added to one cell moves no other cell's draws), in the order the devices stand in the
 cell, an X instance's devices at its place (pfd: xu's, xd's, then its own). The same seed gives
-the same die at every corner and in every deck. Drawn: the pump's sources, switches, replica and
-error amplifier, code gates, pon logic, steering gates and hold stack; the bias cell's
+the same die at every corner and in every deck. Drawn: the pump's sources, switches, trim segments,
+balance amplifier, code gates, pon logic, steering gates and hold stack; the bias cell's
 beta-multiplier core and its mirror outputs (mp5 feeds the pump: it scales up and down alike, so
 it moves the pump's current and the loop's gain, not the up/down balance); the PFD's two flops,
 its reset path, the mutual-exclusion element and the latch that make `early`, and mdq. Not drawn:
@@ -1551,7 +1551,11 @@ def bias_dtc_figures(cur, sp, fs):
 # TRIM_CHECKS against the die's own measured current (within TRIM_MODEL_TOL).
 TRIM_PROBES = (33, 34, 36, 40, 48, 0)   # bits 0..4 set, and bit 5 cleared, each alone
 TRIM_CHECKS = (31, 63)                  # every add bit with and without the subtract segment
-TRIM_MODEL_TOL = 0.1                    # %, of the up current, model against measured
+TRIM_MODEL_TOL = 0.5                    # %, of the up current, model against measured: 0.5 % of
+                                        # the up current moves the lock by 0.17 to 0.23 ps (35 to
+                                        # 46 ps up pulses), a tenth of a DTC LSB; an additive
+                                        # reading of the segments misses code 63 by 1.8 %. At tt the
+                                        # dies' misses were 0.099 % at most (code 31, seed 8)
 TRIM_WORKERS = 2
 DTC_CODES_FS = 255                      # full scale = DTC_CODES_FS LSBs (codes 0 .. 255)
 

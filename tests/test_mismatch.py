@@ -775,6 +775,11 @@ def test_segment_shares_and_ratio_known():
     assert mm.trim_ratio(A_NOM, 32) == 1.0
     err = mm.check_trim_model(got, _shares(A_DRAWN))
     assert set(err) == set(mm.TRIM_CHECKS) and max(abs(v) for v in err.values()) < 1e-9
+    # an additive reading of the same segments (the current of each bit added) misses code 63
+    add = dict(_shares(A_NOM))
+    add[63] = 50e-6 * (1 + sum(A_NOM[k] for k in range(5)))
+    with pytest.raises(spice.SimulationError, match="63"):
+        mm.check_trim_model(mm.segment_shares(add), add)
 
 
 def test_segment_shares_garbled_and_model_miss_fail():
@@ -787,7 +792,7 @@ def test_segment_shares_garbled_and_model_miss_fail():
     with pytest.raises(spice.SimulationError):
         mm.segment_shares(i)
     i = _shares(A_NOM)
-    i[63] *= 1.002                                  # 0.2 % off the model at code 63
+    i[63] *= 1.006                                  # 0.6 % off the model at code 63
     with pytest.raises(spice.SimulationError, match="63"):
         mm.check_trim_model(mm.segment_shares(i), i)
     with pytest.raises(ValueError):
