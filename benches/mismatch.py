@@ -1495,11 +1495,12 @@ def keep_draws(text, cell, names):
     return "\n".join(out) + "\n"
 
 
-def dtc_measure(c, netlist_path, folder, seeds=SEEDS, workers=DTC_WORKERS):
+def dtc_measure(c, netlist_path, folder, seeds=SEEDS, workers=DTC_WORKERS, errors=None):
     """Every die's DTC full scale at DTC_FCLK (s): the DTC bench's deck (benches/dtc.py
     run_codes: one warm-up trigger, then codes 0 and 255) with the die's drawn bias cell feeding
     its drawn DTC (mm_dtc_cells.sp: DTC_CELLS, the same draws as the other decks), one run a die
-    (mm_dtc_TAG), WORKERS at once. Returns {tag: full scale}."""
+    (mm_dtc_TAG), WORKERS at once. Returns {tag: full scale}; a die whose run fails raises, or,
+    with ERRORS (a dict), is left out and its error kept there under its tag."""
     import concurrent.futures
     from benches import dtc as dtcb
     text = pathlib.Path(netlist_path).read_text()
@@ -1517,11 +1518,24 @@ def dtc_measure(c, netlist_path, folder, seeds=SEEDS, workers=DTC_WORKERS):
         return full_scale(d)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         fut = {t: pool.submit(one, t) for t, _ in dies(seeds)}
-        return {t: f.result() for t, f in fut.items()}
+        out = {}
+        for t, f in fut.items():
+            try:
+                out[t] = f.result()
+            except spice.SimulationError as e:
+                if errors is None:
+                    raise
+                errors[t] = e
+        return out
 
 
 def bias_dtc_figures(cur, sp, fs):
     """[(name, value)] of the bias outputs (CUR, bias_spread SP) and the DTC full scales FS."""
+    return bias_figures(cur, sp) + dtc_figures(fs)
+
+
+def bias_figures(cur, sp):
+    """bias_dtc_figures' part of the bias outputs."""
     out = []
     for t in cur:
         for o in BIAS_OUTPUTS:
@@ -1530,8 +1544,17 @@ def bias_dtc_figures(cur, sp, fs):
         tag, v = sp["worst"][o]
         out += [("bias_spread_%s_pct" % o, v), ("bias_spread_%s_seed" % o, int(tag[1:]))]
     out.append(("bias_spread_pct", sp["worst_pct"]))
+    return out
+
+
+def dtc_figures(fs, complete=True):
+    """bias_dtc_figures' part of the DTC full scales FS; with COMPLETE False (a die's DTC run
+    failed) each die's figure alone, no worst over a part of the dies."""
+    out = []
     for t, v in fs.items():
         out.append(("%s_dtc_full_scale_ps" % t, v * 1e12))
+    if not complete:
+        return out
     tag, v = worst_full_scale(fs)
     out += [("dtc_full_scale_ps", v * 1e12), ("dtc_full_scale_seed", int(tag[1:])),
             ("dtc_full_scale_nom_ps", fs["nom"] * 1e12)]
@@ -1707,10 +1730,12 @@ def calibrate_die(d, i_up_codes, lsb_s):
             "lsb": abs(eml) / lsb_s, "step_s": 0.5 * (lock(BAL_MID + 1) - lock(BAL_MID - 1))}
 
 
-def cal_figures(cal):
+def cal_figures(cal, complete=True):
     """[(name, value)] from {tag: calibrate_die(...)} ("nom" and seeds): each die's code, early -
     lock at it (ps and LSB) and the lock's step a code; the worst seed's |early - lock| in LSB
-    (worst_early_lock_cal_lsb, the row mm_early_lock_after_cal), in ps, and its seed."""
+    (worst_early_lock_cal_lsb, the row mm_early_lock_after_cal), in ps, and its seed. COMPLETE
+    False (a die without its DTC LSB): each die's figures alone, no worst over a part of the
+    dies."""
     out = []
     for t, r in cal.items():
         out += [(t + "_cal_code", r["code"]), (t + "_cal_reach_end", int(r["end"] == "reach")),
@@ -1720,6 +1745,8 @@ def cal_figures(cal):
                 (t + "_cal_step_ps", r["step_s"] * 1e12),
                 (t + "_trim_model_err_pct", max((abs(v) for v in r["model_err_pct"].values()),
                                                 default=0.0))]
+    if not complete:
+        return out
     seeds = {t: r["lsb"] for t, r in cal.items() if t != "nom"}
     k, v = worst_of(seeds)
     kps, vps = worst_of({t: cal[t]["early_minus_lock_s"] for t in seeds})
@@ -1738,23 +1765,30 @@ def main():
     except spice.SimulationError as e:
         print("error: %s" % e, file=sys.stderr)
         return 2
+    errors = []
     try:
         res = measure(c, c["netlist"], c["dir"])
         figs = figures(res) + settle_figures(res)
         cpu0 = res["cpu_s"]
         cur = bias_measure(c, c["netlist"], pathlib.Path(c["dir"]) / "mm_cells.sp", c["dir"])
-        fs = dtc_measure(c, c["netlist"], c["dir"])
-        figs += bias_dtc_figures(cur, bias_spread(cur), fs)
+        figs += bias_figures(cur, bias_spread(cur))
+        # a die's failed DTC run fails the bench, after the figures it leaves measurable
+        dtc_err = {}
+        fs = dtc_measure(c, c["netlist"], c["dir"], errors=dtc_err)
+        figs += dtc_figures(fs, complete=not dtc_err)
+        errors += ["die %s: %s" % (t, e) for t, e in sorted(dtc_err.items())]
         trim = trim_measure(c, c["netlist"], pathlib.Path(c["dir"]) / "mm_cells.sp", c["dir"],
                             res["seeds"], res["early_code"])
         cal = {}
         for t in res["dies"]:
+            if t not in fs:
+                continue
             try:
                 cal[t] = calibrate_die(res["dies"][t], trim[t], fs[t] / DTC_CODES_FS)
             except spice.SimulationError as e:
                 raise spice.SimulationError("die %s: %s" % (t, e))
         res["cal"] = cal
-        figs += cal_figures(cal)
+        figs += cal_figures(cal, complete=not dtc_err)
         res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
                            for lg in pathlib.Path(c["dir"]).glob("mm_*.log"))
         figs.append(("bias_dtc_cpu_minutes", (res["cpu_s"] - cpu0) / 60))
@@ -1781,7 +1815,9 @@ def main():
     print("bench_minutes = %.3f" % ((time.time() - t0) / 60))
     (pathlib.Path(c["dir"]) / "mismatch.json").write_text(json.dumps(
         {k: v for k, v in res.items() if k != "worst"}, indent=1, default=str) + "\n")
-    return 0
+    for e in errors:
+        print("error: %s" % e, file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

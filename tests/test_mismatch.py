@@ -945,3 +945,33 @@ def test_figures_each_name_its_own_quantity():
     assert f["worst_early_minus_balance_ps"] == pytest.approx(2.1, abs=1e-9)
     assert f["sigma_early_minus_balance_ps"] == pytest.approx(
         math.sqrt((1.8 ** 2 + 2.1 ** 2) / 2), abs=1e-9)
+
+
+def test_dtc_failed_die_kept_apart_and_no_partial_worst(monkeypatch, tmp_path):
+    """A die whose DTC run fails: dtc_measure raises without ERRORS, and with it leaves the die
+    out and keeps its error; the figures then hold each measured die's full scale and no worst
+    over a part of the dies (nor a worst of the calibration)."""
+    from benches import dtc as dtcb
+    text = (ROOT / "circuits" / "bias.sp").read_text() + (ROOT / "circuits" / "dtc.sp").read_text()
+    net = tmp_path / "cells.sp"
+    net.write_text(text)
+
+    def fake(c, netlist_path, folder, name, codes, fclk, cells=None):
+        if name.endswith("s2"):
+            raise spice.SimulationError("%s: out at 7.7e-09 not before the code change" % name)
+        return [300e-12, 300e-12 + (500 + len(name)) * 1e-12]
+    monkeypatch.setattr(dtcb, "run_codes", fake)
+    c = {"vt_sigma": 0.02}
+    with pytest.raises(spice.SimulationError, match="s2"):
+        mm.dtc_measure(c, str(net), tmp_path, seeds=(1, 2, 3), workers=1)
+    err = {}
+    fs = mm.dtc_measure(c, str(net), tmp_path, seeds=(1, 2, 3), workers=2, errors=err)
+    assert set(fs) == {"nom", "s1", "s3"} and set(err) == {"s2"}
+    assert fs["s1"] * 1e12 == pytest.approx(509.0, abs=1e-6)      # mm_dtc_s1: 9 characters
+    f = dict(mm.dtc_figures(fs, complete=False))
+    assert f["s3_dtc_full_scale_ps"] == pytest.approx(509.0, abs=1e-6)
+    assert "dtc_full_scale_ps" not in f and "dtc_full_scale_seed" not in f
+    i = _shares(A_NOM)
+    cal = {t: mm.calibrate_die(_cal_die(-0.4, -2.0), i, fs[t] / 255) for t in fs}
+    f = dict(mm.cal_figures(cal, complete=False))
+    assert "s1_early_minus_lock_cal_lsb" in f and "worst_early_lock_cal_lsb" not in f
