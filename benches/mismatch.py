@@ -220,6 +220,13 @@ START2_STEP = 40e-12           # then every START2_STEP up to START2 (the dies' 
                                # steps there seed 6's run at ff_cold stopped at 15.95 ns with
                                # "timestep too small" (docs/notes/bias-mismatch.md)
 SUPPLY_RAMP = 0.8e-9
+PFD_RESET_T = 1.5e-9           # one edge on ref and every die's fb together after the supply's
+                               # ramp, long before the bias is up: the PFD's flops power up in
+                               # either state (at ff_cold seed 1's held dn high, and its pump
+                               # pulled vctrl from 0.375 to 0.251 V and pb to 0.734 V by its
+                               # first edge at 39 ns); the pair resets them while the pump has no
+                               # current yet. early_die fails a run whose up or dn is high over
+                               # the SETTLE_PAD before the first edge.
 EDGE = 15e-12
 EARLY_START = 1
 EARLY_SCANS = (6, 4)           # advances a die in run 0, and in each later run
@@ -647,15 +654,15 @@ def early_deck(c, netlist_path, cells_path, name, tags, advances, code, t0, star
     tstop = T0 + (ncyc - 0.25) * tref
     bp = breakpoints(ref_edges, list(fb.values()), tref, tstop, t0, start2_end)
     b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
-         "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP, "vref rs0 0 %s" % _clock_pwl(ref_edges, tref),
-         _code_logic(code)]
+         "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP,
+         "vref rs0 0 %s" % _clock_pwl([PFD_RESET_T] + ref_edges, tref), _code_logic(code)]
     ics = []
     vecs = []
     for t in tags:
         b += ["rref%s rs0 rs1%s 500" % (t, t),
               "xdr1%s vdd 0 rs1%s rs2%s src_inv" % (t, t, t),
               "xdr2%s vdd 0 rs2%s ref%s src_inv" % (t, t, t),
-              "vfb%s fs0%s 0 %s" % (t, t, _clock_pwl(fb[t], tref)),
+              "vfb%s fs0%s 0 %s" % (t, t, _clock_pwl([PFD_RESET_T] + fb[t], tref)),
               "rfb%s fs0%s fs1%s 500" % (t, t, t),
               "xdf1%s vdd 0 fs1%s fs2%s src_inv" % (t, t, t),
               "xdf2%s vdd 0 fs2%s fb%s src_inv" % (t, t, t),
@@ -850,6 +857,8 @@ def early_die(c, netlist_path, cells_path, folder, tag, code, t0, level, start2_
         t = cols["x"]
         if t[-1] < T0 + (ncyc - 0.25) * tref - 2e-12:
             raise spice.SimulationError("%s: ended at %g s" % (name, t[-1]))
+        pfd_idle_check(t, cols["v(up%s)" % tag], cols["v(dn%s)" % tag], c["vdd"], T0,
+                       "%s die %s" % (name, tag))
         d = settle_check(t, cols["v(xc%s.pb)" % tag],
                          cols["v(xc%s.xj)" % tag] - cols["v(vctrl%s)" % tag], level, T0,
                          "%s die %s" % (name, tag))
@@ -929,6 +938,21 @@ def settle_check(t, pb, xjv, level, t_first, name="run", pad=SETTLE_PAD,
             "the DC levels (at most %.2f and %.2f mV)" % (name, t_first * 1e9, d[0] * 1e3,
                                                           d[1] * 1e3, pb_tol * 1e3, xj_tol * 1e3))
     return d
+
+
+def pfd_idle_check(t, up, dn, vdd, t_first, name="run", pad=SETTLE_PAD):
+    """Raise SimulationError when the PFD's up or dn lies above vdd / 2 anywhere over the PAD
+    before T_FIRST (a PFD that holds a pulse from its power-up pumps its filter before the first
+    edge), or the span holds fewer than 3 points."""
+    t = np.asarray(t, dtype=float)
+    m = (t >= t_first - pad) & (t <= t_first - 5e-12)
+    if m.sum() < 3:
+        raise spice.SimulationError("%s: %d points before the first edge" % (name, m.sum()))
+    hi = {k: float(np.max(np.asarray(v)[m])) for k, v in (("up", up), ("dn", dn))}
+    bad = {k: v for k, v in hi.items() if not v < 0.5 * vdd}
+    if bad:
+        raise spice.SimulationError("%s: the PFD's %s high before the first edge (%s V)" % (
+            name, " and ".join(sorted(bad)), ", ".join("%.3f" % v for _, v in sorted(bad.items()))))
 
 
 def idle_levels(cols, tags, v, name="dc"):

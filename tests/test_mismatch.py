@@ -975,3 +975,28 @@ def test_dtc_failed_die_kept_apart_and_no_partial_worst(monkeypatch, tmp_path):
     cal = {t: mm.calibrate_die(_cal_die(-0.4, -2.0), i, fs[t] / 255) for t in fs}
     f = dict(mm.cal_figures(cal, complete=False))
     assert "s1_early_minus_lock_cal_lsb" in f and "worst_early_lock_cal_lsb" not in f
+
+
+def test_pfd_idle_check():
+    t = np.linspace(0, 40e-9, 4001)
+    low = np.full_like(t, 0.001)
+    mm.pfd_idle_check(t, low, low, 0.7, 40e-9)
+    dn = np.where(t > 20e-9, 0.69, 0.001)              # dn held high from its power-up
+    with pytest.raises(spice.SimulationError, match="dn high"):
+        mm.pfd_idle_check(t, low, dn, 0.7, 40e-9)
+    with pytest.raises(spice.SimulationError, match="up high"):
+        mm.pfd_idle_check(t, dn, low, 0.7, 40e-9)
+    mm.pfd_idle_check(t, low, dn, 0.7, 19e-9)          # high only after the span read
+    with pytest.raises(spice.SimulationError):
+        mm.pfd_idle_check(t[:2], low[:2], low[:2], 0.7, 40e-9)
+
+
+def test_early_deck_resets_the_pfd_before_the_bias():
+    c = {"name": "tt", "header": "h.sp", "fref": 250e6, "vdd": 0.7}
+    deck, _, _ = mm.early_deck(c, "n.sp", "cells.sp", "x", ["s1"], {"s1": [0.0]}, 1, 40e-9)
+    ref = [ln for ln in deck.splitlines() if ln.startswith("vref ")][0]
+    fb = [ln for ln in deck.splitlines() if ln.startswith("vfbs1 ")][0]
+    # one edge at 1.5 ns on ref and fb alike, then the cycles from the first edge at 40 ns
+    for ln in (ref, fb):
+        assert "1.500000e-09 0 1.515000e-09 {vdd}" in ln
+        assert "4.000000e-08 0 4.001500e-08 {vdd}" in ln
