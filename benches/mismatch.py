@@ -46,7 +46,10 @@ as the other benches include them):
   mm_early_TAG_R  the early threshold and the lock point: each die's PFD (ref and fb from sources
                through 500 ohm into two src_inv stages, the same on both inputs) drives its pump
                (the loop's code, its own bias cell) into its own loop filter (vctrl preset to
-               LOCK_VCTRL_V, the middle of the loop's range), `early` loaded by pfd_in_load. After
+               LOCK_VCTRL_V, the middle of the loop's range), `early` loaded by pfd_in_load. One
+               edge on ref and fb together at PFD_RESET_T (1.5 ns, before the bias is up) resets
+               the PFD's power-up state (pfd_idle_check fails a run whose up or dn is high before
+               the first edge). After
                EARLY_START cycle(s) at zero advance each cycle gives fb one advance (fb before
                ref); each die has its own fb source, so that each narrows on its own threshold.
                A die's reads of all runs are pooled. Run 0 tries EARLY_SCANS[0] advances evenly

@@ -16,6 +16,7 @@ Run by signoff as a command bench (every block in `cell`):
      blocks.pfd_pulse            up/dn pulse width at zero phase error
      blocks.early_threshold      how far fb comes before ref where the early sampler flips
      blocks.hold_level           the vctrl that hold parks
+     blocks.first_edge           the first edge of the PFD's decks, after the bias cell's start
      noise_vco.vco_noise         free-running phase noise (ISF and .noise) in the lock band at
                                  the lock point and at the two ends of the loop's vctrl range
                                  (vco_noise_points: 0.25 and 0.50 V, where the jitter row's
