@@ -47,7 +47,7 @@ as the other benches include them):
                through 500 ohm into two src_inv stages, the same on both inputs) drives its pump
                (the loop's code, its own bias cell) into its own loop filter (vctrl preset to
                LOCK_VCTRL_V, the middle of the loop's range), `early` loaded by pfd_in_load. One
-               edge on ref and fb together at PFD_RESET_T (1.5 ns, before the bias is up) resets
+               pulse on ref and fb together (PFD_RESET_T, 1.0 to 1.5 ns, before the bias is up) resets
                the PFD's power-up state (pfd_idle_check fails a run whose up or dn is high before
                the first edge). After
                EARLY_START cycle(s) at zero advance each cycle gives fb one advance (fb before
@@ -223,13 +223,16 @@ START2_STEP = 40e-12           # then every START2_STEP up to START2 (the dies' 
                                # steps there seed 6's run at ff_cold stopped at 15.95 ns with
                                # "timestep too small" (docs/notes/bias-mismatch.md)
 SUPPLY_RAMP = 0.8e-9
-PFD_RESET_T = 1.5e-9           # one edge on ref and every die's fb together after the supply's
+PFD_RESET_T = (1.0e-9, 1.5e-9)  # one pulse (rise, fall) on ref and every die's fb together after the supply's
                                # ramp, long before the bias is up: the PFD's flops power up in
                                # either state (at ff_cold seed 1's held dn high, and its pump
                                # pulled vctrl from 0.375 to 0.251 V and pb to 0.734 V by its
                                # first edge at 39 ns); the pair resets them while the pump has no
                                # current yet. early_die fails a run whose up or dn is high over
-                               # the SETTLE_PAD before the first edge.
+                               # the SETTLE_PAD before the first edge. Both edges inside the
+                               # START_STEP breakpoints, with FINE_SEGMENTS' and MID_STEP's after
+                               # them (a fall at 3.5 ns on the 40 ps grid stopped the nominal die
+                               # at ss_hot and ff_cold with "timestep too small").
 EDGE = 15e-12
 EARLY_START = 1
 EARLY_SCANS = (6, 4)           # advances a die in run 0, and in each later run
@@ -601,8 +604,15 @@ def currents_from_table(cols, tags, vctrls, name="dc"):
     return out
 
 
-def _clock_pwl(edges, tref):
+def _clock_pwl(edges, tref, reset=None):
+    """A PWL square wave rising at each of EDGES (s) and falling half a period later, after one
+    pulse RESET = (rise, fall) (s) before them when given."""
     pts = ["0 0"]
+    if reset is not None:
+        r, f = reset
+        if not (0 < r < f and (not edges or f + EDGE < edges[0])):
+            raise ValueError("reset pulse %r before edges from %r" % (reset, edges[:1]))
+        pts.append("%.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" % (r, r + EDGE, f, f + EDGE))
     for t in edges:
         pts.append("%.6e 0 %.6e {vdd}" % (t, t + EDGE))
         tf = t + 0.5 * tref
@@ -656,16 +666,23 @@ def early_deck(c, netlist_path, cells_path, name, tags, advances, code, t0, star
               for k in range(ncyc)] for t in tags}
     tstop = T0 + (ncyc - 0.25) * tref
     bp = breakpoints(ref_edges, list(fb.values()), tref, tstop, t0, start2_end)
+    fs = 1e-15
+    r, f = PFD_RESET_T
+    extra = {int(round(r / fs + n * st / fs)) for a, e, st in FINE_SEGMENTS
+             for n in range(int(round(a / st)), int(round(e / st)) + 1)}
+    extra |= {int(round((f + x) / fs)) for x in np.arange(MID_SPAN[0], MID_SPAN[1], MID_STEP)}
+    bp = sorted({int(round(x / fs)) for x in bp} | {p for p in extra if 0 < p < tstop / fs})
+    bp = [p * fs for p in bp]
     b = [_head(c, netlist_path, cells_path, name), ".option method=trap",
          "vs vdd 0 pwl(0 0 %.3e {vdd})" % SUPPLY_RAMP,
-         "vref rs0 0 %s" % _clock_pwl([PFD_RESET_T] + ref_edges, tref), _code_logic(code)]
+         "vref rs0 0 %s" % _clock_pwl(ref_edges, tref, PFD_RESET_T), _code_logic(code)]
     ics = []
     vecs = []
     for t in tags:
         b += ["rref%s rs0 rs1%s 500" % (t, t),
               "xdr1%s vdd 0 rs1%s rs2%s src_inv" % (t, t, t),
               "xdr2%s vdd 0 rs2%s ref%s src_inv" % (t, t, t),
-              "vfb%s fs0%s 0 %s" % (t, t, _clock_pwl([PFD_RESET_T] + fb[t], tref)),
+              "vfb%s fs0%s 0 %s" % (t, t, _clock_pwl(fb[t], tref, PFD_RESET_T)),
               "rfb%s fs0%s fs1%s 500" % (t, t, t),
               "xdf1%s vdd 0 fs1%s fs2%s src_inv" % (t, t, t),
               "xdf2%s vdd 0 fs2%s fb%s src_inv" % (t, t, t),

@@ -996,7 +996,14 @@ def test_early_deck_resets_the_pfd_before_the_bias():
     deck, _, _ = mm.early_deck(c, "n.sp", "cells.sp", "x", ["s1"], {"s1": [0.0]}, 1, 40e-9)
     ref = [ln for ln in deck.splitlines() if ln.startswith("vref ")][0]
     fb = [ln for ln in deck.splitlines() if ln.startswith("vfbs1 ")][0]
-    # one edge at 1.5 ns on ref and fb alike, then the cycles from the first edge at 40 ns
+    # one pulse from 1.0 to 1.5 ns on ref and fb alike, then the cycles from the first edge at
+    # 40 ns
     for ln in (ref, fb):
-        assert "1.500000e-09 0 1.515000e-09 {vdd}" in ln
-        assert "4.000000e-08 0 4.001500e-08 {vdd}" in ln
+        assert "pwl(0 0 1.000000e-09 0 1.015000e-09 {vdd} 1.500000e-09 {vdd} 1.515000e-09 0 " \
+            "4.000000e-08 0 4.001500e-08 {vdd}" in ln
+    # the breakpoints follow both of its edges: 2 ps after the rise, 4 ps after the fall
+    bp = [ln for ln in deck.splitlines() if ln.startswith("vbp ")][0]
+    for t in (1.006e-9, 1.058e-9, 1.504e-9, 1.556e-9):
+        assert "%.6e 0" % t in bp
+    with pytest.raises(ValueError):
+        mm._clock_pwl([1.2e-9], 4e-9, (1.0e-9, 1.5e-9))      # a reset pulse after an edge

@@ -25,10 +25,14 @@ the PFD's power-up state, and the PFD (circuits/pfd.sp) was not changed.
 
 ## Fix (benches/mismatch.py)
 
-One edge on ref and every die's fb together at 1.5 ns (PFD_RESET_T: after the supply's ramp,
-long before the bias cell is up, so that the pulses carry no charge) resets every PFD, and each
+One pulse on ref and every die's fb together from 1.0 to 1.5 ns (PFD_RESET_T: after the supply's
+ramp, long before the bias cell is up, so that the PFD's pulses carry no charge), with the
+breakpoints of a measured cycle after both of its edges, resets every PFD, and each
 early run fails when its up or dn is above vdd / 2 over the 2 ns before its first edge
-(pfd_idle_check). The settle runs hold up and dn low through lg_drv as before.
+(pfd_idle_check). The settle runs hold up and dn low through lg_drv as before. A first try, an
+edge at 1.5 ns falling half a period later on the 40 ps start grid, stopped the nominal die's
+first early run at ss_hot and ff_cold with "timestep too small" (at 3.53 ns, node xen.mid as
+ngspice names it; commit 56c1bda).
 
 ## Runs
 
