@@ -14,7 +14,9 @@ die's drawn bias cell, with the die's draws on the DTC's input mirror (mid1, mid
 Seed 1's code-255 edge comes after the deck's code change. A copy of that deck with its stop moved
 from 7.675 to 9.0 ns (a study run of the bench's own deck file, not committed; ss_hot):
 code 0 432.2 ps, code 255 1 164.4 ps after the retiming clk edge, out at 7.6767 ns against the
-code change at 7.675 ns (full scale 732.2 ps). The nominal die in the bench's own run: 402.5 and
+code change at 7.675 ns (full scale 732.2 ps); seed 8 (the same study on the run of commit
+9299781, where both seeds' DTC runs failed: the run of b56f806 stopped at the first failed die)
+442.4 and 1 198.9 ps, out at 7.711 ns (full scale 756.6 ps). The nominal die in the bench's own run: 402.5 and
 1 063.8 ps (out 0.1 ns before the code change; full scale 661.3 ps). Seed 1's bias output to the
 DTC is 9.709 uA (nominal 9.610 uA, mm_bias_dc), so the slower ramp is the DTC's own input
 mirror's draw (the mirror of 2 and 10 fins, a linearised sigma of about 11 % of the ramp current,
