@@ -219,10 +219,13 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
           "cw_div div vss {cwire}", "cw_out out vss {cwire}", "cw_ib ib_dtc vss {cwire}",
           # the dc operating point at t = 0: the ramp in reset (latch reset, ramp node at vdd,
           # out high) and the flop's dynamic node qb high (div low), which floats while clk is
-          # low and is set by .ic for the operating point only
+          # low and is set by .ic for the operating point only; the latch node sb too: the
+          # operating point takes gmin stepping, which left the nodesets and found the latch's
+          # balance point (s about 0.43 V, t at the comparator's trip, the DTC's mirror out of
+          # saturation) at every corner (docs/notes/dtc-input-mirror.md)
           ".nodeset v(xdtc.sb)=%g v(xdtc.s)=0 v(xdtc.t)=%g v(xdtc.ob)=0 v(out)=%g v(xdtc.q)=0"
           " v(xdtc.cmp)=0" % (vdd, vdd, vdd),
-          ".ic v(xdtc.qb)=%g" % vdd]
+          ".ic v(xdtc.qb)=%g v(xdtc.sb)=%g" % (vdd, vdd)]
     if cells is not None:
         # a drawn die's operating point (bench mismatch): the bias cell's core near its level
         # (at ss_hot one die's gmin and source stepping both failed without it)

@@ -115,7 +115,7 @@ row of the specification reads them):
   output into ib_sink; mm_dtc_TAG, one run a die of the DTC bench's deck (benches/dtc.py
   run_codes: one warm-up trigger, then codes 0 and 255 at 4.0 GHz, clk and div through their
   source impedances, the code through lg_drv1), its ib from the die's bias cell, with the die's
-  draws on the bias cell and on the DTC's input mirror mid1, mid2, mim1, mim2 (DTC_DRAWN; the
+  draws on the bias cell and on the DTC's input mirror mid1..mid12, mim1..mim12 (DTC_DRAWN; the
   same draws as a whole-cell draw gives them; mm_dtc_cells.sp). Printed: TAG_bias_cp_ua,
   TAG_bias_dtc_ua, TAG_bias_vco_ua; bias_spread_cp_pct, bias_spread_dtc_pct, bias_spread_vco_pct
   (the largest |change| from the nominal die's over the seeds, its sign kept) and their seeds
@@ -1057,7 +1057,8 @@ def nominal_check(res, params):
 # ---------------------------------------------------------------------------------------------
 BIAS_OUTPUTS = ("cp", "dtc", "vco")   # the bias cell's ports ib_cp, ib_dtc, ib_vco
 DTC_CELLS = ("bias", "dtc")           # the DTC's runs: the bias cell as above, and of the DTC
-DTC_DRAWN = ("mid1", "mid2", "mim1", "mim2")   # its input mirror, whose ratio sets the ramp
+DTC_DRAWN = (tuple("mid%d" % k for k in range(1, 13))     # its input mirror (two stacks of
+              + tuple("mim%d" % k for k in range(1, 13)))   # 12 gates), whose ratio sets the ramp
                                       # current (the other devices' draws move the offset, not the
                                       # full scale; with every DTC device drawn, seed 1's operating
                                       # point did not converge at ss_hot)

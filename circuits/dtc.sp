@@ -1,4 +1,4 @@
-* dtc: retiming flop and 8-bit constant-slope digital-to-time converter (66 devices).
+* dtc: retiming flop and 8-bit constant-slope digital-to-time converter (89 devices).
 *
 * The technique is the constant-slope charging DTC of "A High-Linearity Digital-to-Time Converter
 * Technique: Constant-Slope Charging" (Sections II and III): one current ramps one capacitor node,
@@ -16,17 +16,22 @@
 *                                      +- msetb(pk) ------ sb --> [inv] --> s   (s = 1: ramp runs)
 *
 *   vdd --mpr(s)--+ t (ramp node, Ctot ~ 105 fF)     t --[inv]-- cmp --[nor(cmp,sb)]-- ob --[inv]-- out
-*                 +-- cr (66 fF)
+*                 +-- cr (63.45 fF)
 *                 +-- cb_k (2^k Cu) -- b_k     b_k: vdd in reset when c_k = 0 or en = 0 (from rail
 *                 |                            rp: mp0, mbp_k, mbe_k), vss in reset when c_k = 1 and
 *                mic (gate s: switch and        en = 1 (mbn_k, mbg), vss while the ramp runs (mbs_k;
-*                 |   cascode)                  mpn takes the rail rp to vss)
-*                 m -- mim (5 x 10 uA mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
+*                 |   cascode)     vdd          mpn takes the rail rp to vss)
+*                 |                 |
+*                 +------ m ------ mdm (gate sd = not s: the mirror's current in reset)
+*                         |
+*                        mim (5 x 10 uA mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
+*                        (mid and mim: stacks of twelve l=20n gates, 12 and 60 fins)
 *
 * Sequence: div rises; the next clk rising edge makes qb fall and q rise; while pk (qb delayed by
 * rpk/cpk) is still high, mseta/msetb pull sb low against the weak mrst: a one-shot, so a div held
 * high for several clk periods starts one ramp only. sb low makes s high: mic conducts the mirror
-* current out of t, mpr and the plate rail mp0 turn off, mpn pulls the rail to vss, and every plate
+* current out of t (and sd low turns mdm off: the current steers from vdd to t), mpr and the
+* plate rail mp0 turn off, mpn pulls the rail to vss, and every plate
 * that was at vdd is pulled to vss (mbs_k), stepping t down by the code's share. t ramps down at
 * I/Ctot; the comparator inverter trips, cmp rises, ob falls and `out` rises. ob low turns mrst on:
 * sb returns high, s falls, the ramp resets (mpr pulls t to vdd, the plates take the code present
@@ -37,7 +42,7 @@
 * so delay = offset + k*vdd*Cu/I: the step per code rests on Cu, vdd and I only, not on Ctot or on
 * the nonlinear parasitic capacitance of t (the charge is counted, whatever the node's C(V)), so
 * cwire and doubled wire loads move the offset, not the slope. Full scale = 255*vdd*Cu/I. The code
-* range of t runs from vdd (code 255) down to about 0.64*vdd (code 0), where the cascoded current
+* range of t runs from vdd (code 255) down to about 0.62*vdd (code 0), where the cascoded current
 * is still constant (the constant-slope part of the ramp); below it only the comparator's window
 * remains (trip near 0.32 V at tt), so the ramp before the code range is as short as the
 * comparator allows: it is all noise and no delay range (the "dead ramp").
@@ -69,23 +74,58 @@
 *             enough for the 4+4-fin stack to beat mrst (1 fin a gate, two gates in series:
 *             tables section 5c "tt pmos_rvt l=40n/stack" Ion 15.5 uA/fin) and flip the latch, short against the 250 ps clk period at 4.0 GHz, where the dtc
 *             bench runs at every corner (docs/notes/dtc-latch-set.md).
-*   msp/msn   12/8 fins: s drives about 80 fins of gates (mic, mpr, mp0, mpn, mbs_k).
-*   mid       diode, nmos_rvt 2 fins, two l=20n gates in series (mid1 over mid2): 5 uA/fin, tables
-*             section 5a "tt nmos_rvt l=40n/stack id=5u vds=0.35": vgs 0.468 V, gm/Id 9.7, gm/gds
-*             46.7 (the single l=40n device of the first cut: 0.441 V, 12.3, 41.7).
+*   msp/msn   12/8 fins: s drives about 86 fins of gates (mic, mpr, mp0, mpn, mbs_k, msdp/msdn).
+*   The input mirror (mid, mim) is sized for mismatch (docs/notes/dtc-input-mirror.md). Under the
+*             project's per-fin reading (delvtrand sigma vt_sigma / sqrt(fins) an instance) the
+*             mirror of 2 and 10 fins in two-gate stacks moved the ramp current with a linearised
+*             sigma of 11.1 / 8.4 / 12.8 % (tt / ss_hot / ff_cold; characterise/dtc_mirror.py),
+*             and with the bias cell's own 2.7 / 2.1 / 3.1 % the 8 seeds of bench mismatch would
+*             take ff_cold's full scale 10.6 % under its nominal (seed 6; a linear estimate from
+*             the same script's sensitivities and the bench's draws), near 367 ps. At one W/L,
+*             more fins and more gates in series keep the inversion level, and so gm/Id, while the
+*             independent offsets average (in a stack the drain-side device weighs most: mid1 0.22
+*             %/mV against mid12 0.05 %/mV at ff_cold, so twelve gates average like about eight):
+*             at W/L = 1 (fins = gates) eight gates gave 3.0 / 3.5 % (tt / ff_cold), twelve 2.1 /
+*             1.6 / 2.4 % (tt / ss_hot / ff_cold); 8, 12 and 16 fins a gate at eight gates all
+*             gave 2.9 to 3.0 % at tt (more fins a gate only lower the inversion level: gm/Id
+*             10.1, 12.4, 14.2). Fewer fins a gate (8 fins, 12 gates) matched as well but raised the
+*             diode's vgs to 0.49 V at ff_cold (0.46 at W/L = 1), less headroom for the bias cell's
+*             output stack.
+*   mid       diode, nmos_rvt 12 fins, twelve l=20n gates in series (mid1 on the drain side over
+*             mid12; inner nodes xmid1..xmid11): 10 uA, the W/L of the two-gate 2-fin diode before,
+*             so the same vgs: 0.468 / 0.489 / 0.456 V at tt / ss_hot / ff_cold (0.465 / 0.487 /
+*             0.452 before), gm/Id 10.0 / 7.7 / 11.5 (characterise/dtc_mirror.py).
 *   rf, cf    250 kOhm ({rscale}), 2 pF ({cscale}): a 0.32 MHz low-pass on the mirror's gate, as the
 *             VCO filters its own mirror. Unfiltered, the mirror copied the bias cell's white noise
 *             five times into the ramp (2.1e-11 A/rtHz at tt, 9.6 ps rms an edge over the old
 *             0.7..1.2 ns ramp); filtered, the ramp's white floor is the mirror's own, 2.6e-12 A/rtHz.
 *             Below the corner the resistor's noise reaches the ramp (kT/C on cf: 45 uV rms); with
 *             500 kOhm and 1 pF the ramp's 10 kHz..100 MHz low-frequency term was 1.4 times larger.
-*   mim       10 fins, two l=20n gates in series (mim1 over mim2) like mid, same rows: 5 x ib =
-*             50 uA; the longer gate for output resistance. 20 fins (with a 4-fin mid) raised the ramp's low-frequency noise 1.8 times (noise bench, tt, development
-*             run: more gm on the same filter noise).
+*   mim       60 fins, twelve l=20n gates in series (mim1 at m over mim12; inner nodes xmim1..
+*             xmim11) like mid: 5 x ib; the ramp current is 48.8 / 46.9 / 54.1 uA at tt / ss_hot /
+*             ff_cold (ratio 4.96 / 4.88 / 4.97 to the bias cell's output; the two-gate mirror
+*             4.84 / 4.72 / 4.89), gm/Id 10.1 / 7.8 / 11.5, the two-gate mirror's 9.7 / 7.3 / 11.3,
+*             so the same gm on the filter's noise (a 20-fin two-gate mim with a 4-fin mid raised
+*             the ramp's low-frequency noise 1.8 times: noise bench, tt, development run, more gm
+*             on the same filter noise). Op Cgg of the stack 35 fF at tt, against cf's 2 pF.
+*   mdm       nmos_rvt 10 fins (as mic), vdd to m, gate sd: in reset the mirror's current flows
+*             through it, so the mirror never leaves saturation and m stays near its ramp level.
+*             Without it m fell to vss in every reset and the stack's gate charge moved with the
+*             share of time the ramp ran: the filter node, which only rf resets (0.5 us), then
+*             drifted over a run from the dc operating point. Mirror, rf and cf fed by the bias
+*             cell, mic's gate pulsed 1 ns every 2.75 ns (ff_cold, a study deck): the ramp current
+*             over 128 ramps moved by -0.44 % without mdm, +0.014 % with it (the two-gate 2/10 mirror
+*             -0.015 %; the weak-inversion 256/1088 mirror of docs/notes/bias-mismatch.md -2.9 %,
+*             whose dtc_inl at ff_cold followed the codes' place in each run).
+*   msdp/msdn 4/2 fins: sd = not s, from s (not from the weak latch node sb), so that mdm turns off
+*             after mic turns on at the ramp start (the current never stops) and on soon after s
+*             falls in the reset.
 *   mic       nmos_rvt l=20n 10 fins (tt nmos_rvt l=20n id=3u: vgs 0.375 V, id=10u: 0.469 V): rvt,
 *             not lvt, puts m lower (about 0.29 V at tt), so the cascode holds the current down to
-*             0.64*vdd: DC sweep of mim+mic against v(t), fed by the bias cell: the current moves by
-*             0.36 % (tt), 0.70 % (ss_hot), 0.25 % (ff_cold) over the code range (lvt: 0.51 % at tt).
+*             0.62*vdd: DC sweep of mim+mic against v(t), fed by the bias cell
+*             (characterise/dtc_mirror.py): from vdd to 0.62*vdd the current moves by 0.08 % (tt),
+*             0.52 % (ss_hot), 0.06 % (ff_cold) with the twelve-gate mirror (0.29 / 0.72 / 0.24 %
+*             with the two-gate mirror; to 0.64*vdd, the code range before, 0.25 / 0.61 / 0.20 %).
 *   mpr       pmos_lvt 16 fins (tt pmos_lvt l=20n 38.9 uA/fin): resets ~105 fF to vdd well inside
 *             the reset (docs/notes/dtc-reset-settling.md). Its off current (ss_hot pmos_lvt l=20n
 *             3.3 nA/fin, 53 nA) is 0.1 % of the ramp current.
@@ -98,8 +138,16 @@
 *             5..7 gave DNL steps of 0.35 to 0.70 ps at the bit-6 and bit-7 transitions (tt, ss_hot),
 *             once the ramp before the code range was short (docs/notes/dtc-plate-settling.md).
 *   mbg       12 fins, the sum of the mbn_k.
-*   Cu        0.147 fF (x cscale): full scale 255*vdd*Cu/I = 525 ps at tt with I = 50 uA.
-*   cr        66 fF: with the array (37.5 fF) and parasitics Ctot ~ 105 fF, code range 0.36*vdd.
+*   Cu        0.157 fF (x cscale; 0.147 before): full scale 255*vdd*Cu/I = 561 ps at tt with
+*             I = 50 uA. Raised by 6.8 % with cr lowered by the array's gain, so Ctot (and with it the
+*             delay of code 255, which is Ctot*(vdd - Vtrip)/I plus the logic's, whatever Cu) stays:
+*             the full scale rises and the code-0 delay falls by the same time. The bias cell's own
+*             mismatch alone moves the ramp current by up to +4.7 % over the 8 seeds at ff_cold
+*             (seed 3), so no mirror keeps ff_cold's nominal of about 405 ps (Cu 0.147 fF, the
+*             twelve-gate mirror) 10 % above 360 ps; at 0.157 fF the linear estimate of the worst
+*             seed at ff_cold is 5.2 % under the nominal (seed 3).
+*   cr        63.45 fF: with the array (40.0 fF) and parasitics Ctot ~ 105 fF as before, code
+*             range 0.38*vdd.
 *   mcp/mcn   comparator, 2-fin inverter. Its input-referred noise is set by its output node, not
 *             by its size (noise bench, tt, development runs: 0.32, 0.32, 0.30 mV rms for 1, 2 and
 *             4 fins), so its timing noise falls with the ramp's slope (0.45 mV/ps here at tt,
@@ -108,8 +156,8 @@
 *             3 fins drive the PFD input.
 *   Stacks: ASAP7 draws one gate length (20 nm), so a longer gate is gates in series, and its model
 *             card is fitted near 21 nm: a single l=40n device is an extrapolation. mrst, mid and
-*             mim were l=40n devices; each is now two l=20n devices of the same fins in series
-*             (inner nodes xrst, xmid, xmim), as the stack differs from the single device by more
+*             mim were l=40n devices; each became two l=20n devices of the same fins in series
+*             (mid and mim are now twelve, above; mrst's inner node xrst), as the stack differs from the single device by more
 *             than 10 % in what each rests on: mrst's drive (Ion 0.68 to 0.77 times), mid's and
 *             mim's gm/Id (0.78 to 0.81 times at 5 uA/fin) and mim's output resistance (gm/gds
 *             1.06 to 1.12 times) (tables section 5, docs/notes/l40-stack.md).
@@ -153,17 +201,43 @@ mrst1 sb ob xrst vdd pmos_rvt l=20n nfin=1
 mrst2 xrst ob vdd vdd pmos_rvt l=20n nfin=1
 msp s sb vdd vdd pmos_rvt l=20n nfin=12
 msn s sb vss vss nmos_rvt l=20n nfin=8
-* ramp current: 5 x ib through the filtered mirror, switched and cascoded by mic
-mid1 ib ib xmid vss nmos_rvt l=20n nfin=2
-mid2 xmid ib vss vss nmos_rvt l=20n nfin=2
+* ramp current: 5 x ib through the filtered mirror (two stacks of twelve l=20n gates, 12 and
+* 60 fins), switched and cascoded by mic during the ramp, steered into vdd by mdm in reset
+mid1 ib ib xmid1 vss nmos_rvt l=20n nfin=12
+mid2 xmid1 ib xmid2 vss nmos_rvt l=20n nfin=12
+mid3 xmid2 ib xmid3 vss nmos_rvt l=20n nfin=12
+mid4 xmid3 ib xmid4 vss nmos_rvt l=20n nfin=12
+mid5 xmid4 ib xmid5 vss nmos_rvt l=20n nfin=12
+mid6 xmid5 ib xmid6 vss nmos_rvt l=20n nfin=12
+mid7 xmid6 ib xmid7 vss nmos_rvt l=20n nfin=12
+mid8 xmid7 ib xmid8 vss nmos_rvt l=20n nfin=12
+mid9 xmid8 ib xmid9 vss nmos_rvt l=20n nfin=12
+mid10 xmid9 ib xmid10 vss nmos_rvt l=20n nfin=12
+mid11 xmid10 ib xmid11 vss nmos_rvt l=20n nfin=12
+mid12 xmid11 ib vss vss nmos_rvt l=20n nfin=12
 rf ib ibf {250k*rscale}
 cf ibf vss {2p*cscale}
-mim1 m ibf xmim vss nmos_rvt l=20n nfin=10
-mim2 xmim ibf vss vss nmos_rvt l=20n nfin=10
+mim1 m ibf xmim1 vss nmos_rvt l=20n nfin=60
+mim2 xmim1 ibf xmim2 vss nmos_rvt l=20n nfin=60
+mim3 xmim2 ibf xmim3 vss nmos_rvt l=20n nfin=60
+mim4 xmim3 ibf xmim4 vss nmos_rvt l=20n nfin=60
+mim5 xmim4 ibf xmim5 vss nmos_rvt l=20n nfin=60
+mim6 xmim5 ibf xmim6 vss nmos_rvt l=20n nfin=60
+mim7 xmim6 ibf xmim7 vss nmos_rvt l=20n nfin=60
+mim8 xmim7 ibf xmim8 vss nmos_rvt l=20n nfin=60
+mim9 xmim8 ibf xmim9 vss nmos_rvt l=20n nfin=60
+mim10 xmim9 ibf xmim10 vss nmos_rvt l=20n nfin=60
+mim11 xmim10 ibf xmim11 vss nmos_rvt l=20n nfin=60
+mim12 xmim11 ibf vss vss nmos_rvt l=20n nfin=60
 mic t s m vss nmos_rvt l=20n nfin=10
+* in reset the mirror's current flows through mdm (gate sd = not s), so m and the mirror's
+* gate charge stay put whether the ramp runs or not
+mdm vdd sd m vss nmos_rvt l=20n nfin=10
+msdp sd s vdd vdd pmos_rvt l=20n nfin=4
+msdn sd s vss vss nmos_rvt l=20n nfin=2
 * ramp node: reset switch and fixed capacitor
 mpr t s vdd vdd pmos_lvt l=20n nfin=16
-cr t vss {66f*cscale}
+cr t vss {63.45f*cscale}
 * bottom-plate rail: vdd in reset (s = 0), pulled to vss by mpn when the ramp starts
 mp0 rp s vdd vdd pmos_rvt l=20n nfin=8
 mpn rp s vss vss nmos_rvt l=20n nfin=8
@@ -171,42 +245,42 @@ mpn rp s vss vss nmos_rvt l=20n nfin=8
 mbg nv en vss vss nmos_rvt l=20n nfin=12
 * binary-weighted array: plate k at vdd in reset when c_k = 0 or en = 0, at vss when c_k = 1
 * (en = 1); every plate at vss while the ramp runs (mbs_k)
-cb0 t b0 {0.147f*cscale}
+cb0 t b0 {0.157f*cscale}
 mbp0 b0 c0 rp vdd pmos_rvt l=20n nfin=1
 mbn0 b0 c0 nv vss nmos_rvt l=20n nfin=1
 mbe0 b0 en rp vdd pmos_rvt l=20n nfin=1
 mbs0 b0 s vss vss nmos_rvt l=20n nfin=1
-cb1 t b1 {0.294f*cscale}
+cb1 t b1 {0.314f*cscale}
 mbp1 b1 c1 rp vdd pmos_rvt l=20n nfin=1
 mbn1 b1 c1 nv vss nmos_rvt l=20n nfin=1
 mbe1 b1 en rp vdd pmos_rvt l=20n nfin=1
 mbs1 b1 s vss vss nmos_rvt l=20n nfin=1
-cb2 t b2 {0.588f*cscale}
+cb2 t b2 {0.628f*cscale}
 mbp2 b2 c2 rp vdd pmos_rvt l=20n nfin=1
 mbn2 b2 c2 nv vss nmos_rvt l=20n nfin=1
 mbe2 b2 en rp vdd pmos_rvt l=20n nfin=1
 mbs2 b2 s vss vss nmos_rvt l=20n nfin=1
-cb3 t b3 {1.176f*cscale}
+cb3 t b3 {1.256f*cscale}
 mbp3 b3 c3 rp vdd pmos_rvt l=20n nfin=1
 mbn3 b3 c3 nv vss nmos_rvt l=20n nfin=1
 mbe3 b3 en rp vdd pmos_rvt l=20n nfin=1
 mbs3 b3 s vss vss nmos_rvt l=20n nfin=1
-cb4 t b4 {2.352f*cscale}
+cb4 t b4 {2.512f*cscale}
 mbp4 b4 c4 rp vdd pmos_rvt l=20n nfin=1
 mbn4 b4 c4 nv vss nmos_rvt l=20n nfin=1
 mbe4 b4 en rp vdd pmos_rvt l=20n nfin=1
 mbs4 b4 s vss vss nmos_rvt l=20n nfin=2
-cb5 t b5 {4.704f*cscale}
+cb5 t b5 {5.024f*cscale}
 mbp5 b5 c5 rp vdd pmos_rvt l=20n nfin=1
 mbn5 b5 c5 nv vss nmos_rvt l=20n nfin=1
 mbe5 b5 en rp vdd pmos_rvt l=20n nfin=1
 mbs5 b5 s vss vss nmos_rvt l=20n nfin=4
-cb6 t b6 {9.408f*cscale}
+cb6 t b6 {10.048f*cscale}
 mbp6 b6 c6 rp vdd pmos_rvt l=20n nfin=2
 mbn6 b6 c6 nv vss nmos_rvt l=20n nfin=2
 mbe6 b6 en rp vdd pmos_rvt l=20n nfin=2
 mbs6 b6 s vss vss nmos_rvt l=20n nfin=8
-cb7 t b7 {18.816f*cscale}
+cb7 t b7 {20.096f*cscale}
 mbp7 b7 c7 rp vdd pmos_rvt l=20n nfin=4
 mbn7 b7 c7 nv vss nmos_rvt l=20n nfin=4
 mbe7 b7 en rp vdd pmos_rvt l=20n nfin=4
@@ -250,6 +324,27 @@ cw_nv nv vss {cwire}
 cw_ibf ibf vss {cwire}
 cw_ob ob vss {cwire}
 cw_xrst xrst vss {cwire}
-cw_xmid xmid vss {cwire}
-cw_xmim xmim vss {cwire}
+cw_xmid1 xmid1 vss {cwire}
+cw_xmid2 xmid2 vss {cwire}
+cw_xmid3 xmid3 vss {cwire}
+cw_xmid4 xmid4 vss {cwire}
+cw_xmid5 xmid5 vss {cwire}
+cw_xmid6 xmid6 vss {cwire}
+cw_xmid7 xmid7 vss {cwire}
+cw_xmid8 xmid8 vss {cwire}
+cw_xmid9 xmid9 vss {cwire}
+cw_xmid10 xmid10 vss {cwire}
+cw_xmid11 xmid11 vss {cwire}
+cw_xmim1 xmim1 vss {cwire}
+cw_xmim2 xmim2 vss {cwire}
+cw_xmim3 xmim3 vss {cwire}
+cw_xmim4 xmim4 vss {cwire}
+cw_xmim5 xmim5 vss {cwire}
+cw_xmim6 xmim6 vss {cwire}
+cw_xmim7 xmim7 vss {cwire}
+cw_xmim8 xmim8 vss {cwire}
+cw_xmim9 xmim9 vss {cwire}
+cw_xmim10 xmim10 vss {cwire}
+cw_xmim11 xmim11 vss {cwire}
+cw_sd sd vss {cwire}
 .ends dtc

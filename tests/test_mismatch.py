@@ -562,6 +562,20 @@ def test_keep_draws():
         mm.keep_draws(DIE, "dtc_s1", ("mid1", "mim1"))               # a device the die lacks
 
 
+def test_dtc_drawn_is_the_whole_input_mirror():
+    # every device of the DTC's input mirror (the diode stack mid* and the output stack mim* of
+    # circuits/dtc.sp, whose ratio sets the ramp current) is drawn, and nothing else
+    cell = mm.subckts((ROOT / "circuits" / "dtc.sp").read_text())["dtc"]["body"]
+    mirror = [st.split()[0].lower() for st in cell if mm.is_transistor(st)
+              and st.split()[0].lower().startswith(("mid", "mim"))]
+    assert len(mirror) == 24 and len(mm.DTC_DRAWN) == 24
+    assert sorted(mirror) == sorted(mm.DTC_DRAWN)
+    die = mm.keep_draws("\n".join([".subckt dtc_s1 a b"] + ["N%s a b 0 0 nmos_rvt l=20n nfin=12 "
+                                   "delvtrand=1e-3" % n for n in mirror + ["mic", "mdm"]] +
+                                   [".ends dtc_s1"]), "dtc_s1", mm.DTC_DRAWN)
+    assert die.count("delvtrand=") == 24
+
+
 def test_bias_dtc_figures_names():
     cur = _cur(nom=(10e-6, 10e-6, 10e-6), s3=(10.4e-6, 9.5e-6, 10e-6))
     figs = dict(mm.bias_dtc_figures(cur, mm.bias_spread(cur), {"nom": 400e-12, "s3": 390e-12}))
