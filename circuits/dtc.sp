@@ -61,7 +61,11 @@
 * Ports: vdd vss div clk en c0..c7 (c0 the LSB) ib (10 uA sourced in by the bias cell) out.
 * The mirror's gate filter (rf, cf) has a 0.5 us time constant: a deck that powers up from zero must
 * start it at its dc level (the dc operating point, or .ic on xdtc.ibf at v(ib)); benches/dtc.py
-* starts from the dc operating point.
+* starts from the dc operating point. A deck that starts from its dc operating point must find the
+* latch in reset: with sb floating (ob high) the loop sb, s, t, cmp, ob has a balance point (s near
+* 0.43 V, t at the comparator's trip, m near vss, at every corner), which gmin stepping finds when
+* Newton from the nodesets does not converge (the dtc bench's deck, with this cell or the one
+* before); benches/dtc.py holds sb at vdd by .ic for the operating point.
 *
 * Sizes (device rows from characterise/tables/{tt,ss_hot,ff_cold}.md; delays from benches/dtc.py,
 * noise from benches/noise_dtc.py, both on this schematic):
@@ -81,7 +85,8 @@
 *             sigma of 11.1 / 8.4 / 12.8 % (tt / ss_hot / ff_cold; characterise/dtc_mirror.py),
 *             and with the bias cell's own 2.7 / 2.1 / 3.1 % the 8 seeds of bench mismatch would
 *             take ff_cold's full scale 10.6 % under its nominal (seed 6; a linear estimate from
-*             the same script's sensitivities and the bench's draws), near 367 ps. At one W/L,
+*             the same script's sensitivities and the bench's draws, characterise/
+*             dtc_mirror_seeds.py), near 367 ps. At one W/L,
 *             more fins and more gates in series keep the inversion level, and so gm/Id, while the
 *             independent offsets average (in a stack the drain-side device weighs most: mid1 0.22
 *             %/mV against mid12 0.05 %/mV at ff_cold, so twelve gates average like about eight):
@@ -113,10 +118,15 @@
 *             Without it m fell to vss in every reset and the stack's gate charge moved with the
 *             share of time the ramp ran: the filter node, which only rf resets (0.5 us), then
 *             drifted over a run from the dc operating point. Mirror, rf and cf fed by the bias
-*             cell, mic's gate pulsed 1 ns every 2.75 ns (ff_cold, a study deck): the ramp current
-*             over 128 ramps moved by -0.44 % without mdm, +0.014 % with it (the two-gate 2/10 mirror
-*             -0.015 %; the weak-inversion 256/1088 mirror of docs/notes/bias-mismatch.md -2.9 %,
-*             whose dtc_inl at ff_cold followed the codes' place in each run).
+*             cell, mic's gate pulsed 1 ns every 2.75 ns (ff_cold,
+*             characterise/dtc_mirror_drift.py): the ramp current over 128 ramps moved by -0.44 %
+*             without mdm, +0.014 % with it (the two-gate 2/10 mirror -0.015 %; the weak-inversion
+*             256/1088 mirror of docs/notes/bias-mismatch.md -2.9 %, whose dtc_inl at ff_cold
+*             followed the codes' place in each run). The same holds for the state a run starts in:
+*             from the latch's balance point (above, after Ports) m sits near vss, the stack's gate
+*             charge steps once the DTC runs, and the filter drifts back over the run: bench dtc at
+*             ff_cold gave an INL of 3.11 ps (DNL 1.92 LSB), following each code's place in its run
+*             of 128, until the bench's operating point held the latch in reset (0.26 ps after).
 *   msdp/msdn 4/2 fins: sd = not s, from s (not from the weak latch node sb), so that mdm turns off
 *             after mic turns on at the ramp start (the current never stops) and on soon after s
 *             falls in the reset.
@@ -139,13 +149,17 @@
 *             once the ramp before the code range was short (docs/notes/dtc-plate-settling.md).
 *   mbg       12 fins, the sum of the mbn_k.
 *   Cu        0.157 fF (x cscale; 0.147 before): full scale 255*vdd*Cu/I = 561 ps at tt with
-*             I = 50 uA. Raised by 6.8 % with cr lowered by the array's gain, so Ctot (and with it the
+*             I = 50 uA. Raised by 6.8 %, with cr lowered by the array's 2.55 fF rise, so Ctot (and with it
 *             delay of code 255, which is Ctot*(vdd - Vtrip)/I plus the logic's, whatever Cu) stays:
 *             the full scale rises and the code-0 delay falls by the same time. The bias cell's own
 *             mismatch alone moves the ramp current by up to +4.7 % over the 8 seeds at ff_cold
 *             (seed 3), so no mirror keeps ff_cold's nominal of about 405 ps (Cu 0.147 fF, the
 *             twelve-gate mirror) 10 % above 360 ps; at 0.157 fF the linear estimate of the worst
-*             seed at ff_cold is 5.2 % under the nominal (seed 3).
+*             seed at ff_cold was 5.2 % under the nominal (seed 3). Bench mismatch's DTC dies (its
+*             own functions bias_measure and dtc_measure, codes 0 and 255 at 4.0 GHz, the bias cell
+*             and all 24 mirror devices drawn; characterise/dtc_mismatch_dies.py): worst
+*             410.1 ps at ff_cold (seed 3, nominal 435.4 ps, -5.8 %), 548.7 ps at tt (seed 3,
+*             nominal 575.1), 663.7 ps at ss_hot (seed 3, nominal 682.6).
 *   cr        63.45 fF: with the array (40.0 fF) and parasitics Ctot ~ 105 fF as before, code
 *             range 0.38*vdd.
 *   mcp/mcn   comparator, 2-fin inverter. Its input-referred noise is set by its output node, not
@@ -157,25 +171,30 @@
 *   Stacks: ASAP7 draws one gate length (20 nm), so a longer gate is gates in series, and its model
 *             card is fitted near 21 nm: a single l=40n device is an extrapolation. mrst, mid and
 *             mim were l=40n devices; each became two l=20n devices of the same fins in series
-*             (mid and mim are now twelve, above; mrst's inner node xrst), as the stack differs from the single device by more
+*             (mid and mim are now twelve, above; mrst's inner node xrst), as the stack differs
+*             from the single device by more
 *             than 10 % in what each rests on: mrst's drive (Ion 0.68 to 0.77 times), mid's and
 *             mim's gm/Id (0.78 to 0.81 times at 5 uA/fin) and mim's output resistance (gm/gds
 *             1.06 to 1.12 times) (tables section 5, docs/notes/l40-stack.md).
 * Every internal net carries {cwire}, the stacks' inner nodes too.
 *
-* Figures (schematic, this circuit; `signoff sim signoff/rudi.toml dtc --corner C`, 256 codes at
-* 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two frequencies):
-*   corner    full scale   INL (end-point)   DNL (4 GHz)   code-0 delay   integer mode   edge noise
-*   tt        547.3 ps     0.21 ps           0.08 LSB      346.4 ps       346.4 ps       1.14 ps rms
-*   ss_hot    662.0 ps     0.64 ps           0.04 LSB      402.8 ps       402.8 ps       1.50 ps rms
-*   ff_cold   411.2 ps     0.24 ps           0.16 LSB      272.6 ps       272.6 ps       0.87 ps rms
-* With mrst, mid and mim as stacks; the edge noise is of the circuit with single l=40n devices
-* there (543.5 / 644.3 / 408.7 ps full scale, INL 0.34 / 0.68 / 0.30 ps, code-0 delay 345.7 /
-* 395.9 / 272.4 ps), not rerun since. (The circuit before that: 534.4 / 626.9 / 403.1 ps, INL 0.30 /
-* 0.59 / 0.17 ps, code-0 delay 785 ps at tt and an integer-mode bypass at 136 ps; 9.6 ps rms an
-* edge at tt). Edge noise: the white
-* delay noise of one edge from benches/noise_dtc.py, an estimate from simulated sensitivities and
-* device noise; its flicker term is 0.020 / 0.016 / 0.016 ps^2 (S_t(f) = value / f).
+* Figures (schematic, this circuit; `taskset -c 7 signoff sim signoff/rudi.toml dtc --corner C`, 256
+* codes at 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two
+* frequencies; ngspice CPU of the bench's runs):
+*   corner    full scale   INL (end-point)   DNL (4 GHz)   code-0 delay   integer mode   code 255   CPU
+*   tt        574.99 ps    0.187 ps          0.065 LSB     308.26 ps      308.27 ps      883.3 ps   10.3 min
+*   ss_hot    682.52 ps    0.630 ps          0.050 LSB     353.23 ps      353.26 ps     1035.8 ps    7.0 min
+*   ff_cold   435.29 ps    0.257 ps          0.162 LSB     245.54 ps      245.54 ps      680.8 ps    9.3 min
+* (integer-mode step 0.017 / 0.032 / 0.005 ps, spread 0.092 / 0.171 / 0.081 ps at tt / ss_hot /
+* ff_cold, the worse frequency.) The circuit before this mirror (2/10 fins, two-gate stacks, Cu
+* 0.147 fF, cr 66 fF; the bias cell before the one for per-fin mismatch): 547.3 / 662.0 / 411.2 ps
+* full scale, INL 0.21 / 0.64 / 0.24 ps, DNL 0.08 / 0.04 / 0.16 LSB, code-0 delay 346.4 / 402.8 /
+* 272.6 ps, edge noise 1.14 / 1.50 / 0.87 ps rms (benches/noise_dtc.py, an estimate from simulated
+* sensitivities and device noise, of the circuit with single l=40n devices in mrst, mid and mim;
+* flicker term 0.020 / 0.016 / 0.016 ps^2, S_t(f) = value / f). The noise bench was not rerun with
+* this mirror (its gm is the same, its area 36 times larger, its ramp the same slope and its
+* ramp before the code range shorter). (Earlier: 534.4 / 626.9 / 403.1 ps, INL 0.30 / 0.59 / 0.17
+* ps, code-0 delay 785 ps at tt and an integer-mode bypass at 136 ps; 9.6 ps rms an edge at tt.)
 * Doubled wire loads: not run yet.
 
 .subckt dtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib out
