@@ -149,8 +149,8 @@
 *             once the ramp before the code range was short (docs/notes/dtc-plate-settling.md).
 *   mbg       12 fins, the sum of the mbn_k.
 *   Cu        0.157 fF (x cscale; 0.147 before): full scale 255*vdd*Cu/I = 561 ps at tt with
-*             I = 50 uA. Raised by 6.8 %, with cr lowered by the array's 2.55 fF rise, so Ctot (and with it
-*             delay of code 255, which is Ctot*(vdd - Vtrip)/I plus the logic's, whatever Cu) stays:
+*             I = 50 uA. Raised by 6.8 %, with cr lowered by the array's 2.55 fF rise, so Ctot
+*             (and with it the delay of code 255, which is Ctot*(vdd - Vtrip)/I plus the logic's, whatever Cu) stays:
 *             the full scale rises and the code-0 delay falls by the same time. The bias cell's own
 *             mismatch alone moves the ramp current by up to +4.7 % over the 8 seeds at ff_cold
 *             (seed 3), so no mirror keeps ff_cold's nominal of about 405 ps (Cu 0.147 fF, the
