@@ -21,7 +21,8 @@ bias_nodeset: pg = vdd - 0.23 V, n1 = 0.27 V at every corner), as benches/dtc.py
 drawn die at ss_hot, in every deck that holds the cell with its operating point at the running
 supply: bench vco's held decks (not its start from a supply ramp, whose operating point is at a
 dead supply), bench phases' decks, and the noise decks of the VCO and the DTC (benches/noise_vco.py,
-benches/noise_dtc.py), and every dtc deck (benches/dtc.py; before, only a drawn die's). A nodeset is
+benches/noise_dtc.py); benches/dtc.py keeps it for a drawn die's decks (bench mismatch), as
+before, through the same function (its nominal decks converged at every corner without it). A nodeset is
 Newton's first guess, not a constraint: the solution is the circuit's own.
 
 **After** (`nice -n 10 taskset -c 4-7 signoff sim signoff/rudi.toml vco phases --corner ff_cold`,
