@@ -8,15 +8,23 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
 1. Presets from this corner's block measurements: the VCO band nearest the target frequency at
    mid vctrl (a search over the bands, benches/vco.py tuning_curves, which are monotone: a higher
    band code is a lower band), the lock band's tuning curve (five vctrl points; the preset vctrl
-   and the VCO gain come from it), the settled levels of the blocks' bias filters (short runs
-   of the bias cell with the VCO, the DTC and the pump, each starting the filters at the levels
-   of the one before until they stay within 0.5 mV: the bias cell's outputs move with the current
-   the blocks' mirrors draw), the DTC's LSB (benches/dtc.py code_delays at the loop's output
+   and the VCO gain come from it), the settled levels of the blocks' bias filters (one DC
+   operating point of the macro, its logic inputs at the open-loop state's levels through
+   drivers of kit transistors, with the pump decks' rshunt in that deck alone: at DC no current
+   flows in a filter's resistor), the filters' droop while the bias cell starts (one run of the
+   bias cell with the VCO, the DTC and the pump from the DC levels, the bias enabled when the
+   logic enables it: the droop read at its lowest point, where the bias is back, and the time
+   from which the bias inputs stay within FILTER_TOL_V of their DC levels; the run fails if
+   either does not come within BIAS_START_MAX_NS; docs/notes/loop-bias-start.md), the pump's
+   currents at the balance trim's mid code and the codes either side (its step a code, for the
+   model), the DTC's LSB (benches/dtc.py code_delays at the loop's output
    frequency, codes 0, 64, 128, 192, 255, a least-squares line; the gain word is one VCO period
    in LSB, to the GAIN register's 7 fraction bits, as a trimmed loop holds it) and the pump's
    currents (dc sweeps, for the model). Nothing is read from another bench's run.
 2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
-   frequency at the preset vctrl (then corrected by the measured gain), the phase of the feedback
+   frequency at the preset vctrl (then corrected by the measured gain; read from AFTER_BACK_NS
+   after the filters are back, as the droop run gives it, with the filters checked within
+   FILTER_TOL_V of their DC levels from there to the pass's end), the phase of the feedback
    edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
    delay (for the model).
 3. Pass 2, the closed loop, started so that the first compared reference edge comes
@@ -35,11 +43,16 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    reset is released before the supply is up, and four register writes from a d_source file
    (CTRL open: bias on; GAIN: the preset gain word; WIN: the lock detector's window of
    WIN_CYCLES, so that its lock flag can rise inside the run; CTRL open for pass 1, direct for
-   pass 2) start it; in pass 2 cp_en rises at the 4th reference edge after the last write, one period
-   before the first compared edge. Both passes keep the same reference phase through that start,
-   and pass 2 then moves the reference's phase smoothly by the shift that sets the initial error
+   pass 2) start it; in pass 2 cp_en rises at the 4th reference edge after the last write, one
+   period before the first compared edge. The last write comes start_gap reference periods
+   later than the one after the WIN write when the pump's enable would otherwise reach the
+   blocks before AFTER_BACK_NS after the bias is up and the filters are back (the droop run's
+   times; both passes keep that schedule); pass 2 checks the filters at their DC levels at the
+   enable. Both passes keep the same reference phase through that start, and pass 2 then moves
+   the reference's phase smoothly by the shift that sets the initial error
    (docs/notes/loop-ctrl-start.md). The VCO's and DTC's bias filters are preset by .ic so that
-   they are settled when the logic turns the bias on.
+   they are at their DC levels when the bias cell is up again after the logic turns it on
+   (the DC level plus the droop).
    With rudi_accum (RUDI_LOOP_LOGIC=accum): the bench drives the other logic levels, cp_en rises
    half a reference period before the first compared edge, and the reference's phase is set from
    the start.
@@ -49,25 +62,32 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    mean over those cycles and its own drift across them (bias_filter_*_drift_mv); the
    trajectory's mean over the window's first and last 10 cycles; the time of rudi_ctrl's lock
    flag from the first compared edge.
-5. The logic's timing in the run: every change of a logic output (the dac_bridge outputs) must
+5. The logic's timing in the run: every change of a logic output (the dac_bridge outputs, the
+   balance word bal0..bal5 among them) must
    follow an edge of its clock by at most LOGIC_LATE_PS, and the words the blocks saw must be the
    logic's Python mirror's (model/ctrl.py RudiCtrl, or model/loop.py Accumulator) replayed on the
    run's own edges: a clock edge lost or taken late by d_cosim fails the bench
-   (docs/notes/loop-cosim-timing.md).
+   (docs/notes/loop-cosim-timing.md). The balance word the pump saw: its value at the run's
+   end and the time of its last change (bal_word_end, bal_last_change_ns), and its changes.
 6. model_agreement: the model (model/step.py model_step_trajectory) from the same presets,
-   initial error and this run's measured parameters; step_mismatch_pct, the largest difference
+   initial error and this run's measured parameters, the pump's balance word moved as the logic
+   moved it in the run (cp.bal_step, the trim's step a code measured here; bal_changes from the
+   first compared edge); step_mismatch_pct, the largest difference
    of the two phase-error trajectories over every compared cycle, as a percent of the initial
    error (model/step.py step_mismatch_pct).
 
 Every analog block is transistors in pass 1 and pass 2. The logic runs under d_cosim (Icarus);
 its clocks (fb, and ref for rudi_ctrl) and early come from the macro through adc_bridges (in_low
-= in_high). Every logic signal that enters an
-analog block (n0..n4, code0..7, dtc_en, cp_en, hold, icp0, icp1, bias_en, band0..3) comes out of
-a dac_bridge into a driver of kit transistors (benches/drivers.sp: lg_drv1, one inverter fed with
-the inverted level, and lg_drv_band for the band lines), so that no bridge drives a block: no critical edge passes through a bridge. The
-macro's ports are read from circuits/rudi.sp and connected by name. The pump's balance trim
-bal0..bal5 is not driven by the logic yet: the bench holds it at its mid code 32 (the nominal
-balance, no trim) through the same bridge and lg_drv1 (BAL_LEVELS).
+= in_high). Every logic signal that enters an analog block (n0..n4, code0..7, dtc_en, cp_en,
+hold, icp0, icp1, bias_en, bal0..5, band0..3) comes out of a dac_bridge into a driver of kit
+transistors (benches/drivers.sp: lg_drv1, one inverter fed with the inverted level, and
+lg_drv_band for the band lines), so that no bridge drives a block: no critical edge passes
+through a bridge. The macro's ports are read from circuits/rudi.sp and connected by name. The
+pump's balance trim bal0..bal5 comes from rudi_ctrl's bal (rudi_ctrl_cosim's bal_o, CTRL_OUT);
+with rudi_accum, which has no calibration, the bench holds it at its mid code 32 (BAL_LEVELS)
+through the same bridge and lg_drv1. With rudi_accum (a study) the bias is on from the supply
+and pass 1 reads from 3 ns: the bias is not up then, and the bench fails at pass 1's filter
+check.
 
 `--behavioural pfd,cp,...` (outside signoff, for studies) swaps named blocks for
 circuits/behavioural/; such a run is never a sign-off figure and says so. Studies may also set
@@ -208,12 +228,38 @@ LOGIC_INPUTS = (["band%d" % k for k in range(4)] + ["n%d" % k for k in range(5)]
                 + ["code%d" % k for k in range(8)]
                 + ["dtc_en", "cp_en", "hold", "icp0", "icp1", "bias_en"]
                 + ["bal%d" % k for k in range(6)])
-# the pump's balance trim bal0..bal5 (bal5 the MSB): the logic does not drive it yet; the bench
-# holds it at its mid code, 32 (bal5 high, the rest low: the nominal balance), through the same
-# bridge and lg_drv1 as the logic's static lines
+# the pump's balance trim bal0..bal5 (bal5 the MSB): rudi_ctrl drives it (its bal output, the
+# last six output nodes of rudi_ctrl_cosim, its port bal_o: CTRL_OUT); with rudi_accum, which
+# has no balance calibration, the bench holds it at its mid code, 32 (bal5 high, the rest low: the
+# nominal balance), through the same bridge and lg_drv1 as the logic's static lines
 BAL_MID = 32
 BAL_LEVELS = {"bal%d" % k: (BAL_MID >> k) & 1 for k in range(6)}
 ANALOG_PORTS = ["vdd", "vss", "ref", "fb", "early"] + ["ck%d" % k for k in range(8)]
+# rudi_ctrl_cosim's outputs dout[26:0] and bal_o[5:0], their XSPICE nodes first to last (a port's
+# first node is its top bit: rtl/rudi_ctrl_cosim.sv), as the bench's digital nets d_NAME
+CTRL_OUT = (["band%d" % k for k in (3, 2, 1, 0)] + ["n%d" % k for k in (4, 3, 2, 1, 0)]
+            + ["code%d" % k for k in range(7, -1, -1)]
+            + ["icp1", "icp0", "dtc_en", "cp_en", "hold", "bias_en", "lock", "lol", "sfail", "trim"]
+            + ["bal%d" % k for k in range(5, -1, -1)])
+CTRL_OUT_FIELDS = (("band", 4), ("n", 5), ("code", 8), ("icp", 2), ("dtc_en", 1), ("cp_en", 1),
+                   ("hold", 1), ("bias_en", 1), ("lock", 1), ("lol", 1), ("search_fail", 1),
+                   ("trim_done", 1), ("bal", 6))   # dout's fields, top bit first
+
+
+def ctrl_out_fields(bits):
+    """{field: value} of rudi_ctrl_cosim's outputs from their node levels in CTRL_OUT order
+    (bits[0] is dout[26], its top bit; the last six bal_o[5:0]): band, n, code, icp, the flags,
+    bal. A wrong count, or a level not 0 or 1, raises ValueError."""
+    bits = list(bits)
+    if len(bits) != len(CTRL_OUT) or any(b not in (0, 1) for b in bits):
+        raise ValueError("%d levels %r, not %d bits" % (len(bits), bits, len(CTRL_OUT)))
+    out, k = {}, 0
+    for name, w in CTRL_OUT_FIELDS:
+        v = 0
+        for b in bits[k:k + w]:
+            v = 2 * v + b
+        out[name], k = v, k + w
+    return out
 
 
 def netlist_text(c, behavioural):
@@ -287,23 +333,115 @@ def filter_nodes(cells):
     return out
 
 
-FILTER_T_NS = (3.0, 4.0)    # the filter levels are read at the end, and checked settled
-FILTER_ROUNDS = 4           # filter-level runs at most: each starts the filters at the levels of
-                            # the one before, until they move by under FILTER_TOL_V
-FILTER_TOL_V = 0.5e-3
+# The bias cell (circuits/bias.sp, a beta multiplier sized for per-fin mismatch) starts from a
+# supply ramp or an enable in about 10 to 17 ns (1 ns for the cell before): a run that reads the
+# filters' levels a few ns after the supply reads its start (at tt the VCO's bias input read
+# 0.0788 then 0.0733 V at 3 and 4 ns, against 0.419 V settled). The settled levels come from one
+# DC operating point of the macro (dc_filter_deck): at DC no current flows in a filter's
+# resistor, so each filter node sits at its block's bias input.
+FILTER_TOL_V = 0.5e-3       # a bias input within this of its DC level is settled
+BIAS_START_MAX_NS = 30.0    # the droop run lasts this long after the bias is enabled: a bias
+                            # cell not up and settled within it fails the bench (10 to 17 ns seen)
+SETTLED_SPAN_NS = 5.0       # the bias input must stay within FILTER_TOL_V of its DC level for
+                            # at least this long before the droop run's end
+AFTER_BACK_NS = 1.0         # what a pass measures starts this long after the filters are back
 # the DTC codes whose delays (benches/dtc.py code_delays, at the loop's output frequency) give the
 # LSB by a least-squares line: both ends and three between, across the range the loop uses
 DTC_CODES = (0, 64, 128, 192, 255)
 
 
-def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns=None, start=None):
-    """The bias cell with the blocks whose mirrors are filtered, from a dead supply (the
-    macro's start; the ring by .ic as in the loop decks), every other input static. A filter
-    node `ibf` behind its resistor settles, at dc, at its block's bias input `ib` (no current
-    flows in the resistor): ib's level at the end of the run is the filter's settled level."""
+def static_levels(p_band, icp, frac_mode):
+    """{logic input: level} of the macro at DC as in the open-loop state (rtl/rudi_seq.sv OPEN:
+    bias on, pump off, hold off): the lock band, n = NINT, code 0, the pump code, dtc_en =
+    frac_mode, the balance trim at its reset code BAL_MID."""
+    lv = {"band%d" % k: (p_band >> k) & 1 for k in range(4)}
+    lv.update({"n%d" % k: (NINT >> k) & 1 for k in range(5)})
+    lv.update({"code%d" % k: 0 for k in range(8)})
+    lv.update(dtc_en=int(frac_mode), cp_en=0, hold=0, icp0=icp & 1, icp1=icp >> 1, bias_en=1)
+    lv.update(BAL_LEVELS)
+    return lv
+
+
+def dc_filter_deck(c, netlist_path, ports, levels, blocks):
+    """One DC operating point of the macro (circuits/rudi.sp on this corner's header and cells)
+    with its reference input low through the receiver, its lanes, and every logic input at a
+    static level through a driver of kit transistors, lg_drv1 on every line (a static line sits
+    at its rail through either driver; with lg_drv_band on the band lines the operating point
+    failed at tt: gmin and source stepping both, the nodes going to NaN; with lg_drv1 source
+    stepping completed): each filtered block's filter node and bias input. The pump decks'
+    rshunt (benches/blocks.py DC_OPTIONS) in this deck alone, as the dynamic flops have no DC
+    point of their own."""
+    from benches import blocks as blk
     vdd = c["vdd"]
-    lines = ["* bias filter levels"] + header_lines(c, netlist_path)
-    en = "%g" % vdd if t_on_ns is None else "pwl(0 0 %gn 0 %gn %g)" % (t_on_ns, t_on_ns + 0.02, vdd)
+    lines = ["* bias filter levels: DC operating point of the macro"] + header_lines(
+        c, netlist_path)
+    lines += [".option %s" % blk.DC_OPTIONS, ".include %s" % (ROOT / "circuits" / "rudi.sp"),
+              "vdd vdd 0 %g" % vdd, "vrefs refs 0 0", "rrefs refs refin 50",
+              "cpad refin 0 {100f*cscale}", "xrefrx vdd 0 refin ref ref_rx"]
+    unknown = [q for q in ports if q not in ANALOG_PORTS and q not in LOGIC_INPUTS]
+    if unknown:
+        raise spice.SimulationError("circuits/rudi.sp has ports the bench does not know: %s"
+                                    % ", ".join(unknown))
+    lines.append("xrudi " + " ".join("0" if q == "vss" else q for q in ports) + " rudi")
+    lines += ["cwfb fb 0 {cwire}", "cwearly early 0 {cwire}", "cwref ref 0 {cwire}"]
+    lines += ["xl%d vdd 0 ck%d lane_in" % (k, k) for k in range(8)]
+    for q in LOGIC_INPUTS:
+        if q not in ports:
+            continue
+        lines += ["vs_%s %s_b 0 %s" % (q, q, logic_level(1 - levels[q], vdd)),
+                  "xdrv_%s vdd 0 %s_b %s lg_drv1" % (q, q, q), "cw_%s %s 0 {cwire}" % (q, q)]
+    lines += [".control", "op"]
+    for b in blocks:
+        lines += ["let f_%s = v(xrudi.x%s.ibf)" % (b, b), "let i_%s = v(xrudi.ib_%s)" % (b, b),
+                  "echo dc_level_%s = \"$&f_%s\" \"$&i_%s\"" % (b, b, b)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_dc_levels(log, blocks, vdd):
+    """{block: (filter node, bias input) V} from the DC deck's log lines 'dc_level_B = F I'. Both
+    must be numbers within the supply and agree within FILTER_TOL_V (no current in the filter's
+    resistor at DC); a missing, repeated or garbled line raises SimulationError."""
+    if not blocks:
+        raise spice.SimulationError("dc levels: no filtered block")
+    out = {}
+    for b in blocks:
+        m = re.findall(r"^dc_level_%s = (\S+) (\S+)\s*$" % re.escape(b), log, re.M)
+        if len(m) != 1:
+            raise spice.SimulationError("dc levels: %d lines for %s's filter" % (len(m), b))
+        try:
+            vf, vi = float(m[0][0]), float(m[0][1])
+        except ValueError:
+            raise spice.SimulationError("dc levels: can't read %s's line %r" % (b, m[0]))
+        if not (0.0 < vf < vdd and 0.0 < vi < vdd):
+            raise spice.SimulationError("dc levels: %s's filter at %g V, its input at %g V: "
+                                        "outside 0..%g V" % (b, vf, vi, vdd))
+        if abs(vf - vi) > FILTER_TOL_V:
+            raise spice.SimulationError("dc levels: %s's filter at %g V, its input at %g V"
+                                        % (b, vf, vi))
+        out[b] = (vf, vi)
+    return out
+
+
+def filter_levels(c, netlist_path, folder, blocks, ports, levels):
+    """{block: settled level (V) of its bias filter node} at this corner: one DC operating point
+    of the macro (dc_filter_deck, parse_dc_levels)."""
+    if not blocks:
+        return {}
+    log = spice.run(folder, "filters_dc", dc_filter_deck(c, netlist_path, ports, levels, blocks),
+                    0)
+    return {b: v[0] for b, v in parse_dc_levels(log, blocks, c["vdd"]).items()}
+
+
+def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns, start):
+    """The bias cell with the blocks whose mirrors are filtered, from a dead supply (the
+    macro's start; the ring by .ic as in the loop decks), every other input static, the bias
+    enabled at t_on_ns as the logic enables it, each filter node started at `start` (V): the
+    filters droop while the bias is off and until it is up again. Runs BIAS_START_MAX_NS past
+    t_on_ns and writes each filter node and bias input (droop_N.txt)."""
+    vdd = c["vdd"]
+    lines = ["* bias filter droop"] + header_lines(c, netlist_path)
+    en = "pwl(0 0 %gn 0 %gn %g)" % (t_on_ns, t_on_ns + 0.02, vdd)
     lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %s" % en,
               "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
               "vlo lo 0 0", "vhi hi 0 %g" % vdd]
@@ -314,74 +452,91 @@ def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns=None, start=None):
               "cwo out 0 {cwire}"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
     ic = ["v(p%d)=%g" % (k, vdd if k in (0, 4) else 0) for k in (0, 4)]
-    ic += ["v(x%s.ibf)=%g" % (b, (start or {}).get(b, 0.0)) for b in blocks]
-    if t_on_ns is not None:
-        # the droop of each filter while the bias is off: its level when the bias comes on
-        lines += [".ic " + " ".join(ic),
-                  ".save " + " ".join("v(x%s.ibf)" % b for b in blocks),
-                  ".tran 1p %gn 0 %s" % (t_on_ns + 0.05, PRESET_STEP), ".control", "run"]
-        for b in blocks:
-            lines += ["meas tran a_%s find v(x%s.ibf) at=%gn" % (b, b, t_on_ns),
-                      "echo droop_%s = \"$&a_%s\"" % (b, b)]
-        lines += [".endc", ".end", ""]
-        return "\n".join(lines)
-    lines += [".ic " + " ".join(ic),
-              ".save " + " ".join("v(ib_%s)" % b for b in blocks),
-              ".tran 1p %gn 0 %s" % (FILTER_T_NS[1], PRESET_STEP), ".control", "run"]
-    for b in blocks:
-        lines += ["meas tran a_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[0]),
-                  "meas tran b_%s find v(ib_%s) at=%gn" % (b, b, FILTER_T_NS[1]),
-                  "echo filter_%s = \"$&a_%s\" \"$&b_%s\"" % (b, b, b)]
-    lines += [".endc", ".end", ""]
+    ic += ["v(x%s.ibf)=%g" % (b, start[b]) for b in blocks]
+    vec = " ".join("v(x%s.ibf) v(ib_%s)" % (b, b) for b in blocks)
+    lines += [".ic " + " ".join(ic), ".save " + vec,
+              ".tran 1p %gn 0 %s" % (t_on_ns + BIAS_START_MAX_NS, PRESET_STEP), ".control",
+              "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata droop.txt %s" % vec, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def droop_minimum(t, v, t_from):
+    """(time, value) of the lowest point of a filter node's trace v after t_from (s, V), the
+    samples joined linearly (the lowest sample). The lowest point must lie inside the trace, not
+    at its end (a filter still falling there: the bias never came back); raises
+    measure.MeasurementError on that, or on missing or garbled input."""
+    tt = measure._times("t", t, minimum=3)
+    v = np.asarray(v, dtype=float)
+    if v.shape != tt.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasurementError("filter trace of shape %s against t %s, or not finite"
+                                       % (v.shape, tt.shape))
+    keep = tt >= t_from
+    if np.count_nonzero(keep) < 3:
+        raise measure.MeasurementError("fewer than three samples after %g s" % t_from)
+    tk, vk = tt[keep], v[keep]
+    k = int(np.argmin(vk))
+    if k >= len(vk) - 1:
+        raise measure.MeasurementError("the filter is still falling at the trace's end (%g s): "
+                                       "the bias is not back" % tk[-1])
+    return float(tk[k]), float(vk[k])
+
+
+def settled_from(t, v, level, tol, span):
+    """The time (s) from which the trace v (V) stays within tol of level through its end: the
+    first sample of that last run inside the band. The run must last at least `span` s, else
+    (a trace still moving at its end, or never inside) measure.MeasurementError: not settled."""
+    tt = measure._times("t", t, minimum=2)
+    v = np.asarray(v, dtype=float)
+    if v.shape != tt.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasurementError("trace of shape %s against t %s, or not finite"
+                                       % (v.shape, tt.shape))
+    if not (np.isfinite(level) and np.isfinite(tol) and tol > 0 and span >= 0):
+        raise measure.MeasurementError("level %r, tol %r, span %r" % (level, tol, span))
+    out = np.abs(v - level) > tol
+    if out[-1]:
+        raise measure.MeasurementError("not settled: %.5f V at the end (%g s), %.5f +- %.5f V"
+                                       % (v[-1], tt[-1], level, tol))
+    k = int(np.nonzero(out)[0][-1]) + 1 if np.any(out) else 0
+    if tt[-1] - tt[k] < span:
+        raise measure.MeasurementError("not settled: within %.5f V of %.5f V only from %g s, "
+                                       "%g s before the end" % (tol, level, tt[k],
+                                                                 tt[-1] - tt[k]))
+    return float(tt[k])
+
+
 def filter_presets(c, netlist_path, folder, blocks, vctrl, levels, t_on_ns):
-    """{block: .ic level (V)} that puts each bias filter at its settled level (levels) when the
-    bias comes on at t_on_ns (the logic holds it off until then, and the filter droops)."""
+    """The bias filters' start when the logic enables the bias at t_on_ns (ns): one run of
+    filter_deck from the DC levels. Each filter droops while the bias is off and until the cell
+    is up again; its lowest point is where the bias is back. Returns {"ic": {block: .ic level
+    (V), the DC level plus its droop, so that the filter is at its DC level when the bias is
+    back}, "droop": {block: V}, "back_ns": the latest lowest point (ns, absolute), "up_ns": the
+    latest time from which a bias input stays within FILTER_TOL_V of its DC level (ns)}.
+    Raises SimulationError when a filter droops by 10 % or more, or the bias is not up and
+    settled within the run."""
     if not blocks:
-        return {}
-    log = spice.run(folder, "filters_droop", filter_deck(c, netlist_path, blocks, vctrl,
-                                                         t_on_ns, levels))
-    out = {}
-    for b in blocks:
-        m = re.search(r"droop_%s = (\S+)" % b, log)
-        if not m:
-            raise spice.SimulationError("filters_droop: no level of %s's filter" % b)
-        droop = levels[b] - float(m.group(1))
+        return {"ic": {}, "droop": {}, "back_ns": t_on_ns, "up_ns": t_on_ns}
+    spice.run(folder, "filters_droop", filter_deck(c, netlist_path, blocks, vctrl, t_on_ns,
+                                                   levels))
+    d = read_wrdata(folder / "droop.txt", 1 + 2 * len(blocks))
+    t = d[:, 0]
+    out = {"ic": {}, "droop": {}, "back_ns": 0.0, "up_ns": 0.0}
+    for k, b in enumerate(blocks):
+        vf, vi = d[:, 1 + 2 * k], d[:, 2 + 2 * k]
+        try:
+            tb, vmin = droop_minimum(t, vf, t_on_ns * 1e-9)
+            tu = settled_from(t, vi, levels[b], FILTER_TOL_V, SETTLED_SPAN_NS * 1e-9)
+        except measure.MeasurementError as e:
+            raise spice.SimulationError("filters_droop: %s's bias, enabled at %g ns: %s" % (
+                b, t_on_ns, e))
+        droop = levels[b] - vmin
         if not 0.0 <= droop < 0.1 * levels[b]:
             raise spice.SimulationError("filters_droop: %s's filter moved %g V" % (b, -droop))
-        out[b] = levels[b] + droop
+        out["ic"][b] = levels[b] + droop
+        out["droop"][b] = droop
+        out["back_ns"] = max(out["back_ns"], tb * 1e9)
+        out["up_ns"] = max(out["up_ns"], tu * 1e9)
     return out
-
-
-def filter_levels(c, netlist_path, folder, blocks, vctrl):
-    """{block: settled level (V) of its bias filter node} at this corner, in operation: the
-    bias cell's outputs move with the current its blocks' mirrors draw (at tt, 13 mV at the DTC's
-    input between filters at 0 V and at their level), so each run starts every filter at the
-    level of the run before (the first at 0 V), until none moves by FILTER_TOL_V
-    (docs/notes/loop-fractional-ripple.md, Attempt 2)."""
-    if not blocks:
-        return {}
-    start, out = None, {}
-    for k in range(FILTER_ROUNDS):
-        log = spice.run(folder, "filters%d" % k, filter_deck(c, netlist_path, blocks, vctrl,
-                                                            start=start))
-        out = {}
-        for b in blocks:
-            m = re.search(r"filter_%s = (\S+) (\S+)" % b, log)
-            if not m:
-                raise spice.SimulationError("filters%d: no level of %s's bias input" % (k, b))
-            va, vb = float(m.group(1)), float(m.group(2))
-            if not 0.0 < vb < c["vdd"] or abs(va - vb) > 1e-3:
-                raise spice.SimulationError("filters%d: %s's bias input at %g then %g V: not "
-                                            "settled" % (k, b, va, vb))
-            out[b] = vb
-        if start is not None and all(abs(out[b] - start[b]) < FILTER_TOL_V for b in blocks):
-            return out
-        start = out
-    raise spice.SimulationError("filters: levels still moving after %d runs: %s" % (
-        FILTER_ROUNDS, out))
 
 
 def dtc_lsb(c, netlist_path, folder, f_clk):
@@ -437,30 +592,35 @@ def search_band(curve_at, f_target, nbands=16):
     return band, known
 
 
-def pump_deck(c, netlist_path, icp):
+def pump_deck(c, netlist_path, icp, bal=BAL_MID):
     """The pump's DC currents as benches/blocks.py pump_currents measures them (its
     balanced_pumps: an up pump, a dn pump and an idle one whose balance sets the others' pmos
     gate and joined node, each fed by the bias cell, en, hold, the current code and the trim
     word at its mid code through lg_drv), vctrl forced and swept."""
     from benches import blocks
-    lines = ["* pump currents code %d" % icp] + header_lines(c, netlist_path)
+    lines = ["* pump currents code %d trim %d" % (icp, bal)] + header_lines(c, netlist_path)
     lines += [".option method=trap %s" % blocks.DC_OPTIONS, "vs vdd 0 {vdd}",
-              blocks.balanced_pumps(icp).rstrip("\n"),
+              blocks.balanced_pumps(icp, bal).rstrip("\n"),
               "vx vx 0 0.35",
               ".dc vx 0.15 0.55 0.05",
               ".control", "run",
-              "wrdata pump_%d.txt i(vmu) i(vmd)" % icp,
+              "wrdata %s.txt i(vmu) i(vmd)" % pump_name(icp, bal),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def pump_currents(c, netlist_path, folder, icp):
+def pump_name(icp, bal):
+    return "pump_%d" % icp + ("" if bal == BAL_MID else "_b%02d" % bal)
+
+
+def pump_currents(c, netlist_path, folder, icp, bal=BAL_MID):
     """(vctrl list, i_up list, i_dn list), A, magnitudes: the pump's currents while pumping, at
-    this corner (one DC run, pump_deck)."""
-    spice.run(folder, "pump_%d" % icp, pump_deck(c, netlist_path, icp), 0)
-    d = np.loadtxt(folder / ("pump_%d.txt" % icp), ndmin=2)
+    this corner, trim code bal (one DC run, pump_deck)."""
+    name = pump_name(icp, bal)
+    spice.run(folder, name, pump_deck(c, netlist_path, icp, bal), 0)
+    d = np.loadtxt(folder / (name + ".txt"), ndmin=2)
     if d.shape[0] < 5 or d.shape[1] < 4:
-        raise spice.SimulationError("pump_%d: too little data" % icp)
+        raise spice.SimulationError("%s: too little data" % name)
     v = d[:, 0]
     iup, idn = d[:, 1], -d[:, 3]
     if np.any(iup < 1e-6) or np.any(idn < 1e-6):
@@ -468,11 +628,29 @@ def pump_currents(c, netlist_path, folder, icp):
     return list(map(float, v)), list(map(float, iup)), list(map(float, idn))
 
 
+BAL_STEP_CODES = (BAL_MID - 1, BAL_MID + 1)   # the trim codes about mid that give its step
+
+
+def bal_step(vctrl, mid, lo, hi, codes=BAL_STEP_CODES):
+    """The balance trim's step a code, as model/loop.py's Plant takes it (i_up scaled by
+    1 + bal_step (bal - bal_mid)): (i_up(hi code) - i_up(lo code)) / (codes apart x i_up(mid)),
+    each pump_currents' result interpolated at vctrl (V). It must be positive (a higher code
+    gives more up current) and under 5 % a code; anything else raises SimulationError."""
+    def iup(r):
+        v, i = np.asarray(r[0], dtype=float), np.asarray(r[1], dtype=float)
+        if v.size < 2 or v.shape != i.shape or not v[0] <= vctrl <= v[-1]:
+            raise spice.SimulationError("bal step: no up current at %g V" % vctrl)
+        return float(np.interp(vctrl, v, i))
+    step = (iup(hi) - iup(lo)) / ((codes[1] - codes[0]) * iup(mid))
+    if not 0 < step < 0.05:
+        raise spice.SimulationError("bal step %.4g %% a code: not a trim" % (step * 100))
+    return step
+
+
 def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     """Band, vctrl, VCO gain and curve, bias-filter levels and DTC figures at this corner."""
     dl = pool.submit(dtc_lsb, c, netlist_path, folder, f_target)
     byp = pool.submit(dtc_int_mode, c, netlist_path, folder, f_target) if MODE == "int" else None
-    filt = filter_levels(c, netlist_path, folder, filt_blocks, VCTRL_MID)
 
     def curve_at(bands):
         f = vco_bench.tuning_curves(c, netlist_path, folder, bands, [VCTRL_MID])
@@ -492,7 +670,7 @@ def presets(c, netlist_path, folder, f_target, pool, drv, filt_blocks):
     lsb, k0, resid = dl.result()
     out = {"band": band, "vctrl": vctrl, "kvco": kvco, "lsb": lsb, "f_mid": f_mid,
            "curve_v": list(VCTRL_CURVE), "curve_f": list(curve),
-           "dtc_offset_clk": k0, "dtc_fit_resid": resid, "filters": filt}
+           "dtc_offset_clk": k0, "dtc_fit_resid": resid}
     if byp is not None:
         out["dtc_bypass"], out["dtc_code0"] = byp.result()
     return out
@@ -509,7 +687,8 @@ def bits_msb_first(value, width):
 # what each pass saves (and writes, in this order after time)
 WORD_NETS = ["n4", "n3", "n2", "n1", "n0"] + ["code%d" % k for k in range(7, -1, -1)]
 REF_NETS = ["band3", "band2", "band1", "band0", "icp1", "icp0", "dtc_en", "cp_en", "hold",
-            "bias_en"]
+            "bias_en"] + ["bal%d" % k for k in range(5, -1, -1)]
+BAL_NETS = ["bal%d" % k for k in range(5, -1, -1)]     # the balance word's lines, MSB first
 SAVE = ["ref", "fb", "ck0", "xrudi.vctrl", "early"] + ["%s_b" % n for n in WORD_NETS + REF_NETS] \
     + ["band%d" % k for k in range(4)] + ["lock_b"]
 SAVE_PASS1 = ["xrudi.up", "xrudi.dn", "xrudi.div"]
@@ -588,21 +767,16 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
             ".model lg_stim d_source(input_file=\"%s\")" % logic["stim"],
             "astim [d_rstn d_wr d_a3 d_a2 d_a1 d_a0 %s] lg_stim" % " ".join(
                 "d_w%d" % k for k in range(15, -1, -1)),
-            "actrl [d_ref d_fb d_rstn d_early d_wr d_a3 d_a2 d_a1 d_a0 %s]"
-            " [d_band3 d_band2 d_band1 d_band0 d_n4 d_n3 d_n2 d_n1 d_n0 d_code7 d_code6"
-            " d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_icp1 d_icp0 d_dtc_en d_cp_en"
-            " d_hold d_bias_en d_lock d_lol d_sfail d_trim] null ctrl" % " ".join(
-                "d_w%d" % k for k in range(15, -1, -1)),
+            "actrl [d_ref d_fb d_rstn d_early d_wr d_a3 d_a2 d_a1 d_a0 %s] [%s] null ctrl" % (
+                " ".join("d_w%d" % k for k in range(15, -1, -1)),
+                " ".join("d_" + q for q in CTRL_OUT)),
             ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=%s" % (
                 logic["vvp"], COSIM_DELAY),
             "adac_lock [d_lock] [lock_b] lg_dac",
         ]
-        from_logic = set(LOGIC_INPUTS) - set(BAL_LEVELS)
-        level = dict(BAL_LEVELS)
-        # the bench's own static levels (the trim word) through the same bridge: digital
-        # constants from the supply rails
-        lines += ["vkhi khi 0 %g" % vdd, "vklo klo 0 0",
-                  "akon [khi klo] [k_hi k_lo] lg_adc"]
+        # every logic input of the macro from the logic, the balance word bal0..bal5 too
+        from_logic = set(LOGIC_INPUTS)
+        level = {}
     else:
         # rudi_accum: clock from fb, reset released at 1 ns, its constant words (mode, fraction,
         # integer part, gain) and the bench's own levels through the same bridge
@@ -644,7 +818,7 @@ def loop_deck(c, netlist_path, p, gain, vctrl0, cp_en_ns, ref_first_ns, tstop_ns
         # a saved net must exist: the bridge still runs, into nothing of the macro's
         lines += ["adac_%s [%s] [%s_b] lg_dac" % (q, "d_" + q if q in from_logic else "k_lo", q)
                   for q in missing]
-    save = [saved_node(q, ports) for q in SAVE + (SAVE_PASS1 if pass1 else filter_save(p))]
+    save = [saved_node(q, ports) for q in SAVE + (SAVE_PASS1 if pass1 else []) + filter_save(p)]
     ic = "v(xrudi.vctrl)=%g v(xrudi.xlpf.vc1)=%g v(xrudi.p0)=0 v(xrudi.p4)=%g" % (
         vctrl0, vctrl0, vdd)
     for blk, v in p.get("filters_ic", p["filters"]).items():
@@ -755,17 +929,47 @@ COMPARE_AFTER = 5          # reference edges from the last write's edge to the f
 N_WRITES = 4               # the writes of ctrl_words: CTRL open, GAIN (or RATE), WIN, CTRL
 
 
-def ctrl_schedule(phase_ns, tref_ns):
+def ctrl_schedule(phase_ns, tref_ns, gap=0):
     """Times (ns) of the reset release, the reference source's rising crossings that take the
-    N_WRITES writes (the PFD and the logic see them d_rx later; write_last is the last one's),
-    the pump's enable edge and the first compared edge, for a reference whose crossings fall at
-    phase_ns mod tref_ns."""
+    N_WRITES writes (the PFD and the logic see them d_rx later; write_last is the last one's,
+    `gap` reference periods after the one before it, which leaves the port idle between them:
+    start_gap), the pump's enable edge and the first compared edge, for a reference whose
+    crossings fall at phase_ns mod tref_ns. "writes": each write's edge."""
+    if not (isinstance(gap, int) and gap >= 0):
+        raise ValueError("gap must be a whole number of reference periods >= 0, not %r" % (gap,))
     k = math.ceil((FIRST_EDGE_NS - phase_ns) / tref_ns)
     e0 = phase_ns + k * tref_ns
     last = N_WRITES - 1
-    return {"reset": RESET_NS, "write0": e0, "write_last": e0 + last * tref_ns,
-            "bias_on": e0 + tref_ns, "enable": e0 + (last + 4) * tref_ns,
-            "compare": e0 + (last + COMPARE_AFTER) * tref_ns}
+    edges = [e0 + j * tref_ns for j in range(last)] + [e0 + (last + gap) * tref_ns]
+    return {"reset": RESET_NS, "write0": e0, "write_last": edges[-1], "writes": edges,
+            "bias_on": e0 + tref_ns, "enable": edges[-1] + 4 * tref_ns,
+            "compare": edges[-1] + COMPARE_AFTER * tref_ns}
+
+
+def start_gap(phase_ns, tref_ns, ready_ns):
+    """The reference periods to add before the last write (ctrl_schedule's gap) so that the
+    pump's enable reaches the blocks (D_BIAS_NS after its source edge) no earlier than ready_ns,
+    the time from which the bias cell is up and the filters are back with AFTER_BACK_NS to
+    spare (filter_presets, from this run's droop run): 0 when the schedule's enable is already
+    that late."""
+    if not math.isfinite(ready_ns):
+        raise ValueError("ready_ns %r" % ready_ns)
+    en = ctrl_schedule(phase_ns, tref_ns)["enable"] + D_BIAS_NS
+    return max(0, int(math.ceil((ready_ns - en) / tref_ns - 1e-9)))
+
+
+def write_windows(sched, n, tref_ns):
+    """(start, end) of each of the n writes on the port (ns): write k from half a period before
+    its edge (the first from just after the reset's release) to half a period after it, so that
+    its edge alone takes it; with no gap each starts where the one before ends."""
+    edges = sched["writes"]
+    if len(edges) != n:
+        raise ValueError("%d writes, %d edges in the schedule" % (n, len(edges)))
+    out = []
+    for k, e in enumerate(edges):
+        a = sched["reset"] + 0.05 if k == 0 else e - 0.5 * tref_ns
+        out.append((a, e + 0.5 * tref_ns))
+    return out
 
 
 def ctrl_words(p, gain, direct):
@@ -791,18 +995,19 @@ def ctrl_words(p, gain, direct):
 
 def write_stimulus(path, sched, writes, tref_ns):
     """The d_source file of rudi_ctrl's reset and write port: columns rst_n, wr_en, addr[3:0],
-    wdata[15:0]. Write k is on the port until half a period after the edge write0 + k tref."""
+    wdata[15:0]. Write k is on the port over its write_windows window, the port idle between
+    windows that do not meet."""
     def row(t_ns, rst, wr, addr, data):
         bits = [rst, wr] + [(addr >> k) & 1 for k in (3, 2, 1, 0)] + \
             [(data >> k) & 1 for k in range(15, -1, -1)]
         return "%.6e %s" % (t_ns * 1e-9, " ".join("%ds" % b for b in bits))
     rows = ["* rudi_ctrl stimulus: rst_n wr_en addr[3:0] wdata[15:0]", row(0.0, 0, 0, 0, 0),
             row(sched["reset"], 1, 0, 0, 0)]
-    t = sched["reset"] + 0.05
-    for k, (addr, data) in enumerate(writes):
-        rows.append(row(t, 1, 1, addr, data))
-        t = sched["write0"] + (k + 0.5) * tref_ns
-    rows.append(row(t, 1, 0, 0, 0))
+    win = write_windows(sched, len(writes), tref_ns)
+    for k, ((a0, a1), (addr, data)) in enumerate(zip(win, writes)):
+        rows.append(row(a0, 1, 1, addr, data))
+        if k + 1 == len(win) or win[k + 1][0] > a1 + 1e-9:
+            rows.append(row(a1, 1, 0, 0, 0))
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -858,6 +1063,54 @@ def time_off_word(t, cols, expected, vdd, t_from):
     return float(np.sum(np.diff(tk) * 0.5 * (off[1:] + off[:-1])))
 
 
+def filter_deviation(t, v, level, t_a, t_b):
+    """The largest |v - level| (V) of a filter node's trace over [t_a, t_b] (s; the trace
+    interpolated at both ends). Raises measure.MeasurementError on missing or garbled input or
+    an interval outside the trace."""
+    tt = measure._times("t", t, minimum=2)
+    v = np.asarray(v, dtype=float)
+    if v.shape != tt.shape or not np.all(np.isfinite(v)) or not np.isfinite(level):
+        raise measure.MeasurementError("trace of shape %s against t %s, level %r"
+                                       % (v.shape, tt.shape, level))
+    if not (tt[0] <= t_a <= t_b <= tt[-1]):
+        raise measure.MeasurementError("[%g, %g] s outside the trace's %g..%g s" % (
+            t_a, t_b, tt[0], tt[-1]))
+    keep = (tt > t_a) & (tt < t_b)
+    vals = np.concatenate([[np.interp(t_a, tt, v), np.interp(t_b, tt, v)], v[keep]])
+    return float(np.max(np.abs(vals - level)))
+
+
+def word_changes(t, cols, vdd, t_from, settle=0.2e-9):
+    """The changes of the binary word of the bridged levels cols (MSB first) after t_from:
+    [(t_s, word)], t_s the first crossing of vdd/2 of a group of crossings each within `settle`
+    of the one before (a word's bits do not switch at once), word its value `settle` after the
+    group's last crossing (the trace's end at most). Groups that leave the word as it was are
+    left out. Raises measure.MeasurementError on missing or garbled input."""
+    tt = measure._times("t", t, minimum=2)
+    if not cols:
+        raise measure.MeasurementError("no columns")
+    for col in cols:
+        col = np.asarray(col, dtype=float)
+        if col.shape != tt.shape or not np.all(np.isfinite(col)):
+            raise measure.MeasurementError("a column of shape %s, NaN or infinite, against t %s"
+                                           % (col.shape, tt.shape))
+    xs = np.sort(np.concatenate(
+        [measure.edges(tt, col, vdd / 2, kind) for col in cols for kind in ("rise", "fall")]))
+    xs = xs[xs > t_from]
+    out, k = [], 0
+    prev = word_at(tt, cols, t_from, vdd)
+    while k < len(xs):
+        j = k
+        while j + 1 < len(xs) and xs[j + 1] - xs[j] < settle:
+            j += 1
+        w = word_at(tt, cols, min(xs[j] + settle, tt[-1]), vdd)
+        if w != prev:
+            out.append((float(xs[k]), w))
+            prev = w
+        k = j + 1
+    return out
+
+
 def check_logic(t, d, fb, t_reset, gain, vdd):
     """rudi_accum's outputs against the fb edges that clocked them. Returns (latest change after
     its fb edge in ps, changes later than LOGIC_LATE_PS after an fb edge, words that differ from
@@ -902,16 +1155,16 @@ def check_ctrl(t, d, sched_s, writes, tref, vdd):
 
     def mirror_word(o):
         fb_word = o["n"] << 8 | o["code"]
-        ref_word = (o["band"] << 6 | o["icp"] << 4 | o["dtc_en"] << 3 | o["cp_en"] << 2
-                    | o["hold"] << 1 | o["bias_en"])
+        ref_word = (o["band"] << 12 | o["icp"] << 10 | o["dtc_en"] << 9 | o["cp_en"] << 8
+                    | o["hold"] << 7 | o["bias_en"] << 6 | o["bal"])
         return fb_word, ref_word
 
     ctrl = RudiCtrl()
     # write k is on the port from the end of the one before (the reset release for the first)
     # to half a period after its edge (write_stimulus): any rising edge in that window takes it
-    ends = [sched_s["write0"] + (k + 0.5) * tref for k in range(len(writes))]
-    starts = [sched_s["reset"] + 0.05e-9] + ends[:-1]
-    w_win = [(a0, a1, a, v) for a0, a1, (a, v) in zip(starts, ends, writes)]
+    win = write_windows({"reset": sched_s["reset"] * 1e9,
+                         "writes": [e * 1e9 for e in sched_s["writes"]]}, len(writes), tref * 1e9)
+    w_win = [(a0 * 1e-9, a1 * 1e-9, a, v) for (a0, a1), (a, v) in zip(win, writes)]
     wrong, k = 0, 0
     while k < len(ev):
         g = [ev[k]]
@@ -959,7 +1212,8 @@ def lpf_values(netlist_text, c):
     return val["r1"], val["c1"], val["c2"]
 
 
-def model_run(params, p, gain, icp, offset, e0_s, cycles, t_ref_first, tref, t_en_before):
+def model_run(params, p, gain, icp, offset, e0_s, cycles, t_ref_first, tref, t_en_before,
+              bal_changes=None):
     """The model's step trajectory (ref - fb per reference edge, s) started as pass 2 starts:
     the same presets, the initial error e0_s, the pump enabled t_en_before before the first
     compared edge, and vctrl at the pump's enable offset by `offset` (V) from the vctrl at which
@@ -970,7 +1224,8 @@ def model_run(params, p, gain, icp, offset, e0_s, cycles, t_ref_first, tref, t_e
     return model_step.model_step_trajectory(
         params, band=p["band"], gain=int(round(gain)), nint=NINT, frac=FRAC,
         initial_error_s=e0_s, cycles=cycles, icp=icp, vctrl_enable=v_lock + offset,
-        t_open_s=t_ref_first - 0.5 * tref, noise=False, t_enable_before_s=t_en_before)
+        t_open_s=t_ref_first - 0.5 * tref, noise=False, t_enable_before_s=t_en_before,
+        bal_changes=bal_changes)
 
 
 def enable_before(kind, tref):
@@ -1015,7 +1270,7 @@ def settle_plan(params, p, gain, icp, t_ref_first, tref, kind):
     return {"offset_v": float(off), "settle": s, "settle_plain": s_plain, "err_s": err}
 
 
-def model_params(c, p, pump, pfd_pulse, clk_to_div, lpf):
+def model_params(c, p, pump, pfd_pulse, clk_to_div, lpf, step_bal=None):
     """A parameter dict of model/params' schema from this run's own measurements. The step run
     uses the lock band alone (the other bands' rows repeat its curve and are never selected), one
     pump code (the other codes' rows repeat it), a linear DTC (offset and LSB: its INL, under
@@ -1026,7 +1281,8 @@ def model_params(c, p, pump, pfd_pulse, clk_to_div, lpf):
         "corner": c["name"], "generator": "benches/loop.py", "source": "schematic",
         "vdd_v": c["vdd"], "temp_c": c["temp"], "fref_hz": c["fref"],
         "vco": {"vctrl_v": list(p["curve_v"]), "f_hz": rows},
-        "cp": {"vctrl_v": v, "i_up_a": [iup] * 4, "i_dn_a": [idn] * 4},
+        "cp": dict({"vctrl_v": v, "i_up_a": [iup] * 4, "i_dn_a": [idn] * 4},
+                   **({} if step_bal is None else {"bal_step": step_bal, "bal_mid": BAL_MID})),
         "pfd": {"reset_pulse_s": pfd_pulse},
         "lpf": {"r1_ohm": lpf[0], "c1_f": lpf[1], "c2_f": lpf[2]},
         "dtc": {"delay_s": [p["dtc_offset_clk"] + k * p["lsb"] for k in range(256)],
@@ -1187,6 +1443,13 @@ def main():
         else:
             icp = ICP_CODE
         pump_f = pool.submit(pump_currents, c, netlist_path, folder, icp)
+        # the trim's step a code about mid, for the model (the logic's calibration may move bal)
+        bal_f = [pool.submit(pump_currents, c, netlist_path, folder, icp, b)
+                 for b in BAL_STEP_CODES]
+        # the bias filters' settled levels: one DC operating point of the macro, its logic
+        # inputs at the open-loop state's levels
+        p["filters"] = filter_levels(c, netlist_path, folder, filter_nodes(cells), ports,
+                                     static_levels(p["band"], icp, MODE != "int"))
         logic = {"kind": kind, "vvp": build_vvp(folder, kind)}
         print("preset_bands_run = %d" % len(p["f_mid"]))
         print("preset_band = %d" % p["band"])
@@ -1203,7 +1466,7 @@ def main():
             print("preset_dtc_int_mode_step_ps = %.3f" % (
                 (p["dtc_bypass"] - p["dtc_code0"]) * 1e12))
         for blk, v in p["filters"].items():
-            print("bias_filter_%s_level_v = %.4f" % (blk, v))
+            print("bias_filter_%s_level_v = %.5f (DC operating point of the macro)" % (blk, v))
         print("pump_code = %d" % icp)
         print("preset_minutes = %.2f" % ((time.time() - t0) / 60))
         sys.stdout.flush()
@@ -1215,13 +1478,29 @@ def main():
             # the logic's outputs reach the blocks D_BIAS_NS after the reference source's edge
             # (the receiver, the bridges, the driver): the bias comes on then
             t_on = sched["bias_on"] + D_BIAS_NS
-            p["filters_ic"] = filter_presets(c, netlist_path, folder, list(p["filters"]),
-                                             VCTRL_MID, p["filters"], t_on)
+            fp = filter_presets(c, netlist_path, folder, list(p["filters"]), VCTRL_MID,
+                                p["filters"], t_on)
+            p["filters_ic"] = fp["ic"]
             for blk, v in p["filters_ic"].items():
-                print("bias_filter_%s_ic_v = %.4f (settled %.4f)" % (blk, v, p["filters"][blk]))
+                print("bias_filter_%s_ic_v = %.5f (DC level %.5f, droop %.3f mV)" % (
+                    blk, v, p["filters"][blk], fp["droop"][blk] * 1e3))
+            # what the passes measure starts AFTER_BACK_NS after the filters are back (their
+            # lowest point) and the bias inputs are settled, as this run's droop run gives them
+            ready = max(fp["back_ns"], fp["up_ns"]) + AFTER_BACK_NS
+            gap = start_gap(PASS1_PHASE_NS, tref_ns, ready)
+            sched = ctrl_schedule(PASS1_PHASE_NS, tref_ns, gap)
+            print("bias_on_ns = %.3f" % t_on)
+            print("bias_filters_back_ns = %.3f (%.3f ns after the bias is on)" % (
+                fp["back_ns"], fp["back_ns"] - t_on))
+            print("bias_settled_ns = %.3f (%.3f ns after the bias is on; within %.2f mV of the "
+                  "DC levels)" % (fp["up_ns"], fp["up_ns"] - t_on, FILTER_TOL_V * 1e3))
+            print("start_gap_cycles = %d (pump enable at %.3f ns, ready from %.3f ns)" % (
+                gap, sched["enable"] + D_BIAS_NS, ready))
             logic["stim"] = "stim_pass1.txt"
             write_stimulus(folder / logic["stim"], sched, ctrl_words(p, gain, False), tref_ns)
-            t_from, t1_ns = sched["bias_on"] + 4.0, sched["compare"] + tref_ns + 1.3
+            t_from = fp["back_ns"] + AFTER_BACK_NS
+            t1_ns = sched["compare"] + tref_ns + 1.3
+            print("pass1_window_ns = %.3f %.3f" % (t_from, t1_ns))
         else:
             t_from, t1_ns = 3.0, T_ENABLE_NS + tref_ns + 1.0
         ph1 = PASS1_PHASE_NS if kind == "ctrl" else 0.0
@@ -1229,7 +1508,19 @@ def main():
         n1 = run_pass(folder, "pass1", loop_deck(c, netlist_path, p, gain, p["vctrl"], None, ph1,
                                                 t1_ns, "pass1.dat", logic, ports, drv, True), t1_ns)
         pump = pump_f.result()
-    d1 = read_wrdata(folder / "pass1.dat", 1 + len(SAVE) + len(SAVE_PASS1))
+        step_bal = bal_step(p["vctrl"], pump, *[q.result() for q in bal_f])
+    d1 = read_wrdata(folder / "pass1.dat", 1 + len(SAVE) + len(SAVE_PASS1) + len(filter_save(p)))
+    # the bias filters over what pass 1 measures: at their DC levels (the bias was up)
+    col1 = {q: 1 + len(SAVE) + len(SAVE_PASS1) + k for k, q in enumerate(filter_save(p))}
+    for blk, lv in p["filters"].items():
+        dev = filter_deviation(d1[:, 0], d1[:, col1["xrudi.x%s.ibf" % blk]], lv,
+                               t_from * 1e-9, d1[-1, 0])
+        print("pass1_bias_filter_%s_deviation_mv = %.3f (from %.3f ns)" % (blk, dev * 1e3,
+                                                                          t_from))
+        if dev > FILTER_TOL_V:
+            raise spice.SimulationError("pass 1: %s's bias filter %.3f mV off its DC level %.5f V "
+                                        "after %.3f ns: the bias is not settled" % (
+                                            blk, dev * 1e3, lv, t_from))
     f = pass_figures(c, d1, t_from, p, f_target)
     print("pass1_f_ghz = %.5f" % (f["f1"] / 1e9))
     print("pass1_time_points = %s" % n1)
@@ -1280,7 +1571,9 @@ def main():
         ref_first_ns = (t_ref_first - d_rx) * 1e9
     # the model's plan of pass 2, from this run's presets and pass 1's measurements: the vctrl
     # offset that leaves the slow mode unexcited, and the settling cycles
-    params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c))
+    print("pump_bal_step_pct = %.4f (a trim code at %.4f V, codes %d and %d)" % (
+        step_bal * 100, p["vctrl"], *BAL_STEP_CODES))
+    params = model_params(c, p, pump, pfd_pulse, clk_to_div, lpf_values(cells, c), step_bal)
     plan = settle_plan(params, p, gain, icp, t_ref_first, tref, kind)
     off = plan["offset_v"]
     # the offset makes the ring run faster by kvco * off from its start: its feedback edges come
@@ -1332,7 +1625,8 @@ def main():
                header="t_s,ref_minus_fb_ps,vctrl_v", comments="")
     # the logic against the edges that clocked it
     if kind == "ctrl":
-        sch_s = {k: v * 1e-9 for k, v in sc.items()}
+        sch_s = {k: ([x * 1e-9 for x in v] if isinstance(v, list) else v * 1e-9)
+                 for k, v in sc.items()}
         late_ps, n_late, n_wrong, n_clk = check_ctrl(t, d2, sch_s, writes2, tref, vdd)
         cp_rise = measure.edges(t, d2[:, COL["cp_en_b"]], vdd / 2, "rise")
         lock_rise = measure.edges(t, d2[:, COL["lock_b"]], vdd / 2, "rise")
@@ -1388,6 +1682,38 @@ def main():
     print("logic_mismatches = %d" % n_wrong)
     print("logic_edges_checked = %d" % n_clk)
     print("band_ripple_mv = %.3f" % (ripple * 1e3))
+    # the balance word the pump saw (the logic's bal with rudi_ctrl): its changes from the
+    # reset on, the word it ended with, and the changes as times from the first compared edge
+    # for the model
+    t_bal0 = (sc["reset"] if kind == "ctrl" else 1.02) * 1e-9 + 0.1e-9
+    bal_cols = [d2[:, COL["%s_b" % q]] for q in BAL_NETS]
+    bal_ch = word_changes(t, bal_cols, vdd, t_bal0)
+    bal_start = word_at(t, bal_cols, t_bal0, vdd)
+    bal_end = word_at(t, bal_cols, t[-1], vdd)
+    print("bal_word_start = %d" % bal_start)
+    print("bal_word_end = %d" % bal_end)
+    if bal_ch:
+        print("bal_last_change_ns = %.3f (%.2f reference cycles from the first compared edge)"
+              % (bal_ch[-1][0] * 1e9, (bal_ch[-1][0] - ref[0]) / tref))
+        print("bal_changes = %s" % ", ".join("%d at cycle %.2f" % (w, (tc - ref[0]) / tref)
+                                            for tc, w in bal_ch))
+    else:
+        print("bal_last_change_ns = none (bal %d from the reset through the run's end)"
+              % bal_start)
+    bal_model = [(tc - ref[0], w) for tc, w in bal_ch]
+    if bal_start != BAL_MID:
+        raise spice.SimulationError("the pump's balance word started at %d, not its reset code %d"
+                                    % (bal_start, BAL_MID))
+    # the bias filters at the pump's enable: at their DC levels (the bias was up)
+    if len(cp_rise):
+        for blk, lv in p["filters"].items():
+            dev = filter_deviation(t, d2[:, col2["xrudi.x%s.ibf" % blk]], lv, cp_rise[0],
+                                   cp_rise[0])
+            print("pass2_bias_filter_%s_at_enable_deviation_mv = %.3f" % (blk, dev * 1e3))
+            if dev > FILTER_TOL_V:
+                raise spice.SimulationError("pass 2: %s's bias filter %.3f mV off its DC level "
+                                            "at the pump's enable: the bias is not settled"
+                                            % (blk, dev * 1e3))
     if MODE == "int":
         print("int_mode_word_off_ns = %.3f" % (word_off * 1e9))
         print("int_mode_dtc_en_on_ns = %.3f" % (dtc_on * 1e9))
@@ -1408,7 +1734,10 @@ def main():
         # the pump's enable as the run had it (the bridge's cp_en edge), else as planned
         t_b = (t_ref_first - cp_rise[0]) if len(cp_rise) and 0 < t_ref_first - cp_rise[0] \
             <= 8 * tref else enable_before(kind, tref)
-        res = model_run(params, p, gain, icp, off, float(dt[0]), len(dt), t_ref_first, tref, t_b)
+        res = model_run(params, p, gain, icp, off, float(dt[0]), len(dt), t_ref_first, tref, t_b,
+                        bal_model)
+        print("model_bal_changes = %d (the logic's, at cycles from the first compared edge; "
+              "cp.bal_step %.4f %%)" % (len(bal_model), step_bal * 100))
         mm, k_worst = model_step.step_mismatch_pct(dt, res["err_s"], cycles=len(dt))
         np.savetxt(folder / "step_trace.csv",
                    np.column_stack([ref - ref[0], dt * 1e12, res["err_s"] * 1e12]),

@@ -1008,11 +1008,13 @@ class Accumulator:
 
 
 def run_fixed(params, band, nint, frac, gain, icp, vctrl0, cycles, seed=1, noise=True,
-              t_enable=None, t_first_ref=None, dtc_en=1, ref_start=None):
+              t_enable=None, t_first_ref=None, dtc_en=1, ref_start=None, bal=None):
     """Run the plant closed (cp_en = 1 from t_enable, default from the start) with the
     accumulator at a fixed N.f; return the Plant (record=True) after `cycles` reference edges.
     cp_en rises at t_enable itself (the plant is stopped there, between edges if need be);
-    t_enable = math.inf keeps the loop open. ref_start: the reference's start (Plant)."""
+    t_enable = math.inf keeps the loop open. ref_start: the reference's start (Plant).
+    bal: the balance word's changes, (t_s, code) pairs, each applied at its time as cp_en's
+    rise is (None: bal stays at the Plant's bal_mid)."""
     plant = Plant(params, seed=seed, noise=noise, t_first_ref=t_first_ref, vctrl0=vctrl0,
                   record=True, ref_start=ref_start)
     acc = Accumulator(nint, frac, gain, dtc_en)
@@ -1024,13 +1026,24 @@ def run_fixed(params, band, nint, frac, gain, icp, vctrl0, cycles, seed=1, noise
     plant.apply(ctl)
     if pending and not math.isfinite(t_enable):
         pending = False
+    # the timed changes still to come, earliest first: cp_en's rise, bal's changes
+    timed = [(float(t_enable), "cp_en", 1)] if pending else []
+    for tb, code in (bal or []):
+        if not (math.isfinite(tb) and isinstance(code, (int, np.integer))):
+            raise ValueError("bal change (%r, %r)" % (tb, code))
+        timed.append((float(tb), "bal", int(code)))
+    timed.sort(key=lambda x: x[0])
+    while timed and timed[0][0] <= 0:           # at the start
+        ctl[timed[0][1]] = timed[0][2]
+        timed.pop(0)
+        plant.apply(ctl)
     n_ref = 0
     while n_ref < cycles:
-        ev = plant.next_event(until=t_enable if pending else None)
-        if ev is None:                      # t_enable reached between edges
-            ctl["cp_en"] = 1
+        ev = plant.next_event(until=timed[0][0] if timed else None)
+        if ev is None:                      # a timed change reached between edges
+            ctl[timed[0][1]] = timed[0][2]
+            timed.pop(0)
             plant.apply(ctl)
-            pending = False
             continue
         if ev.kind == "fb":
             acc.clock()
@@ -1038,8 +1051,8 @@ def run_fixed(params, band, nint, frac, gain, icp, vctrl0, cycles, seed=1, noise
             plant.apply(ctl)
         elif ev.kind == "ref":
             n_ref += 1
-        if pending and plant.t >= t_enable:     # an edge exactly at t_enable
-            ctl["cp_en"] = 1
+        while timed and plant.t >= timed[0][0]:     # an edge exactly at a change's time
+            ctl[timed[0][1]] = timed[0][2]
+            timed.pop(0)
             plant.apply(ctl)
-            pending = False
     return plant

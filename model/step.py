@@ -56,7 +56,7 @@ def step_mismatch_pct(reference, other, cycles=None):
 
 def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycles, icp,
                           vctrl_enable=None, t_open_s=12e-9, seed=1, noise=False,
-                          t_enable_before_s=None):
+                          t_enable_before_s=None, bal_changes=None):
     """The model's phase-error trajectory from the transistor loop bench's presets.
 
     Inputs, as the loop bench (benches/loop.py) sets its closed-loop pass:
@@ -78,6 +78,9 @@ def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycle
                       rudi_ctrl enables the pump one reference period before it (its 4th
                       reference edge after the last write, plus the logic's delay), and passes
                       the time it measured. 0 < t_enable_before_s <= 8 reference periods.
+      bal_changes     the pump's balance word as the logic drove it: (t_s, code) pairs, t_s
+                      from the first compared reference edge (None: bal_mid throughout); the
+                      Plant scales the up current by cp.bal_step a code (model/loop.py)
     The plant runs open (cp_en = 0) from t = 0, so the accumulator and the DTC run as in the
     bench's first pass; the reference is placed so that its edge comes initial_error_s after
     the first feedback edge after t_open_s, and cp_en rises t_enable_before_s before it.
@@ -131,9 +134,10 @@ def model_step_trajectory(params, band, gain, nint, frac, initial_error_s, cycle
                          "(t_open_s too short for t_enable_before_s)")
     # pass 2: the same run with the reference placed and the pump enabled
     n_ref = int(math.ceil((t_ref_first - ref_start) / tref)) + cycles + 2
+    bal = None if bal_changes is None else [(t_ref_first + float(tb), b) for tb, b in bal_changes]
     plant = loop.run_fixed(params, band, nint, frac, gain, icp, vctrl_enable, cycles=n_ref,
                            seed=seed, noise=noise, t_enable=t_enable, t_first_ref=t_ref_first,
-                           ref_start=ref_start)
+                           ref_start=ref_start, bal=bal)
     ref = np.array(plant.rec["ref"])
     ref = ref[ref > t_ref_first - 0.5 * tref]
     if ref.size < cycles:

@@ -2,7 +2,7 @@
 
 A small digital deck (XSPICE bridges only, no transistor): reference and fb from pulse sources,
 reset released at 1 ns, a GAIN write and a direct-start CTRL write on the register port, the 27
-outputs through dac_bridges into wrdata. Sampled before every rising reference edge, they must
+outputs (bal[5:0] last) through dac_bridges into wrdata. Sampled before every rising reference edge, they must
 equal the mirror's outputs on the same edges: this checks the vector order of rtl/rudi_ctrl_cosim.sv
 (the first node of a list is the vector's top bit), that the reset acts from a low rst_n, and
 the direct start's cp_en timing, as the loop deck will see them. ngspice runs through
@@ -29,7 +29,8 @@ N_REF = 14
 OUT_NAMES = (["b%d" % k for k in (3, 2, 1, 0)] + ["n%d" % k for k in (4, 3, 2, 1, 0)] +
              ["c%d" % k for k in range(7, -1, -1)] + ["icp1", "icp0", "dtc_en", "cp_en", "hold",
                                                      "bias_en", "lock", "lol", "search_fail",
-                                                     "trim_done"])
+                                                     "trim_done"] +
+             ["bal%d" % k for k in (5, 4, 3, 2, 1, 0)])
 
 
 def pwl_bits(name, width, values):
@@ -126,7 +127,8 @@ def test_cosim_matches_mirror(tmp_path):
     for ts, m in mirror_samples():
         row = cols[int(np.searchsorted(t, ts))]
         got = {"band": word(row, OUT_NAMES[0:4]), "n": word(row, OUT_NAMES[4:9]),
-               "code": word(row, OUT_NAMES[9:17]), "icp": word(row, ["icp1", "icp0"])}
+               "code": word(row, OUT_NAMES[9:17]), "icp": word(row, ["icp1", "icp0"]),
+               "bal": word(row, ["bal%d" % k for k in (5, 4, 3, 2, 1, 0)])}
         for key in ("dtc_en", "cp_en", "hold", "bias_en", "lock", "lol", "search_fail",
                     "trim_done"):
             got[key] = word(row, [key])
@@ -137,3 +139,8 @@ def test_cosim_matches_mirror(tmp_path):
     # the run did something: the direct start put the loop on
     last = mirror_samples()[-1][1]
     assert last["cp_en"] == 1 and last["band"] == 7
+    # bal at its reset code 32 = 0b100000 on the nodes bal5 .. bal0: read in the other bit
+    # order it would be 1, so the check above holds the order
+    assert last["bal"] == 32
+    row = cols[-1]
+    assert word(row, ["bal%d" % k for k in (0, 1, 2, 3, 4, 5)]) == 1
