@@ -330,3 +330,75 @@ def test_model_follows_the_logic_s_bal():
     assert np.max(np.abs(dn[:11] - plain[:11])) < 1e-15
     assert np.all((up - plain)[13:] > 0.1e-12)
     assert np.all((dn - plain)[13:] < -0.1e-12)
+
+
+# ---- the mirror check covers the balance word
+
+def _ctrl_run(bal_from=None, bal_word=33):
+    """A synthetic pass: ref and fb square waves (4 ns, fb 1 ns after ref), early low, the
+    writes of a direct start, and every output line at the mirror's level from 30 ps after each
+    group of edges (model/ctrl.py replayed as check_ctrl replays it). bal_from (s): from then
+    on the bal lines show bal_word instead of the mirror's bal."""
+    from model.ctrl import RudiCtrl
+    tref_ns = 4.0
+    sc = loop.ctrl_schedule(loop.PASS1_PHASE_NS, tref_ns)
+    sch_s = {k: ([x * 1e-9 for x in v] if isinstance(v, list) else v * 1e-9)
+             for k, v in sc.items()}
+    writes = loop.ctrl_words({"band": 7}, 130.0, True)
+    t = np.arange(0, 60e-9, 2e-12)
+    d = np.zeros((t.size, 1 + len(loop.COL)))
+    d[:, 0] = t
+    ph = (t - 1e-9) % 4e-9
+    d[:, loop.COL["ref"]] = VDD * (ph < 2e-9)
+    d[:, loop.COL["fb"]] = VDD * (((t - 2e-9) % 4e-9) < 2e-9)
+    ev = sorted([(1e-9 + k * 4e-9, "ref") for k in range(15)]
+                + [(3e-9 + k * 4e-9, "ref_fall") for k in range(15)]
+                + [(2e-9 + k * 4e-9, "fb") for k in range(15)]
+                + [(4e-9 + k * 4e-9, "fb_fall") for k in range(15)])
+    ev = [e for e in ev if sch_s["reset"] < e[0] < t[-1]]
+    win = loop.write_windows(sc, len(writes), tref_ns)
+    ctrl = RudiCtrl()
+    names_fb = loop.WORD_NETS
+    names_ref = loop.REF_NETS
+
+    def levels(o):
+        fbw = o["n"] << 8 | o["code"]
+        refw = (o["band"] << 12 | o["icp"] << 10 | o["dtc_en"] << 9 | o["cp_en"] << 8
+                | o["hold"] << 7 | o["bias_en"] << 6 | o["bal"])
+        out = {}
+        for k, n in enumerate(names_fb):
+            out[n] = (fbw >> (len(names_fb) - 1 - k)) & 1
+        for k, n in enumerate(names_ref):
+            out[n] = (refw >> (len(names_ref) - 1 - k)) & 1
+        return out
+
+    def put(t0, o):
+        for n, b in levels(o).items():
+            d[t >= t0, loop.COL["%s_b" % n]] = VDD * b
+    put(0.0, ctrl.outputs())
+    for te, kind in ev:
+        if kind == "ref":
+            for (a0, a1), (a, v) in zip(win, writes):
+                if a0 * 1e-9 <= te < a1 * 1e-9:
+                    ctrl.write(a, v)
+        ctrl.clock(kind, False)
+        put(te + 30e-12, ctrl.outputs())
+    if bal_from is not None:
+        for k, n in enumerate(loop.BAL_NETS):
+            d[t >= bal_from, loop.COL["%s_b" % n]] = VDD * ((bal_word >> (5 - k)) & 1)
+    return t, d, sch_s, writes
+
+
+def test_check_ctrl_compares_the_bal_word():
+    t, d, sch_s, writes = _ctrl_run()
+    late_ps, n_late, n_wrong, n_ev = loop.check_ctrl(t, d, sch_s, writes, 4e-9, VDD)
+    assert (n_late, n_wrong) == (0, 0) and n_ev > 40
+    assert late_ps == pytest.approx(30.0, abs=3.0)
+    # bal 33 on the lines from just after a reference edge, where the mirror holds 32: wrong
+    t, d, sch_s, writes = _ctrl_run(bal_from=33.03e-9)
+    late_ps, n_late, n_wrong, _ = loop.check_ctrl(t, d, sch_s, writes, 4e-9, VDD)
+    assert n_wrong > 0 and n_late == 0
+    # the same change 1.5 ns after the reference edge: late, and wrong
+    t, d, sch_s, writes = _ctrl_run(bal_from=34.5e-9)
+    late_ps, n_late, n_wrong, _ = loop.check_ctrl(t, d, sch_s, writes, 4e-9, VDD)
+    assert n_late >= 1 and n_wrong > 0 and late_ps > loop.LOGIC_LATE_PS
