@@ -398,6 +398,33 @@ def dc_filter_deck(c, netlist_path, ports, levels, blocks):
     return "\n".join(lines)
 
 
+def dc_blocks_deck(c, netlist_path, vctrl, blocks):
+    """The DC operating point of the bias cell with the blocks it feeds, as filter_deck connects
+    them (the VCO at vctrl, the DTC and the pump at static inputs), the bias on, the bias core
+    given its operating level by .nodeset (as benches/mismatch.py does for a drawn die), the
+    pump decks' rshunt: each filtered block's filter node and bias input. For the corners where
+    ngspice finds no operating point of the whole macro (filter_levels)."""
+    from benches import blocks as blk
+    vdd = c["vdd"]
+    lines = ["* bias filter levels: DC operating point of the bias cell and its blocks"]
+    lines += header_lines(c, netlist_path)
+    lines += [".option %s" % blk.DC_OPTIONS, "vdd vdd 0 %g" % vdd, "ven bias_en 0 %g" % vdd,
+              "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
+              "vlo lo 0 0", "vhi hi 0 %g" % vdd]
+    lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
+    lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
+              "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
+              "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
+              "cwo out 0 {cwire}"]
+    lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
+    lines += [".nodeset v(xbias.pg)=%g v(xbias.n1)=0.27" % (vdd - 0.23), ".control", "op"]
+    for b in blocks:
+        lines += ["let f_%s = v(x%s.ibf)" % (b, b), "let i_%s = v(ib_%s)" % (b, b),
+                  "echo dc_level_%s = \"$&f_%s\" \"$&i_%s\"" % (b, b, b)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def parse_dc_levels(log, blocks, vdd):
     """{block: (filter node, bias input) V} from the DC deck's log lines 'dc_level_B = F I'. Both
     must be numbers within the supply and agree within FILTER_TOL_V (no current in the filter's
@@ -423,14 +450,29 @@ def parse_dc_levels(log, blocks, vdd):
     return out
 
 
-def filter_levels(c, netlist_path, folder, blocks, ports, levels):
-    """{block: settled level (V) of its bias filter node} at this corner: one DC operating point
-    of the macro (dc_filter_deck, parse_dc_levels)."""
+def filter_levels(c, netlist_path, folder, blocks, ports, levels, vctrl):
+    """({block: settled level (V) of its bias filter node}, the deck that gave them) at this
+    corner: one DC operating point of the macro (dc_filter_deck, parse_dc_levels). Where ngspice
+    finds no operating point of the macro (at ff_cold gmin and source stepping and the transient
+    operating point all failed: 'trouble with node xrudi.xpfd.xu.y', a node of the PFD's dynamic
+    flop), the DC operating point of the bias cell and its blocks (dc_blocks_deck, with vctrl),
+    whose levels matched the macro's within 1 uV at tt and ss_hot (docs/notes/loop-bias-start.md).
+    Any other failure raises."""
     if not blocks:
-        return {}
-    log = spice.run(folder, "filters_dc", dc_filter_deck(c, netlist_path, ports, levels, blocks),
-                    0)
-    return {b: v[0] for b, v in parse_dc_levels(log, blocks, c["vdd"]).items()}
+        return {}, "none"
+    try:
+        log = spice.run(folder, "filters_dc", dc_filter_deck(c, netlist_path, ports, levels,
+                                                             blocks), 0)
+        deck = "DC operating point of the macro"
+    except spice.SimulationError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        print("filters_dc: no DC operating point of the macro (%s); the bias cell and its "
+              "blocks' instead" % str(e).split(";")[0])
+        log = spice.run(folder, "filters_dc_blocks", dc_blocks_deck(c, netlist_path, vctrl,
+                                                                     blocks), 0)
+        deck = "DC operating point of the bias cell and its blocks"
+    return {b: v[0] for b, v in parse_dc_levels(log, blocks, c["vdd"]).items()}, deck
 
 
 def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns, start):
@@ -1448,8 +1490,9 @@ def main():
                  for b in BAL_STEP_CODES]
         # the bias filters' settled levels: one DC operating point of the macro, its logic
         # inputs at the open-loop state's levels
-        p["filters"] = filter_levels(c, netlist_path, folder, filter_nodes(cells), ports,
-                                     static_levels(p["band"], icp, MODE != "int"))
+        p["filters"], filt_deck = filter_levels(
+            c, netlist_path, folder, filter_nodes(cells), ports,
+            static_levels(p["band"], icp, MODE != "int"), p["vctrl"])
         logic = {"kind": kind, "vvp": build_vvp(folder, kind)}
         print("preset_bands_run = %d" % len(p["f_mid"]))
         print("preset_band = %d" % p["band"])
@@ -1466,7 +1509,7 @@ def main():
             print("preset_dtc_int_mode_step_ps = %.3f" % (
                 (p["dtc_bypass"] - p["dtc_code0"]) * 1e12))
         for blk, v in p["filters"].items():
-            print("bias_filter_%s_level_v = %.5f (DC operating point of the macro)" % (blk, v))
+            print("bias_filter_%s_level_v = %.5f (%s)" % (blk, v, filt_deck))
         print("pump_code = %d" % icp)
         print("preset_minutes = %.2f" % ((time.time() - t0) / 60))
         sys.stdout.flush()

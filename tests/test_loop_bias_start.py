@@ -402,3 +402,39 @@ def test_check_ctrl_compares_the_bal_word():
     t, d, sch_s, writes = _ctrl_run(bal_from=34.5e-9)
     late_ps, n_late, n_wrong, _ = loop.check_ctrl(t, d, sch_s, writes, 4e-9, VDD)
     assert n_late >= 1 and n_wrong > 0 and late_ps > loop.LOGIC_LATE_PS
+
+
+def test_filter_levels_falls_back_to_the_blocks_only_on_no_operating_point(monkeypatch):
+    c = {"header": "h.sp", "vdd": VDD, "name": "ff_cold"}
+    ports = loop.subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi")
+    lv = loop.static_levels(7, 1, True)
+    runs = []
+
+    def fake(fail):
+        def run(folder, name, deck, max_points=None):
+            runs.append(name)
+            if name == "filters_dc" and fail:
+                raise spice.SimulationError("filters_dc: ngspice exit 1, log says %s; see x" % fail)
+            return LOG
+        return run
+    monkeypatch.setattr(spice, "run", fake(None))
+    assert loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39) == (
+        {"vco": 0.418964, "dtc": 0.464831}, "DC operating point of the macro")
+    assert runs == ["filters_dc"]
+    runs.clear()
+    monkeypatch.setattr(spice, "run", fake("timestep too small, simulation(s) aborted"))
+    lev, deck = loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39)
+    assert lev == {"vco": 0.418964, "dtc": 0.464831} and "bias cell and its blocks" in deck
+    assert runs == ["filters_dc", "filters_dc_blocks"]
+    monkeypatch.setattr(spice, "run", fake("error, no such vector"))
+    with pytest.raises(spice.SimulationError):
+        loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39)
+
+
+def test_dc_blocks_deck():
+    c = {"header": "h.sp", "vdd": VDD, "name": "ff_cold"}
+    deck = loop.dc_blocks_deck(c, "cells.sp", 0.39, ["vco", "dtc"])
+    assert ".option rshunt=1e10" in deck and "vc vctrl 0 0.39" in deck
+    assert ".nodeset v(xbias.pg)=0.47 v(xbias.n1)=0.27" in deck
+    assert re.search(r"^op$", deck, re.M) and ".tran" not in deck
+    assert 'echo dc_level_vco = "$&f_vco" "$&i_vco"' in deck
