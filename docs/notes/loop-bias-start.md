@@ -66,13 +66,32 @@ on the tree of commit 6b1ac04.
 
 The balance calibration (CAL, after the lock flag) steps bal once a window of 8 cycles from cycle
 40 on, inside the compared window, so the window now holds the trim's moves: freq_error_ppm at
-tt was 27.881 with bal held at 32 in the uncommitted run of this fix that the tree was built
-from, 33.151 here, and at ss_hot 75.375 against 39.793 for the old circuits (no figure with bal
+tt was 27.881 with bal held at 32 (an uncommitted run of the same change before bal reached the
+pump, phase_error 8.317 ps, step_mismatch 11.54 %), 33.151 here, and at ss_hot 75.375 against 39.793 for the old circuits (no figure with bal
 held at 32 on these circuits). The CPU figures are those of a loaded machine (three loop runs and
 other work at once) and do not compare with runs on another day (known facts: up to 16 % between
 runs).
 
-ff_cold: see the report of this change; the preset VCO run of benches/vco.py (tuning_curves, band
-10) failed its operating point at ff_cold ("initial timepoint: trouble with node xbias.n1"), and
-the same deck with `.nodeset v(xbias.pg)=vdd-0.23 v(xbias.n1)=0.27` solved; that file is not
-changed here.
+## ff_cold: no figures
+
+- `taskset -c 2 signoff sim signoff/rudi.toml loop --corner ff_cold --out build/loop_ff_cold` on
+  commit 10ef8a5 stops in its presets: the VCO run of benches/vco.py tuning_curves at band 10
+  fails its operating point ("doAnalyses: TRAN: Timestep too small; initial timepoint: trouble
+  with node "xbias.n1""), at 1.2 CPU-seconds. The same deck with `.nodeset v(xbias.pg)=vdd-0.23
+  v(xbias.n1)=0.27` (the bias core's level, as benches/mismatch.py gives a drawn die) solved
+  and measured; benches/vco.py is not changed here.
+- A study copy with that nodeset added to benches/vco.py (not committed) ran on: no DC operating
+  point of the macro (gmin, source stepping and the transient operating point failed, "trouble
+  with node xrudi.xpfd.xu.y"), levels from the bias cell and its blocks 0.39740 / 0.45175 V,
+  droop 10.817 / 7.289 mV, the filters back 17.147 ns and the bias inputs settled 20.735 ns after
+  the bias is on, start_gap 0 (enable at 29.1 ns, ready from 26.835 ns), pass 1's window from
+  23.247 ns. Pass 1 then stopped at 3 ps ("Timestep too small; time = 5.08827e-09, timestep =
+  3.75e-24: cause unrecorded", singular-matrix warnings at n.xrudi.xvco.nmvp6b0#di before it)
+  and at its 2.5 ps rerun ("time = 5.08798e-09, timestep = 3.125e-24: cause unrecorded",
+  warnings at n.xrudi.xpfd.nmdq#di).
+- At 5.085 ns (a run of the same deck to there) the reference rises at the PFD while dn is high
+  (up rising, dn falling: the PFD's reset), div falls, and bias_en, dtc_en and band1 rise. The
+  same deck with the CTRL band at 8 (no band line moves) stopped at the same 5.08827 ns, and with
+  the writes one reference period later (bias_en rising at about 9.1 ns) too: the stop follows the
+  reference edge at the PFD, not the bias cell's enable or the band line. Not resolved here; the
+  time limit and tolerances are unchanged.
