@@ -11,14 +11,16 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    and the VCO gain come from it), the settled levels of the blocks' bias filters (one DC
    operating point of the macro, its logic inputs at the open-loop state's levels through
    drivers of kit transistors, with the pump decks' rshunt in that deck alone: at DC no current
-   flows in a filter's resistor), the filters' droop while the bias cell starts (one run of the
-   bias cell with the VCO, the DTC and the pump from the DC levels, the bias enabled when the
-   logic enables it: the droop read at its lowest point, where the bias is back, and the time
-   from which the bias inputs stay within FILTER_TOL_V of their DC levels; the run fails if
-   either does not come within BIAS_START_MAX_NS; docs/notes/loop-bias-start.md), the pump's
-   currents at the balance trim's mid code and the codes either side (its step a code, for the
-   model), the DTC's LSB (benches/dtc.py code_delays at the loop's output
-   frequency, codes 0, 64, 128, 192, 255, a least-squares line; the gain word is one VCO period
+   flows in a filter's resistor; where ngspice finds no operating point of the macro, as at
+   ff_cold, that of the bias cell and its blocks, printed as such), the filters' droop while the
+   bias cell starts (one run of the bias cell with the VCO, the DTC and the pump from the DC
+   levels, the bias enabled when the logic enables it: the droop read at its lowest point,
+   where the bias is back, and the time from which the bias inputs stay within FILTER_TOL_V of
+   their DC levels; the run fails if either does not come within BIAS_START_MAX_NS;
+   docs/notes/loop-bias-start.md), the pump's currents at the balance trim's mid code and the
+   codes either side (its step a code, for the model), the DTC's LSB (benches/dtc.py
+   code_delays at the loop's output frequency, codes 0, 64, 128, 192, 255, a least-squares
+   line; the gain word is one VCO period
    in LSB, to the GAIN register's 7 fraction bits, as a trimmed loop holds it) and the pump's
    currents (dc sweeps, for the model). Nothing is read from another bench's run.
 2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
