@@ -64,6 +64,10 @@ on the tree of commit 6b1ac04.
 | bench minutes / CPU minutes | 25.98 / 25.84 | 23.15 / 23.01 |
 | DC op / droop run CPU (s) | 21.6 / 99.8 | 4.5 / 56.9 |
 
+The same two runs on commit 431fdbf (`--out build/loop_tt_head`, `build/loop_ss_hot_head`, two at
+once on cores 0 and 1) gave every figure above to the printed digit; bench minutes / CPU
+minutes 16.17 / 16.14 (tt: presets 1.51, pass 1 1.48, pass 2 12.89) and 14.86 / 14.83 (ss_hot).
+
 The balance calibration (CAL, after the lock flag) steps bal once a window of 8 cycles from cycle
 40 on, inside the compared window, so the window now holds the trim's moves: freq_error_ppm at
 tt was 27.881 with bal held at 32 (an uncommitted run of the same change before bal reached the
