@@ -419,7 +419,7 @@ def dc_blocks_deck(c, netlist_path, vctrl, blocks):
               "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
               "cwo out 0 {cwire}"]
     lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
-    lines += [".nodeset v(xbias.pg)=%g v(xbias.n1)=0.27" % (vdd - 0.23), ".control", "op"]
+    lines += [spice.bias_nodeset("xbias", vdd), ".control", "op"]
     for b in blocks:
         lines += ["let f_%s = v(x%s.ibf)" % (b, b), "let i_%s = v(ib_%s)" % (b, b),
                   "echo dc_level_%s = \"$&f_%s\" \"$&i_%s\"" % (b, b, b)]

@@ -31,12 +31,17 @@ Sequence (all at this corner, nothing read from another bench):
 1. Presets from short runs: the band and vctrl for the target (the band bisection and the vctrl
    staircase of benches/phases.py: the VCO with the bias cell, phase_buf and the lanes' loads), the
    levels of the blocks' bias filter nodes (ibf of the vco, dtc and cp, where they have one) in
-   operation, and the DTC's LSB from its code delays, both as the loop bench measures them
-   (benches/loop.py filter_levels and dtc_lsb); the gain word is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic
-   flops have no dc operating point) with the filter nodes at those levels by .ic, as their
-   0.5 us time constants would still be charging otherwise.
-2. Pass 1, open loop (cp_en = 0), PASS1_NS: the output frequency at the preset vctrl (vctrl is then
-   corrected by the measured gain) and the time of a feedback edge.
+   operation, from one DC operating point of the macro, and the DTC's LSB from its code delays,
+   both as the loop bench measures them (benches/loop.py filter_levels and dtc_lsb); the gain word
+   is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic flops
+   have no dc operating point), so the bias cell starts with the supply, in 10 to 17 ns: a droop
+   run (benches/loop.py filter_presets, the bias on at BIAS_ON_NS) gives each filter's droop and
+   the time READY when the filters are back and the bias inputs settled, plus loop.AFTER_BACK_NS.
+   The macro decks start each filter node by .ic at its level plus its droop (their 0.5 us time
+   constants would still be charging otherwise).
+2. Pass 1, open loop (cp_en = 0), to READY + PASS1_WINDOW_NS: the output frequency from READY on
+   at the preset vctrl (vctrl is then corrected by the measured gain) and the time of a feedback
+   edge at least T_FB_AFTER_NS after READY.
 3. Pass 2: the reference is placed START_ERROR_PS after that feedback edge (corrected for the
    frequency change), cp_en rises half a reference period before that first compared edge, and the
    loop runs SETTLE_REF reference cycles before the window of MEAS_REF reference cycles.
@@ -78,8 +83,12 @@ FRAC = 64                  # in 1/256: N = 16.25
 ICP = 1                    # pump-current code (icp1 icp0)
 BAL_MID = 32               # the pump's balance trim bal5..bal0 at its mid code (no trim)
 START_ERROR_PS = 20.0      # aimed phase error at the first compared edge
-PASS1_NS = 9.0             # open-loop pass: one feedback edge after T_FB_MIN_NS (they come
-T_FB_MIN_NS = 4.5          # every 4 ns), and the output frequency from 3 ns on
+# The bias cell (circuits/bias.sp) starts from the supply's ramp in 10 to 17 ns: the bench's
+# droop run (benches/loop.py filter_presets, bias on at BIAS_ON_NS) gives when the filters are
+# back and the bias inputs settled; pass 1 measures from READY = that + loop.AFTER_BACK_NS.
+BIAS_ON_NS = 0.5           # bias_en's driver reaches its rail with the supply's 0.5 ns ramp
+PASS1_WINDOW_NS = 7.5      # open-loop pass: the output frequency from READY on, and one
+T_FB_AFTER_NS = 1.5        # feedback edge at least T_FB_AFTER_NS after READY (every 4 ns)
 SETTLE_REF = 2             # reference cycles after the pump is enabled, before the window
 MEAS_REF = 4               # reference cycles of the window (one whole fraction pattern)
 MAX_STEP = "2p"
@@ -292,12 +301,26 @@ def main():
     vdd = c["vdd"]
 
     # 1. presets
-    filt = loop.filter_levels(c, netlist_path, folder,
-                              loop.filter_nodes(netlist_path.read_text()), phases.VCTRL_MID)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         dl = pool.submit(loop.dtc_lsb, c, netlist_path, folder, f_target)
         band, vctrl, kvco = phases.lock_point(c, folder, netlist_path, f_target)
         lsb = dl.result()[0]
+    # the bias filters' DC levels (one operating point of the macro, as the loop bench takes
+    # them), then their droop while the bias cell starts with the supply: the macro decks
+    # start each filter at its level plus its droop, so that it is at its level when the bias
+    # is back, and measure from READY on
+    blocks = loop.filter_nodes(netlist_path.read_text())
+    levels, filt_deck = loop.filter_levels(
+        c, netlist_path, folder, blocks, loop.subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi"),
+        loop.static_levels(band, ICP, True), vctrl)
+    fp = loop.filter_presets(c, netlist_path, folder, list(levels), vctrl, levels, BIAS_ON_NS)
+    ready_ns = max(fp["back_ns"], fp["up_ns"]) + loop.AFTER_BACK_NS
+    filt = fp["ic"]
+    for blk, v in sorted(levels.items()):
+        print("bias_filter_%s_level_v = %.5f (%s; preset %.5f, droop %.3f mV)" % (
+            blk, v, filt_deck, filt[blk], fp["droop"][blk] * 1e3))
+    print("bias_ready_ns = %.3f (filters back %.3f ns, bias settled %.3f ns)" % (
+        ready_ns, fp["back_ns"], fp["up_ns"]))
     gain = int(round(1.0 / f_target / lsb))
     # the accumulator's gain word has 9 bits; the codes of this fraction (residues k x FRAC/256)
     # must stay within the DTC's 8 bits
@@ -314,11 +337,12 @@ def main():
     vvp = build_vvp(folder)
 
     # 2. pass 1, open loop
+    pass1_ns = ready_ns + PASS1_WINDOW_NS
     spice.run(folder, "pass1", macro_deck(c, netlist_path, macro_path, ports, p, gain, vctrl,
-                                          PASS1_NS + 1, 0.0, PASS1_NS, "pass1.dat", vvp))
+                                          pass1_ns + 1, 0.0, pass1_ns, "pass1.dat", vvp))
     w1 = read_wave(folder / "pass1.dat")
     ck1 = measure.edges(w1["t"], w1["ck0"], vdd / 2)
-    ck1 = ck1[ck1 > 3e-9]
+    ck1 = ck1[ck1 > ready_ns * 1e-9]
     if len(ck1) < 20:
         raise spice.SimulationError("pass 1: the VCO gave %d edges" % len(ck1))
     f1 = (len(ck1) - 1) / (ck1[-1] - ck1[0])
@@ -331,9 +355,10 @@ def main():
         raise spice.SimulationError("pass 1: %d reference edges" % len(ref1))
     d_rx = float(np.median(ref1 - np.round(ref1 * c["fref"]) / c["fref"]))
     fb1 = measure.edges(w1["t"], w1["fb"], vdd / 2)
-    fb1 = fb1[fb1 > T_FB_MIN_NS * 1e-9]
+    fb1 = fb1[fb1 > (ready_ns + T_FB_AFTER_NS) * 1e-9]
     if len(fb1) < 1:
-        raise spice.SimulationError("pass 1: no feedback edge after %g ns" % T_FB_MIN_NS)
+        raise spice.SimulationError("pass 1: no feedback edge after %g ns" % (
+            ready_ns + T_FB_AFTER_NS))
     t_fb = fb1[0] + (f1 / f_target - 1.0) * fb1[0]
     t_ref_first = t_fb + START_ERROR_PS * 1e-12
     t_en = t_ref_first - 0.5 * tref
@@ -356,6 +381,10 @@ def main():
         raise spice.SimulationError("pass 2: %d reference edges after the enable" % len(ref))
     win = ref[SETTLE_REF:SETTLE_REF + MEAS_REF + 1]
     t0, t1 = float(win[0]), float(win[-1])
+    if t_en < ready_ns * 1e-9 or t0 < ready_ns * 1e-9:
+        raise spice.SimulationError("pass 2: the pump's enable at %.3f ns or the window at %.3f "
+                                    "ns comes before the bias is ready (%.3f ns)" % (
+                                        t_en * 1e9, t0 * 1e9, ready_ns))
     fig = measure.lock_figures(win, fb, ck, n_frac, c["fref"], last=MEAS_REF)
 
     total = mean_power(w, "vdd", vdd, t0, t1, sign=-1.0)

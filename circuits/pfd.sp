@@ -44,7 +44,7 @@
 *   give ten times that.
 *   Mismatch (the project's reading of the specification's 20 mV: sigma 20 mV / sqrt(fins) an
 *   instance, benches/mismatch.py) sets most sizes. What moves early's threshold: everything from
-*   a pin to the element's decision (mn2 and mn3, mp4 and mn4, the element's eight devices); what
+*   a pin to the element's decision (mn2 and mn3, mp4 and mn4, the element's four nmos); what
 *   moves the PFD's offset (up width - dn width at zero phase error): the rising path (mn2, mn3,
 *   mp4, mtp) against the falling one (mn1, mp3, mn4, mtn) of each half. The reset chain is shared
 *   by both halves (one rst), so its own offsets move up and dn alike and it stays small. A delay
@@ -61,44 +61,58 @@
 *   with the design before); with mn2 6 fins they were 4.09 and 3.46 ps (docs/notes/pfd-mismatch.md).
 *   mn3 8 fins (under mn2, its gate x steady high, costs the pin nothing); mp4/mn4 8 fins: qi
 *   drives the transmission gate into up (the pump's steering gates), the qb inverter (6 + 6),
-*   the element's inputs (8 + 8) and the reset NAND (1 + 2): about a fanout of 3 to 4, where "tt
+*   the element's inputs (8 nmos + 2 pmos) and the reset NAND (1 + 2): about a fanout of 3 to 4, where "tt
 *   inv_lvt nfin=4 load=fo4" is 5.8 ps. mn1 and mp3 6 fins (the pulse's end; mn1 against mp1's 1
 *   fin so that rst wins when ck = 0, a reset that comes after ck fell, |phase error| > half a
 *   period). Output stages (mp5/mn5, mtn/mtp) 6 fins: each output drives the pump's steering
 *   gates (2 to 8 fins).
 *   Reset NAND: nmos 2 fins in series, pmos 1 fin; the inverters 1, 1 and 4 fins (rst drives the
-*   two mn1 gates, 12 fins). The chain gives up/dn pulses of 34.7 ps (tt), 45.7 ps (ss_hot),
-*   27.7 ps (ff_cold) at zero phase error (pfd_pulse_ps; 39.9 / 53.4 / 31.4 ps with the design
-*   before), each output within 2.0 / 2.8 / 1.6 ps of its complement (pfd_skew_ps; 3.7 ps at tt
+*   two mn1 gates, 12 fins). The chain gives up/dn pulses of 34.2 ps (tt), 45.1 ps (ss_hot),
+*   27.4 ps (ff_cold) at zero phase error (pfd_pulse_ps; 39.9 / 53.4 / 31.4 ps with the design
+*   before), each output within 2.0 / 2.7 / 1.5 ps of its complement (pfd_skew_ps; 3.7 ps at tt
 *   before).
-*   Mutual-exclusion element: NAND gates of 8 fins a device: the thresholds of its input devices
+*   Mutual-exclusion element: nmos 8 fins a device: the thresholds of its input devices
 *   against upi's and dni's edges and the offset of its cross-coupled pair are early's own
 *   offset (seed 7 of benches/mismatch.py, whose largest draws are my1n and my2n: early's
-*   threshold 2.41 ps from the nominal die's with 2 fins, 1.45 with 6, 0.97 with 8, tt). The
-*   latch 2 fins a device, as it only drives the logic and follows the element.
+*   threshold 2.41 ps from the nominal die's with 2 fins, 1.45 with 6, 0.97 with 8, tt). pmos 2
+*   fins a device: they time no edge of the decision (the winner's input pmos turns off, its
+*   cross-coupled pmos is off while the other output is high; my1p's share of early's threshold
+*   measured 0.000 ps a mV, docs/notes/pfd-mismatch.md study 9) and only pull o1 and o2 back up
+*   at the reset's end. With 8-fin pmos that edge took one time step of the loop bench at
+*   ff_cold (o1 20-80 % in 3.0 ps, a study cut of the bench's pass-1 deck at a 0.25 ps step),
+*   while the 8-fin my2n it turns on empties ya, which holds about o2 - vt on only {cwire} and
+*   gate overlap: the bench stopped there on 'timestep too small' (pass 1 at 1.433 ns, pass 2 at
+*   20.474 ns, 3 ps). With 2 fins o1 rises in 6.5 ps (4.7 ps with the 2-fin design before), pass
+*   1 runs at 3 ps and pass 2 past those points; pass 2 still stopped at 3 ps at 159.588 ns, the
+*   element's first near-coincident flip, and ran at the bench's 2.5 ps rerun
+*   (docs/notes/pfd-ff-cold-step.md). The latch 2 fins a device, as it only drives the logic and
+*   follows the element.
 *   mdq nmos_lvt l=20n 1 fin (a gate on dni, source and drain at vss): the pump's steering NAND
 *   on up has 4 nmos fins more than the one on dn, which makes upi rise later; without mdq early
 *   flipped 0.6 to 1.3 ps late against the lock point (pump code 0), 3 fins moved it by 1.3 to
 *   3.4 ps, 1 fin put it within 0.9 ps of the lock point at code 0 (with the 2-fin design
 *   before: docs/notes/pfd-early-threshold.md). At the loop's code 1 now
-*   (benches/blocks.py early_minus_lock_ps): -1.03 ps (tt), -1.32 (ss_hot), -1.59
-*   (ff_cold), with the lock point (pfd_lock_ps) at -0.67, -0.94 and -1.22 ps and the zero-error
-*   charge (pfd_q0_fc) +0.030, +0.040 and +0.069 fC; with the 2-fin design before -0.48 ps,
+*   (benches/blocks.py early_minus_lock_ps): -1.07 ps (tt), -1.33 (ss_hot), -1.63
+*   (ff_cold), with the lock point (pfd_lock_ps) at -0.70, -0.96 and -1.26 ps and the zero-error
+*   charge (pfd_q0_fc) +0.032, +0.042 and +0.071 fC; with the 2-fin design before -0.48 ps,
 *   +0.31 ps and -0.022 fC at tt (its blocks run beside this one), -1.74 / -0.77 ps of early - lock
 *   at ss_hot / ff_cold (its header) and +0.012 / +0.035 fC. The stronger outputs
 *   switch the pump's steering gates faster and move its zero-error charge. Not trimmed again
 *   for the larger devices (the lock calibration of the pump's up/down balance takes it out).
 *   Mismatch (benches/mismatch.py, 8 seeds, the sigma of seed - nominal die and the largest
 *   |seed - nominal|; schematic; tt / ss_hot / ff_cold): early's threshold
-*   0.54 / 0.97 ps (tt), 0.77 / 1.45 (ss_hot), 0.37 / 0.94 (ff_cold); the PFD offset 0.38 / 0.56,
-*   0.53 / 0.79, 0.28 / 0.39 ps; early's threshold - the offset (early - lock with a matched pump)
-*   0.50 / 0.82, 0.73 / 1.40, 0.37 / 0.77 ps (sigma / worst); with the 2-fin design before, at tt,
+*   0.57 / 0.97 ps (tt), 0.77 / 1.45 (ss_hot), 0.44 / 0.94 (ff_cold); the PFD offset 0.37 / 0.54,
+*   0.54 / 0.84, 0.28 / 0.40 ps; early's threshold - the offset (early - lock with a matched pump)
+*   0.56 / 0.90, 0.72 / 1.42, 0.42 / 0.78 ps (sigma / worst; with the element's pmos at 8 fins
+*   0.54 / 0.97, 0.77 / 1.45, 0.37 / 0.94; 0.38 / 0.56, 0.53 / 0.79, 0.28 / 0.39; 0.50 / 0.82,
+*   0.73 / 1.40, 0.37 / 0.77; the bench reads the threshold in steps of 0.48 ps); with
+*   the 2-fin design before, at tt,
 *   1.46 / 2.41, 0.99 / 1.43 and 1.27 / 2.24 ps (ss_hot 1.77 / 2.88, 1.39 / 1.95, 1.75 / 3.41;
 *   ff_cold 1.01 / 1.90, 0.74 / 1.02, 0.90 / 1.71). ss_hot is just over the 0.75 and 0.5 ps aimed at:
 *   the clock pin's mn2 and the nodes y and x, whose edges meet the next gate slowly, set most of
 *   it (docs/notes/pfd-mismatch.md, each device's share).
 * Every internal net carries {cwire}. Devices: 49 (2 x 11 in pfd_half, 10 in the reset, 8 in the
-* element, 8 in the latch, mdq); 229 fins (91 before).
+* element, 8 in the latch, mdq); 205 fins (91 before).
 
 .subckt pfd vdd vss ref fb up upb dn dnb early
 xu vdd vss ref rst up upb upi pfd_half
@@ -122,12 +136,12 @@ mdq vss dni vss vss nmos_lvt l=20n nfin=1
 * set-reset latch keeps the decision until the next one: early = 1 after o2 fell (fb first), 0
 * after o1 fell (ref first); with both requests low (o1 = o2 = 1) it holds. No clock, so no
 * setup time shifts the threshold: the two sides are the same circuit with the same loads.
-mx1p o1 upi vdd vdd pmos_lvt l=20n nfin=8
-mx2p o1 o2 vdd vdd pmos_lvt l=20n nfin=8
+mx1p o1 upi vdd vdd pmos_lvt l=20n nfin=2
+mx2p o1 o2 vdd vdd pmos_lvt l=20n nfin=2
 mx1n o1 upi xa vss nmos_lvt l=20n nfin=8
 mx2n xa o2 vss vss nmos_lvt l=20n nfin=8
-my1p o2 dni vdd vdd pmos_lvt l=20n nfin=8
-my2p o2 o1 vdd vdd pmos_lvt l=20n nfin=8
+my1p o2 dni vdd vdd pmos_lvt l=20n nfin=2
+my2p o2 o1 vdd vdd pmos_lvt l=20n nfin=2
 my1n o2 dni ya vss nmos_lvt l=20n nfin=8
 my2n ya o1 vss vss nmos_lvt l=20n nfin=8
 ml1p early o2 vdd vdd pmos_lvt l=20n nfin=2
