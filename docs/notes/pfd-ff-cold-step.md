@@ -131,15 +131,21 @@ fins on the 49 devices. The header gives the reason.
   through my1n from o2, and the latch flipped (earlyb 0.11 -> 0.50 V, la 0.68 -> 0.36 V, early
   kicked to 0.802 V) in the same two steps. The logic's word change on that edge (n0, code5,
   code6) came 10 ps before and had settled. Near lock the element decides near coincidence at
-  most edges (the rest of pass 2 ran them at 2.5 ps); the PFD before (2-fin element and latch) ran the
-  bench's passes at 3 ps. The same cut with a study capacitor of 1 fF on xa and ya (not a fix)
+  most edges (the rest of pass 2 ran them at 2.5 ps); the PFD before (2-fin element and latch)
+  ran the bench's passes at 3 ps. A block deck did not reproduce it (the blocks bench's PFD,
+  pump and filter with the fix, fb advances from -3 to +3 ps around the threshold, 3 ps with no
+  forced breakpoints: ran). The same cut with a study capacitor of 1 fF on xa and ya (not a fix)
   ran through that point to 160.5 ns at 3 ps: the same near-coincident decision (o1 won after
   about 9 ps in the metastable region) and the same latch flip, with ya charging from o2 over
-  four steps in place of two. So both stops rest on the element's stack nodes xa and ya: nodes
+  four steps in place of two. So both stops point at the element's stack nodes xa and ya: nodes
   between two 8-fin nmos with only {cwire} and gate overlap, which the loser's input charges
   from the other output and the winner's output empties at the reset's end. The 2-fin pmos
   take away the reset's end (the fast output edge that empties them); the charge drawn from an
-  undecided output near coincidence is left. What would be tried next, each against the pass-1
-  cut at 3 to 4 ps and the fix run's pass-2 deck to 160 ns: the cross-coupled nmos (my2n, mx2n)
-  smaller than the input nmos (their share of early's threshold, -0.016 ps a mV, is half my1n's),
-  so that the stack node and its discharge are slower; and a second whole run at 3 ps.
+  undecided output near coincidence is left. Tried once, not taken: the cross-coupled nmos
+  (my2n, mx2n) at 4 fins on top of the 2-fin pmos (their share of early's threshold, -0.016 ps
+  a mV, is half my1n's), so that the stack node empties more slowly: the pass-1 cut ran at 3,
+  3.5 and 4 ps and the failing run's pass-2 deck to 27 ns at 3 ps, but the fix run's pass-2
+  deck to 165 ns stopped at 147.583 ns at 3 ps (5.1 CPU-minutes), near the lock again. Not
+  settled: a circuit that keeps the stack nodes from taking charge off an undecided output
+  (or gives them their layout's capacitance, which the project's {cwire} reading does not
+  carry), and a second whole run at 3 ps.
