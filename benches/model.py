@@ -12,7 +12,17 @@ Run by signoff as a command bench (every block in `cell`):
                                  levels and sweep), run here
      dtc.all_code_delays         the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ,
                                  run here
-     blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V
+     blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V; and, where the
+                                 netlist's cp cell has the balance trim (bal0..bal5, bal_bits),
+                                 the up current at every trim code at the lock point's pump code
+                                 and BAL_VCTRL_V (one DC run a code, cp_bal_cC_bBB, the function
+                                 bench blocks' trim_reach uses): cp.bal_bits, cp.bal_mid and
+                                 cp.bal_step (the mean step a code between the end codes), and
+                                 cp.bal_ratio (every code's up current over the mid code's),
+                                 which the Plant takes, where the line 1 + bal_step (bal -
+                                 bal_mid) misses one of codes 0, 16, 32, 48, 63 by more than half
+                                 a step (bal_fit; the measurement and the choice in the file's
+                                 notes)
      blocks.pfd_pulse            up/dn pulse width at zero phase error
      blocks.early_threshold      how far fb comes before ref where the early sampler flips
      blocks.hold_level           the vctrl that hold parks
@@ -55,23 +65,32 @@ Run by signoff as a command bench (every block in `cell`):
    Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
    int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
    judges.
-4. With --mismatch (bench model_mismatch, `make model_mismatch`; not bench model, which CI
-   runs: with this part bench model took 29.4 of its 30 minutes at ss_hot, and at tt passed
-   them, in the clean-clone CI run of commit b364e03, docs/notes/model-bench-cpu.md), the trim
-   with mismatch (the project's own figures, no row of the specification's): the bench
+4. With --mismatch (bench model_mismatch, `make model_mismatch`; not bench model: with this
+   part bench model took 29.4 of its 30 minutes at ss_hot, and at tt passed them, in the
+   clean-clone CI run of commit b364e03, docs/notes/model-bench-cpu.md), the trim with mismatch
+   (the project's own rows mm_trim_gain_error and mm_trim_spur, at every corner): the bench
    runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
    and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs,
    MISMATCH_WORKERS dies at a time), applies the worst draws to the parameter file
    (model/rows.py with_mismatch: the pump's
    currents scaled by each code's ratios to the nominal die, the early threshold moved as the
    die's threshold moved against its lock point) and runs the trim cases with each
-   (rows.trim_mismatch_rows, the six points and two start errors): the draw whose threshold lies
-   furthest from the plant's own lock point, and the die with the largest up/down mismatch at
-   the lock vctrl if it is another. Printed: each seed's figures and each draw's result as notes,
+   (rows.trim_mismatch_rows, the six points and two start errors, each from the logic's direct
+   start on the draw's pump currents and early threshold through ACQ, the calibration CAL, which
+   steps the balance word on the up current that the trim measured in part 1 gives, and TRACK
+   with the LMS trim; a case without CAL before TRACK fails the part): the draw whose threshold
+   lies furthest from the plant's own lock point, and the die with the largest up/down mismatch
+   at the lock vctrl if it is another. Printed: each seed's figures and each draw's result as
+   notes, with each case's stays in CAL, the word CAL ended on, the plant's early minus lock
+   after it, its gain error and spur, and the linear loop's bandwidths and phase margin with the
+   draw's currents at each word CAL ended on (rows.loop_rows); per draw trim_mismatch_sS_bal_min,
+   _bal_max, _early_minus_lock_ps (the largest |early - lock| after CAL over its cases),
+   _gain_error_pct, _spur_dbc, _bandwidth_mhz_lowest, _highest and _phase_margin_deg;
    mismatch_worst_updn_pct, mismatch_worst_early_minus_lock_ps (transistors),
    mismatch_worst_plant_early_minus_lock_ps (the plant with the draw), trim_mismatch_gain_error_pct,
-   trim_mismatch_spur_dbc and their seeds, mismatch_ngspice_cpu_minutes and
-   mismatch_python_cpu_minutes (what this part adds).
+   trim_mismatch_spur_dbc and their seeds (rows.worst_over_draws; the rows mm_trim_gain_error and
+   mm_trim_spur read them), mismatch_ngspice_cpu_minutes and mismatch_python_cpu_minutes (what
+   this part adds).
 Exit status 1 when a measurement or a row can't be made; the rows that could be made are printed.
 """
 import argparse
@@ -113,6 +132,20 @@ HOLD_FROM_V = 0.15               # hold_settle's start: the time constant of the
 # clean-clone CI run of commit 4c4b9bc (docs/notes/slot-order.md); three make it three chains of
 # six. Each die's runs are its own whatever the count, so its figures do not move with it.
 MISMATCH_WORKERS = 3
+# The pump's balance trim (circuits/cp.sp bal0..bal5): its up current at every trim code, at the
+# lock point's pump code and the lock level BAL_VCTRL_V (the middle of the loop's range, where
+# bench blocks reads the trim's reach and bench mismatch the dies' balance), each one DC run of
+# benches/blocks.py pump_currents (the function bench blocks' trim_reach uses), in this run.
+# The ratio to the mid code's up current is one step a code (cp.bal_step) where the line through
+# the end codes, 1 + step (bal - mid), misses none of BAL_COMPARE by more than BAL_LINEAR_TOL of
+# a step; otherwise the parameter file carries the table of every code's ratio (cp.bal_ratio),
+# which the Plant takes in place of the step (model/loop.py bal_gain).
+BAL_VCTRL_V = 0.375
+BAL_COMPARE = (0, 16, 32, 48, 63)
+BAL_LINEAR_TOL = 0.5             # steps
+BAL_DN_TOL = 1.0                 # steps: the trim acts on the up current alone (cp.sp); a dn
+                                 # current moved further than this by it fails the bench, as the
+                                 # model moves up alone
 
 
 def functions():
@@ -145,6 +178,13 @@ def measure(c, fn, net, folder, pool, log):
         "dtcn": pool.submit(fn["dtc_noise"], c, net, folder),
     }
     cp = [pool.submit(fn["pump_currents"], c, net, folder, k, CP_VCTRL_V) for k in range(4)]
+    # the pump's balance trim, one DC run a code in a thread of its own (its runs wait for the
+    # run's ngspice slots like every other)
+    nbits = bal_bits(pathlib.Path(net).read_text())
+    trim_code = rows.icp_for(int(F_LOCK_HZ // c["fref"]))
+    trim_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    trim = trim_pool.submit(pump_trim, c, fn, net, folder, trim_code, nbits) if nbits else None
+    trim_pool.shutdown(wait=False)
     if "bypass_delay" in fn:
         fut["bypass"] = pool.submit(fn["bypass_delay"], c, net, folder)
     if "clk_to_div" in fn:
@@ -182,6 +222,15 @@ def measure(c, fn, net, folder, pool, log):
         "noise": {"ref": fut["ref"].result(), "dtc": fut["dtcn"].result()},
     }
     notes = []
+    if trim is not None:
+        fit = bal_fit(trim.result(), nbits, loop.BAL_MID)
+        p["cp"].update(fit["part"])
+        notes.append(bal_note(fit, trim_code, folder))
+        log("pump balance trim: %d codes at %.3f V, this bench's own runs in %s" % (
+            1 << nbits, BAL_VCTRL_V, folder))
+    else:
+        notes.append("cp: the netlist's pump has no balance trim (no bal ports): bal moves "
+                     "nothing in the model")
     if "bypass" in fut:
         p["dtc"]["bypass_s"] = float(fut["bypass"].result())
     else:
@@ -208,6 +257,103 @@ def measure(c, fn, net, folder, pool, log):
         p["notes"] = notes
     log("block runs: %.1f minutes (wall)" % ((time.time() - t0) / 60))
     return p
+
+
+def bal_bits(netlist_text):
+    """The balance trim's bit count of the netlist's cp cell: its ports named bal0, bal1, ...
+    (0: a pump without the trim). Raises SimulationError when the netlist holds no cp cell or
+    its trim ports are not bal0..balK-1."""
+    import re
+    m = re.search(r"^\.subckt\s+cp\s+([^\n]*)", netlist_text, re.M | re.I)
+    if not m:
+        raise spice.SimulationError("no cp cell in the netlist")
+    ports = [x.lower() for x in m.group(1).split() if "=" not in x]
+    bits = sorted(int(x[3:]) for x in ports if re.fullmatch(r"bal\d+", x))
+    if bits != list(range(len(bits))):
+        raise spice.SimulationError("cp cell: trim ports %s are not bal0..balK-1" % bits)
+    return len(bits)
+
+
+def pump_trim(c, fn, net, folder, code, bits):
+    """{bal: (i_up, i_dn)} of pump code CODE at BAL_VCTRL_V at every trim code (2^BITS DC runs
+    of blocks.pump_currents, named cp_bal_cCODE_bBB, in FOLDER: this run's own). The runs are
+    put in the slot queue at once (a thread each): one after the other, each would wait for a
+    slot behind the block runs (docs/notes/slot-order.md), 64 waits."""
+    n = 1 << bits
+    with concurrent.futures.ThreadPoolExecutor(max_workers=n) as tp:
+        fut = {bal: tp.submit(fn["pump_currents"], c, net, folder, code, [BAL_VCTRL_V], bal,
+                              name="cp_bal_c%d_b%02d" % (code, bal)) for bal in range(n)}
+        out = {}
+        for bal, fu in fut.items():
+            iu, idn = fu.result()
+            out[bal] = (float(iu[0]), float(idn[0]))
+    return out
+
+
+def bal_fit(cur, bits, mid):
+    """The balance trim's figures from CUR, {bal: (i_up, i_dn)} at every code 0..2^BITS-1 (A):
+      ratio      i_up(bal) / i_up(mid), every code
+      bal_step   the mean step a code between the end codes, (ratio[top] - ratio[0]) / top
+      compare    {code: (ratio, the line 1 + bal_step (code - mid), their difference in steps)}
+                 at BAL_COMPARE
+      linear     every compared code within BAL_LINEAR_TOL steps of the line
+      dn_move    the largest |i_dn(bal) / i_dn(mid) - 1| (the trim acts on up alone)
+    and the parameter file's part: bal_bits, bal_mid, bal_step, and bal_ratio (every code's
+    ratio) unless linear. Raises ValueError on a missing code, a current that is not positive and
+    finite, a trim that gives less up current at the top code than at code 0 (reversed: the
+    calibration would run away) or one that moves the dn current by more than BAL_DN_TOL
+    steps."""
+    top = (1 << int(bits)) - 1
+    mid = int(mid)
+    missing = [b for b in range(top + 1) if b not in cur]
+    if missing:
+        raise ValueError("bal_fit: no currents at code(s) %s" % missing)
+    for b in range(top + 1):
+        for x in cur[b]:
+            if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0):
+                raise ValueError("bal_fit: code %d: current %r is not positive and finite" % (
+                    b, x))
+    iu0, idn0 = cur[mid]
+    ratio = [cur[b][0] / iu0 for b in range(top + 1)]
+    step = (ratio[top] - ratio[0]) / top
+    if not step > 0:
+        raise ValueError("bal_fit: up current %.4g at code 0 and %.4g at code %d: the trim "
+                         "is reversed or does nothing" % (ratio[0], ratio[top], top))
+    dn_move = max(abs(cur[b][1] / idn0 - 1) for b in range(top + 1))
+    if dn_move > BAL_DN_TOL * step:
+        raise ValueError("bal_fit: the trim moves the dn current by %.3f %% (a step is %.3f %%): "
+                         "the model moves the up current alone" % (dn_move * 100, step * 100))
+    compare = {}
+    for b in BAL_COMPARE:
+        line = 1 + step * (b - mid)
+        compare[b] = (ratio[b], line, (ratio[b] - line) / step)
+    linear = all(abs(v[2]) <= BAL_LINEAR_TOL for v in compare.values())
+    part = {"bal_bits": int(bits), "bal_mid": mid, "bal_step": step}
+    if not linear:
+        part["bal_ratio"] = ratio
+    return {"ratio": ratio, "bal_step": step, "compare": compare, "linear": linear,
+            "dn_move": dn_move, "part": part}
+
+
+def bal_note(fit, code, folder):
+    """The parameter file's note of the trim's figures (fit: bal_fit's result)."""
+    cmp = ", ".join("%d: %.5f (line %.5f, %+.2f steps)" % (b, r, ln, d)
+                    for b, (r, ln, d) in sorted(fit["compare"].items()))
+    how = ("one step a code (cp.bal_step): every compared code within %.1f steps of the line "
+           "1 + bal_step (bal - bal_mid)" % BAL_LINEAR_TOL) if fit["linear"] else (
+        "the table of every code's ratio (cp.bal_ratio), which the Plant takes in place of the "
+        "step: a compared code lies more than %.1f steps off the line 1 + bal_step (bal - "
+        "bal_mid); cp.bal_step is the mean step a code between the end codes" % BAL_LINEAR_TOL)
+    r, mid = fit["ratio"], fit["part"]["bal_mid"]
+    top = len(r) - 1
+    return ("cp.bal_step %.5f (%.3f %% a code), cp.bal_mid %d: the pump's balance trim measured in "
+            "this run, schematic: benches/blocks.py pump_currents at pump code %d, vctrl %.3f V, "
+            "every trim code (runs cp_bal_c%d_bBB in %s); up current over the mid code's at %s; "
+            "mean step a code below the mid code %.3f %%, above it %.3f %%, at %d -> %d %.3f %%; "
+            "dn current moved at most %.4f %% by the trim; the model takes %s" % (
+                fit["bal_step"], fit["bal_step"] * 100, mid, code, BAL_VCTRL_V, code, folder,
+                cmp, (1 - r[0]) / mid * 100, (r[top] - 1) / (top - mid) * 100, mid - 1, mid,
+                (1 - r[mid - 1]) * 100, fit["dn_move"] * 100, how))
 
 
 def noise_runs(c, fn, net, folder, pool, pv, pfd_future):
@@ -287,6 +433,7 @@ CPU_PARTS = [
     ("dtc codes", r"dtc_.*"),
     ("dtc noise", r"noise_dtc.*"),
     ("pump currents", r"cp_dc_.*"),
+    ("pump trim", r"cp_bal_.*"),
     ("pump noise", r"cp_noise_.*"),
     ("ref noise", r"ref_rx_.*"),
     ("pfd pulse", r"pfd_cp_.*"),
@@ -432,7 +579,7 @@ def mismatch_rows(p, future):
         {t: res["dies"][t]["early_minus_lock_s"] for t in seeds})[1]) * 1e12))
     print("mismatch_worst_plant_early_minus_lock_ps = %.4f" % (abs(plant[w_early]) * 1e12))
     print("mismatch_worst_plant_seed = %d" % res["dies"][w_early]["seed"])
-    worst_g, worst_s, bad = None, None, []
+    done, bad = [], []
     for t in dict.fromkeys([w_early, w_updn]):
         r = rows.trim_mismatch_rows(p, draws[t])
         d = r["draw"]
@@ -440,30 +587,72 @@ def mismatch_rows(p, future):
             bad += r["errors"]
             print("error: trim with the draw of seed %d: %s" % (d["seed"], "; ".join(r["errors"])))
             continue
-        print("note: trim with the draw of seed %d (model; pump code %s ratios to the nominal die, "
-              "early threshold %+.3f ps, moved %+.3f ps: the die's early - lock %+.3f ps against the "
-              "nominal die's and the plant's lock %+.3f ps): gain error %.4f %% (%d+%d/256 from %+.0f "
-              "%%), spur %.3f dBc (%d+%d/256 from %+.0f %%)%s" % (
-                  d["seed"], ",".join(str(k) for k in draws[t]["ratio"]), r["threshold_s"] * 1e12,
-                  d["threshold_move_s"] * 1e12, d["early_minus_lock_shift_s"] * 1e12,
-                  d["plant_lock_shift_s"] * 1e12, r["gain_error_pct"], r["gain_worst"][0],
-                  r["gain_worst"][1], r["gain_worst"][2] * 100, r["spur_dbc"], r["spur_worst"][0],
-                  r["spur_worst"][1], r["spur_worst"][2] * 100,
-                  ("; no trim_done: %s" % ", ".join(r["not_done"])) if r["not_done"] else ""))
-        if worst_g is None or r["gain_error_pct"] > worst_g[0]:
-            worst_g = (r["gain_error_pct"], d["seed"])
-        if worst_s is None or r["spur_dbc"] > worst_s[0]:
-            worst_s = (r["spur_dbc"], d["seed"])
+        for line in draw_notes(draws[t], r):
+            print(line)
+        done.append((d["seed"], r))
     if bad:
         raise RuntimeError("trim with mismatch: %d case(s) not run" % len(bad))
-    print("trim_mismatch_gain_error_pct = %.4f" % worst_g[0])
-    print("trim_mismatch_gain_error_seed = %d" % worst_g[1])
-    print("trim_mismatch_spur_dbc = %.3f" % worst_s[0])
-    print("trim_mismatch_spur_seed = %d" % worst_s[1])
+    w = rows.worst_over_draws(done)
+    print("trim_mismatch_gain_error_pct = %.4f" % w["gain"][0])
+    print("trim_mismatch_gain_error_seed = %d" % w["gain"][1])
+    print("trim_mismatch_spur_dbc = %.3f" % w["spur"][0])
+    print("trim_mismatch_spur_seed = %d" % w["spur"][1])
     print("mismatch_ngspice_cpu_minutes = %.3f" % (res["cpu_s"] / 60))
     print("mismatch_python_cpu_minutes = %.3f" % ((res["python_cpu_s"] + time.thread_time() - t0)
                                                  / 60))
     return True
+
+
+def draw_notes(draw, r):
+    """The note lines of one draw's trim run (rows.trim_mismatch_rows' result R on the draw
+    DRAW): the draw, each case's calibration and trim, and the linear loop with the draw's
+    currents at each word that CAL ended on (model)."""
+    d = r["draw"]
+    out = ["note: trim with the draw of seed %d (model; pump code %s ratios to the nominal die, "
+           "early threshold %+.3f ps, moved %+.3f ps: the die's early - lock %+.3f ps against the "
+           "nominal die's and the plant's lock %+.3f ps; each case from the direct start through "
+           "ACQ, CAL (the balance word on the parameter file's measured trim) and TRACK): gain "
+           "error %.4f %% (%d+%d/256 from %+.0f %%), spur %.3f dBc (%d+%d/256 from %+.0f %%)%s" % (
+               d["seed"], ",".join(str(k) for k in draw["ratio"]), r["threshold_s"] * 1e12,
+               d["threshold_move_s"] * 1e12, d["early_minus_lock_shift_s"] * 1e12,
+               d["plant_lock_shift_s"] * 1e12, r["gain_error_pct"], r["gain_worst"][0],
+               r["gain_worst"][1], r["gain_worst"][2] * 100, r["spur_dbc"], r["spur_worst"][0],
+               r["spur_worst"][1], r["spur_worst"][2] * 100,
+               ("; no trim_done: %s" % ", ".join(r["not_done"])) if r["not_done"] else "")]
+    each = []
+    for k, v in r["each"].items():
+        cal, ge = v["gain"]["cal"], v["gain"]
+        each.append("%d+%d/256 from %+.0f %%: CAL at edges %s, bal %d%s, early - lock %+.3f ps "
+                    "(%+.3f at the mid code) at %.3f V, gain error %.4f %%, spur %.3f dBc" % (
+                        k[0], k[1], k[2] * 100, ", ".join(
+                            "%d..%s (bal %d)" % (a, "end" if b is None else b, w)
+                            for a, b, w in cal["stays"]), cal["bal"],
+                        " (cal_end)" if cal["cal_end"] else "", cal["early_minus_lock_s"] * 1e12,
+                        cal["early_minus_lock_mid_s"] * 1e12, cal["vctrl_v"], ge["pct"],
+                        v["spur"]["dbc"]))
+    out.append("note: seed %d by case (model): %s" % (d["seed"], "; ".join(each)))
+    for bal, lr in r["loop"].items():
+        out.append("note: seed %d, linear loop with the draw's currents and the up current at bal "
+                   "%d (model, %d points): bandwidth %.4f .. %.4f MHz, phase margin %.3f deg "
+                   "(lowest bandwidth: %s; lowest margin: %s)" % (
+                       d["seed"], bal, lr["points"], lr["bandwidth_mhz_lowest"],
+                       lr["bandwidth_mhz_highest"], lr["phase_margin_deg"],
+                       lr["where"]["bandwidth_lowest"], lr["where"]["phase_margin"]))
+    bals = sorted({c["bal"] for c in r["cal"].values()})
+    eml = [c["early_minus_lock_s"] * 1e12 for c in r["cal"].values()]
+    seed = d["seed"]
+    out += ["trim_mismatch_s%d_bal_min = %d" % (seed, bals[0]),
+            "trim_mismatch_s%d_bal_max = %d" % (seed, bals[-1]),
+            "trim_mismatch_s%d_early_minus_lock_ps = %.4f" % (seed, max(eml, key=abs)),
+            "trim_mismatch_s%d_gain_error_pct = %.4f" % (seed, r["gain_error_pct"]),
+            "trim_mismatch_s%d_spur_dbc = %.3f" % (seed, r["spur_dbc"]),
+            "trim_mismatch_s%d_bandwidth_mhz_lowest = %.4f" % (seed, min(
+                x["bandwidth_mhz_lowest"] for x in r["loop"].values())),
+            "trim_mismatch_s%d_bandwidth_mhz_highest = %.4f" % (seed, max(
+                x["bandwidth_mhz_highest"] for x in r["loop"].values())),
+            "trim_mismatch_s%d_phase_margin_deg = %.3f" % (seed, min(
+                x["phase_margin_deg"] for x in r["loop"].values()))]
+    return out
 
 
 def main():

@@ -35,7 +35,11 @@ What is modelled, block by block (t in seconds, phase in VCO cycles):
               flows into (out of) vctrl; pump noise as a seeded charge a reference period at the
               end of each reset pulse (white and flicker current noise times the on-fraction).
               The logic's balance word bal (0..63) scales the up current of every code by
-              1 + bal_step (bal - bal_mid) (cp.bal_step and cp.bal_mid of the parameter file;
+              bal_gain(bal): cp.bal_ratio[bal] where the file has the table (the measured up
+              current at each trim code over that at the mid code, benches/model.py: the
+              trim's two halves step by different amounts), else 1 + bal_step (bal - bal_mid)
+              (cp.bal_step and cp.bal_mid of the parameter file). A file with cp.bal_bits is
+              of a pump with the trim, and must then give bal_step and bal_mid (check_params);
               a file without cp.bal_step is of a pump without the trim, and bal moves nothing
               (BAL_STEP 0); BAL_MID 32 when it has no cp.bal_mid. The trim's design step is
               DESIGN_BAL_STEP, 0.5 % a code (about +-16 % of the up current; rtl/rudi_bal.sv),
@@ -165,14 +169,7 @@ def check_params(p):
             _num(p["dtc"]["bypass_s"], "dtc.bypass_s", positive=True)
         if "tau_s" in p["hold"]:
             _num(p["hold"]["tau_s"], "hold.tau_s", positive=True)
-        if "bal_step" in p["cp"]:
-            st = _num(p["cp"]["bal_step"], "cp.bal_step", positive=True)
-            if st * 63 >= 1.0:
-                raise ParamsError("cp.bal_step %g: the trim would reverse the up current" % st)
-        if "bal_mid" in p["cp"]:
-            m = _num(p["cp"]["bal_mid"], "cp.bal_mid")
-            if not 0 <= m <= 63:
-                raise ParamsError("cp.bal_mid %g outside the word's 0..63" % m)
+        _check_bal(p["cp"])
         nz = p["noise"]
         _num(nz["vco"]["f_osc_hz"], "noise.vco.f_osc_hz", positive=True)
         for k in ("s_phi_white", "s_phi_flicker"):
@@ -203,6 +200,67 @@ def check_params(p):
     if not 1.0e8 <= fref <= 6.25e8:
         raise ParamsError("fref_hz %g: not a reference frequency of this IP (units?)" % fref)
     return p
+
+
+BAL_BITS = 6              # the balance word's width (rtl/rudi_bal.sv, circuits/cp.sp bal0..bal5)
+BAL_RATIO_MID_TOL = 1e-9  # cp.bal_ratio at bal_mid: 1 (the table is against the mid code)
+
+
+def _check_bal(cp):
+    """The balance trim's figures of the parameter file's cp part. cp.bal_bits (the pump's trim
+    bits, which benches/model.py reads from the netlist's cp cell) marks a pump with the trim:
+    then cp.bal_step and cp.bal_mid must be there. bal_step: positive, and small enough that no
+    code reverses the up current (1 + bal_step (bal - bal_mid) > 0 at every code, with room:
+    63 bal_step < 1); bal_mid: a code of the word. cp.bal_ratio, where given: one positive
+    finite ratio a code (2^bal_bits of them), 1 at bal_mid, below 1 at code 0 and above 1 at
+    the top code (more up current with a higher code, as rudi_bal steps it: a swapped table
+    would drive the calibration the wrong way)."""
+    has = "bal_bits" in cp
+    if has:
+        bits = _num(cp["bal_bits"], "cp.bal_bits")
+        if bits != BAL_BITS:
+            raise ParamsError("cp.bal_bits %r: the logic's balance word has %d bits" % (
+                cp["bal_bits"], BAL_BITS))
+        for k in ("bal_step", "bal_mid"):
+            if k not in cp:
+                raise ParamsError("missing figure 'cp.%s' (the pump has the balance trim: "
+                                  "cp.bal_bits)" % k)
+    top = (1 << BAL_BITS) - 1
+    st = None
+    if "bal_step" in cp:
+        st = _num(cp["bal_step"], "cp.bal_step", positive=True)
+        if st * top >= 1.0:
+            raise ParamsError("cp.bal_step %g: the trim would reverse the up current" % st)
+    m = BAL_MID
+    if "bal_mid" in cp:
+        m = _num(cp["bal_mid"], "cp.bal_mid")
+        if not 0 <= m <= top or m != int(m):
+            raise ParamsError("cp.bal_mid %g not a code of the word's 0..%d" % (m, top))
+    if "bal_ratio" in cp:
+        if st is None:
+            raise ParamsError("cp.bal_ratio without cp.bal_step")
+        r = _arr(cp["bal_ratio"], "cp.bal_ratio", (top + 1,))
+        if np.any(r <= 0):
+            raise ParamsError("cp.bal_ratio: a ratio that is not positive reverses the current")
+        if abs(r[int(m)] - 1.0) > BAL_RATIO_MID_TOL:
+            raise ParamsError("cp.bal_ratio[%d] %r: the table is against the mid code (1)" % (
+                int(m), float(r[int(m)])))
+        if not (r[0] < 1.0 < r[top]):
+            raise ParamsError("cp.bal_ratio: %r at code 0 and %r at %d: not more up current "
+                              "with a higher code" % (float(r[0]), float(r[top]), top))
+
+
+def bal_gain(cp, bal):
+    """The up current's factor at balance word BAL for the parameter file's cp part CP:
+    cp.bal_ratio[bal] where the file has the measured table, else 1 + bal_step (bal - bal_mid)
+    (BAL_STEP, BAL_MID where the file gives none). Raises ValueError on a code outside the
+    word."""
+    if not (isinstance(bal, (int, np.integer)) and 0 <= int(bal) < 1 << BAL_BITS):
+        raise ValueError("bal %r: not a code of the %d-bit word" % (bal, BAL_BITS))
+    if "bal_ratio" in cp:
+        return float(cp["bal_ratio"][int(bal)])
+    return 1.0 + float(cp.get("bal_step", BAL_STEP)) * (int(bal) - float(cp.get("bal_mid",
+                                                                                 BAL_MID)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -359,6 +417,8 @@ class Plant:
         self.idn = [[float(x) for x in row] for row in p["cp"]["i_dn_a"]]
         self.bal_step = float(p["cp"].get("bal_step", BAL_STEP))
         self.bal_mid = float(p["cp"].get("bal_mid", BAL_MID))
+        self.bal_ratio = ([float(x) for x in p["cp"]["bal_ratio"]] if "bal_ratio" in p["cp"]
+                          else None)
         self._iup_bal = {}           # (code, bal) -> the up current row scaled by the trim
         # PFD, early, DTC, divider
         self.w_rst = float(p["pfd"]["reset_pulse_s"])
@@ -524,13 +584,19 @@ class Plant:
             i -= r[j] + x * (r[j + 1] - r[j])
         return i
 
+    def bal_gain(self, bal):
+        """The up current's factor at balance word bal (module function bal_gain)."""
+        if self.bal_ratio is not None:
+            return self.bal_ratio[int(bal)]
+        return 1.0 + self.bal_step * (bal - self.bal_mid)
+
     def iup_row(self, code, bal):
         """The up current of pump code `code` against cp.vctrl_v, scaled by the balance word:
-        i_up (1 + bal_step (bal - bal_mid))."""
+        i_up bal_gain(bal)."""
         key = (code, bal)
         r = self._iup_bal.get(key)
         if r is None:
-            g = 1.0 + self.bal_step * (bal - self.bal_mid)
+            g = self.bal_gain(bal)
             r = self._iup_bal[key] = [x * g for x in self.iup[code]]
         return r
 

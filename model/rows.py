@@ -201,7 +201,7 @@ def run_closed(params, ctrl, writes, n_ref, noise_on=False, seed=1, vctrl0=0.0, 
         plant = loop.Plant(params, seed=seed, noise=noise_on, vctrl0=vctrl0, record=True)
     queue = sorted(writes)
     tr = {"t": [], "phi": [], "band": [], "state": [], "lock": [], "gain": [], "trim": [],
-          "fail": [], "vctrl": []}
+          "fail": [], "vctrl": [], "bal": []}
     plant.apply(ctrl.outputs())
     k = 0
     base = len(plant.rec["ref"])
@@ -224,6 +224,7 @@ def run_closed(params, ctrl, writes, n_ref, noise_on=False, seed=1, vctrl0=0.0, 
             tr["trim"].append(out["trim_done"])
             tr["fail"].append(out["search_fail"])
             tr["vctrl"].append(plant.v2)
+            tr["bal"].append(out["bal"])
             if stop is not None and stop(tr):
                 break
     return plant, tr
@@ -769,6 +770,8 @@ def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
     n_tc = len(plant.rec["tc"])
     tap = _CodeTap(ctrl)
     plant, tr2 = run_closed(params, tap, [], cycles, plant=plant)
+    cal = cal_figures(params, {k: tr[k] + tr2[k] for k in ("state", "bal", "vctrl")}, plant, c,
+                      ctrl)
     codes = tap.codes
     t_tc = np.array(plant.rec["tc"][n_tc:])
     c_tc = np.array(plant.rec["tc_phi"][n_tc:])
@@ -784,11 +787,55 @@ def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
           "pct_done_local": pct(g_done, local), "pct_record_local": pct(g, local),
           "pct_done_endpoint": pct(g_done, ideal), "pct_record_endpoint": pct(g, ideal),
           "trim_done": trim_done, "t_trim_us": t_trim * 1e6 if trim_done else None,
-          "k_trim": k_trim, "reference": GAIN_REFERENCE}
+          "k_trim": k_trim, "reference": GAIN_REFERENCE, "cal": cal}
     ge["pct_local"] = max(ge["pct_done_local"], ge["pct_record_local"])
     ge["pct_endpoint"] = max(ge["pct_done_endpoint"], ge["pct_record_endpoint"])
     ge["pct"] = ge["pct_" + GAIN_REFERENCE]
     return sp, ge, tr2
+
+
+def plant_early_minus_lock(params, bal, code, vctrl):
+    """The plant's early threshold minus its own lock point (s, fb advance) with balance word
+    BAL, pump code CODE at VCTRL: early.threshold_s - model_lock_advance(bal_gain i_up, i_dn,
+    the reset pulse), the currents interpolated at vctrl as the Plant takes them."""
+    vs = np.asarray(params["cp"]["vctrl_v"], float)
+    iu = float(np.interp(vctrl, vs, params["cp"]["i_up_a"][code])) * loop.bal_gain(
+        params["cp"], bal)
+    idn = float(np.interp(vctrl, vs, params["cp"]["i_dn_a"][code]))
+    return float(params["early"]["threshold_s"]) - model_lock_advance(
+        iu, idn, float(params["pfd"]["reset_pulse_s"]))
+
+
+def cal_figures(params, tr, plant, c, ctrl):
+    """The calibration in a run's trace TR (run_closed's from the logic's start, or such traces
+    joined): each stay in CAL as (first edge in CAL, first edge after it, the balance word at
+    that edge), "through_cal" (CAL came before the first TRACK edge), the word the last CAL
+    ended on (the last edge's word if the trace ends in CAL), the logic's cal_end (c: the
+    mirror's module, ctrl: the logic), and the plant's early threshold minus its lock point at
+    the mid code and at that word (plant_early_minus_lock at the plant's pump code and the
+    vctrl of that edge)."""
+    st = tr["state"]
+    stays, k0 = [], None
+    for k, x in enumerate(st):
+        if x == c.CAL and k0 is None:
+            k0 = k
+        elif x != c.CAL and k0 is not None:
+            stays.append((k0, k, int(tr["bal"][k])))
+            k0 = None
+    if k0 is not None:
+        stays.append((k0, None, int(tr["bal"][-1])))
+    k_track = next((k for k, x in enumerate(st) if x == c.TRACK), None)
+    k_cal = stays[0][0] if stays else None
+    k = len(st) - 1 if not stays or stays[-1][1] is None else stays[-1][1]
+    bal = int(tr["bal"][k])
+    code = int(plant.ctl["icp"])
+    v = float(tr["vctrl"][k])
+    mid = int(round(plant.bal_mid))
+    return {"k_cal": k_cal, "k_track": k_track, "stays": stays,
+            "through_cal": k_cal is not None and k_track is not None and k_cal < k_track,
+            "bal": bal, "cal_end": int(ctrl.cal_end), "vctrl_v": v,
+            "code": code, "early_minus_lock_mid_s": plant_early_minus_lock(params, mid, code, v),
+            "early_minus_lock_s": plant_early_minus_lock(params, bal, code, v)}
 
 
 def _trim_cases(params, points, start_errors):
@@ -1002,16 +1049,61 @@ def with_mismatch(params, draw):
     return p
 
 
+def with_bal(params, bal):
+    """A copy of PARAMS with every code's up current scaled by the balance word BAL's factor
+    (model/loop.py bal_gain): the pump as the linear loop sees it once the calibration has set
+    BAL. For the linear rows (loop_rows) alone: the copy keeps the trim's figures, so a Plant on
+    it would scale the up current again."""
+    import copy
+    p = copy.deepcopy(params)
+    g = loop.bal_gain(p["cp"], bal)
+    p["cp"]["i_up_a"] = [[x * g for x in row] for row in p["cp"]["i_up_a"]]
+    return p
+
+
 def trim_mismatch_rows(params, draw, points=MISMATCH_TRIM_POINTS,
-                       start_errors=MISMATCH_START_ERRORS):
+                       start_errors=MISMATCH_START_ERRORS, loop_grid=F_GRID_HZ):
     """The trim's spur and gain error (trim_run, every point and start error) on the parameter
-    file with the draw applied (with_mismatch): the worst of each, as trim_rows takes them. A case
-    that can't be run is listed in "errors" and the worst figures are then not given."""
+    file with the draw applied (with_mismatch): the die's own pump currents and early threshold,
+    from the logic's direct start through ACQ, the calibration (CAL: the pump's balance word bal
+    stepped by early's window sum, the Plant's up current moved by the file's measured trim) and
+    TRACK with the LMS trim, as the product runs. The worst of each, as trim_rows takes them.
+    Beside them each case's calibration (cal_figures: the word CAL ended on, the plant's early
+    minus lock after it) and the linear loop's rows (loop_rows over LOOP_GRID) with the draw's
+    currents at each word that CAL ended on. A case that can't be run, or that reached TRACK
+    without CAL before it, is listed in "errors" and the worst figures are then not given."""
     p = with_mismatch(params, draw)
     res, errors, not_done = _trim_cases(p, points, start_errors)
+    for k, v in res.items():
+        cal = v["gain"]["cal"]
+        if not cal["through_cal"]:
+            errors.append("%d+%d/256 from %+.0f %%: no CAL before TRACK (CAL at edge %s, TRACK "
+                          "at %s)" % (k[0], k[1], k[2] * 100, cal["k_cal"], cal["k_track"]))
     out = {"each": res, "errors": errors, "not_done": not_done, "draw": p["mismatch_draw"],
            "threshold_s": p["early"]["threshold_s"]}
     if errors or not res:
         return out
     out.update(_trim_worst(res))
+    out["cal"] = {k: v["gain"]["cal"] for k, v in res.items()}
+    out["loop"] = {b: loop_rows(with_bal(p, b), grid=loop_grid)
+                   for b in sorted({c["bal"] for c in out["cal"].values()})}
     return out
+
+
+def worst_over_draws(results):
+    """The worst gain error and spur over the draws' trim_mismatch_rows results RESULTS,
+    [(seed, result)]: {"gain": (gain_error_pct, seed), "spur": (spur_dbc, seed)}, the largest
+    of each (the first in RESULTS' order among equals). Raises ValueError when RESULTS is empty
+    or a result holds no worst figures (its cases not all run)."""
+    if not results:
+        raise ValueError("no draws to take the worst of")
+    g = s = None
+    for seed, r in results:
+        if "gain_error_pct" not in r or "spur_dbc" not in r:
+            raise ValueError("draw of seed %r: no worst figures (errors: %s)" % (
+                seed, "; ".join(r.get("errors", [])) or "none given"))
+        if g is None or r["gain_error_pct"] > g[0]:
+            g = (float(r["gain_error_pct"]), seed)
+        if s is None or r["spur_dbc"] > s[0]:
+            s = (float(r["spur_dbc"]), seed)
+    return {"gain": g, "spur": s}
