@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import ctrl as mc
 from model import loop, rows
 
 CASE = Path(__file__).resolve().parent / "cases" / "params_tt_example.json"
@@ -246,6 +247,8 @@ class _FakePlant:
     def __init__(self):
         self.t = 5e-6
         self.rec = {"tc": [0.0] * 7, "tc_phi": [0.0] * 7}
+        self.ctl = {"icp": 1}
+        self.bal_mid = 32.0
 
 
 def test_trim_run_gain_is_the_mean_of_the_records_last_cycles(monkeypatch):
@@ -261,14 +264,18 @@ def test_trim_run_gain_is_the_mean_of_the_records_last_cycles(monkeypatch):
     def fake_run(params, ctrl, writes, n_ref, plant=None, stop=None, **kw):
         calls.append(n_ref)
         if plant is None:
-            tr = {"t": [0.0] * 1200, "trim": [0] * 1199 + [1], "gain": [150.0] * 1199 + [161.0]}
+            # ACQ for 100 edges, CAL for 100 (the word from 32 to 30), then TRACK
+            tr = {"t": [0.0] * 1200, "trim": [0] * 1199 + [1], "gain": [150.0] * 1199 + [161.0],
+                  "state": [mc.ACQ] * 100 + [mc.CAL] * 100 + [mc.TRACK] * 1000,
+                  "bal": [32] * 150 + [31] * 49 + [30] * 1001, "vctrl": [0.375] * 1200}
             assert stop is not None and stop(tr)
             return _FakePlant(), tr
         ctrl.codes.extend(codes)
         plant.rec["tc"] += list(np.arange(n_ref) * 4e-9)
         plant.rec["tc_phi"] += [0.0] * n_ref
         g = [160.0] * (n_ref - rows.GAIN_AVG_CYCLES) + [157.0, 159.0] * (rows.GAIN_AVG_CYCLES // 2)
-        return plant, {"gain": g}
+        return plant, {"gain": g, "state": [mc.TRACK] * n_ref, "bal": [30] * n_ref,
+                       "vctrl": [0.375] * n_ref}
     spurs = []
 
     def fake_spur(t, c, f_min):
@@ -290,3 +297,5 @@ def test_trim_run_gain_is_the_mean_of_the_records_last_cycles(monkeypatch):
     assert ge["pct_done_local"] == pytest.approx(abs(161.0 / local - 1) * 100, rel=1e-9)
     assert ge["pct_record_endpoint"] == pytest.approx(abs(158.0 / ideal - 1) * 100, rel=1e-9)
     assert ge["codes"] == (0, 159, 160)
+    assert ge["cal"]["stays"] == [(100, 200, 30)] and ge["cal"]["through_cal"]
+    assert ge["cal"]["bal"] == 30

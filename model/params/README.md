@@ -23,3 +23,13 @@ buffers' supply power p_vco_w, p_buf_w), and each output frequency of the jitter
 the point nearest its vctrl (model/noise.py vco_point). A file without vco_points (the committed
 ones until a CI run writes them anew) gives every output frequency the one point noise.vco.
 R1's thermal noise needs no figure of its own: it is 4 k T R1 from temp_c and lpf.r1_ohm.
+
+cp.bal_bits, cp.bal_mid, cp.bal_step and, where written, cp.bal_ratio are the pump's balance trim
+(circuits/cp.sp bal0..bal5), written by the bench since it measures the trim in its own run (the
+up current at every trim code at the lock point's pump code and 0.375 V, benches/model.py
+bal_fit; the measurement and which form the model takes are in the file's notes): bal_step is
+the mean step a code between the end codes, bal_ratio every code's up current over the mid
+code's, which the Plant takes in place of the step where the trim is not linear enough for one
+step. A file with cp.bal_bits must give bal_step and bal_mid (model/loop.py check_params); a file
+without them (the committed ones until a run writes them anew) is of a pump without the trim, and
+the balance word moves nothing in the model.

@@ -1,0 +1,80 @@
+# The trim on the worst mismatch draw, with the pump's balance calibration
+
+## What the rows measure
+mm_trim_gain_error and mm_trim_spur (the project's own rows, signoff/rudi.toml) hold the
+specification's limits of dtc_gain_error (0.5 %) and fractional_spur (-35 dBc) on the worst of
+8 fixed per-fin mismatch draws of the pump, its bias cell and the PFD, at every corner. They read
+bench model_mismatch (benches/model.py --mismatch), model figures on parameters from the corner's
+schematic block runs:
+
+- Bench model now measures the pump's balance trim in its own run: the up current at every trim
+  code (0..63) at pump code 1 and 0.375 V, one DC run a code of benches/blocks.py pump_currents
+  (the function bench blocks' trim_reach uses). The parameter file gets cp.bal_bits, cp.bal_mid,
+  cp.bal_step (the mean step a code between the end codes) and, where the line
+  1 + bal_step (bal - 32) misses one of codes 0, 16, 32, 48, 63 by more than half a step, the
+  table cp.bal_ratio of every code's up current over the mid code's, which the Plant takes in
+  place of the step (model/loop.py bal_gain). check_params refuses a file of a pump with the trim
+  (cp.bal_bits) without bal_step or bal_mid, a step that is not positive or would reverse the up
+  current, and a table that is not 64 positive ratios, 1 at the mid code, rising from code 0 to 63.
+- Each trim case with a draw (model/rows.py trim_mismatch_rows: 6 points, GAIN word 5 % high and
+  low) runs on the draw's pump currents and early threshold, from the logic's direct start
+  through ACQ, CAL (the mirror of rtl/rudi_bal.sv steps bal by early's window sum; the Plant's up
+  current follows the measured table) and TRACK with the LMS trim. A case with no CAL before
+  TRACK fails the bench. The bench prints each case's stays in CAL, the word the last one ended
+  on, the plant's early minus lock after it, the gain error and spur, and the linear loop's
+  bandwidths and phase margin with the draw's currents at each word CAL ended on.
+
+## Figures (tt)
+Run: `taskset -c 6,7 signoff sim signoff/rudi.toml model_mismatch --corner tt --out build/mmm_tt`
+in a scratch copy of commit 962f54d, with two changes in that copy alone (not committed): the
+pump-noise fit's bound in benches/noise_cp.py (FIT_TOL) set so that it never refuses, as bench
+model stops on that fit today ('fits the spectrum only within 77 %' against 35 %), and
+`minutes = 90` on the bench, after an earlier try at 30 minutes was stopped by signoff with its
+block runs unfinished while cores 6 and 7 were shared with other runs (load average 9 to 13). The
+run took 25.4 minutes of wall time (bench_minutes 25.34), 25.96 ngspice CPU-minutes (blocks
+12.58, DTC codes 7.38, mismatch dies 6.00) and 2.13 Python CPU-minutes. Its jitter figure rests
+on the pump-noise fit that missed its bound and is not a figure of this note.
+
+- The trim (schematic): up current over the mid code's 0.86079 / 0.92500 / 1 / 1.07464 / 1.15799
+  at codes 0 / 16 / 32 / 48 / 63; bal_step 0.00472 (0.472 % a code); the line misses codes 0 and
+  63 by +2.49 steps, so the file carries the table: the step grows from 0.39 % a code at the
+  bottom to 0.60 % at the top, and the segment change-overs step less (15 -> 16 0.26 %,
+  31 -> 32 0.33 %, 47 -> 48 0.30 %). The trim moved the dn current by at most 0.0007 %. Its
+  64 DC runs cost 2.59 ngspice CPU-minutes.
+- Nominal rows of the same run (the calibration on the measured trim): spur_dbc -41.479 dBc,
+  gain_error_pct 0.1941 %, bandwidth 2.0214 .. 4.3543 MHz, phase margin 64.97 deg.
+- Dies (schematic): worst up/down 0.6636 % (seed 8), worst early minus lock 3.2056 ps on
+  transistors, 2.0181 ps in the plant (seed 8). Seed 8 is both worst draws: one draw is run.
+- Seed 8 (model): threshold +1.787 ps in the plant. CAL's first stay ended after one 64-cycle
+  window at bal 32 in 11 of 12 cases (35 in one), leaving early minus lock at +2.0 ps; later
+  stays, entered from TRACK when early had not changed for 320 cycles, took bal to 41..44 and
+  early minus lock to +0.06 .. +0.585 ps. Gain error 2.1813 % and spur -32.080 dBc at
+  15+255/256 from +5 % (the other cases 0.011 to 1.356 % and -36.15 to -84.59 dBc). Linear loop
+  with the draw's currents at bal 41 / 42 / 44: bandwidth 2.0798 .. 4.4925, 2.0839 .. 4.5036,
+  2.0922 .. 4.5260 MHz, phase margin 65.407 / 65.437 / 65.497 deg.
+- Rows at tt: mm_trim_gain_error 2.1813 % (at most 0.5): missed; mm_trim_spur -32.08 dBc (at
+  most -35): missed.
+
+## Why they miss (a study on the run's files, model)
+A script run on the run's parameter file and its dies' DC table (seed 8's current ratios, the
+printed threshold shift) gave the same 2.1813 % and -32.08 dBc. In that case trim_done came at
+reference edge 3407, before the second stay in CAL (edges 3722 to 4363) moved bal from 32 to 41:
+the LMS trim ran and finished with the plant's early threshold 2.0 ps from its lock point, as
+the first stay had ended in its first window. With the threshold moved by 2.0 ps so that the
+plant starts at its lock point (what a calibration that centred early before TRACK would give),
+the three worst cases gave 0.1022 / 0.1205 / 0.0115 % and -58.15 / -57.81 / -61.77 dBc. So the
+miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in the draw's loop
+(bandwidth and margin as the nominal die's).
+
+## What stays open
+- The calibration's exit: its first window after lock passed the [1/4, 3/4] test with early
+  2 ps off. Why early's mean lay there in that window (the loop's settling after lock, or the
+  fractional pattern's spread of phase) was not measured. The logic (rtl/rudi_bal.sv,
+  rtl/rudi_seq.sv and their mirror model/ctrl.py) is not changed here.
+- ss_hot and ff_cold: not in this note's figures unless added below.
+- The trim's 64 DC runs add 2.59 ngspice CPU-minutes to bench model as well as bench
+  model_mismatch; one run that steps the code in a single deck was not tried.
+- The table is measured at the nominal die and at 0.375 V only; the draws' own trim and the
+  trim's change with vctrl are not measured.
+- The rows' wall-time aim (21 of the bench's 30 minutes in CI) is not measured in CI; the run
+  above took 25.4 minutes on two shared cores.
