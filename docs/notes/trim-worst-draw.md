@@ -46,10 +46,11 @@ on the pump-noise fit that missed its bound and is not a figure of this note.
 - Dies (schematic): worst up/down 0.6636 % (seed 8), worst early minus lock 3.2056 ps on
   transistors, 2.0181 ps in the plant (seed 8). Seed 8 is both worst draws: one draw is run.
 - Seed 8 (model): threshold +1.787 ps in the plant. CAL's first stay ended after one 64-cycle
-  window at bal 32 in 11 of 12 cases (35 in one), leaving early minus lock at +2.0 ps; later
-  stays, entered from TRACK when early had not changed for 320 cycles, took bal to 41..44 and
-  early minus lock to +0.06 .. +0.585 ps. Gain error 2.1813 % and spur -32.080 dBc at
-  15+255/256 from +5 % (the other cases 0.011 to 1.356 % and -36.15 to -84.59 dBc). Linear loop
+  window at bal 32 in 11 of 12 cases (after four windows at bal 35 in the other), leaving
+  early minus lock at +2.0 ps; later stays, entered from TRACK when early had not changed for
+  320 cycles, took bal to 41..44 and early minus lock to +0.06 .. +0.585 ps. Gain error
+  2.1813 % and spur -32.080 dBc at 15+255/256 from +5 % (the other cases 0.011 to 1.356 % and
+  -36.15 to -84.59 dBc). Linear loop
   with the draw's currents at bal 41 / 42 / 44: bandwidth 2.0798 .. 4.4925, 2.0839 .. 4.5036,
   2.0922 .. 4.5260 MHz, phase margin 65.407 / 65.437 / 65.497 deg.
 - Rows at tt: mm_trim_gain_error 2.1813 % (at most 0.5): missed; mm_trim_spur -32.08 dBc (at
