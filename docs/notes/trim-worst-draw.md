@@ -56,6 +56,27 @@ on the pump-noise fit that missed its bound and is not a figure of this note.
 - Rows at tt: mm_trim_gain_error 2.1813 % (at most 0.5): missed; mm_trim_spur -32.08 dBc (at
   most -35): missed.
 
+## Figures (ss_hot)
+Run: the same command with `--corner ss_hot --out build/mmm_ss_hot` in the same scratch copy,
+12.2 minutes of wall time (bench_minutes 12.16), 17.88 ngspice CPU-minutes (mismatch dies 4.20,
+the trim's 64 runs 1.74), 1.23 Python CPU-minutes.
+
+- The trim (schematic): 0.86071 / 0.92489 / 1 / 1.07464 / 1.15828 at codes 0 / 16 / 32 / 48 / 63,
+  bal_step 0.00472, codes 0 and 63 +2.51 steps off the line: the table; dn moved at most
+  0.0043 %.
+- Nominal rows: spur_dbc -39.574 dBc, gain_error_pct 0.4744 %, bandwidth 2.2564 .. 5.4760 MHz,
+  phase margin 69.018 deg.
+- Dies: worst up/down 0.6957 % (seed 8), early minus lock 3.8298 ps on transistors, 2.9714 ps in
+  the plant (seed 8): one draw.
+- Seed 8 (model): threshold +2.652 ps in the plant; first stays in CAL ended at bal 30 .. 40
+  after one to nine windows, early minus lock about +3.0 ps at the mid code; by the last stay bal
+  40 .. 46 and early minus lock -0.053 .. +1.306 ps. Gain error 2.9069 % and spur -29.828 dBc at
+  12+1/256 from -5 % (its second stay in CAL began at edge 3888; the same point from +5 % had one
+  at 2283 and gave 0.0759 %); the other cases 0.018 to 0.408 % and -50.35 to -88.50 dBc. Linear
+  loop with the draw's currents at bal 40 .. 46: bandwidth 2.3089 .. 5.7213 MHz, phase margin
+  68.689 .. 68.814 deg.
+- Rows at ss_hot: mm_trim_gain_error 2.9069 %: missed; mm_trim_spur -29.828 dBc: missed.
+
 ## Why they miss (a study on the run's files, model)
 A script run on the run's parameter file and its dies' DC table (seed 8's current ratios, the
 printed threshold shift) gave the same 2.1813 % and -32.08 dBc. In that case trim_done came at
@@ -72,7 +93,8 @@ miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in 
   2 ps off. Why early's mean lay there in that window (the loop's settling after lock, or the
   fractional pattern's spread of phase) was not measured. The logic (rtl/rudi_bal.sv,
   rtl/rudi_seq.sv and their mirror model/ctrl.py) is not changed here.
-- ss_hot and ff_cold: not in this note's figures unless added below.
+- ff_cold: not in this note's figures unless added below; the study of the cause was made at tt
+  alone.
 - The trim's 64 DC runs add 2.59 ngspice CPU-minutes to bench model as well as bench
   model_mismatch; one run that steps the code in a single deck was not tried.
 - The table is measured at the nominal die and at 0.375 V only; the draws' own trim and the
