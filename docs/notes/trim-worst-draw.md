@@ -69,7 +69,7 @@ the trim's 64 runs 1.74), 1.23 Python CPU-minutes.
 - Dies: worst up/down 0.6957 % (seed 8), early minus lock 3.8298 ps on transistors, 2.9714 ps in
   the plant (seed 8): one draw.
 - Seed 8 (model): threshold +2.652 ps in the plant; first stays in CAL ended at bal 30 .. 40
-  after one to nine windows, early minus lock about +3.0 ps at the mid code; by the last stay bal
+  after two to ten windows, early minus lock about +3.0 ps at the mid code; by the last stay bal
   40 .. 46 and early minus lock -0.053 .. +1.306 ps. Gain error 2.9069 % and spur -29.828 dBc at
   12+1/256 from -5 % (its second stay in CAL began at edge 3888; the same point from +5 % had one
   at 2283 and gave 0.0759 %); the other cases 0.018 to 0.408 % and -50.35 to -88.50 dBc. Linear
