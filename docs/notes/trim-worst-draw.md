@@ -77,6 +77,15 @@ the trim's 64 runs 1.74), 1.23 Python CPU-minutes.
   68.689 .. 68.814 deg.
 - Rows at ss_hot: mm_trim_gain_error 2.9069 %: missed; mm_trim_spur -29.828 dBc: missed.
 
+## ff_cold: no figure
+The same command with `--corner ff_cold --out build/mmm_ff_cold` stopped after 9 minutes in the
+block runs: the VCO's tuning-curve run of band 10 (benches/vco.py sweep_band, vco_b10) failed at
+its initial operating point ('timestep too small; initial timepoint: trouble with node
+"xbias.n1"', the bias cell), so no parameter file and no row. Its trim runs had ended: read from
+their tables by bal_fit (a check of this note, not the bench's output), 0.86073 / 0.92492 / 1 /
+1.07462 / 1.15817 at codes 0 / 16 / 32 / 48 / 63, bal_step 0.00472, codes 0 and 63 +2.50 steps
+off the line, dn moved at most 0.0004 %, 1.98 ngspice CPU-minutes.
+
 ## Why they miss (a study on the run's files, model)
 A script run on the run's parameter file and its dies' DC table (seed 8's current ratios, the
 printed threshold shift) gave the same 2.1813 % and -32.08 dBc. In that case trim_done came at
@@ -93,8 +102,7 @@ miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in 
   2 ps off. Why early's mean lay there in that window (the loop's settling after lock, or the
   fractional pattern's spread of phase) was not measured. The logic (rtl/rudi_bal.sv,
   rtl/rudi_seq.sv and their mirror model/ctrl.py) is not changed here.
-- ff_cold: not in this note's figures unless added below; the study of the cause was made at tt
-  alone.
+- ff_cold: no figure (the VCO curve run above); the study of the cause was made at tt alone.
 - The trim's 64 DC runs add 2.59 ngspice CPU-minutes to bench model as well as bench
   model_mismatch; one run that steps the code in a single deck was not tried.
 - The table is measured at the nominal die and at 0.375 V only; the draws' own trim and the
