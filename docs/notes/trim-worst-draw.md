@@ -93,7 +93,7 @@ reference edge 3407, before the second stay in CAL (edges 3722 to 4363) moved ba
 the LMS trim ran and finished with the plant's early threshold 2.0 ps from its lock point, as
 the first stay had ended in its first window. With the threshold moved by 2.0 ps so that the
 plant starts at its lock point (what a calibration that centred early before TRACK would give),
-the three worst cases gave 0.1022 / 0.1205 / 0.0115 % and -58.15 / -57.81 / -61.77 dBc. So the
+the three worst cases gave 0.1022 / 0.1205 / 0.0115 % and -58.15 / -57.81 / -61.77 dBc. So at tt the
 miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in the draw's loop
 (bandwidth and margin as the nominal die's).
 
@@ -108,4 +108,4 @@ miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in 
 - The table is measured at the nominal die and at 0.375 V only; the draws' own trim and the
   trim's change with vctrl are not measured.
 - The rows' wall-time aim (21 of the bench's 30 minutes in CI) is not measured in CI; the run
-  above took 25.4 minutes on two shared cores.
+  runs above took 25.4 (tt) and 12.2 (ss_hot) minutes on two cores shared with other runs.
