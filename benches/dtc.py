@@ -36,7 +36,10 @@ What one run is (all schematic, transistors)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
 - out: loaded by the PFD's input (pfd_in_load) and {cwire}.
 - The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp
-  in reset and the flop's dynamic node qb set high (div low): the DTC's mirror filter (a time
+  in reset (the latch node sb held high by .ic for the operating point: without it gmin
+  stepping found the latch's balance point, not reset, at every corner, with the DTC before too;
+  docs/notes/dtc-input-mirror.md) and the flop's dynamic node qb set high (div low): the DTC's
+  mirror filter (a time
   constant of 0.5 us) starts at its own dc level instead of charging from zero over
   microseconds, which would move every delay by picoseconds during a run.
 The codes are visited in a scrambled order (code = 167 i mod 256), so each trigger follows a very

@@ -25,7 +25,8 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
    currents (dc sweeps, for the model). Nothing is read from another bench's run.
 2. Pass 1, open loop (cp_en = 0): the whole macro with the cosimulated logic; gives the output
    frequency at the preset vctrl (then corrected by the measured gain; read from AFTER_BACK_NS
-   after the filters are back, as the droop run gives it, with the filters checked within
+   after the later of the filters' return and the bias inputs' settling, as the droop run gives
+   them, with the filters checked within
    FILTER_TOL_V of their DC levels from there to the pass's end), the phase of the feedback
    edges, the reference receiver's delay, the PFD's reset pulse and the divider's clock-to-div
    delay (for the model).
@@ -1543,7 +1544,10 @@ def main():
                 gap, sched["enable"] + D_BIAS_NS, ready))
             logic["stim"] = "stim_pass1.txt"
             write_stimulus(folder / logic["stim"], sched, ctrl_words(p, gain, False), tref_ns)
-            t_from = fp["back_ns"] + AFTER_BACK_NS
+            # from READY (the filters back and the bias inputs settled, plus AFTER_BACK_NS): at
+            # ff_cold the bias inputs settle 3.4 ns after the filters' lowest point, and from
+            # back + AFTER_BACK_NS the DTC's filter read 0.616 mV off its level (FILTER_TOL_V 0.5)
+            t_from = ready
             t1_ns = sched["compare"] + tref_ns + 1.3
             print("pass1_window_ns = %.3f %.3f" % (t_from, t1_ns))
         else:

@@ -63,6 +63,7 @@ Figures printed (name = number), from the schematic:
 It exits non-zero when a run fails (spice.run reads the log) or a figure can't be measured.
 """
 import concurrent.futures
+import math
 import pathlib
 import re
 import resource
@@ -337,7 +338,10 @@ def main():
     vvp = build_vvp(folder)
 
     # 2. pass 1, open loop
-    pass1_ns = ready_ns + PASS1_WINDOW_NS
+    # on a 0.5 ns grid, as the fixed 9 ns before: ending at READY + PASS1_WINDOW_NS itself
+    # (24.743 ns at tt) the run stopped at its last point ('timestep too small' at the stop time,
+    # a step of 2.5e-24 s left)
+    pass1_ns = math.ceil(2.0 * (ready_ns + PASS1_WINDOW_NS)) / 2.0
     spice.run(folder, "pass1", macro_deck(c, netlist_path, macro_path, ports, p, gain, vctrl,
                                           pass1_ns + 1, 0.0, pass1_ns, "pass1.dat", vvp))
     w1 = read_wave(folder / "pass1.dat")

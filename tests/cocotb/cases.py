@@ -525,8 +525,9 @@ class Judges:
 
 def with_trim(params):
     """PARAMS with the pump's balance trim at its design step (model/loop.py DESIGN_BAL_STEP)
-    where the file has no cp.bal_step: the calibration cases model a pump with the trim, which
-    the product's pump has not yet (a file without the field moves nothing with bal)."""
+    where the file has no cp.bal_step: the calibration cases model a pump with the trim (the
+    product's pump has it; parameter files written before bench model measured it have no
+    cp.bal_step, and a file without the field moves nothing with bal)."""
     from model import loop
     if "bal_step" in params["cp"]:
         return params
@@ -550,7 +551,7 @@ def balance_reach(params, x_ps, code=None):
     thr = a0 + x_ps * 1e-12
 
     def gap(bal):
-        g = 1.0 + pl.bal_step * (bal - pl.bal_mid)
+        g = pl.bal_gain(bal)    # the Plant's own factor: the measured table where the file has it
         return (thr - rows.model_lock_advance(iu * g, idn, w)) * 1e12
     return gap(63), gap(0)
 

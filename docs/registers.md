@@ -135,16 +135,21 @@ from before the changes above) and docs/notes/logic-calibration.md.
 
 ## Pump balance (the port bal[5:0])
 
-`bal[5:0]` (bal5 the MSB) goes to the charge pump's up/down balance trim: the pump scales its
-up current by 1 + STEP (bal - 32), STEP about 0.5 % (the pump's own figure; the loop model takes
-cp.bal_step and cp.bal_mid from its parameter file). The product's pump has no trim yet
-(signoff/pending pump_balance_trim): a parameter file without cp.bal_step moves nothing with
-bal (the sign-off rows), and the logic bench's calibration cases set the design step, 0.5 %. Code
-32 is no trim (the reset value), 0 about -16 %, 63 about +15.5 %. More up current moves the
-lock point (where the pump's charge a cycle is zero) to fb earlier by about the PFD's reset
-pulse times the change: 39.9 / 53.4 / 31.4 ps x 0.5 % = 0.20 / 0.27 / 0.16 ps a code (tt /
-ss_hot / ff_cold, the model parameter files' reset pulse), a reach of about +6.2 / -7.6 ps at
-tt (+8.3 / -10.2 at ss_hot, +4.9 / -6.0 at ff_cold) from the untrimmed lock point.
+`bal[5:0]` (bal5 the MSB) goes to the charge pump's up/down balance trim (circuits/cp.sp, the
+self-balanced pump: segments that add to or take from the up current alone, which the pump's
+balance loop does not see): code 32 is no trim (the reset value), 0 about -15.0 %, 63 about
++14.7 % of the up current at the loop's code and 0.375 V, 0.470 % a code on average at every
+corner (bench blocks, schematic, docs/notes/blocks-bias-start.md). The steps are not equal:
+0.39 % a code near code 0, 0.60 % near 63, 0.26 to 0.33 % at the segments' change-overs
+(15 -> 16, 31 -> 32, 47 -> 48), so the loop model takes the measured up-current ratio of every
+code (cp.bal_ratio) where a line through the mid code misses codes 0, 16, 32, 48 or 63 by more
+than half a step, and the step cp.bal_step otherwise (model/loop.py; bench model measures all
+64 codes in its own run, docs/notes/trim-worst-draw.md). More up current moves the lock point
+(where the pump's charge a cycle is zero) to fb earlier by about the PFD's reset pulse times the
+change: 34.2 / 45.1 / 27.4 ps x 0.47 % = 0.16 / 0.21 / 0.13 ps a code (tt / ss_hot / ff_cold,
+bench blocks' pulse, schematic), a reach of about +-4 to +-7 ps from the untrimmed lock point,
+against the drawn dies' early - lock of at most 3.20 / 3.80 / 2.92 ps before the calibration
+(bench mismatch, 8 seeds, schematic).
 The calibration (rtl/rudi_bal.sv, state CAL, docs/sequence.md) steps bal by one code a count
 window W (reset 64 reference cycles, 0.256 us): down when early was 1 in more than half the
 window's cycles (fb ahead of early's threshold: less up current), up when in fewer; it stops

@@ -6,7 +6,11 @@ docs/studies/bias-per-fin.patch against commit bd59a5f, which left docs/studies/
 What had kept it a study, the cell's start from a supply ramp in 10 to 17 ns (1 ns before)
 against benches that read levels or start their measured events at fixed times after the
 supply, is taken up by the benches' starts (docs/notes/loop-bias-start.md for the loop bench).
-The paragraphs below are the note of the work as it was run while the cell was a study patch.
+The DTC's input mirror that the paragraphs below keep at 2 and 10 fins was rebuilt since
+(docs/notes/dtc-input-mirror.md: two stacks of twelve 20 nm gates, mid 12 fins and mim 60, steered
+in reset): bench mismatch's full scale at the worst of the 8 draws is 410.07 ps at ff_cold
+(characterise/dtc_mismatch_dies.py on the bench's own functions; 368.1 ps with the mirror of 2 and
+10 fins in bench mismatch itself). The paragraphs below are the note of the work as it was run while the cell was a study patch.
 
 All figures are schematic (ngspice with the kit's BSIM-CMG). "Linearised" figures come from
 characterise/bias_sizing.py (each device of the cell 1 mV in turn, one DC operating point deck,
