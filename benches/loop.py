@@ -8,11 +8,10 @@ What it does, in order, all in its own $SIGNOFF_DIR and all at this corner:
 1. Presets from this corner's block measurements: the VCO band nearest the target frequency at
    mid vctrl (a search over the bands, benches/vco.py tuning_curves, which are monotone: a higher
    band code is a lower band), the lock band's tuning curve (five vctrl points; the preset vctrl
-   and the VCO gain come from it), the settled levels of the blocks' bias filters (one DC
-   operating point of the macro, its logic inputs at the open-loop state's levels through
-   drivers of kit transistors, with the pump decks' rshunt in that deck alone: at DC no current
-   flows in a filter's resistor; where ngspice finds no operating point of the macro, as at
-   ff_cold, that of the bias cell and its blocks, printed as such), the filters' droop while the
+   and the VCO gain come from it), the settled levels of the blocks' bias filters (the DC
+   operating point of the bias cell with the VCO, the DTC and the pump, with the pump decks'
+   rshunt in that deck alone: at DC no current flows in a filter's resistor; the whole macro's
+   operating point failed at tt and ff_cold: filter_levels), the filters' droop while the
    bias cell starts (one run of the bias cell with the VCO, the DTC and the pump from the DC
    levels, the bias enabled when the logic enables it: the droop read at its lowest point,
    where the bias is back, and the time from which the bias inputs stay within FILTER_TOL_V of
@@ -340,8 +339,8 @@ def filter_nodes(cells):
 # supply ramp or an enable in about 10 to 17 ns (1 ns for the cell before): a run that reads the
 # filters' levels a few ns after the supply reads its start (at tt the VCO's bias input read
 # 0.0788 then 0.0733 V at 3 and 4 ns, against 0.419 V settled). The settled levels come from one
-# DC operating point of the macro (dc_filter_deck): at DC no current flows in a filter's
-# resistor, so each filter node sits at its block's bias input.
+# DC operating point of the bias cell and its blocks (dc_blocks_deck): at DC no current flows in
+# a filter's resistor, so each filter node sits at its block's bias input.
 FILTER_TOL_V = 0.5e-3       # a bias input within this of its DC level is settled
 BIAS_START_MAX_NS = 30.0    # the droop run lasts this long after the bias is enabled: a bias
                             # cell not up and settled within it fails the bench (10 to 17 ns seen)
@@ -353,60 +352,11 @@ AFTER_BACK_NS = 1.0         # what a pass measures starts this long after the fi
 DTC_CODES = (0, 64, 128, 192, 255)
 
 
-def static_levels(p_band, icp, frac_mode):
-    """{logic input: level} of the macro at DC as in the open-loop state (rtl/rudi_seq.sv OPEN:
-    bias on, pump off, hold off): the lock band, n = NINT, code 0, the pump code, dtc_en =
-    frac_mode, the balance trim at its reset code BAL_MID."""
-    lv = {"band%d" % k: (p_band >> k) & 1 for k in range(4)}
-    lv.update({"n%d" % k: (NINT >> k) & 1 for k in range(5)})
-    lv.update({"code%d" % k: 0 for k in range(8)})
-    lv.update(dtc_en=int(frac_mode), cp_en=0, hold=0, icp0=icp & 1, icp1=icp >> 1, bias_en=1)
-    lv.update(BAL_LEVELS)
-    return lv
-
-
-def dc_filter_deck(c, netlist_path, ports, levels, blocks):
-    """One DC operating point of the macro (circuits/rudi.sp on this corner's header and cells)
-    with its reference input low through the receiver, its lanes, and every logic input at a
-    static level through a driver of kit transistors, lg_drv1 on every line (a static line sits
-    at its rail through either driver; with lg_drv_band on the band lines the operating point
-    failed at tt: gmin and source stepping both, the nodes going to NaN; with lg_drv1 source
-    stepping completed): each filtered block's filter node and bias input. The pump decks'
-    rshunt (benches/blocks.py DC_OPTIONS) in this deck alone, as the dynamic flops have no DC
-    point of their own."""
-    from benches import blocks as blk
-    vdd = c["vdd"]
-    lines = ["* bias filter levels: DC operating point of the macro"] + header_lines(
-        c, netlist_path)
-    lines += [".option %s" % blk.DC_OPTIONS, ".include %s" % (ROOT / "circuits" / "rudi.sp"),
-              "vdd vdd 0 %g" % vdd, "vrefs refs 0 0", "rrefs refs refin 50",
-              "cpad refin 0 {100f*cscale}", "xrefrx vdd 0 refin ref ref_rx"]
-    unknown = [q for q in ports if q not in ANALOG_PORTS and q not in LOGIC_INPUTS]
-    if unknown:
-        raise spice.SimulationError("circuits/rudi.sp has ports the bench does not know: %s"
-                                    % ", ".join(unknown))
-    lines.append("xrudi " + " ".join("0" if q == "vss" else q for q in ports) + " rudi")
-    lines += ["cwfb fb 0 {cwire}", "cwearly early 0 {cwire}", "cwref ref 0 {cwire}"]
-    lines += ["xl%d vdd 0 ck%d lane_in" % (k, k) for k in range(8)]
-    for q in LOGIC_INPUTS:
-        if q not in ports:
-            continue
-        lines += ["vs_%s %s_b 0 %s" % (q, q, logic_level(1 - levels[q], vdd)),
-                  "xdrv_%s vdd 0 %s_b %s lg_drv1" % (q, q, q), "cw_%s %s 0 {cwire}" % (q, q)]
-    lines += [".control", "op"]
-    for b in blocks:
-        lines += ["let f_%s = v(xrudi.x%s.ibf)" % (b, b), "let i_%s = v(xrudi.ib_%s)" % (b, b),
-                  "echo dc_level_%s = \"$&f_%s\" \"$&i_%s\"" % (b, b, b)]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def dc_blocks_deck(c, netlist_path, vctrl, blocks):
     """The DC operating point of the bias cell with the blocks it feeds, as filter_deck connects
     them (the VCO at vctrl, the DTC and the pump at static inputs), the bias on, the bias core
     given its operating level by .nodeset (as benches/mismatch.py does for a drawn die), the
-    pump decks' rshunt: each filtered block's filter node and bias input. For the corners where
-    ngspice finds no operating point of the whole macro (filter_levels)."""
+    pump decks' rshunt: each filtered block's filter node and bias input (filter_levels)."""
     from benches import blocks as blk
     vdd = c["vdd"]
     lines = ["* bias filter levels: DC operating point of the bias cell and its blocks"]
@@ -453,29 +403,21 @@ def parse_dc_levels(log, blocks, vdd):
     return out
 
 
-def filter_levels(c, netlist_path, folder, blocks, ports, levels, vctrl):
+def filter_levels(c, netlist_path, folder, blocks, vctrl):
     """({block: settled level (V) of its bias filter node}, the deck that gave them) at this
-    corner: one DC operating point of the macro (dc_filter_deck, parse_dc_levels). Where ngspice
-    finds no operating point of the macro (at ff_cold gmin and source stepping and the transient
-    operating point all failed: 'trouble with node xrudi.xpfd.xu.y', a node of the PFD's dynamic
-    flop), the DC operating point of the bias cell and its blocks (dc_blocks_deck, with vctrl),
-    whose levels matched the macro's within 1 uV at tt and ss_hot (docs/notes/loop-bias-start.md).
-    Any other failure raises."""
+    corner: the DC operating point of the bias cell with the blocks whose mirrors it feeds
+    (dc_blocks_deck, the VCO at vctrl), at DC no current in a filter's resistor. Not the whole
+    macro's: its operating point failed at tt and ff_cold on these circuits (gmin and source
+    stepping and the transient operating point, trouble at refin, xrudi.ib_cp and the PFD's
+    dynamic flop node xrudi.xpfd.xu.y), and where it converged (tt with the bias and DTC
+    nodesets, tt and ss_hot before the DTC's input mirror was rebuilt) its levels agreed with
+    these within 1 uV (docs/notes/loop-bias-start.md). A failed run raises."""
     if not blocks:
         return {}, "none"
-    try:
-        log = spice.run(folder, "filters_dc", dc_filter_deck(c, netlist_path, ports, levels,
-                                                             blocks), 0)
-        deck = "DC operating point of the macro"
-    except spice.SimulationError as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-        print("filters_dc: no DC operating point of the macro (%s); the bias cell and its "
-              "blocks' instead" % str(e).split(";")[0])
-        log = spice.run(folder, "filters_dc_blocks", dc_blocks_deck(c, netlist_path, vctrl,
-                                                                     blocks), 0)
-        deck = "DC operating point of the bias cell and its blocks"
-    return {b: v[0] for b, v in parse_dc_levels(log, blocks, c["vdd"]).items()}, deck
+    log = spice.run(folder, "filters_dc_blocks", dc_blocks_deck(c, netlist_path, vctrl, blocks),
+                    0)
+    return ({b: v[0] for b, v in parse_dc_levels(log, blocks, c["vdd"]).items()},
+            "DC operating point of the bias cell and its blocks")
 
 
 def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns, start):
@@ -1125,6 +1067,38 @@ def filter_deviation(t, v, level, t_a, t_b):
     return float(np.max(np.abs(vals - level)))
 
 
+def period_mean_deviation(t, v, level, t_a, t_b, period):
+    """The largest |mean of v over one period - level| (V) over the whole periods of [t_a, t_b]
+    that start at t_a (s; the trace interpolated at each period's ends, the mean by the
+    trapezoidal rule). A filter node carries the ripple of its block's own switching (the DTC's
+    input mirror couples each ramp's start into its filter: 0.36 mV below the mean at ff_cold),
+    which is no settling: the mean over a reference period is what the bias gives. Raises
+    measure.MeasurementError on missing or garbled input, an interval outside the trace or one
+    shorter than a period."""
+    tt = measure._times("t", t, minimum=2)
+    v = np.asarray(v, dtype=float)
+    if v.shape != tt.shape or not np.all(np.isfinite(v)) or not np.isfinite(level):
+        raise measure.MeasurementError("trace of shape %s against t %s, level %r"
+                                       % (v.shape, tt.shape, level))
+    if not (np.isfinite(period) and period > 0):
+        raise measure.MeasurementError("period %r" % (period,))
+    if not (tt[0] <= t_a <= t_b <= tt[-1]):
+        raise measure.MeasurementError("[%g, %g] s outside the trace's %g..%g s" % (
+            t_a, t_b, tt[0], tt[-1]))
+    n = int(np.floor((t_b - t_a) / period * (1 + 1e-12)))
+    if n < 1:
+        raise measure.MeasurementError("[%g, %g] s holds no whole period of %g s" % (
+            t_a, t_b, period))
+    worst = 0.0
+    for k in range(n):
+        a, b = t_a + k * period, t_a + (k + 1) * period
+        keep = (tt > a) & (tt < b)
+        ts = np.concatenate([[a], tt[keep], [b]])
+        vs = np.concatenate([[np.interp(a, tt, v)], v[keep], [np.interp(b, tt, v)]])
+        worst = max(worst, abs(float(np.trapezoid(vs, ts)) / (b - a) - level))
+    return worst
+
+
 def word_changes(t, cols, vdd, t_from, settle=0.2e-9):
     """The changes of the binary word of the bridged levels cols (MSB first) after t_from:
     [(t_s, word)], t_s the first crossing of vdd/2 of a group of crossings each within `settle`
@@ -1491,11 +1465,9 @@ def main():
         # the trim's step a code about mid, for the model (the logic's calibration may move bal)
         bal_f = [pool.submit(pump_currents, c, netlist_path, folder, icp, b)
                  for b in BAL_STEP_CODES]
-        # the bias filters' settled levels: one DC operating point of the macro, its logic
-        # inputs at the open-loop state's levels
-        p["filters"], filt_deck = filter_levels(
-            c, netlist_path, folder, filter_nodes(cells), ports,
-            static_levels(p["band"], icp, MODE != "int"), p["vctrl"])
+        # the bias filters' settled levels: the DC operating point of the bias cell and its blocks
+        p["filters"], filt_deck = filter_levels(c, netlist_path, folder, filter_nodes(cells),
+                                                p["vctrl"])
         logic = {"kind": kind, "vvp": build_vvp(folder, kind)}
         print("preset_bands_run = %d" % len(p["f_mid"]))
         print("preset_band = %d" % p["band"])
@@ -1562,14 +1534,16 @@ def main():
     # the bias filters over what pass 1 measures: at their DC levels (the bias was up)
     col1 = {q: 1 + len(SAVE) + len(SAVE_PASS1) + k for k, q in enumerate(filter_save(p))}
     for blk, lv in p["filters"].items():
-        dev = filter_deviation(d1[:, 0], d1[:, col1["xrudi.x%s.ibf" % blk]], lv,
-                               t_from * 1e-9, d1[-1, 0])
-        print("pass1_bias_filter_%s_deviation_mv = %.3f (from %.3f ns)" % (blk, dev * 1e3,
-                                                                          t_from))
+        vf = d1[:, col1["xrudi.x%s.ibf" % blk]]
+        dev = period_mean_deviation(d1[:, 0], vf, lv, t_from * 1e-9, d1[-1, 0], tref_ns * 1e-9)
+        peak = filter_deviation(d1[:, 0], vf, lv, t_from * 1e-9, d1[-1, 0])
+        print("pass1_bias_filter_%s_deviation_mv = %.3f (the largest of its means over each "
+              "reference period from %.3f ns; its largest |v - level| %.3f mV)" % (
+                  blk, dev * 1e3, t_from, peak * 1e3))
         if dev > FILTER_TOL_V:
             raise spice.SimulationError("pass 1: %s's bias filter %.3f mV off its DC level %.5f V "
-                                        "after %.3f ns: the bias is not settled" % (
-                                            blk, dev * 1e3, lv, t_from))
+                                        "over a reference period after %.3f ns: the bias is not "
+                                        "settled" % (blk, dev * 1e3, lv, t_from))
     f = pass_figures(c, d1, t_from, p, f_target)
     print("pass1_f_ghz = %.5f" % (f["f1"] / 1e9))
     print("pass1_time_points = %s" % n1)
@@ -1756,9 +1730,10 @@ def main():
     # the bias filters at the pump's enable: at their DC levels (the bias was up)
     if len(cp_rise):
         for blk, lv in p["filters"].items():
-            dev = filter_deviation(t, d2[:, col2["xrudi.x%s.ibf" % blk]], lv, cp_rise[0],
-                                   cp_rise[0])
-            print("pass2_bias_filter_%s_at_enable_deviation_mv = %.3f" % (blk, dev * 1e3))
+            dev = period_mean_deviation(t, d2[:, col2["xrudi.x%s.ibf" % blk]], lv,
+                                        cp_rise[0] - tref, cp_rise[0], tref)
+            print("pass2_bias_filter_%s_at_enable_deviation_mv = %.3f (its mean over the reference "
+                  "period before the pump's enable)" % (blk, dev * 1e3))
             if dev > FILTER_TOL_V:
                 raise spice.SimulationError("pass 2: %s's bias filter %.3f mV off its DC level "
                                             "at the pump's enable: the bias is not settled"

@@ -31,7 +31,7 @@ Sequence (all at this corner, nothing read from another bench):
 1. Presets from short runs: the band and vctrl for the target (the band bisection and the vctrl
    staircase of benches/phases.py: the VCO with the bias cell, phase_buf and the lanes' loads), the
    levels of the blocks' bias filter nodes (ibf of the vco, dtc and cp, where they have one) in
-   operation, from one DC operating point of the macro, and the DTC's LSB from its code delays,
+   operation, from a DC operating point of the bias cell and its blocks, and the DTC's LSB from its code delays,
    both as the loop bench measures them (benches/loop.py filter_levels and dtc_lsb); the gain word
    is one VCO period in LSB. The macro decks start from a dead supply (the pfd's dynamic flops
    have no dc operating point), so the bias cell starts with the supply, in 10 to 17 ns: a droop
@@ -306,14 +306,12 @@ def main():
         dl = pool.submit(loop.dtc_lsb, c, netlist_path, folder, f_target)
         band, vctrl, kvco = phases.lock_point(c, folder, netlist_path, f_target)
         lsb = dl.result()[0]
-    # the bias filters' DC levels (one operating point of the macro, as the loop bench takes
-    # them), then their droop while the bias cell starts with the supply: the macro decks
+    # the bias filters' DC levels (the operating point of the bias cell and its blocks, as the
+    # loop bench takes them), then their droop while the bias cell starts with the supply: the macro decks
     # start each filter at its level plus its droop, so that it is at its level when the bias
     # is back, and measure from READY on
     blocks = loop.filter_nodes(netlist_path.read_text())
-    levels, filt_deck = loop.filter_levels(
-        c, netlist_path, folder, blocks, loop.subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi"),
-        loop.static_levels(band, ICP, True), vctrl)
+    levels, filt_deck = loop.filter_levels(c, netlist_path, folder, blocks, vctrl)
     fp = loop.filter_presets(c, netlist_path, folder, list(levels), vctrl, levels, BIAS_ON_NS)
     ready_ns = max(fp["back_ns"], fp["up_ns"]) + loop.AFTER_BACK_NS
     filt = fp["ic"]

@@ -56,25 +56,6 @@ def test_dc_levels_no_block_fails():
         loop.parse_dc_levels(LOG, [], VDD)
 
 
-def test_dc_deck_has_rshunt_the_macro_and_drivers():
-    c = {"header": "h.sp", "vdd": VDD, "name": "tt"}
-    ports = loop.subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi")
-    lv = loop.static_levels(7, 1, True)
-    assert lv["bias_en"] == 1 and lv["cp_en"] == 0 and lv["hold"] == 0 and lv["dtc_en"] == 1
-    assert [lv["band%d" % k] for k in range(4)] == [1, 1, 1, 0]
-    assert sum(lv["bal%d" % k] << k for k in range(6)) == 32
-    deck = loop.dc_filter_deck(c, "cells.sp", ports, lv, ["vco", "dtc"])
-    assert ".option rshunt=1e10" in deck
-    assert re.search(r"^xrudi .* rudi$", deck, re.M)
-    assert re.search(r"^op$", deck, re.M) and ".tran" not in deck
-    # every logic line from a driver of kit transistors; bias_en high: its driver's input low
-    for q in loop.LOGIC_INPUTS:
-        assert "xdrv_%s vdd 0 %s_b %s lg_drv1" % (q, q, q) in deck
-    assert "vs_bias_en bias_en_b 0 0\n" in deck and "vs_cp_en cp_en_b 0 0.7\n" in deck
-    # the rshunt only in this deck: the passes' decks keep theirs without it
-    assert "rshunt" not in "\n".join(loop.header_lines(c, "cells.sp", True))
-
-
 # ---- the droop's lowest point and the settle check
 
 def _droop_trace(t_back=19.4e-9, v_min=0.4126):
@@ -404,31 +385,25 @@ def test_check_ctrl_compares_the_bal_word():
     assert n_late >= 1 and n_wrong > 0 and late_ps > loop.LOGIC_LATE_PS
 
 
-def test_filter_levels_falls_back_to_the_blocks_only_on_no_operating_point(monkeypatch):
+def test_filter_levels_runs_the_blocks_deck_and_fails_on_a_failed_run(monkeypatch):
     c = {"header": "h.sp", "vdd": VDD, "name": "ff_cold"}
-    ports = loop.subckt_ports(ROOT / "circuits" / "rudi.sp", "rudi")
-    lv = loop.static_levels(7, 1, True)
     runs = []
 
     def fake(fail):
         def run(folder, name, deck, max_points=None):
             runs.append(name)
-            if name == "filters_dc" and fail:
-                raise spice.SimulationError("filters_dc: ngspice exit 1, log says %s; see x" % fail)
+            if fail:
+                raise spice.SimulationError("%s: ngspice exit 1, log says %s; see x" % (name, fail))
             return LOG
         return run
     monkeypatch.setattr(spice, "run", fake(None))
-    assert loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39) == (
-        {"vco": 0.418964, "dtc": 0.464831}, "DC operating point of the macro")
-    assert runs == ["filters_dc"]
-    runs.clear()
+    assert loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], 0.39) == (
+        {"vco": 0.418964, "dtc": 0.464831}, "DC operating point of the bias cell and its blocks")
+    assert runs == ["filters_dc_blocks"]
     monkeypatch.setattr(spice, "run", fake("timestep too small, simulation(s) aborted"))
-    lev, deck = loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39)
-    assert lev == {"vco": 0.418964, "dtc": 0.464831} and "bias cell and its blocks" in deck
-    assert runs == ["filters_dc", "filters_dc_blocks"]
-    monkeypatch.setattr(spice, "run", fake("error, no such vector"))
     with pytest.raises(spice.SimulationError):
-        loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], ports, lv, 0.39)
+        loop.filter_levels(c, "cells.sp", "f", ["vco", "dtc"], 0.39)
+    assert loop.filter_levels(c, "cells.sp", "f", [], 0.39) == ({}, "none")
 
 
 def test_dc_blocks_deck():
@@ -438,3 +413,37 @@ def test_dc_blocks_deck():
     assert ".nodeset v(xbias.pg)=0.47 v(xbias.n1)=0.27" in deck
     assert re.search(r"^op$", deck, re.M) and ".tran" not in deck
     assert 'echo dc_level_vco = "$&f_vco" "$&i_vco"' in deck
+
+
+# ---- the filter's mean over each reference period (its own block's ripple is no settling)
+
+def test_period_mean_deviation_known_answers():
+    t = np.linspace(0, 12e-9, 12001)
+    period = 4e-9
+    # a 1 mV square ripple with zero mean in each period: its peak is 1 mV, its means 0
+    ripple = 1e-3 * np.where((t % period) < period / 2, 1.0, -1.0)
+    v = 0.40 + ripple
+    assert loop.filter_deviation(t, v, 0.40, 0.0, 12e-9) * 1e3 == pytest.approx(1.0, abs=1e-6)
+    assert loop.period_mean_deviation(t, v, 0.40, 0.0, 12e-9, period) * 1e3 == pytest.approx(
+        0.0, abs=2e-3)
+    # 0.3 mV below the level in the second period only: the worst mean is that period's
+    v2 = v - 0.3e-3 * ((t >= 4e-9) & (t < 8e-9))
+    assert loop.period_mean_deviation(t, v2, 0.40, 0.0, 12e-9, period) * 1e3 == pytest.approx(
+        0.3, abs=3e-3)
+    # a level 0.6 mV off: every mean 0.6 mV off (twice 0.3 shows)
+    assert loop.period_mean_deviation(t, v, 0.4006, 0.0, 12e-9, period) * 1e3 == pytest.approx(
+        0.6, abs=3e-3)
+    # only the whole periods from t_a: [0, 10] ns holds two, the third's 0.3 mV offset is not read
+    v3 = v - 0.3e-3 * (t >= 8e-9)
+    assert loop.period_mean_deviation(t, v3, 0.40, 0.0, 10e-9, period) * 1e3 == pytest.approx(
+        0.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("args", [(0.40, 0.0, 3e-9, 4e-9),       # shorter than a period
+                                  (0.40, 0.0, 13e-9, 4e-9),      # past the trace
+                                  (float("nan"), 0.0, 12e-9, 4e-9),
+                                  (0.40, 0.0, 12e-9, 0.0)])
+def test_period_mean_deviation_garbled_fails(args):
+    t = np.linspace(0, 12e-9, 1201)
+    with pytest.raises(MeasurementError):
+        loop.period_mean_deviation(t, np.full(t.size, 0.40), *args)
