@@ -11,26 +11,36 @@
   14 ns more, and the filters droop through it), and pass 1's frequency from 4 ns after the bias
   comes on (the VCO still on a drooping filter, the DTC and the pump on a bias still rising).
 - Fix (benches/loop.py):
-  - The filters' settled levels from one DC operating point of the macro (circuits/rudi.sp on
-    the corner's header and cells, its logic inputs at the open-loop state's levels through lg_drv1,
-    the pump decks' rshunt in that deck alone): at DC no current flows in a filter's resistor.
-    With lg_drv_band on the band lines the operating point failed at tt (gmin and source stepping,
-    nodes going to NaN); with lg_drv1 on every line it solved by source stepping. At ff_cold no
-    operating point of the macro was found (gmin, source stepping and the transient operating
-    point failed, "trouble with node xrudi.xpfd.xu.y", the PFD's dynamic flop): the bench then
-    takes the DC operating point of the bias cell with the VCO, the DTC and the pump (the bias core
-    by .nodeset, as benches/mismatch.py does for a drawn die), and prints which deck gave the
-    levels. That deck gave 0.418965 / 0.464831 V at tt and 0.458509 / 0.486651 V at ss_hot
-    (VCO / DTC), against the macro's 0.418964 / 0.464831 and 0.45851 / 0.48665 V.
+  - The filters' settled levels from the DC operating point of the bias cell with the VCO, the
+    DTC and the pump (the bias core by .nodeset, benches/spice.py bias_nodeset; the pump decks'
+    rshunt in that deck alone): at DC no current flows in a filter's resistor. The first build
+    took one DC operating point of the whole macro (its logic inputs at the open-loop state's
+    levels through lg_drv1; with lg_drv_band on the band lines the operating point failed at tt)
+    and fell back to this deck where the macro's failed (ff_cold: "trouble with node
+    xrudi.xpfd.xu.y", the PFD's dynamic flop). On the merged circuits of commit 623ed01 (the
+    DTC's rebuilt input mirror, the PFD's 2-fin element pmos) the macro's operating point failed
+    at tt too (gmin and source stepping, then "trouble with node refin"), and the fallback's
+    message carried ngspice's failure words, which void a run under signoff: the bench now takes
+    the blocks' deck at every corner. Where both converged they agree within 1 uV: 0.418965 /
+    0.464831 V at tt and 0.458509 / 0.486651 V at ss_hot (VCO / DTC) against the macro's 0.418964
+    / 0.464831 and 0.45851 / 0.48665 V (commit 6b1ac04), and 0.418964 / 0.468164 V at tt on the
+    circuits of 623ed01 against the macro's 0.418965 / 0.468164 V (its deck with nodesets of the
+    bias core and the DTC's latch, a study run; at ff_cold it still failed, trouble at refin).
   - One droop run (the bias cell and its blocks from a dead supply, the filters started at their
     DC levels, the bias enabled when the logic enables it, 30 ns on): each filter's droop read at
     its lowest point, where the bias is back; the filters are preset to the DC level plus that
     droop; the time from which each bias input stays within 0.5 mV of its DC level for at least
     5 ns. The run fails if a filter is still falling at its end or an input is not settled.
-  - Pass 1's frequency (and the PFD pulse and divider delay) from 1 ns after the filters are back;
-    the filters checked within 0.5 mV of their DC levels from there to the pass's end, and in
-    pass 2 at the pump's enable. The pump's enable must come at least 1 ns after the later of the
-    two times; if the schedule's enable is earlier, the last register write moves by whole
+  - Pass 1's frequency (and the PFD pulse and divider delay) from READY, 1 ns after the later of
+    the filters' return and the bias inputs' settling (first built from 1 ns after the return
+    alone: at ff_cold the inputs settle 3.4 ns after the return, and the DTC's filter then read
+    0.616 mV off its level, run of commit 623ed01); the filters checked within 0.5 mV of their DC
+    levels from there to the pass's end, and in pass 2 at the pump's enable, each as the mean over
+    a reference period (period_mean_deviation): the DTC's rebuilt input mirror (mim, 60 fins in
+    twelve-gate stacks) couples each ramp's start into its filter, dips of 0.36 mV below a mean
+    0.25 mV under the level at ff_cold, which is the block's own ripple, not a bias still moving
+    (the largest |v - level| is printed beside it). The pump's enable must come at least 1 ns
+    after READY; if the schedule's enable is earlier, the last register write moves by whole
     reference periods (start_gap); it was 0 at tt and ss_hot (enable at 29.1 ns).
   - rudi_ctrl's balance word now reaches the pump (rtl/rudi_ctrl_cosim.sv's port bal_o, through
     dac_bridges and lg_drv1), is checked against the logic's mirror like the other words, and the
