@@ -116,9 +116,8 @@ were not the product's, so its figures did not go into the table. On the product
 alone at ff_cold (`signoff sim signoff/rudi.toml loop --corner ff_cold`, commit 993f18e) started
 at 60.15 ps and gave 11.028 ps, 55.485 ppm, 4.26 % in 41.58 minutes of its 50. A pass that stops so is now run
 once more at 2.5 ps (benches/loop.py run_pass, docs/notes/loop-pass-rerun.md). The self-balanced
-pump, the bias cell for per-fin mismatch and the resized PFD are kept as study patches in
-docs/studies/ (cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), each with its
-note and its row on signoff/pending (trim_mismatch, bias_mismatch, pfd_mismatch).
+pump, the bias cell for per-fin mismatch and the resized PFD, study patches then, are the
+product's circuits since commit da1ddd6 (the matched core below).
 
 The CI run on commit d3b7df0 (the same circuits) ended SIGNOFF FAIL after 5 909 s: bench model
 at tt had not finished after its 30 minutes, so its rows had no figure at tt and the loop-filter
@@ -379,12 +378,23 @@ with their best figures and attempts):
   against its listed figure: a listed run whose gain gets worse than listed by more than 0.01 %
   points, or that misses on something else, is a failure (benches/logic.py judge_listed). On two cores the
   bench takes about 11 minutes with one process, past its 10 (signoff/pending, bench_budgets).
-- Mismatch of the pump, its bias and the PFD read per fin (benches/mismatch.py, 8 seeds, also run
-  inside bench model_mismatch, `make model_mismatch`, which CI does not run): the weak-inversion mirrors give up/down mismatches up to 40 / 21 / 56 %
-  (tt / ss_hot / ff_cold) and lock points up to 24 / 13 / 37 ps from early's threshold; with the
-  worst draw the model's trim reads 7.13 % and -26.71 dBc at tt (bench model in the clean-clone
-  CI run of cd14872), the project's own figures
-  (docs/notes/mismatch-pump-lock.md; signoff/pending, trim_mismatch).
+- The matched core (since commit da1ddd6: the bias cell for per-fin mismatch, circuits/bias.sp,
+  31 devices and 18 976 fins; the self-balanced pump with its 6-bit balance trim, circuits/cp.sp,
+  94 devices and 4 158 fins; the PFD and early detector for per-fin mismatch, circuits/pfd.sp, 49
+  devices and 205 fins; the DTC's input mirror as two stacks of twelve 20 nm gates, 24 devices and
+  864 fins, docs/notes/dtc-input-mirror.md). Under the specification's mismatch read per fin
+  (benches/mismatch.py, 8 fixed seeds, bench mismatch at the three corners, schematic, circuits of
+  commit 623ed01) every project row of it is met: up/down at most 0.664 / 0.696 / 0.742 % at 0.375 V
+  and 1.628 / 1.185 / 2.245 % over 0.20 to 0.50 V (tt / ss_hot / ff_cold; before, with the replica
+  pump and the small bias cell, 40 / 21 / 56 %), each bias output within 4.15 / 3.36 / 5.47 % of the
+  nominal die's, the DTC's full scale at its worst draw 548.7 / 663.7 / 410.1 ps (at least 360), and
+  the lock point within 0.195 / 0.214 / 0.130 DTC LSB of early's threshold after the calibration's
+  code (before the calibration at most 3.17 / 4.04 / 2.90 ps; before the matched core 24 / 13 / 37
+  ps). The trim with the worst draw (bench model_mismatch, model) misses the project's rows
+  mm_trim_gain_error and mm_trim_spur at every corner (2.18 / 2.91 / 2.11 % and -32.08 / -29.83 /
+  -31.89 dBc): the calibration ends on its first window while the loop still settles, before the
+  trim (docs/notes/trim-worst-draw.md; signoff/pending). The PFD's own spread is just over the
+  project's aims at ss_hot (signoff/pending, pfd_mismatch).
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the
   VCO's lowest frequency at ff_cold is 6 % inside its limit; a larger band unit fixes the second
