@@ -7,7 +7,9 @@ specification's limits of dtc_gain_error (0.5 %) and fractional_spur (-35 dBc) o
 bench model_mismatch (benches/model.py --mismatch), model figures on parameters from the corner's
 schematic block runs:
 
-- Bench model now measures the pump's balance trim in its own run: the up current at every trim
+- Bench model_mismatch (benches/model.py --mismatch) measures the pump's balance trim in its own
+  run (bench model, whose rows are the specification's, does not since commit after 1632ee2: see
+  the section 'The nominal rows with the trim in the Plant' below): the up current at every trim
   code (0..63) at pump code 1 and 0.375 V, one DC run a code of benches/blocks.py pump_currents
   (the function bench blocks' trim_reach uses). The parameter file gets cp.bal_bits, cp.bal_mid,
   cp.bal_step (the mean step a code between the end codes) and, where the line
@@ -109,3 +111,22 @@ miss lies in when CAL ends, not in the trim's reach (41..44 of 63 codes) nor in 
   trim's change with vctrl are not measured.
 - The rows' wall-time aim (21 of the bench's 30 minutes in CI) is not measured in CI; the run
   runs above took 25.4 (tt) and 12.2 (ss_hot) minutes on two cores shared with other runs.
+
+## The nominal rows with the trim in the Plant (why bench model leaves it out)
+Run: `taskset -c 3 signoff sim signoff/rudi.toml model --corner ss_hot --out build/modelF_ss`
+on commit 1632ee2 (model; every parameter from the corner's schematic block runs, the pump's trim
+measured at all 64 codes and taken by the Plant): dtc_gain_error 0.6223 % against the
+specification's 0.5 % (met before the pump had its trim: 0.2054 % at ss_hot in the clean-clone CI
+run of 411a474, on the circuits before the matched core), the worst case 12 + 128/256 from a
+GAIN word 5 % low. The same case from that run's parameter file (rows.trim_run, a study script,
+noise off as the rows run): CAL ends at bal 30, early's threshold 0.037 ps from the plant's lock
+point, and the LMS's word ends at 118.766 against the local slope's 119.509; with the trim moving
+nothing (the file's bal keys taken out) CAL ends at 30 and the Plant stays 0.419 ps off its lock
+point, and the word ends 0.260 % off. At 15 + 128/256 and 14 + 128/256 the word ends 0.52 and
+0.45 % under with the trim (bal 30 and 31). Every fraction of two codes: the sign-LMS, with the
+dither stopped at trim_done and early centred on the lock point by the calibration, holds a word
+biased low. So the calibration, now that it moves the plant, exposes the trim's bias at two-code
+fractions (signoff/pending trim_margin named it at 14 + 128/256 before). Until the trim holds with
+it (the calibration and the trim at every fraction), bench model measures no trim and its rows
+take the Plant without it, as before; bench model_mismatch measures the trim and takes it for the
+drawn dies' rows. Written down on signoff/pending (gain_error_with_trim).
