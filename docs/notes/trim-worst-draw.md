@@ -8,7 +8,7 @@ bench model_mismatch (benches/model.py --mismatch), model figures on parameters 
 schematic block runs:
 
 - Bench model_mismatch (benches/model.py --mismatch) measures the pump's balance trim in its own
-  run (bench model, whose rows are the specification's, does not since commit after 1632ee2: see
+  run (bench model, whose rows are the specification's, does not since commit 507d0df: see
   the section 'The nominal rows with the trim in the Plant' below): the up current at every trim
   code (0..63) at pump code 1 and 0.375 V, one DC run a code of benches/blocks.py pump_currents
   (the function bench blocks' trim_reach uses). The parameter file gets cp.bal_bits, cp.bal_mid,
