@@ -1,7 +1,8 @@
 # The bias cell under per-fin mismatch, and the DTC's full scale on a drawn die
 
 **Adopted in commit da1ddd6** (circuits/bias.sp), with the self-balanced pump
-(cp-self-balanced.md) and the PFD for per-fin mismatch (pfd-mismatch.md), from the study patch
+(cp-self-balanced.md) and the PFD for per-fin mismatch (pfd-mismatch.md; taken back out in
+commit b8c956a), from the study patch
 docs/studies/bias-per-fin.patch against commit bd59a5f, which left docs/studies/ in that commit.
 What had kept it a study, the cell's start from a supply ramp in 10 to 17 ns (1 ns before)
 against benches that read levels or start their measured events at fixed times after the

@@ -2,7 +2,8 @@
 
 **Adopted in commit da1ddd6** (circuits/cp.sp, with its balance trim bal0..bal5 as a port of the
 macro, circuits/rudi.sp), together with the bias cell for per-fin mismatch (bias-mismatch.md) and
-the PFD for per-fin mismatch (pfd-mismatch.md): the three study patches against commit bd59a5f
+the PFD for per-fin mismatch (pfd-mismatch.md; the PFD taken back out in commit b8c956a): the three
+study patches against commit bd59a5f
 (cp-self-balanced.patch, bias-per-fin.patch, pfd-per-fin.patch), merged by `git apply -3` on
 commit 3171822, left docs/studies/ in that commit (git keeps them). The paragraphs below are the
 note of the work as it was run while the pump was a study patch. Before adoption: on drawn dies

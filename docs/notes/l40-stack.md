@@ -59,7 +59,7 @@ Rows: "rvt 5u" is section 5a's row "CORNER nmos_rvt l=40n/stack id=5u vds=vdd/2"
 Every l = 40n device differs by more than 10 % in what its size rests on. The pump's and the bias
 cell's (cp.sp, bias.sp) were left as they were here (not restacked); since commit da1ddd6 both
 are the designs for per-fin mismatch, every gate 20 nm (docs/notes/cp-self-balanced.md,
-docs/notes/bias-mismatch.md), and so is the PFD.
+docs/notes/bias-mismatch.md); the PFD's devices are all 20 nm gates.
 
 ## What was converted
 

@@ -1,5 +1,8 @@
 # pfd: the loop bench stopped at ff_cold on 'timestep too small' with the PFD for per-fin mismatch
 
+(The PFD for per-fin mismatch with this fix is the study patch docs/studies/pfd-per-fin.patch since
+commit b8c956a, not the product's: docs/notes/pfd-mismatch.md says why.)
+
 - The stop: with the PFD resized for per-fin mismatch (229 fins on its 49 devices, commit
   b76385a; the note 'pfd: early's threshold and the PFD's offset under per-fin mismatch') the loop bench at ff_cold stopped on 'timestep too small'.
   Reproduced on that commit (`taskset -c 3 signoff sim signoff/rudi.toml loop --corner ff_cold

@@ -1,11 +1,21 @@
 # pfd: early's threshold and the PFD's offset under per-fin mismatch
 
-**Adopted in commit da1ddd6** (circuits/pfd.sp), with the bias cell for per-fin mismatch
-(bias-mismatch.md) and the self-balanced pump (cp-self-balanced.md), from the study patch
-docs/studies/pfd-per-fin.patch against commit bd59a5f, which left docs/studies/ in that commit.
-The loop bench's stop at ff_cold with this PFD, described next, is in
-docs/notes/pfd-ff-cold-step.md. The paragraphs below are the note of the work as it was run
-while the PFD was a study patch.
+**Not adopted.** Adopted in commit da1ddd6 with the bias cell and the self-balanced pump, its
+element's pmos cut to 2 fins for the loop bench's stop at ff_cold (docs/notes/pfd-ff-cold-step.md),
+and taken back out in commit b8c956a: circuits/pfd.sp is the PFD before (91 fins), and the resized
+PFD is the study patch docs/studies/pfd-per-fin.patch (against commit 3171822). Why: it moves
+early's threshold to -0.37 ps at every corner (-0.78 / -1.20 / -0.37 ps at tt / ss_hot / ff_cold
+with the PFD before), and the loop model's LMS trim at the fractions of two codes ends its word
+0.03 to 0.76 % from the local slope's gain depending on where early's threshold sits against the
+lock point (model, noise off as the rows run, on the ss_hot parameter file of `signoff sim
+signoff/rudi.toml model --corner ss_hot` at commit 1632ee2 with the pump's trim out of the Plant,
+15 + 128/256 from -5 %: 0.527 % at the threshold -0.374 ps, 0.300 at -0.6 and -0.8 ps, 0.090 at
+-1.0, 0.025 at -1.2, 0.194 at -1.6, 0.510 at +0.2 ps; 14 + 128/256 0.216 to 0.763 %; a study
+script on rows.trim_run, not committed): with it bench model's dtc_gain_error at ss_hot read
+0.5265 % against the specification's 0.5 %, a row met before (0.2826 % with the PFD before's
+pulse and threshold in the same file). The trim's sensitivity is the logic's to mend (signoff/
+pending lms_two_code_fractions); until then the PFD before stands. The paragraphs below are the
+note of the work as it was run while the PFD was a study patch.
 
 - What broke: with the specification's mismatch as the project reads it (20 mV sigma a fin,
   sigma 20 mV / sqrt(fins) an instance: benches/mismatch.py, its module text), the 1 to 3 fin lvt
