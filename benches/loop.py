@@ -352,6 +352,21 @@ AFTER_BACK_NS = 1.0         # what a pass measures starts this long after the fi
 DTC_CODES = (0, 64, 128, 192, 255)
 
 
+def bias_blocks_lines(vdd, vctrl):
+    """The bias cell (enabled by the node bias_en) with the blocks whose mirrors it feeds, as
+    the DC and droop decks take them: the VCO at vctrl on band 0, the DTC and the pump at
+    static inputs, their outputs on {cwire}."""
+    lines = ["xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
+             "vlo lo 0 0", "vhi hi 0 %g" % vdd]
+    lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
+    lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
+              "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
+              "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
+              "cwo out 0 {cwire}"]
+    lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
+    return lines
+
+
 def dc_blocks_deck(c, netlist_path, vctrl, blocks):
     """The DC operating point of the bias cell with the blocks it feeds, as filter_deck connects
     them (the VCO at vctrl, the DTC and the pump at static inputs), the bias on, the bias core
@@ -361,15 +376,8 @@ def dc_blocks_deck(c, netlist_path, vctrl, blocks):
     vdd = c["vdd"]
     lines = ["* bias filter levels: DC operating point of the bias cell and its blocks"]
     lines += header_lines(c, netlist_path)
-    lines += [".option %s" % blk.DC_OPTIONS, "vdd vdd 0 %g" % vdd, "ven bias_en 0 %g" % vdd,
-              "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
-              "vlo lo 0 0", "vhi hi 0 %g" % vdd]
-    lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
-    lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
-              "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
-              "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
-              "cwo out 0 {cwire}"]
-    lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
+    lines += [".option %s" % blk.DC_OPTIONS, "vdd vdd 0 %g" % vdd, "ven bias_en 0 %g" % vdd]
+    lines += bias_blocks_lines(vdd, vctrl)
     lines += [spice.bias_nodeset("xbias", vdd), ".control", "op"]
     for b in blocks:
         lines += ["let f_%s = v(x%s.ibf)" % (b, b), "let i_%s = v(ib_%s)" % (b, b),
@@ -429,15 +437,8 @@ def filter_deck(c, netlist_path, blocks, vctrl, t_on_ns, start):
     vdd = c["vdd"]
     lines = ["* bias filter droop"] + header_lines(c, netlist_path)
     en = "pwl(0 0 %gn 0 %gn %g)" % (t_on_ns, t_on_ns + 0.02, vdd)
-    lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %s" % en,
-              "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias", "vc vctrl 0 %g" % vctrl,
-              "vlo lo 0 0", "vhi hi 0 %g" % vdd]
-    lines += ["vb%d band%d 0 0" % (k, k) for k in range(4)]
-    lines += ["xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco p0 p1 p2 p3 p4 p5 p6 p7 vco",
-              "xdtc vdd 0 lo lo hi lo lo lo lo lo lo lo lo ib_dtc out dtc",
-              "xcp vdd 0 lo hi lo hi hi lo lo lo lo lo lo lo lo hi ib_cp vctrl cp",
-              "cwo out 0 {cwire}"]
-    lines += ["cw%d p%d 0 {cwire}" % (k, k) for k in range(8)]
+    lines += ["vdd vdd 0 pwl(0 0 0.5n %g)" % vdd, "ven bias_en 0 %s" % en]
+    lines += bias_blocks_lines(vdd, vctrl)
     ic = ["v(p%d)=%g" % (k, vdd if k in (0, 4) else 0) for k in (0, 4)]
     ic += ["v(x%s.ibf)=%g" % (b, start[b]) for b in blocks]
     vec = " ".join("v(x%s.ibf) v(ib_%s)" % (b, b) for b in blocks)
