@@ -4,7 +4,8 @@
 commit b8c956a, not the product's: docs/notes/pfd-mismatch.md says why.)
 
 - The stop: with the PFD resized for per-fin mismatch (229 fins on its 49 devices, commit
-  b76385a; the note 'pfd: early's threshold and the PFD's offset under per-fin mismatch') the loop bench at ff_cold stopped on 'timestep too small'.
+  the study's base: a work tree of commit 3171822 with docs/studies/pfd-per-fin.patch of commit
+  d6cb568 applied, the bias cell and pump before; the note 'pfd: early's threshold and the PFD's offset under per-fin mismatch') the loop bench at ff_cold stopped on 'timestep too small'.
   Reproduced on that commit (`taskset -c 3 signoff sim signoff/rudi.toml loop --corner ff_cold
   --out build/ff`, schematic): pass 1 stopped at 1.43276 ns at the 3 ps maximum step (495 points)
   and ran through at the bench's 2.5 ps rerun (15 379 points, 3.58236 GHz); pass 2 stopped at
@@ -98,19 +99,22 @@ fins on the 49 devices. The header gives the reason.
 - The failing run's pass-2 deck with only the element's pmos at 2 fins, 3 ps, cut to 27 ns (past
   both stops and the end of the reference's phase shift at 26.6 ns): ran (9 047 points).
 - Bench loop at ff_cold, whole (`taskset -c 3 signoff sim signoff/rudi.toml loop --corner ff_cold
-  --out build/ff_fix`, commit b8e432c): pass 1 ran at 3 ps (12 835 points, 3.58214 GHz); pass 2
+  --out build/ff_fix`, the study's work tree with the 2-fin element pmos (the change that commit 623ed01 made on the
+  matched core)): pass 1 ran at 3 ps (12 835 points, 3.58214 GHz); pass 2
   ran past 20.47 and 23.83 ns at 3 ps but stopped at 159.588 ns (53 459 points) and ran through
   at the 2.5 ps rerun (133 316 points). Every row met: phase_error_ps 8.531, freq_error_ppm
   69.683, step_mismatch_pct 10.53; logic_mismatches 0; bench 34.49 minutes, 32.62 CPU-minutes.
 - Bench blocks (`taskset -c 3 signoff sim signoff/rudi.toml blocks --corner C --out build/blk_C`,
-  commit b8e432c; the 9 rows met at each corner), tt / ss_hot / ff_cold, in brackets the 8-fin
+  the study's work tree with the 2-fin element pmos (the change that commit 623ed01 made on the
+  matched core); the 9 rows met at each corner), tt / ss_hot / ff_cold, in brackets the 8-fin
   pmos from the mismatch note: pfd_pulse_ps 34.22 / 45.08 / 27.35 (34.67 / 45.71 / 27.69),
   pfd_min_pulse_ps 34.10 / 44.88 / 27.24 (34.56 / 45.55 / 27.59), pfd_skew_ps 1.95 / 2.66 /
   1.52 (2.03 / 2.76 / 1.57), pfd_q0_fc +0.032 / +0.042 / +0.071 (+0.030 / +0.040 / +0.069),
   pfd_lock_ps -0.70 / -0.96 / -1.26 (-0.67 / -0.94 / -1.22), early_threshold_ps -0.37 at each
   (-0.37), early_minus_lock_ps -1.07 / -1.33 / -1.63 (-1.03 / -1.32 / -1.59).
 - Bench mismatch (`taskset -c 3 signoff sim signoff/rudi.toml mismatch --corner C --out
-  build/mm_C`, commit b8e432c, 8 seeds; sigma of seed - nominal die / worst |seed - nominal|),
+  build/mm_C`, the study's work tree with the 2-fin element pmos (the change that commit 623ed01 made on the
+  matched core), 8 seeds; sigma of seed - nominal die / worst |seed - nominal|),
   tt / ss_hot / ff_cold, in brackets the 8-fin pmos from the mismatch note: early's threshold
   0.57 / 0.97 (0.54 / 0.97), 0.77 / 1.45 (0.77 / 1.45), 0.44 / 0.94 ps (0.37 / 0.94); the PFD
   offset 0.37 / 0.54 (0.38 / 0.56), 0.54 / 0.84 (0.53 / 0.79), 0.28 / 0.40 ps (0.28 / 0.39);
