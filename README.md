@@ -380,21 +380,25 @@ with their best figures and attempts):
   bench takes about 11 minutes with one process, past its 10 (signoff/pending, bench_budgets).
 - The matched core (since commit da1ddd6: the bias cell for per-fin mismatch, circuits/bias.sp,
   31 devices and 18 976 fins; the self-balanced pump with its 6-bit balance trim, circuits/cp.sp,
-  94 devices and 4 158 fins; the PFD and early detector for per-fin mismatch, circuits/pfd.sp, 49
-  devices and 205 fins; the DTC's input mirror as two stacks of twelve 20 nm gates, 24 devices and
-  864 fins, docs/notes/dtc-input-mirror.md). Under the specification's mismatch read per fin
-  (benches/mismatch.py, 8 fixed seeds, bench mismatch at the three corners, schematic, circuits of
-  commit 623ed01) every project row of it is met: up/down at most 0.664 / 0.696 / 0.742 % at 0.375 V
-  and 1.628 / 1.185 / 2.245 % over 0.20 to 0.50 V (tt / ss_hot / ff_cold; before, with the replica
-  pump and the small bias cell, 40 / 21 / 56 %), each bias output within 4.15 / 3.36 / 5.47 % of the
-  nominal die's, the DTC's full scale at its worst draw 548.7 / 663.7 / 410.1 ps (at least 360), and
-  the lock point within 0.195 / 0.214 / 0.130 DTC LSB of early's threshold after the calibration's
-  code (before the calibration at most 3.17 / 4.04 / 2.90 ps; before the matched core 24 / 13 / 37
-  ps). The trim with the worst draw (bench model_mismatch, model) misses the project's rows
-  mm_trim_gain_error and mm_trim_spur at every corner (2.18 / 2.91 / 2.11 % and -32.08 / -29.83 /
-  -31.89 dBc): the calibration ends on its first window while the loop still settles, before the
-  trim (docs/notes/trim-worst-draw.md; signoff/pending). The PFD's own spread is just over the
-  project's aims at ss_hot (signoff/pending, pfd_mismatch).
+  94 devices and 4 158 fins; the DTC's input mirror as two stacks of twelve 20 nm gates, 24
+  devices and 864 fins, docs/notes/dtc-input-mirror.md). The PFD is the design before (49 devices,
+  91 fins): the PFD for per-fin mismatch (205 fins) moved early's threshold to -0.37 ps, where the
+  LMS trim at the fractions of two codes took dtc_gain_error at ss_hot to 0.5265 % (model), a
+  row met before; it stands as a study patch (docs/notes/pfd-mismatch.md; signoff/pending
+  lms_two_code_fractions, pfd_mismatch). Under the specification's mismatch read per fin
+  (benches/mismatch.py, 8 fixed seeds, bench mismatch at the three corners, schematic, commit
+  6006bc4: `taskset -c 6 signoff sim signoff/rudi.toml blocks mismatch --corner tt,ss_hot,ff_cold
+  -j 1`) every project row of it is met: up/down at most 0.664 / 0.696 / 0.742 % at 0.375 V and
+  1.628 / 1.185 / 2.245 % over 0.20 to 0.50 V (tt / ss_hot / ff_cold; with the replica pump and
+  the small bias cell before, 40 / 21 / 56 %), each bias output within 4.15 / 3.36 / 5.47 % of the
+  nominal die's, the DTC's full scale at its worst draw 548.7 / 663.7 / 410.1 ps (at least 360),
+  and the lock point within 0.205 / 0.238 / 0.291 DTC LSB of early's threshold after the
+  calibration's code (before the calibration at most 5.26 / 6.27 / 3.96 ps; before the matched
+  core 24 / 13 / 37 ps, beyond the trim's reach). The trim with the worst draw (bench
+  model_mismatch, model) misses the project's rows mm_trim_gain_error and mm_trim_spur at every
+  corner (2.18 / 2.91 / 2.11 % and -32.08 / -29.83 / -31.89 dBc, on the per-fin PFD): the
+  calibration ends on its first window while the loop still settles, before the trim
+  (docs/notes/trim-worst-draw.md; signoff/pending).
 - The loop's lowest bandwidth sits at the top of a band (vctrl 0.50 V, where the tuning gain
   falls): 2.18 MHz at ff_cold against 2 MHz once the model rows take every band's ends, and the
   VCO's lowest frequency at ff_cold is 6 % inside its limit; a larger band unit fixes the second
