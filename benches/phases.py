@@ -256,9 +256,10 @@ def deck(c, netlist_path, title, band_src, vctrl_src, tstop_ns, wr):
         "vdd vdd 0 %g" % vdd,
         "ven bias_en 0 %g" % vdd,
         "xbias vdd 0 bias_en ib_cp ib_dtc ib_vco bias",
-        # the bias cell's core near its level for the operating point (benches/spice.py
-        # bias_nodeset: band 14 at ff_cold failed its operating point without it)
-        spice.bias_nodeset("xbias", vdd),
+        # the bias cell's core at its own operating point for this deck's (benches/spice.py
+        # bias_nodeset, bias_levels: band 14 at ff_cold failed its operating point without a
+        # guess, band 3 at ss_hot its first time point with the fixed one)
+        spice.bias_nodeset("xbias", vdd, spice.bias_levels(c, netlist_path)),
         "xcpl ib_cp 0 ib_sink", "xdtl ib_dtc 0 ib_sink",
         "vc vctrl 0 %s" % vctrl_src,
     ]

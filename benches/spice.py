@@ -54,16 +54,74 @@ BIAS_NODESET_PG_BELOW_VDD = 0.23
 BIAS_NODESET_N1 = 0.27
 
 
-def bias_nodeset(instance, vdd):
+def bias_nodeset(instance, vdd, levels=None):
     """The .nodeset line for the bias cell instantiated as INSTANCE (a dotted path such as xbias
-    or xrudi.xbias) in a deck at supply VDD."""
+    or xrudi.xbias) in a deck at supply VDD: LEVELS (pg, n1) in V where given (bias_levels, the
+    cell's own operating point at the corner), else the fixed guess above."""
     if not instance or not re.fullmatch(r"[A-Za-z0-9_.]+", instance):
         raise ValueError("bias_nodeset: bad instance path %r" % (instance,))
     vdd = float(vdd)
     if not (0.3 < vdd < 1.5):
         raise ValueError("bias_nodeset: supply %g V is not a supply of this kit" % vdd)
-    return ".nodeset v(%s.pg)=%.4g v(%s.n1)=%.4g" % (
-        instance, vdd - BIAS_NODESET_PG_BELOW_VDD, instance, BIAS_NODESET_N1)
+    if levels is None:
+        pg, n1 = vdd - BIAS_NODESET_PG_BELOW_VDD, BIAS_NODESET_N1
+    else:
+        pg, n1 = (float(x) for x in levels)
+        if not (0.0 < n1 < pg < vdd):
+            raise ValueError("bias_nodeset: levels pg %g, n1 %g V outside 0 < n1 < pg < %g V"
+                             % (pg, n1, vdd))
+    return ".nodeset v(%s.pg)=%.4g v(%s.n1)=%.4g" % (instance, pg, instance, n1)
+
+
+# The fixed guess was 45 mV off pg at ss_hot (pg = vdd - 0.185 V there): bench phases' band 3 at
+# ss_hot then failed at its initial time point ('trouble with node n.xbd2.np1#t', a band driver
+# device) after an operating point that gmin stepping completed; with the cell's own levels, or
+# with no guess, it ran (docs/notes/bias-operating-point.md). bias_levels gives the levels from
+# one operating point of the cell alone into three ib_sink loads, in the run's own folder, once
+# for each netlist (a drawn die's cells too).
+_BIAS_LEVELS = {}
+_BIAS_LOCK = threading.Lock()
+
+
+def bias_op_deck(c, netlist_path):
+    """The operating point of the bias cell of NETLIST_PATH alone, enabled, its three outputs into
+    ib_sink loads (benches/drivers.sp), at the corner's supply: echoes pg and n1."""
+    vdd = c["vdd"]
+    return "\n".join([
+        "* bias cell operating point", ".include %s" % c["header"], ".include %s" % netlist_path,
+        ".include %s" % (ROOT / "benches" / "drivers.sp"), "vdd vdd 0 %g" % vdd,
+        "xbias vdd 0 vdd ib_cp ib_dtc ib_vco bias", "xl1 ib_cp 0 ib_sink", "xl2 ib_dtc 0 ib_sink",
+        "xl3 ib_vco 0 ib_sink", ".control", "op", "let pg = v(xbias.pg)", "let n1 = v(xbias.n1)",
+        'echo bias_op_levels = "$&pg" "$&n1"', ".endc", ".end", ""])
+
+
+def parse_bias_levels(log, vdd):
+    """(pg, n1) V from the log line 'bias_op_levels = PG N1'; SimulationError on a missing,
+    repeated or garbled line or levels outside 0 < n1 < pg < vdd."""
+    m = re.findall(r"^bias_op_levels = (\S+) (\S+)\s*$", log, re.M)
+    if len(m) != 1:
+        raise SimulationError("bias operating point: %d level lines" % len(m))
+    try:
+        pg, n1 = float(m[0][0]), float(m[0][1])
+    except ValueError:
+        raise SimulationError("bias operating point: can't read %r" % (m[0],))
+    if not (0.0 < n1 < pg < vdd):
+        raise SimulationError("bias operating point: pg %g, n1 %g V outside 0 < n1 < pg < %g V"
+                              % (pg, n1, vdd))
+    return pg, n1
+
+
+def bias_levels(c, netlist_path):
+    """The bias cell's (pg, n1) at this corner for NETLIST_PATH, from bias_op_deck run once in
+    the run's own folder c["dir"] (each netlist its own run, named bias_op_K)."""
+    key = (str(c["dir"]), str(c["header"]), str(netlist_path))
+    with _BIAS_LOCK:
+        if key in _BIAS_LEVELS:
+            return _BIAS_LEVELS[key]
+        name = "bias_op_%d" % len(_BIAS_LEVELS)
+        log = run(c["dir"], name, bias_op_deck(c, netlist_path), 0)
+        _BIAS_LEVELS[key] = parse_bias_levels(log, c["vdd"])
+        return _BIAS_LEVELS[key]
 
 
 class SimulationError(RuntimeError):

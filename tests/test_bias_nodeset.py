@@ -36,3 +36,41 @@ def test_vco_deck_takes_it_only_when_the_ring_starts_from_ic():
     assert held.count(line) == 1
     # from a supply ramp the operating point is at a dead supply: no guess at the running levels
     assert ".nodeset" not in rest
+
+
+def test_levels_given_known_answer_and_garbled():
+    assert spice.bias_nodeset("xbias", 0.665, (0.480399, 0.24396)) == \
+        ".nodeset v(xbias.pg)=0.4804 v(xbias.n1)=0.244"
+    for bad in ((0.2, 0.3), (0.7, 0.24), (0.48, -0.1), (float("nan"), 0.24)):
+        with pytest.raises(ValueError):
+            spice.bias_nodeset("xbias", 0.665, bad)
+
+
+def test_parse_bias_levels():
+    log = "Circuit: x\nbias_op_levels = 0.480399 0.24396\nspice.run: ngspice cpu_s = 0.4\n"
+    assert spice.parse_bias_levels(log, 0.665) == (0.480399, 0.24396)
+    for bad in ("", log + "bias_op_levels = 0.48 0.24\n", "bias_op_levels = x 0.24\n",
+                "bias_op_levels = 0.24 0.48\n", "bias_op_levels = 0.70 0.24\n"):
+        with pytest.raises(spice.SimulationError):
+            spice.parse_bias_levels(bad, 0.665)
+
+
+def test_bias_op_deck():
+    c = {"header": "h.spice", "vdd": 0.735}
+    deck = spice.bias_op_deck(c, "cells.sp")
+    assert "xbias vdd 0 vdd ib_cp ib_dtc ib_vco bias" in deck and "vdd vdd 0 0.735" in deck
+    assert deck.count("ib_sink") == 3 and "\nop\n" in deck and ".tran" not in deck
+    assert 'echo bias_op_levels = "$&pg" "$&n1"' in deck
+
+
+def test_phases_deck_takes_the_cells_own_levels(monkeypatch):
+    from benches import phases
+    seen = []
+
+    def levels(c, net):
+        seen.append(str(net))
+        return (0.4804, 0.2440)
+    monkeypatch.setattr(spice, "bias_levels", levels)
+    c = {"name": "ss_hot", "vdd": 0.665, "header": "h.spice"}
+    deck = phases.deck(c, "die.sp", "t", ["0"] * 4, "0.3", 2.0, "w.txt")
+    assert ".nodeset v(xbias.pg)=0.4804 v(xbias.n1)=0.244" in deck and seen == ["die.sp"]
