@@ -31,3 +31,14 @@ GHz, band overlap 33.18 %, the start from rest passed; bench phases spacing_erro
 CPU-minutes). In the same tree before the change: bench vco at tt f_min 2.3293 GHz, f_max 6.0651
 GHz, overlap 40.61 %, and at ss_hot 1.858 / 4.6079 GHz, 36.84 %; bench phases 3.37 deg at tt and
 3.5652 deg at ss_hot (those decks had converged without the guess).
+
+**Then, at ss_hot.** In the clean-clone CI run of commit 6006bc4 (`env HOME= CI=true bash .ci/run`)
+bench phases stopped at ss_hot: band_b03 with 'timestep too small', "initial timepoint: trouble
+with node n.xbd2.np1#t" (a device of the band driver) after an operating point that dynamic gmin
+stepping completed. The fixed guess is 45 mV off pg at ss_hot (vdd - 0.23 = 0.435 V against the
+cell's 0.4804 V). The same deck with the cell's own levels (pg 0.4804, n1 0.244 V) and with no
+guess at all both ran (ngspice on the run's deck, edited by a study script). Fix: bench phases
+takes the cell's own operating point at the corner (benches/spice.py bias_levels: one op of the
+cell alone into three ib_sink loads, in the run's folder, once for each netlist, a drawn die's
+too) as its guess; the other decks keep the fixed guess, which ran at every corner in that CI
+run (bench vco, bench model's noise decks, the loop's DC deck, bench mismatch's drawn DTC dies).
