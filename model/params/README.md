@@ -7,9 +7,12 @@ them by hand. `benches/model.py --write-params` writes them here; the committed 
 the files that one clean-clone CI run wrote in its run folders
 (build/signoff/rudi-w1/spec/model/CORNER/model/params/), made by `make params-run RUN=...
 COMMIT=...` (benches/params_from_run.py), which checks each file and adds the key "run" naming
-that run. Those committed now are from the clean-clone CI run of commit 411a474 (SIGNOFF PASS),
-whose circuits are today's; the ones before them were from the CI run of f90302c and named no
-run in the file. They are at the corners' own wire loads: `--write-params`
+that run. Those committed now are from the clean-clone CI run of commit 6006bc4 (the matched
+core: the bias cell for per-fin mismatch, the self-balanced pump with its trim, the DTC's rebuilt
+input mirror, the PFD before; SIGNOFF FAIL there on bench phases' stop at ss_hot alone, a bench
+fault mended since, with bench model run whole at every corner), whose circuits are today's; the
+ones before them were from the clean-clone CI run of 411a474 (the circuits before the matched
+core), and before those from the CI run of f90302c, which named no run in the file. They are at the corners' own wire loads: `--write-params`
 refuses another RUDI_WIRES than 1. Every run of bench `model` makes and uses its own; the logic
 bench reads tt.json from here.
 The package (pyproject.toml) installs them as package data, and its command line
@@ -25,7 +28,9 @@ ones until a CI run writes them anew) gives every output frequency the one point
 R1's thermal noise needs no figure of its own: it is 4 k T R1 from temp_c and lpf.r1_ohm.
 
 cp.bal_bits, cp.bal_mid, cp.bal_step and, where written, cp.bal_ratio are the pump's balance trim
-(circuits/cp.sp bal0..bal5), written by the bench since it measures the trim in its own run (the
+(circuits/cp.sp bal0..bal5), written by bench model_mismatch (benches/model.py --mismatch), not by
+bench model (its rows take the Plant without the trim: benches/model.py TRIM_NOTE), so the committed
+files have none; where a file has them they were written by the bench since it measures the trim in its own run (the
 up current at every trim code at the lock point's pump code and 0.375 V, benches/model.py
 bal_fit; the measurement and which form the model takes are in the file's notes): bal_step is
 the mean step a code between the end codes, bal_ratio every code's up current over the mid
