@@ -7,12 +7,11 @@ them by hand. `benches/model.py --write-params` writes them here; the committed 
 the files that one clean-clone CI run wrote in its run folders
 (build/signoff/rudi-w1/spec/model/CORNER/model/params/), made by `make params-run RUN=...
 COMMIT=...` (benches/params_from_run.py), which checks each file and adds the key "run" naming
-that run. Those committed now are from the clean-clone CI run of commit 6006bc4 (the matched
-core: the bias cell for per-fin mismatch, the self-balanced pump with its trim, the DTC's rebuilt
-input mirror, the PFD before; SIGNOFF FAIL there on bench phases' stop at ss_hot alone, a bench
-fault mended since, with bench model run whole at every corner), whose circuits are today's; the
-ones before them were from the clean-clone CI run of 411a474 (the circuits before the matched
-core), and before those from the CI run of f90302c, which named no run in the file. They are at the corners' own wire loads: `--write-params`
+that run. Those committed now are from the clean-clone CI run of commit 411a474 (SIGNOFF PASS),
+on the circuits before the matched core; the ones before them were from the CI run of f90302c
+and named no run in the file. The files of the matched core's clean-clone CI run (commit 6006bc4)
+were copied and then taken back: on them the logic bench has unlisted misses (signoff/pending
+params_matched_core). They are at the corners' own wire loads: `--write-params`
 refuses another RUDI_WIRES than 1. Every run of bench `model` makes and uses its own; the logic
 bench reads tt.json from here.
 The package (pyproject.toml) installs them as package data, and its command line
