@@ -1021,3 +1021,16 @@ def test_early_deck_resets_the_pfd_before_the_bias():
         assert "%.6e 0" % t in bp
     with pytest.raises(ValueError):
         mm._clock_pwl([1.2e-9], 4e-9, (1.0e-9, 1.5e-9))      # a reset pulse after an edge
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the case as first written, one edge at 1.5 ns; the "
+                   "bench now resets each PFD with a pulse from 1.0 to 1.5 ns (an edge falling at 3.5 ns "
+                   "on the 40 ps grid stopped the nominal die's first early run at ss_hot and ff_cold)")
+def test_early_deck_resets_the_pfd_with_one_edge_as_first_written():
+    c = {"vdd": 0.7, "header": "h.sp", "name": "tt", "fref": 250e6}
+    deck, _, _ = mm.early_deck(c, "n.sp", "cells.sp", "x", ["s1"], {"s1": [0.0]}, 1, 40e-9)
+    ref = [ln for ln in deck.splitlines() if ln.startswith("vref ")][0]
+    fb = [ln for ln in deck.splitlines() if ln.startswith("vfbs1 ")][0]
+    for ln in (ref, fb):
+        assert "1.500000e-09 0 1.515000e-09 {vdd}" in ln
+        assert "4.000000e-08 0 4.001500e-08 {vdd}" in ln
