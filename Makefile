@@ -11,8 +11,9 @@ NAME := rudi-w$(WIRES)
 SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 # plots of a run at another factor than 1 are named for it (tuning_tt_w2.png)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
+comma := ,
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model model_mismatch phases power logic plots plots-run params-run signoff wire2 wire2-report datasheet lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots plots-run params-run signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -53,9 +54,10 @@ loop: $(SETUP)
 	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop/spec/loop/$(CORNER)/lock_trace.csv docs/plots/lock_$(CORNER)$(PLOT_SUFFIX).png
 
 # The same closed loop in integer mode (the DTC off, N = 14): the project's own figures, no row.
+# The three corners in one run (signoff runs them at once), the lock plot from its tt corner.
 loop_int: $(SETUP)
-	$(SIM) loop_int --corner $(CORNER)
-	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop_int/spec/loop_int/$(CORNER)/lock_trace.csv docs/plots/lock_int_$(CORNER)$(PLOT_SUFFIX).png "closed loop, transistors (schematic), bench loop_int, integer mode, $(CORNER)"
+	$(SIM) loop_int
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/$(NAME).sim.loop_int/spec/loop_int/tt/lock_trace.csv docs/plots/lock_int_tt$(PLOT_SUFFIX).png "bench loop_int, integer mode, tt, schematic (make loop_int$(if $(COMMIT),$(comma) $(COMMIT)))"
 
 vco:
 	$(SIM) vco --corner $(CORNER)
@@ -69,13 +71,9 @@ mmd:
 blocks:
 	$(SIM) blocks --corner $(CORNER)
 
+# The block runs, the loop model's rows and the trim with the worst mismatch draws at one corner.
 model:
 	$(SIM) model --corner $(CORNER)
-
-# The model bench with the trim at the worst mismatch draws (the project's own figures; not in
-# CI: signoff/pending trim_mismatch).
-model_mismatch:
-	$(SIM) model_mismatch --corner $(CORNER)
 
 phases:
 	$(SIM) phases --corner $(CORNER)
@@ -113,15 +111,17 @@ plots-run: $(SETUP)
 params-run: $(SETUP)
 	$(PYTHON) benches/params_from_run.py $(RUN) "clean-clone CI run of commit $(COMMIT), bench model at the corner"
 
-# The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1.
+# The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1,
+# with half as many bench runs at once as cores (.ci/run says why).
+JOBS ?= $(shell n=$$(( $$(nproc) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # The layout step on ASAP7 (no analog block is drawn): the whole sign-off with every wire load
 # doubled, build/signoff/rudi-w2 (about an hour on 8 cores). Its verdict is the run's own; the
 # report of how each margin moves is docs/wire2.md (wire2-report, after both runs).
 wire2:
-	$(SIGNOFF) run $(CONFIG) -D wires=2
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) -D wires=2
 
 # docs/wire2.md from build/signoff/rudi-w1 and rudi-w2: COMMIT1, DATE1, COMMIT2, DATE2 name the runs.
 wire2-report:

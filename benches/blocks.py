@@ -121,9 +121,23 @@ TRIM_VCTRL = 0.375             # the trim's reach is read here (the middle of th
 LOOP_CODE = 1                  # the pump code the loop runs at (ICP_BY_NINT, docs/loop_design.md)   # fb minus ref in the pfd_cp runs
 MAX_STEP = "10p"              # between the edges (the dense breakpoints set the step at them)
 FINE_STEP = 1e-12             # the step forced at the rising edges and the pulses after them
-FINE_SPAN = (-20e-12, 120e-12)   # around each cycle's rising ref and fb edges
+FINE_SPAN = (-20e-12, 200e-12)   # around each cycle's rising ref and fb edges: it must outlast
+                                 # the PFD's reset, which falls 151.5 to 155 ps after the later
+                                 # source edge at 2x wire loads and ss_hot (114 to 117 ps at 1x);
+                                 # to 120 ps, pfd_early_0 stopped there with 'timestep too small'
+                                 # (the doubled-wire run of commit ef5ba91). To 200 ps bench blocks
+                                 # ran whole at ss_hot 2x, and its 1x figures did not move in their
+                                 # first four digits (runs in copies of commit d6cb568)
 MID_STEP = 2e-12              # at the falling edges
-MID_SPAN = (-10e-12, 60e-12)
+MID_SPAN = (-10e-12, 100e-12)   # around each falling edge: it must outlast the source drivers'
+                                 # switching at 2x wire loads; to 60 ps, pfd_cp_p0_c1 (pfd_pulse)
+                                 # stopped 86 ps after a falling reference edge with 'timestep too
+                                 # small' at node rs1 at tt 2x (the doubled-wire run of commit
+                                 # ebfa6a3), with the rising edges' window to 120 or to 200 ps. To
+                                 # 100 ps pfd_pulse ran at every corner at 1x and 2x: 39.8885 /
+                                 # 53.3724 / 31.3994 ps at 1x (tt / ss_hot / ff_cold; 39.8885 /
+                                 # 53.3706 / 31.3990 with 60 ps in the CI run of ebfa6a3) and
+                                 # 53.3455 / 72.7090 / 40.9696 ps at 2x (docs/notes/blocks-time-step.md)
 STEPS = (MAX_STEP, FINE_STEP, MID_STEP)
 # pfd_pulse (the pulse widths) and the early runs (early read at the falling ref edge) read nothing
 # between the edges' spans, where the PFD idles: a 40 ps step there. After a breakpoint ngspice

@@ -23,7 +23,10 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    requires its outputs to equal the RTL's after every edge, the reset and the final register
    reads (band, gain word, lock and every other output): a run where they differ is a miss,
    with the first difference printed, and stops there (--run-on: it goes on, the RTL alone
-   driving the Plant, and its criterion is printed too).
+   driving the Plant, and its criterion is printed too). Every run is also held to CAL's
+   stated bound (tests/cocotb/cases.py CAL_BOUND_CYCLES: 64 windows of at most 128 reference
+   cycles): its longest stay in CAL, from the mirror's state as it runs in lockstep with the
+   RTL, ends its text, and a run past the bound, or with no such record, misses.
 4. Reads the listed misses (tests/cases/logic_listed_misses.txt: runs known to miss their
    criterion, each with the gain figure it missed by and its reason; read_listed): a listed run
    that misses its criterion on that figure, no worse than listed, with the RTL and the mirror
@@ -31,10 +34,18 @@ What it does, all in its own folder ($SIGNOFF_DIR, else a fresh temporary one):
    failures (judge_listed). A listed run that passes is a failure (the list must say what
    misses: take it off), and so is a listed run where the RTL and the mirror differ, one whose
    gain figure is worse than listed (|figure| over the listed |figure| by more than
-   LISTED_TOLERANCE_PCT), one whose gain is within the limit (it missed on something else) and
-   one whose text gives no single gain figure; a listed name that is not a run of the bench, a
-   line without a reason or whose reason does not start with its figure (`gain +0.54 %`, beyond
-   the limit) cannot run.
+   LISTED_TOLERANCE_PCT), one whose gain is within the limit (it missed on something else), one
+   with no trim_done as well, one that also misses another criterion (the judge ends its text
+   with the criteria missed, `missed: gain`, and a listed run may name the gain alone, or
+   trim_done and the gain where it is listed with no trim_done; a text that does not name them
+   once is a failure too; so is a run past CAL's bound, and one whose text gives a lock later
+   than 20 us or never, a frequency error above the cases' limit or a loss of lock:
+   others_missed), and one whose text gives no single gain figure. A run may also be
+   listed for no trim_done by its end (`trim_done none, gain +0.33 %`): it is a listed miss when
+   it again has none, its gain no worse than listed, and a failure when trim_done came or its
+   gain is worse. A listed name that is not a run of the bench, a line without a reason or whose
+   reason does not start with its figure (`gain +0.54 %`, beyond the limit, or `trim_done none,
+   gain +0.33 %`) cannot run.
 Study switch: RUDI_CASES (names of cases, commas between them) runs those cases alone; it is
 refused under signoff (SIGNOFF_DIR set: benches/study.py), where every run is made.
 Prints `case NAME[params,offset,seed]: PASS|MISS ...` for each run, the misses again, then
@@ -124,7 +135,8 @@ def usable_cores():
 def default_workers(cores, n_runs):
     """Every core this process may use: at least 1 and at most the runs. The runs take some 15
     CPU-minutes (the Plant's edge-by-edge loop is most of it; 873 CPU-seconds in the run on the
-    committed list of misses, docs/notes/logic-calibration.md) and the bench has 10 minutes.
+    committed list of misses, docs/notes/logic-calibration.md); the bench had 10 minutes then
+    (25 now: signoff/rudi.toml).
     signoff runs eight bench runs at once on 8 cores; with half the cores (4 processes) the
     bench took 7.66 minutes of its 10 in the clean-clone CI run of 5666641, and a machine with
     fewer cores would have given it fewer processes for the same runs. On two cores half of
@@ -208,20 +220,26 @@ def parse_results(texts, keys):
 # points.
 LISTED_TOLERANCE_PCT = 0.01
 # the figure that starts a listed line's reason, e.g. `gain +0.541 % at 20 us (...)`: a sign and
-# three decimals, as the cases print it (tests/cocotb/cases.py), or two, as they printed it before
-_LISTED_FIGURE = re.compile(r"gain ([+-]\d+\.\d{2,3}) %(?=[\s,;]|$)")
+# three decimals, as the cases print it (tests/cocotb/cases.py), or two, as they printed it before;
+# or, for a run that missed on trim_done, `trim_done none, gain +0.329 %` (no trim_done by the
+# run's end, and the gain word it ended with, which may lie within the limit)
+_LISTED_FIGURE = re.compile(r"(trim_done none, )?gain ([+-]\d+\.\d{2,3}) %(?=[\s,;]|$)")
+# a run's trim_done field: `trim_done at 16.02 us` or `trim_done at none us`
+_RUN_DONE = re.compile(r"\btrim_done at (none|\d+(?:\.\d+)?) us")
 # the gain figure in a run's text: `gain +0.54 %` (cold_start, rate_change) or
 # `gain 159.871 against 159.005: +0.54 %` (lms)
 _RUN_FIGURE = re.compile(r"\bgain (?:\d+\.\d+ against \d+\.\d+: )?([+-]\d+\.\d+) %")
 
 
 class Listed(str):
-    """A listed miss's reason (the text after the key), with its figure: gain_pct, the gain
-    error in % the run missed by when it was listed."""
+    """A listed miss's reason (the text after the key), with its figures: gain_pct, the gain
+    error in % the run missed by (or, with no_done, ended with) when it was listed; no_done, the
+    run missed on trim_done (none by its end)."""
 
-    def __new__(cls, why, gain_pct):
+    def __new__(cls, why, gain_pct, no_done=False):
         o = str.__new__(cls, why)
         o.gain_pct = gain_pct
+        o.no_done = bool(no_done)
         return o
 
 
@@ -232,18 +250,81 @@ def gain_limit_pct():
     return float(cc.GAIN_PCT)
 
 
-def listed_figure(why):
+def listed_figure(why, with_done=False):
     """The gain figure (%) that starts a listed line's reason; CannotRun when it is not there in
-    the form `gain +0.54 %`, or is not beyond the cases' limit (then the run would pass)."""
+    the form `gain +0.54 %` (or `trim_done none, gain +0.33 %`), or, in the first form, is not
+    beyond the cases' limit (then the run would pass). with_done: (figure, no_done)."""
     m = _LISTED_FIGURE.match(why)
     if not m:
         raise CannotRun("its reason does not start with the figure it missed by, as `gain "
-                        "+0.54 %%`: %r" % why)
-    v = float(m.group(1))
-    if not abs(v) > gain_limit_pct():
+                        "+0.54 %%` or `trim_done none, gain +0.33 %%`: %r" % why)
+    no_done = m.group(1) is not None
+    v = float(m.group(2))
+    if not no_done and not abs(v) > gain_limit_pct():
         raise CannotRun("its figure %+.3f %% is within the limit of %.2f %%: %r" % (
             v, gain_limit_pct(), why))
-    return v
+    return (v, no_done) if with_done else v
+
+
+# a run's other criteria, as the cold-start and rate-change cases print them
+_RUN_LOCK = re.compile(r"\block at (never|none|\d+(?:\.\d+)?) us")
+_RUN_PPM = re.compile(r"\b(?:freq error )?(\d+(?:\.\d+)?) ppm")
+_RUN_LOL = re.compile(r"\blol (\d+|True|False)\b")
+
+
+def run_others(text):
+    """The criteria of a run's text besides its gain and trim_done, each that the text gives
+    once: {"lock_us": float or None (never), "ppm": float, "lol": int}; a field the text does not
+    give once is left out."""
+    out = {}
+    for key, rx in (("lock_us", _RUN_LOCK), ("ppm", _RUN_PPM), ("lol", _RUN_LOL)):
+        got = rx.findall(text or "")
+        if len(got) != 1:
+            continue
+        v = got[0]
+        if key == "lock_us":
+            out[key] = None if v in ("never", "none") else float(v)
+        elif key == "lol":
+            out[key] = 1 if v in ("1", "True") else 0
+        else:
+            out[key] = float(v)
+    return out
+
+
+_RUN_MISSED = re.compile(r"\bmissed: (none|[a-z_]+(?:, [a-z_]+)*)")
+
+
+def run_missed(text):
+    """The criteria that a run's text names as missed (the cases' missed_field, `missed: a, b`
+    or `missed: none`): a set of names, empty for none; None when the text gives the field not
+    once."""
+    got = _RUN_MISSED.findall(text or "")
+    if len(got) != 1:
+        return None
+    return set() if got[0] == "none" else set(got[0].split(", "))
+
+
+def others_missed(text):
+    """The criteria other than the gain and trim_done that a run's text shows missed: lock later
+    than 20 us or never, a frequency error above the cases' FREQ_PPM, a loss of lock (lol set).
+    A listed miss may miss none of them (it is listed on its gain, or on trim_done)."""
+    from tests.cocotb import cases as cc
+    o = run_others(text)
+    bad = []
+    if "lock_us" in o and (o["lock_us"] is None or o["lock_us"] > 20.0):
+        bad.append("lock at %s us" % ("never" if o["lock_us"] is None else o["lock_us"]))
+    if "ppm" in o and o["ppm"] > float(cc.FREQ_PPM):
+        bad.append("%.1f ppm" % o["ppm"])
+    if o.get("lol"):
+        bad.append("lol %d" % o["lol"])
+    return bad
+
+
+def run_done(text):
+    """A run's trim_done field: None where the text has none (or more than one), else "none"
+    (no trim_done by the run's end) or the time in us as printed."""
+    got = _RUN_DONE.findall(text or "")
+    return got[0] if len(got) == 1 else None
 
 
 def run_figure(text):
@@ -280,10 +361,10 @@ def read_listed(text, keys, files=None):
         if key in out:
             raise CannotRun("listed misses, line %d: %s is listed twice" % (n, key))
         try:
-            fig = listed_figure(why)
+            fig, no_done = listed_figure(why, with_done=True)
         except CannotRun as e:
             raise CannotRun("listed misses, line %d: %s: %s" % (n, key, e))
-        out[key] = Listed(why, fig)
+        out[key] = Listed(why, fig, no_done)
     return out
 
 
@@ -292,9 +373,16 @@ def judge_listed(result, listed, tolerance=LISTED_TOLERANCE_PCT):
     misses its criterion on its listed figure, no worse than listed (|gain| at most the listed
     |gain| + tolerance, in % points), with the RTL and the mirror the same at every edge, is a
     listed miss; a listed run that passes, whose RTL and mirror differ, whose gain is worse than
-    listed, within the limit (it missed on something else) or not in its text once, is a
-    failure; an unlisted run is a failure when it misses (verdict). listed: read_listed's
-    {key: Listed}."""
+    listed, within the limit (it missed on something else), not in its text once, or that has no
+    trim_done as well, is a failure. A run listed with no trim_done (`trim_done none, gain ...`)
+    is a listed miss when its text again gives trim_done at none and its |gain| is at most the
+    listed |gain| + tolerance; a failure when it has trim_done or a worse gain. A listed run that
+    also misses another criterion is a failure: its text names the criteria it missed
+    (`missed: gain`, the cases' missed_field; run_missed), which must be the gain alone, or
+    trim_done and the gain for a run listed with no trim_done, and a text that does not name them
+    once is a failure; so is a run past CAL's bound, and one whose text gives a lock later than
+    20 us or never, a frequency error above the cases' limit, or lol (others_missed). An unlisted
+    run is a failure when it misses (verdict). listed: read_listed's {key: Listed}."""
     miss, _, _ = verdict(result)
     if result["key"] not in listed:
         return miss, False, ""
@@ -308,6 +396,35 @@ def judge_listed(result, listed, tolerance=LISTED_TOLERANCE_PCT):
     if got is None:
         return True, False, "  listed at gain %+.3f %%, but the run's text gives no single gain " \
                             "figure: a failure" % want.gain_pct
+    done = run_done(result["text"])
+    if "past its bound" in result["text"] or "no record of the stays in CAL" in result["text"]:
+        return True, False, "  listed on its gain or trim_done, but the run also misses CAL's " \
+                            "bound: a failure"
+    crit = run_missed(result["text"])
+    if crit is None:
+        return True, False, "  listed, but the run's text does not name the criteria it missed " \
+                            "once: a failure"
+    allowed = {"gain", "trim_done"} if getattr(want, "no_done", False) else {"gain"}
+    if crit - allowed:
+        return True, False, "  listed on %s, but the run also misses %s: a failure" % (
+            " and ".join(sorted(allowed)), ", ".join(sorted(crit - allowed)))
+    other = others_missed(result["text"])
+    if other:
+        return True, False, "  listed on its gain or trim_done, but the run also misses %s: a " \
+                            "failure" % ", ".join(other)
+    if getattr(want, "no_done", False):
+        # listed on trim_done: it must miss it again, its gain no worse than listed
+        if done != "none":
+            return True, False, "  listed with no trim_done, but the run gives trim_done at " \
+                                "%s: it missed on something else or passed it, a failure" % done
+        if abs(got) > abs(want.gain_pct) + tolerance + 1e-9:
+            return True, False, "  listed with no trim_done at gain %+.3f %%, the run gives " \
+                                "%+.3f %%: worse than listed, a failure" % (want.gain_pct, got)
+        return False, True, "  listed miss (no trim_done, gain %+.3f %%, listed %+.3f %%): %s" % (
+            got, want.gain_pct, want)
+    if done == "none":
+        return True, False, "  listed at gain %+.3f %%, but the run has no trim_done either: it " \
+                            "missed on something else too, a failure" % want.gain_pct
     if not abs(got) > gain_limit_pct():
         return True, False, "  listed at gain %+.3f %%, but the run's gain %+.3f %% is within " \
                             "%.2f %%: it missed on something else, a failure" % (

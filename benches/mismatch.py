@@ -104,11 +104,12 @@ as the other benches include them):
   The calibration (calibrate_die): on each die, the lock point at trim code b moves by
                (i_up(b) / i_up(32) - 1) i_up(32) w_up / |slope| (the lock fit's slope, the up
                pulse's width at the lock from its reads), and the calibration's rule (rtl/rudi_bal.sv,
-               model/ctrl.py: step bal by the sign of a window's sum of early - 1/2 until early's
-               mean lies in [1/4, 3/4]) walks from the mid code with early a step of lock -
-               threshold, no noise (cal_walk). Where it turns back it then steps between the two
-               codes either side of the threshold; the figure takes the farther of them. Beyond
-               the trim's reach it ends at 0 or 63 (cal_end). The distance early - lock at that
+               model/ctrl.py: step bal by the sign of a window's count of early, one way, and end
+               at the first window whose sign reverses, or at a tie) walks from the mid code with
+               early a step of lock - threshold, no noise (cal_walk). The rule ends on the code
+               past the threshold; with noise its windows may end it on either of the two codes
+               either side, and the figure takes the farther of them. Beyond the trim's reach it
+               ends at 0 or 63 (cal_end). The distance early - lock at that
                code is printed in ps and in the die's own DTC LSB (its full scale from mm_dtc_TAG
                / 255): worst_early_lock_cal_lsb (row mm_early_lock_after_cal).
 The transients: trap, the supply ramped 0 -> vdd over 0.8 ns, breakpoints after each cycle's
@@ -1723,11 +1724,12 @@ def cal_walk(dist, start=BAL_MID, lo=0, hi=(1 << BAL_BITS) - 1):
     """The calibration's rule (rtl/rudi_bal.sv, model/ctrl.py _bal) on a die whose lock point sits
     DIST(bal) (s) from early's threshold (lock - threshold, as fb advances; > 0: fb locks ahead of
     the threshold, early reads 1). Noiseless: a window's early mean is 1 for dist > 0, 0 for < 0
-    and 1/2 at a tie; the rule steps bal - 1 when the mean is above 1/2, + 1 below, and ends
-    when it lies in [1/4, 3/4] ("done"), when the step would leave lo..hi ("reach": cal_end), or
-    when it turns back ("cycle": from there it steps between the two codes either side of the
-    threshold). Returns {"code": the code it ends on (of a cycle's two, the one farther from the
-    threshold), "codes": the codes it ends between, "end", "path"}."""
+    and 1/2 at a tie; the rule steps bal - 1 when the mean is above 1/2, + 1 below, and ends at a
+    tie ("done"), when the step would leave lo..hi ("reach": cal_end), or at the first window
+    whose sign reverses the last step's ("cycle": the rule ends there, on the code past the
+    threshold; with noise a window near the crossing may end it on the code before, so both are
+    kept). Returns {"code": of the two codes either side of the threshold, the one farther from
+    it (a bound on where the rule ends), "codes": the two, "end", "path"}."""
     b = int(start)
     path = [b]
     prev_dir = 0

@@ -6,8 +6,9 @@ runs, at each clock frequency (MMD_FREQS_GHZ; default 4.4 GHz, above the 4.0 GHz
 and 3.0 GHz, its bottom):
 
   A. a short start-up run with N = 12 from power-up (the supply ramps in 100 ps, every node starts
-     at 0 V), START_CYCLES clock cycles at the counting step COUNT_STEP, only to find where the
-     divider's edges fall (run B repeats this start, at the timing step, and checks it);
+     at 0 V), START_CYCLES clock cycles at the timing step TIMING_STEP, only to find where the
+     divider's edges fall (run B repeats this start, at the same step, and checks it: a plan made
+     at another step can meet another power-up; the note at TIMING_STEP);
   B. a run from the same start, at the timing step TIMING_STEP, that holds N = 12 up to the
      first div edge after power-up (START_EDGE; a later one where run A's counts settle later:
      the cycles before it are the power-up's, checked for settling) and then goes through
@@ -26,9 +27,9 @@ come from a PWL source through a resistor and one kit inverter; div is loaded by
 (the DTC's retiming-flop input). For every output cycle after the start-up the check counts the
 clock's rising edges between consecutive rising edges of div and compares the count with N decoded
 from n4..n0 just before the cycle's first edge (the value present at the divider's load point).
-The timing figures come from runs B only (TIMING_STEP); runs A and C give counts only
-(COUNT_STEP); one of them that stops with "timestep too small" is run again at TIMING_STEP and
-judged on that run.
+The timing figures come from runs B only (TIMING_STEP); runs A and C give counts only, run A at
+TIMING_STEP and runs C at COUNT_STEP (a run C that stops with "timestep too small" is run again at
+TIMING_STEP and judged on that run).
 
 Figures (name = number): mmd_ratio_errors (cycles with a wrong count, 0 when right), mmd_cycles
 (cycles checked), mmd_settle_cycles (output cycles before the divider divides correctly, worst
@@ -73,6 +74,15 @@ FREQS_GHZ = tuple(float(x) for x in os.environ.get("MMD_FREQS_GHZ", "4.4,3.0").s
 # against 1.5 ps: div delay +0.41 ps at 2.5 ps, +0.47 ps at 3 ps, +1.16 ps at 5 ps, and at 6 ps
 # the transient stopped with "timestep too small" (docs/notes/mmd-bench-cpu.md).
 TIMING_STEP = 2.5e-12
+# Run A plans run B from where its div edges fall, so both run at TIMING_STEP: at 2x wire loads and
+# ff_cold, run A at 3.5 ps and run B at 2.5 ps powered up differently (after the first clock edge
+# the Johnson counter's j4b settled to 0.67 V at 3.5 ps and 0.24 V at 2.5 ps): A had an extra div
+# pulse at 0.34 ns, B ran 8 clock cycles behind the plan and ended before its last N = 13 cycle
+# ('missing div edges: 5 of 6 cycles', the doubled-wire run of commit ef5ba91, docs/wire2.md).
+# With run A at 2.5 ps: 0 errors and 12 cycles at ff_cold, tt and ss_hot at 2x, some 3 CPU-seconds
+# more a corner (runs in copies of commit d6cb568); on this bench, 0 errors and 12 cycles at ff_cold
+# 2x (`signoff sim signoff/rudi.toml -D wires=2 mmd --corner ff_cold` on commit f4a665b, 140.6
+# ngspice CPU-s) and at every corner in the doubled-wire run of commit ebfa6a3.
 COUNT_STEP = 3.5e-12                  # at 3.5 ps every count-only run (run A at both frequencies and
                                       # the eight start states, at tt, ss_hot and ff_cold: 30 runs)
                                       # gave the same counts as the 1.5 ps runs; at 4 ps three of
@@ -423,11 +433,10 @@ def main():
         return [data for data, _, _ in out]
 
     def start_deck(f, cycles, tag):
+        # at run B's own step, which starts from the same power-up (the note at TIMING_STEP)
         name = f"mmd_{corner}_{f:.1f}ghz_{tag}"
         return (name, deck(name, header, netlist, vdd, f, [(0.0, 12)], cycles * periods[f],
-                           COUNT_STEP),
-                (name + "_fine", deck(name + "_fine", header, netlist, vdd, f, [(0.0, 12)],
-                                      cycles * periods[f], TIMING_STEP)))
+                           TIMING_STEP))
 
     def ic_deck(k, st, cycles, tag):
         name = f"mmd_{corner}_{f0:.1f}ghz_{tag}{k}"

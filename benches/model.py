@@ -13,7 +13,7 @@ Run by signoff as a command bench (every block in `cell`):
      dtc.all_code_delays         the delay of every code 0..255 (INL in it) at DTC_FCLK_HZ,
                                  run here
      blocks.pump_currents        i_up, i_dn of every pump code at CP_VCTRL_V; and, with
-                                 --mismatch (bench model_mismatch; bench model's rows take the
+                                 --mismatch (bench model's command; its rows take the
                                  Plant without the trim: TRIM_NOTE) where the netlist's cp cell
                                  has the balance trim (bal0..bal5, bal_bits),
                                  the up current at every trim code at the lock point's pump code
@@ -69,10 +69,12 @@ Run by signoff as a command bench (every block in `cell`):
    Beside them the integer mode's figures (int_bandwidth_mhz_lowest, _highest,
    int_phase_margin_deg, int_jitter_ps; rows.integer_rows), which no row of the specification's
    judges.
-4. With --mismatch (bench model_mismatch, `make model_mismatch`; not bench model: with this
-   part bench model took 29.4 of its 30 minutes at ss_hot, and at tt passed them, in the
-   clean-clone CI run of commit b364e03, docs/notes/model-bench-cpu.md), the trim with mismatch
-   (the project's own rows mm_trim_gain_error and mm_trim_spur, at every corner): the bench
+4. With --mismatch (bench model's command in signoff/rudi.toml), the trim with mismatch (the
+   project's own rows mm_trim_gain_error and mm_trim_spur, at every corner). It was a bench of
+   its own, model_mismatch, which measured every block again and ran every row above on the
+   Plant with the trim, which no row read (some 40 of its 62 CPU-minutes a corner in the
+   clean-clone CI run of commit 3edcc81); now the rows above take the file without the trim (p)
+   and this part alone the file with it (p_trim, measure), both from the same runs. The bench
    runs benches/mismatch.py measure (8 fixed seeds and the nominal die of the pump, its bias cell
    and the PFD, schematic; its own runs in $SIGNOFF_DIR/mismatch, beside the block runs,
    MISMATCH_WORKERS dies at a time), applies the worst draws to the parameter file
@@ -80,9 +82,10 @@ Run by signoff as a command bench (every block in `cell`):
    currents scaled by each code's ratios to the nominal die, the early threshold moved as the
    die's threshold moved against its lock point) and runs the trim cases with each
    (rows.trim_mismatch_rows, the six points and two start errors, each from the logic's direct
-   start on the draw's pump currents and early threshold through ACQ, the calibration CAL, which
-   steps the balance word on the up current that the trim measured in part 1 gives, and TRACK
-   with the LMS trim; a case without CAL before TRACK fails the part): the draw whose threshold
+   start on the draw's pump currents and early threshold through ACQ and TRACK with the LMS trim
+   and the calibration CAL, which steps the balance word on the up current that the trim
+   measured in part 1 gives; a case whose trim_done comes with no CAL ended before it fails the
+   part): the draw whose threshold
    lies furthest from the plant's own lock point, and the die with the largest up/down mismatch
    at the lock vctrl if it is another. Printed: each seed's figures and each draw's result as
    notes, with each case's stays in CAL, the word CAL ended on, the plant's early minus lock
@@ -99,9 +102,11 @@ Exit status 1 when a measurement or a row can't be made; the rows that could be 
 """
 import argparse
 import concurrent.futures
+import copy
 import importlib
 import json
 import math
+import os
 import pathlib
 import sys
 import time
@@ -155,15 +160,18 @@ BAL_DN_TOL = 1.0                 # steps: the trim acts on the up current alone 
 
 # Bench model's rows are judged with the pump's balance trim out of the Plant, as before the
 # pump had one: with the trim measured and in the Plant the calibration (CAL) centres early on
-# the plant's lock point, and at the fractions of two codes the LMS's word then ends 0.45 to 0.62 %
-# under the local slope's gain at ss_hot (12 + 128/256 from -5 %: 0.6223 % against the row's 0.5 %,
-# bal 30, early - lock -0.037 ps; 0.260 % with bal moving nothing; model, on the parameter file
-# of `signoff sim signoff/rudi.toml model --corner ss_hot` at commit 1632ee2): a weakness of the
-# trim at two-code fractions that the calibration exposes (signoff/pending gain_error_with_trim,
-# docs/notes/trim-worst-draw.md). Bench model_mismatch measures the trim and takes it.
-TRIM_NOTE = ("cp: the pump's balance trim is not measured in bench model, and bal moves nothing "
-             "in the Plant of its rows (bench model_mismatch measures it at every code and takes "
-             "it; signoff/pending gain_error_with_trim)")
+# the plant's lock point, and at the fractions of few codes the sign-LMS's word then ends up to
+# half a code of r G from the local slope's gain with the noise off, as the rows run (early sees
+# the codes' discrete delays; docs/notes/cal-first-window.md): with the calibration from TRACK
+# (rtl/rudi_seq.sv, rtl/rudi_bal.sv) 0.4963 / 0.6615 / 0.4372 % at tt / ss_hot / ff_cold with
+# the trim in the Plant, against 0.2886 / 0.1488 / 0.4328 % without it (the worst cases 13 +
+# 128/256, 12 + 128/256 and 15 + 128/256; model, on the parameter files of benches model and
+# model_mismatch in the clean-clone CI run of commit e9f0912, a study script; with the
+# calibration before, 0.6223 % at ss_hot with the trim, commit 1632ee2). signoff/pending
+# gain_error_with_trim. The trim with mismatch (--mismatch, part 4) measures the trim and takes it.
+TRIM_NOTE = ("cp: the pump's balance trim is not in the Plant of bench model's rows, and bal "
+             "moves nothing there (the bench's trim with mismatch measures it at every code and "
+             "takes it; signoff/pending gain_error_with_trim)")
 
 
 def functions():
@@ -184,9 +192,12 @@ def functions():
 
 
 def measure(c, fn, net, folder, pool, log, trim=False):
-    """Every block figure the parameter file holds (schematic, this corner, this run). trim: also
-    the pump's balance trim at every code (bench model_mismatch, --mismatch), which the Plant then
-    takes; without it the file has no cp.bal_* and bal moves nothing in the Plant (TRIM_NOTE)."""
+    """Every block figure the parameter file holds (schematic, this corner, this run), as the
+    pair (p, p_trim). p is the parameter file of the rows: it has no cp.bal_*, and bal moves
+    nothing in its Plant (TRIM_NOTE). trim: also the pump's balance trim at every code (--mismatch),
+    and p_trim is p with the trim's cp.bal_* and its note, which the trim with mismatch takes;
+    without it p_trim is None. Both come from the same runs: p is what the runs give without the
+    trim's, word for word."""
     t0 = time.time()
     # the PFD's decks start after the bias cell is up, at the first edge bench blocks takes
     # (blocks.first_edge: from the bias cell's start measured here, one run for both)
@@ -246,13 +257,13 @@ def measure(c, fn, net, folder, pool, log, trim=False):
         "noise": {"ref": fut["ref"].result(), "dtc": fut["dtcn"].result()},
     }
     notes = []
+    trim_part = None
     if trim is not None:
         fit = bal_fit(trim.result(), nbits, loop.BAL_MID)
-        p["cp"].update(fit["part"])
-        notes.append(bal_note(fit, trim_code, folder))
+        trim_part = (fit["part"], bal_note(fit, trim_code, folder))
         log("pump balance trim: %d codes at %.3f V, this bench's own runs in %s" % (
             1 << nbits, BAL_VCTRL_V, folder))
-    elif nbits:
+    if nbits:
         notes.append(TRIM_NOTE)
     else:
         notes.append("cp: the netlist's pump has no balance trim (no bal ports): bal moves "
@@ -281,8 +292,15 @@ def measure(c, fn, net, folder, pool, log, trim=False):
     p["noise_point"] = nz["point"]
     if notes:
         p["notes"] = notes
+    p_trim = None
+    if trim_part is not None:
+        # the same file with the trim in the Plant: its cp.bal_* and, in TRIM_NOTE's place, the
+        # trim's own note
+        p_trim = copy.deepcopy(p)
+        p_trim["cp"].update(trim_part[0])
+        p_trim["notes"] = [trim_part[1] if x == TRIM_NOTE else x for x in notes]
     log("block runs: %.1f minutes (wall)" % ((time.time() - t0) / 60))
-    return p
+    return p, p_trim
 
 
 def bal_bits(netlist_text):
@@ -703,9 +721,13 @@ def main():
     if args.mismatch and args.params:
         # the mismatch dies are measured on this corner's netlist: a parameter file has none
         ap.error("--mismatch needs the block runs: it can't run with --params")
+    if args.params and os.environ.get("SIGNOFF_DIR"):
+        # a study on a committed file is never a sign-off figure: under signoff the bench measures
+        ap.error("--params is a study setting: refused under signoff (SIGNOFF_DIR is set)")
     t_start = time.time()
     cpu0 = time.process_time()
     mm_future = None
+    p_trim = None
     if args.params:
         p = json.loads(pathlib.Path(args.params).read_text())
         c = {"name": p.get("corner", "?"), "dir": pathlib.Path(".")}
@@ -727,8 +749,14 @@ def main():
             mm_future = mm_pool.submit(_mismatch_measure, c, folder / "mismatch")
         try:
             with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-                p = measure(c, fn, c["netlist"], folder, pool, print, trim=args.mismatch)
+                p, p_trim = measure(c, fn, c["netlist"], folder, pool, print,
+                                    trim=args.mismatch)
             loop.check_params(p)
+            if args.mismatch:
+                if p_trim is None:
+                    raise spice.SimulationError("--mismatch: the netlist's pump has no balance "
+                                                "trim to measure (no bal ports)")
+                loop.check_params(p_trim)
         except Exception as e:                        # noqa: BLE001 -- any block's failure
             traceback.print_exc(file=sys.stdout)
             print("error: block measurement failed: %s: %s" % (e.__class__.__name__, e))
@@ -758,6 +786,12 @@ def main():
             dst.parent.mkdir(parents=True, exist_ok=True)
             dst.write_text(text)
             print("parameter file written to model/params/%s.json" % c["name"])
+        if p_trim is not None:
+            # the trim with mismatch's file: the rows' file with the pump's balance trim
+            out_trim = out.parent / ("%s_trim.json" % c["name"])
+            out_trim.write_text(json.dumps(p_trim, indent=1) + "\n")
+            print("parameter file with the pump's balance trim (the trim with mismatch's): %s"
+                  % out_trim)
         print("source: %s" % SOURCE)
     sys.stdout.flush()
     loop.check_params(p)
@@ -811,17 +845,33 @@ def main():
     sys.stdout.flush()
     r = group("cold start", rows.cold_start_rows)
     if r:
-        print("note: cold start by target (us): %s" % ", ".join(
-            "%.2f GHz %.3f (band %d)" % (f / 1e9, v["us"], v["band"])
-            for f, v in r["each"].items()))
+        print("note: cold start (model, noise off; RATE, GAIN and CTRL written as "
+              "docs/sequence.md's cold start, the GAIN word one VCO period in this corner's LSB "
+              "%s off) at %d targets, %s and the grid of rows.grid_targets (every integer N of "
+              "12 to 16, x + 1/256, x + 255/256 and x + 1/2, %d fractions drawn with seed %d); "
+              "worst %.3f us at %.6f GHz from %+.0f %%; by target and start error (us): %s" % (
+                  " and ".join("%+.0f %%" % (e * 100) for e in rows.GAIN_START_ERRORS),
+                  len(r["each"]) // len(rows.GAIN_START_ERRORS),
+                  "/".join("%.1f" % (f / 1e9) for f in rows.COLD_TARGETS_HZ) + " GHz",
+                  rows.GRID_DRAWN, rows.GRID_SEED, r["cold_start_us"],
+                  r["worst_target_hz"] / 1e9, r["worst_start_error"] * 100, ", ".join(
+                      "%.6f GHz %+.0f %% %.3f (band %d)" % (f / 1e9, e * 100, v["us"], v["band"])
+                      for (f, e), v in r["each"].items())))
         print("cold_start_us = %.4f" % r["cold_start_us"])
     sys.stdout.flush()
     r = group("relock", rows.relock_rows)
     if r:
-        print("note: relock by rate change (us): %s" % ", ".join(
-            "%.2f->%.2f GHz %.3f (band %d->%d)" % (a / 1e9, b / 1e9, v["us"], v["band_from"],
-                                                   v["band_to"])
-            for (a, b), v in r["each"].items()))
+        w = r["worst_pair_hz"]
+        print("note: relock by rate change (model, noise off; after a cold start from each "
+              "GAIN start error, RATE written alone: the logic rescales the word) over %d "
+              "changes (rows.relock_pairs: %d fixed, then one to every grid target from the "
+              "far end of the range); worst %.3f us, %.6f -> %.6f GHz from %+.0f %%; each (us): "
+              "%s" % (
+                  len(r["each"]) // len(rows.GAIN_START_ERRORS), len(rows.RELOCK_PAIRS_HZ),
+                  r["relock_us"], w[0] / 1e9, w[1] / 1e9, r["worst_start_error"] * 100,
+                  ", ".join("%.4f->%.6f GHz %+.0f %% %.3f (band %d->%d)" % (
+                      a / 1e9, b / 1e9, e * 100, v["us"], v["band_from"], v["band_to"])
+                      for (a, b, e), v in r["each"].items())))
         print("relock_us = %.4f" % r["relock_us"])
     sys.stdout.flush()
     r = group("trim", rows.trim_rows)
@@ -846,14 +896,35 @@ def main():
             print("gain_error_pct = %.4f" % r["gain_error_pct"])
             print("gain_error_endpoint_pct = %.4f" % r["gain_error_endpoint_pct"])
     sys.stdout.flush()
+    r = group("trim over the grid", rows.grid_trim_rows)
+    if r is not None:
+        for line in rows.trim_notes(r, p["fref_hz"]):
+            print(line.replace("note: ", "note: grid: ", 1))
+        if r["errors"]:
+            failed.append("trim over the grid")
+            print("error: trim over the grid: %s" % "; ".join(r["errors"]))
+        else:
+            print("note: grid trim rows (the project's own, beside the specification's on the "
+                  "screen's points): %d fractional targets of rows.grid_targets from each GAIN "
+                  "start error; worst gain error %.4f %% at %d+%d/256 from %+.0f %%, worst spur "
+                  "%.3f dBc at %d+%d/256 from %+.0f %%; %d without trim_done in %d cycles%s" % (
+                      len(r["points"]), r["gain_error_pct"], *r["gain_worst"][:2],
+                      r["gain_worst"][2] * 100, r["spur_dbc"], *r["spur_worst"][:2],
+                      r["spur_worst"][2] * 100, len(r["not_done"]), rows.TRIM_MAX_CYCLES,
+                      (": " + "; ".join(r["not_done"])) if r["not_done"] else ""))
+            print("grid_trim_not_done_cases = %d" % len(r["not_done"]))
+            print("grid_trim_cpu_s = %.1f" % r["cpu_s"]["runs"])
+            print("grid_spur_dbc = %.3f" % r["spur_dbc"])
+            print("grid_gain_error_pct = %.4f" % r["gain_error_pct"])
+    sys.stdout.flush()
     if mm_future is not None:
-        group("trim with mismatch", lambda q: mismatch_rows(q, mm_future))
+        # on the file with the pump's balance trim: every row above took the file without it
+        group("trim with mismatch", lambda q: mismatch_rows(p_trim, mm_future))
     elif args.params:
         print("note: no mismatch rows (a study on a parameter file: no dies measured)")
     else:
-        print("note: no mismatch rows: the trim with the worst mismatch draws is bench "
-              "model_mismatch's (benches/model.py --mismatch, `make model_mismatch`), not run "
-              "here (signoff/pending trim_mismatch)")
+        print("note: no mismatch rows: the trim with the worst mismatch draws runs with "
+              "--mismatch (bench model's command), not run here")
     sys.stdout.flush()
     r = group("jitter cross-check", rows.jitter_cross_check)
     if r:

@@ -40,10 +40,15 @@ band bits through lg_drv_band, phase buffers and lane loads; benches/vco.py deck
      docs/notes/vco-power.md.)
 
 Run standalone (python3 benches/noise_vco.py, with the SIGNOFF_* variables as signoff sets them) it
-measures the vco bench's lock point (band and vctrl from VCO_BAND / VCO_VCTRL or, unset, a short
-tuning sweep) and prints f_osc_ghz, s_phi_white, s_phi_flicker, l_1mhz_dbc (S_phi(1 MHz) / 2 in
-dBc/Hz), corner_khz (the 1/f^3 corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through
-a 2 or 6 MHz loop, loop_jitter: a sizing view, not the jitter row), and the split by source.
+measures the vco bench's lock point (found by a short tuning sweep) and prints f_osc_ghz,
+s_phi_white, s_phi_flicker, l_1mhz_dbc (S_phi(1 MHz) / 2 in dBc/Hz), corner_khz (the 1/f^3
+corner), jitter_vco_ps_bw2 and _bw6 (the VCO's noise alone through a 2 or 6 MHz loop, loop_jitter:
+a sizing view, not the jitter row), and the split by source.
+VCO_BAND and VCO_VCTRL (a lock point given, both set) are study switches (benches/study.py), read
+in study_lock_point alone: under signoff (SIGNOFF_DIR set and not empty) either one set, even
+empty, is refused before any run and before anything is written, naming it. main needs SIGNOFF_DIR
+(spice.corner), so a standalone run now refuses them; outside signoff study_lock_point returns
+them. vco_noise, which bench model takes, reads neither.
 CPU: 48 kicks in about 27 ns of transient at 1 ps, a 3 ns steady-cycle run at 1 ps, 5 .noise
 runs: 107 s of ngspice at tt on a loaded machine (docs/notes/model-bench-cpu.md); 140 to 150 s a
 point in the model bench at tt with its three points (band 7 at 0.250, 0.353 and 0.500 V) beside
@@ -63,7 +68,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from benches import spice  # noqa: E402
+from benches import study  # noqa: E402
 from benches import vco as vco_bench  # noqa: E402
+
+STUDY_SWITCHES = ("VCO_BAND", "VCO_VCTRL")   # refused under signoff (benches/study.py)
 
 PRE = 3.0e-9              # steady-cycle run (the ring settles from .ic in about 1.5 ns)
 T_START = 2.0e-9          # first kick slot starts after this
@@ -579,11 +587,24 @@ def loop_jitter(s_white, s_flicker, f_osc, f_bw, zeta=0.8, f_lo=1e4, f_hi=1e8):
     return math.sqrt(var) / (2 * math.pi * f_osc)
 
 
+def study_lock_point(environ=None):
+    """The lock point a study sets: (band, vctrl) from VCO_BAND and VCO_VCTRL when both are set
+    and not empty, else None (main then finds it by the vco bench's tuning sweep). The one place
+    the bench reads them: under signoff (SIGNOFF_DIR set and not empty in ENVIRON, default
+    os.environ) either one set, even to an empty string, raises study.StudyRefused naming it."""
+    env = os.environ if environ is None else environ
+    study.refuse_under_signoff(STUDY_SWITCHES, env)
+    if env.get("VCO_BAND") and env.get("VCO_VCTRL"):
+        return int(env["VCO_BAND"]), float(env["VCO_VCTRL"])
+    return None
+
+
 def main():
+    point = study_lock_point()      # before spice.corner(), which writes into SIGNOFF_DIR
     c = spice.corner()
     folder = c["dir"]
-    if os.environ.get("VCO_BAND") and os.environ.get("VCO_VCTRL"):
-        band, vctrl = int(os.environ["VCO_BAND"]), float(os.environ["VCO_VCTRL"])
+    if point is not None:
+        band, vctrl = point
     else:
         curves = vco_bench.tuning_curves(c, c["netlist"], folder, range(vco_bench.NBANDS),
                                          vco_bench.VCTRL)
@@ -617,6 +638,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as exc:
+    except (spice.SimulationError, study.StudyRefused) as exc:
         print("noise_vco: %s" % exc, file=sys.stderr)
         sys.exit(1)

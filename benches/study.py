@@ -4,8 +4,10 @@ A study switch is a setting (an environment variable, an option) that makes a be
 than as the sign-off judges it: fewer runs, other frequencies, other parallelism, a stand-in
 block. Study runs set them outside signoff; under signoff (SIGNOFF_DIR set, as signoff sets it for every
 command bench) a bench refuses to run with any of them, so that no sign-off figure comes from a
-study setting. benches/loop.py (RUDI_BEHAVIOURAL, RUDI_LOOP_*), benches/logic.py (RUDI_CASES)
-and benches/mmd.py (MMD_FREQS_GHZ, MMD_JOBS) refuse them through refuse_under_signoff."""
+study setting. benches/loop.py (RUDI_BEHAVIOURAL, RUDI_LOOP_*), benches/logic.py (RUDI_CASES),
+benches/mmd.py (MMD_FREQS_GHZ, MMD_JOBS) and benches/noise_vco.py (VCO_BAND, VCO_VCTRL) refuse
+them through refuse_under_signoff; benches/model.py refuses its --params (a study on a committed
+parameter file) itself, with SIGNOFF_DIR set."""
 import os
 
 MESSAGE = "study settings under signoff (SIGNOFF_DIR is set)"

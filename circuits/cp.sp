@@ -117,8 +117,9 @@
 *     of current); with 15 fins the effect is about half of that (not yet measured alone).
 *   mhta/mhtb, mhda/mhdb nmos_lvt 2 x 4 fins (stacks for the l=40n devices of before), mhs
 *     nmos_lvt 4 fins: the hold stack.
-* Figures (schematic; bench blocks at each corner on commit 510ff70, whose cell differs from this
-* one in the steering gates' sizes alone (NAND nmos 16 + 16 and pmos 4, NOR pmos 8 + 8 and nmos
+* Figures (schematic; bench blocks at each corner on a commit since rewritten (510ff70, not in
+* the history), whose cell differs from this one in the steering gates' sizes alone (NAND nmos
+* 16 + 16 and pmos 4, NOR pmos 8 + 8 and nmos
 * 8 and 4, mda1 4, mdb4 4): `signoff sim signoff/rudi.toml blocks --corner C`; tt / ss_hot /
 * ff_cold):
 *   up/down over vctrl 0.20..0.50 V, codes 0 / 1 / 2 / 3 (cp_mismatch_pct, _c1.._c3): 0.280 /

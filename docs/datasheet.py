@@ -808,6 +808,17 @@ def build(a):
         out += ["- %s" % n for n in notes]
     out += ["", "Rows the 1x run did not pass, with its report's text:", ""]
     out += ["- %s" % m for m in missed] or ["- none"]
+    out += ["", "Mismatch: no row has samples on ASAP7 (the kit has no mismatch models). The "
+            "benches that name mismatch (phases, mismatch, and model's trim with mismatch) draw "
+            "delvtrand on every transistor of the cells they name with sigma vt_sigma / "
+            "sqrt(fins) (the corner's vt_sigma for one fin, averaged over an instance's fins x "
+            "fingers x copies), over fixed seeds, and print the worst; their rows above (the "
+            "project's mm_* rows and phase_spacing) carry those worst figures."]
+    out += ["", "### Open items", "",
+            "Every item not met or not built yet stands in %s (CI prints it), a line each with "
+            "its best figure, analysis and attempts; its key and the status it opens with:" %
+            shown(a.pending), ""]
+    out += ["- %s: %s" % kv for kv in pending_items(a.pending)]
     out += ["", "## 2. Ports", "",
             "From the header and the .subckt line of the top subcircuit `rudi` (%s/rudi.sp). "
             "Direction is inferred by this script from the netlist: out = the port reaches a "
@@ -844,6 +855,27 @@ def build(a):
     return "\n".join(out) + "\n"
 
 
+def pending_items(path):
+    """[(key, status)] of the open-items list PATH (signoff/pending: one item a line, its key, two
+    spaces, its text): status is the text's opening clause, up to its first colon, semicolon,
+    parenthesis or full stop. A line without a key and text, or a text without a colon, raises
+    DatasheetError; so does a missing or empty file."""
+    p = pathlib.Path(path)
+    try:
+        lines = [x for x in p.read_text().splitlines() if x.strip()]
+    except OSError as e:
+        raise DatasheetError("pending: %s" % e)
+    if not lines:
+        raise DatasheetError("pending: %s is empty" % p)
+    out = []
+    for ln in lines:
+        m = re.match(r"^(\S+)  +(\S.*)$", ln)
+        if not m or ":" not in m.group(2):
+            raise DatasheetError("pending: can't read %r" % ln[:80])
+        out.append((m.group(1), re.split(r"[:;(]|\. ", m.group(2), maxsplit=1)[0].strip()))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--one", nargs=3, required=True, metavar=("FOLDER", "COMMIT", "DATE"))
@@ -854,6 +886,7 @@ def main(argv=None):
     ap.add_argument("--circuits", default=str(ROOT / "circuits"))
     ap.add_argument("--registers", default=str(ROOT / "docs" / "registers.md"))
     ap.add_argument("--sequence", default=str(ROOT / "docs" / "sequence.md"))
+    ap.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     ap.add_argument("-o", "--out", default=str(ROOT / "docs" / "datasheet.md"))
     a = ap.parse_args(argv)
     try:

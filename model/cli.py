@@ -7,10 +7,13 @@ CORNER names a parameter file of the package, model/params/CORNER.json (written 
 benches/model.py from the corner's schematic block runs); F_GHZ is the output frequency, 3.0 to
 4.0 GHz, programmed as the nearest N = nint + frac / 256 of the reference. The run, each part by
 model/rows.py's own functions (as the model bench runs them):
-  cold start     rows.cold_start: reset, RATE and run, bias wait with hold, band search and
-                 acquisition from vctrl = 0 (noise off); the time to within 100 ppm
+  cold start     rows.cold_start: reset, RATE, GAIN and run (docs/sequence.md's cold start),
+                 bias wait with hold, band search and acquisition from vctrl = 0 (noise off);
+                 the time to within 100 ppm, the worse of the GAIN word's start errors
+                 (rows.GAIN_START_ERRORS: one VCO period in the corner's LSB, +-5 %)
   rate change    rows.relock: a cold start to F_GHZ, then a RATE write to F2_GHZ (default: the
-                 end of the range farther from F_GHZ); the time from the write to within 100 ppm
+                 end of the range farther from F_GHZ); the time from the write to within
+                 100 ppm, the worse of the start errors
   jitter         noise.jitter_estimate in the band that the cold start's search chose, and
                  rows.jitter_rows over every band that gives the frequency (the worst): an
                  estimate from simulated sensitivities (the oscillator's impulse sensitivity
@@ -145,17 +148,34 @@ def main(argv=None, prog=None):
         sys.stdout.flush()
         return got.get(label)
 
-    r = part("cold start", lambda: rows.cold_start(p, f1))
+    def worst_of_starts(fn):
+        """fn(start_error) at each of rows.GAIN_START_ERRORS: (the slower result, its start
+        error, {start error: us})."""
+        each = {e: fn(e) for e in rows.GAIN_START_ERRORS}
+        w = max(each, key=lambda e: each[e][0])
+        return each[w], w, {e: v[0] for e, v in each.items()}
+
+    def starts(w, each):
+        return "the worse of the GAIN word's start errors, %s (%s)" % (
+            "%+.0f %%" % (w * 100), ", ".join("%+.0f %%: %.3f us" % (e * 100, v)
+                                              for e, v in each.items()))
+    r = part("cold start", lambda: worst_of_starts(
+        lambda e: rows.cold_start(p, f1, start_error=e)))
     if r:
-        us, tr, _ = r
+        (us, tr, _), w, each = r
+        got["cold start"] = r[0]
         print("cold_start_us = %.4f  (%s: from reset and vctrl = 0 to within %g ppm of %.6f GHz, "
-              "band %d; noise off)" % (us, src, rows.PPM, f1 / 1e9, tr["band"][-1]))
-    r = part("rate change", lambda: rows.relock(p, f1, f2))
+              "band %d, RATE, GAIN and CTRL written as docs/sequence.md's cold start, %s; noise "
+              "off)" % (us, src, rows.PPM, f1 / 1e9, tr["band"][-1], starts(w, each)))
+    r = part("rate change", lambda: worst_of_starts(
+        lambda e: rows.relock(p, f1, f2, start_error=e)))
     if r:
-        us, info, _ = r
+        (us, info, _), w, each = r
+        got["rate change"] = r[0]
         print("relock_us = %.4f  (%s: RATE write %.6f -> %.6f GHz to within %g ppm, band %d -> "
-              "%d; noise off)" % (us, src, f1 / 1e9, f2 / 1e9, rows.PPM, info["band_from"],
-                                  info["band_to"]))
+              "%d, after the cold start; %s; noise off)" % (
+                  us, src, f1 / 1e9, f2 / 1e9, rows.PPM, info["band_from"], info["band_to"],
+                  starts(w, each)))
     icp = rows.icp_for(nint)
     est = "estimate from simulated sensitivities (the oscillator's impulse sensitivity " \
           "function) and device noise (.noise), through the loop model, parameter file %s" % name

@@ -55,6 +55,9 @@ DONE_RATIO = 4           # is at most 1/DONE_RATIO of the sum of its steps' magn
 ACT_FLOOR_SHIFT = 20     # and whose act (sum of |step|) is at least 2^(ACT_FLOOR_SHIFT - k)
 BAL_MID = 32             # the pump's balance word after reset (no trim; rudi_bal)
 BAL_MAX = 63
+MID_CAL = 2048          # rudi_seq: TRACK cycles of a start before its one mid-trim CAL
+STUCK_SETTLE = 512      # rudi_seq: TRACK cycles before a stuck early takes it to CAL
+CAL_WIN = 128           # rudi_bal's window (at most; it ends once its sign is decided)
 
 
 
@@ -213,9 +216,13 @@ class RudiCtrl:
         self.bal = BAL_MID
         self.bal_wc = 0
         self.bal_ones = 0
+        self.bal_dir = 0
         self.cal_done = 0
         self.cal_end = 0
         self.recal = 0
+        self.tcnt = 0           # rudi_seq: reference cycles in TRACK before the mid-trim CAL
+        self.ncal = 0           # rudi_seq: the scheduled CALs of this start so far (0, 1, 2)
+        self.stuck_q = 0        # rudi_seq: stuck at the edge before (a CAL on its rise)
         # rudi_fbcount
         self.fb_bin = 0
         self.fb_gray = 0
@@ -391,6 +398,13 @@ class RudiCtrl:
         else:
             run_d = self.lk_run if self.lk_run == 511 else self.lk_run + 1
         stuck = self.lock and run_max != 0 and run_d >= 8 * run_max
+        # the sequencer acts on it from STUCK_SETTLE cycles into TRACK (the acquisition's tail
+        # holds early on one side for some 300 cycles after lock), on its rise
+        stuck_act = stuck and (self.tcnt >= STUCK_SETTLE or self.ncal == 2)
+        # the two scheduled calibrations of a start: at its STUCK_SETTLE-th and MID_CAL-th cycle
+        # in TRACK in lock
+        sched_cal = (self.ncal == 0 and self.tcnt == STUCK_SETTLE - 1) or \
+                    (self.ncal == 1 and self.tcnt == MID_CAL - 1)
         # -- rudi_seq, combinational part (from the values before the edge) --
         st = self.state
         relock = self.rate_wr and st in (SEARCH, FAIL, ACQ, CAL, TRACK)
@@ -429,12 +443,12 @@ class RudiCtrl:
                     st_d = ACQ
             elif st == ACQ:
                 if self.lock:
-                    st_d = CAL
+                    st_d = TRACK
             elif st == CAL:
                 if self.cal_done:
                     st_d = TRACK
             elif st == TRACK:
-                if stuck and not self.cal_end:
+                if sched_cal or (stuck_act and not self.stuck_q):
                     st_d = CAL
         bs_abort = st != SEARCH and not bs_start
         lock_en = ((st == ACQ and not pend) or st in (CAL, TRACK)) and not relock
@@ -446,7 +460,7 @@ class RudiCtrl:
         # -- rudi_lock --
         lk = self._lock(lock_en, f, fb_cnt)
         # -- rudi_bal --
-        bl = self._bal(st == CAL and self.lock, self.ctrl_wr, self.lk_e_r, f["win"])
+        bl = self._bal(st == CAL and self.lock, self.ctrl_wr, self.lk_e_r)
         # -- icp --
         nint = f["nint"]
         nidx = nint - 12 if 12 <= nint <= 16 else 2
@@ -481,6 +495,14 @@ class RudiCtrl:
         self.dtc_en = int(st_d != IDLE and f["frac_mode"])
         self.search_fail = int(st_d == FAIL)
         self.recal = int(st_d == CAL and (st == TRACK or bool(self.recal)))
+        self.stuck_q = int(bool(stuck_act))
+        if self.ctrl_wr or relock:
+            self.tcnt, self.ncal = 0, 0
+        elif st == TRACK and sched_cal:
+            self.ncal = self.ncal + 1
+            self.tcnt = (self.tcnt + 1) & 2047
+        elif st == TRACK and self.lock and self.ncal < 2:
+            self.tcnt = self.tcnt + 1
         for k, v in bl.items():
             setattr(self, k, v)
         for k, v in bs.items():
@@ -665,30 +687,32 @@ class RudiCtrl:
                 new["lk_wcnt"] = (self.lk_wcnt + 1) & 255
         return new
 
-    def _bal(self, en, clr, e, win):
-        """rudi_bal at a rising clk_ref edge: the new values."""
+    def _bal(self, en, clr, e):
+        """rudi_bal at a rising clk_ref edge: the new values. Windows of CAL_WIN cycles; bal
+        steps against the sign of early's window sum and the stay ends at the first reversal
+        of that sign (or a tie, or a step that would leave 0..63: cal_end)."""
         new = dict(cal_done=0)
         if clr:
-            new["cal_end"] = 0
-        if not en:
-            new.update(bal_wc=0, bal_ones=0)
-        elif self.bal_wc + 1 >= win:
-            ones = self.bal_ones + e
-            new.update(bal_wc=0, bal_ones=0)
-            if win <= 4 * ones <= 3 * win:
-                new.update(cal_done=1, cal_end=0)
-            elif 2 * ones > win:                  # early mostly 1: less up current
-                if self.bal == 0:
-                    new.update(cal_done=1, cal_end=1)
-                else:
-                    new["bal"] = self.bal - 1
-            else:
-                if self.bal == BAL_MAX:
-                    new.update(cal_done=1, cal_end=1)
-                else:
-                    new["bal"] = self.bal + 1
+            new.update(cal_end=0, bal_wc=0, bal_ones=0, bal_dir=0)
+        elif not en:
+            new.update(bal_wc=0, bal_ones=0, bal_dir=0)
         else:
-            new.update(bal_wc=self.bal_wc + 1, bal_ones=self.bal_ones + e)
+            ones = self.bal_ones + e
+            zeros = self.bal_wc + 1 - ones
+            hi, lo = 2 * ones > CAL_WIN, 2 * zeros > CAL_WIN
+            if not (hi or lo or self.bal_wc + 1 >= CAL_WIN):
+                new.update(bal_wc=self.bal_wc + 1, bal_ones=ones)
+                return new
+            new.update(bal_wc=0, bal_ones=0)
+            want = 1 if hi else (2 if lo else 0)    # 1: bal down (fb ahead), 2: bal up, 0 tie
+            if want == 0 or (self.bal_dir != 0 and want != self.bal_dir):
+                new.update(cal_done=1, cal_end=0, bal_dir=0)
+            elif want == 1 and self.bal == 0:
+                new.update(cal_done=1, cal_end=1, bal_dir=0)
+            elif want == 2 and self.bal == BAL_MAX:
+                new.update(cal_done=1, cal_end=1, bal_dir=0)
+            else:
+                new.update(bal=self.bal + (1 if want == 2 else -1), bal_dir=want)
         return new
 
     # falling clk_ref: the fb count's Gray flops, early for the lock detector, the gain word back
@@ -765,7 +789,7 @@ class RudiCtrl:
         calm = DONE_RATIO * abs(net_d) <= act_d and act_d >= 1 << (ACT_FLOOR_SHIFT - k)
         if self.gload:
             l_q = self.gain_f << 8
-        elif (self.lms_arm_f and not self.coarse and not self.trim_f and
+        elif (upd and self.lms_arm_f and not self.coarse and
               self.lms_cnt == DONE_WINDOW - 1 and calm):
             l_q = lsum_d >> 10                      # trim_done: the window's mean gain
         elif upd:
@@ -774,6 +798,8 @@ class RudiCtrl:
             coarse, gear, psg, gw, lms_cnt, net, act, lsum, trim = 1, 0, 0, 0, 0, 0, 0, 0, 0
             if not self.lms_arm_f and self.lms_fine_f:     # warm: the next trim starts fine
                 coarse = 0
+        elif not upd:
+            pass                                    # the schedule counts updating edges alone
         elif self.coarse:
             lms_cnt = (self.lms_cnt + 1) & 2047
             net = net_d
@@ -788,7 +814,7 @@ class RudiCtrl:
                 net = 0
             if self.lms_cnt == COARSE_EDGES - 1:
                 coarse, net = 0, 0
-        elif not self.trim_f:
+        else:
             lms_cnt = (self.lms_cnt + 1) & 2047
             if self.lms_cnt == DONE_WINDOW - 1:
                 lms_cnt, net, act, lsum = 0, 0, 0, 0

@@ -2,20 +2,23 @@
 schematic block runs when the file comes from benches/model.py).
 
     bandwidth_mhz (lowest, highest), phase_margin_deg (lowest)    loop_rows()
-    cold_start_us                                                 cold_start_rows()
-    relock_us                                                     relock_rows()
+    cold_start_us                                                 cold_start_rows() (the
+                                                                  grid, grid_targets)
+    relock_us                                                     relock_rows() (the grid)
     jitter_ps                                                     jitter_rows()
     spur_dbc, gain_error_pct                                      trim_rows() (the static
                                                                   screen of every fraction,
                                                                   trim_screen, picks points)
     integer mode's bandwidth, phase margin and jitter             integer_rows() (no row of
                                                                   the specification's)
+    the trim over the grid (the project's own rows)               grid_trim_rows()
 
 The logic is the Python mirror of rtl/rudi_ctrl.sv (model/ctrl.py, RudiCtrl), cycle-true on its
 two clocks, closed around the plant of model/loop.py; its pump-current choice (the ICP_BY_NINT
 table) is read from it. The sets below are stated here and printed by the bench; their sizes keep
-all rows of one corner to about 3 CPU-minutes (the trim rows about 1 CPU-minute of it: 24 trim
-runs of 2 to 3 CPU-seconds each and a 2 to 3 s screen).
+all rows of one corner to about 6 CPU-minutes (the trim rows about 1 CPU-minute of it: 24 trim
+runs of 2 to 3 CPU-seconds each and a 2 to 3 s screen; the grid's trim some 2.7: 56 runs; the
+cold start and relock over the grid some 1.3: 72 and 68 runs of about 0.5 CPU-seconds).
 """
 import math
 
@@ -29,6 +32,12 @@ LOOP_VCTRL_V = (0.25, 0.50)        # where the loop runs, unless the parameter f
                                    # (vco.loop_vctrl_v): the vco bench's loop range VLO..VHI
 COLD_TARGETS_HZ = (3.0e9, 3.3e9, 3.6e9, 3.9e9, 4.0e9)
 RELOCK_PAIRS_HZ = ((3.0e9, 4.0e9), (4.0e9, 3.0e9), (3.3e9, 3.7e9))
+GRID_NINTS = (12, 13, 14, 15, 16)  # every integer N of the divider's range (3.0 .. 4.0 GHz)
+GRID_NEAR = (1, 255, 128)          # x + 1/256, x + 255/256 and x + 1/2 at each integer x below 16:
+                                   # the residue's pattern wraps once in 256 cycles at the first
+                                   # two, and uses two residues at the third
+GRID_DRAWN = 16                    # fractions drawn from the rest of 12 .. 16 ...
+GRID_SEED = 2026                   # ... with this fixed seed (numpy default_rng)
 PPM = 100.0                        # "to within 100 ppm"
 FREQ_WINDOW = 50                   # reference cycles a frequency reading averages over: as the
                                    # lock rows' mean output frequency (model/measure.py)
@@ -257,25 +266,93 @@ def settle_time(tr, f_target, t_from, ppm=PPM, w=FREQ_WINDOW, tail=TAIL_CYCLES):
     return float(t[first_good] - t_from)
 
 
-def _start_writes(c, nint, frac, lms=1):
-    return [(0, c.RATE, c.rate_word(nint, frac)), (1, c.CTRL, c.ctrl_word(run=1, frac=1,
-                                                                         lms_en=lms))]
+def grid_targets(seed=GRID_SEED, n_drawn=GRID_DRAWN):
+    """The grid of targets of the cold-start, relock and grid trim rows: [(nint, frac, why)],
+    every integer N of GRID_NINTS, x + f/256 for f in GRID_NEAR at each integer x of GRID_NINTS
+    but the last (16 + f/256 is past the divider's range), then n_drawn fractional N drawn
+    without repeats, uniformly from the remaining nint * 256 + frac of 12 .. 16, with
+    numpy's default_rng(seed). The same list on every call."""
+    out = [(n, 0, "integer") for n in GRID_NINTS]
+    for n in GRID_NINTS[:-1]:
+        for f in GRID_NEAR:
+            out.append((n, f, "x + %d/256" % f))
+    have = {n * 256 + f for n, f, _ in out}
+    rest = np.array([k for k in range(GRID_NINTS[0] * 256, GRID_NINTS[-1] * 256)
+                     if k not in have and k % 256])
+    rng = np.random.default_rng(seed)
+    for k in sorted(rng.choice(rest, size=n_drawn, replace=False)):
+        out.append((int(k) // 256, int(k) % 256, "drawn, seed %d" % seed))
+    return out
 
 
-def cold_start(params, f_hz, seed=1):
-    """Reset, the RATE write and the run bit, the sequencer's bias wait with hold, the band
-    search and the acquisition, from vctrl = 0 (a dead supply), noise off (the settling is the
-    deterministic dynamics; the noise sets the jitter rows). Returns (us, trace, plant)."""
+def cold_targets(fref, grid=None):
+    """The cold start's targets (Hz): COLD_TARGETS_HZ, then every grid target not among them."""
+    grid = grid_targets() if grid is None else grid
+    out = list(COLD_TARGETS_HZ)
+    have = {program(f, fref) for f in out}
+    for n, f, _ in grid:
+        if (n, f) not in have:
+            have.add((n, f))
+            out.append((n + f / 256) * fref)
+    return out
+
+
+def relock_pairs(fref, grid=None):
+    """The relock's rate changes (Hz): RELOCK_PAIRS_HZ, then one to every grid target from the
+    far end of the range (from 4.0 GHz to a target below 3.5 GHz, else from 3.0 GHz), so that
+    every change moves at least 0.5 GHz and changes band."""
+    grid = grid_targets() if grid is None else grid
+    out = list(RELOCK_PAIRS_HZ)
+    have = {(program(a, fref), program(b, fref)) for a, b in out}
+    for n, f, _ in grid:
+        f2 = (n + f / 256) * fref
+        f1 = 4.0e9 if f2 < 3.5e9 else 3.0e9
+        key = (program(f1, fref), (n, f))
+        if key[0] != key[1] and key not in have:
+            have.add(key)
+            out.append((f1, f2))
+    return out
+
+
+def expected_gain(params, f_hz, start_error=0.0):
+    """The GAIN word's value (codes a VCO period) as docs/sequence.md's cold start writes it: one
+    VCO period at f_hz in this corner's measured LSB times (1 + start_error), start_error the
+    error of a word written from figures other than this corner's (GAIN_START_ERRORS)."""
+    return (1.0 + start_error) / (f_hz * float(params["dtc"]["lsb_s"]))
+
+
+def _start_writes(c, nint, frac, lms=1, gain=None):
+    """RATE, then GAIN (when gain is given, codes a VCO period), then CTRL run: one a reference
+    edge, as docs/sequence.md's cold start writes them."""
+    w = [(0, c.RATE, c.rate_word(nint, frac))]
+    if gain is not None:
+        w.append((len(w), c.GAIN, c.gain_word(gain)))
+    w.append((len(w), c.CTRL, c.ctrl_word(run=1, frac=1, lms_en=lms)))
+    return w
+
+
+def _cold_run(params, nint, frac, start_error, seed):
+    """The cold start's run to N = nint + frac / 256: (ctrl, plant, trace, f_target)."""
     c = _ctrl_module()
     fref = float(params["fref_hz"])
-    nint, frac = program(f_hz, fref)
     ctrl = c.RudiCtrl()
     ctrl.reset()
     f_target = (nint + frac / 256) * fref
-    plant, tr = run_closed(params, ctrl, _start_writes(c, nint, frac), COLD_MAX_CYCLES,
-                           seed=seed, stop=_settled_stop(f_target, 0.0))
+    writes = _start_writes(c, nint, frac, gain=expected_gain(params, f_target, start_error))
+    plant, tr = run_closed(params, ctrl, writes, COLD_MAX_CYCLES, seed=seed,
+                           stop=_settled_stop(f_target, 0.0))
     if any(tr["fail"]):
         raise RowError("band search flagged failure for %.4f GHz" % (f_target / 1e9))
+    return ctrl, plant, tr, f_target
+
+
+def cold_start(params, f_hz, seed=1, start_error=GAIN_START_ERRORS[0]):
+    """Reset, then docs/sequence.md's cold start: the RATE write, GAIN (expected_gain with
+    start_error) and the run bit; the sequencer's bias wait with hold, the band search and the
+    acquisition, from vctrl = 0 (a dead supply), noise off (the settling is the deterministic
+    dynamics; the noise sets the jitter rows). Returns (us, trace, plant)."""
+    nint, frac = program(f_hz, float(params["fref_hz"]))
+    _, plant, tr, f_target = _cold_run(params, nint, frac, start_error, seed)
     return settle_time(tr, f_target, 0.0) * 1e6, tr, plant
 
 
@@ -297,29 +374,42 @@ def _settled_stop(f_target, t_from):
     return stop
 
 
-def cold_start_rows(params, targets=COLD_TARGETS_HZ):
+def cold_start_rows(params, targets=None, start_errors=GAIN_START_ERRORS):
+    """The cold start at every target (cold_targets: COLD_TARGETS_HZ and the grid) from each
+    GAIN start error; the worst, with its target and start error. A target that does not settle
+    raises RowError, naming it."""
+    if targets is None:
+        targets = cold_targets(float(params["fref_hz"]))
     res = {}
     for f in targets:
-        us, tr, _ = cold_start(params, f)
-        res[f] = {"us": us, "band": tr["band"][-1]}
-    worst = max(res, key=lambda f: res[f]["us"])
-    return {"cold_start_us": res[worst]["us"], "worst_target_hz": worst, "each": res}
+        for e in start_errors:
+            try:
+                us, tr, _ = cold_start(params, f, start_error=e)
+            except RowError as x:
+                raise RowError("cold start to %.6f GHz from a GAIN word %+.0f %% off: %s" % (
+                    f / 1e9, e * 100, x))
+            res[(f, e)] = {"us": us, "band": tr["band"][-1]}
+    worst = max(res, key=lambda k: res[k]["us"])
+    return {"cold_start_us": res[worst]["us"], "worst_target_hz": worst[0],
+            "worst_start_error": worst[1], "each": res}
 
 
-def relock(params, f1, f2, seed=1):
-    """Cold start to f1, then a RATE write to f2 (the sequencer's relock: hold, bias wait, band
-    search, acquisition); the time from the write to within PPM of f2. Noise off."""
+def relock(params, f1, f2, seed=1, start_error=GAIN_START_ERRORS[0], start=None):
+    """Cold start to f1 (GAIN from start_error, as cold_start), then a RATE write to f2 (the
+    sequencer's relock: hold, bias wait, band search, acquisition, the gain word rescaled by
+    N1 / N2); the time from the write to within PPM of f2. Noise off. start: a (ctrl, plant,
+    trace) of that cold start already run (relock_rows runs each once), copied, not changed."""
+    import copy
     c = _ctrl_module()
     fref = float(params["fref_hz"])
     n1, r1 = program(f1, fref)
     n2, r2 = program(f2, fref)
-    ctrl = c.RudiCtrl()
-    ctrl.reset()
-    t1 = (n1 + r1 / 256) * fref
     t2 = (n2 + r2 / 256) * fref
-    plant, tr = run_closed(params, ctrl, _start_writes(c, n1, r1), COLD_MAX_CYCLES, seed=seed,
-                           stop=_settled_stop(t1, 0.0))
-    settle_time(tr, t1, 0.0)
+    if start is None:
+        ctrl, plant, tr, t1 = _cold_run(params, n1, r1, start_error, seed)
+        settle_time(tr, t1, 0.0)
+    else:
+        ctrl, plant, tr = copy.deepcopy(start)
     band1 = tr["band"][-1]
     k0 = len(tr["t"])
     t_write = plant.t
@@ -333,16 +423,33 @@ def relock(params, f1, f2, seed=1):
     return us, {"band_from": band1, "band_to": tr["band"][-1], "k_write": k0}, tr
 
 
-def relock_rows(params, pairs=RELOCK_PAIRS_HZ):
-    res = {}
+def relock_rows(params, pairs=None, start_errors=GAIN_START_ERRORS):
+    """The relock for every rate change (relock_pairs: RELOCK_PAIRS_HZ and one to each grid
+    target from the far end) after a cold start from each GAIN start error; the worst, with its
+    pair and start error. Each change must change band (the relock's band search)."""
+    fref = float(params["fref_hz"])
+    if pairs is None:
+        pairs = relock_pairs(fref)
+    res, starts = {}, {}
     for f1, f2 in pairs:
-        us, info, _ = relock(params, f1, f2)
-        if info["band_from"] == info["band_to"]:
-            raise RowError("the rate change %.2f -> %.2f GHz did not change band" % (
-                f1 / 1e9, f2 / 1e9))
-        res[(f1, f2)] = dict(us=us, **info)
+        for e in start_errors:
+            key1 = (program(f1, fref), e)
+            if key1 not in starts:
+                ctrl, plant, tr, t1 = _cold_run(params, *key1[0], e, 1)
+                settle_time(tr, t1, 0.0)
+                starts[key1] = (ctrl, plant, tr)
+            try:
+                us, info, _ = relock(params, f1, f2, start_error=e, start=starts[key1])
+            except RowError as x:
+                raise RowError("relock %.6f -> %.6f GHz from a GAIN word %+.0f %% off: %s" % (
+                    f1 / 1e9, f2 / 1e9, e * 100, x))
+            if info["band_from"] == info["band_to"]:
+                raise RowError("the rate change %.4f -> %.4f GHz did not change band" % (
+                    f1 / 1e9, f2 / 1e9))
+            res[(f1, f2, e)] = dict(us=us, **info)
     worst = max(res, key=lambda k: res[k]["us"])
-    return {"relock_us": res[worst]["us"], "worst_pair_hz": worst, "each": res}
+    return {"relock_us": res[worst]["us"], "worst_pair_hz": worst[:2],
+            "worst_start_error": worst[2], "each": res}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -754,7 +861,7 @@ def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
     v0 = linear.vctrl_for(params, band, f)
     ctrl = c.RudiCtrl()
     ctrl.reset()
-    ideal = 1.0 / (f * float(params["dtc"]["lsb_s"]))
+    ideal = expected_gain(params, f)
     writes = [(0, c.RATE, c.rate_word(nint, frac)),
               (1, c.GAIN, c.gain_word(ideal * (1 + start_error))),
               (2, c.CTRL, c.ctrl_word(run=1, frac=1, direct=1, lms_en=1, band=band))]
@@ -771,7 +878,7 @@ def trim_run(params, nint, frac, start_error, seed=1, cycles=None):
     tap = _CodeTap(ctrl)
     plant, tr2 = run_closed(params, tap, [], cycles, plant=plant)
     cal = cal_figures(params, {k: tr[k] + tr2[k] for k in ("state", "bal", "vctrl")}, plant, c,
-                      ctrl)
+                      ctrl, k_done=k_trim if trim_done else None)
     codes = tap.codes
     t_tc = np.array(plant.rec["tc"][n_tc:])
     c_tc = np.array(plant.rec["tc_phi"][n_tc:])
@@ -806,10 +913,12 @@ def plant_early_minus_lock(params, bal, code, vctrl):
         iu, idn, float(params["pfd"]["reset_pulse_s"]))
 
 
-def cal_figures(params, tr, plant, c, ctrl):
+def cal_figures(params, tr, plant, c, ctrl, k_done=None):
     """The calibration in a run's trace TR (run_closed's from the logic's start, or such traces
     joined): each stay in CAL as (first edge in CAL, first edge after it, the balance word at
-    that edge), "through_cal" (CAL came before the first TRACK edge), the word the last CAL
+    that edge), "through_cal" (a stay in CAL ended before K_DONE, the trace's edge where
+    trim_done came, or anywhere in the trace when K_DONE is None: the LMS's fine trim ran after a
+    calibration; every CAL is entered from TRACK, rtl/rudi_seq.sv), the word the last CAL
     ended on (the last edge's word if the trace ends in CAL), the logic's cal_end (c: the
     mirror's module, ctrl: the logic), and the plant's early threshold minus its lock point at
     the mid code and at that word (plant_early_minus_lock at the plant's pump code and the
@@ -826,13 +935,15 @@ def cal_figures(params, tr, plant, c, ctrl):
         stays.append((k0, None, int(tr["bal"][-1])))
     k_track = next((k for k, x in enumerate(st) if x == c.TRACK), None)
     k_cal = stays[0][0] if stays else None
+    ended = [s[1] for s in stays if s[1] is not None]
+    through = bool(ended) and (k_done is None or ended[0] <= k_done)
     k = len(st) - 1 if not stays or stays[-1][1] is None else stays[-1][1]
     bal = int(tr["bal"][k])
     code = int(plant.ctl["icp"])
     v = float(tr["vctrl"][k])
     mid = int(round(plant.bal_mid))
-    return {"k_cal": k_cal, "k_track": k_track, "stays": stays,
-            "through_cal": k_cal is not None and k_track is not None and k_cal < k_track,
+    return {"k_cal": k_cal, "k_track": k_track, "stays": stays, "k_done": k_done,
+            "through_cal": through,
             "bal": bal, "cal_end": int(ctrl.cal_end), "vctrl_v": v,
             "code": code, "early_minus_lock_mid_s": plant_early_minus_lock(params, mid, code, v),
             "early_minus_lock_s": plant_early_minus_lock(params, bal, code, v)}
@@ -895,6 +1006,18 @@ def trim_rows(params, points=None, start_errors=GAIN_START_ERRORS, screen=None):
     if all("pct_endpoint" in v["gain"] for v in res.values()):
         we = max(res, key=lambda k: res[k]["gain"]["pct_endpoint"])
         out.update(gain_error_endpoint_pct=res[we]["gain"]["pct_endpoint"], endpoint_worst=we)
+    return out
+
+
+def grid_trim_rows(params, start_errors=GAIN_START_ERRORS, grid=None):
+    """The trim (trim_rows at given points) at every fractional target of the grid
+    (grid_targets: x + 1/256, x + 255/256, x + 1/2 and the drawn fractions; an integer N has no
+    fractional phase to cancel) from each start error; the worst spur and gain error, with
+    where, as trim_rows gives them, and "why" naming each point's kind. The project's own rows
+    beside the specification's, which stay on the screen's points (trim_rows without points)."""
+    grid = grid_targets() if grid is None else grid
+    out = trim_rows(params, points=[(n, f) for n, f, _ in grid if f], start_errors=start_errors)
+    out["why"] = {(n, f): w for n, f, w in grid if f}
     return out
 
 
@@ -1065,20 +1188,23 @@ def trim_mismatch_rows(params, draw, points=MISMATCH_TRIM_POINTS,
                        start_errors=MISMATCH_START_ERRORS, loop_grid=F_GRID_HZ):
     """The trim's spur and gain error (trim_run, every point and start error) on the parameter
     file with the draw applied (with_mismatch): the die's own pump currents and early threshold,
-    from the logic's direct start through ACQ, the calibration (CAL: the pump's balance word bal
-    stepped by early's window sum, the Plant's up current moved by the file's measured trim) and
-    TRACK with the LMS trim, as the product runs. The worst of each, as trim_rows takes them.
+    from the logic's direct start through ACQ and TRACK with the LMS trim and its calibrations
+    (CAL, from TRACK: the pump's balance word bal stepped by the sign of early's window sums, the
+    Plant's up current moved by the file's measured trim), as the product runs. The worst of
+    each, as trim_rows takes them.
     Beside them each case's calibration (cal_figures: the word CAL ended on, the plant's early
     minus lock after it) and the linear loop's rows (loop_rows over LOOP_GRID) with the draw's
-    currents at each word that CAL ended on. A case that can't be run, or that reached TRACK
-    without CAL before it, is listed in "errors" and the worst figures are then not given."""
+    currents at each word that CAL ended on. A case that can't be run, or whose trim_done came
+    with no CAL ended before it, is listed in "errors" and the worst figures are then not
+    given."""
     p = with_mismatch(params, draw)
     res, errors, not_done = _trim_cases(p, points, start_errors)
     for k, v in res.items():
         cal = v["gain"]["cal"]
         if not cal["through_cal"]:
-            errors.append("%d+%d/256 from %+.0f %%: no CAL before TRACK (CAL at edge %s, TRACK "
-                          "at %s)" % (k[0], k[1], k[2] * 100, cal["k_cal"], cal["k_track"]))
+            errors.append("%d+%d/256 from %+.0f %%: no CAL ended before trim_done (CAL at edge "
+                          "%s, trim_done at %s)" % (k[0], k[1], k[2] * 100, cal["k_cal"],
+                                                    cal["k_done"]))
     out = {"each": res, "errors": errors, "not_done": not_done, "draw": p["mismatch_draw"],
            "threshold_s": p["early"]["threshold_s"]}
     if errors or not res:

@@ -187,7 +187,7 @@ module rudi_ctrl #(
     rudi_seq u_seq (
         .clk_ref, .rst_n, .ctrl_wr, .rate_wr, .run, .open_loop, .direct, .band_ovr, .frac_mode,
         .band_val, .bias_wait, .bs_done, .bs_fail, .bs_result, .lock,
-        .pend(cfg_pend || gain_pend), .ld_now(cfg_ld || gain_ld), .cal_done, .cal_end, .stuck,
+        .pend(cfg_pend || gain_pend), .ld_now(cfg_ld || gain_ld), .cal_done, .stuck,
         .state, .bs_start, .bs_abort, .band_q, .bias_en, .hold, .cp_en, .dtc_en, .search_fail,
         .lock_en, .recal, .relock_o(relock));
 
@@ -207,7 +207,7 @@ module rudi_ctrl #(
     // the pump's up/down balance: stepped in CAL while in lock (rtl/rudi_bal.sv); an accepted
     // CTRL write (a fresh start) clears cal_end
     rudi_bal u_bal (
-        .clk_ref, .rst_n, .en(state == 4'd8 && lock), .clr(ctrl_wr), .e(e_lvl), .win, .bal,
+        .clk_ref, .rst_n, .en(state == 4'd8 && lock), .clr(ctrl_wr), .e(e_lvl), .bal,
         .done(cal_done), .cal_end);
 
     // the fb domain's reset: asserted with rst_n, released on the second rising fb edge after

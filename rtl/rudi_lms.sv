@@ -14,7 +14,10 @@
 // cycles (it was 4): the error that a gain error leaves after a residue wrap decays over some 10
 // to 20 cycles in the loop model, and the longer mean keeps more of it in the data.
 // In integer mode r = 0; frac = 0 gives no information and the sequencer does not run the LMS.
-// Step schedule (s, k = LMS[3:0]), counted in armed fb edges from lms_arm's rise or a GAIN write:
+// Step schedule (s, k = LMS[3:0]), counted in the fb edges that update (lms_run = 1 before
+// trim_done) from lms_arm's rise or a GAIN write: a CAL entered from TRACK and a loss of lock
+// pause it (before, it counted armed edges, and a CAL inside the coarse part shortened the trim
+// that the sequencer's mid-trim CAL, rtl/rudi_seq.sv, comes after):
 // - coarse part, 2048 edges, in gears: s = k - 3 + gear (at least 0), gear 0 to 3. At the end of
 //   each 256-edge gear window the window's net (sum of d) is compared with the last window's:
 //   a reversal of its sign, or a second window in the same gear, shifts one gear finer. So the
@@ -24,7 +27,7 @@
 //   the loop's noise in a cold start swung the gain by up to 2 % in the first gears near an
 //   integer, and the fine part did not bring it back by 20 us; from k - 2 a 5 % start near an
 //   integer was not trimmed by the first fine window: docs/notes/logic-lms-start-phase.md.)
-// - fine part: s = k, in windows of DONE_N = 1024 armed edges, until trim_done (below);
+// - fine part: s = k, in windows of DONE_N = 1024 updating edges, until trim_done (below);
 // - after trim_done the word is held, at every fraction (until lms_arm falls or GAIN is
 //   written). Without the dither the code round(r G) is the same over a step of G (1/(G/2),
 //   some 1.3 %, at 1/2; about 1/G_codes near an integer), and a sign-LMS that went on tracking
@@ -43,9 +46,9 @@
 // residue offset, 2^16, at shift k) sets trim_done and loads L with the window's mean (the sum
 // of L over its 1024 edges / 1024: the mean of the trim's wander, not one point of it);
 // trim_done is held until lms_arm falls or GAIN is written. Edges where the LMS does not run
-// (lock = 0) add nothing; without the floor a window with no update at all (act = 0, net = 0:
-// a loss of lock that outlasts the window) passed the test and trim_done rose on a trim that
-// had not run. Earliest: 3072 edges after arming (1024 after a relock).
+// (lock = 0, or a CAL from TRACK) are not counted (the floor stays: with armed edges counted, a
+// window with no update at all, act = 0, net = 0, passed the test, and trim_done rose on a trim
+// that had not run). Earliest: 3072 updating edges after arming (1024 after a relock).
 // The add word (dither, to rudi_frac, 1/256 code, added to r G before the code's rounding):
 // while lms_arm = 1 and trim_done = 0 it is u = 9 bits of the LFSR (0 to 2 codes, uniform,
 // sub-LSB: the mean code is r G + 1/2, linear in G, where a dither added after the rounding
@@ -105,7 +108,7 @@ module rudi_lms (
     logic [2:0]  gear;           // coarse shift k - 3 + gear (at least 0)
     logic [1:0]  psg;            // sign of the last gear window's net: 0 none, 1 up, 2 down
     logic        gw;             // gear windows already run in this gear (a gear runs 1 or 2)
-    logic [10:0] cnt;            // armed fb edges: coarse part, then the trim_done window
+    logic [10:0] cnt;            // updating fb edges: coarse part, then the trim_done window
     logic signed [26:0] net;     // sum of the window's updates, L LSB
     logic [25:0] act;            // sum of their magnitudes
     logic [33:0] lsum;           // sum of L over the trim_done window
@@ -144,7 +147,7 @@ module rudi_lms (
     wire        [25:0] act_fl = 26'd1 << (5'd20 - {1'b0, k_set});   // act's floor, 2^(20-k)
     wire               calm   = {net_a, 2'b00} <= {3'b000, act_d} && act_d >= act_fl;
     wire        [33:0] lsum_d = lsum + {10'd0, l_q};
-    wire               done_l = lms_arm && !coarse && !trim_done && cnt == 11'd1023 && calm;
+    wire               done_l = upd && lms_arm && !coarse && cnt == 11'd1023 && calm;
     wire        [1:0]  nsg    = (net_d > 27'sd0) ? 2'd1 : ((net_d < 27'sd0) ? 2'd2 : psg);
     wire               flip   = nsg != psg && psg != 2'd0;     // the net reversed
 
@@ -191,6 +194,9 @@ module rudi_lms (
                 act       <= 26'd0;
                 lsum      <= 34'd0;
                 trim_done <= 1'b0;
+            end else if (!upd) begin
+                // the schedule counts the edges that update alone: a CAL from TRACK (recal) or
+                // a loss of lock pauses it
             end else if (coarse) begin
                 cnt <= cnt + 11'd1;
                 net <= net_d;
@@ -208,7 +214,7 @@ module rudi_lms (
                     coarse <= 1'b0;
                     net    <= 27'sd0;
                 end
-            end else if (!trim_done) begin
+            end else begin
                 if (cnt == 11'd1023) begin
                     cnt  <= 11'd0;
                     net  <= 27'sd0;

@@ -39,17 +39,38 @@
 //         band. fb runs once the VCO runs,
 //         and the bias is on in WAIT, so the wait ends; STATUS[13] shows a word still pending.
 //   SEARCH when the search is done  -> FAIL (its `fail`) or ACQ with its band
-//   ACQ   when lock rises           -> CAL. The lock detector runs in ACQ only with pend = 0
+//   ACQ   when lock rises           -> TRACK. The lock detector runs in ACQ only with pend = 0
 //         (it judges the accumulator's edges: the fb side must have the words), in CAL and
 //         TRACK always; DWAIT does not wait (cp_en at the 4th edge), the detector does.
+//         (Before, lock took the sequencer to CAL at once. The loop is still settling then: the
+//         acquisition's tail holds early on one side for some 300 cycles after lock, and the
+//         GAIN word is the one written, whose error biases early's window sums; a calibration
+//         there walked bal the wrong way, 4 codes at 15 + 255/256 at ss_hot, and its return cost
+//         the cold start's trim its 20 us: docs/notes/cal-first-window.md.)
+//   TRACK stays (a loss of lock sets the sticky lol; the LMS stops while lock = 0), except:
+//         -> CAL at its 512th cycle in TRACK in lock (tcnt, ncal 0 -> 1): the acquisition's
+//         tail has passed and the LMS's coarse gears have brought the gain near the DTC's own
+//         (without it a die whose lock point lay 3.4 ps off early's threshold, not far enough to
+//         hold early at one value, was first calibrated at the 2048th cycle, after a coarse trim
+//         made off-centre: 1.16 % at ff_cold, seed 3, 12 + 1/256, in the loop model);
+//         -> CAL at its 2048th cycle in TRACK in lock (ncal 1 -> 2): where the LMS's coarse part
+//         (2048 updating fb edges, rtl/rudi_lms.sv) ends, so that its fine part trims with early
+//         centred, by a calibration made at a gain near the DTC's own;
+//         -> CAL on the rise of stuck_act: a long run of early in lock (rudi_lock's stuck)
+//         from STUCK_SETTLE = 512 cycles in TRACK on (tcnt; or after the mid-trim CAL), the
+//         lock point away from early's threshold. On the rise: a run that outlasts a
+//         calibration ended at an end of bal's range (cal_end) does not send it back again and
+//         again, and a new run after early has changed does, cal_end or not (before, cal_end
+//         barred every return, and a stuck early was never acted on again).
 //   CAL   the pump's balance calibration (rtl/rudi_bal.sv, in lock; frozen while lock = 0)
-//         when it is done (early's window mean within [1/4, 3/4], or bal at an end of its
-//         range: cal_end)  -> TRACK
-//   TRACK stays (a loss of lock sets the sticky lol; the LMS stops while lock = 0); a long
-//         run of early in lock (rudi_lock's stuck) -> CAL, unless the last calibration ended
-//         at an end of bal's range (cal_end: a return would only find the end again). recal
-//         marks a CAL entered from TRACK: the LMS stays armed there (its trim and trim_done
-//         are kept), it does not update.
+//         when it is done (the first reversal of early's window sign, a tie, or bal at an end
+//         of its range: cal_end)  -> TRACK. Every CAL is entered from TRACK: recal marks it,
+//         and the LMS stays armed there (its trim and trim_done are kept) and pauses (its
+//         schedule counts updating edges alone).
+//   A fresh start (CTRL) and a relock clear tcnt and ncal.
+// CAL's time: a stay takes at most 64 windows of at most 128 cycles (bal one way from one end
+// to the other, rtl/rudi_bal.sv), 8192 reference cycles (32.8 us at 250 MHz); from the mid code
+// 33 windows (16.9 us); two windows (at most 256 cycles) where early is already centred.
 // The outputs are registers, set from the next state at the same edge as the state.
 `timescale 1ps/1ps
 `default_nettype none
@@ -73,7 +94,6 @@ module rudi_seq (
     input  wire        pend,         // a CTRL/RATE or GAIN word not yet acknowledged by fb
     input  wire        ld_now,       // this edge takes a CTRL/RATE or GAIN word (rudi_regs)
     input  wire        cal_done,     // rudi_bal: the calibration ended
-    input  wire        cal_end,      // rudi_bal: it ended at an end of bal's range
     input  wire        stuck,        // rudi_lock: in lock, a long run of early
     output logic [3:0] state,
     output logic       bs_start,
@@ -91,8 +111,20 @@ module rudi_seq (
     localparam logic [3:0] IDLE = 4'd0, WAIT = 4'd1, SEARCH = 4'd2, FAIL = 4'd3, OPEN = 4'd4,
                            DWAIT = 4'd5, ACQ = 4'd6, TRACK = 4'd7, CAL = 4'd8;
 
+    localparam logic [10:0] MID_CAL = 11'd2047;   // the mid-trim CAL's TRACK cycle, less one
+    localparam logic [10:0] STUCK_SETTLE = 11'd512; // TRACK cycles before a stuck early counts
+
     logic [3:0] state_q, st_d, band_d;
     logic [9:0] wcnt;
+    logic [10:0] tcnt;    // cycles in TRACK in lock of this start, until the mid-trim CAL
+    logic [1:0]  ncal;      // the scheduled CALs of this start so far (0, 1, 2)
+    logic        stuck_q;   // stuck_act at the edge before: a CAL on its rise
+
+    wire stuck_act = stuck && (tcnt >= STUCK_SETTLE || ncal == 2'd2);
+    // the two scheduled calibrations of a start: at its STUCK_SETTLE-th and MID_CAL-th cycle in
+    // TRACK in lock
+    wire sched_cal = (ncal == 2'd0 && tcnt == STUCK_SETTLE - 11'd1) ||
+                     (ncal == 2'd1 && tcnt == MID_CAL);
 
     assign state = state_q;
 
@@ -124,9 +156,9 @@ module rudi_seq (
                             st_d   = bs_fail ? FAIL : ACQ;
                         end
                 DWAIT:  if (dwait_done) st_d = ACQ;
-                ACQ:    if (lock) st_d = CAL;
+                ACQ:    if (lock) st_d = TRACK;
                 CAL:    if (cal_done) st_d = TRACK;
-                TRACK:  if (stuck && !cal_end) st_d = CAL;
+                TRACK:  if (sched_cal || (stuck_act && !stuck_q)) st_d = CAL;
                 default: ;
             endcase
         end
@@ -151,6 +183,9 @@ module rudi_seq (
             dtc_en      <= 1'b0;
             search_fail <= 1'b0;
             recal       <= 1'b0;
+            tcnt        <= 11'd0;
+            ncal        <= 2'd0;
+            stuck_q     <= 1'b0;
         end else begin
             state_q     <= st_d;
             band_q      <= band_d;
@@ -163,6 +198,16 @@ module rudi_seq (
             dtc_en      <= st_d != IDLE && frac_mode;
             search_fail <= st_d == FAIL;
             recal       <= st_d == CAL && (state_q == TRACK || recal);
+            stuck_q     <= stuck_act;
+            if (ctrl_wr || relock) begin
+                tcnt <= 11'd0;
+                ncal <= 2'd0;
+            end else if (state_q == TRACK && sched_cal) begin
+                ncal <= ncal + 2'd1;
+                tcnt <= tcnt + 11'd1;
+            end else if (state_q == TRACK && lock && ncal != 2'd2) begin
+                tcnt <= tcnt + 11'd1;
+            end
         end
     end
 endmodule

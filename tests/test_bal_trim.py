@@ -227,17 +227,24 @@ def _trace(states, bals):
     return {"state": list(states), "bal": list(bals), "vctrl": [0.375] * len(states)}
 
 
-def test_cal_figures_finds_cal_before_track(params):
+def test_cal_figures_finds_a_cal_ended_before_trim_done(params):
     p = _with_trim(params, bal_step=0.005)
     A, C, T = mc.ACQ, mc.CAL, mc.TRACK
     tr = _trace([A, A, C, C, C, T, T, C, T, T], [32, 32, 32, 31, 30, 30, 30, 29, 28, 28])
     f = rows.cal_figures(p, tr, _Pl(), mc, _Ctl())
     assert f["through_cal"] and f["k_cal"] == 2 and f["k_track"] == 5
+    # trim_done at edge 5, where the first stay ended: through; at edge 4, before it: not
+    assert rows.cal_figures(p, tr, _Pl(), mc, _Ctl(), k_done=5)["through_cal"]
+    assert not rows.cal_figures(p, tr, _Pl(), mc, _Ctl(), k_done=4)["through_cal"]
+    # the product's order: TRACK first, CAL from it, ended before trim_done at 9
+    t2 = _trace([A, T, T, C, C, T, T, T, T, T], [32, 32, 32, 32, 31, 31, 31, 31, 31, 31])
+    g2 = rows.cal_figures(p, t2, _Pl(), mc, _Ctl(), k_done=9)
+    assert g2["through_cal"] and g2["stays"] == [(3, 5, 31)] and g2["k_track"] == 1
     assert f["stays"] == [(2, 5, 30), (7, 8, 28)]
     assert f["bal"] == 28
     assert f["early_minus_lock_s"] == rows.plant_early_minus_lock(p, 28, 1, 0.375)
     assert f["early_minus_lock_mid_s"] == rows.plant_early_minus_lock(p, 32, 1, 0.375)
-    # TRACK with no CAL before it, and a trace that ends in CAL
+    # a trace that ends in CAL: no stay ended
     g = rows.cal_figures(p, _trace([A, T, T, C, C], [32, 32, 32, 33, 34]), _Pl(), mc, _Ctl())
     assert not g["through_cal"] and g["stays"] == [(3, None, 34)] and g["bal"] == 34
     h = rows.cal_figures(p, _trace([A, A, A], [32, 32, 32]), _Pl(), mc, _Ctl())

@@ -216,6 +216,11 @@ def test_band_search_end_bands(vvp, tmp_path, end, counts, fails):
 # sign-LMS on a synthetic error: an ideal loop, the DTC's true gain G_true codes a VCO period
 # ---------------------------------------------------------------------------------------------
 
+# why cases written for the trim's schedule of before miss (the listed misses below)
+CAL_PAUSE = ("the calibrations in TRACK (rtl/rudi_seq.sv: at its 512th and 2048th cycle in lock) "
+             "pause the trim, whose schedule now counts updating edges (rtl/rudi_lms.sv)")
+
+
 def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, ctrl=None,
             offset=0.0):
     """The reference sits at the mean of the corrected fb edges; early = 1 when edge j's
@@ -258,9 +263,17 @@ def lms_run(g_true, g0, cycles=4000, frac=96, nint=14, k=6, noise=0.0, seed=1, c
     return rec, trace
 
 
-@pytest.mark.parametrize("g_true,g0", [(150.0, 135.0), (150.0, 165.0), (200.0, 180.0)])
+@pytest.mark.parametrize("g_true,g0", [(150.0, 135.0), (150.0, 165.0), pytest.param(
+    200.0, 180.0, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss (signoff/pending logic_changed_cases): trim_done after the case's 4000 "
+        "cycles: %s" % CAL_PAUSE)))])
 def test_lms_converges(vvp, tmp_path, g_true, g0):
-    rec, trace = lms_run(g_true, g0)
+    """As first written: 4000 cycles (test_lms_converges_past_the_calibrations runs 6000)."""
+    _converges(vvp, tmp_path, g_true, g0, 4000)
+
+
+def _converges(vvp, tmp_path, g_true, g0, cycles):
+    rec, trace = lms_run(g_true, g0, cycles=cycles)
     assert rec.ctrl.state == mc.TRACK and rec.ctrl.lock
     final = trace[-1]
     assert abs(final - g_true) <= 1.5, (g0, final)
@@ -270,6 +283,14 @@ def test_lms_converges(vvp, tmp_path, g_true, g0):
     assert moved and (moved[0] - g0) * (g_true - g0) > 0
     assert rec.ctrl.outputs()["trim_done"] == 1
     agree(vvp, rec.stim, tmp_path)
+
+
+@pytest.mark.parametrize("g_true,g0", [(150.0, 135.0), (150.0, 165.0), (200.0, 180.0)])
+def test_lms_converges_past_the_calibrations(vvp, tmp_path, g_true, g0):
+    """The trim converges to within 1.5 codes, moving the right way first, and sets trim_done,
+    in 6000 cycles: the calibrations in TRACK pause it (its schedule counts updating edges), so
+    the 4000 cycles of test_lms_converges no longer hold trim_done at a 10 % start."""
+    _converges(vvp, tmp_path, g_true, g0, 6000)
 
 
 def test_lms_sign_matters():
@@ -292,29 +313,48 @@ def test_lms_step_register():
     assert d10 > 0 and 3.0 < d8 / d10 < 5.0 and t8[-1] < 148.0, (d8, d10)
 
 
-def armed_steps(k=6, cycles=3600, g0=140.0, **kw):
+def armed_steps(k=6, cycles=3600, g0=140.0, updating=False, **kw):
     """lms_run's ideal loop, one entry a reference cycle from the first armed one: the step of
-    each cycle (codes), trim_done, the gear and coarse flag after it."""
+    each cycle (codes), trim_done, the gear and coarse flag after it. updating: the entries of
+    the edges where the LMS updates (lms_run, before trim_done) and of those from trim_done on
+    alone (the edges that the trim's schedule counts; a CAL from TRACK pauses it)."""
     class Rec(mc.RudiCtrl):
         def _fb_rise(self):
             armed, g = self.lms_arm_f, self.l_q
+            counts = self.trim_f or self.lms_run_f
             super()._fb_rise()
             self.log.append((armed, abs(self.l_q - g) / 32768.0, self.trim_f, self.gear,
-                             self.coarse))
+                             self.coarse, counts))
     c = Rec()
     c.log = []
     rec, trace = lms_run(150.0, g0, cycles=cycles, k=k, ctrl=c, **kw)
     first = [e[0] for e in c.log].index(1)
-    return c.log[first:], rec, trace
+    log = c.log[first:]
+    if updating:
+        log = [e for e in log if e[5]]
+    return [e[:5] for e in log], rec, trace
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the case counts armed fb edges; "
+    + CAL_PAUSE))
 def test_lms_gears_then_fine_and_done_timing():
     """The coarse part (2048 armed fb edges) starts at shift k - 3 and only ever shifts finer,
     one gear at a time, at most 512 edges a gear; then shift k; trim_done not before 3072 edges,
     where the gain is loaded with the window's mean (one step, not bounded by 2^(1-k)); after
-    it the gain word is held."""
-    k = 6
-    log, _, _ = armed_steps(k=k, cycles=4400, g0=120.0)
+    it the gain word is held. As first written, in armed edges
+    (test_lms_gears_then_fine_and_done_timing_in_updating_edges counts updating ones)."""
+    _gears_then_fine(armed_steps(k=6, cycles=4400, g0=120.0)[0], 6)
+
+
+def test_lms_gears_then_fine_and_done_timing_in_updating_edges():
+    """The same schedule counted in the edges where the LMS updates (rtl/rudi_lms.sv: a CAL from
+    TRACK pauses it): 2048 of them in gears from shift k - 3, then shift k, trim_done not before
+    3072, the gain held after it."""
+    _gears_then_fine(armed_steps(k=6, cycles=6000, g0=120.0, updating=True)[0], 6)
+
+
+def _gears_then_fine(log, k):
     gears = [e[3] for e in log[:2048]]
     assert gears[0] == 0 and all(0 <= b - a <= 1 for a, b in zip(gears, gears[1:]))
     assert all(gears[i] >= min(i // 512, mc.GEARS) for i in range(2048)), gears[::256]
@@ -346,7 +386,7 @@ def test_lms_holds_after_done_at_every_fraction():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (signoff/pending logic_changed_cases, trim_margin): the logic now holds the gain "
+    "listed miss (signoff/pending logic_changed_cases; docs/notes/trim-margin.md): the logic now holds the gain "
     "word after trim_done at every fraction (the dither stops there), so no update comes after it: "
     "max(after) is 0.0 (model/ctrl.py mirror, 14 + 97/256, k = 6, from 140 codes)"))
 def test_lms_tracks_after_done_where_the_fraction_uses_many_codes():
@@ -378,10 +418,17 @@ def test_lms_done_loads_the_window_mean():
     assert c.hist[c.at] == sum(window) // 1024
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): no trim_done within the case's 3600 "
+    "cycles: " + CAL_PAUSE))
 def test_lms_dither_only_while_trimming():
     """While the LMS trims the code is floor(r G + u), u the dither, uniform over 0 to 2 codes:
     code - r G lies in (-1, 2) and has the mean 1/2 when r G is spread over its fraction; after
     trim_done, and with the LMS off, the code is round(r G) (the dither stops at trim_done)."""
+    _dither_only_while_trimming(3600)
+
+
+def _dither_only_while_trimming(cycles):
     class Rec(mc.RudiCtrl):
         def _fb_rise(self):
             gw = self.l_q >> 8
@@ -392,7 +439,7 @@ def test_lms_dither_only_while_trimming():
             self.log.append((state, self.code - exact, self.code - cont))
     c = Rec()
     c.log = []
-    lms_run(150.0, 140.0, cycles=3600, k=6, ctrl=c)
+    lms_run(150.0, 140.0, cycles=cycles, k=6, ctrl=c)
     trimming = [x for (a, t), _, x in c.log if a and not t]
     other = [d for (a, t), d, _ in c.log if not (a and not t)]
     done = [d for (a, t), d, _ in c.log if a and t]
@@ -401,6 +448,12 @@ def test_lms_dither_only_while_trimming():
     assert max(trimming) > 1.8 and min(trimming) < -0.8
     assert other and set(other) == {0}
     assert done and set(done) == {0}
+
+
+def test_lms_dither_only_while_trimming_past_the_calibrations():
+    """test_lms_dither_only_while_trimming's criteria over 6000 cycles, so that trim_done comes
+    after the calibrations in TRACK have paused the trim."""
+    _dither_only_while_trimming(6000)
 
 
 def test_lms_dither_is_white():

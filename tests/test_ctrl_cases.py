@@ -139,3 +139,67 @@ def test_bad_write_reads_missing_or_garbled(params):
     for v in idle.values():
         v[cc.mc.STATUS] &= ~(1 << 9)
     assert cc.bad_write_reads(case, idle) != []
+
+
+def test_cold_start_judge_names_what_it_missed(params):
+    """A cold start cut to 1500 cycles (6 us) on the mirror: locked, but no trim_done yet. The
+    judge's text ends with the criteria missed, trim_done alone (the GAIN word written is the
+    DTC's own, so the gain is within 0.5 %), as the logic bench's judge_listed reads them."""
+    import dataclasses
+    case = [c for c in cc.build_cases(params) if c.name == "cold_start_3p6"][0]
+    case = dataclasses.replace(case, cycles=1500)
+    rec, extra = cc.run_mirror(case, params)
+    ok, text = cc.judge(case, rec, params, extra)
+    assert not ok and text.endswith("missed: trim_done"), text
+    # the first calibration, at the 512th cycle in TRACK, has begun by the run's end
+    assert 0 < extra["cal_longest_cycles"] <= cc.CAL_BOUND_CYCLES
+
+
+# ---- the calibration's guards and the loss count, as bench cases (each also held by the RTL's
+# comparison with the mirror at every edge) ----
+
+def _mirror_case(params, name):
+    case = [c for c in cc.build_cases(params) if c.name == name][0]
+    rec, extra = cc.run_mirror(case, params)
+    return case, rec, extra
+
+
+def test_cal_lock_loss_holds_bal_while_lock_is_0(params):
+    import copy
+    case, rec, extra = _mirror_case(params, "cal_lock_loss")
+    ok, text = cc.judge(case, rec, params, extra)
+    assert ok and text.endswith("missed: none"), text
+    off = [x for x in rec.snap if x["k"] >= 3800 and not x["lock"]]
+    assert len(off) >= 3                             # lock was 0 for some 250 cycles in CAL
+    # bal moved while lock was 0: the judge names it
+    bad = copy.deepcopy(rec)
+    moved = [x for x in bad.snap if x["k"] >= 3800 and not x["lock"]]
+    moved[-1]["bal"] += 1
+    ok, text = cc.judge(case, bad, params, extra)
+    assert not ok and "missed: bal_held" in text, text
+
+
+def test_cal_end_restart_reads_the_clear(params):
+    case, rec, extra = _mirror_case(params, "cal_end_restart")
+    ok, text = cc.judge(case, rec, params, extra)
+    assert ok, text
+    assert (extra["reads"][6598][cc.mc.STATUS] >> 14) & 1 == 1
+    assert (extra["reads"][6602][cc.mc.STATUS] >> 14) & 1 == 0
+    kept = dict(extra, reads=dict(extra["reads"]))
+    kept["reads"][6602] = list(extra["reads"][6598])            # cal_end still set after it
+    ok, text = cc.judge(case, rec, params, kept)
+    assert not ok and "missed: cal_end_cleared" in text, text
+    ok, text = cc.judge(case, rec, params, dict(extra, reads={}))   # no reads: a miss
+    assert not ok and "cal_end_set, cal_end_cleared" in text, text
+
+
+def test_lone_bad_windows_leave_lock_up_with_a_loss_count_of_two(params):
+    import copy
+    case, rec, extra = _mirror_case(params, "lock_lone_bad_windows")
+    ok, text = cc.judge(case, rec, params, extra)
+    assert ok, text
+    lost = copy.deepcopy(rec)
+    lost.first["lol"] = 2610
+    lost.rises["lock"].append(2700)
+    ok, text = cc.judge(case, lost, params, extra)
+    assert not ok and "missed: lol, held" in text, text

@@ -146,10 +146,9 @@ def test_wait_exit_write(vvp, tmp_path, word):
 # trim_done after a loss of lock without an update
 # ---------------------------------------------------------------------------------------------
 
-def test_no_trim_done_without_updates(vvp, tmp_path):
-    """Locked with the LMS armed (frac 97/256), then fb at twice the reference from the LMS's
-    1500th armed edge for 2600 reference cycles: lock falls at the first window, no update runs,
-    and the coarse part's end and four fine windows pass with act = 0: trim_done stays 0."""
+def _armed_at_1500(limit):
+    """Locked with the LMS armed (frac 97/256, early random), run to the LMS's 1500th counted
+    edge within `limit` reference cycles: (the Recorder, its random stream)."""
     rng = random.Random(5)
     rec = cs.Recorder()
     for a, d in ((mc.RATE, mc.rate_word(14, 97)), (mc.GAIN, mc.gain_word(150.0)),
@@ -161,7 +160,19 @@ def test_no_trim_done_without_updates(vvp, tmp_path):
     while not (rec.ctrl.lms_arm_f and rec.ctrl.lms_cnt >= 1500):
         cycle(rec, rng.random() < 0.5)
         k += 1
-        assert k < 4000, "the LMS was not armed"
+        assert k < limit, "the LMS was not armed"
+    return rec, rng
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending logic_changed_cases): the trim's schedule now counts updating "
+    "edges alone (rtl/rudi_lms.sv), so with no update the coarse part does not end (coarse stays "
+    "1); test_no_trim_done_and_no_schedule_without_updates holds the new behaviour"))
+def test_no_trim_done_without_updates(vvp, tmp_path):
+    """Locked with the LMS armed (frac 97/256), then fb at twice the reference from the LMS's
+    1500th armed edge for 2600 reference cycles: lock falls at the first window, no update runs,
+    and the coarse part's end and four fine windows pass with act = 0: trim_done stays 0."""
+    rec, rng = _armed_at_1500(4000)
     n0 = len(rec.stim)
     for _ in range(2600):
         cycle(rec, rng.random() < 0.5, fb_edges=2)
@@ -171,6 +182,30 @@ def test_no_trim_done_without_updates(vvp, tmp_path):
     outs = rtl[len(rtl) - (len(rec.stim) - n0):]
     lock_after = [r[K["lock"]] for r in outs]
     assert lock_after[-1] == 0 and sum(lock_after) < 200
+    done = [r[K["trim_f"]] for r in outs]
+    assert max(done) == 0, "trim_done rose %d edges after the loss, with no update" % (
+        done.index(1))
+
+
+def test_no_trim_done_and_no_schedule_without_updates(vvp, tmp_path):
+    """Locked with the LMS armed (frac 97/256), then fb at twice the reference from the LMS's
+    1500th updating edge for 2600 reference cycles: lock falls at the first window, no update
+    runs, and the trim's schedule stands still (coarse 1, the edge count as it was), so no
+    window passes and trim_done stays 0 (the RTL's outputs, replayed)."""
+    rec, rng = _armed_at_1500(6000)
+    n0 = len(rec.stim)
+    for _ in range(300):                 # lock falls within its first window (W = 64)
+        cycle(rec, rng.random() < 0.5, fb_edges=2)
+    cnt0 = rec.ctrl.lms_cnt
+    for _ in range(2300):
+        cycle(rec, rng.random() < 0.5, fb_edges=2)
+    assert rec.ctrl.coarse == 1 and not rec.ctrl.lock
+    assert rec.ctrl.lms_cnt == cnt0 and cnt0 < 2047, (cnt0, rec.ctrl.lms_cnt)
+    rtl = replay(vvp, rec.stim, tmp_path)
+    outs = rtl[len(rtl) - (len(rec.stim) - n0):]
+    lock_after = [r[K["lock"]] for r in outs]
+    # lock falls at the end of the first window of W = 64 cycles (6 output lines a cycle)
+    assert lock_after[-1] == 0 and sum(lock_after) <= 64 * 6 + 12, sum(lock_after)
     done = [r[K["trim_f"]] for r in outs]
     assert max(done) == 0, "trim_done rose %d edges after the loss, with no update" % (
         done.index(1))

@@ -28,7 +28,8 @@ def generate(base, two=True, flow=True, out=None):
     argv = ["--one", str(base / "w1"), "c0ffee1", "2026-12-19",
             "--limits", str(base / "limits.toml"), "--config", str(base / "config.toml"),
             "--circuits", str(base / "circuits"), "--registers", str(base / "registers.md"),
-            "--sequence", str(base / "sequence.md"), "-o", str(out)]
+            "--sequence", str(base / "sequence.md"), "--pending", str(base / "pending"),
+            "-o", str(out)]
     if two:
         argv += ["--two", str(base / "w2"), "c0ffee2", "2026-12-20"]
     if flow:
@@ -325,3 +326,31 @@ def test_sequence_without_cold_start_table_fails(case, capsys):
     edit(case / "sequence.md", "| bias on | WAIT | 194 |", "")
     edit(case / "sequence.md", "| step | state | length |\n|---|---|---|", "")
     expect_failure(case, capsys, "no table in its cold start section")
+
+
+def test_open_items_listed_with_their_status(case):
+    rc, text = generate(case)
+    assert rc == 0
+    part = text.split("## Open items", 1)[1].split("## 2. Ports", 1)[0]
+    assert "- rudi:spec:lock_phase: missed at ss_hot alone\n" in part
+    assert "- wire_two: not done\n" in part
+    assert "Mismatch: no row has samples" in text
+
+
+@pytest.mark.parametrize("lines", [
+    "",                                                 # empty
+    "wire_two not done: one space only\n",              # key and text not apart
+    "wire_two  no colon in the text\n",                 # no status clause
+    "  not done: no key\n",
+])
+def test_garbled_pending_fails(case, capsys, lines):
+    (case / "pending").write_text(lines)
+    rc, text = generate(case)
+    assert rc == 1 and text is None
+    assert "pending" in capsys.readouterr().err
+
+
+def test_missing_pending_fails(case, capsys):
+    (case / "pending").unlink()
+    rc, text = generate(case)
+    assert rc == 1 and text is None

@@ -13,7 +13,8 @@ from benches import logic
 from model import ctrl as mc
 from tests.cocotb import cases as cc
 
-SWEEPING = {"cold_start_3p0", "cold_start_3p6", "cold_start_4p0", "rate_change",
+SWEEPING = {"cold_start_3p0", "cold_start_3p6", "cold_start_4p0", "cold_start_3p001",
+            "cold_start_3p501", "rate_change",
             "lms_gain_10pct_low", "lms_gain_10pct_high"}
 
 
@@ -38,7 +39,10 @@ def test_the_start_sensitive_cases_sweep(cases):
         assert not [c for c in cases if c.name == name][0].sweeps()
 
 
-def test_the_run_count(cases):
+@pytest.mark.xfail(strict=True, reason="listed miss: the case as written before the cold starts "
+                   "near an integer (cold_start_3p001, cold_start_3p501) joined the bench's first "
+                   "cases; its first 13 now hold eight sweeping cases, 101 runs")
+def test_the_run_count_as_written_before(cases):
     runs = cc.expand_runs(cases, "tt")
     assert cc.OFFSETS == (0, 1, 2, 3) and cc.SEEDS == (1, 2, 3)
     want = sum(12 if c.sweeps() else 1 for c in cases)
@@ -47,6 +51,18 @@ def test_the_run_count(cases):
     # the 13 cases of the bench's first set: 6 x 4 x 3 + 7
     first = [c for c in cases if c.name in SWEEPING or not c.sweeps()][:13]
     assert len(cc.expand_runs(first, "tt")) == 6 * 12 + 7
+
+
+def test_the_run_count(cases):
+    runs = cc.expand_runs(cases, "tt")
+    assert cc.OFFSETS == (0, 1, 2, 3) and cc.SEEDS == (1, 2, 3)
+    want = sum(12 if c.sweeps() else 1 for c in cases)
+    assert len(runs) == want
+    assert len({r.key for r in runs}) == len(runs)
+    # the bench's first 15 cases (five cold starts, the rate change, integer mode, the two LMS
+    # cases, lol, the refused writes, the four out-of-range references): 8 x 4 x 3 + 7
+    first = [c for c in cases if c.name in SWEEPING or not c.sweeps()][:15]
+    assert len(cc.expand_runs(first, "tt")) == 8 * 12 + 7
 
 
 def test_expand_runs_on_two_cases():
@@ -137,9 +153,26 @@ def test_default_workers_refuses_nothing():
 
 # ---- the results ----
 
-def result(key, passed=True, diff=None, summary=None, text="t"):
-    return {"key": key, "passed": passed, "text": text, "diff": diff, "cpu_s": 1.0,
-            "summary": {"band": 3} if summary is None else summary}
+def as_judged(text):
+    """A run's text with the field that the cases' judges end it with (cases.missed_field),
+    the criteria named as the judge would name them from the figures the text gives: lock
+    (never or later than 20 us), trim_done (none), gain (beyond 0.5 %)."""
+    if text is None or "missed:" in text or "could not run" in text:
+        return text
+    checks = []
+    o = logic.run_others(text)
+    if "lock_us" in o:
+        checks.append(("lock", o["lock_us"] is not None and o["lock_us"] <= 20.0))
+    checks.append(("trim_done", logic.run_done(text) != "none"))
+    g = logic.run_figure(text)
+    checks.append(("gain", g is None or abs(g) <= 0.5))
+    return text + "; " + cc.missed_field(checks)
+
+
+def result(key, passed=True, diff=None, summary=None, text="t", raw=False):
+    """One result line; its text as a judge ends it (as_judged) unless raw."""
+    return {"key": key, "passed": passed, "text": text if raw else as_judged(text), "diff": diff,
+            "cpu_s": 1.0, "summary": {"band": 3} if summary is None else summary}
 
 
 def lines(*rs):
@@ -309,6 +342,80 @@ def test_judge_listed_against_its_figure(listed_pct, run_text, want):
     assert _listed_run(listed_pct, run_text)[:2] == want
 
 
+def test_read_listed_takes_a_miss_on_trim_done():
+    """`trim_done none, gain +0.329 %`: a run listed for no trim_done by its end; its gain may lie
+    within the limit. Without the prefix such a figure is refused (the run would pass)."""
+    got = logic.read_listed("a[tt,1,1]  trim_done none, gain +0.329 % at 20 us\n", KEYS)
+    assert got["a[tt,1,1]"].no_done and got["a[tt,1,1]"].gain_pct == 0.329
+    assert not logic.read_listed("a[tt,1,1]  gain +0.62 %\n", KEYS)["a[tt,1,1]"].no_done
+    for bad in ("a[tt,1,1]  gain +0.329 %\n", "a[tt,1,1]  trim_done none gain +0.33 %\n",
+                "a[tt,1,1]  trim_done none, gain 0.33 %\n", "a[tt,1,1]  trim_done none\n"):
+        with pytest.raises(logic.CannotRun):
+            logic.read_listed(bad, KEYS)
+
+
+def test_run_done():
+    assert logic.run_done("lock at 3.448 us, trim_done at none us, band 5, gain +0.329 %") == \
+        "none"
+    assert logic.run_done("lock at 3.192 us, trim_done at 17.04 us, band 1") == "17.04"
+    assert logic.run_done("band 1, gain -0.502 %, lol 0") is None
+    assert logic.run_done("trim_done at none us, trim_done at 3 us") is None
+    assert logic.run_done(None) is None
+
+
+_NO_DONE = "lock at 3.448 us, trim_done at none us, band 5, freq error 4.3 ppm, gain %s, lol 0"
+_DONE = "lock at 3.448 us, trim_done at 18.06 us, band 5, freq error 4.1 ppm, gain %s, lol 0"
+
+
+@pytest.mark.parametrize("listed,run_text,want", [
+    # listed with no trim_done: it misses so again, its gain no worse (either sign): listed
+    (("trim_done none, gain +0.329 %", 0.329, True), _NO_DONE % "+0.329 %", (False, True)),
+    (("trim_done none, gain +0.329 %", 0.329, True), _NO_DONE % "-0.120 %", (False, True)),
+    # its gain worse than listed, or trim_done came (it passed or missed on the gain): failure
+    (("trim_done none, gain +0.329 %", 0.329, True), _NO_DONE % "+0.400 %", (True, False)),
+    (("trim_done none, gain +0.329 %", 0.329, True), _DONE % "+0.700 %", (True, False)),
+    # listed on the gain: a run that also has no trim_done missed on something else too
+    (("gain -0.707 %", -0.707, False), _NO_DONE % "-0.700 %", (True, False)),
+    (("gain -0.707 %", -0.707, False), _DONE % "-0.700 %", (False, True)),
+])
+def test_judge_listed_on_trim_done(listed, run_text, want):
+    why, pct, no_done = listed
+    got = logic.judge_listed(result("a[tt,0,1]", passed=False, text=run_text),
+                             {"a[tt,0,1]": logic.Listed(why, pct, no_done)})
+    assert got[:2] == want, got
+
+
+def test_run_others():
+    o = logic.run_others(_DONE % "-0.707 %")
+    assert o == {"lock_us": 3.448, "ppm": 4.1, "lol": 0}
+    assert logic.run_others("lock at never us, freq error 950.0 ppm, gain +0.6 %, lol 1") == {
+        "lock_us": None, "ppm": 950.0, "lol": 1}
+    assert logic.run_others("first lock 4.1 us, relock 3.2 us after the write, band 8 -> 13, "
+                            "2.0 ppm, gain -0.52 %, lol 0") == {"ppm": 2.0, "lol": 0}
+    assert logic.run_others("12 ppm, 13 ppm") == {}          # twice: which one?
+    assert logic.run_others(None) == {}
+
+
+@pytest.mark.parametrize("run_text,want", [
+    # listed on its gain: missing another criterion too is a failure, each alone
+    ("lock at never us, trim_done at 18.06 us, band 5, freq error 4.1 ppm, gain -0.700 %, lol 0",
+     (True, False)),
+    ("lock at 21.5 us, trim_done at 18.06 us, band 5, freq error 4.1 ppm, gain -0.700 %, lol 0",
+     (True, False)),
+    ("lock at 3.448 us, trim_done at 18.06 us, band 5, freq error 950.0 ppm, gain -0.700 %, lol 0",
+     (True, False)),
+    ("lock at 3.448 us, trim_done at 18.06 us, band 5, freq error 4.1 ppm, gain -0.700 %, lol 1",
+     (True, False)),
+    # the others within their limits (lock at 19.9 us, 99.9 ppm): a listed miss
+    ("lock at 19.9 us, trim_done at 18.06 us, band 5, freq error 99.9 ppm, gain -0.700 %, lol 0",
+     (False, True)),
+])
+def test_judge_listed_compares_the_other_criteria(run_text, want):
+    got = logic.judge_listed(result("a[tt,0,1]", passed=False, text=run_text),
+                             {"a[tt,0,1]": logic.Listed("gain -0.707 %", -0.707)})
+    assert got[:2] == want, got
+
+
 def test_judge_listed_worse_says_both_figures():
     fail, lm, note = _listed_run(0.54, "gain +0.61 %")
     assert (fail, lm) == (True, False)
@@ -321,14 +428,15 @@ def test_a_listed_run_that_passes_fails():
 
 
 def test_the_committed_list_reads_with_its_figures():
-    """tests/cases/logic_listed_misses.txt: every line's figure read, each beyond 0.5 %."""
+    """tests/cases/logic_listed_misses.txt: every line's figure read, each beyond 0.5 % but for a
+    run listed for no trim_done."""
     keys = set()
     for line in logic.LISTED.read_text().splitlines():
         k = line.split("#", 1)[0].split()
         if k:
             keys.add(k[0])
     got = logic.read_listed(logic.LISTED.read_text(), keys)
-    assert got and all(abs(v.gain_pct) > cc.GAIN_PCT for v in got.values())
+    assert got and all(abs(v.gain_pct) > cc.GAIN_PCT or v.no_done for v in got.values())
 
 
 # ---- the output word, and the mirror beside another logic ----
@@ -479,8 +587,11 @@ def test_the_bench_runs_one_case(tmp_path):
 
 
 def test_the_bench_fails_when_a_result_is_lost(tmp_path):
-    """A simulator process whose results file loses its line: the bench cannot judge the run."""
-    p = run_bench(tmp_path, "--params", str(cc.params_files()[0][1]), "--workers", "2",
+    """A simulator process whose results file loses its line: the bench cannot judge the run.
+    Two processes where the machine lets this one use two cores, else one (the bench refuses more
+    processes than usable cores): the two runs' lines are in the files either way."""
+    workers = min(2, len(os.sched_getaffinity(0)))
+    p = run_bench(tmp_path, "--params", str(cc.params_files()[0][1]), "--workers", str(workers),
                   cases="open_loop,direct_start")
     assert p.returncode == 0, p.stdout + p.stderr
     files = sorted(bench_folder(tmp_path).glob("cocotb_results_*.jsonl"))
@@ -509,3 +620,113 @@ def test_the_bench_refuses_a_missing_parameter_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(logic.CannotRun):
         logic.main(["--params", str(tmp_path / "nokit.json")])
+
+
+# ---- CAL's stated bound, held on every run (cases.judge_run, MirrorLogic) ----
+
+class _Summ:
+    def summary(self):
+        return {}
+
+
+@pytest.mark.parametrize("cal, passed, words", [
+    (cc.CAL_BOUND_CYCLES, True, "longest stay in CAL 8192 cycles"),
+    (0, True, "longest stay in CAL 0 cycles"),
+    (cc.CAL_BOUND_CYCLES + 1, False, "past its bound of 8192"),
+    (None, False, "no record of the stays in CAL"),
+    ("512", False, "no record of the stays in CAL")])
+def test_judge_run_holds_every_run_to_the_cal_bound(monkeypatch, cal, passed, words):
+    assert cc.CAL_BOUND_CYCLES == 64 * 128
+    monkeypatch.setattr(cc, "judge", lambda case, rec, params, extra: (True, "ok"))
+    extra = {} if cal is None else {"cal_longest_cycles": cal}
+    run = cc.Run(cc.Case("a", 14, 96, 100, [], judge="lms"), "tt", 0, 1)
+    ok, text, _ = cc.judge_run(run, _Summ(), {}, extra)
+    assert ok is passed and words in text and text.startswith("ok")
+
+
+def test_judge_run_keeps_a_miss_of_the_case_within_the_bound(monkeypatch):
+    monkeypatch.setattr(cc, "judge", lambda case, rec, params, extra: (False, "gain +0.6 %"))
+    run = cc.Run(cc.Case("a", 14, 96, 100, [], judge="lms"), "tt", 0, 1)
+    ok, text, _ = cc.judge_run(run, _Summ(), {}, {"cal_longest_cycles": 300})
+    assert not ok and text.startswith("gain +0.6 %")
+
+
+def test_mirror_logic_counts_the_longest_stay_in_cal(monkeypatch):
+    """Reference edges that leave the mirror in CAL, counted in a row; fb edges do not count."""
+    states = iter([cc.mc.TRACK, cc.mc.CAL, cc.mc.CAL, cc.mc.TRACK, cc.mc.CAL, cc.mc.CAL,
+                   cc.mc.CAL, cc.mc.TRACK, cc.mc.CAL])
+
+    class Stub:
+        state = cc.mc.IDLE
+
+        def write(self, *a):
+            pass
+
+        def clock(self, kind, early):
+            if kind == "ref":
+                self.state = next(states)
+    monkeypatch.setattr(cc, "mirror_word", lambda c: 0)
+    m = cc.MirrorLogic()
+    m.ctrl = Stub()
+    for k in range(9):
+        m.answer(("edge", "ref", 0, None))
+        m.answer(("edge", "fb", 0, None))
+    assert m.cal_longest == 3 and m.cal_run == 1
+
+
+def test_a_case_may_run_the_plant_without_noise(params):
+    quiet = [c for c in cc.build_cases(params) if c.name == "cal_near_int_4p0_quiet"][0]
+    loud = [c for c in cc.build_cases(params) if c.name == "cal_near_int_4p0_noise"][0]
+    assert not cc.make_plant(quiet, params)[0].noise          # the Plant's noise sources: none
+    assert cc.make_plant(loud, params)[0].noise
+    assert (quiet.nint, quiet.frac, loud.nint, loud.frac) == (15, 255, 15, 255)
+    assert quiet.args["early_minus_lock_ps"] == -4.0
+    at63, at0 = cc.balance_reach(params, -4.0)
+    assert at63 < -1.0 < 1.0 < at0                    # bal can centre it: the judge wants that
+
+
+# ---- judge_listed holds a listed run to every criterion but the one it is listed on ----
+
+def test_missed_field_names_the_criteria_in_order():
+    assert cc.missed_field([("lock", True), ("gain", False)]) == "missed: gain"
+    assert cc.missed_field([("lock", False), ("ppm", True), ("gain", False)]) == \
+        "missed: lock, gain"
+    assert cc.missed_field([("lock", True)]) == "missed: none"
+    assert logic.run_missed("gain +0.6 %; missed: lock, gain; longest stay in CAL 3 cycles") == \
+        {"lock", "gain"}
+    assert logic.run_missed("gain +0.1 %; missed: none") == set()
+    assert logic.run_missed("gain +0.6 %") is None
+    assert logic.run_missed("missed: gain; missed: gain") is None
+
+
+_LISTED_ON_GAIN = {"a[tt,0,1]": logic.Listed("gain +0.700 %", 0.700)}
+_LISTED_ON_DONE = {"a[tt,0,1]": logic.Listed("trim_done none, gain +0.329 %", 0.329, True)}
+_CAL = ("lock at 3.448 us, lol 0, bal 17, cal_end 0, state 7, early's mean over the last 512 "
+        "cycles 0.4961; expected centred; trim_done 1, gain +0.70 %%; missed: %s; longest stay "
+        "in CAL 1101 cycles")
+
+
+@pytest.mark.parametrize("listed,text,want", [
+    # listed on the gain: the gain alone may be missed
+    (_LISTED_ON_GAIN, _CAL % "gain", (False, True)),
+    (_LISTED_ON_GAIN, _CAL % "centred, gain", (True, False)),
+    (_LISTED_ON_GAIN, _CAL % "trim_done, gain", (True, False)),
+    (_LISTED_ON_GAIN, _CAL % "held, gain", (True, False)),
+    (_LISTED_ON_GAIN, _CAL % "gain, search_fail", (True, False)),
+    # listed on trim_done: trim_done and the gain may be missed, nothing else
+    (_LISTED_ON_DONE, _NO_DONE % "+0.329 %" + "; missed: trim_done", (False, True)),
+    (_LISTED_ON_DONE, _NO_DONE % "+0.329 %" + "; missed: ppm, trim_done", (True, False)),
+    # the field absent, or twice: the bench cannot tell what the run missed, a failure
+    (_LISTED_ON_GAIN, "lock at 3.2 us, trim_done at 18 us, gain +0.700 %, lol 0", (True, False)),
+    (_LISTED_ON_GAIN, _CAL % "gain" + "; missed: gain", (True, False)),
+    # past CAL's bound, or no record of it: a failure whatever else
+    (_LISTED_ON_GAIN, (_CAL % "gain").replace(
+        "longest stay in CAL 1101 cycles", "longest stay in CAL 9000 cycles, past its bound of "
+        "8192: a miss"), (True, False)),
+    (_LISTED_ON_GAIN, (_CAL % "gain").replace(
+        "longest stay in CAL 1101 cycles", "no record of the stays in CAL: a miss"),
+     (True, False)),
+])
+def test_judge_listed_holds_every_other_criterion(listed, text, want):
+    got = logic.judge_listed(result("a[tt,0,1]", passed=False, text=text, raw=True), listed)
+    assert got[:2] == want, got

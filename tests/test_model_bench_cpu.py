@@ -96,3 +96,20 @@ def test_mismatch_refuses_a_parameter_file(tmp_path):
                        capture_output=True, text=True, cwd=tmp_path, timeout=120)
     assert r.returncode == 2
     assert "--mismatch needs the block runs" in r.stderr
+
+
+def test_parameter_file_refused_under_signoff(tmp_path):
+    """--params (a study on a committed file) under signoff: refused before anything is read or
+    written; without SIGNOFF_DIR the same option is taken (the run is not made here)."""
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, str(root / "benches" / "model.py"),
+                        "--params", str(root / "model" / "params" / "tt.json")],
+                       capture_output=True, text=True, cwd=tmp_path, timeout=120, env=env)
+    assert r.returncode == 2
+    assert "--params is a study setting: refused under signoff" in r.stderr
+    assert list(tmp_path.iterdir()) == []

@@ -71,9 +71,39 @@ def test_installed_in_the_venv_not_the_checkout(venv):
     assert not list(ROOT.glob("*.egg-info")), "the install wrote into the checkout"
 
 
-def test_run_tt_3p6(venv, tmp_path):
-    out = tmp_path / "plots"
-    r = _run(venv, ["tt", "3.6", "--plots", str(out)])
+@pytest.fixture(scope="module")
+def run_3p6(venv, tmp_path_factory):
+    """The installed command at tt, 3.6 GHz, with its plots: (result, plots folder), run once
+    for the tests that read it."""
+    out = tmp_path_factory.mktemp("plots_3p6") / "plots"
+    return _run(venv, ["tt", "3.6", "--plots", str(out)]), out
+
+
+def _figures(text):
+    figs = {}
+    for ln in text.splitlines():
+        f = FIGURE.match(ln)
+        if f:
+            figs[f.group(1)] = (float(f.group(2)), f.group(3))
+    return figs
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check as written before the command's "
+                   "cold start took the worse of the GAIN word's start errors; rows.cold_start "
+                   "alone runs +5 %, and at tt 3.6 GHz -5 % is the slower")
+def test_run_tt_3p6_cold_start_as_written_before(run_3p6):
+    r, _ = run_3p6
+    assert r.returncode == 0, r.stdout + r.stderr
+    figs = _figures(r.stdout)
+    p = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+    nint, frac = rows.program(3.6e9, p["fref_hz"])
+    f1 = (nint + frac / 256) * p["fref_hz"]
+    us, tr, _ = rows.cold_start(p, f1)
+    assert figs["cold_start_us"][0] == pytest.approx(us, abs=1e-3)
+
+
+def test_run_tt_3p6(venv, run_3p6):
+    r, out = run_3p6
     assert r.returncode == 0, r.stdout + r.stderr
     text = r.stdout
     # the parameter file is the installed package's, named
@@ -105,8 +135,10 @@ def test_run_tt_3p6(venv, tmp_path):
     p = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
     nint, frac = rows.program(3.6e9, p["fref_hz"])
     f1 = (nint + frac / 256) * p["fref_hz"]
-    us, tr, _ = rows.cold_start(p, f1)
+    each = [rows.cold_start(p, f1, start_error=e) for e in rows.GAIN_START_ERRORS]
+    us, tr, _ = max(each, key=lambda x: x[0])
     assert figs["cold_start_us"][0] == pytest.approx(us, abs=1e-3)
+    assert "docs/sequence.md's cold start" in figs["cold_start_us"][1]
     j = noise.jitter_estimate(p, tr["band"][-1], f1, rows.icp_for(nint))
     assert figs["jitter_ps"][0] == pytest.approx(j["jitter_ps"], abs=1e-3)
     for name in ("cold_start.png", "rate_change.png", "phase_noise.png"):

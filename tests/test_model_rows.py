@@ -65,14 +65,118 @@ def test_settle_time_never_raises():
         rows.settle_time(tr, ft, 0.0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the case as written before the cold start "
+                   "took a GAIN start error; cold_start_rows now calls cold_start(p, f, "
+                   "start_error=e), which this stand-in does not take")
 @pytest.mark.parametrize("times", [(2.0, 7.0, 3.0), (7.0, 2.0, 3.0), (3.0, 2.0, 7.0)])
-def test_cold_start_worst_picked_in_every_order(monkeypatch, times):
+def test_cold_start_worst_picked_in_every_order_as_written_before(monkeypatch, times):
     targets = (3.0e9, 3.6e9, 4.0e9)
     fake = dict(zip(targets, times))
     monkeypatch.setattr(rows, "cold_start", lambda p, f: (fake[f], {"band": [5]}, None))
     r = rows.cold_start_rows({}, targets)
     assert r["cold_start_us"] == 7.0
     assert r["worst_target_hz"] == targets[times.index(7.0)]
+
+
+@pytest.mark.parametrize("times", [(2.0, 7.0, 3.0), (7.0, 2.0, 3.0), (3.0, 2.0, 7.0)])
+def test_cold_start_worst_picked_in_every_order(monkeypatch, times):
+    targets = (3.0e9, 3.6e9, 4.0e9)
+    fake = dict(zip(targets, times))
+    monkeypatch.setattr(rows, "cold_start",
+                        lambda p, f, start_error: (fake[f], {"band": [5]}, None))
+    r = rows.cold_start_rows({}, targets, start_errors=(0.05,))
+    assert r["cold_start_us"] == 7.0
+    assert r["worst_target_hz"] == targets[times.index(7.0)]
+
+
+@pytest.mark.parametrize("order", [(0.05, -0.05), (-0.05, 0.05)])
+def test_cold_start_worst_start_error_both_orders(monkeypatch, order):
+    fake = {(3.6e9, 0.05): 3.1, (3.6e9, -0.05): 4.2, (3.0e9, 0.05): 3.9, (3.0e9, -0.05): 2.0}
+    monkeypatch.setattr(rows, "cold_start",
+                        lambda p, f, start_error: (fake[(f, start_error)], {"band": [5]}, None))
+    r = rows.cold_start_rows({}, (3.0e9, 3.6e9), start_errors=order)
+    assert r["cold_start_us"] == 4.2 and r["worst_target_hz"] == 3.6e9
+    assert r["worst_start_error"] == -0.05 and len(r["each"]) == 4
+
+
+def test_cold_start_row_names_the_target_that_does_not_settle(monkeypatch):
+    def fake(p, f, start_error):
+        if f == 3.6e9 and start_error < 0:
+            raise rows.RowError("the loop did not settle")
+        return 3.0, {"band": [5]}, None
+    monkeypatch.setattr(rows, "cold_start", fake)
+    with pytest.raises(rows.RowError, match=r"3\.600000 GHz from a GAIN word -5 % off"):
+        rows.cold_start_rows({}, (3.0e9, 3.6e9))
+
+
+def test_grid_targets_hold_the_stated_points():
+    g = rows.grid_targets()
+    assert g == rows.grid_targets()                  # the same list on every call (fixed seed)
+    pts = [(n, f) for n, f, _ in g]
+    assert len(pts) == len(set(pts)) == 5 + 4 * 3 + 16
+    for n in (12, 13, 14, 15, 16):
+        assert (n, 0) in pts
+    for n in (12, 13, 14, 15):
+        for f in (1, 255, 128):
+            assert (n, f) in pts
+    assert (16, 1) not in pts and (16, 255) not in pts and (16, 128) not in pts
+    drawn = [(n, f) for n, f, why in g if why.startswith("drawn")]
+    assert len(drawn) == 16 and all(12 <= n <= 15 and 0 < f < 256 for n, f in drawn)
+    assert [(n, f) for n, f, _ in rows.grid_targets(seed=7)] != pts   # the seed draws them
+
+
+def test_cold_targets_are_the_fixed_points_then_the_grid():
+    t = rows.cold_targets(FREF)
+    assert tuple(t[:5]) == rows.COLD_TARGETS_HZ
+    progs = [rows.program(f, FREF) for f in t]
+    assert len(progs) == len(set(progs))             # 3.0 and 4.0 GHz are not taken twice
+    assert {(n, f) for n, f, _ in rows.grid_targets()} <= set(progs)
+    assert (15, 255) in progs and (12, 1) in progs
+
+
+def test_relock_pairs_come_from_the_far_end():
+    pairs = rows.relock_pairs(FREF)
+    assert tuple(pairs[:3]) == rows.RELOCK_PAIRS_HZ
+    for f1, f2 in pairs[3:]:
+        assert f1 == (4.0e9 if f2 < 3.5e9 else 3.0e9)
+        assert abs(f2 - f1) >= 0.5e9 - 1
+    assert (3.0e9, (15 + 255 / 256) * FREF) in pairs and (4.0e9, (12 + 1 / 256) * FREF) in pairs
+
+
+def test_expected_gain_and_the_cold_start_writes():
+    p = {"dtc": {"lsb_s": 2.5e-12}}
+    assert rows.expected_gain(p, 4.0e9) == pytest.approx(100.0)          # 250 ps / 2.5 ps
+    assert rows.expected_gain(p, 4.0e9, 0.05) == pytest.approx(105.0)
+    assert rows.expected_gain(p, 3.2e9, -0.05) == pytest.approx(118.75)
+    from model import ctrl as c
+    w = rows._start_writes(c, 14, 96, gain=125.0)
+    assert [a for _, a, _ in w] == [c.RATE, c.GAIN, c.CTRL] and [k for k, _, _ in w] == [0, 1, 2]
+    assert w[1][2] == c.gain_word(125.0) and w[0][2] == c.rate_word(14, 96)
+    assert [a for _, a, _ in rows._start_writes(c, 14, 96)] == [c.RATE, c.CTRL]
+
+
+@pytest.mark.parametrize("order", [(0.05, -0.05), (-0.05, 0.05)])
+def test_relock_worst_picked_both_orders(monkeypatch, order):
+    pairs = ((3.0e9, 4.0e9), (4.0e9, 3.1e9))
+    fake = {(4.0e9, 0.05): 3.3, (4.0e9, -0.05): 2.1, (3.1e9, 0.05): 2.9, (3.1e9, -0.05): 4.4}
+    monkeypatch.setattr(rows, "_cold_run", lambda p, n, f, e, seed: (
+        None, None, {"t": [0.0] * 2000}, (n + f / 256) * FREF))
+    monkeypatch.setattr(rows, "settle_time", lambda tr, f, t0: 1e-6)
+    monkeypatch.setattr(rows, "relock", lambda p, f1, f2, start_error, start: (
+        fake[(f2, start_error)], {"band_from": 9, "band_to": 5, "k_write": 0}, None))
+    r = rows.relock_rows({"fref_hz": FREF}, pairs, start_errors=order)
+    assert r["relock_us"] == 4.4 and r["worst_pair_hz"] == (4.0e9, 3.1e9)
+    assert r["worst_start_error"] == -0.05 and len(r["each"]) == 4
+
+
+def test_relock_without_a_band_change_raises(monkeypatch):
+    monkeypatch.setattr(rows, "_cold_run", lambda p, n, f, e, seed: (
+        None, None, {"t": [0.0] * 2000}, (n + f / 256) * FREF))
+    monkeypatch.setattr(rows, "settle_time", lambda tr, f, t0: 1e-6)
+    monkeypatch.setattr(rows, "relock", lambda p, f1, f2, start_error, start: (
+        3.0, {"band_from": 6, "band_to": 6, "k_write": 0}, None))
+    with pytest.raises(rows.RowError, match="did not change band"):
+        rows.relock_rows({"fref_hz": FREF}, ((3.0e9, 3.1e9),))
 
 
 @pytest.mark.parametrize("spurs,gains", [((-50.0, -40.0), (0.1, 0.3)),

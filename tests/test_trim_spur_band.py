@@ -7,7 +7,14 @@ test_gain_reference_of_a_trim_run) stood as listed misses (xfail(strict=True)) w
 and the offset trim ran on after trim_done (docs/notes/logic-lms-start-phase.md, section 'Near
 an integer'); with the dither stopped at trim_done, the word held there and the offset trim
 removed (docs/notes/logic-calibration.md) both pass as written, and their marks are gone. The
-cases below them repeat their other assertions, as before; no bound is changed."""
+cases below them repeat their other assertions, as before. The spur's bounds were -60 to -35 dBc,
+which a spur halved would pass, then 2.5 dB either side of the figure; they are now 1 dB either
+side of -36.651 dBc, the figure this file gives (model/rows.py trim_run(params, 12, 1, 0.05), its
+spur from model/spectrum.py largest_spur, printed by a throwaway script on commit 552eed5's
+model/ and this case file), so that a spur halved or doubled in amplitude (-6 / +6 dB) fails:
+with a throwaway pytest plugin that scaled the run's edge-time error (TIE) by 2 and by 0.5
+before largest_spur (which then read -30.631 and -42.672 dBc), this module's two spur cases
+failed on both and passed unscaled."""
 import json
 from pathlib import Path
 
@@ -37,7 +44,11 @@ def test_spur_of_a_one_step_fraction_is_its_fundamental(run_12_1):
     assert ge["trim_done"]
     fund = 250e6 / 256
     assert abs(sp["f_hz"] - fund) < sp["rbw_hz"]
-    assert -60.0 < sp["dbc"] < -35.0               # -45.9 dBc with this file
+    # -36.651 dBc with this file (model/rows.py trim_run, its spur from model/spectrum.py
+    # largest_spur; printed by a throwaway script on commit 552eed5; the calibration walks bal
+    # to an end here: the file's Plant has no trim, and its early threshold sits 5 ps off):
+    # within 1 dB of it, so that a spur halved or doubled in amplitude (6 dB) fails
+    assert -37.65 < sp["dbc"] < -35.65
     assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
 
 
@@ -68,7 +79,7 @@ def test_spur_band_of_a_one_step_fraction(run_12_1):
     fref / 256 (a band from 4 MHz would leave it out)."""
     sp, ge, _ = run_12_1[1]
     assert ge["trim_done"]
-    assert -60.0 < sp["dbc"] < -35.0               # -46.6 dBc at 2.197 MHz with this file
+    assert -37.65 < sp["dbc"] < -35.65             # -36.651 dBc with this file (above)
     assert sp["band_hz"][0] == rows.SPUR_F_MIN_HZ == 4e5
     assert sp["band_hz"][0] < 250e6 / 256 < sp["band_hz"][1]
 

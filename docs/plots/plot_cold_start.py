@@ -2,8 +2,10 @@
 """A cold start of the loop model: output frequency and VCO band against time.
 
 Input: a parameter file (model/params/CORNER.json from benches/model.py). The model (model/rows.py
-cold_start: the logic's Python mirror closed around model/loop.py, from reset and vctrl = 0 through
-the bias wait with hold, the band search and the acquisition, noise off) runs to the target; the
+cold_start: the logic's Python mirror closed around model/loop.py, from reset and vctrl = 0, with
+RATE, GAIN (one VCO period in the corner's LSB, 5 % high: rows.GAIN_START_ERRORS[0]) and CTRL
+written as docs/sequence.md's cold start, through the bias wait with hold, the band search and
+the acquisition, noise off) runs to the target; the
 frequency is the mean over each 50-cycle window (as rows.settle_time takes it), drawn also as
 its error in ppm against +-100 ppm, and the band is the logic's band output. The figure is
 from the model and says so, with the run that made the parameters.
@@ -37,9 +39,10 @@ def main(argv):
     ax[0].axhline(target / 1e9, color="k", lw=0.5, ls=":")
     ax[0].axvline(us, color="r", lw=0.6, ls="--")
     ax[0].set_ylabel("f_out (GHz)")
-    ax[0].set_title("cold start to %.5f GHz, corner %s: within 100 ppm at %.2f us\n"
-                    "loop model with the logic's Python mirror; params: %s" % (
-                        target / 1e9, p.get("corner", "?"), us, run), fontsize=8)
+    ax[0].set_title("cold start to %.5f GHz, corner %s, GAIN %+.0f %% off: within 100 ppm at "
+                    "%.2f us\nloop model with the logic's Python mirror; params: %s" % (
+                        target / 1e9, p.get("corner", "?"), rows.GAIN_START_ERRORS[0] * 100, us,
+                        run), fontsize=8)
     ax[0].grid(alpha=0.3)
     ax[1].plot(t * 1e6, np.clip((f / target - 1) * 1e6, -1000, 1000), lw=1)
     for y in (-100, 100):

@@ -168,6 +168,7 @@ async def all_runs(dut):
                                "edge %s of %d: the RTL and the mirror differ" % (
                                    d["ref_edge"], run.cost))
                 else:
+                    extra["cal_longest_cycles"] = lock.mirror.cal_longest
                     ok, text, summ = cc.judge_run(run, rec, params, extra)
                     res.update(passed=ok, text=text, summary=summ, diff=lock.first_diff)
             except Exception as e:             # a run that cannot run is a missed run

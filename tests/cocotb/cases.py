@@ -37,6 +37,9 @@ PARAM_NAMES = ("tt", "ss_hot", "ff_cold")     # the bench's parameter files, mod
 OFFSETS = (0, 1, 2, 3)    # write offsets (reference edges) of the runs of a case that sweeps them
 SEEDS = (1, 2, 3)         # the Plant's noise seeds of those runs (the others run seed 1)
 START_JUDGES = ("cold_start", "rate_change", "lms")   # criteria whose result hangs on the start
+CAL_BOUND_CYCLES = 64 * 128   # CAL's stated bound (docs/sequence.md, docs/registers.md): 64
+                              # windows of at most 128 reference cycles, one end of bal to the
+                              # other (32.8 us)
 
 
 def params_path():
@@ -194,7 +197,10 @@ def build_cases(params):
     fref = float(params["fref_hz"])
     go = mc.ctrl_word()
     cases = []
-    for nint, frac, label in ((12, 4, "3p0"), (14, 96, "3p6"), (15, 255, "4p0")):
+    # 3.0039, 3.5938 and 3.9990 GHz, and two more near an integer, where the residue's
+    # pattern wraps once in 256 cycles: 12 + 1/256 (3.00098 GHz) and 14 + 1/256 (3.50098 GHz)
+    for nint, frac, label in ((12, 4, "3p0"), (14, 96, "3p6"), (15, 255, "4p0"),
+                              (12, 1, "3p001"), (14, 1, "3p501")):
         f = (nint + frac / 256.0) * fref
         cases.append(Case(
             "cold_start_%s" % label, nint, frac, 5000,
@@ -321,16 +327,62 @@ def build_cases(params):
             args={"early_minus_lock_ps": x_ps},
             about="cold start at %.4f GHz with early's threshold %+.0f ps from the lock point: "
                   "lock from the count within 20 us and held, no lol; the balance calibration "
-                  "centres early (its mean within 1/4..3/4, then trim_done and the gain within "
+                  "centres early (it ends in range, then trim_done and the gain within "
                   "0.5 %%, early's mean within 1/8..7/8 in TRACK) where bal can move the lock "
                   "point that far, else ends with bal at the "
                   "end that moves it towards the threshold (cal_end)" % (f / 1e9, x_ps)))
+    # the calibration near an integer (the residue's pattern wraps once in 256 cycles, so the
+    # DTC's code moves slowly through CAL's windows), early's threshold 4 ps ahead of the lock
+    # point, so that bal must step and can centre it at every parameter file (balance_reach:
+    # 2 to 6 ps of reach towards it at bal 0), with the Plant's noise on and off (off: early
+    # decided by the deterministic loop)
+    for nint, frac, label in ((15, 255, "4p0"), (12, 1, "3p001")):
+        f = (nint + frac / 256.0) * fref
+        near = [(0, mc.RATE, mc.rate_word(nint, frac)),
+                (1, mc.GAIN, mc.gain_word(g_true(params, f))), (2, mc.CTRL, go)]
+        for noise in (True, False):
+            cases.append(Case(
+                "cal_near_int_%s_%s" % (label, "noise" if noise else "quiet"), nint, frac, 7000,
+                list(near), judge="calibration",
+                args={"early_minus_lock_ps": -4.0, "noise": noise},
+                about="cold start at %.5f GHz (%d + %d/256) with early's threshold -4 ps from "
+                      "the lock point (within bal's reach at every parameter file), the "
+                      "Plant's noise %s: "
+                      "the balance calibration centres early, then trim_done and the gain "
+                      "within 0.5 %%" % (f / 1e9, nint, frac, "on" if noise else "off")))
+    f = (14 + 100 / 256.0) * fref
     cases.append(Case(
         "early_stuck", 14, 100, 7500, list(cold), judge="early_stuck",
         args={"early_stuck": (3500, 0)},
         about="cold start at %.4f GHz, then early stuck at 0 from cycle 3500 (in lock): no loss "
               "of lock, the run limit takes the sequencer back to calibration, bal steps up to "
               "63 and cal_end is set, lock held" % (f / 1e9)))
+    # the calibration's guards: bal frozen while lock is 0 in CAL, and a fresh start's clear of
+    # a cal_end that is set (each also held by the RTL-against-mirror comparison at every edge)
+    cases.append(Case(
+        "cal_lock_loss", 14, 100, 4800, list(cold), jump=(3800, -3.0e-9), judge="cal_lock_loss",
+        args={"early_stuck": (3500, 0), "at": 3800},
+        about="cold start at %.4f GHz, early stuck at 0 from cycle 3500 (bal stepping in CAL), "
+              "then the reference 3 ns earlier at cycle 3800: lock falls inside the stay, bal "
+              "holds while lock is 0, lock returns and bal steps on" % (f / 1e9)))
+    cases.append(Case(
+        "cal_end_restart", 14, 100, 7000, list(cold) + [(6600, mc.CTRL, go)],
+        judge="cal_end_restart", args={"early_stuck": (3500, 0), "at": 6600},
+        reads=(6598, 6602),
+        about="cold start at %.4f GHz, early stuck at 0 from cycle 3500 until bal reaches 63 "
+              "and cal_end is set, then a fresh start (CTRL) at cycle 6600: STATUS[14] set in "
+              "the read two edges before it, clear in the read two edges after" % (f / 1e9)))
+    # LOCK's loss count 2: two lone bad windows in lock, each from a 2 ns reference jump and
+    # 600 cycles apart, good windows between them; a good window clears the count, so lock holds
+    f = (14 + 100 / 256.0) * fref
+    cases.append(Case(
+        "lock_lone_bad_windows", 14, 100, 4000,
+        [(0, mc.LOCK, mc.lock_word(4, 2, 0, 40)), (1, mc.RATE, mc.rate_word(14, 100)),
+         (2, mc.GAIN, mc.gain_word(g_true(params, f))), (3, mc.CTRL, go)],
+        judge="lone_bad_windows", args={"jumps": [(2000, -2.0e-9), (2600, -2.0e-9)], "at": 2000},
+        about="LOCK's loss count 2, then a cold start at %.4f GHz; in lock the reference 2 ns "
+              "earlier at cycles 2000 and 2600, one bad window each: lock held, no lol" % (
+                  f / 1e9)))
     return cases
 
 
@@ -340,6 +392,14 @@ def build_cases(params):
 
 def us(rec, k):
     return None if k is None else k * rec.tref * 1e6
+
+
+def missed_field(checks):
+    """The text field naming the criteria a run missed, from [(name, passed)] in the judge's
+    order: "missed: a, b", or "missed: none" (the logic bench's judge_listed reads it, so that a
+    listed run is held to every criterion but the one it is listed on)."""
+    names = [n for n, ok in checks if not ok]
+    return "missed: %s" % (", ".join(names) if names else "none")
 
 
 def judge(case, rec, params, extra):
@@ -355,12 +415,14 @@ class Judges:
         ppm = rec.freq_error_ppm()
         g = g_true(params, case.f_out(params))
         gerr = (s["rdata"] / 128.0 / g - 1.0) * 100.0
-        ok = (lk is not None and us(rec, lk) <= 20.0 and s["lock"] and not s["lol"] and
-              not s["search_fail"] and ppm <= FREQ_PPM and s["trim_done"] and
-              abs(gerr) <= GAIN_PCT)
+        checks = [("lock", lk is not None and us(rec, lk) <= 20.0), ("held", bool(s["lock"])),
+                  ("lol", not s["lol"]), ("search_fail", not s["search_fail"]),
+                  ("ppm", ppm <= FREQ_PPM), ("trim_done", bool(s["trim_done"])),
+                  ("gain", abs(gerr) <= GAIN_PCT)]
+        ok = all(c for _, c in checks)
         return ok, "lock at %s us, trim_done at %s us, band %d, freq error %.1f ppm, " \
-                   "gain %+.3f %%, lol %d" % (_f(us(rec, lk)), _f(us(rec, rec.first.get(
-                       "trim_done"))), s["band"], ppm, gerr, s["lol"])
+                   "gain %+.3f %%, lol %d; %s" % (_f(us(rec, lk)), _f(us(rec, rec.first.get(
+                       "trim_done"))), s["band"], ppm, gerr, s["lol"], missed_field(checks))
 
     @staticmethod
     def rate_change(case, rec, params, extra):
@@ -372,12 +434,15 @@ class Judges:
         t_re = us(rec, relock[0] - at) if relock else None
         ppm = rec.freq_error_ppm()
         gerr = (s["rdata"] / 128.0 / g_true(params, case.f_out(params)) - 1.0) * 100.0
-        ok = (rec.first.get("lock") is not None and rec.first["lock"] < at and
-              t_re is not None and t_re <= 5.0 and s["band"] != band0 and not s["lol"] and
-              s["lock"] and ppm <= FREQ_PPM and abs(gerr) <= GAIN_PCT)
+        checks = [("lock", rec.first.get("lock") is not None and rec.first["lock"] < at),
+                  ("relock", t_re is not None and t_re <= 5.0), ("band", s["band"] != band0),
+                  ("lol", not s["lol"]), ("held", bool(s["lock"])), ("ppm", ppm <= FREQ_PPM),
+                  ("gain", abs(gerr) <= GAIN_PCT)]
+        ok = all(c for _, c in checks)
         return ok, "first lock %s us, relock %s us after the write, band %s -> %d, %.1f ppm, " \
-                   "gain %+.3f %%, lol %d" % (_f(us(rec, rec.first.get("lock"))), _f(t_re),
-                                             band0, s["band"], ppm, gerr, s["lol"])
+                   "gain %+.3f %%, lol %d; %s" % (_f(us(rec, rec.first.get("lock"))), _f(t_re),
+                                                 band0, s["band"], ppm, gerr, s["lol"],
+                                                 missed_field(checks))
 
     @staticmethod
     def integer(case, rec, params, extra):
@@ -396,9 +461,12 @@ class Judges:
         g = case.args["g"]
         gain = s["rdata"] / 128.0
         err = (gain / g - 1.0) * 100.0
-        ok = abs(err) <= GAIN_PCT and s["trim_done"] and s["lock"]
-        return ok, "gain %.3f against %.3f: %+.3f %%, trim_done at %s us, lock %d" % (
-            gain, g, err, _f(us(rec, rec.first.get("trim_done"))), s["lock"])
+        checks = [("gain", abs(err) <= GAIN_PCT), ("trim_done", bool(s["trim_done"])),
+                  ("held", bool(s["lock"]))]
+        ok = all(c for _, c in checks)
+        return ok, "gain %.3f against %.3f: %+.3f %%, trim_done at %s us, lock %d; %s" % (
+            gain, g, err, _f(us(rec, rec.first.get("trim_done"))), s["lock"],
+            missed_field(checks))
 
     @staticmethod
     def lol(case, rec, params, extra):
@@ -494,6 +562,61 @@ class Judges:
                                      s["bal"], cal_end, None if st is None else st & 15)
 
     @staticmethod
+    def cal_lock_loss(case, rec, params, extra):
+        """A loss of lock inside a calibration's stay (early stuck at 0, the reference jumped
+        at cycle `at`): lol rises after the jump, bal is the same in every sample where lock is
+        0 after it, lock returns, and bal at the end is above its value at the jump (the stay
+        went on stepping once lock was back)."""
+        at = case.args["at"]
+        s = rec.last
+        lol_k = rec.first.get("lol")
+        after = [x for x in rec.snap if x["k"] >= at]
+        off = [x["bal"] for x in after if not x["lock"]]
+        at_jump = [x["bal"] for x in rec.snap if x["k"] <= at]
+        b_at = at_jump[-1] if at_jump else None
+        back = [k for k in rec.rises["lock"] if k > at]
+        checks = [("lol", lol_k is not None and lol_k >= at), ("lock_off", bool(off)),
+                  ("bal_held", len(set(off)) == 1), ("relock", bool(back)),
+                  ("held", bool(s["lock"])),
+                  ("bal_on", b_at is not None and s["bal"] > b_at)]
+        ok = all(c for _, c in checks)
+        return ok, "lol at %s us, bal %s at the jump, %s while lock was 0 (%d samples), lock " \
+                   "again at %s us, bal %d at the end; %s" % (
+                       _f(us(rec, lol_k)), b_at, sorted(set(off)), len(off),
+                       _f(us(rec, back[0])) if back else "never", s["bal"],
+                       missed_field(checks))
+
+    @staticmethod
+    def lone_bad_windows(case, rec, params, extra):
+        """With LOCK's loss count 2, lone bad windows in lock (the reference jumped at the
+        cycles of args "jumps", far enough apart for good windows between them): lock before
+        the first jump, never lost (no lol, lock rising once), held at the end."""
+        at = case.args["at"]
+        s = rec.last
+        lk = rec.first.get("lock")
+        checks = [("lock", lk is not None and lk < at), ("lol", rec.first.get("lol") is None),
+                  ("held", bool(s["lock"]) and len(rec.rises["lock"]) == 1)]
+        ok = all(c for _, c in checks)
+        return ok, "lock at %s us, lol ever %s, lock rises %d, lock %d at the end; %s" % (
+            _f(us(rec, lk)), rec.first.get("lol") is not None, len(rec.rises["lock"]),
+            s["lock"], missed_field(checks))
+
+    @staticmethod
+    def cal_end_restart(case, rec, params, extra):
+        """cal_end set by a stay that reached bal's end (early stuck at 0), then a fresh start
+        (a CTRL write at cycle `at`): STATUS[14] is 1 in the read of every address two edges
+        before the write and 0 in the read two edges after it."""
+        at = case.args["at"]
+        reads = extra.get("reads") or {}
+        before, after = reads.get(at - 2), reads.get(at + 2)
+        b14 = None if before is None else (before[mc.STATUS] >> 14) & 1
+        a14 = None if after is None else (after[mc.STATUS] >> 14) & 1
+        checks = [("cal_end_set", b14 == 1), ("cal_end_cleared", a14 == 0)]
+        ok = all(c for _, c in checks)
+        return ok, "STATUS[14] %s two edges before the restart at cycle %d, %s two edges after; " \
+                   "%s" % (b14, at, a14, missed_field(checks))
+
+    @staticmethod
     def cdc_writes(case, rec, params, extra):
         """Writes made while fb is stopped or slow: the fb side ends with every last word (n of
         the new ratio in every sample from 50 cycles after fb runs and the writes are done, the
@@ -525,7 +648,7 @@ class Judges:
 
 def with_trim(params):
     """PARAMS with the pump's balance trim at its design step (model/loop.py DESIGN_BAL_STEP)
-    where the file has no cp.bal_step: the calibration cases model a pump with the trim (the
+    where the file has no cp.bal_step: every case models a pump with the trim (the
     product's pump has it; parameter files written before bench model measured it have no
     cp.bal_step, and a file without the field moves nothing with bal)."""
     from model import loop
@@ -567,8 +690,9 @@ def _calib_judge(case, rec, params, extra):
     tail = [e for e in rec.early[-512:] if e is not None]
     mean = sum(tail) / len(tail) if tail else None
     lk = rec.first.get("lock")
-    held = (lk is not None and us(rec, lk) <= 20.0 and s["lock"] and not s["lol"] and
-            not s["search_fail"])
+    checks = [("lock", lk is not None and us(rec, lk) <= 20.0), ("held", bool(s["lock"])),
+              ("lol", not s["lol"]), ("search_fail", not s["search_fail"])]
+    held = all(c for _, c in checks)
     # reach: the threshold within the lock points that bal 0..63 give, by MARGIN_PS
     margin = 1.0
     if at63 < -margin and at0 > margin:
@@ -579,24 +703,26 @@ def _calib_judge(case, rec, params, extra):
         want = "end0"
     else:
         want = "either"
-    # centred: the calibration ended in range (a window's mean within 1/4..3/4) and early
-    # still takes both values in TRACK, its mean over the last 512 cycles within 1/8..7/8 (a
-    # calibration that stops at the first window in range leaves the mean near a bound)
+    # centred: the calibration ended in range (cal_end 0: at the first reversal of its windows'
+    # sign, or a tie) and early still takes both values in TRACK, its mean over the last 512
+    # cycles within 1/8..7/8
     centred = (cal_end == 0 and state == mc.TRACK and mean is not None and
                0.125 <= mean <= 0.875)
     ends = {"end63": cal_end == 1 and s["bal"] == 63, "end0": cal_end == 1 and s["bal"] == 0}
     gerr = (s["rdata"] / 128.0 / g_true(params, case.f_out(params)) - 1.0) * 100.0
     if want == "centred":
-        cal_ok = centred and s["trim_done"] and abs(gerr) <= GAIN_PCT
+        checks += [("centred", centred), ("trim_done", bool(s["trim_done"])),
+                   ("gain", abs(gerr) <= GAIN_PCT)]
     elif want == "either":
-        cal_ok = centred or ends["end63" if at63 > 0 else "end0"]
+        checks += [("centred_or_end", centred or ends["end63" if at63 > 0 else "end0"])]
     else:
-        cal_ok = ends[want] and state == mc.TRACK
+        checks += [("end", ends[want]), ("state", state == mc.TRACK)]
+    cal_ok = all(c for _, c in checks[4:])
     text = ("lock at %s us, lol %d, bal %d, cal_end %s, state %s, early's mean over the last "
             "512 cycles %s; threshold - lock point %+.1f ps at bal 63, %+.1f ps at bal 0: "
-            "expected %s; trim_done %d, gain %+.2f %%" % (
+            "expected %s; trim_done %d, gain %+.2f %%; %s" % (
                 _f(us(rec, lk)), s["lol"], s["bal"], cal_end, state, _f(mean), at63, at0,
-                want, s["trim_done"], gerr))
+                want, s["trim_done"], gerr, missed_field(checks)))
     return held and cal_ok, text
 
 
@@ -790,12 +916,13 @@ def make_plant(case, params, seed=1, offset=0):
     """The case's Plant (seeded) and reference period; offset: the run's write offset, by which
     a held fb's release moves too (it counts from the schedule's start)."""
     from model import loop
-    p = dict(params)
+    # every case runs the product's pump, which has the balance trim (with_trim)
+    p = dict(with_trim(params))
     if case.fref:
         p["fref_hz"] = case.fref
     if "early_minus_lock_ps" in case.args:          # early's threshold moved (balance_reach)
         import copy
-        p = copy.deepcopy(with_trim(p))
+        p = copy.deepcopy(p)
         # the untrimmed lock point plus X: balance_reach's threshold
         from model import rows
         pl = loop.Plant(params, noise=False)
@@ -805,7 +932,7 @@ def make_plant(case, params, seed=1, offset=0):
         a0 = rows.model_lock_advance(iu, idn, float(params["pfd"]["reset_pulse_s"]))
         p["early"] = dict(p["early"], threshold_s=a0 + case.args["early_minus_lock_ps"] * 1e-12)
     tref = 1.0 / float(p["fref_hz"])
-    plant = loop.Plant(p, seed=seed, noise=True)
+    plant = loop.Plant(p, seed=seed, noise=bool(case.args.get("noise", True)))
     if case.args.get("fb_held_s"):                   # the logic's fb stopped at the start
         plant = FbHeld(plant, case.args["fb_held_s"] + offset * tref)
     return plant, tref
@@ -825,7 +952,9 @@ def schedule(run, params):
     plant, tref = make_plant(case, params, run.seed, off)
     rec = Record(tref)
     writes = [(k + off, a, d) for k, a, d in case.writes]
-    jump = (case.jump[0] + off, case.jump[1]) if case.jump else None
+    jumps = {}                           # reference index -> seconds: case.jump, args "jumps"
+    for jk, dt in ([case.jump] if case.jump else []) + list(case.args.get("jumps", ())):
+        jumps[jk + off] = jumps.get(jk + off, 0.0) + dt
     mask = (1 << CONTROL_BITS) - 1
     stuck = case.args.get("early_stuck")
     stuck = (stuck[0] + off, int(stuck[1])) if stuck else None
@@ -841,8 +970,8 @@ def schedule(run, params):
         ev = plant.next_event()
         wr = None
         if ev.kind == "ref":
-            if jump and k == jump[0]:
-                shift_reference(plant, jump[1])
+            if k in jumps:
+                shift_reference(plant, jumps[k])
             if writes and writes[0][0] <= k:
                 _, a, d = writes.pop(0)
                 wr = (a, d)
@@ -885,6 +1014,8 @@ class MirrorLogic:
 
     def __init__(self):
         self.ctrl = mc.RudiCtrl()
+        self.cal_run = 0            # reference edges in a row that left the sequencer in CAL
+        self.cal_longest = 0        # the longest such run of the run so far
 
     def answer(self, req):
         c = self.ctrl
@@ -893,11 +1024,15 @@ class MirrorLogic:
             if wr is not None:
                 c.write(*wr)
             c.clock(kind, early)
+            if kind == "ref":
+                self.cal_run = self.cal_run + 1 if c.state == mc.CAL else 0
+                self.cal_longest = max(self.cal_longest, self.cal_run)
             return mirror_word(c)
         if req[0] == "read":
             return c.read(req[1])
         if req[0] == "reset":
             self.ctrl = mc.RudiCtrl()
+            self.cal_run = 0                # a reset ends any stay (cal_longest is the run's)
             return mirror_word(self.ctrl)
         raise ValueError("unknown request %r" % (req,))
 
@@ -913,8 +1048,12 @@ def drive(gen, answer):
 
 
 def run_mirror(case, params, seed=1, offset=0):
-    """The case on the mirror alone (its own closed loop around the Plant): (record, extra)."""
-    return drive(schedule(Run(case, "", offset, seed), params), MirrorLogic().answer)
+    """The case on the mirror alone (its own closed loop around the Plant): (record, extra),
+    extra["cal_longest_cycles"] the longest stay in CAL (MirrorLogic)."""
+    logic = MirrorLogic()
+    rec, extra = drive(schedule(Run(case, "", offset, seed), params), logic.answer)
+    extra["cal_longest_cycles"] = logic.cal_longest
+    return rec, extra
 
 
 class Lockstep:
@@ -945,9 +1084,20 @@ class Lockstep:
 
 def judge_run(run, rec, params, extra):
     """(passed, text, summary) of a finished run; a criterion that cannot be evaluated (too few
-    edges, ...) is a miss with its reason."""
+    edges, ...) is a miss with its reason. Every run is also held to CAL's stated bound
+    (CAL_BOUND_CYCLES): extra["cal_longest_cycles"], the longest stay in CAL, must be given
+    (the mirror's state, which the bench runs in lockstep with the RTL on every output) and at
+    most the bound, else the run is a miss; its text ends with the stay."""
     try:
         ok, text = judge(run.case, rec, params, extra)
     except (ValueError, RuntimeError, KeyError, TypeError) as e:
         ok, text = False, "could not judge: %s: %s" % (type(e).__name__, e)
+    cal = (extra or {}).get("cal_longest_cycles")
+    if not isinstance(cal, int):
+        ok, text = False, text + "; no record of the stays in CAL: a miss"
+    elif cal > CAL_BOUND_CYCLES:
+        ok, text = False, text + "; longest stay in CAL %d cycles, past its bound of %d: a " \
+                                 "miss" % (cal, CAL_BOUND_CYCLES)
+    else:
+        text += "; longest stay in CAL %d cycles" % cal
     return bool(ok), text, rec.summary()

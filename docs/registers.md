@@ -124,12 +124,14 @@ trim_done (STATUS[11], the port) is set at the end of the first 1024-edge window
 coarse part in which the updates' net (sum of d) is at most a quarter of their magnitude (sum
 of |d|, act) and act is at least 2^(20 - k) (in 2^-15 code: some 16 updates of a full-scale
 residue offset), and the gain register is then loaded with the mean of its 1024 values over
-that window; so at the earliest 3072 edges (12.3 us) after arming. It stays set until the LMS
-is disarmed or GAIN is written. Edges at which the LMS does not run (lock = 0) add nothing to
-the window; without the floor a window with no update at all (net = act = 0, a loss of lock
-that outlasts it) passed the test and trim_done rose on a trim that had not run. After a relock,
-trim_done comes at the earliest 1024 edges after arming. The LMS is armed in TRACK and in a CAL
-entered from TRACK (it keeps its trim and trim_done there), and updates in TRACK in lock only.
+that window; so at the earliest 3072 updating edges (12.3 us) after arming. It stays set until
+the LMS is disarmed or GAIN is written. The schedule (the coarse part, the windows) counts the
+edges at which the LMS updates alone: a loss of lock or a balance calibration (CAL, from TRACK)
+pauses it (before, it counted armed edges, and a calibration inside the coarse part cut the
+coarse trim short). The floor stays: without it a window with no update at all (net = act = 0)
+passed the test. After a relock, trim_done comes at the earliest 1024 updating edges after
+arming. The LMS is armed in TRACK and in CAL (every CAL is entered from TRACK; it keeps its trim
+and trim_done there), and updates in TRACK in lock only.
 Model figures: docs/notes/logic-lms-start-phase.md (start phases, seeds, fractions, corners,
 from before the changes above) and docs/notes/logic-calibration.md.
 
@@ -150,23 +152,32 @@ change: 34.2 / 45.1 / 27.4 ps x 0.47 % = 0.16 / 0.21 / 0.13 ps a code (tt / ss_h
 bench blocks' pulse, schematic), a reach of about +-4 to +-7 ps from the untrimmed lock point,
 against the drawn dies' early - lock of at most 3.20 / 3.80 / 2.92 ps before the calibration
 (bench mismatch, 8 seeds, schematic).
-The calibration (rtl/rudi_bal.sv, state CAL, docs/sequence.md) steps bal by one code a count
-window W (reset 64 reference cycles, 0.256 us): down when early was 1 in more than half the
-window's cycles (fb ahead of early's threshold: less up current), up when in fewer; it stops
-when early's window mean is within [1/4, 3/4] (early takes both values), or at 0 or 63 when the
-next step would leave the range (STATUS[14] cal_end: the lock point is beyond the trim's
-reach). From the mid code to an end: 32 windows, 8.2 us at W = 64. bal is reset to 32 by
-rst_n alone (a restart or a relock keeps the die's trim); it has no register field (it is not
-written by the host). cal_end is cleared by a CTRL write (a start) or a calibration that ends in
-range. The pump's sense of bal is the one above (more code, more up current); a pump that
+The calibration (rtl/rudi_bal.sv, state CAL, entered from TRACK at its 512th and 2048th cycle in
+lock and on a long run of early; docs/sequence.md) steps bal by one code a window of at most 128
+reference cycles, which ends as soon as its sign is decided: down when early was 1 in more than
+64 of them (fb ahead of early's threshold: less up current), up when 0 in more than 64; it stops
+at the first window whose sign reverses the last step's (the lock point has crossed the
+threshold), at a tie (64 of each), or at 0 or 63 when the next step would leave the range
+(STATUS[14] cal_end: the lock point is beyond the trim's reach). A stay takes at most 64 windows
+(bal moves one way), 8192 cycles (32.8 us); from the mid code to an end 33 windows (16.9 us);
+two windows (at most 256 cycles, 1.0 us) where the lock point is already on the threshold. The
+window does not depend on W (register WIN). bal is reset to 32 by rst_n alone (a restart or a
+relock keeps the die's trim); it has no register field (it is not written by the host). cal_end
+is cleared by a CTRL write (a start; on the edge that takes it, also where a window ends at the
+range's end there) or a calibration that ends in range. The pump's sense of bal is the one above (more code, more up current); a pump that
 trims the other way must invert the word.
 
 ## SEQ, WIN, LOCK
 
 - SEQ[7:0]: the wait with bias on and hold on before the search, in units of 4 cycles
-  (reset 48: 193 cycles, 0.77 us). Hold pulls vctrl to its preset level with a time constant of
-  about 0.19 us (the charge pump's header): 4 of them settle it to about 2 % of the step, a band
-  search's count resolution. SEQ[15:8]: the settle before each count of the search (reset 4).
+  (reset 48: 193 cycles, 0.77 us). The reset value was set for a hold time constant of about
+  0.19 us (the charge pump's header), 4 of which settle vctrl to about 2 % of the step, a band
+  search's count resolution. Bench blocks measures the hold's time constant at 0.575 / 0.940 /
+  0.332 us (tt / ss_hot / ff_cold; hold.tau_s of model/params, the clean-clone CI run of
+  e9f0912), so from a dead supply the reset wait is 0.8 of it at ss_hot and the search counts
+  while vctrl still moves: there the model's cold start ends 5 of its 36 targets in a band that
+  locks below the loop's 0.25 V (signoff/pending search_vctrl_range). A host can write a longer
+  wait before the start. SEQ[15:8]: the settle before each count of the search (reset 4).
 - WIN[7:0]: the count window W of the band search and of the lock detector, in reference cycles
   (reset 64: one count is 1/64 = 1.6 % of the frequency; the bands are about 5.5 % apart). 0 is
   refused, 1..7 clamped to 8. WIN[15:8]: the search tolerance: a result whose count is more than
@@ -179,10 +190,11 @@ trims the other way must invert the word.
   settling alone: early is not a condition (a die whose lock point sits 10 to 40 ps from early's
   threshold keeps early at one value and must lock). The `run limit`: in lock, early keeping
   one value for 8 x `run limit` cycles in a row (reset 40: 320 cycles; 0 turns it off) takes
-  the sequencer from TRACK back to CAL, the balance calibration (unless the last calibration
-  ended at an end of bal's range, cal_end); it raises no loss of lock (rtl/rudi_lock.sv). Keep
-  8 x `run limit` above W (a window that the calibration passed may hold a run of up to 3W/4). The reasons for these
-  values are in docs/sequence.md. Counts of 0 are clamped to 1.
+  the sequencer from TRACK back to CAL, the balance calibration, on the run's rise and from the
+  512th cycle in TRACK on (a run that outlasts a calibration ended at an end of bal's range,
+  cal_end, does not send it back again); it raises no loss of lock (rtl/rudi_lock.sv). Keep
+  8 x `run limit` above 128 cycles (a calibration's window that ties holds runs of up to 64).
+  The reasons for these values are in docs/sequence.md. Counts of 0 are clamped to 1.
 
 ## The search tolerance's bound and the end bands
 

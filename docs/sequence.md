@@ -33,8 +33,8 @@ the rising clk_ref edge that takes the CTRL write, with the reset values of SEQ,
 | bias on, vctrl parked | WAIT | bias_en 1, hold 1, cp_en 0, dtc_en 1 | 1 + 4 x SEQ[7:0] + 1 = 194 (0.78 us), and until the fb domain has acknowledged the words written (STATUS[13] = 0) |
 | binary band search | SEARCH | hold 1, cp_en 0, band = the trial | 5 x (settle + 1 + W) = 345 (1.38 us) |
 | acquisition | ACQ | hold 0, cp_en 1 | until lock: lock count x W = 256 (1.02 us) with the count settled (early is not a condition) |
-| pump balance | CAL | cp_en 1, lock 1, bal stepped | W = 64 cycles (0.26 us) a step of bal, until early's window mean is within [1/4, 3/4]: one window for a die whose lock point is on early's threshold, at most 32 windows (8.2 us) from bal = 32 to an end (cal_end) |
-| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 cycles (12.3 us) after TRACK; a run of early of 8 x LOCK[15:10] = 320 cycles in lock goes back to CAL |
+| locked, LMS trim | TRACK | cp_en 1, lock 1 | trim_done at the earliest 3072 updating cycles (12.3 us) after TRACK, plus the calibrations' time (below) |
+| pump balance, from TRACK | CAL | cp_en 1, lock 1, bal stepped, the LMS paused | at the 512th and the 2048th cycle in TRACK in lock, and on a run of early of 8 x LOCK[15:10] = 320 cycles from the 512th on: windows of at most 128 cycles (each ends once its sign is decided: 65 cycles of one value), one step of bal a window, ended at the first reversal of the sign; 2 windows (at most 256 cycles, 1.0 us) where early is already centred, at most 33 windows (16.9 us) from bal = 32 to an end (cal_end), 64 windows (32.8 us) from one end to the other |
 
 The band search tries bit 3, 2, 1, 0 of the band code (a higher code is a lower frequency),
 counting fb edges in W reference cycles at each trial band with vctrl held; a count above W
@@ -72,12 +72,15 @@ runs through the search (n alternates as the fraction asks, so one fb edge a ref
 the target of every count). The DTC is not left off until lock because the lock detector and
 the LMS read early, which the fraction's uncancelled error (up to a VCO period, 250 to 330 ps)
 would turn into the residue's pattern; the LMS starts in TRACK, once the lock detector has seen
-lock and the balance calibration has ended.
+lock, and pauses while a balance calibration runs (its schedule counts updating edges).
 
 The model figures below come from logic bench runs before the balance calibration (each names
-its commit) and were not rerun with it; the calibration adds one window (0.26 us) before TRACK
-for a die whose lock point is on early's threshold, so trim_done comes that much later. The
-figures of the present logic are in docs/notes/logic-calibration.md.
+its commit) and were not rerun with it; the calibrations in TRACK (two at least, 1.0 us each for
+a die whose lock point is on early's threshold) pause the trim, so trim_done comes about that much
+later: 18.0 to 19.4 us after the CTRL write in the cold starts at 15 + 255/256 of the logic bench,
+and in one of its 36 runs there none by 20 us (`signoff sim signoff/rudi.toml logic` on commit
+d136eb7; tests/cases/logic_listed_misses.txt, docs/notes/cal-first-window.md). The figures of the calibration as first built are in
+docs/notes/logic-calibration.md.
 
 Model figures of the present logic (`signoff sim signoff/rudi.toml logic` at commit 18e450b plus
 the listed misses, RTL and mirror alike; write offset 0, noise seed 1), cold starts at 3.004,
@@ -205,12 +208,26 @@ With the DTC off (en = 0) its output is the code-0 ramp with the code ignored (c
 fb comes the bypass delay after the retiming edge, about the code-0 delay (below).
 
 Schematic, transistors: the closed loop in integer mode from preset codes (bench `loop_int`,
-`make loop_int CORNER=...`, benches/loop.py --mode int: N = 14, 3.5 GHz; writes CTRL open with
-frac = 0, RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same
-start, cycles and figures as the fractional bench `loop`; no sign-off row; one run of
-`signoff sim signoff/rudi.toml loop_int --corner C` at each corner, with the benches of commit
-c014a5a, whose start was aimed at 60 ps (the bench's aim again now, 52 ps in between:
-START_ERROR_PS in benches/loop.py); not rerun since):
+`make loop_int`, benches/loop.py --mode int: N = 14, 3.5 GHz; writes CTRL open with frac = 0,
+RATE = 0x0E00, CTRL direct with frac = 0, so that dtc_en stays 0 from reset; the same start,
+cycles and figures as the fractional bench `loop`; no sign-off row). The three corners in one run,
+`make loop_int` (`signoff sim signoff/rudi.toml loop_int`) on the tree of commit 9788e90, beside
+one model bench run and, in its last 13 minutes, a clean-clone CI run:
+
+| corner | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges checked, late, wrong | CPU / wall min |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 59.03 ps | 3.773 | 28.797 | 8.57 | 335, 0, 0 | 44.04 / 47.24 |
+| ss_hot | 3 | 57.45 ps | 3.928 | 25.104 | 7.72 | 335, 0, 0 | 39.70 / 40.53 |
+| ff_cold | 11 | 60.24 ps | 7.445 | 42.259 | 6.98 | 335, 0, 0 | 45.82 / 45.89 |
+
+(CPU and wall: the bench's own bench_cpu_minutes and bench_minutes; pass 2 took 35.04, 31.45 and
+36.39 CPU-minutes; the bench's limit is 90 minutes.) In all three the blocks saw n = 14 and code 0
+from the pump's enable on and dtc_en = 0 from reset on (int_mode_word_off_ns and
+int_mode_dtc_en_on_ns 0), and every logic output changed within 14.72 ps of its clock edge.
+docs/plots/lock_int_tt.png is its tt run.
+
+The runs before, one `signoff sim signoff/rudi.toml loop_int --corner C` at each corner with the
+benches of commit c014a5a, whose start was aimed at 60 ps (START_ERROR_PS in benches/loop.py):
 
 | corner | band | initial error | phase_error_ps | freq_error_ppm | step_mismatch_pct | logic: edges replayed, late, wrong | CPU / wall min |
 |---|---|---|---|---|---|---|---|
@@ -355,8 +372,9 @@ may keep one value for as long as the loop runs, and a lock that waited for it t
 logic before: lock at the end of a window in which early changed, and a run of early in lock
 made the window bad) never came on such a die. Lock may now rise during the last part of the
 pull-in after a search (at 3.004 GHz with the tt parameter file early kept one value for 321
-cycles from the start of ACQ); the calibration that follows then steps bal while the phase is
-still arriving, and steps it back once early turns (one step is 0.2 ps at tt).
+cycles from the start of ACQ); so lock takes the sequencer to TRACK, and the first calibration
+waits for the 512th cycle there (docs/notes/cal-first-window.md: a calibration at lock walked bal
+4 codes the wrong way at 15 + 255/256 at ss_hot, and returned).
 
 - The count: in lock the fb edges come within picoseconds of the rising reference edge and the
   count is taken at the falling one, 2 ns away, so every window counts exactly W. A frequency
@@ -368,36 +386,57 @@ still arriving, and steps it back once early turns (one step is 0.2 ps at tt).
   example parameters, noise on, three seeds, 30 us each in lock) the longest run was 131 cycles
   with early's threshold at 0, and 270 cycles of 0s with it at 5 ps of fb ahead (the example
   file's figure). 320 cycles of one value in lock is the lock point off early's threshold (a
-  mismatch, a drift of the pump's balance or the sampler's offset): the sequencer goes from
-  TRACK back to CAL and steps bal again, the LMS paused (armed, its trim and trim_done kept);
-  no loss of lock is raised. After a calibration that ended at an end of bal's range (cal_end)
-  the run limit does nothing (a return would only find the end again) until a start clears it.
+  mismatch, a drift of the pump's balance or the sampler's offset): from the 512th cycle in
+  TRACK on, the sequencer goes back to CAL on the run's rise and steps bal again, the LMS paused
+  (armed, its trim and trim_done kept); no loss of lock is raised. A run that outlasts a
+  calibration ended at an end of bal's range (cal_end) does not send it back again; a new run,
+  after early has changed, does, cal_end or not (before, cal_end barred the return until a start
+  cleared it, and a lock point that drifted back within reach was never calibrated again).
 
 ## Pump balance calibration (CAL)
 
-After lock, before TRACK, the sequencer steps the pump's balance word bal[5:0] (reset 32, no
-trim) so that early's threshold sits at the loop's lock point, where the sign-LMS reads the
-fraction's pattern in early (rtl/rudi_bal.sv; docs/registers.md, Pump balance):
-- each window of W reference cycles (reset 64) in lock it counts the cycles with early = 1; at the
-  window's end early's mean within [1/4, 3/4] ends the calibration (TRACK, cal_end 0); a mean
-  above 1/2 (the sum of early - 1/2 positive: fb ahead of the threshold) steps bal down (less up
-  current, the lock point later), below 1/2 steps it up;
+In TRACK the sequencer steps the pump's balance word bal[5:0] (reset 32, no trim) so that early's
+threshold sits at the loop's lock point, where the sign-LMS reads the fraction's pattern in early
+(rtl/rudi_bal.sv, rtl/rudi_seq.sv; docs/registers.md, Pump balance). It does so from TRACK alone
+(lock takes ACQ to TRACK), at three kinds of moment:
+- the 512th cycle in TRACK in lock: the acquisition's tail has passed and the LMS's coarse gears
+  have brought the gain near the DTC's own (a calibration right after lock was judged through the
+  tail and the error of the GAIN word as written);
+- the 2048th cycle in TRACK in lock, where the LMS's coarse part ends (2048 updating edges): its
+  fine part then trims with early centred at a gain near its own;
+- the rise of a run of early of 8 x LOCK[15:10] cycles (reset 320) in lock, from the 512th cycle
+  on.
+A fresh start (CTRL) and a relock start the count again. In CAL:
+- each window counts early in lock, and ends as soon as its sign is decided: at the cycle where
+  more than half of 128 cycles have shown early = 1 (fb ahead of the threshold: bal down, less
+  up current, the lock point later) or early = 0 (bal up), or at 128 cycles with exactly half of
+  each (a tie, which ends the calibration);
+- bal steps one code a window, one way, and the calibration ends (TRACK, cal_end 0) at the first
+  window whose sign reverses the last step's: the lock point has crossed the threshold, and bal is
+  left within a step of it;
 - a step beyond 0 or 63 ends it instead, at that end, with cal_end (STATUS[14]) set: the lock
   point is beyond the trim's reach, and TRACK runs with early as it is;
-- step: one code, 0.5 % of the up current (the pump's figure), about the PFD's reset pulse x
-  0.5 % of the lock point: 0.20 / 0.27 / 0.16 ps at tt / ss_hot / ff_cold (the model parameter
-  files' reset pulse); range 0..63, -16 % to +15.5 % of the up current, which moves the lock
-  point by about -7.6 / +6.2 ps at tt (-10.2 / +8.3 at ss_hot, -6.0 / +4.9 at ff_cold);
-- time: one window, 0.26 us, for a die whose lock point is already on the threshold; at most 32
-  windows, 2048 cycles (8.2 us), from the mid code to an end; a return from TRACK starts from the
-  code bal holds;
-- while lock is 0 in CAL, bal is frozen and the window restarts; a RATE write in CAL is the
-  relock path, as in TRACK; bal is kept over a restart or a relock (reset by rst_n alone).
-The reach is short of the mismatch: the transistors' worst lock points (13 to 37 ps from early's
-threshold, bench mismatch at the three corners) lie beyond +-16 % of the up current at every
-corner, so on those dies the calibration ends at an end with cal_end and the lock holds; the
-LMS there reads early as it is (docs/notes/logic-calibration.md has the logic bench's cases at
-10, 25 and 40 ps).
+- step: one code, about 0.5 % of the up current (the pump's measured trim steps 0.39 % a code at
+  the bottom of its range to 0.60 % at the top), about the PFD's reset pulse x 0.5 % of the lock
+  point: 0.20 / 0.27 / 0.16 ps at tt / ss_hot / ff_cold (the model parameter files' reset pulse);
+  range 0..63, about -14 % to +16 % of the up current (the pump's measured trim);
+- time: two windows (at most 256 cycles, 1.0 us) for a die whose lock point is already on the
+  threshold; a stuck early steps bal every 65 cycles; at most 33 windows (16.9 us) from the mid
+  code to an end and 64 (32.8 us) from one end to the other (bal moves one way in a stay);
+- while lock is 0 in CAL, bal is frozen and the window and the direction restart; a RATE write in
+  CAL is the relock path, as in TRACK; bal is kept over a restart or a relock (reset by rst_n
+  alone); a CTRL write clears cal_end on the edge that takes it, also where a window ends at the
+  range's end there (before, the window's cal_end won and STATUS[14] stayed set after the start).
+Before (docs/notes/cal-first-window.md) the calibration ran at lock, before TRACK, in windows of W
+cycles, and ended on the first window whose early mean lay within [1/4, 3/4]: the dither, the
+noise and the error of a gain not yet trimmed give such a mean with the lock point 2 ps or more
+off the threshold, and with the mean just outside that band at two neighbouring codes it
+stepped bal between them and never ended.
+The reach holds the specification's mismatch on the matched core: bench mismatch's drawn dies put
+early's threshold at most 5.3 / 6.3 / 4.0 ps from the lock point (tt / ss_hot / ff_cold, row
+mm_early_lock_after_cal), within the trim's -14 % to +16 % of the up current. Beyond it (the
+logic bench's cases at 25 and 40 ps) the calibration ends at an end with cal_end and the lock
+holds; the LMS there reads early as it is.
 
 A phase jump of the reference smaller than about half a period recovers within such runs (the
 model: 124 to 163 cycles of one value after 0.5 to 2 ns) and is not seen: from the sign of the

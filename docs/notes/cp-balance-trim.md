@@ -71,11 +71,11 @@ at code 32):
 
 | corner (run) | code 0 | code 63 | mean step | 31 -> 32 | 32 -> 33 | up/dn at 32 |
 |---|---|---|---|---|---|---|
-| tt (99cfbb8, rshunt 1 Gohm) | -15.34 % | +14.76 % | 0.478 % | 0.517 % | 0.469 % | +0.118 % |
-| ss_hot (99cfbb8, rshunt 1 Gohm) | -14.77 % | +13.82 % | 0.454 % | 0.456 % | 0.450 % | +0.239 % |
-| ss_hot (30b768c, rshunt 3 Gohm) | -14.76 % | +13.81 % | 0.454 % | 0.453 % | 0.454 % | +0.221 % |
-| ff_cold (99cfbb8, rshunt 1 Gohm) | -15.25 % | +14.69 % | 0.475 % | 0.515 % | 0.466 % | +0.105 % |
-| ff_cold (30b768c, rshunt 3 Gohm) | -15.25 % | +14.72 % | 0.476 % | 0.489 % | 0.473 % | +0.067 % |
+| tt (a commit since rewritten (its hash is not in the history), rshunt 1 Gohm) | -15.34 % | +14.76 % | 0.478 % | 0.517 % | 0.469 % | +0.118 % |
+| ss_hot (a commit since rewritten (its hash is not in the history), rshunt 1 Gohm) | -14.77 % | +13.82 % | 0.454 % | 0.456 % | 0.450 % | +0.239 % |
+| ss_hot (a commit since rewritten (its hash is not in the history), rshunt 3 Gohm) | -14.76 % | +13.81 % | 0.454 % | 0.453 % | 0.454 % | +0.221 % |
+| ff_cold (a commit since rewritten (its hash is not in the history), rshunt 1 Gohm) | -15.25 % | +14.69 % | 0.475 % | 0.515 % | 0.466 % | +0.105 % |
+| ff_cold (a commit since rewritten (its hash is not in the history), rshunt 3 Gohm) | -15.25 % | +14.72 % | 0.476 % | 0.489 % | 0.473 % | +0.067 % |
 
 The dn current does not move with the trim code (cp_trim_dn_change_pct 0.000 at each). The
 reach is -14.8 to -15.3 % and +13.8 to +14.8 %, short of the +-16 % aimed at by 0.7 to 2.2
@@ -84,7 +84,7 @@ about 0.58 %). The step 31 -> 32 misses 0.5 % by 0.017 % at tt and ff_cold with 
 shunt, which moved it by +0.026 % at ff_cold against 3 Gohm: the step of the circuit itself is
 about 0.49 %, the bench's figure carries the shunt.
 
-The pump's block rows with the trim at code 32 (bench blocks, 99cfbb8; before: the landed
+The pump's block rows with the trim at code 32 (bench blocks, a commit since rewritten (its hash is not in the history); before: the landed
 cp.sp header's figures and docs/notes/cp-zero-error-charge.md, pfd-early-threshold.md; the
 landed header's 1.43 us and 0.80 us hold settling):
 
@@ -99,7 +99,7 @@ landed header's 1.43 us and 0.80 us hold settling):
 | cp_hold_v, cp_hold_settle_ns | 0.3589 V, 1425 ns | 0.359 V, 1430 ns | 0.3785 V, 804 ns | 0.379 V, 800 ns |
 | pfd_pulse_ps, pfd_min_pulse_ps | 39.94, 39.87 | 39.9 | 31.40, 31.31 | 31.4 |
 
-At ss_hot (99cfbb8): cp_mismatch_pct 1.471 / 1.292 / 0.933 / 0.680 % (0.50, 0.50, 0.475,
+At ss_hot (a commit since rewritten (its hash is not in the history)): cp_mismatch_pct 1.471 / 1.292 / 0.933 / 0.680 % (0.50, 0.50, 0.475,
 0.45 V; before 0.899 / 0.714 / 0.770 / 0.711), up / dn 56.34 / 56.24 uA at 0.35 V code 1,
 pfd_q0_fc -0.100 fC (+0.012 before), pfd_lock_ps +1.81 ps (-0.46), early_minus_lock_ps +0.61
 ps (-1.74), first pulse -0.03 / +0.10 %, hold 0.3410 V (0.341) settling in 2520 ns (2.52 us),
@@ -123,15 +123,15 @@ run's scatter, and are not fixed here:
 
 ## Runs and CPU
 
-- Bench loop, commit 30b768c (the trim as committed; the loop's pump DC deck then with rshunt
-  3 Gohm, 1 Gohm since 99cfbb8), `taskset -c 3 signoff sim signoff/rudi.toml loop --corner
+- Bench loop, a commit since rewritten (its hash is not in the history) (the trim as committed; the loop's pump DC deck then with rshunt
+  3 Gohm, 1 Gohm since a commit since rewritten (its hash is not in the history)), `taskset -c 3 signoff sim signoff/rudi.toml loop --corner
   ss_hot --out build/loop_ss_hot` and `taskset -c 4 ... --corner ff_cold --out
   build/loop_ff_cold`, started 06:07 UTC beside the tt run on core 2: **both stopped at the
   bench's 50-minute limit in pass 2** (no figure), 36.6 (ss_hot) and 35.5 (ff_cold) minutes
   into pass 2, which began 13.2 and 14.4 minutes after the bench (presets 5.73 and 6.77
   minutes, pass 1 12 822 and 12 835 points). For the first 10 to 13 minutes the three loop runs
   shared their cores with the blocks and mismatch benches of this work (started at nice 19, but
-  each in its own session's autogroup, so at an equal share until their autogroups were set to
+  each in its own autogroup, so at an equal share until their autogroups were set to
   19 at 06:16 and 06:24), which cost them some 5 minutes each; the same benches of the landed
   pump took 37.0 (ss_hot, CI run of 4c4b9bc) and 41.58 minutes (ff_cold, commit 993f18e) in
   all. How much of the overrun is the trim's 61 devices (about 13 % more devices in the macro
@@ -139,16 +139,16 @@ run's scatter, and are not fixed here:
   measured apart; with ff_cold at 41.58 of its 50 minutes before, 13 % alone leaves under a
   minute of margin. The first tt run (same start) was stopped at 06:28 and started again
   alone on core 2 (`taskset -c 2 signoff sim signoff/rudi.toml loop --corner tt --out
-  build/loop_tt`, commit 99cfbb8): still in pass 2 when this note was written (pass 2 began 9.5
+  build/loop_tt`, a commit since rewritten (its hash is not in the history)): still in pass 2 when this note was written (pass 2 began 9.5
   minutes after the bench); its figures are not in this note.
-- Bench blocks, commit 99cfbb8, `taskset -c C signoff sim signoff/rudi.toml blocks --corner X
+- Bench blocks, a commit since rewritten (its hash is not in the history), `taskset -c C signoff sim signoff/rudi.toml blocks --corner X
   --out build/blk_X`, one corner a core after the loop runs: tt 7.0 CPU-minutes
   (418.0 s user + 2.3 s system, /usr/bin/time; 7.0 minutes of wall time) and ff_cold 7.0
   (418.9 + 2.1 s), against 5.26 (tt) of ngspice CPU for the pump before the trim
   (docs/notes/pfd-mismatch.md): about +33 %, as the pump decks hold 61 more devices (and two
-  more drivers); ss_hot after them on core 4. The ss_hot run of 30b768c (rshunt 3 Gohm) was
+  more drivers); ss_hot after them on core 4. The ss_hot run of a commit since rewritten (its hash is not in the history) (rshunt 3 Gohm) was
   killed in its pulse runs by a restart; its trim figures are kept in the table.
-- Bench mismatch, commit 99cfbb8, `taskset -c 3 signoff sim signoff/rudi.toml mismatch
+- Bench mismatch, a commit since rewritten (its hash is not in the history), `taskset -c 3 signoff sim signoff/rudi.toml mismatch
   --corner tt --out build/mm_tt`, after the tt blocks run, one core: 7.48 ngspice CPU-minutes
   (7.59 of wall time; 5.24 before the trim, docs/notes/pfd-mismatch.md). Devices drawn 185 a die
   (124 before). Nominal die: up / dn 54.42 / 54.35 uA at 0.375 V (+0.118 %), over 0.20..0.50 V

@@ -104,11 +104,11 @@ balance loop does not see and cannot undo.
    (ccomp 237 / 63 fF, pb near 0.79 vdd; xj 2 / 2 pF, vdd/2), so that the supply's ramp starts
    them near their levels: settled by the 2nd cycle.
 5. Steering gates: the pmos switches' gate nets carry the trim switches too (15 fins against
-   8). NAND and NOR twice as strong (commit 510ff70) put the zero-error charge at +0.025 fC
+   8). NAND and NOR twice as strong (a commit since rewritten (its hash is not in the history)) put the zero-error charge at +0.025 fC
    (tt) but loaded the PFD's up and upb: early's threshold moved from -1.20 to -2.85 ps at
    ss_hot and to about -1.8 ps at tt and ff_cold, where the blocks bench's early search failed
    ("early does not flip between -6.36 and -1.82 ps": its first measured cycle read 1 at
-   -1.82 ps, the later ones 0). Fix (commit 6d64243): the PFD-facing inputs back to their
+   -1.82 ps, the later ones 0). Fix (a commit since rewritten (its hash is not in the history)): the PFD-facing inputs back to their
    sizes, the charge set with the pon-side devices only (mua4 8, mda1 16, mdb4 8): early's
    threshold -0.784 / -0.372 ps at tt / ff_cold (today's), +0.055 fC at tt (own transient).
 
@@ -117,19 +117,19 @@ balance loop does not see and cannot undo.
 Old structure (commit bb7427e, bench mismatch): worst up/down 40.3 / 21.1 / 55.5 % (tt /
 ss_hot / ff_cold), lock point up to 24.1 / 13.4 / 36.8 ps from early's threshold.
 
-New structure, bench mismatch's DC deck (8 seeds, the loop's code, before any trim) on commit
-510ff70 (`signoff sim signoff/rudi.toml mismatch --corner C`; its early runs were stopped to
+New structure, bench mismatch's DC deck (8 seeds, the loop's code, before any trim) on
+a commit since rewritten (its hash is not in the history) (`signoff sim signoff/rudi.toml mismatch --corner C`; its early runs were stopped to
 free the cores for the loop bench, so only its DC part ran): worst up/down at 0.375 V 0.67 /
 0.75 / 0.81 %, over 0.20..0.50 V 1.63 / 1.29 / 2.24 %; the seeds' pump current runs from 10.7 to
 80.5 uA (tt), 23.4 to 77.1 (ss_hot) and 8.2 to 94.9 uA (ff_cold), set mostly by the bias cell's
 draws (not changed here).
 
-Bench blocks on commit 510ff70 (tt / ss_hot / ff_cold): cp_mismatch_pct codes 0..3 at most
+Bench blocks on a commit since rewritten (its hash is not in the history) (tt / ss_hot / ff_cold): cp_mismatch_pct codes 0..3 at most
 0.280 / 0.322 / 0.438 %; code 1 up 54.02 / 59.89 / 58.12 uA at 0.35 V; the trim's reach at code 1
 and 0.375 V -14.96 / +14.65 % at codes 0 / 63 (tt; the other corners within 0.06 %), 0.470 % a
 code on average, 0.29 to 0.45 % next to the mid code; hold level 0.357 / 0.339 / 0.376 V;
 pfd_q0_fc +0.025 / -0.033 / +0.062 fC; pulse 40.7 / 54.4 / 32.0 ps (shortest 40.0 / 53.2 /
-31.5); the early search failed at tt and ff_cold (attempt 5). Commit 6d64243 changes the
+31.5); the early search failed at tt and ff_cold (attempt 5). A commit since rewritten (its hash is not in the history) changes the
 steering gates only; on it the loop bench's own pump deck (benches/loop.py pump_deck, the blocks
 bench's balanced_pumps, code 1, vctrl 0.15..0.55 V in 50 mV steps, run of
 `signoff sim signoff/rudi.toml loop --corner tt,ss_hot,ff_cold`) gives up/down at most
@@ -140,7 +140,7 @@ blocks and mismatch benches were not rerun before the loop bench took the cores.
 ## Not met: the first pulse at a steady one-sided error
 
 cp_first_pulse_pct_p100 (first pulse after en against the settled ones, +100 ps): +2.3 / -6.1 /
-+5.1 % (commit 510ff70), against about 0.1 % before. The balance loop holds the mean current
++5.1 % (a commit since rewritten (its hash is not in the history)), against about 0.1 % before. The balance loop holds the mean current
 through xj at zero: under a steady one-sided error of t_e a cycle (T = 4 ns) the pmos current
 settles at In T / (T - t_e), 2.5 % above In for 100 ps, so the settled pulses at +100 ps carry
 more than the first; the loop's own response over the cycles adds to it. At zero error (lock)

@@ -169,7 +169,7 @@ seeds and offsets):
 - the dither held on after trim_done with the word held (the dither's effect alone): the same
   12 misses as the logic committed; the one-shift LFSR with the word held: 11 of 12 miss.
 So the held word meets the specification's row (the model bench's trim rows, noise off) and the
-dither is off after trim_done, as asked, at the cost of these 12 noisy near-integer starts. They
+dither is off after trim_done, at the cost of these 12 noisy near-integer starts. They
 stand in tests/cases/logic_listed_misses.txt and signoff/pending (logic_listed_misses); the 4
 runs listed before (ss_hot, -0.51 to -0.68 %) pass in the same run and are taken off. Not done:
 a trim whose word at trim_done is within 0.5 % near an integer with the noise on (a longer

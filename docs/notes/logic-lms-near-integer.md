@@ -94,3 +94,45 @@ the trim changed: the bias of its optimum follows the code table's INL at the co
 fraction uses, and the two tables differ by the order in which the codes were run and the clock.
 The row is met at every corner with this table, with little margin at ss_hot; the cause named
 above stays.
+
+## trim_done by 20 us near an integer: a coarse part that ends at its last gear (not adopted)
+
+The logic bench's cold starts near an integer (cold_start_3p001, 12 + 1/256; cold_start_3p501,
+14 + 1/256; cold_start_4p0, 15 + 255/256; noise on) raise trim_done at 17.1 to 19.8 us in the
+runs that pass. That is the schedule's earliest 3072 updating edges, 12.3 us after TRACK, plus the
+calibrations. One fine window that is not calm puts trim_done past the run's 20 us, and 7 of the
+bench's 345 runs on commit 0cbc930 miss that way (tests/cases/logic_listed_misses.txt).
+
+Attempt: end the coarse part at the end of its first gear window in the last gear (shift k)
+instead of at a fixed 2048 updating edges, so that the earliest trim_done comes some 4 us sooner.
+It was made in a copy of model/ctrl.py alone (the RTL was not changed) and run with the three
+cold-start cases on the mirror alone (tests/cocotb/cases.py run_mirror), at every write offset and
+seed and at the three parameter files, 108 runs. Beside it, the same runs on the committed mirror:
+
+| | committed mirror | coarse part to its last gear |
+|---|---|---|
+| runs that miss (of 108) | 24 | 30 |
+| of them with no trim_done by 20 us | 8 | 5 |
+| trim_done in the runs | 17.0 to 19.8 us | 14.1 to 19.3 us |
+| gain at 20 us | -0.756 to +0.730 % | -1.151 to +0.949 % |
+
+trim_done comes sooner, but the word that the first fine window loads is further off. Why was
+not measured. Not adopted.
+
+Two more attempts were made in the same way, each on a copy of model/ctrl.py alone, with the same
+108 runs on the mirror alone:
+
+| attempt | runs that miss | no trim_done | trim_done | gain at the run's end |
+|---|---|---|---|---|
+| committed mirror, 20 us runs | 24 | 8 | 17.0 to 19.8 us | -0.756 to +0.730 % |
+| 1: coarse part to its last gear, 20 us | 30 | 5 | 14.1 to 19.3 us | -1.151 to +0.949 % |
+| 2: a fine window of 2048 edges where the fraction is within 8/256 of an integer, 30 us runs | 6 | 0 | 21.1 to 24.2 us | -0.594 to +0.589 % |
+| 3: trim_done's word the mean of the window and the 1024 updating edges before it, within 8/256 of an integer, 20 us | 30 | 8 | 17.0 to 19.8 us | -0.967 to +0.956 % |
+
+Attempt 2 was run 30 us long (7500 cycles), because its earliest trim_done (4096 updating
+edges after arming) lies past 20 us. In 20 us runs all 108 of its runs miss the case's trim_done
+by 20 us. At 30 us, 102 of 108 hold the gain within 0.5 %, and the 6 that miss are at
+15 + 255/256 at tt. So the longer window buys the word's accuracy near an integer, but not
+within the 20 us in which the cold-start case asks for trim_done. None of the three was adopted.
+The trade between an early trim_done and an accurate word near an integer stays open:
+signoff/pending logic_listed_misses.

@@ -10,7 +10,7 @@
   back over some hundred cycles, in the transistors and the model alike. Its size follows the
   step.
 
-## What the bench did in these runs (benches/loop.py of commit 73a2c0d; the sign-off bench since: the section after them)
+## What the bench did in these runs (benches/loop.py of commit 2db3d4e; the sign-off bench since: the section after them)
 
 1. The lock detector's window is written: WIN = 8 cycles (search tolerance at its reset, 4), a
    fourth write before CTRL direct. With 4 good windows (LOCK's reset) the flag can rise 32
@@ -222,7 +222,7 @@ the 17 ps. The estimate has no way to see that, so the study's bench measures it
 
 ### The runs (transistors; `signoff sim --out build/signoff/loop_C signoff/rudi.toml loop --corner C`, three corners side by side beside other benches' runs, load average 4 to 7 on the 8 cores)
 
-First round (the bench of commit b8e650d: the start pass, the offset aimed at the enable's
+First round (the bench of a commit since rewritten (its hash is not in the history): the start pass, the offset aimed at the enable's
 frequency). The start landed within 0.2 ps of its aim where pass 2 ran through (ss_hot 52.13 ps),
 and the start pass found pass 1's estimate 9.2 ps (tt), 2.4 ps (ss_hot) and 28.8 ps (ff_cold)
 off pass 2's feedback edge (the estimate without the offset's share, which was 5.5, 3.3 and 8.3
@@ -233,7 +233,7 @@ window_open_mean_error_ps 9.193 against a band of 7.580 (21 settling cycles), ph
 0.1 ps: the positive tail of too much offset (the C1 creep above). tt and ff_cold passed the
 bench's 50 minutes in pass 2 (31 and 43 settling cycles, 354 and 403 ns) and signoff stopped them.
 
-Second round (the bench of commit bded149 and after: the offset aimed at C1's level). ss_hot ran
+Second round (the bench of a commit since rewritten (its hash is not in the history) and after: the offset aimed at C1's level). ss_hot ran
 under signoff; tt and ff_cold ran presets, pass 1 and the start pass under signoff, and their
 pass-2 decks were then run in copies of their folders through benches/spice.py run() (the same
 deck, no time limit: the first round had shown that neither fits in the 50 minutes here), their

@@ -225,10 +225,10 @@ CPU-minutes and 2.06 Python CPU-minutes (load 8 to 10).
   ss_hot, and at tt it passed its 30: its block runs took 28.4 minutes (the curves ended 16.3
   minutes in, behind the DTC benches' and its own code runs, which held the slots from 1.5 to 8
   minutes in; the VCO noise chain then took 12 minutes, the 0.50 V point's kick twice, as the
-  first stops on 'timestep too small'). The run was stopped there. The CI run of 5666641 after
-  the session before (on another machine: exit 1 after 5 614 s, 452 CPU-minutes against this
-  machine's 445 in 73.2 minutes) most likely failed the same way; its output's tail did not
-  say.
+  first stops on 'timestep too small'). The run was stopped there. A later CI run of 5666641
+  (on another machine: exit 1 after 5 614 s, 452 CPU-minutes against this machine's 445 in 73.2
+  minutes): its output's tail did not say which check failed, and the cause was not measured
+  further.
 - Fix: the trim with the worst mismatch draws (part 4 of the bench's text: its 9 dies' early
   searches and pump sweeps, 5 to 6 ngspice CPU-minutes a corner beside the block runs, and their
   trim cases after them) runs only with --mismatch, in bench model_mismatch (signoff/rudi.toml;

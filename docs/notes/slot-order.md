@@ -54,8 +54,8 @@
 - Why: in the clean-clone CI run of commit 5666641 on this machine (SIGNOFF PASS, 73.2 minutes)
   the model bench at tt took 24.8 minutes of its 30, its block runs 21.9 of them for 31.8
   ngspice CPU-minutes; its 16 curves (5.8 CPU-minutes) ended 14.2 minutes in, and the VCO noise
-  runs, which wait for them, 7.7 minutes later. The CI run of the same commit after the session
-  before ended with exit 1 after 5 614 s, with 452 CPU-minutes (this machine's: 445 in 73.2
+  runs, which wait for them, 7.7 minutes later. A later CI run of the same commit
+  ended with exit 1 after 5 614 s, with 452 CPU-minutes (this machine's: 445 in 73.2
   minutes); its output's tail did not say which check failed.
 - Run: the first wave of a CI run, `signoff sim signoff/rudi.toml vco model dtc phases --corner
   tt,ss_hot,ff_cold --out build/wave1` (8 at once, nothing else on the machine), against the

@@ -40,4 +40,4 @@ need the RTL changed with the mirror).
 ## Not done
 
 A trim whose held word reads the mean delay rather than early's sign at fractions that use few
-codes (signoff/pending trim_margin).
+codes (signoff/pending trim_margin, now docs/notes/trim-margin.md).

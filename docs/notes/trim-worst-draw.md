@@ -126,7 +126,24 @@ point, and the word ends 0.260 % off. At 15 + 128/256 and 14 + 128/256 the word 
 0.45 % under with the trim (bal 30 and 31). Every fraction of two codes: the sign-LMS, with the
 dither stopped at trim_done and early centred on the lock point by the calibration, holds a word
 biased low. So the calibration, now that it moves the plant, exposes the trim's bias at two-code
-fractions (signoff/pending trim_margin named it at 14 + 128/256 before). Until the trim holds with
+fractions (signoff/pending trim_margin, now docs/notes/trim-margin.md, named it at 14 + 128/256 before). Until the trim holds with
 it (the calibration and the trim at every fraction), bench model measures no trim and its rows
 take the Plant without it, as before; bench model_mismatch measures the trim and takes it for the
 drawn dies' rows. Written down on signoff/pending (gain_error_with_trim).
+
+## Since: the calibration from TRACK (commit d136eb7)
+The calibration's end and place were changed (docs/notes/cal-first-window.md: windows decided by
+their sign, an end at the first reversal, CAL at the 512th and 2048th cycle in TRACK and on a
+stuck early). Run: `taskset -c 0-5 signoff sim signoff/rudi.toml model_mismatch --corner
+tt,ss_hot,ff_cold -j 6 --out build/mmm_d136` on commit d136eb7 (model on the corners' schematic
+block runs; 15.8 / 15.6 / 15.9 minutes of wall time on six shared cores, 25.2 / 24.1 / 28.7
+ngspice CPU-minutes, 4.8 / 5.0 / 3.3 Python CPU-minutes, tt / ss_hot / ff_cold):
+- mm_trim_gain_error 0.3125 / 0.5687 / 0.4289 % (worst seed 7 / 7 / 4; at ss_hot 13 + 64/256
+  from -5 %): met at tt and ff_cold, missed at ss_hot, where it was 0.3508 % with the calibration
+  before (and tt and ff_cold 3.7461 and 3.3054 %);
+- mm_trim_spur -50.770 / -51.952 / -48.295 dBc: met at every corner (-27.425 / -47.658 / -27.834
+  before);
+- the nominal die's rows in the same bench (the trim in the Plant): gain error 0.4963 / 0.6615 /
+  0.4372 %, spur -40.47 / -38.91 / -42.41 dBc (bench model's rows, without the trim in the
+  Plant, read 0.2886 / 0.1488 / 0.4328 % in the study of that note).
+The miss left at ss_hot lies at the fractions of few residues (lms_two_code_fractions).

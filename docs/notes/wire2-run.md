@@ -74,5 +74,27 @@ wire2_blocks; the rows in docs/wire2.md):
   'timestep too small'), so the block rows and every model row at ss_hot have no figure at 2x;
 - bench mmd at ff_cold: 'missing div edges: 4.4 GHz: 5 of 6 cycles; 3.0 GHz: 5 of 6 cycles'.
 The model rows at tt and ff_cold, the VCO, DTC, phase, power, logic and flow rows were met at 2x.
-The causes were not looked for in this session. The row wire2_model_agreement_ss_hot of the run
+The causes were not looked for when this note was written. The row wire2_model_agreement_ss_hot of the run
 of 40038bd is now part of wire2_loop; wire2_model_tt is gone, as bench model ran whole at tt.
+
+## The doubled-wire run of commit ebfa6a3
+
+`make wire2` in the clean clone of the CI run of ebfa6a3 (four bench runs at once; 90.8 minutes,
+SIGNOFF FAIL, the spec check 28 of 45 items, the four faults caught at 2x in 119 s); docs/wire2.md
+compares it with that CI run (1x, the same commit). What failed at 2x, and why:
+- Bench loop at tt and ss_hot: its pass 2 started at 42.07 and 39.15 ps, under the bench's 45 ps
+  minimum (signoff/pending wire2_loop: the start vctrl is corrected with the VCO bench's gain, and
+  the macro's VCO has some 5 % less; not mended). ff_cold ran whole: 9.125 ps, 63.178 ppm,
+  15.15 %.
+- Bench model at every corner: pfd_pulse's deck stopped with 'timestep too small' 86 ps after a
+  falling reference edge (node rs1 at tt), outside the falling edges' 60 ps window. Mended in
+  commit d457773 (the window to 100 ps; docs/notes/blocks-time-step.md has the runs that checked
+  it), not yet run whole at 2x.
+- Bench power at tt: no figure inside its 30 minutes. A run of bench model at 2x at the three
+  corners on d457773, started by hand beside the doubled-wire run, shared the machine with it for
+  its last 45 minutes (stopped at 31 to 37 minutes, as it could not end inside its own 45).
+Met at 2x at every corner where they ran: the VCO's rows, the DTC's, phase_spacing, the divider
+(0 errors, 12 cycles at every corner: bench mmd's run A at run B's step, commit f4a665b), the
+block checks, bench mismatch's rows (the mm_trim rows are bench model's: no figure), the logic's and the
+flow's.
+
