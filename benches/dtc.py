@@ -16,8 +16,8 @@ What one run is (all schematic, transistors)
   rising half a clk period before the clk edge that retimes it and two clk periods wide, as the
   divider clocked by the same clk lines it up.
 - Triggers: one every trigger_clks(fclk) clk periods, the fewest whole clk periods that last
-  TRIGGER_MIN = 2.75 ns (11 at 4.0 GHz, 2.75 ns; 9 at 3.0 GHz, 3.0 ns), not one a reference period
-  (4 ns): the delays do not depend on the spacing at 2.75 ns (below), and the DTC's idle time
+  TRIGGER_MIN = 3.0 ns (12 at 4.0 GHz, 9 at 3.0 GHz), not one a reference period (4 ns): the
+  delays do not depend on the spacing at 2.75 ns and over (below), and the DTC's idle time
   between triggers cost as much CPU a picosecond as its ramp.
 - c0..c7 and en: the logic's inverted levels (PWL sources, 20 ps edges) into a one-stage logic
   output driver, lg_drv1 (benches/drivers.sp: one inverter of kit transistors, 4 fins a side, a
@@ -27,12 +27,15 @@ What one run is (all schematic, transistors)
   was the same to 0.0001 ps (at ss_hot within 0.0067 ps) at the same time points and 0.08 % more
   iterations, with 99 BSIM-CMG devices in the deck against 117 (15 % fewer device evaluations; the
   note "dtc bench: where its CPU goes", section "2026-12-20: one-stage logic drivers"). Each code is
-  applied CODE_AFTER = 1.3 ns after the div edge of the previous trigger, after that trigger's `out`
-  has risen (checked: the latest, code 255 at ss_hot, rises about 1.17 ns after the div edge at 4.0
-  GHz and 1.21 ns at 3.0 GHz) and while the DTC is in reset, 1.575 ns (4.0 GHz) or 1.867 ns (3.0
-  GHz) before the next retiming clk edge; one code a trigger. (1.3 ns is the previous bench's 2.3 ns
-  less four clk periods at 4.0 GHz and three at 3.0 GHz: the code changes at the same phase of the
-  clk as before.)
+  applied CODE_AFTER = 1.6 ns after the div edge of the previous trigger, after that trigger's `out`
+  has risen (checked in every run: `out` after the code change fails it) and while the DTC is in
+  reset, 1.525 ns (4.0 GHz) or 1.567 ns (3.0 GHz) before the next retiming clk edge; one code a
+  trigger. In the product the code changes on the fb edge, that is on `out` (rtl/rudi_ctrl.sv: the
+  accumulator is clocked by clk_fb), so any delay that ends before the next div edge is served;
+  the bench's fixed change time has to come after the slowest corner's code-255 `out`. (The bench
+  before changed the code 1.3 ns after div with triggers 2.75 ns apart: the slow process at -20 C
+  put the high codes' `out` up to 0.10 ns past it with the bias cell before, and its runs failed
+  there; docs/notes/dtc-bench-code-change.md.)
 - ib: the bias cell's ib_dtc output; ib_cp and ib_vco end in ib_sink loads.
 - out: loaded by the PFD's input (pfd_in_load) and {cwire}.
 - The supply is at vdd from t = 0, and the run starts from its dc operating point, with the ramp
@@ -67,8 +70,8 @@ ends and their neighbours (0, 1, 2, 254, 255: the end-point line and full scale)
 31/32, 63/64, 95/96, 127/128, 159/160, 191/192, 223/224 (the INL's bow peaks near code 95: on
 these 19 codes the 4.0 GHz INL was 0.34 / 0.67 / 0.18 ps against 0.34 / 0.70 / 0.22 ps over all
 256 at tt / ss_hot / ff_cold, in earlier runs), and 19 triggers to check the one-shot on. A
-trigger at 4.0 GHz costs about 1050 time points (3 ps steps over 2.75 ns) and 2700 Newton
-iterations of 99 BSIM-CMG devices.
+trigger at 4.0 GHz cost about 1050 time points (3 ps steps over 2.75 ns, the trigger period
+before) and 2700 Newton iterations of 99 BSIM-CMG devices; at 3.0 ns about a twelfth more.
 The rows print the worse of the two frequencies: full_scale_ps the smaller, inl_ps the larger
 (the 3.0 GHz INL is over its 19 codes, against its own end-point line: a lower bound of that
 frequency's INL over every code).
@@ -123,8 +126,8 @@ from benches import spice  # noqa: E402
 FCLKS = (4.0e9, 3.0e9)   # both ends of the output range: the DTC's clk is a VCO phase
 NCODES = 256
 WARMUP = 1               # triggers before the first measured one (with the first code)
-TRIGGER_MIN = 2.75e-9    # shortest trigger period (a whole number of clk periods)
-CODE_AFTER = 1.3e-9      # code change, after the div edge
+TRIGGER_MIN = 3.0e-9     # shortest trigger period (a whole number of clk periods)
+CODE_AFTER = 1.6e-9      # code change, after the div edge
 T0 = 1.0e-9              # first retiming clk edge (source edge) after the start
 RSRC = "1k"              # source resistance of the clk and div sources
 CSRC = "2f"              # and their own output capacitance
@@ -193,11 +196,14 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
          ".include %s" % c["header"],
          ".include %s" % netlist_path,
          ".include %s" % (ROOT / "benches" / "drivers.sp")]
-    bias_cell, dtc_cell = "bias", "dtc"
+    bias_cell, dtc_cell, cells_path = "bias", "dtc", None
     if cells is not None:
         bias_cell, dtc_cell, cells_path = cells
         L.append(".include %s" % cells_path)
-    L += [".option method=trap acct %s" % TOLERANCES,
+    # rshunt = 1e10 (the DC decks' option of benches/blocks.py): the bias cell's start-up chain
+    # has inner nodes between devices that are off in operation, where the kit's OSDI devices add
+    # no gmin (docs/notes/vco-operating-point.md)
+    L += [".option method=trap acct rshunt=1e10 %s" % TOLERANCES,
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
          # clk: a pulse source through its source impedance into a kit inverter: the clk pin
@@ -229,11 +235,12 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
           ".nodeset v(xdtc.sb)=%g v(xdtc.s)=0 v(xdtc.t)=%g v(xdtc.ob)=0 v(out)=%g v(xdtc.q)=0"
           " v(xdtc.cmp)=0" % (vdd, vdd, vdd),
           ".ic v(xdtc.qb)=%g v(xdtc.sb)=%g" % (vdd, vdd)]
-    if cells is not None:
-        # a drawn die's operating point (bench mismatch): the bias cell's core near its level
-        # (benches/spice.py bias_nodeset; at ss_hot one die's gmin and source stepping both
-        # failed without it); the nominal die's decks converge without it at every corner
-        L.append(spice.bias_nodeset("xbias", vdd))
+    # the bias cell's core at its own operating point (benches/spice.py bias_nodeset and
+    # bias_levels: the cell alone, once a netlist): a drawn die's at ss_hot failed both gmin and
+    # source stepping without a guess (bench mismatch), and the nominal die's at the slow
+    # process's -20 C, 0.665 V crossing without one
+    L.append(spice.bias_nodeset("xbias", vdd, spice.bias_levels(
+        c, netlist_path if cells is None else cells_path, bias_cell)))
     L.append(".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP))
     half = vdd / 2
     for j in range(WARMUP, ntrig):

@@ -378,7 +378,8 @@ def dc_blocks_deck(c, netlist_path, vctrl, blocks):
     lines += header_lines(c, netlist_path)
     lines += [".option %s" % blk.DC_OPTIONS, "vdd vdd 0 %g" % vdd, "ven bias_en 0 %g" % vdd]
     lines += bias_blocks_lines(vdd, vctrl)
-    lines += [spice.bias_nodeset("xbias", vdd), ".control", "op"]
+    lines += [spice.bias_nodeset("xbias", vdd, spice.bias_levels(c, netlist_path)), ".control",
+              "op"]
     for b in blocks:
         lines += ["let f_%s = v(x%s.ibf)" % (b, b), "let i_%s = v(ib_%s)" % (b, b),
                   "echo dc_level_%s = \"$&f_%s\" \"$&i_%s\"" % (b, b, b)]

@@ -137,7 +137,8 @@ def _noise_deck(c, netlist_path, v_points, vtrip_guess):
     for b in range(8):
         L += ["vc%d cs%d 0 %g" % (b, b, vdd), "xcd%d vdd vss cs%d c%d lg_drv1" % (b, b, b)]
     L += ["xbias vdd vss vdd ib_cp ib_dtc ib_vco bias",
-          spice.bias_nodeset("xbias", vdd),   # the bias cell's operating point (benches/spice.py)
+          # the bias cell's core at its own operating point (benches/spice.py bias_levels)
+          spice.bias_nodeset("xbias", vdd, spice.bias_levels(c, netlist_path)),
           "xlcp ib_cp vss ib_sink", "xlvco ib_vco vss ib_sink",
           "xdtc vdd vss div clk en c0 c1 c2 c3 c4 c5 c6 c7 ib_dtc out dtc",
           "xpfd vdd vss out pfd_in_load",

@@ -241,7 +241,8 @@ def op_deck(c, cells, name, band, vctrl, volts):
         "vsup vdd 0 %g" % vdd,
         "ven en 0 %g" % vdd,
         "xbias vdd 0 en ib_cp ib_dtc ib_vco bias",
-        spice.bias_nodeset("xbias", vdd),   # the bias cell's operating point (benches/spice.py)
+        # the bias cell's core at its own operating point (benches/spice.py bias_levels)
+        spice.bias_nodeset("xbias", vdd, spice.bias_levels(c, cells)),
         "vcp_sink ib_cp 0 0",
         "vdtc_sink ib_dtc 0 0",
         "vctrl vctrl 0 dc %g ac 1" % vctrl,

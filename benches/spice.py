@@ -41,17 +41,18 @@ DEFAULT_POINTS_PER_MAX_STEP = 8
 DEFAULT_POINTS_EXTRA = 20000
 
 
-# The bias cell's operating point (circuits/bias.sp, a beta multiplier for per-fin mismatch: 31
-# devices of up to 4096 fins, weak inversion). Beside the VCO or the DTC its dc operating point can
-# fail (ff_cold, bench vco band 10 and bench phases band 14: gmin and source stepping failed, then
-# 'timestep too small' at the initial time point, trouble at xbias.n1); a .nodeset of its two core
-# nodes near their levels lets it converge (docs/notes/bias-operating-point.md). A nodeset is
-# Newton's first guess, not a constraint: the solution is the circuit's own. The levels, from an
-# op of the cell alone into three ib_sink loads: pg = vdd - 0.240 / 0.185 / 0.272 V and n1 = 0.270
-# / 0.244 / 0.283 V (tt / ss_hot / ff_cold); the guess takes pg = vdd - 0.23 V and n1 = 0.27 V at
-# every corner, as benches/dtc.py took for a drawn die.
-BIAS_NODESET_PG_BELOW_VDD = 0.23
-BIAS_NODESET_N1 = 0.27
+# The bias cell's operating point (circuits/bias.sp, a beta multiplier with a diode under its
+# reference device, for per-fin mismatch: 32 devices of up to 4096 fins, weak inversion). Beside
+# the VCO or the DTC its dc operating point can fail (the cell before at ff_cold, bench vco band 10
+# and bench phases band 14: gmin and source stepping failed, then 'timestep too small' at the
+# initial time point, trouble at xbias.n1); a .nodeset of its two core nodes near their levels lets
+# it converge (docs/notes/bias-operating-point.md). A nodeset is Newton's first guess, not a
+# constraint: the solution is the circuit's own. The levels, from an op of the cell alone into
+# three ib_sink loads: pg = vdd - 0.243 / 0.182 / 0.277 V and n1 = 0.408 / 0.360 / 0.432 V (tt /
+# ss_hot / ff_cold); the guess takes pg = vdd - 0.24 V and n1 = 0.40 V at every corner. (n1 sits
+# above pg at the slow cold end: 0.46 V against 0.39 V at 0.665 V and -20 C.)
+BIAS_NODESET_PG_BELOW_VDD = 0.24
+BIAS_NODESET_N1 = 0.40
 
 
 def bias_nodeset(instance, vdd, levels=None):
@@ -67,8 +68,8 @@ def bias_nodeset(instance, vdd, levels=None):
         pg, n1 = vdd - BIAS_NODESET_PG_BELOW_VDD, BIAS_NODESET_N1
     else:
         pg, n1 = (float(x) for x in levels)
-        if not (0.0 < n1 < pg < vdd):
-            raise ValueError("bias_nodeset: levels pg %g, n1 %g V outside 0 < n1 < pg < %g V"
+        if not (0.0 < n1 < vdd and 0.0 < pg < vdd):
+            raise ValueError("bias_nodeset: levels pg %g, n1 %g V outside 0 .. %g V"
                              % (pg, n1, vdd))
     return ".nodeset v(%s.pg)=%.4g v(%s.n1)=%.4g" % (instance, pg, instance, n1)
 
@@ -83,21 +84,24 @@ _BIAS_LEVELS = {}
 _BIAS_LOCK = threading.Lock()
 
 
-def bias_op_deck(c, netlist_path):
-    """The operating point of the bias cell of NETLIST_PATH alone, enabled, its three outputs into
-    ib_sink loads (benches/drivers.sp), at the corner's supply: echoes pg and n1."""
+def bias_op_deck(c, netlist_path, cell="bias"):
+    """The operating point of the bias cell of NETLIST_PATH (subckt CELL: a drawn die's copy has
+    its own name) alone, enabled, its three outputs into ib_sink loads (benches/drivers.sp), at the
+    corner's supply: echoes pg and n1."""
     vdd = c["vdd"]
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", cell or ""):
+        raise ValueError("bias_op_deck: bad cell name %r" % (cell,))
     return "\n".join([
         "* bias cell operating point", ".include %s" % c["header"], ".include %s" % netlist_path,
         ".include %s" % (ROOT / "benches" / "drivers.sp"), "vdd vdd 0 %g" % vdd,
-        "xbias vdd 0 vdd ib_cp ib_dtc ib_vco bias", "xl1 ib_cp 0 ib_sink", "xl2 ib_dtc 0 ib_sink",
+        "xbias vdd 0 vdd ib_cp ib_dtc ib_vco %s" % cell, "xl1 ib_cp 0 ib_sink", "xl2 ib_dtc 0 ib_sink",
         "xl3 ib_vco 0 ib_sink", ".control", "op", "let pg = v(xbias.pg)", "let n1 = v(xbias.n1)",
         'echo bias_op_levels = "$&pg" "$&n1"', ".endc", ".end", ""])
 
 
 def parse_bias_levels(log, vdd):
     """(pg, n1) V from the log line 'bias_op_levels = PG N1'; SimulationError on a missing,
-    repeated or garbled line or levels outside 0 < n1 < pg < vdd."""
+    repeated or garbled line or a level outside 0 .. vdd."""
     m = re.findall(r"^bias_op_levels = (\S+) (\S+)\s*$", log, re.M)
     if len(m) != 1:
         raise SimulationError("bias operating point: %d level lines" % len(m))
@@ -105,21 +109,22 @@ def parse_bias_levels(log, vdd):
         pg, n1 = float(m[0][0]), float(m[0][1])
     except ValueError:
         raise SimulationError("bias operating point: can't read %r" % (m[0],))
-    if not (0.0 < n1 < pg < vdd):
-        raise SimulationError("bias operating point: pg %g, n1 %g V outside 0 < n1 < pg < %g V"
+    if not (0.0 < n1 < vdd and 0.0 < pg < vdd):
+        raise SimulationError("bias operating point: pg %g, n1 %g V outside 0 .. %g V"
                               % (pg, n1, vdd))
     return pg, n1
 
 
-def bias_levels(c, netlist_path):
-    """The bias cell's (pg, n1) at this corner for NETLIST_PATH, from bias_op_deck run once in
-    the run's own folder c["dir"] (each netlist its own run, named bias_op_K)."""
-    key = (str(c["dir"]), str(c["header"]), str(netlist_path))
+def bias_levels(c, netlist_path, cell="bias"):
+    """The bias cell's (pg, n1) at this corner for NETLIST_PATH (its subckt CELL), from
+    bias_op_deck run once in the run's own folder c["dir"] (each netlist and cell its own run,
+    named bias_op_K)."""
+    key = (str(c["dir"]), str(c["header"]), str(netlist_path), str(cell))
     with _BIAS_LOCK:
         if key in _BIAS_LEVELS:
             return _BIAS_LEVELS[key]
         name = "bias_op_%d" % len(_BIAS_LEVELS)
-        log = run(c["dir"], name, bias_op_deck(c, netlist_path), 0)
+        log = run(c["dir"], name, bias_op_deck(c, netlist_path, cell), 0)
         _BIAS_LEVELS[key] = parse_bias_levels(log, c["vdd"])
         return _BIAS_LEVELS[key]
 

@@ -142,9 +142,15 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
         ".include %s" % netlist_path,
         ".include %s" % (spice.ROOT / "benches" / "lanes.sp"),
         ".include %s" % (spice.ROOT / "benches" / "drivers.sp"),
-        # KLU: the same frequency as the default solver to six digits, 27 % less CPU
-        # (docs/notes/vco-bench-cpu.md); never used for .noise
-        ".option method=trap klu",
+        # the default sparse solver and rshunt = 1e10 (10 GOhm from every node to ground, the DC
+        # decks' option of benches/blocks.py): with KLU, or with the default solver alone, the
+        # operating point with the ring held by .ic failed ('timestep too small' at the first time
+        # point) at ff_cold and at the -20 C crossings. The bias cell's start-up chain (three
+        # NMOS in series, circuits/bias.sp ms1) has its inner nodes between devices that are off in
+        # operation, and the kit's OSDI devices add no gmin there; with rshunt every such deck
+        # tried converged, to the same frequencies (docs/notes/vco-operating-point.md). KLU had
+        # given the same frequency to six digits with 27 % less CPU (docs/notes/vco-bench-cpu.md).
+        ".option method=trap rshunt=1e10",
         "vsup_vco vdd_vco 0 %s" % supply(vdd),
         "vsup_buf vdd_buf 0 %s" % supply(vdd),
         "vsup_bias vdd_bias 0 %s" % supply(vdd),
@@ -175,9 +181,10 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
         ic_hi = {0, 1, 6, 7}   # a wave already travelling round the ring: p0 p1 p6 p7 high
         lines.append(".ic " + " ".join("v(p%d)=%g" % (k, vdd if k in ic_hi else 0)
                                        for k in range(8)))
-        # the bias cell's core near its level for the operating point (benches/spice.py
-        # bias_nodeset: band 10 at ff_cold failed its operating point without it)
-        lines.append(spice.bias_nodeset("xbias", vdd))
+        # the bias cell's core at its own operating point for the operating point (benches/spice.py
+        # bias_nodeset, bias_levels: band 10 at ff_cold failed its operating point without a
+        # guess, and band 7 at the slow corner's -20 C and 0.665 V with the fixed one)
+        lines.append(spice.bias_nodeset("xbias", vdd, spice.bias_levels(c, netlist_path)))
     vecs = " ".join("v(%s)" % s for s in save) + " i(vsup_vco) i(vsup_buf)" + "".join(
         " i(vbm%d)" % j for j in range(4))
     lines += [

@@ -17,6 +17,28 @@ sys.path.insert(0, str(ROOT))
 from benches import dtc, spice  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def _bias_levels(monkeypatch):
+    """Every deck takes the bias cell's own levels (spice.bias_levels, an ngspice run of its own);
+    the decks built here take fixed ones."""
+    monkeypatch.setattr(spice, "bias_levels", lambda c, net, cell="bias": (0.46, 0.40))
+
+
+def test_the_deck_guesses_the_bias_cell_from_its_own_levels(tmp_path, monkeypatch):
+    c, n, _ = corner(tmp_path, "dtc")
+    seen = []
+
+    def levels(c, net, cell="bias"):
+        seen.append((str(net), cell))
+        return (0.3863, 0.4602)
+    monkeypatch.setattr(spice, "bias_levels", levels)
+    text = dtc.deck(c, n, [0, 255], 4.0e9)[0]
+    assert text.count(".nodeset v(xbias.pg)=0.3863 v(xbias.n1)=0.4602") == 1
+    # a drawn die's cells (bench mismatch) are the ones whose levels it takes
+    text = dtc.deck(c, n, [0, 255], 4.0e9, cells=("bias_s3", "dtc_s3", "die3.sp"))[0]
+    assert seen == [(str(n), "bias"), ("die3.sp", "bias_s3")] and ".include die3.sp" in text
+
+
 def corner(tmp, bench):
     """A corner as spice.corner() gives it, with the run folder where signoff puts a bench's."""
     top = tmp / "build" / "signoff" / "rudi"
@@ -157,7 +179,7 @@ def bit_levels(text, b):
     return list(zip(v[0::2], v[1::2]))
 
 
-@pytest.mark.parametrize("fclk,nclk", [(4.0e9, 11), (3.0e9, 9), (3.6e9, 10)])
+@pytest.mark.parametrize("fclk,nclk", [(4.0e9, 12), (3.0e9, 9), (3.6e9, 11)])
 def test_trigger_period_and_code_change(tmp_path, fclk, nclk):
     c, n, _ = corner(tmp_path, "dtc")
     text, limits, tclk = dtc.deck(c, n, [0, 255, 7], fclk)

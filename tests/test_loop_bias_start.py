@@ -388,6 +388,8 @@ def test_check_ctrl_compares_the_bal_word():
 def test_filter_levels_runs_the_blocks_deck_and_fails_on_a_failed_run(monkeypatch):
     c = {"header": "h.sp", "vdd": VDD, "name": "ff_cold"}
     runs = []
+    # the deck's guess for the bias cell's core (spice.bias_levels, its own run) stands apart
+    monkeypatch.setattr(spice, "bias_levels", lambda c, net: (0.4582, 0.4322))
 
     def fake(fail):
         def run(folder, name, deck, max_points=None):
@@ -406,11 +408,18 @@ def test_filter_levels_runs_the_blocks_deck_and_fails_on_a_failed_run(monkeypatc
     assert loop.filter_levels(c, "cells.sp", "f", [], 0.39) == ({}, "none")
 
 
-def test_dc_blocks_deck():
+def test_dc_blocks_deck(monkeypatch):
+    seen = []
+
+    def levels(c, net):
+        seen.append(str(net))
+        return (0.4582, 0.4322)
+    monkeypatch.setattr(spice, "bias_levels", levels)
     c = {"header": "h.sp", "vdd": VDD, "name": "ff_cold"}
     deck = loop.dc_blocks_deck(c, "cells.sp", 0.39, ["vco", "dtc"])
     assert ".option rshunt=1e10" in deck and "vc vctrl 0 0.39" in deck
-    assert ".nodeset v(xbias.pg)=0.47 v(xbias.n1)=0.27" in deck
+    # the bias cell's own levels at the corner (spice.bias_levels), not the fixed guess
+    assert ".nodeset v(xbias.pg)=0.4582 v(xbias.n1)=0.4322" in deck and seen == ["cells.sp"]
     assert re.search(r"^op$", deck, re.M) and ".tran" not in deck
     assert 'echo dc_level_vco = "$&f_vco" "$&i_vco"' in deck
 

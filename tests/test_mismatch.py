@@ -588,8 +588,10 @@ def test_bias_dtc_figures_names():
     assert figs["s3_bias_cp_ua"] == pytest.approx(10.4)
 
 
-def test_dtc_deck_takes_a_die():
+def test_dtc_deck_takes_a_die(monkeypatch):
     from benches import dtc as dtcb
+    # each deck takes its bias cell's own levels (spice.bias_levels, a run of its own)
+    monkeypatch.setattr(spice, "bias_levels", lambda c, net, cell="bias": (0.46, 0.40))
     c = {"name": "tt", "header": "h.spice", "vdd": 0.7}
     own, _, _ = dtcb.deck(c, "net.spice", [0, 255], 4.0e9)
     die, _, _ = dtcb.deck(c, "net.spice", [0, 255], 4.0e9, cells=("bias_s3", "dtc_s3", "d.sp"))
