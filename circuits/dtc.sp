@@ -24,8 +24,8 @@
 *                 |                 |
 *                 +------ m ------ mdm (gate sd = not s: the mirror's current in reset)
 *                         |
-*                        mim (5 x 10 uA mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
-*                        (mid and mim: stacks of twelve l=20n gates, 12 and 60 fins)
+*                        mim (4.5 x ib mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
+*                        (mid and mim: stacks of twelve l=20n gates, 12 and 54 fins)
 *
 * Sequence: div rises; the next clk rising edge makes qb fall and q rise; while pk (qb delayed by
 * rpk/cpk) is still high, mseta/msetb pull sb low against the weak mrst: a one-shot, so a div held
@@ -58,7 +58,8 @@
 * plates' pull-downs leave nv floating in this mode, which moves the delay by up to 0.15 ps with c
 * (int_mode_spread_ps): a fixed offset while the code is held.
 *
-* Ports: vdd vss div clk en c0..c7 (c0 the LSB) ib (10 uA sourced in by the bias cell) out.
+* Ports: vdd vss div clk en c0..c7 (c0 the LSB) ib (the bias cell's output, 8.1 to 12.3 uA over the
+* corners and crossings, sourced in) out.
 * The mirror's gate filter (rf, cf) has a 0.5 us time constant: a deck that powers up from zero must
 * start it at its dc level (the dc operating point, or .ic on xdtc.ibf at v(ib)); benches/dtc.py
 * starts from the dc operating point. A deck that starts from its dc operating point must find the
@@ -106,10 +107,17 @@
 *             0.7..1.2 ns ramp); filtered, the ramp's white floor is the mirror's own, 2.6e-12 A/rtHz.
 *             Below the corner the resistor's noise reaches the ramp (kT/C on cf: 45 uV rms); with
 *             500 kOhm and 1 pF the ramp's 10 kHz..100 MHz low-frequency term was 1.4 times larger.
-*   mim       60 fins, twelve l=20n gates in series (mim1 at m over mim12; inner nodes xmim1..
-*             xmim11) like mid: 5 x ib; the ramp current is 48.8 / 46.9 / 54.1 uA at tt / ss_hot /
-*             ff_cold (ratio 4.96 / 4.88 / 4.97 to the bias cell's output; the two-gate mirror
-*             4.84 / 4.72 / 4.89), gm/Id 10.1 / 7.8 / 11.5, the two-gate mirror's 9.7 / 7.3 / 11.3,
+*   mim       54 fins, twelve l=20n gates in series (mim1 at m over mim12; inner nodes xmim1..
+*             xmim11) like mid: 4.5 x ib. It was 60 fins (5 x ib) with the bias cell before, whose
+*             current rose with temperature; the cell of today holds its current over temperature
+*             and supply and follows 1 / R alone, so its fast process gives 11.7 to 12.3 uA at every
+*             crossing, where the cell before gave 10.9 uA at ff_cold and 14.8 to 17.1 uA at 105 C.
+*             The full scale goes as 1 / (ratio x ib): 4.5 keeps it at or above 408 ps at the fast
+*             process's 0.665 V crossings (the least of every crossing; bench dtc), where 5 would
+*             give some 367 ps, and puts code 255's out at the slow process some 1.44 ns after div
+*             (docs/notes/bias-crossings.md). With 60 fins the ramp current was 48.8 / 46.9 / 54.1
+*             uA at tt / ss_hot / ff_cold (ratio 4.96 / 4.88 / 4.97 to the bias cell's output; the
+*             two-gate mirror 4.84 / 4.72 / 4.89), gm/Id 10.1 / 7.8 / 11.5, the two-gate mirror's 9.7 / 7.3 / 11.3,
 *             so the same gm on the filter's noise (a 20-fin two-gate mim with a 4-fin mid raised
 *             the ramp's low-frequency noise 1.8 times: noise bench, tt, development run, more gm
 *             on the same filter noise). Op Cgg of the stack 35 fF at tt, against cf's 2 pF.
@@ -220,8 +228,8 @@ mrst1 sb ob xrst vdd pmos_rvt l=20n nfin=1
 mrst2 xrst ob vdd vdd pmos_rvt l=20n nfin=1
 msp s sb vdd vdd pmos_rvt l=20n nfin=12
 msn s sb vss vss nmos_rvt l=20n nfin=8
-* ramp current: 5 x ib through the filtered mirror (two stacks of twelve l=20n gates, 12 and
-* 60 fins), switched and cascoded by mic during the ramp, steered into vdd by mdm in reset
+* ramp current: 4.5 x ib through the filtered mirror (two stacks of twelve l=20n gates, 12 and
+* 54 fins), switched and cascoded by mic during the ramp, steered into vdd by mdm in reset
 mid1 ib ib xmid1 vss nmos_rvt l=20n nfin=12
 mid2 xmid1 ib xmid2 vss nmos_rvt l=20n nfin=12
 mid3 xmid2 ib xmid3 vss nmos_rvt l=20n nfin=12
@@ -236,18 +244,18 @@ mid11 xmid10 ib xmid11 vss nmos_rvt l=20n nfin=12
 mid12 xmid11 ib vss vss nmos_rvt l=20n nfin=12
 rf ib ibf {250k*rscale}
 cf ibf vss {2p*cscale}
-mim1 m ibf xmim1 vss nmos_rvt l=20n nfin=60
-mim2 xmim1 ibf xmim2 vss nmos_rvt l=20n nfin=60
-mim3 xmim2 ibf xmim3 vss nmos_rvt l=20n nfin=60
-mim4 xmim3 ibf xmim4 vss nmos_rvt l=20n nfin=60
-mim5 xmim4 ibf xmim5 vss nmos_rvt l=20n nfin=60
-mim6 xmim5 ibf xmim6 vss nmos_rvt l=20n nfin=60
-mim7 xmim6 ibf xmim7 vss nmos_rvt l=20n nfin=60
-mim8 xmim7 ibf xmim8 vss nmos_rvt l=20n nfin=60
-mim9 xmim8 ibf xmim9 vss nmos_rvt l=20n nfin=60
-mim10 xmim9 ibf xmim10 vss nmos_rvt l=20n nfin=60
-mim11 xmim10 ibf xmim11 vss nmos_rvt l=20n nfin=60
-mim12 xmim11 ibf vss vss nmos_rvt l=20n nfin=60
+mim1 m ibf xmim1 vss nmos_rvt l=20n nfin=54
+mim2 xmim1 ibf xmim2 vss nmos_rvt l=20n nfin=54
+mim3 xmim2 ibf xmim3 vss nmos_rvt l=20n nfin=54
+mim4 xmim3 ibf xmim4 vss nmos_rvt l=20n nfin=54
+mim5 xmim4 ibf xmim5 vss nmos_rvt l=20n nfin=54
+mim6 xmim5 ibf xmim6 vss nmos_rvt l=20n nfin=54
+mim7 xmim6 ibf xmim7 vss nmos_rvt l=20n nfin=54
+mim8 xmim7 ibf xmim8 vss nmos_rvt l=20n nfin=54
+mim9 xmim8 ibf xmim9 vss nmos_rvt l=20n nfin=54
+mim10 xmim9 ibf xmim10 vss nmos_rvt l=20n nfin=54
+mim11 xmim10 ibf xmim11 vss nmos_rvt l=20n nfin=54
+mim12 xmim11 ibf vss vss nmos_rvt l=20n nfin=54
 mic t s m vss nmos_rvt l=20n nfin=10
 * in reset the mirror's current flows through mdm (gate sd = not s), so m and the mirror's
 * gate charge stay put whether the ramp runs or not

@@ -92,7 +92,7 @@
 *     ss_hot band-0 top fell from 4.75 to 2.07 GHz (the ff_cold band-15 bottom from 2.82 to 1.59
 *     GHz) in study runs of the vco bench's deck, and no resize tried kept both range rows
 *     (docs/notes/l40-stack.md). Their sizes below rest on the extrapolated device.
-*   mft (tuning footer): nmos_slvt nfin=37, two l=20n gates in series, gate vctrl. slvt because
+*   mft (tuning footer): nmos_slvt nfin=40, two l=20n gates in series, gate vctrl. slvt because
 *     vctrl spans the loop's range (tables section 3 "tt nmos_slvt l=40n vgs=0.35 vds=0.35" 8.15
 *     uA/fin and "vgs=0.55" 24.9 uA/fin for the single device of the first cut), so the footer's
 *     share changes over the whole range. 37 fins: the single device's 24 fins set the gain, and
@@ -104,14 +104,26 @@
 *     (ff_cold) under the single device's in the vco bench; in study runs of band 11 at ff_cold
 *     (vctrl 0.38, 0.42, 0.46 V) 37 fins gave 1.95 and 1.53 GHz/V between the levels against
 *     1.93 and 1.53 for the single device (33 fins: 1.80 and 1.40).
+*     40 fins, with mfo at 53 (below): the top bands' overlap at the fast process, 105 C and
+*     0.735 V. There the fixed footers carry 92 % of the ring's current at vctrl = 0.25 V (band 0,
+*     mft 105 uA, mfm 194, mfo 1018 with 37 / 56 fins and circuits/bias.sp at a first R of 14.8k,
+*     13.6 uA), so each band tunes over 10 to 12 % against a top band step of 10.6 %: bands 0 / 1
+*     overlapped 4.5 % (6.5 % with R = 16.4k, 12.2 uA). Three more fins of mft and three fewer of mfo give
+*     17.4 % there; 39 / 52 gave 18.0 % and 41 / 52 20.7 %, with the highest frequency at ss_hot
+*     4.55 to 4.59 GHz, and 44 / 48 gave 31.4 % but a gain at the ss_hot lock point of 2.71 GHz/V
+*     against 1.46 with 37 / 56 (vco bench study runs at ff_cold 105 C 0.735 V, ss_hot, ff_cold
+*     and tt; docs/notes/bias-crossings.md). The gain rises with the tuning share at every corner,
+*     and the loop's bandwidth with it; the share taken is the one whose bandwidths stay inside 2
+*     to 6 MHz with the pump's current of today (model rows, the same note).
 *   mfm (fixed footer, mirror): nmos_slvt nfin=16, two l=20n gates in series like its diode mfd
 *     (so the mirror copies the same current a fin as before), gate ibf = the diode's gate voltage
 *     through rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's
 *     32); at 64 the bias cell's noise it copies into the ring was most of the VCO's 1/f^3 noise,
 *     and a mirror passes noise as its transconductance squared, so a quarter of the fins cuts that
 *     path by 16 (docs/notes/vco-bias-noise.md).
-*   mfo (fixed footer, always on): nmos_rvt nfin=56, two l=20n gates in series, gate vdd (a quiet
-*     gate): the rest of the fixed footer. 56 fins: the single l=40n device's 40 over the stack's
+*   mfo (fixed footer, always on): nmos_rvt nfin=53, two l=20n gates in series, gate vdd (a quiet
+*     gate): the rest of the fixed footer. 53 fins: three fewer than the 56 below, for the top
+*     bands' overlap at the fast hot end (mft, above). 56 fins: the single l=40n device's 40 over the stack's
 *     current at vgs = vdd, 0.69 to 0.73 times (tables section 5c "nmos_rvt l=40n/stack" Ion). The
 *     40 fins of the single device were sized to give back the 48 fins taken from mfm: tables section 3 at vds = 0.35 V,
 *     "tt nmos_rvt l=40n vgs=0.70" 25.1 uA/fin against "tt nmos_slvt l=40n vgs=0.35" 8.15 and
@@ -217,16 +229,16 @@ mvp7b1 b1 p7 b1 vdd pmos_slvt l=40n nfin=144
 mvp7b2 b2 p7 b2 vdd pmos_slvt l=40n nfin=288
 mvp7b3 b3 p7 b3 vdd pmos_slvt l=40n nfin=576
 * footer: tuning device on vctrl, fixed parts mirrored from ib (filtered) and always on
-mft1 vsn vctrl xft vss nmos_slvt l=20n nfin=37
-mft2 xft vctrl vss vss nmos_slvt l=20n nfin=37
+mft1 vsn vctrl xft vss nmos_slvt l=20n nfin=40
+mft2 xft vctrl vss vss nmos_slvt l=20n nfin=40
 mfm1 vsn ibf xfm vss nmos_slvt l=20n nfin=16
 mfm2 xfm ibf vss vss nmos_slvt l=20n nfin=16
 mfd1 ib ib xfd vss nmos_slvt l=20n nfin=1
 mfd2 xfd ib vss vss nmos_slvt l=20n nfin=1
 rib ib ibf {500k*rscale}
 cibf ibf vss {1p*cscale}
-mfo1 vsn vdd xfo vss nmos_rvt l=20n nfin=56
-mfo2 xfo vdd vss vss nmos_rvt l=20n nfin=56
+mfo1 vsn vdd xfo vss nmos_rvt l=20n nfin=53
+mfo2 xfo vdd vss vss nmos_rvt l=20n nfin=53
 cvsn vsn vss {1600f*cscale}
 * adjacent-phase resistors: they break the common-mode latch (see the header)
 rph0 p0 p1 {2k*rscale}
