@@ -43,7 +43,8 @@ Decks (all transistors; ideal elements only in the bench around the cells). Ever
 enters the pump (en, hold, ic0, ic1) passes the logic driver lg_drv of benches/drivers.sp; ref
 and fb come from sources through 500 ohm into two src_inv stages, the same on both inputs.
   bias_start   supply ramped 0 -> vdd over 1 ns through 1 ohm, en with it, then en off and on;
-               each output into ib_sink -> bias_ua_*, bias_start_ns, bias_off_na, bias_reon_err_pct
+               each output into ib_sink -> bias_ua_*, bias_ua_*_rnorm (rnorm: the current times the
+               corner's rscale), bias_start_ns, bias_off_na, bias_reon_err_pct
   cp_dc_K      pump_currents at code K over vctrl 0.15..0.55 V -> cp_up_ua / cp_dn_ua at 0.35 V,
                cp_mismatch_pct (worst over LOOP_VCTRL, the range where the loop runs), the
                code ratios cp_ratio_cK (mean of up and dn at 0.35 V against code 0); every
@@ -657,6 +658,20 @@ def early_threshold(c, netlist_path, folder, t0=None):
 
 
 # ------------------------------------------------------------------------------ bias
+def rnorm(current, rscale):
+    """An output current of the bias cell times the corner's resistor scale (rscale): the cell's
+    current is I = V / (R rscale) with V nearly constant over the corners and crossings
+    (circuits/bias.sp), so this is the current it would give with its resistor at the nominal
+    value, the same at every corner where the cell works as designed. Raises ValueError on a
+    current that is not positive or an rscale that is not a positive finite number."""
+    current, rscale = float(current), float(rscale)
+    if not (math.isfinite(current) and current > 0):
+        raise ValueError("rnorm: current %r" % (current,))
+    if not (math.isfinite(rscale) and rscale > 0):
+        raise ValueError("rnorm: rscale %r" % (rscale,))
+    return current * rscale
+
+
 def bench_bias(c, netlist_path, folder):
     body = """.option method=trap
 vs vs0 0 pwl(0 0 0.2n 0 1.2n {vdd})
@@ -686,6 +701,7 @@ wrdata bias_start.txt i(vma) i(vmb) i(vmc)
     res = {}
     for k, nm in enumerate(("cp", "dtc", "vco")):
         res["bias_ua_%s" % nm] = cur[k][on].mean() * 1e6
+        res["bias_ua_%s_rnorm" % nm] = rnorm(res["bias_ua_%s" % nm], c["rscale"])
     i0 = cur[0][on].mean()
     away = np.where((np.abs(cur[0] - i0) > 0.02 * abs(i0)) & (t < 30e-9))[0]
     res["bias_start_ns"] = (t[away[-1]] - 0.2e-9) * 1e9 if len(away) else 0.0

@@ -200,10 +200,7 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
     if cells is not None:
         bias_cell, dtc_cell, cells_path = cells
         L.append(".include %s" % cells_path)
-    # rshunt = 1e10 (the DC decks' option of benches/blocks.py): the bias cell's start-up chain
-    # has inner nodes between devices that are off in operation, where the kit's OSDI devices add
-    # no gmin (docs/notes/vco-operating-point.md)
-    L += [".option method=trap acct rshunt=1e10 %s" % TOLERANCES,
+    L += [".option method=trap acct %s" % TOLERANCES,
          "vdd vdd 0 %g" % vdd,
          "vss vss 0 0",
          # clk: a pulse source through its source impedance into a kit inverter: the clk pin
@@ -237,8 +234,9 @@ def deck(c, netlist_path, codes, fclk, en_level=1, tag="", maxstep=None, cells=N
           ".ic v(xdtc.qb)=%g v(xdtc.sb)=%g" % (vdd, vdd)]
     # the bias cell's core at its own operating point (benches/spice.py bias_nodeset and
     # bias_levels: the cell alone, once a netlist): a drawn die's at ss_hot failed both gmin and
-    # source stepping without a guess (bench mismatch), and the nominal die's at the slow
-    # process's -20 C, 0.665 V crossing without one
+    # source stepping without a guess (bench mismatch, the bias cell before the one of today);
+    # the cell's levels move with the crossing (n1 0.32 to 0.46 V), where one fixed guess
+    # does not
     L.append(spice.bias_nodeset("xbias", vdd, spice.bias_levels(
         c, netlist_path if cells is None else cells_path, bias_cell)))
     L.append(".tran 1p %.6e 0 %s" % (tstop, maxstep or MAXSTEP))

@@ -89,7 +89,7 @@ as the other benches include them):
                copy at LOCK_VCTRL_V (mm_dc_cK's v(xciTAG.pb), v(xciTAG.xj) - vx); its bias start
                the last time its bias current lies BIAS_START_TOL from its final level. The first
                edge of every early run (first_edge_ns) is the latest die's settle time plus
-               SETTLE_PAD, rounded up to a whole ns (settle_start; more than SETTLE_MAX_T0 fails the
+               START_PAD, rounded up to a whole ns (settle_start; more than SETTLE_MAX_T0 fails the
                bench), and each early run checks its die over the SETTLE_PAD before that edge
                against the same levels and tolerances (settle_check: a die not settled fails the
                bench). With the first edge at 24 ns (before) pb lay 3.4 to 6.1 mV and xj about
@@ -202,15 +202,20 @@ LOOP_CODES_DEFAULT = (1,)      # the loop's code when the logic's mirror can't b
 # The first reference edge of the early runs is not a constant: settle_start() takes it from the
 # settle deck (mm_settle), the drawn dies idle from the supply's ramp, as the last time any die's
 # pb or xj - vctrl lies further than SETTLE_PB_TOL / SETTLE_XJ_TOL from its level in the DC
-# deck's idle copy, plus SETTLE_PAD, rounded up to SETTLE_ROUND; each early run checks again at
+# deck's idle copy, plus START_PAD, rounded up to SETTLE_ROUND; each early run checks again at
 # its first edge (settle_check) and fails on a die that is not settled there.
 SETTLE_STOP = 52e-9            # the settle decks' end
 SETTLE_PB_TOL = 1.0e-3         # V. At tt with the first edge at 24 ns the dies' charge a cycle
 SETTLE_XJ_TOL = 2.0e-3         # came within 0.02 fC of its settled level from 32 to 36 ns, where
                                # the settle deck puts pb 1.9 to 0.9 mV and xj - vctrl 3.9 to
                                # 1.7 mV from their DC levels (tt, every die alike)
-SETTLE_PAD = 2e-9              # the first edge this long after the latest settle time, and the
-                               # span before it that settle_check reads
+SETTLE_PAD = 2e-9              # the span before the first edge that settle_check reads
+START_PAD = 4e-9               # the first edge this long after the latest settle time: an early
+                               # deck settles a little later than the die's settle deck (at ss_hot
+                               # with the first edge 2 ns after the latest settle time, 28.0 ns,
+                               # die s1's early run read pb 1.021 mV from its level at 28 to 30 ns
+                               # against the 1.00 mV tolerance, with the bias cell of
+                               # circuits/bias.sp), so the check's span starts 2 ns after it
 SETTLE_ROUND = 1e-9
 SETTLE_MAX_T0 = 50e-9          # a die that needs a later start fails the bench
 BIAS_START_TOL = 0.02          # a die's bias start: the last time its bias current into the
@@ -1060,7 +1065,7 @@ def settle_measure(c, netlist_path, cells_path, folder, seeds, code, levels,
         got = dict(zip(tags, pool.map(one, tags)))
     times = {t: v[0] for t, v in got.items()}
     starts = {t: v[1] for t, v in got.items()}
-    return times, starts, settle_start(times), max(starts.values()) + SETTLE_PAD
+    return times, starts, settle_start(times, pad=START_PAD), max(starts.values()) + SETTLE_PAD
 
 
 def early_figures(reads, fit):

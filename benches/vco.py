@@ -142,15 +142,9 @@ def deck(c, netlist_path, name, band, levels, tstop, rest=False, save=("ck0", "c
         ".include %s" % netlist_path,
         ".include %s" % (spice.ROOT / "benches" / "lanes.sp"),
         ".include %s" % (spice.ROOT / "benches" / "drivers.sp"),
-        # the default sparse solver and rshunt = 1e10 (10 GOhm from every node to ground, the DC
-        # decks' option of benches/blocks.py): with KLU, or with the default solver alone, the
-        # operating point with the ring held by .ic failed ('timestep too small' at the first time
-        # point) at ff_cold and at the -20 C crossings. The bias cell's start-up chain (three
-        # NMOS in series, circuits/bias.sp ms1) has its inner nodes between devices that are off in
-        # operation, and the kit's OSDI devices add no gmin there; with rshunt every such deck
-        # tried converged, to the same frequencies (docs/notes/vco-operating-point.md). KLU had
-        # given the same frequency to six digits with 27 % less CPU (docs/notes/vco-bench-cpu.md).
-        ".option method=trap rshunt=1e10",
+        # KLU: the same frequency as the default solver to six digits, 27 % less CPU
+        # (docs/notes/vco-bench-cpu.md); never used for .noise
+        ".option method=trap klu",
         "vsup_vco vdd_vco 0 %s" % supply(vdd),
         "vsup_buf vdd_buf 0 %s" % supply(vdd),
         "vsup_bias vdd_bias 0 %s" % supply(vdd),

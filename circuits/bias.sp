@@ -3,8 +3,8 @@
 * the current is nearly flat over temperature and supply and follows the resistor.
 *
 * Topology (every gate 20 nm; mn1 and mn2 are each a stack of two l=20n devices of the same fins,
-* mp3..mp7 each a stack of four, "a" on the drain side, then b, c, d; inner nodes x...; ms1 a
-* stack of three, ms2 of two):
+* mp3..mp7 each a stack of four, "a" on the drain side, then b, c, d; inner nodes x...; ms1 and
+* ms2 one device each):
 *
 *     vdd ---+-----------+-----------+----------+----------+------+
 *            |           |           |          |          |      |
@@ -12,9 +12,9 @@
 *            |           |           |          |          |      |
 *            +--- pg ----+           n1       ib_cp     ib_dtc  ib_vco   (each sources the output current)
 *                 |   \              |
-*                mn2   ms1 (diode)  mn1 (diode)
-*                 |     |            |
-*                nr    sx--ms2(en)--n1
+*                mn2   ms2 (en)     mn1 (diode)
+*                 |     xs           |
+*                nr    ms1 (gate pg)-n1
 *                 |                  nd
 *                 R                  |
 *                vss                md0 (diode)
@@ -29,11 +29,18 @@
 *   temperature's, which the corners pair two ways (slow, hot and R x 1.2; fast, cold and R x 0.8)
 *   but the crossings do not (fast, hot and R x 0.8 added up). The core runs twice an output's
 *   current in each branch (mp3, mp4: 4 x 1024 fins; each output 4 x 512).
-*   Start-up: ms1 is a diode from pg to n1 through the switch ms2. In the zero-current state pg
-*   sits at vdd and n1 at vss, so ms1 conducts and lifts n1 until the loop runs; in operation pg -
-*   n1 is -0.07 V (slow, -20 C, 0.665 V) to +0.23 V (fast, 105 C, 0.735 V), where three 20 nm
-*   gates in series pass little (the cell before ran at 0.19 to 0.24 V; characterise/
-*   bias_sizing.py gives ms1's offset no weight at the three corners).
+*   Start-up: the switch ms2 (gate en) from pg to xs, then ms1 (gate pg) from xs to n1: a diode
+*   from pg to n1. In the zero-current state pg sits at vdd and n1 at vss, so ms1 conducts and
+*   lifts n1 until the loop runs; in operation pg - n1 is -0.07 V (slow, -20 C, 0.665 V) to
+*   +0.23 V (fast, 105 C, 0.735 V), where ms1 passes little: its leakage into n1 raises the
+*   outputs by at most 1.2 % at tt (105 C, 0.735 V) and 1.9 % at the fast process there, 0.3 %
+*   or less at 0.665 V and nothing measurable at -20 C (DC operating points of the cell with and
+*   without the start-up). ms2 sits on the pg side and is on in operation, so xs is held at pg:
+*   no node of the cell is left between two devices that are off. The cell before had ms1 as
+*   three devices in series under ms2: in operation their inner nodes were held by leakage alone,
+*   which at -20 C left Newton's matrix near singular, and the held operating points of bench vco
+*   and bench dtc failed at ff_cold and at the -20 C crossings (docs/notes/bias-startup-nodes.md).
+*   characterise/bias_sizing.py gives ms1's and ms2's offsets no weight at the three corners.
 *   Enable: en = 1 runs. en = 0 turns mpoff on (pg to vdd, every PMOS off, all three outputs at zero
 *   current) and ms2 off (start-up disconnected, so nothing flows from vdd to vss).
 *
@@ -55,14 +62,15 @@
 *     -20 C) to 17.08 uA (fast, 0.735 V, 105 C), a ratio of 2.53 over the twelve crossings of the
 *     supply's and the temperature's ends with the three processes; at the fast hot end the DTC's
 *     full scale fell to 279 ps and the top bands' overlap to 0.3 % (docs/notes/bias-crossings.md).
-*     With md0 the same crossings span 8.11 to 12.25 uA, a ratio of 1.51: 9.50 .. 9.85 uA at the
-*     typical process, 8.11 .. 8.41 slow, 11.73 .. 12.25 fast (a transient from the supply's ramp,
+*     With md0 the same crossings span 8.11 to 12.22 uA, a ratio of 1.51: 9.49 .. 9.85 uA at the
+*     typical process, 8.11 .. 8.41 slow, 11.72 .. 12.22 fast (a transient from the supply's ramp,
 *     400 ns, outputs into ib_sink). What is left is the resistor's own spread (x1.2, x0.8), which
 *     the process's Vgs offsets (some 15 mV of the 0.32 V across R) reduce a little, and the
-*     supply's 0.2 to 0.5 % per 10 mV (the PMOS stacks' drain conductance).
+*     supply's 0.4 to 0.6 % per 10 mV (the PMOS stacks' drain conductance, and at 105 C the
+*     start-up's leakage, below).
 *   - md0: nmos_lvt, 64 fins, one 20 nm gate, at 0.3 uA a fin (tt): the current density at which
 *     its Vgs falls with temperature as fast as n Vt ln 32 rises. The change of an output from -20
-*     to 105 C at each process and supply end: -0.8 to +1.2 % with this cell; in study runs of the
+*     to 105 C at each process and supply end: -0.9 to +0.8 % with this cell; in study runs of the
 *     cell alone with R at 14 to 15k, md0 of 48 fins +0.3 to +1.4 %, of 80 fins -1.4 to +0.3 %,
 *     slvt of 64 fins -1.5 to +7.3 % (a tilt that follows the supply), rvt of 128 fins -1.7 to
 *     +2.6 % with n1 at 0.52 V. Its own offset adds straight to the 0.32 V across R: -0.81 %/mV at
@@ -72,14 +80,14 @@
 *     (mn1 0.4 %/mV a device at tt against 0.7 to 0.9 before), so mn1 could shrink to 64 fins a
 *     gate while mn2 keeps its 2048.
 *   - slvt for mn1 and mn2 (rvt before): n1 is Vgs(mn1) + Vgs(md0) and mp4 needs headroom under it;
-*     with rvt n1 reached 0.59 V at 0.665 V (mp4 left 75 mV), with slvt 0.45 V at most.
-*   - R = 16.4k ({rscale}): 9.69 / 8.11 / 12.03 uA at tt / ss_hot / ff_cold (DC, outputs into
+*     with rvt n1 reached 0.59 V at 0.665 V (mp4 left 72 mV), with slvt 0.46 V at most.
+*   - R = 16.4k ({rscale}): 9.69 / 8.11 / 12.11 uA at tt / ss_hot / ff_cold (DC, outputs into
 *     ib_sink). The level sits between two bounds the blocks set: the DTC, whose full scale goes as
-*     1 / ib (its mirror 4.5 x, circuits/dtc.sp), at the fast process and the low supply, and the
-*     loop's bandwidth, which goes with the pump's current, 5 x ib at code 1, between 2 and 6 MHz
+*     1 / ib (its mirror 4.58 x, circuits/dtc.sp), at the fast process and the low supply, and the
+*     loop's bandwidth, which goes with the pump's current (5.5 x ib at the loop's code 1), between 2 and 6 MHz
 *     with the VCO's gain at every band (docs/notes/bias-crossings.md gives the figures).
 * Linearised sigma of each output (the three alike), characterise/bias_sizing.py on this circuit:
-*   2.18 % (tt), 1.85 % (ss_hot), 2.70 % (ff_cold) (2.68 / 2.10 / 3.14 % before); the largest terms
+*   2.18 % (tt), 1.85 % (ss_hot), 2.46 % (ff_cold) (2.68 / 2.10 / 3.14 % before); the largest terms
 *   are mp3's, the output's own stack and md0's (tt: mp3 0.59 to 0.66 % a device, mp5 0.70 to 0.79
 *   %, md0 0.81 %, mn1 0.38 to 0.43 %).
 * Sizes (device tables: characterise/tables/{tt,ss_hot,ff_cold}.md, and the operating points of
@@ -92,12 +100,12 @@
 *   Operating point (tt): pg 0.460 V, n1 0.401 V, nr 0.318 V, the outputs about 0.23 V into
 *   ib_sink; over the crossings pg sits 0.18 (105 C) to 0.28 V (-20 C) under vdd and n1 at 0.33 to
 *   0.46 V.
-*   ms1a/c/b: nmos_rvt 4 fins, three in series; ms2a/b: nmos_rvt 4 fins, two in series; mpoff:
+*   ms1: nmos_rvt 1 fin (the least leakage into n1 at 105 C); ms2: nmos_rvt 4 fins; mpoff:
 *     pmos_rvt 8 fins, holds pg (about 0.35 pF of gates) at vdd.
-* Cost: 18 652 fins (18 976 before), op Cgg summed over the devices 460 / 427 / 494 fF (tt / ss_hot /
+* Cost: 18 637 fins (18 976 before), op Cgg summed over the devices 459 / 427 / 493 fF (tt / ss_hot /
 *   ff_cold). The start from a supply ramp, the re-enable and the off current: bench blocks
 *   (bias_start_ns, bias_reon_err_pct, bias_off_na) and docs/notes/bias-crossings.md.
-* Every internal net (pg, n1, nd, nr, sx and each stack's inner node) carries {cwire}.
+* Every internal net (pg, n1, nd, nr, xs and each stack's inner node) carries {cwire}.
 
 .subckt bias vdd vss en ib_cp ib_dtc ib_vco
 mn1a n1 n1 xn1 vss nmos_slvt l=20n nfin=64
@@ -142,19 +150,13 @@ mp7d xmp73 pg vdd vdd pmos_rvt l=20n nfin=512
 cxmp71 xmp71 vss {cwire}
 cxmp72 xmp72 vss {cwire}
 cxmp73 xmp73 vss {cwire}
-ms1a pg pg xs1 vss nmos_rvt l=20n nfin=4
-ms1c xs1 pg xs3 vss nmos_rvt l=20n nfin=4
-ms1b xs3 pg sx vss nmos_rvt l=20n nfin=4
-ms2a sx en xs2 vss nmos_rvt l=20n nfin=4
-ms2b xs2 en n1 vss nmos_rvt l=20n nfin=4
+ms2 xs en pg vss nmos_rvt l=20n nfin=4
+ms1 xs pg n1 vss nmos_rvt l=20n nfin=1
 mpoff pg en vdd vdd pmos_rvt l=20n nfin=8
 cpg pg vss {cwire}
+cxs xs vss {cwire}
 cn1 n1 vss {cwire}
 cnr nr vss {cwire}
-csx sx vss {cwire}
 cxn1 xn1 vss {cwire}
 cxn2 xn2 vss {cwire}
-cxs1 xs1 vss {cwire}
-cxs2 xs2 vss {cwire}
-cxs3 xs3 vss {cwire}
 .ends bias

@@ -24,8 +24,8 @@
 *                 |                 |
 *                 +------ m ------ mdm (gate sd = not s: the mirror's current in reset)
 *                         |
-*                        mim (4.5 x ib mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
-*                        (mid and mim: stacks of twelve l=20n gates, 12 and 54 fins)
+*                        mim (4.58 x ib mirror, gate ibf) ; ib -- mid (diode) -- rf -- ibf -- cf
+*                        (mid and mim: stacks of twelve l=20n gates, 12 and 55 fins)
 *
 * Sequence: div rises; the next clk rising edge makes qb fall and q rise; while pk (qb delayed by
 * rpk/cpk) is still high, mseta/msetb pull sb low against the weak mrst: a one-shot, so a div held
@@ -107,15 +107,21 @@
 *             0.7..1.2 ns ramp); filtered, the ramp's white floor is the mirror's own, 2.6e-12 A/rtHz.
 *             Below the corner the resistor's noise reaches the ramp (kT/C on cf: 45 uV rms); with
 *             500 kOhm and 1 pF the ramp's 10 kHz..100 MHz low-frequency term was 1.4 times larger.
-*   mim       54 fins, twelve l=20n gates in series (mim1 at m over mim12; inner nodes xmim1..
-*             xmim11) like mid: 4.5 x ib. It was 60 fins (5 x ib) with the bias cell before, whose
-*             current rose with temperature; the cell of today holds its current over temperature
-*             and supply and follows 1 / R alone, so its fast process gives 11.7 to 12.3 uA at every
-*             crossing, where the cell before gave 10.9 uA at ff_cold and 14.8 to 17.1 uA at 105 C.
-*             The full scale goes as 1 / (ratio x ib): 4.5 keeps it at or above 408 ps at the fast
-*             process's 0.665 V crossings (the least of every crossing; bench dtc), where 5 would
-*             give some 367 ps, and puts code 255's out at the slow process some 1.44 ns after div
-*             (docs/notes/bias-crossings.md). With 60 fins the ramp current was 48.8 / 46.9 / 54.1
+*   mim       55 fins, twelve l=20n gates in series (mim1 at m over mim12; inner nodes xmim1..
+*             xmim11) like mid: 55 / 12 = 4.58 x ib. It was 60 fins (5 x ib) with the bias cell
+*             before, whose current rose with temperature; the cell of today holds its current over
+*             temperature and supply and follows 1 / R alone, so its fast process gives 11.7 to
+*             12.2 uA at every crossing, where the cell before gave 10.9 uA at ff_cold and 14.8 to
+*             17.1 uA at 105 C. The full scale goes as cscale vdd / (ratio x ib), R C as the cell
+*             follows 1 / R: 55 fins is the largest ramp current that keeps it 10 % over the
+*             specification's 360 ps at the fast process's 0.665 V crossings (the least of every
+*             crossing: 408 ps with 54 fins in bench dtc, so some 400 ps with 55), where 60 would
+*             give some 367 ps. The largest current because the slow process has the smallest:
+*             there the LSB is largest (3.5 ps at ss_hot with 54 fins), and at the fractions that
+*             use two codes the sign-LMS holds the gain word only to about a code of r G
+*             (signoff/pending lms_two_code_fractions), so the trimmed gain error grows with the
+*             LSB: with 54 fins it was 0.712 % at ss_hot (14 + 128/256, the model's row
+*             dtc_gain_error, limit 0.5 %; docs/notes/bias-crossings.md). With 60 fins the ramp current was 48.8 / 46.9 / 54.1
 *             uA at tt / ss_hot / ff_cold (ratio 4.96 / 4.88 / 4.97 to the bias cell's output; the
 *             two-gate mirror 4.84 / 4.72 / 4.89), gm/Id 10.1 / 7.8 / 11.5, the two-gate mirror's 9.7 / 7.3 / 11.3,
 *             so the same gm on the filter's noise (a 20-fin two-gate mim with a 4-fin mid raised
@@ -228,8 +234,8 @@ mrst1 sb ob xrst vdd pmos_rvt l=20n nfin=1
 mrst2 xrst ob vdd vdd pmos_rvt l=20n nfin=1
 msp s sb vdd vdd pmos_rvt l=20n nfin=12
 msn s sb vss vss nmos_rvt l=20n nfin=8
-* ramp current: 4.5 x ib through the filtered mirror (two stacks of twelve l=20n gates, 12 and
-* 54 fins), switched and cascoded by mic during the ramp, steered into vdd by mdm in reset
+* ramp current: 4.58 x ib through the filtered mirror (two stacks of twelve l=20n gates, 12 and
+* 55 fins), switched and cascoded by mic during the ramp, steered into vdd by mdm in reset
 mid1 ib ib xmid1 vss nmos_rvt l=20n nfin=12
 mid2 xmid1 ib xmid2 vss nmos_rvt l=20n nfin=12
 mid3 xmid2 ib xmid3 vss nmos_rvt l=20n nfin=12
@@ -244,18 +250,18 @@ mid11 xmid10 ib xmid11 vss nmos_rvt l=20n nfin=12
 mid12 xmid11 ib vss vss nmos_rvt l=20n nfin=12
 rf ib ibf {250k*rscale}
 cf ibf vss {2p*cscale}
-mim1 m ibf xmim1 vss nmos_rvt l=20n nfin=54
-mim2 xmim1 ibf xmim2 vss nmos_rvt l=20n nfin=54
-mim3 xmim2 ibf xmim3 vss nmos_rvt l=20n nfin=54
-mim4 xmim3 ibf xmim4 vss nmos_rvt l=20n nfin=54
-mim5 xmim4 ibf xmim5 vss nmos_rvt l=20n nfin=54
-mim6 xmim5 ibf xmim6 vss nmos_rvt l=20n nfin=54
-mim7 xmim6 ibf xmim7 vss nmos_rvt l=20n nfin=54
-mim8 xmim7 ibf xmim8 vss nmos_rvt l=20n nfin=54
-mim9 xmim8 ibf xmim9 vss nmos_rvt l=20n nfin=54
-mim10 xmim9 ibf xmim10 vss nmos_rvt l=20n nfin=54
-mim11 xmim10 ibf xmim11 vss nmos_rvt l=20n nfin=54
-mim12 xmim11 ibf vss vss nmos_rvt l=20n nfin=54
+mim1 m ibf xmim1 vss nmos_rvt l=20n nfin=55
+mim2 xmim1 ibf xmim2 vss nmos_rvt l=20n nfin=55
+mim3 xmim2 ibf xmim3 vss nmos_rvt l=20n nfin=55
+mim4 xmim3 ibf xmim4 vss nmos_rvt l=20n nfin=55
+mim5 xmim4 ibf xmim5 vss nmos_rvt l=20n nfin=55
+mim6 xmim5 ibf xmim6 vss nmos_rvt l=20n nfin=55
+mim7 xmim6 ibf xmim7 vss nmos_rvt l=20n nfin=55
+mim8 xmim7 ibf xmim8 vss nmos_rvt l=20n nfin=55
+mim9 xmim8 ibf xmim9 vss nmos_rvt l=20n nfin=55
+mim10 xmim9 ibf xmim10 vss nmos_rvt l=20n nfin=55
+mim11 xmim10 ibf xmim11 vss nmos_rvt l=20n nfin=55
+mim12 xmim11 ibf vss vss nmos_rvt l=20n nfin=55
 mic t s m vss nmos_rvt l=20n nfin=10
 * in reset the mirror's current flows through mdm (gate sd = not s), so m and the mirror's
 * gate charge stay put whether the ramp runs or not

@@ -251,3 +251,15 @@ def test_bench_pfd_cp_each_figure_reads_its_own_quantity(monkeypatch):
     assert r["pfd_dn_pulse_ps"] == pytest.approx(30.0, abs=0.5)
     assert r["pfd_pulse_ps"] == pytest.approx(35.0, abs=0.5)
     assert r["pfd_min_pulse_ps"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_rnorm_known_answer_and_garbled():
+    # the bias cell's ss_hot output (R x 1.2) and its ff_cold one (R x 0.8): the same current at
+    # the nominal resistor when the cell follows 1 / R; a swapped scale gives 1.5 x apart
+    assert blocks.rnorm(8.114, 1.2) == pytest.approx(9.7368, abs=1e-4)
+    assert blocks.rnorm(12.11, 0.8) == pytest.approx(9.688, abs=1e-4)
+    assert blocks.rnorm(12.11, 1.2) / blocks.rnorm(8.114, 0.8) == pytest.approx(2.239, abs=1e-3)
+    for cur, rs in ((0.0, 1.0), (-9.7, 1.0), (float("nan"), 1.0), (9.7, 0.0), (9.7, -1.2),
+                    (9.7, float("inf"))):
+        with pytest.raises(ValueError):
+            blocks.rnorm(cur, rs)

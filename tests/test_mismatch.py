@@ -94,9 +94,10 @@ def test_cells_of_the_project_parse():
     text = "\n".join((ROOT / "circuits" / ("%s.sp" % c)).read_text()
                      for c in ("bias", "cp", "pfd"))
     n = {c: len(mm.devices(text, c)) for c in mm.DRAWN_CELLS}
-    # cp: 94 devices since the self-balanced pump (65 with the replica before); bias 31 since the
-    # cell for per-fin mismatch (10 before)
-    assert n == {"bias": 31, "cp": 94, "pfd": 49}
+    # cp: 94 devices since the self-balanced pump (65 with the replica before); bias 28 since the
+    # diode under its reference device and the start-up of two devices (31 with the cell for
+    # per-fin mismatch, 10 before it): mn1 and mn2 4, md0 1, mp3..mp7 20, ms1 and ms2 2, mpoff 1
+    assert n == {"bias": 28, "cp": 94, "pfd": 49}
 
 
 def test_worst_of_both_orders():

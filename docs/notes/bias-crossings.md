@@ -16,7 +16,7 @@ vdd=0.665,0.735`, and the same for vco):
   12.04 % (fast, 105 C, 0.665 V), against 10 %;
 - at the slow process's -20 C crossings bench dtc gave no figure (its fixed code change came
   before the high codes' `out`: dtc-bench-code-change.md) and bench vco none at 0.665 V (its held
-  operating point: vco-operating-point.md).
+  operating point: bias-startup-nodes.md).
 
 ## Cause
 
@@ -66,4 +66,4 @@ goes as R C (both x 0.8 at the fast process). So:
    4.55 at ff_cold; f_max at ss_hot 4.585 GHz, f_min at ff_cold 2.714 GHz.
 
 A start-up that needs no leakage to hold its nodes was tried as well and not taken
-(vco-operating-point.md).
+(bias-startup-nodes.md).
