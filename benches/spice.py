@@ -498,6 +498,46 @@ def set_priority(flag):
     _PRIORITY[0] = priority_level(flag)
 
 
+# The operating point: ngspice prints this line when the operating point of a deck's first
+# analysis fails (after its own gmin and source stepping and its transient operating point).
+OP_FAILED = "the operating point could not be simulated successfully"
+
+
+def op_retry_decks(deck):
+    """[(label, deck), ...]: the decks run() tries in turn, after DECK as written, when its
+    operating point fails: `.option noopiter` (straight to gmin stepping) added under the title
+    line, then, where DECK has .nodeset lines, the deck without them, and both. The circuit and
+    its analyses are DECK's in every one: only Newton's first guess and path move, and a
+    solution found is one of the circuit's. (The bias cell is a weak-inversion loop beside large
+    blocks; in the clean-clone CI run of commit 8bac80a the operating points of a pump deck and a
+    VCO noise deck failed at ff_cold as written: the first converged with noopiter, the second
+    without its nodeset: docs/notes/bias-startup-nodes.md.)"""
+    lines = deck.split("\n")
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise SimulationError("a deck needs a title line, not %r" % (lines[:1],))
+
+    def noop(ls):
+        return "\n".join(ls[:1] + [".option noopiter"] + ls[1:])
+    out = [("noopiter", noop(lines))]
+    nons = [x for x in lines if not x.strip().lower().startswith(".nodeset")]
+    if len(nons) != len(lines):
+        out += [("no nodeset", "\n".join(nons)), ("noopiter, no nodeset", noop(nons))]
+    return out
+
+
+def _ngspice(folder, path, log, level):
+    """One ngspice run of PATH in FOLDER into LOG under a slot of LEVEL: (exit code, CPU s,
+    niceness or None)."""
+    renice = level == PRIORITY_LOOP           # the CPU too: the loop's runs alone
+    with _Slot(level, folder), open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT,
+                                preexec_fn=_nice_priority if renice else None)
+        nice = os.getpriority(os.PRIO_PROCESS, proc.pid) if renice else None
+        _, status, usage = os.wait4(proc.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, nice
+
+
 def run(folder, name, deck, max_points=None, priority=None):
     """Write NAME.sp in FOLDER, run ngspice on it there and return its log; raise on failure
     (a non-zero exit, or any of FAILURE_WORDS in the log). The log ends with the run's ngspice
@@ -507,6 +547,10 @@ def run(folder, name, deck, max_points=None, priority=None):
     `stop after N`, put before the .control block's run). None: the default from the deck's
     .tran line (default_max_points), for decks with a .control block; 0: no guard (only for a
     deck with no transient). A run the guard stops fails.
+    A run whose operating point fails (OP_FAILED in its log) is run again with each of
+    op_retry_decks(deck) in turn, until one converges: its log is then NAME.log, it says which
+    deck it took, each failed log is kept as NAME.opK.log, and the CPU time is every attempt's.
+    A run that fails in every one fails.
     The run waits for one of its run's ngspice slots (_Slot, in the signoff run's folder, else
     in FOLDER); priority: its level (priority_level; None: as set_priority set it for the
     process), before the runs of lower levels for a slot; at the loop's level (True,
@@ -520,28 +564,43 @@ def run(folder, name, deck, max_points=None, priority=None):
     if max_points:
         deck = guard_deck(deck, max_points)
     path = folder / (name + ".sp")
-    path.write_text(deck)
     log = folder / (name + ".log")
     level = priority_level(_PRIORITY[0] if priority is None else priority)
-    renice = level == PRIORITY_LOOP           # the CPU too: the loop's runs alone
-    with _Slot(level, folder), open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT,
-                                preexec_fn=_nice_priority if renice else None)
-        nice = os.getpriority(os.PRIO_PROCESS, proc.pid) if renice else None
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+    attempts = [("as written", deck)]
+    cpu_total, k, taken = 0.0, 0, None
+    while True:
+        label, d = attempts[k]
+        path.write_text(d)
+        rc, cpu, nice = _ngspice(folder, path, log, level)
+        cpu_total += cpu
+        low = log.read_text(errors="replace").lower()
+        bad = [w for w in FAILURE_WORDS if w in low]
+        if rc == 0 and not bad:
+            taken = label
+            break
+        if OP_FAILED not in low:
+            break
+        if k == 0:
+            attempts += op_retry_decks(deck)
+        if k + 1 >= len(attempts):
+            break
+        os.replace(log, folder / ("%s.op%d.log" % (name, k)))
+        k += 1
     with open(log, "a") as out:
+        if k > 0:
+            out.write("\nspice.run: the operating point failed with the deck %s; this run's deck: "
+                      "%s%s\n" % ("; ".join("%s (%s.op%d.log)" % (attempts[j][0], name, j)
+                                             for j in range(k)),
+                                   attempts[k][0], "" if taken else ", which failed too"))
         if nice is not None:
             out.write("\nspice.run: priority run, niceness %d\n" % nice)
-        out.write("\nspice.run: ngspice cpu_s = %.2f\n" % cpu)
+        out.write("\nspice.run: ngspice cpu_s = %.2f\n" % cpu_total)
     text = log.read_text(errors="replace")
-    low = text.lower()
-    bad = [w for w in FAILURE_WORDS if w in low]
-    if proc.returncode != 0 or bad:
+    if taken is None:
+        low = text.lower()
+        bad = [w for w in FAILURE_WORDS if w in low]
         raise SimulationError("%s: ngspice exit %d%s; see %s" % (
-            name, proc.returncode, (", log says " + ", ".join(bad)) if bad else "", log))
+            name, rc, (", log says " + ", ".join(bad)) if bad else "", log))
     return text
 
 

@@ -20,7 +20,8 @@
 *   The up/down balance thus rests on no matched pair of mirror devices: the sources' own
 *   mismatch is taken out by the loop, and what is left is the amplifier's offset (xj - vctrl)
 *   times the sources' output conductance, and the paths' differences (below).
-*   ib -> diode stack mn0a/mn0b: the nmos sources mirror the bias current (10 uA) at about 4 x
+*   ib -> diode stack mn0a/mn0b: the nmos sources mirror the bias current (9.7 uA at tt, 8.1 to
+*   12.2 uA over the corners and crossings: circuits/bias.sp) at about 4 x
 *   (code 0).
 *   hold: mhta/mhtb (follower from vdd, gate hold) over the diode stack mhda/mhdb and the switch
 *   mhs park vctrl at its preset level.

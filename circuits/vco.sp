@@ -48,7 +48,8 @@
 *     gain is within about 2:1 of its peak); the frequency rises with vctrl.
 *   b3..b0: band, full-swing logic through lg_drv_band, b0 the least significant bit; a higher
 *     code is a lower frequency.
-*   ib: 10 uA sourced into the port by the bias block; ends in the diode mfd.
+*   ib: the bias block's output (9.7 uA at tt, 8.1 to 12.2 uA over the corners and crossings:
+*     circuits/bias.sp) sourced into the port; ends in the diode mfd.
 *   p0..p7: 0, 45, ..., 315 degrees; p(k) and p(k+4) complementary. They are the ring nodes; the
 *     phase buffers isolate them from the lanes.
 *

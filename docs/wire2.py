@@ -113,6 +113,33 @@ def load_limits(path, config=None):
     return corners, rows
 
 
+def corner_of(where_text, row, where="values"):
+    """The corner of a values.csv 'where' field: the corner's name, or for a row with signoff's
+    `at` key (the crossings' rows x_*) 'CORNER temp=T vdd=V', the corner whose process it is, its
+    values then filed under it with the corner's own. Raises Wire2Error on any other form."""
+    parts = where_text.split()
+    if len(parts) == 1:
+        return parts[0]
+    at = row.get("at")
+    if not at or len(parts) != 1 + len(at):
+        raise Wire2Error("%s: %r is not a corner of row %s" % (where, where_text, row["name"]))
+    for part, key in zip(parts[1:], at):
+        k, _, v = part.partition("=")
+        if k != key:
+            raise Wire2Error("%s: %r is not a crossing of row %s" % (where, where_text,
+                                                                     row["name"]))
+        try:
+            x = float(v)
+        except ValueError:
+            raise Wire2Error("%s: %r is not a crossing of row %s" % (where, where_text,
+                                                                     row["name"]))
+        allowed = at[key] if isinstance(at[key], list) else [at[key]]
+        if not any(math.isclose(x, float(a), rel_tol=0, abs_tol=1e-9) for a in allowed):
+            raise Wire2Error("%s: %s=%s is not one of row %s's %s" % (where, k, v, row["name"],
+                                                                     allowed))
+    return parts[0]
+
+
 def read_values(path, rows, corners):
     """{(row, corner): [value, ...]} in the file's order; every line checked."""
     by_name = {r["name"]: r for r in rows}
@@ -132,6 +159,7 @@ def read_values(path, rows, corners):
         row = by_name.get(name)
         if row is None:
             raise Wire2Error("%s: row %r is not in the limits" % (where, name))
+        corner = corner_of(corner, row, where)
         if corner not in row.get("corners", corners):
             raise Wire2Error("%s: %r is not a corner of row %s" % (where, corner, name))
         if unit != row.get("unit", ""):

@@ -271,3 +271,37 @@ def test_main_fails_on_a_missing_file_and_writes_nothing(own_root, tmp_path, mon
     assert str(missing) in str(e.value.code)
     assert files_of(tmp_path) == before
     assert (own_root / "README.md").read_text() == README
+
+
+def test_crossings_table_nearest_the_limit_in_both_orders(tmp_path):
+    # x_dtc_full_scale (min 360 ps) at ff_cold's crossings: 408.1 nearest, in either line order;
+    # x_vco_f_min (max 3 GHz) at tt: 2.9 nearest; ss_hot has no figure; a miss is marked
+    lines = ["x_dtc_full_scale,ff_cold temp=-20 vdd=0.665,408.1,ps,schematic",
+             "x_dtc_full_scale,ff_cold temp=105 vdd=0.735,429.2,ps,schematic",
+             "x_dtc_full_scale,tt temp=105 vdd=0.665,355.0,ps,schematic",
+             "x_vco_f_min,tt temp=-20 vdd=0.735,2.9,GHz,schematic",
+             "x_vco_f_min,tt temp=105 vdd=0.665,1.98,GHz,schematic"]
+    for order in (lines, lines[::-1]):
+        p = tmp_path / "values.csv"
+        p.write_text("\n".join([HEADER] + order) + "\n")
+        text = results.crossing_table(p, "a test run")
+        assert text.startswith(results.XBEGIN) and text.endswith(results.XEND)
+        fs = [x for x in text.splitlines() if x.startswith("| x_dtc_full_scale |")][0]
+        assert "408.1 (-20 C, 0.665 V)" in fs and "355 (105 C, 0.665 V) (missed)" in fs
+        assert "no figure" in fs and "429.2" not in fs
+        fmin = [x for x in text.splitlines() if x.startswith("| x_vco_f_min |")][0]
+        assert "2.9 (-20 C, 0.735 V)" in fmin and "1.98" not in fmin
+
+
+def test_crossings_table_fails_on_a_garbled_line(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("\n".join([HEADER, "x_dtc_full_scale,ff_cold temp=-20 vdd=0.665,four,ps,schematic"]))
+    with pytest.raises(SystemExit):
+        results.crossing_table(p, "a test run")
+
+
+def test_worst_of_takes_the_least_margin_in_both_orders():
+    row = {"name": "r", "min": 2.0, "max": 6.0}
+    assert results.worst_of(row, [(5.9, "a"), (2.3, "b")]) == (5.9, "a")
+    assert results.worst_of(row, [(2.3, "b"), (5.9, "a")]) == (5.9, "a")
+    assert results.worst_of({"name": "r", "min": 360}, [(409, "x"), (355, "y")]) == (355, "y")

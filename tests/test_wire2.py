@@ -306,3 +306,17 @@ def test_judged_alone_gives_each_figure_its_own_margin(values):
     assert [label for _, _, label in got] == ["dtc_inl (%d of %d)" % (k + 1, n) for k in range(n)]
     # one figure: the row's name alone
     assert wire2.judged_alone(row, "dtc_inl", [1.5]) == [(1.5, wire2.margin(row, 1.5), "dtc_inl")]
+
+
+def test_corner_of_a_crossing_and_garbled():
+    row = {"name": "x_dtc_full_scale", "at": {"temp": [-20, 105], "vdd": [0.665, 0.735]}}
+    assert wire2.corner_of("ss_hot", row) == "ss_hot"
+    assert wire2.corner_of("ff_cold temp=105 vdd=0.735", row) == "ff_cold"
+    assert wire2.corner_of("tt temp=-20.0 vdd=0.665", row) == "tt"
+    for bad in ("ff_cold temp=25 vdd=0.735", "ff_cold vdd=0.735 temp=105", "ff_cold temp=105",
+                "ff_cold temp=hot vdd=0.735", "ff_cold temp=105 vdd=0.735 cload=1p"):
+        with pytest.raises(wire2.Wire2Error):
+            wire2.corner_of(bad, row)
+    # a row without `at` takes the corner's name alone
+    with pytest.raises(wire2.Wire2Error):
+        wire2.corner_of("tt temp=-20 vdd=0.665", {"name": "dtc_full_scale"})
