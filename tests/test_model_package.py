@@ -88,9 +88,11 @@ def _figures(text):
     return figs
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the check as written before the command's "
-                   "cold start took the worse of the GAIN word's start errors; rows.cold_start "
-                   "alone runs +5 %, and at tt 3.6 GHz -5 % is the slower")
+# The check as written before the command's cold start took the worse of the GAIN word's start
+# errors; rows.cold_start alone runs +5 %. It was a listed miss (xfail, strict) on the parameter
+# files before, where -5 % was the slower start at tt 3.6 GHz; on the files of today (the bias
+# cell with a diode under its reference device) +5 % is at least as slow, and it passes: taken off the
+# listed misses. It fails again where -5 % is the slower.
 def test_run_tt_3p6_cold_start_as_written_before(run_3p6):
     r, _ = run_3p6
     assert r.returncode == 0, r.stdout + r.stderr
