@@ -103,8 +103,11 @@
 *   ms1: nmos_rvt 1 fin (the least leakage into n1 at 105 C); ms2: nmos_rvt 4 fins; mpoff:
 *     pmos_rvt 8 fins, holds pg (about 0.35 pF of gates) at vdd.
 * Cost: 18 637 fins (18 976 before), op Cgg summed over the devices 459 / 427 / 493 fF (tt / ss_hot /
-*   ff_cold). The start from a supply ramp, the re-enable and the off current: bench blocks
-*   (bias_start_ns, bias_reon_err_pct, bias_off_na) and docs/notes/bias-crossings.md.
+*   ff_cold). Bench blocks (the clean-clone CI run of commit 8bac80a, tt / ss_hot / ff_cold): the
+*   start from a supply ramp, bias_start_ns 9.63 / 8.77 / 9.15 ns (13.61 ns at tt before); 10 ns
+*   after en rises again an output is 1.35 / 1.76 / 0.17 % from its level (bias_reon_err_pct;
+*   14.9 % at tt and 27.7 % at ff_cold before); the off current (en = 0, the PMOS stacks' leakage
+*   at vgs = 0) 58.1 / 97.2 / 52.6 nA (bias_off_na; 56.6 nA at tt before).
 * Every internal net (pg, n1, nd, nr, xs and each stack's inner node) carries {cwire}.
 
 .subckt bias vdd vss en ib_cp ib_dtc ib_vco

@@ -173,7 +173,10 @@
 *             own functions bias_measure and dtc_measure, codes 0 and 255 at 4.0 GHz, the bias cell
 *             and all 24 mirror devices drawn; characterise/dtc_mismatch_dies.py): worst
 *             410.1 ps at ff_cold (seed 3, nominal 435.4 ps, -5.8 %), 548.7 ps at tt (seed 3,
-*             nominal 575.1), 663.7 ps at ss_hot (seed 3, nominal 682.6).
+*             nominal 575.1), 663.7 ps at ss_hot (seed 3, nominal 682.6), with the bias cell
+*             before and 60 fins of mim; with the cell of today and 55 fins, bench mismatch in the
+*             clean-clone CI run of commit 8bac80a: worst 399.9 / 601.6 / 833.9 ps at ff_cold / tt
+*             / ss_hot (row mm_dtc_full_scale, at least 360 ps).
 *   cr        63.45 fF: with the array (40.0 fF) and parasitics Ctot ~ 105 fF as before, code
 *             range 0.38*vdd.
 *   mcp/mcn   comparator, 2-fin inverter. Its input-referred noise is set by its output node, not
@@ -192,15 +195,22 @@
 *             1.06 to 1.12 times) (tables section 5, docs/notes/l40-stack.md).
 * Every internal net carries {cwire}, the stacks' inner nodes too.
 *
-* Figures (schematic, this circuit; `taskset -c 7 signoff sim signoff/rudi.toml dtc --corner C`, 256
-* codes at 4.0 GHz and 19 at 3.0 GHz, bias cell feeding ib; the rows are the worse of the two
-* frequencies; ngspice CPU of the bench's runs):
+* Figures (schematic, this circuit with the bias cell of circuits/bias.sp feeding ib; bench dtc in
+* the clean-clone CI run of commit 8bac80a, 256 codes at 4.0 GHz and 19 at 3.0 GHz; the rows are
+* the worse of the two frequencies; ngspice CPU of the bench's runs):
 *   corner    full scale   INL (end-point)   DNL (4 GHz)   code-0 delay   integer mode   code 255   CPU
-*   tt        574.99 ps    0.187 ps          0.065 LSB     308.26 ps      308.27 ps      883.3 ps   10.3 min
-*   ss_hot    682.52 ps    0.630 ps          0.050 LSB     353.23 ps      353.26 ps     1035.8 ps    7.0 min
-*   ff_cold   435.29 ps    0.257 ps          0.162 LSB     245.54 ps      245.54 ps      680.8 ps    9.3 min
-* (integer-mode step 0.017 / 0.032 / 0.005 ps, spread 0.092 / 0.171 / 0.081 ps at tt / ss_hot /
-* ff_cold, the worse frequency.) The circuit before this mirror (2/10 fins, two-gate stacks, Cu
+*   tt        637.42 ps    0.149 ps          0.042 LSB     331.42 ps      331.44 ps      968.8 ps   10.3 min
+*   ss_hot    873.36 ps    0.500 ps          0.047 LSB     415.93 ps      415.96 ps     1289.3 ps   10.3 min
+*   ff_cold   427.39 ps    0.243 ps          0.158 LSB     242.26 ps      242.26 ps      669.6 ps   10.4 min
+* (integer-mode step 0.018 / 0.032 / 0.006 ps, spread 0.103 / 0.180 / 0.081 ps at tt / ss_hot /
+* ff_cold, the worse frequency.) At the twelve crossings of -20 and 105 C with 0.665 and 0.735 V
+* (rows x_dtc_full_scale and x_dtc_inl, the same run): full scale 615.3 to 657.8 ps at the
+* typical process, 865.3 to 932.0 ps slow, 400.5 to 427.4 ps fast (the least at 0.665 V, -20 and
+* 105 C alike), INL at most 0.500 ps (slow, 105 C, 0.665 V). With the bias cell before and 60 fins
+* of mim (the clean-clone CI run of commit ebfa6a3 and the crossings on commit d46c42b):
+*   574.99 / 682.52 / 435.29 ps full scale, INL 0.187 / 0.630 / 0.257 ps, code 255 at 883.3 /
+*   1035.8 / 680.8 ps, and at the fast process's 105 C crossings 294.67 ps (0.665 V) and 278.88 ps
+*   (0.735 V) (docs/notes/bias-crossings.md). The circuit before this mirror (2/10 fins, two-gate stacks, Cu
 * 0.147 fF, cr 66 fF; the bias cell before the one for per-fin mismatch): 547.3 / 662.0 / 411.2 ps
 * full scale, INL 0.21 / 0.64 / 0.24 ps, DNL 0.08 / 0.04 / 0.16 LSB, code-0 delay 346.4 / 402.8 /
 * 272.6 ps, edge noise 1.14 / 1.50 / 0.87 ps rms (benches/noise_dtc.py, an estimate from simulated

@@ -145,25 +145,36 @@
 *   cvsn: 1.6 pF ({cscale}) on vsn, so that the virtual ground is quiet within a cycle.
 * Every ring node p0..p7, the internal nets vsn, ibf and the stacks' inner nodes carry {cwire}.
 *
-* Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; the clean-clone CI run of commit 3c4ab0c,
-* with the phase buffers at 16/32 fins and their clock chain, circuits/phase_buf.sp):
+* Bench figures (vco bench, schematic, vctrl 0.25..0.50 V; the clean-clone CI run of commit 8bac80a,
+* mft 40 and mfo 53 fins, the bias cell of circuits/bias.sp):
 *   corner   f_min   f_max   least band overlap   lock band, vctrl   gain at lock   VCO power at lock
-*   tt       2.33    6.07    40.4 %               7, 0.387 V         1.89 GHz/V     0.78 mW
-*   ss_hot   1.86    4.61    36.5 %               3, 0.414 V         1.51 GHz/V     0.52 mW
-*   ff_cold  2.75    7.80    33.2 %               10, 0.340 V        2.06 GHz/V     1.12 mW
-*   (GHz.) Before the phase buffers' resize, with the footers already stacks (mft 37 fins):
+*   tt       2.29    6.06    48.0 %               7, 0.399 V         2.02 GHz/V     0.78 mW
+*   ss_hot   1.82    4.59    46.0 %               2, 0.323 V         2.38 GHz/V     0.47 mW
+*   ff_cold  2.71    7.80    40.4 %               10, 0.350 V        2.29 GHz/V     1.11 mW
+*   (GHz.) At the twelve crossings of -20 and 105 C with 0.665 and 0.735 V (rows x_vco_*, the same
+*   run): f_min at most 2.71 GHz (ff_cold itself), f_max at least 4.59 GHz (ss_hot itself), the
+*   least overlap 17.4 % (fast, 105 C, 0.735 V; 25.7 % at 0.665 V there, 30.9 % at tt's 105 C,
+*   0.735 V). With mft 37 / mfo 56 and the bias cell before (the clean-clone CI run of commit
+*   3c4ab0c, with the phase buffers at 16/32 fins and their clock chain, circuits/phase_buf.sp):
+*   2.33 / 1.86 / 2.75 GHz f_min, 6.07 / 4.61 / 7.80 f_max, 40.4 / 36.5 / 33.2 % overlap, lock in
+*   band 7 / 3 / 10 at 0.387 / 0.414 / 0.340 V, 1.89 / 1.51 / 2.06 GHz/V there, 0.78 / 0.52 / 1.12
+*   mW, and -0.17 % overlap at the fast process's 105 C, 0.735 V crossing (commit d46c42b).
+*   Before the phase buffers' resize, with the footers already stacks (mft 37 fins):
 *   2.37 / 1.89 / 2.79 GHz f_min, 6.28 / 4.77 / 8.07 f_max, 2.09 / 1.86 / 1.84 GHz/V at lock; the
 *   buffers' larger first stage slows the ring about 2 % at a given vctrl, so the 3.59 GHz lock
 *   point sits higher in vctrl (docs/notes/phases-spacing-mismatch.md). With the single l=40n
 *   footers (and the earlier buffers): 2.37 / 1.88 / 2.82 GHz f_min, 6.28 / 4.73 / 8.16 f_max,
 *   36.9 / 32.1 / 27.2 % overlap, 2.01 / 1.75 / 1.87 GHz/V at lock. Every band's curve rises at
 *   every sweep step (nonmonotonic_steps = 0); both starts from rest (the lock point, and band 15
-*   at 0.25 V) end in the eight-phase mode at every corner (start_worst_deg 0.14 / 0.19 / 0.14;
-*   falling edges 9.0 to 19.7 degrees early on every node alike).
+*   at 0.25 V) end in the eight-phase mode at every corner (start_worst_deg 0.14 / 0.22 / 0.14
+*   with this circuit, 0.14 / 0.19 / 0.14 before; falling edges 9.0 to 19.7 degrees early on
+*   every node alike, before).
 *   Phase noise, an estimate from simulated sensitivities and device noise (benches/noise_vco.py
-*   in bench model, same run, at each corner's 3.59 GHz lock point): s_phi_white 1.0e3 / 1.9e3 /
-*   6.1e2 rad^2 Hz and s_phi_flicker 9.9e8 / 4.8e8 / 2.2e9 rad^2 Hz^2 (tt / ss_hot / ff_cold),
-*   -90.0 / -89.3 / -88.5 dBc/Hz at 1 MHz from 3.6 GHz; bench model also measures it at both ends
+*   in bench model at each corner's 3.59 GHz lock point; model/params, the runs of today's
+*   circuits): s_phi_white 1.0e3 / 2.3e3 / 6.1e2 rad^2 Hz and s_phi_flicker 8.0e8 / 5.9e8 / 1.6e9
+*   rad^2 Hz^2 (tt / ss_hot / ff_cold), -90.4 / -88.5 / -89.6 dBc/Hz at 1 MHz from 3.6 GHz
+*   (before, the clean-clone CI run of 3c4ab0c: 1.0e3 / 1.9e3 / 6.1e2 and 9.9e8 / 4.8e8 / 2.2e9,
+*   -90.0 / -89.3 / -88.5 dBc/Hz); bench model also measures it at both ends
 *   of the lock band's vctrl range (docs/notes/jitter-estimate-sources.md). With the single
 *   footers the same estimate gave 2.3e9 / 9.1e8 / 3.2e9 rad^2 Hz^2 of flicker (-87.7 / -88.4 /
 *   -87.3 dBc/Hz): the stacks have less gm a fin, so the mirror mfm copies less of the bias
