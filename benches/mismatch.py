@@ -277,6 +277,14 @@ class Fail(Exception):
 # the netlist: subcircuits, instances, fins, draws
 # ---------------------------------------------------------------------------------------------
 
+
+def run_cpu_s(folder):
+    """The ngspice CPU seconds of this bench's runs in FOLDER: every mm_*.log beside its .sp
+    (the log of a run that spice.run took; a failed attempt's log, NAME.opK.log, has no deck
+    of its name and its CPU is in the taken run's log)."""
+    return sum(spice.cpu_seconds(lg.read_text(errors="replace"))
+               for lg in pathlib.Path(folder).glob("mm_*.log") if lg.with_suffix(".sp").exists())
+
 def _statements(lines):
     """[(first line index, last line index, joined text)] with '+' continuations joined."""
     out = []
@@ -1237,8 +1245,7 @@ def measure(c, netlist_path, folder, seeds=SEEDS, codes=None, workers=EARLY_WORK
                                     "balance_s", "lock_slope_a_per_s", "lock_residual_c",
                                     "w_up_s")})
         d["early_minus_lock_s"] = e["threshold_s"] - e["lock_s"]
-    res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
-                       for lg in folder.glob("mm_*.log"))
+    res["cpu_s"] = run_cpu_s(folder)
     summarise(res)
     return res
 
@@ -1841,8 +1848,7 @@ def main():
                 raise spice.SimulationError("die %s: %s" % (t, e))
         res["cal"] = cal
         figs += cal_figures(cal, complete=not dtc_err)
-        res["cpu_s"] = sum(spice.cpu_seconds(lg.read_text(errors="replace"))
-                           for lg in pathlib.Path(c["dir"]).glob("mm_*.log"))
+        res["cpu_s"] = run_cpu_s(c["dir"])
         figs.append(("bias_dtc_cpu_minutes", (res["cpu_s"] - cpu0) / 60))
     except (spice.SimulationError, Fail, ValueError) as e:
         print("error: %s" % e, file=sys.stderr)

@@ -51,6 +51,7 @@ SIGNOFF_* variables of a signoff command bench, e.g. through `signoff sim`), it 
 figures for code 0 at vctrl 0.35 V.
 """
 import math
+import os
 import pathlib
 import sys
 
@@ -77,6 +78,11 @@ PEAK_F0_RANGE = (1e5, 1e9)   # Hz, where the fit looks for the peak's centre
 PEAK_Q_RANGE = (0.1, 30.0)   # and its quality factor
 R_SRC = 50.0                 # the reference source's resistance (benches/loop.py)
 C_PAD = "100f"               # the reference pad (scaled by cscale, as benches/loop.py does)
+# The receiver's DC sweep, V a point: 1 mV, and where that stops on its step, 0.2 mV. At the
+# slow process's -20 C, 0.665 V crossing the 1 mV sweep stopped at 0.334 V, in the receiver's
+# steepest part (two inverters of high gain at the cold end), and ran whole at 0.5, 0.2 and
+# 0.1 mV (docs/notes/crossings-step-stops.md).
+REF_DC_STEPS_V = (1e-3, 2e-4)
 
 
 def fit_white_flicker(f, s, band=FIT_BAND, tol=FIT_TOL):
@@ -240,11 +246,20 @@ def ref_noise_detail(c, netlist_path, folder):
     """ref_noise with the figures behind it: slope_v_s (SR), rise_s (t_r), vth_v, s_v_white
     (a, V^2/Hz) and s_v_flicker (b, V^2)."""
     vdd = c["vdd"]
-    # 1. the switching point: a DC sweep of the input
+    # 1. the switching point: a DC sweep of the input (REF_DC_STEPS_V: a sweep that stops on
+    #    its step is run again at the finer step, the next point's guess nearer its solution)
     name = "ref_rx_dc"
-    body = _ref_front(c, "0") + ".dc vrefs 0 %g 0.001\n.control\nrun\nwrdata %s.txt v(ref) " \
-        "v(xrefrx.mid)\n.endc\n" % (vdd, name)
-    blocks._run(c, netlist_path, folder, name, body)
+    for j, step in enumerate(REF_DC_STEPS_V):
+        body = _ref_front(c, "0") + ".dc vrefs 0 %g %g\n.control\nrun\nwrdata %s.txt v(ref) " \
+            "v(xrefrx.mid)\n.endc\n" % (vdd, step, name)
+        try:
+            blocks._run(c, netlist_path, folder, name, body)
+            break
+        except spice.SimulationError as e:
+            if j + 1 == len(REF_DC_STEPS_V) or "timestep too small" not in str(e).lower():
+                raise
+            os.replace(pathlib.Path(folder) / (name + ".log"),
+                       pathlib.Path(folder) / ("%s.step%d.log" % (name, j)))
     a = blocks._load(folder, name + ".txt", 4)
     vin, vout = a[:, 0], a[:, 1]
     if not (vout[0] < 0.1 * vdd and vout[-1] > 0.9 * vdd):

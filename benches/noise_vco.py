@@ -83,8 +83,10 @@ Q_P = 1e-15               # charge of a p0 kick (about 1 % of the node's swing c
 Q_S = 1e-15               # charge of a vsn kick
 KICK_W = 6e-12            # triangular kick, base width
 KICK_TSTEP = KICK_W / 6   # the kick deck's time step (and its largest)
-KICK_TSTEP_RETRY = KICK_W / 8   # the step of the one rerun of a kick deck that stopped with
+KICK_TSTEP_RETRY = KICK_W / 8   # the step of the rerun of a kick deck that stopped with
                           # 'timestep too small' at KICK_TSTEP (docs/notes/vco-kick-step.md)
+KICK_TSTEP_RETRY2 = KICK_W / 12  # and of the second rerun, where that stopped too
+                          # (docs/notes/crossings-step-stops.md)
 N_OP = 5                  # noise operating points over the cycle
 F_NOISE = (1e5, 1e6, 1e7, 1e8)
 W_VSN = 10.0              # weight of vsn's holding-source current in the .noise output
@@ -527,22 +529,24 @@ def vco_noise(c, netlist_path, folder, band, vctrl, detail=None, op_workers=4):
 
 def run_kicks(folder, tag, make, run=None):
     """Run the kick deck (make(name, step) gives its text) at KICK_TSTEP; if that run stops with
-    'timestep too small', run it once more, as TAG + 'kick_fine', at KICK_TSTEP_RETRY. Returns
-    (the name of the run whose waveform holds, its step). Any other failure, or a stop of the
-    rerun too, raises SimulationError. The rerun is the same deck at a finer step: at tt, band 7,
-    vctrl 0.25 V the 1 ps deck stopped at a kick into vsn (12.68 ns) with the trapezoidal rule, with
-    Gear and without KLU alike, and ran to its end at 0.75 ps (docs/notes/vco-kick-step.md)."""
+    'timestep too small', run it once more, as TAG + 'kick_fine', at KICK_TSTEP_RETRY, and if
+    that stops too, as TAG + 'kick_fine2', at KICK_TSTEP_RETRY2. Returns (the name of the run
+    whose waveform holds, its step). Any other failure, or a stop of the last rerun too, raises
+    SimulationError. Each rerun is the same deck at a finer step: at tt, band 7, vctrl 0.25 V
+    the 1 ps deck stopped at a kick into vsn (12.68 ns) with the trapezoidal rule, with Gear and
+    without KLU alike, and ran to its end at 0.75 ps (docs/notes/vco-kick-step.md); at the
+    typical and the fast process's 105 C, 0.665 V crossings the 0.75 ps deck stopped at a kick
+    into p0 and ran to its end at 0.5 ps (docs/notes/crossings-step-stops.md)."""
     run = spice.run if run is None else run
-    name = tag + "kick"
-    try:
-        run(folder, name, make(name, KICK_TSTEP))
-        return name, KICK_TSTEP
-    except spice.SimulationError as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-    name = tag + "kick_fine"
-    run(folder, name, make(name, KICK_TSTEP_RETRY))
-    return name, KICK_TSTEP_RETRY
+    steps = ((tag + "kick", KICK_TSTEP), (tag + "kick_fine", KICK_TSTEP_RETRY),
+             (tag + "kick_fine2", KICK_TSTEP_RETRY2))
+    for j, (name, step) in enumerate(steps):
+        try:
+            run(folder, name, make(name, step))
+            return name, step
+        except spice.SimulationError as e:
+            if j + 1 == len(steps) or "timestep too small" not in str(e).lower():
+                raise
 
 
 def supply_power(t, i_vco, i_buf, edges, vdd):

@@ -85,3 +85,45 @@ def test_a_missing_file_fails_and_writes_nothing(tmp_path):
     with pytest.raises(SystemExit):
         crossings.main([str(tmp_path / "none.csv"), "--run", "r", "-o", str(out)])
     assert not out.exists()
+
+
+LOOP = [r for r in LIMITS["spec"] if r["figure"].startswith("loop.") and "corners" not in r]
+
+
+def loop_lines(bad=None):
+    out = []
+    for r in LOOP:
+        for c, t, v in crossings.points():
+            where = "%s temp=%g vdd=%g" % (c, t, v)
+            x = inside(r)
+            if bad == (r["name"], where):
+                x = r["max"] + 1 if "max" in r else r["min"] - 1
+            out.append("%s,%s,%r,%s,schematic" % (r["name"], where, x, r.get("unit", "")))
+    return out
+
+
+def test_two_benches_from_two_files(tmp_path):
+    a = write(tmp_path, lines_for())
+    (tmp_path / "loop").mkdir()
+    b = write(tmp_path / "loop", loop_lines(bad=("lock_phase", "ss_hot temp=-20 vdd=0.665")))
+    text = crossings.report([a, b], "made-up runs", ("model", "loop"))
+    rows = {x.split(" | ")[0][2:]: x for x in text.splitlines() if x.startswith("| ")}
+    # the loop's rows at every corner are in, the typical corner's alone (lock_tt_*) are not
+    assert "lock_phase (every corner)" in rows and "model_agreement" in rows
+    assert not any(k.startswith("lock_tt_") for k in rows)
+    assert "missed at ss_hot -20 C 0.665 V" in rows["lock_phase (every corner)"]
+    assert rows["lock_freq (every corner)"].endswith("| met at every crossing |")
+    assert "loop_bandwidth (every corner)" in rows
+    # the loop's rows asked for but its file not given: a row with no figure, exit 1
+    with pytest.raises(SystemExit):
+        crossings.report([a], "r", ("model", "loop"))
+
+
+def test_the_same_figure_in_two_files_or_an_unknown_bench_fails(tmp_path):
+    a = write(tmp_path, lines_for())
+    (tmp_path / "again").mkdir()
+    b = write(tmp_path / "again", lines_for()[:5])
+    with pytest.raises(SystemExit):
+        crossings.report([a, b], "r")
+    with pytest.raises(SystemExit):
+        crossings.report([a], "r", ("model", "nokit"))

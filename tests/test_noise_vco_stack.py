@@ -81,12 +81,25 @@ def test_a_timestep_stop_reruns_once_finer():
     assert calls[1][1] == "nz_kick_fine %g" % nv.KICK_TSTEP_RETRY
 
 
-def test_other_failures_and_a_second_stop_raise():
+def test_a_second_stop_reruns_finer_again():
+    run, calls = _runner(["timestep too small", "timestep too small", None])
+    name, step = nv.run_kicks("f", "nz_", lambda n, s: "%s %g" % (n, s), run=run)
+    assert (name, step) == ("nz_kick_fine2", nv.KICK_TSTEP_RETRY2)
+    assert nv.KICK_TSTEP_RETRY2 == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+    assert [c[0] for c in calls] == ["nz_kick", "nz_kick_fine", "nz_kick_fine2"]
+    assert calls[2][1] == "nz_kick_fine2 %g" % nv.KICK_TSTEP_RETRY2
+
+
+def test_other_failures_and_a_third_stop_raise():
     run, calls = _runner(["nz_kick: ngspice exit 1, log says could not find"])
     with pytest.raises(spice.SimulationError):
         nv.run_kicks("f", "nz_", lambda n, s: "", run=run)
     assert len(calls) == 1
-    run, calls = _runner(["timestep too small", "timestep too small"])
+    run, calls = _runner(["timestep too small", "could not find"])
     with pytest.raises(spice.SimulationError):
         nv.run_kicks("f", "nz_", lambda n, s: "", run=run)
     assert len(calls) == 2
+    run, calls = _runner(["timestep too small"] * 3)
+    with pytest.raises(spice.SimulationError):
+        nv.run_kicks("f", "nz_", lambda n, s: "", run=run)
+    assert len(calls) == 3

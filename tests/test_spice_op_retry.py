@@ -101,3 +101,19 @@ def test_a_failure_not_of_the_operating_point_is_not_retried(fake):
     with pytest.raises(spice.SimulationError):
         spice.run(d, "e", DECK, max_points=0)
     assert not list(d.glob("e.op*.log"))
+
+
+def test_a_failed_attempts_log_is_not_counted_twice(tmp_path):
+    """benches/mismatch.py run_cpu_s: the CPU of every taken run's log (beside its deck); a
+    failed attempt's log (NAME.op0.log: no CPU line of its own, no deck of its name) is left
+    out, and a taken run's log without its CPU line fails."""
+    from benches import mismatch
+    (tmp_path / "mm_a.sp").write_text("t\n")
+    (tmp_path / "mm_a.log").write_text("x\nspice.run: ngspice cpu_s = 2.50\n")
+    (tmp_path / "mm_b.sp").write_text("t\n")
+    (tmp_path / "mm_b.log").write_text("y\nspice.run: ngspice cpu_s = 1.25\n")
+    (tmp_path / "mm_b.op0.log").write_text("could not be simulated\n")
+    assert mismatch.run_cpu_s(tmp_path) == pytest.approx(3.75, abs=1e-12)
+    (tmp_path / "mm_b.log").write_text("no cpu line\n")
+    with pytest.raises(spice.SimulationError):
+        mismatch.run_cpu_s(tmp_path)

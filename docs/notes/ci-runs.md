@@ -11,6 +11,27 @@ ab83ebc, ebfa6a3, effa4ba, 03a36cb and 6fbe82c) are not in the history. Their
 changes, as that tree held them at 6fbe82c, are in the one commit that follows f1c0e94. The runs
 named by those commits were made on that tree at each commit; they were not made again on it.
 
+## The clean-clone CI runs of 72719eb, 8bac80a and 47d4c9c (the bias cell with its diode)
+
+Each `env HOME= CI=true /usr/bin/time -v bash .ci/run` in a fresh clone on this machine's 8 cores,
+four bench runs at once:
+
+- 72719eb (the bias cell with a diode under its reference device, the VCO's footers at 40 / 53
+  fins, the DTC's mirror at 54 fins): SIGNOFF FAIL, 486 CPU-minutes. dtc_gain_error 0.712 % at
+  ss_hot (limit 0.5 %; the sign-LMS at a fraction of two codes, docs/notes/bias-crossings.md),
+  and with rshunt = 1e10 in the benches' options the loop bench's band 0 deck at ss_hot stuck in
+  a static state (docs/notes/bias-startup-nodes.md: the option was taken out and the start-up
+  chain redrawn).
+- 8bac80a (the start-up of two devices, the DTC's mirror at 55 fins): SIGNOFF FAIL, 514
+  CPU-minutes, 86 minutes of wall time. Every row with a figure was met; at ff_cold a pump deck's
+  and a VCO noise deck's operating points failed in bench model, so its rows had no figure there
+  (commit b2379bd retries an operating point that fails, docs/notes/bias-startup-nodes.md).
+- 47d4c9c (b2379bd's retry, model/params from the two runs before): SIGNOFF PASS, the spec check
+  50 of 50 items in 3 646 s, the four faults caught in 55 s, 1140 tests passed and 22 listed
+  misses xfailed; 63.7 minutes of wall time and 439 CPU-minutes (26 212 s user + 128 s system).
+  This is the run of the README's results table and of docs/datasheet.md; the CPU by bench is in
+  signoff/pending (ci_cpu_time, bench_budgets).
+
 ## The clean-clone CI run of 24c19a4 (the run of the results table)
 
 In that run (the clean-clone CI run of commit 24c19a4: 42.1 minutes of wall time and 310

@@ -7,13 +7,16 @@ them by hand. `benches/model.py --write-params` writes them here; the committed 
 the files that one clean-clone CI run wrote in its run folders
 (build/signoff/rudi-w1/spec/model/CORNER/model/params/), made by `make params-run RUN=...
 COMMIT=...` (benches/params_from_run.py), which checks each file and adds the key "run" naming
-that run. Those committed now are from the clean-clone CI run of commit e9f0912 (SIGNOFF OPEN:
-the matched core, the circuits of today; its two open rows were the worst-draw trim rows), copied
-at commit d136eb7 with the calibration from TRACK, on which the logic bench's listed misses were
-read (tests/cases/logic_listed_misses.txt). Before them: the CI run of 411a474 (the circuits before
-the matched core), and before that f90302c (no run named in the file). The files of the CI run of
-6006bc4 (the matched core) were copied once and taken back, as the calibration of then gave the
-logic bench unlisted misses on them. They are at the corners' own wire loads: `--write-params`
+that run. Those committed now are from bench model of the clean-clone CI run of commit 8bac80a at tt and
+ss_hot, and at ff_cold from `signoff sim signoff/rudi.toml model --corner ff_cold` on commit
+b2379bd (the same circuits: in that CI run bench model's operating point failed at ff_cold in two
+decks, which b2379bd's retry of the operating point mends), copied at commit 47d4c9c (the bias cell
+with a diode under its reference device, the VCO's footers at 40 / 53 fins, the DTC's mirror at 55
+fins), on which the logic bench's listed misses were read (tests/cases/logic_listed_misses.txt).
+Before them: the CI run of e9f0912 (the matched core, the bias cell before), of 411a474 (the
+circuits before the matched core), and before that f90302c (no run named in the file). The files
+of the CI run of 6006bc4 (the matched core) were copied once and taken back, as the calibration
+of then gave the logic bench unlisted misses on them. They are at the corners' own wire loads: `--write-params`
 refuses another RUDI_WIRES than 1. Every run of bench `model` makes and uses its own; the logic
 bench reads tt.json from here.
 The package (pyproject.toml) installs them as package data, and its command line
