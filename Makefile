@@ -13,7 +13,7 @@ SIM := $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES)
 PLOT_SUFFIX := $(if $(filter 1,$(WIRES)),,_w$(WIRES))
 comma := ,
 
-.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots plots-run params-run crossings crossings-report signoff wire2 wire2-report datasheet lock clean
+.PHONY: all setup tables rtl test loop loop_int vco dtc mmd blocks model phases power logic plots plots-run params-run crossings crossings-loop crossings-report signoff wire2 wire2-report datasheet lock clean
 
 # Set-up on a fresh machine: the Python packages the project imports (the simulators, the kit
 # and signoff are the machine's). A stamp in build/ keeps it to once a clone.
@@ -111,16 +111,25 @@ plots-run: $(SETUP)
 params-run: $(SETUP)
 	$(PYTHON) benches/params_from_run.py $(RUN) "clean-clone CI run of commit $(COMMIT), bench model at the corner"
 
-# The loop model's rows at the crossings of the supply's and the temperature's ends: bench model
-# at each corner's four crossings of -20 and 105 C with 0.665 and 0.735 V (twelve runs of some 45
-# CPU-minutes each, so a make target, not CI; the VCO's and the DTC's rows there are CI's, the x_*
-# rows of signoff/rudi.toml). Its run folder is build/signoff/rudi-wWIRES.sim.model;
-# crossings-report writes docs/crossings.md from it (COMMIT: the commit it ran).
+# The specification's rows at the crossings of the supply's and the temperature's ends: benches
+# model, phases and loop at each corner's four crossings of -20 and 105 C with 0.665 and 0.735 V
+# (twelve runs each: bench model some 40 CPU-minutes a run, phases some 3, the loop some 18; so
+# make targets, not CI; the VCO's and the DTC's rows there are CI's, the x_* rows of
+# signoff/rudi.toml). Their run folders are build/signoff/rudi-wWIRES.sim.BENCH;
+# crossings-report writes docs/crossings.md from the runs of XBENCHES (COMMIT: the commit they
+# ran). The loop's run fails its own check of the logic at the -20 C, 0.665 V crossings
+# (signoff/pending, crossings_loop), so it has no values and XBENCHES leaves it out.
+XBENCHES ?= model,phases
+XAT := --at temp=-20,105 --at vdd=0.665,0.735
 crossings:
-	$(SIM) model --at temp=-20,105 --at vdd=0.665,0.735
+	$(SIM) model $(XAT)
+	$(SIM) phases $(XAT)
+
+crossings-loop:
+	$(SIM) loop $(XAT)
 
 crossings-report:
-	$(PYTHON) docs/crossings.py build/signoff/$(NAME).sim.model/spec/values.csv --run "make crossings on commit $(COMMIT) (bench model at the twelve crossings, schematic)"
+	$(PYTHON) docs/crossings.py $(foreach b,$(subst $(comma), ,$(XBENCHES)),build/signoff/$(NAME).sim.$(b)/spec/values.csv) --benches $(XBENCHES) --run "make crossings on commit $(COMMIT) (benches $(XBENCHES) at the twelve crossings, schematic)"
 
 # The whole sign-off, as CI runs it (minutes: the loop bench dominates): build/signoff/rudi-w1,
 # with half as many bench runs at once as cores (.ci/run says why).

@@ -85,7 +85,9 @@
 *     ib_sink). The level sits between two bounds the blocks set: the DTC, whose full scale goes as
 *     1 / ib (its mirror 4.58 x, circuits/dtc.sp), at the fast process and the low supply, and the
 *     loop's bandwidth, which goes with the pump's current (5.5 x ib at the loop's code 1), between 2 and 6 MHz
-*     with the VCO's gain at every band (docs/notes/bias-crossings.md gives the figures).
+*     with the VCO's gain at every band at the three corners (docs/notes/bias-crossings.md gives the
+*     figures); at the slow process's -20 C, 0.665 V crossing it reaches 6.57 MHz, where the VCO's
+*     gain is highest (docs/notes/loop-bandwidth-cold-crossing.md; signoff/pending).
 * Linearised sigma of each output (the three alike), characterise/bias_sizing.py on this circuit:
 *   2.18 % (tt), 1.85 % (ss_hot), 2.46 % (ff_cold) (2.68 / 2.10 / 3.14 % before); the largest terms
 *   are mp3's, the output's own stack and md0's (tt: mp3 0.59 to 0.66 % a device, mp5 0.70 to 0.79

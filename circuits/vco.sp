@@ -114,8 +114,10 @@
 *     4.55 to 4.59 GHz, and 44 / 48 gave 31.4 % but a gain at the ss_hot lock point of 2.71 GHz/V
 *     against 1.46 with 37 / 56 (vco bench study runs at ff_cold 105 C 0.735 V, ss_hot, ff_cold
 *     and tt; docs/notes/bias-crossings.md). The gain rises with the tuning share at every corner,
-*     and the loop's bandwidth with it; the share taken is the one whose bandwidths stay inside 2
-*     to 6 MHz with the pump's current of today (model rows, the same note).
+*     and the loop's bandwidth with it; the share was taken on the bandwidths at the three
+*     corners (model rows, the same note). At the crossings the loop's bandwidth reaches 6.57
+*     MHz at the slow process's -20 C, 0.665 V, past the specification's 6 (bench loopgain, rows
+*     x_loop_*; signoff/pending; docs/notes/loop-bandwidth-cold-crossing.md).
 *   mfm (fixed footer, mirror): nmos_slvt nfin=16, two l=20n gates in series like its diode mfd
 *     (so the mirror copies the same current a fin as before), gate ibf = the diode's gate voltage
 *     through rib/cibf: the bias-defined part of the fixed footer. It was 64 fins (twice the first ring's

@@ -127,6 +127,35 @@ def netlists_of(path):
     return out
 
 
+def points_of(path):
+    """{row: [(where, value), ...]} of a values.csv, the 'where' field as written (a corner, or
+    'CORNER temp=T vdd=V' at a crossing); read_values checked every line."""
+    out = {}
+    with open(path, newline="") as f:
+        for rec in csv.DictReader(f):
+            out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+    return out
+
+
+def crossing_words(row, rows, one):
+    """The words that a specification row's status takes when the project's row of the same figure
+    and limits at the crossings (named x_ROW, its `at` key) is not met in the run: the worst of its
+    figures outside the limits and the point where it stands; '' when there is no such row or it
+    is met."""
+    twin = next((r for r in rows if r["name"] == "x_" + row["name"] and r.get("at")), None)
+    if row["origin"] != "specification" or twin is None:
+        return ""
+    item = one.items.get(twin["name"])
+    if item is None or item["status"] == "pass":
+        return ""
+    bad = [(w, v) for w, v in one.points.get(twin["name"], []) if not met(twin, v)]
+    if not bad:
+        return "; not judged at every crossing (%s: %s)" % (twin["name"], item["status"])
+    v, w = worst(twin, [(v, w) for w, v in bad])
+    return "; not met at the crossing %s: %s %s (the project's row %s; signoff/pending)" % (
+        w, fmt(v), twin.get("unit", ""), twin["name"])
+
+
 class Run:
     """A whole sign-off run's folder: its report, its figures and its header copies."""
 
@@ -142,6 +171,7 @@ class Run:
                 shown(self.folder), self.report["name"], self.factor, factor))
         values = self.folder / "spec" / "values.csv"
         self.values = read_values(values, rows, [c["name"] for c in corners])
+        self.points = points_of(values)
         self.netlists = netlists_of(values)
         self.items = spec_items(self.report)
         self.headers = check_headers(self.folder, self.factor)
@@ -243,6 +273,7 @@ def row_lines(rows, corners, one, two, flow):
             status = computed + " (stretch: gates nothing)"
         else:
             status = computed + " (judged here: the report has no item for it)"
+        status += crossing_words(row, rows, one)
         if none:
             notes.append("%s: the run's values.csv holds no figure at %s; its report: %s" % (
                 row["name"], ", ".join(none), next(iter(none.values()))))

@@ -354,3 +354,41 @@ def test_missing_pending_fails(case, capsys):
     (case / "pending").unlink()
     rc, text = generate(case)
     assert rc == 1 and text is None
+
+
+def test_specification_row_says_where_its_crossings_row_misses(case):
+    # bw is met at its corners (2.2 .. 5.6 MHz); the project's row x_bw at the crossings misses at
+    # two points, 6.4 MHz (6.7 % over 6) and 1.9 MHz (5 % under 2): the farther one is named
+    rc, text = generate(case)
+    assert rc == 0
+    status = figures(text)["bw"][6]
+    assert status.startswith("met; not met at the crossing ss_hot temp=-20 vdd=0.665: 6.4 MHz")
+    assert "x_bw" in status
+    assert figures(text)["f_max"][6] == "met"          # no crossings row of its own
+
+
+def test_crossing_words_do_not_depend_on_the_order(case):
+    path = case / "w1" / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    head, rest = lines[0], lines[1:]
+    x = [l for l in rest if l.startswith("x_bw,")]
+    path.write_text("\n".join([head] + [l for l in rest if not l.startswith("x_bw,")] +
+                              list(reversed(x))) + "\n")
+    rc, text = generate(case)
+    assert rc == 0
+    assert "not met at the crossing ss_hot temp=-20 vdd=0.665: 6.4 MHz" in figures(text)["bw"][6]
+
+
+def test_crossing_words_absent_when_the_crossings_row_is_met(case):
+    edit(case / "w1" / "spec" / "values.csv", "x_bw,ss_hot temp=-20 vdd=0.665,6.4",
+         "x_bw,ss_hot temp=-20 vdd=0.665,5.4")
+    edit(case / "w1" / "spec" / "values.csv", "x_bw,ss_hot temp=105 vdd=0.735,1.9",
+         "x_bw,ss_hot temp=105 vdd=0.735,2.9")
+    rep = json.loads((case / "w1" / "report.json").read_text())
+    for item in rep["checks"]["spec"]["items"]:
+        if item["name"] == "x_bw":
+            item.update(status="pass", text="met")
+    (case / "w1" / "report.json").write_text(json.dumps(rep))
+    rc, text = generate(case)
+    assert rc == 0
+    assert figures(text)["bw"][6] == "met"

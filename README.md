@@ -140,9 +140,13 @@ a vco run), `make plots-run RUN=... COMMIT=...` (every plot from one whole run, 
 it), `make params-run RUN=... COMMIT=...` (model/params from one whole run, named in each file),
 `make signoff` (the whole sign-off, as CI runs it), `make wire2` (the whole sign-off with every
 wire load doubled), `make wire2-report` and `make datasheet` (docs/wire2.md and docs/datasheet.md
-from those runs), `make crossings` (bench model at each corner's four crossings of -20 and 105 C
-with 0.665 and 0.735 V: twelve runs, some 40 CPU-minutes each) and `make crossings-report`
-(docs/crossings.md from it).
+from those runs), `make crossings` (benches model and phases at each corner's four crossings of
+-20 and 105 C with 0.665 and 0.735 V: twelve runs each, bench model some 28 ngspice CPU-minutes a
+run), `make crossings-loop` (bench loop there, some 18 minutes a run) and `make
+crossings-report` (docs/crossings.md from the runs of `XBENCHES`, by default model and phases;
+the project holds no docs/crossings.md today: signoff/pending, crossings_model and
+crossings_loop, says what those runs gave and when). The loop's bandwidth and phase margin at
+the twelve crossings are CI's (bench loopgain, rows x_loop_bandwidth and x_loop_phase_margin).
 
 numba is installed as the specification names it, but the loop model runs in plain Python
 (about 3 s of CPU for a 20 us cold start) and does not use it. cocotb runs the logic bench.
@@ -188,8 +192,9 @@ docs/wire2.md names the two runs it compares.
 ```
 circuits/       one block a file: pfd cp lpf vco mmd dtc bias phase_buf; rudi.sp (the macro);
                 behavioural/ (same ports, for fast studies only, never in a sign-off row)
-benches/        vco dtc model loop phases power logic flow (sign-off benches), blocks mmd (block
-                checks), loop_int (the loop in integer mode, --mode int of loop.py),
+benches/        vco dtc model loop phases power logic flow (sign-off benches), loopgain (bench
+                model's loop rows at the crossings), blocks mmd (block checks), loop_int (the
+                loop in integer mode, --mode int of loop.py),
                 noise_vco noise_cp noise_dtc (noise estimates, called by bench model), spice.py
                 (the one ngspice runner), lanes.sp drivers.sp (bench loads, drivers, lg_drv), cosim/,
                 mismatch.py (per-fin mismatch of the pump, its bias and the PFD: bench mismatch,
@@ -210,7 +215,7 @@ tests/          pytest; cocotb/ (the logic bench); cases/ (own inputs); fixtures
 signoff/        rudi.toml, rudi.limits.toml (locked copy), pending
 docs/           registers.md, sequence.md, loop_design.md, results.py (writes the table above),
                 wire2.py (writes wire2.md, the doubled-wire report), datasheet.py (writes
-                datasheet.md), crossings.py (writes crossings.md, the model's rows at the crossings),
+                datasheet.md), crossings.py (writes crossings.md from `make crossings` runs),
                 notes/ (design failures, cause and fix; ci-runs.md, the records of earlier CI
                 runs), plots/ (PNGs and the scripts that make them)
 ```
