@@ -137,7 +137,26 @@ def points_of(path):
     return out
 
 
-def crossing_words(row, rows, one):
+PROCESS_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+
+def point_words(where, corners):
+    """'CORNER temp=T vdd=V' as words: 'the slow process, -20 C, 0.665 V' (the corner's process,
+    with R and C as the corner pairs them); a plain corner name as it is."""
+    parts = where.split()
+    c = next((k for k in corners if k["name"] == parts[0]), None)
+    if len(parts) == 1 or c is None:
+        return where
+    kv = dict(p.partition("=")[::2] for p in parts[1:])
+    words = ["the %s process" % PROCESS_WORDS.get(c.get("process"), c.get("process", parts[0]))]
+    if "temp" in kv:
+        words.append("%s C" % kv["temp"])
+    if "vdd" in kv:
+        words.append("%s V" % kv["vdd"])
+    return ", ".join(words)
+
+
+def crossing_words(row, rows, one, corners):
     """The words that a specification row's status takes when the project's row of the same figure
     and limits at the crossings (named x_ROW, its `at` key) is not met in the run: the worst of its
     figures outside the limits and the point where it stands; '' when there is no such row or it
@@ -152,8 +171,8 @@ def crossing_words(row, rows, one):
     if not bad:
         return "; not judged at every crossing (%s: %s)" % (twin["name"], item["status"])
     v, w = worst(twin, [(v, w) for w, v in bad])
-    return "; not met at the crossing %s: %s %s (the project's row %s; signoff/pending)" % (
-        w, fmt(v), twin.get("unit", ""), twin["name"])
+    return "; not met at %s: %s %s (the project's row %s; signoff/pending)" % (
+        point_words(w, corners), fmt(v), twin.get("unit", ""), twin["name"])
 
 
 class Run:
@@ -273,7 +292,7 @@ def row_lines(rows, corners, one, two, flow):
             status = computed + " (stretch: gates nothing)"
         else:
             status = computed + " (judged here: the report has no item for it)"
-        status += crossing_words(row, rows, one)
+        status += crossing_words(row, rows, one, corners)
         if none:
             notes.append("%s: the run's values.csv holds no figure at %s; its report: %s" % (
                 row["name"], ", ".join(none), next(iter(none.values()))))

@@ -40,6 +40,8 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model (parameters from the corner's schematic block runs)"
+    if bench == "loopgain":
+        return "model (parameters from the point's schematic block runs)"
     if bench == "logic":
         return "logic (RTL in Icarus and its mirror, around the model)"
     if bench == "flow":

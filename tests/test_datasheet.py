@@ -362,7 +362,7 @@ def test_specification_row_says_where_its_crossings_row_misses(case):
     rc, text = generate(case)
     assert rc == 0
     status = figures(text)["bw"][6]
-    assert status.startswith("met; not met at the crossing ss_hot temp=-20 vdd=0.665: 6.4 MHz")
+    assert status.startswith("met; not met at the slow process, -20 C, 0.665 V: 6.4 MHz")
     assert "x_bw" in status
     assert figures(text)["f_max"][6] == "met"          # no crossings row of its own
 
@@ -376,7 +376,7 @@ def test_crossing_words_do_not_depend_on_the_order(case):
                               list(reversed(x))) + "\n")
     rc, text = generate(case)
     assert rc == 0
-    assert "not met at the crossing ss_hot temp=-20 vdd=0.665: 6.4 MHz" in figures(text)["bw"][6]
+    assert "not met at the slow process, -20 C, 0.665 V: 6.4 MHz" in figures(text)["bw"][6]
 
 
 def test_crossing_words_absent_when_the_crossings_row_is_met(case):

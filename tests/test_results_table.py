@@ -305,3 +305,13 @@ def test_worst_of_takes_the_least_margin_in_both_orders():
     assert results.worst_of(row, [(5.9, "a"), (2.3, "b")]) == (5.9, "a")
     assert results.worst_of(row, [(2.3, "b"), (5.9, "a")]) == (5.9, "a")
     assert results.worst_of({"name": "r", "min": 360}, [(409, "x"), (355, "y")]) == (355, "y")
+
+
+@pytest.mark.parametrize("figure, words", [
+    ("model.bandwidth_mhz", "model (parameters from the corner's"),
+    ("loopgain.bandwidth_mhz", "model (parameters from the point's"),
+    ("vco.f_max_ghz", "schematic (transistors)"),
+    ("logic.failures", "logic (RTL in Icarus")])
+def test_source_follows_the_bench(figure, words):
+    # bench loopgain's rows are the loop model's on the point's block runs, not transistor figures
+    assert results.source({"name": "x", "figure": figure}).startswith(words)

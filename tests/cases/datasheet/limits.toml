@@ -1,11 +1,13 @@
 # A made-up locked file for tests/test_datasheet.py: two corners and a few rows.
 [[corner]]
 name = "tt"
+process = "tt"
 vdd = 0.70
 temp = 25
 
 [[corner]]
 name = "ss_hot"
+process = "ss"
 vdd = 0.665
 temp = 105
 

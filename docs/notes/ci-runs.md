@@ -11,6 +11,18 @@ ab83ebc, ebfa6a3, effa4ba, 03a36cb and 6fbe82c) are not in the history. Their
 changes, as that tree held them at 6fbe82c, are in the one commit that follows f1c0e94. The runs
 named by those commits were made on that tree at each commit; they were not made again on it.
 
+## The clean-clone CI run of c918d10 (the loop's rows at the crossings)
+
+`env HOME= CI=true /usr/bin/time -v bash .ci/run` in a fresh clone with nothing beside it, on
+this machine's 8 cores, four bench runs at once, nothing else running: SIGNOFF OPEN, exit 0. The
+spec check 51 of 52 items in 3 611 s: x_loop_bandwidth (bench loopgain, new in it) 6.5714 MHz at
+the slow process's -20 C, 0.665 V, on signoff/pending; every other item met, every figure of the
+README's tables as in the run of 47d4c9c to the digits they print (the same circuits). The four faults
+caught in 70 s; 1164 tests passed and 22 listed misses xfailed in 118 s; 63.5 minutes of wall
+time and 441 CPU-minutes (26 212 s user + 254 s system). This is the run of the README's results
+table and of docs/datasheet.md; the CPU by bench is in signoff/pending (ci_cpu_time,
+bench_budgets).
+
 ## The clean-clone CI runs of 72719eb, 8bac80a and 47d4c9c (the bias cell with its diode)
 
 Each `env HOME= CI=true /usr/bin/time -v bash .ci/run` in a fresh clone on this machine's 8 cores,
@@ -29,8 +41,7 @@ four bench runs at once:
 - 47d4c9c (b2379bd's retry, model/params from the two runs before): SIGNOFF PASS, the spec check
   50 of 50 items in 3 646 s, the four faults caught in 55 s, 1140 tests passed and 22 listed
   misses xfailed; 63.7 minutes of wall time and 439 CPU-minutes (26 212 s user + 128 s system).
-  This is the run of the README's results table and of docs/datasheet.md; the CPU by bench is in
-  signoff/pending (ci_cpu_time, bench_budgets).
+  It was the run of the README's results table and of docs/datasheet.md until the run of c918d10.
 
 ## The clean-clone CI run of 24c19a4 (the run of the results table)
 
