@@ -113,8 +113,9 @@ params-run: $(SETUP)
 
 # The specification's rows at the crossings of the supply's and the temperature's ends: benches
 # model, phases and loop at each corner's four crossings of -20 and 105 C with 0.665 and 0.735 V
-# (twelve runs each: bench model some 40 CPU-minutes a run, phases some 3, the loop some 18; so
-# make targets, not CI; the VCO's and the DTC's rows there are CI's, the x_* rows of
+# (twelve runs each; at the corners in the clean-clone CI run of commit c918d10 bench model took
+# 22 to 26 ngspice CPU-minutes a run and the loop 16 to 19 minutes; so make targets, not CI; the
+# VCO's, the DTC's and the loop's bandwidth and margin there are CI's, the x_* rows of
 # signoff/rudi.toml). Their run folders are build/signoff/rudi-wWIRES.sim.BENCH;
 # crossings-report writes docs/crossings.md from the runs of XBENCHES (COMMIT: the commit they
 # ran). The loop's run fails its own check of the logic at the -20 C, 0.665 V crossings

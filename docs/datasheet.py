@@ -40,7 +40,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "docs"))
-from results import limit_text, source  # noqa: E402  (a row's limit as text; its source)
+# a row's limit as text, a crossing as text, a row's source; values.csv by row and point
+from results import limit_text, point_text, source  # noqa: E402
+from results import read_values as results_values  # noqa: E402
 from wire2 import (Wire2Error, check_headers, factor_of, log_figures, margin,  # noqa: E402
                    number, read_report, read_values, spec_items, stretch_note, unrooted)
 
@@ -127,33 +129,19 @@ def netlists_of(path):
     return out
 
 
-def points_of(path):
-    """{row: [(where, value), ...]} of a values.csv, the 'where' field as written (a corner, or
-    'CORNER temp=T vdd=V' at a crossing); read_values checked every line."""
-    out = {}
-    with open(path, newline="") as f:
-        for rec in csv.DictReader(f):
-            out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-    return out
-
-
 PROCESS_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 
 def point_words(where, corners):
     """'CORNER temp=T vdd=V' as words: 'the slow process, -20 C, 0.665 V' (the corner's process,
-    with R and C as the corner pairs them); a plain corner name as it is."""
+    with R and C as the corner pairs them; results.point_text for the rest); a plain corner name
+    as it is."""
     parts = where.split()
     c = next((k for k in corners if k["name"] == parts[0]), None)
     if len(parts) == 1 or c is None:
         return where
-    kv = dict(p.partition("=")[::2] for p in parts[1:])
-    words = ["the %s process" % PROCESS_WORDS.get(c.get("process"), c.get("process", parts[0]))]
-    if "temp" in kv:
-        words.append("%s C" % kv["temp"])
-    if "vdd" in kv:
-        words.append("%s V" % kv["vdd"])
-    return ", ".join(words)
+    return "the %s process, %s" % (PROCESS_WORDS.get(c.get("process"), parts[0]),
+                                   point_text(where))
 
 
 def crossing_words(row, rows, one, corners):
@@ -167,7 +155,8 @@ def crossing_words(row, rows, one, corners):
     item = one.items.get(twin["name"])
     if item is None or item["status"] == "pass":
         return ""
-    bad = [(w, v) for w, v in one.points.get(twin["name"], []) if not met(twin, v)]
+    bad = [(w, v) for (name, w), vs in one.points.items() if name == twin["name"]
+           for v in vs if not met(twin, v)]
     if not bad:
         return "; not judged at every crossing (%s: %s)" % (twin["name"], item["status"])
     v, w = worst(twin, [(v, w) for w, v in bad])
@@ -190,7 +179,7 @@ class Run:
                 shown(self.folder), self.report["name"], self.factor, factor))
         values = self.folder / "spec" / "values.csv"
         self.values = read_values(values, rows, [c["name"] for c in corners])
-        self.points = points_of(values)
+        self.points = results_values(values)     # {(row, where as written): [values]}
         self.netlists = netlists_of(values)
         self.items = spec_items(self.report)
         self.headers = check_headers(self.folder, self.factor)

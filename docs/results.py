@@ -144,14 +144,19 @@ def crossing_lines(vals):
                 cells.append("no figure")
                 continue
             v, w = worst_of(row, got)
-            at = ", ".join(x.replace("temp=", "").replace("vdd=", "") +
-                           (" C" if x.startswith("temp=") else " V") for x in w.split()[1:])
-            cells.append("%.4g (%s)%s" % (v, at, "" if met(row, v) else " (missed)"))
+            cells.append("%.4g (%s)%s" % (v, point_text(w), "" if met(row, v) else " (missed)"))
         lines = "| %s | %s | %s | %s | %s |" % (
             row["name"], limit_text(row), " | ".join(cells), source(row),
             row["figure"].split(".")[0])
         out.append(lines)
     return out
+
+
+def point_text(where):
+    """A values.csv 'where' of a crossing, 'CORNER temp=T vdd=V', as '-20 C, 0.665 V' (the
+    corner's name left out)."""
+    return ", ".join(x.replace("temp=", "").replace("vdd=", "") +
+                     (" C" if x.startswith("temp=") else " V") for x in where.split()[1:])
 
 
 def worst_of(row, pairs):

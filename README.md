@@ -151,8 +151,9 @@ it), `make params-run RUN=... COMMIT=...` (model/params from one whole run, name
 `make signoff` (the whole sign-off, as CI runs it), `make wire2` (the whole sign-off with every
 wire load doubled), `make wire2-report` and `make datasheet` (docs/wire2.md and docs/datasheet.md
 from those runs), `make crossings` (benches model and phases at each corner's four crossings of
--20 and 105 C with 0.665 and 0.735 V: twelve runs each, bench model some 28 ngspice CPU-minutes a
-run), `make crossings-loop` (bench loop there, some 18 minutes a run) and `make
+-20 and 105 C with 0.665 and 0.735 V: twelve runs each, bench model 22 to 26 ngspice CPU-minutes
+a run at the corners in the clean-clone CI run of commit c918d10), `make crossings-loop` (bench
+loop there, 16 to 19 minutes a run at the corners in that run) and `make
 crossings-report` (docs/crossings.md from the runs of `XBENCHES`, by default model and phases;
 the project holds no docs/crossings.md today: signoff/pending, crossings_model and
 crossings_loop, says what those runs gave and when). The loop's bandwidth and phase margin at

@@ -65,8 +65,9 @@ tuning share shrank as ib rose, and 105 C narrows their tuning on its own.
   -36.50 / -43.11 dBc, jitter 1.854 / 2.523 / 1.731 ps (model; an estimate from .noise and the
   ISF), the transistor loop 6.887 / 4.654 / 6.017 ps and 5.7 / 6.2 / 27.7 ppm (tt / ss_hot /
   ff_cold). The loop's bandwidth at the crossings was not run then: on these circuits it reached
-  6.5714 MHz at the slow process's -20 C, 0.665 V (loop-bandwidth-cold-crossing.md; not mended, signoff/pending x_loop_bandwidth);
-  the model's other rows at the crossings: signoff/pending, crossings_model.
+  6.5714 MHz at the slow process's -20 C, 0.665 V (loop-bandwidth-cold-crossing.md; not mended,
+  signoff/pending x_loop_bandwidth); the model's other rows at the crossings: signoff/pending,
+  crossings_model.
 
 ## Attempts, in order (vco bench at ff_cold 105 C 0.735 V, ss_hot, ff_cold and tt; the bandwidth
 ## estimates are the committed parameter files with the new tuning curves and the pump's currents
